@@ -1,0 +1,188 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+-----------------------------
+1. Review of the architecture
+-----------------------------
+
+The plan of ``vref`` and ``fuse_read`` in *wakref architecture* was examined
+against the requirements alone before any design work, and each finding
+changed the plan as given in its fix. Only the ``vref`` first cut (netlist and
+Magic layout generators with DRC, LVS and extraction sign-off) is being built
+so far, so most of the coverage below is planned and does not exist yet.
+
+1.1 Findings
+============
+
+The following table lists the findings of *Design review of the
+architecture*, Section 1, and where each stands in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 27 27 23
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1, off-state leakage at ff_hot
+     - high
+     - At ff, 80 °C and 1.8 V with VSG = 0, a 0.42/0.35 µm ``pfet_01v8_lvt``
+       leaks 240 to 310 nA and a 1/0.15 µm ``pfet_01v8`` leaks 33 nA. A 1 nA
+       start-up residue is 5 % of the M_V current and shifts VREF by 5 to
+       8 mV at the hot end only (the TC box is 3 mV), and six read bits with
+       three short PMOS and a sense switch each draw about 240 nA against
+       the 120 nA row.
+     - Devices that are off in operation use no short-L lvt parts, but L of
+       0.5 µm or more, hvt or stacks (*wakref architecture*, Section 2.1).
+       The start-up residue must stay under 50 pA into any loop node, and
+       the latched read path is given 30 nA.
+     - Applied in the first-cut design of ``vref``, whose start-up and trim
+       inverters use non-lvt devices of long L. Planned: the dc bench at
+       ff_hot with and without the start-up device (VREF moves 0.3 mV at
+       most), ``fuse.idd_na`` at ff_hot, and a one-device deck of a
+       0.42/0.15 µm ``pfet_01v8`` at ff and 80 °C (about 2.5 nA). None of
+       these checks is built yet.
+   * - DR-2, junction leakage of contacted units
+     - high
+     - A 256-unit chain of 4 µm units with contacted diffusion loses 0.64 nA
+       of its 18.2 nA at ff and 80 °C. Equation (30) then asks for an I_V of
+       164 nA (IDD near 450 nA), and leaving the loss out lowers VREF by
+       2.7 mV at 80 °C.
+     - Series stacks are drawn as shared uncontacted diffusion and the
+       netlist carries the drawn ad, as, pd and ps. The bias current is set
+       by the simulated hot-end shift of the trimmed VREF (0.3 mV at most),
+       with equation (30) printed beside it.
+     - In part by the first cut, because ``wakref netlist`` writes the drawn
+       ad, as, pd and ps and ``wakref layout`` draws series stacks as shared
+       uncontacted diffusion. Planned: a unit test that simulates the
+       generated M_V with its drawn geometry at ff and 80 °C, and the tc and
+       dc benches at ff_hot and sf_hot on the extracted netlist. The
+       simulation part is not built yet.
+   * - DR-3, fast ramp hides a dead start-up circuit
+     - high
+     - At ss_cold a 10 µs ramp to 1.2 V drives 2.4 to 6 nA of displacement
+       current through the mirror diode, comparable to I, so a dead or
+       miswired injector still starts the loop. A 10 ms ramp couples only 2
+       to 6 pA, and a plain RC power-on pulse for the fuse read never forms
+       on it.
+     - The startup bench takes the worst of a 10 µs ramp, a 10 ms ramp and
+       a start from the zero-current state. The power-on pulse of the read
+       path must form on both ramps.
+     - Planned: the startup bench at every corner, the fuse bench on the
+       slow ramp, and the fault ``startup_removed``, which must fail
+       ``spec:startup``. Not built yet.
+   * - DR-4, two-point V̂0 in equation (32)
+     - high
+     - At tt the slope of the chain rises from 41 to 180 µV/K over -20 to
+       80 °C. A line through 27 and 80 °C puts V̂0 about 11 mV (27 codes)
+       low, and the resulting code gives 71 ppm/°C where the best code gives
+       39.
+     - V̂0 is taken where the least-squares lines of codes 0 and 63 over the
+       bench sweep intersect (Fig. 10 of the paper). A TC error budget is
+       added, and the fit reports the quadratic term of V_T(T).
+     - Planned: a unit test of the V̂0 estimator on a synthetic curved family
+       (0.8 µV/K²) that must land within 2 codes of the best box code, and
+       ``tc_best_ppm`` printed beside ``tc_ppm`` at every corner. Not built
+       yet.
+   * - DR-5, too few units from equations (26) and (29)
+     - high
+     - With the paper's inputs (3.65 µV/K, i_F of 37 to 59) equation (26)
+       gives Δi_F = 0.67 and N_T = 88, and on sky130 (i_F about 18 to 25,
+       20 ppm/°C) it gives N_T = 18. Both are short of the 63 trim units,
+       while the paper's own chain has 106 + 63 = 169 = 63 x 59/22 units.
+     - Δi_F = (i_FMAX - i_FMIN)/63 and N_T = 63 i_FMAX/(i_FMAX - i_FMIN).
+       Equation (26) is kept as a bound, and a negative margin on it fails
+       the tool.
+     - Planned: a sizing test on the inputs of Table I of the paper, which
+       must return M_V = 106 + 32, 16, 8, 4, 2, 1, and a case just past the
+       (26) bound that must fail. Not built yet, because there is no sizing
+       tool.
+   * - DR-6, read-path rows need its layout
+     - high (schedule)
+     - ``fuse_word``, ``fuse_supply_current`` and ``fuse_kick`` are binding on
+       extracted netlists, so with the read-path layout deferred they stay
+       pending and no release can be cut. A wildcard pending entry would
+       also hide a bench that crashes.
+     - The read-path layout, and after it the Liberty view of its latch,
+       come before the first release (*wakref architecture*, Section 6).
+       Pending entries name exact items once their benches exist.
+     - Planned: ``signoff run --release`` at the first release, with no
+       read-path entry pending. Not built yet.
+   * - DR-7, kick row passes on ideal rails
+     - medium-high
+     - With an ideal VDD and node 0 as VSS, a read that keeps TRIM has no
+       path into VREF and the bench reads about 0 µV. On silicon, six reads
+       of 20 to 100 µA through 1 to 2.5 Ω of shared VSS metal give 0.15 to
+       1.5 mV, and the default reltol allows about 0.6 mV of error on VREF.
+     - The supply network of *wakref architecture*, Section 5.1 (2 Ω and
+       2 nH on each side, 1 Ω of shared VSS until the layout gives its
+       value) is used, with VREF taken against the bench ground, reltol of
+       1e-5 in the kick deck and a sense-current budget in
+       ``designs/fuse_spec.toml``.
+     - Planned: the kick bench with the shared resistance at 0 and at 1 Ω,
+       where the kick must scale with it, and the fault
+       ``hold_follows_sense``, which must fail ``spec:fuse_kick``. Not built
+       yet.
+   * - DR-8, reversed trim sense
+     - medium
+     - When a high bit shorts its segment, code 63 gives the lowest VREF.
+       Equation (32) counts up from V_out,MIN at code 0, so it clamps to 0 at
+       every corner, or gives 52 ppm/°C at sf when 63 - c is applied.
+     - The trim follows the sense of the paper, in which a high bit adds its
+       segment and the switches are driven through inverters inside ``vref``
+       (*wakref architecture*, Section 1.1).
+     - Built into the first-cut netlist of ``vref``. Planned: a unit test of
+       the equation (32) function with VREF(0) both below and above
+       VREF(63), and the tc bench at ss_cold and ff_hot, where the code sits
+       near an end of its range. Neither is built yet.
+   * - DR-9, zero-TC check cannot sweep the M_V length
+     - medium
+     - A single ``nfet_01v8_lvt`` of L = 100 µm has no model ("could not find
+       a valid modelname"), and a swept unit length crosses the bin edges at
+       2, 4 and 8 µm, so the CI test fails or measures model steps.
+     - M_V stays at unit geometry with its unit length inside one bin (8 to
+       20 µm), and the inversion level is swept by the gain of a copy of the
+       output branch. A probe with an ideal-mirror core put zero TC at
+       i_F = 21.3 against 22.7 from a full-curve ACM fit, inside the 15 %
+       tolerance, where a gm/ID point fit gave 9.0.
+     - Planned: the CI comparison of predicted and swept zero-TC i_F
+       (*wakref architecture*, Section 3.3). Not built yet.
+
+1.2 Checked without a fault
+===========================
+
+The items in the following table were checked and led to no change of the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Result
+   * - Halved M4
+     - The core current rises 4.8 to 5.2 times, so ``spec:tc_trimmed`` fails
+       at any trim code, and the current row fails as well.
+   * - Headroom at 1.2 V, ss, -20 °C
+     - VREF at zero TC is 0.56 to 0.64 V in probes, and the PMOS gate node
+       sits near 0.65 V.
+   * - Area
+     - About 27,000 µm² with dummies, rings and wiring, before the MIM
+       capacitor.
+   * - Noise
+     - The gate capacitance of M_V places a pole near 1 kHz. White noise is
+       near 50 µVrms and flicker noise 10 to 20 µVrms, so the noise study
+       decides whether the MIM capacitor earns its area.
+   * - CI time
+     - Fits within 60 minutes, with little slack once the zero-TC sweep,
+       the short study and the tighter kick tolerance are added.
+   * - Skewed corners
+     - The ``sf`` section of the PDK holds fast NMOS and slow PMOS, opposite
+       to its header comment. The locked corners cover both skews.

@@ -1,0 +1,13 @@
+# Read path probes
+
+Each folder holds a short ngspice or Python probe of one requirement of the read path `fuse_read`, with its command, its numbers and its conclusion in its own README.
+
+| folder          | question                                                    | key result                                          |
+|-----------------|-------------------------------------------------------------|-----------------------------------------------------|
+| `fuse_offset`   | read margin against the offset of a 1/0.5 µm input pair      | 9.62 mV pair sigma, 4.80 mV margin, 31 % misreads   |
+| `por_rearm`     | RC power-on pulse after a 1 ms supply dip                    | 0.46 V kept after 0.2 V at ff, 80 °C, no pulse       |
+| `fuse_settle`   | VREF movement from a late fuse read                         | 32 mV trim span at 27 °C                            |
+| `fuse_patterns` | wiring errors caught by the fuse patterns                   | 35 permutations missed by four patterns, 0 by six   |
+| `kick_return`   | VREF kick from read current in the common VSS return         | 216 µV at 72 µA, 108 µV at 36 µA                    |
+
+Decks name the kit as `@PDK_ROOT@`, so they run through `spice.sh`, which substitutes `$PDK_ROOT` and any further `NAME=VALUE` arguments, runs `ngspice -b` with one thread in a scratch folder and removes it afterwards.
