@@ -2859,7 +2859,7 @@ box 133.565um 47.485um 133.735um 48.22um
 paint li
 box 133.565um 48.05um 133.735um 48.22um
 paint mcon
-box 148.1um 45.02um 166.45um 47.02um
+box 148.1um 45.02um 157.5um 47.02um
 paint ndiff
 box 148.24um 45.08um 148.41um 46.96um
 paint ndc
@@ -2873,25 +2873,13 @@ box 157.19um 45um 157.36um 47.04um
 paint li
 box 157.19um 46.87um 157.36um 47.04um
 paint mcon
-box 166.14um 45.08um 166.31um 46.96um
-paint ndc
-box 166.14um 45um 166.31um 47.04um
-paint li
-box 166.14um 46.87um 166.31um 47.04um
-paint mcon
 box 148.55um 45.02um 157.05um 47.02um
 paint nfetlvt
 box 148.55um 44.87um 157.05um 45.02um
 paint poly
 box 148.55um 47.02um 157.05um 47.32um
 paint poly
-box 157.5um 45.02um 166um 47.02um
-paint nfetlvt
-box 157.5um 44.87um 166um 45.02um
-paint poly
-box 157.5um 47.02um 166um 47.32um
-paint poly
-box 148.55um 47.32um 166um 47.82um
+box 148.55um 47.32um 157.05um 47.82um
 paint poly
 box 152.715um 47.485um 152.885um 47.655um
 paint pc
@@ -2901,59 +2889,29 @@ box 152.715um 47.485um 152.885um 48.22um
 paint li
 box 152.715um 48.05um 152.885um 48.22um
 paint mcon
-box 167.25um 45.02um 176.65um 47.02um
-paint ndiff
-box 167.39um 45.08um 167.56um 46.96um
-paint ndc
-box 167.39um 45um 167.56um 47.04um
-paint li
-box 167.39um 46.87um 167.56um 47.04um
-paint mcon
-box 176.34um 45.08um 176.51um 46.96um
-paint ndc
-box 176.34um 45um 176.51um 47.04um
-paint li
-box 176.34um 46.87um 176.51um 47.04um
-paint mcon
-box 167.7um 45.02um 176.2um 47.02um
-paint nfetlvt
-box 167.7um 44.87um 176.2um 45.02um
-paint poly
-box 167.7um 47.02um 176.2um 47.32um
-paint poly
-box 167.7um 47.32um 176.2um 47.82um
-paint poly
-box 171.865um 47.485um 172.035um 47.655um
-paint pc
-box 171.785um 47.485um 172.115um 47.655um
-paint li
-box 171.865um 47.485um 172.035um 48.22um
-paint li
-box 171.865um 48.05um 172.035um 48.22um
-paint mcon
-box 0.065um 46.81um 0.385um 51.72um
+box 0.065um 46.81um 0.385um 51.24um
 paint m1
-box 0.065um 51.34um 0.385um 51.78um
+box 0.065um 50.86um 0.385um 51.3um
 paint m1
-box 0.005um 51.4um 0.445um 51.72um
+box 0.005um 50.92um 0.445um 51.24um
 paint m2
-box 0.095um 51.43um 0.355um 51.69um
+box 0.095um 50.95um 0.355um 51.21um
 paint via1
-box 9.015um 46.81um 9.335um 51.72um
+box 9.015um 46.81um 9.335um 51.24um
 paint m1
-box 9.015um 51.34um 9.335um 51.78um
+box 9.015um 50.86um 9.335um 51.3um
 paint m1
-box 8.955um 51.4um 9.395um 51.72um
+box 8.955um 50.92um 9.395um 51.24um
 paint m2
-box 9.045um 51.43um 9.305um 51.69um
+box 9.045um 50.95um 9.305um 51.21um
 paint via1
-box 4.54um 47.99um 4.86um 51.72um
+box 4.54um 47.99um 4.86um 51.24um
 paint m1
-box 4.54um 51.34um 4.86um 51.78um
+box 4.54um 50.86um 4.86um 51.3um
 paint m1
-box 4.48um 51.4um 4.92um 51.72um
+box 4.48um 50.92um 4.92um 51.24um
 paint m2
-box 4.57um 51.43um 4.83um 51.69um
+box 4.57um 50.95um 4.83um 51.21um
 paint via1
 box 10.265um 46.81um 10.585um 50.28um
 paint m1
@@ -2963,13 +2921,13 @@ box 10.205um 49.96um 10.645um 50.28um
 paint m2
 box 10.295um 49.99um 10.555um 50.25um
 paint via1
-box 98.415um 46.81um 98.735um 51.24um
+box 98.415um 46.81um 98.735um 50.76um
 paint m1
-box 98.415um 50.86um 98.735um 51.3um
+box 98.415um 50.38um 98.735um 50.82um
 paint m1
-box 98.355um 50.92um 98.795um 51.24um
+box 98.355um 50.44um 98.795um 50.76um
 paint m2
-box 98.445um 50.95um 98.705um 51.21um
+box 98.445um 50.47um 98.705um 50.73um
 paint via1
 box 14.74um 47.99um 15.06um 50.28um
 paint m1
@@ -2979,13 +2937,13 @@ box 14.68um 49.96um 15.12um 50.28um
 paint m2
 box 14.77um 49.99um 15.03um 50.25um
 paint via1
-box 99.665um 46.81um 99.985um 52.2um
+box 99.665um 46.81um 99.985um 51.72um
 paint m1
-box 99.665um 51.82um 99.985um 52.26um
+box 99.665um 51.34um 99.985um 51.78um
 paint m1
-box 99.605um 51.88um 100.045um 52.2um
+box 99.605um 51.4um 100.045um 51.72um
 paint m2
-box 99.695um 51.91um 99.955um 52.17um
+box 99.695um 51.43um 99.955um 51.69um
 paint via1
 box 108.615um 46.81um 108.935um 48.84um
 paint m1
@@ -2995,13 +2953,13 @@ box 108.555um 48.52um 108.995um 48.84um
 paint m2
 box 108.645um 48.55um 108.905um 48.81um
 paint via1
-box 117.565um 46.81um 117.885um 52.2um
+box 117.565um 46.81um 117.885um 51.72um
 paint m1
-box 117.565um 51.82um 117.885um 52.26um
+box 117.565um 51.34um 117.885um 51.78um
 paint m1
-box 117.505um 51.88um 117.945um 52.2um
+box 117.505um 51.4um 117.945um 51.72um
 paint m2
-box 117.595um 51.91um 117.855um 52.17um
+box 117.595um 51.43um 117.855um 51.69um
 paint via1
 box 104.14um 47.99um 104.46um 49.8um
 paint m1
@@ -3011,13 +2969,13 @@ box 104.08um 49.48um 104.52um 49.8um
 paint m2
 box 104.17um 49.51um 104.43um 49.77um
 paint via1
-box 118.815um 46.81um 119.135um 51.72um
+box 118.815um 46.81um 119.135um 51.24um
 paint m1
-box 118.815um 51.34um 119.135um 51.78um
+box 118.815um 50.86um 119.135um 51.3um
 paint m1
-box 118.755um 51.4um 119.195um 51.72um
+box 118.755um 50.92um 119.195um 51.24um
 paint m2
-box 118.845um 51.43um 119.105um 51.69um
+box 118.845um 50.95um 119.105um 51.21um
 paint via1
 box 127.765um 46.81um 128.085um 49.32um
 paint m1
@@ -3035,13 +2993,13 @@ box 123.23um 49.48um 123.67um 49.8um
 paint m2
 box 123.32um 49.51um 123.58um 49.77um
 paint via1
-box 129.015um 46.81um 129.335um 52.2um
+box 129.015um 46.81um 129.335um 51.72um
 paint m1
-box 129.015um 51.82um 129.335um 52.26um
+box 129.015um 51.34um 129.335um 51.78um
 paint m1
-box 128.955um 51.88um 129.395um 52.2um
+box 128.955um 51.4um 129.395um 51.72um
 paint m2
-box 129.045um 51.91um 129.305um 52.17um
+box 129.045um 51.43um 129.305um 51.69um
 paint via1
 box 137.965um 46.81um 138.285um 48.84um
 paint m1
@@ -3051,13 +3009,13 @@ box 137.905um 48.52um 138.345um 48.84um
 paint m2
 box 137.995um 48.55um 138.255um 48.81um
 paint via1
-box 146.915um 46.81um 147.235um 52.2um
+box 146.915um 46.81um 147.235um 51.72um
 paint m1
-box 146.915um 51.82um 147.235um 52.26um
+box 146.915um 51.34um 147.235um 51.78um
 paint m1
-box 146.855um 51.88um 147.295um 52.2um
+box 146.855um 51.4um 147.295um 51.72um
 paint m2
-box 146.945um 51.91um 147.205um 52.17um
+box 146.945um 51.43um 147.205um 51.69um
 paint via1
 box 133.49um 47.99um 133.81um 49.8um
 paint m1
@@ -3067,377 +3025,375 @@ box 133.43um 49.48um 133.87um 49.8um
 paint m2
 box 133.52um 49.51um 133.78um 49.77um
 paint via1
-box 148.165um 46.81um 148.485um 48.84um
+box 148.165um 46.81um 148.485um 51.24um
 paint m1
-box 148.165um 48.46um 148.485um 48.9um
+box 148.165um 50.86um 148.485um 51.3um
 paint m1
-box 148.105um 48.52um 148.545um 48.84um
+box 148.105um 50.92um 148.545um 51.24um
 paint m2
-box 148.195um 48.55um 148.455um 48.81um
+box 148.195um 50.95um 148.455um 51.21um
 paint via1
-box 157.115um 46.81um 157.435um 50.76um
+box 157.115um 46.81um 157.435um 51.24um
 paint m1
-box 157.115um 50.38um 157.435um 50.82um
+box 157.115um 50.86um 157.435um 51.3um
 paint m1
-box 157.055um 50.44um 157.495um 50.76um
+box 157.055um 50.92um 157.495um 51.24um
 paint m2
-box 157.145um 50.47um 157.405um 50.73um
+box 157.145um 50.95um 157.405um 51.21um
 paint via1
-box 166.065um 46.81um 166.385um 48.84um
+box 152.64um 47.99um 152.96um 51.24um
 paint m1
-box 166.065um 48.46um 166.385um 48.9um
+box 152.64um 50.86um 152.96um 51.3um
 paint m1
-box 166.005um 48.52um 166.445um 48.84um
+box 152.58um 50.92um 153.02um 51.24um
 paint m2
-box 166.095um 48.55um 166.355um 48.81um
+box 152.67um 50.95um 152.93um 51.21um
 paint via1
-box 152.64um 47.99um 152.96um 50.28um
-paint m1
-box 152.64um 49.9um 152.96um 50.34um
-paint m1
-box 152.58um 49.96um 153.02um 50.28um
-paint m2
-box 152.67um 49.99um 152.93um 50.25um
-paint via1
-box 167.315um 46.81um 167.635um 51.72um
-paint m1
-box 167.315um 51.34um 167.635um 51.78um
-paint m1
-box 167.255um 51.4um 167.695um 51.72um
-paint m2
-box 167.345um 51.43um 167.605um 51.69um
-paint via1
-box 176.265um 46.81um 176.585um 51.72um
-paint m1
-box 176.265um 51.34um 176.585um 51.78um
-paint m1
-box 176.205um 51.4um 176.645um 51.72um
-paint m2
-box 176.295um 51.43um 176.555um 51.69um
-paint via1
-box 171.79um 47.99um 172.11um 51.72um
-paint m1
-box 171.79um 51.34um 172.11um 51.78um
-paint m1
-box 171.73um 51.4um 172.17um 51.72um
-paint m2
-box 171.82um 51.43um 172.08um 51.69um
-paint via1
-box -2.1um 51.66um 188.2um 52.16um
+box -2.1um 51.18um 188.2um 51.68um
 paint psd
-box -2.1um 51.66um 188.2um 52.16um
+box -2.1um 51.18um 188.2um 51.68um
 paint li
-box -1.8um 51.825um 187.9um 51.995um
+box -1.8um 51.345um 187.9um 51.515um
 paint psc
-box 0um 52.66um 9.4um 54.66um
+box 0um 52.18um 9.4um 54.18um
 paint ndiff
-box 0.14um 52.72um 0.31um 54.6um
+box 0.14um 52.24um 0.31um 54.12um
 paint ndc
-box 0.14um 52.64um 0.31um 54.68um
+box 0.14um 52.16um 0.31um 54.2um
 paint li
-box 0.14um 54.51um 0.31um 54.68um
+box 0.14um 54.03um 0.31um 54.2um
 paint mcon
-box 9.09um 52.72um 9.26um 54.6um
+box 9.09um 52.24um 9.26um 54.12um
 paint ndc
-box 9.09um 52.64um 9.26um 54.68um
+box 9.09um 52.16um 9.26um 54.2um
 paint li
-box 9.09um 54.51um 9.26um 54.68um
+box 9.09um 54.03um 9.26um 54.2um
 paint mcon
-box 0.45um 52.66um 8.95um 54.66um
+box 0.45um 52.18um 8.95um 54.18um
 paint nfetlvt
-box 0.45um 52.51um 8.95um 52.66um
+box 0.45um 52.03um 8.95um 52.18um
 paint poly
-box 0.45um 54.66um 8.95um 54.96um
+box 0.45um 54.18um 8.95um 54.48um
 paint poly
-box 0.45um 54.96um 8.95um 55.46um
+box 0.45um 54.48um 8.95um 54.98um
 paint poly
-box 4.615um 55.125um 4.785um 55.295um
+box 4.615um 54.645um 4.785um 54.815um
 paint pc
-box 4.535um 55.125um 4.865um 55.295um
+box 4.535um 54.645um 4.865um 54.815um
 paint li
-box 4.615um 55.125um 4.785um 55.86um
+box 4.615um 54.645um 4.785um 55.38um
 paint li
-box 4.615um 55.69um 4.785um 55.86um
+box 4.615um 55.21um 4.785um 55.38um
 paint mcon
-box 10.2um 52.66um 107.6um 54.66um
+box 10.2um 52.18um 107.6um 54.18um
 paint ndiff
-box 10.34um 52.72um 10.51um 54.6um
+box 10.34um 52.24um 10.51um 54.12um
 paint ndc
-box 10.34um 52.64um 10.51um 54.68um
+box 10.34um 52.16um 10.51um 54.2um
 paint li
-box 10.34um 54.51um 10.51um 54.68um
+box 10.34um 54.03um 10.51um 54.2um
 paint mcon
-box 107.29um 52.72um 107.46um 54.6um
+box 107.29um 52.24um 107.46um 54.12um
 paint ndc
-box 107.29um 52.64um 107.46um 54.68um
+box 107.29um 52.16um 107.46um 54.2um
 paint li
-box 107.29um 54.51um 107.46um 54.68um
+box 107.29um 54.03um 107.46um 54.2um
 paint mcon
-box 10.65um 52.66um 19.15um 54.66um
+box 10.65um 52.18um 19.15um 54.18um
 paint nfetlvt
-box 10.65um 52.51um 19.15um 52.66um
+box 10.65um 52.03um 19.15um 52.18um
 paint poly
-box 10.65um 54.66um 19.15um 54.96um
+box 10.65um 54.18um 19.15um 54.48um
 paint poly
-box 19.45um 52.66um 27.95um 54.66um
+box 19.45um 52.18um 27.95um 54.18um
 paint nfetlvt
-box 19.45um 52.51um 27.95um 52.66um
+box 19.45um 52.03um 27.95um 52.18um
 paint poly
-box 19.45um 54.66um 27.95um 54.96um
+box 19.45um 54.18um 27.95um 54.48um
 paint poly
-box 28.25um 52.66um 36.75um 54.66um
+box 28.25um 52.18um 36.75um 54.18um
 paint nfetlvt
-box 28.25um 52.51um 36.75um 52.66um
+box 28.25um 52.03um 36.75um 52.18um
 paint poly
-box 28.25um 54.66um 36.75um 54.96um
+box 28.25um 54.18um 36.75um 54.48um
 paint poly
-box 37.05um 52.66um 45.55um 54.66um
+box 37.05um 52.18um 45.55um 54.18um
 paint nfetlvt
-box 37.05um 52.51um 45.55um 52.66um
+box 37.05um 52.03um 45.55um 52.18um
 paint poly
-box 37.05um 54.66um 45.55um 54.96um
+box 37.05um 54.18um 45.55um 54.48um
 paint poly
-box 45.85um 52.66um 54.35um 54.66um
+box 45.85um 52.18um 54.35um 54.18um
 paint nfetlvt
-box 45.85um 52.51um 54.35um 52.66um
+box 45.85um 52.03um 54.35um 52.18um
 paint poly
-box 45.85um 54.66um 54.35um 54.96um
+box 45.85um 54.18um 54.35um 54.48um
 paint poly
-box 54.65um 52.66um 63.15um 54.66um
+box 54.65um 52.18um 63.15um 54.18um
 paint nfetlvt
-box 54.65um 52.51um 63.15um 52.66um
+box 54.65um 52.03um 63.15um 52.18um
 paint poly
-box 54.65um 54.66um 63.15um 54.96um
+box 54.65um 54.18um 63.15um 54.48um
 paint poly
-box 63.45um 52.66um 71.95um 54.66um
+box 63.45um 52.18um 71.95um 54.18um
 paint nfetlvt
-box 63.45um 52.51um 71.95um 52.66um
+box 63.45um 52.03um 71.95um 52.18um
 paint poly
-box 63.45um 54.66um 71.95um 54.96um
+box 63.45um 54.18um 71.95um 54.48um
 paint poly
-box 72.25um 52.66um 80.75um 54.66um
+box 72.25um 52.18um 80.75um 54.18um
 paint nfetlvt
-box 72.25um 52.51um 80.75um 52.66um
+box 72.25um 52.03um 80.75um 52.18um
 paint poly
-box 72.25um 54.66um 80.75um 54.96um
+box 72.25um 54.18um 80.75um 54.48um
 paint poly
-box 81.05um 52.66um 89.55um 54.66um
+box 81.05um 52.18um 89.55um 54.18um
 paint nfetlvt
-box 81.05um 52.51um 89.55um 52.66um
+box 81.05um 52.03um 89.55um 52.18um
 paint poly
-box 81.05um 54.66um 89.55um 54.96um
+box 81.05um 54.18um 89.55um 54.48um
 paint poly
-box 89.85um 52.66um 98.35um 54.66um
+box 89.85um 52.18um 98.35um 54.18um
 paint nfetlvt
-box 89.85um 52.51um 98.35um 52.66um
+box 89.85um 52.03um 98.35um 52.18um
 paint poly
-box 89.85um 54.66um 98.35um 54.96um
+box 89.85um 54.18um 98.35um 54.48um
 paint poly
-box 98.65um 52.66um 107.15um 54.66um
+box 98.65um 52.18um 107.15um 54.18um
 paint nfetlvt
-box 98.65um 52.51um 107.15um 52.66um
+box 98.65um 52.03um 107.15um 52.18um
 paint poly
-box 98.65um 54.66um 107.15um 54.96um
+box 98.65um 54.18um 107.15um 54.48um
 paint poly
-box 10.65um 54.96um 107.15um 55.46um
+box 10.65um 54.48um 107.15um 54.98um
 paint poly
-box 14.815um 55.125um 14.985um 55.295um
+box 14.815um 54.645um 14.985um 54.815um
 paint pc
-box 14.735um 55.125um 15.065um 55.295um
+box 14.735um 54.645um 15.065um 54.815um
 paint li
-box 14.815um 55.125um 14.985um 55.86um
+box 14.815um 54.645um 14.985um 55.38um
 paint li
-box 14.815um 55.69um 14.985um 55.86um
+box 14.815um 55.21um 14.985um 55.38um
 paint mcon
-box 108.4um 52.66um 126.75um 54.66um
+box 108.4um 52.18um 126.75um 54.18um
 paint ndiff
-box 108.54um 52.72um 108.71um 54.6um
+box 108.54um 52.24um 108.71um 54.12um
 paint ndc
-box 108.54um 52.64um 108.71um 54.68um
+box 108.54um 52.16um 108.71um 54.2um
 paint li
-box 108.54um 54.51um 108.71um 54.68um
+box 108.54um 54.03um 108.71um 54.2um
 paint mcon
-box 117.49um 52.72um 117.66um 54.6um
+box 117.49um 52.24um 117.66um 54.12um
 paint ndc
-box 117.49um 52.64um 117.66um 54.68um
+box 117.49um 52.16um 117.66um 54.2um
 paint li
-box 117.49um 54.51um 117.66um 54.68um
+box 117.49um 54.03um 117.66um 54.2um
 paint mcon
-box 126.44um 52.72um 126.61um 54.6um
+box 126.44um 52.24um 126.61um 54.12um
 paint ndc
-box 126.44um 52.64um 126.61um 54.68um
+box 126.44um 52.16um 126.61um 54.2um
 paint li
-box 126.44um 54.51um 126.61um 54.68um
+box 126.44um 54.03um 126.61um 54.2um
 paint mcon
-box 108.85um 52.66um 117.35um 54.66um
+box 108.85um 52.18um 117.35um 54.18um
 paint nfetlvt
-box 108.85um 52.51um 117.35um 52.66um
+box 108.85um 52.03um 117.35um 52.18um
 paint poly
-box 108.85um 54.66um 117.35um 54.96um
+box 108.85um 54.18um 117.35um 54.48um
 paint poly
-box 117.8um 52.66um 126.3um 54.66um
+box 117.8um 52.18um 126.3um 54.18um
 paint nfetlvt
-box 117.8um 52.51um 126.3um 52.66um
+box 117.8um 52.03um 126.3um 52.18um
 paint poly
-box 117.8um 54.66um 126.3um 54.96um
+box 117.8um 54.18um 126.3um 54.48um
 paint poly
-box 108.85um 54.96um 126.3um 55.46um
+box 108.85um 54.48um 126.3um 54.98um
 paint poly
-box 113.015um 55.125um 113.185um 55.295um
+box 113.015um 54.645um 113.185um 54.815um
 paint pc
-box 112.935um 55.125um 113.265um 55.295um
+box 112.935um 54.645um 113.265um 54.815um
 paint li
-box 113.015um 55.125um 113.185um 55.86um
+box 113.015um 54.645um 113.185um 55.38um
 paint li
-box 113.015um 55.69um 113.185um 55.86um
+box 113.015um 55.21um 113.185um 55.38um
 paint mcon
-box 127.55um 52.66um 145.9um 54.66um
+box 127.55um 52.18um 136.95um 54.18um
 paint ndiff
-box 127.69um 52.72um 127.86um 54.6um
+box 127.69um 52.24um 127.86um 54.12um
 paint ndc
-box 127.69um 52.64um 127.86um 54.68um
+box 127.69um 52.16um 127.86um 54.2um
 paint li
-box 127.69um 54.51um 127.86um 54.68um
+box 127.69um 54.03um 127.86um 54.2um
 paint mcon
-box 136.64um 52.72um 136.81um 54.6um
+box 136.64um 52.24um 136.81um 54.12um
 paint ndc
-box 136.64um 52.64um 136.81um 54.68um
+box 136.64um 52.16um 136.81um 54.2um
 paint li
-box 136.64um 54.51um 136.81um 54.68um
+box 136.64um 54.03um 136.81um 54.2um
 paint mcon
-box 145.59um 52.72um 145.76um 54.6um
-paint ndc
-box 145.59um 52.64um 145.76um 54.68um
-paint li
-box 145.59um 54.51um 145.76um 54.68um
-paint mcon
-box 128um 52.66um 136.5um 54.66um
+box 128um 52.18um 136.5um 54.18um
 paint nfetlvt
-box 128um 52.51um 136.5um 52.66um
+box 128um 52.03um 136.5um 52.18um
 paint poly
-box 128um 54.66um 136.5um 54.96um
+box 128um 54.18um 136.5um 54.48um
 paint poly
-box 136.95um 52.66um 145.45um 54.66um
-paint nfetlvt
-box 136.95um 52.51um 145.45um 52.66um
+box 128um 54.48um 136.5um 54.98um
 paint poly
-box 136.95um 54.66um 145.45um 54.96um
-paint poly
-box 128um 54.96um 145.45um 55.46um
-paint poly
-box 132.165um 55.125um 132.335um 55.295um
+box 132.165um 54.645um 132.335um 54.815um
 paint pc
-box 132.085um 55.125um 132.415um 55.295um
+box 132.085um 54.645um 132.415um 54.815um
 paint li
-box 132.165um 55.125um 132.335um 55.86um
+box 132.165um 54.645um 132.335um 55.38um
 paint li
-box 132.165um 55.69um 132.335um 55.86um
+box 132.165um 55.21um 132.335um 55.38um
 paint mcon
-box 146.7um 52.66um 165.05um 54.66um
+box 137.75um 52.18um 156.1um 54.18um
 paint ndiff
-box 146.84um 52.72um 147.01um 54.6um
+box 137.89um 52.24um 138.06um 54.12um
 paint ndc
-box 146.84um 52.64um 147.01um 54.68um
+box 137.89um 52.16um 138.06um 54.2um
 paint li
-box 146.84um 54.51um 147.01um 54.68um
+box 137.89um 54.03um 138.06um 54.2um
 paint mcon
-box 155.79um 52.72um 155.96um 54.6um
+box 146.84um 52.24um 147.01um 54.12um
 paint ndc
-box 155.79um 52.64um 155.96um 54.68um
+box 146.84um 52.16um 147.01um 54.2um
 paint li
-box 155.79um 54.51um 155.96um 54.68um
+box 146.84um 54.03um 147.01um 54.2um
 paint mcon
-box 164.74um 52.72um 164.91um 54.6um
+box 155.79um 52.24um 155.96um 54.12um
 paint ndc
-box 164.74um 52.64um 164.91um 54.68um
+box 155.79um 52.16um 155.96um 54.2um
 paint li
-box 164.74um 54.51um 164.91um 54.68um
+box 155.79um 54.03um 155.96um 54.2um
 paint mcon
-box 147.15um 52.66um 155.65um 54.66um
+box 138.2um 52.18um 146.7um 54.18um
 paint nfetlvt
-box 147.15um 52.51um 155.65um 52.66um
+box 138.2um 52.03um 146.7um 52.18um
 paint poly
-box 147.15um 54.66um 155.65um 54.96um
+box 138.2um 54.18um 146.7um 54.48um
 paint poly
-box 156.1um 52.66um 164.6um 54.66um
+box 147.15um 52.18um 155.65um 54.18um
 paint nfetlvt
-box 156.1um 52.51um 164.6um 52.66um
+box 147.15um 52.03um 155.65um 52.18um
 paint poly
-box 156.1um 54.66um 164.6um 54.96um
+box 147.15um 54.18um 155.65um 54.48um
 paint poly
-box 147.15um 54.96um 164.6um 55.46um
+box 138.2um 54.48um 155.65um 54.98um
 paint poly
-box 151.315um 55.125um 151.485um 55.295um
+box 142.365um 54.645um 142.535um 54.815um
 paint pc
-box 151.235um 55.125um 151.565um 55.295um
+box 142.285um 54.645um 142.615um 54.815um
 paint li
-box 151.315um 55.125um 151.485um 55.86um
+box 142.365um 54.645um 142.535um 55.38um
 paint li
-box 151.315um 55.69um 151.485um 55.86um
+box 142.365um 55.21um 142.535um 55.38um
 paint mcon
-box 165.85um 52.66um 175.25um 54.66um
+box 156.9um 52.18um 175.25um 54.18um
 paint ndiff
-box 165.99um 52.72um 166.16um 54.6um
+box 157.04um 52.24um 157.21um 54.12um
 paint ndc
-box 165.99um 52.64um 166.16um 54.68um
+box 157.04um 52.16um 157.21um 54.2um
 paint li
-box 165.99um 54.51um 166.16um 54.68um
+box 157.04um 54.03um 157.21um 54.2um
 paint mcon
-box 174.94um 52.72um 175.11um 54.6um
+box 165.99um 52.24um 166.16um 54.12um
 paint ndc
-box 174.94um 52.64um 175.11um 54.68um
+box 165.99um 52.16um 166.16um 54.2um
 paint li
-box 174.94um 54.51um 175.11um 54.68um
+box 165.99um 54.03um 166.16um 54.2um
 paint mcon
-box 166.3um 52.66um 174.8um 54.66um
+box 174.94um 52.24um 175.11um 54.12um
+paint ndc
+box 174.94um 52.16um 175.11um 54.2um
+paint li
+box 174.94um 54.03um 175.11um 54.2um
+paint mcon
+box 157.35um 52.18um 165.85um 54.18um
 paint nfetlvt
-box 166.3um 52.51um 174.8um 52.66um
+box 157.35um 52.03um 165.85um 52.18um
 paint poly
-box 166.3um 54.66um 174.8um 54.96um
+box 157.35um 54.18um 165.85um 54.48um
 paint poly
-box 166.3um 54.96um 174.8um 55.46um
+box 166.3um 52.18um 174.8um 54.18um
+paint nfetlvt
+box 166.3um 52.03um 174.8um 52.18um
 paint poly
-box 170.465um 55.125um 170.635um 55.295um
+box 166.3um 54.18um 174.8um 54.48um
+paint poly
+box 157.35um 54.48um 174.8um 54.98um
+paint poly
+box 161.515um 54.645um 161.685um 54.815um
 paint pc
-box 170.385um 55.125um 170.715um 55.295um
+box 161.435um 54.645um 161.765um 54.815um
 paint li
-box 170.465um 55.125um 170.635um 55.86um
+box 161.515um 54.645um 161.685um 55.38um
 paint li
-box 170.465um 55.69um 170.635um 55.86um
+box 161.515um 55.21um 161.685um 55.38um
 paint mcon
-box 0.065um 54.45um 0.385um 58.88um
+box 176.05um 52.18um 185.45um 54.18um
+paint ndiff
+box 176.19um 52.24um 176.36um 54.12um
+paint ndc
+box 176.19um 52.16um 176.36um 54.2um
+paint li
+box 176.19um 54.03um 176.36um 54.2um
+paint mcon
+box 185.14um 52.24um 185.31um 54.12um
+paint ndc
+box 185.14um 52.16um 185.31um 54.2um
+paint li
+box 185.14um 54.03um 185.31um 54.2um
+paint mcon
+box 176.5um 52.18um 185um 54.18um
+paint nfetlvt
+box 176.5um 52.03um 185um 52.18um
+paint poly
+box 176.5um 54.18um 185um 54.48um
+paint poly
+box 176.5um 54.48um 185um 54.98um
+paint poly
+box 180.665um 54.645um 180.835um 54.815um
+paint pc
+box 180.585um 54.645um 180.915um 54.815um
+paint li
+box 180.665um 54.645um 180.835um 55.38um
+paint li
+box 180.665um 55.21um 180.835um 55.38um
+paint mcon
+box 0.065um 53.97um 0.385um 59.36um
 paint m1
-box 0.065um 58.5um 0.385um 58.94um
+box 0.065um 58.98um 0.385um 59.42um
 paint m1
-box 0.005um 58.56um 0.445um 58.88um
+box 0.005um 59.04um 0.445um 59.36um
 paint m2
-box 0.095um 58.59um 0.355um 58.85um
+box 0.095um 59.07um 0.355um 59.33um
 paint via1
-box 9.015um 54.45um 9.335um 58.88um
+box 9.015um 53.97um 9.335um 59.36um
 paint m1
-box 9.015um 58.5um 9.335um 58.94um
+box 9.015um 58.98um 9.335um 59.42um
 paint m1
-box 8.955um 58.56um 9.395um 58.88um
+box 8.955um 59.04um 9.395um 59.36um
 paint m2
-box 9.045um 58.59um 9.305um 58.85um
+box 9.045um 59.07um 9.305um 59.33um
 paint via1
-box 4.54um 55.63um 4.86um 58.88um
+box 4.54um 55.15um 4.86um 59.36um
 paint m1
-box 4.54um 58.5um 4.86um 58.94um
+box 4.54um 58.98um 4.86um 59.42um
 paint m1
-box 4.48um 58.56um 4.92um 58.88um
+box 4.48um 59.04um 4.92um 59.36um
 paint m2
-box 4.57um 58.59um 4.83um 58.85um
+box 4.57um 59.07um 4.83um 59.33um
 paint via1
-box 10.265um 54.45um 10.585um 59.36um
+box 10.265um 53.97um 10.585um 59.84um
 paint m1
-box 10.265um 58.98um 10.585um 59.42um
+box 10.265um 59.46um 10.585um 59.9um
 paint m1
-box 10.205um 59.04um 10.645um 59.36um
+box 10.205um 59.52um 10.645um 59.84um
 paint m2
-box 10.295um 59.07um 10.555um 59.33um
+box 10.295um 59.55um 10.555um 59.81um
 paint via1
-box 107.215um 54.45um 107.535um 58.4um
+box 107.215um 53.97um 107.535um 58.4um
 paint m1
 box 107.215um 58.02um 107.535um 58.46um
 paint m1
@@ -3445,7 +3401,7 @@ box 107.155um 58.08um 107.595um 58.4um
 paint m2
 box 107.245um 58.11um 107.505um 58.37um
 paint via1
-box 14.74um 55.63um 15.06um 57.92um
+box 14.74um 55.15um 15.06um 57.92um
 paint m1
 box 14.74um 57.54um 15.06um 57.98um
 paint m1
@@ -3453,31 +3409,31 @@ box 14.68um 57.6um 15.12um 57.92um
 paint m2
 box 14.77um 57.63um 15.03um 57.89um
 paint via1
-box 108.465um 54.45um 108.785um 59.36um
+box 108.465um 53.97um 108.785um 59.84um
 paint m1
-box 108.465um 58.98um 108.785um 59.42um
+box 108.465um 59.46um 108.785um 59.9um
 paint m1
-box 108.405um 59.04um 108.845um 59.36um
+box 108.405um 59.52um 108.845um 59.84um
 paint m2
-box 108.495um 59.07um 108.755um 59.33um
+box 108.495um 59.55um 108.755um 59.81um
 paint via1
-box 117.415um 54.45um 117.735um 56.96um
+box 117.415um 53.97um 117.735um 56.48um
 paint m1
-box 117.415um 56.58um 117.735um 57.02um
+box 117.415um 56.1um 117.735um 56.54um
 paint m1
-box 117.355um 56.64um 117.795um 56.96um
+box 117.355um 56.16um 117.795um 56.48um
 paint m2
-box 117.445um 56.67um 117.705um 56.93um
+box 117.445um 56.19um 117.705um 56.45um
 paint via1
-box 126.365um 54.45um 126.685um 59.36um
+box 126.365um 53.97um 126.685um 59.84um
 paint m1
-box 126.365um 58.98um 126.685um 59.42um
+box 126.365um 59.46um 126.685um 59.9um
 paint m1
-box 126.305um 59.04um 126.745um 59.36um
+box 126.305um 59.52um 126.745um 59.84um
 paint m2
-box 126.395um 59.07um 126.655um 59.33um
+box 126.395um 59.55um 126.655um 59.81um
 paint via1
-box 112.94um 55.63um 113.26um 57.44um
+box 112.94um 55.15um 113.26um 57.44um
 paint m1
 box 112.94um 57.06um 113.26um 57.5um
 paint m1
@@ -3485,365 +3441,401 @@ box 112.88um 57.12um 113.32um 57.44um
 paint m2
 box 112.97um 57.15um 113.23um 57.41um
 paint via1
-box 127.615um 54.45um 127.935um 58.88um
+box 127.615um 53.97um 127.935um 56.96um
 paint m1
-box 127.615um 58.5um 127.935um 58.94um
+box 127.615um 56.58um 127.935um 57.02um
 paint m1
-box 127.555um 58.56um 127.995um 58.88um
+box 127.555um 56.64um 127.995um 56.96um
 paint m2
-box 127.645um 58.59um 127.905um 58.85um
+box 127.645um 56.67um 127.905um 56.93um
 paint via1
-box 136.565um 54.45um 136.885um 56.48um
+box 136.565um 53.97um 136.885um 58.88um
 paint m1
-box 136.565um 56.1um 136.885um 56.54um
+box 136.565um 58.5um 136.885um 58.94um
 paint m1
-box 136.505um 56.16um 136.945um 56.48um
+box 136.505um 58.56um 136.945um 58.88um
 paint m2
-box 136.595um 56.19um 136.855um 56.45um
+box 136.595um 58.59um 136.855um 58.85um
 paint via1
-box 145.515um 54.45um 145.835um 58.88um
+box 132.09um 55.15um 132.41um 57.92um
 paint m1
-box 145.515um 58.5um 145.835um 58.94um
+box 132.09um 57.54um 132.41um 57.98um
 paint m1
-box 145.455um 58.56um 145.895um 58.88um
+box 132.03um 57.6um 132.47um 57.92um
 paint m2
-box 145.545um 58.59um 145.805um 58.85um
+box 132.12um 57.63um 132.38um 57.89um
 paint via1
-box 132.09um 55.63um 132.41um 57.44um
+box 137.815um 53.97um 138.135um 59.36um
 paint m1
-box 132.09um 57.06um 132.41um 57.5um
+box 137.815um 58.98um 138.135um 59.42um
 paint m1
-box 132.03um 57.12um 132.47um 57.44um
+box 137.755um 59.04um 138.195um 59.36um
 paint m2
-box 132.12um 57.15um 132.38um 57.41um
+box 137.845um 59.07um 138.105um 59.33um
 paint via1
-box 146.765um 54.45um 147.085um 59.36um
+box 146.765um 53.97um 147.085um 56um
 paint m1
-box 146.765um 58.98um 147.085um 59.42um
+box 146.765um 55.62um 147.085um 56.06um
 paint m1
-box 146.705um 59.04um 147.145um 59.36um
+box 146.705um 55.68um 147.145um 56um
 paint m2
-box 146.795um 59.07um 147.055um 59.33um
+box 146.795um 55.71um 147.055um 55.97um
 paint via1
-box 155.715um 54.45um 156.035um 56.96um
+box 155.715um 53.97um 156.035um 59.36um
 paint m1
-box 155.715um 56.58um 156.035um 57.02um
+box 155.715um 58.98um 156.035um 59.42um
 paint m1
-box 155.655um 56.64um 156.095um 56.96um
+box 155.655um 59.04um 156.095um 59.36um
 paint m2
-box 155.745um 56.67um 156.005um 56.93um
+box 155.745um 59.07um 156.005um 59.33um
 paint via1
-box 164.665um 54.45um 164.985um 59.36um
+box 142.29um 55.15um 142.61um 57.44um
 paint m1
-box 164.665um 58.98um 164.985um 59.42um
+box 142.29um 57.06um 142.61um 57.5um
 paint m1
-box 164.605um 59.04um 165.045um 59.36um
+box 142.23um 57.12um 142.67um 57.44um
 paint m2
-box 164.695um 59.07um 164.955um 59.33um
+box 142.32um 57.15um 142.58um 57.41um
 paint via1
-box 151.24um 55.63um 151.56um 57.44um
+box 156.965um 53.97um 157.285um 59.84um
 paint m1
-box 151.24um 57.06um 151.56um 57.5um
+box 156.965um 59.46um 157.285um 59.9um
 paint m1
-box 151.18um 57.12um 151.62um 57.44um
+box 156.905um 59.52um 157.345um 59.84um
 paint m2
-box 151.27um 57.15um 151.53um 57.41um
+box 156.995um 59.55um 157.255um 59.81um
 paint via1
-box 165.915um 54.45um 166.235um 58.88um
+box 165.915um 53.97um 166.235um 56.48um
 paint m1
-box 165.915um 58.5um 166.235um 58.94um
+box 165.915um 56.1um 166.235um 56.54um
 paint m1
-box 165.855um 58.56um 166.295um 58.88um
+box 165.855um 56.16um 166.295um 56.48um
 paint m2
-box 165.945um 58.59um 166.205um 58.85um
+box 165.945um 56.19um 166.205um 56.45um
 paint via1
-box 174.865um 54.45um 175.185um 58.88um
+box 174.865um 53.97um 175.185um 59.84um
 paint m1
-box 174.865um 58.5um 175.185um 58.94um
+box 174.865um 59.46um 175.185um 59.9um
 paint m1
-box 174.805um 58.56um 175.245um 58.88um
+box 174.805um 59.52um 175.245um 59.84um
 paint m2
-box 174.895um 58.59um 175.155um 58.85um
+box 174.895um 59.55um 175.155um 59.81um
 paint via1
-box 170.39um 55.63um 170.71um 58.88um
+box 161.44um 55.15um 161.76um 57.44um
 paint m1
-box 170.39um 58.5um 170.71um 58.94um
+box 161.44um 57.06um 161.76um 57.5um
 paint m1
-box 170.33um 58.56um 170.77um 58.88um
+box 161.38um 57.12um 161.82um 57.44um
 paint m2
-box 170.42um 58.59um 170.68um 58.85um
+box 161.47um 57.15um 161.73um 57.41um
 paint via1
-box -2.1um 58.82um 188.2um 59.32um
+box 176.115um 53.97um 176.435um 59.36um
+paint m1
+box 176.115um 58.98um 176.435um 59.42um
+paint m1
+box 176.055um 59.04um 176.495um 59.36um
+paint m2
+box 176.145um 59.07um 176.405um 59.33um
+paint via1
+box 185.065um 53.97um 185.385um 59.36um
+paint m1
+box 185.065um 58.98um 185.385um 59.42um
+paint m1
+box 185.005um 59.04um 185.445um 59.36um
+paint m2
+box 185.095um 59.07um 185.355um 59.33um
+paint via1
+box 180.59um 55.15um 180.91um 59.36um
+paint m1
+box 180.59um 58.98um 180.91um 59.42um
+paint m1
+box 180.53um 59.04um 180.97um 59.36um
+paint m2
+box 180.62um 59.07um 180.88um 59.33um
+paint via1
+box -2.1um 59.3um 188.2um 59.8um
 paint psd
-box -2.1um 58.82um 188.2um 59.32um
+box -2.1um 59.3um 188.2um 59.8um
 paint li
-box -1.8um 58.985um 187.9um 59.155um
+box -1.8um 59.465um 187.9um 59.635um
 paint psc
-box 0um 59.82um 9.4um 61.82um
+box 0um 60.3um 9.4um 62.3um
 paint ndiff
-box 0.14um 59.88um 0.31um 61.76um
+box 0.14um 60.36um 0.31um 62.24um
 paint ndc
-box 0.14um 59.8um 0.31um 61.84um
+box 0.14um 60.28um 0.31um 62.32um
 paint li
-box 0.14um 61.67um 0.31um 61.84um
+box 0.14um 62.15um 0.31um 62.32um
 paint mcon
-box 9.09um 59.88um 9.26um 61.76um
+box 9.09um 60.36um 9.26um 62.24um
 paint ndc
-box 9.09um 59.8um 9.26um 61.84um
+box 9.09um 60.28um 9.26um 62.32um
 paint li
-box 9.09um 61.67um 9.26um 61.84um
+box 9.09um 62.15um 9.26um 62.32um
 paint mcon
-box 0.45um 59.82um 8.95um 61.82um
+box 0.45um 60.3um 8.95um 62.3um
 paint nfetlvt
-box 0.45um 59.67um 8.95um 59.82um
+box 0.45um 60.15um 8.95um 60.3um
 paint poly
-box 0.45um 61.82um 8.95um 62.12um
+box 0.45um 62.3um 8.95um 62.6um
 paint poly
-box 0.45um 62.12um 8.95um 62.62um
+box 0.45um 62.6um 8.95um 63.1um
 paint poly
-box 4.615um 62.285um 4.785um 62.455um
+box 4.615um 62.765um 4.785um 62.935um
 paint pc
-box 4.535um 62.285um 4.865um 62.455um
+box 4.535um 62.765um 4.865um 62.935um
 paint li
-box 4.615um 62.285um 4.785um 63.02um
+box 4.615um 62.765um 4.785um 63.5um
 paint li
-box 4.615um 62.85um 4.785um 63.02um
+box 4.615um 63.33um 4.785um 63.5um
 paint mcon
-box 10.2um 59.82um 107.6um 61.82um
+box 10.2um 60.3um 107.6um 62.3um
 paint ndiff
-box 10.34um 59.88um 10.51um 61.76um
+box 10.34um 60.36um 10.51um 62.24um
 paint ndc
-box 10.34um 59.8um 10.51um 61.84um
+box 10.34um 60.28um 10.51um 62.32um
 paint li
-box 10.34um 61.67um 10.51um 61.84um
+box 10.34um 62.15um 10.51um 62.32um
 paint mcon
-box 107.29um 59.88um 107.46um 61.76um
+box 107.29um 60.36um 107.46um 62.24um
 paint ndc
-box 107.29um 59.8um 107.46um 61.84um
+box 107.29um 60.28um 107.46um 62.32um
 paint li
-box 107.29um 61.67um 107.46um 61.84um
+box 107.29um 62.15um 107.46um 62.32um
 paint mcon
-box 10.65um 59.82um 19.15um 61.82um
+box 10.65um 60.3um 19.15um 62.3um
 paint nfetlvt
-box 10.65um 59.67um 19.15um 59.82um
+box 10.65um 60.15um 19.15um 60.3um
 paint poly
-box 10.65um 61.82um 19.15um 62.12um
+box 10.65um 62.3um 19.15um 62.6um
 paint poly
-box 19.45um 59.82um 27.95um 61.82um
+box 19.45um 60.3um 27.95um 62.3um
 paint nfetlvt
-box 19.45um 59.67um 27.95um 59.82um
+box 19.45um 60.15um 27.95um 60.3um
 paint poly
-box 19.45um 61.82um 27.95um 62.12um
+box 19.45um 62.3um 27.95um 62.6um
 paint poly
-box 28.25um 59.82um 36.75um 61.82um
+box 28.25um 60.3um 36.75um 62.3um
 paint nfetlvt
-box 28.25um 59.67um 36.75um 59.82um
+box 28.25um 60.15um 36.75um 60.3um
 paint poly
-box 28.25um 61.82um 36.75um 62.12um
+box 28.25um 62.3um 36.75um 62.6um
 paint poly
-box 37.05um 59.82um 45.55um 61.82um
+box 37.05um 60.3um 45.55um 62.3um
 paint nfetlvt
-box 37.05um 59.67um 45.55um 59.82um
+box 37.05um 60.15um 45.55um 60.3um
 paint poly
-box 37.05um 61.82um 45.55um 62.12um
+box 37.05um 62.3um 45.55um 62.6um
 paint poly
-box 45.85um 59.82um 54.35um 61.82um
+box 45.85um 60.3um 54.35um 62.3um
 paint nfetlvt
-box 45.85um 59.67um 54.35um 59.82um
+box 45.85um 60.15um 54.35um 60.3um
 paint poly
-box 45.85um 61.82um 54.35um 62.12um
+box 45.85um 62.3um 54.35um 62.6um
 paint poly
-box 54.65um 59.82um 63.15um 61.82um
+box 54.65um 60.3um 63.15um 62.3um
 paint nfetlvt
-box 54.65um 59.67um 63.15um 59.82um
+box 54.65um 60.15um 63.15um 60.3um
 paint poly
-box 54.65um 61.82um 63.15um 62.12um
+box 54.65um 62.3um 63.15um 62.6um
 paint poly
-box 63.45um 59.82um 71.95um 61.82um
+box 63.45um 60.3um 71.95um 62.3um
 paint nfetlvt
-box 63.45um 59.67um 71.95um 59.82um
+box 63.45um 60.15um 71.95um 60.3um
 paint poly
-box 63.45um 61.82um 71.95um 62.12um
+box 63.45um 62.3um 71.95um 62.6um
 paint poly
-box 72.25um 59.82um 80.75um 61.82um
+box 72.25um 60.3um 80.75um 62.3um
 paint nfetlvt
-box 72.25um 59.67um 80.75um 59.82um
+box 72.25um 60.15um 80.75um 60.3um
 paint poly
-box 72.25um 61.82um 80.75um 62.12um
+box 72.25um 62.3um 80.75um 62.6um
 paint poly
-box 81.05um 59.82um 89.55um 61.82um
+box 81.05um 60.3um 89.55um 62.3um
 paint nfetlvt
-box 81.05um 59.67um 89.55um 59.82um
+box 81.05um 60.15um 89.55um 60.3um
 paint poly
-box 81.05um 61.82um 89.55um 62.12um
+box 81.05um 62.3um 89.55um 62.6um
 paint poly
-box 89.85um 59.82um 98.35um 61.82um
+box 89.85um 60.3um 98.35um 62.3um
 paint nfetlvt
-box 89.85um 59.67um 98.35um 59.82um
+box 89.85um 60.15um 98.35um 60.3um
 paint poly
-box 89.85um 61.82um 98.35um 62.12um
+box 89.85um 62.3um 98.35um 62.6um
 paint poly
-box 98.65um 59.82um 107.15um 61.82um
+box 98.65um 60.3um 107.15um 62.3um
 paint nfetlvt
-box 98.65um 59.67um 107.15um 59.82um
+box 98.65um 60.15um 107.15um 60.3um
 paint poly
-box 98.65um 61.82um 107.15um 62.12um
+box 98.65um 62.3um 107.15um 62.6um
 paint poly
-box 10.65um 62.12um 107.15um 62.62um
+box 10.65um 62.6um 107.15um 63.1um
 paint poly
-box 14.815um 62.285um 14.985um 62.455um
+box 14.815um 62.765um 14.985um 62.935um
 paint pc
-box 14.735um 62.285um 15.065um 62.455um
+box 14.735um 62.765um 15.065um 62.935um
 paint li
-box 14.815um 62.285um 14.985um 63.02um
+box 14.815um 62.765um 14.985um 63.5um
 paint li
-box 14.815um 62.85um 14.985um 63.02um
+box 14.815um 63.33um 14.985um 63.5um
 paint mcon
-box 108.4um 59.82um 126.75um 61.82um
+box 108.4um 60.3um 126.75um 62.3um
 paint ndiff
-box 108.54um 59.88um 108.71um 61.76um
+box 108.54um 60.36um 108.71um 62.24um
 paint ndc
-box 108.54um 59.8um 108.71um 61.84um
+box 108.54um 60.28um 108.71um 62.32um
 paint li
-box 108.54um 61.67um 108.71um 61.84um
+box 108.54um 62.15um 108.71um 62.32um
 paint mcon
-box 117.49um 59.88um 117.66um 61.76um
+box 117.49um 60.36um 117.66um 62.24um
 paint ndc
-box 117.49um 59.8um 117.66um 61.84um
+box 117.49um 60.28um 117.66um 62.32um
 paint li
-box 117.49um 61.67um 117.66um 61.84um
+box 117.49um 62.15um 117.66um 62.32um
 paint mcon
-box 126.44um 59.88um 126.61um 61.76um
+box 126.44um 60.36um 126.61um 62.24um
 paint ndc
-box 126.44um 59.8um 126.61um 61.84um
+box 126.44um 60.28um 126.61um 62.32um
 paint li
-box 126.44um 61.67um 126.61um 61.84um
+box 126.44um 62.15um 126.61um 62.32um
 paint mcon
-box 108.85um 59.82um 117.35um 61.82um
+box 108.85um 60.3um 117.35um 62.3um
 paint nfetlvt
-box 108.85um 59.67um 117.35um 59.82um
+box 108.85um 60.15um 117.35um 60.3um
 paint poly
-box 108.85um 61.82um 117.35um 62.12um
+box 108.85um 62.3um 117.35um 62.6um
 paint poly
-box 117.8um 59.82um 126.3um 61.82um
+box 117.8um 60.3um 126.3um 62.3um
 paint nfetlvt
-box 117.8um 59.67um 126.3um 59.82um
+box 117.8um 60.15um 126.3um 60.3um
 paint poly
-box 117.8um 61.82um 126.3um 62.12um
+box 117.8um 62.3um 126.3um 62.6um
 paint poly
-box 108.85um 62.12um 126.3um 62.62um
+box 108.85um 62.6um 126.3um 63.1um
 paint poly
-box 113.015um 62.285um 113.185um 62.455um
+box 113.015um 62.765um 113.185um 62.935um
 paint pc
-box 112.935um 62.285um 113.265um 62.455um
+box 112.935um 62.765um 113.265um 62.935um
 paint li
-box 113.015um 62.285um 113.185um 63.02um
+box 113.015um 62.765um 113.185um 63.5um
 paint li
-box 113.015um 62.85um 113.185um 63.02um
+box 113.015um 63.33um 113.185um 63.5um
 paint mcon
-box 127.55um 59.82um 136.95um 61.82um
+box 127.55um 60.3um 145.9um 62.3um
 paint ndiff
-box 127.69um 59.88um 127.86um 61.76um
+box 127.69um 60.36um 127.86um 62.24um
 paint ndc
-box 127.69um 59.8um 127.86um 61.84um
+box 127.69um 60.28um 127.86um 62.32um
 paint li
-box 127.69um 61.67um 127.86um 61.84um
+box 127.69um 62.15um 127.86um 62.32um
 paint mcon
-box 136.64um 59.88um 136.81um 61.76um
+box 136.64um 60.36um 136.81um 62.24um
 paint ndc
-box 136.64um 59.8um 136.81um 61.84um
+box 136.64um 60.28um 136.81um 62.32um
 paint li
-box 136.64um 61.67um 136.81um 61.84um
+box 136.64um 62.15um 136.81um 62.32um
 paint mcon
-box 128um 59.82um 136.5um 61.82um
+box 145.59um 60.36um 145.76um 62.24um
+paint ndc
+box 145.59um 60.28um 145.76um 62.32um
+paint li
+box 145.59um 62.15um 145.76um 62.32um
+paint mcon
+box 128um 60.3um 136.5um 62.3um
 paint nfetlvt
-box 128um 59.67um 136.5um 59.82um
+box 128um 60.15um 136.5um 60.3um
 paint poly
-box 128um 61.82um 136.5um 62.12um
+box 128um 62.3um 136.5um 62.6um
 paint poly
-box 128um 62.12um 136.5um 62.62um
+box 136.95um 60.3um 145.45um 62.3um
+paint nfetlvt
+box 136.95um 60.15um 145.45um 60.3um
 paint poly
-box 132.165um 62.285um 132.335um 62.455um
+box 136.95um 62.3um 145.45um 62.6um
+paint poly
+box 128um 62.6um 145.45um 63.1um
+paint poly
+box 132.165um 62.765um 132.335um 62.935um
 paint pc
-box 132.085um 62.285um 132.415um 62.455um
+box 132.085um 62.765um 132.415um 62.935um
 paint li
-box 132.165um 62.285um 132.335um 63.02um
+box 132.165um 62.765um 132.335um 63.5um
 paint li
-box 132.165um 62.85um 132.335um 63.02um
+box 132.165um 63.33um 132.335um 63.5um
 paint mcon
-box 137.75um 59.82um 156.1um 61.82um
+box 146.7um 60.3um 165.05um 62.3um
 paint ndiff
-box 137.89um 59.88um 138.06um 61.76um
+box 146.84um 60.36um 147.01um 62.24um
 paint ndc
-box 137.89um 59.8um 138.06um 61.84um
+box 146.84um 60.28um 147.01um 62.32um
 paint li
-box 137.89um 61.67um 138.06um 61.84um
+box 146.84um 62.15um 147.01um 62.32um
 paint mcon
-box 146.84um 59.88um 147.01um 61.76um
+box 155.79um 60.36um 155.96um 62.24um
 paint ndc
-box 146.84um 59.8um 147.01um 61.84um
+box 155.79um 60.28um 155.96um 62.32um
 paint li
-box 146.84um 61.67um 147.01um 61.84um
+box 155.79um 62.15um 155.96um 62.32um
 paint mcon
-box 155.79um 59.88um 155.96um 61.76um
+box 164.74um 60.36um 164.91um 62.24um
 paint ndc
-box 155.79um 59.8um 155.96um 61.84um
+box 164.74um 60.28um 164.91um 62.32um
 paint li
-box 155.79um 61.67um 155.96um 61.84um
+box 164.74um 62.15um 164.91um 62.32um
 paint mcon
-box 138.2um 59.82um 146.7um 61.82um
+box 147.15um 60.3um 155.65um 62.3um
 paint nfetlvt
-box 138.2um 59.67um 146.7um 59.82um
+box 147.15um 60.15um 155.65um 60.3um
 paint poly
-box 138.2um 61.82um 146.7um 62.12um
+box 147.15um 62.3um 155.65um 62.6um
 paint poly
-box 147.15um 59.82um 155.65um 61.82um
+box 156.1um 60.3um 164.6um 62.3um
 paint nfetlvt
-box 147.15um 59.67um 155.65um 59.82um
+box 156.1um 60.15um 164.6um 60.3um
 paint poly
-box 147.15um 61.82um 155.65um 62.12um
+box 156.1um 62.3um 164.6um 62.6um
 paint poly
-box 138.2um 62.12um 155.65um 62.62um
+box 147.15um 62.6um 164.6um 63.1um
 paint poly
-box 142.365um 62.285um 142.535um 62.455um
+box 151.315um 62.765um 151.485um 62.935um
 paint pc
-box 142.285um 62.285um 142.615um 62.455um
+box 151.235um 62.765um 151.565um 62.935um
 paint li
-box 142.365um 62.285um 142.535um 63.02um
+box 151.315um 62.765um 151.485um 63.5um
 paint li
-box 142.365um 62.85um 142.535um 63.02um
+box 151.315um 63.33um 151.485um 63.5um
 paint mcon
-box 156.9um 59.82um 166.3um 61.82um
+box 165.85um 60.3um 175.25um 62.3um
 paint ndiff
-box 157.04um 59.88um 157.21um 61.76um
+box 165.99um 60.36um 166.16um 62.24um
 paint ndc
-box 157.04um 59.8um 157.21um 61.84um
+box 165.99um 60.28um 166.16um 62.32um
 paint li
-box 157.04um 61.67um 157.21um 61.84um
+box 165.99um 62.15um 166.16um 62.32um
 paint mcon
-box 165.99um 59.88um 166.16um 61.76um
+box 174.94um 60.36um 175.11um 62.24um
 paint ndc
-box 165.99um 59.8um 166.16um 61.84um
+box 174.94um 60.28um 175.11um 62.32um
 paint li
-box 165.99um 61.67um 166.16um 61.84um
+box 174.94um 62.15um 175.11um 62.32um
 paint mcon
-box 157.35um 59.82um 165.85um 61.82um
+box 166.3um 60.3um 174.8um 62.3um
 paint nfetlvt
-box 157.35um 59.67um 165.85um 59.82um
+box 166.3um 60.15um 174.8um 60.3um
 paint poly
-box 157.35um 61.82um 165.85um 62.12um
+box 166.3um 62.3um 174.8um 62.6um
 paint poly
-box 157.35um 62.12um 165.85um 62.62um
+box 166.3um 62.6um 174.8um 63.1um
 paint poly
-box 161.515um 62.285um 161.685um 62.455um
+box 170.465um 62.765um 170.635um 62.935um
 paint pc
-box 161.435um 62.285um 161.765um 62.455um
+box 170.385um 62.765um 170.715um 62.935um
 paint li
-box 161.515um 62.285um 161.685um 63.02um
+box 170.465um 62.765um 170.635um 63.5um
 paint li
-box 161.515um 62.85um 161.685um 63.02um
+box 170.465um 63.33um 170.635um 63.5um
 paint mcon
-box 0.065um 61.61um 0.385um 66.52um
+box 0.065um 62.09um 0.385um 66.52um
 paint m1
 box 0.065um 66.14um 0.385um 66.58um
 paint m1
@@ -3851,7 +3843,7 @@ box 0.005um 66.2um 0.445um 66.52um
 paint m2
 box 0.095um 66.23um 0.355um 66.49um
 paint via1
-box 9.015um 61.61um 9.335um 66.52um
+box 9.015um 62.09um 9.335um 66.52um
 paint m1
 box 9.015um 66.14um 9.335um 66.58um
 paint m1
@@ -3859,7 +3851,7 @@ box 8.955um 66.2um 9.395um 66.52um
 paint m2
 box 9.045um 66.23um 9.305um 66.49um
 paint via1
-box 4.54um 62.79um 4.86um 66.52um
+box 4.54um 63.27um 4.86um 66.52um
 paint m1
 box 4.54um 66.14um 4.86um 66.58um
 paint m1
@@ -3867,15 +3859,15 @@ box 4.48um 66.2um 4.92um 66.52um
 paint m2
 box 4.57um 66.23um 4.83um 66.49um
 paint via1
-box 10.265um 61.61um 10.585um 65.56um
+box 10.265um 62.09um 10.585um 66.04um
 paint m1
-box 10.265um 65.18um 10.585um 65.62um
+box 10.265um 65.66um 10.585um 66.1um
 paint m1
-box 10.205um 65.24um 10.645um 65.56um
+box 10.205um 65.72um 10.645um 66.04um
 paint m2
-box 10.295um 65.27um 10.555um 65.53um
+box 10.295um 65.75um 10.555um 66.01um
 paint via1
-box 107.215um 61.61um 107.535um 66.52um
+box 107.215um 62.09um 107.535um 66.52um
 paint m1
 box 107.215um 66.14um 107.535um 66.58um
 paint m1
@@ -3883,15 +3875,15 @@ box 107.155um 66.2um 107.595um 66.52um
 paint m2
 box 107.245um 66.23um 107.505um 66.49um
 paint via1
-box 14.74um 62.79um 15.06um 65.08um
+box 14.74um 63.27um 15.06um 65.56um
 paint m1
-box 14.74um 64.7um 15.06um 65.14um
+box 14.74um 65.18um 15.06um 65.62um
 paint m1
-box 14.68um 64.76um 15.12um 65.08um
+box 14.68um 65.24um 15.12um 65.56um
 paint m2
-box 14.77um 64.79um 15.03um 65.05um
+box 14.77um 65.27um 15.03um 65.53um
 paint via1
-box 108.465um 61.61um 108.785um 67um
+box 108.465um 62.09um 108.785um 67um
 paint m1
 box 108.465um 66.62um 108.785um 67.06um
 paint m1
@@ -3899,15 +3891,15 @@ box 108.405um 66.68um 108.845um 67um
 paint m2
 box 108.495um 66.71um 108.755um 66.97um
 paint via1
-box 117.415um 61.61um 117.735um 63.64um
+box 117.415um 62.09um 117.735um 64.6um
 paint m1
-box 117.415um 63.26um 117.735um 63.7um
+box 117.415um 64.22um 117.735um 64.66um
 paint m1
-box 117.355um 63.32um 117.795um 63.64um
+box 117.355um 64.28um 117.795um 64.6um
 paint m2
-box 117.445um 63.35um 117.705um 63.61um
+box 117.445um 64.31um 117.705um 64.57um
 paint via1
-box 126.365um 61.61um 126.685um 67um
+box 126.365um 62.09um 126.685um 67um
 paint m1
 box 126.365um 66.62um 126.685um 67.06um
 paint m1
@@ -3915,15 +3907,15 @@ box 126.305um 66.68um 126.745um 67um
 paint m2
 box 126.395um 66.71um 126.655um 66.97um
 paint via1
-box 112.94um 62.79um 113.26um 64.6um
+box 112.94um 63.27um 113.26um 65.08um
 paint m1
-box 112.94um 64.22um 113.26um 64.66um
+box 112.94um 64.7um 113.26um 65.14um
 paint m1
-box 112.88um 64.28um 113.32um 64.6um
+box 112.88um 64.76um 113.32um 65.08um
 paint m2
-box 112.97um 64.31um 113.23um 64.57um
+box 112.97um 64.79um 113.23um 65.05um
 paint via1
-box 127.615um 61.61um 127.935um 64.12um
+box 127.615um 62.09um 127.935um 64.12um
 paint m1
 box 127.615um 63.74um 127.935um 64.18um
 paint m1
@@ -3931,63 +3923,63 @@ box 127.555um 63.8um 127.995um 64.12um
 paint m2
 box 127.645um 63.83um 127.905um 64.09um
 paint via1
-box 136.565um 61.61um 136.885um 66.04um
+box 136.565um 62.09um 136.885um 65.08um
 paint m1
-box 136.565um 65.66um 136.885um 66.1um
+box 136.565um 64.7um 136.885um 65.14um
 paint m1
-box 136.505um 65.72um 136.945um 66.04um
+box 136.505um 64.76um 136.945um 65.08um
 paint m2
-box 136.595um 65.75um 136.855um 66.01um
+box 136.595um 64.79um 136.855um 65.05um
 paint via1
-box 132.09um 62.79um 132.41um 65.08um
+box 145.515um 62.09um 145.835um 64.12um
 paint m1
-box 132.09um 64.7um 132.41um 65.14um
+box 145.515um 63.74um 145.835um 64.18um
 paint m1
-box 132.03um 64.76um 132.47um 65.08um
+box 145.455um 63.8um 145.895um 64.12um
 paint m2
-box 132.12um 64.79um 132.38um 65.05um
+box 145.545um 63.83um 145.805um 64.09um
 paint via1
-box 137.815um 61.61um 138.135um 67um
+box 132.09um 63.27um 132.41um 65.56um
 paint m1
-box 137.815um 66.62um 138.135um 67.06um
+box 132.09um 65.18um 132.41um 65.62um
 paint m1
-box 137.755um 66.68um 138.195um 67um
+box 132.03um 65.24um 132.47um 65.56um
 paint m2
-box 137.845um 66.71um 138.105um 66.97um
+box 132.12um 65.27um 132.38um 65.53um
 paint via1
-box 146.765um 61.61um 147.085um 63.64um
+box 146.765um 62.09um 147.085um 67um
 paint m1
-box 146.765um 63.26um 147.085um 63.7um
+box 146.765um 66.62um 147.085um 67.06um
 paint m1
-box 146.705um 63.32um 147.145um 63.64um
+box 146.705um 66.68um 147.145um 67um
 paint m2
-box 146.795um 63.35um 147.055um 63.61um
+box 146.795um 66.71um 147.055um 66.97um
 paint via1
-box 155.715um 61.61um 156.035um 67um
+box 155.715um 62.09um 156.035um 64.6um
 paint m1
-box 155.715um 66.62um 156.035um 67.06um
+box 155.715um 64.22um 156.035um 64.66um
 paint m1
-box 155.655um 66.68um 156.095um 67um
+box 155.655um 64.28um 156.095um 64.6um
 paint m2
-box 155.745um 66.71um 156.005um 66.97um
+box 155.745um 64.31um 156.005um 64.57um
 paint via1
-box 142.29um 62.79um 142.61um 64.6um
+box 164.665um 62.09um 164.985um 67um
 paint m1
-box 142.29um 64.22um 142.61um 64.66um
+box 164.665um 66.62um 164.985um 67.06um
 paint m1
-box 142.23um 64.28um 142.67um 64.6um
+box 164.605um 66.68um 165.045um 67um
 paint m2
-box 142.32um 64.31um 142.58um 64.57um
+box 164.695um 66.71um 164.955um 66.97um
 paint via1
-box 156.965um 61.61um 157.285um 66.52um
+box 151.24um 63.27um 151.56um 65.08um
 paint m1
-box 156.965um 66.14um 157.285um 66.58um
+box 151.24um 64.7um 151.56um 65.14um
 paint m1
-box 156.905um 66.2um 157.345um 66.52um
+box 151.18um 64.76um 151.62um 65.08um
 paint m2
-box 156.995um 66.23um 157.255um 66.49um
+box 151.27um 64.79um 151.53um 65.05um
 paint via1
-box 165.915um 61.61um 166.235um 66.52um
+box 165.915um 62.09um 166.235um 66.52um
 paint m1
 box 165.915um 66.14um 166.235um 66.58um
 paint m1
@@ -3995,13 +3987,21 @@ box 165.855um 66.2um 166.295um 66.52um
 paint m2
 box 165.945um 66.23um 166.205um 66.49um
 paint via1
-box 161.44um 62.79um 161.76um 66.52um
+box 174.865um 62.09um 175.185um 66.52um
 paint m1
-box 161.44um 66.14um 161.76um 66.58um
+box 174.865um 66.14um 175.185um 66.58um
 paint m1
-box 161.38um 66.2um 161.82um 66.52um
+box 174.805um 66.2um 175.245um 66.52um
 paint m2
-box 161.47um 66.23um 161.73um 66.49um
+box 174.895um 66.23um 175.155um 66.49um
+paint via1
+box 170.39um 63.27um 170.71um 66.52um
+paint m1
+box 170.39um 66.14um 170.71um 66.58um
+paint m1
+box 170.33um 66.2um 170.77um 66.52um
+paint m2
+box 170.42um 66.23um 170.68um 66.49um
 paint via1
 box -2.1um 66.46um 188.2um 66.96um
 paint psd
@@ -4319,13 +4319,13 @@ box 98.355um 73.84um 98.795um 74.16um
 paint m2
 box 98.445um 73.87um 98.705um 74.13um
 paint via1
-box 14.74um 70.43um 15.06um 72.72um
+box 14.74um 70.43um 15.06um 72.24um
 paint m1
-box 14.74um 72.34um 15.06um 72.78um
+box 14.74um 71.86um 15.06um 72.3um
 paint m1
-box 14.68um 72.4um 15.12um 72.72um
+box 14.68um 71.92um 15.12um 72.24um
 paint m2
-box 14.77um 72.43um 15.03um 72.69um
+box 14.77um 71.95um 15.03um 72.21um
 paint via1
 box 99.665um 69.25um 99.985um 74.16um
 paint m1
@@ -4335,13 +4335,13 @@ box 99.605um 73.84um 100.045um 74.16um
 paint m2
 box 99.695um 73.87um 99.955um 74.13um
 paint via1
-box 108.615um 69.25um 108.935um 71.76um
+box 108.615um 69.25um 108.935um 71.28um
 paint m1
-box 108.615um 71.38um 108.935um 71.82um
+box 108.615um 70.9um 108.935um 71.34um
 paint m1
-box 108.555um 71.44um 108.995um 71.76um
+box 108.555um 70.96um 108.995um 71.28um
 paint m2
-box 108.645um 71.47um 108.905um 71.73um
+box 108.645um 70.99um 108.905um 71.25um
 paint via1
 box 117.565um 69.25um 117.885um 74.16um
 paint m1
@@ -4351,13 +4351,13 @@ box 117.505um 73.84um 117.945um 74.16um
 paint m2
 box 117.595um 73.87um 117.855um 74.13um
 paint via1
-box 104.14um 70.43um 104.46um 72.24um
+box 104.14um 70.43um 104.46um 71.76um
 paint m1
-box 104.14um 71.86um 104.46um 72.3um
+box 104.14um 71.38um 104.46um 71.82um
 paint m1
-box 104.08um 71.92um 104.52um 72.24um
+box 104.08um 71.44um 104.52um 71.76um
 paint m2
-box 104.17um 71.95um 104.43um 72.21um
+box 104.17um 71.47um 104.43um 71.73um
 paint via1
 box 118.815um 69.25um 119.135um 71.28um
 paint m1
@@ -4367,13 +4367,13 @@ box 118.755um 70.96um 119.195um 71.28um
 paint m2
 box 118.845um 70.99um 119.105um 71.25um
 paint via1
-box 127.765um 69.25um 128.085um 72.24um
+box 127.765um 69.25um 128.085um 72.72um
 paint m1
-box 127.765um 71.86um 128.085um 72.3um
+box 127.765um 72.34um 128.085um 72.78um
 paint m1
-box 127.705um 71.92um 128.145um 72.24um
+box 127.705um 72.4um 128.145um 72.72um
 paint m2
-box 127.795um 71.95um 128.055um 72.21um
+box 127.795um 72.43um 128.055um 72.69um
 paint via1
 box 136.715um 69.25um 137.035um 71.28um
 paint m1
@@ -4383,13 +4383,13 @@ box 136.655um 70.96um 137.095um 71.28um
 paint m2
 box 136.745um 70.99um 137.005um 71.25um
 paint via1
-box 123.29um 70.43um 123.61um 72.72um
+box 123.29um 70.43um 123.61um 72.24um
 paint m1
-box 123.29um 72.34um 123.61um 72.78um
+box 123.29um 71.86um 123.61um 72.3um
 paint m1
-box 123.23um 72.4um 123.67um 72.72um
+box 123.23um 71.92um 123.67um 72.24um
 paint m2
-box 123.32um 72.43um 123.58um 72.69um
+box 123.32um 71.95um 123.58um 72.21um
 paint via1
 box 137.965um 69.25um 138.285um 74.16um
 paint m1
@@ -4399,13 +4399,13 @@ box 137.905um 73.84um 138.345um 74.16um
 paint m2
 box 137.995um 73.87um 138.255um 74.13um
 paint via1
-box 146.915um 69.25um 147.235um 71.76um
+box 146.915um 69.25um 147.235um 71.28um
 paint m1
-box 146.915um 71.38um 147.235um 71.82um
+box 146.915um 70.9um 147.235um 71.34um
 paint m1
-box 146.855um 71.44um 147.295um 71.76um
+box 146.855um 70.96um 147.295um 71.28um
 paint m2
-box 146.945um 71.47um 147.205um 71.73um
+box 146.945um 70.99um 147.205um 71.25um
 paint via1
 box 155.865um 69.25um 156.185um 74.16um
 paint m1
@@ -4415,13 +4415,13 @@ box 155.805um 73.84um 156.245um 74.16um
 paint m2
 box 155.895um 73.87um 156.155um 74.13um
 paint via1
-box 142.44um 70.43um 142.76um 72.24um
+box 142.44um 70.43um 142.76um 71.76um
 paint m1
-box 142.44um 71.86um 142.76um 72.3um
+box 142.44um 71.38um 142.76um 71.82um
 paint m1
-box 142.38um 71.92um 142.82um 72.24um
+box 142.38um 71.44um 142.82um 71.76um
 paint m2
-box 142.47um 71.95um 142.73um 72.21um
+box 142.47um 71.47um 142.73um 71.73um
 paint via1
 box 157.115um 69.25um 157.435um 73.68um
 paint m1
@@ -4987,157 +4987,157 @@ box 0.48um 87.68um 0.92um 88um
 paint m2
 box 0.57um 87.71um 0.83um 87.97um
 paint via1
-box 2.265um 75.41um 2.585um 84.64um
+box 2.265um 75.41um 2.585um 82.24um
 paint m1
-box 2.265um 84.26um 2.585um 84.7um
+box 2.265um 81.86um 2.585um 82.3um
 paint m1
-box 2.205um 84.32um 2.645um 84.64um
+box 2.205um 81.92um 2.645um 82.24um
 paint m2
-box 2.295um 84.35um 2.555um 84.61um
+box 2.295um 81.95um 2.555um 82.21um
 paint via1
-box 3.215um 75.41um 3.535um 84.16um
+box 3.215um 75.41um 3.535um 88um
 paint m1
-box 3.215um 83.78um 3.535um 84.22um
+box 3.215um 87.62um 3.535um 88.06um
 paint m1
-box 3.155um 83.84um 3.595um 84.16um
+box 3.155um 87.68um 3.595um 88um
 paint m2
-box 3.245um 83.87um 3.505um 84.13um
+box 3.245um 87.71um 3.505um 87.97um
 paint via1
-box 2.74um 76.59um 3.06um 81.76um
+box 2.74um 76.59um 3.06um 79.36um
 paint m1
-box 2.74um 81.38um 3.06um 81.82um
+box 2.74um 78.98um 3.06um 79.42um
 paint m1
-box 2.68um 81.44um 3.12um 81.76um
+box 2.68um 79.04um 3.12um 79.36um
 paint m2
-box 2.77um 81.47um 3.03um 81.73um
+box 2.77um 79.07um 3.03um 79.33um
 paint via1
-box 4.465um 75.41um 4.785um 84.16um
+box 4.465um 75.41um 4.785um 82.72um
 paint m1
-box 4.465um 83.78um 4.785um 84.22um
+box 4.465um 82.34um 4.785um 82.78um
 paint m1
-box 4.405um 83.84um 4.845um 84.16um
+box 4.405um 82.4um 4.845um 82.72um
 paint m2
-box 4.495um 83.87um 4.755um 84.13um
+box 4.495um 82.43um 4.755um 82.69um
 paint via1
-box 5.415um 75.41um 5.735um 83.68um
+box 5.415um 75.41um 5.735um 82.24um
 paint m1
-box 5.415um 83.3um 5.735um 83.74um
+box 5.415um 81.86um 5.735um 82.3um
 paint m1
-box 5.355um 83.36um 5.795um 83.68um
+box 5.355um 81.92um 5.795um 82.24um
 paint m2
-box 5.445um 83.39um 5.705um 83.65um
+box 5.445um 81.95um 5.705um 82.21um
 paint via1
-box 4.94um 76.59um 5.26um 81.28um
+box 4.94um 76.59um 5.26um 79.84um
 paint m1
-box 4.94um 80.9um 5.26um 81.34um
+box 4.94um 79.46um 5.26um 79.9um
 paint m1
-box 4.88um 80.96um 5.32um 81.28um
+box 4.88um 79.52um 5.32um 79.84um
 paint m2
-box 4.97um 80.99um 5.23um 81.25um
+box 4.97um 79.55um 5.23um 79.81um
 paint via1
-box 6.665um 75.41um 6.985um 83.68um
+box 6.665um 75.41um 6.985um 83.2um
 paint m1
-box 6.665um 83.3um 6.985um 83.74um
+box 6.665um 82.82um 6.985um 83.26um
 paint m1
-box 6.605um 83.36um 7.045um 83.68um
+box 6.605um 82.88um 7.045um 83.2um
 paint m2
-box 6.695um 83.39um 6.955um 83.65um
+box 6.695um 82.91um 6.955um 83.17um
 paint via1
-box 7.615um 75.41um 7.935um 83.2um
+box 7.615um 75.41um 7.935um 82.72um
 paint m1
-box 7.615um 82.82um 7.935um 83.26um
+box 7.615um 82.34um 7.935um 82.78um
 paint m1
-box 7.555um 82.88um 7.995um 83.2um
+box 7.555um 82.4um 7.995um 82.72um
 paint m2
-box 7.645um 82.91um 7.905um 83.17um
+box 7.645um 82.43um 7.905um 82.69um
 paint via1
-box 7.14um 76.59um 7.46um 80.8um
+box 7.14um 76.59um 7.46um 80.32um
 paint m1
-box 7.14um 80.42um 7.46um 80.86um
+box 7.14um 79.94um 7.46um 80.38um
 paint m1
-box 7.08um 80.48um 7.52um 80.8um
+box 7.08um 80um 7.52um 80.32um
 paint m2
-box 7.17um 80.51um 7.43um 80.77um
+box 7.17um 80.03um 7.43um 80.29um
 paint via1
-box 8.865um 75.41um 9.185um 83.2um
+box 8.865um 75.41um 9.185um 83.68um
 paint m1
-box 8.865um 82.82um 9.185um 83.26um
+box 8.865um 83.3um 9.185um 83.74um
 paint m1
-box 8.805um 82.88um 9.245um 83.2um
+box 8.805um 83.36um 9.245um 83.68um
 paint m2
-box 8.895um 82.91um 9.155um 83.17um
+box 8.895um 83.39um 9.155um 83.65um
 paint via1
-box 9.815um 75.41um 10.135um 82.72um
+box 9.815um 75.41um 10.135um 83.2um
 paint m1
-box 9.815um 82.34um 10.135um 82.78um
+box 9.815um 82.82um 10.135um 83.26um
 paint m1
-box 9.755um 82.4um 10.195um 82.72um
+box 9.755um 82.88um 10.195um 83.2um
 paint m2
-box 9.845um 82.43um 10.105um 82.69um
+box 9.845um 82.91um 10.105um 83.17um
 paint via1
-box 9.34um 76.59um 9.66um 80.32um
+box 9.34um 76.59um 9.66um 80.8um
 paint m1
-box 9.34um 79.94um 9.66um 80.38um
+box 9.34um 80.42um 9.66um 80.86um
 paint m1
-box 9.28um 80um 9.72um 80.32um
+box 9.28um 80.48um 9.72um 80.8um
 paint m2
-box 9.37um 80.03um 9.63um 80.29um
+box 9.37um 80.51um 9.63um 80.77um
 paint via1
-box 11.065um 75.41um 11.385um 82.72um
+box 11.065um 75.41um 11.385um 84.16um
 paint m1
-box 11.065um 82.34um 11.385um 82.78um
+box 11.065um 83.78um 11.385um 84.22um
 paint m1
-box 11.005um 82.4um 11.445um 82.72um
+box 11.005um 83.84um 11.445um 84.16um
 paint m2
-box 11.095um 82.43um 11.355um 82.69um
+box 11.095um 83.87um 11.355um 84.13um
 paint via1
-box 12.015um 75.41um 12.335um 82.24um
+box 12.015um 75.41um 12.335um 83.68um
 paint m1
-box 12.015um 81.86um 12.335um 82.3um
+box 12.015um 83.3um 12.335um 83.74um
 paint m1
-box 11.955um 81.92um 12.395um 82.24um
+box 11.955um 83.36um 12.395um 83.68um
 paint m2
-box 12.045um 81.95um 12.305um 82.21um
+box 12.045um 83.39um 12.305um 83.65um
 paint via1
-box 11.54um 76.59um 11.86um 79.84um
+box 11.54um 76.59um 11.86um 81.28um
 paint m1
-box 11.54um 79.46um 11.86um 79.9um
+box 11.54um 80.9um 11.86um 81.34um
 paint m1
-box 11.48um 79.52um 11.92um 79.84um
+box 11.48um 80.96um 11.92um 81.28um
 paint m2
-box 11.57um 79.55um 11.83um 79.81um
+box 11.57um 80.99um 11.83um 81.25um
 paint via1
-box 13.265um 75.41um 13.585um 82.24um
+box 13.265um 75.41um 13.585um 84.64um
 paint m1
-box 13.265um 81.86um 13.585um 82.3um
+box 13.265um 84.26um 13.585um 84.7um
 paint m1
-box 13.205um 81.92um 13.645um 82.24um
+box 13.205um 84.32um 13.645um 84.64um
 paint m2
-box 13.295um 81.95um 13.555um 82.21um
+box 13.295um 84.35um 13.555um 84.61um
 paint via1
-box 14.215um 75.41um 14.535um 88um
+box 14.215um 75.41um 14.535um 84.16um
 paint m1
-box 14.215um 87.62um 14.535um 88.06um
+box 14.215um 83.78um 14.535um 84.22um
 paint m1
-box 14.155um 87.68um 14.595um 88um
+box 14.155um 83.84um 14.595um 84.16um
 paint m2
-box 14.245um 87.71um 14.505um 87.97um
+box 14.245um 83.87um 14.505um 84.13um
 paint via1
-box 13.74um 76.59um 14.06um 79.36um
+box 13.74um 76.59um 14.06um 81.76um
 paint m1
-box 13.74um 78.98um 14.06um 79.42um
+box 13.74um 81.38um 14.06um 81.82um
 paint m1
-box 13.68um 79.04um 14.12um 79.36um
+box 13.68um 81.44um 14.12um 81.76um
 paint m2
-box 13.77um 79.07um 14.03um 79.33um
+box 13.77um 81.47um 14.03um 81.73um
 paint via1
-box 15.465um 75.41um 15.785um 81.76um
+box 15.465um 75.41um 15.785um 79.36um
 paint m1
-box 15.465um 81.38um 15.785um 81.82um
+box 15.465um 78.98um 15.785um 79.42um
 paint m1
-box 15.405um 81.44um 15.845um 81.76um
+box 15.405um 79.04um 15.845um 79.36um
 paint m2
-box 15.495um 81.47um 15.755um 81.73um
+box 15.495um 79.07um 15.755um 79.33um
 paint via1
 box 16.915um 75.41um 17.235um 88um
 paint m1
@@ -5147,21 +5147,21 @@ box 16.855um 87.68um 17.295um 88um
 paint m2
 box 16.945um 87.71um 17.205um 87.97um
 paint via1
-box 16.19um 76.59um 16.51um 87.52um
+box 16.19um 76.59um 16.51um 85.12um
 paint m1
-box 16.19um 87.14um 16.51um 87.58um
+box 16.19um 84.74um 16.51um 85.18um
 paint m1
-box 16.13um 87.2um 16.57um 87.52um
+box 16.13um 84.8um 16.57um 85.12um
 paint m2
-box 16.22um 87.23um 16.48um 87.49um
+box 16.22um 84.83um 16.48um 85.09um
 paint via1
-box 18.165um 75.41um 18.485um 81.28um
+box 18.165um 75.41um 18.485um 79.84um
 paint m1
-box 18.165um 80.9um 18.485um 81.34um
+box 18.165um 79.46um 18.485um 79.9um
 paint m1
-box 18.105um 80.96um 18.545um 81.28um
+box 18.105um 79.52um 18.545um 79.84um
 paint m2
-box 18.195um 80.99um 18.455um 81.25um
+box 18.195um 79.55um 18.455um 79.81um
 paint via1
 box 19.615um 75.41um 19.935um 88um
 paint m1
@@ -5171,21 +5171,21 @@ box 19.555um 87.68um 19.995um 88um
 paint m2
 box 19.645um 87.71um 19.905um 87.97um
 paint via1
-box 18.89um 76.59um 19.21um 87.04um
+box 18.89um 76.59um 19.21um 85.6um
 paint m1
-box 18.89um 86.66um 19.21um 87.1um
+box 18.89um 85.22um 19.21um 85.66um
 paint m1
-box 18.83um 86.72um 19.27um 87.04um
+box 18.83um 85.28um 19.27um 85.6um
 paint m2
-box 18.92um 86.75um 19.18um 87.01um
+box 18.92um 85.31um 19.18um 85.57um
 paint via1
-box 20.865um 75.41um 21.185um 80.8um
+box 20.865um 75.41um 21.185um 80.32um
 paint m1
-box 20.865um 80.42um 21.185um 80.86um
+box 20.865um 79.94um 21.185um 80.38um
 paint m1
-box 20.805um 80.48um 21.245um 80.8um
+box 20.805um 80um 21.245um 80.32um
 paint m2
-box 20.895um 80.51um 21.155um 80.77um
+box 20.895um 80.03um 21.155um 80.29um
 paint via1
 box 22.315um 75.41um 22.635um 88um
 paint m1
@@ -5195,21 +5195,21 @@ box 22.255um 87.68um 22.695um 88um
 paint m2
 box 22.345um 87.71um 22.605um 87.97um
 paint via1
-box 21.59um 76.59um 21.91um 86.56um
+box 21.59um 76.59um 21.91um 86.08um
 paint m1
-box 21.59um 86.18um 21.91um 86.62um
+box 21.59um 85.7um 21.91um 86.14um
 paint m1
-box 21.53um 86.24um 21.97um 86.56um
+box 21.53um 85.76um 21.97um 86.08um
 paint m2
-box 21.62um 86.27um 21.88um 86.53um
+box 21.62um 85.79um 21.88um 86.05um
 paint via1
-box 23.565um 75.41um 23.885um 80.32um
+box 23.565um 75.41um 23.885um 80.8um
 paint m1
-box 23.565um 79.94um 23.885um 80.38um
+box 23.565um 80.42um 23.885um 80.86um
 paint m1
-box 23.505um 80um 23.945um 80.32um
+box 23.505um 80.48um 23.945um 80.8um
 paint m2
-box 23.595um 80.03um 23.855um 80.29um
+box 23.595um 80.51um 23.855um 80.77um
 paint via1
 box 25.015um 75.41um 25.335um 88um
 paint m1
@@ -5219,21 +5219,21 @@ box 24.955um 87.68um 25.395um 88um
 paint m2
 box 25.045um 87.71um 25.305um 87.97um
 paint via1
-box 24.29um 76.59um 24.61um 86.08um
+box 24.29um 76.59um 24.61um 86.56um
 paint m1
-box 24.29um 85.7um 24.61um 86.14um
+box 24.29um 86.18um 24.61um 86.62um
 paint m1
-box 24.23um 85.76um 24.67um 86.08um
+box 24.23um 86.24um 24.67um 86.56um
 paint m2
-box 24.32um 85.79um 24.58um 86.05um
+box 24.32um 86.27um 24.58um 86.53um
 paint via1
-box 26.265um 75.41um 26.585um 79.84um
+box 26.265um 75.41um 26.585um 81.28um
 paint m1
-box 26.265um 79.46um 26.585um 79.9um
+box 26.265um 80.9um 26.585um 81.34um
 paint m1
-box 26.205um 79.52um 26.645um 79.84um
+box 26.205um 80.96um 26.645um 81.28um
 paint m2
-box 26.295um 79.55um 26.555um 79.81um
+box 26.295um 80.99um 26.555um 81.25um
 paint via1
 box 27.715um 75.41um 28.035um 88um
 paint m1
@@ -5243,21 +5243,21 @@ box 27.655um 87.68um 28.095um 88um
 paint m2
 box 27.745um 87.71um 28.005um 87.97um
 paint via1
-box 26.99um 76.59um 27.31um 85.6um
+box 26.99um 76.59um 27.31um 87.04um
 paint m1
-box 26.99um 85.22um 27.31um 85.66um
+box 26.99um 86.66um 27.31um 87.1um
 paint m1
-box 26.93um 85.28um 27.37um 85.6um
+box 26.93um 86.72um 27.37um 87.04um
 paint m2
-box 27.02um 85.31um 27.28um 85.57um
+box 27.02um 86.75um 27.28um 87.01um
 paint via1
-box 28.965um 75.41um 29.285um 79.36um
+box 28.965um 75.41um 29.285um 81.76um
 paint m1
-box 28.965um 78.98um 29.285um 79.42um
+box 28.965um 81.38um 29.285um 81.82um
 paint m1
-box 28.905um 79.04um 29.345um 79.36um
+box 28.905um 81.44um 29.345um 81.76um
 paint m2
-box 28.995um 79.07um 29.255um 79.33um
+box 28.995um 81.47um 29.255um 81.73um
 paint via1
 box 30.415um 75.41um 30.735um 88um
 paint m1
@@ -5267,13 +5267,13 @@ box 30.355um 87.68um 30.795um 88um
 paint m2
 box 30.445um 87.71um 30.705um 87.97um
 paint via1
-box 29.69um 76.59um 30.01um 85.12um
+box 29.69um 76.59um 30.01um 87.52um
 paint m1
-box 29.69um 84.74um 30.01um 85.18um
+box 29.69um 87.14um 30.01um 87.58um
 paint m1
-box 29.63um 84.8um 30.07um 85.12um
+box 29.63um 87.2um 30.07um 87.52um
 paint m2
-box 29.72um 84.83um 29.98um 85.09um
+box 29.72um 87.23um 29.98um 87.49um
 paint via1
 box 31.665um 75.41um 31.985um 78.88um
 paint m1
@@ -8451,13 +8451,13 @@ box 0.73um 133.56um 1.17um 133.88um
 paint m2
 box 0.82um 133.59um 1.08um 133.85um
 paint via1
-box 2.765um 126.09um 3.085um 130.52um
+box 2.765um 126.09um 3.085um 128.12um
 paint m1
-box 2.765um 130.14um 3.085um 130.58um
+box 2.765um 127.74um 3.085um 128.18um
 paint m1
-box 2.705um 130.2um 3.145um 130.52um
+box 2.705um 127.8um 3.145um 128.12um
 paint m2
-box 2.795um 130.23um 3.055um 130.49um
+box 2.795um 127.83um 3.055um 128.09um
 paint via1
 box 4.215um 126.09um 4.535um 133.88um
 paint m1
@@ -8467,21 +8467,21 @@ box 4.155um 133.56um 4.595um 133.88um
 paint m2
 box 4.245um 133.59um 4.505um 133.85um
 paint via1
-box 3.49um 127.27um 3.81um 133.4um
+box 3.49um 127.27um 3.81um 131um
 paint m1
-box 3.49um 133.02um 3.81um 133.46um
+box 3.49um 130.62um 3.81um 131.06um
 paint m1
-box 3.43um 133.08um 3.87um 133.4um
+box 3.43um 130.68um 3.87um 131um
 paint m2
-box 3.52um 133.11um 3.78um 133.37um
+box 3.52um 130.71um 3.78um 130.97um
 paint via1
-box 5.465um 126.09um 5.785um 130.04um
+box 5.465um 126.09um 5.785um 128.6um
 paint m1
-box 5.465um 129.66um 5.785um 130.1um
+box 5.465um 128.22um 5.785um 128.66um
 paint m1
-box 5.405um 129.72um 5.845um 130.04um
+box 5.405um 128.28um 5.845um 128.6um
 paint m2
-box 5.495um 129.75um 5.755um 130.01um
+box 5.495um 128.31um 5.755um 128.57um
 paint via1
 box 6.915um 126.09um 7.235um 133.88um
 paint m1
@@ -8491,21 +8491,21 @@ box 6.855um 133.56um 7.295um 133.88um
 paint m2
 box 6.945um 133.59um 7.205um 133.85um
 paint via1
-box 6.19um 127.27um 6.51um 132.92um
+box 6.19um 127.27um 6.51um 131.48um
 paint m1
-box 6.19um 132.54um 6.51um 132.98um
+box 6.19um 131.1um 6.51um 131.54um
 paint m1
-box 6.13um 132.6um 6.57um 132.92um
+box 6.13um 131.16um 6.57um 131.48um
 paint m2
-box 6.22um 132.63um 6.48um 132.89um
+box 6.22um 131.19um 6.48um 131.45um
 paint via1
-box 8.165um 126.09um 8.485um 129.56um
+box 8.165um 126.09um 8.485um 129.08um
 paint m1
-box 8.165um 129.18um 8.485um 129.62um
+box 8.165um 128.7um 8.485um 129.14um
 paint m1
-box 8.105um 129.24um 8.545um 129.56um
+box 8.105um 128.76um 8.545um 129.08um
 paint m2
-box 8.195um 129.27um 8.455um 129.53um
+box 8.195um 128.79um 8.455um 129.05um
 paint via1
 box 9.615um 126.09um 9.935um 133.88um
 paint m1
@@ -8515,21 +8515,21 @@ box 9.555um 133.56um 9.995um 133.88um
 paint m2
 box 9.645um 133.59um 9.905um 133.85um
 paint via1
-box 8.89um 127.27um 9.21um 132.44um
+box 8.89um 127.27um 9.21um 131.96um
 paint m1
-box 8.89um 132.06um 9.21um 132.5um
+box 8.89um 131.58um 9.21um 132.02um
 paint m1
-box 8.83um 132.12um 9.27um 132.44um
+box 8.83um 131.64um 9.27um 131.96um
 paint m2
-box 8.92um 132.15um 9.18um 132.41um
+box 8.92um 131.67um 9.18um 131.93um
 paint via1
-box 10.865um 126.09um 11.185um 129.08um
+box 10.865um 126.09um 11.185um 129.56um
 paint m1
-box 10.865um 128.7um 11.185um 129.14um
+box 10.865um 129.18um 11.185um 129.62um
 paint m1
-box 10.805um 128.76um 11.245um 129.08um
+box 10.805um 129.24um 11.245um 129.56um
 paint m2
-box 10.895um 128.79um 11.155um 129.05um
+box 10.895um 129.27um 11.155um 129.53um
 paint via1
 box 12.315um 126.09um 12.635um 133.88um
 paint m1
@@ -8539,21 +8539,21 @@ box 12.255um 133.56um 12.695um 133.88um
 paint m2
 box 12.345um 133.59um 12.605um 133.85um
 paint via1
-box 11.59um 127.27um 11.91um 131.96um
+box 11.59um 127.27um 11.91um 132.44um
 paint m1
-box 11.59um 131.58um 11.91um 132.02um
+box 11.59um 132.06um 11.91um 132.5um
 paint m1
-box 11.53um 131.64um 11.97um 131.96um
+box 11.53um 132.12um 11.97um 132.44um
 paint m2
-box 11.62um 131.67um 11.88um 131.93um
+box 11.62um 132.15um 11.88um 132.41um
 paint via1
-box 13.565um 126.09um 13.885um 128.6um
+box 13.565um 126.09um 13.885um 130.04um
 paint m1
-box 13.565um 128.22um 13.885um 128.66um
+box 13.565um 129.66um 13.885um 130.1um
 paint m1
-box 13.505um 128.28um 13.945um 128.6um
+box 13.505um 129.72um 13.945um 130.04um
 paint m2
-box 13.595um 128.31um 13.855um 128.57um
+box 13.595um 129.75um 13.855um 130.01um
 paint via1
 box 15.015um 126.09um 15.335um 133.88um
 paint m1
@@ -8563,21 +8563,21 @@ box 14.955um 133.56um 15.395um 133.88um
 paint m2
 box 15.045um 133.59um 15.305um 133.85um
 paint via1
-box 14.29um 127.27um 14.61um 131.48um
+box 14.29um 127.27um 14.61um 132.92um
 paint m1
-box 14.29um 131.1um 14.61um 131.54um
+box 14.29um 132.54um 14.61um 132.98um
 paint m1
-box 14.23um 131.16um 14.67um 131.48um
+box 14.23um 132.6um 14.67um 132.92um
 paint m2
-box 14.32um 131.19um 14.58um 131.45um
+box 14.32um 132.63um 14.58um 132.89um
 paint via1
-box 16.265um 126.09um 16.585um 128.12um
+box 16.265um 126.09um 16.585um 130.52um
 paint m1
-box 16.265um 127.74um 16.585um 128.18um
+box 16.265um 130.14um 16.585um 130.58um
 paint m1
-box 16.205um 127.8um 16.645um 128.12um
+box 16.205um 130.2um 16.645um 130.52um
 paint m2
-box 16.295um 127.83um 16.555um 128.09um
+box 16.295um 130.23um 16.555um 130.49um
 paint via1
 box 17.715um 126.09um 18.035um 133.88um
 paint m1
@@ -8587,13 +8587,13 @@ box 17.655um 133.56um 18.095um 133.88um
 paint m2
 box 17.745um 133.59um 18.005um 133.85um
 paint via1
-box 16.99um 127.27um 17.31um 131um
+box 16.99um 127.27um 17.31um 133.4um
 paint m1
-box 16.99um 130.62um 17.31um 131.06um
+box 16.99um 133.02um 17.31um 133.46um
 paint m1
-box 16.93um 130.68um 17.37um 131um
+box 16.93um 133.08um 17.37um 133.4um
 paint m2
-box 17.02um 130.71um 17.28um 130.97um
+box 17.02um 133.11um 17.28um 133.37um
 paint via1
 box 18.965um 126.09um 19.285um 133.88um
 paint m1
@@ -9989,59 +9989,59 @@ box -26.68um 43.76um 15.06um 44.08um
 paint m2
 box -27.28um 44.24um 153.385um 44.56um
 paint m2
-box -5.08um 48.52um 166.385um 48.84um
+box -5.08um 48.52um 138.285um 48.84um
 paint m2
 box -5.68um 49um 128.085um 49.32um
 paint m2
 box -6.28um 49.48um 133.81um 49.8um
 paint m2
-box -6.88um 49.96um 152.96um 50.28um
+box -6.88um 49.96um 15.06um 50.28um
 paint m2
-box -7.48um 50.44um 157.435um 50.76um
+box -8.08um 50.44um 98.735um 50.76um
 paint m2
-box -8.08um 50.92um 98.735um 51.24um
+box -27.28um 50.92um 157.435um 51.24um
 paint m2
-box -27.28um 51.4um 176.585um 51.72um
+box -27.88um 51.4um 147.235um 51.72um
 paint m2
-box -27.88um 51.88um 147.235um 52.2um
+box -4.48um 55.68um 147.085um 56um
 paint m2
-box -4.48um 56.16um 136.885um 56.48um
+box -5.08um 56.16um 166.235um 56.48um
 paint m2
-box -5.08um 56.64um 156.035um 56.96um
+box -5.68um 56.64um 127.935um 56.96um
 paint m2
-box -6.28um 57.12um 151.56um 57.44um
+box -6.28um 57.12um 161.76um 57.44um
 paint m2
-box -6.88um 57.6um 15.06um 57.92um
+box -6.88um 57.6um 132.41um 57.92um
 paint m2
 box -8.68um 58.08um 107.535um 58.4um
 paint m2
-box -27.28um 58.56um 175.185um 58.88um
+box -12.88um 58.56um 136.885um 58.88um
 paint m2
-box -27.88um 59.04um 164.985um 59.36um
+box -27.28um 59.04um 185.385um 59.36um
 paint m2
-box -5.08um 63.32um 147.085um 63.64um
+box -27.88um 59.52um 175.185um 59.84um
 paint m2
-box -5.68um 63.8um 127.935um 64.12um
+box -4.48um 63.8um 145.835um 64.12um
 paint m2
-box -6.28um 64.28um 142.61um 64.6um
+box -5.08um 64.28um 156.035um 64.6um
 paint m2
-box -6.88um 64.76um 132.41um 65.08um
+box -6.28um 64.76um 151.56um 65.08um
 paint m2
-box -8.68um 65.24um 10.585um 65.56um
+box -6.88um 65.24um 132.41um 65.56um
 paint m2
-box -12.88um 65.72um 136.885um 66.04um
+box -8.68um 65.72um 10.585um 66.04um
 paint m2
-box -27.28um 66.2um 166.235um 66.52um
+box -27.28um 66.2um 175.185um 66.52um
 paint m2
-box -27.88um 66.68um 156.035um 67um
+box -27.88um 66.68um 164.985um 67um
 paint m2
-box -4.48um 70.96um 137.035um 71.28um
+box -5.08um 70.96um 147.235um 71.28um
 paint m2
-box -5.08um 71.44um 147.235um 71.76um
+box -6.28um 71.44um 142.76um 71.76um
 paint m2
-box -6.28um 71.92um 142.76um 72.24um
+box -6.88um 71.92um 123.61um 72.24um
 paint m2
-box -6.88um 72.4um 123.61um 72.72um
+box -7.48um 72.4um 128.085um 72.72um
 paint m2
 box -8.08um 72.88um 10.585um 73.2um
 paint m2
@@ -10057,41 +10057,41 @@ box -12.88um 78.08um 37.385um 78.4um
 paint m2
 box -14.08um 78.56um 38.11um 78.88um
 paint m2
-box -15.28um 79.04um 29.285um 79.36um
+box -15.28um 79.04um 15.785um 79.36um
 paint m2
-box -15.88um 79.52um 26.585um 79.84um
+box -15.88um 79.52um 18.485um 79.84um
 paint m2
-box -16.48um 80um 23.885um 80.32um
+box -16.48um 80um 21.185um 80.32um
 paint m2
-box -17.08um 80.48um 21.185um 80.8um
+box -17.08um 80.48um 23.885um 80.8um
 paint m2
-box -17.68um 80.96um 18.485um 81.28um
+box -17.68um 80.96um 26.585um 81.28um
 paint m2
-box -18.28um 81.44um 15.785um 81.76um
+box -18.28um 81.44um 29.285um 81.76um
 paint m2
-box -18.88um 81.92um 13.585um 82.24um
+box -18.88um 81.92um 5.735um 82.24um
 paint m2
-box -19.48um 82.4um 11.385um 82.72um
+box -19.48um 82.4um 7.935um 82.72um
 paint m2
-box -20.08um 82.88um 9.185um 83.2um
+box -20.08um 82.88um 10.135um 83.2um
 paint m2
-box -20.68um 83.36um 6.985um 83.68um
+box -20.68um 83.36um 12.335um 83.68um
 paint m2
-box -21.28um 83.84um 4.785um 84.16um
+box -21.28um 83.84um 14.535um 84.16um
 paint m2
-box -21.88um 84.32um 2.585um 84.64um
+box -21.88um 84.32um 13.585um 84.64um
 paint m2
-box -22.48um 84.8um 30.01um 85.12um
+box -22.48um 84.8um 16.51um 85.12um
 paint m2
-box -23.08um 85.28um 27.31um 85.6um
+box -23.08um 85.28um 19.21um 85.6um
 paint m2
-box -23.68um 85.76um 24.61um 86.08um
+box -23.68um 85.76um 21.91um 86.08um
 paint m2
-box -24.28um 86.24um 21.91um 86.56um
+box -24.28um 86.24um 24.61um 86.56um
 paint m2
-box -24.88um 86.72um 19.21um 87.04um
+box -24.88um 86.72um 27.31um 87.04um
 paint m2
-box -25.48um 87.2um 16.51um 87.52um
+box -25.48um 87.2um 30.01um 87.52um
 paint m2
 box -27.28um 87.68um 41.535um 88um
 paint m2
@@ -10135,29 +10135,29 @@ box -12.88um 124.04um 109.835um 124.36um
 paint m2
 box -26.08um 124.52um 119.535um 124.84um
 paint m2
-box -15.28um 127.8um 16.585um 128.12um
+box -15.28um 127.8um 3.085um 128.12um
 paint m2
-box -15.88um 128.28um 13.885um 128.6um
+box -15.88um 128.28um 5.785um 128.6um
 paint m2
-box -16.48um 128.76um 11.185um 129.08um
+box -16.48um 128.76um 8.485um 129.08um
 paint m2
-box -17.08um 129.24um 8.485um 129.56um
+box -17.08um 129.24um 11.185um 129.56um
 paint m2
-box -17.68um 129.72um 5.785um 130.04um
+box -17.68um 129.72um 13.885um 130.04um
 paint m2
-box -18.28um 130.2um 3.085um 130.52um
+box -18.28um 130.2um 16.585um 130.52um
 paint m2
-box -22.48um 130.68um 17.31um 131um
+box -22.48um 130.68um 3.81um 131um
 paint m2
-box -23.08um 131.16um 14.61um 131.48um
+box -23.08um 131.16um 6.51um 131.48um
 paint m2
-box -23.68um 131.64um 11.91um 131.96um
+box -23.68um 131.64um 9.21um 131.96um
 paint m2
-box -24.28um 132.12um 9.21um 132.44um
+box -24.28um 132.12um 11.91um 132.44um
 paint m2
-box -24.88um 132.6um 6.51um 132.92um
+box -24.88um 132.6um 14.61um 132.92um
 paint m2
-box -25.48um 133.08um 3.81um 133.4um
+box -25.48um 133.08um 17.31um 133.4um
 paint m2
 box -26.08um 133.56um 20.735um 133.88um
 paint m2
@@ -10179,19 +10179,19 @@ box -26.08um 146um 144.635um 146.32um
 paint m2
 
 # spines
-box -4.48um 56.1um -4.16um 56.54um
+box -4.48um 55.62um -4.16um 56.06um
 paint m1
-box -4.54um 56.16um -4.1um 56.48um
+box -4.54um 55.68um -4.1um 56um
 paint m2
-box -4.45um 56.19um -4.19um 56.45um
+box -4.45um 55.71um -4.19um 55.97um
 paint via1
-box -4.48um 70.9um -4.16um 71.34um
+box -4.48um 63.74um -4.16um 64.18um
 paint m1
-box -4.54um 70.96um -4.1um 71.28um
+box -4.54um 63.8um -4.1um 64.12um
 paint m2
-box -4.45um 70.99um -4.19um 71.25um
+box -4.45um 63.83um -4.19um 64.09um
 paint via1
-box -4.48um 56.32um -4.16um 72.12um
+box -4.48um 55.84um -4.16um 64.96um
 paint m1
 box -5.08um 48.46um -4.76um 48.9um
 paint m1
@@ -10199,25 +10199,25 @@ box -5.14um 48.52um -4.7um 48.84um
 paint m2
 box -5.05um 48.55um -4.79um 48.81um
 paint via1
-box -5.08um 56.58um -4.76um 57.02um
+box -5.08um 56.1um -4.76um 56.54um
 paint m1
-box -5.14um 56.64um -4.7um 56.96um
+box -5.14um 56.16um -4.7um 56.48um
 paint m2
-box -5.05um 56.67um -4.79um 56.93um
+box -5.05um 56.19um -4.79um 56.45um
 paint via1
-box -5.08um 63.26um -4.76um 63.7um
+box -5.08um 64.22um -4.76um 64.66um
 paint m1
-box -5.14um 63.32um -4.7um 63.64um
+box -5.14um 64.28um -4.7um 64.6um
 paint m2
-box -5.05um 63.35um -4.79um 63.61um
+box -5.05um 64.31um -4.79um 64.57um
 paint via1
-box -5.08um 71.38um -4.76um 71.82um
+box -5.08um 70.9um -4.76um 71.34um
 paint m1
-box -5.14um 71.44um -4.7um 71.76um
+box -5.14um 70.96um -4.7um 71.28um
 paint m2
-box -5.05um 71.47um -4.79um 71.73um
+box -5.05um 70.99um -4.79um 71.25um
 paint via1
-box -5.08um 48.68um -4.76um 72.6um
+box -5.08um 48.68um -4.76um 72.12um
 paint m1
 box -5.68um 48.94um -5.36um 49.38um
 paint m1
@@ -10225,13 +10225,13 @@ box -5.74um 49um -5.3um 49.32um
 paint m2
 box -5.65um 49.03um -5.39um 49.29um
 paint via1
-box -5.68um 63.74um -5.36um 64.18um
+box -5.68um 56.58um -5.36um 57.02um
 paint m1
-box -5.74um 63.8um -5.3um 64.12um
+box -5.74um 56.64um -5.3um 56.96um
 paint m2
-box -5.65um 63.83um -5.39um 64.09um
+box -5.65um 56.67um -5.39um 56.93um
 paint via1
-box -5.68um 49.16um -5.36um 64.96um
+box -5.68um 49.16um -5.36um 57.8um
 paint m1
 box -6.28um 49.42um -5.96um 49.86um
 paint m1
@@ -10245,17 +10245,17 @@ box -6.34um 57.12um -5.9um 57.44um
 paint m2
 box -6.25um 57.15um -5.99um 57.41um
 paint via1
-box -6.28um 64.22um -5.96um 64.66um
+box -6.28um 64.7um -5.96um 65.14um
 paint m1
-box -6.34um 64.28um -5.9um 64.6um
+box -6.34um 64.76um -5.9um 65.08um
 paint m2
-box -6.25um 64.31um -5.99um 64.57um
+box -6.25um 64.79um -5.99um 65.05um
 paint via1
-box -6.28um 71.86um -5.96um 72.3um
+box -6.28um 71.38um -5.96um 71.82um
 paint m1
-box -6.34um 71.92um -5.9um 72.24um
+box -6.34um 71.44um -5.9um 71.76um
 paint m2
-box -6.25um 71.95um -5.99um 72.21um
+box -6.25um 71.47um -5.99um 71.73um
 paint via1
 box -6.28um 115.38um -5.96um 115.82um
 paint m1
@@ -10277,17 +10277,17 @@ box -6.94um 57.6um -6.5um 57.92um
 paint m2
 box -6.85um 57.63um -6.59um 57.89um
 paint via1
-box -6.88um 64.7um -6.56um 65.14um
+box -6.88um 65.18um -6.56um 65.62um
 paint m1
-box -6.94um 64.76um -6.5um 65.08um
+box -6.94um 65.24um -6.5um 65.56um
 paint m2
-box -6.85um 64.79um -6.59um 65.05um
+box -6.85um 65.27um -6.59um 65.53um
 paint via1
-box -6.88um 72.34um -6.56um 72.78um
+box -6.88um 71.86um -6.56um 72.3um
 paint m1
-box -6.94um 72.4um -6.5um 72.72um
+box -6.94um 71.92um -6.5um 72.24um
 paint m2
-box -6.85um 72.43um -6.59um 72.69um
+box -6.85um 71.95um -6.59um 72.21um
 paint via1
 box -6.88um 77.06um -6.56um 77.5um
 paint m1
@@ -10315,11 +10315,11 @@ box -6.85um 140.31um -6.59um 140.57um
 paint via1
 box -6.88um 50.12um -6.56um 141.44um
 paint m1
-box -7.48um 50.38um -7.16um 50.82um
+box -7.48um 72.34um -7.16um 72.78um
 paint m1
-box -7.54um 50.44um -7.1um 50.76um
+box -7.54um 72.4um -7.1um 72.72um
 paint m2
-box -7.45um 50.47um -7.19um 50.73um
+box -7.45um 72.43um -7.19um 72.69um
 paint via1
 box -7.48um 77.54um -7.16um 77.98um
 paint m1
@@ -10339,13 +10339,13 @@ box -7.54um 116.4um -7.1um 116.72um
 paint m2
 box -7.45um 116.43um -7.19um 116.69um
 paint via1
-box -7.48um 50.6um -7.16um 117.56um
+box -7.48um 72.56um -7.16um 117.56um
 paint m1
-box -8.08um 50.86um -7.76um 51.3um
+box -8.08um 50.38um -7.76um 50.82um
 paint m1
-box -8.14um 50.92um -7.7um 51.24um
+box -8.14um 50.44um -7.7um 50.76um
 paint m2
-box -8.05um 50.95um -7.79um 51.21um
+box -8.05um 50.47um -7.79um 50.73um
 paint via1
 box -8.08um 72.82um -7.76um 73.26um
 paint m1
@@ -10353,7 +10353,7 @@ box -8.14um 72.88um -7.7um 73.2um
 paint m2
 box -8.05um 72.91um -7.79um 73.17um
 paint via1
-box -8.08um 51.08um -7.76um 74.04um
+box -8.08um 50.6um -7.76um 74.04um
 paint m1
 box -8.68um 58.02um -8.36um 58.46um
 paint m1
@@ -10361,13 +10361,13 @@ box -8.74um 58.08um -8.3um 58.4um
 paint m2
 box -8.65um 58.11um -8.39um 58.37um
 paint via1
-box -8.68um 65.18um -8.36um 65.62um
+box -8.68um 65.66um -8.36um 66.1um
 paint m1
-box -8.74um 65.24um -8.3um 65.56um
+box -8.74um 65.72um -8.3um 66.04um
 paint m2
-box -8.65um 65.27um -8.39um 65.53um
+box -8.65um 65.75um -8.39um 66.01um
 paint via1
-box -8.68um 58.24um -8.36um 66.4um
+box -8.68um 58.24um -8.36um 66.88um
 paint m1
 box -9.28um 7.94um -8.96um 8.38um
 paint m1
@@ -10453,11 +10453,11 @@ box -12.25um 117.87um -11.99um 118.13um
 paint via1
 box -12.28um 110.36um -11.96um 119um
 paint m1
-box -12.88um 65.66um -12.56um 66.1um
+box -12.88um 58.5um -12.56um 58.94um
 paint m1
-box -12.94um 65.72um -12.5um 66.04um
+box -12.94um 58.56um -12.5um 58.88um
 paint m2
-box -12.85um 65.75um -12.59um 66.01um
+box -12.85um 58.59um -12.59um 58.85um
 paint via1
 box -12.88um 78.02um -12.56um 78.46um
 paint m1
@@ -10477,7 +10477,7 @@ box -12.94um 124.04um -12.5um 124.36um
 paint m2
 box -12.85um 124.07um -12.59um 124.33um
 paint via1
-box -12.88um 65.88um -12.56um 125.2um
+box -12.88um 58.72um -12.56um 125.2um
 paint m1
 box -13.48um 110.62um -13.16um 111.06um
 paint m1
@@ -10975,17 +10975,17 @@ box -27.34um 44.24um -26.9um 44.56um
 paint m2
 box -27.25um 44.27um -26.99um 44.53um
 paint via1
-box -27.28um 51.34um -26.96um 51.78um
+box -27.28um 50.86um -26.96um 51.3um
 paint m1
-box -27.34um 51.4um -26.9um 51.72um
+box -27.34um 50.92um -26.9um 51.24um
 paint m2
-box -27.25um 51.43um -26.99um 51.69um
+box -27.25um 50.95um -26.99um 51.21um
 paint via1
-box -27.28um 58.5um -26.96um 58.94um
+box -27.28um 58.98um -26.96um 59.42um
 paint m1
-box -27.34um 58.56um -26.9um 58.88um
+box -27.34um 59.04um -26.9um 59.36um
 paint m2
-box -27.25um 58.59um -26.99um 58.85um
+box -27.25um 59.07um -26.99um 59.33um
 paint via1
 box -27.28um 66.14um -26.96um 66.58um
 paint m1
@@ -11025,17 +11025,17 @@ box -27.25um -5.73um -26.99um -5.47um
 paint via1
 box -27.28um -5.6um -26.96um 93.12um
 paint m1
-box -27.88um 51.82um -27.56um 52.26um
+box -27.88um 51.34um -27.56um 51.78um
 paint m1
-box -27.94um 51.88um -27.5um 52.2um
+box -27.94um 51.4um -27.5um 51.72um
 paint m2
-box -27.85um 51.91um -27.59um 52.17um
+box -27.85um 51.43um -27.59um 51.69um
 paint via1
-box -27.88um 58.98um -27.56um 59.42um
+box -27.88um 59.46um -27.56um 59.9um
 paint m1
-box -27.94um 59.04um -27.5um 59.36um
+box -27.94um 59.52um -27.5um 59.84um
 paint m2
-box -27.85um 59.07um -27.59um 59.33um
+box -27.85um 59.55um -27.59um 59.81um
 paint via1
 box -27.88um 66.62um -27.56um 67.06um
 paint m1
@@ -11049,7 +11049,7 @@ box -27.94um 73.84um -27.5um 74.16um
 paint m2
 box -27.85um 73.87um -27.59um 74.13um
 paint via1
-box -27.88um 52.04um -27.56um 75um
+box -27.88um 51.56um -27.56um 75um
 paint m1
 
 # ports

@@ -44,26 +44,44 @@ TYPES = {
 # Floor plan, rows from the bottom of each region
 # ------------------------------------------------------------------------------
 
-NMOS_ROWS = [
-    "dummy",
-    ["MV1"], ["MV2"], ["MV3"], ["MV4"], ["MV5"], ["MV6"], ["MV7"],
-    ["M3A", "M2_1", "M5_1", "M2_2", "M2C_1"],
-    ["M4A", "M2_3", "M1_1", "M2_4"],
-    ["M4B", "M2_5", "M5C_1", "M2_6"],
-    ["M3B", "M2_7", "M1C_1", "M2_8"],
-    ["SW5", "SW4", "SW3", "SW2", "SW1", "SW0", "INVN5", "INVN4", "INVN3", "INVN2", "INVN1", "INVN0",
-     "SUPD", "SUI1", "SUI2"],
-    "dummy",
-]
-PMOS_ROWS = [
-    "dummy",
-    ["MP1_1", "MP2_1", "MP3_1", "MPO_1", "MPO_2"],
-    ["MP1C_1", "MP2C_1", "MP3C_1", "MPOC_1", "MPOC_2"],
-    ["MPB"],
-    ["INVP5", "INVP4", "INVP3", "INVP2", "INVP1", "INVP0"],
-    "pullup",
-    "dummy",
-]
+NMOS_ROWS = ["dummy", "load", "core", "trim", "dummy"]
+PMOS_ROWS = ["dummy", "mirror", "cascode", "bias", "inverters", "pullup", "dummy"]
+STACKS = ["M3A", "M4A", "M4B", "M3B"]
+
+
+def group(circuit, entry):
+    """The rows of one entry of the floor plan, as lists of strip names."""
+    names = [strip.name for strip in circuit.strips]
+    pick = lambda *prefixes: [name for name in names if name.startswith(prefixes)]
+    if entry == "load":
+        return [[name] for name in names if name.startswith("MV")]
+    if entry == "core":
+        return core_rows(names)
+    if entry == "trim":
+        return [pick("SW") + pick("INVN") + pick("SUPD", "SUI")]
+    if entry == "mirror":
+        return [[name for name in pick("MP") if "C_" not in name and name != "MPB"]]
+    if entry == "cascode":
+        return [[name for name in pick("MP") if "C_" in name]]
+    if entry == "bias":
+        return [["MPB"]]
+    if entry == "inverters":
+        return [pick("INVP")]
+    if entry == "pullup":
+        return [[name] for name in pick("SUPU")]
+    raise ValueError(entry)
+
+
+def core_rows(names):
+    """M3 and M4 halves in four rows, M2 pairs dealt over them, the small parts in the middle."""
+    rows = [[] for _ in STACKS]
+    for index, name in enumerate(name for name in names if name.startswith("M2_")):
+        rows[index % len(rows)].append(name)
+    small = [name for name in names if name.startswith(("M1_", "M5_", "M1C_", "M2C_", "M5C_"))]
+    for index, name in enumerate(small):
+        row = rows[(index + 1) % len(rows)]
+        row.insert(len(row) // 2, name)
+    return [[stack] + row for stack, row in zip(STACKS, rows)]
 
 
 def nm(value):
@@ -167,6 +185,12 @@ def dummy_strip(model, w, l, tie):
 # Rows and channels
 # ------------------------------------------------------------------------------
 
+def dummy_width(circuit):
+    """Width that a dummy row fills, that of a full row of the load."""
+    unit = circuit.design["unit"]
+    return 17 * (nm(unit["l"]) + nm(GAP)) + 4 * nm(TAP)
+
+
 @dataclasses.dataclass
 class Row:
     strips: list
@@ -184,12 +208,8 @@ def plan_rows(circuit, plan, polarity, width_hint):
         if entry == "dummy":
             count = max(1, width_hint // (nm(unit["l"]) + 2 * nm(TAP) + nm(ISLAND_GAP)))
             rows.append([dummy_strip(unit["model"], unit["w"], unit["l"], tie) for _ in range(count)])
-        elif entry == "pullup":
-            for strip in circuit.strips:
-                if strip.name.startswith("SUPU"):
-                    rows.append([strip])
         else:
-            rows.append([circuit.strip(name) for name in entry])
+            rows += [[circuit.strip(name) for name in names] for names in group(circuit, entry) if names]
     for index, strips in enumerate(rows):
         if strips[0].name != "DUMMY":
             first, last = strips[0], strips[-1]
@@ -276,8 +296,7 @@ def ring(drawing, kind, x1, y1, x2, y2):
 
 def script(circuit, source="designs/vref.toml", gds="build/gds/vref.gds"):
     drawing = Drawing()
-    unit = circuit.design["unit"]
-    width_hint = 17 * (nm(unit["l"]) + nm(GAP)) + 4 * nm(TAP)
+    width_hint = dummy_width(circuit)
 
     # regions
     nrows = plan_rows(circuit, NMOS_ROWS, "n", width_hint)
