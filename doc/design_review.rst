@@ -43,8 +43,10 @@ architecture*, Section 1, and where each stands in this repository.
        0.5 µm or more, hvt or stacks (*wakref architecture*, Section 2.1).
        The start-up residue must stay under 50 pA into any loop node, and
        the latched read path is given 30 nA.
-     - Applied in the first-cut design of ``vref``, whose start-up and trim
-       inverters use non-lvt devices of long L. Planned: the dc bench at
+     - Applied in ``designs/vref.toml``. The start-up uses a
+       ``pfet_01v8_hvt`` stack of L = 20 µm units and ``nfet_01v8`` devices
+       of L = 1 µm, the trim inverters use L = 1 µm and the trim switches
+       ``nfet_01v8`` of L = 0.5 µm. Planned: the dc bench at
        ff_hot with and without the start-up device (VREF moves 0.3 mV at
        most), ``fuse.idd_na`` at ff_hot, and a one-device deck of a
        0.42/0.15 µm ``pfet_01v8`` at ff and 80 °C (about 2.5 nA). None of
@@ -186,3 +188,67 @@ plan.
    * - Skewed corners
      - The ``sf`` section of the PDK holds fast NMOS and slow PMOS, opposite
        to its header comment. The locked corners cover both skews.
+
+----------------------------
+2. Second review of the plan
+----------------------------
+
+A second reading of the plan and the specification raised the cases below
+against the read path. Each was probed by the shortest simulation or script
+that shows it (``runs/probes``), and every case held. Because ``fuse_read`` is
+not built yet, each rule was placed in the read path's requirements
+(``doc/fuse_read.rst``, Section 2) and each figure that a rule adds was
+written into ``signoff/wakref.toml`` as a row of the project's own, open in
+``signoff/pending`` until the block and its testbenches exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 24 26
+
+   * - Case
+     - Failing case and probe
+     - Rule
+     - Covered by
+   * - 1, read margin below the latch offset
+     - A 5 mV read margin passes at all five corners without mismatch, but a
+       1/0.5 µm pair has a pair sigma of 9.6 mV (nfet) and 11.0 mV (pfet),
+       so 31 % of bits misread (``runs/probes/fuse_offset``, 200 samples,
+       seed 7).
+     - The read margin is at least six sigma of the simulated latch offset,
+       and ``wakref size-fuse`` fails otherwise. ``word_errors`` is also
+       counted over fixed-seed mismatch samples at every corner.
+     - Own row ``fuse_word_mismatch`` (20 samples at each corner) and the
+       sizing check. Not built yet.
+   * - 2, no re-arming after a supply dip
+     - After a 1 ms dip to 0.2 V, an RC power-on capacitor keeps 0.44 to
+       0.48 V, no second pulse forms, and at ff and 80 °C the latch has lost
+       its word (``runs/probes/por_rearm``).
+     - The power-on detector re-arms at every supply where the hold latch
+       can lose its word. The fuse and startup testbenches repeat the
+       power-up after 1 ms dips to 0, 0.1, 0.2 and 0.3 V.
+     - Own row ``fuse_rearm``. Not built yet.
+   * - 3, start-up time without the read
+     - A read 20 ms after the ramp moves VREF by up to the trim span (about
+       32 mV by hand, 80 mV between codes 0 and 63 of the first cut at tt)
+       after the startup testbench has already settled
+       (``runs/probes/fuse_settle``).
+     - VREF with ``fuse_read`` attached stays within 1 mV of its final
+       value from 10 ms after the ramp. A case that does not adds six to
+       ``word_errors``.
+     - Own row ``fuse_settle`` (``fuse.t_settle_ms``, at most 10 ms). Not
+       built yet.
+   * - 4, patterns blind to equal-parity swaps
+     - The patterns 000000, 111111, 101010 and 010101 miss 35 of 719 bit
+       permutations and 693 of 45,936 shared-fuse wirings
+       (``runs/probes/fuse_patterns``).
+     - The fuse testbench adds 001100 and 110000, which catch all of them.
+     - The fuse testbench, by ``spec:fuse_word``. Not built yet.
+   * - 5, kick measured on a mostly blown word
+     - The kick is 216 µV for a 72 µA read with all links intact and
+       108 µV for 36 µA with all blown, because VREF is measured against the
+       bench ground through the common 3 Ω (``runs/probes/kick_return``).
+     - ``kick_uv`` is the worst of the words 000000, 111111 and 101010, and
+       the peak read current times the whole common VSS resistance (3 Ω)
+       stays under 75 µV.
+     - The kick testbench, by ``spec:fuse_kick``, and the read current of
+       ``designs/fuse_spec.toml``. Not built yet.

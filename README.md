@@ -7,7 +7,7 @@ The design contains the two blocks listed below.
 | block | function |
 |---|---|
 | `vref` | trimmed reference, VREF from a 1.2 to 1.8 V supply |
-| `fuse_read` | eFuse read path that latches the trim word TRIM0 to TRIM5 |
+| `fuse_read` | eFuse read path that latches the trim word TRIM0 to TRIM5 (not built yet, requirements in `doc/fuse_read.rst`) |
 
 ## 1. Use
 
