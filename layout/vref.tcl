@@ -4987,13 +4987,13 @@ box 0.48um 87.68um 0.92um 88um
 paint m2
 box 0.57um 87.71um 0.83um 87.97um
 paint via1
-box 2.265um 75.41um 2.585um 82.24um
+box 2.265um 75.41um 2.585um 81.76um
 paint m1
-box 2.265um 81.86um 2.585um 82.3um
+box 2.265um 81.38um 2.585um 81.82um
 paint m1
-box 2.205um 81.92um 2.645um 82.24um
+box 2.205um 81.44um 2.645um 81.76um
 paint m2
-box 2.295um 81.95um 2.555um 82.21um
+box 2.295um 81.47um 2.555um 81.73um
 paint via1
 box 3.215um 75.41um 3.535um 88um
 paint m1
@@ -5003,141 +5003,141 @@ box 3.155um 87.68um 3.595um 88um
 paint m2
 box 3.245um 87.71um 3.505um 87.97um
 paint via1
-box 2.74um 76.59um 3.06um 79.36um
+box 2.74um 76.59um 3.06um 78.88um
 paint m1
-box 2.74um 78.98um 3.06um 79.42um
+box 2.74um 78.5um 3.06um 78.94um
 paint m1
-box 2.68um 79.04um 3.12um 79.36um
+box 2.68um 78.56um 3.12um 78.88um
 paint m2
-box 2.77um 79.07um 3.03um 79.33um
+box 2.77um 78.59um 3.03um 78.85um
 paint via1
-box 4.465um 75.41um 4.785um 82.72um
+box 4.465um 75.41um 4.785um 82.24um
 paint m1
-box 4.465um 82.34um 4.785um 82.78um
+box 4.465um 81.86um 4.785um 82.3um
 paint m1
-box 4.405um 82.4um 4.845um 82.72um
+box 4.405um 81.92um 4.845um 82.24um
 paint m2
-box 4.495um 82.43um 4.755um 82.69um
+box 4.495um 81.95um 4.755um 82.21um
 paint via1
-box 5.415um 75.41um 5.735um 82.24um
+box 5.415um 75.41um 5.735um 81.76um
 paint m1
-box 5.415um 81.86um 5.735um 82.3um
+box 5.415um 81.38um 5.735um 81.82um
 paint m1
-box 5.355um 81.92um 5.795um 82.24um
+box 5.355um 81.44um 5.795um 81.76um
 paint m2
-box 5.445um 81.95um 5.705um 82.21um
+box 5.445um 81.47um 5.705um 81.73um
 paint via1
-box 4.94um 76.59um 5.26um 79.84um
+box 4.94um 76.59um 5.26um 79.36um
 paint m1
-box 4.94um 79.46um 5.26um 79.9um
+box 4.94um 78.98um 5.26um 79.42um
 paint m1
-box 4.88um 79.52um 5.32um 79.84um
+box 4.88um 79.04um 5.32um 79.36um
 paint m2
-box 4.97um 79.55um 5.23um 79.81um
+box 4.97um 79.07um 5.23um 79.33um
 paint via1
-box 6.665um 75.41um 6.985um 83.2um
+box 6.665um 75.41um 6.985um 82.72um
 paint m1
-box 6.665um 82.82um 6.985um 83.26um
+box 6.665um 82.34um 6.985um 82.78um
 paint m1
-box 6.605um 82.88um 7.045um 83.2um
+box 6.605um 82.4um 7.045um 82.72um
 paint m2
-box 6.695um 82.91um 6.955um 83.17um
+box 6.695um 82.43um 6.955um 82.69um
 paint via1
-box 7.615um 75.41um 7.935um 82.72um
+box 7.615um 75.41um 7.935um 82.24um
 paint m1
-box 7.615um 82.34um 7.935um 82.78um
+box 7.615um 81.86um 7.935um 82.3um
 paint m1
-box 7.555um 82.4um 7.995um 82.72um
+box 7.555um 81.92um 7.995um 82.24um
 paint m2
-box 7.645um 82.43um 7.905um 82.69um
+box 7.645um 81.95um 7.905um 82.21um
 paint via1
-box 7.14um 76.59um 7.46um 80.32um
+box 7.14um 76.59um 7.46um 79.84um
 paint m1
-box 7.14um 79.94um 7.46um 80.38um
+box 7.14um 79.46um 7.46um 79.9um
 paint m1
-box 7.08um 80um 7.52um 80.32um
+box 7.08um 79.52um 7.52um 79.84um
 paint m2
-box 7.17um 80.03um 7.43um 80.29um
+box 7.17um 79.55um 7.43um 79.81um
 paint via1
-box 8.865um 75.41um 9.185um 83.68um
+box 8.865um 75.41um 9.185um 83.2um
 paint m1
-box 8.865um 83.3um 9.185um 83.74um
+box 8.865um 82.82um 9.185um 83.26um
 paint m1
-box 8.805um 83.36um 9.245um 83.68um
+box 8.805um 82.88um 9.245um 83.2um
 paint m2
-box 8.895um 83.39um 9.155um 83.65um
+box 8.895um 82.91um 9.155um 83.17um
 paint via1
-box 9.815um 75.41um 10.135um 83.2um
+box 9.815um 75.41um 10.135um 82.72um
 paint m1
-box 9.815um 82.82um 10.135um 83.26um
+box 9.815um 82.34um 10.135um 82.78um
 paint m1
-box 9.755um 82.88um 10.195um 83.2um
+box 9.755um 82.4um 10.195um 82.72um
 paint m2
-box 9.845um 82.91um 10.105um 83.17um
+box 9.845um 82.43um 10.105um 82.69um
 paint via1
-box 9.34um 76.59um 9.66um 80.8um
+box 9.34um 76.59um 9.66um 80.32um
 paint m1
-box 9.34um 80.42um 9.66um 80.86um
+box 9.34um 79.94um 9.66um 80.38um
 paint m1
-box 9.28um 80.48um 9.72um 80.8um
+box 9.28um 80um 9.72um 80.32um
 paint m2
-box 9.37um 80.51um 9.63um 80.77um
+box 9.37um 80.03um 9.63um 80.29um
 paint via1
-box 11.065um 75.41um 11.385um 84.16um
+box 11.065um 75.41um 11.385um 83.68um
 paint m1
-box 11.065um 83.78um 11.385um 84.22um
+box 11.065um 83.3um 11.385um 83.74um
 paint m1
-box 11.005um 83.84um 11.445um 84.16um
+box 11.005um 83.36um 11.445um 83.68um
 paint m2
-box 11.095um 83.87um 11.355um 84.13um
+box 11.095um 83.39um 11.355um 83.65um
 paint via1
-box 12.015um 75.41um 12.335um 83.68um
+box 12.015um 75.41um 12.335um 83.2um
 paint m1
-box 12.015um 83.3um 12.335um 83.74um
+box 12.015um 82.82um 12.335um 83.26um
 paint m1
-box 11.955um 83.36um 12.395um 83.68um
+box 11.955um 82.88um 12.395um 83.2um
 paint m2
-box 12.045um 83.39um 12.305um 83.65um
+box 12.045um 82.91um 12.305um 83.17um
 paint via1
-box 11.54um 76.59um 11.86um 81.28um
+box 11.54um 76.59um 11.86um 80.8um
 paint m1
-box 11.54um 80.9um 11.86um 81.34um
+box 11.54um 80.42um 11.86um 80.86um
 paint m1
-box 11.48um 80.96um 11.92um 81.28um
+box 11.48um 80.48um 11.92um 80.8um
 paint m2
-box 11.57um 80.99um 11.83um 81.25um
+box 11.57um 80.51um 11.83um 80.77um
 paint via1
-box 13.265um 75.41um 13.585um 84.64um
+box 13.265um 75.41um 13.585um 84.16um
 paint m1
-box 13.265um 84.26um 13.585um 84.7um
+box 13.265um 83.78um 13.585um 84.22um
 paint m1
-box 13.205um 84.32um 13.645um 84.64um
+box 13.205um 83.84um 13.645um 84.16um
 paint m2
-box 13.295um 84.35um 13.555um 84.61um
+box 13.295um 83.87um 13.555um 84.13um
 paint via1
-box 14.215um 75.41um 14.535um 84.16um
+box 14.215um 75.41um 14.535um 83.68um
 paint m1
-box 14.215um 83.78um 14.535um 84.22um
+box 14.215um 83.3um 14.535um 83.74um
 paint m1
-box 14.155um 83.84um 14.595um 84.16um
+box 14.155um 83.36um 14.595um 83.68um
 paint m2
-box 14.245um 83.87um 14.505um 84.13um
+box 14.245um 83.39um 14.505um 83.65um
 paint via1
-box 13.74um 76.59um 14.06um 81.76um
+box 13.74um 76.59um 14.06um 81.28um
 paint m1
-box 13.74um 81.38um 14.06um 81.82um
+box 13.74um 80.9um 14.06um 81.34um
 paint m1
-box 13.68um 81.44um 14.12um 81.76um
+box 13.68um 80.96um 14.12um 81.28um
 paint m2
-box 13.77um 81.47um 14.03um 81.73um
+box 13.77um 80.99um 14.03um 81.25um
 paint via1
-box 15.465um 75.41um 15.785um 79.36um
+box 15.465um 75.41um 15.785um 78.88um
 paint m1
-box 15.465um 78.98um 15.785um 79.42um
+box 15.465um 78.5um 15.785um 78.94um
 paint m1
-box 15.405um 79.04um 15.845um 79.36um
+box 15.405um 78.56um 15.845um 78.88um
 paint m2
-box 15.495um 79.07um 15.755um 79.33um
+box 15.495um 78.59um 15.755um 78.85um
 paint via1
 box 16.915um 75.41um 17.235um 88um
 paint m1
@@ -5147,21 +5147,21 @@ box 16.855um 87.68um 17.295um 88um
 paint m2
 box 16.945um 87.71um 17.205um 87.97um
 paint via1
-box 16.19um 76.59um 16.51um 85.12um
+box 16.19um 76.59um 16.51um 84.64um
 paint m1
-box 16.19um 84.74um 16.51um 85.18um
+box 16.19um 84.26um 16.51um 84.7um
 paint m1
-box 16.13um 84.8um 16.57um 85.12um
+box 16.13um 84.32um 16.57um 84.64um
 paint m2
-box 16.22um 84.83um 16.48um 85.09um
+box 16.22um 84.35um 16.48um 84.61um
 paint via1
-box 18.165um 75.41um 18.485um 79.84um
+box 18.165um 75.41um 18.485um 79.36um
 paint m1
-box 18.165um 79.46um 18.485um 79.9um
+box 18.165um 78.98um 18.485um 79.42um
 paint m1
-box 18.105um 79.52um 18.545um 79.84um
+box 18.105um 79.04um 18.545um 79.36um
 paint m2
-box 18.195um 79.55um 18.455um 79.81um
+box 18.195um 79.07um 18.455um 79.33um
 paint via1
 box 19.615um 75.41um 19.935um 88um
 paint m1
@@ -5171,21 +5171,21 @@ box 19.555um 87.68um 19.995um 88um
 paint m2
 box 19.645um 87.71um 19.905um 87.97um
 paint via1
-box 18.89um 76.59um 19.21um 85.6um
+box 18.89um 76.59um 19.21um 85.12um
 paint m1
-box 18.89um 85.22um 19.21um 85.66um
+box 18.89um 84.74um 19.21um 85.18um
 paint m1
-box 18.83um 85.28um 19.27um 85.6um
+box 18.83um 84.8um 19.27um 85.12um
 paint m2
-box 18.92um 85.31um 19.18um 85.57um
+box 18.92um 84.83um 19.18um 85.09um
 paint via1
-box 20.865um 75.41um 21.185um 80.32um
+box 20.865um 75.41um 21.185um 79.84um
 paint m1
-box 20.865um 79.94um 21.185um 80.38um
+box 20.865um 79.46um 21.185um 79.9um
 paint m1
-box 20.805um 80um 21.245um 80.32um
+box 20.805um 79.52um 21.245um 79.84um
 paint m2
-box 20.895um 80.03um 21.155um 80.29um
+box 20.895um 79.55um 21.155um 79.81um
 paint via1
 box 22.315um 75.41um 22.635um 88um
 paint m1
@@ -5195,21 +5195,21 @@ box 22.255um 87.68um 22.695um 88um
 paint m2
 box 22.345um 87.71um 22.605um 87.97um
 paint via1
-box 21.59um 76.59um 21.91um 86.08um
+box 21.59um 76.59um 21.91um 85.6um
 paint m1
-box 21.59um 85.7um 21.91um 86.14um
+box 21.59um 85.22um 21.91um 85.66um
 paint m1
-box 21.53um 85.76um 21.97um 86.08um
+box 21.53um 85.28um 21.97um 85.6um
 paint m2
-box 21.62um 85.79um 21.88um 86.05um
+box 21.62um 85.31um 21.88um 85.57um
 paint via1
-box 23.565um 75.41um 23.885um 80.8um
+box 23.565um 75.41um 23.885um 80.32um
 paint m1
-box 23.565um 80.42um 23.885um 80.86um
+box 23.565um 79.94um 23.885um 80.38um
 paint m1
-box 23.505um 80.48um 23.945um 80.8um
+box 23.505um 80um 23.945um 80.32um
 paint m2
-box 23.595um 80.51um 23.855um 80.77um
+box 23.595um 80.03um 23.855um 80.29um
 paint via1
 box 25.015um 75.41um 25.335um 88um
 paint m1
@@ -5219,21 +5219,21 @@ box 24.955um 87.68um 25.395um 88um
 paint m2
 box 25.045um 87.71um 25.305um 87.97um
 paint via1
-box 24.29um 76.59um 24.61um 86.56um
+box 24.29um 76.59um 24.61um 86.08um
 paint m1
-box 24.29um 86.18um 24.61um 86.62um
+box 24.29um 85.7um 24.61um 86.14um
 paint m1
-box 24.23um 86.24um 24.67um 86.56um
+box 24.23um 85.76um 24.67um 86.08um
 paint m2
-box 24.32um 86.27um 24.58um 86.53um
+box 24.32um 85.79um 24.58um 86.05um
 paint via1
-box 26.265um 75.41um 26.585um 81.28um
+box 26.265um 75.41um 26.585um 80.8um
 paint m1
-box 26.265um 80.9um 26.585um 81.34um
+box 26.265um 80.42um 26.585um 80.86um
 paint m1
-box 26.205um 80.96um 26.645um 81.28um
+box 26.205um 80.48um 26.645um 80.8um
 paint m2
-box 26.295um 80.99um 26.555um 81.25um
+box 26.295um 80.51um 26.555um 80.77um
 paint via1
 box 27.715um 75.41um 28.035um 88um
 paint m1
@@ -5243,21 +5243,21 @@ box 27.655um 87.68um 28.095um 88um
 paint m2
 box 27.745um 87.71um 28.005um 87.97um
 paint via1
-box 26.99um 76.59um 27.31um 87.04um
+box 26.99um 76.59um 27.31um 86.56um
 paint m1
-box 26.99um 86.66um 27.31um 87.1um
+box 26.99um 86.18um 27.31um 86.62um
 paint m1
-box 26.93um 86.72um 27.37um 87.04um
+box 26.93um 86.24um 27.37um 86.56um
 paint m2
-box 27.02um 86.75um 27.28um 87.01um
+box 27.02um 86.27um 27.28um 86.53um
 paint via1
-box 28.965um 75.41um 29.285um 81.76um
+box 28.965um 75.41um 29.285um 81.28um
 paint m1
-box 28.965um 81.38um 29.285um 81.82um
+box 28.965um 80.9um 29.285um 81.34um
 paint m1
-box 28.905um 81.44um 29.345um 81.76um
+box 28.905um 80.96um 29.345um 81.28um
 paint m2
-box 28.995um 81.47um 29.255um 81.73um
+box 28.995um 80.99um 29.255um 81.25um
 paint via1
 box 30.415um 75.41um 30.735um 88um
 paint m1
@@ -5267,21 +5267,21 @@ box 30.355um 87.68um 30.795um 88um
 paint m2
 box 30.445um 87.71um 30.705um 87.97um
 paint via1
-box 29.69um 76.59um 30.01um 87.52um
+box 29.69um 76.59um 30.01um 87.04um
 paint m1
-box 29.69um 87.14um 30.01um 87.58um
+box 29.69um 86.66um 30.01um 87.1um
 paint m1
-box 29.63um 87.2um 30.07um 87.52um
+box 29.63um 86.72um 30.07um 87.04um
 paint m2
-box 29.72um 87.23um 29.98um 87.49um
+box 29.72um 86.75um 29.98um 87.01um
 paint via1
-box 31.665um 75.41um 31.985um 78.88um
+box 31.665um 75.41um 31.985um 78.4um
 paint m1
-box 31.665um 78.5um 31.985um 78.94um
+box 31.665um 78.02um 31.985um 78.46um
 paint m1
-box 31.605um 78.56um 32.045um 78.88um
+box 31.605um 78.08um 32.045um 78.4um
 paint m2
-box 31.695um 78.59um 31.955um 78.85um
+box 31.695um 78.11um 31.955um 78.37um
 paint via1
 box 33.115um 75.41um 33.435um 88um
 paint m1
@@ -5291,21 +5291,21 @@ box 33.055um 87.68um 33.495um 88um
 paint m2
 box 33.145um 87.71um 33.405um 87.97um
 paint via1
-box 32.39um 76.59um 32.71um 77.44um
+box 32.39um 76.59um 32.71um 87.52um
 paint m1
-box 32.39um 77.06um 32.71um 77.5um
+box 32.39um 87.14um 32.71um 87.58um
 paint m1
-box 32.33um 77.12um 32.77um 77.44um
+box 32.33um 87.2um 32.77um 87.52um
 paint m2
-box 32.42um 77.15um 32.68um 77.41um
+box 32.42um 87.23um 32.68um 87.49um
 paint via1
-box 34.365um 74.83um 34.685um 77.92um
+box 34.365um 74.83um 34.685um 77.44um
 paint m1
-box 34.365um 77.54um 34.685um 77.98um
+box 34.365um 77.06um 34.685um 77.5um
 paint m1
-box 34.305um 77.6um 34.745um 77.92um
+box 34.305um 77.12um 34.745um 77.44um
 paint m2
-box 34.395um 77.63um 34.655um 77.89um
+box 34.395um 77.15um 34.655um 77.41um
 paint via1
 box 35.815um 74.83um 36.135um 88um
 paint m1
@@ -5315,21 +5315,21 @@ box 35.755um 87.68um 36.195um 88um
 paint m2
 box 35.845um 87.71um 36.105um 87.97um
 paint via1
-box 35.09um 76.01um 35.41um 78.88um
+box 35.09um 76.01um 35.41um 78.4um
 paint m1
-box 35.09um 78.5um 35.41um 78.94um
+box 35.09um 78.02um 35.41um 78.46um
 paint m1
-box 35.03um 78.56um 35.47um 78.88um
+box 35.03um 78.08um 35.47um 78.4um
 paint m2
-box 35.12um 78.59um 35.38um 78.85um
+box 35.12um 78.11um 35.38um 78.37um
 paint via1
-box 37.065um 74.83um 37.385um 78.4um
+box 37.065um 74.83um 37.385um 77.92um
 paint m1
-box 37.065um 78.02um 37.385um 78.46um
+box 37.065um 77.54um 37.385um 77.98um
 paint m1
-box 37.005um 78.08um 37.445um 78.4um
+box 37.005um 77.6um 37.445um 77.92um
 paint m2
-box 37.095um 78.11um 37.355um 78.37um
+box 37.095um 77.63um 37.355um 77.89um
 paint via1
 box 38.515um 74.83um 38.835um 88um
 paint m1
@@ -5339,13 +5339,13 @@ box 38.455um 87.68um 38.895um 88um
 paint m2
 box 38.545um 87.71um 38.805um 87.97um
 paint via1
-box 37.79um 76.01um 38.11um 78.88um
+box 37.79um 76.01um 38.11um 78.4um
 paint m1
-box 37.79um 78.5um 38.11um 78.94um
+box 37.79um 78.02um 38.11um 78.46um
 paint m1
-box 37.73um 78.56um 38.17um 78.88um
+box 37.73um 78.08um 38.17um 78.4um
 paint m2
-box 37.82um 78.59um 38.08um 78.85um
+box 37.82um 78.11um 38.08um 78.37um
 paint via1
 box 39.765um 74.83um 40.085um 88um
 paint m1
@@ -8751,77 +8751,77 @@ box 175.565um 135.405um 175.735um 136.14um
 paint li
 box 175.565um 135.97um 175.735um 136.14um
 paint mcon
-box 0.065um 134.73um 0.385um 137.72um
+box 0.065um 134.73um 0.385um 137.24um
 paint m1
-box 0.065um 137.34um 0.385um 137.78um
+box 0.065um 136.86um 0.385um 137.3um
 paint m1
-box 0.005um 137.4um 0.445um 137.72um
+box 0.005um 136.92um 0.445um 137.24um
 paint m2
-box 0.095um 137.43um 0.355um 137.69um
+box 0.095um 136.95um 0.355um 137.21um
 paint via1
-box 20.515um 134.73um 20.835um 137.72um
+box 20.515um 134.73um 20.835um 137.24um
 paint m1
-box 20.515um 137.34um 20.835um 137.78um
+box 20.515um 136.86um 20.835um 137.3um
 paint m1
-box 20.455um 137.4um 20.895um 137.72um
+box 20.455um 136.92um 20.895um 137.24um
 paint m2
-box 20.545um 137.43um 20.805um 137.69um
+box 20.545um 136.95um 20.805um 137.21um
 paint via1
-box 10.29um 135.91um 10.61um 137.72um
+box 10.29um 135.91um 10.61um 137.24um
 paint m1
-box 10.29um 137.34um 10.61um 137.78um
+box 10.29um 136.86um 10.61um 137.3um
 paint m1
-box 10.23um 137.4um 10.67um 137.72um
+box 10.23um 136.92um 10.67um 137.24um
 paint m2
-box 10.32um 137.43um 10.58um 137.69um
+box 10.32um 136.95um 10.58um 137.21um
 paint via1
-box 21.765um 134.73um 22.085um 137.72um
+box 21.765um 134.73um 22.085um 137.24um
 paint m1
-box 21.765um 137.34um 22.085um 137.78um
+box 21.765um 136.86um 22.085um 137.3um
 paint m1
-box 21.705um 137.4um 22.145um 137.72um
+box 21.705um 136.92um 22.145um 137.24um
 paint m2
-box 21.795um 137.43um 22.055um 137.69um
+box 21.795um 136.95um 22.055um 137.21um
 paint via1
-box 164.015um 134.73um 164.335um 137.24um
+box 164.015um 134.73um 164.335um 136.76um
 paint m1
-box 164.015um 136.86um 164.335um 137.3um
+box 164.015um 136.38um 164.335um 136.82um
 paint m1
-box 163.955um 136.92um 164.395um 137.24um
+box 163.955um 136.44um 164.395um 136.76um
 paint m2
-box 164.045um 136.95um 164.305um 137.21um
+box 164.045um 136.47um 164.305um 136.73um
 paint via1
-box 31.99um 135.91um 32.31um 136.76um
+box 31.99um 135.91um 32.31um 137.72um
 paint m1
-box 31.99um 136.38um 32.31um 136.82um
+box 31.99um 137.34um 32.31um 137.78um
 paint m1
-box 31.93um 136.44um 32.37um 136.76um
+box 31.93um 137.4um 32.37um 137.72um
 paint m2
-box 32.02um 136.47um 32.28um 136.73um
+box 32.02um 137.43um 32.28um 137.69um
 paint via1
-box 165.265um 134.73um 165.585um 137.72um
+box 165.265um 134.73um 165.585um 137.24um
 paint m1
-box 165.265um 137.34um 165.585um 137.78um
+box 165.265um 136.86um 165.585um 137.3um
 paint m1
-box 165.205um 137.4um 165.645um 137.72um
+box 165.205um 136.92um 165.645um 137.24um
 paint m2
-box 165.295um 137.43um 165.555um 137.69um
+box 165.295um 136.95um 165.555um 137.21um
 paint via1
-box 185.715um 134.73um 186.035um 137.72um
+box 185.715um 134.73um 186.035um 137.24um
 paint m1
-box 185.715um 137.34um 186.035um 137.78um
+box 185.715um 136.86um 186.035um 137.3um
 paint m1
-box 185.655um 137.4um 186.095um 137.72um
+box 185.655um 136.92um 186.095um 137.24um
 paint m2
-box 185.745um 137.43um 186.005um 137.69um
+box 185.745um 136.95um 186.005um 137.21um
 paint via1
-box 175.49um 135.91um 175.81um 137.72um
+box 175.49um 135.91um 175.81um 137.24um
 paint m1
-box 175.49um 137.34um 175.81um 137.78um
+box 175.49um 136.86um 175.81um 137.3um
 paint m1
-box 175.43um 137.4um 175.87um 137.72um
+box 175.43um 136.92um 175.87um 137.24um
 paint m2
-box 175.52um 137.43um 175.78um 137.69um
+box 175.52um 136.95um 175.78um 137.21um
 paint via1
 box -2.1um 137.18um 188.2um 137.68um
 paint nsd
@@ -8955,77 +8955,77 @@ box 175.565um 139.245um 175.735um 139.98um
 paint li
 box 175.565um 139.81um 175.735um 139.98um
 paint mcon
-box 0.065um 138.57um 0.385um 142.04um
+box 0.065um 138.57um 0.385um 141.56um
 paint m1
-box 0.065um 141.66um 0.385um 142.1um
+box 0.065um 141.18um 0.385um 141.62um
 paint m1
-box 0.005um 141.72um 0.445um 142.04um
+box 0.005um 141.24um 0.445um 141.56um
 paint m2
-box 0.095um 141.75um 0.355um 142.01um
+box 0.095um 141.27um 0.355um 141.53um
 paint via1
-box 20.515um 138.57um 20.835um 142.04um
+box 20.515um 138.57um 20.835um 141.56um
 paint m1
-box 20.515um 141.66um 20.835um 142.1um
+box 20.515um 141.18um 20.835um 141.62um
 paint m1
-box 20.455um 141.72um 20.895um 142.04um
+box 20.455um 141.24um 20.895um 141.56um
 paint m2
-box 20.545um 141.75um 20.805um 142.01um
+box 20.545um 141.27um 20.805um 141.53um
 paint via1
-box 10.29um 139.75um 10.61um 142.04um
+box 10.29um 139.75um 10.61um 141.56um
 paint m1
-box 10.29um 141.66um 10.61um 142.1um
+box 10.29um 141.18um 10.61um 141.62um
 paint m1
-box 10.23um 141.72um 10.67um 142.04um
+box 10.23um 141.24um 10.67um 141.56um
 paint m2
-box 10.32um 141.75um 10.58um 142.01um
+box 10.32um 141.27um 10.58um 141.53um
 paint via1
-box 21.765um 138.57um 22.085um 141.56um
+box 21.765um 138.57um 22.085um 141.08um
 paint m1
-box 21.765um 141.18um 22.085um 141.62um
+box 21.765um 140.7um 22.085um 141.14um
 paint m1
-box 21.705um 141.24um 22.145um 141.56um
+box 21.705um 140.76um 22.145um 141.08um
 paint m2
-box 21.795um 141.27um 22.055um 141.53um
+box 21.795um 140.79um 22.055um 141.05um
 paint via1
-box 164.015um 138.57um 164.335um 141.08um
+box 164.015um 138.57um 164.335um 140.6um
 paint m1
-box 164.015um 140.7um 164.335um 141.14um
+box 164.015um 140.22um 164.335um 140.66um
 paint m1
-box 163.955um 140.76um 164.395um 141.08um
+box 163.955um 140.28um 164.395um 140.6um
 paint m2
-box 164.045um 140.79um 164.305um 141.05um
+box 164.045um 140.31um 164.305um 140.57um
 paint via1
-box 31.99um 139.75um 32.31um 140.6um
+box 31.99um 139.75um 32.31um 142.04um
 paint m1
-box 31.99um 140.22um 32.31um 140.66um
+box 31.99um 141.66um 32.31um 142.1um
 paint m1
-box 31.93um 140.28um 32.37um 140.6um
+box 31.93um 141.72um 32.37um 142.04um
 paint m2
-box 32.02um 140.31um 32.28um 140.57um
+box 32.02um 141.75um 32.28um 142.01um
 paint via1
-box 165.265um 138.57um 165.585um 142.04um
+box 165.265um 138.57um 165.585um 141.56um
 paint m1
-box 165.265um 141.66um 165.585um 142.1um
+box 165.265um 141.18um 165.585um 141.62um
 paint m1
-box 165.205um 141.72um 165.645um 142.04um
+box 165.205um 141.24um 165.645um 141.56um
 paint m2
-box 165.295um 141.75um 165.555um 142.01um
+box 165.295um 141.27um 165.555um 141.53um
 paint via1
-box 185.715um 138.57um 186.035um 142.04um
+box 185.715um 138.57um 186.035um 141.56um
 paint m1
-box 185.715um 141.66um 186.035um 142.1um
+box 185.715um 141.18um 186.035um 141.62um
 paint m1
-box 185.655um 141.72um 186.095um 142.04um
+box 185.655um 141.24um 186.095um 141.56um
 paint m2
-box 185.745um 141.75um 186.005um 142.01um
+box 185.745um 141.27um 186.005um 141.53um
 paint via1
-box 175.49um 139.75um 175.81um 142.04um
+box 175.49um 139.75um 175.81um 141.56um
 paint m1
-box 175.49um 141.66um 175.81um 142.1um
+box 175.49um 141.18um 175.81um 141.62um
 paint m1
-box 175.43um 141.72um 175.87um 142.04um
+box 175.43um 141.24um 175.87um 141.56um
 paint m2
-box 175.52um 141.75um 175.78um 142.01um
+box 175.52um 141.27um 175.78um 141.53um
 paint via1
 box -2.1um 141.5um 188.2um 142um
 paint nsd
@@ -10049,49 +10049,49 @@ box -27.28um 73.36um 166.385um 73.68um
 paint m2
 box -27.88um 73.84um 156.185um 74.16um
 paint m2
-box -6.88um 77.12um 32.71um 77.44um
+box -7.48um 77.12um 34.685um 77.44um
 paint m2
-box -7.48um 77.6um 34.685um 77.92um
+box -12.88um 77.6um 37.385um 77.92um
 paint m2
-box -12.88um 78.08um 37.385um 78.4um
+box -14.08um 78.08um 38.11um 78.4um
 paint m2
-box -14.08um 78.56um 38.11um 78.88um
+box -15.28um 78.56um 15.785um 78.88um
 paint m2
-box -15.28um 79.04um 15.785um 79.36um
+box -15.88um 79.04um 18.485um 79.36um
 paint m2
-box -15.88um 79.52um 18.485um 79.84um
+box -16.48um 79.52um 21.185um 79.84um
 paint m2
-box -16.48um 80um 21.185um 80.32um
+box -17.08um 80um 23.885um 80.32um
 paint m2
-box -17.08um 80.48um 23.885um 80.8um
+box -17.68um 80.48um 26.585um 80.8um
 paint m2
-box -17.68um 80.96um 26.585um 81.28um
+box -18.28um 80.96um 29.285um 81.28um
 paint m2
-box -18.28um 81.44um 29.285um 81.76um
+box -18.88um 81.44um 5.735um 81.76um
 paint m2
-box -18.88um 81.92um 5.735um 82.24um
+box -19.48um 81.92um 7.935um 82.24um
 paint m2
-box -19.48um 82.4um 7.935um 82.72um
+box -20.08um 82.4um 10.135um 82.72um
 paint m2
-box -20.08um 82.88um 10.135um 83.2um
+box -20.68um 82.88um 12.335um 83.2um
 paint m2
-box -20.68um 83.36um 12.335um 83.68um
+box -21.28um 83.36um 14.535um 83.68um
 paint m2
-box -21.28um 83.84um 14.535um 84.16um
+box -21.88um 83.84um 13.585um 84.16um
 paint m2
-box -21.88um 84.32um 13.585um 84.64um
+box -22.48um 84.32um 16.51um 84.64um
 paint m2
-box -22.48um 84.8um 16.51um 85.12um
+box -23.08um 84.8um 19.21um 85.12um
 paint m2
-box -23.08um 85.28um 19.21um 85.6um
+box -23.68um 85.28um 21.91um 85.6um
 paint m2
-box -23.68um 85.76um 21.91um 86.08um
+box -24.28um 85.76um 24.61um 86.08um
 paint m2
-box -24.28um 86.24um 24.61um 86.56um
+box -24.88um 86.24um 27.31um 86.56um
 paint m2
-box -24.88um 86.72um 27.31um 87.04um
+box -25.48um 86.72um 30.01um 87.04um
 paint m2
-box -25.48um 87.2um 30.01um 87.52um
+box -26.68um 87.2um 32.71um 87.52um
 paint m2
 box -27.28um 87.68um 41.535um 88um
 paint m2
@@ -10161,19 +10161,19 @@ box -25.48um 133.08um 17.31um 133.4um
 paint m2
 box -26.08um 133.56um 20.735um 133.88um
 paint m2
-box -6.88um 136.44um 32.31um 136.76um
+box -14.68um 136.44um 164.335um 136.76um
 paint m2
-box -14.68um 136.92um 164.335um 137.24um
+box -26.08um 136.92um 186.035um 137.24um
 paint m2
-box -26.08um 137.4um 186.035um 137.72um
+box -26.68um 137.4um 32.31um 137.72um
 paint m2
-box -6.88um 140.28um 32.31um 140.6um
+box -14.08um 140.28um 164.335um 140.6um
 paint m2
-box -14.08um 140.76um 164.335um 141.08um
+box -14.68um 140.76um 22.085um 141.08um
 paint m2
-box -14.68um 141.24um 22.085um 141.56um
+box -26.08um 141.24um 186.035um 141.56um
 paint m2
-box -26.08um 141.72um 186.035um 142.04um
+box -26.68um 141.72um 32.31um 142.04um
 paint m2
 box -26.08um 146um 144.635um 146.32um
 paint m2
@@ -10289,31 +10289,13 @@ box -6.94um 71.92um -6.5um 72.24um
 paint m2
 box -6.85um 71.95um -6.59um 72.21um
 paint via1
-box -6.88um 77.06um -6.56um 77.5um
-paint m1
-box -6.94um 77.12um -6.5um 77.44um
-paint m2
-box -6.85um 77.15um -6.59um 77.41um
-paint via1
 box -6.88um 115.86um -6.56um 116.3um
 paint m1
 box -6.94um 115.92um -6.5um 116.24um
 paint m2
 box -6.85um 115.95um -6.59um 116.21um
 paint via1
-box -6.88um 136.38um -6.56um 136.82um
-paint m1
-box -6.94um 136.44um -6.5um 136.76um
-paint m2
-box -6.85um 136.47um -6.59um 136.73um
-paint via1
-box -6.88um 140.22um -6.56um 140.66um
-paint m1
-box -6.94um 140.28um -6.5um 140.6um
-paint m2
-box -6.85um 140.31um -6.59um 140.57um
-paint via1
-box -6.88um 50.12um -6.56um 141.44um
+box -6.88um 50.12um -6.56um 117.08um
 paint m1
 box -7.48um 72.34um -7.16um 72.78um
 paint m1
@@ -10321,11 +10303,11 @@ box -7.54um 72.4um -7.1um 72.72um
 paint m2
 box -7.45um 72.43um -7.19um 72.69um
 paint via1
-box -7.48um 77.54um -7.16um 77.98um
+box -7.48um 77.06um -7.16um 77.5um
 paint m1
-box -7.54um 77.6um -7.1um 77.92um
+box -7.54um 77.12um -7.1um 77.44um
 paint m2
-box -7.45um 77.63um -7.19um 77.89um
+box -7.45um 77.15um -7.19um 77.41um
 paint via1
 box -7.48um 108.7um -7.16um 109.14um
 paint m1
@@ -10459,11 +10441,11 @@ box -12.94um 58.56um -12.5um 58.88um
 paint m2
 box -12.85um 58.59um -12.59um 58.85um
 paint via1
-box -12.88um 78.02um -12.56um 78.46um
+box -12.88um 77.54um -12.56um 77.98um
 paint m1
-box -12.94um 78.08um -12.5um 78.4um
+box -12.94um 77.6um -12.5um 77.92um
 paint m2
-box -12.85um 78.11um -12.59um 78.37um
+box -12.85um 77.63um -12.59um 77.89um
 paint via1
 box -12.88um 118.26um -12.56um 118.7um
 paint m1
@@ -10493,39 +10475,39 @@ box -13.45um 118.83um -13.19um 119.09um
 paint via1
 box -13.48um 110.84um -13.16um 119.96um
 paint m1
-box -14.08um 78.5um -13.76um 78.94um
+box -14.08um 78.02um -13.76um 78.46um
 paint m1
-box -14.14um 78.56um -13.7um 78.88um
+box -14.14um 78.08um -13.7um 78.4um
 paint m2
-box -14.05um 78.59um -13.79um 78.85um
+box -14.05um 78.11um -13.79um 78.37um
 paint via1
-box -14.08um 140.7um -13.76um 141.14um
+box -14.08um 140.22um -13.76um 140.66um
 paint m1
-box -14.14um 140.76um -13.7um 141.08um
+box -14.14um 140.28um -13.7um 140.6um
 paint m2
-box -14.05um 140.79um -13.79um 141.05um
+box -14.05um 140.31um -13.79um 140.57um
 paint via1
-box -14.08um 78.72um -13.76um 141.92um
+box -14.08um 78.24um -13.76um 141.44um
 paint m1
-box -14.68um 136.86um -14.36um 137.3um
+box -14.68um 136.38um -14.36um 136.82um
 paint m1
-box -14.74um 136.92um -14.3um 137.24um
+box -14.74um 136.44um -14.3um 136.76um
 paint m2
-box -14.65um 136.95um -14.39um 137.21um
+box -14.65um 136.47um -14.39um 136.73um
 paint via1
-box -14.68um 141.18um -14.36um 141.62um
+box -14.68um 140.7um -14.36um 141.14um
 paint m1
-box -14.74um 141.24um -14.3um 141.56um
+box -14.74um 140.76um -14.3um 141.08um
 paint m2
-box -14.65um 141.27um -14.39um 141.53um
+box -14.65um 140.79um -14.39um 141.05um
 paint via1
-box -14.68um 137.08um -14.36um 142.4um
+box -14.68um 136.6um -14.36um 141.92um
 paint m1
-box -15.28um 78.98um -14.96um 79.42um
+box -15.28um 78.5um -14.96um 78.94um
 paint m1
-box -15.34um 79.04um -14.9um 79.36um
+box -15.34um 78.56um -14.9um 78.88um
 paint m2
-box -15.25um 79.07um -14.99um 79.33um
+box -15.25um 78.59um -14.99um 78.85um
 paint via1
 box -15.28um 127.74um -14.96um 128.18um
 paint m1
@@ -10533,13 +10515,13 @@ box -15.34um 127.8um -14.9um 128.12um
 paint m2
 box -15.25um 127.83um -14.99um 128.09um
 paint via1
-box -15.28um 79.2um -14.96um 128.96um
+box -15.28um 78.72um -14.96um 128.96um
 paint m1
-box -15.88um 79.46um -15.56um 79.9um
+box -15.88um 78.98um -15.56um 79.42um
 paint m1
-box -15.94um 79.52um -15.5um 79.84um
+box -15.94um 79.04um -15.5um 79.36um
 paint m2
-box -15.85um 79.55um -15.59um 79.81um
+box -15.85um 79.07um -15.59um 79.33um
 paint via1
 box -15.88um 128.22um -15.56um 128.66um
 paint m1
@@ -10547,13 +10529,13 @@ box -15.94um 128.28um -15.5um 128.6um
 paint m2
 box -15.85um 128.31um -15.59um 128.57um
 paint via1
-box -15.88um 79.68um -15.56um 129.44um
+box -15.88um 79.2um -15.56um 129.44um
 paint m1
-box -16.48um 79.94um -16.16um 80.38um
+box -16.48um 79.46um -16.16um 79.9um
 paint m1
-box -16.54um 80um -16.1um 80.32um
+box -16.54um 79.52um -16.1um 79.84um
 paint m2
-box -16.45um 80.03um -16.19um 80.29um
+box -16.45um 79.55um -16.19um 79.81um
 paint via1
 box -16.48um 128.7um -16.16um 129.14um
 paint m1
@@ -10561,13 +10543,13 @@ box -16.54um 128.76um -16.1um 129.08um
 paint m2
 box -16.45um 128.79um -16.19um 129.05um
 paint via1
-box -16.48um 80.16um -16.16um 129.92um
+box -16.48um 79.68um -16.16um 129.92um
 paint m1
-box -17.08um 80.42um -16.76um 80.86um
+box -17.08um 79.94um -16.76um 80.38um
 paint m1
-box -17.14um 80.48um -16.7um 80.8um
+box -17.14um 80um -16.7um 80.32um
 paint m2
-box -17.05um 80.51um -16.79um 80.77um
+box -17.05um 80.03um -16.79um 80.29um
 paint via1
 box -17.08um 129.18um -16.76um 129.62um
 paint m1
@@ -10575,13 +10557,13 @@ box -17.14um 129.24um -16.7um 129.56um
 paint m2
 box -17.05um 129.27um -16.79um 129.53um
 paint via1
-box -17.08um 80.64um -16.76um 130.4um
+box -17.08um 80.16um -16.76um 130.4um
 paint m1
-box -17.68um 80.9um -17.36um 81.34um
+box -17.68um 80.42um -17.36um 80.86um
 paint m1
-box -17.74um 80.96um -17.3um 81.28um
+box -17.74um 80.48um -17.3um 80.8um
 paint m2
-box -17.65um 80.99um -17.39um 81.25um
+box -17.65um 80.51um -17.39um 80.77um
 paint via1
 box -17.68um 129.66um -17.36um 130.1um
 paint m1
@@ -10589,13 +10571,13 @@ box -17.74um 129.72um -17.3um 130.04um
 paint m2
 box -17.65um 129.75um -17.39um 130.01um
 paint via1
-box -17.68um 81.12um -17.36um 130.88um
+box -17.68um 80.64um -17.36um 130.88um
 paint m1
-box -18.28um 81.38um -17.96um 81.82um
+box -18.28um 80.9um -17.96um 81.34um
 paint m1
-box -18.34um 81.44um -17.9um 81.76um
+box -18.34um 80.96um -17.9um 81.28um
 paint m2
-box -18.25um 81.47um -17.99um 81.73um
+box -18.25um 80.99um -17.99um 81.25um
 paint via1
 box -18.28um 130.14um -17.96um 130.58um
 paint m1
@@ -10603,7 +10585,7 @@ box -18.34um 130.2um -17.9um 130.52um
 paint m2
 box -18.25um 130.23um -17.99um 130.49um
 paint via1
-box -18.28um 81.6um -17.96um 131.36um
+box -18.28um 81.12um -17.96um 131.36um
 paint m1
 box -18.88um 41.78um -18.56um 42.22um
 paint m1
@@ -10611,13 +10593,13 @@ box -18.94um 41.84um -18.5um 42.16um
 paint m2
 box -18.85um 41.87um -18.59um 42.13um
 paint via1
-box -18.88um 81.86um -18.56um 82.3um
+box -18.88um 81.38um -18.56um 81.82um
 paint m1
-box -18.94um 81.92um -18.5um 82.24um
+box -18.94um 81.44um -18.5um 81.76um
 paint m2
-box -18.85um 81.95um -18.59um 82.21um
+box -18.85um 81.47um -18.59um 81.73um
 paint via1
-box -18.88um 42um -18.56um 83.08um
+box -18.88um 42um -18.56um 82.6um
 paint m1
 box -19.48um 42.26um -19.16um 42.7um
 paint m1
@@ -10625,13 +10607,13 @@ box -19.54um 42.32um -19.1um 42.64um
 paint m2
 box -19.45um 42.35um -19.19um 42.61um
 paint via1
-box -19.48um 82.34um -19.16um 82.78um
+box -19.48um 81.86um -19.16um 82.3um
 paint m1
-box -19.54um 82.4um -19.1um 82.72um
+box -19.54um 81.92um -19.1um 82.24um
 paint m2
-box -19.45um 82.43um -19.19um 82.69um
+box -19.45um 81.95um -19.19um 82.21um
 paint via1
-box -19.48um 42.48um -19.16um 83.56um
+box -19.48um 42.48um -19.16um 83.08um
 paint m1
 box -20.08um 42.74um -19.76um 43.18um
 paint m1
@@ -10639,13 +10621,13 @@ box -20.14um 42.8um -19.7um 43.12um
 paint m2
 box -20.05um 42.83um -19.79um 43.09um
 paint via1
-box -20.08um 82.82um -19.76um 83.26um
+box -20.08um 82.34um -19.76um 82.78um
 paint m1
-box -20.14um 82.88um -19.7um 83.2um
+box -20.14um 82.4um -19.7um 82.72um
 paint m2
-box -20.05um 82.91um -19.79um 83.17um
+box -20.05um 82.43um -19.79um 82.69um
 paint via1
-box -20.08um 42.96um -19.76um 84.04um
+box -20.08um 42.96um -19.76um 83.56um
 paint m1
 box -20.68um 36.06um -20.36um 36.5um
 paint m1
@@ -10659,13 +10641,13 @@ box -20.74um 43.28um -20.3um 43.6um
 paint m2
 box -20.65um 43.31um -20.39um 43.57um
 paint via1
-box -20.68um 83.3um -20.36um 83.74um
+box -20.68um 82.82um -20.36um 83.26um
 paint m1
-box -20.74um 83.36um -20.3um 83.68um
+box -20.74um 82.88um -20.3um 83.2um
 paint m2
-box -20.65um 83.39um -20.39um 83.65um
+box -20.65um 82.91um -20.39um 83.17um
 paint via1
-box -20.68um 36.28um -20.36um 84.52um
+box -20.68um 36.28um -20.36um 84.04um
 paint m1
 box -21.28um 30.82um -20.96um 31.26um
 paint m1
@@ -10679,13 +10661,13 @@ box -21.34um 36.6um -20.9um 36.92um
 paint m2
 box -21.25um 36.63um -20.99um 36.89um
 paint via1
-box -21.28um 83.78um -20.96um 84.22um
+box -21.28um 83.3um -20.96um 83.74um
 paint m1
-box -21.34um 83.84um -20.9um 84.16um
+box -21.34um 83.36um -20.9um 83.68um
 paint m2
-box -21.25um 83.87um -20.99um 84.13um
+box -21.25um 83.39um -20.99um 83.65um
 paint via1
-box -21.28um 31.04um -20.96um 85um
+box -21.28um 31.04um -20.96um 84.52um
 paint m1
 box -21.88um 19.38um -21.56um 19.82um
 paint m1
@@ -10699,19 +10681,19 @@ box -21.94um 25.16um -21.5um 25.48um
 paint m2
 box -21.85um 25.19um -21.59um 25.45um
 paint via1
-box -21.88um 84.26um -21.56um 84.7um
+box -21.88um 83.78um -21.56um 84.22um
 paint m1
-box -21.94um 84.32um -21.5um 84.64um
+box -21.94um 83.84um -21.5um 84.16um
 paint m2
-box -21.85um 84.35um -21.59um 84.61um
+box -21.85um 83.87um -21.59um 84.13um
 paint via1
-box -21.88um 19.6um -21.56um 85.48um
+box -21.88um 19.6um -21.56um 85um
 paint m1
-box -22.48um 84.74um -22.16um 85.18um
+box -22.48um 84.26um -22.16um 84.7um
 paint m1
-box -22.54um 84.8um -22.1um 85.12um
+box -22.54um 84.32um -22.1um 84.64um
 paint m2
-box -22.45um 84.83um -22.19um 85.09um
+box -22.45um 84.35um -22.19um 84.61um
 paint via1
 box -22.48um 130.62um -22.16um 131.06um
 paint m1
@@ -10719,13 +10701,13 @@ box -22.54um 130.68um -22.1um 131um
 paint m2
 box -22.45um 130.71um -22.19um 130.97um
 paint via1
-box -22.48um 84.96um -22.16um 131.84um
+box -22.48um 84.48um -22.16um 131.84um
 paint m1
-box -23.08um 85.22um -22.76um 85.66um
+box -23.08um 84.74um -22.76um 85.18um
 paint m1
-box -23.14um 85.28um -22.7um 85.6um
+box -23.14um 84.8um -22.7um 85.12um
 paint m2
-box -23.05um 85.31um -22.79um 85.57um
+box -23.05um 84.83um -22.79um 85.09um
 paint via1
 box -23.08um 131.1um -22.76um 131.54um
 paint m1
@@ -10733,13 +10715,13 @@ box -23.14um 131.16um -22.7um 131.48um
 paint m2
 box -23.05um 131.19um -22.79um 131.45um
 paint via1
-box -23.08um 85.44um -22.76um 132.32um
+box -23.08um 84.96um -22.76um 132.32um
 paint m1
-box -23.68um 85.7um -23.36um 86.14um
+box -23.68um 85.22um -23.36um 85.66um
 paint m1
-box -23.74um 85.76um -23.3um 86.08um
+box -23.74um 85.28um -23.3um 85.6um
 paint m2
-box -23.65um 85.79um -23.39um 86.05um
+box -23.65um 85.31um -23.39um 85.57um
 paint via1
 box -23.68um 131.58um -23.36um 132.02um
 paint m1
@@ -10747,13 +10729,13 @@ box -23.74um 131.64um -23.3um 131.96um
 paint m2
 box -23.65um 131.67um -23.39um 131.93um
 paint via1
-box -23.68um 85.92um -23.36um 132.8um
+box -23.68um 85.44um -23.36um 132.8um
 paint m1
-box -24.28um 86.18um -23.96um 86.62um
+box -24.28um 85.7um -23.96um 86.14um
 paint m1
-box -24.34um 86.24um -23.9um 86.56um
+box -24.34um 85.76um -23.9um 86.08um
 paint m2
-box -24.25um 86.27um -23.99um 86.53um
+box -24.25um 85.79um -23.99um 86.05um
 paint via1
 box -24.28um 132.06um -23.96um 132.5um
 paint m1
@@ -10761,13 +10743,13 @@ box -24.34um 132.12um -23.9um 132.44um
 paint m2
 box -24.25um 132.15um -23.99um 132.41um
 paint via1
-box -24.28um 86.4um -23.96um 133.28um
+box -24.28um 85.92um -23.96um 133.28um
 paint m1
-box -24.88um 86.66um -24.56um 87.1um
+box -24.88um 86.18um -24.56um 86.62um
 paint m1
-box -24.94um 86.72um -24.5um 87.04um
+box -24.94um 86.24um -24.5um 86.56um
 paint m2
-box -24.85um 86.75um -24.59um 87.01um
+box -24.85um 86.27um -24.59um 86.53um
 paint via1
 box -24.88um 132.54um -24.56um 132.98um
 paint m1
@@ -10775,13 +10757,13 @@ box -24.94um 132.6um -24.5um 132.92um
 paint m2
 box -24.85um 132.63um -24.59um 132.89um
 paint via1
-box -24.88um 86.88um -24.56um 133.76um
+box -24.88um 86.4um -24.56um 133.76um
 paint m1
-box -25.48um 87.14um -25.16um 87.58um
+box -25.48um 86.66um -25.16um 87.1um
 paint m1
-box -25.54um 87.2um -25.1um 87.52um
+box -25.54um 86.72um -25.1um 87.04um
 paint m2
-box -25.45um 87.23um -25.19um 87.49um
+box -25.45um 86.75um -25.19um 87.01um
 paint via1
 box -25.48um 133.02um -25.16um 133.46um
 paint m1
@@ -10789,7 +10771,7 @@ box -25.54um 133.08um -25.1um 133.4um
 paint m2
 box -25.45um 133.11um -25.19um 133.37um
 paint via1
-box -25.48um 87.36um -25.16um 134.24um
+box -25.48um 86.88um -25.16um 134.24um
 paint m1
 box -1.96um 98.8um -1.64um 99.12um
 paint m1
@@ -10831,17 +10813,17 @@ box -26.14um 133.56um -25.7um 133.88um
 paint m2
 box -26.05um 133.59um -25.79um 133.85um
 paint via1
-box -26.08um 137.34um -25.76um 137.78um
+box -26.08um 136.86um -25.76um 137.3um
 paint m1
-box -26.14um 137.4um -25.7um 137.72um
+box -26.14um 136.92um -25.7um 137.24um
 paint m2
-box -26.05um 137.43um -25.79um 137.69um
+box -26.05um 136.95um -25.79um 137.21um
 paint via1
-box -26.08um 141.66um -25.76um 142.1um
+box -26.08um 141.18um -25.76um 141.62um
 paint m1
-box -26.14um 141.72um -25.7um 142.04um
+box -26.14um 141.24um -25.7um 141.56um
 paint m2
-box -26.05um 141.75um -25.79um 142.01um
+box -26.05um 141.27um -25.79um 141.53um
 paint via1
 box -26.08um 145.94um -25.76um 146.38um
 paint m1
@@ -10901,11 +10883,29 @@ box -26.74um 43.76um -26.3um 44.08um
 paint m2
 box -26.65um 43.79um -26.39um 44.05um
 paint via1
+box -26.68um 87.14um -26.36um 87.58um
+paint m1
+box -26.74um 87.2um -26.3um 87.52um
+paint m2
+box -26.65um 87.23um -26.39um 87.49um
+paint via1
 box -26.68um 119.7um -26.36um 120.14um
 paint m1
 box -26.74um 119.76um -26.3um 120.08um
 paint m2
 box -26.65um 119.79um -26.39um 120.05um
+paint via1
+box -26.68um 137.34um -26.36um 137.78um
+paint m1
+box -26.74um 137.4um -26.3um 137.72um
+paint m2
+box -26.65um 137.43um -26.39um 137.69um
+paint via1
+box -26.68um 141.66um -26.36um 142.1um
+paint m1
+box -26.74um 141.72um -26.3um 142.04um
+paint m2
+box -26.65um 141.75um -26.39um 142.01um
 paint via1
 box -26.68um -4.32um -26.36um -3.88um
 paint m1
@@ -10913,7 +10913,7 @@ box -26.74um -4.26um -26.3um -3.94um
 paint m2
 box -26.65um -4.23um -26.39um -3.97um
 paint via1
-box -26.68um -4.1um -26.36um 120.92um
+box -26.68um -4.1um -26.36um 142.88um
 paint m1
 box -1.96um -1.96um -1.64um -1.64um
 paint m1
@@ -11059,7 +11059,7 @@ port make
 box -27.28um 92.72um -26.96um 93.12um
 label VSS c metal1
 port make
-box -26.68um 120.52um -26.36um 120.92um
+box -26.68um 142.48um -26.36um 142.88um
 label VREF c metal1
 port make
 box -22.48um 131.44um -22.16um 131.84um

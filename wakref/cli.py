@@ -28,6 +28,21 @@ def layout(args):
     write(args.output, layouts.script(circuit, args.design, args.gds))
 
 
+def fit(args):
+    from . import fit as fits
+    temps = [float(value) for value in args.temps.split(",")] if args.temps else None
+    corners = args.corners.split(",") if args.corners else None
+    command = "wakref fit" + "".join(f" --{key} {value}" for key, value in
+                                     (("corners", args.corners), ("temps", args.temps)) if value)
+    results, runs, elapsed = fits.fit(args.settings, args.output, args.build, corners, temps, args.workers,
+                                      not args.no_plots, command)
+    for result in results:
+        print(f"{result['device']:14} {result['corner']:3} V0 {result['v0'] * 1e3:7.1f} mV  "
+              f"k_VT {result['kvt'] * 1e3:7.1f} mV  residual {result['residual_median'] * 100:.2f} % median, "
+              f"{result['residual_worst'] * 100:.2f} % worst")
+    print(f"{runs} ngspice runs in {elapsed:.1f} s, results in {args.output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,10 +58,22 @@ def main(argv=None):
     step.add_argument("--gds", default="build/gds/vref.gds")
     step.set_defaults(run=layout)
 
+    step = commands.add_parser("fit", help="fit ACM parameters from ngspice sweeps")
+    step.add_argument("--settings", default="designs/fit.toml")
+    step.add_argument("--output", default="runs/fit")
+    step.add_argument("--build", default="build/fit")
+    step.add_argument("--corners", help="comma-separated subset of the corners")
+    step.add_argument("--temps", help="comma-separated temperatures in C")
+    step.add_argument("--workers", type=int)
+    step.add_argument("--no-plots", action="store_true")
+    step.set_defaults(run=fit)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except designs.DesignError as error:
+    except Exception as error:
+        if type(error).__name__ not in ("DesignError", "FitError", "AcmError"):
+            raise
         print(f"wakref: {error}", file=sys.stderr)
         return 2
     return 0

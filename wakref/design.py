@@ -102,7 +102,7 @@ SCHEMA = {
     "load": {"fixed": int, "segments": list},
     "switch": {"model": str, "w": float, "l": float},
     "inverter": {"nmodel": str, "pmodel": str, "wn": float, "wp": float, "l": float},
-    "startup": {"pullup_model": str, "pullup_w": float, "pullup_l": float, "pullup_series": int,
+    "startup": {"sense": str, "pullup_model": str, "pullup_w": float, "pullup_l": float, "pullup_series": int,
                 "pulldown_model": str, "pulldown_w": float, "pulldown_l": float,
                 "injector_model": str, "injector_w": float, "injector_l": float},
     "capacitor": {"model": str, "w": float, "l": float, "tiles": int},
@@ -141,6 +141,8 @@ def check(design, path="design"):
         count = entry.get(arrangement)
         if set(entry) != {arrangement} or not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise DesignError(f"{path}: [core] {name} must be {{{arrangement} = N}} with N at least 1")
+    if design["startup"]["sense"] not in ("VREF", "G34"):
+        raise DesignError(f"{path}: [startup] sense must be VREF or G34, not {design['startup']['sense']!r}")
     segments = design["load"]["segments"]
     if segments != [2 ** bit for bit in reversed(range(BITS))]:
         raise DesignError(f"{path}: [load] segments must be {[2 ** bit for bit in reversed(range(BITS))]}, not {segments}")
@@ -240,12 +242,13 @@ def expand(design, row_units=17, pullup_row_units=7):
 
     # start-up
     startup = design["startup"]
-    add("SUPD", startup["pulldown_model"], startup["pulldown_w"], startup["pulldown_l"], "G34", ["ST", "VSS"], [1], "VSS")
+    sense = startup["sense"]
+    add("SUPD", startup["pulldown_model"], startup["pulldown_w"], startup["pulldown_l"], sense, ["ST", "VSS"], [1], "VSS")
     add("SUI1", startup["injector_model"], startup["injector_w"], startup["injector_l"], "ST", ["GP", "VSS"], [1], "VSS")
     add("SUI2", startup["injector_model"], startup["injector_w"], startup["injector_l"], "ST", ["PCAS", "VSS"], [1], "VSS")
     pullup = split_chain("SUPU", ["VDD", "ST"], [startup["pullup_series"]], pullup_row_units)
     for index, (nodes, run) in enumerate(pullup):
-        add(f"SUPU{index + 1}", startup["pullup_model"], startup["pullup_w"], startup["pullup_l"], "G34", nodes, run, "VDD")
+        add(f"SUPU{index + 1}", startup["pullup_model"], startup["pullup_w"], startup["pullup_l"], sense, nodes, run, "VDD")
 
     # PMOS mirror and cascodes
     mirror = design["mirror"]

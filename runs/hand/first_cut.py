@@ -86,6 +86,8 @@ def extract_isq(sweep, s_unit):
     gm_over_id = np.gradient(np.log(current), gate)
     peak = int(np.argmax(gm_over_id))
     target = gm_over_id[peak] * 2.0 / (1.0 + np.sqrt(1.0 + I_F_POINT))
+    if not np.any(gm_over_id[peak:] < target):
+        sys.exit("isq.sp does not reach i_f = 3, extend the gate sweep")
     above = peak + int(np.argmax(gm_over_id[peak:] < target))
     bracket = slice(above - 1, above + 1)
     v_point = np.interp(target, gm_over_id[bracket][::-1], gate[bracket][::-1])

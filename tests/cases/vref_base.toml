@@ -75,6 +75,7 @@ l      = 1.0
 # is dead and nearly off once G34 has risen. Its remaining current at 1.8 V
 # goes to ground through the pull-down and never into a loop node.
 [startup]
+sense           = "VREF"
 pullup_model    = "sky130_fd_pr__pfet_01v8_hvt"
 pullup_w        = 0.6
 pullup_l        = 20.0

@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# fit_no_model.toml  fit of a unit width that has no model
+# ------------------------------------------------------------------------------
+
+kit     = "sky130A"
+library = "libs.tech/combined/sky130.lib.spice"
+design  = "tests/cases/vref_narrow_unit.toml"
+corners = ["tt"]
+temps   = [27]
+workers = 2
+
+# inversion levels that the least-squares fit covers
+window  = [0.1, 100.0]
+
+# transfer sweep in saturation, magnitudes, V
+[sweep]
+vds   = 1.0
+start = 0.0
+stop  = 1.2
+step  = 0.005
+
+# the unit geometry comes from the named table of the design file
+[[device]]
+name     = "nfet_01v8_lvt"
+model    = "sky130_fd_pr__nfet_01v8_lvt"
+polarity = "n"
+unit     = "unit"
+

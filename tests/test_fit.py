@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------------------
+# test_fit.py  ACM fit runner against ngspice and the kit
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wakref import acm, fit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+COMMITTED = ROOT / "runs" / "fit"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
+
+
+# ------------------------------------------------------------------------------
+# Kit and settings
+# ------------------------------------------------------------------------------
+
+def test_kit_not_installed():
+    with pytest.raises(fit.FitError, match="kit nokit is not installed"):
+        fit.fit(CASES / "fit_nokit.toml", plots=False)
+
+
+def test_pdk_root_missing(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(fit.FitError, match="PDK_ROOT is not set"):
+        fit.fit("designs/fit.toml", plots=False)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
+    with pytest.raises(fit.FitError, match="does not exist"):
+        fit.fit("designs/fit.toml", plots=False)
+
+
+def test_settings_garbled(tmp_path):
+    path = tmp_path / "fit.toml"
+    path.write_text((ROOT / "designs" / "fit.toml").read_text()[:300] + "\n[sweep\n")
+    with pytest.raises(fit.FitError, match="not valid TOML"):
+        fit.load_settings(path)
+    with pytest.raises(fit.FitError, match="fit settings not found"):
+        fit.load_settings(tmp_path / "absent.toml")
+
+
+def test_ngspice_error_stops_the_fit(tmp_path):
+    with pytest.raises(fit.FitError, match="ngspice failed"):
+        fit.fit(CASES / "fit_no_model.toml", output=tmp_path / "out", build=tmp_path / "build", plots=False)
+    assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------------------
+# Sweep files
+# ------------------------------------------------------------------------------
+
+def test_sweep_file_good():
+    vg, drain = fit.read_sweep(CASES / "sweep_good.txt", 241)
+    assert len(vg) == 241 and vg[-1] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sweep_truncated.txt", "truncated"),
+    ("sweep_garbled.txt", "garbled line"),
+    ("sweep_nan.txt", "two finite numbers"),
+    ("sweep_absent.txt", "sweep file missing"),
+])
+def test_sweep_file_bad(case, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.read_sweep(CASES / case, 241)
+
+
+def test_fit_result_garbled(tmp_path):
+    path = tmp_path / "nfet_01v8_lvt-tt.toml"
+    path.write_text('device = "nfet_01v8_lvt"\ncorner = "tt"\n')
+    with pytest.raises(fit.FitError, match="has no v0"):
+        fit.read_result(path)
+
+
+# ------------------------------------------------------------------------------
+# Reduced fit against the committed results
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def reduced(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fit")
+    os.chdir(ROOT)
+    os.environ.setdefault("PDK_ROOT", PDK_ROOT)
+    results, runs, _ = fit.fit("designs/fit.toml", output=folder / "out", build=folder / "build",
+                               corners=["tt"], temps=[-20, 30, 80], plots=False)
+    assert runs == 2
+    return {result["device"]: result for result in results}, folder
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_reduced_fit_matches_committed(reduced, device):
+    results, _ = reduced
+    fresh = results[device]
+    committed = fit.read_result(COMMITTED / f"{device}-tt.toml")
+    points = {point["temp"]: point for point in committed["point"]}
+    for point in fresh["point"]:
+        old = points[point["temp"]]
+        for key in ("isq", "n", "vt"):
+            assert point[key] == pytest.approx(old[key], rel=1e-4), (device, point["temp"], key)
+    # the line through the same three committed points
+    temps = [point["temp"] for point in fresh["point"]]
+    line = acm.vt_line(temps, [points[temp]["vt"] for temp in temps])
+    assert fresh["v0"] == pytest.approx(line["v0"], abs=1e-5)
+    assert fresh["kvt"] == pytest.approx(line["kvt"], rel=1e-4)
+    print(f"{device} tt: I_SQ(30 C) {points[30.0]['isq'] * 1e9:.1f} nA, V0 {committed['v0'] * 1e3:.1f} mV, "
+          f"k_VT {committed['kvt'] * 1e3:.1f} mV")
+
+
+def test_isq_against_second_simulation(reduced, tmp_path):
+    """I_SQ at tt and 30 C against the current of a separate run at V_G = V_T, where i_F is 3."""
+    results, _ = reduced
+    point = next(point for point in results["nfet_01v8_lvt"]["point"] if point["temp"] == 30.0)
+    unit = fit.jobs(fit.load_settings("designs/fit.toml"), Path("unused"), tmp_path)[0]
+    deck = "\n".join([
+        "* I_SQ check at V_G = V_T",
+        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 30",
+        "Vd d 0 1.0",
+        f"Vg g 0 {point['vt']:.6f}",
+        f"X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w={unit.w:g} l={unit.l:g}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print -i(Vd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (tmp_path / "check.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    current = float(next(line for line in log.splitlines() if line.startswith("-i(vd)")).split("=")[1])
+    isq = current / (3 * unit.w / unit.l)
+    print(f"I_SQ fitted {point['isq'] * 1e9:.2f} nA, from the V_G = V_T current {isq * 1e9:.2f} nA")
+    assert isq == pytest.approx(point["isq"], rel=0.10)
+
+
+def test_model_follows_sweep(reduced):
+    """The fitted curve of every sweep stays near the simulated one where the fit window lies."""
+    results, folder = reduced
+    for device, result in results.items():
+        for point in result["point"]:
+            vg, drain = fit.read_sweep(folder / "build" / f"{device}-tt" / f"sweep_{point['temp']:g}.txt", 241)
+            model = fit.model_current(point, vg, result["w"], result["l"])
+            inversion = model / (point["isq"] * result["w"] / result["l"])
+            window = (inversion > 0.1) & (inversion < 100)
+            assert np.median(np.abs(model[window] / drain[window] - 1)) < 0.05
