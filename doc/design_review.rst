@@ -92,7 +92,8 @@ architecture*, Section 1, and where each stands in this repository.
      - Planned: a unit test of the V̂0 estimator on a synthetic curved family
        (0.8 µV/K²) that must land within 2 codes of the best box code, and
        ``tc_best_ppm`` printed beside ``tc_ppm`` at every corner. Not built
-       yet.
+       yet. The quadratic term of V_T(T) is reported by ``wakref fit``
+       (1.21 µV/K² for ``nfet_01v8_lvt`` at tt, ``runs/fit/README.md``).
    * - DR-5, too few units from equations (26) and (29)
      - high
      - With the paper's inputs (3.65 µV/K, i_F of 37 to 59) equation (26)
