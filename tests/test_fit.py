@@ -154,5 +154,6 @@ def test_model_follows_sweep(reduced):
             vg, drain = fit.read_sweep(folder / "build" / f"{device}-tt" / f"sweep_{point['temp']:g}.txt", 241)
             model = fit.model_current(point, vg, result["w"], result["l"])
             inversion = model / (point["isq"] * result["w"] / result["l"])
-            window = (inversion > 0.1) & (inversion < 100)
+            low, high = result["window"]
+            window = (inversion > low) & (inversion < high)
             assert np.median(np.abs(model[window] / drain[window] - 1)) < 0.05

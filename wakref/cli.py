@@ -43,6 +43,16 @@ def fit(args):
     print(f"{runs} ngspice runs in {elapsed:.1f} s, results in {args.output}")
 
 
+def size(args):
+    from . import sizing
+    final, design = sizing.size_reference(args.spec, args.design, args.report)
+    counts = final["counts"]
+    print(f"i_F {final['i_fmin']:.2f} to {final['i_fmax']:.2f}, M_V {design['load']['fixed']} + 63 units, "
+          f"M1..M4 {counts['m1']}P {counts['m2']}P {counts['n3']}S {counts['n4']}S, "
+          f"branch {final['branch_tt'] * 1e9:.2f} nA at tt")
+    print(f"wrote {args.design} and {args.report}/")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -68,11 +78,17 @@ def main(argv=None):
     step.add_argument("--no-plots", action="store_true")
     step.set_defaults(run=fit)
 
+    step = commands.add_parser("size", help="size the reference from the fit")
+    step.add_argument("--spec", default="designs/vref_spec.toml")
+    step.add_argument("--design", default="designs/vref.toml")
+    step.add_argument("--report", default="runs/size")
+    step.set_defaults(run=size)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except Exception as error:
-        if type(error).__name__ not in ("DesignError", "FitError", "AcmError"):
+        if type(error).__name__ not in ("DesignError", "FitError", "AcmError", "SizeError", "SimError"):
             raise
         print(f"wakref: {error}", file=sys.stderr)
         return 2

@@ -192,9 +192,11 @@ def parallel_islands(name, count, outer, inner):
     return islands
 
 
-def expand(design, row_units=17, pullup_row_units=7):
+def expand(design, row_units=17, pullup_row_units=6):
     unit, punit = design["unit"], design["pmos_unit"]
     core = design["core"]
+    if core["m4"]["series"] < 3:
+        raise DesignError("[core] m4 needs at least 3 series units, one for each of its three islands")
     strips = []
 
     def add(name, model, w, l, gate, nodes, counts, body):
@@ -210,8 +212,10 @@ def expand(design, row_units=17, pullup_row_units=7):
     m3, m4 = core["m3"]["series"], core["m4"]["series"]
     nunit("M3A", "G34", ["G34", "M3_MID"], [m3 // 2])
     nunit("M3B", "G34", ["M3_MID", "X"], [m3 - m3 // 2])
-    nunit("M4A", "G34", ["X", "M4_MID"], [m4 // 2])
-    nunit("M4B", "G34", ["M4_MID", "VSS"], [m4 - m4 // 2])
+    thirds = [m4 // 3 + (1 if index < m4 % 3 else 0) for index in range(3)]
+    nunit("M4A", "G34", ["X", "M4_MID1"], [thirds[0]])
+    nunit("M4B", "G34", ["M4_MID1", "M4_MID2"], [thirds[1]])
+    nunit("M4C", "G34", ["M4_MID2", "VSS"], [thirds[2]])
 
     # core parallel units
     for name, count, outer, inner, gate in (

@@ -35,7 +35,7 @@ class Job:
     folder: Path
     w: float
     l: float
-    window: tuple = (0.01, 40.0)
+    window: tuple = (0.01, 20.0)
 
     @property
     def name(self):

@@ -46,7 +46,7 @@ TYPES = {
 
 NMOS_ROWS = ["dummy", "load", "core", "trim", "dummy"]
 PMOS_ROWS = ["dummy", "mirror", "cascode", "bias", "inverters", "pullup", "dummy"]
-STACKS = ["M3A", "M4A", "M4B", "M3B"]
+STACKS = ["M3A", "M4A", "M4B", "M4C", "M3B"]
 
 
 def group(circuit, entry):
@@ -54,9 +54,13 @@ def group(circuit, entry):
     names = [strip.name for strip in circuit.strips]
     pick = lambda *prefixes: [name for name in names if name.startswith(prefixes)]
     if entry == "load":
-        return [[name] for name in names if name.startswith("MV")]
+        # the cascodes fill the shortest row of the load
+        rows = [[name] for name in names if name.startswith("MV")]
+        shortest = min(rows, key=lambda row: circuit.strip(row[0]).gates)
+        shortest += [name for name in names if name.startswith(("M1C_", "M2C_", "M5C_"))]
+        return rows
     if entry == "core":
-        return core_rows(names)
+        return core_rows(circuit)
     if entry == "trim":
         return [pick("SW") + pick("INVN") + pick("SUPD", "SUI")]
     if entry == "mirror":
@@ -72,16 +76,24 @@ def group(circuit, entry):
     raise ValueError(entry)
 
 
-def core_rows(names):
-    """M3 and M4 halves in four rows, M2 pairs dealt over them, the small parts in the middle."""
-    rows = [[] for _ in STACKS]
-    for index, name in enumerate(name for name in names if name.startswith("M2_")):
-        rows[index % len(rows)].append(name)
-    small = [name for name in names if name.startswith(("M1_", "M5_", "M1C_", "M2C_", "M5C_"))]
-    for index, name in enumerate(small):
-        row = rows[(index + 1) % len(rows)]
-        row.insert(len(row) // 2, name)
-    return [[stack] + row for stack, row in zip(STACKS, rows)]
+def core_rows(circuit):
+    """M3 halves and M4 thirds in five rows, then the M2 pairs, M1 and M5, each to the row with fewest gates.
+
+    M1 and M5 go to the middle of their row, near the common centroid of the
+    M2 units around them."""
+    names = [strip.name for strip in circuit.strips]
+    rows = [[stack] for stack in STACKS if stack in names]
+    gates = [circuit.strip(row[0]).gates for row in rows]
+    for name in (name for name in names if name.startswith("M2_")):
+        index = gates.index(min(gates))
+        rows[index].append(name)
+        gates[index] += circuit.strip(name).gates
+    for name in (name for name in names if name.startswith(("M1_", "M5_"))):
+        index = gates.index(min(gates))
+        row = rows[index]
+        row.insert(1 + (len(row) - 1) // 2, name)
+        gates[index] += circuit.strip(name).gates
+    return rows
 
 
 def nm(value):

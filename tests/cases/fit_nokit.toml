@@ -10,7 +10,7 @@ temps   = [-20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80]
 workers = 2
 
 # inversion levels that the least-squares fit covers
-window  = [0.1, 100.0]
+window  = [0.01, 20.0]
 
 # transfer sweep in saturation, magnitudes, V
 [sweep]

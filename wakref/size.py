@@ -1,0 +1,306 @@
+# ------------------------------------------------------------------------------
+# size.py  sizing equations of the reference core and load
+# ------------------------------------------------------------------------------
+
+# Equation numbers follow "Nanopower, Sub-1 V, CMOS Voltage References with
+# Digitally-Trimmable Temperature Coefficient", Sections II-B and III.
+
+import math
+import numbers
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import acm
+from . import fit
+
+SCAN = 400
+
+
+class SizeError(Exception):
+    pass
+
+
+def _count(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not float(value).is_integer():
+        raise SizeError(f"{name} = {value!r} is not a whole number of units")
+    if value < 1:
+        raise SizeError(f"{name} = {value} is below one unit")
+    return int(value)
+
+
+def _positive(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+        raise SizeError(f"{name} = {value!r} is not a positive number")
+    return float(value)
+
+
+# ------------------------------------------------------------------------------
+# Current source
+# ------------------------------------------------------------------------------
+
+def _levels(y, m1, m2, n3, n4):
+    i_f3 = n3 * y
+    return y / m1, y / m2, i_f3, i_f3 + 2.0 * n4 * y
+
+
+def _balance(log_y, m1, m2, n3, n4):
+    i_f1, i_f2, i_f3, i_f4 = _levels(math.exp(log_y), m1, m2, n3, n4)
+    return acm.F(i_f1) - acm.F(i_f2) - acm.F(i_f4) + acm.F(i_f3)
+
+
+def current_source(m1, m2, n3, n4, a=2.0):
+    """Branch current of the core from (14) and (17), in units of I_SQ S_U."""
+    m1, m2 = _count(m1, "m1"), _count(m2, "m2")
+    n3, n4 = _count(n3, "n3"), _count(n4, "n4")
+    a = _positive(a, "a")
+    if m2 <= m1:
+        raise SizeError(f"M2 ({m2}P) is not wider than M1 ({m1}P), so the core has no positive operating point")
+
+    # every level must stay inside the range that acm.F accepts
+    low = math.log(acm.I_MIN * m2) + 1e-9
+    high = math.log(acm.I_MAX / (n3 + 2 * n4)) - 1e-9
+    if low >= high:
+        raise SizeError(f"counts {m1}P, {m2}P, {n3}S, {n4}S span more inversion levels than the model covers")
+
+    # sign change of (17), then brentq
+    grid = np.linspace(low, high, SCAN)
+    values = np.array([_balance(log_y, m1, m2, n3, n4) for log_y in grid])
+    crossings = np.nonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)[0]
+    if crossings.size == 0:
+        raise SizeError(f"equation (17) has no solution for {m1}P, {m2}P, {n3}S, {n4}S")
+    k = int(crossings[0])
+    log_y = brentq(_balance, grid[k], grid[k + 1], args=(m1, m2, n3, n4), xtol=1e-14, rtol=1e-14)
+
+    y = math.exp(log_y)
+    i_f1, i_f2, i_f3, i_f4 = _levels(y, m1, m2, n3, n4)
+    return {
+        "y":      y,
+        "i_f1":   i_f1,
+        "i_f2":   i_f2,
+        "i_f3":   i_f3,
+        "i_f4":   i_f4,
+        "output": a * y,
+    }
+
+
+def load_level(y, a, n_units):
+    """i_FV of (20) for a chain of n_units series units."""
+    return _positive(a, "a") * _positive(y, "y") * _count(n_units, "n_units")
+
+
+# ------------------------------------------------------------------------------
+# Trim range and step
+# ------------------------------------------------------------------------------
+
+def trim_range(levels, allowance):
+    if not levels:
+        raise SizeError("no zero-TC levels to span")
+    if not math.isfinite(allowance) or allowance < 0:
+        raise SizeError(f"mismatch allowance {allowance} is negative")
+    values = [float(level) for level in levels.values()]
+    i_fmin, i_fmax = min(values) - allowance, max(values) + allowance
+    if i_fmin <= 0:
+        raise SizeError(f"trim range starts at i_F = {i_fmin:.4g}, an allowance of {allowance:.4g} is too wide")
+    return i_fmin, i_fmax
+
+
+def trim_step(i_fmin, i_fmax, bits=6):
+    """Step, total units and segments of M_V from (28) and (29) with 2^N - 1 steps."""
+    bits = _count(bits, "bits")
+    i_fmin, i_fmax = _positive(i_fmin, "i_fmin"), _positive(i_fmax, "i_fmax")
+    if i_fmax <= i_fmin:
+        raise SizeError(f"trim range {i_fmin:.4g} to {i_fmax:.4g} does not rise")
+
+    steps = 2 ** bits - 1
+    n_total = round(steps * i_fmax / (i_fmax - i_fmin))
+    fixed = n_total - steps
+    if fixed < 1:
+        raise SizeError(f"trim range {i_fmin:.4g} to {i_fmax:.4g} is too wide for {bits} bits: "
+                        f"N_T = {n_total} leaves {fixed} fixed units")
+    return {
+        "delta":    (i_fmax - i_fmin) / steps,
+        "n_total":  n_total,
+        "fixed":    fixed,
+        "segments": [2 ** bit for bit in range(bits - 1, -1, -1)],
+    }
+
+
+def eq26_bound(i_fmin, alpha_t_max, n):
+    """Largest step allowed by (26)."""
+    i_fmin = _positive(i_fmin, "i_fmin")
+    alpha_t_max, n = _positive(alpha_t_max, "alpha_t_max"), _positive(n, "n")
+    return 4.0 * acm.T_R * alpha_t_max * (math.sqrt(1.0 + i_fmin) - 1.0) / (n * acm.U_TR)
+
+
+def check_eq26(delta, i_fmin, alpha_t_max, n):
+    bound = eq26_bound(i_fmin, alpha_t_max, n)
+    margin = bound - delta
+    if margin < 0:
+        raise SizeError(f"trim step delta i_F = {delta:.4g} exceeds the bound {bound:.4g} of equation (26) "
+                        f"at i_FMIN = {i_fmin:.4g}, alpha_T,MAX = {alpha_t_max * 1e6:.4g} uV/K, n = {n:.4g}")
+    return margin
+
+
+# ------------------------------------------------------------------------------
+# Core design for the chain
+# ------------------------------------------------------------------------------
+
+def core_counts(i_fmin, fixed, a, m1, m2, ratio3, bits=6):
+    """Unit counts of M1 to M4 that put the fixed part of M_V at i_fmin (Section III-A)."""
+    i_fmin = _positive(i_fmin, "i_fmin")
+    fixed, bits = _count(fixed, "fixed"), _count(bits, "bits")
+    a, ratio3 = _positive(a, "a"), _positive(ratio3, "ratio3")
+    m1, m2 = _count(m1, "m1"), _count(m2, "m2")
+
+    # design levels
+    y = i_fmin / (a * fixed)
+    i_f1, i_f2 = y / m1, y / m2
+    if i_f1 >= 1:
+        raise SizeError(f"i_F1 = {i_f1:.4g} is not in weak inversion, M1 needs more than {m1} parallel units")
+    if i_f2 >= i_f1:
+        raise SizeError(f"i_F2 = {i_f2:.4g} is not below i_F1 = {i_f1:.4g}, M2 must be wider than M1")
+    i_f3 = ratio3 * i_f1
+    try:
+        i_f4 = acm.F_inv(acm.F(i_f3) + acm.F(i_f1) - acm.F(i_f2))
+    except acm.AcmError as error:
+        raise SizeError(f"equation (17) cannot be met with i_F3 = {i_f3:.4g}: {error}") from None
+
+    # rounded counts
+    n3 = round(i_f3 / y)
+    n4 = round((i_f4 - i_f3) / (2.0 * y))
+    if n3 < 1 or n4 < 1:
+        raise SizeError(f"M3 or M4 rounds to no units (n3 = {n3}, n4 = {n4}), raise ratio3 above {ratio3:g}")
+    source = current_source(m1, m2, n3, n4, a)
+
+    return {
+        "m1":     m1,
+        "m2":     m2,
+        "n3":     n3,
+        "n4":     n4,
+        "design": {"y": y, "i_f1": i_f1, "i_f2": i_f2, "i_f3": i_f3, "i_f4": i_f4},
+        "source": source,
+        "i_f_low":  load_level(source["y"], a, fixed),
+        "i_f_high": load_level(source["y"], a, fixed + 2 ** bits - 1),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Bias current
+# ------------------------------------------------------------------------------
+
+def eq30_current(leak, off, delta, i_fmax):
+    """Least I_BIAS of (30) for the summed leakage and off currents."""
+    if leak < 0 or off < 0:
+        raise SizeError(f"leakage {leak:.4g} A and off current {off:.4g} A must not be negative")
+    return (leak + off) * _positive(i_fmax, "i_fmax") / _positive(delta, "delta")
+
+
+# ------------------------------------------------------------------------------
+# Zero-TC level from the fits
+# ------------------------------------------------------------------------------
+
+def zero_tc_levels(fits, temp=27.0):
+    """i_F0 of (11) per corner, with n taken at temp."""
+    levels = {}
+    for corner, result in fits.items():
+        points = sorted(result["point"], key=lambda point: point["temp"])
+        temps = [point["temp"] for point in points]
+        if not points or not temps[0] <= temp <= temps[-1]:
+            raise SizeError(f"{corner}: fit has no points around {temp:g} C")
+        n = float(np.interp(temp, temps, [point["n"] for point in points]))
+        try:
+            levels[corner] = float(acm.zero_tc_if(result["kvt"], n))
+        except acm.AcmError as error:
+            raise SizeError(f"{corner}: no zero-TC level for k_VT = {result['kvt']:.4g} V, n = {n:.4g}: "
+                            f"{error}") from None
+    return levels
+
+
+def load_fits(folder, device, corners):
+    results = {}
+    for corner in corners:
+        path = Path(folder) / f"{device}-{corner}.toml"
+        try:
+            result = fit.read_result(path)
+        except fit.FitError as error:
+            raise SizeError(str(error)) from None
+        if result["device"] != device or result["corner"] != corner:
+            raise SizeError(f"{path}: holds {result['device']} at {result['corner']}, not {device} at {corner}")
+        results[corner] = result
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Sizing inputs
+# ------------------------------------------------------------------------------
+
+REAL = (int, float)
+
+SCHEMA = {
+    "fits":        str,
+    "device":      str,
+    "corners":     list,
+    "temp_min":    REAL,
+    "temp_max":    REAL,
+    "bits":        int,
+    "alpha_t_max": REAL,
+    "a":           REAL,
+    "core":        {"m1": int, "m2": int, "ratio3": REAL},
+    "mismatch":    {"samples": int, "seed": int, "sigmas": REAL},
+    "leakage":     {"shift_max": REAL},
+    "unit":        {"model": str, "w": REAL, "l": REAL},
+    "pmos_unit":   {"model": str, "w": REAL, "l": REAL},
+}
+
+NAMES = {str: "a string", list: "a list", int: "an integer", REAL: "a number"}
+
+
+def _check(path, table, schema, prefix=""):
+    for key, kind in schema.items():
+        name = prefix + key
+        if key not in table:
+            raise SizeError(f"{path}: {name} is missing")
+        value = table[key]
+        if isinstance(kind, dict):
+            if not isinstance(value, dict):
+                raise SizeError(f"{path}: {name} must be a table")
+            _check(path, value, kind, name + ".")
+        elif isinstance(value, bool) or not isinstance(value, kind):
+            raise SizeError(f"{path}: {name} must be {NAMES[kind]}, not {value!r}")
+
+
+def load_spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: sizing inputs not found")
+    try:
+        spec = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: not valid TOML ({error})") from None
+    _check(path, spec, SCHEMA)
+
+    # values
+    corners = spec["corners"]
+    if not corners or not all(isinstance(corner, str) for corner in corners):
+        raise SizeError(f"{path}: corners must be a list of corner names")
+    if len(set(corners)) != len(corners):
+        raise SizeError(f"{path}: corners repeat")
+    if spec["temp_min"] >= spec["temp_max"]:
+        raise SizeError(f"{path}: temp_min {spec['temp_min']} is not below temp_max {spec['temp_max']}")
+    if spec["bits"] < 1:
+        raise SizeError(f"{path}: bits must be at least 1")
+    if spec["core"]["m1"] < 1 or spec["core"]["m2"] <= spec["core"]["m1"]:
+        raise SizeError(f"{path}: core needs 1 <= m1 < m2")
+    if spec["mismatch"]["samples"] < 1:
+        raise SizeError(f"{path}: mismatch.samples must be at least 1")
+    for name, value in (("alpha_t_max", spec["alpha_t_max"]), ("a", spec["a"]),
+                        ("core.ratio3", spec["core"]["ratio3"]), ("mismatch.sigmas", spec["mismatch"]["sigmas"]),
+                        ("leakage.shift_max", spec["leakage"]["shift_max"]),
+                        ("unit.w", spec["unit"]["w"]), ("unit.l", spec["unit"]["l"]),
+                        ("pmos_unit.w", spec["pmos_unit"]["w"]), ("pmos_unit.l", spec["pmos_unit"]["l"])):
+        if not value > 0:
+            raise SizeError(f"{path}: {name} must be positive, not {value}")
+    return spec

@@ -1,0 +1,209 @@
+# ------------------------------------------------------------------------------
+# sizesim.py  ngspice runs behind the sizing of vref
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import design as designs
+from . import netlist
+
+ERRORS = re.compile(r"\bError\b|\bFatal\b|could not find a valid modelname|simulation\(s\) aborted"
+                    r"|Transient op started")
+
+
+class SimError(Exception):
+    pass
+
+
+def library(pdk_root=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SimError(f"no sky130A model library at {path}")
+    return path
+
+
+def run(deck, name, folder=None):
+    """Run one deck in its own folder and return the printed values by name, in order."""
+    with tempfile.TemporaryDirectory() as scratch:
+        where = Path(folder or scratch)
+        where.mkdir(parents=True, exist_ok=True)
+        (where / f"{name}.sp").write_text(deck)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True,
+                                env=env, stdin=subprocess.DEVNULL)
+        log = result.stdout + result.stderr
+        (where / f"{name}.out").write_text(log)
+    failure = ERRORS.search(log)
+    if result.returncode or failure:
+        line = next((line for line in log.splitlines() if ERRORS.search(line)), f"exit {result.returncode}")
+        raise SimError(f"{name}: ngspice failed: {line.strip()}")
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([\w().\[\]@#:]+)\s*=\s*(\S+)$", line.strip())
+        if match:
+            try:
+                values.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+            except ValueError:
+                raise SimError(f"{name}: unreadable value in {line.strip()!r}") from None
+    return values
+
+
+def trim_sources(code, vdd):
+    return [f"VT{bit} trim{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(designs.BITS)]
+
+
+def reference_deck(circuit, title, corner, vdd, code, control):
+    ports = " ".join(["vdd", "0", "vref"] + [f"trim{bit}" for bit in range(designs.BITS)])
+    return "\n".join([
+        f"* {title}",
+        f".lib {library()} {corner}",
+        netlist.spice(circuit),
+        f"Vdd vdd 0 {vdd}",
+        *trim_sources(code, vdd),
+        f"X1 {ports} vref",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Untrimmed slope over mismatch
+# ------------------------------------------------------------------------------
+
+def mismatch_slopes(circuit, samples, seed, code, corner="tt", vdd=1.5, temps=(-20.0, 80.0)):
+    """Slope of VREF between two temperatures for each fixed-seed mismatch sample, V/K."""
+    control = [f"setseed {seed}", "let sample = 0", f"while sample < {samples}", "  reset"]
+    for temp in temps:
+        control += [f"  option temp={temp:g}", "  op", "  print v(vref)"]
+    control += ["  let sample = sample + 1", "end"]
+    deck = reference_deck(circuit, "untrimmed slope over mismatch", f"{corner}_mm", vdd, code, control)
+    values = run(deck, "mismatch").get("v(vref)", [])
+    if len(values) != samples * len(temps):
+        raise SimError(f"mismatch: {len(values)} values of VREF, expected {samples * len(temps)}")
+    table = np.array(values).reshape(samples, len(temps))
+    return (table[:, -1] - table[:, 0]) / (temps[-1] - temps[0])
+
+
+# ------------------------------------------------------------------------------
+# Hot-end leakage of the load
+# ------------------------------------------------------------------------------
+
+def load_chain(circuit, code, current, drawn=True):
+    """The load and its switches at one code, fed by an ideal current; bulk on its own node."""
+    lines = [f"IV 0 vref DC {current:.6e}", "VSUB sub 0 0"]
+    for strip in circuit.strips:
+        if not strip.name.startswith(("MV", "SW")):
+            continue
+        for device in designs.strip_devices(strip):
+            if device.name.startswith("SW"):
+                bit = int(device.name[2])
+                if (code >> bit) & 1:
+                    if not drawn:
+                        continue
+                    gate = "0"
+                else:
+                    gate = "vdd"
+            else:
+                gate = device.gate
+            junctions = (f" ad={device.ad:g} as={device.as_:g} pd={device.pd:g} ps={device.ps:g}" if drawn
+                         else " ad=0 as=0 pd=0 ps=0")
+            nets = [net.lower() if net != "VSS" else "0" for net in (device.drain, device.source)]
+            lines.append(f"X{device.name} {nets[0]} {gate.lower()} {nets[1]} sub {device.model} "
+                         f"w={device.w:g} l={device.l:g}{junctions}")
+    return lines
+
+
+def leakage_shift(circuit, code, current, corner="ff", temp=80.0, vdd=1.8):
+    """VREF of the load with its drawn junctions and off switches, less VREF without them."""
+    result = {}
+    for drawn in (True, False):
+        deck = "\n".join([
+            "* load leakage at the hot end",
+            f".lib {library()} {corner}",
+            f".temp {temp:g}",
+            f"Vdd vdd 0 {vdd}",
+            *load_chain(circuit, code, current, drawn),
+            ".control",
+            "set num_threads=1",
+            "op",
+            "print v(vref)",
+            "print i(vsub)",
+            ".endc",
+            ".end",
+            "",
+        ])
+        values = run(deck, "leakage")
+        result[drawn] = (values["v(vref)"][0], abs(values["i(vsub)"][0]))
+    return {"shift": result[False][0] - result[True][0], "vref": result[True][0], "leak": result[True][1]}
+
+
+# ------------------------------------------------------------------------------
+# Zero-TC level by a swept copy of the output branch
+# ------------------------------------------------------------------------------
+
+def zero_tc_sweep(circuit, gains, units, corner="tt", vdd=1.5, temps=(22.0, 27.0, 32.0)):
+    """Slope of a unit-geometry chain fed by a copy of the output branch, for each gain.
+
+    The core runs as drawn, with its own output branch and load held at code 0
+    so that the start-up senses a live VREF. The copy is one PMOS unit and its
+    cascode, whose multiplier is the gain against one mirror unit."""
+    unit, punit = circuit.design["unit"], circuit.design["pmos_unit"]
+    lines = ["* zero-TC sweep", f".lib {library()} {corner}", ".param gain=1"]
+    for strip in circuit.strips:
+        if strip.name.startswith("INV"):
+            continue
+        for device in designs.strip_devices(strip):
+            nets = []
+            for net in (device.drain, device.gate, device.source, device.body):
+                nets.append("0" if net == "VSS" else "vdd" if net.startswith("SWG") else net.lower())
+            lines.append(f"X{device.name} {' '.join(nets)} {device.model} w={device.w:g} l={device.l:g} "
+                         f"ad={device.ad:g} as={device.as_:g} pd={device.pd:g} ps={device.ps:g}")
+    lines += [
+        f"XCOPY copy gp vdd vdd {punit['model']} w={punit['w']:g} l={punit['l']:g} m={{gain}}",
+        f"XCOPYC out pcas copy vdd {punit['model']} w={punit['w']:g} l={punit['l']:g} m={{gain}}",
+    ]
+    previous = "out"
+    for index in range(units):
+        following = "bottom" if index == units - 1 else f"chain{index}"
+        lines.append(f"XCHAIN{index} {previous} out {following} 0 {unit['model']} w={unit['w']:g} l={unit['l']:g}")
+        previous = following
+    lines += ["VBOTTOM bottom 0 0", f"Vdd vdd 0 {vdd}", ".control", "set num_threads=1"]
+    for gain in gains:
+        lines.append(f"alterparam gain={gain:g}")
+        lines.append("reset")
+        for temp in temps:
+            lines += [f"option temp={temp:g}", "op", "print v(out)", "print i(vbottom)"]
+    lines += [".endc", ".end", ""]
+    values = run("\n".join(lines), "zero_tc")
+    out, current = values.get("v(out)", []), values.get("i(vbottom)", [])
+    if len(out) != len(gains) * len(temps) or len(current) != len(out):
+        raise SimError("zero_tc: fewer values than gains and temperatures")
+    out = np.array(out).reshape(len(gains), len(temps))
+    current = np.abs(np.array(current).reshape(len(gains), len(temps)))
+    slopes = (out[:, -1] - out[:, 0]) / (temps[-1] - temps[0])
+    middle = len(temps) // 2
+    return {"gain": np.array(gains, dtype=float), "slope": slopes, "current": current[:, middle],
+            "vout": out[:, middle]}
+
+
+def zero_crossing(sweep):
+    """Current at which the slope crosses zero, by linear interpolation between neighbours."""
+    slopes, currents = sweep["slope"], sweep["current"]
+    for index in range(len(slopes) - 1):
+        if slopes[index] <= 0 < slopes[index + 1]:
+            fraction = -slopes[index] / (slopes[index + 1] - slopes[index])
+            return currents[index] + fraction * (currents[index + 1] - currents[index])
+    raise SimError(f"zero_tc: the slope does not cross zero over the swept gains ({slopes})")

@@ -1,0 +1,237 @@
+# ------------------------------------------------------------------------------
+# sizing.py  wakref size, from the fit to the design file
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import math
+from pathlib import Path
+
+import numpy as np
+import tomli_w
+
+from . import acm
+from . import design as designs
+from . import size, sizesim
+
+PASSED = ("mirror", "cascode_bias", "switch", "inverter", "startup", "capacitor")
+
+
+def at(fit, key, temp):
+    points = sorted(fit["point"], key=lambda point: point["temp"])
+    temps = [point["temp"] for point in points]
+    if not temps[0] <= temp <= temps[-1]:
+        raise size.SizeError(f"{fit['device']}-{fit['corner']}: {temp:g} C is outside the fitted temperatures")
+    return float(np.interp(temp, temps, [point[key] for point in points]))
+
+
+def slope_per_level(i_f, n):
+    """d(alpha_T)/d(i_F) of equations (24) and (25) at the level i_f, V/K."""
+    return n * acm.U_TR / acm.T_R * 0.5 / (math.sqrt(1.0 + i_f) - 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Sizing steps
+# ------------------------------------------------------------------------------
+
+def plan(spec, fits, levels, allowance):
+    tolerance = spec.get("model_tolerance", 0.0)
+    low = min(levels.values()) * (1.0 - tolerance)
+    high = max(levels.values()) * (1.0 + tolerance)
+    i_fmin, i_fmax = size.trim_range({"low": low, "high": high}, allowance)
+    step = size.trim_step(i_fmin, i_fmax, spec["bits"])
+    n_tt = at(fits["tt"], "n", 27.0)
+    margin = size.check_eq26(step["delta"], i_fmin, spec["alpha_t_max"], n_tt)
+    core = spec["core"]
+    counts = size.core_counts(i_fmin, step["fixed"], spec["a"], core["m1"], core["m2"], core["ratio3"],
+                              spec["bits"])
+    unit = spec["unit"]
+    s_unit = unit["w"] / unit["l"]
+    branch = counts["source"]["y"] * at(fits["tt"], "isq", 27.0) * s_unit
+    hot = counts["source"]["y"] * at(fits["ff"], "isq", 80.0) * s_unit
+    return {
+        "levels": levels, "i_fmin": i_fmin, "i_fmax": i_fmax, "allowance": allowance, "step": step,
+        "eq26_margin": margin, "eq26_bound": size.eq26_bound(i_fmin, spec["alpha_t_max"], n_tt), "n_tt": n_tt,
+        "counts": counts, "branch_tt": branch, "output_tt": spec["a"] * branch, "output_ff_hot": spec["a"] * hot,
+    }
+
+
+def simulated_level(job):
+    """Zero-TC level of one corner, in units of the design's a y N, from the swept copy of the output branch."""
+    design, corner, expected_gain, units = job
+    circuit = designs.expand(design)
+    gains = [expected_gain * factor for factor in (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75, 2.1, 2.6)]
+    sweep = sizesim.zero_tc_sweep(circuit, gains, units, corner=corner)
+    current = sizesim.zero_crossing(sweep)
+    gain = float(np.interp(current, sweep["current"], sweep["gain"]))
+    return corner, gain
+
+
+def simulated_levels(spec, planned, source, units=50, workers=5):
+    """Zero-TC levels of the design at every corner, by the sweep of the zero-TC check."""
+    design = design_of(spec, planned, source)
+    y, a = planned["counts"]["source"]["y"], spec["a"]
+    branch_units = design["mirror"]["m1"]
+    jobs = []
+    for corner, level in planned["levels"].items():
+        expected = level / (a * y) * branch_units * a / units
+        jobs.append((design, corner, expected, units))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        found = dict(pool.map(simulated_level, jobs))
+    # the copy carries gain / branch_units of I into `units` units, the output a I into N0 units
+    return {corner: a * y * gain * units / (branch_units * a) for corner, gain in found.items()}
+
+
+def settle(spec, fits, levels, allowance, source, history, rounds=6, tolerance=0.02):
+    """Plan, sweep the planned core, and plan again until its zero-TC levels move by under 2 %."""
+    for _ in range(rounds):
+        planned = plan(spec, fits, levels, allowance)
+        swept = simulated_levels(spec, planned, source)
+        history.append(swept)
+        change = max(abs(swept[corner] / levels[corner] - 1.0) for corner in swept)
+        levels = swept
+        if change < tolerance:
+            return levels, plan(spec, fits, levels, allowance)
+    raise size.SizeError(f"zero-TC levels still moved by {change * 100:.1f} % after {rounds} rounds of sizing")
+
+
+def design_of(spec, planned, source):
+    counts, step = planned["counts"], planned["step"]
+    design = {
+        "cell": "vref",
+        "origin": f"sized by 'wakref size' from {source}",
+        "unit": dict(spec["unit"]),
+        "pmos_unit": dict(spec["pmos_unit"]),
+        "core": {
+            "m1": {"parallel": counts["m1"]},
+            "m2": {"parallel": counts["m2"]},
+            "m3": {"series": counts["n3"]},
+            "m4": {"series": counts["n4"]},
+            **{name: dict(entry) for name, entry in spec["cascodes"].items()},
+        },
+        "load": {"fixed": step["fixed"], "segments": step["segments"]},
+    }
+    for table in PASSED:
+        design[table] = dict(spec[table])
+    return designs.check(design, source)
+
+
+def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref.toml", report="runs/size",
+                   command="wakref size"):
+    spec = size.load_spec(spec_path)
+    for table in PASSED + ("cascodes",):
+        if not isinstance(spec.get(table), dict):
+            raise size.SizeError(f"{spec_path}: table [{table}] is missing")
+    fits = size.load_fits(spec["fits"], spec["device"], spec["corners"])
+    for corner in ("tt", "ff"):
+        if corner not in fits:
+            raise size.SizeError(f"{spec_path}: the corners must include {corner}")
+    predicted = size.zero_tc_levels(fits)
+
+    # zero-TC levels of the real core; the core follows the range, so sweep until they settle
+    history = []
+    levels, _ = settle(spec, fits, predicted, 0.0, spec_path, history)
+
+    # mismatch allowance, from the design sized without one
+    candidate = designs.expand(design_of(spec, plan(spec, fits, levels, 0.0), spec_path))
+    mismatch = spec["mismatch"]
+    slopes = sizesim.mismatch_slopes(candidate, mismatch["samples"], mismatch["seed"], mismatch.get("code", 31))
+    sigma = float(np.std(slopes, ddof=1))
+    allowance = mismatch["sigmas"] * sigma / slope_per_level(levels["tt"], at(fits["tt"], "n", 27.0))
+
+    levels, final = settle(spec, fits, levels, allowance, spec_path, history)
+    design = design_of(spec, final, spec_path)
+    circuit = designs.expand(design)
+
+    # hot-end leakage of the load at the trimmed code
+    code = spec["leakage"].get("code", 31)
+    leakage = sizesim.leakage_shift(circuit, code, final["output_ff_hot"])
+    eq30 = size.eq30_current(leakage["leak"], 0.0, final["step"]["delta"], final["i_fmax"])
+    final.update({"slopes": slopes, "slope_sigma": sigma, "leakage": leakage, "eq30_current": eq30,
+                  "predicted": predicted, "history": history})
+    if leakage["shift"] > spec["leakage"]["shift_max"]:
+        raise size.SizeError(f"load leakage moves VREF by {leakage['shift'] * 1e3:.3f} mV at ff and 80 C, over "
+                             f"{spec['leakage']['shift_max'] * 1e3:.3f} mV; widen the unit to raise the current")
+    if final["branch_tt"] < spec.get("branch_current_min", 0.0):
+        raise size.SizeError(f"branch current {final['branch_tt'] * 1e9:.2f} nA at tt is under "
+                             f"{spec['branch_current_min'] * 1e9:.2f} nA; widen the unit")
+
+    # the sized core must hold every corner's zero-TC level inside its range
+    low, high = final["counts"]["i_f_low"], final["counts"]["i_f_high"]
+    outside = {corner: level for corner, level in levels.items() if not low < level < high}
+    if outside:
+        raise size.SizeError(f"zero-TC levels {outside} of the sized core fall outside its trim range "
+                             f"{low:.2f} to {high:.2f}")
+
+    write_design(design_path, design, spec_path, command)
+    write_report(Path(report), final, spec, spec_path, command)
+    return final, design
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def banner(name, what, command, source):
+    return "\n".join(["# " + "-" * 78, f"# {name}  {what}", "# " + "-" * 78,
+                      f"# Written by '{command}' from {source}. Do not edit.", "", ""])
+
+
+def write_design(path, design, source, command):
+    path = Path(path)
+    path.write_text(banner(path.name, "sized reference, generated", command, source) + tomli_w.dumps(design))
+
+
+def write_report(folder, final, spec, source, command):
+    folder.mkdir(parents=True, exist_ok=True)
+    counts, step, leak = final["counts"], final["step"], final["leakage"]
+    figures = {
+        "zero_tc_level_eq11": {corner: float(level) for corner, level in final["predicted"].items()},
+        "zero_tc_level_rounds": [{corner: float(level) for corner, level in swept.items()}
+                                 for swept in final["history"]],
+        "n_tt_27": final["n_tt"],
+        "slope_sigma": final["slope_sigma"],
+        "slopes": [float(value) for value in final["slopes"]],
+        "allowance": final["allowance"],
+        "i_fmin": final["i_fmin"], "i_fmax": final["i_fmax"],
+        "delta_i_f": step["delta"], "n_total": step["n_total"], "fixed": step["fixed"],
+        "eq26_bound": final["eq26_bound"], "eq26_margin": final["eq26_margin"],
+        "core": {"m1": counts["m1"], "m2": counts["m2"], "m3": counts["n3"], "m4": counts["n4"]},
+        "design_levels": counts["design"], "reached_levels": counts["source"],
+        "load_level_code0": counts["i_f_low"], "load_level_code63": counts["i_f_high"],
+        "branch_current_tt": final["branch_tt"], "output_current_tt": final["output_tt"],
+        "output_current_ff_hot": final["output_ff_hot"],
+        "leakage_shift": leak["shift"], "leakage_current": leak["leak"], "eq30_current": final["eq30_current"],
+    }
+    (folder / "report.toml").write_text(banner("report.toml", "sizing figures, generated", command, source)
+                                        + tomli_w.dumps(figures))
+    rows = [
+        ("zero-TC levels by equation (11)", ", ".join(f"{corner} {level:.2f}"
+                                                      for corner, level in final["predicted"].items())),
+        *((f"zero-TC levels swept, round {index + 1}", ", ".join(f"{corner} {level:.2f}"
+                                                                 for corner, level in swept.items()))
+          for index, swept in enumerate(final["history"])),
+        ("model tolerance", f"{spec.get('model_tolerance', 0.0) * 100:.0f} %"),
+        ("untrimmed slope sigma over mismatch", f"{final['slope_sigma'] * 1e6:.2f} uV/K "
+                                                f"({len(final['slopes'])} samples, seed {spec['mismatch']['seed']})"),
+        ("mismatch allowance", f"{final['allowance']:.3f}"),
+        ("trim range i_FMIN to i_FMAX", f"{final['i_fmin']:.3f} to {final['i_fmax']:.3f}"),
+        ("step delta i_F", f"{step['delta']:.4f}"),
+        ("equation (26) bound and margin", f"{final['eq26_bound']:.4f}, {final['eq26_margin']:.4f}"),
+        ("N_T and fixed units", f"{step['n_total']}, {step['fixed']}"),
+        ("M1, M2, M3, M4", f"{counts['m1']}P, {counts['m2']}P, {counts['n3']}S, {counts['n4']}S"),
+        ("i_F1, i_F2, i_F3, i_F4 reached", ", ".join(f"{counts['source'][key]:.4g}"
+                                                     for key in ("i_f1", "i_f2", "i_f3", "i_f4"))),
+        ("load level at codes 0 and 63", f"{counts['i_f_low']:.3f}, {counts['i_f_high']:.3f}"),
+        ("branch current at tt, 27 C", f"{final['branch_tt'] * 1e9:.3f} nA"),
+        ("output current at tt, 27 C", f"{final['output_tt'] * 1e9:.3f} nA"),
+        ("output current at ff, 80 C", f"{final['output_ff_hot'] * 1e9:.3f} nA"),
+        ("load leakage at ff, 80 C", f"{leak['leak'] * 1e12:.2f} pA"),
+        ("VREF shift by that leakage", f"{leak['shift'] * 1e6:.2f} uV (limit "
+                                       f"{spec['leakage']['shift_max'] * 1e6:.0f} uV)"),
+        ("bias current of equation (30)", f"{final['eq30_current'] * 1e9:.3f} nA"),
+    ]
+    text = ["<!-- generated by the sizing command below; do not edit -->", "", "# Sizing of vref", "",
+            f"Written by `{command}` from `{source}` and the fits in `{spec['fits']}`.", "",
+            "| figure | value |", "|---|---|"]
+    text += [f"| {name} | {value} |" for name, value in rows]
+    (folder / "README.md").write_text("\n".join(text) + "\n")

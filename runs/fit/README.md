@@ -2,7 +2,7 @@
 
 # ACM fit
 
-Written by `wakref fit`, which ran 10 ngspice runs in 23.4 s of wall time on 2 worker(s) of a 8-core machine.
+Written by `wakref fit`, which ran 10 ngspice runs in 28.8 s of wall time on 2 worker(s) of a 8-core machine.
 The method is a full-curve ACM least-squares fit of each transfer sweep, described in `doc/acm_fit.rst`.
 
 The following table lists the fitted parameters. I_SQ and n are given at the temperature nearest 27 C,
@@ -11,13 +11,13 @@ strong inversion, as the median over temperatures and the worst point.
 
 | device | corner | I_SQ (nA) | n | V0 (mV) | k_VT (mV) | quadratic (uV/K^2) | residual median | residual worst |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8_lvt | tt | 224.0 | 1.412 | 621.9 | -139.9 | 1.210 | 1.33 % | 10.55 % |
-| nfet_01v8_lvt | ss | 217.7 | 1.413 | 641.4 | -139.6 | 1.206 | 1.36 % | 10.44 % |
-| nfet_01v8_lvt | ff | 230.2 | 1.412 | 602.5 | -140.2 | 1.212 | 1.33 % | 10.65 % |
-| nfet_01v8_lvt | sf | 224.2 | 1.411 | 595.3 | -141.1 | 1.223 | 1.33 % | 10.86 % |
-| nfet_01v8_lvt | fs | 223.2 | 1.413 | 650.9 | -141.1 | 1.044 | 1.36 % | 10.92 % |
-| pfet_01v8_lvt | tt | 68.5 | 1.864 | 1111.2 | -592.1 | 2.634 | 1.74 % | 12.27 % |
-| pfet_01v8_lvt | ss | 74.2 | 1.859 | 1199.2 | -590.5 | 2.659 | 1.66 % | 12.19 % |
-| pfet_01v8_lvt | ff | 62.3 | 1.868 | 1022.8 | -594.3 | 2.685 | 1.86 % | 12.08 % |
-| pfet_01v8_lvt | sf | 80.7 | 1.856 | 1255.8 | -588.3 | 2.630 | 1.54 % | 11.84 % |
-| pfet_01v8_lvt | fs | 55.5 | 1.870 | 930.9 | -567.4 | 4.901 | 1.64 % | 12.47 % |
+| nfet_01v8_lvt | tt | 209.2 | 1.386 | 611.9 | -139.4 | 1.082 | 1.95 % | 12.23 % |
+| nfet_01v8_lvt | ss | 206.9 | 1.387 | 631.2 | -139.2 | 1.111 | 1.92 % | 12.09 % |
+| nfet_01v8_lvt | ff | 211.2 | 1.385 | 592.4 | -139.3 | 1.074 | 2.03 % | 12.37 % |
+| nfet_01v8_lvt | sf | 208.3 | 1.384 | 586.7 | -141.5 | 1.431 | 2.10 % | 12.04 % |
+| nfet_01v8_lvt | fs | 207.1 | 1.384 | 637.4 | -138.2 | 1.092 | 2.02 % | 12.59 % |
+| pfet_01v8_lvt | tt | 62.3 | 1.844 | 1114.8 | -601.3 | 3.721 | 2.08 % | 12.01 % |
+| pfet_01v8_lvt | ss | 68.0 | 1.841 | 1202.7 | -599.0 | 3.889 | 2.09 % | 12.08 % |
+| pfet_01v8_lvt | ff | 56.5 | 1.847 | 1022.2 | -599.7 | 3.800 | 2.09 % | 11.72 % |
+| pfet_01v8_lvt | sf | 74.1 | 1.838 | 1260.7 | -597.7 | 3.914 | 2.10 % | 11.79 % |
+| pfet_01v8_lvt | fs | 50.1 | 1.849 | 926.3 | -568.3 | 6.516 | 1.90 % | 11.92 % |

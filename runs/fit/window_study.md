@@ -2,16 +2,16 @@
 
 # Zero-TC level against the fit window
 
-nfet_01v8_lvt unit 2/8.5 um at tt. For each window of inversion levels the sweeps of
+nfet_01v8_lvt unit 4/8.5 um at tt. For each window of inversion levels the sweeps of
 `wakref fit` are refitted, i_F0 is predicted by equation (11), and a unit diode fed by
 i_F S I_SQ(T) of the same fit is simulated at 17, 27 and 37 C to find the level of zero slope.
 
 | window | I_SQ at 27 C (nA) | n at 27 C | k_VT (mV) | i_F0, equation (11) | i_F0, simulated | ratio |
 |---|---|---|---|---|---|---|
-| 0.01 to 10 | 202.1 | 1.403 | -86.5 | 11.1 | 10.0 | 1.11 |
-| 0.01 to 40 | 222.7 | 1.416 | -139.9 | 19.7 | 26.9 | 0.73 |
-| 0.03 to 30 | 242.3 | 1.443 | -148.0 | 20.8 | 28.9 | 0.72 |
-| 0.1 to 100 | 214.9 | 1.416 | -186.3 | 30.0 | 71.6 | 0.42 |
-| 0.3 to 100 | 202.5 | 1.385 | -197.7 | 34.1 | 113.3 | 0.30 |
-| 1 to 100 | 178.2 | 1.316 | -224.0 | 45.5 | - | no zero in range |
-| 3 to 60 | 170.6 | 1.278 | -273.8 | 67.9 | - | no zero in range |
+| 0.01 to 10 | 178.0 | 1.371 | -93.3 | 12.4 | 13.5 | 0.92 |
+| 0.01 to 20 | 207.7 | 1.390 | -139.4 | 20.1 | 24.6 | 0.82 |
+| 0.01 to 40 | 214.3 | 1.394 | -163.1 | 25.1 | 35.5 | 0.71 |
+| 0.03 to 30 | 237.6 | 1.428 | -173.1 | 26.5 | 39.8 | 0.66 |
+| 0.1 to 100 | 221.0 | 1.416 | -206.3 | 35.2 | 93.4 | 0.38 |
+| 1 to 100 | 191.9 | 1.339 | -231.0 | 46.6 | - | no zero in range |
+| 3 to 60 | 194.8 | 1.329 | -256.9 | 56.6 | - | no zero in range |

@@ -12,14 +12,14 @@ The core levels and the point estimate are listed in the following table.
 
 | quantity          | hand value            |
 |-------------------|-----------------------|
-| x = I/(I_SQ S_U)  | 0.1565                |
-| i_F1, M1          | 0.0783                |
-| i_F2, M2          | 0.0098                |
-| i_F3, M3          | 3.131                 |
-| i_F4, M4          | 10.019                |
+| x = I/(I_SQ S_U)  | 0.1044                |
+| i_F1, M1          | 0.0522                |
+| i_F2, M2          | 0.0065                |
+| i_F3, M3          | 2.089                 |
+| i_F4, M4          | 7.519                 |
 | peak gm/ID of M_U | 30.37 1/V (n = 1.273) |
 | V_G at i_f = 3    | 457.1 mV              |
-| I_SQ, gm/ID point | 137.9 nA              |
+| I_SQ, gm/ID point | 68.9 nA               |
 | mirror gain a     | 2                     |
 | supply factor     | 5.5 I                 |
 
@@ -29,14 +29,14 @@ The hand figures and the operating point are compared in the following table. Ro
 
 | quantity                  | hand         | op.sp, tt, 27 °C, 1.5 V |
 |---------------------------|--------------|-------------------------|
-| branch current I          | 5.08 nA      | 5.31 nA (I_V/a)         |
-| M1 current                | 5.08 nA      | 5.31 nA                 |
-| output current I_V        | 10.16 nA     | 10.62 nA                |
-| supply current IDD        | 27.9 nA      | 29.4 nA                 |
-| V(X), equation (15)       | 54.2 mV      | 58.5 mV                 |
-| i_FV, code 0 (50 units)   | 15.65        | 16.37                   |
-| i_FV, code 63 (113 units) | 35.38        | 37.00                   |
-| i_F step per LSB          | 0.313        | 0.327                   |
-| VREF, code 0              | not computed | 569.3 mV                |
-| VREF, code 63             | not computed | 648.5 mV                |
-| IDD, code 63              | 27.9 nA      | 29.4 nA                 |
+| branch current I          | 3.39 nA      | 5.65 nA (I_V/a)         |
+| M1 current                | 3.39 nA      | 5.65 nA                 |
+| output current I_V        | 6.78 nA      | 11.29 nA                |
+| supply current IDD        | 18.6 nA      | 31.2 nA                 |
+| V(X), equation (15)       | 54.1 mV      | 56.1 mV                 |
+| i_FV, code 0 (77 units)   | 16.08        | 26.81                   |
+| i_FV, code 63 (140 units) | 29.24        | 48.73                   |
+| i_F step per LSB          | 0.209        | 0.348                   |
+| VREF, code 0              | not computed | 546.1 mV                |
+| VREF, code 63             | not computed | 596.8 mV                |
+| IDD, code 63              | 18.6 nA      | 31.1 nA                 |
