@@ -16,7 +16,7 @@ CONFIG   := signoff/wakref.toml
 
 export PDK_ROOT
 
-.PHONY: design signoff views test lock clean
+.PHONY: design signoff views test fit size lock clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -31,6 +31,18 @@ test:
 	$(PYTHON) -m pytest -q tests || { status=$$?; \
 	  [ $$status -ne 5 ] || echo "pytest collected no tests" >&2; exit $$status; }
 	$(MAKE) signoff
+
+# ------------------------------------------------------------------------------
+# Fit and sizing
+# ------------------------------------------------------------------------------
+
+# Both rewrite committed results (runs/fit, designs/vref.toml, runs/size), so
+# they are run on purpose, not as dependencies of the views.
+fit:
+	$(WAKREF) fit
+
+size:
+	$(WAKREF) size
 
 # ------------------------------------------------------------------------------
 # Views

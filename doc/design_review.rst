@@ -103,10 +103,12 @@ architecture*, Section 1, and where each stands in this repository.
      - Δi_F = (i_FMAX - i_FMIN)/63 and N_T = 63 i_FMAX/(i_FMAX - i_FMIN).
        Equation (26) is kept as a bound, and a negative margin on it fails
        the tool.
-     - Planned: a sizing test on the inputs of Table I of the paper, which
-       must return M_V = 106 + 32, 16, 8, 4, 2, 1, and a case just past the
-       (26) bound that must fail. Not built yet, because there is no sizing
-       tool.
+     - ``tests/test_size.py``. The inputs of Table I of the paper (i_F of 37
+       to 59, six bits) give Δi_F = 22/63, N_T = 169 and
+       M_V = 106 + 32, 16, 8, 4, 2, 1, the bound of equation (26) is 0.67
+       with a positive margin, and a bound set just under the step must
+       fail. ``wakref size`` stops on a negative margin of equation (26),
+       which is 0.4154 for the sized design (``runs/size/README.md``).
    * - DR-6, read-path rows need its layout
      - high (schedule)
      - ``fuse_word``, ``fuse_supply_current`` and ``fuse_kick`` are binding on
@@ -155,8 +157,12 @@ architecture*, Section 1, and where each stands in this repository.
        output branch. A probe with an ideal-mirror core put zero TC at
        i_F = 21.3 against 22.7 from a full-curve ACM fit, inside the 15 %
        tolerance, where a gm/ID point fit gave 9.0.
-     - Planned: the CI comparison of predicted and swept zero-TC i_F
-       (*wakref architecture*, Section 3.3). Not built yet.
+     - ``tests/test_zero_tc.py``, which runs in CI. It keeps M_V at unit
+       geometry (4/8.5 µm) and sweeps the gain of a copy of the output
+       branch into a chain of 50 units. It currently misses the 15 %, with
+       20.14 from equation (11) against 12.80 swept at tt, and is listed in
+       ``signoff/pending`` as ``unbuilt:flow:zero_tc_check``
+       (``doc/sizing.rst``, Section 3).
 
 1.2 Checked without a fault
 ===========================

@@ -1863,7 +1863,7 @@ box 4.615um 41.365um 4.785um 42.1um
 paint li
 box 4.615um 41.93um 4.785um 42.1um
 paint mcon
-box 10.2um 36.9um 90um 40.9um
+box 10.2um 36.9um 160.4um 40.9um
 paint ndiff
 box 10.34um 36.96um 10.51um 40.84um
 paint ndc
@@ -1871,11 +1871,11 @@ box 10.34um 36.88um 10.51um 40.92um
 paint li
 box 10.34um 40.75um 10.51um 40.92um
 paint mcon
-box 89.69um 36.96um 89.86um 40.84um
+box 160.09um 36.96um 160.26um 40.84um
 paint ndc
-box 89.69um 36.88um 89.86um 40.92um
+box 160.09um 36.88um 160.26um 40.92um
 paint li
-box 89.69um 40.75um 89.86um 40.92um
+box 160.09um 40.75um 160.26um 40.92um
 paint mcon
 box 10.65um 36.9um 19.15um 40.9um
 paint nfetlvt
@@ -1931,7 +1931,55 @@ box 81.05um 36.75um 89.55um 36.9um
 paint poly
 box 81.05um 40.9um 89.55um 41.2um
 paint poly
-box 10.65um 41.2um 89.55um 41.7um
+box 89.85um 36.9um 98.35um 40.9um
+paint nfetlvt
+box 89.85um 36.75um 98.35um 36.9um
+paint poly
+box 89.85um 40.9um 98.35um 41.2um
+paint poly
+box 98.65um 36.9um 107.15um 40.9um
+paint nfetlvt
+box 98.65um 36.75um 107.15um 36.9um
+paint poly
+box 98.65um 40.9um 107.15um 41.2um
+paint poly
+box 107.45um 36.9um 115.95um 40.9um
+paint nfetlvt
+box 107.45um 36.75um 115.95um 36.9um
+paint poly
+box 107.45um 40.9um 115.95um 41.2um
+paint poly
+box 116.25um 36.9um 124.75um 40.9um
+paint nfetlvt
+box 116.25um 36.75um 124.75um 36.9um
+paint poly
+box 116.25um 40.9um 124.75um 41.2um
+paint poly
+box 125.05um 36.9um 133.55um 40.9um
+paint nfetlvt
+box 125.05um 36.75um 133.55um 36.9um
+paint poly
+box 125.05um 40.9um 133.55um 41.2um
+paint poly
+box 133.85um 36.9um 142.35um 40.9um
+paint nfetlvt
+box 133.85um 36.75um 142.35um 36.9um
+paint poly
+box 133.85um 40.9um 142.35um 41.2um
+paint poly
+box 142.65um 36.9um 151.15um 40.9um
+paint nfetlvt
+box 142.65um 36.75um 151.15um 36.9um
+paint poly
+box 142.65um 40.9um 151.15um 41.2um
+paint poly
+box 151.45um 36.9um 159.95um 40.9um
+paint nfetlvt
+box 151.45um 36.75um 159.95um 36.9um
+paint poly
+box 151.45um 40.9um 159.95um 41.2um
+paint poly
+box 10.65um 41.2um 159.95um 41.7um
 paint poly
 box 14.815um 41.365um 14.985um 41.535um
 paint pc
@@ -1941,503 +1989,337 @@ box 14.815um 41.365um 14.985um 42.1um
 paint li
 box 14.815um 41.93um 14.985um 42.1um
 paint mcon
-box 90.8um 36.9um 109.15um 40.9um
+box 161.2um 36.9um 170.6um 40.9um
 paint ndiff
-box 90.94um 36.96um 91.11um 40.84um
+box 161.34um 36.96um 161.51um 40.84um
 paint ndc
-box 90.94um 36.88um 91.11um 40.92um
+box 161.34um 36.88um 161.51um 40.92um
 paint li
-box 90.94um 40.75um 91.11um 40.92um
+box 161.34um 40.75um 161.51um 40.92um
 paint mcon
-box 99.89um 36.96um 100.06um 40.84um
+box 170.29um 36.96um 170.46um 40.84um
 paint ndc
-box 99.89um 36.88um 100.06um 40.92um
+box 170.29um 36.88um 170.46um 40.92um
 paint li
-box 99.89um 40.75um 100.06um 40.92um
+box 170.29um 40.75um 170.46um 40.92um
 paint mcon
-box 108.84um 36.96um 109.01um 40.84um
-paint ndc
-box 108.84um 36.88um 109.01um 40.92um
-paint li
-box 108.84um 40.75um 109.01um 40.92um
-paint mcon
-box 91.25um 36.9um 99.75um 40.9um
+box 161.65um 36.9um 170.15um 40.9um
 paint nfetlvt
-box 91.25um 36.75um 99.75um 36.9um
+box 161.65um 36.75um 170.15um 36.9um
 paint poly
-box 91.25um 40.9um 99.75um 41.2um
+box 161.65um 40.9um 170.15um 41.2um
 paint poly
-box 100.2um 36.9um 108.7um 40.9um
-paint nfetlvt
-box 100.2um 36.75um 108.7um 36.9um
+box 161.65um 41.2um 170.15um 41.7um
 paint poly
-box 100.2um 40.9um 108.7um 41.2um
-paint poly
-box 91.25um 41.2um 108.7um 41.7um
-paint poly
-box 95.415um 41.365um 95.585um 41.535um
+box 165.815um 41.365um 165.985um 41.535um
 paint pc
-box 95.335um 41.365um 95.665um 41.535um
+box 165.735um 41.365um 166.065um 41.535um
 paint li
-box 95.415um 41.365um 95.585um 42.1um
+box 165.815um 41.365um 165.985um 42.1um
 paint li
-box 95.415um 41.93um 95.585um 42.1um
+box 165.815um 41.93um 165.985um 42.1um
 paint mcon
-box 109.95um 36.9um 128.3um 40.9um
-paint ndiff
-box 110.09um 36.96um 110.26um 40.84um
-paint ndc
-box 110.09um 36.88um 110.26um 40.92um
-paint li
-box 110.09um 40.75um 110.26um 40.92um
-paint mcon
-box 119.04um 36.96um 119.21um 40.84um
-paint ndc
-box 119.04um 36.88um 119.21um 40.92um
-paint li
-box 119.04um 40.75um 119.21um 40.92um
-paint mcon
-box 127.99um 36.96um 128.16um 40.84um
-paint ndc
-box 127.99um 36.88um 128.16um 40.92um
-paint li
-box 127.99um 40.75um 128.16um 40.92um
-paint mcon
-box 110.4um 36.9um 118.9um 40.9um
-paint nfetlvt
-box 110.4um 36.75um 118.9um 36.9um
-paint poly
-box 110.4um 40.9um 118.9um 41.2um
-paint poly
-box 119.35um 36.9um 127.85um 40.9um
-paint nfetlvt
-box 119.35um 36.75um 127.85um 36.9um
-paint poly
-box 119.35um 40.9um 127.85um 41.2um
-paint poly
-box 110.4um 41.2um 127.85um 41.7um
-paint poly
-box 114.565um 41.365um 114.735um 41.535um
-paint pc
-box 114.485um 41.365um 114.815um 41.535um
-paint li
-box 114.565um 41.365um 114.735um 42.1um
-paint li
-box 114.565um 41.93um 114.735um 42.1um
-paint mcon
-box 129.1um 36.9um 138.5um 40.9um
-paint ndiff
-box 129.24um 36.96um 129.41um 40.84um
-paint ndc
-box 129.24um 36.88um 129.41um 40.92um
-paint li
-box 129.24um 40.75um 129.41um 40.92um
-paint mcon
-box 138.19um 36.96um 138.36um 40.84um
-paint ndc
-box 138.19um 36.88um 138.36um 40.92um
-paint li
-box 138.19um 40.75um 138.36um 40.92um
-paint mcon
-box 129.55um 36.9um 138.05um 40.9um
-paint nfetlvt
-box 129.55um 36.75um 138.05um 36.9um
-paint poly
-box 129.55um 40.9um 138.05um 41.2um
-paint poly
-box 129.55um 41.2um 138.05um 41.7um
-paint poly
-box 133.715um 41.365um 133.885um 41.535um
-paint pc
-box 133.635um 41.365um 133.965um 41.535um
-paint li
-box 133.715um 41.365um 133.885um 42.1um
-paint li
-box 133.715um 41.93um 133.885um 42.1um
-paint mcon
-box 139.3um 36.9um 148.7um 40.9um
-paint ndiff
-box 139.44um 36.96um 139.61um 40.84um
-paint ndc
-box 139.44um 36.88um 139.61um 40.92um
-paint li
-box 139.44um 40.75um 139.61um 40.92um
-paint mcon
-box 148.39um 36.96um 148.56um 40.84um
-paint ndc
-box 148.39um 36.88um 148.56um 40.92um
-paint li
-box 148.39um 40.75um 148.56um 40.92um
-paint mcon
-box 139.75um 36.9um 148.25um 40.9um
-paint nfetlvt
-box 139.75um 36.75um 148.25um 36.9um
-paint poly
-box 139.75um 40.9um 148.25um 41.2um
-paint poly
-box 139.75um 41.2um 148.25um 41.7um
-paint poly
-box 143.915um 41.365um 144.085um 41.535um
-paint pc
-box 143.835um 41.365um 144.165um 41.535um
-paint li
-box 143.915um 41.365um 144.085um 42.1um
-paint li
-box 143.915um 41.93um 144.085um 42.1um
-paint mcon
-box 0.065um 40.69um 0.385um 47.52um
+box 0.065um 40.69um 0.385um 44.16um
 paint m1
-box 0.065um 47.14um 0.385um 47.58um
+box 0.065um 43.78um 0.385um 44.22um
 paint m1
-box 0.005um 47.2um 0.445um 47.52um
+box 0.005um 43.84um 0.445um 44.16um
 paint m2
-box 0.095um 47.23um 0.355um 47.49um
+box 0.095um 43.87um 0.355um 44.13um
 paint via1
-box 9.015um 40.69um 9.335um 47.52um
+box 9.015um 40.69um 9.335um 44.16um
 paint m1
-box 9.015um 47.14um 9.335um 47.58um
+box 9.015um 43.78um 9.335um 44.22um
 paint m1
-box 8.955um 47.2um 9.395um 47.52um
+box 8.955um 43.84um 9.395um 44.16um
 paint m2
-box 9.045um 47.23um 9.305um 47.49um
+box 9.045um 43.87um 9.305um 44.13um
 paint via1
-box 4.54um 41.87um 4.86um 47.52um
+box 4.54um 41.87um 4.86um 44.16um
 paint m1
-box 4.54um 47.14um 4.86um 47.58um
+box 4.54um 43.78um 4.86um 44.22um
 paint m1
-box 4.48um 47.2um 4.92um 47.52um
+box 4.48um 43.84um 4.92um 44.16um
 paint m2
-box 4.57um 47.23um 4.83um 47.49um
+box 4.57um 43.87um 4.83um 44.13um
 paint via1
-box 10.265um 40.69um 10.585um 45.6um
+box 10.265um 40.69um 10.585um 42.72um
 paint m1
-box 10.265um 45.22um 10.585um 45.66um
+box 10.265um 42.34um 10.585um 42.78um
 paint m1
-box 10.205um 45.28um 10.645um 45.6um
+box 10.205um 42.4um 10.645um 42.72um
 paint m2
-box 10.295um 45.31um 10.555um 45.57um
+box 10.295um 42.43um 10.555um 42.69um
 paint via1
-box 89.615um 40.69um 89.935um 46.56um
+box 160.015um 40.69um 160.335um 43.2um
 paint m1
-box 89.615um 46.18um 89.935um 46.62um
+box 160.015um 42.82um 160.335um 43.26um
 paint m1
-box 89.555um 46.24um 89.995um 46.56um
+box 159.955um 42.88um 160.395um 43.2um
 paint m2
-box 89.645um 46.27um 89.905um 46.53um
+box 160.045um 42.91um 160.305um 43.17um
 paint via1
-box 14.74um 41.87um 15.06um 47.04um
+box 14.74um 41.87um 15.06um 43.68um
 paint m1
-box 14.74um 46.66um 15.06um 47.1um
+box 14.74um 43.3um 15.06um 43.74um
 paint m1
-box 14.68um 46.72um 15.12um 47.04um
+box 14.68um 43.36um 15.12um 43.68um
 paint m2
-box 14.77um 46.75um 15.03um 47.01um
+box 14.77um 43.39um 15.03um 43.65um
 paint via1
-box 90.865um 40.69um 91.185um 42.72um
+box 161.265um 40.69um 161.585um 44.16um
 paint m1
-box 90.865um 42.34um 91.185um 42.78um
+box 161.265um 43.78um 161.585um 44.22um
 paint m1
-box 90.805um 42.4um 91.245um 42.72um
+box 161.205um 43.84um 161.645um 44.16um
 paint m2
-box 90.895um 42.43um 91.155um 42.69um
+box 161.295um 43.87um 161.555um 44.13um
 paint via1
-box 99.815um 40.69um 100.135um 44.16um
+box 170.215um 40.69um 170.535um 44.16um
 paint m1
-box 99.815um 43.78um 100.135um 44.22um
+box 170.215um 43.78um 170.535um 44.22um
 paint m1
-box 99.755um 43.84um 100.195um 44.16um
+box 170.155um 43.84um 170.595um 44.16um
 paint m2
-box 99.845um 43.87um 100.105um 44.13um
+box 170.245um 43.87um 170.505um 44.13um
 paint via1
-box 108.765um 40.69um 109.085um 42.72um
+box 165.74um 41.87um 166.06um 44.16um
 paint m1
-box 108.765um 42.34um 109.085um 42.78um
+box 165.74um 43.78um 166.06um 44.22um
 paint m1
-box 108.705um 42.4um 109.145um 42.72um
+box 165.68um 43.84um 166.12um 44.16um
 paint m2
-box 108.795um 42.43um 109.055um 42.69um
+box 165.77um 43.87um 166.03um 44.13um
 paint via1
-box 95.34um 41.87um 95.66um 44.64um
-paint m1
-box 95.34um 44.26um 95.66um 44.7um
-paint m1
-box 95.28um 44.32um 95.72um 44.64um
-paint m2
-box 95.37um 44.35um 95.63um 44.61um
-paint via1
-box 110.015um 40.69um 110.335um 43.2um
-paint m1
-box 110.015um 42.82um 110.335um 43.26um
-paint m1
-box 109.955um 42.88um 110.395um 43.2um
-paint m2
-box 110.045um 42.91um 110.305um 43.17um
-paint via1
-box 118.965um 40.69um 119.285um 45.12um
-paint m1
-box 118.965um 44.74um 119.285um 45.18um
-paint m1
-box 118.905um 44.8um 119.345um 45.12um
-paint m2
-box 118.995um 44.83um 119.255um 45.09um
-paint via1
-box 127.915um 40.69um 128.235um 43.2um
-paint m1
-box 127.915um 42.82um 128.235um 43.26um
-paint m1
-box 127.855um 42.88um 128.295um 43.2um
-paint m2
-box 127.945um 42.91um 128.205um 43.17um
-paint via1
-box 114.49um 41.87um 114.81um 44.64um
-paint m1
-box 114.49um 44.26um 114.81um 44.7um
-paint m1
-box 114.43um 44.32um 114.87um 44.64um
-paint m2
-box 114.52um 44.35um 114.78um 44.61um
-paint via1
-box 129.165um 40.69um 129.485um 43.68um
-paint m1
-box 129.165um 43.3um 129.485um 43.74um
-paint m1
-box 129.105um 43.36um 129.545um 43.68um
-paint m2
-box 129.195um 43.39um 129.455um 43.65um
-paint via1
-box 138.115um 40.69um 138.435um 46.08um
-paint m1
-box 138.115um 45.7um 138.435um 46.14um
-paint m1
-box 138.055um 45.76um 138.495um 46.08um
-paint m2
-box 138.145um 45.79um 138.405um 46.05um
-paint via1
-box 133.64um 41.87um 133.96um 44.64um
-paint m1
-box 133.64um 44.26um 133.96um 44.7um
-paint m1
-box 133.58um 44.32um 134.02um 44.64um
-paint m2
-box 133.67um 44.35um 133.93um 44.61um
-paint via1
-box 139.365um 40.69um 139.685um 47.52um
-paint m1
-box 139.365um 47.14um 139.685um 47.58um
-paint m1
-box 139.305um 47.2um 139.745um 47.52um
-paint m2
-box 139.395um 47.23um 139.655um 47.49um
-paint via1
-box 148.315um 40.69um 148.635um 47.52um
-paint m1
-box 148.315um 47.14um 148.635um 47.58um
-paint m1
-box 148.255um 47.2um 148.695um 47.52um
-paint m2
-box 148.345um 47.23um 148.605um 47.49um
-paint via1
-box 143.84um 41.87um 144.16um 47.52um
-paint m1
-box 143.84um 47.14um 144.16um 47.58um
-paint m1
-box 143.78um 47.2um 144.22um 47.52um
-paint m2
-box 143.87um 47.23um 144.13um 47.49um
-paint via1
-box -2.1um 46.98um 172.7um 47.48um
+box -2.1um 43.62um 172.7um 44.12um
 paint psd
-box -2.1um 46.98um 172.7um 47.48um
+box -2.1um 43.62um 172.7um 44.12um
 paint li
-box -1.8um 47.145um 172.4um 47.315um
+box -1.8um 43.785um 172.4um 43.955um
 paint psc
-box 0um 47.98um 9.4um 51.98um
+box 0um 44.62um 9.4um 48.62um
 paint ndiff
-box 0.14um 48.04um 0.31um 51.92um
+box 0.14um 44.68um 0.31um 48.56um
 paint ndc
-box 0.14um 47.96um 0.31um 52um
+box 0.14um 44.6um 0.31um 48.64um
 paint li
-box 0.14um 51.83um 0.31um 52um
+box 0.14um 48.47um 0.31um 48.64um
 paint mcon
-box 9.09um 48.04um 9.26um 51.92um
+box 9.09um 44.68um 9.26um 48.56um
 paint ndc
-box 9.09um 47.96um 9.26um 52um
+box 9.09um 44.6um 9.26um 48.64um
 paint li
-box 9.09um 51.83um 9.26um 52um
+box 9.09um 48.47um 9.26um 48.64um
 paint mcon
-box 0.45um 47.98um 8.95um 51.98um
+box 0.45um 44.62um 8.95um 48.62um
 paint nfetlvt
-box 0.45um 47.83um 8.95um 47.98um
+box 0.45um 44.47um 8.95um 44.62um
 paint poly
-box 0.45um 51.98um 8.95um 52.28um
+box 0.45um 48.62um 8.95um 48.92um
 paint poly
-box 0.45um 52.28um 8.95um 52.78um
+box 0.45um 48.92um 8.95um 49.42um
 paint poly
-box 4.615um 52.445um 4.785um 52.615um
+box 4.615um 49.085um 4.785um 49.255um
 paint pc
-box 4.535um 52.445um 4.865um 52.615um
+box 4.535um 49.085um 4.865um 49.255um
 paint li
-box 4.615um 52.445um 4.785um 53.18um
+box 4.615um 49.085um 4.785um 49.82um
 paint li
-box 4.615um 53.01um 4.785um 53.18um
+box 4.615um 49.65um 4.785um 49.82um
 paint mcon
-box 10.2um 47.98um 160.4um 51.98um
+box 10.2um 44.62um 46um 48.62um
 paint ndiff
-box 10.34um 48.04um 10.51um 51.92um
+box 10.34um 44.68um 10.51um 48.56um
 paint ndc
-box 10.34um 47.96um 10.51um 52um
+box 10.34um 44.6um 10.51um 48.64um
 paint li
-box 10.34um 51.83um 10.51um 52um
+box 10.34um 48.47um 10.51um 48.64um
 paint mcon
-box 160.09um 48.04um 160.26um 51.92um
+box 45.69um 44.68um 45.86um 48.56um
 paint ndc
-box 160.09um 47.96um 160.26um 52um
+box 45.69um 44.6um 45.86um 48.64um
 paint li
-box 160.09um 51.83um 160.26um 52um
+box 45.69um 48.47um 45.86um 48.64um
 paint mcon
-box 10.65um 47.98um 19.15um 51.98um
+box 10.65um 44.62um 19.15um 48.62um
 paint nfetlvt
-box 10.65um 47.83um 19.15um 47.98um
+box 10.65um 44.47um 19.15um 44.62um
 paint poly
-box 10.65um 51.98um 19.15um 52.28um
+box 10.65um 48.62um 19.15um 48.92um
 paint poly
-box 19.45um 47.98um 27.95um 51.98um
+box 19.45um 44.62um 27.95um 48.62um
 paint nfetlvt
-box 19.45um 47.83um 27.95um 47.98um
+box 19.45um 44.47um 27.95um 44.62um
 paint poly
-box 19.45um 51.98um 27.95um 52.28um
+box 19.45um 48.62um 27.95um 48.92um
 paint poly
-box 28.25um 47.98um 36.75um 51.98um
+box 28.25um 44.62um 36.75um 48.62um
 paint nfetlvt
-box 28.25um 47.83um 36.75um 47.98um
+box 28.25um 44.47um 36.75um 44.62um
 paint poly
-box 28.25um 51.98um 36.75um 52.28um
+box 28.25um 48.62um 36.75um 48.92um
 paint poly
-box 37.05um 47.98um 45.55um 51.98um
+box 37.05um 44.62um 45.55um 48.62um
 paint nfetlvt
-box 37.05um 47.83um 45.55um 47.98um
+box 37.05um 44.47um 45.55um 44.62um
 paint poly
-box 37.05um 51.98um 45.55um 52.28um
+box 37.05um 48.62um 45.55um 48.92um
 paint poly
-box 45.85um 47.98um 54.35um 51.98um
-paint nfetlvt
-box 45.85um 47.83um 54.35um 47.98um
+box 10.65um 48.92um 45.55um 49.42um
 paint poly
-box 45.85um 51.98um 54.35um 52.28um
-paint poly
-box 54.65um 47.98um 63.15um 51.98um
-paint nfetlvt
-box 54.65um 47.83um 63.15um 47.98um
-paint poly
-box 54.65um 51.98um 63.15um 52.28um
-paint poly
-box 63.45um 47.98um 71.95um 51.98um
-paint nfetlvt
-box 63.45um 47.83um 71.95um 47.98um
-paint poly
-box 63.45um 51.98um 71.95um 52.28um
-paint poly
-box 72.25um 47.98um 80.75um 51.98um
-paint nfetlvt
-box 72.25um 47.83um 80.75um 47.98um
-paint poly
-box 72.25um 51.98um 80.75um 52.28um
-paint poly
-box 81.05um 47.98um 89.55um 51.98um
-paint nfetlvt
-box 81.05um 47.83um 89.55um 47.98um
-paint poly
-box 81.05um 51.98um 89.55um 52.28um
-paint poly
-box 89.85um 47.98um 98.35um 51.98um
-paint nfetlvt
-box 89.85um 47.83um 98.35um 47.98um
-paint poly
-box 89.85um 51.98um 98.35um 52.28um
-paint poly
-box 98.65um 47.98um 107.15um 51.98um
-paint nfetlvt
-box 98.65um 47.83um 107.15um 47.98um
-paint poly
-box 98.65um 51.98um 107.15um 52.28um
-paint poly
-box 107.45um 47.98um 115.95um 51.98um
-paint nfetlvt
-box 107.45um 47.83um 115.95um 47.98um
-paint poly
-box 107.45um 51.98um 115.95um 52.28um
-paint poly
-box 116.25um 47.98um 124.75um 51.98um
-paint nfetlvt
-box 116.25um 47.83um 124.75um 47.98um
-paint poly
-box 116.25um 51.98um 124.75um 52.28um
-paint poly
-box 125.05um 47.98um 133.55um 51.98um
-paint nfetlvt
-box 125.05um 47.83um 133.55um 47.98um
-paint poly
-box 125.05um 51.98um 133.55um 52.28um
-paint poly
-box 133.85um 47.98um 142.35um 51.98um
-paint nfetlvt
-box 133.85um 47.83um 142.35um 47.98um
-paint poly
-box 133.85um 51.98um 142.35um 52.28um
-paint poly
-box 142.65um 47.98um 151.15um 51.98um
-paint nfetlvt
-box 142.65um 47.83um 151.15um 47.98um
-paint poly
-box 142.65um 51.98um 151.15um 52.28um
-paint poly
-box 151.45um 47.98um 159.95um 51.98um
-paint nfetlvt
-box 151.45um 47.83um 159.95um 47.98um
-paint poly
-box 151.45um 51.98um 159.95um 52.28um
-paint poly
-box 10.65um 52.28um 159.95um 52.78um
-paint poly
-box 14.815um 52.445um 14.985um 52.615um
+box 14.815um 49.085um 14.985um 49.255um
 paint pc
-box 14.735um 52.445um 15.065um 52.615um
+box 14.735um 49.085um 15.065um 49.255um
 paint li
-box 14.815um 52.445um 14.985um 53.18um
+box 14.815um 49.085um 14.985um 49.82um
 paint li
-box 14.815um 53.01um 14.985um 53.18um
+box 14.815um 49.65um 14.985um 49.82um
 paint mcon
-box 161.2um 47.98um 170.6um 51.98um
+box 46.8um 44.62um 65.15um 48.62um
 paint ndiff
-box 161.34um 48.04um 161.51um 51.92um
+box 46.94um 44.68um 47.11um 48.56um
 paint ndc
-box 161.34um 47.96um 161.51um 52um
+box 46.94um 44.6um 47.11um 48.64um
 paint li
-box 161.34um 51.83um 161.51um 52um
+box 46.94um 48.47um 47.11um 48.64um
 paint mcon
-box 170.29um 48.04um 170.46um 51.92um
+box 55.89um 44.68um 56.06um 48.56um
 paint ndc
-box 170.29um 47.96um 170.46um 52um
+box 55.89um 44.6um 56.06um 48.64um
 paint li
-box 170.29um 51.83um 170.46um 52um
+box 55.89um 48.47um 56.06um 48.64um
 paint mcon
-box 161.65um 47.98um 170.15um 51.98um
+box 64.84um 44.68um 65.01um 48.56um
+paint ndc
+box 64.84um 44.6um 65.01um 48.64um
+paint li
+box 64.84um 48.47um 65.01um 48.64um
+paint mcon
+box 47.25um 44.62um 55.75um 48.62um
 paint nfetlvt
-box 161.65um 47.83um 170.15um 47.98um
+box 47.25um 44.47um 55.75um 44.62um
 paint poly
-box 161.65um 51.98um 170.15um 52.28um
+box 47.25um 48.62um 55.75um 48.92um
 paint poly
-box 161.65um 52.28um 170.15um 52.78um
+box 56.2um 44.62um 64.7um 48.62um
+paint nfetlvt
+box 56.2um 44.47um 64.7um 44.62um
 paint poly
-box 165.815um 52.445um 165.985um 52.615um
+box 56.2um 48.62um 64.7um 48.92um
+paint poly
+box 47.25um 48.92um 64.7um 49.42um
+paint poly
+box 51.415um 49.085um 51.585um 49.255um
 paint pc
-box 165.735um 52.445um 166.065um 52.615um
+box 51.335um 49.085um 51.665um 49.255um
 paint li
-box 165.815um 52.445um 165.985um 53.18um
+box 51.415um 49.085um 51.585um 49.82um
 paint li
-box 165.815um 53.01um 165.985um 53.18um
+box 51.415um 49.65um 51.585um 49.82um
 paint mcon
-box 0.065um 51.77um 0.385um 55.24um
+box 65.95um 44.62um 84.3um 48.62um
+paint ndiff
+box 66.09um 44.68um 66.26um 48.56um
+paint ndc
+box 66.09um 44.6um 66.26um 48.64um
+paint li
+box 66.09um 48.47um 66.26um 48.64um
+paint mcon
+box 75.04um 44.68um 75.21um 48.56um
+paint ndc
+box 75.04um 44.6um 75.21um 48.64um
+paint li
+box 75.04um 48.47um 75.21um 48.64um
+paint mcon
+box 83.99um 44.68um 84.16um 48.56um
+paint ndc
+box 83.99um 44.6um 84.16um 48.64um
+paint li
+box 83.99um 48.47um 84.16um 48.64um
+paint mcon
+box 66.4um 44.62um 74.9um 48.62um
+paint nfetlvt
+box 66.4um 44.47um 74.9um 44.62um
+paint poly
+box 66.4um 48.62um 74.9um 48.92um
+paint poly
+box 75.35um 44.62um 83.85um 48.62um
+paint nfetlvt
+box 75.35um 44.47um 83.85um 44.62um
+paint poly
+box 75.35um 48.62um 83.85um 48.92um
+paint poly
+box 66.4um 48.92um 83.85um 49.42um
+paint poly
+box 70.565um 49.085um 70.735um 49.255um
+paint pc
+box 70.485um 49.085um 70.815um 49.255um
+paint li
+box 70.565um 49.085um 70.735um 49.82um
+paint li
+box 70.565um 49.65um 70.735um 49.82um
+paint mcon
+box 85.1um 44.62um 94.5um 48.62um
+paint ndiff
+box 85.24um 44.68um 85.41um 48.56um
+paint ndc
+box 85.24um 44.6um 85.41um 48.64um
+paint li
+box 85.24um 48.47um 85.41um 48.64um
+paint mcon
+box 94.19um 44.68um 94.36um 48.56um
+paint ndc
+box 94.19um 44.6um 94.36um 48.64um
+paint li
+box 94.19um 48.47um 94.36um 48.64um
+paint mcon
+box 85.55um 44.62um 94.05um 48.62um
+paint nfetlvt
+box 85.55um 44.47um 94.05um 44.62um
+paint poly
+box 85.55um 48.62um 94.05um 48.92um
+paint poly
+box 85.55um 48.92um 94.05um 49.42um
+paint poly
+box 89.715um 49.085um 89.885um 49.255um
+paint pc
+box 89.635um 49.085um 89.965um 49.255um
+paint li
+box 89.715um 49.085um 89.885um 49.82um
+paint li
+box 89.715um 49.65um 89.885um 49.82um
+paint mcon
+box 95.3um 44.62um 104.7um 48.62um
+paint ndiff
+box 95.44um 44.68um 95.61um 48.56um
+paint ndc
+box 95.44um 44.6um 95.61um 48.64um
+paint li
+box 95.44um 48.47um 95.61um 48.64um
+paint mcon
+box 104.39um 44.68um 104.56um 48.56um
+paint ndc
+box 104.39um 44.6um 104.56um 48.64um
+paint li
+box 104.39um 48.47um 104.56um 48.64um
+paint mcon
+box 95.75um 44.62um 104.25um 48.62um
+paint nfetlvt
+box 95.75um 44.47um 104.25um 44.62um
+paint poly
+box 95.75um 48.62um 104.25um 48.92um
+paint poly
+box 95.75um 48.92um 104.25um 49.42um
+paint poly
+box 99.915um 49.085um 100.085um 49.255um
+paint pc
+box 99.835um 49.085um 100.165um 49.255um
+paint li
+box 99.915um 49.085um 100.085um 49.82um
+paint li
+box 99.915um 49.65um 100.085um 49.82um
+paint mcon
+box 0.065um 48.41um 0.385um 55.24um
 paint m1
 box 0.065um 54.86um 0.385um 55.3um
 paint m1
@@ -2445,7 +2327,7 @@ box 0.005um 54.92um 0.445um 55.24um
 paint m2
 box 0.095um 54.95um 0.355um 55.21um
 paint via1
-box 9.015um 51.77um 9.335um 55.24um
+box 9.015um 48.41um 9.335um 55.24um
 paint m1
 box 9.015um 54.86um 9.335um 55.3um
 paint m1
@@ -2453,7 +2335,7 @@ box 8.955um 54.92um 9.395um 55.24um
 paint m2
 box 9.045um 54.95um 9.305um 55.21um
 paint via1
-box 4.54um 52.95um 4.86um 55.24um
+box 4.54um 49.59um 4.86um 55.24um
 paint m1
 box 4.54um 54.86um 4.86um 55.3um
 paint m1
@@ -2461,23 +2343,23 @@ box 4.48um 54.92um 4.92um 55.24um
 paint m2
 box 4.57um 54.95um 4.83um 55.21um
 paint via1
-box 10.265um 51.77um 10.585um 54.28um
+box 10.265um 48.41um 10.585um 53.32um
 paint m1
-box 10.265um 53.9um 10.585um 54.34um
+box 10.265um 52.94um 10.585um 53.38um
 paint m1
-box 10.205um 53.96um 10.645um 54.28um
+box 10.205um 53um 10.645um 53.32um
 paint m2
-box 10.295um 53.99um 10.555um 54.25um
+box 10.295um 53.03um 10.555um 53.29um
 paint via1
-box 160.015um 51.77um 160.335um 53.8um
+box 45.615um 48.41um 45.935um 54.28um
 paint m1
-box 160.015um 53.42um 160.335um 53.86um
+box 45.615um 53.9um 45.935um 54.34um
 paint m1
-box 159.955um 53.48um 160.395um 53.8um
+box 45.555um 53.96um 45.995um 54.28um
 paint m2
-box 160.045um 53.51um 160.305um 53.77um
+box 45.645um 53.99um 45.905um 54.25um
 paint via1
-box 14.74um 52.95um 15.06um 54.76um
+box 14.74um 49.59um 15.06um 54.76um
 paint m1
 box 14.74um 54.38um 15.06um 54.82um
 paint m1
@@ -2485,29 +2367,117 @@ box 14.68um 54.44um 15.12um 54.76um
 paint m2
 box 14.77um 54.47um 15.03um 54.73um
 paint via1
-box 161.265um 51.77um 161.585um 55.24um
+box 46.865um 48.41um 47.185um 50.44um
 paint m1
-box 161.265um 54.86um 161.585um 55.3um
+box 46.865um 50.06um 47.185um 50.5um
 paint m1
-box 161.205um 54.92um 161.645um 55.24um
+box 46.805um 50.12um 47.245um 50.44um
 paint m2
-box 161.295um 54.95um 161.555um 55.21um
+box 46.895um 50.15um 47.155um 50.41um
 paint via1
-box 170.215um 51.77um 170.535um 55.24um
+box 55.815um 48.41um 56.135um 51.88um
 paint m1
-box 170.215um 54.86um 170.535um 55.3um
+box 55.815um 51.5um 56.135um 51.94um
 paint m1
-box 170.155um 54.92um 170.595um 55.24um
+box 55.755um 51.56um 56.195um 51.88um
 paint m2
-box 170.245um 54.95um 170.505um 55.21um
+box 55.845um 51.59um 56.105um 51.85um
 paint via1
-box 165.74um 52.95um 166.06um 55.24um
+box 64.765um 48.41um 65.085um 50.44um
 paint m1
-box 165.74um 54.86um 166.06um 55.3um
+box 64.765um 50.06um 65.085um 50.5um
 paint m1
-box 165.68um 54.92um 166.12um 55.24um
+box 64.705um 50.12um 65.145um 50.44um
 paint m2
-box 165.77um 54.95um 166.03um 55.21um
+box 64.795um 50.15um 65.055um 50.41um
+paint via1
+box 51.34um 49.59um 51.66um 52.36um
+paint m1
+box 51.34um 51.98um 51.66um 52.42um
+paint m1
+box 51.28um 52.04um 51.72um 52.36um
+paint m2
+box 51.37um 52.07um 51.63um 52.33um
+paint via1
+box 66.015um 48.41um 66.335um 50.92um
+paint m1
+box 66.015um 50.54um 66.335um 50.98um
+paint m1
+box 65.955um 50.6um 66.395um 50.92um
+paint m2
+box 66.045um 50.63um 66.305um 50.89um
+paint via1
+box 74.965um 48.41um 75.285um 52.84um
+paint m1
+box 74.965um 52.46um 75.285um 52.9um
+paint m1
+box 74.905um 52.52um 75.345um 52.84um
+paint m2
+box 74.995um 52.55um 75.255um 52.81um
+paint via1
+box 83.915um 48.41um 84.235um 50.92um
+paint m1
+box 83.915um 50.54um 84.235um 50.98um
+paint m1
+box 83.855um 50.6um 84.295um 50.92um
+paint m2
+box 83.945um 50.63um 84.205um 50.89um
+paint via1
+box 70.49um 49.59um 70.81um 52.36um
+paint m1
+box 70.49um 51.98um 70.81um 52.42um
+paint m1
+box 70.43um 52.04um 70.87um 52.36um
+paint m2
+box 70.52um 52.07um 70.78um 52.33um
+paint via1
+box 85.165um 48.41um 85.485um 51.4um
+paint m1
+box 85.165um 51.02um 85.485um 51.46um
+paint m1
+box 85.105um 51.08um 85.545um 51.4um
+paint m2
+box 85.195um 51.11um 85.455um 51.37um
+paint via1
+box 94.115um 48.41um 94.435um 53.8um
+paint m1
+box 94.115um 53.42um 94.435um 53.86um
+paint m1
+box 94.055um 53.48um 94.495um 53.8um
+paint m2
+box 94.145um 53.51um 94.405um 53.77um
+paint via1
+box 89.64um 49.59um 89.96um 52.36um
+paint m1
+box 89.64um 51.98um 89.96um 52.42um
+paint m1
+box 89.58um 52.04um 90.02um 52.36um
+paint m2
+box 89.67um 52.07um 89.93um 52.33um
+paint via1
+box 95.365um 48.41um 95.685um 55.24um
+paint m1
+box 95.365um 54.86um 95.685um 55.3um
+paint m1
+box 95.305um 54.92um 95.745um 55.24um
+paint m2
+box 95.395um 54.95um 95.655um 55.21um
+paint via1
+box 104.315um 48.41um 104.635um 55.24um
+paint m1
+box 104.315um 54.86um 104.635um 55.3um
+paint m1
+box 104.255um 54.92um 104.695um 55.24um
+paint m2
+box 104.345um 54.95um 104.605um 55.21um
+paint via1
+box 99.84um 49.59um 100.16um 55.24um
+paint m1
+box 99.84um 54.86um 100.16um 55.3um
+paint m1
+box 99.78um 54.92um 100.22um 55.24um
+paint m2
+box 99.87um 54.95um 100.13um 55.21um
 paint via1
 box -2.1um 54.7um 172.7um 55.2um
 paint psd
@@ -2545,7 +2515,7 @@ box 4.615um 60.165um 4.785um 60.9um
 paint li
 box 4.615um 60.73um 4.785um 60.9um
 paint mcon
-box 10.2um 55.7um 142.8um 59.7um
+box 10.2um 55.7um 160.4um 59.7um
 paint ndiff
 box 10.34um 55.76um 10.51um 59.64um
 paint ndc
@@ -2553,11 +2523,11 @@ box 10.34um 55.68um 10.51um 59.72um
 paint li
 box 10.34um 59.55um 10.51um 59.72um
 paint mcon
-box 142.49um 55.76um 142.66um 59.64um
+box 160.09um 55.76um 160.26um 59.64um
 paint ndc
-box 142.49um 55.68um 142.66um 59.72um
+box 160.09um 55.68um 160.26um 59.72um
 paint li
-box 142.49um 59.55um 142.66um 59.72um
+box 160.09um 59.55um 160.26um 59.72um
 paint mcon
 box 10.65um 55.7um 19.15um 59.7um
 paint nfetlvt
@@ -2649,7 +2619,19 @@ box 133.85um 55.55um 142.35um 55.7um
 paint poly
 box 133.85um 59.7um 142.35um 60um
 paint poly
-box 10.65um 60um 142.35um 60.5um
+box 142.65um 55.7um 151.15um 59.7um
+paint nfetlvt
+box 142.65um 55.55um 151.15um 55.7um
+paint poly
+box 142.65um 59.7um 151.15um 60um
+paint poly
+box 151.45um 55.7um 159.95um 59.7um
+paint nfetlvt
+box 151.45um 55.55um 159.95um 55.7um
+paint poly
+box 151.45um 59.7um 159.95um 60um
+paint poly
+box 10.65um 60um 159.95um 60.5um
 paint poly
 box 14.815um 60.165um 14.985um 60.335um
 paint pc
@@ -2659,35 +2641,35 @@ box 14.815um 60.165um 14.985um 60.9um
 paint li
 box 14.815um 60.73um 14.985um 60.9um
 paint mcon
-box 143.6um 55.7um 153um 59.7um
+box 161.2um 55.7um 170.6um 59.7um
 paint ndiff
-box 143.74um 55.76um 143.91um 59.64um
+box 161.34um 55.76um 161.51um 59.64um
 paint ndc
-box 143.74um 55.68um 143.91um 59.72um
+box 161.34um 55.68um 161.51um 59.72um
 paint li
-box 143.74um 59.55um 143.91um 59.72um
+box 161.34um 59.55um 161.51um 59.72um
 paint mcon
-box 152.69um 55.76um 152.86um 59.64um
+box 170.29um 55.76um 170.46um 59.64um
 paint ndc
-box 152.69um 55.68um 152.86um 59.72um
+box 170.29um 55.68um 170.46um 59.72um
 paint li
-box 152.69um 59.55um 152.86um 59.72um
+box 170.29um 59.55um 170.46um 59.72um
 paint mcon
-box 144.05um 55.7um 152.55um 59.7um
+box 161.65um 55.7um 170.15um 59.7um
 paint nfetlvt
-box 144.05um 55.55um 152.55um 55.7um
+box 161.65um 55.55um 170.15um 55.7um
 paint poly
-box 144.05um 59.7um 152.55um 60um
+box 161.65um 59.7um 170.15um 60um
 paint poly
-box 144.05um 60um 152.55um 60.5um
+box 161.65um 60um 170.15um 60.5um
 paint poly
-box 148.215um 60.165um 148.385um 60.335um
+box 165.815um 60.165um 165.985um 60.335um
 paint pc
-box 148.135um 60.165um 148.465um 60.335um
+box 165.735um 60.165um 166.065um 60.335um
 paint li
-box 148.215um 60.165um 148.385um 60.9um
+box 165.815um 60.165um 165.985um 60.9um
 paint li
-box 148.215um 60.73um 148.385um 60.9um
+box 165.815um 60.73um 165.985um 60.9um
 paint mcon
 box 0.065um 59.49um 0.385um 62.96um
 paint m1
@@ -2713,21 +2695,21 @@ box 4.48um 62.64um 4.92um 62.96um
 paint m2
 box 4.57um 62.67um 4.83um 62.93um
 paint via1
-box 10.265um 59.49um 10.585um 61.52um
+box 10.265um 59.49um 10.585um 62um
 paint m1
-box 10.265um 61.14um 10.585um 61.58um
+box 10.265um 61.62um 10.585um 62.06um
 paint m1
-box 10.205um 61.2um 10.645um 61.52um
+box 10.205um 61.68um 10.645um 62um
 paint m2
-box 10.295um 61.23um 10.555um 61.49um
+box 10.295um 61.71um 10.555um 61.97um
 paint via1
-box 142.415um 59.49um 142.735um 62um
+box 160.015um 59.49um 160.335um 61.52um
 paint m1
-box 142.415um 61.62um 142.735um 62.06um
+box 160.015um 61.14um 160.335um 61.58um
 paint m1
-box 142.355um 61.68um 142.795um 62um
+box 159.955um 61.2um 160.395um 61.52um
 paint m2
-box 142.445um 61.71um 142.705um 61.97um
+box 160.045um 61.23um 160.305um 61.49um
 paint via1
 box 14.74um 60.67um 15.06um 62.48um
 paint m1
@@ -2737,29 +2719,29 @@ box 14.68um 62.16um 15.12um 62.48um
 paint m2
 box 14.77um 62.19um 15.03um 62.45um
 paint via1
-box 143.665um 59.49um 143.985um 62.96um
+box 161.265um 59.49um 161.585um 62.96um
 paint m1
-box 143.665um 62.58um 143.985um 63.02um
+box 161.265um 62.58um 161.585um 63.02um
 paint m1
-box 143.605um 62.64um 144.045um 62.96um
+box 161.205um 62.64um 161.645um 62.96um
 paint m2
-box 143.695um 62.67um 143.955um 62.93um
+box 161.295um 62.67um 161.555um 62.93um
 paint via1
-box 152.615um 59.49um 152.935um 62.96um
+box 170.215um 59.49um 170.535um 62.96um
 paint m1
-box 152.615um 62.58um 152.935um 63.02um
+box 170.215um 62.58um 170.535um 63.02um
 paint m1
-box 152.555um 62.64um 152.995um 62.96um
+box 170.155um 62.64um 170.595um 62.96um
 paint m2
-box 152.645um 62.67um 152.905um 62.93um
+box 170.245um 62.67um 170.505um 62.93um
 paint via1
-box 148.14um 60.67um 148.46um 62.96um
+box 165.74um 60.67um 166.06um 62.96um
 paint m1
-box 148.14um 62.58um 148.46um 63.02um
+box 165.74um 62.58um 166.06um 63.02um
 paint m1
-box 148.08um 62.64um 148.52um 62.96um
+box 165.68um 62.64um 166.12um 62.96um
 paint m2
-box 148.17um 62.67um 148.43um 62.93um
+box 165.77um 62.67um 166.03um 62.93um
 paint via1
 box -2.1um 62.42um 172.7um 62.92um
 paint psd
@@ -2797,7 +2779,7 @@ box 4.615um 67.885um 4.785um 68.62um
 paint li
 box 4.615um 68.45um 4.785um 68.62um
 paint mcon
-box 10.2um 63.42um 151.6um 67.42um
+box 10.2um 63.42um 142.8um 67.42um
 paint ndiff
 box 10.34um 63.48um 10.51um 67.36um
 paint ndc
@@ -2805,11 +2787,11 @@ box 10.34um 63.4um 10.51um 67.44um
 paint li
 box 10.34um 67.27um 10.51um 67.44um
 paint mcon
-box 151.29um 63.48um 151.46um 67.36um
+box 142.49um 63.48um 142.66um 67.36um
 paint ndc
-box 151.29um 63.4um 151.46um 67.44um
+box 142.49um 63.4um 142.66um 67.44um
 paint li
-box 151.29um 67.27um 151.46um 67.44um
+box 142.49um 67.27um 142.66um 67.44um
 paint mcon
 box 10.65um 63.42um 19.15um 67.42um
 paint nfetlvt
@@ -2901,13 +2883,7 @@ box 133.85um 63.27um 142.35um 63.42um
 paint poly
 box 133.85um 67.42um 142.35um 67.72um
 paint poly
-box 142.65um 63.42um 151.15um 67.42um
-paint nfetlvt
-box 142.65um 63.27um 151.15um 63.42um
-paint poly
-box 142.65um 67.42um 151.15um 67.72um
-paint poly
-box 10.65um 67.72um 151.15um 68.22um
+box 10.65um 67.72um 142.35um 68.22um
 paint poly
 box 14.815um 67.885um 14.985um 68.055um
 paint pc
@@ -2917,35 +2893,35 @@ box 14.815um 67.885um 14.985um 68.62um
 paint li
 box 14.815um 68.45um 14.985um 68.62um
 paint mcon
-box 152.4um 63.42um 161.8um 67.42um
+box 143.6um 63.42um 153um 67.42um
 paint ndiff
-box 152.54um 63.48um 152.71um 67.36um
+box 143.74um 63.48um 143.91um 67.36um
 paint ndc
-box 152.54um 63.4um 152.71um 67.44um
+box 143.74um 63.4um 143.91um 67.44um
 paint li
-box 152.54um 67.27um 152.71um 67.44um
+box 143.74um 67.27um 143.91um 67.44um
 paint mcon
-box 161.49um 63.48um 161.66um 67.36um
+box 152.69um 63.48um 152.86um 67.36um
 paint ndc
-box 161.49um 63.4um 161.66um 67.44um
+box 152.69um 63.4um 152.86um 67.44um
 paint li
-box 161.49um 67.27um 161.66um 67.44um
+box 152.69um 67.27um 152.86um 67.44um
 paint mcon
-box 152.85um 63.42um 161.35um 67.42um
+box 144.05um 63.42um 152.55um 67.42um
 paint nfetlvt
-box 152.85um 63.27um 161.35um 63.42um
+box 144.05um 63.27um 152.55um 63.42um
 paint poly
-box 152.85um 67.42um 161.35um 67.72um
+box 144.05um 67.42um 152.55um 67.72um
 paint poly
-box 152.85um 67.72um 161.35um 68.22um
+box 144.05um 67.72um 152.55um 68.22um
 paint poly
-box 157.015um 67.885um 157.185um 68.055um
+box 148.215um 67.885um 148.385um 68.055um
 paint pc
-box 156.935um 67.885um 157.265um 68.055um
+box 148.135um 67.885um 148.465um 68.055um
 paint li
-box 157.015um 67.885um 157.185um 68.62um
+box 148.215um 67.885um 148.385um 68.62um
 paint li
-box 157.015um 68.45um 157.185um 68.62um
+box 148.215um 68.45um 148.385um 68.62um
 paint mcon
 box 0.065um 67.21um 0.385um 70.68um
 paint m1
@@ -2971,21 +2947,21 @@ box 4.48um 70.36um 4.92um 70.68um
 paint m2
 box 4.57um 70.39um 4.83um 70.65um
 paint via1
-box 10.265um 67.21um 10.585um 69.72um
+box 10.265um 67.21um 10.585um 69.24um
 paint m1
-box 10.265um 69.34um 10.585um 69.78um
+box 10.265um 68.86um 10.585um 69.3um
 paint m1
-box 10.205um 69.4um 10.645um 69.72um
+box 10.205um 68.92um 10.645um 69.24um
 paint m2
-box 10.295um 69.43um 10.555um 69.69um
+box 10.295um 68.95um 10.555um 69.21um
 paint via1
-box 151.215um 67.21um 151.535um 69.24um
+box 142.415um 67.21um 142.735um 69.72um
 paint m1
-box 151.215um 68.86um 151.535um 69.3um
+box 142.415um 69.34um 142.735um 69.78um
 paint m1
-box 151.155um 68.92um 151.595um 69.24um
+box 142.355um 69.4um 142.795um 69.72um
 paint m2
-box 151.245um 68.95um 151.505um 69.21um
+box 142.445um 69.43um 142.705um 69.69um
 paint via1
 box 14.74um 68.39um 15.06um 70.2um
 paint m1
@@ -2995,29 +2971,29 @@ box 14.68um 69.88um 15.12um 70.2um
 paint m2
 box 14.77um 69.91um 15.03um 70.17um
 paint via1
-box 152.465um 67.21um 152.785um 70.68um
+box 143.665um 67.21um 143.985um 70.68um
 paint m1
-box 152.465um 70.3um 152.785um 70.74um
+box 143.665um 70.3um 143.985um 70.74um
 paint m1
-box 152.405um 70.36um 152.845um 70.68um
+box 143.605um 70.36um 144.045um 70.68um
 paint m2
-box 152.495um 70.39um 152.755um 70.65um
+box 143.695um 70.39um 143.955um 70.65um
 paint via1
-box 161.415um 67.21um 161.735um 70.68um
+box 152.615um 67.21um 152.935um 70.68um
 paint m1
-box 161.415um 70.3um 161.735um 70.74um
+box 152.615um 70.3um 152.935um 70.74um
 paint m1
-box 161.355um 70.36um 161.795um 70.68um
+box 152.555um 70.36um 152.995um 70.68um
 paint m2
-box 161.445um 70.39um 161.705um 70.65um
+box 152.645um 70.39um 152.905um 70.65um
 paint via1
-box 156.94um 68.39um 157.26um 70.68um
+box 148.14um 68.39um 148.46um 70.68um
 paint m1
-box 156.94um 70.3um 157.26um 70.74um
+box 148.14um 70.3um 148.46um 70.74um
 paint m1
-box 156.88um 70.36um 157.32um 70.68um
+box 148.08um 70.36um 148.52um 70.68um
 paint m2
-box 156.97um 70.39um 157.23um 70.65um
+box 148.17um 70.39um 148.43um 70.65um
 paint via1
 box -2.1um 70.14um 172.7um 70.64um
 paint psd
@@ -3055,7 +3031,7 @@ box 4.615um 75.605um 4.785um 76.34um
 paint li
 box 4.615um 76.17um 4.785um 76.34um
 paint mcon
-box 10.2um 71.14um 143.25um 75.14um
+box 10.2um 71.14um 151.6um 75.14um
 paint ndiff
 box 10.34um 71.2um 10.51um 75.08um
 paint ndc
@@ -3063,29 +3039,11 @@ box 10.34um 71.12um 10.51um 75.16um
 paint li
 box 10.34um 74.99um 10.51um 75.16um
 paint mcon
-box 80.89um 71.2um 81.06um 75.08um
+box 151.29um 71.2um 151.46um 75.08um
 paint ndc
-box 80.89um 71.12um 81.06um 75.16um
+box 151.29um 71.12um 151.46um 75.16um
 paint li
-box 80.89um 74.99um 81.06um 75.16um
-paint mcon
-box 116.24um 71.2um 116.41um 75.08um
-paint ndc
-box 116.24um 71.12um 116.41um 75.16um
-paint li
-box 116.24um 74.99um 116.41um 75.16um
-paint mcon
-box 133.99um 71.2um 134.16um 75.08um
-paint ndc
-box 133.99um 71.12um 134.16um 75.16um
-paint li
-box 133.99um 74.99um 134.16um 75.16um
-paint mcon
-box 142.94um 71.2um 143.11um 75.08um
-paint ndc
-box 142.94um 71.12um 143.11um 75.16um
-paint li
-box 142.94um 74.99um 143.11um 75.16um
+box 151.29um 74.99um 151.46um 75.16um
 paint mcon
 box 10.65um 71.14um 19.15um 75.14um
 paint nfetlvt
@@ -3135,49 +3093,55 @@ box 72.25um 70.99um 80.75um 71.14um
 paint poly
 box 72.25um 75.14um 80.75um 75.44um
 paint poly
-box 81.2um 71.14um 89.7um 75.14um
+box 81.05um 71.14um 89.55um 75.14um
 paint nfetlvt
-box 81.2um 70.99um 89.7um 71.14um
+box 81.05um 70.99um 89.55um 71.14um
 paint poly
-box 81.2um 75.14um 89.7um 75.44um
+box 81.05um 75.14um 89.55um 75.44um
 paint poly
-box 90um 71.14um 98.5um 75.14um
+box 89.85um 71.14um 98.35um 75.14um
 paint nfetlvt
-box 90um 70.99um 98.5um 71.14um
+box 89.85um 70.99um 98.35um 71.14um
 paint poly
-box 90um 75.14um 98.5um 75.44um
+box 89.85um 75.14um 98.35um 75.44um
 paint poly
-box 98.8um 71.14um 107.3um 75.14um
+box 98.65um 71.14um 107.15um 75.14um
 paint nfetlvt
-box 98.8um 70.99um 107.3um 71.14um
+box 98.65um 70.99um 107.15um 71.14um
 paint poly
-box 98.8um 75.14um 107.3um 75.44um
+box 98.65um 75.14um 107.15um 75.44um
 paint poly
-box 107.6um 71.14um 116.1um 75.14um
+box 107.45um 71.14um 115.95um 75.14um
 paint nfetlvt
-box 107.6um 70.99um 116.1um 71.14um
+box 107.45um 70.99um 115.95um 71.14um
 paint poly
-box 107.6um 75.14um 116.1um 75.44um
+box 107.45um 75.14um 115.95um 75.44um
 paint poly
-box 116.55um 71.14um 125.05um 75.14um
+box 116.25um 71.14um 124.75um 75.14um
 paint nfetlvt
-box 116.55um 70.99um 125.05um 71.14um
+box 116.25um 70.99um 124.75um 71.14um
 paint poly
-box 116.55um 75.14um 125.05um 75.44um
+box 116.25um 75.14um 124.75um 75.44um
 paint poly
-box 125.35um 71.14um 133.85um 75.14um
+box 125.05um 71.14um 133.55um 75.14um
 paint nfetlvt
-box 125.35um 70.99um 133.85um 71.14um
+box 125.05um 70.99um 133.55um 71.14um
 paint poly
-box 125.35um 75.14um 133.85um 75.44um
+box 125.05um 75.14um 133.55um 75.44um
 paint poly
-box 134.3um 71.14um 142.8um 75.14um
+box 133.85um 71.14um 142.35um 75.14um
 paint nfetlvt
-box 134.3um 70.99um 142.8um 71.14um
+box 133.85um 70.99um 142.35um 71.14um
 paint poly
-box 134.3um 75.14um 142.8um 75.44um
+box 133.85um 75.14um 142.35um 75.44um
 paint poly
-box 10.65um 75.44um 142.8um 75.94um
+box 142.65um 71.14um 151.15um 75.14um
+paint nfetlvt
+box 142.65um 70.99um 151.15um 71.14um
+paint poly
+box 142.65um 75.14um 151.15um 75.44um
+paint poly
+box 10.65um 75.44um 151.15um 75.94um
 paint poly
 box 14.815um 75.605um 14.985um 75.775um
 paint pc
@@ -3187,1119 +3151,1031 @@ box 14.815um 75.605um 14.985um 76.34um
 paint li
 box 14.815um 76.17um 14.985um 76.34um
 paint mcon
-box 144.05um 71.14um 153.45um 75.14um
+box 152.4um 71.14um 161.8um 75.14um
 paint ndiff
-box 144.19um 71.2um 144.36um 75.08um
+box 152.54um 71.2um 152.71um 75.08um
 paint ndc
-box 144.19um 71.12um 144.36um 75.16um
+box 152.54um 71.12um 152.71um 75.16um
 paint li
-box 144.19um 74.99um 144.36um 75.16um
+box 152.54um 74.99um 152.71um 75.16um
 paint mcon
-box 153.14um 71.2um 153.31um 75.08um
+box 161.49um 71.2um 161.66um 75.08um
 paint ndc
-box 153.14um 71.12um 153.31um 75.16um
+box 161.49um 71.12um 161.66um 75.16um
 paint li
-box 153.14um 74.99um 153.31um 75.16um
+box 161.49um 74.99um 161.66um 75.16um
 paint mcon
-box 144.5um 71.14um 153um 75.14um
+box 152.85um 71.14um 161.35um 75.14um
 paint nfetlvt
-box 144.5um 70.99um 153um 71.14um
+box 152.85um 70.99um 161.35um 71.14um
 paint poly
-box 144.5um 75.14um 153um 75.44um
+box 152.85um 75.14um 161.35um 75.44um
 paint poly
-box 144.5um 75.44um 153um 75.94um
+box 152.85um 75.44um 161.35um 75.94um
 paint poly
-box 148.665um 75.605um 148.835um 75.775um
+box 157.015um 75.605um 157.185um 75.775um
 paint pc
-box 148.585um 75.605um 148.915um 75.775um
+box 156.935um 75.605um 157.265um 75.775um
 paint li
-box 148.665um 75.605um 148.835um 76.34um
+box 157.015um 75.605um 157.185um 76.34um
 paint li
-box 148.665um 76.17um 148.835um 76.34um
+box 157.015um 76.17um 157.185um 76.34um
 paint mcon
-box 0.065um 74.93um 0.385um 79.36um
+box 0.065um 74.93um 0.385um 78.4um
 paint m1
-box 0.065um 78.98um 0.385um 79.42um
+box 0.065um 78.02um 0.385um 78.46um
 paint m1
-box 0.005um 79.04um 0.445um 79.36um
+box 0.005um 78.08um 0.445um 78.4um
 paint m2
-box 0.095um 79.07um 0.355um 79.33um
+box 0.095um 78.11um 0.355um 78.37um
 paint via1
-box 9.015um 74.93um 9.335um 79.36um
+box 9.015um 74.93um 9.335um 78.4um
 paint m1
-box 9.015um 78.98um 9.335um 79.42um
+box 9.015um 78.02um 9.335um 78.46um
 paint m1
-box 8.955um 79.04um 9.395um 79.36um
+box 8.955um 78.08um 9.395um 78.4um
 paint m2
-box 9.045um 79.07um 9.305um 79.33um
+box 9.045um 78.11um 9.305um 78.37um
 paint via1
-box 4.54um 76.11um 4.86um 79.36um
+box 4.54um 76.11um 4.86um 78.4um
 paint m1
-box 4.54um 78.98um 4.86um 79.42um
+box 4.54um 78.02um 4.86um 78.46um
 paint m1
-box 4.48um 79.04um 4.92um 79.36um
+box 4.48um 78.08um 4.92um 78.4um
 paint m2
-box 4.57um 79.07um 4.83um 79.33um
+box 4.57um 78.11um 4.83um 78.37um
 paint via1
-box 10.265um 74.93um 10.585um 78.4um
+box 10.265um 74.93um 10.585um 77.44um
 paint m1
-box 10.265um 78.02um 10.585um 78.46um
+box 10.265um 77.06um 10.585um 77.5um
 paint m1
-box 10.205um 78.08um 10.645um 78.4um
+box 10.205um 77.12um 10.645um 77.44um
 paint m2
-box 10.295um 78.11um 10.555um 78.37um
+box 10.295um 77.15um 10.555um 77.41um
 paint via1
-box 80.815um 74.93um 81.135um 77.92um
+box 151.215um 74.93um 151.535um 76.96um
 paint m1
-box 80.815um 77.54um 81.135um 77.98um
+box 151.215um 76.58um 151.535um 77.02um
 paint m1
-box 80.755um 77.6um 81.195um 77.92um
+box 151.155um 76.64um 151.595um 76.96um
 paint m2
-box 80.845um 77.63um 81.105um 77.89um
+box 151.245um 76.67um 151.505um 76.93um
 paint via1
-box 116.165um 74.93um 116.485um 77.44um
+box 14.74um 76.11um 15.06um 77.92um
 paint m1
-box 116.165um 77.06um 116.485um 77.5um
+box 14.74um 77.54um 15.06um 77.98um
 paint m1
-box 116.105um 77.12um 116.545um 77.44um
+box 14.68um 77.6um 15.12um 77.92um
 paint m2
-box 116.195um 77.15um 116.455um 77.41um
+box 14.77um 77.63um 15.03um 77.89um
 paint via1
-box 133.915um 74.93um 134.235um 76.96um
+box 152.465um 74.93um 152.785um 78.4um
 paint m1
-box 133.915um 76.58um 134.235um 77.02um
+box 152.465um 78.02um 152.785um 78.46um
 paint m1
-box 133.855um 76.64um 134.295um 76.96um
+box 152.405um 78.08um 152.845um 78.4um
 paint m2
-box 133.945um 76.67um 134.205um 76.93um
+box 152.495um 78.11um 152.755um 78.37um
 paint via1
-box 142.865um 74.93um 143.185um 79.36um
+box 161.415um 74.93um 161.735um 78.4um
 paint m1
-box 142.865um 78.98um 143.185um 79.42um
+box 161.415um 78.02um 161.735um 78.46um
 paint m1
-box 142.805um 79.04um 143.245um 79.36um
+box 161.355um 78.08um 161.795um 78.4um
 paint m2
-box 142.895um 79.07um 143.155um 79.33um
+box 161.445um 78.11um 161.705um 78.37um
 paint via1
-box 14.74um 76.11um 15.06um 78.88um
+box 156.94um 76.11um 157.26um 78.4um
 paint m1
-box 14.74um 78.5um 15.06um 78.94um
+box 156.94um 78.02um 157.26um 78.46um
 paint m1
-box 14.68um 78.56um 15.12um 78.88um
+box 156.88um 78.08um 157.32um 78.4um
 paint m2
-box 14.77um 78.59um 15.03um 78.85um
+box 156.97um 78.11um 157.23um 78.37um
 paint via1
-box 144.115um 74.93um 144.435um 79.36um
-paint m1
-box 144.115um 78.98um 144.435um 79.42um
-paint m1
-box 144.055um 79.04um 144.495um 79.36um
-paint m2
-box 144.145um 79.07um 144.405um 79.33um
-paint via1
-box 153.065um 74.93um 153.385um 79.36um
-paint m1
-box 153.065um 78.98um 153.385um 79.42um
-paint m1
-box 153.005um 79.04um 153.445um 79.36um
-paint m2
-box 153.095um 79.07um 153.355um 79.33um
-paint via1
-box 148.59um 76.11um 148.91um 79.36um
-paint m1
-box 148.59um 78.98um 148.91um 79.42um
-paint m1
-box 148.53um 79.04um 148.97um 79.36um
-paint m2
-box 148.62um 79.07um 148.88um 79.33um
-paint via1
-box -2.1um 78.82um 172.7um 79.32um
+box -2.1um 77.86um 172.7um 78.36um
 paint psd
-box -2.1um 78.82um 172.7um 79.32um
+box -2.1um 77.86um 172.7um 78.36um
 paint li
-box -1.8um 78.985um 172.4um 79.155um
+box -1.8um 78.025um 172.4um 78.195um
 paint psc
-box 0um 79.82um 9.4um 83.82um
+box 0um 78.86um 9.4um 82.86um
 paint ndiff
-box 0.14um 79.88um 0.31um 83.76um
+box 0.14um 78.92um 0.31um 82.8um
 paint ndc
-box 0.14um 79.8um 0.31um 83.84um
+box 0.14um 78.84um 0.31um 82.88um
 paint li
-box 0.14um 83.67um 0.31um 83.84um
+box 0.14um 82.71um 0.31um 82.88um
 paint mcon
-box 9.09um 79.88um 9.26um 83.76um
+box 9.09um 78.92um 9.26um 82.8um
 paint ndc
-box 9.09um 79.8um 9.26um 83.84um
+box 9.09um 78.84um 9.26um 82.88um
 paint li
-box 9.09um 83.67um 9.26um 83.84um
+box 9.09um 82.71um 9.26um 82.88um
 paint mcon
-box 0.45um 79.82um 8.95um 83.82um
+box 0.45um 78.86um 8.95um 82.86um
 paint nfetlvt
-box 0.45um 79.67um 8.95um 79.82um
+box 0.45um 78.71um 8.95um 78.86um
 paint poly
-box 0.45um 83.82um 8.95um 84.12um
+box 0.45um 82.86um 8.95um 83.16um
 paint poly
-box 0.45um 84.12um 8.95um 84.62um
+box 0.45um 83.16um 8.95um 83.66um
 paint poly
-box 4.615um 84.285um 4.785um 84.455um
+box 4.615um 83.325um 4.785um 83.495um
 paint pc
-box 4.535um 84.285um 4.865um 84.455um
+box 4.535um 83.325um 4.865um 83.495um
 paint li
-box 4.615um 84.285um 4.785um 85.02um
+box 4.615um 83.325um 4.785um 84.06um
 paint li
-box 4.615um 84.85um 4.785um 85.02um
+box 4.615um 83.89um 4.785um 84.06um
 paint mcon
-box 10.2um 79.82um 98.8um 83.82um
+box 10.2um 78.86um 143.25um 82.86um
 paint ndiff
-box 10.34um 79.88um 10.51um 83.76um
+box 10.34um 78.92um 10.51um 82.8um
 paint ndc
-box 10.34um 79.8um 10.51um 83.84um
+box 10.34um 78.84um 10.51um 82.88um
 paint li
-box 10.34um 83.67um 10.51um 83.84um
+box 10.34um 82.71um 10.51um 82.88um
 paint mcon
-box 98.49um 79.88um 98.66um 83.76um
+box 80.89um 78.92um 81.06um 82.8um
 paint ndc
-box 98.49um 79.8um 98.66um 83.84um
+box 80.89um 78.84um 81.06um 82.88um
 paint li
-box 98.49um 83.67um 98.66um 83.84um
+box 80.89um 82.71um 81.06um 82.88um
 paint mcon
-box 10.65um 79.82um 19.15um 83.82um
+box 116.24um 78.92um 116.41um 82.8um
+paint ndc
+box 116.24um 78.84um 116.41um 82.88um
+paint li
+box 116.24um 82.71um 116.41um 82.88um
+paint mcon
+box 133.99um 78.92um 134.16um 82.8um
+paint ndc
+box 133.99um 78.84um 134.16um 82.88um
+paint li
+box 133.99um 82.71um 134.16um 82.88um
+paint mcon
+box 142.94um 78.92um 143.11um 82.8um
+paint ndc
+box 142.94um 78.84um 143.11um 82.88um
+paint li
+box 142.94um 82.71um 143.11um 82.88um
+paint mcon
+box 10.65um 78.86um 19.15um 82.86um
 paint nfetlvt
-box 10.65um 79.67um 19.15um 79.82um
+box 10.65um 78.71um 19.15um 78.86um
 paint poly
-box 10.65um 83.82um 19.15um 84.12um
+box 10.65um 82.86um 19.15um 83.16um
 paint poly
-box 19.45um 79.82um 27.95um 83.82um
+box 19.45um 78.86um 27.95um 82.86um
 paint nfetlvt
-box 19.45um 79.67um 27.95um 79.82um
+box 19.45um 78.71um 27.95um 78.86um
 paint poly
-box 19.45um 83.82um 27.95um 84.12um
+box 19.45um 82.86um 27.95um 83.16um
 paint poly
-box 28.25um 79.82um 36.75um 83.82um
+box 28.25um 78.86um 36.75um 82.86um
 paint nfetlvt
-box 28.25um 79.67um 36.75um 79.82um
+box 28.25um 78.71um 36.75um 78.86um
 paint poly
-box 28.25um 83.82um 36.75um 84.12um
+box 28.25um 82.86um 36.75um 83.16um
 paint poly
-box 37.05um 79.82um 45.55um 83.82um
+box 37.05um 78.86um 45.55um 82.86um
 paint nfetlvt
-box 37.05um 79.67um 45.55um 79.82um
+box 37.05um 78.71um 45.55um 78.86um
 paint poly
-box 37.05um 83.82um 45.55um 84.12um
+box 37.05um 82.86um 45.55um 83.16um
 paint poly
-box 45.85um 79.82um 54.35um 83.82um
+box 45.85um 78.86um 54.35um 82.86um
 paint nfetlvt
-box 45.85um 79.67um 54.35um 79.82um
+box 45.85um 78.71um 54.35um 78.86um
 paint poly
-box 45.85um 83.82um 54.35um 84.12um
+box 45.85um 82.86um 54.35um 83.16um
 paint poly
-box 54.65um 79.82um 63.15um 83.82um
+box 54.65um 78.86um 63.15um 82.86um
 paint nfetlvt
-box 54.65um 79.67um 63.15um 79.82um
+box 54.65um 78.71um 63.15um 78.86um
 paint poly
-box 54.65um 83.82um 63.15um 84.12um
+box 54.65um 82.86um 63.15um 83.16um
 paint poly
-box 63.45um 79.82um 71.95um 83.82um
+box 63.45um 78.86um 71.95um 82.86um
 paint nfetlvt
-box 63.45um 79.67um 71.95um 79.82um
+box 63.45um 78.71um 71.95um 78.86um
 paint poly
-box 63.45um 83.82um 71.95um 84.12um
+box 63.45um 82.86um 71.95um 83.16um
 paint poly
-box 72.25um 79.82um 80.75um 83.82um
+box 72.25um 78.86um 80.75um 82.86um
 paint nfetlvt
-box 72.25um 79.67um 80.75um 79.82um
+box 72.25um 78.71um 80.75um 78.86um
 paint poly
-box 72.25um 83.82um 80.75um 84.12um
+box 72.25um 82.86um 80.75um 83.16um
 paint poly
-box 81.05um 79.82um 89.55um 83.82um
+box 81.2um 78.86um 89.7um 82.86um
 paint nfetlvt
-box 81.05um 79.67um 89.55um 79.82um
+box 81.2um 78.71um 89.7um 78.86um
 paint poly
-box 81.05um 83.82um 89.55um 84.12um
+box 81.2um 82.86um 89.7um 83.16um
 paint poly
-box 89.85um 79.82um 98.35um 83.82um
+box 90um 78.86um 98.5um 82.86um
 paint nfetlvt
-box 89.85um 79.67um 98.35um 79.82um
+box 90um 78.71um 98.5um 78.86um
 paint poly
-box 89.85um 83.82um 98.35um 84.12um
+box 90um 82.86um 98.5um 83.16um
 paint poly
-box 10.65um 84.12um 98.35um 84.62um
+box 98.8um 78.86um 107.3um 82.86um
+paint nfetlvt
+box 98.8um 78.71um 107.3um 78.86um
 paint poly
-box 14.815um 84.285um 14.985um 84.455um
+box 98.8um 82.86um 107.3um 83.16um
+paint poly
+box 107.6um 78.86um 116.1um 82.86um
+paint nfetlvt
+box 107.6um 78.71um 116.1um 78.86um
+paint poly
+box 107.6um 82.86um 116.1um 83.16um
+paint poly
+box 116.55um 78.86um 125.05um 82.86um
+paint nfetlvt
+box 116.55um 78.71um 125.05um 78.86um
+paint poly
+box 116.55um 82.86um 125.05um 83.16um
+paint poly
+box 125.35um 78.86um 133.85um 82.86um
+paint nfetlvt
+box 125.35um 78.71um 133.85um 78.86um
+paint poly
+box 125.35um 82.86um 133.85um 83.16um
+paint poly
+box 134.3um 78.86um 142.8um 82.86um
+paint nfetlvt
+box 134.3um 78.71um 142.8um 78.86um
+paint poly
+box 134.3um 82.86um 142.8um 83.16um
+paint poly
+box 10.65um 83.16um 142.8um 83.66um
+paint poly
+box 14.815um 83.325um 14.985um 83.495um
 paint pc
-box 14.735um 84.285um 15.065um 84.455um
+box 14.735um 83.325um 15.065um 83.495um
 paint li
-box 14.815um 84.285um 14.985um 85.02um
+box 14.815um 83.325um 14.985um 84.06um
 paint li
-box 14.815um 84.85um 14.985um 85.02um
+box 14.815um 83.89um 14.985um 84.06um
 paint mcon
-box 99.6um 79.82um 117.95um 83.82um
+box 144.05um 78.86um 153.45um 82.86um
 paint ndiff
-box 99.74um 79.88um 99.91um 83.76um
+box 144.19um 78.92um 144.36um 82.8um
 paint ndc
-box 99.74um 79.8um 99.91um 83.84um
+box 144.19um 78.84um 144.36um 82.88um
 paint li
-box 99.74um 83.67um 99.91um 83.84um
+box 144.19um 82.71um 144.36um 82.88um
 paint mcon
-box 108.69um 79.88um 108.86um 83.76um
+box 153.14um 78.92um 153.31um 82.8um
 paint ndc
-box 108.69um 79.8um 108.86um 83.84um
+box 153.14um 78.84um 153.31um 82.88um
 paint li
-box 108.69um 83.67um 108.86um 83.84um
+box 153.14um 82.71um 153.31um 82.88um
 paint mcon
-box 117.64um 79.88um 117.81um 83.76um
-paint ndc
-box 117.64um 79.8um 117.81um 83.84um
-paint li
-box 117.64um 83.67um 117.81um 83.84um
-paint mcon
-box 100.05um 79.82um 108.55um 83.82um
+box 144.5um 78.86um 153um 82.86um
 paint nfetlvt
-box 100.05um 79.67um 108.55um 79.82um
+box 144.5um 78.71um 153um 78.86um
 paint poly
-box 100.05um 83.82um 108.55um 84.12um
+box 144.5um 82.86um 153um 83.16um
 paint poly
-box 109um 79.82um 117.5um 83.82um
-paint nfetlvt
-box 109um 79.67um 117.5um 79.82um
+box 144.5um 83.16um 153um 83.66um
 paint poly
-box 109um 83.82um 117.5um 84.12um
-paint poly
-box 100.05um 84.12um 117.5um 84.62um
-paint poly
-box 104.215um 84.285um 104.385um 84.455um
+box 148.665um 83.325um 148.835um 83.495um
 paint pc
-box 104.135um 84.285um 104.465um 84.455um
+box 148.585um 83.325um 148.915um 83.495um
 paint li
-box 104.215um 84.285um 104.385um 85.02um
+box 148.665um 83.325um 148.835um 84.06um
 paint li
-box 104.215um 84.85um 104.385um 85.02um
+box 148.665um 83.89um 148.835um 84.06um
 paint mcon
-box 118.75um 79.82um 137.1um 83.82um
-paint ndiff
-box 118.89um 79.88um 119.06um 83.76um
-paint ndc
-box 118.89um 79.8um 119.06um 83.84um
-paint li
-box 118.89um 83.67um 119.06um 83.84um
-paint mcon
-box 127.84um 79.88um 128.01um 83.76um
-paint ndc
-box 127.84um 79.8um 128.01um 83.84um
-paint li
-box 127.84um 83.67um 128.01um 83.84um
-paint mcon
-box 136.79um 79.88um 136.96um 83.76um
-paint ndc
-box 136.79um 79.8um 136.96um 83.84um
-paint li
-box 136.79um 83.67um 136.96um 83.84um
-paint mcon
-box 119.2um 79.82um 127.7um 83.82um
-paint nfetlvt
-box 119.2um 79.67um 127.7um 79.82um
-paint poly
-box 119.2um 83.82um 127.7um 84.12um
-paint poly
-box 128.15um 79.82um 136.65um 83.82um
-paint nfetlvt
-box 128.15um 79.67um 136.65um 79.82um
-paint poly
-box 128.15um 83.82um 136.65um 84.12um
-paint poly
-box 119.2um 84.12um 136.65um 84.62um
-paint poly
-box 123.365um 84.285um 123.535um 84.455um
-paint pc
-box 123.285um 84.285um 123.615um 84.455um
-paint li
-box 123.365um 84.285um 123.535um 85.02um
-paint li
-box 123.365um 84.85um 123.535um 85.02um
-paint mcon
-box 137.9um 79.82um 147.3um 83.82um
-paint ndiff
-box 138.04um 79.88um 138.21um 83.76um
-paint ndc
-box 138.04um 79.8um 138.21um 83.84um
-paint li
-box 138.04um 83.67um 138.21um 83.84um
-paint mcon
-box 146.99um 79.88um 147.16um 83.76um
-paint ndc
-box 146.99um 79.8um 147.16um 83.84um
-paint li
-box 146.99um 83.67um 147.16um 83.84um
-paint mcon
-box 138.35um 79.82um 146.85um 83.82um
-paint nfetlvt
-box 138.35um 79.67um 146.85um 79.82um
-paint poly
-box 138.35um 83.82um 146.85um 84.12um
-paint poly
-box 138.35um 84.12um 146.85um 84.62um
-paint poly
-box 142.515um 84.285um 142.685um 84.455um
-paint pc
-box 142.435um 84.285um 142.765um 84.455um
-paint li
-box 142.515um 84.285um 142.685um 85.02um
-paint li
-box 142.515um 84.85um 142.685um 85.02um
-paint mcon
-box 0.065um 83.61um 0.385um 88.04um
+box 0.065um 82.65um 0.385um 87.08um
 paint m1
-box 0.065um 87.66um 0.385um 88.1um
+box 0.065um 86.7um 0.385um 87.14um
 paint m1
-box 0.005um 87.72um 0.445um 88.04um
+box 0.005um 86.76um 0.445um 87.08um
 paint m2
-box 0.095um 87.75um 0.355um 88.01um
+box 0.095um 86.79um 0.355um 87.05um
 paint via1
-box 9.015um 83.61um 9.335um 88.04um
+box 9.015um 82.65um 9.335um 87.08um
 paint m1
-box 9.015um 87.66um 9.335um 88.1um
+box 9.015um 86.7um 9.335um 87.14um
 paint m1
-box 8.955um 87.72um 9.395um 88.04um
+box 8.955um 86.76um 9.395um 87.08um
 paint m2
-box 9.045um 87.75um 9.305um 88.01um
+box 9.045um 86.79um 9.305um 87.05um
 paint via1
-box 4.54um 84.79um 4.86um 88.04um
+box 4.54um 83.83um 4.86um 87.08um
 paint m1
-box 4.54um 87.66um 4.86um 88.1um
+box 4.54um 86.7um 4.86um 87.14um
 paint m1
-box 4.48um 87.72um 4.92um 88.04um
+box 4.48um 86.76um 4.92um 87.08um
 paint m2
-box 4.57um 87.75um 4.83um 88.01um
+box 4.57um 86.79um 4.83um 87.05um
 paint via1
-box 10.265um 83.61um 10.585um 87.08um
+box 10.265um 82.65um 10.585um 86.12um
 paint m1
-box 10.265um 86.7um 10.585um 87.14um
+box 10.265um 85.74um 10.585um 86.18um
 paint m1
-box 10.205um 86.76um 10.645um 87.08um
+box 10.205um 85.8um 10.645um 86.12um
 paint m2
-box 10.295um 86.79um 10.555um 87.05um
+box 10.295um 85.83um 10.555um 86.09um
 paint via1
-box 98.415um 83.61um 98.735um 87.56um
+box 80.815um 82.65um 81.135um 85.64um
 paint m1
-box 98.415um 87.18um 98.735um 87.62um
+box 80.815um 85.26um 81.135um 85.7um
 paint m1
-box 98.355um 87.24um 98.795um 87.56um
+box 80.755um 85.32um 81.195um 85.64um
 paint m2
-box 98.445um 87.27um 98.705um 87.53um
+box 80.845um 85.35um 81.105um 85.61um
 paint via1
-box 14.74um 84.79um 15.06um 87.08um
+box 116.165um 82.65um 116.485um 85.16um
 paint m1
-box 14.74um 86.7um 15.06um 87.14um
+box 116.165um 84.78um 116.485um 85.22um
 paint m1
-box 14.68um 86.76um 15.12um 87.08um
+box 116.105um 84.84um 116.545um 85.16um
 paint m2
-box 14.77um 86.79um 15.03um 87.05um
+box 116.195um 84.87um 116.455um 85.13um
 paint via1
-box 99.665um 83.61um 99.985um 88.04um
+box 133.915um 82.65um 134.235um 84.68um
 paint m1
-box 99.665um 87.66um 99.985um 88.1um
+box 133.915um 84.3um 134.235um 84.74um
 paint m1
-box 99.605um 87.72um 100.045um 88.04um
+box 133.855um 84.36um 134.295um 84.68um
 paint m2
-box 99.695um 87.75um 99.955um 88.01um
+box 133.945um 84.39um 134.205um 84.65um
 paint via1
-box 108.615um 83.61um 108.935um 85.64um
+box 142.865um 82.65um 143.185um 87.08um
 paint m1
-box 108.615um 85.26um 108.935um 85.7um
+box 142.865um 86.7um 143.185um 87.14um
 paint m1
-box 108.555um 85.32um 108.995um 85.64um
+box 142.805um 86.76um 143.245um 87.08um
 paint m2
-box 108.645um 85.35um 108.905um 85.61um
+box 142.895um 86.79um 143.155um 87.05um
 paint via1
-box 117.565um 83.61um 117.885um 88.04um
+box 14.74um 83.83um 15.06um 86.6um
 paint m1
-box 117.565um 87.66um 117.885um 88.1um
+box 14.74um 86.22um 15.06um 86.66um
 paint m1
-box 117.505um 87.72um 117.945um 88.04um
+box 14.68um 86.28um 15.12um 86.6um
 paint m2
-box 117.595um 87.75um 117.855um 88.01um
+box 14.77um 86.31um 15.03um 86.57um
 paint via1
-box 104.14um 84.79um 104.46um 86.6um
+box 144.115um 82.65um 144.435um 87.08um
 paint m1
-box 104.14um 86.22um 104.46um 86.66um
+box 144.115um 86.7um 144.435um 87.14um
 paint m1
-box 104.08um 86.28um 104.52um 86.6um
+box 144.055um 86.76um 144.495um 87.08um
 paint m2
-box 104.17um 86.31um 104.43um 86.57um
+box 144.145um 86.79um 144.405um 87.05um
 paint via1
-box 118.815um 83.61um 119.135um 88.52um
+box 153.065um 82.65um 153.385um 87.08um
 paint m1
-box 118.815um 88.14um 119.135um 88.58um
+box 153.065um 86.7um 153.385um 87.14um
 paint m1
-box 118.755um 88.2um 119.195um 88.52um
+box 153.005um 86.76um 153.445um 87.08um
 paint m2
-box 118.845um 88.23um 119.105um 88.49um
+box 153.095um 86.79um 153.355um 87.05um
 paint via1
-box 127.765um 83.61um 128.085um 86.12um
+box 148.59um 83.83um 148.91um 87.08um
 paint m1
-box 127.765um 85.74um 128.085um 86.18um
+box 148.59um 86.7um 148.91um 87.14um
 paint m1
-box 127.705um 85.8um 128.145um 86.12um
+box 148.53um 86.76um 148.97um 87.08um
 paint m2
-box 127.795um 85.83um 128.055um 86.09um
+box 148.62um 86.79um 148.88um 87.05um
 paint via1
-box 136.715um 83.61um 137.035um 88.52um
-paint m1
-box 136.715um 88.14um 137.035um 88.58um
-paint m1
-box 136.655um 88.2um 137.095um 88.52um
-paint m2
-box 136.745um 88.23um 137.005um 88.49um
-paint via1
-box 123.29um 84.79um 123.61um 86.6um
-paint m1
-box 123.29um 86.22um 123.61um 86.66um
-paint m1
-box 123.23um 86.28um 123.67um 86.6um
-paint m2
-box 123.32um 86.31um 123.58um 86.57um
-paint via1
-box 137.965um 83.61um 138.285um 88.04um
-paint m1
-box 137.965um 87.66um 138.285um 88.1um
-paint m1
-box 137.905um 87.72um 138.345um 88.04um
-paint m2
-box 137.995um 87.75um 138.255um 88.01um
-paint via1
-box 146.915um 83.61um 147.235um 88.04um
-paint m1
-box 146.915um 87.66um 147.235um 88.1um
-paint m1
-box 146.855um 87.72um 147.295um 88.04um
-paint m2
-box 146.945um 87.75um 147.205um 88.01um
-paint via1
-box 142.44um 84.79um 142.76um 88.04um
-paint m1
-box 142.44um 87.66um 142.76um 88.1um
-paint m1
-box 142.38um 87.72um 142.82um 88.04um
-paint m2
-box 142.47um 87.75um 142.73um 88.01um
-paint via1
-box -2.1um 87.98um 172.7um 88.48um
+box -2.1um 86.54um 172.7um 87.04um
 paint psd
-box -2.1um 87.98um 172.7um 88.48um
+box -2.1um 86.54um 172.7um 87.04um
 paint li
-box -1.8um 88.145um 172.4um 88.315um
+box -1.8um 86.705um 172.4um 86.875um
 paint psc
-box 0um 88.98um 9.4um 92.98um
+box 0um 87.54um 9.4um 91.54um
 paint ndiff
-box 0.14um 89.04um 0.31um 92.92um
+box 0.14um 87.6um 0.31um 91.48um
 paint ndc
-box 0.14um 88.96um 0.31um 93um
+box 0.14um 87.52um 0.31um 91.56um
 paint li
-box 0.14um 92.83um 0.31um 93um
+box 0.14um 91.39um 0.31um 91.56um
 paint mcon
-box 9.09um 89.04um 9.26um 92.92um
+box 9.09um 87.6um 9.26um 91.48um
 paint ndc
-box 9.09um 88.96um 9.26um 93um
+box 9.09um 87.52um 9.26um 91.56um
 paint li
-box 9.09um 92.83um 9.26um 93um
+box 9.09um 91.39um 9.26um 91.56um
 paint mcon
-box 0.45um 88.98um 8.95um 92.98um
+box 0.45um 87.54um 8.95um 91.54um
 paint nfetlvt
-box 0.45um 88.83um 8.95um 88.98um
+box 0.45um 87.39um 8.95um 87.54um
 paint poly
-box 0.45um 92.98um 8.95um 93.28um
+box 0.45um 91.54um 8.95um 91.84um
 paint poly
-box 0.45um 93.28um 8.95um 93.78um
+box 0.45um 91.84um 8.95um 92.34um
 paint poly
-box 4.615um 93.445um 4.785um 93.615um
+box 4.615um 92.005um 4.785um 92.175um
 paint pc
-box 4.535um 93.445um 4.865um 93.615um
+box 4.535um 92.005um 4.865um 92.175um
 paint li
-box 4.615um 93.445um 4.785um 94.18um
+box 4.615um 92.005um 4.785um 92.74um
 paint li
-box 4.615um 94.01um 4.785um 94.18um
+box 4.615um 92.57um 4.785um 92.74um
 paint mcon
-box 10.2um 88.98um 90um 92.98um
+box 10.2um 87.54um 98.8um 91.54um
 paint ndiff
-box 10.34um 89.04um 10.51um 92.92um
+box 10.34um 87.6um 10.51um 91.48um
 paint ndc
-box 10.34um 88.96um 10.51um 93um
+box 10.34um 87.52um 10.51um 91.56um
 paint li
-box 10.34um 92.83um 10.51um 93um
+box 10.34um 91.39um 10.51um 91.56um
 paint mcon
-box 89.69um 89.04um 89.86um 92.92um
+box 98.49um 87.6um 98.66um 91.48um
 paint ndc
-box 89.69um 88.96um 89.86um 93um
+box 98.49um 87.52um 98.66um 91.56um
 paint li
-box 89.69um 92.83um 89.86um 93um
+box 98.49um 91.39um 98.66um 91.56um
 paint mcon
-box 10.65um 88.98um 19.15um 92.98um
+box 10.65um 87.54um 19.15um 91.54um
 paint nfetlvt
-box 10.65um 88.83um 19.15um 88.98um
+box 10.65um 87.39um 19.15um 87.54um
 paint poly
-box 10.65um 92.98um 19.15um 93.28um
+box 10.65um 91.54um 19.15um 91.84um
 paint poly
-box 19.45um 88.98um 27.95um 92.98um
+box 19.45um 87.54um 27.95um 91.54um
 paint nfetlvt
-box 19.45um 88.83um 27.95um 88.98um
+box 19.45um 87.39um 27.95um 87.54um
 paint poly
-box 19.45um 92.98um 27.95um 93.28um
+box 19.45um 91.54um 27.95um 91.84um
 paint poly
-box 28.25um 88.98um 36.75um 92.98um
+box 28.25um 87.54um 36.75um 91.54um
 paint nfetlvt
-box 28.25um 88.83um 36.75um 88.98um
+box 28.25um 87.39um 36.75um 87.54um
 paint poly
-box 28.25um 92.98um 36.75um 93.28um
+box 28.25um 91.54um 36.75um 91.84um
 paint poly
-box 37.05um 88.98um 45.55um 92.98um
+box 37.05um 87.54um 45.55um 91.54um
 paint nfetlvt
-box 37.05um 88.83um 45.55um 88.98um
+box 37.05um 87.39um 45.55um 87.54um
 paint poly
-box 37.05um 92.98um 45.55um 93.28um
+box 37.05um 91.54um 45.55um 91.84um
 paint poly
-box 45.85um 88.98um 54.35um 92.98um
+box 45.85um 87.54um 54.35um 91.54um
 paint nfetlvt
-box 45.85um 88.83um 54.35um 88.98um
+box 45.85um 87.39um 54.35um 87.54um
 paint poly
-box 45.85um 92.98um 54.35um 93.28um
+box 45.85um 91.54um 54.35um 91.84um
 paint poly
-box 54.65um 88.98um 63.15um 92.98um
+box 54.65um 87.54um 63.15um 91.54um
 paint nfetlvt
-box 54.65um 88.83um 63.15um 88.98um
+box 54.65um 87.39um 63.15um 87.54um
 paint poly
-box 54.65um 92.98um 63.15um 93.28um
+box 54.65um 91.54um 63.15um 91.84um
 paint poly
-box 63.45um 88.98um 71.95um 92.98um
+box 63.45um 87.54um 71.95um 91.54um
 paint nfetlvt
-box 63.45um 88.83um 71.95um 88.98um
+box 63.45um 87.39um 71.95um 87.54um
 paint poly
-box 63.45um 92.98um 71.95um 93.28um
+box 63.45um 91.54um 71.95um 91.84um
 paint poly
-box 72.25um 88.98um 80.75um 92.98um
+box 72.25um 87.54um 80.75um 91.54um
 paint nfetlvt
-box 72.25um 88.83um 80.75um 88.98um
+box 72.25um 87.39um 80.75um 87.54um
 paint poly
-box 72.25um 92.98um 80.75um 93.28um
+box 72.25um 91.54um 80.75um 91.84um
 paint poly
-box 81.05um 88.98um 89.55um 92.98um
+box 81.05um 87.54um 89.55um 91.54um
 paint nfetlvt
-box 81.05um 88.83um 89.55um 88.98um
+box 81.05um 87.39um 89.55um 87.54um
 paint poly
-box 81.05um 92.98um 89.55um 93.28um
+box 81.05um 91.54um 89.55um 91.84um
 paint poly
-box 10.65um 93.28um 89.55um 93.78um
+box 89.85um 87.54um 98.35um 91.54um
+paint nfetlvt
+box 89.85um 87.39um 98.35um 87.54um
 paint poly
-box 14.815um 93.445um 14.985um 93.615um
+box 89.85um 91.54um 98.35um 91.84um
+paint poly
+box 10.65um 91.84um 98.35um 92.34um
+paint poly
+box 14.815um 92.005um 14.985um 92.175um
 paint pc
-box 14.735um 93.445um 15.065um 93.615um
+box 14.735um 92.005um 15.065um 92.175um
 paint li
-box 14.815um 93.445um 14.985um 94.18um
+box 14.815um 92.005um 14.985um 92.74um
 paint li
-box 14.815um 94.01um 14.985um 94.18um
+box 14.815um 92.57um 14.985um 92.74um
 paint mcon
-box 90.8um 88.98um 109.15um 92.98um
+box 99.6um 87.54um 117.95um 91.54um
 paint ndiff
-box 90.94um 89.04um 91.11um 92.92um
+box 99.74um 87.6um 99.91um 91.48um
 paint ndc
-box 90.94um 88.96um 91.11um 93um
+box 99.74um 87.52um 99.91um 91.56um
 paint li
-box 90.94um 92.83um 91.11um 93um
+box 99.74um 91.39um 99.91um 91.56um
 paint mcon
-box 99.89um 89.04um 100.06um 92.92um
+box 108.69um 87.6um 108.86um 91.48um
 paint ndc
-box 99.89um 88.96um 100.06um 93um
+box 108.69um 87.52um 108.86um 91.56um
 paint li
-box 99.89um 92.83um 100.06um 93um
+box 108.69um 91.39um 108.86um 91.56um
 paint mcon
-box 108.84um 89.04um 109.01um 92.92um
+box 117.64um 87.6um 117.81um 91.48um
 paint ndc
-box 108.84um 88.96um 109.01um 93um
+box 117.64um 87.52um 117.81um 91.56um
 paint li
-box 108.84um 92.83um 109.01um 93um
+box 117.64um 91.39um 117.81um 91.56um
 paint mcon
-box 91.25um 88.98um 99.75um 92.98um
+box 100.05um 87.54um 108.55um 91.54um
 paint nfetlvt
-box 91.25um 88.83um 99.75um 88.98um
+box 100.05um 87.39um 108.55um 87.54um
 paint poly
-box 91.25um 92.98um 99.75um 93.28um
+box 100.05um 91.54um 108.55um 91.84um
 paint poly
-box 100.2um 88.98um 108.7um 92.98um
+box 109um 87.54um 117.5um 91.54um
 paint nfetlvt
-box 100.2um 88.83um 108.7um 88.98um
+box 109um 87.39um 117.5um 87.54um
 paint poly
-box 100.2um 92.98um 108.7um 93.28um
+box 109um 91.54um 117.5um 91.84um
 paint poly
-box 91.25um 93.28um 108.7um 93.78um
+box 100.05um 91.84um 117.5um 92.34um
 paint poly
-box 95.415um 93.445um 95.585um 93.615um
+box 104.215um 92.005um 104.385um 92.175um
 paint pc
-box 95.335um 93.445um 95.665um 93.615um
+box 104.135um 92.005um 104.465um 92.175um
 paint li
-box 95.415um 93.445um 95.585um 94.18um
+box 104.215um 92.005um 104.385um 92.74um
 paint li
-box 95.415um 94.01um 95.585um 94.18um
+box 104.215um 92.57um 104.385um 92.74um
 paint mcon
-box 109.95um 88.98um 128.3um 92.98um
+box 118.75um 87.54um 137.1um 91.54um
 paint ndiff
-box 110.09um 89.04um 110.26um 92.92um
+box 118.89um 87.6um 119.06um 91.48um
 paint ndc
-box 110.09um 88.96um 110.26um 93um
+box 118.89um 87.52um 119.06um 91.56um
 paint li
-box 110.09um 92.83um 110.26um 93um
+box 118.89um 91.39um 119.06um 91.56um
 paint mcon
-box 119.04um 89.04um 119.21um 92.92um
+box 127.84um 87.6um 128.01um 91.48um
 paint ndc
-box 119.04um 88.96um 119.21um 93um
+box 127.84um 87.52um 128.01um 91.56um
 paint li
-box 119.04um 92.83um 119.21um 93um
+box 127.84um 91.39um 128.01um 91.56um
 paint mcon
-box 127.99um 89.04um 128.16um 92.92um
+box 136.79um 87.6um 136.96um 91.48um
 paint ndc
-box 127.99um 88.96um 128.16um 93um
+box 136.79um 87.52um 136.96um 91.56um
 paint li
-box 127.99um 92.83um 128.16um 93um
+box 136.79um 91.39um 136.96um 91.56um
 paint mcon
-box 110.4um 88.98um 118.9um 92.98um
+box 119.2um 87.54um 127.7um 91.54um
 paint nfetlvt
-box 110.4um 88.83um 118.9um 88.98um
+box 119.2um 87.39um 127.7um 87.54um
 paint poly
-box 110.4um 92.98um 118.9um 93.28um
+box 119.2um 91.54um 127.7um 91.84um
 paint poly
-box 119.35um 88.98um 127.85um 92.98um
+box 128.15um 87.54um 136.65um 91.54um
 paint nfetlvt
-box 119.35um 88.83um 127.85um 88.98um
+box 128.15um 87.39um 136.65um 87.54um
 paint poly
-box 119.35um 92.98um 127.85um 93.28um
+box 128.15um 91.54um 136.65um 91.84um
 paint poly
-box 110.4um 93.28um 127.85um 93.78um
+box 119.2um 91.84um 136.65um 92.34um
 paint poly
-box 114.565um 93.445um 114.735um 93.615um
+box 123.365um 92.005um 123.535um 92.175um
 paint pc
-box 114.485um 93.445um 114.815um 93.615um
+box 123.285um 92.005um 123.615um 92.175um
 paint li
-box 114.565um 93.445um 114.735um 94.18um
+box 123.365um 92.005um 123.535um 92.74um
 paint li
-box 114.565um 94.01um 114.735um 94.18um
+box 123.365um 92.57um 123.535um 92.74um
 paint mcon
-box 129.1um 88.98um 138.5um 92.98um
+box 137.9um 87.54um 147.3um 91.54um
 paint ndiff
-box 129.24um 89.04um 129.41um 92.92um
+box 138.04um 87.6um 138.21um 91.48um
 paint ndc
-box 129.24um 88.96um 129.41um 93um
+box 138.04um 87.52um 138.21um 91.56um
 paint li
-box 129.24um 92.83um 129.41um 93um
+box 138.04um 91.39um 138.21um 91.56um
 paint mcon
-box 138.19um 89.04um 138.36um 92.92um
+box 146.99um 87.6um 147.16um 91.48um
 paint ndc
-box 138.19um 88.96um 138.36um 93um
+box 146.99um 87.52um 147.16um 91.56um
 paint li
-box 138.19um 92.83um 138.36um 93um
+box 146.99um 91.39um 147.16um 91.56um
 paint mcon
-box 129.55um 88.98um 138.05um 92.98um
+box 138.35um 87.54um 146.85um 91.54um
 paint nfetlvt
-box 129.55um 88.83um 138.05um 88.98um
+box 138.35um 87.39um 146.85um 87.54um
 paint poly
-box 129.55um 92.98um 138.05um 93.28um
+box 138.35um 91.54um 146.85um 91.84um
 paint poly
-box 129.55um 93.28um 138.05um 93.78um
+box 138.35um 91.84um 146.85um 92.34um
 paint poly
-box 133.715um 93.445um 133.885um 93.615um
+box 142.515um 92.005um 142.685um 92.175um
 paint pc
-box 133.635um 93.445um 133.965um 93.615um
+box 142.435um 92.005um 142.765um 92.175um
 paint li
-box 133.715um 93.445um 133.885um 94.18um
+box 142.515um 92.005um 142.685um 92.74um
 paint li
-box 133.715um 94.01um 133.885um 94.18um
+box 142.515um 92.57um 142.685um 92.74um
 paint mcon
-box 0.065um 92.77um 0.385um 96.72um
+box 0.065um 91.33um 0.385um 95.28um
 paint m1
-box 0.065um 96.34um 0.385um 96.78um
+box 0.065um 94.9um 0.385um 95.34um
 paint m1
-box 0.005um 96.4um 0.445um 96.72um
+box 0.005um 94.96um 0.445um 95.28um
 paint m2
-box 0.095um 96.43um 0.355um 96.69um
+box 0.095um 94.99um 0.355um 95.25um
 paint via1
-box 9.015um 92.77um 9.335um 96.72um
+box 9.015um 91.33um 9.335um 95.28um
 paint m1
-box 9.015um 96.34um 9.335um 96.78um
+box 9.015um 94.9um 9.335um 95.34um
 paint m1
-box 8.955um 96.4um 9.395um 96.72um
+box 8.955um 94.96um 9.395um 95.28um
 paint m2
-box 9.045um 96.43um 9.305um 96.69um
+box 9.045um 94.99um 9.305um 95.25um
 paint via1
-box 4.54um 93.95um 4.86um 96.72um
+box 4.54um 92.51um 4.86um 95.28um
 paint m1
-box 4.54um 96.34um 4.86um 96.78um
+box 4.54um 94.9um 4.86um 95.34um
 paint m1
-box 4.48um 96.4um 4.92um 96.72um
+box 4.48um 94.96um 4.92um 95.28um
 paint m2
-box 4.57um 96.43um 4.83um 96.69um
+box 4.57um 94.99um 4.83um 95.25um
 paint via1
-box 10.265um 92.77um 10.585um 97.2um
+box 10.265um 91.33um 10.585um 94.32um
 paint m1
-box 10.265um 96.82um 10.585um 97.26um
+box 10.265um 93.94um 10.585um 94.38um
 paint m1
-box 10.205um 96.88um 10.645um 97.2um
+box 10.205um 94um 10.645um 94.32um
 paint m2
-box 10.295um 96.91um 10.555um 97.17um
+box 10.295um 94.03um 10.555um 94.29um
 paint via1
-box 89.615um 92.77um 89.935um 96.24um
+box 98.415um 91.33um 98.735um 94.8um
 paint m1
-box 89.615um 95.86um 89.935um 96.3um
+box 98.415um 94.42um 98.735um 94.86um
 paint m1
-box 89.555um 95.92um 89.995um 96.24um
+box 98.355um 94.48um 98.795um 94.8um
 paint m2
-box 89.645um 95.95um 89.905um 96.21um
+box 98.445um 94.51um 98.705um 94.77um
 paint via1
-box 14.74um 93.95um 15.06um 95.76um
+box 14.74um 92.51um 15.06um 94.32um
 paint m1
-box 14.74um 95.38um 15.06um 95.82um
+box 14.74um 93.94um 15.06um 94.38um
 paint m1
-box 14.68um 95.44um 15.12um 95.76um
+box 14.68um 94um 15.12um 94.32um
 paint m2
-box 14.77um 95.47um 15.03um 95.73um
+box 14.77um 94.03um 15.03um 94.29um
 paint via1
-box 90.865um 92.77um 91.185um 97.2um
+box 99.665um 91.33um 99.985um 95.76um
 paint m1
-box 90.865um 96.82um 91.185um 97.26um
+box 99.665um 95.38um 99.985um 95.82um
 paint m1
-box 90.805um 96.88um 91.245um 97.2um
+box 99.605um 95.44um 100.045um 95.76um
 paint m2
-box 90.895um 96.91um 91.155um 97.17um
+box 99.695um 95.47um 99.955um 95.73um
 paint via1
-box 99.815um 92.77um 100.135um 94.8um
+box 108.615um 91.33um 108.935um 93.36um
 paint m1
-box 99.815um 94.42um 100.135um 94.86um
+box 108.615um 92.98um 108.935um 93.42um
 paint m1
-box 99.755um 94.48um 100.195um 94.8um
+box 108.555um 93.04um 108.995um 93.36um
 paint m2
-box 99.845um 94.51um 100.105um 94.77um
+box 108.645um 93.07um 108.905um 93.33um
 paint via1
-box 108.765um 92.77um 109.085um 97.2um
+box 117.565um 91.33um 117.885um 95.76um
 paint m1
-box 108.765um 96.82um 109.085um 97.26um
+box 117.565um 95.38um 117.885um 95.82um
 paint m1
-box 108.705um 96.88um 109.145um 97.2um
+box 117.505um 95.44um 117.945um 95.76um
 paint m2
-box 108.795um 96.91um 109.055um 97.17um
+box 117.595um 95.47um 117.855um 95.73um
 paint via1
-box 95.34um 93.95um 95.66um 95.28um
+box 104.14um 92.51um 104.46um 93.84um
 paint m1
-box 95.34um 94.9um 95.66um 95.34um
+box 104.14um 93.46um 104.46um 93.9um
 paint m1
-box 95.28um 94.96um 95.72um 95.28um
+box 104.08um 93.52um 104.52um 93.84um
 paint m2
-box 95.37um 94.99um 95.63um 95.25um
+box 104.17um 93.55um 104.43um 93.81um
 paint via1
-box 110.015um 92.77um 110.335um 97.2um
+box 118.815um 91.33um 119.135um 95.76um
 paint m1
-box 110.015um 96.82um 110.335um 97.26um
+box 118.815um 95.38um 119.135um 95.82um
 paint m1
-box 109.955um 96.88um 110.395um 97.2um
+box 118.755um 95.44um 119.195um 95.76um
 paint m2
-box 110.045um 96.91um 110.305um 97.17um
+box 118.845um 95.47um 119.105um 95.73um
 paint via1
-box 118.965um 92.77um 119.285um 94.8um
+box 127.765um 91.33um 128.085um 93.36um
 paint m1
-box 118.965um 94.42um 119.285um 94.86um
+box 127.765um 92.98um 128.085um 93.42um
 paint m1
-box 118.905um 94.48um 119.345um 94.8um
+box 127.705um 93.04um 128.145um 93.36um
 paint m2
-box 118.995um 94.51um 119.255um 94.77um
+box 127.795um 93.07um 128.055um 93.33um
 paint via1
-box 127.915um 92.77um 128.235um 97.2um
+box 136.715um 91.33um 137.035um 95.76um
 paint m1
-box 127.915um 96.82um 128.235um 97.26um
+box 136.715um 95.38um 137.035um 95.82um
 paint m1
-box 127.855um 96.88um 128.295um 97.2um
+box 136.655um 95.44um 137.095um 95.76um
 paint m2
-box 127.945um 96.91um 128.205um 97.17um
+box 136.745um 95.47um 137.005um 95.73um
 paint via1
-box 114.49um 93.95um 114.81um 95.28um
+box 123.29um 92.51um 123.61um 93.84um
 paint m1
-box 114.49um 94.9um 114.81um 95.34um
+box 123.29um 93.46um 123.61um 93.9um
 paint m1
-box 114.43um 94.96um 114.87um 95.28um
+box 123.23um 93.52um 123.67um 93.84um
 paint m2
-box 114.52um 94.99um 114.78um 95.25um
+box 123.32um 93.55um 123.58um 93.81um
 paint via1
-box 129.165um 92.77um 129.485um 96.72um
+box 137.965um 91.33um 138.285um 95.28um
 paint m1
-box 129.165um 96.34um 129.485um 96.78um
+box 137.965um 94.9um 138.285um 95.34um
 paint m1
-box 129.105um 96.4um 129.545um 96.72um
+box 137.905um 94.96um 138.345um 95.28um
 paint m2
-box 129.195um 96.43um 129.455um 96.69um
+box 137.995um 94.99um 138.255um 95.25um
 paint via1
-box 138.115um 92.77um 138.435um 96.72um
+box 146.915um 91.33um 147.235um 95.28um
 paint m1
-box 138.115um 96.34um 138.435um 96.78um
+box 146.915um 94.9um 147.235um 95.34um
 paint m1
-box 138.055um 96.4um 138.495um 96.72um
+box 146.855um 94.96um 147.295um 95.28um
 paint m2
-box 138.145um 96.43um 138.405um 96.69um
+box 146.945um 94.99um 147.205um 95.25um
 paint via1
-box 133.64um 93.95um 133.96um 96.72um
+box 142.44um 92.51um 142.76um 95.28um
 paint m1
-box 133.64um 96.34um 133.96um 96.78um
+box 142.44um 94.9um 142.76um 95.34um
 paint m1
-box 133.58um 96.4um 134.02um 96.72um
+box 142.38um 94.96um 142.82um 95.28um
 paint m2
-box 133.67um 96.43um 133.93um 96.69um
+box 142.47um 94.99um 142.73um 95.25um
 paint via1
-box -2.1um 96.66um 172.7um 97.16um
+box -2.1um 95.22um 172.7um 95.72um
 paint psd
-box -2.1um 96.66um 172.7um 97.16um
+box -2.1um 95.22um 172.7um 95.72um
 paint li
-box -1.8um 96.825um 172.4um 96.995um
+box -1.8um 95.385um 172.4um 95.555um
 paint psc
-box 0um 97.66um 9.4um 101.66um
+box 0um 96.22um 9.4um 100.22um
 paint ndiff
-box 0.14um 97.72um 0.31um 101.6um
+box 0.14um 96.28um 0.31um 100.16um
 paint ndc
-box 0.14um 97.64um 0.31um 101.68um
+box 0.14um 96.2um 0.31um 100.24um
 paint li
-box 0.14um 101.51um 0.31um 101.68um
+box 0.14um 100.07um 0.31um 100.24um
 paint mcon
-box 9.09um 97.72um 9.26um 101.6um
+box 9.09um 96.28um 9.26um 100.16um
 paint ndc
-box 9.09um 97.64um 9.26um 101.68um
+box 9.09um 96.2um 9.26um 100.24um
 paint li
-box 9.09um 101.51um 9.26um 101.68um
+box 9.09um 100.07um 9.26um 100.24um
 paint mcon
-box 0.45um 97.66um 8.95um 101.66um
+box 0.45um 96.22um 8.95um 100.22um
 paint nfetlvt
-box 0.45um 97.51um 8.95um 97.66um
+box 0.45um 96.07um 8.95um 96.22um
 paint poly
-box 0.45um 101.66um 8.95um 101.96um
+box 0.45um 100.22um 8.95um 100.52um
 paint poly
-box 0.45um 101.96um 8.95um 102.46um
+box 0.45um 100.52um 8.95um 101.02um
 paint poly
-box 4.615um 102.125um 4.785um 102.295um
+box 4.615um 100.685um 4.785um 100.855um
 paint pc
-box 4.535um 102.125um 4.865um 102.295um
+box 4.535um 100.685um 4.865um 100.855um
 paint li
-box 4.615um 102.125um 4.785um 102.86um
+box 4.615um 100.685um 4.785um 101.42um
 paint li
-box 4.615um 102.69um 4.785um 102.86um
+box 4.615um 101.25um 4.785um 101.42um
 paint mcon
-box 10.2um 97.66um 90um 101.66um
+box 10.2um 96.22um 98.8um 100.22um
 paint ndiff
-box 10.34um 97.72um 10.51um 101.6um
+box 10.34um 96.28um 10.51um 100.16um
 paint ndc
-box 10.34um 97.64um 10.51um 101.68um
+box 10.34um 96.2um 10.51um 100.24um
 paint li
-box 10.34um 101.51um 10.51um 101.68um
+box 10.34um 100.07um 10.51um 100.24um
 paint mcon
-box 89.69um 97.72um 89.86um 101.6um
+box 98.49um 96.28um 98.66um 100.16um
 paint ndc
-box 89.69um 97.64um 89.86um 101.68um
+box 98.49um 96.2um 98.66um 100.24um
 paint li
-box 89.69um 101.51um 89.86um 101.68um
+box 98.49um 100.07um 98.66um 100.24um
 paint mcon
-box 10.65um 97.66um 19.15um 101.66um
+box 10.65um 96.22um 19.15um 100.22um
 paint nfetlvt
-box 10.65um 97.51um 19.15um 97.66um
+box 10.65um 96.07um 19.15um 96.22um
 paint poly
-box 10.65um 101.66um 19.15um 101.96um
+box 10.65um 100.22um 19.15um 100.52um
 paint poly
-box 19.45um 97.66um 27.95um 101.66um
+box 19.45um 96.22um 27.95um 100.22um
 paint nfetlvt
-box 19.45um 97.51um 27.95um 97.66um
+box 19.45um 96.07um 27.95um 96.22um
 paint poly
-box 19.45um 101.66um 27.95um 101.96um
+box 19.45um 100.22um 27.95um 100.52um
 paint poly
-box 28.25um 97.66um 36.75um 101.66um
+box 28.25um 96.22um 36.75um 100.22um
 paint nfetlvt
-box 28.25um 97.51um 36.75um 97.66um
+box 28.25um 96.07um 36.75um 96.22um
 paint poly
-box 28.25um 101.66um 36.75um 101.96um
+box 28.25um 100.22um 36.75um 100.52um
 paint poly
-box 37.05um 97.66um 45.55um 101.66um
+box 37.05um 96.22um 45.55um 100.22um
 paint nfetlvt
-box 37.05um 97.51um 45.55um 97.66um
+box 37.05um 96.07um 45.55um 96.22um
 paint poly
-box 37.05um 101.66um 45.55um 101.96um
+box 37.05um 100.22um 45.55um 100.52um
 paint poly
-box 45.85um 97.66um 54.35um 101.66um
+box 45.85um 96.22um 54.35um 100.22um
 paint nfetlvt
-box 45.85um 97.51um 54.35um 97.66um
+box 45.85um 96.07um 54.35um 96.22um
 paint poly
-box 45.85um 101.66um 54.35um 101.96um
+box 45.85um 100.22um 54.35um 100.52um
 paint poly
-box 54.65um 97.66um 63.15um 101.66um
+box 54.65um 96.22um 63.15um 100.22um
 paint nfetlvt
-box 54.65um 97.51um 63.15um 97.66um
+box 54.65um 96.07um 63.15um 96.22um
 paint poly
-box 54.65um 101.66um 63.15um 101.96um
+box 54.65um 100.22um 63.15um 100.52um
 paint poly
-box 63.45um 97.66um 71.95um 101.66um
+box 63.45um 96.22um 71.95um 100.22um
 paint nfetlvt
-box 63.45um 97.51um 71.95um 97.66um
+box 63.45um 96.07um 71.95um 96.22um
 paint poly
-box 63.45um 101.66um 71.95um 101.96um
+box 63.45um 100.22um 71.95um 100.52um
 paint poly
-box 72.25um 97.66um 80.75um 101.66um
+box 72.25um 96.22um 80.75um 100.22um
 paint nfetlvt
-box 72.25um 97.51um 80.75um 97.66um
+box 72.25um 96.07um 80.75um 96.22um
 paint poly
-box 72.25um 101.66um 80.75um 101.96um
+box 72.25um 100.22um 80.75um 100.52um
 paint poly
-box 81.05um 97.66um 89.55um 101.66um
+box 81.05um 96.22um 89.55um 100.22um
 paint nfetlvt
-box 81.05um 97.51um 89.55um 97.66um
+box 81.05um 96.07um 89.55um 96.22um
 paint poly
-box 81.05um 101.66um 89.55um 101.96um
+box 81.05um 100.22um 89.55um 100.52um
 paint poly
-box 10.65um 101.96um 89.55um 102.46um
+box 89.85um 96.22um 98.35um 100.22um
+paint nfetlvt
+box 89.85um 96.07um 98.35um 96.22um
 paint poly
-box 14.815um 102.125um 14.985um 102.295um
+box 89.85um 100.22um 98.35um 100.52um
+paint poly
+box 10.65um 100.52um 98.35um 101.02um
+paint poly
+box 14.815um 100.685um 14.985um 100.855um
 paint pc
-box 14.735um 102.125um 15.065um 102.295um
+box 14.735um 100.685um 15.065um 100.855um
 paint li
-box 14.815um 102.125um 14.985um 102.86um
+box 14.815um 100.685um 14.985um 101.42um
 paint li
-box 14.815um 102.69um 14.985um 102.86um
+box 14.815um 101.25um 14.985um 101.42um
 paint mcon
-box 90.8um 97.66um 109.15um 101.66um
+box 99.6um 96.22um 117.95um 100.22um
 paint ndiff
-box 90.94um 97.72um 91.11um 101.6um
+box 99.74um 96.28um 99.91um 100.16um
 paint ndc
-box 90.94um 97.64um 91.11um 101.68um
+box 99.74um 96.2um 99.91um 100.24um
 paint li
-box 90.94um 101.51um 91.11um 101.68um
+box 99.74um 100.07um 99.91um 100.24um
 paint mcon
-box 99.89um 97.72um 100.06um 101.6um
+box 108.69um 96.28um 108.86um 100.16um
 paint ndc
-box 99.89um 97.64um 100.06um 101.68um
+box 108.69um 96.2um 108.86um 100.24um
 paint li
-box 99.89um 101.51um 100.06um 101.68um
+box 108.69um 100.07um 108.86um 100.24um
 paint mcon
-box 108.84um 97.72um 109.01um 101.6um
+box 117.64um 96.28um 117.81um 100.16um
 paint ndc
-box 108.84um 97.64um 109.01um 101.68um
+box 117.64um 96.2um 117.81um 100.24um
 paint li
-box 108.84um 101.51um 109.01um 101.68um
+box 117.64um 100.07um 117.81um 100.24um
 paint mcon
-box 91.25um 97.66um 99.75um 101.66um
+box 100.05um 96.22um 108.55um 100.22um
 paint nfetlvt
-box 91.25um 97.51um 99.75um 97.66um
+box 100.05um 96.07um 108.55um 96.22um
 paint poly
-box 91.25um 101.66um 99.75um 101.96um
+box 100.05um 100.22um 108.55um 100.52um
 paint poly
-box 100.2um 97.66um 108.7um 101.66um
+box 109um 96.22um 117.5um 100.22um
 paint nfetlvt
-box 100.2um 97.51um 108.7um 97.66um
+box 109um 96.07um 117.5um 96.22um
 paint poly
-box 100.2um 101.66um 108.7um 101.96um
+box 109um 100.22um 117.5um 100.52um
 paint poly
-box 91.25um 101.96um 108.7um 102.46um
+box 100.05um 100.52um 117.5um 101.02um
 paint poly
-box 95.415um 102.125um 95.585um 102.295um
+box 104.215um 100.685um 104.385um 100.855um
 paint pc
-box 95.335um 102.125um 95.665um 102.295um
+box 104.135um 100.685um 104.465um 100.855um
 paint li
-box 95.415um 102.125um 95.585um 102.86um
+box 104.215um 100.685um 104.385um 101.42um
 paint li
-box 95.415um 102.69um 95.585um 102.86um
+box 104.215um 101.25um 104.385um 101.42um
 paint mcon
-box 109.95um 97.66um 128.3um 101.66um
+box 118.75um 96.22um 137.1um 100.22um
 paint ndiff
-box 110.09um 97.72um 110.26um 101.6um
+box 118.89um 96.28um 119.06um 100.16um
 paint ndc
-box 110.09um 97.64um 110.26um 101.68um
+box 118.89um 96.2um 119.06um 100.24um
 paint li
-box 110.09um 101.51um 110.26um 101.68um
+box 118.89um 100.07um 119.06um 100.24um
 paint mcon
-box 119.04um 97.72um 119.21um 101.6um
+box 127.84um 96.28um 128.01um 100.16um
 paint ndc
-box 119.04um 97.64um 119.21um 101.68um
+box 127.84um 96.2um 128.01um 100.24um
 paint li
-box 119.04um 101.51um 119.21um 101.68um
+box 127.84um 100.07um 128.01um 100.24um
 paint mcon
-box 127.99um 97.72um 128.16um 101.6um
+box 136.79um 96.28um 136.96um 100.16um
 paint ndc
-box 127.99um 97.64um 128.16um 101.68um
+box 136.79um 96.2um 136.96um 100.24um
 paint li
-box 127.99um 101.51um 128.16um 101.68um
+box 136.79um 100.07um 136.96um 100.24um
 paint mcon
-box 110.4um 97.66um 118.9um 101.66um
+box 119.2um 96.22um 127.7um 100.22um
 paint nfetlvt
-box 110.4um 97.51um 118.9um 97.66um
+box 119.2um 96.07um 127.7um 96.22um
 paint poly
-box 110.4um 101.66um 118.9um 101.96um
+box 119.2um 100.22um 127.7um 100.52um
 paint poly
-box 119.35um 97.66um 127.85um 101.66um
+box 128.15um 96.22um 136.65um 100.22um
 paint nfetlvt
-box 119.35um 97.51um 127.85um 97.66um
+box 128.15um 96.07um 136.65um 96.22um
 paint poly
-box 119.35um 101.66um 127.85um 101.96um
+box 128.15um 100.22um 136.65um 100.52um
 paint poly
-box 110.4um 101.96um 127.85um 102.46um
+box 119.2um 100.52um 136.65um 101.02um
 paint poly
-box 114.565um 102.125um 114.735um 102.295um
+box 123.365um 100.685um 123.535um 100.855um
 paint pc
-box 114.485um 102.125um 114.815um 102.295um
+box 123.285um 100.685um 123.615um 100.855um
 paint li
-box 114.565um 102.125um 114.735um 102.86um
+box 123.365um 100.685um 123.535um 101.42um
 paint li
-box 114.565um 102.69um 114.735um 102.86um
+box 123.365um 101.25um 123.535um 101.42um
 paint mcon
-box 129.1um 97.66um 138.5um 101.66um
+box 137.9um 96.22um 147.3um 100.22um
 paint ndiff
-box 129.24um 97.72um 129.41um 101.6um
+box 138.04um 96.28um 138.21um 100.16um
 paint ndc
-box 129.24um 97.64um 129.41um 101.68um
+box 138.04um 96.2um 138.21um 100.24um
 paint li
-box 129.24um 101.51um 129.41um 101.68um
+box 138.04um 100.07um 138.21um 100.24um
 paint mcon
-box 138.19um 97.72um 138.36um 101.6um
+box 146.99um 96.28um 147.16um 100.16um
 paint ndc
-box 138.19um 97.64um 138.36um 101.68um
+box 146.99um 96.2um 147.16um 100.24um
 paint li
-box 138.19um 101.51um 138.36um 101.68um
+box 146.99um 100.07um 147.16um 100.24um
 paint mcon
-box 129.55um 97.66um 138.05um 101.66um
+box 138.35um 96.22um 146.85um 100.22um
 paint nfetlvt
-box 129.55um 97.51um 138.05um 97.66um
+box 138.35um 96.07um 146.85um 96.22um
 paint poly
-box 129.55um 101.66um 138.05um 101.96um
+box 138.35um 100.22um 146.85um 100.52um
 paint poly
-box 129.55um 101.96um 138.05um 102.46um
+box 138.35um 100.52um 146.85um 101.02um
 paint poly
-box 133.715um 102.125um 133.885um 102.295um
+box 142.515um 100.685um 142.685um 100.855um
 paint pc
-box 133.635um 102.125um 133.965um 102.295um
+box 142.435um 100.685um 142.765um 100.855um
 paint li
-box 133.715um 102.125um 133.885um 102.86um
+box 142.515um 100.685um 142.685um 101.42um
 paint li
-box 133.715um 102.69um 133.885um 102.86um
+box 142.515um 101.25um 142.685um 101.42um
 paint mcon
-box 0.065um 101.45um 0.385um 105.88um
+box 0.065um 100.01um 0.385um 104.44um
 paint m1
-box 0.065um 105.5um 0.385um 105.94um
+box 0.065um 104.06um 0.385um 104.5um
 paint m1
-box 0.005um 105.56um 0.445um 105.88um
+box 0.005um 104.12um 0.445um 104.44um
 paint m2
-box 0.095um 105.59um 0.355um 105.85um
+box 0.095um 104.15um 0.355um 104.41um
 paint via1
-box 9.015um 101.45um 9.335um 105.88um
+box 9.015um 100.01um 9.335um 104.44um
 paint m1
-box 9.015um 105.5um 9.335um 105.94um
+box 9.015um 104.06um 9.335um 104.5um
 paint m1
-box 8.955um 105.56um 9.395um 105.88um
+box 8.955um 104.12um 9.395um 104.44um
 paint m2
-box 9.045um 105.59um 9.305um 105.85um
+box 9.045um 104.15um 9.305um 104.41um
 paint via1
-box 4.54um 102.63um 4.86um 105.88um
+box 4.54um 101.19um 4.86um 104.44um
 paint m1
-box 4.54um 105.5um 4.86um 105.94um
+box 4.54um 104.06um 4.86um 104.5um
 paint m1
-box 4.48um 105.56um 4.92um 105.88um
+box 4.48um 104.12um 4.92um 104.44um
 paint m2
-box 4.57um 105.59um 4.83um 105.85um
+box 4.57um 104.15um 4.83um 104.41um
 paint via1
-box 10.265um 101.45um 10.585um 104.92um
+box 10.265um 100.01um 10.585um 104.92um
 paint m1
 box 10.265um 104.54um 10.585um 104.98um
 paint m1
@@ -4307,6405 +4183,6193 @@ box 10.205um 104.6um 10.645um 104.92um
 paint m2
 box 10.295um 104.63um 10.555um 104.89um
 paint via1
-box 89.615um 101.45um 89.935um 105.4um
+box 98.415um 100.01um 98.735um 103.96um
 paint m1
-box 89.615um 105.02um 89.935um 105.46um
+box 98.415um 103.58um 98.735um 104.02um
 paint m1
-box 89.555um 105.08um 89.995um 105.4um
+box 98.355um 103.64um 98.795um 103.96um
 paint m2
-box 89.645um 105.11um 89.905um 105.37um
+box 98.445um 103.67um 98.705um 103.93um
 paint via1
-box 14.74um 102.63um 15.06um 104.44um
+box 14.74um 101.19um 15.06um 103.48um
 paint m1
-box 14.74um 104.06um 15.06um 104.5um
+box 14.74um 103.1um 15.06um 103.54um
 paint m1
-box 14.68um 104.12um 15.12um 104.44um
+box 14.68um 103.16um 15.12um 103.48um
 paint m2
-box 14.77um 104.15um 15.03um 104.41um
+box 14.77um 103.19um 15.03um 103.45um
 paint via1
-box 90.865um 101.45um 91.185um 106.36um
+box 99.665um 100.01um 99.985um 104.44um
 paint m1
-box 90.865um 105.98um 91.185um 106.42um
+box 99.665um 104.06um 99.985um 104.5um
 paint m1
-box 90.805um 106.04um 91.245um 106.36um
+box 99.605um 104.12um 100.045um 104.44um
 paint m2
-box 90.895um 106.07um 91.155um 106.33um
+box 99.695um 104.15um 99.955um 104.41um
 paint via1
-box 99.815um 101.45um 100.135um 103.48um
+box 108.615um 100.01um 108.935um 102.04um
 paint m1
-box 99.815um 103.1um 100.135um 103.54um
+box 108.615um 101.66um 108.935um 102.1um
 paint m1
-box 99.755um 103.16um 100.195um 103.48um
+box 108.555um 101.72um 108.995um 102.04um
 paint m2
-box 99.845um 103.19um 100.105um 103.45um
+box 108.645um 101.75um 108.905um 102.01um
 paint via1
-box 108.765um 101.45um 109.085um 106.36um
+box 117.565um 100.01um 117.885um 104.44um
 paint m1
-box 108.765um 105.98um 109.085um 106.42um
+box 117.565um 104.06um 117.885um 104.5um
 paint m1
-box 108.705um 106.04um 109.145um 106.36um
+box 117.505um 104.12um 117.945um 104.44um
 paint m2
-box 108.795um 106.07um 109.055um 106.33um
+box 117.595um 104.15um 117.855um 104.41um
 paint via1
-box 95.34um 102.63um 95.66um 103.96um
+box 104.14um 101.19um 104.46um 103um
 paint m1
-box 95.34um 103.58um 95.66um 104.02um
+box 104.14um 102.62um 104.46um 103.06um
 paint m1
-box 95.28um 103.64um 95.72um 103.96um
+box 104.08um 102.68um 104.52um 103um
 paint m2
-box 95.37um 103.67um 95.63um 103.93um
+box 104.17um 102.71um 104.43um 102.97um
 paint via1
-box 110.015um 101.45um 110.335um 106.36um
+box 118.815um 100.01um 119.135um 104.92um
 paint m1
-box 110.015um 105.98um 110.335um 106.42um
+box 118.815um 104.54um 119.135um 104.98um
 paint m1
-box 109.955um 106.04um 110.395um 106.36um
+box 118.755um 104.6um 119.195um 104.92um
 paint m2
-box 110.045um 106.07um 110.305um 106.33um
+box 118.845um 104.63um 119.105um 104.89um
 paint via1
-box 118.965um 101.45um 119.285um 103.48um
+box 127.765um 100.01um 128.085um 102.52um
 paint m1
-box 118.965um 103.1um 119.285um 103.54um
+box 127.765um 102.14um 128.085um 102.58um
 paint m1
-box 118.905um 103.16um 119.345um 103.48um
+box 127.705um 102.2um 128.145um 102.52um
 paint m2
-box 118.995um 103.19um 119.255um 103.45um
+box 127.795um 102.23um 128.055um 102.49um
 paint via1
-box 127.915um 101.45um 128.235um 106.36um
+box 136.715um 100.01um 137.035um 104.92um
 paint m1
-box 127.915um 105.98um 128.235um 106.42um
+box 136.715um 104.54um 137.035um 104.98um
 paint m1
-box 127.855um 106.04um 128.295um 106.36um
+box 136.655um 104.6um 137.095um 104.92um
 paint m2
-box 127.945um 106.07um 128.205um 106.33um
+box 136.745um 104.63um 137.005um 104.89um
 paint via1
-box 114.49um 102.63um 114.81um 103.96um
+box 123.29um 101.19um 123.61um 103um
 paint m1
-box 114.49um 103.58um 114.81um 104.02um
+box 123.29um 102.62um 123.61um 103.06um
 paint m1
-box 114.43um 103.64um 114.87um 103.96um
+box 123.23um 102.68um 123.67um 103um
 paint m2
-box 114.52um 103.67um 114.78um 103.93um
+box 123.32um 102.71um 123.58um 102.97um
 paint via1
-box 129.165um 101.45um 129.485um 105.88um
+box 137.965um 100.01um 138.285um 104.44um
 paint m1
-box 129.165um 105.5um 129.485um 105.94um
+box 137.965um 104.06um 138.285um 104.5um
 paint m1
-box 129.105um 105.56um 129.545um 105.88um
+box 137.905um 104.12um 138.345um 104.44um
 paint m2
-box 129.195um 105.59um 129.455um 105.85um
+box 137.995um 104.15um 138.255um 104.41um
 paint via1
-box 138.115um 101.45um 138.435um 105.88um
+box 146.915um 100.01um 147.235um 104.44um
 paint m1
-box 138.115um 105.5um 138.435um 105.94um
+box 146.915um 104.06um 147.235um 104.5um
 paint m1
-box 138.055um 105.56um 138.495um 105.88um
+box 146.855um 104.12um 147.295um 104.44um
 paint m2
-box 138.145um 105.59um 138.405um 105.85um
+box 146.945um 104.15um 147.205um 104.41um
 paint via1
-box 133.64um 102.63um 133.96um 105.88um
+box 142.44um 101.19um 142.76um 104.44um
 paint m1
-box 133.64um 105.5um 133.96um 105.94um
+box 142.44um 104.06um 142.76um 104.5um
 paint m1
-box 133.58um 105.56um 134.02um 105.88um
+box 142.38um 104.12um 142.82um 104.44um
 paint m2
-box 133.67um 105.59um 133.93um 105.85um
+box 142.47um 104.15um 142.73um 104.41um
 paint via1
-box -2.1um 105.82um 172.7um 106.32um
+box -2.1um 104.38um 172.7um 104.88um
 paint psd
-box -2.1um 105.82um 172.7um 106.32um
+box -2.1um 104.38um 172.7um 104.88um
 paint li
-box -1.8um 105.985um 172.4um 106.155um
+box -1.8um 104.545um 172.4um 104.715um
 paint psc
-box 0um 106.82um 9.4um 110.82um
+box 0um 105.38um 9.4um 109.38um
 paint ndiff
-box 0.14um 106.88um 0.31um 110.76um
+box 0.14um 105.44um 0.31um 109.32um
 paint ndc
-box 0.14um 106.8um 0.31um 110.84um
+box 0.14um 105.36um 0.31um 109.4um
 paint li
-box 0.14um 110.67um 0.31um 110.84um
+box 0.14um 109.23um 0.31um 109.4um
 paint mcon
-box 9.09um 106.88um 9.26um 110.76um
+box 9.09um 105.44um 9.26um 109.32um
 paint ndc
-box 9.09um 106.8um 9.26um 110.84um
+box 9.09um 105.36um 9.26um 109.4um
 paint li
-box 9.09um 110.67um 9.26um 110.84um
+box 9.09um 109.23um 9.26um 109.4um
 paint mcon
-box 0.45um 106.82um 8.95um 110.82um
+box 0.45um 105.38um 8.95um 109.38um
 paint nfetlvt
-box 0.45um 106.67um 8.95um 106.82um
+box 0.45um 105.23um 8.95um 105.38um
 paint poly
-box 0.45um 110.82um 8.95um 111.12um
+box 0.45um 109.38um 8.95um 109.68um
 paint poly
-box 0.45um 111.12um 8.95um 111.62um
+box 0.45um 109.68um 8.95um 110.18um
 paint poly
-box 4.615um 111.285um 4.785um 111.455um
+box 4.615um 109.845um 4.785um 110.015um
 paint pc
-box 4.535um 111.285um 4.865um 111.455um
+box 4.535um 109.845um 4.865um 110.015um
 paint li
-box 4.615um 111.285um 4.785um 112.02um
+box 4.615um 109.845um 4.785um 110.58um
 paint li
-box 4.615um 111.85um 4.785um 112.02um
+box 4.615um 110.41um 4.785um 110.58um
 paint mcon
-box 10.2um 106.82um 81.2um 110.82um
+box 10.2um 105.38um 90um 109.38um
 paint ndiff
-box 10.34um 106.88um 10.51um 110.76um
+box 10.34um 105.44um 10.51um 109.32um
 paint ndc
-box 10.34um 106.8um 10.51um 110.84um
+box 10.34um 105.36um 10.51um 109.4um
 paint li
-box 10.34um 110.67um 10.51um 110.84um
+box 10.34um 109.23um 10.51um 109.4um
 paint mcon
-box 80.89um 106.88um 81.06um 110.76um
+box 89.69um 105.44um 89.86um 109.32um
 paint ndc
-box 80.89um 106.8um 81.06um 110.84um
+box 89.69um 105.36um 89.86um 109.4um
 paint li
-box 80.89um 110.67um 81.06um 110.84um
+box 89.69um 109.23um 89.86um 109.4um
 paint mcon
-box 10.65um 106.82um 19.15um 110.82um
+box 10.65um 105.38um 19.15um 109.38um
 paint nfetlvt
-box 10.65um 106.67um 19.15um 106.82um
+box 10.65um 105.23um 19.15um 105.38um
 paint poly
-box 10.65um 110.82um 19.15um 111.12um
+box 10.65um 109.38um 19.15um 109.68um
 paint poly
-box 19.45um 106.82um 27.95um 110.82um
+box 19.45um 105.38um 27.95um 109.38um
 paint nfetlvt
-box 19.45um 106.67um 27.95um 106.82um
+box 19.45um 105.23um 27.95um 105.38um
 paint poly
-box 19.45um 110.82um 27.95um 111.12um
+box 19.45um 109.38um 27.95um 109.68um
 paint poly
-box 28.25um 106.82um 36.75um 110.82um
+box 28.25um 105.38um 36.75um 109.38um
 paint nfetlvt
-box 28.25um 106.67um 36.75um 106.82um
+box 28.25um 105.23um 36.75um 105.38um
 paint poly
-box 28.25um 110.82um 36.75um 111.12um
+box 28.25um 109.38um 36.75um 109.68um
 paint poly
-box 37.05um 106.82um 45.55um 110.82um
+box 37.05um 105.38um 45.55um 109.38um
 paint nfetlvt
-box 37.05um 106.67um 45.55um 106.82um
+box 37.05um 105.23um 45.55um 105.38um
 paint poly
-box 37.05um 110.82um 45.55um 111.12um
+box 37.05um 109.38um 45.55um 109.68um
 paint poly
-box 45.85um 106.82um 54.35um 110.82um
+box 45.85um 105.38um 54.35um 109.38um
 paint nfetlvt
-box 45.85um 106.67um 54.35um 106.82um
+box 45.85um 105.23um 54.35um 105.38um
 paint poly
-box 45.85um 110.82um 54.35um 111.12um
+box 45.85um 109.38um 54.35um 109.68um
 paint poly
-box 54.65um 106.82um 63.15um 110.82um
+box 54.65um 105.38um 63.15um 109.38um
 paint nfetlvt
-box 54.65um 106.67um 63.15um 106.82um
+box 54.65um 105.23um 63.15um 105.38um
 paint poly
-box 54.65um 110.82um 63.15um 111.12um
+box 54.65um 109.38um 63.15um 109.68um
 paint poly
-box 63.45um 106.82um 71.95um 110.82um
+box 63.45um 105.38um 71.95um 109.38um
 paint nfetlvt
-box 63.45um 106.67um 71.95um 106.82um
+box 63.45um 105.23um 71.95um 105.38um
 paint poly
-box 63.45um 110.82um 71.95um 111.12um
+box 63.45um 109.38um 71.95um 109.68um
 paint poly
-box 72.25um 106.82um 80.75um 110.82um
+box 72.25um 105.38um 80.75um 109.38um
 paint nfetlvt
-box 72.25um 106.67um 80.75um 106.82um
+box 72.25um 105.23um 80.75um 105.38um
 paint poly
-box 72.25um 110.82um 80.75um 111.12um
+box 72.25um 109.38um 80.75um 109.68um
 paint poly
-box 10.65um 111.12um 80.75um 111.62um
+box 81.05um 105.38um 89.55um 109.38um
+paint nfetlvt
+box 81.05um 105.23um 89.55um 105.38um
 paint poly
-box 14.815um 111.285um 14.985um 111.455um
+box 81.05um 109.38um 89.55um 109.68um
+paint poly
+box 10.65um 109.68um 89.55um 110.18um
+paint poly
+box 14.815um 109.845um 14.985um 110.015um
 paint pc
-box 14.735um 111.285um 15.065um 111.455um
+box 14.735um 109.845um 15.065um 110.015um
 paint li
-box 14.815um 111.285um 14.985um 112.02um
+box 14.815um 109.845um 14.985um 110.58um
 paint li
-box 14.815um 111.85um 14.985um 112.02um
+box 14.815um 110.41um 14.985um 110.58um
 paint mcon
-box 82um 106.82um 100.35um 110.82um
+box 90.8um 105.38um 109.15um 109.38um
 paint ndiff
-box 82.14um 106.88um 82.31um 110.76um
+box 90.94um 105.44um 91.11um 109.32um
 paint ndc
-box 82.14um 106.8um 82.31um 110.84um
+box 90.94um 105.36um 91.11um 109.4um
 paint li
-box 82.14um 110.67um 82.31um 110.84um
+box 90.94um 109.23um 91.11um 109.4um
 paint mcon
-box 91.09um 106.88um 91.26um 110.76um
+box 99.89um 105.44um 100.06um 109.32um
 paint ndc
-box 91.09um 106.8um 91.26um 110.84um
+box 99.89um 105.36um 100.06um 109.4um
 paint li
-box 91.09um 110.67um 91.26um 110.84um
+box 99.89um 109.23um 100.06um 109.4um
 paint mcon
-box 100.04um 106.88um 100.21um 110.76um
+box 108.84um 105.44um 109.01um 109.32um
 paint ndc
-box 100.04um 106.8um 100.21um 110.84um
+box 108.84um 105.36um 109.01um 109.4um
 paint li
-box 100.04um 110.67um 100.21um 110.84um
+box 108.84um 109.23um 109.01um 109.4um
 paint mcon
-box 82.45um 106.82um 90.95um 110.82um
+box 91.25um 105.38um 99.75um 109.38um
 paint nfetlvt
-box 82.45um 106.67um 90.95um 106.82um
+box 91.25um 105.23um 99.75um 105.38um
 paint poly
-box 82.45um 110.82um 90.95um 111.12um
+box 91.25um 109.38um 99.75um 109.68um
 paint poly
-box 91.4um 106.82um 99.9um 110.82um
+box 100.2um 105.38um 108.7um 109.38um
 paint nfetlvt
-box 91.4um 106.67um 99.9um 106.82um
+box 100.2um 105.23um 108.7um 105.38um
 paint poly
-box 91.4um 110.82um 99.9um 111.12um
+box 100.2um 109.38um 108.7um 109.68um
 paint poly
-box 82.45um 111.12um 99.9um 111.62um
+box 91.25um 109.68um 108.7um 110.18um
 paint poly
-box 86.615um 111.285um 86.785um 111.455um
+box 95.415um 109.845um 95.585um 110.015um
 paint pc
-box 86.535um 111.285um 86.865um 111.455um
+box 95.335um 109.845um 95.665um 110.015um
 paint li
-box 86.615um 111.285um 86.785um 112.02um
+box 95.415um 109.845um 95.585um 110.58um
 paint li
-box 86.615um 111.85um 86.785um 112.02um
+box 95.415um 110.41um 95.585um 110.58um
 paint mcon
-box 101.15um 106.82um 110.55um 110.82um
+box 109.95um 105.38um 128.3um 109.38um
 paint ndiff
-box 101.29um 106.88um 101.46um 110.76um
+box 110.09um 105.44um 110.26um 109.32um
 paint ndc
-box 101.29um 106.8um 101.46um 110.84um
+box 110.09um 105.36um 110.26um 109.4um
 paint li
-box 101.29um 110.67um 101.46um 110.84um
+box 110.09um 109.23um 110.26um 109.4um
 paint mcon
-box 110.24um 106.88um 110.41um 110.76um
+box 119.04um 105.44um 119.21um 109.32um
 paint ndc
-box 110.24um 106.8um 110.41um 110.84um
+box 119.04um 105.36um 119.21um 109.4um
 paint li
-box 110.24um 110.67um 110.41um 110.84um
+box 119.04um 109.23um 119.21um 109.4um
 paint mcon
-box 101.6um 106.82um 110.1um 110.82um
+box 127.99um 105.44um 128.16um 109.32um
+paint ndc
+box 127.99um 105.36um 128.16um 109.4um
+paint li
+box 127.99um 109.23um 128.16um 109.4um
+paint mcon
+box 110.4um 105.38um 118.9um 109.38um
 paint nfetlvt
-box 101.6um 106.67um 110.1um 106.82um
+box 110.4um 105.23um 118.9um 105.38um
 paint poly
-box 101.6um 110.82um 110.1um 111.12um
+box 110.4um 109.38um 118.9um 109.68um
 paint poly
-box 101.6um 111.12um 110.1um 111.62um
+box 119.35um 105.38um 127.85um 109.38um
+paint nfetlvt
+box 119.35um 105.23um 127.85um 105.38um
 paint poly
-box 105.765um 111.285um 105.935um 111.455um
+box 119.35um 109.38um 127.85um 109.68um
+paint poly
+box 110.4um 109.68um 127.85um 110.18um
+paint poly
+box 114.565um 109.845um 114.735um 110.015um
 paint pc
-box 105.685um 111.285um 106.015um 111.455um
+box 114.485um 109.845um 114.815um 110.015um
 paint li
-box 105.765um 111.285um 105.935um 112.02um
+box 114.565um 109.845um 114.735um 110.58um
 paint li
-box 105.765um 111.85um 105.935um 112.02um
+box 114.565um 110.41um 114.735um 110.58um
 paint mcon
-box 111.35um 106.82um 129.7um 110.82um
+box 129.1um 105.38um 138.5um 109.38um
 paint ndiff
-box 111.49um 106.88um 111.66um 110.76um
+box 129.24um 105.44um 129.41um 109.32um
 paint ndc
-box 111.49um 106.8um 111.66um 110.84um
+box 129.24um 105.36um 129.41um 109.4um
 paint li
-box 111.49um 110.67um 111.66um 110.84um
+box 129.24um 109.23um 129.41um 109.4um
 paint mcon
-box 120.44um 106.88um 120.61um 110.76um
+box 138.19um 105.44um 138.36um 109.32um
 paint ndc
-box 120.44um 106.8um 120.61um 110.84um
+box 138.19um 105.36um 138.36um 109.4um
 paint li
-box 120.44um 110.67um 120.61um 110.84um
+box 138.19um 109.23um 138.36um 109.4um
 paint mcon
-box 129.39um 106.88um 129.56um 110.76um
-paint ndc
-box 129.39um 106.8um 129.56um 110.84um
-paint li
-box 129.39um 110.67um 129.56um 110.84um
-paint mcon
-box 111.8um 106.82um 120.3um 110.82um
+box 129.55um 105.38um 138.05um 109.38um
 paint nfetlvt
-box 111.8um 106.67um 120.3um 106.82um
+box 129.55um 105.23um 138.05um 105.38um
 paint poly
-box 111.8um 110.82um 120.3um 111.12um
+box 129.55um 109.38um 138.05um 109.68um
 paint poly
-box 120.75um 106.82um 129.25um 110.82um
-paint nfetlvt
-box 120.75um 106.67um 129.25um 106.82um
+box 129.55um 109.68um 138.05um 110.18um
 paint poly
-box 120.75um 110.82um 129.25um 111.12um
-paint poly
-box 111.8um 111.12um 129.25um 111.62um
-paint poly
-box 115.965um 111.285um 116.135um 111.455um
+box 133.715um 109.845um 133.885um 110.015um
 paint pc
-box 115.885um 111.285um 116.215um 111.455um
+box 133.635um 109.845um 133.965um 110.015um
 paint li
-box 115.965um 111.285um 116.135um 112.02um
+box 133.715um 109.845um 133.885um 110.58um
 paint li
-box 115.965um 111.85um 116.135um 112.02um
+box 133.715um 110.41um 133.885um 110.58um
 paint mcon
-box 130.5um 106.82um 139.9um 110.82um
-paint ndiff
-box 130.64um 106.88um 130.81um 110.76um
-paint ndc
-box 130.64um 106.8um 130.81um 110.84um
-paint li
-box 130.64um 110.67um 130.81um 110.84um
-paint mcon
-box 139.59um 106.88um 139.76um 110.76um
-paint ndc
-box 139.59um 106.8um 139.76um 110.84um
-paint li
-box 139.59um 110.67um 139.76um 110.84um
-paint mcon
-box 130.95um 106.82um 139.45um 110.82um
-paint nfetlvt
-box 130.95um 106.67um 139.45um 106.82um
-paint poly
-box 130.95um 110.82um 139.45um 111.12um
-paint poly
-box 130.95um 111.12um 139.45um 111.62um
-paint poly
-box 135.115um 111.285um 135.285um 111.455um
-paint pc
-box 135.035um 111.285um 135.365um 111.455um
-paint li
-box 135.115um 111.285um 135.285um 112.02um
-paint li
-box 135.115um 111.85um 135.285um 112.02um
-paint mcon
-box 0.065um 110.61um 0.385um 115.04um
+box 0.065um 109.17um 0.385um 113.6um
 paint m1
-box 0.065um 114.66um 0.385um 115.1um
+box 0.065um 113.22um 0.385um 113.66um
 paint m1
-box 0.005um 114.72um 0.445um 115.04um
+box 0.005um 113.28um 0.445um 113.6um
 paint m2
-box 0.095um 114.75um 0.355um 115.01um
+box 0.095um 113.31um 0.355um 113.57um
 paint via1
-box 9.015um 110.61um 9.335um 115.04um
+box 9.015um 109.17um 9.335um 113.6um
 paint m1
-box 9.015um 114.66um 9.335um 115.1um
+box 9.015um 113.22um 9.335um 113.66um
 paint m1
-box 8.955um 114.72um 9.395um 115.04um
+box 8.955um 113.28um 9.395um 113.6um
 paint m2
-box 9.045um 114.75um 9.305um 115.01um
+box 9.045um 113.31um 9.305um 113.57um
 paint via1
-box 4.54um 111.79um 4.86um 115.04um
+box 4.54um 110.35um 4.86um 113.6um
 paint m1
-box 4.54um 114.66um 4.86um 115.1um
+box 4.54um 113.22um 4.86um 113.66um
 paint m1
-box 4.48um 114.72um 4.92um 115.04um
+box 4.48um 113.28um 4.92um 113.6um
 paint m2
-box 4.57um 114.75um 4.83um 115.01um
+box 4.57um 113.31um 4.83um 113.57um
 paint via1
-box 10.265um 110.61um 10.585um 114.56um
+box 10.265um 109.17um 10.585um 112.64um
 paint m1
-box 10.265um 114.18um 10.585um 114.62um
+box 10.265um 112.26um 10.585um 112.7um
 paint m1
-box 10.205um 114.24um 10.645um 114.56um
+box 10.205um 112.32um 10.645um 112.64um
 paint m2
-box 10.295um 114.27um 10.555um 114.53um
+box 10.295um 112.35um 10.555um 112.61um
 paint via1
-box 80.815um 110.61um 81.135um 115.04um
+box 89.615um 109.17um 89.935um 113.12um
 paint m1
-box 80.815um 114.66um 81.135um 115.1um
+box 89.615um 112.74um 89.935um 113.18um
 paint m1
-box 80.755um 114.72um 81.195um 115.04um
+box 89.555um 112.8um 89.995um 113.12um
 paint m2
-box 80.845um 114.75um 81.105um 115.01um
+box 89.645um 112.83um 89.905um 113.09um
 paint via1
-box 14.74um 111.79um 15.06um 114.08um
+box 14.74um 110.35um 15.06um 112.16um
 paint m1
-box 14.74um 113.7um 15.06um 114.14um
+box 14.74um 111.78um 15.06um 112.22um
 paint m1
-box 14.68um 113.76um 15.12um 114.08um
+box 14.68um 111.84um 15.12um 112.16um
 paint m2
-box 14.77um 113.79um 15.03um 114.05um
+box 14.77um 111.87um 15.03um 112.13um
 paint via1
-box 82.065um 110.61um 82.385um 115.52um
+box 90.865um 109.17um 91.185um 114.08um
 paint m1
-box 82.065um 115.14um 82.385um 115.58um
+box 90.865um 113.7um 91.185um 114.14um
 paint m1
-box 82.005um 115.2um 82.445um 115.52um
+box 90.805um 113.76um 91.245um 114.08um
 paint m2
-box 82.095um 115.23um 82.355um 115.49um
+box 90.895um 113.79um 91.155um 114.05um
 paint via1
-box 91.015um 110.61um 91.335um 112.64um
+box 99.815um 109.17um 100.135um 111.2um
 paint m1
-box 91.015um 112.26um 91.335um 112.7um
+box 99.815um 110.82um 100.135um 111.26um
 paint m1
-box 90.955um 112.32um 91.395um 112.64um
+box 99.755um 110.88um 100.195um 111.2um
 paint m2
-box 91.045um 112.35um 91.305um 112.61um
+box 99.845um 110.91um 100.105um 111.17um
 paint via1
-box 99.965um 110.61um 100.285um 115.52um
+box 108.765um 109.17um 109.085um 114.08um
 paint m1
-box 99.965um 115.14um 100.285um 115.58um
+box 108.765um 113.7um 109.085um 114.14um
 paint m1
-box 99.905um 115.2um 100.345um 115.52um
+box 108.705um 113.76um 109.145um 114.08um
 paint m2
-box 99.995um 115.23um 100.255um 115.49um
+box 108.795um 113.79um 109.055um 114.05um
 paint via1
-box 86.54um 111.79um 86.86um 113.6um
+box 95.34um 110.35um 95.66um 111.68um
 paint m1
-box 86.54um 113.22um 86.86um 113.66um
+box 95.34um 111.3um 95.66um 111.74um
 paint m1
-box 86.48um 113.28um 86.92um 113.6um
+box 95.28um 111.36um 95.72um 111.68um
 paint m2
-box 86.57um 113.31um 86.83um 113.57um
+box 95.37um 111.39um 95.63um 111.65um
 paint via1
-box 101.215um 110.61um 101.535um 115.04um
+box 110.015um 109.17um 110.335um 114.08um
 paint m1
-box 101.215um 114.66um 101.535um 115.1um
+box 110.015um 113.7um 110.335um 114.14um
 paint m1
-box 101.155um 114.72um 101.595um 115.04um
+box 109.955um 113.76um 110.395um 114.08um
 paint m2
-box 101.245um 114.75um 101.505um 115.01um
+box 110.045um 113.79um 110.305um 114.05um
 paint via1
-box 110.165um 110.61um 110.485um 113.12um
+box 118.965um 109.17um 119.285um 111.2um
 paint m1
-box 110.165um 112.74um 110.485um 113.18um
+box 118.965um 110.82um 119.285um 111.26um
 paint m1
-box 110.105um 112.8um 110.545um 113.12um
+box 118.905um 110.88um 119.345um 111.2um
 paint m2
-box 110.195um 112.83um 110.455um 113.09um
+box 118.995um 110.91um 119.255um 111.17um
 paint via1
-box 105.69um 111.79um 106.01um 113.6um
+box 127.915um 109.17um 128.235um 114.08um
 paint m1
-box 105.69um 113.22um 106.01um 113.66um
+box 127.915um 113.7um 128.235um 114.14um
 paint m1
-box 105.63um 113.28um 106.07um 113.6um
+box 127.855um 113.76um 128.295um 114.08um
 paint m2
-box 105.72um 113.31um 105.98um 113.57um
+box 127.945um 113.79um 128.205um 114.05um
 paint via1
-box 111.415um 110.61um 111.735um 115.52um
+box 114.49um 110.35um 114.81um 111.68um
 paint m1
-box 111.415um 115.14um 111.735um 115.58um
+box 114.49um 111.3um 114.81um 111.74um
 paint m1
-box 111.355um 115.2um 111.795um 115.52um
+box 114.43um 111.36um 114.87um 111.68um
 paint m2
-box 111.445um 115.23um 111.705um 115.49um
+box 114.52um 111.39um 114.78um 111.65um
 paint via1
-box 120.365um 110.61um 120.685um 112.64um
+box 129.165um 109.17um 129.485um 113.6um
 paint m1
-box 120.365um 112.26um 120.685um 112.7um
+box 129.165um 113.22um 129.485um 113.66um
 paint m1
-box 120.305um 112.32um 120.745um 112.64um
+box 129.105um 113.28um 129.545um 113.6um
 paint m2
-box 120.395um 112.35um 120.655um 112.61um
+box 129.195um 113.31um 129.455um 113.57um
 paint via1
-box 129.315um 110.61um 129.635um 115.52um
+box 138.115um 109.17um 138.435um 113.6um
 paint m1
-box 129.315um 115.14um 129.635um 115.58um
+box 138.115um 113.22um 138.435um 113.66um
 paint m1
-box 129.255um 115.2um 129.695um 115.52um
+box 138.055um 113.28um 138.495um 113.6um
 paint m2
-box 129.345um 115.23um 129.605um 115.49um
+box 138.145um 113.31um 138.405um 113.57um
 paint via1
-box 115.89um 111.79um 116.21um 113.6um
+box 133.64um 110.35um 133.96um 113.6um
 paint m1
-box 115.89um 113.22um 116.21um 113.66um
+box 133.64um 113.22um 133.96um 113.66um
 paint m1
-box 115.83um 113.28um 116.27um 113.6um
+box 133.58um 113.28um 134.02um 113.6um
 paint m2
-box 115.92um 113.31um 116.18um 113.57um
+box 133.67um 113.31um 133.93um 113.57um
 paint via1
-box 130.565um 110.61um 130.885um 115.04um
-paint m1
-box 130.565um 114.66um 130.885um 115.1um
-paint m1
-box 130.505um 114.72um 130.945um 115.04um
-paint m2
-box 130.595um 114.75um 130.855um 115.01um
-paint via1
-box 139.515um 110.61um 139.835um 115.04um
-paint m1
-box 139.515um 114.66um 139.835um 115.1um
-paint m1
-box 139.455um 114.72um 139.895um 115.04um
-paint m2
-box 139.545um 114.75um 139.805um 115.01um
-paint via1
-box 135.04um 111.79um 135.36um 115.04um
-paint m1
-box 135.04um 114.66um 135.36um 115.1um
-paint m1
-box 134.98um 114.72um 135.42um 115.04um
-paint m2
-box 135.07um 114.75um 135.33um 115.01um
-paint via1
-box -2.1um 114.98um 172.7um 115.48um
+box -2.1um 113.54um 172.7um 114.04um
 paint psd
-box -2.1um 114.98um 172.7um 115.48um
+box -2.1um 113.54um 172.7um 114.04um
 paint li
-box -1.8um 115.145um 172.4um 115.315um
+box -1.8um 113.705um 172.4um 113.875um
 paint psc
-box 0um 115.98um 9.4um 119.98um
+box 0um 114.54um 9.4um 118.54um
 paint ndiff
-box 0.14um 116.04um 0.31um 119.92um
+box 0.14um 114.6um 0.31um 118.48um
 paint ndc
-box 0.14um 115.96um 0.31um 120um
+box 0.14um 114.52um 0.31um 118.56um
 paint li
-box 0.14um 119.83um 0.31um 120um
+box 0.14um 118.39um 0.31um 118.56um
 paint mcon
-box 9.09um 116.04um 9.26um 119.92um
+box 9.09um 114.6um 9.26um 118.48um
 paint ndc
-box 9.09um 115.96um 9.26um 120um
+box 9.09um 114.52um 9.26um 118.56um
 paint li
-box 9.09um 119.83um 9.26um 120um
+box 9.09um 118.39um 9.26um 118.56um
 paint mcon
-box 0.45um 115.98um 8.95um 119.98um
+box 0.45um 114.54um 8.95um 118.54um
 paint nfetlvt
-box 0.45um 115.83um 8.95um 115.98um
+box 0.45um 114.39um 8.95um 114.54um
 paint poly
-box 0.45um 119.98um 8.95um 120.28um
+box 0.45um 118.54um 8.95um 118.84um
 paint poly
-box 0.45um 120.28um 8.95um 120.78um
+box 0.45um 118.84um 8.95um 119.34um
 paint poly
-box 4.615um 120.445um 4.785um 120.615um
+box 4.615um 119.005um 4.785um 119.175um
 paint pc
-box 4.535um 120.445um 4.865um 120.615um
+box 4.535um 119.005um 4.865um 119.175um
 paint li
-box 4.615um 120.445um 4.785um 121.18um
+box 4.615um 119.005um 4.785um 119.74um
 paint li
-box 4.615um 121.01um 4.785um 121.18um
+box 4.615um 119.57um 4.785um 119.74um
 paint mcon
-box 10.2um 115.98um 98.8um 119.98um
+box 10.2um 114.54um 90um 118.54um
 paint ndiff
-box 10.34um 116.04um 10.51um 119.92um
+box 10.34um 114.6um 10.51um 118.48um
 paint ndc
-box 10.34um 115.96um 10.51um 120um
+box 10.34um 114.52um 10.51um 118.56um
 paint li
-box 10.34um 119.83um 10.51um 120um
+box 10.34um 118.39um 10.51um 118.56um
 paint mcon
-box 98.49um 116.04um 98.66um 119.92um
+box 89.69um 114.6um 89.86um 118.48um
 paint ndc
-box 98.49um 115.96um 98.66um 120um
+box 89.69um 114.52um 89.86um 118.56um
 paint li
-box 98.49um 119.83um 98.66um 120um
+box 89.69um 118.39um 89.86um 118.56um
 paint mcon
-box 10.65um 115.98um 19.15um 119.98um
+box 10.65um 114.54um 19.15um 118.54um
 paint nfetlvt
-box 10.65um 115.83um 19.15um 115.98um
+box 10.65um 114.39um 19.15um 114.54um
 paint poly
-box 10.65um 119.98um 19.15um 120.28um
+box 10.65um 118.54um 19.15um 118.84um
 paint poly
-box 19.45um 115.98um 27.95um 119.98um
+box 19.45um 114.54um 27.95um 118.54um
 paint nfetlvt
-box 19.45um 115.83um 27.95um 115.98um
+box 19.45um 114.39um 27.95um 114.54um
 paint poly
-box 19.45um 119.98um 27.95um 120.28um
+box 19.45um 118.54um 27.95um 118.84um
 paint poly
-box 28.25um 115.98um 36.75um 119.98um
+box 28.25um 114.54um 36.75um 118.54um
 paint nfetlvt
-box 28.25um 115.83um 36.75um 115.98um
+box 28.25um 114.39um 36.75um 114.54um
 paint poly
-box 28.25um 119.98um 36.75um 120.28um
+box 28.25um 118.54um 36.75um 118.84um
 paint poly
-box 37.05um 115.98um 45.55um 119.98um
+box 37.05um 114.54um 45.55um 118.54um
 paint nfetlvt
-box 37.05um 115.83um 45.55um 115.98um
+box 37.05um 114.39um 45.55um 114.54um
 paint poly
-box 37.05um 119.98um 45.55um 120.28um
+box 37.05um 118.54um 45.55um 118.84um
 paint poly
-box 45.85um 115.98um 54.35um 119.98um
+box 45.85um 114.54um 54.35um 118.54um
 paint nfetlvt
-box 45.85um 115.83um 54.35um 115.98um
+box 45.85um 114.39um 54.35um 114.54um
 paint poly
-box 45.85um 119.98um 54.35um 120.28um
+box 45.85um 118.54um 54.35um 118.84um
 paint poly
-box 54.65um 115.98um 63.15um 119.98um
+box 54.65um 114.54um 63.15um 118.54um
 paint nfetlvt
-box 54.65um 115.83um 63.15um 115.98um
+box 54.65um 114.39um 63.15um 114.54um
 paint poly
-box 54.65um 119.98um 63.15um 120.28um
+box 54.65um 118.54um 63.15um 118.84um
 paint poly
-box 63.45um 115.98um 71.95um 119.98um
+box 63.45um 114.54um 71.95um 118.54um
 paint nfetlvt
-box 63.45um 115.83um 71.95um 115.98um
+box 63.45um 114.39um 71.95um 114.54um
 paint poly
-box 63.45um 119.98um 71.95um 120.28um
+box 63.45um 118.54um 71.95um 118.84um
 paint poly
-box 72.25um 115.98um 80.75um 119.98um
+box 72.25um 114.54um 80.75um 118.54um
 paint nfetlvt
-box 72.25um 115.83um 80.75um 115.98um
+box 72.25um 114.39um 80.75um 114.54um
 paint poly
-box 72.25um 119.98um 80.75um 120.28um
+box 72.25um 118.54um 80.75um 118.84um
 paint poly
-box 81.05um 115.98um 89.55um 119.98um
+box 81.05um 114.54um 89.55um 118.54um
 paint nfetlvt
-box 81.05um 115.83um 89.55um 115.98um
+box 81.05um 114.39um 89.55um 114.54um
 paint poly
-box 81.05um 119.98um 89.55um 120.28um
+box 81.05um 118.54um 89.55um 118.84um
 paint poly
-box 89.85um 115.98um 98.35um 119.98um
-paint nfetlvt
-box 89.85um 115.83um 98.35um 115.98um
+box 10.65um 118.84um 89.55um 119.34um
 paint poly
-box 89.85um 119.98um 98.35um 120.28um
-paint poly
-box 10.65um 120.28um 98.35um 120.78um
-paint poly
-box 14.815um 120.445um 14.985um 120.615um
+box 14.815um 119.005um 14.985um 119.175um
 paint pc
-box 14.735um 120.445um 15.065um 120.615um
+box 14.735um 119.005um 15.065um 119.175um
 paint li
-box 14.815um 120.445um 14.985um 121.18um
+box 14.815um 119.005um 14.985um 119.74um
 paint li
-box 14.815um 121.01um 14.985um 121.18um
+box 14.815um 119.57um 14.985um 119.74um
 paint mcon
-box 99.6um 115.98um 117.95um 119.98um
+box 90.8um 114.54um 109.15um 118.54um
 paint ndiff
-box 99.74um 116.04um 99.91um 119.92um
+box 90.94um 114.6um 91.11um 118.48um
 paint ndc
-box 99.74um 115.96um 99.91um 120um
+box 90.94um 114.52um 91.11um 118.56um
 paint li
-box 99.74um 119.83um 99.91um 120um
+box 90.94um 118.39um 91.11um 118.56um
 paint mcon
-box 108.69um 116.04um 108.86um 119.92um
+box 99.89um 114.6um 100.06um 118.48um
 paint ndc
-box 108.69um 115.96um 108.86um 120um
+box 99.89um 114.52um 100.06um 118.56um
 paint li
-box 108.69um 119.83um 108.86um 120um
+box 99.89um 118.39um 100.06um 118.56um
 paint mcon
-box 117.64um 116.04um 117.81um 119.92um
+box 108.84um 114.6um 109.01um 118.48um
 paint ndc
-box 117.64um 115.96um 117.81um 120um
+box 108.84um 114.52um 109.01um 118.56um
 paint li
-box 117.64um 119.83um 117.81um 120um
+box 108.84um 118.39um 109.01um 118.56um
 paint mcon
-box 100.05um 115.98um 108.55um 119.98um
+box 91.25um 114.54um 99.75um 118.54um
 paint nfetlvt
-box 100.05um 115.83um 108.55um 115.98um
+box 91.25um 114.39um 99.75um 114.54um
 paint poly
-box 100.05um 119.98um 108.55um 120.28um
+box 91.25um 118.54um 99.75um 118.84um
 paint poly
-box 109um 115.98um 117.5um 119.98um
+box 100.2um 114.54um 108.7um 118.54um
 paint nfetlvt
-box 109um 115.83um 117.5um 115.98um
+box 100.2um 114.39um 108.7um 114.54um
 paint poly
-box 109um 119.98um 117.5um 120.28um
+box 100.2um 118.54um 108.7um 118.84um
 paint poly
-box 100.05um 120.28um 117.5um 120.78um
+box 91.25um 118.84um 108.7um 119.34um
 paint poly
-box 104.215um 120.445um 104.385um 120.615um
+box 95.415um 119.005um 95.585um 119.175um
 paint pc
-box 104.135um 120.445um 104.465um 120.615um
+box 95.335um 119.005um 95.665um 119.175um
 paint li
-box 104.215um 120.445um 104.385um 121.18um
+box 95.415um 119.005um 95.585um 119.74um
 paint li
-box 104.215um 121.01um 104.385um 121.18um
+box 95.415um 119.57um 95.585um 119.74um
 paint mcon
-box 118.75um 115.98um 128.15um 119.98um
+box 109.95um 114.54um 128.3um 118.54um
 paint ndiff
-box 118.89um 116.04um 119.06um 119.92um
+box 110.09um 114.6um 110.26um 118.48um
 paint ndc
-box 118.89um 115.96um 119.06um 120um
+box 110.09um 114.52um 110.26um 118.56um
 paint li
-box 118.89um 119.83um 119.06um 120um
+box 110.09um 118.39um 110.26um 118.56um
 paint mcon
-box 127.84um 116.04um 128.01um 119.92um
+box 119.04um 114.6um 119.21um 118.48um
 paint ndc
-box 127.84um 115.96um 128.01um 120um
+box 119.04um 114.52um 119.21um 118.56um
 paint li
-box 127.84um 119.83um 128.01um 120um
+box 119.04um 118.39um 119.21um 118.56um
 paint mcon
-box 119.2um 115.98um 127.7um 119.98um
+box 127.99um 114.6um 128.16um 118.48um
+paint ndc
+box 127.99um 114.52um 128.16um 118.56um
+paint li
+box 127.99um 118.39um 128.16um 118.56um
+paint mcon
+box 110.4um 114.54um 118.9um 118.54um
 paint nfetlvt
-box 119.2um 115.83um 127.7um 115.98um
+box 110.4um 114.39um 118.9um 114.54um
 paint poly
-box 119.2um 119.98um 127.7um 120.28um
+box 110.4um 118.54um 118.9um 118.84um
 paint poly
-box 119.2um 120.28um 127.7um 120.78um
+box 119.35um 114.54um 127.85um 118.54um
+paint nfetlvt
+box 119.35um 114.39um 127.85um 114.54um
 paint poly
-box 123.365um 120.445um 123.535um 120.615um
+box 119.35um 118.54um 127.85um 118.84um
+paint poly
+box 110.4um 118.84um 127.85um 119.34um
+paint poly
+box 114.565um 119.005um 114.735um 119.175um
 paint pc
-box 123.285um 120.445um 123.615um 120.615um
+box 114.485um 119.005um 114.815um 119.175um
 paint li
-box 123.365um 120.445um 123.535um 121.18um
+box 114.565um 119.005um 114.735um 119.74um
 paint li
-box 123.365um 121.01um 123.535um 121.18um
+box 114.565um 119.57um 114.735um 119.74um
 paint mcon
-box 0.065um 119.77um 0.385um 123.72um
+box 129.1um 114.54um 138.5um 118.54um
+paint ndiff
+box 129.24um 114.6um 129.41um 118.48um
+paint ndc
+box 129.24um 114.52um 129.41um 118.56um
+paint li
+box 129.24um 118.39um 129.41um 118.56um
+paint mcon
+box 138.19um 114.6um 138.36um 118.48um
+paint ndc
+box 138.19um 114.52um 138.36um 118.56um
+paint li
+box 138.19um 118.39um 138.36um 118.56um
+paint mcon
+box 129.55um 114.54um 138.05um 118.54um
+paint nfetlvt
+box 129.55um 114.39um 138.05um 114.54um
+paint poly
+box 129.55um 118.54um 138.05um 118.84um
+paint poly
+box 129.55um 118.84um 138.05um 119.34um
+paint poly
+box 133.715um 119.005um 133.885um 119.175um
+paint pc
+box 133.635um 119.005um 133.965um 119.175um
+paint li
+box 133.715um 119.005um 133.885um 119.74um
+paint li
+box 133.715um 119.57um 133.885um 119.74um
+paint mcon
+box 0.065um 118.33um 0.385um 122.28um
 paint m1
-box 0.065um 123.34um 0.385um 123.78um
+box 0.065um 121.9um 0.385um 122.34um
 paint m1
-box 0.005um 123.4um 0.445um 123.72um
+box 0.005um 121.96um 0.445um 122.28um
 paint m2
-box 0.095um 123.43um 0.355um 123.69um
+box 0.095um 121.99um 0.355um 122.25um
 paint via1
-box 9.015um 119.77um 9.335um 123.72um
+box 9.015um 118.33um 9.335um 122.28um
 paint m1
-box 9.015um 123.34um 9.335um 123.78um
+box 9.015um 121.9um 9.335um 122.34um
 paint m1
-box 8.955um 123.4um 9.395um 123.72um
+box 8.955um 121.96um 9.395um 122.28um
 paint m2
-box 9.045um 123.43um 9.305um 123.69um
+box 9.045um 121.99um 9.305um 122.25um
 paint via1
-box 4.54um 120.95um 4.86um 123.72um
+box 4.54um 119.51um 4.86um 122.28um
 paint m1
-box 4.54um 123.34um 4.86um 123.78um
+box 4.54um 121.9um 4.86um 122.34um
 paint m1
-box 4.48um 123.4um 4.92um 123.72um
+box 4.48um 121.96um 4.92um 122.28um
 paint m2
-box 4.57um 123.43um 4.83um 123.69um
+box 4.57um 121.99um 4.83um 122.25um
 paint via1
-box 10.265um 119.77um 10.585um 123.24um
+box 10.265um 118.33um 10.585um 121.8um
 paint m1
-box 10.265um 122.86um 10.585um 123.3um
+box 10.265um 121.42um 10.585um 121.86um
 paint m1
-box 10.205um 122.92um 10.645um 123.24um
+box 10.205um 121.48um 10.645um 121.8um
 paint m2
-box 10.295um 122.95um 10.555um 123.21um
+box 10.295um 121.51um 10.555um 121.77um
 paint via1
-box 98.415um 119.77um 98.735um 124.2um
+box 89.615um 118.33um 89.935um 122.28um
 paint m1
-box 98.415um 123.82um 98.735um 124.26um
+box 89.615um 121.9um 89.935um 122.34um
 paint m1
-box 98.355um 123.88um 98.795um 124.2um
+box 89.555um 121.96um 89.995um 122.28um
 paint m2
-box 98.445um 123.91um 98.705um 124.17um
+box 89.645um 121.99um 89.905um 122.25um
 paint via1
-box 14.74um 120.95um 15.06um 122.76um
+box 14.74um 119.51um 15.06um 121.32um
 paint m1
-box 14.74um 122.38um 15.06um 122.82um
+box 14.74um 120.94um 15.06um 121.38um
 paint m1
-box 14.68um 122.44um 15.12um 122.76um
+box 14.68um 121um 15.12um 121.32um
 paint m2
-box 14.77um 122.47um 15.03um 122.73um
+box 14.77um 121.03um 15.03um 121.29um
 paint via1
-box 99.665um 119.77um 99.985um 124.2um
+box 90.865um 118.33um 91.185um 122.76um
 paint m1
-box 99.665um 123.82um 99.985um 124.26um
+box 90.865um 122.38um 91.185um 122.82um
 paint m1
-box 99.605um 123.88um 100.045um 124.2um
+box 90.805um 122.44um 91.245um 122.76um
 paint m2
-box 99.695um 123.91um 99.955um 124.17um
+box 90.895um 122.47um 91.155um 122.73um
 paint via1
-box 108.615um 119.77um 108.935um 121.8um
+box 99.815um 118.33um 100.135um 120.36um
 paint m1
-box 108.615um 121.42um 108.935um 121.86um
+box 99.815um 119.98um 100.135um 120.42um
 paint m1
-box 108.555um 121.48um 108.995um 121.8um
+box 99.755um 120.04um 100.195um 120.36um
 paint m2
-box 108.645um 121.51um 108.905um 121.77um
+box 99.845um 120.07um 100.105um 120.33um
 paint via1
-box 117.565um 119.77um 117.885um 124.2um
+box 108.765um 118.33um 109.085um 122.76um
 paint m1
-box 117.565um 123.82um 117.885um 124.26um
+box 108.765um 122.38um 109.085um 122.82um
 paint m1
-box 117.505um 123.88um 117.945um 124.2um
+box 108.705um 122.44um 109.145um 122.76um
 paint m2
-box 117.595um 123.91um 117.855um 124.17um
+box 108.795um 122.47um 109.055um 122.73um
 paint via1
-box 104.14um 120.95um 104.46um 122.28um
+box 95.34um 119.51um 95.66um 120.84um
 paint m1
-box 104.14um 121.9um 104.46um 122.34um
+box 95.34um 120.46um 95.66um 120.9um
 paint m1
-box 104.08um 121.96um 104.52um 122.28um
+box 95.28um 120.52um 95.72um 120.84um
 paint m2
-box 104.17um 121.99um 104.43um 122.25um
+box 95.37um 120.55um 95.63um 120.81um
 paint via1
-box 118.815um 119.77um 119.135um 123.72um
+box 110.015um 118.33um 110.335um 122.76um
 paint m1
-box 118.815um 123.34um 119.135um 123.78um
+box 110.015um 122.38um 110.335um 122.82um
 paint m1
-box 118.755um 123.4um 119.195um 123.72um
+box 109.955um 122.44um 110.395um 122.76um
 paint m2
-box 118.845um 123.43um 119.105um 123.69um
+box 110.045um 122.47um 110.305um 122.73um
 paint via1
-box 127.765um 119.77um 128.085um 123.72um
+box 118.965um 118.33um 119.285um 120.36um
 paint m1
-box 127.765um 123.34um 128.085um 123.78um
+box 118.965um 119.98um 119.285um 120.42um
 paint m1
-box 127.705um 123.4um 128.145um 123.72um
+box 118.905um 120.04um 119.345um 120.36um
 paint m2
-box 127.795um 123.43um 128.055um 123.69um
+box 118.995um 120.07um 119.255um 120.33um
 paint via1
-box 123.29um 120.95um 123.61um 123.72um
+box 127.915um 118.33um 128.235um 122.76um
 paint m1
-box 123.29um 123.34um 123.61um 123.78um
+box 127.915um 122.38um 128.235um 122.82um
 paint m1
-box 123.23um 123.4um 123.67um 123.72um
+box 127.855um 122.44um 128.295um 122.76um
 paint m2
-box 123.32um 123.43um 123.58um 123.69um
+box 127.945um 122.47um 128.205um 122.73um
 paint via1
-box -2.1um 123.66um 172.7um 124.16um
+box 114.49um 119.51um 114.81um 120.84um
+paint m1
+box 114.49um 120.46um 114.81um 120.9um
+paint m1
+box 114.43um 120.52um 114.87um 120.84um
+paint m2
+box 114.52um 120.55um 114.78um 120.81um
+paint via1
+box 129.165um 118.33um 129.485um 122.28um
+paint m1
+box 129.165um 121.9um 129.485um 122.34um
+paint m1
+box 129.105um 121.96um 129.545um 122.28um
+paint m2
+box 129.195um 121.99um 129.455um 122.25um
+paint via1
+box 138.115um 118.33um 138.435um 122.28um
+paint m1
+box 138.115um 121.9um 138.435um 122.34um
+paint m1
+box 138.055um 121.96um 138.495um 122.28um
+paint m2
+box 138.145um 121.99um 138.405um 122.25um
+paint via1
+box 133.64um 119.51um 133.96um 122.28um
+paint m1
+box 133.64um 121.9um 133.96um 122.34um
+paint m1
+box 133.58um 121.96um 134.02um 122.28um
+paint m2
+box 133.67um 121.99um 133.93um 122.25um
+paint via1
+box -2.1um 122.22um 172.7um 122.72um
 paint psd
-box -2.1um 123.66um 172.7um 124.16um
+box -2.1um 122.22um 172.7um 122.72um
 paint li
-box -1.8um 123.825um 172.4um 123.995um
+box -1.8um 122.385um 172.4um 122.555um
 paint psc
-box 0um 124.66um 1.4um 125.66um
+box 0um 123.22um 9.4um 127.22um
 paint ndiff
-box 0.14um 124.72um 0.31um 125.6um
+box 0.14um 123.28um 0.31um 127.16um
 paint ndc
-box 0.14um 124.64um 0.31um 125.68um
+box 0.14um 123.2um 0.31um 127.24um
 paint li
-box 0.14um 125.51um 0.31um 125.68um
+box 0.14um 127.07um 0.31um 127.24um
 paint mcon
-box 1.09um 124.72um 1.26um 125.6um
+box 9.09um 123.28um 9.26um 127.16um
 paint ndc
-box 1.09um 124.64um 1.26um 125.68um
+box 9.09um 123.2um 9.26um 127.24um
 paint li
-box 1.09um 125.51um 1.26um 125.68um
+box 9.09um 127.07um 9.26um 127.24um
 paint mcon
-box 0.45um 124.66um 0.95um 125.66um
-paint nfet
-box 0.45um 124.51um 0.95um 124.66um
+box 0.45um 123.22um 8.95um 127.22um
+paint nfetlvt
+box 0.45um 123.07um 8.95um 123.22um
 paint poly
-box 0.45um 125.66um 0.95um 125.96um
+box 0.45um 127.22um 8.95um 127.52um
 paint poly
-box 0.45um 125.96um 0.95um 126.46um
+box 0.45um 127.52um 8.95um 128.02um
 paint poly
-box 0.615um 126.125um 0.785um 126.295um
+box 4.615um 127.685um 4.785um 127.855um
 paint pc
-box 0.535um 126.125um 0.865um 126.295um
+box 4.535um 127.685um 4.865um 127.855um
 paint li
-box 0.615um 126.125um 0.785um 126.86um
+box 4.615um 127.685um 4.785um 128.42um
 paint li
-box 0.615um 126.69um 0.785um 126.86um
+box 4.615um 128.25um 4.785um 128.42um
 paint mcon
-box 2.2um 124.66um 3.6um 125.66um
+box 10.2um 123.22um 98.8um 127.22um
 paint ndiff
-box 2.34um 124.72um 2.51um 125.6um
+box 10.34um 123.28um 10.51um 127.16um
 paint ndc
-box 2.34um 124.64um 2.51um 125.68um
+box 10.34um 123.2um 10.51um 127.24um
 paint li
-box 2.34um 125.51um 2.51um 125.68um
+box 10.34um 127.07um 10.51um 127.24um
 paint mcon
-box 3.29um 124.72um 3.46um 125.6um
+box 98.49um 123.28um 98.66um 127.16um
 paint ndc
-box 3.29um 124.64um 3.46um 125.68um
+box 98.49um 123.2um 98.66um 127.24um
 paint li
-box 3.29um 125.51um 3.46um 125.68um
+box 98.49um 127.07um 98.66um 127.24um
 paint mcon
-box 2.65um 124.66um 3.15um 125.66um
-paint nfet
-box 2.65um 124.51um 3.15um 124.66um
+box 10.65um 123.22um 19.15um 127.22um
+paint nfetlvt
+box 10.65um 123.07um 19.15um 123.22um
 paint poly
-box 2.65um 125.66um 3.15um 125.96um
+box 10.65um 127.22um 19.15um 127.52um
 paint poly
-box 2.65um 125.96um 3.15um 126.46um
+box 19.45um 123.22um 27.95um 127.22um
+paint nfetlvt
+box 19.45um 123.07um 27.95um 123.22um
 paint poly
-box 2.815um 126.125um 2.985um 126.295um
+box 19.45um 127.22um 27.95um 127.52um
+paint poly
+box 28.25um 123.22um 36.75um 127.22um
+paint nfetlvt
+box 28.25um 123.07um 36.75um 123.22um
+paint poly
+box 28.25um 127.22um 36.75um 127.52um
+paint poly
+box 37.05um 123.22um 45.55um 127.22um
+paint nfetlvt
+box 37.05um 123.07um 45.55um 123.22um
+paint poly
+box 37.05um 127.22um 45.55um 127.52um
+paint poly
+box 45.85um 123.22um 54.35um 127.22um
+paint nfetlvt
+box 45.85um 123.07um 54.35um 123.22um
+paint poly
+box 45.85um 127.22um 54.35um 127.52um
+paint poly
+box 54.65um 123.22um 63.15um 127.22um
+paint nfetlvt
+box 54.65um 123.07um 63.15um 123.22um
+paint poly
+box 54.65um 127.22um 63.15um 127.52um
+paint poly
+box 63.45um 123.22um 71.95um 127.22um
+paint nfetlvt
+box 63.45um 123.07um 71.95um 123.22um
+paint poly
+box 63.45um 127.22um 71.95um 127.52um
+paint poly
+box 72.25um 123.22um 80.75um 127.22um
+paint nfetlvt
+box 72.25um 123.07um 80.75um 123.22um
+paint poly
+box 72.25um 127.22um 80.75um 127.52um
+paint poly
+box 81.05um 123.22um 89.55um 127.22um
+paint nfetlvt
+box 81.05um 123.07um 89.55um 123.22um
+paint poly
+box 81.05um 127.22um 89.55um 127.52um
+paint poly
+box 89.85um 123.22um 98.35um 127.22um
+paint nfetlvt
+box 89.85um 123.07um 98.35um 123.22um
+paint poly
+box 89.85um 127.22um 98.35um 127.52um
+paint poly
+box 10.65um 127.52um 98.35um 128.02um
+paint poly
+box 14.815um 127.685um 14.985um 127.855um
 paint pc
-box 2.735um 126.125um 3.065um 126.295um
+box 14.735um 127.685um 15.065um 127.855um
 paint li
-box 2.815um 126.125um 2.985um 126.86um
+box 14.815um 127.685um 14.985um 128.42um
 paint li
-box 2.815um 126.69um 2.985um 126.86um
+box 14.815um 128.25um 14.985um 128.42um
 paint mcon
-box 4.4um 124.66um 5.8um 125.66um
+box 99.6um 123.22um 109um 127.22um
 paint ndiff
-box 4.54um 124.72um 4.71um 125.6um
+box 99.74um 123.28um 99.91um 127.16um
 paint ndc
-box 4.54um 124.64um 4.71um 125.68um
+box 99.74um 123.2um 99.91um 127.24um
 paint li
-box 4.54um 125.51um 4.71um 125.68um
+box 99.74um 127.07um 99.91um 127.24um
 paint mcon
-box 5.49um 124.72um 5.66um 125.6um
+box 108.69um 123.28um 108.86um 127.16um
 paint ndc
-box 5.49um 124.64um 5.66um 125.68um
+box 108.69um 123.2um 108.86um 127.24um
 paint li
-box 5.49um 125.51um 5.66um 125.68um
+box 108.69um 127.07um 108.86um 127.24um
 paint mcon
-box 4.85um 124.66um 5.35um 125.66um
-paint nfet
-box 4.85um 124.51um 5.35um 124.66um
+box 100.05um 123.22um 108.55um 127.22um
+paint nfetlvt
+box 100.05um 123.07um 108.55um 123.22um
 paint poly
-box 4.85um 125.66um 5.35um 125.96um
+box 100.05um 127.22um 108.55um 127.52um
 paint poly
-box 4.85um 125.96um 5.35um 126.46um
+box 100.05um 127.52um 108.55um 128.02um
 paint poly
-box 5.015um 126.125um 5.185um 126.295um
+box 104.215um 127.685um 104.385um 127.855um
 paint pc
-box 4.935um 126.125um 5.265um 126.295um
+box 104.135um 127.685um 104.465um 127.855um
 paint li
-box 5.015um 126.125um 5.185um 126.86um
+box 104.215um 127.685um 104.385um 128.42um
 paint li
-box 5.015um 126.69um 5.185um 126.86um
+box 104.215um 128.25um 104.385um 128.42um
 paint mcon
-box 6.6um 124.66um 8um 125.66um
+box 109.8um 123.22um 128.15um 127.22um
 paint ndiff
-box 6.74um 124.72um 6.91um 125.6um
+box 109.94um 123.28um 110.11um 127.16um
 paint ndc
-box 6.74um 124.64um 6.91um 125.68um
+box 109.94um 123.2um 110.11um 127.24um
 paint li
-box 6.74um 125.51um 6.91um 125.68um
+box 109.94um 127.07um 110.11um 127.24um
 paint mcon
-box 7.69um 124.72um 7.86um 125.6um
+box 118.89um 123.28um 119.06um 127.16um
 paint ndc
-box 7.69um 124.64um 7.86um 125.68um
+box 118.89um 123.2um 119.06um 127.24um
 paint li
-box 7.69um 125.51um 7.86um 125.68um
+box 118.89um 127.07um 119.06um 127.24um
 paint mcon
-box 7.05um 124.66um 7.55um 125.66um
-paint nfet
-box 7.05um 124.51um 7.55um 124.66um
+box 127.84um 123.28um 128.01um 127.16um
+paint ndc
+box 127.84um 123.2um 128.01um 127.24um
+paint li
+box 127.84um 127.07um 128.01um 127.24um
+paint mcon
+box 110.25um 123.22um 118.75um 127.22um
+paint nfetlvt
+box 110.25um 123.07um 118.75um 123.22um
 paint poly
-box 7.05um 125.66um 7.55um 125.96um
+box 110.25um 127.22um 118.75um 127.52um
 paint poly
-box 7.05um 125.96um 7.55um 126.46um
+box 119.2um 123.22um 127.7um 127.22um
+paint nfetlvt
+box 119.2um 123.07um 127.7um 123.22um
 paint poly
-box 7.215um 126.125um 7.385um 126.295um
+box 119.2um 127.22um 127.7um 127.52um
+paint poly
+box 110.25um 127.52um 127.7um 128.02um
+paint poly
+box 114.415um 127.685um 114.585um 127.855um
 paint pc
-box 7.135um 126.125um 7.465um 126.295um
+box 114.335um 127.685um 114.665um 127.855um
 paint li
-box 7.215um 126.125um 7.385um 126.86um
+box 114.415um 127.685um 114.585um 128.42um
 paint li
-box 7.215um 126.69um 7.385um 126.86um
+box 114.415um 128.25um 114.585um 128.42um
 paint mcon
-box 8.8um 124.66um 10.2um 125.66um
+box 128.95um 123.22um 138.35um 127.22um
 paint ndiff
-box 8.94um 124.72um 9.11um 125.6um
+box 129.09um 123.28um 129.26um 127.16um
 paint ndc
-box 8.94um 124.64um 9.11um 125.68um
+box 129.09um 123.2um 129.26um 127.24um
 paint li
-box 8.94um 125.51um 9.11um 125.68um
+box 129.09um 127.07um 129.26um 127.24um
 paint mcon
-box 9.89um 124.72um 10.06um 125.6um
+box 138.04um 123.28um 138.21um 127.16um
 paint ndc
-box 9.89um 124.64um 10.06um 125.68um
+box 138.04um 123.2um 138.21um 127.24um
 paint li
-box 9.89um 125.51um 10.06um 125.68um
+box 138.04um 127.07um 138.21um 127.24um
 paint mcon
-box 9.25um 124.66um 9.75um 125.66um
-paint nfet
-box 9.25um 124.51um 9.75um 124.66um
+box 129.4um 123.22um 137.9um 127.22um
+paint nfetlvt
+box 129.4um 123.07um 137.9um 123.22um
 paint poly
-box 9.25um 125.66um 9.75um 125.96um
+box 129.4um 127.22um 137.9um 127.52um
 paint poly
-box 9.25um 125.96um 9.75um 126.46um
+box 129.4um 127.52um 137.9um 128.02um
 paint poly
-box 9.415um 126.125um 9.585um 126.295um
+box 133.565um 127.685um 133.735um 127.855um
 paint pc
-box 9.335um 126.125um 9.665um 126.295um
+box 133.485um 127.685um 133.815um 127.855um
 paint li
-box 9.415um 126.125um 9.585um 126.86um
+box 133.565um 127.685um 133.735um 128.42um
 paint li
-box 9.415um 126.69um 9.585um 126.86um
+box 133.565um 128.25um 133.735um 128.42um
 paint mcon
-box 11um 124.66um 12.4um 125.66um
-paint ndiff
-box 11.14um 124.72um 11.31um 125.6um
-paint ndc
-box 11.14um 124.64um 11.31um 125.68um
-paint li
-box 11.14um 125.51um 11.31um 125.68um
-paint mcon
-box 12.09um 124.72um 12.26um 125.6um
-paint ndc
-box 12.09um 124.64um 12.26um 125.68um
-paint li
-box 12.09um 125.51um 12.26um 125.68um
-paint mcon
-box 11.45um 124.66um 11.95um 125.66um
-paint nfet
-box 11.45um 124.51um 11.95um 124.66um
-paint poly
-box 11.45um 125.66um 11.95um 125.96um
-paint poly
-box 11.45um 125.96um 11.95um 126.46um
-paint poly
-box 11.615um 126.125um 11.785um 126.295um
-paint pc
-box 11.535um 126.125um 11.865um 126.295um
-paint li
-box 11.615um 126.125um 11.785um 126.86um
-paint li
-box 11.615um 126.69um 11.785um 126.86um
-paint mcon
-box 13.2um 124.66um 14.6um 125.66um
-paint ndiff
-box 13.34um 124.72um 13.51um 125.6um
-paint ndc
-box 13.34um 124.64um 13.51um 125.68um
-paint li
-box 13.34um 125.51um 13.51um 125.68um
-paint mcon
-box 14.29um 124.72um 14.46um 125.6um
-paint ndc
-box 14.29um 124.64um 14.46um 125.68um
-paint li
-box 14.29um 125.51um 14.46um 125.68um
-paint mcon
-box 13.65um 124.66um 14.15um 125.66um
-paint nfet
-box 13.65um 124.51um 14.15um 124.66um
-paint poly
-box 13.65um 125.66um 14.15um 125.96um
-paint poly
-box 13.65um 125.96um 14.15um 126.46um
-paint poly
-box 13.815um 126.125um 13.985um 126.295um
-paint pc
-box 13.735um 126.125um 14.065um 126.295um
-paint li
-box 13.815um 126.125um 13.985um 126.86um
-paint li
-box 13.815um 126.69um 13.985um 126.86um
-paint mcon
-box 15.4um 124.66um 17.3um 125.66um
-paint ndiff
-box 15.54um 124.72um 15.71um 125.6um
-paint ndc
-box 15.54um 124.64um 15.71um 125.68um
-paint li
-box 15.54um 125.51um 15.71um 125.68um
-paint mcon
-box 16.99um 124.72um 17.16um 125.6um
-paint ndc
-box 16.99um 124.64um 17.16um 125.68um
-paint li
-box 16.99um 125.51um 17.16um 125.68um
-paint mcon
-box 15.85um 124.66um 16.85um 125.66um
-paint nfet
-box 15.85um 124.51um 16.85um 124.66um
-paint poly
-box 15.85um 125.66um 16.85um 125.96um
-paint poly
-box 15.85um 125.96um 16.85um 126.46um
-paint poly
-box 16.265um 126.125um 16.435um 126.295um
-paint pc
-box 16.185um 126.125um 16.515um 126.295um
-paint li
-box 16.265um 126.125um 16.435um 126.86um
-paint li
-box 16.265um 126.69um 16.435um 126.86um
-paint mcon
-box 18.1um 124.66um 20um 125.66um
-paint ndiff
-box 18.24um 124.72um 18.41um 125.6um
-paint ndc
-box 18.24um 124.64um 18.41um 125.68um
-paint li
-box 18.24um 125.51um 18.41um 125.68um
-paint mcon
-box 19.69um 124.72um 19.86um 125.6um
-paint ndc
-box 19.69um 124.64um 19.86um 125.68um
-paint li
-box 19.69um 125.51um 19.86um 125.68um
-paint mcon
-box 18.55um 124.66um 19.55um 125.66um
-paint nfet
-box 18.55um 124.51um 19.55um 124.66um
-paint poly
-box 18.55um 125.66um 19.55um 125.96um
-paint poly
-box 18.55um 125.96um 19.55um 126.46um
-paint poly
-box 18.965um 126.125um 19.135um 126.295um
-paint pc
-box 18.885um 126.125um 19.215um 126.295um
-paint li
-box 18.965um 126.125um 19.135um 126.86um
-paint li
-box 18.965um 126.69um 19.135um 126.86um
-paint mcon
-box 20.8um 124.66um 22.7um 125.66um
-paint ndiff
-box 20.94um 124.72um 21.11um 125.6um
-paint ndc
-box 20.94um 124.64um 21.11um 125.68um
-paint li
-box 20.94um 125.51um 21.11um 125.68um
-paint mcon
-box 22.39um 124.72um 22.56um 125.6um
-paint ndc
-box 22.39um 124.64um 22.56um 125.68um
-paint li
-box 22.39um 125.51um 22.56um 125.68um
-paint mcon
-box 21.25um 124.66um 22.25um 125.66um
-paint nfet
-box 21.25um 124.51um 22.25um 124.66um
-paint poly
-box 21.25um 125.66um 22.25um 125.96um
-paint poly
-box 21.25um 125.96um 22.25um 126.46um
-paint poly
-box 21.665um 126.125um 21.835um 126.295um
-paint pc
-box 21.585um 126.125um 21.915um 126.295um
-paint li
-box 21.665um 126.125um 21.835um 126.86um
-paint li
-box 21.665um 126.69um 21.835um 126.86um
-paint mcon
-box 23.5um 124.66um 25.4um 125.66um
-paint ndiff
-box 23.64um 124.72um 23.81um 125.6um
-paint ndc
-box 23.64um 124.64um 23.81um 125.68um
-paint li
-box 23.64um 125.51um 23.81um 125.68um
-paint mcon
-box 25.09um 124.72um 25.26um 125.6um
-paint ndc
-box 25.09um 124.64um 25.26um 125.68um
-paint li
-box 25.09um 125.51um 25.26um 125.68um
-paint mcon
-box 23.95um 124.66um 24.95um 125.66um
-paint nfet
-box 23.95um 124.51um 24.95um 124.66um
-paint poly
-box 23.95um 125.66um 24.95um 125.96um
-paint poly
-box 23.95um 125.96um 24.95um 126.46um
-paint poly
-box 24.365um 126.125um 24.535um 126.295um
-paint pc
-box 24.285um 126.125um 24.615um 126.295um
-paint li
-box 24.365um 126.125um 24.535um 126.86um
-paint li
-box 24.365um 126.69um 24.535um 126.86um
-paint mcon
-box 26.2um 124.66um 28.1um 125.66um
-paint ndiff
-box 26.34um 124.72um 26.51um 125.6um
-paint ndc
-box 26.34um 124.64um 26.51um 125.68um
-paint li
-box 26.34um 125.51um 26.51um 125.68um
-paint mcon
-box 27.79um 124.72um 27.96um 125.6um
-paint ndc
-box 27.79um 124.64um 27.96um 125.68um
-paint li
-box 27.79um 125.51um 27.96um 125.68um
-paint mcon
-box 26.65um 124.66um 27.65um 125.66um
-paint nfet
-box 26.65um 124.51um 27.65um 124.66um
-paint poly
-box 26.65um 125.66um 27.65um 125.96um
-paint poly
-box 26.65um 125.96um 27.65um 126.46um
-paint poly
-box 27.065um 126.125um 27.235um 126.295um
-paint pc
-box 26.985um 126.125um 27.315um 126.295um
-paint li
-box 27.065um 126.125um 27.235um 126.86um
-paint li
-box 27.065um 126.69um 27.235um 126.86um
-paint mcon
-box 28.9um 124.66um 30.8um 125.66um
-paint ndiff
-box 29.04um 124.72um 29.21um 125.6um
-paint ndc
-box 29.04um 124.64um 29.21um 125.68um
-paint li
-box 29.04um 125.51um 29.21um 125.68um
-paint mcon
-box 30.49um 124.72um 30.66um 125.6um
-paint ndc
-box 30.49um 124.64um 30.66um 125.68um
-paint li
-box 30.49um 125.51um 30.66um 125.68um
-paint mcon
-box 29.35um 124.66um 30.35um 125.66um
-paint nfet
-box 29.35um 124.51um 30.35um 124.66um
-paint poly
-box 29.35um 125.66um 30.35um 125.96um
-paint poly
-box 29.35um 125.96um 30.35um 126.46um
-paint poly
-box 29.765um 126.125um 29.935um 126.295um
-paint pc
-box 29.685um 126.125um 30.015um 126.295um
-paint li
-box 29.765um 126.125um 29.935um 126.86um
-paint li
-box 29.765um 126.69um 29.935um 126.86um
-paint mcon
-box 31.6um 124.66um 33.5um 125.66um
-paint ndiff
-box 31.74um 124.72um 31.91um 125.6um
-paint ndc
-box 31.74um 124.64um 31.91um 125.68um
-paint li
-box 31.74um 125.51um 31.91um 125.68um
-paint mcon
-box 33.19um 124.72um 33.36um 125.6um
-paint ndc
-box 33.19um 124.64um 33.36um 125.68um
-paint li
-box 33.19um 125.51um 33.36um 125.68um
-paint mcon
-box 32.05um 124.66um 33.05um 125.66um
-paint nfet
-box 32.05um 124.51um 33.05um 124.66um
-paint poly
-box 32.05um 125.66um 33.05um 125.96um
-paint poly
-box 32.05um 125.96um 33.05um 126.46um
-paint poly
-box 32.465um 126.125um 32.635um 126.295um
-paint pc
-box 32.385um 126.125um 32.715um 126.295um
-paint li
-box 32.465um 126.125um 32.635um 126.86um
-paint li
-box 32.465um 126.69um 32.635um 126.86um
-paint mcon
-box 34.3um 124.66um 36.2um 125.08um
-paint ndiff
-box 34.44um 124.72um 34.61um 125.02um
-paint ndc
-box 34.44um 124.64um 34.61um 125.1um
-paint li
-box 34.44um 124.93um 34.61um 125.1um
-paint mcon
-box 35.89um 124.72um 36.06um 125.02um
-paint ndc
-box 35.89um 124.64um 36.06um 125.1um
-paint li
-box 35.89um 124.93um 36.06um 125.1um
-paint mcon
-box 34.75um 124.66um 35.75um 125.08um
-paint nfet
-box 34.75um 124.51um 35.75um 124.66um
-paint poly
-box 34.75um 125.08um 35.75um 125.38um
-paint poly
-box 34.75um 125.38um 35.75um 125.88um
-paint poly
-box 35.165um 125.545um 35.335um 125.715um
-paint pc
-box 35.085um 125.545um 35.415um 125.715um
-paint li
-box 35.165um 125.545um 35.335um 126.28um
-paint li
-box 35.165um 126.11um 35.335um 126.28um
-paint mcon
-box 37um 124.66um 38.9um 125.08um
-paint ndiff
-box 37.14um 124.72um 37.31um 125.02um
-paint ndc
-box 37.14um 124.64um 37.31um 125.1um
-paint li
-box 37.14um 124.93um 37.31um 125.1um
-paint mcon
-box 38.59um 124.72um 38.76um 125.02um
-paint ndc
-box 38.59um 124.64um 38.76um 125.1um
-paint li
-box 38.59um 124.93um 38.76um 125.1um
-paint mcon
-box 37.45um 124.66um 38.45um 125.08um
-paint nfet
-box 37.45um 124.51um 38.45um 124.66um
-paint poly
-box 37.45um 125.08um 38.45um 125.38um
-paint poly
-box 37.45um 125.38um 38.45um 125.88um
-paint poly
-box 37.865um 125.545um 38.035um 125.715um
-paint pc
-box 37.785um 125.545um 38.115um 125.715um
-paint li
-box 37.865um 125.545um 38.035um 126.28um
-paint li
-box 37.865um 126.11um 38.035um 126.28um
-paint mcon
-box 39.7um 124.66um 41.6um 125.08um
-paint ndiff
-box 39.84um 124.72um 40.01um 125.02um
-paint ndc
-box 39.84um 124.64um 40.01um 125.1um
-paint li
-box 39.84um 124.93um 40.01um 125.1um
-paint mcon
-box 41.29um 124.72um 41.46um 125.02um
-paint ndc
-box 41.29um 124.64um 41.46um 125.1um
-paint li
-box 41.29um 124.93um 41.46um 125.1um
-paint mcon
-box 40.15um 124.66um 41.15um 125.08um
-paint nfet
-box 40.15um 124.51um 41.15um 124.66um
-paint poly
-box 40.15um 125.08um 41.15um 125.38um
-paint poly
-box 40.15um 125.38um 41.15um 125.88um
-paint poly
-box 40.565um 125.545um 40.735um 125.715um
-paint pc
-box 40.485um 125.545um 40.815um 125.715um
-paint li
-box 40.565um 125.545um 40.735um 126.28um
-paint li
-box 40.565um 126.11um 40.735um 126.28um
-paint mcon
-box 0.065um 125.45um 0.385um 138.04um
+box 0.065um 127.01um 0.385um 131.44um
 paint m1
-box 0.065um 137.66um 0.385um 138.1um
+box 0.065um 131.06um 0.385um 131.5um
 paint m1
-box 0.005um 137.72um 0.445um 138.04um
+box 0.005um 131.12um 0.445um 131.44um
 paint m2
-box 0.095um 137.75um 0.355um 138.01um
+box 0.095um 131.15um 0.355um 131.41um
 paint via1
-box 1.015um 125.45um 1.335um 138.04um
+box 9.015um 127.01um 9.335um 131.44um
 paint m1
-box 1.015um 137.66um 1.335um 138.1um
+box 9.015um 131.06um 9.335um 131.5um
 paint m1
-box 0.955um 137.72um 1.395um 138.04um
+box 8.955um 131.12um 9.395um 131.44um
 paint m2
-box 1.045um 137.75um 1.305um 138.01um
+box 9.045um 131.15um 9.305um 131.41um
 paint via1
-box 0.54um 126.63um 0.86um 138.04um
+box 4.54um 128.19um 4.86um 131.44um
 paint m1
-box 0.54um 137.66um 0.86um 138.1um
+box 4.54um 131.06um 4.86um 131.5um
 paint m1
-box 0.48um 137.72um 0.92um 138.04um
+box 4.48um 131.12um 4.92um 131.44um
 paint m2
-box 0.57um 137.75um 0.83um 138.01um
+box 4.57um 131.15um 4.83um 131.41um
 paint via1
-box 2.265um 125.45um 2.585um 131.8um
+box 10.265um 127.01um 10.585um 130.96um
 paint m1
-box 2.265um 131.42um 2.585um 131.86um
+box 10.265um 130.58um 10.585um 131.02um
 paint m1
-box 2.205um 131.48um 2.645um 131.8um
+box 10.205um 130.64um 10.645um 130.96um
 paint m2
-box 2.295um 131.51um 2.555um 131.77um
+box 10.295um 130.67um 10.555um 130.93um
 paint via1
-box 3.215um 125.45um 3.535um 138.04um
+box 98.415um 127.01um 98.735um 131.92um
 paint m1
-box 3.215um 137.66um 3.535um 138.1um
+box 98.415um 131.54um 98.735um 131.98um
 paint m1
-box 3.155um 137.72um 3.595um 138.04um
+box 98.355um 131.6um 98.795um 131.92um
 paint m2
-box 3.245um 137.75um 3.505um 138.01um
+box 98.445um 131.63um 98.705um 131.89um
 paint via1
-box 2.74um 126.63um 3.06um 128.92um
+box 14.74um 128.19um 15.06um 130.48um
 paint m1
-box 2.74um 128.54um 3.06um 128.98um
+box 14.74um 130.1um 15.06um 130.54um
 paint m1
-box 2.68um 128.6um 3.12um 128.92um
+box 14.68um 130.16um 15.12um 130.48um
 paint m2
-box 2.77um 128.63um 3.03um 128.89um
+box 14.77um 130.19um 15.03um 130.45um
 paint via1
-box 4.465um 125.45um 4.785um 132.28um
+box 99.665um 127.01um 99.985um 131.44um
 paint m1
-box 4.465um 131.9um 4.785um 132.34um
+box 99.665um 131.06um 99.985um 131.5um
 paint m1
-box 4.405um 131.96um 4.845um 132.28um
+box 99.605um 131.12um 100.045um 131.44um
 paint m2
-box 4.495um 131.99um 4.755um 132.25um
+box 99.695um 131.15um 99.955um 131.41um
 paint via1
-box 5.415um 125.45um 5.735um 131.8um
+box 108.615um 127.01um 108.935um 129.52um
 paint m1
-box 5.415um 131.42um 5.735um 131.86um
+box 108.615um 129.14um 108.935um 129.58um
 paint m1
-box 5.355um 131.48um 5.795um 131.8um
+box 108.555um 129.2um 108.995um 129.52um
 paint m2
-box 5.445um 131.51um 5.705um 131.77um
+box 108.645um 129.23um 108.905um 129.49um
 paint via1
-box 4.94um 126.63um 5.26um 129.4um
+box 104.14um 128.19um 104.46um 130um
 paint m1
-box 4.94um 129.02um 5.26um 129.46um
+box 104.14um 129.62um 104.46um 130.06um
 paint m1
-box 4.88um 129.08um 5.32um 129.4um
+box 104.08um 129.68um 104.52um 130um
 paint m2
-box 4.97um 129.11um 5.23um 129.37um
+box 104.17um 129.71um 104.43um 129.97um
 paint via1
-box 6.665um 125.45um 6.985um 132.76um
+box 109.865um 127.01um 110.185um 131.92um
 paint m1
-box 6.665um 132.38um 6.985um 132.82um
+box 109.865um 131.54um 110.185um 131.98um
 paint m1
-box 6.605um 132.44um 7.045um 132.76um
+box 109.805um 131.6um 110.245um 131.92um
 paint m2
-box 6.695um 132.47um 6.955um 132.73um
+box 109.895um 131.63um 110.155um 131.89um
 paint via1
-box 7.615um 125.45um 7.935um 132.28um
+box 118.815um 127.01um 119.135um 129.04um
 paint m1
-box 7.615um 131.9um 7.935um 132.34um
+box 118.815um 128.66um 119.135um 129.1um
 paint m1
-box 7.555um 131.96um 7.995um 132.28um
+box 118.755um 128.72um 119.195um 129.04um
 paint m2
-box 7.645um 131.99um 7.905um 132.25um
+box 118.845um 128.75um 119.105um 129.01um
 paint via1
-box 7.14um 126.63um 7.46um 129.88um
+box 127.765um 127.01um 128.085um 131.92um
 paint m1
-box 7.14um 129.5um 7.46um 129.94um
+box 127.765um 131.54um 128.085um 131.98um
 paint m1
-box 7.08um 129.56um 7.52um 129.88um
+box 127.705um 131.6um 128.145um 131.92um
 paint m2
-box 7.17um 129.59um 7.43um 129.85um
+box 127.795um 131.63um 128.055um 131.89um
 paint via1
-box 8.865um 125.45um 9.185um 133.24um
+box 114.34um 128.19um 114.66um 130um
 paint m1
-box 8.865um 132.86um 9.185um 133.3um
+box 114.34um 129.62um 114.66um 130.06um
 paint m1
-box 8.805um 132.92um 9.245um 133.24um
+box 114.28um 129.68um 114.72um 130um
 paint m2
-box 8.895um 132.95um 9.155um 133.21um
+box 114.37um 129.71um 114.63um 129.97um
 paint via1
-box 9.815um 125.45um 10.135um 132.76um
+box 129.015um 127.01um 129.335um 131.44um
 paint m1
-box 9.815um 132.38um 10.135um 132.82um
+box 129.015um 131.06um 129.335um 131.5um
 paint m1
-box 9.755um 132.44um 10.195um 132.76um
+box 128.955um 131.12um 129.395um 131.44um
 paint m2
-box 9.845um 132.47um 10.105um 132.73um
+box 129.045um 131.15um 129.305um 131.41um
 paint via1
-box 9.34um 126.63um 9.66um 130.36um
+box 137.965um 127.01um 138.285um 131.44um
 paint m1
-box 9.34um 129.98um 9.66um 130.42um
+box 137.965um 131.06um 138.285um 131.5um
 paint m1
-box 9.28um 130.04um 9.72um 130.36um
+box 137.905um 131.12um 138.345um 131.44um
 paint m2
-box 9.37um 130.07um 9.63um 130.33um
+box 137.995um 131.15um 138.255um 131.41um
 paint via1
-box 11.065um 125.45um 11.385um 133.72um
+box 133.49um 128.19um 133.81um 131.44um
 paint m1
-box 11.065um 133.34um 11.385um 133.78um
+box 133.49um 131.06um 133.81um 131.5um
 paint m1
-box 11.005um 133.4um 11.445um 133.72um
+box 133.43um 131.12um 133.87um 131.44um
 paint m2
-box 11.095um 133.43um 11.355um 133.69um
+box 133.52um 131.15um 133.78um 131.41um
 paint via1
-box 12.015um 125.45um 12.335um 133.24um
-paint m1
-box 12.015um 132.86um 12.335um 133.3um
-paint m1
-box 11.955um 132.92um 12.395um 133.24um
-paint m2
-box 12.045um 132.95um 12.305um 133.21um
-paint via1
-box 11.54um 126.63um 11.86um 130.84um
-paint m1
-box 11.54um 130.46um 11.86um 130.9um
-paint m1
-box 11.48um 130.52um 11.92um 130.84um
-paint m2
-box 11.57um 130.55um 11.83um 130.81um
-paint via1
-box 13.265um 125.45um 13.585um 134.2um
-paint m1
-box 13.265um 133.82um 13.585um 134.26um
-paint m1
-box 13.205um 133.88um 13.645um 134.2um
-paint m2
-box 13.295um 133.91um 13.555um 134.17um
-paint via1
-box 14.215um 125.45um 14.535um 133.72um
-paint m1
-box 14.215um 133.34um 14.535um 133.78um
-paint m1
-box 14.155um 133.4um 14.595um 133.72um
-paint m2
-box 14.245um 133.43um 14.505um 133.69um
-paint via1
-box 13.74um 126.63um 14.06um 131.32um
-paint m1
-box 13.74um 130.94um 14.06um 131.38um
-paint m1
-box 13.68um 131um 14.12um 131.32um
-paint m2
-box 13.77um 131.03um 14.03um 131.29um
-paint via1
-box 15.465um 125.45um 15.785um 128.92um
-paint m1
-box 15.465um 128.54um 15.785um 128.98um
-paint m1
-box 15.405um 128.6um 15.845um 128.92um
-paint m2
-box 15.495um 128.63um 15.755um 128.89um
-paint via1
-box 16.915um 125.45um 17.235um 138.04um
-paint m1
-box 16.915um 137.66um 17.235um 138.1um
-paint m1
-box 16.855um 137.72um 17.295um 138.04um
-paint m2
-box 16.945um 137.75um 17.205um 138.01um
-paint via1
-box 16.19um 126.63um 16.51um 134.68um
-paint m1
-box 16.19um 134.3um 16.51um 134.74um
-paint m1
-box 16.13um 134.36um 16.57um 134.68um
-paint m2
-box 16.22um 134.39um 16.48um 134.65um
-paint via1
-box 18.165um 125.45um 18.485um 129.4um
-paint m1
-box 18.165um 129.02um 18.485um 129.46um
-paint m1
-box 18.105um 129.08um 18.545um 129.4um
-paint m2
-box 18.195um 129.11um 18.455um 129.37um
-paint via1
-box 19.615um 125.45um 19.935um 138.04um
-paint m1
-box 19.615um 137.66um 19.935um 138.1um
-paint m1
-box 19.555um 137.72um 19.995um 138.04um
-paint m2
-box 19.645um 137.75um 19.905um 138.01um
-paint via1
-box 18.89um 126.63um 19.21um 135.16um
-paint m1
-box 18.89um 134.78um 19.21um 135.22um
-paint m1
-box 18.83um 134.84um 19.27um 135.16um
-paint m2
-box 18.92um 134.87um 19.18um 135.13um
-paint via1
-box 20.865um 125.45um 21.185um 129.88um
-paint m1
-box 20.865um 129.5um 21.185um 129.94um
-paint m1
-box 20.805um 129.56um 21.245um 129.88um
-paint m2
-box 20.895um 129.59um 21.155um 129.85um
-paint via1
-box 22.315um 125.45um 22.635um 138.04um
-paint m1
-box 22.315um 137.66um 22.635um 138.1um
-paint m1
-box 22.255um 137.72um 22.695um 138.04um
-paint m2
-box 22.345um 137.75um 22.605um 138.01um
-paint via1
-box 21.59um 126.63um 21.91um 135.64um
-paint m1
-box 21.59um 135.26um 21.91um 135.7um
-paint m1
-box 21.53um 135.32um 21.97um 135.64um
-paint m2
-box 21.62um 135.35um 21.88um 135.61um
-paint via1
-box 23.565um 125.45um 23.885um 130.36um
-paint m1
-box 23.565um 129.98um 23.885um 130.42um
-paint m1
-box 23.505um 130.04um 23.945um 130.36um
-paint m2
-box 23.595um 130.07um 23.855um 130.33um
-paint via1
-box 25.015um 125.45um 25.335um 138.04um
-paint m1
-box 25.015um 137.66um 25.335um 138.1um
-paint m1
-box 24.955um 137.72um 25.395um 138.04um
-paint m2
-box 25.045um 137.75um 25.305um 138.01um
-paint via1
-box 24.29um 126.63um 24.61um 136.12um
-paint m1
-box 24.29um 135.74um 24.61um 136.18um
-paint m1
-box 24.23um 135.8um 24.67um 136.12um
-paint m2
-box 24.32um 135.83um 24.58um 136.09um
-paint via1
-box 26.265um 125.45um 26.585um 130.84um
-paint m1
-box 26.265um 130.46um 26.585um 130.9um
-paint m1
-box 26.205um 130.52um 26.645um 130.84um
-paint m2
-box 26.295um 130.55um 26.555um 130.81um
-paint via1
-box 27.715um 125.45um 28.035um 138.04um
-paint m1
-box 27.715um 137.66um 28.035um 138.1um
-paint m1
-box 27.655um 137.72um 28.095um 138.04um
-paint m2
-box 27.745um 137.75um 28.005um 138.01um
-paint via1
-box 26.99um 126.63um 27.31um 136.6um
-paint m1
-box 26.99um 136.22um 27.31um 136.66um
-paint m1
-box 26.93um 136.28um 27.37um 136.6um
-paint m2
-box 27.02um 136.31um 27.28um 136.57um
-paint via1
-box 28.965um 125.45um 29.285um 131.32um
-paint m1
-box 28.965um 130.94um 29.285um 131.38um
-paint m1
-box 28.905um 131um 29.345um 131.32um
-paint m2
-box 28.995um 131.03um 29.255um 131.29um
-paint via1
-box 30.415um 125.45um 30.735um 138.04um
-paint m1
-box 30.415um 137.66um 30.735um 138.1um
-paint m1
-box 30.355um 137.72um 30.795um 138.04um
-paint m2
-box 30.445um 137.75um 30.705um 138.01um
-paint via1
-box 29.69um 126.63um 30.01um 137.08um
-paint m1
-box 29.69um 136.7um 30.01um 137.14um
-paint m1
-box 29.63um 136.76um 30.07um 137.08um
-paint m2
-box 29.72um 136.79um 29.98um 137.05um
-paint via1
-box 31.665um 125.45um 31.985um 128.44um
-paint m1
-box 31.665um 128.06um 31.985um 128.5um
-paint m1
-box 31.605um 128.12um 32.045um 128.44um
-paint m2
-box 31.695um 128.15um 31.955um 128.41um
-paint via1
-box 33.115um 125.45um 33.435um 138.04um
-paint m1
-box 33.115um 137.66um 33.435um 138.1um
-paint m1
-box 33.055um 137.72um 33.495um 138.04um
-paint m2
-box 33.145um 137.75um 33.405um 138.01um
-paint via1
-box 32.39um 126.63um 32.71um 137.56um
-paint m1
-box 32.39um 137.18um 32.71um 137.62um
-paint m1
-box 32.33um 137.24um 32.77um 137.56um
-paint m2
-box 32.42um 137.27um 32.68um 137.53um
-paint via1
-box 34.365um 124.87um 34.685um 127.48um
-paint m1
-box 34.365um 127.1um 34.685um 127.54um
-paint m1
-box 34.305um 127.16um 34.745um 127.48um
-paint m2
-box 34.395um 127.19um 34.655um 127.45um
-paint via1
-box 35.815um 124.87um 36.135um 138.04um
-paint m1
-box 35.815um 137.66um 36.135um 138.1um
-paint m1
-box 35.755um 137.72um 36.195um 138.04um
-paint m2
-box 35.845um 137.75um 36.105um 138.01um
-paint via1
-box 35.09um 126.05um 35.41um 128.44um
-paint m1
-box 35.09um 128.06um 35.41um 128.5um
-paint m1
-box 35.03um 128.12um 35.47um 128.44um
-paint m2
-box 35.12um 128.15um 35.38um 128.41um
-paint via1
-box 37.065um 124.87um 37.385um 127.96um
-paint m1
-box 37.065um 127.58um 37.385um 128.02um
-paint m1
-box 37.005um 127.64um 37.445um 127.96um
-paint m2
-box 37.095um 127.67um 37.355um 127.93um
-paint via1
-box 38.515um 124.87um 38.835um 138.04um
-paint m1
-box 38.515um 137.66um 38.835um 138.1um
-paint m1
-box 38.455um 137.72um 38.895um 138.04um
-paint m2
-box 38.545um 137.75um 38.805um 138.01um
-paint via1
-box 37.79um 126.05um 38.11um 128.44um
-paint m1
-box 37.79um 128.06um 38.11um 128.5um
-paint m1
-box 37.73um 128.12um 38.17um 128.44um
-paint m2
-box 37.82um 128.15um 38.08um 128.41um
-paint via1
-box 39.765um 124.87um 40.085um 138.04um
-paint m1
-box 39.765um 137.66um 40.085um 138.1um
-paint m1
-box 39.705um 137.72um 40.145um 138.04um
-paint m2
-box 39.795um 137.75um 40.055um 138.01um
-paint via1
-box 41.215um 124.87um 41.535um 138.04um
-paint m1
-box 41.215um 137.66um 41.535um 138.1um
-paint m1
-box 41.155um 137.72um 41.595um 138.04um
-paint m2
-box 41.245um 137.75um 41.505um 138.01um
-paint via1
-box 40.49um 126.05um 40.81um 138.04um
-paint m1
-box 40.49um 137.66um 40.81um 138.1um
-paint m1
-box 40.43um 137.72um 40.87um 138.04um
-paint m2
-box 40.52um 137.75um 40.78um 138.01um
-paint via1
-box -2.1um 137.5um 172.7um 138um
+box -2.1um 131.38um 172.7um 131.88um
 paint psd
-box -2.1um 137.5um 172.7um 138um
+box -2.1um 131.38um 172.7um 131.88um
 paint li
-box -1.8um 137.665um 172.4um 137.835um
+box -1.8um 131.545um 172.4um 131.715um
 paint psc
-box 0um 138.5um 9.4um 142.5um
+box 0um 132.38um 1.4um 133.38um
 paint ndiff
-box 0.14um 138.56um 0.31um 142.44um
+box 0.14um 132.44um 0.31um 133.32um
 paint ndc
-box 0.14um 138.48um 0.31um 142.52um
+box 0.14um 132.36um 0.31um 133.4um
 paint li
-box 0.14um 142.35um 0.31um 142.52um
+box 0.14um 133.23um 0.31um 133.4um
 paint mcon
-box 9.09um 138.56um 9.26um 142.44um
+box 1.09um 132.44um 1.26um 133.32um
 paint ndc
-box 9.09um 138.48um 9.26um 142.52um
+box 1.09um 132.36um 1.26um 133.4um
 paint li
-box 9.09um 142.35um 9.26um 142.52um
+box 1.09um 133.23um 1.26um 133.4um
 paint mcon
-box 0.45um 138.5um 8.95um 142.5um
-paint nfetlvt
-box 0.45um 138.35um 8.95um 138.5um
+box 0.45um 132.38um 0.95um 133.38um
+paint nfet
+box 0.45um 132.23um 0.95um 132.38um
 paint poly
-box 0.45um 142.5um 8.95um 142.8um
+box 0.45um 133.38um 0.95um 133.68um
 paint poly
-box 0.45um 142.8um 8.95um 143.3um
+box 0.45um 133.68um 0.95um 134.18um
 paint poly
-box 4.615um 142.965um 4.785um 143.135um
+box 0.615um 133.845um 0.785um 134.015um
 paint pc
-box 4.535um 142.965um 4.865um 143.135um
+box 0.535um 133.845um 0.865um 134.015um
 paint li
-box 4.615um 142.965um 4.785um 143.7um
+box 0.615um 133.845um 0.785um 134.58um
 paint li
-box 4.615um 143.53um 4.785um 143.7um
+box 0.615um 134.41um 0.785um 134.58um
 paint mcon
-box 10.2um 138.5um 19.6um 142.5um
+box 2.2um 132.38um 3.6um 133.38um
 paint ndiff
-box 10.34um 138.56um 10.51um 142.44um
+box 2.34um 132.44um 2.51um 133.32um
 paint ndc
-box 10.34um 138.48um 10.51um 142.52um
+box 2.34um 132.36um 2.51um 133.4um
 paint li
-box 10.34um 142.35um 10.51um 142.52um
+box 2.34um 133.23um 2.51um 133.4um
 paint mcon
-box 19.29um 138.56um 19.46um 142.44um
+box 3.29um 132.44um 3.46um 133.32um
 paint ndc
-box 19.29um 138.48um 19.46um 142.52um
+box 3.29um 132.36um 3.46um 133.4um
 paint li
-box 19.29um 142.35um 19.46um 142.52um
+box 3.29um 133.23um 3.46um 133.4um
 paint mcon
-box 10.65um 138.5um 19.15um 142.5um
-paint nfetlvt
-box 10.65um 138.35um 19.15um 138.5um
+box 2.65um 132.38um 3.15um 133.38um
+paint nfet
+box 2.65um 132.23um 3.15um 132.38um
 paint poly
-box 10.65um 142.5um 19.15um 142.8um
+box 2.65um 133.38um 3.15um 133.68um
 paint poly
-box 10.65um 142.8um 19.15um 143.3um
+box 2.65um 133.68um 3.15um 134.18um
 paint poly
-box 14.815um 142.965um 14.985um 143.135um
+box 2.815um 133.845um 2.985um 134.015um
 paint pc
-box 14.735um 142.965um 15.065um 143.135um
+box 2.735um 133.845um 3.065um 134.015um
 paint li
-box 14.815um 142.965um 14.985um 143.7um
+box 2.815um 133.845um 2.985um 134.58um
 paint li
-box 14.815um 143.53um 14.985um 143.7um
+box 2.815um 134.41um 2.985um 134.58um
 paint mcon
-box 20.4um 138.5um 29.8um 142.5um
+box 4.4um 132.38um 5.8um 133.38um
 paint ndiff
-box 20.54um 138.56um 20.71um 142.44um
+box 4.54um 132.44um 4.71um 133.32um
 paint ndc
-box 20.54um 138.48um 20.71um 142.52um
+box 4.54um 132.36um 4.71um 133.4um
 paint li
-box 20.54um 142.35um 20.71um 142.52um
+box 4.54um 133.23um 4.71um 133.4um
 paint mcon
-box 29.49um 138.56um 29.66um 142.44um
+box 5.49um 132.44um 5.66um 133.32um
 paint ndc
-box 29.49um 138.48um 29.66um 142.52um
+box 5.49um 132.36um 5.66um 133.4um
 paint li
-box 29.49um 142.35um 29.66um 142.52um
+box 5.49um 133.23um 5.66um 133.4um
 paint mcon
-box 20.85um 138.5um 29.35um 142.5um
-paint nfetlvt
-box 20.85um 138.35um 29.35um 138.5um
+box 4.85um 132.38um 5.35um 133.38um
+paint nfet
+box 4.85um 132.23um 5.35um 132.38um
 paint poly
-box 20.85um 142.5um 29.35um 142.8um
+box 4.85um 133.38um 5.35um 133.68um
 paint poly
-box 20.85um 142.8um 29.35um 143.3um
+box 4.85um 133.68um 5.35um 134.18um
 paint poly
-box 25.015um 142.965um 25.185um 143.135um
+box 5.015um 133.845um 5.185um 134.015um
 paint pc
-box 24.935um 142.965um 25.265um 143.135um
+box 4.935um 133.845um 5.265um 134.015um
 paint li
-box 25.015um 142.965um 25.185um 143.7um
+box 5.015um 133.845um 5.185um 134.58um
 paint li
-box 25.015um 143.53um 25.185um 143.7um
+box 5.015um 134.41um 5.185um 134.58um
 paint mcon
-box 30.6um 138.5um 40um 142.5um
+box 6.6um 132.38um 8um 133.38um
 paint ndiff
-box 30.74um 138.56um 30.91um 142.44um
+box 6.74um 132.44um 6.91um 133.32um
 paint ndc
-box 30.74um 138.48um 30.91um 142.52um
+box 6.74um 132.36um 6.91um 133.4um
 paint li
-box 30.74um 142.35um 30.91um 142.52um
+box 6.74um 133.23um 6.91um 133.4um
 paint mcon
-box 39.69um 138.56um 39.86um 142.44um
+box 7.69um 132.44um 7.86um 133.32um
 paint ndc
-box 39.69um 138.48um 39.86um 142.52um
+box 7.69um 132.36um 7.86um 133.4um
 paint li
-box 39.69um 142.35um 39.86um 142.52um
+box 7.69um 133.23um 7.86um 133.4um
 paint mcon
-box 31.05um 138.5um 39.55um 142.5um
-paint nfetlvt
-box 31.05um 138.35um 39.55um 138.5um
+box 7.05um 132.38um 7.55um 133.38um
+paint nfet
+box 7.05um 132.23um 7.55um 132.38um
 paint poly
-box 31.05um 142.5um 39.55um 142.8um
+box 7.05um 133.38um 7.55um 133.68um
 paint poly
-box 31.05um 142.8um 39.55um 143.3um
+box 7.05um 133.68um 7.55um 134.18um
 paint poly
-box 35.215um 142.965um 35.385um 143.135um
+box 7.215um 133.845um 7.385um 134.015um
 paint pc
-box 35.135um 142.965um 35.465um 143.135um
+box 7.135um 133.845um 7.465um 134.015um
 paint li
-box 35.215um 142.965um 35.385um 143.7um
+box 7.215um 133.845um 7.385um 134.58um
 paint li
-box 35.215um 143.53um 35.385um 143.7um
+box 7.215um 134.41um 7.385um 134.58um
 paint mcon
-box 40.8um 138.5um 50.2um 142.5um
+box 8.8um 132.38um 10.2um 133.38um
 paint ndiff
-box 40.94um 138.56um 41.11um 142.44um
+box 8.94um 132.44um 9.11um 133.32um
 paint ndc
-box 40.94um 138.48um 41.11um 142.52um
+box 8.94um 132.36um 9.11um 133.4um
 paint li
-box 40.94um 142.35um 41.11um 142.52um
+box 8.94um 133.23um 9.11um 133.4um
 paint mcon
-box 49.89um 138.56um 50.06um 142.44um
+box 9.89um 132.44um 10.06um 133.32um
 paint ndc
-box 49.89um 138.48um 50.06um 142.52um
+box 9.89um 132.36um 10.06um 133.4um
 paint li
-box 49.89um 142.35um 50.06um 142.52um
+box 9.89um 133.23um 10.06um 133.4um
 paint mcon
-box 41.25um 138.5um 49.75um 142.5um
-paint nfetlvt
-box 41.25um 138.35um 49.75um 138.5um
+box 9.25um 132.38um 9.75um 133.38um
+paint nfet
+box 9.25um 132.23um 9.75um 132.38um
 paint poly
-box 41.25um 142.5um 49.75um 142.8um
+box 9.25um 133.38um 9.75um 133.68um
 paint poly
-box 41.25um 142.8um 49.75um 143.3um
+box 9.25um 133.68um 9.75um 134.18um
 paint poly
-box 45.415um 142.965um 45.585um 143.135um
+box 9.415um 133.845um 9.585um 134.015um
 paint pc
-box 45.335um 142.965um 45.665um 143.135um
+box 9.335um 133.845um 9.665um 134.015um
 paint li
-box 45.415um 142.965um 45.585um 143.7um
+box 9.415um 133.845um 9.585um 134.58um
 paint li
-box 45.415um 143.53um 45.585um 143.7um
+box 9.415um 134.41um 9.585um 134.58um
 paint mcon
-box 51um 138.5um 60.4um 142.5um
+box 11um 132.38um 12.4um 133.38um
 paint ndiff
-box 51.14um 138.56um 51.31um 142.44um
+box 11.14um 132.44um 11.31um 133.32um
 paint ndc
-box 51.14um 138.48um 51.31um 142.52um
+box 11.14um 132.36um 11.31um 133.4um
 paint li
-box 51.14um 142.35um 51.31um 142.52um
+box 11.14um 133.23um 11.31um 133.4um
 paint mcon
-box 60.09um 138.56um 60.26um 142.44um
+box 12.09um 132.44um 12.26um 133.32um
 paint ndc
-box 60.09um 138.48um 60.26um 142.52um
+box 12.09um 132.36um 12.26um 133.4um
 paint li
-box 60.09um 142.35um 60.26um 142.52um
+box 12.09um 133.23um 12.26um 133.4um
 paint mcon
-box 51.45um 138.5um 59.95um 142.5um
-paint nfetlvt
-box 51.45um 138.35um 59.95um 138.5um
+box 11.45um 132.38um 11.95um 133.38um
+paint nfet
+box 11.45um 132.23um 11.95um 132.38um
 paint poly
-box 51.45um 142.5um 59.95um 142.8um
+box 11.45um 133.38um 11.95um 133.68um
 paint poly
-box 51.45um 142.8um 59.95um 143.3um
+box 11.45um 133.68um 11.95um 134.18um
 paint poly
-box 55.615um 142.965um 55.785um 143.135um
+box 11.615um 133.845um 11.785um 134.015um
 paint pc
-box 55.535um 142.965um 55.865um 143.135um
+box 11.535um 133.845um 11.865um 134.015um
 paint li
-box 55.615um 142.965um 55.785um 143.7um
+box 11.615um 133.845um 11.785um 134.58um
 paint li
-box 55.615um 143.53um 55.785um 143.7um
+box 11.615um 134.41um 11.785um 134.58um
 paint mcon
-box 61.2um 138.5um 70.6um 142.5um
+box 13.2um 132.38um 14.6um 133.38um
 paint ndiff
-box 61.34um 138.56um 61.51um 142.44um
+box 13.34um 132.44um 13.51um 133.32um
 paint ndc
-box 61.34um 138.48um 61.51um 142.52um
+box 13.34um 132.36um 13.51um 133.4um
 paint li
-box 61.34um 142.35um 61.51um 142.52um
+box 13.34um 133.23um 13.51um 133.4um
 paint mcon
-box 70.29um 138.56um 70.46um 142.44um
+box 14.29um 132.44um 14.46um 133.32um
 paint ndc
-box 70.29um 138.48um 70.46um 142.52um
+box 14.29um 132.36um 14.46um 133.4um
 paint li
-box 70.29um 142.35um 70.46um 142.52um
+box 14.29um 133.23um 14.46um 133.4um
 paint mcon
-box 61.65um 138.5um 70.15um 142.5um
-paint nfetlvt
-box 61.65um 138.35um 70.15um 138.5um
+box 13.65um 132.38um 14.15um 133.38um
+paint nfet
+box 13.65um 132.23um 14.15um 132.38um
 paint poly
-box 61.65um 142.5um 70.15um 142.8um
+box 13.65um 133.38um 14.15um 133.68um
 paint poly
-box 61.65um 142.8um 70.15um 143.3um
+box 13.65um 133.68um 14.15um 134.18um
 paint poly
-box 65.815um 142.965um 65.985um 143.135um
+box 13.815um 133.845um 13.985um 134.015um
 paint pc
-box 65.735um 142.965um 66.065um 143.135um
+box 13.735um 133.845um 14.065um 134.015um
 paint li
-box 65.815um 142.965um 65.985um 143.7um
+box 13.815um 133.845um 13.985um 134.58um
 paint li
-box 65.815um 143.53um 65.985um 143.7um
+box 13.815um 134.41um 13.985um 134.58um
 paint mcon
-box 71.4um 138.5um 80.8um 142.5um
+box 15.4um 132.38um 17.3um 133.38um
 paint ndiff
-box 71.54um 138.56um 71.71um 142.44um
+box 15.54um 132.44um 15.71um 133.32um
 paint ndc
-box 71.54um 138.48um 71.71um 142.52um
+box 15.54um 132.36um 15.71um 133.4um
 paint li
-box 71.54um 142.35um 71.71um 142.52um
+box 15.54um 133.23um 15.71um 133.4um
 paint mcon
-box 80.49um 138.56um 80.66um 142.44um
+box 16.99um 132.44um 17.16um 133.32um
 paint ndc
-box 80.49um 138.48um 80.66um 142.52um
+box 16.99um 132.36um 17.16um 133.4um
 paint li
-box 80.49um 142.35um 80.66um 142.52um
+box 16.99um 133.23um 17.16um 133.4um
 paint mcon
-box 71.85um 138.5um 80.35um 142.5um
-paint nfetlvt
-box 71.85um 138.35um 80.35um 138.5um
+box 15.85um 132.38um 16.85um 133.38um
+paint nfet
+box 15.85um 132.23um 16.85um 132.38um
 paint poly
-box 71.85um 142.5um 80.35um 142.8um
+box 15.85um 133.38um 16.85um 133.68um
 paint poly
-box 71.85um 142.8um 80.35um 143.3um
+box 15.85um 133.68um 16.85um 134.18um
 paint poly
-box 76.015um 142.965um 76.185um 143.135um
+box 16.265um 133.845um 16.435um 134.015um
 paint pc
-box 75.935um 142.965um 76.265um 143.135um
+box 16.185um 133.845um 16.515um 134.015um
 paint li
-box 76.015um 142.965um 76.185um 143.7um
+box 16.265um 133.845um 16.435um 134.58um
 paint li
-box 76.015um 143.53um 76.185um 143.7um
+box 16.265um 134.41um 16.435um 134.58um
 paint mcon
-box 81.6um 138.5um 91um 142.5um
+box 18.1um 132.38um 20um 133.38um
 paint ndiff
-box 81.74um 138.56um 81.91um 142.44um
+box 18.24um 132.44um 18.41um 133.32um
 paint ndc
-box 81.74um 138.48um 81.91um 142.52um
+box 18.24um 132.36um 18.41um 133.4um
 paint li
-box 81.74um 142.35um 81.91um 142.52um
+box 18.24um 133.23um 18.41um 133.4um
 paint mcon
-box 90.69um 138.56um 90.86um 142.44um
+box 19.69um 132.44um 19.86um 133.32um
 paint ndc
-box 90.69um 138.48um 90.86um 142.52um
+box 19.69um 132.36um 19.86um 133.4um
 paint li
-box 90.69um 142.35um 90.86um 142.52um
+box 19.69um 133.23um 19.86um 133.4um
 paint mcon
-box 82.05um 138.5um 90.55um 142.5um
-paint nfetlvt
-box 82.05um 138.35um 90.55um 138.5um
+box 18.55um 132.38um 19.55um 133.38um
+paint nfet
+box 18.55um 132.23um 19.55um 132.38um
 paint poly
-box 82.05um 142.5um 90.55um 142.8um
+box 18.55um 133.38um 19.55um 133.68um
 paint poly
-box 82.05um 142.8um 90.55um 143.3um
+box 18.55um 133.68um 19.55um 134.18um
 paint poly
-box 86.215um 142.965um 86.385um 143.135um
+box 18.965um 133.845um 19.135um 134.015um
 paint pc
-box 86.135um 142.965um 86.465um 143.135um
+box 18.885um 133.845um 19.215um 134.015um
 paint li
-box 86.215um 142.965um 86.385um 143.7um
+box 18.965um 133.845um 19.135um 134.58um
 paint li
-box 86.215um 143.53um 86.385um 143.7um
+box 18.965um 134.41um 19.135um 134.58um
 paint mcon
-box 91.8um 138.5um 101.2um 142.5um
+box 20.8um 132.38um 22.7um 133.38um
 paint ndiff
-box 91.94um 138.56um 92.11um 142.44um
+box 20.94um 132.44um 21.11um 133.32um
 paint ndc
-box 91.94um 138.48um 92.11um 142.52um
+box 20.94um 132.36um 21.11um 133.4um
 paint li
-box 91.94um 142.35um 92.11um 142.52um
+box 20.94um 133.23um 21.11um 133.4um
 paint mcon
-box 100.89um 138.56um 101.06um 142.44um
+box 22.39um 132.44um 22.56um 133.32um
 paint ndc
-box 100.89um 138.48um 101.06um 142.52um
+box 22.39um 132.36um 22.56um 133.4um
 paint li
-box 100.89um 142.35um 101.06um 142.52um
+box 22.39um 133.23um 22.56um 133.4um
 paint mcon
-box 92.25um 138.5um 100.75um 142.5um
-paint nfetlvt
-box 92.25um 138.35um 100.75um 138.5um
+box 21.25um 132.38um 22.25um 133.38um
+paint nfet
+box 21.25um 132.23um 22.25um 132.38um
 paint poly
-box 92.25um 142.5um 100.75um 142.8um
+box 21.25um 133.38um 22.25um 133.68um
 paint poly
-box 92.25um 142.8um 100.75um 143.3um
+box 21.25um 133.68um 22.25um 134.18um
 paint poly
-box 96.415um 142.965um 96.585um 143.135um
+box 21.665um 133.845um 21.835um 134.015um
 paint pc
-box 96.335um 142.965um 96.665um 143.135um
+box 21.585um 133.845um 21.915um 134.015um
 paint li
-box 96.415um 142.965um 96.585um 143.7um
+box 21.665um 133.845um 21.835um 134.58um
 paint li
-box 96.415um 143.53um 96.585um 143.7um
+box 21.665um 134.41um 21.835um 134.58um
 paint mcon
-box 102um 138.5um 111.4um 142.5um
+box 23.5um 132.38um 25.4um 133.38um
 paint ndiff
-box 102.14um 138.56um 102.31um 142.44um
+box 23.64um 132.44um 23.81um 133.32um
 paint ndc
-box 102.14um 138.48um 102.31um 142.52um
+box 23.64um 132.36um 23.81um 133.4um
 paint li
-box 102.14um 142.35um 102.31um 142.52um
+box 23.64um 133.23um 23.81um 133.4um
 paint mcon
-box 111.09um 138.56um 111.26um 142.44um
+box 25.09um 132.44um 25.26um 133.32um
 paint ndc
-box 111.09um 138.48um 111.26um 142.52um
+box 25.09um 132.36um 25.26um 133.4um
 paint li
-box 111.09um 142.35um 111.26um 142.52um
+box 25.09um 133.23um 25.26um 133.4um
 paint mcon
-box 102.45um 138.5um 110.95um 142.5um
-paint nfetlvt
-box 102.45um 138.35um 110.95um 138.5um
+box 23.95um 132.38um 24.95um 133.38um
+paint nfet
+box 23.95um 132.23um 24.95um 132.38um
 paint poly
-box 102.45um 142.5um 110.95um 142.8um
+box 23.95um 133.38um 24.95um 133.68um
 paint poly
-box 102.45um 142.8um 110.95um 143.3um
+box 23.95um 133.68um 24.95um 134.18um
 paint poly
-box 106.615um 142.965um 106.785um 143.135um
+box 24.365um 133.845um 24.535um 134.015um
 paint pc
-box 106.535um 142.965um 106.865um 143.135um
+box 24.285um 133.845um 24.615um 134.015um
 paint li
-box 106.615um 142.965um 106.785um 143.7um
+box 24.365um 133.845um 24.535um 134.58um
 paint li
-box 106.615um 143.53um 106.785um 143.7um
+box 24.365um 134.41um 24.535um 134.58um
 paint mcon
-box 112.2um 138.5um 121.6um 142.5um
+box 26.2um 132.38um 28.1um 133.38um
 paint ndiff
-box 112.34um 138.56um 112.51um 142.44um
+box 26.34um 132.44um 26.51um 133.32um
 paint ndc
-box 112.34um 138.48um 112.51um 142.52um
+box 26.34um 132.36um 26.51um 133.4um
 paint li
-box 112.34um 142.35um 112.51um 142.52um
+box 26.34um 133.23um 26.51um 133.4um
 paint mcon
-box 121.29um 138.56um 121.46um 142.44um
+box 27.79um 132.44um 27.96um 133.32um
 paint ndc
-box 121.29um 138.48um 121.46um 142.52um
+box 27.79um 132.36um 27.96um 133.4um
 paint li
-box 121.29um 142.35um 121.46um 142.52um
+box 27.79um 133.23um 27.96um 133.4um
 paint mcon
-box 112.65um 138.5um 121.15um 142.5um
-paint nfetlvt
-box 112.65um 138.35um 121.15um 138.5um
+box 26.65um 132.38um 27.65um 133.38um
+paint nfet
+box 26.65um 132.23um 27.65um 132.38um
 paint poly
-box 112.65um 142.5um 121.15um 142.8um
+box 26.65um 133.38um 27.65um 133.68um
 paint poly
-box 112.65um 142.8um 121.15um 143.3um
+box 26.65um 133.68um 27.65um 134.18um
 paint poly
-box 116.815um 142.965um 116.985um 143.135um
+box 27.065um 133.845um 27.235um 134.015um
 paint pc
-box 116.735um 142.965um 117.065um 143.135um
+box 26.985um 133.845um 27.315um 134.015um
 paint li
-box 116.815um 142.965um 116.985um 143.7um
+box 27.065um 133.845um 27.235um 134.58um
 paint li
-box 116.815um 143.53um 116.985um 143.7um
+box 27.065um 134.41um 27.235um 134.58um
 paint mcon
-box 122.4um 138.5um 131.8um 142.5um
+box 28.9um 132.38um 30.8um 133.38um
 paint ndiff
-box 122.54um 138.56um 122.71um 142.44um
+box 29.04um 132.44um 29.21um 133.32um
 paint ndc
-box 122.54um 138.48um 122.71um 142.52um
+box 29.04um 132.36um 29.21um 133.4um
 paint li
-box 122.54um 142.35um 122.71um 142.52um
+box 29.04um 133.23um 29.21um 133.4um
 paint mcon
-box 131.49um 138.56um 131.66um 142.44um
+box 30.49um 132.44um 30.66um 133.32um
 paint ndc
-box 131.49um 138.48um 131.66um 142.52um
+box 30.49um 132.36um 30.66um 133.4um
 paint li
-box 131.49um 142.35um 131.66um 142.52um
+box 30.49um 133.23um 30.66um 133.4um
 paint mcon
-box 122.85um 138.5um 131.35um 142.5um
-paint nfetlvt
-box 122.85um 138.35um 131.35um 138.5um
+box 29.35um 132.38um 30.35um 133.38um
+paint nfet
+box 29.35um 132.23um 30.35um 132.38um
 paint poly
-box 122.85um 142.5um 131.35um 142.8um
+box 29.35um 133.38um 30.35um 133.68um
 paint poly
-box 122.85um 142.8um 131.35um 143.3um
+box 29.35um 133.68um 30.35um 134.18um
 paint poly
-box 127.015um 142.965um 127.185um 143.135um
+box 29.765um 133.845um 29.935um 134.015um
 paint pc
-box 126.935um 142.965um 127.265um 143.135um
+box 29.685um 133.845um 30.015um 134.015um
 paint li
-box 127.015um 142.965um 127.185um 143.7um
+box 29.765um 133.845um 29.935um 134.58um
 paint li
-box 127.015um 143.53um 127.185um 143.7um
+box 29.765um 134.41um 29.935um 134.58um
 paint mcon
-box 132.6um 138.5um 142um 142.5um
+box 31.6um 132.38um 33.5um 133.38um
 paint ndiff
-box 132.74um 138.56um 132.91um 142.44um
+box 31.74um 132.44um 31.91um 133.32um
 paint ndc
-box 132.74um 138.48um 132.91um 142.52um
+box 31.74um 132.36um 31.91um 133.4um
 paint li
-box 132.74um 142.35um 132.91um 142.52um
+box 31.74um 133.23um 31.91um 133.4um
 paint mcon
-box 141.69um 138.56um 141.86um 142.44um
+box 33.19um 132.44um 33.36um 133.32um
 paint ndc
-box 141.69um 138.48um 141.86um 142.52um
+box 33.19um 132.36um 33.36um 133.4um
 paint li
-box 141.69um 142.35um 141.86um 142.52um
+box 33.19um 133.23um 33.36um 133.4um
 paint mcon
-box 133.05um 138.5um 141.55um 142.5um
-paint nfetlvt
-box 133.05um 138.35um 141.55um 138.5um
+box 32.05um 132.38um 33.05um 133.38um
+paint nfet
+box 32.05um 132.23um 33.05um 132.38um
 paint poly
-box 133.05um 142.5um 141.55um 142.8um
+box 32.05um 133.38um 33.05um 133.68um
 paint poly
-box 133.05um 142.8um 141.55um 143.3um
+box 32.05um 133.68um 33.05um 134.18um
 paint poly
-box 137.215um 142.965um 137.385um 143.135um
+box 32.465um 133.845um 32.635um 134.015um
 paint pc
-box 137.135um 142.965um 137.465um 143.135um
+box 32.385um 133.845um 32.715um 134.015um
 paint li
-box 137.215um 142.965um 137.385um 143.7um
+box 32.465um 133.845um 32.635um 134.58um
 paint li
-box 137.215um 143.53um 137.385um 143.7um
+box 32.465um 134.41um 32.635um 134.58um
 paint mcon
-box 0.065um 142.29um 0.385um 144.32um
+box 34.3um 132.38um 39.2um 132.8um
+paint ndiff
+box 34.44um 132.44um 34.61um 132.74um
+paint ndc
+box 34.44um 132.36um 34.61um 132.82um
+paint li
+box 34.44um 132.65um 34.61um 132.82um
+paint mcon
+box 38.89um 132.44um 39.06um 132.74um
+paint ndc
+box 38.89um 132.36um 39.06um 132.82um
+paint li
+box 38.89um 132.65um 39.06um 132.82um
+paint mcon
+box 34.75um 132.38um 38.75um 132.8um
+paint nfet
+box 34.75um 132.23um 38.75um 132.38um
+paint poly
+box 34.75um 132.8um 38.75um 133.1um
+paint poly
+box 34.75um 133.1um 38.75um 133.6um
+paint poly
+box 36.665um 133.265um 36.835um 133.435um
+paint pc
+box 36.585um 133.265um 36.915um 133.435um
+paint li
+box 36.665um 133.265um 36.835um 134um
+paint li
+box 36.665um 133.83um 36.835um 134um
+paint mcon
+box 40um 132.38um 44.9um 132.8um
+paint ndiff
+box 40.14um 132.44um 40.31um 132.74um
+paint ndc
+box 40.14um 132.36um 40.31um 132.82um
+paint li
+box 40.14um 132.65um 40.31um 132.82um
+paint mcon
+box 44.59um 132.44um 44.76um 132.74um
+paint ndc
+box 44.59um 132.36um 44.76um 132.82um
+paint li
+box 44.59um 132.65um 44.76um 132.82um
+paint mcon
+box 40.45um 132.38um 44.45um 132.8um
+paint nfet
+box 40.45um 132.23um 44.45um 132.38um
+paint poly
+box 40.45um 132.8um 44.45um 133.1um
+paint poly
+box 40.45um 133.1um 44.45um 133.6um
+paint poly
+box 42.365um 133.265um 42.535um 133.435um
+paint pc
+box 42.285um 133.265um 42.615um 133.435um
+paint li
+box 42.365um 133.265um 42.535um 134um
+paint li
+box 42.365um 133.83um 42.535um 134um
+paint mcon
+box 45.7um 132.38um 50.6um 132.8um
+paint ndiff
+box 45.84um 132.44um 46.01um 132.74um
+paint ndc
+box 45.84um 132.36um 46.01um 132.82um
+paint li
+box 45.84um 132.65um 46.01um 132.82um
+paint mcon
+box 50.29um 132.44um 50.46um 132.74um
+paint ndc
+box 50.29um 132.36um 50.46um 132.82um
+paint li
+box 50.29um 132.65um 50.46um 132.82um
+paint mcon
+box 46.15um 132.38um 50.15um 132.8um
+paint nfet
+box 46.15um 132.23um 50.15um 132.38um
+paint poly
+box 46.15um 132.8um 50.15um 133.1um
+paint poly
+box 46.15um 133.1um 50.15um 133.6um
+paint poly
+box 48.065um 133.265um 48.235um 133.435um
+paint pc
+box 47.985um 133.265um 48.315um 133.435um
+paint li
+box 48.065um 133.265um 48.235um 134um
+paint li
+box 48.065um 133.83um 48.235um 134um
+paint mcon
+box 0.065um 133.17um 0.385um 145.76um
 paint m1
-box 0.065um 143.94um 0.385um 144.38um
+box 0.065um 145.38um 0.385um 145.82um
 paint m1
-box 0.005um 144um 0.445um 144.32um
+box 0.005um 145.44um 0.445um 145.76um
 paint m2
-box 0.095um 144.03um 0.355um 144.29um
+box 0.095um 145.47um 0.355um 145.73um
 paint via1
-box 9.015um 142.29um 9.335um 144.32um
+box 1.015um 133.17um 1.335um 145.76um
 paint m1
-box 9.015um 143.94um 9.335um 144.38um
+box 1.015um 145.38um 1.335um 145.82um
 paint m1
-box 8.955um 144um 9.395um 144.32um
+box 0.955um 145.44um 1.395um 145.76um
 paint m2
-box 9.045um 144.03um 9.305um 144.29um
+box 1.045um 145.47um 1.305um 145.73um
 paint via1
-box 4.54um 143.47um 4.86um 144.32um
+box 0.54um 134.35um 0.86um 145.76um
 paint m1
-box 4.54um 143.94um 4.86um 144.38um
+box 0.54um 145.38um 0.86um 145.82um
 paint m1
-box 4.48um 144um 4.92um 144.32um
+box 0.48um 145.44um 0.92um 145.76um
 paint m2
-box 4.57um 144.03um 4.83um 144.29um
+box 0.57um 145.47um 0.83um 145.73um
 paint via1
-box 10.265um 142.29um 10.585um 144.32um
+box 2.265um 133.17um 2.585um 139.52um
 paint m1
-box 10.265um 143.94um 10.585um 144.38um
+box 2.265um 139.14um 2.585um 139.58um
 paint m1
-box 10.205um 144um 10.645um 144.32um
+box 2.205um 139.2um 2.645um 139.52um
 paint m2
-box 10.295um 144.03um 10.555um 144.29um
+box 2.295um 139.23um 2.555um 139.49um
 paint via1
-box 19.215um 142.29um 19.535um 144.32um
+box 3.215um 133.17um 3.535um 145.76um
 paint m1
-box 19.215um 143.94um 19.535um 144.38um
+box 3.215um 145.38um 3.535um 145.82um
 paint m1
-box 19.155um 144um 19.595um 144.32um
+box 3.155um 145.44um 3.595um 145.76um
 paint m2
-box 19.245um 144.03um 19.505um 144.29um
+box 3.245um 145.47um 3.505um 145.73um
 paint via1
-box 14.74um 143.47um 15.06um 144.32um
+box 2.74um 134.35um 3.06um 136.64um
 paint m1
-box 14.74um 143.94um 15.06um 144.38um
+box 2.74um 136.26um 3.06um 136.7um
 paint m1
-box 14.68um 144um 15.12um 144.32um
+box 2.68um 136.32um 3.12um 136.64um
 paint m2
-box 14.77um 144.03um 15.03um 144.29um
+box 2.77um 136.35um 3.03um 136.61um
 paint via1
-box 20.465um 142.29um 20.785um 144.32um
+box 4.465um 133.17um 4.785um 140um
 paint m1
-box 20.465um 143.94um 20.785um 144.38um
+box 4.465um 139.62um 4.785um 140.06um
 paint m1
-box 20.405um 144um 20.845um 144.32um
+box 4.405um 139.68um 4.845um 140um
 paint m2
-box 20.495um 144.03um 20.755um 144.29um
+box 4.495um 139.71um 4.755um 139.97um
 paint via1
-box 29.415um 142.29um 29.735um 144.32um
+box 5.415um 133.17um 5.735um 139.52um
 paint m1
-box 29.415um 143.94um 29.735um 144.38um
+box 5.415um 139.14um 5.735um 139.58um
 paint m1
-box 29.355um 144um 29.795um 144.32um
+box 5.355um 139.2um 5.795um 139.52um
 paint m2
-box 29.445um 144.03um 29.705um 144.29um
+box 5.445um 139.23um 5.705um 139.49um
 paint via1
-box 24.94um 143.47um 25.26um 144.32um
+box 4.94um 134.35um 5.26um 137.12um
 paint m1
-box 24.94um 143.94um 25.26um 144.38um
+box 4.94um 136.74um 5.26um 137.18um
 paint m1
-box 24.88um 144um 25.32um 144.32um
+box 4.88um 136.8um 5.32um 137.12um
 paint m2
-box 24.97um 144.03um 25.23um 144.29um
+box 4.97um 136.83um 5.23um 137.09um
 paint via1
-box 30.665um 142.29um 30.985um 144.32um
+box 6.665um 133.17um 6.985um 140.48um
 paint m1
-box 30.665um 143.94um 30.985um 144.38um
+box 6.665um 140.1um 6.985um 140.54um
 paint m1
-box 30.605um 144um 31.045um 144.32um
+box 6.605um 140.16um 7.045um 140.48um
 paint m2
-box 30.695um 144.03um 30.955um 144.29um
+box 6.695um 140.19um 6.955um 140.45um
 paint via1
-box 39.615um 142.29um 39.935um 144.32um
+box 7.615um 133.17um 7.935um 140um
 paint m1
-box 39.615um 143.94um 39.935um 144.38um
+box 7.615um 139.62um 7.935um 140.06um
 paint m1
-box 39.555um 144um 39.995um 144.32um
+box 7.555um 139.68um 7.995um 140um
 paint m2
-box 39.645um 144.03um 39.905um 144.29um
+box 7.645um 139.71um 7.905um 139.97um
 paint via1
-box 35.14um 143.47um 35.46um 144.32um
+box 7.14um 134.35um 7.46um 137.6um
 paint m1
-box 35.14um 143.94um 35.46um 144.38um
+box 7.14um 137.22um 7.46um 137.66um
 paint m1
-box 35.08um 144um 35.52um 144.32um
+box 7.08um 137.28um 7.52um 137.6um
 paint m2
-box 35.17um 144.03um 35.43um 144.29um
+box 7.17um 137.31um 7.43um 137.57um
 paint via1
-box 40.865um 142.29um 41.185um 144.32um
+box 8.865um 133.17um 9.185um 140.96um
 paint m1
-box 40.865um 143.94um 41.185um 144.38um
+box 8.865um 140.58um 9.185um 141.02um
 paint m1
-box 40.805um 144um 41.245um 144.32um
+box 8.805um 140.64um 9.245um 140.96um
 paint m2
-box 40.895um 144.03um 41.155um 144.29um
+box 8.895um 140.67um 9.155um 140.93um
 paint via1
-box 49.815um 142.29um 50.135um 144.32um
+box 9.815um 133.17um 10.135um 140.48um
 paint m1
-box 49.815um 143.94um 50.135um 144.38um
+box 9.815um 140.1um 10.135um 140.54um
 paint m1
-box 49.755um 144um 50.195um 144.32um
+box 9.755um 140.16um 10.195um 140.48um
 paint m2
-box 49.845um 144.03um 50.105um 144.29um
+box 9.845um 140.19um 10.105um 140.45um
 paint via1
-box 45.34um 143.47um 45.66um 144.32um
+box 9.34um 134.35um 9.66um 138.08um
 paint m1
-box 45.34um 143.94um 45.66um 144.38um
+box 9.34um 137.7um 9.66um 138.14um
 paint m1
-box 45.28um 144um 45.72um 144.32um
+box 9.28um 137.76um 9.72um 138.08um
 paint m2
-box 45.37um 144.03um 45.63um 144.29um
+box 9.37um 137.79um 9.63um 138.05um
 paint via1
-box 51.065um 142.29um 51.385um 144.32um
+box 11.065um 133.17um 11.385um 141.44um
 paint m1
-box 51.065um 143.94um 51.385um 144.38um
+box 11.065um 141.06um 11.385um 141.5um
 paint m1
-box 51.005um 144um 51.445um 144.32um
+box 11.005um 141.12um 11.445um 141.44um
 paint m2
-box 51.095um 144.03um 51.355um 144.29um
+box 11.095um 141.15um 11.355um 141.41um
 paint via1
-box 60.015um 142.29um 60.335um 144.32um
+box 12.015um 133.17um 12.335um 140.96um
 paint m1
-box 60.015um 143.94um 60.335um 144.38um
+box 12.015um 140.58um 12.335um 141.02um
 paint m1
-box 59.955um 144um 60.395um 144.32um
+box 11.955um 140.64um 12.395um 140.96um
 paint m2
-box 60.045um 144.03um 60.305um 144.29um
+box 12.045um 140.67um 12.305um 140.93um
 paint via1
-box 55.54um 143.47um 55.86um 144.32um
+box 11.54um 134.35um 11.86um 138.56um
 paint m1
-box 55.54um 143.94um 55.86um 144.38um
+box 11.54um 138.18um 11.86um 138.62um
 paint m1
-box 55.48um 144um 55.92um 144.32um
+box 11.48um 138.24um 11.92um 138.56um
 paint m2
-box 55.57um 144.03um 55.83um 144.29um
+box 11.57um 138.27um 11.83um 138.53um
 paint via1
-box 61.265um 142.29um 61.585um 144.32um
+box 13.265um 133.17um 13.585um 141.92um
 paint m1
-box 61.265um 143.94um 61.585um 144.38um
+box 13.265um 141.54um 13.585um 141.98um
 paint m1
-box 61.205um 144um 61.645um 144.32um
+box 13.205um 141.6um 13.645um 141.92um
 paint m2
-box 61.295um 144.03um 61.555um 144.29um
+box 13.295um 141.63um 13.555um 141.89um
 paint via1
-box 70.215um 142.29um 70.535um 144.32um
+box 14.215um 133.17um 14.535um 141.44um
 paint m1
-box 70.215um 143.94um 70.535um 144.38um
+box 14.215um 141.06um 14.535um 141.5um
 paint m1
-box 70.155um 144um 70.595um 144.32um
+box 14.155um 141.12um 14.595um 141.44um
 paint m2
-box 70.245um 144.03um 70.505um 144.29um
+box 14.245um 141.15um 14.505um 141.41um
 paint via1
-box 65.74um 143.47um 66.06um 144.32um
+box 13.74um 134.35um 14.06um 139.04um
 paint m1
-box 65.74um 143.94um 66.06um 144.38um
+box 13.74um 138.66um 14.06um 139.1um
 paint m1
-box 65.68um 144um 66.12um 144.32um
+box 13.68um 138.72um 14.12um 139.04um
 paint m2
-box 65.77um 144.03um 66.03um 144.29um
+box 13.77um 138.75um 14.03um 139.01um
 paint via1
-box 71.465um 142.29um 71.785um 144.32um
+box 15.465um 133.17um 15.785um 136.64um
 paint m1
-box 71.465um 143.94um 71.785um 144.38um
+box 15.465um 136.26um 15.785um 136.7um
 paint m1
-box 71.405um 144um 71.845um 144.32um
+box 15.405um 136.32um 15.845um 136.64um
 paint m2
-box 71.495um 144.03um 71.755um 144.29um
+box 15.495um 136.35um 15.755um 136.61um
 paint via1
-box 80.415um 142.29um 80.735um 144.32um
+box 16.915um 133.17um 17.235um 145.76um
 paint m1
-box 80.415um 143.94um 80.735um 144.38um
+box 16.915um 145.38um 17.235um 145.82um
 paint m1
-box 80.355um 144um 80.795um 144.32um
+box 16.855um 145.44um 17.295um 145.76um
 paint m2
-box 80.445um 144.03um 80.705um 144.29um
+box 16.945um 145.47um 17.205um 145.73um
 paint via1
-box 75.94um 143.47um 76.26um 144.32um
+box 16.19um 134.35um 16.51um 142.4um
 paint m1
-box 75.94um 143.94um 76.26um 144.38um
+box 16.19um 142.02um 16.51um 142.46um
 paint m1
-box 75.88um 144um 76.32um 144.32um
+box 16.13um 142.08um 16.57um 142.4um
 paint m2
-box 75.97um 144.03um 76.23um 144.29um
+box 16.22um 142.11um 16.48um 142.37um
 paint via1
-box 81.665um 142.29um 81.985um 144.32um
+box 18.165um 133.17um 18.485um 137.12um
 paint m1
-box 81.665um 143.94um 81.985um 144.38um
+box 18.165um 136.74um 18.485um 137.18um
 paint m1
-box 81.605um 144um 82.045um 144.32um
+box 18.105um 136.8um 18.545um 137.12um
 paint m2
-box 81.695um 144.03um 81.955um 144.29um
+box 18.195um 136.83um 18.455um 137.09um
 paint via1
-box 90.615um 142.29um 90.935um 144.32um
+box 19.615um 133.17um 19.935um 145.76um
 paint m1
-box 90.615um 143.94um 90.935um 144.38um
+box 19.615um 145.38um 19.935um 145.82um
 paint m1
-box 90.555um 144um 90.995um 144.32um
+box 19.555um 145.44um 19.995um 145.76um
 paint m2
-box 90.645um 144.03um 90.905um 144.29um
+box 19.645um 145.47um 19.905um 145.73um
 paint via1
-box 86.14um 143.47um 86.46um 144.32um
+box 18.89um 134.35um 19.21um 142.88um
 paint m1
-box 86.14um 143.94um 86.46um 144.38um
+box 18.89um 142.5um 19.21um 142.94um
 paint m1
-box 86.08um 144um 86.52um 144.32um
+box 18.83um 142.56um 19.27um 142.88um
 paint m2
-box 86.17um 144.03um 86.43um 144.29um
+box 18.92um 142.59um 19.18um 142.85um
 paint via1
-box 91.865um 142.29um 92.185um 144.32um
+box 20.865um 133.17um 21.185um 137.6um
 paint m1
-box 91.865um 143.94um 92.185um 144.38um
+box 20.865um 137.22um 21.185um 137.66um
 paint m1
-box 91.805um 144um 92.245um 144.32um
+box 20.805um 137.28um 21.245um 137.6um
 paint m2
-box 91.895um 144.03um 92.155um 144.29um
+box 20.895um 137.31um 21.155um 137.57um
 paint via1
-box 100.815um 142.29um 101.135um 144.32um
+box 22.315um 133.17um 22.635um 145.76um
 paint m1
-box 100.815um 143.94um 101.135um 144.38um
+box 22.315um 145.38um 22.635um 145.82um
 paint m1
-box 100.755um 144um 101.195um 144.32um
+box 22.255um 145.44um 22.695um 145.76um
 paint m2
-box 100.845um 144.03um 101.105um 144.29um
+box 22.345um 145.47um 22.605um 145.73um
 paint via1
-box 96.34um 143.47um 96.66um 144.32um
+box 21.59um 134.35um 21.91um 143.36um
 paint m1
-box 96.34um 143.94um 96.66um 144.38um
+box 21.59um 142.98um 21.91um 143.42um
 paint m1
-box 96.28um 144um 96.72um 144.32um
+box 21.53um 143.04um 21.97um 143.36um
 paint m2
-box 96.37um 144.03um 96.63um 144.29um
+box 21.62um 143.07um 21.88um 143.33um
 paint via1
-box 102.065um 142.29um 102.385um 144.32um
+box 23.565um 133.17um 23.885um 138.08um
 paint m1
-box 102.065um 143.94um 102.385um 144.38um
+box 23.565um 137.7um 23.885um 138.14um
 paint m1
-box 102.005um 144um 102.445um 144.32um
+box 23.505um 137.76um 23.945um 138.08um
 paint m2
-box 102.095um 144.03um 102.355um 144.29um
+box 23.595um 137.79um 23.855um 138.05um
 paint via1
-box 111.015um 142.29um 111.335um 144.32um
+box 25.015um 133.17um 25.335um 145.76um
 paint m1
-box 111.015um 143.94um 111.335um 144.38um
+box 25.015um 145.38um 25.335um 145.82um
 paint m1
-box 110.955um 144um 111.395um 144.32um
+box 24.955um 145.44um 25.395um 145.76um
 paint m2
-box 111.045um 144.03um 111.305um 144.29um
+box 25.045um 145.47um 25.305um 145.73um
 paint via1
-box 106.54um 143.47um 106.86um 144.32um
+box 24.29um 134.35um 24.61um 143.84um
 paint m1
-box 106.54um 143.94um 106.86um 144.38um
+box 24.29um 143.46um 24.61um 143.9um
 paint m1
-box 106.48um 144um 106.92um 144.32um
+box 24.23um 143.52um 24.67um 143.84um
 paint m2
-box 106.57um 144.03um 106.83um 144.29um
+box 24.32um 143.55um 24.58um 143.81um
 paint via1
-box 112.265um 142.29um 112.585um 144.32um
+box 26.265um 133.17um 26.585um 138.56um
 paint m1
-box 112.265um 143.94um 112.585um 144.38um
+box 26.265um 138.18um 26.585um 138.62um
 paint m1
-box 112.205um 144um 112.645um 144.32um
+box 26.205um 138.24um 26.645um 138.56um
 paint m2
-box 112.295um 144.03um 112.555um 144.29um
+box 26.295um 138.27um 26.555um 138.53um
 paint via1
-box 121.215um 142.29um 121.535um 144.32um
+box 27.715um 133.17um 28.035um 145.76um
 paint m1
-box 121.215um 143.94um 121.535um 144.38um
+box 27.715um 145.38um 28.035um 145.82um
 paint m1
-box 121.155um 144um 121.595um 144.32um
+box 27.655um 145.44um 28.095um 145.76um
 paint m2
-box 121.245um 144.03um 121.505um 144.29um
+box 27.745um 145.47um 28.005um 145.73um
 paint via1
-box 116.74um 143.47um 117.06um 144.32um
+box 26.99um 134.35um 27.31um 144.32um
 paint m1
-box 116.74um 143.94um 117.06um 144.38um
+box 26.99um 143.94um 27.31um 144.38um
 paint m1
-box 116.68um 144um 117.12um 144.32um
+box 26.93um 144um 27.37um 144.32um
 paint m2
-box 116.77um 144.03um 117.03um 144.29um
+box 27.02um 144.03um 27.28um 144.29um
 paint via1
-box 122.465um 142.29um 122.785um 144.32um
+box 28.965um 133.17um 29.285um 139.04um
 paint m1
-box 122.465um 143.94um 122.785um 144.38um
+box 28.965um 138.66um 29.285um 139.1um
 paint m1
-box 122.405um 144um 122.845um 144.32um
+box 28.905um 138.72um 29.345um 139.04um
 paint m2
-box 122.495um 144.03um 122.755um 144.29um
+box 28.995um 138.75um 29.255um 139.01um
 paint via1
-box 131.415um 142.29um 131.735um 144.32um
+box 30.415um 133.17um 30.735um 145.76um
 paint m1
-box 131.415um 143.94um 131.735um 144.38um
+box 30.415um 145.38um 30.735um 145.82um
 paint m1
-box 131.355um 144um 131.795um 144.32um
+box 30.355um 145.44um 30.795um 145.76um
 paint m2
-box 131.445um 144.03um 131.705um 144.29um
+box 30.445um 145.47um 30.705um 145.73um
 paint via1
-box 126.94um 143.47um 127.26um 144.32um
+box 29.69um 134.35um 30.01um 144.8um
 paint m1
-box 126.94um 143.94um 127.26um 144.38um
+box 29.69um 144.42um 30.01um 144.86um
 paint m1
-box 126.88um 144um 127.32um 144.32um
+box 29.63um 144.48um 30.07um 144.8um
 paint m2
-box 126.97um 144.03um 127.23um 144.29um
+box 29.72um 144.51um 29.98um 144.77um
 paint via1
-box 132.665um 142.29um 132.985um 144.32um
+box 31.665um 133.17um 31.985um 136.16um
 paint m1
-box 132.665um 143.94um 132.985um 144.38um
+box 31.665um 135.78um 31.985um 136.22um
 paint m1
-box 132.605um 144um 133.045um 144.32um
+box 31.605um 135.84um 32.045um 136.16um
 paint m2
-box 132.695um 144.03um 132.955um 144.29um
+box 31.695um 135.87um 31.955um 136.13um
 paint via1
-box 141.615um 142.29um 141.935um 144.32um
+box 33.115um 133.17um 33.435um 145.76um
 paint m1
-box 141.615um 143.94um 141.935um 144.38um
+box 33.115um 145.38um 33.435um 145.82um
 paint m1
-box 141.555um 144um 141.995um 144.32um
+box 33.055um 145.44um 33.495um 145.76um
 paint m2
-box 141.645um 144.03um 141.905um 144.29um
+box 33.145um 145.47um 33.405um 145.73um
 paint via1
-box 137.14um 143.47um 137.46um 144.32um
+box 32.39um 134.35um 32.71um 145.28um
 paint m1
-box 137.14um 143.94um 137.46um 144.38um
+box 32.39um 144.9um 32.71um 145.34um
 paint m1
-box 137.08um 144um 137.52um 144.32um
+box 32.33um 144.96um 32.77um 145.28um
 paint m2
-box 137.17um 144.03um 137.43um 144.29um
+box 32.42um 144.99um 32.68um 145.25um
+paint via1
+box 34.365um 132.59um 34.685um 135.2um
+paint m1
+box 34.365um 134.82um 34.685um 135.26um
+paint m1
+box 34.305um 134.88um 34.745um 135.2um
+paint m2
+box 34.395um 134.91um 34.655um 135.17um
+paint via1
+box 38.815um 132.59um 39.135um 145.76um
+paint m1
+box 38.815um 145.38um 39.135um 145.82um
+paint m1
+box 38.755um 145.44um 39.195um 145.76um
+paint m2
+box 38.845um 145.47um 39.105um 145.73um
+paint via1
+box 36.59um 133.77um 36.91um 136.16um
+paint m1
+box 36.59um 135.78um 36.91um 136.22um
+paint m1
+box 36.53um 135.84um 36.97um 136.16um
+paint m2
+box 36.62um 135.87um 36.88um 136.13um
+paint via1
+box 40.065um 132.59um 40.385um 135.68um
+paint m1
+box 40.065um 135.3um 40.385um 135.74um
+paint m1
+box 40.005um 135.36um 40.445um 135.68um
+paint m2
+box 40.095um 135.39um 40.355um 135.65um
+paint via1
+box 44.515um 132.59um 44.835um 145.76um
+paint m1
+box 44.515um 145.38um 44.835um 145.82um
+paint m1
+box 44.455um 145.44um 44.895um 145.76um
+paint m2
+box 44.545um 145.47um 44.805um 145.73um
+paint via1
+box 42.29um 133.77um 42.61um 136.16um
+paint m1
+box 42.29um 135.78um 42.61um 136.22um
+paint m1
+box 42.23um 135.84um 42.67um 136.16um
+paint m2
+box 42.32um 135.87um 42.58um 136.13um
+paint via1
+box 45.765um 132.59um 46.085um 145.76um
+paint m1
+box 45.765um 145.38um 46.085um 145.82um
+paint m1
+box 45.705um 145.44um 46.145um 145.76um
+paint m2
+box 45.795um 145.47um 46.055um 145.73um
+paint via1
+box 50.215um 132.59um 50.535um 145.76um
+paint m1
+box 50.215um 145.38um 50.535um 145.82um
+paint m1
+box 50.155um 145.44um 50.595um 145.76um
+paint m2
+box 50.245um 145.47um 50.505um 145.73um
+paint via1
+box 47.99um 133.77um 48.31um 145.76um
+paint m1
+box 47.99um 145.38um 48.31um 145.82um
+paint m1
+box 47.93um 145.44um 48.37um 145.76um
+paint m2
+box 48.02um 145.47um 48.28um 145.73um
+paint via1
+box -2.1um 145.22um 172.7um 145.72um
+paint psd
+box -2.1um 145.22um 172.7um 145.72um
+paint li
+box -1.8um 145.385um 172.4um 145.555um
+paint psc
+box 0um 146.22um 9.4um 150.22um
+paint ndiff
+box 0.14um 146.28um 0.31um 150.16um
+paint ndc
+box 0.14um 146.2um 0.31um 150.24um
+paint li
+box 0.14um 150.07um 0.31um 150.24um
+paint mcon
+box 9.09um 146.28um 9.26um 150.16um
+paint ndc
+box 9.09um 146.2um 9.26um 150.24um
+paint li
+box 9.09um 150.07um 9.26um 150.24um
+paint mcon
+box 0.45um 146.22um 8.95um 150.22um
+paint nfetlvt
+box 0.45um 146.07um 8.95um 146.22um
+paint poly
+box 0.45um 150.22um 8.95um 150.52um
+paint poly
+box 0.45um 150.52um 8.95um 151.02um
+paint poly
+box 4.615um 150.685um 4.785um 150.855um
+paint pc
+box 4.535um 150.685um 4.865um 150.855um
+paint li
+box 4.615um 150.685um 4.785um 151.42um
+paint li
+box 4.615um 151.25um 4.785um 151.42um
+paint mcon
+box 10.2um 146.22um 19.6um 150.22um
+paint ndiff
+box 10.34um 146.28um 10.51um 150.16um
+paint ndc
+box 10.34um 146.2um 10.51um 150.24um
+paint li
+box 10.34um 150.07um 10.51um 150.24um
+paint mcon
+box 19.29um 146.28um 19.46um 150.16um
+paint ndc
+box 19.29um 146.2um 19.46um 150.24um
+paint li
+box 19.29um 150.07um 19.46um 150.24um
+paint mcon
+box 10.65um 146.22um 19.15um 150.22um
+paint nfetlvt
+box 10.65um 146.07um 19.15um 146.22um
+paint poly
+box 10.65um 150.22um 19.15um 150.52um
+paint poly
+box 10.65um 150.52um 19.15um 151.02um
+paint poly
+box 14.815um 150.685um 14.985um 150.855um
+paint pc
+box 14.735um 150.685um 15.065um 150.855um
+paint li
+box 14.815um 150.685um 14.985um 151.42um
+paint li
+box 14.815um 151.25um 14.985um 151.42um
+paint mcon
+box 20.4um 146.22um 29.8um 150.22um
+paint ndiff
+box 20.54um 146.28um 20.71um 150.16um
+paint ndc
+box 20.54um 146.2um 20.71um 150.24um
+paint li
+box 20.54um 150.07um 20.71um 150.24um
+paint mcon
+box 29.49um 146.28um 29.66um 150.16um
+paint ndc
+box 29.49um 146.2um 29.66um 150.24um
+paint li
+box 29.49um 150.07um 29.66um 150.24um
+paint mcon
+box 20.85um 146.22um 29.35um 150.22um
+paint nfetlvt
+box 20.85um 146.07um 29.35um 146.22um
+paint poly
+box 20.85um 150.22um 29.35um 150.52um
+paint poly
+box 20.85um 150.52um 29.35um 151.02um
+paint poly
+box 25.015um 150.685um 25.185um 150.855um
+paint pc
+box 24.935um 150.685um 25.265um 150.855um
+paint li
+box 25.015um 150.685um 25.185um 151.42um
+paint li
+box 25.015um 151.25um 25.185um 151.42um
+paint mcon
+box 30.6um 146.22um 40um 150.22um
+paint ndiff
+box 30.74um 146.28um 30.91um 150.16um
+paint ndc
+box 30.74um 146.2um 30.91um 150.24um
+paint li
+box 30.74um 150.07um 30.91um 150.24um
+paint mcon
+box 39.69um 146.28um 39.86um 150.16um
+paint ndc
+box 39.69um 146.2um 39.86um 150.24um
+paint li
+box 39.69um 150.07um 39.86um 150.24um
+paint mcon
+box 31.05um 146.22um 39.55um 150.22um
+paint nfetlvt
+box 31.05um 146.07um 39.55um 146.22um
+paint poly
+box 31.05um 150.22um 39.55um 150.52um
+paint poly
+box 31.05um 150.52um 39.55um 151.02um
+paint poly
+box 35.215um 150.685um 35.385um 150.855um
+paint pc
+box 35.135um 150.685um 35.465um 150.855um
+paint li
+box 35.215um 150.685um 35.385um 151.42um
+paint li
+box 35.215um 151.25um 35.385um 151.42um
+paint mcon
+box 40.8um 146.22um 50.2um 150.22um
+paint ndiff
+box 40.94um 146.28um 41.11um 150.16um
+paint ndc
+box 40.94um 146.2um 41.11um 150.24um
+paint li
+box 40.94um 150.07um 41.11um 150.24um
+paint mcon
+box 49.89um 146.28um 50.06um 150.16um
+paint ndc
+box 49.89um 146.2um 50.06um 150.24um
+paint li
+box 49.89um 150.07um 50.06um 150.24um
+paint mcon
+box 41.25um 146.22um 49.75um 150.22um
+paint nfetlvt
+box 41.25um 146.07um 49.75um 146.22um
+paint poly
+box 41.25um 150.22um 49.75um 150.52um
+paint poly
+box 41.25um 150.52um 49.75um 151.02um
+paint poly
+box 45.415um 150.685um 45.585um 150.855um
+paint pc
+box 45.335um 150.685um 45.665um 150.855um
+paint li
+box 45.415um 150.685um 45.585um 151.42um
+paint li
+box 45.415um 151.25um 45.585um 151.42um
+paint mcon
+box 51um 146.22um 60.4um 150.22um
+paint ndiff
+box 51.14um 146.28um 51.31um 150.16um
+paint ndc
+box 51.14um 146.2um 51.31um 150.24um
+paint li
+box 51.14um 150.07um 51.31um 150.24um
+paint mcon
+box 60.09um 146.28um 60.26um 150.16um
+paint ndc
+box 60.09um 146.2um 60.26um 150.24um
+paint li
+box 60.09um 150.07um 60.26um 150.24um
+paint mcon
+box 51.45um 146.22um 59.95um 150.22um
+paint nfetlvt
+box 51.45um 146.07um 59.95um 146.22um
+paint poly
+box 51.45um 150.22um 59.95um 150.52um
+paint poly
+box 51.45um 150.52um 59.95um 151.02um
+paint poly
+box 55.615um 150.685um 55.785um 150.855um
+paint pc
+box 55.535um 150.685um 55.865um 150.855um
+paint li
+box 55.615um 150.685um 55.785um 151.42um
+paint li
+box 55.615um 151.25um 55.785um 151.42um
+paint mcon
+box 61.2um 146.22um 70.6um 150.22um
+paint ndiff
+box 61.34um 146.28um 61.51um 150.16um
+paint ndc
+box 61.34um 146.2um 61.51um 150.24um
+paint li
+box 61.34um 150.07um 61.51um 150.24um
+paint mcon
+box 70.29um 146.28um 70.46um 150.16um
+paint ndc
+box 70.29um 146.2um 70.46um 150.24um
+paint li
+box 70.29um 150.07um 70.46um 150.24um
+paint mcon
+box 61.65um 146.22um 70.15um 150.22um
+paint nfetlvt
+box 61.65um 146.07um 70.15um 146.22um
+paint poly
+box 61.65um 150.22um 70.15um 150.52um
+paint poly
+box 61.65um 150.52um 70.15um 151.02um
+paint poly
+box 65.815um 150.685um 65.985um 150.855um
+paint pc
+box 65.735um 150.685um 66.065um 150.855um
+paint li
+box 65.815um 150.685um 65.985um 151.42um
+paint li
+box 65.815um 151.25um 65.985um 151.42um
+paint mcon
+box 71.4um 146.22um 80.8um 150.22um
+paint ndiff
+box 71.54um 146.28um 71.71um 150.16um
+paint ndc
+box 71.54um 146.2um 71.71um 150.24um
+paint li
+box 71.54um 150.07um 71.71um 150.24um
+paint mcon
+box 80.49um 146.28um 80.66um 150.16um
+paint ndc
+box 80.49um 146.2um 80.66um 150.24um
+paint li
+box 80.49um 150.07um 80.66um 150.24um
+paint mcon
+box 71.85um 146.22um 80.35um 150.22um
+paint nfetlvt
+box 71.85um 146.07um 80.35um 146.22um
+paint poly
+box 71.85um 150.22um 80.35um 150.52um
+paint poly
+box 71.85um 150.52um 80.35um 151.02um
+paint poly
+box 76.015um 150.685um 76.185um 150.855um
+paint pc
+box 75.935um 150.685um 76.265um 150.855um
+paint li
+box 76.015um 150.685um 76.185um 151.42um
+paint li
+box 76.015um 151.25um 76.185um 151.42um
+paint mcon
+box 81.6um 146.22um 91um 150.22um
+paint ndiff
+box 81.74um 146.28um 81.91um 150.16um
+paint ndc
+box 81.74um 146.2um 81.91um 150.24um
+paint li
+box 81.74um 150.07um 81.91um 150.24um
+paint mcon
+box 90.69um 146.28um 90.86um 150.16um
+paint ndc
+box 90.69um 146.2um 90.86um 150.24um
+paint li
+box 90.69um 150.07um 90.86um 150.24um
+paint mcon
+box 82.05um 146.22um 90.55um 150.22um
+paint nfetlvt
+box 82.05um 146.07um 90.55um 146.22um
+paint poly
+box 82.05um 150.22um 90.55um 150.52um
+paint poly
+box 82.05um 150.52um 90.55um 151.02um
+paint poly
+box 86.215um 150.685um 86.385um 150.855um
+paint pc
+box 86.135um 150.685um 86.465um 150.855um
+paint li
+box 86.215um 150.685um 86.385um 151.42um
+paint li
+box 86.215um 151.25um 86.385um 151.42um
+paint mcon
+box 91.8um 146.22um 101.2um 150.22um
+paint ndiff
+box 91.94um 146.28um 92.11um 150.16um
+paint ndc
+box 91.94um 146.2um 92.11um 150.24um
+paint li
+box 91.94um 150.07um 92.11um 150.24um
+paint mcon
+box 100.89um 146.28um 101.06um 150.16um
+paint ndc
+box 100.89um 146.2um 101.06um 150.24um
+paint li
+box 100.89um 150.07um 101.06um 150.24um
+paint mcon
+box 92.25um 146.22um 100.75um 150.22um
+paint nfetlvt
+box 92.25um 146.07um 100.75um 146.22um
+paint poly
+box 92.25um 150.22um 100.75um 150.52um
+paint poly
+box 92.25um 150.52um 100.75um 151.02um
+paint poly
+box 96.415um 150.685um 96.585um 150.855um
+paint pc
+box 96.335um 150.685um 96.665um 150.855um
+paint li
+box 96.415um 150.685um 96.585um 151.42um
+paint li
+box 96.415um 151.25um 96.585um 151.42um
+paint mcon
+box 102um 146.22um 111.4um 150.22um
+paint ndiff
+box 102.14um 146.28um 102.31um 150.16um
+paint ndc
+box 102.14um 146.2um 102.31um 150.24um
+paint li
+box 102.14um 150.07um 102.31um 150.24um
+paint mcon
+box 111.09um 146.28um 111.26um 150.16um
+paint ndc
+box 111.09um 146.2um 111.26um 150.24um
+paint li
+box 111.09um 150.07um 111.26um 150.24um
+paint mcon
+box 102.45um 146.22um 110.95um 150.22um
+paint nfetlvt
+box 102.45um 146.07um 110.95um 146.22um
+paint poly
+box 102.45um 150.22um 110.95um 150.52um
+paint poly
+box 102.45um 150.52um 110.95um 151.02um
+paint poly
+box 106.615um 150.685um 106.785um 150.855um
+paint pc
+box 106.535um 150.685um 106.865um 150.855um
+paint li
+box 106.615um 150.685um 106.785um 151.42um
+paint li
+box 106.615um 151.25um 106.785um 151.42um
+paint mcon
+box 112.2um 146.22um 121.6um 150.22um
+paint ndiff
+box 112.34um 146.28um 112.51um 150.16um
+paint ndc
+box 112.34um 146.2um 112.51um 150.24um
+paint li
+box 112.34um 150.07um 112.51um 150.24um
+paint mcon
+box 121.29um 146.28um 121.46um 150.16um
+paint ndc
+box 121.29um 146.2um 121.46um 150.24um
+paint li
+box 121.29um 150.07um 121.46um 150.24um
+paint mcon
+box 112.65um 146.22um 121.15um 150.22um
+paint nfetlvt
+box 112.65um 146.07um 121.15um 146.22um
+paint poly
+box 112.65um 150.22um 121.15um 150.52um
+paint poly
+box 112.65um 150.52um 121.15um 151.02um
+paint poly
+box 116.815um 150.685um 116.985um 150.855um
+paint pc
+box 116.735um 150.685um 117.065um 150.855um
+paint li
+box 116.815um 150.685um 116.985um 151.42um
+paint li
+box 116.815um 151.25um 116.985um 151.42um
+paint mcon
+box 122.4um 146.22um 131.8um 150.22um
+paint ndiff
+box 122.54um 146.28um 122.71um 150.16um
+paint ndc
+box 122.54um 146.2um 122.71um 150.24um
+paint li
+box 122.54um 150.07um 122.71um 150.24um
+paint mcon
+box 131.49um 146.28um 131.66um 150.16um
+paint ndc
+box 131.49um 146.2um 131.66um 150.24um
+paint li
+box 131.49um 150.07um 131.66um 150.24um
+paint mcon
+box 122.85um 146.22um 131.35um 150.22um
+paint nfetlvt
+box 122.85um 146.07um 131.35um 146.22um
+paint poly
+box 122.85um 150.22um 131.35um 150.52um
+paint poly
+box 122.85um 150.52um 131.35um 151.02um
+paint poly
+box 127.015um 150.685um 127.185um 150.855um
+paint pc
+box 126.935um 150.685um 127.265um 150.855um
+paint li
+box 127.015um 150.685um 127.185um 151.42um
+paint li
+box 127.015um 151.25um 127.185um 151.42um
+paint mcon
+box 132.6um 146.22um 142um 150.22um
+paint ndiff
+box 132.74um 146.28um 132.91um 150.16um
+paint ndc
+box 132.74um 146.2um 132.91um 150.24um
+paint li
+box 132.74um 150.07um 132.91um 150.24um
+paint mcon
+box 141.69um 146.28um 141.86um 150.16um
+paint ndc
+box 141.69um 146.2um 141.86um 150.24um
+paint li
+box 141.69um 150.07um 141.86um 150.24um
+paint mcon
+box 133.05um 146.22um 141.55um 150.22um
+paint nfetlvt
+box 133.05um 146.07um 141.55um 146.22um
+paint poly
+box 133.05um 150.22um 141.55um 150.52um
+paint poly
+box 133.05um 150.52um 141.55um 151.02um
+paint poly
+box 137.215um 150.685um 137.385um 150.855um
+paint pc
+box 137.135um 150.685um 137.465um 150.855um
+paint li
+box 137.215um 150.685um 137.385um 151.42um
+paint li
+box 137.215um 151.25um 137.385um 151.42um
+paint mcon
+box 0.065um 150.01um 0.385um 152.04um
+paint m1
+box 0.065um 151.66um 0.385um 152.1um
+paint m1
+box 0.005um 151.72um 0.445um 152.04um
+paint m2
+box 0.095um 151.75um 0.355um 152.01um
+paint via1
+box 9.015um 150.01um 9.335um 152.04um
+paint m1
+box 9.015um 151.66um 9.335um 152.1um
+paint m1
+box 8.955um 151.72um 9.395um 152.04um
+paint m2
+box 9.045um 151.75um 9.305um 152.01um
+paint via1
+box 4.54um 151.19um 4.86um 152.04um
+paint m1
+box 4.54um 151.66um 4.86um 152.1um
+paint m1
+box 4.48um 151.72um 4.92um 152.04um
+paint m2
+box 4.57um 151.75um 4.83um 152.01um
+paint via1
+box 10.265um 150.01um 10.585um 152.04um
+paint m1
+box 10.265um 151.66um 10.585um 152.1um
+paint m1
+box 10.205um 151.72um 10.645um 152.04um
+paint m2
+box 10.295um 151.75um 10.555um 152.01um
+paint via1
+box 19.215um 150.01um 19.535um 152.04um
+paint m1
+box 19.215um 151.66um 19.535um 152.1um
+paint m1
+box 19.155um 151.72um 19.595um 152.04um
+paint m2
+box 19.245um 151.75um 19.505um 152.01um
+paint via1
+box 14.74um 151.19um 15.06um 152.04um
+paint m1
+box 14.74um 151.66um 15.06um 152.1um
+paint m1
+box 14.68um 151.72um 15.12um 152.04um
+paint m2
+box 14.77um 151.75um 15.03um 152.01um
+paint via1
+box 20.465um 150.01um 20.785um 152.04um
+paint m1
+box 20.465um 151.66um 20.785um 152.1um
+paint m1
+box 20.405um 151.72um 20.845um 152.04um
+paint m2
+box 20.495um 151.75um 20.755um 152.01um
+paint via1
+box 29.415um 150.01um 29.735um 152.04um
+paint m1
+box 29.415um 151.66um 29.735um 152.1um
+paint m1
+box 29.355um 151.72um 29.795um 152.04um
+paint m2
+box 29.445um 151.75um 29.705um 152.01um
+paint via1
+box 24.94um 151.19um 25.26um 152.04um
+paint m1
+box 24.94um 151.66um 25.26um 152.1um
+paint m1
+box 24.88um 151.72um 25.32um 152.04um
+paint m2
+box 24.97um 151.75um 25.23um 152.01um
+paint via1
+box 30.665um 150.01um 30.985um 152.04um
+paint m1
+box 30.665um 151.66um 30.985um 152.1um
+paint m1
+box 30.605um 151.72um 31.045um 152.04um
+paint m2
+box 30.695um 151.75um 30.955um 152.01um
+paint via1
+box 39.615um 150.01um 39.935um 152.04um
+paint m1
+box 39.615um 151.66um 39.935um 152.1um
+paint m1
+box 39.555um 151.72um 39.995um 152.04um
+paint m2
+box 39.645um 151.75um 39.905um 152.01um
+paint via1
+box 35.14um 151.19um 35.46um 152.04um
+paint m1
+box 35.14um 151.66um 35.46um 152.1um
+paint m1
+box 35.08um 151.72um 35.52um 152.04um
+paint m2
+box 35.17um 151.75um 35.43um 152.01um
+paint via1
+box 40.865um 150.01um 41.185um 152.04um
+paint m1
+box 40.865um 151.66um 41.185um 152.1um
+paint m1
+box 40.805um 151.72um 41.245um 152.04um
+paint m2
+box 40.895um 151.75um 41.155um 152.01um
+paint via1
+box 49.815um 150.01um 50.135um 152.04um
+paint m1
+box 49.815um 151.66um 50.135um 152.1um
+paint m1
+box 49.755um 151.72um 50.195um 152.04um
+paint m2
+box 49.845um 151.75um 50.105um 152.01um
+paint via1
+box 45.34um 151.19um 45.66um 152.04um
+paint m1
+box 45.34um 151.66um 45.66um 152.1um
+paint m1
+box 45.28um 151.72um 45.72um 152.04um
+paint m2
+box 45.37um 151.75um 45.63um 152.01um
+paint via1
+box 51.065um 150.01um 51.385um 152.04um
+paint m1
+box 51.065um 151.66um 51.385um 152.1um
+paint m1
+box 51.005um 151.72um 51.445um 152.04um
+paint m2
+box 51.095um 151.75um 51.355um 152.01um
+paint via1
+box 60.015um 150.01um 60.335um 152.04um
+paint m1
+box 60.015um 151.66um 60.335um 152.1um
+paint m1
+box 59.955um 151.72um 60.395um 152.04um
+paint m2
+box 60.045um 151.75um 60.305um 152.01um
+paint via1
+box 55.54um 151.19um 55.86um 152.04um
+paint m1
+box 55.54um 151.66um 55.86um 152.1um
+paint m1
+box 55.48um 151.72um 55.92um 152.04um
+paint m2
+box 55.57um 151.75um 55.83um 152.01um
+paint via1
+box 61.265um 150.01um 61.585um 152.04um
+paint m1
+box 61.265um 151.66um 61.585um 152.1um
+paint m1
+box 61.205um 151.72um 61.645um 152.04um
+paint m2
+box 61.295um 151.75um 61.555um 152.01um
+paint via1
+box 70.215um 150.01um 70.535um 152.04um
+paint m1
+box 70.215um 151.66um 70.535um 152.1um
+paint m1
+box 70.155um 151.72um 70.595um 152.04um
+paint m2
+box 70.245um 151.75um 70.505um 152.01um
+paint via1
+box 65.74um 151.19um 66.06um 152.04um
+paint m1
+box 65.74um 151.66um 66.06um 152.1um
+paint m1
+box 65.68um 151.72um 66.12um 152.04um
+paint m2
+box 65.77um 151.75um 66.03um 152.01um
+paint via1
+box 71.465um 150.01um 71.785um 152.04um
+paint m1
+box 71.465um 151.66um 71.785um 152.1um
+paint m1
+box 71.405um 151.72um 71.845um 152.04um
+paint m2
+box 71.495um 151.75um 71.755um 152.01um
+paint via1
+box 80.415um 150.01um 80.735um 152.04um
+paint m1
+box 80.415um 151.66um 80.735um 152.1um
+paint m1
+box 80.355um 151.72um 80.795um 152.04um
+paint m2
+box 80.445um 151.75um 80.705um 152.01um
+paint via1
+box 75.94um 151.19um 76.26um 152.04um
+paint m1
+box 75.94um 151.66um 76.26um 152.1um
+paint m1
+box 75.88um 151.72um 76.32um 152.04um
+paint m2
+box 75.97um 151.75um 76.23um 152.01um
+paint via1
+box 81.665um 150.01um 81.985um 152.04um
+paint m1
+box 81.665um 151.66um 81.985um 152.1um
+paint m1
+box 81.605um 151.72um 82.045um 152.04um
+paint m2
+box 81.695um 151.75um 81.955um 152.01um
+paint via1
+box 90.615um 150.01um 90.935um 152.04um
+paint m1
+box 90.615um 151.66um 90.935um 152.1um
+paint m1
+box 90.555um 151.72um 90.995um 152.04um
+paint m2
+box 90.645um 151.75um 90.905um 152.01um
+paint via1
+box 86.14um 151.19um 86.46um 152.04um
+paint m1
+box 86.14um 151.66um 86.46um 152.1um
+paint m1
+box 86.08um 151.72um 86.52um 152.04um
+paint m2
+box 86.17um 151.75um 86.43um 152.01um
+paint via1
+box 91.865um 150.01um 92.185um 152.04um
+paint m1
+box 91.865um 151.66um 92.185um 152.1um
+paint m1
+box 91.805um 151.72um 92.245um 152.04um
+paint m2
+box 91.895um 151.75um 92.155um 152.01um
+paint via1
+box 100.815um 150.01um 101.135um 152.04um
+paint m1
+box 100.815um 151.66um 101.135um 152.1um
+paint m1
+box 100.755um 151.72um 101.195um 152.04um
+paint m2
+box 100.845um 151.75um 101.105um 152.01um
+paint via1
+box 96.34um 151.19um 96.66um 152.04um
+paint m1
+box 96.34um 151.66um 96.66um 152.1um
+paint m1
+box 96.28um 151.72um 96.72um 152.04um
+paint m2
+box 96.37um 151.75um 96.63um 152.01um
+paint via1
+box 102.065um 150.01um 102.385um 152.04um
+paint m1
+box 102.065um 151.66um 102.385um 152.1um
+paint m1
+box 102.005um 151.72um 102.445um 152.04um
+paint m2
+box 102.095um 151.75um 102.355um 152.01um
+paint via1
+box 111.015um 150.01um 111.335um 152.04um
+paint m1
+box 111.015um 151.66um 111.335um 152.1um
+paint m1
+box 110.955um 151.72um 111.395um 152.04um
+paint m2
+box 111.045um 151.75um 111.305um 152.01um
+paint via1
+box 106.54um 151.19um 106.86um 152.04um
+paint m1
+box 106.54um 151.66um 106.86um 152.1um
+paint m1
+box 106.48um 151.72um 106.92um 152.04um
+paint m2
+box 106.57um 151.75um 106.83um 152.01um
+paint via1
+box 112.265um 150.01um 112.585um 152.04um
+paint m1
+box 112.265um 151.66um 112.585um 152.1um
+paint m1
+box 112.205um 151.72um 112.645um 152.04um
+paint m2
+box 112.295um 151.75um 112.555um 152.01um
+paint via1
+box 121.215um 150.01um 121.535um 152.04um
+paint m1
+box 121.215um 151.66um 121.535um 152.1um
+paint m1
+box 121.155um 151.72um 121.595um 152.04um
+paint m2
+box 121.245um 151.75um 121.505um 152.01um
+paint via1
+box 116.74um 151.19um 117.06um 152.04um
+paint m1
+box 116.74um 151.66um 117.06um 152.1um
+paint m1
+box 116.68um 151.72um 117.12um 152.04um
+paint m2
+box 116.77um 151.75um 117.03um 152.01um
+paint via1
+box 122.465um 150.01um 122.785um 152.04um
+paint m1
+box 122.465um 151.66um 122.785um 152.1um
+paint m1
+box 122.405um 151.72um 122.845um 152.04um
+paint m2
+box 122.495um 151.75um 122.755um 152.01um
+paint via1
+box 131.415um 150.01um 131.735um 152.04um
+paint m1
+box 131.415um 151.66um 131.735um 152.1um
+paint m1
+box 131.355um 151.72um 131.795um 152.04um
+paint m2
+box 131.445um 151.75um 131.705um 152.01um
+paint via1
+box 126.94um 151.19um 127.26um 152.04um
+paint m1
+box 126.94um 151.66um 127.26um 152.1um
+paint m1
+box 126.88um 151.72um 127.32um 152.04um
+paint m2
+box 126.97um 151.75um 127.23um 152.01um
+paint via1
+box 132.665um 150.01um 132.985um 152.04um
+paint m1
+box 132.665um 151.66um 132.985um 152.1um
+paint m1
+box 132.605um 151.72um 133.045um 152.04um
+paint m2
+box 132.695um 151.75um 132.955um 152.01um
+paint via1
+box 141.615um 150.01um 141.935um 152.04um
+paint m1
+box 141.615um 151.66um 141.935um 152.1um
+paint m1
+box 141.555um 151.72um 141.995um 152.04um
+paint m2
+box 141.645um 151.75um 141.905um 152.01um
+paint via1
+box 137.14um 151.19um 137.46um 152.04um
+paint m1
+box 137.14um 151.66um 137.46um 152.1um
+paint m1
+box 137.08um 151.72um 137.52um 152.04um
+paint m2
+box 137.17um 151.75um 137.43um 152.01um
 paint via1
 
 # substrate ring
 box -2.1um -2.1um 172.7um -1.5um
 paint psd
-box -2.1um 146.5um 172.7um 147.1um
+box -2.1um 154.22um 172.7um 154.82um
 paint psd
-box -2.1um -2.1um -1.5um 147.1um
+box -2.1um -2.1um -1.5um 154.82um
 paint psd
-box 172.1um -2.1um 172.7um 147.1um
+box 172.1um -2.1um 172.7um 154.82um
 paint psd
 box -1.885um -1.885um 172.485um -1.715um
 paint psc
-box -1.885um 146.715um 172.485um 146.885um
+box -1.885um 154.435um 172.485um 154.605um
 paint psc
-box -1.885um -1.885um -1.715um 146.885um
+box -1.885um -1.885um -1.715um 154.605um
 paint psc
-box 172.315um -1.885um 172.485um 146.885um
+box 172.315um -1.885um 172.485um 154.605um
 paint psc
 box -2.1um -2.1um 172.7um -1.5um
 paint li
-box -2.1um 146.5um 172.7um 147.1um
+box -2.1um 154.22um 172.7um 154.82um
 paint li
-box -2.1um -2.1um -1.5um 147.1um
+box -2.1um -2.1um -1.5um 154.82um
 paint li
-box 172.1um -2.1um 172.7um 147.1um
+box 172.1um -2.1um 172.7um 154.82um
 paint li
 box -1.885um -1.885um -1.715um -1.715um
 paint mcon
 
 # PMOS array
-box -2.1um 151.8um 172.7um 152.3um
+box -2.1um 159.52um 172.7um 160.02um
 paint nsd
-box -2.1um 151.8um 172.7um 152.3um
+box -2.1um 159.52um 172.7um 160.02um
 paint li
-box -1.8um 151.965um 172.4um 152.135um
+box -1.8um 159.685um 172.4um 159.855um
 paint nsc
-box 0um 152.8um 8.9um 154.8um
+box 0um 160.52um 20.9um 161.32um
 paint pdiff
-box 0.14um 152.86um 0.31um 154.74um
+box 0.14um 160.58um 0.31um 161.26um
 paint pdc
-box 0.14um 152.78um 0.31um 154.82um
+box 0.14um 160.5um 0.31um 161.34um
 paint li
-box 0.14um 154.65um 0.31um 154.82um
+box 0.14um 161.17um 0.31um 161.34um
 paint mcon
-box 8.59um 152.86um 8.76um 154.74um
+box 20.59um 160.58um 20.76um 161.26um
 paint pdc
-box 8.59um 152.78um 8.76um 154.82um
+box 20.59um 160.5um 20.76um 161.34um
 paint li
-box 8.59um 154.65um 8.76um 154.82um
+box 20.59um 161.17um 20.76um 161.34um
 paint mcon
-box 0.45um 152.8um 8.45um 154.8um
+box 0.45um 160.52um 20.45um 161.32um
 paint pfetlvt
-box 0.45um 152.65um 8.45um 152.8um
+box 0.45um 160.37um 20.45um 160.52um
 paint poly
-box 0.45um 154.8um 8.45um 155.1um
+box 0.45um 161.32um 20.45um 161.62um
 paint poly
-box 0.45um 155.1um 8.45um 155.6um
+box 0.45um 161.62um 20.45um 162.12um
 paint poly
-box 4.365um 155.265um 4.535um 155.435um
+box 10.365um 161.785um 10.535um 161.955um
 paint pc
-box 4.285um 155.265um 4.615um 155.435um
+box 10.285um 161.785um 10.615um 161.955um
 paint li
-box 4.365um 155.265um 4.535um 156um
+box 10.365um 161.785um 10.535um 162.52um
 paint li
-box 4.365um 155.83um 4.535um 156um
+box 10.365um 162.35um 10.535um 162.52um
 paint mcon
-box 9.7um 152.8um 18.6um 154.8um
+box 21.7um 160.52um 42.6um 161.32um
 paint pdiff
-box 9.84um 152.86um 10.01um 154.74um
+box 21.84um 160.58um 22.01um 161.26um
 paint pdc
-box 9.84um 152.78um 10.01um 154.82um
+box 21.84um 160.5um 22.01um 161.34um
 paint li
-box 9.84um 154.65um 10.01um 154.82um
+box 21.84um 161.17um 22.01um 161.34um
 paint mcon
-box 18.29um 152.86um 18.46um 154.74um
+box 42.29um 160.58um 42.46um 161.26um
 paint pdc
-box 18.29um 152.78um 18.46um 154.82um
+box 42.29um 160.5um 42.46um 161.34um
 paint li
-box 18.29um 154.65um 18.46um 154.82um
+box 42.29um 161.17um 42.46um 161.34um
 paint mcon
-box 10.15um 152.8um 18.15um 154.8um
+box 22.15um 160.52um 42.15um 161.32um
 paint pfetlvt
-box 10.15um 152.65um 18.15um 152.8um
+box 22.15um 160.37um 42.15um 160.52um
 paint poly
-box 10.15um 154.8um 18.15um 155.1um
+box 22.15um 161.32um 42.15um 161.62um
 paint poly
-box 10.15um 155.1um 18.15um 155.6um
+box 22.15um 161.62um 42.15um 162.12um
 paint poly
-box 14.065um 155.265um 14.235um 155.435um
+box 32.065um 161.785um 32.235um 161.955um
 paint pc
-box 13.985um 155.265um 14.315um 155.435um
+box 31.985um 161.785um 32.315um 161.955um
 paint li
-box 14.065um 155.265um 14.235um 156um
+box 32.065um 161.785um 32.235um 162.52um
 paint li
-box 14.065um 155.83um 14.235um 156um
+box 32.065um 162.35um 32.235um 162.52um
 paint mcon
-box 19.4um 152.8um 28.3um 154.8um
+box 43.4um 160.52um 64.3um 161.32um
 paint pdiff
-box 19.54um 152.86um 19.71um 154.74um
+box 43.54um 160.58um 43.71um 161.26um
 paint pdc
-box 19.54um 152.78um 19.71um 154.82um
+box 43.54um 160.5um 43.71um 161.34um
 paint li
-box 19.54um 154.65um 19.71um 154.82um
+box 43.54um 161.17um 43.71um 161.34um
 paint mcon
-box 27.99um 152.86um 28.16um 154.74um
+box 63.99um 160.58um 64.16um 161.26um
 paint pdc
-box 27.99um 152.78um 28.16um 154.82um
+box 63.99um 160.5um 64.16um 161.34um
 paint li
-box 27.99um 154.65um 28.16um 154.82um
+box 63.99um 161.17um 64.16um 161.34um
 paint mcon
-box 19.85um 152.8um 27.85um 154.8um
+box 43.85um 160.52um 63.85um 161.32um
 paint pfetlvt
-box 19.85um 152.65um 27.85um 152.8um
+box 43.85um 160.37um 63.85um 160.52um
 paint poly
-box 19.85um 154.8um 27.85um 155.1um
+box 43.85um 161.32um 63.85um 161.62um
 paint poly
-box 19.85um 155.1um 27.85um 155.6um
+box 43.85um 161.62um 63.85um 162.12um
 paint poly
-box 23.765um 155.265um 23.935um 155.435um
+box 53.765um 161.785um 53.935um 161.955um
 paint pc
-box 23.685um 155.265um 24.015um 155.435um
+box 53.685um 161.785um 54.015um 161.955um
 paint li
-box 23.765um 155.265um 23.935um 156um
+box 53.765um 161.785um 53.935um 162.52um
 paint li
-box 23.765um 155.83um 23.935um 156um
+box 53.765um 162.35um 53.935um 162.52um
 paint mcon
-box 29.1um 152.8um 38um 154.8um
+box 65.1um 160.52um 86um 161.32um
 paint pdiff
-box 29.24um 152.86um 29.41um 154.74um
+box 65.24um 160.58um 65.41um 161.26um
 paint pdc
-box 29.24um 152.78um 29.41um 154.82um
+box 65.24um 160.5um 65.41um 161.34um
 paint li
-box 29.24um 154.65um 29.41um 154.82um
+box 65.24um 161.17um 65.41um 161.34um
 paint mcon
-box 37.69um 152.86um 37.86um 154.74um
+box 85.69um 160.58um 85.86um 161.26um
 paint pdc
-box 37.69um 152.78um 37.86um 154.82um
+box 85.69um 160.5um 85.86um 161.34um
 paint li
-box 37.69um 154.65um 37.86um 154.82um
+box 85.69um 161.17um 85.86um 161.34um
 paint mcon
-box 29.55um 152.8um 37.55um 154.8um
+box 65.55um 160.52um 85.55um 161.32um
 paint pfetlvt
-box 29.55um 152.65um 37.55um 152.8um
+box 65.55um 160.37um 85.55um 160.52um
 paint poly
-box 29.55um 154.8um 37.55um 155.1um
+box 65.55um 161.32um 85.55um 161.62um
 paint poly
-box 29.55um 155.1um 37.55um 155.6um
+box 65.55um 161.62um 85.55um 162.12um
 paint poly
-box 33.465um 155.265um 33.635um 155.435um
+box 75.465um 161.785um 75.635um 161.955um
 paint pc
-box 33.385um 155.265um 33.715um 155.435um
+box 75.385um 161.785um 75.715um 161.955um
 paint li
-box 33.465um 155.265um 33.635um 156um
+box 75.465um 161.785um 75.635um 162.52um
 paint li
-box 33.465um 155.83um 33.635um 156um
+box 75.465um 162.35um 75.635um 162.52um
 paint mcon
-box 38.8um 152.8um 47.7um 154.8um
+box 86.8um 160.52um 107.7um 161.32um
 paint pdiff
-box 38.94um 152.86um 39.11um 154.74um
+box 86.94um 160.58um 87.11um 161.26um
 paint pdc
-box 38.94um 152.78um 39.11um 154.82um
+box 86.94um 160.5um 87.11um 161.34um
 paint li
-box 38.94um 154.65um 39.11um 154.82um
+box 86.94um 161.17um 87.11um 161.34um
 paint mcon
-box 47.39um 152.86um 47.56um 154.74um
+box 107.39um 160.58um 107.56um 161.26um
 paint pdc
-box 47.39um 152.78um 47.56um 154.82um
+box 107.39um 160.5um 107.56um 161.34um
 paint li
-box 47.39um 154.65um 47.56um 154.82um
+box 107.39um 161.17um 107.56um 161.34um
 paint mcon
-box 39.25um 152.8um 47.25um 154.8um
+box 87.25um 160.52um 107.25um 161.32um
 paint pfetlvt
-box 39.25um 152.65um 47.25um 152.8um
+box 87.25um 160.37um 107.25um 160.52um
 paint poly
-box 39.25um 154.8um 47.25um 155.1um
+box 87.25um 161.32um 107.25um 161.62um
 paint poly
-box 39.25um 155.1um 47.25um 155.6um
+box 87.25um 161.62um 107.25um 162.12um
 paint poly
-box 43.165um 155.265um 43.335um 155.435um
+box 97.165um 161.785um 97.335um 161.955um
 paint pc
-box 43.085um 155.265um 43.415um 155.435um
+box 97.085um 161.785um 97.415um 161.955um
 paint li
-box 43.165um 155.265um 43.335um 156um
+box 97.165um 161.785um 97.335um 162.52um
 paint li
-box 43.165um 155.83um 43.335um 156um
+box 97.165um 162.35um 97.335um 162.52um
 paint mcon
-box 48.5um 152.8um 57.4um 154.8um
+box 108.5um 160.52um 129.4um 161.32um
 paint pdiff
-box 48.64um 152.86um 48.81um 154.74um
+box 108.64um 160.58um 108.81um 161.26um
 paint pdc
-box 48.64um 152.78um 48.81um 154.82um
+box 108.64um 160.5um 108.81um 161.34um
 paint li
-box 48.64um 154.65um 48.81um 154.82um
+box 108.64um 161.17um 108.81um 161.34um
 paint mcon
-box 57.09um 152.86um 57.26um 154.74um
+box 129.09um 160.58um 129.26um 161.26um
 paint pdc
-box 57.09um 152.78um 57.26um 154.82um
+box 129.09um 160.5um 129.26um 161.34um
 paint li
-box 57.09um 154.65um 57.26um 154.82um
+box 129.09um 161.17um 129.26um 161.34um
 paint mcon
-box 48.95um 152.8um 56.95um 154.8um
+box 108.95um 160.52um 128.95um 161.32um
 paint pfetlvt
-box 48.95um 152.65um 56.95um 152.8um
+box 108.95um 160.37um 128.95um 160.52um
 paint poly
-box 48.95um 154.8um 56.95um 155.1um
+box 108.95um 161.32um 128.95um 161.62um
 paint poly
-box 48.95um 155.1um 56.95um 155.6um
+box 108.95um 161.62um 128.95um 162.12um
 paint poly
-box 52.865um 155.265um 53.035um 155.435um
+box 118.865um 161.785um 119.035um 161.955um
 paint pc
-box 52.785um 155.265um 53.115um 155.435um
+box 118.785um 161.785um 119.115um 161.955um
 paint li
-box 52.865um 155.265um 53.035um 156um
+box 118.865um 161.785um 119.035um 162.52um
 paint li
-box 52.865um 155.83um 53.035um 156um
+box 118.865um 162.35um 119.035um 162.52um
 paint mcon
-box 58.2um 152.8um 67.1um 154.8um
-paint pdiff
-box 58.34um 152.86um 58.51um 154.74um
-paint pdc
-box 58.34um 152.78um 58.51um 154.82um
-paint li
-box 58.34um 154.65um 58.51um 154.82um
-paint mcon
-box 66.79um 152.86um 66.96um 154.74um
-paint pdc
-box 66.79um 152.78um 66.96um 154.82um
-paint li
-box 66.79um 154.65um 66.96um 154.82um
-paint mcon
-box 58.65um 152.8um 66.65um 154.8um
-paint pfetlvt
-box 58.65um 152.65um 66.65um 152.8um
-paint poly
-box 58.65um 154.8um 66.65um 155.1um
-paint poly
-box 58.65um 155.1um 66.65um 155.6um
-paint poly
-box 62.565um 155.265um 62.735um 155.435um
-paint pc
-box 62.485um 155.265um 62.815um 155.435um
-paint li
-box 62.565um 155.265um 62.735um 156um
-paint li
-box 62.565um 155.83um 62.735um 156um
-paint mcon
-box 67.9um 152.8um 76.8um 154.8um
-paint pdiff
-box 68.04um 152.86um 68.21um 154.74um
-paint pdc
-box 68.04um 152.78um 68.21um 154.82um
-paint li
-box 68.04um 154.65um 68.21um 154.82um
-paint mcon
-box 76.49um 152.86um 76.66um 154.74um
-paint pdc
-box 76.49um 152.78um 76.66um 154.82um
-paint li
-box 76.49um 154.65um 76.66um 154.82um
-paint mcon
-box 68.35um 152.8um 76.35um 154.8um
-paint pfetlvt
-box 68.35um 152.65um 76.35um 152.8um
-paint poly
-box 68.35um 154.8um 76.35um 155.1um
-paint poly
-box 68.35um 155.1um 76.35um 155.6um
-paint poly
-box 72.265um 155.265um 72.435um 155.435um
-paint pc
-box 72.185um 155.265um 72.515um 155.435um
-paint li
-box 72.265um 155.265um 72.435um 156um
-paint li
-box 72.265um 155.83um 72.435um 156um
-paint mcon
-box 77.6um 152.8um 86.5um 154.8um
-paint pdiff
-box 77.74um 152.86um 77.91um 154.74um
-paint pdc
-box 77.74um 152.78um 77.91um 154.82um
-paint li
-box 77.74um 154.65um 77.91um 154.82um
-paint mcon
-box 86.19um 152.86um 86.36um 154.74um
-paint pdc
-box 86.19um 152.78um 86.36um 154.82um
-paint li
-box 86.19um 154.65um 86.36um 154.82um
-paint mcon
-box 78.05um 152.8um 86.05um 154.8um
-paint pfetlvt
-box 78.05um 152.65um 86.05um 152.8um
-paint poly
-box 78.05um 154.8um 86.05um 155.1um
-paint poly
-box 78.05um 155.1um 86.05um 155.6um
-paint poly
-box 81.965um 155.265um 82.135um 155.435um
-paint pc
-box 81.885um 155.265um 82.215um 155.435um
-paint li
-box 81.965um 155.265um 82.135um 156um
-paint li
-box 81.965um 155.83um 82.135um 156um
-paint mcon
-box 87.3um 152.8um 96.2um 154.8um
-paint pdiff
-box 87.44um 152.86um 87.61um 154.74um
-paint pdc
-box 87.44um 152.78um 87.61um 154.82um
-paint li
-box 87.44um 154.65um 87.61um 154.82um
-paint mcon
-box 95.89um 152.86um 96.06um 154.74um
-paint pdc
-box 95.89um 152.78um 96.06um 154.82um
-paint li
-box 95.89um 154.65um 96.06um 154.82um
-paint mcon
-box 87.75um 152.8um 95.75um 154.8um
-paint pfetlvt
-box 87.75um 152.65um 95.75um 152.8um
-paint poly
-box 87.75um 154.8um 95.75um 155.1um
-paint poly
-box 87.75um 155.1um 95.75um 155.6um
-paint poly
-box 91.665um 155.265um 91.835um 155.435um
-paint pc
-box 91.585um 155.265um 91.915um 155.435um
-paint li
-box 91.665um 155.265um 91.835um 156um
-paint li
-box 91.665um 155.83um 91.835um 156um
-paint mcon
-box 97um 152.8um 105.9um 154.8um
-paint pdiff
-box 97.14um 152.86um 97.31um 154.74um
-paint pdc
-box 97.14um 152.78um 97.31um 154.82um
-paint li
-box 97.14um 154.65um 97.31um 154.82um
-paint mcon
-box 105.59um 152.86um 105.76um 154.74um
-paint pdc
-box 105.59um 152.78um 105.76um 154.82um
-paint li
-box 105.59um 154.65um 105.76um 154.82um
-paint mcon
-box 97.45um 152.8um 105.45um 154.8um
-paint pfetlvt
-box 97.45um 152.65um 105.45um 152.8um
-paint poly
-box 97.45um 154.8um 105.45um 155.1um
-paint poly
-box 97.45um 155.1um 105.45um 155.6um
-paint poly
-box 101.365um 155.265um 101.535um 155.435um
-paint pc
-box 101.285um 155.265um 101.615um 155.435um
-paint li
-box 101.365um 155.265um 101.535um 156um
-paint li
-box 101.365um 155.83um 101.535um 156um
-paint mcon
-box 106.7um 152.8um 115.6um 154.8um
-paint pdiff
-box 106.84um 152.86um 107.01um 154.74um
-paint pdc
-box 106.84um 152.78um 107.01um 154.82um
-paint li
-box 106.84um 154.65um 107.01um 154.82um
-paint mcon
-box 115.29um 152.86um 115.46um 154.74um
-paint pdc
-box 115.29um 152.78um 115.46um 154.82um
-paint li
-box 115.29um 154.65um 115.46um 154.82um
-paint mcon
-box 107.15um 152.8um 115.15um 154.8um
-paint pfetlvt
-box 107.15um 152.65um 115.15um 152.8um
-paint poly
-box 107.15um 154.8um 115.15um 155.1um
-paint poly
-box 107.15um 155.1um 115.15um 155.6um
-paint poly
-box 111.065um 155.265um 111.235um 155.435um
-paint pc
-box 110.985um 155.265um 111.315um 155.435um
-paint li
-box 111.065um 155.265um 111.235um 156um
-paint li
-box 111.065um 155.83um 111.235um 156um
-paint mcon
-box 116.4um 152.8um 125.3um 154.8um
-paint pdiff
-box 116.54um 152.86um 116.71um 154.74um
-paint pdc
-box 116.54um 152.78um 116.71um 154.82um
-paint li
-box 116.54um 154.65um 116.71um 154.82um
-paint mcon
-box 124.99um 152.86um 125.16um 154.74um
-paint pdc
-box 124.99um 152.78um 125.16um 154.82um
-paint li
-box 124.99um 154.65um 125.16um 154.82um
-paint mcon
-box 116.85um 152.8um 124.85um 154.8um
-paint pfetlvt
-box 116.85um 152.65um 124.85um 152.8um
-paint poly
-box 116.85um 154.8um 124.85um 155.1um
-paint poly
-box 116.85um 155.1um 124.85um 155.6um
-paint poly
-box 120.765um 155.265um 120.935um 155.435um
-paint pc
-box 120.685um 155.265um 121.015um 155.435um
-paint li
-box 120.765um 155.265um 120.935um 156um
-paint li
-box 120.765um 155.83um 120.935um 156um
-paint mcon
-box 126.1um 152.8um 135um 154.8um
-paint pdiff
-box 126.24um 152.86um 126.41um 154.74um
-paint pdc
-box 126.24um 152.78um 126.41um 154.82um
-paint li
-box 126.24um 154.65um 126.41um 154.82um
-paint mcon
-box 134.69um 152.86um 134.86um 154.74um
-paint pdc
-box 134.69um 152.78um 134.86um 154.82um
-paint li
-box 134.69um 154.65um 134.86um 154.82um
-paint mcon
-box 126.55um 152.8um 134.55um 154.8um
-paint pfetlvt
-box 126.55um 152.65um 134.55um 152.8um
-paint poly
-box 126.55um 154.8um 134.55um 155.1um
-paint poly
-box 126.55um 155.1um 134.55um 155.6um
-paint poly
-box 130.465um 155.265um 130.635um 155.435um
-paint pc
-box 130.385um 155.265um 130.715um 155.435um
-paint li
-box 130.465um 155.265um 130.635um 156um
-paint li
-box 130.465um 155.83um 130.635um 156um
-paint mcon
-box 135.8um 152.8um 144.7um 154.8um
-paint pdiff
-box 135.94um 152.86um 136.11um 154.74um
-paint pdc
-box 135.94um 152.78um 136.11um 154.82um
-paint li
-box 135.94um 154.65um 136.11um 154.82um
-paint mcon
-box 144.39um 152.86um 144.56um 154.74um
-paint pdc
-box 144.39um 152.78um 144.56um 154.82um
-paint li
-box 144.39um 154.65um 144.56um 154.82um
-paint mcon
-box 136.25um 152.8um 144.25um 154.8um
-paint pfetlvt
-box 136.25um 152.65um 144.25um 152.8um
-paint poly
-box 136.25um 154.8um 144.25um 155.1um
-paint poly
-box 136.25um 155.1um 144.25um 155.6um
-paint poly
-box 140.165um 155.265um 140.335um 155.435um
-paint pc
-box 140.085um 155.265um 140.415um 155.435um
-paint li
-box 140.165um 155.265um 140.335um 156um
-paint li
-box 140.165um 155.83um 140.335um 156um
-paint mcon
-box 0.065um 154.59um 0.385um 156.62um
+box 0.065um 161.11um 0.385um 163.14um
 paint m1
-box 0.065um 156.24um 0.385um 156.68um
+box 0.065um 162.76um 0.385um 163.2um
 paint m1
-box 0.005um 156.3um 0.445um 156.62um
+box 0.005um 162.82um 0.445um 163.14um
 paint m2
-box 0.095um 156.33um 0.355um 156.59um
+box 0.095um 162.85um 0.355um 163.11um
 paint via1
-box 8.515um 154.59um 8.835um 156.62um
+box 20.515um 161.11um 20.835um 163.14um
 paint m1
-box 8.515um 156.24um 8.835um 156.68um
+box 20.515um 162.76um 20.835um 163.2um
 paint m1
-box 8.455um 156.3um 8.895um 156.62um
+box 20.455um 162.82um 20.895um 163.14um
 paint m2
-box 8.545um 156.33um 8.805um 156.59um
+box 20.545um 162.85um 20.805um 163.11um
 paint via1
-box 4.29um 155.77um 4.61um 156.62um
+box 10.29um 162.29um 10.61um 163.14um
 paint m1
-box 4.29um 156.24um 4.61um 156.68um
+box 10.29um 162.76um 10.61um 163.2um
 paint m1
-box 4.23um 156.3um 4.67um 156.62um
+box 10.23um 162.82um 10.67um 163.14um
 paint m2
-box 4.32um 156.33um 4.58um 156.59um
+box 10.32um 162.85um 10.58um 163.11um
 paint via1
-box 9.765um 154.59um 10.085um 156.62um
+box 21.765um 161.11um 22.085um 163.14um
 paint m1
-box 9.765um 156.24um 10.085um 156.68um
+box 21.765um 162.76um 22.085um 163.2um
 paint m1
-box 9.705um 156.3um 10.145um 156.62um
+box 21.705um 162.82um 22.145um 163.14um
 paint m2
-box 9.795um 156.33um 10.055um 156.59um
+box 21.795um 162.85um 22.055um 163.11um
 paint via1
-box 18.215um 154.59um 18.535um 156.62um
+box 42.215um 161.11um 42.535um 163.14um
 paint m1
-box 18.215um 156.24um 18.535um 156.68um
+box 42.215um 162.76um 42.535um 163.2um
 paint m1
-box 18.155um 156.3um 18.595um 156.62um
+box 42.155um 162.82um 42.595um 163.14um
 paint m2
-box 18.245um 156.33um 18.505um 156.59um
+box 42.245um 162.85um 42.505um 163.11um
 paint via1
-box 13.99um 155.77um 14.31um 156.62um
+box 31.99um 162.29um 32.31um 163.14um
 paint m1
-box 13.99um 156.24um 14.31um 156.68um
+box 31.99um 162.76um 32.31um 163.2um
 paint m1
-box 13.93um 156.3um 14.37um 156.62um
+box 31.93um 162.82um 32.37um 163.14um
 paint m2
-box 14.02um 156.33um 14.28um 156.59um
+box 32.02um 162.85um 32.28um 163.11um
 paint via1
-box 19.465um 154.59um 19.785um 156.62um
+box 43.465um 161.11um 43.785um 163.14um
 paint m1
-box 19.465um 156.24um 19.785um 156.68um
+box 43.465um 162.76um 43.785um 163.2um
 paint m1
-box 19.405um 156.3um 19.845um 156.62um
+box 43.405um 162.82um 43.845um 163.14um
 paint m2
-box 19.495um 156.33um 19.755um 156.59um
+box 43.495um 162.85um 43.755um 163.11um
 paint via1
-box 27.915um 154.59um 28.235um 156.62um
+box 63.915um 161.11um 64.235um 163.14um
 paint m1
-box 27.915um 156.24um 28.235um 156.68um
+box 63.915um 162.76um 64.235um 163.2um
 paint m1
-box 27.855um 156.3um 28.295um 156.62um
+box 63.855um 162.82um 64.295um 163.14um
 paint m2
-box 27.945um 156.33um 28.205um 156.59um
+box 63.945um 162.85um 64.205um 163.11um
 paint via1
-box 23.69um 155.77um 24.01um 156.62um
+box 53.69um 162.29um 54.01um 163.14um
 paint m1
-box 23.69um 156.24um 24.01um 156.68um
+box 53.69um 162.76um 54.01um 163.2um
 paint m1
-box 23.63um 156.3um 24.07um 156.62um
+box 53.63um 162.82um 54.07um 163.14um
 paint m2
-box 23.72um 156.33um 23.98um 156.59um
+box 53.72um 162.85um 53.98um 163.11um
 paint via1
-box 29.165um 154.59um 29.485um 156.62um
+box 65.165um 161.11um 65.485um 163.14um
 paint m1
-box 29.165um 156.24um 29.485um 156.68um
+box 65.165um 162.76um 65.485um 163.2um
 paint m1
-box 29.105um 156.3um 29.545um 156.62um
+box 65.105um 162.82um 65.545um 163.14um
 paint m2
-box 29.195um 156.33um 29.455um 156.59um
+box 65.195um 162.85um 65.455um 163.11um
 paint via1
-box 37.615um 154.59um 37.935um 156.62um
+box 85.615um 161.11um 85.935um 163.14um
 paint m1
-box 37.615um 156.24um 37.935um 156.68um
+box 85.615um 162.76um 85.935um 163.2um
 paint m1
-box 37.555um 156.3um 37.995um 156.62um
+box 85.555um 162.82um 85.995um 163.14um
 paint m2
-box 37.645um 156.33um 37.905um 156.59um
+box 85.645um 162.85um 85.905um 163.11um
 paint via1
-box 33.39um 155.77um 33.71um 156.62um
+box 75.39um 162.29um 75.71um 163.14um
 paint m1
-box 33.39um 156.24um 33.71um 156.68um
+box 75.39um 162.76um 75.71um 163.2um
 paint m1
-box 33.33um 156.3um 33.77um 156.62um
+box 75.33um 162.82um 75.77um 163.14um
 paint m2
-box 33.42um 156.33um 33.68um 156.59um
+box 75.42um 162.85um 75.68um 163.11um
 paint via1
-box 38.865um 154.59um 39.185um 156.62um
+box 86.865um 161.11um 87.185um 163.14um
 paint m1
-box 38.865um 156.24um 39.185um 156.68um
+box 86.865um 162.76um 87.185um 163.2um
 paint m1
-box 38.805um 156.3um 39.245um 156.62um
+box 86.805um 162.82um 87.245um 163.14um
 paint m2
-box 38.895um 156.33um 39.155um 156.59um
+box 86.895um 162.85um 87.155um 163.11um
 paint via1
-box 47.315um 154.59um 47.635um 156.62um
+box 107.315um 161.11um 107.635um 163.14um
 paint m1
-box 47.315um 156.24um 47.635um 156.68um
+box 107.315um 162.76um 107.635um 163.2um
 paint m1
-box 47.255um 156.3um 47.695um 156.62um
+box 107.255um 162.82um 107.695um 163.14um
 paint m2
-box 47.345um 156.33um 47.605um 156.59um
+box 107.345um 162.85um 107.605um 163.11um
 paint via1
-box 43.09um 155.77um 43.41um 156.62um
+box 97.09um 162.29um 97.41um 163.14um
 paint m1
-box 43.09um 156.24um 43.41um 156.68um
+box 97.09um 162.76um 97.41um 163.2um
 paint m1
-box 43.03um 156.3um 43.47um 156.62um
+box 97.03um 162.82um 97.47um 163.14um
 paint m2
-box 43.12um 156.33um 43.38um 156.59um
+box 97.12um 162.85um 97.38um 163.11um
 paint via1
-box 48.565um 154.59um 48.885um 156.62um
+box 108.565um 161.11um 108.885um 163.14um
 paint m1
-box 48.565um 156.24um 48.885um 156.68um
+box 108.565um 162.76um 108.885um 163.2um
 paint m1
-box 48.505um 156.3um 48.945um 156.62um
+box 108.505um 162.82um 108.945um 163.14um
 paint m2
-box 48.595um 156.33um 48.855um 156.59um
+box 108.595um 162.85um 108.855um 163.11um
 paint via1
-box 57.015um 154.59um 57.335um 156.62um
+box 129.015um 161.11um 129.335um 163.14um
 paint m1
-box 57.015um 156.24um 57.335um 156.68um
+box 129.015um 162.76um 129.335um 163.2um
 paint m1
-box 56.955um 156.3um 57.395um 156.62um
+box 128.955um 162.82um 129.395um 163.14um
 paint m2
-box 57.045um 156.33um 57.305um 156.59um
+box 129.045um 162.85um 129.305um 163.11um
 paint via1
-box 52.79um 155.77um 53.11um 156.62um
+box 118.79um 162.29um 119.11um 163.14um
 paint m1
-box 52.79um 156.24um 53.11um 156.68um
+box 118.79um 162.76um 119.11um 163.2um
 paint m1
-box 52.73um 156.3um 53.17um 156.62um
+box 118.73um 162.82um 119.17um 163.14um
 paint m2
-box 52.82um 156.33um 53.08um 156.59um
+box 118.82um 162.85um 119.08um 163.11um
 paint via1
-box 58.265um 154.59um 58.585um 156.62um
-paint m1
-box 58.265um 156.24um 58.585um 156.68um
-paint m1
-box 58.205um 156.3um 58.645um 156.62um
-paint m2
-box 58.295um 156.33um 58.555um 156.59um
-paint via1
-box 66.715um 154.59um 67.035um 156.62um
-paint m1
-box 66.715um 156.24um 67.035um 156.68um
-paint m1
-box 66.655um 156.3um 67.095um 156.62um
-paint m2
-box 66.745um 156.33um 67.005um 156.59um
-paint via1
-box 62.49um 155.77um 62.81um 156.62um
-paint m1
-box 62.49um 156.24um 62.81um 156.68um
-paint m1
-box 62.43um 156.3um 62.87um 156.62um
-paint m2
-box 62.52um 156.33um 62.78um 156.59um
-paint via1
-box 67.965um 154.59um 68.285um 156.62um
-paint m1
-box 67.965um 156.24um 68.285um 156.68um
-paint m1
-box 67.905um 156.3um 68.345um 156.62um
-paint m2
-box 67.995um 156.33um 68.255um 156.59um
-paint via1
-box 76.415um 154.59um 76.735um 156.62um
-paint m1
-box 76.415um 156.24um 76.735um 156.68um
-paint m1
-box 76.355um 156.3um 76.795um 156.62um
-paint m2
-box 76.445um 156.33um 76.705um 156.59um
-paint via1
-box 72.19um 155.77um 72.51um 156.62um
-paint m1
-box 72.19um 156.24um 72.51um 156.68um
-paint m1
-box 72.13um 156.3um 72.57um 156.62um
-paint m2
-box 72.22um 156.33um 72.48um 156.59um
-paint via1
-box 77.665um 154.59um 77.985um 156.62um
-paint m1
-box 77.665um 156.24um 77.985um 156.68um
-paint m1
-box 77.605um 156.3um 78.045um 156.62um
-paint m2
-box 77.695um 156.33um 77.955um 156.59um
-paint via1
-box 86.115um 154.59um 86.435um 156.62um
-paint m1
-box 86.115um 156.24um 86.435um 156.68um
-paint m1
-box 86.055um 156.3um 86.495um 156.62um
-paint m2
-box 86.145um 156.33um 86.405um 156.59um
-paint via1
-box 81.89um 155.77um 82.21um 156.62um
-paint m1
-box 81.89um 156.24um 82.21um 156.68um
-paint m1
-box 81.83um 156.3um 82.27um 156.62um
-paint m2
-box 81.92um 156.33um 82.18um 156.59um
-paint via1
-box 87.365um 154.59um 87.685um 156.62um
-paint m1
-box 87.365um 156.24um 87.685um 156.68um
-paint m1
-box 87.305um 156.3um 87.745um 156.62um
-paint m2
-box 87.395um 156.33um 87.655um 156.59um
-paint via1
-box 95.815um 154.59um 96.135um 156.62um
-paint m1
-box 95.815um 156.24um 96.135um 156.68um
-paint m1
-box 95.755um 156.3um 96.195um 156.62um
-paint m2
-box 95.845um 156.33um 96.105um 156.59um
-paint via1
-box 91.59um 155.77um 91.91um 156.62um
-paint m1
-box 91.59um 156.24um 91.91um 156.68um
-paint m1
-box 91.53um 156.3um 91.97um 156.62um
-paint m2
-box 91.62um 156.33um 91.88um 156.59um
-paint via1
-box 97.065um 154.59um 97.385um 156.62um
-paint m1
-box 97.065um 156.24um 97.385um 156.68um
-paint m1
-box 97.005um 156.3um 97.445um 156.62um
-paint m2
-box 97.095um 156.33um 97.355um 156.59um
-paint via1
-box 105.515um 154.59um 105.835um 156.62um
-paint m1
-box 105.515um 156.24um 105.835um 156.68um
-paint m1
-box 105.455um 156.3um 105.895um 156.62um
-paint m2
-box 105.545um 156.33um 105.805um 156.59um
-paint via1
-box 101.29um 155.77um 101.61um 156.62um
-paint m1
-box 101.29um 156.24um 101.61um 156.68um
-paint m1
-box 101.23um 156.3um 101.67um 156.62um
-paint m2
-box 101.32um 156.33um 101.58um 156.59um
-paint via1
-box 106.765um 154.59um 107.085um 156.62um
-paint m1
-box 106.765um 156.24um 107.085um 156.68um
-paint m1
-box 106.705um 156.3um 107.145um 156.62um
-paint m2
-box 106.795um 156.33um 107.055um 156.59um
-paint via1
-box 115.215um 154.59um 115.535um 156.62um
-paint m1
-box 115.215um 156.24um 115.535um 156.68um
-paint m1
-box 115.155um 156.3um 115.595um 156.62um
-paint m2
-box 115.245um 156.33um 115.505um 156.59um
-paint via1
-box 110.99um 155.77um 111.31um 156.62um
-paint m1
-box 110.99um 156.24um 111.31um 156.68um
-paint m1
-box 110.93um 156.3um 111.37um 156.62um
-paint m2
-box 111.02um 156.33um 111.28um 156.59um
-paint via1
-box 116.465um 154.59um 116.785um 156.62um
-paint m1
-box 116.465um 156.24um 116.785um 156.68um
-paint m1
-box 116.405um 156.3um 116.845um 156.62um
-paint m2
-box 116.495um 156.33um 116.755um 156.59um
-paint via1
-box 124.915um 154.59um 125.235um 156.62um
-paint m1
-box 124.915um 156.24um 125.235um 156.68um
-paint m1
-box 124.855um 156.3um 125.295um 156.62um
-paint m2
-box 124.945um 156.33um 125.205um 156.59um
-paint via1
-box 120.69um 155.77um 121.01um 156.62um
-paint m1
-box 120.69um 156.24um 121.01um 156.68um
-paint m1
-box 120.63um 156.3um 121.07um 156.62um
-paint m2
-box 120.72um 156.33um 120.98um 156.59um
-paint via1
-box 126.165um 154.59um 126.485um 156.62um
-paint m1
-box 126.165um 156.24um 126.485um 156.68um
-paint m1
-box 126.105um 156.3um 126.545um 156.62um
-paint m2
-box 126.195um 156.33um 126.455um 156.59um
-paint via1
-box 134.615um 154.59um 134.935um 156.62um
-paint m1
-box 134.615um 156.24um 134.935um 156.68um
-paint m1
-box 134.555um 156.3um 134.995um 156.62um
-paint m2
-box 134.645um 156.33um 134.905um 156.59um
-paint via1
-box 130.39um 155.77um 130.71um 156.62um
-paint m1
-box 130.39um 156.24um 130.71um 156.68um
-paint m1
-box 130.33um 156.3um 130.77um 156.62um
-paint m2
-box 130.42um 156.33um 130.68um 156.59um
-paint via1
-box 135.865um 154.59um 136.185um 156.62um
-paint m1
-box 135.865um 156.24um 136.185um 156.68um
-paint m1
-box 135.805um 156.3um 136.245um 156.62um
-paint m2
-box 135.895um 156.33um 136.155um 156.59um
-paint via1
-box 144.315um 154.59um 144.635um 156.62um
-paint m1
-box 144.315um 156.24um 144.635um 156.68um
-paint m1
-box 144.255um 156.3um 144.695um 156.62um
-paint m2
-box 144.345um 156.33um 144.605um 156.59um
-paint via1
-box 140.09um 155.77um 140.41um 156.62um
-paint m1
-box 140.09um 156.24um 140.41um 156.68um
-paint m1
-box 140.03um 156.3um 140.47um 156.62um
-paint m2
-box 140.12um 156.33um 140.38um 156.59um
-paint via1
-box -2.1um 156.3um 172.7um 156.8um
+box -2.1um 162.82um 172.7um 163.32um
 paint nsd
-box -2.1um 156.3um 172.7um 156.8um
+box -2.1um 162.82um 172.7um 163.32um
 paint li
-box -1.8um 156.465um 172.4um 156.635um
+box -1.8um 162.985um 172.4um 163.155um
 paint nsc
-box 0um 157.3um 8.9um 159.3um
+box 0um 163.82um 20.9um 164.62um
 paint pdiff
-box 0.14um 157.36um 0.31um 159.24um
+box 0.14um 163.88um 0.31um 164.56um
 paint pdc
-box 0.14um 157.28um 0.31um 159.32um
+box 0.14um 163.8um 0.31um 164.64um
 paint li
-box 0.14um 159.15um 0.31um 159.32um
+box 0.14um 164.47um 0.31um 164.64um
 paint mcon
-box 8.59um 157.36um 8.76um 159.24um
+box 20.59um 163.88um 20.76um 164.56um
 paint pdc
-box 8.59um 157.28um 8.76um 159.32um
+box 20.59um 163.8um 20.76um 164.64um
 paint li
-box 8.59um 159.15um 8.76um 159.32um
+box 20.59um 164.47um 20.76um 164.64um
 paint mcon
-box 0.45um 157.3um 8.45um 159.3um
+box 0.45um 163.82um 20.45um 164.62um
 paint pfetlvt
-box 0.45um 157.15um 8.45um 157.3um
+box 0.45um 163.67um 20.45um 163.82um
 paint poly
-box 0.45um 159.3um 8.45um 159.6um
+box 0.45um 164.62um 20.45um 164.92um
 paint poly
-box 0.45um 159.6um 8.45um 160.1um
+box 0.45um 164.92um 20.45um 165.42um
 paint poly
-box 4.365um 159.765um 4.535um 159.935um
+box 10.365um 165.085um 10.535um 165.255um
 paint pc
-box 4.285um 159.765um 4.615um 159.935um
+box 10.285um 165.085um 10.615um 165.255um
 paint li
-box 4.365um 159.765um 4.535um 160.5um
+box 10.365um 165.085um 10.535um 165.82um
 paint li
-box 4.365um 160.33um 4.535um 160.5um
+box 10.365um 165.65um 10.535um 165.82um
 paint mcon
-box 9.7um 157.3um 27.05um 159.3um
+box 21.7um 163.82um 63.05um 164.62um
 paint pdiff
-box 9.84um 157.36um 10.01um 159.24um
+box 21.84um 163.88um 22.01um 164.56um
 paint pdc
-box 9.84um 157.28um 10.01um 159.32um
+box 21.84um 163.8um 22.01um 164.64um
 paint li
-box 9.84um 159.15um 10.01um 159.32um
+box 21.84um 164.47um 22.01um 164.64um
 paint mcon
-box 18.29um 157.36um 18.46um 159.24um
+box 42.29um 163.88um 42.46um 164.56um
 paint pdc
-box 18.29um 157.28um 18.46um 159.32um
+box 42.29um 163.8um 42.46um 164.64um
 paint li
-box 18.29um 159.15um 18.46um 159.32um
+box 42.29um 164.47um 42.46um 164.64um
 paint mcon
-box 26.74um 157.36um 26.91um 159.24um
+box 62.74um 163.88um 62.91um 164.56um
 paint pdc
-box 26.74um 157.28um 26.91um 159.32um
+box 62.74um 163.8um 62.91um 164.64um
 paint li
-box 26.74um 159.15um 26.91um 159.32um
+box 62.74um 164.47um 62.91um 164.64um
 paint mcon
-box 10.15um 157.3um 18.15um 159.3um
+box 22.15um 163.82um 42.15um 164.62um
 paint pfetlvt
-box 10.15um 157.15um 18.15um 157.3um
+box 22.15um 163.67um 42.15um 163.82um
 paint poly
-box 10.15um 159.3um 18.15um 159.6um
+box 22.15um 164.62um 42.15um 164.92um
 paint poly
-box 18.6um 157.3um 26.6um 159.3um
+box 42.6um 163.82um 62.6um 164.62um
 paint pfetlvt
-box 18.6um 157.15um 26.6um 157.3um
+box 42.6um 163.67um 62.6um 163.82um
 paint poly
-box 18.6um 159.3um 26.6um 159.6um
+box 42.6um 164.62um 62.6um 164.92um
 paint poly
-box 10.15um 159.6um 26.6um 160.1um
+box 22.15um 164.92um 62.6um 165.42um
 paint poly
-box 14.065um 159.765um 14.235um 159.935um
+box 32.065um 165.085um 32.235um 165.255um
 paint pc
-box 13.985um 159.765um 14.315um 159.935um
+box 31.985um 165.085um 32.315um 165.255um
 paint li
-box 14.065um 159.765um 14.235um 160.5um
+box 32.065um 165.085um 32.235um 165.82um
 paint li
-box 14.065um 160.33um 14.235um 160.5um
+box 32.065um 165.65um 32.235um 165.82um
 paint mcon
-box 27.85um 157.3um 45.2um 159.3um
+box 63.85um 163.82um 105.2um 164.62um
 paint pdiff
-box 27.99um 157.36um 28.16um 159.24um
+box 63.99um 163.88um 64.16um 164.56um
 paint pdc
-box 27.99um 157.28um 28.16um 159.32um
+box 63.99um 163.8um 64.16um 164.64um
 paint li
-box 27.99um 159.15um 28.16um 159.32um
+box 63.99um 164.47um 64.16um 164.64um
 paint mcon
-box 36.44um 157.36um 36.61um 159.24um
+box 84.44um 163.88um 84.61um 164.56um
 paint pdc
-box 36.44um 157.28um 36.61um 159.32um
+box 84.44um 163.8um 84.61um 164.64um
 paint li
-box 36.44um 159.15um 36.61um 159.32um
+box 84.44um 164.47um 84.61um 164.64um
 paint mcon
-box 44.89um 157.36um 45.06um 159.24um
+box 104.89um 163.88um 105.06um 164.56um
 paint pdc
-box 44.89um 157.28um 45.06um 159.32um
+box 104.89um 163.8um 105.06um 164.64um
 paint li
-box 44.89um 159.15um 45.06um 159.32um
+box 104.89um 164.47um 105.06um 164.64um
 paint mcon
-box 28.3um 157.3um 36.3um 159.3um
+box 64.3um 163.82um 84.3um 164.62um
 paint pfetlvt
-box 28.3um 157.15um 36.3um 157.3um
+box 64.3um 163.67um 84.3um 163.82um
 paint poly
-box 28.3um 159.3um 36.3um 159.6um
+box 64.3um 164.62um 84.3um 164.92um
 paint poly
-box 36.75um 157.3um 44.75um 159.3um
+box 84.75um 163.82um 104.75um 164.62um
 paint pfetlvt
-box 36.75um 157.15um 44.75um 157.3um
+box 84.75um 163.67um 104.75um 163.82um
 paint poly
-box 36.75um 159.3um 44.75um 159.6um
+box 84.75um 164.62um 104.75um 164.92um
 paint poly
-box 28.3um 159.6um 44.75um 160.1um
+box 64.3um 164.92um 104.75um 165.42um
 paint poly
-box 32.215um 159.765um 32.385um 159.935um
+box 74.215um 165.085um 74.385um 165.255um
 paint pc
-box 32.135um 159.765um 32.465um 159.935um
+box 74.135um 165.085um 74.465um 165.255um
 paint li
-box 32.215um 159.765um 32.385um 160.5um
+box 74.215um 165.085um 74.385um 165.82um
 paint li
-box 32.215um 160.33um 32.385um 160.5um
+box 74.215um 165.65um 74.385um 165.82um
 paint mcon
-box 46um 157.3um 63.35um 159.3um
+box 106um 163.82um 147.35um 164.62um
 paint pdiff
-box 46.14um 157.36um 46.31um 159.24um
+box 106.14um 163.88um 106.31um 164.56um
 paint pdc
-box 46.14um 157.28um 46.31um 159.32um
+box 106.14um 163.8um 106.31um 164.64um
 paint li
-box 46.14um 159.15um 46.31um 159.32um
+box 106.14um 164.47um 106.31um 164.64um
 paint mcon
-box 54.59um 157.36um 54.76um 159.24um
+box 126.59um 163.88um 126.76um 164.56um
 paint pdc
-box 54.59um 157.28um 54.76um 159.32um
+box 126.59um 163.8um 126.76um 164.64um
 paint li
-box 54.59um 159.15um 54.76um 159.32um
+box 126.59um 164.47um 126.76um 164.64um
 paint mcon
-box 63.04um 157.36um 63.21um 159.24um
+box 147.04um 163.88um 147.21um 164.56um
 paint pdc
-box 63.04um 157.28um 63.21um 159.32um
+box 147.04um 163.8um 147.21um 164.64um
 paint li
-box 63.04um 159.15um 63.21um 159.32um
+box 147.04um 164.47um 147.21um 164.64um
 paint mcon
-box 46.45um 157.3um 54.45um 159.3um
+box 106.45um 163.82um 126.45um 164.62um
 paint pfetlvt
-box 46.45um 157.15um 54.45um 157.3um
+box 106.45um 163.67um 126.45um 163.82um
 paint poly
-box 46.45um 159.3um 54.45um 159.6um
+box 106.45um 164.62um 126.45um 164.92um
 paint poly
-box 54.9um 157.3um 62.9um 159.3um
+box 126.9um 163.82um 146.9um 164.62um
 paint pfetlvt
-box 54.9um 157.15um 62.9um 157.3um
+box 126.9um 163.67um 146.9um 163.82um
 paint poly
-box 54.9um 159.3um 62.9um 159.6um
+box 126.9um 164.62um 146.9um 164.92um
 paint poly
-box 46.45um 159.6um 62.9um 160.1um
+box 106.45um 164.92um 146.9um 165.42um
 paint poly
-box 50.365um 159.765um 50.535um 159.935um
+box 116.365um 165.085um 116.535um 165.255um
 paint pc
-box 50.285um 159.765um 50.615um 159.935um
+box 116.285um 165.085um 116.615um 165.255um
 paint li
-box 50.365um 159.765um 50.535um 160.5um
+box 116.365um 165.085um 116.535um 165.82um
 paint li
-box 50.365um 160.33um 50.535um 160.5um
+box 116.365um 165.65um 116.535um 165.82um
 paint mcon
-box 64.15um 157.3um 81.5um 159.3um
+box 148.15um 163.82um 169.05um 164.62um
 paint pdiff
-box 64.29um 157.36um 64.46um 159.24um
+box 148.29um 163.88um 148.46um 164.56um
 paint pdc
-box 64.29um 157.28um 64.46um 159.32um
+box 148.29um 163.8um 148.46um 164.64um
 paint li
-box 64.29um 159.15um 64.46um 159.32um
+box 148.29um 164.47um 148.46um 164.64um
 paint mcon
-box 72.74um 157.36um 72.91um 159.24um
+box 168.74um 163.88um 168.91um 164.56um
 paint pdc
-box 72.74um 157.28um 72.91um 159.32um
+box 168.74um 163.8um 168.91um 164.64um
 paint li
-box 72.74um 159.15um 72.91um 159.32um
+box 168.74um 164.47um 168.91um 164.64um
 paint mcon
-box 81.19um 157.36um 81.36um 159.24um
-paint pdc
-box 81.19um 157.28um 81.36um 159.32um
-paint li
-box 81.19um 159.15um 81.36um 159.32um
-paint mcon
-box 64.6um 157.3um 72.6um 159.3um
+box 148.6um 163.82um 168.6um 164.62um
 paint pfetlvt
-box 64.6um 157.15um 72.6um 157.3um
+box 148.6um 163.67um 168.6um 163.82um
 paint poly
-box 64.6um 159.3um 72.6um 159.6um
+box 148.6um 164.62um 168.6um 164.92um
 paint poly
-box 73.05um 157.3um 81.05um 159.3um
-paint pfetlvt
-box 73.05um 157.15um 81.05um 157.3um
+box 148.6um 164.92um 168.6um 165.42um
 paint poly
-box 73.05um 159.3um 81.05um 159.6um
-paint poly
-box 64.6um 159.6um 81.05um 160.1um
-paint poly
-box 68.515um 159.765um 68.685um 159.935um
+box 158.515um 165.085um 158.685um 165.255um
 paint pc
-box 68.435um 159.765um 68.765um 159.935um
+box 158.435um 165.085um 158.765um 165.255um
 paint li
-box 68.515um 159.765um 68.685um 160.5um
+box 158.515um 165.085um 158.685um 165.82um
 paint li
-box 68.515um 160.33um 68.685um 160.5um
+box 158.515um 165.65um 158.685um 165.82um
 paint mcon
-box 82.3um 157.3um 99.65um 159.3um
-paint pdiff
-box 82.44um 157.36um 82.61um 159.24um
-paint pdc
-box 82.44um 157.28um 82.61um 159.32um
-paint li
-box 82.44um 159.15um 82.61um 159.32um
-paint mcon
-box 90.89um 157.36um 91.06um 159.24um
-paint pdc
-box 90.89um 157.28um 91.06um 159.32um
-paint li
-box 90.89um 159.15um 91.06um 159.32um
-paint mcon
-box 99.34um 157.36um 99.51um 159.24um
-paint pdc
-box 99.34um 157.28um 99.51um 159.32um
-paint li
-box 99.34um 159.15um 99.51um 159.32um
-paint mcon
-box 82.75um 157.3um 90.75um 159.3um
-paint pfetlvt
-box 82.75um 157.15um 90.75um 157.3um
-paint poly
-box 82.75um 159.3um 90.75um 159.6um
-paint poly
-box 91.2um 157.3um 99.2um 159.3um
-paint pfetlvt
-box 91.2um 157.15um 99.2um 157.3um
-paint poly
-box 91.2um 159.3um 99.2um 159.6um
-paint poly
-box 82.75um 159.6um 99.2um 160.1um
-paint poly
-box 86.665um 159.765um 86.835um 159.935um
-paint pc
-box 86.585um 159.765um 86.915um 159.935um
-paint li
-box 86.665um 159.765um 86.835um 160.5um
-paint li
-box 86.665um 160.33um 86.835um 160.5um
-paint mcon
-box 100.45um 157.3um 109.35um 159.3um
-paint pdiff
-box 100.59um 157.36um 100.76um 159.24um
-paint pdc
-box 100.59um 157.28um 100.76um 159.32um
-paint li
-box 100.59um 159.15um 100.76um 159.32um
-paint mcon
-box 109.04um 157.36um 109.21um 159.24um
-paint pdc
-box 109.04um 157.28um 109.21um 159.32um
-paint li
-box 109.04um 159.15um 109.21um 159.32um
-paint mcon
-box 100.9um 157.3um 108.9um 159.3um
-paint pfetlvt
-box 100.9um 157.15um 108.9um 157.3um
-paint poly
-box 100.9um 159.3um 108.9um 159.6um
-paint poly
-box 100.9um 159.6um 108.9um 160.1um
-paint poly
-box 104.815um 159.765um 104.985um 159.935um
-paint pc
-box 104.735um 159.765um 105.065um 159.935um
-paint li
-box 104.815um 159.765um 104.985um 160.5um
-paint li
-box 104.815um 160.33um 104.985um 160.5um
-paint mcon
-box 0.065um 159.09um 0.385um 163.52um
+box 0.065um 164.41um 0.385um 168.36um
 paint m1
-box 0.065um 163.14um 0.385um 163.58um
+box 0.065um 167.98um 0.385um 168.42um
 paint m1
-box 0.005um 163.2um 0.445um 163.52um
+box 0.005um 168.04um 0.445um 168.36um
 paint m2
-box 0.095um 163.23um 0.355um 163.49um
+box 0.095um 168.07um 0.355um 168.33um
 paint via1
-box 8.515um 159.09um 8.835um 163.52um
+box 20.515um 164.41um 20.835um 168.36um
 paint m1
-box 8.515um 163.14um 8.835um 163.58um
+box 20.515um 167.98um 20.835um 168.42um
 paint m1
-box 8.455um 163.2um 8.895um 163.52um
+box 20.455um 168.04um 20.895um 168.36um
 paint m2
-box 8.545um 163.23um 8.805um 163.49um
+box 20.545um 168.07um 20.805um 168.33um
 paint via1
-box 4.29um 160.27um 4.61um 163.52um
+box 10.29um 165.59um 10.61um 168.36um
 paint m1
-box 4.29um 163.14um 4.61um 163.58um
+box 10.29um 167.98um 10.61um 168.42um
 paint m1
-box 4.23um 163.2um 4.67um 163.52um
+box 10.23um 168.04um 10.67um 168.36um
 paint m2
-box 4.32um 163.23um 4.58um 163.49um
+box 10.32um 168.07um 10.58um 168.33um
 paint via1
-box 9.765um 159.09um 10.085um 163.52um
+box 21.765um 164.41um 22.085um 168.36um
 paint m1
-box 9.765um 163.14um 10.085um 163.58um
+box 21.765um 167.98um 22.085um 168.42um
 paint m1
-box 9.705um 163.2um 10.145um 163.52um
+box 21.705um 168.04um 22.145um 168.36um
 paint m2
-box 9.795um 163.23um 10.055um 163.49um
+box 21.795um 168.07um 22.055um 168.33um
 paint via1
-box 18.215um 159.09um 18.535um 161.6um
+box 42.215um 164.41um 42.535um 166.92um
 paint m1
-box 18.215um 161.22um 18.535um 161.66um
+box 42.215um 166.54um 42.535um 166.98um
 paint m1
-box 18.155um 161.28um 18.595um 161.6um
+box 42.155um 166.6um 42.595um 166.92um
 paint m2
-box 18.245um 161.31um 18.505um 161.57um
+box 42.245um 166.63um 42.505um 166.89um
 paint via1
-box 26.665um 159.09um 26.985um 163.52um
+box 62.665um 164.41um 62.985um 168.36um
 paint m1
-box 26.665um 163.14um 26.985um 163.58um
+box 62.665um 167.98um 62.985um 168.42um
 paint m1
-box 26.605um 163.2um 27.045um 163.52um
+box 62.605um 168.04um 63.045um 168.36um
 paint m2
-box 26.695um 163.23um 26.955um 163.49um
+box 62.695um 168.07um 62.955um 168.33um
 paint via1
-box 13.99um 160.27um 14.31um 161.12um
+box 31.99um 165.59um 32.31um 166.44um
 paint m1
-box 13.99um 160.74um 14.31um 161.18um
+box 31.99um 166.06um 32.31um 166.5um
 paint m1
-box 13.93um 160.8um 14.37um 161.12um
+box 31.93um 166.12um 32.37um 166.44um
 paint m2
-box 14.02um 160.83um 14.28um 161.09um
+box 32.02um 166.15um 32.28um 166.41um
 paint via1
-box 27.915um 159.09um 28.235um 163.52um
+box 63.915um 164.41um 64.235um 168.36um
 paint m1
-box 27.915um 163.14um 28.235um 163.58um
+box 63.915um 167.98um 64.235um 168.42um
 paint m1
-box 27.855um 163.2um 28.295um 163.52um
+box 63.855um 168.04um 64.295um 168.36um
 paint m2
-box 27.945um 163.23um 28.205um 163.49um
+box 63.945um 168.07um 64.205um 168.33um
 paint via1
-box 36.365um 159.09um 36.685um 162.08um
+box 84.365um 164.41um 84.685um 167.4um
 paint m1
-box 36.365um 161.7um 36.685um 162.14um
+box 84.365um 167.02um 84.685um 167.46um
 paint m1
-box 36.305um 161.76um 36.745um 162.08um
+box 84.305um 167.08um 84.745um 167.4um
 paint m2
-box 36.395um 161.79um 36.655um 162.05um
+box 84.395um 167.11um 84.655um 167.37um
 paint via1
-box 44.815um 159.09um 45.135um 163.52um
+box 104.815um 164.41um 105.135um 168.36um
 paint m1
-box 44.815um 163.14um 45.135um 163.58um
+box 104.815um 167.98um 105.135um 168.42um
 paint m1
-box 44.755um 163.2um 45.195um 163.52um
+box 104.755um 168.04um 105.195um 168.36um
 paint m2
-box 44.845um 163.23um 45.105um 163.49um
+box 104.845um 168.07um 105.105um 168.33um
 paint via1
-box 32.14um 160.27um 32.46um 161.12um
+box 74.14um 165.59um 74.46um 166.44um
 paint m1
-box 32.14um 160.74um 32.46um 161.18um
+box 74.14um 166.06um 74.46um 166.5um
 paint m1
-box 32.08um 160.8um 32.52um 161.12um
+box 74.08um 166.12um 74.52um 166.44um
 paint m2
-box 32.17um 160.83um 32.43um 161.09um
+box 74.17um 166.15um 74.43um 166.41um
 paint via1
-box 46.065um 159.09um 46.385um 163.52um
+box 106.065um 164.41um 106.385um 168.36um
 paint m1
-box 46.065um 163.14um 46.385um 163.58um
+box 106.065um 167.98um 106.385um 168.42um
 paint m1
-box 46.005um 163.2um 46.445um 163.52um
+box 106.005um 168.04um 106.445um 168.36um
 paint m2
-box 46.095um 163.23um 46.355um 163.49um
+box 106.095um 168.07um 106.355um 168.33um
 paint via1
-box 54.515um 159.09um 54.835um 162.56um
+box 126.515um 164.41um 126.835um 167.88um
 paint m1
-box 54.515um 162.18um 54.835um 162.62um
+box 126.515um 167.5um 126.835um 167.94um
 paint m1
-box 54.455um 162.24um 54.895um 162.56um
+box 126.455um 167.56um 126.895um 167.88um
 paint m2
-box 54.545um 162.27um 54.805um 162.53um
+box 126.545um 167.59um 126.805um 167.85um
 paint via1
-box 62.965um 159.09um 63.285um 163.52um
+box 146.965um 164.41um 147.285um 168.36um
 paint m1
-box 62.965um 163.14um 63.285um 163.58um
+box 146.965um 167.98um 147.285um 168.42um
 paint m1
-box 62.905um 163.2um 63.345um 163.52um
+box 146.905um 168.04um 147.345um 168.36um
 paint m2
-box 62.995um 163.23um 63.255um 163.49um
+box 146.995um 168.07um 147.255um 168.33um
 paint via1
-box 50.29um 160.27um 50.61um 161.12um
+box 116.29um 165.59um 116.61um 166.44um
 paint m1
-box 50.29um 160.74um 50.61um 161.18um
+box 116.29um 166.06um 116.61um 166.5um
 paint m1
-box 50.23um 160.8um 50.67um 161.12um
+box 116.23um 166.12um 116.67um 166.44um
 paint m2
-box 50.32um 160.83um 50.58um 161.09um
+box 116.32um 166.15um 116.58um 166.41um
 paint via1
-box 64.215um 159.09um 64.535um 163.52um
+box 148.215um 164.41um 148.535um 168.36um
 paint m1
-box 64.215um 163.14um 64.535um 163.58um
+box 148.215um 167.98um 148.535um 168.42um
 paint m1
-box 64.155um 163.2um 64.595um 163.52um
+box 148.155um 168.04um 148.595um 168.36um
 paint m2
-box 64.245um 163.23um 64.505um 163.49um
+box 148.245um 168.07um 148.505um 168.33um
 paint via1
-box 72.665um 159.09um 72.985um 163.04um
+box 168.665um 164.41um 168.985um 168.36um
 paint m1
-box 72.665um 162.66um 72.985um 163.1um
+box 168.665um 167.98um 168.985um 168.42um
 paint m1
-box 72.605um 162.72um 73.045um 163.04um
+box 168.605um 168.04um 169.045um 168.36um
 paint m2
-box 72.695um 162.75um 72.955um 163.01um
+box 168.695um 168.07um 168.955um 168.33um
 paint via1
-box 81.115um 159.09um 81.435um 163.52um
+box 158.44um 165.59um 158.76um 168.36um
 paint m1
-box 81.115um 163.14um 81.435um 163.58um
+box 158.44um 167.98um 158.76um 168.42um
 paint m1
-box 81.055um 163.2um 81.495um 163.52um
+box 158.38um 168.04um 158.82um 168.36um
 paint m2
-box 81.145um 163.23um 81.405um 163.49um
+box 158.47um 168.07um 158.73um 168.33um
 paint via1
-box 68.44um 160.27um 68.76um 161.12um
-paint m1
-box 68.44um 160.74um 68.76um 161.18um
-paint m1
-box 68.38um 160.8um 68.82um 161.12um
-paint m2
-box 68.47um 160.83um 68.73um 161.09um
-paint via1
-box 82.365um 159.09um 82.685um 163.52um
-paint m1
-box 82.365um 163.14um 82.685um 163.58um
-paint m1
-box 82.305um 163.2um 82.745um 163.52um
-paint m2
-box 82.395um 163.23um 82.655um 163.49um
-paint via1
-box 90.815um 159.09um 91.135um 163.04um
-paint m1
-box 90.815um 162.66um 91.135um 163.1um
-paint m1
-box 90.755um 162.72um 91.195um 163.04um
-paint m2
-box 90.845um 162.75um 91.105um 163.01um
-paint via1
-box 99.265um 159.09um 99.585um 163.52um
-paint m1
-box 99.265um 163.14um 99.585um 163.58um
-paint m1
-box 99.205um 163.2um 99.645um 163.52um
-paint m2
-box 99.295um 163.23um 99.555um 163.49um
-paint via1
-box 86.59um 160.27um 86.91um 161.12um
-paint m1
-box 86.59um 160.74um 86.91um 161.18um
-paint m1
-box 86.53um 160.8um 86.97um 161.12um
-paint m2
-box 86.62um 160.83um 86.88um 161.09um
-paint via1
-box 100.515um 159.09um 100.835um 163.52um
-paint m1
-box 100.515um 163.14um 100.835um 163.58um
-paint m1
-box 100.455um 163.2um 100.895um 163.52um
-paint m2
-box 100.545um 163.23um 100.805um 163.49um
-paint via1
-box 108.965um 159.09um 109.285um 163.52um
-paint m1
-box 108.965um 163.14um 109.285um 163.58um
-paint m1
-box 108.905um 163.2um 109.345um 163.52um
-paint m2
-box 108.995um 163.23um 109.255um 163.49um
-paint via1
-box 104.74um 160.27um 105.06um 163.52um
-paint m1
-box 104.74um 163.14um 105.06um 163.58um
-paint m1
-box 104.68um 163.2um 105.12um 163.52um
-paint m2
-box 104.77um 163.23um 105.03um 163.49um
-paint via1
-box -2.1um 162.98um 172.7um 163.48um
+box -2.1um 167.82um 172.7um 168.32um
 paint nsd
-box -2.1um 162.98um 172.7um 163.48um
+box -2.1um 167.82um 172.7um 168.32um
 paint li
-box -1.8um 163.145um 172.4um 163.315um
+box -1.8um 167.985um 172.4um 168.155um
 paint nsc
-box 0um 163.98um 8.9um 165.98um
+box 0um 168.82um 20.9um 169.62um
 paint pdiff
-box 0.14um 164.04um 0.31um 165.92um
+box 0.14um 168.88um 0.31um 169.56um
 paint pdc
-box 0.14um 163.96um 0.31um 166um
+box 0.14um 168.8um 0.31um 169.64um
 paint li
-box 0.14um 165.83um 0.31um 166um
+box 0.14um 169.47um 0.31um 169.64um
 paint mcon
-box 8.59um 164.04um 8.76um 165.92um
+box 20.59um 168.88um 20.76um 169.56um
 paint pdc
-box 8.59um 163.96um 8.76um 166um
+box 20.59um 168.8um 20.76um 169.64um
 paint li
-box 8.59um 165.83um 8.76um 166um
+box 20.59um 169.47um 20.76um 169.64um
 paint mcon
-box 0.45um 163.98um 8.45um 165.98um
+box 0.45um 168.82um 20.45um 169.62um
 paint pfetlvt
-box 0.45um 163.83um 8.45um 163.98um
+box 0.45um 168.67um 20.45um 168.82um
 paint poly
-box 0.45um 165.98um 8.45um 166.28um
+box 0.45um 169.62um 20.45um 169.92um
 paint poly
-box 0.45um 166.28um 8.45um 166.78um
+box 0.45um 169.92um 20.45um 170.42um
 paint poly
-box 4.365um 166.445um 4.535um 166.615um
+box 10.365um 170.085um 10.535um 170.255um
 paint pc
-box 4.285um 166.445um 4.615um 166.615um
+box 10.285um 170.085um 10.615um 170.255um
 paint li
-box 4.365um 166.445um 4.535um 167.18um
+box 10.365um 170.085um 10.535um 170.82um
 paint li
-box 4.365um 167.01um 4.535um 167.18um
+box 10.365um 170.65um 10.535um 170.82um
 paint mcon
-box 9.7um 163.98um 27.05um 165.98um
+box 21.7um 168.82um 63.05um 169.62um
 paint pdiff
-box 9.84um 164.04um 10.01um 165.92um
+box 21.84um 168.88um 22.01um 169.56um
 paint pdc
-box 9.84um 163.96um 10.01um 166um
+box 21.84um 168.8um 22.01um 169.64um
 paint li
-box 9.84um 165.83um 10.01um 166um
+box 21.84um 169.47um 22.01um 169.64um
 paint mcon
-box 18.29um 164.04um 18.46um 165.92um
+box 42.29um 168.88um 42.46um 169.56um
 paint pdc
-box 18.29um 163.96um 18.46um 166um
+box 42.29um 168.8um 42.46um 169.64um
 paint li
-box 18.29um 165.83um 18.46um 166um
+box 42.29um 169.47um 42.46um 169.64um
 paint mcon
-box 26.74um 164.04um 26.91um 165.92um
+box 62.74um 168.88um 62.91um 169.56um
 paint pdc
-box 26.74um 163.96um 26.91um 166um
+box 62.74um 168.8um 62.91um 169.64um
 paint li
-box 26.74um 165.83um 26.91um 166um
+box 62.74um 169.47um 62.91um 169.64um
 paint mcon
-box 10.15um 163.98um 18.15um 165.98um
+box 22.15um 168.82um 42.15um 169.62um
 paint pfetlvt
-box 10.15um 163.83um 18.15um 163.98um
+box 22.15um 168.67um 42.15um 168.82um
 paint poly
-box 10.15um 165.98um 18.15um 166.28um
+box 22.15um 169.62um 42.15um 169.92um
 paint poly
-box 18.6um 163.98um 26.6um 165.98um
+box 42.6um 168.82um 62.6um 169.62um
 paint pfetlvt
-box 18.6um 163.83um 26.6um 163.98um
+box 42.6um 168.67um 62.6um 168.82um
 paint poly
-box 18.6um 165.98um 26.6um 166.28um
+box 42.6um 169.62um 62.6um 169.92um
 paint poly
-box 10.15um 166.28um 26.6um 166.78um
+box 22.15um 169.92um 62.6um 170.42um
 paint poly
-box 14.065um 166.445um 14.235um 166.615um
+box 32.065um 170.085um 32.235um 170.255um
 paint pc
-box 13.985um 166.445um 14.315um 166.615um
+box 31.985um 170.085um 32.315um 170.255um
 paint li
-box 14.065um 166.445um 14.235um 167.18um
+box 32.065um 170.085um 32.235um 170.82um
 paint li
-box 14.065um 167.01um 14.235um 167.18um
+box 32.065um 170.65um 32.235um 170.82um
 paint mcon
-box 27.85um 163.98um 45.2um 165.98um
+box 63.85um 168.82um 105.2um 169.62um
 paint pdiff
-box 27.99um 164.04um 28.16um 165.92um
+box 63.99um 168.88um 64.16um 169.56um
 paint pdc
-box 27.99um 163.96um 28.16um 166um
+box 63.99um 168.8um 64.16um 169.64um
 paint li
-box 27.99um 165.83um 28.16um 166um
+box 63.99um 169.47um 64.16um 169.64um
 paint mcon
-box 36.44um 164.04um 36.61um 165.92um
+box 84.44um 168.88um 84.61um 169.56um
 paint pdc
-box 36.44um 163.96um 36.61um 166um
+box 84.44um 168.8um 84.61um 169.64um
 paint li
-box 36.44um 165.83um 36.61um 166um
+box 84.44um 169.47um 84.61um 169.64um
 paint mcon
-box 44.89um 164.04um 45.06um 165.92um
+box 104.89um 168.88um 105.06um 169.56um
 paint pdc
-box 44.89um 163.96um 45.06um 166um
+box 104.89um 168.8um 105.06um 169.64um
 paint li
-box 44.89um 165.83um 45.06um 166um
+box 104.89um 169.47um 105.06um 169.64um
 paint mcon
-box 28.3um 163.98um 36.3um 165.98um
+box 64.3um 168.82um 84.3um 169.62um
 paint pfetlvt
-box 28.3um 163.83um 36.3um 163.98um
+box 64.3um 168.67um 84.3um 168.82um
 paint poly
-box 28.3um 165.98um 36.3um 166.28um
+box 64.3um 169.62um 84.3um 169.92um
 paint poly
-box 36.75um 163.98um 44.75um 165.98um
+box 84.75um 168.82um 104.75um 169.62um
 paint pfetlvt
-box 36.75um 163.83um 44.75um 163.98um
+box 84.75um 168.67um 104.75um 168.82um
 paint poly
-box 36.75um 165.98um 44.75um 166.28um
+box 84.75um 169.62um 104.75um 169.92um
 paint poly
-box 28.3um 166.28um 44.75um 166.78um
+box 64.3um 169.92um 104.75um 170.42um
 paint poly
-box 32.215um 166.445um 32.385um 166.615um
+box 74.215um 170.085um 74.385um 170.255um
 paint pc
-box 32.135um 166.445um 32.465um 166.615um
+box 74.135um 170.085um 74.465um 170.255um
 paint li
-box 32.215um 166.445um 32.385um 167.18um
+box 74.215um 170.085um 74.385um 170.82um
 paint li
-box 32.215um 167.01um 32.385um 167.18um
+box 74.215um 170.65um 74.385um 170.82um
 paint mcon
-box 46um 163.98um 63.35um 165.98um
+box 106um 168.82um 126.9um 169.62um
 paint pdiff
-box 46.14um 164.04um 46.31um 165.92um
+box 106.14um 168.88um 106.31um 169.56um
 paint pdc
-box 46.14um 163.96um 46.31um 166um
+box 106.14um 168.8um 106.31um 169.64um
 paint li
-box 46.14um 165.83um 46.31um 166um
+box 106.14um 169.47um 106.31um 169.64um
 paint mcon
-box 54.59um 164.04um 54.76um 165.92um
+box 126.59um 168.88um 126.76um 169.56um
 paint pdc
-box 54.59um 163.96um 54.76um 166um
+box 126.59um 168.8um 126.76um 169.64um
 paint li
-box 54.59um 165.83um 54.76um 166um
+box 126.59um 169.47um 126.76um 169.64um
 paint mcon
-box 63.04um 164.04um 63.21um 165.92um
-paint pdc
-box 63.04um 163.96um 63.21um 166um
-paint li
-box 63.04um 165.83um 63.21um 166um
-paint mcon
-box 46.45um 163.98um 54.45um 165.98um
+box 106.45um 168.82um 126.45um 169.62um
 paint pfetlvt
-box 46.45um 163.83um 54.45um 163.98um
+box 106.45um 168.67um 126.45um 168.82um
 paint poly
-box 46.45um 165.98um 54.45um 166.28um
+box 106.45um 169.62um 126.45um 169.92um
 paint poly
-box 54.9um 163.98um 62.9um 165.98um
-paint pfetlvt
-box 54.9um 163.83um 62.9um 163.98um
+box 106.45um 169.92um 126.45um 170.42um
 paint poly
-box 54.9um 165.98um 62.9um 166.28um
-paint poly
-box 46.45um 166.28um 62.9um 166.78um
-paint poly
-box 50.365um 166.445um 50.535um 166.615um
+box 116.365um 170.085um 116.535um 170.255um
 paint pc
-box 50.285um 166.445um 50.615um 166.615um
+box 116.285um 170.085um 116.615um 170.255um
 paint li
-box 50.365um 166.445um 50.535um 167.18um
+box 116.365um 170.085um 116.535um 170.82um
 paint li
-box 50.365um 167.01um 50.535um 167.18um
+box 116.365um 170.65um 116.535um 170.82um
 paint mcon
-box 64.15um 163.98um 81.5um 165.98um
-paint pdiff
-box 64.29um 164.04um 64.46um 165.92um
-paint pdc
-box 64.29um 163.96um 64.46um 166um
-paint li
-box 64.29um 165.83um 64.46um 166um
-paint mcon
-box 72.74um 164.04um 72.91um 165.92um
-paint pdc
-box 72.74um 163.96um 72.91um 166um
-paint li
-box 72.74um 165.83um 72.91um 166um
-paint mcon
-box 81.19um 164.04um 81.36um 165.92um
-paint pdc
-box 81.19um 163.96um 81.36um 166um
-paint li
-box 81.19um 165.83um 81.36um 166um
-paint mcon
-box 64.6um 163.98um 72.6um 165.98um
-paint pfetlvt
-box 64.6um 163.83um 72.6um 163.98um
-paint poly
-box 64.6um 165.98um 72.6um 166.28um
-paint poly
-box 73.05um 163.98um 81.05um 165.98um
-paint pfetlvt
-box 73.05um 163.83um 81.05um 163.98um
-paint poly
-box 73.05um 165.98um 81.05um 166.28um
-paint poly
-box 64.6um 166.28um 81.05um 166.78um
-paint poly
-box 68.515um 166.445um 68.685um 166.615um
-paint pc
-box 68.435um 166.445um 68.765um 166.615um
-paint li
-box 68.515um 166.445um 68.685um 167.18um
-paint li
-box 68.515um 167.01um 68.685um 167.18um
-paint mcon
-box 82.3um 163.98um 99.65um 165.98um
-paint pdiff
-box 82.44um 164.04um 82.61um 165.92um
-paint pdc
-box 82.44um 163.96um 82.61um 166um
-paint li
-box 82.44um 165.83um 82.61um 166um
-paint mcon
-box 90.89um 164.04um 91.06um 165.92um
-paint pdc
-box 90.89um 163.96um 91.06um 166um
-paint li
-box 90.89um 165.83um 91.06um 166um
-paint mcon
-box 99.34um 164.04um 99.51um 165.92um
-paint pdc
-box 99.34um 163.96um 99.51um 166um
-paint li
-box 99.34um 165.83um 99.51um 166um
-paint mcon
-box 82.75um 163.98um 90.75um 165.98um
-paint pfetlvt
-box 82.75um 163.83um 90.75um 163.98um
-paint poly
-box 82.75um 165.98um 90.75um 166.28um
-paint poly
-box 91.2um 163.98um 99.2um 165.98um
-paint pfetlvt
-box 91.2um 163.83um 99.2um 163.98um
-paint poly
-box 91.2um 165.98um 99.2um 166.28um
-paint poly
-box 82.75um 166.28um 99.2um 166.78um
-paint poly
-box 86.665um 166.445um 86.835um 166.615um
-paint pc
-box 86.585um 166.445um 86.915um 166.615um
-paint li
-box 86.665um 166.445um 86.835um 167.18um
-paint li
-box 86.665um 167.01um 86.835um 167.18um
-paint mcon
-box 100.45um 163.98um 109.35um 165.98um
-paint pdiff
-box 100.59um 164.04um 100.76um 165.92um
-paint pdc
-box 100.59um 163.96um 100.76um 166um
-paint li
-box 100.59um 165.83um 100.76um 166um
-paint mcon
-box 109.04um 164.04um 109.21um 165.92um
-paint pdc
-box 109.04um 163.96um 109.21um 166um
-paint li
-box 109.04um 165.83um 109.21um 166um
-paint mcon
-box 100.9um 163.98um 108.9um 165.98um
-paint pfetlvt
-box 100.9um 163.83um 108.9um 163.98um
-paint poly
-box 100.9um 165.98um 108.9um 166.28um
-paint poly
-box 100.9um 166.28um 108.9um 166.78um
-paint poly
-box 104.815um 166.445um 104.985um 166.615um
-paint pc
-box 104.735um 166.445um 105.065um 166.615um
-paint li
-box 104.815um 166.445um 104.985um 167.18um
-paint li
-box 104.815um 167.01um 104.985um 167.18um
-paint mcon
-box 0.065um 165.77um 0.385um 171.64um
+box 0.065um 169.41um 0.385um 172.4um
 paint m1
-box 0.065um 171.26um 0.385um 171.7um
+box 0.065um 172.02um 0.385um 172.46um
 paint m1
-box 0.005um 171.32um 0.445um 171.64um
+box 0.005um 172.08um 0.445um 172.4um
 paint m2
-box 0.095um 171.35um 0.355um 171.61um
+box 0.095um 172.11um 0.355um 172.37um
 paint via1
-box 8.515um 165.77um 8.835um 171.64um
+box 20.515um 169.41um 20.835um 172.4um
 paint m1
-box 8.515um 171.26um 8.835um 171.7um
+box 20.515um 172.02um 20.835um 172.46um
 paint m1
-box 8.455um 171.32um 8.895um 171.64um
+box 20.455um 172.08um 20.895um 172.4um
 paint m2
-box 8.545um 171.35um 8.805um 171.61um
+box 20.545um 172.11um 20.805um 172.37um
 paint via1
-box 4.29um 166.95um 4.61um 171.64um
+box 10.29um 170.59um 10.61um 172.4um
 paint m1
-box 4.29um 171.26um 4.61um 171.7um
+box 10.29um 172.02um 10.61um 172.46um
 paint m1
-box 4.23um 171.32um 4.67um 171.64um
+box 10.23um 172.08um 10.67um 172.4um
 paint m2
-box 4.32um 171.35um 4.58um 171.61um
+box 10.32um 172.11um 10.58um 172.37um
 paint via1
-box 9.765um 165.77um 10.085um 169.24um
+box 21.765um 169.41um 22.085um 172.4um
 paint m1
-box 9.765um 168.86um 10.085um 169.3um
+box 21.765um 172.02um 22.085um 172.46um
 paint m1
-box 9.705um 168.92um 10.145um 169.24um
+box 21.705um 172.08um 22.145um 172.4um
 paint m2
-box 9.795um 168.95um 10.055um 169.21um
+box 21.795um 172.11um 22.055um 172.37um
 paint via1
-box 18.215um 165.77um 18.535um 167.8um
+box 42.215um 169.41um 42.535um 171.92um
 paint m1
-box 18.215um 167.42um 18.535um 167.86um
+box 42.215um 171.54um 42.535um 171.98um
 paint m1
-box 18.155um 167.48um 18.595um 167.8um
+box 42.155um 171.6um 42.595um 171.92um
 paint m2
-box 18.245um 167.51um 18.505um 167.77um
+box 42.245um 171.63um 42.505um 171.89um
 paint via1
-box 26.665um 165.77um 26.985um 169.24um
+box 62.665um 169.41um 62.985um 172.4um
 paint m1
-box 26.665um 168.86um 26.985um 169.3um
+box 62.665um 172.02um 62.985um 172.46um
 paint m1
-box 26.605um 168.92um 27.045um 169.24um
+box 62.605um 172.08um 63.045um 172.4um
 paint m2
-box 26.695um 168.95um 26.955um 169.21um
+box 62.695um 172.11um 62.955um 172.37um
 paint via1
-box 13.99um 166.95um 14.31um 170.68um
+box 31.99um 170.59um 32.31um 171.44um
 paint m1
-box 13.99um 170.3um 14.31um 170.74um
+box 31.99um 171.06um 32.31um 171.5um
 paint m1
-box 13.93um 170.36um 14.37um 170.68um
+box 31.93um 171.12um 32.37um 171.44um
 paint m2
-box 14.02um 170.39um 14.28um 170.65um
+box 32.02um 171.15um 32.28um 171.41um
 paint via1
-box 27.915um 165.77um 28.235um 169.72um
+box 63.915um 169.41um 64.235um 172.4um
 paint m1
-box 27.915um 169.34um 28.235um 169.78um
+box 63.915um 172.02um 64.235um 172.46um
 paint m1
-box 27.855um 169.4um 28.295um 169.72um
+box 63.855um 172.08um 64.295um 172.4um
 paint m2
-box 27.945um 169.43um 28.205um 169.69um
+box 63.945um 172.11um 64.205um 172.37um
 paint via1
-box 36.365um 165.77um 36.685um 168.76um
+box 84.365um 169.41um 84.685um 171.92um
 paint m1
-box 36.365um 168.38um 36.685um 168.82um
+box 84.365um 171.54um 84.685um 171.98um
 paint m1
-box 36.305um 168.44um 36.745um 168.76um
+box 84.305um 171.6um 84.745um 171.92um
 paint m2
-box 36.395um 168.47um 36.655um 168.73um
+box 84.395um 171.63um 84.655um 171.89um
 paint via1
-box 44.815um 165.77um 45.135um 169.72um
+box 104.815um 169.41um 105.135um 172.4um
 paint m1
-box 44.815um 169.34um 45.135um 169.78um
+box 104.815um 172.02um 105.135um 172.46um
 paint m1
-box 44.755um 169.4um 45.195um 169.72um
+box 104.755um 172.08um 105.195um 172.4um
 paint m2
-box 44.845um 169.43um 45.105um 169.69um
+box 104.845um 172.11um 105.105um 172.37um
 paint via1
-box 32.14um 166.95um 32.46um 170.68um
+box 74.14um 170.59um 74.46um 171.44um
 paint m1
-box 32.14um 170.3um 32.46um 170.74um
+box 74.14um 171.06um 74.46um 171.5um
 paint m1
-box 32.08um 170.36um 32.52um 170.68um
+box 74.08um 171.12um 74.52um 171.44um
 paint m2
-box 32.17um 170.39um 32.43um 170.65um
+box 74.17um 171.15um 74.43um 171.41um
 paint via1
-box 46.065um 165.77um 46.385um 170.2um
+box 106.065um 169.41um 106.385um 172.4um
 paint m1
-box 46.065um 169.82um 46.385um 170.26um
+box 106.065um 172.02um 106.385um 172.46um
 paint m1
-box 46.005um 169.88um 46.445um 170.2um
+box 106.005um 172.08um 106.445um 172.4um
 paint m2
-box 46.095um 169.91um 46.355um 170.17um
+box 106.095um 172.11um 106.355um 172.37um
 paint via1
-box 54.515um 165.77um 54.835um 168.28um
+box 126.515um 169.41um 126.835um 172.4um
 paint m1
-box 54.515um 167.9um 54.835um 168.34um
+box 126.515um 172.02um 126.835um 172.46um
 paint m1
-box 54.455um 167.96um 54.895um 168.28um
+box 126.455um 172.08um 126.895um 172.4um
 paint m2
-box 54.545um 167.99um 54.805um 168.25um
+box 126.545um 172.11um 126.805um 172.37um
 paint via1
-box 62.965um 165.77um 63.285um 170.2um
+box 116.29um 170.59um 116.61um 172.4um
 paint m1
-box 62.965um 169.82um 63.285um 170.26um
+box 116.29um 172.02um 116.61um 172.46um
 paint m1
-box 62.905um 169.88um 63.345um 170.2um
+box 116.23um 172.08um 116.67um 172.4um
 paint m2
-box 62.995um 169.91um 63.255um 170.17um
+box 116.32um 172.11um 116.58um 172.37um
 paint via1
-box 50.29um 166.95um 50.61um 170.68um
-paint m1
-box 50.29um 170.3um 50.61um 170.74um
-paint m1
-box 50.23um 170.36um 50.67um 170.68um
-paint m2
-box 50.32um 170.39um 50.58um 170.65um
-paint via1
-box 64.215um 165.77um 64.535um 171.16um
-paint m1
-box 64.215um 170.78um 64.535um 171.22um
-paint m1
-box 64.155um 170.84um 64.595um 171.16um
-paint m2
-box 64.245um 170.87um 64.505um 171.13um
-paint via1
-box 72.665um 165.77um 72.985um 172.12um
-paint m1
-box 72.665um 171.74um 72.985um 172.18um
-paint m1
-box 72.605um 171.8um 73.045um 172.12um
-paint m2
-box 72.695um 171.83um 72.955um 172.09um
-paint via1
-box 81.115um 165.77um 81.435um 171.16um
-paint m1
-box 81.115um 170.78um 81.435um 171.22um
-paint m1
-box 81.055um 170.84um 81.495um 171.16um
-paint m2
-box 81.145um 170.87um 81.405um 171.13um
-paint via1
-box 68.44um 166.95um 68.76um 170.68um
-paint m1
-box 68.44um 170.3um 68.76um 170.74um
-paint m1
-box 68.38um 170.36um 68.82um 170.68um
-paint m2
-box 68.47um 170.39um 68.73um 170.65um
-paint via1
-box 82.365um 165.77um 82.685um 171.16um
-paint m1
-box 82.365um 170.78um 82.685um 171.22um
-paint m1
-box 82.305um 170.84um 82.745um 171.16um
-paint m2
-box 82.395um 170.87um 82.655um 171.13um
-paint via1
-box 90.815um 165.77um 91.135um 172.12um
-paint m1
-box 90.815um 171.74um 91.135um 172.18um
-paint m1
-box 90.755um 171.8um 91.195um 172.12um
-paint m2
-box 90.845um 171.83um 91.105um 172.09um
-paint via1
-box 99.265um 165.77um 99.585um 171.16um
-paint m1
-box 99.265um 170.78um 99.585um 171.22um
-paint m1
-box 99.205um 170.84um 99.645um 171.16um
-paint m2
-box 99.295um 170.87um 99.555um 171.13um
-paint via1
-box 86.59um 166.95um 86.91um 170.68um
-paint m1
-box 86.59um 170.3um 86.91um 170.74um
-paint m1
-box 86.53um 170.36um 86.97um 170.68um
-paint m2
-box 86.62um 170.39um 86.88um 170.65um
-paint via1
-box 100.515um 165.77um 100.835um 171.64um
-paint m1
-box 100.515um 171.26um 100.835um 171.7um
-paint m1
-box 100.455um 171.32um 100.895um 171.64um
-paint m2
-box 100.545um 171.35um 100.805um 171.61um
-paint via1
-box 108.965um 165.77um 109.285um 171.64um
-paint m1
-box 108.965um 171.26um 109.285um 171.7um
-paint m1
-box 108.905um 171.32um 109.345um 171.64um
-paint m2
-box 108.995um 171.35um 109.255um 171.61um
-paint via1
-box 104.74um 166.95um 105.06um 171.64um
-paint m1
-box 104.74um 171.26um 105.06um 171.7um
-paint m1
-box 104.68um 171.32um 105.12um 171.64um
-paint m2
-box 104.77um 171.35um 105.03um 171.61um
-paint via1
-box -2.1um 171.58um 172.7um 172.08um
+box -2.1um 171.86um 172.7um 172.36um
 paint nsd
-box -2.1um 171.58um 172.7um 172.08um
+box -2.1um 171.86um 172.7um 172.36um
 paint li
-box -1.8um 171.745um 172.4um 171.915um
+box -1.8um 172.025um 172.4um 172.195um
 paint nsc
-box 0um 172.58um 8.9um 174.58um
+box 0um 172.86um 20.9um 173.66um
 paint pdiff
-box 0.14um 172.64um 0.31um 174.52um
+box 0.14um 172.92um 0.31um 173.6um
 paint pdc
-box 0.14um 172.56um 0.31um 174.6um
+box 0.14um 172.84um 0.31um 173.68um
 paint li
-box 0.14um 174.43um 0.31um 174.6um
+box 0.14um 173.51um 0.31um 173.68um
 paint mcon
-box 8.59um 172.64um 8.76um 174.52um
+box 20.59um 172.92um 20.76um 173.6um
 paint pdc
-box 8.59um 172.56um 8.76um 174.6um
+box 20.59um 172.84um 20.76um 173.68um
 paint li
-box 8.59um 174.43um 8.76um 174.6um
+box 20.59um 173.51um 20.76um 173.68um
 paint mcon
-box 0.45um 172.58um 8.45um 174.58um
+box 0.45um 172.86um 20.45um 173.66um
 paint pfetlvt
-box 0.45um 172.43um 8.45um 172.58um
+box 0.45um 172.71um 20.45um 172.86um
 paint poly
-box 0.45um 174.58um 8.45um 174.88um
+box 0.45um 173.66um 20.45um 173.96um
 paint poly
-box 0.45um 174.88um 8.45um 175.38um
+box 0.45um 173.96um 20.45um 174.46um
 paint poly
-box 4.365um 175.045um 4.535um 175.215um
+box 10.365um 174.125um 10.535um 174.295um
 paint pc
-box 4.285um 175.045um 4.615um 175.215um
+box 10.285um 174.125um 10.615um 174.295um
 paint li
-box 4.365um 175.045um 4.535um 175.78um
+box 10.365um 174.125um 10.535um 174.86um
 paint li
-box 4.365um 175.61um 4.535um 175.78um
+box 10.365um 174.69um 10.535um 174.86um
 paint mcon
-box 9.7um 172.58um 109.9um 174.58um
+box 21.7um 172.86um 63.05um 173.66um
 paint pdiff
-box 9.84um 172.64um 10.01um 174.52um
+box 21.84um 172.92um 22.01um 173.6um
 paint pdc
-box 9.84um 172.56um 10.01um 174.6um
+box 21.84um 172.84um 22.01um 173.68um
 paint li
-box 9.84um 174.43um 10.01um 174.6um
+box 21.84um 173.51um 22.01um 173.68um
 paint mcon
-box 109.59um 172.64um 109.76um 174.52um
+box 42.29um 172.92um 42.46um 173.6um
 paint pdc
-box 109.59um 172.56um 109.76um 174.6um
+box 42.29um 172.84um 42.46um 173.68um
 paint li
-box 109.59um 174.43um 109.76um 174.6um
+box 42.29um 173.51um 42.46um 173.68um
 paint mcon
-box 10.15um 172.58um 18.15um 174.58um
+box 62.74um 172.92um 62.91um 173.6um
+paint pdc
+box 62.74um 172.84um 62.91um 173.68um
+paint li
+box 62.74um 173.51um 62.91um 173.68um
+paint mcon
+box 22.15um 172.86um 42.15um 173.66um
 paint pfetlvt
-box 10.15um 172.43um 18.15um 172.58um
+box 22.15um 172.71um 42.15um 172.86um
 paint poly
-box 10.15um 174.58um 18.15um 174.88um
+box 22.15um 173.66um 42.15um 173.96um
 paint poly
-box 18.45um 172.58um 26.45um 174.58um
+box 42.6um 172.86um 62.6um 173.66um
 paint pfetlvt
-box 18.45um 172.43um 26.45um 172.58um
+box 42.6um 172.71um 62.6um 172.86um
 paint poly
-box 18.45um 174.58um 26.45um 174.88um
+box 42.6um 173.66um 62.6um 173.96um
 paint poly
-box 26.75um 172.58um 34.75um 174.58um
-paint pfetlvt
-box 26.75um 172.43um 34.75um 172.58um
+box 22.15um 173.96um 62.6um 174.46um
 paint poly
-box 26.75um 174.58um 34.75um 174.88um
-paint poly
-box 35.05um 172.58um 43.05um 174.58um
-paint pfetlvt
-box 35.05um 172.43um 43.05um 172.58um
-paint poly
-box 35.05um 174.58um 43.05um 174.88um
-paint poly
-box 43.35um 172.58um 51.35um 174.58um
-paint pfetlvt
-box 43.35um 172.43um 51.35um 172.58um
-paint poly
-box 43.35um 174.58um 51.35um 174.88um
-paint poly
-box 51.65um 172.58um 59.65um 174.58um
-paint pfetlvt
-box 51.65um 172.43um 59.65um 172.58um
-paint poly
-box 51.65um 174.58um 59.65um 174.88um
-paint poly
-box 59.95um 172.58um 67.95um 174.58um
-paint pfetlvt
-box 59.95um 172.43um 67.95um 172.58um
-paint poly
-box 59.95um 174.58um 67.95um 174.88um
-paint poly
-box 68.25um 172.58um 76.25um 174.58um
-paint pfetlvt
-box 68.25um 172.43um 76.25um 172.58um
-paint poly
-box 68.25um 174.58um 76.25um 174.88um
-paint poly
-box 76.55um 172.58um 84.55um 174.58um
-paint pfetlvt
-box 76.55um 172.43um 84.55um 172.58um
-paint poly
-box 76.55um 174.58um 84.55um 174.88um
-paint poly
-box 84.85um 172.58um 92.85um 174.58um
-paint pfetlvt
-box 84.85um 172.43um 92.85um 172.58um
-paint poly
-box 84.85um 174.58um 92.85um 174.88um
-paint poly
-box 93.15um 172.58um 101.15um 174.58um
-paint pfetlvt
-box 93.15um 172.43um 101.15um 172.58um
-paint poly
-box 93.15um 174.58um 101.15um 174.88um
-paint poly
-box 101.45um 172.58um 109.45um 174.58um
-paint pfetlvt
-box 101.45um 172.43um 109.45um 172.58um
-paint poly
-box 101.45um 174.58um 109.45um 174.88um
-paint poly
-box 10.15um 174.88um 109.45um 175.38um
-paint poly
-box 14.065um 175.045um 14.235um 175.215um
+box 32.065um 174.125um 32.235um 174.295um
 paint pc
-box 13.985um 175.045um 14.315um 175.215um
+box 31.985um 174.125um 32.315um 174.295um
 paint li
-box 14.065um 175.045um 14.235um 175.78um
+box 32.065um 174.125um 32.235um 174.86um
 paint li
-box 14.065um 175.61um 14.235um 175.78um
+box 32.065um 174.69um 32.235um 174.86um
 paint mcon
-box 110.7um 172.58um 119.6um 174.58um
+box 63.85um 172.86um 105.2um 173.66um
 paint pdiff
-box 110.84um 172.64um 111.01um 174.52um
+box 63.99um 172.92um 64.16um 173.6um
 paint pdc
-box 110.84um 172.56um 111.01um 174.6um
+box 63.99um 172.84um 64.16um 173.68um
 paint li
-box 110.84um 174.43um 111.01um 174.6um
+box 63.99um 173.51um 64.16um 173.68um
 paint mcon
-box 119.29um 172.64um 119.46um 174.52um
+box 84.44um 172.92um 84.61um 173.6um
 paint pdc
-box 119.29um 172.56um 119.46um 174.6um
+box 84.44um 172.84um 84.61um 173.68um
 paint li
-box 119.29um 174.43um 119.46um 174.6um
+box 84.44um 173.51um 84.61um 173.68um
 paint mcon
-box 111.15um 172.58um 119.15um 174.58um
+box 104.89um 172.92um 105.06um 173.6um
+paint pdc
+box 104.89um 172.84um 105.06um 173.68um
+paint li
+box 104.89um 173.51um 105.06um 173.68um
+paint mcon
+box 64.3um 172.86um 84.3um 173.66um
 paint pfetlvt
-box 111.15um 172.43um 119.15um 172.58um
+box 64.3um 172.71um 84.3um 172.86um
 paint poly
-box 111.15um 174.58um 119.15um 174.88um
+box 64.3um 173.66um 84.3um 173.96um
 paint poly
-box 111.15um 174.88um 119.15um 175.38um
+box 84.75um 172.86um 104.75um 173.66um
+paint pfetlvt
+box 84.75um 172.71um 104.75um 172.86um
 paint poly
-box 115.065um 175.045um 115.235um 175.215um
+box 84.75um 173.66um 104.75um 173.96um
+paint poly
+box 64.3um 173.96um 104.75um 174.46um
+paint poly
+box 74.215um 174.125um 74.385um 174.295um
 paint pc
-box 114.985um 175.045um 115.315um 175.215um
+box 74.135um 174.125um 74.465um 174.295um
 paint li
-box 115.065um 175.045um 115.235um 175.78um
+box 74.215um 174.125um 74.385um 174.86um
 paint li
-box 115.065um 175.61um 115.235um 175.78um
+box 74.215um 174.69um 74.385um 174.86um
 paint mcon
-box 0.065um 174.37um 0.385um 176.88um
+box 106um 172.86um 147.35um 173.66um
+paint pdiff
+box 106.14um 172.92um 106.31um 173.6um
+paint pdc
+box 106.14um 172.84um 106.31um 173.68um
+paint li
+box 106.14um 173.51um 106.31um 173.68um
+paint mcon
+box 126.59um 172.92um 126.76um 173.6um
+paint pdc
+box 126.59um 172.84um 126.76um 173.68um
+paint li
+box 126.59um 173.51um 126.76um 173.68um
+paint mcon
+box 147.04um 172.92um 147.21um 173.6um
+paint pdc
+box 147.04um 172.84um 147.21um 173.68um
+paint li
+box 147.04um 173.51um 147.21um 173.68um
+paint mcon
+box 106.45um 172.86um 126.45um 173.66um
+paint pfetlvt
+box 106.45um 172.71um 126.45um 172.86um
+paint poly
+box 106.45um 173.66um 126.45um 173.96um
+paint poly
+box 126.9um 172.86um 146.9um 173.66um
+paint pfetlvt
+box 126.9um 172.71um 146.9um 172.86um
+paint poly
+box 126.9um 173.66um 146.9um 173.96um
+paint poly
+box 106.45um 173.96um 146.9um 174.46um
+paint poly
+box 116.365um 174.125um 116.535um 174.295um
+paint pc
+box 116.285um 174.125um 116.615um 174.295um
+paint li
+box 116.365um 174.125um 116.535um 174.86um
+paint li
+box 116.365um 174.69um 116.535um 174.86um
+paint mcon
+box 148.15um 172.86um 169.05um 173.66um
+paint pdiff
+box 148.29um 172.92um 148.46um 173.6um
+paint pdc
+box 148.29um 172.84um 148.46um 173.68um
+paint li
+box 148.29um 173.51um 148.46um 173.68um
+paint mcon
+box 168.74um 172.92um 168.91um 173.6um
+paint pdc
+box 168.74um 172.84um 168.91um 173.68um
+paint li
+box 168.74um 173.51um 168.91um 173.68um
+paint mcon
+box 148.6um 172.86um 168.6um 173.66um
+paint pfetlvt
+box 148.6um 172.71um 168.6um 172.86um
+paint poly
+box 148.6um 173.66um 168.6um 173.96um
+paint poly
+box 148.6um 173.96um 168.6um 174.46um
+paint poly
+box 158.515um 174.125um 158.685um 174.295um
+paint pc
+box 158.435um 174.125um 158.765um 174.295um
+paint li
+box 158.515um 174.125um 158.685um 174.86um
+paint li
+box 158.515um 174.69um 158.685um 174.86um
+paint mcon
+box 0.065um 173.45um 0.385um 178.84um
 paint m1
-box 0.065um 176.5um 0.385um 176.94um
+box 0.065um 178.46um 0.385um 178.9um
 paint m1
-box 0.005um 176.56um 0.445um 176.88um
+box 0.005um 178.52um 0.445um 178.84um
 paint m2
-box 0.095um 176.59um 0.355um 176.85um
+box 0.095um 178.55um 0.355um 178.81um
 paint via1
-box 8.515um 174.37um 8.835um 176.88um
+box 20.515um 173.45um 20.835um 178.84um
 paint m1
-box 8.515um 176.5um 8.835um 176.94um
+box 20.515um 178.46um 20.835um 178.9um
 paint m1
-box 8.455um 176.56um 8.895um 176.88um
+box 20.455um 178.52um 20.895um 178.84um
 paint m2
-box 8.545um 176.59um 8.805um 176.85um
+box 20.545um 178.55um 20.805um 178.81um
 paint via1
-box 4.29um 175.55um 4.61um 176.88um
+box 10.29um 174.63um 10.61um 178.84um
 paint m1
-box 4.29um 176.5um 4.61um 176.94um
+box 10.29um 178.46um 10.61um 178.9um
 paint m1
-box 4.23um 176.56um 4.67um 176.88um
+box 10.23um 178.52um 10.67um 178.84um
 paint m2
-box 4.32um 176.59um 4.58um 176.85um
+box 10.32um 178.55um 10.58um 178.81um
 paint via1
-box 9.765um 174.37um 10.085um 176.88um
+box 21.765um 173.45um 22.085um 176.92um
 paint m1
-box 9.765um 176.5um 10.085um 176.94um
+box 21.765um 176.54um 22.085um 176.98um
 paint m1
-box 9.705um 176.56um 10.145um 176.88um
+box 21.705um 176.6um 22.145um 176.92um
 paint m2
-box 9.795um 176.59um 10.055um 176.85um
+box 21.795um 176.63um 22.055um 176.89um
 paint via1
-box 109.515um 174.37um 109.835um 176.4um
+box 42.215um 173.45um 42.535um 175.48um
 paint m1
-box 109.515um 176.02um 109.835um 176.46um
+box 42.215um 175.1um 42.535um 175.54um
 paint m1
-box 109.455um 176.08um 109.895um 176.4um
+box 42.155um 175.16um 42.595um 175.48um
 paint m2
-box 109.545um 176.11um 109.805um 176.37um
+box 42.245um 175.19um 42.505um 175.45um
 paint via1
-box 13.99um 175.55um 14.31um 176.4um
+box 62.665um 173.45um 62.985um 176.92um
 paint m1
-box 13.99um 176.02um 14.31um 176.46um
+box 62.665um 176.54um 62.985um 176.98um
 paint m1
-box 13.93um 176.08um 14.37um 176.4um
+box 62.605um 176.6um 63.045um 176.92um
 paint m2
-box 14.02um 176.11um 14.28um 176.37um
+box 62.695um 176.63um 62.955um 176.89um
 paint via1
-box 110.765um 174.37um 111.085um 176.88um
+box 31.99um 174.63um 32.31um 178.36um
 paint m1
-box 110.765um 176.5um 111.085um 176.94um
+box 31.99um 177.98um 32.31um 178.42um
 paint m1
-box 110.705um 176.56um 111.145um 176.88um
+box 31.93um 178.04um 32.37um 178.36um
 paint m2
-box 110.795um 176.59um 111.055um 176.85um
+box 32.02um 178.07um 32.28um 178.33um
 paint via1
-box 119.215um 174.37um 119.535um 176.88um
+box 63.915um 173.45um 64.235um 177.4um
 paint m1
-box 119.215um 176.5um 119.535um 176.94um
+box 63.915um 177.02um 64.235um 177.46um
 paint m1
-box 119.155um 176.56um 119.595um 176.88um
+box 63.855um 177.08um 64.295um 177.4um
 paint m2
-box 119.245um 176.59um 119.505um 176.85um
+box 63.945um 177.11um 64.205um 177.37um
 paint via1
-box 114.99um 175.55um 115.31um 176.88um
+box 84.365um 173.45um 84.685um 176.44um
 paint m1
-box 114.99um 176.5um 115.31um 176.94um
+box 84.365um 176.06um 84.685um 176.5um
 paint m1
-box 114.93um 176.56um 115.37um 176.88um
+box 84.305um 176.12um 84.745um 176.44um
 paint m2
-box 115.02um 176.59um 115.28um 176.85um
+box 84.395um 176.15um 84.655um 176.41um
 paint via1
-box -2.1um 176.34um 172.7um 176.84um
+box 104.815um 173.45um 105.135um 177.4um
+paint m1
+box 104.815um 177.02um 105.135um 177.46um
+paint m1
+box 104.755um 177.08um 105.195um 177.4um
+paint m2
+box 104.845um 177.11um 105.105um 177.37um
+paint via1
+box 74.14um 174.63um 74.46um 178.36um
+paint m1
+box 74.14um 177.98um 74.46um 178.42um
+paint m1
+box 74.08um 178.04um 74.52um 178.36um
+paint m2
+box 74.17um 178.07um 74.43um 178.33um
+paint via1
+box 106.065um 173.45um 106.385um 177.88um
+paint m1
+box 106.065um 177.5um 106.385um 177.94um
+paint m1
+box 106.005um 177.56um 106.445um 177.88um
+paint m2
+box 106.095um 177.59um 106.355um 177.85um
+paint via1
+box 126.515um 173.45um 126.835um 175.96um
+paint m1
+box 126.515um 175.58um 126.835um 176.02um
+paint m1
+box 126.455um 175.64um 126.895um 175.96um
+paint m2
+box 126.545um 175.67um 126.805um 175.93um
+paint via1
+box 146.965um 173.45um 147.285um 177.88um
+paint m1
+box 146.965um 177.5um 147.285um 177.94um
+paint m1
+box 146.905um 177.56um 147.345um 177.88um
+paint m2
+box 146.995um 177.59um 147.255um 177.85um
+paint via1
+box 116.29um 174.63um 116.61um 178.36um
+paint m1
+box 116.29um 177.98um 116.61um 178.42um
+paint m1
+box 116.23um 178.04um 116.67um 178.36um
+paint m2
+box 116.32um 178.07um 116.58um 178.33um
+paint via1
+box 148.215um 173.45um 148.535um 178.84um
+paint m1
+box 148.215um 178.46um 148.535um 178.9um
+paint m1
+box 148.155um 178.52um 148.595um 178.84um
+paint m2
+box 148.245um 178.55um 148.505um 178.81um
+paint via1
+box 168.665um 173.45um 168.985um 178.84um
+paint m1
+box 168.665um 178.46um 168.985um 178.9um
+paint m1
+box 168.605um 178.52um 169.045um 178.84um
+paint m2
+box 168.695um 178.55um 168.955um 178.81um
+paint via1
+box 158.44um 174.63um 158.76um 178.84um
+paint m1
+box 158.44um 178.46um 158.76um 178.9um
+paint m1
+box 158.38um 178.52um 158.82um 178.84um
+paint m2
+box 158.47um 178.55um 158.73um 178.81um
+paint via1
+box -2.1um 178.3um 172.7um 178.8um
 paint nsd
-box -2.1um 176.34um 172.7um 176.84um
+box -2.1um 178.3um 172.7um 178.8um
 paint li
-box -1.8um 176.505um 172.4um 176.675um
+box -1.8um 178.465um 172.4um 178.635um
 paint nsc
-box 0um 177.34um 1.9um 178.34um
+box 0um 179.3um 20.9um 180.1um
 paint pdiff
-box 0.14um 177.4um 0.31um 178.28um
+box 0.14um 179.36um 0.31um 180.04um
 paint pdc
-box 0.14um 177.32um 0.31um 178.36um
+box 0.14um 179.28um 0.31um 180.12um
 paint li
-box 0.14um 178.19um 0.31um 178.36um
+box 0.14um 179.95um 0.31um 180.12um
 paint mcon
-box 1.59um 177.4um 1.76um 178.28um
+box 20.59um 179.36um 20.76um 180.04um
 paint pdc
-box 1.59um 177.32um 1.76um 178.36um
+box 20.59um 179.28um 20.76um 180.12um
 paint li
-box 1.59um 178.19um 1.76um 178.36um
+box 20.59um 179.95um 20.76um 180.12um
 paint mcon
-box 0.45um 177.34um 1.45um 178.34um
+box 0.45um 179.3um 20.45um 180.1um
+paint pfetlvt
+box 0.45um 179.15um 20.45um 179.3um
+paint poly
+box 0.45um 180.1um 20.45um 180.4um
+paint poly
+box 0.45um 180.4um 20.45um 180.9um
+paint poly
+box 10.365um 180.565um 10.535um 180.735um
+paint pc
+box 10.285um 180.565um 10.615um 180.735um
+paint li
+box 10.365um 180.565um 10.535um 181.3um
+paint li
+box 10.365um 181.13um 10.535um 181.3um
+paint mcon
+box 21.7um 179.3um 63.05um 180.1um
+paint pdiff
+box 21.84um 179.36um 22.01um 180.04um
+paint pdc
+box 21.84um 179.28um 22.01um 180.12um
+paint li
+box 21.84um 179.95um 22.01um 180.12um
+paint mcon
+box 42.29um 179.36um 42.46um 180.04um
+paint pdc
+box 42.29um 179.28um 42.46um 180.12um
+paint li
+box 42.29um 179.95um 42.46um 180.12um
+paint mcon
+box 62.74um 179.36um 62.91um 180.04um
+paint pdc
+box 62.74um 179.28um 62.91um 180.12um
+paint li
+box 62.74um 179.95um 62.91um 180.12um
+paint mcon
+box 22.15um 179.3um 42.15um 180.1um
+paint pfetlvt
+box 22.15um 179.15um 42.15um 179.3um
+paint poly
+box 22.15um 180.1um 42.15um 180.4um
+paint poly
+box 42.6um 179.3um 62.6um 180.1um
+paint pfetlvt
+box 42.6um 179.15um 62.6um 179.3um
+paint poly
+box 42.6um 180.1um 62.6um 180.4um
+paint poly
+box 22.15um 180.4um 62.6um 180.9um
+paint poly
+box 32.065um 180.565um 32.235um 180.735um
+paint pc
+box 31.985um 180.565um 32.315um 180.735um
+paint li
+box 32.065um 180.565um 32.235um 181.3um
+paint li
+box 32.065um 181.13um 32.235um 181.3um
+paint mcon
+box 63.85um 179.3um 105.2um 180.1um
+paint pdiff
+box 63.99um 179.36um 64.16um 180.04um
+paint pdc
+box 63.99um 179.28um 64.16um 180.12um
+paint li
+box 63.99um 179.95um 64.16um 180.12um
+paint mcon
+box 84.44um 179.36um 84.61um 180.04um
+paint pdc
+box 84.44um 179.28um 84.61um 180.12um
+paint li
+box 84.44um 179.95um 84.61um 180.12um
+paint mcon
+box 104.89um 179.36um 105.06um 180.04um
+paint pdc
+box 104.89um 179.28um 105.06um 180.12um
+paint li
+box 104.89um 179.95um 105.06um 180.12um
+paint mcon
+box 64.3um 179.3um 84.3um 180.1um
+paint pfetlvt
+box 64.3um 179.15um 84.3um 179.3um
+paint poly
+box 64.3um 180.1um 84.3um 180.4um
+paint poly
+box 84.75um 179.3um 104.75um 180.1um
+paint pfetlvt
+box 84.75um 179.15um 104.75um 179.3um
+paint poly
+box 84.75um 180.1um 104.75um 180.4um
+paint poly
+box 64.3um 180.4um 104.75um 180.9um
+paint poly
+box 74.215um 180.565um 74.385um 180.735um
+paint pc
+box 74.135um 180.565um 74.465um 180.735um
+paint li
+box 74.215um 180.565um 74.385um 181.3um
+paint li
+box 74.215um 181.13um 74.385um 181.3um
+paint mcon
+box 106um 179.3um 126.9um 180.1um
+paint pdiff
+box 106.14um 179.36um 106.31um 180.04um
+paint pdc
+box 106.14um 179.28um 106.31um 180.12um
+paint li
+box 106.14um 179.95um 106.31um 180.12um
+paint mcon
+box 126.59um 179.36um 126.76um 180.04um
+paint pdc
+box 126.59um 179.28um 126.76um 180.12um
+paint li
+box 126.59um 179.95um 126.76um 180.12um
+paint mcon
+box 106.45um 179.3um 126.45um 180.1um
+paint pfetlvt
+box 106.45um 179.15um 126.45um 179.3um
+paint poly
+box 106.45um 180.1um 126.45um 180.4um
+paint poly
+box 106.45um 180.4um 126.45um 180.9um
+paint poly
+box 116.365um 180.565um 116.535um 180.735um
+paint pc
+box 116.285um 180.565um 116.615um 180.735um
+paint li
+box 116.365um 180.565um 116.535um 181.3um
+paint li
+box 116.365um 181.13um 116.535um 181.3um
+paint mcon
+box 0.065um 179.89um 0.385um 182.88um
+paint m1
+box 0.065um 182.5um 0.385um 182.94um
+paint m1
+box 0.005um 182.56um 0.445um 182.88um
+paint m2
+box 0.095um 182.59um 0.355um 182.85um
+paint via1
+box 20.515um 179.89um 20.835um 182.88um
+paint m1
+box 20.515um 182.5um 20.835um 182.94um
+paint m1
+box 20.455um 182.56um 20.895um 182.88um
+paint m2
+box 20.545um 182.59um 20.805um 182.85um
+paint via1
+box 10.29um 181.07um 10.61um 182.88um
+paint m1
+box 10.29um 182.5um 10.61um 182.94um
+paint m1
+box 10.23um 182.56um 10.67um 182.88um
+paint m2
+box 10.32um 182.59um 10.58um 182.85um
+paint via1
+box 21.765um 179.89um 22.085um 182.4um
+paint m1
+box 21.765um 182.02um 22.085um 182.46um
+paint m1
+box 21.705um 182.08um 22.145um 182.4um
+paint m2
+box 21.795um 182.11um 22.055um 182.37um
+paint via1
+box 42.215um 179.89um 42.535um 183.36um
+paint m1
+box 42.215um 182.98um 42.535um 183.42um
+paint m1
+box 42.155um 183.04um 42.595um 183.36um
+paint m2
+box 42.245um 183.07um 42.505um 183.33um
+paint via1
+box 62.665um 179.89um 62.985um 182.4um
+paint m1
+box 62.665um 182.02um 62.985um 182.46um
+paint m1
+box 62.605um 182.08um 63.045um 182.4um
+paint m2
+box 62.695um 182.11um 62.955um 182.37um
+paint via1
+box 31.99um 181.07um 32.31um 181.92um
+paint m1
+box 31.99um 181.54um 32.31um 181.98um
+paint m1
+box 31.93um 181.6um 32.37um 181.92um
+paint m2
+box 32.02um 181.63um 32.28um 181.89um
+paint via1
+box 63.915um 179.89um 64.235um 182.4um
+paint m1
+box 63.915um 182.02um 64.235um 182.46um
+paint m1
+box 63.855um 182.08um 64.295um 182.4um
+paint m2
+box 63.945um 182.11um 64.205um 182.37um
+paint via1
+box 84.365um 179.89um 84.685um 183.36um
+paint m1
+box 84.365um 182.98um 84.685um 183.42um
+paint m1
+box 84.305um 183.04um 84.745um 183.36um
+paint m2
+box 84.395um 183.07um 84.655um 183.33um
+paint via1
+box 104.815um 179.89um 105.135um 182.4um
+paint m1
+box 104.815um 182.02um 105.135um 182.46um
+paint m1
+box 104.755um 182.08um 105.195um 182.4um
+paint m2
+box 104.845um 182.11um 105.105um 182.37um
+paint via1
+box 74.14um 181.07um 74.46um 181.92um
+paint m1
+box 74.14um 181.54um 74.46um 181.98um
+paint m1
+box 74.08um 181.6um 74.52um 181.92um
+paint m2
+box 74.17um 181.63um 74.43um 181.89um
+paint via1
+box 106.065um 179.89um 106.385um 182.88um
+paint m1
+box 106.065um 182.5um 106.385um 182.94um
+paint m1
+box 106.005um 182.56um 106.445um 182.88um
+paint m2
+box 106.095um 182.59um 106.355um 182.85um
+paint via1
+box 126.515um 179.89um 126.835um 182.88um
+paint m1
+box 126.515um 182.5um 126.835um 182.94um
+paint m1
+box 126.455um 182.56um 126.895um 182.88um
+paint m2
+box 126.545um 182.59um 126.805um 182.85um
+paint via1
+box 116.29um 181.07um 116.61um 182.88um
+paint m1
+box 116.29um 182.5um 116.61um 182.94um
+paint m1
+box 116.23um 182.56um 116.67um 182.88um
+paint m2
+box 116.32um 182.59um 116.58um 182.85um
+paint via1
+box -2.1um 182.82um 172.7um 183.32um
+paint nsd
+box -2.1um 182.82um 172.7um 183.32um
+paint li
+box -1.8um 182.985um 172.4um 183.155um
+paint nsc
+box 0um 183.82um 20.9um 184.62um
+paint pdiff
+box 0.14um 183.88um 0.31um 184.56um
+paint pdc
+box 0.14um 183.8um 0.31um 184.64um
+paint li
+box 0.14um 184.47um 0.31um 184.64um
+paint mcon
+box 20.59um 183.88um 20.76um 184.56um
+paint pdc
+box 20.59um 183.8um 20.76um 184.64um
+paint li
+box 20.59um 184.47um 20.76um 184.64um
+paint mcon
+box 0.45um 183.82um 20.45um 184.62um
+paint pfetlvt
+box 0.45um 183.67um 20.45um 183.82um
+paint poly
+box 0.45um 184.62um 20.45um 184.92um
+paint poly
+box 0.45um 184.92um 20.45um 185.42um
+paint poly
+box 10.365um 185.085um 10.535um 185.255um
+paint pc
+box 10.285um 185.085um 10.615um 185.255um
+paint li
+box 10.365um 185.085um 10.535um 185.82um
+paint li
+box 10.365um 185.65um 10.535um 185.82um
+paint mcon
+box 21.7um 183.82um 144.1um 184.62um
+paint pdiff
+box 21.84um 183.88um 22.01um 184.56um
+paint pdc
+box 21.84um 183.8um 22.01um 184.64um
+paint li
+box 21.84um 184.47um 22.01um 184.64um
+paint mcon
+box 143.79um 183.88um 143.96um 184.56um
+paint pdc
+box 143.79um 183.8um 143.96um 184.64um
+paint li
+box 143.79um 184.47um 143.96um 184.64um
+paint mcon
+box 22.15um 183.82um 42.15um 184.62um
+paint pfetlvt
+box 22.15um 183.67um 42.15um 183.82um
+paint poly
+box 22.15um 184.62um 42.15um 184.92um
+paint poly
+box 42.45um 183.82um 62.45um 184.62um
+paint pfetlvt
+box 42.45um 183.67um 62.45um 183.82um
+paint poly
+box 42.45um 184.62um 62.45um 184.92um
+paint poly
+box 62.75um 183.82um 82.75um 184.62um
+paint pfetlvt
+box 62.75um 183.67um 82.75um 183.82um
+paint poly
+box 62.75um 184.62um 82.75um 184.92um
+paint poly
+box 83.05um 183.82um 103.05um 184.62um
+paint pfetlvt
+box 83.05um 183.67um 103.05um 183.82um
+paint poly
+box 83.05um 184.62um 103.05um 184.92um
+paint poly
+box 103.35um 183.82um 123.35um 184.62um
+paint pfetlvt
+box 103.35um 183.67um 123.35um 183.82um
+paint poly
+box 103.35um 184.62um 123.35um 184.92um
+paint poly
+box 123.65um 183.82um 143.65um 184.62um
+paint pfetlvt
+box 123.65um 183.67um 143.65um 183.82um
+paint poly
+box 123.65um 184.62um 143.65um 184.92um
+paint poly
+box 22.15um 184.92um 143.65um 185.42um
+paint poly
+box 32.065um 185.085um 32.235um 185.255um
+paint pc
+box 31.985um 185.085um 32.315um 185.255um
+paint li
+box 32.065um 185.085um 32.235um 185.82um
+paint li
+box 32.065um 185.65um 32.235um 185.82um
+paint mcon
+box 144.9um 183.82um 165.8um 184.62um
+paint pdiff
+box 145.04um 183.88um 145.21um 184.56um
+paint pdc
+box 145.04um 183.8um 145.21um 184.64um
+paint li
+box 145.04um 184.47um 145.21um 184.64um
+paint mcon
+box 165.49um 183.88um 165.66um 184.56um
+paint pdc
+box 165.49um 183.8um 165.66um 184.64um
+paint li
+box 165.49um 184.47um 165.66um 184.64um
+paint mcon
+box 145.35um 183.82um 165.35um 184.62um
+paint pfetlvt
+box 145.35um 183.67um 165.35um 183.82um
+paint poly
+box 145.35um 184.62um 165.35um 184.92um
+paint poly
+box 145.35um 184.92um 165.35um 185.42um
+paint poly
+box 155.265um 185.085um 155.435um 185.255um
+paint pc
+box 155.185um 185.085um 155.515um 185.255um
+paint li
+box 155.265um 185.085um 155.435um 185.82um
+paint li
+box 155.265um 185.65um 155.435um 185.82um
+paint mcon
+box 0.065um 184.41um 0.385um 187.4um
+paint m1
+box 0.065um 187.02um 0.385um 187.46um
+paint m1
+box 0.005um 187.08um 0.445um 187.4um
+paint m2
+box 0.095um 187.11um 0.355um 187.37um
+paint via1
+box 20.515um 184.41um 20.835um 187.4um
+paint m1
+box 20.515um 187.02um 20.835um 187.46um
+paint m1
+box 20.455um 187.08um 20.895um 187.4um
+paint m2
+box 20.545um 187.11um 20.805um 187.37um
+paint via1
+box 10.29um 185.59um 10.61um 187.4um
+paint m1
+box 10.29um 187.02um 10.61um 187.46um
+paint m1
+box 10.23um 187.08um 10.67um 187.4um
+paint m2
+box 10.32um 187.11um 10.58um 187.37um
+paint via1
+box 21.765um 184.41um 22.085um 187.4um
+paint m1
+box 21.765um 187.02um 22.085um 187.46um
+paint m1
+box 21.705um 187.08um 22.145um 187.4um
+paint m2
+box 21.795um 187.11um 22.055um 187.37um
+paint via1
+box 143.715um 184.41um 144.035um 186.44um
+paint m1
+box 143.715um 186.06um 144.035um 186.5um
+paint m1
+box 143.655um 186.12um 144.095um 186.44um
+paint m2
+box 143.745um 186.15um 144.005um 186.41um
+paint via1
+box 31.99um 185.59um 32.31um 186.92um
+paint m1
+box 31.99um 186.54um 32.31um 186.98um
+paint m1
+box 31.93um 186.6um 32.37um 186.92um
+paint m2
+box 32.02um 186.63um 32.28um 186.89um
+paint via1
+box 144.965um 184.41um 145.285um 187.4um
+paint m1
+box 144.965um 187.02um 145.285um 187.46um
+paint m1
+box 144.905um 187.08um 145.345um 187.4um
+paint m2
+box 144.995um 187.11um 145.255um 187.37um
+paint via1
+box 165.415um 184.41um 165.735um 187.4um
+paint m1
+box 165.415um 187.02um 165.735um 187.46um
+paint m1
+box 165.355um 187.08um 165.795um 187.4um
+paint m2
+box 165.445um 187.11um 165.705um 187.37um
+paint via1
+box 155.19um 185.59um 155.51um 187.4um
+paint m1
+box 155.19um 187.02um 155.51um 187.46um
+paint m1
+box 155.13um 187.08um 155.57um 187.4um
+paint m2
+box 155.22um 187.11um 155.48um 187.37um
+paint via1
+box -2.1um 186.86um 172.7um 187.36um
+paint nsd
+box -2.1um 186.86um 172.7um 187.36um
+paint li
+box -1.8um 187.025um 172.4um 187.195um
+paint nsc
+box 0um 187.86um 20.9um 188.66um
+paint pdiff
+box 0.14um 187.92um 0.31um 188.6um
+paint pdc
+box 0.14um 187.84um 0.31um 188.68um
+paint li
+box 0.14um 188.51um 0.31um 188.68um
+paint mcon
+box 20.59um 187.92um 20.76um 188.6um
+paint pdc
+box 20.59um 187.84um 20.76um 188.68um
+paint li
+box 20.59um 188.51um 20.76um 188.68um
+paint mcon
+box 0.45um 187.86um 20.45um 188.66um
+paint pfetlvt
+box 0.45um 187.71um 20.45um 187.86um
+paint poly
+box 0.45um 188.66um 20.45um 188.96um
+paint poly
+box 0.45um 188.96um 20.45um 189.46um
+paint poly
+box 10.365um 189.125um 10.535um 189.295um
+paint pc
+box 10.285um 189.125um 10.615um 189.295um
+paint li
+box 10.365um 189.125um 10.535um 189.86um
+paint li
+box 10.365um 189.69um 10.535um 189.86um
+paint mcon
+box 21.7um 187.86um 144.1um 188.66um
+paint pdiff
+box 21.84um 187.92um 22.01um 188.6um
+paint pdc
+box 21.84um 187.84um 22.01um 188.68um
+paint li
+box 21.84um 188.51um 22.01um 188.68um
+paint mcon
+box 143.79um 187.92um 143.96um 188.6um
+paint pdc
+box 143.79um 187.84um 143.96um 188.68um
+paint li
+box 143.79um 188.51um 143.96um 188.68um
+paint mcon
+box 22.15um 187.86um 42.15um 188.66um
+paint pfetlvt
+box 22.15um 187.71um 42.15um 187.86um
+paint poly
+box 22.15um 188.66um 42.15um 188.96um
+paint poly
+box 42.45um 187.86um 62.45um 188.66um
+paint pfetlvt
+box 42.45um 187.71um 62.45um 187.86um
+paint poly
+box 42.45um 188.66um 62.45um 188.96um
+paint poly
+box 62.75um 187.86um 82.75um 188.66um
+paint pfetlvt
+box 62.75um 187.71um 82.75um 187.86um
+paint poly
+box 62.75um 188.66um 82.75um 188.96um
+paint poly
+box 83.05um 187.86um 103.05um 188.66um
+paint pfetlvt
+box 83.05um 187.71um 103.05um 187.86um
+paint poly
+box 83.05um 188.66um 103.05um 188.96um
+paint poly
+box 103.35um 187.86um 123.35um 188.66um
+paint pfetlvt
+box 103.35um 187.71um 123.35um 187.86um
+paint poly
+box 103.35um 188.66um 123.35um 188.96um
+paint poly
+box 123.65um 187.86um 143.65um 188.66um
+paint pfetlvt
+box 123.65um 187.71um 143.65um 187.86um
+paint poly
+box 123.65um 188.66um 143.65um 188.96um
+paint poly
+box 22.15um 188.96um 143.65um 189.46um
+paint poly
+box 32.065um 189.125um 32.235um 189.295um
+paint pc
+box 31.985um 189.125um 32.315um 189.295um
+paint li
+box 32.065um 189.125um 32.235um 189.86um
+paint li
+box 32.065um 189.69um 32.235um 189.86um
+paint mcon
+box 144.9um 187.86um 165.8um 188.66um
+paint pdiff
+box 145.04um 187.92um 145.21um 188.6um
+paint pdc
+box 145.04um 187.84um 145.21um 188.68um
+paint li
+box 145.04um 188.51um 145.21um 188.68um
+paint mcon
+box 165.49um 187.92um 165.66um 188.6um
+paint pdc
+box 165.49um 187.84um 165.66um 188.68um
+paint li
+box 165.49um 188.51um 165.66um 188.68um
+paint mcon
+box 145.35um 187.86um 165.35um 188.66um
+paint pfetlvt
+box 145.35um 187.71um 165.35um 187.86um
+paint poly
+box 145.35um 188.66um 165.35um 188.96um
+paint poly
+box 145.35um 188.96um 165.35um 189.46um
+paint poly
+box 155.265um 189.125um 155.435um 189.295um
+paint pc
+box 155.185um 189.125um 155.515um 189.295um
+paint li
+box 155.265um 189.125um 155.435um 189.86um
+paint li
+box 155.265um 189.69um 155.435um 189.86um
+paint mcon
+box 0.065um 188.45um 0.385um 191.44um
+paint m1
+box 0.065um 191.06um 0.385um 191.5um
+paint m1
+box 0.005um 191.12um 0.445um 191.44um
+paint m2
+box 0.095um 191.15um 0.355um 191.41um
+paint via1
+box 20.515um 188.45um 20.835um 191.44um
+paint m1
+box 20.515um 191.06um 20.835um 191.5um
+paint m1
+box 20.455um 191.12um 20.895um 191.44um
+paint m2
+box 20.545um 191.15um 20.805um 191.41um
+paint via1
+box 10.29um 189.63um 10.61um 191.44um
+paint m1
+box 10.29um 191.06um 10.61um 191.5um
+paint m1
+box 10.23um 191.12um 10.67um 191.44um
+paint m2
+box 10.32um 191.15um 10.58um 191.41um
+paint via1
+box 21.765um 188.45um 22.085um 190.48um
+paint m1
+box 21.765um 190.1um 22.085um 190.54um
+paint m1
+box 21.705um 190.16um 22.145um 190.48um
+paint m2
+box 21.795um 190.19um 22.055um 190.45um
+paint via1
+box 143.715um 188.45um 144.035um 190.96um
+paint m1
+box 143.715um 190.58um 144.035um 191.02um
+paint m1
+box 143.655um 190.64um 144.095um 190.96um
+paint m2
+box 143.745um 190.67um 144.005um 190.93um
+paint via1
+box 31.99um 189.63um 32.31um 190.96um
+paint m1
+box 31.99um 190.58um 32.31um 191.02um
+paint m1
+box 31.93um 190.64um 32.37um 190.96um
+paint m2
+box 32.02um 190.67um 32.28um 190.93um
+paint via1
+box 144.965um 188.45um 145.285um 191.44um
+paint m1
+box 144.965um 191.06um 145.285um 191.5um
+paint m1
+box 144.905um 191.12um 145.345um 191.44um
+paint m2
+box 144.995um 191.15um 145.255um 191.41um
+paint via1
+box 165.415um 188.45um 165.735um 191.44um
+paint m1
+box 165.415um 191.06um 165.735um 191.5um
+paint m1
+box 165.355um 191.12um 165.795um 191.44um
+paint m2
+box 165.445um 191.15um 165.705um 191.41um
+paint via1
+box 155.19um 189.63um 155.51um 191.44um
+paint m1
+box 155.19um 191.06um 155.51um 191.5um
+paint m1
+box 155.13um 191.12um 155.57um 191.44um
+paint m2
+box 155.22um 191.15um 155.48um 191.41um
+paint via1
+box -2.1um 190.9um 172.7um 191.4um
+paint nsd
+box -2.1um 190.9um 172.7um 191.4um
+paint li
+box -1.8um 191.065um 172.4um 191.235um
+paint nsc
+box 0um 191.9um 1.9um 192.9um
+paint pdiff
+box 0.14um 191.96um 0.31um 192.84um
+paint pdc
+box 0.14um 191.88um 0.31um 192.92um
+paint li
+box 0.14um 192.75um 0.31um 192.92um
+paint mcon
+box 1.59um 191.96um 1.76um 192.84um
+paint pdc
+box 1.59um 191.88um 1.76um 192.92um
+paint li
+box 1.59um 192.75um 1.76um 192.92um
+paint mcon
+box 0.45um 191.9um 1.45um 192.9um
 paint pfet
-box 0.45um 177.19um 1.45um 177.34um
+box 0.45um 191.75um 1.45um 191.9um
 paint poly
-box 0.45um 178.34um 1.45um 178.64um
+box 0.45um 192.9um 1.45um 193.2um
 paint poly
-box 0.45um 178.64um 1.45um 179.14um
+box 0.45um 193.2um 1.45um 193.7um
 paint poly
-box 0.865um 178.805um 1.035um 178.975um
+box 0.865um 193.365um 1.035um 193.535um
 paint pc
-box 0.785um 178.805um 1.115um 178.975um
+box 0.785um 193.365um 1.115um 193.535um
 paint li
-box 0.865um 178.805um 1.035um 179.54um
+box 0.865um 193.365um 1.035um 194.1um
 paint li
-box 0.865um 179.37um 1.035um 179.54um
+box 0.865um 193.93um 1.035um 194.1um
 paint mcon
-box 2.7um 177.34um 4.6um 178.34um
+box 2.7um 191.9um 4.6um 192.9um
 paint pdiff
-box 2.84um 177.4um 3.01um 178.28um
+box 2.84um 191.96um 3.01um 192.84um
 paint pdc
-box 2.84um 177.32um 3.01um 178.36um
+box 2.84um 191.88um 3.01um 192.92um
 paint li
-box 2.84um 178.19um 3.01um 178.36um
+box 2.84um 192.75um 3.01um 192.92um
 paint mcon
-box 4.29um 177.4um 4.46um 178.28um
+box 4.29um 191.96um 4.46um 192.84um
 paint pdc
-box 4.29um 177.32um 4.46um 178.36um
+box 4.29um 191.88um 4.46um 192.92um
 paint li
-box 4.29um 178.19um 4.46um 178.36um
+box 4.29um 192.75um 4.46um 192.92um
 paint mcon
-box 3.15um 177.34um 4.15um 178.34um
+box 3.15um 191.9um 4.15um 192.9um
 paint pfet
-box 3.15um 177.19um 4.15um 177.34um
+box 3.15um 191.75um 4.15um 191.9um
 paint poly
-box 3.15um 178.34um 4.15um 178.64um
+box 3.15um 192.9um 4.15um 193.2um
 paint poly
-box 3.15um 178.64um 4.15um 179.14um
+box 3.15um 193.2um 4.15um 193.7um
 paint poly
-box 3.565um 178.805um 3.735um 178.975um
+box 3.565um 193.365um 3.735um 193.535um
 paint pc
-box 3.485um 178.805um 3.815um 178.975um
+box 3.485um 193.365um 3.815um 193.535um
 paint li
-box 3.565um 178.805um 3.735um 179.54um
+box 3.565um 193.365um 3.735um 194.1um
 paint li
-box 3.565um 179.37um 3.735um 179.54um
+box 3.565um 193.93um 3.735um 194.1um
 paint mcon
-box 5.4um 177.34um 7.3um 178.34um
+box 5.4um 191.9um 7.3um 192.9um
 paint pdiff
-box 5.54um 177.4um 5.71um 178.28um
+box 5.54um 191.96um 5.71um 192.84um
 paint pdc
-box 5.54um 177.32um 5.71um 178.36um
+box 5.54um 191.88um 5.71um 192.92um
 paint li
-box 5.54um 178.19um 5.71um 178.36um
+box 5.54um 192.75um 5.71um 192.92um
 paint mcon
-box 6.99um 177.4um 7.16um 178.28um
+box 6.99um 191.96um 7.16um 192.84um
 paint pdc
-box 6.99um 177.32um 7.16um 178.36um
+box 6.99um 191.88um 7.16um 192.92um
 paint li
-box 6.99um 178.19um 7.16um 178.36um
+box 6.99um 192.75um 7.16um 192.92um
 paint mcon
-box 5.85um 177.34um 6.85um 178.34um
+box 5.85um 191.9um 6.85um 192.9um
 paint pfet
-box 5.85um 177.19um 6.85um 177.34um
+box 5.85um 191.75um 6.85um 191.9um
 paint poly
-box 5.85um 178.34um 6.85um 178.64um
+box 5.85um 192.9um 6.85um 193.2um
 paint poly
-box 5.85um 178.64um 6.85um 179.14um
+box 5.85um 193.2um 6.85um 193.7um
 paint poly
-box 6.265um 178.805um 6.435um 178.975um
+box 6.265um 193.365um 6.435um 193.535um
 paint pc
-box 6.185um 178.805um 6.515um 178.975um
+box 6.185um 193.365um 6.515um 193.535um
 paint li
-box 6.265um 178.805um 6.435um 179.54um
+box 6.265um 193.365um 6.435um 194.1um
 paint li
-box 6.265um 179.37um 6.435um 179.54um
+box 6.265um 193.93um 6.435um 194.1um
 paint mcon
-box 8.1um 177.34um 10um 178.34um
+box 8.1um 191.9um 10um 192.9um
 paint pdiff
-box 8.24um 177.4um 8.41um 178.28um
+box 8.24um 191.96um 8.41um 192.84um
 paint pdc
-box 8.24um 177.32um 8.41um 178.36um
+box 8.24um 191.88um 8.41um 192.92um
 paint li
-box 8.24um 178.19um 8.41um 178.36um
+box 8.24um 192.75um 8.41um 192.92um
 paint mcon
-box 9.69um 177.4um 9.86um 178.28um
+box 9.69um 191.96um 9.86um 192.84um
 paint pdc
-box 9.69um 177.32um 9.86um 178.36um
+box 9.69um 191.88um 9.86um 192.92um
 paint li
-box 9.69um 178.19um 9.86um 178.36um
+box 9.69um 192.75um 9.86um 192.92um
 paint mcon
-box 8.55um 177.34um 9.55um 178.34um
+box 8.55um 191.9um 9.55um 192.9um
 paint pfet
-box 8.55um 177.19um 9.55um 177.34um
+box 8.55um 191.75um 9.55um 191.9um
 paint poly
-box 8.55um 178.34um 9.55um 178.64um
+box 8.55um 192.9um 9.55um 193.2um
 paint poly
-box 8.55um 178.64um 9.55um 179.14um
+box 8.55um 193.2um 9.55um 193.7um
 paint poly
-box 8.965um 178.805um 9.135um 178.975um
+box 8.965um 193.365um 9.135um 193.535um
 paint pc
-box 8.885um 178.805um 9.215um 178.975um
+box 8.885um 193.365um 9.215um 193.535um
 paint li
-box 8.965um 178.805um 9.135um 179.54um
+box 8.965um 193.365um 9.135um 194.1um
 paint li
-box 8.965um 179.37um 9.135um 179.54um
+box 8.965um 193.93um 9.135um 194.1um
 paint mcon
-box 10.8um 177.34um 12.7um 178.34um
+box 10.8um 191.9um 12.7um 192.9um
 paint pdiff
-box 10.94um 177.4um 11.11um 178.28um
+box 10.94um 191.96um 11.11um 192.84um
 paint pdc
-box 10.94um 177.32um 11.11um 178.36um
+box 10.94um 191.88um 11.11um 192.92um
 paint li
-box 10.94um 178.19um 11.11um 178.36um
+box 10.94um 192.75um 11.11um 192.92um
 paint mcon
-box 12.39um 177.4um 12.56um 178.28um
+box 12.39um 191.96um 12.56um 192.84um
 paint pdc
-box 12.39um 177.32um 12.56um 178.36um
+box 12.39um 191.88um 12.56um 192.92um
 paint li
-box 12.39um 178.19um 12.56um 178.36um
+box 12.39um 192.75um 12.56um 192.92um
 paint mcon
-box 11.25um 177.34um 12.25um 178.34um
+box 11.25um 191.9um 12.25um 192.9um
 paint pfet
-box 11.25um 177.19um 12.25um 177.34um
+box 11.25um 191.75um 12.25um 191.9um
 paint poly
-box 11.25um 178.34um 12.25um 178.64um
+box 11.25um 192.9um 12.25um 193.2um
 paint poly
-box 11.25um 178.64um 12.25um 179.14um
+box 11.25um 193.2um 12.25um 193.7um
 paint poly
-box 11.665um 178.805um 11.835um 178.975um
+box 11.665um 193.365um 11.835um 193.535um
 paint pc
-box 11.585um 178.805um 11.915um 178.975um
+box 11.585um 193.365um 11.915um 193.535um
 paint li
-box 11.665um 178.805um 11.835um 179.54um
+box 11.665um 193.365um 11.835um 194.1um
 paint li
-box 11.665um 179.37um 11.835um 179.54um
+box 11.665um 193.93um 11.835um 194.1um
 paint mcon
-box 13.5um 177.34um 15.4um 178.34um
+box 13.5um 191.9um 15.4um 192.9um
 paint pdiff
-box 13.64um 177.4um 13.81um 178.28um
+box 13.64um 191.96um 13.81um 192.84um
 paint pdc
-box 13.64um 177.32um 13.81um 178.36um
+box 13.64um 191.88um 13.81um 192.92um
 paint li
-box 13.64um 178.19um 13.81um 178.36um
+box 13.64um 192.75um 13.81um 192.92um
 paint mcon
-box 15.09um 177.4um 15.26um 178.28um
+box 15.09um 191.96um 15.26um 192.84um
 paint pdc
-box 15.09um 177.32um 15.26um 178.36um
+box 15.09um 191.88um 15.26um 192.92um
 paint li
-box 15.09um 178.19um 15.26um 178.36um
+box 15.09um 192.75um 15.26um 192.92um
 paint mcon
-box 13.95um 177.34um 14.95um 178.34um
+box 13.95um 191.9um 14.95um 192.9um
 paint pfet
-box 13.95um 177.19um 14.95um 177.34um
+box 13.95um 191.75um 14.95um 191.9um
 paint poly
-box 13.95um 178.34um 14.95um 178.64um
+box 13.95um 192.9um 14.95um 193.2um
 paint poly
-box 13.95um 178.64um 14.95um 179.14um
+box 13.95um 193.2um 14.95um 193.7um
 paint poly
-box 14.365um 178.805um 14.535um 178.975um
+box 14.365um 193.365um 14.535um 193.535um
 paint pc
-box 14.285um 178.805um 14.615um 178.975um
+box 14.285um 193.365um 14.615um 193.535um
 paint li
-box 14.365um 178.805um 14.535um 179.54um
+box 14.365um 193.365um 14.535um 194.1um
 paint li
-box 14.365um 179.37um 14.535um 179.54um
+box 14.365um 193.93um 14.535um 194.1um
 paint mcon
-box 16.2um 177.34um 18.1um 178.34um
+box 16.2um 191.9um 18.1um 192.9um
 paint pdiff
-box 16.34um 177.4um 16.51um 178.28um
+box 16.34um 191.96um 16.51um 192.84um
 paint pdc
-box 16.34um 177.32um 16.51um 178.36um
+box 16.34um 191.88um 16.51um 192.92um
 paint li
-box 16.34um 178.19um 16.51um 178.36um
+box 16.34um 192.75um 16.51um 192.92um
 paint mcon
-box 17.79um 177.4um 17.96um 178.28um
+box 17.79um 191.96um 17.96um 192.84um
 paint pdc
-box 17.79um 177.32um 17.96um 178.36um
+box 17.79um 191.88um 17.96um 192.92um
 paint li
-box 17.79um 178.19um 17.96um 178.36um
+box 17.79um 192.75um 17.96um 192.92um
 paint mcon
-box 16.65um 177.34um 17.65um 178.34um
+box 16.65um 191.9um 17.65um 192.9um
 paint pfet
-box 16.65um 177.19um 17.65um 177.34um
+box 16.65um 191.75um 17.65um 191.9um
 paint poly
-box 16.65um 178.34um 17.65um 178.64um
+box 16.65um 192.9um 17.65um 193.2um
 paint poly
-box 16.65um 178.64um 17.65um 179.14um
+box 16.65um 193.2um 17.65um 193.7um
 paint poly
-box 17.065um 178.805um 17.235um 178.975um
+box 17.065um 193.365um 17.235um 193.535um
 paint pc
-box 16.985um 178.805um 17.315um 178.975um
+box 16.985um 193.365um 17.315um 193.535um
 paint li
-box 17.065um 178.805um 17.235um 179.54um
+box 17.065um 193.365um 17.235um 194.1um
 paint li
-box 17.065um 179.37um 17.235um 179.54um
+box 17.065um 193.93um 17.235um 194.1um
 paint mcon
-box 18.9um 177.34um 20.8um 178.34um
+box 18.9um 191.9um 20.8um 192.9um
 paint pdiff
-box 19.04um 177.4um 19.21um 178.28um
+box 19.04um 191.96um 19.21um 192.84um
 paint pdc
-box 19.04um 177.32um 19.21um 178.36um
+box 19.04um 191.88um 19.21um 192.92um
 paint li
-box 19.04um 178.19um 19.21um 178.36um
+box 19.04um 192.75um 19.21um 192.92um
 paint mcon
-box 20.49um 177.4um 20.66um 178.28um
+box 20.49um 191.96um 20.66um 192.84um
 paint pdc
-box 20.49um 177.32um 20.66um 178.36um
+box 20.49um 191.88um 20.66um 192.92um
 paint li
-box 20.49um 178.19um 20.66um 178.36um
+box 20.49um 192.75um 20.66um 192.92um
 paint mcon
-box 19.35um 177.34um 20.35um 178.34um
+box 19.35um 191.9um 20.35um 192.9um
 paint pfet
-box 19.35um 177.19um 20.35um 177.34um
+box 19.35um 191.75um 20.35um 191.9um
 paint poly
-box 19.35um 178.34um 20.35um 178.64um
+box 19.35um 192.9um 20.35um 193.2um
 paint poly
-box 19.35um 178.64um 20.35um 179.14um
+box 19.35um 193.2um 20.35um 193.7um
 paint poly
-box 19.765um 178.805um 19.935um 178.975um
+box 19.765um 193.365um 19.935um 193.535um
 paint pc
-box 19.685um 178.805um 20.015um 178.975um
+box 19.685um 193.365um 20.015um 193.535um
 paint li
-box 19.765um 178.805um 19.935um 179.54um
+box 19.765um 193.365um 19.935um 194.1um
 paint li
-box 19.765um 179.37um 19.935um 179.54um
+box 19.765um 193.93um 19.935um 194.1um
 paint mcon
-box 0.065um 178.13um 0.385um 185.92um
+box 0.065um 192.69um 0.385um 200.48um
 paint m1
-box 0.065um 185.54um 0.385um 185.98um
+box 0.065um 200.1um 0.385um 200.54um
 paint m1
-box 0.005um 185.6um 0.445um 185.92um
+box 0.005um 200.16um 0.445um 200.48um
 paint m2
-box 0.095um 185.63um 0.355um 185.89um
+box 0.095um 200.19um 0.355um 200.45um
 paint via1
-box 1.515um 178.13um 1.835um 185.92um
+box 1.515um 192.69um 1.835um 200.48um
 paint m1
-box 1.515um 185.54um 1.835um 185.98um
+box 1.515um 200.1um 1.835um 200.54um
 paint m1
-box 1.455um 185.6um 1.895um 185.92um
+box 1.455um 200.16um 1.895um 200.48um
 paint m2
-box 1.545um 185.63um 1.805um 185.89um
+box 1.545um 200.19um 1.805um 200.45um
 paint via1
-box 0.79um 179.31um 1.11um 185.92um
+box 0.79um 193.87um 1.11um 200.48um
 paint m1
-box 0.79um 185.54um 1.11um 185.98um
+box 0.79um 200.1um 1.11um 200.54um
 paint m1
-box 0.73um 185.6um 1.17um 185.92um
+box 0.73um 200.16um 1.17um 200.48um
 paint m2
-box 0.82um 185.63um 1.08um 185.89um
+box 0.82um 200.19um 1.08um 200.45um
 paint via1
-box 2.765um 178.13um 3.085um 180.16um
+box 2.765um 192.69um 3.085um 194.72um
 paint m1
-box 2.765um 179.78um 3.085um 180.22um
+box 2.765um 194.34um 3.085um 194.78um
 paint m1
-box 2.705um 179.84um 3.145um 180.16um
+box 2.705um 194.4um 3.145um 194.72um
 paint m2
-box 2.795um 179.87um 3.055um 180.13um
+box 2.795um 194.43um 3.055um 194.69um
 paint via1
-box 4.215um 178.13um 4.535um 185.92um
+box 4.215um 192.69um 4.535um 200.48um
 paint m1
-box 4.215um 185.54um 4.535um 185.98um
+box 4.215um 200.1um 4.535um 200.54um
 paint m1
-box 4.155um 185.6um 4.595um 185.92um
+box 4.155um 200.16um 4.595um 200.48um
 paint m2
-box 4.245um 185.63um 4.505um 185.89um
+box 4.245um 200.19um 4.505um 200.45um
 paint via1
-box 3.49um 179.31um 3.81um 183.04um
+box 3.49um 193.87um 3.81um 197.6um
 paint m1
-box 3.49um 182.66um 3.81um 183.1um
+box 3.49um 197.22um 3.81um 197.66um
 paint m1
-box 3.43um 182.72um 3.87um 183.04um
+box 3.43um 197.28um 3.87um 197.6um
 paint m2
-box 3.52um 182.75um 3.78um 183.01um
+box 3.52um 197.31um 3.78um 197.57um
 paint via1
-box 5.465um 178.13um 5.785um 180.64um
+box 5.465um 192.69um 5.785um 195.2um
 paint m1
-box 5.465um 180.26um 5.785um 180.7um
+box 5.465um 194.82um 5.785um 195.26um
 paint m1
-box 5.405um 180.32um 5.845um 180.64um
+box 5.405um 194.88um 5.845um 195.2um
 paint m2
-box 5.495um 180.35um 5.755um 180.61um
+box 5.495um 194.91um 5.755um 195.17um
 paint via1
-box 6.915um 178.13um 7.235um 185.92um
+box 6.915um 192.69um 7.235um 200.48um
 paint m1
-box 6.915um 185.54um 7.235um 185.98um
+box 6.915um 200.1um 7.235um 200.54um
 paint m1
-box 6.855um 185.6um 7.295um 185.92um
+box 6.855um 200.16um 7.295um 200.48um
 paint m2
-box 6.945um 185.63um 7.205um 185.89um
+box 6.945um 200.19um 7.205um 200.45um
 paint via1
-box 6.19um 179.31um 6.51um 183.52um
+box 6.19um 193.87um 6.51um 198.08um
 paint m1
-box 6.19um 183.14um 6.51um 183.58um
+box 6.19um 197.7um 6.51um 198.14um
 paint m1
-box 6.13um 183.2um 6.57um 183.52um
+box 6.13um 197.76um 6.57um 198.08um
 paint m2
-box 6.22um 183.23um 6.48um 183.49um
+box 6.22um 197.79um 6.48um 198.05um
 paint via1
-box 8.165um 178.13um 8.485um 181.12um
+box 8.165um 192.69um 8.485um 195.68um
 paint m1
-box 8.165um 180.74um 8.485um 181.18um
+box 8.165um 195.3um 8.485um 195.74um
 paint m1
-box 8.105um 180.8um 8.545um 181.12um
+box 8.105um 195.36um 8.545um 195.68um
 paint m2
-box 8.195um 180.83um 8.455um 181.09um
+box 8.195um 195.39um 8.455um 195.65um
 paint via1
-box 9.615um 178.13um 9.935um 185.92um
+box 9.615um 192.69um 9.935um 200.48um
 paint m1
-box 9.615um 185.54um 9.935um 185.98um
+box 9.615um 200.1um 9.935um 200.54um
 paint m1
-box 9.555um 185.6um 9.995um 185.92um
+box 9.555um 200.16um 9.995um 200.48um
 paint m2
-box 9.645um 185.63um 9.905um 185.89um
+box 9.645um 200.19um 9.905um 200.45um
 paint via1
-box 8.89um 179.31um 9.21um 184um
+box 8.89um 193.87um 9.21um 198.56um
 paint m1
-box 8.89um 183.62um 9.21um 184.06um
+box 8.89um 198.18um 9.21um 198.62um
 paint m1
-box 8.83um 183.68um 9.27um 184um
+box 8.83um 198.24um 9.27um 198.56um
 paint m2
-box 8.92um 183.71um 9.18um 183.97um
+box 8.92um 198.27um 9.18um 198.53um
 paint via1
-box 10.865um 178.13um 11.185um 181.6um
+box 10.865um 192.69um 11.185um 196.16um
 paint m1
-box 10.865um 181.22um 11.185um 181.66um
+box 10.865um 195.78um 11.185um 196.22um
 paint m1
-box 10.805um 181.28um 11.245um 181.6um
+box 10.805um 195.84um 11.245um 196.16um
 paint m2
-box 10.895um 181.31um 11.155um 181.57um
+box 10.895um 195.87um 11.155um 196.13um
 paint via1
-box 12.315um 178.13um 12.635um 185.92um
+box 12.315um 192.69um 12.635um 200.48um
 paint m1
-box 12.315um 185.54um 12.635um 185.98um
+box 12.315um 200.1um 12.635um 200.54um
 paint m1
-box 12.255um 185.6um 12.695um 185.92um
+box 12.255um 200.16um 12.695um 200.48um
 paint m2
-box 12.345um 185.63um 12.605um 185.89um
+box 12.345um 200.19um 12.605um 200.45um
 paint via1
-box 11.59um 179.31um 11.91um 184.48um
+box 11.59um 193.87um 11.91um 199.04um
 paint m1
-box 11.59um 184.1um 11.91um 184.54um
+box 11.59um 198.66um 11.91um 199.1um
 paint m1
-box 11.53um 184.16um 11.97um 184.48um
+box 11.53um 198.72um 11.97um 199.04um
 paint m2
-box 11.62um 184.19um 11.88um 184.45um
+box 11.62um 198.75um 11.88um 199.01um
 paint via1
-box 13.565um 178.13um 13.885um 182.08um
+box 13.565um 192.69um 13.885um 196.64um
 paint m1
-box 13.565um 181.7um 13.885um 182.14um
+box 13.565um 196.26um 13.885um 196.7um
 paint m1
-box 13.505um 181.76um 13.945um 182.08um
+box 13.505um 196.32um 13.945um 196.64um
 paint m2
-box 13.595um 181.79um 13.855um 182.05um
+box 13.595um 196.35um 13.855um 196.61um
 paint via1
-box 15.015um 178.13um 15.335um 185.92um
+box 15.015um 192.69um 15.335um 200.48um
 paint m1
-box 15.015um 185.54um 15.335um 185.98um
+box 15.015um 200.1um 15.335um 200.54um
 paint m1
-box 14.955um 185.6um 15.395um 185.92um
+box 14.955um 200.16um 15.395um 200.48um
 paint m2
-box 15.045um 185.63um 15.305um 185.89um
+box 15.045um 200.19um 15.305um 200.45um
 paint via1
-box 14.29um 179.31um 14.61um 184.96um
+box 14.29um 193.87um 14.61um 199.52um
 paint m1
-box 14.29um 184.58um 14.61um 185.02um
+box 14.29um 199.14um 14.61um 199.58um
 paint m1
-box 14.23um 184.64um 14.67um 184.96um
+box 14.23um 199.2um 14.67um 199.52um
 paint m2
-box 14.32um 184.67um 14.58um 184.93um
+box 14.32um 199.23um 14.58um 199.49um
 paint via1
-box 16.265um 178.13um 16.585um 182.56um
+box 16.265um 192.69um 16.585um 197.12um
 paint m1
-box 16.265um 182.18um 16.585um 182.62um
+box 16.265um 196.74um 16.585um 197.18um
 paint m1
-box 16.205um 182.24um 16.645um 182.56um
+box 16.205um 196.8um 16.645um 197.12um
 paint m2
-box 16.295um 182.27um 16.555um 182.53um
+box 16.295um 196.83um 16.555um 197.09um
 paint via1
-box 17.715um 178.13um 18.035um 185.92um
+box 17.715um 192.69um 18.035um 200.48um
 paint m1
-box 17.715um 185.54um 18.035um 185.98um
+box 17.715um 200.1um 18.035um 200.54um
 paint m1
-box 17.655um 185.6um 18.095um 185.92um
+box 17.655um 200.16um 18.095um 200.48um
 paint m2
-box 17.745um 185.63um 18.005um 185.89um
+box 17.745um 200.19um 18.005um 200.45um
 paint via1
-box 16.99um 179.31um 17.31um 185.44um
+box 16.99um 193.87um 17.31um 200um
 paint m1
-box 16.99um 185.06um 17.31um 185.5um
+box 16.99um 199.62um 17.31um 200.06um
 paint m1
-box 16.93um 185.12um 17.37um 185.44um
+box 16.93um 199.68um 17.37um 200um
 paint m2
-box 17.02um 185.15um 17.28um 185.41um
+box 17.02um 199.71um 17.28um 199.97um
 paint via1
-box 18.965um 178.13um 19.285um 185.92um
+box 18.965um 192.69um 19.285um 200.48um
 paint m1
-box 18.965um 185.54um 19.285um 185.98um
+box 18.965um 200.1um 19.285um 200.54um
 paint m1
-box 18.905um 185.6um 19.345um 185.92um
+box 18.905um 200.16um 19.345um 200.48um
 paint m2
-box 18.995um 185.63um 19.255um 185.89um
+box 18.995um 200.19um 19.255um 200.45um
 paint via1
-box 20.415um 178.13um 20.735um 185.92um
+box 20.415um 192.69um 20.735um 200.48um
 paint m1
-box 20.415um 185.54um 20.735um 185.98um
+box 20.415um 200.1um 20.735um 200.54um
 paint m1
-box 20.355um 185.6um 20.795um 185.92um
+box 20.355um 200.16um 20.795um 200.48um
 paint m2
-box 20.445um 185.63um 20.705um 185.89um
+box 20.445um 200.19um 20.705um 200.45um
 paint via1
-box 19.69um 179.31um 20.01um 185.92um
+box 19.69um 193.87um 20.01um 200.48um
 paint m1
-box 19.69um 185.54um 20.01um 185.98um
+box 19.69um 200.1um 20.01um 200.54um
 paint m1
-box 19.63um 185.6um 20.07um 185.92um
+box 19.63um 200.16um 20.07um 200.48um
 paint m2
-box 19.72um 185.63um 19.98um 185.89um
+box 19.72um 200.19um 19.98um 200.45um
 paint via1
-box -2.1um 185.38um 172.7um 185.88um
+box -2.1um 199.94um 172.7um 200.44um
 paint nsd
-box -2.1um 185.38um 172.7um 185.88um
+box -2.1um 199.94um 172.7um 200.44um
 paint li
-box -1.8um 185.545um 172.4um 185.715um
+box -1.8um 200.105um 172.4um 200.275um
 paint nsc
-box 0um 186.38um 20.9um 186.98um
+box 0um 200.94um 20.9um 201.54um
 paint pdiff
-box 0.14um 186.44um 0.31um 186.92um
+box 0.14um 201um 0.31um 201.48um
 paint pdc
-box 0.14um 186.36um 0.31um 187um
+box 0.14um 200.92um 0.31um 201.56um
 paint li
-box 0.14um 186.83um 0.31um 187um
+box 0.14um 201.39um 0.31um 201.56um
 paint mcon
-box 20.59um 186.44um 20.76um 186.92um
+box 20.59um 201um 20.76um 201.48um
 paint pdc
-box 20.59um 186.36um 20.76um 187um
+box 20.59um 200.92um 20.76um 201.56um
 paint li
-box 20.59um 186.83um 20.76um 187um
+box 20.59um 201.39um 20.76um 201.56um
 paint mcon
-box 0.45um 186.38um 20.45um 186.98um
+box 0.45um 200.94um 20.45um 201.54um
 paint pfethvt
-box 0.45um 186.23um 20.45um 186.38um
+box 0.45um 200.79um 20.45um 200.94um
 paint poly
-box 0.45um 186.98um 20.45um 187.28um
+box 0.45um 201.54um 20.45um 201.84um
 paint poly
-box 0.45um 187.28um 20.45um 187.78um
+box 0.45um 201.84um 20.45um 202.34um
 paint poly
-box 10.365um 187.445um 10.535um 187.615um
+box 10.365um 202.005um 10.535um 202.175um
 paint pc
-box 10.285um 187.445um 10.615um 187.615um
+box 10.285um 202.005um 10.615um 202.175um
 paint li
-box 10.365um 187.445um 10.535um 188.18um
+box 10.365um 202.005um 10.535um 202.74um
 paint li
-box 10.365um 188.01um 10.535um 188.18um
+box 10.365um 202.57um 10.535um 202.74um
 paint mcon
-box 21.7um 186.38um 144.1um 186.98um
+box 21.7um 200.94um 144.1um 201.54um
 paint pdiff
-box 21.84um 186.44um 22.01um 186.92um
+box 21.84um 201um 22.01um 201.48um
 paint pdc
-box 21.84um 186.36um 22.01um 187um
+box 21.84um 200.92um 22.01um 201.56um
 paint li
-box 21.84um 186.83um 22.01um 187um
+box 21.84um 201.39um 22.01um 201.56um
 paint mcon
-box 143.79um 186.44um 143.96um 186.92um
+box 143.79um 201um 143.96um 201.48um
 paint pdc
-box 143.79um 186.36um 143.96um 187um
+box 143.79um 200.92um 143.96um 201.56um
 paint li
-box 143.79um 186.83um 143.96um 187um
+box 143.79um 201.39um 143.96um 201.56um
 paint mcon
-box 22.15um 186.38um 42.15um 186.98um
+box 22.15um 200.94um 42.15um 201.54um
 paint pfethvt
-box 22.15um 186.23um 42.15um 186.38um
+box 22.15um 200.79um 42.15um 200.94um
 paint poly
-box 22.15um 186.98um 42.15um 187.28um
+box 22.15um 201.54um 42.15um 201.84um
 paint poly
-box 42.45um 186.38um 62.45um 186.98um
+box 42.45um 200.94um 62.45um 201.54um
 paint pfethvt
-box 42.45um 186.23um 62.45um 186.38um
+box 42.45um 200.79um 62.45um 200.94um
 paint poly
-box 42.45um 186.98um 62.45um 187.28um
+box 42.45um 201.54um 62.45um 201.84um
 paint poly
-box 62.75um 186.38um 82.75um 186.98um
+box 62.75um 200.94um 82.75um 201.54um
 paint pfethvt
-box 62.75um 186.23um 82.75um 186.38um
+box 62.75um 200.79um 82.75um 200.94um
 paint poly
-box 62.75um 186.98um 82.75um 187.28um
+box 62.75um 201.54um 82.75um 201.84um
 paint poly
-box 83.05um 186.38um 103.05um 186.98um
+box 83.05um 200.94um 103.05um 201.54um
 paint pfethvt
-box 83.05um 186.23um 103.05um 186.38um
+box 83.05um 200.79um 103.05um 200.94um
 paint poly
-box 83.05um 186.98um 103.05um 187.28um
+box 83.05um 201.54um 103.05um 201.84um
 paint poly
-box 103.35um 186.38um 123.35um 186.98um
+box 103.35um 200.94um 123.35um 201.54um
 paint pfethvt
-box 103.35um 186.23um 123.35um 186.38um
+box 103.35um 200.79um 123.35um 200.94um
 paint poly
-box 103.35um 186.98um 123.35um 187.28um
+box 103.35um 201.54um 123.35um 201.84um
 paint poly
-box 123.65um 186.38um 143.65um 186.98um
+box 123.65um 200.94um 143.65um 201.54um
 paint pfethvt
-box 123.65um 186.23um 143.65um 186.38um
+box 123.65um 200.79um 143.65um 200.94um
 paint poly
-box 123.65um 186.98um 143.65um 187.28um
+box 123.65um 201.54um 143.65um 201.84um
 paint poly
-box 22.15um 187.28um 143.65um 187.78um
+box 22.15um 201.84um 143.65um 202.34um
 paint poly
-box 32.065um 187.445um 32.235um 187.615um
+box 32.065um 202.005um 32.235um 202.175um
 paint pc
-box 31.985um 187.445um 32.315um 187.615um
+box 31.985um 202.005um 32.315um 202.175um
 paint li
-box 32.065um 187.445um 32.235um 188.18um
+box 32.065um 202.005um 32.235um 202.74um
 paint li
-box 32.065um 188.01um 32.235um 188.18um
+box 32.065um 202.57um 32.235um 202.74um
 paint mcon
-box 144.9um 186.38um 165.8um 186.98um
+box 144.9um 200.94um 165.8um 201.54um
 paint pdiff
-box 145.04um 186.44um 145.21um 186.92um
+box 145.04um 201um 145.21um 201.48um
 paint pdc
-box 145.04um 186.36um 145.21um 187um
+box 145.04um 200.92um 145.21um 201.56um
 paint li
-box 145.04um 186.83um 145.21um 187um
+box 145.04um 201.39um 145.21um 201.56um
 paint mcon
-box 165.49um 186.44um 165.66um 186.92um
+box 165.49um 201um 165.66um 201.48um
 paint pdc
-box 165.49um 186.36um 165.66um 187um
+box 165.49um 200.92um 165.66um 201.56um
 paint li
-box 165.49um 186.83um 165.66um 187um
+box 165.49um 201.39um 165.66um 201.56um
 paint mcon
-box 145.35um 186.38um 165.35um 186.98um
+box 145.35um 200.94um 165.35um 201.54um
 paint pfethvt
-box 145.35um 186.23um 165.35um 186.38um
+box 145.35um 200.79um 165.35um 200.94um
 paint poly
-box 145.35um 186.98um 165.35um 187.28um
+box 145.35um 201.54um 165.35um 201.84um
 paint poly
-box 145.35um 187.28um 165.35um 187.78um
+box 145.35um 201.84um 165.35um 202.34um
 paint poly
-box 155.265um 187.445um 155.435um 187.615um
+box 155.265um 202.005um 155.435um 202.175um
 paint pc
-box 155.185um 187.445um 155.515um 187.615um
+box 155.185um 202.005um 155.515um 202.175um
 paint li
-box 155.265um 187.445um 155.435um 188.18um
+box 155.265um 202.005um 155.435um 202.74um
 paint li
-box 155.265um 188.01um 155.435um 188.18um
+box 155.265um 202.57um 155.435um 202.74um
 paint mcon
-box 0.065um 186.77um 0.385um 189.28um
+box 0.065um 201.33um 0.385um 203.84um
 paint m1
-box 0.065um 188.9um 0.385um 189.34um
+box 0.065um 203.46um 0.385um 203.9um
 paint m1
-box 0.005um 188.96um 0.445um 189.28um
+box 0.005um 203.52um 0.445um 203.84um
 paint m2
-box 0.095um 188.99um 0.355um 189.25um
+box 0.095um 203.55um 0.355um 203.81um
 paint via1
-box 20.515um 186.77um 20.835um 189.28um
+box 20.515um 201.33um 20.835um 203.84um
 paint m1
-box 20.515um 188.9um 20.835um 189.34um
+box 20.515um 203.46um 20.835um 203.9um
 paint m1
-box 20.455um 188.96um 20.895um 189.28um
+box 20.455um 203.52um 20.895um 203.84um
 paint m2
-box 20.545um 188.99um 20.805um 189.25um
+box 20.545um 203.55um 20.805um 203.81um
 paint via1
-box 10.29um 187.95um 10.61um 189.28um
+box 10.29um 202.51um 10.61um 203.84um
 paint m1
-box 10.29um 188.9um 10.61um 189.34um
+box 10.29um 203.46um 10.61um 203.9um
 paint m1
-box 10.23um 188.96um 10.67um 189.28um
+box 10.23um 203.52um 10.67um 203.84um
 paint m2
-box 10.32um 188.99um 10.58um 189.25um
+box 10.32um 203.55um 10.58um 203.81um
 paint via1
-box 21.765um 186.77um 22.085um 189.28um
+box 21.765um 201.33um 22.085um 203.84um
 paint m1
-box 21.765um 188.9um 22.085um 189.34um
+box 21.765um 203.46um 22.085um 203.9um
 paint m1
-box 21.705um 188.96um 22.145um 189.28um
+box 21.705um 203.52um 22.145um 203.84um
 paint m2
-box 21.795um 188.99um 22.055um 189.25um
+box 21.795um 203.55um 22.055um 203.81um
 paint via1
-box 143.715um 186.77um 144.035um 188.8um
+box 143.715um 201.33um 144.035um 203.36um
 paint m1
-box 143.715um 188.42um 144.035um 188.86um
+box 143.715um 202.98um 144.035um 203.42um
 paint m1
-box 143.655um 188.48um 144.095um 188.8um
+box 143.655um 203.04um 144.095um 203.36um
 paint m2
-box 143.745um 188.51um 144.005um 188.77um
+box 143.745um 203.07um 144.005um 203.33um
 paint via1
-box 31.99um 187.95um 32.31um 189.76um
+box 31.99um 202.51um 32.31um 204.32um
 paint m1
-box 31.99um 189.38um 32.31um 189.82um
+box 31.99um 203.94um 32.31um 204.38um
 paint m1
-box 31.93um 189.44um 32.37um 189.76um
+box 31.93um 204um 32.37um 204.32um
 paint m2
-box 32.02um 189.47um 32.28um 189.73um
+box 32.02um 204.03um 32.28um 204.29um
 paint via1
-box 144.965um 186.77um 145.285um 189.28um
+box 144.965um 201.33um 145.285um 203.84um
 paint m1
-box 144.965um 188.9um 145.285um 189.34um
+box 144.965um 203.46um 145.285um 203.9um
 paint m1
-box 144.905um 188.96um 145.345um 189.28um
+box 144.905um 203.52um 145.345um 203.84um
 paint m2
-box 144.995um 188.99um 145.255um 189.25um
+box 144.995um 203.55um 145.255um 203.81um
 paint via1
-box 165.415um 186.77um 165.735um 189.28um
+box 165.415um 201.33um 165.735um 203.84um
 paint m1
-box 165.415um 188.9um 165.735um 189.34um
+box 165.415um 203.46um 165.735um 203.9um
 paint m1
-box 165.355um 188.96um 165.795um 189.28um
+box 165.355um 203.52um 165.795um 203.84um
 paint m2
-box 165.445um 188.99um 165.705um 189.25um
+box 165.445um 203.55um 165.705um 203.81um
 paint via1
-box 155.19um 187.95um 155.51um 189.28um
+box 155.19um 202.51um 155.51um 203.84um
 paint m1
-box 155.19um 188.9um 155.51um 189.34um
+box 155.19um 203.46um 155.51um 203.9um
 paint m1
-box 155.13um 188.96um 155.57um 189.28um
+box 155.13um 203.52um 155.57um 203.84um
 paint m2
-box 155.22um 188.99um 155.48um 189.25um
+box 155.22um 203.55um 155.48um 203.81um
 paint via1
-box -2.1um 189.22um 172.7um 189.72um
+box -2.1um 203.78um 172.7um 204.28um
 paint nsd
-box -2.1um 189.22um 172.7um 189.72um
+box -2.1um 203.78um 172.7um 204.28um
 paint li
-box -1.8um 189.385um 172.4um 189.555um
+box -1.8um 203.945um 172.4um 204.115um
 paint nsc
-box 0um 190.22um 20.9um 190.82um
+box 0um 204.78um 20.9um 205.38um
 paint pdiff
-box 0.14um 190.28um 0.31um 190.76um
+box 0.14um 204.84um 0.31um 205.32um
 paint pdc
-box 0.14um 190.2um 0.31um 190.84um
+box 0.14um 204.76um 0.31um 205.4um
 paint li
-box 0.14um 190.67um 0.31um 190.84um
+box 0.14um 205.23um 0.31um 205.4um
 paint mcon
-box 20.59um 190.28um 20.76um 190.76um
+box 20.59um 204.84um 20.76um 205.32um
 paint pdc
-box 20.59um 190.2um 20.76um 190.84um
+box 20.59um 204.76um 20.76um 205.4um
 paint li
-box 20.59um 190.67um 20.76um 190.84um
+box 20.59um 205.23um 20.76um 205.4um
 paint mcon
-box 0.45um 190.22um 20.45um 190.82um
+box 0.45um 204.78um 20.45um 205.38um
 paint pfethvt
-box 0.45um 190.07um 20.45um 190.22um
+box 0.45um 204.63um 20.45um 204.78um
 paint poly
-box 0.45um 190.82um 20.45um 191.12um
+box 0.45um 205.38um 20.45um 205.68um
 paint poly
-box 0.45um 191.12um 20.45um 191.62um
+box 0.45um 205.68um 20.45um 206.18um
 paint poly
-box 10.365um 191.285um 10.535um 191.455um
+box 10.365um 205.845um 10.535um 206.015um
 paint pc
-box 10.285um 191.285um 10.615um 191.455um
+box 10.285um 205.845um 10.615um 206.015um
 paint li
-box 10.365um 191.285um 10.535um 192.02um
+box 10.365um 205.845um 10.535um 206.58um
 paint li
-box 10.365um 191.85um 10.535um 192.02um
+box 10.365um 206.41um 10.535um 206.58um
 paint mcon
-box 21.7um 190.22um 144.1um 190.82um
+box 21.7um 204.78um 144.1um 205.38um
 paint pdiff
-box 21.84um 190.28um 22.01um 190.76um
+box 21.84um 204.84um 22.01um 205.32um
 paint pdc
-box 21.84um 190.2um 22.01um 190.84um
+box 21.84um 204.76um 22.01um 205.4um
 paint li
-box 21.84um 190.67um 22.01um 190.84um
+box 21.84um 205.23um 22.01um 205.4um
 paint mcon
-box 143.79um 190.28um 143.96um 190.76um
+box 143.79um 204.84um 143.96um 205.32um
 paint pdc
-box 143.79um 190.2um 143.96um 190.84um
+box 143.79um 204.76um 143.96um 205.4um
 paint li
-box 143.79um 190.67um 143.96um 190.84um
+box 143.79um 205.23um 143.96um 205.4um
 paint mcon
-box 22.15um 190.22um 42.15um 190.82um
+box 22.15um 204.78um 42.15um 205.38um
 paint pfethvt
-box 22.15um 190.07um 42.15um 190.22um
+box 22.15um 204.63um 42.15um 204.78um
 paint poly
-box 22.15um 190.82um 42.15um 191.12um
+box 22.15um 205.38um 42.15um 205.68um
 paint poly
-box 42.45um 190.22um 62.45um 190.82um
+box 42.45um 204.78um 62.45um 205.38um
 paint pfethvt
-box 42.45um 190.07um 62.45um 190.22um
+box 42.45um 204.63um 62.45um 204.78um
 paint poly
-box 42.45um 190.82um 62.45um 191.12um
+box 42.45um 205.38um 62.45um 205.68um
 paint poly
-box 62.75um 190.22um 82.75um 190.82um
+box 62.75um 204.78um 82.75um 205.38um
 paint pfethvt
-box 62.75um 190.07um 82.75um 190.22um
+box 62.75um 204.63um 82.75um 204.78um
 paint poly
-box 62.75um 190.82um 82.75um 191.12um
+box 62.75um 205.38um 82.75um 205.68um
 paint poly
-box 83.05um 190.22um 103.05um 190.82um
+box 83.05um 204.78um 103.05um 205.38um
 paint pfethvt
-box 83.05um 190.07um 103.05um 190.22um
+box 83.05um 204.63um 103.05um 204.78um
 paint poly
-box 83.05um 190.82um 103.05um 191.12um
+box 83.05um 205.38um 103.05um 205.68um
 paint poly
-box 103.35um 190.22um 123.35um 190.82um
+box 103.35um 204.78um 123.35um 205.38um
 paint pfethvt
-box 103.35um 190.07um 123.35um 190.22um
+box 103.35um 204.63um 123.35um 204.78um
 paint poly
-box 103.35um 190.82um 123.35um 191.12um
+box 103.35um 205.38um 123.35um 205.68um
 paint poly
-box 123.65um 190.22um 143.65um 190.82um
+box 123.65um 204.78um 143.65um 205.38um
 paint pfethvt
-box 123.65um 190.07um 143.65um 190.22um
+box 123.65um 204.63um 143.65um 204.78um
 paint poly
-box 123.65um 190.82um 143.65um 191.12um
+box 123.65um 205.38um 143.65um 205.68um
 paint poly
-box 22.15um 191.12um 143.65um 191.62um
+box 22.15um 205.68um 143.65um 206.18um
 paint poly
-box 32.065um 191.285um 32.235um 191.455um
+box 32.065um 205.845um 32.235um 206.015um
 paint pc
-box 31.985um 191.285um 32.315um 191.455um
+box 31.985um 205.845um 32.315um 206.015um
 paint li
-box 32.065um 191.285um 32.235um 192.02um
+box 32.065um 205.845um 32.235um 206.58um
 paint li
-box 32.065um 191.85um 32.235um 192.02um
+box 32.065um 206.41um 32.235um 206.58um
 paint mcon
-box 144.9um 190.22um 165.8um 190.82um
+box 144.9um 204.78um 165.8um 205.38um
 paint pdiff
-box 145.04um 190.28um 145.21um 190.76um
+box 145.04um 204.84um 145.21um 205.32um
 paint pdc
-box 145.04um 190.2um 145.21um 190.84um
+box 145.04um 204.76um 145.21um 205.4um
 paint li
-box 145.04um 190.67um 145.21um 190.84um
+box 145.04um 205.23um 145.21um 205.4um
 paint mcon
-box 165.49um 190.28um 165.66um 190.76um
+box 165.49um 204.84um 165.66um 205.32um
 paint pdc
-box 165.49um 190.2um 165.66um 190.84um
+box 165.49um 204.76um 165.66um 205.4um
 paint li
-box 165.49um 190.67um 165.66um 190.84um
+box 165.49um 205.23um 165.66um 205.4um
 paint mcon
-box 145.35um 190.22um 165.35um 190.82um
+box 145.35um 204.78um 165.35um 205.38um
 paint pfethvt
-box 145.35um 190.07um 165.35um 190.22um
+box 145.35um 204.63um 165.35um 204.78um
 paint poly
-box 145.35um 190.82um 165.35um 191.12um
+box 145.35um 205.38um 165.35um 205.68um
 paint poly
-box 145.35um 191.12um 165.35um 191.62um
+box 145.35um 205.68um 165.35um 206.18um
 paint poly
-box 155.265um 191.285um 155.435um 191.455um
+box 155.265um 205.845um 155.435um 206.015um
 paint pc
-box 155.185um 191.285um 155.515um 191.455um
+box 155.185um 205.845um 155.515um 206.015um
 paint li
-box 155.265um 191.285um 155.435um 192.02um
+box 155.265um 205.845um 155.435um 206.58um
 paint li
-box 155.265um 191.85um 155.435um 192.02um
+box 155.265um 206.41um 155.435um 206.58um
 paint mcon
-box 0.065um 190.61um 0.385um 193.6um
+box 0.065um 205.17um 0.385um 208.16um
 paint m1
-box 0.065um 193.22um 0.385um 193.66um
+box 0.065um 207.78um 0.385um 208.22um
 paint m1
-box 0.005um 193.28um 0.445um 193.6um
+box 0.005um 207.84um 0.445um 208.16um
 paint m2
-box 0.095um 193.31um 0.355um 193.57um
+box 0.095um 207.87um 0.355um 208.13um
 paint via1
-box 20.515um 190.61um 20.835um 193.6um
+box 20.515um 205.17um 20.835um 208.16um
 paint m1
-box 20.515um 193.22um 20.835um 193.66um
+box 20.515um 207.78um 20.835um 208.22um
 paint m1
-box 20.455um 193.28um 20.895um 193.6um
+box 20.455um 207.84um 20.895um 208.16um
 paint m2
-box 20.545um 193.31um 20.805um 193.57um
+box 20.545um 207.87um 20.805um 208.13um
 paint via1
-box 10.29um 191.79um 10.61um 193.6um
+box 10.29um 206.35um 10.61um 208.16um
 paint m1
-box 10.29um 193.22um 10.61um 193.66um
+box 10.29um 207.78um 10.61um 208.22um
 paint m1
-box 10.23um 193.28um 10.67um 193.6um
+box 10.23um 207.84um 10.67um 208.16um
 paint m2
-box 10.32um 193.31um 10.58um 193.57um
+box 10.32um 207.87um 10.58um 208.13um
 paint via1
-box 21.765um 190.61um 22.085um 192.64um
+box 21.765um 205.17um 22.085um 207.2um
 paint m1
-box 21.765um 192.26um 22.085um 192.7um
+box 21.765um 206.82um 22.085um 207.26um
 paint m1
-box 21.705um 192.32um 22.145um 192.64um
+box 21.705um 206.88um 22.145um 207.2um
 paint m2
-box 21.795um 192.35um 22.055um 192.61um
+box 21.795um 206.91um 22.055um 207.17um
 paint via1
-box 143.715um 190.61um 144.035um 193.12um
+box 143.715um 205.17um 144.035um 207.68um
 paint m1
-box 143.715um 192.74um 144.035um 193.18um
+box 143.715um 207.3um 144.035um 207.74um
 paint m1
-box 143.655um 192.8um 144.095um 193.12um
+box 143.655um 207.36um 144.095um 207.68um
 paint m2
-box 143.745um 192.83um 144.005um 193.09um
+box 143.745um 207.39um 144.005um 207.65um
 paint via1
-box 31.99um 191.79um 32.31um 194.08um
+box 31.99um 206.35um 32.31um 208.64um
 paint m1
-box 31.99um 193.7um 32.31um 194.14um
+box 31.99um 208.26um 32.31um 208.7um
 paint m1
-box 31.93um 193.76um 32.37um 194.08um
+box 31.93um 208.32um 32.37um 208.64um
 paint m2
-box 32.02um 193.79um 32.28um 194.05um
+box 32.02um 208.35um 32.28um 208.61um
 paint via1
-box 144.965um 190.61um 145.285um 193.6um
+box 144.965um 205.17um 145.285um 208.16um
 paint m1
-box 144.965um 193.22um 145.285um 193.66um
+box 144.965um 207.78um 145.285um 208.22um
 paint m1
-box 144.905um 193.28um 145.345um 193.6um
+box 144.905um 207.84um 145.345um 208.16um
 paint m2
-box 144.995um 193.31um 145.255um 193.57um
+box 144.995um 207.87um 145.255um 208.13um
 paint via1
-box 165.415um 190.61um 165.735um 193.6um
+box 165.415um 205.17um 165.735um 208.16um
 paint m1
-box 165.415um 193.22um 165.735um 193.66um
+box 165.415um 207.78um 165.735um 208.22um
 paint m1
-box 165.355um 193.28um 165.795um 193.6um
+box 165.355um 207.84um 165.795um 208.16um
 paint m2
-box 165.445um 193.31um 165.705um 193.57um
+box 165.445um 207.87um 165.705um 208.13um
 paint via1
-box 155.19um 191.79um 155.51um 193.6um
+box 155.19um 206.35um 155.51um 208.16um
 paint m1
-box 155.19um 193.22um 155.51um 193.66um
+box 155.19um 207.78um 155.51um 208.22um
 paint m1
-box 155.13um 193.28um 155.57um 193.6um
+box 155.13um 207.84um 155.57um 208.16um
 paint m2
-box 155.22um 193.31um 155.48um 193.57um
+box 155.22um 207.87um 155.48um 208.13um
 paint via1
-box -2.1um 193.54um 172.7um 194.04um
+box -2.1um 208.1um 172.7um 208.6um
 paint nsd
-box -2.1um 193.54um 172.7um 194.04um
+box -2.1um 208.1um 172.7um 208.6um
 paint li
-box -1.8um 193.705um 172.4um 193.875um
+box -1.8um 208.265um 172.4um 208.435um
 paint nsc
-box 0um 194.54um 20.9um 195.14um
+box 0um 209.1um 20.9um 209.7um
 paint pdiff
-box 0.14um 194.6um 0.31um 195.08um
+box 0.14um 209.16um 0.31um 209.64um
 paint pdc
-box 0.14um 194.52um 0.31um 195.16um
+box 0.14um 209.08um 0.31um 209.72um
 paint li
-box 0.14um 194.99um 0.31um 195.16um
+box 0.14um 209.55um 0.31um 209.72um
 paint mcon
-box 20.59um 194.6um 20.76um 195.08um
+box 20.59um 209.16um 20.76um 209.64um
 paint pdc
-box 20.59um 194.52um 20.76um 195.16um
+box 20.59um 209.08um 20.76um 209.72um
 paint li
-box 20.59um 194.99um 20.76um 195.16um
+box 20.59um 209.55um 20.76um 209.72um
 paint mcon
-box 0.45um 194.54um 20.45um 195.14um
+box 0.45um 209.1um 20.45um 209.7um
 paint pfethvt
-box 0.45um 194.39um 20.45um 194.54um
+box 0.45um 208.95um 20.45um 209.1um
 paint poly
-box 0.45um 195.14um 20.45um 195.44um
+box 0.45um 209.7um 20.45um 210um
 paint poly
-box 0.45um 195.44um 20.45um 195.94um
+box 0.45um 210um 20.45um 210.5um
 paint poly
-box 10.365um 195.605um 10.535um 195.775um
+box 10.365um 210.165um 10.535um 210.335um
 paint pc
-box 10.285um 195.605um 10.615um 195.775um
+box 10.285um 210.165um 10.615um 210.335um
 paint li
-box 10.365um 195.605um 10.535um 196.34um
+box 10.365um 210.165um 10.535um 210.9um
 paint li
-box 10.365um 196.17um 10.535um 196.34um
+box 10.365um 210.73um 10.535um 210.9um
 paint mcon
-box 21.7um 194.54um 62.9um 195.14um
+box 21.7um 209.1um 62.9um 209.7um
 paint pdiff
-box 21.84um 194.6um 22.01um 195.08um
+box 21.84um 209.16um 22.01um 209.64um
 paint pdc
-box 21.84um 194.52um 22.01um 195.16um
+box 21.84um 209.08um 22.01um 209.72um
 paint li
-box 21.84um 194.99um 22.01um 195.16um
+box 21.84um 209.55um 22.01um 209.72um
 paint mcon
-box 62.59um 194.6um 62.76um 195.08um
+box 62.59um 209.16um 62.76um 209.64um
 paint pdc
-box 62.59um 194.52um 62.76um 195.16um
+box 62.59um 209.08um 62.76um 209.72um
 paint li
-box 62.59um 194.99um 62.76um 195.16um
+box 62.59um 209.55um 62.76um 209.72um
 paint mcon
-box 22.15um 194.54um 42.15um 195.14um
+box 22.15um 209.1um 42.15um 209.7um
 paint pfethvt
-box 22.15um 194.39um 42.15um 194.54um
+box 22.15um 208.95um 42.15um 209.1um
 paint poly
-box 22.15um 195.14um 42.15um 195.44um
+box 22.15um 209.7um 42.15um 210um
 paint poly
-box 42.45um 194.54um 62.45um 195.14um
+box 42.45um 209.1um 62.45um 209.7um
 paint pfethvt
-box 42.45um 194.39um 62.45um 194.54um
+box 42.45um 208.95um 62.45um 209.1um
 paint poly
-box 42.45um 195.14um 62.45um 195.44um
+box 42.45um 209.7um 62.45um 210um
 paint poly
-box 22.15um 195.44um 62.45um 195.94um
+box 22.15um 210um 62.45um 210.5um
 paint poly
-box 32.065um 195.605um 32.235um 195.775um
+box 32.065um 210.165um 32.235um 210.335um
 paint pc
-box 31.985um 195.605um 32.315um 195.775um
+box 31.985um 210.165um 32.315um 210.335um
 paint li
-box 32.065um 195.605um 32.235um 196.34um
+box 32.065um 210.165um 32.235um 210.9um
 paint li
-box 32.065um 196.17um 32.235um 196.34um
+box 32.065um 210.73um 32.235um 210.9um
 paint mcon
-box 63.7um 194.54um 84.6um 195.14um
+box 63.7um 209.1um 84.6um 209.7um
 paint pdiff
-box 63.84um 194.6um 64.01um 195.08um
+box 63.84um 209.16um 64.01um 209.64um
 paint pdc
-box 63.84um 194.52um 64.01um 195.16um
+box 63.84um 209.08um 64.01um 209.72um
 paint li
-box 63.84um 194.99um 64.01um 195.16um
+box 63.84um 209.55um 64.01um 209.72um
 paint mcon
-box 84.29um 194.6um 84.46um 195.08um
+box 84.29um 209.16um 84.46um 209.64um
 paint pdc
-box 84.29um 194.52um 84.46um 195.16um
+box 84.29um 209.08um 84.46um 209.72um
 paint li
-box 84.29um 194.99um 84.46um 195.16um
+box 84.29um 209.55um 84.46um 209.72um
 paint mcon
-box 64.15um 194.54um 84.15um 195.14um
+box 64.15um 209.1um 84.15um 209.7um
 paint pfethvt
-box 64.15um 194.39um 84.15um 194.54um
+box 64.15um 208.95um 84.15um 209.1um
 paint poly
-box 64.15um 195.14um 84.15um 195.44um
+box 64.15um 209.7um 84.15um 210um
 paint poly
-box 64.15um 195.44um 84.15um 195.94um
+box 64.15um 210um 84.15um 210.5um
 paint poly
-box 74.065um 195.605um 74.235um 195.775um
+box 74.065um 210.165um 74.235um 210.335um
 paint pc
-box 73.985um 195.605um 74.315um 195.775um
+box 73.985um 210.165um 74.315um 210.335um
 paint li
-box 74.065um 195.605um 74.235um 196.34um
+box 74.065um 210.165um 74.235um 210.9um
 paint li
-box 74.065um 196.17um 74.235um 196.34um
+box 74.065um 210.73um 74.235um 210.9um
 paint mcon
-box 0.065um 194.93um 0.385um 197.92um
+box 0.065um 209.49um 0.385um 212.48um
 paint m1
-box 0.065um 197.54um 0.385um 197.98um
+box 0.065um 212.1um 0.385um 212.54um
 paint m1
-box 0.005um 197.6um 0.445um 197.92um
+box 0.005um 212.16um 0.445um 212.48um
 paint m2
-box 0.095um 197.63um 0.355um 197.89um
+box 0.095um 212.19um 0.355um 212.45um
 paint via1
-box 20.515um 194.93um 20.835um 197.92um
+box 20.515um 209.49um 20.835um 212.48um
 paint m1
-box 20.515um 197.54um 20.835um 197.98um
+box 20.515um 212.1um 20.835um 212.54um
 paint m1
-box 20.455um 197.6um 20.895um 197.92um
+box 20.455um 212.16um 20.895um 212.48um
 paint m2
-box 20.545um 197.63um 20.805um 197.89um
+box 20.545um 212.19um 20.805um 212.45um
 paint via1
-box 10.29um 196.11um 10.61um 197.92um
+box 10.29um 210.67um 10.61um 212.48um
 paint m1
-box 10.29um 197.54um 10.61um 197.98um
+box 10.29um 212.1um 10.61um 212.54um
 paint m1
-box 10.23um 197.6um 10.67um 197.92um
+box 10.23um 212.16um 10.67um 212.48um
 paint m2
-box 10.32um 197.63um 10.58um 197.89um
+box 10.32um 212.19um 10.58um 212.45um
 paint via1
-box 21.765um 194.93um 22.085um 197.44um
+box 21.765um 209.49um 22.085um 212um
 paint m1
-box 21.765um 197.06um 22.085um 197.5um
+box 21.765um 211.62um 22.085um 212.06um
 paint m1
-box 21.705um 197.12um 22.145um 197.44um
+box 21.705um 211.68um 22.145um 212um
 paint m2
-box 21.795um 197.15um 22.055um 197.41um
+box 21.795um 211.71um 22.055um 211.97um
 paint via1
-box 62.515um 194.93um 62.835um 196.96um
+box 62.515um 209.49um 62.835um 211.52um
 paint m1
-box 62.515um 196.58um 62.835um 197.02um
+box 62.515um 211.14um 62.835um 211.58um
 paint m1
-box 62.455um 196.64um 62.895um 196.96um
+box 62.455um 211.2um 62.895um 211.52um
 paint m2
-box 62.545um 196.67um 62.805um 196.93um
+box 62.545um 211.23um 62.805um 211.49um
 paint via1
-box 31.99um 196.11um 32.31um 198.4um
+box 31.99um 210.67um 32.31um 212.96um
 paint m1
-box 31.99um 198.02um 32.31um 198.46um
+box 31.99um 212.58um 32.31um 213.02um
 paint m1
-box 31.93um 198.08um 32.37um 198.4um
+box 31.93um 212.64um 32.37um 212.96um
 paint m2
-box 32.02um 198.11um 32.28um 198.37um
+box 32.02um 212.67um 32.28um 212.93um
 paint via1
-box 63.765um 194.93um 64.085um 197.92um
+box 63.765um 209.49um 64.085um 212.48um
 paint m1
-box 63.765um 197.54um 64.085um 197.98um
+box 63.765um 212.1um 64.085um 212.54um
 paint m1
-box 63.705um 197.6um 64.145um 197.92um
+box 63.705um 212.16um 64.145um 212.48um
 paint m2
-box 63.795um 197.63um 64.055um 197.89um
+box 63.795um 212.19um 64.055um 212.45um
 paint via1
-box 84.215um 194.93um 84.535um 197.92um
+box 84.215um 209.49um 84.535um 212.48um
 paint m1
-box 84.215um 197.54um 84.535um 197.98um
+box 84.215um 212.1um 84.535um 212.54um
 paint m1
-box 84.155um 197.6um 84.595um 197.92um
+box 84.155um 212.16um 84.595um 212.48um
 paint m2
-box 84.245um 197.63um 84.505um 197.89um
+box 84.245um 212.19um 84.505um 212.45um
 paint via1
-box 73.99um 196.11um 74.31um 197.92um
+box 73.99um 210.67um 74.31um 212.48um
 paint m1
-box 73.99um 197.54um 74.31um 197.98um
+box 73.99um 212.1um 74.31um 212.54um
 paint m1
-box 73.93um 197.6um 74.37um 197.92um
+box 73.93um 212.16um 74.37um 212.48um
 paint m2
-box 74.02um 197.63um 74.28um 197.89um
+box 74.02um 212.19um 74.28um 212.45um
 paint via1
-box -2.1um 197.86um 172.7um 198.36um
+box -2.1um 212.42um 172.7um 212.92um
 paint nsd
-box -2.1um 197.86um 172.7um 198.36um
+box -2.1um 212.42um 172.7um 212.92um
 paint li
-box -1.8um 198.025um 172.4um 198.195um
+box -1.8um 212.585um 172.4um 212.755um
 paint nsc
-box 0um 198.86um 8.9um 200.86um
+box 0um 213.42um 20.9um 214.22um
 paint pdiff
-box 0.14um 198.92um 0.31um 200.8um
+box 0.14um 213.48um 0.31um 214.16um
 paint pdc
-box 0.14um 198.84um 0.31um 200.88um
+box 0.14um 213.4um 0.31um 214.24um
 paint li
-box 0.14um 200.71um 0.31um 200.88um
+box 0.14um 214.07um 0.31um 214.24um
 paint mcon
-box 8.59um 198.92um 8.76um 200.8um
+box 20.59um 213.48um 20.76um 214.16um
 paint pdc
-box 8.59um 198.84um 8.76um 200.88um
+box 20.59um 213.4um 20.76um 214.24um
 paint li
-box 8.59um 200.71um 8.76um 200.88um
+box 20.59um 214.07um 20.76um 214.24um
 paint mcon
-box 0.45um 198.86um 8.45um 200.86um
+box 0.45um 213.42um 20.45um 214.22um
 paint pfetlvt
-box 0.45um 198.71um 8.45um 198.86um
+box 0.45um 213.27um 20.45um 213.42um
 paint poly
-box 0.45um 200.86um 8.45um 201.16um
+box 0.45um 214.22um 20.45um 214.52um
 paint poly
-box 0.45um 201.16um 8.45um 201.66um
+box 0.45um 214.52um 20.45um 215.02um
 paint poly
-box 4.365um 201.325um 4.535um 201.495um
+box 10.365um 214.685um 10.535um 214.855um
 paint pc
-box 4.285um 201.325um 4.615um 201.495um
+box 10.285um 214.685um 10.615um 214.855um
 paint li
-box 4.365um 201.325um 4.535um 202.06um
+box 10.365um 214.685um 10.535um 215.42um
 paint li
-box 4.365um 201.89um 4.535um 202.06um
+box 10.365um 215.25um 10.535um 215.42um
 paint mcon
-box 9.7um 198.86um 18.6um 200.86um
+box 21.7um 213.42um 42.6um 214.22um
 paint pdiff
-box 9.84um 198.92um 10.01um 200.8um
+box 21.84um 213.48um 22.01um 214.16um
 paint pdc
-box 9.84um 198.84um 10.01um 200.88um
+box 21.84um 213.4um 22.01um 214.24um
 paint li
-box 9.84um 200.71um 10.01um 200.88um
+box 21.84um 214.07um 22.01um 214.24um
 paint mcon
-box 18.29um 198.92um 18.46um 200.8um
+box 42.29um 213.48um 42.46um 214.16um
 paint pdc
-box 18.29um 198.84um 18.46um 200.88um
+box 42.29um 213.4um 42.46um 214.24um
 paint li
-box 18.29um 200.71um 18.46um 200.88um
+box 42.29um 214.07um 42.46um 214.24um
 paint mcon
-box 10.15um 198.86um 18.15um 200.86um
+box 22.15um 213.42um 42.15um 214.22um
 paint pfetlvt
-box 10.15um 198.71um 18.15um 198.86um
+box 22.15um 213.27um 42.15um 213.42um
 paint poly
-box 10.15um 200.86um 18.15um 201.16um
+box 22.15um 214.22um 42.15um 214.52um
 paint poly
-box 10.15um 201.16um 18.15um 201.66um
+box 22.15um 214.52um 42.15um 215.02um
 paint poly
-box 14.065um 201.325um 14.235um 201.495um
+box 32.065um 214.685um 32.235um 214.855um
 paint pc
-box 13.985um 201.325um 14.315um 201.495um
+box 31.985um 214.685um 32.315um 214.855um
 paint li
-box 14.065um 201.325um 14.235um 202.06um
+box 32.065um 214.685um 32.235um 215.42um
 paint li
-box 14.065um 201.89um 14.235um 202.06um
+box 32.065um 215.25um 32.235um 215.42um
 paint mcon
-box 19.4um 198.86um 28.3um 200.86um
+box 43.4um 213.42um 64.3um 214.22um
 paint pdiff
-box 19.54um 198.92um 19.71um 200.8um
+box 43.54um 213.48um 43.71um 214.16um
 paint pdc
-box 19.54um 198.84um 19.71um 200.88um
+box 43.54um 213.4um 43.71um 214.24um
 paint li
-box 19.54um 200.71um 19.71um 200.88um
+box 43.54um 214.07um 43.71um 214.24um
 paint mcon
-box 27.99um 198.92um 28.16um 200.8um
+box 63.99um 213.48um 64.16um 214.16um
 paint pdc
-box 27.99um 198.84um 28.16um 200.88um
+box 63.99um 213.4um 64.16um 214.24um
 paint li
-box 27.99um 200.71um 28.16um 200.88um
+box 63.99um 214.07um 64.16um 214.24um
 paint mcon
-box 19.85um 198.86um 27.85um 200.86um
+box 43.85um 213.42um 63.85um 214.22um
 paint pfetlvt
-box 19.85um 198.71um 27.85um 198.86um
+box 43.85um 213.27um 63.85um 213.42um
 paint poly
-box 19.85um 200.86um 27.85um 201.16um
+box 43.85um 214.22um 63.85um 214.52um
 paint poly
-box 19.85um 201.16um 27.85um 201.66um
+box 43.85um 214.52um 63.85um 215.02um
 paint poly
-box 23.765um 201.325um 23.935um 201.495um
+box 53.765um 214.685um 53.935um 214.855um
 paint pc
-box 23.685um 201.325um 24.015um 201.495um
+box 53.685um 214.685um 54.015um 214.855um
 paint li
-box 23.765um 201.325um 23.935um 202.06um
+box 53.765um 214.685um 53.935um 215.42um
 paint li
-box 23.765um 201.89um 23.935um 202.06um
+box 53.765um 215.25um 53.935um 215.42um
 paint mcon
-box 29.1um 198.86um 38um 200.86um
+box 65.1um 213.42um 86um 214.22um
 paint pdiff
-box 29.24um 198.92um 29.41um 200.8um
+box 65.24um 213.48um 65.41um 214.16um
 paint pdc
-box 29.24um 198.84um 29.41um 200.88um
+box 65.24um 213.4um 65.41um 214.24um
 paint li
-box 29.24um 200.71um 29.41um 200.88um
+box 65.24um 214.07um 65.41um 214.24um
 paint mcon
-box 37.69um 198.92um 37.86um 200.8um
+box 85.69um 213.48um 85.86um 214.16um
 paint pdc
-box 37.69um 198.84um 37.86um 200.88um
+box 85.69um 213.4um 85.86um 214.24um
 paint li
-box 37.69um 200.71um 37.86um 200.88um
+box 85.69um 214.07um 85.86um 214.24um
 paint mcon
-box 29.55um 198.86um 37.55um 200.86um
+box 65.55um 213.42um 85.55um 214.22um
 paint pfetlvt
-box 29.55um 198.71um 37.55um 198.86um
+box 65.55um 213.27um 85.55um 213.42um
 paint poly
-box 29.55um 200.86um 37.55um 201.16um
+box 65.55um 214.22um 85.55um 214.52um
 paint poly
-box 29.55um 201.16um 37.55um 201.66um
+box 65.55um 214.52um 85.55um 215.02um
 paint poly
-box 33.465um 201.325um 33.635um 201.495um
+box 75.465um 214.685um 75.635um 214.855um
 paint pc
-box 33.385um 201.325um 33.715um 201.495um
+box 75.385um 214.685um 75.715um 214.855um
 paint li
-box 33.465um 201.325um 33.635um 202.06um
+box 75.465um 214.685um 75.635um 215.42um
 paint li
-box 33.465um 201.89um 33.635um 202.06um
+box 75.465um 215.25um 75.635um 215.42um
 paint mcon
-box 38.8um 198.86um 47.7um 200.86um
+box 86.8um 213.42um 107.7um 214.22um
 paint pdiff
-box 38.94um 198.92um 39.11um 200.8um
+box 86.94um 213.48um 87.11um 214.16um
 paint pdc
-box 38.94um 198.84um 39.11um 200.88um
+box 86.94um 213.4um 87.11um 214.24um
 paint li
-box 38.94um 200.71um 39.11um 200.88um
+box 86.94um 214.07um 87.11um 214.24um
 paint mcon
-box 47.39um 198.92um 47.56um 200.8um
+box 107.39um 213.48um 107.56um 214.16um
 paint pdc
-box 47.39um 198.84um 47.56um 200.88um
+box 107.39um 213.4um 107.56um 214.24um
 paint li
-box 47.39um 200.71um 47.56um 200.88um
+box 107.39um 214.07um 107.56um 214.24um
 paint mcon
-box 39.25um 198.86um 47.25um 200.86um
+box 87.25um 213.42um 107.25um 214.22um
 paint pfetlvt
-box 39.25um 198.71um 47.25um 198.86um
+box 87.25um 213.27um 107.25um 213.42um
 paint poly
-box 39.25um 200.86um 47.25um 201.16um
+box 87.25um 214.22um 107.25um 214.52um
 paint poly
-box 39.25um 201.16um 47.25um 201.66um
+box 87.25um 214.52um 107.25um 215.02um
 paint poly
-box 43.165um 201.325um 43.335um 201.495um
+box 97.165um 214.685um 97.335um 214.855um
 paint pc
-box 43.085um 201.325um 43.415um 201.495um
+box 97.085um 214.685um 97.415um 214.855um
 paint li
-box 43.165um 201.325um 43.335um 202.06um
+box 97.165um 214.685um 97.335um 215.42um
 paint li
-box 43.165um 201.89um 43.335um 202.06um
+box 97.165um 215.25um 97.335um 215.42um
 paint mcon
-box 48.5um 198.86um 57.4um 200.86um
+box 108.5um 213.42um 129.4um 214.22um
 paint pdiff
-box 48.64um 198.92um 48.81um 200.8um
+box 108.64um 213.48um 108.81um 214.16um
 paint pdc
-box 48.64um 198.84um 48.81um 200.88um
+box 108.64um 213.4um 108.81um 214.24um
 paint li
-box 48.64um 200.71um 48.81um 200.88um
+box 108.64um 214.07um 108.81um 214.24um
 paint mcon
-box 57.09um 198.92um 57.26um 200.8um
+box 129.09um 213.48um 129.26um 214.16um
 paint pdc
-box 57.09um 198.84um 57.26um 200.88um
+box 129.09um 213.4um 129.26um 214.24um
 paint li
-box 57.09um 200.71um 57.26um 200.88um
+box 129.09um 214.07um 129.26um 214.24um
 paint mcon
-box 48.95um 198.86um 56.95um 200.86um
+box 108.95um 213.42um 128.95um 214.22um
 paint pfetlvt
-box 48.95um 198.71um 56.95um 198.86um
+box 108.95um 213.27um 128.95um 213.42um
 paint poly
-box 48.95um 200.86um 56.95um 201.16um
+box 108.95um 214.22um 128.95um 214.52um
 paint poly
-box 48.95um 201.16um 56.95um 201.66um
+box 108.95um 214.52um 128.95um 215.02um
 paint poly
-box 52.865um 201.325um 53.035um 201.495um
+box 118.865um 214.685um 119.035um 214.855um
 paint pc
-box 52.785um 201.325um 53.115um 201.495um
+box 118.785um 214.685um 119.115um 214.855um
 paint li
-box 52.865um 201.325um 53.035um 202.06um
+box 118.865um 214.685um 119.035um 215.42um
 paint li
-box 52.865um 201.89um 53.035um 202.06um
+box 118.865um 215.25um 119.035um 215.42um
 paint mcon
-box 58.2um 198.86um 67.1um 200.86um
-paint pdiff
-box 58.34um 198.92um 58.51um 200.8um
-paint pdc
-box 58.34um 198.84um 58.51um 200.88um
-paint li
-box 58.34um 200.71um 58.51um 200.88um
-paint mcon
-box 66.79um 198.92um 66.96um 200.8um
-paint pdc
-box 66.79um 198.84um 66.96um 200.88um
-paint li
-box 66.79um 200.71um 66.96um 200.88um
-paint mcon
-box 58.65um 198.86um 66.65um 200.86um
-paint pfetlvt
-box 58.65um 198.71um 66.65um 198.86um
-paint poly
-box 58.65um 200.86um 66.65um 201.16um
-paint poly
-box 58.65um 201.16um 66.65um 201.66um
-paint poly
-box 62.565um 201.325um 62.735um 201.495um
-paint pc
-box 62.485um 201.325um 62.815um 201.495um
-paint li
-box 62.565um 201.325um 62.735um 202.06um
-paint li
-box 62.565um 201.89um 62.735um 202.06um
-paint mcon
-box 67.9um 198.86um 76.8um 200.86um
-paint pdiff
-box 68.04um 198.92um 68.21um 200.8um
-paint pdc
-box 68.04um 198.84um 68.21um 200.88um
-paint li
-box 68.04um 200.71um 68.21um 200.88um
-paint mcon
-box 76.49um 198.92um 76.66um 200.8um
-paint pdc
-box 76.49um 198.84um 76.66um 200.88um
-paint li
-box 76.49um 200.71um 76.66um 200.88um
-paint mcon
-box 68.35um 198.86um 76.35um 200.86um
-paint pfetlvt
-box 68.35um 198.71um 76.35um 198.86um
-paint poly
-box 68.35um 200.86um 76.35um 201.16um
-paint poly
-box 68.35um 201.16um 76.35um 201.66um
-paint poly
-box 72.265um 201.325um 72.435um 201.495um
-paint pc
-box 72.185um 201.325um 72.515um 201.495um
-paint li
-box 72.265um 201.325um 72.435um 202.06um
-paint li
-box 72.265um 201.89um 72.435um 202.06um
-paint mcon
-box 77.6um 198.86um 86.5um 200.86um
-paint pdiff
-box 77.74um 198.92um 77.91um 200.8um
-paint pdc
-box 77.74um 198.84um 77.91um 200.88um
-paint li
-box 77.74um 200.71um 77.91um 200.88um
-paint mcon
-box 86.19um 198.92um 86.36um 200.8um
-paint pdc
-box 86.19um 198.84um 86.36um 200.88um
-paint li
-box 86.19um 200.71um 86.36um 200.88um
-paint mcon
-box 78.05um 198.86um 86.05um 200.86um
-paint pfetlvt
-box 78.05um 198.71um 86.05um 198.86um
-paint poly
-box 78.05um 200.86um 86.05um 201.16um
-paint poly
-box 78.05um 201.16um 86.05um 201.66um
-paint poly
-box 81.965um 201.325um 82.135um 201.495um
-paint pc
-box 81.885um 201.325um 82.215um 201.495um
-paint li
-box 81.965um 201.325um 82.135um 202.06um
-paint li
-box 81.965um 201.89um 82.135um 202.06um
-paint mcon
-box 87.3um 198.86um 96.2um 200.86um
-paint pdiff
-box 87.44um 198.92um 87.61um 200.8um
-paint pdc
-box 87.44um 198.84um 87.61um 200.88um
-paint li
-box 87.44um 200.71um 87.61um 200.88um
-paint mcon
-box 95.89um 198.92um 96.06um 200.8um
-paint pdc
-box 95.89um 198.84um 96.06um 200.88um
-paint li
-box 95.89um 200.71um 96.06um 200.88um
-paint mcon
-box 87.75um 198.86um 95.75um 200.86um
-paint pfetlvt
-box 87.75um 198.71um 95.75um 198.86um
-paint poly
-box 87.75um 200.86um 95.75um 201.16um
-paint poly
-box 87.75um 201.16um 95.75um 201.66um
-paint poly
-box 91.665um 201.325um 91.835um 201.495um
-paint pc
-box 91.585um 201.325um 91.915um 201.495um
-paint li
-box 91.665um 201.325um 91.835um 202.06um
-paint li
-box 91.665um 201.89um 91.835um 202.06um
-paint mcon
-box 97um 198.86um 105.9um 200.86um
-paint pdiff
-box 97.14um 198.92um 97.31um 200.8um
-paint pdc
-box 97.14um 198.84um 97.31um 200.88um
-paint li
-box 97.14um 200.71um 97.31um 200.88um
-paint mcon
-box 105.59um 198.92um 105.76um 200.8um
-paint pdc
-box 105.59um 198.84um 105.76um 200.88um
-paint li
-box 105.59um 200.71um 105.76um 200.88um
-paint mcon
-box 97.45um 198.86um 105.45um 200.86um
-paint pfetlvt
-box 97.45um 198.71um 105.45um 198.86um
-paint poly
-box 97.45um 200.86um 105.45um 201.16um
-paint poly
-box 97.45um 201.16um 105.45um 201.66um
-paint poly
-box 101.365um 201.325um 101.535um 201.495um
-paint pc
-box 101.285um 201.325um 101.615um 201.495um
-paint li
-box 101.365um 201.325um 101.535um 202.06um
-paint li
-box 101.365um 201.89um 101.535um 202.06um
-paint mcon
-box 106.7um 198.86um 115.6um 200.86um
-paint pdiff
-box 106.84um 198.92um 107.01um 200.8um
-paint pdc
-box 106.84um 198.84um 107.01um 200.88um
-paint li
-box 106.84um 200.71um 107.01um 200.88um
-paint mcon
-box 115.29um 198.92um 115.46um 200.8um
-paint pdc
-box 115.29um 198.84um 115.46um 200.88um
-paint li
-box 115.29um 200.71um 115.46um 200.88um
-paint mcon
-box 107.15um 198.86um 115.15um 200.86um
-paint pfetlvt
-box 107.15um 198.71um 115.15um 198.86um
-paint poly
-box 107.15um 200.86um 115.15um 201.16um
-paint poly
-box 107.15um 201.16um 115.15um 201.66um
-paint poly
-box 111.065um 201.325um 111.235um 201.495um
-paint pc
-box 110.985um 201.325um 111.315um 201.495um
-paint li
-box 111.065um 201.325um 111.235um 202.06um
-paint li
-box 111.065um 201.89um 111.235um 202.06um
-paint mcon
-box 116.4um 198.86um 125.3um 200.86um
-paint pdiff
-box 116.54um 198.92um 116.71um 200.8um
-paint pdc
-box 116.54um 198.84um 116.71um 200.88um
-paint li
-box 116.54um 200.71um 116.71um 200.88um
-paint mcon
-box 124.99um 198.92um 125.16um 200.8um
-paint pdc
-box 124.99um 198.84um 125.16um 200.88um
-paint li
-box 124.99um 200.71um 125.16um 200.88um
-paint mcon
-box 116.85um 198.86um 124.85um 200.86um
-paint pfetlvt
-box 116.85um 198.71um 124.85um 198.86um
-paint poly
-box 116.85um 200.86um 124.85um 201.16um
-paint poly
-box 116.85um 201.16um 124.85um 201.66um
-paint poly
-box 120.765um 201.325um 120.935um 201.495um
-paint pc
-box 120.685um 201.325um 121.015um 201.495um
-paint li
-box 120.765um 201.325um 120.935um 202.06um
-paint li
-box 120.765um 201.89um 120.935um 202.06um
-paint mcon
-box 126.1um 198.86um 135um 200.86um
-paint pdiff
-box 126.24um 198.92um 126.41um 200.8um
-paint pdc
-box 126.24um 198.84um 126.41um 200.88um
-paint li
-box 126.24um 200.71um 126.41um 200.88um
-paint mcon
-box 134.69um 198.92um 134.86um 200.8um
-paint pdc
-box 134.69um 198.84um 134.86um 200.88um
-paint li
-box 134.69um 200.71um 134.86um 200.88um
-paint mcon
-box 126.55um 198.86um 134.55um 200.86um
-paint pfetlvt
-box 126.55um 198.71um 134.55um 198.86um
-paint poly
-box 126.55um 200.86um 134.55um 201.16um
-paint poly
-box 126.55um 201.16um 134.55um 201.66um
-paint poly
-box 130.465um 201.325um 130.635um 201.495um
-paint pc
-box 130.385um 201.325um 130.715um 201.495um
-paint li
-box 130.465um 201.325um 130.635um 202.06um
-paint li
-box 130.465um 201.89um 130.635um 202.06um
-paint mcon
-box 135.8um 198.86um 144.7um 200.86um
-paint pdiff
-box 135.94um 198.92um 136.11um 200.8um
-paint pdc
-box 135.94um 198.84um 136.11um 200.88um
-paint li
-box 135.94um 200.71um 136.11um 200.88um
-paint mcon
-box 144.39um 198.92um 144.56um 200.8um
-paint pdc
-box 144.39um 198.84um 144.56um 200.88um
-paint li
-box 144.39um 200.71um 144.56um 200.88um
-paint mcon
-box 136.25um 198.86um 144.25um 200.86um
-paint pfetlvt
-box 136.25um 198.71um 144.25um 198.86um
-paint poly
-box 136.25um 200.86um 144.25um 201.16um
-paint poly
-box 136.25um 201.16um 144.25um 201.66um
-paint poly
-box 140.165um 201.325um 140.335um 201.495um
-paint pc
-box 140.085um 201.325um 140.415um 201.495um
-paint li
-box 140.165um 201.325um 140.335um 202.06um
-paint li
-box 140.165um 201.89um 140.335um 202.06um
-paint mcon
-box 0.065um 200.65um 0.385um 202.68um
+box 0.065um 214.01um 0.385um 216.04um
 paint m1
-box 0.065um 202.3um 0.385um 202.74um
+box 0.065um 215.66um 0.385um 216.1um
 paint m1
-box 0.005um 202.36um 0.445um 202.68um
+box 0.005um 215.72um 0.445um 216.04um
 paint m2
-box 0.095um 202.39um 0.355um 202.65um
+box 0.095um 215.75um 0.355um 216.01um
 paint via1
-box 8.515um 200.65um 8.835um 202.68um
+box 20.515um 214.01um 20.835um 216.04um
 paint m1
-box 8.515um 202.3um 8.835um 202.74um
+box 20.515um 215.66um 20.835um 216.1um
 paint m1
-box 8.455um 202.36um 8.895um 202.68um
+box 20.455um 215.72um 20.895um 216.04um
 paint m2
-box 8.545um 202.39um 8.805um 202.65um
+box 20.545um 215.75um 20.805um 216.01um
 paint via1
-box 4.29um 201.83um 4.61um 202.68um
+box 10.29um 215.19um 10.61um 216.04um
 paint m1
-box 4.29um 202.3um 4.61um 202.74um
+box 10.29um 215.66um 10.61um 216.1um
 paint m1
-box 4.23um 202.36um 4.67um 202.68um
+box 10.23um 215.72um 10.67um 216.04um
 paint m2
-box 4.32um 202.39um 4.58um 202.65um
+box 10.32um 215.75um 10.58um 216.01um
 paint via1
-box 9.765um 200.65um 10.085um 202.68um
+box 21.765um 214.01um 22.085um 216.04um
 paint m1
-box 9.765um 202.3um 10.085um 202.74um
+box 21.765um 215.66um 22.085um 216.1um
 paint m1
-box 9.705um 202.36um 10.145um 202.68um
+box 21.705um 215.72um 22.145um 216.04um
 paint m2
-box 9.795um 202.39um 10.055um 202.65um
+box 21.795um 215.75um 22.055um 216.01um
 paint via1
-box 18.215um 200.65um 18.535um 202.68um
+box 42.215um 214.01um 42.535um 216.04um
 paint m1
-box 18.215um 202.3um 18.535um 202.74um
+box 42.215um 215.66um 42.535um 216.1um
 paint m1
-box 18.155um 202.36um 18.595um 202.68um
+box 42.155um 215.72um 42.595um 216.04um
 paint m2
-box 18.245um 202.39um 18.505um 202.65um
+box 42.245um 215.75um 42.505um 216.01um
 paint via1
-box 13.99um 201.83um 14.31um 202.68um
+box 31.99um 215.19um 32.31um 216.04um
 paint m1
-box 13.99um 202.3um 14.31um 202.74um
+box 31.99um 215.66um 32.31um 216.1um
 paint m1
-box 13.93um 202.36um 14.37um 202.68um
+box 31.93um 215.72um 32.37um 216.04um
 paint m2
-box 14.02um 202.39um 14.28um 202.65um
+box 32.02um 215.75um 32.28um 216.01um
 paint via1
-box 19.465um 200.65um 19.785um 202.68um
+box 43.465um 214.01um 43.785um 216.04um
 paint m1
-box 19.465um 202.3um 19.785um 202.74um
+box 43.465um 215.66um 43.785um 216.1um
 paint m1
-box 19.405um 202.36um 19.845um 202.68um
+box 43.405um 215.72um 43.845um 216.04um
 paint m2
-box 19.495um 202.39um 19.755um 202.65um
+box 43.495um 215.75um 43.755um 216.01um
 paint via1
-box 27.915um 200.65um 28.235um 202.68um
+box 63.915um 214.01um 64.235um 216.04um
 paint m1
-box 27.915um 202.3um 28.235um 202.74um
+box 63.915um 215.66um 64.235um 216.1um
 paint m1
-box 27.855um 202.36um 28.295um 202.68um
+box 63.855um 215.72um 64.295um 216.04um
 paint m2
-box 27.945um 202.39um 28.205um 202.65um
+box 63.945um 215.75um 64.205um 216.01um
 paint via1
-box 23.69um 201.83um 24.01um 202.68um
+box 53.69um 215.19um 54.01um 216.04um
 paint m1
-box 23.69um 202.3um 24.01um 202.74um
+box 53.69um 215.66um 54.01um 216.1um
 paint m1
-box 23.63um 202.36um 24.07um 202.68um
+box 53.63um 215.72um 54.07um 216.04um
 paint m2
-box 23.72um 202.39um 23.98um 202.65um
+box 53.72um 215.75um 53.98um 216.01um
 paint via1
-box 29.165um 200.65um 29.485um 202.68um
+box 65.165um 214.01um 65.485um 216.04um
 paint m1
-box 29.165um 202.3um 29.485um 202.74um
+box 65.165um 215.66um 65.485um 216.1um
 paint m1
-box 29.105um 202.36um 29.545um 202.68um
+box 65.105um 215.72um 65.545um 216.04um
 paint m2
-box 29.195um 202.39um 29.455um 202.65um
+box 65.195um 215.75um 65.455um 216.01um
 paint via1
-box 37.615um 200.65um 37.935um 202.68um
+box 85.615um 214.01um 85.935um 216.04um
 paint m1
-box 37.615um 202.3um 37.935um 202.74um
+box 85.615um 215.66um 85.935um 216.1um
 paint m1
-box 37.555um 202.36um 37.995um 202.68um
+box 85.555um 215.72um 85.995um 216.04um
 paint m2
-box 37.645um 202.39um 37.905um 202.65um
+box 85.645um 215.75um 85.905um 216.01um
 paint via1
-box 33.39um 201.83um 33.71um 202.68um
+box 75.39um 215.19um 75.71um 216.04um
 paint m1
-box 33.39um 202.3um 33.71um 202.74um
+box 75.39um 215.66um 75.71um 216.1um
 paint m1
-box 33.33um 202.36um 33.77um 202.68um
+box 75.33um 215.72um 75.77um 216.04um
 paint m2
-box 33.42um 202.39um 33.68um 202.65um
+box 75.42um 215.75um 75.68um 216.01um
 paint via1
-box 38.865um 200.65um 39.185um 202.68um
+box 86.865um 214.01um 87.185um 216.04um
 paint m1
-box 38.865um 202.3um 39.185um 202.74um
+box 86.865um 215.66um 87.185um 216.1um
 paint m1
-box 38.805um 202.36um 39.245um 202.68um
+box 86.805um 215.72um 87.245um 216.04um
 paint m2
-box 38.895um 202.39um 39.155um 202.65um
+box 86.895um 215.75um 87.155um 216.01um
 paint via1
-box 47.315um 200.65um 47.635um 202.68um
+box 107.315um 214.01um 107.635um 216.04um
 paint m1
-box 47.315um 202.3um 47.635um 202.74um
+box 107.315um 215.66um 107.635um 216.1um
 paint m1
-box 47.255um 202.36um 47.695um 202.68um
+box 107.255um 215.72um 107.695um 216.04um
 paint m2
-box 47.345um 202.39um 47.605um 202.65um
+box 107.345um 215.75um 107.605um 216.01um
 paint via1
-box 43.09um 201.83um 43.41um 202.68um
+box 97.09um 215.19um 97.41um 216.04um
 paint m1
-box 43.09um 202.3um 43.41um 202.74um
+box 97.09um 215.66um 97.41um 216.1um
 paint m1
-box 43.03um 202.36um 43.47um 202.68um
+box 97.03um 215.72um 97.47um 216.04um
 paint m2
-box 43.12um 202.39um 43.38um 202.65um
+box 97.12um 215.75um 97.38um 216.01um
 paint via1
-box 48.565um 200.65um 48.885um 202.68um
+box 108.565um 214.01um 108.885um 216.04um
 paint m1
-box 48.565um 202.3um 48.885um 202.74um
+box 108.565um 215.66um 108.885um 216.1um
 paint m1
-box 48.505um 202.36um 48.945um 202.68um
+box 108.505um 215.72um 108.945um 216.04um
 paint m2
-box 48.595um 202.39um 48.855um 202.65um
+box 108.595um 215.75um 108.855um 216.01um
 paint via1
-box 57.015um 200.65um 57.335um 202.68um
+box 129.015um 214.01um 129.335um 216.04um
 paint m1
-box 57.015um 202.3um 57.335um 202.74um
+box 129.015um 215.66um 129.335um 216.1um
 paint m1
-box 56.955um 202.36um 57.395um 202.68um
+box 128.955um 215.72um 129.395um 216.04um
 paint m2
-box 57.045um 202.39um 57.305um 202.65um
+box 129.045um 215.75um 129.305um 216.01um
 paint via1
-box 52.79um 201.83um 53.11um 202.68um
+box 118.79um 215.19um 119.11um 216.04um
 paint m1
-box 52.79um 202.3um 53.11um 202.74um
+box 118.79um 215.66um 119.11um 216.1um
 paint m1
-box 52.73um 202.36um 53.17um 202.68um
+box 118.73um 215.72um 119.17um 216.04um
 paint m2
-box 52.82um 202.39um 53.08um 202.65um
-paint via1
-box 58.265um 200.65um 58.585um 202.68um
-paint m1
-box 58.265um 202.3um 58.585um 202.74um
-paint m1
-box 58.205um 202.36um 58.645um 202.68um
-paint m2
-box 58.295um 202.39um 58.555um 202.65um
-paint via1
-box 66.715um 200.65um 67.035um 202.68um
-paint m1
-box 66.715um 202.3um 67.035um 202.74um
-paint m1
-box 66.655um 202.36um 67.095um 202.68um
-paint m2
-box 66.745um 202.39um 67.005um 202.65um
-paint via1
-box 62.49um 201.83um 62.81um 202.68um
-paint m1
-box 62.49um 202.3um 62.81um 202.74um
-paint m1
-box 62.43um 202.36um 62.87um 202.68um
-paint m2
-box 62.52um 202.39um 62.78um 202.65um
-paint via1
-box 67.965um 200.65um 68.285um 202.68um
-paint m1
-box 67.965um 202.3um 68.285um 202.74um
-paint m1
-box 67.905um 202.36um 68.345um 202.68um
-paint m2
-box 67.995um 202.39um 68.255um 202.65um
-paint via1
-box 76.415um 200.65um 76.735um 202.68um
-paint m1
-box 76.415um 202.3um 76.735um 202.74um
-paint m1
-box 76.355um 202.36um 76.795um 202.68um
-paint m2
-box 76.445um 202.39um 76.705um 202.65um
-paint via1
-box 72.19um 201.83um 72.51um 202.68um
-paint m1
-box 72.19um 202.3um 72.51um 202.74um
-paint m1
-box 72.13um 202.36um 72.57um 202.68um
-paint m2
-box 72.22um 202.39um 72.48um 202.65um
-paint via1
-box 77.665um 200.65um 77.985um 202.68um
-paint m1
-box 77.665um 202.3um 77.985um 202.74um
-paint m1
-box 77.605um 202.36um 78.045um 202.68um
-paint m2
-box 77.695um 202.39um 77.955um 202.65um
-paint via1
-box 86.115um 200.65um 86.435um 202.68um
-paint m1
-box 86.115um 202.3um 86.435um 202.74um
-paint m1
-box 86.055um 202.36um 86.495um 202.68um
-paint m2
-box 86.145um 202.39um 86.405um 202.65um
-paint via1
-box 81.89um 201.83um 82.21um 202.68um
-paint m1
-box 81.89um 202.3um 82.21um 202.74um
-paint m1
-box 81.83um 202.36um 82.27um 202.68um
-paint m2
-box 81.92um 202.39um 82.18um 202.65um
-paint via1
-box 87.365um 200.65um 87.685um 202.68um
-paint m1
-box 87.365um 202.3um 87.685um 202.74um
-paint m1
-box 87.305um 202.36um 87.745um 202.68um
-paint m2
-box 87.395um 202.39um 87.655um 202.65um
-paint via1
-box 95.815um 200.65um 96.135um 202.68um
-paint m1
-box 95.815um 202.3um 96.135um 202.74um
-paint m1
-box 95.755um 202.36um 96.195um 202.68um
-paint m2
-box 95.845um 202.39um 96.105um 202.65um
-paint via1
-box 91.59um 201.83um 91.91um 202.68um
-paint m1
-box 91.59um 202.3um 91.91um 202.74um
-paint m1
-box 91.53um 202.36um 91.97um 202.68um
-paint m2
-box 91.62um 202.39um 91.88um 202.65um
-paint via1
-box 97.065um 200.65um 97.385um 202.68um
-paint m1
-box 97.065um 202.3um 97.385um 202.74um
-paint m1
-box 97.005um 202.36um 97.445um 202.68um
-paint m2
-box 97.095um 202.39um 97.355um 202.65um
-paint via1
-box 105.515um 200.65um 105.835um 202.68um
-paint m1
-box 105.515um 202.3um 105.835um 202.74um
-paint m1
-box 105.455um 202.36um 105.895um 202.68um
-paint m2
-box 105.545um 202.39um 105.805um 202.65um
-paint via1
-box 101.29um 201.83um 101.61um 202.68um
-paint m1
-box 101.29um 202.3um 101.61um 202.74um
-paint m1
-box 101.23um 202.36um 101.67um 202.68um
-paint m2
-box 101.32um 202.39um 101.58um 202.65um
-paint via1
-box 106.765um 200.65um 107.085um 202.68um
-paint m1
-box 106.765um 202.3um 107.085um 202.74um
-paint m1
-box 106.705um 202.36um 107.145um 202.68um
-paint m2
-box 106.795um 202.39um 107.055um 202.65um
-paint via1
-box 115.215um 200.65um 115.535um 202.68um
-paint m1
-box 115.215um 202.3um 115.535um 202.74um
-paint m1
-box 115.155um 202.36um 115.595um 202.68um
-paint m2
-box 115.245um 202.39um 115.505um 202.65um
-paint via1
-box 110.99um 201.83um 111.31um 202.68um
-paint m1
-box 110.99um 202.3um 111.31um 202.74um
-paint m1
-box 110.93um 202.36um 111.37um 202.68um
-paint m2
-box 111.02um 202.39um 111.28um 202.65um
-paint via1
-box 116.465um 200.65um 116.785um 202.68um
-paint m1
-box 116.465um 202.3um 116.785um 202.74um
-paint m1
-box 116.405um 202.36um 116.845um 202.68um
-paint m2
-box 116.495um 202.39um 116.755um 202.65um
-paint via1
-box 124.915um 200.65um 125.235um 202.68um
-paint m1
-box 124.915um 202.3um 125.235um 202.74um
-paint m1
-box 124.855um 202.36um 125.295um 202.68um
-paint m2
-box 124.945um 202.39um 125.205um 202.65um
-paint via1
-box 120.69um 201.83um 121.01um 202.68um
-paint m1
-box 120.69um 202.3um 121.01um 202.74um
-paint m1
-box 120.63um 202.36um 121.07um 202.68um
-paint m2
-box 120.72um 202.39um 120.98um 202.65um
-paint via1
-box 126.165um 200.65um 126.485um 202.68um
-paint m1
-box 126.165um 202.3um 126.485um 202.74um
-paint m1
-box 126.105um 202.36um 126.545um 202.68um
-paint m2
-box 126.195um 202.39um 126.455um 202.65um
-paint via1
-box 134.615um 200.65um 134.935um 202.68um
-paint m1
-box 134.615um 202.3um 134.935um 202.74um
-paint m1
-box 134.555um 202.36um 134.995um 202.68um
-paint m2
-box 134.645um 202.39um 134.905um 202.65um
-paint via1
-box 130.39um 201.83um 130.71um 202.68um
-paint m1
-box 130.39um 202.3um 130.71um 202.74um
-paint m1
-box 130.33um 202.36um 130.77um 202.68um
-paint m2
-box 130.42um 202.39um 130.68um 202.65um
-paint via1
-box 135.865um 200.65um 136.185um 202.68um
-paint m1
-box 135.865um 202.3um 136.185um 202.74um
-paint m1
-box 135.805um 202.36um 136.245um 202.68um
-paint m2
-box 135.895um 202.39um 136.155um 202.65um
-paint via1
-box 144.315um 200.65um 144.635um 202.68um
-paint m1
-box 144.315um 202.3um 144.635um 202.74um
-paint m1
-box 144.255um 202.36um 144.695um 202.68um
-paint m2
-box 144.345um 202.39um 144.605um 202.65um
-paint via1
-box 140.09um 201.83um 140.41um 202.68um
-paint m1
-box 140.09um 202.3um 140.41um 202.74um
-paint m1
-box 140.03um 202.36um 140.47um 202.68um
-paint m2
-box 140.12um 202.39um 140.38um 202.65um
+box 118.82um 215.75um 119.08um 216.01um
 paint via1
 
 # well ring
-box -2.1um 150.7um 172.7um 151.3um
+box -2.1um 158.42um 172.7um 159.02um
 paint nsd
-box -2.1um 204.86um 172.7um 205.46um
+box -2.1um 218.22um 172.7um 218.82um
 paint nsd
-box -2.1um 150.7um -1.5um 205.46um
+box -2.1um 158.42um -1.5um 218.82um
 paint nsd
-box 172.1um 150.7um 172.7um 205.46um
+box 172.1um 158.42um 172.7um 218.82um
 paint nsd
-box -1.885um 150.915um 172.485um 151.085um
+box -1.885um 158.635um 172.485um 158.805um
 paint nsc
-box -1.885um 205.075um 172.485um 205.245um
+box -1.885um 218.435um 172.485um 218.605um
 paint nsc
-box -1.885um 150.915um -1.715um 205.245um
+box -1.885um 158.635um -1.715um 218.605um
 paint nsc
-box 172.315um 150.915um 172.485um 205.245um
+box 172.315um 158.635um 172.485um 218.605um
 paint nsc
-box -2.1um 150.7um 172.7um 151.3um
+box -2.1um 158.42um 172.7um 159.02um
 paint li
-box -2.1um 204.86um 172.7um 205.46um
+box -2.1um 218.22um 172.7um 218.82um
 paint li
-box -2.1um 150.7um -1.5um 205.46um
+box -2.1um 158.42um -1.5um 218.82um
 paint li
-box 172.1um 150.7um 172.7um 205.46um
+box 172.1um 158.42um 172.7um 218.82um
 paint li
-box -1.885um 150.915um -1.715um 151.085um
+box -1.885um 158.635um -1.715um 158.805um
 paint mcon
-box -2.7um 150.1um 173.3um 206.06um
+box -2.7um 157.82um 173.3um 219.42um
 paint nwell
 
 # output capacitor
@@ -10763,1151 +10427,1245 @@ box -3um -6.1um -2um -5.1um
 paint m2
 
 # channel tracks
-box -29.68um 5.5um 141.935um 5.82um
+box -30.88um 5.5um 141.935um 5.82um
 paint m2
-box -9.88um 12um 160.335um 12.32um
+box -10.48um 12um 160.335um 12.32um
 paint m2
-box -29.08um 12.48um 15.06um 12.8um
+box -30.28um 12.48um 15.06um 12.8um
 paint m2
-box -29.68um 12.96um 170.535um 13.28um
+box -30.88um 12.96um 170.535um 13.28um
 paint m2
-box -9.88um 19.24um 10.585um 19.56um
+box -10.48um 19.24um 10.585um 19.56um
 paint m2
-box -10.48um 19.72um 160.335um 20.04um
+box -11.08um 19.72um 160.335um 20.04um
 paint m2
-box -29.08um 20.2um 15.06um 20.52um
+box -30.28um 20.2um 15.06um 20.52um
 paint m2
-box -29.68um 20.68um 170.535um 21um
+box -30.88um 20.68um 170.535um 21um
 paint m2
-box -10.48um 26.96um 10.585um 27.28um
+box -11.08um 26.96um 10.585um 27.28um
 paint m2
-box -11.08um 27.44um 160.335um 27.76um
+box -11.68um 27.44um 160.335um 27.76um
 paint m2
-box -29.08um 27.92um 15.06um 28.24um
+box -30.28um 27.92um 15.06um 28.24um
 paint m2
-box -29.68um 28.4um 170.535um 28.72um
+box -30.88um 28.4um 170.535um 28.72um
 paint m2
-box -11.08um 34.68um 10.585um 35um
+box -11.68um 34.68um 10.585um 35um
 paint m2
-box -11.68um 35.16um 160.335um 35.48um
+box -12.28um 35.16um 160.335um 35.48um
 paint m2
-box -29.08um 35.64um 15.06um 35.96um
+box -30.28um 35.64um 15.06um 35.96um
 paint m2
-box -29.68um 36.12um 170.535um 36.44um
+box -30.88um 36.12um 170.535um 36.44um
 paint m2
-box -4.48um 42.4um 109.085um 42.72um
+box -12.28um 42.4um 10.585um 42.72um
 paint m2
-box -5.08um 42.88um 128.235um 43.2um
+box -12.88um 42.88um 160.335um 43.2um
 paint m2
-box -5.68um 43.36um 129.485um 43.68um
+box -30.28um 43.36um 15.06um 43.68um
 paint m2
-box -6.28um 43.84um 100.135um 44.16um
+box -30.88um 43.84um 170.535um 44.16um
 paint m2
-box -6.88um 44.32um 133.96um 44.64um
+box -4.48um 50.12um 65.085um 50.44um
 paint m2
-box -7.48um 44.8um 119.285um 45.12um
+box -5.08um 50.6um 84.235um 50.92um
 paint m2
-box -11.68um 45.28um 10.585um 45.6um
+box -5.68um 51.08um 85.485um 51.4um
 paint m2
-box -14.68um 45.76um 138.435um 46.08um
+box -6.28um 51.56um 56.135um 51.88um
 paint m2
-box -24.28um 46.24um 89.935um 46.56um
+box -6.88um 52.04um 89.96um 52.36um
 paint m2
-box -29.08um 46.72um 15.06um 47.04um
+box -7.48um 52.52um 75.285um 52.84um
 paint m2
-box -29.68um 47.2um 148.635um 47.52um
+box -12.88um 53um 10.585um 53.32um
 paint m2
-box -12.28um 53.48um 160.335um 53.8um
+box -15.88um 53.48um 94.435um 53.8um
 paint m2
-box -24.28um 53.96um 10.585um 54.28um
+box -25.48um 53.96um 45.935um 54.28um
 paint m2
-box -29.08um 54.44um 15.06um 54.76um
+box -30.28um 54.44um 15.06um 54.76um
 paint m2
-box -29.68um 54.92um 170.535um 55.24um
+box -30.88um 54.92um 104.635um 55.24um
 paint m2
-box -12.28um 61.2um 10.585um 61.52um
+box -13.48um 61.2um 160.335um 61.52um
 paint m2
-box -23.68um 61.68um 142.735um 62um
+box -25.48um 61.68um 10.585um 62um
 paint m2
-box -29.08um 62.16um 15.06um 62.48um
+box -30.28um 62.16um 15.06um 62.48um
 paint m2
-box -29.68um 62.64um 152.935um 62.96um
+box -30.88um 62.64um 170.535um 62.96um
 paint m2
-box -23.08um 68.92um 151.535um 69.24um
+box -13.48um 68.92um 10.585um 69.24um
 paint m2
-box -23.68um 69.4um 10.585um 69.72um
+box -24.88um 69.4um 142.735um 69.72um
 paint m2
-box -29.08um 69.88um 15.06um 70.2um
+box -30.28um 69.88um 15.06um 70.2um
 paint m2
-box -29.68um 70.36um 161.735um 70.68um
+box -30.88um 70.36um 152.935um 70.68um
 paint m2
-box -21.28um 76.64um 134.235um 76.96um
+box -24.28um 76.64um 151.535um 76.96um
 paint m2
-box -21.88um 77.12um 116.485um 77.44um
+box -24.88um 77.12um 10.585um 77.44um
 paint m2
-box -22.48um 77.6um 81.135um 77.92um
+box -30.28um 77.6um 15.06um 77.92um
 paint m2
-box -23.08um 78.08um 10.585um 78.4um
+box -30.88um 78.08um 161.735um 78.4um
 paint m2
-box -29.08um 78.56um 15.06um 78.88um
+box -22.48um 84.36um 134.235um 84.68um
 paint m2
-box -29.68um 79.04um 153.385um 79.36um
+box -23.08um 84.84um 116.485um 85.16um
 paint m2
-box -4.48um 85.32um 108.935um 85.64um
+box -23.68um 85.32um 81.135um 85.64um
 paint m2
-box -5.08um 85.8um 128.085um 86.12um
+box -24.28um 85.8um 10.585um 86.12um
 paint m2
-box -6.28um 86.28um 123.61um 86.6um
+box -30.28um 86.28um 15.06um 86.6um
 paint m2
-box -6.88um 86.76um 15.06um 87.08um
+box -30.88um 86.76um 153.385um 87.08um
 paint m2
-box -8.08um 87.24um 98.735um 87.56um
+box -5.08um 93.04um 128.085um 93.36um
 paint m2
-box -29.68um 87.72um 147.235um 88.04um
+box -6.28um 93.52um 123.61um 93.84um
 paint m2
-box -30.28um 88.2um 137.035um 88.52um
+box -6.88um 94um 15.06um 94.32um
 paint m2
-box -5.08um 94.48um 119.285um 94.8um
+box -8.08um 94.48um 98.735um 94.8um
 paint m2
-box -6.28um 94.96um 114.81um 95.28um
+box -30.88um 94.96um 147.235um 95.28um
 paint m2
-box -6.88um 95.44um 15.06um 95.76um
+box -31.48um 95.44um 137.035um 95.76um
 paint m2
-box -8.68um 95.92um 89.935um 96.24um
+box -4.48um 101.72um 108.935um 102.04um
 paint m2
-box -29.68um 96.4um 138.435um 96.72um
+box -5.08um 102.2um 128.085um 102.52um
 paint m2
-box -30.28um 96.88um 128.235um 97.2um
+box -6.28um 102.68um 123.61um 103um
 paint m2
-box -5.08um 103.16um 119.285um 103.48um
+box -6.88um 103.16um 15.06um 103.48um
 paint m2
-box -6.28um 103.64um 114.81um 103.96um
+box -8.68um 103.64um 98.735um 103.96um
 paint m2
-box -6.88um 104.12um 15.06um 104.44um
+box -30.88um 104.12um 147.235um 104.44um
 paint m2
-box -8.68um 104.6um 10.585um 104.92um
+box -31.48um 104.6um 137.035um 104.92um
 paint m2
-box -9.28um 105.08um 89.935um 105.4um
+box -5.08um 110.88um 119.285um 111.2um
 paint m2
-box -29.68um 105.56um 138.435um 105.88um
+box -6.28um 111.36um 114.81um 111.68um
 paint m2
-box -30.28um 106.04um 128.235um 106.36um
+box -6.88um 111.84um 15.06um 112.16um
 paint m2
-box -5.08um 112.32um 120.685um 112.64um
+box -8.68um 112.32um 10.585um 112.64um
 paint m2
-box -5.68um 112.8um 110.485um 113.12um
+box -9.28um 112.8um 89.935um 113.12um
 paint m2
-box -6.28um 113.28um 116.21um 113.6um
+box -30.88um 113.28um 138.435um 113.6um
 paint m2
-box -6.88um 113.76um 15.06um 114.08um
+box -31.48um 113.76um 128.235um 114.08um
 paint m2
-box -9.28um 114.24um 10.585um 114.56um
+box -5.08um 120.04um 119.285um 120.36um
 paint m2
-box -29.68um 114.72um 139.835um 115.04um
+box -6.28um 120.52um 114.81um 120.84um
 paint m2
-box -30.28um 115.2um 129.635um 115.52um
+box -6.88um 121um 15.06um 121.32um
 paint m2
-box -5.08um 121.48um 108.935um 121.8um
+box -9.28um 121.48um 10.585um 121.8um
 paint m2
-box -6.28um 121.96um 104.46um 122.28um
+box -30.88um 121.96um 138.435um 122.28um
 paint m2
-box -6.88um 122.44um 15.06um 122.76um
+box -31.48um 122.44um 128.235um 122.76um
 paint m2
-box -8.08um 122.92um 10.585um 123.24um
+box -5.08um 128.72um 119.135um 129.04um
 paint m2
-box -29.68um 123.4um 128.085um 123.72um
+box -5.68um 129.2um 108.935um 129.52um
 paint m2
-box -30.28um 123.88um 117.885um 124.2um
+box -6.28um 129.68um 114.66um 130um
 paint m2
-box -7.48um 127.16um 34.685um 127.48um
+box -6.88um 130.16um 15.06um 130.48um
 paint m2
-box -14.68um 127.64um 37.385um 127.96um
+box -8.08um 130.64um 10.585um 130.96um
 paint m2
-box -15.88um 128.12um 38.11um 128.44um
+box -30.88um 131.12um 138.285um 131.44um
 paint m2
-box -17.68um 128.6um 15.785um 128.92um
+box -31.48um 131.6um 128.085um 131.92um
 paint m2
-box -18.28um 129.08um 18.485um 129.4um
+box -7.48um 134.88um 34.685um 135.2um
 paint m2
-box -18.88um 129.56um 21.185um 129.88um
+box -15.88um 135.36um 40.385um 135.68um
 paint m2
-box -19.48um 130.04um 23.885um 130.36um
+box -17.08um 135.84um 42.61um 136.16um
 paint m2
-box -20.08um 130.52um 26.585um 130.84um
+box -18.88um 136.32um 15.785um 136.64um
 paint m2
-box -20.68um 131um 29.285um 131.32um
+box -19.48um 136.8um 18.485um 137.12um
 paint m2
-box -21.28um 131.48um 5.735um 131.8um
+box -20.08um 137.28um 21.185um 137.6um
 paint m2
-box -21.88um 131.96um 7.935um 132.28um
+box -20.68um 137.76um 23.885um 138.08um
 paint m2
-box -22.48um 132.44um 10.135um 132.76um
+box -21.28um 138.24um 26.585um 138.56um
 paint m2
-box -23.08um 132.92um 12.335um 133.24um
+box -21.88um 138.72um 29.285um 139.04um
 paint m2
-box -23.68um 133.4um 14.535um 133.72um
+box -22.48um 139.2um 5.735um 139.52um
 paint m2
-box -24.28um 133.88um 13.585um 134.2um
+box -23.08um 139.68um 7.935um 140um
 paint m2
-box -24.88um 134.36um 16.51um 134.68um
+box -23.68um 140.16um 10.135um 140.48um
 paint m2
-box -25.48um 134.84um 19.21um 135.16um
+box -24.28um 140.64um 12.335um 140.96um
 paint m2
-box -26.08um 135.32um 21.91um 135.64um
+box -24.88um 141.12um 14.535um 141.44um
 paint m2
-box -26.68um 135.8um 24.61um 136.12um
+box -25.48um 141.6um 13.585um 141.92um
 paint m2
-box -27.28um 136.28um 27.31um 136.6um
+box -26.08um 142.08um 16.51um 142.4um
 paint m2
-box -27.88um 136.76um 30.01um 137.08um
+box -26.68um 142.56um 19.21um 142.88um
 paint m2
-box -29.08um 137.24um 32.71um 137.56um
+box -27.28um 143.04um 21.91um 143.36um
 paint m2
-box -29.68um 137.72um 41.535um 138.04um
+box -27.88um 143.52um 24.61um 143.84um
 paint m2
-box -29.68um 144um 141.935um 144.32um
+box -28.48um 144um 27.31um 144.32um
 paint m2
-box -28.48um 156.3um 144.635um 156.62um
+box -29.08um 144.48um 30.01um 144.8um
 paint m2
-box -7.48um 160.8um 86.91um 161.12um
+box -30.28um 144.96um 32.71um 145.28um
 paint m2
-box -12.88um 161.28um 18.535um 161.6um
+box -30.88um 145.44um 50.535um 145.76um
 paint m2
-box -13.48um 161.76um 36.685um 162.08um
+box -30.88um 151.72um 141.935um 152.04um
 paint m2
-box -14.08um 162.24um 54.835um 162.56um
+box -29.68um 162.82um 129.335um 163.14um
 paint m2
-box -15.28um 162.72um 91.135um 163.04um
+box -7.48um 166.12um 116.61um 166.44um
 paint m2
-box -28.48um 163.2um 109.285um 163.52um
+box -14.08um 166.6um 42.535um 166.92um
 paint m2
-box -6.28um 167.48um 18.535um 167.8um
+box -14.68um 167.08um 84.685um 167.4um
 paint m2
-box -6.88um 167.96um 54.835um 168.28um
+box -15.28um 167.56um 126.835um 167.88um
 paint m2
-box -7.48um 168.44um 36.685um 168.76um
+box -29.68um 168.04um 168.985um 168.36um
 paint m2
-box -12.88um 168.92um 26.985um 169.24um
+box -7.48um 171.12um 74.46um 171.44um
 paint m2
-box -13.48um 169.4um 45.135um 169.72um
+box -16.48um 171.6um 84.685um 171.92um
 paint m2
-box -14.08um 169.88um 63.285um 170.2um
+box -29.68um 172.08um 126.835um 172.4um
 paint m2
-box -14.68um 170.36um 86.91um 170.68um
+box -6.28um 175.16um 42.535um 175.48um
 paint m2
-box -15.28um 170.84um 99.585um 171.16um
+box -6.88um 175.64um 126.835um 175.96um
 paint m2
-box -28.48um 171.32um 109.285um 171.64um
+box -7.48um 176.12um 84.685um 176.44um
 paint m2
-box -29.08um 171.8um 91.135um 172.12um
+box -14.08um 176.6um 62.985um 176.92um
 paint m2
-box -14.68um 176.08um 109.835um 176.4um
+box -14.68um 177.08um 105.135um 177.4um
 paint m2
-box -28.48um 176.56um 119.535um 176.88um
+box -15.28um 177.56um 147.285um 177.88um
 paint m2
-box -17.68um 179.84um 3.085um 180.16um
+box -15.88um 178.04um 116.61um 178.36um
 paint m2
-box -18.28um 180.32um 5.785um 180.64um
+box -29.68um 178.52um 168.985um 178.84um
 paint m2
-box -18.88um 180.8um 8.485um 181.12um
+box -15.88um 181.6um 74.46um 181.92um
 paint m2
-box -19.48um 181.28um 11.185um 181.6um
+box -16.48um 182.08um 105.135um 182.4um
 paint m2
-box -20.08um 181.76um 13.885um 182.08um
+box -29.68um 182.56um 126.835um 182.88um
 paint m2
-box -20.68um 182.24um 16.585um 182.56um
+box -30.28um 183.04um 84.685um 183.36um
 paint m2
-box -24.88um 182.72um 3.81um 183.04um
+box -9.88um 186.12um 144.035um 186.44um
 paint m2
-box -25.48um 183.2um 6.51um 183.52um
+box -15.88um 186.6um 32.31um 186.92um
 paint m2
-box -26.08um 183.68um 9.21um 184um
+box -29.68um 187.08um 165.735um 187.4um
 paint m2
-box -26.68um 184.16um 11.91um 184.48um
+box -9.88um 190.16um 22.085um 190.48um
 paint m2
-box -27.28um 184.64um 14.61um 184.96um
+box -15.88um 190.64um 144.035um 190.96um
 paint m2
-box -27.88um 185.12um 17.31um 185.44um
+box -29.68um 191.12um 165.735um 191.44um
 paint m2
-box -28.48um 185.6um 20.735um 185.92um
+box -18.88um 194.4um 3.085um 194.72um
 paint m2
-box -16.48um 188.48um 144.035um 188.8um
+box -19.48um 194.88um 5.785um 195.2um
 paint m2
-box -28.48um 188.96um 165.735um 189.28um
+box -20.08um 195.36um 8.485um 195.68um
 paint m2
-box -29.08um 189.44um 32.31um 189.76um
+box -20.68um 195.84um 11.185um 196.16um
 paint m2
-box -16.48um 192.32um 22.085um 192.64um
+box -21.28um 196.32um 13.885um 196.64um
 paint m2
-box -17.08um 192.8um 144.035um 193.12um
+box -21.88um 196.8um 16.585um 197.12um
 paint m2
-box -28.48um 193.28um 165.735um 193.6um
+box -26.08um 197.28um 3.81um 197.6um
 paint m2
-box -29.08um 193.76um 32.31um 194.08um
+box -26.68um 197.76um 6.51um 198.08um
 paint m2
-box -15.88um 196.64um 62.835um 196.96um
+box -27.28um 198.24um 9.21um 198.56um
 paint m2
-box -17.08um 197.12um 22.085um 197.44um
+box -27.88um 198.72um 11.91um 199.04um
 paint m2
-box -28.48um 197.6um 84.535um 197.92um
+box -28.48um 199.2um 14.61um 199.52um
 paint m2
-box -29.08um 198.08um 32.31um 198.4um
+box -29.08um 199.68um 17.31um 200um
 paint m2
-box -28.48um 202.36um 144.635um 202.68um
+box -29.68um 200.16um 20.735um 200.48um
+paint m2
+box -17.68um 203.04um 144.035um 203.36um
+paint m2
+box -29.68um 203.52um 165.735um 203.84um
+paint m2
+box -30.28um 204um 32.31um 204.32um
+paint m2
+box -17.68um 206.88um 22.085um 207.2um
+paint m2
+box -18.28um 207.36um 144.035um 207.68um
+paint m2
+box -29.68um 207.84um 165.735um 208.16um
+paint m2
+box -30.28um 208.32um 32.31um 208.64um
+paint m2
+box -17.08um 211.2um 62.835um 211.52um
+paint m2
+box -18.28um 211.68um 22.085um 212um
+paint m2
+box -29.68um 212.16um 84.535um 212.48um
+paint m2
+box -30.28um 212.64um 32.31um 212.96um
+paint m2
+box -29.68um 215.72um 129.335um 216.04um
 paint m2
 
 # spines
-box -4.48um 42.34um -4.16um 42.78um
+box -4.48um 50.06um -4.16um 50.5um
 paint m1
-box -4.54um 42.4um -4.1um 42.72um
+box -4.54um 50.12um -4.1um 50.44um
 paint m2
-box -4.45um 42.43um -4.19um 42.69um
+box -4.45um 50.15um -4.19um 50.41um
 paint via1
-box -4.48um 85.26um -4.16um 85.7um
+box -4.48um 101.66um -4.16um 102.1um
 paint m1
-box -4.54um 85.32um -4.1um 85.64um
+box -4.54um 101.72um -4.1um 102.04um
 paint m2
-box -4.45um 85.35um -4.19um 85.61um
+box -4.45um 101.75um -4.19um 102.01um
 paint via1
-box -4.48um 42.56um -4.16um 86.48um
+box -4.48um 50.28um -4.16um 102.88um
 paint m1
-box -5.08um 42.82um -4.76um 43.26um
+box -5.08um 50.54um -4.76um 50.98um
 paint m1
-box -5.14um 42.88um -4.7um 43.2um
+box -5.14um 50.6um -4.7um 50.92um
 paint m2
-box -5.05um 42.91um -4.79um 43.17um
+box -5.05um 50.63um -4.79um 50.89um
 paint via1
-box -5.08um 85.74um -4.76um 86.18um
+box -5.08um 92.98um -4.76um 93.42um
 paint m1
-box -5.14um 85.8um -4.7um 86.12um
+box -5.14um 93.04um -4.7um 93.36um
 paint m2
-box -5.05um 85.83um -4.79um 86.09um
+box -5.05um 93.07um -4.79um 93.33um
 paint via1
-box -5.08um 94.42um -4.76um 94.86um
+box -5.08um 102.14um -4.76um 102.58um
 paint m1
-box -5.14um 94.48um -4.7um 94.8um
+box -5.14um 102.2um -4.7um 102.52um
 paint m2
-box -5.05um 94.51um -4.79um 94.77um
+box -5.05um 102.23um -4.79um 102.49um
 paint via1
-box -5.08um 103.1um -4.76um 103.54um
+box -5.08um 110.82um -4.76um 111.26um
 paint m1
-box -5.14um 103.16um -4.7um 103.48um
+box -5.14um 110.88um -4.7um 111.2um
 paint m2
-box -5.05um 103.19um -4.79um 103.45um
+box -5.05um 110.91um -4.79um 111.17um
 paint via1
-box -5.08um 112.26um -4.76um 112.7um
+box -5.08um 119.98um -4.76um 120.42um
 paint m1
-box -5.14um 112.32um -4.7um 112.64um
+box -5.14um 120.04um -4.7um 120.36um
 paint m2
-box -5.05um 112.35um -4.79um 112.61um
+box -5.05um 120.07um -4.79um 120.33um
 paint via1
-box -5.08um 121.42um -4.76um 121.86um
+box -5.08um 128.66um -4.76um 129.1um
 paint m1
-box -5.14um 121.48um -4.7um 121.8um
+box -5.14um 128.72um -4.7um 129.04um
 paint m2
-box -5.05um 121.51um -4.79um 121.77um
+box -5.05um 128.75um -4.79um 129.01um
 paint via1
-box -5.08um 43.04um -4.76um 122.64um
+box -5.08um 50.76um -4.76um 129.88um
 paint m1
-box -5.68um 43.3um -5.36um 43.74um
+box -5.68um 51.02um -5.36um 51.46um
 paint m1
-box -5.74um 43.36um -5.3um 43.68um
+box -5.74um 51.08um -5.3um 51.4um
 paint m2
-box -5.65um 43.39um -5.39um 43.65um
+box -5.65um 51.11um -5.39um 51.37um
 paint via1
-box -5.68um 112.74um -5.36um 113.18um
+box -5.68um 129.14um -5.36um 129.58um
 paint m1
-box -5.74um 112.8um -5.3um 113.12um
+box -5.74um 129.2um -5.3um 129.52um
 paint m2
-box -5.65um 112.83um -5.39um 113.09um
+box -5.65um 129.23um -5.39um 129.49um
 paint via1
-box -5.68um 43.52um -5.36um 113.96um
+box -5.68um 51.24um -5.36um 130.36um
 paint m1
-box -6.28um 43.78um -5.96um 44.22um
+box -6.28um 51.5um -5.96um 51.94um
 paint m1
-box -6.34um 43.84um -5.9um 44.16um
+box -6.34um 51.56um -5.9um 51.88um
 paint m2
-box -6.25um 43.87um -5.99um 44.13um
+box -6.25um 51.59um -5.99um 51.85um
 paint via1
-box -6.28um 86.22um -5.96um 86.66um
+box -6.28um 93.46um -5.96um 93.9um
 paint m1
-box -6.34um 86.28um -5.9um 86.6um
+box -6.34um 93.52um -5.9um 93.84um
 paint m2
-box -6.25um 86.31um -5.99um 86.57um
+box -6.25um 93.55um -5.99um 93.81um
 paint via1
-box -6.28um 94.9um -5.96um 95.34um
+box -6.28um 102.62um -5.96um 103.06um
 paint m1
-box -6.34um 94.96um -5.9um 95.28um
+box -6.34um 102.68um -5.9um 103um
 paint m2
-box -6.25um 94.99um -5.99um 95.25um
+box -6.25um 102.71um -5.99um 102.97um
 paint via1
-box -6.28um 103.58um -5.96um 104.02um
+box -6.28um 111.3um -5.96um 111.74um
 paint m1
-box -6.34um 103.64um -5.9um 103.96um
+box -6.34um 111.36um -5.9um 111.68um
 paint m2
-box -6.25um 103.67um -5.99um 103.93um
+box -6.25um 111.39um -5.99um 111.65um
 paint via1
-box -6.28um 113.22um -5.96um 113.66um
+box -6.28um 120.46um -5.96um 120.9um
 paint m1
-box -6.34um 113.28um -5.9um 113.6um
+box -6.34um 120.52um -5.9um 120.84um
 paint m2
-box -6.25um 113.31um -5.99um 113.57um
+box -6.25um 120.55um -5.99um 120.81um
 paint via1
-box -6.28um 121.9um -5.96um 122.34um
+box -6.28um 129.62um -5.96um 130.06um
 paint m1
-box -6.34um 121.96um -5.9um 122.28um
+box -6.34um 129.68um -5.9um 130um
 paint m2
-box -6.25um 121.99um -5.99um 122.25um
+box -6.25um 129.71um -5.99um 129.97um
 paint via1
-box -6.28um 167.42um -5.96um 167.86um
+box -6.28um 175.1um -5.96um 175.54um
 paint m1
-box -6.34um 167.48um -5.9um 167.8um
+box -6.34um 175.16um -5.9um 175.48um
 paint m2
-box -6.25um 167.51um -5.99um 167.77um
+box -6.25um 175.19um -5.99um 175.45um
 paint via1
-box -6.28um 44um -5.96um 168.64um
+box -6.28um 51.72um -5.96um 176.32um
 paint m1
-box -6.88um 44.26um -6.56um 44.7um
+box -6.88um 51.98um -6.56um 52.42um
 paint m1
-box -6.94um 44.32um -6.5um 44.64um
+box -6.94um 52.04um -6.5um 52.36um
 paint m2
-box -6.85um 44.35um -6.59um 44.61um
+box -6.85um 52.07um -6.59um 52.33um
 paint via1
-box -6.88um 86.7um -6.56um 87.14um
+box -6.88um 93.94um -6.56um 94.38um
 paint m1
-box -6.94um 86.76um -6.5um 87.08um
+box -6.94um 94um -6.5um 94.32um
 paint m2
-box -6.85um 86.79um -6.59um 87.05um
+box -6.85um 94.03um -6.59um 94.29um
 paint via1
-box -6.88um 95.38um -6.56um 95.82um
+box -6.88um 103.1um -6.56um 103.54um
 paint m1
-box -6.94um 95.44um -6.5um 95.76um
+box -6.94um 103.16um -6.5um 103.48um
 paint m2
-box -6.85um 95.47um -6.59um 95.73um
+box -6.85um 103.19um -6.59um 103.45um
 paint via1
-box -6.88um 104.06um -6.56um 104.5um
+box -6.88um 111.78um -6.56um 112.22um
 paint m1
-box -6.94um 104.12um -6.5um 104.44um
+box -6.94um 111.84um -6.5um 112.16um
 paint m2
-box -6.85um 104.15um -6.59um 104.41um
+box -6.85um 111.87um -6.59um 112.13um
 paint via1
-box -6.88um 113.7um -6.56um 114.14um
+box -6.88um 120.94um -6.56um 121.38um
 paint m1
-box -6.94um 113.76um -6.5um 114.08um
+box -6.94um 121um -6.5um 121.32um
 paint m2
-box -6.85um 113.79um -6.59um 114.05um
+box -6.85um 121.03um -6.59um 121.29um
 paint via1
-box -6.88um 122.38um -6.56um 122.82um
+box -6.88um 130.1um -6.56um 130.54um
 paint m1
-box -6.94um 122.44um -6.5um 122.76um
+box -6.94um 130.16um -6.5um 130.48um
 paint m2
-box -6.85um 122.47um -6.59um 122.73um
+box -6.85um 130.19um -6.59um 130.45um
 paint via1
-box -6.88um 167.9um -6.56um 168.34um
+box -6.88um 175.58um -6.56um 176.02um
 paint m1
-box -6.94um 167.96um -6.5um 168.28um
+box -6.94um 175.64um -6.5um 175.96um
 paint m2
-box -6.85um 167.99um -6.59um 168.25um
+box -6.85um 175.67um -6.59um 175.93um
 paint via1
-box -6.88um 44.48um -6.56um 169.12um
+box -6.88um 52.2um -6.56um 176.8um
 paint m1
-box -7.48um 44.74um -7.16um 45.18um
+box -7.48um 52.46um -7.16um 52.9um
 paint m1
-box -7.54um 44.8um -7.1um 45.12um
+box -7.54um 52.52um -7.1um 52.84um
 paint m2
-box -7.45um 44.83um -7.19um 45.09um
+box -7.45um 52.55um -7.19um 52.81um
 paint via1
-box -7.48um 127.1um -7.16um 127.54um
+box -7.48um 134.82um -7.16um 135.26um
 paint m1
-box -7.54um 127.16um -7.1um 127.48um
+box -7.54um 134.88um -7.1um 135.2um
 paint m2
-box -7.45um 127.19um -7.19um 127.45um
+box -7.45um 134.91um -7.19um 135.17um
 paint via1
-box -7.48um 160.74um -7.16um 161.18um
+box -7.48um 166.06um -7.16um 166.5um
 paint m1
-box -7.54um 160.8um -7.1um 161.12um
+box -7.54um 166.12um -7.1um 166.44um
 paint m2
-box -7.45um 160.83um -7.19um 161.09um
+box -7.45um 166.15um -7.19um 166.41um
 paint via1
-box -7.48um 168.38um -7.16um 168.82um
+box -7.48um 171.06um -7.16um 171.5um
 paint m1
-box -7.54um 168.44um -7.1um 168.76um
+box -7.54um 171.12um -7.1um 171.44um
 paint m2
-box -7.45um 168.47um -7.19um 168.73um
+box -7.45um 171.15um -7.19um 171.41um
 paint via1
-box -7.48um 44.96um -7.16um 169.6um
+box -7.48um 176.06um -7.16um 176.5um
 paint m1
-box -8.08um 87.18um -7.76um 87.62um
+box -7.54um 176.12um -7.1um 176.44um
+paint m2
+box -7.45um 176.15um -7.19um 176.41um
+paint via1
+box -7.48um 52.68um -7.16um 177.28um
+paint m1
+box -8.08um 94.42um -7.76um 94.86um
+paint m1
+box -8.14um 94.48um -7.7um 94.8um
+paint m2
+box -8.05um 94.51um -7.79um 94.77um
+paint via1
+box -8.08um 130.58um -7.76um 131.02um
+paint m1
+box -8.14um 130.64um -7.7um 130.96um
+paint m2
+box -8.05um 130.67um -7.79um 130.93um
+paint via1
+box -8.08um 94.64um -7.76um 131.8um
+paint m1
+box -8.68um 103.58um -8.36um 104.02um
+paint m1
+box -8.74um 103.64um -8.3um 103.96um
+paint m2
+box -8.65um 103.67um -8.39um 103.93um
+paint via1
+box -8.68um 112.26um -8.36um 112.7um
+paint m1
+box -8.74um 112.32um -8.3um 112.64um
+paint m2
+box -8.65um 112.35um -8.39um 112.61um
+paint via1
+box -8.68um 103.8um -8.36um 113.48um
+paint m1
+box -9.28um 112.74um -8.96um 113.18um
 paint m1
-box -8.14um 87.24um -7.7um 87.56um
+box -9.34um 112.8um -8.9um 113.12um
 paint m2
-box -8.05um 87.27um -7.79um 87.53um
+box -9.25um 112.83um -8.99um 113.09um
 paint via1
-box -8.08um 122.86um -7.76um 123.3um
+box -9.28um 121.42um -8.96um 121.86um
 paint m1
-box -8.14um 122.92um -7.7um 123.24um
+box -9.34um 121.48um -8.9um 121.8um
 paint m2
-box -8.05um 122.95um -7.79um 123.21um
+box -9.25um 121.51um -8.99um 121.77um
 paint via1
-box -8.08um 87.4um -7.76um 124.08um
+box -9.28um 112.96um -8.96um 122.64um
 paint m1
-box -8.68um 95.86um -8.36um 96.3um
+box -9.88um 186.06um -9.56um 186.5um
 paint m1
-box -8.74um 95.92um -8.3um 96.24um
+box -9.94um 186.12um -9.5um 186.44um
 paint m2
-box -8.65um 95.95um -8.39um 96.21um
+box -9.85um 186.15um -9.59um 186.41um
 paint via1
-box -8.68um 104.54um -8.36um 104.98um
+box -9.88um 190.1um -9.56um 190.54um
 paint m1
-box -8.74um 104.6um -8.3um 104.92um
+box -9.94um 190.16um -9.5um 190.48um
 paint m2
-box -8.65um 104.63um -8.39um 104.89um
+box -9.85um 190.19um -9.59um 190.45um
 paint via1
-box -8.68um 96.08um -8.36um 105.76um
+box -9.88um 186.28um -9.56um 191.32um
 paint m1
-box -9.28um 105.02um -8.96um 105.46um
+box -10.48um 11.94um -10.16um 12.38um
 paint m1
-box -9.34um 105.08um -8.9um 105.4um
+box -10.54um 12um -10.1um 12.32um
 paint m2
-box -9.25um 105.11um -8.99um 105.37um
+box -10.45um 12.03um -10.19um 12.29um
 paint via1
-box -9.28um 114.18um -8.96um 114.62um
+box -10.48um 19.18um -10.16um 19.62um
 paint m1
-box -9.34um 114.24um -8.9um 114.56um
+box -10.54um 19.24um -10.1um 19.56um
 paint m2
-box -9.25um 114.27um -8.99um 114.53um
+box -10.45um 19.27um -10.19um 19.53um
 paint via1
-box -9.28um 105.24um -8.96um 115.4um
+box -10.48um 12.16um -10.16um 20.4um
 paint m1
-box -9.88um 11.94um -9.56um 12.38um
+box -11.08um 19.66um -10.76um 20.1um
 paint m1
-box -9.94um 12um -9.5um 12.32um
+box -11.14um 19.72um -10.7um 20.04um
 paint m2
-box -9.85um 12.03um -9.59um 12.29um
+box -11.05um 19.75um -10.79um 20.01um
 paint via1
-box -9.88um 19.18um -9.56um 19.62um
+box -11.08um 26.9um -10.76um 27.34um
 paint m1
-box -9.94um 19.24um -9.5um 19.56um
+box -11.14um 26.96um -10.7um 27.28um
 paint m2
-box -9.85um 19.27um -9.59um 19.53um
+box -11.05um 26.99um -10.79um 27.25um
 paint via1
-box -9.88um 12.16um -9.56um 20.4um
+box -11.08um 19.88um -10.76um 28.12um
 paint m1
-box -10.48um 19.66um -10.16um 20.1um
+box -11.68um 27.38um -11.36um 27.82um
 paint m1
-box -10.54um 19.72um -10.1um 20.04um
+box -11.74um 27.44um -11.3um 27.76um
 paint m2
-box -10.45um 19.75um -10.19um 20.01um
+box -11.65um 27.47um -11.39um 27.73um
 paint via1
-box -10.48um 26.9um -10.16um 27.34um
+box -11.68um 34.62um -11.36um 35.06um
 paint m1
-box -10.54um 26.96um -10.1um 27.28um
+box -11.74um 34.68um -11.3um 35um
 paint m2
-box -10.45um 26.99um -10.19um 27.25um
+box -11.65um 34.71um -11.39um 34.97um
 paint via1
-box -10.48um 19.88um -10.16um 28.12um
+box -11.68um 27.6um -11.36um 35.84um
 paint m1
-box -11.08um 27.38um -10.76um 27.82um
+box -12.28um 35.1um -11.96um 35.54um
 paint m1
-box -11.14um 27.44um -10.7um 27.76um
+box -12.34um 35.16um -11.9um 35.48um
 paint m2
-box -11.05um 27.47um -10.79um 27.73um
+box -12.25um 35.19um -11.99um 35.45um
 paint via1
-box -11.08um 34.62um -10.76um 35.06um
+box -12.28um 42.34um -11.96um 42.78um
 paint m1
-box -11.14um 34.68um -10.7um 35um
+box -12.34um 42.4um -11.9um 42.72um
 paint m2
-box -11.05um 34.71um -10.79um 34.97um
+box -12.25um 42.43um -11.99um 42.69um
 paint via1
-box -11.08um 27.6um -10.76um 35.84um
+box -12.28um 35.32um -11.96um 43.56um
 paint m1
-box -11.68um 35.1um -11.36um 35.54um
+box -12.88um 42.82um -12.56um 43.26um
 paint m1
-box -11.74um 35.16um -11.3um 35.48um
+box -12.94um 42.88um -12.5um 43.2um
 paint m2
-box -11.65um 35.19um -11.39um 35.45um
+box -12.85um 42.91um -12.59um 43.17um
 paint via1
-box -11.68um 45.22um -11.36um 45.66um
+box -12.88um 52.94um -12.56um 53.38um
 paint m1
-box -11.74um 45.28um -11.3um 45.6um
+box -12.94um 53um -12.5um 53.32um
 paint m2
-box -11.65um 45.31um -11.39um 45.57um
+box -12.85um 53.03um -12.59um 53.29um
 paint via1
-box -11.68um 35.32um -11.36um 46.44um
+box -12.88um 43.04um -12.56um 54.16um
 paint m1
-box -12.28um 53.42um -11.96um 53.86um
+box -13.48um 61.14um -13.16um 61.58um
 paint m1
-box -12.34um 53.48um -11.9um 53.8um
+box -13.54um 61.2um -13.1um 61.52um
 paint m2
-box -12.25um 53.51um -11.99um 53.77um
+box -13.45um 61.23um -13.19um 61.49um
 paint via1
-box -12.28um 61.14um -11.96um 61.58um
+box -13.48um 68.86um -13.16um 69.3um
 paint m1
-box -12.34um 61.2um -11.9um 61.52um
+box -13.54um 68.92um -13.1um 69.24um
 paint m2
-box -12.25um 61.23um -11.99um 61.49um
+box -13.45um 68.95um -13.19um 69.21um
 paint via1
-box -12.28um 53.64um -11.96um 62.36um
+box -13.48um 61.36um -13.16um 70.08um
 paint m1
-box -12.88um 161.22um -12.56um 161.66um
+box -14.08um 166.54um -13.76um 166.98um
 paint m1
-box -12.94um 161.28um -12.5um 161.6um
+box -14.14um 166.6um -13.7um 166.92um
 paint m2
-box -12.85um 161.31um -12.59um 161.57um
+box -14.05um 166.63um -13.79um 166.89um
 paint via1
-box -12.88um 168.86um -12.56um 169.3um
+box -14.08um 176.54um -13.76um 176.98um
 paint m1
-box -12.94um 168.92um -12.5um 169.24um
+box -14.14um 176.6um -13.7um 176.92um
 paint m2
-box -12.85um 168.95um -12.59um 169.21um
+box -14.05um 176.63um -13.79um 176.89um
 paint via1
-box -12.88um 161.44um -12.56um 170.08um
+box -14.08um 166.76um -13.76um 177.76um
 paint m1
-box -13.48um 161.7um -13.16um 162.14um
+box -14.68um 167.02um -14.36um 167.46um
 paint m1
-box -13.54um 161.76um -13.1um 162.08um
+box -14.74um 167.08um -14.3um 167.4um
 paint m2
-box -13.45um 161.79um -13.19um 162.05um
+box -14.65um 167.11um -14.39um 167.37um
 paint via1
-box -13.48um 169.34um -13.16um 169.78um
+box -14.68um 177.02um -14.36um 177.46um
 paint m1
-box -13.54um 169.4um -13.1um 169.72um
+box -14.74um 177.08um -14.3um 177.4um
 paint m2
-box -13.45um 169.43um -13.19um 169.69um
+box -14.65um 177.11um -14.39um 177.37um
 paint via1
-box -13.48um 161.92um -13.16um 170.56um
+box -14.68um 167.24um -14.36um 178.24um
 paint m1
-box -14.08um 162.18um -13.76um 162.62um
+box -15.28um 167.5um -14.96um 167.94um
 paint m1
-box -14.14um 162.24um -13.7um 162.56um
+box -15.34um 167.56um -14.9um 167.88um
 paint m2
-box -14.05um 162.27um -13.79um 162.53um
+box -15.25um 167.59um -14.99um 167.85um
 paint via1
-box -14.08um 169.82um -13.76um 170.26um
+box -15.28um 177.5um -14.96um 177.94um
 paint m1
-box -14.14um 169.88um -13.7um 170.2um
+box -15.34um 177.56um -14.9um 177.88um
 paint m2
-box -14.05um 169.91um -13.79um 170.17um
+box -15.25um 177.59um -14.99um 177.85um
 paint via1
-box -14.08um 162.4um -13.76um 171.04um
+box -15.28um 167.72um -14.96um 178.72um
 paint m1
-box -14.68um 45.7um -14.36um 46.14um
+box -15.88um 53.42um -15.56um 53.86um
 paint m1
-box -14.74um 45.76um -14.3um 46.08um
+box -15.94um 53.48um -15.5um 53.8um
 paint m2
-box -14.65um 45.79um -14.39um 46.05um
+box -15.85um 53.51um -15.59um 53.77um
 paint via1
-box -14.68um 127.58um -14.36um 128.02um
+box -15.88um 135.3um -15.56um 135.74um
 paint m1
-box -14.74um 127.64um -14.3um 127.96um
+box -15.94um 135.36um -15.5um 135.68um
 paint m2
-box -14.65um 127.67um -14.39um 127.93um
+box -15.85um 135.39um -15.59um 135.65um
 paint via1
-box -14.68um 170.3um -14.36um 170.74um
+box -15.88um 177.98um -15.56um 178.42um
 paint m1
-box -14.74um 170.36um -14.3um 170.68um
+box -15.94um 178.04um -15.5um 178.36um
 paint m2
-box -14.65um 170.39um -14.39um 170.65um
+box -15.85um 178.07um -15.59um 178.33um
 paint via1
-box -14.68um 176.02um -14.36um 176.46um
+box -15.88um 181.54um -15.56um 181.98um
 paint m1
-box -14.74um 176.08um -14.3um 176.4um
+box -15.94um 181.6um -15.5um 181.92um
 paint m2
-box -14.65um 176.11um -14.39um 176.37um
+box -15.85um 181.63um -15.59um 181.89um
 paint via1
-box -14.68um 45.92um -14.36um 177.24um
+box -15.88um 186.54um -15.56um 186.98um
 paint m1
-box -15.28um 162.66um -14.96um 163.1um
+box -15.94um 186.6um -15.5um 186.92um
+paint m2
+box -15.85um 186.63um -15.59um 186.89um
+paint via1
+box -15.88um 190.58um -15.56um 191.02um
+paint m1
+box -15.94um 190.64um -15.5um 190.96um
+paint m2
+box -15.85um 190.67um -15.59um 190.93um
+paint via1
+box -15.88um 53.64um -15.56um 191.8um
+paint m1
+box -16.48um 171.54um -16.16um 171.98um
 paint m1
-box -15.34um 162.72um -14.9um 163.04um
+box -16.54um 171.6um -16.1um 171.92um
 paint m2
-box -15.25um 162.75um -14.99um 163.01um
+box -16.45um 171.63um -16.19um 171.89um
 paint via1
-box -15.28um 170.78um -14.96um 171.22um
+box -16.48um 182.02um -16.16um 182.46um
 paint m1
-box -15.34um 170.84um -14.9um 171.16um
+box -16.54um 182.08um -16.1um 182.4um
 paint m2
-box -15.25um 170.87um -14.99um 171.13um
+box -16.45um 182.11um -16.19um 182.37um
 paint via1
-box -15.28um 162.88um -14.96um 172um
+box -16.48um 171.76um -16.16um 183.24um
 paint m1
-box -15.88um 128.06um -15.56um 128.5um
+box -17.08um 135.78um -16.76um 136.22um
 paint m1
-box -15.94um 128.12um -15.5um 128.44um
+box -17.14um 135.84um -16.7um 136.16um
 paint m2
-box -15.85um 128.15um -15.59um 128.41um
+box -17.05um 135.87um -16.79um 136.13um
 paint via1
-box -15.88um 196.58um -15.56um 197.02um
+box -17.08um 211.14um -16.76um 211.58um
 paint m1
-box -15.94um 196.64um -15.5um 196.96um
+box -17.14um 211.2um -16.7um 211.52um
 paint m2
-box -15.85um 196.67um -15.59um 196.93um
+box -17.05um 211.23um -16.79um 211.49um
 paint via1
-box -15.88um 128.28um -15.56um 197.8um
+box -17.08um 136um -16.76um 212.36um
 paint m1
-box -16.48um 188.42um -16.16um 188.86um
+box -17.68um 202.98um -17.36um 203.42um
 paint m1
-box -16.54um 188.48um -16.1um 188.8um
+box -17.74um 203.04um -17.3um 203.36um
 paint m2
-box -16.45um 188.51um -16.19um 188.77um
+box -17.65um 203.07um -17.39um 203.33um
 paint via1
-box -16.48um 192.26um -16.16um 192.7um
+box -17.68um 206.82um -17.36um 207.26um
 paint m1
-box -16.54um 192.32um -16.1um 192.64um
+box -17.74um 206.88um -17.3um 207.2um
 paint m2
-box -16.45um 192.35um -16.19um 192.61um
+box -17.65um 206.91um -17.39um 207.17um
 paint via1
-box -16.48um 188.64um -16.16um 193.48um
+box -17.68um 203.2um -17.36um 208.04um
 paint m1
-box -17.08um 192.74um -16.76um 193.18um
+box -18.28um 207.3um -17.96um 207.74um
 paint m1
-box -17.14um 192.8um -16.7um 193.12um
+box -18.34um 207.36um -17.9um 207.68um
 paint m2
-box -17.05um 192.83um -16.79um 193.09um
+box -18.25um 207.39um -17.99um 207.65um
 paint via1
-box -17.08um 197.06um -16.76um 197.5um
+box -18.28um 211.62um -17.96um 212.06um
 paint m1
-box -17.14um 197.12um -16.7um 197.44um
+box -18.34um 211.68um -17.9um 212um
 paint m2
-box -17.05um 197.15um -16.79um 197.41um
+box -18.25um 211.71um -17.99um 211.97um
 paint via1
-box -17.08um 192.96um -16.76um 198.28um
+box -18.28um 207.52um -17.96um 212.84um
 paint m1
-box -17.68um 128.54um -17.36um 128.98um
+box -18.88um 136.26um -18.56um 136.7um
 paint m1
-box -17.74um 128.6um -17.3um 128.92um
+box -18.94um 136.32um -18.5um 136.64um
 paint m2
-box -17.65um 128.63um -17.39um 128.89um
+box -18.85um 136.35um -18.59um 136.61um
 paint via1
-box -17.68um 179.78um -17.36um 180.22um
+box -18.88um 194.34um -18.56um 194.78um
 paint m1
-box -17.74um 179.84um -17.3um 180.16um
+box -18.94um 194.4um -18.5um 194.72um
 paint m2
-box -17.65um 179.87um -17.39um 180.13um
+box -18.85um 194.43um -18.59um 194.69um
 paint via1
-box -17.68um 128.76um -17.36um 181um
+box -18.88um 136.48um -18.56um 195.56um
 paint m1
-box -18.28um 129.02um -17.96um 129.46um
+box -19.48um 136.74um -19.16um 137.18um
 paint m1
-box -18.34um 129.08um -17.9um 129.4um
+box -19.54um 136.8um -19.1um 137.12um
 paint m2
-box -18.25um 129.11um -17.99um 129.37um
+box -19.45um 136.83um -19.19um 137.09um
 paint via1
-box -18.28um 180.26um -17.96um 180.7um
+box -19.48um 194.82um -19.16um 195.26um
 paint m1
-box -18.34um 180.32um -17.9um 180.64um
+box -19.54um 194.88um -19.1um 195.2um
 paint m2
-box -18.25um 180.35um -17.99um 180.61um
+box -19.45um 194.91um -19.19um 195.17um
 paint via1
-box -18.28um 129.24um -17.96um 181.48um
+box -19.48um 136.96um -19.16um 196.04um
 paint m1
-box -18.88um 129.5um -18.56um 129.94um
+box -20.08um 137.22um -19.76um 137.66um
 paint m1
-box -18.94um 129.56um -18.5um 129.88um
+box -20.14um 137.28um -19.7um 137.6um
 paint m2
-box -18.85um 129.59um -18.59um 129.85um
+box -20.05um 137.31um -19.79um 137.57um
 paint via1
-box -18.88um 180.74um -18.56um 181.18um
+box -20.08um 195.3um -19.76um 195.74um
 paint m1
-box -18.94um 180.8um -18.5um 181.12um
+box -20.14um 195.36um -19.7um 195.68um
 paint m2
-box -18.85um 180.83um -18.59um 181.09um
+box -20.05um 195.39um -19.79um 195.65um
 paint via1
-box -18.88um 129.72um -18.56um 181.96um
+box -20.08um 137.44um -19.76um 196.52um
 paint m1
-box -19.48um 129.98um -19.16um 130.42um
+box -20.68um 137.7um -20.36um 138.14um
 paint m1
-box -19.54um 130.04um -19.1um 130.36um
+box -20.74um 137.76um -20.3um 138.08um
 paint m2
-box -19.45um 130.07um -19.19um 130.33um
+box -20.65um 137.79um -20.39um 138.05um
 paint via1
-box -19.48um 181.22um -19.16um 181.66um
+box -20.68um 195.78um -20.36um 196.22um
 paint m1
-box -19.54um 181.28um -19.1um 181.6um
+box -20.74um 195.84um -20.3um 196.16um
 paint m2
-box -19.45um 181.31um -19.19um 181.57um
+box -20.65um 195.87um -20.39um 196.13um
 paint via1
-box -19.48um 130.2um -19.16um 182.44um
+box -20.68um 137.92um -20.36um 197um
 paint m1
-box -20.08um 130.46um -19.76um 130.9um
+box -21.28um 138.18um -20.96um 138.62um
 paint m1
-box -20.14um 130.52um -19.7um 130.84um
+box -21.34um 138.24um -20.9um 138.56um
 paint m2
-box -20.05um 130.55um -19.79um 130.81um
+box -21.25um 138.27um -20.99um 138.53um
 paint via1
-box -20.08um 181.7um -19.76um 182.14um
+box -21.28um 196.26um -20.96um 196.7um
 paint m1
-box -20.14um 181.76um -19.7um 182.08um
+box -21.34um 196.32um -20.9um 196.64um
 paint m2
-box -20.05um 181.79um -19.79um 182.05um
+box -21.25um 196.35um -20.99um 196.61um
 paint via1
-box -20.08um 130.68um -19.76um 182.92um
+box -21.28um 138.4um -20.96um 197.48um
 paint m1
-box -20.68um 130.94um -20.36um 131.38um
+box -21.88um 138.66um -21.56um 139.1um
 paint m1
-box -20.74um 131um -20.3um 131.32um
+box -21.94um 138.72um -21.5um 139.04um
 paint m2
-box -20.65um 131.03um -20.39um 131.29um
+box -21.85um 138.75um -21.59um 139.01um
 paint via1
-box -20.68um 182.18um -20.36um 182.62um
+box -21.88um 196.74um -21.56um 197.18um
 paint m1
-box -20.74um 182.24um -20.3um 182.56um
+box -21.94um 196.8um -21.5um 197.12um
 paint m2
-box -20.65um 182.27um -20.39um 182.53um
+box -21.85um 196.83um -21.59um 197.09um
 paint via1
-box -20.68um 131.16um -20.36um 183.4um
+box -21.88um 138.88um -21.56um 197.96um
 paint m1
-box -21.28um 76.58um -20.96um 77.02um
+box -22.48um 84.3um -22.16um 84.74um
 paint m1
-box -21.34um 76.64um -20.9um 76.96um
+box -22.54um 84.36um -22.1um 84.68um
 paint m2
-box -21.25um 76.67um -20.99um 76.93um
+box -22.45um 84.39um -22.19um 84.65um
 paint via1
-box -21.28um 131.42um -20.96um 131.86um
+box -22.48um 139.14um -22.16um 139.58um
 paint m1
-box -21.34um 131.48um -20.9um 131.8um
+box -22.54um 139.2um -22.1um 139.52um
 paint m2
-box -21.25um 131.51um -20.99um 131.77um
+box -22.45um 139.23um -22.19um 139.49um
 paint via1
-box -21.28um 76.8um -20.96um 132.64um
+box -22.48um 84.52um -22.16um 140.36um
 paint m1
-box -21.88um 77.06um -21.56um 77.5um
+box -23.08um 84.78um -22.76um 85.22um
 paint m1
-box -21.94um 77.12um -21.5um 77.44um
+box -23.14um 84.84um -22.7um 85.16um
 paint m2
-box -21.85um 77.15um -21.59um 77.41um
+box -23.05um 84.87um -22.79um 85.13um
 paint via1
-box -21.88um 131.9um -21.56um 132.34um
+box -23.08um 139.62um -22.76um 140.06um
 paint m1
-box -21.94um 131.96um -21.5um 132.28um
+box -23.14um 139.68um -22.7um 140um
 paint m2
-box -21.85um 131.99um -21.59um 132.25um
+box -23.05um 139.71um -22.79um 139.97um
 paint via1
-box -21.88um 77.28um -21.56um 133.12um
+box -23.08um 85um -22.76um 140.84um
 paint m1
-box -22.48um 77.54um -22.16um 77.98um
+box -23.68um 85.26um -23.36um 85.7um
 paint m1
-box -22.54um 77.6um -22.1um 77.92um
+box -23.74um 85.32um -23.3um 85.64um
 paint m2
-box -22.45um 77.63um -22.19um 77.89um
+box -23.65um 85.35um -23.39um 85.61um
 paint via1
-box -22.48um 132.38um -22.16um 132.82um
+box -23.68um 140.1um -23.36um 140.54um
 paint m1
-box -22.54um 132.44um -22.1um 132.76um
+box -23.74um 140.16um -23.3um 140.48um
 paint m2
-box -22.45um 132.47um -22.19um 132.73um
+box -23.65um 140.19um -23.39um 140.45um
 paint via1
-box -22.48um 77.76um -22.16um 133.6um
+box -23.68um 85.48um -23.36um 141.32um
 paint m1
-box -23.08um 68.86um -22.76um 69.3um
+box -24.28um 76.58um -23.96um 77.02um
 paint m1
-box -23.14um 68.92um -22.7um 69.24um
+box -24.34um 76.64um -23.9um 76.96um
 paint m2
-box -23.05um 68.95um -22.79um 69.21um
+box -24.25um 76.67um -23.99um 76.93um
 paint via1
-box -23.08um 78.02um -22.76um 78.46um
+box -24.28um 85.74um -23.96um 86.18um
 paint m1
-box -23.14um 78.08um -22.7um 78.4um
+box -24.34um 85.8um -23.9um 86.12um
 paint m2
-box -23.05um 78.11um -22.79um 78.37um
+box -24.25um 85.83um -23.99um 86.09um
 paint via1
-box -23.08um 132.86um -22.76um 133.3um
+box -24.28um 140.58um -23.96um 141.02um
 paint m1
-box -23.14um 132.92um -22.7um 133.24um
+box -24.34um 140.64um -23.9um 140.96um
 paint m2
-box -23.05um 132.95um -22.79um 133.21um
+box -24.25um 140.67um -23.99um 140.93um
 paint via1
-box -23.08um 69.08um -22.76um 134.08um
+box -24.28um 76.8um -23.96um 141.8um
 paint m1
-box -23.68um 61.62um -23.36um 62.06um
+box -24.88um 69.34um -24.56um 69.78um
 paint m1
-box -23.74um 61.68um -23.3um 62um
+box -24.94um 69.4um -24.5um 69.72um
 paint m2
-box -23.65um 61.71um -23.39um 61.97um
+box -24.85um 69.43um -24.59um 69.69um
 paint via1
-box -23.68um 69.34um -23.36um 69.78um
+box -24.88um 77.06um -24.56um 77.5um
 paint m1
-box -23.74um 69.4um -23.3um 69.72um
+box -24.94um 77.12um -24.5um 77.44um
 paint m2
-box -23.65um 69.43um -23.39um 69.69um
+box -24.85um 77.15um -24.59um 77.41um
 paint via1
-box -23.68um 133.34um -23.36um 133.78um
+box -24.88um 141.06um -24.56um 141.5um
 paint m1
-box -23.74um 133.4um -23.3um 133.72um
+box -24.94um 141.12um -24.5um 141.44um
 paint m2
-box -23.65um 133.43um -23.39um 133.69um
+box -24.85um 141.15um -24.59um 141.41um
 paint via1
-box -23.68um 61.84um -23.36um 134.56um
+box -24.88um 69.56um -24.56um 142.28um
 paint m1
-box -24.28um 46.18um -23.96um 46.62um
+box -25.48um 53.9um -25.16um 54.34um
 paint m1
-box -24.34um 46.24um -23.9um 46.56um
+box -25.54um 53.96um -25.1um 54.28um
 paint m2
-box -24.25um 46.27um -23.99um 46.53um
+box -25.45um 53.99um -25.19um 54.25um
 paint via1
-box -24.28um 53.9um -23.96um 54.34um
+box -25.48um 61.62um -25.16um 62.06um
 paint m1
-box -24.34um 53.96um -23.9um 54.28um
+box -25.54um 61.68um -25.1um 62um
 paint m2
-box -24.25um 53.99um -23.99um 54.25um
+box -25.45um 61.71um -25.19um 61.97um
 paint via1
-box -24.28um 133.82um -23.96um 134.26um
+box -25.48um 141.54um -25.16um 141.98um
 paint m1
-box -24.34um 133.88um -23.9um 134.2um
+box -25.54um 141.6um -25.1um 141.92um
 paint m2
-box -24.25um 133.91um -23.99um 134.17um
+box -25.45um 141.63um -25.19um 141.89um
 paint via1
-box -24.28um 46.4um -23.96um 135.04um
+box -25.48um 54.12um -25.16um 142.76um
 paint m1
-box -24.88um 134.3um -24.56um 134.74um
+box -26.08um 142.02um -25.76um 142.46um
 paint m1
-box -24.94um 134.36um -24.5um 134.68um
+box -26.14um 142.08um -25.7um 142.4um
 paint m2
-box -24.85um 134.39um -24.59um 134.65um
+box -26.05um 142.11um -25.79um 142.37um
 paint via1
-box -24.88um 182.66um -24.56um 183.1um
+box -26.08um 197.22um -25.76um 197.66um
 paint m1
-box -24.94um 182.72um -24.5um 183.04um
+box -26.14um 197.28um -25.7um 197.6um
 paint m2
-box -24.85um 182.75um -24.59um 183.01um
+box -26.05um 197.31um -25.79um 197.57um
 paint via1
-box -24.88um 134.52um -24.56um 183.88um
+box -26.08um 142.24um -25.76um 198.44um
 paint m1
-box -25.48um 134.78um -25.16um 135.22um
+box -26.68um 142.5um -26.36um 142.94um
 paint m1
-box -25.54um 134.84um -25.1um 135.16um
+box -26.74um 142.56um -26.3um 142.88um
 paint m2
-box -25.45um 134.87um -25.19um 135.13um
+box -26.65um 142.59um -26.39um 142.85um
 paint via1
-box -25.48um 183.14um -25.16um 183.58um
+box -26.68um 197.7um -26.36um 198.14um
 paint m1
-box -25.54um 183.2um -25.1um 183.52um
+box -26.74um 197.76um -26.3um 198.08um
 paint m2
-box -25.45um 183.23um -25.19um 183.49um
+box -26.65um 197.79um -26.39um 198.05um
 paint via1
-box -25.48um 135um -25.16um 184.36um
+box -26.68um 142.72um -26.36um 198.92um
 paint m1
-box -26.08um 135.26um -25.76um 135.7um
+box -27.28um 142.98um -26.96um 143.42um
 paint m1
-box -26.14um 135.32um -25.7um 135.64um
+box -27.34um 143.04um -26.9um 143.36um
 paint m2
-box -26.05um 135.35um -25.79um 135.61um
+box -27.25um 143.07um -26.99um 143.33um
 paint via1
-box -26.08um 183.62um -25.76um 184.06um
+box -27.28um 198.18um -26.96um 198.62um
 paint m1
-box -26.14um 183.68um -25.7um 184um
+box -27.34um 198.24um -26.9um 198.56um
 paint m2
-box -26.05um 183.71um -25.79um 183.97um
+box -27.25um 198.27um -26.99um 198.53um
 paint via1
-box -26.08um 135.48um -25.76um 184.84um
+box -27.28um 143.2um -26.96um 199.4um
 paint m1
-box -26.68um 135.74um -26.36um 136.18um
+box -27.88um 143.46um -27.56um 143.9um
 paint m1
-box -26.74um 135.8um -26.3um 136.12um
+box -27.94um 143.52um -27.5um 143.84um
 paint m2
-box -26.65um 135.83um -26.39um 136.09um
+box -27.85um 143.55um -27.59um 143.81um
 paint via1
-box -26.68um 184.1um -26.36um 184.54um
+box -27.88um 198.66um -27.56um 199.1um
 paint m1
-box -26.74um 184.16um -26.3um 184.48um
+box -27.94um 198.72um -27.5um 199.04um
 paint m2
-box -26.65um 184.19um -26.39um 184.45um
+box -27.85um 198.75um -27.59um 199.01um
 paint via1
-box -26.68um 135.96um -26.36um 185.32um
+box -27.88um 143.68um -27.56um 199.88um
 paint m1
-box -27.28um 136.22um -26.96um 136.66um
+box -28.48um 143.94um -28.16um 144.38um
 paint m1
-box -27.34um 136.28um -26.9um 136.6um
+box -28.54um 144um -28.1um 144.32um
 paint m2
-box -27.25um 136.31um -26.99um 136.57um
+box -28.45um 144.03um -28.19um 144.29um
 paint via1
-box -27.28um 184.58um -26.96um 185.02um
+box -28.48um 199.14um -28.16um 199.58um
 paint m1
-box -27.34um 184.64um -26.9um 184.96um
+box -28.54um 199.2um -28.1um 199.52um
 paint m2
-box -27.25um 184.67um -26.99um 184.93um
+box -28.45um 199.23um -28.19um 199.49um
 paint via1
-box -27.28um 136.44um -26.96um 185.8um
+box -28.48um 144.16um -28.16um 200.36um
 paint m1
-box -27.88um 136.7um -27.56um 137.14um
+box -29.08um 144.42um -28.76um 144.86um
 paint m1
-box -27.94um 136.76um -27.5um 137.08um
+box -29.14um 144.48um -28.7um 144.8um
 paint m2
-box -27.85um 136.79um -27.59um 137.05um
+box -29.05um 144.51um -28.79um 144.77um
 paint via1
-box -27.88um 185.06um -27.56um 185.5um
+box -29.08um 199.62um -28.76um 200.06um
 paint m1
-box -27.94um 185.12um -27.5um 185.44um
+box -29.14um 199.68um -28.7um 200um
 paint m2
-box -27.85um 185.15um -27.59um 185.41um
+box -29.05um 199.71um -28.79um 199.97um
 paint via1
-box -27.88um 136.92um -27.56um 186.28um
+box -29.08um 144.64um -28.76um 200.84um
 paint m1
-box -1.96um 150.84um -1.64um 151.16um
+box -1.96um 158.56um -1.64um 158.88um
+paint m1
+box -1.96um 158.5um -1.64um 158.94um
+paint m1
+box -2.02um 158.56um -1.58um 158.88um
+paint m2
+box -1.93um 158.59um -1.67um 158.85um
+paint via1
+box -29.68um 158.56um -1.64um 158.88um
+paint m2
+box -29.68um 162.76um -29.36um 163.2um
 paint m1
-box -1.96um 150.78um -1.64um 151.22um
+box -29.74um 162.82um -29.3um 163.14um
+paint m2
+box -29.65um 162.85um -29.39um 163.11um
+paint via1
+box -29.68um 167.98um -29.36um 168.42um
 paint m1
-box -2.02um 150.84um -1.58um 151.16um
+box -29.74um 168.04um -29.3um 168.36um
 paint m2
-box -1.93um 150.87um -1.67um 151.13um
+box -29.65um 168.07um -29.39um 168.33um
 paint via1
-box -28.48um 150.84um -1.64um 151.16um
+box -29.68um 172.02um -29.36um 172.46um
+paint m1
+box -29.74um 172.08um -29.3um 172.4um
 paint m2
-box -28.48um 156.24um -28.16um 156.68um
+box -29.65um 172.11um -29.39um 172.37um
+paint via1
+box -29.68um 178.46um -29.36um 178.9um
 paint m1
-box -28.54um 156.3um -28.1um 156.62um
+box -29.74um 178.52um -29.3um 178.84um
 paint m2
-box -28.45um 156.33um -28.19um 156.59um
+box -29.65um 178.55um -29.39um 178.81um
 paint via1
-box -28.48um 163.14um -28.16um 163.58um
+box -29.68um 182.5um -29.36um 182.94um
 paint m1
-box -28.54um 163.2um -28.1um 163.52um
+box -29.74um 182.56um -29.3um 182.88um
 paint m2
-box -28.45um 163.23um -28.19um 163.49um
+box -29.65um 182.59um -29.39um 182.85um
 paint via1
-box -28.48um 171.26um -28.16um 171.7um
+box -29.68um 187.02um -29.36um 187.46um
 paint m1
-box -28.54um 171.32um -28.1um 171.64um
+box -29.74um 187.08um -29.3um 187.4um
 paint m2
-box -28.45um 171.35um -28.19um 171.61um
+box -29.65um 187.11um -29.39um 187.37um
 paint via1
-box -28.48um 176.5um -28.16um 176.94um
+box -29.68um 191.06um -29.36um 191.5um
 paint m1
-box -28.54um 176.56um -28.1um 176.88um
+box -29.74um 191.12um -29.3um 191.44um
 paint m2
-box -28.45um 176.59um -28.19um 176.85um
+box -29.65um 191.15um -29.39um 191.41um
 paint via1
-box -28.48um 185.54um -28.16um 185.98um
+box -29.68um 200.1um -29.36um 200.54um
 paint m1
-box -28.54um 185.6um -28.1um 185.92um
+box -29.74um 200.16um -29.3um 200.48um
 paint m2
-box -28.45um 185.63um -28.19um 185.89um
+box -29.65um 200.19um -29.39um 200.45um
 paint via1
-box -28.48um 188.9um -28.16um 189.34um
+box -29.68um 203.46um -29.36um 203.9um
 paint m1
-box -28.54um 188.96um -28.1um 189.28um
+box -29.74um 203.52um -29.3um 203.84um
 paint m2
-box -28.45um 188.99um -28.19um 189.25um
+box -29.65um 203.55um -29.39um 203.81um
 paint via1
-box -28.48um 193.22um -28.16um 193.66um
+box -29.68um 207.78um -29.36um 208.22um
 paint m1
-box -28.54um 193.28um -28.1um 193.6um
+box -29.74um 207.84um -29.3um 208.16um
 paint m2
-box -28.45um 193.31um -28.19um 193.57um
+box -29.65um 207.87um -29.39um 208.13um
 paint via1
-box -28.48um 197.54um -28.16um 197.98um
+box -29.68um 212.1um -29.36um 212.54um
 paint m1
-box -28.54um 197.6um -28.1um 197.92um
+box -29.74um 212.16um -29.3um 212.48um
 paint m2
-box -28.45um 197.63um -28.19um 197.89um
+box -29.65um 212.19um -29.39um 212.45um
 paint via1
-box -28.48um 202.3um -28.16um 202.74um
+box -29.68um 215.66um -29.36um 216.1um
 paint m1
-box -28.54um 202.36um -28.1um 202.68um
+box -29.74um 215.72um -29.3um 216.04um
 paint m2
-box -28.45um 202.39um -28.19um 202.65um
+box -29.65um 215.75um -29.39um 216.01um
 paint via1
-box -28.48um 150.78um -28.16um 151.22um
+box -29.68um 158.5um -29.36um 158.94um
 paint m1
-box -28.54um 150.84um -28.1um 151.16um
+box -29.74um 158.56um -29.3um 158.88um
 paint m2
-box -28.45um 150.87um -28.19um 151.13um
+box -29.65um 158.59um -29.39um 158.85um
 paint via1
-box -28.48um 151um -28.16um 203.52um
+box -29.68um 158.72um -29.36um 216.88um
 paint m1
-box -29.08um -4.26um -4.84um -3.94um
+box -30.28um -4.26um -4.84um -3.94um
 paint m2
-box -29.08um 12.42um -28.76um 12.86um
+box -30.28um 12.42um -29.96um 12.86um
+paint m1
+box -30.34um 12.48um -29.9um 12.8um
+paint m2
+box -30.25um 12.51um -29.99um 12.77um
+paint via1
+box -30.28um 20.14um -29.96um 20.58um
 paint m1
-box -29.14um 12.48um -28.7um 12.8um
+box -30.34um 20.2um -29.9um 20.52um
 paint m2
-box -29.05um 12.51um -28.79um 12.77um
+box -30.25um 20.23um -29.99um 20.49um
 paint via1
-box -29.08um 20.14um -28.76um 20.58um
+box -30.28um 27.86um -29.96um 28.3um
 paint m1
-box -29.14um 20.2um -28.7um 20.52um
+box -30.34um 27.92um -29.9um 28.24um
 paint m2
-box -29.05um 20.23um -28.79um 20.49um
+box -30.25um 27.95um -29.99um 28.21um
 paint via1
-box -29.08um 27.86um -28.76um 28.3um
+box -30.28um 35.58um -29.96um 36.02um
 paint m1
-box -29.14um 27.92um -28.7um 28.24um
+box -30.34um 35.64um -29.9um 35.96um
 paint m2
-box -29.05um 27.95um -28.79um 28.21um
+box -30.25um 35.67um -29.99um 35.93um
 paint via1
-box -29.08um 35.58um -28.76um 36.02um
+box -30.28um 43.3um -29.96um 43.74um
 paint m1
-box -29.14um 35.64um -28.7um 35.96um
+box -30.34um 43.36um -29.9um 43.68um
 paint m2
-box -29.05um 35.67um -28.79um 35.93um
+box -30.25um 43.39um -29.99um 43.65um
 paint via1
-box -29.08um 46.66um -28.76um 47.1um
+box -30.28um 54.38um -29.96um 54.82um
 paint m1
-box -29.14um 46.72um -28.7um 47.04um
+box -30.34um 54.44um -29.9um 54.76um
 paint m2
-box -29.05um 46.75um -28.79um 47.01um
+box -30.25um 54.47um -29.99um 54.73um
 paint via1
-box -29.08um 54.38um -28.76um 54.82um
+box -30.28um 62.1um -29.96um 62.54um
 paint m1
-box -29.14um 54.44um -28.7um 54.76um
+box -30.34um 62.16um -29.9um 62.48um
 paint m2
-box -29.05um 54.47um -28.79um 54.73um
+box -30.25um 62.19um -29.99um 62.45um
 paint via1
-box -29.08um 62.1um -28.76um 62.54um
+box -30.28um 69.82um -29.96um 70.26um
 paint m1
-box -29.14um 62.16um -28.7um 62.48um
+box -30.34um 69.88um -29.9um 70.2um
 paint m2
-box -29.05um 62.19um -28.79um 62.45um
+box -30.25um 69.91um -29.99um 70.17um
 paint via1
-box -29.08um 69.82um -28.76um 70.26um
+box -30.28um 77.54um -29.96um 77.98um
 paint m1
-box -29.14um 69.88um -28.7um 70.2um
+box -30.34um 77.6um -29.9um 77.92um
 paint m2
-box -29.05um 69.91um -28.79um 70.17um
+box -30.25um 77.63um -29.99um 77.89um
 paint via1
-box -29.08um 78.5um -28.76um 78.94um
+box -30.28um 86.22um -29.96um 86.66um
 paint m1
-box -29.14um 78.56um -28.7um 78.88um
+box -30.34um 86.28um -29.9um 86.6um
 paint m2
-box -29.05um 78.59um -28.79um 78.85um
+box -30.25um 86.31um -29.99um 86.57um
 paint via1
-box -29.08um 137.18um -28.76um 137.62um
+box -30.28um 144.9um -29.96um 145.34um
 paint m1
-box -29.14um 137.24um -28.7um 137.56um
+box -30.34um 144.96um -29.9um 145.28um
 paint m2
-box -29.05um 137.27um -28.79um 137.53um
+box -30.25um 144.99um -29.99um 145.25um
 paint via1
-box -29.08um 171.74um -28.76um 172.18um
+box -30.28um 182.98um -29.96um 183.42um
 paint m1
-box -29.14um 171.8um -28.7um 172.12um
+box -30.34um 183.04um -29.9um 183.36um
 paint m2
-box -29.05um 171.83um -28.79um 172.09um
+box -30.25um 183.07um -29.99um 183.33um
 paint via1
-box -29.08um 189.38um -28.76um 189.82um
+box -30.28um 203.94um -29.96um 204.38um
 paint m1
-box -29.14um 189.44um -28.7um 189.76um
+box -30.34um 204um -29.9um 204.32um
 paint m2
-box -29.05um 189.47um -28.79um 189.73um
+box -30.25um 204.03um -29.99um 204.29um
 paint via1
-box -29.08um 193.7um -28.76um 194.14um
+box -30.28um 208.26um -29.96um 208.7um
 paint m1
-box -29.14um 193.76um -28.7um 194.08um
+box -30.34um 208.32um -29.9um 208.64um
 paint m2
-box -29.05um 193.79um -28.79um 194.05um
+box -30.25um 208.35um -29.99um 208.61um
 paint via1
-box -29.08um 198.02um -28.76um 198.46um
+box -30.28um 212.58um -29.96um 213.02um
 paint m1
-box -29.14um 198.08um -28.7um 198.4um
+box -30.34um 212.64um -29.9um 212.96um
 paint m2
-box -29.05um 198.11um -28.79um 198.37um
+box -30.25um 212.67um -29.99um 212.93um
 paint via1
-box -29.08um -4.32um -28.76um -3.88um
+box -30.28um -4.32um -29.96um -3.88um
 paint m1
-box -29.14um -4.26um -28.7um -3.94um
+box -30.34um -4.26um -29.9um -3.94um
 paint m2
-box -29.05um -4.23um -28.79um -3.97um
+box -30.25um -4.23um -29.99um -3.97um
 paint via1
-box -29.08um -4.1um -28.76um 199.24um
+box -30.28um -4.1um -29.96um 213.8um
 paint m1
 box -1.96um -1.96um -1.64um -1.64um
 paint m1
@@ -11917,185 +11675,191 @@ box -2.02um -1.96um -1.58um -1.64um
 paint m2
 box -1.93um -1.93um -1.67um -1.67um
 paint via1
-box -29.68um -1.96um -1.64um -1.64um
+box -30.88um -1.96um -1.64um -1.64um
 paint m2
-box -29.68um -5.76um -2.34um -5.44um
+box -30.88um -5.76um -2.34um -5.44um
 paint m2
-box -29.68um 5.44um -29.36um 5.88um
+box -30.88um 5.44um -30.56um 5.88um
 paint m1
-box -29.74um 5.5um -29.3um 5.82um
+box -30.94um 5.5um -30.5um 5.82um
 paint m2
-box -29.65um 5.53um -29.39um 5.79um
+box -30.85um 5.53um -30.59um 5.79um
 paint via1
-box -29.68um 12.9um -29.36um 13.34um
+box -30.88um 12.9um -30.56um 13.34um
 paint m1
-box -29.74um 12.96um -29.3um 13.28um
+box -30.94um 12.96um -30.5um 13.28um
 paint m2
-box -29.65um 12.99um -29.39um 13.25um
+box -30.85um 12.99um -30.59um 13.25um
 paint via1
-box -29.68um 20.62um -29.36um 21.06um
+box -30.88um 20.62um -30.56um 21.06um
 paint m1
-box -29.74um 20.68um -29.3um 21um
+box -30.94um 20.68um -30.5um 21um
 paint m2
-box -29.65um 20.71um -29.39um 20.97um
+box -30.85um 20.71um -30.59um 20.97um
 paint via1
-box -29.68um 28.34um -29.36um 28.78um
+box -30.88um 28.34um -30.56um 28.78um
 paint m1
-box -29.74um 28.4um -29.3um 28.72um
+box -30.94um 28.4um -30.5um 28.72um
 paint m2
-box -29.65um 28.43um -29.39um 28.69um
+box -30.85um 28.43um -30.59um 28.69um
 paint via1
-box -29.68um 36.06um -29.36um 36.5um
+box -30.88um 36.06um -30.56um 36.5um
 paint m1
-box -29.74um 36.12um -29.3um 36.44um
+box -30.94um 36.12um -30.5um 36.44um
 paint m2
-box -29.65um 36.15um -29.39um 36.41um
+box -30.85um 36.15um -30.59um 36.41um
 paint via1
-box -29.68um 47.14um -29.36um 47.58um
+box -30.88um 43.78um -30.56um 44.22um
 paint m1
-box -29.74um 47.2um -29.3um 47.52um
+box -30.94um 43.84um -30.5um 44.16um
 paint m2
-box -29.65um 47.23um -29.39um 47.49um
+box -30.85um 43.87um -30.59um 44.13um
 paint via1
-box -29.68um 54.86um -29.36um 55.3um
+box -30.88um 54.86um -30.56um 55.3um
 paint m1
-box -29.74um 54.92um -29.3um 55.24um
+box -30.94um 54.92um -30.5um 55.24um
 paint m2
-box -29.65um 54.95um -29.39um 55.21um
+box -30.85um 54.95um -30.59um 55.21um
 paint via1
-box -29.68um 62.58um -29.36um 63.02um
+box -30.88um 62.58um -30.56um 63.02um
 paint m1
-box -29.74um 62.64um -29.3um 62.96um
+box -30.94um 62.64um -30.5um 62.96um
 paint m2
-box -29.65um 62.67um -29.39um 62.93um
+box -30.85um 62.67um -30.59um 62.93um
 paint via1
-box -29.68um 70.3um -29.36um 70.74um
+box -30.88um 70.3um -30.56um 70.74um
 paint m1
-box -29.74um 70.36um -29.3um 70.68um
+box -30.94um 70.36um -30.5um 70.68um
 paint m2
-box -29.65um 70.39um -29.39um 70.65um
+box -30.85um 70.39um -30.59um 70.65um
 paint via1
-box -29.68um 78.98um -29.36um 79.42um
+box -30.88um 78.02um -30.56um 78.46um
 paint m1
-box -29.74um 79.04um -29.3um 79.36um
+box -30.94um 78.08um -30.5um 78.4um
 paint m2
-box -29.65um 79.07um -29.39um 79.33um
+box -30.85um 78.11um -30.59um 78.37um
 paint via1
-box -29.68um 87.66um -29.36um 88.1um
+box -30.88um 86.7um -30.56um 87.14um
 paint m1
-box -29.74um 87.72um -29.3um 88.04um
+box -30.94um 86.76um -30.5um 87.08um
 paint m2
-box -29.65um 87.75um -29.39um 88.01um
+box -30.85um 86.79um -30.59um 87.05um
 paint via1
-box -29.68um 96.34um -29.36um 96.78um
+box -30.88um 94.9um -30.56um 95.34um
 paint m1
-box -29.74um 96.4um -29.3um 96.72um
+box -30.94um 94.96um -30.5um 95.28um
 paint m2
-box -29.65um 96.43um -29.39um 96.69um
+box -30.85um 94.99um -30.59um 95.25um
 paint via1
-box -29.68um 105.5um -29.36um 105.94um
+box -30.88um 104.06um -30.56um 104.5um
 paint m1
-box -29.74um 105.56um -29.3um 105.88um
+box -30.94um 104.12um -30.5um 104.44um
 paint m2
-box -29.65um 105.59um -29.39um 105.85um
+box -30.85um 104.15um -30.59um 104.41um
 paint via1
-box -29.68um 114.66um -29.36um 115.1um
+box -30.88um 113.22um -30.56um 113.66um
 paint m1
-box -29.74um 114.72um -29.3um 115.04um
+box -30.94um 113.28um -30.5um 113.6um
 paint m2
-box -29.65um 114.75um -29.39um 115.01um
+box -30.85um 113.31um -30.59um 113.57um
 paint via1
-box -29.68um 123.34um -29.36um 123.78um
+box -30.88um 121.9um -30.56um 122.34um
 paint m1
-box -29.74um 123.4um -29.3um 123.72um
+box -30.94um 121.96um -30.5um 122.28um
 paint m2
-box -29.65um 123.43um -29.39um 123.69um
+box -30.85um 121.99um -30.59um 122.25um
 paint via1
-box -29.68um 137.66um -29.36um 138.1um
+box -30.88um 131.06um -30.56um 131.5um
 paint m1
-box -29.74um 137.72um -29.3um 138.04um
+box -30.94um 131.12um -30.5um 131.44um
 paint m2
-box -29.65um 137.75um -29.39um 138.01um
+box -30.85um 131.15um -30.59um 131.41um
 paint via1
-box -29.68um 143.94um -29.36um 144.38um
+box -30.88um 145.38um -30.56um 145.82um
 paint m1
-box -29.74um 144um -29.3um 144.32um
+box -30.94um 145.44um -30.5um 145.76um
 paint m2
-box -29.65um 144.03um -29.39um 144.29um
+box -30.85um 145.47um -30.59um 145.73um
 paint via1
-box -29.68um -2.02um -29.36um -1.58um
+box -30.88um 151.66um -30.56um 152.1um
 paint m1
-box -29.74um -1.96um -29.3um -1.64um
+box -30.94um 151.72um -30.5um 152.04um
 paint m2
-box -29.65um -1.93um -29.39um -1.67um
+box -30.85um 151.75um -30.59um 152.01um
 paint via1
-box -29.68um -5.82um -29.36um -5.38um
+box -30.88um -2.02um -30.56um -1.58um
 paint m1
-box -29.74um -5.76um -29.3um -5.44um
+box -30.94um -1.96um -30.5um -1.64um
 paint m2
-box -29.65um -5.73um -29.39um -5.47um
+box -30.85um -1.93um -30.59um -1.67um
 paint via1
-box -29.68um -5.6um -29.36um 145.16um
+box -30.88um -5.82um -30.56um -5.38um
 paint m1
-box -30.28um 88.14um -29.96um 88.58um
-paint m1
-box -30.34um 88.2um -29.9um 88.52um
+box -30.94um -5.76um -30.5um -5.44um
 paint m2
-box -30.25um 88.23um -29.99um 88.49um
+box -30.85um -5.73um -30.59um -5.47um
 paint via1
-box -30.28um 96.82um -29.96um 97.26um
+box -30.88um -5.6um -30.56um 152.88um
 paint m1
-box -30.34um 96.88um -29.9um 97.2um
-paint m2
-box -30.25um 96.91um -29.99um 97.17um
-paint via1
-box -30.28um 105.98um -29.96um 106.42um
+box -31.48um 95.38um -31.16um 95.82um
 paint m1
-box -30.34um 106.04um -29.9um 106.36um
+box -31.54um 95.44um -31.1um 95.76um
 paint m2
-box -30.25um 106.07um -29.99um 106.33um
+box -31.45um 95.47um -31.19um 95.73um
 paint via1
-box -30.28um 115.14um -29.96um 115.58um
+box -31.48um 104.54um -31.16um 104.98um
 paint m1
-box -30.34um 115.2um -29.9um 115.52um
+box -31.54um 104.6um -31.1um 104.92um
 paint m2
-box -30.25um 115.23um -29.99um 115.49um
+box -31.45um 104.63um -31.19um 104.89um
 paint via1
-box -30.28um 123.82um -29.96um 124.26um
+box -31.48um 113.7um -31.16um 114.14um
 paint m1
-box -30.34um 123.88um -29.9um 124.2um
+box -31.54um 113.76um -31.1um 114.08um
 paint m2
-box -30.25um 123.91um -29.99um 124.17um
+box -31.45um 113.79um -31.19um 114.05um
 paint via1
-box -30.28um 88.36um -29.96um 125.04um
+box -31.48um 122.38um -31.16um 122.82um
+paint m1
+box -31.54um 122.44um -31.1um 122.76um
+paint m2
+box -31.45um 122.47um -31.19um 122.73um
+paint via1
+box -31.48um 131.54um -31.16um 131.98um
+paint m1
+box -31.54um 131.6um -31.1um 131.92um
+paint m2
+box -31.45um 131.63um -31.19um 131.89um
+paint via1
+box -31.48um 95.6um -31.16um 132.76um
 paint m1
 
 # ports
-box -28.48um 203.12um -28.16um 203.52um
+box -29.68um 216.48um -29.36um 216.88um
 label VDD c metal1
 port make
-box -29.68um 144.76um -29.36um 145.16um
+box -30.88um 152.48um -30.56um 152.88um
 label VSS c metal1
 port make
-box -29.08um 198.84um -28.76um 199.24um
+box -30.28um 213.4um -29.96um 213.8um
 label VREF c metal1
 port make
-box -24.88um 183.48um -24.56um 183.88um
+box -26.08um 198.04um -25.76um 198.44um
 label TRIM0 c metal1
 port make
-box -25.48um 183.96um -25.16um 184.36um
+box -26.68um 198.52um -26.36um 198.92um
 label TRIM1 c metal1
 port make
-box -26.08um 184.44um -25.76um 184.84um
+box -27.28um 199um -26.96um 199.4um
 label TRIM2 c metal1
 port make
-box -26.68um 184.92um -26.36um 185.32um
+box -27.88um 199.48um -27.56um 199.88um
 label TRIM3 c metal1
 port make
-box -27.28um 185.4um -26.96um 185.8um
+box -28.48um 199.96um -28.16um 200.36um
 label TRIM4 c metal1
 port make
-box -27.88um 185.88um -27.56um 186.28um
+box -29.08um 200.44um -28.76um 200.84um
 label TRIM5 c metal1
 port make
 

@@ -262,7 +262,9 @@ def expand(design, row_units=17, pullup_row_units=6):
             punit_(island, "GP", nodes, counts)
         for island, nodes, counts in parallel_islands(f"MP{branch}C", count, inner, drain):
             punit_(island, "PCAS", nodes, counts)
-    punit_("MPB", "PCAS", ["VDD", "PCAS"], [design["cascode_bias"]["series"]])
+    for index, (nodes, run) in enumerate(split_chain("MPB", ["VDD", "PCAS"], [design["cascode_bias"]["series"]],
+                                                     pullup_row_units)):
+        punit_(f"MPB{index + 1}", "PCAS", nodes, run)
 
     cap = design["capacitor"]
     capacitors = [Capacitor(f"C{index + 1}", cap["model"], "VREF", "VSS", cap["w"], cap["l"]) for index in range(cap["tiles"])]

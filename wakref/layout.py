@@ -64,16 +64,22 @@ def group(circuit, entry):
     if entry == "trim":
         return [pick("SW") + pick("INVN") + pick("SUPD", "SUI")]
     if entry == "mirror":
-        return [[name for name in pick("MP") if "C_" not in name and name != "MPB"]]
+        return halves([name for name in pick("MP") if "C_" not in name and not name.startswith("MPB")])
     if entry == "cascode":
-        return [[name for name in pick("MP") if "C_" in name]]
+        return halves([name for name in pick("MP") if "C_" in name])
     if entry == "bias":
-        return [["MPB"]]
+        return [[name] for name in pick("MPB")]
     if entry == "inverters":
         return [pick("INVP")]
     if entry == "pullup":
         return [[name] for name in pick("SUPU")]
     raise ValueError(entry)
+
+
+def halves(names):
+    """A row of long PMOS units split in two, the second half reversed to keep the branches side by side."""
+    middle = (len(names) + 1) // 2
+    return [names[:middle], names[middle:][::-1]]
 
 
 def core_rows(circuit):

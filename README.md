@@ -18,7 +18,7 @@ Every step runs from the repository root through the following commands.
 | `make design` | builds the netlist, layout script and GDS of `vref`, then prints the sign-off verdict |
 | `make test` | runs the unit tests, then the sign-off of `make design` |
 
-Sizes are taken from the design files under `designs/`. Netlists and layout scripts are generated from them by the `wakref` command and must not be edited.
+Sizes are taken from the design files under `designs/`. Netlists and layout scripts are generated from them by the `wakref` command and must not be edited. The design file `designs/vref.toml` is itself generated: `make fit` refits the ACM parameters into `runs/fit/` and `make size` sizes the reference from them and `designs/vref_spec.toml`. Both rewrite committed files and are run only when their inputs change (see `doc/acm_fit.rst` and `doc/sizing.rst`).
 
 ## 2. Tools
 

@@ -2,7 +2,7 @@
 
 # ACM fit
 
-Written by `wakref fit`, which ran 10 ngspice runs in 28.8 s of wall time on 2 worker(s) of a 8-core machine.
+Written by `wakref fit`, which ran 10 ngspice runs in 30.1 s of wall time on 2 worker(s) of a 8-core machine.
 The method is a full-curve ACM least-squares fit of each transfer sweep, described in `doc/acm_fit.rst`.
 
 The following table lists the fitted parameters. I_SQ and n are given at the temperature nearest 27 C,
@@ -16,8 +16,8 @@ strong inversion, as the median over temperatures and the worst point.
 | nfet_01v8_lvt | ff | 211.2 | 1.385 | 592.4 | -139.3 | 1.074 | 2.03 % | 12.37 % |
 | nfet_01v8_lvt | sf | 208.3 | 1.384 | 586.7 | -141.5 | 1.431 | 2.10 % | 12.04 % |
 | nfet_01v8_lvt | fs | 207.1 | 1.384 | 637.4 | -138.2 | 1.092 | 2.02 % | 12.59 % |
-| pfet_01v8_lvt | tt | 62.3 | 1.844 | 1114.8 | -601.3 | 3.721 | 2.08 % | 12.01 % |
-| pfet_01v8_lvt | ss | 68.0 | 1.841 | 1202.7 | -599.0 | 3.889 | 2.09 % | 12.08 % |
-| pfet_01v8_lvt | ff | 56.5 | 1.847 | 1022.2 | -599.7 | 3.800 | 2.09 % | 11.72 % |
-| pfet_01v8_lvt | sf | 74.1 | 1.838 | 1260.7 | -597.7 | 3.914 | 2.10 % | 11.79 % |
-| pfet_01v8_lvt | fs | 50.1 | 1.849 | 926.3 | -568.3 | 6.516 | 1.90 % | 11.92 % |
+| pfet_01v8_lvt | tt | 60.4 | 1.858 | 1125.3 | -629.0 | 3.335 | 1.74 % | 8.98 % |
+| pfet_01v8_lvt | ss | 63.8 | 1.852 | 1221.6 | -632.4 | 3.472 | 1.68 % | 8.96 % |
+| pfet_01v8_lvt | ff | 55.9 | 1.859 | 1021.1 | -618.4 | 4.229 | 1.76 % | 8.90 % |
+| pfet_01v8_lvt | sf | 73.3 | 1.850 | 1277.5 | -626.2 | 3.372 | 1.76 % | 9.54 % |
+| pfet_01v8_lvt | fs | 47.6 | 1.863 | 926.4 | -590.5 | 5.577 | 1.21 % | 8.51 % |

@@ -7,25 +7,24 @@ Written by `wakref size` from `designs/vref_spec.toml` and the fits in `runs/fit
 | figure | value |
 |---|---|
 | zero-TC levels by equation (11) | tt 20.14, ss 20.10, ff 20.15, sf 20.62, fs 19.97 |
-| zero-TC levels swept, round 1 | tt 17.82, ss 17.69, ff 16.37, sf 17.55, fs 11.18 |
-| zero-TC levels swept, round 2 | tt 21.18, ss 21.20, ff 20.73, sf 21.07, fs 18.29 |
-| zero-TC levels swept, round 3 | tt 19.75, ss 19.81, ff 19.11, sf 19.61, fs 15.94 |
-| zero-TC levels swept, round 4 | tt 19.71, ss 19.70, ff 19.08, sf 19.58, fs 15.92 |
-| zero-TC levels swept, round 5 | tt 23.03, ss 22.99, ff 22.66, sf 22.96, fs 20.74 |
-| zero-TC levels swept, round 6 | tt 23.01, ss 22.99, ff 22.65, sf 22.91, fs 20.70 |
+| zero-TC levels swept, round 1 | tt 18.10, ss 17.82, ff 17.84, sf 17.77, fs 16.96 |
+| zero-TC levels swept, round 2 | tt 17.76, ss 17.80, ff 17.82, sf 17.76, fs 16.96 |
+| zero-TC levels swept, round 3 | tt 20.55, ss 20.46, ff 20.45, sf 20.41, fs 19.79 |
+| zero-TC levels swept, round 4 | tt 21.30, ss 21.26, ff 21.22, sf 21.19, fs 20.58 |
+| zero-TC levels swept, round 5 | tt 21.28, ss 21.24, ff 21.20, sf 21.16, fs 20.55 |
 | model tolerance | 15 % |
-| untrimmed slope sigma over mismatch | 10.89 uV/K (20 samples, seed 11) |
-| mismatch allowance | 1.938 |
-| trim range i_FMIN to i_FMAX | 15.658 to 28.394 |
-| step delta i_F | 0.2022 |
-| equation (26) bound and margin | 0.6175, 0.4154 |
-| N_T and fixed units | 140, 77 |
-| M1, M2, M3, M4 | 2P, 16P, 20S, 26S |
-| i_F1, i_F2, i_F3, i_F4 reached | 0.05222, 0.006527, 2.089, 7.519 |
-| load level at codes 0 and 63 | 16.083, 29.242 |
-| branch current at tt, 27 C | 10.206 nA |
-| output current at tt, 27 C | 20.411 nA |
-| output current at ff, 80 C | 23.566 nA |
-| load leakage at ff, 80 C | 33.53 pA |
-| VREF shift by that leakage | 34.30 uV (limit 300 uV) |
-| bias current of equation (30) | 4.710 nA |
+| untrimmed slope sigma over mismatch | 11.85 uV/K (20 samples, seed 11) |
+| mismatch allowance | 1.978 |
+| trim range i_FMIN to i_FMAX | 15.491 to 26.446 |
+| step delta i_F | 0.1739 |
+| equation (26) bound and margin | 0.6134, 0.4395 |
+| N_T and fixed units | 152, 89 |
+| M1, M2, M3, M4 | 2P, 16P, 20S, 28S |
+| i_F1, i_F2, i_F3, i_F4 reached | 0.04332, 0.005415, 1.733, 6.585 |
+| load level at codes 0 and 63 | 15.423, 26.341 |
+| branch current at tt, 27 C | 8.467 nA |
+| output current at tt, 27 C | 16.935 nA |
+| output current at ff, 80 C | 19.552 nA |
+| load leakage at ff, 80 C | 35.41 pA |
+| VREF shift by that leakage | 42.10 uV (limit 300 uV) |
+| bias current of equation (30) | 5.386 nA |
