@@ -13,13 +13,19 @@ ACM fit of the unit devices
 ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` at every process corner and at every
 temperature of ``designs/fit.toml``, and then V0 and k_VT from the straight
 line of equation (8) of "Nanopower, Sub-1 V, CMOS Voltage References with
-Digitally-Trimmable Temperature Coefficient". The geometry is that of the unit
-tables of ``designs/vref.toml``.
+Digitally-Trimmable Temperature Coefficient". Only W and L are taken from the
+unit tables of ``designs/vref.toml``, 4/8.5 µm for the NMOS unit M_U and
+0.8/20 µm for the PMOS mirror unit, and the device is the one named in
+``designs/fit.toml``. The mirror is built from standard-threshold
+``pfet_01v8`` units (``doc/vref.rst``, Section 1), but the PMOS fit stays on
+``pfet_01v8_lvt`` at that geometry, as *wakref architecture*, Section 3.1,
+asks. The sizing uses the NMOS fit only.
 
 Each device and corner is one ngspice run on the kit's combined library. The
-run sweeps V_G from 0 to 1.2 V at a drain-source voltage of 1 V in magnitude, with source and bulk grounded,
-once per temperature, and writes one sweep file per temperature. The runs go to
-a fixed number of worker processes, each in its own folder under
+run sweeps V_G from 0 to 1.2 V in 5 mV steps at a drain-source voltage of 1 V
+in magnitude, with source and bulk grounded, once per temperature from -20 to
+80 °C in 10 °C steps, and writes one sweep file per temperature. The runs go
+to a fixed number of worker processes, each in its own folder under
 ``build/fit`` and with one ngspice thread.
 
 Each sweep is fitted by least squares of the logarithm of the current to
@@ -35,23 +41,36 @@ line of equation (8) leaves it out and it sets the floor of the trimmed TC.
 
 A full-curve fit is used rather than the gm/I_D point alone, because a single
 point fixes n from the weak-inversion slope only, whereas the reference runs
-its devices from weak inversion (M2 near i_f = 0.01) to moderate inversion
-(M_V near i_f = 35). The window is set to that range, from 0.01 to 40.
+its devices from weak inversion (M1 and M2 at i_f of 0.04 and 0.005) to
+moderate inversion (M_V from 15.6 to 24.8 over the trim range). The window
+runs from 0.01 to 20.
 
 2. Results
 ==========
 
 The fitted parameters, the residuals, the wall time and the ngspice run count
 are written by ``wakref fit`` to ``runs/fit/README.md``, beside one TOML file
-per device and corner and one plot per device. At tt the ``nfet_01v8_lvt``
-unit has I_SQ = 224 nA and n = 1.41 at 30 °C, V0 = 621.9 mV and
-k_VT = -139.9 mV, with a median residual of 1.3 % and a worst point of 10.5 %
-near the ends of the window (``runs/fit/nfet_01v8_lvt-tt.toml``). The whole
-fit of 10 runs took 23.4 s on two workers.
+per device and corner and one plot per device. The whole fit of 10 runs took
+21.6 s on two workers with two cores (``taskset -c 0,1 wakref fit``). The parameters of both units at tt are given in the
+following table, with I_SQ and n at 30 °C.
 
-I_SQ at tt and 30 °C is compared in the tests with a separate simulation of
-the unit at V_G = V_T, where equation (3) gives i_f = 3 and so
-I_D = 3 S I_SQ. The two agree within 2 %, 224.0 nA against 219.7 nA (``tests/test_fit.py``).
+=======================  =================  =================
+parameter                ``nfet_01v8_lvt``  ``pfet_01v8_lvt``
+=======================  =================  =================
+unit W/L                 4/8.5 µm           0.8/20 µm
+I_SQ                     209.2 nA           60.4 nA
+n                        1.386              1.858
+V0                       611.9 mV           1125.3 mV
+k_VT                     -139.4 mV          -629.0 mV
+quadratic term of V_T    1.082 µV/K²        3.335 µV/K²
+residual, median         1.95 %             1.74 %
+residual, worst point    12.23 %            8.98 %
+=======================  =================  =================
+
+I_SQ of the NMOS unit at tt and 30 °C is compared in ``tests/test_fit.py``
+with a separate simulation of the unit at V_G = V_T, where equation (3) gives
+i_f = 3 and so I_D = 3 S I_SQ. The test prints 209.2 nA fitted against
+203.7 nA from that current, 2.7 % apart, and allows 10 %.
 
 3. Sensitivity to the window
 ============================
@@ -59,11 +78,26 @@ I_D = 3 S I_SQ. The two agree within 2 %, 224.0 nA against 219.7 nA (``tests/tes
 Because n of the real device falls with the inversion level, a constant-n
 model fitted over different windows gives different k_VT and n, and the
 zero-TC level of equation (11) moves with them. ``runs/fit/window_study.py``
-refits the tt sweeps over several windows and compares the level of
-equation (11) with the level at which a unit diode, fed by i_F S I_SQ(T) of the
-same fit, has zero slope at 27 °C. The results are in
-``runs/fit/window_study.md``. Over windows from 0.01 to 10 up to 3 to 60 the
-predicted level runs from 11 to 68, and the chosen window predicts 19.7 where
-the unit diode gives 26.9. The comparison with the real current source and the
-chain M_V, which sizing relies on, is the zero-TC check of the sizing step,
-and the window may be revised by it.
+refits the tt sweeps of the NMOS unit over several windows and compares the
+level of equation (11) with the level at which a unit diode, fed by
+i_F S I_SQ(T) of the same fit, has zero slope at 27 °C. Its results, written
+to ``runs/fit/window_study.md``, are given in the following table.
+
+============  ==================  ======  ==========  ==============  =========  ===============
+window        I_SQ, 27 °C (nA)    n       k_VT (mV)   equation (11)   simulated  ratio
+============  ==================  ======  ==========  ==============  =========  ===============
+0.01 to 10    178.0               1.371   -93.3       12.4            13.5       0.92
+0.01 to 20    207.7               1.390   -139.4      20.1            24.6       0.82
+0.01 to 40    214.3               1.394   -163.1      25.1            35.5       0.71
+0.03 to 30    237.6               1.428   -173.1      26.5            39.8       0.66
+0.1 to 100    221.0               1.416   -206.3      35.2            93.4       0.38
+1 to 100      191.9               1.339   -231.0      46.6            --         no zero in range
+3 to 60       194.8               1.329   -256.9      56.6            --         no zero in range
+============  ==================  ======  ==========  ==============  =========  ===============
+
+Over these windows the level of equation (11) runs from 12.4 to 56.6. The
+window of 0.01 to 20 predicts 20.1 where the unit diode gives 24.6. The
+comparison with the real current source and the chain M_V is the zero-TC
+check of the sizing step, which finds 9.00 at tt against the 20.14 of
+equation (11) (``doc/sizing.rst``, Section 3). The swept level lies below
+both figures of this window, so the window alone does not explain the miss.

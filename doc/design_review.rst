@@ -12,9 +12,10 @@ Design review
 
 The plan of ``vref`` and ``fuse_read`` in *wakref architecture* was examined
 against the requirements alone before any design work, and each finding
-changed the plan as given in its fix. Only the ``vref`` first cut (netlist and
-Magic layout generators with DRC, LVS and extraction sign-off) is being built
-so far, so most of the coverage below is planned and does not exist yet.
+changed the plan as given in its fix. ``vref`` is now fitted, sized, drawn and
+signed off with its reference testbenches and two faults
+(``doc/benches.rst``). ``fuse_read`` is not built, so the coverage that needs
+the read path is still planned.
 
 1.1 Findings
 ============
@@ -44,13 +45,16 @@ architecture*, Section 1, and where each stands in this repository.
        The start-up residue must stay under 50 pA into any loop node, and
        the latched read path is given 30 nA.
      - Applied in ``designs/vref.toml``. The start-up uses a
-       ``pfet_01v8_hvt`` stack of L = 20 µm units and ``nfet_01v8`` devices
-       of L = 1 µm, the trim inverters use L = 1 µm and the trim switches
-       ``nfet_01v8`` of L = 0.5 µm. Planned: the dc bench at
-       ff_hot with and without the start-up device (VREF moves 0.3 mV at
-       most), ``fuse.idd_na`` at ff_hot, and a one-device deck of a
-       0.42/0.15 µm ``pfet_01v8`` at ff and 80 °C (about 2.5 nA). None of
-       these checks is built yet.
+       ``pfet_01v8_hvt`` stack of L = 20 µm units, an ``nfet_01v8``
+       pull-down of L = 1 µm and ``nfet_01v8`` injectors of L = 4 µm, the
+       trim inverters use L = 1 µm and the trim switches ``nfet_01v8`` of
+       L = 0.5 µm. The dc bench prints ``startup_shift_mv``, the change of
+       VREF at code 31 when the injectors are removed, and the own row
+       ``startup_residue`` holds it to 0.3 mV at ff_hot, where it is
+       0.237 mV (``signoff run signoff/wakref.toml``). Not built:
+       ``fuse.idd_na`` at ff_hot, which needs the read path, and the
+       one-device hand-check deck of a 0.42/0.15 µm ``pfet_01v8`` at ff and
+       80 °C (about 2.5 nA).
    * - DR-2, junction leakage of contacted units
      - high
      - A 256-unit chain of 4 µm units with contacted diffusion loses 0.64 nA
@@ -61,12 +65,13 @@ architecture*, Section 1, and where each stands in this repository.
        netlist carries the drawn ad, as, pd and ps. The bias current is set
        by the simulated hot-end shift of the trimmed VREF (0.3 mV at most),
        with equation (30) printed beside it.
-     - In part by the first cut, because ``wakref netlist`` writes the drawn
+     - In part by the views, because ``wakref netlist`` writes the drawn
        ad, as, pd and ps and ``wakref layout`` draws series stacks as shared
-       uncontacted diffusion. Planned: a unit test that simulates the
-       generated M_V with its drawn geometry at ff and 80 °C, and the tc and
-       dc benches at ff_hot and sf_hot on the extracted netlist. The
-       simulation part is not built yet.
+       uncontacted diffusion. ``wakref size`` simulates the drawn load at
+       ff, 80 °C and code 31 (53.90 µV, ``runs/size/README.md``), and the tc
+       and dc benches run at ff_hot and sf_hot on the extracted netlist
+       (``doc/benches.rst``). The unit test that simulates the generated M_V
+       with its drawn geometry is not built.
    * - DR-3, fast ramp hides a dead start-up circuit
      - high
      - At ss_cold a 10 µs ramp to 1.2 V drives 2.4 to 6 nA of displacement
@@ -77,9 +82,12 @@ architecture*, Section 1, and where each stands in this repository.
      - The startup bench takes the worst of a 10 µs ramp, a 10 ms ramp and
        a start from the zero-current state. The power-on pulse of the read
        path must form on both ramps.
-     - Planned: the startup bench at every corner, the fuse bench on the
-       slow ramp, and the fault ``startup_removed``, which must fail
-       ``spec:startup``. Not built yet.
+     - The startup bench takes the worst of the three cases at every
+       corner, at most 3.10 ms at ss_cold (``signoff run
+       signoff/wakref.toml``). The fault ``startup_removed`` is caught by
+       ``spec:startup`` (``signoff run signoff/wakref.toml --only faults``).
+       The fuse bench on the slow ramp is not built, because it
+       needs the read path.
    * - DR-4, two-point V̂0 in equation (32)
      - high
      - At tt the slope of the chain rises from 41 to 180 µV/K over -20 to
@@ -89,11 +97,19 @@ architecture*, Section 1, and where each stands in this repository.
      - V̂0 is taken where the least-squares lines of codes 0 and 63 over the
        bench sweep intersect (Fig. 10 of the paper). A TC error budget is
        added, and the fit reports the quadratic term of V_T(T).
-     - Planned: a unit test of the V̂0 estimator on a synthetic curved family
-       (0.8 µV/K²) that must land within 2 codes of the best box code, and
-       ``tc_best_ppm`` printed beside ``tc_ppm`` at every corner. Not built
-       yet. The quadratic term of V_T(T) is reported by ``wakref fit``
-       (1.21 µV/K² for ``nfet_01v8_lvt`` at tt, ``runs/fit/README.md``).
+     - ``tests/test_measure.py``. On the synthetic family with a curvature
+       of 0.8 µV/K² the V̂0 estimator picks the best box code exactly, and a
+       line through 27 and 80 °C lands 8 codes off. The tcscan bench prints
+       ``tc_best_ppm`` beside ``tc_ppm`` of the tc bench at every corner. On
+       the extracted netlist the code of equation (32) gives 22.5 to
+       34.2 ppm/°C and the best code of the scan 18.0 to 27.2 ppm/°C
+       (``signoff run signoff/wakref.toml``, ``doc/benches.rst``,
+       Section 4.2). On the reference itself the code lands 5 or 6 codes
+       above the best code at every corner, over the 2-code budget, which
+       a test on the kept tt sweeps lists as a miss. The quadratic term of
+       V_T(T) is
+       reported by ``wakref fit`` (1.082 µV/K² for ``nfet_01v8_lvt`` at tt,
+       ``runs/fit/README.md``).
    * - DR-5, too few units from equations (26) and (29)
      - high
      - With the paper's inputs (3.65 µV/K, i_F of 37 to 59) equation (26)
@@ -108,7 +124,7 @@ architecture*, Section 1, and where each stands in this repository.
        M_V = 106 + 32, 16, 8, 4, 2, 1, the bound of equation (26) is 0.67
        with a positive margin, and a bound set just under the step must
        fail. ``wakref size`` stops on a negative margin of equation (26),
-       which is 0.4154 for the sized design (``runs/size/README.md``).
+       which is 0.4662 for the sized design (``runs/size/README.md``).
    * - DR-6, read-path rows need its layout
      - high (schedule)
      - ``fuse_word``, ``fuse_supply_current`` and ``fuse_kick`` are binding on
@@ -143,10 +159,12 @@ architecture*, Section 1, and where each stands in this repository.
      - The trim follows the sense of the paper, in which a high bit adds its
        segment and the switches are driven through inverters inside ``vref``
        (*wakref architecture*, Section 1.1).
-     - Built into the first-cut netlist of ``vref``. Planned: a unit test of
-       the equation (32) function with VREF(0) both below and above
-       VREF(63), and the tc bench at ss_cold and ff_hot, where the code sits
-       near an end of its range. Neither is built yet.
+     - Built into the netlist of ``vref``. ``tests/test_measure.py`` tests
+       ``trim_code`` with VREF(0) below VREF(63), and the reversed case, which
+       must fail, both for the function and for the post script of the tc
+       bench. The tc bench runs at every corner, and its post script
+       accepted the sweeps of all five, where the trimmed TC is 22.5 to
+       34.2 ppm/°C (``signoff run signoff/wakref.toml``).
    * - DR-9, zero-TC check cannot sweep the M_V length
      - medium
      - A single ``nfet_01v8_lvt`` of L = 100 µm has no model ("could not find
@@ -160,9 +178,9 @@ architecture*, Section 1, and where each stands in this repository.
      - ``tests/test_zero_tc.py``, which runs in CI. It keeps M_V at unit
        geometry (4/8.5 µm) and sweeps the gain of a copy of the output
        branch into a chain of 50 units. It currently misses the 15 %, with
-       20.14 from equation (11) against 12.80 swept at tt, and is listed in
-       ``signoff/pending`` as ``unbuilt:flow:zero_tc_check``
-       (``doc/sizing.rst``, Section 3).
+       20.14 from equation (11) against 9.00 swept at tt, a factor of 2.24,
+       and is listed in ``signoff/pending`` as
+       ``unbuilt:flow:zero_tc_check`` (``doc/sizing.rst``, Section 3).
 
 1.2 Checked without a fault
 ===========================
@@ -178,17 +196,26 @@ plan.
      - Result
    * - Halved M4
      - The core current rises 4.8 to 5.2 times, so ``spec:tc_trimmed`` fails
-       at any trim code, and the current row fails as well.
+       at any trim code, and the current row fails as well. The fault
+       ``m4_halved`` (M4 of 15 instead of 30 units) is caught by
+       ``spec:tc_trimmed`` (``signoff run signoff/wakref.toml --only
+       faults``).
    * - Headroom at 1.2 V, ss, -20 °C
      - VREF at zero TC is 0.56 to 0.64 V in probes, and the PMOS gate node
-       sits near 0.65 V.
+       sits near 0.65 V. With the standard-threshold mirror the lowest
+       supply is 1.15 V at ss_cold (``signoff run signoff/wakref.toml``),
+       50 mV under the row.
    * - Area
-     - About 27,000 µm² with dummies, rings and wiring, before the MIM
-       capacitor.
+     - The review estimated about 27,000 µm² with dummies, rings and
+       wiring, before the MIM capacitor. The drawn block is 47,917 µm²,
+       including the four MIM tiles over the NMOS array (``signoff run
+       signoff/wakref.toml``), against the limit of 50,000 µm².
    * - Noise
-     - The gate capacitance of M_V places a pole near 1 kHz. White noise is
-       near 50 µVrms and flicker noise 10 to 20 µVrms, so the noise study
-       decides whether the MIM capacitor earns its area.
+     - The gate capacitance of M_V places a pole near 1 kHz. White noise was
+       estimated near 50 µVrms and flicker noise 10 to 20 µVrms, so the
+       noise study decides whether the MIM capacitor earns its area. The
+       noise bench gives 128.4 to 136.4 µVrms with the four MIM tiles
+       (``signoff run signoff/wakref.toml``), well above that estimate.
    * - CI time
      - Fits within 60 minutes, with little slack once the zero-TC sweep,
        the short study and the tighter kick tolerance are added.
@@ -259,3 +286,40 @@ written into ``signoff/wakref.toml`` as a row of the project's own, open in
        stays under 75 µV.
      - The kick testbench, by ``spec:fuse_kick``, and the read current of
        ``designs/fuse_spec.toml``. Not built yet.
+
+------------------------------
+3. Findings of the design work
+------------------------------
+
+Two cases found in the simulation of the sized design changed ``vref``.
+They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 28 26
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - lvt mirror in triode at fs and 80 °C
+     - The mirror diode MP2 takes its gate from the drain of its cascode, so
+       its V_SG must hold the saturation voltages of both. The
+       ``pfet_01v8_lvt`` unit ran at V_SG = 0.18 V at fs and 80 °C, which
+       left MP2 in triode, put 1.5 % between the mirror branches and let
+       VREF rise 6.3 mV from 27 to 80 °C (``designs/vref_spec.toml``).
+       ``tc_trimmed`` gave 91.3 ppm/°C at fs_cold in the sign-off run on
+       that design.
+     - The mirror, its cascodes and the PCAS stack use the standard-threshold
+       ``pfet_01v8`` unit of 0.8/20 µm, which keeps V_SG near 0.5 V, and the
+       rise is 0.5 mV. The stretch row ``supply_0v9`` is missed in exchange
+       (``doc/vref.rst``, Section 1).
+     - The tc bench at fs_cold, by ``spec:tc_trimmed``, which now gives
+       22.5 ppm/°C there (``signoff run signoff/wakref.toml``).
+   * - Leakage of the start-up injectors
+     - With injectors of L = 1 µm, the dc bench of an earlier sign-off run
+       moved VREF by 0.36 mV at ff, 80 °C and 1.8 V when they were removed,
+       over the 0.3 mV of the residue row.
+     - Injectors of L = 4 µm, which give 0.237 mV.
+     - The own row ``startup_residue`` of the dc bench at ff_hot (``signoff
+       run signoff/wakref.toml``).

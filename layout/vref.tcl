@@ -2127,7 +2127,7 @@ box 4.615um 49.085um 4.785um 49.82um
 paint li
 box 4.615um 49.65um 4.785um 49.82um
 paint mcon
-box 10.2um 44.62um 46um 48.62um
+box 10.2um 44.62um 160.4um 48.62um
 paint ndiff
 box 10.34um 44.68um 10.51um 48.56um
 paint ndc
@@ -2135,11 +2135,11 @@ box 10.34um 44.6um 10.51um 48.64um
 paint li
 box 10.34um 48.47um 10.51um 48.64um
 paint mcon
-box 45.69um 44.68um 45.86um 48.56um
+box 160.09um 44.68um 160.26um 48.56um
 paint ndc
-box 45.69um 44.6um 45.86um 48.64um
+box 160.09um 44.6um 160.26um 48.64um
 paint li
-box 45.69um 48.47um 45.86um 48.64um
+box 160.09um 48.47um 160.26um 48.64um
 paint mcon
 box 10.65um 44.62um 19.15um 48.62um
 paint nfetlvt
@@ -2165,7 +2165,85 @@ box 37.05um 44.47um 45.55um 44.62um
 paint poly
 box 37.05um 48.62um 45.55um 48.92um
 paint poly
-box 10.65um 48.92um 45.55um 49.42um
+box 45.85um 44.62um 54.35um 48.62um
+paint nfetlvt
+box 45.85um 44.47um 54.35um 44.62um
+paint poly
+box 45.85um 48.62um 54.35um 48.92um
+paint poly
+box 54.65um 44.62um 63.15um 48.62um
+paint nfetlvt
+box 54.65um 44.47um 63.15um 44.62um
+paint poly
+box 54.65um 48.62um 63.15um 48.92um
+paint poly
+box 63.45um 44.62um 71.95um 48.62um
+paint nfetlvt
+box 63.45um 44.47um 71.95um 44.62um
+paint poly
+box 63.45um 48.62um 71.95um 48.92um
+paint poly
+box 72.25um 44.62um 80.75um 48.62um
+paint nfetlvt
+box 72.25um 44.47um 80.75um 44.62um
+paint poly
+box 72.25um 48.62um 80.75um 48.92um
+paint poly
+box 81.05um 44.62um 89.55um 48.62um
+paint nfetlvt
+box 81.05um 44.47um 89.55um 44.62um
+paint poly
+box 81.05um 48.62um 89.55um 48.92um
+paint poly
+box 89.85um 44.62um 98.35um 48.62um
+paint nfetlvt
+box 89.85um 44.47um 98.35um 44.62um
+paint poly
+box 89.85um 48.62um 98.35um 48.92um
+paint poly
+box 98.65um 44.62um 107.15um 48.62um
+paint nfetlvt
+box 98.65um 44.47um 107.15um 44.62um
+paint poly
+box 98.65um 48.62um 107.15um 48.92um
+paint poly
+box 107.45um 44.62um 115.95um 48.62um
+paint nfetlvt
+box 107.45um 44.47um 115.95um 44.62um
+paint poly
+box 107.45um 48.62um 115.95um 48.92um
+paint poly
+box 116.25um 44.62um 124.75um 48.62um
+paint nfetlvt
+box 116.25um 44.47um 124.75um 44.62um
+paint poly
+box 116.25um 48.62um 124.75um 48.92um
+paint poly
+box 125.05um 44.62um 133.55um 48.62um
+paint nfetlvt
+box 125.05um 44.47um 133.55um 44.62um
+paint poly
+box 125.05um 48.62um 133.55um 48.92um
+paint poly
+box 133.85um 44.62um 142.35um 48.62um
+paint nfetlvt
+box 133.85um 44.47um 142.35um 44.62um
+paint poly
+box 133.85um 48.62um 142.35um 48.92um
+paint poly
+box 142.65um 44.62um 151.15um 48.62um
+paint nfetlvt
+box 142.65um 44.47um 151.15um 44.62um
+paint poly
+box 142.65um 48.62um 151.15um 48.92um
+paint poly
+box 151.45um 44.62um 159.95um 48.62um
+paint nfetlvt
+box 151.45um 44.47um 159.95um 44.62um
+paint poly
+box 151.45um 48.62um 159.95um 48.92um
+paint poly
+box 10.65um 48.92um 159.95um 49.42um
 paint poly
 box 14.815um 49.085um 14.985um 49.255um
 paint pc
@@ -2175,503 +2253,349 @@ box 14.815um 49.085um 14.985um 49.82um
 paint li
 box 14.815um 49.65um 14.985um 49.82um
 paint mcon
-box 46.8um 44.62um 65.15um 48.62um
+box 161.2um 44.62um 170.6um 48.62um
 paint ndiff
-box 46.94um 44.68um 47.11um 48.56um
+box 161.34um 44.68um 161.51um 48.56um
 paint ndc
-box 46.94um 44.6um 47.11um 48.64um
+box 161.34um 44.6um 161.51um 48.64um
 paint li
-box 46.94um 48.47um 47.11um 48.64um
+box 161.34um 48.47um 161.51um 48.64um
 paint mcon
-box 55.89um 44.68um 56.06um 48.56um
+box 170.29um 44.68um 170.46um 48.56um
 paint ndc
-box 55.89um 44.6um 56.06um 48.64um
+box 170.29um 44.6um 170.46um 48.64um
 paint li
-box 55.89um 48.47um 56.06um 48.64um
+box 170.29um 48.47um 170.46um 48.64um
 paint mcon
-box 64.84um 44.68um 65.01um 48.56um
-paint ndc
-box 64.84um 44.6um 65.01um 48.64um
-paint li
-box 64.84um 48.47um 65.01um 48.64um
-paint mcon
-box 47.25um 44.62um 55.75um 48.62um
+box 161.65um 44.62um 170.15um 48.62um
 paint nfetlvt
-box 47.25um 44.47um 55.75um 44.62um
+box 161.65um 44.47um 170.15um 44.62um
 paint poly
-box 47.25um 48.62um 55.75um 48.92um
+box 161.65um 48.62um 170.15um 48.92um
 paint poly
-box 56.2um 44.62um 64.7um 48.62um
-paint nfetlvt
-box 56.2um 44.47um 64.7um 44.62um
+box 161.65um 48.92um 170.15um 49.42um
 paint poly
-box 56.2um 48.62um 64.7um 48.92um
-paint poly
-box 47.25um 48.92um 64.7um 49.42um
-paint poly
-box 51.415um 49.085um 51.585um 49.255um
+box 165.815um 49.085um 165.985um 49.255um
 paint pc
-box 51.335um 49.085um 51.665um 49.255um
+box 165.735um 49.085um 166.065um 49.255um
 paint li
-box 51.415um 49.085um 51.585um 49.82um
+box 165.815um 49.085um 165.985um 49.82um
 paint li
-box 51.415um 49.65um 51.585um 49.82um
+box 165.815um 49.65um 165.985um 49.82um
 paint mcon
-box 65.95um 44.62um 84.3um 48.62um
-paint ndiff
-box 66.09um 44.68um 66.26um 48.56um
-paint ndc
-box 66.09um 44.6um 66.26um 48.64um
-paint li
-box 66.09um 48.47um 66.26um 48.64um
-paint mcon
-box 75.04um 44.68um 75.21um 48.56um
-paint ndc
-box 75.04um 44.6um 75.21um 48.64um
-paint li
-box 75.04um 48.47um 75.21um 48.64um
-paint mcon
-box 83.99um 44.68um 84.16um 48.56um
-paint ndc
-box 83.99um 44.6um 84.16um 48.64um
-paint li
-box 83.99um 48.47um 84.16um 48.64um
-paint mcon
-box 66.4um 44.62um 74.9um 48.62um
-paint nfetlvt
-box 66.4um 44.47um 74.9um 44.62um
-paint poly
-box 66.4um 48.62um 74.9um 48.92um
-paint poly
-box 75.35um 44.62um 83.85um 48.62um
-paint nfetlvt
-box 75.35um 44.47um 83.85um 44.62um
-paint poly
-box 75.35um 48.62um 83.85um 48.92um
-paint poly
-box 66.4um 48.92um 83.85um 49.42um
-paint poly
-box 70.565um 49.085um 70.735um 49.255um
-paint pc
-box 70.485um 49.085um 70.815um 49.255um
-paint li
-box 70.565um 49.085um 70.735um 49.82um
-paint li
-box 70.565um 49.65um 70.735um 49.82um
-paint mcon
-box 85.1um 44.62um 94.5um 48.62um
-paint ndiff
-box 85.24um 44.68um 85.41um 48.56um
-paint ndc
-box 85.24um 44.6um 85.41um 48.64um
-paint li
-box 85.24um 48.47um 85.41um 48.64um
-paint mcon
-box 94.19um 44.68um 94.36um 48.56um
-paint ndc
-box 94.19um 44.6um 94.36um 48.64um
-paint li
-box 94.19um 48.47um 94.36um 48.64um
-paint mcon
-box 85.55um 44.62um 94.05um 48.62um
-paint nfetlvt
-box 85.55um 44.47um 94.05um 44.62um
-paint poly
-box 85.55um 48.62um 94.05um 48.92um
-paint poly
-box 85.55um 48.92um 94.05um 49.42um
-paint poly
-box 89.715um 49.085um 89.885um 49.255um
-paint pc
-box 89.635um 49.085um 89.965um 49.255um
-paint li
-box 89.715um 49.085um 89.885um 49.82um
-paint li
-box 89.715um 49.65um 89.885um 49.82um
-paint mcon
-box 95.3um 44.62um 104.7um 48.62um
-paint ndiff
-box 95.44um 44.68um 95.61um 48.56um
-paint ndc
-box 95.44um 44.6um 95.61um 48.64um
-paint li
-box 95.44um 48.47um 95.61um 48.64um
-paint mcon
-box 104.39um 44.68um 104.56um 48.56um
-paint ndc
-box 104.39um 44.6um 104.56um 48.64um
-paint li
-box 104.39um 48.47um 104.56um 48.64um
-paint mcon
-box 95.75um 44.62um 104.25um 48.62um
-paint nfetlvt
-box 95.75um 44.47um 104.25um 44.62um
-paint poly
-box 95.75um 48.62um 104.25um 48.92um
-paint poly
-box 95.75um 48.92um 104.25um 49.42um
-paint poly
-box 99.915um 49.085um 100.085um 49.255um
-paint pc
-box 99.835um 49.085um 100.165um 49.255um
-paint li
-box 99.915um 49.085um 100.085um 49.82um
-paint li
-box 99.915um 49.65um 100.085um 49.82um
-paint mcon
-box 0.065um 48.41um 0.385um 55.24um
+box 0.065um 48.41um 0.385um 51.88um
 paint m1
-box 0.065um 54.86um 0.385um 55.3um
+box 0.065um 51.5um 0.385um 51.94um
 paint m1
-box 0.005um 54.92um 0.445um 55.24um
+box 0.005um 51.56um 0.445um 51.88um
 paint m2
-box 0.095um 54.95um 0.355um 55.21um
+box 0.095um 51.59um 0.355um 51.85um
 paint via1
-box 9.015um 48.41um 9.335um 55.24um
+box 9.015um 48.41um 9.335um 51.88um
 paint m1
-box 9.015um 54.86um 9.335um 55.3um
+box 9.015um 51.5um 9.335um 51.94um
 paint m1
-box 8.955um 54.92um 9.395um 55.24um
+box 8.955um 51.56um 9.395um 51.88um
 paint m2
-box 9.045um 54.95um 9.305um 55.21um
+box 9.045um 51.59um 9.305um 51.85um
 paint via1
-box 4.54um 49.59um 4.86um 55.24um
+box 4.54um 49.59um 4.86um 51.88um
 paint m1
-box 4.54um 54.86um 4.86um 55.3um
+box 4.54um 51.5um 4.86um 51.94um
 paint m1
-box 4.48um 54.92um 4.92um 55.24um
+box 4.48um 51.56um 4.92um 51.88um
 paint m2
-box 4.57um 54.95um 4.83um 55.21um
+box 4.57um 51.59um 4.83um 51.85um
 paint via1
-box 10.265um 48.41um 10.585um 53.32um
+box 10.265um 48.41um 10.585um 50.44um
 paint m1
-box 10.265um 52.94um 10.585um 53.38um
+box 10.265um 50.06um 10.585um 50.5um
 paint m1
-box 10.205um 53um 10.645um 53.32um
+box 10.205um 50.12um 10.645um 50.44um
 paint m2
-box 10.295um 53.03um 10.555um 53.29um
+box 10.295um 50.15um 10.555um 50.41um
 paint via1
-box 45.615um 48.41um 45.935um 54.28um
+box 160.015um 48.41um 160.335um 50.92um
 paint m1
-box 45.615um 53.9um 45.935um 54.34um
+box 160.015um 50.54um 160.335um 50.98um
 paint m1
-box 45.555um 53.96um 45.995um 54.28um
+box 159.955um 50.6um 160.395um 50.92um
 paint m2
-box 45.645um 53.99um 45.905um 54.25um
+box 160.045um 50.63um 160.305um 50.89um
 paint via1
-box 14.74um 49.59um 15.06um 54.76um
+box 14.74um 49.59um 15.06um 51.4um
 paint m1
-box 14.74um 54.38um 15.06um 54.82um
+box 14.74um 51.02um 15.06um 51.46um
 paint m1
-box 14.68um 54.44um 15.12um 54.76um
+box 14.68um 51.08um 15.12um 51.4um
 paint m2
-box 14.77um 54.47um 15.03um 54.73um
+box 14.77um 51.11um 15.03um 51.37um
 paint via1
-box 46.865um 48.41um 47.185um 50.44um
+box 161.265um 48.41um 161.585um 51.88um
 paint m1
-box 46.865um 50.06um 47.185um 50.5um
+box 161.265um 51.5um 161.585um 51.94um
 paint m1
-box 46.805um 50.12um 47.245um 50.44um
+box 161.205um 51.56um 161.645um 51.88um
 paint m2
-box 46.895um 50.15um 47.155um 50.41um
+box 161.295um 51.59um 161.555um 51.85um
 paint via1
-box 55.815um 48.41um 56.135um 51.88um
+box 170.215um 48.41um 170.535um 51.88um
 paint m1
-box 55.815um 51.5um 56.135um 51.94um
+box 170.215um 51.5um 170.535um 51.94um
 paint m1
-box 55.755um 51.56um 56.195um 51.88um
+box 170.155um 51.56um 170.595um 51.88um
 paint m2
-box 55.845um 51.59um 56.105um 51.85um
+box 170.245um 51.59um 170.505um 51.85um
 paint via1
-box 64.765um 48.41um 65.085um 50.44um
+box 165.74um 49.59um 166.06um 51.88um
 paint m1
-box 64.765um 50.06um 65.085um 50.5um
+box 165.74um 51.5um 166.06um 51.94um
 paint m1
-box 64.705um 50.12um 65.145um 50.44um
+box 165.68um 51.56um 166.12um 51.88um
 paint m2
-box 64.795um 50.15um 65.055um 50.41um
+box 165.77um 51.59um 166.03um 51.85um
 paint via1
-box 51.34um 49.59um 51.66um 52.36um
-paint m1
-box 51.34um 51.98um 51.66um 52.42um
-paint m1
-box 51.28um 52.04um 51.72um 52.36um
-paint m2
-box 51.37um 52.07um 51.63um 52.33um
-paint via1
-box 66.015um 48.41um 66.335um 50.92um
-paint m1
-box 66.015um 50.54um 66.335um 50.98um
-paint m1
-box 65.955um 50.6um 66.395um 50.92um
-paint m2
-box 66.045um 50.63um 66.305um 50.89um
-paint via1
-box 74.965um 48.41um 75.285um 52.84um
-paint m1
-box 74.965um 52.46um 75.285um 52.9um
-paint m1
-box 74.905um 52.52um 75.345um 52.84um
-paint m2
-box 74.995um 52.55um 75.255um 52.81um
-paint via1
-box 83.915um 48.41um 84.235um 50.92um
-paint m1
-box 83.915um 50.54um 84.235um 50.98um
-paint m1
-box 83.855um 50.6um 84.295um 50.92um
-paint m2
-box 83.945um 50.63um 84.205um 50.89um
-paint via1
-box 70.49um 49.59um 70.81um 52.36um
-paint m1
-box 70.49um 51.98um 70.81um 52.42um
-paint m1
-box 70.43um 52.04um 70.87um 52.36um
-paint m2
-box 70.52um 52.07um 70.78um 52.33um
-paint via1
-box 85.165um 48.41um 85.485um 51.4um
-paint m1
-box 85.165um 51.02um 85.485um 51.46um
-paint m1
-box 85.105um 51.08um 85.545um 51.4um
-paint m2
-box 85.195um 51.11um 85.455um 51.37um
-paint via1
-box 94.115um 48.41um 94.435um 53.8um
-paint m1
-box 94.115um 53.42um 94.435um 53.86um
-paint m1
-box 94.055um 53.48um 94.495um 53.8um
-paint m2
-box 94.145um 53.51um 94.405um 53.77um
-paint via1
-box 89.64um 49.59um 89.96um 52.36um
-paint m1
-box 89.64um 51.98um 89.96um 52.42um
-paint m1
-box 89.58um 52.04um 90.02um 52.36um
-paint m2
-box 89.67um 52.07um 89.93um 52.33um
-paint via1
-box 95.365um 48.41um 95.685um 55.24um
-paint m1
-box 95.365um 54.86um 95.685um 55.3um
-paint m1
-box 95.305um 54.92um 95.745um 55.24um
-paint m2
-box 95.395um 54.95um 95.655um 55.21um
-paint via1
-box 104.315um 48.41um 104.635um 55.24um
-paint m1
-box 104.315um 54.86um 104.635um 55.3um
-paint m1
-box 104.255um 54.92um 104.695um 55.24um
-paint m2
-box 104.345um 54.95um 104.605um 55.21um
-paint via1
-box 99.84um 49.59um 100.16um 55.24um
-paint m1
-box 99.84um 54.86um 100.16um 55.3um
-paint m1
-box 99.78um 54.92um 100.22um 55.24um
-paint m2
-box 99.87um 54.95um 100.13um 55.21um
-paint via1
-box -2.1um 54.7um 172.7um 55.2um
+box -2.1um 51.34um 172.7um 51.84um
 paint psd
-box -2.1um 54.7um 172.7um 55.2um
+box -2.1um 51.34um 172.7um 51.84um
 paint li
-box -1.8um 54.865um 172.4um 55.035um
+box -1.8um 51.505um 172.4um 51.675um
 paint psc
-box 0um 55.7um 9.4um 59.7um
+box 0um 52.34um 9.4um 56.34um
 paint ndiff
-box 0.14um 55.76um 0.31um 59.64um
+box 0.14um 52.4um 0.31um 56.28um
 paint ndc
-box 0.14um 55.68um 0.31um 59.72um
+box 0.14um 52.32um 0.31um 56.36um
 paint li
-box 0.14um 59.55um 0.31um 59.72um
+box 0.14um 56.19um 0.31um 56.36um
 paint mcon
-box 9.09um 55.76um 9.26um 59.64um
+box 9.09um 52.4um 9.26um 56.28um
 paint ndc
-box 9.09um 55.68um 9.26um 59.72um
+box 9.09um 52.32um 9.26um 56.36um
 paint li
-box 9.09um 59.55um 9.26um 59.72um
+box 9.09um 56.19um 9.26um 56.36um
 paint mcon
-box 0.45um 55.7um 8.95um 59.7um
+box 0.45um 52.34um 8.95um 56.34um
 paint nfetlvt
-box 0.45um 55.55um 8.95um 55.7um
+box 0.45um 52.19um 8.95um 52.34um
 paint poly
-box 0.45um 59.7um 8.95um 60um
+box 0.45um 56.34um 8.95um 56.64um
 paint poly
-box 0.45um 60um 8.95um 60.5um
+box 0.45um 56.64um 8.95um 57.14um
 paint poly
-box 4.615um 60.165um 4.785um 60.335um
+box 4.615um 56.805um 4.785um 56.975um
 paint pc
-box 4.535um 60.165um 4.865um 60.335um
+box 4.535um 56.805um 4.865um 56.975um
 paint li
-box 4.615um 60.165um 4.785um 60.9um
+box 4.615um 56.805um 4.785um 57.54um
 paint li
-box 4.615um 60.73um 4.785um 60.9um
+box 4.615um 57.37um 4.785um 57.54um
 paint mcon
-box 10.2um 55.7um 160.4um 59.7um
+box 10.2um 52.34um 63.6um 56.34um
 paint ndiff
-box 10.34um 55.76um 10.51um 59.64um
+box 10.34um 52.4um 10.51um 56.28um
 paint ndc
-box 10.34um 55.68um 10.51um 59.72um
+box 10.34um 52.32um 10.51um 56.36um
 paint li
-box 10.34um 59.55um 10.51um 59.72um
+box 10.34um 56.19um 10.51um 56.36um
 paint mcon
-box 160.09um 55.76um 160.26um 59.64um
+box 63.29um 52.4um 63.46um 56.28um
 paint ndc
-box 160.09um 55.68um 160.26um 59.72um
+box 63.29um 52.32um 63.46um 56.36um
 paint li
-box 160.09um 59.55um 160.26um 59.72um
+box 63.29um 56.19um 63.46um 56.36um
 paint mcon
-box 10.65um 55.7um 19.15um 59.7um
+box 10.65um 52.34um 19.15um 56.34um
 paint nfetlvt
-box 10.65um 55.55um 19.15um 55.7um
+box 10.65um 52.19um 19.15um 52.34um
 paint poly
-box 10.65um 59.7um 19.15um 60um
+box 10.65um 56.34um 19.15um 56.64um
 paint poly
-box 19.45um 55.7um 27.95um 59.7um
+box 19.45um 52.34um 27.95um 56.34um
 paint nfetlvt
-box 19.45um 55.55um 27.95um 55.7um
+box 19.45um 52.19um 27.95um 52.34um
 paint poly
-box 19.45um 59.7um 27.95um 60um
+box 19.45um 56.34um 27.95um 56.64um
 paint poly
-box 28.25um 55.7um 36.75um 59.7um
+box 28.25um 52.34um 36.75um 56.34um
 paint nfetlvt
-box 28.25um 55.55um 36.75um 55.7um
+box 28.25um 52.19um 36.75um 52.34um
 paint poly
-box 28.25um 59.7um 36.75um 60um
+box 28.25um 56.34um 36.75um 56.64um
 paint poly
-box 37.05um 55.7um 45.55um 59.7um
+box 37.05um 52.34um 45.55um 56.34um
 paint nfetlvt
-box 37.05um 55.55um 45.55um 55.7um
+box 37.05um 52.19um 45.55um 52.34um
 paint poly
-box 37.05um 59.7um 45.55um 60um
+box 37.05um 56.34um 45.55um 56.64um
 paint poly
-box 45.85um 55.7um 54.35um 59.7um
+box 45.85um 52.34um 54.35um 56.34um
 paint nfetlvt
-box 45.85um 55.55um 54.35um 55.7um
+box 45.85um 52.19um 54.35um 52.34um
 paint poly
-box 45.85um 59.7um 54.35um 60um
+box 45.85um 56.34um 54.35um 56.64um
 paint poly
-box 54.65um 55.7um 63.15um 59.7um
+box 54.65um 52.34um 63.15um 56.34um
 paint nfetlvt
-box 54.65um 55.55um 63.15um 55.7um
+box 54.65um 52.19um 63.15um 52.34um
 paint poly
-box 54.65um 59.7um 63.15um 60um
+box 54.65um 56.34um 63.15um 56.64um
 paint poly
-box 63.45um 55.7um 71.95um 59.7um
-paint nfetlvt
-box 63.45um 55.55um 71.95um 55.7um
+box 10.65um 56.64um 63.15um 57.14um
 paint poly
-box 63.45um 59.7um 71.95um 60um
-paint poly
-box 72.25um 55.7um 80.75um 59.7um
-paint nfetlvt
-box 72.25um 55.55um 80.75um 55.7um
-paint poly
-box 72.25um 59.7um 80.75um 60um
-paint poly
-box 81.05um 55.7um 89.55um 59.7um
-paint nfetlvt
-box 81.05um 55.55um 89.55um 55.7um
-paint poly
-box 81.05um 59.7um 89.55um 60um
-paint poly
-box 89.85um 55.7um 98.35um 59.7um
-paint nfetlvt
-box 89.85um 55.55um 98.35um 55.7um
-paint poly
-box 89.85um 59.7um 98.35um 60um
-paint poly
-box 98.65um 55.7um 107.15um 59.7um
-paint nfetlvt
-box 98.65um 55.55um 107.15um 55.7um
-paint poly
-box 98.65um 59.7um 107.15um 60um
-paint poly
-box 107.45um 55.7um 115.95um 59.7um
-paint nfetlvt
-box 107.45um 55.55um 115.95um 55.7um
-paint poly
-box 107.45um 59.7um 115.95um 60um
-paint poly
-box 116.25um 55.7um 124.75um 59.7um
-paint nfetlvt
-box 116.25um 55.55um 124.75um 55.7um
-paint poly
-box 116.25um 59.7um 124.75um 60um
-paint poly
-box 125.05um 55.7um 133.55um 59.7um
-paint nfetlvt
-box 125.05um 55.55um 133.55um 55.7um
-paint poly
-box 125.05um 59.7um 133.55um 60um
-paint poly
-box 133.85um 55.7um 142.35um 59.7um
-paint nfetlvt
-box 133.85um 55.55um 142.35um 55.7um
-paint poly
-box 133.85um 59.7um 142.35um 60um
-paint poly
-box 142.65um 55.7um 151.15um 59.7um
-paint nfetlvt
-box 142.65um 55.55um 151.15um 55.7um
-paint poly
-box 142.65um 59.7um 151.15um 60um
-paint poly
-box 151.45um 55.7um 159.95um 59.7um
-paint nfetlvt
-box 151.45um 55.55um 159.95um 55.7um
-paint poly
-box 151.45um 59.7um 159.95um 60um
-paint poly
-box 10.65um 60um 159.95um 60.5um
-paint poly
-box 14.815um 60.165um 14.985um 60.335um
+box 14.815um 56.805um 14.985um 56.975um
 paint pc
-box 14.735um 60.165um 15.065um 60.335um
+box 14.735um 56.805um 15.065um 56.975um
 paint li
-box 14.815um 60.165um 14.985um 60.9um
+box 14.815um 56.805um 14.985um 57.54um
 paint li
-box 14.815um 60.73um 14.985um 60.9um
+box 14.815um 57.37um 14.985um 57.54um
 paint mcon
-box 161.2um 55.7um 170.6um 59.7um
+box 64.4um 52.34um 82.75um 56.34um
 paint ndiff
-box 161.34um 55.76um 161.51um 59.64um
+box 64.54um 52.4um 64.71um 56.28um
 paint ndc
-box 161.34um 55.68um 161.51um 59.72um
+box 64.54um 52.32um 64.71um 56.36um
 paint li
-box 161.34um 59.55um 161.51um 59.72um
+box 64.54um 56.19um 64.71um 56.36um
 paint mcon
-box 170.29um 55.76um 170.46um 59.64um
+box 73.49um 52.4um 73.66um 56.28um
 paint ndc
-box 170.29um 55.68um 170.46um 59.72um
+box 73.49um 52.32um 73.66um 56.36um
 paint li
-box 170.29um 59.55um 170.46um 59.72um
+box 73.49um 56.19um 73.66um 56.36um
 paint mcon
-box 161.65um 55.7um 170.15um 59.7um
+box 82.44um 52.4um 82.61um 56.28um
+paint ndc
+box 82.44um 52.32um 82.61um 56.36um
+paint li
+box 82.44um 56.19um 82.61um 56.36um
+paint mcon
+box 64.85um 52.34um 73.35um 56.34um
 paint nfetlvt
-box 161.65um 55.55um 170.15um 55.7um
+box 64.85um 52.19um 73.35um 52.34um
 paint poly
-box 161.65um 59.7um 170.15um 60um
+box 64.85um 56.34um 73.35um 56.64um
 paint poly
-box 161.65um 60um 170.15um 60.5um
+box 73.8um 52.34um 82.3um 56.34um
+paint nfetlvt
+box 73.8um 52.19um 82.3um 52.34um
 paint poly
-box 165.815um 60.165um 165.985um 60.335um
+box 73.8um 56.34um 82.3um 56.64um
+paint poly
+box 64.85um 56.64um 82.3um 57.14um
+paint poly
+box 69.015um 56.805um 69.185um 56.975um
 paint pc
-box 165.735um 60.165um 166.065um 60.335um
+box 68.935um 56.805um 69.265um 56.975um
 paint li
-box 165.815um 60.165um 165.985um 60.9um
+box 69.015um 56.805um 69.185um 57.54um
 paint li
-box 165.815um 60.73um 165.985um 60.9um
+box 69.015um 57.37um 69.185um 57.54um
 paint mcon
-box 0.065um 59.49um 0.385um 62.96um
+box 83.55um 52.34um 101.9um 56.34um
+paint ndiff
+box 83.69um 52.4um 83.86um 56.28um
+paint ndc
+box 83.69um 52.32um 83.86um 56.36um
+paint li
+box 83.69um 56.19um 83.86um 56.36um
+paint mcon
+box 92.64um 52.4um 92.81um 56.28um
+paint ndc
+box 92.64um 52.32um 92.81um 56.36um
+paint li
+box 92.64um 56.19um 92.81um 56.36um
+paint mcon
+box 101.59um 52.4um 101.76um 56.28um
+paint ndc
+box 101.59um 52.32um 101.76um 56.36um
+paint li
+box 101.59um 56.19um 101.76um 56.36um
+paint mcon
+box 84um 52.34um 92.5um 56.34um
+paint nfetlvt
+box 84um 52.19um 92.5um 52.34um
+paint poly
+box 84um 56.34um 92.5um 56.64um
+paint poly
+box 92.95um 52.34um 101.45um 56.34um
+paint nfetlvt
+box 92.95um 52.19um 101.45um 52.34um
+paint poly
+box 92.95um 56.34um 101.45um 56.64um
+paint poly
+box 84um 56.64um 101.45um 57.14um
+paint poly
+box 88.165um 56.805um 88.335um 56.975um
+paint pc
+box 88.085um 56.805um 88.415um 56.975um
+paint li
+box 88.165um 56.805um 88.335um 57.54um
+paint li
+box 88.165um 57.37um 88.335um 57.54um
+paint mcon
+box 102.7um 52.34um 112.1um 56.34um
+paint ndiff
+box 102.84um 52.4um 103.01um 56.28um
+paint ndc
+box 102.84um 52.32um 103.01um 56.36um
+paint li
+box 102.84um 56.19um 103.01um 56.36um
+paint mcon
+box 111.79um 52.4um 111.96um 56.28um
+paint ndc
+box 111.79um 52.32um 111.96um 56.36um
+paint li
+box 111.79um 56.19um 111.96um 56.36um
+paint mcon
+box 103.15um 52.34um 111.65um 56.34um
+paint nfetlvt
+box 103.15um 52.19um 111.65um 52.34um
+paint poly
+box 103.15um 56.34um 111.65um 56.64um
+paint poly
+box 103.15um 56.64um 111.65um 57.14um
+paint poly
+box 107.315um 56.805um 107.485um 56.975um
+paint pc
+box 107.235um 56.805um 107.565um 56.975um
+paint li
+box 107.315um 56.805um 107.485um 57.54um
+paint li
+box 107.315um 57.37um 107.485um 57.54um
+paint mcon
+box 112.9um 52.34um 122.3um 56.34um
+paint ndiff
+box 113.04um 52.4um 113.21um 56.28um
+paint ndc
+box 113.04um 52.32um 113.21um 56.36um
+paint li
+box 113.04um 56.19um 113.21um 56.36um
+paint mcon
+box 121.99um 52.4um 122.16um 56.28um
+paint ndc
+box 121.99um 52.32um 122.16um 56.36um
+paint li
+box 121.99um 56.19um 122.16um 56.36um
+paint mcon
+box 113.35um 52.34um 121.85um 56.34um
+paint nfetlvt
+box 113.35um 52.19um 121.85um 52.34um
+paint poly
+box 113.35um 56.34um 121.85um 56.64um
+paint poly
+box 113.35um 56.64um 121.85um 57.14um
+paint poly
+box 117.515um 56.805um 117.685um 56.975um
+paint pc
+box 117.435um 56.805um 117.765um 56.975um
+paint li
+box 117.515um 56.805um 117.685um 57.54um
+paint li
+box 117.515um 57.37um 117.685um 57.54um
+paint mcon
+box 0.065um 56.13um 0.385um 62.96um
 paint m1
 box 0.065um 62.58um 0.385um 63.02um
 paint m1
@@ -2679,7 +2603,7 @@ box 0.005um 62.64um 0.445um 62.96um
 paint m2
 box 0.095um 62.67um 0.355um 62.93um
 paint via1
-box 9.015um 59.49um 9.335um 62.96um
+box 9.015um 56.13um 9.335um 62.96um
 paint m1
 box 9.015um 62.58um 9.335um 63.02um
 paint m1
@@ -2687,7 +2611,7 @@ box 8.955um 62.64um 9.395um 62.96um
 paint m2
 box 9.045um 62.67um 9.305um 62.93um
 paint via1
-box 4.54um 60.67um 4.86um 62.96um
+box 4.54um 57.31um 4.86um 62.96um
 paint m1
 box 4.54um 62.58um 4.86um 63.02um
 paint m1
@@ -2695,23 +2619,23 @@ box 4.48um 62.64um 4.92um 62.96um
 paint m2
 box 4.57um 62.67um 4.83um 62.93um
 paint via1
-box 10.265um 59.49um 10.585um 62um
+box 10.265um 56.13um 10.585um 61.04um
 paint m1
-box 10.265um 61.62um 10.585um 62.06um
+box 10.265um 60.66um 10.585um 61.1um
 paint m1
-box 10.205um 61.68um 10.645um 62um
+box 10.205um 60.72um 10.645um 61.04um
 paint m2
-box 10.295um 61.71um 10.555um 61.97um
+box 10.295um 60.75um 10.555um 61.01um
 paint via1
-box 160.015um 59.49um 160.335um 61.52um
+box 63.215um 56.13um 63.535um 62um
 paint m1
-box 160.015um 61.14um 160.335um 61.58um
+box 63.215um 61.62um 63.535um 62.06um
 paint m1
-box 159.955um 61.2um 160.395um 61.52um
+box 63.155um 61.68um 63.595um 62um
 paint m2
-box 160.045um 61.23um 160.305um 61.49um
+box 63.245um 61.71um 63.505um 61.97um
 paint via1
-box 14.74um 60.67um 15.06um 62.48um
+box 14.74um 57.31um 15.06um 62.48um
 paint m1
 box 14.74um 62.1um 15.06um 62.54um
 paint m1
@@ -2719,29 +2643,117 @@ box 14.68um 62.16um 15.12um 62.48um
 paint m2
 box 14.77um 62.19um 15.03um 62.45um
 paint via1
-box 161.265um 59.49um 161.585um 62.96um
+box 64.465um 56.13um 64.785um 58.16um
 paint m1
-box 161.265um 62.58um 161.585um 63.02um
+box 64.465um 57.78um 64.785um 58.22um
 paint m1
-box 161.205um 62.64um 161.645um 62.96um
+box 64.405um 57.84um 64.845um 58.16um
 paint m2
-box 161.295um 62.67um 161.555um 62.93um
+box 64.495um 57.87um 64.755um 58.13um
 paint via1
-box 170.215um 59.49um 170.535um 62.96um
+box 73.415um 56.13um 73.735um 59.6um
 paint m1
-box 170.215um 62.58um 170.535um 63.02um
+box 73.415um 59.22um 73.735um 59.66um
 paint m1
-box 170.155um 62.64um 170.595um 62.96um
+box 73.355um 59.28um 73.795um 59.6um
 paint m2
-box 170.245um 62.67um 170.505um 62.93um
+box 73.445um 59.31um 73.705um 59.57um
 paint via1
-box 165.74um 60.67um 166.06um 62.96um
+box 82.365um 56.13um 82.685um 58.16um
 paint m1
-box 165.74um 62.58um 166.06um 63.02um
+box 82.365um 57.78um 82.685um 58.22um
 paint m1
-box 165.68um 62.64um 166.12um 62.96um
+box 82.305um 57.84um 82.745um 58.16um
 paint m2
-box 165.77um 62.67um 166.03um 62.93um
+box 82.395um 57.87um 82.655um 58.13um
+paint via1
+box 68.94um 57.31um 69.26um 60.08um
+paint m1
+box 68.94um 59.7um 69.26um 60.14um
+paint m1
+box 68.88um 59.76um 69.32um 60.08um
+paint m2
+box 68.97um 59.79um 69.23um 60.05um
+paint via1
+box 83.615um 56.13um 83.935um 58.64um
+paint m1
+box 83.615um 58.26um 83.935um 58.7um
+paint m1
+box 83.555um 58.32um 83.995um 58.64um
+paint m2
+box 83.645um 58.35um 83.905um 58.61um
+paint via1
+box 92.565um 56.13um 92.885um 60.56um
+paint m1
+box 92.565um 60.18um 92.885um 60.62um
+paint m1
+box 92.505um 60.24um 92.945um 60.56um
+paint m2
+box 92.595um 60.27um 92.855um 60.53um
+paint via1
+box 101.515um 56.13um 101.835um 58.64um
+paint m1
+box 101.515um 58.26um 101.835um 58.7um
+paint m1
+box 101.455um 58.32um 101.895um 58.64um
+paint m2
+box 101.545um 58.35um 101.805um 58.61um
+paint via1
+box 88.09um 57.31um 88.41um 60.08um
+paint m1
+box 88.09um 59.7um 88.41um 60.14um
+paint m1
+box 88.03um 59.76um 88.47um 60.08um
+paint m2
+box 88.12um 59.79um 88.38um 60.05um
+paint via1
+box 102.765um 56.13um 103.085um 59.12um
+paint m1
+box 102.765um 58.74um 103.085um 59.18um
+paint m1
+box 102.705um 58.8um 103.145um 59.12um
+paint m2
+box 102.795um 58.83um 103.055um 59.09um
+paint via1
+box 111.715um 56.13um 112.035um 61.52um
+paint m1
+box 111.715um 61.14um 112.035um 61.58um
+paint m1
+box 111.655um 61.2um 112.095um 61.52um
+paint m2
+box 111.745um 61.23um 112.005um 61.49um
+paint via1
+box 107.24um 57.31um 107.56um 60.08um
+paint m1
+box 107.24um 59.7um 107.56um 60.14um
+paint m1
+box 107.18um 59.76um 107.62um 60.08um
+paint m2
+box 107.27um 59.79um 107.53um 60.05um
+paint via1
+box 112.965um 56.13um 113.285um 62.96um
+paint m1
+box 112.965um 62.58um 113.285um 63.02um
+paint m1
+box 112.905um 62.64um 113.345um 62.96um
+paint m2
+box 112.995um 62.67um 113.255um 62.93um
+paint via1
+box 121.915um 56.13um 122.235um 62.96um
+paint m1
+box 121.915um 62.58um 122.235um 63.02um
+paint m1
+box 121.855um 62.64um 122.295um 62.96um
+paint m2
+box 121.945um 62.67um 122.205um 62.93um
+paint via1
+box 117.44um 57.31um 117.76um 62.96um
+paint m1
+box 117.44um 62.58um 117.76um 63.02um
+paint m1
+box 117.38um 62.64um 117.82um 62.96um
+paint m2
+box 117.47um 62.67um 117.73um 62.93um
 paint via1
 box -2.1um 62.42um 172.7um 62.92um
 paint psd
@@ -2779,7 +2791,7 @@ box 4.615um 67.885um 4.785um 68.62um
 paint li
 box 4.615um 68.45um 4.785um 68.62um
 paint mcon
-box 10.2um 63.42um 142.8um 67.42um
+box 10.2um 63.42um 160.4um 67.42um
 paint ndiff
 box 10.34um 63.48um 10.51um 67.36um
 paint ndc
@@ -2787,11 +2799,11 @@ box 10.34um 63.4um 10.51um 67.44um
 paint li
 box 10.34um 67.27um 10.51um 67.44um
 paint mcon
-box 142.49um 63.48um 142.66um 67.36um
+box 160.09um 63.48um 160.26um 67.36um
 paint ndc
-box 142.49um 63.4um 142.66um 67.44um
+box 160.09um 63.4um 160.26um 67.44um
 paint li
-box 142.49um 67.27um 142.66um 67.44um
+box 160.09um 67.27um 160.26um 67.44um
 paint mcon
 box 10.65um 63.42um 19.15um 67.42um
 paint nfetlvt
@@ -2883,7 +2895,19 @@ box 133.85um 63.27um 142.35um 63.42um
 paint poly
 box 133.85um 67.42um 142.35um 67.72um
 paint poly
-box 10.65um 67.72um 142.35um 68.22um
+box 142.65um 63.42um 151.15um 67.42um
+paint nfetlvt
+box 142.65um 63.27um 151.15um 63.42um
+paint poly
+box 142.65um 67.42um 151.15um 67.72um
+paint poly
+box 151.45um 63.42um 159.95um 67.42um
+paint nfetlvt
+box 151.45um 63.27um 159.95um 63.42um
+paint poly
+box 151.45um 67.42um 159.95um 67.72um
+paint poly
+box 10.65um 67.72um 159.95um 68.22um
 paint poly
 box 14.815um 67.885um 14.985um 68.055um
 paint pc
@@ -2893,35 +2917,35 @@ box 14.815um 67.885um 14.985um 68.62um
 paint li
 box 14.815um 68.45um 14.985um 68.62um
 paint mcon
-box 143.6um 63.42um 153um 67.42um
+box 161.2um 63.42um 170.6um 67.42um
 paint ndiff
-box 143.74um 63.48um 143.91um 67.36um
+box 161.34um 63.48um 161.51um 67.36um
 paint ndc
-box 143.74um 63.4um 143.91um 67.44um
+box 161.34um 63.4um 161.51um 67.44um
 paint li
-box 143.74um 67.27um 143.91um 67.44um
+box 161.34um 67.27um 161.51um 67.44um
 paint mcon
-box 152.69um 63.48um 152.86um 67.36um
+box 170.29um 63.48um 170.46um 67.36um
 paint ndc
-box 152.69um 63.4um 152.86um 67.44um
+box 170.29um 63.4um 170.46um 67.44um
 paint li
-box 152.69um 67.27um 152.86um 67.44um
+box 170.29um 67.27um 170.46um 67.44um
 paint mcon
-box 144.05um 63.42um 152.55um 67.42um
+box 161.65um 63.42um 170.15um 67.42um
 paint nfetlvt
-box 144.05um 63.27um 152.55um 63.42um
+box 161.65um 63.27um 170.15um 63.42um
 paint poly
-box 144.05um 67.42um 152.55um 67.72um
+box 161.65um 67.42um 170.15um 67.72um
 paint poly
-box 144.05um 67.72um 152.55um 68.22um
+box 161.65um 67.72um 170.15um 68.22um
 paint poly
-box 148.215um 67.885um 148.385um 68.055um
+box 165.815um 67.885um 165.985um 68.055um
 paint pc
-box 148.135um 67.885um 148.465um 68.055um
+box 165.735um 67.885um 166.065um 68.055um
 paint li
-box 148.215um 67.885um 148.385um 68.62um
+box 165.815um 67.885um 165.985um 68.62um
 paint li
-box 148.215um 68.45um 148.385um 68.62um
+box 165.815um 68.45um 165.985um 68.62um
 paint mcon
 box 0.065um 67.21um 0.385um 70.68um
 paint m1
@@ -2947,21 +2971,21 @@ box 4.48um 70.36um 4.92um 70.68um
 paint m2
 box 4.57um 70.39um 4.83um 70.65um
 paint via1
-box 10.265um 67.21um 10.585um 69.24um
+box 10.265um 67.21um 10.585um 69.72um
 paint m1
-box 10.265um 68.86um 10.585um 69.3um
+box 10.265um 69.34um 10.585um 69.78um
 paint m1
-box 10.205um 68.92um 10.645um 69.24um
+box 10.205um 69.4um 10.645um 69.72um
 paint m2
-box 10.295um 68.95um 10.555um 69.21um
+box 10.295um 69.43um 10.555um 69.69um
 paint via1
-box 142.415um 67.21um 142.735um 69.72um
+box 160.015um 67.21um 160.335um 69.24um
 paint m1
-box 142.415um 69.34um 142.735um 69.78um
+box 160.015um 68.86um 160.335um 69.3um
 paint m1
-box 142.355um 69.4um 142.795um 69.72um
+box 159.955um 68.92um 160.395um 69.24um
 paint m2
-box 142.445um 69.43um 142.705um 69.69um
+box 160.045um 68.95um 160.305um 69.21um
 paint via1
 box 14.74um 68.39um 15.06um 70.2um
 paint m1
@@ -2971,29 +2995,29 @@ box 14.68um 69.88um 15.12um 70.2um
 paint m2
 box 14.77um 69.91um 15.03um 70.17um
 paint via1
-box 143.665um 67.21um 143.985um 70.68um
+box 161.265um 67.21um 161.585um 70.68um
 paint m1
-box 143.665um 70.3um 143.985um 70.74um
+box 161.265um 70.3um 161.585um 70.74um
 paint m1
-box 143.605um 70.36um 144.045um 70.68um
+box 161.205um 70.36um 161.645um 70.68um
 paint m2
-box 143.695um 70.39um 143.955um 70.65um
+box 161.295um 70.39um 161.555um 70.65um
 paint via1
-box 152.615um 67.21um 152.935um 70.68um
+box 170.215um 67.21um 170.535um 70.68um
 paint m1
-box 152.615um 70.3um 152.935um 70.74um
+box 170.215um 70.3um 170.535um 70.74um
 paint m1
-box 152.555um 70.36um 152.995um 70.68um
+box 170.155um 70.36um 170.595um 70.68um
 paint m2
-box 152.645um 70.39um 152.905um 70.65um
+box 170.245um 70.39um 170.505um 70.65um
 paint via1
-box 148.14um 68.39um 148.46um 70.68um
+box 165.74um 68.39um 166.06um 70.68um
 paint m1
-box 148.14um 70.3um 148.46um 70.74um
+box 165.74um 70.3um 166.06um 70.74um
 paint m1
-box 148.08um 70.36um 148.52um 70.68um
+box 165.68um 70.36um 166.12um 70.68um
 paint m2
-box 148.17um 70.39um 148.43um 70.65um
+box 165.77um 70.39um 166.03um 70.65um
 paint via1
 box -2.1um 70.14um 172.7um 70.64um
 paint psd
@@ -3031,7 +3055,7 @@ box 4.615um 75.605um 4.785um 76.34um
 paint li
 box 4.615um 76.17um 4.785um 76.34um
 paint mcon
-box 10.2um 71.14um 151.6um 75.14um
+box 10.2um 71.14um 142.8um 75.14um
 paint ndiff
 box 10.34um 71.2um 10.51um 75.08um
 paint ndc
@@ -3039,11 +3063,11 @@ box 10.34um 71.12um 10.51um 75.16um
 paint li
 box 10.34um 74.99um 10.51um 75.16um
 paint mcon
-box 151.29um 71.2um 151.46um 75.08um
+box 142.49um 71.2um 142.66um 75.08um
 paint ndc
-box 151.29um 71.12um 151.46um 75.16um
+box 142.49um 71.12um 142.66um 75.16um
 paint li
-box 151.29um 74.99um 151.46um 75.16um
+box 142.49um 74.99um 142.66um 75.16um
 paint mcon
 box 10.65um 71.14um 19.15um 75.14um
 paint nfetlvt
@@ -3135,13 +3159,7 @@ box 133.85um 70.99um 142.35um 71.14um
 paint poly
 box 133.85um 75.14um 142.35um 75.44um
 paint poly
-box 142.65um 71.14um 151.15um 75.14um
-paint nfetlvt
-box 142.65um 70.99um 151.15um 71.14um
-paint poly
-box 142.65um 75.14um 151.15um 75.44um
-paint poly
-box 10.65um 75.44um 151.15um 75.94um
+box 10.65um 75.44um 142.35um 75.94um
 paint poly
 box 14.815um 75.605um 14.985um 75.775um
 paint pc
@@ -3151,35 +3169,35 @@ box 14.815um 75.605um 14.985um 76.34um
 paint li
 box 14.815um 76.17um 14.985um 76.34um
 paint mcon
-box 152.4um 71.14um 161.8um 75.14um
+box 143.6um 71.14um 153um 75.14um
 paint ndiff
-box 152.54um 71.2um 152.71um 75.08um
+box 143.74um 71.2um 143.91um 75.08um
 paint ndc
-box 152.54um 71.12um 152.71um 75.16um
+box 143.74um 71.12um 143.91um 75.16um
 paint li
-box 152.54um 74.99um 152.71um 75.16um
+box 143.74um 74.99um 143.91um 75.16um
 paint mcon
-box 161.49um 71.2um 161.66um 75.08um
+box 152.69um 71.2um 152.86um 75.08um
 paint ndc
-box 161.49um 71.12um 161.66um 75.16um
+box 152.69um 71.12um 152.86um 75.16um
 paint li
-box 161.49um 74.99um 161.66um 75.16um
+box 152.69um 74.99um 152.86um 75.16um
 paint mcon
-box 152.85um 71.14um 161.35um 75.14um
+box 144.05um 71.14um 152.55um 75.14um
 paint nfetlvt
-box 152.85um 70.99um 161.35um 71.14um
+box 144.05um 70.99um 152.55um 71.14um
 paint poly
-box 152.85um 75.14um 161.35um 75.44um
+box 144.05um 75.14um 152.55um 75.44um
 paint poly
-box 152.85um 75.44um 161.35um 75.94um
+box 144.05um 75.44um 152.55um 75.94um
 paint poly
-box 157.015um 75.605um 157.185um 75.775um
+box 148.215um 75.605um 148.385um 75.775um
 paint pc
-box 156.935um 75.605um 157.265um 75.775um
+box 148.135um 75.605um 148.465um 75.775um
 paint li
-box 157.015um 75.605um 157.185um 76.34um
+box 148.215um 75.605um 148.385um 76.34um
 paint li
-box 157.015um 76.17um 157.185um 76.34um
+box 148.215um 76.17um 148.385um 76.34um
 paint mcon
 box 0.065um 74.93um 0.385um 78.4um
 paint m1
@@ -3205,21 +3223,21 @@ box 4.48um 78.08um 4.92um 78.4um
 paint m2
 box 4.57um 78.11um 4.83um 78.37um
 paint via1
-box 10.265um 74.93um 10.585um 77.44um
+box 10.265um 74.93um 10.585um 76.96um
 paint m1
-box 10.265um 77.06um 10.585um 77.5um
+box 10.265um 76.58um 10.585um 77.02um
 paint m1
-box 10.205um 77.12um 10.645um 77.44um
+box 10.205um 76.64um 10.645um 76.96um
 paint m2
-box 10.295um 77.15um 10.555um 77.41um
+box 10.295um 76.67um 10.555um 76.93um
 paint via1
-box 151.215um 74.93um 151.535um 76.96um
+box 142.415um 74.93um 142.735um 77.44um
 paint m1
-box 151.215um 76.58um 151.535um 77.02um
+box 142.415um 77.06um 142.735um 77.5um
 paint m1
-box 151.155um 76.64um 151.595um 76.96um
+box 142.355um 77.12um 142.795um 77.44um
 paint m2
-box 151.245um 76.67um 151.505um 76.93um
+box 142.445um 77.15um 142.705um 77.41um
 paint via1
 box 14.74um 76.11um 15.06um 77.92um
 paint m1
@@ -3229,29 +3247,29 @@ box 14.68um 77.6um 15.12um 77.92um
 paint m2
 box 14.77um 77.63um 15.03um 77.89um
 paint via1
-box 152.465um 74.93um 152.785um 78.4um
+box 143.665um 74.93um 143.985um 78.4um
 paint m1
-box 152.465um 78.02um 152.785um 78.46um
+box 143.665um 78.02um 143.985um 78.46um
 paint m1
-box 152.405um 78.08um 152.845um 78.4um
+box 143.605um 78.08um 144.045um 78.4um
 paint m2
-box 152.495um 78.11um 152.755um 78.37um
+box 143.695um 78.11um 143.955um 78.37um
 paint via1
-box 161.415um 74.93um 161.735um 78.4um
+box 152.615um 74.93um 152.935um 78.4um
 paint m1
-box 161.415um 78.02um 161.735um 78.46um
+box 152.615um 78.02um 152.935um 78.46um
 paint m1
-box 161.355um 78.08um 161.795um 78.4um
+box 152.555um 78.08um 152.995um 78.4um
 paint m2
-box 161.445um 78.11um 161.705um 78.37um
+box 152.645um 78.11um 152.905um 78.37um
 paint via1
-box 156.94um 76.11um 157.26um 78.4um
+box 148.14um 76.11um 148.46um 78.4um
 paint m1
-box 156.94um 78.02um 157.26um 78.46um
+box 148.14um 78.02um 148.46um 78.46um
 paint m1
-box 156.88um 78.08um 157.32um 78.4um
+box 148.08um 78.08um 148.52um 78.4um
 paint m2
-box 156.97um 78.11um 157.23um 78.37um
+box 148.17um 78.11um 148.43um 78.37um
 paint via1
 box -2.1um 77.86um 172.7um 78.36um
 paint psd
@@ -3289,7 +3307,7 @@ box 4.615um 83.325um 4.785um 84.06um
 paint li
 box 4.615um 83.89um 4.785um 84.06um
 paint mcon
-box 10.2um 78.86um 143.25um 82.86um
+box 10.2um 78.86um 151.6um 82.86um
 paint ndiff
 box 10.34um 78.92um 10.51um 82.8um
 paint ndc
@@ -3297,29 +3315,11 @@ box 10.34um 78.84um 10.51um 82.88um
 paint li
 box 10.34um 82.71um 10.51um 82.88um
 paint mcon
-box 80.89um 78.92um 81.06um 82.8um
+box 151.29um 78.92um 151.46um 82.8um
 paint ndc
-box 80.89um 78.84um 81.06um 82.88um
+box 151.29um 78.84um 151.46um 82.88um
 paint li
-box 80.89um 82.71um 81.06um 82.88um
-paint mcon
-box 116.24um 78.92um 116.41um 82.8um
-paint ndc
-box 116.24um 78.84um 116.41um 82.88um
-paint li
-box 116.24um 82.71um 116.41um 82.88um
-paint mcon
-box 133.99um 78.92um 134.16um 82.8um
-paint ndc
-box 133.99um 78.84um 134.16um 82.88um
-paint li
-box 133.99um 82.71um 134.16um 82.88um
-paint mcon
-box 142.94um 78.92um 143.11um 82.8um
-paint ndc
-box 142.94um 78.84um 143.11um 82.88um
-paint li
-box 142.94um 82.71um 143.11um 82.88um
+box 151.29um 82.71um 151.46um 82.88um
 paint mcon
 box 10.65um 78.86um 19.15um 82.86um
 paint nfetlvt
@@ -3369,49 +3369,55 @@ box 72.25um 78.71um 80.75um 78.86um
 paint poly
 box 72.25um 82.86um 80.75um 83.16um
 paint poly
-box 81.2um 78.86um 89.7um 82.86um
+box 81.05um 78.86um 89.55um 82.86um
 paint nfetlvt
-box 81.2um 78.71um 89.7um 78.86um
+box 81.05um 78.71um 89.55um 78.86um
 paint poly
-box 81.2um 82.86um 89.7um 83.16um
+box 81.05um 82.86um 89.55um 83.16um
 paint poly
-box 90um 78.86um 98.5um 82.86um
+box 89.85um 78.86um 98.35um 82.86um
 paint nfetlvt
-box 90um 78.71um 98.5um 78.86um
+box 89.85um 78.71um 98.35um 78.86um
 paint poly
-box 90um 82.86um 98.5um 83.16um
+box 89.85um 82.86um 98.35um 83.16um
 paint poly
-box 98.8um 78.86um 107.3um 82.86um
+box 98.65um 78.86um 107.15um 82.86um
 paint nfetlvt
-box 98.8um 78.71um 107.3um 78.86um
+box 98.65um 78.71um 107.15um 78.86um
 paint poly
-box 98.8um 82.86um 107.3um 83.16um
+box 98.65um 82.86um 107.15um 83.16um
 paint poly
-box 107.6um 78.86um 116.1um 82.86um
+box 107.45um 78.86um 115.95um 82.86um
 paint nfetlvt
-box 107.6um 78.71um 116.1um 78.86um
+box 107.45um 78.71um 115.95um 78.86um
 paint poly
-box 107.6um 82.86um 116.1um 83.16um
+box 107.45um 82.86um 115.95um 83.16um
 paint poly
-box 116.55um 78.86um 125.05um 82.86um
+box 116.25um 78.86um 124.75um 82.86um
 paint nfetlvt
-box 116.55um 78.71um 125.05um 78.86um
+box 116.25um 78.71um 124.75um 78.86um
 paint poly
-box 116.55um 82.86um 125.05um 83.16um
+box 116.25um 82.86um 124.75um 83.16um
 paint poly
-box 125.35um 78.86um 133.85um 82.86um
+box 125.05um 78.86um 133.55um 82.86um
 paint nfetlvt
-box 125.35um 78.71um 133.85um 78.86um
+box 125.05um 78.71um 133.55um 78.86um
 paint poly
-box 125.35um 82.86um 133.85um 83.16um
+box 125.05um 82.86um 133.55um 83.16um
 paint poly
-box 134.3um 78.86um 142.8um 82.86um
+box 133.85um 78.86um 142.35um 82.86um
 paint nfetlvt
-box 134.3um 78.71um 142.8um 78.86um
+box 133.85um 78.71um 142.35um 78.86um
 paint poly
-box 134.3um 82.86um 142.8um 83.16um
+box 133.85um 82.86um 142.35um 83.16um
 paint poly
-box 10.65um 83.16um 142.8um 83.66um
+box 142.65um 78.86um 151.15um 82.86um
+paint nfetlvt
+box 142.65um 78.71um 151.15um 78.86um
+paint poly
+box 142.65um 82.86um 151.15um 83.16um
+paint poly
+box 10.65um 83.16um 151.15um 83.66um
 paint poly
 box 14.815um 83.325um 14.985um 83.495um
 paint pc
@@ -3421,407 +3427,371 @@ box 14.815um 83.325um 14.985um 84.06um
 paint li
 box 14.815um 83.89um 14.985um 84.06um
 paint mcon
-box 144.05um 78.86um 153.45um 82.86um
+box 152.4um 78.86um 161.8um 82.86um
 paint ndiff
-box 144.19um 78.92um 144.36um 82.8um
+box 152.54um 78.92um 152.71um 82.8um
 paint ndc
-box 144.19um 78.84um 144.36um 82.88um
+box 152.54um 78.84um 152.71um 82.88um
 paint li
-box 144.19um 82.71um 144.36um 82.88um
+box 152.54um 82.71um 152.71um 82.88um
 paint mcon
-box 153.14um 78.92um 153.31um 82.8um
+box 161.49um 78.92um 161.66um 82.8um
 paint ndc
-box 153.14um 78.84um 153.31um 82.88um
+box 161.49um 78.84um 161.66um 82.88um
 paint li
-box 153.14um 82.71um 153.31um 82.88um
+box 161.49um 82.71um 161.66um 82.88um
 paint mcon
-box 144.5um 78.86um 153um 82.86um
+box 152.85um 78.86um 161.35um 82.86um
 paint nfetlvt
-box 144.5um 78.71um 153um 78.86um
+box 152.85um 78.71um 161.35um 78.86um
 paint poly
-box 144.5um 82.86um 153um 83.16um
+box 152.85um 82.86um 161.35um 83.16um
 paint poly
-box 144.5um 83.16um 153um 83.66um
+box 152.85um 83.16um 161.35um 83.66um
 paint poly
-box 148.665um 83.325um 148.835um 83.495um
+box 157.015um 83.325um 157.185um 83.495um
 paint pc
-box 148.585um 83.325um 148.915um 83.495um
+box 156.935um 83.325um 157.265um 83.495um
 paint li
-box 148.665um 83.325um 148.835um 84.06um
+box 157.015um 83.325um 157.185um 84.06um
 paint li
-box 148.665um 83.89um 148.835um 84.06um
+box 157.015um 83.89um 157.185um 84.06um
 paint mcon
-box 0.065um 82.65um 0.385um 87.08um
+box 0.065um 82.65um 0.385um 86.12um
 paint m1
-box 0.065um 86.7um 0.385um 87.14um
+box 0.065um 85.74um 0.385um 86.18um
 paint m1
-box 0.005um 86.76um 0.445um 87.08um
+box 0.005um 85.8um 0.445um 86.12um
 paint m2
-box 0.095um 86.79um 0.355um 87.05um
+box 0.095um 85.83um 0.355um 86.09um
 paint via1
-box 9.015um 82.65um 9.335um 87.08um
+box 9.015um 82.65um 9.335um 86.12um
 paint m1
-box 9.015um 86.7um 9.335um 87.14um
+box 9.015um 85.74um 9.335um 86.18um
 paint m1
-box 8.955um 86.76um 9.395um 87.08um
+box 8.955um 85.8um 9.395um 86.12um
 paint m2
-box 9.045um 86.79um 9.305um 87.05um
+box 9.045um 85.83um 9.305um 86.09um
 paint via1
-box 4.54um 83.83um 4.86um 87.08um
+box 4.54um 83.83um 4.86um 86.12um
 paint m1
-box 4.54um 86.7um 4.86um 87.14um
+box 4.54um 85.74um 4.86um 86.18um
 paint m1
-box 4.48um 86.76um 4.92um 87.08um
+box 4.48um 85.8um 4.92um 86.12um
 paint m2
-box 4.57um 86.79um 4.83um 87.05um
+box 4.57um 85.83um 4.83um 86.09um
 paint via1
-box 10.265um 82.65um 10.585um 86.12um
+box 10.265um 82.65um 10.585um 85.16um
 paint m1
-box 10.265um 85.74um 10.585um 86.18um
+box 10.265um 84.78um 10.585um 85.22um
 paint m1
-box 10.205um 85.8um 10.645um 86.12um
+box 10.205um 84.84um 10.645um 85.16um
 paint m2
-box 10.295um 85.83um 10.555um 86.09um
+box 10.295um 84.87um 10.555um 85.13um
 paint via1
-box 80.815um 82.65um 81.135um 85.64um
+box 151.215um 82.65um 151.535um 84.68um
 paint m1
-box 80.815um 85.26um 81.135um 85.7um
+box 151.215um 84.3um 151.535um 84.74um
 paint m1
-box 80.755um 85.32um 81.195um 85.64um
+box 151.155um 84.36um 151.595um 84.68um
 paint m2
-box 80.845um 85.35um 81.105um 85.61um
+box 151.245um 84.39um 151.505um 84.65um
 paint via1
-box 116.165um 82.65um 116.485um 85.16um
+box 14.74um 83.83um 15.06um 85.64um
 paint m1
-box 116.165um 84.78um 116.485um 85.22um
+box 14.74um 85.26um 15.06um 85.7um
 paint m1
-box 116.105um 84.84um 116.545um 85.16um
+box 14.68um 85.32um 15.12um 85.64um
 paint m2
-box 116.195um 84.87um 116.455um 85.13um
+box 14.77um 85.35um 15.03um 85.61um
 paint via1
-box 133.915um 82.65um 134.235um 84.68um
+box 152.465um 82.65um 152.785um 86.12um
 paint m1
-box 133.915um 84.3um 134.235um 84.74um
+box 152.465um 85.74um 152.785um 86.18um
 paint m1
-box 133.855um 84.36um 134.295um 84.68um
+box 152.405um 85.8um 152.845um 86.12um
 paint m2
-box 133.945um 84.39um 134.205um 84.65um
+box 152.495um 85.83um 152.755um 86.09um
 paint via1
-box 142.865um 82.65um 143.185um 87.08um
+box 161.415um 82.65um 161.735um 86.12um
 paint m1
-box 142.865um 86.7um 143.185um 87.14um
+box 161.415um 85.74um 161.735um 86.18um
 paint m1
-box 142.805um 86.76um 143.245um 87.08um
+box 161.355um 85.8um 161.795um 86.12um
 paint m2
-box 142.895um 86.79um 143.155um 87.05um
+box 161.445um 85.83um 161.705um 86.09um
 paint via1
-box 14.74um 83.83um 15.06um 86.6um
+box 156.94um 83.83um 157.26um 86.12um
 paint m1
-box 14.74um 86.22um 15.06um 86.66um
+box 156.94um 85.74um 157.26um 86.18um
 paint m1
-box 14.68um 86.28um 15.12um 86.6um
+box 156.88um 85.8um 157.32um 86.12um
 paint m2
-box 14.77um 86.31um 15.03um 86.57um
+box 156.97um 85.83um 157.23um 86.09um
 paint via1
-box 144.115um 82.65um 144.435um 87.08um
-paint m1
-box 144.115um 86.7um 144.435um 87.14um
-paint m1
-box 144.055um 86.76um 144.495um 87.08um
-paint m2
-box 144.145um 86.79um 144.405um 87.05um
-paint via1
-box 153.065um 82.65um 153.385um 87.08um
-paint m1
-box 153.065um 86.7um 153.385um 87.14um
-paint m1
-box 153.005um 86.76um 153.445um 87.08um
-paint m2
-box 153.095um 86.79um 153.355um 87.05um
-paint via1
-box 148.59um 83.83um 148.91um 87.08um
-paint m1
-box 148.59um 86.7um 148.91um 87.14um
-paint m1
-box 148.53um 86.76um 148.97um 87.08um
-paint m2
-box 148.62um 86.79um 148.88um 87.05um
-paint via1
-box -2.1um 86.54um 172.7um 87.04um
+box -2.1um 85.58um 172.7um 86.08um
 paint psd
-box -2.1um 86.54um 172.7um 87.04um
+box -2.1um 85.58um 172.7um 86.08um
 paint li
-box -1.8um 86.705um 172.4um 86.875um
+box -1.8um 85.745um 172.4um 85.915um
 paint psc
-box 0um 87.54um 9.4um 91.54um
+box 0um 86.58um 9.4um 90.58um
 paint ndiff
-box 0.14um 87.6um 0.31um 91.48um
+box 0.14um 86.64um 0.31um 90.52um
 paint ndc
-box 0.14um 87.52um 0.31um 91.56um
+box 0.14um 86.56um 0.31um 90.6um
 paint li
-box 0.14um 91.39um 0.31um 91.56um
+box 0.14um 90.43um 0.31um 90.6um
 paint mcon
-box 9.09um 87.6um 9.26um 91.48um
+box 9.09um 86.64um 9.26um 90.52um
 paint ndc
-box 9.09um 87.52um 9.26um 91.56um
+box 9.09um 86.56um 9.26um 90.6um
 paint li
-box 9.09um 91.39um 9.26um 91.56um
+box 9.09um 90.43um 9.26um 90.6um
 paint mcon
-box 0.45um 87.54um 8.95um 91.54um
+box 0.45um 86.58um 8.95um 90.58um
 paint nfetlvt
-box 0.45um 87.39um 8.95um 87.54um
+box 0.45um 86.43um 8.95um 86.58um
 paint poly
-box 0.45um 91.54um 8.95um 91.84um
+box 0.45um 90.58um 8.95um 90.88um
 paint poly
-box 0.45um 91.84um 8.95um 92.34um
+box 0.45um 90.88um 8.95um 91.38um
 paint poly
-box 4.615um 92.005um 4.785um 92.175um
+box 4.615um 91.045um 4.785um 91.215um
 paint pc
-box 4.535um 92.005um 4.865um 92.175um
+box 4.535um 91.045um 4.865um 91.215um
 paint li
-box 4.615um 92.005um 4.785um 92.74um
+box 4.615um 91.045um 4.785um 91.78um
 paint li
-box 4.615um 92.57um 4.785um 92.74um
+box 4.615um 91.61um 4.785um 91.78um
 paint mcon
-box 10.2um 87.54um 98.8um 91.54um
+box 10.2um 86.58um 143.25um 90.58um
 paint ndiff
-box 10.34um 87.6um 10.51um 91.48um
+box 10.34um 86.64um 10.51um 90.52um
 paint ndc
-box 10.34um 87.52um 10.51um 91.56um
+box 10.34um 86.56um 10.51um 90.6um
 paint li
-box 10.34um 91.39um 10.51um 91.56um
+box 10.34um 90.43um 10.51um 90.6um
 paint mcon
-box 98.49um 87.6um 98.66um 91.48um
+box 80.89um 86.64um 81.06um 90.52um
 paint ndc
-box 98.49um 87.52um 98.66um 91.56um
+box 80.89um 86.56um 81.06um 90.6um
 paint li
-box 98.49um 91.39um 98.66um 91.56um
+box 80.89um 90.43um 81.06um 90.6um
 paint mcon
-box 10.65um 87.54um 19.15um 91.54um
+box 116.24um 86.64um 116.41um 90.52um
+paint ndc
+box 116.24um 86.56um 116.41um 90.6um
+paint li
+box 116.24um 90.43um 116.41um 90.6um
+paint mcon
+box 133.99um 86.64um 134.16um 90.52um
+paint ndc
+box 133.99um 86.56um 134.16um 90.6um
+paint li
+box 133.99um 90.43um 134.16um 90.6um
+paint mcon
+box 142.94um 86.64um 143.11um 90.52um
+paint ndc
+box 142.94um 86.56um 143.11um 90.6um
+paint li
+box 142.94um 90.43um 143.11um 90.6um
+paint mcon
+box 10.65um 86.58um 19.15um 90.58um
 paint nfetlvt
-box 10.65um 87.39um 19.15um 87.54um
+box 10.65um 86.43um 19.15um 86.58um
 paint poly
-box 10.65um 91.54um 19.15um 91.84um
+box 10.65um 90.58um 19.15um 90.88um
 paint poly
-box 19.45um 87.54um 27.95um 91.54um
+box 19.45um 86.58um 27.95um 90.58um
 paint nfetlvt
-box 19.45um 87.39um 27.95um 87.54um
+box 19.45um 86.43um 27.95um 86.58um
 paint poly
-box 19.45um 91.54um 27.95um 91.84um
+box 19.45um 90.58um 27.95um 90.88um
 paint poly
-box 28.25um 87.54um 36.75um 91.54um
+box 28.25um 86.58um 36.75um 90.58um
 paint nfetlvt
-box 28.25um 87.39um 36.75um 87.54um
+box 28.25um 86.43um 36.75um 86.58um
 paint poly
-box 28.25um 91.54um 36.75um 91.84um
+box 28.25um 90.58um 36.75um 90.88um
 paint poly
-box 37.05um 87.54um 45.55um 91.54um
+box 37.05um 86.58um 45.55um 90.58um
 paint nfetlvt
-box 37.05um 87.39um 45.55um 87.54um
+box 37.05um 86.43um 45.55um 86.58um
 paint poly
-box 37.05um 91.54um 45.55um 91.84um
+box 37.05um 90.58um 45.55um 90.88um
 paint poly
-box 45.85um 87.54um 54.35um 91.54um
+box 45.85um 86.58um 54.35um 90.58um
 paint nfetlvt
-box 45.85um 87.39um 54.35um 87.54um
+box 45.85um 86.43um 54.35um 86.58um
 paint poly
-box 45.85um 91.54um 54.35um 91.84um
+box 45.85um 90.58um 54.35um 90.88um
 paint poly
-box 54.65um 87.54um 63.15um 91.54um
+box 54.65um 86.58um 63.15um 90.58um
 paint nfetlvt
-box 54.65um 87.39um 63.15um 87.54um
+box 54.65um 86.43um 63.15um 86.58um
 paint poly
-box 54.65um 91.54um 63.15um 91.84um
+box 54.65um 90.58um 63.15um 90.88um
 paint poly
-box 63.45um 87.54um 71.95um 91.54um
+box 63.45um 86.58um 71.95um 90.58um
 paint nfetlvt
-box 63.45um 87.39um 71.95um 87.54um
+box 63.45um 86.43um 71.95um 86.58um
 paint poly
-box 63.45um 91.54um 71.95um 91.84um
+box 63.45um 90.58um 71.95um 90.88um
 paint poly
-box 72.25um 87.54um 80.75um 91.54um
+box 72.25um 86.58um 80.75um 90.58um
 paint nfetlvt
-box 72.25um 87.39um 80.75um 87.54um
+box 72.25um 86.43um 80.75um 86.58um
 paint poly
-box 72.25um 91.54um 80.75um 91.84um
+box 72.25um 90.58um 80.75um 90.88um
 paint poly
-box 81.05um 87.54um 89.55um 91.54um
+box 81.2um 86.58um 89.7um 90.58um
 paint nfetlvt
-box 81.05um 87.39um 89.55um 87.54um
+box 81.2um 86.43um 89.7um 86.58um
 paint poly
-box 81.05um 91.54um 89.55um 91.84um
+box 81.2um 90.58um 89.7um 90.88um
 paint poly
-box 89.85um 87.54um 98.35um 91.54um
+box 90um 86.58um 98.5um 90.58um
 paint nfetlvt
-box 89.85um 87.39um 98.35um 87.54um
+box 90um 86.43um 98.5um 86.58um
 paint poly
-box 89.85um 91.54um 98.35um 91.84um
+box 90um 90.58um 98.5um 90.88um
 paint poly
-box 10.65um 91.84um 98.35um 92.34um
+box 98.8um 86.58um 107.3um 90.58um
+paint nfetlvt
+box 98.8um 86.43um 107.3um 86.58um
 paint poly
-box 14.815um 92.005um 14.985um 92.175um
+box 98.8um 90.58um 107.3um 90.88um
+paint poly
+box 107.6um 86.58um 116.1um 90.58um
+paint nfetlvt
+box 107.6um 86.43um 116.1um 86.58um
+paint poly
+box 107.6um 90.58um 116.1um 90.88um
+paint poly
+box 116.55um 86.58um 125.05um 90.58um
+paint nfetlvt
+box 116.55um 86.43um 125.05um 86.58um
+paint poly
+box 116.55um 90.58um 125.05um 90.88um
+paint poly
+box 125.35um 86.58um 133.85um 90.58um
+paint nfetlvt
+box 125.35um 86.43um 133.85um 86.58um
+paint poly
+box 125.35um 90.58um 133.85um 90.88um
+paint poly
+box 134.3um 86.58um 142.8um 90.58um
+paint nfetlvt
+box 134.3um 86.43um 142.8um 86.58um
+paint poly
+box 134.3um 90.58um 142.8um 90.88um
+paint poly
+box 10.65um 90.88um 142.8um 91.38um
+paint poly
+box 14.815um 91.045um 14.985um 91.215um
 paint pc
-box 14.735um 92.005um 15.065um 92.175um
+box 14.735um 91.045um 15.065um 91.215um
 paint li
-box 14.815um 92.005um 14.985um 92.74um
+box 14.815um 91.045um 14.985um 91.78um
 paint li
-box 14.815um 92.57um 14.985um 92.74um
+box 14.815um 91.61um 14.985um 91.78um
 paint mcon
-box 99.6um 87.54um 117.95um 91.54um
+box 144.05um 86.58um 153.45um 90.58um
 paint ndiff
-box 99.74um 87.6um 99.91um 91.48um
+box 144.19um 86.64um 144.36um 90.52um
 paint ndc
-box 99.74um 87.52um 99.91um 91.56um
+box 144.19um 86.56um 144.36um 90.6um
 paint li
-box 99.74um 91.39um 99.91um 91.56um
+box 144.19um 90.43um 144.36um 90.6um
 paint mcon
-box 108.69um 87.6um 108.86um 91.48um
+box 153.14um 86.64um 153.31um 90.52um
 paint ndc
-box 108.69um 87.52um 108.86um 91.56um
+box 153.14um 86.56um 153.31um 90.6um
 paint li
-box 108.69um 91.39um 108.86um 91.56um
+box 153.14um 90.43um 153.31um 90.6um
 paint mcon
-box 117.64um 87.6um 117.81um 91.48um
-paint ndc
-box 117.64um 87.52um 117.81um 91.56um
-paint li
-box 117.64um 91.39um 117.81um 91.56um
-paint mcon
-box 100.05um 87.54um 108.55um 91.54um
+box 144.5um 86.58um 153um 90.58um
 paint nfetlvt
-box 100.05um 87.39um 108.55um 87.54um
+box 144.5um 86.43um 153um 86.58um
 paint poly
-box 100.05um 91.54um 108.55um 91.84um
+box 144.5um 90.58um 153um 90.88um
 paint poly
-box 109um 87.54um 117.5um 91.54um
-paint nfetlvt
-box 109um 87.39um 117.5um 87.54um
+box 144.5um 90.88um 153um 91.38um
 paint poly
-box 109um 91.54um 117.5um 91.84um
-paint poly
-box 100.05um 91.84um 117.5um 92.34um
-paint poly
-box 104.215um 92.005um 104.385um 92.175um
+box 148.665um 91.045um 148.835um 91.215um
 paint pc
-box 104.135um 92.005um 104.465um 92.175um
+box 148.585um 91.045um 148.915um 91.215um
 paint li
-box 104.215um 92.005um 104.385um 92.74um
+box 148.665um 91.045um 148.835um 91.78um
 paint li
-box 104.215um 92.57um 104.385um 92.74um
+box 148.665um 91.61um 148.835um 91.78um
 paint mcon
-box 118.75um 87.54um 137.1um 91.54um
-paint ndiff
-box 118.89um 87.6um 119.06um 91.48um
-paint ndc
-box 118.89um 87.52um 119.06um 91.56um
-paint li
-box 118.89um 91.39um 119.06um 91.56um
-paint mcon
-box 127.84um 87.6um 128.01um 91.48um
-paint ndc
-box 127.84um 87.52um 128.01um 91.56um
-paint li
-box 127.84um 91.39um 128.01um 91.56um
-paint mcon
-box 136.79um 87.6um 136.96um 91.48um
-paint ndc
-box 136.79um 87.52um 136.96um 91.56um
-paint li
-box 136.79um 91.39um 136.96um 91.56um
-paint mcon
-box 119.2um 87.54um 127.7um 91.54um
-paint nfetlvt
-box 119.2um 87.39um 127.7um 87.54um
-paint poly
-box 119.2um 91.54um 127.7um 91.84um
-paint poly
-box 128.15um 87.54um 136.65um 91.54um
-paint nfetlvt
-box 128.15um 87.39um 136.65um 87.54um
-paint poly
-box 128.15um 91.54um 136.65um 91.84um
-paint poly
-box 119.2um 91.84um 136.65um 92.34um
-paint poly
-box 123.365um 92.005um 123.535um 92.175um
-paint pc
-box 123.285um 92.005um 123.615um 92.175um
-paint li
-box 123.365um 92.005um 123.535um 92.74um
-paint li
-box 123.365um 92.57um 123.535um 92.74um
-paint mcon
-box 137.9um 87.54um 147.3um 91.54um
-paint ndiff
-box 138.04um 87.6um 138.21um 91.48um
-paint ndc
-box 138.04um 87.52um 138.21um 91.56um
-paint li
-box 138.04um 91.39um 138.21um 91.56um
-paint mcon
-box 146.99um 87.6um 147.16um 91.48um
-paint ndc
-box 146.99um 87.52um 147.16um 91.56um
-paint li
-box 146.99um 91.39um 147.16um 91.56um
-paint mcon
-box 138.35um 87.54um 146.85um 91.54um
-paint nfetlvt
-box 138.35um 87.39um 146.85um 87.54um
-paint poly
-box 138.35um 91.54um 146.85um 91.84um
-paint poly
-box 138.35um 91.84um 146.85um 92.34um
-paint poly
-box 142.515um 92.005um 142.685um 92.175um
-paint pc
-box 142.435um 92.005um 142.765um 92.175um
-paint li
-box 142.515um 92.005um 142.685um 92.74um
-paint li
-box 142.515um 92.57um 142.685um 92.74um
-paint mcon
-box 0.065um 91.33um 0.385um 95.28um
+box 0.065um 90.37um 0.385um 94.8um
 paint m1
-box 0.065um 94.9um 0.385um 95.34um
+box 0.065um 94.42um 0.385um 94.86um
 paint m1
-box 0.005um 94.96um 0.445um 95.28um
+box 0.005um 94.48um 0.445um 94.8um
 paint m2
-box 0.095um 94.99um 0.355um 95.25um
+box 0.095um 94.51um 0.355um 94.77um
 paint via1
-box 9.015um 91.33um 9.335um 95.28um
+box 9.015um 90.37um 9.335um 94.8um
 paint m1
-box 9.015um 94.9um 9.335um 95.34um
+box 9.015um 94.42um 9.335um 94.86um
 paint m1
-box 8.955um 94.96um 9.395um 95.28um
+box 8.955um 94.48um 9.395um 94.8um
 paint m2
-box 9.045um 94.99um 9.305um 95.25um
+box 9.045um 94.51um 9.305um 94.77um
 paint via1
-box 4.54um 92.51um 4.86um 95.28um
+box 4.54um 91.55um 4.86um 94.8um
 paint m1
-box 4.54um 94.9um 4.86um 95.34um
+box 4.54um 94.42um 4.86um 94.86um
 paint m1
-box 4.48um 94.96um 4.92um 95.28um
+box 4.48um 94.48um 4.92um 94.8um
 paint m2
-box 4.57um 94.99um 4.83um 95.25um
+box 4.57um 94.51um 4.83um 94.77um
 paint via1
-box 10.265um 91.33um 10.585um 94.32um
+box 10.265um 90.37um 10.585um 93.84um
 paint m1
-box 10.265um 93.94um 10.585um 94.38um
+box 10.265um 93.46um 10.585um 93.9um
 paint m1
-box 10.205um 94um 10.645um 94.32um
+box 10.205um 93.52um 10.645um 93.84um
 paint m2
-box 10.295um 94.03um 10.555um 94.29um
+box 10.295um 93.55um 10.555um 93.81um
 paint via1
-box 98.415um 91.33um 98.735um 94.8um
+box 80.815um 90.37um 81.135um 93.36um
 paint m1
-box 98.415um 94.42um 98.735um 94.86um
+box 80.815um 92.98um 81.135um 93.42um
 paint m1
-box 98.355um 94.48um 98.795um 94.8um
+box 80.755um 93.04um 81.195um 93.36um
 paint m2
-box 98.445um 94.51um 98.705um 94.77um
+box 80.845um 93.07um 81.105um 93.33um
 paint via1
-box 14.74um 92.51um 15.06um 94.32um
+box 116.165um 90.37um 116.485um 92.88um
+paint m1
+box 116.165um 92.5um 116.485um 92.94um
+paint m1
+box 116.105um 92.56um 116.545um 92.88um
+paint m2
+box 116.195um 92.59um 116.455um 92.85um
+paint via1
+box 133.915um 90.37um 134.235um 92.4um
+paint m1
+box 133.915um 92.02um 134.235um 92.46um
+paint m1
+box 133.855um 92.08um 134.295um 92.4um
+paint m2
+box 133.945um 92.11um 134.205um 92.37um
+paint via1
+box 142.865um 90.37um 143.185um 94.8um
+paint m1
+box 142.865um 94.42um 143.185um 94.86um
+paint m1
+box 142.805um 94.48um 143.245um 94.8um
+paint m2
+box 142.895um 94.51um 143.155um 94.77um
+paint via1
+box 14.74um 91.55um 15.06um 94.32um
 paint m1
 box 14.74um 93.94um 15.06um 94.38um
 paint m1
@@ -3829,6547 +3799,6865 @@ box 14.68um 94um 15.12um 94.32um
 paint m2
 box 14.77um 94.03um 15.03um 94.29um
 paint via1
-box 99.665um 91.33um 99.985um 95.76um
+box 144.115um 90.37um 144.435um 94.8um
 paint m1
-box 99.665um 95.38um 99.985um 95.82um
+box 144.115um 94.42um 144.435um 94.86um
 paint m1
-box 99.605um 95.44um 100.045um 95.76um
+box 144.055um 94.48um 144.495um 94.8um
 paint m2
-box 99.695um 95.47um 99.955um 95.73um
+box 144.145um 94.51um 144.405um 94.77um
 paint via1
-box 108.615um 91.33um 108.935um 93.36um
+box 153.065um 90.37um 153.385um 94.8um
 paint m1
-box 108.615um 92.98um 108.935um 93.42um
+box 153.065um 94.42um 153.385um 94.86um
 paint m1
-box 108.555um 93.04um 108.995um 93.36um
+box 153.005um 94.48um 153.445um 94.8um
 paint m2
-box 108.645um 93.07um 108.905um 93.33um
+box 153.095um 94.51um 153.355um 94.77um
 paint via1
-box 117.565um 91.33um 117.885um 95.76um
+box 148.59um 91.55um 148.91um 94.8um
 paint m1
-box 117.565um 95.38um 117.885um 95.82um
+box 148.59um 94.42um 148.91um 94.86um
 paint m1
-box 117.505um 95.44um 117.945um 95.76um
+box 148.53um 94.48um 148.97um 94.8um
 paint m2
-box 117.595um 95.47um 117.855um 95.73um
+box 148.62um 94.51um 148.88um 94.77um
 paint via1
-box 104.14um 92.51um 104.46um 93.84um
-paint m1
-box 104.14um 93.46um 104.46um 93.9um
-paint m1
-box 104.08um 93.52um 104.52um 93.84um
-paint m2
-box 104.17um 93.55um 104.43um 93.81um
-paint via1
-box 118.815um 91.33um 119.135um 95.76um
-paint m1
-box 118.815um 95.38um 119.135um 95.82um
-paint m1
-box 118.755um 95.44um 119.195um 95.76um
-paint m2
-box 118.845um 95.47um 119.105um 95.73um
-paint via1
-box 127.765um 91.33um 128.085um 93.36um
-paint m1
-box 127.765um 92.98um 128.085um 93.42um
-paint m1
-box 127.705um 93.04um 128.145um 93.36um
-paint m2
-box 127.795um 93.07um 128.055um 93.33um
-paint via1
-box 136.715um 91.33um 137.035um 95.76um
-paint m1
-box 136.715um 95.38um 137.035um 95.82um
-paint m1
-box 136.655um 95.44um 137.095um 95.76um
-paint m2
-box 136.745um 95.47um 137.005um 95.73um
-paint via1
-box 123.29um 92.51um 123.61um 93.84um
-paint m1
-box 123.29um 93.46um 123.61um 93.9um
-paint m1
-box 123.23um 93.52um 123.67um 93.84um
-paint m2
-box 123.32um 93.55um 123.58um 93.81um
-paint via1
-box 137.965um 91.33um 138.285um 95.28um
-paint m1
-box 137.965um 94.9um 138.285um 95.34um
-paint m1
-box 137.905um 94.96um 138.345um 95.28um
-paint m2
-box 137.995um 94.99um 138.255um 95.25um
-paint via1
-box 146.915um 91.33um 147.235um 95.28um
-paint m1
-box 146.915um 94.9um 147.235um 95.34um
-paint m1
-box 146.855um 94.96um 147.295um 95.28um
-paint m2
-box 146.945um 94.99um 147.205um 95.25um
-paint via1
-box 142.44um 92.51um 142.76um 95.28um
-paint m1
-box 142.44um 94.9um 142.76um 95.34um
-paint m1
-box 142.38um 94.96um 142.82um 95.28um
-paint m2
-box 142.47um 94.99um 142.73um 95.25um
-paint via1
-box -2.1um 95.22um 172.7um 95.72um
+box -2.1um 94.26um 172.7um 94.76um
 paint psd
-box -2.1um 95.22um 172.7um 95.72um
+box -2.1um 94.26um 172.7um 94.76um
 paint li
-box -1.8um 95.385um 172.4um 95.555um
+box -1.8um 94.425um 172.4um 94.595um
 paint psc
-box 0um 96.22um 9.4um 100.22um
+box 0um 95.26um 9.4um 99.26um
 paint ndiff
-box 0.14um 96.28um 0.31um 100.16um
+box 0.14um 95.32um 0.31um 99.2um
 paint ndc
-box 0.14um 96.2um 0.31um 100.24um
+box 0.14um 95.24um 0.31um 99.28um
 paint li
-box 0.14um 100.07um 0.31um 100.24um
+box 0.14um 99.11um 0.31um 99.28um
 paint mcon
-box 9.09um 96.28um 9.26um 100.16um
+box 9.09um 95.32um 9.26um 99.2um
 paint ndc
-box 9.09um 96.2um 9.26um 100.24um
+box 9.09um 95.24um 9.26um 99.28um
 paint li
-box 9.09um 100.07um 9.26um 100.24um
+box 9.09um 99.11um 9.26um 99.28um
 paint mcon
-box 0.45um 96.22um 8.95um 100.22um
+box 0.45um 95.26um 8.95um 99.26um
 paint nfetlvt
-box 0.45um 96.07um 8.95um 96.22um
+box 0.45um 95.11um 8.95um 95.26um
 paint poly
-box 0.45um 100.22um 8.95um 100.52um
+box 0.45um 99.26um 8.95um 99.56um
 paint poly
-box 0.45um 100.52um 8.95um 101.02um
+box 0.45um 99.56um 8.95um 100.06um
 paint poly
-box 4.615um 100.685um 4.785um 100.855um
+box 4.615um 99.725um 4.785um 99.895um
 paint pc
-box 4.535um 100.685um 4.865um 100.855um
+box 4.535um 99.725um 4.865um 99.895um
 paint li
-box 4.615um 100.685um 4.785um 101.42um
+box 4.615um 99.725um 4.785um 100.46um
 paint li
-box 4.615um 101.25um 4.785um 101.42um
+box 4.615um 100.29um 4.785um 100.46um
 paint mcon
-box 10.2um 96.22um 98.8um 100.22um
+box 10.2um 95.26um 98.8um 99.26um
 paint ndiff
-box 10.34um 96.28um 10.51um 100.16um
+box 10.34um 95.32um 10.51um 99.2um
 paint ndc
-box 10.34um 96.2um 10.51um 100.24um
+box 10.34um 95.24um 10.51um 99.28um
 paint li
-box 10.34um 100.07um 10.51um 100.24um
+box 10.34um 99.11um 10.51um 99.28um
 paint mcon
-box 98.49um 96.28um 98.66um 100.16um
+box 98.49um 95.32um 98.66um 99.2um
 paint ndc
-box 98.49um 96.2um 98.66um 100.24um
+box 98.49um 95.24um 98.66um 99.28um
 paint li
-box 98.49um 100.07um 98.66um 100.24um
+box 98.49um 99.11um 98.66um 99.28um
 paint mcon
-box 10.65um 96.22um 19.15um 100.22um
+box 10.65um 95.26um 19.15um 99.26um
 paint nfetlvt
-box 10.65um 96.07um 19.15um 96.22um
+box 10.65um 95.11um 19.15um 95.26um
 paint poly
-box 10.65um 100.22um 19.15um 100.52um
+box 10.65um 99.26um 19.15um 99.56um
 paint poly
-box 19.45um 96.22um 27.95um 100.22um
+box 19.45um 95.26um 27.95um 99.26um
 paint nfetlvt
-box 19.45um 96.07um 27.95um 96.22um
+box 19.45um 95.11um 27.95um 95.26um
 paint poly
-box 19.45um 100.22um 27.95um 100.52um
+box 19.45um 99.26um 27.95um 99.56um
 paint poly
-box 28.25um 96.22um 36.75um 100.22um
+box 28.25um 95.26um 36.75um 99.26um
 paint nfetlvt
-box 28.25um 96.07um 36.75um 96.22um
+box 28.25um 95.11um 36.75um 95.26um
 paint poly
-box 28.25um 100.22um 36.75um 100.52um
+box 28.25um 99.26um 36.75um 99.56um
 paint poly
-box 37.05um 96.22um 45.55um 100.22um
+box 37.05um 95.26um 45.55um 99.26um
 paint nfetlvt
-box 37.05um 96.07um 45.55um 96.22um
+box 37.05um 95.11um 45.55um 95.26um
 paint poly
-box 37.05um 100.22um 45.55um 100.52um
+box 37.05um 99.26um 45.55um 99.56um
 paint poly
-box 45.85um 96.22um 54.35um 100.22um
+box 45.85um 95.26um 54.35um 99.26um
 paint nfetlvt
-box 45.85um 96.07um 54.35um 96.22um
+box 45.85um 95.11um 54.35um 95.26um
 paint poly
-box 45.85um 100.22um 54.35um 100.52um
+box 45.85um 99.26um 54.35um 99.56um
 paint poly
-box 54.65um 96.22um 63.15um 100.22um
+box 54.65um 95.26um 63.15um 99.26um
 paint nfetlvt
-box 54.65um 96.07um 63.15um 96.22um
+box 54.65um 95.11um 63.15um 95.26um
 paint poly
-box 54.65um 100.22um 63.15um 100.52um
+box 54.65um 99.26um 63.15um 99.56um
 paint poly
-box 63.45um 96.22um 71.95um 100.22um
+box 63.45um 95.26um 71.95um 99.26um
 paint nfetlvt
-box 63.45um 96.07um 71.95um 96.22um
+box 63.45um 95.11um 71.95um 95.26um
 paint poly
-box 63.45um 100.22um 71.95um 100.52um
+box 63.45um 99.26um 71.95um 99.56um
 paint poly
-box 72.25um 96.22um 80.75um 100.22um
+box 72.25um 95.26um 80.75um 99.26um
 paint nfetlvt
-box 72.25um 96.07um 80.75um 96.22um
+box 72.25um 95.11um 80.75um 95.26um
 paint poly
-box 72.25um 100.22um 80.75um 100.52um
+box 72.25um 99.26um 80.75um 99.56um
 paint poly
-box 81.05um 96.22um 89.55um 100.22um
+box 81.05um 95.26um 89.55um 99.26um
 paint nfetlvt
-box 81.05um 96.07um 89.55um 96.22um
+box 81.05um 95.11um 89.55um 95.26um
 paint poly
-box 81.05um 100.22um 89.55um 100.52um
+box 81.05um 99.26um 89.55um 99.56um
 paint poly
-box 89.85um 96.22um 98.35um 100.22um
+box 89.85um 95.26um 98.35um 99.26um
 paint nfetlvt
-box 89.85um 96.07um 98.35um 96.22um
+box 89.85um 95.11um 98.35um 95.26um
 paint poly
-box 89.85um 100.22um 98.35um 100.52um
+box 89.85um 99.26um 98.35um 99.56um
 paint poly
-box 10.65um 100.52um 98.35um 101.02um
+box 10.65um 99.56um 98.35um 100.06um
 paint poly
-box 14.815um 100.685um 14.985um 100.855um
+box 14.815um 99.725um 14.985um 99.895um
 paint pc
-box 14.735um 100.685um 15.065um 100.855um
+box 14.735um 99.725um 15.065um 99.895um
 paint li
-box 14.815um 100.685um 14.985um 101.42um
+box 14.815um 99.725um 14.985um 100.46um
 paint li
-box 14.815um 101.25um 14.985um 101.42um
+box 14.815um 100.29um 14.985um 100.46um
 paint mcon
-box 99.6um 96.22um 117.95um 100.22um
+box 99.6um 95.26um 117.95um 99.26um
 paint ndiff
-box 99.74um 96.28um 99.91um 100.16um
+box 99.74um 95.32um 99.91um 99.2um
 paint ndc
-box 99.74um 96.2um 99.91um 100.24um
+box 99.74um 95.24um 99.91um 99.28um
 paint li
-box 99.74um 100.07um 99.91um 100.24um
+box 99.74um 99.11um 99.91um 99.28um
 paint mcon
-box 108.69um 96.28um 108.86um 100.16um
+box 108.69um 95.32um 108.86um 99.2um
 paint ndc
-box 108.69um 96.2um 108.86um 100.24um
+box 108.69um 95.24um 108.86um 99.28um
 paint li
-box 108.69um 100.07um 108.86um 100.24um
+box 108.69um 99.11um 108.86um 99.28um
 paint mcon
-box 117.64um 96.28um 117.81um 100.16um
+box 117.64um 95.32um 117.81um 99.2um
 paint ndc
-box 117.64um 96.2um 117.81um 100.24um
+box 117.64um 95.24um 117.81um 99.28um
 paint li
-box 117.64um 100.07um 117.81um 100.24um
+box 117.64um 99.11um 117.81um 99.28um
 paint mcon
-box 100.05um 96.22um 108.55um 100.22um
+box 100.05um 95.26um 108.55um 99.26um
 paint nfetlvt
-box 100.05um 96.07um 108.55um 96.22um
+box 100.05um 95.11um 108.55um 95.26um
 paint poly
-box 100.05um 100.22um 108.55um 100.52um
+box 100.05um 99.26um 108.55um 99.56um
 paint poly
-box 109um 96.22um 117.5um 100.22um
+box 109um 95.26um 117.5um 99.26um
 paint nfetlvt
-box 109um 96.07um 117.5um 96.22um
+box 109um 95.11um 117.5um 95.26um
 paint poly
-box 109um 100.22um 117.5um 100.52um
+box 109um 99.26um 117.5um 99.56um
 paint poly
-box 100.05um 100.52um 117.5um 101.02um
+box 100.05um 99.56um 117.5um 100.06um
 paint poly
-box 104.215um 100.685um 104.385um 100.855um
+box 104.215um 99.725um 104.385um 99.895um
 paint pc
-box 104.135um 100.685um 104.465um 100.855um
+box 104.135um 99.725um 104.465um 99.895um
 paint li
-box 104.215um 100.685um 104.385um 101.42um
+box 104.215um 99.725um 104.385um 100.46um
 paint li
-box 104.215um 101.25um 104.385um 101.42um
+box 104.215um 100.29um 104.385um 100.46um
 paint mcon
-box 118.75um 96.22um 137.1um 100.22um
+box 118.75um 95.26um 137.1um 99.26um
 paint ndiff
-box 118.89um 96.28um 119.06um 100.16um
+box 118.89um 95.32um 119.06um 99.2um
 paint ndc
-box 118.89um 96.2um 119.06um 100.24um
+box 118.89um 95.24um 119.06um 99.28um
 paint li
-box 118.89um 100.07um 119.06um 100.24um
+box 118.89um 99.11um 119.06um 99.28um
 paint mcon
-box 127.84um 96.28um 128.01um 100.16um
+box 127.84um 95.32um 128.01um 99.2um
 paint ndc
-box 127.84um 96.2um 128.01um 100.24um
+box 127.84um 95.24um 128.01um 99.28um
 paint li
-box 127.84um 100.07um 128.01um 100.24um
+box 127.84um 99.11um 128.01um 99.28um
 paint mcon
-box 136.79um 96.28um 136.96um 100.16um
+box 136.79um 95.32um 136.96um 99.2um
 paint ndc
-box 136.79um 96.2um 136.96um 100.24um
+box 136.79um 95.24um 136.96um 99.28um
 paint li
-box 136.79um 100.07um 136.96um 100.24um
+box 136.79um 99.11um 136.96um 99.28um
 paint mcon
-box 119.2um 96.22um 127.7um 100.22um
+box 119.2um 95.26um 127.7um 99.26um
 paint nfetlvt
-box 119.2um 96.07um 127.7um 96.22um
+box 119.2um 95.11um 127.7um 95.26um
 paint poly
-box 119.2um 100.22um 127.7um 100.52um
+box 119.2um 99.26um 127.7um 99.56um
 paint poly
-box 128.15um 96.22um 136.65um 100.22um
+box 128.15um 95.26um 136.65um 99.26um
 paint nfetlvt
-box 128.15um 96.07um 136.65um 96.22um
+box 128.15um 95.11um 136.65um 95.26um
 paint poly
-box 128.15um 100.22um 136.65um 100.52um
+box 128.15um 99.26um 136.65um 99.56um
 paint poly
-box 119.2um 100.52um 136.65um 101.02um
+box 119.2um 99.56um 136.65um 100.06um
 paint poly
-box 123.365um 100.685um 123.535um 100.855um
+box 123.365um 99.725um 123.535um 99.895um
 paint pc
-box 123.285um 100.685um 123.615um 100.855um
+box 123.285um 99.725um 123.615um 99.895um
 paint li
-box 123.365um 100.685um 123.535um 101.42um
+box 123.365um 99.725um 123.535um 100.46um
 paint li
-box 123.365um 101.25um 123.535um 101.42um
+box 123.365um 100.29um 123.535um 100.46um
 paint mcon
-box 137.9um 96.22um 147.3um 100.22um
+box 137.9um 95.26um 147.3um 99.26um
 paint ndiff
-box 138.04um 96.28um 138.21um 100.16um
+box 138.04um 95.32um 138.21um 99.2um
 paint ndc
-box 138.04um 96.2um 138.21um 100.24um
+box 138.04um 95.24um 138.21um 99.28um
 paint li
-box 138.04um 100.07um 138.21um 100.24um
+box 138.04um 99.11um 138.21um 99.28um
 paint mcon
-box 146.99um 96.28um 147.16um 100.16um
+box 146.99um 95.32um 147.16um 99.2um
 paint ndc
-box 146.99um 96.2um 147.16um 100.24um
+box 146.99um 95.24um 147.16um 99.28um
 paint li
-box 146.99um 100.07um 147.16um 100.24um
+box 146.99um 99.11um 147.16um 99.28um
 paint mcon
-box 138.35um 96.22um 146.85um 100.22um
+box 138.35um 95.26um 146.85um 99.26um
 paint nfetlvt
-box 138.35um 96.07um 146.85um 96.22um
+box 138.35um 95.11um 146.85um 95.26um
 paint poly
-box 138.35um 100.22um 146.85um 100.52um
+box 138.35um 99.26um 146.85um 99.56um
 paint poly
-box 138.35um 100.52um 146.85um 101.02um
+box 138.35um 99.56um 146.85um 100.06um
 paint poly
-box 142.515um 100.685um 142.685um 100.855um
+box 142.515um 99.725um 142.685um 99.895um
 paint pc
-box 142.435um 100.685um 142.765um 100.855um
+box 142.435um 99.725um 142.765um 99.895um
 paint li
-box 142.515um 100.685um 142.685um 101.42um
+box 142.515um 99.725um 142.685um 100.46um
 paint li
-box 142.515um 101.25um 142.685um 101.42um
+box 142.515um 100.29um 142.685um 100.46um
 paint mcon
-box 0.065um 100.01um 0.385um 104.44um
+box 0.065um 99.05um 0.385um 103um
 paint m1
-box 0.065um 104.06um 0.385um 104.5um
+box 0.065um 102.62um 0.385um 103.06um
 paint m1
-box 0.005um 104.12um 0.445um 104.44um
+box 0.005um 102.68um 0.445um 103um
 paint m2
-box 0.095um 104.15um 0.355um 104.41um
+box 0.095um 102.71um 0.355um 102.97um
 paint via1
-box 9.015um 100.01um 9.335um 104.44um
+box 9.015um 99.05um 9.335um 103um
 paint m1
-box 9.015um 104.06um 9.335um 104.5um
+box 9.015um 102.62um 9.335um 103.06um
 paint m1
-box 8.955um 104.12um 9.395um 104.44um
+box 8.955um 102.68um 9.395um 103um
 paint m2
-box 9.045um 104.15um 9.305um 104.41um
+box 9.045um 102.71um 9.305um 102.97um
 paint via1
-box 4.54um 101.19um 4.86um 104.44um
+box 4.54um 100.23um 4.86um 103um
 paint m1
-box 4.54um 104.06um 4.86um 104.5um
+box 4.54um 102.62um 4.86um 103.06um
 paint m1
-box 4.48um 104.12um 4.92um 104.44um
+box 4.48um 102.68um 4.92um 103um
 paint m2
-box 4.57um 104.15um 4.83um 104.41um
+box 4.57um 102.71um 4.83um 102.97um
 paint via1
-box 10.265um 100.01um 10.585um 104.92um
+box 10.265um 99.05um 10.585um 102.04um
 paint m1
-box 10.265um 104.54um 10.585um 104.98um
+box 10.265um 101.66um 10.585um 102.1um
 paint m1
-box 10.205um 104.6um 10.645um 104.92um
+box 10.205um 101.72um 10.645um 102.04um
 paint m2
-box 10.295um 104.63um 10.555um 104.89um
+box 10.295um 101.75um 10.555um 102.01um
 paint via1
-box 98.415um 100.01um 98.735um 103.96um
+box 98.415um 99.05um 98.735um 102.52um
 paint m1
-box 98.415um 103.58um 98.735um 104.02um
+box 98.415um 102.14um 98.735um 102.58um
 paint m1
-box 98.355um 103.64um 98.795um 103.96um
+box 98.355um 102.2um 98.795um 102.52um
 paint m2
-box 98.445um 103.67um 98.705um 103.93um
+box 98.445um 102.23um 98.705um 102.49um
 paint via1
-box 14.74um 101.19um 15.06um 103.48um
+box 14.74um 100.23um 15.06um 102.04um
 paint m1
-box 14.74um 103.1um 15.06um 103.54um
+box 14.74um 101.66um 15.06um 102.1um
 paint m1
-box 14.68um 103.16um 15.12um 103.48um
+box 14.68um 101.72um 15.12um 102.04um
 paint m2
-box 14.77um 103.19um 15.03um 103.45um
+box 14.77um 101.75um 15.03um 102.01um
 paint via1
-box 99.665um 100.01um 99.985um 104.44um
+box 99.665um 99.05um 99.985um 103.48um
 paint m1
-box 99.665um 104.06um 99.985um 104.5um
+box 99.665um 103.1um 99.985um 103.54um
 paint m1
-box 99.605um 104.12um 100.045um 104.44um
+box 99.605um 103.16um 100.045um 103.48um
 paint m2
-box 99.695um 104.15um 99.955um 104.41um
+box 99.695um 103.19um 99.955um 103.45um
 paint via1
-box 108.615um 100.01um 108.935um 102.04um
+box 108.615um 99.05um 108.935um 101.08um
 paint m1
-box 108.615um 101.66um 108.935um 102.1um
+box 108.615um 100.7um 108.935um 101.14um
 paint m1
-box 108.555um 101.72um 108.995um 102.04um
+box 108.555um 100.76um 108.995um 101.08um
 paint m2
-box 108.645um 101.75um 108.905um 102.01um
+box 108.645um 100.79um 108.905um 101.05um
 paint via1
-box 117.565um 100.01um 117.885um 104.44um
+box 117.565um 99.05um 117.885um 103.48um
 paint m1
-box 117.565um 104.06um 117.885um 104.5um
+box 117.565um 103.1um 117.885um 103.54um
 paint m1
-box 117.505um 104.12um 117.945um 104.44um
+box 117.505um 103.16um 117.945um 103.48um
 paint m2
-box 117.595um 104.15um 117.855um 104.41um
+box 117.595um 103.19um 117.855um 103.45um
 paint via1
-box 104.14um 101.19um 104.46um 103um
+box 104.14um 100.23um 104.46um 101.56um
 paint m1
-box 104.14um 102.62um 104.46um 103.06um
+box 104.14um 101.18um 104.46um 101.62um
 paint m1
-box 104.08um 102.68um 104.52um 103um
+box 104.08um 101.24um 104.52um 101.56um
 paint m2
-box 104.17um 102.71um 104.43um 102.97um
+box 104.17um 101.27um 104.43um 101.53um
 paint via1
-box 118.815um 100.01um 119.135um 104.92um
+box 118.815um 99.05um 119.135um 103.48um
 paint m1
-box 118.815um 104.54um 119.135um 104.98um
+box 118.815um 103.1um 119.135um 103.54um
 paint m1
-box 118.755um 104.6um 119.195um 104.92um
+box 118.755um 103.16um 119.195um 103.48um
 paint m2
-box 118.845um 104.63um 119.105um 104.89um
+box 118.845um 103.19um 119.105um 103.45um
 paint via1
-box 127.765um 100.01um 128.085um 102.52um
+box 127.765um 99.05um 128.085um 101.08um
 paint m1
-box 127.765um 102.14um 128.085um 102.58um
+box 127.765um 100.7um 128.085um 101.14um
 paint m1
-box 127.705um 102.2um 128.145um 102.52um
+box 127.705um 100.76um 128.145um 101.08um
 paint m2
-box 127.795um 102.23um 128.055um 102.49um
+box 127.795um 100.79um 128.055um 101.05um
 paint via1
-box 136.715um 100.01um 137.035um 104.92um
+box 136.715um 99.05um 137.035um 103.48um
 paint m1
-box 136.715um 104.54um 137.035um 104.98um
+box 136.715um 103.1um 137.035um 103.54um
 paint m1
-box 136.655um 104.6um 137.095um 104.92um
+box 136.655um 103.16um 137.095um 103.48um
 paint m2
-box 136.745um 104.63um 137.005um 104.89um
+box 136.745um 103.19um 137.005um 103.45um
 paint via1
-box 123.29um 101.19um 123.61um 103um
+box 123.29um 100.23um 123.61um 101.56um
 paint m1
-box 123.29um 102.62um 123.61um 103.06um
+box 123.29um 101.18um 123.61um 101.62um
 paint m1
-box 123.23um 102.68um 123.67um 103um
+box 123.23um 101.24um 123.67um 101.56um
 paint m2
-box 123.32um 102.71um 123.58um 102.97um
+box 123.32um 101.27um 123.58um 101.53um
 paint via1
-box 137.965um 100.01um 138.285um 104.44um
+box 137.965um 99.05um 138.285um 103um
 paint m1
-box 137.965um 104.06um 138.285um 104.5um
+box 137.965um 102.62um 138.285um 103.06um
 paint m1
-box 137.905um 104.12um 138.345um 104.44um
+box 137.905um 102.68um 138.345um 103um
 paint m2
-box 137.995um 104.15um 138.255um 104.41um
+box 137.995um 102.71um 138.255um 102.97um
 paint via1
-box 146.915um 100.01um 147.235um 104.44um
+box 146.915um 99.05um 147.235um 103um
 paint m1
-box 146.915um 104.06um 147.235um 104.5um
+box 146.915um 102.62um 147.235um 103.06um
 paint m1
-box 146.855um 104.12um 147.295um 104.44um
+box 146.855um 102.68um 147.295um 103um
 paint m2
-box 146.945um 104.15um 147.205um 104.41um
+box 146.945um 102.71um 147.205um 102.97um
 paint via1
-box 142.44um 101.19um 142.76um 104.44um
+box 142.44um 100.23um 142.76um 103um
 paint m1
-box 142.44um 104.06um 142.76um 104.5um
+box 142.44um 102.62um 142.76um 103.06um
 paint m1
-box 142.38um 104.12um 142.82um 104.44um
+box 142.38um 102.68um 142.82um 103um
 paint m2
-box 142.47um 104.15um 142.73um 104.41um
+box 142.47um 102.71um 142.73um 102.97um
 paint via1
-box -2.1um 104.38um 172.7um 104.88um
+box -2.1um 102.94um 172.7um 103.44um
 paint psd
-box -2.1um 104.38um 172.7um 104.88um
+box -2.1um 102.94um 172.7um 103.44um
 paint li
-box -1.8um 104.545um 172.4um 104.715um
+box -1.8um 103.105um 172.4um 103.275um
 paint psc
-box 0um 105.38um 9.4um 109.38um
+box 0um 103.94um 9.4um 107.94um
 paint ndiff
-box 0.14um 105.44um 0.31um 109.32um
+box 0.14um 104um 0.31um 107.88um
 paint ndc
-box 0.14um 105.36um 0.31um 109.4um
+box 0.14um 103.92um 0.31um 107.96um
 paint li
-box 0.14um 109.23um 0.31um 109.4um
+box 0.14um 107.79um 0.31um 107.96um
 paint mcon
-box 9.09um 105.44um 9.26um 109.32um
+box 9.09um 104um 9.26um 107.88um
 paint ndc
-box 9.09um 105.36um 9.26um 109.4um
+box 9.09um 103.92um 9.26um 107.96um
 paint li
-box 9.09um 109.23um 9.26um 109.4um
+box 9.09um 107.79um 9.26um 107.96um
 paint mcon
-box 0.45um 105.38um 8.95um 109.38um
+box 0.45um 103.94um 8.95um 107.94um
 paint nfetlvt
-box 0.45um 105.23um 8.95um 105.38um
+box 0.45um 103.79um 8.95um 103.94um
 paint poly
-box 0.45um 109.38um 8.95um 109.68um
+box 0.45um 107.94um 8.95um 108.24um
 paint poly
-box 0.45um 109.68um 8.95um 110.18um
+box 0.45um 108.24um 8.95um 108.74um
 paint poly
-box 4.615um 109.845um 4.785um 110.015um
+box 4.615um 108.405um 4.785um 108.575um
 paint pc
-box 4.535um 109.845um 4.865um 110.015um
+box 4.535um 108.405um 4.865um 108.575um
 paint li
-box 4.615um 109.845um 4.785um 110.58um
+box 4.615um 108.405um 4.785um 109.14um
 paint li
-box 4.615um 110.41um 4.785um 110.58um
+box 4.615um 108.97um 4.785um 109.14um
 paint mcon
-box 10.2um 105.38um 90um 109.38um
+box 10.2um 103.94um 98.8um 107.94um
 paint ndiff
-box 10.34um 105.44um 10.51um 109.32um
+box 10.34um 104um 10.51um 107.88um
 paint ndc
-box 10.34um 105.36um 10.51um 109.4um
+box 10.34um 103.92um 10.51um 107.96um
 paint li
-box 10.34um 109.23um 10.51um 109.4um
+box 10.34um 107.79um 10.51um 107.96um
 paint mcon
-box 89.69um 105.44um 89.86um 109.32um
+box 98.49um 104um 98.66um 107.88um
 paint ndc
-box 89.69um 105.36um 89.86um 109.4um
+box 98.49um 103.92um 98.66um 107.96um
 paint li
-box 89.69um 109.23um 89.86um 109.4um
+box 98.49um 107.79um 98.66um 107.96um
 paint mcon
-box 10.65um 105.38um 19.15um 109.38um
+box 10.65um 103.94um 19.15um 107.94um
 paint nfetlvt
-box 10.65um 105.23um 19.15um 105.38um
+box 10.65um 103.79um 19.15um 103.94um
 paint poly
-box 10.65um 109.38um 19.15um 109.68um
+box 10.65um 107.94um 19.15um 108.24um
 paint poly
-box 19.45um 105.38um 27.95um 109.38um
+box 19.45um 103.94um 27.95um 107.94um
 paint nfetlvt
-box 19.45um 105.23um 27.95um 105.38um
+box 19.45um 103.79um 27.95um 103.94um
 paint poly
-box 19.45um 109.38um 27.95um 109.68um
+box 19.45um 107.94um 27.95um 108.24um
 paint poly
-box 28.25um 105.38um 36.75um 109.38um
+box 28.25um 103.94um 36.75um 107.94um
 paint nfetlvt
-box 28.25um 105.23um 36.75um 105.38um
+box 28.25um 103.79um 36.75um 103.94um
 paint poly
-box 28.25um 109.38um 36.75um 109.68um
+box 28.25um 107.94um 36.75um 108.24um
 paint poly
-box 37.05um 105.38um 45.55um 109.38um
+box 37.05um 103.94um 45.55um 107.94um
 paint nfetlvt
-box 37.05um 105.23um 45.55um 105.38um
+box 37.05um 103.79um 45.55um 103.94um
 paint poly
-box 37.05um 109.38um 45.55um 109.68um
+box 37.05um 107.94um 45.55um 108.24um
 paint poly
-box 45.85um 105.38um 54.35um 109.38um
+box 45.85um 103.94um 54.35um 107.94um
 paint nfetlvt
-box 45.85um 105.23um 54.35um 105.38um
+box 45.85um 103.79um 54.35um 103.94um
 paint poly
-box 45.85um 109.38um 54.35um 109.68um
+box 45.85um 107.94um 54.35um 108.24um
 paint poly
-box 54.65um 105.38um 63.15um 109.38um
+box 54.65um 103.94um 63.15um 107.94um
 paint nfetlvt
-box 54.65um 105.23um 63.15um 105.38um
+box 54.65um 103.79um 63.15um 103.94um
 paint poly
-box 54.65um 109.38um 63.15um 109.68um
+box 54.65um 107.94um 63.15um 108.24um
 paint poly
-box 63.45um 105.38um 71.95um 109.38um
+box 63.45um 103.94um 71.95um 107.94um
 paint nfetlvt
-box 63.45um 105.23um 71.95um 105.38um
+box 63.45um 103.79um 71.95um 103.94um
 paint poly
-box 63.45um 109.38um 71.95um 109.68um
+box 63.45um 107.94um 71.95um 108.24um
 paint poly
-box 72.25um 105.38um 80.75um 109.38um
+box 72.25um 103.94um 80.75um 107.94um
 paint nfetlvt
-box 72.25um 105.23um 80.75um 105.38um
+box 72.25um 103.79um 80.75um 103.94um
 paint poly
-box 72.25um 109.38um 80.75um 109.68um
+box 72.25um 107.94um 80.75um 108.24um
 paint poly
-box 81.05um 105.38um 89.55um 109.38um
+box 81.05um 103.94um 89.55um 107.94um
 paint nfetlvt
-box 81.05um 105.23um 89.55um 105.38um
+box 81.05um 103.79um 89.55um 103.94um
 paint poly
-box 81.05um 109.38um 89.55um 109.68um
+box 81.05um 107.94um 89.55um 108.24um
 paint poly
-box 10.65um 109.68um 89.55um 110.18um
+box 89.85um 103.94um 98.35um 107.94um
+paint nfetlvt
+box 89.85um 103.79um 98.35um 103.94um
 paint poly
-box 14.815um 109.845um 14.985um 110.015um
+box 89.85um 107.94um 98.35um 108.24um
+paint poly
+box 10.65um 108.24um 98.35um 108.74um
+paint poly
+box 14.815um 108.405um 14.985um 108.575um
 paint pc
-box 14.735um 109.845um 15.065um 110.015um
+box 14.735um 108.405um 15.065um 108.575um
 paint li
-box 14.815um 109.845um 14.985um 110.58um
+box 14.815um 108.405um 14.985um 109.14um
 paint li
-box 14.815um 110.41um 14.985um 110.58um
+box 14.815um 108.97um 14.985um 109.14um
 paint mcon
-box 90.8um 105.38um 109.15um 109.38um
+box 99.6um 103.94um 117.95um 107.94um
 paint ndiff
-box 90.94um 105.44um 91.11um 109.32um
+box 99.74um 104um 99.91um 107.88um
 paint ndc
-box 90.94um 105.36um 91.11um 109.4um
+box 99.74um 103.92um 99.91um 107.96um
 paint li
-box 90.94um 109.23um 91.11um 109.4um
+box 99.74um 107.79um 99.91um 107.96um
 paint mcon
-box 99.89um 105.44um 100.06um 109.32um
+box 108.69um 104um 108.86um 107.88um
 paint ndc
-box 99.89um 105.36um 100.06um 109.4um
+box 108.69um 103.92um 108.86um 107.96um
 paint li
-box 99.89um 109.23um 100.06um 109.4um
+box 108.69um 107.79um 108.86um 107.96um
 paint mcon
-box 108.84um 105.44um 109.01um 109.32um
+box 117.64um 104um 117.81um 107.88um
 paint ndc
-box 108.84um 105.36um 109.01um 109.4um
+box 117.64um 103.92um 117.81um 107.96um
 paint li
-box 108.84um 109.23um 109.01um 109.4um
+box 117.64um 107.79um 117.81um 107.96um
 paint mcon
-box 91.25um 105.38um 99.75um 109.38um
+box 100.05um 103.94um 108.55um 107.94um
 paint nfetlvt
-box 91.25um 105.23um 99.75um 105.38um
+box 100.05um 103.79um 108.55um 103.94um
 paint poly
-box 91.25um 109.38um 99.75um 109.68um
+box 100.05um 107.94um 108.55um 108.24um
 paint poly
-box 100.2um 105.38um 108.7um 109.38um
+box 109um 103.94um 117.5um 107.94um
 paint nfetlvt
-box 100.2um 105.23um 108.7um 105.38um
+box 109um 103.79um 117.5um 103.94um
 paint poly
-box 100.2um 109.38um 108.7um 109.68um
+box 109um 107.94um 117.5um 108.24um
 paint poly
-box 91.25um 109.68um 108.7um 110.18um
+box 100.05um 108.24um 117.5um 108.74um
 paint poly
-box 95.415um 109.845um 95.585um 110.015um
+box 104.215um 108.405um 104.385um 108.575um
 paint pc
-box 95.335um 109.845um 95.665um 110.015um
+box 104.135um 108.405um 104.465um 108.575um
 paint li
-box 95.415um 109.845um 95.585um 110.58um
+box 104.215um 108.405um 104.385um 109.14um
 paint li
-box 95.415um 110.41um 95.585um 110.58um
+box 104.215um 108.97um 104.385um 109.14um
 paint mcon
-box 109.95um 105.38um 128.3um 109.38um
+box 118.75um 103.94um 137.1um 107.94um
 paint ndiff
-box 110.09um 105.44um 110.26um 109.32um
+box 118.89um 104um 119.06um 107.88um
 paint ndc
-box 110.09um 105.36um 110.26um 109.4um
+box 118.89um 103.92um 119.06um 107.96um
 paint li
-box 110.09um 109.23um 110.26um 109.4um
+box 118.89um 107.79um 119.06um 107.96um
 paint mcon
-box 119.04um 105.44um 119.21um 109.32um
+box 127.84um 104um 128.01um 107.88um
 paint ndc
-box 119.04um 105.36um 119.21um 109.4um
+box 127.84um 103.92um 128.01um 107.96um
 paint li
-box 119.04um 109.23um 119.21um 109.4um
+box 127.84um 107.79um 128.01um 107.96um
 paint mcon
-box 127.99um 105.44um 128.16um 109.32um
+box 136.79um 104um 136.96um 107.88um
 paint ndc
-box 127.99um 105.36um 128.16um 109.4um
+box 136.79um 103.92um 136.96um 107.96um
 paint li
-box 127.99um 109.23um 128.16um 109.4um
+box 136.79um 107.79um 136.96um 107.96um
 paint mcon
-box 110.4um 105.38um 118.9um 109.38um
+box 119.2um 103.94um 127.7um 107.94um
 paint nfetlvt
-box 110.4um 105.23um 118.9um 105.38um
+box 119.2um 103.79um 127.7um 103.94um
 paint poly
-box 110.4um 109.38um 118.9um 109.68um
+box 119.2um 107.94um 127.7um 108.24um
 paint poly
-box 119.35um 105.38um 127.85um 109.38um
+box 128.15um 103.94um 136.65um 107.94um
 paint nfetlvt
-box 119.35um 105.23um 127.85um 105.38um
+box 128.15um 103.79um 136.65um 103.94um
 paint poly
-box 119.35um 109.38um 127.85um 109.68um
+box 128.15um 107.94um 136.65um 108.24um
 paint poly
-box 110.4um 109.68um 127.85um 110.18um
+box 119.2um 108.24um 136.65um 108.74um
 paint poly
-box 114.565um 109.845um 114.735um 110.015um
+box 123.365um 108.405um 123.535um 108.575um
 paint pc
-box 114.485um 109.845um 114.815um 110.015um
+box 123.285um 108.405um 123.615um 108.575um
 paint li
-box 114.565um 109.845um 114.735um 110.58um
+box 123.365um 108.405um 123.535um 109.14um
 paint li
-box 114.565um 110.41um 114.735um 110.58um
+box 123.365um 108.97um 123.535um 109.14um
 paint mcon
-box 129.1um 105.38um 138.5um 109.38um
+box 137.9um 103.94um 147.3um 107.94um
 paint ndiff
-box 129.24um 105.44um 129.41um 109.32um
+box 138.04um 104um 138.21um 107.88um
 paint ndc
-box 129.24um 105.36um 129.41um 109.4um
+box 138.04um 103.92um 138.21um 107.96um
 paint li
-box 129.24um 109.23um 129.41um 109.4um
+box 138.04um 107.79um 138.21um 107.96um
 paint mcon
-box 138.19um 105.44um 138.36um 109.32um
+box 146.99um 104um 147.16um 107.88um
 paint ndc
-box 138.19um 105.36um 138.36um 109.4um
+box 146.99um 103.92um 147.16um 107.96um
 paint li
-box 138.19um 109.23um 138.36um 109.4um
+box 146.99um 107.79um 147.16um 107.96um
 paint mcon
-box 129.55um 105.38um 138.05um 109.38um
+box 138.35um 103.94um 146.85um 107.94um
 paint nfetlvt
-box 129.55um 105.23um 138.05um 105.38um
+box 138.35um 103.79um 146.85um 103.94um
 paint poly
-box 129.55um 109.38um 138.05um 109.68um
+box 138.35um 107.94um 146.85um 108.24um
 paint poly
-box 129.55um 109.68um 138.05um 110.18um
+box 138.35um 108.24um 146.85um 108.74um
 paint poly
-box 133.715um 109.845um 133.885um 110.015um
+box 142.515um 108.405um 142.685um 108.575um
 paint pc
-box 133.635um 109.845um 133.965um 110.015um
+box 142.435um 108.405um 142.765um 108.575um
 paint li
-box 133.715um 109.845um 133.885um 110.58um
+box 142.515um 108.405um 142.685um 109.14um
 paint li
-box 133.715um 110.41um 133.885um 110.58um
+box 142.515um 108.97um 142.685um 109.14um
 paint mcon
-box 0.065um 109.17um 0.385um 113.6um
+box 0.065um 107.73um 0.385um 111.68um
 paint m1
-box 0.065um 113.22um 0.385um 113.66um
+box 0.065um 111.3um 0.385um 111.74um
 paint m1
-box 0.005um 113.28um 0.445um 113.6um
+box 0.005um 111.36um 0.445um 111.68um
 paint m2
-box 0.095um 113.31um 0.355um 113.57um
+box 0.095um 111.39um 0.355um 111.65um
 paint via1
-box 9.015um 109.17um 9.335um 113.6um
+box 9.015um 107.73um 9.335um 111.68um
 paint m1
-box 9.015um 113.22um 9.335um 113.66um
+box 9.015um 111.3um 9.335um 111.74um
 paint m1
-box 8.955um 113.28um 9.395um 113.6um
+box 8.955um 111.36um 9.395um 111.68um
 paint m2
-box 9.045um 113.31um 9.305um 113.57um
+box 9.045um 111.39um 9.305um 111.65um
 paint via1
-box 4.54um 110.35um 4.86um 113.6um
+box 4.54um 108.91um 4.86um 111.68um
 paint m1
-box 4.54um 113.22um 4.86um 113.66um
+box 4.54um 111.3um 4.86um 111.74um
 paint m1
-box 4.48um 113.28um 4.92um 113.6um
+box 4.48um 111.36um 4.92um 111.68um
 paint m2
-box 4.57um 113.31um 4.83um 113.57um
+box 4.57um 111.39um 4.83um 111.65um
 paint via1
-box 10.265um 109.17um 10.585um 112.64um
+box 10.265um 107.73um 10.585um 112.16um
 paint m1
-box 10.265um 112.26um 10.585um 112.7um
+box 10.265um 111.78um 10.585um 112.22um
 paint m1
-box 10.205um 112.32um 10.645um 112.64um
+box 10.205um 111.84um 10.645um 112.16um
 paint m2
-box 10.295um 112.35um 10.555um 112.61um
+box 10.295um 111.87um 10.555um 112.13um
 paint via1
-box 89.615um 109.17um 89.935um 113.12um
+box 98.415um 107.73um 98.735um 111.2um
 paint m1
-box 89.615um 112.74um 89.935um 113.18um
+box 98.415um 110.82um 98.735um 111.26um
 paint m1
-box 89.555um 112.8um 89.995um 113.12um
+box 98.355um 110.88um 98.795um 111.2um
 paint m2
-box 89.645um 112.83um 89.905um 113.09um
+box 98.445um 110.91um 98.705um 111.17um
 paint via1
-box 14.74um 110.35um 15.06um 112.16um
+box 14.74um 108.91um 15.06um 110.72um
 paint m1
-box 14.74um 111.78um 15.06um 112.22um
+box 14.74um 110.34um 15.06um 110.78um
 paint m1
-box 14.68um 111.84um 15.12um 112.16um
+box 14.68um 110.4um 15.12um 110.72um
 paint m2
-box 14.77um 111.87um 15.03um 112.13um
+box 14.77um 110.43um 15.03um 110.69um
 paint via1
-box 90.865um 109.17um 91.185um 114.08um
+box 99.665um 107.73um 99.985um 112.16um
 paint m1
-box 90.865um 113.7um 91.185um 114.14um
+box 99.665um 111.78um 99.985um 112.22um
 paint m1
-box 90.805um 113.76um 91.245um 114.08um
+box 99.605um 111.84um 100.045um 112.16um
 paint m2
-box 90.895um 113.79um 91.155um 114.05um
+box 99.695um 111.87um 99.955um 112.13um
 paint via1
-box 99.815um 109.17um 100.135um 111.2um
+box 108.615um 107.73um 108.935um 109.76um
 paint m1
-box 99.815um 110.82um 100.135um 111.26um
+box 108.615um 109.38um 108.935um 109.82um
 paint m1
-box 99.755um 110.88um 100.195um 111.2um
+box 108.555um 109.44um 108.995um 109.76um
 paint m2
-box 99.845um 110.91um 100.105um 111.17um
+box 108.645um 109.47um 108.905um 109.73um
 paint via1
-box 108.765um 109.17um 109.085um 114.08um
+box 117.565um 107.73um 117.885um 112.16um
 paint m1
-box 108.765um 113.7um 109.085um 114.14um
+box 117.565um 111.78um 117.885um 112.22um
 paint m1
-box 108.705um 113.76um 109.145um 114.08um
+box 117.505um 111.84um 117.945um 112.16um
 paint m2
-box 108.795um 113.79um 109.055um 114.05um
+box 117.595um 111.87um 117.855um 112.13um
 paint via1
-box 95.34um 110.35um 95.66um 111.68um
+box 104.14um 108.91um 104.46um 110.24um
 paint m1
-box 95.34um 111.3um 95.66um 111.74um
+box 104.14um 109.86um 104.46um 110.3um
 paint m1
-box 95.28um 111.36um 95.72um 111.68um
+box 104.08um 109.92um 104.52um 110.24um
 paint m2
-box 95.37um 111.39um 95.63um 111.65um
+box 104.17um 109.95um 104.43um 110.21um
 paint via1
-box 110.015um 109.17um 110.335um 114.08um
+box 118.815um 107.73um 119.135um 112.16um
 paint m1
-box 110.015um 113.7um 110.335um 114.14um
+box 118.815um 111.78um 119.135um 112.22um
 paint m1
-box 109.955um 113.76um 110.395um 114.08um
+box 118.755um 111.84um 119.195um 112.16um
 paint m2
-box 110.045um 113.79um 110.305um 114.05um
+box 118.845um 111.87um 119.105um 112.13um
 paint via1
-box 118.965um 109.17um 119.285um 111.2um
+box 127.765um 107.73um 128.085um 109.76um
 paint m1
-box 118.965um 110.82um 119.285um 111.26um
+box 127.765um 109.38um 128.085um 109.82um
 paint m1
-box 118.905um 110.88um 119.345um 111.2um
+box 127.705um 109.44um 128.145um 109.76um
 paint m2
-box 118.995um 110.91um 119.255um 111.17um
+box 127.795um 109.47um 128.055um 109.73um
 paint via1
-box 127.915um 109.17um 128.235um 114.08um
+box 136.715um 107.73um 137.035um 112.16um
 paint m1
-box 127.915um 113.7um 128.235um 114.14um
+box 136.715um 111.78um 137.035um 112.22um
 paint m1
-box 127.855um 113.76um 128.295um 114.08um
+box 136.655um 111.84um 137.095um 112.16um
 paint m2
-box 127.945um 113.79um 128.205um 114.05um
+box 136.745um 111.87um 137.005um 112.13um
 paint via1
-box 114.49um 110.35um 114.81um 111.68um
+box 123.29um 108.91um 123.61um 110.24um
 paint m1
-box 114.49um 111.3um 114.81um 111.74um
+box 123.29um 109.86um 123.61um 110.3um
 paint m1
-box 114.43um 111.36um 114.87um 111.68um
+box 123.23um 109.92um 123.67um 110.24um
 paint m2
-box 114.52um 111.39um 114.78um 111.65um
+box 123.32um 109.95um 123.58um 110.21um
 paint via1
-box 129.165um 109.17um 129.485um 113.6um
+box 137.965um 107.73um 138.285um 111.68um
 paint m1
-box 129.165um 113.22um 129.485um 113.66um
+box 137.965um 111.3um 138.285um 111.74um
 paint m1
-box 129.105um 113.28um 129.545um 113.6um
+box 137.905um 111.36um 138.345um 111.68um
 paint m2
-box 129.195um 113.31um 129.455um 113.57um
+box 137.995um 111.39um 138.255um 111.65um
 paint via1
-box 138.115um 109.17um 138.435um 113.6um
+box 146.915um 107.73um 147.235um 111.68um
 paint m1
-box 138.115um 113.22um 138.435um 113.66um
+box 146.915um 111.3um 147.235um 111.74um
 paint m1
-box 138.055um 113.28um 138.495um 113.6um
+box 146.855um 111.36um 147.295um 111.68um
 paint m2
-box 138.145um 113.31um 138.405um 113.57um
+box 146.945um 111.39um 147.205um 111.65um
 paint via1
-box 133.64um 110.35um 133.96um 113.6um
+box 142.44um 108.91um 142.76um 111.68um
 paint m1
-box 133.64um 113.22um 133.96um 113.66um
+box 142.44um 111.3um 142.76um 111.74um
 paint m1
-box 133.58um 113.28um 134.02um 113.6um
+box 142.38um 111.36um 142.82um 111.68um
 paint m2
-box 133.67um 113.31um 133.93um 113.57um
+box 142.47um 111.39um 142.73um 111.65um
 paint via1
-box -2.1um 113.54um 172.7um 114.04um
+box -2.1um 111.62um 172.7um 112.12um
 paint psd
-box -2.1um 113.54um 172.7um 114.04um
+box -2.1um 111.62um 172.7um 112.12um
 paint li
-box -1.8um 113.705um 172.4um 113.875um
+box -1.8um 111.785um 172.4um 111.955um
 paint psc
-box 0um 114.54um 9.4um 118.54um
+box 0um 112.62um 9.4um 116.62um
 paint ndiff
-box 0.14um 114.6um 0.31um 118.48um
+box 0.14um 112.68um 0.31um 116.56um
 paint ndc
-box 0.14um 114.52um 0.31um 118.56um
+box 0.14um 112.6um 0.31um 116.64um
 paint li
-box 0.14um 118.39um 0.31um 118.56um
+box 0.14um 116.47um 0.31um 116.64um
 paint mcon
-box 9.09um 114.6um 9.26um 118.48um
+box 9.09um 112.68um 9.26um 116.56um
 paint ndc
-box 9.09um 114.52um 9.26um 118.56um
+box 9.09um 112.6um 9.26um 116.64um
 paint li
-box 9.09um 118.39um 9.26um 118.56um
+box 9.09um 116.47um 9.26um 116.64um
 paint mcon
-box 0.45um 114.54um 8.95um 118.54um
+box 0.45um 112.62um 8.95um 116.62um
 paint nfetlvt
-box 0.45um 114.39um 8.95um 114.54um
+box 0.45um 112.47um 8.95um 112.62um
 paint poly
-box 0.45um 118.54um 8.95um 118.84um
+box 0.45um 116.62um 8.95um 116.92um
 paint poly
-box 0.45um 118.84um 8.95um 119.34um
+box 0.45um 116.92um 8.95um 117.42um
 paint poly
-box 4.615um 119.005um 4.785um 119.175um
+box 4.615um 117.085um 4.785um 117.255um
 paint pc
-box 4.535um 119.005um 4.865um 119.175um
+box 4.535um 117.085um 4.865um 117.255um
 paint li
-box 4.615um 119.005um 4.785um 119.74um
+box 4.615um 117.085um 4.785um 117.82um
 paint li
-box 4.615um 119.57um 4.785um 119.74um
+box 4.615um 117.65um 4.785um 117.82um
 paint mcon
-box 10.2um 114.54um 90um 118.54um
+box 10.2um 112.62um 98.8um 116.62um
 paint ndiff
-box 10.34um 114.6um 10.51um 118.48um
+box 10.34um 112.68um 10.51um 116.56um
 paint ndc
-box 10.34um 114.52um 10.51um 118.56um
+box 10.34um 112.6um 10.51um 116.64um
 paint li
-box 10.34um 118.39um 10.51um 118.56um
+box 10.34um 116.47um 10.51um 116.64um
 paint mcon
-box 89.69um 114.6um 89.86um 118.48um
+box 98.49um 112.68um 98.66um 116.56um
 paint ndc
-box 89.69um 114.52um 89.86um 118.56um
+box 98.49um 112.6um 98.66um 116.64um
 paint li
-box 89.69um 118.39um 89.86um 118.56um
+box 98.49um 116.47um 98.66um 116.64um
 paint mcon
-box 10.65um 114.54um 19.15um 118.54um
+box 10.65um 112.62um 19.15um 116.62um
 paint nfetlvt
-box 10.65um 114.39um 19.15um 114.54um
+box 10.65um 112.47um 19.15um 112.62um
 paint poly
-box 10.65um 118.54um 19.15um 118.84um
+box 10.65um 116.62um 19.15um 116.92um
 paint poly
-box 19.45um 114.54um 27.95um 118.54um
+box 19.45um 112.62um 27.95um 116.62um
 paint nfetlvt
-box 19.45um 114.39um 27.95um 114.54um
+box 19.45um 112.47um 27.95um 112.62um
 paint poly
-box 19.45um 118.54um 27.95um 118.84um
+box 19.45um 116.62um 27.95um 116.92um
 paint poly
-box 28.25um 114.54um 36.75um 118.54um
+box 28.25um 112.62um 36.75um 116.62um
 paint nfetlvt
-box 28.25um 114.39um 36.75um 114.54um
+box 28.25um 112.47um 36.75um 112.62um
 paint poly
-box 28.25um 118.54um 36.75um 118.84um
+box 28.25um 116.62um 36.75um 116.92um
 paint poly
-box 37.05um 114.54um 45.55um 118.54um
+box 37.05um 112.62um 45.55um 116.62um
 paint nfetlvt
-box 37.05um 114.39um 45.55um 114.54um
+box 37.05um 112.47um 45.55um 112.62um
 paint poly
-box 37.05um 118.54um 45.55um 118.84um
+box 37.05um 116.62um 45.55um 116.92um
 paint poly
-box 45.85um 114.54um 54.35um 118.54um
+box 45.85um 112.62um 54.35um 116.62um
 paint nfetlvt
-box 45.85um 114.39um 54.35um 114.54um
+box 45.85um 112.47um 54.35um 112.62um
 paint poly
-box 45.85um 118.54um 54.35um 118.84um
+box 45.85um 116.62um 54.35um 116.92um
 paint poly
-box 54.65um 114.54um 63.15um 118.54um
+box 54.65um 112.62um 63.15um 116.62um
 paint nfetlvt
-box 54.65um 114.39um 63.15um 114.54um
+box 54.65um 112.47um 63.15um 112.62um
 paint poly
-box 54.65um 118.54um 63.15um 118.84um
+box 54.65um 116.62um 63.15um 116.92um
 paint poly
-box 63.45um 114.54um 71.95um 118.54um
+box 63.45um 112.62um 71.95um 116.62um
 paint nfetlvt
-box 63.45um 114.39um 71.95um 114.54um
+box 63.45um 112.47um 71.95um 112.62um
 paint poly
-box 63.45um 118.54um 71.95um 118.84um
+box 63.45um 116.62um 71.95um 116.92um
 paint poly
-box 72.25um 114.54um 80.75um 118.54um
+box 72.25um 112.62um 80.75um 116.62um
 paint nfetlvt
-box 72.25um 114.39um 80.75um 114.54um
+box 72.25um 112.47um 80.75um 112.62um
 paint poly
-box 72.25um 118.54um 80.75um 118.84um
+box 72.25um 116.62um 80.75um 116.92um
 paint poly
-box 81.05um 114.54um 89.55um 118.54um
+box 81.05um 112.62um 89.55um 116.62um
 paint nfetlvt
-box 81.05um 114.39um 89.55um 114.54um
+box 81.05um 112.47um 89.55um 112.62um
 paint poly
-box 81.05um 118.54um 89.55um 118.84um
+box 81.05um 116.62um 89.55um 116.92um
 paint poly
-box 10.65um 118.84um 89.55um 119.34um
+box 89.85um 112.62um 98.35um 116.62um
+paint nfetlvt
+box 89.85um 112.47um 98.35um 112.62um
 paint poly
-box 14.815um 119.005um 14.985um 119.175um
+box 89.85um 116.62um 98.35um 116.92um
+paint poly
+box 10.65um 116.92um 98.35um 117.42um
+paint poly
+box 14.815um 117.085um 14.985um 117.255um
 paint pc
-box 14.735um 119.005um 15.065um 119.175um
+box 14.735um 117.085um 15.065um 117.255um
 paint li
-box 14.815um 119.005um 14.985um 119.74um
+box 14.815um 117.085um 14.985um 117.82um
 paint li
-box 14.815um 119.57um 14.985um 119.74um
+box 14.815um 117.65um 14.985um 117.82um
 paint mcon
-box 90.8um 114.54um 109.15um 118.54um
+box 99.6um 112.62um 117.95um 116.62um
 paint ndiff
-box 90.94um 114.6um 91.11um 118.48um
+box 99.74um 112.68um 99.91um 116.56um
 paint ndc
-box 90.94um 114.52um 91.11um 118.56um
+box 99.74um 112.6um 99.91um 116.64um
 paint li
-box 90.94um 118.39um 91.11um 118.56um
+box 99.74um 116.47um 99.91um 116.64um
 paint mcon
-box 99.89um 114.6um 100.06um 118.48um
+box 108.69um 112.68um 108.86um 116.56um
 paint ndc
-box 99.89um 114.52um 100.06um 118.56um
+box 108.69um 112.6um 108.86um 116.64um
 paint li
-box 99.89um 118.39um 100.06um 118.56um
+box 108.69um 116.47um 108.86um 116.64um
 paint mcon
-box 108.84um 114.6um 109.01um 118.48um
+box 117.64um 112.68um 117.81um 116.56um
 paint ndc
-box 108.84um 114.52um 109.01um 118.56um
+box 117.64um 112.6um 117.81um 116.64um
 paint li
-box 108.84um 118.39um 109.01um 118.56um
+box 117.64um 116.47um 117.81um 116.64um
 paint mcon
-box 91.25um 114.54um 99.75um 118.54um
+box 100.05um 112.62um 108.55um 116.62um
 paint nfetlvt
-box 91.25um 114.39um 99.75um 114.54um
+box 100.05um 112.47um 108.55um 112.62um
 paint poly
-box 91.25um 118.54um 99.75um 118.84um
+box 100.05um 116.62um 108.55um 116.92um
 paint poly
-box 100.2um 114.54um 108.7um 118.54um
+box 109um 112.62um 117.5um 116.62um
 paint nfetlvt
-box 100.2um 114.39um 108.7um 114.54um
+box 109um 112.47um 117.5um 112.62um
 paint poly
-box 100.2um 118.54um 108.7um 118.84um
+box 109um 116.62um 117.5um 116.92um
 paint poly
-box 91.25um 118.84um 108.7um 119.34um
+box 100.05um 116.92um 117.5um 117.42um
 paint poly
-box 95.415um 119.005um 95.585um 119.175um
+box 104.215um 117.085um 104.385um 117.255um
 paint pc
-box 95.335um 119.005um 95.665um 119.175um
+box 104.135um 117.085um 104.465um 117.255um
 paint li
-box 95.415um 119.005um 95.585um 119.74um
+box 104.215um 117.085um 104.385um 117.82um
 paint li
-box 95.415um 119.57um 95.585um 119.74um
+box 104.215um 117.65um 104.385um 117.82um
 paint mcon
-box 109.95um 114.54um 128.3um 118.54um
+box 118.75um 112.62um 137.1um 116.62um
 paint ndiff
-box 110.09um 114.6um 110.26um 118.48um
+box 118.89um 112.68um 119.06um 116.56um
 paint ndc
-box 110.09um 114.52um 110.26um 118.56um
+box 118.89um 112.6um 119.06um 116.64um
 paint li
-box 110.09um 118.39um 110.26um 118.56um
+box 118.89um 116.47um 119.06um 116.64um
 paint mcon
-box 119.04um 114.6um 119.21um 118.48um
+box 127.84um 112.68um 128.01um 116.56um
 paint ndc
-box 119.04um 114.52um 119.21um 118.56um
+box 127.84um 112.6um 128.01um 116.64um
 paint li
-box 119.04um 118.39um 119.21um 118.56um
+box 127.84um 116.47um 128.01um 116.64um
 paint mcon
-box 127.99um 114.6um 128.16um 118.48um
+box 136.79um 112.68um 136.96um 116.56um
 paint ndc
-box 127.99um 114.52um 128.16um 118.56um
+box 136.79um 112.6um 136.96um 116.64um
 paint li
-box 127.99um 118.39um 128.16um 118.56um
+box 136.79um 116.47um 136.96um 116.64um
 paint mcon
-box 110.4um 114.54um 118.9um 118.54um
+box 119.2um 112.62um 127.7um 116.62um
 paint nfetlvt
-box 110.4um 114.39um 118.9um 114.54um
+box 119.2um 112.47um 127.7um 112.62um
 paint poly
-box 110.4um 118.54um 118.9um 118.84um
+box 119.2um 116.62um 127.7um 116.92um
 paint poly
-box 119.35um 114.54um 127.85um 118.54um
+box 128.15um 112.62um 136.65um 116.62um
 paint nfetlvt
-box 119.35um 114.39um 127.85um 114.54um
+box 128.15um 112.47um 136.65um 112.62um
 paint poly
-box 119.35um 118.54um 127.85um 118.84um
+box 128.15um 116.62um 136.65um 116.92um
 paint poly
-box 110.4um 118.84um 127.85um 119.34um
+box 119.2um 116.92um 136.65um 117.42um
 paint poly
-box 114.565um 119.005um 114.735um 119.175um
+box 123.365um 117.085um 123.535um 117.255um
 paint pc
-box 114.485um 119.005um 114.815um 119.175um
+box 123.285um 117.085um 123.615um 117.255um
 paint li
-box 114.565um 119.005um 114.735um 119.74um
+box 123.365um 117.085um 123.535um 117.82um
 paint li
-box 114.565um 119.57um 114.735um 119.74um
+box 123.365um 117.65um 123.535um 117.82um
 paint mcon
-box 129.1um 114.54um 138.5um 118.54um
+box 137.9um 112.62um 147.3um 116.62um
 paint ndiff
-box 129.24um 114.6um 129.41um 118.48um
+box 138.04um 112.68um 138.21um 116.56um
 paint ndc
-box 129.24um 114.52um 129.41um 118.56um
+box 138.04um 112.6um 138.21um 116.64um
 paint li
-box 129.24um 118.39um 129.41um 118.56um
+box 138.04um 116.47um 138.21um 116.64um
 paint mcon
-box 138.19um 114.6um 138.36um 118.48um
+box 146.99um 112.68um 147.16um 116.56um
 paint ndc
-box 138.19um 114.52um 138.36um 118.56um
+box 146.99um 112.6um 147.16um 116.64um
 paint li
-box 138.19um 118.39um 138.36um 118.56um
+box 146.99um 116.47um 147.16um 116.64um
 paint mcon
-box 129.55um 114.54um 138.05um 118.54um
+box 138.35um 112.62um 146.85um 116.62um
 paint nfetlvt
-box 129.55um 114.39um 138.05um 114.54um
+box 138.35um 112.47um 146.85um 112.62um
 paint poly
-box 129.55um 118.54um 138.05um 118.84um
+box 138.35um 116.62um 146.85um 116.92um
 paint poly
-box 129.55um 118.84um 138.05um 119.34um
+box 138.35um 116.92um 146.85um 117.42um
 paint poly
-box 133.715um 119.005um 133.885um 119.175um
+box 142.515um 117.085um 142.685um 117.255um
 paint pc
-box 133.635um 119.005um 133.965um 119.175um
+box 142.435um 117.085um 142.765um 117.255um
 paint li
-box 133.715um 119.005um 133.885um 119.74um
+box 142.515um 117.085um 142.685um 117.82um
 paint li
-box 133.715um 119.57um 133.885um 119.74um
+box 142.515um 117.65um 142.685um 117.82um
 paint mcon
-box 0.065um 118.33um 0.385um 122.28um
+box 0.065um 116.41um 0.385um 120.84um
 paint m1
-box 0.065um 121.9um 0.385um 122.34um
+box 0.065um 120.46um 0.385um 120.9um
 paint m1
-box 0.005um 121.96um 0.445um 122.28um
+box 0.005um 120.52um 0.445um 120.84um
 paint m2
-box 0.095um 121.99um 0.355um 122.25um
+box 0.095um 120.55um 0.355um 120.81um
 paint via1
-box 9.015um 118.33um 9.335um 122.28um
+box 9.015um 116.41um 9.335um 120.84um
 paint m1
-box 9.015um 121.9um 9.335um 122.34um
+box 9.015um 120.46um 9.335um 120.9um
 paint m1
-box 8.955um 121.96um 9.395um 122.28um
+box 8.955um 120.52um 9.395um 120.84um
 paint m2
-box 9.045um 121.99um 9.305um 122.25um
+box 9.045um 120.55um 9.305um 120.81um
 paint via1
-box 4.54um 119.51um 4.86um 122.28um
+box 4.54um 117.59um 4.86um 120.84um
 paint m1
-box 4.54um 121.9um 4.86um 122.34um
+box 4.54um 120.46um 4.86um 120.9um
 paint m1
-box 4.48um 121.96um 4.92um 122.28um
+box 4.48um 120.52um 4.92um 120.84um
 paint m2
-box 4.57um 121.99um 4.83um 122.25um
+box 4.57um 120.55um 4.83um 120.81um
 paint via1
-box 10.265um 118.33um 10.585um 121.8um
+box 10.265um 116.41um 10.585um 119.88um
 paint m1
-box 10.265um 121.42um 10.585um 121.86um
+box 10.265um 119.5um 10.585um 119.94um
 paint m1
-box 10.205um 121.48um 10.645um 121.8um
+box 10.205um 119.56um 10.645um 119.88um
 paint m2
-box 10.295um 121.51um 10.555um 121.77um
+box 10.295um 119.59um 10.555um 119.85um
 paint via1
-box 89.615um 118.33um 89.935um 122.28um
+box 98.415um 116.41um 98.735um 120.36um
 paint m1
-box 89.615um 121.9um 89.935um 122.34um
+box 98.415um 119.98um 98.735um 120.42um
 paint m1
-box 89.555um 121.96um 89.995um 122.28um
+box 98.355um 120.04um 98.795um 120.36um
 paint m2
-box 89.645um 121.99um 89.905um 122.25um
+box 98.445um 120.07um 98.705um 120.33um
 paint via1
-box 14.74um 119.51um 15.06um 121.32um
+box 14.74um 117.59um 15.06um 119.4um
 paint m1
-box 14.74um 120.94um 15.06um 121.38um
+box 14.74um 119.02um 15.06um 119.46um
 paint m1
-box 14.68um 121um 15.12um 121.32um
+box 14.68um 119.08um 15.12um 119.4um
 paint m2
-box 14.77um 121.03um 15.03um 121.29um
+box 14.77um 119.11um 15.03um 119.37um
 paint via1
-box 90.865um 118.33um 91.185um 122.76um
+box 99.665um 116.41um 99.985um 121.32um
 paint m1
-box 90.865um 122.38um 91.185um 122.82um
+box 99.665um 120.94um 99.985um 121.38um
 paint m1
-box 90.805um 122.44um 91.245um 122.76um
+box 99.605um 121um 100.045um 121.32um
 paint m2
-box 90.895um 122.47um 91.155um 122.73um
+box 99.695um 121.03um 99.955um 121.29um
 paint via1
-box 99.815um 118.33um 100.135um 120.36um
+box 108.615um 116.41um 108.935um 118.44um
 paint m1
-box 99.815um 119.98um 100.135um 120.42um
+box 108.615um 118.06um 108.935um 118.5um
 paint m1
-box 99.755um 120.04um 100.195um 120.36um
+box 108.555um 118.12um 108.995um 118.44um
 paint m2
-box 99.845um 120.07um 100.105um 120.33um
+box 108.645um 118.15um 108.905um 118.41um
 paint via1
-box 108.765um 118.33um 109.085um 122.76um
+box 117.565um 116.41um 117.885um 121.32um
 paint m1
-box 108.765um 122.38um 109.085um 122.82um
+box 117.565um 120.94um 117.885um 121.38um
 paint m1
-box 108.705um 122.44um 109.145um 122.76um
+box 117.505um 121um 117.945um 121.32um
 paint m2
-box 108.795um 122.47um 109.055um 122.73um
+box 117.595um 121.03um 117.855um 121.29um
 paint via1
-box 95.34um 119.51um 95.66um 120.84um
+box 104.14um 117.59um 104.46um 118.92um
 paint m1
-box 95.34um 120.46um 95.66um 120.9um
+box 104.14um 118.54um 104.46um 118.98um
 paint m1
-box 95.28um 120.52um 95.72um 120.84um
+box 104.08um 118.6um 104.52um 118.92um
 paint m2
-box 95.37um 120.55um 95.63um 120.81um
+box 104.17um 118.63um 104.43um 118.89um
 paint via1
-box 110.015um 118.33um 110.335um 122.76um
+box 118.815um 116.41um 119.135um 121.32um
 paint m1
-box 110.015um 122.38um 110.335um 122.82um
+box 118.815um 120.94um 119.135um 121.38um
 paint m1
-box 109.955um 122.44um 110.395um 122.76um
+box 118.755um 121um 119.195um 121.32um
 paint m2
-box 110.045um 122.47um 110.305um 122.73um
+box 118.845um 121.03um 119.105um 121.29um
 paint via1
-box 118.965um 118.33um 119.285um 120.36um
+box 127.765um 116.41um 128.085um 118.44um
 paint m1
-box 118.965um 119.98um 119.285um 120.42um
+box 127.765um 118.06um 128.085um 118.5um
 paint m1
-box 118.905um 120.04um 119.345um 120.36um
+box 127.705um 118.12um 128.145um 118.44um
 paint m2
-box 118.995um 120.07um 119.255um 120.33um
+box 127.795um 118.15um 128.055um 118.41um
 paint via1
-box 127.915um 118.33um 128.235um 122.76um
+box 136.715um 116.41um 137.035um 121.32um
 paint m1
-box 127.915um 122.38um 128.235um 122.82um
+box 136.715um 120.94um 137.035um 121.38um
 paint m1
-box 127.855um 122.44um 128.295um 122.76um
+box 136.655um 121um 137.095um 121.32um
 paint m2
-box 127.945um 122.47um 128.205um 122.73um
+box 136.745um 121.03um 137.005um 121.29um
 paint via1
-box 114.49um 119.51um 114.81um 120.84um
+box 123.29um 117.59um 123.61um 118.92um
 paint m1
-box 114.49um 120.46um 114.81um 120.9um
+box 123.29um 118.54um 123.61um 118.98um
 paint m1
-box 114.43um 120.52um 114.87um 120.84um
+box 123.23um 118.6um 123.67um 118.92um
 paint m2
-box 114.52um 120.55um 114.78um 120.81um
+box 123.32um 118.63um 123.58um 118.89um
 paint via1
-box 129.165um 118.33um 129.485um 122.28um
+box 137.965um 116.41um 138.285um 120.84um
 paint m1
-box 129.165um 121.9um 129.485um 122.34um
+box 137.965um 120.46um 138.285um 120.9um
 paint m1
-box 129.105um 121.96um 129.545um 122.28um
+box 137.905um 120.52um 138.345um 120.84um
 paint m2
-box 129.195um 121.99um 129.455um 122.25um
+box 137.995um 120.55um 138.255um 120.81um
 paint via1
-box 138.115um 118.33um 138.435um 122.28um
+box 146.915um 116.41um 147.235um 120.84um
 paint m1
-box 138.115um 121.9um 138.435um 122.34um
+box 146.915um 120.46um 147.235um 120.9um
 paint m1
-box 138.055um 121.96um 138.495um 122.28um
+box 146.855um 120.52um 147.295um 120.84um
 paint m2
-box 138.145um 121.99um 138.405um 122.25um
+box 146.945um 120.55um 147.205um 120.81um
 paint via1
-box 133.64um 119.51um 133.96um 122.28um
+box 142.44um 117.59um 142.76um 120.84um
 paint m1
-box 133.64um 121.9um 133.96um 122.34um
+box 142.44um 120.46um 142.76um 120.9um
 paint m1
-box 133.58um 121.96um 134.02um 122.28um
+box 142.38um 120.52um 142.82um 120.84um
 paint m2
-box 133.67um 121.99um 133.93um 122.25um
+box 142.47um 120.55um 142.73um 120.81um
 paint via1
-box -2.1um 122.22um 172.7um 122.72um
+box -2.1um 120.78um 172.7um 121.28um
 paint psd
-box -2.1um 122.22um 172.7um 122.72um
+box -2.1um 120.78um 172.7um 121.28um
 paint li
-box -1.8um 122.385um 172.4um 122.555um
+box -1.8um 120.945um 172.4um 121.115um
 paint psc
-box 0um 123.22um 9.4um 127.22um
+box 0um 121.78um 9.4um 125.78um
 paint ndiff
-box 0.14um 123.28um 0.31um 127.16um
+box 0.14um 121.84um 0.31um 125.72um
 paint ndc
-box 0.14um 123.2um 0.31um 127.24um
+box 0.14um 121.76um 0.31um 125.8um
 paint li
-box 0.14um 127.07um 0.31um 127.24um
+box 0.14um 125.63um 0.31um 125.8um
 paint mcon
-box 9.09um 123.28um 9.26um 127.16um
+box 9.09um 121.84um 9.26um 125.72um
 paint ndc
-box 9.09um 123.2um 9.26um 127.24um
+box 9.09um 121.76um 9.26um 125.8um
 paint li
-box 9.09um 127.07um 9.26um 127.24um
+box 9.09um 125.63um 9.26um 125.8um
 paint mcon
-box 0.45um 123.22um 8.95um 127.22um
+box 0.45um 121.78um 8.95um 125.78um
 paint nfetlvt
-box 0.45um 123.07um 8.95um 123.22um
+box 0.45um 121.63um 8.95um 121.78um
 paint poly
-box 0.45um 127.22um 8.95um 127.52um
+box 0.45um 125.78um 8.95um 126.08um
 paint poly
-box 0.45um 127.52um 8.95um 128.02um
+box 0.45um 126.08um 8.95um 126.58um
 paint poly
-box 4.615um 127.685um 4.785um 127.855um
+box 4.615um 126.245um 4.785um 126.415um
 paint pc
-box 4.535um 127.685um 4.865um 127.855um
+box 4.535um 126.245um 4.865um 126.415um
 paint li
-box 4.615um 127.685um 4.785um 128.42um
+box 4.615um 126.245um 4.785um 126.98um
 paint li
-box 4.615um 128.25um 4.785um 128.42um
+box 4.615um 126.81um 4.785um 126.98um
 paint mcon
-box 10.2um 123.22um 98.8um 127.22um
+box 10.2um 121.78um 98.8um 125.78um
 paint ndiff
-box 10.34um 123.28um 10.51um 127.16um
+box 10.34um 121.84um 10.51um 125.72um
 paint ndc
-box 10.34um 123.2um 10.51um 127.24um
+box 10.34um 121.76um 10.51um 125.8um
 paint li
-box 10.34um 127.07um 10.51um 127.24um
+box 10.34um 125.63um 10.51um 125.8um
 paint mcon
-box 98.49um 123.28um 98.66um 127.16um
+box 98.49um 121.84um 98.66um 125.72um
 paint ndc
-box 98.49um 123.2um 98.66um 127.24um
+box 98.49um 121.76um 98.66um 125.8um
 paint li
-box 98.49um 127.07um 98.66um 127.24um
+box 98.49um 125.63um 98.66um 125.8um
 paint mcon
-box 10.65um 123.22um 19.15um 127.22um
+box 10.65um 121.78um 19.15um 125.78um
 paint nfetlvt
-box 10.65um 123.07um 19.15um 123.22um
+box 10.65um 121.63um 19.15um 121.78um
 paint poly
-box 10.65um 127.22um 19.15um 127.52um
+box 10.65um 125.78um 19.15um 126.08um
 paint poly
-box 19.45um 123.22um 27.95um 127.22um
+box 19.45um 121.78um 27.95um 125.78um
 paint nfetlvt
-box 19.45um 123.07um 27.95um 123.22um
+box 19.45um 121.63um 27.95um 121.78um
 paint poly
-box 19.45um 127.22um 27.95um 127.52um
+box 19.45um 125.78um 27.95um 126.08um
 paint poly
-box 28.25um 123.22um 36.75um 127.22um
+box 28.25um 121.78um 36.75um 125.78um
 paint nfetlvt
-box 28.25um 123.07um 36.75um 123.22um
+box 28.25um 121.63um 36.75um 121.78um
 paint poly
-box 28.25um 127.22um 36.75um 127.52um
+box 28.25um 125.78um 36.75um 126.08um
 paint poly
-box 37.05um 123.22um 45.55um 127.22um
+box 37.05um 121.78um 45.55um 125.78um
 paint nfetlvt
-box 37.05um 123.07um 45.55um 123.22um
+box 37.05um 121.63um 45.55um 121.78um
 paint poly
-box 37.05um 127.22um 45.55um 127.52um
+box 37.05um 125.78um 45.55um 126.08um
 paint poly
-box 45.85um 123.22um 54.35um 127.22um
+box 45.85um 121.78um 54.35um 125.78um
 paint nfetlvt
-box 45.85um 123.07um 54.35um 123.22um
+box 45.85um 121.63um 54.35um 121.78um
 paint poly
-box 45.85um 127.22um 54.35um 127.52um
+box 45.85um 125.78um 54.35um 126.08um
 paint poly
-box 54.65um 123.22um 63.15um 127.22um
+box 54.65um 121.78um 63.15um 125.78um
 paint nfetlvt
-box 54.65um 123.07um 63.15um 123.22um
+box 54.65um 121.63um 63.15um 121.78um
 paint poly
-box 54.65um 127.22um 63.15um 127.52um
+box 54.65um 125.78um 63.15um 126.08um
 paint poly
-box 63.45um 123.22um 71.95um 127.22um
+box 63.45um 121.78um 71.95um 125.78um
 paint nfetlvt
-box 63.45um 123.07um 71.95um 123.22um
+box 63.45um 121.63um 71.95um 121.78um
 paint poly
-box 63.45um 127.22um 71.95um 127.52um
+box 63.45um 125.78um 71.95um 126.08um
 paint poly
-box 72.25um 123.22um 80.75um 127.22um
+box 72.25um 121.78um 80.75um 125.78um
 paint nfetlvt
-box 72.25um 123.07um 80.75um 123.22um
+box 72.25um 121.63um 80.75um 121.78um
 paint poly
-box 72.25um 127.22um 80.75um 127.52um
+box 72.25um 125.78um 80.75um 126.08um
 paint poly
-box 81.05um 123.22um 89.55um 127.22um
+box 81.05um 121.78um 89.55um 125.78um
 paint nfetlvt
-box 81.05um 123.07um 89.55um 123.22um
+box 81.05um 121.63um 89.55um 121.78um
 paint poly
-box 81.05um 127.22um 89.55um 127.52um
+box 81.05um 125.78um 89.55um 126.08um
 paint poly
-box 89.85um 123.22um 98.35um 127.22um
+box 89.85um 121.78um 98.35um 125.78um
 paint nfetlvt
-box 89.85um 123.07um 98.35um 123.22um
+box 89.85um 121.63um 98.35um 121.78um
 paint poly
-box 89.85um 127.22um 98.35um 127.52um
+box 89.85um 125.78um 98.35um 126.08um
 paint poly
-box 10.65um 127.52um 98.35um 128.02um
+box 10.65um 126.08um 98.35um 126.58um
 paint poly
-box 14.815um 127.685um 14.985um 127.855um
+box 14.815um 126.245um 14.985um 126.415um
 paint pc
-box 14.735um 127.685um 15.065um 127.855um
+box 14.735um 126.245um 15.065um 126.415um
 paint li
-box 14.815um 127.685um 14.985um 128.42um
+box 14.815um 126.245um 14.985um 126.98um
 paint li
-box 14.815um 128.25um 14.985um 128.42um
+box 14.815um 126.81um 14.985um 126.98um
 paint mcon
-box 99.6um 123.22um 109um 127.22um
+box 99.6um 121.78um 117.95um 125.78um
 paint ndiff
-box 99.74um 123.28um 99.91um 127.16um
+box 99.74um 121.84um 99.91um 125.72um
 paint ndc
-box 99.74um 123.2um 99.91um 127.24um
+box 99.74um 121.76um 99.91um 125.8um
 paint li
-box 99.74um 127.07um 99.91um 127.24um
+box 99.74um 125.63um 99.91um 125.8um
 paint mcon
-box 108.69um 123.28um 108.86um 127.16um
+box 108.69um 121.84um 108.86um 125.72um
 paint ndc
-box 108.69um 123.2um 108.86um 127.24um
+box 108.69um 121.76um 108.86um 125.8um
 paint li
-box 108.69um 127.07um 108.86um 127.24um
+box 108.69um 125.63um 108.86um 125.8um
 paint mcon
-box 100.05um 123.22um 108.55um 127.22um
+box 117.64um 121.84um 117.81um 125.72um
+paint ndc
+box 117.64um 121.76um 117.81um 125.8um
+paint li
+box 117.64um 125.63um 117.81um 125.8um
+paint mcon
+box 100.05um 121.78um 108.55um 125.78um
 paint nfetlvt
-box 100.05um 123.07um 108.55um 123.22um
+box 100.05um 121.63um 108.55um 121.78um
 paint poly
-box 100.05um 127.22um 108.55um 127.52um
+box 100.05um 125.78um 108.55um 126.08um
 paint poly
-box 100.05um 127.52um 108.55um 128.02um
+box 109um 121.78um 117.5um 125.78um
+paint nfetlvt
+box 109um 121.63um 117.5um 121.78um
 paint poly
-box 104.215um 127.685um 104.385um 127.855um
+box 109um 125.78um 117.5um 126.08um
+paint poly
+box 100.05um 126.08um 117.5um 126.58um
+paint poly
+box 104.215um 126.245um 104.385um 126.415um
 paint pc
-box 104.135um 127.685um 104.465um 127.855um
+box 104.135um 126.245um 104.465um 126.415um
 paint li
-box 104.215um 127.685um 104.385um 128.42um
+box 104.215um 126.245um 104.385um 126.98um
 paint li
-box 104.215um 128.25um 104.385um 128.42um
+box 104.215um 126.81um 104.385um 126.98um
 paint mcon
-box 109.8um 123.22um 128.15um 127.22um
+box 118.75um 121.78um 137.1um 125.78um
 paint ndiff
-box 109.94um 123.28um 110.11um 127.16um
+box 118.89um 121.84um 119.06um 125.72um
 paint ndc
-box 109.94um 123.2um 110.11um 127.24um
+box 118.89um 121.76um 119.06um 125.8um
 paint li
-box 109.94um 127.07um 110.11um 127.24um
+box 118.89um 125.63um 119.06um 125.8um
 paint mcon
-box 118.89um 123.28um 119.06um 127.16um
+box 127.84um 121.84um 128.01um 125.72um
 paint ndc
-box 118.89um 123.2um 119.06um 127.24um
+box 127.84um 121.76um 128.01um 125.8um
 paint li
-box 118.89um 127.07um 119.06um 127.24um
+box 127.84um 125.63um 128.01um 125.8um
 paint mcon
-box 127.84um 123.28um 128.01um 127.16um
+box 136.79um 121.84um 136.96um 125.72um
 paint ndc
-box 127.84um 123.2um 128.01um 127.24um
+box 136.79um 121.76um 136.96um 125.8um
 paint li
-box 127.84um 127.07um 128.01um 127.24um
+box 136.79um 125.63um 136.96um 125.8um
 paint mcon
-box 110.25um 123.22um 118.75um 127.22um
+box 119.2um 121.78um 127.7um 125.78um
 paint nfetlvt
-box 110.25um 123.07um 118.75um 123.22um
+box 119.2um 121.63um 127.7um 121.78um
 paint poly
-box 110.25um 127.22um 118.75um 127.52um
+box 119.2um 125.78um 127.7um 126.08um
 paint poly
-box 119.2um 123.22um 127.7um 127.22um
+box 128.15um 121.78um 136.65um 125.78um
 paint nfetlvt
-box 119.2um 123.07um 127.7um 123.22um
+box 128.15um 121.63um 136.65um 121.78um
 paint poly
-box 119.2um 127.22um 127.7um 127.52um
+box 128.15um 125.78um 136.65um 126.08um
 paint poly
-box 110.25um 127.52um 127.7um 128.02um
+box 119.2um 126.08um 136.65um 126.58um
 paint poly
-box 114.415um 127.685um 114.585um 127.855um
+box 123.365um 126.245um 123.535um 126.415um
 paint pc
-box 114.335um 127.685um 114.665um 127.855um
+box 123.285um 126.245um 123.615um 126.415um
 paint li
-box 114.415um 127.685um 114.585um 128.42um
+box 123.365um 126.245um 123.535um 126.98um
 paint li
-box 114.415um 128.25um 114.585um 128.42um
+box 123.365um 126.81um 123.535um 126.98um
 paint mcon
-box 128.95um 123.22um 138.35um 127.22um
+box 137.9um 121.78um 147.3um 125.78um
 paint ndiff
-box 129.09um 123.28um 129.26um 127.16um
+box 138.04um 121.84um 138.21um 125.72um
 paint ndc
-box 129.09um 123.2um 129.26um 127.24um
+box 138.04um 121.76um 138.21um 125.8um
 paint li
-box 129.09um 127.07um 129.26um 127.24um
+box 138.04um 125.63um 138.21um 125.8um
 paint mcon
-box 138.04um 123.28um 138.21um 127.16um
+box 146.99um 121.84um 147.16um 125.72um
 paint ndc
-box 138.04um 123.2um 138.21um 127.24um
+box 146.99um 121.76um 147.16um 125.8um
 paint li
-box 138.04um 127.07um 138.21um 127.24um
+box 146.99um 125.63um 147.16um 125.8um
 paint mcon
-box 129.4um 123.22um 137.9um 127.22um
+box 138.35um 121.78um 146.85um 125.78um
 paint nfetlvt
-box 129.4um 123.07um 137.9um 123.22um
+box 138.35um 121.63um 146.85um 121.78um
 paint poly
-box 129.4um 127.22um 137.9um 127.52um
+box 138.35um 125.78um 146.85um 126.08um
 paint poly
-box 129.4um 127.52um 137.9um 128.02um
+box 138.35um 126.08um 146.85um 126.58um
 paint poly
-box 133.565um 127.685um 133.735um 127.855um
+box 142.515um 126.245um 142.685um 126.415um
 paint pc
-box 133.485um 127.685um 133.815um 127.855um
+box 142.435um 126.245um 142.765um 126.415um
 paint li
-box 133.565um 127.685um 133.735um 128.42um
+box 142.515um 126.245um 142.685um 126.98um
 paint li
-box 133.565um 128.25um 133.735um 128.42um
+box 142.515um 126.81um 142.685um 126.98um
 paint mcon
-box 0.065um 127.01um 0.385um 131.44um
+box 0.065um 125.57um 0.385um 130um
 paint m1
-box 0.065um 131.06um 0.385um 131.5um
+box 0.065um 129.62um 0.385um 130.06um
 paint m1
-box 0.005um 131.12um 0.445um 131.44um
+box 0.005um 129.68um 0.445um 130um
 paint m2
-box 0.095um 131.15um 0.355um 131.41um
+box 0.095um 129.71um 0.355um 129.97um
 paint via1
-box 9.015um 127.01um 9.335um 131.44um
+box 9.015um 125.57um 9.335um 130um
 paint m1
-box 9.015um 131.06um 9.335um 131.5um
+box 9.015um 129.62um 9.335um 130.06um
 paint m1
-box 8.955um 131.12um 9.395um 131.44um
+box 8.955um 129.68um 9.395um 130um
 paint m2
-box 9.045um 131.15um 9.305um 131.41um
+box 9.045um 129.71um 9.305um 129.97um
 paint via1
-box 4.54um 128.19um 4.86um 131.44um
+box 4.54um 126.75um 4.86um 130um
 paint m1
-box 4.54um 131.06um 4.86um 131.5um
+box 4.54um 129.62um 4.86um 130.06um
 paint m1
-box 4.48um 131.12um 4.92um 131.44um
+box 4.48um 129.68um 4.92um 130um
 paint m2
-box 4.57um 131.15um 4.83um 131.41um
+box 4.57um 129.71um 4.83um 129.97um
 paint via1
-box 10.265um 127.01um 10.585um 130.96um
+box 10.265um 125.57um 10.585um 129.52um
 paint m1
-box 10.265um 130.58um 10.585um 131.02um
+box 10.265um 129.14um 10.585um 129.58um
 paint m1
-box 10.205um 130.64um 10.645um 130.96um
+box 10.205um 129.2um 10.645um 129.52um
 paint m2
-box 10.295um 130.67um 10.555um 130.93um
+box 10.295um 129.23um 10.555um 129.49um
 paint via1
-box 98.415um 127.01um 98.735um 131.92um
+box 98.415um 125.57um 98.735um 130um
 paint m1
-box 98.415um 131.54um 98.735um 131.98um
+box 98.415um 129.62um 98.735um 130.06um
 paint m1
-box 98.355um 131.6um 98.795um 131.92um
+box 98.355um 129.68um 98.795um 130um
 paint m2
-box 98.445um 131.63um 98.705um 131.89um
+box 98.445um 129.71um 98.705um 129.97um
 paint via1
-box 14.74um 128.19um 15.06um 130.48um
+box 14.74um 126.75um 15.06um 129.04um
 paint m1
-box 14.74um 130.1um 15.06um 130.54um
+box 14.74um 128.66um 15.06um 129.1um
 paint m1
-box 14.68um 130.16um 15.12um 130.48um
+box 14.68um 128.72um 15.12um 129.04um
 paint m2
-box 14.77um 130.19um 15.03um 130.45um
+box 14.77um 128.75um 15.03um 129.01um
 paint via1
-box 99.665um 127.01um 99.985um 131.44um
+box 99.665um 125.57um 99.985um 130um
 paint m1
-box 99.665um 131.06um 99.985um 131.5um
+box 99.665um 129.62um 99.985um 130.06um
 paint m1
-box 99.605um 131.12um 100.045um 131.44um
+box 99.605um 129.68um 100.045um 130um
 paint m2
-box 99.695um 131.15um 99.955um 131.41um
+box 99.695um 129.71um 99.955um 129.97um
 paint via1
-box 108.615um 127.01um 108.935um 129.52um
+box 108.615um 125.57um 108.935um 127.6um
 paint m1
-box 108.615um 129.14um 108.935um 129.58um
+box 108.615um 127.22um 108.935um 127.66um
 paint m1
-box 108.555um 129.2um 108.995um 129.52um
+box 108.555um 127.28um 108.995um 127.6um
 paint m2
-box 108.645um 129.23um 108.905um 129.49um
+box 108.645um 127.31um 108.905um 127.57um
 paint via1
-box 104.14um 128.19um 104.46um 130um
+box 117.565um 125.57um 117.885um 130um
 paint m1
-box 104.14um 129.62um 104.46um 130.06um
+box 117.565um 129.62um 117.885um 130.06um
 paint m1
-box 104.08um 129.68um 104.52um 130um
+box 117.505um 129.68um 117.945um 130um
 paint m2
-box 104.17um 129.71um 104.43um 129.97um
+box 117.595um 129.71um 117.855um 129.97um
 paint via1
-box 109.865um 127.01um 110.185um 131.92um
+box 104.14um 126.75um 104.46um 128.56um
 paint m1
-box 109.865um 131.54um 110.185um 131.98um
+box 104.14um 128.18um 104.46um 128.62um
 paint m1
-box 109.805um 131.6um 110.245um 131.92um
+box 104.08um 128.24um 104.52um 128.56um
 paint m2
-box 109.895um 131.63um 110.155um 131.89um
+box 104.17um 128.27um 104.43um 128.53um
 paint via1
-box 118.815um 127.01um 119.135um 129.04um
+box 118.815um 125.57um 119.135um 130.48um
 paint m1
-box 118.815um 128.66um 119.135um 129.1um
+box 118.815um 130.1um 119.135um 130.54um
 paint m1
-box 118.755um 128.72um 119.195um 129.04um
+box 118.755um 130.16um 119.195um 130.48um
 paint m2
-box 118.845um 128.75um 119.105um 129.01um
+box 118.845um 130.19um 119.105um 130.45um
 paint via1
-box 127.765um 127.01um 128.085um 131.92um
+box 127.765um 125.57um 128.085um 128.08um
 paint m1
-box 127.765um 131.54um 128.085um 131.98um
+box 127.765um 127.7um 128.085um 128.14um
 paint m1
-box 127.705um 131.6um 128.145um 131.92um
+box 127.705um 127.76um 128.145um 128.08um
 paint m2
-box 127.795um 131.63um 128.055um 131.89um
+box 127.795um 127.79um 128.055um 128.05um
 paint via1
-box 114.34um 128.19um 114.66um 130um
+box 136.715um 125.57um 137.035um 130.48um
 paint m1
-box 114.34um 129.62um 114.66um 130.06um
+box 136.715um 130.1um 137.035um 130.54um
 paint m1
-box 114.28um 129.68um 114.72um 130um
+box 136.655um 130.16um 137.095um 130.48um
 paint m2
-box 114.37um 129.71um 114.63um 129.97um
+box 136.745um 130.19um 137.005um 130.45um
 paint via1
-box 129.015um 127.01um 129.335um 131.44um
+box 123.29um 126.75um 123.61um 128.56um
 paint m1
-box 129.015um 131.06um 129.335um 131.5um
+box 123.29um 128.18um 123.61um 128.62um
 paint m1
-box 128.955um 131.12um 129.395um 131.44um
+box 123.23um 128.24um 123.67um 128.56um
 paint m2
-box 129.045um 131.15um 129.305um 131.41um
+box 123.32um 128.27um 123.58um 128.53um
 paint via1
-box 137.965um 127.01um 138.285um 131.44um
+box 137.965um 125.57um 138.285um 130um
 paint m1
-box 137.965um 131.06um 138.285um 131.5um
+box 137.965um 129.62um 138.285um 130.06um
 paint m1
-box 137.905um 131.12um 138.345um 131.44um
+box 137.905um 129.68um 138.345um 130um
 paint m2
-box 137.995um 131.15um 138.255um 131.41um
+box 137.995um 129.71um 138.255um 129.97um
 paint via1
-box 133.49um 128.19um 133.81um 131.44um
+box 146.915um 125.57um 147.235um 130um
 paint m1
-box 133.49um 131.06um 133.81um 131.5um
+box 146.915um 129.62um 147.235um 130.06um
 paint m1
-box 133.43um 131.12um 133.87um 131.44um
+box 146.855um 129.68um 147.295um 130um
 paint m2
-box 133.52um 131.15um 133.78um 131.41um
+box 146.945um 129.71um 147.205um 129.97um
 paint via1
-box -2.1um 131.38um 172.7um 131.88um
+box 142.44um 126.75um 142.76um 130um
+paint m1
+box 142.44um 129.62um 142.76um 130.06um
+paint m1
+box 142.38um 129.68um 142.82um 130um
+paint m2
+box 142.47um 129.71um 142.73um 129.97um
+paint via1
+box -2.1um 129.94um 172.7um 130.44um
 paint psd
-box -2.1um 131.38um 172.7um 131.88um
+box -2.1um 129.94um 172.7um 130.44um
 paint li
-box -1.8um 131.545um 172.4um 131.715um
+box -1.8um 130.105um 172.4um 130.275um
 paint psc
-box 0um 132.38um 1.4um 133.38um
+box 0um 130.94um 9.4um 134.94um
 paint ndiff
-box 0.14um 132.44um 0.31um 133.32um
+box 0.14um 131um 0.31um 134.88um
 paint ndc
-box 0.14um 132.36um 0.31um 133.4um
+box 0.14um 130.92um 0.31um 134.96um
 paint li
-box 0.14um 133.23um 0.31um 133.4um
+box 0.14um 134.79um 0.31um 134.96um
 paint mcon
-box 1.09um 132.44um 1.26um 133.32um
+box 9.09um 131um 9.26um 134.88um
 paint ndc
-box 1.09um 132.36um 1.26um 133.4um
+box 9.09um 130.92um 9.26um 134.96um
 paint li
-box 1.09um 133.23um 1.26um 133.4um
+box 9.09um 134.79um 9.26um 134.96um
 paint mcon
-box 0.45um 132.38um 0.95um 133.38um
-paint nfet
-box 0.45um 132.23um 0.95um 132.38um
+box 0.45um 130.94um 8.95um 134.94um
+paint nfetlvt
+box 0.45um 130.79um 8.95um 130.94um
 paint poly
-box 0.45um 133.38um 0.95um 133.68um
+box 0.45um 134.94um 8.95um 135.24um
 paint poly
-box 0.45um 133.68um 0.95um 134.18um
+box 0.45um 135.24um 8.95um 135.74um
 paint poly
-box 0.615um 133.845um 0.785um 134.015um
+box 4.615um 135.405um 4.785um 135.575um
 paint pc
-box 0.535um 133.845um 0.865um 134.015um
+box 4.535um 135.405um 4.865um 135.575um
 paint li
-box 0.615um 133.845um 0.785um 134.58um
+box 4.615um 135.405um 4.785um 136.14um
 paint li
-box 0.615um 134.41um 0.785um 134.58um
+box 4.615um 135.97um 4.785um 136.14um
 paint mcon
-box 2.2um 132.38um 3.6um 133.38um
+box 10.2um 130.94um 98.8um 134.94um
 paint ndiff
-box 2.34um 132.44um 2.51um 133.32um
+box 10.34um 131um 10.51um 134.88um
 paint ndc
-box 2.34um 132.36um 2.51um 133.4um
+box 10.34um 130.92um 10.51um 134.96um
 paint li
-box 2.34um 133.23um 2.51um 133.4um
+box 10.34um 134.79um 10.51um 134.96um
 paint mcon
-box 3.29um 132.44um 3.46um 133.32um
+box 98.49um 131um 98.66um 134.88um
 paint ndc
-box 3.29um 132.36um 3.46um 133.4um
+box 98.49um 130.92um 98.66um 134.96um
 paint li
-box 3.29um 133.23um 3.46um 133.4um
+box 98.49um 134.79um 98.66um 134.96um
 paint mcon
-box 2.65um 132.38um 3.15um 133.38um
-paint nfet
-box 2.65um 132.23um 3.15um 132.38um
+box 10.65um 130.94um 19.15um 134.94um
+paint nfetlvt
+box 10.65um 130.79um 19.15um 130.94um
 paint poly
-box 2.65um 133.38um 3.15um 133.68um
+box 10.65um 134.94um 19.15um 135.24um
 paint poly
-box 2.65um 133.68um 3.15um 134.18um
+box 19.45um 130.94um 27.95um 134.94um
+paint nfetlvt
+box 19.45um 130.79um 27.95um 130.94um
 paint poly
-box 2.815um 133.845um 2.985um 134.015um
+box 19.45um 134.94um 27.95um 135.24um
+paint poly
+box 28.25um 130.94um 36.75um 134.94um
+paint nfetlvt
+box 28.25um 130.79um 36.75um 130.94um
+paint poly
+box 28.25um 134.94um 36.75um 135.24um
+paint poly
+box 37.05um 130.94um 45.55um 134.94um
+paint nfetlvt
+box 37.05um 130.79um 45.55um 130.94um
+paint poly
+box 37.05um 134.94um 45.55um 135.24um
+paint poly
+box 45.85um 130.94um 54.35um 134.94um
+paint nfetlvt
+box 45.85um 130.79um 54.35um 130.94um
+paint poly
+box 45.85um 134.94um 54.35um 135.24um
+paint poly
+box 54.65um 130.94um 63.15um 134.94um
+paint nfetlvt
+box 54.65um 130.79um 63.15um 130.94um
+paint poly
+box 54.65um 134.94um 63.15um 135.24um
+paint poly
+box 63.45um 130.94um 71.95um 134.94um
+paint nfetlvt
+box 63.45um 130.79um 71.95um 130.94um
+paint poly
+box 63.45um 134.94um 71.95um 135.24um
+paint poly
+box 72.25um 130.94um 80.75um 134.94um
+paint nfetlvt
+box 72.25um 130.79um 80.75um 130.94um
+paint poly
+box 72.25um 134.94um 80.75um 135.24um
+paint poly
+box 81.05um 130.94um 89.55um 134.94um
+paint nfetlvt
+box 81.05um 130.79um 89.55um 130.94um
+paint poly
+box 81.05um 134.94um 89.55um 135.24um
+paint poly
+box 89.85um 130.94um 98.35um 134.94um
+paint nfetlvt
+box 89.85um 130.79um 98.35um 130.94um
+paint poly
+box 89.85um 134.94um 98.35um 135.24um
+paint poly
+box 10.65um 135.24um 98.35um 135.74um
+paint poly
+box 14.815um 135.405um 14.985um 135.575um
 paint pc
-box 2.735um 133.845um 3.065um 134.015um
+box 14.735um 135.405um 15.065um 135.575um
 paint li
-box 2.815um 133.845um 2.985um 134.58um
+box 14.815um 135.405um 14.985um 136.14um
 paint li
-box 2.815um 134.41um 2.985um 134.58um
+box 14.815um 135.97um 14.985um 136.14um
 paint mcon
-box 4.4um 132.38um 5.8um 133.38um
+box 99.6um 130.94um 109um 134.94um
 paint ndiff
-box 4.54um 132.44um 4.71um 133.32um
+box 99.74um 131um 99.91um 134.88um
 paint ndc
-box 4.54um 132.36um 4.71um 133.4um
+box 99.74um 130.92um 99.91um 134.96um
 paint li
-box 4.54um 133.23um 4.71um 133.4um
+box 99.74um 134.79um 99.91um 134.96um
 paint mcon
-box 5.49um 132.44um 5.66um 133.32um
+box 108.69um 131um 108.86um 134.88um
 paint ndc
-box 5.49um 132.36um 5.66um 133.4um
+box 108.69um 130.92um 108.86um 134.96um
 paint li
-box 5.49um 133.23um 5.66um 133.4um
+box 108.69um 134.79um 108.86um 134.96um
 paint mcon
-box 4.85um 132.38um 5.35um 133.38um
-paint nfet
-box 4.85um 132.23um 5.35um 132.38um
+box 100.05um 130.94um 108.55um 134.94um
+paint nfetlvt
+box 100.05um 130.79um 108.55um 130.94um
 paint poly
-box 4.85um 133.38um 5.35um 133.68um
+box 100.05um 134.94um 108.55um 135.24um
 paint poly
-box 4.85um 133.68um 5.35um 134.18um
+box 100.05um 135.24um 108.55um 135.74um
 paint poly
-box 5.015um 133.845um 5.185um 134.015um
+box 104.215um 135.405um 104.385um 135.575um
 paint pc
-box 4.935um 133.845um 5.265um 134.015um
+box 104.135um 135.405um 104.465um 135.575um
 paint li
-box 5.015um 133.845um 5.185um 134.58um
+box 104.215um 135.405um 104.385um 136.14um
 paint li
-box 5.015um 134.41um 5.185um 134.58um
+box 104.215um 135.97um 104.385um 136.14um
 paint mcon
-box 6.6um 132.38um 8um 133.38um
+box 109.8um 130.94um 128.15um 134.94um
 paint ndiff
-box 6.74um 132.44um 6.91um 133.32um
+box 109.94um 131um 110.11um 134.88um
 paint ndc
-box 6.74um 132.36um 6.91um 133.4um
+box 109.94um 130.92um 110.11um 134.96um
 paint li
-box 6.74um 133.23um 6.91um 133.4um
+box 109.94um 134.79um 110.11um 134.96um
 paint mcon
-box 7.69um 132.44um 7.86um 133.32um
+box 118.89um 131um 119.06um 134.88um
 paint ndc
-box 7.69um 132.36um 7.86um 133.4um
+box 118.89um 130.92um 119.06um 134.96um
 paint li
-box 7.69um 133.23um 7.86um 133.4um
+box 118.89um 134.79um 119.06um 134.96um
 paint mcon
-box 7.05um 132.38um 7.55um 133.38um
-paint nfet
-box 7.05um 132.23um 7.55um 132.38um
+box 127.84um 131um 128.01um 134.88um
+paint ndc
+box 127.84um 130.92um 128.01um 134.96um
+paint li
+box 127.84um 134.79um 128.01um 134.96um
+paint mcon
+box 110.25um 130.94um 118.75um 134.94um
+paint nfetlvt
+box 110.25um 130.79um 118.75um 130.94um
 paint poly
-box 7.05um 133.38um 7.55um 133.68um
+box 110.25um 134.94um 118.75um 135.24um
 paint poly
-box 7.05um 133.68um 7.55um 134.18um
+box 119.2um 130.94um 127.7um 134.94um
+paint nfetlvt
+box 119.2um 130.79um 127.7um 130.94um
 paint poly
-box 7.215um 133.845um 7.385um 134.015um
+box 119.2um 134.94um 127.7um 135.24um
+paint poly
+box 110.25um 135.24um 127.7um 135.74um
+paint poly
+box 114.415um 135.405um 114.585um 135.575um
 paint pc
-box 7.135um 133.845um 7.465um 134.015um
+box 114.335um 135.405um 114.665um 135.575um
 paint li
-box 7.215um 133.845um 7.385um 134.58um
+box 114.415um 135.405um 114.585um 136.14um
 paint li
-box 7.215um 134.41um 7.385um 134.58um
+box 114.415um 135.97um 114.585um 136.14um
 paint mcon
-box 8.8um 132.38um 10.2um 133.38um
+box 128.95um 130.94um 138.35um 134.94um
 paint ndiff
-box 8.94um 132.44um 9.11um 133.32um
+box 129.09um 131um 129.26um 134.88um
 paint ndc
-box 8.94um 132.36um 9.11um 133.4um
+box 129.09um 130.92um 129.26um 134.96um
 paint li
-box 8.94um 133.23um 9.11um 133.4um
+box 129.09um 134.79um 129.26um 134.96um
 paint mcon
-box 9.89um 132.44um 10.06um 133.32um
+box 138.04um 131um 138.21um 134.88um
 paint ndc
-box 9.89um 132.36um 10.06um 133.4um
+box 138.04um 130.92um 138.21um 134.96um
 paint li
-box 9.89um 133.23um 10.06um 133.4um
+box 138.04um 134.79um 138.21um 134.96um
 paint mcon
-box 9.25um 132.38um 9.75um 133.38um
-paint nfet
-box 9.25um 132.23um 9.75um 132.38um
+box 129.4um 130.94um 137.9um 134.94um
+paint nfetlvt
+box 129.4um 130.79um 137.9um 130.94um
 paint poly
-box 9.25um 133.38um 9.75um 133.68um
+box 129.4um 134.94um 137.9um 135.24um
 paint poly
-box 9.25um 133.68um 9.75um 134.18um
+box 129.4um 135.24um 137.9um 135.74um
 paint poly
-box 9.415um 133.845um 9.585um 134.015um
+box 133.565um 135.405um 133.735um 135.575um
 paint pc
-box 9.335um 133.845um 9.665um 134.015um
+box 133.485um 135.405um 133.815um 135.575um
 paint li
-box 9.415um 133.845um 9.585um 134.58um
+box 133.565um 135.405um 133.735um 136.14um
 paint li
-box 9.415um 134.41um 9.585um 134.58um
+box 133.565um 135.97um 133.735um 136.14um
 paint mcon
-box 11um 132.38um 12.4um 133.38um
-paint ndiff
-box 11.14um 132.44um 11.31um 133.32um
-paint ndc
-box 11.14um 132.36um 11.31um 133.4um
-paint li
-box 11.14um 133.23um 11.31um 133.4um
-paint mcon
-box 12.09um 132.44um 12.26um 133.32um
-paint ndc
-box 12.09um 132.36um 12.26um 133.4um
-paint li
-box 12.09um 133.23um 12.26um 133.4um
-paint mcon
-box 11.45um 132.38um 11.95um 133.38um
-paint nfet
-box 11.45um 132.23um 11.95um 132.38um
-paint poly
-box 11.45um 133.38um 11.95um 133.68um
-paint poly
-box 11.45um 133.68um 11.95um 134.18um
-paint poly
-box 11.615um 133.845um 11.785um 134.015um
-paint pc
-box 11.535um 133.845um 11.865um 134.015um
-paint li
-box 11.615um 133.845um 11.785um 134.58um
-paint li
-box 11.615um 134.41um 11.785um 134.58um
-paint mcon
-box 13.2um 132.38um 14.6um 133.38um
-paint ndiff
-box 13.34um 132.44um 13.51um 133.32um
-paint ndc
-box 13.34um 132.36um 13.51um 133.4um
-paint li
-box 13.34um 133.23um 13.51um 133.4um
-paint mcon
-box 14.29um 132.44um 14.46um 133.32um
-paint ndc
-box 14.29um 132.36um 14.46um 133.4um
-paint li
-box 14.29um 133.23um 14.46um 133.4um
-paint mcon
-box 13.65um 132.38um 14.15um 133.38um
-paint nfet
-box 13.65um 132.23um 14.15um 132.38um
-paint poly
-box 13.65um 133.38um 14.15um 133.68um
-paint poly
-box 13.65um 133.68um 14.15um 134.18um
-paint poly
-box 13.815um 133.845um 13.985um 134.015um
-paint pc
-box 13.735um 133.845um 14.065um 134.015um
-paint li
-box 13.815um 133.845um 13.985um 134.58um
-paint li
-box 13.815um 134.41um 13.985um 134.58um
-paint mcon
-box 15.4um 132.38um 17.3um 133.38um
-paint ndiff
-box 15.54um 132.44um 15.71um 133.32um
-paint ndc
-box 15.54um 132.36um 15.71um 133.4um
-paint li
-box 15.54um 133.23um 15.71um 133.4um
-paint mcon
-box 16.99um 132.44um 17.16um 133.32um
-paint ndc
-box 16.99um 132.36um 17.16um 133.4um
-paint li
-box 16.99um 133.23um 17.16um 133.4um
-paint mcon
-box 15.85um 132.38um 16.85um 133.38um
-paint nfet
-box 15.85um 132.23um 16.85um 132.38um
-paint poly
-box 15.85um 133.38um 16.85um 133.68um
-paint poly
-box 15.85um 133.68um 16.85um 134.18um
-paint poly
-box 16.265um 133.845um 16.435um 134.015um
-paint pc
-box 16.185um 133.845um 16.515um 134.015um
-paint li
-box 16.265um 133.845um 16.435um 134.58um
-paint li
-box 16.265um 134.41um 16.435um 134.58um
-paint mcon
-box 18.1um 132.38um 20um 133.38um
-paint ndiff
-box 18.24um 132.44um 18.41um 133.32um
-paint ndc
-box 18.24um 132.36um 18.41um 133.4um
-paint li
-box 18.24um 133.23um 18.41um 133.4um
-paint mcon
-box 19.69um 132.44um 19.86um 133.32um
-paint ndc
-box 19.69um 132.36um 19.86um 133.4um
-paint li
-box 19.69um 133.23um 19.86um 133.4um
-paint mcon
-box 18.55um 132.38um 19.55um 133.38um
-paint nfet
-box 18.55um 132.23um 19.55um 132.38um
-paint poly
-box 18.55um 133.38um 19.55um 133.68um
-paint poly
-box 18.55um 133.68um 19.55um 134.18um
-paint poly
-box 18.965um 133.845um 19.135um 134.015um
-paint pc
-box 18.885um 133.845um 19.215um 134.015um
-paint li
-box 18.965um 133.845um 19.135um 134.58um
-paint li
-box 18.965um 134.41um 19.135um 134.58um
-paint mcon
-box 20.8um 132.38um 22.7um 133.38um
-paint ndiff
-box 20.94um 132.44um 21.11um 133.32um
-paint ndc
-box 20.94um 132.36um 21.11um 133.4um
-paint li
-box 20.94um 133.23um 21.11um 133.4um
-paint mcon
-box 22.39um 132.44um 22.56um 133.32um
-paint ndc
-box 22.39um 132.36um 22.56um 133.4um
-paint li
-box 22.39um 133.23um 22.56um 133.4um
-paint mcon
-box 21.25um 132.38um 22.25um 133.38um
-paint nfet
-box 21.25um 132.23um 22.25um 132.38um
-paint poly
-box 21.25um 133.38um 22.25um 133.68um
-paint poly
-box 21.25um 133.68um 22.25um 134.18um
-paint poly
-box 21.665um 133.845um 21.835um 134.015um
-paint pc
-box 21.585um 133.845um 21.915um 134.015um
-paint li
-box 21.665um 133.845um 21.835um 134.58um
-paint li
-box 21.665um 134.41um 21.835um 134.58um
-paint mcon
-box 23.5um 132.38um 25.4um 133.38um
-paint ndiff
-box 23.64um 132.44um 23.81um 133.32um
-paint ndc
-box 23.64um 132.36um 23.81um 133.4um
-paint li
-box 23.64um 133.23um 23.81um 133.4um
-paint mcon
-box 25.09um 132.44um 25.26um 133.32um
-paint ndc
-box 25.09um 132.36um 25.26um 133.4um
-paint li
-box 25.09um 133.23um 25.26um 133.4um
-paint mcon
-box 23.95um 132.38um 24.95um 133.38um
-paint nfet
-box 23.95um 132.23um 24.95um 132.38um
-paint poly
-box 23.95um 133.38um 24.95um 133.68um
-paint poly
-box 23.95um 133.68um 24.95um 134.18um
-paint poly
-box 24.365um 133.845um 24.535um 134.015um
-paint pc
-box 24.285um 133.845um 24.615um 134.015um
-paint li
-box 24.365um 133.845um 24.535um 134.58um
-paint li
-box 24.365um 134.41um 24.535um 134.58um
-paint mcon
-box 26.2um 132.38um 28.1um 133.38um
-paint ndiff
-box 26.34um 132.44um 26.51um 133.32um
-paint ndc
-box 26.34um 132.36um 26.51um 133.4um
-paint li
-box 26.34um 133.23um 26.51um 133.4um
-paint mcon
-box 27.79um 132.44um 27.96um 133.32um
-paint ndc
-box 27.79um 132.36um 27.96um 133.4um
-paint li
-box 27.79um 133.23um 27.96um 133.4um
-paint mcon
-box 26.65um 132.38um 27.65um 133.38um
-paint nfet
-box 26.65um 132.23um 27.65um 132.38um
-paint poly
-box 26.65um 133.38um 27.65um 133.68um
-paint poly
-box 26.65um 133.68um 27.65um 134.18um
-paint poly
-box 27.065um 133.845um 27.235um 134.015um
-paint pc
-box 26.985um 133.845um 27.315um 134.015um
-paint li
-box 27.065um 133.845um 27.235um 134.58um
-paint li
-box 27.065um 134.41um 27.235um 134.58um
-paint mcon
-box 28.9um 132.38um 30.8um 133.38um
-paint ndiff
-box 29.04um 132.44um 29.21um 133.32um
-paint ndc
-box 29.04um 132.36um 29.21um 133.4um
-paint li
-box 29.04um 133.23um 29.21um 133.4um
-paint mcon
-box 30.49um 132.44um 30.66um 133.32um
-paint ndc
-box 30.49um 132.36um 30.66um 133.4um
-paint li
-box 30.49um 133.23um 30.66um 133.4um
-paint mcon
-box 29.35um 132.38um 30.35um 133.38um
-paint nfet
-box 29.35um 132.23um 30.35um 132.38um
-paint poly
-box 29.35um 133.38um 30.35um 133.68um
-paint poly
-box 29.35um 133.68um 30.35um 134.18um
-paint poly
-box 29.765um 133.845um 29.935um 134.015um
-paint pc
-box 29.685um 133.845um 30.015um 134.015um
-paint li
-box 29.765um 133.845um 29.935um 134.58um
-paint li
-box 29.765um 134.41um 29.935um 134.58um
-paint mcon
-box 31.6um 132.38um 33.5um 133.38um
-paint ndiff
-box 31.74um 132.44um 31.91um 133.32um
-paint ndc
-box 31.74um 132.36um 31.91um 133.4um
-paint li
-box 31.74um 133.23um 31.91um 133.4um
-paint mcon
-box 33.19um 132.44um 33.36um 133.32um
-paint ndc
-box 33.19um 132.36um 33.36um 133.4um
-paint li
-box 33.19um 133.23um 33.36um 133.4um
-paint mcon
-box 32.05um 132.38um 33.05um 133.38um
-paint nfet
-box 32.05um 132.23um 33.05um 132.38um
-paint poly
-box 32.05um 133.38um 33.05um 133.68um
-paint poly
-box 32.05um 133.68um 33.05um 134.18um
-paint poly
-box 32.465um 133.845um 32.635um 134.015um
-paint pc
-box 32.385um 133.845um 32.715um 134.015um
-paint li
-box 32.465um 133.845um 32.635um 134.58um
-paint li
-box 32.465um 134.41um 32.635um 134.58um
-paint mcon
-box 34.3um 132.38um 39.2um 132.8um
-paint ndiff
-box 34.44um 132.44um 34.61um 132.74um
-paint ndc
-box 34.44um 132.36um 34.61um 132.82um
-paint li
-box 34.44um 132.65um 34.61um 132.82um
-paint mcon
-box 38.89um 132.44um 39.06um 132.74um
-paint ndc
-box 38.89um 132.36um 39.06um 132.82um
-paint li
-box 38.89um 132.65um 39.06um 132.82um
-paint mcon
-box 34.75um 132.38um 38.75um 132.8um
-paint nfet
-box 34.75um 132.23um 38.75um 132.38um
-paint poly
-box 34.75um 132.8um 38.75um 133.1um
-paint poly
-box 34.75um 133.1um 38.75um 133.6um
-paint poly
-box 36.665um 133.265um 36.835um 133.435um
-paint pc
-box 36.585um 133.265um 36.915um 133.435um
-paint li
-box 36.665um 133.265um 36.835um 134um
-paint li
-box 36.665um 133.83um 36.835um 134um
-paint mcon
-box 40um 132.38um 44.9um 132.8um
-paint ndiff
-box 40.14um 132.44um 40.31um 132.74um
-paint ndc
-box 40.14um 132.36um 40.31um 132.82um
-paint li
-box 40.14um 132.65um 40.31um 132.82um
-paint mcon
-box 44.59um 132.44um 44.76um 132.74um
-paint ndc
-box 44.59um 132.36um 44.76um 132.82um
-paint li
-box 44.59um 132.65um 44.76um 132.82um
-paint mcon
-box 40.45um 132.38um 44.45um 132.8um
-paint nfet
-box 40.45um 132.23um 44.45um 132.38um
-paint poly
-box 40.45um 132.8um 44.45um 133.1um
-paint poly
-box 40.45um 133.1um 44.45um 133.6um
-paint poly
-box 42.365um 133.265um 42.535um 133.435um
-paint pc
-box 42.285um 133.265um 42.615um 133.435um
-paint li
-box 42.365um 133.265um 42.535um 134um
-paint li
-box 42.365um 133.83um 42.535um 134um
-paint mcon
-box 45.7um 132.38um 50.6um 132.8um
-paint ndiff
-box 45.84um 132.44um 46.01um 132.74um
-paint ndc
-box 45.84um 132.36um 46.01um 132.82um
-paint li
-box 45.84um 132.65um 46.01um 132.82um
-paint mcon
-box 50.29um 132.44um 50.46um 132.74um
-paint ndc
-box 50.29um 132.36um 50.46um 132.82um
-paint li
-box 50.29um 132.65um 50.46um 132.82um
-paint mcon
-box 46.15um 132.38um 50.15um 132.8um
-paint nfet
-box 46.15um 132.23um 50.15um 132.38um
-paint poly
-box 46.15um 132.8um 50.15um 133.1um
-paint poly
-box 46.15um 133.1um 50.15um 133.6um
-paint poly
-box 48.065um 133.265um 48.235um 133.435um
-paint pc
-box 47.985um 133.265um 48.315um 133.435um
-paint li
-box 48.065um 133.265um 48.235um 134um
-paint li
-box 48.065um 133.83um 48.235um 134um
-paint mcon
-box 0.065um 133.17um 0.385um 145.76um
+box 0.065um 134.73um 0.385um 139.16um
 paint m1
-box 0.065um 145.38um 0.385um 145.82um
+box 0.065um 138.78um 0.385um 139.22um
 paint m1
-box 0.005um 145.44um 0.445um 145.76um
+box 0.005um 138.84um 0.445um 139.16um
 paint m2
-box 0.095um 145.47um 0.355um 145.73um
+box 0.095um 138.87um 0.355um 139.13um
 paint via1
-box 1.015um 133.17um 1.335um 145.76um
+box 9.015um 134.73um 9.335um 139.16um
 paint m1
-box 1.015um 145.38um 1.335um 145.82um
+box 9.015um 138.78um 9.335um 139.22um
 paint m1
-box 0.955um 145.44um 1.395um 145.76um
+box 8.955um 138.84um 9.395um 139.16um
 paint m2
-box 1.045um 145.47um 1.305um 145.73um
+box 9.045um 138.87um 9.305um 139.13um
 paint via1
-box 0.54um 134.35um 0.86um 145.76um
+box 4.54um 135.91um 4.86um 139.16um
 paint m1
-box 0.54um 145.38um 0.86um 145.82um
+box 4.54um 138.78um 4.86um 139.22um
 paint m1
-box 0.48um 145.44um 0.92um 145.76um
+box 4.48um 138.84um 4.92um 139.16um
 paint m2
-box 0.57um 145.47um 0.83um 145.73um
+box 4.57um 138.87um 4.83um 139.13um
 paint via1
-box 2.265um 133.17um 2.585um 139.52um
+box 10.265um 134.73um 10.585um 138.68um
 paint m1
-box 2.265um 139.14um 2.585um 139.58um
+box 10.265um 138.3um 10.585um 138.74um
 paint m1
-box 2.205um 139.2um 2.645um 139.52um
+box 10.205um 138.36um 10.645um 138.68um
 paint m2
-box 2.295um 139.23um 2.555um 139.49um
+box 10.295um 138.39um 10.555um 138.65um
 paint via1
-box 3.215um 133.17um 3.535um 145.76um
+box 98.415um 134.73um 98.735um 139.64um
 paint m1
-box 3.215um 145.38um 3.535um 145.82um
+box 98.415um 139.26um 98.735um 139.7um
 paint m1
-box 3.155um 145.44um 3.595um 145.76um
+box 98.355um 139.32um 98.795um 139.64um
 paint m2
-box 3.245um 145.47um 3.505um 145.73um
+box 98.445um 139.35um 98.705um 139.61um
 paint via1
-box 2.74um 134.35um 3.06um 136.64um
+box 14.74um 135.91um 15.06um 138.2um
 paint m1
-box 2.74um 136.26um 3.06um 136.7um
+box 14.74um 137.82um 15.06um 138.26um
 paint m1
-box 2.68um 136.32um 3.12um 136.64um
+box 14.68um 137.88um 15.12um 138.2um
 paint m2
-box 2.77um 136.35um 3.03um 136.61um
+box 14.77um 137.91um 15.03um 138.17um
 paint via1
-box 4.465um 133.17um 4.785um 140um
+box 99.665um 134.73um 99.985um 139.16um
 paint m1
-box 4.465um 139.62um 4.785um 140.06um
+box 99.665um 138.78um 99.985um 139.22um
 paint m1
-box 4.405um 139.68um 4.845um 140um
+box 99.605um 138.84um 100.045um 139.16um
 paint m2
-box 4.495um 139.71um 4.755um 139.97um
+box 99.695um 138.87um 99.955um 139.13um
 paint via1
-box 5.415um 133.17um 5.735um 139.52um
+box 108.615um 134.73um 108.935um 137.24um
 paint m1
-box 5.415um 139.14um 5.735um 139.58um
+box 108.615um 136.86um 108.935um 137.3um
 paint m1
-box 5.355um 139.2um 5.795um 139.52um
+box 108.555um 136.92um 108.995um 137.24um
 paint m2
-box 5.445um 139.23um 5.705um 139.49um
+box 108.645um 136.95um 108.905um 137.21um
 paint via1
-box 4.94um 134.35um 5.26um 137.12um
+box 104.14um 135.91um 104.46um 137.72um
 paint m1
-box 4.94um 136.74um 5.26um 137.18um
+box 104.14um 137.34um 104.46um 137.78um
 paint m1
-box 4.88um 136.8um 5.32um 137.12um
+box 104.08um 137.4um 104.52um 137.72um
 paint m2
-box 4.97um 136.83um 5.23um 137.09um
+box 104.17um 137.43um 104.43um 137.69um
 paint via1
-box 6.665um 133.17um 6.985um 140.48um
+box 109.865um 134.73um 110.185um 139.64um
 paint m1
-box 6.665um 140.1um 6.985um 140.54um
+box 109.865um 139.26um 110.185um 139.7um
 paint m1
-box 6.605um 140.16um 7.045um 140.48um
+box 109.805um 139.32um 110.245um 139.64um
 paint m2
-box 6.695um 140.19um 6.955um 140.45um
+box 109.895um 139.35um 110.155um 139.61um
 paint via1
-box 7.615um 133.17um 7.935um 140um
+box 118.815um 134.73um 119.135um 136.76um
 paint m1
-box 7.615um 139.62um 7.935um 140.06um
+box 118.815um 136.38um 119.135um 136.82um
 paint m1
-box 7.555um 139.68um 7.995um 140um
+box 118.755um 136.44um 119.195um 136.76um
 paint m2
-box 7.645um 139.71um 7.905um 139.97um
+box 118.845um 136.47um 119.105um 136.73um
 paint via1
-box 7.14um 134.35um 7.46um 137.6um
+box 127.765um 134.73um 128.085um 139.64um
 paint m1
-box 7.14um 137.22um 7.46um 137.66um
+box 127.765um 139.26um 128.085um 139.7um
 paint m1
-box 7.08um 137.28um 7.52um 137.6um
+box 127.705um 139.32um 128.145um 139.64um
 paint m2
-box 7.17um 137.31um 7.43um 137.57um
+box 127.795um 139.35um 128.055um 139.61um
 paint via1
-box 8.865um 133.17um 9.185um 140.96um
+box 114.34um 135.91um 114.66um 137.72um
 paint m1
-box 8.865um 140.58um 9.185um 141.02um
+box 114.34um 137.34um 114.66um 137.78um
 paint m1
-box 8.805um 140.64um 9.245um 140.96um
+box 114.28um 137.4um 114.72um 137.72um
 paint m2
-box 8.895um 140.67um 9.155um 140.93um
+box 114.37um 137.43um 114.63um 137.69um
 paint via1
-box 9.815um 133.17um 10.135um 140.48um
+box 129.015um 134.73um 129.335um 139.16um
 paint m1
-box 9.815um 140.1um 10.135um 140.54um
+box 129.015um 138.78um 129.335um 139.22um
 paint m1
-box 9.755um 140.16um 10.195um 140.48um
+box 128.955um 138.84um 129.395um 139.16um
 paint m2
-box 9.845um 140.19um 10.105um 140.45um
+box 129.045um 138.87um 129.305um 139.13um
 paint via1
-box 9.34um 134.35um 9.66um 138.08um
+box 137.965um 134.73um 138.285um 139.16um
 paint m1
-box 9.34um 137.7um 9.66um 138.14um
+box 137.965um 138.78um 138.285um 139.22um
 paint m1
-box 9.28um 137.76um 9.72um 138.08um
+box 137.905um 138.84um 138.345um 139.16um
 paint m2
-box 9.37um 137.79um 9.63um 138.05um
+box 137.995um 138.87um 138.255um 139.13um
 paint via1
-box 11.065um 133.17um 11.385um 141.44um
+box 133.49um 135.91um 133.81um 139.16um
 paint m1
-box 11.065um 141.06um 11.385um 141.5um
+box 133.49um 138.78um 133.81um 139.22um
 paint m1
-box 11.005um 141.12um 11.445um 141.44um
+box 133.43um 138.84um 133.87um 139.16um
 paint m2
-box 11.095um 141.15um 11.355um 141.41um
+box 133.52um 138.87um 133.78um 139.13um
 paint via1
-box 12.015um 133.17um 12.335um 140.96um
-paint m1
-box 12.015um 140.58um 12.335um 141.02um
-paint m1
-box 11.955um 140.64um 12.395um 140.96um
-paint m2
-box 12.045um 140.67um 12.305um 140.93um
-paint via1
-box 11.54um 134.35um 11.86um 138.56um
-paint m1
-box 11.54um 138.18um 11.86um 138.62um
-paint m1
-box 11.48um 138.24um 11.92um 138.56um
-paint m2
-box 11.57um 138.27um 11.83um 138.53um
-paint via1
-box 13.265um 133.17um 13.585um 141.92um
-paint m1
-box 13.265um 141.54um 13.585um 141.98um
-paint m1
-box 13.205um 141.6um 13.645um 141.92um
-paint m2
-box 13.295um 141.63um 13.555um 141.89um
-paint via1
-box 14.215um 133.17um 14.535um 141.44um
-paint m1
-box 14.215um 141.06um 14.535um 141.5um
-paint m1
-box 14.155um 141.12um 14.595um 141.44um
-paint m2
-box 14.245um 141.15um 14.505um 141.41um
-paint via1
-box 13.74um 134.35um 14.06um 139.04um
-paint m1
-box 13.74um 138.66um 14.06um 139.1um
-paint m1
-box 13.68um 138.72um 14.12um 139.04um
-paint m2
-box 13.77um 138.75um 14.03um 139.01um
-paint via1
-box 15.465um 133.17um 15.785um 136.64um
-paint m1
-box 15.465um 136.26um 15.785um 136.7um
-paint m1
-box 15.405um 136.32um 15.845um 136.64um
-paint m2
-box 15.495um 136.35um 15.755um 136.61um
-paint via1
-box 16.915um 133.17um 17.235um 145.76um
-paint m1
-box 16.915um 145.38um 17.235um 145.82um
-paint m1
-box 16.855um 145.44um 17.295um 145.76um
-paint m2
-box 16.945um 145.47um 17.205um 145.73um
-paint via1
-box 16.19um 134.35um 16.51um 142.4um
-paint m1
-box 16.19um 142.02um 16.51um 142.46um
-paint m1
-box 16.13um 142.08um 16.57um 142.4um
-paint m2
-box 16.22um 142.11um 16.48um 142.37um
-paint via1
-box 18.165um 133.17um 18.485um 137.12um
-paint m1
-box 18.165um 136.74um 18.485um 137.18um
-paint m1
-box 18.105um 136.8um 18.545um 137.12um
-paint m2
-box 18.195um 136.83um 18.455um 137.09um
-paint via1
-box 19.615um 133.17um 19.935um 145.76um
-paint m1
-box 19.615um 145.38um 19.935um 145.82um
-paint m1
-box 19.555um 145.44um 19.995um 145.76um
-paint m2
-box 19.645um 145.47um 19.905um 145.73um
-paint via1
-box 18.89um 134.35um 19.21um 142.88um
-paint m1
-box 18.89um 142.5um 19.21um 142.94um
-paint m1
-box 18.83um 142.56um 19.27um 142.88um
-paint m2
-box 18.92um 142.59um 19.18um 142.85um
-paint via1
-box 20.865um 133.17um 21.185um 137.6um
-paint m1
-box 20.865um 137.22um 21.185um 137.66um
-paint m1
-box 20.805um 137.28um 21.245um 137.6um
-paint m2
-box 20.895um 137.31um 21.155um 137.57um
-paint via1
-box 22.315um 133.17um 22.635um 145.76um
-paint m1
-box 22.315um 145.38um 22.635um 145.82um
-paint m1
-box 22.255um 145.44um 22.695um 145.76um
-paint m2
-box 22.345um 145.47um 22.605um 145.73um
-paint via1
-box 21.59um 134.35um 21.91um 143.36um
-paint m1
-box 21.59um 142.98um 21.91um 143.42um
-paint m1
-box 21.53um 143.04um 21.97um 143.36um
-paint m2
-box 21.62um 143.07um 21.88um 143.33um
-paint via1
-box 23.565um 133.17um 23.885um 138.08um
-paint m1
-box 23.565um 137.7um 23.885um 138.14um
-paint m1
-box 23.505um 137.76um 23.945um 138.08um
-paint m2
-box 23.595um 137.79um 23.855um 138.05um
-paint via1
-box 25.015um 133.17um 25.335um 145.76um
-paint m1
-box 25.015um 145.38um 25.335um 145.82um
-paint m1
-box 24.955um 145.44um 25.395um 145.76um
-paint m2
-box 25.045um 145.47um 25.305um 145.73um
-paint via1
-box 24.29um 134.35um 24.61um 143.84um
-paint m1
-box 24.29um 143.46um 24.61um 143.9um
-paint m1
-box 24.23um 143.52um 24.67um 143.84um
-paint m2
-box 24.32um 143.55um 24.58um 143.81um
-paint via1
-box 26.265um 133.17um 26.585um 138.56um
-paint m1
-box 26.265um 138.18um 26.585um 138.62um
-paint m1
-box 26.205um 138.24um 26.645um 138.56um
-paint m2
-box 26.295um 138.27um 26.555um 138.53um
-paint via1
-box 27.715um 133.17um 28.035um 145.76um
-paint m1
-box 27.715um 145.38um 28.035um 145.82um
-paint m1
-box 27.655um 145.44um 28.095um 145.76um
-paint m2
-box 27.745um 145.47um 28.005um 145.73um
-paint via1
-box 26.99um 134.35um 27.31um 144.32um
-paint m1
-box 26.99um 143.94um 27.31um 144.38um
-paint m1
-box 26.93um 144um 27.37um 144.32um
-paint m2
-box 27.02um 144.03um 27.28um 144.29um
-paint via1
-box 28.965um 133.17um 29.285um 139.04um
-paint m1
-box 28.965um 138.66um 29.285um 139.1um
-paint m1
-box 28.905um 138.72um 29.345um 139.04um
-paint m2
-box 28.995um 138.75um 29.255um 139.01um
-paint via1
-box 30.415um 133.17um 30.735um 145.76um
-paint m1
-box 30.415um 145.38um 30.735um 145.82um
-paint m1
-box 30.355um 145.44um 30.795um 145.76um
-paint m2
-box 30.445um 145.47um 30.705um 145.73um
-paint via1
-box 29.69um 134.35um 30.01um 144.8um
-paint m1
-box 29.69um 144.42um 30.01um 144.86um
-paint m1
-box 29.63um 144.48um 30.07um 144.8um
-paint m2
-box 29.72um 144.51um 29.98um 144.77um
-paint via1
-box 31.665um 133.17um 31.985um 136.16um
-paint m1
-box 31.665um 135.78um 31.985um 136.22um
-paint m1
-box 31.605um 135.84um 32.045um 136.16um
-paint m2
-box 31.695um 135.87um 31.955um 136.13um
-paint via1
-box 33.115um 133.17um 33.435um 145.76um
-paint m1
-box 33.115um 145.38um 33.435um 145.82um
-paint m1
-box 33.055um 145.44um 33.495um 145.76um
-paint m2
-box 33.145um 145.47um 33.405um 145.73um
-paint via1
-box 32.39um 134.35um 32.71um 145.28um
-paint m1
-box 32.39um 144.9um 32.71um 145.34um
-paint m1
-box 32.33um 144.96um 32.77um 145.28um
-paint m2
-box 32.42um 144.99um 32.68um 145.25um
-paint via1
-box 34.365um 132.59um 34.685um 135.2um
-paint m1
-box 34.365um 134.82um 34.685um 135.26um
-paint m1
-box 34.305um 134.88um 34.745um 135.2um
-paint m2
-box 34.395um 134.91um 34.655um 135.17um
-paint via1
-box 38.815um 132.59um 39.135um 145.76um
-paint m1
-box 38.815um 145.38um 39.135um 145.82um
-paint m1
-box 38.755um 145.44um 39.195um 145.76um
-paint m2
-box 38.845um 145.47um 39.105um 145.73um
-paint via1
-box 36.59um 133.77um 36.91um 136.16um
-paint m1
-box 36.59um 135.78um 36.91um 136.22um
-paint m1
-box 36.53um 135.84um 36.97um 136.16um
-paint m2
-box 36.62um 135.87um 36.88um 136.13um
-paint via1
-box 40.065um 132.59um 40.385um 135.68um
-paint m1
-box 40.065um 135.3um 40.385um 135.74um
-paint m1
-box 40.005um 135.36um 40.445um 135.68um
-paint m2
-box 40.095um 135.39um 40.355um 135.65um
-paint via1
-box 44.515um 132.59um 44.835um 145.76um
-paint m1
-box 44.515um 145.38um 44.835um 145.82um
-paint m1
-box 44.455um 145.44um 44.895um 145.76um
-paint m2
-box 44.545um 145.47um 44.805um 145.73um
-paint via1
-box 42.29um 133.77um 42.61um 136.16um
-paint m1
-box 42.29um 135.78um 42.61um 136.22um
-paint m1
-box 42.23um 135.84um 42.67um 136.16um
-paint m2
-box 42.32um 135.87um 42.58um 136.13um
-paint via1
-box 45.765um 132.59um 46.085um 145.76um
-paint m1
-box 45.765um 145.38um 46.085um 145.82um
-paint m1
-box 45.705um 145.44um 46.145um 145.76um
-paint m2
-box 45.795um 145.47um 46.055um 145.73um
-paint via1
-box 50.215um 132.59um 50.535um 145.76um
-paint m1
-box 50.215um 145.38um 50.535um 145.82um
-paint m1
-box 50.155um 145.44um 50.595um 145.76um
-paint m2
-box 50.245um 145.47um 50.505um 145.73um
-paint via1
-box 47.99um 133.77um 48.31um 145.76um
-paint m1
-box 47.99um 145.38um 48.31um 145.82um
-paint m1
-box 47.93um 145.44um 48.37um 145.76um
-paint m2
-box 48.02um 145.47um 48.28um 145.73um
-paint via1
-box -2.1um 145.22um 172.7um 145.72um
+box -2.1um 139.1um 172.7um 139.6um
 paint psd
-box -2.1um 145.22um 172.7um 145.72um
+box -2.1um 139.1um 172.7um 139.6um
 paint li
-box -1.8um 145.385um 172.4um 145.555um
+box -1.8um 139.265um 172.4um 139.435um
 paint psc
-box 0um 146.22um 9.4um 150.22um
+box 0um 140.1um 1.4um 141.1um
 paint ndiff
-box 0.14um 146.28um 0.31um 150.16um
+box 0.14um 140.16um 0.31um 141.04um
 paint ndc
-box 0.14um 146.2um 0.31um 150.24um
+box 0.14um 140.08um 0.31um 141.12um
 paint li
-box 0.14um 150.07um 0.31um 150.24um
+box 0.14um 140.95um 0.31um 141.12um
 paint mcon
-box 9.09um 146.28um 9.26um 150.16um
+box 1.09um 140.16um 1.26um 141.04um
 paint ndc
-box 9.09um 146.2um 9.26um 150.24um
+box 1.09um 140.08um 1.26um 141.12um
 paint li
-box 9.09um 150.07um 9.26um 150.24um
+box 1.09um 140.95um 1.26um 141.12um
 paint mcon
-box 0.45um 146.22um 8.95um 150.22um
-paint nfetlvt
-box 0.45um 146.07um 8.95um 146.22um
+box 0.45um 140.1um 0.95um 141.1um
+paint nfet
+box 0.45um 139.95um 0.95um 140.1um
 paint poly
-box 0.45um 150.22um 8.95um 150.52um
+box 0.45um 141.1um 0.95um 141.4um
 paint poly
-box 0.45um 150.52um 8.95um 151.02um
+box 0.45um 141.4um 0.95um 141.9um
 paint poly
-box 4.615um 150.685um 4.785um 150.855um
+box 0.615um 141.565um 0.785um 141.735um
 paint pc
-box 4.535um 150.685um 4.865um 150.855um
+box 0.535um 141.565um 0.865um 141.735um
 paint li
-box 4.615um 150.685um 4.785um 151.42um
+box 0.615um 141.565um 0.785um 142.3um
 paint li
-box 4.615um 151.25um 4.785um 151.42um
+box 0.615um 142.13um 0.785um 142.3um
 paint mcon
-box 10.2um 146.22um 19.6um 150.22um
+box 2.2um 140.1um 3.6um 141.1um
 paint ndiff
-box 10.34um 146.28um 10.51um 150.16um
+box 2.34um 140.16um 2.51um 141.04um
 paint ndc
-box 10.34um 146.2um 10.51um 150.24um
+box 2.34um 140.08um 2.51um 141.12um
 paint li
-box 10.34um 150.07um 10.51um 150.24um
+box 2.34um 140.95um 2.51um 141.12um
 paint mcon
-box 19.29um 146.28um 19.46um 150.16um
+box 3.29um 140.16um 3.46um 141.04um
 paint ndc
-box 19.29um 146.2um 19.46um 150.24um
+box 3.29um 140.08um 3.46um 141.12um
 paint li
-box 19.29um 150.07um 19.46um 150.24um
+box 3.29um 140.95um 3.46um 141.12um
 paint mcon
-box 10.65um 146.22um 19.15um 150.22um
-paint nfetlvt
-box 10.65um 146.07um 19.15um 146.22um
+box 2.65um 140.1um 3.15um 141.1um
+paint nfet
+box 2.65um 139.95um 3.15um 140.1um
 paint poly
-box 10.65um 150.22um 19.15um 150.52um
+box 2.65um 141.1um 3.15um 141.4um
 paint poly
-box 10.65um 150.52um 19.15um 151.02um
+box 2.65um 141.4um 3.15um 141.9um
 paint poly
-box 14.815um 150.685um 14.985um 150.855um
+box 2.815um 141.565um 2.985um 141.735um
 paint pc
-box 14.735um 150.685um 15.065um 150.855um
+box 2.735um 141.565um 3.065um 141.735um
 paint li
-box 14.815um 150.685um 14.985um 151.42um
+box 2.815um 141.565um 2.985um 142.3um
 paint li
-box 14.815um 151.25um 14.985um 151.42um
+box 2.815um 142.13um 2.985um 142.3um
 paint mcon
-box 20.4um 146.22um 29.8um 150.22um
+box 4.4um 140.1um 5.8um 141.1um
 paint ndiff
-box 20.54um 146.28um 20.71um 150.16um
+box 4.54um 140.16um 4.71um 141.04um
 paint ndc
-box 20.54um 146.2um 20.71um 150.24um
+box 4.54um 140.08um 4.71um 141.12um
 paint li
-box 20.54um 150.07um 20.71um 150.24um
+box 4.54um 140.95um 4.71um 141.12um
 paint mcon
-box 29.49um 146.28um 29.66um 150.16um
+box 5.49um 140.16um 5.66um 141.04um
 paint ndc
-box 29.49um 146.2um 29.66um 150.24um
+box 5.49um 140.08um 5.66um 141.12um
 paint li
-box 29.49um 150.07um 29.66um 150.24um
+box 5.49um 140.95um 5.66um 141.12um
 paint mcon
-box 20.85um 146.22um 29.35um 150.22um
-paint nfetlvt
-box 20.85um 146.07um 29.35um 146.22um
+box 4.85um 140.1um 5.35um 141.1um
+paint nfet
+box 4.85um 139.95um 5.35um 140.1um
 paint poly
-box 20.85um 150.22um 29.35um 150.52um
+box 4.85um 141.1um 5.35um 141.4um
 paint poly
-box 20.85um 150.52um 29.35um 151.02um
+box 4.85um 141.4um 5.35um 141.9um
 paint poly
-box 25.015um 150.685um 25.185um 150.855um
+box 5.015um 141.565um 5.185um 141.735um
 paint pc
-box 24.935um 150.685um 25.265um 150.855um
+box 4.935um 141.565um 5.265um 141.735um
 paint li
-box 25.015um 150.685um 25.185um 151.42um
+box 5.015um 141.565um 5.185um 142.3um
 paint li
-box 25.015um 151.25um 25.185um 151.42um
+box 5.015um 142.13um 5.185um 142.3um
 paint mcon
-box 30.6um 146.22um 40um 150.22um
+box 6.6um 140.1um 8um 141.1um
 paint ndiff
-box 30.74um 146.28um 30.91um 150.16um
+box 6.74um 140.16um 6.91um 141.04um
 paint ndc
-box 30.74um 146.2um 30.91um 150.24um
+box 6.74um 140.08um 6.91um 141.12um
 paint li
-box 30.74um 150.07um 30.91um 150.24um
+box 6.74um 140.95um 6.91um 141.12um
 paint mcon
-box 39.69um 146.28um 39.86um 150.16um
+box 7.69um 140.16um 7.86um 141.04um
 paint ndc
-box 39.69um 146.2um 39.86um 150.24um
+box 7.69um 140.08um 7.86um 141.12um
 paint li
-box 39.69um 150.07um 39.86um 150.24um
+box 7.69um 140.95um 7.86um 141.12um
 paint mcon
-box 31.05um 146.22um 39.55um 150.22um
-paint nfetlvt
-box 31.05um 146.07um 39.55um 146.22um
+box 7.05um 140.1um 7.55um 141.1um
+paint nfet
+box 7.05um 139.95um 7.55um 140.1um
 paint poly
-box 31.05um 150.22um 39.55um 150.52um
+box 7.05um 141.1um 7.55um 141.4um
 paint poly
-box 31.05um 150.52um 39.55um 151.02um
+box 7.05um 141.4um 7.55um 141.9um
 paint poly
-box 35.215um 150.685um 35.385um 150.855um
+box 7.215um 141.565um 7.385um 141.735um
 paint pc
-box 35.135um 150.685um 35.465um 150.855um
+box 7.135um 141.565um 7.465um 141.735um
 paint li
-box 35.215um 150.685um 35.385um 151.42um
+box 7.215um 141.565um 7.385um 142.3um
 paint li
-box 35.215um 151.25um 35.385um 151.42um
+box 7.215um 142.13um 7.385um 142.3um
 paint mcon
-box 40.8um 146.22um 50.2um 150.22um
+box 8.8um 140.1um 10.2um 141.1um
 paint ndiff
-box 40.94um 146.28um 41.11um 150.16um
+box 8.94um 140.16um 9.11um 141.04um
 paint ndc
-box 40.94um 146.2um 41.11um 150.24um
+box 8.94um 140.08um 9.11um 141.12um
 paint li
-box 40.94um 150.07um 41.11um 150.24um
+box 8.94um 140.95um 9.11um 141.12um
 paint mcon
-box 49.89um 146.28um 50.06um 150.16um
+box 9.89um 140.16um 10.06um 141.04um
 paint ndc
-box 49.89um 146.2um 50.06um 150.24um
+box 9.89um 140.08um 10.06um 141.12um
 paint li
-box 49.89um 150.07um 50.06um 150.24um
+box 9.89um 140.95um 10.06um 141.12um
 paint mcon
-box 41.25um 146.22um 49.75um 150.22um
-paint nfetlvt
-box 41.25um 146.07um 49.75um 146.22um
+box 9.25um 140.1um 9.75um 141.1um
+paint nfet
+box 9.25um 139.95um 9.75um 140.1um
 paint poly
-box 41.25um 150.22um 49.75um 150.52um
+box 9.25um 141.1um 9.75um 141.4um
 paint poly
-box 41.25um 150.52um 49.75um 151.02um
+box 9.25um 141.4um 9.75um 141.9um
 paint poly
-box 45.415um 150.685um 45.585um 150.855um
+box 9.415um 141.565um 9.585um 141.735um
 paint pc
-box 45.335um 150.685um 45.665um 150.855um
+box 9.335um 141.565um 9.665um 141.735um
 paint li
-box 45.415um 150.685um 45.585um 151.42um
+box 9.415um 141.565um 9.585um 142.3um
 paint li
-box 45.415um 151.25um 45.585um 151.42um
+box 9.415um 142.13um 9.585um 142.3um
 paint mcon
-box 51um 146.22um 60.4um 150.22um
+box 11um 140.1um 12.4um 141.1um
 paint ndiff
-box 51.14um 146.28um 51.31um 150.16um
+box 11.14um 140.16um 11.31um 141.04um
 paint ndc
-box 51.14um 146.2um 51.31um 150.24um
+box 11.14um 140.08um 11.31um 141.12um
 paint li
-box 51.14um 150.07um 51.31um 150.24um
+box 11.14um 140.95um 11.31um 141.12um
 paint mcon
-box 60.09um 146.28um 60.26um 150.16um
+box 12.09um 140.16um 12.26um 141.04um
 paint ndc
-box 60.09um 146.2um 60.26um 150.24um
+box 12.09um 140.08um 12.26um 141.12um
 paint li
-box 60.09um 150.07um 60.26um 150.24um
+box 12.09um 140.95um 12.26um 141.12um
 paint mcon
-box 51.45um 146.22um 59.95um 150.22um
-paint nfetlvt
-box 51.45um 146.07um 59.95um 146.22um
+box 11.45um 140.1um 11.95um 141.1um
+paint nfet
+box 11.45um 139.95um 11.95um 140.1um
 paint poly
-box 51.45um 150.22um 59.95um 150.52um
+box 11.45um 141.1um 11.95um 141.4um
 paint poly
-box 51.45um 150.52um 59.95um 151.02um
+box 11.45um 141.4um 11.95um 141.9um
 paint poly
-box 55.615um 150.685um 55.785um 150.855um
+box 11.615um 141.565um 11.785um 141.735um
 paint pc
-box 55.535um 150.685um 55.865um 150.855um
+box 11.535um 141.565um 11.865um 141.735um
 paint li
-box 55.615um 150.685um 55.785um 151.42um
+box 11.615um 141.565um 11.785um 142.3um
 paint li
-box 55.615um 151.25um 55.785um 151.42um
+box 11.615um 142.13um 11.785um 142.3um
 paint mcon
-box 61.2um 146.22um 70.6um 150.22um
+box 13.2um 140.1um 14.6um 141.1um
 paint ndiff
-box 61.34um 146.28um 61.51um 150.16um
+box 13.34um 140.16um 13.51um 141.04um
 paint ndc
-box 61.34um 146.2um 61.51um 150.24um
+box 13.34um 140.08um 13.51um 141.12um
 paint li
-box 61.34um 150.07um 61.51um 150.24um
+box 13.34um 140.95um 13.51um 141.12um
 paint mcon
-box 70.29um 146.28um 70.46um 150.16um
+box 14.29um 140.16um 14.46um 141.04um
 paint ndc
-box 70.29um 146.2um 70.46um 150.24um
+box 14.29um 140.08um 14.46um 141.12um
 paint li
-box 70.29um 150.07um 70.46um 150.24um
+box 14.29um 140.95um 14.46um 141.12um
 paint mcon
-box 61.65um 146.22um 70.15um 150.22um
-paint nfetlvt
-box 61.65um 146.07um 70.15um 146.22um
+box 13.65um 140.1um 14.15um 141.1um
+paint nfet
+box 13.65um 139.95um 14.15um 140.1um
 paint poly
-box 61.65um 150.22um 70.15um 150.52um
+box 13.65um 141.1um 14.15um 141.4um
 paint poly
-box 61.65um 150.52um 70.15um 151.02um
+box 13.65um 141.4um 14.15um 141.9um
 paint poly
-box 65.815um 150.685um 65.985um 150.855um
+box 13.815um 141.565um 13.985um 141.735um
 paint pc
-box 65.735um 150.685um 66.065um 150.855um
+box 13.735um 141.565um 14.065um 141.735um
 paint li
-box 65.815um 150.685um 65.985um 151.42um
+box 13.815um 141.565um 13.985um 142.3um
 paint li
-box 65.815um 151.25um 65.985um 151.42um
+box 13.815um 142.13um 13.985um 142.3um
 paint mcon
-box 71.4um 146.22um 80.8um 150.22um
+box 15.4um 140.1um 17.3um 141.1um
 paint ndiff
-box 71.54um 146.28um 71.71um 150.16um
+box 15.54um 140.16um 15.71um 141.04um
 paint ndc
-box 71.54um 146.2um 71.71um 150.24um
+box 15.54um 140.08um 15.71um 141.12um
 paint li
-box 71.54um 150.07um 71.71um 150.24um
+box 15.54um 140.95um 15.71um 141.12um
 paint mcon
-box 80.49um 146.28um 80.66um 150.16um
+box 16.99um 140.16um 17.16um 141.04um
 paint ndc
-box 80.49um 146.2um 80.66um 150.24um
+box 16.99um 140.08um 17.16um 141.12um
 paint li
-box 80.49um 150.07um 80.66um 150.24um
+box 16.99um 140.95um 17.16um 141.12um
 paint mcon
-box 71.85um 146.22um 80.35um 150.22um
-paint nfetlvt
-box 71.85um 146.07um 80.35um 146.22um
+box 15.85um 140.1um 16.85um 141.1um
+paint nfet
+box 15.85um 139.95um 16.85um 140.1um
 paint poly
-box 71.85um 150.22um 80.35um 150.52um
+box 15.85um 141.1um 16.85um 141.4um
 paint poly
-box 71.85um 150.52um 80.35um 151.02um
+box 15.85um 141.4um 16.85um 141.9um
 paint poly
-box 76.015um 150.685um 76.185um 150.855um
+box 16.265um 141.565um 16.435um 141.735um
 paint pc
-box 75.935um 150.685um 76.265um 150.855um
+box 16.185um 141.565um 16.515um 141.735um
 paint li
-box 76.015um 150.685um 76.185um 151.42um
+box 16.265um 141.565um 16.435um 142.3um
 paint li
-box 76.015um 151.25um 76.185um 151.42um
+box 16.265um 142.13um 16.435um 142.3um
 paint mcon
-box 81.6um 146.22um 91um 150.22um
+box 18.1um 140.1um 20um 141.1um
 paint ndiff
-box 81.74um 146.28um 81.91um 150.16um
+box 18.24um 140.16um 18.41um 141.04um
 paint ndc
-box 81.74um 146.2um 81.91um 150.24um
+box 18.24um 140.08um 18.41um 141.12um
 paint li
-box 81.74um 150.07um 81.91um 150.24um
+box 18.24um 140.95um 18.41um 141.12um
 paint mcon
-box 90.69um 146.28um 90.86um 150.16um
+box 19.69um 140.16um 19.86um 141.04um
 paint ndc
-box 90.69um 146.2um 90.86um 150.24um
+box 19.69um 140.08um 19.86um 141.12um
 paint li
-box 90.69um 150.07um 90.86um 150.24um
+box 19.69um 140.95um 19.86um 141.12um
 paint mcon
-box 82.05um 146.22um 90.55um 150.22um
-paint nfetlvt
-box 82.05um 146.07um 90.55um 146.22um
+box 18.55um 140.1um 19.55um 141.1um
+paint nfet
+box 18.55um 139.95um 19.55um 140.1um
 paint poly
-box 82.05um 150.22um 90.55um 150.52um
+box 18.55um 141.1um 19.55um 141.4um
 paint poly
-box 82.05um 150.52um 90.55um 151.02um
+box 18.55um 141.4um 19.55um 141.9um
 paint poly
-box 86.215um 150.685um 86.385um 150.855um
+box 18.965um 141.565um 19.135um 141.735um
 paint pc
-box 86.135um 150.685um 86.465um 150.855um
+box 18.885um 141.565um 19.215um 141.735um
 paint li
-box 86.215um 150.685um 86.385um 151.42um
+box 18.965um 141.565um 19.135um 142.3um
 paint li
-box 86.215um 151.25um 86.385um 151.42um
+box 18.965um 142.13um 19.135um 142.3um
 paint mcon
-box 91.8um 146.22um 101.2um 150.22um
+box 20.8um 140.1um 22.7um 141.1um
 paint ndiff
-box 91.94um 146.28um 92.11um 150.16um
+box 20.94um 140.16um 21.11um 141.04um
 paint ndc
-box 91.94um 146.2um 92.11um 150.24um
+box 20.94um 140.08um 21.11um 141.12um
 paint li
-box 91.94um 150.07um 92.11um 150.24um
+box 20.94um 140.95um 21.11um 141.12um
 paint mcon
-box 100.89um 146.28um 101.06um 150.16um
+box 22.39um 140.16um 22.56um 141.04um
 paint ndc
-box 100.89um 146.2um 101.06um 150.24um
+box 22.39um 140.08um 22.56um 141.12um
 paint li
-box 100.89um 150.07um 101.06um 150.24um
+box 22.39um 140.95um 22.56um 141.12um
 paint mcon
-box 92.25um 146.22um 100.75um 150.22um
-paint nfetlvt
-box 92.25um 146.07um 100.75um 146.22um
+box 21.25um 140.1um 22.25um 141.1um
+paint nfet
+box 21.25um 139.95um 22.25um 140.1um
 paint poly
-box 92.25um 150.22um 100.75um 150.52um
+box 21.25um 141.1um 22.25um 141.4um
 paint poly
-box 92.25um 150.52um 100.75um 151.02um
+box 21.25um 141.4um 22.25um 141.9um
 paint poly
-box 96.415um 150.685um 96.585um 150.855um
+box 21.665um 141.565um 21.835um 141.735um
 paint pc
-box 96.335um 150.685um 96.665um 150.855um
+box 21.585um 141.565um 21.915um 141.735um
 paint li
-box 96.415um 150.685um 96.585um 151.42um
+box 21.665um 141.565um 21.835um 142.3um
 paint li
-box 96.415um 151.25um 96.585um 151.42um
+box 21.665um 142.13um 21.835um 142.3um
 paint mcon
-box 102um 146.22um 111.4um 150.22um
+box 23.5um 140.1um 25.4um 141.1um
 paint ndiff
-box 102.14um 146.28um 102.31um 150.16um
+box 23.64um 140.16um 23.81um 141.04um
 paint ndc
-box 102.14um 146.2um 102.31um 150.24um
+box 23.64um 140.08um 23.81um 141.12um
 paint li
-box 102.14um 150.07um 102.31um 150.24um
+box 23.64um 140.95um 23.81um 141.12um
 paint mcon
-box 111.09um 146.28um 111.26um 150.16um
+box 25.09um 140.16um 25.26um 141.04um
 paint ndc
-box 111.09um 146.2um 111.26um 150.24um
+box 25.09um 140.08um 25.26um 141.12um
 paint li
-box 111.09um 150.07um 111.26um 150.24um
+box 25.09um 140.95um 25.26um 141.12um
 paint mcon
-box 102.45um 146.22um 110.95um 150.22um
-paint nfetlvt
-box 102.45um 146.07um 110.95um 146.22um
+box 23.95um 140.1um 24.95um 141.1um
+paint nfet
+box 23.95um 139.95um 24.95um 140.1um
 paint poly
-box 102.45um 150.22um 110.95um 150.52um
+box 23.95um 141.1um 24.95um 141.4um
 paint poly
-box 102.45um 150.52um 110.95um 151.02um
+box 23.95um 141.4um 24.95um 141.9um
 paint poly
-box 106.615um 150.685um 106.785um 150.855um
+box 24.365um 141.565um 24.535um 141.735um
 paint pc
-box 106.535um 150.685um 106.865um 150.855um
+box 24.285um 141.565um 24.615um 141.735um
 paint li
-box 106.615um 150.685um 106.785um 151.42um
+box 24.365um 141.565um 24.535um 142.3um
 paint li
-box 106.615um 151.25um 106.785um 151.42um
+box 24.365um 142.13um 24.535um 142.3um
 paint mcon
-box 112.2um 146.22um 121.6um 150.22um
+box 26.2um 140.1um 28.1um 141.1um
 paint ndiff
-box 112.34um 146.28um 112.51um 150.16um
+box 26.34um 140.16um 26.51um 141.04um
 paint ndc
-box 112.34um 146.2um 112.51um 150.24um
+box 26.34um 140.08um 26.51um 141.12um
 paint li
-box 112.34um 150.07um 112.51um 150.24um
+box 26.34um 140.95um 26.51um 141.12um
 paint mcon
-box 121.29um 146.28um 121.46um 150.16um
+box 27.79um 140.16um 27.96um 141.04um
 paint ndc
-box 121.29um 146.2um 121.46um 150.24um
+box 27.79um 140.08um 27.96um 141.12um
 paint li
-box 121.29um 150.07um 121.46um 150.24um
+box 27.79um 140.95um 27.96um 141.12um
 paint mcon
-box 112.65um 146.22um 121.15um 150.22um
-paint nfetlvt
-box 112.65um 146.07um 121.15um 146.22um
+box 26.65um 140.1um 27.65um 141.1um
+paint nfet
+box 26.65um 139.95um 27.65um 140.1um
 paint poly
-box 112.65um 150.22um 121.15um 150.52um
+box 26.65um 141.1um 27.65um 141.4um
 paint poly
-box 112.65um 150.52um 121.15um 151.02um
+box 26.65um 141.4um 27.65um 141.9um
 paint poly
-box 116.815um 150.685um 116.985um 150.855um
+box 27.065um 141.565um 27.235um 141.735um
 paint pc
-box 116.735um 150.685um 117.065um 150.855um
+box 26.985um 141.565um 27.315um 141.735um
 paint li
-box 116.815um 150.685um 116.985um 151.42um
+box 27.065um 141.565um 27.235um 142.3um
 paint li
-box 116.815um 151.25um 116.985um 151.42um
+box 27.065um 142.13um 27.235um 142.3um
 paint mcon
-box 122.4um 146.22um 131.8um 150.22um
+box 28.9um 140.1um 30.8um 141.1um
 paint ndiff
-box 122.54um 146.28um 122.71um 150.16um
+box 29.04um 140.16um 29.21um 141.04um
 paint ndc
-box 122.54um 146.2um 122.71um 150.24um
+box 29.04um 140.08um 29.21um 141.12um
 paint li
-box 122.54um 150.07um 122.71um 150.24um
+box 29.04um 140.95um 29.21um 141.12um
 paint mcon
-box 131.49um 146.28um 131.66um 150.16um
+box 30.49um 140.16um 30.66um 141.04um
 paint ndc
-box 131.49um 146.2um 131.66um 150.24um
+box 30.49um 140.08um 30.66um 141.12um
 paint li
-box 131.49um 150.07um 131.66um 150.24um
+box 30.49um 140.95um 30.66um 141.12um
 paint mcon
-box 122.85um 146.22um 131.35um 150.22um
-paint nfetlvt
-box 122.85um 146.07um 131.35um 146.22um
+box 29.35um 140.1um 30.35um 141.1um
+paint nfet
+box 29.35um 139.95um 30.35um 140.1um
 paint poly
-box 122.85um 150.22um 131.35um 150.52um
+box 29.35um 141.1um 30.35um 141.4um
 paint poly
-box 122.85um 150.52um 131.35um 151.02um
+box 29.35um 141.4um 30.35um 141.9um
 paint poly
-box 127.015um 150.685um 127.185um 150.855um
+box 29.765um 141.565um 29.935um 141.735um
 paint pc
-box 126.935um 150.685um 127.265um 150.855um
+box 29.685um 141.565um 30.015um 141.735um
 paint li
-box 127.015um 150.685um 127.185um 151.42um
+box 29.765um 141.565um 29.935um 142.3um
 paint li
-box 127.015um 151.25um 127.185um 151.42um
+box 29.765um 142.13um 29.935um 142.3um
 paint mcon
-box 132.6um 146.22um 142um 150.22um
+box 31.6um 140.1um 33.5um 141.1um
 paint ndiff
-box 132.74um 146.28um 132.91um 150.16um
+box 31.74um 140.16um 31.91um 141.04um
 paint ndc
-box 132.74um 146.2um 132.91um 150.24um
+box 31.74um 140.08um 31.91um 141.12um
 paint li
-box 132.74um 150.07um 132.91um 150.24um
+box 31.74um 140.95um 31.91um 141.12um
 paint mcon
-box 141.69um 146.28um 141.86um 150.16um
+box 33.19um 140.16um 33.36um 141.04um
 paint ndc
-box 141.69um 146.2um 141.86um 150.24um
+box 33.19um 140.08um 33.36um 141.12um
 paint li
-box 141.69um 150.07um 141.86um 150.24um
+box 33.19um 140.95um 33.36um 141.12um
 paint mcon
-box 133.05um 146.22um 141.55um 150.22um
-paint nfetlvt
-box 133.05um 146.07um 141.55um 146.22um
+box 32.05um 140.1um 33.05um 141.1um
+paint nfet
+box 32.05um 139.95um 33.05um 140.1um
 paint poly
-box 133.05um 150.22um 141.55um 150.52um
+box 32.05um 141.1um 33.05um 141.4um
 paint poly
-box 133.05um 150.52um 141.55um 151.02um
+box 32.05um 141.4um 33.05um 141.9um
 paint poly
-box 137.215um 150.685um 137.385um 150.855um
+box 32.465um 141.565um 32.635um 141.735um
 paint pc
-box 137.135um 150.685um 137.465um 150.855um
+box 32.385um 141.565um 32.715um 141.735um
 paint li
-box 137.215um 150.685um 137.385um 151.42um
+box 32.465um 141.565um 32.635um 142.3um
 paint li
-box 137.215um 151.25um 137.385um 151.42um
+box 32.465um 142.13um 32.635um 142.3um
 paint mcon
-box 0.065um 150.01um 0.385um 152.04um
+box 34.3um 140.1um 39.2um 140.52um
+paint ndiff
+box 34.44um 140.16um 34.61um 140.46um
+paint ndc
+box 34.44um 140.08um 34.61um 140.54um
+paint li
+box 34.44um 140.37um 34.61um 140.54um
+paint mcon
+box 38.89um 140.16um 39.06um 140.46um
+paint ndc
+box 38.89um 140.08um 39.06um 140.54um
+paint li
+box 38.89um 140.37um 39.06um 140.54um
+paint mcon
+box 34.75um 140.1um 38.75um 140.52um
+paint nfet
+box 34.75um 139.95um 38.75um 140.1um
+paint poly
+box 34.75um 140.52um 38.75um 140.82um
+paint poly
+box 34.75um 140.82um 38.75um 141.32um
+paint poly
+box 36.665um 140.985um 36.835um 141.155um
+paint pc
+box 36.585um 140.985um 36.915um 141.155um
+paint li
+box 36.665um 140.985um 36.835um 141.72um
+paint li
+box 36.665um 141.55um 36.835um 141.72um
+paint mcon
+box 40um 140.1um 44.9um 140.52um
+paint ndiff
+box 40.14um 140.16um 40.31um 140.46um
+paint ndc
+box 40.14um 140.08um 40.31um 140.54um
+paint li
+box 40.14um 140.37um 40.31um 140.54um
+paint mcon
+box 44.59um 140.16um 44.76um 140.46um
+paint ndc
+box 44.59um 140.08um 44.76um 140.54um
+paint li
+box 44.59um 140.37um 44.76um 140.54um
+paint mcon
+box 40.45um 140.1um 44.45um 140.52um
+paint nfet
+box 40.45um 139.95um 44.45um 140.1um
+paint poly
+box 40.45um 140.52um 44.45um 140.82um
+paint poly
+box 40.45um 140.82um 44.45um 141.32um
+paint poly
+box 42.365um 140.985um 42.535um 141.155um
+paint pc
+box 42.285um 140.985um 42.615um 141.155um
+paint li
+box 42.365um 140.985um 42.535um 141.72um
+paint li
+box 42.365um 141.55um 42.535um 141.72um
+paint mcon
+box 45.7um 140.1um 50.6um 140.52um
+paint ndiff
+box 45.84um 140.16um 46.01um 140.46um
+paint ndc
+box 45.84um 140.08um 46.01um 140.54um
+paint li
+box 45.84um 140.37um 46.01um 140.54um
+paint mcon
+box 50.29um 140.16um 50.46um 140.46um
+paint ndc
+box 50.29um 140.08um 50.46um 140.54um
+paint li
+box 50.29um 140.37um 50.46um 140.54um
+paint mcon
+box 46.15um 140.1um 50.15um 140.52um
+paint nfet
+box 46.15um 139.95um 50.15um 140.1um
+paint poly
+box 46.15um 140.52um 50.15um 140.82um
+paint poly
+box 46.15um 140.82um 50.15um 141.32um
+paint poly
+box 48.065um 140.985um 48.235um 141.155um
+paint pc
+box 47.985um 140.985um 48.315um 141.155um
+paint li
+box 48.065um 140.985um 48.235um 141.72um
+paint li
+box 48.065um 141.55um 48.235um 141.72um
+paint mcon
+box 0.065um 140.89um 0.385um 153.48um
 paint m1
-box 0.065um 151.66um 0.385um 152.1um
+box 0.065um 153.1um 0.385um 153.54um
 paint m1
-box 0.005um 151.72um 0.445um 152.04um
+box 0.005um 153.16um 0.445um 153.48um
 paint m2
-box 0.095um 151.75um 0.355um 152.01um
+box 0.095um 153.19um 0.355um 153.45um
 paint via1
-box 9.015um 150.01um 9.335um 152.04um
+box 1.015um 140.89um 1.335um 153.48um
 paint m1
-box 9.015um 151.66um 9.335um 152.1um
+box 1.015um 153.1um 1.335um 153.54um
 paint m1
-box 8.955um 151.72um 9.395um 152.04um
+box 0.955um 153.16um 1.395um 153.48um
 paint m2
-box 9.045um 151.75um 9.305um 152.01um
+box 1.045um 153.19um 1.305um 153.45um
 paint via1
-box 4.54um 151.19um 4.86um 152.04um
+box 0.54um 142.07um 0.86um 153.48um
 paint m1
-box 4.54um 151.66um 4.86um 152.1um
+box 0.54um 153.1um 0.86um 153.54um
 paint m1
-box 4.48um 151.72um 4.92um 152.04um
+box 0.48um 153.16um 0.92um 153.48um
 paint m2
-box 4.57um 151.75um 4.83um 152.01um
+box 0.57um 153.19um 0.83um 153.45um
 paint via1
-box 10.265um 150.01um 10.585um 152.04um
+box 2.265um 140.89um 2.585um 147.24um
 paint m1
-box 10.265um 151.66um 10.585um 152.1um
+box 2.265um 146.86um 2.585um 147.3um
 paint m1
-box 10.205um 151.72um 10.645um 152.04um
+box 2.205um 146.92um 2.645um 147.24um
 paint m2
-box 10.295um 151.75um 10.555um 152.01um
+box 2.295um 146.95um 2.555um 147.21um
 paint via1
-box 19.215um 150.01um 19.535um 152.04um
+box 3.215um 140.89um 3.535um 153.48um
 paint m1
-box 19.215um 151.66um 19.535um 152.1um
+box 3.215um 153.1um 3.535um 153.54um
 paint m1
-box 19.155um 151.72um 19.595um 152.04um
+box 3.155um 153.16um 3.595um 153.48um
 paint m2
-box 19.245um 151.75um 19.505um 152.01um
+box 3.245um 153.19um 3.505um 153.45um
 paint via1
-box 14.74um 151.19um 15.06um 152.04um
+box 2.74um 142.07um 3.06um 144.36um
 paint m1
-box 14.74um 151.66um 15.06um 152.1um
+box 2.74um 143.98um 3.06um 144.42um
 paint m1
-box 14.68um 151.72um 15.12um 152.04um
+box 2.68um 144.04um 3.12um 144.36um
 paint m2
-box 14.77um 151.75um 15.03um 152.01um
+box 2.77um 144.07um 3.03um 144.33um
 paint via1
-box 20.465um 150.01um 20.785um 152.04um
+box 4.465um 140.89um 4.785um 147.72um
 paint m1
-box 20.465um 151.66um 20.785um 152.1um
+box 4.465um 147.34um 4.785um 147.78um
 paint m1
-box 20.405um 151.72um 20.845um 152.04um
+box 4.405um 147.4um 4.845um 147.72um
 paint m2
-box 20.495um 151.75um 20.755um 152.01um
+box 4.495um 147.43um 4.755um 147.69um
 paint via1
-box 29.415um 150.01um 29.735um 152.04um
+box 5.415um 140.89um 5.735um 147.24um
 paint m1
-box 29.415um 151.66um 29.735um 152.1um
+box 5.415um 146.86um 5.735um 147.3um
 paint m1
-box 29.355um 151.72um 29.795um 152.04um
+box 5.355um 146.92um 5.795um 147.24um
 paint m2
-box 29.445um 151.75um 29.705um 152.01um
+box 5.445um 146.95um 5.705um 147.21um
 paint via1
-box 24.94um 151.19um 25.26um 152.04um
+box 4.94um 142.07um 5.26um 144.84um
 paint m1
-box 24.94um 151.66um 25.26um 152.1um
+box 4.94um 144.46um 5.26um 144.9um
 paint m1
-box 24.88um 151.72um 25.32um 152.04um
+box 4.88um 144.52um 5.32um 144.84um
 paint m2
-box 24.97um 151.75um 25.23um 152.01um
+box 4.97um 144.55um 5.23um 144.81um
 paint via1
-box 30.665um 150.01um 30.985um 152.04um
+box 6.665um 140.89um 6.985um 148.2um
 paint m1
-box 30.665um 151.66um 30.985um 152.1um
+box 6.665um 147.82um 6.985um 148.26um
 paint m1
-box 30.605um 151.72um 31.045um 152.04um
+box 6.605um 147.88um 7.045um 148.2um
 paint m2
-box 30.695um 151.75um 30.955um 152.01um
+box 6.695um 147.91um 6.955um 148.17um
 paint via1
-box 39.615um 150.01um 39.935um 152.04um
+box 7.615um 140.89um 7.935um 147.72um
 paint m1
-box 39.615um 151.66um 39.935um 152.1um
+box 7.615um 147.34um 7.935um 147.78um
 paint m1
-box 39.555um 151.72um 39.995um 152.04um
+box 7.555um 147.4um 7.995um 147.72um
 paint m2
-box 39.645um 151.75um 39.905um 152.01um
+box 7.645um 147.43um 7.905um 147.69um
 paint via1
-box 35.14um 151.19um 35.46um 152.04um
+box 7.14um 142.07um 7.46um 145.32um
 paint m1
-box 35.14um 151.66um 35.46um 152.1um
+box 7.14um 144.94um 7.46um 145.38um
 paint m1
-box 35.08um 151.72um 35.52um 152.04um
+box 7.08um 145um 7.52um 145.32um
 paint m2
-box 35.17um 151.75um 35.43um 152.01um
+box 7.17um 145.03um 7.43um 145.29um
 paint via1
-box 40.865um 150.01um 41.185um 152.04um
+box 8.865um 140.89um 9.185um 148.68um
 paint m1
-box 40.865um 151.66um 41.185um 152.1um
+box 8.865um 148.3um 9.185um 148.74um
 paint m1
-box 40.805um 151.72um 41.245um 152.04um
+box 8.805um 148.36um 9.245um 148.68um
 paint m2
-box 40.895um 151.75um 41.155um 152.01um
+box 8.895um 148.39um 9.155um 148.65um
 paint via1
-box 49.815um 150.01um 50.135um 152.04um
+box 9.815um 140.89um 10.135um 148.2um
 paint m1
-box 49.815um 151.66um 50.135um 152.1um
+box 9.815um 147.82um 10.135um 148.26um
 paint m1
-box 49.755um 151.72um 50.195um 152.04um
+box 9.755um 147.88um 10.195um 148.2um
 paint m2
-box 49.845um 151.75um 50.105um 152.01um
+box 9.845um 147.91um 10.105um 148.17um
 paint via1
-box 45.34um 151.19um 45.66um 152.04um
+box 9.34um 142.07um 9.66um 145.8um
 paint m1
-box 45.34um 151.66um 45.66um 152.1um
+box 9.34um 145.42um 9.66um 145.86um
 paint m1
-box 45.28um 151.72um 45.72um 152.04um
+box 9.28um 145.48um 9.72um 145.8um
 paint m2
-box 45.37um 151.75um 45.63um 152.01um
+box 9.37um 145.51um 9.63um 145.77um
 paint via1
-box 51.065um 150.01um 51.385um 152.04um
+box 11.065um 140.89um 11.385um 149.16um
 paint m1
-box 51.065um 151.66um 51.385um 152.1um
+box 11.065um 148.78um 11.385um 149.22um
 paint m1
-box 51.005um 151.72um 51.445um 152.04um
+box 11.005um 148.84um 11.445um 149.16um
 paint m2
-box 51.095um 151.75um 51.355um 152.01um
+box 11.095um 148.87um 11.355um 149.13um
 paint via1
-box 60.015um 150.01um 60.335um 152.04um
+box 12.015um 140.89um 12.335um 148.68um
 paint m1
-box 60.015um 151.66um 60.335um 152.1um
+box 12.015um 148.3um 12.335um 148.74um
 paint m1
-box 59.955um 151.72um 60.395um 152.04um
+box 11.955um 148.36um 12.395um 148.68um
 paint m2
-box 60.045um 151.75um 60.305um 152.01um
+box 12.045um 148.39um 12.305um 148.65um
 paint via1
-box 55.54um 151.19um 55.86um 152.04um
+box 11.54um 142.07um 11.86um 146.28um
 paint m1
-box 55.54um 151.66um 55.86um 152.1um
+box 11.54um 145.9um 11.86um 146.34um
 paint m1
-box 55.48um 151.72um 55.92um 152.04um
+box 11.48um 145.96um 11.92um 146.28um
 paint m2
-box 55.57um 151.75um 55.83um 152.01um
+box 11.57um 145.99um 11.83um 146.25um
 paint via1
-box 61.265um 150.01um 61.585um 152.04um
+box 13.265um 140.89um 13.585um 149.64um
 paint m1
-box 61.265um 151.66um 61.585um 152.1um
+box 13.265um 149.26um 13.585um 149.7um
 paint m1
-box 61.205um 151.72um 61.645um 152.04um
+box 13.205um 149.32um 13.645um 149.64um
 paint m2
-box 61.295um 151.75um 61.555um 152.01um
+box 13.295um 149.35um 13.555um 149.61um
 paint via1
-box 70.215um 150.01um 70.535um 152.04um
+box 14.215um 140.89um 14.535um 149.16um
 paint m1
-box 70.215um 151.66um 70.535um 152.1um
+box 14.215um 148.78um 14.535um 149.22um
 paint m1
-box 70.155um 151.72um 70.595um 152.04um
+box 14.155um 148.84um 14.595um 149.16um
 paint m2
-box 70.245um 151.75um 70.505um 152.01um
+box 14.245um 148.87um 14.505um 149.13um
 paint via1
-box 65.74um 151.19um 66.06um 152.04um
+box 13.74um 142.07um 14.06um 146.76um
 paint m1
-box 65.74um 151.66um 66.06um 152.1um
+box 13.74um 146.38um 14.06um 146.82um
 paint m1
-box 65.68um 151.72um 66.12um 152.04um
+box 13.68um 146.44um 14.12um 146.76um
 paint m2
-box 65.77um 151.75um 66.03um 152.01um
+box 13.77um 146.47um 14.03um 146.73um
 paint via1
-box 71.465um 150.01um 71.785um 152.04um
+box 15.465um 140.89um 15.785um 144.36um
 paint m1
-box 71.465um 151.66um 71.785um 152.1um
+box 15.465um 143.98um 15.785um 144.42um
 paint m1
-box 71.405um 151.72um 71.845um 152.04um
+box 15.405um 144.04um 15.845um 144.36um
 paint m2
-box 71.495um 151.75um 71.755um 152.01um
+box 15.495um 144.07um 15.755um 144.33um
 paint via1
-box 80.415um 150.01um 80.735um 152.04um
+box 16.915um 140.89um 17.235um 153.48um
 paint m1
-box 80.415um 151.66um 80.735um 152.1um
+box 16.915um 153.1um 17.235um 153.54um
 paint m1
-box 80.355um 151.72um 80.795um 152.04um
+box 16.855um 153.16um 17.295um 153.48um
 paint m2
-box 80.445um 151.75um 80.705um 152.01um
+box 16.945um 153.19um 17.205um 153.45um
 paint via1
-box 75.94um 151.19um 76.26um 152.04um
+box 16.19um 142.07um 16.51um 150.12um
 paint m1
-box 75.94um 151.66um 76.26um 152.1um
+box 16.19um 149.74um 16.51um 150.18um
 paint m1
-box 75.88um 151.72um 76.32um 152.04um
+box 16.13um 149.8um 16.57um 150.12um
 paint m2
-box 75.97um 151.75um 76.23um 152.01um
+box 16.22um 149.83um 16.48um 150.09um
 paint via1
-box 81.665um 150.01um 81.985um 152.04um
+box 18.165um 140.89um 18.485um 144.84um
 paint m1
-box 81.665um 151.66um 81.985um 152.1um
+box 18.165um 144.46um 18.485um 144.9um
 paint m1
-box 81.605um 151.72um 82.045um 152.04um
+box 18.105um 144.52um 18.545um 144.84um
 paint m2
-box 81.695um 151.75um 81.955um 152.01um
+box 18.195um 144.55um 18.455um 144.81um
 paint via1
-box 90.615um 150.01um 90.935um 152.04um
+box 19.615um 140.89um 19.935um 153.48um
 paint m1
-box 90.615um 151.66um 90.935um 152.1um
+box 19.615um 153.1um 19.935um 153.54um
 paint m1
-box 90.555um 151.72um 90.995um 152.04um
+box 19.555um 153.16um 19.995um 153.48um
 paint m2
-box 90.645um 151.75um 90.905um 152.01um
+box 19.645um 153.19um 19.905um 153.45um
 paint via1
-box 86.14um 151.19um 86.46um 152.04um
+box 18.89um 142.07um 19.21um 150.6um
 paint m1
-box 86.14um 151.66um 86.46um 152.1um
+box 18.89um 150.22um 19.21um 150.66um
 paint m1
-box 86.08um 151.72um 86.52um 152.04um
+box 18.83um 150.28um 19.27um 150.6um
 paint m2
-box 86.17um 151.75um 86.43um 152.01um
+box 18.92um 150.31um 19.18um 150.57um
 paint via1
-box 91.865um 150.01um 92.185um 152.04um
+box 20.865um 140.89um 21.185um 145.32um
 paint m1
-box 91.865um 151.66um 92.185um 152.1um
+box 20.865um 144.94um 21.185um 145.38um
 paint m1
-box 91.805um 151.72um 92.245um 152.04um
+box 20.805um 145um 21.245um 145.32um
 paint m2
-box 91.895um 151.75um 92.155um 152.01um
+box 20.895um 145.03um 21.155um 145.29um
 paint via1
-box 100.815um 150.01um 101.135um 152.04um
+box 22.315um 140.89um 22.635um 153.48um
 paint m1
-box 100.815um 151.66um 101.135um 152.1um
+box 22.315um 153.1um 22.635um 153.54um
 paint m1
-box 100.755um 151.72um 101.195um 152.04um
+box 22.255um 153.16um 22.695um 153.48um
 paint m2
-box 100.845um 151.75um 101.105um 152.01um
+box 22.345um 153.19um 22.605um 153.45um
 paint via1
-box 96.34um 151.19um 96.66um 152.04um
+box 21.59um 142.07um 21.91um 151.08um
 paint m1
-box 96.34um 151.66um 96.66um 152.1um
+box 21.59um 150.7um 21.91um 151.14um
 paint m1
-box 96.28um 151.72um 96.72um 152.04um
+box 21.53um 150.76um 21.97um 151.08um
 paint m2
-box 96.37um 151.75um 96.63um 152.01um
+box 21.62um 150.79um 21.88um 151.05um
 paint via1
-box 102.065um 150.01um 102.385um 152.04um
+box 23.565um 140.89um 23.885um 145.8um
 paint m1
-box 102.065um 151.66um 102.385um 152.1um
+box 23.565um 145.42um 23.885um 145.86um
 paint m1
-box 102.005um 151.72um 102.445um 152.04um
+box 23.505um 145.48um 23.945um 145.8um
 paint m2
-box 102.095um 151.75um 102.355um 152.01um
+box 23.595um 145.51um 23.855um 145.77um
 paint via1
-box 111.015um 150.01um 111.335um 152.04um
+box 25.015um 140.89um 25.335um 153.48um
 paint m1
-box 111.015um 151.66um 111.335um 152.1um
+box 25.015um 153.1um 25.335um 153.54um
 paint m1
-box 110.955um 151.72um 111.395um 152.04um
+box 24.955um 153.16um 25.395um 153.48um
 paint m2
-box 111.045um 151.75um 111.305um 152.01um
+box 25.045um 153.19um 25.305um 153.45um
 paint via1
-box 106.54um 151.19um 106.86um 152.04um
+box 24.29um 142.07um 24.61um 151.56um
 paint m1
-box 106.54um 151.66um 106.86um 152.1um
+box 24.29um 151.18um 24.61um 151.62um
 paint m1
-box 106.48um 151.72um 106.92um 152.04um
+box 24.23um 151.24um 24.67um 151.56um
 paint m2
-box 106.57um 151.75um 106.83um 152.01um
+box 24.32um 151.27um 24.58um 151.53um
 paint via1
-box 112.265um 150.01um 112.585um 152.04um
+box 26.265um 140.89um 26.585um 146.28um
 paint m1
-box 112.265um 151.66um 112.585um 152.1um
+box 26.265um 145.9um 26.585um 146.34um
 paint m1
-box 112.205um 151.72um 112.645um 152.04um
+box 26.205um 145.96um 26.645um 146.28um
 paint m2
-box 112.295um 151.75um 112.555um 152.01um
+box 26.295um 145.99um 26.555um 146.25um
 paint via1
-box 121.215um 150.01um 121.535um 152.04um
+box 27.715um 140.89um 28.035um 153.48um
 paint m1
-box 121.215um 151.66um 121.535um 152.1um
+box 27.715um 153.1um 28.035um 153.54um
 paint m1
-box 121.155um 151.72um 121.595um 152.04um
+box 27.655um 153.16um 28.095um 153.48um
 paint m2
-box 121.245um 151.75um 121.505um 152.01um
+box 27.745um 153.19um 28.005um 153.45um
 paint via1
-box 116.74um 151.19um 117.06um 152.04um
+box 26.99um 142.07um 27.31um 152.04um
 paint m1
-box 116.74um 151.66um 117.06um 152.1um
+box 26.99um 151.66um 27.31um 152.1um
 paint m1
-box 116.68um 151.72um 117.12um 152.04um
+box 26.93um 151.72um 27.37um 152.04um
 paint m2
-box 116.77um 151.75um 117.03um 152.01um
+box 27.02um 151.75um 27.28um 152.01um
 paint via1
-box 122.465um 150.01um 122.785um 152.04um
+box 28.965um 140.89um 29.285um 146.76um
 paint m1
-box 122.465um 151.66um 122.785um 152.1um
+box 28.965um 146.38um 29.285um 146.82um
 paint m1
-box 122.405um 151.72um 122.845um 152.04um
+box 28.905um 146.44um 29.345um 146.76um
 paint m2
-box 122.495um 151.75um 122.755um 152.01um
+box 28.995um 146.47um 29.255um 146.73um
 paint via1
-box 131.415um 150.01um 131.735um 152.04um
+box 30.415um 140.89um 30.735um 153.48um
 paint m1
-box 131.415um 151.66um 131.735um 152.1um
+box 30.415um 153.1um 30.735um 153.54um
 paint m1
-box 131.355um 151.72um 131.795um 152.04um
+box 30.355um 153.16um 30.795um 153.48um
 paint m2
-box 131.445um 151.75um 131.705um 152.01um
+box 30.445um 153.19um 30.705um 153.45um
 paint via1
-box 126.94um 151.19um 127.26um 152.04um
+box 29.69um 142.07um 30.01um 152.52um
 paint m1
-box 126.94um 151.66um 127.26um 152.1um
+box 29.69um 152.14um 30.01um 152.58um
 paint m1
-box 126.88um 151.72um 127.32um 152.04um
+box 29.63um 152.2um 30.07um 152.52um
 paint m2
-box 126.97um 151.75um 127.23um 152.01um
+box 29.72um 152.23um 29.98um 152.49um
 paint via1
-box 132.665um 150.01um 132.985um 152.04um
+box 31.665um 140.89um 31.985um 143.88um
 paint m1
-box 132.665um 151.66um 132.985um 152.1um
+box 31.665um 143.5um 31.985um 143.94um
 paint m1
-box 132.605um 151.72um 133.045um 152.04um
+box 31.605um 143.56um 32.045um 143.88um
 paint m2
-box 132.695um 151.75um 132.955um 152.01um
+box 31.695um 143.59um 31.955um 143.85um
 paint via1
-box 141.615um 150.01um 141.935um 152.04um
+box 33.115um 140.89um 33.435um 153.48um
 paint m1
-box 141.615um 151.66um 141.935um 152.1um
+box 33.115um 153.1um 33.435um 153.54um
 paint m1
-box 141.555um 151.72um 141.995um 152.04um
+box 33.055um 153.16um 33.495um 153.48um
 paint m2
-box 141.645um 151.75um 141.905um 152.01um
+box 33.145um 153.19um 33.405um 153.45um
 paint via1
-box 137.14um 151.19um 137.46um 152.04um
+box 32.39um 142.07um 32.71um 153um
 paint m1
-box 137.14um 151.66um 137.46um 152.1um
+box 32.39um 152.62um 32.71um 153.06um
 paint m1
-box 137.08um 151.72um 137.52um 152.04um
+box 32.33um 152.68um 32.77um 153um
 paint m2
-box 137.17um 151.75um 137.43um 152.01um
+box 32.42um 152.71um 32.68um 152.97um
+paint via1
+box 34.365um 140.31um 34.685um 142.92um
+paint m1
+box 34.365um 142.54um 34.685um 142.98um
+paint m1
+box 34.305um 142.6um 34.745um 142.92um
+paint m2
+box 34.395um 142.63um 34.655um 142.89um
+paint via1
+box 38.815um 140.31um 39.135um 153.48um
+paint m1
+box 38.815um 153.1um 39.135um 153.54um
+paint m1
+box 38.755um 153.16um 39.195um 153.48um
+paint m2
+box 38.845um 153.19um 39.105um 153.45um
+paint via1
+box 36.59um 141.49um 36.91um 143.88um
+paint m1
+box 36.59um 143.5um 36.91um 143.94um
+paint m1
+box 36.53um 143.56um 36.97um 143.88um
+paint m2
+box 36.62um 143.59um 36.88um 143.85um
+paint via1
+box 40.065um 140.31um 40.385um 143.4um
+paint m1
+box 40.065um 143.02um 40.385um 143.46um
+paint m1
+box 40.005um 143.08um 40.445um 143.4um
+paint m2
+box 40.095um 143.11um 40.355um 143.37um
+paint via1
+box 44.515um 140.31um 44.835um 153.48um
+paint m1
+box 44.515um 153.1um 44.835um 153.54um
+paint m1
+box 44.455um 153.16um 44.895um 153.48um
+paint m2
+box 44.545um 153.19um 44.805um 153.45um
+paint via1
+box 42.29um 141.49um 42.61um 143.88um
+paint m1
+box 42.29um 143.5um 42.61um 143.94um
+paint m1
+box 42.23um 143.56um 42.67um 143.88um
+paint m2
+box 42.32um 143.59um 42.58um 143.85um
+paint via1
+box 45.765um 140.31um 46.085um 153.48um
+paint m1
+box 45.765um 153.1um 46.085um 153.54um
+paint m1
+box 45.705um 153.16um 46.145um 153.48um
+paint m2
+box 45.795um 153.19um 46.055um 153.45um
+paint via1
+box 50.215um 140.31um 50.535um 153.48um
+paint m1
+box 50.215um 153.1um 50.535um 153.54um
+paint m1
+box 50.155um 153.16um 50.595um 153.48um
+paint m2
+box 50.245um 153.19um 50.505um 153.45um
+paint via1
+box 47.99um 141.49um 48.31um 153.48um
+paint m1
+box 47.99um 153.1um 48.31um 153.54um
+paint m1
+box 47.93um 153.16um 48.37um 153.48um
+paint m2
+box 48.02um 153.19um 48.28um 153.45um
+paint via1
+box -2.1um 152.94um 172.7um 153.44um
+paint psd
+box -2.1um 152.94um 172.7um 153.44um
+paint li
+box -1.8um 153.105um 172.4um 153.275um
+paint psc
+box 0um 153.94um 9.4um 157.94um
+paint ndiff
+box 0.14um 154um 0.31um 157.88um
+paint ndc
+box 0.14um 153.92um 0.31um 157.96um
+paint li
+box 0.14um 157.79um 0.31um 157.96um
+paint mcon
+box 9.09um 154um 9.26um 157.88um
+paint ndc
+box 9.09um 153.92um 9.26um 157.96um
+paint li
+box 9.09um 157.79um 9.26um 157.96um
+paint mcon
+box 0.45um 153.94um 8.95um 157.94um
+paint nfetlvt
+box 0.45um 153.79um 8.95um 153.94um
+paint poly
+box 0.45um 157.94um 8.95um 158.24um
+paint poly
+box 0.45um 158.24um 8.95um 158.74um
+paint poly
+box 4.615um 158.405um 4.785um 158.575um
+paint pc
+box 4.535um 158.405um 4.865um 158.575um
+paint li
+box 4.615um 158.405um 4.785um 159.14um
+paint li
+box 4.615um 158.97um 4.785um 159.14um
+paint mcon
+box 10.2um 153.94um 19.6um 157.94um
+paint ndiff
+box 10.34um 154um 10.51um 157.88um
+paint ndc
+box 10.34um 153.92um 10.51um 157.96um
+paint li
+box 10.34um 157.79um 10.51um 157.96um
+paint mcon
+box 19.29um 154um 19.46um 157.88um
+paint ndc
+box 19.29um 153.92um 19.46um 157.96um
+paint li
+box 19.29um 157.79um 19.46um 157.96um
+paint mcon
+box 10.65um 153.94um 19.15um 157.94um
+paint nfetlvt
+box 10.65um 153.79um 19.15um 153.94um
+paint poly
+box 10.65um 157.94um 19.15um 158.24um
+paint poly
+box 10.65um 158.24um 19.15um 158.74um
+paint poly
+box 14.815um 158.405um 14.985um 158.575um
+paint pc
+box 14.735um 158.405um 15.065um 158.575um
+paint li
+box 14.815um 158.405um 14.985um 159.14um
+paint li
+box 14.815um 158.97um 14.985um 159.14um
+paint mcon
+box 20.4um 153.94um 29.8um 157.94um
+paint ndiff
+box 20.54um 154um 20.71um 157.88um
+paint ndc
+box 20.54um 153.92um 20.71um 157.96um
+paint li
+box 20.54um 157.79um 20.71um 157.96um
+paint mcon
+box 29.49um 154um 29.66um 157.88um
+paint ndc
+box 29.49um 153.92um 29.66um 157.96um
+paint li
+box 29.49um 157.79um 29.66um 157.96um
+paint mcon
+box 20.85um 153.94um 29.35um 157.94um
+paint nfetlvt
+box 20.85um 153.79um 29.35um 153.94um
+paint poly
+box 20.85um 157.94um 29.35um 158.24um
+paint poly
+box 20.85um 158.24um 29.35um 158.74um
+paint poly
+box 25.015um 158.405um 25.185um 158.575um
+paint pc
+box 24.935um 158.405um 25.265um 158.575um
+paint li
+box 25.015um 158.405um 25.185um 159.14um
+paint li
+box 25.015um 158.97um 25.185um 159.14um
+paint mcon
+box 30.6um 153.94um 40um 157.94um
+paint ndiff
+box 30.74um 154um 30.91um 157.88um
+paint ndc
+box 30.74um 153.92um 30.91um 157.96um
+paint li
+box 30.74um 157.79um 30.91um 157.96um
+paint mcon
+box 39.69um 154um 39.86um 157.88um
+paint ndc
+box 39.69um 153.92um 39.86um 157.96um
+paint li
+box 39.69um 157.79um 39.86um 157.96um
+paint mcon
+box 31.05um 153.94um 39.55um 157.94um
+paint nfetlvt
+box 31.05um 153.79um 39.55um 153.94um
+paint poly
+box 31.05um 157.94um 39.55um 158.24um
+paint poly
+box 31.05um 158.24um 39.55um 158.74um
+paint poly
+box 35.215um 158.405um 35.385um 158.575um
+paint pc
+box 35.135um 158.405um 35.465um 158.575um
+paint li
+box 35.215um 158.405um 35.385um 159.14um
+paint li
+box 35.215um 158.97um 35.385um 159.14um
+paint mcon
+box 40.8um 153.94um 50.2um 157.94um
+paint ndiff
+box 40.94um 154um 41.11um 157.88um
+paint ndc
+box 40.94um 153.92um 41.11um 157.96um
+paint li
+box 40.94um 157.79um 41.11um 157.96um
+paint mcon
+box 49.89um 154um 50.06um 157.88um
+paint ndc
+box 49.89um 153.92um 50.06um 157.96um
+paint li
+box 49.89um 157.79um 50.06um 157.96um
+paint mcon
+box 41.25um 153.94um 49.75um 157.94um
+paint nfetlvt
+box 41.25um 153.79um 49.75um 153.94um
+paint poly
+box 41.25um 157.94um 49.75um 158.24um
+paint poly
+box 41.25um 158.24um 49.75um 158.74um
+paint poly
+box 45.415um 158.405um 45.585um 158.575um
+paint pc
+box 45.335um 158.405um 45.665um 158.575um
+paint li
+box 45.415um 158.405um 45.585um 159.14um
+paint li
+box 45.415um 158.97um 45.585um 159.14um
+paint mcon
+box 51um 153.94um 60.4um 157.94um
+paint ndiff
+box 51.14um 154um 51.31um 157.88um
+paint ndc
+box 51.14um 153.92um 51.31um 157.96um
+paint li
+box 51.14um 157.79um 51.31um 157.96um
+paint mcon
+box 60.09um 154um 60.26um 157.88um
+paint ndc
+box 60.09um 153.92um 60.26um 157.96um
+paint li
+box 60.09um 157.79um 60.26um 157.96um
+paint mcon
+box 51.45um 153.94um 59.95um 157.94um
+paint nfetlvt
+box 51.45um 153.79um 59.95um 153.94um
+paint poly
+box 51.45um 157.94um 59.95um 158.24um
+paint poly
+box 51.45um 158.24um 59.95um 158.74um
+paint poly
+box 55.615um 158.405um 55.785um 158.575um
+paint pc
+box 55.535um 158.405um 55.865um 158.575um
+paint li
+box 55.615um 158.405um 55.785um 159.14um
+paint li
+box 55.615um 158.97um 55.785um 159.14um
+paint mcon
+box 61.2um 153.94um 70.6um 157.94um
+paint ndiff
+box 61.34um 154um 61.51um 157.88um
+paint ndc
+box 61.34um 153.92um 61.51um 157.96um
+paint li
+box 61.34um 157.79um 61.51um 157.96um
+paint mcon
+box 70.29um 154um 70.46um 157.88um
+paint ndc
+box 70.29um 153.92um 70.46um 157.96um
+paint li
+box 70.29um 157.79um 70.46um 157.96um
+paint mcon
+box 61.65um 153.94um 70.15um 157.94um
+paint nfetlvt
+box 61.65um 153.79um 70.15um 153.94um
+paint poly
+box 61.65um 157.94um 70.15um 158.24um
+paint poly
+box 61.65um 158.24um 70.15um 158.74um
+paint poly
+box 65.815um 158.405um 65.985um 158.575um
+paint pc
+box 65.735um 158.405um 66.065um 158.575um
+paint li
+box 65.815um 158.405um 65.985um 159.14um
+paint li
+box 65.815um 158.97um 65.985um 159.14um
+paint mcon
+box 71.4um 153.94um 80.8um 157.94um
+paint ndiff
+box 71.54um 154um 71.71um 157.88um
+paint ndc
+box 71.54um 153.92um 71.71um 157.96um
+paint li
+box 71.54um 157.79um 71.71um 157.96um
+paint mcon
+box 80.49um 154um 80.66um 157.88um
+paint ndc
+box 80.49um 153.92um 80.66um 157.96um
+paint li
+box 80.49um 157.79um 80.66um 157.96um
+paint mcon
+box 71.85um 153.94um 80.35um 157.94um
+paint nfetlvt
+box 71.85um 153.79um 80.35um 153.94um
+paint poly
+box 71.85um 157.94um 80.35um 158.24um
+paint poly
+box 71.85um 158.24um 80.35um 158.74um
+paint poly
+box 76.015um 158.405um 76.185um 158.575um
+paint pc
+box 75.935um 158.405um 76.265um 158.575um
+paint li
+box 76.015um 158.405um 76.185um 159.14um
+paint li
+box 76.015um 158.97um 76.185um 159.14um
+paint mcon
+box 81.6um 153.94um 91um 157.94um
+paint ndiff
+box 81.74um 154um 81.91um 157.88um
+paint ndc
+box 81.74um 153.92um 81.91um 157.96um
+paint li
+box 81.74um 157.79um 81.91um 157.96um
+paint mcon
+box 90.69um 154um 90.86um 157.88um
+paint ndc
+box 90.69um 153.92um 90.86um 157.96um
+paint li
+box 90.69um 157.79um 90.86um 157.96um
+paint mcon
+box 82.05um 153.94um 90.55um 157.94um
+paint nfetlvt
+box 82.05um 153.79um 90.55um 153.94um
+paint poly
+box 82.05um 157.94um 90.55um 158.24um
+paint poly
+box 82.05um 158.24um 90.55um 158.74um
+paint poly
+box 86.215um 158.405um 86.385um 158.575um
+paint pc
+box 86.135um 158.405um 86.465um 158.575um
+paint li
+box 86.215um 158.405um 86.385um 159.14um
+paint li
+box 86.215um 158.97um 86.385um 159.14um
+paint mcon
+box 91.8um 153.94um 101.2um 157.94um
+paint ndiff
+box 91.94um 154um 92.11um 157.88um
+paint ndc
+box 91.94um 153.92um 92.11um 157.96um
+paint li
+box 91.94um 157.79um 92.11um 157.96um
+paint mcon
+box 100.89um 154um 101.06um 157.88um
+paint ndc
+box 100.89um 153.92um 101.06um 157.96um
+paint li
+box 100.89um 157.79um 101.06um 157.96um
+paint mcon
+box 92.25um 153.94um 100.75um 157.94um
+paint nfetlvt
+box 92.25um 153.79um 100.75um 153.94um
+paint poly
+box 92.25um 157.94um 100.75um 158.24um
+paint poly
+box 92.25um 158.24um 100.75um 158.74um
+paint poly
+box 96.415um 158.405um 96.585um 158.575um
+paint pc
+box 96.335um 158.405um 96.665um 158.575um
+paint li
+box 96.415um 158.405um 96.585um 159.14um
+paint li
+box 96.415um 158.97um 96.585um 159.14um
+paint mcon
+box 102um 153.94um 111.4um 157.94um
+paint ndiff
+box 102.14um 154um 102.31um 157.88um
+paint ndc
+box 102.14um 153.92um 102.31um 157.96um
+paint li
+box 102.14um 157.79um 102.31um 157.96um
+paint mcon
+box 111.09um 154um 111.26um 157.88um
+paint ndc
+box 111.09um 153.92um 111.26um 157.96um
+paint li
+box 111.09um 157.79um 111.26um 157.96um
+paint mcon
+box 102.45um 153.94um 110.95um 157.94um
+paint nfetlvt
+box 102.45um 153.79um 110.95um 153.94um
+paint poly
+box 102.45um 157.94um 110.95um 158.24um
+paint poly
+box 102.45um 158.24um 110.95um 158.74um
+paint poly
+box 106.615um 158.405um 106.785um 158.575um
+paint pc
+box 106.535um 158.405um 106.865um 158.575um
+paint li
+box 106.615um 158.405um 106.785um 159.14um
+paint li
+box 106.615um 158.97um 106.785um 159.14um
+paint mcon
+box 112.2um 153.94um 121.6um 157.94um
+paint ndiff
+box 112.34um 154um 112.51um 157.88um
+paint ndc
+box 112.34um 153.92um 112.51um 157.96um
+paint li
+box 112.34um 157.79um 112.51um 157.96um
+paint mcon
+box 121.29um 154um 121.46um 157.88um
+paint ndc
+box 121.29um 153.92um 121.46um 157.96um
+paint li
+box 121.29um 157.79um 121.46um 157.96um
+paint mcon
+box 112.65um 153.94um 121.15um 157.94um
+paint nfetlvt
+box 112.65um 153.79um 121.15um 153.94um
+paint poly
+box 112.65um 157.94um 121.15um 158.24um
+paint poly
+box 112.65um 158.24um 121.15um 158.74um
+paint poly
+box 116.815um 158.405um 116.985um 158.575um
+paint pc
+box 116.735um 158.405um 117.065um 158.575um
+paint li
+box 116.815um 158.405um 116.985um 159.14um
+paint li
+box 116.815um 158.97um 116.985um 159.14um
+paint mcon
+box 122.4um 153.94um 131.8um 157.94um
+paint ndiff
+box 122.54um 154um 122.71um 157.88um
+paint ndc
+box 122.54um 153.92um 122.71um 157.96um
+paint li
+box 122.54um 157.79um 122.71um 157.96um
+paint mcon
+box 131.49um 154um 131.66um 157.88um
+paint ndc
+box 131.49um 153.92um 131.66um 157.96um
+paint li
+box 131.49um 157.79um 131.66um 157.96um
+paint mcon
+box 122.85um 153.94um 131.35um 157.94um
+paint nfetlvt
+box 122.85um 153.79um 131.35um 153.94um
+paint poly
+box 122.85um 157.94um 131.35um 158.24um
+paint poly
+box 122.85um 158.24um 131.35um 158.74um
+paint poly
+box 127.015um 158.405um 127.185um 158.575um
+paint pc
+box 126.935um 158.405um 127.265um 158.575um
+paint li
+box 127.015um 158.405um 127.185um 159.14um
+paint li
+box 127.015um 158.97um 127.185um 159.14um
+paint mcon
+box 132.6um 153.94um 142um 157.94um
+paint ndiff
+box 132.74um 154um 132.91um 157.88um
+paint ndc
+box 132.74um 153.92um 132.91um 157.96um
+paint li
+box 132.74um 157.79um 132.91um 157.96um
+paint mcon
+box 141.69um 154um 141.86um 157.88um
+paint ndc
+box 141.69um 153.92um 141.86um 157.96um
+paint li
+box 141.69um 157.79um 141.86um 157.96um
+paint mcon
+box 133.05um 153.94um 141.55um 157.94um
+paint nfetlvt
+box 133.05um 153.79um 141.55um 153.94um
+paint poly
+box 133.05um 157.94um 141.55um 158.24um
+paint poly
+box 133.05um 158.24um 141.55um 158.74um
+paint poly
+box 137.215um 158.405um 137.385um 158.575um
+paint pc
+box 137.135um 158.405um 137.465um 158.575um
+paint li
+box 137.215um 158.405um 137.385um 159.14um
+paint li
+box 137.215um 158.97um 137.385um 159.14um
+paint mcon
+box 0.065um 157.73um 0.385um 159.76um
+paint m1
+box 0.065um 159.38um 0.385um 159.82um
+paint m1
+box 0.005um 159.44um 0.445um 159.76um
+paint m2
+box 0.095um 159.47um 0.355um 159.73um
+paint via1
+box 9.015um 157.73um 9.335um 159.76um
+paint m1
+box 9.015um 159.38um 9.335um 159.82um
+paint m1
+box 8.955um 159.44um 9.395um 159.76um
+paint m2
+box 9.045um 159.47um 9.305um 159.73um
+paint via1
+box 4.54um 158.91um 4.86um 159.76um
+paint m1
+box 4.54um 159.38um 4.86um 159.82um
+paint m1
+box 4.48um 159.44um 4.92um 159.76um
+paint m2
+box 4.57um 159.47um 4.83um 159.73um
+paint via1
+box 10.265um 157.73um 10.585um 159.76um
+paint m1
+box 10.265um 159.38um 10.585um 159.82um
+paint m1
+box 10.205um 159.44um 10.645um 159.76um
+paint m2
+box 10.295um 159.47um 10.555um 159.73um
+paint via1
+box 19.215um 157.73um 19.535um 159.76um
+paint m1
+box 19.215um 159.38um 19.535um 159.82um
+paint m1
+box 19.155um 159.44um 19.595um 159.76um
+paint m2
+box 19.245um 159.47um 19.505um 159.73um
+paint via1
+box 14.74um 158.91um 15.06um 159.76um
+paint m1
+box 14.74um 159.38um 15.06um 159.82um
+paint m1
+box 14.68um 159.44um 15.12um 159.76um
+paint m2
+box 14.77um 159.47um 15.03um 159.73um
+paint via1
+box 20.465um 157.73um 20.785um 159.76um
+paint m1
+box 20.465um 159.38um 20.785um 159.82um
+paint m1
+box 20.405um 159.44um 20.845um 159.76um
+paint m2
+box 20.495um 159.47um 20.755um 159.73um
+paint via1
+box 29.415um 157.73um 29.735um 159.76um
+paint m1
+box 29.415um 159.38um 29.735um 159.82um
+paint m1
+box 29.355um 159.44um 29.795um 159.76um
+paint m2
+box 29.445um 159.47um 29.705um 159.73um
+paint via1
+box 24.94um 158.91um 25.26um 159.76um
+paint m1
+box 24.94um 159.38um 25.26um 159.82um
+paint m1
+box 24.88um 159.44um 25.32um 159.76um
+paint m2
+box 24.97um 159.47um 25.23um 159.73um
+paint via1
+box 30.665um 157.73um 30.985um 159.76um
+paint m1
+box 30.665um 159.38um 30.985um 159.82um
+paint m1
+box 30.605um 159.44um 31.045um 159.76um
+paint m2
+box 30.695um 159.47um 30.955um 159.73um
+paint via1
+box 39.615um 157.73um 39.935um 159.76um
+paint m1
+box 39.615um 159.38um 39.935um 159.82um
+paint m1
+box 39.555um 159.44um 39.995um 159.76um
+paint m2
+box 39.645um 159.47um 39.905um 159.73um
+paint via1
+box 35.14um 158.91um 35.46um 159.76um
+paint m1
+box 35.14um 159.38um 35.46um 159.82um
+paint m1
+box 35.08um 159.44um 35.52um 159.76um
+paint m2
+box 35.17um 159.47um 35.43um 159.73um
+paint via1
+box 40.865um 157.73um 41.185um 159.76um
+paint m1
+box 40.865um 159.38um 41.185um 159.82um
+paint m1
+box 40.805um 159.44um 41.245um 159.76um
+paint m2
+box 40.895um 159.47um 41.155um 159.73um
+paint via1
+box 49.815um 157.73um 50.135um 159.76um
+paint m1
+box 49.815um 159.38um 50.135um 159.82um
+paint m1
+box 49.755um 159.44um 50.195um 159.76um
+paint m2
+box 49.845um 159.47um 50.105um 159.73um
+paint via1
+box 45.34um 158.91um 45.66um 159.76um
+paint m1
+box 45.34um 159.38um 45.66um 159.82um
+paint m1
+box 45.28um 159.44um 45.72um 159.76um
+paint m2
+box 45.37um 159.47um 45.63um 159.73um
+paint via1
+box 51.065um 157.73um 51.385um 159.76um
+paint m1
+box 51.065um 159.38um 51.385um 159.82um
+paint m1
+box 51.005um 159.44um 51.445um 159.76um
+paint m2
+box 51.095um 159.47um 51.355um 159.73um
+paint via1
+box 60.015um 157.73um 60.335um 159.76um
+paint m1
+box 60.015um 159.38um 60.335um 159.82um
+paint m1
+box 59.955um 159.44um 60.395um 159.76um
+paint m2
+box 60.045um 159.47um 60.305um 159.73um
+paint via1
+box 55.54um 158.91um 55.86um 159.76um
+paint m1
+box 55.54um 159.38um 55.86um 159.82um
+paint m1
+box 55.48um 159.44um 55.92um 159.76um
+paint m2
+box 55.57um 159.47um 55.83um 159.73um
+paint via1
+box 61.265um 157.73um 61.585um 159.76um
+paint m1
+box 61.265um 159.38um 61.585um 159.82um
+paint m1
+box 61.205um 159.44um 61.645um 159.76um
+paint m2
+box 61.295um 159.47um 61.555um 159.73um
+paint via1
+box 70.215um 157.73um 70.535um 159.76um
+paint m1
+box 70.215um 159.38um 70.535um 159.82um
+paint m1
+box 70.155um 159.44um 70.595um 159.76um
+paint m2
+box 70.245um 159.47um 70.505um 159.73um
+paint via1
+box 65.74um 158.91um 66.06um 159.76um
+paint m1
+box 65.74um 159.38um 66.06um 159.82um
+paint m1
+box 65.68um 159.44um 66.12um 159.76um
+paint m2
+box 65.77um 159.47um 66.03um 159.73um
+paint via1
+box 71.465um 157.73um 71.785um 159.76um
+paint m1
+box 71.465um 159.38um 71.785um 159.82um
+paint m1
+box 71.405um 159.44um 71.845um 159.76um
+paint m2
+box 71.495um 159.47um 71.755um 159.73um
+paint via1
+box 80.415um 157.73um 80.735um 159.76um
+paint m1
+box 80.415um 159.38um 80.735um 159.82um
+paint m1
+box 80.355um 159.44um 80.795um 159.76um
+paint m2
+box 80.445um 159.47um 80.705um 159.73um
+paint via1
+box 75.94um 158.91um 76.26um 159.76um
+paint m1
+box 75.94um 159.38um 76.26um 159.82um
+paint m1
+box 75.88um 159.44um 76.32um 159.76um
+paint m2
+box 75.97um 159.47um 76.23um 159.73um
+paint via1
+box 81.665um 157.73um 81.985um 159.76um
+paint m1
+box 81.665um 159.38um 81.985um 159.82um
+paint m1
+box 81.605um 159.44um 82.045um 159.76um
+paint m2
+box 81.695um 159.47um 81.955um 159.73um
+paint via1
+box 90.615um 157.73um 90.935um 159.76um
+paint m1
+box 90.615um 159.38um 90.935um 159.82um
+paint m1
+box 90.555um 159.44um 90.995um 159.76um
+paint m2
+box 90.645um 159.47um 90.905um 159.73um
+paint via1
+box 86.14um 158.91um 86.46um 159.76um
+paint m1
+box 86.14um 159.38um 86.46um 159.82um
+paint m1
+box 86.08um 159.44um 86.52um 159.76um
+paint m2
+box 86.17um 159.47um 86.43um 159.73um
+paint via1
+box 91.865um 157.73um 92.185um 159.76um
+paint m1
+box 91.865um 159.38um 92.185um 159.82um
+paint m1
+box 91.805um 159.44um 92.245um 159.76um
+paint m2
+box 91.895um 159.47um 92.155um 159.73um
+paint via1
+box 100.815um 157.73um 101.135um 159.76um
+paint m1
+box 100.815um 159.38um 101.135um 159.82um
+paint m1
+box 100.755um 159.44um 101.195um 159.76um
+paint m2
+box 100.845um 159.47um 101.105um 159.73um
+paint via1
+box 96.34um 158.91um 96.66um 159.76um
+paint m1
+box 96.34um 159.38um 96.66um 159.82um
+paint m1
+box 96.28um 159.44um 96.72um 159.76um
+paint m2
+box 96.37um 159.47um 96.63um 159.73um
+paint via1
+box 102.065um 157.73um 102.385um 159.76um
+paint m1
+box 102.065um 159.38um 102.385um 159.82um
+paint m1
+box 102.005um 159.44um 102.445um 159.76um
+paint m2
+box 102.095um 159.47um 102.355um 159.73um
+paint via1
+box 111.015um 157.73um 111.335um 159.76um
+paint m1
+box 111.015um 159.38um 111.335um 159.82um
+paint m1
+box 110.955um 159.44um 111.395um 159.76um
+paint m2
+box 111.045um 159.47um 111.305um 159.73um
+paint via1
+box 106.54um 158.91um 106.86um 159.76um
+paint m1
+box 106.54um 159.38um 106.86um 159.82um
+paint m1
+box 106.48um 159.44um 106.92um 159.76um
+paint m2
+box 106.57um 159.47um 106.83um 159.73um
+paint via1
+box 112.265um 157.73um 112.585um 159.76um
+paint m1
+box 112.265um 159.38um 112.585um 159.82um
+paint m1
+box 112.205um 159.44um 112.645um 159.76um
+paint m2
+box 112.295um 159.47um 112.555um 159.73um
+paint via1
+box 121.215um 157.73um 121.535um 159.76um
+paint m1
+box 121.215um 159.38um 121.535um 159.82um
+paint m1
+box 121.155um 159.44um 121.595um 159.76um
+paint m2
+box 121.245um 159.47um 121.505um 159.73um
+paint via1
+box 116.74um 158.91um 117.06um 159.76um
+paint m1
+box 116.74um 159.38um 117.06um 159.82um
+paint m1
+box 116.68um 159.44um 117.12um 159.76um
+paint m2
+box 116.77um 159.47um 117.03um 159.73um
+paint via1
+box 122.465um 157.73um 122.785um 159.76um
+paint m1
+box 122.465um 159.38um 122.785um 159.82um
+paint m1
+box 122.405um 159.44um 122.845um 159.76um
+paint m2
+box 122.495um 159.47um 122.755um 159.73um
+paint via1
+box 131.415um 157.73um 131.735um 159.76um
+paint m1
+box 131.415um 159.38um 131.735um 159.82um
+paint m1
+box 131.355um 159.44um 131.795um 159.76um
+paint m2
+box 131.445um 159.47um 131.705um 159.73um
+paint via1
+box 126.94um 158.91um 127.26um 159.76um
+paint m1
+box 126.94um 159.38um 127.26um 159.82um
+paint m1
+box 126.88um 159.44um 127.32um 159.76um
+paint m2
+box 126.97um 159.47um 127.23um 159.73um
+paint via1
+box 132.665um 157.73um 132.985um 159.76um
+paint m1
+box 132.665um 159.38um 132.985um 159.82um
+paint m1
+box 132.605um 159.44um 133.045um 159.76um
+paint m2
+box 132.695um 159.47um 132.955um 159.73um
+paint via1
+box 141.615um 157.73um 141.935um 159.76um
+paint m1
+box 141.615um 159.38um 141.935um 159.82um
+paint m1
+box 141.555um 159.44um 141.995um 159.76um
+paint m2
+box 141.645um 159.47um 141.905um 159.73um
+paint via1
+box 137.14um 158.91um 137.46um 159.76um
+paint m1
+box 137.14um 159.38um 137.46um 159.82um
+paint m1
+box 137.08um 159.44um 137.52um 159.76um
+paint m2
+box 137.17um 159.47um 137.43um 159.73um
 paint via1
 
 # substrate ring
 box -2.1um -2.1um 172.7um -1.5um
 paint psd
-box -2.1um 154.22um 172.7um 154.82um
+box -2.1um 161.94um 172.7um 162.54um
 paint psd
-box -2.1um -2.1um -1.5um 154.82um
+box -2.1um -2.1um -1.5um 162.54um
 paint psd
-box 172.1um -2.1um 172.7um 154.82um
+box 172.1um -2.1um 172.7um 162.54um
 paint psd
 box -1.885um -1.885um 172.485um -1.715um
 paint psc
-box -1.885um 154.435um 172.485um 154.605um
+box -1.885um 162.155um 172.485um 162.325um
 paint psc
-box -1.885um -1.885um -1.715um 154.605um
+box -1.885um -1.885um -1.715um 162.325um
 paint psc
-box 172.315um -1.885um 172.485um 154.605um
+box 172.315um -1.885um 172.485um 162.325um
 paint psc
 box -2.1um -2.1um 172.7um -1.5um
 paint li
-box -2.1um 154.22um 172.7um 154.82um
+box -2.1um 161.94um 172.7um 162.54um
 paint li
-box -2.1um -2.1um -1.5um 154.82um
+box -2.1um -2.1um -1.5um 162.54um
 paint li
-box 172.1um -2.1um 172.7um 154.82um
+box 172.1um -2.1um 172.7um 162.54um
 paint li
 box -1.885um -1.885um -1.715um -1.715um
 paint mcon
 
 # PMOS array
-box -2.1um 159.52um 172.7um 160.02um
+box -2.1um 167.24um 172.7um 167.74um
 paint nsd
-box -2.1um 159.52um 172.7um 160.02um
+box -2.1um 167.24um 172.7um 167.74um
 paint li
-box -1.8um 159.685um 172.4um 159.855um
+box -1.8um 167.405um 172.4um 167.575um
 paint nsc
-box 0um 160.52um 20.9um 161.32um
+box 0um 168.24um 20.9um 169.04um
 paint pdiff
-box 0.14um 160.58um 0.31um 161.26um
+box 0.14um 168.3um 0.31um 168.98um
 paint pdc
-box 0.14um 160.5um 0.31um 161.34um
+box 0.14um 168.22um 0.31um 169.06um
 paint li
-box 0.14um 161.17um 0.31um 161.34um
+box 0.14um 168.89um 0.31um 169.06um
 paint mcon
-box 20.59um 160.58um 20.76um 161.26um
+box 20.59um 168.3um 20.76um 168.98um
 paint pdc
-box 20.59um 160.5um 20.76um 161.34um
+box 20.59um 168.22um 20.76um 169.06um
 paint li
-box 20.59um 161.17um 20.76um 161.34um
+box 20.59um 168.89um 20.76um 169.06um
 paint mcon
-box 0.45um 160.52um 20.45um 161.32um
-paint pfetlvt
-box 0.45um 160.37um 20.45um 160.52um
-paint poly
-box 0.45um 161.32um 20.45um 161.62um
-paint poly
-box 0.45um 161.62um 20.45um 162.12um
-paint poly
-box 10.365um 161.785um 10.535um 161.955um
-paint pc
-box 10.285um 161.785um 10.615um 161.955um
-paint li
-box 10.365um 161.785um 10.535um 162.52um
-paint li
-box 10.365um 162.35um 10.535um 162.52um
-paint mcon
-box 21.7um 160.52um 42.6um 161.32um
-paint pdiff
-box 21.84um 160.58um 22.01um 161.26um
-paint pdc
-box 21.84um 160.5um 22.01um 161.34um
-paint li
-box 21.84um 161.17um 22.01um 161.34um
-paint mcon
-box 42.29um 160.58um 42.46um 161.26um
-paint pdc
-box 42.29um 160.5um 42.46um 161.34um
-paint li
-box 42.29um 161.17um 42.46um 161.34um
-paint mcon
-box 22.15um 160.52um 42.15um 161.32um
-paint pfetlvt
-box 22.15um 160.37um 42.15um 160.52um
-paint poly
-box 22.15um 161.32um 42.15um 161.62um
-paint poly
-box 22.15um 161.62um 42.15um 162.12um
-paint poly
-box 32.065um 161.785um 32.235um 161.955um
-paint pc
-box 31.985um 161.785um 32.315um 161.955um
-paint li
-box 32.065um 161.785um 32.235um 162.52um
-paint li
-box 32.065um 162.35um 32.235um 162.52um
-paint mcon
-box 43.4um 160.52um 64.3um 161.32um
-paint pdiff
-box 43.54um 160.58um 43.71um 161.26um
-paint pdc
-box 43.54um 160.5um 43.71um 161.34um
-paint li
-box 43.54um 161.17um 43.71um 161.34um
-paint mcon
-box 63.99um 160.58um 64.16um 161.26um
-paint pdc
-box 63.99um 160.5um 64.16um 161.34um
-paint li
-box 63.99um 161.17um 64.16um 161.34um
-paint mcon
-box 43.85um 160.52um 63.85um 161.32um
-paint pfetlvt
-box 43.85um 160.37um 63.85um 160.52um
-paint poly
-box 43.85um 161.32um 63.85um 161.62um
-paint poly
-box 43.85um 161.62um 63.85um 162.12um
-paint poly
-box 53.765um 161.785um 53.935um 161.955um
-paint pc
-box 53.685um 161.785um 54.015um 161.955um
-paint li
-box 53.765um 161.785um 53.935um 162.52um
-paint li
-box 53.765um 162.35um 53.935um 162.52um
-paint mcon
-box 65.1um 160.52um 86um 161.32um
-paint pdiff
-box 65.24um 160.58um 65.41um 161.26um
-paint pdc
-box 65.24um 160.5um 65.41um 161.34um
-paint li
-box 65.24um 161.17um 65.41um 161.34um
-paint mcon
-box 85.69um 160.58um 85.86um 161.26um
-paint pdc
-box 85.69um 160.5um 85.86um 161.34um
-paint li
-box 85.69um 161.17um 85.86um 161.34um
-paint mcon
-box 65.55um 160.52um 85.55um 161.32um
-paint pfetlvt
-box 65.55um 160.37um 85.55um 160.52um
-paint poly
-box 65.55um 161.32um 85.55um 161.62um
-paint poly
-box 65.55um 161.62um 85.55um 162.12um
-paint poly
-box 75.465um 161.785um 75.635um 161.955um
-paint pc
-box 75.385um 161.785um 75.715um 161.955um
-paint li
-box 75.465um 161.785um 75.635um 162.52um
-paint li
-box 75.465um 162.35um 75.635um 162.52um
-paint mcon
-box 86.8um 160.52um 107.7um 161.32um
-paint pdiff
-box 86.94um 160.58um 87.11um 161.26um
-paint pdc
-box 86.94um 160.5um 87.11um 161.34um
-paint li
-box 86.94um 161.17um 87.11um 161.34um
-paint mcon
-box 107.39um 160.58um 107.56um 161.26um
-paint pdc
-box 107.39um 160.5um 107.56um 161.34um
-paint li
-box 107.39um 161.17um 107.56um 161.34um
-paint mcon
-box 87.25um 160.52um 107.25um 161.32um
-paint pfetlvt
-box 87.25um 160.37um 107.25um 160.52um
-paint poly
-box 87.25um 161.32um 107.25um 161.62um
-paint poly
-box 87.25um 161.62um 107.25um 162.12um
-paint poly
-box 97.165um 161.785um 97.335um 161.955um
-paint pc
-box 97.085um 161.785um 97.415um 161.955um
-paint li
-box 97.165um 161.785um 97.335um 162.52um
-paint li
-box 97.165um 162.35um 97.335um 162.52um
-paint mcon
-box 108.5um 160.52um 129.4um 161.32um
-paint pdiff
-box 108.64um 160.58um 108.81um 161.26um
-paint pdc
-box 108.64um 160.5um 108.81um 161.34um
-paint li
-box 108.64um 161.17um 108.81um 161.34um
-paint mcon
-box 129.09um 160.58um 129.26um 161.26um
-paint pdc
-box 129.09um 160.5um 129.26um 161.34um
-paint li
-box 129.09um 161.17um 129.26um 161.34um
-paint mcon
-box 108.95um 160.52um 128.95um 161.32um
-paint pfetlvt
-box 108.95um 160.37um 128.95um 160.52um
-paint poly
-box 108.95um 161.32um 128.95um 161.62um
-paint poly
-box 108.95um 161.62um 128.95um 162.12um
-paint poly
-box 118.865um 161.785um 119.035um 161.955um
-paint pc
-box 118.785um 161.785um 119.115um 161.955um
-paint li
-box 118.865um 161.785um 119.035um 162.52um
-paint li
-box 118.865um 162.35um 119.035um 162.52um
-paint mcon
-box 0.065um 161.11um 0.385um 163.14um
-paint m1
-box 0.065um 162.76um 0.385um 163.2um
-paint m1
-box 0.005um 162.82um 0.445um 163.14um
-paint m2
-box 0.095um 162.85um 0.355um 163.11um
-paint via1
-box 20.515um 161.11um 20.835um 163.14um
-paint m1
-box 20.515um 162.76um 20.835um 163.2um
-paint m1
-box 20.455um 162.82um 20.895um 163.14um
-paint m2
-box 20.545um 162.85um 20.805um 163.11um
-paint via1
-box 10.29um 162.29um 10.61um 163.14um
-paint m1
-box 10.29um 162.76um 10.61um 163.2um
-paint m1
-box 10.23um 162.82um 10.67um 163.14um
-paint m2
-box 10.32um 162.85um 10.58um 163.11um
-paint via1
-box 21.765um 161.11um 22.085um 163.14um
-paint m1
-box 21.765um 162.76um 22.085um 163.2um
-paint m1
-box 21.705um 162.82um 22.145um 163.14um
-paint m2
-box 21.795um 162.85um 22.055um 163.11um
-paint via1
-box 42.215um 161.11um 42.535um 163.14um
-paint m1
-box 42.215um 162.76um 42.535um 163.2um
-paint m1
-box 42.155um 162.82um 42.595um 163.14um
-paint m2
-box 42.245um 162.85um 42.505um 163.11um
-paint via1
-box 31.99um 162.29um 32.31um 163.14um
-paint m1
-box 31.99um 162.76um 32.31um 163.2um
-paint m1
-box 31.93um 162.82um 32.37um 163.14um
-paint m2
-box 32.02um 162.85um 32.28um 163.11um
-paint via1
-box 43.465um 161.11um 43.785um 163.14um
-paint m1
-box 43.465um 162.76um 43.785um 163.2um
-paint m1
-box 43.405um 162.82um 43.845um 163.14um
-paint m2
-box 43.495um 162.85um 43.755um 163.11um
-paint via1
-box 63.915um 161.11um 64.235um 163.14um
-paint m1
-box 63.915um 162.76um 64.235um 163.2um
-paint m1
-box 63.855um 162.82um 64.295um 163.14um
-paint m2
-box 63.945um 162.85um 64.205um 163.11um
-paint via1
-box 53.69um 162.29um 54.01um 163.14um
-paint m1
-box 53.69um 162.76um 54.01um 163.2um
-paint m1
-box 53.63um 162.82um 54.07um 163.14um
-paint m2
-box 53.72um 162.85um 53.98um 163.11um
-paint via1
-box 65.165um 161.11um 65.485um 163.14um
-paint m1
-box 65.165um 162.76um 65.485um 163.2um
-paint m1
-box 65.105um 162.82um 65.545um 163.14um
-paint m2
-box 65.195um 162.85um 65.455um 163.11um
-paint via1
-box 85.615um 161.11um 85.935um 163.14um
-paint m1
-box 85.615um 162.76um 85.935um 163.2um
-paint m1
-box 85.555um 162.82um 85.995um 163.14um
-paint m2
-box 85.645um 162.85um 85.905um 163.11um
-paint via1
-box 75.39um 162.29um 75.71um 163.14um
-paint m1
-box 75.39um 162.76um 75.71um 163.2um
-paint m1
-box 75.33um 162.82um 75.77um 163.14um
-paint m2
-box 75.42um 162.85um 75.68um 163.11um
-paint via1
-box 86.865um 161.11um 87.185um 163.14um
-paint m1
-box 86.865um 162.76um 87.185um 163.2um
-paint m1
-box 86.805um 162.82um 87.245um 163.14um
-paint m2
-box 86.895um 162.85um 87.155um 163.11um
-paint via1
-box 107.315um 161.11um 107.635um 163.14um
-paint m1
-box 107.315um 162.76um 107.635um 163.2um
-paint m1
-box 107.255um 162.82um 107.695um 163.14um
-paint m2
-box 107.345um 162.85um 107.605um 163.11um
-paint via1
-box 97.09um 162.29um 97.41um 163.14um
-paint m1
-box 97.09um 162.76um 97.41um 163.2um
-paint m1
-box 97.03um 162.82um 97.47um 163.14um
-paint m2
-box 97.12um 162.85um 97.38um 163.11um
-paint via1
-box 108.565um 161.11um 108.885um 163.14um
-paint m1
-box 108.565um 162.76um 108.885um 163.2um
-paint m1
-box 108.505um 162.82um 108.945um 163.14um
-paint m2
-box 108.595um 162.85um 108.855um 163.11um
-paint via1
-box 129.015um 161.11um 129.335um 163.14um
-paint m1
-box 129.015um 162.76um 129.335um 163.2um
-paint m1
-box 128.955um 162.82um 129.395um 163.14um
-paint m2
-box 129.045um 162.85um 129.305um 163.11um
-paint via1
-box 118.79um 162.29um 119.11um 163.14um
-paint m1
-box 118.79um 162.76um 119.11um 163.2um
-paint m1
-box 118.73um 162.82um 119.17um 163.14um
-paint m2
-box 118.82um 162.85um 119.08um 163.11um
-paint via1
-box -2.1um 162.82um 172.7um 163.32um
-paint nsd
-box -2.1um 162.82um 172.7um 163.32um
-paint li
-box -1.8um 162.985um 172.4um 163.155um
-paint nsc
-box 0um 163.82um 20.9um 164.62um
-paint pdiff
-box 0.14um 163.88um 0.31um 164.56um
-paint pdc
-box 0.14um 163.8um 0.31um 164.64um
-paint li
-box 0.14um 164.47um 0.31um 164.64um
-paint mcon
-box 20.59um 163.88um 20.76um 164.56um
-paint pdc
-box 20.59um 163.8um 20.76um 164.64um
-paint li
-box 20.59um 164.47um 20.76um 164.64um
-paint mcon
-box 0.45um 163.82um 20.45um 164.62um
-paint pfetlvt
-box 0.45um 163.67um 20.45um 163.82um
-paint poly
-box 0.45um 164.62um 20.45um 164.92um
-paint poly
-box 0.45um 164.92um 20.45um 165.42um
-paint poly
-box 10.365um 165.085um 10.535um 165.255um
-paint pc
-box 10.285um 165.085um 10.615um 165.255um
-paint li
-box 10.365um 165.085um 10.535um 165.82um
-paint li
-box 10.365um 165.65um 10.535um 165.82um
-paint mcon
-box 21.7um 163.82um 63.05um 164.62um
-paint pdiff
-box 21.84um 163.88um 22.01um 164.56um
-paint pdc
-box 21.84um 163.8um 22.01um 164.64um
-paint li
-box 21.84um 164.47um 22.01um 164.64um
-paint mcon
-box 42.29um 163.88um 42.46um 164.56um
-paint pdc
-box 42.29um 163.8um 42.46um 164.64um
-paint li
-box 42.29um 164.47um 42.46um 164.64um
-paint mcon
-box 62.74um 163.88um 62.91um 164.56um
-paint pdc
-box 62.74um 163.8um 62.91um 164.64um
-paint li
-box 62.74um 164.47um 62.91um 164.64um
-paint mcon
-box 22.15um 163.82um 42.15um 164.62um
-paint pfetlvt
-box 22.15um 163.67um 42.15um 163.82um
-paint poly
-box 22.15um 164.62um 42.15um 164.92um
-paint poly
-box 42.6um 163.82um 62.6um 164.62um
-paint pfetlvt
-box 42.6um 163.67um 62.6um 163.82um
-paint poly
-box 42.6um 164.62um 62.6um 164.92um
-paint poly
-box 22.15um 164.92um 62.6um 165.42um
-paint poly
-box 32.065um 165.085um 32.235um 165.255um
-paint pc
-box 31.985um 165.085um 32.315um 165.255um
-paint li
-box 32.065um 165.085um 32.235um 165.82um
-paint li
-box 32.065um 165.65um 32.235um 165.82um
-paint mcon
-box 63.85um 163.82um 105.2um 164.62um
-paint pdiff
-box 63.99um 163.88um 64.16um 164.56um
-paint pdc
-box 63.99um 163.8um 64.16um 164.64um
-paint li
-box 63.99um 164.47um 64.16um 164.64um
-paint mcon
-box 84.44um 163.88um 84.61um 164.56um
-paint pdc
-box 84.44um 163.8um 84.61um 164.64um
-paint li
-box 84.44um 164.47um 84.61um 164.64um
-paint mcon
-box 104.89um 163.88um 105.06um 164.56um
-paint pdc
-box 104.89um 163.8um 105.06um 164.64um
-paint li
-box 104.89um 164.47um 105.06um 164.64um
-paint mcon
-box 64.3um 163.82um 84.3um 164.62um
-paint pfetlvt
-box 64.3um 163.67um 84.3um 163.82um
-paint poly
-box 64.3um 164.62um 84.3um 164.92um
-paint poly
-box 84.75um 163.82um 104.75um 164.62um
-paint pfetlvt
-box 84.75um 163.67um 104.75um 163.82um
-paint poly
-box 84.75um 164.62um 104.75um 164.92um
-paint poly
-box 64.3um 164.92um 104.75um 165.42um
-paint poly
-box 74.215um 165.085um 74.385um 165.255um
-paint pc
-box 74.135um 165.085um 74.465um 165.255um
-paint li
-box 74.215um 165.085um 74.385um 165.82um
-paint li
-box 74.215um 165.65um 74.385um 165.82um
-paint mcon
-box 106um 163.82um 147.35um 164.62um
-paint pdiff
-box 106.14um 163.88um 106.31um 164.56um
-paint pdc
-box 106.14um 163.8um 106.31um 164.64um
-paint li
-box 106.14um 164.47um 106.31um 164.64um
-paint mcon
-box 126.59um 163.88um 126.76um 164.56um
-paint pdc
-box 126.59um 163.8um 126.76um 164.64um
-paint li
-box 126.59um 164.47um 126.76um 164.64um
-paint mcon
-box 147.04um 163.88um 147.21um 164.56um
-paint pdc
-box 147.04um 163.8um 147.21um 164.64um
-paint li
-box 147.04um 164.47um 147.21um 164.64um
-paint mcon
-box 106.45um 163.82um 126.45um 164.62um
-paint pfetlvt
-box 106.45um 163.67um 126.45um 163.82um
-paint poly
-box 106.45um 164.62um 126.45um 164.92um
-paint poly
-box 126.9um 163.82um 146.9um 164.62um
-paint pfetlvt
-box 126.9um 163.67um 146.9um 163.82um
-paint poly
-box 126.9um 164.62um 146.9um 164.92um
-paint poly
-box 106.45um 164.92um 146.9um 165.42um
-paint poly
-box 116.365um 165.085um 116.535um 165.255um
-paint pc
-box 116.285um 165.085um 116.615um 165.255um
-paint li
-box 116.365um 165.085um 116.535um 165.82um
-paint li
-box 116.365um 165.65um 116.535um 165.82um
-paint mcon
-box 148.15um 163.82um 169.05um 164.62um
-paint pdiff
-box 148.29um 163.88um 148.46um 164.56um
-paint pdc
-box 148.29um 163.8um 148.46um 164.64um
-paint li
-box 148.29um 164.47um 148.46um 164.64um
-paint mcon
-box 168.74um 163.88um 168.91um 164.56um
-paint pdc
-box 168.74um 163.8um 168.91um 164.64um
-paint li
-box 168.74um 164.47um 168.91um 164.64um
-paint mcon
-box 148.6um 163.82um 168.6um 164.62um
-paint pfetlvt
-box 148.6um 163.67um 168.6um 163.82um
-paint poly
-box 148.6um 164.62um 168.6um 164.92um
-paint poly
-box 148.6um 164.92um 168.6um 165.42um
-paint poly
-box 158.515um 165.085um 158.685um 165.255um
-paint pc
-box 158.435um 165.085um 158.765um 165.255um
-paint li
-box 158.515um 165.085um 158.685um 165.82um
-paint li
-box 158.515um 165.65um 158.685um 165.82um
-paint mcon
-box 0.065um 164.41um 0.385um 168.36um
-paint m1
-box 0.065um 167.98um 0.385um 168.42um
-paint m1
-box 0.005um 168.04um 0.445um 168.36um
-paint m2
-box 0.095um 168.07um 0.355um 168.33um
-paint via1
-box 20.515um 164.41um 20.835um 168.36um
-paint m1
-box 20.515um 167.98um 20.835um 168.42um
-paint m1
-box 20.455um 168.04um 20.895um 168.36um
-paint m2
-box 20.545um 168.07um 20.805um 168.33um
-paint via1
-box 10.29um 165.59um 10.61um 168.36um
-paint m1
-box 10.29um 167.98um 10.61um 168.42um
-paint m1
-box 10.23um 168.04um 10.67um 168.36um
-paint m2
-box 10.32um 168.07um 10.58um 168.33um
-paint via1
-box 21.765um 164.41um 22.085um 168.36um
-paint m1
-box 21.765um 167.98um 22.085um 168.42um
-paint m1
-box 21.705um 168.04um 22.145um 168.36um
-paint m2
-box 21.795um 168.07um 22.055um 168.33um
-paint via1
-box 42.215um 164.41um 42.535um 166.92um
-paint m1
-box 42.215um 166.54um 42.535um 166.98um
-paint m1
-box 42.155um 166.6um 42.595um 166.92um
-paint m2
-box 42.245um 166.63um 42.505um 166.89um
-paint via1
-box 62.665um 164.41um 62.985um 168.36um
-paint m1
-box 62.665um 167.98um 62.985um 168.42um
-paint m1
-box 62.605um 168.04um 63.045um 168.36um
-paint m2
-box 62.695um 168.07um 62.955um 168.33um
-paint via1
-box 31.99um 165.59um 32.31um 166.44um
-paint m1
-box 31.99um 166.06um 32.31um 166.5um
-paint m1
-box 31.93um 166.12um 32.37um 166.44um
-paint m2
-box 32.02um 166.15um 32.28um 166.41um
-paint via1
-box 63.915um 164.41um 64.235um 168.36um
-paint m1
-box 63.915um 167.98um 64.235um 168.42um
-paint m1
-box 63.855um 168.04um 64.295um 168.36um
-paint m2
-box 63.945um 168.07um 64.205um 168.33um
-paint via1
-box 84.365um 164.41um 84.685um 167.4um
-paint m1
-box 84.365um 167.02um 84.685um 167.46um
-paint m1
-box 84.305um 167.08um 84.745um 167.4um
-paint m2
-box 84.395um 167.11um 84.655um 167.37um
-paint via1
-box 104.815um 164.41um 105.135um 168.36um
-paint m1
-box 104.815um 167.98um 105.135um 168.42um
-paint m1
-box 104.755um 168.04um 105.195um 168.36um
-paint m2
-box 104.845um 168.07um 105.105um 168.33um
-paint via1
-box 74.14um 165.59um 74.46um 166.44um
-paint m1
-box 74.14um 166.06um 74.46um 166.5um
-paint m1
-box 74.08um 166.12um 74.52um 166.44um
-paint m2
-box 74.17um 166.15um 74.43um 166.41um
-paint via1
-box 106.065um 164.41um 106.385um 168.36um
-paint m1
-box 106.065um 167.98um 106.385um 168.42um
-paint m1
-box 106.005um 168.04um 106.445um 168.36um
-paint m2
-box 106.095um 168.07um 106.355um 168.33um
-paint via1
-box 126.515um 164.41um 126.835um 167.88um
-paint m1
-box 126.515um 167.5um 126.835um 167.94um
-paint m1
-box 126.455um 167.56um 126.895um 167.88um
-paint m2
-box 126.545um 167.59um 126.805um 167.85um
-paint via1
-box 146.965um 164.41um 147.285um 168.36um
-paint m1
-box 146.965um 167.98um 147.285um 168.42um
-paint m1
-box 146.905um 168.04um 147.345um 168.36um
-paint m2
-box 146.995um 168.07um 147.255um 168.33um
-paint via1
-box 116.29um 165.59um 116.61um 166.44um
-paint m1
-box 116.29um 166.06um 116.61um 166.5um
-paint m1
-box 116.23um 166.12um 116.67um 166.44um
-paint m2
-box 116.32um 166.15um 116.58um 166.41um
-paint via1
-box 148.215um 164.41um 148.535um 168.36um
-paint m1
-box 148.215um 167.98um 148.535um 168.42um
-paint m1
-box 148.155um 168.04um 148.595um 168.36um
-paint m2
-box 148.245um 168.07um 148.505um 168.33um
-paint via1
-box 168.665um 164.41um 168.985um 168.36um
-paint m1
-box 168.665um 167.98um 168.985um 168.42um
-paint m1
-box 168.605um 168.04um 169.045um 168.36um
-paint m2
-box 168.695um 168.07um 168.955um 168.33um
-paint via1
-box 158.44um 165.59um 158.76um 168.36um
-paint m1
-box 158.44um 167.98um 158.76um 168.42um
-paint m1
-box 158.38um 168.04um 158.82um 168.36um
-paint m2
-box 158.47um 168.07um 158.73um 168.33um
-paint via1
-box -2.1um 167.82um 172.7um 168.32um
-paint nsd
-box -2.1um 167.82um 172.7um 168.32um
-paint li
-box -1.8um 167.985um 172.4um 168.155um
-paint nsc
-box 0um 168.82um 20.9um 169.62um
-paint pdiff
-box 0.14um 168.88um 0.31um 169.56um
-paint pdc
-box 0.14um 168.8um 0.31um 169.64um
-paint li
-box 0.14um 169.47um 0.31um 169.64um
-paint mcon
-box 20.59um 168.88um 20.76um 169.56um
-paint pdc
-box 20.59um 168.8um 20.76um 169.64um
-paint li
-box 20.59um 169.47um 20.76um 169.64um
-paint mcon
-box 0.45um 168.82um 20.45um 169.62um
-paint pfetlvt
-box 0.45um 168.67um 20.45um 168.82um
-paint poly
-box 0.45um 169.62um 20.45um 169.92um
-paint poly
-box 0.45um 169.92um 20.45um 170.42um
-paint poly
-box 10.365um 170.085um 10.535um 170.255um
-paint pc
-box 10.285um 170.085um 10.615um 170.255um
-paint li
-box 10.365um 170.085um 10.535um 170.82um
-paint li
-box 10.365um 170.65um 10.535um 170.82um
-paint mcon
-box 21.7um 168.82um 63.05um 169.62um
-paint pdiff
-box 21.84um 168.88um 22.01um 169.56um
-paint pdc
-box 21.84um 168.8um 22.01um 169.64um
-paint li
-box 21.84um 169.47um 22.01um 169.64um
-paint mcon
-box 42.29um 168.88um 42.46um 169.56um
-paint pdc
-box 42.29um 168.8um 42.46um 169.64um
-paint li
-box 42.29um 169.47um 42.46um 169.64um
-paint mcon
-box 62.74um 168.88um 62.91um 169.56um
-paint pdc
-box 62.74um 168.8um 62.91um 169.64um
-paint li
-box 62.74um 169.47um 62.91um 169.64um
-paint mcon
-box 22.15um 168.82um 42.15um 169.62um
-paint pfetlvt
-box 22.15um 168.67um 42.15um 168.82um
-paint poly
-box 22.15um 169.62um 42.15um 169.92um
-paint poly
-box 42.6um 168.82um 62.6um 169.62um
-paint pfetlvt
-box 42.6um 168.67um 62.6um 168.82um
-paint poly
-box 42.6um 169.62um 62.6um 169.92um
-paint poly
-box 22.15um 169.92um 62.6um 170.42um
-paint poly
-box 32.065um 170.085um 32.235um 170.255um
-paint pc
-box 31.985um 170.085um 32.315um 170.255um
-paint li
-box 32.065um 170.085um 32.235um 170.82um
-paint li
-box 32.065um 170.65um 32.235um 170.82um
-paint mcon
-box 63.85um 168.82um 105.2um 169.62um
-paint pdiff
-box 63.99um 168.88um 64.16um 169.56um
-paint pdc
-box 63.99um 168.8um 64.16um 169.64um
-paint li
-box 63.99um 169.47um 64.16um 169.64um
-paint mcon
-box 84.44um 168.88um 84.61um 169.56um
-paint pdc
-box 84.44um 168.8um 84.61um 169.64um
-paint li
-box 84.44um 169.47um 84.61um 169.64um
-paint mcon
-box 104.89um 168.88um 105.06um 169.56um
-paint pdc
-box 104.89um 168.8um 105.06um 169.64um
-paint li
-box 104.89um 169.47um 105.06um 169.64um
-paint mcon
-box 64.3um 168.82um 84.3um 169.62um
-paint pfetlvt
-box 64.3um 168.67um 84.3um 168.82um
-paint poly
-box 64.3um 169.62um 84.3um 169.92um
-paint poly
-box 84.75um 168.82um 104.75um 169.62um
-paint pfetlvt
-box 84.75um 168.67um 104.75um 168.82um
-paint poly
-box 84.75um 169.62um 104.75um 169.92um
-paint poly
-box 64.3um 169.92um 104.75um 170.42um
-paint poly
-box 74.215um 170.085um 74.385um 170.255um
-paint pc
-box 74.135um 170.085um 74.465um 170.255um
-paint li
-box 74.215um 170.085um 74.385um 170.82um
-paint li
-box 74.215um 170.65um 74.385um 170.82um
-paint mcon
-box 106um 168.82um 126.9um 169.62um
-paint pdiff
-box 106.14um 168.88um 106.31um 169.56um
-paint pdc
-box 106.14um 168.8um 106.31um 169.64um
-paint li
-box 106.14um 169.47um 106.31um 169.64um
-paint mcon
-box 126.59um 168.88um 126.76um 169.56um
-paint pdc
-box 126.59um 168.8um 126.76um 169.64um
-paint li
-box 126.59um 169.47um 126.76um 169.64um
-paint mcon
-box 106.45um 168.82um 126.45um 169.62um
-paint pfetlvt
-box 106.45um 168.67um 126.45um 168.82um
-paint poly
-box 106.45um 169.62um 126.45um 169.92um
-paint poly
-box 106.45um 169.92um 126.45um 170.42um
-paint poly
-box 116.365um 170.085um 116.535um 170.255um
-paint pc
-box 116.285um 170.085um 116.615um 170.255um
-paint li
-box 116.365um 170.085um 116.535um 170.82um
-paint li
-box 116.365um 170.65um 116.535um 170.82um
-paint mcon
-box 0.065um 169.41um 0.385um 172.4um
-paint m1
-box 0.065um 172.02um 0.385um 172.46um
-paint m1
-box 0.005um 172.08um 0.445um 172.4um
-paint m2
-box 0.095um 172.11um 0.355um 172.37um
-paint via1
-box 20.515um 169.41um 20.835um 172.4um
-paint m1
-box 20.515um 172.02um 20.835um 172.46um
-paint m1
-box 20.455um 172.08um 20.895um 172.4um
-paint m2
-box 20.545um 172.11um 20.805um 172.37um
-paint via1
-box 10.29um 170.59um 10.61um 172.4um
-paint m1
-box 10.29um 172.02um 10.61um 172.46um
-paint m1
-box 10.23um 172.08um 10.67um 172.4um
-paint m2
-box 10.32um 172.11um 10.58um 172.37um
-paint via1
-box 21.765um 169.41um 22.085um 172.4um
-paint m1
-box 21.765um 172.02um 22.085um 172.46um
-paint m1
-box 21.705um 172.08um 22.145um 172.4um
-paint m2
-box 21.795um 172.11um 22.055um 172.37um
-paint via1
-box 42.215um 169.41um 42.535um 171.92um
-paint m1
-box 42.215um 171.54um 42.535um 171.98um
-paint m1
-box 42.155um 171.6um 42.595um 171.92um
-paint m2
-box 42.245um 171.63um 42.505um 171.89um
-paint via1
-box 62.665um 169.41um 62.985um 172.4um
-paint m1
-box 62.665um 172.02um 62.985um 172.46um
-paint m1
-box 62.605um 172.08um 63.045um 172.4um
-paint m2
-box 62.695um 172.11um 62.955um 172.37um
-paint via1
-box 31.99um 170.59um 32.31um 171.44um
-paint m1
-box 31.99um 171.06um 32.31um 171.5um
-paint m1
-box 31.93um 171.12um 32.37um 171.44um
-paint m2
-box 32.02um 171.15um 32.28um 171.41um
-paint via1
-box 63.915um 169.41um 64.235um 172.4um
-paint m1
-box 63.915um 172.02um 64.235um 172.46um
-paint m1
-box 63.855um 172.08um 64.295um 172.4um
-paint m2
-box 63.945um 172.11um 64.205um 172.37um
-paint via1
-box 84.365um 169.41um 84.685um 171.92um
-paint m1
-box 84.365um 171.54um 84.685um 171.98um
-paint m1
-box 84.305um 171.6um 84.745um 171.92um
-paint m2
-box 84.395um 171.63um 84.655um 171.89um
-paint via1
-box 104.815um 169.41um 105.135um 172.4um
-paint m1
-box 104.815um 172.02um 105.135um 172.46um
-paint m1
-box 104.755um 172.08um 105.195um 172.4um
-paint m2
-box 104.845um 172.11um 105.105um 172.37um
-paint via1
-box 74.14um 170.59um 74.46um 171.44um
-paint m1
-box 74.14um 171.06um 74.46um 171.5um
-paint m1
-box 74.08um 171.12um 74.52um 171.44um
-paint m2
-box 74.17um 171.15um 74.43um 171.41um
-paint via1
-box 106.065um 169.41um 106.385um 172.4um
-paint m1
-box 106.065um 172.02um 106.385um 172.46um
-paint m1
-box 106.005um 172.08um 106.445um 172.4um
-paint m2
-box 106.095um 172.11um 106.355um 172.37um
-paint via1
-box 126.515um 169.41um 126.835um 172.4um
-paint m1
-box 126.515um 172.02um 126.835um 172.46um
-paint m1
-box 126.455um 172.08um 126.895um 172.4um
-paint m2
-box 126.545um 172.11um 126.805um 172.37um
-paint via1
-box 116.29um 170.59um 116.61um 172.4um
-paint m1
-box 116.29um 172.02um 116.61um 172.46um
-paint m1
-box 116.23um 172.08um 116.67um 172.4um
-paint m2
-box 116.32um 172.11um 116.58um 172.37um
-paint via1
-box -2.1um 171.86um 172.7um 172.36um
-paint nsd
-box -2.1um 171.86um 172.7um 172.36um
-paint li
-box -1.8um 172.025um 172.4um 172.195um
-paint nsc
-box 0um 172.86um 20.9um 173.66um
-paint pdiff
-box 0.14um 172.92um 0.31um 173.6um
-paint pdc
-box 0.14um 172.84um 0.31um 173.68um
-paint li
-box 0.14um 173.51um 0.31um 173.68um
-paint mcon
-box 20.59um 172.92um 20.76um 173.6um
-paint pdc
-box 20.59um 172.84um 20.76um 173.68um
-paint li
-box 20.59um 173.51um 20.76um 173.68um
-paint mcon
-box 0.45um 172.86um 20.45um 173.66um
-paint pfetlvt
-box 0.45um 172.71um 20.45um 172.86um
-paint poly
-box 0.45um 173.66um 20.45um 173.96um
-paint poly
-box 0.45um 173.96um 20.45um 174.46um
-paint poly
-box 10.365um 174.125um 10.535um 174.295um
-paint pc
-box 10.285um 174.125um 10.615um 174.295um
-paint li
-box 10.365um 174.125um 10.535um 174.86um
-paint li
-box 10.365um 174.69um 10.535um 174.86um
-paint mcon
-box 21.7um 172.86um 63.05um 173.66um
-paint pdiff
-box 21.84um 172.92um 22.01um 173.6um
-paint pdc
-box 21.84um 172.84um 22.01um 173.68um
-paint li
-box 21.84um 173.51um 22.01um 173.68um
-paint mcon
-box 42.29um 172.92um 42.46um 173.6um
-paint pdc
-box 42.29um 172.84um 42.46um 173.68um
-paint li
-box 42.29um 173.51um 42.46um 173.68um
-paint mcon
-box 62.74um 172.92um 62.91um 173.6um
-paint pdc
-box 62.74um 172.84um 62.91um 173.68um
-paint li
-box 62.74um 173.51um 62.91um 173.68um
-paint mcon
-box 22.15um 172.86um 42.15um 173.66um
-paint pfetlvt
-box 22.15um 172.71um 42.15um 172.86um
-paint poly
-box 22.15um 173.66um 42.15um 173.96um
-paint poly
-box 42.6um 172.86um 62.6um 173.66um
-paint pfetlvt
-box 42.6um 172.71um 62.6um 172.86um
-paint poly
-box 42.6um 173.66um 62.6um 173.96um
-paint poly
-box 22.15um 173.96um 62.6um 174.46um
-paint poly
-box 32.065um 174.125um 32.235um 174.295um
-paint pc
-box 31.985um 174.125um 32.315um 174.295um
-paint li
-box 32.065um 174.125um 32.235um 174.86um
-paint li
-box 32.065um 174.69um 32.235um 174.86um
-paint mcon
-box 63.85um 172.86um 105.2um 173.66um
-paint pdiff
-box 63.99um 172.92um 64.16um 173.6um
-paint pdc
-box 63.99um 172.84um 64.16um 173.68um
-paint li
-box 63.99um 173.51um 64.16um 173.68um
-paint mcon
-box 84.44um 172.92um 84.61um 173.6um
-paint pdc
-box 84.44um 172.84um 84.61um 173.68um
-paint li
-box 84.44um 173.51um 84.61um 173.68um
-paint mcon
-box 104.89um 172.92um 105.06um 173.6um
-paint pdc
-box 104.89um 172.84um 105.06um 173.68um
-paint li
-box 104.89um 173.51um 105.06um 173.68um
-paint mcon
-box 64.3um 172.86um 84.3um 173.66um
-paint pfetlvt
-box 64.3um 172.71um 84.3um 172.86um
-paint poly
-box 64.3um 173.66um 84.3um 173.96um
-paint poly
-box 84.75um 172.86um 104.75um 173.66um
-paint pfetlvt
-box 84.75um 172.71um 104.75um 172.86um
-paint poly
-box 84.75um 173.66um 104.75um 173.96um
-paint poly
-box 64.3um 173.96um 104.75um 174.46um
-paint poly
-box 74.215um 174.125um 74.385um 174.295um
-paint pc
-box 74.135um 174.125um 74.465um 174.295um
-paint li
-box 74.215um 174.125um 74.385um 174.86um
-paint li
-box 74.215um 174.69um 74.385um 174.86um
-paint mcon
-box 106um 172.86um 147.35um 173.66um
-paint pdiff
-box 106.14um 172.92um 106.31um 173.6um
-paint pdc
-box 106.14um 172.84um 106.31um 173.68um
-paint li
-box 106.14um 173.51um 106.31um 173.68um
-paint mcon
-box 126.59um 172.92um 126.76um 173.6um
-paint pdc
-box 126.59um 172.84um 126.76um 173.68um
-paint li
-box 126.59um 173.51um 126.76um 173.68um
-paint mcon
-box 147.04um 172.92um 147.21um 173.6um
-paint pdc
-box 147.04um 172.84um 147.21um 173.68um
-paint li
-box 147.04um 173.51um 147.21um 173.68um
-paint mcon
-box 106.45um 172.86um 126.45um 173.66um
-paint pfetlvt
-box 106.45um 172.71um 126.45um 172.86um
-paint poly
-box 106.45um 173.66um 126.45um 173.96um
-paint poly
-box 126.9um 172.86um 146.9um 173.66um
-paint pfetlvt
-box 126.9um 172.71um 146.9um 172.86um
-paint poly
-box 126.9um 173.66um 146.9um 173.96um
-paint poly
-box 106.45um 173.96um 146.9um 174.46um
-paint poly
-box 116.365um 174.125um 116.535um 174.295um
-paint pc
-box 116.285um 174.125um 116.615um 174.295um
-paint li
-box 116.365um 174.125um 116.535um 174.86um
-paint li
-box 116.365um 174.69um 116.535um 174.86um
-paint mcon
-box 148.15um 172.86um 169.05um 173.66um
-paint pdiff
-box 148.29um 172.92um 148.46um 173.6um
-paint pdc
-box 148.29um 172.84um 148.46um 173.68um
-paint li
-box 148.29um 173.51um 148.46um 173.68um
-paint mcon
-box 168.74um 172.92um 168.91um 173.6um
-paint pdc
-box 168.74um 172.84um 168.91um 173.68um
-paint li
-box 168.74um 173.51um 168.91um 173.68um
-paint mcon
-box 148.6um 172.86um 168.6um 173.66um
-paint pfetlvt
-box 148.6um 172.71um 168.6um 172.86um
-paint poly
-box 148.6um 173.66um 168.6um 173.96um
-paint poly
-box 148.6um 173.96um 168.6um 174.46um
-paint poly
-box 158.515um 174.125um 158.685um 174.295um
-paint pc
-box 158.435um 174.125um 158.765um 174.295um
-paint li
-box 158.515um 174.125um 158.685um 174.86um
-paint li
-box 158.515um 174.69um 158.685um 174.86um
-paint mcon
-box 0.065um 173.45um 0.385um 178.84um
-paint m1
-box 0.065um 178.46um 0.385um 178.9um
-paint m1
-box 0.005um 178.52um 0.445um 178.84um
-paint m2
-box 0.095um 178.55um 0.355um 178.81um
-paint via1
-box 20.515um 173.45um 20.835um 178.84um
-paint m1
-box 20.515um 178.46um 20.835um 178.9um
-paint m1
-box 20.455um 178.52um 20.895um 178.84um
-paint m2
-box 20.545um 178.55um 20.805um 178.81um
-paint via1
-box 10.29um 174.63um 10.61um 178.84um
-paint m1
-box 10.29um 178.46um 10.61um 178.9um
-paint m1
-box 10.23um 178.52um 10.67um 178.84um
-paint m2
-box 10.32um 178.55um 10.58um 178.81um
-paint via1
-box 21.765um 173.45um 22.085um 176.92um
-paint m1
-box 21.765um 176.54um 22.085um 176.98um
-paint m1
-box 21.705um 176.6um 22.145um 176.92um
-paint m2
-box 21.795um 176.63um 22.055um 176.89um
-paint via1
-box 42.215um 173.45um 42.535um 175.48um
-paint m1
-box 42.215um 175.1um 42.535um 175.54um
-paint m1
-box 42.155um 175.16um 42.595um 175.48um
-paint m2
-box 42.245um 175.19um 42.505um 175.45um
-paint via1
-box 62.665um 173.45um 62.985um 176.92um
-paint m1
-box 62.665um 176.54um 62.985um 176.98um
-paint m1
-box 62.605um 176.6um 63.045um 176.92um
-paint m2
-box 62.695um 176.63um 62.955um 176.89um
-paint via1
-box 31.99um 174.63um 32.31um 178.36um
-paint m1
-box 31.99um 177.98um 32.31um 178.42um
-paint m1
-box 31.93um 178.04um 32.37um 178.36um
-paint m2
-box 32.02um 178.07um 32.28um 178.33um
-paint via1
-box 63.915um 173.45um 64.235um 177.4um
-paint m1
-box 63.915um 177.02um 64.235um 177.46um
-paint m1
-box 63.855um 177.08um 64.295um 177.4um
-paint m2
-box 63.945um 177.11um 64.205um 177.37um
-paint via1
-box 84.365um 173.45um 84.685um 176.44um
-paint m1
-box 84.365um 176.06um 84.685um 176.5um
-paint m1
-box 84.305um 176.12um 84.745um 176.44um
-paint m2
-box 84.395um 176.15um 84.655um 176.41um
-paint via1
-box 104.815um 173.45um 105.135um 177.4um
-paint m1
-box 104.815um 177.02um 105.135um 177.46um
-paint m1
-box 104.755um 177.08um 105.195um 177.4um
-paint m2
-box 104.845um 177.11um 105.105um 177.37um
-paint via1
-box 74.14um 174.63um 74.46um 178.36um
-paint m1
-box 74.14um 177.98um 74.46um 178.42um
-paint m1
-box 74.08um 178.04um 74.52um 178.36um
-paint m2
-box 74.17um 178.07um 74.43um 178.33um
-paint via1
-box 106.065um 173.45um 106.385um 177.88um
-paint m1
-box 106.065um 177.5um 106.385um 177.94um
-paint m1
-box 106.005um 177.56um 106.445um 177.88um
-paint m2
-box 106.095um 177.59um 106.355um 177.85um
-paint via1
-box 126.515um 173.45um 126.835um 175.96um
-paint m1
-box 126.515um 175.58um 126.835um 176.02um
-paint m1
-box 126.455um 175.64um 126.895um 175.96um
-paint m2
-box 126.545um 175.67um 126.805um 175.93um
-paint via1
-box 146.965um 173.45um 147.285um 177.88um
-paint m1
-box 146.965um 177.5um 147.285um 177.94um
-paint m1
-box 146.905um 177.56um 147.345um 177.88um
-paint m2
-box 146.995um 177.59um 147.255um 177.85um
-paint via1
-box 116.29um 174.63um 116.61um 178.36um
-paint m1
-box 116.29um 177.98um 116.61um 178.42um
-paint m1
-box 116.23um 178.04um 116.67um 178.36um
-paint m2
-box 116.32um 178.07um 116.58um 178.33um
-paint via1
-box 148.215um 173.45um 148.535um 178.84um
-paint m1
-box 148.215um 178.46um 148.535um 178.9um
-paint m1
-box 148.155um 178.52um 148.595um 178.84um
-paint m2
-box 148.245um 178.55um 148.505um 178.81um
-paint via1
-box 168.665um 173.45um 168.985um 178.84um
-paint m1
-box 168.665um 178.46um 168.985um 178.9um
-paint m1
-box 168.605um 178.52um 169.045um 178.84um
-paint m2
-box 168.695um 178.55um 168.955um 178.81um
-paint via1
-box 158.44um 174.63um 158.76um 178.84um
-paint m1
-box 158.44um 178.46um 158.76um 178.9um
-paint m1
-box 158.38um 178.52um 158.82um 178.84um
-paint m2
-box 158.47um 178.55um 158.73um 178.81um
-paint via1
-box -2.1um 178.3um 172.7um 178.8um
-paint nsd
-box -2.1um 178.3um 172.7um 178.8um
-paint li
-box -1.8um 178.465um 172.4um 178.635um
-paint nsc
-box 0um 179.3um 20.9um 180.1um
-paint pdiff
-box 0.14um 179.36um 0.31um 180.04um
-paint pdc
-box 0.14um 179.28um 0.31um 180.12um
-paint li
-box 0.14um 179.95um 0.31um 180.12um
-paint mcon
-box 20.59um 179.36um 20.76um 180.04um
-paint pdc
-box 20.59um 179.28um 20.76um 180.12um
-paint li
-box 20.59um 179.95um 20.76um 180.12um
-paint mcon
-box 0.45um 179.3um 20.45um 180.1um
-paint pfetlvt
-box 0.45um 179.15um 20.45um 179.3um
-paint poly
-box 0.45um 180.1um 20.45um 180.4um
-paint poly
-box 0.45um 180.4um 20.45um 180.9um
-paint poly
-box 10.365um 180.565um 10.535um 180.735um
-paint pc
-box 10.285um 180.565um 10.615um 180.735um
-paint li
-box 10.365um 180.565um 10.535um 181.3um
-paint li
-box 10.365um 181.13um 10.535um 181.3um
-paint mcon
-box 21.7um 179.3um 63.05um 180.1um
-paint pdiff
-box 21.84um 179.36um 22.01um 180.04um
-paint pdc
-box 21.84um 179.28um 22.01um 180.12um
-paint li
-box 21.84um 179.95um 22.01um 180.12um
-paint mcon
-box 42.29um 179.36um 42.46um 180.04um
-paint pdc
-box 42.29um 179.28um 42.46um 180.12um
-paint li
-box 42.29um 179.95um 42.46um 180.12um
-paint mcon
-box 62.74um 179.36um 62.91um 180.04um
-paint pdc
-box 62.74um 179.28um 62.91um 180.12um
-paint li
-box 62.74um 179.95um 62.91um 180.12um
-paint mcon
-box 22.15um 179.3um 42.15um 180.1um
-paint pfetlvt
-box 22.15um 179.15um 42.15um 179.3um
-paint poly
-box 22.15um 180.1um 42.15um 180.4um
-paint poly
-box 42.6um 179.3um 62.6um 180.1um
-paint pfetlvt
-box 42.6um 179.15um 62.6um 179.3um
-paint poly
-box 42.6um 180.1um 62.6um 180.4um
-paint poly
-box 22.15um 180.4um 62.6um 180.9um
-paint poly
-box 32.065um 180.565um 32.235um 180.735um
-paint pc
-box 31.985um 180.565um 32.315um 180.735um
-paint li
-box 32.065um 180.565um 32.235um 181.3um
-paint li
-box 32.065um 181.13um 32.235um 181.3um
-paint mcon
-box 63.85um 179.3um 105.2um 180.1um
-paint pdiff
-box 63.99um 179.36um 64.16um 180.04um
-paint pdc
-box 63.99um 179.28um 64.16um 180.12um
-paint li
-box 63.99um 179.95um 64.16um 180.12um
-paint mcon
-box 84.44um 179.36um 84.61um 180.04um
-paint pdc
-box 84.44um 179.28um 84.61um 180.12um
-paint li
-box 84.44um 179.95um 84.61um 180.12um
-paint mcon
-box 104.89um 179.36um 105.06um 180.04um
-paint pdc
-box 104.89um 179.28um 105.06um 180.12um
-paint li
-box 104.89um 179.95um 105.06um 180.12um
-paint mcon
-box 64.3um 179.3um 84.3um 180.1um
-paint pfetlvt
-box 64.3um 179.15um 84.3um 179.3um
-paint poly
-box 64.3um 180.1um 84.3um 180.4um
-paint poly
-box 84.75um 179.3um 104.75um 180.1um
-paint pfetlvt
-box 84.75um 179.15um 104.75um 179.3um
-paint poly
-box 84.75um 180.1um 104.75um 180.4um
-paint poly
-box 64.3um 180.4um 104.75um 180.9um
-paint poly
-box 74.215um 180.565um 74.385um 180.735um
-paint pc
-box 74.135um 180.565um 74.465um 180.735um
-paint li
-box 74.215um 180.565um 74.385um 181.3um
-paint li
-box 74.215um 181.13um 74.385um 181.3um
-paint mcon
-box 106um 179.3um 126.9um 180.1um
-paint pdiff
-box 106.14um 179.36um 106.31um 180.04um
-paint pdc
-box 106.14um 179.28um 106.31um 180.12um
-paint li
-box 106.14um 179.95um 106.31um 180.12um
-paint mcon
-box 126.59um 179.36um 126.76um 180.04um
-paint pdc
-box 126.59um 179.28um 126.76um 180.12um
-paint li
-box 126.59um 179.95um 126.76um 180.12um
-paint mcon
-box 106.45um 179.3um 126.45um 180.1um
-paint pfetlvt
-box 106.45um 179.15um 126.45um 179.3um
-paint poly
-box 106.45um 180.1um 126.45um 180.4um
-paint poly
-box 106.45um 180.4um 126.45um 180.9um
-paint poly
-box 116.365um 180.565um 116.535um 180.735um
-paint pc
-box 116.285um 180.565um 116.615um 180.735um
-paint li
-box 116.365um 180.565um 116.535um 181.3um
-paint li
-box 116.365um 181.13um 116.535um 181.3um
-paint mcon
-box 0.065um 179.89um 0.385um 182.88um
-paint m1
-box 0.065um 182.5um 0.385um 182.94um
-paint m1
-box 0.005um 182.56um 0.445um 182.88um
-paint m2
-box 0.095um 182.59um 0.355um 182.85um
-paint via1
-box 20.515um 179.89um 20.835um 182.88um
-paint m1
-box 20.515um 182.5um 20.835um 182.94um
-paint m1
-box 20.455um 182.56um 20.895um 182.88um
-paint m2
-box 20.545um 182.59um 20.805um 182.85um
-paint via1
-box 10.29um 181.07um 10.61um 182.88um
-paint m1
-box 10.29um 182.5um 10.61um 182.94um
-paint m1
-box 10.23um 182.56um 10.67um 182.88um
-paint m2
-box 10.32um 182.59um 10.58um 182.85um
-paint via1
-box 21.765um 179.89um 22.085um 182.4um
-paint m1
-box 21.765um 182.02um 22.085um 182.46um
-paint m1
-box 21.705um 182.08um 22.145um 182.4um
-paint m2
-box 21.795um 182.11um 22.055um 182.37um
-paint via1
-box 42.215um 179.89um 42.535um 183.36um
-paint m1
-box 42.215um 182.98um 42.535um 183.42um
-paint m1
-box 42.155um 183.04um 42.595um 183.36um
-paint m2
-box 42.245um 183.07um 42.505um 183.33um
-paint via1
-box 62.665um 179.89um 62.985um 182.4um
-paint m1
-box 62.665um 182.02um 62.985um 182.46um
-paint m1
-box 62.605um 182.08um 63.045um 182.4um
-paint m2
-box 62.695um 182.11um 62.955um 182.37um
-paint via1
-box 31.99um 181.07um 32.31um 181.92um
-paint m1
-box 31.99um 181.54um 32.31um 181.98um
-paint m1
-box 31.93um 181.6um 32.37um 181.92um
-paint m2
-box 32.02um 181.63um 32.28um 181.89um
-paint via1
-box 63.915um 179.89um 64.235um 182.4um
-paint m1
-box 63.915um 182.02um 64.235um 182.46um
-paint m1
-box 63.855um 182.08um 64.295um 182.4um
-paint m2
-box 63.945um 182.11um 64.205um 182.37um
-paint via1
-box 84.365um 179.89um 84.685um 183.36um
-paint m1
-box 84.365um 182.98um 84.685um 183.42um
-paint m1
-box 84.305um 183.04um 84.745um 183.36um
-paint m2
-box 84.395um 183.07um 84.655um 183.33um
-paint via1
-box 104.815um 179.89um 105.135um 182.4um
-paint m1
-box 104.815um 182.02um 105.135um 182.46um
-paint m1
-box 104.755um 182.08um 105.195um 182.4um
-paint m2
-box 104.845um 182.11um 105.105um 182.37um
-paint via1
-box 74.14um 181.07um 74.46um 181.92um
-paint m1
-box 74.14um 181.54um 74.46um 181.98um
-paint m1
-box 74.08um 181.6um 74.52um 181.92um
-paint m2
-box 74.17um 181.63um 74.43um 181.89um
-paint via1
-box 106.065um 179.89um 106.385um 182.88um
-paint m1
-box 106.065um 182.5um 106.385um 182.94um
-paint m1
-box 106.005um 182.56um 106.445um 182.88um
-paint m2
-box 106.095um 182.59um 106.355um 182.85um
-paint via1
-box 126.515um 179.89um 126.835um 182.88um
-paint m1
-box 126.515um 182.5um 126.835um 182.94um
-paint m1
-box 126.455um 182.56um 126.895um 182.88um
-paint m2
-box 126.545um 182.59um 126.805um 182.85um
-paint via1
-box 116.29um 181.07um 116.61um 182.88um
-paint m1
-box 116.29um 182.5um 116.61um 182.94um
-paint m1
-box 116.23um 182.56um 116.67um 182.88um
-paint m2
-box 116.32um 182.59um 116.58um 182.85um
-paint via1
-box -2.1um 182.82um 172.7um 183.32um
-paint nsd
-box -2.1um 182.82um 172.7um 183.32um
-paint li
-box -1.8um 182.985um 172.4um 183.155um
-paint nsc
-box 0um 183.82um 20.9um 184.62um
-paint pdiff
-box 0.14um 183.88um 0.31um 184.56um
-paint pdc
-box 0.14um 183.8um 0.31um 184.64um
-paint li
-box 0.14um 184.47um 0.31um 184.64um
-paint mcon
-box 20.59um 183.88um 20.76um 184.56um
-paint pdc
-box 20.59um 183.8um 20.76um 184.64um
-paint li
-box 20.59um 184.47um 20.76um 184.64um
-paint mcon
-box 0.45um 183.82um 20.45um 184.62um
-paint pfetlvt
-box 0.45um 183.67um 20.45um 183.82um
-paint poly
-box 0.45um 184.62um 20.45um 184.92um
-paint poly
-box 0.45um 184.92um 20.45um 185.42um
-paint poly
-box 10.365um 185.085um 10.535um 185.255um
-paint pc
-box 10.285um 185.085um 10.615um 185.255um
-paint li
-box 10.365um 185.085um 10.535um 185.82um
-paint li
-box 10.365um 185.65um 10.535um 185.82um
-paint mcon
-box 21.7um 183.82um 144.1um 184.62um
-paint pdiff
-box 21.84um 183.88um 22.01um 184.56um
-paint pdc
-box 21.84um 183.8um 22.01um 184.64um
-paint li
-box 21.84um 184.47um 22.01um 184.64um
-paint mcon
-box 143.79um 183.88um 143.96um 184.56um
-paint pdc
-box 143.79um 183.8um 143.96um 184.64um
-paint li
-box 143.79um 184.47um 143.96um 184.64um
-paint mcon
-box 22.15um 183.82um 42.15um 184.62um
-paint pfetlvt
-box 22.15um 183.67um 42.15um 183.82um
-paint poly
-box 22.15um 184.62um 42.15um 184.92um
-paint poly
-box 42.45um 183.82um 62.45um 184.62um
-paint pfetlvt
-box 42.45um 183.67um 62.45um 183.82um
-paint poly
-box 42.45um 184.62um 62.45um 184.92um
-paint poly
-box 62.75um 183.82um 82.75um 184.62um
-paint pfetlvt
-box 62.75um 183.67um 82.75um 183.82um
-paint poly
-box 62.75um 184.62um 82.75um 184.92um
-paint poly
-box 83.05um 183.82um 103.05um 184.62um
-paint pfetlvt
-box 83.05um 183.67um 103.05um 183.82um
-paint poly
-box 83.05um 184.62um 103.05um 184.92um
-paint poly
-box 103.35um 183.82um 123.35um 184.62um
-paint pfetlvt
-box 103.35um 183.67um 123.35um 183.82um
-paint poly
-box 103.35um 184.62um 123.35um 184.92um
-paint poly
-box 123.65um 183.82um 143.65um 184.62um
-paint pfetlvt
-box 123.65um 183.67um 143.65um 183.82um
-paint poly
-box 123.65um 184.62um 143.65um 184.92um
-paint poly
-box 22.15um 184.92um 143.65um 185.42um
-paint poly
-box 32.065um 185.085um 32.235um 185.255um
-paint pc
-box 31.985um 185.085um 32.315um 185.255um
-paint li
-box 32.065um 185.085um 32.235um 185.82um
-paint li
-box 32.065um 185.65um 32.235um 185.82um
-paint mcon
-box 144.9um 183.82um 165.8um 184.62um
-paint pdiff
-box 145.04um 183.88um 145.21um 184.56um
-paint pdc
-box 145.04um 183.8um 145.21um 184.64um
-paint li
-box 145.04um 184.47um 145.21um 184.64um
-paint mcon
-box 165.49um 183.88um 165.66um 184.56um
-paint pdc
-box 165.49um 183.8um 165.66um 184.64um
-paint li
-box 165.49um 184.47um 165.66um 184.64um
-paint mcon
-box 145.35um 183.82um 165.35um 184.62um
-paint pfetlvt
-box 145.35um 183.67um 165.35um 183.82um
-paint poly
-box 145.35um 184.62um 165.35um 184.92um
-paint poly
-box 145.35um 184.92um 165.35um 185.42um
-paint poly
-box 155.265um 185.085um 155.435um 185.255um
-paint pc
-box 155.185um 185.085um 155.515um 185.255um
-paint li
-box 155.265um 185.085um 155.435um 185.82um
-paint li
-box 155.265um 185.65um 155.435um 185.82um
-paint mcon
-box 0.065um 184.41um 0.385um 187.4um
-paint m1
-box 0.065um 187.02um 0.385um 187.46um
-paint m1
-box 0.005um 187.08um 0.445um 187.4um
-paint m2
-box 0.095um 187.11um 0.355um 187.37um
-paint via1
-box 20.515um 184.41um 20.835um 187.4um
-paint m1
-box 20.515um 187.02um 20.835um 187.46um
-paint m1
-box 20.455um 187.08um 20.895um 187.4um
-paint m2
-box 20.545um 187.11um 20.805um 187.37um
-paint via1
-box 10.29um 185.59um 10.61um 187.4um
-paint m1
-box 10.29um 187.02um 10.61um 187.46um
-paint m1
-box 10.23um 187.08um 10.67um 187.4um
-paint m2
-box 10.32um 187.11um 10.58um 187.37um
-paint via1
-box 21.765um 184.41um 22.085um 187.4um
-paint m1
-box 21.765um 187.02um 22.085um 187.46um
-paint m1
-box 21.705um 187.08um 22.145um 187.4um
-paint m2
-box 21.795um 187.11um 22.055um 187.37um
-paint via1
-box 143.715um 184.41um 144.035um 186.44um
-paint m1
-box 143.715um 186.06um 144.035um 186.5um
-paint m1
-box 143.655um 186.12um 144.095um 186.44um
-paint m2
-box 143.745um 186.15um 144.005um 186.41um
-paint via1
-box 31.99um 185.59um 32.31um 186.92um
-paint m1
-box 31.99um 186.54um 32.31um 186.98um
-paint m1
-box 31.93um 186.6um 32.37um 186.92um
-paint m2
-box 32.02um 186.63um 32.28um 186.89um
-paint via1
-box 144.965um 184.41um 145.285um 187.4um
-paint m1
-box 144.965um 187.02um 145.285um 187.46um
-paint m1
-box 144.905um 187.08um 145.345um 187.4um
-paint m2
-box 144.995um 187.11um 145.255um 187.37um
-paint via1
-box 165.415um 184.41um 165.735um 187.4um
-paint m1
-box 165.415um 187.02um 165.735um 187.46um
-paint m1
-box 165.355um 187.08um 165.795um 187.4um
-paint m2
-box 165.445um 187.11um 165.705um 187.37um
-paint via1
-box 155.19um 185.59um 155.51um 187.4um
-paint m1
-box 155.19um 187.02um 155.51um 187.46um
-paint m1
-box 155.13um 187.08um 155.57um 187.4um
-paint m2
-box 155.22um 187.11um 155.48um 187.37um
-paint via1
-box -2.1um 186.86um 172.7um 187.36um
-paint nsd
-box -2.1um 186.86um 172.7um 187.36um
-paint li
-box -1.8um 187.025um 172.4um 187.195um
-paint nsc
-box 0um 187.86um 20.9um 188.66um
-paint pdiff
-box 0.14um 187.92um 0.31um 188.6um
-paint pdc
-box 0.14um 187.84um 0.31um 188.68um
-paint li
-box 0.14um 188.51um 0.31um 188.68um
-paint mcon
-box 20.59um 187.92um 20.76um 188.6um
-paint pdc
-box 20.59um 187.84um 20.76um 188.68um
-paint li
-box 20.59um 188.51um 20.76um 188.68um
-paint mcon
-box 0.45um 187.86um 20.45um 188.66um
-paint pfetlvt
-box 0.45um 187.71um 20.45um 187.86um
-paint poly
-box 0.45um 188.66um 20.45um 188.96um
-paint poly
-box 0.45um 188.96um 20.45um 189.46um
-paint poly
-box 10.365um 189.125um 10.535um 189.295um
-paint pc
-box 10.285um 189.125um 10.615um 189.295um
-paint li
-box 10.365um 189.125um 10.535um 189.86um
-paint li
-box 10.365um 189.69um 10.535um 189.86um
-paint mcon
-box 21.7um 187.86um 144.1um 188.66um
-paint pdiff
-box 21.84um 187.92um 22.01um 188.6um
-paint pdc
-box 21.84um 187.84um 22.01um 188.68um
-paint li
-box 21.84um 188.51um 22.01um 188.68um
-paint mcon
-box 143.79um 187.92um 143.96um 188.6um
-paint pdc
-box 143.79um 187.84um 143.96um 188.68um
-paint li
-box 143.79um 188.51um 143.96um 188.68um
-paint mcon
-box 22.15um 187.86um 42.15um 188.66um
-paint pfetlvt
-box 22.15um 187.71um 42.15um 187.86um
-paint poly
-box 22.15um 188.66um 42.15um 188.96um
-paint poly
-box 42.45um 187.86um 62.45um 188.66um
-paint pfetlvt
-box 42.45um 187.71um 62.45um 187.86um
-paint poly
-box 42.45um 188.66um 62.45um 188.96um
-paint poly
-box 62.75um 187.86um 82.75um 188.66um
-paint pfetlvt
-box 62.75um 187.71um 82.75um 187.86um
-paint poly
-box 62.75um 188.66um 82.75um 188.96um
-paint poly
-box 83.05um 187.86um 103.05um 188.66um
-paint pfetlvt
-box 83.05um 187.71um 103.05um 187.86um
-paint poly
-box 83.05um 188.66um 103.05um 188.96um
-paint poly
-box 103.35um 187.86um 123.35um 188.66um
-paint pfetlvt
-box 103.35um 187.71um 123.35um 187.86um
-paint poly
-box 103.35um 188.66um 123.35um 188.96um
-paint poly
-box 123.65um 187.86um 143.65um 188.66um
-paint pfetlvt
-box 123.65um 187.71um 143.65um 187.86um
-paint poly
-box 123.65um 188.66um 143.65um 188.96um
-paint poly
-box 22.15um 188.96um 143.65um 189.46um
-paint poly
-box 32.065um 189.125um 32.235um 189.295um
-paint pc
-box 31.985um 189.125um 32.315um 189.295um
-paint li
-box 32.065um 189.125um 32.235um 189.86um
-paint li
-box 32.065um 189.69um 32.235um 189.86um
-paint mcon
-box 144.9um 187.86um 165.8um 188.66um
-paint pdiff
-box 145.04um 187.92um 145.21um 188.6um
-paint pdc
-box 145.04um 187.84um 145.21um 188.68um
-paint li
-box 145.04um 188.51um 145.21um 188.68um
-paint mcon
-box 165.49um 187.92um 165.66um 188.6um
-paint pdc
-box 165.49um 187.84um 165.66um 188.68um
-paint li
-box 165.49um 188.51um 165.66um 188.68um
-paint mcon
-box 145.35um 187.86um 165.35um 188.66um
-paint pfetlvt
-box 145.35um 187.71um 165.35um 187.86um
-paint poly
-box 145.35um 188.66um 165.35um 188.96um
-paint poly
-box 145.35um 188.96um 165.35um 189.46um
-paint poly
-box 155.265um 189.125um 155.435um 189.295um
-paint pc
-box 155.185um 189.125um 155.515um 189.295um
-paint li
-box 155.265um 189.125um 155.435um 189.86um
-paint li
-box 155.265um 189.69um 155.435um 189.86um
-paint mcon
-box 0.065um 188.45um 0.385um 191.44um
-paint m1
-box 0.065um 191.06um 0.385um 191.5um
-paint m1
-box 0.005um 191.12um 0.445um 191.44um
-paint m2
-box 0.095um 191.15um 0.355um 191.41um
-paint via1
-box 20.515um 188.45um 20.835um 191.44um
-paint m1
-box 20.515um 191.06um 20.835um 191.5um
-paint m1
-box 20.455um 191.12um 20.895um 191.44um
-paint m2
-box 20.545um 191.15um 20.805um 191.41um
-paint via1
-box 10.29um 189.63um 10.61um 191.44um
-paint m1
-box 10.29um 191.06um 10.61um 191.5um
-paint m1
-box 10.23um 191.12um 10.67um 191.44um
-paint m2
-box 10.32um 191.15um 10.58um 191.41um
-paint via1
-box 21.765um 188.45um 22.085um 190.48um
-paint m1
-box 21.765um 190.1um 22.085um 190.54um
-paint m1
-box 21.705um 190.16um 22.145um 190.48um
-paint m2
-box 21.795um 190.19um 22.055um 190.45um
-paint via1
-box 143.715um 188.45um 144.035um 190.96um
-paint m1
-box 143.715um 190.58um 144.035um 191.02um
-paint m1
-box 143.655um 190.64um 144.095um 190.96um
-paint m2
-box 143.745um 190.67um 144.005um 190.93um
-paint via1
-box 31.99um 189.63um 32.31um 190.96um
-paint m1
-box 31.99um 190.58um 32.31um 191.02um
-paint m1
-box 31.93um 190.64um 32.37um 190.96um
-paint m2
-box 32.02um 190.67um 32.28um 190.93um
-paint via1
-box 144.965um 188.45um 145.285um 191.44um
-paint m1
-box 144.965um 191.06um 145.285um 191.5um
-paint m1
-box 144.905um 191.12um 145.345um 191.44um
-paint m2
-box 144.995um 191.15um 145.255um 191.41um
-paint via1
-box 165.415um 188.45um 165.735um 191.44um
-paint m1
-box 165.415um 191.06um 165.735um 191.5um
-paint m1
-box 165.355um 191.12um 165.795um 191.44um
-paint m2
-box 165.445um 191.15um 165.705um 191.41um
-paint via1
-box 155.19um 189.63um 155.51um 191.44um
-paint m1
-box 155.19um 191.06um 155.51um 191.5um
-paint m1
-box 155.13um 191.12um 155.57um 191.44um
-paint m2
-box 155.22um 191.15um 155.48um 191.41um
-paint via1
-box -2.1um 190.9um 172.7um 191.4um
-paint nsd
-box -2.1um 190.9um 172.7um 191.4um
-paint li
-box -1.8um 191.065um 172.4um 191.235um
-paint nsc
-box 0um 191.9um 1.9um 192.9um
-paint pdiff
-box 0.14um 191.96um 0.31um 192.84um
-paint pdc
-box 0.14um 191.88um 0.31um 192.92um
-paint li
-box 0.14um 192.75um 0.31um 192.92um
-paint mcon
-box 1.59um 191.96um 1.76um 192.84um
-paint pdc
-box 1.59um 191.88um 1.76um 192.92um
-paint li
-box 1.59um 192.75um 1.76um 192.92um
-paint mcon
-box 0.45um 191.9um 1.45um 192.9um
+box 0.45um 168.24um 20.45um 169.04um
 paint pfet
-box 0.45um 191.75um 1.45um 191.9um
+box 0.45um 168.09um 20.45um 168.24um
 paint poly
-box 0.45um 192.9um 1.45um 193.2um
+box 0.45um 169.04um 20.45um 169.34um
 paint poly
-box 0.45um 193.2um 1.45um 193.7um
+box 0.45um 169.34um 20.45um 169.84um
 paint poly
-box 0.865um 193.365um 1.035um 193.535um
+box 10.365um 169.505um 10.535um 169.675um
 paint pc
-box 0.785um 193.365um 1.115um 193.535um
+box 10.285um 169.505um 10.615um 169.675um
 paint li
-box 0.865um 193.365um 1.035um 194.1um
+box 10.365um 169.505um 10.535um 170.24um
 paint li
-box 0.865um 193.93um 1.035um 194.1um
+box 10.365um 170.07um 10.535um 170.24um
 paint mcon
-box 2.7um 191.9um 4.6um 192.9um
+box 21.7um 168.24um 42.6um 169.04um
 paint pdiff
-box 2.84um 191.96um 3.01um 192.84um
+box 21.84um 168.3um 22.01um 168.98um
 paint pdc
-box 2.84um 191.88um 3.01um 192.92um
+box 21.84um 168.22um 22.01um 169.06um
 paint li
-box 2.84um 192.75um 3.01um 192.92um
+box 21.84um 168.89um 22.01um 169.06um
 paint mcon
-box 4.29um 191.96um 4.46um 192.84um
+box 42.29um 168.3um 42.46um 168.98um
 paint pdc
-box 4.29um 191.88um 4.46um 192.92um
+box 42.29um 168.22um 42.46um 169.06um
 paint li
-box 4.29um 192.75um 4.46um 192.92um
+box 42.29um 168.89um 42.46um 169.06um
 paint mcon
-box 3.15um 191.9um 4.15um 192.9um
+box 22.15um 168.24um 42.15um 169.04um
 paint pfet
-box 3.15um 191.75um 4.15um 191.9um
+box 22.15um 168.09um 42.15um 168.24um
 paint poly
-box 3.15um 192.9um 4.15um 193.2um
+box 22.15um 169.04um 42.15um 169.34um
 paint poly
-box 3.15um 193.2um 4.15um 193.7um
+box 22.15um 169.34um 42.15um 169.84um
 paint poly
-box 3.565um 193.365um 3.735um 193.535um
+box 32.065um 169.505um 32.235um 169.675um
 paint pc
-box 3.485um 193.365um 3.815um 193.535um
+box 31.985um 169.505um 32.315um 169.675um
 paint li
-box 3.565um 193.365um 3.735um 194.1um
+box 32.065um 169.505um 32.235um 170.24um
 paint li
-box 3.565um 193.93um 3.735um 194.1um
+box 32.065um 170.07um 32.235um 170.24um
 paint mcon
-box 5.4um 191.9um 7.3um 192.9um
+box 43.4um 168.24um 64.3um 169.04um
 paint pdiff
-box 5.54um 191.96um 5.71um 192.84um
+box 43.54um 168.3um 43.71um 168.98um
 paint pdc
-box 5.54um 191.88um 5.71um 192.92um
+box 43.54um 168.22um 43.71um 169.06um
 paint li
-box 5.54um 192.75um 5.71um 192.92um
+box 43.54um 168.89um 43.71um 169.06um
 paint mcon
-box 6.99um 191.96um 7.16um 192.84um
+box 63.99um 168.3um 64.16um 168.98um
 paint pdc
-box 6.99um 191.88um 7.16um 192.92um
+box 63.99um 168.22um 64.16um 169.06um
 paint li
-box 6.99um 192.75um 7.16um 192.92um
+box 63.99um 168.89um 64.16um 169.06um
 paint mcon
-box 5.85um 191.9um 6.85um 192.9um
+box 43.85um 168.24um 63.85um 169.04um
 paint pfet
-box 5.85um 191.75um 6.85um 191.9um
+box 43.85um 168.09um 63.85um 168.24um
 paint poly
-box 5.85um 192.9um 6.85um 193.2um
+box 43.85um 169.04um 63.85um 169.34um
 paint poly
-box 5.85um 193.2um 6.85um 193.7um
+box 43.85um 169.34um 63.85um 169.84um
 paint poly
-box 6.265um 193.365um 6.435um 193.535um
+box 53.765um 169.505um 53.935um 169.675um
 paint pc
-box 6.185um 193.365um 6.515um 193.535um
+box 53.685um 169.505um 54.015um 169.675um
 paint li
-box 6.265um 193.365um 6.435um 194.1um
+box 53.765um 169.505um 53.935um 170.24um
 paint li
-box 6.265um 193.93um 6.435um 194.1um
+box 53.765um 170.07um 53.935um 170.24um
 paint mcon
-box 8.1um 191.9um 10um 192.9um
+box 65.1um 168.24um 86um 169.04um
 paint pdiff
-box 8.24um 191.96um 8.41um 192.84um
+box 65.24um 168.3um 65.41um 168.98um
 paint pdc
-box 8.24um 191.88um 8.41um 192.92um
+box 65.24um 168.22um 65.41um 169.06um
 paint li
-box 8.24um 192.75um 8.41um 192.92um
+box 65.24um 168.89um 65.41um 169.06um
 paint mcon
-box 9.69um 191.96um 9.86um 192.84um
+box 85.69um 168.3um 85.86um 168.98um
 paint pdc
-box 9.69um 191.88um 9.86um 192.92um
+box 85.69um 168.22um 85.86um 169.06um
 paint li
-box 9.69um 192.75um 9.86um 192.92um
+box 85.69um 168.89um 85.86um 169.06um
 paint mcon
-box 8.55um 191.9um 9.55um 192.9um
+box 65.55um 168.24um 85.55um 169.04um
 paint pfet
-box 8.55um 191.75um 9.55um 191.9um
+box 65.55um 168.09um 85.55um 168.24um
 paint poly
-box 8.55um 192.9um 9.55um 193.2um
+box 65.55um 169.04um 85.55um 169.34um
 paint poly
-box 8.55um 193.2um 9.55um 193.7um
+box 65.55um 169.34um 85.55um 169.84um
 paint poly
-box 8.965um 193.365um 9.135um 193.535um
+box 75.465um 169.505um 75.635um 169.675um
 paint pc
-box 8.885um 193.365um 9.215um 193.535um
+box 75.385um 169.505um 75.715um 169.675um
 paint li
-box 8.965um 193.365um 9.135um 194.1um
+box 75.465um 169.505um 75.635um 170.24um
 paint li
-box 8.965um 193.93um 9.135um 194.1um
+box 75.465um 170.07um 75.635um 170.24um
 paint mcon
-box 10.8um 191.9um 12.7um 192.9um
+box 86.8um 168.24um 107.7um 169.04um
 paint pdiff
-box 10.94um 191.96um 11.11um 192.84um
+box 86.94um 168.3um 87.11um 168.98um
 paint pdc
-box 10.94um 191.88um 11.11um 192.92um
+box 86.94um 168.22um 87.11um 169.06um
 paint li
-box 10.94um 192.75um 11.11um 192.92um
+box 86.94um 168.89um 87.11um 169.06um
 paint mcon
-box 12.39um 191.96um 12.56um 192.84um
+box 107.39um 168.3um 107.56um 168.98um
 paint pdc
-box 12.39um 191.88um 12.56um 192.92um
+box 107.39um 168.22um 107.56um 169.06um
 paint li
-box 12.39um 192.75um 12.56um 192.92um
+box 107.39um 168.89um 107.56um 169.06um
 paint mcon
-box 11.25um 191.9um 12.25um 192.9um
+box 87.25um 168.24um 107.25um 169.04um
 paint pfet
-box 11.25um 191.75um 12.25um 191.9um
+box 87.25um 168.09um 107.25um 168.24um
 paint poly
-box 11.25um 192.9um 12.25um 193.2um
+box 87.25um 169.04um 107.25um 169.34um
 paint poly
-box 11.25um 193.2um 12.25um 193.7um
+box 87.25um 169.34um 107.25um 169.84um
 paint poly
-box 11.665um 193.365um 11.835um 193.535um
+box 97.165um 169.505um 97.335um 169.675um
 paint pc
-box 11.585um 193.365um 11.915um 193.535um
+box 97.085um 169.505um 97.415um 169.675um
 paint li
-box 11.665um 193.365um 11.835um 194.1um
+box 97.165um 169.505um 97.335um 170.24um
 paint li
-box 11.665um 193.93um 11.835um 194.1um
+box 97.165um 170.07um 97.335um 170.24um
 paint mcon
-box 13.5um 191.9um 15.4um 192.9um
+box 108.5um 168.24um 129.4um 169.04um
 paint pdiff
-box 13.64um 191.96um 13.81um 192.84um
+box 108.64um 168.3um 108.81um 168.98um
 paint pdc
-box 13.64um 191.88um 13.81um 192.92um
+box 108.64um 168.22um 108.81um 169.06um
 paint li
-box 13.64um 192.75um 13.81um 192.92um
+box 108.64um 168.89um 108.81um 169.06um
 paint mcon
-box 15.09um 191.96um 15.26um 192.84um
+box 129.09um 168.3um 129.26um 168.98um
 paint pdc
-box 15.09um 191.88um 15.26um 192.92um
+box 129.09um 168.22um 129.26um 169.06um
 paint li
-box 15.09um 192.75um 15.26um 192.92um
+box 129.09um 168.89um 129.26um 169.06um
 paint mcon
-box 13.95um 191.9um 14.95um 192.9um
+box 108.95um 168.24um 128.95um 169.04um
 paint pfet
-box 13.95um 191.75um 14.95um 191.9um
+box 108.95um 168.09um 128.95um 168.24um
 paint poly
-box 13.95um 192.9um 14.95um 193.2um
+box 108.95um 169.04um 128.95um 169.34um
 paint poly
-box 13.95um 193.2um 14.95um 193.7um
+box 108.95um 169.34um 128.95um 169.84um
 paint poly
-box 14.365um 193.365um 14.535um 193.535um
+box 118.865um 169.505um 119.035um 169.675um
 paint pc
-box 14.285um 193.365um 14.615um 193.535um
+box 118.785um 169.505um 119.115um 169.675um
 paint li
-box 14.365um 193.365um 14.535um 194.1um
+box 118.865um 169.505um 119.035um 170.24um
 paint li
-box 14.365um 193.93um 14.535um 194.1um
+box 118.865um 170.07um 119.035um 170.24um
 paint mcon
-box 16.2um 191.9um 18.1um 192.9um
-paint pdiff
-box 16.34um 191.96um 16.51um 192.84um
-paint pdc
-box 16.34um 191.88um 16.51um 192.92um
-paint li
-box 16.34um 192.75um 16.51um 192.92um
-paint mcon
-box 17.79um 191.96um 17.96um 192.84um
-paint pdc
-box 17.79um 191.88um 17.96um 192.92um
-paint li
-box 17.79um 192.75um 17.96um 192.92um
-paint mcon
-box 16.65um 191.9um 17.65um 192.9um
-paint pfet
-box 16.65um 191.75um 17.65um 191.9um
-paint poly
-box 16.65um 192.9um 17.65um 193.2um
-paint poly
-box 16.65um 193.2um 17.65um 193.7um
-paint poly
-box 17.065um 193.365um 17.235um 193.535um
-paint pc
-box 16.985um 193.365um 17.315um 193.535um
-paint li
-box 17.065um 193.365um 17.235um 194.1um
-paint li
-box 17.065um 193.93um 17.235um 194.1um
-paint mcon
-box 18.9um 191.9um 20.8um 192.9um
-paint pdiff
-box 19.04um 191.96um 19.21um 192.84um
-paint pdc
-box 19.04um 191.88um 19.21um 192.92um
-paint li
-box 19.04um 192.75um 19.21um 192.92um
-paint mcon
-box 20.49um 191.96um 20.66um 192.84um
-paint pdc
-box 20.49um 191.88um 20.66um 192.92um
-paint li
-box 20.49um 192.75um 20.66um 192.92um
-paint mcon
-box 19.35um 191.9um 20.35um 192.9um
-paint pfet
-box 19.35um 191.75um 20.35um 191.9um
-paint poly
-box 19.35um 192.9um 20.35um 193.2um
-paint poly
-box 19.35um 193.2um 20.35um 193.7um
-paint poly
-box 19.765um 193.365um 19.935um 193.535um
-paint pc
-box 19.685um 193.365um 20.015um 193.535um
-paint li
-box 19.765um 193.365um 19.935um 194.1um
-paint li
-box 19.765um 193.93um 19.935um 194.1um
-paint mcon
-box 0.065um 192.69um 0.385um 200.48um
+box 0.065um 168.83um 0.385um 170.86um
 paint m1
-box 0.065um 200.1um 0.385um 200.54um
+box 0.065um 170.48um 0.385um 170.92um
 paint m1
-box 0.005um 200.16um 0.445um 200.48um
+box 0.005um 170.54um 0.445um 170.86um
 paint m2
-box 0.095um 200.19um 0.355um 200.45um
+box 0.095um 170.57um 0.355um 170.83um
 paint via1
-box 1.515um 192.69um 1.835um 200.48um
+box 20.515um 168.83um 20.835um 170.86um
 paint m1
-box 1.515um 200.1um 1.835um 200.54um
+box 20.515um 170.48um 20.835um 170.92um
 paint m1
-box 1.455um 200.16um 1.895um 200.48um
+box 20.455um 170.54um 20.895um 170.86um
 paint m2
-box 1.545um 200.19um 1.805um 200.45um
+box 20.545um 170.57um 20.805um 170.83um
 paint via1
-box 0.79um 193.87um 1.11um 200.48um
+box 10.29um 170.01um 10.61um 170.86um
 paint m1
-box 0.79um 200.1um 1.11um 200.54um
+box 10.29um 170.48um 10.61um 170.92um
 paint m1
-box 0.73um 200.16um 1.17um 200.48um
+box 10.23um 170.54um 10.67um 170.86um
 paint m2
-box 0.82um 200.19um 1.08um 200.45um
+box 10.32um 170.57um 10.58um 170.83um
 paint via1
-box 2.765um 192.69um 3.085um 194.72um
+box 21.765um 168.83um 22.085um 170.86um
 paint m1
-box 2.765um 194.34um 3.085um 194.78um
+box 21.765um 170.48um 22.085um 170.92um
 paint m1
-box 2.705um 194.4um 3.145um 194.72um
+box 21.705um 170.54um 22.145um 170.86um
 paint m2
-box 2.795um 194.43um 3.055um 194.69um
+box 21.795um 170.57um 22.055um 170.83um
 paint via1
-box 4.215um 192.69um 4.535um 200.48um
+box 42.215um 168.83um 42.535um 170.86um
 paint m1
-box 4.215um 200.1um 4.535um 200.54um
+box 42.215um 170.48um 42.535um 170.92um
 paint m1
-box 4.155um 200.16um 4.595um 200.48um
+box 42.155um 170.54um 42.595um 170.86um
 paint m2
-box 4.245um 200.19um 4.505um 200.45um
+box 42.245um 170.57um 42.505um 170.83um
 paint via1
-box 3.49um 193.87um 3.81um 197.6um
+box 31.99um 170.01um 32.31um 170.86um
 paint m1
-box 3.49um 197.22um 3.81um 197.66um
+box 31.99um 170.48um 32.31um 170.92um
 paint m1
-box 3.43um 197.28um 3.87um 197.6um
+box 31.93um 170.54um 32.37um 170.86um
 paint m2
-box 3.52um 197.31um 3.78um 197.57um
+box 32.02um 170.57um 32.28um 170.83um
 paint via1
-box 5.465um 192.69um 5.785um 195.2um
+box 43.465um 168.83um 43.785um 170.86um
 paint m1
-box 5.465um 194.82um 5.785um 195.26um
+box 43.465um 170.48um 43.785um 170.92um
 paint m1
-box 5.405um 194.88um 5.845um 195.2um
+box 43.405um 170.54um 43.845um 170.86um
 paint m2
-box 5.495um 194.91um 5.755um 195.17um
+box 43.495um 170.57um 43.755um 170.83um
 paint via1
-box 6.915um 192.69um 7.235um 200.48um
+box 63.915um 168.83um 64.235um 170.86um
 paint m1
-box 6.915um 200.1um 7.235um 200.54um
+box 63.915um 170.48um 64.235um 170.92um
 paint m1
-box 6.855um 200.16um 7.295um 200.48um
+box 63.855um 170.54um 64.295um 170.86um
 paint m2
-box 6.945um 200.19um 7.205um 200.45um
+box 63.945um 170.57um 64.205um 170.83um
 paint via1
-box 6.19um 193.87um 6.51um 198.08um
+box 53.69um 170.01um 54.01um 170.86um
 paint m1
-box 6.19um 197.7um 6.51um 198.14um
+box 53.69um 170.48um 54.01um 170.92um
 paint m1
-box 6.13um 197.76um 6.57um 198.08um
+box 53.63um 170.54um 54.07um 170.86um
 paint m2
-box 6.22um 197.79um 6.48um 198.05um
+box 53.72um 170.57um 53.98um 170.83um
 paint via1
-box 8.165um 192.69um 8.485um 195.68um
+box 65.165um 168.83um 65.485um 170.86um
 paint m1
-box 8.165um 195.3um 8.485um 195.74um
+box 65.165um 170.48um 65.485um 170.92um
 paint m1
-box 8.105um 195.36um 8.545um 195.68um
+box 65.105um 170.54um 65.545um 170.86um
 paint m2
-box 8.195um 195.39um 8.455um 195.65um
+box 65.195um 170.57um 65.455um 170.83um
 paint via1
-box 9.615um 192.69um 9.935um 200.48um
+box 85.615um 168.83um 85.935um 170.86um
 paint m1
-box 9.615um 200.1um 9.935um 200.54um
+box 85.615um 170.48um 85.935um 170.92um
 paint m1
-box 9.555um 200.16um 9.995um 200.48um
+box 85.555um 170.54um 85.995um 170.86um
 paint m2
-box 9.645um 200.19um 9.905um 200.45um
+box 85.645um 170.57um 85.905um 170.83um
 paint via1
-box 8.89um 193.87um 9.21um 198.56um
+box 75.39um 170.01um 75.71um 170.86um
 paint m1
-box 8.89um 198.18um 9.21um 198.62um
+box 75.39um 170.48um 75.71um 170.92um
 paint m1
-box 8.83um 198.24um 9.27um 198.56um
+box 75.33um 170.54um 75.77um 170.86um
 paint m2
-box 8.92um 198.27um 9.18um 198.53um
+box 75.42um 170.57um 75.68um 170.83um
 paint via1
-box 10.865um 192.69um 11.185um 196.16um
+box 86.865um 168.83um 87.185um 170.86um
 paint m1
-box 10.865um 195.78um 11.185um 196.22um
+box 86.865um 170.48um 87.185um 170.92um
 paint m1
-box 10.805um 195.84um 11.245um 196.16um
+box 86.805um 170.54um 87.245um 170.86um
 paint m2
-box 10.895um 195.87um 11.155um 196.13um
+box 86.895um 170.57um 87.155um 170.83um
 paint via1
-box 12.315um 192.69um 12.635um 200.48um
+box 107.315um 168.83um 107.635um 170.86um
 paint m1
-box 12.315um 200.1um 12.635um 200.54um
+box 107.315um 170.48um 107.635um 170.92um
 paint m1
-box 12.255um 200.16um 12.695um 200.48um
+box 107.255um 170.54um 107.695um 170.86um
 paint m2
-box 12.345um 200.19um 12.605um 200.45um
+box 107.345um 170.57um 107.605um 170.83um
 paint via1
-box 11.59um 193.87um 11.91um 199.04um
+box 97.09um 170.01um 97.41um 170.86um
 paint m1
-box 11.59um 198.66um 11.91um 199.1um
+box 97.09um 170.48um 97.41um 170.92um
 paint m1
-box 11.53um 198.72um 11.97um 199.04um
+box 97.03um 170.54um 97.47um 170.86um
 paint m2
-box 11.62um 198.75um 11.88um 199.01um
+box 97.12um 170.57um 97.38um 170.83um
 paint via1
-box 13.565um 192.69um 13.885um 196.64um
+box 108.565um 168.83um 108.885um 170.86um
 paint m1
-box 13.565um 196.26um 13.885um 196.7um
+box 108.565um 170.48um 108.885um 170.92um
 paint m1
-box 13.505um 196.32um 13.945um 196.64um
+box 108.505um 170.54um 108.945um 170.86um
 paint m2
-box 13.595um 196.35um 13.855um 196.61um
+box 108.595um 170.57um 108.855um 170.83um
 paint via1
-box 15.015um 192.69um 15.335um 200.48um
+box 129.015um 168.83um 129.335um 170.86um
 paint m1
-box 15.015um 200.1um 15.335um 200.54um
+box 129.015um 170.48um 129.335um 170.92um
 paint m1
-box 14.955um 200.16um 15.395um 200.48um
+box 128.955um 170.54um 129.395um 170.86um
 paint m2
-box 15.045um 200.19um 15.305um 200.45um
+box 129.045um 170.57um 129.305um 170.83um
 paint via1
-box 14.29um 193.87um 14.61um 199.52um
+box 118.79um 170.01um 119.11um 170.86um
 paint m1
-box 14.29um 199.14um 14.61um 199.58um
+box 118.79um 170.48um 119.11um 170.92um
 paint m1
-box 14.23um 199.2um 14.67um 199.52um
+box 118.73um 170.54um 119.17um 170.86um
 paint m2
-box 14.32um 199.23um 14.58um 199.49um
+box 118.82um 170.57um 119.08um 170.83um
 paint via1
-box 16.265um 192.69um 16.585um 197.12um
-paint m1
-box 16.265um 196.74um 16.585um 197.18um
-paint m1
-box 16.205um 196.8um 16.645um 197.12um
-paint m2
-box 16.295um 196.83um 16.555um 197.09um
-paint via1
-box 17.715um 192.69um 18.035um 200.48um
-paint m1
-box 17.715um 200.1um 18.035um 200.54um
-paint m1
-box 17.655um 200.16um 18.095um 200.48um
-paint m2
-box 17.745um 200.19um 18.005um 200.45um
-paint via1
-box 16.99um 193.87um 17.31um 200um
-paint m1
-box 16.99um 199.62um 17.31um 200.06um
-paint m1
-box 16.93um 199.68um 17.37um 200um
-paint m2
-box 17.02um 199.71um 17.28um 199.97um
-paint via1
-box 18.965um 192.69um 19.285um 200.48um
-paint m1
-box 18.965um 200.1um 19.285um 200.54um
-paint m1
-box 18.905um 200.16um 19.345um 200.48um
-paint m2
-box 18.995um 200.19um 19.255um 200.45um
-paint via1
-box 20.415um 192.69um 20.735um 200.48um
-paint m1
-box 20.415um 200.1um 20.735um 200.54um
-paint m1
-box 20.355um 200.16um 20.795um 200.48um
-paint m2
-box 20.445um 200.19um 20.705um 200.45um
-paint via1
-box 19.69um 193.87um 20.01um 200.48um
-paint m1
-box 19.69um 200.1um 20.01um 200.54um
-paint m1
-box 19.63um 200.16um 20.07um 200.48um
-paint m2
-box 19.72um 200.19um 19.98um 200.45um
-paint via1
-box -2.1um 199.94um 172.7um 200.44um
+box -2.1um 170.54um 172.7um 171.04um
 paint nsd
-box -2.1um 199.94um 172.7um 200.44um
+box -2.1um 170.54um 172.7um 171.04um
 paint li
-box -1.8um 200.105um 172.4um 200.275um
+box -1.8um 170.705um 172.4um 170.875um
 paint nsc
-box 0um 200.94um 20.9um 201.54um
+box 0um 171.54um 20.9um 172.34um
 paint pdiff
-box 0.14um 201um 0.31um 201.48um
+box 0.14um 171.6um 0.31um 172.28um
 paint pdc
-box 0.14um 200.92um 0.31um 201.56um
+box 0.14um 171.52um 0.31um 172.36um
 paint li
-box 0.14um 201.39um 0.31um 201.56um
+box 0.14um 172.19um 0.31um 172.36um
 paint mcon
-box 20.59um 201um 20.76um 201.48um
+box 20.59um 171.6um 20.76um 172.28um
 paint pdc
-box 20.59um 200.92um 20.76um 201.56um
+box 20.59um 171.52um 20.76um 172.36um
 paint li
-box 20.59um 201.39um 20.76um 201.56um
+box 20.59um 172.19um 20.76um 172.36um
 paint mcon
-box 0.45um 200.94um 20.45um 201.54um
-paint pfethvt
-box 0.45um 200.79um 20.45um 200.94um
+box 0.45um 171.54um 20.45um 172.34um
+paint pfet
+box 0.45um 171.39um 20.45um 171.54um
 paint poly
-box 0.45um 201.54um 20.45um 201.84um
+box 0.45um 172.34um 20.45um 172.64um
 paint poly
-box 0.45um 201.84um 20.45um 202.34um
+box 0.45um 172.64um 20.45um 173.14um
 paint poly
-box 10.365um 202.005um 10.535um 202.175um
+box 10.365um 172.805um 10.535um 172.975um
 paint pc
-box 10.285um 202.005um 10.615um 202.175um
+box 10.285um 172.805um 10.615um 172.975um
 paint li
-box 10.365um 202.005um 10.535um 202.74um
+box 10.365um 172.805um 10.535um 173.54um
 paint li
-box 10.365um 202.57um 10.535um 202.74um
+box 10.365um 173.37um 10.535um 173.54um
 paint mcon
-box 21.7um 200.94um 144.1um 201.54um
+box 21.7um 171.54um 63.05um 172.34um
 paint pdiff
-box 21.84um 201um 22.01um 201.48um
+box 21.84um 171.6um 22.01um 172.28um
 paint pdc
-box 21.84um 200.92um 22.01um 201.56um
+box 21.84um 171.52um 22.01um 172.36um
 paint li
-box 21.84um 201.39um 22.01um 201.56um
+box 21.84um 172.19um 22.01um 172.36um
 paint mcon
-box 143.79um 201um 143.96um 201.48um
+box 42.29um 171.6um 42.46um 172.28um
 paint pdc
-box 143.79um 200.92um 143.96um 201.56um
+box 42.29um 171.52um 42.46um 172.36um
 paint li
-box 143.79um 201.39um 143.96um 201.56um
+box 42.29um 172.19um 42.46um 172.36um
 paint mcon
-box 22.15um 200.94um 42.15um 201.54um
-paint pfethvt
-box 22.15um 200.79um 42.15um 200.94um
+box 62.74um 171.6um 62.91um 172.28um
+paint pdc
+box 62.74um 171.52um 62.91um 172.36um
+paint li
+box 62.74um 172.19um 62.91um 172.36um
+paint mcon
+box 22.15um 171.54um 42.15um 172.34um
+paint pfet
+box 22.15um 171.39um 42.15um 171.54um
 paint poly
-box 22.15um 201.54um 42.15um 201.84um
+box 22.15um 172.34um 42.15um 172.64um
 paint poly
-box 42.45um 200.94um 62.45um 201.54um
-paint pfethvt
-box 42.45um 200.79um 62.45um 200.94um
+box 42.6um 171.54um 62.6um 172.34um
+paint pfet
+box 42.6um 171.39um 62.6um 171.54um
 paint poly
-box 42.45um 201.54um 62.45um 201.84um
+box 42.6um 172.34um 62.6um 172.64um
 paint poly
-box 62.75um 200.94um 82.75um 201.54um
-paint pfethvt
-box 62.75um 200.79um 82.75um 200.94um
+box 22.15um 172.64um 62.6um 173.14um
 paint poly
-box 62.75um 201.54um 82.75um 201.84um
-paint poly
-box 83.05um 200.94um 103.05um 201.54um
-paint pfethvt
-box 83.05um 200.79um 103.05um 200.94um
-paint poly
-box 83.05um 201.54um 103.05um 201.84um
-paint poly
-box 103.35um 200.94um 123.35um 201.54um
-paint pfethvt
-box 103.35um 200.79um 123.35um 200.94um
-paint poly
-box 103.35um 201.54um 123.35um 201.84um
-paint poly
-box 123.65um 200.94um 143.65um 201.54um
-paint pfethvt
-box 123.65um 200.79um 143.65um 200.94um
-paint poly
-box 123.65um 201.54um 143.65um 201.84um
-paint poly
-box 22.15um 201.84um 143.65um 202.34um
-paint poly
-box 32.065um 202.005um 32.235um 202.175um
+box 32.065um 172.805um 32.235um 172.975um
 paint pc
-box 31.985um 202.005um 32.315um 202.175um
+box 31.985um 172.805um 32.315um 172.975um
 paint li
-box 32.065um 202.005um 32.235um 202.74um
+box 32.065um 172.805um 32.235um 173.54um
 paint li
-box 32.065um 202.57um 32.235um 202.74um
+box 32.065um 173.37um 32.235um 173.54um
 paint mcon
-box 144.9um 200.94um 165.8um 201.54um
+box 63.85um 171.54um 105.2um 172.34um
 paint pdiff
-box 145.04um 201um 145.21um 201.48um
+box 63.99um 171.6um 64.16um 172.28um
 paint pdc
-box 145.04um 200.92um 145.21um 201.56um
+box 63.99um 171.52um 64.16um 172.36um
 paint li
-box 145.04um 201.39um 145.21um 201.56um
+box 63.99um 172.19um 64.16um 172.36um
 paint mcon
-box 165.49um 201um 165.66um 201.48um
+box 84.44um 171.6um 84.61um 172.28um
 paint pdc
-box 165.49um 200.92um 165.66um 201.56um
+box 84.44um 171.52um 84.61um 172.36um
 paint li
-box 165.49um 201.39um 165.66um 201.56um
+box 84.44um 172.19um 84.61um 172.36um
 paint mcon
-box 145.35um 200.94um 165.35um 201.54um
-paint pfethvt
-box 145.35um 200.79um 165.35um 200.94um
+box 104.89um 171.6um 105.06um 172.28um
+paint pdc
+box 104.89um 171.52um 105.06um 172.36um
+paint li
+box 104.89um 172.19um 105.06um 172.36um
+paint mcon
+box 64.3um 171.54um 84.3um 172.34um
+paint pfet
+box 64.3um 171.39um 84.3um 171.54um
 paint poly
-box 145.35um 201.54um 165.35um 201.84um
+box 64.3um 172.34um 84.3um 172.64um
 paint poly
-box 145.35um 201.84um 165.35um 202.34um
+box 84.75um 171.54um 104.75um 172.34um
+paint pfet
+box 84.75um 171.39um 104.75um 171.54um
 paint poly
-box 155.265um 202.005um 155.435um 202.175um
+box 84.75um 172.34um 104.75um 172.64um
+paint poly
+box 64.3um 172.64um 104.75um 173.14um
+paint poly
+box 74.215um 172.805um 74.385um 172.975um
 paint pc
-box 155.185um 202.005um 155.515um 202.175um
+box 74.135um 172.805um 74.465um 172.975um
 paint li
-box 155.265um 202.005um 155.435um 202.74um
+box 74.215um 172.805um 74.385um 173.54um
 paint li
-box 155.265um 202.57um 155.435um 202.74um
+box 74.215um 173.37um 74.385um 173.54um
 paint mcon
-box 0.065um 201.33um 0.385um 203.84um
+box 106um 171.54um 147.35um 172.34um
+paint pdiff
+box 106.14um 171.6um 106.31um 172.28um
+paint pdc
+box 106.14um 171.52um 106.31um 172.36um
+paint li
+box 106.14um 172.19um 106.31um 172.36um
+paint mcon
+box 126.59um 171.6um 126.76um 172.28um
+paint pdc
+box 126.59um 171.52um 126.76um 172.36um
+paint li
+box 126.59um 172.19um 126.76um 172.36um
+paint mcon
+box 147.04um 171.6um 147.21um 172.28um
+paint pdc
+box 147.04um 171.52um 147.21um 172.36um
+paint li
+box 147.04um 172.19um 147.21um 172.36um
+paint mcon
+box 106.45um 171.54um 126.45um 172.34um
+paint pfet
+box 106.45um 171.39um 126.45um 171.54um
+paint poly
+box 106.45um 172.34um 126.45um 172.64um
+paint poly
+box 126.9um 171.54um 146.9um 172.34um
+paint pfet
+box 126.9um 171.39um 146.9um 171.54um
+paint poly
+box 126.9um 172.34um 146.9um 172.64um
+paint poly
+box 106.45um 172.64um 146.9um 173.14um
+paint poly
+box 116.365um 172.805um 116.535um 172.975um
+paint pc
+box 116.285um 172.805um 116.615um 172.975um
+paint li
+box 116.365um 172.805um 116.535um 173.54um
+paint li
+box 116.365um 173.37um 116.535um 173.54um
+paint mcon
+box 148.15um 171.54um 169.05um 172.34um
+paint pdiff
+box 148.29um 171.6um 148.46um 172.28um
+paint pdc
+box 148.29um 171.52um 148.46um 172.36um
+paint li
+box 148.29um 172.19um 148.46um 172.36um
+paint mcon
+box 168.74um 171.6um 168.91um 172.28um
+paint pdc
+box 168.74um 171.52um 168.91um 172.36um
+paint li
+box 168.74um 172.19um 168.91um 172.36um
+paint mcon
+box 148.6um 171.54um 168.6um 172.34um
+paint pfet
+box 148.6um 171.39um 168.6um 171.54um
+paint poly
+box 148.6um 172.34um 168.6um 172.64um
+paint poly
+box 148.6um 172.64um 168.6um 173.14um
+paint poly
+box 158.515um 172.805um 158.685um 172.975um
+paint pc
+box 158.435um 172.805um 158.765um 172.975um
+paint li
+box 158.515um 172.805um 158.685um 173.54um
+paint li
+box 158.515um 173.37um 158.685um 173.54um
+paint mcon
+box 0.065um 172.13um 0.385um 176.08um
 paint m1
-box 0.065um 203.46um 0.385um 203.9um
+box 0.065um 175.7um 0.385um 176.14um
 paint m1
-box 0.005um 203.52um 0.445um 203.84um
+box 0.005um 175.76um 0.445um 176.08um
 paint m2
-box 0.095um 203.55um 0.355um 203.81um
+box 0.095um 175.79um 0.355um 176.05um
 paint via1
-box 20.515um 201.33um 20.835um 203.84um
+box 20.515um 172.13um 20.835um 176.08um
 paint m1
-box 20.515um 203.46um 20.835um 203.9um
+box 20.515um 175.7um 20.835um 176.14um
 paint m1
-box 20.455um 203.52um 20.895um 203.84um
+box 20.455um 175.76um 20.895um 176.08um
 paint m2
-box 20.545um 203.55um 20.805um 203.81um
+box 20.545um 175.79um 20.805um 176.05um
 paint via1
-box 10.29um 202.51um 10.61um 203.84um
+box 10.29um 173.31um 10.61um 176.08um
 paint m1
-box 10.29um 203.46um 10.61um 203.9um
+box 10.29um 175.7um 10.61um 176.14um
 paint m1
-box 10.23um 203.52um 10.67um 203.84um
+box 10.23um 175.76um 10.67um 176.08um
 paint m2
-box 10.32um 203.55um 10.58um 203.81um
+box 10.32um 175.79um 10.58um 176.05um
 paint via1
-box 21.765um 201.33um 22.085um 203.84um
+box 21.765um 172.13um 22.085um 176.08um
 paint m1
-box 21.765um 203.46um 22.085um 203.9um
+box 21.765um 175.7um 22.085um 176.14um
 paint m1
-box 21.705um 203.52um 22.145um 203.84um
+box 21.705um 175.76um 22.145um 176.08um
 paint m2
-box 21.795um 203.55um 22.055um 203.81um
+box 21.795um 175.79um 22.055um 176.05um
 paint via1
-box 143.715um 201.33um 144.035um 203.36um
+box 42.215um 172.13um 42.535um 174.64um
 paint m1
-box 143.715um 202.98um 144.035um 203.42um
+box 42.215um 174.26um 42.535um 174.7um
 paint m1
-box 143.655um 203.04um 144.095um 203.36um
+box 42.155um 174.32um 42.595um 174.64um
 paint m2
-box 143.745um 203.07um 144.005um 203.33um
+box 42.245um 174.35um 42.505um 174.61um
 paint via1
-box 31.99um 202.51um 32.31um 204.32um
+box 62.665um 172.13um 62.985um 176.08um
 paint m1
-box 31.99um 203.94um 32.31um 204.38um
+box 62.665um 175.7um 62.985um 176.14um
 paint m1
-box 31.93um 204um 32.37um 204.32um
+box 62.605um 175.76um 63.045um 176.08um
 paint m2
-box 32.02um 204.03um 32.28um 204.29um
+box 62.695um 175.79um 62.955um 176.05um
 paint via1
-box 144.965um 201.33um 145.285um 203.84um
+box 31.99um 173.31um 32.31um 174.16um
 paint m1
-box 144.965um 203.46um 145.285um 203.9um
+box 31.99um 173.78um 32.31um 174.22um
 paint m1
-box 144.905um 203.52um 145.345um 203.84um
+box 31.93um 173.84um 32.37um 174.16um
 paint m2
-box 144.995um 203.55um 145.255um 203.81um
+box 32.02um 173.87um 32.28um 174.13um
 paint via1
-box 165.415um 201.33um 165.735um 203.84um
+box 63.915um 172.13um 64.235um 176.08um
 paint m1
-box 165.415um 203.46um 165.735um 203.9um
+box 63.915um 175.7um 64.235um 176.14um
 paint m1
-box 165.355um 203.52um 165.795um 203.84um
+box 63.855um 175.76um 64.295um 176.08um
 paint m2
-box 165.445um 203.55um 165.705um 203.81um
+box 63.945um 175.79um 64.205um 176.05um
 paint via1
-box 155.19um 202.51um 155.51um 203.84um
+box 84.365um 172.13um 84.685um 175.12um
 paint m1
-box 155.19um 203.46um 155.51um 203.9um
+box 84.365um 174.74um 84.685um 175.18um
 paint m1
-box 155.13um 203.52um 155.57um 203.84um
+box 84.305um 174.8um 84.745um 175.12um
 paint m2
-box 155.22um 203.55um 155.48um 203.81um
+box 84.395um 174.83um 84.655um 175.09um
 paint via1
-box -2.1um 203.78um 172.7um 204.28um
+box 104.815um 172.13um 105.135um 176.08um
+paint m1
+box 104.815um 175.7um 105.135um 176.14um
+paint m1
+box 104.755um 175.76um 105.195um 176.08um
+paint m2
+box 104.845um 175.79um 105.105um 176.05um
+paint via1
+box 74.14um 173.31um 74.46um 174.16um
+paint m1
+box 74.14um 173.78um 74.46um 174.22um
+paint m1
+box 74.08um 173.84um 74.52um 174.16um
+paint m2
+box 74.17um 173.87um 74.43um 174.13um
+paint via1
+box 106.065um 172.13um 106.385um 176.08um
+paint m1
+box 106.065um 175.7um 106.385um 176.14um
+paint m1
+box 106.005um 175.76um 106.445um 176.08um
+paint m2
+box 106.095um 175.79um 106.355um 176.05um
+paint via1
+box 126.515um 172.13um 126.835um 175.6um
+paint m1
+box 126.515um 175.22um 126.835um 175.66um
+paint m1
+box 126.455um 175.28um 126.895um 175.6um
+paint m2
+box 126.545um 175.31um 126.805um 175.57um
+paint via1
+box 146.965um 172.13um 147.285um 176.08um
+paint m1
+box 146.965um 175.7um 147.285um 176.14um
+paint m1
+box 146.905um 175.76um 147.345um 176.08um
+paint m2
+box 146.995um 175.79um 147.255um 176.05um
+paint via1
+box 116.29um 173.31um 116.61um 174.16um
+paint m1
+box 116.29um 173.78um 116.61um 174.22um
+paint m1
+box 116.23um 173.84um 116.67um 174.16um
+paint m2
+box 116.32um 173.87um 116.58um 174.13um
+paint via1
+box 148.215um 172.13um 148.535um 176.08um
+paint m1
+box 148.215um 175.7um 148.535um 176.14um
+paint m1
+box 148.155um 175.76um 148.595um 176.08um
+paint m2
+box 148.245um 175.79um 148.505um 176.05um
+paint via1
+box 168.665um 172.13um 168.985um 176.08um
+paint m1
+box 168.665um 175.7um 168.985um 176.14um
+paint m1
+box 168.605um 175.76um 169.045um 176.08um
+paint m2
+box 168.695um 175.79um 168.955um 176.05um
+paint via1
+box 158.44um 173.31um 158.76um 176.08um
+paint m1
+box 158.44um 175.7um 158.76um 176.14um
+paint m1
+box 158.38um 175.76um 158.82um 176.08um
+paint m2
+box 158.47um 175.79um 158.73um 176.05um
+paint via1
+box -2.1um 175.54um 172.7um 176.04um
 paint nsd
-box -2.1um 203.78um 172.7um 204.28um
+box -2.1um 175.54um 172.7um 176.04um
 paint li
-box -1.8um 203.945um 172.4um 204.115um
+box -1.8um 175.705um 172.4um 175.875um
 paint nsc
-box 0um 204.78um 20.9um 205.38um
+box 0um 176.54um 20.9um 177.34um
 paint pdiff
-box 0.14um 204.84um 0.31um 205.32um
+box 0.14um 176.6um 0.31um 177.28um
 paint pdc
-box 0.14um 204.76um 0.31um 205.4um
+box 0.14um 176.52um 0.31um 177.36um
 paint li
-box 0.14um 205.23um 0.31um 205.4um
+box 0.14um 177.19um 0.31um 177.36um
 paint mcon
-box 20.59um 204.84um 20.76um 205.32um
+box 20.59um 176.6um 20.76um 177.28um
 paint pdc
-box 20.59um 204.76um 20.76um 205.4um
+box 20.59um 176.52um 20.76um 177.36um
 paint li
-box 20.59um 205.23um 20.76um 205.4um
+box 20.59um 177.19um 20.76um 177.36um
 paint mcon
-box 0.45um 204.78um 20.45um 205.38um
-paint pfethvt
-box 0.45um 204.63um 20.45um 204.78um
+box 0.45um 176.54um 20.45um 177.34um
+paint pfet
+box 0.45um 176.39um 20.45um 176.54um
 paint poly
-box 0.45um 205.38um 20.45um 205.68um
+box 0.45um 177.34um 20.45um 177.64um
 paint poly
-box 0.45um 205.68um 20.45um 206.18um
+box 0.45um 177.64um 20.45um 178.14um
 paint poly
-box 10.365um 205.845um 10.535um 206.015um
+box 10.365um 177.805um 10.535um 177.975um
 paint pc
-box 10.285um 205.845um 10.615um 206.015um
+box 10.285um 177.805um 10.615um 177.975um
 paint li
-box 10.365um 205.845um 10.535um 206.58um
+box 10.365um 177.805um 10.535um 178.54um
 paint li
-box 10.365um 206.41um 10.535um 206.58um
+box 10.365um 178.37um 10.535um 178.54um
 paint mcon
-box 21.7um 204.78um 144.1um 205.38um
+box 21.7um 176.54um 63.05um 177.34um
 paint pdiff
-box 21.84um 204.84um 22.01um 205.32um
+box 21.84um 176.6um 22.01um 177.28um
 paint pdc
-box 21.84um 204.76um 22.01um 205.4um
+box 21.84um 176.52um 22.01um 177.36um
 paint li
-box 21.84um 205.23um 22.01um 205.4um
+box 21.84um 177.19um 22.01um 177.36um
 paint mcon
-box 143.79um 204.84um 143.96um 205.32um
+box 42.29um 176.6um 42.46um 177.28um
 paint pdc
-box 143.79um 204.76um 143.96um 205.4um
+box 42.29um 176.52um 42.46um 177.36um
 paint li
-box 143.79um 205.23um 143.96um 205.4um
+box 42.29um 177.19um 42.46um 177.36um
 paint mcon
-box 22.15um 204.78um 42.15um 205.38um
-paint pfethvt
-box 22.15um 204.63um 42.15um 204.78um
+box 62.74um 176.6um 62.91um 177.28um
+paint pdc
+box 62.74um 176.52um 62.91um 177.36um
+paint li
+box 62.74um 177.19um 62.91um 177.36um
+paint mcon
+box 22.15um 176.54um 42.15um 177.34um
+paint pfet
+box 22.15um 176.39um 42.15um 176.54um
 paint poly
-box 22.15um 205.38um 42.15um 205.68um
+box 22.15um 177.34um 42.15um 177.64um
 paint poly
-box 42.45um 204.78um 62.45um 205.38um
-paint pfethvt
-box 42.45um 204.63um 62.45um 204.78um
+box 42.6um 176.54um 62.6um 177.34um
+paint pfet
+box 42.6um 176.39um 62.6um 176.54um
 paint poly
-box 42.45um 205.38um 62.45um 205.68um
+box 42.6um 177.34um 62.6um 177.64um
 paint poly
-box 62.75um 204.78um 82.75um 205.38um
-paint pfethvt
-box 62.75um 204.63um 82.75um 204.78um
+box 22.15um 177.64um 62.6um 178.14um
 paint poly
-box 62.75um 205.38um 82.75um 205.68um
-paint poly
-box 83.05um 204.78um 103.05um 205.38um
-paint pfethvt
-box 83.05um 204.63um 103.05um 204.78um
-paint poly
-box 83.05um 205.38um 103.05um 205.68um
-paint poly
-box 103.35um 204.78um 123.35um 205.38um
-paint pfethvt
-box 103.35um 204.63um 123.35um 204.78um
-paint poly
-box 103.35um 205.38um 123.35um 205.68um
-paint poly
-box 123.65um 204.78um 143.65um 205.38um
-paint pfethvt
-box 123.65um 204.63um 143.65um 204.78um
-paint poly
-box 123.65um 205.38um 143.65um 205.68um
-paint poly
-box 22.15um 205.68um 143.65um 206.18um
-paint poly
-box 32.065um 205.845um 32.235um 206.015um
+box 32.065um 177.805um 32.235um 177.975um
 paint pc
-box 31.985um 205.845um 32.315um 206.015um
+box 31.985um 177.805um 32.315um 177.975um
 paint li
-box 32.065um 205.845um 32.235um 206.58um
+box 32.065um 177.805um 32.235um 178.54um
 paint li
-box 32.065um 206.41um 32.235um 206.58um
+box 32.065um 178.37um 32.235um 178.54um
 paint mcon
-box 144.9um 204.78um 165.8um 205.38um
+box 63.85um 176.54um 105.2um 177.34um
 paint pdiff
-box 145.04um 204.84um 145.21um 205.32um
+box 63.99um 176.6um 64.16um 177.28um
 paint pdc
-box 145.04um 204.76um 145.21um 205.4um
+box 63.99um 176.52um 64.16um 177.36um
 paint li
-box 145.04um 205.23um 145.21um 205.4um
+box 63.99um 177.19um 64.16um 177.36um
 paint mcon
-box 165.49um 204.84um 165.66um 205.32um
+box 84.44um 176.6um 84.61um 177.28um
 paint pdc
-box 165.49um 204.76um 165.66um 205.4um
+box 84.44um 176.52um 84.61um 177.36um
 paint li
-box 165.49um 205.23um 165.66um 205.4um
+box 84.44um 177.19um 84.61um 177.36um
 paint mcon
-box 145.35um 204.78um 165.35um 205.38um
-paint pfethvt
-box 145.35um 204.63um 165.35um 204.78um
+box 104.89um 176.6um 105.06um 177.28um
+paint pdc
+box 104.89um 176.52um 105.06um 177.36um
+paint li
+box 104.89um 177.19um 105.06um 177.36um
+paint mcon
+box 64.3um 176.54um 84.3um 177.34um
+paint pfet
+box 64.3um 176.39um 84.3um 176.54um
 paint poly
-box 145.35um 205.38um 165.35um 205.68um
+box 64.3um 177.34um 84.3um 177.64um
 paint poly
-box 145.35um 205.68um 165.35um 206.18um
+box 84.75um 176.54um 104.75um 177.34um
+paint pfet
+box 84.75um 176.39um 104.75um 176.54um
 paint poly
-box 155.265um 205.845um 155.435um 206.015um
+box 84.75um 177.34um 104.75um 177.64um
+paint poly
+box 64.3um 177.64um 104.75um 178.14um
+paint poly
+box 74.215um 177.805um 74.385um 177.975um
 paint pc
-box 155.185um 205.845um 155.515um 206.015um
+box 74.135um 177.805um 74.465um 177.975um
 paint li
-box 155.265um 205.845um 155.435um 206.58um
+box 74.215um 177.805um 74.385um 178.54um
 paint li
-box 155.265um 206.41um 155.435um 206.58um
+box 74.215um 178.37um 74.385um 178.54um
 paint mcon
-box 0.065um 205.17um 0.385um 208.16um
+box 106um 176.54um 126.9um 177.34um
+paint pdiff
+box 106.14um 176.6um 106.31um 177.28um
+paint pdc
+box 106.14um 176.52um 106.31um 177.36um
+paint li
+box 106.14um 177.19um 106.31um 177.36um
+paint mcon
+box 126.59um 176.6um 126.76um 177.28um
+paint pdc
+box 126.59um 176.52um 126.76um 177.36um
+paint li
+box 126.59um 177.19um 126.76um 177.36um
+paint mcon
+box 106.45um 176.54um 126.45um 177.34um
+paint pfet
+box 106.45um 176.39um 126.45um 176.54um
+paint poly
+box 106.45um 177.34um 126.45um 177.64um
+paint poly
+box 106.45um 177.64um 126.45um 178.14um
+paint poly
+box 116.365um 177.805um 116.535um 177.975um
+paint pc
+box 116.285um 177.805um 116.615um 177.975um
+paint li
+box 116.365um 177.805um 116.535um 178.54um
+paint li
+box 116.365um 178.37um 116.535um 178.54um
+paint mcon
+box 0.065um 177.13um 0.385um 180.12um
 paint m1
-box 0.065um 207.78um 0.385um 208.22um
+box 0.065um 179.74um 0.385um 180.18um
 paint m1
-box 0.005um 207.84um 0.445um 208.16um
+box 0.005um 179.8um 0.445um 180.12um
 paint m2
-box 0.095um 207.87um 0.355um 208.13um
+box 0.095um 179.83um 0.355um 180.09um
 paint via1
-box 20.515um 205.17um 20.835um 208.16um
+box 20.515um 177.13um 20.835um 180.12um
 paint m1
-box 20.515um 207.78um 20.835um 208.22um
+box 20.515um 179.74um 20.835um 180.18um
 paint m1
-box 20.455um 207.84um 20.895um 208.16um
+box 20.455um 179.8um 20.895um 180.12um
 paint m2
-box 20.545um 207.87um 20.805um 208.13um
+box 20.545um 179.83um 20.805um 180.09um
 paint via1
-box 10.29um 206.35um 10.61um 208.16um
+box 10.29um 178.31um 10.61um 180.12um
 paint m1
-box 10.29um 207.78um 10.61um 208.22um
+box 10.29um 179.74um 10.61um 180.18um
 paint m1
-box 10.23um 207.84um 10.67um 208.16um
+box 10.23um 179.8um 10.67um 180.12um
 paint m2
-box 10.32um 207.87um 10.58um 208.13um
+box 10.32um 179.83um 10.58um 180.09um
 paint via1
-box 21.765um 205.17um 22.085um 207.2um
+box 21.765um 177.13um 22.085um 180.12um
 paint m1
-box 21.765um 206.82um 22.085um 207.26um
+box 21.765um 179.74um 22.085um 180.18um
 paint m1
-box 21.705um 206.88um 22.145um 207.2um
+box 21.705um 179.8um 22.145um 180.12um
 paint m2
-box 21.795um 206.91um 22.055um 207.17um
+box 21.795um 179.83um 22.055um 180.09um
 paint via1
-box 143.715um 205.17um 144.035um 207.68um
+box 42.215um 177.13um 42.535um 179.64um
 paint m1
-box 143.715um 207.3um 144.035um 207.74um
+box 42.215um 179.26um 42.535um 179.7um
 paint m1
-box 143.655um 207.36um 144.095um 207.68um
+box 42.155um 179.32um 42.595um 179.64um
 paint m2
-box 143.745um 207.39um 144.005um 207.65um
+box 42.245um 179.35um 42.505um 179.61um
 paint via1
-box 31.99um 206.35um 32.31um 208.64um
+box 62.665um 177.13um 62.985um 180.12um
 paint m1
-box 31.99um 208.26um 32.31um 208.7um
+box 62.665um 179.74um 62.985um 180.18um
 paint m1
-box 31.93um 208.32um 32.37um 208.64um
+box 62.605um 179.8um 63.045um 180.12um
 paint m2
-box 32.02um 208.35um 32.28um 208.61um
+box 62.695um 179.83um 62.955um 180.09um
 paint via1
-box 144.965um 205.17um 145.285um 208.16um
+box 31.99um 178.31um 32.31um 179.16um
 paint m1
-box 144.965um 207.78um 145.285um 208.22um
+box 31.99um 178.78um 32.31um 179.22um
 paint m1
-box 144.905um 207.84um 145.345um 208.16um
+box 31.93um 178.84um 32.37um 179.16um
 paint m2
-box 144.995um 207.87um 145.255um 208.13um
+box 32.02um 178.87um 32.28um 179.13um
 paint via1
-box 165.415um 205.17um 165.735um 208.16um
+box 63.915um 177.13um 64.235um 180.12um
 paint m1
-box 165.415um 207.78um 165.735um 208.22um
+box 63.915um 179.74um 64.235um 180.18um
 paint m1
-box 165.355um 207.84um 165.795um 208.16um
+box 63.855um 179.8um 64.295um 180.12um
 paint m2
-box 165.445um 207.87um 165.705um 208.13um
+box 63.945um 179.83um 64.205um 180.09um
 paint via1
-box 155.19um 206.35um 155.51um 208.16um
+box 84.365um 177.13um 84.685um 179.64um
 paint m1
-box 155.19um 207.78um 155.51um 208.22um
+box 84.365um 179.26um 84.685um 179.7um
 paint m1
-box 155.13um 207.84um 155.57um 208.16um
+box 84.305um 179.32um 84.745um 179.64um
 paint m2
-box 155.22um 207.87um 155.48um 208.13um
+box 84.395um 179.35um 84.655um 179.61um
 paint via1
-box -2.1um 208.1um 172.7um 208.6um
+box 104.815um 177.13um 105.135um 180.12um
+paint m1
+box 104.815um 179.74um 105.135um 180.18um
+paint m1
+box 104.755um 179.8um 105.195um 180.12um
+paint m2
+box 104.845um 179.83um 105.105um 180.09um
+paint via1
+box 74.14um 178.31um 74.46um 179.16um
+paint m1
+box 74.14um 178.78um 74.46um 179.22um
+paint m1
+box 74.08um 178.84um 74.52um 179.16um
+paint m2
+box 74.17um 178.87um 74.43um 179.13um
+paint via1
+box 106.065um 177.13um 106.385um 180.12um
+paint m1
+box 106.065um 179.74um 106.385um 180.18um
+paint m1
+box 106.005um 179.8um 106.445um 180.12um
+paint m2
+box 106.095um 179.83um 106.355um 180.09um
+paint via1
+box 126.515um 177.13um 126.835um 180.12um
+paint m1
+box 126.515um 179.74um 126.835um 180.18um
+paint m1
+box 126.455um 179.8um 126.895um 180.12um
+paint m2
+box 126.545um 179.83um 126.805um 180.09um
+paint via1
+box 116.29um 178.31um 116.61um 180.12um
+paint m1
+box 116.29um 179.74um 116.61um 180.18um
+paint m1
+box 116.23um 179.8um 116.67um 180.12um
+paint m2
+box 116.32um 179.83um 116.58um 180.09um
+paint via1
+box -2.1um 179.58um 172.7um 180.08um
 paint nsd
-box -2.1um 208.1um 172.7um 208.6um
+box -2.1um 179.58um 172.7um 180.08um
 paint li
-box -1.8um 208.265um 172.4um 208.435um
+box -1.8um 179.745um 172.4um 179.915um
 paint nsc
-box 0um 209.1um 20.9um 209.7um
+box 0um 180.58um 20.9um 181.38um
 paint pdiff
-box 0.14um 209.16um 0.31um 209.64um
+box 0.14um 180.64um 0.31um 181.32um
 paint pdc
-box 0.14um 209.08um 0.31um 209.72um
+box 0.14um 180.56um 0.31um 181.4um
 paint li
-box 0.14um 209.55um 0.31um 209.72um
+box 0.14um 181.23um 0.31um 181.4um
 paint mcon
-box 20.59um 209.16um 20.76um 209.64um
+box 20.59um 180.64um 20.76um 181.32um
 paint pdc
-box 20.59um 209.08um 20.76um 209.72um
+box 20.59um 180.56um 20.76um 181.4um
 paint li
-box 20.59um 209.55um 20.76um 209.72um
+box 20.59um 181.23um 20.76um 181.4um
 paint mcon
-box 0.45um 209.1um 20.45um 209.7um
-paint pfethvt
-box 0.45um 208.95um 20.45um 209.1um
+box 0.45um 180.58um 20.45um 181.38um
+paint pfet
+box 0.45um 180.43um 20.45um 180.58um
 paint poly
-box 0.45um 209.7um 20.45um 210um
+box 0.45um 181.38um 20.45um 181.68um
 paint poly
-box 0.45um 210um 20.45um 210.5um
+box 0.45um 181.68um 20.45um 182.18um
 paint poly
-box 10.365um 210.165um 10.535um 210.335um
+box 10.365um 181.845um 10.535um 182.015um
 paint pc
-box 10.285um 210.165um 10.615um 210.335um
+box 10.285um 181.845um 10.615um 182.015um
 paint li
-box 10.365um 210.165um 10.535um 210.9um
+box 10.365um 181.845um 10.535um 182.58um
 paint li
-box 10.365um 210.73um 10.535um 210.9um
+box 10.365um 182.41um 10.535um 182.58um
 paint mcon
-box 21.7um 209.1um 62.9um 209.7um
+box 21.7um 180.58um 63.05um 181.38um
 paint pdiff
-box 21.84um 209.16um 22.01um 209.64um
+box 21.84um 180.64um 22.01um 181.32um
 paint pdc
-box 21.84um 209.08um 22.01um 209.72um
+box 21.84um 180.56um 22.01um 181.4um
 paint li
-box 21.84um 209.55um 22.01um 209.72um
+box 21.84um 181.23um 22.01um 181.4um
 paint mcon
-box 62.59um 209.16um 62.76um 209.64um
+box 42.29um 180.64um 42.46um 181.32um
 paint pdc
-box 62.59um 209.08um 62.76um 209.72um
+box 42.29um 180.56um 42.46um 181.4um
 paint li
-box 62.59um 209.55um 62.76um 209.72um
+box 42.29um 181.23um 42.46um 181.4um
 paint mcon
-box 22.15um 209.1um 42.15um 209.7um
-paint pfethvt
-box 22.15um 208.95um 42.15um 209.1um
+box 62.74um 180.64um 62.91um 181.32um
+paint pdc
+box 62.74um 180.56um 62.91um 181.4um
+paint li
+box 62.74um 181.23um 62.91um 181.4um
+paint mcon
+box 22.15um 180.58um 42.15um 181.38um
+paint pfet
+box 22.15um 180.43um 42.15um 180.58um
 paint poly
-box 22.15um 209.7um 42.15um 210um
+box 22.15um 181.38um 42.15um 181.68um
 paint poly
-box 42.45um 209.1um 62.45um 209.7um
-paint pfethvt
-box 42.45um 208.95um 62.45um 209.1um
+box 42.6um 180.58um 62.6um 181.38um
+paint pfet
+box 42.6um 180.43um 62.6um 180.58um
 paint poly
-box 42.45um 209.7um 62.45um 210um
+box 42.6um 181.38um 62.6um 181.68um
 paint poly
-box 22.15um 210um 62.45um 210.5um
+box 22.15um 181.68um 62.6um 182.18um
 paint poly
-box 32.065um 210.165um 32.235um 210.335um
+box 32.065um 181.845um 32.235um 182.015um
 paint pc
-box 31.985um 210.165um 32.315um 210.335um
+box 31.985um 181.845um 32.315um 182.015um
 paint li
-box 32.065um 210.165um 32.235um 210.9um
+box 32.065um 181.845um 32.235um 182.58um
 paint li
-box 32.065um 210.73um 32.235um 210.9um
+box 32.065um 182.41um 32.235um 182.58um
 paint mcon
-box 63.7um 209.1um 84.6um 209.7um
+box 63.85um 180.58um 105.2um 181.38um
 paint pdiff
-box 63.84um 209.16um 64.01um 209.64um
+box 63.99um 180.64um 64.16um 181.32um
 paint pdc
-box 63.84um 209.08um 64.01um 209.72um
+box 63.99um 180.56um 64.16um 181.4um
 paint li
-box 63.84um 209.55um 64.01um 209.72um
+box 63.99um 181.23um 64.16um 181.4um
 paint mcon
-box 84.29um 209.16um 84.46um 209.64um
+box 84.44um 180.64um 84.61um 181.32um
 paint pdc
-box 84.29um 209.08um 84.46um 209.72um
+box 84.44um 180.56um 84.61um 181.4um
 paint li
-box 84.29um 209.55um 84.46um 209.72um
+box 84.44um 181.23um 84.61um 181.4um
 paint mcon
-box 64.15um 209.1um 84.15um 209.7um
-paint pfethvt
-box 64.15um 208.95um 84.15um 209.1um
+box 104.89um 180.64um 105.06um 181.32um
+paint pdc
+box 104.89um 180.56um 105.06um 181.4um
+paint li
+box 104.89um 181.23um 105.06um 181.4um
+paint mcon
+box 64.3um 180.58um 84.3um 181.38um
+paint pfet
+box 64.3um 180.43um 84.3um 180.58um
 paint poly
-box 64.15um 209.7um 84.15um 210um
+box 64.3um 181.38um 84.3um 181.68um
 paint poly
-box 64.15um 210um 84.15um 210.5um
+box 84.75um 180.58um 104.75um 181.38um
+paint pfet
+box 84.75um 180.43um 104.75um 180.58um
 paint poly
-box 74.065um 210.165um 74.235um 210.335um
+box 84.75um 181.38um 104.75um 181.68um
+paint poly
+box 64.3um 181.68um 104.75um 182.18um
+paint poly
+box 74.215um 181.845um 74.385um 182.015um
 paint pc
-box 73.985um 210.165um 74.315um 210.335um
+box 74.135um 181.845um 74.465um 182.015um
 paint li
-box 74.065um 210.165um 74.235um 210.9um
+box 74.215um 181.845um 74.385um 182.58um
 paint li
-box 74.065um 210.73um 74.235um 210.9um
+box 74.215um 182.41um 74.385um 182.58um
 paint mcon
-box 0.065um 209.49um 0.385um 212.48um
+box 106um 180.58um 147.35um 181.38um
+paint pdiff
+box 106.14um 180.64um 106.31um 181.32um
+paint pdc
+box 106.14um 180.56um 106.31um 181.4um
+paint li
+box 106.14um 181.23um 106.31um 181.4um
+paint mcon
+box 126.59um 180.64um 126.76um 181.32um
+paint pdc
+box 126.59um 180.56um 126.76um 181.4um
+paint li
+box 126.59um 181.23um 126.76um 181.4um
+paint mcon
+box 147.04um 180.64um 147.21um 181.32um
+paint pdc
+box 147.04um 180.56um 147.21um 181.4um
+paint li
+box 147.04um 181.23um 147.21um 181.4um
+paint mcon
+box 106.45um 180.58um 126.45um 181.38um
+paint pfet
+box 106.45um 180.43um 126.45um 180.58um
+paint poly
+box 106.45um 181.38um 126.45um 181.68um
+paint poly
+box 126.9um 180.58um 146.9um 181.38um
+paint pfet
+box 126.9um 180.43um 146.9um 180.58um
+paint poly
+box 126.9um 181.38um 146.9um 181.68um
+paint poly
+box 106.45um 181.68um 146.9um 182.18um
+paint poly
+box 116.365um 181.845um 116.535um 182.015um
+paint pc
+box 116.285um 181.845um 116.615um 182.015um
+paint li
+box 116.365um 181.845um 116.535um 182.58um
+paint li
+box 116.365um 182.41um 116.535um 182.58um
+paint mcon
+box 148.15um 180.58um 169.05um 181.38um
+paint pdiff
+box 148.29um 180.64um 148.46um 181.32um
+paint pdc
+box 148.29um 180.56um 148.46um 181.4um
+paint li
+box 148.29um 181.23um 148.46um 181.4um
+paint mcon
+box 168.74um 180.64um 168.91um 181.32um
+paint pdc
+box 168.74um 180.56um 168.91um 181.4um
+paint li
+box 168.74um 181.23um 168.91um 181.4um
+paint mcon
+box 148.6um 180.58um 168.6um 181.38um
+paint pfet
+box 148.6um 180.43um 168.6um 180.58um
+paint poly
+box 148.6um 181.38um 168.6um 181.68um
+paint poly
+box 148.6um 181.68um 168.6um 182.18um
+paint poly
+box 158.515um 181.845um 158.685um 182.015um
+paint pc
+box 158.435um 181.845um 158.765um 182.015um
+paint li
+box 158.515um 181.845um 158.685um 182.58um
+paint li
+box 158.515um 182.41um 158.685um 182.58um
+paint mcon
+box 0.065um 181.17um 0.385um 186.56um
 paint m1
-box 0.065um 212.1um 0.385um 212.54um
+box 0.065um 186.18um 0.385um 186.62um
 paint m1
-box 0.005um 212.16um 0.445um 212.48um
+box 0.005um 186.24um 0.445um 186.56um
 paint m2
-box 0.095um 212.19um 0.355um 212.45um
+box 0.095um 186.27um 0.355um 186.53um
 paint via1
-box 20.515um 209.49um 20.835um 212.48um
+box 20.515um 181.17um 20.835um 186.56um
 paint m1
-box 20.515um 212.1um 20.835um 212.54um
+box 20.515um 186.18um 20.835um 186.62um
 paint m1
-box 20.455um 212.16um 20.895um 212.48um
+box 20.455um 186.24um 20.895um 186.56um
 paint m2
-box 20.545um 212.19um 20.805um 212.45um
+box 20.545um 186.27um 20.805um 186.53um
 paint via1
-box 10.29um 210.67um 10.61um 212.48um
+box 10.29um 182.35um 10.61um 186.56um
 paint m1
-box 10.29um 212.1um 10.61um 212.54um
+box 10.29um 186.18um 10.61um 186.62um
 paint m1
-box 10.23um 212.16um 10.67um 212.48um
+box 10.23um 186.24um 10.67um 186.56um
 paint m2
-box 10.32um 212.19um 10.58um 212.45um
+box 10.32um 186.27um 10.58um 186.53um
 paint via1
-box 21.765um 209.49um 22.085um 212um
+box 21.765um 181.17um 22.085um 184.64um
 paint m1
-box 21.765um 211.62um 22.085um 212.06um
+box 21.765um 184.26um 22.085um 184.7um
 paint m1
-box 21.705um 211.68um 22.145um 212um
+box 21.705um 184.32um 22.145um 184.64um
 paint m2
-box 21.795um 211.71um 22.055um 211.97um
+box 21.795um 184.35um 22.055um 184.61um
 paint via1
-box 62.515um 209.49um 62.835um 211.52um
+box 42.215um 181.17um 42.535um 183.2um
 paint m1
-box 62.515um 211.14um 62.835um 211.58um
+box 42.215um 182.82um 42.535um 183.26um
 paint m1
-box 62.455um 211.2um 62.895um 211.52um
+box 42.155um 182.88um 42.595um 183.2um
 paint m2
-box 62.545um 211.23um 62.805um 211.49um
+box 42.245um 182.91um 42.505um 183.17um
 paint via1
-box 31.99um 210.67um 32.31um 212.96um
+box 62.665um 181.17um 62.985um 184.64um
 paint m1
-box 31.99um 212.58um 32.31um 213.02um
+box 62.665um 184.26um 62.985um 184.7um
 paint m1
-box 31.93um 212.64um 32.37um 212.96um
+box 62.605um 184.32um 63.045um 184.64um
 paint m2
-box 32.02um 212.67um 32.28um 212.93um
+box 62.695um 184.35um 62.955um 184.61um
 paint via1
-box 63.765um 209.49um 64.085um 212.48um
+box 31.99um 182.35um 32.31um 186.08um
 paint m1
-box 63.765um 212.1um 64.085um 212.54um
+box 31.99um 185.7um 32.31um 186.14um
 paint m1
-box 63.705um 212.16um 64.145um 212.48um
+box 31.93um 185.76um 32.37um 186.08um
 paint m2
-box 63.795um 212.19um 64.055um 212.45um
+box 32.02um 185.79um 32.28um 186.05um
 paint via1
-box 84.215um 209.49um 84.535um 212.48um
+box 63.915um 181.17um 64.235um 185.12um
 paint m1
-box 84.215um 212.1um 84.535um 212.54um
+box 63.915um 184.74um 64.235um 185.18um
 paint m1
-box 84.155um 212.16um 84.595um 212.48um
+box 63.855um 184.8um 64.295um 185.12um
 paint m2
-box 84.245um 212.19um 84.505um 212.45um
+box 63.945um 184.83um 64.205um 185.09um
 paint via1
-box 73.99um 210.67um 74.31um 212.48um
+box 84.365um 181.17um 84.685um 184.16um
 paint m1
-box 73.99um 212.1um 74.31um 212.54um
+box 84.365um 183.78um 84.685um 184.22um
 paint m1
-box 73.93um 212.16um 74.37um 212.48um
+box 84.305um 183.84um 84.745um 184.16um
 paint m2
-box 74.02um 212.19um 74.28um 212.45um
+box 84.395um 183.87um 84.655um 184.13um
 paint via1
-box -2.1um 212.42um 172.7um 212.92um
+box 104.815um 181.17um 105.135um 185.12um
+paint m1
+box 104.815um 184.74um 105.135um 185.18um
+paint m1
+box 104.755um 184.8um 105.195um 185.12um
+paint m2
+box 104.845um 184.83um 105.105um 185.09um
+paint via1
+box 74.14um 182.35um 74.46um 186.08um
+paint m1
+box 74.14um 185.7um 74.46um 186.14um
+paint m1
+box 74.08um 185.76um 74.52um 186.08um
+paint m2
+box 74.17um 185.79um 74.43um 186.05um
+paint via1
+box 106.065um 181.17um 106.385um 185.6um
+paint m1
+box 106.065um 185.22um 106.385um 185.66um
+paint m1
+box 106.005um 185.28um 106.445um 185.6um
+paint m2
+box 106.095um 185.31um 106.355um 185.57um
+paint via1
+box 126.515um 181.17um 126.835um 183.68um
+paint m1
+box 126.515um 183.3um 126.835um 183.74um
+paint m1
+box 126.455um 183.36um 126.895um 183.68um
+paint m2
+box 126.545um 183.39um 126.805um 183.65um
+paint via1
+box 146.965um 181.17um 147.285um 185.6um
+paint m1
+box 146.965um 185.22um 147.285um 185.66um
+paint m1
+box 146.905um 185.28um 147.345um 185.6um
+paint m2
+box 146.995um 185.31um 147.255um 185.57um
+paint via1
+box 116.29um 182.35um 116.61um 186.08um
+paint m1
+box 116.29um 185.7um 116.61um 186.14um
+paint m1
+box 116.23um 185.76um 116.67um 186.08um
+paint m2
+box 116.32um 185.79um 116.58um 186.05um
+paint via1
+box 148.215um 181.17um 148.535um 186.56um
+paint m1
+box 148.215um 186.18um 148.535um 186.62um
+paint m1
+box 148.155um 186.24um 148.595um 186.56um
+paint m2
+box 148.245um 186.27um 148.505um 186.53um
+paint via1
+box 168.665um 181.17um 168.985um 186.56um
+paint m1
+box 168.665um 186.18um 168.985um 186.62um
+paint m1
+box 168.605um 186.24um 169.045um 186.56um
+paint m2
+box 168.695um 186.27um 168.955um 186.53um
+paint via1
+box 158.44um 182.35um 158.76um 186.56um
+paint m1
+box 158.44um 186.18um 158.76um 186.62um
+paint m1
+box 158.38um 186.24um 158.82um 186.56um
+paint m2
+box 158.47um 186.27um 158.73um 186.53um
+paint via1
+box -2.1um 186.02um 172.7um 186.52um
 paint nsd
-box -2.1um 212.42um 172.7um 212.92um
+box -2.1um 186.02um 172.7um 186.52um
 paint li
-box -1.8um 212.585um 172.4um 212.755um
+box -1.8um 186.185um 172.4um 186.355um
 paint nsc
-box 0um 213.42um 20.9um 214.22um
+box 0um 187.02um 20.9um 187.82um
 paint pdiff
-box 0.14um 213.48um 0.31um 214.16um
+box 0.14um 187.08um 0.31um 187.76um
 paint pdc
-box 0.14um 213.4um 0.31um 214.24um
+box 0.14um 187um 0.31um 187.84um
 paint li
-box 0.14um 214.07um 0.31um 214.24um
+box 0.14um 187.67um 0.31um 187.84um
 paint mcon
-box 20.59um 213.48um 20.76um 214.16um
+box 20.59um 187.08um 20.76um 187.76um
 paint pdc
-box 20.59um 213.4um 20.76um 214.24um
+box 20.59um 187um 20.76um 187.84um
 paint li
-box 20.59um 214.07um 20.76um 214.24um
+box 20.59um 187.67um 20.76um 187.84um
 paint mcon
-box 0.45um 213.42um 20.45um 214.22um
-paint pfetlvt
-box 0.45um 213.27um 20.45um 213.42um
+box 0.45um 187.02um 20.45um 187.82um
+paint pfet
+box 0.45um 186.87um 20.45um 187.02um
 paint poly
-box 0.45um 214.22um 20.45um 214.52um
+box 0.45um 187.82um 20.45um 188.12um
 paint poly
-box 0.45um 214.52um 20.45um 215.02um
+box 0.45um 188.12um 20.45um 188.62um
 paint poly
-box 10.365um 214.685um 10.535um 214.855um
+box 10.365um 188.285um 10.535um 188.455um
 paint pc
-box 10.285um 214.685um 10.615um 214.855um
+box 10.285um 188.285um 10.615um 188.455um
 paint li
-box 10.365um 214.685um 10.535um 215.42um
+box 10.365um 188.285um 10.535um 189.02um
 paint li
-box 10.365um 215.25um 10.535um 215.42um
+box 10.365um 188.85um 10.535um 189.02um
 paint mcon
-box 21.7um 213.42um 42.6um 214.22um
+box 21.7um 187.02um 63.05um 187.82um
 paint pdiff
-box 21.84um 213.48um 22.01um 214.16um
+box 21.84um 187.08um 22.01um 187.76um
 paint pdc
-box 21.84um 213.4um 22.01um 214.24um
+box 21.84um 187um 22.01um 187.84um
 paint li
-box 21.84um 214.07um 22.01um 214.24um
+box 21.84um 187.67um 22.01um 187.84um
 paint mcon
-box 42.29um 213.48um 42.46um 214.16um
+box 42.29um 187.08um 42.46um 187.76um
 paint pdc
-box 42.29um 213.4um 42.46um 214.24um
+box 42.29um 187um 42.46um 187.84um
 paint li
-box 42.29um 214.07um 42.46um 214.24um
+box 42.29um 187.67um 42.46um 187.84um
 paint mcon
-box 22.15um 213.42um 42.15um 214.22um
-paint pfetlvt
-box 22.15um 213.27um 42.15um 213.42um
+box 62.74um 187.08um 62.91um 187.76um
+paint pdc
+box 62.74um 187um 62.91um 187.84um
+paint li
+box 62.74um 187.67um 62.91um 187.84um
+paint mcon
+box 22.15um 187.02um 42.15um 187.82um
+paint pfet
+box 22.15um 186.87um 42.15um 187.02um
 paint poly
-box 22.15um 214.22um 42.15um 214.52um
+box 22.15um 187.82um 42.15um 188.12um
 paint poly
-box 22.15um 214.52um 42.15um 215.02um
+box 42.6um 187.02um 62.6um 187.82um
+paint pfet
+box 42.6um 186.87um 62.6um 187.02um
 paint poly
-box 32.065um 214.685um 32.235um 214.855um
+box 42.6um 187.82um 62.6um 188.12um
+paint poly
+box 22.15um 188.12um 62.6um 188.62um
+paint poly
+box 32.065um 188.285um 32.235um 188.455um
 paint pc
-box 31.985um 214.685um 32.315um 214.855um
+box 31.985um 188.285um 32.315um 188.455um
 paint li
-box 32.065um 214.685um 32.235um 215.42um
+box 32.065um 188.285um 32.235um 189.02um
 paint li
-box 32.065um 215.25um 32.235um 215.42um
+box 32.065um 188.85um 32.235um 189.02um
 paint mcon
-box 43.4um 213.42um 64.3um 214.22um
+box 63.85um 187.02um 105.2um 187.82um
 paint pdiff
-box 43.54um 213.48um 43.71um 214.16um
+box 63.99um 187.08um 64.16um 187.76um
 paint pdc
-box 43.54um 213.4um 43.71um 214.24um
+box 63.99um 187um 64.16um 187.84um
 paint li
-box 43.54um 214.07um 43.71um 214.24um
+box 63.99um 187.67um 64.16um 187.84um
 paint mcon
-box 63.99um 213.48um 64.16um 214.16um
+box 84.44um 187.08um 84.61um 187.76um
 paint pdc
-box 63.99um 213.4um 64.16um 214.24um
+box 84.44um 187um 84.61um 187.84um
 paint li
-box 63.99um 214.07um 64.16um 214.24um
+box 84.44um 187.67um 84.61um 187.84um
 paint mcon
-box 43.85um 213.42um 63.85um 214.22um
-paint pfetlvt
-box 43.85um 213.27um 63.85um 213.42um
+box 104.89um 187.08um 105.06um 187.76um
+paint pdc
+box 104.89um 187um 105.06um 187.84um
+paint li
+box 104.89um 187.67um 105.06um 187.84um
+paint mcon
+box 64.3um 187.02um 84.3um 187.82um
+paint pfet
+box 64.3um 186.87um 84.3um 187.02um
 paint poly
-box 43.85um 214.22um 63.85um 214.52um
+box 64.3um 187.82um 84.3um 188.12um
 paint poly
-box 43.85um 214.52um 63.85um 215.02um
+box 84.75um 187.02um 104.75um 187.82um
+paint pfet
+box 84.75um 186.87um 104.75um 187.02um
 paint poly
-box 53.765um 214.685um 53.935um 214.855um
+box 84.75um 187.82um 104.75um 188.12um
+paint poly
+box 64.3um 188.12um 104.75um 188.62um
+paint poly
+box 74.215um 188.285um 74.385um 188.455um
 paint pc
-box 53.685um 214.685um 54.015um 214.855um
+box 74.135um 188.285um 74.465um 188.455um
 paint li
-box 53.765um 214.685um 53.935um 215.42um
+box 74.215um 188.285um 74.385um 189.02um
 paint li
-box 53.765um 215.25um 53.935um 215.42um
+box 74.215um 188.85um 74.385um 189.02um
 paint mcon
-box 65.1um 213.42um 86um 214.22um
+box 106um 187.02um 126.9um 187.82um
 paint pdiff
-box 65.24um 213.48um 65.41um 214.16um
+box 106.14um 187.08um 106.31um 187.76um
 paint pdc
-box 65.24um 213.4um 65.41um 214.24um
+box 106.14um 187um 106.31um 187.84um
 paint li
-box 65.24um 214.07um 65.41um 214.24um
+box 106.14um 187.67um 106.31um 187.84um
 paint mcon
-box 85.69um 213.48um 85.86um 214.16um
+box 126.59um 187.08um 126.76um 187.76um
 paint pdc
-box 85.69um 213.4um 85.86um 214.24um
+box 126.59um 187um 126.76um 187.84um
 paint li
-box 85.69um 214.07um 85.86um 214.24um
+box 126.59um 187.67um 126.76um 187.84um
 paint mcon
-box 65.55um 213.42um 85.55um 214.22um
-paint pfetlvt
-box 65.55um 213.27um 85.55um 213.42um
+box 106.45um 187.02um 126.45um 187.82um
+paint pfet
+box 106.45um 186.87um 126.45um 187.02um
 paint poly
-box 65.55um 214.22um 85.55um 214.52um
+box 106.45um 187.82um 126.45um 188.12um
 paint poly
-box 65.55um 214.52um 85.55um 215.02um
+box 106.45um 188.12um 126.45um 188.62um
 paint poly
-box 75.465um 214.685um 75.635um 214.855um
+box 116.365um 188.285um 116.535um 188.455um
 paint pc
-box 75.385um 214.685um 75.715um 214.855um
+box 116.285um 188.285um 116.615um 188.455um
 paint li
-box 75.465um 214.685um 75.635um 215.42um
+box 116.365um 188.285um 116.535um 189.02um
 paint li
-box 75.465um 215.25um 75.635um 215.42um
+box 116.365um 188.85um 116.535um 189.02um
 paint mcon
-box 86.8um 213.42um 107.7um 214.22um
+box 0.065um 187.61um 0.385um 190.6um
+paint m1
+box 0.065um 190.22um 0.385um 190.66um
+paint m1
+box 0.005um 190.28um 0.445um 190.6um
+paint m2
+box 0.095um 190.31um 0.355um 190.57um
+paint via1
+box 20.515um 187.61um 20.835um 190.6um
+paint m1
+box 20.515um 190.22um 20.835um 190.66um
+paint m1
+box 20.455um 190.28um 20.895um 190.6um
+paint m2
+box 20.545um 190.31um 20.805um 190.57um
+paint via1
+box 10.29um 188.79um 10.61um 190.6um
+paint m1
+box 10.29um 190.22um 10.61um 190.66um
+paint m1
+box 10.23um 190.28um 10.67um 190.6um
+paint m2
+box 10.32um 190.31um 10.58um 190.57um
+paint via1
+box 21.765um 187.61um 22.085um 190.12um
+paint m1
+box 21.765um 189.74um 22.085um 190.18um
+paint m1
+box 21.705um 189.8um 22.145um 190.12um
+paint m2
+box 21.795um 189.83um 22.055um 190.09um
+paint via1
+box 42.215um 187.61um 42.535um 191.08um
+paint m1
+box 42.215um 190.7um 42.535um 191.14um
+paint m1
+box 42.155um 190.76um 42.595um 191.08um
+paint m2
+box 42.245um 190.79um 42.505um 191.05um
+paint via1
+box 62.665um 187.61um 62.985um 190.12um
+paint m1
+box 62.665um 189.74um 62.985um 190.18um
+paint m1
+box 62.605um 189.8um 63.045um 190.12um
+paint m2
+box 62.695um 189.83um 62.955um 190.09um
+paint via1
+box 31.99um 188.79um 32.31um 189.64um
+paint m1
+box 31.99um 189.26um 32.31um 189.7um
+paint m1
+box 31.93um 189.32um 32.37um 189.64um
+paint m2
+box 32.02um 189.35um 32.28um 189.61um
+paint via1
+box 63.915um 187.61um 64.235um 190.12um
+paint m1
+box 63.915um 189.74um 64.235um 190.18um
+paint m1
+box 63.855um 189.8um 64.295um 190.12um
+paint m2
+box 63.945um 189.83um 64.205um 190.09um
+paint via1
+box 84.365um 187.61um 84.685um 191.08um
+paint m1
+box 84.365um 190.7um 84.685um 191.14um
+paint m1
+box 84.305um 190.76um 84.745um 191.08um
+paint m2
+box 84.395um 190.79um 84.655um 191.05um
+paint via1
+box 104.815um 187.61um 105.135um 190.12um
+paint m1
+box 104.815um 189.74um 105.135um 190.18um
+paint m1
+box 104.755um 189.8um 105.195um 190.12um
+paint m2
+box 104.845um 189.83um 105.105um 190.09um
+paint via1
+box 74.14um 188.79um 74.46um 189.64um
+paint m1
+box 74.14um 189.26um 74.46um 189.7um
+paint m1
+box 74.08um 189.32um 74.52um 189.64um
+paint m2
+box 74.17um 189.35um 74.43um 189.61um
+paint via1
+box 106.065um 187.61um 106.385um 190.6um
+paint m1
+box 106.065um 190.22um 106.385um 190.66um
+paint m1
+box 106.005um 190.28um 106.445um 190.6um
+paint m2
+box 106.095um 190.31um 106.355um 190.57um
+paint via1
+box 126.515um 187.61um 126.835um 190.6um
+paint m1
+box 126.515um 190.22um 126.835um 190.66um
+paint m1
+box 126.455um 190.28um 126.895um 190.6um
+paint m2
+box 126.545um 190.31um 126.805um 190.57um
+paint via1
+box 116.29um 188.79um 116.61um 190.6um
+paint m1
+box 116.29um 190.22um 116.61um 190.66um
+paint m1
+box 116.23um 190.28um 116.67um 190.6um
+paint m2
+box 116.32um 190.31um 116.58um 190.57um
+paint via1
+box -2.1um 190.54um 172.7um 191.04um
+paint nsd
+box -2.1um 190.54um 172.7um 191.04um
+paint li
+box -1.8um 190.705um 172.4um 190.875um
+paint nsc
+box 0um 191.54um 20.9um 192.34um
 paint pdiff
-box 86.94um 213.48um 87.11um 214.16um
+box 0.14um 191.6um 0.31um 192.28um
 paint pdc
-box 86.94um 213.4um 87.11um 214.24um
+box 0.14um 191.52um 0.31um 192.36um
 paint li
-box 86.94um 214.07um 87.11um 214.24um
+box 0.14um 192.19um 0.31um 192.36um
 paint mcon
-box 107.39um 213.48um 107.56um 214.16um
+box 20.59um 191.6um 20.76um 192.28um
 paint pdc
-box 107.39um 213.4um 107.56um 214.24um
+box 20.59um 191.52um 20.76um 192.36um
 paint li
-box 107.39um 214.07um 107.56um 214.24um
+box 20.59um 192.19um 20.76um 192.36um
 paint mcon
-box 87.25um 213.42um 107.25um 214.22um
-paint pfetlvt
-box 87.25um 213.27um 107.25um 213.42um
+box 0.45um 191.54um 20.45um 192.34um
+paint pfet
+box 0.45um 191.39um 20.45um 191.54um
 paint poly
-box 87.25um 214.22um 107.25um 214.52um
+box 0.45um 192.34um 20.45um 192.64um
 paint poly
-box 87.25um 214.52um 107.25um 215.02um
+box 0.45um 192.64um 20.45um 193.14um
 paint poly
-box 97.165um 214.685um 97.335um 214.855um
+box 10.365um 192.805um 10.535um 192.975um
 paint pc
-box 97.085um 214.685um 97.415um 214.855um
+box 10.285um 192.805um 10.615um 192.975um
 paint li
-box 97.165um 214.685um 97.335um 215.42um
+box 10.365um 192.805um 10.535um 193.54um
 paint li
-box 97.165um 215.25um 97.335um 215.42um
+box 10.365um 193.37um 10.535um 193.54um
 paint mcon
-box 108.5um 213.42um 129.4um 214.22um
+box 21.7um 191.54um 144.1um 192.34um
 paint pdiff
-box 108.64um 213.48um 108.81um 214.16um
+box 21.84um 191.6um 22.01um 192.28um
 paint pdc
-box 108.64um 213.4um 108.81um 214.24um
+box 21.84um 191.52um 22.01um 192.36um
 paint li
-box 108.64um 214.07um 108.81um 214.24um
+box 21.84um 192.19um 22.01um 192.36um
 paint mcon
-box 129.09um 213.48um 129.26um 214.16um
+box 143.79um 191.6um 143.96um 192.28um
 paint pdc
-box 129.09um 213.4um 129.26um 214.24um
+box 143.79um 191.52um 143.96um 192.36um
 paint li
-box 129.09um 214.07um 129.26um 214.24um
+box 143.79um 192.19um 143.96um 192.36um
 paint mcon
-box 108.95um 213.42um 128.95um 214.22um
-paint pfetlvt
-box 108.95um 213.27um 128.95um 213.42um
+box 22.15um 191.54um 42.15um 192.34um
+paint pfet
+box 22.15um 191.39um 42.15um 191.54um
 paint poly
-box 108.95um 214.22um 128.95um 214.52um
+box 22.15um 192.34um 42.15um 192.64um
 paint poly
-box 108.95um 214.52um 128.95um 215.02um
+box 42.45um 191.54um 62.45um 192.34um
+paint pfet
+box 42.45um 191.39um 62.45um 191.54um
 paint poly
-box 118.865um 214.685um 119.035um 214.855um
+box 42.45um 192.34um 62.45um 192.64um
+paint poly
+box 62.75um 191.54um 82.75um 192.34um
+paint pfet
+box 62.75um 191.39um 82.75um 191.54um
+paint poly
+box 62.75um 192.34um 82.75um 192.64um
+paint poly
+box 83.05um 191.54um 103.05um 192.34um
+paint pfet
+box 83.05um 191.39um 103.05um 191.54um
+paint poly
+box 83.05um 192.34um 103.05um 192.64um
+paint poly
+box 103.35um 191.54um 123.35um 192.34um
+paint pfet
+box 103.35um 191.39um 123.35um 191.54um
+paint poly
+box 103.35um 192.34um 123.35um 192.64um
+paint poly
+box 123.65um 191.54um 143.65um 192.34um
+paint pfet
+box 123.65um 191.39um 143.65um 191.54um
+paint poly
+box 123.65um 192.34um 143.65um 192.64um
+paint poly
+box 22.15um 192.64um 143.65um 193.14um
+paint poly
+box 32.065um 192.805um 32.235um 192.975um
 paint pc
-box 118.785um 214.685um 119.115um 214.855um
+box 31.985um 192.805um 32.315um 192.975um
 paint li
-box 118.865um 214.685um 119.035um 215.42um
+box 32.065um 192.805um 32.235um 193.54um
 paint li
-box 118.865um 215.25um 119.035um 215.42um
+box 32.065um 193.37um 32.235um 193.54um
 paint mcon
-box 0.065um 214.01um 0.385um 216.04um
+box 144.9um 191.54um 165.8um 192.34um
+paint pdiff
+box 145.04um 191.6um 145.21um 192.28um
+paint pdc
+box 145.04um 191.52um 145.21um 192.36um
+paint li
+box 145.04um 192.19um 145.21um 192.36um
+paint mcon
+box 165.49um 191.6um 165.66um 192.28um
+paint pdc
+box 165.49um 191.52um 165.66um 192.36um
+paint li
+box 165.49um 192.19um 165.66um 192.36um
+paint mcon
+box 145.35um 191.54um 165.35um 192.34um
+paint pfet
+box 145.35um 191.39um 165.35um 191.54um
+paint poly
+box 145.35um 192.34um 165.35um 192.64um
+paint poly
+box 145.35um 192.64um 165.35um 193.14um
+paint poly
+box 155.265um 192.805um 155.435um 192.975um
+paint pc
+box 155.185um 192.805um 155.515um 192.975um
+paint li
+box 155.265um 192.805um 155.435um 193.54um
+paint li
+box 155.265um 193.37um 155.435um 193.54um
+paint mcon
+box 0.065um 192.13um 0.385um 195.12um
 paint m1
-box 0.065um 215.66um 0.385um 216.1um
+box 0.065um 194.74um 0.385um 195.18um
 paint m1
-box 0.005um 215.72um 0.445um 216.04um
+box 0.005um 194.8um 0.445um 195.12um
 paint m2
-box 0.095um 215.75um 0.355um 216.01um
+box 0.095um 194.83um 0.355um 195.09um
 paint via1
-box 20.515um 214.01um 20.835um 216.04um
+box 20.515um 192.13um 20.835um 195.12um
 paint m1
-box 20.515um 215.66um 20.835um 216.1um
+box 20.515um 194.74um 20.835um 195.18um
 paint m1
-box 20.455um 215.72um 20.895um 216.04um
+box 20.455um 194.8um 20.895um 195.12um
 paint m2
-box 20.545um 215.75um 20.805um 216.01um
+box 20.545um 194.83um 20.805um 195.09um
 paint via1
-box 10.29um 215.19um 10.61um 216.04um
+box 10.29um 193.31um 10.61um 195.12um
 paint m1
-box 10.29um 215.66um 10.61um 216.1um
+box 10.29um 194.74um 10.61um 195.18um
 paint m1
-box 10.23um 215.72um 10.67um 216.04um
+box 10.23um 194.8um 10.67um 195.12um
 paint m2
-box 10.32um 215.75um 10.58um 216.01um
+box 10.32um 194.83um 10.58um 195.09um
 paint via1
-box 21.765um 214.01um 22.085um 216.04um
+box 21.765um 192.13um 22.085um 195.12um
 paint m1
-box 21.765um 215.66um 22.085um 216.1um
+box 21.765um 194.74um 22.085um 195.18um
 paint m1
-box 21.705um 215.72um 22.145um 216.04um
+box 21.705um 194.8um 22.145um 195.12um
 paint m2
-box 21.795um 215.75um 22.055um 216.01um
+box 21.795um 194.83um 22.055um 195.09um
 paint via1
-box 42.215um 214.01um 42.535um 216.04um
+box 143.715um 192.13um 144.035um 194.16um
 paint m1
-box 42.215um 215.66um 42.535um 216.1um
+box 143.715um 193.78um 144.035um 194.22um
 paint m1
-box 42.155um 215.72um 42.595um 216.04um
+box 143.655um 193.84um 144.095um 194.16um
 paint m2
-box 42.245um 215.75um 42.505um 216.01um
+box 143.745um 193.87um 144.005um 194.13um
 paint via1
-box 31.99um 215.19um 32.31um 216.04um
+box 31.99um 193.31um 32.31um 194.64um
 paint m1
-box 31.99um 215.66um 32.31um 216.1um
+box 31.99um 194.26um 32.31um 194.7um
 paint m1
-box 31.93um 215.72um 32.37um 216.04um
+box 31.93um 194.32um 32.37um 194.64um
 paint m2
-box 32.02um 215.75um 32.28um 216.01um
+box 32.02um 194.35um 32.28um 194.61um
 paint via1
-box 43.465um 214.01um 43.785um 216.04um
+box 144.965um 192.13um 145.285um 195.12um
 paint m1
-box 43.465um 215.66um 43.785um 216.1um
+box 144.965um 194.74um 145.285um 195.18um
 paint m1
-box 43.405um 215.72um 43.845um 216.04um
+box 144.905um 194.8um 145.345um 195.12um
 paint m2
-box 43.495um 215.75um 43.755um 216.01um
+box 144.995um 194.83um 145.255um 195.09um
 paint via1
-box 63.915um 214.01um 64.235um 216.04um
+box 165.415um 192.13um 165.735um 195.12um
 paint m1
-box 63.915um 215.66um 64.235um 216.1um
+box 165.415um 194.74um 165.735um 195.18um
 paint m1
-box 63.855um 215.72um 64.295um 216.04um
+box 165.355um 194.8um 165.795um 195.12um
 paint m2
-box 63.945um 215.75um 64.205um 216.01um
+box 165.445um 194.83um 165.705um 195.09um
 paint via1
-box 53.69um 215.19um 54.01um 216.04um
+box 155.19um 193.31um 155.51um 195.12um
 paint m1
-box 53.69um 215.66um 54.01um 216.1um
+box 155.19um 194.74um 155.51um 195.18um
 paint m1
-box 53.63um 215.72um 54.07um 216.04um
+box 155.13um 194.8um 155.57um 195.12um
 paint m2
-box 53.72um 215.75um 53.98um 216.01um
+box 155.22um 194.83um 155.48um 195.09um
 paint via1
-box 65.165um 214.01um 65.485um 216.04um
+box -2.1um 194.58um 172.7um 195.08um
+paint nsd
+box -2.1um 194.58um 172.7um 195.08um
+paint li
+box -1.8um 194.745um 172.4um 194.915um
+paint nsc
+box 0um 195.58um 20.9um 196.38um
+paint pdiff
+box 0.14um 195.64um 0.31um 196.32um
+paint pdc
+box 0.14um 195.56um 0.31um 196.4um
+paint li
+box 0.14um 196.23um 0.31um 196.4um
+paint mcon
+box 20.59um 195.64um 20.76um 196.32um
+paint pdc
+box 20.59um 195.56um 20.76um 196.4um
+paint li
+box 20.59um 196.23um 20.76um 196.4um
+paint mcon
+box 0.45um 195.58um 20.45um 196.38um
+paint pfet
+box 0.45um 195.43um 20.45um 195.58um
+paint poly
+box 0.45um 196.38um 20.45um 196.68um
+paint poly
+box 0.45um 196.68um 20.45um 197.18um
+paint poly
+box 10.365um 196.845um 10.535um 197.015um
+paint pc
+box 10.285um 196.845um 10.615um 197.015um
+paint li
+box 10.365um 196.845um 10.535um 197.58um
+paint li
+box 10.365um 197.41um 10.535um 197.58um
+paint mcon
+box 21.7um 195.58um 144.1um 196.38um
+paint pdiff
+box 21.84um 195.64um 22.01um 196.32um
+paint pdc
+box 21.84um 195.56um 22.01um 196.4um
+paint li
+box 21.84um 196.23um 22.01um 196.4um
+paint mcon
+box 143.79um 195.64um 143.96um 196.32um
+paint pdc
+box 143.79um 195.56um 143.96um 196.4um
+paint li
+box 143.79um 196.23um 143.96um 196.4um
+paint mcon
+box 22.15um 195.58um 42.15um 196.38um
+paint pfet
+box 22.15um 195.43um 42.15um 195.58um
+paint poly
+box 22.15um 196.38um 42.15um 196.68um
+paint poly
+box 42.45um 195.58um 62.45um 196.38um
+paint pfet
+box 42.45um 195.43um 62.45um 195.58um
+paint poly
+box 42.45um 196.38um 62.45um 196.68um
+paint poly
+box 62.75um 195.58um 82.75um 196.38um
+paint pfet
+box 62.75um 195.43um 82.75um 195.58um
+paint poly
+box 62.75um 196.38um 82.75um 196.68um
+paint poly
+box 83.05um 195.58um 103.05um 196.38um
+paint pfet
+box 83.05um 195.43um 103.05um 195.58um
+paint poly
+box 83.05um 196.38um 103.05um 196.68um
+paint poly
+box 103.35um 195.58um 123.35um 196.38um
+paint pfet
+box 103.35um 195.43um 123.35um 195.58um
+paint poly
+box 103.35um 196.38um 123.35um 196.68um
+paint poly
+box 123.65um 195.58um 143.65um 196.38um
+paint pfet
+box 123.65um 195.43um 143.65um 195.58um
+paint poly
+box 123.65um 196.38um 143.65um 196.68um
+paint poly
+box 22.15um 196.68um 143.65um 197.18um
+paint poly
+box 32.065um 196.845um 32.235um 197.015um
+paint pc
+box 31.985um 196.845um 32.315um 197.015um
+paint li
+box 32.065um 196.845um 32.235um 197.58um
+paint li
+box 32.065um 197.41um 32.235um 197.58um
+paint mcon
+box 144.9um 195.58um 165.8um 196.38um
+paint pdiff
+box 145.04um 195.64um 145.21um 196.32um
+paint pdc
+box 145.04um 195.56um 145.21um 196.4um
+paint li
+box 145.04um 196.23um 145.21um 196.4um
+paint mcon
+box 165.49um 195.64um 165.66um 196.32um
+paint pdc
+box 165.49um 195.56um 165.66um 196.4um
+paint li
+box 165.49um 196.23um 165.66um 196.4um
+paint mcon
+box 145.35um 195.58um 165.35um 196.38um
+paint pfet
+box 145.35um 195.43um 165.35um 195.58um
+paint poly
+box 145.35um 196.38um 165.35um 196.68um
+paint poly
+box 145.35um 196.68um 165.35um 197.18um
+paint poly
+box 155.265um 196.845um 155.435um 197.015um
+paint pc
+box 155.185um 196.845um 155.515um 197.015um
+paint li
+box 155.265um 196.845um 155.435um 197.58um
+paint li
+box 155.265um 197.41um 155.435um 197.58um
+paint mcon
+box 0.065um 196.17um 0.385um 199.16um
 paint m1
-box 65.165um 215.66um 65.485um 216.1um
+box 0.065um 198.78um 0.385um 199.22um
 paint m1
-box 65.105um 215.72um 65.545um 216.04um
+box 0.005um 198.84um 0.445um 199.16um
 paint m2
-box 65.195um 215.75um 65.455um 216.01um
+box 0.095um 198.87um 0.355um 199.13um
 paint via1
-box 85.615um 214.01um 85.935um 216.04um
+box 20.515um 196.17um 20.835um 199.16um
 paint m1
-box 85.615um 215.66um 85.935um 216.1um
+box 20.515um 198.78um 20.835um 199.22um
 paint m1
-box 85.555um 215.72um 85.995um 216.04um
+box 20.455um 198.84um 20.895um 199.16um
 paint m2
-box 85.645um 215.75um 85.905um 216.01um
+box 20.545um 198.87um 20.805um 199.13um
 paint via1
-box 75.39um 215.19um 75.71um 216.04um
+box 10.29um 197.35um 10.61um 199.16um
 paint m1
-box 75.39um 215.66um 75.71um 216.1um
+box 10.29um 198.78um 10.61um 199.22um
 paint m1
-box 75.33um 215.72um 75.77um 216.04um
+box 10.23um 198.84um 10.67um 199.16um
 paint m2
-box 75.42um 215.75um 75.68um 216.01um
+box 10.32um 198.87um 10.58um 199.13um
 paint via1
-box 86.865um 214.01um 87.185um 216.04um
+box 21.765um 196.17um 22.085um 198.2um
 paint m1
-box 86.865um 215.66um 87.185um 216.1um
+box 21.765um 197.82um 22.085um 198.26um
 paint m1
-box 86.805um 215.72um 87.245um 216.04um
+box 21.705um 197.88um 22.145um 198.2um
 paint m2
-box 86.895um 215.75um 87.155um 216.01um
+box 21.795um 197.91um 22.055um 198.17um
 paint via1
-box 107.315um 214.01um 107.635um 216.04um
+box 143.715um 196.17um 144.035um 198.68um
 paint m1
-box 107.315um 215.66um 107.635um 216.1um
+box 143.715um 198.3um 144.035um 198.74um
 paint m1
-box 107.255um 215.72um 107.695um 216.04um
+box 143.655um 198.36um 144.095um 198.68um
 paint m2
-box 107.345um 215.75um 107.605um 216.01um
+box 143.745um 198.39um 144.005um 198.65um
 paint via1
-box 97.09um 215.19um 97.41um 216.04um
+box 31.99um 197.35um 32.31um 198.68um
 paint m1
-box 97.09um 215.66um 97.41um 216.1um
+box 31.99um 198.3um 32.31um 198.74um
 paint m1
-box 97.03um 215.72um 97.47um 216.04um
+box 31.93um 198.36um 32.37um 198.68um
 paint m2
-box 97.12um 215.75um 97.38um 216.01um
+box 32.02um 198.39um 32.28um 198.65um
 paint via1
-box 108.565um 214.01um 108.885um 216.04um
+box 144.965um 196.17um 145.285um 199.16um
 paint m1
-box 108.565um 215.66um 108.885um 216.1um
+box 144.965um 198.78um 145.285um 199.22um
 paint m1
-box 108.505um 215.72um 108.945um 216.04um
+box 144.905um 198.84um 145.345um 199.16um
 paint m2
-box 108.595um 215.75um 108.855um 216.01um
+box 144.995um 198.87um 145.255um 199.13um
 paint via1
-box 129.015um 214.01um 129.335um 216.04um
+box 165.415um 196.17um 165.735um 199.16um
 paint m1
-box 129.015um 215.66um 129.335um 216.1um
+box 165.415um 198.78um 165.735um 199.22um
 paint m1
-box 128.955um 215.72um 129.395um 216.04um
+box 165.355um 198.84um 165.795um 199.16um
 paint m2
-box 129.045um 215.75um 129.305um 216.01um
+box 165.445um 198.87um 165.705um 199.13um
 paint via1
-box 118.79um 215.19um 119.11um 216.04um
+box 155.19um 197.35um 155.51um 199.16um
 paint m1
-box 118.79um 215.66um 119.11um 216.1um
+box 155.19um 198.78um 155.51um 199.22um
 paint m1
-box 118.73um 215.72um 119.17um 216.04um
+box 155.13um 198.84um 155.57um 199.16um
 paint m2
-box 118.82um 215.75um 119.08um 216.01um
+box 155.22um 198.87um 155.48um 199.13um
+paint via1
+box -2.1um 198.62um 172.7um 199.12um
+paint nsd
+box -2.1um 198.62um 172.7um 199.12um
+paint li
+box -1.8um 198.785um 172.4um 198.955um
+paint nsc
+box 0um 199.62um 1.9um 200.62um
+paint pdiff
+box 0.14um 199.68um 0.31um 200.56um
+paint pdc
+box 0.14um 199.6um 0.31um 200.64um
+paint li
+box 0.14um 200.47um 0.31um 200.64um
+paint mcon
+box 1.59um 199.68um 1.76um 200.56um
+paint pdc
+box 1.59um 199.6um 1.76um 200.64um
+paint li
+box 1.59um 200.47um 1.76um 200.64um
+paint mcon
+box 0.45um 199.62um 1.45um 200.62um
+paint pfet
+box 0.45um 199.47um 1.45um 199.62um
+paint poly
+box 0.45um 200.62um 1.45um 200.92um
+paint poly
+box 0.45um 200.92um 1.45um 201.42um
+paint poly
+box 0.865um 201.085um 1.035um 201.255um
+paint pc
+box 0.785um 201.085um 1.115um 201.255um
+paint li
+box 0.865um 201.085um 1.035um 201.82um
+paint li
+box 0.865um 201.65um 1.035um 201.82um
+paint mcon
+box 2.7um 199.62um 4.6um 200.62um
+paint pdiff
+box 2.84um 199.68um 3.01um 200.56um
+paint pdc
+box 2.84um 199.6um 3.01um 200.64um
+paint li
+box 2.84um 200.47um 3.01um 200.64um
+paint mcon
+box 4.29um 199.68um 4.46um 200.56um
+paint pdc
+box 4.29um 199.6um 4.46um 200.64um
+paint li
+box 4.29um 200.47um 4.46um 200.64um
+paint mcon
+box 3.15um 199.62um 4.15um 200.62um
+paint pfet
+box 3.15um 199.47um 4.15um 199.62um
+paint poly
+box 3.15um 200.62um 4.15um 200.92um
+paint poly
+box 3.15um 200.92um 4.15um 201.42um
+paint poly
+box 3.565um 201.085um 3.735um 201.255um
+paint pc
+box 3.485um 201.085um 3.815um 201.255um
+paint li
+box 3.565um 201.085um 3.735um 201.82um
+paint li
+box 3.565um 201.65um 3.735um 201.82um
+paint mcon
+box 5.4um 199.62um 7.3um 200.62um
+paint pdiff
+box 5.54um 199.68um 5.71um 200.56um
+paint pdc
+box 5.54um 199.6um 5.71um 200.64um
+paint li
+box 5.54um 200.47um 5.71um 200.64um
+paint mcon
+box 6.99um 199.68um 7.16um 200.56um
+paint pdc
+box 6.99um 199.6um 7.16um 200.64um
+paint li
+box 6.99um 200.47um 7.16um 200.64um
+paint mcon
+box 5.85um 199.62um 6.85um 200.62um
+paint pfet
+box 5.85um 199.47um 6.85um 199.62um
+paint poly
+box 5.85um 200.62um 6.85um 200.92um
+paint poly
+box 5.85um 200.92um 6.85um 201.42um
+paint poly
+box 6.265um 201.085um 6.435um 201.255um
+paint pc
+box 6.185um 201.085um 6.515um 201.255um
+paint li
+box 6.265um 201.085um 6.435um 201.82um
+paint li
+box 6.265um 201.65um 6.435um 201.82um
+paint mcon
+box 8.1um 199.62um 10um 200.62um
+paint pdiff
+box 8.24um 199.68um 8.41um 200.56um
+paint pdc
+box 8.24um 199.6um 8.41um 200.64um
+paint li
+box 8.24um 200.47um 8.41um 200.64um
+paint mcon
+box 9.69um 199.68um 9.86um 200.56um
+paint pdc
+box 9.69um 199.6um 9.86um 200.64um
+paint li
+box 9.69um 200.47um 9.86um 200.64um
+paint mcon
+box 8.55um 199.62um 9.55um 200.62um
+paint pfet
+box 8.55um 199.47um 9.55um 199.62um
+paint poly
+box 8.55um 200.62um 9.55um 200.92um
+paint poly
+box 8.55um 200.92um 9.55um 201.42um
+paint poly
+box 8.965um 201.085um 9.135um 201.255um
+paint pc
+box 8.885um 201.085um 9.215um 201.255um
+paint li
+box 8.965um 201.085um 9.135um 201.82um
+paint li
+box 8.965um 201.65um 9.135um 201.82um
+paint mcon
+box 10.8um 199.62um 12.7um 200.62um
+paint pdiff
+box 10.94um 199.68um 11.11um 200.56um
+paint pdc
+box 10.94um 199.6um 11.11um 200.64um
+paint li
+box 10.94um 200.47um 11.11um 200.64um
+paint mcon
+box 12.39um 199.68um 12.56um 200.56um
+paint pdc
+box 12.39um 199.6um 12.56um 200.64um
+paint li
+box 12.39um 200.47um 12.56um 200.64um
+paint mcon
+box 11.25um 199.62um 12.25um 200.62um
+paint pfet
+box 11.25um 199.47um 12.25um 199.62um
+paint poly
+box 11.25um 200.62um 12.25um 200.92um
+paint poly
+box 11.25um 200.92um 12.25um 201.42um
+paint poly
+box 11.665um 201.085um 11.835um 201.255um
+paint pc
+box 11.585um 201.085um 11.915um 201.255um
+paint li
+box 11.665um 201.085um 11.835um 201.82um
+paint li
+box 11.665um 201.65um 11.835um 201.82um
+paint mcon
+box 13.5um 199.62um 15.4um 200.62um
+paint pdiff
+box 13.64um 199.68um 13.81um 200.56um
+paint pdc
+box 13.64um 199.6um 13.81um 200.64um
+paint li
+box 13.64um 200.47um 13.81um 200.64um
+paint mcon
+box 15.09um 199.68um 15.26um 200.56um
+paint pdc
+box 15.09um 199.6um 15.26um 200.64um
+paint li
+box 15.09um 200.47um 15.26um 200.64um
+paint mcon
+box 13.95um 199.62um 14.95um 200.62um
+paint pfet
+box 13.95um 199.47um 14.95um 199.62um
+paint poly
+box 13.95um 200.62um 14.95um 200.92um
+paint poly
+box 13.95um 200.92um 14.95um 201.42um
+paint poly
+box 14.365um 201.085um 14.535um 201.255um
+paint pc
+box 14.285um 201.085um 14.615um 201.255um
+paint li
+box 14.365um 201.085um 14.535um 201.82um
+paint li
+box 14.365um 201.65um 14.535um 201.82um
+paint mcon
+box 16.2um 199.62um 18.1um 200.62um
+paint pdiff
+box 16.34um 199.68um 16.51um 200.56um
+paint pdc
+box 16.34um 199.6um 16.51um 200.64um
+paint li
+box 16.34um 200.47um 16.51um 200.64um
+paint mcon
+box 17.79um 199.68um 17.96um 200.56um
+paint pdc
+box 17.79um 199.6um 17.96um 200.64um
+paint li
+box 17.79um 200.47um 17.96um 200.64um
+paint mcon
+box 16.65um 199.62um 17.65um 200.62um
+paint pfet
+box 16.65um 199.47um 17.65um 199.62um
+paint poly
+box 16.65um 200.62um 17.65um 200.92um
+paint poly
+box 16.65um 200.92um 17.65um 201.42um
+paint poly
+box 17.065um 201.085um 17.235um 201.255um
+paint pc
+box 16.985um 201.085um 17.315um 201.255um
+paint li
+box 17.065um 201.085um 17.235um 201.82um
+paint li
+box 17.065um 201.65um 17.235um 201.82um
+paint mcon
+box 18.9um 199.62um 20.8um 200.62um
+paint pdiff
+box 19.04um 199.68um 19.21um 200.56um
+paint pdc
+box 19.04um 199.6um 19.21um 200.64um
+paint li
+box 19.04um 200.47um 19.21um 200.64um
+paint mcon
+box 20.49um 199.68um 20.66um 200.56um
+paint pdc
+box 20.49um 199.6um 20.66um 200.64um
+paint li
+box 20.49um 200.47um 20.66um 200.64um
+paint mcon
+box 19.35um 199.62um 20.35um 200.62um
+paint pfet
+box 19.35um 199.47um 20.35um 199.62um
+paint poly
+box 19.35um 200.62um 20.35um 200.92um
+paint poly
+box 19.35um 200.92um 20.35um 201.42um
+paint poly
+box 19.765um 201.085um 19.935um 201.255um
+paint pc
+box 19.685um 201.085um 20.015um 201.255um
+paint li
+box 19.765um 201.085um 19.935um 201.82um
+paint li
+box 19.765um 201.65um 19.935um 201.82um
+paint mcon
+box 0.065um 200.41um 0.385um 208.2um
+paint m1
+box 0.065um 207.82um 0.385um 208.26um
+paint m1
+box 0.005um 207.88um 0.445um 208.2um
+paint m2
+box 0.095um 207.91um 0.355um 208.17um
+paint via1
+box 1.515um 200.41um 1.835um 208.2um
+paint m1
+box 1.515um 207.82um 1.835um 208.26um
+paint m1
+box 1.455um 207.88um 1.895um 208.2um
+paint m2
+box 1.545um 207.91um 1.805um 208.17um
+paint via1
+box 0.79um 201.59um 1.11um 208.2um
+paint m1
+box 0.79um 207.82um 1.11um 208.26um
+paint m1
+box 0.73um 207.88um 1.17um 208.2um
+paint m2
+box 0.82um 207.91um 1.08um 208.17um
+paint via1
+box 2.765um 200.41um 3.085um 202.44um
+paint m1
+box 2.765um 202.06um 3.085um 202.5um
+paint m1
+box 2.705um 202.12um 3.145um 202.44um
+paint m2
+box 2.795um 202.15um 3.055um 202.41um
+paint via1
+box 4.215um 200.41um 4.535um 208.2um
+paint m1
+box 4.215um 207.82um 4.535um 208.26um
+paint m1
+box 4.155um 207.88um 4.595um 208.2um
+paint m2
+box 4.245um 207.91um 4.505um 208.17um
+paint via1
+box 3.49um 201.59um 3.81um 205.32um
+paint m1
+box 3.49um 204.94um 3.81um 205.38um
+paint m1
+box 3.43um 205um 3.87um 205.32um
+paint m2
+box 3.52um 205.03um 3.78um 205.29um
+paint via1
+box 5.465um 200.41um 5.785um 202.92um
+paint m1
+box 5.465um 202.54um 5.785um 202.98um
+paint m1
+box 5.405um 202.6um 5.845um 202.92um
+paint m2
+box 5.495um 202.63um 5.755um 202.89um
+paint via1
+box 6.915um 200.41um 7.235um 208.2um
+paint m1
+box 6.915um 207.82um 7.235um 208.26um
+paint m1
+box 6.855um 207.88um 7.295um 208.2um
+paint m2
+box 6.945um 207.91um 7.205um 208.17um
+paint via1
+box 6.19um 201.59um 6.51um 205.8um
+paint m1
+box 6.19um 205.42um 6.51um 205.86um
+paint m1
+box 6.13um 205.48um 6.57um 205.8um
+paint m2
+box 6.22um 205.51um 6.48um 205.77um
+paint via1
+box 8.165um 200.41um 8.485um 203.4um
+paint m1
+box 8.165um 203.02um 8.485um 203.46um
+paint m1
+box 8.105um 203.08um 8.545um 203.4um
+paint m2
+box 8.195um 203.11um 8.455um 203.37um
+paint via1
+box 9.615um 200.41um 9.935um 208.2um
+paint m1
+box 9.615um 207.82um 9.935um 208.26um
+paint m1
+box 9.555um 207.88um 9.995um 208.2um
+paint m2
+box 9.645um 207.91um 9.905um 208.17um
+paint via1
+box 8.89um 201.59um 9.21um 206.28um
+paint m1
+box 8.89um 205.9um 9.21um 206.34um
+paint m1
+box 8.83um 205.96um 9.27um 206.28um
+paint m2
+box 8.92um 205.99um 9.18um 206.25um
+paint via1
+box 10.865um 200.41um 11.185um 203.88um
+paint m1
+box 10.865um 203.5um 11.185um 203.94um
+paint m1
+box 10.805um 203.56um 11.245um 203.88um
+paint m2
+box 10.895um 203.59um 11.155um 203.85um
+paint via1
+box 12.315um 200.41um 12.635um 208.2um
+paint m1
+box 12.315um 207.82um 12.635um 208.26um
+paint m1
+box 12.255um 207.88um 12.695um 208.2um
+paint m2
+box 12.345um 207.91um 12.605um 208.17um
+paint via1
+box 11.59um 201.59um 11.91um 206.76um
+paint m1
+box 11.59um 206.38um 11.91um 206.82um
+paint m1
+box 11.53um 206.44um 11.97um 206.76um
+paint m2
+box 11.62um 206.47um 11.88um 206.73um
+paint via1
+box 13.565um 200.41um 13.885um 204.36um
+paint m1
+box 13.565um 203.98um 13.885um 204.42um
+paint m1
+box 13.505um 204.04um 13.945um 204.36um
+paint m2
+box 13.595um 204.07um 13.855um 204.33um
+paint via1
+box 15.015um 200.41um 15.335um 208.2um
+paint m1
+box 15.015um 207.82um 15.335um 208.26um
+paint m1
+box 14.955um 207.88um 15.395um 208.2um
+paint m2
+box 15.045um 207.91um 15.305um 208.17um
+paint via1
+box 14.29um 201.59um 14.61um 207.24um
+paint m1
+box 14.29um 206.86um 14.61um 207.3um
+paint m1
+box 14.23um 206.92um 14.67um 207.24um
+paint m2
+box 14.32um 206.95um 14.58um 207.21um
+paint via1
+box 16.265um 200.41um 16.585um 204.84um
+paint m1
+box 16.265um 204.46um 16.585um 204.9um
+paint m1
+box 16.205um 204.52um 16.645um 204.84um
+paint m2
+box 16.295um 204.55um 16.555um 204.81um
+paint via1
+box 17.715um 200.41um 18.035um 208.2um
+paint m1
+box 17.715um 207.82um 18.035um 208.26um
+paint m1
+box 17.655um 207.88um 18.095um 208.2um
+paint m2
+box 17.745um 207.91um 18.005um 208.17um
+paint via1
+box 16.99um 201.59um 17.31um 207.72um
+paint m1
+box 16.99um 207.34um 17.31um 207.78um
+paint m1
+box 16.93um 207.4um 17.37um 207.72um
+paint m2
+box 17.02um 207.43um 17.28um 207.69um
+paint via1
+box 18.965um 200.41um 19.285um 208.2um
+paint m1
+box 18.965um 207.82um 19.285um 208.26um
+paint m1
+box 18.905um 207.88um 19.345um 208.2um
+paint m2
+box 18.995um 207.91um 19.255um 208.17um
+paint via1
+box 20.415um 200.41um 20.735um 208.2um
+paint m1
+box 20.415um 207.82um 20.735um 208.26um
+paint m1
+box 20.355um 207.88um 20.795um 208.2um
+paint m2
+box 20.445um 207.91um 20.705um 208.17um
+paint via1
+box 19.69um 201.59um 20.01um 208.2um
+paint m1
+box 19.69um 207.82um 20.01um 208.26um
+paint m1
+box 19.63um 207.88um 20.07um 208.2um
+paint m2
+box 19.72um 207.91um 19.98um 208.17um
+paint via1
+box -2.1um 207.66um 172.7um 208.16um
+paint nsd
+box -2.1um 207.66um 172.7um 208.16um
+paint li
+box -1.8um 207.825um 172.4um 207.995um
+paint nsc
+box 0um 208.66um 20.9um 209.26um
+paint pdiff
+box 0.14um 208.72um 0.31um 209.2um
+paint pdc
+box 0.14um 208.64um 0.31um 209.28um
+paint li
+box 0.14um 209.11um 0.31um 209.28um
+paint mcon
+box 20.59um 208.72um 20.76um 209.2um
+paint pdc
+box 20.59um 208.64um 20.76um 209.28um
+paint li
+box 20.59um 209.11um 20.76um 209.28um
+paint mcon
+box 0.45um 208.66um 20.45um 209.26um
+paint pfethvt
+box 0.45um 208.51um 20.45um 208.66um
+paint poly
+box 0.45um 209.26um 20.45um 209.56um
+paint poly
+box 0.45um 209.56um 20.45um 210.06um
+paint poly
+box 10.365um 209.725um 10.535um 209.895um
+paint pc
+box 10.285um 209.725um 10.615um 209.895um
+paint li
+box 10.365um 209.725um 10.535um 210.46um
+paint li
+box 10.365um 210.29um 10.535um 210.46um
+paint mcon
+box 21.7um 208.66um 144.1um 209.26um
+paint pdiff
+box 21.84um 208.72um 22.01um 209.2um
+paint pdc
+box 21.84um 208.64um 22.01um 209.28um
+paint li
+box 21.84um 209.11um 22.01um 209.28um
+paint mcon
+box 143.79um 208.72um 143.96um 209.2um
+paint pdc
+box 143.79um 208.64um 143.96um 209.28um
+paint li
+box 143.79um 209.11um 143.96um 209.28um
+paint mcon
+box 22.15um 208.66um 42.15um 209.26um
+paint pfethvt
+box 22.15um 208.51um 42.15um 208.66um
+paint poly
+box 22.15um 209.26um 42.15um 209.56um
+paint poly
+box 42.45um 208.66um 62.45um 209.26um
+paint pfethvt
+box 42.45um 208.51um 62.45um 208.66um
+paint poly
+box 42.45um 209.26um 62.45um 209.56um
+paint poly
+box 62.75um 208.66um 82.75um 209.26um
+paint pfethvt
+box 62.75um 208.51um 82.75um 208.66um
+paint poly
+box 62.75um 209.26um 82.75um 209.56um
+paint poly
+box 83.05um 208.66um 103.05um 209.26um
+paint pfethvt
+box 83.05um 208.51um 103.05um 208.66um
+paint poly
+box 83.05um 209.26um 103.05um 209.56um
+paint poly
+box 103.35um 208.66um 123.35um 209.26um
+paint pfethvt
+box 103.35um 208.51um 123.35um 208.66um
+paint poly
+box 103.35um 209.26um 123.35um 209.56um
+paint poly
+box 123.65um 208.66um 143.65um 209.26um
+paint pfethvt
+box 123.65um 208.51um 143.65um 208.66um
+paint poly
+box 123.65um 209.26um 143.65um 209.56um
+paint poly
+box 22.15um 209.56um 143.65um 210.06um
+paint poly
+box 32.065um 209.725um 32.235um 209.895um
+paint pc
+box 31.985um 209.725um 32.315um 209.895um
+paint li
+box 32.065um 209.725um 32.235um 210.46um
+paint li
+box 32.065um 210.29um 32.235um 210.46um
+paint mcon
+box 144.9um 208.66um 165.8um 209.26um
+paint pdiff
+box 145.04um 208.72um 145.21um 209.2um
+paint pdc
+box 145.04um 208.64um 145.21um 209.28um
+paint li
+box 145.04um 209.11um 145.21um 209.28um
+paint mcon
+box 165.49um 208.72um 165.66um 209.2um
+paint pdc
+box 165.49um 208.64um 165.66um 209.28um
+paint li
+box 165.49um 209.11um 165.66um 209.28um
+paint mcon
+box 145.35um 208.66um 165.35um 209.26um
+paint pfethvt
+box 145.35um 208.51um 165.35um 208.66um
+paint poly
+box 145.35um 209.26um 165.35um 209.56um
+paint poly
+box 145.35um 209.56um 165.35um 210.06um
+paint poly
+box 155.265um 209.725um 155.435um 209.895um
+paint pc
+box 155.185um 209.725um 155.515um 209.895um
+paint li
+box 155.265um 209.725um 155.435um 210.46um
+paint li
+box 155.265um 210.29um 155.435um 210.46um
+paint mcon
+box 0.065um 209.05um 0.385um 211.56um
+paint m1
+box 0.065um 211.18um 0.385um 211.62um
+paint m1
+box 0.005um 211.24um 0.445um 211.56um
+paint m2
+box 0.095um 211.27um 0.355um 211.53um
+paint via1
+box 20.515um 209.05um 20.835um 211.56um
+paint m1
+box 20.515um 211.18um 20.835um 211.62um
+paint m1
+box 20.455um 211.24um 20.895um 211.56um
+paint m2
+box 20.545um 211.27um 20.805um 211.53um
+paint via1
+box 10.29um 210.23um 10.61um 211.56um
+paint m1
+box 10.29um 211.18um 10.61um 211.62um
+paint m1
+box 10.23um 211.24um 10.67um 211.56um
+paint m2
+box 10.32um 211.27um 10.58um 211.53um
+paint via1
+box 21.765um 209.05um 22.085um 211.56um
+paint m1
+box 21.765um 211.18um 22.085um 211.62um
+paint m1
+box 21.705um 211.24um 22.145um 211.56um
+paint m2
+box 21.795um 211.27um 22.055um 211.53um
+paint via1
+box 143.715um 209.05um 144.035um 211.08um
+paint m1
+box 143.715um 210.7um 144.035um 211.14um
+paint m1
+box 143.655um 210.76um 144.095um 211.08um
+paint m2
+box 143.745um 210.79um 144.005um 211.05um
+paint via1
+box 31.99um 210.23um 32.31um 212.04um
+paint m1
+box 31.99um 211.66um 32.31um 212.1um
+paint m1
+box 31.93um 211.72um 32.37um 212.04um
+paint m2
+box 32.02um 211.75um 32.28um 212.01um
+paint via1
+box 144.965um 209.05um 145.285um 211.56um
+paint m1
+box 144.965um 211.18um 145.285um 211.62um
+paint m1
+box 144.905um 211.24um 145.345um 211.56um
+paint m2
+box 144.995um 211.27um 145.255um 211.53um
+paint via1
+box 165.415um 209.05um 165.735um 211.56um
+paint m1
+box 165.415um 211.18um 165.735um 211.62um
+paint m1
+box 165.355um 211.24um 165.795um 211.56um
+paint m2
+box 165.445um 211.27um 165.705um 211.53um
+paint via1
+box 155.19um 210.23um 155.51um 211.56um
+paint m1
+box 155.19um 211.18um 155.51um 211.62um
+paint m1
+box 155.13um 211.24um 155.57um 211.56um
+paint m2
+box 155.22um 211.27um 155.48um 211.53um
+paint via1
+box -2.1um 211.5um 172.7um 212um
+paint nsd
+box -2.1um 211.5um 172.7um 212um
+paint li
+box -1.8um 211.665um 172.4um 211.835um
+paint nsc
+box 0um 212.5um 20.9um 213.1um
+paint pdiff
+box 0.14um 212.56um 0.31um 213.04um
+paint pdc
+box 0.14um 212.48um 0.31um 213.12um
+paint li
+box 0.14um 212.95um 0.31um 213.12um
+paint mcon
+box 20.59um 212.56um 20.76um 213.04um
+paint pdc
+box 20.59um 212.48um 20.76um 213.12um
+paint li
+box 20.59um 212.95um 20.76um 213.12um
+paint mcon
+box 0.45um 212.5um 20.45um 213.1um
+paint pfethvt
+box 0.45um 212.35um 20.45um 212.5um
+paint poly
+box 0.45um 213.1um 20.45um 213.4um
+paint poly
+box 0.45um 213.4um 20.45um 213.9um
+paint poly
+box 10.365um 213.565um 10.535um 213.735um
+paint pc
+box 10.285um 213.565um 10.615um 213.735um
+paint li
+box 10.365um 213.565um 10.535um 214.3um
+paint li
+box 10.365um 214.13um 10.535um 214.3um
+paint mcon
+box 21.7um 212.5um 144.1um 213.1um
+paint pdiff
+box 21.84um 212.56um 22.01um 213.04um
+paint pdc
+box 21.84um 212.48um 22.01um 213.12um
+paint li
+box 21.84um 212.95um 22.01um 213.12um
+paint mcon
+box 143.79um 212.56um 143.96um 213.04um
+paint pdc
+box 143.79um 212.48um 143.96um 213.12um
+paint li
+box 143.79um 212.95um 143.96um 213.12um
+paint mcon
+box 22.15um 212.5um 42.15um 213.1um
+paint pfethvt
+box 22.15um 212.35um 42.15um 212.5um
+paint poly
+box 22.15um 213.1um 42.15um 213.4um
+paint poly
+box 42.45um 212.5um 62.45um 213.1um
+paint pfethvt
+box 42.45um 212.35um 62.45um 212.5um
+paint poly
+box 42.45um 213.1um 62.45um 213.4um
+paint poly
+box 62.75um 212.5um 82.75um 213.1um
+paint pfethvt
+box 62.75um 212.35um 82.75um 212.5um
+paint poly
+box 62.75um 213.1um 82.75um 213.4um
+paint poly
+box 83.05um 212.5um 103.05um 213.1um
+paint pfethvt
+box 83.05um 212.35um 103.05um 212.5um
+paint poly
+box 83.05um 213.1um 103.05um 213.4um
+paint poly
+box 103.35um 212.5um 123.35um 213.1um
+paint pfethvt
+box 103.35um 212.35um 123.35um 212.5um
+paint poly
+box 103.35um 213.1um 123.35um 213.4um
+paint poly
+box 123.65um 212.5um 143.65um 213.1um
+paint pfethvt
+box 123.65um 212.35um 143.65um 212.5um
+paint poly
+box 123.65um 213.1um 143.65um 213.4um
+paint poly
+box 22.15um 213.4um 143.65um 213.9um
+paint poly
+box 32.065um 213.565um 32.235um 213.735um
+paint pc
+box 31.985um 213.565um 32.315um 213.735um
+paint li
+box 32.065um 213.565um 32.235um 214.3um
+paint li
+box 32.065um 214.13um 32.235um 214.3um
+paint mcon
+box 144.9um 212.5um 165.8um 213.1um
+paint pdiff
+box 145.04um 212.56um 145.21um 213.04um
+paint pdc
+box 145.04um 212.48um 145.21um 213.12um
+paint li
+box 145.04um 212.95um 145.21um 213.12um
+paint mcon
+box 165.49um 212.56um 165.66um 213.04um
+paint pdc
+box 165.49um 212.48um 165.66um 213.12um
+paint li
+box 165.49um 212.95um 165.66um 213.12um
+paint mcon
+box 145.35um 212.5um 165.35um 213.1um
+paint pfethvt
+box 145.35um 212.35um 165.35um 212.5um
+paint poly
+box 145.35um 213.1um 165.35um 213.4um
+paint poly
+box 145.35um 213.4um 165.35um 213.9um
+paint poly
+box 155.265um 213.565um 155.435um 213.735um
+paint pc
+box 155.185um 213.565um 155.515um 213.735um
+paint li
+box 155.265um 213.565um 155.435um 214.3um
+paint li
+box 155.265um 214.13um 155.435um 214.3um
+paint mcon
+box 0.065um 212.89um 0.385um 215.88um
+paint m1
+box 0.065um 215.5um 0.385um 215.94um
+paint m1
+box 0.005um 215.56um 0.445um 215.88um
+paint m2
+box 0.095um 215.59um 0.355um 215.85um
+paint via1
+box 20.515um 212.89um 20.835um 215.88um
+paint m1
+box 20.515um 215.5um 20.835um 215.94um
+paint m1
+box 20.455um 215.56um 20.895um 215.88um
+paint m2
+box 20.545um 215.59um 20.805um 215.85um
+paint via1
+box 10.29um 214.07um 10.61um 215.88um
+paint m1
+box 10.29um 215.5um 10.61um 215.94um
+paint m1
+box 10.23um 215.56um 10.67um 215.88um
+paint m2
+box 10.32um 215.59um 10.58um 215.85um
+paint via1
+box 21.765um 212.89um 22.085um 214.92um
+paint m1
+box 21.765um 214.54um 22.085um 214.98um
+paint m1
+box 21.705um 214.6um 22.145um 214.92um
+paint m2
+box 21.795um 214.63um 22.055um 214.89um
+paint via1
+box 143.715um 212.89um 144.035um 215.4um
+paint m1
+box 143.715um 215.02um 144.035um 215.46um
+paint m1
+box 143.655um 215.08um 144.095um 215.4um
+paint m2
+box 143.745um 215.11um 144.005um 215.37um
+paint via1
+box 31.99um 214.07um 32.31um 216.36um
+paint m1
+box 31.99um 215.98um 32.31um 216.42um
+paint m1
+box 31.93um 216.04um 32.37um 216.36um
+paint m2
+box 32.02um 216.07um 32.28um 216.33um
+paint via1
+box 144.965um 212.89um 145.285um 215.88um
+paint m1
+box 144.965um 215.5um 145.285um 215.94um
+paint m1
+box 144.905um 215.56um 145.345um 215.88um
+paint m2
+box 144.995um 215.59um 145.255um 215.85um
+paint via1
+box 165.415um 212.89um 165.735um 215.88um
+paint m1
+box 165.415um 215.5um 165.735um 215.94um
+paint m1
+box 165.355um 215.56um 165.795um 215.88um
+paint m2
+box 165.445um 215.59um 165.705um 215.85um
+paint via1
+box 155.19um 214.07um 155.51um 215.88um
+paint m1
+box 155.19um 215.5um 155.51um 215.94um
+paint m1
+box 155.13um 215.56um 155.57um 215.88um
+paint m2
+box 155.22um 215.59um 155.48um 215.85um
+paint via1
+box -2.1um 215.82um 172.7um 216.32um
+paint nsd
+box -2.1um 215.82um 172.7um 216.32um
+paint li
+box -1.8um 215.985um 172.4um 216.155um
+paint nsc
+box 0um 216.82um 20.9um 217.42um
+paint pdiff
+box 0.14um 216.88um 0.31um 217.36um
+paint pdc
+box 0.14um 216.8um 0.31um 217.44um
+paint li
+box 0.14um 217.27um 0.31um 217.44um
+paint mcon
+box 20.59um 216.88um 20.76um 217.36um
+paint pdc
+box 20.59um 216.8um 20.76um 217.44um
+paint li
+box 20.59um 217.27um 20.76um 217.44um
+paint mcon
+box 0.45um 216.82um 20.45um 217.42um
+paint pfethvt
+box 0.45um 216.67um 20.45um 216.82um
+paint poly
+box 0.45um 217.42um 20.45um 217.72um
+paint poly
+box 0.45um 217.72um 20.45um 218.22um
+paint poly
+box 10.365um 217.885um 10.535um 218.055um
+paint pc
+box 10.285um 217.885um 10.615um 218.055um
+paint li
+box 10.365um 217.885um 10.535um 218.62um
+paint li
+box 10.365um 218.45um 10.535um 218.62um
+paint mcon
+box 21.7um 216.82um 62.9um 217.42um
+paint pdiff
+box 21.84um 216.88um 22.01um 217.36um
+paint pdc
+box 21.84um 216.8um 22.01um 217.44um
+paint li
+box 21.84um 217.27um 22.01um 217.44um
+paint mcon
+box 62.59um 216.88um 62.76um 217.36um
+paint pdc
+box 62.59um 216.8um 62.76um 217.44um
+paint li
+box 62.59um 217.27um 62.76um 217.44um
+paint mcon
+box 22.15um 216.82um 42.15um 217.42um
+paint pfethvt
+box 22.15um 216.67um 42.15um 216.82um
+paint poly
+box 22.15um 217.42um 42.15um 217.72um
+paint poly
+box 42.45um 216.82um 62.45um 217.42um
+paint pfethvt
+box 42.45um 216.67um 62.45um 216.82um
+paint poly
+box 42.45um 217.42um 62.45um 217.72um
+paint poly
+box 22.15um 217.72um 62.45um 218.22um
+paint poly
+box 32.065um 217.885um 32.235um 218.055um
+paint pc
+box 31.985um 217.885um 32.315um 218.055um
+paint li
+box 32.065um 217.885um 32.235um 218.62um
+paint li
+box 32.065um 218.45um 32.235um 218.62um
+paint mcon
+box 63.7um 216.82um 84.6um 217.42um
+paint pdiff
+box 63.84um 216.88um 64.01um 217.36um
+paint pdc
+box 63.84um 216.8um 64.01um 217.44um
+paint li
+box 63.84um 217.27um 64.01um 217.44um
+paint mcon
+box 84.29um 216.88um 84.46um 217.36um
+paint pdc
+box 84.29um 216.8um 84.46um 217.44um
+paint li
+box 84.29um 217.27um 84.46um 217.44um
+paint mcon
+box 64.15um 216.82um 84.15um 217.42um
+paint pfethvt
+box 64.15um 216.67um 84.15um 216.82um
+paint poly
+box 64.15um 217.42um 84.15um 217.72um
+paint poly
+box 64.15um 217.72um 84.15um 218.22um
+paint poly
+box 74.065um 217.885um 74.235um 218.055um
+paint pc
+box 73.985um 217.885um 74.315um 218.055um
+paint li
+box 74.065um 217.885um 74.235um 218.62um
+paint li
+box 74.065um 218.45um 74.235um 218.62um
+paint mcon
+box 0.065um 217.21um 0.385um 220.2um
+paint m1
+box 0.065um 219.82um 0.385um 220.26um
+paint m1
+box 0.005um 219.88um 0.445um 220.2um
+paint m2
+box 0.095um 219.91um 0.355um 220.17um
+paint via1
+box 20.515um 217.21um 20.835um 220.2um
+paint m1
+box 20.515um 219.82um 20.835um 220.26um
+paint m1
+box 20.455um 219.88um 20.895um 220.2um
+paint m2
+box 20.545um 219.91um 20.805um 220.17um
+paint via1
+box 10.29um 218.39um 10.61um 220.2um
+paint m1
+box 10.29um 219.82um 10.61um 220.26um
+paint m1
+box 10.23um 219.88um 10.67um 220.2um
+paint m2
+box 10.32um 219.91um 10.58um 220.17um
+paint via1
+box 21.765um 217.21um 22.085um 219.72um
+paint m1
+box 21.765um 219.34um 22.085um 219.78um
+paint m1
+box 21.705um 219.4um 22.145um 219.72um
+paint m2
+box 21.795um 219.43um 22.055um 219.69um
+paint via1
+box 62.515um 217.21um 62.835um 219.24um
+paint m1
+box 62.515um 218.86um 62.835um 219.3um
+paint m1
+box 62.455um 218.92um 62.895um 219.24um
+paint m2
+box 62.545um 218.95um 62.805um 219.21um
+paint via1
+box 31.99um 218.39um 32.31um 220.68um
+paint m1
+box 31.99um 220.3um 32.31um 220.74um
+paint m1
+box 31.93um 220.36um 32.37um 220.68um
+paint m2
+box 32.02um 220.39um 32.28um 220.65um
+paint via1
+box 63.765um 217.21um 64.085um 220.2um
+paint m1
+box 63.765um 219.82um 64.085um 220.26um
+paint m1
+box 63.705um 219.88um 64.145um 220.2um
+paint m2
+box 63.795um 219.91um 64.055um 220.17um
+paint via1
+box 84.215um 217.21um 84.535um 220.2um
+paint m1
+box 84.215um 219.82um 84.535um 220.26um
+paint m1
+box 84.155um 219.88um 84.595um 220.2um
+paint m2
+box 84.245um 219.91um 84.505um 220.17um
+paint via1
+box 73.99um 218.39um 74.31um 220.2um
+paint m1
+box 73.99um 219.82um 74.31um 220.26um
+paint m1
+box 73.93um 219.88um 74.37um 220.2um
+paint m2
+box 74.02um 219.91um 74.28um 220.17um
+paint via1
+box -2.1um 220.14um 172.7um 220.64um
+paint nsd
+box -2.1um 220.14um 172.7um 220.64um
+paint li
+box -1.8um 220.305um 172.4um 220.475um
+paint nsc
+box 0um 221.14um 20.9um 221.94um
+paint pdiff
+box 0.14um 221.2um 0.31um 221.88um
+paint pdc
+box 0.14um 221.12um 0.31um 221.96um
+paint li
+box 0.14um 221.79um 0.31um 221.96um
+paint mcon
+box 20.59um 221.2um 20.76um 221.88um
+paint pdc
+box 20.59um 221.12um 20.76um 221.96um
+paint li
+box 20.59um 221.79um 20.76um 221.96um
+paint mcon
+box 0.45um 221.14um 20.45um 221.94um
+paint pfet
+box 0.45um 220.99um 20.45um 221.14um
+paint poly
+box 0.45um 221.94um 20.45um 222.24um
+paint poly
+box 0.45um 222.24um 20.45um 222.74um
+paint poly
+box 10.365um 222.405um 10.535um 222.575um
+paint pc
+box 10.285um 222.405um 10.615um 222.575um
+paint li
+box 10.365um 222.405um 10.535um 223.14um
+paint li
+box 10.365um 222.97um 10.535um 223.14um
+paint mcon
+box 21.7um 221.14um 42.6um 221.94um
+paint pdiff
+box 21.84um 221.2um 22.01um 221.88um
+paint pdc
+box 21.84um 221.12um 22.01um 221.96um
+paint li
+box 21.84um 221.79um 22.01um 221.96um
+paint mcon
+box 42.29um 221.2um 42.46um 221.88um
+paint pdc
+box 42.29um 221.12um 42.46um 221.96um
+paint li
+box 42.29um 221.79um 42.46um 221.96um
+paint mcon
+box 22.15um 221.14um 42.15um 221.94um
+paint pfet
+box 22.15um 220.99um 42.15um 221.14um
+paint poly
+box 22.15um 221.94um 42.15um 222.24um
+paint poly
+box 22.15um 222.24um 42.15um 222.74um
+paint poly
+box 32.065um 222.405um 32.235um 222.575um
+paint pc
+box 31.985um 222.405um 32.315um 222.575um
+paint li
+box 32.065um 222.405um 32.235um 223.14um
+paint li
+box 32.065um 222.97um 32.235um 223.14um
+paint mcon
+box 43.4um 221.14um 64.3um 221.94um
+paint pdiff
+box 43.54um 221.2um 43.71um 221.88um
+paint pdc
+box 43.54um 221.12um 43.71um 221.96um
+paint li
+box 43.54um 221.79um 43.71um 221.96um
+paint mcon
+box 63.99um 221.2um 64.16um 221.88um
+paint pdc
+box 63.99um 221.12um 64.16um 221.96um
+paint li
+box 63.99um 221.79um 64.16um 221.96um
+paint mcon
+box 43.85um 221.14um 63.85um 221.94um
+paint pfet
+box 43.85um 220.99um 63.85um 221.14um
+paint poly
+box 43.85um 221.94um 63.85um 222.24um
+paint poly
+box 43.85um 222.24um 63.85um 222.74um
+paint poly
+box 53.765um 222.405um 53.935um 222.575um
+paint pc
+box 53.685um 222.405um 54.015um 222.575um
+paint li
+box 53.765um 222.405um 53.935um 223.14um
+paint li
+box 53.765um 222.97um 53.935um 223.14um
+paint mcon
+box 65.1um 221.14um 86um 221.94um
+paint pdiff
+box 65.24um 221.2um 65.41um 221.88um
+paint pdc
+box 65.24um 221.12um 65.41um 221.96um
+paint li
+box 65.24um 221.79um 65.41um 221.96um
+paint mcon
+box 85.69um 221.2um 85.86um 221.88um
+paint pdc
+box 85.69um 221.12um 85.86um 221.96um
+paint li
+box 85.69um 221.79um 85.86um 221.96um
+paint mcon
+box 65.55um 221.14um 85.55um 221.94um
+paint pfet
+box 65.55um 220.99um 85.55um 221.14um
+paint poly
+box 65.55um 221.94um 85.55um 222.24um
+paint poly
+box 65.55um 222.24um 85.55um 222.74um
+paint poly
+box 75.465um 222.405um 75.635um 222.575um
+paint pc
+box 75.385um 222.405um 75.715um 222.575um
+paint li
+box 75.465um 222.405um 75.635um 223.14um
+paint li
+box 75.465um 222.97um 75.635um 223.14um
+paint mcon
+box 86.8um 221.14um 107.7um 221.94um
+paint pdiff
+box 86.94um 221.2um 87.11um 221.88um
+paint pdc
+box 86.94um 221.12um 87.11um 221.96um
+paint li
+box 86.94um 221.79um 87.11um 221.96um
+paint mcon
+box 107.39um 221.2um 107.56um 221.88um
+paint pdc
+box 107.39um 221.12um 107.56um 221.96um
+paint li
+box 107.39um 221.79um 107.56um 221.96um
+paint mcon
+box 87.25um 221.14um 107.25um 221.94um
+paint pfet
+box 87.25um 220.99um 107.25um 221.14um
+paint poly
+box 87.25um 221.94um 107.25um 222.24um
+paint poly
+box 87.25um 222.24um 107.25um 222.74um
+paint poly
+box 97.165um 222.405um 97.335um 222.575um
+paint pc
+box 97.085um 222.405um 97.415um 222.575um
+paint li
+box 97.165um 222.405um 97.335um 223.14um
+paint li
+box 97.165um 222.97um 97.335um 223.14um
+paint mcon
+box 108.5um 221.14um 129.4um 221.94um
+paint pdiff
+box 108.64um 221.2um 108.81um 221.88um
+paint pdc
+box 108.64um 221.12um 108.81um 221.96um
+paint li
+box 108.64um 221.79um 108.81um 221.96um
+paint mcon
+box 129.09um 221.2um 129.26um 221.88um
+paint pdc
+box 129.09um 221.12um 129.26um 221.96um
+paint li
+box 129.09um 221.79um 129.26um 221.96um
+paint mcon
+box 108.95um 221.14um 128.95um 221.94um
+paint pfet
+box 108.95um 220.99um 128.95um 221.14um
+paint poly
+box 108.95um 221.94um 128.95um 222.24um
+paint poly
+box 108.95um 222.24um 128.95um 222.74um
+paint poly
+box 118.865um 222.405um 119.035um 222.575um
+paint pc
+box 118.785um 222.405um 119.115um 222.575um
+paint li
+box 118.865um 222.405um 119.035um 223.14um
+paint li
+box 118.865um 222.97um 119.035um 223.14um
+paint mcon
+box 0.065um 221.73um 0.385um 223.76um
+paint m1
+box 0.065um 223.38um 0.385um 223.82um
+paint m1
+box 0.005um 223.44um 0.445um 223.76um
+paint m2
+box 0.095um 223.47um 0.355um 223.73um
+paint via1
+box 20.515um 221.73um 20.835um 223.76um
+paint m1
+box 20.515um 223.38um 20.835um 223.82um
+paint m1
+box 20.455um 223.44um 20.895um 223.76um
+paint m2
+box 20.545um 223.47um 20.805um 223.73um
+paint via1
+box 10.29um 222.91um 10.61um 223.76um
+paint m1
+box 10.29um 223.38um 10.61um 223.82um
+paint m1
+box 10.23um 223.44um 10.67um 223.76um
+paint m2
+box 10.32um 223.47um 10.58um 223.73um
+paint via1
+box 21.765um 221.73um 22.085um 223.76um
+paint m1
+box 21.765um 223.38um 22.085um 223.82um
+paint m1
+box 21.705um 223.44um 22.145um 223.76um
+paint m2
+box 21.795um 223.47um 22.055um 223.73um
+paint via1
+box 42.215um 221.73um 42.535um 223.76um
+paint m1
+box 42.215um 223.38um 42.535um 223.82um
+paint m1
+box 42.155um 223.44um 42.595um 223.76um
+paint m2
+box 42.245um 223.47um 42.505um 223.73um
+paint via1
+box 31.99um 222.91um 32.31um 223.76um
+paint m1
+box 31.99um 223.38um 32.31um 223.82um
+paint m1
+box 31.93um 223.44um 32.37um 223.76um
+paint m2
+box 32.02um 223.47um 32.28um 223.73um
+paint via1
+box 43.465um 221.73um 43.785um 223.76um
+paint m1
+box 43.465um 223.38um 43.785um 223.82um
+paint m1
+box 43.405um 223.44um 43.845um 223.76um
+paint m2
+box 43.495um 223.47um 43.755um 223.73um
+paint via1
+box 63.915um 221.73um 64.235um 223.76um
+paint m1
+box 63.915um 223.38um 64.235um 223.82um
+paint m1
+box 63.855um 223.44um 64.295um 223.76um
+paint m2
+box 63.945um 223.47um 64.205um 223.73um
+paint via1
+box 53.69um 222.91um 54.01um 223.76um
+paint m1
+box 53.69um 223.38um 54.01um 223.82um
+paint m1
+box 53.63um 223.44um 54.07um 223.76um
+paint m2
+box 53.72um 223.47um 53.98um 223.73um
+paint via1
+box 65.165um 221.73um 65.485um 223.76um
+paint m1
+box 65.165um 223.38um 65.485um 223.82um
+paint m1
+box 65.105um 223.44um 65.545um 223.76um
+paint m2
+box 65.195um 223.47um 65.455um 223.73um
+paint via1
+box 85.615um 221.73um 85.935um 223.76um
+paint m1
+box 85.615um 223.38um 85.935um 223.82um
+paint m1
+box 85.555um 223.44um 85.995um 223.76um
+paint m2
+box 85.645um 223.47um 85.905um 223.73um
+paint via1
+box 75.39um 222.91um 75.71um 223.76um
+paint m1
+box 75.39um 223.38um 75.71um 223.82um
+paint m1
+box 75.33um 223.44um 75.77um 223.76um
+paint m2
+box 75.42um 223.47um 75.68um 223.73um
+paint via1
+box 86.865um 221.73um 87.185um 223.76um
+paint m1
+box 86.865um 223.38um 87.185um 223.82um
+paint m1
+box 86.805um 223.44um 87.245um 223.76um
+paint m2
+box 86.895um 223.47um 87.155um 223.73um
+paint via1
+box 107.315um 221.73um 107.635um 223.76um
+paint m1
+box 107.315um 223.38um 107.635um 223.82um
+paint m1
+box 107.255um 223.44um 107.695um 223.76um
+paint m2
+box 107.345um 223.47um 107.605um 223.73um
+paint via1
+box 97.09um 222.91um 97.41um 223.76um
+paint m1
+box 97.09um 223.38um 97.41um 223.82um
+paint m1
+box 97.03um 223.44um 97.47um 223.76um
+paint m2
+box 97.12um 223.47um 97.38um 223.73um
+paint via1
+box 108.565um 221.73um 108.885um 223.76um
+paint m1
+box 108.565um 223.38um 108.885um 223.82um
+paint m1
+box 108.505um 223.44um 108.945um 223.76um
+paint m2
+box 108.595um 223.47um 108.855um 223.73um
+paint via1
+box 129.015um 221.73um 129.335um 223.76um
+paint m1
+box 129.015um 223.38um 129.335um 223.82um
+paint m1
+box 128.955um 223.44um 129.395um 223.76um
+paint m2
+box 129.045um 223.47um 129.305um 223.73um
+paint via1
+box 118.79um 222.91um 119.11um 223.76um
+paint m1
+box 118.79um 223.38um 119.11um 223.82um
+paint m1
+box 118.73um 223.44um 119.17um 223.76um
+paint m2
+box 118.82um 223.47um 119.08um 223.73um
 paint via1
 
 # well ring
-box -2.1um 158.42um 172.7um 159.02um
+box -2.1um 166.14um 172.7um 166.74um
 paint nsd
-box -2.1um 218.22um 172.7um 218.82um
+box -2.1um 225.94um 172.7um 226.54um
 paint nsd
-box -2.1um 158.42um -1.5um 218.82um
+box -2.1um 166.14um -1.5um 226.54um
 paint nsd
-box 172.1um 158.42um 172.7um 218.82um
+box 172.1um 166.14um 172.7um 226.54um
 paint nsd
-box -1.885um 158.635um 172.485um 158.805um
+box -1.885um 166.355um 172.485um 166.525um
 paint nsc
-box -1.885um 218.435um 172.485um 218.605um
+box -1.885um 226.155um 172.485um 226.325um
 paint nsc
-box -1.885um 158.635um -1.715um 218.605um
+box -1.885um 166.355um -1.715um 226.325um
 paint nsc
-box 172.315um 158.635um 172.485um 218.605um
+box 172.315um 166.355um 172.485um 226.325um
 paint nsc
-box -2.1um 158.42um 172.7um 159.02um
+box -2.1um 166.14um 172.7um 166.74um
 paint li
-box -2.1um 218.22um 172.7um 218.82um
+box -2.1um 225.94um 172.7um 226.54um
 paint li
-box -2.1um 158.42um -1.5um 218.82um
+box -2.1um 166.14um -1.5um 226.54um
 paint li
-box 172.1um 158.42um 172.7um 218.82um
+box 172.1um 166.14um 172.7um 226.54um
 paint li
-box -1.885um 158.635um -1.715um 158.805um
+box -1.885um 166.355um -1.715um 166.525um
 paint mcon
-box -2.7um 157.82um 173.3um 219.42um
+box -2.7um 165.54um 173.3um 227.14um
 paint nwell
 
 # output capacitor
@@ -10427,565 +10715,573 @@ box -3um -6.1um -2um -5.1um
 paint m2
 
 # channel tracks
-box -30.88um 5.5um 141.935um 5.82um
+box -31.48um 5.5um 141.935um 5.82um
 paint m2
 box -10.48um 12um 160.335um 12.32um
 paint m2
-box -30.28um 12.48um 15.06um 12.8um
+box -30.88um 12.48um 15.06um 12.8um
 paint m2
-box -30.88um 12.96um 170.535um 13.28um
+box -31.48um 12.96um 170.535um 13.28um
 paint m2
 box -10.48um 19.24um 10.585um 19.56um
 paint m2
 box -11.08um 19.72um 160.335um 20.04um
 paint m2
-box -30.28um 20.2um 15.06um 20.52um
+box -30.88um 20.2um 15.06um 20.52um
 paint m2
-box -30.88um 20.68um 170.535um 21um
+box -31.48um 20.68um 170.535um 21um
 paint m2
 box -11.08um 26.96um 10.585um 27.28um
 paint m2
 box -11.68um 27.44um 160.335um 27.76um
 paint m2
-box -30.28um 27.92um 15.06um 28.24um
+box -30.88um 27.92um 15.06um 28.24um
 paint m2
-box -30.88um 28.4um 170.535um 28.72um
+box -31.48um 28.4um 170.535um 28.72um
 paint m2
 box -11.68um 34.68um 10.585um 35um
 paint m2
 box -12.28um 35.16um 160.335um 35.48um
 paint m2
-box -30.28um 35.64um 15.06um 35.96um
+box -30.88um 35.64um 15.06um 35.96um
 paint m2
-box -30.88um 36.12um 170.535um 36.44um
+box -31.48um 36.12um 170.535um 36.44um
 paint m2
 box -12.28um 42.4um 10.585um 42.72um
 paint m2
 box -12.88um 42.88um 160.335um 43.2um
 paint m2
-box -30.28um 43.36um 15.06um 43.68um
+box -30.88um 43.36um 15.06um 43.68um
 paint m2
-box -30.88um 43.84um 170.535um 44.16um
+box -31.48um 43.84um 170.535um 44.16um
 paint m2
-box -4.48um 50.12um 65.085um 50.44um
+box -12.88um 50.12um 10.585um 50.44um
 paint m2
-box -5.08um 50.6um 84.235um 50.92um
+box -13.48um 50.6um 160.335um 50.92um
 paint m2
-box -5.68um 51.08um 85.485um 51.4um
+box -30.88um 51.08um 15.06um 51.4um
 paint m2
-box -6.28um 51.56um 56.135um 51.88um
+box -31.48um 51.56um 170.535um 51.88um
 paint m2
-box -6.88um 52.04um 89.96um 52.36um
+box -4.48um 57.84um 82.685um 58.16um
 paint m2
-box -7.48um 52.52um 75.285um 52.84um
+box -5.08um 58.32um 101.835um 58.64um
 paint m2
-box -12.88um 53um 10.585um 53.32um
+box -5.68um 58.8um 103.085um 59.12um
 paint m2
-box -15.88um 53.48um 94.435um 53.8um
+box -6.28um 59.28um 73.735um 59.6um
 paint m2
-box -25.48um 53.96um 45.935um 54.28um
+box -6.88um 59.76um 107.56um 60.08um
 paint m2
-box -30.28um 54.44um 15.06um 54.76um
+box -7.48um 60.24um 92.885um 60.56um
 paint m2
-box -30.88um 54.92um 104.635um 55.24um
+box -13.48um 60.72um 10.585um 61.04um
 paint m2
-box -13.48um 61.2um 160.335um 61.52um
+box -16.48um 61.2um 112.035um 61.52um
 paint m2
-box -25.48um 61.68um 10.585um 62um
+box -26.08um 61.68um 63.535um 62um
 paint m2
-box -30.28um 62.16um 15.06um 62.48um
+box -30.88um 62.16um 15.06um 62.48um
 paint m2
-box -30.88um 62.64um 170.535um 62.96um
+box -31.48um 62.64um 122.235um 62.96um
 paint m2
-box -13.48um 68.92um 10.585um 69.24um
+box -14.08um 68.92um 160.335um 69.24um
 paint m2
-box -24.88um 69.4um 142.735um 69.72um
+box -26.08um 69.4um 10.585um 69.72um
 paint m2
-box -30.28um 69.88um 15.06um 70.2um
+box -30.88um 69.88um 15.06um 70.2um
 paint m2
-box -30.88um 70.36um 152.935um 70.68um
+box -31.48um 70.36um 170.535um 70.68um
 paint m2
-box -24.28um 76.64um 151.535um 76.96um
+box -14.08um 76.64um 10.585um 76.96um
 paint m2
-box -24.88um 77.12um 10.585um 77.44um
+box -25.48um 77.12um 142.735um 77.44um
 paint m2
-box -30.28um 77.6um 15.06um 77.92um
+box -30.88um 77.6um 15.06um 77.92um
 paint m2
-box -30.88um 78.08um 161.735um 78.4um
+box -31.48um 78.08um 152.935um 78.4um
 paint m2
-box -22.48um 84.36um 134.235um 84.68um
+box -24.88um 84.36um 151.535um 84.68um
 paint m2
-box -23.08um 84.84um 116.485um 85.16um
+box -25.48um 84.84um 10.585um 85.16um
 paint m2
-box -23.68um 85.32um 81.135um 85.64um
+box -30.88um 85.32um 15.06um 85.64um
 paint m2
-box -24.28um 85.8um 10.585um 86.12um
+box -31.48um 85.8um 161.735um 86.12um
 paint m2
-box -30.28um 86.28um 15.06um 86.6um
+box -23.08um 92.08um 134.235um 92.4um
 paint m2
-box -30.88um 86.76um 153.385um 87.08um
+box -23.68um 92.56um 116.485um 92.88um
 paint m2
-box -5.08um 93.04um 128.085um 93.36um
+box -24.28um 93.04um 81.135um 93.36um
 paint m2
-box -6.28um 93.52um 123.61um 93.84um
+box -24.88um 93.52um 10.585um 93.84um
 paint m2
-box -6.88um 94um 15.06um 94.32um
+box -30.88um 94um 15.06um 94.32um
 paint m2
-box -8.08um 94.48um 98.735um 94.8um
+box -31.48um 94.48um 153.385um 94.8um
 paint m2
-box -30.88um 94.96um 147.235um 95.28um
+box -5.08um 100.76um 128.085um 101.08um
 paint m2
-box -31.48um 95.44um 137.035um 95.76um
+box -6.28um 101.24um 123.61um 101.56um
 paint m2
-box -4.48um 101.72um 108.935um 102.04um
+box -6.88um 101.72um 15.06um 102.04um
 paint m2
-box -5.08um 102.2um 128.085um 102.52um
+box -8.08um 102.2um 98.735um 102.52um
 paint m2
-box -6.28um 102.68um 123.61um 103um
+box -31.48um 102.68um 147.235um 103um
 paint m2
-box -6.88um 103.16um 15.06um 103.48um
+box -32.08um 103.16um 137.035um 103.48um
 paint m2
-box -8.68um 103.64um 98.735um 103.96um
+box -5.08um 109.44um 128.085um 109.76um
 paint m2
-box -30.88um 104.12um 147.235um 104.44um
+box -6.28um 109.92um 123.61um 110.24um
 paint m2
-box -31.48um 104.6um 137.035um 104.92um
+box -6.88um 110.4um 15.06um 110.72um
 paint m2
-box -5.08um 110.88um 119.285um 111.2um
+box -8.68um 110.88um 98.735um 111.2um
 paint m2
-box -6.28um 111.36um 114.81um 111.68um
+box -31.48um 111.36um 147.235um 111.68um
 paint m2
-box -6.88um 111.84um 15.06um 112.16um
+box -32.08um 111.84um 137.035um 112.16um
 paint m2
-box -8.68um 112.32um 10.585um 112.64um
+box -5.08um 118.12um 128.085um 118.44um
 paint m2
-box -9.28um 112.8um 89.935um 113.12um
+box -6.28um 118.6um 123.61um 118.92um
 paint m2
-box -30.88um 113.28um 138.435um 113.6um
+box -6.88um 119.08um 15.06um 119.4um
 paint m2
-box -31.48um 113.76um 128.235um 114.08um
+box -8.68um 119.56um 10.585um 119.88um
 paint m2
-box -5.08um 120.04um 119.285um 120.36um
+box -9.28um 120.04um 98.735um 120.36um
 paint m2
-box -6.28um 120.52um 114.81um 120.84um
+box -31.48um 120.52um 147.235um 120.84um
 paint m2
-box -6.88um 121um 15.06um 121.32um
+box -32.08um 121um 137.035um 121.32um
 paint m2
-box -9.28um 121.48um 10.585um 121.8um
+box -4.48um 127.28um 108.935um 127.6um
 paint m2
-box -30.88um 121.96um 138.435um 122.28um
+box -5.08um 127.76um 128.085um 128.08um
 paint m2
-box -31.48um 122.44um 128.235um 122.76um
+box -6.28um 128.24um 123.61um 128.56um
 paint m2
-box -5.08um 128.72um 119.135um 129.04um
+box -6.88um 128.72um 15.06um 129.04um
 paint m2
-box -5.68um 129.2um 108.935um 129.52um
+box -9.28um 129.2um 10.585um 129.52um
 paint m2
-box -6.28um 129.68um 114.66um 130um
+box -31.48um 129.68um 147.235um 130um
 paint m2
-box -6.88um 130.16um 15.06um 130.48um
+box -32.08um 130.16um 137.035um 130.48um
 paint m2
-box -8.08um 130.64um 10.585um 130.96um
+box -5.08um 136.44um 119.135um 136.76um
 paint m2
-box -30.88um 131.12um 138.285um 131.44um
+box -5.68um 136.92um 108.935um 137.24um
 paint m2
-box -31.48um 131.6um 128.085um 131.92um
+box -6.28um 137.4um 114.66um 137.72um
 paint m2
-box -7.48um 134.88um 34.685um 135.2um
+box -6.88um 137.88um 15.06um 138.2um
 paint m2
-box -15.88um 135.36um 40.385um 135.68um
+box -8.08um 138.36um 10.585um 138.68um
 paint m2
-box -17.08um 135.84um 42.61um 136.16um
+box -31.48um 138.84um 138.285um 139.16um
 paint m2
-box -18.88um 136.32um 15.785um 136.64um
+box -32.08um 139.32um 128.085um 139.64um
 paint m2
-box -19.48um 136.8um 18.485um 137.12um
+box -7.48um 142.6um 34.685um 142.92um
 paint m2
-box -20.08um 137.28um 21.185um 137.6um
+box -16.48um 143.08um 40.385um 143.4um
 paint m2
-box -20.68um 137.76um 23.885um 138.08um
+box -17.68um 143.56um 42.61um 143.88um
 paint m2
-box -21.28um 138.24um 26.585um 138.56um
+box -19.48um 144.04um 15.785um 144.36um
 paint m2
-box -21.88um 138.72um 29.285um 139.04um
+box -20.08um 144.52um 18.485um 144.84um
 paint m2
-box -22.48um 139.2um 5.735um 139.52um
+box -20.68um 145um 21.185um 145.32um
 paint m2
-box -23.08um 139.68um 7.935um 140um
+box -21.28um 145.48um 23.885um 145.8um
 paint m2
-box -23.68um 140.16um 10.135um 140.48um
+box -21.88um 145.96um 26.585um 146.28um
 paint m2
-box -24.28um 140.64um 12.335um 140.96um
+box -22.48um 146.44um 29.285um 146.76um
 paint m2
-box -24.88um 141.12um 14.535um 141.44um
+box -23.08um 146.92um 5.735um 147.24um
 paint m2
-box -25.48um 141.6um 13.585um 141.92um
+box -23.68um 147.4um 7.935um 147.72um
 paint m2
-box -26.08um 142.08um 16.51um 142.4um
+box -24.28um 147.88um 10.135um 148.2um
 paint m2
-box -26.68um 142.56um 19.21um 142.88um
+box -24.88um 148.36um 12.335um 148.68um
 paint m2
-box -27.28um 143.04um 21.91um 143.36um
+box -25.48um 148.84um 14.535um 149.16um
 paint m2
-box -27.88um 143.52um 24.61um 143.84um
+box -26.08um 149.32um 13.585um 149.64um
 paint m2
-box -28.48um 144um 27.31um 144.32um
+box -26.68um 149.8um 16.51um 150.12um
 paint m2
-box -29.08um 144.48um 30.01um 144.8um
+box -27.28um 150.28um 19.21um 150.6um
 paint m2
-box -30.28um 144.96um 32.71um 145.28um
+box -27.88um 150.76um 21.91um 151.08um
 paint m2
-box -30.88um 145.44um 50.535um 145.76um
+box -28.48um 151.24um 24.61um 151.56um
 paint m2
-box -30.88um 151.72um 141.935um 152.04um
+box -29.08um 151.72um 27.31um 152.04um
 paint m2
-box -29.68um 162.82um 129.335um 163.14um
+box -29.68um 152.2um 30.01um 152.52um
 paint m2
-box -7.48um 166.12um 116.61um 166.44um
+box -30.88um 152.68um 32.71um 153um
 paint m2
-box -14.08um 166.6um 42.535um 166.92um
+box -31.48um 153.16um 50.535um 153.48um
 paint m2
-box -14.68um 167.08um 84.685um 167.4um
+box -31.48um 159.44um 141.935um 159.76um
 paint m2
-box -15.28um 167.56um 126.835um 167.88um
+box -30.28um 170.54um 129.335um 170.86um
 paint m2
-box -29.68um 168.04um 168.985um 168.36um
+box -7.48um 173.84um 116.61um 174.16um
 paint m2
-box -7.48um 171.12um 74.46um 171.44um
+box -14.68um 174.32um 42.535um 174.64um
 paint m2
-box -16.48um 171.6um 84.685um 171.92um
+box -15.28um 174.8um 84.685um 175.12um
 paint m2
-box -29.68um 172.08um 126.835um 172.4um
+box -15.88um 175.28um 126.835um 175.6um
 paint m2
-box -6.28um 175.16um 42.535um 175.48um
+box -30.28um 175.76um 168.985um 176.08um
 paint m2
-box -6.88um 175.64um 126.835um 175.96um
+box -7.48um 178.84um 74.46um 179.16um
 paint m2
-box -7.48um 176.12um 84.685um 176.44um
+box -17.08um 179.32um 84.685um 179.64um
 paint m2
-box -14.08um 176.6um 62.985um 176.92um
+box -30.28um 179.8um 126.835um 180.12um
 paint m2
-box -14.68um 177.08um 105.135um 177.4um
+box -6.28um 182.88um 42.535um 183.2um
 paint m2
-box -15.28um 177.56um 147.285um 177.88um
+box -6.88um 183.36um 126.835um 183.68um
 paint m2
-box -15.88um 178.04um 116.61um 178.36um
+box -7.48um 183.84um 84.685um 184.16um
 paint m2
-box -29.68um 178.52um 168.985um 178.84um
+box -14.68um 184.32um 62.985um 184.64um
 paint m2
-box -15.88um 181.6um 74.46um 181.92um
+box -15.28um 184.8um 105.135um 185.12um
 paint m2
-box -16.48um 182.08um 105.135um 182.4um
+box -15.88um 185.28um 147.285um 185.6um
 paint m2
-box -29.68um 182.56um 126.835um 182.88um
+box -16.48um 185.76um 116.61um 186.08um
 paint m2
-box -30.28um 183.04um 84.685um 183.36um
+box -30.28um 186.24um 168.985um 186.56um
 paint m2
-box -9.88um 186.12um 144.035um 186.44um
+box -16.48um 189.32um 74.46um 189.64um
 paint m2
-box -15.88um 186.6um 32.31um 186.92um
+box -17.08um 189.8um 105.135um 190.12um
 paint m2
-box -29.68um 187.08um 165.735um 187.4um
+box -30.28um 190.28um 126.835um 190.6um
 paint m2
-box -9.88um 190.16um 22.085um 190.48um
+box -30.88um 190.76um 84.685um 191.08um
 paint m2
-box -15.88um 190.64um 144.035um 190.96um
+box -9.88um 193.84um 144.035um 194.16um
 paint m2
-box -29.68um 191.12um 165.735um 191.44um
+box -16.48um 194.32um 32.31um 194.64um
 paint m2
-box -18.88um 194.4um 3.085um 194.72um
+box -30.28um 194.8um 165.735um 195.12um
 paint m2
-box -19.48um 194.88um 5.785um 195.2um
+box -9.88um 197.88um 22.085um 198.2um
 paint m2
-box -20.08um 195.36um 8.485um 195.68um
+box -16.48um 198.36um 144.035um 198.68um
 paint m2
-box -20.68um 195.84um 11.185um 196.16um
+box -30.28um 198.84um 165.735um 199.16um
 paint m2
-box -21.28um 196.32um 13.885um 196.64um
+box -19.48um 202.12um 3.085um 202.44um
 paint m2
-box -21.88um 196.8um 16.585um 197.12um
+box -20.08um 202.6um 5.785um 202.92um
 paint m2
-box -26.08um 197.28um 3.81um 197.6um
+box -20.68um 203.08um 8.485um 203.4um
 paint m2
-box -26.68um 197.76um 6.51um 198.08um
+box -21.28um 203.56um 11.185um 203.88um
 paint m2
-box -27.28um 198.24um 9.21um 198.56um
+box -21.88um 204.04um 13.885um 204.36um
 paint m2
-box -27.88um 198.72um 11.91um 199.04um
+box -22.48um 204.52um 16.585um 204.84um
 paint m2
-box -28.48um 199.2um 14.61um 199.52um
+box -26.68um 205um 3.81um 205.32um
 paint m2
-box -29.08um 199.68um 17.31um 200um
+box -27.28um 205.48um 6.51um 205.8um
 paint m2
-box -29.68um 200.16um 20.735um 200.48um
+box -27.88um 205.96um 9.21um 206.28um
 paint m2
-box -17.68um 203.04um 144.035um 203.36um
+box -28.48um 206.44um 11.91um 206.76um
 paint m2
-box -29.68um 203.52um 165.735um 203.84um
+box -29.08um 206.92um 14.61um 207.24um
 paint m2
-box -30.28um 204um 32.31um 204.32um
+box -29.68um 207.4um 17.31um 207.72um
 paint m2
-box -17.68um 206.88um 22.085um 207.2um
+box -30.28um 207.88um 20.735um 208.2um
 paint m2
-box -18.28um 207.36um 144.035um 207.68um
+box -18.28um 210.76um 144.035um 211.08um
 paint m2
-box -29.68um 207.84um 165.735um 208.16um
+box -30.28um 211.24um 165.735um 211.56um
 paint m2
-box -30.28um 208.32um 32.31um 208.64um
+box -30.88um 211.72um 32.31um 212.04um
 paint m2
-box -17.08um 211.2um 62.835um 211.52um
+box -18.28um 214.6um 22.085um 214.92um
 paint m2
-box -18.28um 211.68um 22.085um 212um
+box -18.88um 215.08um 144.035um 215.4um
 paint m2
-box -29.68um 212.16um 84.535um 212.48um
+box -30.28um 215.56um 165.735um 215.88um
 paint m2
-box -30.28um 212.64um 32.31um 212.96um
+box -30.88um 216.04um 32.31um 216.36um
 paint m2
-box -29.68um 215.72um 129.335um 216.04um
+box -17.68um 218.92um 62.835um 219.24um
+paint m2
+box -18.88um 219.4um 22.085um 219.72um
+paint m2
+box -30.28um 219.88um 84.535um 220.2um
+paint m2
+box -30.88um 220.36um 32.31um 220.68um
+paint m2
+box -30.28um 223.44um 129.335um 223.76um
 paint m2
 
 # spines
-box -4.48um 50.06um -4.16um 50.5um
+box -4.48um 57.78um -4.16um 58.22um
 paint m1
-box -4.54um 50.12um -4.1um 50.44um
+box -4.54um 57.84um -4.1um 58.16um
 paint m2
-box -4.45um 50.15um -4.19um 50.41um
+box -4.45um 57.87um -4.19um 58.13um
 paint via1
-box -4.48um 101.66um -4.16um 102.1um
+box -4.48um 127.22um -4.16um 127.66um
 paint m1
-box -4.54um 101.72um -4.1um 102.04um
+box -4.54um 127.28um -4.1um 127.6um
 paint m2
-box -4.45um 101.75um -4.19um 102.01um
+box -4.45um 127.31um -4.19um 127.57um
 paint via1
-box -4.48um 50.28um -4.16um 102.88um
+box -4.48um 58um -4.16um 128.44um
 paint m1
-box -5.08um 50.54um -4.76um 50.98um
+box -5.08um 58.26um -4.76um 58.7um
 paint m1
-box -5.14um 50.6um -4.7um 50.92um
+box -5.14um 58.32um -4.7um 58.64um
 paint m2
-box -5.05um 50.63um -4.79um 50.89um
+box -5.05um 58.35um -4.79um 58.61um
 paint via1
-box -5.08um 92.98um -4.76um 93.42um
+box -5.08um 100.7um -4.76um 101.14um
 paint m1
-box -5.14um 93.04um -4.7um 93.36um
+box -5.14um 100.76um -4.7um 101.08um
 paint m2
-box -5.05um 93.07um -4.79um 93.33um
+box -5.05um 100.79um -4.79um 101.05um
 paint via1
-box -5.08um 102.14um -4.76um 102.58um
+box -5.08um 109.38um -4.76um 109.82um
 paint m1
-box -5.14um 102.2um -4.7um 102.52um
+box -5.14um 109.44um -4.7um 109.76um
 paint m2
-box -5.05um 102.23um -4.79um 102.49um
+box -5.05um 109.47um -4.79um 109.73um
 paint via1
-box -5.08um 110.82um -4.76um 111.26um
+box -5.08um 118.06um -4.76um 118.5um
 paint m1
-box -5.14um 110.88um -4.7um 111.2um
+box -5.14um 118.12um -4.7um 118.44um
 paint m2
-box -5.05um 110.91um -4.79um 111.17um
+box -5.05um 118.15um -4.79um 118.41um
 paint via1
-box -5.08um 119.98um -4.76um 120.42um
+box -5.08um 127.7um -4.76um 128.14um
 paint m1
-box -5.14um 120.04um -4.7um 120.36um
+box -5.14um 127.76um -4.7um 128.08um
 paint m2
-box -5.05um 120.07um -4.79um 120.33um
+box -5.05um 127.79um -4.79um 128.05um
 paint via1
-box -5.08um 128.66um -4.76um 129.1um
+box -5.08um 136.38um -4.76um 136.82um
 paint m1
-box -5.14um 128.72um -4.7um 129.04um
+box -5.14um 136.44um -4.7um 136.76um
 paint m2
-box -5.05um 128.75um -4.79um 129.01um
+box -5.05um 136.47um -4.79um 136.73um
 paint via1
-box -5.08um 50.76um -4.76um 129.88um
+box -5.08um 58.48um -4.76um 137.6um
 paint m1
-box -5.68um 51.02um -5.36um 51.46um
+box -5.68um 58.74um -5.36um 59.18um
 paint m1
-box -5.74um 51.08um -5.3um 51.4um
+box -5.74um 58.8um -5.3um 59.12um
 paint m2
-box -5.65um 51.11um -5.39um 51.37um
+box -5.65um 58.83um -5.39um 59.09um
 paint via1
-box -5.68um 129.14um -5.36um 129.58um
+box -5.68um 136.86um -5.36um 137.3um
 paint m1
-box -5.74um 129.2um -5.3um 129.52um
+box -5.74um 136.92um -5.3um 137.24um
 paint m2
-box -5.65um 129.23um -5.39um 129.49um
+box -5.65um 136.95um -5.39um 137.21um
 paint via1
-box -5.68um 51.24um -5.36um 130.36um
+box -5.68um 58.96um -5.36um 138.08um
 paint m1
-box -6.28um 51.5um -5.96um 51.94um
+box -6.28um 59.22um -5.96um 59.66um
 paint m1
-box -6.34um 51.56um -5.9um 51.88um
+box -6.34um 59.28um -5.9um 59.6um
 paint m2
-box -6.25um 51.59um -5.99um 51.85um
+box -6.25um 59.31um -5.99um 59.57um
 paint via1
-box -6.28um 93.46um -5.96um 93.9um
+box -6.28um 101.18um -5.96um 101.62um
 paint m1
-box -6.34um 93.52um -5.9um 93.84um
+box -6.34um 101.24um -5.9um 101.56um
 paint m2
-box -6.25um 93.55um -5.99um 93.81um
+box -6.25um 101.27um -5.99um 101.53um
 paint via1
-box -6.28um 102.62um -5.96um 103.06um
+box -6.28um 109.86um -5.96um 110.3um
 paint m1
-box -6.34um 102.68um -5.9um 103um
+box -6.34um 109.92um -5.9um 110.24um
 paint m2
-box -6.25um 102.71um -5.99um 102.97um
+box -6.25um 109.95um -5.99um 110.21um
 paint via1
-box -6.28um 111.3um -5.96um 111.74um
+box -6.28um 118.54um -5.96um 118.98um
 paint m1
-box -6.34um 111.36um -5.9um 111.68um
+box -6.34um 118.6um -5.9um 118.92um
 paint m2
-box -6.25um 111.39um -5.99um 111.65um
+box -6.25um 118.63um -5.99um 118.89um
 paint via1
-box -6.28um 120.46um -5.96um 120.9um
+box -6.28um 128.18um -5.96um 128.62um
 paint m1
-box -6.34um 120.52um -5.9um 120.84um
+box -6.34um 128.24um -5.9um 128.56um
 paint m2
-box -6.25um 120.55um -5.99um 120.81um
+box -6.25um 128.27um -5.99um 128.53um
 paint via1
-box -6.28um 129.62um -5.96um 130.06um
+box -6.28um 137.34um -5.96um 137.78um
 paint m1
-box -6.34um 129.68um -5.9um 130um
+box -6.34um 137.4um -5.9um 137.72um
 paint m2
-box -6.25um 129.71um -5.99um 129.97um
+box -6.25um 137.43um -5.99um 137.69um
 paint via1
-box -6.28um 175.1um -5.96um 175.54um
+box -6.28um 182.82um -5.96um 183.26um
 paint m1
-box -6.34um 175.16um -5.9um 175.48um
+box -6.34um 182.88um -5.9um 183.2um
 paint m2
-box -6.25um 175.19um -5.99um 175.45um
+box -6.25um 182.91um -5.99um 183.17um
 paint via1
-box -6.28um 51.72um -5.96um 176.32um
+box -6.28um 59.44um -5.96um 184.04um
 paint m1
-box -6.88um 51.98um -6.56um 52.42um
+box -6.88um 59.7um -6.56um 60.14um
 paint m1
-box -6.94um 52.04um -6.5um 52.36um
+box -6.94um 59.76um -6.5um 60.08um
 paint m2
-box -6.85um 52.07um -6.59um 52.33um
+box -6.85um 59.79um -6.59um 60.05um
 paint via1
-box -6.88um 93.94um -6.56um 94.38um
+box -6.88um 101.66um -6.56um 102.1um
 paint m1
-box -6.94um 94um -6.5um 94.32um
+box -6.94um 101.72um -6.5um 102.04um
 paint m2
-box -6.85um 94.03um -6.59um 94.29um
+box -6.85um 101.75um -6.59um 102.01um
 paint via1
-box -6.88um 103.1um -6.56um 103.54um
+box -6.88um 110.34um -6.56um 110.78um
 paint m1
-box -6.94um 103.16um -6.5um 103.48um
+box -6.94um 110.4um -6.5um 110.72um
 paint m2
-box -6.85um 103.19um -6.59um 103.45um
+box -6.85um 110.43um -6.59um 110.69um
 paint via1
-box -6.88um 111.78um -6.56um 112.22um
+box -6.88um 119.02um -6.56um 119.46um
 paint m1
-box -6.94um 111.84um -6.5um 112.16um
+box -6.94um 119.08um -6.5um 119.4um
 paint m2
-box -6.85um 111.87um -6.59um 112.13um
+box -6.85um 119.11um -6.59um 119.37um
 paint via1
-box -6.88um 120.94um -6.56um 121.38um
+box -6.88um 128.66um -6.56um 129.1um
 paint m1
-box -6.94um 121um -6.5um 121.32um
+box -6.94um 128.72um -6.5um 129.04um
 paint m2
-box -6.85um 121.03um -6.59um 121.29um
+box -6.85um 128.75um -6.59um 129.01um
 paint via1
-box -6.88um 130.1um -6.56um 130.54um
+box -6.88um 137.82um -6.56um 138.26um
 paint m1
-box -6.94um 130.16um -6.5um 130.48um
+box -6.94um 137.88um -6.5um 138.2um
 paint m2
-box -6.85um 130.19um -6.59um 130.45um
+box -6.85um 137.91um -6.59um 138.17um
 paint via1
-box -6.88um 175.58um -6.56um 176.02um
+box -6.88um 183.3um -6.56um 183.74um
 paint m1
-box -6.94um 175.64um -6.5um 175.96um
+box -6.94um 183.36um -6.5um 183.68um
 paint m2
-box -6.85um 175.67um -6.59um 175.93um
+box -6.85um 183.39um -6.59um 183.65um
 paint via1
-box -6.88um 52.2um -6.56um 176.8um
+box -6.88um 59.92um -6.56um 184.52um
 paint m1
-box -7.48um 52.46um -7.16um 52.9um
+box -7.48um 60.18um -7.16um 60.62um
 paint m1
-box -7.54um 52.52um -7.1um 52.84um
+box -7.54um 60.24um -7.1um 60.56um
 paint m2
-box -7.45um 52.55um -7.19um 52.81um
+box -7.45um 60.27um -7.19um 60.53um
 paint via1
-box -7.48um 134.82um -7.16um 135.26um
+box -7.48um 142.54um -7.16um 142.98um
 paint m1
-box -7.54um 134.88um -7.1um 135.2um
+box -7.54um 142.6um -7.1um 142.92um
 paint m2
-box -7.45um 134.91um -7.19um 135.17um
+box -7.45um 142.63um -7.19um 142.89um
 paint via1
-box -7.48um 166.06um -7.16um 166.5um
+box -7.48um 173.78um -7.16um 174.22um
 paint m1
-box -7.54um 166.12um -7.1um 166.44um
+box -7.54um 173.84um -7.1um 174.16um
 paint m2
-box -7.45um 166.15um -7.19um 166.41um
+box -7.45um 173.87um -7.19um 174.13um
 paint via1
-box -7.48um 171.06um -7.16um 171.5um
+box -7.48um 178.78um -7.16um 179.22um
 paint m1
-box -7.54um 171.12um -7.1um 171.44um
+box -7.54um 178.84um -7.1um 179.16um
 paint m2
-box -7.45um 171.15um -7.19um 171.41um
+box -7.45um 178.87um -7.19um 179.13um
 paint via1
-box -7.48um 176.06um -7.16um 176.5um
+box -7.48um 183.78um -7.16um 184.22um
 paint m1
-box -7.54um 176.12um -7.1um 176.44um
+box -7.54um 183.84um -7.1um 184.16um
 paint m2
-box -7.45um 176.15um -7.19um 176.41um
+box -7.45um 183.87um -7.19um 184.13um
 paint via1
-box -7.48um 52.68um -7.16um 177.28um
+box -7.48um 60.4um -7.16um 185um
 paint m1
-box -8.08um 94.42um -7.76um 94.86um
+box -8.08um 102.14um -7.76um 102.58um
 paint m1
-box -8.14um 94.48um -7.7um 94.8um
+box -8.14um 102.2um -7.7um 102.52um
 paint m2
-box -8.05um 94.51um -7.79um 94.77um
+box -8.05um 102.23um -7.79um 102.49um
 paint via1
-box -8.08um 130.58um -7.76um 131.02um
+box -8.08um 138.3um -7.76um 138.74um
 paint m1
-box -8.14um 130.64um -7.7um 130.96um
+box -8.14um 138.36um -7.7um 138.68um
 paint m2
-box -8.05um 130.67um -7.79um 130.93um
+box -8.05um 138.39um -7.79um 138.65um
 paint via1
-box -8.08um 94.64um -7.76um 131.8um
+box -8.08um 102.36um -7.76um 139.52um
 paint m1
-box -8.68um 103.58um -8.36um 104.02um
+box -8.68um 110.82um -8.36um 111.26um
 paint m1
-box -8.74um 103.64um -8.3um 103.96um
+box -8.74um 110.88um -8.3um 111.2um
 paint m2
-box -8.65um 103.67um -8.39um 103.93um
+box -8.65um 110.91um -8.39um 111.17um
 paint via1
-box -8.68um 112.26um -8.36um 112.7um
+box -8.68um 119.5um -8.36um 119.94um
 paint m1
-box -8.74um 112.32um -8.3um 112.64um
+box -8.74um 119.56um -8.3um 119.88um
 paint m2
-box -8.65um 112.35um -8.39um 112.61um
+box -8.65um 119.59um -8.39um 119.85um
 paint via1
-box -8.68um 103.8um -8.36um 113.48um
+box -8.68um 111.04um -8.36um 120.72um
 paint m1
-box -9.28um 112.74um -8.96um 113.18um
+box -9.28um 119.98um -8.96um 120.42um
 paint m1
-box -9.34um 112.8um -8.9um 113.12um
+box -9.34um 120.04um -8.9um 120.36um
 paint m2
-box -9.25um 112.83um -8.99um 113.09um
+box -9.25um 120.07um -8.99um 120.33um
 paint via1
-box -9.28um 121.42um -8.96um 121.86um
+box -9.28um 129.14um -8.96um 129.58um
 paint m1
-box -9.34um 121.48um -8.9um 121.8um
+box -9.34um 129.2um -8.9um 129.52um
 paint m2
-box -9.25um 121.51um -8.99um 121.77um
+box -9.25um 129.23um -8.99um 129.49um
 paint via1
-box -9.28um 112.96um -8.96um 122.64um
+box -9.28um 120.2um -8.96um 130.36um
 paint m1
-box -9.88um 186.06um -9.56um 186.5um
+box -9.88um 193.78um -9.56um 194.22um
 paint m1
-box -9.94um 186.12um -9.5um 186.44um
+box -9.94um 193.84um -9.5um 194.16um
 paint m2
-box -9.85um 186.15um -9.59um 186.41um
+box -9.85um 193.87um -9.59um 194.13um
 paint via1
-box -9.88um 190.1um -9.56um 190.54um
+box -9.88um 197.82um -9.56um 198.26um
 paint m1
-box -9.94um 190.16um -9.5um 190.48um
+box -9.94um 197.88um -9.5um 198.2um
 paint m2
-box -9.85um 190.19um -9.59um 190.45um
+box -9.85um 197.91um -9.59um 198.17um
 paint via1
-box -9.88um 186.28um -9.56um 191.32um
+box -9.88um 194um -9.56um 199.04um
 paint m1
 box -10.48um 11.94um -10.16um 12.38um
 paint m1
@@ -11049,623 +11345,643 @@ box -12.94um 42.88um -12.5um 43.2um
 paint m2
 box -12.85um 42.91um -12.59um 43.17um
 paint via1
-box -12.88um 52.94um -12.56um 53.38um
+box -12.88um 50.06um -12.56um 50.5um
 paint m1
-box -12.94um 53um -12.5um 53.32um
+box -12.94um 50.12um -12.5um 50.44um
 paint m2
-box -12.85um 53.03um -12.59um 53.29um
+box -12.85um 50.15um -12.59um 50.41um
 paint via1
-box -12.88um 43.04um -12.56um 54.16um
+box -12.88um 43.04um -12.56um 51.28um
 paint m1
-box -13.48um 61.14um -13.16um 61.58um
+box -13.48um 50.54um -13.16um 50.98um
 paint m1
-box -13.54um 61.2um -13.1um 61.52um
+box -13.54um 50.6um -13.1um 50.92um
 paint m2
-box -13.45um 61.23um -13.19um 61.49um
+box -13.45um 50.63um -13.19um 50.89um
 paint via1
-box -13.48um 68.86um -13.16um 69.3um
+box -13.48um 60.66um -13.16um 61.1um
 paint m1
-box -13.54um 68.92um -13.1um 69.24um
+box -13.54um 60.72um -13.1um 61.04um
 paint m2
-box -13.45um 68.95um -13.19um 69.21um
+box -13.45um 60.75um -13.19um 61.01um
 paint via1
-box -13.48um 61.36um -13.16um 70.08um
+box -13.48um 50.76um -13.16um 61.88um
 paint m1
-box -14.08um 166.54um -13.76um 166.98um
+box -14.08um 68.86um -13.76um 69.3um
 paint m1
-box -14.14um 166.6um -13.7um 166.92um
+box -14.14um 68.92um -13.7um 69.24um
 paint m2
-box -14.05um 166.63um -13.79um 166.89um
+box -14.05um 68.95um -13.79um 69.21um
 paint via1
-box -14.08um 176.54um -13.76um 176.98um
+box -14.08um 76.58um -13.76um 77.02um
 paint m1
-box -14.14um 176.6um -13.7um 176.92um
+box -14.14um 76.64um -13.7um 76.96um
 paint m2
-box -14.05um 176.63um -13.79um 176.89um
+box -14.05um 76.67um -13.79um 76.93um
 paint via1
-box -14.08um 166.76um -13.76um 177.76um
+box -14.08um 69.08um -13.76um 77.8um
 paint m1
-box -14.68um 167.02um -14.36um 167.46um
+box -14.68um 174.26um -14.36um 174.7um
 paint m1
-box -14.74um 167.08um -14.3um 167.4um
+box -14.74um 174.32um -14.3um 174.64um
 paint m2
-box -14.65um 167.11um -14.39um 167.37um
+box -14.65um 174.35um -14.39um 174.61um
 paint via1
-box -14.68um 177.02um -14.36um 177.46um
+box -14.68um 184.26um -14.36um 184.7um
 paint m1
-box -14.74um 177.08um -14.3um 177.4um
+box -14.74um 184.32um -14.3um 184.64um
 paint m2
-box -14.65um 177.11um -14.39um 177.37um
+box -14.65um 184.35um -14.39um 184.61um
 paint via1
-box -14.68um 167.24um -14.36um 178.24um
+box -14.68um 174.48um -14.36um 185.48um
 paint m1
-box -15.28um 167.5um -14.96um 167.94um
+box -15.28um 174.74um -14.96um 175.18um
 paint m1
-box -15.34um 167.56um -14.9um 167.88um
+box -15.34um 174.8um -14.9um 175.12um
 paint m2
-box -15.25um 167.59um -14.99um 167.85um
+box -15.25um 174.83um -14.99um 175.09um
 paint via1
-box -15.28um 177.5um -14.96um 177.94um
+box -15.28um 184.74um -14.96um 185.18um
 paint m1
-box -15.34um 177.56um -14.9um 177.88um
+box -15.34um 184.8um -14.9um 185.12um
 paint m2
-box -15.25um 177.59um -14.99um 177.85um
+box -15.25um 184.83um -14.99um 185.09um
 paint via1
-box -15.28um 167.72um -14.96um 178.72um
+box -15.28um 174.96um -14.96um 185.96um
 paint m1
-box -15.88um 53.42um -15.56um 53.86um
+box -15.88um 175.22um -15.56um 175.66um
 paint m1
-box -15.94um 53.48um -15.5um 53.8um
+box -15.94um 175.28um -15.5um 175.6um
 paint m2
-box -15.85um 53.51um -15.59um 53.77um
+box -15.85um 175.31um -15.59um 175.57um
 paint via1
-box -15.88um 135.3um -15.56um 135.74um
+box -15.88um 185.22um -15.56um 185.66um
 paint m1
-box -15.94um 135.36um -15.5um 135.68um
+box -15.94um 185.28um -15.5um 185.6um
 paint m2
-box -15.85um 135.39um -15.59um 135.65um
+box -15.85um 185.31um -15.59um 185.57um
 paint via1
-box -15.88um 177.98um -15.56um 178.42um
+box -15.88um 175.44um -15.56um 186.44um
 paint m1
-box -15.94um 178.04um -15.5um 178.36um
+box -16.48um 61.14um -16.16um 61.58um
+paint m1
+box -16.54um 61.2um -16.1um 61.52um
+paint m2
+box -16.45um 61.23um -16.19um 61.49um
+paint via1
+box -16.48um 143.02um -16.16um 143.46um
+paint m1
+box -16.54um 143.08um -16.1um 143.4um
+paint m2
+box -16.45um 143.11um -16.19um 143.37um
+paint via1
+box -16.48um 185.7um -16.16um 186.14um
+paint m1
+box -16.54um 185.76um -16.1um 186.08um
 paint m2
-box -15.85um 178.07um -15.59um 178.33um
+box -16.45um 185.79um -16.19um 186.05um
 paint via1
-box -15.88um 181.54um -15.56um 181.98um
+box -16.48um 189.26um -16.16um 189.7um
 paint m1
-box -15.94um 181.6um -15.5um 181.92um
+box -16.54um 189.32um -16.1um 189.64um
 paint m2
-box -15.85um 181.63um -15.59um 181.89um
+box -16.45um 189.35um -16.19um 189.61um
 paint via1
-box -15.88um 186.54um -15.56um 186.98um
+box -16.48um 194.26um -16.16um 194.7um
 paint m1
-box -15.94um 186.6um -15.5um 186.92um
+box -16.54um 194.32um -16.1um 194.64um
 paint m2
-box -15.85um 186.63um -15.59um 186.89um
+box -16.45um 194.35um -16.19um 194.61um
 paint via1
-box -15.88um 190.58um -15.56um 191.02um
+box -16.48um 198.3um -16.16um 198.74um
 paint m1
-box -15.94um 190.64um -15.5um 190.96um
+box -16.54um 198.36um -16.1um 198.68um
 paint m2
-box -15.85um 190.67um -15.59um 190.93um
+box -16.45um 198.39um -16.19um 198.65um
 paint via1
-box -15.88um 53.64um -15.56um 191.8um
+box -16.48um 61.36um -16.16um 199.52um
 paint m1
-box -16.48um 171.54um -16.16um 171.98um
+box -17.08um 179.26um -16.76um 179.7um
 paint m1
-box -16.54um 171.6um -16.1um 171.92um
+box -17.14um 179.32um -16.7um 179.64um
 paint m2
-box -16.45um 171.63um -16.19um 171.89um
+box -17.05um 179.35um -16.79um 179.61um
 paint via1
-box -16.48um 182.02um -16.16um 182.46um
+box -17.08um 189.74um -16.76um 190.18um
 paint m1
-box -16.54um 182.08um -16.1um 182.4um
+box -17.14um 189.8um -16.7um 190.12um
 paint m2
-box -16.45um 182.11um -16.19um 182.37um
+box -17.05um 189.83um -16.79um 190.09um
 paint via1
-box -16.48um 171.76um -16.16um 183.24um
+box -17.08um 179.48um -16.76um 190.96um
 paint m1
-box -17.08um 135.78um -16.76um 136.22um
+box -17.68um 143.5um -17.36um 143.94um
 paint m1
-box -17.14um 135.84um -16.7um 136.16um
+box -17.74um 143.56um -17.3um 143.88um
 paint m2
-box -17.05um 135.87um -16.79um 136.13um
+box -17.65um 143.59um -17.39um 143.85um
 paint via1
-box -17.08um 211.14um -16.76um 211.58um
+box -17.68um 218.86um -17.36um 219.3um
 paint m1
-box -17.14um 211.2um -16.7um 211.52um
+box -17.74um 218.92um -17.3um 219.24um
 paint m2
-box -17.05um 211.23um -16.79um 211.49um
+box -17.65um 218.95um -17.39um 219.21um
 paint via1
-box -17.08um 136um -16.76um 212.36um
+box -17.68um 143.72um -17.36um 220.08um
 paint m1
-box -17.68um 202.98um -17.36um 203.42um
+box -18.28um 210.7um -17.96um 211.14um
 paint m1
-box -17.74um 203.04um -17.3um 203.36um
+box -18.34um 210.76um -17.9um 211.08um
 paint m2
-box -17.65um 203.07um -17.39um 203.33um
+box -18.25um 210.79um -17.99um 211.05um
 paint via1
-box -17.68um 206.82um -17.36um 207.26um
+box -18.28um 214.54um -17.96um 214.98um
 paint m1
-box -17.74um 206.88um -17.3um 207.2um
+box -18.34um 214.6um -17.9um 214.92um
 paint m2
-box -17.65um 206.91um -17.39um 207.17um
+box -18.25um 214.63um -17.99um 214.89um
 paint via1
-box -17.68um 203.2um -17.36um 208.04um
+box -18.28um 210.92um -17.96um 215.76um
 paint m1
-box -18.28um 207.3um -17.96um 207.74um
+box -18.88um 215.02um -18.56um 215.46um
 paint m1
-box -18.34um 207.36um -17.9um 207.68um
+box -18.94um 215.08um -18.5um 215.4um
 paint m2
-box -18.25um 207.39um -17.99um 207.65um
+box -18.85um 215.11um -18.59um 215.37um
 paint via1
-box -18.28um 211.62um -17.96um 212.06um
+box -18.88um 219.34um -18.56um 219.78um
 paint m1
-box -18.34um 211.68um -17.9um 212um
+box -18.94um 219.4um -18.5um 219.72um
 paint m2
-box -18.25um 211.71um -17.99um 211.97um
+box -18.85um 219.43um -18.59um 219.69um
 paint via1
-box -18.28um 207.52um -17.96um 212.84um
+box -18.88um 215.24um -18.56um 220.56um
 paint m1
-box -18.88um 136.26um -18.56um 136.7um
+box -19.48um 143.98um -19.16um 144.42um
 paint m1
-box -18.94um 136.32um -18.5um 136.64um
+box -19.54um 144.04um -19.1um 144.36um
 paint m2
-box -18.85um 136.35um -18.59um 136.61um
+box -19.45um 144.07um -19.19um 144.33um
 paint via1
-box -18.88um 194.34um -18.56um 194.78um
+box -19.48um 202.06um -19.16um 202.5um
 paint m1
-box -18.94um 194.4um -18.5um 194.72um
+box -19.54um 202.12um -19.1um 202.44um
 paint m2
-box -18.85um 194.43um -18.59um 194.69um
+box -19.45um 202.15um -19.19um 202.41um
 paint via1
-box -18.88um 136.48um -18.56um 195.56um
+box -19.48um 144.2um -19.16um 203.28um
 paint m1
-box -19.48um 136.74um -19.16um 137.18um
+box -20.08um 144.46um -19.76um 144.9um
 paint m1
-box -19.54um 136.8um -19.1um 137.12um
+box -20.14um 144.52um -19.7um 144.84um
 paint m2
-box -19.45um 136.83um -19.19um 137.09um
+box -20.05um 144.55um -19.79um 144.81um
 paint via1
-box -19.48um 194.82um -19.16um 195.26um
+box -20.08um 202.54um -19.76um 202.98um
 paint m1
-box -19.54um 194.88um -19.1um 195.2um
+box -20.14um 202.6um -19.7um 202.92um
 paint m2
-box -19.45um 194.91um -19.19um 195.17um
+box -20.05um 202.63um -19.79um 202.89um
 paint via1
-box -19.48um 136.96um -19.16um 196.04um
+box -20.08um 144.68um -19.76um 203.76um
 paint m1
-box -20.08um 137.22um -19.76um 137.66um
+box -20.68um 144.94um -20.36um 145.38um
 paint m1
-box -20.14um 137.28um -19.7um 137.6um
+box -20.74um 145um -20.3um 145.32um
 paint m2
-box -20.05um 137.31um -19.79um 137.57um
+box -20.65um 145.03um -20.39um 145.29um
 paint via1
-box -20.08um 195.3um -19.76um 195.74um
+box -20.68um 203.02um -20.36um 203.46um
 paint m1
-box -20.14um 195.36um -19.7um 195.68um
+box -20.74um 203.08um -20.3um 203.4um
 paint m2
-box -20.05um 195.39um -19.79um 195.65um
+box -20.65um 203.11um -20.39um 203.37um
 paint via1
-box -20.08um 137.44um -19.76um 196.52um
+box -20.68um 145.16um -20.36um 204.24um
 paint m1
-box -20.68um 137.7um -20.36um 138.14um
+box -21.28um 145.42um -20.96um 145.86um
 paint m1
-box -20.74um 137.76um -20.3um 138.08um
+box -21.34um 145.48um -20.9um 145.8um
 paint m2
-box -20.65um 137.79um -20.39um 138.05um
+box -21.25um 145.51um -20.99um 145.77um
 paint via1
-box -20.68um 195.78um -20.36um 196.22um
+box -21.28um 203.5um -20.96um 203.94um
 paint m1
-box -20.74um 195.84um -20.3um 196.16um
+box -21.34um 203.56um -20.9um 203.88um
 paint m2
-box -20.65um 195.87um -20.39um 196.13um
+box -21.25um 203.59um -20.99um 203.85um
 paint via1
-box -20.68um 137.92um -20.36um 197um
+box -21.28um 145.64um -20.96um 204.72um
 paint m1
-box -21.28um 138.18um -20.96um 138.62um
+box -21.88um 145.9um -21.56um 146.34um
 paint m1
-box -21.34um 138.24um -20.9um 138.56um
+box -21.94um 145.96um -21.5um 146.28um
 paint m2
-box -21.25um 138.27um -20.99um 138.53um
+box -21.85um 145.99um -21.59um 146.25um
 paint via1
-box -21.28um 196.26um -20.96um 196.7um
+box -21.88um 203.98um -21.56um 204.42um
 paint m1
-box -21.34um 196.32um -20.9um 196.64um
+box -21.94um 204.04um -21.5um 204.36um
 paint m2
-box -21.25um 196.35um -20.99um 196.61um
+box -21.85um 204.07um -21.59um 204.33um
 paint via1
-box -21.28um 138.4um -20.96um 197.48um
+box -21.88um 146.12um -21.56um 205.2um
 paint m1
-box -21.88um 138.66um -21.56um 139.1um
+box -22.48um 146.38um -22.16um 146.82um
 paint m1
-box -21.94um 138.72um -21.5um 139.04um
+box -22.54um 146.44um -22.1um 146.76um
 paint m2
-box -21.85um 138.75um -21.59um 139.01um
+box -22.45um 146.47um -22.19um 146.73um
 paint via1
-box -21.88um 196.74um -21.56um 197.18um
+box -22.48um 204.46um -22.16um 204.9um
 paint m1
-box -21.94um 196.8um -21.5um 197.12um
+box -22.54um 204.52um -22.1um 204.84um
 paint m2
-box -21.85um 196.83um -21.59um 197.09um
+box -22.45um 204.55um -22.19um 204.81um
 paint via1
-box -21.88um 138.88um -21.56um 197.96um
+box -22.48um 146.6um -22.16um 205.68um
 paint m1
-box -22.48um 84.3um -22.16um 84.74um
+box -23.08um 92.02um -22.76um 92.46um
 paint m1
-box -22.54um 84.36um -22.1um 84.68um
+box -23.14um 92.08um -22.7um 92.4um
 paint m2
-box -22.45um 84.39um -22.19um 84.65um
+box -23.05um 92.11um -22.79um 92.37um
 paint via1
-box -22.48um 139.14um -22.16um 139.58um
+box -23.08um 146.86um -22.76um 147.3um
 paint m1
-box -22.54um 139.2um -22.1um 139.52um
+box -23.14um 146.92um -22.7um 147.24um
 paint m2
-box -22.45um 139.23um -22.19um 139.49um
+box -23.05um 146.95um -22.79um 147.21um
 paint via1
-box -22.48um 84.52um -22.16um 140.36um
+box -23.08um 92.24um -22.76um 148.08um
 paint m1
-box -23.08um 84.78um -22.76um 85.22um
+box -23.68um 92.5um -23.36um 92.94um
 paint m1
-box -23.14um 84.84um -22.7um 85.16um
+box -23.74um 92.56um -23.3um 92.88um
 paint m2
-box -23.05um 84.87um -22.79um 85.13um
+box -23.65um 92.59um -23.39um 92.85um
 paint via1
-box -23.08um 139.62um -22.76um 140.06um
+box -23.68um 147.34um -23.36um 147.78um
 paint m1
-box -23.14um 139.68um -22.7um 140um
+box -23.74um 147.4um -23.3um 147.72um
 paint m2
-box -23.05um 139.71um -22.79um 139.97um
+box -23.65um 147.43um -23.39um 147.69um
 paint via1
-box -23.08um 85um -22.76um 140.84um
+box -23.68um 92.72um -23.36um 148.56um
 paint m1
-box -23.68um 85.26um -23.36um 85.7um
+box -24.28um 92.98um -23.96um 93.42um
 paint m1
-box -23.74um 85.32um -23.3um 85.64um
+box -24.34um 93.04um -23.9um 93.36um
 paint m2
-box -23.65um 85.35um -23.39um 85.61um
+box -24.25um 93.07um -23.99um 93.33um
 paint via1
-box -23.68um 140.1um -23.36um 140.54um
+box -24.28um 147.82um -23.96um 148.26um
 paint m1
-box -23.74um 140.16um -23.3um 140.48um
+box -24.34um 147.88um -23.9um 148.2um
 paint m2
-box -23.65um 140.19um -23.39um 140.45um
+box -24.25um 147.91um -23.99um 148.17um
 paint via1
-box -23.68um 85.48um -23.36um 141.32um
+box -24.28um 93.2um -23.96um 149.04um
 paint m1
-box -24.28um 76.58um -23.96um 77.02um
+box -24.88um 84.3um -24.56um 84.74um
 paint m1
-box -24.34um 76.64um -23.9um 76.96um
+box -24.94um 84.36um -24.5um 84.68um
 paint m2
-box -24.25um 76.67um -23.99um 76.93um
+box -24.85um 84.39um -24.59um 84.65um
 paint via1
-box -24.28um 85.74um -23.96um 86.18um
+box -24.88um 93.46um -24.56um 93.9um
 paint m1
-box -24.34um 85.8um -23.9um 86.12um
+box -24.94um 93.52um -24.5um 93.84um
 paint m2
-box -24.25um 85.83um -23.99um 86.09um
+box -24.85um 93.55um -24.59um 93.81um
 paint via1
-box -24.28um 140.58um -23.96um 141.02um
+box -24.88um 148.3um -24.56um 148.74um
 paint m1
-box -24.34um 140.64um -23.9um 140.96um
+box -24.94um 148.36um -24.5um 148.68um
 paint m2
-box -24.25um 140.67um -23.99um 140.93um
+box -24.85um 148.39um -24.59um 148.65um
 paint via1
-box -24.28um 76.8um -23.96um 141.8um
+box -24.88um 84.52um -24.56um 149.52um
 paint m1
-box -24.88um 69.34um -24.56um 69.78um
+box -25.48um 77.06um -25.16um 77.5um
 paint m1
-box -24.94um 69.4um -24.5um 69.72um
+box -25.54um 77.12um -25.1um 77.44um
 paint m2
-box -24.85um 69.43um -24.59um 69.69um
+box -25.45um 77.15um -25.19um 77.41um
 paint via1
-box -24.88um 77.06um -24.56um 77.5um
+box -25.48um 84.78um -25.16um 85.22um
 paint m1
-box -24.94um 77.12um -24.5um 77.44um
+box -25.54um 84.84um -25.1um 85.16um
 paint m2
-box -24.85um 77.15um -24.59um 77.41um
+box -25.45um 84.87um -25.19um 85.13um
 paint via1
-box -24.88um 141.06um -24.56um 141.5um
+box -25.48um 148.78um -25.16um 149.22um
 paint m1
-box -24.94um 141.12um -24.5um 141.44um
+box -25.54um 148.84um -25.1um 149.16um
 paint m2
-box -24.85um 141.15um -24.59um 141.41um
+box -25.45um 148.87um -25.19um 149.13um
 paint via1
-box -24.88um 69.56um -24.56um 142.28um
+box -25.48um 77.28um -25.16um 150um
 paint m1
-box -25.48um 53.9um -25.16um 54.34um
+box -26.08um 61.62um -25.76um 62.06um
 paint m1
-box -25.54um 53.96um -25.1um 54.28um
+box -26.14um 61.68um -25.7um 62um
 paint m2
-box -25.45um 53.99um -25.19um 54.25um
+box -26.05um 61.71um -25.79um 61.97um
 paint via1
-box -25.48um 61.62um -25.16um 62.06um
+box -26.08um 69.34um -25.76um 69.78um
 paint m1
-box -25.54um 61.68um -25.1um 62um
+box -26.14um 69.4um -25.7um 69.72um
 paint m2
-box -25.45um 61.71um -25.19um 61.97um
+box -26.05um 69.43um -25.79um 69.69um
 paint via1
-box -25.48um 141.54um -25.16um 141.98um
+box -26.08um 149.26um -25.76um 149.7um
 paint m1
-box -25.54um 141.6um -25.1um 141.92um
+box -26.14um 149.32um -25.7um 149.64um
 paint m2
-box -25.45um 141.63um -25.19um 141.89um
+box -26.05um 149.35um -25.79um 149.61um
 paint via1
-box -25.48um 54.12um -25.16um 142.76um
+box -26.08um 61.84um -25.76um 150.48um
 paint m1
-box -26.08um 142.02um -25.76um 142.46um
+box -26.68um 149.74um -26.36um 150.18um
 paint m1
-box -26.14um 142.08um -25.7um 142.4um
+box -26.74um 149.8um -26.3um 150.12um
 paint m2
-box -26.05um 142.11um -25.79um 142.37um
+box -26.65um 149.83um -26.39um 150.09um
 paint via1
-box -26.08um 197.22um -25.76um 197.66um
+box -26.68um 204.94um -26.36um 205.38um
 paint m1
-box -26.14um 197.28um -25.7um 197.6um
+box -26.74um 205um -26.3um 205.32um
 paint m2
-box -26.05um 197.31um -25.79um 197.57um
+box -26.65um 205.03um -26.39um 205.29um
 paint via1
-box -26.08um 142.24um -25.76um 198.44um
+box -26.68um 149.96um -26.36um 206.16um
 paint m1
-box -26.68um 142.5um -26.36um 142.94um
+box -27.28um 150.22um -26.96um 150.66um
 paint m1
-box -26.74um 142.56um -26.3um 142.88um
+box -27.34um 150.28um -26.9um 150.6um
 paint m2
-box -26.65um 142.59um -26.39um 142.85um
+box -27.25um 150.31um -26.99um 150.57um
 paint via1
-box -26.68um 197.7um -26.36um 198.14um
+box -27.28um 205.42um -26.96um 205.86um
 paint m1
-box -26.74um 197.76um -26.3um 198.08um
+box -27.34um 205.48um -26.9um 205.8um
 paint m2
-box -26.65um 197.79um -26.39um 198.05um
+box -27.25um 205.51um -26.99um 205.77um
 paint via1
-box -26.68um 142.72um -26.36um 198.92um
+box -27.28um 150.44um -26.96um 206.64um
 paint m1
-box -27.28um 142.98um -26.96um 143.42um
+box -27.88um 150.7um -27.56um 151.14um
 paint m1
-box -27.34um 143.04um -26.9um 143.36um
+box -27.94um 150.76um -27.5um 151.08um
 paint m2
-box -27.25um 143.07um -26.99um 143.33um
+box -27.85um 150.79um -27.59um 151.05um
 paint via1
-box -27.28um 198.18um -26.96um 198.62um
+box -27.88um 205.9um -27.56um 206.34um
 paint m1
-box -27.34um 198.24um -26.9um 198.56um
+box -27.94um 205.96um -27.5um 206.28um
 paint m2
-box -27.25um 198.27um -26.99um 198.53um
+box -27.85um 205.99um -27.59um 206.25um
 paint via1
-box -27.28um 143.2um -26.96um 199.4um
+box -27.88um 150.92um -27.56um 207.12um
 paint m1
-box -27.88um 143.46um -27.56um 143.9um
+box -28.48um 151.18um -28.16um 151.62um
 paint m1
-box -27.94um 143.52um -27.5um 143.84um
+box -28.54um 151.24um -28.1um 151.56um
 paint m2
-box -27.85um 143.55um -27.59um 143.81um
+box -28.45um 151.27um -28.19um 151.53um
 paint via1
-box -27.88um 198.66um -27.56um 199.1um
+box -28.48um 206.38um -28.16um 206.82um
 paint m1
-box -27.94um 198.72um -27.5um 199.04um
+box -28.54um 206.44um -28.1um 206.76um
 paint m2
-box -27.85um 198.75um -27.59um 199.01um
+box -28.45um 206.47um -28.19um 206.73um
 paint via1
-box -27.88um 143.68um -27.56um 199.88um
+box -28.48um 151.4um -28.16um 207.6um
 paint m1
-box -28.48um 143.94um -28.16um 144.38um
+box -29.08um 151.66um -28.76um 152.1um
 paint m1
-box -28.54um 144um -28.1um 144.32um
+box -29.14um 151.72um -28.7um 152.04um
 paint m2
-box -28.45um 144.03um -28.19um 144.29um
+box -29.05um 151.75um -28.79um 152.01um
 paint via1
-box -28.48um 199.14um -28.16um 199.58um
+box -29.08um 206.86um -28.76um 207.3um
 paint m1
-box -28.54um 199.2um -28.1um 199.52um
+box -29.14um 206.92um -28.7um 207.24um
 paint m2
-box -28.45um 199.23um -28.19um 199.49um
+box -29.05um 206.95um -28.79um 207.21um
 paint via1
-box -28.48um 144.16um -28.16um 200.36um
+box -29.08um 151.88um -28.76um 208.08um
 paint m1
-box -29.08um 144.42um -28.76um 144.86um
+box -29.68um 152.14um -29.36um 152.58um
 paint m1
-box -29.14um 144.48um -28.7um 144.8um
+box -29.74um 152.2um -29.3um 152.52um
 paint m2
-box -29.05um 144.51um -28.79um 144.77um
+box -29.65um 152.23um -29.39um 152.49um
 paint via1
-box -29.08um 199.62um -28.76um 200.06um
+box -29.68um 207.34um -29.36um 207.78um
 paint m1
-box -29.14um 199.68um -28.7um 200um
+box -29.74um 207.4um -29.3um 207.72um
 paint m2
-box -29.05um 199.71um -28.79um 199.97um
+box -29.65um 207.43um -29.39um 207.69um
 paint via1
-box -29.08um 144.64um -28.76um 200.84um
+box -29.68um 152.36um -29.36um 208.56um
 paint m1
-box -1.96um 158.56um -1.64um 158.88um
+box -1.96um 166.28um -1.64um 166.6um
 paint m1
-box -1.96um 158.5um -1.64um 158.94um
+box -1.96um 166.22um -1.64um 166.66um
 paint m1
-box -2.02um 158.56um -1.58um 158.88um
+box -2.02um 166.28um -1.58um 166.6um
 paint m2
-box -1.93um 158.59um -1.67um 158.85um
+box -1.93um 166.31um -1.67um 166.57um
 paint via1
-box -29.68um 158.56um -1.64um 158.88um
+box -30.28um 166.28um -1.64um 166.6um
 paint m2
-box -29.68um 162.76um -29.36um 163.2um
+box -30.28um 170.48um -29.96um 170.92um
 paint m1
-box -29.74um 162.82um -29.3um 163.14um
+box -30.34um 170.54um -29.9um 170.86um
 paint m2
-box -29.65um 162.85um -29.39um 163.11um
+box -30.25um 170.57um -29.99um 170.83um
 paint via1
-box -29.68um 167.98um -29.36um 168.42um
+box -30.28um 175.7um -29.96um 176.14um
 paint m1
-box -29.74um 168.04um -29.3um 168.36um
+box -30.34um 175.76um -29.9um 176.08um
 paint m2
-box -29.65um 168.07um -29.39um 168.33um
+box -30.25um 175.79um -29.99um 176.05um
 paint via1
-box -29.68um 172.02um -29.36um 172.46um
+box -30.28um 179.74um -29.96um 180.18um
 paint m1
-box -29.74um 172.08um -29.3um 172.4um
+box -30.34um 179.8um -29.9um 180.12um
 paint m2
-box -29.65um 172.11um -29.39um 172.37um
+box -30.25um 179.83um -29.99um 180.09um
 paint via1
-box -29.68um 178.46um -29.36um 178.9um
+box -30.28um 186.18um -29.96um 186.62um
 paint m1
-box -29.74um 178.52um -29.3um 178.84um
+box -30.34um 186.24um -29.9um 186.56um
 paint m2
-box -29.65um 178.55um -29.39um 178.81um
+box -30.25um 186.27um -29.99um 186.53um
 paint via1
-box -29.68um 182.5um -29.36um 182.94um
+box -30.28um 190.22um -29.96um 190.66um
 paint m1
-box -29.74um 182.56um -29.3um 182.88um
+box -30.34um 190.28um -29.9um 190.6um
 paint m2
-box -29.65um 182.59um -29.39um 182.85um
+box -30.25um 190.31um -29.99um 190.57um
 paint via1
-box -29.68um 187.02um -29.36um 187.46um
+box -30.28um 194.74um -29.96um 195.18um
 paint m1
-box -29.74um 187.08um -29.3um 187.4um
+box -30.34um 194.8um -29.9um 195.12um
 paint m2
-box -29.65um 187.11um -29.39um 187.37um
+box -30.25um 194.83um -29.99um 195.09um
 paint via1
-box -29.68um 191.06um -29.36um 191.5um
+box -30.28um 198.78um -29.96um 199.22um
 paint m1
-box -29.74um 191.12um -29.3um 191.44um
+box -30.34um 198.84um -29.9um 199.16um
 paint m2
-box -29.65um 191.15um -29.39um 191.41um
+box -30.25um 198.87um -29.99um 199.13um
 paint via1
-box -29.68um 200.1um -29.36um 200.54um
+box -30.28um 207.82um -29.96um 208.26um
 paint m1
-box -29.74um 200.16um -29.3um 200.48um
+box -30.34um 207.88um -29.9um 208.2um
 paint m2
-box -29.65um 200.19um -29.39um 200.45um
+box -30.25um 207.91um -29.99um 208.17um
 paint via1
-box -29.68um 203.46um -29.36um 203.9um
+box -30.28um 211.18um -29.96um 211.62um
 paint m1
-box -29.74um 203.52um -29.3um 203.84um
+box -30.34um 211.24um -29.9um 211.56um
 paint m2
-box -29.65um 203.55um -29.39um 203.81um
+box -30.25um 211.27um -29.99um 211.53um
 paint via1
-box -29.68um 207.78um -29.36um 208.22um
+box -30.28um 215.5um -29.96um 215.94um
 paint m1
-box -29.74um 207.84um -29.3um 208.16um
+box -30.34um 215.56um -29.9um 215.88um
 paint m2
-box -29.65um 207.87um -29.39um 208.13um
+box -30.25um 215.59um -29.99um 215.85um
 paint via1
-box -29.68um 212.1um -29.36um 212.54um
+box -30.28um 219.82um -29.96um 220.26um
 paint m1
-box -29.74um 212.16um -29.3um 212.48um
+box -30.34um 219.88um -29.9um 220.2um
 paint m2
-box -29.65um 212.19um -29.39um 212.45um
+box -30.25um 219.91um -29.99um 220.17um
 paint via1
-box -29.68um 215.66um -29.36um 216.1um
+box -30.28um 223.38um -29.96um 223.82um
 paint m1
-box -29.74um 215.72um -29.3um 216.04um
+box -30.34um 223.44um -29.9um 223.76um
 paint m2
-box -29.65um 215.75um -29.39um 216.01um
+box -30.25um 223.47um -29.99um 223.73um
 paint via1
-box -29.68um 158.5um -29.36um 158.94um
+box -30.28um 166.22um -29.96um 166.66um
 paint m1
-box -29.74um 158.56um -29.3um 158.88um
+box -30.34um 166.28um -29.9um 166.6um
 paint m2
-box -29.65um 158.59um -29.39um 158.85um
+box -30.25um 166.31um -29.99um 166.57um
 paint via1
-box -29.68um 158.72um -29.36um 216.88um
+box -30.28um 166.44um -29.96um 224.6um
 paint m1
-box -30.28um -4.26um -4.84um -3.94um
+box -30.88um -4.26um -4.84um -3.94um
 paint m2
-box -30.28um 12.42um -29.96um 12.86um
+box -30.88um 12.42um -30.56um 12.86um
+paint m1
+box -30.94um 12.48um -30.5um 12.8um
+paint m2
+box -30.85um 12.51um -30.59um 12.77um
+paint via1
+box -30.88um 20.14um -30.56um 20.58um
 paint m1
-box -30.34um 12.48um -29.9um 12.8um
+box -30.94um 20.2um -30.5um 20.52um
 paint m2
-box -30.25um 12.51um -29.99um 12.77um
+box -30.85um 20.23um -30.59um 20.49um
 paint via1
-box -30.28um 20.14um -29.96um 20.58um
+box -30.88um 27.86um -30.56um 28.3um
 paint m1
-box -30.34um 20.2um -29.9um 20.52um
+box -30.94um 27.92um -30.5um 28.24um
 paint m2
-box -30.25um 20.23um -29.99um 20.49um
+box -30.85um 27.95um -30.59um 28.21um
 paint via1
-box -30.28um 27.86um -29.96um 28.3um
+box -30.88um 35.58um -30.56um 36.02um
 paint m1
-box -30.34um 27.92um -29.9um 28.24um
+box -30.94um 35.64um -30.5um 35.96um
 paint m2
-box -30.25um 27.95um -29.99um 28.21um
+box -30.85um 35.67um -30.59um 35.93um
 paint via1
-box -30.28um 35.58um -29.96um 36.02um
+box -30.88um 43.3um -30.56um 43.74um
 paint m1
-box -30.34um 35.64um -29.9um 35.96um
+box -30.94um 43.36um -30.5um 43.68um
 paint m2
-box -30.25um 35.67um -29.99um 35.93um
+box -30.85um 43.39um -30.59um 43.65um
 paint via1
-box -30.28um 43.3um -29.96um 43.74um
+box -30.88um 51.02um -30.56um 51.46um
 paint m1
-box -30.34um 43.36um -29.9um 43.68um
+box -30.94um 51.08um -30.5um 51.4um
 paint m2
-box -30.25um 43.39um -29.99um 43.65um
+box -30.85um 51.11um -30.59um 51.37um
 paint via1
-box -30.28um 54.38um -29.96um 54.82um
+box -30.88um 62.1um -30.56um 62.54um
 paint m1
-box -30.34um 54.44um -29.9um 54.76um
+box -30.94um 62.16um -30.5um 62.48um
 paint m2
-box -30.25um 54.47um -29.99um 54.73um
+box -30.85um 62.19um -30.59um 62.45um
 paint via1
-box -30.28um 62.1um -29.96um 62.54um
+box -30.88um 69.82um -30.56um 70.26um
 paint m1
-box -30.34um 62.16um -29.9um 62.48um
+box -30.94um 69.88um -30.5um 70.2um
 paint m2
-box -30.25um 62.19um -29.99um 62.45um
+box -30.85um 69.91um -30.59um 70.17um
 paint via1
-box -30.28um 69.82um -29.96um 70.26um
+box -30.88um 77.54um -30.56um 77.98um
 paint m1
-box -30.34um 69.88um -29.9um 70.2um
+box -30.94um 77.6um -30.5um 77.92um
 paint m2
-box -30.25um 69.91um -29.99um 70.17um
+box -30.85um 77.63um -30.59um 77.89um
 paint via1
-box -30.28um 77.54um -29.96um 77.98um
+box -30.88um 85.26um -30.56um 85.7um
 paint m1
-box -30.34um 77.6um -29.9um 77.92um
+box -30.94um 85.32um -30.5um 85.64um
 paint m2
-box -30.25um 77.63um -29.99um 77.89um
+box -30.85um 85.35um -30.59um 85.61um
 paint via1
-box -30.28um 86.22um -29.96um 86.66um
+box -30.88um 93.94um -30.56um 94.38um
 paint m1
-box -30.34um 86.28um -29.9um 86.6um
+box -30.94um 94um -30.5um 94.32um
 paint m2
-box -30.25um 86.31um -29.99um 86.57um
+box -30.85um 94.03um -30.59um 94.29um
 paint via1
-box -30.28um 144.9um -29.96um 145.34um
+box -30.88um 152.62um -30.56um 153.06um
 paint m1
-box -30.34um 144.96um -29.9um 145.28um
+box -30.94um 152.68um -30.5um 153um
 paint m2
-box -30.25um 144.99um -29.99um 145.25um
+box -30.85um 152.71um -30.59um 152.97um
 paint via1
-box -30.28um 182.98um -29.96um 183.42um
+box -30.88um 190.7um -30.56um 191.14um
 paint m1
-box -30.34um 183.04um -29.9um 183.36um
+box -30.94um 190.76um -30.5um 191.08um
 paint m2
-box -30.25um 183.07um -29.99um 183.33um
+box -30.85um 190.79um -30.59um 191.05um
 paint via1
-box -30.28um 203.94um -29.96um 204.38um
+box -30.88um 211.66um -30.56um 212.1um
 paint m1
-box -30.34um 204um -29.9um 204.32um
+box -30.94um 211.72um -30.5um 212.04um
 paint m2
-box -30.25um 204.03um -29.99um 204.29um
+box -30.85um 211.75um -30.59um 212.01um
 paint via1
-box -30.28um 208.26um -29.96um 208.7um
+box -30.88um 215.98um -30.56um 216.42um
 paint m1
-box -30.34um 208.32um -29.9um 208.64um
+box -30.94um 216.04um -30.5um 216.36um
 paint m2
-box -30.25um 208.35um -29.99um 208.61um
+box -30.85um 216.07um -30.59um 216.33um
 paint via1
-box -30.28um 212.58um -29.96um 213.02um
+box -30.88um 220.3um -30.56um 220.74um
 paint m1
-box -30.34um 212.64um -29.9um 212.96um
+box -30.94um 220.36um -30.5um 220.68um
 paint m2
-box -30.25um 212.67um -29.99um 212.93um
+box -30.85um 220.39um -30.59um 220.65um
 paint via1
-box -30.28um -4.32um -29.96um -3.88um
+box -30.88um -4.32um -30.56um -3.88um
 paint m1
-box -30.34um -4.26um -29.9um -3.94um
+box -30.94um -4.26um -30.5um -3.94um
 paint m2
-box -30.25um -4.23um -29.99um -3.97um
+box -30.85um -4.23um -30.59um -3.97um
 paint via1
-box -30.28um -4.1um -29.96um 213.8um
+box -30.88um -4.1um -30.56um 221.52um
 paint m1
 box -1.96um -1.96um -1.64um -1.64um
 paint m1
@@ -11675,191 +11991,197 @@ box -2.02um -1.96um -1.58um -1.64um
 paint m2
 box -1.93um -1.93um -1.67um -1.67um
 paint via1
-box -30.88um -1.96um -1.64um -1.64um
+box -31.48um -1.96um -1.64um -1.64um
 paint m2
-box -30.88um -5.76um -2.34um -5.44um
+box -31.48um -5.76um -2.34um -5.44um
 paint m2
-box -30.88um 5.44um -30.56um 5.88um
+box -31.48um 5.44um -31.16um 5.88um
 paint m1
-box -30.94um 5.5um -30.5um 5.82um
+box -31.54um 5.5um -31.1um 5.82um
 paint m2
-box -30.85um 5.53um -30.59um 5.79um
+box -31.45um 5.53um -31.19um 5.79um
 paint via1
-box -30.88um 12.9um -30.56um 13.34um
+box -31.48um 12.9um -31.16um 13.34um
 paint m1
-box -30.94um 12.96um -30.5um 13.28um
+box -31.54um 12.96um -31.1um 13.28um
 paint m2
-box -30.85um 12.99um -30.59um 13.25um
+box -31.45um 12.99um -31.19um 13.25um
 paint via1
-box -30.88um 20.62um -30.56um 21.06um
+box -31.48um 20.62um -31.16um 21.06um
 paint m1
-box -30.94um 20.68um -30.5um 21um
+box -31.54um 20.68um -31.1um 21um
 paint m2
-box -30.85um 20.71um -30.59um 20.97um
+box -31.45um 20.71um -31.19um 20.97um
 paint via1
-box -30.88um 28.34um -30.56um 28.78um
+box -31.48um 28.34um -31.16um 28.78um
 paint m1
-box -30.94um 28.4um -30.5um 28.72um
+box -31.54um 28.4um -31.1um 28.72um
 paint m2
-box -30.85um 28.43um -30.59um 28.69um
+box -31.45um 28.43um -31.19um 28.69um
 paint via1
-box -30.88um 36.06um -30.56um 36.5um
+box -31.48um 36.06um -31.16um 36.5um
 paint m1
-box -30.94um 36.12um -30.5um 36.44um
+box -31.54um 36.12um -31.1um 36.44um
 paint m2
-box -30.85um 36.15um -30.59um 36.41um
+box -31.45um 36.15um -31.19um 36.41um
 paint via1
-box -30.88um 43.78um -30.56um 44.22um
+box -31.48um 43.78um -31.16um 44.22um
 paint m1
-box -30.94um 43.84um -30.5um 44.16um
+box -31.54um 43.84um -31.1um 44.16um
 paint m2
-box -30.85um 43.87um -30.59um 44.13um
+box -31.45um 43.87um -31.19um 44.13um
 paint via1
-box -30.88um 54.86um -30.56um 55.3um
+box -31.48um 51.5um -31.16um 51.94um
 paint m1
-box -30.94um 54.92um -30.5um 55.24um
+box -31.54um 51.56um -31.1um 51.88um
 paint m2
-box -30.85um 54.95um -30.59um 55.21um
+box -31.45um 51.59um -31.19um 51.85um
 paint via1
-box -30.88um 62.58um -30.56um 63.02um
+box -31.48um 62.58um -31.16um 63.02um
 paint m1
-box -30.94um 62.64um -30.5um 62.96um
+box -31.54um 62.64um -31.1um 62.96um
 paint m2
-box -30.85um 62.67um -30.59um 62.93um
+box -31.45um 62.67um -31.19um 62.93um
 paint via1
-box -30.88um 70.3um -30.56um 70.74um
+box -31.48um 70.3um -31.16um 70.74um
 paint m1
-box -30.94um 70.36um -30.5um 70.68um
+box -31.54um 70.36um -31.1um 70.68um
 paint m2
-box -30.85um 70.39um -30.59um 70.65um
+box -31.45um 70.39um -31.19um 70.65um
 paint via1
-box -30.88um 78.02um -30.56um 78.46um
+box -31.48um 78.02um -31.16um 78.46um
 paint m1
-box -30.94um 78.08um -30.5um 78.4um
+box -31.54um 78.08um -31.1um 78.4um
 paint m2
-box -30.85um 78.11um -30.59um 78.37um
+box -31.45um 78.11um -31.19um 78.37um
 paint via1
-box -30.88um 86.7um -30.56um 87.14um
+box -31.48um 85.74um -31.16um 86.18um
 paint m1
-box -30.94um 86.76um -30.5um 87.08um
+box -31.54um 85.8um -31.1um 86.12um
 paint m2
-box -30.85um 86.79um -30.59um 87.05um
+box -31.45um 85.83um -31.19um 86.09um
 paint via1
-box -30.88um 94.9um -30.56um 95.34um
+box -31.48um 94.42um -31.16um 94.86um
 paint m1
-box -30.94um 94.96um -30.5um 95.28um
+box -31.54um 94.48um -31.1um 94.8um
 paint m2
-box -30.85um 94.99um -30.59um 95.25um
+box -31.45um 94.51um -31.19um 94.77um
 paint via1
-box -30.88um 104.06um -30.56um 104.5um
+box -31.48um 102.62um -31.16um 103.06um
 paint m1
-box -30.94um 104.12um -30.5um 104.44um
+box -31.54um 102.68um -31.1um 103um
 paint m2
-box -30.85um 104.15um -30.59um 104.41um
+box -31.45um 102.71um -31.19um 102.97um
 paint via1
-box -30.88um 113.22um -30.56um 113.66um
+box -31.48um 111.3um -31.16um 111.74um
 paint m1
-box -30.94um 113.28um -30.5um 113.6um
+box -31.54um 111.36um -31.1um 111.68um
 paint m2
-box -30.85um 113.31um -30.59um 113.57um
+box -31.45um 111.39um -31.19um 111.65um
 paint via1
-box -30.88um 121.9um -30.56um 122.34um
+box -31.48um 120.46um -31.16um 120.9um
 paint m1
-box -30.94um 121.96um -30.5um 122.28um
+box -31.54um 120.52um -31.1um 120.84um
 paint m2
-box -30.85um 121.99um -30.59um 122.25um
+box -31.45um 120.55um -31.19um 120.81um
 paint via1
-box -30.88um 131.06um -30.56um 131.5um
+box -31.48um 129.62um -31.16um 130.06um
 paint m1
-box -30.94um 131.12um -30.5um 131.44um
+box -31.54um 129.68um -31.1um 130um
 paint m2
-box -30.85um 131.15um -30.59um 131.41um
+box -31.45um 129.71um -31.19um 129.97um
 paint via1
-box -30.88um 145.38um -30.56um 145.82um
+box -31.48um 138.78um -31.16um 139.22um
 paint m1
-box -30.94um 145.44um -30.5um 145.76um
+box -31.54um 138.84um -31.1um 139.16um
 paint m2
-box -30.85um 145.47um -30.59um 145.73um
+box -31.45um 138.87um -31.19um 139.13um
 paint via1
-box -30.88um 151.66um -30.56um 152.1um
+box -31.48um 153.1um -31.16um 153.54um
 paint m1
-box -30.94um 151.72um -30.5um 152.04um
+box -31.54um 153.16um -31.1um 153.48um
 paint m2
-box -30.85um 151.75um -30.59um 152.01um
+box -31.45um 153.19um -31.19um 153.45um
 paint via1
-box -30.88um -2.02um -30.56um -1.58um
+box -31.48um 159.38um -31.16um 159.82um
 paint m1
-box -30.94um -1.96um -30.5um -1.64um
+box -31.54um 159.44um -31.1um 159.76um
 paint m2
-box -30.85um -1.93um -30.59um -1.67um
+box -31.45um 159.47um -31.19um 159.73um
 paint via1
-box -30.88um -5.82um -30.56um -5.38um
+box -31.48um -2.02um -31.16um -1.58um
 paint m1
-box -30.94um -5.76um -30.5um -5.44um
+box -31.54um -1.96um -31.1um -1.64um
 paint m2
-box -30.85um -5.73um -30.59um -5.47um
+box -31.45um -1.93um -31.19um -1.67um
 paint via1
-box -30.88um -5.6um -30.56um 152.88um
+box -31.48um -5.82um -31.16um -5.38um
 paint m1
-box -31.48um 95.38um -31.16um 95.82um
-paint m1
-box -31.54um 95.44um -31.1um 95.76um
+box -31.54um -5.76um -31.1um -5.44um
 paint m2
-box -31.45um 95.47um -31.19um 95.73um
+box -31.45um -5.73um -31.19um -5.47um
 paint via1
-box -31.48um 104.54um -31.16um 104.98um
+box -31.48um -5.6um -31.16um 160.6um
 paint m1
-box -31.54um 104.6um -31.1um 104.92um
-paint m2
-box -31.45um 104.63um -31.19um 104.89um
-paint via1
-box -31.48um 113.7um -31.16um 114.14um
+box -32.08um 103.1um -31.76um 103.54um
 paint m1
-box -31.54um 113.76um -31.1um 114.08um
+box -32.14um 103.16um -31.7um 103.48um
 paint m2
-box -31.45um 113.79um -31.19um 114.05um
+box -32.05um 103.19um -31.79um 103.45um
 paint via1
-box -31.48um 122.38um -31.16um 122.82um
+box -32.08um 111.78um -31.76um 112.22um
 paint m1
-box -31.54um 122.44um -31.1um 122.76um
+box -32.14um 111.84um -31.7um 112.16um
 paint m2
-box -31.45um 122.47um -31.19um 122.73um
+box -32.05um 111.87um -31.79um 112.13um
 paint via1
-box -31.48um 131.54um -31.16um 131.98um
+box -32.08um 120.94um -31.76um 121.38um
 paint m1
-box -31.54um 131.6um -31.1um 131.92um
+box -32.14um 121um -31.7um 121.32um
 paint m2
-box -31.45um 131.63um -31.19um 131.89um
+box -32.05um 121.03um -31.79um 121.29um
 paint via1
-box -31.48um 95.6um -31.16um 132.76um
+box -32.08um 130.1um -31.76um 130.54um
+paint m1
+box -32.14um 130.16um -31.7um 130.48um
+paint m2
+box -32.05um 130.19um -31.79um 130.45um
+paint via1
+box -32.08um 139.26um -31.76um 139.7um
+paint m1
+box -32.14um 139.32um -31.7um 139.64um
+paint m2
+box -32.05um 139.35um -31.79um 139.61um
+paint via1
+box -32.08um 103.32um -31.76um 140.48um
 paint m1
 
 # ports
-box -29.68um 216.48um -29.36um 216.88um
+box -30.28um 224.2um -29.96um 224.6um
 label VDD c metal1
 port make
-box -30.88um 152.48um -30.56um 152.88um
+box -31.48um 160.2um -31.16um 160.6um
 label VSS c metal1
 port make
-box -30.28um 213.4um -29.96um 213.8um
+box -30.88um 221.12um -30.56um 221.52um
 label VREF c metal1
 port make
-box -26.08um 198.04um -25.76um 198.44um
+box -26.68um 205.76um -26.36um 206.16um
 label TRIM0 c metal1
 port make
-box -26.68um 198.52um -26.36um 198.92um
+box -27.28um 206.24um -26.96um 206.64um
 label TRIM1 c metal1
 port make
-box -27.28um 199um -26.96um 199.4um
+box -27.88um 206.72um -27.56um 207.12um
 label TRIM2 c metal1
 port make
-box -27.88um 199.48um -27.56um 199.88um
+box -28.48um 207.2um -28.16um 207.6um
 label TRIM3 c metal1
 port make
-box -28.48um 199.96um -28.16um 200.36um
+box -29.08um 207.68um -28.76um 208.08um
 label TRIM4 c metal1
 port make
-box -29.08um 200.44um -28.76um 200.84um
+box -29.68um 208.16um -29.36um 208.56um
 label TRIM5 c metal1
 port make
 

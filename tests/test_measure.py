@@ -677,3 +677,17 @@ def test_module_entry_point():
     result = subprocess.run([sys.executable, "-m", "wakref.measure", "line"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 1 and "measure: ERROR" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Equation (32) on the reference itself
+# ------------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=False, reason="listed miss: on the sized reference at tt the code of equation (32) "
+                                        "lies 5 codes above the best code of the scan, against a budget of 2")
+def test_trim_code_near_best_code_on_vref():
+    folder = CASES / "vref_tt"
+    trimmed, scanned = measure.bench_tc(folder), measure.bench_tcscan(folder)
+    print(f"\ncode of equation (32) {trimmed['trim_code']} at {trimmed['tc_ppm']:.2f} ppm/C, "
+          f"best code {scanned['best_code']} at {scanned['tc_best_ppm']:.2f} ppm/C")
+    assert abs(trimmed["trim_code"] - scanned["best_code"]) <= 2

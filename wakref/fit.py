@@ -208,9 +208,10 @@ def jobs(settings, library, build, corners=None, temps=None):
     design = designs.load(settings["design"])
     result = []
     for device in settings["device"]:
+        # the unit table gives the geometry; the device fitted is the one named here
         unit = design.get(device["unit"])
-        if not isinstance(unit, dict) or unit.get("model") != device["model"]:
-            raise FitError(f"{settings['design']}: [{device['unit']}] is not a {device['model']} unit")
+        if not isinstance(unit, dict) or not all(isinstance(unit.get(key), float) for key in ("w", "l")):
+            raise FitError(f"{settings['design']}: [{device['unit']}] gives no unit geometry")
         for corner in corners or settings["corners"]:
             job = Job(device, corner, list(temps or settings["temps"]), settings["sweep"], library,
                       Path(build) / f"{device['name']}-{corner}", unit["w"], unit["l"], tuple(settings["window"]))
@@ -316,7 +317,7 @@ def write_summary(path, results, runs, elapsed, workers, command):
         "# ACM fit",
         "",
         f"Written by `{command}`, which ran {runs} ngspice runs in {elapsed:.1f} s of wall time "
-        f"on {workers} worker(s) of a {os.cpu_count()}-core machine.",
+        f"on {workers} worker(s) with {len(os.sched_getaffinity(0))} cores available to it.",
         "The method is a full-curve ACM least-squares fit of each transfer sweep, described in `doc/acm_fit.rst`.",
         "",
         "The following table lists the fitted parameters. I_SQ and n are given at the temperature nearest 27 C,",

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# first_cut.py  hand calculation of the vref first cut
+# first_cut.py  hand calculation of vref beside an operating point
 # ------------------------------------------------------------------------------
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
@@ -22,6 +23,9 @@ VDD              = 1.5
 I_F_POINT        = 3.0
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# contacted tap at a strip end, as drawn by wakref layout
+TAP = 0.45
 
 # ------------------------------------------------------------------------------
 # ACM relations
@@ -65,10 +69,14 @@ def solve_core(ratios):
 # ------------------------------------------------------------------------------
 
 
-def run_deck(name, scratch):
+def run_deck(name, scratch, values=None):
+    fills = {"$PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "$REPO_ROOT": str(ROOT), **(values or {})}
     text = (HERE / name).read_text()
-    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    text = text.replace("$REPO_ROOT", str(ROOT))
+    for key, value in fills.items():
+        text = text.replace(key, value)
+    left = sorted(set(re.findall(r"\$[A-Z][A-Z_]*", text)))
+    if left:
+        sys.exit(f"{name}: no value for {' '.join(left)}")
     (scratch / name).write_text(text)
     (scratch / ".spiceinit").write_text(SPICEINIT)
 
@@ -124,7 +132,8 @@ def table(header, rows):
 def main():
     design = tomllib.loads((ROOT / "designs/vref.toml").read_text())
     core, mirror, load = design["core"], design["mirror"], design["load"]
-    s_unit = design["unit"]["w"] / design["unit"]["l"]
+    unit = design["unit"]
+    s_unit = unit["w"] / unit["l"]
     u_t = BOLTZMANN_OVER_Q * TEMPERATURE
 
     # core levels
@@ -141,7 +150,13 @@ def main():
 
     with tempfile.TemporaryDirectory(prefix="first_cut_") as folder:
         scratch = pathlib.Path(folder)
-        run_deck("isq.sp", scratch)
+        run_deck("isq.sp", scratch, {
+            "$UNIT_MODEL": unit["model"],
+            "$UNIT_W": f"{unit['w']:g}",
+            "$UNIT_L": f"{unit['l']:g}",
+            "$UNIT_AD": f"{unit['w'] * TAP:g}",
+            "$UNIT_PD": f"{unit['w'] + 2 * TAP:g}",
+        })
         sweep = np.loadtxt(scratch / "gate_sweep.dat")
         points = operating_points(run_deck("op.sp", scratch))
 
@@ -189,13 +204,14 @@ def main():
     print()
     print(compare_table)
 
-    readme = f"""# Hand calculation of the vref first cut
+    device = unit["model"].removeprefix("sky130_fd_pr__")
+    readme = f"""# Hand calculation of vref
 
 Written by `{COMMAND}`, which overwrites it on every run. Run the command from the repository root.
 
 ## 1. Method
 
-The unit ratios of M1 to M4 come from `designs/vref.toml`. Equations (14) and (17) of the paper are solved by bisection on x = I/(I_SQ S_U). I_SQ is a point estimate from `isq.sp`, a gate sweep of one nfet_01v8_lvt unit (W 2 µm, L 8.5 µm, V_DS 1 V, tt, 27 °C), taken where gm/ID has fallen to 2/3 of its weak-inversion peak (i_f = 3). The ACM fit replaces it. `op.sp` runs `netlist/vref.spice` at tt, 27 °C and VDD {VDD} V with every TRIM bit low (code 0) and then high (code 63). The simulated i_FV uses the simulated M_V current and the point I_SQ.
+The unit ratios of M1 to M4 come from `designs/vref.toml`. Equations (14) and (17) of the paper are solved by bisection on x = I/(I_SQ S_U). I_SQ is a point estimate from `isq.sp`, a gate sweep of one {device} unit at the geometry of `designs/vref.toml` (W {unit['w']:g} µm, L {unit['l']:g} µm, V_DS 1 V, tt, 27 °C), taken where gm/ID has fallen to 2/3 of its weak-inversion peak (i_f = 3). The ACM fit replaces it. `op.sp` runs `netlist/vref.spice` at tt, 27 °C and VDD {VDD} V with every TRIM bit low (code 0) and then high (code 63). The simulated i_FV uses the simulated M_V current and the point I_SQ.
 
 ## 2. Hand values
 

@@ -1,15 +1,16 @@
-I_SQ of the nfet_01v8_lvt unit by gm/ID
+I_SQ of the unit M_U by gm/ID
 * ------------------------------------------------------------------------------
 * isq.sp  gate sweep of one M_U unit
 * ------------------------------------------------------------------------------
-* $PDK_ROOT is replaced by first_cut.py before the run.
+* first_cut.py fills in $PDK_ROOT and the unit geometry of designs/vref.toml,
+* with contacted taps on both sides as drawn at a strip end.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 Vdrain drain 0 1.0
 Vgate  gate  0 0
-Xunit  drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8.5 ad=0.9 as=0.9 pd=2.9 ps=2.9
+Xunit  drain gate 0 0 $UNIT_MODEL w=$UNIT_W l=$UNIT_L ad=$UNIT_AD as=$UNIT_AD pd=$UNIT_PD ps=$UNIT_PD
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
-Operating point of the vref first cut
+Operating point of vref at codes 0 and 63
 * ------------------------------------------------------------------------------
 * op.sp  vref at tt, 27 C, codes 0 and 63
 * ------------------------------------------------------------------------------
-* $PDK_ROOT and $REPO_ROOT are replaced by first_cut.py before the run.
+* first_cut.py fills in $PDK_ROOT and $REPO_ROOT before the run.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $REPO_ROOT/netlist/vref.spice

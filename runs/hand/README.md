@@ -1,10 +1,10 @@
-# Hand calculation of the vref first cut
+# Hand calculation of vref
 
 Written by `python3 runs/hand/first_cut.py`, which overwrites it on every run. Run the command from the repository root.
 
 ## 1. Method
 
-The unit ratios of M1 to M4 come from `designs/vref.toml`. Equations (14) and (17) of the paper are solved by bisection on x = I/(I_SQ S_U). I_SQ is a point estimate from `isq.sp`, a gate sweep of one nfet_01v8_lvt unit (W 2 µm, L 8.5 µm, V_DS 1 V, tt, 27 °C), taken where gm/ID has fallen to 2/3 of its weak-inversion peak (i_f = 3). The ACM fit replaces it. `op.sp` runs `netlist/vref.spice` at tt, 27 °C and VDD 1.5 V with every TRIM bit low (code 0) and then high (code 63). The simulated i_FV uses the simulated M_V current and the point I_SQ.
+The unit ratios of M1 to M4 come from `designs/vref.toml`. Equations (14) and (17) of the paper are solved by bisection on x = I/(I_SQ S_U). I_SQ is a point estimate from `isq.sp`, a gate sweep of one nfet_01v8_lvt unit at the geometry of `designs/vref.toml` (W 4 µm, L 8.5 µm, V_DS 1 V, tt, 27 °C), taken where gm/ID has fallen to 2/3 of its weak-inversion peak (i_f = 3). The ACM fit replaces it. `op.sp` runs `netlist/vref.spice` at tt, 27 °C and VDD 1.5 V with every TRIM bit low (code 0) and then high (code 63). The simulated i_FV uses the simulated M_V current and the point I_SQ.
 
 ## 2. Hand values
 
@@ -12,14 +12,14 @@ The core levels and the point estimate are listed in the following table.
 
 | quantity          | hand value            |
 |-------------------|-----------------------|
-| x = I/(I_SQ S_U)  | 0.1044                |
-| i_F1, M1          | 0.0522                |
-| i_F2, M2          | 0.0065                |
-| i_F3, M3          | 2.089                 |
-| i_F4, M4          | 7.519                 |
-| peak gm/ID of M_U | 30.37 1/V (n = 1.273) |
-| V_G at i_f = 3    | 457.1 mV              |
-| I_SQ, gm/ID point | 68.9 nA               |
+| x = I/(I_SQ S_U)  | 0.0724                |
+| i_F1, M1          | 0.0362                |
+| i_F2, M2          | 0.0045                |
+| i_F3, M3          | 1.449                 |
+| i_F4, M4          | 5.796                 |
+| peak gm/ID of M_U | 31.68 1/V (n = 1.220) |
+| V_G at i_f = 3    | 439.3 mV              |
+| I_SQ, gm/ID point | 106.3 nA              |
 | mirror gain a     | 2                     |
 | supply factor     | 5.5 I                 |
 
@@ -29,14 +29,14 @@ The hand figures and the operating point are compared in the following table. Ro
 
 | quantity                  | hand         | op.sp, tt, 27 °C, 1.5 V |
 |---------------------------|--------------|-------------------------|
-| branch current I          | 3.39 nA      | 5.65 nA (I_V/a)         |
-| M1 current                | 3.39 nA      | 5.65 nA                 |
-| output current I_V        | 6.78 nA      | 11.29 nA                |
-| supply current IDD        | 18.6 nA      | 31.2 nA                 |
-| V(X), equation (15)       | 54.1 mV      | 56.1 mV                 |
-| i_FV, code 0 (77 units)   | 16.08        | 26.81                   |
-| i_FV, code 63 (140 units) | 29.24        | 48.73                   |
-| i_F step per LSB          | 0.209        | 0.348                   |
-| VREF, code 0              | not computed | 546.1 mV                |
-| VREF, code 63             | not computed | 596.8 mV                |
-| IDD, code 63              | 18.6 nA      | 31.1 nA                 |
+| branch current I          | 3.63 nA      | 3.21 nA (I_V/a)         |
+| M1 current                | 3.63 nA      | 3.21 nA                 |
+| output current I_V        | 7.25 nA      | 6.43 nA                 |
+| supply current IDD        | 19.9 nA      | 17.9 nA                 |
+| V(X), equation (15)       | 54.0 mV      | 54.9 mV                 |
+| i_FV, code 0 (108 units)  | 15.65        | 13.88                   |
+| i_FV, code 63 (171 units) | 24.78        | 21.97                   |
+| i_F step per LSB          | 0.145        | 0.128                   |
+| VREF, code 0              | not computed | 529.4 mV                |
+| VREF, code 63             | not computed | 564.5 mV                |
+| IDD, code 63              | 19.9 nA      | 17.8 nA                 |

@@ -7,24 +7,25 @@ Written by `wakref size` from `designs/vref_spec.toml` and the fits in `runs/fit
 | figure | value |
 |---|---|
 | zero-TC levels by equation (11) | tt 20.14, ss 20.10, ff 20.15, sf 20.62, fs 19.97 |
-| zero-TC levels swept, round 1 | tt 18.10, ss 17.82, ff 17.84, sf 17.77, fs 16.96 |
-| zero-TC levels swept, round 2 | tt 17.76, ss 17.80, ff 17.82, sf 17.76, fs 16.96 |
-| zero-TC levels swept, round 3 | tt 20.55, ss 20.46, ff 20.45, sf 20.41, fs 19.79 |
-| zero-TC levels swept, round 4 | tt 21.30, ss 21.26, ff 21.22, sf 21.19, fs 20.58 |
-| zero-TC levels swept, round 5 | tt 21.28, ss 21.24, ff 21.20, sf 21.16, fs 20.55 |
+| zero-TC levels swept, round 1 | tt 17.83, ss 17.71, ff 17.70, sf 17.52, fs 17.94 |
+| zero-TC levels swept, round 2 | tt 17.33, ss 17.13, ff 17.14, sf 16.94, fs 17.46 |
+| zero-TC levels swept, round 3 | tt 17.31, ss 17.40, ff 17.12, sf 16.91, fs 17.45 |
+| zero-TC levels swept, round 4 | tt 19.14, ss 19.14, ff 19.08, sf 18.96, fs 19.20 |
+| zero-TC levels swept, round 5 | tt 19.71, ss 19.70, ff 19.67, sf 19.56, fs 19.76 |
+| zero-TC levels swept, round 6 | tt 19.69, ss 19.64, ff 19.65, sf 19.54, fs 19.74 |
 | model tolerance | 15 % |
-| untrimmed slope sigma over mismatch | 11.85 uV/K (20 samples, seed 11) |
-| mismatch allowance | 1.978 |
-| trim range i_FMIN to i_FMAX | 15.491 to 26.446 |
-| step delta i_F | 0.1739 |
-| equation (26) bound and margin | 0.6134, 0.4395 |
-| N_T and fixed units | 152, 89 |
-| M1, M2, M3, M4 | 2P, 16P, 20S, 28S |
-| i_F1, i_F2, i_F3, i_F4 reached | 0.04332, 0.005415, 1.733, 6.585 |
-| load level at codes 0 and 63 | 15.423, 26.341 |
-| branch current at tt, 27 C | 8.467 nA |
-| output current at tt, 27 C | 16.935 nA |
-| output current at ff, 80 C | 19.552 nA |
-| load leakage at ff, 80 C | 35.41 pA |
-| VREF shift by that leakage | 42.10 uV (limit 300 uV) |
-| bias current of equation (30) | 5.386 nA |
+| untrimmed slope sigma over mismatch | 8.41 uV/K (20 samples, seed 11) |
+| mismatch allowance | 1.382 |
+| trim range i_FMIN to i_FMAX | 15.227 to 24.086 |
+| step delta i_F | 0.1406 |
+| equation (26) bound and margin | 0.6069, 0.4662 |
+| N_T and fixed units | 171, 108 |
+| M1, M2, M3, M4 | 2P, 16P, 20S, 30S |
+| i_F1, i_F2, i_F3, i_F4 reached | 0.03622, 0.004528, 1.449, 5.796 |
+| load level at codes 0 and 63 | 15.648, 24.776 |
+| branch current at tt, 27 C | 7.080 nA |
+| output current at tt, 27 C | 14.159 nA |
+| output current at ff, 80 C | 16.348 nA |
+| load leakage at ff, 80 C | 38.80 pA |
+| VREF shift by that leakage | 53.90 uV (limit 300 uV) |
+| bias current of equation (30) | 6.645 nA |
