@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
-import tomllib
-from pathlib import Path
+
+from .files import read_toml
 
 # ------------------------------------------------------------------------------
 # Drawn diffusion
@@ -111,13 +111,7 @@ SERIES = {"m3", "m4"}
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: design file not found")
-    try:
-        design = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    design = read_toml(path, DesignError, "design file")
     check(design, path)
     return design
 

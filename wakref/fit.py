@@ -9,7 +9,6 @@ import re
 import shutil
 import subprocess
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +16,7 @@ import tomli_w
 
 from . import acm
 from . import design as designs
+from .files import read_toml
 
 ERRORS = re.compile(r"\bError\b|\bFatal\b|could not find a valid modelname|simulation\(s\) aborted")
 
@@ -52,13 +52,7 @@ class Job:
 # ------------------------------------------------------------------------------
 
 def load_settings(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: fit settings not found")
-    try:
-        settings = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FitError(f"{path}: not valid TOML ({error})") from None
+    settings = read_toml(path, FitError, "fit settings")
     for key, kind in (("kit", str), ("library", str), ("design", str), ("corners", list), ("temps", list),
                       ("workers", int), ("window", list), ("sweep", dict), ("device", list)):
         if not isinstance(settings.get(key), kind):
@@ -256,13 +250,7 @@ def write_result(path, result, source, command):
 
 
 def read_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: fit result not found")
-    try:
-        result = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FitError(f"{path}: not valid TOML ({error})") from None
+    result = read_toml(path, FitError, "fit result")
     for key in ("device", "corner", "v0", "kvt", "point"):
         if key not in result:
             raise FitError(f"{path}: fit result has no {key}")

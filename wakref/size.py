@@ -7,7 +7,6 @@
 
 import math
 import numbers
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ from scipy.optimize import brentq
 
 from . import acm
 from . import fit
+from .files import read_toml
 
 SCAN = 400
 
@@ -273,13 +273,7 @@ def _check(path, table, schema, prefix=""):
 
 
 def load_spec(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"{path}: sizing inputs not found")
-    try:
-        spec = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: not valid TOML ({error})") from None
+    spec = read_toml(path, SizeError, "sizing inputs")
     _check(path, spec, SCHEMA)
 
     # values

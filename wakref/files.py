@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------------------
+# files.py  reading the project's TOML files
+# ------------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+
+def read_toml(path, error, what):
+    """The table of a TOML file; a missing file or bad TOML raises error with the path."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: {what} not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as cause:
+        raise error(f"{path}: not valid TOML ({cause})") from None
