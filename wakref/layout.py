@@ -127,7 +127,7 @@ class Drawing:
     def label(self, text, layer, x1, y1, x2, y2):
         self.lines.append(f"box {x1 / 1000:g}um {y1 / 1000:g}um {x2 / 1000:g}um {y2 / 1000:g}um")
         self.lines.append(f"label {text} c {layer}")
-        self.lines.append(f"port make")
+        self.lines.append("port make")
 
     def comment(self, text):
         self.lines.append("")

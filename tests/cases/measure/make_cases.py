@@ -8,7 +8,6 @@
 # ngspice (PDK_ROOT must be set) and its two files are copied in unchanged.
 
 import argparse
-import math
 import os
 import shutil
 import subprocess
