@@ -305,14 +305,14 @@ They are given in the following table.
    * - lvt mirror in triode at fs and 80 °C
      - The mirror diode MP2 takes its gate from the drain of its cascode, so
        its V_SG must hold the saturation voltages of both. The
-       ``pfet_01v8_lvt`` unit ran at V_SG = 0.18 V at fs and 80 °C, which
-       left MP2 in triode, put 1.5 % between the mirror branches and let
-       VREF rise 6.3 mV from 27 to 80 °C (``designs/vref_spec.toml``).
+       ``pfet_01v8_lvt`` unit runs at V_SG = 0.164 V at fs and 80 °C, which
+       leaves MP2 in triode, puts 1.8 % between the mirror branches and lets
+       VREF rise 8.0 mV from 27 to 80 °C (``runs/probes/mirror_fs``).
        ``tc_trimmed`` gave 91.3 ppm/°C at fs_cold in the sign-off run on
        that design.
      - The mirror, its cascodes and the PCAS stack use the standard-threshold
-       ``pfet_01v8`` unit of 0.8/20 µm, which keeps V_SG near 0.5 V, and the
-       rise is 0.5 mV. The stretch row ``supply_0v9`` is missed in exchange
+       ``pfet_01v8`` unit of 0.8/20 µm, which runs at V_SG = 0.754 V, and
+       the rise is 0.85 mV (same probe). The stretch row ``supply_0v9`` is missed in exchange
        (``doc/vref.rst``, Section 1).
      - The tc bench at fs_cold, by ``spec:tc_trimmed``, which now gives
        22.5 ppm/°C there (``signoff run signoff/wakref.toml``).

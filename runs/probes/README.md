@@ -1,6 +1,6 @@
 # Read path probes
 
-Each folder holds a short ngspice or Python probe of one requirement of the read path `fuse_read`, with its command, its numbers and its conclusion in its own README.
+Each folder holds a short ngspice or Python probe, with its command, its numbers and its conclusion in its own README. All but `mirror_fs` concern requirements of the read path `fuse_read`.
 
 | folder          | question                                                    | key result                                          |
 |-----------------|-------------------------------------------------------------|-----------------------------------------------------|
@@ -9,5 +9,6 @@ Each folder holds a short ngspice or Python probe of one requirement of the read
 | `fuse_settle`   | VREF movement from a late fuse read                         | 32 mV trim span at 27 °C                            |
 | `fuse_patterns` | wiring errors caught by the fuse patterns                   | 35 permutations missed by four patterns, 0 by six   |
 | `kick_return`   | VREF kick from read current in the common VSS return         | 216 µV at 72 µA, 108 µV at 36 µA                    |
+| `mirror_fs`     | headroom of the PMOS mirror of `vref` at fs and 80 °C        | lvt unit 0.164 V V_SG and 8.0 mV rise, pfet_01v8 0.85 mV |
 
 Decks name the kit as `@PDK_ROOT@`, so they run through `spice.sh`, which substitutes `$PDK_ROOT` and any further `NAME=VALUE` arguments, runs `ngspice -b` with one thread in a scratch folder and removes it afterwards.
