@@ -1,3 +1,7 @@
 # ------------------------------------------------------------------------------
 # __init__.py  wakref package
 # ------------------------------------------------------------------------------
+
+
+class WakrefError(Exception):
+    """A failure that the wakref command reports in one line rather than a traceback."""

@@ -11,6 +11,8 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+from . import WakrefError
+
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
@@ -31,7 +33,7 @@ N_LOW  = 0.5
 N_HIGH = 10.0
 
 
-class AcmError(ValueError):
+class AcmError(WakrefError, ValueError):
     pass
 
 

@@ -6,17 +6,15 @@
 # condition, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set.
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+from . import WakrefError, spice
+
 CODE = 31
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERRORS = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|Transient op started", re.I)
 
 
-class BenchError(Exception):
+class BenchError(WakrefError):
     pass
 
 
@@ -50,24 +48,9 @@ def deck(header, netlist, vdd, control):
 
 
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.out").write_text(log)
-    bad = [line for line in log.splitlines() if ERRORS.search(line)]
-    if result.returncode or bad:
-        raise BenchError(f"{name}: ngspice failed: {bad[0].strip() if bad else f'exit {result.returncode}'}")
-    values = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{name}: unreadable value in {line.strip()!r}") from None
-    return values
+    """The last value printed under each name."""
+    found = spice.values(spice.run(folder, name, text, BenchError), name, BenchError)
+    return {key: every[-1] for key, every in found.items()}
 
 
 def dc():

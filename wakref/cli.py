@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import WakrefError
 from . import design as designs
 
 
@@ -87,9 +88,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except Exception as error:
-        if type(error).__name__ not in ("DesignError", "FitError", "AcmError", "SizeError", "SimError"):
-            raise
+    except WakrefError as error:
         print(f"wakref: {error}", file=sys.stderr)
         return 2
     return 0

@@ -4,6 +4,7 @@
 
 import dataclasses
 
+from . import WakrefError
 from .files import read_toml
 
 # ------------------------------------------------------------------------------
@@ -20,7 +21,7 @@ PORTS = ["VDD", "VSS", "VREF"] + [f"TRIM{bit}" for bit in range(6)]
 BITS = 6
 
 
-class DesignError(Exception):
+class DesignError(WakrefError):
     pass
 
 

@@ -5,23 +5,19 @@
 import concurrent.futures
 import dataclasses
 import os
-import re
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 import tomli_w
 
-from . import acm
+from . import WakrefError, acm, spice
 from . import design as designs
 from .files import read_toml
 
-ERRORS = re.compile(r"\bError\b|\bFatal\b|could not find a valid modelname|simulation\(s\) aborted")
 
-
-class FitError(Exception):
+class FitError(WakrefError):
     pass
 
 
@@ -121,24 +117,12 @@ def deck(job):
     ])
 
 
-def run(job, ngspice="ngspice"):
+def run(job):
     """One ngspice run in its own folder; returns {temp: (vg, id)}."""
     if job.folder.exists():
         shutil.rmtree(job.folder)
     job.folder.mkdir(parents=True)
-    (job.folder / "sweep.sp").write_text(deck(job))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "sweep.sp"], cwd=job.folder, capture_output=True, text=True,
-                                env=env, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise FitError(f"{job.name}: ngspice not found") from None
-    log = result.stdout + result.stderr
-    (job.folder / "ngspice.log").write_text(log)
-    errors = ERRORS.search(log)
-    if result.returncode or errors:
-        first = next((line for line in log.splitlines() if ERRORS.search(line)), f"exit {result.returncode}")
-        raise FitError(f"{job.name}: ngspice failed: {first.strip()}")
+    spice.run(job.folder, "sweep", deck(job), FitError)
     return {temp: read_sweep(job.folder / f"sweep_{temp:g}.txt", job.points) for temp in job.temps}
 
 

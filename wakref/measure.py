@@ -32,6 +32,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import WakrefError
+
 BITS       = 6
 TOP        = 2 ** BITS - 1
 ROOM       = 27.0       # C, where V_out,MIN and V_out,MAX are taken
@@ -41,7 +43,7 @@ SLACK_F    = 1e-9       # relative, band ends of a frequency sweep
 STARTUPS   = ("fast", "slow", "zero")
 
 
-class MeasureError(Exception):
+class MeasureError(WakrefError):
     pass
 
 

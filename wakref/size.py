@@ -12,14 +12,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import acm
+from . import WakrefError, acm
 from . import fit
 from .files import read_toml
 
 SCAN = 400
 
 
-class SizeError(Exception):
+class SizeError(WakrefError):
     pass
 
 

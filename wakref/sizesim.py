@@ -3,21 +3,16 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from . import WakrefError, netlist, spice
 from . import design as designs
-from . import netlist
-
-ERRORS = re.compile(r"\bError\b|\bFatal\b|could not find a valid modelname|simulation\(s\) aborted"
-                    r"|Transient op started")
 
 
-class SimError(Exception):
+class SimError(WakrefError):
     pass
 
 
@@ -34,27 +29,8 @@ def library(pdk_root=None):
 def run(deck, name, folder=None):
     """Run one deck in its own folder and return the printed values by name, in order."""
     with tempfile.TemporaryDirectory() as scratch:
-        where = Path(folder or scratch)
-        where.mkdir(parents=True, exist_ok=True)
-        (where / f"{name}.sp").write_text(deck)
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True,
-                                env=env, stdin=subprocess.DEVNULL)
-        log = result.stdout + result.stderr
-        (where / f"{name}.out").write_text(log)
-    failure = ERRORS.search(log)
-    if result.returncode or failure:
-        line = next((line for line in log.splitlines() if ERRORS.search(line)), f"exit {result.returncode}")
-        raise SimError(f"{name}: ngspice failed: {line.strip()}")
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^([\w().\[\]@#:]+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            try:
-                values.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
-            except ValueError:
-                raise SimError(f"{name}: unreadable value in {line.strip()!r}") from None
-    return values
+        log = spice.run(folder or scratch, name, deck, SimError)
+    return spice.values(log, name, SimError)
 
 
 def trim_sources(code, vdd):
