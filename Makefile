@@ -2,10 +2,19 @@
 # Makefile  views, tests and sign-off of wakref
 # ------------------------------------------------------------------------------
 
-PYTHON   ?= python3
-WAKREF   ?= $(PYTHON) -m wakref.cli
-PDK_ROOT ?= /opt/pdk
+# The tool and its tests run from the project's own environment, which the
+# first command makes from pyproject.toml. The kit's default location is
+# wakref's own, read from its kit module.
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+WAKREF   := $(PYTHON) -m wakref.cli
+PDK_ROOT ?= $(shell python3 -m wakref.kit)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Python 3.11 with venv support; pyenv's versions are found by path, because
+# HOME may be empty
+BASE_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.11*/bin/python3 \
+                 /root/.pyenv/versions/3.11*/bin/python3) $(shell command -v python3.11) python3)
 
 DESIGN   := designs/vref.toml
 SOURCES  := $(wildcard wakref/*.py)
@@ -14,9 +23,11 @@ SCRIPT   := layout/vref.tcl
 GDS      := build/gds/vref.gds
 CONFIG   := signoff/wakref.toml
 
+# signoff's benches call python3, which must be the environment's
 export PDK_ROOT
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: design signoff views test fit size lock clean
+.PHONY: design signoff views test fit size lock clean venv
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -27,10 +38,24 @@ design: signoff
 signoff: views
 	signoff run $(CONFIG)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests || { status=$$?; \
 	  [ $$status -ne 5 ] || echo "pytest collected no tests" >&2; exit $$status; }
-	$(MAKE) signoff
+	$(MAKE) --no-print-directory signoff
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@$(BASE_PYTHON) -c 'import sys, ensurepip; sys.exit(sys.version_info[:2] != (3, 11))' 2> /dev/null \
+	  || { echo "make: $(BASE_PYTHON) is not a Python 3.11 with venv support; set BASE_PYTHON" >&2; exit 1; }
+	@[ -x $(PYTHON) ] || $(BASE_PYTHON) -m venv $(VENV)
+	@echo "installing wakref and its dependencies into $(VENV)"
+	@$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Fit and sizing
@@ -38,10 +63,10 @@ test:
 
 # Both rewrite committed results (runs/fit, designs/vref.toml, runs/size), so
 # they are run on purpose, not as dependencies of the views.
-fit:
+fit: venv
 	$(WAKREF) fit
 
-size:
+size: venv
 	$(WAKREF) size
 
 # ------------------------------------------------------------------------------
@@ -50,21 +75,26 @@ size:
 
 views: $(NETLIST) $(SCRIPT) $(GDS)
 
-$(NETLIST): $(DESIGN) $(SOURCES)
-	$(WAKREF) netlist
+$(NETLIST): $(DESIGN) $(SOURCES) | venv
+	@$(WAKREF) netlist
 
-$(SCRIPT): $(DESIGN) $(SOURCES)
-	$(WAKREF) layout
+$(SCRIPT): $(DESIGN) $(SOURCES) | venv
+	@$(WAKREF) layout
 
-# Magic exits 0 even when the script stops on an error, so the old GDS is
-# removed first and the new one must exist afterwards.
+# Magic's output goes to a log beside the GDS. Magic exits 0 even when the
+# script stops on an error, so the old GDS is removed first, the new one must
+# exist afterwards, and the log must hold no error.
 $(GDS): $(SCRIPT) | build/gds
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $(SCRIPT) < /dev/null
-	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $(SCRIPT) < /dev/null > $(GDS:.gds=.magic.log) 2>&1 \
+	  || { echo "magic failed, see $(GDS:.gds=.magic.log)" >&2; exit 1; }
+	@! grep -E '^Error|^Tcl error|invalid command name' $(GDS:.gds=.magic.log) >&2 \
+	  || { echo "magic stopped on an error, see $(GDS:.gds=.magic.log)" >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see $(GDS:.gds=.magic.log)" >&2; exit 1; }
+	@echo "wrote $@, $$(grep -E 'Magic DRC errors' $(GDS:.gds=.magic.log))"
 
 build/gds:
-	mkdir -p $@
+	@mkdir -p $@
 
 # ------------------------------------------------------------------------------
 # Maintenance

@@ -2,17 +2,16 @@
 # test_bench.py  command benches of vref
 # ------------------------------------------------------------------------------
 
-import os
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from wakref import bench, design, netlist
+from wakref import bench, design, kit, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = str(kit.root())
 
 
 def test_injectors_found_in_either_terminal_order():

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wakref import acm, fit
+from wakref import acm, fit, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "runs" / "fit"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = str(kit.root())
 
 
 @pytest.fixture(autouse=True)
@@ -32,10 +32,13 @@ def test_kit_not_installed():
         fit.fit(CASES / "fit_nokit.toml", plots=False)
 
 
-def test_pdk_root_missing(monkeypatch, tmp_path):
+def test_pdk_root_unset_takes_the_default(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(fit.FitError, match="PDK_ROOT is not set"):
-        fit.fit("designs/fit.toml", plots=False)
+    library = fit.kit_library(fit.load_settings("designs/fit.toml"))
+    assert library == Path(kit.DEFAULT_ROOT) / kit.MODELS
+
+
+def test_pdk_root_missing(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
     with pytest.raises(fit.FitError, match="does not exist"):
         fit.fit("designs/fit.toml", plots=False)
@@ -156,3 +159,10 @@ def test_model_follows_sweep(reduced):
             low, high = result["window"]
             window = (inversion > low) & (inversion < high)
             assert np.median(np.abs(model[window] / drain[window] - 1)) < 0.05
+
+
+def test_summary_carries_no_timing(reduced):
+    _, folder = reduced
+    summary = (folder / "out" / "README.md").read_text()
+    assert " s of wall time" not in summary and "cores" not in summary
+    assert not list((folder / "out").glob("*benchmark*"))

@@ -17,7 +17,6 @@ TOLERANCE = 0.15
 @pytest.fixture(scope="module")
 def levels():
     os.chdir(ROOT)
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     circuit = design.expand(design.load("designs/vref.toml"))
     fits = size.load_fits("runs/fit", "nfet_01v8_lvt", ["tt"])
     predicted = size.zero_tc_levels(fits)["tt"]

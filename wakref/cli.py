@@ -36,7 +36,7 @@ def fit(args):
     command = "wakref fit" + "".join(f" --{key} {value}" for key, value in
                                      (("corners", args.corners), ("temps", args.temps)) if value)
     results, runs, elapsed = fits.fit(args.settings, args.output, args.build, corners, temps, args.workers,
-                                      not args.no_plots, command)
+                                      not args.no_plots, command, benchmark=args.benchmark)
     for result in results:
         print(f"{result['device']:14} {result['corner']:3} V0 {result['v0'] * 1e3:7.1f} mV  "
               f"k_VT {result['kvt'] * 1e3:7.1f} mV  residual {result['residual_median'] * 100:.2f} % median, "
@@ -77,6 +77,7 @@ def main(argv=None):
     step.add_argument("--temps", help="comma-separated temperatures in C")
     step.add_argument("--workers", type=int)
     step.add_argument("--no-plots", action="store_true")
+    step.add_argument("--benchmark", metavar="FILE", help="also write the wall time of the fit to FILE")
     step.set_defaults(run=fit)
 
     step = commands.add_parser("size", help="size the reference from the fit")

@@ -5,7 +5,7 @@
 import dataclasses
 
 from . import WakrefError
-from .files import read_toml
+from .files import kind_name, read_toml
 
 # ------------------------------------------------------------------------------
 # Drawn diffusion
@@ -128,7 +128,7 @@ def check(design, path="design"):
             if kind is float and isinstance(value, int) and not isinstance(value, bool):
                 value = design[table][key] = float(value)
             if not isinstance(value, kind) or isinstance(value, bool):
-                raise DesignError(f"{path}: [{table}] {key} must be {kind.__name__}, not {value!r}")
+                raise DesignError(f"{path}: [{table}] {key} must be {kind_name(kind)}, not {value!r}")
             if kind in (int, float) and value <= 0:
                 raise DesignError(f"{path}: [{table}] {key} must be positive, not {value}")
     for name, entry in design["core"].items():

@@ -15,3 +15,11 @@ def read_toml(path, error, what):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as cause:
         raise error(f"{path}: not valid TOML ({cause})") from None
+
+
+# words for the kinds of TOML value, for messages
+KINDS = {int: "an integer", float: "a number", str: "a string", list: "a list", dict: "a table"}
+
+
+def kind_name(kind):
+    return KINDS.get(kind, f"a {kind.__name__}")

@@ -2,13 +2,11 @@
 # sizesim.py  ngspice runs behind the sizing of vref
 # ------------------------------------------------------------------------------
 
-import os
 import tempfile
-from pathlib import Path
 
 import numpy as np
 
-from . import WakrefError, netlist, spice
+from . import WakrefError, kit, netlist, spice
 from . import design as designs
 
 
@@ -16,14 +14,8 @@ class SimError(WakrefError):
     pass
 
 
-def library(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SimError(f"no sky130A model library at {path}")
-    return path
+def library():
+    return kit.models()
 
 
 def run(deck, name, folder=None):

@@ -11,7 +11,7 @@ import tomli_w
 
 from . import acm
 from . import design as designs
-from . import size, sizesim
+from . import progress, size, sizesim
 
 PASSED = ("mirror", "cascode_bias", "switch", "inverter", "startup", "capacitor")
 
@@ -66,7 +66,7 @@ def simulated_level(job):
     return corner, gain
 
 
-def simulated_levels(spec, planned, source, units=50, workers=5):
+def simulated_levels(spec, planned, source, units=50, workers=5, step="size"):
     """Zero-TC levels of the design at every corner, by the sweep of the zero-TC check."""
     design = design_of(spec, planned, source)
     y, a = planned["counts"]["source"]["y"], spec["a"]
@@ -75,20 +75,28 @@ def simulated_levels(spec, planned, source, units=50, workers=5):
     for corner, level in planned["levels"].items():
         expected = level / (a * y) * branch_units * a / units
         jobs.append((design, corner, expected, units))
+    found = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        found = dict(pool.map(simulated_level, jobs))
+        futures = [pool.submit(simulated_level, job) for job in jobs]
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            corner, gain = future.result()
+            found[corner] = gain
+            progress.report(step, done, len(jobs), f"zero-TC sweep at {corner}")
+    found = {corner: found[corner] for corner in planned["levels"]}
     # the copy carries gain / branch_units of I into `units` units, the output a I into N0 units
     return {corner: a * y * gain * units / (branch_units * a) for corner, gain in found.items()}
 
 
 def settle(spec, fits, levels, allowance, source, history, rounds=6, tolerance=0.02):
     """Plan, sweep the planned core, and plan again until its zero-TC levels move by under 2 %."""
-    for _ in range(rounds):
+    for index in range(rounds):
         planned = plan(spec, fits, levels, allowance)
-        swept = simulated_levels(spec, planned, source)
+        swept = simulated_levels(spec, planned, source, step=f"size: round {index + 1} of at most {rounds}")
         history.append(swept)
         change = max(abs(swept[corner] / levels[corner] - 1.0) for corner in swept)
         levels = swept
+        print(f"size: round {index + 1} moved the zero-TC levels by {change * 100:.1f} %, "
+              f"{'settled' if change < tolerance else f'at most {rounds - index - 1} rounds left'}", flush=True)
         if change < tolerance:
             return levels, plan(spec, fits, levels, allowance)
     raise size.SizeError(f"zero-TC levels still moved by {change * 100:.1f} % after {rounds} rounds of sizing")
@@ -134,6 +142,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     # mismatch allowance, from the design sized without one
     candidate = designs.expand(design_of(spec, plan(spec, fits, levels, 0.0), spec_path))
     mismatch = spec["mismatch"]
+    print(f"size: untrimmed slope over {mismatch['samples']} mismatch samples", flush=True)
     slopes = sizesim.mismatch_slopes(candidate, mismatch["samples"], mismatch["seed"], mismatch.get("code", 31))
     sigma = float(np.std(slopes, ddof=1))
     allowance = mismatch["sigmas"] * sigma / slope_per_level(levels["tt"], at(fits["tt"], "n", 27.0))
@@ -144,6 +153,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
 
     # hot-end leakage of the load at the trimmed code
     code = spec["leakage"].get("code", 31)
+    print("size: load leakage at ff and 80 C", flush=True)
     leakage = sizesim.leakage_shift(circuit, code, final["output_ff_hot"])
     eq30 = size.eq30_current(leakage["leak"], 0.0, final["step"]["delta"], final["i_fmax"])
     final.update({"slopes": slopes, "slope_sigma": sigma, "leakage": leakage, "eq30_current": eq30,

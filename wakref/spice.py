@@ -23,7 +23,7 @@ def run(folder, name, deck, error):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                                 env=env, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
-        raise error(f"{name}: ngspice not found") from None
+        raise error(f"{name}: the program ngspice was not found on PATH") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(log)
     bad = next((line for line in log.splitlines() if ERRORS.search(line)), None)

@@ -2,7 +2,7 @@
 
 # ACM fit
 
-Written by `wakref fit`, which ran 10 ngspice runs in 21.6 s of wall time on 2 worker(s) with 2 cores available to it.
+Written by `wakref fit`.
 The method is a full-curve ACM least-squares fit of each transfer sweep, described in `doc/acm_fit.rst`.
 
 The following table lists the fitted parameters. I_SQ and n are given at the temperature nearest 27 C,
