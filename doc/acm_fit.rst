@@ -48,11 +48,13 @@ runs from 0.01 to 20.
 2. Results
 ==========
 
-The fitted parameters, the residuals, the wall time and the ngspice run count
-are written by ``wakref fit`` to ``runs/fit/README.md``, beside one TOML file
-per device and corner and one plot per device. The whole fit of 10 runs took
-21.6 s on two workers with two cores (``taskset -c 0,1 wakref fit``). The parameters of both units at tt are given in the
-following table, with I_SQ and n at 30 °C.
+The fitted parameters and the residuals are written by ``wakref fit`` to
+``runs/fit/README.md``, beside one TOML file per device and corner and one plot
+per device. The wall time changes from run to run, so it is written only on
+request, by ``wakref fit --benchmark runs/fit/benchmark.md``. The whole fit of
+10 runs took 18.2 s on two workers with two cores in that run (``taskset -c 2,3``).
+The parameters of both units at tt are given in the following table, with I_SQ
+and n at 30 °C.
 
 =======================  =================  =================
 parameter                ``nfet_01v8_lvt``  ``pfet_01v8_lvt``

@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 
 from . import WakrefError, acm
 from . import fit
-from .files import read_toml
+from .files import KINDS, read_toml
 
 SCAN = 400
 
@@ -255,7 +255,7 @@ SCHEMA = {
     "pmos_unit":   {"model": str, "w": REAL, "l": REAL},
 }
 
-NAMES = {str: "a string", list: "a list", int: "an integer", REAL: "a number"}
+NAMES = {**KINDS, REAL: "a number"}
 
 
 def _check(path, table, schema, prefix=""):
