@@ -9,97 +9,136 @@ ACM fit of the unit devices
 1. Method
 =========
 
-``wakref fit`` extracts the ACM parameters I_SQ, n and V_T of the unit
-``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` at every process corner and at every
-temperature of ``designs/fit.toml``, and then V0 and k_VT from the straight
-line of equation (8) of "Nanopower, Sub-1 V, CMOS Voltage References with
-Digitally-Trimmable Temperature Coefficient". Only W and L are taken from the
-unit tables of ``designs/vref.toml``, 4/8.5 µm for the NMOS unit M_U and
-0.8/20 µm for the PMOS mirror unit, and the device is the one named in
-``designs/fit.toml``. The mirror is built from standard-threshold
-``pfet_01v8`` units (``doc/vref.rst``, Section 1), but the PMOS fit stays on
-``pfet_01v8_lvt`` at that geometry, as *wakref architecture*, Section 3.1,
-asks. The sizing uses the NMOS fit only.
+``wakref fit`` extracts the ACM parameters of the unit ``nfet_01v8_lvt`` and
+``pfet_01v8_lvt`` at every process corner and at every temperature of
+``designs/fit.toml``, following the definitions of the ACM model rather than a
+curve fit. Equation numbers refer to "Nanopower, Sub-1 V, CMOS Voltage
+References with Digitally-Trimmable Temperature Coefficient". Only W and L are
+taken from the unit tables of ``designs/vref.toml``, 4/8.5 µm for the NMOS
+unit M_U and 0.8/20 µm for the PMOS mirror unit. The mirror is built from
+standard-threshold ``pfet_01v8`` units (``doc/vref.rst``, Section 1), but the
+PMOS fit stays on ``pfet_01v8_lvt`` at that geometry, as *wakref
+architecture*, Section 3.1, asks. The sizing uses the NMOS fit only.
 
-Each device and corner is one ngspice run on the kit's combined library. The
-run sweeps V_G from 0 to 1.2 V in 5 mV steps at a drain-source voltage of 1 V
-in magnitude, with source and bulk grounded, once per temperature from -20 to
-80 °C in 10 °C steps, and writes one sweep file per temperature. The runs go
-to a fixed number of worker processes, each in its own folder under
-``build/fit`` and with one ngspice thread.
+Each device and corner is one ngspice run on the kit's combined library, at
+temperatures from -20 to 80 °C in 10 °C steps. One gate source is swept from 0
+to 1.2 V in 5 mV steps in magnitude and drives four circuits, whose currents
+are read at the grounded source so that no junction or gmin current enters
+them. The circuits and the parameters taken from them are listed in the
+following table.
 
-Each sweep is fitted by least squares of the logarithm of the current to
-equations (1), (3) and (4) in saturation, with I_SQ, n and V_T free. The fit
-starts from the gm/I_D point at i_f = 3 and is repeated with the window of
-inversion levels taken from the fitted model, so the points used are those
-whose fitted i_f lies inside the window of ``designs/fit.toml``. The residual
-is the relative error of the fitted current against the simulated current over
-that window, reported as the median over temperatures and as the worst point.
-V0 and k_VT come from the least-squares line of V_T against T/T_R. The
-coefficient of a quadratic fit of V_T(T) is reported beside them, because the
-line of equation (8) leaves it out and it sets the floor of the trimmed TC.
+==============================  ============================================
+sweep                           parameters
+==============================  ============================================
+V_DS = U_T/2                    I_SQ, V_T, n_weak
+diode-connected unit            n, over the levels 5 to 50
+diode-connected chain of 50     n_chain, over the levels 5 to 50 (NMOS only)
+V_DS = 1 V                      sigma with the diode, full-curve fit
+==============================  ============================================
 
-A full-curve fit is used rather than the gm/I_D point alone, because a single
-point fixes n from the weak-inversion slope only, whereas the reference runs
-its devices from weak inversion (M1 and M2 at i_f of 0.04 and 0.005) to
-moderate inversion (M_V from 15.6 to 24.8 over the trim range). The window
-runs from 0.01 to 20.
+At V_G = V_T with V_S = 0, equation (3) gives i_F = 3, and at
+V_DS = U_T/2 it gives F(i_R) = -1/2, so i_R = 2.120. The ACM model then puts
+g_m/I_D at 2/(√(1 + i_F) + √(1 + i_R)) = 0.531 of its weak-inversion value,
+whatever n is, and I_D at 0.880 S I_SQ. The tool finds the gate voltage where
+g_m/I_D has fallen to 0.531 of its largest value and takes V_T there and I_SQ
+from the current there. g_m/I_D is passed through a five-point running median
+first, because the simulator leaves single-point steps of a few per cent in
+weak inversion. In this kit g_m/I_D keeps rising down to the lowest gate
+voltage of the sweep, so its largest value lies at 0 V. The slope factor of
+that largest value is reported as n_weak.
+
+n follows from equation (6) on the diode-connected unit, with I_SQ and V_T of
+the same temperature held. It is the least-squares solution of
+V_G - V_T = n U_T F(i_F) over the levels 5 to 50, where the load works. The
+diode runs at V_DS = V_G, so the drain-induced barrier lowering of the model
+enters this n, which is therefore smaller than n_weak. The same fit on a
+diode-connected chain of 50 units in series gives n_chain, the n that the
+chain M_V shows.
+
+sigma is the drain-induced barrier lowering of the ACM model, a fall of V_T
+by sigma V_DS. It is taken at the current S I_SQ (i_F = 1) as the fall of V_G
+between the diode, at V_DS = V_G, and the sweep at V_DS = 1 V, per volt of
+V_DS. The circuit prediction of the zero-TC level needs it because the core's
+M1 and M2 run at different V_DS (``doc/sizing.rst``, Section 3).
+
+V0 and k_VT come from the least-squares line of V_T against T/T_R, equation
+(8). The coefficient of a quadratic fit of V_T(T) is reported beside them,
+because the line leaves it out and it sets the floor of the trimmed TC. The
+residual is the relative error of the ACM current against the diode sweep over
+the levels 5 to 50, as the median over temperatures and as the worst point.
+
+The full-curve least-squares fit of the first attempt, at V_DS = 1 V over the
+levels 0.01 to 20, is still run on the same sweeps and kept in
+``runs/fit/full_curve/`` for comparison. It no longer feeds the sizing. In the
+sweeps of the run of Section 2 at tt and 30 °C, the unit carries 17 % more
+current at V_DS = 1 V than as a diode (V_DS = V_G) at V_G = 0.285 V, and 4 %
+more at 0.53 V. A fit with one n at V_DS = 1 V reads this barrier lowering as
+twice the I_SQ and a larger n.
 
 2. Results
 ==========
 
-The fitted parameters and the residuals are written by ``wakref fit`` to
+The parameters and the residuals are written by ``wakref fit`` to
 ``runs/fit/README.md``, beside one TOML file per device and corner and one plot
 per device. The wall time changes from run to run, so it is written only on
 request, by ``wakref fit --benchmark runs/fit/benchmark.md``. The whole fit of
-10 runs took 18.2 s on two workers with two cores in that run (``taskset -c 2,3``).
-The parameters of both units at tt are given in the following table, with I_SQ
-and n at 30 °C.
+10 runs took 23.7 s on two workers with two cores in that run
+(``taskset -c 5,6``). The parameters of both units at tt are given in the
+following table, with I_SQ, V_T and the slope factors at 30 °C.
 
 =======================  =================  =================
 parameter                ``nfet_01v8_lvt``  ``pfet_01v8_lvt``
 =======================  =================  =================
 unit W/L                 4/8.5 µm           0.8/20 µm
-I_SQ                     209.2 nA           60.4 nA
-n                        1.386              1.858
-V0                       611.9 mV           1125.3 mV
-k_VT                     -139.4 mV          -629.0 mV
-quadratic term of V_T    1.082 µV/K²        3.335 µV/K²
-residual, median         1.95 %             1.74 %
-residual, worst point    12.23 %            8.98 %
+I_SQ                     105.3 nA           14.0 nA
+V_T                      439.2 mV           392.4 mV
+n, diode                 1.090              1.238
+n_weak                   1.182              1.437
+n_chain                  1.136              not run
+sigma                    0.0074             0.0018
+V0                       566.5 mV           824.4 mV
+k_VT                     -125.8 mV          -425.7 mV
+quadratic term of V_T    0.150 µV/K²        1.882 µV/K²
+residual, median         2.57 %             7.10 %
+residual, worst point    10.23 %            21.56 %
+I_SQ, full-curve fit     209.0 nA           56.8 nA
+n, full-curve fit        1.386              1.837
 =======================  =================  =================
 
-I_SQ of the NMOS unit at tt and 30 °C is compared in ``tests/test_fit.py``
-with a separate simulation of the unit at V_G = V_T, where equation (3) gives
-i_f = 3 and so I_D = 3 S I_SQ. The test prints 209.2 nA fitted against
-203.7 nA from that current, 2.7 % apart, and allows 10 %.
+I_SQ and V_T of the NMOS unit at tt and 30 °C are compared in
+``tests/test_fit.py`` with a separate run of five operating points at
+V_DS = U_T/2. The current at V_G = V_T gives 105.27 nA against the fitted
+105.25 nA, and g_m/I_D at V_T, from ±0.5 mV about it, is 0.531 of its value at
+V_G = 0 (test output of the run above).
 
-3. Sensitivity to the window
-============================
+3. Extractions against swept levels
+===================================
 
-Because n of the real device falls with the inversion level, a constant-n
-model fitted over different windows gives different k_VT and n, and the
-zero-TC level of equation (11) moves with them. ``runs/fit/window_study.py``
-refits the tt sweeps of the NMOS unit over several windows and compares the
-level of equation (11) with the level at which a unit diode, fed by
-i_F S I_SQ(T) of the same fit, has zero slope at 27 °C. Its results, written
-to ``runs/fit/window_study.md``, are given in the following table.
+Each extraction is judged by the model check, which compares equation (11)
+with the level at which one 4/8.5 µm unit diode, fed by an ideal current
+i_F S I_SQ(T) that follows the I_SQ(T) of the same extraction, has zero slope
+at 27 °C. The figures at tt are given in the following table, from
+``runs/fit/variants.md`` (``python3 runs/fit/variants.py``), which lists all
+five corners.
 
-============  ==================  ======  ==========  ==============  =========  ===============
-window        I_SQ, 27 °C (nA)    n       k_VT (mV)   equation (11)   simulated  ratio
-============  ==================  ======  ==========  ==============  =========  ===============
-0.01 to 10    178.0               1.371   -93.3       12.4            13.5       0.92
-0.01 to 20    207.7               1.390   -139.4      20.1            24.6       0.82
-0.01 to 40    214.3               1.394   -163.1      25.1            35.5       0.71
-0.03 to 30    237.6               1.428   -173.1      26.5            39.8       0.66
-0.1 to 100    221.0               1.416   -206.3      35.2            93.4       0.38
-1 to 100      191.9               1.339   -231.0      46.6            --         no zero in range
-3 to 60       194.8               1.329   -256.9      56.6            --         no zero in range
-============  ==================  ======  ==========  ==============  =========  ===============
+=============================================  ========  =======  =========  ==============  =======  =======
+extraction                                     I_SQ      n        k_VT       equation (11)   swept    ratio
+=============================================  ========  =======  =========  ==============  =======  =======
+full curve at V_DS = 1 V, levels 0.01 to 20    207.3 nA  1.389    -138.3 mV  19.93           25.05    0.796
+0.531 point, n of the weak-inversion slope     103.6 nA  1.182    -125.8 mV  21.89           23.05    0.950
+0.531 point, n from the diode sweep            103.6 nA  1.089    -125.8 mV  24.66           23.05    1.070
+=============================================  ========  =======  =========  ==============  =======  =======
 
-Over these windows the level of equation (11) runs from 12.4 to 56.6. The
-window of 0.01 to 20 predicts 20.1 where the unit diode gives 24.6. The
-comparison with the real current source and the chain M_V is the zero-TC
-check of the sizing step, which finds 9.00 at tt against the 20.14 of
-equation (11) (``doc/sizing.rst``, Section 3). The swept level lies below
-both figures of this window, so the window alone does not explain the miss.
+I_SQ and n in this table are taken at 27 °C from a quadratic in T through the
+fitted points. The tool's extraction is the last row. It lands within 7.2 % at
+every corner (1.069 to 1.072). The same check at a second geometry of the same
+model bin, 2/16 µm, gives 1.014 to 1.019 at the five corners
+(``runs/fit/second_geometry.md``, ``python3 runs/fit/second_geometry.py``).
+The model check runs in CI at every corner (``tests/test_zero_tc.py``), with
+the circuit check of ``doc/sizing.rst``, Section 3.
+
+The first attempt at the check fitted the full curve at V_DS = 1 V, and its
+window study is kept in ``runs/fit/window_study.md``. Over windows from 0.01
+to 10 up to 3 to 60 that fit moved equation (11) from 12.4 to 56.6 at tt,
+because n of the real device falls with the inversion level and one constant
+n follows a different part of the curve in each window.

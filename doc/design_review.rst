@@ -177,10 +177,9 @@ architecture*, Section 1, and where each stands in this repository.
        tolerance, where a gm/ID point fit gave 9.0.
      - ``tests/test_zero_tc.py``, which runs in CI. It keeps M_V at unit
        geometry (4/8.5 µm) and sweeps the gain of a copy of the output
-       branch into a chain of 50 units. It currently misses the 15 %, with
-       20.14 from equation (11) against 9.00 swept at tt, a factor of 2.24,
-       and is listed in ``signoff/pending`` as
-       ``unbuilt:flow:zero_tc_check`` (``doc/sizing.rst``, Section 3).
+       branch into a chain of 50 units. With the repaired extraction of
+       Section 4 the check passes at every corner (``doc/sizing.rst``,
+       Section 3).
 
 1.2 Checked without a fault
 ===========================
@@ -323,3 +322,58 @@ They are given in the following table.
      - Injectors of L = 4 µm, which give 0.237 mV.
      - The own row ``startup_residue`` of the dc bench at ff_hot (``signoff
        run signoff/wakref.toml``).
+
+----------------------------------
+4. Review of the changed plan
+----------------------------------
+
+After the first sized design, the plan was changed and read again against the
+requirements (*Design review of the architecture*, Section 3). The rows below
+cover the findings that this repository has acted on so far, with the zero-TC
+miss that led to them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 27 24 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Zero-TC miss traced to the extraction
+     - high
+     - The first fit took I_SQ, n and V_T from a full-curve fit at
+       V_DS = 1 V, where the model's barrier lowering adds 17 % to the
+       unit's current at V_G = 0.285 V. It returned I_SQ = 209.0 nA and
+       n = 1.386 at tt and 30 °C, so equation (11) gave 20.14 against 9.00
+       swept on the chain, and the core seemed to deliver 0.45 of its ACM
+       current.
+     - I_SQ and V_T are taken at the ACM point (g_m/I_D at 0.531 of its
+       weak-inversion value at V_DS = U_T/2), n from a diode sweep over the
+       levels 5 to 50, sigma from the V_DS dependence. The check is split
+       into a model check (one unit) and a circuit check (the chain fed by
+       the core, with the chain's n and the core's temperature law). I_SQ
+       is now 105.3 nA at tt and 30 °C (``doc/acm_fit.rst``).
+     - ``tests/test_zero_tc.py`` in CI: model check 1.069 to 1.072 and
+       circuit check 0.999 to 1.014 at the five corners, against 15 %. The
+       second geometry, 2/16 µm, gives 1.014 to 1.019 outside CI
+       (``runs/fit/second_geometry.md``). ``tests/test_extract.py`` recovers
+       I_SQ, n and sigma within 1 % from synthetic curves, and
+       ``tests/test_zero_tc.py`` tests the 15 % bound just past either side.
+   * - DR-10, trim range centred on equation (11)
+     - critical
+     - With the repaired extraction, equation (11) gives 24.66 at tt while
+       the chain fed by the drawn core has its zero at 17.91
+       (``tests/test_zero_tc.py``). A trim range centred on equation (11)
+       would leave the zero below code 0.
+     - ``wakref size`` places only its first plan on a prediction, and that
+       is the circuit prediction, not equation (11). The range is centred
+       on the swept levels of the last round, and the tool stops when a
+       corner's swept zero lies more than 31.5 minus four standard
+       deviations of the code from code 31.5.
+     - ``tests/test_size.py`` (``test_trim_codes_just_past_the_room`` and
+       the tests beside it), and the run of ``doc/sizing.rst``,
+       Section 3.1, whose codes lie at 29.8 to 30.9 with a room of 16.4
+       codes. The 200-sample Monte Carlo report of the repaired design is
+       not built yet.

@@ -107,9 +107,10 @@ def test_reduced_fit_matches_committed(reduced, device):
     fresh = results[device]
     committed = fit.read_result(COMMITTED / f"{device}-tt.toml")
     points = {point["temp"]: point for point in committed["point"]}
+    keys = ("isq", "n", "vt", "n_weak", "sigma") + (("n_chain",) if "n_chain" in fresh["point"][0] else ())
     for point in fresh["point"]:
         old = points[point["temp"]]
-        for key in ("isq", "n", "vt"):
+        for key in keys:
             assert point[key] == pytest.approx(old[key], rel=1e-4), (device, point["temp"], key)
     # the line through the same three committed points
     temps = [point["temp"] for point in fresh["point"]]
@@ -120,45 +121,53 @@ def test_reduced_fit_matches_committed(reduced, device):
           f"k_VT {committed['kvt'] * 1e3:.1f} mV")
 
 
-def test_isq_against_second_simulation(reduced, tmp_path):
-    """I_SQ at tt and 30 C against the current of a separate run at V_G = V_T, where i_F is 3."""
+def test_acm_point_against_second_simulation(reduced, tmp_path):
+    """I_SQ and V_T at tt and 30 C against three operating points of a separate run at V_DS = U_T/2.
+
+    At V_G = V_T the current is 0.880 S I_SQ, and g_m/I_D there is 0.531 of
+    its weak-inversion value, which this kit's device reaches at the lowest
+    gate voltage of the sweep."""
     results, _ = reduced
     point = next(point for point in results["nfet_01v8_lvt"]["point"] if point["temp"] == 30.0)
     unit = fit.jobs(fit.load_settings("designs/fit.toml"), Path("unused"), tmp_path)[0]
-    deck = "\n".join([
-        "* I_SQ check at V_G = V_T",
-        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".temp 30",
-        "Vd d 0 1.0",
-        f"Vg g 0 {point['vt']:.6f}",
-        f"X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w={unit.w:g} l={unit.l:g}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print -i(Vd)",
-        ".endc",
-        ".end",
-        "",
-    ])
-    (tmp_path / "check.sp").write_text(deck)
+    gates = [0.0, 0.001, point["vt"] - 0.0005, point["vt"] + 0.0005, point["vt"]]
+    lines = ["* ACM point check", f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 30",
+             f"Vd d 0 {fit.linear_vds(30.0):.6e}", "Vg g 0 0", "Vs s 0 0",
+             f"X1 d g s 0 sky130_fd_pr__nfet_01v8_lvt w={unit.w:g} l={unit.l:g}",
+             ".control", "set num_threads=1"]
+    for gate in gates:
+        lines += [f"alter Vg dc={gate:.6f}", "op", "print abs(i(Vs))"]
+    (tmp_path / "check.sp").write_text("\n".join(lines + [".endc", ".end", ""]))
     log = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
-    current = float(next(line for line in log.splitlines() if line.startswith("-i(vd)")).split("=")[1])
-    isq = current / (3 * unit.w / unit.l)
-    print(f"I_SQ fitted {point['isq'] * 1e9:.2f} nA, from the V_G = V_T current {isq * 1e9:.2f} nA")
-    assert isq == pytest.approx(point["isq"], rel=0.10)
+    currents = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("abs(i(vs))")]
+    assert len(currents) == len(gates)
+
+    isq = currents[4] / (acm.linear_point(fit.linear_vds(30.0), 30.0)[1] * unit.w / unit.l)
+    weak = np.log(currents[1] / currents[0]) / 0.001
+    at_vt = np.log(currents[3] / currents[2]) / 0.001
+    print(f"I_SQ fitted {point['isq'] * 1e9:.2f} nA, from the V_G = V_T current {isq * 1e9:.2f} nA; "
+          f"g_m/I_D at V_T over its weak-inversion value {at_vt / weak:.3f}")
+    assert isq == pytest.approx(point["isq"], rel=0.02)
+    assert at_vt / weak == pytest.approx(0.531, abs=0.02)
 
 
-def test_model_follows_sweep(reduced):
-    """The fitted curve of every sweep stays near the simulated one where the fit window lies."""
+# Median error of the ACM diode current over the n window, loose enough for
+# the cold end and tight enough to catch a wrong factor in I_SQ or n. The lvt
+# PMOS, which no sizing step uses, bends more than its one n can follow.
+FOLLOWS = {"nfet_01v8_lvt": 0.10, "pfet_01v8_lvt": 0.15}
+
+
+def test_model_follows_diode_sweep(reduced):
+    """The ACM curve of every temperature stays near the simulated diode where n is fitted."""
     results, folder = reduced
     for device, result in results.items():
         for point in result["point"]:
-            vg, drain = fit.read_sweep(folder / "build" / f"{device}-tt" / f"sweep_{point['temp']:g}.txt", 241)
+            vg, drain = fit.read_sweep(folder / "build" / f"{device}-tt" / f"diode_{point['temp']:g}.txt", 241)
             model = fit.model_current(point, vg, result["w"], result["l"])
-            inversion = model / (point["isq"] * result["w"] / result["l"])
-            low, high = result["window"]
+            inversion = drain / (point["isq"] * result["w"] / result["l"])
+            low, high = result["n_window"]
             window = (inversion > low) & (inversion < high)
-            assert np.median(np.abs(model[window] / drain[window] - 1)) < 0.05
+            assert np.median(np.abs(model[window] / drain[window] - 1)) < FOLLOWS[device], (device, point["temp"])
 
 
 def test_summary_carries_no_timing(reduced):

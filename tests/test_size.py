@@ -255,6 +255,72 @@ def test_load_fits_missing_corner(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Circuit prediction
+# ------------------------------------------------------------------------------
+
+def test_core_level_without_dibl_is_equation_17():
+    assert size.core_level(2, 16, 20, 30) == pytest.approx(size.current_source(2, 16, 20, 30)["y"], rel=1e-9)
+
+
+def test_core_level_falls_with_dibl():
+    # M1 gains current over M2, so less V(X) is needed and y falls
+    assert size.core_level(2, 16, 20, 30, sigma=0.02, n=1.2) < size.core_level(2, 16, 20, 30)
+
+
+def test_circuit_prediction_committed():
+    fit = size.load_fits(COMMITTED, DEVICE, ["tt"])["tt"]
+    level = size.circuit_zero_tc(fit, 2, 16, 20, 30)
+    assert 5.0 < level < size.zero_tc_levels({"tt": fit})["tt"]
+
+
+def test_temperature_law_needs_the_parameter():
+    fit = size.load_fits(COMMITTED, DEVICE, ["tt"])["tt"]
+    with pytest.raises(SizeError, match="no n_chain_typo"):
+        size.temperature_law(fit, "n_chain_typo", 27.0)
+    with pytest.raises(SizeError, match="outside the fitted temperatures"):
+        size.temperature_law(fit, "vt", 95.0)
+
+
+# ------------------------------------------------------------------------------
+# Centring of the trim range
+# ------------------------------------------------------------------------------
+
+# 63 codes from 15 to 25.08 give 0.16 per code; a level sigma of 0.4 is 2.5
+# codes, so every zero must lie within 31.5 - 10 = 21.5 codes of code 31.5
+LOW, HIGH, SIGMA_LEVEL = 15.0, 25.08, 0.4
+
+
+def level_at(code):
+    return LOW + code * (HIGH - LOW) / 63
+
+
+@pytest.mark.parametrize("code, passes", [(52.9, True), (53.1, False), (10.1, True), (9.9, False)])
+def test_trim_codes_just_past_the_room(code, passes):
+    levels = {"tt": level_at(31.5), "ss": level_at(code)}
+    if passes:
+        found = size.trim_codes(levels, LOW, HIGH, SIGMA_LEVEL)
+        assert found["sigma_code"] == pytest.approx(2.5)
+        assert found["codes"]["ss"] == pytest.approx(code)
+    else:
+        with pytest.raises(SizeError, match="ss at code"):
+            size.trim_codes(levels, LOW, HIGH, SIGMA_LEVEL)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff"), ("ff", "tt")])
+def test_trim_codes_names_the_corner_off_centre(order):
+    levels = dict(zip(order, (level_at(31.5), level_at(60.0)) if order[0] == "tt" else (level_at(60.0),
+                                                                                           level_at(31.5))))
+    with pytest.raises(SizeError, match="ff at code 60.0") as error:
+        size.trim_codes(levels, LOW, HIGH, SIGMA_LEVEL)
+    assert "tt at code" not in str(error.value)
+
+
+def test_trim_codes_range_narrower_than_the_spread():
+    with pytest.raises(SizeError, match="more than 31.5 - 4 x"):
+        size.trim_codes({"tt": level_at(31.5)}, LOW, HIGH, 2.0)
+
+
+# ------------------------------------------------------------------------------
 # Sizing inputs
 # ------------------------------------------------------------------------------
 

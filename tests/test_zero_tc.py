@@ -1,51 +1,79 @@
 # ------------------------------------------------------------------------------
-# test_zero_tc.py  predicted against swept zero-TC inversion level
+# test_zero_tc.py  predicted against swept zero-TC inversion levels
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 from pathlib import Path
 
 import pytest
 
-from wakref import design, size, sizesim, sizing
+from wakref import design, size, sizesim
 
 ROOT = Path(__file__).resolve().parent.parent
-UNITS = 50
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TOLERANCE = 0.15
+
+
+def levels_of(corner):
+    """Equation (11) against one unit, and the circuit prediction against the drawn core's chain."""
+    os.chdir(ROOT)
+    fit = size.load_fits("runs/fit", "nfet_01v8_lvt", [corner])[corner]
+    circuit = design.expand(design.load("designs/vref.toml"))
+    core = circuit.design["core"]
+    eq11 = size.zero_tc_levels({corner: fit})[corner]
+    unit = sizesim.unit_zero_tc(fit, corner, eq11)
+    predicted = size.circuit_zero_tc(fit, core["m1"]["parallel"], core["m2"]["parallel"],
+                                     core["m3"]["series"], core["m4"]["series"])
+    chain = sizesim.chain_zero_tc(circuit, fit, corner, predicted)
+    return corner, {"eq11": eq11, "unit": unit, "predicted": predicted, "chain": chain}
 
 
 @pytest.fixture(scope="module")
 def levels():
-    os.chdir(ROOT)
-    circuit = design.expand(design.load("designs/vref.toml"))
-    fits = size.load_fits("runs/fit", "nfet_01v8_lvt", ["tt"])
-    predicted = size.zero_tc_levels(fits)["tt"]
-
-    # the copy carries gain / branch units of I; sweep it around the predicted level
-    unit = circuit.design["unit"]
-    s_unit = unit["w"] / unit["l"]
-    isq = sizing.at(fits["tt"], "isq", 27.0)
-    reference = sizesim.run(sizesim.reference_deck(circuit, "branch current", "tt", 1.5, 0, [
-        "option temp=27", "op", "print @m.x1.xm1_1_1.msky130_fd_pr__nfet_01v8_lvt[id]"]), "branch")
-    per_unit = reference["@m.x1.xm1_1_1.msky130_fd_pr__nfet_01v8_lvt[id]"][0]
-    expected = predicted * s_unit * isq / UNITS / per_unit
-    gains = [expected * factor for factor in (0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0)]
-    sweep = sizesim.zero_tc_sweep(circuit, gains, UNITS)
-    swept = sizesim.zero_crossing(sweep) * UNITS / (s_unit * isq)
-    print(f"\nzero-TC level at tt: equation (11) {predicted:.2f}, swept {swept:.2f}, "
-          f"ratio {predicted / swept:.3f} (I_SQ {isq * 1e9:.1f} nA at 27 C, {UNITS} units, "
-          f"M1 unit current {per_unit * 1e9:.3f} nA)")
-    return predicted, swept
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        found = dict(pool.map(levels_of, CORNERS))
+    print()
+    for corner, level in found.items():
+        print(f"zero-TC level at {corner}: model check equation (11) {level['eq11']:.2f} against one unit "
+              f"{level['unit']:.2f} (ratio {level['eq11'] / level['unit']:.3f}), circuit check predicted "
+              f"{level['predicted']:.2f} against the chain {level['chain']:.2f} "
+              f"(ratio {level['predicted'] / level['chain']:.3f})")
+    return found
 
 
-def test_zero_tc_sweep_decides(levels):
-    predicted, swept = levels
-    assert 1.0 < swept < 200.0
-    assert 1.0 < predicted < 200.0
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_check(levels, corner):
+    level = levels[corner]
+    size.agreement(level["eq11"], level["unit"], TOLERANCE, f"model check at {corner}")
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: equation (11) with the full-curve fit lies far above the "
-                                        "swept level; see doc/sizing.rst, Section 3")
-def test_zero_tc_agreement(levels):
-    predicted, swept = levels
-    assert predicted == pytest.approx(swept, rel=TOLERANCE)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_circuit_check(levels, corner):
+    level = levels[corner]
+    size.agreement(level["predicted"], level["chain"], TOLERANCE, f"circuit check at {corner}")
+
+
+# ------------------------------------------------------------------------------
+# The 15 % bound of both checks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("what", ["model check", "circuit check"])
+@pytest.mark.parametrize("predicted, swept, passes", [
+    (11.49, 10.0, True),
+    (11.51, 10.0, False),
+    (8.51, 10.0, True),
+    (8.49, 10.0, False),
+])
+def test_agreement_bound(what, predicted, swept, passes):
+    if passes:
+        assert size.agreement(predicted, swept, TOLERANCE, what) == pytest.approx(predicted / swept)
+    else:
+        with pytest.raises(size.SizeError, match=f"{what}: predicted .* outside 15 %"):
+            size.agreement(predicted, swept, TOLERANCE, what)
+
+
+@pytest.mark.parametrize("swept", [0.0, -3.0, float("nan")])
+def test_agreement_needs_a_level(swept):
+    with pytest.raises(size.SizeError):
+        size.agreement(10.0, swept)

@@ -95,16 +95,21 @@ def F_inv(value):
 # Drain current
 # ------------------------------------------------------------------------------
 
-def current(vg, vs, vd, isq, n, vt, s, temp_c):
+def current(vg, vs, vd, isq, n, vt, s, temp_c, sigma=0.0):
     """I_D of an NMOS from (1) and (3), terminals referred to the bulk.
 
-    vd None means saturation, with i_R neglected. The model is evaluated at
-    any finite bias, beyond the range that F_inv accepts.
+    vd None means saturation, with i_R neglected. sigma lowers V_T by sigma
+    (V_D - V_S), the drain-induced barrier lowering of the ACM model. The
+    model is evaluated at any finite bias, beyond the range that F_inv accepts.
     """
     vg = np.asarray(vg, dtype=float)
     if not np.isfinite(vg).all():
         raise AcmError("V_G is not finite")
     ut = thermal_voltage(temp_c)
+    if sigma:
+        if vd is None:
+            raise AcmError("a DIBL sigma needs the drain voltage")
+        vt = vt - sigma * (np.asarray(vd, dtype=float) - vs)
 
     u_f = np.exp(_log_u(((vg - vt) / n - vs) / ut + 1.0))
     u_r = 0.0 if vd is None else np.exp(_log_u(((vg - vt) / n - vd) / ut + 1.0))
@@ -240,6 +245,115 @@ def extract(vg, id_, s, temp_c, vs=0.0, vd=None, window=(0.1, 100.0)):
         "points": int(used.sum()),
         "method": METHOD,
     }
+
+
+# ------------------------------------------------------------------------------
+# Extraction by the ACM definition
+# ------------------------------------------------------------------------------
+
+def linear_point(vds, temp_c):
+    """gm/ID over its weak-inversion value, and I_D/(S I_SQ), at V_G = V_T with V_S = 0 and a small V_DS.
+
+    At V_G = V_T, i_F = 3 and F(i_R) = -V_DS/U_T. With u = sqrt(1 + i),
+    gm/ID n U_T = 2/(u_F + u_R), which is 0.531 at V_DS = U_T/2."""
+    ut = float(thermal_voltage(temp_c))
+    i_r = F_inv(-float(vds) / ut)
+    return 2.0 / (2.0 + math.sqrt(1.0 + i_r)), 3.0 - i_r
+
+
+def _crossing(x, y, level):
+    """x where y first falls through level, by linear interpolation."""
+    below = np.nonzero(y < level)[0]
+    if below.size == 0 or below[0] == 0:
+        return None
+    k = int(below[0])
+    share = (y[k - 1] - level) / (y[k - 1] - y[k])
+    return x[k - 1] + share * (x[k] - x[k - 1])
+
+
+def extract_linear(vg, id_, s, temp_c, vds):
+    """I_SQ and V_T from the point where gm/ID has fallen to 0.531 of its weak-inversion value.
+
+    The sweep is a gate sweep at a small V_DS (U_T/2 by the ACM definition),
+    with the source and bulk at zero."""
+    if s <= 0:
+        raise AcmError(f"aspect ratio S = {s} is not positive")
+    if not 0 < vds < 0.2:
+        raise AcmError(f"V_DS = {vds:.4g} V is not a small positive drain voltage")
+    vg, drain = _sweep(vg, id_)
+    positive = drain > 0
+    if positive.sum() < POINTS:
+        raise AcmError(f"too few positive currents in the sweep: {positive.sum()}")
+    vg, log_drain = vg[positive], np.log(drain[positive])
+
+    # gm/ID through a five-point running median, because the simulator's
+    # steps leave single-point glitches of a few per cent in weak inversion
+    ratio = np.gradient(log_drain, vg)
+    ratio = np.median(np.lib.stride_tricks.sliding_window_view(np.pad(ratio, 2, mode="edge"), 5), axis=1)
+    peak = int(np.argmax(ratio))
+    if ratio[peak] <= 0:
+        raise AcmError("I_D does not increase with V_G")
+    fall, level = linear_point(vds, temp_c)
+    vt = _crossing(vg[peak:], ratio[peak:], fall * ratio[peak])
+    if vt is None:
+        raise AcmError(f"sweep does not reach the ACM point (gm/ID never falls to {fall:.3f} of its peak)")
+    log_current = float(np.interp(vt, vg, log_drain))
+    ut = float(thermal_voltage(temp_c))
+    return {
+        "isq": math.exp(log_current) / (level * s),
+        "vt": float(vt),
+        "n_weak": float(1.0 / (ut * ratio[peak])),
+        "method": "ACM point at V_DS = U_T/2",
+    }
+
+
+def extract_n(vg, id_, s, temp_c, isq, vt, window=(5.0, 50.0)):
+    """n of a diode-connected device from (6), with I_SQ and V_T given, over a window of levels."""
+    low, high = (float(limit) for limit in window)
+    if not 0 < low < high:
+        raise AcmError(f"window {window} is not an increasing pair of positive levels")
+    if s <= 0 or isq <= 0:
+        raise AcmError(f"S = {s} and I_SQ = {isq} must be positive")
+    vg, drain = _sweep(vg, id_)
+    level = drain / (s * isq)
+    inside = (level >= low) & (level <= high)
+    if inside.sum() < POINTS:
+        raise AcmError(f"too few points in the window {low:g} <= i_f <= {high:g}: "
+                       f"{int(inside.sum())}, at least {POINTS} needed")
+    ut = float(thermal_voltage(temp_c))
+    f_values = np.asarray(F(level[inside]))
+    overdrive = vg[inside] - vt
+    n = float(np.dot(f_values, overdrive) / (ut * np.dot(f_values, f_values)))
+    if not N_LOW < n < N_HIGH:
+        raise AcmError(f"n = {n:.4g} from the diode sweep is outside {N_LOW:g} to {N_HIGH:g}")
+    error = np.abs(overdrive - n * ut * f_values)
+    return {"n": n, "residual_mv_median": float(np.median(error) * 1e3),
+            "residual_mv_worst": float(error.max() * 1e3), "points": int(inside.sum())}
+
+
+def gate_at(vg, id_, current):
+    """V_G at which a rising transfer sweep carries current, by interpolation of log(I_D)."""
+    vg, drain = _sweep(vg, id_)
+    positive = drain > 0
+    vg, log_drain = vg[positive], np.log(drain[positive])
+    if (np.diff(log_drain) <= 0).any():
+        raise AcmError("I_D is not increasing over the sweep")
+    target = math.log(current)
+    if not log_drain[0] <= target <= log_drain[-1]:
+        raise AcmError(f"the sweep does not carry {current:.4g} A")
+    return float(np.interp(target, log_drain, vg))
+
+
+def extract_sigma(diode, saturated, vds, current):
+    """DIBL sigma from the gate voltages of a diode sweep (V_DS = V_G) and a sweep at a fixed V_DS.
+
+    Both are (vg, id) pairs; sigma is the fall of V_G at the given current
+    per volt of V_DS between the two."""
+    gate_diode = gate_at(*diode, current)
+    gate_saturated = gate_at(*saturated, current)
+    if vds <= gate_diode:
+        raise AcmError(f"V_DS = {vds:.4g} V is not above the diode's {gate_diode:.4g} V")
+    return (gate_diode - gate_saturated) / (vds - gate_diode)
 
 
 # ------------------------------------------------------------------------------

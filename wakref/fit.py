@@ -23,6 +23,10 @@ class FitError(WakrefError):
     pass
 
 
+METHOD = "ACM definition: I_SQ and V_T at the 0.531 point at V_DS = U_T/2, n from the diode sweep"
+FULL_CURVE = "full_curve"
+
+
 @dataclasses.dataclass
 class Job:
     device: dict
@@ -34,10 +38,20 @@ class Job:
     w: float
     l: float
     window: tuple = (0.01, 20.0)
+    n_window: tuple = (5.0, 50.0)
+    sigma_level: float = 1.0
 
     @property
     def name(self):
         return f"{self.device['name']}-{self.corner}"
+
+    @property
+    def chain(self):
+        return int(self.device.get("chain", 0))
+
+    @property
+    def sweeps(self):
+        return ("sweep", "linear", "diode") + (("chain",) if self.chain else ())
 
     @property
     def points(self):
@@ -52,7 +66,8 @@ class Job:
 def load_settings(path):
     settings = read_toml(path, FitError, "fit settings")
     for key, kind in (("kit", str), ("library", str), ("design", str), ("corners", list), ("temps", list),
-                      ("workers", int), ("window", list), ("sweep", dict), ("device", list)):
+                      ("workers", int), ("window", list), ("n_window", list), ("sigma_level", float),
+                      ("sweep", dict), ("device", list)):
         if not isinstance(settings.get(key), kind):
             raise FitError(f"{path}: {key} is missing or not {kind_name(kind)}")
     for key in ("vds", "start", "stop", "step"):
@@ -60,9 +75,13 @@ def load_settings(path):
             raise FitError(f"{path}: [sweep] {key} is missing")
     if settings["sweep"]["step"] <= 0 or settings["sweep"]["stop"] <= settings["sweep"]["start"]:
         raise FitError(f"{path}: [sweep] must run upwards in positive steps")
-    window = settings["window"]
-    if len(window) != 2 or not all(isinstance(value, (int, float)) for value in window) or not 0 < window[0] < window[1]:
-        raise FitError(f"{path}: window must be two rising inversion levels, not {window}")
+    for key in ("window", "n_window"):
+        window = settings[key]
+        if len(window) != 2 or not all(isinstance(value, (int, float)) for value in window) \
+                or not 0 < window[0] < window[1]:
+            raise FitError(f"{path}: {key} must be two rising inversion levels, not {window}")
+    if settings["sigma_level"] <= 0:
+        raise FitError(f"{path}: sigma_level must be a positive inversion level")
     if settings["workers"] < 1:
         raise FitError(f"{path}: workers must be at least 1")
     for device in settings["device"]:
@@ -71,6 +90,9 @@ def load_settings(path):
                 raise FitError(f"{path}: a [[device]] has no {key}")
         if device["polarity"] not in ("n", "p"):
             raise FitError(f"{path}: device {device['name']} has polarity {device['polarity']!r}, not n or p")
+        chain = device.get("chain", 0)
+        if isinstance(chain, bool) or not isinstance(chain, int) or chain < 0:
+            raise FitError(f"{path}: device {device['name']} has chain = {chain!r}, not a unit count")
     return settings
 
 
@@ -93,36 +115,59 @@ def kit_library(settings, pdk_root=None):
 # ------------------------------------------------------------------------------
 
 def deck(job):
+    """Four sweeps of one gate source: small V_DS, V_DS of the full-curve fit, a diode and a diode chain.
+
+    Each current is read at the source, where no junction or gmin current
+    flows, because the small-V_DS sweep reaches below a picoampere."""
     sweep, sign = job.sweep, (1 if job.device["polarity"] == "n" else -1)
-    temps = " ".join(f"{temp:g}" for temp in job.temps)
-    return "\n".join([
-        f"* {job.name} transfer sweep",
+    model, size = job.device["model"], f"w={job.w:g} l={job.l:g}"
+    lines = [
+        f"* {job.name} transfer sweeps",
         f".lib {job.library} {job.corner}",
-        f"Vd d 0 {sign * sweep['vds']:g}",
         "Vg g 0 0",
-        f"X1 d g 0 0 {job.device['model']} w={job.w:g} l={job.l:g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"foreach celsius {temps}",
-        "  option temp=$celsius",
-        f"  dc Vg {sign * sweep['start']:g} {sign * sweep['stop']:g} {sign * sweep['step']:g}",
-        "  let drain = abs(i(Vd))",
-        "  wrdata sweep_{$celsius}.txt drain",
-        "end",
-        ".endc",
-        ".end",
-        "",
-    ])
+        "Vlinear dl 0 0",
+        f"Xlinear dl g sl 0 {model} {size}",
+        "Vsl sl 0 0",
+        f"Vsweep ds 0 {sign * sweep['vds']:g}",
+        f"Xsweep ds g ss 0 {model} {size}",
+        "Vss ss 0 0",
+        f"Xdiode g g sd 0 {model} {size}",
+        "Vsd sd 0 0",
+    ]
+    previous = "g"
+    for index in range(job.chain):
+        following = "sc" if index == job.chain - 1 else f"c{index + 1}"
+        lines.append(f"Xchain{index + 1} {previous} g {following} 0 {model} {size}")
+        previous = following
+    if job.chain:
+        lines.append("Vsc sc 0 0")
+    sources = {"sweep": "Vss", "linear": "Vsl", "diode": "Vsd", "chain": "Vsc"}
+    lines += [".control", "set num_threads=1", "set wr_singlescale"]
+    for temp in job.temps:
+        lines += [
+            f"option temp={temp:g}",
+            f"alter Vlinear dc={sign * linear_vds(temp):.6e}",
+            f"dc Vg {sign * sweep['start']:g} {sign * sweep['stop']:g} {sign * sweep['step']:g}",
+        ]
+        for name in job.sweeps:
+            lines += [f"let i_{name} = abs(i({sources[name]}))", f"wrdata {name}_{temp:g}.txt i_{name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def linear_vds(temp):
+    """U_T/2, the drain voltage of the ACM definition."""
+    return float(acm.thermal_voltage(temp)) / 2.0
 
 
 def run(job):
-    """One ngspice run in its own folder; returns {temp: (vg, id)}."""
+    """One ngspice run in its own folder; returns {temp: {sweep: (vg, id)}}."""
     if job.folder.exists():
         shutil.rmtree(job.folder)
     job.folder.mkdir(parents=True)
     spice.run(job.folder, "sweep", deck(job), FitError)
-    return {temp: read_sweep(job.folder / f"sweep_{temp:g}.txt", job.points) for temp in job.temps}
+    return {temp: {name: read_sweep(job.folder / f"{name}_{temp:g}.txt", job.points) for name in job.sweeps}
+            for temp in job.temps}
 
 
 def read_sweep(path, points):
@@ -152,29 +197,61 @@ def read_sweep(path, points):
 # Fit
 # ------------------------------------------------------------------------------
 
+def extract_point(job, temp, sweeps):
+    """The ACM parameters at one temperature, and the full-curve fit of the same sweeps beside them."""
+    s = job.w / job.l
+    linear = acm.extract_linear(*sweeps["linear"], s, temp, linear_vds(temp))
+    isq, vt = linear["isq"], linear["vt"]
+    diode = acm.extract_n(*sweeps["diode"], s, temp, isq, vt, job.n_window)
+    sigma = acm.extract_sigma(sweeps["diode"], sweeps["sweep"], job.sweep["vds"], job.sigma_level * s * isq)
+    point = {"temp": float(temp), "isq": isq, "vt": vt, "n": diode["n"], "n_weak": linear["n_weak"],
+             "sigma": float(sigma)}
+    if job.chain:
+        point["n_chain"] = acm.extract_n(*sweeps["chain"], s / job.chain, temp, isq, vt, job.n_window)["n"]
+
+    # model against the diode sweep over the levels that set n
+    vg, drain = sweeps["diode"]
+    model = acm.current(vg, 0.0, None, isq, point["n"], vt, s, temp)
+    level = drain / (s * isq)
+    inside = (level >= job.n_window[0]) & (level <= job.n_window[1])
+    error = np.abs(model[inside] / drain[inside] - 1.0)
+    point.update({"residual_median": float(np.median(error)), "residual_worst": float(error.max()),
+                  "points": int(inside.sum())})
+
+    full = acm.extract(*sweeps["sweep"], s, temp, window=job.window)
+    return point, {"temp": float(temp), "isq": full["isq"], "n": full["n"], "vt": full["vt"],
+                   "residual_median": full["residual_median"], "residual_worst": full["residual_worst"],
+                   "points": int(full["points"])}
+
+
 def fit_job(job, sweeps):
-    points = []
+    points, full_points = [], []
     for temp in job.temps:
-        vg, drain = sweeps[temp]
         try:
-            found = acm.extract(vg, drain, job.w / job.l, temp, window=job.window)
+            point, full = extract_point(job, temp, sweeps[temp])
         except acm.AcmError as error:
             raise FitError(f"{job.name} at {temp:g} C: {error}") from None
-        points.append({"temp": float(temp), "isq": found["isq"], "n": found["n"], "vt": found["vt"],
-                       "residual_median": found["residual_median"], "residual_worst": found["residual_worst"],
-                       "points": int(found["points"])})
-    try:
-        line = acm.vt_line([point["temp"] for point in points], [point["vt"] for point in points])
-    except acm.AcmError as error:
-        raise FitError(f"{job.name}: {error}") from None
-    return {
-        "device": job.device["name"], "model": job.device["model"], "corner": job.corner,
-        "w": job.w, "l": job.l, "method": found["method"], "window": list(job.window),
-        "v0": line["v0"], "kvt": line["kvt"], "quadratic": line["quadratic"], "line_worst": line["line_worst"],
-        "residual_median": float(np.median([point["residual_median"] for point in points])),
-        "residual_worst": float(max(point["residual_worst"] for point in points)),
-        "point": points,
-    }
+        points.append(point)
+        full_points.append(full)
+
+    results = []
+    for method, found, extra in (
+        (METHOD, points, {"n_window": list(job.n_window), "sigma_level": job.sigma_level, "chain": job.chain}),
+        (acm.METHOD, full_points, {"window": list(job.window)}),
+    ):
+        try:
+            line = acm.vt_line([point["temp"] for point in found], [point["vt"] for point in found])
+        except acm.AcmError as error:
+            raise FitError(f"{job.name}: {error}") from None
+        results.append({
+            "device": job.device["name"], "model": job.device["model"], "corner": job.corner,
+            "w": job.w, "l": job.l, "method": method, **extra,
+            "v0": line["v0"], "kvt": line["kvt"], "quadratic": line["quadratic"], "line_worst": line["line_worst"],
+            "residual_median": float(np.median([point["residual_median"] for point in found])),
+            "residual_worst": float(max(point["residual_worst"] for point in found)),
+            "point": found,
+        })
+    return tuple(results)
 
 
 def one(job):
@@ -191,7 +268,8 @@ def jobs(settings, library, build, corners=None, temps=None):
             raise FitError(f"{settings['design']}: [{device['unit']}] gives no unit geometry")
         for corner in corners or settings["corners"]:
             job = Job(device, corner, list(temps or settings["temps"]), settings["sweep"], library,
-                      Path(build) / f"{device['name']}-{corner}", unit["w"], unit["l"], tuple(settings["window"]))
+                      Path(build) / f"{device['name']}-{corner}", unit["w"], unit["l"], tuple(settings["window"]),
+                      tuple(settings["n_window"]), settings["sigma_level"])
             result.append(job)
     return result
 
@@ -217,14 +295,16 @@ def fit(settings_path="designs/fit.toml", output="runs/fit", build="build/fit", 
     elapsed = time.monotonic() - started
 
     output = Path(output)
-    output.mkdir(parents=True, exist_ok=True)
-    for result in results:
-        write_result(output / f"{result['device']}-{result['corner']}.toml", result, settings_path, command)
+    (output / FULL_CURVE).mkdir(parents=True, exist_ok=True)
+    results, full_curves = [pair[0] for pair in results], [pair[1] for pair in results]
+    for folder, found in ((output, results), (output / FULL_CURVE, full_curves)):
+        for result in found:
+            write_result(folder / f"{result['device']}-{result['corner']}.toml", result, settings_path, command)
     if plots:
         for device in settings["device"]:
             mine = [result for result in results if result["device"] == device["name"]]
             plot(device, mine, todo, output / f"{device['name']}.png", command)
-    write_summary(output / "README.md", results, command)
+    write_summary(output / "README.md", results, full_curves, command)
     if benchmark:
         write_benchmark(benchmark, len(todo), elapsed, workers, command)
     return results, len(todo), elapsed
@@ -254,6 +334,7 @@ def read_result(path):
 
 
 def model_current(point, vg, w, l):
+    """Saturation current of the ACM model, which the diode sweep follows."""
     return acm.current(vg, 0.0, None, point["isq"], point["n"], point["vt"], w / l, point["temp"])
 
 
@@ -266,14 +347,14 @@ def plot(device, results, todo, path, command):
     typical = next((result for result in results if result["corner"] == "tt"), results[0])
     job = next(job for job in todo if job.device["name"] == device["name"] and job.corner == typical["corner"])
     for point in typical["point"][::max(1, len(typical["point"]) // 3)]:
-        vg, drain = read_sweep(job.folder / f"sweep_{point['temp']:g}.txt", job.points)
+        vg, drain = read_sweep(job.folder / f"diode_{point['temp']:g}.txt", job.points)
         keep = drain > 0
         left.semilogy(vg[keep][::4], drain[keep][::4], "o", markersize=2.5)
         left.semilogy(vg, model_current(point, vg, job.w, job.l), "-", linewidth=1,
                       label=f"{point['temp']:g} C", color=left.lines[-1].get_color())
     left.set_xlabel("|V_G| (V)")
     left.set_ylabel("|I_D| (A)")
-    left.set_title(f"{device['name']} {typical['corner']}: simulated (dots), ACM (lines)")
+    left.set_title(f"{device['name']} {typical['corner']} diode: simulated (dots), ACM (lines)")
     left.set_ylim(1e-13, None)
     left.legend(fontsize=8)
 
@@ -294,28 +375,37 @@ def plot(device, results, todo, path, command):
     plt.close(figure)
 
 
-def write_summary(path, results, command):
+def write_summary(path, results, full_curves, command):
     lines = [
         "<!-- generated by the fit command below; do not edit -->",
         "",
         "# ACM fit",
         "",
-        f"Written by `{command}`.",
-        "The method is a full-curve ACM least-squares fit of each transfer sweep, described in `doc/acm_fit.rst`.",
+        f"Written by `{command}`. The method is described in `doc/acm_fit.rst`.",
+        "I_SQ and V_T are taken where g_m/I_D has fallen to 0.531 of its weak-inversion value, at V_DS = U_T/2,",
+        "n from the diode-connected sweep over the levels of the window, sigma from the shift of V_G between the",
+        "diode and the sweep at V_DS = 1 V. The full-curve fit at V_DS = 1 V is kept in `full_curve/` for",
+        "comparison.",
         "",
-        "The following table lists the fitted parameters. I_SQ and n are given at the temperature nearest 27 C,",
-        "and the residual is the relative error of the ACM current against the simulated current from weak to",
-        "strong inversion, as the median over temperatures and the worst point.",
+        "The following table lists the parameters at the temperature nearest 27 C. n_weak is the subthreshold",
+        "slope factor of the same sweep, n_chain the n of a diode-connected chain, and the residual is the",
+        "relative error of the ACM current against the diode sweep over the window, as the median over",
+        "temperatures and the worst point.",
         "",
-        "| device | corner | I_SQ (nA) | n | V0 (mV) | k_VT (mV) | quadratic (uV/K^2) | residual median | residual worst |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| device | corner | I_SQ (nA) | V_T (mV) | n | n_weak | n_chain | sigma | V0 (mV) | k_VT (mV) "
+        "| quadratic (uV/K^2) | residual median | residual worst | full-curve I_SQ (nA) | full-curve n |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for result in results:
+    for result, full in zip(results, full_curves):
         point = min(result["point"], key=lambda point: abs(point["temp"] - 27))
+        other = min(full["point"], key=lambda point: abs(point["temp"] - 27))
+        chain = f"{point['n_chain']:.3f}" if "n_chain" in point else "-"
         lines.append(
-            f"| {result['device']} | {result['corner']} | {point['isq'] * 1e9:.1f} | {point['n']:.3f} | "
+            f"| {result['device']} | {result['corner']} | {point['isq'] * 1e9:.1f} | {point['vt'] * 1e3:.1f} | "
+            f"{point['n']:.3f} | {point['n_weak']:.3f} | {chain} | {point['sigma']:.4f} | "
             f"{result['v0'] * 1e3:.1f} | {result['kvt'] * 1e3:.1f} | {result['quadratic'] * 1e6:.3f} | "
-            f"{result['residual_median'] * 100:.2f} % | {result['residual_worst'] * 100:.2f} % |")
+            f"{result['residual_median'] * 100:.2f} % | {result['residual_worst'] * 100:.2f} % | "
+            f"{other['isq'] * 1e9:.1f} | {other['n']:.3f} |")
     lines.append("")
     Path(path).write_text("\n".join(lines))
 

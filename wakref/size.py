@@ -219,6 +219,102 @@ def zero_tc_levels(fits, temp=27.0):
     return levels
 
 
+def temperature_law(fit, key, temp, log=False):
+    """A fitted parameter at temp from a quadratic in T over the fit's points, smooth enough to differentiate."""
+    points = sorted(fit["point"], key=lambda point: point["temp"])
+    if len(points) < 3 or key not in points[0]:
+        raise SizeError(f"{fit['device']}-{fit['corner']}: the fit has no {key} at three temperatures")
+    temps = np.array([point["temp"] for point in points])
+    if not temps[0] <= temp <= temps[-1]:
+        raise SizeError(f"{fit['device']}-{fit['corner']}: {temp:g} C is outside the fitted temperatures")
+    values = np.array([point[key] for point in points])
+    values = np.log(values) if log else values
+    value = np.polyval(np.polyfit(temps - 27.0, values, 2), temp - 27.0)
+    return float(np.exp(value) if log else value)
+
+
+def core_level(m1, m2, n3, n4, sigma=0.0, n=1.0):
+    """y of the core from (14) and (17), with DIBL between M1 and M2.
+
+    The cascodes hold the drains of M1 and M2 at one voltage, so M1 sees
+    V(X) more V_DS than M2 and its V_T is lower by sigma V(X). Equation (15)
+    then carries V(X) (1 + sigma/n) where (16) carries V(X)."""
+    factor = 1.0 + sigma / n
+
+    def balance(log_y):
+        i_f1, i_f2, i_f3, i_f4 = _levels(math.exp(log_y), m1, m2, n3, n4)
+        return acm.F(i_f1) - acm.F(i_f2) - factor * (acm.F(i_f4) - acm.F(i_f3))
+
+    low = math.log(acm.I_MIN * m2) + 1e-9
+    high = math.log(acm.I_MAX / (n3 + 2 * n4)) - 1e-9
+    grid = np.linspace(low, high, SCAN)
+    values = np.array([balance(log_y) for log_y in grid])
+    crossings = np.nonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)[0]
+    if crossings.size == 0:
+        raise SizeError(f"equation (17) has no solution for {m1}P, {m2}P, {n3}S, {n4}S with sigma {sigma:.4g}")
+    k = int(crossings[0])
+    return math.exp(brentq(balance, grid[k], grid[k + 1], xtol=1e-14, rtol=1e-14))
+
+
+def circuit_zero_tc(fit, m1, m2, n3, n4, temp=27.0, step=5.0):
+    """Zero-TC level of the load chain fed by the drawn core, in units of S I_SQ(temp).
+
+    Equation (11) assumes a chain current that follows I_SQ(T) and the n of
+    one unit. Here the chain current follows the core, y(T) S I_SQ(T) with y
+    from core_level at the fitted sigma and n of each temperature, and VREF
+    follows (6) with the n of the diode-connected chain."""
+    temps = (temp - step, temp, temp + step)
+    ys = [core_level(m1, m2, n3, n4, temperature_law(fit, "sigma", t), temperature_law(fit, "n_weak", t))
+          for t in temps]
+    n_key = "n_chain" if "n_chain" in fit["point"][0] else "n"
+
+    def slope(level):
+        vref = [temperature_law(fit, "vt", t) + temperature_law(fit, n_key, t) * float(acm.thermal_voltage(t))
+                * acm.F(level * y / ys[1]) for t, y in zip(temps, ys)]
+        return (vref[2] - vref[0]) / (2.0 * step)
+
+    low, high = 0.05, 2000.0
+    if not slope(low) < 0 < slope(high):
+        raise SizeError(f"{fit['device']}-{fit['corner']}: the predicted chain slope does not cross zero")
+    return float(math.exp(brentq(lambda x: slope(math.exp(x)), math.log(low), math.log(high), xtol=1e-12)))
+
+
+def circuit_zero_tc_levels(fits, counts):
+    return {corner: circuit_zero_tc(fit, counts["m1"], counts["m2"], counts["n3"], counts["n4"])
+            for corner, fit in fits.items()}
+
+
+def agreement(predicted, swept, tolerance=0.15, what="zero-TC level"):
+    """predicted/swept, which must lie within tolerance of one."""
+    predicted, swept = _positive(predicted, "predicted"), _positive(swept, "swept")
+    ratio = predicted / swept
+    if abs(ratio - 1.0) > tolerance:
+        raise SizeError(f"{what}: predicted {predicted:.4g} against swept {swept:.4g}, ratio {ratio:.3f}, "
+                        f"outside {tolerance * 100:g} %")
+    return ratio
+
+
+def trim_codes(levels, low, high, sigma_level, sigmas=4.0, bits=6):
+    """Code of each corner's swept zero-TC level, which must lie sigmas standard deviations inside the range.
+
+    low and high are the load levels at codes 0 and 2^bits - 1, and
+    sigma_level the standard deviation of the zero-TC level over mismatch."""
+    steps = 2 ** bits - 1
+    per_code = (_positive(high, "high") - _positive(low, "low")) / steps
+    if per_code <= 0:
+        raise SizeError(f"load levels {low:.4g} to {high:.4g} do not rise")
+    sigma_code = _positive(sigma_level, "sigma_level") / per_code
+    centre = steps / 2.0
+    room = centre - sigmas * sigma_code
+    codes = {corner: (level - low) / per_code for corner, level in levels.items()}
+    off = {corner: code for corner, code in codes.items() if abs(code - centre) > room}
+    if room <= 0 or off:
+        shown = ", ".join(f"{corner} at code {code:.1f}" for corner, code in (off or codes).items())
+        raise SizeError(f"swept zero-TC levels lie more than {centre:g} - {sigmas:g} x {sigma_code:.2f} codes "
+                        f"from code {centre:g}: {shown}")
+    return {"codes": codes, "sigma_code": sigma_code, "room": room}
+
+
 def load_fits(folder, device, corners):
     results = {}
     for corner in corners:

@@ -6,7 +6,7 @@ import tempfile
 
 import numpy as np
 
-from . import WakrefError, kit, netlist, spice
+from . import WakrefError, kit, netlist, size, spice
 from . import design as designs
 
 
@@ -165,6 +165,52 @@ def zero_tc_sweep(circuit, gains, units, corner="tt", vdd=1.5, temps=(22.0, 27.0
     middle = len(temps) // 2
     return {"gain": np.array(gains, dtype=float), "slope": slopes, "current": current[:, middle],
             "vout": out[:, middle]}
+
+
+def unit_zero_tc_sweep(fit, levels, corner, temps=(22.0, 27.0, 32.0)):
+    """Slope of one diode-connected unit fed by an ideal level S I_SQ(T) that follows the fitted I_SQ(T)."""
+    s = fit["w"] / fit["l"]
+    lines = [
+        "* zero-TC sweep of one unit",
+        f".lib {library()} {corner}",
+        "IU 0 d DC 1n",
+        f"XU d d 0 0 {fit['model']} w={fit['w']:g} l={fit['l']:g}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for level in levels:
+        for temp in temps:
+            current = level * s * size.temperature_law(fit, "isq", temp, log=True)
+            lines += [f"option temp={temp:g}", f"alter IU dc={current:.6e}", "op", "print v(d)"]
+    lines += [".endc", ".end", ""]
+    out = run("\n".join(lines), "unit_zero_tc").get("v(d)", [])
+    if len(out) != len(levels) * len(temps):
+        raise SimError(f"unit_zero_tc: {len(out)} values, expected {len(levels) * len(temps)}")
+    out = np.array(out).reshape(len(levels), len(temps))
+    return {"slope": (out[:, -1] - out[:, 0]) / (temps[-1] - temps[0]), "current": np.array(levels, dtype=float)}
+
+
+def unit_zero_tc(fit, corner, predicted, factors=(0.5, 0.65, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 2.0)):
+    """Swept zero-TC level of one unit around a predicted level."""
+    return float(zero_crossing(unit_zero_tc_sweep(fit, [predicted * factor for factor in factors], corner)))
+
+
+def chain_zero_tc(circuit, fit, corner, predicted, units=50, factors=(0.5, 0.65, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 2.0)):
+    """Swept zero-TC level of the chain fed by the drawn core, in units of S_U I_SQ(27 C) / units.
+
+    The gains of the copy are placed about the predicted level by the
+    simulated current of one M1 unit at 27 C. Every corner runs at 1.5 V, as
+    the sweeps of the sizing do."""
+    unit = circuit.design["unit"]
+    isq = size.temperature_law(fit, "isq", 27.0, log=True)
+    s_unit = unit["w"] / unit["l"]
+    probe = f"@m.x1.xm1_1_1.m{unit['model']}[id]"
+    values = run(reference_deck(circuit, "branch current", corner, 1.5, 0, ["option temp=27", "op",
+                                                                            f"print {probe}"]), "branch")
+    per_unit = abs(values[probe.lower()][0])
+    expected = predicted * s_unit * isq / units / per_unit
+    sweep = zero_tc_sweep(circuit, [expected * factor for factor in factors], units, corner=corner)
+    return float(zero_crossing(sweep) * units / (s_unit * isq))
 
 
 def zero_crossing(sweep):

@@ -55,6 +55,18 @@ def plan(spec, fits, levels, allowance):
     }
 
 
+def first_prediction(spec, fits, levels, rounds=5):
+    """Levels of the tool's circuit prediction for the core that a plan on them gives, until its counts repeat."""
+    counts = None
+    for _ in range(rounds):
+        planned = plan(spec, fits, levels, 0.0)["counts"]
+        if counts and all(planned[key] == counts[key] for key in ("m1", "m2", "n3", "n4")):
+            break
+        counts = planned
+        levels = size.circuit_zero_tc_levels(fits, counts)
+    return levels
+
+
 def simulated_level(job):
     """Zero-TC level of one corner, in units of the design's a y N, from the swept copy of the output branch."""
     design, corner, expected_gain, units = job
@@ -133,7 +145,8 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     for corner in ("tt", "ff"):
         if corner not in fits:
             raise size.SizeError(f"{spec_path}: the corners must include {corner}")
-    predicted = size.zero_tc_levels(fits)
+    eq11 = size.zero_tc_levels(fits)
+    predicted = first_prediction(spec, fits, eq11)
 
     # zero-TC levels of the real core; the core follows the range, so sweep until they settle
     history = []
@@ -157,7 +170,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     leakage = sizesim.leakage_shift(circuit, code, final["output_ff_hot"])
     eq30 = size.eq30_current(leakage["leak"], 0.0, final["step"]["delta"], final["i_fmax"])
     final.update({"slopes": slopes, "slope_sigma": sigma, "leakage": leakage, "eq30_current": eq30,
-                  "predicted": predicted, "history": history})
+                  "eq11": eq11, "predicted": predicted, "history": history})
     if leakage["shift"] > spec["leakage"]["shift_max"]:
         raise size.SizeError(f"load leakage moves VREF by {leakage['shift'] * 1e3:.3f} mV at ff and 80 C, over "
                              f"{spec['leakage']['shift_max'] * 1e3:.3f} mV; widen the unit to raise the current")
@@ -171,6 +184,10 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     if outside:
         raise size.SizeError(f"zero-TC levels {outside} of the sized core fall outside its trim range "
                              f"{low:.2f} to {high:.2f}")
+
+    # every swept zero four standard deviations of the code inside either end
+    centring = size.trim_codes(levels, low, high, allowance / mismatch["sigmas"])
+    final["centring"] = centring
 
     write_design(design_path, design, spec_path, command)
     write_report(Path(report), final, spec, spec_path, command)
@@ -195,7 +212,10 @@ def write_report(folder, final, spec, source, command):
     folder.mkdir(parents=True, exist_ok=True)
     counts, step, leak = final["counts"], final["step"], final["leakage"]
     figures = {
-        "zero_tc_level_eq11": {corner: float(level) for corner, level in final["predicted"].items()},
+        "zero_tc_level_eq11": {corner: float(level) for corner, level in final["eq11"].items()},
+        "zero_tc_level_predicted": {corner: float(level) for corner, level in final["predicted"].items()},
+        "zero_tc_code": {corner: float(code) for corner, code in final["centring"]["codes"].items()},
+        "code_sigma": final["centring"]["sigma_code"],
         "zero_tc_level_rounds": [{corner: float(level) for corner, level in swept.items()}
                                  for swept in final["history"]],
         "n_tt_27": final["n_tt"],
@@ -216,7 +236,9 @@ def write_report(folder, final, spec, source, command):
                                         + tomli_w.dumps(figures))
     rows = [
         ("zero-TC levels by equation (11)", ", ".join(f"{corner} {level:.2f}"
-                                                      for corner, level in final["predicted"].items())),
+                                                      for corner, level in final["eq11"].items())),
+        ("zero-TC levels predicted for the drawn core", ", ".join(f"{corner} {level:.2f}"
+                                                                  for corner, level in final["predicted"].items())),
         *((f"zero-TC levels swept, round {index + 1}", ", ".join(f"{corner} {level:.2f}"
                                                                  for corner, level in swept.items()))
           for index, swept in enumerate(final["history"])),
@@ -232,6 +254,10 @@ def write_report(folder, final, spec, source, command):
         ("i_F1, i_F2, i_F3, i_F4 reached", ", ".join(f"{counts['source'][key]:.4g}"
                                                      for key in ("i_f1", "i_f2", "i_f3", "i_f4"))),
         ("load level at codes 0 and 63", f"{counts['i_f_low']:.3f}, {counts['i_f_high']:.3f}"),
+        ("code of the swept zero-TC level", ", ".join(f"{corner} {code:.1f}"
+                                                      for corner, code in final["centring"]["codes"].items())),
+        ("standard deviation of the code", f"{final['centring']['sigma_code']:.2f} codes, room "
+                                           f"{final['centring']['room']:.1f} codes either side of 31.5"),
         ("branch current at tt, 27 C", f"{final['branch_tt'] * 1e9:.3f} nA"),
         ("output current at tt, 27 C", f"{final['output_tt'] * 1e9:.3f} nA"),
         ("output current at ff, 80 C", f"{final['output_ff_hot'] * 1e9:.3f} nA"),

@@ -3,7 +3,6 @@
 # first_cut.py  hand calculation of vref beside an operating point
 # ------------------------------------------------------------------------------
 
-import os
 import pathlib
 import re
 import subprocess
@@ -12,6 +11,9 @@ import tempfile
 import tomllib
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+from wakref import kit  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -70,7 +72,7 @@ def solve_core(ratios):
 
 
 def run_deck(name, scratch, values=None):
-    fills = {"$PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "$REPO_ROOT": str(ROOT), **(values or {})}
+    fills = {"$PDK_ROOT": str(kit.root()), "$REPO_ROOT": str(ROOT), **(values or {})}
     text = (HERE / name).read_text()
     for key, value in fills.items():
         text = text.replace(key, value)
@@ -101,6 +103,14 @@ def extract_isq(sweep, s_unit):
     v_point = np.interp(target, gm_over_id[bracket][::-1], gate[bracket][::-1])
     i_point = np.exp(np.interp(v_point, gate, np.log(current)))
     return i_point / (I_F_POINT * s_unit), v_point, gm_over_id[peak]
+
+
+def fitted_isq(device):
+    """I_SQ of the ACM fit at tt, interpolated to 27 C between its neighbouring points."""
+    fit = tomllib.loads((ROOT / "runs" / "fit" / f"{device}-tt.toml").read_text())
+    points = sorted(fit["point"], key=lambda point: point["temp"])
+    temps = [point["temp"] for point in points]
+    return float(np.exp(np.interp(TEMPERATURE - 273.15, temps, [np.log(point["isq"]) for point in points])))
 
 
 def operating_points(log):
@@ -160,8 +170,9 @@ def main():
         sweep = np.loadtxt(scratch / "gate_sweep.dat")
         points = operating_points(run_deck("op.sp", scratch))
 
-    i_sq, v_point, peak = extract_isq(sweep, s_unit)
+    i_sq_point, v_point, peak = extract_isq(sweep, s_unit)
     n_hand = 1.0 / (peak * u_t)
+    i_sq = fitted_isq(unit["model"].removeprefix("sky130_fd_pr__"))
 
     # currents, equations (18) and (5)
     branch = ratios[1] * s_unit * i_f2 * i_sq
@@ -180,7 +191,8 @@ def main():
         ["i_F4, M4", f"{i_f4:.3f}"],
         ["peak gm/ID of M_U", f"{peak:.2f} 1/V (n = {n_hand:.3f})"],
         ["V_G at i_f = 3", f"{v_point * 1e3:.1f} mV"],
-        ["I_SQ, gm/ID point", f"{i_sq * 1e9:.1f} nA"],
+        ["I_SQ, gm/ID point at V_DS = 1 V", f"{i_sq_point * 1e9:.1f} nA"],
+        ["I_SQ, ACM fit at 27 C", f"{i_sq * 1e9:.1f} nA"],
         ["mirror gain a", f"{gain:g}"],
         ["supply factor", f"{supply_factor:g} I"],
     ]
@@ -211,11 +223,11 @@ Written by `{COMMAND}`, which overwrites it on every run. Run the command from t
 
 ## 1. Method
 
-The unit ratios of M1 to M4 come from `designs/vref.toml`. Equations (14) and (17) of the paper are solved by bisection on x = I/(I_SQ S_U). I_SQ is a point estimate from `isq.sp`, a gate sweep of one {device} unit at the geometry of `designs/vref.toml` (W {unit['w']:g} µm, L {unit['l']:g} µm, V_DS 1 V, tt, 27 °C), taken where gm/ID has fallen to 2/3 of its weak-inversion peak (i_f = 3). The ACM fit replaces it. `op.sp` runs `netlist/vref.spice` at tt, 27 °C and VDD {VDD} V with every TRIM bit low (code 0) and then high (code 63). The simulated i_FV uses the simulated M_V current and the point I_SQ.
+The unit ratios of M1 to M4 come from `designs/vref.toml`. Equations (14) and (17) of the paper are solved by bisection on x = I/(I_SQ S_U). I_SQ is a point estimate from `isq.sp`, a gate sweep of one {device} unit at the geometry of `designs/vref.toml` (W {unit['w']:g} µm, L {unit['l']:g} µm, V_DS 1 V, tt, 27 °C), taken where gm/ID has fallen to 2/3 of its weak-inversion peak (i_f = 3), is printed for comparison. The currents use I_SQ of the ACM fit in `runs/fit` at tt, interpolated to 27 °C. `op.sp` runs `netlist/vref.spice` at tt, 27 °C and VDD {VDD} V with every TRIM bit low (code 0) and then high (code 63). The simulated i_FV uses the simulated M_V current and the fitted I_SQ.
 
 ## 2. Hand values
 
-The core levels and the point estimate are listed in the following table.
+The core levels and both values of I_SQ are listed in the following table.
 
 {hand_table}
 

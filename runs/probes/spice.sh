@@ -11,7 +11,8 @@ set -eu
 
 deck=$(realpath "$1")
 shift
-: "${PDK_ROOT:?PDK_ROOT is not set}"
+root=$(cd "$(dirname "$0")/../.." && pwd)
+PDK_ROOT=${PDK_ROOT:-$(cd "$root" && python3 -m wakref.kit)}
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 

@@ -9,8 +9,10 @@ corners = ["tt"]
 temps   = [27]
 workers = 2
 
-# inversion levels that the least-squares fit covers
-window  = [0.01, 20.0]
+# inversion levels of the n fit and of the full-curve fit, and the sigma level
+n_window    = [5.0, 50.0]
+sigma_level = 1.0
+window      = [0.01, 20.0]
 
 # transfer sweep in saturation, magnitudes, V
 [sweep]

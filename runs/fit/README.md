@@ -2,22 +2,26 @@
 
 # ACM fit
 
-Written by `wakref fit`.
-The method is a full-curve ACM least-squares fit of each transfer sweep, described in `doc/acm_fit.rst`.
+Written by `wakref fit`. The method is described in `doc/acm_fit.rst`.
+I_SQ and V_T are taken where g_m/I_D has fallen to 0.531 of its weak-inversion value, at V_DS = U_T/2,
+n from the diode-connected sweep over the levels of the window, sigma from the shift of V_G between the
+diode and the sweep at V_DS = 1 V. The full-curve fit at V_DS = 1 V is kept in `full_curve/` for
+comparison.
 
-The following table lists the fitted parameters. I_SQ and n are given at the temperature nearest 27 C,
-and the residual is the relative error of the ACM current against the simulated current from weak to
-strong inversion, as the median over temperatures and the worst point.
+The following table lists the parameters at the temperature nearest 27 C. n_weak is the subthreshold
+slope factor of the same sweep, n_chain the n of a diode-connected chain, and the residual is the
+relative error of the ACM current against the diode sweep over the window, as the median over
+temperatures and the worst point.
 
-| device | corner | I_SQ (nA) | n | V0 (mV) | k_VT (mV) | quadratic (uV/K^2) | residual median | residual worst |
-|---|---|---|---|---|---|---|---|---|
-| nfet_01v8_lvt | tt | 209.2 | 1.386 | 611.9 | -139.4 | 1.082 | 1.95 % | 12.23 % |
-| nfet_01v8_lvt | ss | 206.9 | 1.387 | 631.2 | -139.2 | 1.111 | 1.92 % | 12.09 % |
-| nfet_01v8_lvt | ff | 211.2 | 1.385 | 592.4 | -139.3 | 1.074 | 2.03 % | 12.37 % |
-| nfet_01v8_lvt | sf | 208.3 | 1.384 | 586.7 | -141.5 | 1.431 | 2.10 % | 12.04 % |
-| nfet_01v8_lvt | fs | 207.1 | 1.384 | 637.4 | -138.2 | 1.092 | 2.02 % | 12.59 % |
-| pfet_01v8_lvt | tt | 60.4 | 1.858 | 1125.3 | -629.0 | 3.335 | 1.74 % | 8.98 % |
-| pfet_01v8_lvt | ss | 63.8 | 1.852 | 1221.6 | -632.4 | 3.472 | 1.68 % | 8.96 % |
-| pfet_01v8_lvt | ff | 55.9 | 1.859 | 1021.1 | -618.4 | 4.229 | 1.76 % | 8.90 % |
-| pfet_01v8_lvt | sf | 73.3 | 1.850 | 1277.5 | -626.2 | 3.372 | 1.76 % | 9.54 % |
-| pfet_01v8_lvt | fs | 47.6 | 1.863 | 926.4 | -590.5 | 5.577 | 1.21 % | 8.51 % |
+| device | corner | I_SQ (nA) | V_T (mV) | n | n_weak | n_chain | sigma | V0 (mV) | k_VT (mV) | quadratic (uV/K^2) | residual median | residual worst | full-curve I_SQ (nA) | full-curve n |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | tt | 105.3 | 439.2 | 1.090 | 1.182 | 1.136 | 0.0074 | 566.5 | -125.8 | 0.150 | 2.57 % | 10.23 % | 209.0 | 1.386 |
+| nfet_01v8_lvt | ss | 104.0 | 458.6 | 1.090 | 1.183 | 1.137 | 0.0074 | 586.3 | -126.3 | 0.135 | 2.49 % | 9.95 % | 206.8 | 1.387 |
+| nfet_01v8_lvt | ff | 106.5 | 419.9 | 1.090 | 1.182 | 1.136 | 0.0075 | 546.5 | -125.1 | 0.169 | 2.66 % | 10.50 % | 211.1 | 1.385 |
+| nfet_01v8_lvt | sf | 105.5 | 412.2 | 1.090 | 1.183 | 1.136 | 0.0075 | 538.3 | -124.6 | 0.179 | 2.61 % | 10.69 % | 208.2 | 1.384 |
+| nfet_01v8_lvt | fs | 104.9 | 466.3 | 1.088 | 1.182 | 1.136 | 0.0074 | 594.4 | -126.6 | 0.128 | 2.45 % | 10.11 % | 207.0 | 1.384 |
+| pfet_01v8_lvt | tt | 14.0 | 392.4 | 1.238 | 1.437 | - | 0.0018 | 824.4 | -425.7 | 1.882 | 7.10 % | 21.56 % | 56.8 | 1.837 |
+| pfet_01v8_lvt | ss | 14.3 | 482.3 | 1.235 | 1.416 | - | 0.0016 | 951.1 | -463.0 | 0.969 | 7.58 % | 21.91 % | 61.0 | 1.837 |
+| pfet_01v8_lvt | ff | 15.4 | 311.2 | 1.264 | 1.505 | - | 0.0020 | 673.3 | -355.7 | 2.652 | 5.69 % | 20.92 % | 52.6 | 1.837 |
+| pfet_01v8_lvt | sf | 16.4 | 544.8 | 1.232 | 1.411 | - | 0.0017 | 1018.5 | -468.2 | 0.585 | 7.62 % | 22.12 % | 69.2 | 1.831 |
+| pfet_01v8_lvt | fs | 17.2 | 262.5 | 1.310 | 1.633 | - | 0.0020 | 571.9 | -304.5 | 1.751 | 2.73 % | 17.47 % | 45.3 | 1.844 |

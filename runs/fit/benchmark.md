@@ -2,4 +2,4 @@
 
 # ACM fit benchmark
 
-`wakref fit` ran 10 ngspice runs in 18.2 s of wall time on 2 worker(s), with 2 cores available to it.
+`wakref fit` ran 10 ngspice runs in 23.7 s of wall time on 2 worker(s), with 2 cores available to it.
