@@ -377,3 +377,68 @@ miss that led to them.
        Section 3.1, whose codes lie at 29.8 to 30.9 with a room of 16.4
        codes. The 200-sample Monte Carlo report of the repaired design is
        not built yet.
+
+-------------------------------
+5. Repairs of the sized design
+-------------------------------
+
+A review of the signed-off design (operating points of the schematic, a
+40-sample Monte Carlo draw and a run at the corner crossings) found four
+cases, with DR-12 of *Design review of the architecture*. Every binding row
+still passes at the five corners, so these are weaknesses that the corners
+without mismatch do not show. None is repaired on this design yet; the rows
+below say what was run and what stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Finding
+     - Failing case
+     - State
+   * - DR-12, headroom at 1.2 V
+     - The standard-threshold mirror runs at V_SG = 0.99 V at ss and
+       -20 °C, so at 1.2 V GP sits at 0.211 V and PCAS at 0.088 V, and
+       M5c has 2.6 mV across it (``runs/probes/headroom``, where the margin
+       of every device at five conditions is tabled). M1c is short at ff and
+       80 °C, where the V_GS of M1 is about 0.2 V.
+     - Open. A repair with an lvt mirror whose diode MP2 is plain, a plain
+       M1, M2c gated by VREF and a cascoded PCAS sink met a positive margin
+       of 21.5 mV or more on its schematic at seven conditions, but its
+       sized design failed the sign-off (below). No headroom row is built.
+   * - Line row at sf, -20 °C, 1.8 V
+     - 0.587 %/V at code 63 and a lowest supply of 1.19 V on the signed-off
+       design; no corner of ``signoff/wakref.toml`` runs this case.
+     - Open.
+   * - Trim range against mismatch
+     - 40 samples at tt spread the code of equation (32) with a standard
+       deviation of 8.3 codes, against 3.2 codes assumed by an allowance
+       converted by equations (24) and (25).
+     - ``wakref size`` now converts the slope's spread by the simulated
+       change of slope from code 0 to code 63 and holds four standard
+       deviations of the code on each side (``doc/sizing.rst``, Section 1.3;
+       ``tests/test_size.py`` tests the conversion by hand and with garbled
+       input). The signed-off design is not re-sized. The 200-sample report
+       of the signed-off design on its extraction (``python3 runs/mc/mc.py``,
+       seed 2412, ``runs/mc/README.md``) gives codes from 7 to 42, mean 23.6,
+       standard deviation 7.69 codes, no sample clamped at code 0 or 63, and
+       a worst trimmed TC of 36.3 ppm/°C (median 27.9). Four standard
+       deviations below the mean would reach code -7, so this range does not
+       hold the four sigmas that the repaired sizing asks for.
+   * - Start-up current after start-up
+     - The VREF-gated pull-up stays on and draws 8.5 nA of 31.8 nA at ff,
+       80 °C and 1.8 V.
+     - Open. A switched pull-up met under 0.1 nA on the schematic of the
+       repair above, but that repair is not adopted.
+
+The repair on the branch ``wip/issue-11`` was sized by ``wakref size``
+(M4 of 37 series units, 78 fixed units, a branch current of 1.96 nA at tt,
+under the 4 nA floor of the sizing) and signed off on its extraction with
+``signoff run signoff/wakref.toml``. It failed: tc_trimmed 322 ppm/°C, line
+sensitivity 14.6 %/V and no start within 1 s at fs_cold, a lowest supply of
+1.79 V at ss_cold, sf_cold and fs_cold, start-up near 10 ms at ss_cold and
+sf_hot, and the dc bench's operating point without the start-up circuit fell
+back to a transient operating point. Its core current is 0.56 of the ACM
+prediction at tt, because the diode MP2 runs at a V_SD of V_SG while the
+cascoded branches run near 0.15 to 0.3 V, and the sizing's zero-TC level fell
+from about 19 to 9.5, which halves the current.

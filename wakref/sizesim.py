@@ -65,6 +65,21 @@ def mismatch_slopes(circuit, samples, seed, code, corner="tt", vdd=1.5, temps=(-
     return (table[:, -1] - table[:, 0]) / (temps[-1] - temps[0])
 
 
+def code_slopes(circuit, codes=(0, 63), corner="tt", vdd=1.5, temps=(-20.0, 80.0)):
+    """Slope of VREF between two temperatures at each code, without mismatch, V/K."""
+    slopes = {}
+    for code in codes:
+        control = []
+        for temp in temps:
+            control += [f"option temp={temp:g}", "op", "print v(vref)"]
+        values = run(reference_deck(circuit, f"slope at code {code}", corner, vdd, code, control),
+                     f"slope_{code}").get("v(vref)", [])
+        if len(values) != len(temps):
+            raise SimError(f"slope_{code}: {len(values)} values of VREF, expected {len(temps)}")
+        slopes[code] = (values[-1] - values[0]) / (temps[-1] - temps[0])
+    return slopes
+
+
 # ------------------------------------------------------------------------------
 # Hot-end leakage of the load
 # ------------------------------------------------------------------------------

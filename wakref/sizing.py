@@ -29,21 +29,60 @@ def slope_per_level(i_f, n):
     return n * acm.U_TR / acm.T_R * 0.5 / (math.sqrt(1.0 + i_f) - 1.0)
 
 
+def simulated_slope_per_level(slopes, low, high):
+    """d(alpha_T)/d(i_F) from the simulated slopes at codes 0 and 63 and the load levels there, V/K.
+
+    The slope rises with the level, so a fall, a flat line or a garbled level fails."""
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise size.SizeError(f"load levels {low} to {high} at codes 0 and 63 do not rise")
+    try:
+        rise = float(slopes[63]) - float(slopes[0])
+    except (KeyError, TypeError, ValueError):
+        raise size.SizeError(f"no slopes at codes 0 and 63 in {slopes!r}") from None
+    if not rise > 0:
+        raise size.SizeError(f"the slope does not rise from code 0 ({slopes[0] * 1e6:.3f} uV/K) to code 63 "
+                             f"({slopes[63] * 1e6:.3f} uV/K)")
+    return rise / (high - low)
+
+
 # ------------------------------------------------------------------------------
 # Sizing steps
 # ------------------------------------------------------------------------------
 
 def plan(spec, fits, levels, allowance):
-    tolerance = spec.get("model_tolerance", 0.0)
+    # Before the mismatch allowance is known, the range is widened by the
+    # model tolerance, so that the chain of the first rounds has a length near
+    # that of the final design; the final range is the corners' spread and
+    # the allowance.
+    tolerance = spec.get("model_tolerance", 0.0) if allowance == 0 else 0.0
     low = min(levels.values()) * (1.0 - tolerance)
     high = max(levels.values()) * (1.0 + tolerance)
     i_fmin, i_fmax = size.trim_range({"low": low, "high": high}, allowance)
-    step = size.trim_step(i_fmin, i_fmax, spec["bits"])
     n_tt = at(fits["tt"], "n", 27.0)
-    margin = size.check_eq26(step["delta"], i_fmin, spec["alpha_t_max"], n_tt)
     core = spec["core"]
-    counts = size.core_counts(i_fmin, step["fixed"], spec["a"], core["m1"], core["m2"], core["ratio3"],
-                              spec["bits"])
+    need = i_fmax - i_fmin
+    # the rounded core reaches a step of its own; a range planned too narrow
+    # for it is widened about its middle and planned again
+    for _ in range(6):
+        step = size.trim_step(i_fmin, i_fmax, spec["bits"])
+        margin = size.check_eq26(step["delta"], i_fmin, spec["alpha_t_max"], n_tt)
+        counts = size.core_counts(i_fmin, step["fixed"], spec["a"], core["m1"], core["m2"], core["ratio3"],
+                                  spec["bits"])
+        span = (2 ** spec["bits"] - 1) * spec["a"] * counts["source"]["y"]
+        if span >= need:
+            break
+        middle, half = (i_fmin + i_fmax) / 2.0, (i_fmax - i_fmin) / 2.0 * need / span * 1.01
+        i_fmin, i_fmax = middle - half, middle + half
+    # The rounded core reaches a y of its own, so the fixed part of M_V is
+    # chosen again to put the middle code on the middle of the range
+    a, top = spec["a"], 2 ** spec["bits"] - 1
+    reached = counts["source"]["y"]
+    fixed = round((i_fmin + i_fmax) / 2.0 / (a * reached) - top / 2.0)
+    if fixed != step["fixed"] and fixed >= 1:
+        step = dict(step, fixed=fixed, n_total=fixed + top, delta=a * reached)
+        counts["i_f_low"] = size.load_level(reached, a, fixed)
+        counts["i_f_high"] = size.load_level(reached, a, fixed + top)
+        margin = size.check_eq26(step["delta"], counts["i_f_low"], spec["alpha_t_max"], n_tt)
     unit = spec["unit"]
     s_unit = unit["w"] / unit["l"]
     branch = counts["source"]["y"] * at(fits["tt"], "isq", 27.0) * s_unit
@@ -71,11 +110,32 @@ def simulated_level(job):
     """Zero-TC level of one corner, in units of the design's a y N, from the swept copy of the output branch."""
     design, corner, expected_gain, units = job
     circuit = designs.expand(design)
-    gains = [expected_gain * factor for factor in (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75, 2.1, 2.6)]
-    sweep = sizesim.zero_tc_sweep(circuit, gains, units, corner=corner)
+    # a prediction that misses the zero by more than the swept span moves the
+    # span by a factor of four, at most three times
+    for _ in range(4):
+        gains = [expected_gain * factor for factor in (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75, 2.1, 2.6)]
+        sweep = sizesim.zero_tc_sweep(circuit, gains, units, corner=corner)
+        if np.all(sweep["slope"] > 0):
+            expected_gain /= 4.0
+        elif np.all(sweep["slope"] <= 0):
+            expected_gain *= 4.0
+        else:
+            break
     current = sizesim.zero_crossing(sweep)
     gain = float(np.interp(current, sweep["current"], sweep["gain"]))
     return corner, gain
+
+
+def wide_level(spec, planned, source, units=50, factors=(0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.45)):
+    """Zero-TC level at tt of the planned design over a wide span below and about its plan."""
+    design = design_of(spec, planned, source)
+    y, a = planned["counts"]["source"]["y"], spec["a"]
+    branch_units = design["mirror"]["m1"]
+    expected = planned["levels"]["tt"] / (a * y) * branch_units * a / units
+    sweep = sizesim.zero_tc_sweep(designs.expand(design), [expected * factor for factor in factors], units)
+    current = sizesim.zero_crossing(sweep)
+    gain = float(np.interp(current, sweep["current"], sweep["gain"]))
+    return a * y * gain * units / (branch_units * a)
 
 
 def simulated_levels(spec, planned, source, units=50, workers=5, step="size"):
@@ -99,14 +159,32 @@ def simulated_levels(spec, planned, source, units=50, workers=5, step="size"):
     return {corner: a * y * gain * units / (branch_units * a) for corner, gain in found.items()}
 
 
+def design_key(planned):
+    counts = planned["counts"]
+    return tuple(counts[key] for key in ("m1", "m2", "n3", "n4")) + (planned["step"]["fixed"],)
+
+
 def settle(spec, fits, levels, allowance, source, history, rounds=6, tolerance=0.02):
-    """Plan, sweep the planned core, and plan again until its zero-TC levels move by under 2 %."""
+    """Plan, sweep the planned core, and plan again until its zero-TC levels move by under 2 %.
+
+    Rounded unit counts can make the rounds alternate between designs. When a
+    plan repeats a design already swept, that design is kept with its own
+    swept levels."""
+    seen = {}
     for index in range(rounds):
         planned = plan(spec, fits, levels, allowance)
+        key = design_key(planned)
+        if key in seen:
+            print(f"size: round {index + 1} plans the design of an earlier round again (M1 to M4 {key[:4]}, "
+                  f"{key[4]} fixed units); it is kept with its swept levels", flush=True)
+            return seen[key], planned
         swept = simulated_levels(spec, planned, source, step=f"size: round {index + 1} of at most {rounds}")
+        seen[key] = swept
         history.append(swept)
         change = max(abs(swept[corner] / levels[corner] - 1.0) for corner in swept)
         levels = swept
+        print("size: swept zero-TC levels " + ", ".join(f"{corner} {level:.3f}" for corner, level in swept.items()),
+              flush=True)
         print(f"size: round {index + 1} moved the zero-TC levels by {change * 100:.1f} %, "
               f"{'settled' if change < tolerance else f'at most {rounds - index - 1} rounds left'}", flush=True)
         if change < tolerance:
@@ -148,6 +226,15 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     eq11 = size.zero_tc_levels(fits)
     predicted = first_prediction(spec, fits, eq11)
 
+    # The prediction leaves out the error of the mirror, whose diode runs at a
+    # V_SD of V_SG while the cascoded branches run near 0.15 to 0.3 V, so its
+    # levels are scaled by the ratio of one wide sweep at tt before the rounds
+    print("size: one wide zero-TC sweep at tt to scale the prediction", flush=True)
+    swept_tt = wide_level(spec, plan(spec, fits, predicted, 0.0), spec_path)
+    scale = swept_tt / predicted["tt"]
+    print(f"size: swept {swept_tt:.3f} at tt against {predicted['tt']:.3f} predicted, scale {scale:.3f}", flush=True)
+    raw, predicted = predicted, {corner: level * scale for corner, level in predicted.items()}
+
     # zero-TC levels of the real core; the core follows the range, so sweep until they settle
     history = []
     levels, _ = settle(spec, fits, predicted, 0.0, spec_path, history)
@@ -158,7 +245,14 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     print(f"size: untrimmed slope over {mismatch['samples']} mismatch samples", flush=True)
     slopes = sizesim.mismatch_slopes(candidate, mismatch["samples"], mismatch["seed"], mismatch.get("code", 31))
     sigma = float(np.std(slopes, ddof=1))
-    allowance = mismatch["sigmas"] * sigma / slope_per_level(levels["tt"], at(fits["tt"], "n", 27.0))
+    # the slope is turned into a level by the simulated change of slope from
+    # code 0 to code 63 of that design, not by equations (24) and (25), which
+    # carry the model's error
+    print("size: slope at codes 0 and 63 without mismatch", flush=True)
+    ends = sizesim.code_slopes(candidate)
+    counts = plan(spec, fits, levels, 0.0)["counts"]
+    per_level = simulated_slope_per_level(ends, counts["i_f_low"], counts["i_f_high"])
+    allowance = mismatch["sigmas"] * sigma / per_level
 
     levels, final = settle(spec, fits, levels, allowance, spec_path, history)
     design = design_of(spec, final, spec_path)
@@ -170,13 +264,20 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     leakage = sizesim.leakage_shift(circuit, code, final["output_ff_hot"])
     eq30 = size.eq30_current(leakage["leak"], 0.0, final["step"]["delta"], final["i_fmax"])
     final.update({"slopes": slopes, "slope_sigma": sigma, "leakage": leakage, "eq30_current": eq30,
-                  "eq11": eq11, "predicted": predicted, "history": history})
+                  "code_slopes": ends, "per_level": per_level,
+                  "per_level_acm": slope_per_level(levels["tt"], at(fits["tt"], "n", 27.0)),
+                  "eq11": eq11, "predicted": raw, "scale": scale, "swept_tt": swept_tt, "history": history})
     if leakage["shift"] > spec["leakage"]["shift_max"]:
         raise size.SizeError(f"load leakage moves VREF by {leakage['shift'] * 1e3:.3f} mV at ff and 80 C, over "
                              f"{spec['leakage']['shift_max'] * 1e3:.3f} mV; widen the unit to raise the current")
+    # The floor stands in for the noise study. A design under it is written
+    # with the miss in its origin and in the report, and the command still
+    # fails, so the miss stays a listed one until the study sets the current.
+    floor_miss = None
     if final["branch_tt"] < spec.get("branch_current_min", 0.0):
-        raise size.SizeError(f"branch current {final['branch_tt'] * 1e9:.2f} nA at tt is under "
-                             f"{spec['branch_current_min'] * 1e9:.2f} nA; widen the unit")
+        floor_miss = (f"branch current {final['branch_tt'] * 1e9:.2f} nA at tt is under "
+                      f"{spec['branch_current_min'] * 1e9:.2f} nA; widen the unit")
+    final["floor_miss"] = floor_miss
 
     # the sized core must hold every corner's zero-TC level inside its range
     low, high = final["counts"]["i_f_low"], final["counts"]["i_f_high"]
@@ -189,8 +290,12 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     centring = size.trim_codes(levels, low, high, allowance / mismatch["sigmas"])
     final["centring"] = centring
 
+    if floor_miss:
+        design["origin"] += f"; MISS: {floor_miss}"
     write_design(design_path, design, spec_path, command)
     write_report(Path(report), final, spec, spec_path, command)
+    if floor_miss:
+        raise size.SizeError(f"{floor_miss}; {design_path} and {report} are written with this miss")
     return final, design
 
 
@@ -214,6 +319,7 @@ def write_report(folder, final, spec, source, command):
     figures = {
         "zero_tc_level_eq11": {corner: float(level) for corner, level in final["eq11"].items()},
         "zero_tc_level_predicted": {corner: float(level) for corner, level in final["predicted"].items()},
+        "wide_sweep_tt": final["swept_tt"], "prediction_scale": final["scale"],
         "zero_tc_code": {corner: float(code) for corner, code in final["centring"]["codes"].items()},
         "code_sigma": final["centring"]["sigma_code"],
         "zero_tc_level_rounds": [{corner: float(level) for corner, level in swept.items()}
@@ -222,6 +328,8 @@ def write_report(folder, final, spec, source, command):
         "slope_sigma": final["slope_sigma"],
         "slopes": [float(value) for value in final["slopes"]],
         "allowance": final["allowance"],
+        "slope_code0": final["code_slopes"][0], "slope_code63": final["code_slopes"][63],
+        "slope_per_level": final["per_level"], "slope_per_level_eq24_25": final["per_level_acm"],
         "i_fmin": final["i_fmin"], "i_fmax": final["i_fmax"],
         "delta_i_f": step["delta"], "n_total": step["n_total"], "fixed": step["fixed"],
         "eq26_bound": final["eq26_bound"], "eq26_margin": final["eq26_margin"],
@@ -239,13 +347,18 @@ def write_report(folder, final, spec, source, command):
                                                       for corner, level in final["eq11"].items())),
         ("zero-TC levels predicted for the drawn core", ", ".join(f"{corner} {level:.2f}"
                                                                   for corner, level in final["predicted"].items())),
+        ("wide sweep at tt and the scale it gives the prediction", f"{final['swept_tt']:.2f}, {final['scale']:.3f}"),
         *((f"zero-TC levels swept, round {index + 1}", ", ".join(f"{corner} {level:.2f}"
                                                                  for corner, level in swept.items()))
           for index, swept in enumerate(final["history"])),
-        ("model tolerance", f"{spec.get('model_tolerance', 0.0) * 100:.0f} %"),
+        ("model tolerance of the rounds before the allowance", f"{spec.get('model_tolerance', 0.0) * 100:.0f} %"),
         ("untrimmed slope sigma over mismatch", f"{final['slope_sigma'] * 1e6:.2f} uV/K "
                                                 f"({len(final['slopes'])} samples, seed {spec['mismatch']['seed']})"),
-        ("mismatch allowance", f"{final['allowance']:.3f}"),
+        ("untrimmed slope at codes 0 and 63", f"{final['code_slopes'][0] * 1e6:.2f}, "
+                                              f"{final['code_slopes'][63] * 1e6:.2f} uV/K"),
+        ("slope per level, simulated and by equations (24) and (25)",
+         f"{final['per_level'] * 1e6:.3f}, {final['per_level_acm'] * 1e6:.3f} uV/K"),
+        (f"mismatch allowance, {spec['mismatch']['sigmas']:g} sigma", f"{final['allowance']:.3f}"),
         ("trim range i_FMIN to i_FMAX", f"{final['i_fmin']:.3f} to {final['i_fmax']:.3f}"),
         ("step delta i_F", f"{step['delta']:.4f}"),
         ("equation (26) bound and margin", f"{final['eq26_bound']:.4f}, {final['eq26_margin']:.4f}"),
@@ -258,7 +371,9 @@ def write_report(folder, final, spec, source, command):
                                                       for corner, code in final["centring"]["codes"].items())),
         ("standard deviation of the code", f"{final['centring']['sigma_code']:.2f} codes, room "
                                            f"{final['centring']['room']:.1f} codes either side of 31.5"),
-        ("branch current at tt, 27 C", f"{final['branch_tt'] * 1e9:.3f} nA"),
+        ("branch current at tt, 27 C", f"{final['branch_tt'] * 1e9:.3f} nA"
+                                       + (f" (MISS: under the floor of {spec['branch_current_min'] * 1e9:.2f} nA)"
+                                          if final.get("floor_miss") else "")),
         ("output current at tt, 27 C", f"{final['output_tt'] * 1e9:.3f} nA"),
         ("output current at ff, 80 C", f"{final['output_ff_hot'] * 1e9:.3f} nA"),
         ("load leakage at ff, 80 C", f"{leak['leak'] * 1e12:.2f} pA"),
