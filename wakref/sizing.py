@@ -226,9 +226,9 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     eq11 = size.zero_tc_levels(fits)
     predicted = first_prediction(spec, fits, eq11)
 
-    # The prediction leaves out the error of the mirror, whose diode runs at a
-    # V_SD of V_SG while the cascoded branches run near 0.15 to 0.3 V, so its
-    # levels are scaled by the ratio of one wide sweep at tt before the rounds
+    # The prediction can miss the swept level by more than one sweep spans,
+    # for example when the mirror's branches run at unequal V_SD, which it
+    # leaves out, so its levels are scaled by one wide sweep at tt first
     print("size: one wide zero-TC sweep at tt to scale the prediction", flush=True)
     swept_tt = wide_level(spec, plan(spec, fits, predicted, 0.0), spec_path)
     scale = swept_tt / predicted["tt"]
