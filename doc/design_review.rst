@@ -382,9 +382,10 @@ miss that led to them.
 5. Repairs of the sized design
 -------------------------------
 
-A review of the signed-off design (operating points of the schematic, a
-40-sample Monte Carlo draw and a run at the corner crossings) found four
-cases, with DR-12 of *Design review of the architecture*. Every binding row
+A review of the signed-off design, outside this repository, found four cases
+beside DR-12 of *Design review of the architecture*. The figures below come
+from the runs of this repository that each row names; a case that no run here
+has reproduced is said to be so. Every binding row
 still passes at the five corners, so these are weaknesses that the corners
 without mismatch do not show. None is repaired on this design yet; the rows
 below say what was run and what stands.
@@ -407,13 +408,16 @@ below say what was run and what stands.
        of 21.5 mV or more on its schematic at seven conditions, but its
        sized design failed the sign-off (below). No headroom row is built.
    * - Line row at sf, -20 °C, 1.8 V
-     - 0.587 %/V at code 63 and a lowest supply of 1.19 V on the signed-off
-       design; no corner of ``signoff/wakref.toml`` runs this case.
+     - The review found the line row missed at sf, -20 °C and 1.8 V. No
+       corner of ``signoff/wakref.toml`` runs this case, and no run of this
+       repository has reproduced it yet.
      - Open.
    * - Trim range against mismatch
-     - 40 samples at tt spread the code of equation (32) with a standard
-       deviation of 8.3 codes, against 3.2 codes assumed by an allowance
-       converted by equations (24) and (25).
+     - The allowance of the sizing, 1.382 in i_F (``runs/size/README.md``),
+       is 9.5 codes at the step of 0.1449, that is three standard deviations
+       of 3.2 codes, converted by equations (24) and (25). 200 samples at tt
+       spread the code of equation (32) with a standard deviation of 7.69
+       codes (``runs/mc/README.md``, in the next column).
      - ``wakref size`` now converts the slope's spread by the simulated
        change of slope from code 0 to code 63 and holds four standard
        deviations of the code on each side (``doc/sizing.rst``, Section 1.3;
@@ -426,10 +430,13 @@ below say what was run and what stands.
        deviations below the mean would reach code -7, so this range does not
        hold the four sigmas that the repaired sizing asks for.
    * - Start-up current after start-up
-     - The VREF-gated pull-up stays on and draws 8.5 nA of 31.8 nA at ff,
-       80 °C and 1.8 V.
-     - Open. A switched pull-up met under 0.1 nA on the schematic of the
-       repair above, but that repair is not adopted.
+     - The VREF-gated pull-up stays on and draws 7.99 nA of 30.99 nA at ff,
+       80 °C, 1.8 V and code 31 on the schematic
+       (``python3 runs/probes/headroom/pullup.py``).
+     - Open. A switched pull-up drew 0.026 to 0.094 nA on the schematic of
+       the repair above (``signoff sim signoff/wakref.toml dc --schematic`` on
+       the branch ``wip/issue-11`` before its last sizing), but that repair is
+       not adopted.
 
 The repair on the branch ``wip/issue-11`` was sized by ``wakref size``
 (M4 of 37 series units, 78 fixed units, a branch current of 1.96 nA at tt,
@@ -439,6 +446,6 @@ sensitivity 14.6 %/V and no start within 1 s at fs_cold, a lowest supply of
 1.79 V at ss_cold, sf_cold and fs_cold, start-up near 10 ms at ss_cold and
 sf_hot, and the dc bench's operating point without the start-up circuit fell
 back to a transient operating point. Its core current is 0.56 of the ACM
-prediction at tt, because the diode MP2 runs at a V_SD of V_SG while the
+prediction at tt (``python3 runs/hand/first_cut.py`` on that branch), because the diode MP2 runs at a V_SD of V_SG while the
 cascoded branches run near 0.15 to 0.3 V, and the sizing's zero-TC level fell
 from about 19 to 9.5, which halves the current.
