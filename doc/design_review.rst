@@ -414,7 +414,8 @@ below say what was run and what stands.
      - Open.
    * - Trim range against mismatch
      - The allowance of the sizing, 1.382 in i_F (``runs/size/README.md``),
-       is 9.5 codes at the step of 0.1449, that is three standard deviations
+       is 9.5 codes at the reached step of 0.1449 (``doc/sizing.rst``,
+       Section 2), that is three standard deviations
        of 3.2 codes, converted by equations (24) and (25). 200 samples at tt
        spread the code of equation (32) with a standard deviation of 7.69
        codes (``runs/mc/README.md``, in the next column).
