@@ -4,9 +4,12 @@
 * ----------------------------------------------------------------------------
 
 * Cases: a 10 us ramp and a 10 ms ramp from 0 V, and full VDD from the
-* zero-current state, where the PMOS gates start at VDD and the NMOS gates at
-* 0 V. The inverter outputs start at their DC values to avoid a step at t = 0
-* that the first time steps cannot follow.
+* zero-current state, where the PMOS gates of the loop start at VDD and its
+* NMOS gates at 0 V. The start-up circuit starts as a power-up leaves it: ST
+* and SUK, the gate of its pull-up switch, at 0 V, SUK held there by its
+* capacitor. A start with SUK at VDD is a probe outside CI
+* (runs/probes/startup_latch). The inverter outputs start at their DC values
+* to avoid a step at t = 0 that the first time steps cannot follow.
 .param b0=1 b1=1 b2=1 b3=1 b4=1 b5=0
 .param v0={vdd} icp={vdd} tramp=1u
 Vdd vdd 0 PWL(0 {v0} {tramp} {vdd})
@@ -17,7 +20,7 @@ ET3 t3 0 vdd 0 {b3}
 ET4 t4 0 vdd 0 {b4}
 ET5 t5 0 vdd 0 {b5}
 X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref
-.ic v(x1.gp)={icp} v(x1.pcas)={icp} v(x1.g12)=0 v(x1.g34)=0 v(x1.x)=0 v(vref)=0 v(x1.st)=0
+.ic v(x1.gp)={icp} v(x1.g12)=0 v(x1.g34)=0 v(x1.x)=0 v(vref)=0 v(x1.st)=0 v(x1.suk)=0
 .ic v(x1.swg0)={(1-b0)*icp} v(x1.swg1)={(1-b1)*icp} v(x1.swg2)={(1-b2)*icp} v(x1.swg3)={(1-b3)*icp} v(x1.swg4)={(1-b4)*icp} v(x1.swg5)={(1-b5)*icp}
 
 .control

@@ -15,10 +15,12 @@ ACM fit of the unit devices
 curve fit. Equation numbers refer to "Nanopower, Sub-1 V, CMOS Voltage
 References with Digitally-Trimmable Temperature Coefficient". Only W and L are
 taken from the unit tables of ``designs/vref.toml``, 4/8.5 µm for the NMOS
-unit M_U and 0.8/20 µm for the PMOS mirror unit. The mirror is built from
-standard-threshold ``pfet_01v8`` units (``doc/vref.rst``, Section 1), but the
-PMOS fit stays on ``pfet_01v8_lvt`` at that geometry, as *wakref
-architecture*, Section 3.1, asks. The sizing uses the NMOS fit only.
+unit M_U and 0.42/20 µm for the PMOS unit, of which the mirror stacks four in
+series (*vref voltage reference*, Section 1). The sizing uses the NMOS fit
+only. The dc bench takes I_SQ of the PMOS fit for the saturation voltages of
+the mirror stacks (*Testbenches of vref*, Section 1.1). The PMOS fit was run
+again at 0.42/20 µm when the mirror changed, and the NMOS results of that run
+are the same as before to the last digit.
 
 Each device and corner is one ngspice run on the kit's combined library, at
 temperatures from -20 to 80 °C in 10 °C steps. One gate source is swept from 0
@@ -59,7 +61,7 @@ sigma is the drain-induced barrier lowering of the ACM model, a fall of V_T
 by sigma V_DS. It is taken at the current S I_SQ (i_F = 1) as the fall of V_G
 between the diode, at V_DS = V_G, and the sweep at V_DS = 1 V, per volt of
 V_DS. The circuit prediction of the zero-TC level needs it because the core's
-M1 and M2 run at different V_DS (``doc/sizing.rst``, Section 3).
+M1 and M2 run at different V_DS (*Sizing of vref*, Section 3).
 
 V0 and k_VT come from the least-squares line of V_T against T/T_R, equation
 (8). The coefficient of a quadratic fit of V_T(T) is reported beside them,
@@ -83,26 +85,26 @@ The parameters and the residuals are written by ``wakref fit`` to
 per device. The wall time changes from run to run, so it is written only on
 request, by ``wakref fit --benchmark runs/fit/benchmark.md``. The whole fit of
 10 runs took 23.7 s on two workers with two cores in that run
-(``taskset -c 5,6``). The parameters of both units at tt are given in the
-following table, with I_SQ, V_T and the slope factors at 30 °C.
+(``taskset -c 5,6``), before the PMOS unit changed. The parameters of both
+units at tt are given in the following table, with I_SQ, V_T and the slope factors at 30 °C.
 
 =======================  =================  =================
 parameter                ``nfet_01v8_lvt``  ``pfet_01v8_lvt``
 =======================  =================  =================
-unit W/L                 4/8.5 µm           0.8/20 µm
-I_SQ                     105.3 nA           14.0 nA
-V_T                      439.2 mV           392.4 mV
-n, diode                 1.090              1.238
-n_weak                   1.182              1.437
+unit W/L                 4/8.5 µm           0.42/20 µm
+I_SQ                     105.3 nA           13.2 nA
+V_T                      439.2 mV           398.4 mV
+n, diode                 1.090              1.220
+n_weak                   1.182              1.435
 n_chain                  1.136              not run
-sigma                    0.0074             0.0018
-V0                       566.5 mV           824.4 mV
-k_VT                     -125.8 mV          -425.7 mV
-quadratic term of V_T    0.150 µV/K²        1.882 µV/K²
-residual, median         2.57 %             7.10 %
-residual, worst point    10.23 %            21.56 %
-I_SQ, full-curve fit     209.0 nA           56.8 nA
-n, full-curve fit        1.386              1.837
+sigma                    0.0074             0.0004
+V0                       566.5 mV           812.5 mV
+k_VT                     -125.8 mV          -408.1 mV
+quadratic term of V_T    0.150 µV/K²        1.724 µV/K²
+residual, median         2.57 %             6.78 %
+residual, worst point    10.23 %            20.18 %
+I_SQ, full-curve fit     209.0 nA           55.3 nA
+n, full-curve fit        1.386              1.833
 =======================  =================  =================
 
 I_SQ and V_T of the NMOS unit at tt and 30 °C are compared in
@@ -135,7 +137,7 @@ every corner (1.069 to 1.072). The same check at a second geometry of the same
 model bin, 2/16 µm, gives 1.014 to 1.019 at the five corners
 (``runs/fit/second_geometry.md``, ``python3 runs/fit/second_geometry.py``).
 The model check runs in CI at every corner (``tests/test_zero_tc.py``), with
-the circuit check of ``doc/sizing.rst``, Section 3.
+the circuit check of *Sizing of vref*, Section 3.
 
 The first attempt at the check fitted the full curve at V_DS = 1 V, and its
 window study is kept in ``runs/fit/window_study.md``. Over windows from 0.01

@@ -10,8 +10,9 @@ Testbenches of ``vref``
 ==============
 
 ``vref`` is judged by seven testbenches, which ``signoff run
-signoff/wakref.toml`` runs at each of the five corners of
-``signoff/wakref.limits.toml`` on the extracted netlist. Every deck places the
+signoff/wakref.toml`` runs on the extracted netlist at the five corners of
+``signoff/wakref.limits.toml`` and at the project's own corner sf_cold of
+``signoff/wakref.toml``. Every deck places the
 cell as X1 between an ideal VDD source and node 0 as VSS. In the decks under
 ``benches/``, TRIM0 to TRIM5 are driven by voltage-controlled sources from VDD
 whose gain of 0 or 1 sets each bit, so a high bit follows VDD as it would from
@@ -34,11 +35,13 @@ The benches are listed in the following table.
      - Rows
    * - dc
      - ``python3 -m wakref.bench dc``
-     - Operating point, then again with the two start-up injectors removed
-       from a copy of the netlist
-     - ``idd_na``, ``vref_mv``, ``startup_shift_mv``
+     - Operating point, again with the start-up circuit removed from a copy
+       of the netlist, and once more at VDD = 1.2 V
+     - ``idd_na``, ``vref_mv``, ``startup_shift_mv``, ``startup_idd_na``,
+       ``headroom_mv``
      - 31
-     - ``supply_current``, ``startup_residue``
+     - ``supply_current``, ``startup_residue``, ``startup_current``,
+       ``headroom``
    * - line
      - ``benches/line.sp``
      - DC sweep of VDD from 1.8 down to 0.5 V in 10 mV steps
@@ -81,8 +84,9 @@ The benches are listed in the following table.
      - ``startup``
 
 The dc bench runs at VDD of 1.2 and 1.8 V and at -20 and 80 °C at every
-corner for ``supply_current``, and once more at ff_hot for
-``startup_residue``. The tc bench also runs on 40 mismatch samples at tt for
+corner for ``supply_current``, and at the corner's own conditions for
+``headroom``. ``startup_residue`` and ``startup_current`` are judged at
+ff_hot only. The tc bench also runs on 40 mismatch samples at tt for
 ``tc_mismatch``. The scan of every code is a bench of its own so that it is not
 repeated on those samples. The area row reads ``vref.area_um2`` of the layout
 and needs no bench.
@@ -90,23 +94,90 @@ and needs no bench.
 1.1 dc bench
 ------------
 
-The dc bench is a command rather than a deck, because it edits the netlist. It
-finds the start-up injectors in a copy of the extracted netlist as the
-``nfet_01v8`` devices gated by ST with GP or PCAS on a channel terminal, and it
-stops with an error unless it finds exactly two. The operating point is run
-with and without them. ``startup_shift_mv`` is the magnitude of the change of
-VREF between the two runs.
+The dc bench is a command rather than a deck, because it reads the devices of
+the netlist and edits a copy of it. It runs three operating points at code 31.
+The first is at the corner's VDD and gives ``idd_na`` and ``vref_mv``. The
+second is the same with the start-up circuit removed, and
+``startup_shift_mv`` and ``startup_idd_na`` are the magnitude of the change of
+VREF and the change of the supply current between the two. The third is at
+VDD = 1.2 V, whatever the corner's own VDD, and gives ``headroom_mv``.
+
+The start-up circuit is every device with a terminal on ST, SUK, SUS or SUI,
+and the stack SUQ, whose inner units touch none of these nets. SUQ is found by
+tracing the mirror units from SUK to VDD, as below. The bench stops with an
+error unless the netlist holds exactly three injectors, ``nfet_01v8_lvt``
+devices gated by ST that feed GC, G34 and G12 from SUI, one each, and a
+switch gated by SUK between VDD and SUI. Nets that the removal leaves
+connected to nothing else are tied to VSS through 1 GΩ, so that the operating
+point without the start-up circuit has no floating node.
+
+``headroom_mv`` is the least saturation margin ``|V_DS| - V_sat`` over the
+devices of the following table. V_sat is the ACM saturation voltage
+``U_T (3 + sqrt(1 + i_f))``, with ``i_f = |I_D| / (I_SQ W/L)``. I_SQ is taken
+from the fit of the model in ``runs/fit`` at the corner's process, as a
+quadratic in temperature of ln I_SQ over the fit's points, at the corner's
+temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 24 22 22
+
+   * - Role
+     - Devices
+     - Magnitude of V_DS
+     - W/L
+     - I_D
+   * - M1
+     - ``nfet_01v8_lvt`` between VSS and G12
+     - V(G12), each unit
+     - w/l
+     - each unit
+   * - M2
+     - ``nfet_01v8_lvt`` between X and D2
+     - V(D2) - V(X), each unit
+     - w/l
+     - each unit
+   * - M2C
+     - ``nfet_01v8_lvt`` between D2 and GP
+     - V(GP) - V(D2), each unit
+     - w/l
+     - each unit
+   * - MP1, MP2, MP3, MPO
+     - stacks of N ``pfet_01v8_lvt`` units from VDD to G12, GP, G34 and VREF
+     - V(VDD) - V(end), each stack
+     - w/(N l)
+     - the unit at VDD
+
+A mirror stack works as one long device and is judged as one. It is traced
+from VDD through units gated by GP, across inner nets that carry exactly two
+terminals of the netlist, both of them channel ends of such units, until it
+reaches the net of its branch. The names of the inner nets are not used,
+because extraction renames them. Stacks in parallel are each judged. MP1 may
+end on GC instead of G12 where a diode M1C is stacked on M1. Below the
+figures, the bench prints the least margin of each role with its V_DS and
+V_sat, in lines that signoff does not read as figures.
+
+The bench exits with an error and no figures when a role has no device, a
+stack cannot be traced to the net of its branch, a GP-gated unit lies on no
+traced stack, the units of one stack differ in size, a device line has no
+readable w and l, the fit is missing or unreadable, or ngspice prints no value
+that a figure needs.
 
 1.2 startup bench
 -----------------
 
 Each case is timed from the moment VDD reaches the corner's value until VREF
 stays within 1 mV of its final DC value, which the deck takes from an
-operating point. The zero-current case starts at full VDD with ``uic``, with
-the PMOS gate nodes GP and PCAS at VDD and the NMOS gate nodes at 0 V. The
-trim inverter outputs start at their DC values, because a step at t = 0 is
-more than the first time steps can follow. A case that never settles is
-printed as 1000 ms, so the row fails and the bench does not crash.
+operating point. The figure of a corner is the worst of its three cases. A
+case that never settles is printed as 1000 ms, so the row fails and the bench
+does not crash.
+
+The zero-current case starts at full VDD with ``uic``. The mirror gate GP
+starts at VDD, and G12, G34, X and VREF start at 0 V. The start-up circuit
+starts as a power-up leaves it, with ST and SUK at 0 V, and the capacitor SUC
+holds SUK there. A start with SUK at VDD is not part of the bench
+(``runs/probes/startup_latch``). The trim inverter outputs start at their DC
+values, because a step at t = 0 is more than the first time steps can follow.
 
 2. Trim code
 ============
@@ -151,136 +222,75 @@ not built, so no bench uses the network yet. The read-path rows are listed in
 4. Results
 ==========
 
-Every figure of this section comes from one run of ``signoff run
-signoff/wakref.toml`` on the committed design, with the ``pfet_01v8`` mirror
-and M_V of 108 + 63 units, at all five corners on the extracted netlists. The
-run took 7 min 47 s of wall time and 34.0 min of CPU time.
+The figures of the redrawn design are given in the sign-off report of the
+closing run of ``signoff run signoff/wakref.toml``, and per corner in the
+table of *Design review*, Section 5. The rows of ``vref`` and
+their limits are given in the following table, in which every corner means
+the five corners and sf_cold.
 
-4.1 Rows
---------
+=====================  ======  =======  ========================================  =========
+row                    unit    limit    judged at                                 kind
+=====================  ======  =======  ========================================  =========
+``supply_range``       V       ≤ 1.2    every corner                              binding
+``supply_current``     nA      ≤ 120    every corner, VDD 1.2 and 1.8 V,          binding
+                                        -20 and 80 °C
+``tc_trimmed``         ppm/°C  ≤ 50     every corner                              binding
+``line_sensitivity``   %/V     ≤ 0.5    every corner                              binding
+``noise``              µVrms   ≤ 150    every corner                              binding
+``area``               µm²     ≤ 50000  bounding box of the layout                binding
+``startup``            ms      ≤ 10     every corner                              binding
+``startup_residue``    mV      ≤ 0.3    ff_hot                                    own
+``startup_current``    nA      ≤ 1.0    ff_hot                                    own
+``headroom``           mV      ≥ 0      every corner, VDD 1.2 V                   own
+``supply_0v9``         V       ≤ 0.9    every corner                              stretch
+``tc_mismatch``        ppm/°C  ≤ 50     tt, 40 mismatch samples                   stretch
+``psrr_1k``            dB      ≥ 40     every corner                              stretch
+``tc_best``            ppm/°C  ≤ 50     every corner                              own, stretch
+=====================  ======  =======  ========================================  =========
 
-The worst figure of every row and the range over its corners or samples are
-given in the following table.
+5. Open points
+==============
 
-=====================  ======  =======  ======  ==============  ===============  ================
-row                    unit    limit    worst   where           range            status
-=====================  ======  =======  ======  ==============  ===============  ================
-``supply_range``       V       ≤ 1.2    1.15    ss_cold         1.00 to 1.15     met
-``supply_current``     nA      ≤ 120    31.30   ff_hot          12.44 to 31.30   met
-``tc_trimmed``         ppm/°C  ≤ 50     34.20   sf_hot          22.48 to 34.20   met
-``line_sensitivity``   %/V     ≤ 0.5    0.425   ss_cold         0.259 to 0.425   met
-``noise``              µVrms   ≤ 150    136.4   ff_hot          128.4 to 136.4   met
-``area``               µm²     ≤ 50000  47,917  bounding box    --               met
-``startup``            ms      ≤ 10     3.10    ss_cold         1.15 to 3.10     met
-``startup_residue``    mV      ≤ 0.3    0.237   ff_hot          --               met
-``supply_0v9``         V       ≤ 0.9    1.15    ss_cold         1.00 to 1.15     missed (stretch)
-``tc_mismatch``        ppm/°C  ≤ 50     31.46   tt, sample 27   25.85 to 31.46   met (stretch)
-``psrr_1k``            dB      ≥ 40     27.81   fs_cold         27.81 to 32.97   missed (stretch)
-``tc_best``            ppm/°C  ≤ 50     27.24   sf_hot          17.95 to 27.24   met (stretch)
-=====================  ======  =======  ======  ==============  ===============  ================
+The noise study that sets the bias current and the MIM capacitance is not
+built. The four MIM tiles of ``designs/vref_spec.toml`` are its first value,
+and the branch-current floor of the sizing stands in for it (*Sizing of
+vref*, Section 1.5).
 
-The worst supply current is drawn at ff_hot, 80 °C and 1.8 V.
-``startup_residue`` is judged at ff_hot only, where the injectors leak most.
-``tc_mismatch`` is taken over 40 mismatch samples at tt, and ``tc_best`` is
-an own stretch row. The area row reads ``vref.area_um2`` of the layout.
-
-4.2 Rows per corner
--------------------
-
-The figures of the rows that the run reports per corner are given in the
-following table.
-
-====================  ======  ======  =======  ======  ======  =======
-row                   unit    tt      ss_cold  ff_hot  sf_hot  fs_cold
-====================  ======  ======  =======  ======  ======  =======
-``supply_range``      V       1.08    1.15     1.00    1.05    1.10
-``tc_trimmed``        ppm/°C  26.38   22.80    32.91   34.20   22.48
-``tc_best``           ppm/°C  21.52   18.34    26.52   27.24   17.95
-``noise``             µVrms   132.1   128.4    136.4   134.7   128.8
-``startup``           ms      2.05    3.10     1.15    1.92    2.69
-====================  ======  ======  =======  ======  ======  =======
-
-The startup figure of a corner is the worst of its three cases.
-
-5. Misses and margins
-=====================
-
-5.1 Supply at 0.9 V
--------------------
-
-The stretch row ``supply_0v9`` reads the figure of ``supply_range`` and is
-missed at every corner, with 1.00 to 1.15 V against 0.9 V. With the
-``pfet_01v8_lvt`` mirror an earlier sign-off run gave 0.77 V at ss_cold. The
-standard-threshold mirror runs at a larger V_SG, which the supply must also
-hold (``doc/vref.rst``, Section 1). The same change raised the line
-sensitivity at ss_cold from 0.297 to 0.425 %/V.
-
-5.2 PSRR
---------
-
-``psrr_1k`` misses its stretch limit of 40 dB at every corner, with 27.81 to
-32.97 dB. The worst corner is fs_cold.
-
-5.3 Margins
------------
-
-Two binding rows are met with little margin. ``noise`` gives 136.4 µVrms at
-ff_hot, 9.1 % under the 150 µVrms limit. The noise study that sets the bias
-current and the MIM capacitance is not built, and the four MIM tiles of
-``designs/vref_spec.toml`` are its first value. ``supply_range`` gives
-1.15 V at ss_cold, 50 mV under the 1.2 V limit.
-
-5.4 Code of equation (32)
--------------------------
-
-The code that equation (32) picks lies 5 or 6 codes above the best code of
-the scan at every corner, against the 2 codes that the TC budget allows for
-the V̂0 estimate. The codes of the same sign-off run are given in the
-following table.
-
-==========  ====  =======  =======  =======  =======
-code        tt    ss_cold  ff_hot   sf_hot   fs_cold
-==========  ====  =======  =======  =======  =======
-trimmed     23    22       23       18       25
-best        18    17       17       12       20
-==========  ====  =======  =======  =======  =======
-
-The trimmed TC is therefore 4.5 to 7.0 ppm/°C above the best code's TC, and
-still within the row. The synthetic family of ``tests/test_measure.py``
-lands on its best code, but the curvature of this reference biases the
-crossing of the two lines. The tt sweeps of this run are kept in
-``tests/cases/measure/vref_tt``, where a test of the 2-code budget is a
-listed miss.
+On the tt sweeps of the former design, which are kept in
+``tests/cases/measure/vref_tt``, the code of equation (32) lies above the best
+code of the scan by more than the 2 codes that the TC budget allows for the
+V̂0 estimate. The test of that budget on these sweeps is a listed miss in
+``tests/test_measure.py``. The synthetic family of the same tests lands on its
+best code, but the curvature of the reference biases the crossing of the two
+lines. For the redrawn design, ``trim_code`` and ``best_code`` of the closing
+run show whether the offset remains.
 
 6. Faults
 =========
 
 Each fault of ``signoff/wakref.toml`` is applied as a patch, the views are
-rebuilt with ``make views``, and the named row must then fail. The faults
-were judged by ``signoff run signoff/wakref.toml --only faults`` on the
-design of Section 4, which passed both. They are given in the following
-table.
+rebuilt with ``make views``, and the named row must then fail. The faults are
+given in the following table. Whether each was caught on the redrawn design is
+given in the sign-off report of the closing run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 26 14 44
+   :widths: 18 56 26
 
    * - Fault
      - Patch
      - Must fail
-     - Result
    * - ``m4_halved``
-     - M4 of 15 series units instead of 30 in ``designs/vref.toml``
+     - M4 of 16 series units instead of 33 in ``designs/vref.toml``, which
+       raises the core current about 5.8 times by equations (14) and (17)
      - ``spec:tc_trimmed``
-     - Caught. The patch was regenerated for M4 = 30, and with it the
-       trimmed TC row fails.
    * - ``startup_removed``
-     - The injectors SUI1 and SUI2 left out by the design generator
+     - The injectors SUI1, SUI2 and SUI3 left out by the design generator, so
+       nothing feeds the loop while it is dead
      - ``spec:startup``
-     - Caught. With the injectors left out, the startup row fails.
 
-The third fault of the plan, ``hold_follows_sense``, needs the kick bench of
-the read path and is not built.
+A third fault, ``hold_follows_sense``, needs the kick bench of the read path
+and is not built.
 
 7. Simulator behaviour
 ======================
@@ -288,7 +298,6 @@ the read path and is not built.
 ``signoff/wakref.toml`` sets ``init = ["set ngbehavior=std"]`` in its
 ``[spice]`` table for every bench. The sign-off sets the HSPICE compatibility
 of ngspice for sky130, and with it ngspice fell back to gmin stepping at nearly
-every point of a DC sweep of this reference. The line bench then took 111 s
-instead of 9 s under ``signoff run``, with identical figures. The decks and the
-extracted netlist need no HSPICE syntax, so the standard behaviour is
-restored.
+every point of a DC sweep of this reference, which slowed the line bench many
+times over with identical figures. The decks and the extracted netlist need no
+HSPICE syntax, so the standard behaviour is restored.

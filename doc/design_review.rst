@@ -194,27 +194,30 @@ plan.
    * - Item
      - Result
    * - Halved M4
-     - The core current rises 4.8 to 5.2 times, so ``spec:tc_trimmed`` fails
-       at any trim code, and the current row fails as well. The fault
-       ``m4_halved`` (M4 of 15 instead of 30 units) is caught by
-       ``spec:tc_trimmed`` (``signoff run signoff/wakref.toml --only
-       faults``).
+     - The core current rises 4.8 to 5.2 times on the paper's counts
+       (``tests/test_size.py``), and about 5.8 times on this design by
+       equations (14) and (17), so ``spec:tc_trimmed`` fails at any trim
+       code. The fault ``m4_halved`` (M4 of 16 instead of 33 units) is
+       caught by ``spec:tc_trimmed`` in the faults of ``signoff run
+       signoff/wakref.toml``.
    * - Headroom at 1.2 V, ss, -20 °C
-     - VREF at zero TC is 0.56 to 0.64 V in probes, and the PMOS gate node
-       sits near 0.65 V. With the standard-threshold mirror the lowest
-       supply is 1.15 V at ss_cold (``signoff run signoff/wakref.toml``),
-       50 mV under the row.
+     - The review put the PMOS gate node near 0.65 V. That predates the
+       standard-threshold mirror, whose gate node fell to 0.21 V (DR-12,
+       Section 5). With the stacked lvt mirror of this design GP sits at
+       0.527 V at ss, -20 °C and 1.2 V, and at 0.479 V at sf, -20 °C
+       (``python3 runs/probes/headroom/op.py``, *vref voltage reference*,
+       Section 1). The own row ``headroom`` covers it at every corner.
    * - Area
      - The review estimated about 27,000 µm² with dummies, rings and
-       wiring, before the MIM capacitor. The drawn block is 47,917 µm²,
+       wiring, before the MIM capacitor. The drawn block is 47,747 µm²,
        including the four MIM tiles over the NMOS array (``signoff run
        signoff/wakref.toml``), against the limit of 50,000 µm².
    * - Noise
      - The gate capacitance of M_V places a pole near 1 kHz. White noise was
        estimated near 50 µVrms and flicker noise 10 to 20 µVrms, so the
        noise study decides whether the MIM capacitor earns its area. The
-       noise bench gives 128.4 to 136.4 µVrms with the four MIM tiles
-       (``signoff run signoff/wakref.toml``), well above that estimate.
+       noise bench gives 101.6 to 116.3 µVrms with the four MIM tiles
+       (closing run of Section 5), well above that estimate.
    * - CI time
      - Fits within 60 minutes, with little slack once the zero-TC sweep,
        the short study and the tighter kick tolerance are added.
@@ -313,8 +316,14 @@ They are given in the following table.
        ``pfet_01v8`` unit of 0.8/20 µm, which runs at V_SG = 0.754 V, and
        the rise is 0.85 mV (same probe). The stretch row ``supply_0v9`` is missed in exchange
        (``doc/vref.rst``, Section 1).
-     - The tc bench at fs_cold, by ``spec:tc_trimmed``, which now gives
-       22.5 ppm/°C there (``signoff run signoff/wakref.toml``).
+     - The tc bench at fs_cold, by ``spec:tc_trimmed``, which gave
+       22.5 ppm/°C there on that design. The mirror is now built of stacked
+       ``pfet_01v8_lvt`` units again, with a plain diode and no cascodes
+       (Section 5). A stack of four units at fs and 80 °C runs at
+       V_SG = 0.297 V at 1.5 nA and its current at 0.3 V of V_SD lies
+       within 0.3 % of that at 0.5 V (``python3
+       runs/probes/headroom/stack.py``), and the tc bench gives 30.16 ppm/°C
+       at fs_cold in the closing run of Section 5.
    * - Leakage of the start-up injectors
      - With injectors of L = 1 µm, the dc bench of an earlier sign-off run
        moved VREF by 0.36 mV at ff, 80 °C and 1.8 V when they were removed,
@@ -354,9 +363,11 @@ miss that led to them.
        levels 5 to 50, sigma from the V_DS dependence. The check is split
        into a model check (one unit) and a circuit check (the chain fed by
        the core, with the chain's n and the core's temperature law). I_SQ
-       is now 105.3 nA at tt and 30 °C (``doc/acm_fit.rst``).
-     - ``tests/test_zero_tc.py`` in CI: model check 1.069 to 1.072 and
-       circuit check 0.999 to 1.014 at the five corners, against 15 %. The
+       is now 105.3 nA at tt and 30 °C (*ACM fit of the unit devices*).
+     - ``tests/test_zero_tc.py`` in CI: model check 1.069 to 1.072 at the
+       five corners, against 15 %. The circuit check gave 0.999 to 1.014 on
+       the cascoded core of commit 7363c8a; on the core of this design it
+       gives 1.159 to 1.210 and is a listed miss (Section 5). The
        second geometry, 2/16 µm, gives 1.014 to 1.019 outside CI
        (``runs/fit/second_geometry.md``). ``tests/test_extract.py`` recovers
        I_SQ, n and sigma within 1 % from synthetic curves, and
@@ -373,80 +384,150 @@ miss that led to them.
        corner's swept zero lies more than 31.5 minus four standard
        deviations of the code from code 31.5.
      - ``tests/test_size.py`` (``test_trim_codes_just_past_the_room`` and
-       the tests beside it), and the run of ``doc/sizing.rst``,
-       Section 3.1, whose codes lie at 29.8 to 30.9 with a room of 16.4
-       codes. The 200-sample Monte Carlo report of the repaired design is
-       not built yet.
+       the tests beside it), and the sizing run of *Sizing of vref*,
+       Section 2, whose codes lie at 28.3 to 34.9 with a room of 5.8 codes
+       either side of 31.5. The 200-sample report is given in Section 5.
 
 -------------------------------
 5. Repairs of the sized design
 -------------------------------
 
-A review of the signed-off design, outside this repository, found four cases
-beside DR-12 of *Design review of the architecture*. The figures below come
-from the runs of this repository that each row names; a case that no run here
-has reproduced is said to be so. Every binding row
-still passes at the five corners, so these are weaknesses that the corners
-without mismatch do not show. None is repaired on this design yet; the rows
-below say what was run and what stands.
+A review of the signed-off design of commit c604969, outside this repository,
+found four cases beside DR-12 of *Design review of the architecture*. Every
+binding row still passed at the five corners, so they were weaknesses that
+the corners without mismatch did not show. The design was reworked and sized
+again by ``wakref size``, and the rows below name the figures of the reworked
+design with the run that made each. The closing run is ``signoff run
+signoff/wakref.toml`` on the extracted netlist of this commit, which ends in
+``SIGNOFF OPEN`` with only the rows of ``fuse_read`` open.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 34 50
+   :widths: 15 29 28 28
 
    * - Finding
      - Failing case
-     - State
+     - Fix
+     - Covered by
    * - DR-12, headroom at 1.2 V
-     - The standard-threshold mirror runs at V_SG = 0.99 V at ss and
-       -20 °C, so at 1.2 V GP sits at 0.211 V and PCAS at 0.088 V, and
-       M5c has 2.6 mV across it (``runs/probes/headroom``, where the margin
-       of every device at five conditions is tabled). M1c is short at ff and
-       80 °C, where the V_GS of M1 is about 0.2 V.
-     - Open. A repair with an lvt mirror whose diode MP2 is plain, a plain
-       M1, M2c gated by VREF and a cascoded PCAS sink met a positive margin
-       of 21.5 mV or more on its schematic at seven conditions, but its
-       sized design failed the sign-off (below). No headroom row is built.
-   * - Line row at sf, -20 °C, 1.8 V
-     - The review found the line row missed at sf, -20 °C and 1.8 V. No
-       corner of ``signoff/wakref.toml`` runs this case, and no run of this
-       repository has reproduced it yet.
-     - Open.
+     - The standard-threshold mirror ran at V_SG = 0.99 V at ss and -20 °C,
+       so at 1.2 V GP sat at 0.211 V and PCAS at 0.088 V, and M5c had
+       2.6 mV across it. M5c and the mirror units were short of saturation
+       at every corner, and the self-cascode M1c at the hot ones
+       (``runs/probes/headroom``, Section 1, on the design of commit
+       39793de).
+     - The mirror is built from stacks of four ``pfet_01v8_lvt`` units of
+       0.42/20 µm without cascodes, so the PCAS branch and its bias stack
+       are gone. M1 is a plain diode, M1c a diode stacked on it whose gate
+       GC biases the cascode M2c (*vref voltage reference*, Section 1).
+       The largest V_SG of the diode stack, 0.767 V at sf and -20 °C
+       (``python3 runs/probes/headroom/stack.py``), leaves GP 0.43 V above
+       VSS at 1.2 V.
+     - The own row ``headroom`` (dc bench, VDD = 1.2 V at every corner and
+       at sf_cold): least margin 21.7 mV, of M2 at sf, 80 °C and 1.2 V (sf_hot and sf_cold), and 104.3 mV at sf, -20 °C. The operating points of the
+       core at seven conditions at 1.2 V are tabled in *vref voltage
+       reference*, Section 1 (``python3 runs/probes/headroom/op.py``).
+   * - The cold skew crossing, sf, -20 °C, 1.8 V
+     - The review found the line row missed there, 0.587 %/V with a lowest
+       supply of 1.19 V. No corner of the configuration ran this case.
+     - The own corner ``sf_cold`` (sf, 1.8 V, -20 °C) of
+       ``signoff/wakref.toml``, at which every row without a list of
+       corners runs, the dc bench with its headroom at 1.2 V and the line
+       bench among them.
+     - The line row at sf_cold: 0.407 %/V, with a lowest supply of 1.02 V. Every binding row meets its
+       limit there (table below).
    * - Trim range against mismatch
-     - The allowance of the sizing, 1.382 in i_F (``runs/size/README.md``),
-       is 9.5 codes at the reached step of 0.1449 (``doc/sizing.rst``,
-       Section 2), that is three standard deviations
-       of 3.2 codes, converted by equations (24) and (25). 200 samples at tt
-       spread the code of equation (32) with a standard deviation of 7.69
-       codes (``runs/mc/README.md``, in the next column).
-     - ``wakref size`` now converts the slope's spread by the simulated
-       change of slope from code 0 to code 63 and holds four standard
-       deviations of the code on each side (``doc/sizing.rst``, Section 1.3;
-       ``tests/test_size.py`` tests the conversion by hand and with garbled
-       input). The signed-off design is not re-sized. The 200-sample report
-       of the signed-off design on its extraction (``python3 runs/mc/mc.py``,
-       seed 2412, ``runs/mc/README.md``) gives codes from 7 to 42, mean 23.6,
-       standard deviation 7.69 codes, no sample clamped at code 0 or 63, and
-       a worst trimmed TC of 36.3 ppm/°C (median 27.9). Four standard
-       deviations below the mean would reach code -7, so this range does not
-       hold the four sigmas that the repaired sizing asks for.
+     - The allowance of the first sizing was three standard deviations of
+       3.2 codes, converted by equations (24) and (25), which carry the
+       model's error. 200 samples of that design on its extraction spread
+       the code with a standard deviation of 7.69 codes (the report of
+       ``runs/mc`` at commit 7363c8a, seed 2412), so four standard deviations below
+       its mean would have reached code -7.
+     - ``wakref size`` converts the spread of the untrimmed slope by the
+       simulated change of slope with level (16.985 µV/K per unit of i_F, where equations (24) and (25) give 13.903) and holds four
+       standard deviations of the code on each side of code 31.5 at every
+       corner (*Sizing of vref*, Section 1.3), with every slope taken as
+       the least-squares slope from -20 to 80 °C, as the tc bench takes it.
+     - ``tests/test_size.py`` (the conversion by hand, a code just past
+       the room, garbled input), and the 200-sample report
+       ``runs/mc/README.md`` (``python3 runs/mc/mc.py --samples 200 --seed
+       2412 --cores 6``, extracted netlist, tt): codes from 0 to 48, mean 29.5, standard deviation 9.27 codes,
+       one sample clamped at code 0 (seed 24120156), trimmed TC median
+       27.3 ppm/°C and worst 49.0 ppm/°C at that sample, none over 50. The
+       spread is 1.44 times the 6.44 codes that the sizing converts from 40
+       samples of the untrimmed slope, so four standard deviations, 37
+       codes, do not fit on either side of the nominal code 29. This stands
+       as a miss in ``signoff/pending``.
    * - Start-up current after start-up
-     - The VREF-gated pull-up stays on and draws 7.99 nA of 30.99 nA at ff,
-       80 °C, 1.8 V and code 31 on the schematic
-       (``python3 runs/probes/headroom/pullup.py``).
-     - Open. A switched pull-up drew 0.026 to 0.094 nA on the schematic of
-       the repair above (``signoff sim signoff/wakref.toml dc --schematic`` on
-       the branch ``wip/issue-11`` before its last sizing), but that repair is
-       not adopted.
+     - The VREF-gated pull-up stayed on and drew 7.99 nA of 30.99 nA at ff,
+       80 °C, 1.8 V and code 31 on the schematic of the former design
+       (``python3 runs/probes/headroom/pullup.py`` on that design).
+     - The pull-up SUPU is fed through the switch SUSW, whose gate SUK a
+       copy of the mirror pulls to VDD once the loop runs. SUSW is a
+       ``pfet_01v8_hvt`` device: an lvt switch of 0.6/1 µm left 1.54 nA at
+       ff_hot (over the row) and 4.37 nA at fs, 80 °C, 1.8 V, in the dc
+       bench of the sign-off run before this change.
+     - The own row ``startup_current`` at ff_hot: 0.0044 nA. The residue row
+       ``startup_residue`` keeps 0.141 mV against 0.3 mV. A second
+       simulation, ``python3 runs/probes/headroom/pullup.py``, gives
+       1.319 pA through the pull-up at the same corner.
+   * - Leakage of a GP injector (found in this work)
+     - An ``nfet_01v8`` injector that pulled GP down leaked at ff and
+       80 °C, mostly by GIDL with about 1.5 V between GP and its gate at
+       VSS, and moved VREF by more than the 0.3 mV of the residue row on
+       the schematic of an intermediate variant (that run is not kept).
+     - Three ``nfet_01v8_lvt`` injectors feed GC, G34 and G12 from SUI,
+       which the switch SUIS connects to VDD, and none touches GP.
+     - ``startup_residue`` at ff_hot (above), and the startup row at every
+       corner: 3.46 to 5.75 ms against 10 ms.
+   * - Zero-TC level of the first repair
+     - The repair on the branch ``wip/issue-11`` (M1 a plain diode, M2c
+       gated by VREF) sized to a zero-TC level near 9.5 and a branch current
+       of 1.96 nA, and failed its sign-off. A row of this table said that
+       its core delivered 0.56 of the prediction because the diode MP2 ran
+       at a V_SD of V_SG. No run here isolated that cause, so that
+       explanation is withdrawn.
+     - The reworked core stacks M1c on M1 and gives M1 and M2 nearly one
+       V_DS (V(D2) 16 to 25 mV above V(G12) at 1.2 V). Its zero-TC level
+       is 18.14 at tt (*Sizing of vref*, Section 2), and it delivers 0.78
+       to 0.88 of the predicted current from -20 to 80 °C (``python3
+       runs/hand/core_current.py``).
+     - The sizing run of ``runs/size/README.md``. The circuit check of
+       ``tests/test_zero_tc.py`` misses on this core, 1.159 to 1.210
+       against 15 %, and is a listed miss in ``signoff/pending``.
+   * - Restart with SUK high (found in this work)
+     - Once the loop runs, SUQ holds SUK at VDD and both start-up switches
+       are off. A loop that dies while the supply stays up leaves SUK high,
+       and then only leakage can pull SUK low or ST high.
+     - None yet. Every power-up starts with SUK low, held by SUC.
+     - Not covered. ``python3 runs/probes/startup_latch/latch.py`` starts
+       the startup transient with SUK at VDD and settles in 4.80 to 8.81 ms
+       at five corners, with no result at fs_cold, but its other nodes start
+       at 0 V and kick the loop (``runs/probes/startup_latch``), so it does
+       not decide the case.
 
-The repair on the branch ``wip/issue-11`` was sized by ``wakref size``
-(M4 of 37 series units, 78 fixed units, a branch current of 1.96 nA at tt,
-under the 4 nA floor of the sizing) and signed off on its extraction with
-``signoff run signoff/wakref.toml``. It failed: tc_trimmed 322 ppm/°C, line
-sensitivity 14.6 %/V and no start within 1 s at fs_cold, a lowest supply of
-1.79 V at ss_cold, sf_cold and fs_cold, start-up near 10 ms at ss_cold and
-sf_hot, and the dc bench's operating point without the start-up circuit fell
-back to a transient operating point. Its core current is 0.56 of the ACM
-prediction at tt (``python3 runs/hand/first_cut.py`` on that branch), because the diode MP2 runs at a V_SD of V_SG while the
-cascoded branches run near 0.15 to 0.3 V, and the sizing's zero-TC level fell
-from about 19 to 9.5, which halves the current.
+The figures of the closing run at each corner are given in the following
+table. The supply current is the largest of the dc bench's four points of
+VDD and temperature, and the headroom the least margin at 1.2 V over the two
+temperatures of the corner's dc runs.
+
+==========  ========  ========  ========  ========  ========  ========  =========
+figure      tt        ss_cold   ff_hot    sf_hot    fs_cold   sf_cold   limit
+==========  ========  ========  ========  ========  ========  ========  =========
+tc, ppm/°C  26.13     26.46     28.65     26.33     30.16     29.74     50
+trim code   29        28        30        30        26        32
+line, %/V   0.311     0.313     0.338     0.324     0.354     0.407     0.5
+VDD min, V  0.84      1.01      0.79      0.84      0.94      1.02      1.2
+IDD, nA     15.07     14.84     15.34     15.02     15.22     15.02     120
+noise, µV   109.3     105.1     112.8     116.3     101.6     105.4     150
+start, ms   4.13      5.75      3.46      3.57      5.38      5.14      10
+headroom    49.5      67.5      31.4      21.7      77.5      21.7      ≥ 0 mV
+==========  ========  ========  ========  ========  ========  ========  =========
+
+``startup_residue`` is 0.141 mV and ``startup_current`` 0.0044 nA at ff_hot.
+The area is 47,747 µm² against 50,000 µm². The stretch rows: ``supply_0v9``
+is missed at ss_cold (1.01 V), fs_cold (0.94 V) and sf_cold (1.02 V),
+``psrr_1k`` is missed at every corner (31.6 to 32.6 dB against 40 dB),
+``tc_mismatch`` is met (24.2 to 33.2 ppm/°C over 40 samples at tt) and
+``tc_best`` is met (20.3 to 24.5 ppm/°C). The faults ``m4_halved`` and
+``startup_removed`` are caught by ``tc_trimmed`` and ``startup``.

@@ -815,6 +815,38 @@ box 10.34um 6.48um 10.51um 10.52um
 paint li
 box 10.34um 10.35um 10.51um 10.52um
 paint mcon
+box 19.15um 6.5um 19.45um 10.5um
+label MV1_N1 c ndiff
+box 27.95um 6.5um 28.25um 10.5um
+label MV1_N2 c ndiff
+box 36.75um 6.5um 37.05um 10.5um
+label MV1_N3 c ndiff
+box 45.55um 6.5um 45.85um 10.5um
+label MV1_N4 c ndiff
+box 54.35um 6.5um 54.65um 10.5um
+label MV1_N5 c ndiff
+box 63.15um 6.5um 63.45um 10.5um
+label MV1_N6 c ndiff
+box 71.95um 6.5um 72.25um 10.5um
+label MV1_N7 c ndiff
+box 80.75um 6.5um 81.05um 10.5um
+label MV1_N8 c ndiff
+box 89.55um 6.5um 89.85um 10.5um
+label MV1_N9 c ndiff
+box 98.35um 6.5um 98.65um 10.5um
+label MV1_N10 c ndiff
+box 107.15um 6.5um 107.45um 10.5um
+label MV1_N11 c ndiff
+box 115.95um 6.5um 116.25um 10.5um
+label MV1_N12 c ndiff
+box 124.75um 6.5um 125.05um 10.5um
+label MV1_N13 c ndiff
+box 133.55um 6.5um 133.85um 10.5um
+label MV1_N14 c ndiff
+box 142.35um 6.5um 142.65um 10.5um
+label MV1_N15 c ndiff
+box 151.15um 6.5um 151.45um 10.5um
+label MV1_N16 c ndiff
 box 160.09um 6.56um 160.26um 10.44um
 paint ndc
 box 160.09um 6.48um 160.26um 10.52um
@@ -1079,6 +1111,38 @@ box 10.34um 13.72um 10.51um 17.76um
 paint li
 box 10.34um 17.59um 10.51um 17.76um
 paint mcon
+box 19.15um 13.74um 19.45um 17.74um
+label MV2_N1 c ndiff
+box 27.95um 13.74um 28.25um 17.74um
+label MV2_N2 c ndiff
+box 36.75um 13.74um 37.05um 17.74um
+label MV2_N3 c ndiff
+box 45.55um 13.74um 45.85um 17.74um
+label MV2_N4 c ndiff
+box 54.35um 13.74um 54.65um 17.74um
+label MV2_N5 c ndiff
+box 63.15um 13.74um 63.45um 17.74um
+label MV2_N6 c ndiff
+box 71.95um 13.74um 72.25um 17.74um
+label MV2_N7 c ndiff
+box 80.75um 13.74um 81.05um 17.74um
+label MV2_N8 c ndiff
+box 89.55um 13.74um 89.85um 17.74um
+label MV2_N9 c ndiff
+box 98.35um 13.74um 98.65um 17.74um
+label MV2_N10 c ndiff
+box 107.15um 13.74um 107.45um 17.74um
+label MV2_N11 c ndiff
+box 115.95um 13.74um 116.25um 17.74um
+label MV2_N12 c ndiff
+box 124.75um 13.74um 125.05um 17.74um
+label MV2_N13 c ndiff
+box 133.55um 13.74um 133.85um 17.74um
+label MV2_N14 c ndiff
+box 142.35um 13.74um 142.65um 17.74um
+label MV2_N15 c ndiff
+box 151.15um 13.74um 151.45um 17.74um
+label MV2_N16 c ndiff
 box 160.09um 13.8um 160.26um 17.68um
 paint ndc
 box 160.09um 13.72um 160.26um 17.76um
@@ -1343,6 +1407,38 @@ box 10.34um 21.44um 10.51um 25.48um
 paint li
 box 10.34um 25.31um 10.51um 25.48um
 paint mcon
+box 19.15um 21.46um 19.45um 25.46um
+label MV3_N1 c ndiff
+box 27.95um 21.46um 28.25um 25.46um
+label MV3_N2 c ndiff
+box 36.75um 21.46um 37.05um 25.46um
+label MV3_N3 c ndiff
+box 45.55um 21.46um 45.85um 25.46um
+label MV3_N4 c ndiff
+box 54.35um 21.46um 54.65um 25.46um
+label MV3_N5 c ndiff
+box 63.15um 21.46um 63.45um 25.46um
+label MV3_N6 c ndiff
+box 71.95um 21.46um 72.25um 25.46um
+label MV3_N7 c ndiff
+box 80.75um 21.46um 81.05um 25.46um
+label MV3_N8 c ndiff
+box 89.55um 21.46um 89.85um 25.46um
+label MV3_N9 c ndiff
+box 98.35um 21.46um 98.65um 25.46um
+label MV3_N10 c ndiff
+box 107.15um 21.46um 107.45um 25.46um
+label MV3_N11 c ndiff
+box 115.95um 21.46um 116.25um 25.46um
+label MV3_N12 c ndiff
+box 124.75um 21.46um 125.05um 25.46um
+label MV3_N13 c ndiff
+box 133.55um 21.46um 133.85um 25.46um
+label MV3_N14 c ndiff
+box 142.35um 21.46um 142.65um 25.46um
+label MV3_N15 c ndiff
+box 151.15um 21.46um 151.45um 25.46um
+label MV3_N16 c ndiff
 box 160.09um 21.52um 160.26um 25.4um
 paint ndc
 box 160.09um 21.44um 160.26um 25.48um
@@ -1607,6 +1703,38 @@ box 10.34um 29.16um 10.51um 33.2um
 paint li
 box 10.34um 33.03um 10.51um 33.2um
 paint mcon
+box 19.15um 29.18um 19.45um 33.18um
+label MV4_N1 c ndiff
+box 27.95um 29.18um 28.25um 33.18um
+label MV4_N2 c ndiff
+box 36.75um 29.18um 37.05um 33.18um
+label MV4_N3 c ndiff
+box 45.55um 29.18um 45.85um 33.18um
+label MV4_N4 c ndiff
+box 54.35um 29.18um 54.65um 33.18um
+label MV4_N5 c ndiff
+box 63.15um 29.18um 63.45um 33.18um
+label MV4_N6 c ndiff
+box 71.95um 29.18um 72.25um 33.18um
+label MV4_N7 c ndiff
+box 80.75um 29.18um 81.05um 33.18um
+label MV4_N8 c ndiff
+box 89.55um 29.18um 89.85um 33.18um
+label MV4_N9 c ndiff
+box 98.35um 29.18um 98.65um 33.18um
+label MV4_N10 c ndiff
+box 107.15um 29.18um 107.45um 33.18um
+label MV4_N11 c ndiff
+box 115.95um 29.18um 116.25um 33.18um
+label MV4_N12 c ndiff
+box 124.75um 29.18um 125.05um 33.18um
+label MV4_N13 c ndiff
+box 133.55um 29.18um 133.85um 33.18um
+label MV4_N14 c ndiff
+box 142.35um 29.18um 142.65um 33.18um
+label MV4_N15 c ndiff
+box 151.15um 29.18um 151.45um 33.18um
+label MV4_N16 c ndiff
 box 160.09um 29.24um 160.26um 33.12um
 paint ndc
 box 160.09um 29.16um 160.26um 33.2um
@@ -1871,6 +1999,38 @@ box 10.34um 36.88um 10.51um 40.92um
 paint li
 box 10.34um 40.75um 10.51um 40.92um
 paint mcon
+box 19.15um 36.9um 19.45um 40.9um
+label MV5_N1 c ndiff
+box 27.95um 36.9um 28.25um 40.9um
+label MV5_N2 c ndiff
+box 36.75um 36.9um 37.05um 40.9um
+label MV5_N3 c ndiff
+box 45.55um 36.9um 45.85um 40.9um
+label MV5_N4 c ndiff
+box 54.35um 36.9um 54.65um 40.9um
+label MV5_N5 c ndiff
+box 63.15um 36.9um 63.45um 40.9um
+label MV5_N6 c ndiff
+box 71.95um 36.9um 72.25um 40.9um
+label MV5_N7 c ndiff
+box 80.75um 36.9um 81.05um 40.9um
+label MV5_N8 c ndiff
+box 89.55um 36.9um 89.85um 40.9um
+label MV5_N9 c ndiff
+box 98.35um 36.9um 98.65um 40.9um
+label MV5_N10 c ndiff
+box 107.15um 36.9um 107.45um 40.9um
+label MV5_N11 c ndiff
+box 115.95um 36.9um 116.25um 40.9um
+label MV5_N12 c ndiff
+box 124.75um 36.9um 125.05um 40.9um
+label MV5_N13 c ndiff
+box 133.55um 36.9um 133.85um 40.9um
+label MV5_N14 c ndiff
+box 142.35um 36.9um 142.65um 40.9um
+label MV5_N15 c ndiff
+box 151.15um 36.9um 151.45um 40.9um
+label MV5_N16 c ndiff
 box 160.09um 36.96um 160.26um 40.84um
 paint ndc
 box 160.09um 36.88um 160.26um 40.92um
@@ -2135,6 +2295,38 @@ box 10.34um 44.6um 10.51um 48.64um
 paint li
 box 10.34um 48.47um 10.51um 48.64um
 paint mcon
+box 19.15um 44.62um 19.45um 48.62um
+label MV6_N1 c ndiff
+box 27.95um 44.62um 28.25um 48.62um
+label MV6_N2 c ndiff
+box 36.75um 44.62um 37.05um 48.62um
+label MV6_N3 c ndiff
+box 45.55um 44.62um 45.85um 48.62um
+label MV6_N4 c ndiff
+box 54.35um 44.62um 54.65um 48.62um
+label MV6_N5 c ndiff
+box 63.15um 44.62um 63.45um 48.62um
+label MV6_N6 c ndiff
+box 71.95um 44.62um 72.25um 48.62um
+label MV6_N7 c ndiff
+box 80.75um 44.62um 81.05um 48.62um
+label MV6_N8 c ndiff
+box 89.55um 44.62um 89.85um 48.62um
+label MV6_N9 c ndiff
+box 98.35um 44.62um 98.65um 48.62um
+label MV6_N10 c ndiff
+box 107.15um 44.62um 107.45um 48.62um
+label MV6_N11 c ndiff
+box 115.95um 44.62um 116.25um 48.62um
+label MV6_N12 c ndiff
+box 124.75um 44.62um 125.05um 48.62um
+label MV6_N13 c ndiff
+box 133.55um 44.62um 133.85um 48.62um
+label MV6_N14 c ndiff
+box 142.35um 44.62um 142.65um 48.62um
+label MV6_N15 c ndiff
+box 151.15um 44.62um 151.45um 48.62um
+label MV6_N16 c ndiff
 box 160.09um 44.68um 160.26um 48.56um
 paint ndc
 box 160.09um 44.6um 160.26um 48.64um
@@ -2391,7 +2583,7 @@ box 4.615um 56.805um 4.785um 57.54um
 paint li
 box 4.615um 57.37um 4.785um 57.54um
 paint mcon
-box 10.2um 52.34um 63.6um 56.34um
+box 10.2um 52.34um 160.4um 56.34um
 paint ndiff
 box 10.34um 52.4um 10.51um 56.28um
 paint ndc
@@ -2399,11 +2591,43 @@ box 10.34um 52.32um 10.51um 56.36um
 paint li
 box 10.34um 56.19um 10.51um 56.36um
 paint mcon
-box 63.29um 52.4um 63.46um 56.28um
+box 19.15um 52.34um 19.45um 56.34um
+label MV7_N1 c ndiff
+box 27.95um 52.34um 28.25um 56.34um
+label MV7_N2 c ndiff
+box 36.75um 52.34um 37.05um 56.34um
+label MV7_N3 c ndiff
+box 45.55um 52.34um 45.85um 56.34um
+label MV7_N4 c ndiff
+box 54.35um 52.34um 54.65um 56.34um
+label MV7_N5 c ndiff
+box 63.15um 52.34um 63.45um 56.34um
+label MV7_N6 c ndiff
+box 71.95um 52.34um 72.25um 56.34um
+label MV7_N7 c ndiff
+box 80.75um 52.34um 81.05um 56.34um
+label MV7_N8 c ndiff
+box 89.55um 52.34um 89.85um 56.34um
+label MV7_N9 c ndiff
+box 98.35um 52.34um 98.65um 56.34um
+label MV7_N10 c ndiff
+box 107.15um 52.34um 107.45um 56.34um
+label MV7_N11 c ndiff
+box 115.95um 52.34um 116.25um 56.34um
+label MV7_N12 c ndiff
+box 124.75um 52.34um 125.05um 56.34um
+label MV7_N13 c ndiff
+box 133.55um 52.34um 133.85um 56.34um
+label MV7_N14 c ndiff
+box 142.35um 52.34um 142.65um 56.34um
+label MV7_N15 c ndiff
+box 151.15um 52.34um 151.45um 56.34um
+label MV7_N16 c ndiff
+box 160.09um 52.4um 160.26um 56.28um
 paint ndc
-box 63.29um 52.32um 63.46um 56.36um
+box 160.09um 52.32um 160.26um 56.36um
 paint li
-box 63.29um 56.19um 63.46um 56.36um
+box 160.09um 56.19um 160.26um 56.36um
 paint mcon
 box 10.65um 52.34um 19.15um 56.34um
 paint nfetlvt
@@ -2441,7 +2665,73 @@ box 54.65um 52.19um 63.15um 52.34um
 paint poly
 box 54.65um 56.34um 63.15um 56.64um
 paint poly
-box 10.65um 56.64um 63.15um 57.14um
+box 63.45um 52.34um 71.95um 56.34um
+paint nfetlvt
+box 63.45um 52.19um 71.95um 52.34um
+paint poly
+box 63.45um 56.34um 71.95um 56.64um
+paint poly
+box 72.25um 52.34um 80.75um 56.34um
+paint nfetlvt
+box 72.25um 52.19um 80.75um 52.34um
+paint poly
+box 72.25um 56.34um 80.75um 56.64um
+paint poly
+box 81.05um 52.34um 89.55um 56.34um
+paint nfetlvt
+box 81.05um 52.19um 89.55um 52.34um
+paint poly
+box 81.05um 56.34um 89.55um 56.64um
+paint poly
+box 89.85um 52.34um 98.35um 56.34um
+paint nfetlvt
+box 89.85um 52.19um 98.35um 52.34um
+paint poly
+box 89.85um 56.34um 98.35um 56.64um
+paint poly
+box 98.65um 52.34um 107.15um 56.34um
+paint nfetlvt
+box 98.65um 52.19um 107.15um 52.34um
+paint poly
+box 98.65um 56.34um 107.15um 56.64um
+paint poly
+box 107.45um 52.34um 115.95um 56.34um
+paint nfetlvt
+box 107.45um 52.19um 115.95um 52.34um
+paint poly
+box 107.45um 56.34um 115.95um 56.64um
+paint poly
+box 116.25um 52.34um 124.75um 56.34um
+paint nfetlvt
+box 116.25um 52.19um 124.75um 52.34um
+paint poly
+box 116.25um 56.34um 124.75um 56.64um
+paint poly
+box 125.05um 52.34um 133.55um 56.34um
+paint nfetlvt
+box 125.05um 52.19um 133.55um 52.34um
+paint poly
+box 125.05um 56.34um 133.55um 56.64um
+paint poly
+box 133.85um 52.34um 142.35um 56.34um
+paint nfetlvt
+box 133.85um 52.19um 142.35um 52.34um
+paint poly
+box 133.85um 56.34um 142.35um 56.64um
+paint poly
+box 142.65um 52.34um 151.15um 56.34um
+paint nfetlvt
+box 142.65um 52.19um 151.15um 52.34um
+paint poly
+box 142.65um 56.34um 151.15um 56.64um
+paint poly
+box 151.45um 52.34um 159.95um 56.34um
+paint nfetlvt
+box 151.45um 52.19um 159.95um 52.34um
+paint poly
+box 151.45um 56.34um 159.95um 56.64um
+paint poly
+box 10.65um 56.64um 159.95um 57.14um
 paint poly
 box 14.815um 56.805um 14.985um 56.975um
 paint pc
@@ -2451,8213 +2741,8695 @@ box 14.815um 56.805um 14.985um 57.54um
 paint li
 box 14.815um 57.37um 14.985um 57.54um
 paint mcon
-box 64.4um 52.34um 82.75um 56.34um
+box 161.2um 52.34um 170.6um 56.34um
 paint ndiff
-box 64.54um 52.4um 64.71um 56.28um
+box 161.34um 52.4um 161.51um 56.28um
 paint ndc
-box 64.54um 52.32um 64.71um 56.36um
+box 161.34um 52.32um 161.51um 56.36um
 paint li
-box 64.54um 56.19um 64.71um 56.36um
+box 161.34um 56.19um 161.51um 56.36um
 paint mcon
-box 73.49um 52.4um 73.66um 56.28um
+box 170.29um 52.4um 170.46um 56.28um
 paint ndc
-box 73.49um 52.32um 73.66um 56.36um
+box 170.29um 52.32um 170.46um 56.36um
 paint li
-box 73.49um 56.19um 73.66um 56.36um
+box 170.29um 56.19um 170.46um 56.36um
 paint mcon
-box 82.44um 52.4um 82.61um 56.28um
-paint ndc
-box 82.44um 52.32um 82.61um 56.36um
-paint li
-box 82.44um 56.19um 82.61um 56.36um
-paint mcon
-box 64.85um 52.34um 73.35um 56.34um
+box 161.65um 52.34um 170.15um 56.34um
 paint nfetlvt
-box 64.85um 52.19um 73.35um 52.34um
+box 161.65um 52.19um 170.15um 52.34um
 paint poly
-box 64.85um 56.34um 73.35um 56.64um
+box 161.65um 56.34um 170.15um 56.64um
 paint poly
-box 73.8um 52.34um 82.3um 56.34um
-paint nfetlvt
-box 73.8um 52.19um 82.3um 52.34um
+box 161.65um 56.64um 170.15um 57.14um
 paint poly
-box 73.8um 56.34um 82.3um 56.64um
-paint poly
-box 64.85um 56.64um 82.3um 57.14um
-paint poly
-box 69.015um 56.805um 69.185um 56.975um
+box 165.815um 56.805um 165.985um 56.975um
 paint pc
-box 68.935um 56.805um 69.265um 56.975um
+box 165.735um 56.805um 166.065um 56.975um
 paint li
-box 69.015um 56.805um 69.185um 57.54um
+box 165.815um 56.805um 165.985um 57.54um
 paint li
-box 69.015um 57.37um 69.185um 57.54um
+box 165.815um 57.37um 165.985um 57.54um
 paint mcon
-box 83.55um 52.34um 101.9um 56.34um
-paint ndiff
-box 83.69um 52.4um 83.86um 56.28um
-paint ndc
-box 83.69um 52.32um 83.86um 56.36um
-paint li
-box 83.69um 56.19um 83.86um 56.36um
-paint mcon
-box 92.64um 52.4um 92.81um 56.28um
-paint ndc
-box 92.64um 52.32um 92.81um 56.36um
-paint li
-box 92.64um 56.19um 92.81um 56.36um
-paint mcon
-box 101.59um 52.4um 101.76um 56.28um
-paint ndc
-box 101.59um 52.32um 101.76um 56.36um
-paint li
-box 101.59um 56.19um 101.76um 56.36um
-paint mcon
-box 84um 52.34um 92.5um 56.34um
-paint nfetlvt
-box 84um 52.19um 92.5um 52.34um
-paint poly
-box 84um 56.34um 92.5um 56.64um
-paint poly
-box 92.95um 52.34um 101.45um 56.34um
-paint nfetlvt
-box 92.95um 52.19um 101.45um 52.34um
-paint poly
-box 92.95um 56.34um 101.45um 56.64um
-paint poly
-box 84um 56.64um 101.45um 57.14um
-paint poly
-box 88.165um 56.805um 88.335um 56.975um
-paint pc
-box 88.085um 56.805um 88.415um 56.975um
-paint li
-box 88.165um 56.805um 88.335um 57.54um
-paint li
-box 88.165um 57.37um 88.335um 57.54um
-paint mcon
-box 102.7um 52.34um 112.1um 56.34um
-paint ndiff
-box 102.84um 52.4um 103.01um 56.28um
-paint ndc
-box 102.84um 52.32um 103.01um 56.36um
-paint li
-box 102.84um 56.19um 103.01um 56.36um
-paint mcon
-box 111.79um 52.4um 111.96um 56.28um
-paint ndc
-box 111.79um 52.32um 111.96um 56.36um
-paint li
-box 111.79um 56.19um 111.96um 56.36um
-paint mcon
-box 103.15um 52.34um 111.65um 56.34um
-paint nfetlvt
-box 103.15um 52.19um 111.65um 52.34um
-paint poly
-box 103.15um 56.34um 111.65um 56.64um
-paint poly
-box 103.15um 56.64um 111.65um 57.14um
-paint poly
-box 107.315um 56.805um 107.485um 56.975um
-paint pc
-box 107.235um 56.805um 107.565um 56.975um
-paint li
-box 107.315um 56.805um 107.485um 57.54um
-paint li
-box 107.315um 57.37um 107.485um 57.54um
-paint mcon
-box 112.9um 52.34um 122.3um 56.34um
-paint ndiff
-box 113.04um 52.4um 113.21um 56.28um
-paint ndc
-box 113.04um 52.32um 113.21um 56.36um
-paint li
-box 113.04um 56.19um 113.21um 56.36um
-paint mcon
-box 121.99um 52.4um 122.16um 56.28um
-paint ndc
-box 121.99um 52.32um 122.16um 56.36um
-paint li
-box 121.99um 56.19um 122.16um 56.36um
-paint mcon
-box 113.35um 52.34um 121.85um 56.34um
-paint nfetlvt
-box 113.35um 52.19um 121.85um 52.34um
-paint poly
-box 113.35um 56.34um 121.85um 56.64um
-paint poly
-box 113.35um 56.64um 121.85um 57.14um
-paint poly
-box 117.515um 56.805um 117.685um 56.975um
-paint pc
-box 117.435um 56.805um 117.765um 56.975um
-paint li
-box 117.515um 56.805um 117.685um 57.54um
-paint li
-box 117.515um 57.37um 117.685um 57.54um
-paint mcon
-box 0.065um 56.13um 0.385um 62.96um
+box 0.065um 56.13um 0.385um 59.6um
 paint m1
-box 0.065um 62.58um 0.385um 63.02um
+box 0.065um 59.22um 0.385um 59.66um
 paint m1
-box 0.005um 62.64um 0.445um 62.96um
+box 0.005um 59.28um 0.445um 59.6um
 paint m2
-box 0.095um 62.67um 0.355um 62.93um
+box 0.095um 59.31um 0.355um 59.57um
 paint via1
-box 9.015um 56.13um 9.335um 62.96um
+box 9.015um 56.13um 9.335um 59.6um
 paint m1
-box 9.015um 62.58um 9.335um 63.02um
+box 9.015um 59.22um 9.335um 59.66um
 paint m1
-box 8.955um 62.64um 9.395um 62.96um
+box 8.955um 59.28um 9.395um 59.6um
 paint m2
-box 9.045um 62.67um 9.305um 62.93um
+box 9.045um 59.31um 9.305um 59.57um
 paint via1
-box 4.54um 57.31um 4.86um 62.96um
+box 4.54um 57.31um 4.86um 59.6um
 paint m1
-box 4.54um 62.58um 4.86um 63.02um
+box 4.54um 59.22um 4.86um 59.66um
 paint m1
-box 4.48um 62.64um 4.92um 62.96um
+box 4.48um 59.28um 4.92um 59.6um
 paint m2
-box 4.57um 62.67um 4.83um 62.93um
+box 4.57um 59.31um 4.83um 59.57um
 paint via1
-box 10.265um 56.13um 10.585um 61.04um
+box 10.265um 56.13um 10.585um 58.16um
 paint m1
-box 10.265um 60.66um 10.585um 61.1um
+box 10.265um 57.78um 10.585um 58.22um
 paint m1
-box 10.205um 60.72um 10.645um 61.04um
+box 10.205um 57.84um 10.645um 58.16um
 paint m2
-box 10.295um 60.75um 10.555um 61.01um
+box 10.295um 57.87um 10.555um 58.13um
 paint via1
-box 63.215um 56.13um 63.535um 62um
+box 160.015um 56.13um 160.335um 58.64um
 paint m1
-box 63.215um 61.62um 63.535um 62.06um
+box 160.015um 58.26um 160.335um 58.7um
 paint m1
-box 63.155um 61.68um 63.595um 62um
+box 159.955um 58.32um 160.395um 58.64um
 paint m2
-box 63.245um 61.71um 63.505um 61.97um
+box 160.045um 58.35um 160.305um 58.61um
 paint via1
-box 14.74um 57.31um 15.06um 62.48um
+box 14.74um 57.31um 15.06um 59.12um
 paint m1
-box 14.74um 62.1um 15.06um 62.54um
+box 14.74um 58.74um 15.06um 59.18um
 paint m1
-box 14.68um 62.16um 15.12um 62.48um
+box 14.68um 58.8um 15.12um 59.12um
 paint m2
-box 14.77um 62.19um 15.03um 62.45um
+box 14.77um 58.83um 15.03um 59.09um
 paint via1
-box 64.465um 56.13um 64.785um 58.16um
+box 161.265um 56.13um 161.585um 59.6um
 paint m1
-box 64.465um 57.78um 64.785um 58.22um
+box 161.265um 59.22um 161.585um 59.66um
 paint m1
-box 64.405um 57.84um 64.845um 58.16um
+box 161.205um 59.28um 161.645um 59.6um
 paint m2
-box 64.495um 57.87um 64.755um 58.13um
+box 161.295um 59.31um 161.555um 59.57um
 paint via1
-box 73.415um 56.13um 73.735um 59.6um
+box 170.215um 56.13um 170.535um 59.6um
 paint m1
-box 73.415um 59.22um 73.735um 59.66um
+box 170.215um 59.22um 170.535um 59.66um
 paint m1
-box 73.355um 59.28um 73.795um 59.6um
+box 170.155um 59.28um 170.595um 59.6um
 paint m2
-box 73.445um 59.31um 73.705um 59.57um
+box 170.245um 59.31um 170.505um 59.57um
 paint via1
-box 82.365um 56.13um 82.685um 58.16um
+box 165.74um 57.31um 166.06um 59.6um
 paint m1
-box 82.365um 57.78um 82.685um 58.22um
+box 165.74um 59.22um 166.06um 59.66um
 paint m1
-box 82.305um 57.84um 82.745um 58.16um
+box 165.68um 59.28um 166.12um 59.6um
 paint m2
-box 82.395um 57.87um 82.655um 58.13um
+box 165.77um 59.31um 166.03um 59.57um
 paint via1
-box 68.94um 57.31um 69.26um 60.08um
-paint m1
-box 68.94um 59.7um 69.26um 60.14um
-paint m1
-box 68.88um 59.76um 69.32um 60.08um
-paint m2
-box 68.97um 59.79um 69.23um 60.05um
-paint via1
-box 83.615um 56.13um 83.935um 58.64um
-paint m1
-box 83.615um 58.26um 83.935um 58.7um
-paint m1
-box 83.555um 58.32um 83.995um 58.64um
-paint m2
-box 83.645um 58.35um 83.905um 58.61um
-paint via1
-box 92.565um 56.13um 92.885um 60.56um
-paint m1
-box 92.565um 60.18um 92.885um 60.62um
-paint m1
-box 92.505um 60.24um 92.945um 60.56um
-paint m2
-box 92.595um 60.27um 92.855um 60.53um
-paint via1
-box 101.515um 56.13um 101.835um 58.64um
-paint m1
-box 101.515um 58.26um 101.835um 58.7um
-paint m1
-box 101.455um 58.32um 101.895um 58.64um
-paint m2
-box 101.545um 58.35um 101.805um 58.61um
-paint via1
-box 88.09um 57.31um 88.41um 60.08um
-paint m1
-box 88.09um 59.7um 88.41um 60.14um
-paint m1
-box 88.03um 59.76um 88.47um 60.08um
-paint m2
-box 88.12um 59.79um 88.38um 60.05um
-paint via1
-box 102.765um 56.13um 103.085um 59.12um
-paint m1
-box 102.765um 58.74um 103.085um 59.18um
-paint m1
-box 102.705um 58.8um 103.145um 59.12um
-paint m2
-box 102.795um 58.83um 103.055um 59.09um
-paint via1
-box 111.715um 56.13um 112.035um 61.52um
-paint m1
-box 111.715um 61.14um 112.035um 61.58um
-paint m1
-box 111.655um 61.2um 112.095um 61.52um
-paint m2
-box 111.745um 61.23um 112.005um 61.49um
-paint via1
-box 107.24um 57.31um 107.56um 60.08um
-paint m1
-box 107.24um 59.7um 107.56um 60.14um
-paint m1
-box 107.18um 59.76um 107.62um 60.08um
-paint m2
-box 107.27um 59.79um 107.53um 60.05um
-paint via1
-box 112.965um 56.13um 113.285um 62.96um
-paint m1
-box 112.965um 62.58um 113.285um 63.02um
-paint m1
-box 112.905um 62.64um 113.345um 62.96um
-paint m2
-box 112.995um 62.67um 113.255um 62.93um
-paint via1
-box 121.915um 56.13um 122.235um 62.96um
-paint m1
-box 121.915um 62.58um 122.235um 63.02um
-paint m1
-box 121.855um 62.64um 122.295um 62.96um
-paint m2
-box 121.945um 62.67um 122.205um 62.93um
-paint via1
-box 117.44um 57.31um 117.76um 62.96um
-paint m1
-box 117.44um 62.58um 117.76um 63.02um
-paint m1
-box 117.38um 62.64um 117.82um 62.96um
-paint m2
-box 117.47um 62.67um 117.73um 62.93um
-paint via1
-box -2.1um 62.42um 172.7um 62.92um
+box -2.1um 59.06um 172.7um 59.56um
 paint psd
-box -2.1um 62.42um 172.7um 62.92um
+box -2.1um 59.06um 172.7um 59.56um
 paint li
-box -1.8um 62.585um 172.4um 62.755um
+box -1.8um 59.225um 172.4um 59.395um
 paint psc
-box 0um 63.42um 9.4um 67.42um
+box 0um 60.06um 9.4um 64.06um
 paint ndiff
-box 0.14um 63.48um 0.31um 67.36um
+box 0.14um 60.12um 0.31um 64um
 paint ndc
-box 0.14um 63.4um 0.31um 67.44um
+box 0.14um 60.04um 0.31um 64.08um
 paint li
-box 0.14um 67.27um 0.31um 67.44um
+box 0.14um 63.91um 0.31um 64.08um
 paint mcon
-box 9.09um 63.48um 9.26um 67.36um
+box 9.09um 60.12um 9.26um 64um
 paint ndc
-box 9.09um 63.4um 9.26um 67.44um
+box 9.09um 60.04um 9.26um 64.08um
 paint li
-box 9.09um 67.27um 9.26um 67.44um
+box 9.09um 63.91um 9.26um 64.08um
 paint mcon
-box 0.45um 63.42um 8.95um 67.42um
+box 0.45um 60.06um 8.95um 64.06um
 paint nfetlvt
-box 0.45um 63.27um 8.95um 63.42um
+box 0.45um 59.91um 8.95um 60.06um
 paint poly
-box 0.45um 67.42um 8.95um 67.72um
+box 0.45um 64.06um 8.95um 64.36um
 paint poly
-box 0.45um 67.72um 8.95um 68.22um
+box 0.45um 64.36um 8.95um 64.86um
 paint poly
-box 4.615um 67.885um 4.785um 68.055um
+box 4.615um 64.525um 4.785um 64.695um
 paint pc
-box 4.535um 67.885um 4.865um 68.055um
+box 4.535um 64.525um 4.865um 64.695um
 paint li
-box 4.615um 67.885um 4.785um 68.62um
+box 4.615um 64.525um 4.785um 65.26um
 paint li
-box 4.615um 68.45um 4.785um 68.62um
+box 4.615um 65.09um 4.785um 65.26um
 paint mcon
-box 10.2um 63.42um 160.4um 67.42um
+box 10.2um 60.06um 98.8um 64.06um
 paint ndiff
-box 10.34um 63.48um 10.51um 67.36um
+box 10.34um 60.12um 10.51um 64um
 paint ndc
-box 10.34um 63.4um 10.51um 67.44um
+box 10.34um 60.04um 10.51um 64.08um
 paint li
-box 10.34um 67.27um 10.51um 67.44um
+box 10.34um 63.91um 10.51um 64.08um
 paint mcon
-box 160.09um 63.48um 160.26um 67.36um
+box 19.15um 60.06um 19.45um 64.06um
+label MV8_N1 c ndiff
+box 27.95um 60.06um 28.25um 64.06um
+label MV8_N2 c ndiff
+box 36.75um 60.06um 37.05um 64.06um
+label MV8_N3 c ndiff
+box 45.55um 60.06um 45.85um 64.06um
+label MV8_N4 c ndiff
+box 54.35um 60.06um 54.65um 64.06um
+label MV8_N5 c ndiff
+box 63.15um 60.06um 63.45um 64.06um
+label MV8_N6 c ndiff
+box 71.95um 60.06um 72.25um 64.06um
+label MV8_N7 c ndiff
+box 80.75um 60.06um 81.05um 64.06um
+label MV8_N8 c ndiff
+box 89.55um 60.06um 89.85um 64.06um
+label MV8_N9 c ndiff
+box 98.49um 60.12um 98.66um 64um
 paint ndc
-box 160.09um 63.4um 160.26um 67.44um
+box 98.49um 60.04um 98.66um 64.08um
 paint li
-box 160.09um 67.27um 160.26um 67.44um
+box 98.49um 63.91um 98.66um 64.08um
 paint mcon
-box 10.65um 63.42um 19.15um 67.42um
+box 10.65um 60.06um 19.15um 64.06um
 paint nfetlvt
-box 10.65um 63.27um 19.15um 63.42um
+box 10.65um 59.91um 19.15um 60.06um
 paint poly
-box 10.65um 67.42um 19.15um 67.72um
+box 10.65um 64.06um 19.15um 64.36um
 paint poly
-box 19.45um 63.42um 27.95um 67.42um
+box 19.45um 60.06um 27.95um 64.06um
 paint nfetlvt
-box 19.45um 63.27um 27.95um 63.42um
+box 19.45um 59.91um 27.95um 60.06um
 paint poly
-box 19.45um 67.42um 27.95um 67.72um
+box 19.45um 64.06um 27.95um 64.36um
 paint poly
-box 28.25um 63.42um 36.75um 67.42um
+box 28.25um 60.06um 36.75um 64.06um
 paint nfetlvt
-box 28.25um 63.27um 36.75um 63.42um
+box 28.25um 59.91um 36.75um 60.06um
 paint poly
-box 28.25um 67.42um 36.75um 67.72um
+box 28.25um 64.06um 36.75um 64.36um
 paint poly
-box 37.05um 63.42um 45.55um 67.42um
+box 37.05um 60.06um 45.55um 64.06um
 paint nfetlvt
-box 37.05um 63.27um 45.55um 63.42um
+box 37.05um 59.91um 45.55um 60.06um
 paint poly
-box 37.05um 67.42um 45.55um 67.72um
+box 37.05um 64.06um 45.55um 64.36um
 paint poly
-box 45.85um 63.42um 54.35um 67.42um
+box 45.85um 60.06um 54.35um 64.06um
 paint nfetlvt
-box 45.85um 63.27um 54.35um 63.42um
+box 45.85um 59.91um 54.35um 60.06um
 paint poly
-box 45.85um 67.42um 54.35um 67.72um
+box 45.85um 64.06um 54.35um 64.36um
 paint poly
-box 54.65um 63.42um 63.15um 67.42um
+box 54.65um 60.06um 63.15um 64.06um
 paint nfetlvt
-box 54.65um 63.27um 63.15um 63.42um
+box 54.65um 59.91um 63.15um 60.06um
 paint poly
-box 54.65um 67.42um 63.15um 67.72um
+box 54.65um 64.06um 63.15um 64.36um
 paint poly
-box 63.45um 63.42um 71.95um 67.42um
+box 63.45um 60.06um 71.95um 64.06um
 paint nfetlvt
-box 63.45um 63.27um 71.95um 63.42um
+box 63.45um 59.91um 71.95um 60.06um
 paint poly
-box 63.45um 67.42um 71.95um 67.72um
+box 63.45um 64.06um 71.95um 64.36um
 paint poly
-box 72.25um 63.42um 80.75um 67.42um
+box 72.25um 60.06um 80.75um 64.06um
 paint nfetlvt
-box 72.25um 63.27um 80.75um 63.42um
+box 72.25um 59.91um 80.75um 60.06um
 paint poly
-box 72.25um 67.42um 80.75um 67.72um
+box 72.25um 64.06um 80.75um 64.36um
 paint poly
-box 81.05um 63.42um 89.55um 67.42um
+box 81.05um 60.06um 89.55um 64.06um
 paint nfetlvt
-box 81.05um 63.27um 89.55um 63.42um
+box 81.05um 59.91um 89.55um 60.06um
 paint poly
-box 81.05um 67.42um 89.55um 67.72um
+box 81.05um 64.06um 89.55um 64.36um
 paint poly
-box 89.85um 63.42um 98.35um 67.42um
+box 89.85um 60.06um 98.35um 64.06um
 paint nfetlvt
-box 89.85um 63.27um 98.35um 63.42um
+box 89.85um 59.91um 98.35um 60.06um
 paint poly
-box 89.85um 67.42um 98.35um 67.72um
+box 89.85um 64.06um 98.35um 64.36um
 paint poly
-box 98.65um 63.42um 107.15um 67.42um
-paint nfetlvt
-box 98.65um 63.27um 107.15um 63.42um
+box 10.65um 64.36um 98.35um 64.86um
 paint poly
-box 98.65um 67.42um 107.15um 67.72um
-paint poly
-box 107.45um 63.42um 115.95um 67.42um
-paint nfetlvt
-box 107.45um 63.27um 115.95um 63.42um
-paint poly
-box 107.45um 67.42um 115.95um 67.72um
-paint poly
-box 116.25um 63.42um 124.75um 67.42um
-paint nfetlvt
-box 116.25um 63.27um 124.75um 63.42um
-paint poly
-box 116.25um 67.42um 124.75um 67.72um
-paint poly
-box 125.05um 63.42um 133.55um 67.42um
-paint nfetlvt
-box 125.05um 63.27um 133.55um 63.42um
-paint poly
-box 125.05um 67.42um 133.55um 67.72um
-paint poly
-box 133.85um 63.42um 142.35um 67.42um
-paint nfetlvt
-box 133.85um 63.27um 142.35um 63.42um
-paint poly
-box 133.85um 67.42um 142.35um 67.72um
-paint poly
-box 142.65um 63.42um 151.15um 67.42um
-paint nfetlvt
-box 142.65um 63.27um 151.15um 63.42um
-paint poly
-box 142.65um 67.42um 151.15um 67.72um
-paint poly
-box 151.45um 63.42um 159.95um 67.42um
-paint nfetlvt
-box 151.45um 63.27um 159.95um 63.42um
-paint poly
-box 151.45um 67.42um 159.95um 67.72um
-paint poly
-box 10.65um 67.72um 159.95um 68.22um
-paint poly
-box 14.815um 67.885um 14.985um 68.055um
+box 14.815um 64.525um 14.985um 64.695um
 paint pc
-box 14.735um 67.885um 15.065um 68.055um
+box 14.735um 64.525um 15.065um 64.695um
 paint li
-box 14.815um 67.885um 14.985um 68.62um
+box 14.815um 64.525um 14.985um 65.26um
 paint li
-box 14.815um 68.45um 14.985um 68.62um
+box 14.815um 65.09um 14.985um 65.26um
 paint mcon
-box 161.2um 63.42um 170.6um 67.42um
+box 99.6um 60.06um 109um 64.06um
 paint ndiff
-box 161.34um 63.48um 161.51um 67.36um
+box 99.74um 60.12um 99.91um 64um
 paint ndc
-box 161.34um 63.4um 161.51um 67.44um
+box 99.74um 60.04um 99.91um 64.08um
 paint li
-box 161.34um 67.27um 161.51um 67.44um
+box 99.74um 63.91um 99.91um 64.08um
 paint mcon
-box 170.29um 63.48um 170.46um 67.36um
+box 108.69um 60.12um 108.86um 64um
 paint ndc
-box 170.29um 63.4um 170.46um 67.44um
+box 108.69um 60.04um 108.86um 64.08um
 paint li
-box 170.29um 67.27um 170.46um 67.44um
+box 108.69um 63.91um 108.86um 64.08um
 paint mcon
-box 161.65um 63.42um 170.15um 67.42um
+box 100.05um 60.06um 108.55um 64.06um
 paint nfetlvt
-box 161.65um 63.27um 170.15um 63.42um
+box 100.05um 59.91um 108.55um 60.06um
 paint poly
-box 161.65um 67.42um 170.15um 67.72um
+box 100.05um 64.06um 108.55um 64.36um
 paint poly
-box 161.65um 67.72um 170.15um 68.22um
+box 100.05um 64.36um 108.55um 64.86um
 paint poly
-box 165.815um 67.885um 165.985um 68.055um
+box 104.215um 64.525um 104.385um 64.695um
 paint pc
-box 165.735um 67.885um 166.065um 68.055um
+box 104.135um 64.525um 104.465um 64.695um
 paint li
-box 165.815um 67.885um 165.985um 68.62um
+box 104.215um 64.525um 104.385um 65.26um
 paint li
-box 165.815um 68.45um 165.985um 68.62um
+box 104.215um 65.09um 104.385um 65.26um
 paint mcon
-box 0.065um 67.21um 0.385um 70.68um
+box 109.8um 60.06um 128.15um 64.06um
+paint ndiff
+box 109.94um 60.12um 110.11um 64um
+paint ndc
+box 109.94um 60.04um 110.11um 64.08um
+paint li
+box 109.94um 63.91um 110.11um 64.08um
+paint mcon
+box 118.89um 60.12um 119.06um 64um
+paint ndc
+box 118.89um 60.04um 119.06um 64.08um
+paint li
+box 118.89um 63.91um 119.06um 64.08um
+paint mcon
+box 127.84um 60.12um 128.01um 64um
+paint ndc
+box 127.84um 60.04um 128.01um 64.08um
+paint li
+box 127.84um 63.91um 128.01um 64.08um
+paint mcon
+box 110.25um 60.06um 118.75um 64.06um
+paint nfetlvt
+box 110.25um 59.91um 118.75um 60.06um
+paint poly
+box 110.25um 64.06um 118.75um 64.36um
+paint poly
+box 119.2um 60.06um 127.7um 64.06um
+paint nfetlvt
+box 119.2um 59.91um 127.7um 60.06um
+paint poly
+box 119.2um 64.06um 127.7um 64.36um
+paint poly
+box 110.25um 64.36um 127.7um 64.86um
+paint poly
+box 114.415um 64.525um 114.585um 64.695um
+paint pc
+box 114.335um 64.525um 114.665um 64.695um
+paint li
+box 114.415um 64.525um 114.585um 65.26um
+paint li
+box 114.415um 65.09um 114.585um 65.26um
+paint mcon
+box 128.95um 60.06um 138.35um 64.06um
+paint ndiff
+box 129.09um 60.12um 129.26um 64um
+paint ndc
+box 129.09um 60.04um 129.26um 64.08um
+paint li
+box 129.09um 63.91um 129.26um 64.08um
+paint mcon
+box 138.04um 60.12um 138.21um 64um
+paint ndc
+box 138.04um 60.04um 138.21um 64.08um
+paint li
+box 138.04um 63.91um 138.21um 64.08um
+paint mcon
+box 129.4um 60.06um 137.9um 64.06um
+paint nfetlvt
+box 129.4um 59.91um 137.9um 60.06um
+paint poly
+box 129.4um 64.06um 137.9um 64.36um
+paint poly
+box 129.4um 64.36um 137.9um 64.86um
+paint poly
+box 133.565um 64.525um 133.735um 64.695um
+paint pc
+box 133.485um 64.525um 133.815um 64.695um
+paint li
+box 133.565um 64.525um 133.735um 65.26um
+paint li
+box 133.565um 65.09um 133.735um 65.26um
+paint mcon
+box 0.065um 63.85um 0.385um 69.24um
 paint m1
-box 0.065um 70.3um 0.385um 70.74um
+box 0.065um 68.86um 0.385um 69.3um
 paint m1
-box 0.005um 70.36um 0.445um 70.68um
+box 0.005um 68.92um 0.445um 69.24um
 paint m2
-box 0.095um 70.39um 0.355um 70.65um
+box 0.095um 68.95um 0.355um 69.21um
 paint via1
-box 9.015um 67.21um 9.335um 70.68um
+box 9.015um 63.85um 9.335um 69.24um
 paint m1
-box 9.015um 70.3um 9.335um 70.74um
+box 9.015um 68.86um 9.335um 69.3um
 paint m1
-box 8.955um 70.36um 9.395um 70.68um
+box 8.955um 68.92um 9.395um 69.24um
 paint m2
-box 9.045um 70.39um 9.305um 70.65um
+box 9.045um 68.95um 9.305um 69.21um
 paint via1
-box 4.54um 68.39um 4.86um 70.68um
+box 4.54um 65.03um 4.86um 69.24um
 paint m1
-box 4.54um 70.3um 4.86um 70.74um
+box 4.54um 68.86um 4.86um 69.3um
 paint m1
-box 4.48um 70.36um 4.92um 70.68um
+box 4.48um 68.92um 4.92um 69.24um
 paint m2
-box 4.57um 70.39um 4.83um 70.65um
+box 4.57um 68.95um 4.83um 69.21um
 paint via1
-box 10.265um 67.21um 10.585um 69.72um
+box 10.265um 63.85um 10.585um 67.8um
 paint m1
-box 10.265um 69.34um 10.585um 69.78um
+box 10.265um 67.42um 10.585um 67.86um
 paint m1
-box 10.205um 69.4um 10.645um 69.72um
+box 10.205um 67.48um 10.645um 67.8um
 paint m2
-box 10.295um 69.43um 10.555um 69.69um
+box 10.295um 67.51um 10.555um 67.77um
 paint via1
-box 160.015um 67.21um 160.335um 69.24um
+box 98.415um 63.85um 98.735um 68.28um
 paint m1
-box 160.015um 68.86um 160.335um 69.3um
+box 98.415um 67.9um 98.735um 68.34um
 paint m1
-box 159.955um 68.92um 160.395um 69.24um
+box 98.355um 67.96um 98.795um 68.28um
 paint m2
-box 160.045um 68.95um 160.305um 69.21um
+box 98.445um 67.99um 98.705um 68.25um
 paint via1
-box 14.74um 68.39um 15.06um 70.2um
+box 14.74um 65.03um 15.06um 68.76um
 paint m1
-box 14.74um 69.82um 15.06um 70.26um
+box 14.74um 68.38um 15.06um 68.82um
 paint m1
-box 14.68um 69.88um 15.12um 70.2um
+box 14.68um 68.44um 15.12um 68.76um
 paint m2
-box 14.77um 69.91um 15.03um 70.17um
+box 14.77um 68.47um 15.03um 68.73um
 paint via1
-box 161.265um 67.21um 161.585um 70.68um
+box 99.665um 63.85um 99.985um 66.36um
 paint m1
-box 161.265um 70.3um 161.585um 70.74um
+box 99.665um 65.98um 99.985um 66.42um
 paint m1
-box 161.205um 70.36um 161.645um 70.68um
+box 99.605um 66.04um 100.045um 66.36um
 paint m2
-box 161.295um 70.39um 161.555um 70.65um
+box 99.695um 66.07um 99.955um 66.33um
 paint via1
-box 170.215um 67.21um 170.535um 70.68um
+box 108.615um 63.85um 108.935um 66.84um
 paint m1
-box 170.215um 70.3um 170.535um 70.74um
+box 108.615um 66.46um 108.935um 66.9um
 paint m1
-box 170.155um 70.36um 170.595um 70.68um
+box 108.555um 66.52um 108.995um 66.84um
 paint m2
-box 170.245um 70.39um 170.505um 70.65um
+box 108.645um 66.55um 108.905um 66.81um
 paint via1
-box 165.74um 68.39um 166.06um 70.68um
+box 104.14um 65.03um 104.46um 66.84um
 paint m1
-box 165.74um 70.3um 166.06um 70.74um
+box 104.14um 66.46um 104.46um 66.9um
 paint m1
-box 165.68um 70.36um 166.12um 70.68um
+box 104.08um 66.52um 104.52um 66.84um
 paint m2
-box 165.77um 70.39um 166.03um 70.65um
+box 104.17um 66.55um 104.43um 66.81um
 paint via1
-box -2.1um 70.14um 172.7um 70.64um
+box 109.865um 63.85um 110.185um 65.88um
+paint m1
+box 109.865um 65.5um 110.185um 65.94um
+paint m1
+box 109.805um 65.56um 110.245um 65.88um
+paint m2
+box 109.895um 65.59um 110.155um 65.85um
+paint via1
+box 118.815um 63.85um 119.135um 67.32um
+paint m1
+box 118.815um 66.94um 119.135um 67.38um
+paint m1
+box 118.755um 67um 119.195um 67.32um
+paint m2
+box 118.845um 67.03um 119.105um 67.29um
+paint via1
+box 127.765um 63.85um 128.085um 65.88um
+paint m1
+box 127.765um 65.5um 128.085um 65.94um
+paint m1
+box 127.705um 65.56um 128.145um 65.88um
+paint m2
+box 127.795um 65.59um 128.055um 65.85um
+paint via1
+box 114.34um 65.03um 114.66um 66.84um
+paint m1
+box 114.34um 66.46um 114.66um 66.9um
+paint m1
+box 114.28um 66.52um 114.72um 66.84um
+paint m2
+box 114.37um 66.55um 114.63um 66.81um
+paint via1
+box 129.015um 63.85um 129.335um 69.24um
+paint m1
+box 129.015um 68.86um 129.335um 69.3um
+paint m1
+box 128.955um 68.92um 129.395um 69.24um
+paint m2
+box 129.045um 68.95um 129.305um 69.21um
+paint via1
+box 137.965um 63.85um 138.285um 69.24um
+paint m1
+box 137.965um 68.86um 138.285um 69.3um
+paint m1
+box 137.905um 68.92um 138.345um 69.24um
+paint m2
+box 137.995um 68.95um 138.255um 69.21um
+paint via1
+box 133.49um 65.03um 133.81um 69.24um
+paint m1
+box 133.49um 68.86um 133.81um 69.3um
+paint m1
+box 133.43um 68.92um 133.87um 69.24um
+paint m2
+box 133.52um 68.95um 133.78um 69.21um
+paint via1
+box -2.1um 68.7um 172.7um 69.2um
 paint psd
-box -2.1um 70.14um 172.7um 70.64um
+box -2.1um 68.7um 172.7um 69.2um
 paint li
-box -1.8um 70.305um 172.4um 70.475um
+box -1.8um 68.865um 172.4um 69.035um
 paint psc
-box 0um 71.14um 9.4um 75.14um
+box 0um 69.7um 9.4um 73.7um
 paint ndiff
-box 0.14um 71.2um 0.31um 75.08um
+box 0.14um 69.76um 0.31um 73.64um
 paint ndc
-box 0.14um 71.12um 0.31um 75.16um
+box 0.14um 69.68um 0.31um 73.72um
 paint li
-box 0.14um 74.99um 0.31um 75.16um
+box 0.14um 73.55um 0.31um 73.72um
 paint mcon
-box 9.09um 71.2um 9.26um 75.08um
+box 9.09um 69.76um 9.26um 73.64um
 paint ndc
-box 9.09um 71.12um 9.26um 75.16um
+box 9.09um 69.68um 9.26um 73.72um
 paint li
-box 9.09um 74.99um 9.26um 75.16um
+box 9.09um 73.55um 9.26um 73.72um
 paint mcon
-box 0.45um 71.14um 8.95um 75.14um
+box 0.45um 69.7um 8.95um 73.7um
 paint nfetlvt
-box 0.45um 70.99um 8.95um 71.14um
+box 0.45um 69.55um 8.95um 69.7um
 paint poly
-box 0.45um 75.14um 8.95um 75.44um
+box 0.45um 73.7um 8.95um 74um
 paint poly
-box 0.45um 75.44um 8.95um 75.94um
+box 0.45um 74um 8.95um 74.5um
 paint poly
-box 4.615um 75.605um 4.785um 75.775um
+box 4.615um 74.165um 4.785um 74.335um
 paint pc
-box 4.535um 75.605um 4.865um 75.775um
+box 4.535um 74.165um 4.865um 74.335um
 paint li
-box 4.615um 75.605um 4.785um 76.34um
+box 4.615um 74.165um 4.785um 74.9um
 paint li
-box 4.615um 76.17um 4.785um 76.34um
+box 4.615um 74.73um 4.785um 74.9um
 paint mcon
-box 10.2um 71.14um 142.8um 75.14um
+box 10.2um 69.7um 160.4um 73.7um
 paint ndiff
-box 10.34um 71.2um 10.51um 75.08um
+box 10.34um 69.76um 10.51um 73.64um
 paint ndc
-box 10.34um 71.12um 10.51um 75.16um
+box 10.34um 69.68um 10.51um 73.72um
 paint li
-box 10.34um 74.99um 10.51um 75.16um
+box 10.34um 73.55um 10.51um 73.72um
 paint mcon
-box 142.49um 71.2um 142.66um 75.08um
+box 19.15um 69.7um 19.45um 73.7um
+label MV9_N1 c ndiff
+box 27.95um 69.7um 28.25um 73.7um
+label MV9_N2 c ndiff
+box 36.75um 69.7um 37.05um 73.7um
+label MV9_N3 c ndiff
+box 45.55um 69.7um 45.85um 73.7um
+label MV9_N4 c ndiff
+box 54.35um 69.7um 54.65um 73.7um
+label MV9_N5 c ndiff
+box 63.15um 69.7um 63.45um 73.7um
+label MV9_N6 c ndiff
+box 71.95um 69.7um 72.25um 73.7um
+label MV9_N7 c ndiff
+box 80.75um 69.7um 81.05um 73.7um
+label MV9_N8 c ndiff
+box 89.55um 69.7um 89.85um 73.7um
+label MV9_N9 c ndiff
+box 98.35um 69.7um 98.65um 73.7um
+label MV9_N10 c ndiff
+box 107.15um 69.7um 107.45um 73.7um
+label MV9_N11 c ndiff
+box 115.95um 69.7um 116.25um 73.7um
+label MV9_N12 c ndiff
+box 124.75um 69.7um 125.05um 73.7um
+label MV9_N13 c ndiff
+box 133.55um 69.7um 133.85um 73.7um
+label MV9_N14 c ndiff
+box 142.35um 69.7um 142.65um 73.7um
+label MV9_N15 c ndiff
+box 151.15um 69.7um 151.45um 73.7um
+label MV9_N16 c ndiff
+box 160.09um 69.76um 160.26um 73.64um
 paint ndc
-box 142.49um 71.12um 142.66um 75.16um
+box 160.09um 69.68um 160.26um 73.72um
 paint li
-box 142.49um 74.99um 142.66um 75.16um
+box 160.09um 73.55um 160.26um 73.72um
 paint mcon
-box 10.65um 71.14um 19.15um 75.14um
+box 10.65um 69.7um 19.15um 73.7um
 paint nfetlvt
-box 10.65um 70.99um 19.15um 71.14um
+box 10.65um 69.55um 19.15um 69.7um
 paint poly
-box 10.65um 75.14um 19.15um 75.44um
+box 10.65um 73.7um 19.15um 74um
 paint poly
-box 19.45um 71.14um 27.95um 75.14um
+box 19.45um 69.7um 27.95um 73.7um
 paint nfetlvt
-box 19.45um 70.99um 27.95um 71.14um
+box 19.45um 69.55um 27.95um 69.7um
 paint poly
-box 19.45um 75.14um 27.95um 75.44um
+box 19.45um 73.7um 27.95um 74um
 paint poly
-box 28.25um 71.14um 36.75um 75.14um
+box 28.25um 69.7um 36.75um 73.7um
 paint nfetlvt
-box 28.25um 70.99um 36.75um 71.14um
+box 28.25um 69.55um 36.75um 69.7um
 paint poly
-box 28.25um 75.14um 36.75um 75.44um
+box 28.25um 73.7um 36.75um 74um
 paint poly
-box 37.05um 71.14um 45.55um 75.14um
+box 37.05um 69.7um 45.55um 73.7um
 paint nfetlvt
-box 37.05um 70.99um 45.55um 71.14um
+box 37.05um 69.55um 45.55um 69.7um
 paint poly
-box 37.05um 75.14um 45.55um 75.44um
+box 37.05um 73.7um 45.55um 74um
 paint poly
-box 45.85um 71.14um 54.35um 75.14um
+box 45.85um 69.7um 54.35um 73.7um
 paint nfetlvt
-box 45.85um 70.99um 54.35um 71.14um
+box 45.85um 69.55um 54.35um 69.7um
 paint poly
-box 45.85um 75.14um 54.35um 75.44um
+box 45.85um 73.7um 54.35um 74um
 paint poly
-box 54.65um 71.14um 63.15um 75.14um
+box 54.65um 69.7um 63.15um 73.7um
 paint nfetlvt
-box 54.65um 70.99um 63.15um 71.14um
+box 54.65um 69.55um 63.15um 69.7um
 paint poly
-box 54.65um 75.14um 63.15um 75.44um
+box 54.65um 73.7um 63.15um 74um
 paint poly
-box 63.45um 71.14um 71.95um 75.14um
+box 63.45um 69.7um 71.95um 73.7um
 paint nfetlvt
-box 63.45um 70.99um 71.95um 71.14um
+box 63.45um 69.55um 71.95um 69.7um
 paint poly
-box 63.45um 75.14um 71.95um 75.44um
+box 63.45um 73.7um 71.95um 74um
 paint poly
-box 72.25um 71.14um 80.75um 75.14um
+box 72.25um 69.7um 80.75um 73.7um
 paint nfetlvt
-box 72.25um 70.99um 80.75um 71.14um
+box 72.25um 69.55um 80.75um 69.7um
 paint poly
-box 72.25um 75.14um 80.75um 75.44um
+box 72.25um 73.7um 80.75um 74um
 paint poly
-box 81.05um 71.14um 89.55um 75.14um
+box 81.05um 69.7um 89.55um 73.7um
 paint nfetlvt
-box 81.05um 70.99um 89.55um 71.14um
+box 81.05um 69.55um 89.55um 69.7um
 paint poly
-box 81.05um 75.14um 89.55um 75.44um
+box 81.05um 73.7um 89.55um 74um
 paint poly
-box 89.85um 71.14um 98.35um 75.14um
+box 89.85um 69.7um 98.35um 73.7um
 paint nfetlvt
-box 89.85um 70.99um 98.35um 71.14um
+box 89.85um 69.55um 98.35um 69.7um
 paint poly
-box 89.85um 75.14um 98.35um 75.44um
+box 89.85um 73.7um 98.35um 74um
 paint poly
-box 98.65um 71.14um 107.15um 75.14um
+box 98.65um 69.7um 107.15um 73.7um
 paint nfetlvt
-box 98.65um 70.99um 107.15um 71.14um
+box 98.65um 69.55um 107.15um 69.7um
 paint poly
-box 98.65um 75.14um 107.15um 75.44um
+box 98.65um 73.7um 107.15um 74um
 paint poly
-box 107.45um 71.14um 115.95um 75.14um
+box 107.45um 69.7um 115.95um 73.7um
 paint nfetlvt
-box 107.45um 70.99um 115.95um 71.14um
+box 107.45um 69.55um 115.95um 69.7um
 paint poly
-box 107.45um 75.14um 115.95um 75.44um
+box 107.45um 73.7um 115.95um 74um
 paint poly
-box 116.25um 71.14um 124.75um 75.14um
+box 116.25um 69.7um 124.75um 73.7um
 paint nfetlvt
-box 116.25um 70.99um 124.75um 71.14um
+box 116.25um 69.55um 124.75um 69.7um
 paint poly
-box 116.25um 75.14um 124.75um 75.44um
+box 116.25um 73.7um 124.75um 74um
 paint poly
-box 125.05um 71.14um 133.55um 75.14um
+box 125.05um 69.7um 133.55um 73.7um
 paint nfetlvt
-box 125.05um 70.99um 133.55um 71.14um
+box 125.05um 69.55um 133.55um 69.7um
 paint poly
-box 125.05um 75.14um 133.55um 75.44um
+box 125.05um 73.7um 133.55um 74um
 paint poly
-box 133.85um 71.14um 142.35um 75.14um
+box 133.85um 69.7um 142.35um 73.7um
 paint nfetlvt
-box 133.85um 70.99um 142.35um 71.14um
+box 133.85um 69.55um 142.35um 69.7um
 paint poly
-box 133.85um 75.14um 142.35um 75.44um
+box 133.85um 73.7um 142.35um 74um
 paint poly
-box 10.65um 75.44um 142.35um 75.94um
+box 142.65um 69.7um 151.15um 73.7um
+paint nfetlvt
+box 142.65um 69.55um 151.15um 69.7um
 paint poly
-box 14.815um 75.605um 14.985um 75.775um
+box 142.65um 73.7um 151.15um 74um
+paint poly
+box 151.45um 69.7um 159.95um 73.7um
+paint nfetlvt
+box 151.45um 69.55um 159.95um 69.7um
+paint poly
+box 151.45um 73.7um 159.95um 74um
+paint poly
+box 10.65um 74um 159.95um 74.5um
+paint poly
+box 14.815um 74.165um 14.985um 74.335um
 paint pc
-box 14.735um 75.605um 15.065um 75.775um
+box 14.735um 74.165um 15.065um 74.335um
 paint li
-box 14.815um 75.605um 14.985um 76.34um
+box 14.815um 74.165um 14.985um 74.9um
 paint li
-box 14.815um 76.17um 14.985um 76.34um
+box 14.815um 74.73um 14.985um 74.9um
 paint mcon
-box 143.6um 71.14um 153um 75.14um
+box 161.2um 69.7um 170.6um 73.7um
 paint ndiff
-box 143.74um 71.2um 143.91um 75.08um
+box 161.34um 69.76um 161.51um 73.64um
 paint ndc
-box 143.74um 71.12um 143.91um 75.16um
+box 161.34um 69.68um 161.51um 73.72um
 paint li
-box 143.74um 74.99um 143.91um 75.16um
+box 161.34um 73.55um 161.51um 73.72um
 paint mcon
-box 152.69um 71.2um 152.86um 75.08um
+box 170.29um 69.76um 170.46um 73.64um
 paint ndc
-box 152.69um 71.12um 152.86um 75.16um
+box 170.29um 69.68um 170.46um 73.72um
 paint li
-box 152.69um 74.99um 152.86um 75.16um
+box 170.29um 73.55um 170.46um 73.72um
 paint mcon
-box 144.05um 71.14um 152.55um 75.14um
+box 161.65um 69.7um 170.15um 73.7um
 paint nfetlvt
-box 144.05um 70.99um 152.55um 71.14um
+box 161.65um 69.55um 170.15um 69.7um
 paint poly
-box 144.05um 75.14um 152.55um 75.44um
+box 161.65um 73.7um 170.15um 74um
 paint poly
-box 144.05um 75.44um 152.55um 75.94um
+box 161.65um 74um 170.15um 74.5um
 paint poly
-box 148.215um 75.605um 148.385um 75.775um
+box 165.815um 74.165um 165.985um 74.335um
 paint pc
-box 148.135um 75.605um 148.465um 75.775um
+box 165.735um 74.165um 166.065um 74.335um
 paint li
-box 148.215um 75.605um 148.385um 76.34um
+box 165.815um 74.165um 165.985um 74.9um
 paint li
-box 148.215um 76.17um 148.385um 76.34um
+box 165.815um 74.73um 165.985um 74.9um
 paint mcon
-box 0.065um 74.93um 0.385um 78.4um
+box 0.065um 73.49um 0.385um 76.96um
 paint m1
-box 0.065um 78.02um 0.385um 78.46um
+box 0.065um 76.58um 0.385um 77.02um
 paint m1
-box 0.005um 78.08um 0.445um 78.4um
+box 0.005um 76.64um 0.445um 76.96um
 paint m2
-box 0.095um 78.11um 0.355um 78.37um
+box 0.095um 76.67um 0.355um 76.93um
 paint via1
-box 9.015um 74.93um 9.335um 78.4um
+box 9.015um 73.49um 9.335um 76.96um
 paint m1
-box 9.015um 78.02um 9.335um 78.46um
+box 9.015um 76.58um 9.335um 77.02um
 paint m1
-box 8.955um 78.08um 9.395um 78.4um
+box 8.955um 76.64um 9.395um 76.96um
 paint m2
-box 9.045um 78.11um 9.305um 78.37um
+box 9.045um 76.67um 9.305um 76.93um
 paint via1
-box 4.54um 76.11um 4.86um 78.4um
+box 4.54um 74.67um 4.86um 76.96um
 paint m1
-box 4.54um 78.02um 4.86um 78.46um
+box 4.54um 76.58um 4.86um 77.02um
 paint m1
-box 4.48um 78.08um 4.92um 78.4um
+box 4.48um 76.64um 4.92um 76.96um
 paint m2
-box 4.57um 78.11um 4.83um 78.37um
+box 4.57um 76.67um 4.83um 76.93um
 paint via1
-box 10.265um 74.93um 10.585um 76.96um
+box 10.265um 73.49um 10.585um 76um
 paint m1
-box 10.265um 76.58um 10.585um 77.02um
+box 10.265um 75.62um 10.585um 76.06um
 paint m1
-box 10.205um 76.64um 10.645um 76.96um
+box 10.205um 75.68um 10.645um 76um
 paint m2
-box 10.295um 76.67um 10.555um 76.93um
+box 10.295um 75.71um 10.555um 75.97um
 paint via1
-box 142.415um 74.93um 142.735um 77.44um
+box 160.015um 73.49um 160.335um 75.52um
 paint m1
-box 142.415um 77.06um 142.735um 77.5um
+box 160.015um 75.14um 160.335um 75.58um
 paint m1
-box 142.355um 77.12um 142.795um 77.44um
+box 159.955um 75.2um 160.395um 75.52um
 paint m2
-box 142.445um 77.15um 142.705um 77.41um
+box 160.045um 75.23um 160.305um 75.49um
 paint via1
-box 14.74um 76.11um 15.06um 77.92um
+box 14.74um 74.67um 15.06um 76.48um
 paint m1
-box 14.74um 77.54um 15.06um 77.98um
+box 14.74um 76.1um 15.06um 76.54um
 paint m1
-box 14.68um 77.6um 15.12um 77.92um
+box 14.68um 76.16um 15.12um 76.48um
 paint m2
-box 14.77um 77.63um 15.03um 77.89um
+box 14.77um 76.19um 15.03um 76.45um
 paint via1
-box 143.665um 74.93um 143.985um 78.4um
+box 161.265um 73.49um 161.585um 76.96um
 paint m1
-box 143.665um 78.02um 143.985um 78.46um
+box 161.265um 76.58um 161.585um 77.02um
 paint m1
-box 143.605um 78.08um 144.045um 78.4um
+box 161.205um 76.64um 161.645um 76.96um
 paint m2
-box 143.695um 78.11um 143.955um 78.37um
+box 161.295um 76.67um 161.555um 76.93um
 paint via1
-box 152.615um 74.93um 152.935um 78.4um
+box 170.215um 73.49um 170.535um 76.96um
 paint m1
-box 152.615um 78.02um 152.935um 78.46um
+box 170.215um 76.58um 170.535um 77.02um
 paint m1
-box 152.555um 78.08um 152.995um 78.4um
+box 170.155um 76.64um 170.595um 76.96um
 paint m2
-box 152.645um 78.11um 152.905um 78.37um
+box 170.245um 76.67um 170.505um 76.93um
 paint via1
-box 148.14um 76.11um 148.46um 78.4um
+box 165.74um 74.67um 166.06um 76.96um
 paint m1
-box 148.14um 78.02um 148.46um 78.46um
+box 165.74um 76.58um 166.06um 77.02um
 paint m1
-box 148.08um 78.08um 148.52um 78.4um
+box 165.68um 76.64um 166.12um 76.96um
 paint m2
-box 148.17um 78.11um 148.43um 78.37um
+box 165.77um 76.67um 166.03um 76.93um
 paint via1
-box -2.1um 77.86um 172.7um 78.36um
+box -2.1um 76.42um 172.7um 76.92um
 paint psd
-box -2.1um 77.86um 172.7um 78.36um
+box -2.1um 76.42um 172.7um 76.92um
 paint li
-box -1.8um 78.025um 172.4um 78.195um
+box -1.8um 76.585um 172.4um 76.755um
 paint psc
-box 0um 78.86um 9.4um 82.86um
+box 0um 77.42um 9.4um 81.42um
 paint ndiff
-box 0.14um 78.92um 0.31um 82.8um
+box 0.14um 77.48um 0.31um 81.36um
 paint ndc
-box 0.14um 78.84um 0.31um 82.88um
+box 0.14um 77.4um 0.31um 81.44um
 paint li
-box 0.14um 82.71um 0.31um 82.88um
+box 0.14um 81.27um 0.31um 81.44um
 paint mcon
-box 9.09um 78.92um 9.26um 82.8um
+box 9.09um 77.48um 9.26um 81.36um
 paint ndc
-box 9.09um 78.84um 9.26um 82.88um
+box 9.09um 77.4um 9.26um 81.44um
 paint li
-box 9.09um 82.71um 9.26um 82.88um
+box 9.09um 81.27um 9.26um 81.44um
 paint mcon
-box 0.45um 78.86um 8.95um 82.86um
+box 0.45um 77.42um 8.95um 81.42um
 paint nfetlvt
-box 0.45um 78.71um 8.95um 78.86um
+box 0.45um 77.27um 8.95um 77.42um
 paint poly
-box 0.45um 82.86um 8.95um 83.16um
+box 0.45um 81.42um 8.95um 81.72um
 paint poly
-box 0.45um 83.16um 8.95um 83.66um
+box 0.45um 81.72um 8.95um 82.22um
 paint poly
-box 4.615um 83.325um 4.785um 83.495um
+box 4.615um 81.885um 4.785um 82.055um
 paint pc
-box 4.535um 83.325um 4.865um 83.495um
+box 4.535um 81.885um 4.865um 82.055um
 paint li
-box 4.615um 83.325um 4.785um 84.06um
+box 4.615um 81.885um 4.785um 82.62um
 paint li
-box 4.615um 83.89um 4.785um 84.06um
+box 4.615um 82.45um 4.785um 82.62um
 paint mcon
-box 10.2um 78.86um 151.6um 82.86um
+box 10.2um 77.42um 142.8um 81.42um
 paint ndiff
-box 10.34um 78.92um 10.51um 82.8um
+box 10.34um 77.48um 10.51um 81.36um
 paint ndc
-box 10.34um 78.84um 10.51um 82.88um
+box 10.34um 77.4um 10.51um 81.44um
 paint li
-box 10.34um 82.71um 10.51um 82.88um
+box 10.34um 81.27um 10.51um 81.44um
 paint mcon
-box 151.29um 78.92um 151.46um 82.8um
+box 19.15um 77.42um 19.45um 81.42um
+label MV10_N1 c ndiff
+box 27.95um 77.42um 28.25um 81.42um
+label MV10_N2 c ndiff
+box 36.75um 77.42um 37.05um 81.42um
+label MV10_N3 c ndiff
+box 45.55um 77.42um 45.85um 81.42um
+label MV10_N4 c ndiff
+box 54.35um 77.42um 54.65um 81.42um
+label MV10_N5 c ndiff
+box 63.15um 77.42um 63.45um 81.42um
+label MV10_N6 c ndiff
+box 71.95um 77.42um 72.25um 81.42um
+label MV10_N7 c ndiff
+box 80.75um 77.42um 81.05um 81.42um
+label MV10_N8 c ndiff
+box 89.55um 77.42um 89.85um 81.42um
+label MV10_N9 c ndiff
+box 98.35um 77.42um 98.65um 81.42um
+label MV10_N10 c ndiff
+box 107.15um 77.42um 107.45um 81.42um
+label MV10_N11 c ndiff
+box 115.95um 77.42um 116.25um 81.42um
+label MV10_N12 c ndiff
+box 124.75um 77.42um 125.05um 81.42um
+label MV10_N13 c ndiff
+box 133.55um 77.42um 133.85um 81.42um
+label MV10_N14 c ndiff
+box 142.49um 77.48um 142.66um 81.36um
 paint ndc
-box 151.29um 78.84um 151.46um 82.88um
+box 142.49um 77.4um 142.66um 81.44um
 paint li
-box 151.29um 82.71um 151.46um 82.88um
+box 142.49um 81.27um 142.66um 81.44um
 paint mcon
-box 10.65um 78.86um 19.15um 82.86um
+box 10.65um 77.42um 19.15um 81.42um
 paint nfetlvt
-box 10.65um 78.71um 19.15um 78.86um
+box 10.65um 77.27um 19.15um 77.42um
 paint poly
-box 10.65um 82.86um 19.15um 83.16um
+box 10.65um 81.42um 19.15um 81.72um
 paint poly
-box 19.45um 78.86um 27.95um 82.86um
+box 19.45um 77.42um 27.95um 81.42um
 paint nfetlvt
-box 19.45um 78.71um 27.95um 78.86um
+box 19.45um 77.27um 27.95um 77.42um
 paint poly
-box 19.45um 82.86um 27.95um 83.16um
+box 19.45um 81.42um 27.95um 81.72um
 paint poly
-box 28.25um 78.86um 36.75um 82.86um
+box 28.25um 77.42um 36.75um 81.42um
 paint nfetlvt
-box 28.25um 78.71um 36.75um 78.86um
+box 28.25um 77.27um 36.75um 77.42um
 paint poly
-box 28.25um 82.86um 36.75um 83.16um
+box 28.25um 81.42um 36.75um 81.72um
 paint poly
-box 37.05um 78.86um 45.55um 82.86um
+box 37.05um 77.42um 45.55um 81.42um
 paint nfetlvt
-box 37.05um 78.71um 45.55um 78.86um
+box 37.05um 77.27um 45.55um 77.42um
 paint poly
-box 37.05um 82.86um 45.55um 83.16um
+box 37.05um 81.42um 45.55um 81.72um
 paint poly
-box 45.85um 78.86um 54.35um 82.86um
+box 45.85um 77.42um 54.35um 81.42um
 paint nfetlvt
-box 45.85um 78.71um 54.35um 78.86um
+box 45.85um 77.27um 54.35um 77.42um
 paint poly
-box 45.85um 82.86um 54.35um 83.16um
+box 45.85um 81.42um 54.35um 81.72um
 paint poly
-box 54.65um 78.86um 63.15um 82.86um
+box 54.65um 77.42um 63.15um 81.42um
 paint nfetlvt
-box 54.65um 78.71um 63.15um 78.86um
+box 54.65um 77.27um 63.15um 77.42um
 paint poly
-box 54.65um 82.86um 63.15um 83.16um
+box 54.65um 81.42um 63.15um 81.72um
 paint poly
-box 63.45um 78.86um 71.95um 82.86um
+box 63.45um 77.42um 71.95um 81.42um
 paint nfetlvt
-box 63.45um 78.71um 71.95um 78.86um
+box 63.45um 77.27um 71.95um 77.42um
 paint poly
-box 63.45um 82.86um 71.95um 83.16um
+box 63.45um 81.42um 71.95um 81.72um
 paint poly
-box 72.25um 78.86um 80.75um 82.86um
+box 72.25um 77.42um 80.75um 81.42um
 paint nfetlvt
-box 72.25um 78.71um 80.75um 78.86um
+box 72.25um 77.27um 80.75um 77.42um
 paint poly
-box 72.25um 82.86um 80.75um 83.16um
+box 72.25um 81.42um 80.75um 81.72um
 paint poly
-box 81.05um 78.86um 89.55um 82.86um
+box 81.05um 77.42um 89.55um 81.42um
 paint nfetlvt
-box 81.05um 78.71um 89.55um 78.86um
+box 81.05um 77.27um 89.55um 77.42um
 paint poly
-box 81.05um 82.86um 89.55um 83.16um
+box 81.05um 81.42um 89.55um 81.72um
 paint poly
-box 89.85um 78.86um 98.35um 82.86um
+box 89.85um 77.42um 98.35um 81.42um
 paint nfetlvt
-box 89.85um 78.71um 98.35um 78.86um
+box 89.85um 77.27um 98.35um 77.42um
 paint poly
-box 89.85um 82.86um 98.35um 83.16um
+box 89.85um 81.42um 98.35um 81.72um
 paint poly
-box 98.65um 78.86um 107.15um 82.86um
+box 98.65um 77.42um 107.15um 81.42um
 paint nfetlvt
-box 98.65um 78.71um 107.15um 78.86um
+box 98.65um 77.27um 107.15um 77.42um
 paint poly
-box 98.65um 82.86um 107.15um 83.16um
+box 98.65um 81.42um 107.15um 81.72um
 paint poly
-box 107.45um 78.86um 115.95um 82.86um
+box 107.45um 77.42um 115.95um 81.42um
 paint nfetlvt
-box 107.45um 78.71um 115.95um 78.86um
+box 107.45um 77.27um 115.95um 77.42um
 paint poly
-box 107.45um 82.86um 115.95um 83.16um
+box 107.45um 81.42um 115.95um 81.72um
 paint poly
-box 116.25um 78.86um 124.75um 82.86um
+box 116.25um 77.42um 124.75um 81.42um
 paint nfetlvt
-box 116.25um 78.71um 124.75um 78.86um
+box 116.25um 77.27um 124.75um 77.42um
 paint poly
-box 116.25um 82.86um 124.75um 83.16um
+box 116.25um 81.42um 124.75um 81.72um
 paint poly
-box 125.05um 78.86um 133.55um 82.86um
+box 125.05um 77.42um 133.55um 81.42um
 paint nfetlvt
-box 125.05um 78.71um 133.55um 78.86um
+box 125.05um 77.27um 133.55um 77.42um
 paint poly
-box 125.05um 82.86um 133.55um 83.16um
+box 125.05um 81.42um 133.55um 81.72um
 paint poly
-box 133.85um 78.86um 142.35um 82.86um
+box 133.85um 77.42um 142.35um 81.42um
 paint nfetlvt
-box 133.85um 78.71um 142.35um 78.86um
+box 133.85um 77.27um 142.35um 77.42um
 paint poly
-box 133.85um 82.86um 142.35um 83.16um
+box 133.85um 81.42um 142.35um 81.72um
 paint poly
-box 142.65um 78.86um 151.15um 82.86um
-paint nfetlvt
-box 142.65um 78.71um 151.15um 78.86um
+box 10.65um 81.72um 142.35um 82.22um
 paint poly
-box 142.65um 82.86um 151.15um 83.16um
-paint poly
-box 10.65um 83.16um 151.15um 83.66um
-paint poly
-box 14.815um 83.325um 14.985um 83.495um
+box 14.815um 81.885um 14.985um 82.055um
 paint pc
-box 14.735um 83.325um 15.065um 83.495um
+box 14.735um 81.885um 15.065um 82.055um
 paint li
-box 14.815um 83.325um 14.985um 84.06um
+box 14.815um 81.885um 14.985um 82.62um
 paint li
-box 14.815um 83.89um 14.985um 84.06um
+box 14.815um 82.45um 14.985um 82.62um
 paint mcon
-box 152.4um 78.86um 161.8um 82.86um
+box 143.6um 77.42um 153um 81.42um
 paint ndiff
-box 152.54um 78.92um 152.71um 82.8um
+box 143.74um 77.48um 143.91um 81.36um
 paint ndc
-box 152.54um 78.84um 152.71um 82.88um
+box 143.74um 77.4um 143.91um 81.44um
 paint li
-box 152.54um 82.71um 152.71um 82.88um
+box 143.74um 81.27um 143.91um 81.44um
 paint mcon
-box 161.49um 78.92um 161.66um 82.8um
+box 152.69um 77.48um 152.86um 81.36um
 paint ndc
-box 161.49um 78.84um 161.66um 82.88um
+box 152.69um 77.4um 152.86um 81.44um
 paint li
-box 161.49um 82.71um 161.66um 82.88um
+box 152.69um 81.27um 152.86um 81.44um
 paint mcon
-box 152.85um 78.86um 161.35um 82.86um
+box 144.05um 77.42um 152.55um 81.42um
 paint nfetlvt
-box 152.85um 78.71um 161.35um 78.86um
+box 144.05um 77.27um 152.55um 77.42um
 paint poly
-box 152.85um 82.86um 161.35um 83.16um
+box 144.05um 81.42um 152.55um 81.72um
 paint poly
-box 152.85um 83.16um 161.35um 83.66um
+box 144.05um 81.72um 152.55um 82.22um
 paint poly
-box 157.015um 83.325um 157.185um 83.495um
+box 148.215um 81.885um 148.385um 82.055um
 paint pc
-box 156.935um 83.325um 157.265um 83.495um
+box 148.135um 81.885um 148.465um 82.055um
 paint li
-box 157.015um 83.325um 157.185um 84.06um
+box 148.215um 81.885um 148.385um 82.62um
 paint li
-box 157.015um 83.89um 157.185um 84.06um
+box 148.215um 82.45um 148.385um 82.62um
 paint mcon
-box 0.065um 82.65um 0.385um 86.12um
+box 0.065um 81.21um 0.385um 84.68um
 paint m1
-box 0.065um 85.74um 0.385um 86.18um
+box 0.065um 84.3um 0.385um 84.74um
 paint m1
-box 0.005um 85.8um 0.445um 86.12um
+box 0.005um 84.36um 0.445um 84.68um
 paint m2
-box 0.095um 85.83um 0.355um 86.09um
+box 0.095um 84.39um 0.355um 84.65um
 paint via1
-box 9.015um 82.65um 9.335um 86.12um
+box 9.015um 81.21um 9.335um 84.68um
 paint m1
-box 9.015um 85.74um 9.335um 86.18um
+box 9.015um 84.3um 9.335um 84.74um
 paint m1
-box 8.955um 85.8um 9.395um 86.12um
+box 8.955um 84.36um 9.395um 84.68um
 paint m2
-box 9.045um 85.83um 9.305um 86.09um
+box 9.045um 84.39um 9.305um 84.65um
 paint via1
-box 4.54um 83.83um 4.86um 86.12um
+box 4.54um 82.39um 4.86um 84.68um
 paint m1
-box 4.54um 85.74um 4.86um 86.18um
+box 4.54um 84.3um 4.86um 84.74um
 paint m1
-box 4.48um 85.8um 4.92um 86.12um
+box 4.48um 84.36um 4.92um 84.68um
 paint m2
-box 4.57um 85.83um 4.83um 86.09um
+box 4.57um 84.39um 4.83um 84.65um
 paint via1
-box 10.265um 82.65um 10.585um 85.16um
+box 10.265um 81.21um 10.585um 83.24um
 paint m1
-box 10.265um 84.78um 10.585um 85.22um
+box 10.265um 82.86um 10.585um 83.3um
 paint m1
-box 10.205um 84.84um 10.645um 85.16um
+box 10.205um 82.92um 10.645um 83.24um
 paint m2
-box 10.295um 84.87um 10.555um 85.13um
+box 10.295um 82.95um 10.555um 83.21um
 paint via1
-box 151.215um 82.65um 151.535um 84.68um
+box 142.415um 81.21um 142.735um 83.72um
 paint m1
-box 151.215um 84.3um 151.535um 84.74um
+box 142.415um 83.34um 142.735um 83.78um
 paint m1
-box 151.155um 84.36um 151.595um 84.68um
+box 142.355um 83.4um 142.795um 83.72um
 paint m2
-box 151.245um 84.39um 151.505um 84.65um
+box 142.445um 83.43um 142.705um 83.69um
 paint via1
-box 14.74um 83.83um 15.06um 85.64um
+box 14.74um 82.39um 15.06um 84.2um
 paint m1
-box 14.74um 85.26um 15.06um 85.7um
+box 14.74um 83.82um 15.06um 84.26um
 paint m1
-box 14.68um 85.32um 15.12um 85.64um
+box 14.68um 83.88um 15.12um 84.2um
 paint m2
-box 14.77um 85.35um 15.03um 85.61um
+box 14.77um 83.91um 15.03um 84.17um
 paint via1
-box 152.465um 82.65um 152.785um 86.12um
+box 143.665um 81.21um 143.985um 84.68um
 paint m1
-box 152.465um 85.74um 152.785um 86.18um
+box 143.665um 84.3um 143.985um 84.74um
 paint m1
-box 152.405um 85.8um 152.845um 86.12um
+box 143.605um 84.36um 144.045um 84.68um
 paint m2
-box 152.495um 85.83um 152.755um 86.09um
+box 143.695um 84.39um 143.955um 84.65um
 paint via1
-box 161.415um 82.65um 161.735um 86.12um
+box 152.615um 81.21um 152.935um 84.68um
 paint m1
-box 161.415um 85.74um 161.735um 86.18um
+box 152.615um 84.3um 152.935um 84.74um
 paint m1
-box 161.355um 85.8um 161.795um 86.12um
+box 152.555um 84.36um 152.995um 84.68um
 paint m2
-box 161.445um 85.83um 161.705um 86.09um
+box 152.645um 84.39um 152.905um 84.65um
 paint via1
-box 156.94um 83.83um 157.26um 86.12um
+box 148.14um 82.39um 148.46um 84.68um
 paint m1
-box 156.94um 85.74um 157.26um 86.18um
+box 148.14um 84.3um 148.46um 84.74um
 paint m1
-box 156.88um 85.8um 157.32um 86.12um
+box 148.08um 84.36um 148.52um 84.68um
 paint m2
-box 156.97um 85.83um 157.23um 86.09um
+box 148.17um 84.39um 148.43um 84.65um
 paint via1
-box -2.1um 85.58um 172.7um 86.08um
+box -2.1um 84.14um 172.7um 84.64um
 paint psd
-box -2.1um 85.58um 172.7um 86.08um
+box -2.1um 84.14um 172.7um 84.64um
 paint li
-box -1.8um 85.745um 172.4um 85.915um
+box -1.8um 84.305um 172.4um 84.475um
 paint psc
-box 0um 86.58um 9.4um 90.58um
+box 0um 85.14um 9.4um 89.14um
 paint ndiff
-box 0.14um 86.64um 0.31um 90.52um
+box 0.14um 85.2um 0.31um 89.08um
 paint ndc
-box 0.14um 86.56um 0.31um 90.6um
+box 0.14um 85.12um 0.31um 89.16um
 paint li
-box 0.14um 90.43um 0.31um 90.6um
+box 0.14um 88.99um 0.31um 89.16um
 paint mcon
-box 9.09um 86.64um 9.26um 90.52um
+box 9.09um 85.2um 9.26um 89.08um
 paint ndc
-box 9.09um 86.56um 9.26um 90.6um
+box 9.09um 85.12um 9.26um 89.16um
 paint li
-box 9.09um 90.43um 9.26um 90.6um
+box 9.09um 88.99um 9.26um 89.16um
 paint mcon
-box 0.45um 86.58um 8.95um 90.58um
+box 0.45um 85.14um 8.95um 89.14um
 paint nfetlvt
-box 0.45um 86.43um 8.95um 86.58um
+box 0.45um 84.99um 8.95um 85.14um
 paint poly
-box 0.45um 90.58um 8.95um 90.88um
+box 0.45um 89.14um 8.95um 89.44um
 paint poly
-box 0.45um 90.88um 8.95um 91.38um
+box 0.45um 89.44um 8.95um 89.94um
 paint poly
-box 4.615um 91.045um 4.785um 91.215um
+box 4.615um 89.605um 4.785um 89.775um
 paint pc
-box 4.535um 91.045um 4.865um 91.215um
+box 4.535um 89.605um 4.865um 89.775um
 paint li
-box 4.615um 91.045um 4.785um 91.78um
+box 4.615um 89.605um 4.785um 90.34um
 paint li
-box 4.615um 91.61um 4.785um 91.78um
+box 4.615um 90.17um 4.785um 90.34um
 paint mcon
-box 10.2um 86.58um 143.25um 90.58um
+box 10.2um 85.14um 151.6um 89.14um
 paint ndiff
-box 10.34um 86.64um 10.51um 90.52um
+box 10.34um 85.2um 10.51um 89.08um
 paint ndc
-box 10.34um 86.56um 10.51um 90.6um
+box 10.34um 85.12um 10.51um 89.16um
 paint li
-box 10.34um 90.43um 10.51um 90.6um
+box 10.34um 88.99um 10.51um 89.16um
 paint mcon
-box 80.89um 86.64um 81.06um 90.52um
+box 19.15um 85.14um 19.45um 89.14um
+label MV11_N1 c ndiff
+box 27.95um 85.14um 28.25um 89.14um
+label MV11_N2 c ndiff
+box 36.75um 85.14um 37.05um 89.14um
+label MV11_N3 c ndiff
+box 45.55um 85.14um 45.85um 89.14um
+label MV11_N4 c ndiff
+box 54.35um 85.14um 54.65um 89.14um
+label MV11_N5 c ndiff
+box 63.15um 85.14um 63.45um 89.14um
+label MV11_N6 c ndiff
+box 71.95um 85.14um 72.25um 89.14um
+label MV11_N7 c ndiff
+box 80.75um 85.14um 81.05um 89.14um
+label MV11_N8 c ndiff
+box 89.55um 85.14um 89.85um 89.14um
+label MV11_N9 c ndiff
+box 98.35um 85.14um 98.65um 89.14um
+label MV11_N10 c ndiff
+box 107.15um 85.14um 107.45um 89.14um
+label MV11_N11 c ndiff
+box 115.95um 85.14um 116.25um 89.14um
+label MV11_N12 c ndiff
+box 124.75um 85.14um 125.05um 89.14um
+label MV11_N13 c ndiff
+box 133.55um 85.14um 133.85um 89.14um
+label MV11_N14 c ndiff
+box 142.35um 85.14um 142.65um 89.14um
+label MV11_N15 c ndiff
+box 151.29um 85.2um 151.46um 89.08um
 paint ndc
-box 80.89um 86.56um 81.06um 90.6um
+box 151.29um 85.12um 151.46um 89.16um
 paint li
-box 80.89um 90.43um 81.06um 90.6um
+box 151.29um 88.99um 151.46um 89.16um
 paint mcon
-box 116.24um 86.64um 116.41um 90.52um
-paint ndc
-box 116.24um 86.56um 116.41um 90.6um
-paint li
-box 116.24um 90.43um 116.41um 90.6um
-paint mcon
-box 133.99um 86.64um 134.16um 90.52um
-paint ndc
-box 133.99um 86.56um 134.16um 90.6um
-paint li
-box 133.99um 90.43um 134.16um 90.6um
-paint mcon
-box 142.94um 86.64um 143.11um 90.52um
-paint ndc
-box 142.94um 86.56um 143.11um 90.6um
-paint li
-box 142.94um 90.43um 143.11um 90.6um
-paint mcon
-box 10.65um 86.58um 19.15um 90.58um
+box 10.65um 85.14um 19.15um 89.14um
 paint nfetlvt
-box 10.65um 86.43um 19.15um 86.58um
+box 10.65um 84.99um 19.15um 85.14um
 paint poly
-box 10.65um 90.58um 19.15um 90.88um
+box 10.65um 89.14um 19.15um 89.44um
 paint poly
-box 19.45um 86.58um 27.95um 90.58um
+box 19.45um 85.14um 27.95um 89.14um
 paint nfetlvt
-box 19.45um 86.43um 27.95um 86.58um
+box 19.45um 84.99um 27.95um 85.14um
 paint poly
-box 19.45um 90.58um 27.95um 90.88um
+box 19.45um 89.14um 27.95um 89.44um
 paint poly
-box 28.25um 86.58um 36.75um 90.58um
+box 28.25um 85.14um 36.75um 89.14um
 paint nfetlvt
-box 28.25um 86.43um 36.75um 86.58um
+box 28.25um 84.99um 36.75um 85.14um
 paint poly
-box 28.25um 90.58um 36.75um 90.88um
+box 28.25um 89.14um 36.75um 89.44um
 paint poly
-box 37.05um 86.58um 45.55um 90.58um
+box 37.05um 85.14um 45.55um 89.14um
 paint nfetlvt
-box 37.05um 86.43um 45.55um 86.58um
+box 37.05um 84.99um 45.55um 85.14um
 paint poly
-box 37.05um 90.58um 45.55um 90.88um
+box 37.05um 89.14um 45.55um 89.44um
 paint poly
-box 45.85um 86.58um 54.35um 90.58um
+box 45.85um 85.14um 54.35um 89.14um
 paint nfetlvt
-box 45.85um 86.43um 54.35um 86.58um
+box 45.85um 84.99um 54.35um 85.14um
 paint poly
-box 45.85um 90.58um 54.35um 90.88um
+box 45.85um 89.14um 54.35um 89.44um
 paint poly
-box 54.65um 86.58um 63.15um 90.58um
+box 54.65um 85.14um 63.15um 89.14um
 paint nfetlvt
-box 54.65um 86.43um 63.15um 86.58um
+box 54.65um 84.99um 63.15um 85.14um
 paint poly
-box 54.65um 90.58um 63.15um 90.88um
+box 54.65um 89.14um 63.15um 89.44um
 paint poly
-box 63.45um 86.58um 71.95um 90.58um
+box 63.45um 85.14um 71.95um 89.14um
 paint nfetlvt
-box 63.45um 86.43um 71.95um 86.58um
+box 63.45um 84.99um 71.95um 85.14um
 paint poly
-box 63.45um 90.58um 71.95um 90.88um
+box 63.45um 89.14um 71.95um 89.44um
 paint poly
-box 72.25um 86.58um 80.75um 90.58um
+box 72.25um 85.14um 80.75um 89.14um
 paint nfetlvt
-box 72.25um 86.43um 80.75um 86.58um
+box 72.25um 84.99um 80.75um 85.14um
 paint poly
-box 72.25um 90.58um 80.75um 90.88um
+box 72.25um 89.14um 80.75um 89.44um
 paint poly
-box 81.2um 86.58um 89.7um 90.58um
+box 81.05um 85.14um 89.55um 89.14um
 paint nfetlvt
-box 81.2um 86.43um 89.7um 86.58um
+box 81.05um 84.99um 89.55um 85.14um
 paint poly
-box 81.2um 90.58um 89.7um 90.88um
+box 81.05um 89.14um 89.55um 89.44um
 paint poly
-box 90um 86.58um 98.5um 90.58um
+box 89.85um 85.14um 98.35um 89.14um
 paint nfetlvt
-box 90um 86.43um 98.5um 86.58um
+box 89.85um 84.99um 98.35um 85.14um
 paint poly
-box 90um 90.58um 98.5um 90.88um
+box 89.85um 89.14um 98.35um 89.44um
 paint poly
-box 98.8um 86.58um 107.3um 90.58um
+box 98.65um 85.14um 107.15um 89.14um
 paint nfetlvt
-box 98.8um 86.43um 107.3um 86.58um
+box 98.65um 84.99um 107.15um 85.14um
 paint poly
-box 98.8um 90.58um 107.3um 90.88um
+box 98.65um 89.14um 107.15um 89.44um
 paint poly
-box 107.6um 86.58um 116.1um 90.58um
+box 107.45um 85.14um 115.95um 89.14um
 paint nfetlvt
-box 107.6um 86.43um 116.1um 86.58um
+box 107.45um 84.99um 115.95um 85.14um
 paint poly
-box 107.6um 90.58um 116.1um 90.88um
+box 107.45um 89.14um 115.95um 89.44um
 paint poly
-box 116.55um 86.58um 125.05um 90.58um
+box 116.25um 85.14um 124.75um 89.14um
 paint nfetlvt
-box 116.55um 86.43um 125.05um 86.58um
+box 116.25um 84.99um 124.75um 85.14um
 paint poly
-box 116.55um 90.58um 125.05um 90.88um
+box 116.25um 89.14um 124.75um 89.44um
 paint poly
-box 125.35um 86.58um 133.85um 90.58um
+box 125.05um 85.14um 133.55um 89.14um
 paint nfetlvt
-box 125.35um 86.43um 133.85um 86.58um
+box 125.05um 84.99um 133.55um 85.14um
 paint poly
-box 125.35um 90.58um 133.85um 90.88um
+box 125.05um 89.14um 133.55um 89.44um
 paint poly
-box 134.3um 86.58um 142.8um 90.58um
+box 133.85um 85.14um 142.35um 89.14um
 paint nfetlvt
-box 134.3um 86.43um 142.8um 86.58um
+box 133.85um 84.99um 142.35um 85.14um
 paint poly
-box 134.3um 90.58um 142.8um 90.88um
+box 133.85um 89.14um 142.35um 89.44um
 paint poly
-box 10.65um 90.88um 142.8um 91.38um
+box 142.65um 85.14um 151.15um 89.14um
+paint nfetlvt
+box 142.65um 84.99um 151.15um 85.14um
 paint poly
-box 14.815um 91.045um 14.985um 91.215um
+box 142.65um 89.14um 151.15um 89.44um
+paint poly
+box 10.65um 89.44um 151.15um 89.94um
+paint poly
+box 14.815um 89.605um 14.985um 89.775um
 paint pc
-box 14.735um 91.045um 15.065um 91.215um
+box 14.735um 89.605um 15.065um 89.775um
 paint li
-box 14.815um 91.045um 14.985um 91.78um
+box 14.815um 89.605um 14.985um 90.34um
 paint li
-box 14.815um 91.61um 14.985um 91.78um
+box 14.815um 90.17um 14.985um 90.34um
 paint mcon
-box 144.05um 86.58um 153.45um 90.58um
+box 152.4um 85.14um 161.8um 89.14um
 paint ndiff
-box 144.19um 86.64um 144.36um 90.52um
+box 152.54um 85.2um 152.71um 89.08um
 paint ndc
-box 144.19um 86.56um 144.36um 90.6um
+box 152.54um 85.12um 152.71um 89.16um
 paint li
-box 144.19um 90.43um 144.36um 90.6um
+box 152.54um 88.99um 152.71um 89.16um
 paint mcon
-box 153.14um 86.64um 153.31um 90.52um
+box 161.49um 85.2um 161.66um 89.08um
 paint ndc
-box 153.14um 86.56um 153.31um 90.6um
+box 161.49um 85.12um 161.66um 89.16um
 paint li
-box 153.14um 90.43um 153.31um 90.6um
+box 161.49um 88.99um 161.66um 89.16um
 paint mcon
-box 144.5um 86.58um 153um 90.58um
+box 152.85um 85.14um 161.35um 89.14um
 paint nfetlvt
-box 144.5um 86.43um 153um 86.58um
+box 152.85um 84.99um 161.35um 85.14um
 paint poly
-box 144.5um 90.58um 153um 90.88um
+box 152.85um 89.14um 161.35um 89.44um
 paint poly
-box 144.5um 90.88um 153um 91.38um
+box 152.85um 89.44um 161.35um 89.94um
 paint poly
-box 148.665um 91.045um 148.835um 91.215um
+box 157.015um 89.605um 157.185um 89.775um
 paint pc
-box 148.585um 91.045um 148.915um 91.215um
+box 156.935um 89.605um 157.265um 89.775um
 paint li
-box 148.665um 91.045um 148.835um 91.78um
+box 157.015um 89.605um 157.185um 90.34um
 paint li
-box 148.665um 91.61um 148.835um 91.78um
+box 157.015um 90.17um 157.185um 90.34um
 paint mcon
-box 0.065um 90.37um 0.385um 94.8um
+box 0.065um 88.93um 0.385um 92.4um
 paint m1
-box 0.065um 94.42um 0.385um 94.86um
+box 0.065um 92.02um 0.385um 92.46um
 paint m1
-box 0.005um 94.48um 0.445um 94.8um
+box 0.005um 92.08um 0.445um 92.4um
 paint m2
-box 0.095um 94.51um 0.355um 94.77um
+box 0.095um 92.11um 0.355um 92.37um
 paint via1
-box 9.015um 90.37um 9.335um 94.8um
+box 9.015um 88.93um 9.335um 92.4um
 paint m1
-box 9.015um 94.42um 9.335um 94.86um
+box 9.015um 92.02um 9.335um 92.46um
 paint m1
-box 8.955um 94.48um 9.395um 94.8um
+box 8.955um 92.08um 9.395um 92.4um
 paint m2
-box 9.045um 94.51um 9.305um 94.77um
+box 9.045um 92.11um 9.305um 92.37um
 paint via1
-box 4.54um 91.55um 4.86um 94.8um
+box 4.54um 90.11um 4.86um 92.4um
 paint m1
-box 4.54um 94.42um 4.86um 94.86um
+box 4.54um 92.02um 4.86um 92.46um
 paint m1
-box 4.48um 94.48um 4.92um 94.8um
+box 4.48um 92.08um 4.92um 92.4um
 paint m2
-box 4.57um 94.51um 4.83um 94.77um
+box 4.57um 92.11um 4.83um 92.37um
 paint via1
-box 10.265um 90.37um 10.585um 93.84um
+box 10.265um 88.93um 10.585um 91.44um
 paint m1
-box 10.265um 93.46um 10.585um 93.9um
+box 10.265um 91.06um 10.585um 91.5um
 paint m1
-box 10.205um 93.52um 10.645um 93.84um
+box 10.205um 91.12um 10.645um 91.44um
 paint m2
-box 10.295um 93.55um 10.555um 93.81um
+box 10.295um 91.15um 10.555um 91.41um
 paint via1
-box 80.815um 90.37um 81.135um 93.36um
+box 151.215um 88.93um 151.535um 90.96um
 paint m1
-box 80.815um 92.98um 81.135um 93.42um
+box 151.215um 90.58um 151.535um 91.02um
 paint m1
-box 80.755um 93.04um 81.195um 93.36um
+box 151.155um 90.64um 151.595um 90.96um
 paint m2
-box 80.845um 93.07um 81.105um 93.33um
+box 151.245um 90.67um 151.505um 90.93um
 paint via1
-box 116.165um 90.37um 116.485um 92.88um
+box 14.74um 90.11um 15.06um 91.92um
 paint m1
-box 116.165um 92.5um 116.485um 92.94um
+box 14.74um 91.54um 15.06um 91.98um
 paint m1
-box 116.105um 92.56um 116.545um 92.88um
+box 14.68um 91.6um 15.12um 91.92um
 paint m2
-box 116.195um 92.59um 116.455um 92.85um
+box 14.77um 91.63um 15.03um 91.89um
 paint via1
-box 133.915um 90.37um 134.235um 92.4um
+box 152.465um 88.93um 152.785um 92.4um
 paint m1
-box 133.915um 92.02um 134.235um 92.46um
+box 152.465um 92.02um 152.785um 92.46um
 paint m1
-box 133.855um 92.08um 134.295um 92.4um
+box 152.405um 92.08um 152.845um 92.4um
 paint m2
-box 133.945um 92.11um 134.205um 92.37um
+box 152.495um 92.11um 152.755um 92.37um
 paint via1
-box 142.865um 90.37um 143.185um 94.8um
+box 161.415um 88.93um 161.735um 92.4um
 paint m1
-box 142.865um 94.42um 143.185um 94.86um
+box 161.415um 92.02um 161.735um 92.46um
 paint m1
-box 142.805um 94.48um 143.245um 94.8um
+box 161.355um 92.08um 161.795um 92.4um
 paint m2
-box 142.895um 94.51um 143.155um 94.77um
+box 161.445um 92.11um 161.705um 92.37um
 paint via1
-box 14.74um 91.55um 15.06um 94.32um
+box 156.94um 90.11um 157.26um 92.4um
 paint m1
-box 14.74um 93.94um 15.06um 94.38um
+box 156.94um 92.02um 157.26um 92.46um
 paint m1
-box 14.68um 94um 15.12um 94.32um
+box 156.88um 92.08um 157.32um 92.4um
 paint m2
-box 14.77um 94.03um 15.03um 94.29um
+box 156.97um 92.11um 157.23um 92.37um
 paint via1
-box 144.115um 90.37um 144.435um 94.8um
-paint m1
-box 144.115um 94.42um 144.435um 94.86um
-paint m1
-box 144.055um 94.48um 144.495um 94.8um
-paint m2
-box 144.145um 94.51um 144.405um 94.77um
-paint via1
-box 153.065um 90.37um 153.385um 94.8um
-paint m1
-box 153.065um 94.42um 153.385um 94.86um
-paint m1
-box 153.005um 94.48um 153.445um 94.8um
-paint m2
-box 153.095um 94.51um 153.355um 94.77um
-paint via1
-box 148.59um 91.55um 148.91um 94.8um
-paint m1
-box 148.59um 94.42um 148.91um 94.86um
-paint m1
-box 148.53um 94.48um 148.97um 94.8um
-paint m2
-box 148.62um 94.51um 148.88um 94.77um
-paint via1
-box -2.1um 94.26um 172.7um 94.76um
+box -2.1um 91.86um 172.7um 92.36um
 paint psd
-box -2.1um 94.26um 172.7um 94.76um
+box -2.1um 91.86um 172.7um 92.36um
 paint li
-box -1.8um 94.425um 172.4um 94.595um
+box -1.8um 92.025um 172.4um 92.195um
 paint psc
-box 0um 95.26um 9.4um 99.26um
+box 0um 92.86um 9.4um 96.86um
 paint ndiff
-box 0.14um 95.32um 0.31um 99.2um
+box 0.14um 92.92um 0.31um 96.8um
 paint ndc
-box 0.14um 95.24um 0.31um 99.28um
+box 0.14um 92.84um 0.31um 96.88um
 paint li
-box 0.14um 99.11um 0.31um 99.28um
+box 0.14um 96.71um 0.31um 96.88um
 paint mcon
-box 9.09um 95.32um 9.26um 99.2um
+box 9.09um 92.92um 9.26um 96.8um
 paint ndc
-box 9.09um 95.24um 9.26um 99.28um
+box 9.09um 92.84um 9.26um 96.88um
 paint li
-box 9.09um 99.11um 9.26um 99.28um
+box 9.09um 96.71um 9.26um 96.88um
 paint mcon
-box 0.45um 95.26um 8.95um 99.26um
+box 0.45um 92.86um 8.95um 96.86um
 paint nfetlvt
-box 0.45um 95.11um 8.95um 95.26um
+box 0.45um 92.71um 8.95um 92.86um
 paint poly
-box 0.45um 99.26um 8.95um 99.56um
+box 0.45um 96.86um 8.95um 97.16um
 paint poly
-box 0.45um 99.56um 8.95um 100.06um
+box 0.45um 97.16um 8.95um 97.66um
 paint poly
-box 4.615um 99.725um 4.785um 99.895um
+box 4.615um 97.325um 4.785um 97.495um
 paint pc
-box 4.535um 99.725um 4.865um 99.895um
+box 4.535um 97.325um 4.865um 97.495um
 paint li
-box 4.615um 99.725um 4.785um 100.46um
+box 4.615um 97.325um 4.785um 98.06um
 paint li
-box 4.615um 100.29um 4.785um 100.46um
+box 4.615um 97.89um 4.785um 98.06um
 paint mcon
-box 10.2um 95.26um 98.8um 99.26um
+box 10.2um 92.86um 143.25um 96.86um
 paint ndiff
-box 10.34um 95.32um 10.51um 99.2um
+box 10.34um 92.92um 10.51um 96.8um
 paint ndc
-box 10.34um 95.24um 10.51um 99.28um
+box 10.34um 92.84um 10.51um 96.88um
 paint li
-box 10.34um 99.11um 10.51um 99.28um
+box 10.34um 96.71um 10.51um 96.88um
 paint mcon
-box 98.49um 95.32um 98.66um 99.2um
+box 19.15um 92.86um 19.45um 96.86um
+label MV12_N1 c ndiff
+box 27.95um 92.86um 28.25um 96.86um
+label MV12_N2 c ndiff
+box 36.75um 92.86um 37.05um 96.86um
+label MV12_N3 c ndiff
+box 45.55um 92.86um 45.85um 96.86um
+label MV12_N4 c ndiff
+box 54.35um 92.86um 54.65um 96.86um
+label MV12_N5 c ndiff
+box 63.15um 92.86um 63.45um 96.86um
+label MV12_N6 c ndiff
+box 71.95um 92.86um 72.25um 96.86um
+label MV12_N7 c ndiff
+box 80.89um 92.92um 81.06um 96.8um
 paint ndc
-box 98.49um 95.24um 98.66um 99.28um
+box 80.89um 92.84um 81.06um 96.88um
 paint li
-box 98.49um 99.11um 98.66um 99.28um
+box 80.89um 96.71um 81.06um 96.88um
 paint mcon
-box 10.65um 95.26um 19.15um 99.26um
+box 89.7um 92.86um 90um 96.86um
+label MV12_N8 c ndiff
+box 98.5um 92.86um 98.8um 96.86um
+label MV12_N9 c ndiff
+box 107.3um 92.86um 107.6um 96.86um
+label MV12_N10 c ndiff
+box 116.24um 92.92um 116.41um 96.8um
+paint ndc
+box 116.24um 92.84um 116.41um 96.88um
+paint li
+box 116.24um 96.71um 116.41um 96.88um
+paint mcon
+box 125.05um 92.86um 125.35um 96.86um
+label MV12_N11 c ndiff
+box 133.99um 92.92um 134.16um 96.8um
+paint ndc
+box 133.99um 92.84um 134.16um 96.88um
+paint li
+box 133.99um 96.71um 134.16um 96.88um
+paint mcon
+box 142.94um 92.92um 143.11um 96.8um
+paint ndc
+box 142.94um 92.84um 143.11um 96.88um
+paint li
+box 142.94um 96.71um 143.11um 96.88um
+paint mcon
+box 10.65um 92.86um 19.15um 96.86um
 paint nfetlvt
-box 10.65um 95.11um 19.15um 95.26um
+box 10.65um 92.71um 19.15um 92.86um
 paint poly
-box 10.65um 99.26um 19.15um 99.56um
+box 10.65um 96.86um 19.15um 97.16um
 paint poly
-box 19.45um 95.26um 27.95um 99.26um
+box 19.45um 92.86um 27.95um 96.86um
 paint nfetlvt
-box 19.45um 95.11um 27.95um 95.26um
+box 19.45um 92.71um 27.95um 92.86um
 paint poly
-box 19.45um 99.26um 27.95um 99.56um
+box 19.45um 96.86um 27.95um 97.16um
 paint poly
-box 28.25um 95.26um 36.75um 99.26um
+box 28.25um 92.86um 36.75um 96.86um
 paint nfetlvt
-box 28.25um 95.11um 36.75um 95.26um
+box 28.25um 92.71um 36.75um 92.86um
 paint poly
-box 28.25um 99.26um 36.75um 99.56um
+box 28.25um 96.86um 36.75um 97.16um
 paint poly
-box 37.05um 95.26um 45.55um 99.26um
+box 37.05um 92.86um 45.55um 96.86um
 paint nfetlvt
-box 37.05um 95.11um 45.55um 95.26um
+box 37.05um 92.71um 45.55um 92.86um
 paint poly
-box 37.05um 99.26um 45.55um 99.56um
+box 37.05um 96.86um 45.55um 97.16um
 paint poly
-box 45.85um 95.26um 54.35um 99.26um
+box 45.85um 92.86um 54.35um 96.86um
 paint nfetlvt
-box 45.85um 95.11um 54.35um 95.26um
+box 45.85um 92.71um 54.35um 92.86um
 paint poly
-box 45.85um 99.26um 54.35um 99.56um
+box 45.85um 96.86um 54.35um 97.16um
 paint poly
-box 54.65um 95.26um 63.15um 99.26um
+box 54.65um 92.86um 63.15um 96.86um
 paint nfetlvt
-box 54.65um 95.11um 63.15um 95.26um
+box 54.65um 92.71um 63.15um 92.86um
 paint poly
-box 54.65um 99.26um 63.15um 99.56um
+box 54.65um 96.86um 63.15um 97.16um
 paint poly
-box 63.45um 95.26um 71.95um 99.26um
+box 63.45um 92.86um 71.95um 96.86um
 paint nfetlvt
-box 63.45um 95.11um 71.95um 95.26um
+box 63.45um 92.71um 71.95um 92.86um
 paint poly
-box 63.45um 99.26um 71.95um 99.56um
+box 63.45um 96.86um 71.95um 97.16um
 paint poly
-box 72.25um 95.26um 80.75um 99.26um
+box 72.25um 92.86um 80.75um 96.86um
 paint nfetlvt
-box 72.25um 95.11um 80.75um 95.26um
+box 72.25um 92.71um 80.75um 92.86um
 paint poly
-box 72.25um 99.26um 80.75um 99.56um
+box 72.25um 96.86um 80.75um 97.16um
 paint poly
-box 81.05um 95.26um 89.55um 99.26um
+box 81.2um 92.86um 89.7um 96.86um
 paint nfetlvt
-box 81.05um 95.11um 89.55um 95.26um
+box 81.2um 92.71um 89.7um 92.86um
 paint poly
-box 81.05um 99.26um 89.55um 99.56um
+box 81.2um 96.86um 89.7um 97.16um
 paint poly
-box 89.85um 95.26um 98.35um 99.26um
+box 90um 92.86um 98.5um 96.86um
 paint nfetlvt
-box 89.85um 95.11um 98.35um 95.26um
+box 90um 92.71um 98.5um 92.86um
 paint poly
-box 89.85um 99.26um 98.35um 99.56um
+box 90um 96.86um 98.5um 97.16um
 paint poly
-box 10.65um 99.56um 98.35um 100.06um
+box 98.8um 92.86um 107.3um 96.86um
+paint nfetlvt
+box 98.8um 92.71um 107.3um 92.86um
 paint poly
-box 14.815um 99.725um 14.985um 99.895um
+box 98.8um 96.86um 107.3um 97.16um
+paint poly
+box 107.6um 92.86um 116.1um 96.86um
+paint nfetlvt
+box 107.6um 92.71um 116.1um 92.86um
+paint poly
+box 107.6um 96.86um 116.1um 97.16um
+paint poly
+box 116.55um 92.86um 125.05um 96.86um
+paint nfetlvt
+box 116.55um 92.71um 125.05um 92.86um
+paint poly
+box 116.55um 96.86um 125.05um 97.16um
+paint poly
+box 125.35um 92.86um 133.85um 96.86um
+paint nfetlvt
+box 125.35um 92.71um 133.85um 92.86um
+paint poly
+box 125.35um 96.86um 133.85um 97.16um
+paint poly
+box 134.3um 92.86um 142.8um 96.86um
+paint nfetlvt
+box 134.3um 92.71um 142.8um 92.86um
+paint poly
+box 134.3um 96.86um 142.8um 97.16um
+paint poly
+box 10.65um 97.16um 142.8um 97.66um
+paint poly
+box 14.815um 97.325um 14.985um 97.495um
 paint pc
-box 14.735um 99.725um 15.065um 99.895um
+box 14.735um 97.325um 15.065um 97.495um
 paint li
-box 14.815um 99.725um 14.985um 100.46um
+box 14.815um 97.325um 14.985um 98.06um
 paint li
-box 14.815um 100.29um 14.985um 100.46um
+box 14.815um 97.89um 14.985um 98.06um
 paint mcon
-box 99.6um 95.26um 117.95um 99.26um
+box 144.05um 92.86um 153.45um 96.86um
 paint ndiff
-box 99.74um 95.32um 99.91um 99.2um
+box 144.19um 92.92um 144.36um 96.8um
 paint ndc
-box 99.74um 95.24um 99.91um 99.28um
+box 144.19um 92.84um 144.36um 96.88um
 paint li
-box 99.74um 99.11um 99.91um 99.28um
+box 144.19um 96.71um 144.36um 96.88um
 paint mcon
-box 108.69um 95.32um 108.86um 99.2um
+box 153.14um 92.92um 153.31um 96.8um
 paint ndc
-box 108.69um 95.24um 108.86um 99.28um
+box 153.14um 92.84um 153.31um 96.88um
 paint li
-box 108.69um 99.11um 108.86um 99.28um
+box 153.14um 96.71um 153.31um 96.88um
 paint mcon
-box 117.64um 95.32um 117.81um 99.2um
-paint ndc
-box 117.64um 95.24um 117.81um 99.28um
-paint li
-box 117.64um 99.11um 117.81um 99.28um
-paint mcon
-box 100.05um 95.26um 108.55um 99.26um
+box 144.5um 92.86um 153um 96.86um
 paint nfetlvt
-box 100.05um 95.11um 108.55um 95.26um
+box 144.5um 92.71um 153um 92.86um
 paint poly
-box 100.05um 99.26um 108.55um 99.56um
+box 144.5um 96.86um 153um 97.16um
 paint poly
-box 109um 95.26um 117.5um 99.26um
-paint nfetlvt
-box 109um 95.11um 117.5um 95.26um
+box 144.5um 97.16um 153um 97.66um
 paint poly
-box 109um 99.26um 117.5um 99.56um
-paint poly
-box 100.05um 99.56um 117.5um 100.06um
-paint poly
-box 104.215um 99.725um 104.385um 99.895um
+box 148.665um 97.325um 148.835um 97.495um
 paint pc
-box 104.135um 99.725um 104.465um 99.895um
+box 148.585um 97.325um 148.915um 97.495um
 paint li
-box 104.215um 99.725um 104.385um 100.46um
+box 148.665um 97.325um 148.835um 98.06um
 paint li
-box 104.215um 100.29um 104.385um 100.46um
+box 148.665um 97.89um 148.835um 98.06um
 paint mcon
-box 118.75um 95.26um 137.1um 99.26um
-paint ndiff
-box 118.89um 95.32um 119.06um 99.2um
-paint ndc
-box 118.89um 95.24um 119.06um 99.28um
-paint li
-box 118.89um 99.11um 119.06um 99.28um
-paint mcon
-box 127.84um 95.32um 128.01um 99.2um
-paint ndc
-box 127.84um 95.24um 128.01um 99.28um
-paint li
-box 127.84um 99.11um 128.01um 99.28um
-paint mcon
-box 136.79um 95.32um 136.96um 99.2um
-paint ndc
-box 136.79um 95.24um 136.96um 99.28um
-paint li
-box 136.79um 99.11um 136.96um 99.28um
-paint mcon
-box 119.2um 95.26um 127.7um 99.26um
-paint nfetlvt
-box 119.2um 95.11um 127.7um 95.26um
-paint poly
-box 119.2um 99.26um 127.7um 99.56um
-paint poly
-box 128.15um 95.26um 136.65um 99.26um
-paint nfetlvt
-box 128.15um 95.11um 136.65um 95.26um
-paint poly
-box 128.15um 99.26um 136.65um 99.56um
-paint poly
-box 119.2um 99.56um 136.65um 100.06um
-paint poly
-box 123.365um 99.725um 123.535um 99.895um
-paint pc
-box 123.285um 99.725um 123.615um 99.895um
-paint li
-box 123.365um 99.725um 123.535um 100.46um
-paint li
-box 123.365um 100.29um 123.535um 100.46um
-paint mcon
-box 137.9um 95.26um 147.3um 99.26um
-paint ndiff
-box 138.04um 95.32um 138.21um 99.2um
-paint ndc
-box 138.04um 95.24um 138.21um 99.28um
-paint li
-box 138.04um 99.11um 138.21um 99.28um
-paint mcon
-box 146.99um 95.32um 147.16um 99.2um
-paint ndc
-box 146.99um 95.24um 147.16um 99.28um
-paint li
-box 146.99um 99.11um 147.16um 99.28um
-paint mcon
-box 138.35um 95.26um 146.85um 99.26um
-paint nfetlvt
-box 138.35um 95.11um 146.85um 95.26um
-paint poly
-box 138.35um 99.26um 146.85um 99.56um
-paint poly
-box 138.35um 99.56um 146.85um 100.06um
-paint poly
-box 142.515um 99.725um 142.685um 99.895um
-paint pc
-box 142.435um 99.725um 142.765um 99.895um
-paint li
-box 142.515um 99.725um 142.685um 100.46um
-paint li
-box 142.515um 100.29um 142.685um 100.46um
-paint mcon
-box 0.065um 99.05um 0.385um 103um
+box 0.065um 96.65um 0.385um 101.08um
 paint m1
-box 0.065um 102.62um 0.385um 103.06um
+box 0.065um 100.7um 0.385um 101.14um
 paint m1
-box 0.005um 102.68um 0.445um 103um
+box 0.005um 100.76um 0.445um 101.08um
 paint m2
-box 0.095um 102.71um 0.355um 102.97um
+box 0.095um 100.79um 0.355um 101.05um
 paint via1
-box 9.015um 99.05um 9.335um 103um
+box 9.015um 96.65um 9.335um 101.08um
 paint m1
-box 9.015um 102.62um 9.335um 103.06um
+box 9.015um 100.7um 9.335um 101.14um
 paint m1
-box 8.955um 102.68um 9.395um 103um
+box 8.955um 100.76um 9.395um 101.08um
 paint m2
-box 9.045um 102.71um 9.305um 102.97um
+box 9.045um 100.79um 9.305um 101.05um
 paint via1
-box 4.54um 100.23um 4.86um 103um
+box 4.54um 97.83um 4.86um 101.08um
 paint m1
-box 4.54um 102.62um 4.86um 103.06um
+box 4.54um 100.7um 4.86um 101.14um
 paint m1
-box 4.48um 102.68um 4.92um 103um
+box 4.48um 100.76um 4.92um 101.08um
 paint m2
-box 4.57um 102.71um 4.83um 102.97um
+box 4.57um 100.79um 4.83um 101.05um
 paint via1
-box 10.265um 99.05um 10.585um 102.04um
+box 10.265um 96.65um 10.585um 100.12um
 paint m1
-box 10.265um 101.66um 10.585um 102.1um
+box 10.265um 99.74um 10.585um 100.18um
 paint m1
-box 10.205um 101.72um 10.645um 102.04um
+box 10.205um 99.8um 10.645um 100.12um
 paint m2
-box 10.295um 101.75um 10.555um 102.01um
+box 10.295um 99.83um 10.555um 100.09um
 paint via1
-box 98.415um 99.05um 98.735um 102.52um
+box 80.815um 96.65um 81.135um 99.64um
 paint m1
-box 98.415um 102.14um 98.735um 102.58um
+box 80.815um 99.26um 81.135um 99.7um
 paint m1
-box 98.355um 102.2um 98.795um 102.52um
+box 80.755um 99.32um 81.195um 99.64um
 paint m2
-box 98.445um 102.23um 98.705um 102.49um
+box 80.845um 99.35um 81.105um 99.61um
 paint via1
-box 14.74um 100.23um 15.06um 102.04um
+box 116.165um 96.65um 116.485um 99.16um
 paint m1
-box 14.74um 101.66um 15.06um 102.1um
+box 116.165um 98.78um 116.485um 99.22um
 paint m1
-box 14.68um 101.72um 15.12um 102.04um
+box 116.105um 98.84um 116.545um 99.16um
 paint m2
-box 14.77um 101.75um 15.03um 102.01um
+box 116.195um 98.87um 116.455um 99.13um
 paint via1
-box 99.665um 99.05um 99.985um 103.48um
+box 133.915um 96.65um 134.235um 98.68um
 paint m1
-box 99.665um 103.1um 99.985um 103.54um
+box 133.915um 98.3um 134.235um 98.74um
 paint m1
-box 99.605um 103.16um 100.045um 103.48um
+box 133.855um 98.36um 134.295um 98.68um
 paint m2
-box 99.695um 103.19um 99.955um 103.45um
+box 133.945um 98.39um 134.205um 98.65um
 paint via1
-box 108.615um 99.05um 108.935um 101.08um
+box 142.865um 96.65um 143.185um 101.08um
 paint m1
-box 108.615um 100.7um 108.935um 101.14um
+box 142.865um 100.7um 143.185um 101.14um
 paint m1
-box 108.555um 100.76um 108.995um 101.08um
+box 142.805um 100.76um 143.245um 101.08um
 paint m2
-box 108.645um 100.79um 108.905um 101.05um
+box 142.895um 100.79um 143.155um 101.05um
 paint via1
-box 117.565um 99.05um 117.885um 103.48um
+box 14.74um 97.83um 15.06um 100.6um
 paint m1
-box 117.565um 103.1um 117.885um 103.54um
+box 14.74um 100.22um 15.06um 100.66um
 paint m1
-box 117.505um 103.16um 117.945um 103.48um
+box 14.68um 100.28um 15.12um 100.6um
 paint m2
-box 117.595um 103.19um 117.855um 103.45um
+box 14.77um 100.31um 15.03um 100.57um
 paint via1
-box 104.14um 100.23um 104.46um 101.56um
+box 144.115um 96.65um 144.435um 101.08um
 paint m1
-box 104.14um 101.18um 104.46um 101.62um
+box 144.115um 100.7um 144.435um 101.14um
 paint m1
-box 104.08um 101.24um 104.52um 101.56um
+box 144.055um 100.76um 144.495um 101.08um
 paint m2
-box 104.17um 101.27um 104.43um 101.53um
+box 144.145um 100.79um 144.405um 101.05um
 paint via1
-box 118.815um 99.05um 119.135um 103.48um
+box 153.065um 96.65um 153.385um 101.08um
 paint m1
-box 118.815um 103.1um 119.135um 103.54um
+box 153.065um 100.7um 153.385um 101.14um
 paint m1
-box 118.755um 103.16um 119.195um 103.48um
+box 153.005um 100.76um 153.445um 101.08um
 paint m2
-box 118.845um 103.19um 119.105um 103.45um
+box 153.095um 100.79um 153.355um 101.05um
 paint via1
-box 127.765um 99.05um 128.085um 101.08um
+box 148.59um 97.83um 148.91um 101.08um
 paint m1
-box 127.765um 100.7um 128.085um 101.14um
+box 148.59um 100.7um 148.91um 101.14um
 paint m1
-box 127.705um 100.76um 128.145um 101.08um
+box 148.53um 100.76um 148.97um 101.08um
 paint m2
-box 127.795um 100.79um 128.055um 101.05um
+box 148.62um 100.79um 148.88um 101.05um
 paint via1
-box 136.715um 99.05um 137.035um 103.48um
-paint m1
-box 136.715um 103.1um 137.035um 103.54um
-paint m1
-box 136.655um 103.16um 137.095um 103.48um
-paint m2
-box 136.745um 103.19um 137.005um 103.45um
-paint via1
-box 123.29um 100.23um 123.61um 101.56um
-paint m1
-box 123.29um 101.18um 123.61um 101.62um
-paint m1
-box 123.23um 101.24um 123.67um 101.56um
-paint m2
-box 123.32um 101.27um 123.58um 101.53um
-paint via1
-box 137.965um 99.05um 138.285um 103um
-paint m1
-box 137.965um 102.62um 138.285um 103.06um
-paint m1
-box 137.905um 102.68um 138.345um 103um
-paint m2
-box 137.995um 102.71um 138.255um 102.97um
-paint via1
-box 146.915um 99.05um 147.235um 103um
-paint m1
-box 146.915um 102.62um 147.235um 103.06um
-paint m1
-box 146.855um 102.68um 147.295um 103um
-paint m2
-box 146.945um 102.71um 147.205um 102.97um
-paint via1
-box 142.44um 100.23um 142.76um 103um
-paint m1
-box 142.44um 102.62um 142.76um 103.06um
-paint m1
-box 142.38um 102.68um 142.82um 103um
-paint m2
-box 142.47um 102.71um 142.73um 102.97um
-paint via1
-box -2.1um 102.94um 172.7um 103.44um
+box -2.1um 100.54um 172.7um 101.04um
 paint psd
-box -2.1um 102.94um 172.7um 103.44um
+box -2.1um 100.54um 172.7um 101.04um
 paint li
-box -1.8um 103.105um 172.4um 103.275um
+box -1.8um 100.705um 172.4um 100.875um
 paint psc
-box 0um 103.94um 9.4um 107.94um
+box 0um 101.54um 9.4um 105.54um
 paint ndiff
-box 0.14um 104um 0.31um 107.88um
+box 0.14um 101.6um 0.31um 105.48um
 paint ndc
-box 0.14um 103.92um 0.31um 107.96um
+box 0.14um 101.52um 0.31um 105.56um
 paint li
-box 0.14um 107.79um 0.31um 107.96um
+box 0.14um 105.39um 0.31um 105.56um
 paint mcon
-box 9.09um 104um 9.26um 107.88um
+box 9.09um 101.6um 9.26um 105.48um
 paint ndc
-box 9.09um 103.92um 9.26um 107.96um
+box 9.09um 101.52um 9.26um 105.56um
 paint li
-box 9.09um 107.79um 9.26um 107.96um
+box 9.09um 105.39um 9.26um 105.56um
 paint mcon
-box 0.45um 103.94um 8.95um 107.94um
+box 0.45um 101.54um 8.95um 105.54um
 paint nfetlvt
-box 0.45um 103.79um 8.95um 103.94um
+box 0.45um 101.39um 8.95um 101.54um
 paint poly
-box 0.45um 107.94um 8.95um 108.24um
+box 0.45um 105.54um 8.95um 105.84um
 paint poly
-box 0.45um 108.24um 8.95um 108.74um
+box 0.45um 105.84um 8.95um 106.34um
 paint poly
-box 4.615um 108.405um 4.785um 108.575um
+box 4.615um 106.005um 4.785um 106.175um
 paint pc
-box 4.535um 108.405um 4.865um 108.575um
+box 4.535um 106.005um 4.865um 106.175um
 paint li
-box 4.615um 108.405um 4.785um 109.14um
+box 4.615um 106.005um 4.785um 106.74um
 paint li
-box 4.615um 108.97um 4.785um 109.14um
+box 4.615um 106.57um 4.785um 106.74um
 paint mcon
-box 10.2um 103.94um 98.8um 107.94um
+box 10.2um 101.54um 98.8um 105.54um
 paint ndiff
-box 10.34um 104um 10.51um 107.88um
+box 10.34um 101.6um 10.51um 105.48um
 paint ndc
-box 10.34um 103.92um 10.51um 107.96um
+box 10.34um 101.52um 10.51um 105.56um
 paint li
-box 10.34um 107.79um 10.51um 107.96um
+box 10.34um 105.39um 10.51um 105.56um
 paint mcon
-box 98.49um 104um 98.66um 107.88um
+box 19.15um 101.54um 19.45um 105.54um
+label M3A_N1 c ndiff
+box 27.95um 101.54um 28.25um 105.54um
+label M3A_N2 c ndiff
+box 36.75um 101.54um 37.05um 105.54um
+label M3A_N3 c ndiff
+box 45.55um 101.54um 45.85um 105.54um
+label M3A_N4 c ndiff
+box 54.35um 101.54um 54.65um 105.54um
+label M3A_N5 c ndiff
+box 63.15um 101.54um 63.45um 105.54um
+label M3A_N6 c ndiff
+box 71.95um 101.54um 72.25um 105.54um
+label M3A_N7 c ndiff
+box 80.75um 101.54um 81.05um 105.54um
+label M3A_N8 c ndiff
+box 89.55um 101.54um 89.85um 105.54um
+label M3A_N9 c ndiff
+box 98.49um 101.6um 98.66um 105.48um
 paint ndc
-box 98.49um 103.92um 98.66um 107.96um
+box 98.49um 101.52um 98.66um 105.56um
 paint li
-box 98.49um 107.79um 98.66um 107.96um
+box 98.49um 105.39um 98.66um 105.56um
 paint mcon
-box 10.65um 103.94um 19.15um 107.94um
+box 10.65um 101.54um 19.15um 105.54um
 paint nfetlvt
-box 10.65um 103.79um 19.15um 103.94um
+box 10.65um 101.39um 19.15um 101.54um
 paint poly
-box 10.65um 107.94um 19.15um 108.24um
+box 10.65um 105.54um 19.15um 105.84um
 paint poly
-box 19.45um 103.94um 27.95um 107.94um
+box 19.45um 101.54um 27.95um 105.54um
 paint nfetlvt
-box 19.45um 103.79um 27.95um 103.94um
+box 19.45um 101.39um 27.95um 101.54um
 paint poly
-box 19.45um 107.94um 27.95um 108.24um
+box 19.45um 105.54um 27.95um 105.84um
 paint poly
-box 28.25um 103.94um 36.75um 107.94um
+box 28.25um 101.54um 36.75um 105.54um
 paint nfetlvt
-box 28.25um 103.79um 36.75um 103.94um
+box 28.25um 101.39um 36.75um 101.54um
 paint poly
-box 28.25um 107.94um 36.75um 108.24um
+box 28.25um 105.54um 36.75um 105.84um
 paint poly
-box 37.05um 103.94um 45.55um 107.94um
+box 37.05um 101.54um 45.55um 105.54um
 paint nfetlvt
-box 37.05um 103.79um 45.55um 103.94um
+box 37.05um 101.39um 45.55um 101.54um
 paint poly
-box 37.05um 107.94um 45.55um 108.24um
+box 37.05um 105.54um 45.55um 105.84um
 paint poly
-box 45.85um 103.94um 54.35um 107.94um
+box 45.85um 101.54um 54.35um 105.54um
 paint nfetlvt
-box 45.85um 103.79um 54.35um 103.94um
+box 45.85um 101.39um 54.35um 101.54um
 paint poly
-box 45.85um 107.94um 54.35um 108.24um
+box 45.85um 105.54um 54.35um 105.84um
 paint poly
-box 54.65um 103.94um 63.15um 107.94um
+box 54.65um 101.54um 63.15um 105.54um
 paint nfetlvt
-box 54.65um 103.79um 63.15um 103.94um
+box 54.65um 101.39um 63.15um 101.54um
 paint poly
-box 54.65um 107.94um 63.15um 108.24um
+box 54.65um 105.54um 63.15um 105.84um
 paint poly
-box 63.45um 103.94um 71.95um 107.94um
+box 63.45um 101.54um 71.95um 105.54um
 paint nfetlvt
-box 63.45um 103.79um 71.95um 103.94um
+box 63.45um 101.39um 71.95um 101.54um
 paint poly
-box 63.45um 107.94um 71.95um 108.24um
+box 63.45um 105.54um 71.95um 105.84um
 paint poly
-box 72.25um 103.94um 80.75um 107.94um
+box 72.25um 101.54um 80.75um 105.54um
 paint nfetlvt
-box 72.25um 103.79um 80.75um 103.94um
+box 72.25um 101.39um 80.75um 101.54um
 paint poly
-box 72.25um 107.94um 80.75um 108.24um
+box 72.25um 105.54um 80.75um 105.84um
 paint poly
-box 81.05um 103.94um 89.55um 107.94um
+box 81.05um 101.54um 89.55um 105.54um
 paint nfetlvt
-box 81.05um 103.79um 89.55um 103.94um
+box 81.05um 101.39um 89.55um 101.54um
 paint poly
-box 81.05um 107.94um 89.55um 108.24um
+box 81.05um 105.54um 89.55um 105.84um
 paint poly
-box 89.85um 103.94um 98.35um 107.94um
+box 89.85um 101.54um 98.35um 105.54um
 paint nfetlvt
-box 89.85um 103.79um 98.35um 103.94um
+box 89.85um 101.39um 98.35um 101.54um
 paint poly
-box 89.85um 107.94um 98.35um 108.24um
+box 89.85um 105.54um 98.35um 105.84um
 paint poly
-box 10.65um 108.24um 98.35um 108.74um
+box 10.65um 105.84um 98.35um 106.34um
 paint poly
-box 14.815um 108.405um 14.985um 108.575um
+box 14.815um 106.005um 14.985um 106.175um
 paint pc
-box 14.735um 108.405um 15.065um 108.575um
+box 14.735um 106.005um 15.065um 106.175um
 paint li
-box 14.815um 108.405um 14.985um 109.14um
+box 14.815um 106.005um 14.985um 106.74um
 paint li
-box 14.815um 108.97um 14.985um 109.14um
+box 14.815um 106.57um 14.985um 106.74um
 paint mcon
-box 99.6um 103.94um 117.95um 107.94um
+box 99.6um 101.54um 117.95um 105.54um
 paint ndiff
-box 99.74um 104um 99.91um 107.88um
+box 99.74um 101.6um 99.91um 105.48um
 paint ndc
-box 99.74um 103.92um 99.91um 107.96um
+box 99.74um 101.52um 99.91um 105.56um
 paint li
-box 99.74um 107.79um 99.91um 107.96um
+box 99.74um 105.39um 99.91um 105.56um
 paint mcon
-box 108.69um 104um 108.86um 107.88um
+box 108.69um 101.6um 108.86um 105.48um
 paint ndc
-box 108.69um 103.92um 108.86um 107.96um
+box 108.69um 101.52um 108.86um 105.56um
 paint li
-box 108.69um 107.79um 108.86um 107.96um
+box 108.69um 105.39um 108.86um 105.56um
 paint mcon
-box 117.64um 104um 117.81um 107.88um
+box 117.64um 101.6um 117.81um 105.48um
 paint ndc
-box 117.64um 103.92um 117.81um 107.96um
+box 117.64um 101.52um 117.81um 105.56um
 paint li
-box 117.64um 107.79um 117.81um 107.96um
+box 117.64um 105.39um 117.81um 105.56um
 paint mcon
-box 100.05um 103.94um 108.55um 107.94um
+box 100.05um 101.54um 108.55um 105.54um
 paint nfetlvt
-box 100.05um 103.79um 108.55um 103.94um
+box 100.05um 101.39um 108.55um 101.54um
 paint poly
-box 100.05um 107.94um 108.55um 108.24um
+box 100.05um 105.54um 108.55um 105.84um
 paint poly
-box 109um 103.94um 117.5um 107.94um
+box 109um 101.54um 117.5um 105.54um
 paint nfetlvt
-box 109um 103.79um 117.5um 103.94um
+box 109um 101.39um 117.5um 101.54um
 paint poly
-box 109um 107.94um 117.5um 108.24um
+box 109um 105.54um 117.5um 105.84um
 paint poly
-box 100.05um 108.24um 117.5um 108.74um
+box 100.05um 105.84um 117.5um 106.34um
 paint poly
-box 104.215um 108.405um 104.385um 108.575um
+box 104.215um 106.005um 104.385um 106.175um
 paint pc
-box 104.135um 108.405um 104.465um 108.575um
+box 104.135um 106.005um 104.465um 106.175um
 paint li
-box 104.215um 108.405um 104.385um 109.14um
+box 104.215um 106.005um 104.385um 106.74um
 paint li
-box 104.215um 108.97um 104.385um 109.14um
+box 104.215um 106.57um 104.385um 106.74um
 paint mcon
-box 118.75um 103.94um 137.1um 107.94um
+box 118.75um 101.54um 137.1um 105.54um
 paint ndiff
-box 118.89um 104um 119.06um 107.88um
+box 118.89um 101.6um 119.06um 105.48um
 paint ndc
-box 118.89um 103.92um 119.06um 107.96um
+box 118.89um 101.52um 119.06um 105.56um
 paint li
-box 118.89um 107.79um 119.06um 107.96um
+box 118.89um 105.39um 119.06um 105.56um
 paint mcon
-box 127.84um 104um 128.01um 107.88um
+box 127.84um 101.6um 128.01um 105.48um
 paint ndc
-box 127.84um 103.92um 128.01um 107.96um
+box 127.84um 101.52um 128.01um 105.56um
 paint li
-box 127.84um 107.79um 128.01um 107.96um
+box 127.84um 105.39um 128.01um 105.56um
 paint mcon
-box 136.79um 104um 136.96um 107.88um
+box 136.79um 101.6um 136.96um 105.48um
 paint ndc
-box 136.79um 103.92um 136.96um 107.96um
+box 136.79um 101.52um 136.96um 105.56um
 paint li
-box 136.79um 107.79um 136.96um 107.96um
+box 136.79um 105.39um 136.96um 105.56um
 paint mcon
-box 119.2um 103.94um 127.7um 107.94um
+box 119.2um 101.54um 127.7um 105.54um
 paint nfetlvt
-box 119.2um 103.79um 127.7um 103.94um
+box 119.2um 101.39um 127.7um 101.54um
 paint poly
-box 119.2um 107.94um 127.7um 108.24um
+box 119.2um 105.54um 127.7um 105.84um
 paint poly
-box 128.15um 103.94um 136.65um 107.94um
+box 128.15um 101.54um 136.65um 105.54um
 paint nfetlvt
-box 128.15um 103.79um 136.65um 103.94um
+box 128.15um 101.39um 136.65um 101.54um
 paint poly
-box 128.15um 107.94um 136.65um 108.24um
+box 128.15um 105.54um 136.65um 105.84um
 paint poly
-box 119.2um 108.24um 136.65um 108.74um
+box 119.2um 105.84um 136.65um 106.34um
 paint poly
-box 123.365um 108.405um 123.535um 108.575um
+box 123.365um 106.005um 123.535um 106.175um
 paint pc
-box 123.285um 108.405um 123.615um 108.575um
+box 123.285um 106.005um 123.615um 106.175um
 paint li
-box 123.365um 108.405um 123.535um 109.14um
+box 123.365um 106.005um 123.535um 106.74um
 paint li
-box 123.365um 108.97um 123.535um 109.14um
+box 123.365um 106.57um 123.535um 106.74um
 paint mcon
-box 137.9um 103.94um 147.3um 107.94um
+box 137.9um 101.54um 147.3um 105.54um
 paint ndiff
-box 138.04um 104um 138.21um 107.88um
+box 138.04um 101.6um 138.21um 105.48um
 paint ndc
-box 138.04um 103.92um 138.21um 107.96um
+box 138.04um 101.52um 138.21um 105.56um
 paint li
-box 138.04um 107.79um 138.21um 107.96um
+box 138.04um 105.39um 138.21um 105.56um
 paint mcon
-box 146.99um 104um 147.16um 107.88um
+box 146.99um 101.6um 147.16um 105.48um
 paint ndc
-box 146.99um 103.92um 147.16um 107.96um
+box 146.99um 101.52um 147.16um 105.56um
 paint li
-box 146.99um 107.79um 147.16um 107.96um
+box 146.99um 105.39um 147.16um 105.56um
 paint mcon
-box 138.35um 103.94um 146.85um 107.94um
+box 138.35um 101.54um 146.85um 105.54um
 paint nfetlvt
-box 138.35um 103.79um 146.85um 103.94um
+box 138.35um 101.39um 146.85um 101.54um
 paint poly
-box 138.35um 107.94um 146.85um 108.24um
+box 138.35um 105.54um 146.85um 105.84um
 paint poly
-box 138.35um 108.24um 146.85um 108.74um
+box 138.35um 105.84um 146.85um 106.34um
 paint poly
-box 142.515um 108.405um 142.685um 108.575um
+box 142.515um 106.005um 142.685um 106.175um
 paint pc
-box 142.435um 108.405um 142.765um 108.575um
+box 142.435um 106.005um 142.765um 106.175um
 paint li
-box 142.515um 108.405um 142.685um 109.14um
+box 142.515um 106.005um 142.685um 106.74um
 paint li
-box 142.515um 108.97um 142.685um 109.14um
+box 142.515um 106.57um 142.685um 106.74um
 paint mcon
-box 0.065um 107.73um 0.385um 111.68um
+box 0.065um 105.33um 0.385um 109.28um
 paint m1
-box 0.065um 111.3um 0.385um 111.74um
+box 0.065um 108.9um 0.385um 109.34um
 paint m1
-box 0.005um 111.36um 0.445um 111.68um
+box 0.005um 108.96um 0.445um 109.28um
 paint m2
-box 0.095um 111.39um 0.355um 111.65um
+box 0.095um 108.99um 0.355um 109.25um
 paint via1
-box 9.015um 107.73um 9.335um 111.68um
+box 9.015um 105.33um 9.335um 109.28um
 paint m1
-box 9.015um 111.3um 9.335um 111.74um
+box 9.015um 108.9um 9.335um 109.34um
 paint m1
-box 8.955um 111.36um 9.395um 111.68um
+box 8.955um 108.96um 9.395um 109.28um
 paint m2
-box 9.045um 111.39um 9.305um 111.65um
+box 9.045um 108.99um 9.305um 109.25um
 paint via1
-box 4.54um 108.91um 4.86um 111.68um
+box 4.54um 106.51um 4.86um 109.28um
 paint m1
-box 4.54um 111.3um 4.86um 111.74um
+box 4.54um 108.9um 4.86um 109.34um
 paint m1
-box 4.48um 111.36um 4.92um 111.68um
+box 4.48um 108.96um 4.92um 109.28um
 paint m2
-box 4.57um 111.39um 4.83um 111.65um
+box 4.57um 108.99um 4.83um 109.25um
 paint via1
-box 10.265um 107.73um 10.585um 112.16um
+box 10.265um 105.33um 10.585um 108.32um
 paint m1
-box 10.265um 111.78um 10.585um 112.22um
+box 10.265um 107.94um 10.585um 108.38um
 paint m1
-box 10.205um 111.84um 10.645um 112.16um
+box 10.205um 108um 10.645um 108.32um
 paint m2
-box 10.295um 111.87um 10.555um 112.13um
+box 10.295um 108.03um 10.555um 108.29um
 paint via1
-box 98.415um 107.73um 98.735um 111.2um
+box 98.415um 105.33um 98.735um 108.8um
 paint m1
-box 98.415um 110.82um 98.735um 111.26um
+box 98.415um 108.42um 98.735um 108.86um
 paint m1
-box 98.355um 110.88um 98.795um 111.2um
+box 98.355um 108.48um 98.795um 108.8um
 paint m2
-box 98.445um 110.91um 98.705um 111.17um
+box 98.445um 108.51um 98.705um 108.77um
 paint via1
-box 14.74um 108.91um 15.06um 110.72um
+box 14.74um 106.51um 15.06um 108.32um
 paint m1
-box 14.74um 110.34um 15.06um 110.78um
+box 14.74um 107.94um 15.06um 108.38um
 paint m1
-box 14.68um 110.4um 15.12um 110.72um
+box 14.68um 108um 15.12um 108.32um
 paint m2
-box 14.77um 110.43um 15.03um 110.69um
+box 14.77um 108.03um 15.03um 108.29um
 paint via1
-box 99.665um 107.73um 99.985um 112.16um
+box 99.665um 105.33um 99.985um 109.76um
 paint m1
-box 99.665um 111.78um 99.985um 112.22um
+box 99.665um 109.38um 99.985um 109.82um
 paint m1
-box 99.605um 111.84um 100.045um 112.16um
+box 99.605um 109.44um 100.045um 109.76um
 paint m2
-box 99.695um 111.87um 99.955um 112.13um
+box 99.695um 109.47um 99.955um 109.73um
 paint via1
-box 108.615um 107.73um 108.935um 109.76um
+box 108.615um 105.33um 108.935um 107.36um
 paint m1
-box 108.615um 109.38um 108.935um 109.82um
+box 108.615um 106.98um 108.935um 107.42um
 paint m1
-box 108.555um 109.44um 108.995um 109.76um
+box 108.555um 107.04um 108.995um 107.36um
 paint m2
-box 108.645um 109.47um 108.905um 109.73um
+box 108.645um 107.07um 108.905um 107.33um
 paint via1
-box 117.565um 107.73um 117.885um 112.16um
+box 117.565um 105.33um 117.885um 109.76um
 paint m1
-box 117.565um 111.78um 117.885um 112.22um
+box 117.565um 109.38um 117.885um 109.82um
 paint m1
-box 117.505um 111.84um 117.945um 112.16um
+box 117.505um 109.44um 117.945um 109.76um
 paint m2
-box 117.595um 111.87um 117.855um 112.13um
+box 117.595um 109.47um 117.855um 109.73um
 paint via1
-box 104.14um 108.91um 104.46um 110.24um
+box 104.14um 106.51um 104.46um 107.84um
 paint m1
-box 104.14um 109.86um 104.46um 110.3um
+box 104.14um 107.46um 104.46um 107.9um
 paint m1
-box 104.08um 109.92um 104.52um 110.24um
+box 104.08um 107.52um 104.52um 107.84um
 paint m2
-box 104.17um 109.95um 104.43um 110.21um
+box 104.17um 107.55um 104.43um 107.81um
 paint via1
-box 118.815um 107.73um 119.135um 112.16um
+box 118.815um 105.33um 119.135um 109.76um
 paint m1
-box 118.815um 111.78um 119.135um 112.22um
+box 118.815um 109.38um 119.135um 109.82um
 paint m1
-box 118.755um 111.84um 119.195um 112.16um
+box 118.755um 109.44um 119.195um 109.76um
 paint m2
-box 118.845um 111.87um 119.105um 112.13um
+box 118.845um 109.47um 119.105um 109.73um
 paint via1
-box 127.765um 107.73um 128.085um 109.76um
+box 127.765um 105.33um 128.085um 107.36um
 paint m1
-box 127.765um 109.38um 128.085um 109.82um
+box 127.765um 106.98um 128.085um 107.42um
 paint m1
-box 127.705um 109.44um 128.145um 109.76um
+box 127.705um 107.04um 128.145um 107.36um
 paint m2
-box 127.795um 109.47um 128.055um 109.73um
+box 127.795um 107.07um 128.055um 107.33um
 paint via1
-box 136.715um 107.73um 137.035um 112.16um
+box 136.715um 105.33um 137.035um 109.76um
 paint m1
-box 136.715um 111.78um 137.035um 112.22um
+box 136.715um 109.38um 137.035um 109.82um
 paint m1
-box 136.655um 111.84um 137.095um 112.16um
+box 136.655um 109.44um 137.095um 109.76um
 paint m2
-box 136.745um 111.87um 137.005um 112.13um
+box 136.745um 109.47um 137.005um 109.73um
 paint via1
-box 123.29um 108.91um 123.61um 110.24um
+box 123.29um 106.51um 123.61um 107.84um
 paint m1
-box 123.29um 109.86um 123.61um 110.3um
+box 123.29um 107.46um 123.61um 107.9um
 paint m1
-box 123.23um 109.92um 123.67um 110.24um
+box 123.23um 107.52um 123.67um 107.84um
 paint m2
-box 123.32um 109.95um 123.58um 110.21um
+box 123.32um 107.55um 123.58um 107.81um
 paint via1
-box 137.965um 107.73um 138.285um 111.68um
+box 137.965um 105.33um 138.285um 109.28um
 paint m1
-box 137.965um 111.3um 138.285um 111.74um
+box 137.965um 108.9um 138.285um 109.34um
 paint m1
-box 137.905um 111.36um 138.345um 111.68um
+box 137.905um 108.96um 138.345um 109.28um
 paint m2
-box 137.995um 111.39um 138.255um 111.65um
+box 137.995um 108.99um 138.255um 109.25um
 paint via1
-box 146.915um 107.73um 147.235um 111.68um
+box 146.915um 105.33um 147.235um 109.28um
 paint m1
-box 146.915um 111.3um 147.235um 111.74um
+box 146.915um 108.9um 147.235um 109.34um
 paint m1
-box 146.855um 111.36um 147.295um 111.68um
+box 146.855um 108.96um 147.295um 109.28um
 paint m2
-box 146.945um 111.39um 147.205um 111.65um
+box 146.945um 108.99um 147.205um 109.25um
 paint via1
-box 142.44um 108.91um 142.76um 111.68um
+box 142.44um 106.51um 142.76um 109.28um
 paint m1
-box 142.44um 111.3um 142.76um 111.74um
+box 142.44um 108.9um 142.76um 109.34um
 paint m1
-box 142.38um 111.36um 142.82um 111.68um
+box 142.38um 108.96um 142.82um 109.28um
 paint m2
-box 142.47um 111.39um 142.73um 111.65um
+box 142.47um 108.99um 142.73um 109.25um
 paint via1
-box -2.1um 111.62um 172.7um 112.12um
+box -2.1um 109.22um 172.7um 109.72um
 paint psd
-box -2.1um 111.62um 172.7um 112.12um
+box -2.1um 109.22um 172.7um 109.72um
 paint li
-box -1.8um 111.785um 172.4um 111.955um
+box -1.8um 109.385um 172.4um 109.555um
 paint psc
-box 0um 112.62um 9.4um 116.62um
+box 0um 110.22um 9.4um 114.22um
 paint ndiff
-box 0.14um 112.68um 0.31um 116.56um
+box 0.14um 110.28um 0.31um 114.16um
 paint ndc
-box 0.14um 112.6um 0.31um 116.64um
+box 0.14um 110.2um 0.31um 114.24um
 paint li
-box 0.14um 116.47um 0.31um 116.64um
+box 0.14um 114.07um 0.31um 114.24um
 paint mcon
-box 9.09um 112.68um 9.26um 116.56um
+box 9.09um 110.28um 9.26um 114.16um
 paint ndc
-box 9.09um 112.6um 9.26um 116.64um
+box 9.09um 110.2um 9.26um 114.24um
 paint li
-box 9.09um 116.47um 9.26um 116.64um
+box 9.09um 114.07um 9.26um 114.24um
 paint mcon
-box 0.45um 112.62um 8.95um 116.62um
+box 0.45um 110.22um 8.95um 114.22um
 paint nfetlvt
-box 0.45um 112.47um 8.95um 112.62um
+box 0.45um 110.07um 8.95um 110.22um
 paint poly
-box 0.45um 116.62um 8.95um 116.92um
+box 0.45um 114.22um 8.95um 114.52um
 paint poly
-box 0.45um 116.92um 8.95um 117.42um
+box 0.45um 114.52um 8.95um 115.02um
 paint poly
-box 4.615um 117.085um 4.785um 117.255um
+box 4.615um 114.685um 4.785um 114.855um
 paint pc
-box 4.535um 117.085um 4.865um 117.255um
+box 4.535um 114.685um 4.865um 114.855um
 paint li
-box 4.615um 117.085um 4.785um 117.82um
+box 4.615um 114.685um 4.785um 115.42um
 paint li
-box 4.615um 117.65um 4.785um 117.82um
+box 4.615um 115.25um 4.785um 115.42um
 paint mcon
-box 10.2um 112.62um 98.8um 116.62um
+box 10.2um 110.22um 107.6um 114.22um
 paint ndiff
-box 10.34um 112.68um 10.51um 116.56um
+box 10.34um 110.28um 10.51um 114.16um
 paint ndc
-box 10.34um 112.6um 10.51um 116.64um
+box 10.34um 110.2um 10.51um 114.24um
 paint li
-box 10.34um 116.47um 10.51um 116.64um
+box 10.34um 114.07um 10.51um 114.24um
 paint mcon
-box 98.49um 112.68um 98.66um 116.56um
+box 19.15um 110.22um 19.45um 114.22um
+label M4A_N1 c ndiff
+box 27.95um 110.22um 28.25um 114.22um
+label M4A_N2 c ndiff
+box 36.75um 110.22um 37.05um 114.22um
+label M4A_N3 c ndiff
+box 45.55um 110.22um 45.85um 114.22um
+label M4A_N4 c ndiff
+box 54.35um 110.22um 54.65um 114.22um
+label M4A_N5 c ndiff
+box 63.15um 110.22um 63.45um 114.22um
+label M4A_N6 c ndiff
+box 71.95um 110.22um 72.25um 114.22um
+label M4A_N7 c ndiff
+box 80.75um 110.22um 81.05um 114.22um
+label M4A_N8 c ndiff
+box 89.55um 110.22um 89.85um 114.22um
+label M4A_N9 c ndiff
+box 98.35um 110.22um 98.65um 114.22um
+label M4A_N10 c ndiff
+box 107.29um 110.28um 107.46um 114.16um
 paint ndc
-box 98.49um 112.6um 98.66um 116.64um
+box 107.29um 110.2um 107.46um 114.24um
 paint li
-box 98.49um 116.47um 98.66um 116.64um
+box 107.29um 114.07um 107.46um 114.24um
 paint mcon
-box 10.65um 112.62um 19.15um 116.62um
+box 10.65um 110.22um 19.15um 114.22um
 paint nfetlvt
-box 10.65um 112.47um 19.15um 112.62um
+box 10.65um 110.07um 19.15um 110.22um
 paint poly
-box 10.65um 116.62um 19.15um 116.92um
+box 10.65um 114.22um 19.15um 114.52um
 paint poly
-box 19.45um 112.62um 27.95um 116.62um
+box 19.45um 110.22um 27.95um 114.22um
 paint nfetlvt
-box 19.45um 112.47um 27.95um 112.62um
+box 19.45um 110.07um 27.95um 110.22um
 paint poly
-box 19.45um 116.62um 27.95um 116.92um
+box 19.45um 114.22um 27.95um 114.52um
 paint poly
-box 28.25um 112.62um 36.75um 116.62um
+box 28.25um 110.22um 36.75um 114.22um
 paint nfetlvt
-box 28.25um 112.47um 36.75um 112.62um
+box 28.25um 110.07um 36.75um 110.22um
 paint poly
-box 28.25um 116.62um 36.75um 116.92um
+box 28.25um 114.22um 36.75um 114.52um
 paint poly
-box 37.05um 112.62um 45.55um 116.62um
+box 37.05um 110.22um 45.55um 114.22um
 paint nfetlvt
-box 37.05um 112.47um 45.55um 112.62um
+box 37.05um 110.07um 45.55um 110.22um
 paint poly
-box 37.05um 116.62um 45.55um 116.92um
+box 37.05um 114.22um 45.55um 114.52um
 paint poly
-box 45.85um 112.62um 54.35um 116.62um
+box 45.85um 110.22um 54.35um 114.22um
 paint nfetlvt
-box 45.85um 112.47um 54.35um 112.62um
+box 45.85um 110.07um 54.35um 110.22um
 paint poly
-box 45.85um 116.62um 54.35um 116.92um
+box 45.85um 114.22um 54.35um 114.52um
 paint poly
-box 54.65um 112.62um 63.15um 116.62um
+box 54.65um 110.22um 63.15um 114.22um
 paint nfetlvt
-box 54.65um 112.47um 63.15um 112.62um
+box 54.65um 110.07um 63.15um 110.22um
 paint poly
-box 54.65um 116.62um 63.15um 116.92um
+box 54.65um 114.22um 63.15um 114.52um
 paint poly
-box 63.45um 112.62um 71.95um 116.62um
+box 63.45um 110.22um 71.95um 114.22um
 paint nfetlvt
-box 63.45um 112.47um 71.95um 112.62um
+box 63.45um 110.07um 71.95um 110.22um
 paint poly
-box 63.45um 116.62um 71.95um 116.92um
+box 63.45um 114.22um 71.95um 114.52um
 paint poly
-box 72.25um 112.62um 80.75um 116.62um
+box 72.25um 110.22um 80.75um 114.22um
 paint nfetlvt
-box 72.25um 112.47um 80.75um 112.62um
+box 72.25um 110.07um 80.75um 110.22um
 paint poly
-box 72.25um 116.62um 80.75um 116.92um
+box 72.25um 114.22um 80.75um 114.52um
 paint poly
-box 81.05um 112.62um 89.55um 116.62um
+box 81.05um 110.22um 89.55um 114.22um
 paint nfetlvt
-box 81.05um 112.47um 89.55um 112.62um
+box 81.05um 110.07um 89.55um 110.22um
 paint poly
-box 81.05um 116.62um 89.55um 116.92um
+box 81.05um 114.22um 89.55um 114.52um
 paint poly
-box 89.85um 112.62um 98.35um 116.62um
+box 89.85um 110.22um 98.35um 114.22um
 paint nfetlvt
-box 89.85um 112.47um 98.35um 112.62um
+box 89.85um 110.07um 98.35um 110.22um
 paint poly
-box 89.85um 116.62um 98.35um 116.92um
+box 89.85um 114.22um 98.35um 114.52um
 paint poly
-box 10.65um 116.92um 98.35um 117.42um
+box 98.65um 110.22um 107.15um 114.22um
+paint nfetlvt
+box 98.65um 110.07um 107.15um 110.22um
 paint poly
-box 14.815um 117.085um 14.985um 117.255um
+box 98.65um 114.22um 107.15um 114.52um
+paint poly
+box 10.65um 114.52um 107.15um 115.02um
+paint poly
+box 14.815um 114.685um 14.985um 114.855um
 paint pc
-box 14.735um 117.085um 15.065um 117.255um
+box 14.735um 114.685um 15.065um 114.855um
 paint li
-box 14.815um 117.085um 14.985um 117.82um
+box 14.815um 114.685um 14.985um 115.42um
 paint li
-box 14.815um 117.65um 14.985um 117.82um
+box 14.815um 115.25um 14.985um 115.42um
 paint mcon
-box 99.6um 112.62um 117.95um 116.62um
+box 108.4um 110.22um 126.75um 114.22um
 paint ndiff
-box 99.74um 112.68um 99.91um 116.56um
+box 108.54um 110.28um 108.71um 114.16um
 paint ndc
-box 99.74um 112.6um 99.91um 116.64um
+box 108.54um 110.2um 108.71um 114.24um
 paint li
-box 99.74um 116.47um 99.91um 116.64um
+box 108.54um 114.07um 108.71um 114.24um
 paint mcon
-box 108.69um 112.68um 108.86um 116.56um
+box 117.49um 110.28um 117.66um 114.16um
 paint ndc
-box 108.69um 112.6um 108.86um 116.64um
+box 117.49um 110.2um 117.66um 114.24um
 paint li
-box 108.69um 116.47um 108.86um 116.64um
+box 117.49um 114.07um 117.66um 114.24um
 paint mcon
-box 117.64um 112.68um 117.81um 116.56um
+box 126.44um 110.28um 126.61um 114.16um
 paint ndc
-box 117.64um 112.6um 117.81um 116.64um
+box 126.44um 110.2um 126.61um 114.24um
 paint li
-box 117.64um 116.47um 117.81um 116.64um
+box 126.44um 114.07um 126.61um 114.24um
 paint mcon
-box 100.05um 112.62um 108.55um 116.62um
+box 108.85um 110.22um 117.35um 114.22um
 paint nfetlvt
-box 100.05um 112.47um 108.55um 112.62um
+box 108.85um 110.07um 117.35um 110.22um
 paint poly
-box 100.05um 116.62um 108.55um 116.92um
+box 108.85um 114.22um 117.35um 114.52um
 paint poly
-box 109um 112.62um 117.5um 116.62um
+box 117.8um 110.22um 126.3um 114.22um
 paint nfetlvt
-box 109um 112.47um 117.5um 112.62um
+box 117.8um 110.07um 126.3um 110.22um
 paint poly
-box 109um 116.62um 117.5um 116.92um
+box 117.8um 114.22um 126.3um 114.52um
 paint poly
-box 100.05um 116.92um 117.5um 117.42um
+box 108.85um 114.52um 126.3um 115.02um
 paint poly
-box 104.215um 117.085um 104.385um 117.255um
+box 113.015um 114.685um 113.185um 114.855um
 paint pc
-box 104.135um 117.085um 104.465um 117.255um
+box 112.935um 114.685um 113.265um 114.855um
 paint li
-box 104.215um 117.085um 104.385um 117.82um
+box 113.015um 114.685um 113.185um 115.42um
 paint li
-box 104.215um 117.65um 104.385um 117.82um
+box 113.015um 115.25um 113.185um 115.42um
 paint mcon
-box 118.75um 112.62um 137.1um 116.62um
+box 127.55um 110.22um 145.9um 114.22um
 paint ndiff
-box 118.89um 112.68um 119.06um 116.56um
+box 127.69um 110.28um 127.86um 114.16um
 paint ndc
-box 118.89um 112.6um 119.06um 116.64um
+box 127.69um 110.2um 127.86um 114.24um
 paint li
-box 118.89um 116.47um 119.06um 116.64um
+box 127.69um 114.07um 127.86um 114.24um
 paint mcon
-box 127.84um 112.68um 128.01um 116.56um
+box 136.64um 110.28um 136.81um 114.16um
 paint ndc
-box 127.84um 112.6um 128.01um 116.64um
+box 136.64um 110.2um 136.81um 114.24um
 paint li
-box 127.84um 116.47um 128.01um 116.64um
+box 136.64um 114.07um 136.81um 114.24um
 paint mcon
-box 136.79um 112.68um 136.96um 116.56um
+box 145.59um 110.28um 145.76um 114.16um
 paint ndc
-box 136.79um 112.6um 136.96um 116.64um
+box 145.59um 110.2um 145.76um 114.24um
 paint li
-box 136.79um 116.47um 136.96um 116.64um
+box 145.59um 114.07um 145.76um 114.24um
 paint mcon
-box 119.2um 112.62um 127.7um 116.62um
+box 128um 110.22um 136.5um 114.22um
 paint nfetlvt
-box 119.2um 112.47um 127.7um 112.62um
+box 128um 110.07um 136.5um 110.22um
 paint poly
-box 119.2um 116.62um 127.7um 116.92um
+box 128um 114.22um 136.5um 114.52um
 paint poly
-box 128.15um 112.62um 136.65um 116.62um
+box 136.95um 110.22um 145.45um 114.22um
 paint nfetlvt
-box 128.15um 112.47um 136.65um 112.62um
+box 136.95um 110.07um 145.45um 110.22um
 paint poly
-box 128.15um 116.62um 136.65um 116.92um
+box 136.95um 114.22um 145.45um 114.52um
 paint poly
-box 119.2um 116.92um 136.65um 117.42um
+box 128um 114.52um 145.45um 115.02um
 paint poly
-box 123.365um 117.085um 123.535um 117.255um
+box 132.165um 114.685um 132.335um 114.855um
 paint pc
-box 123.285um 117.085um 123.615um 117.255um
+box 132.085um 114.685um 132.415um 114.855um
 paint li
-box 123.365um 117.085um 123.535um 117.82um
+box 132.165um 114.685um 132.335um 115.42um
 paint li
-box 123.365um 117.65um 123.535um 117.82um
+box 132.165um 115.25um 132.335um 115.42um
 paint mcon
-box 137.9um 112.62um 147.3um 116.62um
+box 146.7um 110.22um 156.1um 114.22um
 paint ndiff
-box 138.04um 112.68um 138.21um 116.56um
+box 146.84um 110.28um 147.01um 114.16um
 paint ndc
-box 138.04um 112.6um 138.21um 116.64um
+box 146.84um 110.2um 147.01um 114.24um
 paint li
-box 138.04um 116.47um 138.21um 116.64um
+box 146.84um 114.07um 147.01um 114.24um
 paint mcon
-box 146.99um 112.68um 147.16um 116.56um
+box 155.79um 110.28um 155.96um 114.16um
 paint ndc
-box 146.99um 112.6um 147.16um 116.64um
+box 155.79um 110.2um 155.96um 114.24um
 paint li
-box 146.99um 116.47um 147.16um 116.64um
+box 155.79um 114.07um 155.96um 114.24um
 paint mcon
-box 138.35um 112.62um 146.85um 116.62um
+box 147.15um 110.22um 155.65um 114.22um
 paint nfetlvt
-box 138.35um 112.47um 146.85um 112.62um
+box 147.15um 110.07um 155.65um 110.22um
 paint poly
-box 138.35um 116.62um 146.85um 116.92um
+box 147.15um 114.22um 155.65um 114.52um
 paint poly
-box 138.35um 116.92um 146.85um 117.42um
+box 147.15um 114.52um 155.65um 115.02um
 paint poly
-box 142.515um 117.085um 142.685um 117.255um
+box 151.315um 114.685um 151.485um 114.855um
 paint pc
-box 142.435um 117.085um 142.765um 117.255um
+box 151.235um 114.685um 151.565um 114.855um
 paint li
-box 142.515um 117.085um 142.685um 117.82um
+box 151.315um 114.685um 151.485um 115.42um
 paint li
-box 142.515um 117.65um 142.685um 117.82um
+box 151.315um 115.25um 151.485um 115.42um
 paint mcon
-box 0.065um 116.41um 0.385um 120.84um
+box 0.065um 114.01um 0.385um 117.96um
 paint m1
-box 0.065um 120.46um 0.385um 120.9um
+box 0.065um 117.58um 0.385um 118.02um
 paint m1
-box 0.005um 120.52um 0.445um 120.84um
+box 0.005um 117.64um 0.445um 117.96um
 paint m2
-box 0.095um 120.55um 0.355um 120.81um
+box 0.095um 117.67um 0.355um 117.93um
 paint via1
-box 9.015um 116.41um 9.335um 120.84um
+box 9.015um 114.01um 9.335um 117.96um
 paint m1
-box 9.015um 120.46um 9.335um 120.9um
+box 9.015um 117.58um 9.335um 118.02um
 paint m1
-box 8.955um 120.52um 9.395um 120.84um
+box 8.955um 117.64um 9.395um 117.96um
 paint m2
-box 9.045um 120.55um 9.305um 120.81um
+box 9.045um 117.67um 9.305um 117.93um
 paint via1
-box 4.54um 117.59um 4.86um 120.84um
+box 4.54um 115.19um 4.86um 117.96um
 paint m1
-box 4.54um 120.46um 4.86um 120.9um
+box 4.54um 117.58um 4.86um 118.02um
 paint m1
-box 4.48um 120.52um 4.92um 120.84um
+box 4.48um 117.64um 4.92um 117.96um
 paint m2
-box 4.57um 120.55um 4.83um 120.81um
+box 4.57um 117.67um 4.83um 117.93um
 paint via1
-box 10.265um 116.41um 10.585um 119.88um
+box 10.265um 114.01um 10.585um 118.44um
 paint m1
-box 10.265um 119.5um 10.585um 119.94um
+box 10.265um 118.06um 10.585um 118.5um
 paint m1
-box 10.205um 119.56um 10.645um 119.88um
+box 10.205um 118.12um 10.645um 118.44um
 paint m2
-box 10.295um 119.59um 10.555um 119.85um
+box 10.295um 118.15um 10.555um 118.41um
 paint via1
-box 98.415um 116.41um 98.735um 120.36um
+box 107.215um 114.01um 107.535um 117.48um
 paint m1
-box 98.415um 119.98um 98.735um 120.42um
+box 107.215um 117.1um 107.535um 117.54um
 paint m1
-box 98.355um 120.04um 98.795um 120.36um
+box 107.155um 117.16um 107.595um 117.48um
 paint m2
-box 98.445um 120.07um 98.705um 120.33um
+box 107.245um 117.19um 107.505um 117.45um
 paint via1
-box 14.74um 117.59um 15.06um 119.4um
+box 14.74um 115.19um 15.06um 117um
 paint m1
-box 14.74um 119.02um 15.06um 119.46um
+box 14.74um 116.62um 15.06um 117.06um
 paint m1
-box 14.68um 119.08um 15.12um 119.4um
+box 14.68um 116.68um 15.12um 117um
 paint m2
-box 14.77um 119.11um 15.03um 119.37um
+box 14.77um 116.71um 15.03um 116.97um
 paint via1
-box 99.665um 116.41um 99.985um 121.32um
+box 108.465um 114.01um 108.785um 118.44um
 paint m1
-box 99.665um 120.94um 99.985um 121.38um
+box 108.465um 118.06um 108.785um 118.5um
 paint m1
-box 99.605um 121um 100.045um 121.32um
+box 108.405um 118.12um 108.845um 118.44um
 paint m2
-box 99.695um 121.03um 99.955um 121.29um
+box 108.495um 118.15um 108.755um 118.41um
 paint via1
-box 108.615um 116.41um 108.935um 118.44um
+box 117.415um 114.01um 117.735um 116.04um
 paint m1
-box 108.615um 118.06um 108.935um 118.5um
+box 117.415um 115.66um 117.735um 116.1um
 paint m1
-box 108.555um 118.12um 108.995um 118.44um
+box 117.355um 115.72um 117.795um 116.04um
 paint m2
-box 108.645um 118.15um 108.905um 118.41um
+box 117.445um 115.75um 117.705um 116.01um
 paint via1
-box 117.565um 116.41um 117.885um 121.32um
+box 126.365um 114.01um 126.685um 118.44um
 paint m1
-box 117.565um 120.94um 117.885um 121.38um
+box 126.365um 118.06um 126.685um 118.5um
 paint m1
-box 117.505um 121um 117.945um 121.32um
+box 126.305um 118.12um 126.745um 118.44um
 paint m2
-box 117.595um 121.03um 117.855um 121.29um
+box 126.395um 118.15um 126.655um 118.41um
 paint via1
-box 104.14um 117.59um 104.46um 118.92um
+box 112.94um 115.19um 113.26um 116.52um
 paint m1
-box 104.14um 118.54um 104.46um 118.98um
+box 112.94um 116.14um 113.26um 116.58um
 paint m1
-box 104.08um 118.6um 104.52um 118.92um
+box 112.88um 116.2um 113.32um 116.52um
 paint m2
-box 104.17um 118.63um 104.43um 118.89um
+box 112.97um 116.23um 113.23um 116.49um
 paint via1
-box 118.815um 116.41um 119.135um 121.32um
+box 127.615um 114.01um 127.935um 118.44um
 paint m1
-box 118.815um 120.94um 119.135um 121.38um
+box 127.615um 118.06um 127.935um 118.5um
 paint m1
-box 118.755um 121um 119.195um 121.32um
+box 127.555um 118.12um 127.995um 118.44um
 paint m2
-box 118.845um 121.03um 119.105um 121.29um
+box 127.645um 118.15um 127.905um 118.41um
 paint via1
-box 127.765um 116.41um 128.085um 118.44um
+box 136.565um 114.01um 136.885um 116.04um
 paint m1
-box 127.765um 118.06um 128.085um 118.5um
+box 136.565um 115.66um 136.885um 116.1um
 paint m1
-box 127.705um 118.12um 128.145um 118.44um
+box 136.505um 115.72um 136.945um 116.04um
 paint m2
-box 127.795um 118.15um 128.055um 118.41um
+box 136.595um 115.75um 136.855um 116.01um
 paint via1
-box 136.715um 116.41um 137.035um 121.32um
+box 145.515um 114.01um 145.835um 118.44um
 paint m1
-box 136.715um 120.94um 137.035um 121.38um
+box 145.515um 118.06um 145.835um 118.5um
 paint m1
-box 136.655um 121um 137.095um 121.32um
+box 145.455um 118.12um 145.895um 118.44um
 paint m2
-box 136.745um 121.03um 137.005um 121.29um
+box 145.545um 118.15um 145.805um 118.41um
 paint via1
-box 123.29um 117.59um 123.61um 118.92um
+box 132.09um 115.19um 132.41um 116.52um
 paint m1
-box 123.29um 118.54um 123.61um 118.98um
+box 132.09um 116.14um 132.41um 116.58um
 paint m1
-box 123.23um 118.6um 123.67um 118.92um
+box 132.03um 116.2um 132.47um 116.52um
 paint m2
-box 123.32um 118.63um 123.58um 118.89um
+box 132.12um 116.23um 132.38um 116.49um
 paint via1
-box 137.965um 116.41um 138.285um 120.84um
+box 146.765um 114.01um 147.085um 117.96um
 paint m1
-box 137.965um 120.46um 138.285um 120.9um
+box 146.765um 117.58um 147.085um 118.02um
 paint m1
-box 137.905um 120.52um 138.345um 120.84um
+box 146.705um 117.64um 147.145um 117.96um
 paint m2
-box 137.995um 120.55um 138.255um 120.81um
+box 146.795um 117.67um 147.055um 117.93um
 paint via1
-box 146.915um 116.41um 147.235um 120.84um
+box 155.715um 114.01um 156.035um 117.96um
 paint m1
-box 146.915um 120.46um 147.235um 120.9um
+box 155.715um 117.58um 156.035um 118.02um
 paint m1
-box 146.855um 120.52um 147.295um 120.84um
+box 155.655um 117.64um 156.095um 117.96um
 paint m2
-box 146.945um 120.55um 147.205um 120.81um
+box 155.745um 117.67um 156.005um 117.93um
 paint via1
-box 142.44um 117.59um 142.76um 120.84um
+box 151.24um 115.19um 151.56um 117.96um
 paint m1
-box 142.44um 120.46um 142.76um 120.9um
+box 151.24um 117.58um 151.56um 118.02um
 paint m1
-box 142.38um 120.52um 142.82um 120.84um
+box 151.18um 117.64um 151.62um 117.96um
 paint m2
-box 142.47um 120.55um 142.73um 120.81um
+box 151.27um 117.67um 151.53um 117.93um
 paint via1
-box -2.1um 120.78um 172.7um 121.28um
+box -2.1um 117.9um 172.7um 118.4um
 paint psd
-box -2.1um 120.78um 172.7um 121.28um
+box -2.1um 117.9um 172.7um 118.4um
 paint li
-box -1.8um 120.945um 172.4um 121.115um
+box -1.8um 118.065um 172.4um 118.235um
 paint psc
-box 0um 121.78um 9.4um 125.78um
+box 0um 118.9um 9.4um 122.9um
 paint ndiff
-box 0.14um 121.84um 0.31um 125.72um
+box 0.14um 118.96um 0.31um 122.84um
 paint ndc
-box 0.14um 121.76um 0.31um 125.8um
+box 0.14um 118.88um 0.31um 122.92um
 paint li
-box 0.14um 125.63um 0.31um 125.8um
+box 0.14um 122.75um 0.31um 122.92um
 paint mcon
-box 9.09um 121.84um 9.26um 125.72um
+box 9.09um 118.96um 9.26um 122.84um
 paint ndc
-box 9.09um 121.76um 9.26um 125.8um
+box 9.09um 118.88um 9.26um 122.92um
 paint li
-box 9.09um 125.63um 9.26um 125.8um
+box 9.09um 122.75um 9.26um 122.92um
 paint mcon
-box 0.45um 121.78um 8.95um 125.78um
+box 0.45um 118.9um 8.95um 122.9um
 paint nfetlvt
-box 0.45um 121.63um 8.95um 121.78um
+box 0.45um 118.75um 8.95um 118.9um
 paint poly
-box 0.45um 125.78um 8.95um 126.08um
+box 0.45um 122.9um 8.95um 123.2um
 paint poly
-box 0.45um 126.08um 8.95um 126.58um
+box 0.45um 123.2um 8.95um 123.7um
 paint poly
-box 4.615um 126.245um 4.785um 126.415um
+box 4.615um 123.365um 4.785um 123.535um
 paint pc
-box 4.535um 126.245um 4.865um 126.415um
+box 4.535um 123.365um 4.865um 123.535um
 paint li
-box 4.615um 126.245um 4.785um 126.98um
+box 4.615um 123.365um 4.785um 124.1um
 paint li
-box 4.615um 126.81um 4.785um 126.98um
+box 4.615um 123.93um 4.785um 124.1um
 paint mcon
-box 10.2um 121.78um 98.8um 125.78um
+box 10.2um 118.9um 107.6um 122.9um
 paint ndiff
-box 10.34um 121.84um 10.51um 125.72um
+box 10.34um 118.96um 10.51um 122.84um
 paint ndc
-box 10.34um 121.76um 10.51um 125.8um
+box 10.34um 118.88um 10.51um 122.92um
 paint li
-box 10.34um 125.63um 10.51um 125.8um
+box 10.34um 122.75um 10.51um 122.92um
 paint mcon
-box 98.49um 121.84um 98.66um 125.72um
+box 19.15um 118.9um 19.45um 122.9um
+label M4B_N1 c ndiff
+box 27.95um 118.9um 28.25um 122.9um
+label M4B_N2 c ndiff
+box 36.75um 118.9um 37.05um 122.9um
+label M4B_N3 c ndiff
+box 45.55um 118.9um 45.85um 122.9um
+label M4B_N4 c ndiff
+box 54.35um 118.9um 54.65um 122.9um
+label M4B_N5 c ndiff
+box 63.15um 118.9um 63.45um 122.9um
+label M4B_N6 c ndiff
+box 71.95um 118.9um 72.25um 122.9um
+label M4B_N7 c ndiff
+box 80.75um 118.9um 81.05um 122.9um
+label M4B_N8 c ndiff
+box 89.55um 118.9um 89.85um 122.9um
+label M4B_N9 c ndiff
+box 98.35um 118.9um 98.65um 122.9um
+label M4B_N10 c ndiff
+box 107.29um 118.96um 107.46um 122.84um
 paint ndc
-box 98.49um 121.76um 98.66um 125.8um
+box 107.29um 118.88um 107.46um 122.92um
 paint li
-box 98.49um 125.63um 98.66um 125.8um
+box 107.29um 122.75um 107.46um 122.92um
 paint mcon
-box 10.65um 121.78um 19.15um 125.78um
+box 10.65um 118.9um 19.15um 122.9um
 paint nfetlvt
-box 10.65um 121.63um 19.15um 121.78um
+box 10.65um 118.75um 19.15um 118.9um
 paint poly
-box 10.65um 125.78um 19.15um 126.08um
+box 10.65um 122.9um 19.15um 123.2um
 paint poly
-box 19.45um 121.78um 27.95um 125.78um
+box 19.45um 118.9um 27.95um 122.9um
 paint nfetlvt
-box 19.45um 121.63um 27.95um 121.78um
+box 19.45um 118.75um 27.95um 118.9um
 paint poly
-box 19.45um 125.78um 27.95um 126.08um
+box 19.45um 122.9um 27.95um 123.2um
 paint poly
-box 28.25um 121.78um 36.75um 125.78um
+box 28.25um 118.9um 36.75um 122.9um
 paint nfetlvt
-box 28.25um 121.63um 36.75um 121.78um
+box 28.25um 118.75um 36.75um 118.9um
 paint poly
-box 28.25um 125.78um 36.75um 126.08um
+box 28.25um 122.9um 36.75um 123.2um
 paint poly
-box 37.05um 121.78um 45.55um 125.78um
+box 37.05um 118.9um 45.55um 122.9um
 paint nfetlvt
-box 37.05um 121.63um 45.55um 121.78um
+box 37.05um 118.75um 45.55um 118.9um
 paint poly
-box 37.05um 125.78um 45.55um 126.08um
+box 37.05um 122.9um 45.55um 123.2um
 paint poly
-box 45.85um 121.78um 54.35um 125.78um
+box 45.85um 118.9um 54.35um 122.9um
 paint nfetlvt
-box 45.85um 121.63um 54.35um 121.78um
+box 45.85um 118.75um 54.35um 118.9um
 paint poly
-box 45.85um 125.78um 54.35um 126.08um
+box 45.85um 122.9um 54.35um 123.2um
 paint poly
-box 54.65um 121.78um 63.15um 125.78um
+box 54.65um 118.9um 63.15um 122.9um
 paint nfetlvt
-box 54.65um 121.63um 63.15um 121.78um
+box 54.65um 118.75um 63.15um 118.9um
 paint poly
-box 54.65um 125.78um 63.15um 126.08um
+box 54.65um 122.9um 63.15um 123.2um
 paint poly
-box 63.45um 121.78um 71.95um 125.78um
+box 63.45um 118.9um 71.95um 122.9um
 paint nfetlvt
-box 63.45um 121.63um 71.95um 121.78um
+box 63.45um 118.75um 71.95um 118.9um
 paint poly
-box 63.45um 125.78um 71.95um 126.08um
+box 63.45um 122.9um 71.95um 123.2um
 paint poly
-box 72.25um 121.78um 80.75um 125.78um
+box 72.25um 118.9um 80.75um 122.9um
 paint nfetlvt
-box 72.25um 121.63um 80.75um 121.78um
+box 72.25um 118.75um 80.75um 118.9um
 paint poly
-box 72.25um 125.78um 80.75um 126.08um
+box 72.25um 122.9um 80.75um 123.2um
 paint poly
-box 81.05um 121.78um 89.55um 125.78um
+box 81.05um 118.9um 89.55um 122.9um
 paint nfetlvt
-box 81.05um 121.63um 89.55um 121.78um
+box 81.05um 118.75um 89.55um 118.9um
 paint poly
-box 81.05um 125.78um 89.55um 126.08um
+box 81.05um 122.9um 89.55um 123.2um
 paint poly
-box 89.85um 121.78um 98.35um 125.78um
+box 89.85um 118.9um 98.35um 122.9um
 paint nfetlvt
-box 89.85um 121.63um 98.35um 121.78um
+box 89.85um 118.75um 98.35um 118.9um
 paint poly
-box 89.85um 125.78um 98.35um 126.08um
+box 89.85um 122.9um 98.35um 123.2um
 paint poly
-box 10.65um 126.08um 98.35um 126.58um
+box 98.65um 118.9um 107.15um 122.9um
+paint nfetlvt
+box 98.65um 118.75um 107.15um 118.9um
 paint poly
-box 14.815um 126.245um 14.985um 126.415um
+box 98.65um 122.9um 107.15um 123.2um
+paint poly
+box 10.65um 123.2um 107.15um 123.7um
+paint poly
+box 14.815um 123.365um 14.985um 123.535um
 paint pc
-box 14.735um 126.245um 15.065um 126.415um
+box 14.735um 123.365um 15.065um 123.535um
 paint li
-box 14.815um 126.245um 14.985um 126.98um
+box 14.815um 123.365um 14.985um 124.1um
 paint li
-box 14.815um 126.81um 14.985um 126.98um
+box 14.815um 123.93um 14.985um 124.1um
 paint mcon
-box 99.6um 121.78um 117.95um 125.78um
+box 108.4um 118.9um 126.75um 122.9um
 paint ndiff
-box 99.74um 121.84um 99.91um 125.72um
+box 108.54um 118.96um 108.71um 122.84um
 paint ndc
-box 99.74um 121.76um 99.91um 125.8um
+box 108.54um 118.88um 108.71um 122.92um
 paint li
-box 99.74um 125.63um 99.91um 125.8um
+box 108.54um 122.75um 108.71um 122.92um
 paint mcon
-box 108.69um 121.84um 108.86um 125.72um
+box 117.49um 118.96um 117.66um 122.84um
 paint ndc
-box 108.69um 121.76um 108.86um 125.8um
+box 117.49um 118.88um 117.66um 122.92um
 paint li
-box 108.69um 125.63um 108.86um 125.8um
+box 117.49um 122.75um 117.66um 122.92um
 paint mcon
-box 117.64um 121.84um 117.81um 125.72um
+box 126.44um 118.96um 126.61um 122.84um
 paint ndc
-box 117.64um 121.76um 117.81um 125.8um
+box 126.44um 118.88um 126.61um 122.92um
 paint li
-box 117.64um 125.63um 117.81um 125.8um
+box 126.44um 122.75um 126.61um 122.92um
 paint mcon
-box 100.05um 121.78um 108.55um 125.78um
+box 108.85um 118.9um 117.35um 122.9um
 paint nfetlvt
-box 100.05um 121.63um 108.55um 121.78um
+box 108.85um 118.75um 117.35um 118.9um
 paint poly
-box 100.05um 125.78um 108.55um 126.08um
+box 108.85um 122.9um 117.35um 123.2um
 paint poly
-box 109um 121.78um 117.5um 125.78um
+box 117.8um 118.9um 126.3um 122.9um
 paint nfetlvt
-box 109um 121.63um 117.5um 121.78um
+box 117.8um 118.75um 126.3um 118.9um
 paint poly
-box 109um 125.78um 117.5um 126.08um
+box 117.8um 122.9um 126.3um 123.2um
 paint poly
-box 100.05um 126.08um 117.5um 126.58um
+box 108.85um 123.2um 126.3um 123.7um
 paint poly
-box 104.215um 126.245um 104.385um 126.415um
+box 113.015um 123.365um 113.185um 123.535um
 paint pc
-box 104.135um 126.245um 104.465um 126.415um
+box 112.935um 123.365um 113.265um 123.535um
 paint li
-box 104.215um 126.245um 104.385um 126.98um
+box 113.015um 123.365um 113.185um 124.1um
 paint li
-box 104.215um 126.81um 104.385um 126.98um
+box 113.015um 123.93um 113.185um 124.1um
 paint mcon
-box 118.75um 121.78um 137.1um 125.78um
+box 127.55um 118.9um 145.9um 122.9um
 paint ndiff
-box 118.89um 121.84um 119.06um 125.72um
+box 127.69um 118.96um 127.86um 122.84um
 paint ndc
-box 118.89um 121.76um 119.06um 125.8um
+box 127.69um 118.88um 127.86um 122.92um
 paint li
-box 118.89um 125.63um 119.06um 125.8um
+box 127.69um 122.75um 127.86um 122.92um
 paint mcon
-box 127.84um 121.84um 128.01um 125.72um
+box 136.64um 118.96um 136.81um 122.84um
 paint ndc
-box 127.84um 121.76um 128.01um 125.8um
+box 136.64um 118.88um 136.81um 122.92um
 paint li
-box 127.84um 125.63um 128.01um 125.8um
+box 136.64um 122.75um 136.81um 122.92um
 paint mcon
-box 136.79um 121.84um 136.96um 125.72um
+box 145.59um 118.96um 145.76um 122.84um
 paint ndc
-box 136.79um 121.76um 136.96um 125.8um
+box 145.59um 118.88um 145.76um 122.92um
 paint li
-box 136.79um 125.63um 136.96um 125.8um
+box 145.59um 122.75um 145.76um 122.92um
 paint mcon
-box 119.2um 121.78um 127.7um 125.78um
+box 128um 118.9um 136.5um 122.9um
 paint nfetlvt
-box 119.2um 121.63um 127.7um 121.78um
+box 128um 118.75um 136.5um 118.9um
 paint poly
-box 119.2um 125.78um 127.7um 126.08um
+box 128um 122.9um 136.5um 123.2um
 paint poly
-box 128.15um 121.78um 136.65um 125.78um
+box 136.95um 118.9um 145.45um 122.9um
 paint nfetlvt
-box 128.15um 121.63um 136.65um 121.78um
+box 136.95um 118.75um 145.45um 118.9um
 paint poly
-box 128.15um 125.78um 136.65um 126.08um
+box 136.95um 122.9um 145.45um 123.2um
 paint poly
-box 119.2um 126.08um 136.65um 126.58um
+box 128um 123.2um 145.45um 123.7um
 paint poly
-box 123.365um 126.245um 123.535um 126.415um
+box 132.165um 123.365um 132.335um 123.535um
 paint pc
-box 123.285um 126.245um 123.615um 126.415um
+box 132.085um 123.365um 132.415um 123.535um
 paint li
-box 123.365um 126.245um 123.535um 126.98um
+box 132.165um 123.365um 132.335um 124.1um
 paint li
-box 123.365um 126.81um 123.535um 126.98um
+box 132.165um 123.93um 132.335um 124.1um
 paint mcon
-box 137.9um 121.78um 147.3um 125.78um
+box 146.7um 118.9um 156.1um 122.9um
 paint ndiff
-box 138.04um 121.84um 138.21um 125.72um
+box 146.84um 118.96um 147.01um 122.84um
 paint ndc
-box 138.04um 121.76um 138.21um 125.8um
+box 146.84um 118.88um 147.01um 122.92um
 paint li
-box 138.04um 125.63um 138.21um 125.8um
+box 146.84um 122.75um 147.01um 122.92um
 paint mcon
-box 146.99um 121.84um 147.16um 125.72um
+box 155.79um 118.96um 155.96um 122.84um
 paint ndc
-box 146.99um 121.76um 147.16um 125.8um
+box 155.79um 118.88um 155.96um 122.92um
 paint li
-box 146.99um 125.63um 147.16um 125.8um
+box 155.79um 122.75um 155.96um 122.92um
 paint mcon
-box 138.35um 121.78um 146.85um 125.78um
+box 147.15um 118.9um 155.65um 122.9um
 paint nfetlvt
-box 138.35um 121.63um 146.85um 121.78um
+box 147.15um 118.75um 155.65um 118.9um
 paint poly
-box 138.35um 125.78um 146.85um 126.08um
+box 147.15um 122.9um 155.65um 123.2um
 paint poly
-box 138.35um 126.08um 146.85um 126.58um
+box 147.15um 123.2um 155.65um 123.7um
 paint poly
-box 142.515um 126.245um 142.685um 126.415um
+box 151.315um 123.365um 151.485um 123.535um
 paint pc
-box 142.435um 126.245um 142.765um 126.415um
+box 151.235um 123.365um 151.565um 123.535um
 paint li
-box 142.515um 126.245um 142.685um 126.98um
+box 151.315um 123.365um 151.485um 124.1um
 paint li
-box 142.515um 126.81um 142.685um 126.98um
+box 151.315um 123.93um 151.485um 124.1um
 paint mcon
-box 0.065um 125.57um 0.385um 130um
+box 0.065um 122.69um 0.385um 127.12um
 paint m1
-box 0.065um 129.62um 0.385um 130.06um
+box 0.065um 126.74um 0.385um 127.18um
 paint m1
-box 0.005um 129.68um 0.445um 130um
+box 0.005um 126.8um 0.445um 127.12um
 paint m2
-box 0.095um 129.71um 0.355um 129.97um
+box 0.095um 126.83um 0.355um 127.09um
 paint via1
-box 9.015um 125.57um 9.335um 130um
+box 9.015um 122.69um 9.335um 127.12um
 paint m1
-box 9.015um 129.62um 9.335um 130.06um
+box 9.015um 126.74um 9.335um 127.18um
 paint m1
-box 8.955um 129.68um 9.395um 130um
+box 8.955um 126.8um 9.395um 127.12um
 paint m2
-box 9.045um 129.71um 9.305um 129.97um
+box 9.045um 126.83um 9.305um 127.09um
 paint via1
-box 4.54um 126.75um 4.86um 130um
+box 4.54um 123.87um 4.86um 127.12um
 paint m1
-box 4.54um 129.62um 4.86um 130.06um
+box 4.54um 126.74um 4.86um 127.18um
 paint m1
-box 4.48um 129.68um 4.92um 130um
+box 4.48um 126.8um 4.92um 127.12um
 paint m2
-box 4.57um 129.71um 4.83um 129.97um
+box 4.57um 126.83um 4.83um 127.09um
 paint via1
-box 10.265um 125.57um 10.585um 129.52um
+box 10.265um 122.69um 10.585um 126.16um
 paint m1
-box 10.265um 129.14um 10.585um 129.58um
+box 10.265um 125.78um 10.585um 126.22um
 paint m1
-box 10.205um 129.2um 10.645um 129.52um
+box 10.205um 125.84um 10.645um 126.16um
 paint m2
-box 10.295um 129.23um 10.555um 129.49um
+box 10.295um 125.87um 10.555um 126.13um
 paint via1
-box 98.415um 125.57um 98.735um 130um
+box 107.215um 122.69um 107.535um 126.64um
 paint m1
-box 98.415um 129.62um 98.735um 130.06um
+box 107.215um 126.26um 107.535um 126.7um
 paint m1
-box 98.355um 129.68um 98.795um 130um
+box 107.155um 126.32um 107.595um 126.64um
 paint m2
-box 98.445um 129.71um 98.705um 129.97um
+box 107.245um 126.35um 107.505um 126.61um
 paint via1
-box 14.74um 126.75um 15.06um 129.04um
+box 14.74um 123.87um 15.06um 125.68um
 paint m1
-box 14.74um 128.66um 15.06um 129.1um
+box 14.74um 125.3um 15.06um 125.74um
 paint m1
-box 14.68um 128.72um 15.12um 129.04um
+box 14.68um 125.36um 15.12um 125.68um
 paint m2
-box 14.77um 128.75um 15.03um 129.01um
+box 14.77um 125.39um 15.03um 125.65um
 paint via1
-box 99.665um 125.57um 99.985um 130um
+box 108.465um 122.69um 108.785um 127.12um
 paint m1
-box 99.665um 129.62um 99.985um 130.06um
+box 108.465um 126.74um 108.785um 127.18um
 paint m1
-box 99.605um 129.68um 100.045um 130um
+box 108.405um 126.8um 108.845um 127.12um
 paint m2
-box 99.695um 129.71um 99.955um 129.97um
+box 108.495um 126.83um 108.755um 127.09um
 paint via1
-box 108.615um 125.57um 108.935um 127.6um
+box 117.415um 122.69um 117.735um 125.2um
 paint m1
-box 108.615um 127.22um 108.935um 127.66um
+box 117.415um 124.82um 117.735um 125.26um
 paint m1
-box 108.555um 127.28um 108.995um 127.6um
+box 117.355um 124.88um 117.795um 125.2um
 paint m2
-box 108.645um 127.31um 108.905um 127.57um
+box 117.445um 124.91um 117.705um 125.17um
 paint via1
-box 117.565um 125.57um 117.885um 130um
+box 126.365um 122.69um 126.685um 127.12um
 paint m1
-box 117.565um 129.62um 117.885um 130.06um
+box 126.365um 126.74um 126.685um 127.18um
 paint m1
-box 117.505um 129.68um 117.945um 130um
+box 126.305um 126.8um 126.745um 127.12um
 paint m2
-box 117.595um 129.71um 117.855um 129.97um
+box 126.395um 126.83um 126.655um 127.09um
 paint via1
-box 104.14um 126.75um 104.46um 128.56um
+box 112.94um 123.87um 113.26um 125.2um
 paint m1
-box 104.14um 128.18um 104.46um 128.62um
+box 112.94um 124.82um 113.26um 125.26um
 paint m1
-box 104.08um 128.24um 104.52um 128.56um
+box 112.88um 124.88um 113.32um 125.2um
 paint m2
-box 104.17um 128.27um 104.43um 128.53um
+box 112.97um 124.91um 113.23um 125.17um
 paint via1
-box 118.815um 125.57um 119.135um 130.48um
+box 127.615um 122.69um 127.935um 127.6um
 paint m1
-box 118.815um 130.1um 119.135um 130.54um
+box 127.615um 127.22um 127.935um 127.66um
 paint m1
-box 118.755um 130.16um 119.195um 130.48um
+box 127.555um 127.28um 127.995um 127.6um
 paint m2
-box 118.845um 130.19um 119.105um 130.45um
+box 127.645um 127.31um 127.905um 127.57um
 paint via1
-box 127.765um 125.57um 128.085um 128.08um
+box 136.565um 122.69um 136.885um 124.72um
 paint m1
-box 127.765um 127.7um 128.085um 128.14um
+box 136.565um 124.34um 136.885um 124.78um
 paint m1
-box 127.705um 127.76um 128.145um 128.08um
+box 136.505um 124.4um 136.945um 124.72um
 paint m2
-box 127.795um 127.79um 128.055um 128.05um
+box 136.595um 124.43um 136.855um 124.69um
 paint via1
-box 136.715um 125.57um 137.035um 130.48um
+box 145.515um 122.69um 145.835um 127.6um
 paint m1
-box 136.715um 130.1um 137.035um 130.54um
+box 145.515um 127.22um 145.835um 127.66um
 paint m1
-box 136.655um 130.16um 137.095um 130.48um
+box 145.455um 127.28um 145.895um 127.6um
 paint m2
-box 136.745um 130.19um 137.005um 130.45um
+box 145.545um 127.31um 145.805um 127.57um
 paint via1
-box 123.29um 126.75um 123.61um 128.56um
+box 132.09um 123.87um 132.41um 125.2um
 paint m1
-box 123.29um 128.18um 123.61um 128.62um
+box 132.09um 124.82um 132.41um 125.26um
 paint m1
-box 123.23um 128.24um 123.67um 128.56um
+box 132.03um 124.88um 132.47um 125.2um
 paint m2
-box 123.32um 128.27um 123.58um 128.53um
+box 132.12um 124.91um 132.38um 125.17um
 paint via1
-box 137.965um 125.57um 138.285um 130um
+box 146.765um 122.69um 147.085um 127.12um
 paint m1
-box 137.965um 129.62um 138.285um 130.06um
+box 146.765um 126.74um 147.085um 127.18um
 paint m1
-box 137.905um 129.68um 138.345um 130um
+box 146.705um 126.8um 147.145um 127.12um
 paint m2
-box 137.995um 129.71um 138.255um 129.97um
+box 146.795um 126.83um 147.055um 127.09um
 paint via1
-box 146.915um 125.57um 147.235um 130um
+box 155.715um 122.69um 156.035um 127.12um
 paint m1
-box 146.915um 129.62um 147.235um 130.06um
+box 155.715um 126.74um 156.035um 127.18um
 paint m1
-box 146.855um 129.68um 147.295um 130um
+box 155.655um 126.8um 156.095um 127.12um
 paint m2
-box 146.945um 129.71um 147.205um 129.97um
+box 155.745um 126.83um 156.005um 127.09um
 paint via1
-box 142.44um 126.75um 142.76um 130um
+box 151.24um 123.87um 151.56um 127.12um
 paint m1
-box 142.44um 129.62um 142.76um 130.06um
+box 151.24um 126.74um 151.56um 127.18um
 paint m1
-box 142.38um 129.68um 142.82um 130um
+box 151.18um 126.8um 151.62um 127.12um
 paint m2
-box 142.47um 129.71um 142.73um 129.97um
+box 151.27um 126.83um 151.53um 127.09um
 paint via1
-box -2.1um 129.94um 172.7um 130.44um
+box -2.1um 127.06um 172.7um 127.56um
 paint psd
-box -2.1um 129.94um 172.7um 130.44um
+box -2.1um 127.06um 172.7um 127.56um
 paint li
-box -1.8um 130.105um 172.4um 130.275um
+box -1.8um 127.225um 172.4um 127.395um
 paint psc
-box 0um 130.94um 9.4um 134.94um
+box 0um 128.06um 9.4um 132.06um
 paint ndiff
-box 0.14um 131um 0.31um 134.88um
+box 0.14um 128.12um 0.31um 132um
 paint ndc
-box 0.14um 130.92um 0.31um 134.96um
+box 0.14um 128.04um 0.31um 132.08um
 paint li
-box 0.14um 134.79um 0.31um 134.96um
+box 0.14um 131.91um 0.31um 132.08um
 paint mcon
-box 9.09um 131um 9.26um 134.88um
+box 9.09um 128.12um 9.26um 132um
 paint ndc
-box 9.09um 130.92um 9.26um 134.96um
+box 9.09um 128.04um 9.26um 132.08um
 paint li
-box 9.09um 134.79um 9.26um 134.96um
+box 9.09um 131.91um 9.26um 132.08um
 paint mcon
-box 0.45um 130.94um 8.95um 134.94um
+box 0.45um 128.06um 8.95um 132.06um
 paint nfetlvt
-box 0.45um 130.79um 8.95um 130.94um
+box 0.45um 127.91um 8.95um 128.06um
 paint poly
-box 0.45um 134.94um 8.95um 135.24um
+box 0.45um 132.06um 8.95um 132.36um
 paint poly
-box 0.45um 135.24um 8.95um 135.74um
+box 0.45um 132.36um 8.95um 132.86um
 paint poly
-box 4.615um 135.405um 4.785um 135.575um
+box 4.615um 132.525um 4.785um 132.695um
 paint pc
-box 4.535um 135.405um 4.865um 135.575um
+box 4.535um 132.525um 4.865um 132.695um
 paint li
-box 4.615um 135.405um 4.785um 136.14um
+box 4.615um 132.525um 4.785um 133.26um
 paint li
-box 4.615um 135.97um 4.785um 136.14um
+box 4.615um 133.09um 4.785um 133.26um
 paint mcon
-box 10.2um 130.94um 98.8um 134.94um
+box 10.2um 128.06um 107.6um 132.06um
 paint ndiff
-box 10.34um 131um 10.51um 134.88um
+box 10.34um 128.12um 10.51um 132um
 paint ndc
-box 10.34um 130.92um 10.51um 134.96um
+box 10.34um 128.04um 10.51um 132.08um
 paint li
-box 10.34um 134.79um 10.51um 134.96um
+box 10.34um 131.91um 10.51um 132.08um
 paint mcon
-box 98.49um 131um 98.66um 134.88um
+box 19.15um 128.06um 19.45um 132.06um
+label M4C_N1 c ndiff
+box 27.95um 128.06um 28.25um 132.06um
+label M4C_N2 c ndiff
+box 36.75um 128.06um 37.05um 132.06um
+label M4C_N3 c ndiff
+box 45.55um 128.06um 45.85um 132.06um
+label M4C_N4 c ndiff
+box 54.35um 128.06um 54.65um 132.06um
+label M4C_N5 c ndiff
+box 63.15um 128.06um 63.45um 132.06um
+label M4C_N6 c ndiff
+box 71.95um 128.06um 72.25um 132.06um
+label M4C_N7 c ndiff
+box 80.75um 128.06um 81.05um 132.06um
+label M4C_N8 c ndiff
+box 89.55um 128.06um 89.85um 132.06um
+label M4C_N9 c ndiff
+box 98.35um 128.06um 98.65um 132.06um
+label M4C_N10 c ndiff
+box 107.29um 128.12um 107.46um 132um
 paint ndc
-box 98.49um 130.92um 98.66um 134.96um
+box 107.29um 128.04um 107.46um 132.08um
 paint li
-box 98.49um 134.79um 98.66um 134.96um
+box 107.29um 131.91um 107.46um 132.08um
 paint mcon
-box 10.65um 130.94um 19.15um 134.94um
+box 10.65um 128.06um 19.15um 132.06um
 paint nfetlvt
-box 10.65um 130.79um 19.15um 130.94um
+box 10.65um 127.91um 19.15um 128.06um
 paint poly
-box 10.65um 134.94um 19.15um 135.24um
+box 10.65um 132.06um 19.15um 132.36um
 paint poly
-box 19.45um 130.94um 27.95um 134.94um
+box 19.45um 128.06um 27.95um 132.06um
 paint nfetlvt
-box 19.45um 130.79um 27.95um 130.94um
+box 19.45um 127.91um 27.95um 128.06um
 paint poly
-box 19.45um 134.94um 27.95um 135.24um
+box 19.45um 132.06um 27.95um 132.36um
 paint poly
-box 28.25um 130.94um 36.75um 134.94um
+box 28.25um 128.06um 36.75um 132.06um
 paint nfetlvt
-box 28.25um 130.79um 36.75um 130.94um
+box 28.25um 127.91um 36.75um 128.06um
 paint poly
-box 28.25um 134.94um 36.75um 135.24um
+box 28.25um 132.06um 36.75um 132.36um
 paint poly
-box 37.05um 130.94um 45.55um 134.94um
+box 37.05um 128.06um 45.55um 132.06um
 paint nfetlvt
-box 37.05um 130.79um 45.55um 130.94um
+box 37.05um 127.91um 45.55um 128.06um
 paint poly
-box 37.05um 134.94um 45.55um 135.24um
+box 37.05um 132.06um 45.55um 132.36um
 paint poly
-box 45.85um 130.94um 54.35um 134.94um
+box 45.85um 128.06um 54.35um 132.06um
 paint nfetlvt
-box 45.85um 130.79um 54.35um 130.94um
+box 45.85um 127.91um 54.35um 128.06um
 paint poly
-box 45.85um 134.94um 54.35um 135.24um
+box 45.85um 132.06um 54.35um 132.36um
 paint poly
-box 54.65um 130.94um 63.15um 134.94um
+box 54.65um 128.06um 63.15um 132.06um
 paint nfetlvt
-box 54.65um 130.79um 63.15um 130.94um
+box 54.65um 127.91um 63.15um 128.06um
 paint poly
-box 54.65um 134.94um 63.15um 135.24um
+box 54.65um 132.06um 63.15um 132.36um
 paint poly
-box 63.45um 130.94um 71.95um 134.94um
+box 63.45um 128.06um 71.95um 132.06um
 paint nfetlvt
-box 63.45um 130.79um 71.95um 130.94um
+box 63.45um 127.91um 71.95um 128.06um
 paint poly
-box 63.45um 134.94um 71.95um 135.24um
+box 63.45um 132.06um 71.95um 132.36um
 paint poly
-box 72.25um 130.94um 80.75um 134.94um
+box 72.25um 128.06um 80.75um 132.06um
 paint nfetlvt
-box 72.25um 130.79um 80.75um 130.94um
+box 72.25um 127.91um 80.75um 128.06um
 paint poly
-box 72.25um 134.94um 80.75um 135.24um
+box 72.25um 132.06um 80.75um 132.36um
 paint poly
-box 81.05um 130.94um 89.55um 134.94um
+box 81.05um 128.06um 89.55um 132.06um
 paint nfetlvt
-box 81.05um 130.79um 89.55um 130.94um
+box 81.05um 127.91um 89.55um 128.06um
 paint poly
-box 81.05um 134.94um 89.55um 135.24um
+box 81.05um 132.06um 89.55um 132.36um
 paint poly
-box 89.85um 130.94um 98.35um 134.94um
+box 89.85um 128.06um 98.35um 132.06um
 paint nfetlvt
-box 89.85um 130.79um 98.35um 130.94um
+box 89.85um 127.91um 98.35um 128.06um
 paint poly
-box 89.85um 134.94um 98.35um 135.24um
+box 89.85um 132.06um 98.35um 132.36um
 paint poly
-box 10.65um 135.24um 98.35um 135.74um
+box 98.65um 128.06um 107.15um 132.06um
+paint nfetlvt
+box 98.65um 127.91um 107.15um 128.06um
 paint poly
-box 14.815um 135.405um 14.985um 135.575um
+box 98.65um 132.06um 107.15um 132.36um
+paint poly
+box 10.65um 132.36um 107.15um 132.86um
+paint poly
+box 14.815um 132.525um 14.985um 132.695um
 paint pc
-box 14.735um 135.405um 15.065um 135.575um
+box 14.735um 132.525um 15.065um 132.695um
 paint li
-box 14.815um 135.405um 14.985um 136.14um
+box 14.815um 132.525um 14.985um 133.26um
 paint li
-box 14.815um 135.97um 14.985um 136.14um
+box 14.815um 133.09um 14.985um 133.26um
 paint mcon
-box 99.6um 130.94um 109um 134.94um
+box 108.4um 128.06um 126.75um 132.06um
 paint ndiff
-box 99.74um 131um 99.91um 134.88um
+box 108.54um 128.12um 108.71um 132um
 paint ndc
-box 99.74um 130.92um 99.91um 134.96um
+box 108.54um 128.04um 108.71um 132.08um
 paint li
-box 99.74um 134.79um 99.91um 134.96um
+box 108.54um 131.91um 108.71um 132.08um
 paint mcon
-box 108.69um 131um 108.86um 134.88um
+box 117.49um 128.12um 117.66um 132um
 paint ndc
-box 108.69um 130.92um 108.86um 134.96um
+box 117.49um 128.04um 117.66um 132.08um
 paint li
-box 108.69um 134.79um 108.86um 134.96um
+box 117.49um 131.91um 117.66um 132.08um
 paint mcon
-box 100.05um 130.94um 108.55um 134.94um
+box 126.44um 128.12um 126.61um 132um
+paint ndc
+box 126.44um 128.04um 126.61um 132.08um
+paint li
+box 126.44um 131.91um 126.61um 132.08um
+paint mcon
+box 108.85um 128.06um 117.35um 132.06um
 paint nfetlvt
-box 100.05um 130.79um 108.55um 130.94um
+box 108.85um 127.91um 117.35um 128.06um
 paint poly
-box 100.05um 134.94um 108.55um 135.24um
+box 108.85um 132.06um 117.35um 132.36um
 paint poly
-box 100.05um 135.24um 108.55um 135.74um
+box 117.8um 128.06um 126.3um 132.06um
+paint nfetlvt
+box 117.8um 127.91um 126.3um 128.06um
 paint poly
-box 104.215um 135.405um 104.385um 135.575um
+box 117.8um 132.06um 126.3um 132.36um
+paint poly
+box 108.85um 132.36um 126.3um 132.86um
+paint poly
+box 113.015um 132.525um 113.185um 132.695um
 paint pc
-box 104.135um 135.405um 104.465um 135.575um
+box 112.935um 132.525um 113.265um 132.695um
 paint li
-box 104.215um 135.405um 104.385um 136.14um
+box 113.015um 132.525um 113.185um 133.26um
 paint li
-box 104.215um 135.97um 104.385um 136.14um
+box 113.015um 133.09um 113.185um 133.26um
 paint mcon
-box 109.8um 130.94um 128.15um 134.94um
+box 127.55um 128.06um 136.95um 132.06um
 paint ndiff
-box 109.94um 131um 110.11um 134.88um
+box 127.69um 128.12um 127.86um 132um
 paint ndc
-box 109.94um 130.92um 110.11um 134.96um
+box 127.69um 128.04um 127.86um 132.08um
 paint li
-box 109.94um 134.79um 110.11um 134.96um
+box 127.69um 131.91um 127.86um 132.08um
 paint mcon
-box 118.89um 131um 119.06um 134.88um
+box 136.64um 128.12um 136.81um 132um
 paint ndc
-box 118.89um 130.92um 119.06um 134.96um
+box 136.64um 128.04um 136.81um 132.08um
 paint li
-box 118.89um 134.79um 119.06um 134.96um
+box 136.64um 131.91um 136.81um 132.08um
 paint mcon
-box 127.84um 131um 128.01um 134.88um
-paint ndc
-box 127.84um 130.92um 128.01um 134.96um
-paint li
-box 127.84um 134.79um 128.01um 134.96um
-paint mcon
-box 110.25um 130.94um 118.75um 134.94um
+box 128um 128.06um 136.5um 132.06um
 paint nfetlvt
-box 110.25um 130.79um 118.75um 130.94um
+box 128um 127.91um 136.5um 128.06um
 paint poly
-box 110.25um 134.94um 118.75um 135.24um
+box 128um 132.06um 136.5um 132.36um
 paint poly
-box 119.2um 130.94um 127.7um 134.94um
-paint nfetlvt
-box 119.2um 130.79um 127.7um 130.94um
+box 128um 132.36um 136.5um 132.86um
 paint poly
-box 119.2um 134.94um 127.7um 135.24um
-paint poly
-box 110.25um 135.24um 127.7um 135.74um
-paint poly
-box 114.415um 135.405um 114.585um 135.575um
+box 132.165um 132.525um 132.335um 132.695um
 paint pc
-box 114.335um 135.405um 114.665um 135.575um
+box 132.085um 132.525um 132.415um 132.695um
 paint li
-box 114.415um 135.405um 114.585um 136.14um
+box 132.165um 132.525um 132.335um 133.26um
 paint li
-box 114.415um 135.97um 114.585um 136.14um
+box 132.165um 133.09um 132.335um 133.26um
 paint mcon
-box 128.95um 130.94um 138.35um 134.94um
-paint ndiff
-box 129.09um 131um 129.26um 134.88um
-paint ndc
-box 129.09um 130.92um 129.26um 134.96um
-paint li
-box 129.09um 134.79um 129.26um 134.96um
-paint mcon
-box 138.04um 131um 138.21um 134.88um
-paint ndc
-box 138.04um 130.92um 138.21um 134.96um
-paint li
-box 138.04um 134.79um 138.21um 134.96um
-paint mcon
-box 129.4um 130.94um 137.9um 134.94um
-paint nfetlvt
-box 129.4um 130.79um 137.9um 130.94um
-paint poly
-box 129.4um 134.94um 137.9um 135.24um
-paint poly
-box 129.4um 135.24um 137.9um 135.74um
-paint poly
-box 133.565um 135.405um 133.735um 135.575um
-paint pc
-box 133.485um 135.405um 133.815um 135.575um
-paint li
-box 133.565um 135.405um 133.735um 136.14um
-paint li
-box 133.565um 135.97um 133.735um 136.14um
-paint mcon
-box 0.065um 134.73um 0.385um 139.16um
+box 0.065um 131.85um 0.385um 135.8um
 paint m1
-box 0.065um 138.78um 0.385um 139.22um
+box 0.065um 135.42um 0.385um 135.86um
 paint m1
-box 0.005um 138.84um 0.445um 139.16um
+box 0.005um 135.48um 0.445um 135.8um
 paint m2
-box 0.095um 138.87um 0.355um 139.13um
+box 0.095um 135.51um 0.355um 135.77um
 paint via1
-box 9.015um 134.73um 9.335um 139.16um
+box 9.015um 131.85um 9.335um 135.8um
 paint m1
-box 9.015um 138.78um 9.335um 139.22um
+box 9.015um 135.42um 9.335um 135.86um
 paint m1
-box 8.955um 138.84um 9.395um 139.16um
+box 8.955um 135.48um 9.395um 135.8um
 paint m2
-box 9.045um 138.87um 9.305um 139.13um
+box 9.045um 135.51um 9.305um 135.77um
 paint via1
-box 4.54um 135.91um 4.86um 139.16um
+box 4.54um 133.03um 4.86um 135.8um
 paint m1
-box 4.54um 138.78um 4.86um 139.22um
+box 4.54um 135.42um 4.86um 135.86um
 paint m1
-box 4.48um 138.84um 4.92um 139.16um
+box 4.48um 135.48um 4.92um 135.8um
 paint m2
-box 4.57um 138.87um 4.83um 139.13um
+box 4.57um 135.51um 4.83um 135.77um
 paint via1
-box 10.265um 134.73um 10.585um 138.68um
+box 10.265um 131.85um 10.585um 135.32um
 paint m1
-box 10.265um 138.3um 10.585um 138.74um
+box 10.265um 134.94um 10.585um 135.38um
 paint m1
-box 10.205um 138.36um 10.645um 138.68um
+box 10.205um 135um 10.645um 135.32um
 paint m2
-box 10.295um 138.39um 10.555um 138.65um
+box 10.295um 135.03um 10.555um 135.29um
 paint via1
-box 98.415um 134.73um 98.735um 139.64um
+box 107.215um 131.85um 107.535um 135.8um
 paint m1
-box 98.415um 139.26um 98.735um 139.7um
+box 107.215um 135.42um 107.535um 135.86um
 paint m1
-box 98.355um 139.32um 98.795um 139.64um
+box 107.155um 135.48um 107.595um 135.8um
 paint m2
-box 98.445um 139.35um 98.705um 139.61um
+box 107.245um 135.51um 107.505um 135.77um
 paint via1
-box 14.74um 135.91um 15.06um 138.2um
+box 14.74um 133.03um 15.06um 134.84um
 paint m1
-box 14.74um 137.82um 15.06um 138.26um
+box 14.74um 134.46um 15.06um 134.9um
 paint m1
-box 14.68um 137.88um 15.12um 138.2um
+box 14.68um 134.52um 15.12um 134.84um
 paint m2
-box 14.77um 137.91um 15.03um 138.17um
+box 14.77um 134.55um 15.03um 134.81um
 paint via1
-box 99.665um 134.73um 99.985um 139.16um
+box 108.465um 131.85um 108.785um 136.28um
 paint m1
-box 99.665um 138.78um 99.985um 139.22um
+box 108.465um 135.9um 108.785um 136.34um
 paint m1
-box 99.605um 138.84um 100.045um 139.16um
+box 108.405um 135.96um 108.845um 136.28um
 paint m2
-box 99.695um 138.87um 99.955um 139.13um
+box 108.495um 135.99um 108.755um 136.25um
 paint via1
-box 108.615um 134.73um 108.935um 137.24um
+box 117.415um 131.85um 117.735um 133.88um
 paint m1
-box 108.615um 136.86um 108.935um 137.3um
+box 117.415um 133.5um 117.735um 133.94um
 paint m1
-box 108.555um 136.92um 108.995um 137.24um
+box 117.355um 133.56um 117.795um 133.88um
 paint m2
-box 108.645um 136.95um 108.905um 137.21um
+box 117.445um 133.59um 117.705um 133.85um
 paint via1
-box 104.14um 135.91um 104.46um 137.72um
+box 126.365um 131.85um 126.685um 136.28um
 paint m1
-box 104.14um 137.34um 104.46um 137.78um
+box 126.365um 135.9um 126.685um 136.34um
 paint m1
-box 104.08um 137.4um 104.52um 137.72um
+box 126.305um 135.96um 126.745um 136.28um
 paint m2
-box 104.17um 137.43um 104.43um 137.69um
+box 126.395um 135.99um 126.655um 136.25um
 paint via1
-box 109.865um 134.73um 110.185um 139.64um
+box 112.94um 133.03um 113.26um 134.36um
 paint m1
-box 109.865um 139.26um 110.185um 139.7um
+box 112.94um 133.98um 113.26um 134.42um
 paint m1
-box 109.805um 139.32um 110.245um 139.64um
+box 112.88um 134.04um 113.32um 134.36um
 paint m2
-box 109.895um 139.35um 110.155um 139.61um
+box 112.97um 134.07um 113.23um 134.33um
 paint via1
-box 118.815um 134.73um 119.135um 136.76um
+box 127.615um 131.85um 127.935um 135.8um
 paint m1
-box 118.815um 136.38um 119.135um 136.82um
+box 127.615um 135.42um 127.935um 135.86um
 paint m1
-box 118.755um 136.44um 119.195um 136.76um
+box 127.555um 135.48um 127.995um 135.8um
 paint m2
-box 118.845um 136.47um 119.105um 136.73um
+box 127.645um 135.51um 127.905um 135.77um
 paint via1
-box 127.765um 134.73um 128.085um 139.64um
+box 136.565um 131.85um 136.885um 135.8um
 paint m1
-box 127.765um 139.26um 128.085um 139.7um
+box 136.565um 135.42um 136.885um 135.86um
 paint m1
-box 127.705um 139.32um 128.145um 139.64um
+box 136.505um 135.48um 136.945um 135.8um
 paint m2
-box 127.795um 139.35um 128.055um 139.61um
+box 136.595um 135.51um 136.855um 135.77um
 paint via1
-box 114.34um 135.91um 114.66um 137.72um
+box 132.09um 133.03um 132.41um 135.8um
 paint m1
-box 114.34um 137.34um 114.66um 137.78um
+box 132.09um 135.42um 132.41um 135.86um
 paint m1
-box 114.28um 137.4um 114.72um 137.72um
+box 132.03um 135.48um 132.47um 135.8um
 paint m2
-box 114.37um 137.43um 114.63um 137.69um
+box 132.12um 135.51um 132.38um 135.77um
 paint via1
-box 129.015um 134.73um 129.335um 139.16um
-paint m1
-box 129.015um 138.78um 129.335um 139.22um
-paint m1
-box 128.955um 138.84um 129.395um 139.16um
-paint m2
-box 129.045um 138.87um 129.305um 139.13um
-paint via1
-box 137.965um 134.73um 138.285um 139.16um
-paint m1
-box 137.965um 138.78um 138.285um 139.22um
-paint m1
-box 137.905um 138.84um 138.345um 139.16um
-paint m2
-box 137.995um 138.87um 138.255um 139.13um
-paint via1
-box 133.49um 135.91um 133.81um 139.16um
-paint m1
-box 133.49um 138.78um 133.81um 139.22um
-paint m1
-box 133.43um 138.84um 133.87um 139.16um
-paint m2
-box 133.52um 138.87um 133.78um 139.13um
-paint via1
-box -2.1um 139.1um 172.7um 139.6um
+box -2.1um 135.74um 172.7um 136.24um
 paint psd
-box -2.1um 139.1um 172.7um 139.6um
+box -2.1um 135.74um 172.7um 136.24um
 paint li
-box -1.8um 139.265um 172.4um 139.435um
+box -1.8um 135.905um 172.4um 136.075um
 paint psc
-box 0um 140.1um 1.4um 141.1um
+box 0um 136.74um 9.4um 140.74um
 paint ndiff
-box 0.14um 140.16um 0.31um 141.04um
+box 0.14um 136.8um 0.31um 140.68um
 paint ndc
-box 0.14um 140.08um 0.31um 141.12um
+box 0.14um 136.72um 0.31um 140.76um
 paint li
-box 0.14um 140.95um 0.31um 141.12um
+box 0.14um 140.59um 0.31um 140.76um
 paint mcon
-box 1.09um 140.16um 1.26um 141.04um
+box 9.09um 136.8um 9.26um 140.68um
 paint ndc
-box 1.09um 140.08um 1.26um 141.12um
+box 9.09um 136.72um 9.26um 140.76um
 paint li
-box 1.09um 140.95um 1.26um 141.12um
+box 9.09um 140.59um 9.26um 140.76um
 paint mcon
-box 0.45um 140.1um 0.95um 141.1um
-paint nfet
-box 0.45um 139.95um 0.95um 140.1um
+box 0.45um 136.74um 8.95um 140.74um
+paint nfetlvt
+box 0.45um 136.59um 8.95um 136.74um
 paint poly
-box 0.45um 141.1um 0.95um 141.4um
+box 0.45um 140.74um 8.95um 141.04um
 paint poly
-box 0.45um 141.4um 0.95um 141.9um
+box 0.45um 141.04um 8.95um 141.54um
 paint poly
-box 0.615um 141.565um 0.785um 141.735um
+box 4.615um 141.205um 4.785um 141.375um
 paint pc
-box 0.535um 141.565um 0.865um 141.735um
+box 4.535um 141.205um 4.865um 141.375um
 paint li
-box 0.615um 141.565um 0.785um 142.3um
+box 4.615um 141.205um 4.785um 141.94um
 paint li
-box 0.615um 142.13um 0.785um 142.3um
+box 4.615um 141.77um 4.785um 141.94um
 paint mcon
-box 2.2um 140.1um 3.6um 141.1um
+box 10.2um 136.74um 98.8um 140.74um
 paint ndiff
-box 2.34um 140.16um 2.51um 141.04um
+box 10.34um 136.8um 10.51um 140.68um
 paint ndc
-box 2.34um 140.08um 2.51um 141.12um
+box 10.34um 136.72um 10.51um 140.76um
 paint li
-box 2.34um 140.95um 2.51um 141.12um
+box 10.34um 140.59um 10.51um 140.76um
 paint mcon
-box 3.29um 140.16um 3.46um 141.04um
+box 19.15um 136.74um 19.45um 140.74um
+label M3B_N1 c ndiff
+box 27.95um 136.74um 28.25um 140.74um
+label M3B_N2 c ndiff
+box 36.75um 136.74um 37.05um 140.74um
+label M3B_N3 c ndiff
+box 45.55um 136.74um 45.85um 140.74um
+label M3B_N4 c ndiff
+box 54.35um 136.74um 54.65um 140.74um
+label M3B_N5 c ndiff
+box 63.15um 136.74um 63.45um 140.74um
+label M3B_N6 c ndiff
+box 71.95um 136.74um 72.25um 140.74um
+label M3B_N7 c ndiff
+box 80.75um 136.74um 81.05um 140.74um
+label M3B_N8 c ndiff
+box 89.55um 136.74um 89.85um 140.74um
+label M3B_N9 c ndiff
+box 98.49um 136.8um 98.66um 140.68um
 paint ndc
-box 3.29um 140.08um 3.46um 141.12um
+box 98.49um 136.72um 98.66um 140.76um
 paint li
-box 3.29um 140.95um 3.46um 141.12um
+box 98.49um 140.59um 98.66um 140.76um
 paint mcon
-box 2.65um 140.1um 3.15um 141.1um
-paint nfet
-box 2.65um 139.95um 3.15um 140.1um
+box 10.65um 136.74um 19.15um 140.74um
+paint nfetlvt
+box 10.65um 136.59um 19.15um 136.74um
 paint poly
-box 2.65um 141.1um 3.15um 141.4um
+box 10.65um 140.74um 19.15um 141.04um
 paint poly
-box 2.65um 141.4um 3.15um 141.9um
+box 19.45um 136.74um 27.95um 140.74um
+paint nfetlvt
+box 19.45um 136.59um 27.95um 136.74um
 paint poly
-box 2.815um 141.565um 2.985um 141.735um
+box 19.45um 140.74um 27.95um 141.04um
+paint poly
+box 28.25um 136.74um 36.75um 140.74um
+paint nfetlvt
+box 28.25um 136.59um 36.75um 136.74um
+paint poly
+box 28.25um 140.74um 36.75um 141.04um
+paint poly
+box 37.05um 136.74um 45.55um 140.74um
+paint nfetlvt
+box 37.05um 136.59um 45.55um 136.74um
+paint poly
+box 37.05um 140.74um 45.55um 141.04um
+paint poly
+box 45.85um 136.74um 54.35um 140.74um
+paint nfetlvt
+box 45.85um 136.59um 54.35um 136.74um
+paint poly
+box 45.85um 140.74um 54.35um 141.04um
+paint poly
+box 54.65um 136.74um 63.15um 140.74um
+paint nfetlvt
+box 54.65um 136.59um 63.15um 136.74um
+paint poly
+box 54.65um 140.74um 63.15um 141.04um
+paint poly
+box 63.45um 136.74um 71.95um 140.74um
+paint nfetlvt
+box 63.45um 136.59um 71.95um 136.74um
+paint poly
+box 63.45um 140.74um 71.95um 141.04um
+paint poly
+box 72.25um 136.74um 80.75um 140.74um
+paint nfetlvt
+box 72.25um 136.59um 80.75um 136.74um
+paint poly
+box 72.25um 140.74um 80.75um 141.04um
+paint poly
+box 81.05um 136.74um 89.55um 140.74um
+paint nfetlvt
+box 81.05um 136.59um 89.55um 136.74um
+paint poly
+box 81.05um 140.74um 89.55um 141.04um
+paint poly
+box 89.85um 136.74um 98.35um 140.74um
+paint nfetlvt
+box 89.85um 136.59um 98.35um 136.74um
+paint poly
+box 89.85um 140.74um 98.35um 141.04um
+paint poly
+box 10.65um 141.04um 98.35um 141.54um
+paint poly
+box 14.815um 141.205um 14.985um 141.375um
 paint pc
-box 2.735um 141.565um 3.065um 141.735um
+box 14.735um 141.205um 15.065um 141.375um
 paint li
-box 2.815um 141.565um 2.985um 142.3um
+box 14.815um 141.205um 14.985um 141.94um
 paint li
-box 2.815um 142.13um 2.985um 142.3um
+box 14.815um 141.77um 14.985um 141.94um
 paint mcon
-box 4.4um 140.1um 5.8um 141.1um
+box 99.6um 136.74um 117.95um 140.74um
 paint ndiff
-box 4.54um 140.16um 4.71um 141.04um
+box 99.74um 136.8um 99.91um 140.68um
 paint ndc
-box 4.54um 140.08um 4.71um 141.12um
+box 99.74um 136.72um 99.91um 140.76um
 paint li
-box 4.54um 140.95um 4.71um 141.12um
+box 99.74um 140.59um 99.91um 140.76um
 paint mcon
-box 5.49um 140.16um 5.66um 141.04um
+box 108.69um 136.8um 108.86um 140.68um
 paint ndc
-box 5.49um 140.08um 5.66um 141.12um
+box 108.69um 136.72um 108.86um 140.76um
 paint li
-box 5.49um 140.95um 5.66um 141.12um
+box 108.69um 140.59um 108.86um 140.76um
 paint mcon
-box 4.85um 140.1um 5.35um 141.1um
-paint nfet
-box 4.85um 139.95um 5.35um 140.1um
+box 117.64um 136.8um 117.81um 140.68um
+paint ndc
+box 117.64um 136.72um 117.81um 140.76um
+paint li
+box 117.64um 140.59um 117.81um 140.76um
+paint mcon
+box 100.05um 136.74um 108.55um 140.74um
+paint nfetlvt
+box 100.05um 136.59um 108.55um 136.74um
 paint poly
-box 4.85um 141.1um 5.35um 141.4um
+box 100.05um 140.74um 108.55um 141.04um
 paint poly
-box 4.85um 141.4um 5.35um 141.9um
+box 109um 136.74um 117.5um 140.74um
+paint nfetlvt
+box 109um 136.59um 117.5um 136.74um
 paint poly
-box 5.015um 141.565um 5.185um 141.735um
+box 109um 140.74um 117.5um 141.04um
+paint poly
+box 100.05um 141.04um 117.5um 141.54um
+paint poly
+box 104.215um 141.205um 104.385um 141.375um
 paint pc
-box 4.935um 141.565um 5.265um 141.735um
+box 104.135um 141.205um 104.465um 141.375um
 paint li
-box 5.015um 141.565um 5.185um 142.3um
+box 104.215um 141.205um 104.385um 141.94um
 paint li
-box 5.015um 142.13um 5.185um 142.3um
+box 104.215um 141.77um 104.385um 141.94um
 paint mcon
-box 6.6um 140.1um 8um 141.1um
+box 118.75um 136.74um 137.1um 140.74um
 paint ndiff
-box 6.74um 140.16um 6.91um 141.04um
+box 118.89um 136.8um 119.06um 140.68um
 paint ndc
-box 6.74um 140.08um 6.91um 141.12um
+box 118.89um 136.72um 119.06um 140.76um
 paint li
-box 6.74um 140.95um 6.91um 141.12um
+box 118.89um 140.59um 119.06um 140.76um
 paint mcon
-box 7.69um 140.16um 7.86um 141.04um
+box 127.84um 136.8um 128.01um 140.68um
 paint ndc
-box 7.69um 140.08um 7.86um 141.12um
+box 127.84um 136.72um 128.01um 140.76um
 paint li
-box 7.69um 140.95um 7.86um 141.12um
+box 127.84um 140.59um 128.01um 140.76um
 paint mcon
-box 7.05um 140.1um 7.55um 141.1um
-paint nfet
-box 7.05um 139.95um 7.55um 140.1um
+box 136.79um 136.8um 136.96um 140.68um
+paint ndc
+box 136.79um 136.72um 136.96um 140.76um
+paint li
+box 136.79um 140.59um 136.96um 140.76um
+paint mcon
+box 119.2um 136.74um 127.7um 140.74um
+paint nfetlvt
+box 119.2um 136.59um 127.7um 136.74um
 paint poly
-box 7.05um 141.1um 7.55um 141.4um
+box 119.2um 140.74um 127.7um 141.04um
 paint poly
-box 7.05um 141.4um 7.55um 141.9um
+box 128.15um 136.74um 136.65um 140.74um
+paint nfetlvt
+box 128.15um 136.59um 136.65um 136.74um
 paint poly
-box 7.215um 141.565um 7.385um 141.735um
+box 128.15um 140.74um 136.65um 141.04um
+paint poly
+box 119.2um 141.04um 136.65um 141.54um
+paint poly
+box 123.365um 141.205um 123.535um 141.375um
 paint pc
-box 7.135um 141.565um 7.465um 141.735um
+box 123.285um 141.205um 123.615um 141.375um
 paint li
-box 7.215um 141.565um 7.385um 142.3um
+box 123.365um 141.205um 123.535um 141.94um
 paint li
-box 7.215um 142.13um 7.385um 142.3um
+box 123.365um 141.77um 123.535um 141.94um
 paint mcon
-box 8.8um 140.1um 10.2um 141.1um
+box 137.9um 136.74um 147.3um 140.74um
 paint ndiff
-box 8.94um 140.16um 9.11um 141.04um
+box 138.04um 136.8um 138.21um 140.68um
 paint ndc
-box 8.94um 140.08um 9.11um 141.12um
+box 138.04um 136.72um 138.21um 140.76um
 paint li
-box 8.94um 140.95um 9.11um 141.12um
+box 138.04um 140.59um 138.21um 140.76um
 paint mcon
-box 9.89um 140.16um 10.06um 141.04um
+box 146.99um 136.8um 147.16um 140.68um
 paint ndc
-box 9.89um 140.08um 10.06um 141.12um
+box 146.99um 136.72um 147.16um 140.76um
 paint li
-box 9.89um 140.95um 10.06um 141.12um
+box 146.99um 140.59um 147.16um 140.76um
 paint mcon
-box 9.25um 140.1um 9.75um 141.1um
-paint nfet
-box 9.25um 139.95um 9.75um 140.1um
+box 138.35um 136.74um 146.85um 140.74um
+paint nfetlvt
+box 138.35um 136.59um 146.85um 136.74um
 paint poly
-box 9.25um 141.1um 9.75um 141.4um
+box 138.35um 140.74um 146.85um 141.04um
 paint poly
-box 9.25um 141.4um 9.75um 141.9um
+box 138.35um 141.04um 146.85um 141.54um
 paint poly
-box 9.415um 141.565um 9.585um 141.735um
+box 142.515um 141.205um 142.685um 141.375um
 paint pc
-box 9.335um 141.565um 9.665um 141.735um
+box 142.435um 141.205um 142.765um 141.375um
 paint li
-box 9.415um 141.565um 9.585um 142.3um
+box 142.515um 141.205um 142.685um 141.94um
 paint li
-box 9.415um 142.13um 9.585um 142.3um
+box 142.515um 141.77um 142.685um 141.94um
 paint mcon
-box 11um 140.1um 12.4um 141.1um
-paint ndiff
-box 11.14um 140.16um 11.31um 141.04um
-paint ndc
-box 11.14um 140.08um 11.31um 141.12um
-paint li
-box 11.14um 140.95um 11.31um 141.12um
-paint mcon
-box 12.09um 140.16um 12.26um 141.04um
-paint ndc
-box 12.09um 140.08um 12.26um 141.12um
-paint li
-box 12.09um 140.95um 12.26um 141.12um
-paint mcon
-box 11.45um 140.1um 11.95um 141.1um
-paint nfet
-box 11.45um 139.95um 11.95um 140.1um
-paint poly
-box 11.45um 141.1um 11.95um 141.4um
-paint poly
-box 11.45um 141.4um 11.95um 141.9um
-paint poly
-box 11.615um 141.565um 11.785um 141.735um
-paint pc
-box 11.535um 141.565um 11.865um 141.735um
-paint li
-box 11.615um 141.565um 11.785um 142.3um
-paint li
-box 11.615um 142.13um 11.785um 142.3um
-paint mcon
-box 13.2um 140.1um 14.6um 141.1um
-paint ndiff
-box 13.34um 140.16um 13.51um 141.04um
-paint ndc
-box 13.34um 140.08um 13.51um 141.12um
-paint li
-box 13.34um 140.95um 13.51um 141.12um
-paint mcon
-box 14.29um 140.16um 14.46um 141.04um
-paint ndc
-box 14.29um 140.08um 14.46um 141.12um
-paint li
-box 14.29um 140.95um 14.46um 141.12um
-paint mcon
-box 13.65um 140.1um 14.15um 141.1um
-paint nfet
-box 13.65um 139.95um 14.15um 140.1um
-paint poly
-box 13.65um 141.1um 14.15um 141.4um
-paint poly
-box 13.65um 141.4um 14.15um 141.9um
-paint poly
-box 13.815um 141.565um 13.985um 141.735um
-paint pc
-box 13.735um 141.565um 14.065um 141.735um
-paint li
-box 13.815um 141.565um 13.985um 142.3um
-paint li
-box 13.815um 142.13um 13.985um 142.3um
-paint mcon
-box 15.4um 140.1um 17.3um 141.1um
-paint ndiff
-box 15.54um 140.16um 15.71um 141.04um
-paint ndc
-box 15.54um 140.08um 15.71um 141.12um
-paint li
-box 15.54um 140.95um 15.71um 141.12um
-paint mcon
-box 16.99um 140.16um 17.16um 141.04um
-paint ndc
-box 16.99um 140.08um 17.16um 141.12um
-paint li
-box 16.99um 140.95um 17.16um 141.12um
-paint mcon
-box 15.85um 140.1um 16.85um 141.1um
-paint nfet
-box 15.85um 139.95um 16.85um 140.1um
-paint poly
-box 15.85um 141.1um 16.85um 141.4um
-paint poly
-box 15.85um 141.4um 16.85um 141.9um
-paint poly
-box 16.265um 141.565um 16.435um 141.735um
-paint pc
-box 16.185um 141.565um 16.515um 141.735um
-paint li
-box 16.265um 141.565um 16.435um 142.3um
-paint li
-box 16.265um 142.13um 16.435um 142.3um
-paint mcon
-box 18.1um 140.1um 20um 141.1um
-paint ndiff
-box 18.24um 140.16um 18.41um 141.04um
-paint ndc
-box 18.24um 140.08um 18.41um 141.12um
-paint li
-box 18.24um 140.95um 18.41um 141.12um
-paint mcon
-box 19.69um 140.16um 19.86um 141.04um
-paint ndc
-box 19.69um 140.08um 19.86um 141.12um
-paint li
-box 19.69um 140.95um 19.86um 141.12um
-paint mcon
-box 18.55um 140.1um 19.55um 141.1um
-paint nfet
-box 18.55um 139.95um 19.55um 140.1um
-paint poly
-box 18.55um 141.1um 19.55um 141.4um
-paint poly
-box 18.55um 141.4um 19.55um 141.9um
-paint poly
-box 18.965um 141.565um 19.135um 141.735um
-paint pc
-box 18.885um 141.565um 19.215um 141.735um
-paint li
-box 18.965um 141.565um 19.135um 142.3um
-paint li
-box 18.965um 142.13um 19.135um 142.3um
-paint mcon
-box 20.8um 140.1um 22.7um 141.1um
-paint ndiff
-box 20.94um 140.16um 21.11um 141.04um
-paint ndc
-box 20.94um 140.08um 21.11um 141.12um
-paint li
-box 20.94um 140.95um 21.11um 141.12um
-paint mcon
-box 22.39um 140.16um 22.56um 141.04um
-paint ndc
-box 22.39um 140.08um 22.56um 141.12um
-paint li
-box 22.39um 140.95um 22.56um 141.12um
-paint mcon
-box 21.25um 140.1um 22.25um 141.1um
-paint nfet
-box 21.25um 139.95um 22.25um 140.1um
-paint poly
-box 21.25um 141.1um 22.25um 141.4um
-paint poly
-box 21.25um 141.4um 22.25um 141.9um
-paint poly
-box 21.665um 141.565um 21.835um 141.735um
-paint pc
-box 21.585um 141.565um 21.915um 141.735um
-paint li
-box 21.665um 141.565um 21.835um 142.3um
-paint li
-box 21.665um 142.13um 21.835um 142.3um
-paint mcon
-box 23.5um 140.1um 25.4um 141.1um
-paint ndiff
-box 23.64um 140.16um 23.81um 141.04um
-paint ndc
-box 23.64um 140.08um 23.81um 141.12um
-paint li
-box 23.64um 140.95um 23.81um 141.12um
-paint mcon
-box 25.09um 140.16um 25.26um 141.04um
-paint ndc
-box 25.09um 140.08um 25.26um 141.12um
-paint li
-box 25.09um 140.95um 25.26um 141.12um
-paint mcon
-box 23.95um 140.1um 24.95um 141.1um
-paint nfet
-box 23.95um 139.95um 24.95um 140.1um
-paint poly
-box 23.95um 141.1um 24.95um 141.4um
-paint poly
-box 23.95um 141.4um 24.95um 141.9um
-paint poly
-box 24.365um 141.565um 24.535um 141.735um
-paint pc
-box 24.285um 141.565um 24.615um 141.735um
-paint li
-box 24.365um 141.565um 24.535um 142.3um
-paint li
-box 24.365um 142.13um 24.535um 142.3um
-paint mcon
-box 26.2um 140.1um 28.1um 141.1um
-paint ndiff
-box 26.34um 140.16um 26.51um 141.04um
-paint ndc
-box 26.34um 140.08um 26.51um 141.12um
-paint li
-box 26.34um 140.95um 26.51um 141.12um
-paint mcon
-box 27.79um 140.16um 27.96um 141.04um
-paint ndc
-box 27.79um 140.08um 27.96um 141.12um
-paint li
-box 27.79um 140.95um 27.96um 141.12um
-paint mcon
-box 26.65um 140.1um 27.65um 141.1um
-paint nfet
-box 26.65um 139.95um 27.65um 140.1um
-paint poly
-box 26.65um 141.1um 27.65um 141.4um
-paint poly
-box 26.65um 141.4um 27.65um 141.9um
-paint poly
-box 27.065um 141.565um 27.235um 141.735um
-paint pc
-box 26.985um 141.565um 27.315um 141.735um
-paint li
-box 27.065um 141.565um 27.235um 142.3um
-paint li
-box 27.065um 142.13um 27.235um 142.3um
-paint mcon
-box 28.9um 140.1um 30.8um 141.1um
-paint ndiff
-box 29.04um 140.16um 29.21um 141.04um
-paint ndc
-box 29.04um 140.08um 29.21um 141.12um
-paint li
-box 29.04um 140.95um 29.21um 141.12um
-paint mcon
-box 30.49um 140.16um 30.66um 141.04um
-paint ndc
-box 30.49um 140.08um 30.66um 141.12um
-paint li
-box 30.49um 140.95um 30.66um 141.12um
-paint mcon
-box 29.35um 140.1um 30.35um 141.1um
-paint nfet
-box 29.35um 139.95um 30.35um 140.1um
-paint poly
-box 29.35um 141.1um 30.35um 141.4um
-paint poly
-box 29.35um 141.4um 30.35um 141.9um
-paint poly
-box 29.765um 141.565um 29.935um 141.735um
-paint pc
-box 29.685um 141.565um 30.015um 141.735um
-paint li
-box 29.765um 141.565um 29.935um 142.3um
-paint li
-box 29.765um 142.13um 29.935um 142.3um
-paint mcon
-box 31.6um 140.1um 33.5um 141.1um
-paint ndiff
-box 31.74um 140.16um 31.91um 141.04um
-paint ndc
-box 31.74um 140.08um 31.91um 141.12um
-paint li
-box 31.74um 140.95um 31.91um 141.12um
-paint mcon
-box 33.19um 140.16um 33.36um 141.04um
-paint ndc
-box 33.19um 140.08um 33.36um 141.12um
-paint li
-box 33.19um 140.95um 33.36um 141.12um
-paint mcon
-box 32.05um 140.1um 33.05um 141.1um
-paint nfet
-box 32.05um 139.95um 33.05um 140.1um
-paint poly
-box 32.05um 141.1um 33.05um 141.4um
-paint poly
-box 32.05um 141.4um 33.05um 141.9um
-paint poly
-box 32.465um 141.565um 32.635um 141.735um
-paint pc
-box 32.385um 141.565um 32.715um 141.735um
-paint li
-box 32.465um 141.565um 32.635um 142.3um
-paint li
-box 32.465um 142.13um 32.635um 142.3um
-paint mcon
-box 34.3um 140.1um 39.2um 140.52um
-paint ndiff
-box 34.44um 140.16um 34.61um 140.46um
-paint ndc
-box 34.44um 140.08um 34.61um 140.54um
-paint li
-box 34.44um 140.37um 34.61um 140.54um
-paint mcon
-box 38.89um 140.16um 39.06um 140.46um
-paint ndc
-box 38.89um 140.08um 39.06um 140.54um
-paint li
-box 38.89um 140.37um 39.06um 140.54um
-paint mcon
-box 34.75um 140.1um 38.75um 140.52um
-paint nfet
-box 34.75um 139.95um 38.75um 140.1um
-paint poly
-box 34.75um 140.52um 38.75um 140.82um
-paint poly
-box 34.75um 140.82um 38.75um 141.32um
-paint poly
-box 36.665um 140.985um 36.835um 141.155um
-paint pc
-box 36.585um 140.985um 36.915um 141.155um
-paint li
-box 36.665um 140.985um 36.835um 141.72um
-paint li
-box 36.665um 141.55um 36.835um 141.72um
-paint mcon
-box 40um 140.1um 44.9um 140.52um
-paint ndiff
-box 40.14um 140.16um 40.31um 140.46um
-paint ndc
-box 40.14um 140.08um 40.31um 140.54um
-paint li
-box 40.14um 140.37um 40.31um 140.54um
-paint mcon
-box 44.59um 140.16um 44.76um 140.46um
-paint ndc
-box 44.59um 140.08um 44.76um 140.54um
-paint li
-box 44.59um 140.37um 44.76um 140.54um
-paint mcon
-box 40.45um 140.1um 44.45um 140.52um
-paint nfet
-box 40.45um 139.95um 44.45um 140.1um
-paint poly
-box 40.45um 140.52um 44.45um 140.82um
-paint poly
-box 40.45um 140.82um 44.45um 141.32um
-paint poly
-box 42.365um 140.985um 42.535um 141.155um
-paint pc
-box 42.285um 140.985um 42.615um 141.155um
-paint li
-box 42.365um 140.985um 42.535um 141.72um
-paint li
-box 42.365um 141.55um 42.535um 141.72um
-paint mcon
-box 45.7um 140.1um 50.6um 140.52um
-paint ndiff
-box 45.84um 140.16um 46.01um 140.46um
-paint ndc
-box 45.84um 140.08um 46.01um 140.54um
-paint li
-box 45.84um 140.37um 46.01um 140.54um
-paint mcon
-box 50.29um 140.16um 50.46um 140.46um
-paint ndc
-box 50.29um 140.08um 50.46um 140.54um
-paint li
-box 50.29um 140.37um 50.46um 140.54um
-paint mcon
-box 46.15um 140.1um 50.15um 140.52um
-paint nfet
-box 46.15um 139.95um 50.15um 140.1um
-paint poly
-box 46.15um 140.52um 50.15um 140.82um
-paint poly
-box 46.15um 140.82um 50.15um 141.32um
-paint poly
-box 48.065um 140.985um 48.235um 141.155um
-paint pc
-box 47.985um 140.985um 48.315um 141.155um
-paint li
-box 48.065um 140.985um 48.235um 141.72um
-paint li
-box 48.065um 141.55um 48.235um 141.72um
-paint mcon
-box 0.065um 140.89um 0.385um 153.48um
+box 0.065um 140.53um 0.385um 144.48um
 paint m1
-box 0.065um 153.1um 0.385um 153.54um
+box 0.065um 144.1um 0.385um 144.54um
 paint m1
-box 0.005um 153.16um 0.445um 153.48um
+box 0.005um 144.16um 0.445um 144.48um
 paint m2
-box 0.095um 153.19um 0.355um 153.45um
+box 0.095um 144.19um 0.355um 144.45um
 paint via1
-box 1.015um 140.89um 1.335um 153.48um
+box 9.015um 140.53um 9.335um 144.48um
 paint m1
-box 1.015um 153.1um 1.335um 153.54um
+box 9.015um 144.1um 9.335um 144.54um
 paint m1
-box 0.955um 153.16um 1.395um 153.48um
+box 8.955um 144.16um 9.395um 144.48um
 paint m2
-box 1.045um 153.19um 1.305um 153.45um
+box 9.045um 144.19um 9.305um 144.45um
 paint via1
-box 0.54um 142.07um 0.86um 153.48um
+box 4.54um 141.71um 4.86um 144.48um
 paint m1
-box 0.54um 153.1um 0.86um 153.54um
+box 4.54um 144.1um 4.86um 144.54um
 paint m1
-box 0.48um 153.16um 0.92um 153.48um
+box 4.48um 144.16um 4.92um 144.48um
 paint m2
-box 0.57um 153.19um 0.83um 153.45um
+box 4.57um 144.19um 4.83um 144.45um
 paint via1
-box 2.265um 140.89um 2.585um 147.24um
+box 10.265um 140.53um 10.585um 144um
 paint m1
-box 2.265um 146.86um 2.585um 147.3um
+box 10.265um 143.62um 10.585um 144.06um
 paint m1
-box 2.205um 146.92um 2.645um 147.24um
+box 10.205um 143.68um 10.645um 144um
 paint m2
-box 2.295um 146.95um 2.555um 147.21um
+box 10.295um 143.71um 10.555um 143.97um
 paint via1
-box 3.215um 140.89um 3.535um 153.48um
+box 98.415um 140.53um 98.735um 144.96um
 paint m1
-box 3.215um 153.1um 3.535um 153.54um
+box 98.415um 144.58um 98.735um 145.02um
 paint m1
-box 3.155um 153.16um 3.595um 153.48um
+box 98.355um 144.64um 98.795um 144.96um
 paint m2
-box 3.245um 153.19um 3.505um 153.45um
+box 98.445um 144.67um 98.705um 144.93um
 paint via1
-box 2.74um 142.07um 3.06um 144.36um
+box 14.74um 141.71um 15.06um 143.52um
 paint m1
-box 2.74um 143.98um 3.06um 144.42um
+box 14.74um 143.14um 15.06um 143.58um
 paint m1
-box 2.68um 144.04um 3.12um 144.36um
+box 14.68um 143.2um 15.12um 143.52um
 paint m2
-box 2.77um 144.07um 3.03um 144.33um
+box 14.77um 143.23um 15.03um 143.49um
 paint via1
-box 4.465um 140.89um 4.785um 147.72um
+box 99.665um 140.53um 99.985um 144.96um
 paint m1
-box 4.465um 147.34um 4.785um 147.78um
+box 99.665um 144.58um 99.985um 145.02um
 paint m1
-box 4.405um 147.4um 4.845um 147.72um
+box 99.605um 144.64um 100.045um 144.96um
 paint m2
-box 4.495um 147.43um 4.755um 147.69um
+box 99.695um 144.67um 99.955um 144.93um
 paint via1
-box 5.415um 140.89um 5.735um 147.24um
+box 108.615um 140.53um 108.935um 142.56um
 paint m1
-box 5.415um 146.86um 5.735um 147.3um
+box 108.615um 142.18um 108.935um 142.62um
 paint m1
-box 5.355um 146.92um 5.795um 147.24um
+box 108.555um 142.24um 108.995um 142.56um
 paint m2
-box 5.445um 146.95um 5.705um 147.21um
+box 108.645um 142.27um 108.905um 142.53um
 paint via1
-box 4.94um 142.07um 5.26um 144.84um
+box 117.565um 140.53um 117.885um 144.96um
 paint m1
-box 4.94um 144.46um 5.26um 144.9um
+box 117.565um 144.58um 117.885um 145.02um
 paint m1
-box 4.88um 144.52um 5.32um 144.84um
+box 117.505um 144.64um 117.945um 144.96um
 paint m2
-box 4.97um 144.55um 5.23um 144.81um
+box 117.595um 144.67um 117.855um 144.93um
 paint via1
-box 6.665um 140.89um 6.985um 148.2um
+box 104.14um 141.71um 104.46um 143.04um
 paint m1
-box 6.665um 147.82um 6.985um 148.26um
+box 104.14um 142.66um 104.46um 143.1um
 paint m1
-box 6.605um 147.88um 7.045um 148.2um
+box 104.08um 142.72um 104.52um 143.04um
 paint m2
-box 6.695um 147.91um 6.955um 148.17um
+box 104.17um 142.75um 104.43um 143.01um
 paint via1
-box 7.615um 140.89um 7.935um 147.72um
+box 118.815um 140.53um 119.135um 144.96um
 paint m1
-box 7.615um 147.34um 7.935um 147.78um
+box 118.815um 144.58um 119.135um 145.02um
 paint m1
-box 7.555um 147.4um 7.995um 147.72um
+box 118.755um 144.64um 119.195um 144.96um
 paint m2
-box 7.645um 147.43um 7.905um 147.69um
+box 118.845um 144.67um 119.105um 144.93um
 paint via1
-box 7.14um 142.07um 7.46um 145.32um
+box 127.765um 140.53um 128.085um 142.56um
 paint m1
-box 7.14um 144.94um 7.46um 145.38um
+box 127.765um 142.18um 128.085um 142.62um
 paint m1
-box 7.08um 145um 7.52um 145.32um
+box 127.705um 142.24um 128.145um 142.56um
 paint m2
-box 7.17um 145.03um 7.43um 145.29um
+box 127.795um 142.27um 128.055um 142.53um
 paint via1
-box 8.865um 140.89um 9.185um 148.68um
+box 136.715um 140.53um 137.035um 144.96um
 paint m1
-box 8.865um 148.3um 9.185um 148.74um
+box 136.715um 144.58um 137.035um 145.02um
 paint m1
-box 8.805um 148.36um 9.245um 148.68um
+box 136.655um 144.64um 137.095um 144.96um
 paint m2
-box 8.895um 148.39um 9.155um 148.65um
+box 136.745um 144.67um 137.005um 144.93um
 paint via1
-box 9.815um 140.89um 10.135um 148.2um
+box 123.29um 141.71um 123.61um 143.04um
 paint m1
-box 9.815um 147.82um 10.135um 148.26um
+box 123.29um 142.66um 123.61um 143.1um
 paint m1
-box 9.755um 147.88um 10.195um 148.2um
+box 123.23um 142.72um 123.67um 143.04um
 paint m2
-box 9.845um 147.91um 10.105um 148.17um
+box 123.32um 142.75um 123.58um 143.01um
 paint via1
-box 9.34um 142.07um 9.66um 145.8um
+box 137.965um 140.53um 138.285um 144.48um
 paint m1
-box 9.34um 145.42um 9.66um 145.86um
+box 137.965um 144.1um 138.285um 144.54um
 paint m1
-box 9.28um 145.48um 9.72um 145.8um
+box 137.905um 144.16um 138.345um 144.48um
 paint m2
-box 9.37um 145.51um 9.63um 145.77um
+box 137.995um 144.19um 138.255um 144.45um
 paint via1
-box 11.065um 140.89um 11.385um 149.16um
+box 146.915um 140.53um 147.235um 144.48um
 paint m1
-box 11.065um 148.78um 11.385um 149.22um
+box 146.915um 144.1um 147.235um 144.54um
 paint m1
-box 11.005um 148.84um 11.445um 149.16um
+box 146.855um 144.16um 147.295um 144.48um
 paint m2
-box 11.095um 148.87um 11.355um 149.13um
+box 146.945um 144.19um 147.205um 144.45um
 paint via1
-box 12.015um 140.89um 12.335um 148.68um
+box 142.44um 141.71um 142.76um 144.48um
 paint m1
-box 12.015um 148.3um 12.335um 148.74um
+box 142.44um 144.1um 142.76um 144.54um
 paint m1
-box 11.955um 148.36um 12.395um 148.68um
+box 142.38um 144.16um 142.82um 144.48um
 paint m2
-box 12.045um 148.39um 12.305um 148.65um
+box 142.47um 144.19um 142.73um 144.45um
 paint via1
-box 11.54um 142.07um 11.86um 146.28um
-paint m1
-box 11.54um 145.9um 11.86um 146.34um
-paint m1
-box 11.48um 145.96um 11.92um 146.28um
-paint m2
-box 11.57um 145.99um 11.83um 146.25um
-paint via1
-box 13.265um 140.89um 13.585um 149.64um
-paint m1
-box 13.265um 149.26um 13.585um 149.7um
-paint m1
-box 13.205um 149.32um 13.645um 149.64um
-paint m2
-box 13.295um 149.35um 13.555um 149.61um
-paint via1
-box 14.215um 140.89um 14.535um 149.16um
-paint m1
-box 14.215um 148.78um 14.535um 149.22um
-paint m1
-box 14.155um 148.84um 14.595um 149.16um
-paint m2
-box 14.245um 148.87um 14.505um 149.13um
-paint via1
-box 13.74um 142.07um 14.06um 146.76um
-paint m1
-box 13.74um 146.38um 14.06um 146.82um
-paint m1
-box 13.68um 146.44um 14.12um 146.76um
-paint m2
-box 13.77um 146.47um 14.03um 146.73um
-paint via1
-box 15.465um 140.89um 15.785um 144.36um
-paint m1
-box 15.465um 143.98um 15.785um 144.42um
-paint m1
-box 15.405um 144.04um 15.845um 144.36um
-paint m2
-box 15.495um 144.07um 15.755um 144.33um
-paint via1
-box 16.915um 140.89um 17.235um 153.48um
-paint m1
-box 16.915um 153.1um 17.235um 153.54um
-paint m1
-box 16.855um 153.16um 17.295um 153.48um
-paint m2
-box 16.945um 153.19um 17.205um 153.45um
-paint via1
-box 16.19um 142.07um 16.51um 150.12um
-paint m1
-box 16.19um 149.74um 16.51um 150.18um
-paint m1
-box 16.13um 149.8um 16.57um 150.12um
-paint m2
-box 16.22um 149.83um 16.48um 150.09um
-paint via1
-box 18.165um 140.89um 18.485um 144.84um
-paint m1
-box 18.165um 144.46um 18.485um 144.9um
-paint m1
-box 18.105um 144.52um 18.545um 144.84um
-paint m2
-box 18.195um 144.55um 18.455um 144.81um
-paint via1
-box 19.615um 140.89um 19.935um 153.48um
-paint m1
-box 19.615um 153.1um 19.935um 153.54um
-paint m1
-box 19.555um 153.16um 19.995um 153.48um
-paint m2
-box 19.645um 153.19um 19.905um 153.45um
-paint via1
-box 18.89um 142.07um 19.21um 150.6um
-paint m1
-box 18.89um 150.22um 19.21um 150.66um
-paint m1
-box 18.83um 150.28um 19.27um 150.6um
-paint m2
-box 18.92um 150.31um 19.18um 150.57um
-paint via1
-box 20.865um 140.89um 21.185um 145.32um
-paint m1
-box 20.865um 144.94um 21.185um 145.38um
-paint m1
-box 20.805um 145um 21.245um 145.32um
-paint m2
-box 20.895um 145.03um 21.155um 145.29um
-paint via1
-box 22.315um 140.89um 22.635um 153.48um
-paint m1
-box 22.315um 153.1um 22.635um 153.54um
-paint m1
-box 22.255um 153.16um 22.695um 153.48um
-paint m2
-box 22.345um 153.19um 22.605um 153.45um
-paint via1
-box 21.59um 142.07um 21.91um 151.08um
-paint m1
-box 21.59um 150.7um 21.91um 151.14um
-paint m1
-box 21.53um 150.76um 21.97um 151.08um
-paint m2
-box 21.62um 150.79um 21.88um 151.05um
-paint via1
-box 23.565um 140.89um 23.885um 145.8um
-paint m1
-box 23.565um 145.42um 23.885um 145.86um
-paint m1
-box 23.505um 145.48um 23.945um 145.8um
-paint m2
-box 23.595um 145.51um 23.855um 145.77um
-paint via1
-box 25.015um 140.89um 25.335um 153.48um
-paint m1
-box 25.015um 153.1um 25.335um 153.54um
-paint m1
-box 24.955um 153.16um 25.395um 153.48um
-paint m2
-box 25.045um 153.19um 25.305um 153.45um
-paint via1
-box 24.29um 142.07um 24.61um 151.56um
-paint m1
-box 24.29um 151.18um 24.61um 151.62um
-paint m1
-box 24.23um 151.24um 24.67um 151.56um
-paint m2
-box 24.32um 151.27um 24.58um 151.53um
-paint via1
-box 26.265um 140.89um 26.585um 146.28um
-paint m1
-box 26.265um 145.9um 26.585um 146.34um
-paint m1
-box 26.205um 145.96um 26.645um 146.28um
-paint m2
-box 26.295um 145.99um 26.555um 146.25um
-paint via1
-box 27.715um 140.89um 28.035um 153.48um
-paint m1
-box 27.715um 153.1um 28.035um 153.54um
-paint m1
-box 27.655um 153.16um 28.095um 153.48um
-paint m2
-box 27.745um 153.19um 28.005um 153.45um
-paint via1
-box 26.99um 142.07um 27.31um 152.04um
-paint m1
-box 26.99um 151.66um 27.31um 152.1um
-paint m1
-box 26.93um 151.72um 27.37um 152.04um
-paint m2
-box 27.02um 151.75um 27.28um 152.01um
-paint via1
-box 28.965um 140.89um 29.285um 146.76um
-paint m1
-box 28.965um 146.38um 29.285um 146.82um
-paint m1
-box 28.905um 146.44um 29.345um 146.76um
-paint m2
-box 28.995um 146.47um 29.255um 146.73um
-paint via1
-box 30.415um 140.89um 30.735um 153.48um
-paint m1
-box 30.415um 153.1um 30.735um 153.54um
-paint m1
-box 30.355um 153.16um 30.795um 153.48um
-paint m2
-box 30.445um 153.19um 30.705um 153.45um
-paint via1
-box 29.69um 142.07um 30.01um 152.52um
-paint m1
-box 29.69um 152.14um 30.01um 152.58um
-paint m1
-box 29.63um 152.2um 30.07um 152.52um
-paint m2
-box 29.72um 152.23um 29.98um 152.49um
-paint via1
-box 31.665um 140.89um 31.985um 143.88um
-paint m1
-box 31.665um 143.5um 31.985um 143.94um
-paint m1
-box 31.605um 143.56um 32.045um 143.88um
-paint m2
-box 31.695um 143.59um 31.955um 143.85um
-paint via1
-box 33.115um 140.89um 33.435um 153.48um
-paint m1
-box 33.115um 153.1um 33.435um 153.54um
-paint m1
-box 33.055um 153.16um 33.495um 153.48um
-paint m2
-box 33.145um 153.19um 33.405um 153.45um
-paint via1
-box 32.39um 142.07um 32.71um 153um
-paint m1
-box 32.39um 152.62um 32.71um 153.06um
-paint m1
-box 32.33um 152.68um 32.77um 153um
-paint m2
-box 32.42um 152.71um 32.68um 152.97um
-paint via1
-box 34.365um 140.31um 34.685um 142.92um
-paint m1
-box 34.365um 142.54um 34.685um 142.98um
-paint m1
-box 34.305um 142.6um 34.745um 142.92um
-paint m2
-box 34.395um 142.63um 34.655um 142.89um
-paint via1
-box 38.815um 140.31um 39.135um 153.48um
-paint m1
-box 38.815um 153.1um 39.135um 153.54um
-paint m1
-box 38.755um 153.16um 39.195um 153.48um
-paint m2
-box 38.845um 153.19um 39.105um 153.45um
-paint via1
-box 36.59um 141.49um 36.91um 143.88um
-paint m1
-box 36.59um 143.5um 36.91um 143.94um
-paint m1
-box 36.53um 143.56um 36.97um 143.88um
-paint m2
-box 36.62um 143.59um 36.88um 143.85um
-paint via1
-box 40.065um 140.31um 40.385um 143.4um
-paint m1
-box 40.065um 143.02um 40.385um 143.46um
-paint m1
-box 40.005um 143.08um 40.445um 143.4um
-paint m2
-box 40.095um 143.11um 40.355um 143.37um
-paint via1
-box 44.515um 140.31um 44.835um 153.48um
-paint m1
-box 44.515um 153.1um 44.835um 153.54um
-paint m1
-box 44.455um 153.16um 44.895um 153.48um
-paint m2
-box 44.545um 153.19um 44.805um 153.45um
-paint via1
-box 42.29um 141.49um 42.61um 143.88um
-paint m1
-box 42.29um 143.5um 42.61um 143.94um
-paint m1
-box 42.23um 143.56um 42.67um 143.88um
-paint m2
-box 42.32um 143.59um 42.58um 143.85um
-paint via1
-box 45.765um 140.31um 46.085um 153.48um
-paint m1
-box 45.765um 153.1um 46.085um 153.54um
-paint m1
-box 45.705um 153.16um 46.145um 153.48um
-paint m2
-box 45.795um 153.19um 46.055um 153.45um
-paint via1
-box 50.215um 140.31um 50.535um 153.48um
-paint m1
-box 50.215um 153.1um 50.535um 153.54um
-paint m1
-box 50.155um 153.16um 50.595um 153.48um
-paint m2
-box 50.245um 153.19um 50.505um 153.45um
-paint via1
-box 47.99um 141.49um 48.31um 153.48um
-paint m1
-box 47.99um 153.1um 48.31um 153.54um
-paint m1
-box 47.93um 153.16um 48.37um 153.48um
-paint m2
-box 48.02um 153.19um 48.28um 153.45um
-paint via1
-box -2.1um 152.94um 172.7um 153.44um
+box -2.1um 144.42um 172.7um 144.92um
 paint psd
-box -2.1um 152.94um 172.7um 153.44um
+box -2.1um 144.42um 172.7um 144.92um
 paint li
-box -1.8um 153.105um 172.4um 153.275um
+box -1.8um 144.585um 172.4um 144.755um
 paint psc
-box 0um 153.94um 9.4um 157.94um
+box 0um 145.42um 1.4um 146.42um
 paint ndiff
-box 0.14um 154um 0.31um 157.88um
+box 0.14um 145.48um 0.31um 146.36um
 paint ndc
-box 0.14um 153.92um 0.31um 157.96um
+box 0.14um 145.4um 0.31um 146.44um
 paint li
-box 0.14um 157.79um 0.31um 157.96um
+box 0.14um 146.27um 0.31um 146.44um
 paint mcon
-box 9.09um 154um 9.26um 157.88um
+box 1.09um 145.48um 1.26um 146.36um
 paint ndc
-box 9.09um 153.92um 9.26um 157.96um
+box 1.09um 145.4um 1.26um 146.44um
 paint li
-box 9.09um 157.79um 9.26um 157.96um
+box 1.09um 146.27um 1.26um 146.44um
 paint mcon
-box 0.45um 153.94um 8.95um 157.94um
-paint nfetlvt
-box 0.45um 153.79um 8.95um 153.94um
+box 0.45um 145.42um 0.95um 146.42um
+paint nfet
+box 0.45um 145.27um 0.95um 145.42um
 paint poly
-box 0.45um 157.94um 8.95um 158.24um
+box 0.45um 146.42um 0.95um 146.72um
 paint poly
-box 0.45um 158.24um 8.95um 158.74um
+box 0.45um 146.72um 0.95um 147.22um
 paint poly
-box 4.615um 158.405um 4.785um 158.575um
+box 0.615um 146.885um 0.785um 147.055um
 paint pc
-box 4.535um 158.405um 4.865um 158.575um
+box 0.535um 146.885um 0.865um 147.055um
 paint li
-box 4.615um 158.405um 4.785um 159.14um
+box 0.615um 146.885um 0.785um 147.62um
 paint li
-box 4.615um 158.97um 4.785um 159.14um
+box 0.615um 147.45um 0.785um 147.62um
 paint mcon
-box 10.2um 153.94um 19.6um 157.94um
+box 2.2um 145.42um 3.6um 146.42um
 paint ndiff
-box 10.34um 154um 10.51um 157.88um
+box 2.34um 145.48um 2.51um 146.36um
 paint ndc
-box 10.34um 153.92um 10.51um 157.96um
+box 2.34um 145.4um 2.51um 146.44um
 paint li
-box 10.34um 157.79um 10.51um 157.96um
+box 2.34um 146.27um 2.51um 146.44um
 paint mcon
-box 19.29um 154um 19.46um 157.88um
+box 3.29um 145.48um 3.46um 146.36um
 paint ndc
-box 19.29um 153.92um 19.46um 157.96um
+box 3.29um 145.4um 3.46um 146.44um
 paint li
-box 19.29um 157.79um 19.46um 157.96um
+box 3.29um 146.27um 3.46um 146.44um
 paint mcon
-box 10.65um 153.94um 19.15um 157.94um
-paint nfetlvt
-box 10.65um 153.79um 19.15um 153.94um
+box 2.65um 145.42um 3.15um 146.42um
+paint nfet
+box 2.65um 145.27um 3.15um 145.42um
 paint poly
-box 10.65um 157.94um 19.15um 158.24um
+box 2.65um 146.42um 3.15um 146.72um
 paint poly
-box 10.65um 158.24um 19.15um 158.74um
+box 2.65um 146.72um 3.15um 147.22um
 paint poly
-box 14.815um 158.405um 14.985um 158.575um
+box 2.815um 146.885um 2.985um 147.055um
 paint pc
-box 14.735um 158.405um 15.065um 158.575um
+box 2.735um 146.885um 3.065um 147.055um
 paint li
-box 14.815um 158.405um 14.985um 159.14um
+box 2.815um 146.885um 2.985um 147.62um
 paint li
-box 14.815um 158.97um 14.985um 159.14um
+box 2.815um 147.45um 2.985um 147.62um
 paint mcon
-box 20.4um 153.94um 29.8um 157.94um
+box 4.4um 145.42um 5.8um 146.42um
 paint ndiff
-box 20.54um 154um 20.71um 157.88um
+box 4.54um 145.48um 4.71um 146.36um
 paint ndc
-box 20.54um 153.92um 20.71um 157.96um
+box 4.54um 145.4um 4.71um 146.44um
 paint li
-box 20.54um 157.79um 20.71um 157.96um
+box 4.54um 146.27um 4.71um 146.44um
 paint mcon
-box 29.49um 154um 29.66um 157.88um
+box 5.49um 145.48um 5.66um 146.36um
 paint ndc
-box 29.49um 153.92um 29.66um 157.96um
+box 5.49um 145.4um 5.66um 146.44um
 paint li
-box 29.49um 157.79um 29.66um 157.96um
+box 5.49um 146.27um 5.66um 146.44um
 paint mcon
-box 20.85um 153.94um 29.35um 157.94um
-paint nfetlvt
-box 20.85um 153.79um 29.35um 153.94um
+box 4.85um 145.42um 5.35um 146.42um
+paint nfet
+box 4.85um 145.27um 5.35um 145.42um
 paint poly
-box 20.85um 157.94um 29.35um 158.24um
+box 4.85um 146.42um 5.35um 146.72um
 paint poly
-box 20.85um 158.24um 29.35um 158.74um
+box 4.85um 146.72um 5.35um 147.22um
 paint poly
-box 25.015um 158.405um 25.185um 158.575um
+box 5.015um 146.885um 5.185um 147.055um
 paint pc
-box 24.935um 158.405um 25.265um 158.575um
+box 4.935um 146.885um 5.265um 147.055um
 paint li
-box 25.015um 158.405um 25.185um 159.14um
+box 5.015um 146.885um 5.185um 147.62um
 paint li
-box 25.015um 158.97um 25.185um 159.14um
+box 5.015um 147.45um 5.185um 147.62um
 paint mcon
-box 30.6um 153.94um 40um 157.94um
+box 6.6um 145.42um 8um 146.42um
 paint ndiff
-box 30.74um 154um 30.91um 157.88um
+box 6.74um 145.48um 6.91um 146.36um
 paint ndc
-box 30.74um 153.92um 30.91um 157.96um
+box 6.74um 145.4um 6.91um 146.44um
 paint li
-box 30.74um 157.79um 30.91um 157.96um
+box 6.74um 146.27um 6.91um 146.44um
 paint mcon
-box 39.69um 154um 39.86um 157.88um
+box 7.69um 145.48um 7.86um 146.36um
 paint ndc
-box 39.69um 153.92um 39.86um 157.96um
+box 7.69um 145.4um 7.86um 146.44um
 paint li
-box 39.69um 157.79um 39.86um 157.96um
+box 7.69um 146.27um 7.86um 146.44um
 paint mcon
-box 31.05um 153.94um 39.55um 157.94um
-paint nfetlvt
-box 31.05um 153.79um 39.55um 153.94um
+box 7.05um 145.42um 7.55um 146.42um
+paint nfet
+box 7.05um 145.27um 7.55um 145.42um
 paint poly
-box 31.05um 157.94um 39.55um 158.24um
+box 7.05um 146.42um 7.55um 146.72um
 paint poly
-box 31.05um 158.24um 39.55um 158.74um
+box 7.05um 146.72um 7.55um 147.22um
 paint poly
-box 35.215um 158.405um 35.385um 158.575um
+box 7.215um 146.885um 7.385um 147.055um
 paint pc
-box 35.135um 158.405um 35.465um 158.575um
+box 7.135um 146.885um 7.465um 147.055um
 paint li
-box 35.215um 158.405um 35.385um 159.14um
+box 7.215um 146.885um 7.385um 147.62um
 paint li
-box 35.215um 158.97um 35.385um 159.14um
+box 7.215um 147.45um 7.385um 147.62um
 paint mcon
-box 40.8um 153.94um 50.2um 157.94um
+box 8.8um 145.42um 10.2um 146.42um
 paint ndiff
-box 40.94um 154um 41.11um 157.88um
+box 8.94um 145.48um 9.11um 146.36um
 paint ndc
-box 40.94um 153.92um 41.11um 157.96um
+box 8.94um 145.4um 9.11um 146.44um
 paint li
-box 40.94um 157.79um 41.11um 157.96um
+box 8.94um 146.27um 9.11um 146.44um
 paint mcon
-box 49.89um 154um 50.06um 157.88um
+box 9.89um 145.48um 10.06um 146.36um
 paint ndc
-box 49.89um 153.92um 50.06um 157.96um
+box 9.89um 145.4um 10.06um 146.44um
 paint li
-box 49.89um 157.79um 50.06um 157.96um
+box 9.89um 146.27um 10.06um 146.44um
 paint mcon
-box 41.25um 153.94um 49.75um 157.94um
-paint nfetlvt
-box 41.25um 153.79um 49.75um 153.94um
+box 9.25um 145.42um 9.75um 146.42um
+paint nfet
+box 9.25um 145.27um 9.75um 145.42um
 paint poly
-box 41.25um 157.94um 49.75um 158.24um
+box 9.25um 146.42um 9.75um 146.72um
 paint poly
-box 41.25um 158.24um 49.75um 158.74um
+box 9.25um 146.72um 9.75um 147.22um
 paint poly
-box 45.415um 158.405um 45.585um 158.575um
+box 9.415um 146.885um 9.585um 147.055um
 paint pc
-box 45.335um 158.405um 45.665um 158.575um
+box 9.335um 146.885um 9.665um 147.055um
 paint li
-box 45.415um 158.405um 45.585um 159.14um
+box 9.415um 146.885um 9.585um 147.62um
 paint li
-box 45.415um 158.97um 45.585um 159.14um
+box 9.415um 147.45um 9.585um 147.62um
 paint mcon
-box 51um 153.94um 60.4um 157.94um
+box 11um 145.42um 12.4um 146.42um
 paint ndiff
-box 51.14um 154um 51.31um 157.88um
+box 11.14um 145.48um 11.31um 146.36um
 paint ndc
-box 51.14um 153.92um 51.31um 157.96um
+box 11.14um 145.4um 11.31um 146.44um
 paint li
-box 51.14um 157.79um 51.31um 157.96um
+box 11.14um 146.27um 11.31um 146.44um
 paint mcon
-box 60.09um 154um 60.26um 157.88um
+box 12.09um 145.48um 12.26um 146.36um
 paint ndc
-box 60.09um 153.92um 60.26um 157.96um
+box 12.09um 145.4um 12.26um 146.44um
 paint li
-box 60.09um 157.79um 60.26um 157.96um
+box 12.09um 146.27um 12.26um 146.44um
 paint mcon
-box 51.45um 153.94um 59.95um 157.94um
-paint nfetlvt
-box 51.45um 153.79um 59.95um 153.94um
+box 11.45um 145.42um 11.95um 146.42um
+paint nfet
+box 11.45um 145.27um 11.95um 145.42um
 paint poly
-box 51.45um 157.94um 59.95um 158.24um
+box 11.45um 146.42um 11.95um 146.72um
 paint poly
-box 51.45um 158.24um 59.95um 158.74um
+box 11.45um 146.72um 11.95um 147.22um
 paint poly
-box 55.615um 158.405um 55.785um 158.575um
+box 11.615um 146.885um 11.785um 147.055um
 paint pc
-box 55.535um 158.405um 55.865um 158.575um
+box 11.535um 146.885um 11.865um 147.055um
 paint li
-box 55.615um 158.405um 55.785um 159.14um
+box 11.615um 146.885um 11.785um 147.62um
 paint li
-box 55.615um 158.97um 55.785um 159.14um
+box 11.615um 147.45um 11.785um 147.62um
 paint mcon
-box 61.2um 153.94um 70.6um 157.94um
+box 13.2um 145.42um 14.6um 146.42um
 paint ndiff
-box 61.34um 154um 61.51um 157.88um
+box 13.34um 145.48um 13.51um 146.36um
 paint ndc
-box 61.34um 153.92um 61.51um 157.96um
+box 13.34um 145.4um 13.51um 146.44um
 paint li
-box 61.34um 157.79um 61.51um 157.96um
+box 13.34um 146.27um 13.51um 146.44um
 paint mcon
-box 70.29um 154um 70.46um 157.88um
+box 14.29um 145.48um 14.46um 146.36um
 paint ndc
-box 70.29um 153.92um 70.46um 157.96um
+box 14.29um 145.4um 14.46um 146.44um
 paint li
-box 70.29um 157.79um 70.46um 157.96um
+box 14.29um 146.27um 14.46um 146.44um
 paint mcon
-box 61.65um 153.94um 70.15um 157.94um
-paint nfetlvt
-box 61.65um 153.79um 70.15um 153.94um
+box 13.65um 145.42um 14.15um 146.42um
+paint nfet
+box 13.65um 145.27um 14.15um 145.42um
 paint poly
-box 61.65um 157.94um 70.15um 158.24um
+box 13.65um 146.42um 14.15um 146.72um
 paint poly
-box 61.65um 158.24um 70.15um 158.74um
+box 13.65um 146.72um 14.15um 147.22um
 paint poly
-box 65.815um 158.405um 65.985um 158.575um
+box 13.815um 146.885um 13.985um 147.055um
 paint pc
-box 65.735um 158.405um 66.065um 158.575um
+box 13.735um 146.885um 14.065um 147.055um
 paint li
-box 65.815um 158.405um 65.985um 159.14um
+box 13.815um 146.885um 13.985um 147.62um
 paint li
-box 65.815um 158.97um 65.985um 159.14um
+box 13.815um 147.45um 13.985um 147.62um
 paint mcon
-box 71.4um 153.94um 80.8um 157.94um
+box 15.4um 145.42um 17.3um 146.42um
 paint ndiff
-box 71.54um 154um 71.71um 157.88um
+box 15.54um 145.48um 15.71um 146.36um
 paint ndc
-box 71.54um 153.92um 71.71um 157.96um
+box 15.54um 145.4um 15.71um 146.44um
 paint li
-box 71.54um 157.79um 71.71um 157.96um
+box 15.54um 146.27um 15.71um 146.44um
 paint mcon
-box 80.49um 154um 80.66um 157.88um
+box 16.99um 145.48um 17.16um 146.36um
 paint ndc
-box 80.49um 153.92um 80.66um 157.96um
+box 16.99um 145.4um 17.16um 146.44um
 paint li
-box 80.49um 157.79um 80.66um 157.96um
+box 16.99um 146.27um 17.16um 146.44um
 paint mcon
-box 71.85um 153.94um 80.35um 157.94um
-paint nfetlvt
-box 71.85um 153.79um 80.35um 153.94um
+box 15.85um 145.42um 16.85um 146.42um
+paint nfet
+box 15.85um 145.27um 16.85um 145.42um
 paint poly
-box 71.85um 157.94um 80.35um 158.24um
+box 15.85um 146.42um 16.85um 146.72um
 paint poly
-box 71.85um 158.24um 80.35um 158.74um
+box 15.85um 146.72um 16.85um 147.22um
 paint poly
-box 76.015um 158.405um 76.185um 158.575um
+box 16.265um 146.885um 16.435um 147.055um
 paint pc
-box 75.935um 158.405um 76.265um 158.575um
+box 16.185um 146.885um 16.515um 147.055um
 paint li
-box 76.015um 158.405um 76.185um 159.14um
+box 16.265um 146.885um 16.435um 147.62um
 paint li
-box 76.015um 158.97um 76.185um 159.14um
+box 16.265um 147.45um 16.435um 147.62um
 paint mcon
-box 81.6um 153.94um 91um 157.94um
+box 18.1um 145.42um 20um 146.42um
 paint ndiff
-box 81.74um 154um 81.91um 157.88um
+box 18.24um 145.48um 18.41um 146.36um
 paint ndc
-box 81.74um 153.92um 81.91um 157.96um
+box 18.24um 145.4um 18.41um 146.44um
 paint li
-box 81.74um 157.79um 81.91um 157.96um
+box 18.24um 146.27um 18.41um 146.44um
 paint mcon
-box 90.69um 154um 90.86um 157.88um
+box 19.69um 145.48um 19.86um 146.36um
 paint ndc
-box 90.69um 153.92um 90.86um 157.96um
+box 19.69um 145.4um 19.86um 146.44um
 paint li
-box 90.69um 157.79um 90.86um 157.96um
+box 19.69um 146.27um 19.86um 146.44um
 paint mcon
-box 82.05um 153.94um 90.55um 157.94um
-paint nfetlvt
-box 82.05um 153.79um 90.55um 153.94um
+box 18.55um 145.42um 19.55um 146.42um
+paint nfet
+box 18.55um 145.27um 19.55um 145.42um
 paint poly
-box 82.05um 157.94um 90.55um 158.24um
+box 18.55um 146.42um 19.55um 146.72um
 paint poly
-box 82.05um 158.24um 90.55um 158.74um
+box 18.55um 146.72um 19.55um 147.22um
 paint poly
-box 86.215um 158.405um 86.385um 158.575um
+box 18.965um 146.885um 19.135um 147.055um
 paint pc
-box 86.135um 158.405um 86.465um 158.575um
+box 18.885um 146.885um 19.215um 147.055um
 paint li
-box 86.215um 158.405um 86.385um 159.14um
+box 18.965um 146.885um 19.135um 147.62um
 paint li
-box 86.215um 158.97um 86.385um 159.14um
+box 18.965um 147.45um 19.135um 147.62um
 paint mcon
-box 91.8um 153.94um 101.2um 157.94um
+box 20.8um 145.42um 22.7um 146.42um
 paint ndiff
-box 91.94um 154um 92.11um 157.88um
+box 20.94um 145.48um 21.11um 146.36um
 paint ndc
-box 91.94um 153.92um 92.11um 157.96um
+box 20.94um 145.4um 21.11um 146.44um
 paint li
-box 91.94um 157.79um 92.11um 157.96um
+box 20.94um 146.27um 21.11um 146.44um
 paint mcon
-box 100.89um 154um 101.06um 157.88um
+box 22.39um 145.48um 22.56um 146.36um
 paint ndc
-box 100.89um 153.92um 101.06um 157.96um
+box 22.39um 145.4um 22.56um 146.44um
 paint li
-box 100.89um 157.79um 101.06um 157.96um
+box 22.39um 146.27um 22.56um 146.44um
 paint mcon
-box 92.25um 153.94um 100.75um 157.94um
-paint nfetlvt
-box 92.25um 153.79um 100.75um 153.94um
+box 21.25um 145.42um 22.25um 146.42um
+paint nfet
+box 21.25um 145.27um 22.25um 145.42um
 paint poly
-box 92.25um 157.94um 100.75um 158.24um
+box 21.25um 146.42um 22.25um 146.72um
 paint poly
-box 92.25um 158.24um 100.75um 158.74um
+box 21.25um 146.72um 22.25um 147.22um
 paint poly
-box 96.415um 158.405um 96.585um 158.575um
+box 21.665um 146.885um 21.835um 147.055um
 paint pc
-box 96.335um 158.405um 96.665um 158.575um
+box 21.585um 146.885um 21.915um 147.055um
 paint li
-box 96.415um 158.405um 96.585um 159.14um
+box 21.665um 146.885um 21.835um 147.62um
 paint li
-box 96.415um 158.97um 96.585um 159.14um
+box 21.665um 147.45um 21.835um 147.62um
 paint mcon
-box 102um 153.94um 111.4um 157.94um
+box 23.5um 145.42um 25.4um 146.42um
 paint ndiff
-box 102.14um 154um 102.31um 157.88um
+box 23.64um 145.48um 23.81um 146.36um
 paint ndc
-box 102.14um 153.92um 102.31um 157.96um
+box 23.64um 145.4um 23.81um 146.44um
 paint li
-box 102.14um 157.79um 102.31um 157.96um
+box 23.64um 146.27um 23.81um 146.44um
 paint mcon
-box 111.09um 154um 111.26um 157.88um
+box 25.09um 145.48um 25.26um 146.36um
 paint ndc
-box 111.09um 153.92um 111.26um 157.96um
+box 25.09um 145.4um 25.26um 146.44um
 paint li
-box 111.09um 157.79um 111.26um 157.96um
+box 25.09um 146.27um 25.26um 146.44um
 paint mcon
-box 102.45um 153.94um 110.95um 157.94um
-paint nfetlvt
-box 102.45um 153.79um 110.95um 153.94um
+box 23.95um 145.42um 24.95um 146.42um
+paint nfet
+box 23.95um 145.27um 24.95um 145.42um
 paint poly
-box 102.45um 157.94um 110.95um 158.24um
+box 23.95um 146.42um 24.95um 146.72um
 paint poly
-box 102.45um 158.24um 110.95um 158.74um
+box 23.95um 146.72um 24.95um 147.22um
 paint poly
-box 106.615um 158.405um 106.785um 158.575um
+box 24.365um 146.885um 24.535um 147.055um
 paint pc
-box 106.535um 158.405um 106.865um 158.575um
+box 24.285um 146.885um 24.615um 147.055um
 paint li
-box 106.615um 158.405um 106.785um 159.14um
+box 24.365um 146.885um 24.535um 147.62um
 paint li
-box 106.615um 158.97um 106.785um 159.14um
+box 24.365um 147.45um 24.535um 147.62um
 paint mcon
-box 112.2um 153.94um 121.6um 157.94um
+box 26.2um 145.42um 28.1um 146.42um
 paint ndiff
-box 112.34um 154um 112.51um 157.88um
+box 26.34um 145.48um 26.51um 146.36um
 paint ndc
-box 112.34um 153.92um 112.51um 157.96um
+box 26.34um 145.4um 26.51um 146.44um
 paint li
-box 112.34um 157.79um 112.51um 157.96um
+box 26.34um 146.27um 26.51um 146.44um
 paint mcon
-box 121.29um 154um 121.46um 157.88um
+box 27.79um 145.48um 27.96um 146.36um
 paint ndc
-box 121.29um 153.92um 121.46um 157.96um
+box 27.79um 145.4um 27.96um 146.44um
 paint li
-box 121.29um 157.79um 121.46um 157.96um
+box 27.79um 146.27um 27.96um 146.44um
 paint mcon
-box 112.65um 153.94um 121.15um 157.94um
-paint nfetlvt
-box 112.65um 153.79um 121.15um 153.94um
+box 26.65um 145.42um 27.65um 146.42um
+paint nfet
+box 26.65um 145.27um 27.65um 145.42um
 paint poly
-box 112.65um 157.94um 121.15um 158.24um
+box 26.65um 146.42um 27.65um 146.72um
 paint poly
-box 112.65um 158.24um 121.15um 158.74um
+box 26.65um 146.72um 27.65um 147.22um
 paint poly
-box 116.815um 158.405um 116.985um 158.575um
+box 27.065um 146.885um 27.235um 147.055um
 paint pc
-box 116.735um 158.405um 117.065um 158.575um
+box 26.985um 146.885um 27.315um 147.055um
 paint li
-box 116.815um 158.405um 116.985um 159.14um
+box 27.065um 146.885um 27.235um 147.62um
 paint li
-box 116.815um 158.97um 116.985um 159.14um
+box 27.065um 147.45um 27.235um 147.62um
 paint mcon
-box 122.4um 153.94um 131.8um 157.94um
+box 28.9um 145.42um 30.8um 146.42um
 paint ndiff
-box 122.54um 154um 122.71um 157.88um
+box 29.04um 145.48um 29.21um 146.36um
 paint ndc
-box 122.54um 153.92um 122.71um 157.96um
+box 29.04um 145.4um 29.21um 146.44um
 paint li
-box 122.54um 157.79um 122.71um 157.96um
+box 29.04um 146.27um 29.21um 146.44um
 paint mcon
-box 131.49um 154um 131.66um 157.88um
+box 30.49um 145.48um 30.66um 146.36um
 paint ndc
-box 131.49um 153.92um 131.66um 157.96um
+box 30.49um 145.4um 30.66um 146.44um
 paint li
-box 131.49um 157.79um 131.66um 157.96um
+box 30.49um 146.27um 30.66um 146.44um
 paint mcon
-box 122.85um 153.94um 131.35um 157.94um
-paint nfetlvt
-box 122.85um 153.79um 131.35um 153.94um
+box 29.35um 145.42um 30.35um 146.42um
+paint nfet
+box 29.35um 145.27um 30.35um 145.42um
 paint poly
-box 122.85um 157.94um 131.35um 158.24um
+box 29.35um 146.42um 30.35um 146.72um
 paint poly
-box 122.85um 158.24um 131.35um 158.74um
+box 29.35um 146.72um 30.35um 147.22um
 paint poly
-box 127.015um 158.405um 127.185um 158.575um
+box 29.765um 146.885um 29.935um 147.055um
 paint pc
-box 126.935um 158.405um 127.265um 158.575um
+box 29.685um 146.885um 30.015um 147.055um
 paint li
-box 127.015um 158.405um 127.185um 159.14um
+box 29.765um 146.885um 29.935um 147.62um
 paint li
-box 127.015um 158.97um 127.185um 159.14um
+box 29.765um 147.45um 29.935um 147.62um
 paint mcon
-box 132.6um 153.94um 142um 157.94um
+box 31.6um 145.42um 33.5um 146.42um
 paint ndiff
-box 132.74um 154um 132.91um 157.88um
+box 31.74um 145.48um 31.91um 146.36um
 paint ndc
-box 132.74um 153.92um 132.91um 157.96um
+box 31.74um 145.4um 31.91um 146.44um
 paint li
-box 132.74um 157.79um 132.91um 157.96um
+box 31.74um 146.27um 31.91um 146.44um
 paint mcon
-box 141.69um 154um 141.86um 157.88um
+box 33.19um 145.48um 33.36um 146.36um
 paint ndc
-box 141.69um 153.92um 141.86um 157.96um
+box 33.19um 145.4um 33.36um 146.44um
 paint li
-box 141.69um 157.79um 141.86um 157.96um
+box 33.19um 146.27um 33.36um 146.44um
 paint mcon
-box 133.05um 153.94um 141.55um 157.94um
-paint nfetlvt
-box 133.05um 153.79um 141.55um 153.94um
+box 32.05um 145.42um 33.05um 146.42um
+paint nfet
+box 32.05um 145.27um 33.05um 145.42um
 paint poly
-box 133.05um 157.94um 141.55um 158.24um
+box 32.05um 146.42um 33.05um 146.72um
 paint poly
-box 133.05um 158.24um 141.55um 158.74um
+box 32.05um 146.72um 33.05um 147.22um
 paint poly
-box 137.215um 158.405um 137.385um 158.575um
+box 32.465um 146.885um 32.635um 147.055um
 paint pc
-box 137.135um 158.405um 137.465um 158.575um
+box 32.385um 146.885um 32.715um 147.055um
 paint li
-box 137.215um 158.405um 137.385um 159.14um
+box 32.465um 146.885um 32.635um 147.62um
 paint li
-box 137.215um 158.97um 137.385um 159.14um
+box 32.465um 147.45um 32.635um 147.62um
 paint mcon
-box 0.065um 157.73um 0.385um 159.76um
+box 34.3um 145.42um 39.2um 145.84um
+paint ndiff
+box 34.44um 145.48um 34.61um 145.78um
+paint ndc
+box 34.44um 145.4um 34.61um 145.86um
+paint li
+box 34.44um 145.69um 34.61um 145.86um
+paint mcon
+box 38.89um 145.48um 39.06um 145.78um
+paint ndc
+box 38.89um 145.4um 39.06um 145.86um
+paint li
+box 38.89um 145.69um 39.06um 145.86um
+paint mcon
+box 34.75um 145.42um 38.75um 145.84um
+paint nfetlvt
+box 34.75um 145.27um 38.75um 145.42um
+paint poly
+box 34.75um 145.84um 38.75um 146.14um
+paint poly
+box 34.75um 146.14um 38.75um 146.64um
+paint poly
+box 36.665um 146.305um 36.835um 146.475um
+paint pc
+box 36.585um 146.305um 36.915um 146.475um
+paint li
+box 36.665um 146.305um 36.835um 147.04um
+paint li
+box 36.665um 146.87um 36.835um 147.04um
+paint mcon
+box 40um 145.42um 44.9um 145.84um
+paint ndiff
+box 40.14um 145.48um 40.31um 145.78um
+paint ndc
+box 40.14um 145.4um 40.31um 145.86um
+paint li
+box 40.14um 145.69um 40.31um 145.86um
+paint mcon
+box 44.59um 145.48um 44.76um 145.78um
+paint ndc
+box 44.59um 145.4um 44.76um 145.86um
+paint li
+box 44.59um 145.69um 44.76um 145.86um
+paint mcon
+box 40.45um 145.42um 44.45um 145.84um
+paint nfetlvt
+box 40.45um 145.27um 44.45um 145.42um
+paint poly
+box 40.45um 145.84um 44.45um 146.14um
+paint poly
+box 40.45um 146.14um 44.45um 146.64um
+paint poly
+box 42.365um 146.305um 42.535um 146.475um
+paint pc
+box 42.285um 146.305um 42.615um 146.475um
+paint li
+box 42.365um 146.305um 42.535um 147.04um
+paint li
+box 42.365um 146.87um 42.535um 147.04um
+paint mcon
+box 45.7um 145.42um 50.6um 145.84um
+paint ndiff
+box 45.84um 145.48um 46.01um 145.78um
+paint ndc
+box 45.84um 145.4um 46.01um 145.86um
+paint li
+box 45.84um 145.69um 46.01um 145.86um
+paint mcon
+box 50.29um 145.48um 50.46um 145.78um
+paint ndc
+box 50.29um 145.4um 50.46um 145.86um
+paint li
+box 50.29um 145.69um 50.46um 145.86um
+paint mcon
+box 46.15um 145.42um 50.15um 145.84um
+paint nfetlvt
+box 46.15um 145.27um 50.15um 145.42um
+paint poly
+box 46.15um 145.84um 50.15um 146.14um
+paint poly
+box 46.15um 146.14um 50.15um 146.64um
+paint poly
+box 48.065um 146.305um 48.235um 146.475um
+paint pc
+box 47.985um 146.305um 48.315um 146.475um
+paint li
+box 48.065um 146.305um 48.235um 147.04um
+paint li
+box 48.065um 146.87um 48.235um 147.04um
+paint mcon
+box 51.4um 145.42um 53.3um 145.84um
+paint ndiff
+box 51.54um 145.48um 51.71um 145.78um
+paint ndc
+box 51.54um 145.4um 51.71um 145.86um
+paint li
+box 51.54um 145.69um 51.71um 145.86um
+paint mcon
+box 52.99um 145.48um 53.16um 145.78um
+paint ndc
+box 52.99um 145.4um 53.16um 145.86um
+paint li
+box 52.99um 145.69um 53.16um 145.86um
+paint mcon
+box 51.85um 145.42um 52.85um 145.84um
+paint nfet
+box 51.85um 145.27um 52.85um 145.42um
+paint poly
+box 51.85um 145.84um 52.85um 146.14um
+paint poly
+box 51.85um 146.14um 52.85um 146.64um
+paint poly
+box 52.265um 146.305um 52.435um 146.475um
+paint pc
+box 52.185um 146.305um 52.515um 146.475um
+paint li
+box 52.265um 146.305um 52.435um 147.04um
+paint li
+box 52.265um 146.87um 52.435um 147.04um
+paint mcon
+box 54.1um 145.42um 75um 149.42um
+paint ndiff
+box 54.24um 145.48um 54.41um 149.36um
+paint ndc
+box 54.24um 145.4um 54.41um 149.44um
+paint li
+box 54.24um 149.27um 54.41um 149.44um
+paint mcon
+box 74.69um 145.48um 74.86um 149.36um
+paint ndc
+box 74.69um 145.4um 74.86um 149.44um
+paint li
+box 74.69um 149.27um 74.86um 149.44um
+paint mcon
+box 54.55um 145.42um 74.55um 149.42um
+paint nfet
+box 54.55um 145.27um 74.55um 145.42um
+paint poly
+box 54.55um 149.42um 74.55um 149.72um
+paint poly
+box 54.55um 149.72um 74.55um 150.22um
+paint poly
+box 64.465um 149.885um 64.635um 150.055um
+paint pc
+box 64.385um 149.885um 64.715um 150.055um
+paint li
+box 64.465um 149.885um 64.635um 150.62um
+paint li
+box 64.465um 150.45um 64.635um 150.62um
+paint mcon
+box 75.8um 145.42um 96.7um 149.42um
+paint ndiff
+box 75.94um 145.48um 76.11um 149.36um
+paint ndc
+box 75.94um 145.4um 76.11um 149.44um
+paint li
+box 75.94um 149.27um 76.11um 149.44um
+paint mcon
+box 96.39um 145.48um 96.56um 149.36um
+paint ndc
+box 96.39um 145.4um 96.56um 149.44um
+paint li
+box 96.39um 149.27um 96.56um 149.44um
+paint mcon
+box 76.25um 145.42um 96.25um 149.42um
+paint nfet
+box 76.25um 145.27um 96.25um 145.42um
+paint poly
+box 76.25um 149.42um 96.25um 149.72um
+paint poly
+box 76.25um 149.72um 96.25um 150.22um
+paint poly
+box 86.165um 149.885um 86.335um 150.055um
+paint pc
+box 86.085um 149.885um 86.415um 150.055um
+paint li
+box 86.165um 149.885um 86.335um 150.62um
+paint li
+box 86.165um 150.45um 86.335um 150.62um
+paint mcon
+box 0.065um 146.21um 0.385um 163.24um
 paint m1
-box 0.065um 159.38um 0.385um 159.82um
+box 0.065um 162.86um 0.385um 163.3um
 paint m1
-box 0.005um 159.44um 0.445um 159.76um
+box 0.005um 162.92um 0.445um 163.24um
 paint m2
-box 0.095um 159.47um 0.355um 159.73um
+box 0.095um 162.95um 0.355um 163.21um
 paint via1
-box 9.015um 157.73um 9.335um 159.76um
+box 1.015um 146.21um 1.335um 163.24um
 paint m1
-box 9.015um 159.38um 9.335um 159.82um
+box 1.015um 162.86um 1.335um 163.3um
 paint m1
-box 8.955um 159.44um 9.395um 159.76um
+box 0.955um 162.92um 1.395um 163.24um
 paint m2
-box 9.045um 159.47um 9.305um 159.73um
+box 1.045um 162.95um 1.305um 163.21um
 paint via1
-box 4.54um 158.91um 4.86um 159.76um
+box 0.54um 147.39um 0.86um 163.24um
 paint m1
-box 4.54um 159.38um 4.86um 159.82um
+box 0.54um 162.86um 0.86um 163.3um
 paint m1
-box 4.48um 159.44um 4.92um 159.76um
+box 0.48um 162.92um 0.92um 163.24um
 paint m2
-box 4.57um 159.47um 4.83um 159.73um
+box 0.57um 162.95um 0.83um 163.21um
 paint via1
-box 10.265um 157.73um 10.585um 159.76um
+box 2.265um 146.21um 2.585um 157um
 paint m1
-box 10.265um 159.38um 10.585um 159.82um
+box 2.265um 156.62um 2.585um 157.06um
 paint m1
-box 10.205um 159.44um 10.645um 159.76um
+box 2.205um 156.68um 2.645um 157um
 paint m2
-box 10.295um 159.47um 10.555um 159.73um
+box 2.295um 156.71um 2.555um 156.97um
 paint via1
-box 19.215um 157.73um 19.535um 159.76um
+box 3.215um 146.21um 3.535um 163.24um
 paint m1
-box 19.215um 159.38um 19.535um 159.82um
+box 3.215um 162.86um 3.535um 163.3um
 paint m1
-box 19.155um 159.44um 19.595um 159.76um
+box 3.155um 162.92um 3.595um 163.24um
 paint m2
-box 19.245um 159.47um 19.505um 159.73um
+box 3.245um 162.95um 3.505um 163.21um
 paint via1
-box 14.74um 158.91um 15.06um 159.76um
+box 2.74um 147.39um 3.06um 154.12um
 paint m1
-box 14.74um 159.38um 15.06um 159.82um
+box 2.74um 153.74um 3.06um 154.18um
 paint m1
-box 14.68um 159.44um 15.12um 159.76um
+box 2.68um 153.8um 3.12um 154.12um
 paint m2
-box 14.77um 159.47um 15.03um 159.73um
+box 2.77um 153.83um 3.03um 154.09um
 paint via1
-box 20.465um 157.73um 20.785um 159.76um
+box 4.465um 146.21um 4.785um 157.48um
 paint m1
-box 20.465um 159.38um 20.785um 159.82um
+box 4.465um 157.1um 4.785um 157.54um
 paint m1
-box 20.405um 159.44um 20.845um 159.76um
+box 4.405um 157.16um 4.845um 157.48um
 paint m2
-box 20.495um 159.47um 20.755um 159.73um
+box 4.495um 157.19um 4.755um 157.45um
 paint via1
-box 29.415um 157.73um 29.735um 159.76um
+box 5.415um 146.21um 5.735um 157um
 paint m1
-box 29.415um 159.38um 29.735um 159.82um
+box 5.415um 156.62um 5.735um 157.06um
 paint m1
-box 29.355um 159.44um 29.795um 159.76um
+box 5.355um 156.68um 5.795um 157um
 paint m2
-box 29.445um 159.47um 29.705um 159.73um
+box 5.445um 156.71um 5.705um 156.97um
 paint via1
-box 24.94um 158.91um 25.26um 159.76um
+box 4.94um 147.39um 5.26um 154.6um
 paint m1
-box 24.94um 159.38um 25.26um 159.82um
+box 4.94um 154.22um 5.26um 154.66um
 paint m1
-box 24.88um 159.44um 25.32um 159.76um
+box 4.88um 154.28um 5.32um 154.6um
 paint m2
-box 24.97um 159.47um 25.23um 159.73um
+box 4.97um 154.31um 5.23um 154.57um
 paint via1
-box 30.665um 157.73um 30.985um 159.76um
+box 6.665um 146.21um 6.985um 157.96um
 paint m1
-box 30.665um 159.38um 30.985um 159.82um
+box 6.665um 157.58um 6.985um 158.02um
 paint m1
-box 30.605um 159.44um 31.045um 159.76um
+box 6.605um 157.64um 7.045um 157.96um
 paint m2
-box 30.695um 159.47um 30.955um 159.73um
+box 6.695um 157.67um 6.955um 157.93um
 paint via1
-box 39.615um 157.73um 39.935um 159.76um
+box 7.615um 146.21um 7.935um 157.48um
 paint m1
-box 39.615um 159.38um 39.935um 159.82um
+box 7.615um 157.1um 7.935um 157.54um
 paint m1
-box 39.555um 159.44um 39.995um 159.76um
+box 7.555um 157.16um 7.995um 157.48um
 paint m2
-box 39.645um 159.47um 39.905um 159.73um
+box 7.645um 157.19um 7.905um 157.45um
 paint via1
-box 35.14um 158.91um 35.46um 159.76um
+box 7.14um 147.39um 7.46um 155.08um
 paint m1
-box 35.14um 159.38um 35.46um 159.82um
+box 7.14um 154.7um 7.46um 155.14um
 paint m1
-box 35.08um 159.44um 35.52um 159.76um
+box 7.08um 154.76um 7.52um 155.08um
 paint m2
-box 35.17um 159.47um 35.43um 159.73um
+box 7.17um 154.79um 7.43um 155.05um
 paint via1
-box 40.865um 157.73um 41.185um 159.76um
+box 8.865um 146.21um 9.185um 158.44um
 paint m1
-box 40.865um 159.38um 41.185um 159.82um
+box 8.865um 158.06um 9.185um 158.5um
 paint m1
-box 40.805um 159.44um 41.245um 159.76um
+box 8.805um 158.12um 9.245um 158.44um
 paint m2
-box 40.895um 159.47um 41.155um 159.73um
+box 8.895um 158.15um 9.155um 158.41um
 paint via1
-box 49.815um 157.73um 50.135um 159.76um
+box 9.815um 146.21um 10.135um 157.96um
 paint m1
-box 49.815um 159.38um 50.135um 159.82um
+box 9.815um 157.58um 10.135um 158.02um
 paint m1
-box 49.755um 159.44um 50.195um 159.76um
+box 9.755um 157.64um 10.195um 157.96um
 paint m2
-box 49.845um 159.47um 50.105um 159.73um
+box 9.845um 157.67um 10.105um 157.93um
 paint via1
-box 45.34um 158.91um 45.66um 159.76um
+box 9.34um 147.39um 9.66um 155.56um
 paint m1
-box 45.34um 159.38um 45.66um 159.82um
+box 9.34um 155.18um 9.66um 155.62um
 paint m1
-box 45.28um 159.44um 45.72um 159.76um
+box 9.28um 155.24um 9.72um 155.56um
 paint m2
-box 45.37um 159.47um 45.63um 159.73um
+box 9.37um 155.27um 9.63um 155.53um
 paint via1
-box 51.065um 157.73um 51.385um 159.76um
+box 11.065um 146.21um 11.385um 158.92um
 paint m1
-box 51.065um 159.38um 51.385um 159.82um
+box 11.065um 158.54um 11.385um 158.98um
 paint m1
-box 51.005um 159.44um 51.445um 159.76um
+box 11.005um 158.6um 11.445um 158.92um
 paint m2
-box 51.095um 159.47um 51.355um 159.73um
+box 11.095um 158.63um 11.355um 158.89um
 paint via1
-box 60.015um 157.73um 60.335um 159.76um
+box 12.015um 146.21um 12.335um 158.44um
 paint m1
-box 60.015um 159.38um 60.335um 159.82um
+box 12.015um 158.06um 12.335um 158.5um
 paint m1
-box 59.955um 159.44um 60.395um 159.76um
+box 11.955um 158.12um 12.395um 158.44um
 paint m2
-box 60.045um 159.47um 60.305um 159.73um
+box 12.045um 158.15um 12.305um 158.41um
 paint via1
-box 55.54um 158.91um 55.86um 159.76um
+box 11.54um 147.39um 11.86um 156.04um
 paint m1
-box 55.54um 159.38um 55.86um 159.82um
+box 11.54um 155.66um 11.86um 156.1um
 paint m1
-box 55.48um 159.44um 55.92um 159.76um
+box 11.48um 155.72um 11.92um 156.04um
 paint m2
-box 55.57um 159.47um 55.83um 159.73um
+box 11.57um 155.75um 11.83um 156.01um
 paint via1
-box 61.265um 157.73um 61.585um 159.76um
+box 13.265um 146.21um 13.585um 159.4um
 paint m1
-box 61.265um 159.38um 61.585um 159.82um
+box 13.265um 159.02um 13.585um 159.46um
 paint m1
-box 61.205um 159.44um 61.645um 159.76um
+box 13.205um 159.08um 13.645um 159.4um
 paint m2
-box 61.295um 159.47um 61.555um 159.73um
+box 13.295um 159.11um 13.555um 159.37um
 paint via1
-box 70.215um 157.73um 70.535um 159.76um
+box 14.215um 146.21um 14.535um 158.92um
 paint m1
-box 70.215um 159.38um 70.535um 159.82um
+box 14.215um 158.54um 14.535um 158.98um
 paint m1
-box 70.155um 159.44um 70.595um 159.76um
+box 14.155um 158.6um 14.595um 158.92um
 paint m2
-box 70.245um 159.47um 70.505um 159.73um
+box 14.245um 158.63um 14.505um 158.89um
 paint via1
-box 65.74um 158.91um 66.06um 159.76um
+box 13.74um 147.39um 14.06um 156.52um
 paint m1
-box 65.74um 159.38um 66.06um 159.82um
+box 13.74um 156.14um 14.06um 156.58um
 paint m1
-box 65.68um 159.44um 66.12um 159.76um
+box 13.68um 156.2um 14.12um 156.52um
 paint m2
-box 65.77um 159.47um 66.03um 159.73um
+box 13.77um 156.23um 14.03um 156.49um
 paint via1
-box 71.465um 157.73um 71.785um 159.76um
+box 15.465um 146.21um 15.785um 154.12um
 paint m1
-box 71.465um 159.38um 71.785um 159.82um
+box 15.465um 153.74um 15.785um 154.18um
 paint m1
-box 71.405um 159.44um 71.845um 159.76um
+box 15.405um 153.8um 15.845um 154.12um
 paint m2
-box 71.495um 159.47um 71.755um 159.73um
+box 15.495um 153.83um 15.755um 154.09um
 paint via1
-box 80.415um 157.73um 80.735um 159.76um
+box 16.915um 146.21um 17.235um 163.24um
 paint m1
-box 80.415um 159.38um 80.735um 159.82um
+box 16.915um 162.86um 17.235um 163.3um
 paint m1
-box 80.355um 159.44um 80.795um 159.76um
+box 16.855um 162.92um 17.295um 163.24um
 paint m2
-box 80.445um 159.47um 80.705um 159.73um
+box 16.945um 162.95um 17.205um 163.21um
 paint via1
-box 75.94um 158.91um 76.26um 159.76um
+box 16.19um 147.39um 16.51um 159.88um
 paint m1
-box 75.94um 159.38um 76.26um 159.82um
+box 16.19um 159.5um 16.51um 159.94um
 paint m1
-box 75.88um 159.44um 76.32um 159.76um
+box 16.13um 159.56um 16.57um 159.88um
 paint m2
-box 75.97um 159.47um 76.23um 159.73um
+box 16.22um 159.59um 16.48um 159.85um
 paint via1
-box 81.665um 157.73um 81.985um 159.76um
+box 18.165um 146.21um 18.485um 154.6um
 paint m1
-box 81.665um 159.38um 81.985um 159.82um
+box 18.165um 154.22um 18.485um 154.66um
 paint m1
-box 81.605um 159.44um 82.045um 159.76um
+box 18.105um 154.28um 18.545um 154.6um
 paint m2
-box 81.695um 159.47um 81.955um 159.73um
+box 18.195um 154.31um 18.455um 154.57um
 paint via1
-box 90.615um 157.73um 90.935um 159.76um
+box 19.615um 146.21um 19.935um 163.24um
 paint m1
-box 90.615um 159.38um 90.935um 159.82um
+box 19.615um 162.86um 19.935um 163.3um
 paint m1
-box 90.555um 159.44um 90.995um 159.76um
+box 19.555um 162.92um 19.995um 163.24um
 paint m2
-box 90.645um 159.47um 90.905um 159.73um
+box 19.645um 162.95um 19.905um 163.21um
 paint via1
-box 86.14um 158.91um 86.46um 159.76um
+box 18.89um 147.39um 19.21um 160.36um
 paint m1
-box 86.14um 159.38um 86.46um 159.82um
+box 18.89um 159.98um 19.21um 160.42um
 paint m1
-box 86.08um 159.44um 86.52um 159.76um
+box 18.83um 160.04um 19.27um 160.36um
 paint m2
-box 86.17um 159.47um 86.43um 159.73um
+box 18.92um 160.07um 19.18um 160.33um
 paint via1
-box 91.865um 157.73um 92.185um 159.76um
+box 20.865um 146.21um 21.185um 155.08um
 paint m1
-box 91.865um 159.38um 92.185um 159.82um
+box 20.865um 154.7um 21.185um 155.14um
 paint m1
-box 91.805um 159.44um 92.245um 159.76um
+box 20.805um 154.76um 21.245um 155.08um
 paint m2
-box 91.895um 159.47um 92.155um 159.73um
+box 20.895um 154.79um 21.155um 155.05um
 paint via1
-box 100.815um 157.73um 101.135um 159.76um
+box 22.315um 146.21um 22.635um 163.24um
 paint m1
-box 100.815um 159.38um 101.135um 159.82um
+box 22.315um 162.86um 22.635um 163.3um
 paint m1
-box 100.755um 159.44um 101.195um 159.76um
+box 22.255um 162.92um 22.695um 163.24um
 paint m2
-box 100.845um 159.47um 101.105um 159.73um
+box 22.345um 162.95um 22.605um 163.21um
 paint via1
-box 96.34um 158.91um 96.66um 159.76um
+box 21.59um 147.39um 21.91um 160.84um
 paint m1
-box 96.34um 159.38um 96.66um 159.82um
+box 21.59um 160.46um 21.91um 160.9um
 paint m1
-box 96.28um 159.44um 96.72um 159.76um
+box 21.53um 160.52um 21.97um 160.84um
 paint m2
-box 96.37um 159.47um 96.63um 159.73um
+box 21.62um 160.55um 21.88um 160.81um
 paint via1
-box 102.065um 157.73um 102.385um 159.76um
+box 23.565um 146.21um 23.885um 155.56um
 paint m1
-box 102.065um 159.38um 102.385um 159.82um
+box 23.565um 155.18um 23.885um 155.62um
 paint m1
-box 102.005um 159.44um 102.445um 159.76um
+box 23.505um 155.24um 23.945um 155.56um
 paint m2
-box 102.095um 159.47um 102.355um 159.73um
+box 23.595um 155.27um 23.855um 155.53um
 paint via1
-box 111.015um 157.73um 111.335um 159.76um
+box 25.015um 146.21um 25.335um 163.24um
 paint m1
-box 111.015um 159.38um 111.335um 159.82um
+box 25.015um 162.86um 25.335um 163.3um
 paint m1
-box 110.955um 159.44um 111.395um 159.76um
+box 24.955um 162.92um 25.395um 163.24um
 paint m2
-box 111.045um 159.47um 111.305um 159.73um
+box 25.045um 162.95um 25.305um 163.21um
 paint via1
-box 106.54um 158.91um 106.86um 159.76um
+box 24.29um 147.39um 24.61um 161.32um
 paint m1
-box 106.54um 159.38um 106.86um 159.82um
+box 24.29um 160.94um 24.61um 161.38um
 paint m1
-box 106.48um 159.44um 106.92um 159.76um
+box 24.23um 161um 24.67um 161.32um
 paint m2
-box 106.57um 159.47um 106.83um 159.73um
+box 24.32um 161.03um 24.58um 161.29um
 paint via1
-box 112.265um 157.73um 112.585um 159.76um
+box 26.265um 146.21um 26.585um 156.04um
 paint m1
-box 112.265um 159.38um 112.585um 159.82um
+box 26.265um 155.66um 26.585um 156.1um
 paint m1
-box 112.205um 159.44um 112.645um 159.76um
+box 26.205um 155.72um 26.645um 156.04um
 paint m2
-box 112.295um 159.47um 112.555um 159.73um
+box 26.295um 155.75um 26.555um 156.01um
 paint via1
-box 121.215um 157.73um 121.535um 159.76um
+box 27.715um 146.21um 28.035um 163.24um
 paint m1
-box 121.215um 159.38um 121.535um 159.82um
+box 27.715um 162.86um 28.035um 163.3um
 paint m1
-box 121.155um 159.44um 121.595um 159.76um
+box 27.655um 162.92um 28.095um 163.24um
 paint m2
-box 121.245um 159.47um 121.505um 159.73um
+box 27.745um 162.95um 28.005um 163.21um
 paint via1
-box 116.74um 158.91um 117.06um 159.76um
+box 26.99um 147.39um 27.31um 161.8um
 paint m1
-box 116.74um 159.38um 117.06um 159.82um
+box 26.99um 161.42um 27.31um 161.86um
 paint m1
-box 116.68um 159.44um 117.12um 159.76um
+box 26.93um 161.48um 27.37um 161.8um
 paint m2
-box 116.77um 159.47um 117.03um 159.73um
+box 27.02um 161.51um 27.28um 161.77um
 paint via1
-box 122.465um 157.73um 122.785um 159.76um
+box 28.965um 146.21um 29.285um 156.52um
 paint m1
-box 122.465um 159.38um 122.785um 159.82um
+box 28.965um 156.14um 29.285um 156.58um
 paint m1
-box 122.405um 159.44um 122.845um 159.76um
+box 28.905um 156.2um 29.345um 156.52um
 paint m2
-box 122.495um 159.47um 122.755um 159.73um
+box 28.995um 156.23um 29.255um 156.49um
 paint via1
-box 131.415um 157.73um 131.735um 159.76um
+box 30.415um 146.21um 30.735um 163.24um
 paint m1
-box 131.415um 159.38um 131.735um 159.82um
+box 30.415um 162.86um 30.735um 163.3um
 paint m1
-box 131.355um 159.44um 131.795um 159.76um
+box 30.355um 162.92um 30.795um 163.24um
 paint m2
-box 131.445um 159.47um 131.705um 159.73um
+box 30.445um 162.95um 30.705um 163.21um
 paint via1
-box 126.94um 158.91um 127.26um 159.76um
+box 29.69um 147.39um 30.01um 162.28um
 paint m1
-box 126.94um 159.38um 127.26um 159.82um
+box 29.69um 161.9um 30.01um 162.34um
 paint m1
-box 126.88um 159.44um 127.32um 159.76um
+box 29.63um 161.96um 30.07um 162.28um
 paint m2
-box 126.97um 159.47um 127.23um 159.73um
+box 29.72um 161.99um 29.98um 162.25um
 paint via1
-box 132.665um 157.73um 132.985um 159.76um
+box 31.665um 146.21um 31.985um 152.68um
 paint m1
-box 132.665um 159.38um 132.985um 159.82um
+box 31.665um 152.3um 31.985um 152.74um
 paint m1
-box 132.605um 159.44um 133.045um 159.76um
+box 31.605um 152.36um 32.045um 152.68um
 paint m2
-box 132.695um 159.47um 132.955um 159.73um
+box 31.695um 152.39um 31.955um 152.65um
 paint via1
-box 141.615um 157.73um 141.935um 159.76um
+box 33.115um 146.21um 33.435um 163.24um
 paint m1
-box 141.615um 159.38um 141.935um 159.82um
+box 33.115um 162.86um 33.435um 163.3um
 paint m1
-box 141.555um 159.44um 141.995um 159.76um
+box 33.055um 162.92um 33.495um 163.24um
 paint m2
-box 141.645um 159.47um 141.905um 159.73um
+box 33.145um 162.95um 33.405um 163.21um
 paint via1
-box 137.14um 158.91um 137.46um 159.76um
+box 32.39um 147.39um 32.71um 162.76um
 paint m1
-box 137.14um 159.38um 137.46um 159.82um
+box 32.39um 162.38um 32.71um 162.82um
 paint m1
-box 137.08um 159.44um 137.52um 159.76um
+box 32.33um 162.44um 32.77um 162.76um
 paint m2
-box 137.17um 159.47um 137.43um 159.73um
+box 32.42um 162.47um 32.68um 162.73um
+paint via1
+box 34.365um 145.63um 34.685um 153.16um
+paint m1
+box 34.365um 152.78um 34.685um 153.22um
+paint m1
+box 34.305um 152.84um 34.745um 153.16um
+paint m2
+box 34.395um 152.87um 34.655um 153.13um
+paint via1
+box 38.815um 145.63um 39.135um 152.2um
+paint m1
+box 38.815um 151.82um 39.135um 152.26um
+paint m1
+box 38.755um 151.88um 39.195um 152.2um
+paint m2
+box 38.845um 151.91um 39.105um 152.17um
+paint via1
+box 36.59um 146.81um 36.91um 152.68um
+paint m1
+box 36.59um 152.3um 36.91um 152.74um
+paint m1
+box 36.53um 152.36um 36.97um 152.68um
+paint m2
+box 36.62um 152.39um 36.88um 152.65um
+paint via1
+box 40.065um 145.63um 40.385um 153.16um
+paint m1
+box 40.065um 152.78um 40.385um 153.22um
+paint m1
+box 40.005um 152.84um 40.445um 153.16um
+paint m2
+box 40.095um 152.87um 40.355um 153.13um
+paint via1
+box 44.515um 145.63um 44.835um 151.72um
+paint m1
+box 44.515um 151.34um 44.835um 151.78um
+paint m1
+box 44.455um 151.4um 44.895um 151.72um
+paint m2
+box 44.545um 151.43um 44.805um 151.69um
+paint via1
+box 42.29um 146.81um 42.61um 152.68um
+paint m1
+box 42.29um 152.3um 42.61um 152.74um
+paint m1
+box 42.23um 152.36um 42.67um 152.68um
+paint m2
+box 42.32um 152.39um 42.58um 152.65um
+paint via1
+box 45.765um 145.63um 46.085um 153.16um
+paint m1
+box 45.765um 152.78um 46.085um 153.22um
+paint m1
+box 45.705um 152.84um 46.145um 153.16um
+paint m2
+box 45.795um 152.87um 46.055um 153.13um
+paint via1
+box 50.215um 145.63um 50.535um 151.24um
+paint m1
+box 50.215um 150.86um 50.535um 151.3um
+paint m1
+box 50.155um 150.92um 50.595um 151.24um
+paint m2
+box 50.245um 150.95um 50.505um 151.21um
+paint via1
+box 47.99um 146.81um 48.31um 152.68um
+paint m1
+box 47.99um 152.3um 48.31um 152.74um
+paint m1
+box 47.93um 152.36um 48.37um 152.68um
+paint m2
+box 48.02um 152.39um 48.28um 152.65um
+paint via1
+box 51.465um 145.63um 51.785um 153.64um
+paint m1
+box 51.465um 153.26um 51.785um 153.7um
+paint m1
+box 51.405um 153.32um 51.845um 153.64um
+paint m2
+box 51.495um 153.35um 51.755um 153.61um
+paint via1
+box 52.915um 145.63um 53.235um 163.24um
+paint m1
+box 52.915um 162.86um 53.235um 163.3um
+paint m1
+box 52.855um 162.92um 53.295um 163.24um
+paint m2
+box 52.945um 162.95um 53.205um 163.21um
+paint via1
+box 52.19um 146.81um 52.51um 152.68um
+paint m1
+box 52.19um 152.3um 52.51um 152.74um
+paint m1
+box 52.13um 152.36um 52.57um 152.68um
+paint m2
+box 52.22um 152.39um 52.48um 152.65um
+paint via1
+box 54.165um 149.21um 54.485um 163.24um
+paint m1
+box 54.165um 162.86um 54.485um 163.3um
+paint m1
+box 54.105um 162.92um 54.545um 163.24um
+paint m2
+box 54.195um 162.95um 54.455um 163.21um
+paint via1
+box 74.615um 149.21um 74.935um 163.24um
+paint m1
+box 74.615um 162.86um 74.935um 163.3um
+paint m1
+box 74.555um 162.92um 74.995um 163.24um
+paint m2
+box 74.645um 162.95um 74.905um 163.21um
+paint via1
+box 64.39um 150.39um 64.71um 153.64um
+paint m1
+box 64.39um 153.26um 64.71um 153.7um
+paint m1
+box 64.33um 153.32um 64.77um 153.64um
+paint m2
+box 64.42um 153.35um 64.68um 153.61um
+paint via1
+box 75.865um 149.21um 76.185um 163.24um
+paint m1
+box 75.865um 162.86um 76.185um 163.3um
+paint m1
+box 75.805um 162.92um 76.245um 163.24um
+paint m2
+box 75.895um 162.95um 76.155um 163.21um
+paint via1
+box 96.315um 149.21um 96.635um 163.24um
+paint m1
+box 96.315um 162.86um 96.635um 163.3um
+paint m1
+box 96.255um 162.92um 96.695um 163.24um
+paint m2
+box 96.345um 162.95um 96.605um 163.21um
+paint via1
+box 86.09um 150.39um 86.41um 163.24um
+paint m1
+box 86.09um 162.86um 86.41um 163.3um
+paint m1
+box 86.03um 162.92um 86.47um 163.24um
+paint m2
+box 86.12um 162.95um 86.38um 163.21um
+paint via1
+box -2.1um 162.7um 172.7um 163.2um
+paint psd
+box -2.1um 162.7um 172.7um 163.2um
+paint li
+box -1.8um 162.865um 172.4um 163.035um
+paint psc
+box 0um 163.7um 9.4um 167.7um
+paint ndiff
+box 0.14um 163.76um 0.31um 167.64um
+paint ndc
+box 0.14um 163.68um 0.31um 167.72um
+paint li
+box 0.14um 167.55um 0.31um 167.72um
+paint mcon
+box 9.09um 163.76um 9.26um 167.64um
+paint ndc
+box 9.09um 163.68um 9.26um 167.72um
+paint li
+box 9.09um 167.55um 9.26um 167.72um
+paint mcon
+box 0.45um 163.7um 8.95um 167.7um
+paint nfetlvt
+box 0.45um 163.55um 8.95um 163.7um
+paint poly
+box 0.45um 167.7um 8.95um 168um
+paint poly
+box 0.45um 168um 8.95um 168.5um
+paint poly
+box 4.615um 168.165um 4.785um 168.335um
+paint pc
+box 4.535um 168.165um 4.865um 168.335um
+paint li
+box 4.615um 168.165um 4.785um 168.9um
+paint li
+box 4.615um 168.73um 4.785um 168.9um
+paint mcon
+box 10.2um 163.7um 19.6um 167.7um
+paint ndiff
+box 10.34um 163.76um 10.51um 167.64um
+paint ndc
+box 10.34um 163.68um 10.51um 167.72um
+paint li
+box 10.34um 167.55um 10.51um 167.72um
+paint mcon
+box 19.29um 163.76um 19.46um 167.64um
+paint ndc
+box 19.29um 163.68um 19.46um 167.72um
+paint li
+box 19.29um 167.55um 19.46um 167.72um
+paint mcon
+box 10.65um 163.7um 19.15um 167.7um
+paint nfetlvt
+box 10.65um 163.55um 19.15um 163.7um
+paint poly
+box 10.65um 167.7um 19.15um 168um
+paint poly
+box 10.65um 168um 19.15um 168.5um
+paint poly
+box 14.815um 168.165um 14.985um 168.335um
+paint pc
+box 14.735um 168.165um 15.065um 168.335um
+paint li
+box 14.815um 168.165um 14.985um 168.9um
+paint li
+box 14.815um 168.73um 14.985um 168.9um
+paint mcon
+box 20.4um 163.7um 29.8um 167.7um
+paint ndiff
+box 20.54um 163.76um 20.71um 167.64um
+paint ndc
+box 20.54um 163.68um 20.71um 167.72um
+paint li
+box 20.54um 167.55um 20.71um 167.72um
+paint mcon
+box 29.49um 163.76um 29.66um 167.64um
+paint ndc
+box 29.49um 163.68um 29.66um 167.72um
+paint li
+box 29.49um 167.55um 29.66um 167.72um
+paint mcon
+box 20.85um 163.7um 29.35um 167.7um
+paint nfetlvt
+box 20.85um 163.55um 29.35um 163.7um
+paint poly
+box 20.85um 167.7um 29.35um 168um
+paint poly
+box 20.85um 168um 29.35um 168.5um
+paint poly
+box 25.015um 168.165um 25.185um 168.335um
+paint pc
+box 24.935um 168.165um 25.265um 168.335um
+paint li
+box 25.015um 168.165um 25.185um 168.9um
+paint li
+box 25.015um 168.73um 25.185um 168.9um
+paint mcon
+box 30.6um 163.7um 40um 167.7um
+paint ndiff
+box 30.74um 163.76um 30.91um 167.64um
+paint ndc
+box 30.74um 163.68um 30.91um 167.72um
+paint li
+box 30.74um 167.55um 30.91um 167.72um
+paint mcon
+box 39.69um 163.76um 39.86um 167.64um
+paint ndc
+box 39.69um 163.68um 39.86um 167.72um
+paint li
+box 39.69um 167.55um 39.86um 167.72um
+paint mcon
+box 31.05um 163.7um 39.55um 167.7um
+paint nfetlvt
+box 31.05um 163.55um 39.55um 163.7um
+paint poly
+box 31.05um 167.7um 39.55um 168um
+paint poly
+box 31.05um 168um 39.55um 168.5um
+paint poly
+box 35.215um 168.165um 35.385um 168.335um
+paint pc
+box 35.135um 168.165um 35.465um 168.335um
+paint li
+box 35.215um 168.165um 35.385um 168.9um
+paint li
+box 35.215um 168.73um 35.385um 168.9um
+paint mcon
+box 40.8um 163.7um 50.2um 167.7um
+paint ndiff
+box 40.94um 163.76um 41.11um 167.64um
+paint ndc
+box 40.94um 163.68um 41.11um 167.72um
+paint li
+box 40.94um 167.55um 41.11um 167.72um
+paint mcon
+box 49.89um 163.76um 50.06um 167.64um
+paint ndc
+box 49.89um 163.68um 50.06um 167.72um
+paint li
+box 49.89um 167.55um 50.06um 167.72um
+paint mcon
+box 41.25um 163.7um 49.75um 167.7um
+paint nfetlvt
+box 41.25um 163.55um 49.75um 163.7um
+paint poly
+box 41.25um 167.7um 49.75um 168um
+paint poly
+box 41.25um 168um 49.75um 168.5um
+paint poly
+box 45.415um 168.165um 45.585um 168.335um
+paint pc
+box 45.335um 168.165um 45.665um 168.335um
+paint li
+box 45.415um 168.165um 45.585um 168.9um
+paint li
+box 45.415um 168.73um 45.585um 168.9um
+paint mcon
+box 51um 163.7um 60.4um 167.7um
+paint ndiff
+box 51.14um 163.76um 51.31um 167.64um
+paint ndc
+box 51.14um 163.68um 51.31um 167.72um
+paint li
+box 51.14um 167.55um 51.31um 167.72um
+paint mcon
+box 60.09um 163.76um 60.26um 167.64um
+paint ndc
+box 60.09um 163.68um 60.26um 167.72um
+paint li
+box 60.09um 167.55um 60.26um 167.72um
+paint mcon
+box 51.45um 163.7um 59.95um 167.7um
+paint nfetlvt
+box 51.45um 163.55um 59.95um 163.7um
+paint poly
+box 51.45um 167.7um 59.95um 168um
+paint poly
+box 51.45um 168um 59.95um 168.5um
+paint poly
+box 55.615um 168.165um 55.785um 168.335um
+paint pc
+box 55.535um 168.165um 55.865um 168.335um
+paint li
+box 55.615um 168.165um 55.785um 168.9um
+paint li
+box 55.615um 168.73um 55.785um 168.9um
+paint mcon
+box 61.2um 163.7um 70.6um 167.7um
+paint ndiff
+box 61.34um 163.76um 61.51um 167.64um
+paint ndc
+box 61.34um 163.68um 61.51um 167.72um
+paint li
+box 61.34um 167.55um 61.51um 167.72um
+paint mcon
+box 70.29um 163.76um 70.46um 167.64um
+paint ndc
+box 70.29um 163.68um 70.46um 167.72um
+paint li
+box 70.29um 167.55um 70.46um 167.72um
+paint mcon
+box 61.65um 163.7um 70.15um 167.7um
+paint nfetlvt
+box 61.65um 163.55um 70.15um 163.7um
+paint poly
+box 61.65um 167.7um 70.15um 168um
+paint poly
+box 61.65um 168um 70.15um 168.5um
+paint poly
+box 65.815um 168.165um 65.985um 168.335um
+paint pc
+box 65.735um 168.165um 66.065um 168.335um
+paint li
+box 65.815um 168.165um 65.985um 168.9um
+paint li
+box 65.815um 168.73um 65.985um 168.9um
+paint mcon
+box 71.4um 163.7um 80.8um 167.7um
+paint ndiff
+box 71.54um 163.76um 71.71um 167.64um
+paint ndc
+box 71.54um 163.68um 71.71um 167.72um
+paint li
+box 71.54um 167.55um 71.71um 167.72um
+paint mcon
+box 80.49um 163.76um 80.66um 167.64um
+paint ndc
+box 80.49um 163.68um 80.66um 167.72um
+paint li
+box 80.49um 167.55um 80.66um 167.72um
+paint mcon
+box 71.85um 163.7um 80.35um 167.7um
+paint nfetlvt
+box 71.85um 163.55um 80.35um 163.7um
+paint poly
+box 71.85um 167.7um 80.35um 168um
+paint poly
+box 71.85um 168um 80.35um 168.5um
+paint poly
+box 76.015um 168.165um 76.185um 168.335um
+paint pc
+box 75.935um 168.165um 76.265um 168.335um
+paint li
+box 76.015um 168.165um 76.185um 168.9um
+paint li
+box 76.015um 168.73um 76.185um 168.9um
+paint mcon
+box 81.6um 163.7um 91um 167.7um
+paint ndiff
+box 81.74um 163.76um 81.91um 167.64um
+paint ndc
+box 81.74um 163.68um 81.91um 167.72um
+paint li
+box 81.74um 167.55um 81.91um 167.72um
+paint mcon
+box 90.69um 163.76um 90.86um 167.64um
+paint ndc
+box 90.69um 163.68um 90.86um 167.72um
+paint li
+box 90.69um 167.55um 90.86um 167.72um
+paint mcon
+box 82.05um 163.7um 90.55um 167.7um
+paint nfetlvt
+box 82.05um 163.55um 90.55um 163.7um
+paint poly
+box 82.05um 167.7um 90.55um 168um
+paint poly
+box 82.05um 168um 90.55um 168.5um
+paint poly
+box 86.215um 168.165um 86.385um 168.335um
+paint pc
+box 86.135um 168.165um 86.465um 168.335um
+paint li
+box 86.215um 168.165um 86.385um 168.9um
+paint li
+box 86.215um 168.73um 86.385um 168.9um
+paint mcon
+box 91.8um 163.7um 101.2um 167.7um
+paint ndiff
+box 91.94um 163.76um 92.11um 167.64um
+paint ndc
+box 91.94um 163.68um 92.11um 167.72um
+paint li
+box 91.94um 167.55um 92.11um 167.72um
+paint mcon
+box 100.89um 163.76um 101.06um 167.64um
+paint ndc
+box 100.89um 163.68um 101.06um 167.72um
+paint li
+box 100.89um 167.55um 101.06um 167.72um
+paint mcon
+box 92.25um 163.7um 100.75um 167.7um
+paint nfetlvt
+box 92.25um 163.55um 100.75um 163.7um
+paint poly
+box 92.25um 167.7um 100.75um 168um
+paint poly
+box 92.25um 168um 100.75um 168.5um
+paint poly
+box 96.415um 168.165um 96.585um 168.335um
+paint pc
+box 96.335um 168.165um 96.665um 168.335um
+paint li
+box 96.415um 168.165um 96.585um 168.9um
+paint li
+box 96.415um 168.73um 96.585um 168.9um
+paint mcon
+box 102um 163.7um 111.4um 167.7um
+paint ndiff
+box 102.14um 163.76um 102.31um 167.64um
+paint ndc
+box 102.14um 163.68um 102.31um 167.72um
+paint li
+box 102.14um 167.55um 102.31um 167.72um
+paint mcon
+box 111.09um 163.76um 111.26um 167.64um
+paint ndc
+box 111.09um 163.68um 111.26um 167.72um
+paint li
+box 111.09um 167.55um 111.26um 167.72um
+paint mcon
+box 102.45um 163.7um 110.95um 167.7um
+paint nfetlvt
+box 102.45um 163.55um 110.95um 163.7um
+paint poly
+box 102.45um 167.7um 110.95um 168um
+paint poly
+box 102.45um 168um 110.95um 168.5um
+paint poly
+box 106.615um 168.165um 106.785um 168.335um
+paint pc
+box 106.535um 168.165um 106.865um 168.335um
+paint li
+box 106.615um 168.165um 106.785um 168.9um
+paint li
+box 106.615um 168.73um 106.785um 168.9um
+paint mcon
+box 112.2um 163.7um 121.6um 167.7um
+paint ndiff
+box 112.34um 163.76um 112.51um 167.64um
+paint ndc
+box 112.34um 163.68um 112.51um 167.72um
+paint li
+box 112.34um 167.55um 112.51um 167.72um
+paint mcon
+box 121.29um 163.76um 121.46um 167.64um
+paint ndc
+box 121.29um 163.68um 121.46um 167.72um
+paint li
+box 121.29um 167.55um 121.46um 167.72um
+paint mcon
+box 112.65um 163.7um 121.15um 167.7um
+paint nfetlvt
+box 112.65um 163.55um 121.15um 163.7um
+paint poly
+box 112.65um 167.7um 121.15um 168um
+paint poly
+box 112.65um 168um 121.15um 168.5um
+paint poly
+box 116.815um 168.165um 116.985um 168.335um
+paint pc
+box 116.735um 168.165um 117.065um 168.335um
+paint li
+box 116.815um 168.165um 116.985um 168.9um
+paint li
+box 116.815um 168.73um 116.985um 168.9um
+paint mcon
+box 122.4um 163.7um 131.8um 167.7um
+paint ndiff
+box 122.54um 163.76um 122.71um 167.64um
+paint ndc
+box 122.54um 163.68um 122.71um 167.72um
+paint li
+box 122.54um 167.55um 122.71um 167.72um
+paint mcon
+box 131.49um 163.76um 131.66um 167.64um
+paint ndc
+box 131.49um 163.68um 131.66um 167.72um
+paint li
+box 131.49um 167.55um 131.66um 167.72um
+paint mcon
+box 122.85um 163.7um 131.35um 167.7um
+paint nfetlvt
+box 122.85um 163.55um 131.35um 163.7um
+paint poly
+box 122.85um 167.7um 131.35um 168um
+paint poly
+box 122.85um 168um 131.35um 168.5um
+paint poly
+box 127.015um 168.165um 127.185um 168.335um
+paint pc
+box 126.935um 168.165um 127.265um 168.335um
+paint li
+box 127.015um 168.165um 127.185um 168.9um
+paint li
+box 127.015um 168.73um 127.185um 168.9um
+paint mcon
+box 132.6um 163.7um 142um 167.7um
+paint ndiff
+box 132.74um 163.76um 132.91um 167.64um
+paint ndc
+box 132.74um 163.68um 132.91um 167.72um
+paint li
+box 132.74um 167.55um 132.91um 167.72um
+paint mcon
+box 141.69um 163.76um 141.86um 167.64um
+paint ndc
+box 141.69um 163.68um 141.86um 167.72um
+paint li
+box 141.69um 167.55um 141.86um 167.72um
+paint mcon
+box 133.05um 163.7um 141.55um 167.7um
+paint nfetlvt
+box 133.05um 163.55um 141.55um 163.7um
+paint poly
+box 133.05um 167.7um 141.55um 168um
+paint poly
+box 133.05um 168um 141.55um 168.5um
+paint poly
+box 137.215um 168.165um 137.385um 168.335um
+paint pc
+box 137.135um 168.165um 137.465um 168.335um
+paint li
+box 137.215um 168.165um 137.385um 168.9um
+paint li
+box 137.215um 168.73um 137.385um 168.9um
+paint mcon
+box 0.065um 167.49um 0.385um 169.52um
+paint m1
+box 0.065um 169.14um 0.385um 169.58um
+paint m1
+box 0.005um 169.2um 0.445um 169.52um
+paint m2
+box 0.095um 169.23um 0.355um 169.49um
+paint via1
+box 9.015um 167.49um 9.335um 169.52um
+paint m1
+box 9.015um 169.14um 9.335um 169.58um
+paint m1
+box 8.955um 169.2um 9.395um 169.52um
+paint m2
+box 9.045um 169.23um 9.305um 169.49um
+paint via1
+box 4.54um 168.67um 4.86um 169.52um
+paint m1
+box 4.54um 169.14um 4.86um 169.58um
+paint m1
+box 4.48um 169.2um 4.92um 169.52um
+paint m2
+box 4.57um 169.23um 4.83um 169.49um
+paint via1
+box 10.265um 167.49um 10.585um 169.52um
+paint m1
+box 10.265um 169.14um 10.585um 169.58um
+paint m1
+box 10.205um 169.2um 10.645um 169.52um
+paint m2
+box 10.295um 169.23um 10.555um 169.49um
+paint via1
+box 19.215um 167.49um 19.535um 169.52um
+paint m1
+box 19.215um 169.14um 19.535um 169.58um
+paint m1
+box 19.155um 169.2um 19.595um 169.52um
+paint m2
+box 19.245um 169.23um 19.505um 169.49um
+paint via1
+box 14.74um 168.67um 15.06um 169.52um
+paint m1
+box 14.74um 169.14um 15.06um 169.58um
+paint m1
+box 14.68um 169.2um 15.12um 169.52um
+paint m2
+box 14.77um 169.23um 15.03um 169.49um
+paint via1
+box 20.465um 167.49um 20.785um 169.52um
+paint m1
+box 20.465um 169.14um 20.785um 169.58um
+paint m1
+box 20.405um 169.2um 20.845um 169.52um
+paint m2
+box 20.495um 169.23um 20.755um 169.49um
+paint via1
+box 29.415um 167.49um 29.735um 169.52um
+paint m1
+box 29.415um 169.14um 29.735um 169.58um
+paint m1
+box 29.355um 169.2um 29.795um 169.52um
+paint m2
+box 29.445um 169.23um 29.705um 169.49um
+paint via1
+box 24.94um 168.67um 25.26um 169.52um
+paint m1
+box 24.94um 169.14um 25.26um 169.58um
+paint m1
+box 24.88um 169.2um 25.32um 169.52um
+paint m2
+box 24.97um 169.23um 25.23um 169.49um
+paint via1
+box 30.665um 167.49um 30.985um 169.52um
+paint m1
+box 30.665um 169.14um 30.985um 169.58um
+paint m1
+box 30.605um 169.2um 31.045um 169.52um
+paint m2
+box 30.695um 169.23um 30.955um 169.49um
+paint via1
+box 39.615um 167.49um 39.935um 169.52um
+paint m1
+box 39.615um 169.14um 39.935um 169.58um
+paint m1
+box 39.555um 169.2um 39.995um 169.52um
+paint m2
+box 39.645um 169.23um 39.905um 169.49um
+paint via1
+box 35.14um 168.67um 35.46um 169.52um
+paint m1
+box 35.14um 169.14um 35.46um 169.58um
+paint m1
+box 35.08um 169.2um 35.52um 169.52um
+paint m2
+box 35.17um 169.23um 35.43um 169.49um
+paint via1
+box 40.865um 167.49um 41.185um 169.52um
+paint m1
+box 40.865um 169.14um 41.185um 169.58um
+paint m1
+box 40.805um 169.2um 41.245um 169.52um
+paint m2
+box 40.895um 169.23um 41.155um 169.49um
+paint via1
+box 49.815um 167.49um 50.135um 169.52um
+paint m1
+box 49.815um 169.14um 50.135um 169.58um
+paint m1
+box 49.755um 169.2um 50.195um 169.52um
+paint m2
+box 49.845um 169.23um 50.105um 169.49um
+paint via1
+box 45.34um 168.67um 45.66um 169.52um
+paint m1
+box 45.34um 169.14um 45.66um 169.58um
+paint m1
+box 45.28um 169.2um 45.72um 169.52um
+paint m2
+box 45.37um 169.23um 45.63um 169.49um
+paint via1
+box 51.065um 167.49um 51.385um 169.52um
+paint m1
+box 51.065um 169.14um 51.385um 169.58um
+paint m1
+box 51.005um 169.2um 51.445um 169.52um
+paint m2
+box 51.095um 169.23um 51.355um 169.49um
+paint via1
+box 60.015um 167.49um 60.335um 169.52um
+paint m1
+box 60.015um 169.14um 60.335um 169.58um
+paint m1
+box 59.955um 169.2um 60.395um 169.52um
+paint m2
+box 60.045um 169.23um 60.305um 169.49um
+paint via1
+box 55.54um 168.67um 55.86um 169.52um
+paint m1
+box 55.54um 169.14um 55.86um 169.58um
+paint m1
+box 55.48um 169.2um 55.92um 169.52um
+paint m2
+box 55.57um 169.23um 55.83um 169.49um
+paint via1
+box 61.265um 167.49um 61.585um 169.52um
+paint m1
+box 61.265um 169.14um 61.585um 169.58um
+paint m1
+box 61.205um 169.2um 61.645um 169.52um
+paint m2
+box 61.295um 169.23um 61.555um 169.49um
+paint via1
+box 70.215um 167.49um 70.535um 169.52um
+paint m1
+box 70.215um 169.14um 70.535um 169.58um
+paint m1
+box 70.155um 169.2um 70.595um 169.52um
+paint m2
+box 70.245um 169.23um 70.505um 169.49um
+paint via1
+box 65.74um 168.67um 66.06um 169.52um
+paint m1
+box 65.74um 169.14um 66.06um 169.58um
+paint m1
+box 65.68um 169.2um 66.12um 169.52um
+paint m2
+box 65.77um 169.23um 66.03um 169.49um
+paint via1
+box 71.465um 167.49um 71.785um 169.52um
+paint m1
+box 71.465um 169.14um 71.785um 169.58um
+paint m1
+box 71.405um 169.2um 71.845um 169.52um
+paint m2
+box 71.495um 169.23um 71.755um 169.49um
+paint via1
+box 80.415um 167.49um 80.735um 169.52um
+paint m1
+box 80.415um 169.14um 80.735um 169.58um
+paint m1
+box 80.355um 169.2um 80.795um 169.52um
+paint m2
+box 80.445um 169.23um 80.705um 169.49um
+paint via1
+box 75.94um 168.67um 76.26um 169.52um
+paint m1
+box 75.94um 169.14um 76.26um 169.58um
+paint m1
+box 75.88um 169.2um 76.32um 169.52um
+paint m2
+box 75.97um 169.23um 76.23um 169.49um
+paint via1
+box 81.665um 167.49um 81.985um 169.52um
+paint m1
+box 81.665um 169.14um 81.985um 169.58um
+paint m1
+box 81.605um 169.2um 82.045um 169.52um
+paint m2
+box 81.695um 169.23um 81.955um 169.49um
+paint via1
+box 90.615um 167.49um 90.935um 169.52um
+paint m1
+box 90.615um 169.14um 90.935um 169.58um
+paint m1
+box 90.555um 169.2um 90.995um 169.52um
+paint m2
+box 90.645um 169.23um 90.905um 169.49um
+paint via1
+box 86.14um 168.67um 86.46um 169.52um
+paint m1
+box 86.14um 169.14um 86.46um 169.58um
+paint m1
+box 86.08um 169.2um 86.52um 169.52um
+paint m2
+box 86.17um 169.23um 86.43um 169.49um
+paint via1
+box 91.865um 167.49um 92.185um 169.52um
+paint m1
+box 91.865um 169.14um 92.185um 169.58um
+paint m1
+box 91.805um 169.2um 92.245um 169.52um
+paint m2
+box 91.895um 169.23um 92.155um 169.49um
+paint via1
+box 100.815um 167.49um 101.135um 169.52um
+paint m1
+box 100.815um 169.14um 101.135um 169.58um
+paint m1
+box 100.755um 169.2um 101.195um 169.52um
+paint m2
+box 100.845um 169.23um 101.105um 169.49um
+paint via1
+box 96.34um 168.67um 96.66um 169.52um
+paint m1
+box 96.34um 169.14um 96.66um 169.58um
+paint m1
+box 96.28um 169.2um 96.72um 169.52um
+paint m2
+box 96.37um 169.23um 96.63um 169.49um
+paint via1
+box 102.065um 167.49um 102.385um 169.52um
+paint m1
+box 102.065um 169.14um 102.385um 169.58um
+paint m1
+box 102.005um 169.2um 102.445um 169.52um
+paint m2
+box 102.095um 169.23um 102.355um 169.49um
+paint via1
+box 111.015um 167.49um 111.335um 169.52um
+paint m1
+box 111.015um 169.14um 111.335um 169.58um
+paint m1
+box 110.955um 169.2um 111.395um 169.52um
+paint m2
+box 111.045um 169.23um 111.305um 169.49um
+paint via1
+box 106.54um 168.67um 106.86um 169.52um
+paint m1
+box 106.54um 169.14um 106.86um 169.58um
+paint m1
+box 106.48um 169.2um 106.92um 169.52um
+paint m2
+box 106.57um 169.23um 106.83um 169.49um
+paint via1
+box 112.265um 167.49um 112.585um 169.52um
+paint m1
+box 112.265um 169.14um 112.585um 169.58um
+paint m1
+box 112.205um 169.2um 112.645um 169.52um
+paint m2
+box 112.295um 169.23um 112.555um 169.49um
+paint via1
+box 121.215um 167.49um 121.535um 169.52um
+paint m1
+box 121.215um 169.14um 121.535um 169.58um
+paint m1
+box 121.155um 169.2um 121.595um 169.52um
+paint m2
+box 121.245um 169.23um 121.505um 169.49um
+paint via1
+box 116.74um 168.67um 117.06um 169.52um
+paint m1
+box 116.74um 169.14um 117.06um 169.58um
+paint m1
+box 116.68um 169.2um 117.12um 169.52um
+paint m2
+box 116.77um 169.23um 117.03um 169.49um
+paint via1
+box 122.465um 167.49um 122.785um 169.52um
+paint m1
+box 122.465um 169.14um 122.785um 169.58um
+paint m1
+box 122.405um 169.2um 122.845um 169.52um
+paint m2
+box 122.495um 169.23um 122.755um 169.49um
+paint via1
+box 131.415um 167.49um 131.735um 169.52um
+paint m1
+box 131.415um 169.14um 131.735um 169.58um
+paint m1
+box 131.355um 169.2um 131.795um 169.52um
+paint m2
+box 131.445um 169.23um 131.705um 169.49um
+paint via1
+box 126.94um 168.67um 127.26um 169.52um
+paint m1
+box 126.94um 169.14um 127.26um 169.58um
+paint m1
+box 126.88um 169.2um 127.32um 169.52um
+paint m2
+box 126.97um 169.23um 127.23um 169.49um
+paint via1
+box 132.665um 167.49um 132.985um 169.52um
+paint m1
+box 132.665um 169.14um 132.985um 169.58um
+paint m1
+box 132.605um 169.2um 133.045um 169.52um
+paint m2
+box 132.695um 169.23um 132.955um 169.49um
+paint via1
+box 141.615um 167.49um 141.935um 169.52um
+paint m1
+box 141.615um 169.14um 141.935um 169.58um
+paint m1
+box 141.555um 169.2um 141.995um 169.52um
+paint m2
+box 141.645um 169.23um 141.905um 169.49um
+paint via1
+box 137.14um 168.67um 137.46um 169.52um
+paint m1
+box 137.14um 169.14um 137.46um 169.58um
+paint m1
+box 137.08um 169.2um 137.52um 169.52um
+paint m2
+box 137.17um 169.23um 137.43um 169.49um
 paint via1
 
 # substrate ring
 box -2.1um -2.1um 172.7um -1.5um
 paint psd
-box -2.1um 161.94um 172.7um 162.54um
+box -2.1um 171.7um 172.7um 172.3um
 paint psd
-box -2.1um -2.1um -1.5um 162.54um
+box -2.1um -2.1um -1.5um 172.3um
 paint psd
-box 172.1um -2.1um 172.7um 162.54um
+box 172.1um -2.1um 172.7um 172.3um
 paint psd
 box -1.885um -1.885um 172.485um -1.715um
 paint psc
-box -1.885um 162.155um 172.485um 162.325um
+box -1.885um 171.915um 172.485um 172.085um
 paint psc
-box -1.885um -1.885um -1.715um 162.325um
+box -1.885um -1.885um -1.715um 172.085um
 paint psc
-box 172.315um -1.885um 172.485um 162.325um
+box 172.315um -1.885um 172.485um 172.085um
 paint psc
 box -2.1um -2.1um 172.7um -1.5um
 paint li
-box -2.1um 161.94um 172.7um 162.54um
+box -2.1um 171.7um 172.7um 172.3um
 paint li
-box -2.1um -2.1um -1.5um 162.54um
+box -2.1um -2.1um -1.5um 172.3um
 paint li
-box 172.1um -2.1um 172.7um 162.54um
+box 172.1um -2.1um 172.7um 172.3um
 paint li
 box -1.885um -1.885um -1.715um -1.715um
 paint mcon
 
 # PMOS array
-box -2.1um 167.24um 172.7um 167.74um
+box -2.1um 177um 172.7um 177.5um
 paint nsd
-box -2.1um 167.24um 172.7um 167.74um
+box -2.1um 177um 172.7um 177.5um
 paint li
-box -1.8um 167.405um 172.4um 167.575um
+box -1.8um 177.165um 172.4um 177.335um
 paint nsc
-box 0um 168.24um 20.9um 169.04um
+box 0um 178um 20.9um 178.42um
 paint pdiff
-box 0.14um 168.3um 0.31um 168.98um
+box 0.14um 178.06um 0.31um 178.36um
 paint pdc
-box 0.14um 168.22um 0.31um 169.06um
+box 0.14um 177.98um 0.31um 178.44um
 paint li
-box 0.14um 168.89um 0.31um 169.06um
+box 0.14um 178.27um 0.31um 178.44um
 paint mcon
-box 20.59um 168.3um 20.76um 168.98um
+box 20.59um 178.06um 20.76um 178.36um
 paint pdc
-box 20.59um 168.22um 20.76um 169.06um
+box 20.59um 177.98um 20.76um 178.44um
 paint li
-box 20.59um 168.89um 20.76um 169.06um
+box 20.59um 178.27um 20.76um 178.44um
 paint mcon
-box 0.45um 168.24um 20.45um 169.04um
-paint pfet
-box 0.45um 168.09um 20.45um 168.24um
+box 0.45um 178um 20.45um 178.42um
+paint pfetlvt
+box 0.45um 177.85um 20.45um 178um
 paint poly
-box 0.45um 169.04um 20.45um 169.34um
+box 0.45um 178.42um 20.45um 178.72um
 paint poly
-box 0.45um 169.34um 20.45um 169.84um
+box 0.45um 178.72um 20.45um 179.22um
 paint poly
-box 10.365um 169.505um 10.535um 169.675um
+box 10.365um 178.885um 10.535um 179.055um
 paint pc
-box 10.285um 169.505um 10.615um 169.675um
+box 10.285um 178.885um 10.615um 179.055um
 paint li
-box 10.365um 169.505um 10.535um 170.24um
+box 10.365um 178.885um 10.535um 179.62um
 paint li
-box 10.365um 170.07um 10.535um 170.24um
+box 10.365um 179.45um 10.535um 179.62um
 paint mcon
-box 21.7um 168.24um 42.6um 169.04um
+box 21.7um 178um 42.6um 178.42um
 paint pdiff
-box 21.84um 168.3um 22.01um 168.98um
+box 21.84um 178.06um 22.01um 178.36um
 paint pdc
-box 21.84um 168.22um 22.01um 169.06um
+box 21.84um 177.98um 22.01um 178.44um
 paint li
-box 21.84um 168.89um 22.01um 169.06um
+box 21.84um 178.27um 22.01um 178.44um
 paint mcon
-box 42.29um 168.3um 42.46um 168.98um
+box 42.29um 178.06um 42.46um 178.36um
 paint pdc
-box 42.29um 168.22um 42.46um 169.06um
+box 42.29um 177.98um 42.46um 178.44um
 paint li
-box 42.29um 168.89um 42.46um 169.06um
+box 42.29um 178.27um 42.46um 178.44um
 paint mcon
-box 22.15um 168.24um 42.15um 169.04um
-paint pfet
-box 22.15um 168.09um 42.15um 168.24um
+box 22.15um 178um 42.15um 178.42um
+paint pfetlvt
+box 22.15um 177.85um 42.15um 178um
 paint poly
-box 22.15um 169.04um 42.15um 169.34um
+box 22.15um 178.42um 42.15um 178.72um
 paint poly
-box 22.15um 169.34um 42.15um 169.84um
+box 22.15um 178.72um 42.15um 179.22um
 paint poly
-box 32.065um 169.505um 32.235um 169.675um
+box 32.065um 178.885um 32.235um 179.055um
 paint pc
-box 31.985um 169.505um 32.315um 169.675um
+box 31.985um 178.885um 32.315um 179.055um
 paint li
-box 32.065um 169.505um 32.235um 170.24um
+box 32.065um 178.885um 32.235um 179.62um
 paint li
-box 32.065um 170.07um 32.235um 170.24um
+box 32.065um 179.45um 32.235um 179.62um
 paint mcon
-box 43.4um 168.24um 64.3um 169.04um
+box 43.4um 178um 64.3um 178.42um
 paint pdiff
-box 43.54um 168.3um 43.71um 168.98um
+box 43.54um 178.06um 43.71um 178.36um
 paint pdc
-box 43.54um 168.22um 43.71um 169.06um
+box 43.54um 177.98um 43.71um 178.44um
 paint li
-box 43.54um 168.89um 43.71um 169.06um
+box 43.54um 178.27um 43.71um 178.44um
 paint mcon
-box 63.99um 168.3um 64.16um 168.98um
+box 63.99um 178.06um 64.16um 178.36um
 paint pdc
-box 63.99um 168.22um 64.16um 169.06um
+box 63.99um 177.98um 64.16um 178.44um
 paint li
-box 63.99um 168.89um 64.16um 169.06um
+box 63.99um 178.27um 64.16um 178.44um
 paint mcon
-box 43.85um 168.24um 63.85um 169.04um
-paint pfet
-box 43.85um 168.09um 63.85um 168.24um
+box 43.85um 178um 63.85um 178.42um
+paint pfetlvt
+box 43.85um 177.85um 63.85um 178um
 paint poly
-box 43.85um 169.04um 63.85um 169.34um
+box 43.85um 178.42um 63.85um 178.72um
 paint poly
-box 43.85um 169.34um 63.85um 169.84um
+box 43.85um 178.72um 63.85um 179.22um
 paint poly
-box 53.765um 169.505um 53.935um 169.675um
+box 53.765um 178.885um 53.935um 179.055um
 paint pc
-box 53.685um 169.505um 54.015um 169.675um
+box 53.685um 178.885um 54.015um 179.055um
 paint li
-box 53.765um 169.505um 53.935um 170.24um
+box 53.765um 178.885um 53.935um 179.62um
 paint li
-box 53.765um 170.07um 53.935um 170.24um
+box 53.765um 179.45um 53.935um 179.62um
 paint mcon
-box 65.1um 168.24um 86um 169.04um
+box 65.1um 178um 86um 178.42um
 paint pdiff
-box 65.24um 168.3um 65.41um 168.98um
+box 65.24um 178.06um 65.41um 178.36um
 paint pdc
-box 65.24um 168.22um 65.41um 169.06um
+box 65.24um 177.98um 65.41um 178.44um
 paint li
-box 65.24um 168.89um 65.41um 169.06um
+box 65.24um 178.27um 65.41um 178.44um
 paint mcon
-box 85.69um 168.3um 85.86um 168.98um
+box 85.69um 178.06um 85.86um 178.36um
 paint pdc
-box 85.69um 168.22um 85.86um 169.06um
+box 85.69um 177.98um 85.86um 178.44um
 paint li
-box 85.69um 168.89um 85.86um 169.06um
+box 85.69um 178.27um 85.86um 178.44um
 paint mcon
-box 65.55um 168.24um 85.55um 169.04um
-paint pfet
-box 65.55um 168.09um 85.55um 168.24um
+box 65.55um 178um 85.55um 178.42um
+paint pfetlvt
+box 65.55um 177.85um 85.55um 178um
 paint poly
-box 65.55um 169.04um 85.55um 169.34um
+box 65.55um 178.42um 85.55um 178.72um
 paint poly
-box 65.55um 169.34um 85.55um 169.84um
+box 65.55um 178.72um 85.55um 179.22um
 paint poly
-box 75.465um 169.505um 75.635um 169.675um
+box 75.465um 178.885um 75.635um 179.055um
 paint pc
-box 75.385um 169.505um 75.715um 169.675um
+box 75.385um 178.885um 75.715um 179.055um
 paint li
-box 75.465um 169.505um 75.635um 170.24um
+box 75.465um 178.885um 75.635um 179.62um
 paint li
-box 75.465um 170.07um 75.635um 170.24um
+box 75.465um 179.45um 75.635um 179.62um
 paint mcon
-box 86.8um 168.24um 107.7um 169.04um
+box 86.8um 178um 107.7um 178.42um
 paint pdiff
-box 86.94um 168.3um 87.11um 168.98um
+box 86.94um 178.06um 87.11um 178.36um
 paint pdc
-box 86.94um 168.22um 87.11um 169.06um
+box 86.94um 177.98um 87.11um 178.44um
 paint li
-box 86.94um 168.89um 87.11um 169.06um
+box 86.94um 178.27um 87.11um 178.44um
 paint mcon
-box 107.39um 168.3um 107.56um 168.98um
+box 107.39um 178.06um 107.56um 178.36um
 paint pdc
-box 107.39um 168.22um 107.56um 169.06um
+box 107.39um 177.98um 107.56um 178.44um
 paint li
-box 107.39um 168.89um 107.56um 169.06um
+box 107.39um 178.27um 107.56um 178.44um
 paint mcon
-box 87.25um 168.24um 107.25um 169.04um
-paint pfet
-box 87.25um 168.09um 107.25um 168.24um
+box 87.25um 178um 107.25um 178.42um
+paint pfetlvt
+box 87.25um 177.85um 107.25um 178um
 paint poly
-box 87.25um 169.04um 107.25um 169.34um
+box 87.25um 178.42um 107.25um 178.72um
 paint poly
-box 87.25um 169.34um 107.25um 169.84um
+box 87.25um 178.72um 107.25um 179.22um
 paint poly
-box 97.165um 169.505um 97.335um 169.675um
+box 97.165um 178.885um 97.335um 179.055um
 paint pc
-box 97.085um 169.505um 97.415um 169.675um
+box 97.085um 178.885um 97.415um 179.055um
 paint li
-box 97.165um 169.505um 97.335um 170.24um
+box 97.165um 178.885um 97.335um 179.62um
 paint li
-box 97.165um 170.07um 97.335um 170.24um
+box 97.165um 179.45um 97.335um 179.62um
 paint mcon
-box 108.5um 168.24um 129.4um 169.04um
+box 108.5um 178um 129.4um 178.42um
 paint pdiff
-box 108.64um 168.3um 108.81um 168.98um
+box 108.64um 178.06um 108.81um 178.36um
 paint pdc
-box 108.64um 168.22um 108.81um 169.06um
+box 108.64um 177.98um 108.81um 178.44um
 paint li
-box 108.64um 168.89um 108.81um 169.06um
+box 108.64um 178.27um 108.81um 178.44um
 paint mcon
-box 129.09um 168.3um 129.26um 168.98um
+box 129.09um 178.06um 129.26um 178.36um
 paint pdc
-box 129.09um 168.22um 129.26um 169.06um
+box 129.09um 177.98um 129.26um 178.44um
 paint li
-box 129.09um 168.89um 129.26um 169.06um
+box 129.09um 178.27um 129.26um 178.44um
 paint mcon
-box 108.95um 168.24um 128.95um 169.04um
-paint pfet
-box 108.95um 168.09um 128.95um 168.24um
+box 108.95um 178um 128.95um 178.42um
+paint pfetlvt
+box 108.95um 177.85um 128.95um 178um
 paint poly
-box 108.95um 169.04um 128.95um 169.34um
+box 108.95um 178.42um 128.95um 178.72um
 paint poly
-box 108.95um 169.34um 128.95um 169.84um
+box 108.95um 178.72um 128.95um 179.22um
 paint poly
-box 118.865um 169.505um 119.035um 169.675um
+box 118.865um 178.885um 119.035um 179.055um
 paint pc
-box 118.785um 169.505um 119.115um 169.675um
+box 118.785um 178.885um 119.115um 179.055um
 paint li
-box 118.865um 169.505um 119.035um 170.24um
+box 118.865um 178.885um 119.035um 179.62um
 paint li
-box 118.865um 170.07um 119.035um 170.24um
+box 118.865um 179.45um 119.035um 179.62um
 paint mcon
-box 0.065um 168.83um 0.385um 170.86um
+box 0.065um 178.21um 0.385um 180.24um
 paint m1
-box 0.065um 170.48um 0.385um 170.92um
+box 0.065um 179.86um 0.385um 180.3um
 paint m1
-box 0.005um 170.54um 0.445um 170.86um
+box 0.005um 179.92um 0.445um 180.24um
 paint m2
-box 0.095um 170.57um 0.355um 170.83um
+box 0.095um 179.95um 0.355um 180.21um
 paint via1
-box 20.515um 168.83um 20.835um 170.86um
+box 20.515um 178.21um 20.835um 180.24um
 paint m1
-box 20.515um 170.48um 20.835um 170.92um
+box 20.515um 179.86um 20.835um 180.3um
 paint m1
-box 20.455um 170.54um 20.895um 170.86um
+box 20.455um 179.92um 20.895um 180.24um
 paint m2
-box 20.545um 170.57um 20.805um 170.83um
+box 20.545um 179.95um 20.805um 180.21um
 paint via1
-box 10.29um 170.01um 10.61um 170.86um
+box 10.29um 179.39um 10.61um 180.24um
 paint m1
-box 10.29um 170.48um 10.61um 170.92um
+box 10.29um 179.86um 10.61um 180.3um
 paint m1
-box 10.23um 170.54um 10.67um 170.86um
+box 10.23um 179.92um 10.67um 180.24um
 paint m2
-box 10.32um 170.57um 10.58um 170.83um
+box 10.32um 179.95um 10.58um 180.21um
 paint via1
-box 21.765um 168.83um 22.085um 170.86um
+box 21.765um 178.21um 22.085um 180.24um
 paint m1
-box 21.765um 170.48um 22.085um 170.92um
+box 21.765um 179.86um 22.085um 180.3um
 paint m1
-box 21.705um 170.54um 22.145um 170.86um
+box 21.705um 179.92um 22.145um 180.24um
 paint m2
-box 21.795um 170.57um 22.055um 170.83um
+box 21.795um 179.95um 22.055um 180.21um
 paint via1
-box 42.215um 168.83um 42.535um 170.86um
+box 42.215um 178.21um 42.535um 180.24um
 paint m1
-box 42.215um 170.48um 42.535um 170.92um
+box 42.215um 179.86um 42.535um 180.3um
 paint m1
-box 42.155um 170.54um 42.595um 170.86um
+box 42.155um 179.92um 42.595um 180.24um
 paint m2
-box 42.245um 170.57um 42.505um 170.83um
+box 42.245um 179.95um 42.505um 180.21um
 paint via1
-box 31.99um 170.01um 32.31um 170.86um
+box 31.99um 179.39um 32.31um 180.24um
 paint m1
-box 31.99um 170.48um 32.31um 170.92um
+box 31.99um 179.86um 32.31um 180.3um
 paint m1
-box 31.93um 170.54um 32.37um 170.86um
+box 31.93um 179.92um 32.37um 180.24um
 paint m2
-box 32.02um 170.57um 32.28um 170.83um
+box 32.02um 179.95um 32.28um 180.21um
 paint via1
-box 43.465um 168.83um 43.785um 170.86um
+box 43.465um 178.21um 43.785um 180.24um
 paint m1
-box 43.465um 170.48um 43.785um 170.92um
+box 43.465um 179.86um 43.785um 180.3um
 paint m1
-box 43.405um 170.54um 43.845um 170.86um
+box 43.405um 179.92um 43.845um 180.24um
 paint m2
-box 43.495um 170.57um 43.755um 170.83um
+box 43.495um 179.95um 43.755um 180.21um
 paint via1
-box 63.915um 168.83um 64.235um 170.86um
+box 63.915um 178.21um 64.235um 180.24um
 paint m1
-box 63.915um 170.48um 64.235um 170.92um
+box 63.915um 179.86um 64.235um 180.3um
 paint m1
-box 63.855um 170.54um 64.295um 170.86um
+box 63.855um 179.92um 64.295um 180.24um
 paint m2
-box 63.945um 170.57um 64.205um 170.83um
+box 63.945um 179.95um 64.205um 180.21um
 paint via1
-box 53.69um 170.01um 54.01um 170.86um
+box 53.69um 179.39um 54.01um 180.24um
 paint m1
-box 53.69um 170.48um 54.01um 170.92um
+box 53.69um 179.86um 54.01um 180.3um
 paint m1
-box 53.63um 170.54um 54.07um 170.86um
+box 53.63um 179.92um 54.07um 180.24um
 paint m2
-box 53.72um 170.57um 53.98um 170.83um
+box 53.72um 179.95um 53.98um 180.21um
 paint via1
-box 65.165um 168.83um 65.485um 170.86um
+box 65.165um 178.21um 65.485um 180.24um
 paint m1
-box 65.165um 170.48um 65.485um 170.92um
+box 65.165um 179.86um 65.485um 180.3um
 paint m1
-box 65.105um 170.54um 65.545um 170.86um
+box 65.105um 179.92um 65.545um 180.24um
 paint m2
-box 65.195um 170.57um 65.455um 170.83um
+box 65.195um 179.95um 65.455um 180.21um
 paint via1
-box 85.615um 168.83um 85.935um 170.86um
+box 85.615um 178.21um 85.935um 180.24um
 paint m1
-box 85.615um 170.48um 85.935um 170.92um
+box 85.615um 179.86um 85.935um 180.3um
 paint m1
-box 85.555um 170.54um 85.995um 170.86um
+box 85.555um 179.92um 85.995um 180.24um
 paint m2
-box 85.645um 170.57um 85.905um 170.83um
+box 85.645um 179.95um 85.905um 180.21um
 paint via1
-box 75.39um 170.01um 75.71um 170.86um
+box 75.39um 179.39um 75.71um 180.24um
 paint m1
-box 75.39um 170.48um 75.71um 170.92um
+box 75.39um 179.86um 75.71um 180.3um
 paint m1
-box 75.33um 170.54um 75.77um 170.86um
+box 75.33um 179.92um 75.77um 180.24um
 paint m2
-box 75.42um 170.57um 75.68um 170.83um
+box 75.42um 179.95um 75.68um 180.21um
 paint via1
-box 86.865um 168.83um 87.185um 170.86um
+box 86.865um 178.21um 87.185um 180.24um
 paint m1
-box 86.865um 170.48um 87.185um 170.92um
+box 86.865um 179.86um 87.185um 180.3um
 paint m1
-box 86.805um 170.54um 87.245um 170.86um
+box 86.805um 179.92um 87.245um 180.24um
 paint m2
-box 86.895um 170.57um 87.155um 170.83um
+box 86.895um 179.95um 87.155um 180.21um
 paint via1
-box 107.315um 168.83um 107.635um 170.86um
+box 107.315um 178.21um 107.635um 180.24um
 paint m1
-box 107.315um 170.48um 107.635um 170.92um
+box 107.315um 179.86um 107.635um 180.3um
 paint m1
-box 107.255um 170.54um 107.695um 170.86um
+box 107.255um 179.92um 107.695um 180.24um
 paint m2
-box 107.345um 170.57um 107.605um 170.83um
+box 107.345um 179.95um 107.605um 180.21um
 paint via1
-box 97.09um 170.01um 97.41um 170.86um
+box 97.09um 179.39um 97.41um 180.24um
 paint m1
-box 97.09um 170.48um 97.41um 170.92um
+box 97.09um 179.86um 97.41um 180.3um
 paint m1
-box 97.03um 170.54um 97.47um 170.86um
+box 97.03um 179.92um 97.47um 180.24um
 paint m2
-box 97.12um 170.57um 97.38um 170.83um
+box 97.12um 179.95um 97.38um 180.21um
 paint via1
-box 108.565um 168.83um 108.885um 170.86um
+box 108.565um 178.21um 108.885um 180.24um
 paint m1
-box 108.565um 170.48um 108.885um 170.92um
+box 108.565um 179.86um 108.885um 180.3um
 paint m1
-box 108.505um 170.54um 108.945um 170.86um
+box 108.505um 179.92um 108.945um 180.24um
 paint m2
-box 108.595um 170.57um 108.855um 170.83um
+box 108.595um 179.95um 108.855um 180.21um
 paint via1
-box 129.015um 168.83um 129.335um 170.86um
+box 129.015um 178.21um 129.335um 180.24um
 paint m1
-box 129.015um 170.48um 129.335um 170.92um
+box 129.015um 179.86um 129.335um 180.3um
 paint m1
-box 128.955um 170.54um 129.395um 170.86um
+box 128.955um 179.92um 129.395um 180.24um
 paint m2
-box 129.045um 170.57um 129.305um 170.83um
+box 129.045um 179.95um 129.305um 180.21um
 paint via1
-box 118.79um 170.01um 119.11um 170.86um
+box 118.79um 179.39um 119.11um 180.24um
 paint m1
-box 118.79um 170.48um 119.11um 170.92um
+box 118.79um 179.86um 119.11um 180.3um
 paint m1
-box 118.73um 170.54um 119.17um 170.86um
+box 118.73um 179.92um 119.17um 180.24um
 paint m2
-box 118.82um 170.57um 119.08um 170.83um
+box 118.82um 179.95um 119.08um 180.21um
 paint via1
-box -2.1um 170.54um 172.7um 171.04um
+box -2.1um 179.92um 172.7um 180.42um
 paint nsd
-box -2.1um 170.54um 172.7um 171.04um
+box -2.1um 179.92um 172.7um 180.42um
 paint li
-box -1.8um 170.705um 172.4um 170.875um
+box -1.8um 180.085um 172.4um 180.255um
 paint nsc
-box 0um 171.54um 20.9um 172.34um
+box 0um 180.92um 1.9um 181.34um
 paint pdiff
-box 0.14um 171.6um 0.31um 172.28um
+box 0.14um 180.98um 0.31um 181.28um
 paint pdc
-box 0.14um 171.52um 0.31um 172.36um
+box 0.14um 180.9um 0.31um 181.36um
 paint li
-box 0.14um 172.19um 0.31um 172.36um
+box 0.14um 181.19um 0.31um 181.36um
 paint mcon
-box 20.59um 171.6um 20.76um 172.28um
+box 1.59um 180.98um 1.76um 181.28um
 paint pdc
-box 20.59um 171.52um 20.76um 172.36um
+box 1.59um 180.9um 1.76um 181.36um
 paint li
-box 20.59um 172.19um 20.76um 172.36um
+box 1.59um 181.19um 1.76um 181.36um
 paint mcon
-box 0.45um 171.54um 20.45um 172.34um
-paint pfet
-box 0.45um 171.39um 20.45um 171.54um
+box 0.45um 180.92um 1.45um 181.34um
+paint pfetlvt
+box 0.45um 180.77um 1.45um 180.92um
 paint poly
-box 0.45um 172.34um 20.45um 172.64um
+box 0.45um 181.34um 1.45um 181.64um
 paint poly
-box 0.45um 172.64um 20.45um 173.14um
+box 0.45um 181.64um 1.45um 182.14um
 paint poly
-box 10.365um 172.805um 10.535um 172.975um
+box 0.865um 181.805um 1.035um 181.975um
 paint pc
-box 10.285um 172.805um 10.615um 172.975um
+box 0.785um 181.805um 1.115um 181.975um
 paint li
-box 10.365um 172.805um 10.535um 173.54um
+box 0.865um 181.805um 1.035um 182.54um
 paint li
-box 10.365um 173.37um 10.535um 173.54um
+box 0.865um 182.37um 1.035um 182.54um
 paint mcon
-box 21.7um 171.54um 63.05um 172.34um
+box 2.7um 180.92um 84.5um 181.34um
 paint pdiff
-box 21.84um 171.6um 22.01um 172.28um
+box 2.84um 180.98um 3.01um 181.28um
 paint pdc
-box 21.84um 171.52um 22.01um 172.36um
+box 2.84um 180.9um 3.01um 181.36um
 paint li
-box 21.84um 172.19um 22.01um 172.36um
+box 2.84um 181.19um 3.01um 181.36um
 paint mcon
-box 42.29um 171.6um 42.46um 172.28um
+box 23.15um 180.92um 23.45um 181.34um
+label MP1_1_N1 c pdiff
+box 43.45um 180.92um 43.75um 181.34um
+label MP1_1_N2 c pdiff
+box 63.75um 180.92um 64.05um 181.34um
+label MP1_1_N3 c pdiff
+box 84.19um 180.98um 84.36um 181.28um
 paint pdc
-box 42.29um 171.52um 42.46um 172.36um
+box 84.19um 180.9um 84.36um 181.36um
 paint li
-box 42.29um 172.19um 42.46um 172.36um
+box 84.19um 181.19um 84.36um 181.36um
 paint mcon
-box 62.74um 171.6um 62.91um 172.28um
-paint pdc
-box 62.74um 171.52um 62.91um 172.36um
-paint li
-box 62.74um 172.19um 62.91um 172.36um
-paint mcon
-box 22.15um 171.54um 42.15um 172.34um
-paint pfet
-box 22.15um 171.39um 42.15um 171.54um
+box 3.15um 180.92um 23.15um 181.34um
+paint pfetlvt
+box 3.15um 180.77um 23.15um 180.92um
 paint poly
-box 22.15um 172.34um 42.15um 172.64um
+box 3.15um 181.34um 23.15um 181.64um
 paint poly
-box 42.6um 171.54um 62.6um 172.34um
-paint pfet
-box 42.6um 171.39um 62.6um 171.54um
+box 23.45um 180.92um 43.45um 181.34um
+paint pfetlvt
+box 23.45um 180.77um 43.45um 180.92um
 paint poly
-box 42.6um 172.34um 62.6um 172.64um
+box 23.45um 181.34um 43.45um 181.64um
 paint poly
-box 22.15um 172.64um 62.6um 173.14um
+box 43.75um 180.92um 63.75um 181.34um
+paint pfetlvt
+box 43.75um 180.77um 63.75um 180.92um
 paint poly
-box 32.065um 172.805um 32.235um 172.975um
+box 43.75um 181.34um 63.75um 181.64um
+paint poly
+box 64.05um 180.92um 84.05um 181.34um
+paint pfetlvt
+box 64.05um 180.77um 84.05um 180.92um
+paint poly
+box 64.05um 181.34um 84.05um 181.64um
+paint poly
+box 3.15um 181.64um 84.05um 182.14um
+paint poly
+box 13.065um 181.805um 13.235um 181.975um
 paint pc
-box 31.985um 172.805um 32.315um 172.975um
+box 12.985um 181.805um 13.315um 181.975um
 paint li
-box 32.065um 172.805um 32.235um 173.54um
+box 13.065um 181.805um 13.235um 182.54um
 paint li
-box 32.065um 173.37um 32.235um 173.54um
+box 13.065um 182.37um 13.235um 182.54um
 paint mcon
-box 63.85um 171.54um 105.2um 172.34um
+box 85.3um 180.92um 167.1um 181.34um
 paint pdiff
-box 63.99um 171.6um 64.16um 172.28um
+box 85.44um 180.98um 85.61um 181.28um
 paint pdc
-box 63.99um 171.52um 64.16um 172.36um
+box 85.44um 180.9um 85.61um 181.36um
 paint li
-box 63.99um 172.19um 64.16um 172.36um
+box 85.44um 181.19um 85.61um 181.36um
 paint mcon
-box 84.44um 171.6um 84.61um 172.28um
+box 105.75um 180.92um 106.05um 181.34um
+label MP2_1_N1 c pdiff
+box 126.05um 180.92um 126.35um 181.34um
+label MP2_1_N2 c pdiff
+box 146.35um 180.92um 146.65um 181.34um
+label MP2_1_N3 c pdiff
+box 166.79um 180.98um 166.96um 181.28um
 paint pdc
-box 84.44um 171.52um 84.61um 172.36um
+box 166.79um 180.9um 166.96um 181.36um
 paint li
-box 84.44um 172.19um 84.61um 172.36um
+box 166.79um 181.19um 166.96um 181.36um
 paint mcon
-box 104.89um 171.6um 105.06um 172.28um
-paint pdc
-box 104.89um 171.52um 105.06um 172.36um
-paint li
-box 104.89um 172.19um 105.06um 172.36um
-paint mcon
-box 64.3um 171.54um 84.3um 172.34um
-paint pfet
-box 64.3um 171.39um 84.3um 171.54um
+box 85.75um 180.92um 105.75um 181.34um
+paint pfetlvt
+box 85.75um 180.77um 105.75um 180.92um
 paint poly
-box 64.3um 172.34um 84.3um 172.64um
+box 85.75um 181.34um 105.75um 181.64um
 paint poly
-box 84.75um 171.54um 104.75um 172.34um
-paint pfet
-box 84.75um 171.39um 104.75um 171.54um
+box 106.05um 180.92um 126.05um 181.34um
+paint pfetlvt
+box 106.05um 180.77um 126.05um 180.92um
 paint poly
-box 84.75um 172.34um 104.75um 172.64um
+box 106.05um 181.34um 126.05um 181.64um
 paint poly
-box 64.3um 172.64um 104.75um 173.14um
+box 126.35um 180.92um 146.35um 181.34um
+paint pfetlvt
+box 126.35um 180.77um 146.35um 180.92um
 paint poly
-box 74.215um 172.805um 74.385um 172.975um
+box 126.35um 181.34um 146.35um 181.64um
+paint poly
+box 146.65um 180.92um 166.65um 181.34um
+paint pfetlvt
+box 146.65um 180.77um 166.65um 180.92um
+paint poly
+box 146.65um 181.34um 166.65um 181.64um
+paint poly
+box 85.75um 181.64um 166.65um 182.14um
+paint poly
+box 95.665um 181.805um 95.835um 181.975um
 paint pc
-box 74.135um 172.805um 74.465um 172.975um
+box 95.585um 181.805um 95.915um 181.975um
 paint li
-box 74.215um 172.805um 74.385um 173.54um
+box 95.665um 181.805um 95.835um 182.54um
 paint li
-box 74.215um 173.37um 74.385um 173.54um
+box 95.665um 182.37um 95.835um 182.54um
 paint mcon
-box 106um 171.54um 147.35um 172.34um
+box 167.9um 180.92um 169.8um 181.34um
 paint pdiff
-box 106.14um 171.6um 106.31um 172.28um
+box 168.04um 180.98um 168.21um 181.28um
 paint pdc
-box 106.14um 171.52um 106.31um 172.36um
+box 168.04um 180.9um 168.21um 181.36um
 paint li
-box 106.14um 172.19um 106.31um 172.36um
+box 168.04um 181.19um 168.21um 181.36um
 paint mcon
-box 126.59um 171.6um 126.76um 172.28um
+box 169.49um 180.98um 169.66um 181.28um
 paint pdc
-box 126.59um 171.52um 126.76um 172.36um
+box 169.49um 180.9um 169.66um 181.36um
 paint li
-box 126.59um 172.19um 126.76um 172.36um
+box 169.49um 181.19um 169.66um 181.36um
 paint mcon
-box 147.04um 171.6um 147.21um 172.28um
-paint pdc
-box 147.04um 171.52um 147.21um 172.36um
-paint li
-box 147.04um 172.19um 147.21um 172.36um
-paint mcon
-box 106.45um 171.54um 126.45um 172.34um
-paint pfet
-box 106.45um 171.39um 126.45um 171.54um
+box 168.35um 180.92um 169.35um 181.34um
+paint pfetlvt
+box 168.35um 180.77um 169.35um 180.92um
 paint poly
-box 106.45um 172.34um 126.45um 172.64um
+box 168.35um 181.34um 169.35um 181.64um
 paint poly
-box 126.9um 171.54um 146.9um 172.34um
-paint pfet
-box 126.9um 171.39um 146.9um 171.54um
+box 168.35um 181.64um 169.35um 182.14um
 paint poly
-box 126.9um 172.34um 146.9um 172.64um
-paint poly
-box 106.45um 172.64um 146.9um 173.14um
-paint poly
-box 116.365um 172.805um 116.535um 172.975um
+box 168.765um 181.805um 168.935um 181.975um
 paint pc
-box 116.285um 172.805um 116.615um 172.975um
+box 168.685um 181.805um 169.015um 181.975um
 paint li
-box 116.365um 172.805um 116.535um 173.54um
+box 168.765um 181.805um 168.935um 182.54um
 paint li
-box 116.365um 173.37um 116.535um 173.54um
+box 168.765um 182.37um 168.935um 182.54um
 paint mcon
-box 148.15um 171.54um 169.05um 172.34um
-paint pdiff
-box 148.29um 171.6um 148.46um 172.28um
-paint pdc
-box 148.29um 171.52um 148.46um 172.36um
-paint li
-box 148.29um 172.19um 148.46um 172.36um
-paint mcon
-box 168.74um 171.6um 168.91um 172.28um
-paint pdc
-box 168.74um 171.52um 168.91um 172.36um
-paint li
-box 168.74um 172.19um 168.91um 172.36um
-paint mcon
-box 148.6um 171.54um 168.6um 172.34um
-paint pfet
-box 148.6um 171.39um 168.6um 171.54um
-paint poly
-box 148.6um 172.34um 168.6um 172.64um
-paint poly
-box 148.6um 172.64um 168.6um 173.14um
-paint poly
-box 158.515um 172.805um 158.685um 172.975um
-paint pc
-box 158.435um 172.805um 158.765um 172.975um
-paint li
-box 158.515um 172.805um 158.685um 173.54um
-paint li
-box 158.515um 173.37um 158.685um 173.54um
-paint mcon
-box 0.065um 172.13um 0.385um 176.08um
+box 0.065um 181.13um 0.385um 184.12um
 paint m1
-box 0.065um 175.7um 0.385um 176.14um
+box 0.065um 183.74um 0.385um 184.18um
 paint m1
-box 0.005um 175.76um 0.445um 176.08um
+box 0.005um 183.8um 0.445um 184.12um
 paint m2
-box 0.095um 175.79um 0.355um 176.05um
+box 0.095um 183.83um 0.355um 184.09um
 paint via1
-box 20.515um 172.13um 20.835um 176.08um
+box 1.515um 181.13um 1.835um 184.12um
 paint m1
-box 20.515um 175.7um 20.835um 176.14um
+box 1.515um 183.74um 1.835um 184.18um
 paint m1
-box 20.455um 175.76um 20.895um 176.08um
+box 1.455um 183.8um 1.895um 184.12um
 paint m2
-box 20.545um 175.79um 20.805um 176.05um
+box 1.545um 183.83um 1.805um 184.09um
 paint via1
-box 10.29um 173.31um 10.61um 176.08um
+box 0.79um 182.31um 1.11um 184.12um
 paint m1
-box 10.29um 175.7um 10.61um 176.14um
+box 0.79um 183.74um 1.11um 184.18um
 paint m1
-box 10.23um 175.76um 10.67um 176.08um
+box 0.73um 183.8um 1.17um 184.12um
 paint m2
-box 10.32um 175.79um 10.58um 176.05um
+box 0.82um 183.83um 1.08um 184.09um
 paint via1
-box 21.765um 172.13um 22.085um 176.08um
+box 2.765um 181.13um 3.085um 184.12um
 paint m1
-box 21.765um 175.7um 22.085um 176.14um
+box 2.765um 183.74um 3.085um 184.18um
 paint m1
-box 21.705um 175.76um 22.145um 176.08um
+box 2.705um 183.8um 3.145um 184.12um
 paint m2
-box 21.795um 175.79um 22.055um 176.05um
+box 2.795um 183.83um 3.055um 184.09um
 paint via1
-box 42.215um 172.13um 42.535um 174.64um
+box 84.115um 181.13um 84.435um 183.16um
 paint m1
-box 42.215um 174.26um 42.535um 174.7um
+box 84.115um 182.78um 84.435um 183.22um
 paint m1
-box 42.155um 174.32um 42.595um 174.64um
+box 84.055um 182.84um 84.495um 183.16um
 paint m2
-box 42.245um 174.35um 42.505um 174.61um
+box 84.145um 182.87um 84.405um 183.13um
 paint via1
-box 62.665um 172.13um 62.985um 176.08um
+box 12.99um 182.31um 13.31um 183.64um
 paint m1
-box 62.665um 175.7um 62.985um 176.14um
+box 12.99um 183.26um 13.31um 183.7um
 paint m1
-box 62.605um 175.76um 63.045um 176.08um
+box 12.93um 183.32um 13.37um 183.64um
 paint m2
-box 62.695um 175.79um 62.955um 176.05um
+box 13.02um 183.35um 13.28um 183.61um
 paint via1
-box 31.99um 173.31um 32.31um 174.16um
+box 85.365um 181.13um 85.685um 184.12um
 paint m1
-box 31.99um 173.78um 32.31um 174.22um
+box 85.365um 183.74um 85.685um 184.18um
 paint m1
-box 31.93um 173.84um 32.37um 174.16um
+box 85.305um 183.8um 85.745um 184.12um
 paint m2
-box 32.02um 173.87um 32.28um 174.13um
+box 85.395um 183.83um 85.655um 184.09um
 paint via1
-box 63.915um 172.13um 64.235um 176.08um
+box 166.715um 181.13um 167.035um 183.64um
 paint m1
-box 63.915um 175.7um 64.235um 176.14um
+box 166.715um 183.26um 167.035um 183.7um
 paint m1
-box 63.855um 175.76um 64.295um 176.08um
+box 166.655um 183.32um 167.095um 183.64um
 paint m2
-box 63.945um 175.79um 64.205um 176.05um
+box 166.745um 183.35um 167.005um 183.61um
 paint via1
-box 84.365um 172.13um 84.685um 175.12um
+box 95.59um 182.31um 95.91um 183.64um
 paint m1
-box 84.365um 174.74um 84.685um 175.18um
+box 95.59um 183.26um 95.91um 183.7um
 paint m1
-box 84.305um 174.8um 84.745um 175.12um
+box 95.53um 183.32um 95.97um 183.64um
 paint m2
-box 84.395um 174.83um 84.655um 175.09um
+box 95.62um 183.35um 95.88um 183.61um
 paint via1
-box 104.815um 172.13um 105.135um 176.08um
+box 167.965um 181.13um 168.285um 184.12um
 paint m1
-box 104.815um 175.7um 105.135um 176.14um
+box 167.965um 183.74um 168.285um 184.18um
 paint m1
-box 104.755um 175.76um 105.195um 176.08um
+box 167.905um 183.8um 168.345um 184.12um
 paint m2
-box 104.845um 175.79um 105.105um 176.05um
+box 167.995um 183.83um 168.255um 184.09um
 paint via1
-box 74.14um 173.31um 74.46um 174.16um
+box 169.415um 181.13um 169.735um 184.12um
 paint m1
-box 74.14um 173.78um 74.46um 174.22um
+box 169.415um 183.74um 169.735um 184.18um
 paint m1
-box 74.08um 173.84um 74.52um 174.16um
+box 169.355um 183.8um 169.795um 184.12um
 paint m2
-box 74.17um 173.87um 74.43um 174.13um
+box 169.445um 183.83um 169.705um 184.09um
 paint via1
-box 106.065um 172.13um 106.385um 176.08um
+box 168.69um 182.31um 169.01um 184.12um
 paint m1
-box 106.065um 175.7um 106.385um 176.14um
+box 168.69um 183.74um 169.01um 184.18um
 paint m1
-box 106.005um 175.76um 106.445um 176.08um
+box 168.63um 183.8um 169.07um 184.12um
 paint m2
-box 106.095um 175.79um 106.355um 176.05um
+box 168.72um 183.83um 168.98um 184.09um
 paint via1
-box 126.515um 172.13um 126.835um 175.6um
-paint m1
-box 126.515um 175.22um 126.835um 175.66um
-paint m1
-box 126.455um 175.28um 126.895um 175.6um
-paint m2
-box 126.545um 175.31um 126.805um 175.57um
-paint via1
-box 146.965um 172.13um 147.285um 176.08um
-paint m1
-box 146.965um 175.7um 147.285um 176.14um
-paint m1
-box 146.905um 175.76um 147.345um 176.08um
-paint m2
-box 146.995um 175.79um 147.255um 176.05um
-paint via1
-box 116.29um 173.31um 116.61um 174.16um
-paint m1
-box 116.29um 173.78um 116.61um 174.22um
-paint m1
-box 116.23um 173.84um 116.67um 174.16um
-paint m2
-box 116.32um 173.87um 116.58um 174.13um
-paint via1
-box 148.215um 172.13um 148.535um 176.08um
-paint m1
-box 148.215um 175.7um 148.535um 176.14um
-paint m1
-box 148.155um 175.76um 148.595um 176.08um
-paint m2
-box 148.245um 175.79um 148.505um 176.05um
-paint via1
-box 168.665um 172.13um 168.985um 176.08um
-paint m1
-box 168.665um 175.7um 168.985um 176.14um
-paint m1
-box 168.605um 175.76um 169.045um 176.08um
-paint m2
-box 168.695um 175.79um 168.955um 176.05um
-paint via1
-box 158.44um 173.31um 158.76um 176.08um
-paint m1
-box 158.44um 175.7um 158.76um 176.14um
-paint m1
-box 158.38um 175.76um 158.82um 176.08um
-paint m2
-box 158.47um 175.79um 158.73um 176.05um
-paint via1
-box -2.1um 175.54um 172.7um 176.04um
+box -2.1um 183.58um 172.7um 184.08um
 paint nsd
-box -2.1um 175.54um 172.7um 176.04um
+box -2.1um 183.58um 172.7um 184.08um
 paint li
-box -1.8um 175.705um 172.4um 175.875um
+box -1.8um 183.745um 172.4um 183.915um
 paint nsc
-box 0um 176.54um 20.9um 177.34um
+box 0um 184.58um 1.9um 185um
 paint pdiff
-box 0.14um 176.6um 0.31um 177.28um
+box 0.14um 184.64um 0.31um 184.94um
 paint pdc
-box 0.14um 176.52um 0.31um 177.36um
+box 0.14um 184.56um 0.31um 185.02um
 paint li
-box 0.14um 177.19um 0.31um 177.36um
+box 0.14um 184.85um 0.31um 185.02um
 paint mcon
-box 20.59um 176.6um 20.76um 177.28um
+box 1.59um 184.64um 1.76um 184.94um
 paint pdc
-box 20.59um 176.52um 20.76um 177.36um
+box 1.59um 184.56um 1.76um 185.02um
 paint li
-box 20.59um 177.19um 20.76um 177.36um
+box 1.59um 184.85um 1.76um 185.02um
 paint mcon
-box 0.45um 176.54um 20.45um 177.34um
-paint pfet
-box 0.45um 176.39um 20.45um 176.54um
+box 0.45um 184.58um 1.45um 185um
+paint pfetlvt
+box 0.45um 184.43um 1.45um 184.58um
 paint poly
-box 0.45um 177.34um 20.45um 177.64um
+box 0.45um 185um 1.45um 185.3um
 paint poly
-box 0.45um 177.64um 20.45um 178.14um
+box 0.45um 185.3um 1.45um 185.8um
 paint poly
-box 10.365um 177.805um 10.535um 177.975um
+box 0.865um 185.465um 1.035um 185.635um
 paint pc
-box 10.285um 177.805um 10.615um 177.975um
+box 0.785um 185.465um 1.115um 185.635um
 paint li
-box 10.365um 177.805um 10.535um 178.54um
+box 0.865um 185.465um 1.035um 186.2um
 paint li
-box 10.365um 178.37um 10.535um 178.54um
+box 0.865um 186.03um 1.035um 186.2um
 paint mcon
-box 21.7um 176.54um 63.05um 177.34um
+box 2.7um 184.58um 84.5um 185um
 paint pdiff
-box 21.84um 176.6um 22.01um 177.28um
+box 2.84um 184.64um 3.01um 184.94um
 paint pdc
-box 21.84um 176.52um 22.01um 177.36um
+box 2.84um 184.56um 3.01um 185.02um
 paint li
-box 21.84um 177.19um 22.01um 177.36um
+box 2.84um 184.85um 3.01um 185.02um
 paint mcon
-box 42.29um 176.6um 42.46um 177.28um
+box 23.15um 184.58um 23.45um 185um
+label MP3_1_N1 c pdiff
+box 43.45um 184.58um 43.75um 185um
+label MP3_1_N2 c pdiff
+box 63.75um 184.58um 64.05um 185um
+label MP3_1_N3 c pdiff
+box 84.19um 184.64um 84.36um 184.94um
 paint pdc
-box 42.29um 176.52um 42.46um 177.36um
+box 84.19um 184.56um 84.36um 185.02um
 paint li
-box 42.29um 177.19um 42.46um 177.36um
+box 84.19um 184.85um 84.36um 185.02um
 paint mcon
-box 62.74um 176.6um 62.91um 177.28um
-paint pdc
-box 62.74um 176.52um 62.91um 177.36um
-paint li
-box 62.74um 177.19um 62.91um 177.36um
-paint mcon
-box 22.15um 176.54um 42.15um 177.34um
-paint pfet
-box 22.15um 176.39um 42.15um 176.54um
+box 3.15um 184.58um 23.15um 185um
+paint pfetlvt
+box 3.15um 184.43um 23.15um 184.58um
 paint poly
-box 22.15um 177.34um 42.15um 177.64um
+box 3.15um 185um 23.15um 185.3um
 paint poly
-box 42.6um 176.54um 62.6um 177.34um
-paint pfet
-box 42.6um 176.39um 62.6um 176.54um
+box 23.45um 184.58um 43.45um 185um
+paint pfetlvt
+box 23.45um 184.43um 43.45um 184.58um
 paint poly
-box 42.6um 177.34um 62.6um 177.64um
+box 23.45um 185um 43.45um 185.3um
 paint poly
-box 22.15um 177.64um 62.6um 178.14um
+box 43.75um 184.58um 63.75um 185um
+paint pfetlvt
+box 43.75um 184.43um 63.75um 184.58um
 paint poly
-box 32.065um 177.805um 32.235um 177.975um
+box 43.75um 185um 63.75um 185.3um
+paint poly
+box 64.05um 184.58um 84.05um 185um
+paint pfetlvt
+box 64.05um 184.43um 84.05um 184.58um
+paint poly
+box 64.05um 185um 84.05um 185.3um
+paint poly
+box 3.15um 185.3um 84.05um 185.8um
+paint poly
+box 13.065um 185.465um 13.235um 185.635um
 paint pc
-box 31.985um 177.805um 32.315um 177.975um
+box 12.985um 185.465um 13.315um 185.635um
 paint li
-box 32.065um 177.805um 32.235um 178.54um
+box 13.065um 185.465um 13.235um 186.2um
 paint li
-box 32.065um 178.37um 32.235um 178.54um
+box 13.065um 186.03um 13.235um 186.2um
 paint mcon
-box 63.85um 176.54um 105.2um 177.34um
+box 85.3um 184.58um 167.1um 185um
 paint pdiff
-box 63.99um 176.6um 64.16um 177.28um
+box 85.44um 184.64um 85.61um 184.94um
 paint pdc
-box 63.99um 176.52um 64.16um 177.36um
+box 85.44um 184.56um 85.61um 185.02um
 paint li
-box 63.99um 177.19um 64.16um 177.36um
+box 85.44um 184.85um 85.61um 185.02um
 paint mcon
-box 84.44um 176.6um 84.61um 177.28um
+box 105.75um 184.58um 106.05um 185um
+label MPO_1_N1 c pdiff
+box 126.05um 184.58um 126.35um 185um
+label MPO_1_N2 c pdiff
+box 146.35um 184.58um 146.65um 185um
+label MPO_1_N3 c pdiff
+box 166.79um 184.64um 166.96um 184.94um
 paint pdc
-box 84.44um 176.52um 84.61um 177.36um
+box 166.79um 184.56um 166.96um 185.02um
 paint li
-box 84.44um 177.19um 84.61um 177.36um
+box 166.79um 184.85um 166.96um 185.02um
 paint mcon
-box 104.89um 176.6um 105.06um 177.28um
-paint pdc
-box 104.89um 176.52um 105.06um 177.36um
-paint li
-box 104.89um 177.19um 105.06um 177.36um
-paint mcon
-box 64.3um 176.54um 84.3um 177.34um
-paint pfet
-box 64.3um 176.39um 84.3um 176.54um
+box 85.75um 184.58um 105.75um 185um
+paint pfetlvt
+box 85.75um 184.43um 105.75um 184.58um
 paint poly
-box 64.3um 177.34um 84.3um 177.64um
+box 85.75um 185um 105.75um 185.3um
 paint poly
-box 84.75um 176.54um 104.75um 177.34um
-paint pfet
-box 84.75um 176.39um 104.75um 176.54um
+box 106.05um 184.58um 126.05um 185um
+paint pfetlvt
+box 106.05um 184.43um 126.05um 184.58um
 paint poly
-box 84.75um 177.34um 104.75um 177.64um
+box 106.05um 185um 126.05um 185.3um
 paint poly
-box 64.3um 177.64um 104.75um 178.14um
+box 126.35um 184.58um 146.35um 185um
+paint pfetlvt
+box 126.35um 184.43um 146.35um 184.58um
 paint poly
-box 74.215um 177.805um 74.385um 177.975um
+box 126.35um 185um 146.35um 185.3um
+paint poly
+box 146.65um 184.58um 166.65um 185um
+paint pfetlvt
+box 146.65um 184.43um 166.65um 184.58um
+paint poly
+box 146.65um 185um 166.65um 185.3um
+paint poly
+box 85.75um 185.3um 166.65um 185.8um
+paint poly
+box 95.665um 185.465um 95.835um 185.635um
 paint pc
-box 74.135um 177.805um 74.465um 177.975um
+box 95.585um 185.465um 95.915um 185.635um
 paint li
-box 74.215um 177.805um 74.385um 178.54um
+box 95.665um 185.465um 95.835um 186.2um
 paint li
-box 74.215um 178.37um 74.385um 178.54um
+box 95.665um 186.03um 95.835um 186.2um
 paint mcon
-box 106um 176.54um 126.9um 177.34um
+box 167.9um 184.58um 169.8um 185um
 paint pdiff
-box 106.14um 176.6um 106.31um 177.28um
+box 168.04um 184.64um 168.21um 184.94um
 paint pdc
-box 106.14um 176.52um 106.31um 177.36um
+box 168.04um 184.56um 168.21um 185.02um
 paint li
-box 106.14um 177.19um 106.31um 177.36um
+box 168.04um 184.85um 168.21um 185.02um
 paint mcon
-box 126.59um 176.6um 126.76um 177.28um
+box 169.49um 184.64um 169.66um 184.94um
 paint pdc
-box 126.59um 176.52um 126.76um 177.36um
+box 169.49um 184.56um 169.66um 185.02um
 paint li
-box 126.59um 177.19um 126.76um 177.36um
+box 169.49um 184.85um 169.66um 185.02um
 paint mcon
-box 106.45um 176.54um 126.45um 177.34um
-paint pfet
-box 106.45um 176.39um 126.45um 176.54um
+box 168.35um 184.58um 169.35um 185um
+paint pfetlvt
+box 168.35um 184.43um 169.35um 184.58um
 paint poly
-box 106.45um 177.34um 126.45um 177.64um
+box 168.35um 185um 169.35um 185.3um
 paint poly
-box 106.45um 177.64um 126.45um 178.14um
+box 168.35um 185.3um 169.35um 185.8um
 paint poly
-box 116.365um 177.805um 116.535um 177.975um
+box 168.765um 185.465um 168.935um 185.635um
 paint pc
-box 116.285um 177.805um 116.615um 177.975um
+box 168.685um 185.465um 169.015um 185.635um
 paint li
-box 116.365um 177.805um 116.535um 178.54um
+box 168.765um 185.465um 168.935um 186.2um
 paint li
-box 116.365um 178.37um 116.535um 178.54um
+box 168.765um 186.03um 168.935um 186.2um
 paint mcon
-box 0.065um 177.13um 0.385um 180.12um
+box 0.065um 184.79um 0.385um 187.78um
 paint m1
-box 0.065um 179.74um 0.385um 180.18um
+box 0.065um 187.4um 0.385um 187.84um
 paint m1
-box 0.005um 179.8um 0.445um 180.12um
+box 0.005um 187.46um 0.445um 187.78um
 paint m2
-box 0.095um 179.83um 0.355um 180.09um
+box 0.095um 187.49um 0.355um 187.75um
 paint via1
-box 20.515um 177.13um 20.835um 180.12um
+box 1.515um 184.79um 1.835um 187.78um
 paint m1
-box 20.515um 179.74um 20.835um 180.18um
+box 1.515um 187.4um 1.835um 187.84um
 paint m1
-box 20.455um 179.8um 20.895um 180.12um
+box 1.455um 187.46um 1.895um 187.78um
 paint m2
-box 20.545um 179.83um 20.805um 180.09um
+box 1.545um 187.49um 1.805um 187.75um
 paint via1
-box 10.29um 178.31um 10.61um 180.12um
+box 0.79um 185.97um 1.11um 187.78um
 paint m1
-box 10.29um 179.74um 10.61um 180.18um
+box 0.79um 187.4um 1.11um 187.84um
 paint m1
-box 10.23um 179.8um 10.67um 180.12um
+box 0.73um 187.46um 1.17um 187.78um
 paint m2
-box 10.32um 179.83um 10.58um 180.09um
+box 0.82um 187.49um 1.08um 187.75um
 paint via1
-box 21.765um 177.13um 22.085um 180.12um
+box 2.765um 184.79um 3.085um 187.78um
 paint m1
-box 21.765um 179.74um 22.085um 180.18um
+box 2.765um 187.4um 3.085um 187.84um
 paint m1
-box 21.705um 179.8um 22.145um 180.12um
+box 2.705um 187.46um 3.145um 187.78um
 paint m2
-box 21.795um 179.83um 22.055um 180.09um
+box 2.795um 187.49um 3.055um 187.75um
 paint via1
-box 42.215um 177.13um 42.535um 179.64um
+box 84.115um 184.79um 84.435um 186.82um
 paint m1
-box 42.215um 179.26um 42.535um 179.7um
+box 84.115um 186.44um 84.435um 186.88um
 paint m1
-box 42.155um 179.32um 42.595um 179.64um
+box 84.055um 186.5um 84.495um 186.82um
 paint m2
-box 42.245um 179.35um 42.505um 179.61um
+box 84.145um 186.53um 84.405um 186.79um
 paint via1
-box 62.665um 177.13um 62.985um 180.12um
+box 12.99um 185.97um 13.31um 187.3um
 paint m1
-box 62.665um 179.74um 62.985um 180.18um
+box 12.99um 186.92um 13.31um 187.36um
 paint m1
-box 62.605um 179.8um 63.045um 180.12um
+box 12.93um 186.98um 13.37um 187.3um
 paint m2
-box 62.695um 179.83um 62.955um 180.09um
+box 13.02um 187.01um 13.28um 187.27um
 paint via1
-box 31.99um 178.31um 32.31um 179.16um
+box 85.365um 184.79um 85.685um 187.78um
 paint m1
-box 31.99um 178.78um 32.31um 179.22um
+box 85.365um 187.4um 85.685um 187.84um
 paint m1
-box 31.93um 178.84um 32.37um 179.16um
+box 85.305um 187.46um 85.745um 187.78um
 paint m2
-box 32.02um 178.87um 32.28um 179.13um
+box 85.395um 187.49um 85.655um 187.75um
 paint via1
-box 63.915um 177.13um 64.235um 180.12um
+box 166.715um 184.79um 167.035um 188.26um
 paint m1
-box 63.915um 179.74um 64.235um 180.18um
+box 166.715um 187.88um 167.035um 188.32um
 paint m1
-box 63.855um 179.8um 64.295um 180.12um
+box 166.655um 187.94um 167.095um 188.26um
 paint m2
-box 63.945um 179.83um 64.205um 180.09um
+box 166.745um 187.97um 167.005um 188.23um
 paint via1
-box 84.365um 177.13um 84.685um 179.64um
+box 95.59um 185.97um 95.91um 187.3um
 paint m1
-box 84.365um 179.26um 84.685um 179.7um
+box 95.59um 186.92um 95.91um 187.36um
 paint m1
-box 84.305um 179.32um 84.745um 179.64um
+box 95.53um 186.98um 95.97um 187.3um
 paint m2
-box 84.395um 179.35um 84.655um 179.61um
+box 95.62um 187.01um 95.88um 187.27um
 paint via1
-box 104.815um 177.13um 105.135um 180.12um
+box 167.965um 184.79um 168.285um 187.78um
 paint m1
-box 104.815um 179.74um 105.135um 180.18um
+box 167.965um 187.4um 168.285um 187.84um
 paint m1
-box 104.755um 179.8um 105.195um 180.12um
+box 167.905um 187.46um 168.345um 187.78um
 paint m2
-box 104.845um 179.83um 105.105um 180.09um
+box 167.995um 187.49um 168.255um 187.75um
 paint via1
-box 74.14um 178.31um 74.46um 179.16um
+box 169.415um 184.79um 169.735um 187.78um
 paint m1
-box 74.14um 178.78um 74.46um 179.22um
+box 169.415um 187.4um 169.735um 187.84um
 paint m1
-box 74.08um 178.84um 74.52um 179.16um
+box 169.355um 187.46um 169.795um 187.78um
 paint m2
-box 74.17um 178.87um 74.43um 179.13um
+box 169.445um 187.49um 169.705um 187.75um
 paint via1
-box 106.065um 177.13um 106.385um 180.12um
+box 168.69um 185.97um 169.01um 187.78um
 paint m1
-box 106.065um 179.74um 106.385um 180.18um
+box 168.69um 187.4um 169.01um 187.84um
 paint m1
-box 106.005um 179.8um 106.445um 180.12um
+box 168.63um 187.46um 169.07um 187.78um
 paint m2
-box 106.095um 179.83um 106.355um 180.09um
+box 168.72um 187.49um 168.98um 187.75um
 paint via1
-box 126.515um 177.13um 126.835um 180.12um
-paint m1
-box 126.515um 179.74um 126.835um 180.18um
-paint m1
-box 126.455um 179.8um 126.895um 180.12um
-paint m2
-box 126.545um 179.83um 126.805um 180.09um
-paint via1
-box 116.29um 178.31um 116.61um 180.12um
-paint m1
-box 116.29um 179.74um 116.61um 180.18um
-paint m1
-box 116.23um 179.8um 116.67um 180.12um
-paint m2
-box 116.32um 179.83um 116.58um 180.09um
-paint via1
-box -2.1um 179.58um 172.7um 180.08um
+box -2.1um 187.72um 172.7um 188.22um
 paint nsd
-box -2.1um 179.58um 172.7um 180.08um
+box -2.1um 187.72um 172.7um 188.22um
 paint li
-box -1.8um 179.745um 172.4um 179.915um
+box -1.8um 187.885um 172.4um 188.055um
 paint nsc
-box 0um 180.58um 20.9um 181.38um
+box 0um 188.72um 1.9um 189.14um
 paint pdiff
-box 0.14um 180.64um 0.31um 181.32um
+box 0.14um 188.78um 0.31um 189.08um
 paint pdc
-box 0.14um 180.56um 0.31um 181.4um
+box 0.14um 188.7um 0.31um 189.16um
 paint li
-box 0.14um 181.23um 0.31um 181.4um
+box 0.14um 188.99um 0.31um 189.16um
 paint mcon
-box 20.59um 180.64um 20.76um 181.32um
+box 1.59um 188.78um 1.76um 189.08um
 paint pdc
-box 20.59um 180.56um 20.76um 181.4um
+box 1.59um 188.7um 1.76um 189.16um
 paint li
-box 20.59um 181.23um 20.76um 181.4um
+box 1.59um 188.99um 1.76um 189.16um
 paint mcon
-box 0.45um 180.58um 20.45um 181.38um
-paint pfet
-box 0.45um 180.43um 20.45um 180.58um
+box 0.45um 188.72um 1.45um 189.14um
+paint pfetlvt
+box 0.45um 188.57um 1.45um 188.72um
 paint poly
-box 0.45um 181.38um 20.45um 181.68um
+box 0.45um 189.14um 1.45um 189.44um
 paint poly
-box 0.45um 181.68um 20.45um 182.18um
+box 0.45um 189.44um 1.45um 189.94um
 paint poly
-box 10.365um 181.845um 10.535um 182.015um
+box 0.865um 189.605um 1.035um 189.775um
 paint pc
-box 10.285um 181.845um 10.615um 182.015um
+box 0.785um 189.605um 1.115um 189.775um
 paint li
-box 10.365um 181.845um 10.535um 182.58um
+box 0.865um 189.605um 1.035um 190.34um
 paint li
-box 10.365um 182.41um 10.535um 182.58um
+box 0.865um 190.17um 1.035um 190.34um
 paint mcon
-box 21.7um 180.58um 63.05um 181.38um
+box 2.7um 188.72um 84.5um 189.14um
 paint pdiff
-box 21.84um 180.64um 22.01um 181.32um
+box 2.84um 188.78um 3.01um 189.08um
 paint pdc
-box 21.84um 180.56um 22.01um 181.4um
+box 2.84um 188.7um 3.01um 189.16um
 paint li
-box 21.84um 181.23um 22.01um 181.4um
+box 2.84um 188.99um 3.01um 189.16um
 paint mcon
-box 42.29um 180.64um 42.46um 181.32um
+box 23.15um 188.72um 23.45um 189.14um
+label MPO_3_N1 c pdiff
+box 43.45um 188.72um 43.75um 189.14um
+label MPO_3_N2 c pdiff
+box 63.75um 188.72um 64.05um 189.14um
+label MPO_3_N3 c pdiff
+box 84.19um 188.78um 84.36um 189.08um
 paint pdc
-box 42.29um 180.56um 42.46um 181.4um
+box 84.19um 188.7um 84.36um 189.16um
 paint li
-box 42.29um 181.23um 42.46um 181.4um
+box 84.19um 188.99um 84.36um 189.16um
 paint mcon
-box 62.74um 180.64um 62.91um 181.32um
-paint pdc
-box 62.74um 180.56um 62.91um 181.4um
-paint li
-box 62.74um 181.23um 62.91um 181.4um
-paint mcon
-box 22.15um 180.58um 42.15um 181.38um
-paint pfet
-box 22.15um 180.43um 42.15um 180.58um
+box 3.15um 188.72um 23.15um 189.14um
+paint pfetlvt
+box 3.15um 188.57um 23.15um 188.72um
 paint poly
-box 22.15um 181.38um 42.15um 181.68um
+box 3.15um 189.14um 23.15um 189.44um
 paint poly
-box 42.6um 180.58um 62.6um 181.38um
-paint pfet
-box 42.6um 180.43um 62.6um 180.58um
+box 23.45um 188.72um 43.45um 189.14um
+paint pfetlvt
+box 23.45um 188.57um 43.45um 188.72um
 paint poly
-box 42.6um 181.38um 62.6um 181.68um
+box 23.45um 189.14um 43.45um 189.44um
 paint poly
-box 22.15um 181.68um 62.6um 182.18um
+box 43.75um 188.72um 63.75um 189.14um
+paint pfetlvt
+box 43.75um 188.57um 63.75um 188.72um
 paint poly
-box 32.065um 181.845um 32.235um 182.015um
+box 43.75um 189.14um 63.75um 189.44um
+paint poly
+box 64.05um 188.72um 84.05um 189.14um
+paint pfetlvt
+box 64.05um 188.57um 84.05um 188.72um
+paint poly
+box 64.05um 189.14um 84.05um 189.44um
+paint poly
+box 3.15um 189.44um 84.05um 189.94um
+paint poly
+box 13.065um 189.605um 13.235um 189.775um
 paint pc
-box 31.985um 181.845um 32.315um 182.015um
+box 12.985um 189.605um 13.315um 189.775um
 paint li
-box 32.065um 181.845um 32.235um 182.58um
+box 13.065um 189.605um 13.235um 190.34um
 paint li
-box 32.065um 182.41um 32.235um 182.58um
+box 13.065um 190.17um 13.235um 190.34um
 paint mcon
-box 63.85um 180.58um 105.2um 181.38um
+box 85.3um 188.72um 167.1um 189.14um
 paint pdiff
-box 63.99um 180.64um 64.16um 181.32um
+box 85.44um 188.78um 85.61um 189.08um
 paint pdc
-box 63.99um 180.56um 64.16um 181.4um
+box 85.44um 188.7um 85.61um 189.16um
 paint li
-box 63.99um 181.23um 64.16um 181.4um
+box 85.44um 188.99um 85.61um 189.16um
 paint mcon
-box 84.44um 180.64um 84.61um 181.32um
+box 105.75um 188.72um 106.05um 189.14um
+label MPO_4_N1 c pdiff
+box 126.05um 188.72um 126.35um 189.14um
+label MPO_4_N2 c pdiff
+box 146.35um 188.72um 146.65um 189.14um
+label MPO_4_N3 c pdiff
+box 166.79um 188.78um 166.96um 189.08um
 paint pdc
-box 84.44um 180.56um 84.61um 181.4um
+box 166.79um 188.7um 166.96um 189.16um
 paint li
-box 84.44um 181.23um 84.61um 181.4um
+box 166.79um 188.99um 166.96um 189.16um
 paint mcon
-box 104.89um 180.64um 105.06um 181.32um
-paint pdc
-box 104.89um 180.56um 105.06um 181.4um
-paint li
-box 104.89um 181.23um 105.06um 181.4um
-paint mcon
-box 64.3um 180.58um 84.3um 181.38um
-paint pfet
-box 64.3um 180.43um 84.3um 180.58um
+box 85.75um 188.72um 105.75um 189.14um
+paint pfetlvt
+box 85.75um 188.57um 105.75um 188.72um
 paint poly
-box 64.3um 181.38um 84.3um 181.68um
+box 85.75um 189.14um 105.75um 189.44um
 paint poly
-box 84.75um 180.58um 104.75um 181.38um
-paint pfet
-box 84.75um 180.43um 104.75um 180.58um
+box 106.05um 188.72um 126.05um 189.14um
+paint pfetlvt
+box 106.05um 188.57um 126.05um 188.72um
 paint poly
-box 84.75um 181.38um 104.75um 181.68um
+box 106.05um 189.14um 126.05um 189.44um
 paint poly
-box 64.3um 181.68um 104.75um 182.18um
+box 126.35um 188.72um 146.35um 189.14um
+paint pfetlvt
+box 126.35um 188.57um 146.35um 188.72um
 paint poly
-box 74.215um 181.845um 74.385um 182.015um
+box 126.35um 189.14um 146.35um 189.44um
+paint poly
+box 146.65um 188.72um 166.65um 189.14um
+paint pfetlvt
+box 146.65um 188.57um 166.65um 188.72um
+paint poly
+box 146.65um 189.14um 166.65um 189.44um
+paint poly
+box 85.75um 189.44um 166.65um 189.94um
+paint poly
+box 95.665um 189.605um 95.835um 189.775um
 paint pc
-box 74.135um 181.845um 74.465um 182.015um
+box 95.585um 189.605um 95.915um 189.775um
 paint li
-box 74.215um 181.845um 74.385um 182.58um
+box 95.665um 189.605um 95.835um 190.34um
 paint li
-box 74.215um 182.41um 74.385um 182.58um
+box 95.665um 190.17um 95.835um 190.34um
 paint mcon
-box 106um 180.58um 147.35um 181.38um
+box 167.9um 188.72um 169.8um 189.14um
 paint pdiff
-box 106.14um 180.64um 106.31um 181.32um
+box 168.04um 188.78um 168.21um 189.08um
 paint pdc
-box 106.14um 180.56um 106.31um 181.4um
+box 168.04um 188.7um 168.21um 189.16um
 paint li
-box 106.14um 181.23um 106.31um 181.4um
+box 168.04um 188.99um 168.21um 189.16um
 paint mcon
-box 126.59um 180.64um 126.76um 181.32um
+box 169.49um 188.78um 169.66um 189.08um
 paint pdc
-box 126.59um 180.56um 126.76um 181.4um
+box 169.49um 188.7um 169.66um 189.16um
 paint li
-box 126.59um 181.23um 126.76um 181.4um
+box 169.49um 188.99um 169.66um 189.16um
 paint mcon
-box 147.04um 180.64um 147.21um 181.32um
-paint pdc
-box 147.04um 180.56um 147.21um 181.4um
-paint li
-box 147.04um 181.23um 147.21um 181.4um
-paint mcon
-box 106.45um 180.58um 126.45um 181.38um
-paint pfet
-box 106.45um 180.43um 126.45um 180.58um
+box 168.35um 188.72um 169.35um 189.14um
+paint pfetlvt
+box 168.35um 188.57um 169.35um 188.72um
 paint poly
-box 106.45um 181.38um 126.45um 181.68um
+box 168.35um 189.14um 169.35um 189.44um
 paint poly
-box 126.9um 180.58um 146.9um 181.38um
-paint pfet
-box 126.9um 180.43um 146.9um 180.58um
+box 168.35um 189.44um 169.35um 189.94um
 paint poly
-box 126.9um 181.38um 146.9um 181.68um
-paint poly
-box 106.45um 181.68um 146.9um 182.18um
-paint poly
-box 116.365um 181.845um 116.535um 182.015um
+box 168.765um 189.605um 168.935um 189.775um
 paint pc
-box 116.285um 181.845um 116.615um 182.015um
+box 168.685um 189.605um 169.015um 189.775um
 paint li
-box 116.365um 181.845um 116.535um 182.58um
+box 168.765um 189.605um 168.935um 190.34um
 paint li
-box 116.365um 182.41um 116.535um 182.58um
+box 168.765um 190.17um 168.935um 190.34um
 paint mcon
-box 148.15um 180.58um 169.05um 181.38um
-paint pdiff
-box 148.29um 180.64um 148.46um 181.32um
-paint pdc
-box 148.29um 180.56um 148.46um 181.4um
-paint li
-box 148.29um 181.23um 148.46um 181.4um
-paint mcon
-box 168.74um 180.64um 168.91um 181.32um
-paint pdc
-box 168.74um 180.56um 168.91um 181.4um
-paint li
-box 168.74um 181.23um 168.91um 181.4um
-paint mcon
-box 148.6um 180.58um 168.6um 181.38um
-paint pfet
-box 148.6um 180.43um 168.6um 180.58um
-paint poly
-box 148.6um 181.38um 168.6um 181.68um
-paint poly
-box 148.6um 181.68um 168.6um 182.18um
-paint poly
-box 158.515um 181.845um 158.685um 182.015um
-paint pc
-box 158.435um 181.845um 158.765um 182.015um
-paint li
-box 158.515um 181.845um 158.685um 182.58um
-paint li
-box 158.515um 182.41um 158.685um 182.58um
-paint mcon
-box 0.065um 181.17um 0.385um 186.56um
+box 0.065um 188.93um 0.385um 191.44um
 paint m1
-box 0.065um 186.18um 0.385um 186.62um
+box 0.065um 191.06um 0.385um 191.5um
 paint m1
-box 0.005um 186.24um 0.445um 186.56um
+box 0.005um 191.12um 0.445um 191.44um
 paint m2
-box 0.095um 186.27um 0.355um 186.53um
+box 0.095um 191.15um 0.355um 191.41um
 paint via1
-box 20.515um 181.17um 20.835um 186.56um
+box 1.515um 188.93um 1.835um 191.44um
 paint m1
-box 20.515um 186.18um 20.835um 186.62um
+box 1.515um 191.06um 1.835um 191.5um
 paint m1
-box 20.455um 186.24um 20.895um 186.56um
+box 1.455um 191.12um 1.895um 191.44um
 paint m2
-box 20.545um 186.27um 20.805um 186.53um
+box 1.545um 191.15um 1.805um 191.41um
 paint via1
-box 10.29um 182.35um 10.61um 186.56um
+box 0.79um 190.11um 1.11um 191.44um
 paint m1
-box 10.29um 186.18um 10.61um 186.62um
+box 0.79um 191.06um 1.11um 191.5um
 paint m1
-box 10.23um 186.24um 10.67um 186.56um
+box 0.73um 191.12um 1.17um 191.44um
 paint m2
-box 10.32um 186.27um 10.58um 186.53um
+box 0.82um 191.15um 1.08um 191.41um
 paint via1
-box 21.765um 181.17um 22.085um 184.64um
+box 2.765um 188.93um 3.085um 191.44um
 paint m1
-box 21.765um 184.26um 22.085um 184.7um
+box 2.765um 191.06um 3.085um 191.5um
 paint m1
-box 21.705um 184.32um 22.145um 184.64um
+box 2.705um 191.12um 3.145um 191.44um
 paint m2
-box 21.795um 184.35um 22.055um 184.61um
+box 2.795um 191.15um 3.055um 191.41um
 paint via1
-box 42.215um 181.17um 42.535um 183.2um
+box 84.115um 188.93um 84.435um 191.92um
 paint m1
-box 42.215um 182.82um 42.535um 183.26um
+box 84.115um 191.54um 84.435um 191.98um
 paint m1
-box 42.155um 182.88um 42.595um 183.2um
+box 84.055um 191.6um 84.495um 191.92um
 paint m2
-box 42.245um 182.91um 42.505um 183.17um
+box 84.145um 191.63um 84.405um 191.89um
 paint via1
-box 62.665um 181.17um 62.985um 184.64um
+box 12.99um 190.11um 13.31um 190.96um
 paint m1
-box 62.665um 184.26um 62.985um 184.7um
+box 12.99um 190.58um 13.31um 191.02um
 paint m1
-box 62.605um 184.32um 63.045um 184.64um
+box 12.93um 190.64um 13.37um 190.96um
 paint m2
-box 62.695um 184.35um 62.955um 184.61um
+box 13.02um 190.67um 13.28um 190.93um
 paint via1
-box 31.99um 182.35um 32.31um 186.08um
+box 85.365um 188.93um 85.685um 191.44um
 paint m1
-box 31.99um 185.7um 32.31um 186.14um
+box 85.365um 191.06um 85.685um 191.5um
 paint m1
-box 31.93um 185.76um 32.37um 186.08um
+box 85.305um 191.12um 85.745um 191.44um
 paint m2
-box 32.02um 185.79um 32.28um 186.05um
+box 85.395um 191.15um 85.655um 191.41um
 paint via1
-box 63.915um 181.17um 64.235um 185.12um
+box 166.715um 188.93um 167.035um 191.92um
 paint m1
-box 63.915um 184.74um 64.235um 185.18um
+box 166.715um 191.54um 167.035um 191.98um
 paint m1
-box 63.855um 184.8um 64.295um 185.12um
+box 166.655um 191.6um 167.095um 191.92um
 paint m2
-box 63.945um 184.83um 64.205um 185.09um
+box 166.745um 191.63um 167.005um 191.89um
 paint via1
-box 84.365um 181.17um 84.685um 184.16um
+box 95.59um 190.11um 95.91um 190.96um
 paint m1
-box 84.365um 183.78um 84.685um 184.22um
+box 95.59um 190.58um 95.91um 191.02um
 paint m1
-box 84.305um 183.84um 84.745um 184.16um
+box 95.53um 190.64um 95.97um 190.96um
 paint m2
-box 84.395um 183.87um 84.655um 184.13um
+box 95.62um 190.67um 95.88um 190.93um
 paint via1
-box 104.815um 181.17um 105.135um 185.12um
+box 167.965um 188.93um 168.285um 191.44um
 paint m1
-box 104.815um 184.74um 105.135um 185.18um
+box 167.965um 191.06um 168.285um 191.5um
 paint m1
-box 104.755um 184.8um 105.195um 185.12um
+box 167.905um 191.12um 168.345um 191.44um
 paint m2
-box 104.845um 184.83um 105.105um 185.09um
+box 167.995um 191.15um 168.255um 191.41um
 paint via1
-box 74.14um 182.35um 74.46um 186.08um
+box 169.415um 188.93um 169.735um 191.44um
 paint m1
-box 74.14um 185.7um 74.46um 186.14um
+box 169.415um 191.06um 169.735um 191.5um
 paint m1
-box 74.08um 185.76um 74.52um 186.08um
+box 169.355um 191.12um 169.795um 191.44um
 paint m2
-box 74.17um 185.79um 74.43um 186.05um
+box 169.445um 191.15um 169.705um 191.41um
 paint via1
-box 106.065um 181.17um 106.385um 185.6um
+box 168.69um 190.11um 169.01um 191.44um
 paint m1
-box 106.065um 185.22um 106.385um 185.66um
+box 168.69um 191.06um 169.01um 191.5um
 paint m1
-box 106.005um 185.28um 106.445um 185.6um
+box 168.63um 191.12um 169.07um 191.44um
 paint m2
-box 106.095um 185.31um 106.355um 185.57um
+box 168.72um 191.15um 168.98um 191.41um
 paint via1
-box 126.515um 181.17um 126.835um 183.68um
-paint m1
-box 126.515um 183.3um 126.835um 183.74um
-paint m1
-box 126.455um 183.36um 126.895um 183.68um
-paint m2
-box 126.545um 183.39um 126.805um 183.65um
-paint via1
-box 146.965um 181.17um 147.285um 185.6um
-paint m1
-box 146.965um 185.22um 147.285um 185.66um
-paint m1
-box 146.905um 185.28um 147.345um 185.6um
-paint m2
-box 146.995um 185.31um 147.255um 185.57um
-paint via1
-box 116.29um 182.35um 116.61um 186.08um
-paint m1
-box 116.29um 185.7um 116.61um 186.14um
-paint m1
-box 116.23um 185.76um 116.67um 186.08um
-paint m2
-box 116.32um 185.79um 116.58um 186.05um
-paint via1
-box 148.215um 181.17um 148.535um 186.56um
-paint m1
-box 148.215um 186.18um 148.535um 186.62um
-paint m1
-box 148.155um 186.24um 148.595um 186.56um
-paint m2
-box 148.245um 186.27um 148.505um 186.53um
-paint via1
-box 168.665um 181.17um 168.985um 186.56um
-paint m1
-box 168.665um 186.18um 168.985um 186.62um
-paint m1
-box 168.605um 186.24um 169.045um 186.56um
-paint m2
-box 168.695um 186.27um 168.955um 186.53um
-paint via1
-box 158.44um 182.35um 158.76um 186.56um
-paint m1
-box 158.44um 186.18um 158.76um 186.62um
-paint m1
-box 158.38um 186.24um 158.82um 186.56um
-paint m2
-box 158.47um 186.27um 158.73um 186.53um
-paint via1
-box -2.1um 186.02um 172.7um 186.52um
+box -2.1um 191.38um 172.7um 191.88um
 paint nsd
-box -2.1um 186.02um 172.7um 186.52um
+box -2.1um 191.38um 172.7um 191.88um
 paint li
-box -1.8um 186.185um 172.4um 186.355um
+box -1.8um 191.545um 172.4um 191.715um
 paint nsc
-box 0um 187.02um 20.9um 187.82um
+box 0um 192.38um 1.9um 192.8um
 paint pdiff
-box 0.14um 187.08um 0.31um 187.76um
+box 0.14um 192.44um 0.31um 192.74um
 paint pdc
-box 0.14um 187um 0.31um 187.84um
+box 0.14um 192.36um 0.31um 192.82um
 paint li
-box 0.14um 187.67um 0.31um 187.84um
+box 0.14um 192.65um 0.31um 192.82um
 paint mcon
-box 20.59um 187.08um 20.76um 187.76um
+box 1.59um 192.44um 1.76um 192.74um
 paint pdc
-box 20.59um 187um 20.76um 187.84um
+box 1.59um 192.36um 1.76um 192.82um
 paint li
-box 20.59um 187.67um 20.76um 187.84um
+box 1.59um 192.65um 1.76um 192.82um
 paint mcon
-box 0.45um 187.02um 20.45um 187.82um
-paint pfet
-box 0.45um 186.87um 20.45um 187.02um
+box 0.45um 192.38um 1.45um 192.8um
+paint pfetlvt
+box 0.45um 192.23um 1.45um 192.38um
 paint poly
-box 0.45um 187.82um 20.45um 188.12um
+box 0.45um 192.8um 1.45um 193.1um
 paint poly
-box 0.45um 188.12um 20.45um 188.62um
+box 0.45um 193.1um 1.45um 193.6um
 paint poly
-box 10.365um 188.285um 10.535um 188.455um
+box 0.865um 193.265um 1.035um 193.435um
 paint pc
-box 10.285um 188.285um 10.615um 188.455um
+box 0.785um 193.265um 1.115um 193.435um
 paint li
-box 10.365um 188.285um 10.535um 189.02um
+box 0.865um 193.265um 1.035um 194um
 paint li
-box 10.365um 188.85um 10.535um 189.02um
+box 0.865um 193.83um 1.035um 194um
 paint mcon
-box 21.7um 187.02um 63.05um 187.82um
+box 2.7um 192.38um 84.5um 192.8um
 paint pdiff
-box 21.84um 187.08um 22.01um 187.76um
+box 2.84um 192.44um 3.01um 192.74um
 paint pdc
-box 21.84um 187um 22.01um 187.84um
+box 2.84um 192.36um 3.01um 192.82um
 paint li
-box 21.84um 187.67um 22.01um 187.84um
+box 2.84um 192.65um 3.01um 192.82um
 paint mcon
-box 42.29um 187.08um 42.46um 187.76um
+box 23.15um 192.38um 23.45um 192.8um
+label MPO_2_N1 c pdiff
+box 43.45um 192.38um 43.75um 192.8um
+label MPO_2_N2 c pdiff
+box 63.75um 192.38um 64.05um 192.8um
+label MPO_2_N3 c pdiff
+box 84.19um 192.44um 84.36um 192.74um
 paint pdc
-box 42.29um 187um 42.46um 187.84um
+box 84.19um 192.36um 84.36um 192.82um
 paint li
-box 42.29um 187.67um 42.46um 187.84um
+box 84.19um 192.65um 84.36um 192.82um
 paint mcon
-box 62.74um 187.08um 62.91um 187.76um
-paint pdc
-box 62.74um 187um 62.91um 187.84um
-paint li
-box 62.74um 187.67um 62.91um 187.84um
-paint mcon
-box 22.15um 187.02um 42.15um 187.82um
-paint pfet
-box 22.15um 186.87um 42.15um 187.02um
+box 3.15um 192.38um 23.15um 192.8um
+paint pfetlvt
+box 3.15um 192.23um 23.15um 192.38um
 paint poly
-box 22.15um 187.82um 42.15um 188.12um
+box 3.15um 192.8um 23.15um 193.1um
 paint poly
-box 42.6um 187.02um 62.6um 187.82um
-paint pfet
-box 42.6um 186.87um 62.6um 187.02um
+box 23.45um 192.38um 43.45um 192.8um
+paint pfetlvt
+box 23.45um 192.23um 43.45um 192.38um
 paint poly
-box 42.6um 187.82um 62.6um 188.12um
+box 23.45um 192.8um 43.45um 193.1um
 paint poly
-box 22.15um 188.12um 62.6um 188.62um
+box 43.75um 192.38um 63.75um 192.8um
+paint pfetlvt
+box 43.75um 192.23um 63.75um 192.38um
 paint poly
-box 32.065um 188.285um 32.235um 188.455um
+box 43.75um 192.8um 63.75um 193.1um
+paint poly
+box 64.05um 192.38um 84.05um 192.8um
+paint pfetlvt
+box 64.05um 192.23um 84.05um 192.38um
+paint poly
+box 64.05um 192.8um 84.05um 193.1um
+paint poly
+box 3.15um 193.1um 84.05um 193.6um
+paint poly
+box 13.065um 193.265um 13.235um 193.435um
 paint pc
-box 31.985um 188.285um 32.315um 188.455um
+box 12.985um 193.265um 13.315um 193.435um
 paint li
-box 32.065um 188.285um 32.235um 189.02um
+box 13.065um 193.265um 13.235um 194um
 paint li
-box 32.065um 188.85um 32.235um 189.02um
+box 13.065um 193.83um 13.235um 194um
 paint mcon
-box 63.85um 187.02um 105.2um 187.82um
+box 85.3um 192.38um 167.1um 192.8um
 paint pdiff
-box 63.99um 187.08um 64.16um 187.76um
+box 85.44um 192.44um 85.61um 192.74um
 paint pdc
-box 63.99um 187um 64.16um 187.84um
+box 85.44um 192.36um 85.61um 192.82um
 paint li
-box 63.99um 187.67um 64.16um 187.84um
+box 85.44um 192.65um 85.61um 192.82um
 paint mcon
-box 84.44um 187.08um 84.61um 187.76um
+box 105.75um 192.38um 106.05um 192.8um
+label MP3_2_N1 c pdiff
+box 126.05um 192.38um 126.35um 192.8um
+label MP3_2_N2 c pdiff
+box 146.35um 192.38um 146.65um 192.8um
+label MP3_2_N3 c pdiff
+box 166.79um 192.44um 166.96um 192.74um
 paint pdc
-box 84.44um 187um 84.61um 187.84um
+box 166.79um 192.36um 166.96um 192.82um
 paint li
-box 84.44um 187.67um 84.61um 187.84um
+box 166.79um 192.65um 166.96um 192.82um
 paint mcon
-box 104.89um 187.08um 105.06um 187.76um
-paint pdc
-box 104.89um 187um 105.06um 187.84um
-paint li
-box 104.89um 187.67um 105.06um 187.84um
-paint mcon
-box 64.3um 187.02um 84.3um 187.82um
-paint pfet
-box 64.3um 186.87um 84.3um 187.02um
+box 85.75um 192.38um 105.75um 192.8um
+paint pfetlvt
+box 85.75um 192.23um 105.75um 192.38um
 paint poly
-box 64.3um 187.82um 84.3um 188.12um
+box 85.75um 192.8um 105.75um 193.1um
 paint poly
-box 84.75um 187.02um 104.75um 187.82um
-paint pfet
-box 84.75um 186.87um 104.75um 187.02um
+box 106.05um 192.38um 126.05um 192.8um
+paint pfetlvt
+box 106.05um 192.23um 126.05um 192.38um
 paint poly
-box 84.75um 187.82um 104.75um 188.12um
+box 106.05um 192.8um 126.05um 193.1um
 paint poly
-box 64.3um 188.12um 104.75um 188.62um
+box 126.35um 192.38um 146.35um 192.8um
+paint pfetlvt
+box 126.35um 192.23um 146.35um 192.38um
 paint poly
-box 74.215um 188.285um 74.385um 188.455um
+box 126.35um 192.8um 146.35um 193.1um
+paint poly
+box 146.65um 192.38um 166.65um 192.8um
+paint pfetlvt
+box 146.65um 192.23um 166.65um 192.38um
+paint poly
+box 146.65um 192.8um 166.65um 193.1um
+paint poly
+box 85.75um 193.1um 166.65um 193.6um
+paint poly
+box 95.665um 193.265um 95.835um 193.435um
 paint pc
-box 74.135um 188.285um 74.465um 188.455um
+box 95.585um 193.265um 95.915um 193.435um
 paint li
-box 74.215um 188.285um 74.385um 189.02um
+box 95.665um 193.265um 95.835um 194um
 paint li
-box 74.215um 188.85um 74.385um 189.02um
+box 95.665um 193.83um 95.835um 194um
 paint mcon
-box 106um 187.02um 126.9um 187.82um
+box 167.9um 192.38um 169.8um 192.8um
 paint pdiff
-box 106.14um 187.08um 106.31um 187.76um
+box 168.04um 192.44um 168.21um 192.74um
 paint pdc
-box 106.14um 187um 106.31um 187.84um
+box 168.04um 192.36um 168.21um 192.82um
 paint li
-box 106.14um 187.67um 106.31um 187.84um
+box 168.04um 192.65um 168.21um 192.82um
 paint mcon
-box 126.59um 187.08um 126.76um 187.76um
+box 169.49um 192.44um 169.66um 192.74um
 paint pdc
-box 126.59um 187um 126.76um 187.84um
+box 169.49um 192.36um 169.66um 192.82um
 paint li
-box 126.59um 187.67um 126.76um 187.84um
+box 169.49um 192.65um 169.66um 192.82um
 paint mcon
-box 106.45um 187.02um 126.45um 187.82um
-paint pfet
-box 106.45um 186.87um 126.45um 187.02um
+box 168.35um 192.38um 169.35um 192.8um
+paint pfetlvt
+box 168.35um 192.23um 169.35um 192.38um
 paint poly
-box 106.45um 187.82um 126.45um 188.12um
+box 168.35um 192.8um 169.35um 193.1um
 paint poly
-box 106.45um 188.12um 126.45um 188.62um
+box 168.35um 193.1um 169.35um 193.6um
 paint poly
-box 116.365um 188.285um 116.535um 188.455um
+box 168.765um 193.265um 168.935um 193.435um
 paint pc
-box 116.285um 188.285um 116.615um 188.455um
+box 168.685um 193.265um 169.015um 193.435um
 paint li
-box 116.365um 188.285um 116.535um 189.02um
+box 168.765um 193.265um 168.935um 194um
 paint li
-box 116.365um 188.85um 116.535um 189.02um
+box 168.765um 193.83um 168.935um 194um
 paint mcon
-box 0.065um 187.61um 0.385um 190.6um
+box 0.065um 192.59um 0.385um 195.58um
 paint m1
-box 0.065um 190.22um 0.385um 190.66um
+box 0.065um 195.2um 0.385um 195.64um
 paint m1
-box 0.005um 190.28um 0.445um 190.6um
+box 0.005um 195.26um 0.445um 195.58um
 paint m2
-box 0.095um 190.31um 0.355um 190.57um
+box 0.095um 195.29um 0.355um 195.55um
 paint via1
-box 20.515um 187.61um 20.835um 190.6um
+box 1.515um 192.59um 1.835um 195.58um
 paint m1
-box 20.515um 190.22um 20.835um 190.66um
+box 1.515um 195.2um 1.835um 195.64um
 paint m1
-box 20.455um 190.28um 20.895um 190.6um
+box 1.455um 195.26um 1.895um 195.58um
 paint m2
-box 20.545um 190.31um 20.805um 190.57um
+box 1.545um 195.29um 1.805um 195.55um
 paint via1
-box 10.29um 188.79um 10.61um 190.6um
+box 0.79um 193.77um 1.11um 195.58um
 paint m1
-box 10.29um 190.22um 10.61um 190.66um
+box 0.79um 195.2um 1.11um 195.64um
 paint m1
-box 10.23um 190.28um 10.67um 190.6um
+box 0.73um 195.26um 1.17um 195.58um
 paint m2
-box 10.32um 190.31um 10.58um 190.57um
+box 0.82um 195.29um 1.08um 195.55um
 paint via1
-box 21.765um 187.61um 22.085um 190.12um
+box 2.765um 192.59um 3.085um 195.58um
 paint m1
-box 21.765um 189.74um 22.085um 190.18um
+box 2.765um 195.2um 3.085um 195.64um
 paint m1
-box 21.705um 189.8um 22.145um 190.12um
+box 2.705um 195.26um 3.145um 195.58um
 paint m2
-box 21.795um 189.83um 22.055um 190.09um
+box 2.795um 195.29um 3.055um 195.55um
 paint via1
-box 42.215um 187.61um 42.535um 191.08um
+box 84.115um 192.59um 84.435um 196.06um
 paint m1
-box 42.215um 190.7um 42.535um 191.14um
+box 84.115um 195.68um 84.435um 196.12um
 paint m1
-box 42.155um 190.76um 42.595um 191.08um
+box 84.055um 195.74um 84.495um 196.06um
 paint m2
-box 42.245um 190.79um 42.505um 191.05um
+box 84.145um 195.77um 84.405um 196.03um
 paint via1
-box 62.665um 187.61um 62.985um 190.12um
+box 12.99um 193.77um 13.31um 195.1um
 paint m1
-box 62.665um 189.74um 62.985um 190.18um
+box 12.99um 194.72um 13.31um 195.16um
 paint m1
-box 62.605um 189.8um 63.045um 190.12um
+box 12.93um 194.78um 13.37um 195.1um
 paint m2
-box 62.695um 189.83um 62.955um 190.09um
+box 13.02um 194.81um 13.28um 195.07um
 paint via1
-box 31.99um 188.79um 32.31um 189.64um
+box 85.365um 192.59um 85.685um 195.58um
 paint m1
-box 31.99um 189.26um 32.31um 189.7um
+box 85.365um 195.2um 85.685um 195.64um
 paint m1
-box 31.93um 189.32um 32.37um 189.64um
+box 85.305um 195.26um 85.745um 195.58um
 paint m2
-box 32.02um 189.35um 32.28um 189.61um
+box 85.395um 195.29um 85.655um 195.55um
 paint via1
-box 63.915um 187.61um 64.235um 190.12um
+box 166.715um 192.59um 167.035um 194.62um
 paint m1
-box 63.915um 189.74um 64.235um 190.18um
+box 166.715um 194.24um 167.035um 194.68um
 paint m1
-box 63.855um 189.8um 64.295um 190.12um
+box 166.655um 194.3um 167.095um 194.62um
 paint m2
-box 63.945um 189.83um 64.205um 190.09um
+box 166.745um 194.33um 167.005um 194.59um
 paint via1
-box 84.365um 187.61um 84.685um 191.08um
+box 95.59um 193.77um 95.91um 195.1um
 paint m1
-box 84.365um 190.7um 84.685um 191.14um
+box 95.59um 194.72um 95.91um 195.16um
 paint m1
-box 84.305um 190.76um 84.745um 191.08um
+box 95.53um 194.78um 95.97um 195.1um
 paint m2
-box 84.395um 190.79um 84.655um 191.05um
+box 95.62um 194.81um 95.88um 195.07um
 paint via1
-box 104.815um 187.61um 105.135um 190.12um
+box 167.965um 192.59um 168.285um 195.58um
 paint m1
-box 104.815um 189.74um 105.135um 190.18um
+box 167.965um 195.2um 168.285um 195.64um
 paint m1
-box 104.755um 189.8um 105.195um 190.12um
+box 167.905um 195.26um 168.345um 195.58um
 paint m2
-box 104.845um 189.83um 105.105um 190.09um
+box 167.995um 195.29um 168.255um 195.55um
 paint via1
-box 74.14um 188.79um 74.46um 189.64um
+box 169.415um 192.59um 169.735um 195.58um
 paint m1
-box 74.14um 189.26um 74.46um 189.7um
+box 169.415um 195.2um 169.735um 195.64um
 paint m1
-box 74.08um 189.32um 74.52um 189.64um
+box 169.355um 195.26um 169.795um 195.58um
 paint m2
-box 74.17um 189.35um 74.43um 189.61um
+box 169.445um 195.29um 169.705um 195.55um
 paint via1
-box 106.065um 187.61um 106.385um 190.6um
+box 168.69um 193.77um 169.01um 195.58um
 paint m1
-box 106.065um 190.22um 106.385um 190.66um
+box 168.69um 195.2um 169.01um 195.64um
 paint m1
-box 106.005um 190.28um 106.445um 190.6um
+box 168.63um 195.26um 169.07um 195.58um
 paint m2
-box 106.095um 190.31um 106.355um 190.57um
+box 168.72um 195.29um 168.98um 195.55um
 paint via1
-box 126.515um 187.61um 126.835um 190.6um
-paint m1
-box 126.515um 190.22um 126.835um 190.66um
-paint m1
-box 126.455um 190.28um 126.895um 190.6um
-paint m2
-box 126.545um 190.31um 126.805um 190.57um
-paint via1
-box 116.29um 188.79um 116.61um 190.6um
-paint m1
-box 116.29um 190.22um 116.61um 190.66um
-paint m1
-box 116.23um 190.28um 116.67um 190.6um
-paint m2
-box 116.32um 190.31um 116.58um 190.57um
-paint via1
-box -2.1um 190.54um 172.7um 191.04um
+box -2.1um 195.52um 172.7um 196.02um
 paint nsd
-box -2.1um 190.54um 172.7um 191.04um
+box -2.1um 195.52um 172.7um 196.02um
 paint li
-box -1.8um 190.705um 172.4um 190.875um
+box -1.8um 195.685um 172.4um 195.855um
 paint nsc
-box 0um 191.54um 20.9um 192.34um
+box 0um 196.52um 1.9um 196.94um
 paint pdiff
-box 0.14um 191.6um 0.31um 192.28um
+box 0.14um 196.58um 0.31um 196.88um
 paint pdc
-box 0.14um 191.52um 0.31um 192.36um
+box 0.14um 196.5um 0.31um 196.96um
 paint li
-box 0.14um 192.19um 0.31um 192.36um
+box 0.14um 196.79um 0.31um 196.96um
 paint mcon
-box 20.59um 191.6um 20.76um 192.28um
+box 1.59um 196.58um 1.76um 196.88um
 paint pdc
-box 20.59um 191.52um 20.76um 192.36um
+box 1.59um 196.5um 1.76um 196.96um
 paint li
-box 20.59um 192.19um 20.76um 192.36um
+box 1.59um 196.79um 1.76um 196.96um
 paint mcon
-box 0.45um 191.54um 20.45um 192.34um
-paint pfet
-box 0.45um 191.39um 20.45um 191.54um
+box 0.45um 196.52um 1.45um 196.94um
+paint pfetlvt
+box 0.45um 196.37um 1.45um 196.52um
 paint poly
-box 0.45um 192.34um 20.45um 192.64um
+box 0.45um 196.94um 1.45um 197.24um
 paint poly
-box 0.45um 192.64um 20.45um 193.14um
+box 0.45um 197.24um 1.45um 197.74um
 paint poly
-box 10.365um 192.805um 10.535um 192.975um
+box 0.865um 197.405um 1.035um 197.575um
 paint pc
-box 10.285um 192.805um 10.615um 192.975um
+box 0.785um 197.405um 1.115um 197.575um
 paint li
-box 10.365um 192.805um 10.535um 193.54um
+box 0.865um 197.405um 1.035um 198.14um
 paint li
-box 10.365um 193.37um 10.535um 193.54um
+box 0.865um 197.97um 1.035um 198.14um
 paint mcon
-box 21.7um 191.54um 144.1um 192.34um
+box 2.7um 196.52um 84.5um 196.94um
 paint pdiff
-box 21.84um 191.6um 22.01um 192.28um
+box 2.84um 196.58um 3.01um 196.88um
 paint pdc
-box 21.84um 191.52um 22.01um 192.36um
+box 2.84um 196.5um 3.01um 196.96um
 paint li
-box 21.84um 192.19um 22.01um 192.36um
+box 2.84um 196.79um 3.01um 196.96um
 paint mcon
-box 143.79um 191.6um 143.96um 192.28um
+box 23.15um 196.52um 23.45um 196.94um
+label MP2_2_N1 c pdiff
+box 43.45um 196.52um 43.75um 196.94um
+label MP2_2_N2 c pdiff
+box 63.75um 196.52um 64.05um 196.94um
+label MP2_2_N3 c pdiff
+box 84.19um 196.58um 84.36um 196.88um
 paint pdc
-box 143.79um 191.52um 143.96um 192.36um
+box 84.19um 196.5um 84.36um 196.96um
 paint li
-box 143.79um 192.19um 143.96um 192.36um
+box 84.19um 196.79um 84.36um 196.96um
 paint mcon
-box 22.15um 191.54um 42.15um 192.34um
-paint pfet
-box 22.15um 191.39um 42.15um 191.54um
+box 3.15um 196.52um 23.15um 196.94um
+paint pfetlvt
+box 3.15um 196.37um 23.15um 196.52um
 paint poly
-box 22.15um 192.34um 42.15um 192.64um
+box 3.15um 196.94um 23.15um 197.24um
 paint poly
-box 42.45um 191.54um 62.45um 192.34um
-paint pfet
-box 42.45um 191.39um 62.45um 191.54um
+box 23.45um 196.52um 43.45um 196.94um
+paint pfetlvt
+box 23.45um 196.37um 43.45um 196.52um
 paint poly
-box 42.45um 192.34um 62.45um 192.64um
+box 23.45um 196.94um 43.45um 197.24um
 paint poly
-box 62.75um 191.54um 82.75um 192.34um
-paint pfet
-box 62.75um 191.39um 82.75um 191.54um
+box 43.75um 196.52um 63.75um 196.94um
+paint pfetlvt
+box 43.75um 196.37um 63.75um 196.52um
 paint poly
-box 62.75um 192.34um 82.75um 192.64um
+box 43.75um 196.94um 63.75um 197.24um
 paint poly
-box 83.05um 191.54um 103.05um 192.34um
-paint pfet
-box 83.05um 191.39um 103.05um 191.54um
+box 64.05um 196.52um 84.05um 196.94um
+paint pfetlvt
+box 64.05um 196.37um 84.05um 196.52um
 paint poly
-box 83.05um 192.34um 103.05um 192.64um
+box 64.05um 196.94um 84.05um 197.24um
 paint poly
-box 103.35um 191.54um 123.35um 192.34um
-paint pfet
-box 103.35um 191.39um 123.35um 191.54um
+box 3.15um 197.24um 84.05um 197.74um
 paint poly
-box 103.35um 192.34um 123.35um 192.64um
-paint poly
-box 123.65um 191.54um 143.65um 192.34um
-paint pfet
-box 123.65um 191.39um 143.65um 191.54um
-paint poly
-box 123.65um 192.34um 143.65um 192.64um
-paint poly
-box 22.15um 192.64um 143.65um 193.14um
-paint poly
-box 32.065um 192.805um 32.235um 192.975um
+box 13.065um 197.405um 13.235um 197.575um
 paint pc
-box 31.985um 192.805um 32.315um 192.975um
+box 12.985um 197.405um 13.315um 197.575um
 paint li
-box 32.065um 192.805um 32.235um 193.54um
+box 13.065um 197.405um 13.235um 198.14um
 paint li
-box 32.065um 193.37um 32.235um 193.54um
+box 13.065um 197.97um 13.235um 198.14um
 paint mcon
-box 144.9um 191.54um 165.8um 192.34um
+box 85.3um 196.52um 167.1um 196.94um
 paint pdiff
-box 145.04um 191.6um 145.21um 192.28um
+box 85.44um 196.58um 85.61um 196.88um
 paint pdc
-box 145.04um 191.52um 145.21um 192.36um
+box 85.44um 196.5um 85.61um 196.96um
 paint li
-box 145.04um 192.19um 145.21um 192.36um
+box 85.44um 196.79um 85.61um 196.96um
 paint mcon
-box 165.49um 191.6um 165.66um 192.28um
+box 105.75um 196.52um 106.05um 196.94um
+label MP1_2_N1 c pdiff
+box 126.05um 196.52um 126.35um 196.94um
+label MP1_2_N2 c pdiff
+box 146.35um 196.52um 146.65um 196.94um
+label MP1_2_N3 c pdiff
+box 166.79um 196.58um 166.96um 196.88um
 paint pdc
-box 165.49um 191.52um 165.66um 192.36um
+box 166.79um 196.5um 166.96um 196.96um
 paint li
-box 165.49um 192.19um 165.66um 192.36um
+box 166.79um 196.79um 166.96um 196.96um
 paint mcon
-box 145.35um 191.54um 165.35um 192.34um
-paint pfet
-box 145.35um 191.39um 165.35um 191.54um
+box 85.75um 196.52um 105.75um 196.94um
+paint pfetlvt
+box 85.75um 196.37um 105.75um 196.52um
 paint poly
-box 145.35um 192.34um 165.35um 192.64um
+box 85.75um 196.94um 105.75um 197.24um
 paint poly
-box 145.35um 192.64um 165.35um 193.14um
+box 106.05um 196.52um 126.05um 196.94um
+paint pfetlvt
+box 106.05um 196.37um 126.05um 196.52um
 paint poly
-box 155.265um 192.805um 155.435um 192.975um
+box 106.05um 196.94um 126.05um 197.24um
+paint poly
+box 126.35um 196.52um 146.35um 196.94um
+paint pfetlvt
+box 126.35um 196.37um 146.35um 196.52um
+paint poly
+box 126.35um 196.94um 146.35um 197.24um
+paint poly
+box 146.65um 196.52um 166.65um 196.94um
+paint pfetlvt
+box 146.65um 196.37um 166.65um 196.52um
+paint poly
+box 146.65um 196.94um 166.65um 197.24um
+paint poly
+box 85.75um 197.24um 166.65um 197.74um
+paint poly
+box 95.665um 197.405um 95.835um 197.575um
 paint pc
-box 155.185um 192.805um 155.515um 192.975um
+box 95.585um 197.405um 95.915um 197.575um
 paint li
-box 155.265um 192.805um 155.435um 193.54um
+box 95.665um 197.405um 95.835um 198.14um
 paint li
-box 155.265um 193.37um 155.435um 193.54um
+box 95.665um 197.97um 95.835um 198.14um
 paint mcon
-box 0.065um 192.13um 0.385um 195.12um
+box 167.9um 196.52um 169.8um 196.94um
+paint pdiff
+box 168.04um 196.58um 168.21um 196.88um
+paint pdc
+box 168.04um 196.5um 168.21um 196.96um
+paint li
+box 168.04um 196.79um 168.21um 196.96um
+paint mcon
+box 169.49um 196.58um 169.66um 196.88um
+paint pdc
+box 169.49um 196.5um 169.66um 196.96um
+paint li
+box 169.49um 196.79um 169.66um 196.96um
+paint mcon
+box 168.35um 196.52um 169.35um 196.94um
+paint pfetlvt
+box 168.35um 196.37um 169.35um 196.52um
+paint poly
+box 168.35um 196.94um 169.35um 197.24um
+paint poly
+box 168.35um 197.24um 169.35um 197.74um
+paint poly
+box 168.765um 197.405um 168.935um 197.575um
+paint pc
+box 168.685um 197.405um 169.015um 197.575um
+paint li
+box 168.765um 197.405um 168.935um 198.14um
+paint li
+box 168.765um 197.97um 168.935um 198.14um
+paint mcon
+box 0.065um 196.73um 0.385um 199.72um
 paint m1
-box 0.065um 194.74um 0.385um 195.18um
+box 0.065um 199.34um 0.385um 199.78um
 paint m1
-box 0.005um 194.8um 0.445um 195.12um
+box 0.005um 199.4um 0.445um 199.72um
 paint m2
-box 0.095um 194.83um 0.355um 195.09um
+box 0.095um 199.43um 0.355um 199.69um
 paint via1
-box 20.515um 192.13um 20.835um 195.12um
+box 1.515um 196.73um 1.835um 199.72um
 paint m1
-box 20.515um 194.74um 20.835um 195.18um
+box 1.515um 199.34um 1.835um 199.78um
 paint m1
-box 20.455um 194.8um 20.895um 195.12um
+box 1.455um 199.4um 1.895um 199.72um
 paint m2
-box 20.545um 194.83um 20.805um 195.09um
+box 1.545um 199.43um 1.805um 199.69um
 paint via1
-box 10.29um 193.31um 10.61um 195.12um
+box 0.79um 197.91um 1.11um 199.72um
 paint m1
-box 10.29um 194.74um 10.61um 195.18um
+box 0.79um 199.34um 1.11um 199.78um
 paint m1
-box 10.23um 194.8um 10.67um 195.12um
+box 0.73um 199.4um 1.17um 199.72um
 paint m2
-box 10.32um 194.83um 10.58um 195.09um
+box 0.82um 199.43um 1.08um 199.69um
 paint via1
-box 21.765um 192.13um 22.085um 195.12um
+box 2.765um 196.73um 3.085um 199.72um
 paint m1
-box 21.765um 194.74um 22.085um 195.18um
+box 2.765um 199.34um 3.085um 199.78um
 paint m1
-box 21.705um 194.8um 22.145um 195.12um
+box 2.705um 199.4um 3.145um 199.72um
 paint m2
-box 21.795um 194.83um 22.055um 195.09um
+box 2.795um 199.43um 3.055um 199.69um
 paint via1
-box 143.715um 192.13um 144.035um 194.16um
+box 84.115um 196.73um 84.435um 199.24um
 paint m1
-box 143.715um 193.78um 144.035um 194.22um
+box 84.115um 198.86um 84.435um 199.3um
 paint m1
-box 143.655um 193.84um 144.095um 194.16um
+box 84.055um 198.92um 84.495um 199.24um
 paint m2
-box 143.745um 193.87um 144.005um 194.13um
+box 84.145um 198.95um 84.405um 199.21um
 paint via1
-box 31.99um 193.31um 32.31um 194.64um
+box 12.99um 197.91um 13.31um 199.24um
 paint m1
-box 31.99um 194.26um 32.31um 194.7um
+box 12.99um 198.86um 13.31um 199.3um
 paint m1
-box 31.93um 194.32um 32.37um 194.64um
+box 12.93um 198.92um 13.37um 199.24um
 paint m2
-box 32.02um 194.35um 32.28um 194.61um
+box 13.02um 198.95um 13.28um 199.21um
 paint via1
-box 144.965um 192.13um 145.285um 195.12um
+box 85.365um 196.73um 85.685um 199.72um
 paint m1
-box 144.965um 194.74um 145.285um 195.18um
+box 85.365um 199.34um 85.685um 199.78um
 paint m1
-box 144.905um 194.8um 145.345um 195.12um
+box 85.305um 199.4um 85.745um 199.72um
 paint m2
-box 144.995um 194.83um 145.255um 195.09um
+box 85.395um 199.43um 85.655um 199.69um
 paint via1
-box 165.415um 192.13um 165.735um 195.12um
+box 166.715um 196.73um 167.035um 198.76um
 paint m1
-box 165.415um 194.74um 165.735um 195.18um
+box 166.715um 198.38um 167.035um 198.82um
 paint m1
-box 165.355um 194.8um 165.795um 195.12um
+box 166.655um 198.44um 167.095um 198.76um
 paint m2
-box 165.445um 194.83um 165.705um 195.09um
+box 166.745um 198.47um 167.005um 198.73um
 paint via1
-box 155.19um 193.31um 155.51um 195.12um
+box 95.59um 197.91um 95.91um 199.24um
 paint m1
-box 155.19um 194.74um 155.51um 195.18um
+box 95.59um 198.86um 95.91um 199.3um
 paint m1
-box 155.13um 194.8um 155.57um 195.12um
+box 95.53um 198.92um 95.97um 199.24um
 paint m2
-box 155.22um 194.83um 155.48um 195.09um
+box 95.62um 198.95um 95.88um 199.21um
 paint via1
-box -2.1um 194.58um 172.7um 195.08um
+box 167.965um 196.73um 168.285um 199.72um
+paint m1
+box 167.965um 199.34um 168.285um 199.78um
+paint m1
+box 167.905um 199.4um 168.345um 199.72um
+paint m2
+box 167.995um 199.43um 168.255um 199.69um
+paint via1
+box 169.415um 196.73um 169.735um 199.72um
+paint m1
+box 169.415um 199.34um 169.735um 199.78um
+paint m1
+box 169.355um 199.4um 169.795um 199.72um
+paint m2
+box 169.445um 199.43um 169.705um 199.69um
+paint via1
+box 168.69um 197.91um 169.01um 199.72um
+paint m1
+box 168.69um 199.34um 169.01um 199.78um
+paint m1
+box 168.63um 199.4um 169.07um 199.72um
+paint m2
+box 168.72um 199.43um 168.98um 199.69um
+paint via1
+box -2.1um 199.18um 172.7um 199.68um
 paint nsd
-box -2.1um 194.58um 172.7um 195.08um
+box -2.1um 199.18um 172.7um 199.68um
 paint li
-box -1.8um 194.745um 172.4um 194.915um
+box -1.8um 199.345um 172.4um 199.515um
 paint nsc
-box 0um 195.58um 20.9um 196.38um
+box 0um 200.18um 1.9um 201.18um
 paint pdiff
-box 0.14um 195.64um 0.31um 196.32um
+box 0.14um 200.24um 0.31um 201.12um
 paint pdc
-box 0.14um 195.56um 0.31um 196.4um
+box 0.14um 200.16um 0.31um 201.2um
 paint li
-box 0.14um 196.23um 0.31um 196.4um
+box 0.14um 201.03um 0.31um 201.2um
 paint mcon
-box 20.59um 195.64um 20.76um 196.32um
+box 1.59um 200.24um 1.76um 201.12um
 paint pdc
-box 20.59um 195.56um 20.76um 196.4um
+box 1.59um 200.16um 1.76um 201.2um
 paint li
-box 20.59um 196.23um 20.76um 196.4um
+box 1.59um 201.03um 1.76um 201.2um
 paint mcon
-box 0.45um 195.58um 20.45um 196.38um
+box 0.45um 200.18um 1.45um 201.18um
 paint pfet
-box 0.45um 195.43um 20.45um 195.58um
+box 0.45um 200.03um 1.45um 200.18um
 paint poly
-box 0.45um 196.38um 20.45um 196.68um
+box 0.45um 201.18um 1.45um 201.48um
 paint poly
-box 0.45um 196.68um 20.45um 197.18um
+box 0.45um 201.48um 1.45um 201.98um
 paint poly
-box 10.365um 196.845um 10.535um 197.015um
+box 0.865um 201.645um 1.035um 201.815um
 paint pc
-box 10.285um 196.845um 10.615um 197.015um
+box 0.785um 201.645um 1.115um 201.815um
 paint li
-box 10.365um 196.845um 10.535um 197.58um
+box 0.865um 201.645um 1.035um 202.38um
 paint li
-box 10.365um 197.41um 10.535um 197.58um
+box 0.865um 202.21um 1.035um 202.38um
 paint mcon
-box 21.7um 195.58um 144.1um 196.38um
+box 2.7um 200.18um 4.6um 201.18um
 paint pdiff
-box 21.84um 195.64um 22.01um 196.32um
+box 2.84um 200.24um 3.01um 201.12um
 paint pdc
-box 21.84um 195.56um 22.01um 196.4um
+box 2.84um 200.16um 3.01um 201.2um
 paint li
-box 21.84um 196.23um 22.01um 196.4um
+box 2.84um 201.03um 3.01um 201.2um
 paint mcon
-box 143.79um 195.64um 143.96um 196.32um
+box 4.29um 200.24um 4.46um 201.12um
 paint pdc
-box 143.79um 195.56um 143.96um 196.4um
+box 4.29um 200.16um 4.46um 201.2um
 paint li
-box 143.79um 196.23um 143.96um 196.4um
+box 4.29um 201.03um 4.46um 201.2um
 paint mcon
-box 22.15um 195.58um 42.15um 196.38um
+box 3.15um 200.18um 4.15um 201.18um
 paint pfet
-box 22.15um 195.43um 42.15um 195.58um
+box 3.15um 200.03um 4.15um 200.18um
 paint poly
-box 22.15um 196.38um 42.15um 196.68um
+box 3.15um 201.18um 4.15um 201.48um
 paint poly
-box 42.45um 195.58um 62.45um 196.38um
-paint pfet
-box 42.45um 195.43um 62.45um 195.58um
+box 3.15um 201.48um 4.15um 201.98um
 paint poly
-box 42.45um 196.38um 62.45um 196.68um
-paint poly
-box 62.75um 195.58um 82.75um 196.38um
-paint pfet
-box 62.75um 195.43um 82.75um 195.58um
-paint poly
-box 62.75um 196.38um 82.75um 196.68um
-paint poly
-box 83.05um 195.58um 103.05um 196.38um
-paint pfet
-box 83.05um 195.43um 103.05um 195.58um
-paint poly
-box 83.05um 196.38um 103.05um 196.68um
-paint poly
-box 103.35um 195.58um 123.35um 196.38um
-paint pfet
-box 103.35um 195.43um 123.35um 195.58um
-paint poly
-box 103.35um 196.38um 123.35um 196.68um
-paint poly
-box 123.65um 195.58um 143.65um 196.38um
-paint pfet
-box 123.65um 195.43um 143.65um 195.58um
-paint poly
-box 123.65um 196.38um 143.65um 196.68um
-paint poly
-box 22.15um 196.68um 143.65um 197.18um
-paint poly
-box 32.065um 196.845um 32.235um 197.015um
+box 3.565um 201.645um 3.735um 201.815um
 paint pc
-box 31.985um 196.845um 32.315um 197.015um
+box 3.485um 201.645um 3.815um 201.815um
 paint li
-box 32.065um 196.845um 32.235um 197.58um
+box 3.565um 201.645um 3.735um 202.38um
 paint li
-box 32.065um 197.41um 32.235um 197.58um
+box 3.565um 202.21um 3.735um 202.38um
 paint mcon
-box 144.9um 195.58um 165.8um 196.38um
+box 5.4um 200.18um 7.3um 201.18um
 paint pdiff
-box 145.04um 195.64um 145.21um 196.32um
+box 5.54um 200.24um 5.71um 201.12um
 paint pdc
-box 145.04um 195.56um 145.21um 196.4um
+box 5.54um 200.16um 5.71um 201.2um
 paint li
-box 145.04um 196.23um 145.21um 196.4um
+box 5.54um 201.03um 5.71um 201.2um
 paint mcon
-box 165.49um 195.64um 165.66um 196.32um
+box 6.99um 200.24um 7.16um 201.12um
 paint pdc
-box 165.49um 195.56um 165.66um 196.4um
+box 6.99um 200.16um 7.16um 201.2um
 paint li
-box 165.49um 196.23um 165.66um 196.4um
+box 6.99um 201.03um 7.16um 201.2um
 paint mcon
-box 145.35um 195.58um 165.35um 196.38um
+box 5.85um 200.18um 6.85um 201.18um
 paint pfet
-box 145.35um 195.43um 165.35um 195.58um
+box 5.85um 200.03um 6.85um 200.18um
 paint poly
-box 145.35um 196.38um 165.35um 196.68um
+box 5.85um 201.18um 6.85um 201.48um
 paint poly
-box 145.35um 196.68um 165.35um 197.18um
+box 5.85um 201.48um 6.85um 201.98um
 paint poly
-box 155.265um 196.845um 155.435um 197.015um
+box 6.265um 201.645um 6.435um 201.815um
 paint pc
-box 155.185um 196.845um 155.515um 197.015um
+box 6.185um 201.645um 6.515um 201.815um
 paint li
-box 155.265um 196.845um 155.435um 197.58um
+box 6.265um 201.645um 6.435um 202.38um
 paint li
-box 155.265um 197.41um 155.435um 197.58um
+box 6.265um 202.21um 6.435um 202.38um
 paint mcon
-box 0.065um 196.17um 0.385um 199.16um
+box 8.1um 200.18um 10um 201.18um
+paint pdiff
+box 8.24um 200.24um 8.41um 201.12um
+paint pdc
+box 8.24um 200.16um 8.41um 201.2um
+paint li
+box 8.24um 201.03um 8.41um 201.2um
+paint mcon
+box 9.69um 200.24um 9.86um 201.12um
+paint pdc
+box 9.69um 200.16um 9.86um 201.2um
+paint li
+box 9.69um 201.03um 9.86um 201.2um
+paint mcon
+box 8.55um 200.18um 9.55um 201.18um
+paint pfet
+box 8.55um 200.03um 9.55um 200.18um
+paint poly
+box 8.55um 201.18um 9.55um 201.48um
+paint poly
+box 8.55um 201.48um 9.55um 201.98um
+paint poly
+box 8.965um 201.645um 9.135um 201.815um
+paint pc
+box 8.885um 201.645um 9.215um 201.815um
+paint li
+box 8.965um 201.645um 9.135um 202.38um
+paint li
+box 8.965um 202.21um 9.135um 202.38um
+paint mcon
+box 10.8um 200.18um 12.7um 201.18um
+paint pdiff
+box 10.94um 200.24um 11.11um 201.12um
+paint pdc
+box 10.94um 200.16um 11.11um 201.2um
+paint li
+box 10.94um 201.03um 11.11um 201.2um
+paint mcon
+box 12.39um 200.24um 12.56um 201.12um
+paint pdc
+box 12.39um 200.16um 12.56um 201.2um
+paint li
+box 12.39um 201.03um 12.56um 201.2um
+paint mcon
+box 11.25um 200.18um 12.25um 201.18um
+paint pfet
+box 11.25um 200.03um 12.25um 200.18um
+paint poly
+box 11.25um 201.18um 12.25um 201.48um
+paint poly
+box 11.25um 201.48um 12.25um 201.98um
+paint poly
+box 11.665um 201.645um 11.835um 201.815um
+paint pc
+box 11.585um 201.645um 11.915um 201.815um
+paint li
+box 11.665um 201.645um 11.835um 202.38um
+paint li
+box 11.665um 202.21um 11.835um 202.38um
+paint mcon
+box 13.5um 200.18um 15.4um 201.18um
+paint pdiff
+box 13.64um 200.24um 13.81um 201.12um
+paint pdc
+box 13.64um 200.16um 13.81um 201.2um
+paint li
+box 13.64um 201.03um 13.81um 201.2um
+paint mcon
+box 15.09um 200.24um 15.26um 201.12um
+paint pdc
+box 15.09um 200.16um 15.26um 201.2um
+paint li
+box 15.09um 201.03um 15.26um 201.2um
+paint mcon
+box 13.95um 200.18um 14.95um 201.18um
+paint pfet
+box 13.95um 200.03um 14.95um 200.18um
+paint poly
+box 13.95um 201.18um 14.95um 201.48um
+paint poly
+box 13.95um 201.48um 14.95um 201.98um
+paint poly
+box 14.365um 201.645um 14.535um 201.815um
+paint pc
+box 14.285um 201.645um 14.615um 201.815um
+paint li
+box 14.365um 201.645um 14.535um 202.38um
+paint li
+box 14.365um 202.21um 14.535um 202.38um
+paint mcon
+box 16.2um 200.18um 18.1um 201.18um
+paint pdiff
+box 16.34um 200.24um 16.51um 201.12um
+paint pdc
+box 16.34um 200.16um 16.51um 201.2um
+paint li
+box 16.34um 201.03um 16.51um 201.2um
+paint mcon
+box 17.79um 200.24um 17.96um 201.12um
+paint pdc
+box 17.79um 200.16um 17.96um 201.2um
+paint li
+box 17.79um 201.03um 17.96um 201.2um
+paint mcon
+box 16.65um 200.18um 17.65um 201.18um
+paint pfet
+box 16.65um 200.03um 17.65um 200.18um
+paint poly
+box 16.65um 201.18um 17.65um 201.48um
+paint poly
+box 16.65um 201.48um 17.65um 201.98um
+paint poly
+box 17.065um 201.645um 17.235um 201.815um
+paint pc
+box 16.985um 201.645um 17.315um 201.815um
+paint li
+box 17.065um 201.645um 17.235um 202.38um
+paint li
+box 17.065um 202.21um 17.235um 202.38um
+paint mcon
+box 18.9um 200.18um 20.8um 200.78um
+paint pdiff
+box 19.04um 200.24um 19.21um 200.72um
+paint pdc
+box 19.04um 200.16um 19.21um 200.8um
+paint li
+box 19.04um 200.63um 19.21um 200.8um
+paint mcon
+box 20.49um 200.24um 20.66um 200.72um
+paint pdc
+box 20.49um 200.16um 20.66um 200.8um
+paint li
+box 20.49um 200.63um 20.66um 200.8um
+paint mcon
+box 19.35um 200.18um 20.35um 200.78um
+paint pfetlvt
+box 19.35um 200.03um 20.35um 200.18um
+paint poly
+box 19.35um 200.78um 20.35um 201.08um
+paint poly
+box 19.35um 201.08um 20.35um 201.58um
+paint poly
+box 19.765um 201.245um 19.935um 201.415um
+paint pc
+box 19.685um 201.245um 20.015um 201.415um
+paint li
+box 19.765um 201.245um 19.935um 201.98um
+paint li
+box 19.765um 201.81um 19.935um 201.98um
+paint mcon
+box 21.6um 200.18um 23.5um 200.78um
+paint pdiff
+box 21.74um 200.24um 21.91um 200.72um
+paint pdc
+box 21.74um 200.16um 21.91um 200.8um
+paint li
+box 21.74um 200.63um 21.91um 200.8um
+paint mcon
+box 23.19um 200.24um 23.36um 200.72um
+paint pdc
+box 23.19um 200.16um 23.36um 200.8um
+paint li
+box 23.19um 200.63um 23.36um 200.8um
+paint mcon
+box 22.05um 200.18um 23.05um 200.78um
+paint pfethvt
+box 22.05um 200.03um 23.05um 200.18um
+paint poly
+box 22.05um 200.78um 23.05um 201.08um
+paint poly
+box 22.05um 201.08um 23.05um 201.58um
+paint poly
+box 22.465um 201.245um 22.635um 201.415um
+paint pc
+box 22.385um 201.245um 22.715um 201.415um
+paint li
+box 22.465um 201.245um 22.635um 201.98um
+paint li
+box 22.465um 201.81um 22.635um 201.98um
+paint mcon
+box 24.3um 200.18um 26.2um 200.78um
+paint pdiff
+box 24.44um 200.24um 24.61um 200.72um
+paint pdc
+box 24.44um 200.16um 24.61um 200.8um
+paint li
+box 24.44um 200.63um 24.61um 200.8um
+paint mcon
+box 25.89um 200.24um 26.06um 200.72um
+paint pdc
+box 25.89um 200.16um 26.06um 200.8um
+paint li
+box 25.89um 200.63um 26.06um 200.8um
+paint mcon
+box 24.75um 200.18um 25.75um 200.78um
+paint pfethvt
+box 24.75um 200.03um 25.75um 200.18um
+paint poly
+box 24.75um 200.78um 25.75um 201.08um
+paint poly
+box 24.75um 201.08um 25.75um 201.58um
+paint poly
+box 25.165um 201.245um 25.335um 201.415um
+paint pc
+box 25.085um 201.245um 25.415um 201.415um
+paint li
+box 25.165um 201.245um 25.335um 201.98um
+paint li
+box 25.165um 201.81um 25.335um 201.98um
+paint mcon
+box 0.065um 200.97um 0.385um 210.2um
 paint m1
-box 0.065um 198.78um 0.385um 199.22um
+box 0.065um 209.82um 0.385um 210.26um
 paint m1
-box 0.005um 198.84um 0.445um 199.16um
+box 0.005um 209.88um 0.445um 210.2um
 paint m2
-box 0.095um 198.87um 0.355um 199.13um
+box 0.095um 209.91um 0.355um 210.17um
 paint via1
-box 20.515um 196.17um 20.835um 199.16um
+box 1.515um 200.97um 1.835um 210.2um
 paint m1
-box 20.515um 198.78um 20.835um 199.22um
+box 1.515um 209.82um 1.835um 210.26um
 paint m1
-box 20.455um 198.84um 20.895um 199.16um
+box 1.455um 209.88um 1.895um 210.2um
 paint m2
-box 20.545um 198.87um 20.805um 199.13um
+box 1.545um 209.91um 1.805um 210.17um
 paint via1
-box 10.29um 197.35um 10.61um 199.16um
+box 0.79um 202.15um 1.11um 210.2um
 paint m1
-box 10.29um 198.78um 10.61um 199.22um
+box 0.79um 209.82um 1.11um 210.26um
 paint m1
-box 10.23um 198.84um 10.67um 199.16um
+box 0.73um 209.88um 1.17um 210.2um
 paint m2
-box 10.32um 198.87um 10.58um 199.13um
+box 0.82um 209.91um 1.08um 210.17um
 paint via1
-box 21.765um 196.17um 22.085um 198.2um
+box 2.765um 200.97um 3.085um 204.44um
 paint m1
-box 21.765um 197.82um 22.085um 198.26um
+box 2.765um 204.06um 3.085um 204.5um
 paint m1
-box 21.705um 197.88um 22.145um 198.2um
+box 2.705um 204.12um 3.145um 204.44um
 paint m2
-box 21.795um 197.91um 22.055um 198.17um
+box 2.795um 204.15um 3.055um 204.41um
 paint via1
-box 143.715um 196.17um 144.035um 198.68um
+box 4.215um 200.97um 4.535um 210.2um
 paint m1
-box 143.715um 198.3um 144.035um 198.74um
+box 4.215um 209.82um 4.535um 210.26um
 paint m1
-box 143.655um 198.36um 144.095um 198.68um
+box 4.155um 209.88um 4.595um 210.2um
 paint m2
-box 143.745um 198.39um 144.005um 198.65um
+box 4.245um 209.91um 4.505um 210.17um
 paint via1
-box 31.99um 197.35um 32.31um 198.68um
+box 3.49um 202.15um 3.81um 207.32um
 paint m1
-box 31.99um 198.3um 32.31um 198.74um
+box 3.49um 206.94um 3.81um 207.38um
 paint m1
-box 31.93um 198.36um 32.37um 198.68um
+box 3.43um 207um 3.87um 207.32um
 paint m2
-box 32.02um 198.39um 32.28um 198.65um
+box 3.52um 207.03um 3.78um 207.29um
 paint via1
-box 144.965um 196.17um 145.285um 199.16um
+box 5.465um 200.97um 5.785um 204.92um
 paint m1
-box 144.965um 198.78um 145.285um 199.22um
+box 5.465um 204.54um 5.785um 204.98um
 paint m1
-box 144.905um 198.84um 145.345um 199.16um
+box 5.405um 204.6um 5.845um 204.92um
 paint m2
-box 144.995um 198.87um 145.255um 199.13um
+box 5.495um 204.63um 5.755um 204.89um
 paint via1
-box 165.415um 196.17um 165.735um 199.16um
+box 6.915um 200.97um 7.235um 210.2um
 paint m1
-box 165.415um 198.78um 165.735um 199.22um
+box 6.915um 209.82um 7.235um 210.26um
 paint m1
-box 165.355um 198.84um 165.795um 199.16um
+box 6.855um 209.88um 7.295um 210.2um
 paint m2
-box 165.445um 198.87um 165.705um 199.13um
+box 6.945um 209.91um 7.205um 210.17um
 paint via1
-box 155.19um 197.35um 155.51um 199.16um
+box 6.19um 202.15um 6.51um 207.8um
 paint m1
-box 155.19um 198.78um 155.51um 199.22um
+box 6.19um 207.42um 6.51um 207.86um
 paint m1
-box 155.13um 198.84um 155.57um 199.16um
+box 6.13um 207.48um 6.57um 207.8um
 paint m2
-box 155.22um 198.87um 155.48um 199.13um
+box 6.22um 207.51um 6.48um 207.77um
 paint via1
-box -2.1um 198.62um 172.7um 199.12um
+box 8.165um 200.97um 8.485um 205.4um
+paint m1
+box 8.165um 205.02um 8.485um 205.46um
+paint m1
+box 8.105um 205.08um 8.545um 205.4um
+paint m2
+box 8.195um 205.11um 8.455um 205.37um
+paint via1
+box 9.615um 200.97um 9.935um 210.2um
+paint m1
+box 9.615um 209.82um 9.935um 210.26um
+paint m1
+box 9.555um 209.88um 9.995um 210.2um
+paint m2
+box 9.645um 209.91um 9.905um 210.17um
+paint via1
+box 8.89um 202.15um 9.21um 208.28um
+paint m1
+box 8.89um 207.9um 9.21um 208.34um
+paint m1
+box 8.83um 207.96um 9.27um 208.28um
+paint m2
+box 8.92um 207.99um 9.18um 208.25um
+paint via1
+box 10.865um 200.97um 11.185um 205.88um
+paint m1
+box 10.865um 205.5um 11.185um 205.94um
+paint m1
+box 10.805um 205.56um 11.245um 205.88um
+paint m2
+box 10.895um 205.59um 11.155um 205.85um
+paint via1
+box 12.315um 200.97um 12.635um 210.2um
+paint m1
+box 12.315um 209.82um 12.635um 210.26um
+paint m1
+box 12.255um 209.88um 12.695um 210.2um
+paint m2
+box 12.345um 209.91um 12.605um 210.17um
+paint via1
+box 11.59um 202.15um 11.91um 208.76um
+paint m1
+box 11.59um 208.38um 11.91um 208.82um
+paint m1
+box 11.53um 208.44um 11.97um 208.76um
+paint m2
+box 11.62um 208.47um 11.88um 208.73um
+paint via1
+box 13.565um 200.97um 13.885um 206.36um
+paint m1
+box 13.565um 205.98um 13.885um 206.42um
+paint m1
+box 13.505um 206.04um 13.945um 206.36um
+paint m2
+box 13.595um 206.07um 13.855um 206.33um
+paint via1
+box 15.015um 200.97um 15.335um 210.2um
+paint m1
+box 15.015um 209.82um 15.335um 210.26um
+paint m1
+box 14.955um 209.88um 15.395um 210.2um
+paint m2
+box 15.045um 209.91um 15.305um 210.17um
+paint via1
+box 14.29um 202.15um 14.61um 209.24um
+paint m1
+box 14.29um 208.86um 14.61um 209.3um
+paint m1
+box 14.23um 208.92um 14.67um 209.24um
+paint m2
+box 14.32um 208.95um 14.58um 209.21um
+paint via1
+box 16.265um 200.97um 16.585um 206.84um
+paint m1
+box 16.265um 206.46um 16.585um 206.9um
+paint m1
+box 16.205um 206.52um 16.645um 206.84um
+paint m2
+box 16.295um 206.55um 16.555um 206.81um
+paint via1
+box 17.715um 200.97um 18.035um 210.2um
+paint m1
+box 17.715um 209.82um 18.035um 210.26um
+paint m1
+box 17.655um 209.88um 18.095um 210.2um
+paint m2
+box 17.745um 209.91um 18.005um 210.17um
+paint via1
+box 16.99um 202.15um 17.31um 209.72um
+paint m1
+box 16.99um 209.34um 17.31um 209.78um
+paint m1
+box 16.93um 209.4um 17.37um 209.72um
+paint m2
+box 17.02um 209.43um 17.28um 209.69um
+paint via1
+box 18.965um 200.57um 19.285um 210.2um
+paint m1
+box 18.965um 209.82um 19.285um 210.26um
+paint m1
+box 18.905um 209.88um 19.345um 210.2um
+paint m2
+box 18.995um 209.91um 19.255um 210.17um
+paint via1
+box 20.415um 200.57um 20.735um 203um
+paint m1
+box 20.415um 202.62um 20.735um 203.06um
+paint m1
+box 20.355um 202.68um 20.795um 203um
+paint m2
+box 20.445um 202.71um 20.705um 202.97um
+paint via1
+box 19.69um 201.75um 20.01um 203.48um
+paint m1
+box 19.69um 203.1um 20.01um 203.54um
+paint m1
+box 19.63um 203.16um 20.07um 203.48um
+paint m2
+box 19.72um 203.19um 19.98um 203.45um
+paint via1
+box 21.665um 200.57um 21.985um 210.2um
+paint m1
+box 21.665um 209.82um 21.985um 210.26um
+paint m1
+box 21.605um 209.88um 22.045um 210.2um
+paint m2
+box 21.695um 209.91um 21.955um 210.17um
+paint via1
+box 23.115um 200.57um 23.435um 203.96um
+paint m1
+box 23.115um 203.58um 23.435um 204.02um
+paint m1
+box 23.055um 203.64um 23.495um 203.96um
+paint m2
+box 23.145um 203.67um 23.405um 203.93um
+paint via1
+box 22.39um 201.75um 22.71um 203.48um
+paint m1
+box 22.39um 203.1um 22.71um 203.54um
+paint m1
+box 22.33um 203.16um 22.77um 203.48um
+paint m2
+box 22.42um 203.19um 22.68um 203.45um
+paint via1
+box 24.365um 200.57um 24.685um 210.2um
+paint m1
+box 24.365um 209.82um 24.685um 210.26um
+paint m1
+box 24.305um 209.88um 24.745um 210.2um
+paint m2
+box 24.395um 209.91um 24.655um 210.17um
+paint via1
+box 25.815um 200.57um 26.135um 210.2um
+paint m1
+box 25.815um 209.82um 26.135um 210.26um
+paint m1
+box 25.755um 209.88um 26.195um 210.2um
+paint m2
+box 25.845um 209.91um 26.105um 210.17um
+paint via1
+box 25.09um 201.75um 25.41um 210.2um
+paint m1
+box 25.09um 209.82um 25.41um 210.26um
+paint m1
+box 25.03um 209.88um 25.47um 210.2um
+paint m2
+box 25.12um 209.91um 25.38um 210.17um
+paint via1
+box -2.1um 209.66um 172.7um 210.16um
 paint nsd
-box -2.1um 198.62um 172.7um 199.12um
+box -2.1um 209.66um 172.7um 210.16um
 paint li
-box -1.8um 198.785um 172.4um 198.955um
+box -1.8um 209.825um 172.4um 209.995um
 paint nsc
-box 0um 199.62um 1.9um 200.62um
+box 0um 210.66um 1.9um 211.08um
 paint pdiff
-box 0.14um 199.68um 0.31um 200.56um
+box 0.14um 210.72um 0.31um 211.02um
 paint pdc
-box 0.14um 199.6um 0.31um 200.64um
+box 0.14um 210.64um 0.31um 211.1um
 paint li
-box 0.14um 200.47um 0.31um 200.64um
+box 0.14um 210.93um 0.31um 211.1um
 paint mcon
-box 1.59um 199.68um 1.76um 200.56um
+box 1.59um 210.72um 1.76um 211.02um
 paint pdc
-box 1.59um 199.6um 1.76um 200.64um
+box 1.59um 210.64um 1.76um 211.1um
 paint li
-box 1.59um 200.47um 1.76um 200.64um
+box 1.59um 210.93um 1.76um 211.1um
 paint mcon
-box 0.45um 199.62um 1.45um 200.62um
-paint pfet
-box 0.45um 199.47um 1.45um 199.62um
+box 0.45um 210.66um 1.45um 211.08um
+paint pfetlvt
+box 0.45um 210.51um 1.45um 210.66um
 paint poly
-box 0.45um 200.62um 1.45um 200.92um
+box 0.45um 211.08um 1.45um 211.38um
 paint poly
-box 0.45um 200.92um 1.45um 201.42um
+box 0.45um 211.38um 1.45um 211.88um
 paint poly
-box 0.865um 201.085um 1.035um 201.255um
+box 0.865um 211.545um 1.035um 211.715um
 paint pc
-box 0.785um 201.085um 1.115um 201.255um
+box 0.785um 211.545um 1.115um 211.715um
 paint li
-box 0.865um 201.085um 1.035um 201.82um
+box 0.865um 211.545um 1.035um 212.28um
 paint li
-box 0.865um 201.65um 1.035um 201.82um
+box 0.865um 212.11um 1.035um 212.28um
 paint mcon
-box 2.7um 199.62um 4.6um 200.62um
+box 2.7um 210.66um 125.1um 211.08um
 paint pdiff
-box 2.84um 199.68um 3.01um 200.56um
+box 2.84um 210.72um 3.01um 211.02um
 paint pdc
-box 2.84um 199.6um 3.01um 200.64um
+box 2.84um 210.64um 3.01um 211.1um
 paint li
-box 2.84um 200.47um 3.01um 200.64um
+box 2.84um 210.93um 3.01um 211.1um
 paint mcon
-box 4.29um 199.68um 4.46um 200.56um
+box 23.15um 210.66um 23.45um 211.08um
+label SUQ1_N1 c pdiff
+box 43.45um 210.66um 43.75um 211.08um
+label SUQ1_N2 c pdiff
+box 63.75um 210.66um 64.05um 211.08um
+label SUQ1_N3 c pdiff
+box 84.05um 210.66um 84.35um 211.08um
+label SUQ1_N4 c pdiff
+box 104.35um 210.66um 104.65um 211.08um
+label SUQ1_N5 c pdiff
+box 124.79um 210.72um 124.96um 211.02um
 paint pdc
-box 4.29um 199.6um 4.46um 200.64um
+box 124.79um 210.64um 124.96um 211.1um
 paint li
-box 4.29um 200.47um 4.46um 200.64um
+box 124.79um 210.93um 124.96um 211.1um
 paint mcon
-box 3.15um 199.62um 4.15um 200.62um
-paint pfet
-box 3.15um 199.47um 4.15um 199.62um
+box 3.15um 210.66um 23.15um 211.08um
+paint pfetlvt
+box 3.15um 210.51um 23.15um 210.66um
 paint poly
-box 3.15um 200.62um 4.15um 200.92um
+box 3.15um 211.08um 23.15um 211.38um
 paint poly
-box 3.15um 200.92um 4.15um 201.42um
+box 23.45um 210.66um 43.45um 211.08um
+paint pfetlvt
+box 23.45um 210.51um 43.45um 210.66um
 paint poly
-box 3.565um 201.085um 3.735um 201.255um
+box 23.45um 211.08um 43.45um 211.38um
+paint poly
+box 43.75um 210.66um 63.75um 211.08um
+paint pfetlvt
+box 43.75um 210.51um 63.75um 210.66um
+paint poly
+box 43.75um 211.08um 63.75um 211.38um
+paint poly
+box 64.05um 210.66um 84.05um 211.08um
+paint pfetlvt
+box 64.05um 210.51um 84.05um 210.66um
+paint poly
+box 64.05um 211.08um 84.05um 211.38um
+paint poly
+box 84.35um 210.66um 104.35um 211.08um
+paint pfetlvt
+box 84.35um 210.51um 104.35um 210.66um
+paint poly
+box 84.35um 211.08um 104.35um 211.38um
+paint poly
+box 104.65um 210.66um 124.65um 211.08um
+paint pfetlvt
+box 104.65um 210.51um 124.65um 210.66um
+paint poly
+box 104.65um 211.08um 124.65um 211.38um
+paint poly
+box 3.15um 211.38um 124.65um 211.88um
+paint poly
+box 13.065um 211.545um 13.235um 211.715um
 paint pc
-box 3.485um 201.085um 3.815um 201.255um
+box 12.985um 211.545um 13.315um 211.715um
 paint li
-box 3.565um 201.085um 3.735um 201.82um
+box 13.065um 211.545um 13.235um 212.28um
 paint li
-box 3.565um 201.65um 3.735um 201.82um
+box 13.065um 212.11um 13.235um 212.28um
 paint mcon
-box 5.4um 199.62um 7.3um 200.62um
+box 125.9um 210.66um 167.1um 211.08um
 paint pdiff
-box 5.54um 199.68um 5.71um 200.56um
+box 126.04um 210.72um 126.21um 211.02um
 paint pdc
-box 5.54um 199.6um 5.71um 200.64um
+box 126.04um 210.64um 126.21um 211.1um
 paint li
-box 5.54um 200.47um 5.71um 200.64um
+box 126.04um 210.93um 126.21um 211.1um
 paint mcon
-box 6.99um 199.68um 7.16um 200.56um
+box 146.35um 210.66um 146.65um 211.08um
+label SUQ2_N1 c pdiff
+box 166.79um 210.72um 166.96um 211.02um
 paint pdc
-box 6.99um 199.6um 7.16um 200.64um
+box 166.79um 210.64um 166.96um 211.1um
 paint li
-box 6.99um 200.47um 7.16um 200.64um
+box 166.79um 210.93um 166.96um 211.1um
 paint mcon
-box 5.85um 199.62um 6.85um 200.62um
-paint pfet
-box 5.85um 199.47um 6.85um 199.62um
+box 126.35um 210.66um 146.35um 211.08um
+paint pfetlvt
+box 126.35um 210.51um 146.35um 210.66um
 paint poly
-box 5.85um 200.62um 6.85um 200.92um
+box 126.35um 211.08um 146.35um 211.38um
 paint poly
-box 5.85um 200.92um 6.85um 201.42um
+box 146.65um 210.66um 166.65um 211.08um
+paint pfetlvt
+box 146.65um 210.51um 166.65um 210.66um
 paint poly
-box 6.265um 201.085um 6.435um 201.255um
+box 146.65um 211.08um 166.65um 211.38um
+paint poly
+box 126.35um 211.38um 166.65um 211.88um
+paint poly
+box 136.265um 211.545um 136.435um 211.715um
 paint pc
-box 6.185um 201.085um 6.515um 201.255um
+box 136.185um 211.545um 136.515um 211.715um
 paint li
-box 6.265um 201.085um 6.435um 201.82um
+box 136.265um 211.545um 136.435um 212.28um
 paint li
-box 6.265um 201.65um 6.435um 201.82um
+box 136.265um 212.11um 136.435um 212.28um
 paint mcon
-box 8.1um 199.62um 10um 200.62um
+box 167.9um 210.66um 169.8um 211.08um
 paint pdiff
-box 8.24um 199.68um 8.41um 200.56um
+box 168.04um 210.72um 168.21um 211.02um
 paint pdc
-box 8.24um 199.6um 8.41um 200.64um
+box 168.04um 210.64um 168.21um 211.1um
 paint li
-box 8.24um 200.47um 8.41um 200.64um
+box 168.04um 210.93um 168.21um 211.1um
 paint mcon
-box 9.69um 199.68um 9.86um 200.56um
+box 169.49um 210.72um 169.66um 211.02um
 paint pdc
-box 9.69um 199.6um 9.86um 200.64um
+box 169.49um 210.64um 169.66um 211.1um
 paint li
-box 9.69um 200.47um 9.86um 200.64um
+box 169.49um 210.93um 169.66um 211.1um
 paint mcon
-box 8.55um 199.62um 9.55um 200.62um
-paint pfet
-box 8.55um 199.47um 9.55um 199.62um
+box 168.35um 210.66um 169.35um 211.08um
+paint pfetlvt
+box 168.35um 210.51um 169.35um 210.66um
 paint poly
-box 8.55um 200.62um 9.55um 200.92um
+box 168.35um 211.08um 169.35um 211.38um
 paint poly
-box 8.55um 200.92um 9.55um 201.42um
+box 168.35um 211.38um 169.35um 211.88um
 paint poly
-box 8.965um 201.085um 9.135um 201.255um
+box 168.765um 211.545um 168.935um 211.715um
 paint pc
-box 8.885um 201.085um 9.215um 201.255um
+box 168.685um 211.545um 169.015um 211.715um
 paint li
-box 8.965um 201.085um 9.135um 201.82um
+box 168.765um 211.545um 168.935um 212.28um
 paint li
-box 8.965um 201.65um 9.135um 201.82um
+box 168.765um 212.11um 168.935um 212.28um
 paint mcon
-box 10.8um 199.62um 12.7um 200.62um
-paint pdiff
-box 10.94um 199.68um 11.11um 200.56um
-paint pdc
-box 10.94um 199.6um 11.11um 200.64um
-paint li
-box 10.94um 200.47um 11.11um 200.64um
-paint mcon
-box 12.39um 199.68um 12.56um 200.56um
-paint pdc
-box 12.39um 199.6um 12.56um 200.64um
-paint li
-box 12.39um 200.47um 12.56um 200.64um
-paint mcon
-box 11.25um 199.62um 12.25um 200.62um
-paint pfet
-box 11.25um 199.47um 12.25um 199.62um
-paint poly
-box 11.25um 200.62um 12.25um 200.92um
-paint poly
-box 11.25um 200.92um 12.25um 201.42um
-paint poly
-box 11.665um 201.085um 11.835um 201.255um
-paint pc
-box 11.585um 201.085um 11.915um 201.255um
-paint li
-box 11.665um 201.085um 11.835um 201.82um
-paint li
-box 11.665um 201.65um 11.835um 201.82um
-paint mcon
-box 13.5um 199.62um 15.4um 200.62um
-paint pdiff
-box 13.64um 199.68um 13.81um 200.56um
-paint pdc
-box 13.64um 199.6um 13.81um 200.64um
-paint li
-box 13.64um 200.47um 13.81um 200.64um
-paint mcon
-box 15.09um 199.68um 15.26um 200.56um
-paint pdc
-box 15.09um 199.6um 15.26um 200.64um
-paint li
-box 15.09um 200.47um 15.26um 200.64um
-paint mcon
-box 13.95um 199.62um 14.95um 200.62um
-paint pfet
-box 13.95um 199.47um 14.95um 199.62um
-paint poly
-box 13.95um 200.62um 14.95um 200.92um
-paint poly
-box 13.95um 200.92um 14.95um 201.42um
-paint poly
-box 14.365um 201.085um 14.535um 201.255um
-paint pc
-box 14.285um 201.085um 14.615um 201.255um
-paint li
-box 14.365um 201.085um 14.535um 201.82um
-paint li
-box 14.365um 201.65um 14.535um 201.82um
-paint mcon
-box 16.2um 199.62um 18.1um 200.62um
-paint pdiff
-box 16.34um 199.68um 16.51um 200.56um
-paint pdc
-box 16.34um 199.6um 16.51um 200.64um
-paint li
-box 16.34um 200.47um 16.51um 200.64um
-paint mcon
-box 17.79um 199.68um 17.96um 200.56um
-paint pdc
-box 17.79um 199.6um 17.96um 200.64um
-paint li
-box 17.79um 200.47um 17.96um 200.64um
-paint mcon
-box 16.65um 199.62um 17.65um 200.62um
-paint pfet
-box 16.65um 199.47um 17.65um 199.62um
-paint poly
-box 16.65um 200.62um 17.65um 200.92um
-paint poly
-box 16.65um 200.92um 17.65um 201.42um
-paint poly
-box 17.065um 201.085um 17.235um 201.255um
-paint pc
-box 16.985um 201.085um 17.315um 201.255um
-paint li
-box 17.065um 201.085um 17.235um 201.82um
-paint li
-box 17.065um 201.65um 17.235um 201.82um
-paint mcon
-box 18.9um 199.62um 20.8um 200.62um
-paint pdiff
-box 19.04um 199.68um 19.21um 200.56um
-paint pdc
-box 19.04um 199.6um 19.21um 200.64um
-paint li
-box 19.04um 200.47um 19.21um 200.64um
-paint mcon
-box 20.49um 199.68um 20.66um 200.56um
-paint pdc
-box 20.49um 199.6um 20.66um 200.64um
-paint li
-box 20.49um 200.47um 20.66um 200.64um
-paint mcon
-box 19.35um 199.62um 20.35um 200.62um
-paint pfet
-box 19.35um 199.47um 20.35um 199.62um
-paint poly
-box 19.35um 200.62um 20.35um 200.92um
-paint poly
-box 19.35um 200.92um 20.35um 201.42um
-paint poly
-box 19.765um 201.085um 19.935um 201.255um
-paint pc
-box 19.685um 201.085um 20.015um 201.255um
-paint li
-box 19.765um 201.085um 19.935um 201.82um
-paint li
-box 19.765um 201.65um 19.935um 201.82um
-paint mcon
-box 0.065um 200.41um 0.385um 208.2um
+box 0.065um 210.87um 0.385um 214.34um
 paint m1
-box 0.065um 207.82um 0.385um 208.26um
+box 0.065um 213.96um 0.385um 214.4um
 paint m1
-box 0.005um 207.88um 0.445um 208.2um
+box 0.005um 214.02um 0.445um 214.34um
 paint m2
-box 0.095um 207.91um 0.355um 208.17um
+box 0.095um 214.05um 0.355um 214.31um
 paint via1
-box 1.515um 200.41um 1.835um 208.2um
+box 1.515um 210.87um 1.835um 214.34um
 paint m1
-box 1.515um 207.82um 1.835um 208.26um
+box 1.515um 213.96um 1.835um 214.4um
 paint m1
-box 1.455um 207.88um 1.895um 208.2um
+box 1.455um 214.02um 1.895um 214.34um
 paint m2
-box 1.545um 207.91um 1.805um 208.17um
+box 1.545um 214.05um 1.805um 214.31um
 paint via1
-box 0.79um 201.59um 1.11um 208.2um
+box 0.79um 212.05um 1.11um 214.34um
 paint m1
-box 0.79um 207.82um 1.11um 208.26um
+box 0.79um 213.96um 1.11um 214.4um
 paint m1
-box 0.73um 207.88um 1.17um 208.2um
+box 0.73um 214.02um 1.17um 214.34um
 paint m2
-box 0.82um 207.91um 1.08um 208.17um
+box 0.82um 214.05um 1.08um 214.31um
 paint via1
-box 2.765um 200.41um 3.085um 202.44um
+box 2.765um 210.87um 3.085um 214.34um
 paint m1
-box 2.765um 202.06um 3.085um 202.5um
+box 2.765um 213.96um 3.085um 214.4um
 paint m1
-box 2.705um 202.12um 3.145um 202.44um
+box 2.705um 214.02um 3.145um 214.34um
 paint m2
-box 2.795um 202.15um 3.055um 202.41um
+box 2.795um 214.05um 3.055um 214.31um
 paint via1
-box 4.215um 200.41um 4.535um 208.2um
+box 124.715um 210.87um 125.035um 213.86um
 paint m1
-box 4.215um 207.82um 4.535um 208.26um
+box 124.715um 213.48um 125.035um 213.92um
 paint m1
-box 4.155um 207.88um 4.595um 208.2um
+box 124.655um 213.54um 125.095um 213.86um
 paint m2
-box 4.245um 207.91um 4.505um 208.17um
+box 124.745um 213.57um 125.005um 213.83um
 paint via1
-box 3.49um 201.59um 3.81um 205.32um
+box 12.99um 212.05um 13.31um 212.9um
 paint m1
-box 3.49um 204.94um 3.81um 205.38um
+box 12.99um 212.52um 13.31um 212.96um
 paint m1
-box 3.43um 205um 3.87um 205.32um
+box 12.93um 212.58um 13.37um 212.9um
 paint m2
-box 3.52um 205.03um 3.78um 205.29um
+box 13.02um 212.61um 13.28um 212.87um
 paint via1
-box 5.465um 200.41um 5.785um 202.92um
+box 125.965um 210.87um 126.285um 213.86um
 paint m1
-box 5.465um 202.54um 5.785um 202.98um
+box 125.965um 213.48um 126.285um 213.92um
 paint m1
-box 5.405um 202.6um 5.845um 202.92um
+box 125.905um 213.54um 126.345um 213.86um
 paint m2
-box 5.495um 202.63um 5.755um 202.89um
+box 125.995um 213.57um 126.255um 213.83um
 paint via1
-box 6.915um 200.41um 7.235um 208.2um
+box 166.715um 210.87um 167.035um 213.38um
 paint m1
-box 6.915um 207.82um 7.235um 208.26um
+box 166.715um 213um 167.035um 213.44um
 paint m1
-box 6.855um 207.88um 7.295um 208.2um
+box 166.655um 213.06um 167.095um 213.38um
 paint m2
-box 6.945um 207.91um 7.205um 208.17um
+box 166.745um 213.09um 167.005um 213.35um
 paint via1
-box 6.19um 201.59um 6.51um 205.8um
+box 136.19um 212.05um 136.51um 212.9um
 paint m1
-box 6.19um 205.42um 6.51um 205.86um
+box 136.19um 212.52um 136.51um 212.96um
 paint m1
-box 6.13um 205.48um 6.57um 205.8um
+box 136.13um 212.58um 136.57um 212.9um
 paint m2
-box 6.22um 205.51um 6.48um 205.77um
+box 136.22um 212.61um 136.48um 212.87um
 paint via1
-box 8.165um 200.41um 8.485um 203.4um
+box 167.965um 210.87um 168.285um 214.34um
 paint m1
-box 8.165um 203.02um 8.485um 203.46um
+box 167.965um 213.96um 168.285um 214.4um
 paint m1
-box 8.105um 203.08um 8.545um 203.4um
+box 167.905um 214.02um 168.345um 214.34um
 paint m2
-box 8.195um 203.11um 8.455um 203.37um
+box 167.995um 214.05um 168.255um 214.31um
 paint via1
-box 9.615um 200.41um 9.935um 208.2um
+box 169.415um 210.87um 169.735um 214.34um
 paint m1
-box 9.615um 207.82um 9.935um 208.26um
+box 169.415um 213.96um 169.735um 214.4um
 paint m1
-box 9.555um 207.88um 9.995um 208.2um
+box 169.355um 214.02um 169.795um 214.34um
 paint m2
-box 9.645um 207.91um 9.905um 208.17um
+box 169.445um 214.05um 169.705um 214.31um
 paint via1
-box 8.89um 201.59um 9.21um 206.28um
+box 168.69um 212.05um 169.01um 214.34um
 paint m1
-box 8.89um 205.9um 9.21um 206.34um
+box 168.69um 213.96um 169.01um 214.4um
 paint m1
-box 8.83um 205.96um 9.27um 206.28um
+box 168.63um 214.02um 169.07um 214.34um
 paint m2
-box 8.92um 205.99um 9.18um 206.25um
+box 168.72um 214.05um 168.98um 214.31um
 paint via1
-box 10.865um 200.41um 11.185um 203.88um
-paint m1
-box 10.865um 203.5um 11.185um 203.94um
-paint m1
-box 10.805um 203.56um 11.245um 203.88um
-paint m2
-box 10.895um 203.59um 11.155um 203.85um
-paint via1
-box 12.315um 200.41um 12.635um 208.2um
-paint m1
-box 12.315um 207.82um 12.635um 208.26um
-paint m1
-box 12.255um 207.88um 12.695um 208.2um
-paint m2
-box 12.345um 207.91um 12.605um 208.17um
-paint via1
-box 11.59um 201.59um 11.91um 206.76um
-paint m1
-box 11.59um 206.38um 11.91um 206.82um
-paint m1
-box 11.53um 206.44um 11.97um 206.76um
-paint m2
-box 11.62um 206.47um 11.88um 206.73um
-paint via1
-box 13.565um 200.41um 13.885um 204.36um
-paint m1
-box 13.565um 203.98um 13.885um 204.42um
-paint m1
-box 13.505um 204.04um 13.945um 204.36um
-paint m2
-box 13.595um 204.07um 13.855um 204.33um
-paint via1
-box 15.015um 200.41um 15.335um 208.2um
-paint m1
-box 15.015um 207.82um 15.335um 208.26um
-paint m1
-box 14.955um 207.88um 15.395um 208.2um
-paint m2
-box 15.045um 207.91um 15.305um 208.17um
-paint via1
-box 14.29um 201.59um 14.61um 207.24um
-paint m1
-box 14.29um 206.86um 14.61um 207.3um
-paint m1
-box 14.23um 206.92um 14.67um 207.24um
-paint m2
-box 14.32um 206.95um 14.58um 207.21um
-paint via1
-box 16.265um 200.41um 16.585um 204.84um
-paint m1
-box 16.265um 204.46um 16.585um 204.9um
-paint m1
-box 16.205um 204.52um 16.645um 204.84um
-paint m2
-box 16.295um 204.55um 16.555um 204.81um
-paint via1
-box 17.715um 200.41um 18.035um 208.2um
-paint m1
-box 17.715um 207.82um 18.035um 208.26um
-paint m1
-box 17.655um 207.88um 18.095um 208.2um
-paint m2
-box 17.745um 207.91um 18.005um 208.17um
-paint via1
-box 16.99um 201.59um 17.31um 207.72um
-paint m1
-box 16.99um 207.34um 17.31um 207.78um
-paint m1
-box 16.93um 207.4um 17.37um 207.72um
-paint m2
-box 17.02um 207.43um 17.28um 207.69um
-paint via1
-box 18.965um 200.41um 19.285um 208.2um
-paint m1
-box 18.965um 207.82um 19.285um 208.26um
-paint m1
-box 18.905um 207.88um 19.345um 208.2um
-paint m2
-box 18.995um 207.91um 19.255um 208.17um
-paint via1
-box 20.415um 200.41um 20.735um 208.2um
-paint m1
-box 20.415um 207.82um 20.735um 208.26um
-paint m1
-box 20.355um 207.88um 20.795um 208.2um
-paint m2
-box 20.445um 207.91um 20.705um 208.17um
-paint via1
-box 19.69um 201.59um 20.01um 208.2um
-paint m1
-box 19.69um 207.82um 20.01um 208.26um
-paint m1
-box 19.63um 207.88um 20.07um 208.2um
-paint m2
-box 19.72um 207.91um 19.98um 208.17um
-paint via1
-box -2.1um 207.66um 172.7um 208.16um
+box -2.1um 213.8um 172.7um 214.3um
 paint nsd
-box -2.1um 207.66um 172.7um 208.16um
+box -2.1um 213.8um 172.7um 214.3um
 paint li
-box -1.8um 207.825um 172.4um 207.995um
+box -1.8um 213.965um 172.4um 214.135um
 paint nsc
-box 0um 208.66um 20.9um 209.26um
+box 0um 214.8um 1.9um 215.4um
 paint pdiff
-box 0.14um 208.72um 0.31um 209.2um
+box 0.14um 214.86um 0.31um 215.34um
 paint pdc
-box 0.14um 208.64um 0.31um 209.28um
+box 0.14um 214.78um 0.31um 215.42um
 paint li
-box 0.14um 209.11um 0.31um 209.28um
+box 0.14um 215.25um 0.31um 215.42um
 paint mcon
-box 20.59um 208.72um 20.76um 209.2um
+box 1.59um 214.86um 1.76um 215.34um
 paint pdc
-box 20.59um 208.64um 20.76um 209.28um
+box 1.59um 214.78um 1.76um 215.42um
 paint li
-box 20.59um 209.11um 20.76um 209.28um
+box 1.59um 215.25um 1.76um 215.42um
 paint mcon
-box 0.45um 208.66um 20.45um 209.26um
+box 0.45um 214.8um 1.45um 215.4um
 paint pfethvt
-box 0.45um 208.51um 20.45um 208.66um
+box 0.45um 214.65um 1.45um 214.8um
 paint poly
-box 0.45um 209.26um 20.45um 209.56um
+box 0.45um 215.4um 1.45um 215.7um
 paint poly
-box 0.45um 209.56um 20.45um 210.06um
+box 0.45um 215.7um 1.45um 216.2um
 paint poly
-box 10.365um 209.725um 10.535um 209.895um
+box 0.865um 215.865um 1.035um 216.035um
 paint pc
-box 10.285um 209.725um 10.615um 209.895um
+box 0.785um 215.865um 1.115um 216.035um
 paint li
-box 10.365um 209.725um 10.535um 210.46um
+box 0.865um 215.865um 1.035um 216.6um
 paint li
-box 10.365um 210.29um 10.535um 210.46um
+box 0.865um 216.43um 1.035um 216.6um
 paint mcon
-box 21.7um 208.66um 144.1um 209.26um
+box 2.7um 214.8um 125.1um 215.4um
 paint pdiff
-box 21.84um 208.72um 22.01um 209.2um
+box 2.84um 214.86um 3.01um 215.34um
 paint pdc
-box 21.84um 208.64um 22.01um 209.28um
+box 2.84um 214.78um 3.01um 215.42um
 paint li
-box 21.84um 209.11um 22.01um 209.28um
+box 2.84um 215.25um 3.01um 215.42um
 paint mcon
-box 143.79um 208.72um 143.96um 209.2um
+box 23.15um 214.8um 23.45um 215.4um
+label SUPU1_N1 c pdiff
+box 43.45um 214.8um 43.75um 215.4um
+label SUPU1_N2 c pdiff
+box 63.75um 214.8um 64.05um 215.4um
+label SUPU1_N3 c pdiff
+box 84.05um 214.8um 84.35um 215.4um
+label SUPU1_N4 c pdiff
+box 104.35um 214.8um 104.65um 215.4um
+label SUPU1_N5 c pdiff
+box 124.79um 214.86um 124.96um 215.34um
 paint pdc
-box 143.79um 208.64um 143.96um 209.28um
+box 124.79um 214.78um 124.96um 215.42um
 paint li
-box 143.79um 209.11um 143.96um 209.28um
+box 124.79um 215.25um 124.96um 215.42um
 paint mcon
-box 22.15um 208.66um 42.15um 209.26um
+box 3.15um 214.8um 23.15um 215.4um
 paint pfethvt
-box 22.15um 208.51um 42.15um 208.66um
+box 3.15um 214.65um 23.15um 214.8um
 paint poly
-box 22.15um 209.26um 42.15um 209.56um
+box 3.15um 215.4um 23.15um 215.7um
 paint poly
-box 42.45um 208.66um 62.45um 209.26um
+box 23.45um 214.8um 43.45um 215.4um
 paint pfethvt
-box 42.45um 208.51um 62.45um 208.66um
+box 23.45um 214.65um 43.45um 214.8um
 paint poly
-box 42.45um 209.26um 62.45um 209.56um
+box 23.45um 215.4um 43.45um 215.7um
 paint poly
-box 62.75um 208.66um 82.75um 209.26um
+box 43.75um 214.8um 63.75um 215.4um
 paint pfethvt
-box 62.75um 208.51um 82.75um 208.66um
+box 43.75um 214.65um 63.75um 214.8um
 paint poly
-box 62.75um 209.26um 82.75um 209.56um
+box 43.75um 215.4um 63.75um 215.7um
 paint poly
-box 83.05um 208.66um 103.05um 209.26um
+box 64.05um 214.8um 84.05um 215.4um
 paint pfethvt
-box 83.05um 208.51um 103.05um 208.66um
+box 64.05um 214.65um 84.05um 214.8um
 paint poly
-box 83.05um 209.26um 103.05um 209.56um
+box 64.05um 215.4um 84.05um 215.7um
 paint poly
-box 103.35um 208.66um 123.35um 209.26um
+box 84.35um 214.8um 104.35um 215.4um
 paint pfethvt
-box 103.35um 208.51um 123.35um 208.66um
+box 84.35um 214.65um 104.35um 214.8um
 paint poly
-box 103.35um 209.26um 123.35um 209.56um
+box 84.35um 215.4um 104.35um 215.7um
 paint poly
-box 123.65um 208.66um 143.65um 209.26um
+box 104.65um 214.8um 124.65um 215.4um
 paint pfethvt
-box 123.65um 208.51um 143.65um 208.66um
+box 104.65um 214.65um 124.65um 214.8um
 paint poly
-box 123.65um 209.26um 143.65um 209.56um
+box 104.65um 215.4um 124.65um 215.7um
 paint poly
-box 22.15um 209.56um 143.65um 210.06um
+box 3.15um 215.7um 124.65um 216.2um
 paint poly
-box 32.065um 209.725um 32.235um 209.895um
+box 13.065um 215.865um 13.235um 216.035um
 paint pc
-box 31.985um 209.725um 32.315um 209.895um
+box 12.985um 215.865um 13.315um 216.035um
 paint li
-box 32.065um 209.725um 32.235um 210.46um
+box 13.065um 215.865um 13.235um 216.6um
 paint li
-box 32.065um 210.29um 32.235um 210.46um
+box 13.065um 216.43um 13.235um 216.6um
 paint mcon
-box 144.9um 208.66um 165.8um 209.26um
+box 125.9um 214.8um 127.8um 215.4um
 paint pdiff
-box 145.04um 208.72um 145.21um 209.2um
+box 126.04um 214.86um 126.21um 215.34um
 paint pdc
-box 145.04um 208.64um 145.21um 209.28um
+box 126.04um 214.78um 126.21um 215.42um
 paint li
-box 145.04um 209.11um 145.21um 209.28um
+box 126.04um 215.25um 126.21um 215.42um
 paint mcon
-box 165.49um 208.72um 165.66um 209.2um
+box 127.49um 214.86um 127.66um 215.34um
 paint pdc
-box 165.49um 208.64um 165.66um 209.28um
+box 127.49um 214.78um 127.66um 215.42um
 paint li
-box 165.49um 209.11um 165.66um 209.28um
+box 127.49um 215.25um 127.66um 215.42um
 paint mcon
-box 145.35um 208.66um 165.35um 209.26um
+box 126.35um 214.8um 127.35um 215.4um
 paint pfethvt
-box 145.35um 208.51um 165.35um 208.66um
+box 126.35um 214.65um 127.35um 214.8um
 paint poly
-box 145.35um 209.26um 165.35um 209.56um
+box 126.35um 215.4um 127.35um 215.7um
 paint poly
-box 145.35um 209.56um 165.35um 210.06um
+box 126.35um 215.7um 127.35um 216.2um
 paint poly
-box 155.265um 209.725um 155.435um 209.895um
+box 126.765um 215.865um 126.935um 216.035um
 paint pc
-box 155.185um 209.725um 155.515um 209.895um
+box 126.685um 215.865um 127.015um 216.035um
 paint li
-box 155.265um 209.725um 155.435um 210.46um
+box 126.765um 215.865um 126.935um 216.6um
 paint li
-box 155.265um 210.29um 155.435um 210.46um
+box 126.765um 216.43um 126.935um 216.6um
 paint mcon
-box 0.065um 209.05um 0.385um 211.56um
+box 0.065um 215.19um 0.385um 218.18um
 paint m1
-box 0.065um 211.18um 0.385um 211.62um
+box 0.065um 217.8um 0.385um 218.24um
 paint m1
-box 0.005um 211.24um 0.445um 211.56um
+box 0.005um 217.86um 0.445um 218.18um
 paint m2
-box 0.095um 211.27um 0.355um 211.53um
+box 0.095um 217.89um 0.355um 218.15um
 paint via1
-box 20.515um 209.05um 20.835um 211.56um
+box 1.515um 215.19um 1.835um 218.18um
 paint m1
-box 20.515um 211.18um 20.835um 211.62um
+box 1.515um 217.8um 1.835um 218.24um
 paint m1
-box 20.455um 211.24um 20.895um 211.56um
+box 1.455um 217.86um 1.895um 218.18um
 paint m2
-box 20.545um 211.27um 20.805um 211.53um
+box 1.545um 217.89um 1.805um 218.15um
 paint via1
-box 10.29um 210.23um 10.61um 211.56um
+box 0.79um 216.37um 1.11um 218.18um
 paint m1
-box 10.29um 211.18um 10.61um 211.62um
+box 0.79um 217.8um 1.11um 218.24um
 paint m1
-box 10.23um 211.24um 10.67um 211.56um
+box 0.73um 217.86um 1.17um 218.18um
 paint m2
-box 10.32um 211.27um 10.58um 211.53um
+box 0.82um 217.89um 1.08um 218.15um
 paint via1
-box 21.765um 209.05um 22.085um 211.56um
+box 2.765um 215.19um 3.085um 217.7um
 paint m1
-box 21.765um 211.18um 22.085um 211.62um
+box 2.765um 217.32um 3.085um 217.76um
 paint m1
-box 21.705um 211.24um 22.145um 211.56um
+box 2.705um 217.38um 3.145um 217.7um
 paint m2
-box 21.795um 211.27um 22.055um 211.53um
+box 2.795um 217.41um 3.055um 217.67um
 paint via1
-box 143.715um 209.05um 144.035um 211.08um
+box 124.715um 215.19um 125.035um 217.22um
 paint m1
-box 143.715um 210.7um 144.035um 211.14um
+box 124.715um 216.84um 125.035um 217.28um
 paint m1
-box 143.655um 210.76um 144.095um 211.08um
+box 124.655um 216.9um 125.095um 217.22um
 paint m2
-box 143.745um 210.79um 144.005um 211.05um
+box 124.745um 216.93um 125.005um 217.19um
 paint via1
-box 31.99um 210.23um 32.31um 212.04um
+box 12.99um 216.37um 13.31um 218.66um
 paint m1
-box 31.99um 211.66um 32.31um 212.1um
+box 12.99um 218.28um 13.31um 218.72um
 paint m1
-box 31.93um 211.72um 32.37um 212.04um
+box 12.93um 218.34um 13.37um 218.66um
 paint m2
-box 32.02um 211.75um 32.28um 212.01um
+box 13.02um 218.37um 13.28um 218.63um
 paint via1
-box 144.965um 209.05um 145.285um 211.56um
+box 125.965um 215.19um 126.285um 218.18um
 paint m1
-box 144.965um 211.18um 145.285um 211.62um
+box 125.965um 217.8um 126.285um 218.24um
 paint m1
-box 144.905um 211.24um 145.345um 211.56um
+box 125.905um 217.86um 126.345um 218.18um
 paint m2
-box 144.995um 211.27um 145.255um 211.53um
+box 125.995um 217.89um 126.255um 218.15um
 paint via1
-box 165.415um 209.05um 165.735um 211.56um
+box 127.415um 215.19um 127.735um 218.18um
 paint m1
-box 165.415um 211.18um 165.735um 211.62um
+box 127.415um 217.8um 127.735um 218.24um
 paint m1
-box 165.355um 211.24um 165.795um 211.56um
+box 127.355um 217.86um 127.795um 218.18um
 paint m2
-box 165.445um 211.27um 165.705um 211.53um
+box 127.445um 217.89um 127.705um 218.15um
 paint via1
-box 155.19um 210.23um 155.51um 211.56um
+box 126.69um 216.37um 127.01um 218.18um
 paint m1
-box 155.19um 211.18um 155.51um 211.62um
+box 126.69um 217.8um 127.01um 218.24um
 paint m1
-box 155.13um 211.24um 155.57um 211.56um
+box 126.63um 217.86um 127.07um 218.18um
 paint m2
-box 155.22um 211.27um 155.48um 211.53um
+box 126.72um 217.89um 126.98um 218.15um
 paint via1
-box -2.1um 211.5um 172.7um 212um
+box -2.1um 218.12um 172.7um 218.62um
 paint nsd
-box -2.1um 211.5um 172.7um 212um
+box -2.1um 218.12um 172.7um 218.62um
 paint li
-box -1.8um 211.665um 172.4um 211.835um
+box -1.8um 218.285um 172.4um 218.455um
 paint nsc
-box 0um 212.5um 20.9um 213.1um
+box 0um 219.12um 1.9um 219.72um
 paint pdiff
-box 0.14um 212.56um 0.31um 213.04um
+box 0.14um 219.18um 0.31um 219.66um
 paint pdc
-box 0.14um 212.48um 0.31um 213.12um
+box 0.14um 219.1um 0.31um 219.74um
 paint li
-box 0.14um 212.95um 0.31um 213.12um
+box 0.14um 219.57um 0.31um 219.74um
 paint mcon
-box 20.59um 212.56um 20.76um 213.04um
+box 1.59um 219.18um 1.76um 219.66um
 paint pdc
-box 20.59um 212.48um 20.76um 213.12um
+box 1.59um 219.1um 1.76um 219.74um
 paint li
-box 20.59um 212.95um 20.76um 213.12um
+box 1.59um 219.57um 1.76um 219.74um
 paint mcon
-box 0.45um 212.5um 20.45um 213.1um
+box 0.45um 219.12um 1.45um 219.72um
 paint pfethvt
-box 0.45um 212.35um 20.45um 212.5um
+box 0.45um 218.97um 1.45um 219.12um
 paint poly
-box 0.45um 213.1um 20.45um 213.4um
+box 0.45um 219.72um 1.45um 220.02um
 paint poly
-box 0.45um 213.4um 20.45um 213.9um
+box 0.45um 220.02um 1.45um 220.52um
 paint poly
-box 10.365um 213.565um 10.535um 213.735um
+box 0.865um 220.185um 1.035um 220.355um
 paint pc
-box 10.285um 213.565um 10.615um 213.735um
+box 0.785um 220.185um 1.115um 220.355um
 paint li
-box 10.365um 213.565um 10.535um 214.3um
+box 0.865um 220.185um 1.035um 220.92um
 paint li
-box 10.365um 214.13um 10.535um 214.3um
+box 0.865um 220.75um 1.035um 220.92um
 paint mcon
-box 21.7um 212.5um 144.1um 213.1um
+box 2.7um 219.12um 125.1um 219.72um
 paint pdiff
-box 21.84um 212.56um 22.01um 213.04um
+box 2.84um 219.18um 3.01um 219.66um
 paint pdc
-box 21.84um 212.48um 22.01um 213.12um
+box 2.84um 219.1um 3.01um 219.74um
 paint li
-box 21.84um 212.95um 22.01um 213.12um
+box 2.84um 219.57um 3.01um 219.74um
 paint mcon
-box 143.79um 212.56um 143.96um 213.04um
+box 23.15um 219.12um 23.45um 219.72um
+label SUPU2_N1 c pdiff
+box 43.45um 219.12um 43.75um 219.72um
+label SUPU2_N2 c pdiff
+box 63.75um 219.12um 64.05um 219.72um
+label SUPU2_N3 c pdiff
+box 84.05um 219.12um 84.35um 219.72um
+label SUPU2_N4 c pdiff
+box 104.35um 219.12um 104.65um 219.72um
+label SUPU2_N5 c pdiff
+box 124.79um 219.18um 124.96um 219.66um
 paint pdc
-box 143.79um 212.48um 143.96um 213.12um
+box 124.79um 219.1um 124.96um 219.74um
 paint li
-box 143.79um 212.95um 143.96um 213.12um
+box 124.79um 219.57um 124.96um 219.74um
 paint mcon
-box 22.15um 212.5um 42.15um 213.1um
+box 3.15um 219.12um 23.15um 219.72um
 paint pfethvt
-box 22.15um 212.35um 42.15um 212.5um
+box 3.15um 218.97um 23.15um 219.12um
 paint poly
-box 22.15um 213.1um 42.15um 213.4um
+box 3.15um 219.72um 23.15um 220.02um
 paint poly
-box 42.45um 212.5um 62.45um 213.1um
+box 23.45um 219.12um 43.45um 219.72um
 paint pfethvt
-box 42.45um 212.35um 62.45um 212.5um
+box 23.45um 218.97um 43.45um 219.12um
 paint poly
-box 42.45um 213.1um 62.45um 213.4um
+box 23.45um 219.72um 43.45um 220.02um
 paint poly
-box 62.75um 212.5um 82.75um 213.1um
+box 43.75um 219.12um 63.75um 219.72um
 paint pfethvt
-box 62.75um 212.35um 82.75um 212.5um
+box 43.75um 218.97um 63.75um 219.12um
 paint poly
-box 62.75um 213.1um 82.75um 213.4um
+box 43.75um 219.72um 63.75um 220.02um
 paint poly
-box 83.05um 212.5um 103.05um 213.1um
+box 64.05um 219.12um 84.05um 219.72um
 paint pfethvt
-box 83.05um 212.35um 103.05um 212.5um
+box 64.05um 218.97um 84.05um 219.12um
 paint poly
-box 83.05um 213.1um 103.05um 213.4um
+box 64.05um 219.72um 84.05um 220.02um
 paint poly
-box 103.35um 212.5um 123.35um 213.1um
+box 84.35um 219.12um 104.35um 219.72um
 paint pfethvt
-box 103.35um 212.35um 123.35um 212.5um
+box 84.35um 218.97um 104.35um 219.12um
 paint poly
-box 103.35um 213.1um 123.35um 213.4um
+box 84.35um 219.72um 104.35um 220.02um
 paint poly
-box 123.65um 212.5um 143.65um 213.1um
+box 104.65um 219.12um 124.65um 219.72um
 paint pfethvt
-box 123.65um 212.35um 143.65um 212.5um
+box 104.65um 218.97um 124.65um 219.12um
 paint poly
-box 123.65um 213.1um 143.65um 213.4um
+box 104.65um 219.72um 124.65um 220.02um
 paint poly
-box 22.15um 213.4um 143.65um 213.9um
+box 3.15um 220.02um 124.65um 220.52um
 paint poly
-box 32.065um 213.565um 32.235um 213.735um
+box 13.065um 220.185um 13.235um 220.355um
 paint pc
-box 31.985um 213.565um 32.315um 213.735um
+box 12.985um 220.185um 13.315um 220.355um
 paint li
-box 32.065um 213.565um 32.235um 214.3um
+box 13.065um 220.185um 13.235um 220.92um
 paint li
-box 32.065um 214.13um 32.235um 214.3um
+box 13.065um 220.75um 13.235um 220.92um
 paint mcon
-box 144.9um 212.5um 165.8um 213.1um
+box 125.9um 219.12um 127.8um 219.72um
 paint pdiff
-box 145.04um 212.56um 145.21um 213.04um
+box 126.04um 219.18um 126.21um 219.66um
 paint pdc
-box 145.04um 212.48um 145.21um 213.12um
+box 126.04um 219.1um 126.21um 219.74um
 paint li
-box 145.04um 212.95um 145.21um 213.12um
+box 126.04um 219.57um 126.21um 219.74um
 paint mcon
-box 165.49um 212.56um 165.66um 213.04um
+box 127.49um 219.18um 127.66um 219.66um
 paint pdc
-box 165.49um 212.48um 165.66um 213.12um
+box 127.49um 219.1um 127.66um 219.74um
 paint li
-box 165.49um 212.95um 165.66um 213.12um
+box 127.49um 219.57um 127.66um 219.74um
 paint mcon
-box 145.35um 212.5um 165.35um 213.1um
+box 126.35um 219.12um 127.35um 219.72um
 paint pfethvt
-box 145.35um 212.35um 165.35um 212.5um
+box 126.35um 218.97um 127.35um 219.12um
 paint poly
-box 145.35um 213.1um 165.35um 213.4um
+box 126.35um 219.72um 127.35um 220.02um
 paint poly
-box 145.35um 213.4um 165.35um 213.9um
+box 126.35um 220.02um 127.35um 220.52um
 paint poly
-box 155.265um 213.565um 155.435um 213.735um
+box 126.765um 220.185um 126.935um 220.355um
 paint pc
-box 155.185um 213.565um 155.515um 213.735um
+box 126.685um 220.185um 127.015um 220.355um
 paint li
-box 155.265um 213.565um 155.435um 214.3um
+box 126.765um 220.185um 126.935um 220.92um
 paint li
-box 155.265um 214.13um 155.435um 214.3um
+box 126.765um 220.75um 126.935um 220.92um
 paint mcon
-box 0.065um 212.89um 0.385um 215.88um
+box 0.065um 219.51um 0.385um 222.5um
 paint m1
-box 0.065um 215.5um 0.385um 215.94um
+box 0.065um 222.12um 0.385um 222.56um
 paint m1
-box 0.005um 215.56um 0.445um 215.88um
+box 0.005um 222.18um 0.445um 222.5um
 paint m2
-box 0.095um 215.59um 0.355um 215.85um
+box 0.095um 222.21um 0.355um 222.47um
 paint via1
-box 20.515um 212.89um 20.835um 215.88um
+box 1.515um 219.51um 1.835um 222.5um
 paint m1
-box 20.515um 215.5um 20.835um 215.94um
+box 1.515um 222.12um 1.835um 222.56um
 paint m1
-box 20.455um 215.56um 20.895um 215.88um
+box 1.455um 222.18um 1.895um 222.5um
 paint m2
-box 20.545um 215.59um 20.805um 215.85um
+box 1.545um 222.21um 1.805um 222.47um
 paint via1
-box 10.29um 214.07um 10.61um 215.88um
+box 0.79um 220.69um 1.11um 222.5um
 paint m1
-box 10.29um 215.5um 10.61um 215.94um
+box 0.79um 222.12um 1.11um 222.56um
 paint m1
-box 10.23um 215.56um 10.67um 215.88um
+box 0.73um 222.18um 1.17um 222.5um
 paint m2
-box 10.32um 215.59um 10.58um 215.85um
+box 0.82um 222.21um 1.08um 222.47um
 paint via1
-box 21.765um 212.89um 22.085um 214.92um
+box 2.765um 219.51um 3.085um 222.02um
 paint m1
-box 21.765um 214.54um 22.085um 214.98um
+box 2.765um 221.64um 3.085um 222.08um
 paint m1
-box 21.705um 214.6um 22.145um 214.92um
+box 2.705um 221.7um 3.145um 222.02um
 paint m2
-box 21.795um 214.63um 22.055um 214.89um
+box 2.795um 221.73um 3.055um 221.99um
 paint via1
-box 143.715um 212.89um 144.035um 215.4um
+box 124.715um 219.51um 125.035um 221.54um
 paint m1
-box 143.715um 215.02um 144.035um 215.46um
+box 124.715um 221.16um 125.035um 221.6um
 paint m1
-box 143.655um 215.08um 144.095um 215.4um
+box 124.655um 221.22um 125.095um 221.54um
 paint m2
-box 143.745um 215.11um 144.005um 215.37um
+box 124.745um 221.25um 125.005um 221.51um
 paint via1
-box 31.99um 214.07um 32.31um 216.36um
+box 12.99um 220.69um 13.31um 222.98um
 paint m1
-box 31.99um 215.98um 32.31um 216.42um
+box 12.99um 222.6um 13.31um 223.04um
 paint m1
-box 31.93um 216.04um 32.37um 216.36um
+box 12.93um 222.66um 13.37um 222.98um
 paint m2
-box 32.02um 216.07um 32.28um 216.33um
+box 13.02um 222.69um 13.28um 222.95um
 paint via1
-box 144.965um 212.89um 145.285um 215.88um
+box 125.965um 219.51um 126.285um 222.5um
 paint m1
-box 144.965um 215.5um 145.285um 215.94um
+box 125.965um 222.12um 126.285um 222.56um
 paint m1
-box 144.905um 215.56um 145.345um 215.88um
+box 125.905um 222.18um 126.345um 222.5um
 paint m2
-box 144.995um 215.59um 145.255um 215.85um
+box 125.995um 222.21um 126.255um 222.47um
 paint via1
-box 165.415um 212.89um 165.735um 215.88um
+box 127.415um 219.51um 127.735um 222.5um
 paint m1
-box 165.415um 215.5um 165.735um 215.94um
+box 127.415um 222.12um 127.735um 222.56um
 paint m1
-box 165.355um 215.56um 165.795um 215.88um
+box 127.355um 222.18um 127.795um 222.5um
 paint m2
-box 165.445um 215.59um 165.705um 215.85um
+box 127.445um 222.21um 127.705um 222.47um
 paint via1
-box 155.19um 214.07um 155.51um 215.88um
+box 126.69um 220.69um 127.01um 222.5um
 paint m1
-box 155.19um 215.5um 155.51um 215.94um
+box 126.69um 222.12um 127.01um 222.56um
 paint m1
-box 155.13um 215.56um 155.57um 215.88um
+box 126.63um 222.18um 127.07um 222.5um
 paint m2
-box 155.22um 215.59um 155.48um 215.85um
+box 126.72um 222.21um 126.98um 222.47um
 paint via1
-box -2.1um 215.82um 172.7um 216.32um
+box -2.1um 222.44um 172.7um 222.94um
 paint nsd
-box -2.1um 215.82um 172.7um 216.32um
+box -2.1um 222.44um 172.7um 222.94um
 paint li
-box -1.8um 215.985um 172.4um 216.155um
+box -1.8um 222.605um 172.4um 222.775um
 paint nsc
-box 0um 216.82um 20.9um 217.42um
+box 0um 223.44um 20.9um 223.86um
 paint pdiff
-box 0.14um 216.88um 0.31um 217.36um
+box 0.14um 223.5um 0.31um 223.8um
 paint pdc
-box 0.14um 216.8um 0.31um 217.44um
+box 0.14um 223.42um 0.31um 223.88um
 paint li
-box 0.14um 217.27um 0.31um 217.44um
+box 0.14um 223.71um 0.31um 223.88um
 paint mcon
-box 20.59um 216.88um 20.76um 217.36um
+box 20.59um 223.5um 20.76um 223.8um
 paint pdc
-box 20.59um 216.8um 20.76um 217.44um
+box 20.59um 223.42um 20.76um 223.88um
 paint li
-box 20.59um 217.27um 20.76um 217.44um
+box 20.59um 223.71um 20.76um 223.88um
 paint mcon
-box 0.45um 216.82um 20.45um 217.42um
-paint pfethvt
-box 0.45um 216.67um 20.45um 216.82um
+box 0.45um 223.44um 20.45um 223.86um
+paint pfetlvt
+box 0.45um 223.29um 20.45um 223.44um
 paint poly
-box 0.45um 217.42um 20.45um 217.72um
+box 0.45um 223.86um 20.45um 224.16um
 paint poly
-box 0.45um 217.72um 20.45um 218.22um
+box 0.45um 224.16um 20.45um 224.66um
 paint poly
-box 10.365um 217.885um 10.535um 218.055um
+box 10.365um 224.325um 10.535um 224.495um
 paint pc
-box 10.285um 217.885um 10.615um 218.055um
+box 10.285um 224.325um 10.615um 224.495um
 paint li
-box 10.365um 217.885um 10.535um 218.62um
+box 10.365um 224.325um 10.535um 225.06um
 paint li
-box 10.365um 218.45um 10.535um 218.62um
+box 10.365um 224.89um 10.535um 225.06um
 paint mcon
-box 21.7um 216.82um 62.9um 217.42um
+box 21.7um 223.44um 42.6um 223.86um
 paint pdiff
-box 21.84um 216.88um 22.01um 217.36um
+box 21.84um 223.5um 22.01um 223.8um
 paint pdc
-box 21.84um 216.8um 22.01um 217.44um
+box 21.84um 223.42um 22.01um 223.88um
 paint li
-box 21.84um 217.27um 22.01um 217.44um
+box 21.84um 223.71um 22.01um 223.88um
 paint mcon
-box 62.59um 216.88um 62.76um 217.36um
+box 42.29um 223.5um 42.46um 223.8um
 paint pdc
-box 62.59um 216.8um 62.76um 217.44um
+box 42.29um 223.42um 42.46um 223.88um
 paint li
-box 62.59um 217.27um 62.76um 217.44um
+box 42.29um 223.71um 42.46um 223.88um
 paint mcon
-box 22.15um 216.82um 42.15um 217.42um
-paint pfethvt
-box 22.15um 216.67um 42.15um 216.82um
+box 22.15um 223.44um 42.15um 223.86um
+paint pfetlvt
+box 22.15um 223.29um 42.15um 223.44um
 paint poly
-box 22.15um 217.42um 42.15um 217.72um
+box 22.15um 223.86um 42.15um 224.16um
 paint poly
-box 42.45um 216.82um 62.45um 217.42um
-paint pfethvt
-box 42.45um 216.67um 62.45um 216.82um
+box 22.15um 224.16um 42.15um 224.66um
 paint poly
-box 42.45um 217.42um 62.45um 217.72um
-paint poly
-box 22.15um 217.72um 62.45um 218.22um
-paint poly
-box 32.065um 217.885um 32.235um 218.055um
+box 32.065um 224.325um 32.235um 224.495um
 paint pc
-box 31.985um 217.885um 32.315um 218.055um
+box 31.985um 224.325um 32.315um 224.495um
 paint li
-box 32.065um 217.885um 32.235um 218.62um
+box 32.065um 224.325um 32.235um 225.06um
 paint li
-box 32.065um 218.45um 32.235um 218.62um
+box 32.065um 224.89um 32.235um 225.06um
 paint mcon
-box 63.7um 216.82um 84.6um 217.42um
+box 43.4um 223.44um 64.3um 223.86um
 paint pdiff
-box 63.84um 216.88um 64.01um 217.36um
+box 43.54um 223.5um 43.71um 223.8um
 paint pdc
-box 63.84um 216.8um 64.01um 217.44um
+box 43.54um 223.42um 43.71um 223.88um
 paint li
-box 63.84um 217.27um 64.01um 217.44um
+box 43.54um 223.71um 43.71um 223.88um
 paint mcon
-box 84.29um 216.88um 84.46um 217.36um
+box 63.99um 223.5um 64.16um 223.8um
 paint pdc
-box 84.29um 216.8um 84.46um 217.44um
+box 63.99um 223.42um 64.16um 223.88um
 paint li
-box 84.29um 217.27um 84.46um 217.44um
+box 63.99um 223.71um 64.16um 223.88um
 paint mcon
-box 64.15um 216.82um 84.15um 217.42um
-paint pfethvt
-box 64.15um 216.67um 84.15um 216.82um
+box 43.85um 223.44um 63.85um 223.86um
+paint pfetlvt
+box 43.85um 223.29um 63.85um 223.44um
 paint poly
-box 64.15um 217.42um 84.15um 217.72um
+box 43.85um 223.86um 63.85um 224.16um
 paint poly
-box 64.15um 217.72um 84.15um 218.22um
+box 43.85um 224.16um 63.85um 224.66um
 paint poly
-box 74.065um 217.885um 74.235um 218.055um
+box 53.765um 224.325um 53.935um 224.495um
 paint pc
-box 73.985um 217.885um 74.315um 218.055um
+box 53.685um 224.325um 54.015um 224.495um
 paint li
-box 74.065um 217.885um 74.235um 218.62um
+box 53.765um 224.325um 53.935um 225.06um
 paint li
-box 74.065um 218.45um 74.235um 218.62um
+box 53.765um 224.89um 53.935um 225.06um
 paint mcon
-box 0.065um 217.21um 0.385um 220.2um
-paint m1
-box 0.065um 219.82um 0.385um 220.26um
-paint m1
-box 0.005um 219.88um 0.445um 220.2um
-paint m2
-box 0.095um 219.91um 0.355um 220.17um
-paint via1
-box 20.515um 217.21um 20.835um 220.2um
-paint m1
-box 20.515um 219.82um 20.835um 220.26um
-paint m1
-box 20.455um 219.88um 20.895um 220.2um
-paint m2
-box 20.545um 219.91um 20.805um 220.17um
-paint via1
-box 10.29um 218.39um 10.61um 220.2um
-paint m1
-box 10.29um 219.82um 10.61um 220.26um
-paint m1
-box 10.23um 219.88um 10.67um 220.2um
-paint m2
-box 10.32um 219.91um 10.58um 220.17um
-paint via1
-box 21.765um 217.21um 22.085um 219.72um
-paint m1
-box 21.765um 219.34um 22.085um 219.78um
-paint m1
-box 21.705um 219.4um 22.145um 219.72um
-paint m2
-box 21.795um 219.43um 22.055um 219.69um
-paint via1
-box 62.515um 217.21um 62.835um 219.24um
-paint m1
-box 62.515um 218.86um 62.835um 219.3um
-paint m1
-box 62.455um 218.92um 62.895um 219.24um
-paint m2
-box 62.545um 218.95um 62.805um 219.21um
-paint via1
-box 31.99um 218.39um 32.31um 220.68um
-paint m1
-box 31.99um 220.3um 32.31um 220.74um
-paint m1
-box 31.93um 220.36um 32.37um 220.68um
-paint m2
-box 32.02um 220.39um 32.28um 220.65um
-paint via1
-box 63.765um 217.21um 64.085um 220.2um
-paint m1
-box 63.765um 219.82um 64.085um 220.26um
-paint m1
-box 63.705um 219.88um 64.145um 220.2um
-paint m2
-box 63.795um 219.91um 64.055um 220.17um
-paint via1
-box 84.215um 217.21um 84.535um 220.2um
-paint m1
-box 84.215um 219.82um 84.535um 220.26um
-paint m1
-box 84.155um 219.88um 84.595um 220.2um
-paint m2
-box 84.245um 219.91um 84.505um 220.17um
-paint via1
-box 73.99um 218.39um 74.31um 220.2um
-paint m1
-box 73.99um 219.82um 74.31um 220.26um
-paint m1
-box 73.93um 219.88um 74.37um 220.2um
-paint m2
-box 74.02um 219.91um 74.28um 220.17um
-paint via1
-box -2.1um 220.14um 172.7um 220.64um
-paint nsd
-box -2.1um 220.14um 172.7um 220.64um
-paint li
-box -1.8um 220.305um 172.4um 220.475um
-paint nsc
-box 0um 221.14um 20.9um 221.94um
+box 65.1um 223.44um 86um 223.86um
 paint pdiff
-box 0.14um 221.2um 0.31um 221.88um
+box 65.24um 223.5um 65.41um 223.8um
 paint pdc
-box 0.14um 221.12um 0.31um 221.96um
+box 65.24um 223.42um 65.41um 223.88um
 paint li
-box 0.14um 221.79um 0.31um 221.96um
+box 65.24um 223.71um 65.41um 223.88um
 paint mcon
-box 20.59um 221.2um 20.76um 221.88um
+box 85.69um 223.5um 85.86um 223.8um
 paint pdc
-box 20.59um 221.12um 20.76um 221.96um
+box 85.69um 223.42um 85.86um 223.88um
 paint li
-box 20.59um 221.79um 20.76um 221.96um
+box 85.69um 223.71um 85.86um 223.88um
 paint mcon
-box 0.45um 221.14um 20.45um 221.94um
-paint pfet
-box 0.45um 220.99um 20.45um 221.14um
+box 65.55um 223.44um 85.55um 223.86um
+paint pfetlvt
+box 65.55um 223.29um 85.55um 223.44um
 paint poly
-box 0.45um 221.94um 20.45um 222.24um
+box 65.55um 223.86um 85.55um 224.16um
 paint poly
-box 0.45um 222.24um 20.45um 222.74um
+box 65.55um 224.16um 85.55um 224.66um
 paint poly
-box 10.365um 222.405um 10.535um 222.575um
+box 75.465um 224.325um 75.635um 224.495um
 paint pc
-box 10.285um 222.405um 10.615um 222.575um
+box 75.385um 224.325um 75.715um 224.495um
 paint li
-box 10.365um 222.405um 10.535um 223.14um
+box 75.465um 224.325um 75.635um 225.06um
 paint li
-box 10.365um 222.97um 10.535um 223.14um
+box 75.465um 224.89um 75.635um 225.06um
 paint mcon
-box 21.7um 221.14um 42.6um 221.94um
+box 86.8um 223.44um 107.7um 223.86um
 paint pdiff
-box 21.84um 221.2um 22.01um 221.88um
+box 86.94um 223.5um 87.11um 223.8um
 paint pdc
-box 21.84um 221.12um 22.01um 221.96um
+box 86.94um 223.42um 87.11um 223.88um
 paint li
-box 21.84um 221.79um 22.01um 221.96um
+box 86.94um 223.71um 87.11um 223.88um
 paint mcon
-box 42.29um 221.2um 42.46um 221.88um
+box 107.39um 223.5um 107.56um 223.8um
 paint pdc
-box 42.29um 221.12um 42.46um 221.96um
+box 107.39um 223.42um 107.56um 223.88um
 paint li
-box 42.29um 221.79um 42.46um 221.96um
+box 107.39um 223.71um 107.56um 223.88um
 paint mcon
-box 22.15um 221.14um 42.15um 221.94um
-paint pfet
-box 22.15um 220.99um 42.15um 221.14um
+box 87.25um 223.44um 107.25um 223.86um
+paint pfetlvt
+box 87.25um 223.29um 107.25um 223.44um
 paint poly
-box 22.15um 221.94um 42.15um 222.24um
+box 87.25um 223.86um 107.25um 224.16um
 paint poly
-box 22.15um 222.24um 42.15um 222.74um
+box 87.25um 224.16um 107.25um 224.66um
 paint poly
-box 32.065um 222.405um 32.235um 222.575um
+box 97.165um 224.325um 97.335um 224.495um
 paint pc
-box 31.985um 222.405um 32.315um 222.575um
+box 97.085um 224.325um 97.415um 224.495um
 paint li
-box 32.065um 222.405um 32.235um 223.14um
+box 97.165um 224.325um 97.335um 225.06um
 paint li
-box 32.065um 222.97um 32.235um 223.14um
+box 97.165um 224.89um 97.335um 225.06um
 paint mcon
-box 43.4um 221.14um 64.3um 221.94um
+box 108.5um 223.44um 129.4um 223.86um
 paint pdiff
-box 43.54um 221.2um 43.71um 221.88um
+box 108.64um 223.5um 108.81um 223.8um
 paint pdc
-box 43.54um 221.12um 43.71um 221.96um
+box 108.64um 223.42um 108.81um 223.88um
 paint li
-box 43.54um 221.79um 43.71um 221.96um
+box 108.64um 223.71um 108.81um 223.88um
 paint mcon
-box 63.99um 221.2um 64.16um 221.88um
+box 129.09um 223.5um 129.26um 223.8um
 paint pdc
-box 63.99um 221.12um 64.16um 221.96um
+box 129.09um 223.42um 129.26um 223.88um
 paint li
-box 63.99um 221.79um 64.16um 221.96um
+box 129.09um 223.71um 129.26um 223.88um
 paint mcon
-box 43.85um 221.14um 63.85um 221.94um
-paint pfet
-box 43.85um 220.99um 63.85um 221.14um
+box 108.95um 223.44um 128.95um 223.86um
+paint pfetlvt
+box 108.95um 223.29um 128.95um 223.44um
 paint poly
-box 43.85um 221.94um 63.85um 222.24um
+box 108.95um 223.86um 128.95um 224.16um
 paint poly
-box 43.85um 222.24um 63.85um 222.74um
+box 108.95um 224.16um 128.95um 224.66um
 paint poly
-box 53.765um 222.405um 53.935um 222.575um
+box 118.865um 224.325um 119.035um 224.495um
 paint pc
-box 53.685um 222.405um 54.015um 222.575um
+box 118.785um 224.325um 119.115um 224.495um
 paint li
-box 53.765um 222.405um 53.935um 223.14um
+box 118.865um 224.325um 119.035um 225.06um
 paint li
-box 53.765um 222.97um 53.935um 223.14um
+box 118.865um 224.89um 119.035um 225.06um
 paint mcon
-box 65.1um 221.14um 86um 221.94um
-paint pdiff
-box 65.24um 221.2um 65.41um 221.88um
-paint pdc
-box 65.24um 221.12um 65.41um 221.96um
-paint li
-box 65.24um 221.79um 65.41um 221.96um
-paint mcon
-box 85.69um 221.2um 85.86um 221.88um
-paint pdc
-box 85.69um 221.12um 85.86um 221.96um
-paint li
-box 85.69um 221.79um 85.86um 221.96um
-paint mcon
-box 65.55um 221.14um 85.55um 221.94um
-paint pfet
-box 65.55um 220.99um 85.55um 221.14um
-paint poly
-box 65.55um 221.94um 85.55um 222.24um
-paint poly
-box 65.55um 222.24um 85.55um 222.74um
-paint poly
-box 75.465um 222.405um 75.635um 222.575um
-paint pc
-box 75.385um 222.405um 75.715um 222.575um
-paint li
-box 75.465um 222.405um 75.635um 223.14um
-paint li
-box 75.465um 222.97um 75.635um 223.14um
-paint mcon
-box 86.8um 221.14um 107.7um 221.94um
-paint pdiff
-box 86.94um 221.2um 87.11um 221.88um
-paint pdc
-box 86.94um 221.12um 87.11um 221.96um
-paint li
-box 86.94um 221.79um 87.11um 221.96um
-paint mcon
-box 107.39um 221.2um 107.56um 221.88um
-paint pdc
-box 107.39um 221.12um 107.56um 221.96um
-paint li
-box 107.39um 221.79um 107.56um 221.96um
-paint mcon
-box 87.25um 221.14um 107.25um 221.94um
-paint pfet
-box 87.25um 220.99um 107.25um 221.14um
-paint poly
-box 87.25um 221.94um 107.25um 222.24um
-paint poly
-box 87.25um 222.24um 107.25um 222.74um
-paint poly
-box 97.165um 222.405um 97.335um 222.575um
-paint pc
-box 97.085um 222.405um 97.415um 222.575um
-paint li
-box 97.165um 222.405um 97.335um 223.14um
-paint li
-box 97.165um 222.97um 97.335um 223.14um
-paint mcon
-box 108.5um 221.14um 129.4um 221.94um
-paint pdiff
-box 108.64um 221.2um 108.81um 221.88um
-paint pdc
-box 108.64um 221.12um 108.81um 221.96um
-paint li
-box 108.64um 221.79um 108.81um 221.96um
-paint mcon
-box 129.09um 221.2um 129.26um 221.88um
-paint pdc
-box 129.09um 221.12um 129.26um 221.96um
-paint li
-box 129.09um 221.79um 129.26um 221.96um
-paint mcon
-box 108.95um 221.14um 128.95um 221.94um
-paint pfet
-box 108.95um 220.99um 128.95um 221.14um
-paint poly
-box 108.95um 221.94um 128.95um 222.24um
-paint poly
-box 108.95um 222.24um 128.95um 222.74um
-paint poly
-box 118.865um 222.405um 119.035um 222.575um
-paint pc
-box 118.785um 222.405um 119.115um 222.575um
-paint li
-box 118.865um 222.405um 119.035um 223.14um
-paint li
-box 118.865um 222.97um 119.035um 223.14um
-paint mcon
-box 0.065um 221.73um 0.385um 223.76um
+box 0.065um 223.65um 0.385um 225.68um
 paint m1
-box 0.065um 223.38um 0.385um 223.82um
+box 0.065um 225.3um 0.385um 225.74um
 paint m1
-box 0.005um 223.44um 0.445um 223.76um
+box 0.005um 225.36um 0.445um 225.68um
 paint m2
-box 0.095um 223.47um 0.355um 223.73um
+box 0.095um 225.39um 0.355um 225.65um
 paint via1
-box 20.515um 221.73um 20.835um 223.76um
+box 20.515um 223.65um 20.835um 225.68um
 paint m1
-box 20.515um 223.38um 20.835um 223.82um
+box 20.515um 225.3um 20.835um 225.74um
 paint m1
-box 20.455um 223.44um 20.895um 223.76um
+box 20.455um 225.36um 20.895um 225.68um
 paint m2
-box 20.545um 223.47um 20.805um 223.73um
+box 20.545um 225.39um 20.805um 225.65um
 paint via1
-box 10.29um 222.91um 10.61um 223.76um
+box 10.29um 224.83um 10.61um 225.68um
 paint m1
-box 10.29um 223.38um 10.61um 223.82um
+box 10.29um 225.3um 10.61um 225.74um
 paint m1
-box 10.23um 223.44um 10.67um 223.76um
+box 10.23um 225.36um 10.67um 225.68um
 paint m2
-box 10.32um 223.47um 10.58um 223.73um
+box 10.32um 225.39um 10.58um 225.65um
 paint via1
-box 21.765um 221.73um 22.085um 223.76um
+box 21.765um 223.65um 22.085um 225.68um
 paint m1
-box 21.765um 223.38um 22.085um 223.82um
+box 21.765um 225.3um 22.085um 225.74um
 paint m1
-box 21.705um 223.44um 22.145um 223.76um
+box 21.705um 225.36um 22.145um 225.68um
 paint m2
-box 21.795um 223.47um 22.055um 223.73um
+box 21.795um 225.39um 22.055um 225.65um
 paint via1
-box 42.215um 221.73um 42.535um 223.76um
+box 42.215um 223.65um 42.535um 225.68um
 paint m1
-box 42.215um 223.38um 42.535um 223.82um
+box 42.215um 225.3um 42.535um 225.74um
 paint m1
-box 42.155um 223.44um 42.595um 223.76um
+box 42.155um 225.36um 42.595um 225.68um
 paint m2
-box 42.245um 223.47um 42.505um 223.73um
+box 42.245um 225.39um 42.505um 225.65um
 paint via1
-box 31.99um 222.91um 32.31um 223.76um
+box 31.99um 224.83um 32.31um 225.68um
 paint m1
-box 31.99um 223.38um 32.31um 223.82um
+box 31.99um 225.3um 32.31um 225.74um
 paint m1
-box 31.93um 223.44um 32.37um 223.76um
+box 31.93um 225.36um 32.37um 225.68um
 paint m2
-box 32.02um 223.47um 32.28um 223.73um
+box 32.02um 225.39um 32.28um 225.65um
 paint via1
-box 43.465um 221.73um 43.785um 223.76um
+box 43.465um 223.65um 43.785um 225.68um
 paint m1
-box 43.465um 223.38um 43.785um 223.82um
+box 43.465um 225.3um 43.785um 225.74um
 paint m1
-box 43.405um 223.44um 43.845um 223.76um
+box 43.405um 225.36um 43.845um 225.68um
 paint m2
-box 43.495um 223.47um 43.755um 223.73um
+box 43.495um 225.39um 43.755um 225.65um
 paint via1
-box 63.915um 221.73um 64.235um 223.76um
+box 63.915um 223.65um 64.235um 225.68um
 paint m1
-box 63.915um 223.38um 64.235um 223.82um
+box 63.915um 225.3um 64.235um 225.74um
 paint m1
-box 63.855um 223.44um 64.295um 223.76um
+box 63.855um 225.36um 64.295um 225.68um
 paint m2
-box 63.945um 223.47um 64.205um 223.73um
+box 63.945um 225.39um 64.205um 225.65um
 paint via1
-box 53.69um 222.91um 54.01um 223.76um
+box 53.69um 224.83um 54.01um 225.68um
 paint m1
-box 53.69um 223.38um 54.01um 223.82um
+box 53.69um 225.3um 54.01um 225.74um
 paint m1
-box 53.63um 223.44um 54.07um 223.76um
+box 53.63um 225.36um 54.07um 225.68um
 paint m2
-box 53.72um 223.47um 53.98um 223.73um
+box 53.72um 225.39um 53.98um 225.65um
 paint via1
-box 65.165um 221.73um 65.485um 223.76um
+box 65.165um 223.65um 65.485um 225.68um
 paint m1
-box 65.165um 223.38um 65.485um 223.82um
+box 65.165um 225.3um 65.485um 225.74um
 paint m1
-box 65.105um 223.44um 65.545um 223.76um
+box 65.105um 225.36um 65.545um 225.68um
 paint m2
-box 65.195um 223.47um 65.455um 223.73um
+box 65.195um 225.39um 65.455um 225.65um
 paint via1
-box 85.615um 221.73um 85.935um 223.76um
+box 85.615um 223.65um 85.935um 225.68um
 paint m1
-box 85.615um 223.38um 85.935um 223.82um
+box 85.615um 225.3um 85.935um 225.74um
 paint m1
-box 85.555um 223.44um 85.995um 223.76um
+box 85.555um 225.36um 85.995um 225.68um
 paint m2
-box 85.645um 223.47um 85.905um 223.73um
+box 85.645um 225.39um 85.905um 225.65um
 paint via1
-box 75.39um 222.91um 75.71um 223.76um
+box 75.39um 224.83um 75.71um 225.68um
 paint m1
-box 75.39um 223.38um 75.71um 223.82um
+box 75.39um 225.3um 75.71um 225.74um
 paint m1
-box 75.33um 223.44um 75.77um 223.76um
+box 75.33um 225.36um 75.77um 225.68um
 paint m2
-box 75.42um 223.47um 75.68um 223.73um
+box 75.42um 225.39um 75.68um 225.65um
 paint via1
-box 86.865um 221.73um 87.185um 223.76um
+box 86.865um 223.65um 87.185um 225.68um
 paint m1
-box 86.865um 223.38um 87.185um 223.82um
+box 86.865um 225.3um 87.185um 225.74um
 paint m1
-box 86.805um 223.44um 87.245um 223.76um
+box 86.805um 225.36um 87.245um 225.68um
 paint m2
-box 86.895um 223.47um 87.155um 223.73um
+box 86.895um 225.39um 87.155um 225.65um
 paint via1
-box 107.315um 221.73um 107.635um 223.76um
+box 107.315um 223.65um 107.635um 225.68um
 paint m1
-box 107.315um 223.38um 107.635um 223.82um
+box 107.315um 225.3um 107.635um 225.74um
 paint m1
-box 107.255um 223.44um 107.695um 223.76um
+box 107.255um 225.36um 107.695um 225.68um
 paint m2
-box 107.345um 223.47um 107.605um 223.73um
+box 107.345um 225.39um 107.605um 225.65um
 paint via1
-box 97.09um 222.91um 97.41um 223.76um
+box 97.09um 224.83um 97.41um 225.68um
 paint m1
-box 97.09um 223.38um 97.41um 223.82um
+box 97.09um 225.3um 97.41um 225.74um
 paint m1
-box 97.03um 223.44um 97.47um 223.76um
+box 97.03um 225.36um 97.47um 225.68um
 paint m2
-box 97.12um 223.47um 97.38um 223.73um
+box 97.12um 225.39um 97.38um 225.65um
 paint via1
-box 108.565um 221.73um 108.885um 223.76um
+box 108.565um 223.65um 108.885um 225.68um
 paint m1
-box 108.565um 223.38um 108.885um 223.82um
+box 108.565um 225.3um 108.885um 225.74um
 paint m1
-box 108.505um 223.44um 108.945um 223.76um
+box 108.505um 225.36um 108.945um 225.68um
 paint m2
-box 108.595um 223.47um 108.855um 223.73um
+box 108.595um 225.39um 108.855um 225.65um
 paint via1
-box 129.015um 221.73um 129.335um 223.76um
+box 129.015um 223.65um 129.335um 225.68um
 paint m1
-box 129.015um 223.38um 129.335um 223.82um
+box 129.015um 225.3um 129.335um 225.74um
 paint m1
-box 128.955um 223.44um 129.395um 223.76um
+box 128.955um 225.36um 129.395um 225.68um
 paint m2
-box 129.045um 223.47um 129.305um 223.73um
+box 129.045um 225.39um 129.305um 225.65um
 paint via1
-box 118.79um 222.91um 119.11um 223.76um
+box 118.79um 224.83um 119.11um 225.68um
 paint m1
-box 118.79um 223.38um 119.11um 223.82um
+box 118.79um 225.3um 119.11um 225.74um
 paint m1
-box 118.73um 223.44um 119.17um 223.76um
+box 118.73um 225.36um 119.17um 225.68um
 paint m2
-box 118.82um 223.47um 119.08um 223.73um
+box 118.82um 225.39um 119.08um 225.65um
 paint via1
 
 # well ring
-box -2.1um 166.14um 172.7um 166.74um
+box -2.1um 175.9um 172.7um 176.5um
 paint nsd
-box -2.1um 225.94um 172.7um 226.54um
+box -2.1um 227.86um 172.7um 228.46um
 paint nsd
-box -2.1um 166.14um -1.5um 226.54um
+box -2.1um 175.9um -1.5um 228.46um
 paint nsd
-box 172.1um 166.14um 172.7um 226.54um
+box 172.1um 175.9um 172.7um 228.46um
 paint nsd
-box -1.885um 166.355um 172.485um 166.525um
+box -1.885um 176.115um 172.485um 176.285um
 paint nsc
-box -1.885um 226.155um 172.485um 226.325um
+box -1.885um 228.075um 172.485um 228.245um
 paint nsc
-box -1.885um 166.355um -1.715um 226.325um
+box -1.885um 176.115um -1.715um 228.245um
 paint nsc
-box 172.315um 166.355um 172.485um 226.325um
+box 172.315um 176.115um 172.485um 228.245um
 paint nsc
-box -2.1um 166.14um 172.7um 166.74um
+box -2.1um 175.9um 172.7um 176.5um
 paint li
-box -2.1um 225.94um 172.7um 226.54um
+box -2.1um 227.86um 172.7um 228.46um
 paint li
-box -2.1um 166.14um -1.5um 226.54um
+box -2.1um 175.9um -1.5um 228.46um
 paint li
-box 172.1um 166.14um 172.7um 226.54um
+box 172.1um 175.9um 172.7um 228.46um
 paint li
-box -1.885um 166.355um -1.715um 166.525um
+box -1.885um 176.115um -1.715um 176.285um
 paint mcon
-box -2.7um 165.54um 173.3um 227.14um
+box -2.7um 175.3um 173.3um 229.06um
 paint nwell
 
 # output capacitor
@@ -10715,1273 +11487,1229 @@ box -3um -6.1um -2um -5.1um
 paint m2
 
 # channel tracks
-box -31.48um 5.5um 141.935um 5.82um
+box -29.08um 5.5um 141.935um 5.82um
 paint m2
-box -10.48um 12um 160.335um 12.32um
+box -9.28um 12um 160.335um 12.32um
 paint m2
-box -30.88um 12.48um 15.06um 12.8um
+box -28.48um 12.48um 15.06um 12.8um
 paint m2
-box -31.48um 12.96um 170.535um 13.28um
+box -29.08um 12.96um 170.535um 13.28um
 paint m2
-box -10.48um 19.24um 10.585um 19.56um
+box -9.28um 19.24um 10.585um 19.56um
 paint m2
-box -11.08um 19.72um 160.335um 20.04um
+box -9.88um 19.72um 160.335um 20.04um
 paint m2
-box -30.88um 20.2um 15.06um 20.52um
+box -28.48um 20.2um 15.06um 20.52um
 paint m2
-box -31.48um 20.68um 170.535um 21um
+box -29.08um 20.68um 170.535um 21um
 paint m2
-box -11.08um 26.96um 10.585um 27.28um
+box -9.88um 26.96um 10.585um 27.28um
 paint m2
-box -11.68um 27.44um 160.335um 27.76um
+box -10.48um 27.44um 160.335um 27.76um
 paint m2
-box -30.88um 27.92um 15.06um 28.24um
+box -28.48um 27.92um 15.06um 28.24um
 paint m2
-box -31.48um 28.4um 170.535um 28.72um
+box -29.08um 28.4um 170.535um 28.72um
 paint m2
-box -11.68um 34.68um 10.585um 35um
+box -10.48um 34.68um 10.585um 35um
 paint m2
-box -12.28um 35.16um 160.335um 35.48um
+box -11.08um 35.16um 160.335um 35.48um
 paint m2
-box -30.88um 35.64um 15.06um 35.96um
+box -28.48um 35.64um 15.06um 35.96um
 paint m2
-box -31.48um 36.12um 170.535um 36.44um
+box -29.08um 36.12um 170.535um 36.44um
 paint m2
-box -12.28um 42.4um 10.585um 42.72um
+box -11.08um 42.4um 10.585um 42.72um
 paint m2
-box -12.88um 42.88um 160.335um 43.2um
+box -11.68um 42.88um 160.335um 43.2um
 paint m2
-box -30.88um 43.36um 15.06um 43.68um
+box -28.48um 43.36um 15.06um 43.68um
 paint m2
-box -31.48um 43.84um 170.535um 44.16um
+box -29.08um 43.84um 170.535um 44.16um
 paint m2
-box -12.88um 50.12um 10.585um 50.44um
+box -11.68um 50.12um 10.585um 50.44um
 paint m2
-box -13.48um 50.6um 160.335um 50.92um
+box -12.28um 50.6um 160.335um 50.92um
 paint m2
-box -30.88um 51.08um 15.06um 51.4um
+box -28.48um 51.08um 15.06um 51.4um
 paint m2
-box -31.48um 51.56um 170.535um 51.88um
+box -29.08um 51.56um 170.535um 51.88um
 paint m2
-box -4.48um 57.84um 82.685um 58.16um
+box -12.28um 57.84um 10.585um 58.16um
 paint m2
-box -5.08um 58.32um 101.835um 58.64um
+box -12.88um 58.32um 160.335um 58.64um
 paint m2
-box -5.68um 58.8um 103.085um 59.12um
+box -28.48um 58.8um 15.06um 59.12um
 paint m2
-box -6.28um 59.28um 73.735um 59.6um
+box -29.08um 59.28um 170.535um 59.6um
 paint m2
-box -6.88um 59.76um 107.56um 60.08um
+box -4.48um 65.56um 128.085um 65.88um
 paint m2
-box -7.48um 60.24um 92.885um 60.56um
+box -5.08um 66.04um 99.985um 66.36um
 paint m2
-box -13.48um 60.72um 10.585um 61.04um
+box -6.28um 66.52um 114.66um 66.84um
 paint m2
-box -16.48um 61.2um 112.035um 61.52um
+box -6.88um 67um 119.135um 67.32um
 paint m2
-box -26.08um 61.68um 63.535um 62um
+box -12.88um 67.48um 10.585um 67.8um
 paint m2
-box -30.88um 62.16um 15.06um 62.48um
+box -23.68um 67.96um 98.735um 68.28um
 paint m2
-box -31.48um 62.64um 122.235um 62.96um
+box -28.48um 68.44um 15.06um 68.76um
 paint m2
-box -14.08um 68.92um 160.335um 69.24um
+box -29.08um 68.92um 138.285um 69.24um
 paint m2
-box -26.08um 69.4um 10.585um 69.72um
+box -13.48um 75.2um 160.335um 75.52um
 paint m2
-box -30.88um 69.88um 15.06um 70.2um
+box -23.68um 75.68um 10.585um 76um
 paint m2
-box -31.48um 70.36um 170.535um 70.68um
+box -28.48um 76.16um 15.06um 76.48um
 paint m2
-box -14.08um 76.64um 10.585um 76.96um
+box -29.08um 76.64um 170.535um 76.96um
 paint m2
-box -25.48um 77.12um 142.735um 77.44um
+box -13.48um 82.92um 10.585um 83.24um
 paint m2
-box -30.88um 77.6um 15.06um 77.92um
+box -23.08um 83.4um 142.735um 83.72um
 paint m2
-box -31.48um 78.08um 152.935um 78.4um
+box -28.48um 83.88um 15.06um 84.2um
 paint m2
-box -24.88um 84.36um 151.535um 84.68um
+box -29.08um 84.36um 152.935um 84.68um
 paint m2
-box -25.48um 84.84um 10.585um 85.16um
+box -22.48um 90.64um 151.535um 90.96um
 paint m2
-box -30.88um 85.32um 15.06um 85.64um
+box -23.08um 91.12um 10.585um 91.44um
 paint m2
-box -31.48um 85.8um 161.735um 86.12um
+box -28.48um 91.6um 15.06um 91.92um
 paint m2
-box -23.08um 92.08um 134.235um 92.4um
+box -29.08um 92.08um 161.735um 92.4um
 paint m2
-box -23.68um 92.56um 116.485um 92.88um
+box -20.68um 98.36um 134.235um 98.68um
 paint m2
-box -24.28um 93.04um 81.135um 93.36um
+box -21.28um 98.84um 116.485um 99.16um
 paint m2
-box -24.88um 93.52um 10.585um 93.84um
+box -21.88um 99.32um 81.135um 99.64um
 paint m2
-box -30.88um 94um 15.06um 94.32um
+box -22.48um 99.8um 10.585um 100.12um
 paint m2
-box -31.48um 94.48um 153.385um 94.8um
+box -28.48um 100.28um 15.06um 100.6um
 paint m2
-box -5.08um 100.76um 128.085um 101.08um
+box -29.08um 100.76um 153.385um 101.08um
 paint m2
-box -6.28um 101.24um 123.61um 101.56um
+box -4.48um 107.04um 128.085um 107.36um
 paint m2
-box -6.88um 101.72um 15.06um 102.04um
+box -5.08um 107.52um 123.61um 107.84um
 paint m2
-box -8.08um 102.2um 98.735um 102.52um
+box -5.68um 108um 15.06um 108.32um
 paint m2
-box -31.48um 102.68um 147.235um 103um
+box -7.48um 108.48um 98.735um 108.8um
 paint m2
-box -32.08um 103.16um 137.035um 103.48um
+box -29.08um 108.96um 147.235um 109.28um
 paint m2
-box -5.08um 109.44um 128.085um 109.76um
+box -29.68um 109.44um 137.035um 109.76um
 paint m2
-box -6.28um 109.92um 123.61um 110.24um
+box -4.48um 115.72um 136.885um 116.04um
 paint m2
-box -6.88um 110.4um 15.06um 110.72um
+box -5.08um 116.2um 132.41um 116.52um
 paint m2
-box -8.68um 110.88um 98.735um 111.2um
+box -5.68um 116.68um 15.06um 117um
 paint m2
-box -31.48um 111.36um 147.235um 111.68um
+box -8.08um 117.16um 107.535um 117.48um
 paint m2
-box -32.08um 111.84um 137.035um 112.16um
+box -29.08um 117.64um 156.035um 117.96um
 paint m2
-box -5.08um 118.12um 128.085um 118.44um
+box -29.68um 118.12um 145.835um 118.44um
 paint m2
-box -6.28um 118.6um 123.61um 118.92um
+box -4.48um 124.4um 136.885um 124.72um
 paint m2
-box -6.88um 119.08um 15.06um 119.4um
+box -5.08um 124.88um 132.41um 125.2um
 paint m2
-box -8.68um 119.56um 10.585um 119.88um
+box -5.68um 125.36um 15.06um 125.68um
 paint m2
-box -9.28um 120.04um 98.735um 120.36um
+box -8.08um 125.84um 10.585um 126.16um
 paint m2
-box -31.48um 120.52um 147.235um 120.84um
+box -8.68um 126.32um 107.535um 126.64um
 paint m2
-box -32.08um 121um 137.035um 121.32um
+box -29.08um 126.8um 156.035um 127.12um
 paint m2
-box -4.48um 127.28um 108.935um 127.6um
+box -29.68um 127.28um 145.835um 127.6um
 paint m2
-box -5.08um 127.76um 128.085um 128.08um
+box -4.48um 133.56um 117.735um 133.88um
 paint m2
-box -6.28um 128.24um 123.61um 128.56um
+box -5.08um 134.04um 113.26um 134.36um
 paint m2
-box -6.88um 128.72um 15.06um 129.04um
+box -5.68um 134.52um 15.06um 134.84um
 paint m2
-box -9.28um 129.2um 10.585um 129.52um
+box -8.68um 135um 10.585um 135.32um
 paint m2
-box -31.48um 129.68um 147.235um 130um
+box -29.08um 135.48um 136.885um 135.8um
 paint m2
-box -32.08um 130.16um 137.035um 130.48um
+box -29.68um 135.96um 126.685um 136.28um
 paint m2
-box -5.08um 136.44um 119.135um 136.76um
+box -4.48um 142.24um 128.085um 142.56um
 paint m2
-box -5.68um 136.92um 108.935um 137.24um
+box -5.08um 142.72um 123.61um 143.04um
 paint m2
-box -6.28um 137.4um 114.66um 137.72um
+box -5.68um 143.2um 15.06um 143.52um
 paint m2
-box -6.88um 137.88um 15.06um 138.2um
+box -7.48um 143.68um 10.585um 144um
 paint m2
-box -8.08um 138.36um 10.585um 138.68um
+box -29.08um 144.16um 147.235um 144.48um
 paint m2
-box -31.48um 138.84um 138.285um 139.16um
+box -29.68um 144.64um 137.035um 144.96um
 paint m2
-box -32.08um 139.32um 128.085um 139.64um
+box -5.08um 150.92um 50.535um 151.24um
 paint m2
-box -7.48um 142.6um 34.685um 142.92um
+box -5.68um 151.4um 44.835um 151.72um
 paint m2
-box -16.48um 143.08um 40.385um 143.4um
+box -6.28um 151.88um 39.135um 152.2um
 paint m2
-box -17.68um 143.56um 42.61um 143.88um
+box -14.08um 152.36um 52.51um 152.68um
 paint m2
-box -19.48um 144.04um 15.785um 144.36um
+box -14.68um 152.84um 46.085um 153.16um
 paint m2
-box -20.08um 144.52um 18.485um 144.84um
+box -15.28um 153.32um 64.71um 153.64um
 paint m2
-box -20.68um 145um 21.185um 145.32um
+box -17.08um 153.8um 15.785um 154.12um
 paint m2
-box -21.28um 145.48um 23.885um 145.8um
+box -17.68um 154.28um 18.485um 154.6um
 paint m2
-box -21.88um 145.96um 26.585um 146.28um
+box -18.28um 154.76um 21.185um 155.08um
 paint m2
-box -22.48um 146.44um 29.285um 146.76um
+box -18.88um 155.24um 23.885um 155.56um
 paint m2
-box -23.08um 146.92um 5.735um 147.24um
+box -19.48um 155.72um 26.585um 156.04um
 paint m2
-box -23.68um 147.4um 7.935um 147.72um
+box -20.08um 156.2um 29.285um 156.52um
 paint m2
-box -24.28um 147.88um 10.135um 148.2um
+box -20.68um 156.68um 5.735um 157um
 paint m2
-box -24.88um 148.36um 12.335um 148.68um
+box -21.28um 157.16um 7.935um 157.48um
 paint m2
-box -25.48um 148.84um 14.535um 149.16um
+box -21.88um 157.64um 10.135um 157.96um
 paint m2
-box -26.08um 149.32um 13.585um 149.64um
+box -22.48um 158.12um 12.335um 158.44um
 paint m2
-box -26.68um 149.8um 16.51um 150.12um
+box -23.08um 158.6um 14.535um 158.92um
 paint m2
-box -27.28um 150.28um 19.21um 150.6um
+box -23.68um 159.08um 13.585um 159.4um
 paint m2
-box -27.88um 150.76um 21.91um 151.08um
+box -24.28um 159.56um 16.51um 159.88um
 paint m2
-box -28.48um 151.24um 24.61um 151.56um
+box -24.88um 160.04um 19.21um 160.36um
 paint m2
-box -29.08um 151.72um 27.31um 152.04um
+box -25.48um 160.52um 21.91um 160.84um
 paint m2
-box -29.68um 152.2um 30.01um 152.52um
+box -26.08um 161um 24.61um 161.32um
 paint m2
-box -30.88um 152.68um 32.71um 153um
+box -26.68um 161.48um 27.31um 161.8um
 paint m2
-box -31.48um 153.16um 50.535um 153.48um
+box -27.28um 161.96um 30.01um 162.28um
 paint m2
-box -31.48um 159.44um 141.935um 159.76um
+box -28.48um 162.44um 32.71um 162.76um
 paint m2
-box -30.28um 170.54um 129.335um 170.86um
+box -29.08um 162.92um 96.635um 163.24um
 paint m2
-box -7.48um 173.84um 116.61um 174.16um
+box -29.08um 169.2um 141.935um 169.52um
 paint m2
-box -14.68um 174.32um 42.535um 174.64um
+box -27.88um 179.92um 129.335um 180.24um
 paint m2
-box -15.28um 174.8um 84.685um 175.12um
+box -6.28um 182.84um 84.435um 183.16um
 paint m2
-box -15.88um 175.28um 126.835um 175.6um
+box -6.88um 183.32um 167.035um 183.64um
 paint m2
-box -30.28um 175.76um 168.985um 176.08um
+box -27.88um 183.8um 169.735um 184.12um
 paint m2
-box -7.48um 178.84um 74.46um 179.16um
+box -5.68um 186.5um 84.435um 186.82um
 paint m2
-box -17.08um 179.32um 84.685um 179.64um
+box -6.88um 186.98um 95.91um 187.3um
 paint m2
-box -30.28um 179.8um 126.835um 180.12um
+box -27.88um 187.46um 169.735um 187.78um
 paint m2
-box -6.28um 182.88um 42.535um 183.2um
+box -28.48um 187.94um 167.035um 188.26um
 paint m2
-box -6.88um 183.36um 126.835um 183.68um
+box -6.88um 190.64um 95.91um 190.96um
 paint m2
-box -7.48um 183.84um 84.685um 184.16um
+box -27.88um 191.12um 169.735um 191.44um
 paint m2
-box -14.68um 184.32um 62.985um 184.64um
+box -28.48um 191.6um 167.035um 191.92um
 paint m2
-box -15.28um 184.8um 105.135um 185.12um
+box -5.68um 194.3um 167.035um 194.62um
 paint m2
-box -15.88um 185.28um 147.285um 185.6um
+box -6.88um 194.78um 95.91um 195.1um
 paint m2
-box -16.48um 185.76um 116.61um 186.08um
+box -27.88um 195.26um 169.735um 195.58um
 paint m2
-box -30.28um 186.24um 168.985um 186.56um
+box -28.48um 195.74um 84.435um 196.06um
 paint m2
-box -16.48um 189.32um 74.46um 189.64um
+box -6.28um 198.44um 167.035um 198.76um
 paint m2
-box -17.08um 189.8um 105.135um 190.12um
+box -6.88um 198.92um 95.91um 199.24um
 paint m2
-box -30.28um 190.28um 126.835um 190.6um
+box -27.88um 199.4um 169.735um 199.72um
 paint m2
-box -30.88um 190.76um 84.685um 191.08um
+box -14.68um 202.68um 20.735um 203um
 paint m2
-box -9.88um 193.84um 144.035um 194.16um
+box -15.28um 203.16um 22.71um 203.48um
 paint m2
-box -16.48um 194.32um 32.31um 194.64um
+box -16.48um 203.64um 23.435um 203.96um
 paint m2
-box -30.28um 194.8um 165.735um 195.12um
+box -17.08um 204.12um 3.085um 204.44um
 paint m2
-box -9.88um 197.88um 22.085um 198.2um
+box -17.68um 204.6um 5.785um 204.92um
 paint m2
-box -16.48um 198.36um 144.035um 198.68um
+box -18.28um 205.08um 8.485um 205.4um
 paint m2
-box -30.28um 198.84um 165.735um 199.16um
+box -18.88um 205.56um 11.185um 205.88um
 paint m2
-box -19.48um 202.12um 3.085um 202.44um
+box -19.48um 206.04um 13.885um 206.36um
 paint m2
-box -20.08um 202.6um 5.785um 202.92um
+box -20.08um 206.52um 16.585um 206.84um
 paint m2
-box -20.68um 203.08um 8.485um 203.4um
+box -24.28um 207um 3.81um 207.32um
 paint m2
-box -21.28um 203.56um 11.185um 203.88um
+box -24.88um 207.48um 6.51um 207.8um
 paint m2
-box -21.88um 204.04um 13.885um 204.36um
+box -25.48um 207.96um 9.21um 208.28um
 paint m2
-box -22.48um 204.52um 16.585um 204.84um
+box -26.08um 208.44um 11.91um 208.76um
 paint m2
-box -26.68um 205um 3.81um 205.32um
+box -26.68um 208.92um 14.61um 209.24um
 paint m2
-box -27.28um 205.48um 6.51um 205.8um
+box -27.28um 209.4um 17.31um 209.72um
 paint m2
-box -27.88um 205.96um 9.21um 206.28um
+box -27.88um 209.88um 26.135um 210.2um
 paint m2
-box -28.48um 206.44um 11.91um 206.76um
+box -6.88um 212.58um 136.51um 212.9um
 paint m2
-box -29.08um 206.92um 14.61um 207.24um
+box -15.28um 213.06um 167.035um 213.38um
 paint m2
-box -29.68um 207.4um 17.31um 207.72um
+box 124.715um 213.54um 126.285um 213.86um
 paint m2
-box -30.28um 207.88um 20.735um 208.2um
+box -27.88um 214.02um 169.735um 214.34um
 paint m2
-box -18.28um 210.76um 144.035um 211.08um
+box -15.88um 216.9um 125.035um 217.22um
 paint m2
-box -30.28um 211.24um 165.735um 211.56um
+box -16.48um 217.38um 3.085um 217.7um
 paint m2
-box -30.88um 211.72um 32.31um 212.04um
+box -27.88um 217.86um 127.735um 218.18um
 paint m2
-box -18.28um 214.6um 22.085um 214.92um
+box -28.48um 218.34um 13.31um 218.66um
 paint m2
-box -18.88um 215.08um 144.035um 215.4um
+box -14.08um 221.22um 125.035um 221.54um
 paint m2
-box -30.28um 215.56um 165.735um 215.88um
+box -15.88um 221.7um 3.085um 222.02um
 paint m2
-box -30.88um 216.04um 32.31um 216.36um
+box -27.88um 222.18um 127.735um 222.5um
 paint m2
-box -17.68um 218.92um 62.835um 219.24um
+box -28.48um 222.66um 13.31um 222.98um
 paint m2
-box -18.88um 219.4um 22.085um 219.72um
-paint m2
-box -30.28um 219.88um 84.535um 220.2um
-paint m2
-box -30.88um 220.36um 32.31um 220.68um
-paint m2
-box -30.28um 223.44um 129.335um 223.76um
+box -27.88um 225.36um 129.335um 225.68um
 paint m2
 
 # spines
-box -4.48um 57.78um -4.16um 58.22um
+box -4.48um 65.5um -4.16um 65.94um
 paint m1
-box -4.54um 57.84um -4.1um 58.16um
+box -4.54um 65.56um -4.1um 65.88um
 paint m2
-box -4.45um 57.87um -4.19um 58.13um
+box -4.45um 65.59um -4.19um 65.85um
 paint via1
-box -4.48um 127.22um -4.16um 127.66um
+box -4.48um 106.98um -4.16um 107.42um
 paint m1
-box -4.54um 127.28um -4.1um 127.6um
+box -4.54um 107.04um -4.1um 107.36um
 paint m2
-box -4.45um 127.31um -4.19um 127.57um
+box -4.45um 107.07um -4.19um 107.33um
 paint via1
-box -4.48um 58um -4.16um 128.44um
+box -4.48um 115.66um -4.16um 116.1um
 paint m1
-box -5.08um 58.26um -4.76um 58.7um
-paint m1
-box -5.14um 58.32um -4.7um 58.64um
-paint m2
-box -5.05um 58.35um -4.79um 58.61um
-paint via1
-box -5.08um 100.7um -4.76um 101.14um
-paint m1
-box -5.14um 100.76um -4.7um 101.08um
-paint m2
-box -5.05um 100.79um -4.79um 101.05um
-paint via1
-box -5.08um 109.38um -4.76um 109.82um
-paint m1
-box -5.14um 109.44um -4.7um 109.76um
+box -4.54um 115.72um -4.1um 116.04um
 paint m2
-box -5.05um 109.47um -4.79um 109.73um
+box -4.45um 115.75um -4.19um 116.01um
 paint via1
-box -5.08um 118.06um -4.76um 118.5um
+box -4.48um 124.34um -4.16um 124.78um
 paint m1
-box -5.14um 118.12um -4.7um 118.44um
+box -4.54um 124.4um -4.1um 124.72um
 paint m2
-box -5.05um 118.15um -4.79um 118.41um
+box -4.45um 124.43um -4.19um 124.69um
 paint via1
-box -5.08um 127.7um -4.76um 128.14um
+box -4.48um 133.5um -4.16um 133.94um
 paint m1
-box -5.14um 127.76um -4.7um 128.08um
+box -4.54um 133.56um -4.1um 133.88um
 paint m2
-box -5.05um 127.79um -4.79um 128.05um
+box -4.45um 133.59um -4.19um 133.85um
 paint via1
-box -5.08um 136.38um -4.76um 136.82um
+box -4.48um 142.18um -4.16um 142.62um
 paint m1
-box -5.14um 136.44um -4.7um 136.76um
+box -4.54um 142.24um -4.1um 142.56um
 paint m2
-box -5.05um 136.47um -4.79um 136.73um
+box -4.45um 142.27um -4.19um 142.53um
 paint via1
-box -5.08um 58.48um -4.76um 137.6um
+box -4.48um 65.72um -4.16um 143.4um
 paint m1
-box -5.68um 58.74um -5.36um 59.18um
+box -5.08um 65.98um -4.76um 66.42um
 paint m1
-box -5.74um 58.8um -5.3um 59.12um
+box -5.14um 66.04um -4.7um 66.36um
 paint m2
-box -5.65um 58.83um -5.39um 59.09um
+box -5.05um 66.07um -4.79um 66.33um
 paint via1
-box -5.68um 136.86um -5.36um 137.3um
+box -5.08um 107.46um -4.76um 107.9um
 paint m1
-box -5.74um 136.92um -5.3um 137.24um
+box -5.14um 107.52um -4.7um 107.84um
 paint m2
-box -5.65um 136.95um -5.39um 137.21um
+box -5.05um 107.55um -4.79um 107.81um
 paint via1
-box -5.68um 58.96um -5.36um 138.08um
+box -5.08um 116.14um -4.76um 116.58um
 paint m1
-box -6.28um 59.22um -5.96um 59.66um
-paint m1
-box -6.34um 59.28um -5.9um 59.6um
+box -5.14um 116.2um -4.7um 116.52um
 paint m2
-box -6.25um 59.31um -5.99um 59.57um
+box -5.05um 116.23um -4.79um 116.49um
 paint via1
-box -6.28um 101.18um -5.96um 101.62um
+box -5.08um 124.82um -4.76um 125.26um
 paint m1
-box -6.34um 101.24um -5.9um 101.56um
+box -5.14um 124.88um -4.7um 125.2um
 paint m2
-box -6.25um 101.27um -5.99um 101.53um
+box -5.05um 124.91um -4.79um 125.17um
 paint via1
-box -6.28um 109.86um -5.96um 110.3um
+box -5.08um 133.98um -4.76um 134.42um
 paint m1
-box -6.34um 109.92um -5.9um 110.24um
+box -5.14um 134.04um -4.7um 134.36um
 paint m2
-box -6.25um 109.95um -5.99um 110.21um
+box -5.05um 134.07um -4.79um 134.33um
 paint via1
-box -6.28um 118.54um -5.96um 118.98um
+box -5.08um 142.66um -4.76um 143.1um
 paint m1
-box -6.34um 118.6um -5.9um 118.92um
+box -5.14um 142.72um -4.7um 143.04um
 paint m2
-box -6.25um 118.63um -5.99um 118.89um
+box -5.05um 142.75um -4.79um 143.01um
 paint via1
-box -6.28um 128.18um -5.96um 128.62um
+box -5.08um 150.86um -4.76um 151.3um
 paint m1
-box -6.34um 128.24um -5.9um 128.56um
+box -5.14um 150.92um -4.7um 151.24um
 paint m2
-box -6.25um 128.27um -5.99um 128.53um
+box -5.05um 150.95um -4.79um 151.21um
 paint via1
-box -6.28um 137.34um -5.96um 137.78um
+box -5.08um 66.2um -4.76um 152.08um
 paint m1
-box -6.34um 137.4um -5.9um 137.72um
-paint m2
-box -6.25um 137.43um -5.99um 137.69um
-paint via1
-box -6.28um 182.82um -5.96um 183.26um
+box -5.68um 107.94um -5.36um 108.38um
 paint m1
-box -6.34um 182.88um -5.9um 183.2um
+box -5.74um 108um -5.3um 108.32um
 paint m2
-box -6.25um 182.91um -5.99um 183.17um
+box -5.65um 108.03um -5.39um 108.29um
 paint via1
-box -6.28um 59.44um -5.96um 184.04um
-paint m1
-box -6.88um 59.7um -6.56um 60.14um
+box -5.68um 116.62um -5.36um 117.06um
 paint m1
-box -6.94um 59.76um -6.5um 60.08um
+box -5.74um 116.68um -5.3um 117um
 paint m2
-box -6.85um 59.79um -6.59um 60.05um
+box -5.65um 116.71um -5.39um 116.97um
 paint via1
-box -6.88um 101.66um -6.56um 102.1um
+box -5.68um 125.3um -5.36um 125.74um
 paint m1
-box -6.94um 101.72um -6.5um 102.04um
+box -5.74um 125.36um -5.3um 125.68um
 paint m2
-box -6.85um 101.75um -6.59um 102.01um
+box -5.65um 125.39um -5.39um 125.65um
 paint via1
-box -6.88um 110.34um -6.56um 110.78um
+box -5.68um 134.46um -5.36um 134.9um
 paint m1
-box -6.94um 110.4um -6.5um 110.72um
+box -5.74um 134.52um -5.3um 134.84um
 paint m2
-box -6.85um 110.43um -6.59um 110.69um
+box -5.65um 134.55um -5.39um 134.81um
 paint via1
-box -6.88um 119.02um -6.56um 119.46um
+box -5.68um 143.14um -5.36um 143.58um
 paint m1
-box -6.94um 119.08um -6.5um 119.4um
+box -5.74um 143.2um -5.3um 143.52um
 paint m2
-box -6.85um 119.11um -6.59um 119.37um
+box -5.65um 143.23um -5.39um 143.49um
 paint via1
-box -6.88um 128.66um -6.56um 129.1um
+box -5.68um 151.34um -5.36um 151.78um
 paint m1
-box -6.94um 128.72um -6.5um 129.04um
+box -5.74um 151.4um -5.3um 151.72um
 paint m2
-box -6.85um 128.75um -6.59um 129.01um
+box -5.65um 151.43um -5.39um 151.69um
 paint via1
-box -6.88um 137.82um -6.56um 138.26um
+box -5.68um 186.44um -5.36um 186.88um
 paint m1
-box -6.94um 137.88um -6.5um 138.2um
+box -5.74um 186.5um -5.3um 186.82um
 paint m2
-box -6.85um 137.91um -6.59um 138.17um
+box -5.65um 186.53um -5.39um 186.79um
 paint via1
-box -6.88um 183.3um -6.56um 183.74um
+box -5.68um 194.24um -5.36um 194.68um
 paint m1
-box -6.94um 183.36um -6.5um 183.68um
+box -5.74um 194.3um -5.3um 194.62um
 paint m2
-box -6.85um 183.39um -6.59um 183.65um
+box -5.65um 194.33um -5.39um 194.59um
 paint via1
-box -6.88um 59.92um -6.56um 184.52um
+box -5.68um 108.16um -5.36um 195.46um
 paint m1
-box -7.48um 60.18um -7.16um 60.62um
+box -6.28um 66.46um -5.96um 66.9um
 paint m1
-box -7.54um 60.24um -7.1um 60.56um
+box -6.34um 66.52um -5.9um 66.84um
 paint m2
-box -7.45um 60.27um -7.19um 60.53um
+box -6.25um 66.55um -5.99um 66.81um
 paint via1
-box -7.48um 142.54um -7.16um 142.98um
+box -6.28um 151.82um -5.96um 152.26um
 paint m1
-box -7.54um 142.6um -7.1um 142.92um
+box -6.34um 151.88um -5.9um 152.2um
 paint m2
-box -7.45um 142.63um -7.19um 142.89um
+box -6.25um 151.91um -5.99um 152.17um
 paint via1
-box -7.48um 173.78um -7.16um 174.22um
+box -6.28um 182.78um -5.96um 183.22um
 paint m1
-box -7.54um 173.84um -7.1um 174.16um
+box -6.34um 182.84um -5.9um 183.16um
 paint m2
-box -7.45um 173.87um -7.19um 174.13um
+box -6.25um 182.87um -5.99um 183.13um
 paint via1
-box -7.48um 178.78um -7.16um 179.22um
+box -6.28um 198.38um -5.96um 198.82um
 paint m1
-box -7.54um 178.84um -7.1um 179.16um
+box -6.34um 198.44um -5.9um 198.76um
 paint m2
-box -7.45um 178.87um -7.19um 179.13um
+box -6.25um 198.47um -5.99um 198.73um
 paint via1
-box -7.48um 183.78um -7.16um 184.22um
+box -6.28um 66.68um -5.96um 199.6um
 paint m1
-box -7.54um 183.84um -7.1um 184.16um
+box -6.88um 66.94um -6.56um 67.38um
+paint m1
+box -6.94um 67um -6.5um 67.32um
 paint m2
-box -7.45um 183.87um -7.19um 184.13um
+box -6.85um 67.03um -6.59um 67.29um
 paint via1
-box -7.48um 60.4um -7.16um 185um
-paint m1
-box -8.08um 102.14um -7.76um 102.58um
+box -6.88um 183.26um -6.56um 183.7um
 paint m1
-box -8.14um 102.2um -7.7um 102.52um
+box -6.94um 183.32um -6.5um 183.64um
 paint m2
-box -8.05um 102.23um -7.79um 102.49um
+box -6.85um 183.35um -6.59um 183.61um
 paint via1
-box -8.08um 138.3um -7.76um 138.74um
+box -6.88um 186.92um -6.56um 187.36um
 paint m1
-box -8.14um 138.36um -7.7um 138.68um
+box -6.94um 186.98um -6.5um 187.3um
 paint m2
-box -8.05um 138.39um -7.79um 138.65um
+box -6.85um 187.01um -6.59um 187.27um
 paint via1
-box -8.08um 102.36um -7.76um 139.52um
+box -6.88um 190.58um -6.56um 191.02um
 paint m1
-box -8.68um 110.82um -8.36um 111.26um
-paint m1
-box -8.74um 110.88um -8.3um 111.2um
+box -6.94um 190.64um -6.5um 190.96um
 paint m2
-box -8.65um 110.91um -8.39um 111.17um
+box -6.85um 190.67um -6.59um 190.93um
 paint via1
-box -8.68um 119.5um -8.36um 119.94um
+box -6.88um 194.72um -6.56um 195.16um
 paint m1
-box -8.74um 119.56um -8.3um 119.88um
+box -6.94um 194.78um -6.5um 195.1um
 paint m2
-box -8.65um 119.59um -8.39um 119.85um
+box -6.85um 194.81um -6.59um 195.07um
 paint via1
-box -8.68um 111.04um -8.36um 120.72um
+box -6.88um 198.86um -6.56um 199.3um
 paint m1
-box -9.28um 119.98um -8.96um 120.42um
-paint m1
-box -9.34um 120.04um -8.9um 120.36um
+box -6.94um 198.92um -6.5um 199.24um
 paint m2
-box -9.25um 120.07um -8.99um 120.33um
+box -6.85um 198.95um -6.59um 199.21um
 paint via1
-box -9.28um 129.14um -8.96um 129.58um
+box -6.88um 212.52um -6.56um 212.96um
 paint m1
-box -9.34um 129.2um -8.9um 129.52um
+box -6.94um 212.58um -6.5um 212.9um
 paint m2
-box -9.25um 129.23um -8.99um 129.49um
+box -6.85um 212.61um -6.59um 212.87um
 paint via1
-box -9.28um 120.2um -8.96um 130.36um
+box -6.88um 67.16um -6.56um 213.74um
 paint m1
-box -9.88um 193.78um -9.56um 194.22um
+box -7.48um 108.42um -7.16um 108.86um
 paint m1
-box -9.94um 193.84um -9.5um 194.16um
+box -7.54um 108.48um -7.1um 108.8um
 paint m2
-box -9.85um 193.87um -9.59um 194.13um
+box -7.45um 108.51um -7.19um 108.77um
 paint via1
-box -9.88um 197.82um -9.56um 198.26um
+box -7.48um 143.62um -7.16um 144.06um
 paint m1
-box -9.94um 197.88um -9.5um 198.2um
+box -7.54um 143.68um -7.1um 144um
 paint m2
-box -9.85um 197.91um -9.59um 198.17um
+box -7.45um 143.71um -7.19um 143.97um
 paint via1
-box -9.88um 194um -9.56um 199.04um
+box -7.48um 108.64um -7.16um 144.84um
 paint m1
-box -10.48um 11.94um -10.16um 12.38um
+box -8.08um 117.1um -7.76um 117.54um
 paint m1
-box -10.54um 12um -10.1um 12.32um
+box -8.14um 117.16um -7.7um 117.48um
 paint m2
-box -10.45um 12.03um -10.19um 12.29um
+box -8.05um 117.19um -7.79um 117.45um
 paint via1
-box -10.48um 19.18um -10.16um 19.62um
+box -8.08um 125.78um -7.76um 126.22um
 paint m1
-box -10.54um 19.24um -10.1um 19.56um
+box -8.14um 125.84um -7.7um 126.16um
 paint m2
-box -10.45um 19.27um -10.19um 19.53um
+box -8.05um 125.87um -7.79um 126.13um
 paint via1
-box -10.48um 12.16um -10.16um 20.4um
+box -8.08um 117.32um -7.76um 127um
 paint m1
-box -11.08um 19.66um -10.76um 20.1um
+box -8.68um 126.26um -8.36um 126.7um
 paint m1
-box -11.14um 19.72um -10.7um 20.04um
+box -8.74um 126.32um -8.3um 126.64um
 paint m2
-box -11.05um 19.75um -10.79um 20.01um
+box -8.65um 126.35um -8.39um 126.61um
 paint via1
-box -11.08um 26.9um -10.76um 27.34um
+box -8.68um 134.94um -8.36um 135.38um
 paint m1
-box -11.14um 26.96um -10.7um 27.28um
+box -8.74um 135um -8.3um 135.32um
 paint m2
-box -11.05um 26.99um -10.79um 27.25um
+box -8.65um 135.03um -8.39um 135.29um
 paint via1
-box -11.08um 19.88um -10.76um 28.12um
+box -8.68um 126.48um -8.36um 136.16um
 paint m1
-box -11.68um 27.38um -11.36um 27.82um
+box -9.28um 11.94um -8.96um 12.38um
 paint m1
-box -11.74um 27.44um -11.3um 27.76um
+box -9.34um 12um -8.9um 12.32um
 paint m2
-box -11.65um 27.47um -11.39um 27.73um
+box -9.25um 12.03um -8.99um 12.29um
 paint via1
-box -11.68um 34.62um -11.36um 35.06um
+box -9.28um 19.18um -8.96um 19.62um
 paint m1
-box -11.74um 34.68um -11.3um 35um
+box -9.34um 19.24um -8.9um 19.56um
 paint m2
-box -11.65um 34.71um -11.39um 34.97um
+box -9.25um 19.27um -8.99um 19.53um
 paint via1
-box -11.68um 27.6um -11.36um 35.84um
+box -9.28um 12.16um -8.96um 20.4um
 paint m1
-box -12.28um 35.1um -11.96um 35.54um
+box -9.88um 19.66um -9.56um 20.1um
 paint m1
-box -12.34um 35.16um -11.9um 35.48um
+box -9.94um 19.72um -9.5um 20.04um
 paint m2
-box -12.25um 35.19um -11.99um 35.45um
+box -9.85um 19.75um -9.59um 20.01um
 paint via1
-box -12.28um 42.34um -11.96um 42.78um
+box -9.88um 26.9um -9.56um 27.34um
 paint m1
-box -12.34um 42.4um -11.9um 42.72um
+box -9.94um 26.96um -9.5um 27.28um
 paint m2
-box -12.25um 42.43um -11.99um 42.69um
+box -9.85um 26.99um -9.59um 27.25um
 paint via1
-box -12.28um 35.32um -11.96um 43.56um
+box -9.88um 19.88um -9.56um 28.12um
 paint m1
-box -12.88um 42.82um -12.56um 43.26um
+box -10.48um 27.38um -10.16um 27.82um
 paint m1
-box -12.94um 42.88um -12.5um 43.2um
+box -10.54um 27.44um -10.1um 27.76um
 paint m2
-box -12.85um 42.91um -12.59um 43.17um
+box -10.45um 27.47um -10.19um 27.73um
 paint via1
-box -12.88um 50.06um -12.56um 50.5um
+box -10.48um 34.62um -10.16um 35.06um
 paint m1
-box -12.94um 50.12um -12.5um 50.44um
+box -10.54um 34.68um -10.1um 35um
 paint m2
-box -12.85um 50.15um -12.59um 50.41um
+box -10.45um 34.71um -10.19um 34.97um
 paint via1
-box -12.88um 43.04um -12.56um 51.28um
+box -10.48um 27.6um -10.16um 35.84um
 paint m1
-box -13.48um 50.54um -13.16um 50.98um
+box -11.08um 35.1um -10.76um 35.54um
 paint m1
-box -13.54um 50.6um -13.1um 50.92um
+box -11.14um 35.16um -10.7um 35.48um
 paint m2
-box -13.45um 50.63um -13.19um 50.89um
+box -11.05um 35.19um -10.79um 35.45um
 paint via1
-box -13.48um 60.66um -13.16um 61.1um
+box -11.08um 42.34um -10.76um 42.78um
 paint m1
-box -13.54um 60.72um -13.1um 61.04um
+box -11.14um 42.4um -10.7um 42.72um
 paint m2
-box -13.45um 60.75um -13.19um 61.01um
+box -11.05um 42.43um -10.79um 42.69um
 paint via1
-box -13.48um 50.76um -13.16um 61.88um
+box -11.08um 35.32um -10.76um 43.56um
 paint m1
-box -14.08um 68.86um -13.76um 69.3um
+box -11.68um 42.82um -11.36um 43.26um
 paint m1
-box -14.14um 68.92um -13.7um 69.24um
+box -11.74um 42.88um -11.3um 43.2um
 paint m2
-box -14.05um 68.95um -13.79um 69.21um
+box -11.65um 42.91um -11.39um 43.17um
 paint via1
-box -14.08um 76.58um -13.76um 77.02um
+box -11.68um 50.06um -11.36um 50.5um
 paint m1
-box -14.14um 76.64um -13.7um 76.96um
+box -11.74um 50.12um -11.3um 50.44um
 paint m2
-box -14.05um 76.67um -13.79um 76.93um
+box -11.65um 50.15um -11.39um 50.41um
 paint via1
-box -14.08um 69.08um -13.76um 77.8um
+box -11.68um 43.04um -11.36um 51.28um
 paint m1
-box -14.68um 174.26um -14.36um 174.7um
+box -12.28um 50.54um -11.96um 50.98um
 paint m1
-box -14.74um 174.32um -14.3um 174.64um
+box -12.34um 50.6um -11.9um 50.92um
 paint m2
-box -14.65um 174.35um -14.39um 174.61um
+box -12.25um 50.63um -11.99um 50.89um
 paint via1
-box -14.68um 184.26um -14.36um 184.7um
+box -12.28um 57.78um -11.96um 58.22um
 paint m1
-box -14.74um 184.32um -14.3um 184.64um
+box -12.34um 57.84um -11.9um 58.16um
 paint m2
-box -14.65um 184.35um -14.39um 184.61um
+box -12.25um 57.87um -11.99um 58.13um
 paint via1
-box -14.68um 174.48um -14.36um 185.48um
+box -12.28um 50.76um -11.96um 59um
 paint m1
-box -15.28um 174.74um -14.96um 175.18um
+box -12.88um 58.26um -12.56um 58.7um
 paint m1
-box -15.34um 174.8um -14.9um 175.12um
+box -12.94um 58.32um -12.5um 58.64um
 paint m2
-box -15.25um 174.83um -14.99um 175.09um
+box -12.85um 58.35um -12.59um 58.61um
 paint via1
-box -15.28um 184.74um -14.96um 185.18um
+box -12.88um 67.42um -12.56um 67.86um
 paint m1
-box -15.34um 184.8um -14.9um 185.12um
+box -12.94um 67.48um -12.5um 67.8um
 paint m2
-box -15.25um 184.83um -14.99um 185.09um
+box -12.85um 67.51um -12.59um 67.77um
 paint via1
-box -15.28um 174.96um -14.96um 185.96um
+box -12.88um 58.48um -12.56um 68.64um
 paint m1
-box -15.88um 175.22um -15.56um 175.66um
+box -13.48um 75.14um -13.16um 75.58um
 paint m1
-box -15.94um 175.28um -15.5um 175.6um
+box -13.54um 75.2um -13.1um 75.52um
 paint m2
-box -15.85um 175.31um -15.59um 175.57um
+box -13.45um 75.23um -13.19um 75.49um
 paint via1
-box -15.88um 185.22um -15.56um 185.66um
+box -13.48um 82.86um -13.16um 83.3um
 paint m1
-box -15.94um 185.28um -15.5um 185.6um
+box -13.54um 82.92um -13.1um 83.24um
 paint m2
-box -15.85um 185.31um -15.59um 185.57um
+box -13.45um 82.95um -13.19um 83.21um
 paint via1
-box -15.88um 175.44um -15.56um 186.44um
-paint m1
-box -16.48um 61.14um -16.16um 61.58um
+box -13.48um 75.36um -13.16um 84.08um
 paint m1
-box -16.54um 61.2um -16.1um 61.52um
-paint m2
-box -16.45um 61.23um -16.19um 61.49um
-paint via1
-box -16.48um 143.02um -16.16um 143.46um
+box -14.08um 152.3um -13.76um 152.74um
 paint m1
-box -16.54um 143.08um -16.1um 143.4um
+box -14.14um 152.36um -13.7um 152.68um
 paint m2
-box -16.45um 143.11um -16.19um 143.37um
+box -14.05um 152.39um -13.79um 152.65um
 paint via1
-box -16.48um 185.7um -16.16um 186.14um
+box -14.08um 221.16um -13.76um 221.6um
 paint m1
-box -16.54um 185.76um -16.1um 186.08um
+box -14.14um 221.22um -13.7um 221.54um
 paint m2
-box -16.45um 185.79um -16.19um 186.05um
+box -14.05um 221.25um -13.79um 221.51um
 paint via1
-box -16.48um 189.26um -16.16um 189.7um
+box -14.08um 152.52um -13.76um 222.38um
 paint m1
-box -16.54um 189.32um -16.1um 189.64um
-paint m2
-box -16.45um 189.35um -16.19um 189.61um
-paint via1
-box -16.48um 194.26um -16.16um 194.7um
+box -14.68um 152.78um -14.36um 153.22um
 paint m1
-box -16.54um 194.32um -16.1um 194.64um
+box -14.74um 152.84um -14.3um 153.16um
 paint m2
-box -16.45um 194.35um -16.19um 194.61um
+box -14.65um 152.87um -14.39um 153.13um
 paint via1
-box -16.48um 198.3um -16.16um 198.74um
+box -14.68um 202.62um -14.36um 203.06um
 paint m1
-box -16.54um 198.36um -16.1um 198.68um
+box -14.74um 202.68um -14.3um 203um
 paint m2
-box -16.45um 198.39um -16.19um 198.65um
+box -14.65um 202.71um -14.39um 202.97um
 paint via1
-box -16.48um 61.36um -16.16um 199.52um
+box -14.68um 153um -14.36um 203.84um
 paint m1
-box -17.08um 179.26um -16.76um 179.7um
+box -15.28um 153.26um -14.96um 153.7um
 paint m1
-box -17.14um 179.32um -16.7um 179.64um
+box -15.34um 153.32um -14.9um 153.64um
 paint m2
-box -17.05um 179.35um -16.79um 179.61um
+box -15.25um 153.35um -14.99um 153.61um
 paint via1
-box -17.08um 189.74um -16.76um 190.18um
+box -15.28um 203.1um -14.96um 203.54um
 paint m1
-box -17.14um 189.8um -16.7um 190.12um
+box -15.34um 203.16um -14.9um 203.48um
 paint m2
-box -17.05um 189.83um -16.79um 190.09um
+box -15.25um 203.19um -14.99um 203.45um
 paint via1
-box -17.08um 179.48um -16.76um 190.96um
+box -15.28um 213um -14.96um 213.44um
 paint m1
-box -17.68um 143.5um -17.36um 143.94um
-paint m1
-box -17.74um 143.56um -17.3um 143.88um
-paint m2
-box -17.65um 143.59um -17.39um 143.85um
-paint via1
-box -17.68um 218.86um -17.36um 219.3um
-paint m1
-box -17.74um 218.92um -17.3um 219.24um
+box -15.34um 213.06um -14.9um 213.38um
 paint m2
-box -17.65um 218.95um -17.39um 219.21um
+box -15.25um 213.09um -14.99um 213.35um
 paint via1
-box -17.68um 143.72um -17.36um 220.08um
+box -15.28um 153.48um -14.96um 214.22um
 paint m1
-box -18.28um 210.7um -17.96um 211.14um
+box -15.88um 216.84um -15.56um 217.28um
 paint m1
-box -18.34um 210.76um -17.9um 211.08um
+box -15.94um 216.9um -15.5um 217.22um
 paint m2
-box -18.25um 210.79um -17.99um 211.05um
+box -15.85um 216.93um -15.59um 217.19um
 paint via1
-box -18.28um 214.54um -17.96um 214.98um
+box -15.88um 221.64um -15.56um 222.08um
 paint m1
-box -18.34um 214.6um -17.9um 214.92um
+box -15.94um 221.7um -15.5um 222.02um
 paint m2
-box -18.25um 214.63um -17.99um 214.89um
+box -15.85um 221.73um -15.59um 221.99um
 paint via1
-box -18.28um 210.92um -17.96um 215.76um
+box -15.88um 217.06um -15.56um 222.86um
 paint m1
-box -18.88um 215.02um -18.56um 215.46um
+box -16.48um 203.58um -16.16um 204.02um
 paint m1
-box -18.94um 215.08um -18.5um 215.4um
+box -16.54um 203.64um -16.1um 203.96um
 paint m2
-box -18.85um 215.11um -18.59um 215.37um
+box -16.45um 203.67um -16.19um 203.93um
 paint via1
-box -18.88um 219.34um -18.56um 219.78um
+box -16.48um 217.32um -16.16um 217.76um
 paint m1
-box -18.94um 219.4um -18.5um 219.72um
+box -16.54um 217.38um -16.1um 217.7um
 paint m2
-box -18.85um 219.43um -18.59um 219.69um
+box -16.45um 217.41um -16.19um 217.67um
 paint via1
-box -18.88um 215.24um -18.56um 220.56um
+box -16.48um 203.8um -16.16um 218.54um
 paint m1
-box -19.48um 143.98um -19.16um 144.42um
+box -17.08um 153.74um -16.76um 154.18um
 paint m1
-box -19.54um 144.04um -19.1um 144.36um
+box -17.14um 153.8um -16.7um 154.12um
 paint m2
-box -19.45um 144.07um -19.19um 144.33um
+box -17.05um 153.83um -16.79um 154.09um
 paint via1
-box -19.48um 202.06um -19.16um 202.5um
+box -17.08um 204.06um -16.76um 204.5um
 paint m1
-box -19.54um 202.12um -19.1um 202.44um
+box -17.14um 204.12um -16.7um 204.44um
 paint m2
-box -19.45um 202.15um -19.19um 202.41um
+box -17.05um 204.15um -16.79um 204.41um
 paint via1
-box -19.48um 144.2um -19.16um 203.28um
+box -17.08um 153.96um -16.76um 205.28um
 paint m1
-box -20.08um 144.46um -19.76um 144.9um
+box -17.68um 154.22um -17.36um 154.66um
 paint m1
-box -20.14um 144.52um -19.7um 144.84um
+box -17.74um 154.28um -17.3um 154.6um
 paint m2
-box -20.05um 144.55um -19.79um 144.81um
+box -17.65um 154.31um -17.39um 154.57um
 paint via1
-box -20.08um 202.54um -19.76um 202.98um
+box -17.68um 204.54um -17.36um 204.98um
 paint m1
-box -20.14um 202.6um -19.7um 202.92um
+box -17.74um 204.6um -17.3um 204.92um
 paint m2
-box -20.05um 202.63um -19.79um 202.89um
+box -17.65um 204.63um -17.39um 204.89um
 paint via1
-box -20.08um 144.68um -19.76um 203.76um
+box -17.68um 154.44um -17.36um 205.76um
 paint m1
-box -20.68um 144.94um -20.36um 145.38um
+box -18.28um 154.7um -17.96um 155.14um
 paint m1
-box -20.74um 145um -20.3um 145.32um
+box -18.34um 154.76um -17.9um 155.08um
 paint m2
-box -20.65um 145.03um -20.39um 145.29um
+box -18.25um 154.79um -17.99um 155.05um
 paint via1
-box -20.68um 203.02um -20.36um 203.46um
+box -18.28um 205.02um -17.96um 205.46um
 paint m1
-box -20.74um 203.08um -20.3um 203.4um
+box -18.34um 205.08um -17.9um 205.4um
 paint m2
-box -20.65um 203.11um -20.39um 203.37um
+box -18.25um 205.11um -17.99um 205.37um
 paint via1
-box -20.68um 145.16um -20.36um 204.24um
+box -18.28um 154.92um -17.96um 206.24um
 paint m1
-box -21.28um 145.42um -20.96um 145.86um
+box -18.88um 155.18um -18.56um 155.62um
 paint m1
-box -21.34um 145.48um -20.9um 145.8um
+box -18.94um 155.24um -18.5um 155.56um
 paint m2
-box -21.25um 145.51um -20.99um 145.77um
+box -18.85um 155.27um -18.59um 155.53um
 paint via1
-box -21.28um 203.5um -20.96um 203.94um
+box -18.88um 205.5um -18.56um 205.94um
 paint m1
-box -21.34um 203.56um -20.9um 203.88um
+box -18.94um 205.56um -18.5um 205.88um
 paint m2
-box -21.25um 203.59um -20.99um 203.85um
+box -18.85um 205.59um -18.59um 205.85um
 paint via1
-box -21.28um 145.64um -20.96um 204.72um
+box -18.88um 155.4um -18.56um 206.72um
 paint m1
-box -21.88um 145.9um -21.56um 146.34um
+box -19.48um 155.66um -19.16um 156.1um
 paint m1
-box -21.94um 145.96um -21.5um 146.28um
+box -19.54um 155.72um -19.1um 156.04um
 paint m2
-box -21.85um 145.99um -21.59um 146.25um
+box -19.45um 155.75um -19.19um 156.01um
 paint via1
-box -21.88um 203.98um -21.56um 204.42um
+box -19.48um 205.98um -19.16um 206.42um
 paint m1
-box -21.94um 204.04um -21.5um 204.36um
+box -19.54um 206.04um -19.1um 206.36um
 paint m2
-box -21.85um 204.07um -21.59um 204.33um
+box -19.45um 206.07um -19.19um 206.33um
 paint via1
-box -21.88um 146.12um -21.56um 205.2um
+box -19.48um 155.88um -19.16um 207.2um
 paint m1
-box -22.48um 146.38um -22.16um 146.82um
+box -20.08um 156.14um -19.76um 156.58um
 paint m1
-box -22.54um 146.44um -22.1um 146.76um
+box -20.14um 156.2um -19.7um 156.52um
 paint m2
-box -22.45um 146.47um -22.19um 146.73um
+box -20.05um 156.23um -19.79um 156.49um
 paint via1
-box -22.48um 204.46um -22.16um 204.9um
+box -20.08um 206.46um -19.76um 206.9um
 paint m1
-box -22.54um 204.52um -22.1um 204.84um
+box -20.14um 206.52um -19.7um 206.84um
 paint m2
-box -22.45um 204.55um -22.19um 204.81um
+box -20.05um 206.55um -19.79um 206.81um
 paint via1
-box -22.48um 146.6um -22.16um 205.68um
+box -20.08um 156.36um -19.76um 207.68um
 paint m1
-box -23.08um 92.02um -22.76um 92.46um
+box -20.68um 98.3um -20.36um 98.74um
 paint m1
-box -23.14um 92.08um -22.7um 92.4um
+box -20.74um 98.36um -20.3um 98.68um
 paint m2
-box -23.05um 92.11um -22.79um 92.37um
+box -20.65um 98.39um -20.39um 98.65um
 paint via1
-box -23.08um 146.86um -22.76um 147.3um
+box -20.68um 156.62um -20.36um 157.06um
 paint m1
-box -23.14um 146.92um -22.7um 147.24um
+box -20.74um 156.68um -20.3um 157um
 paint m2
-box -23.05um 146.95um -22.79um 147.21um
+box -20.65um 156.71um -20.39um 156.97um
 paint via1
-box -23.08um 92.24um -22.76um 148.08um
+box -20.68um 98.52um -20.36um 157.84um
 paint m1
-box -23.68um 92.5um -23.36um 92.94um
+box -21.28um 98.78um -20.96um 99.22um
 paint m1
-box -23.74um 92.56um -23.3um 92.88um
+box -21.34um 98.84um -20.9um 99.16um
 paint m2
-box -23.65um 92.59um -23.39um 92.85um
+box -21.25um 98.87um -20.99um 99.13um
 paint via1
-box -23.68um 147.34um -23.36um 147.78um
+box -21.28um 157.1um -20.96um 157.54um
 paint m1
-box -23.74um 147.4um -23.3um 147.72um
+box -21.34um 157.16um -20.9um 157.48um
 paint m2
-box -23.65um 147.43um -23.39um 147.69um
+box -21.25um 157.19um -20.99um 157.45um
 paint via1
-box -23.68um 92.72um -23.36um 148.56um
+box -21.28um 99um -20.96um 158.32um
 paint m1
-box -24.28um 92.98um -23.96um 93.42um
+box -21.88um 99.26um -21.56um 99.7um
 paint m1
-box -24.34um 93.04um -23.9um 93.36um
+box -21.94um 99.32um -21.5um 99.64um
 paint m2
-box -24.25um 93.07um -23.99um 93.33um
+box -21.85um 99.35um -21.59um 99.61um
 paint via1
-box -24.28um 147.82um -23.96um 148.26um
+box -21.88um 157.58um -21.56um 158.02um
 paint m1
-box -24.34um 147.88um -23.9um 148.2um
+box -21.94um 157.64um -21.5um 157.96um
 paint m2
-box -24.25um 147.91um -23.99um 148.17um
+box -21.85um 157.67um -21.59um 157.93um
 paint via1
-box -24.28um 93.2um -23.96um 149.04um
+box -21.88um 99.48um -21.56um 158.8um
 paint m1
-box -24.88um 84.3um -24.56um 84.74um
+box -22.48um 90.58um -22.16um 91.02um
 paint m1
-box -24.94um 84.36um -24.5um 84.68um
+box -22.54um 90.64um -22.1um 90.96um
 paint m2
-box -24.85um 84.39um -24.59um 84.65um
+box -22.45um 90.67um -22.19um 90.93um
 paint via1
-box -24.88um 93.46um -24.56um 93.9um
+box -22.48um 99.74um -22.16um 100.18um
 paint m1
-box -24.94um 93.52um -24.5um 93.84um
+box -22.54um 99.8um -22.1um 100.12um
 paint m2
-box -24.85um 93.55um -24.59um 93.81um
+box -22.45um 99.83um -22.19um 100.09um
 paint via1
-box -24.88um 148.3um -24.56um 148.74um
+box -22.48um 158.06um -22.16um 158.5um
 paint m1
-box -24.94um 148.36um -24.5um 148.68um
+box -22.54um 158.12um -22.1um 158.44um
 paint m2
-box -24.85um 148.39um -24.59um 148.65um
+box -22.45um 158.15um -22.19um 158.41um
 paint via1
-box -24.88um 84.52um -24.56um 149.52um
+box -22.48um 90.8um -22.16um 159.28um
 paint m1
-box -25.48um 77.06um -25.16um 77.5um
+box -23.08um 83.34um -22.76um 83.78um
 paint m1
-box -25.54um 77.12um -25.1um 77.44um
+box -23.14um 83.4um -22.7um 83.72um
 paint m2
-box -25.45um 77.15um -25.19um 77.41um
+box -23.05um 83.43um -22.79um 83.69um
 paint via1
-box -25.48um 84.78um -25.16um 85.22um
+box -23.08um 91.06um -22.76um 91.5um
 paint m1
-box -25.54um 84.84um -25.1um 85.16um
+box -23.14um 91.12um -22.7um 91.44um
 paint m2
-box -25.45um 84.87um -25.19um 85.13um
+box -23.05um 91.15um -22.79um 91.41um
 paint via1
-box -25.48um 148.78um -25.16um 149.22um
+box -23.08um 158.54um -22.76um 158.98um
 paint m1
-box -25.54um 148.84um -25.1um 149.16um
+box -23.14um 158.6um -22.7um 158.92um
 paint m2
-box -25.45um 148.87um -25.19um 149.13um
+box -23.05um 158.63um -22.79um 158.89um
 paint via1
-box -25.48um 77.28um -25.16um 150um
+box -23.08um 83.56um -22.76um 159.76um
 paint m1
-box -26.08um 61.62um -25.76um 62.06um
+box -23.68um 67.9um -23.36um 68.34um
 paint m1
-box -26.14um 61.68um -25.7um 62um
+box -23.74um 67.96um -23.3um 68.28um
 paint m2
-box -26.05um 61.71um -25.79um 61.97um
+box -23.65um 67.99um -23.39um 68.25um
 paint via1
-box -26.08um 69.34um -25.76um 69.78um
+box -23.68um 75.62um -23.36um 76.06um
 paint m1
-box -26.14um 69.4um -25.7um 69.72um
+box -23.74um 75.68um -23.3um 76um
 paint m2
-box -26.05um 69.43um -25.79um 69.69um
+box -23.65um 75.71um -23.39um 75.97um
 paint via1
-box -26.08um 149.26um -25.76um 149.7um
+box -23.68um 159.02um -23.36um 159.46um
 paint m1
-box -26.14um 149.32um -25.7um 149.64um
+box -23.74um 159.08um -23.3um 159.4um
 paint m2
-box -26.05um 149.35um -25.79um 149.61um
+box -23.65um 159.11um -23.39um 159.37um
 paint via1
-box -26.08um 61.84um -25.76um 150.48um
+box -23.68um 68.12um -23.36um 160.24um
 paint m1
-box -26.68um 149.74um -26.36um 150.18um
+box -24.28um 159.5um -23.96um 159.94um
 paint m1
-box -26.74um 149.8um -26.3um 150.12um
+box -24.34um 159.56um -23.9um 159.88um
 paint m2
-box -26.65um 149.83um -26.39um 150.09um
+box -24.25um 159.59um -23.99um 159.85um
 paint via1
-box -26.68um 204.94um -26.36um 205.38um
+box -24.28um 206.94um -23.96um 207.38um
 paint m1
-box -26.74um 205um -26.3um 205.32um
+box -24.34um 207um -23.9um 207.32um
 paint m2
-box -26.65um 205.03um -26.39um 205.29um
+box -24.25um 207.03um -23.99um 207.29um
 paint via1
-box -26.68um 149.96um -26.36um 206.16um
+box -24.28um 159.72um -23.96um 208.16um
 paint m1
-box -27.28um 150.22um -26.96um 150.66um
+box -24.88um 159.98um -24.56um 160.42um
 paint m1
-box -27.34um 150.28um -26.9um 150.6um
+box -24.94um 160.04um -24.5um 160.36um
 paint m2
-box -27.25um 150.31um -26.99um 150.57um
+box -24.85um 160.07um -24.59um 160.33um
 paint via1
-box -27.28um 205.42um -26.96um 205.86um
+box -24.88um 207.42um -24.56um 207.86um
 paint m1
-box -27.34um 205.48um -26.9um 205.8um
+box -24.94um 207.48um -24.5um 207.8um
 paint m2
-box -27.25um 205.51um -26.99um 205.77um
+box -24.85um 207.51um -24.59um 207.77um
 paint via1
-box -27.28um 150.44um -26.96um 206.64um
+box -24.88um 160.2um -24.56um 208.64um
 paint m1
-box -27.88um 150.7um -27.56um 151.14um
+box -25.48um 160.46um -25.16um 160.9um
 paint m1
-box -27.94um 150.76um -27.5um 151.08um
+box -25.54um 160.52um -25.1um 160.84um
 paint m2
-box -27.85um 150.79um -27.59um 151.05um
+box -25.45um 160.55um -25.19um 160.81um
 paint via1
-box -27.88um 205.9um -27.56um 206.34um
+box -25.48um 207.9um -25.16um 208.34um
 paint m1
-box -27.94um 205.96um -27.5um 206.28um
+box -25.54um 207.96um -25.1um 208.28um
 paint m2
-box -27.85um 205.99um -27.59um 206.25um
+box -25.45um 207.99um -25.19um 208.25um
 paint via1
-box -27.88um 150.92um -27.56um 207.12um
+box -25.48um 160.68um -25.16um 209.12um
 paint m1
-box -28.48um 151.18um -28.16um 151.62um
+box -26.08um 160.94um -25.76um 161.38um
 paint m1
-box -28.54um 151.24um -28.1um 151.56um
+box -26.14um 161um -25.7um 161.32um
 paint m2
-box -28.45um 151.27um -28.19um 151.53um
+box -26.05um 161.03um -25.79um 161.29um
 paint via1
-box -28.48um 206.38um -28.16um 206.82um
+box -26.08um 208.38um -25.76um 208.82um
 paint m1
-box -28.54um 206.44um -28.1um 206.76um
+box -26.14um 208.44um -25.7um 208.76um
 paint m2
-box -28.45um 206.47um -28.19um 206.73um
+box -26.05um 208.47um -25.79um 208.73um
 paint via1
-box -28.48um 151.4um -28.16um 207.6um
+box -26.08um 161.16um -25.76um 209.6um
 paint m1
-box -29.08um 151.66um -28.76um 152.1um
+box -26.68um 161.42um -26.36um 161.86um
 paint m1
-box -29.14um 151.72um -28.7um 152.04um
+box -26.74um 161.48um -26.3um 161.8um
 paint m2
-box -29.05um 151.75um -28.79um 152.01um
+box -26.65um 161.51um -26.39um 161.77um
 paint via1
-box -29.08um 206.86um -28.76um 207.3um
+box -26.68um 208.86um -26.36um 209.3um
 paint m1
-box -29.14um 206.92um -28.7um 207.24um
+box -26.74um 208.92um -26.3um 209.24um
 paint m2
-box -29.05um 206.95um -28.79um 207.21um
+box -26.65um 208.95um -26.39um 209.21um
 paint via1
-box -29.08um 151.88um -28.76um 208.08um
+box -26.68um 161.64um -26.36um 210.08um
 paint m1
-box -29.68um 152.14um -29.36um 152.58um
+box -27.28um 161.9um -26.96um 162.34um
 paint m1
-box -29.74um 152.2um -29.3um 152.52um
+box -27.34um 161.96um -26.9um 162.28um
 paint m2
-box -29.65um 152.23um -29.39um 152.49um
+box -27.25um 161.99um -26.99um 162.25um
 paint via1
-box -29.68um 207.34um -29.36um 207.78um
+box -27.28um 209.34um -26.96um 209.78um
 paint m1
-box -29.74um 207.4um -29.3um 207.72um
+box -27.34um 209.4um -26.9um 209.72um
 paint m2
-box -29.65um 207.43um -29.39um 207.69um
+box -27.25um 209.43um -26.99um 209.69um
 paint via1
-box -29.68um 152.36um -29.36um 208.56um
+box -27.28um 162.12um -26.96um 210.56um
 paint m1
-box -1.96um 166.28um -1.64um 166.6um
+box -1.96um 176.04um -1.64um 176.36um
 paint m1
-box -1.96um 166.22um -1.64um 166.66um
+box -1.96um 175.98um -1.64um 176.42um
 paint m1
-box -2.02um 166.28um -1.58um 166.6um
+box -2.02um 176.04um -1.58um 176.36um
 paint m2
-box -1.93um 166.31um -1.67um 166.57um
+box -1.93um 176.07um -1.67um 176.33um
 paint via1
-box -30.28um 166.28um -1.64um 166.6um
+box -27.88um 176.04um -1.64um 176.36um
 paint m2
-box -30.28um 170.48um -29.96um 170.92um
+box -27.88um 179.86um -27.56um 180.3um
 paint m1
-box -30.34um 170.54um -29.9um 170.86um
+box -27.94um 179.92um -27.5um 180.24um
 paint m2
-box -30.25um 170.57um -29.99um 170.83um
+box -27.85um 179.95um -27.59um 180.21um
 paint via1
-box -30.28um 175.7um -29.96um 176.14um
+box -27.88um 183.74um -27.56um 184.18um
 paint m1
-box -30.34um 175.76um -29.9um 176.08um
+box -27.94um 183.8um -27.5um 184.12um
 paint m2
-box -30.25um 175.79um -29.99um 176.05um
+box -27.85um 183.83um -27.59um 184.09um
 paint via1
-box -30.28um 179.74um -29.96um 180.18um
+box -27.88um 187.4um -27.56um 187.84um
 paint m1
-box -30.34um 179.8um -29.9um 180.12um
+box -27.94um 187.46um -27.5um 187.78um
 paint m2
-box -30.25um 179.83um -29.99um 180.09um
+box -27.85um 187.49um -27.59um 187.75um
 paint via1
-box -30.28um 186.18um -29.96um 186.62um
+box -27.88um 191.06um -27.56um 191.5um
 paint m1
-box -30.34um 186.24um -29.9um 186.56um
+box -27.94um 191.12um -27.5um 191.44um
 paint m2
-box -30.25um 186.27um -29.99um 186.53um
+box -27.85um 191.15um -27.59um 191.41um
 paint via1
-box -30.28um 190.22um -29.96um 190.66um
+box -27.88um 195.2um -27.56um 195.64um
 paint m1
-box -30.34um 190.28um -29.9um 190.6um
+box -27.94um 195.26um -27.5um 195.58um
 paint m2
-box -30.25um 190.31um -29.99um 190.57um
+box -27.85um 195.29um -27.59um 195.55um
 paint via1
-box -30.28um 194.74um -29.96um 195.18um
+box -27.88um 199.34um -27.56um 199.78um
 paint m1
-box -30.34um 194.8um -29.9um 195.12um
+box -27.94um 199.4um -27.5um 199.72um
 paint m2
-box -30.25um 194.83um -29.99um 195.09um
+box -27.85um 199.43um -27.59um 199.69um
 paint via1
-box -30.28um 198.78um -29.96um 199.22um
+box -27.88um 209.82um -27.56um 210.26um
 paint m1
-box -30.34um 198.84um -29.9um 199.16um
+box -27.94um 209.88um -27.5um 210.2um
 paint m2
-box -30.25um 198.87um -29.99um 199.13um
+box -27.85um 209.91um -27.59um 210.17um
 paint via1
-box -30.28um 207.82um -29.96um 208.26um
+box -27.88um 213.96um -27.56um 214.4um
 paint m1
-box -30.34um 207.88um -29.9um 208.2um
+box -27.94um 214.02um -27.5um 214.34um
 paint m2
-box -30.25um 207.91um -29.99um 208.17um
+box -27.85um 214.05um -27.59um 214.31um
 paint via1
-box -30.28um 211.18um -29.96um 211.62um
+box -27.88um 217.8um -27.56um 218.24um
 paint m1
-box -30.34um 211.24um -29.9um 211.56um
+box -27.94um 217.86um -27.5um 218.18um
 paint m2
-box -30.25um 211.27um -29.99um 211.53um
+box -27.85um 217.89um -27.59um 218.15um
 paint via1
-box -30.28um 215.5um -29.96um 215.94um
+box -27.88um 222.12um -27.56um 222.56um
 paint m1
-box -30.34um 215.56um -29.9um 215.88um
+box -27.94um 222.18um -27.5um 222.5um
 paint m2
-box -30.25um 215.59um -29.99um 215.85um
+box -27.85um 222.21um -27.59um 222.47um
 paint via1
-box -30.28um 219.82um -29.96um 220.26um
+box -27.88um 225.3um -27.56um 225.74um
 paint m1
-box -30.34um 219.88um -29.9um 220.2um
+box -27.94um 225.36um -27.5um 225.68um
 paint m2
-box -30.25um 219.91um -29.99um 220.17um
+box -27.85um 225.39um -27.59um 225.65um
 paint via1
-box -30.28um 223.38um -29.96um 223.82um
+box -27.88um 175.98um -27.56um 176.42um
 paint m1
-box -30.34um 223.44um -29.9um 223.76um
+box -27.94um 176.04um -27.5um 176.36um
 paint m2
-box -30.25um 223.47um -29.99um 223.73um
+box -27.85um 176.07um -27.59um 176.33um
 paint via1
-box -30.28um 166.22um -29.96um 166.66um
+box -27.88um 176.2um -27.56um 226.52um
+paint m1
+box -28.48um -4.26um -4.84um -3.94um
+paint m2
+box -28.48um 12.42um -28.16um 12.86um
 paint m1
-box -30.34um 166.28um -29.9um 166.6um
+box -28.54um 12.48um -28.1um 12.8um
 paint m2
-box -30.25um 166.31um -29.99um 166.57um
+box -28.45um 12.51um -28.19um 12.77um
 paint via1
-box -30.28um 166.44um -29.96um 224.6um
+box -28.48um 20.14um -28.16um 20.58um
 paint m1
-box -30.88um -4.26um -4.84um -3.94um
+box -28.54um 20.2um -28.1um 20.52um
 paint m2
-box -30.88um 12.42um -30.56um 12.86um
+box -28.45um 20.23um -28.19um 20.49um
+paint via1
+box -28.48um 27.86um -28.16um 28.3um
 paint m1
-box -30.94um 12.48um -30.5um 12.8um
+box -28.54um 27.92um -28.1um 28.24um
 paint m2
-box -30.85um 12.51um -30.59um 12.77um
+box -28.45um 27.95um -28.19um 28.21um
 paint via1
-box -30.88um 20.14um -30.56um 20.58um
+box -28.48um 35.58um -28.16um 36.02um
 paint m1
-box -30.94um 20.2um -30.5um 20.52um
+box -28.54um 35.64um -28.1um 35.96um
 paint m2
-box -30.85um 20.23um -30.59um 20.49um
+box -28.45um 35.67um -28.19um 35.93um
 paint via1
-box -30.88um 27.86um -30.56um 28.3um
+box -28.48um 43.3um -28.16um 43.74um
 paint m1
-box -30.94um 27.92um -30.5um 28.24um
+box -28.54um 43.36um -28.1um 43.68um
 paint m2
-box -30.85um 27.95um -30.59um 28.21um
+box -28.45um 43.39um -28.19um 43.65um
 paint via1
-box -30.88um 35.58um -30.56um 36.02um
+box -28.48um 51.02um -28.16um 51.46um
 paint m1
-box -30.94um 35.64um -30.5um 35.96um
+box -28.54um 51.08um -28.1um 51.4um
 paint m2
-box -30.85um 35.67um -30.59um 35.93um
+box -28.45um 51.11um -28.19um 51.37um
 paint via1
-box -30.88um 43.3um -30.56um 43.74um
+box -28.48um 58.74um -28.16um 59.18um
 paint m1
-box -30.94um 43.36um -30.5um 43.68um
+box -28.54um 58.8um -28.1um 59.12um
 paint m2
-box -30.85um 43.39um -30.59um 43.65um
+box -28.45um 58.83um -28.19um 59.09um
 paint via1
-box -30.88um 51.02um -30.56um 51.46um
+box -28.48um 68.38um -28.16um 68.82um
 paint m1
-box -30.94um 51.08um -30.5um 51.4um
+box -28.54um 68.44um -28.1um 68.76um
 paint m2
-box -30.85um 51.11um -30.59um 51.37um
+box -28.45um 68.47um -28.19um 68.73um
 paint via1
-box -30.88um 62.1um -30.56um 62.54um
+box -28.48um 76.1um -28.16um 76.54um
 paint m1
-box -30.94um 62.16um -30.5um 62.48um
+box -28.54um 76.16um -28.1um 76.48um
 paint m2
-box -30.85um 62.19um -30.59um 62.45um
+box -28.45um 76.19um -28.19um 76.45um
 paint via1
-box -30.88um 69.82um -30.56um 70.26um
+box -28.48um 83.82um -28.16um 84.26um
 paint m1
-box -30.94um 69.88um -30.5um 70.2um
+box -28.54um 83.88um -28.1um 84.2um
 paint m2
-box -30.85um 69.91um -30.59um 70.17um
+box -28.45um 83.91um -28.19um 84.17um
 paint via1
-box -30.88um 77.54um -30.56um 77.98um
+box -28.48um 91.54um -28.16um 91.98um
 paint m1
-box -30.94um 77.6um -30.5um 77.92um
+box -28.54um 91.6um -28.1um 91.92um
 paint m2
-box -30.85um 77.63um -30.59um 77.89um
+box -28.45um 91.63um -28.19um 91.89um
 paint via1
-box -30.88um 85.26um -30.56um 85.7um
+box -28.48um 100.22um -28.16um 100.66um
 paint m1
-box -30.94um 85.32um -30.5um 85.64um
+box -28.54um 100.28um -28.1um 100.6um
 paint m2
-box -30.85um 85.35um -30.59um 85.61um
+box -28.45um 100.31um -28.19um 100.57um
 paint via1
-box -30.88um 93.94um -30.56um 94.38um
+box -28.48um 162.38um -28.16um 162.82um
 paint m1
-box -30.94um 94um -30.5um 94.32um
+box -28.54um 162.44um -28.1um 162.76um
 paint m2
-box -30.85um 94.03um -30.59um 94.29um
+box -28.45um 162.47um -28.19um 162.73um
 paint via1
-box -30.88um 152.62um -30.56um 153.06um
+box -28.48um 187.88um -28.16um 188.32um
 paint m1
-box -30.94um 152.68um -30.5um 153um
+box -28.54um 187.94um -28.1um 188.26um
 paint m2
-box -30.85um 152.71um -30.59um 152.97um
+box -28.45um 187.97um -28.19um 188.23um
 paint via1
-box -30.88um 190.7um -30.56um 191.14um
+box -28.48um 191.54um -28.16um 191.98um
 paint m1
-box -30.94um 190.76um -30.5um 191.08um
+box -28.54um 191.6um -28.1um 191.92um
 paint m2
-box -30.85um 190.79um -30.59um 191.05um
+box -28.45um 191.63um -28.19um 191.89um
 paint via1
-box -30.88um 211.66um -30.56um 212.1um
+box -28.48um 195.68um -28.16um 196.12um
 paint m1
-box -30.94um 211.72um -30.5um 212.04um
+box -28.54um 195.74um -28.1um 196.06um
 paint m2
-box -30.85um 211.75um -30.59um 212.01um
+box -28.45um 195.77um -28.19um 196.03um
 paint via1
-box -30.88um 215.98um -30.56um 216.42um
+box -28.48um 218.28um -28.16um 218.72um
 paint m1
-box -30.94um 216.04um -30.5um 216.36um
+box -28.54um 218.34um -28.1um 218.66um
 paint m2
-box -30.85um 216.07um -30.59um 216.33um
+box -28.45um 218.37um -28.19um 218.63um
 paint via1
-box -30.88um 220.3um -30.56um 220.74um
+box -28.48um 222.6um -28.16um 223.04um
 paint m1
-box -30.94um 220.36um -30.5um 220.68um
+box -28.54um 222.66um -28.1um 222.98um
 paint m2
-box -30.85um 220.39um -30.59um 220.65um
+box -28.45um 222.69um -28.19um 222.95um
 paint via1
-box -30.88um -4.32um -30.56um -3.88um
+box -28.48um -4.32um -28.16um -3.88um
 paint m1
-box -30.94um -4.26um -30.5um -3.94um
+box -28.54um -4.26um -28.1um -3.94um
 paint m2
-box -30.85um -4.23um -30.59um -3.97um
+box -28.45um -4.23um -28.19um -3.97um
 paint via1
-box -30.88um -4.1um -30.56um 221.52um
+box -28.48um -4.1um -28.16um 223.82um
 paint m1
 box -1.96um -1.96um -1.64um -1.64um
 paint m1
@@ -11991,197 +12719,203 @@ box -2.02um -1.96um -1.58um -1.64um
 paint m2
 box -1.93um -1.93um -1.67um -1.67um
 paint via1
-box -31.48um -1.96um -1.64um -1.64um
+box -29.08um -1.96um -1.64um -1.64um
 paint m2
-box -31.48um -5.76um -2.34um -5.44um
+box -29.08um -5.76um -2.34um -5.44um
 paint m2
-box -31.48um 5.44um -31.16um 5.88um
+box -29.08um 5.44um -28.76um 5.88um
 paint m1
-box -31.54um 5.5um -31.1um 5.82um
+box -29.14um 5.5um -28.7um 5.82um
 paint m2
-box -31.45um 5.53um -31.19um 5.79um
+box -29.05um 5.53um -28.79um 5.79um
 paint via1
-box -31.48um 12.9um -31.16um 13.34um
+box -29.08um 12.9um -28.76um 13.34um
 paint m1
-box -31.54um 12.96um -31.1um 13.28um
+box -29.14um 12.96um -28.7um 13.28um
 paint m2
-box -31.45um 12.99um -31.19um 13.25um
+box -29.05um 12.99um -28.79um 13.25um
 paint via1
-box -31.48um 20.62um -31.16um 21.06um
+box -29.08um 20.62um -28.76um 21.06um
 paint m1
-box -31.54um 20.68um -31.1um 21um
+box -29.14um 20.68um -28.7um 21um
 paint m2
-box -31.45um 20.71um -31.19um 20.97um
+box -29.05um 20.71um -28.79um 20.97um
 paint via1
-box -31.48um 28.34um -31.16um 28.78um
+box -29.08um 28.34um -28.76um 28.78um
 paint m1
-box -31.54um 28.4um -31.1um 28.72um
+box -29.14um 28.4um -28.7um 28.72um
 paint m2
-box -31.45um 28.43um -31.19um 28.69um
+box -29.05um 28.43um -28.79um 28.69um
 paint via1
-box -31.48um 36.06um -31.16um 36.5um
+box -29.08um 36.06um -28.76um 36.5um
 paint m1
-box -31.54um 36.12um -31.1um 36.44um
+box -29.14um 36.12um -28.7um 36.44um
 paint m2
-box -31.45um 36.15um -31.19um 36.41um
+box -29.05um 36.15um -28.79um 36.41um
 paint via1
-box -31.48um 43.78um -31.16um 44.22um
+box -29.08um 43.78um -28.76um 44.22um
 paint m1
-box -31.54um 43.84um -31.1um 44.16um
+box -29.14um 43.84um -28.7um 44.16um
 paint m2
-box -31.45um 43.87um -31.19um 44.13um
+box -29.05um 43.87um -28.79um 44.13um
 paint via1
-box -31.48um 51.5um -31.16um 51.94um
+box -29.08um 51.5um -28.76um 51.94um
 paint m1
-box -31.54um 51.56um -31.1um 51.88um
+box -29.14um 51.56um -28.7um 51.88um
 paint m2
-box -31.45um 51.59um -31.19um 51.85um
+box -29.05um 51.59um -28.79um 51.85um
 paint via1
-box -31.48um 62.58um -31.16um 63.02um
+box -29.08um 59.22um -28.76um 59.66um
 paint m1
-box -31.54um 62.64um -31.1um 62.96um
+box -29.14um 59.28um -28.7um 59.6um
 paint m2
-box -31.45um 62.67um -31.19um 62.93um
+box -29.05um 59.31um -28.79um 59.57um
 paint via1
-box -31.48um 70.3um -31.16um 70.74um
+box -29.08um 68.86um -28.76um 69.3um
 paint m1
-box -31.54um 70.36um -31.1um 70.68um
+box -29.14um 68.92um -28.7um 69.24um
 paint m2
-box -31.45um 70.39um -31.19um 70.65um
+box -29.05um 68.95um -28.79um 69.21um
 paint via1
-box -31.48um 78.02um -31.16um 78.46um
+box -29.08um 76.58um -28.76um 77.02um
 paint m1
-box -31.54um 78.08um -31.1um 78.4um
+box -29.14um 76.64um -28.7um 76.96um
 paint m2
-box -31.45um 78.11um -31.19um 78.37um
+box -29.05um 76.67um -28.79um 76.93um
 paint via1
-box -31.48um 85.74um -31.16um 86.18um
+box -29.08um 84.3um -28.76um 84.74um
 paint m1
-box -31.54um 85.8um -31.1um 86.12um
+box -29.14um 84.36um -28.7um 84.68um
 paint m2
-box -31.45um 85.83um -31.19um 86.09um
+box -29.05um 84.39um -28.79um 84.65um
 paint via1
-box -31.48um 94.42um -31.16um 94.86um
+box -29.08um 92.02um -28.76um 92.46um
 paint m1
-box -31.54um 94.48um -31.1um 94.8um
+box -29.14um 92.08um -28.7um 92.4um
 paint m2
-box -31.45um 94.51um -31.19um 94.77um
+box -29.05um 92.11um -28.79um 92.37um
 paint via1
-box -31.48um 102.62um -31.16um 103.06um
+box -29.08um 100.7um -28.76um 101.14um
 paint m1
-box -31.54um 102.68um -31.1um 103um
+box -29.14um 100.76um -28.7um 101.08um
 paint m2
-box -31.45um 102.71um -31.19um 102.97um
+box -29.05um 100.79um -28.79um 101.05um
 paint via1
-box -31.48um 111.3um -31.16um 111.74um
+box -29.08um 108.9um -28.76um 109.34um
 paint m1
-box -31.54um 111.36um -31.1um 111.68um
+box -29.14um 108.96um -28.7um 109.28um
 paint m2
-box -31.45um 111.39um -31.19um 111.65um
+box -29.05um 108.99um -28.79um 109.25um
 paint via1
-box -31.48um 120.46um -31.16um 120.9um
+box -29.08um 117.58um -28.76um 118.02um
 paint m1
-box -31.54um 120.52um -31.1um 120.84um
+box -29.14um 117.64um -28.7um 117.96um
 paint m2
-box -31.45um 120.55um -31.19um 120.81um
+box -29.05um 117.67um -28.79um 117.93um
 paint via1
-box -31.48um 129.62um -31.16um 130.06um
+box -29.08um 126.74um -28.76um 127.18um
 paint m1
-box -31.54um 129.68um -31.1um 130um
+box -29.14um 126.8um -28.7um 127.12um
 paint m2
-box -31.45um 129.71um -31.19um 129.97um
+box -29.05um 126.83um -28.79um 127.09um
 paint via1
-box -31.48um 138.78um -31.16um 139.22um
+box -29.08um 135.42um -28.76um 135.86um
 paint m1
-box -31.54um 138.84um -31.1um 139.16um
+box -29.14um 135.48um -28.7um 135.8um
 paint m2
-box -31.45um 138.87um -31.19um 139.13um
+box -29.05um 135.51um -28.79um 135.77um
 paint via1
-box -31.48um 153.1um -31.16um 153.54um
+box -29.08um 144.1um -28.76um 144.54um
 paint m1
-box -31.54um 153.16um -31.1um 153.48um
+box -29.14um 144.16um -28.7um 144.48um
 paint m2
-box -31.45um 153.19um -31.19um 153.45um
+box -29.05um 144.19um -28.79um 144.45um
 paint via1
-box -31.48um 159.38um -31.16um 159.82um
+box -29.08um 162.86um -28.76um 163.3um
 paint m1
-box -31.54um 159.44um -31.1um 159.76um
+box -29.14um 162.92um -28.7um 163.24um
 paint m2
-box -31.45um 159.47um -31.19um 159.73um
+box -29.05um 162.95um -28.79um 163.21um
 paint via1
-box -31.48um -2.02um -31.16um -1.58um
+box -29.08um 169.14um -28.76um 169.58um
 paint m1
-box -31.54um -1.96um -31.1um -1.64um
+box -29.14um 169.2um -28.7um 169.52um
 paint m2
-box -31.45um -1.93um -31.19um -1.67um
+box -29.05um 169.23um -28.79um 169.49um
 paint via1
-box -31.48um -5.82um -31.16um -5.38um
+box -29.08um -2.02um -28.76um -1.58um
 paint m1
-box -31.54um -5.76um -31.1um -5.44um
+box -29.14um -1.96um -28.7um -1.64um
 paint m2
-box -31.45um -5.73um -31.19um -5.47um
+box -29.05um -1.93um -28.79um -1.67um
 paint via1
-box -31.48um -5.6um -31.16um 160.6um
+box -29.08um -5.82um -28.76um -5.38um
 paint m1
-box -32.08um 103.1um -31.76um 103.54um
-paint m1
-box -32.14um 103.16um -31.7um 103.48um
+box -29.14um -5.76um -28.7um -5.44um
 paint m2
-box -32.05um 103.19um -31.79um 103.45um
+box -29.05um -5.73um -28.79um -5.47um
 paint via1
-box -32.08um 111.78um -31.76um 112.22um
+box -29.08um -5.6um -28.76um 170.36um
 paint m1
-box -32.14um 111.84um -31.7um 112.16um
-paint m2
-box -32.05um 111.87um -31.79um 112.13um
-paint via1
-box -32.08um 120.94um -31.76um 121.38um
+box -29.68um 109.38um -29.36um 109.82um
 paint m1
-box -32.14um 121um -31.7um 121.32um
+box -29.74um 109.44um -29.3um 109.76um
 paint m2
-box -32.05um 121.03um -31.79um 121.29um
+box -29.65um 109.47um -29.39um 109.73um
 paint via1
-box -32.08um 130.1um -31.76um 130.54um
+box -29.68um 118.06um -29.36um 118.5um
 paint m1
-box -32.14um 130.16um -31.7um 130.48um
+box -29.74um 118.12um -29.3um 118.44um
 paint m2
-box -32.05um 130.19um -31.79um 130.45um
+box -29.65um 118.15um -29.39um 118.41um
 paint via1
-box -32.08um 139.26um -31.76um 139.7um
+box -29.68um 127.22um -29.36um 127.66um
 paint m1
-box -32.14um 139.32um -31.7um 139.64um
+box -29.74um 127.28um -29.3um 127.6um
 paint m2
-box -32.05um 139.35um -31.79um 139.61um
+box -29.65um 127.31um -29.39um 127.57um
 paint via1
-box -32.08um 103.32um -31.76um 140.48um
+box -29.68um 135.9um -29.36um 136.34um
+paint m1
+box -29.74um 135.96um -29.3um 136.28um
+paint m2
+box -29.65um 135.99um -29.39um 136.25um
+paint via1
+box -29.68um 144.58um -29.36um 145.02um
+paint m1
+box -29.74um 144.64um -29.3um 144.96um
+paint m2
+box -29.65um 144.67um -29.39um 144.93um
+paint via1
+box -29.68um 109.6um -29.36um 145.8um
 paint m1
 
 # ports
-box -30.28um 224.2um -29.96um 224.6um
+box -27.88um 226.12um -27.56um 226.52um
 label VDD c metal1
 port make
-box -31.48um 160.2um -31.16um 160.6um
+box -29.08um 169.96um -28.76um 170.36um
 label VSS c metal1
 port make
-box -30.88um 221.12um -30.56um 221.52um
+box -28.48um 223.42um -28.16um 223.82um
 label VREF c metal1
 port make
-box -26.68um 205.76um -26.36um 206.16um
+box -24.28um 207.76um -23.96um 208.16um
 label TRIM0 c metal1
 port make
-box -27.28um 206.24um -26.96um 206.64um
+box -24.88um 208.24um -24.56um 208.64um
 label TRIM1 c metal1
 port make
-box -27.88um 206.72um -27.56um 207.12um
+box -25.48um 208.72um -25.16um 209.12um
 label TRIM2 c metal1
 port make
-box -28.48um 207.2um -28.16um 207.6um
+box -26.08um 209.2um -25.76um 209.6um
 label TRIM3 c metal1
 port make
-box -29.08um 207.68um -28.76um 208.08um
+box -26.68um 209.68um -26.36um 210.08um
 label TRIM4 c metal1
 port make
-box -29.68um 208.16um -29.36um 208.56um
+box -27.28um 210.16um -26.96um 210.56um
 label TRIM5 c metal1
 port make
 

@@ -2,27 +2,216 @@
 # test_bench.py  command benches of vref
 # ------------------------------------------------------------------------------
 
+import math
 import subprocess
+import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from wakref import bench, design, kit, netlist
+from wakref import acm, bench, design, kit, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
+DESIGN = ROOT / "designs" / "vref.toml"
 PDK_ROOT = str(kit.root())
+NMOS, PMOS = bench.NMOS, bench.PMOS
 
 
-def test_injectors_found_in_either_terminal_order():
-    found = bench.injectors((CASES / "extracted.spice").read_text())
-    assert [line.split()[0] for line in found] == ["X1", "X3"]
+def extracted(drop=(), add=()):
+    lines = [line for line in (CASES / "extracted.spice").read_text().splitlines() if line.split()[0] not in drop]
+    return bench.transistors(lines[:-1] + list(add) + lines[-1:])
 
 
-def test_injectors_in_the_schematic():
-    text = netlist.spice(design.expand(design.load(ROOT / "designs" / "vref.toml")))
-    assert [line.split()[0] for line in bench.injectors(text)] == ["XSUI1_1", "XSUI2_1"]
+def schematic():
+    return netlist.spice(design.expand(design.load(DESIGN)))
 
+
+# ------------------------------------------------------------------------------
+# Start-up devices
+# ------------------------------------------------------------------------------
+
+def test_startup_devices_by_their_nets_and_the_traced_copy():
+    assert bench.startup_devices(extracted()) == {f"X{index}" for index in range(1, 16)} | {"X50", "X52", "X53"}
+
+
+def test_startup_devices_in_the_schematic():
+    devices = bench.transistors(schematic().splitlines())
+    found = bench.startup_devices(devices)
+    assert {"XSUI1_1", "XSUI2_1", "XSUI3_1", "XSUIS_1", "XSUPD_1", "XSURS_1", "XSUC_1", "XSUSW_1", "XSUPU1_1"} <= found
+    assert {device.name for device in devices if device.name.startswith("XSUQ")} <= found
+    assert not any(name.startswith("XM") for name in found)
+
+
+@pytest.mark.parametrize("drop, add, count", [
+    (["X1"], [], 2),
+    (["X1", "X52", "X53"], [], 0),
+    ([], ["X43 gc st sui VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4"], 4),
+])
+def test_injectors_other_than_one_each_to_gc_g34_and_g12_fail(drop, add, count):
+    with pytest.raises(bench.BenchError, match=f"found {count}, feeding"):
+        bench.startup_devices(extracted(drop, add))
+
+
+def test_missing_injector_switch_fails():
+    with pytest.raises(bench.BenchError, match="injector switch .* found 0$"):
+        bench.startup_devices(extracted(drop=["X50"]))
+
+
+def test_broken_copy_stack_fails():
+    with pytest.raises(bench.BenchError, match="from X15 cannot be traced past a_1210_10702#"):
+        bench.startup_devices(extracted(drop=["X11"]))
+
+
+# ------------------------------------------------------------------------------
+# Devices and stacks of the headroom row
+# ------------------------------------------------------------------------------
+
+def roles(items):
+    found = {}
+    for item in items:
+        found.setdefault(item.role, []).append(item)
+    return found
+
+
+def test_headroom_roles_in_the_extraction():
+    devices = extracted()
+    found = roles(bench.judged(devices, bench.startup_devices(devices)))
+    assert {role: [item.probe.name for item in items] for role, items in found.items()} == {
+        "M1": ["X16"], "M2": ["X17", "X18"], "M2C": ["X19"],
+        "MP1": ["X20"], "MP2": ["X25"], "MP3": ["X28"], "MPO": ["X33", "X36"]}
+    assert all(item.units == 4 and item.ratio == pytest.approx(0.42 / 80) for item in found["MPO"])
+    assert (found["MPO"][0].a, found["MPO"][0].b) == ("vdd", "vref")
+
+
+def test_headroom_roles_in_the_schematic():
+    chosen = design.load(DESIGN)
+    devices = bench.transistors(schematic().splitlines())
+    found = roles(bench.judged(devices, bench.startup_devices(devices)))
+    assert len(found["MPO"]) == chosen["mirror"]["output"]
+    assert len(found["MP2"]) == chosen["mirror"]["m2"]
+    assert {item.units for role in bench.BRANCHES for item in found[role]} == {chosen["pmos_unit"]["series"]}
+
+
+@pytest.mark.parametrize("drop, add, message", [
+    (["X19"], [], r"\(M2C\)"),
+    (["X28", "X29", "X30", "X31"], [], r"\(MP3\)"),
+    (["X22"], [], "from X20 cannot be traced past a_n410_4202#"),
+    ([], ["X41 a_990_4202# gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20"], "cannot be traced past a_990_4202#"),
+    ([], ["X41 a_5_1# gp a_5_2# VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20"], "units on no stack traced from VDD: X41$"),
+    (["X21"], ["X21 a_n410_2102# gp a_n410_4202# VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20"],
+     r"X20 \(MP1\) has units of unequal size"),
+])
+def test_broken_headroom_devices_fail(drop, add, message):
+    devices = extracted(drop, add)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.judged(devices, bench.startup_devices(devices))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X1 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=x", "no readable w and l"),
+    ("X1 a b c sky130_fd_pr__nfet_01v8_lvt d w=4 l=8.5", "garbled device line"),
+    ("X1 a b c d sky130_fd_pr__nfet_01v8_lvt w=0 l=8.5", "must be positive"),
+])
+def test_garbled_device_line_fails(line, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.transistors([line])
+
+
+def test_continuation_line_is_read():
+    device, = bench.transistors(bench.lines_of("X1 a b c d sky130_fd_pr__nfet_01v8_lvt\n+ w=4 l=8.5\n"))
+    assert (device.w, device.l) == (4.0, 8.5)
+
+
+# ------------------------------------------------------------------------------
+# Saturation margin
+# ------------------------------------------------------------------------------
+
+def fit_file(folder, device="nfet_01v8_lvt", corner="tt", isq=100e-9):
+    lines = [f'device = "{device}"', f'corner = "{corner}"', "v0 = 1.0", "kvt = -1e-3"]
+    for temp in (-20.0, 30.0, 80.0):
+        lines += ["[[point]]", f"temp = {temp}", f"isq = {isq}"]
+    (Path(folder) / f"{device}-{corner}.toml").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def single(name="X17"):
+    return bench.Judged("M2", bench.Device(name, "d2", "g12", "x", NMOS, 4.0, 8.5), 4.0 / 8.5, "d2", "x")
+
+
+def stack(name="X33"):
+    return bench.Judged("MPO", bench.Device(name, "vdd", "gp", "a_1#", PMOS, 0.42, 20.0), 0.42 / 80, "vdd", "vref", 4)
+
+
+def values(item, vds, current=1e-9):
+    probe = f"@m.x1.{item.probe.name.lower()}.m{item.probe.model}[id]"
+    if item.a == "vdd":
+        return {probe: -current, "v(vdd)": 1.2, "v(vref)": 1.2 - vds}
+    return {probe: current, f"v(x1.{item.a})": 0.3 + vds, f"v(x1.{item.b})": 0.3}
+
+
+def test_saturation_voltage_by_hand():
+    ut = float(acm.thermal_voltage(27.0))
+    # i_f of 0, 3 and 8 give U_T (3 + 1), U_T (3 + 2) and U_T (3 + 3)
+    assert bench.saturation_voltage(1e-15, 100e-9, 4 / 8.5, 27.0) == pytest.approx(4 * ut, rel=1e-6)
+    assert bench.saturation_voltage(3 * 100e-9 * 4 / 8.5, 100e-9, 4 / 8.5, 27.0) == pytest.approx(5 * ut)
+    assert bench.saturation_voltage(-8 * 100e-9 * 4 / 8.5, 100e-9, 4 / 8.5, 27.0) == pytest.approx(6 * ut)
+
+
+@pytest.mark.parametrize("current, isq, ratio", [(math.nan, 1e-7, 0.5), (1e-9, 0.0, 0.5), (1e-9, 1e-7, -0.5)])
+def test_saturation_voltage_of_garbled_input_fails(current, isq, ratio):
+    with pytest.raises(bench.BenchError):
+        bench.saturation_voltage(current, isq, ratio, 27.0)
+
+
+@pytest.mark.parametrize("item", [single(), stack()], ids=["single", "stack"])
+@pytest.mark.parametrize("offset", [1e-6, -1e-6])
+def test_margin_just_past_the_saturation_voltage(tmp_path, item, offset):
+    fit_file(tmp_path)
+    fit_file(tmp_path, "pfet_01v8_lvt", isq=10e-9)
+    isq = 100e-9 if item.probe.model == NMOS else 10e-9
+    vsat = bench.saturation_voltage(1e-9, isq, item.ratio, 27.0)
+    (margin, vds, found, judged), = bench.margins([item], values(item, vsat + offset), "tt", 27.0, tmp_path)
+    assert judged is item and found == pytest.approx(vsat)
+    assert margin == pytest.approx(offset, abs=1e-9)
+    assert math.copysign(1, margin) == math.copysign(1, offset)
+
+
+@pytest.mark.parametrize("order", [(0.10, 0.30), (0.30, 0.10)])
+def test_least_margin_in_either_order(tmp_path, order):
+    fit_file(tmp_path)
+    fit_file(tmp_path, "pfet_01v8_lvt", isq=10e-9)
+    items = [single(), stack()]
+    found = bench.margins(items, values(items[0], order[0]) | values(items[1], order[1]), "tt", 27.0, tmp_path)
+    worst = min(found, key=lambda entry: entry[0])
+    assert worst[3] is items[order.index(0.10)]
+    assert worst[0] == pytest.approx(0.10 - worst[2])
+
+
+@pytest.mark.parametrize("key", ["@m.x1.x33.msky130_fd_pr__pfet_01v8_lvt[id]", "v(vref)"])
+def test_missing_printed_value_fails(tmp_path, key):
+    printed = values(stack(), 0.3)
+    printed.pop(key)
+    with pytest.raises(bench.BenchError, match=r"printed no .* for X33 \(MPO\)"):
+        bench.margins([stack()], printed, "tt", 27.0, fit_file(tmp_path, "pfet_01v8_lvt"))
+
+
+def test_missing_or_garbled_fit_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="headroom"):
+        bench.margins([single()], values(single(), 0.3), "ss", 27.0, fit_file(tmp_path))
+    (tmp_path / "nfet_01v8_lvt-tt.toml").write_text("device = \n")
+    with pytest.raises(bench.BenchError, match="headroom"):
+        bench.margins([single()], values(single(), 0.3), "tt", 27.0, tmp_path)
+
+
+def test_project_fit_gives_the_unit_current():
+    assert 80e-9 < bench.specific_current(NMOS, "tt", 27.0, ROOT / "runs" / "fit") < 130e-9
+
+
+# ------------------------------------------------------------------------------
+# The dc bench
+# ------------------------------------------------------------------------------
 
 def test_dc_without_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
@@ -42,38 +231,81 @@ def header(tmp_path):
     return path
 
 
-def test_dc_with_one_injector_fails(monkeypatch, capsys, tmp_path):
+def settings(monkeypatch, tmp_path, netlist_path):
+    monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "extracted_one_injector.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.5")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+
+
+def test_dc_without_the_injector_fails(monkeypatch, capsys, tmp_path):
+    settings(monkeypatch, tmp_path, CASES / "extracted_no_injector.spice")
     assert bench.main(["dc"]) == 1
-    assert "found 1" in capsys.readouterr().err
+    assert "found 0" in capsys.readouterr().err
+
+
+def test_dc_with_a_garbled_temperature_fails(monkeypatch, capsys, tmp_path):
+    settings(monkeypatch, tmp_path, CASES / "extracted.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert bench.main(["dc"]) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+def operating_point(tmp_path, name, text, vdd, prints):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {name}", header(tmp_path).read_text(), text, f"Vdd vdd 0 {vdd}",
+        *[f"VT{bit} t{bit} 0 {vdd if (31 >> bit) & 1 else 0}" for bit in range(6)],
+        "X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref", ".control", "op", *(f"print {name}" for name in prints),
+        ".endc", ".end", ""]))
+    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = {}
+    for line in log.splitlines():
+        key, equals, value = line.partition(" = ")
+        if equals and key.strip() in prints:
+            found[key.strip()] = float(value)
+    assert set(found) == set(prints)
+    return found
 
 
 def test_dc_on_the_schematic(monkeypatch, capsys, tmp_path):
-    """The dc bench on the schematic at tt, against a separate operating point of the same circuit."""
+    """The dc bench on the schematic at tt, against separate operating points of the same circuit."""
     cells = tmp_path / "cells.spice"
-    cells.write_text(netlist.spice(design.expand(design.load(ROOT / "designs" / "vref.toml"))))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
+    cells.write_text(schematic())
+    settings(monkeypatch, tmp_path, cells)
     assert bench.main(["dc"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    idd, vout, shift = (float(printed[name]) for name in ("idd_na", "vref_mv", "startup_shift_mv"))
+    out = capsys.readouterr().out.splitlines()
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in out if " = " in line)}
+    least = {line.split()[0]: float(line.split()[-1]) for line in out if line.startswith("  ")}
+    assert set(least) == {*bench.SINGLES, *bench.BRANCHES}
+    assert printed["headroom_mv"] == pytest.approx(min(least.values()), abs=1e-3)
 
-    # second simulation: the supply current as the sum of the branch currents it feeds
-    deck = tmp_path / "check.sp"
-    trim = " ".join("1.5" if (31 >> bit) & 1 else "0" for bit in range(6))
-    deck.write_text("\n".join([
-        "* branch currents", header(tmp_path).read_text(), cells.read_text(), "Vdd vdd 0 1.5",
-        *[f"VT{bit} t{bit} 0 {value}" for bit, value in enumerate(trim.split())],
-        "X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref", ".control", "op",
-        "print @m.x1.xmv1_1.msky130_fd_pr__nfet_01v8_lvt[id]", ".endc", ".end", ""]))
-    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
-    output = float(next(line for line in log.splitlines() if line.startswith("@m.x1.xmv1_1")).split("=")[1])
-    # the supply feeds the output branch (a = 2) and 3.5 branches of the core, plus the start-up
-    assert idd == pytest.approx(output * 1e9 * 5.5 / 2, rel=0.15)
-    assert 400 < vout < 800
-    assert shift < 0.3
+    # the supply current as the sum of the mirror branches, each a multiple of the output stack
+    output, idd = "@m.x1.xmv1_1.msky130_fd_pr__nfet_01v8_lvt[id]", "i(vdd)"
+    full = operating_point(tmp_path, "full", cells.read_text(), 1.5, [output, idd])
+    mirror = design.load(DESIGN)["mirror"]
+    stacks = mirror["m1"] + mirror["m2"] + mirror["m3"] + mirror["output"]
+    assert printed["idd_na"] == pytest.approx(full[output] * 1e9 * stacks / mirror["output"], rel=0.15)
+    assert printed["idd_na"] == pytest.approx(-full[idd] * 1e9, rel=1e-4)
+    assert 400 < printed["vref_mv"] < 800 and printed["startup_shift_mv"] < 0.3
+
+    # the start-up current against the circuit without any device whose name starts with SU
+    bare = "\n".join(line for line in cells.read_text().splitlines() if not line.startswith("XSU"))
+    without = operating_point(tmp_path, "bare", bare, 1.5, [idd])
+    assert printed["startup_idd_na"] == pytest.approx((without[idd] - full[idd]) * 1e9, abs=1e-3)
+    # the off switch SUIS feeds GP a few picoamperes from its well, so the
+    # difference can fall just below zero
+    assert -0.05 < printed["startup_idd_na"] < 1.0
+
+    # MP2 by hand at 1.2 V: V_SD = 1.2 V - V(GP), W/L = w / (N l), I_SQ between the fit's points
+    unit = design.load(DESIGN)["pmos_unit"]
+    first = f"@m.x1.xmp2_1_1.m{PMOS}[id]"
+    low = operating_point(tmp_path, "low", cells.read_text(), 1.2, ["v(x1.gp)", first])
+    points = tomllib.loads((ROOT / "runs" / "fit" / "pfet_01v8_lvt-tt.toml").read_text())["point"]
+    isq = np.interp(27.0, [point["temp"] for point in points], [point["isq"] for point in points])
+    level = abs(low[first]) / (isq * unit["w"] / (unit["series"] * unit["l"]))
+    vsat = 8.617333e-5 * 300.15 * (3 + math.sqrt(1 + level))
+    assert least["MP2"] == pytest.approx((1.2 - low["v(x1.gp)"] - vsat) * 1e3, abs=0.05)

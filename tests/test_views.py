@@ -107,6 +107,76 @@ def test_layout_labels_every_port_and_writes_gds():
     assert script.count("magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1") == 4
 
 
+def test_floor_plan_places_every_strip_once():
+    for path in (CASES / "vref_base.toml", ROOT / "designs" / "vref.toml"):
+        circuit = design.expand(design.load(path))
+        width = layout.dummy_width(circuit)
+        rows = (layout.plan_rows(circuit, layout.NMOS_ROWS, "n", width)
+                + layout.plan_rows(circuit, layout.PMOS_ROWS, "p", width))
+        placed = [strip.name for row in rows for strip in row.strips if strip.name != "DUMMY"]
+        assert sorted(placed) == sorted(strip.name for strip in circuit.strips), path
+        assert sum(all(strip.name == "DUMMY" for strip in row.strips) for row in rows) == 4, path
+
+
+def test_strip_left_out_of_floor_plan_stops_layout():
+    circuit = design.expand(design.load(CASES / "vref_base.toml"))
+    circuit.strips.append(design.Strip("MQ1", "sky130_fd_pr__pfet_01v8", 1.0, 1.0, "GP", ["VDD", "GP"], [1], "VDD"))
+    with pytest.raises(layout.LayoutError, match="MQ1"):
+        layout.script(circuit)
+
+
+def test_mirror_branches_share_one_centroid():
+    # two stacks to a row, MP1 in the outer rows and the output stacks in the middle
+    circuit = design.expand(design.load(CASES / "vref_base.toml"))
+    rows = layout.mirror_rows(circuit)
+    assert [len(row) for row in rows] == [2] * 5
+    assert rows[0][0].startswith("MP1_") and rows[-1][-1].startswith("MP1_")
+    assert all(name.startswith("MPO_") for name in rows[2])
+    for branch in layout.BRANCHES:
+        places = [(index, slot) for index, row in enumerate(rows) for slot, name in enumerate(row)
+                  if name.startswith(f"{branch}_")]
+        assert sum(index for index, _ in places) / len(places) == pytest.approx(2.0), branch
+        assert sum(slot for _, slot in places) / len(places) == pytest.approx(0.5), branch
+
+
+def test_pmos_rows_are_no_wider_than_nmos_rows():
+    circuit = design.expand(design.load(CASES / "vref_base.toml"))
+    width = layout.dummy_width(circuit)
+    nrows = layout.plan_rows(circuit, layout.NMOS_ROWS, "n", width)
+    prows = layout.plan_rows(circuit, layout.PMOS_ROWS, "p", width)
+    assert max(map(layout.row_width, prows)) <= max(map(layout.row_width, nrows))
+
+
+def test_row_end_dummies_are_short_only_in_pmos_array():
+    circuit = design.expand(design.load(CASES / "vref_base.toml"))
+    width = layout.dummy_width(circuit)
+    for polarity, plan in (("n", layout.NMOS_ROWS), ("p", layout.PMOS_ROWS)):
+        for row in layout.plan_rows(circuit, plan, polarity, width):
+            if row.strips[1].name == "DUMMY":
+                continue
+            for end, inner in ((row.strips[0], row.strips[1]), (row.strips[-1], row.strips[-2])):
+                assert end.name == "DUMMY" and end.model == inner.model and end.w == inner.w
+                assert end.l == (inner.l if polarity == "n" else min(inner.l, layout.PMOS_END_L))
+
+
+def test_lvt_copy_and_hvt_pull_up_keep_to_their_own_rows():
+    circuit = design.expand(design.load(CASES / "vref_base.toml"))
+    rows = layout.group(circuit, "pullup")
+    kinds = [{name.rstrip("0123456789") for name in row} for row in rows]
+    assert {"SUQ"} in kinds and {"SUPU"} in kinds
+    assert all(len(kind) == 1 for kind in kinds)
+
+
+def test_inner_nodes_are_labelled_with_their_netlist_names():
+    circuit = design.expand(design.load(CASES / "vref_base.toml"))
+    script = layout.script(circuit)
+    inner = {net for device in circuit.devices for net in (device.drain, device.source) if re.search(r"_N\d+$", net)}
+    assert "MPO_4_N3" in inner
+    for net in inner:
+        assert re.search(rf"^label {net} c [np]diff$", script, re.M), net
+    assert script.count("port make") == len(design.PORTS)
+
+
 def test_committed_views_are_current():
     text, script = views(ROOT / "designs" / "vref.toml")
     assert (ROOT / "netlist" / "vref.spice").read_text() == text

@@ -96,16 +96,19 @@ class Circuit:
 
 SCHEMA = {
     "unit": {"model": str, "w": float, "l": float},
-    "pmos_unit": {"model": str, "w": float, "l": float},
-    "core": {name: dict for name in ("m1", "m2", "m3", "m4", "m5", "m1c", "m2c", "m5c")},
+    "pmos_unit": {"model": str, "w": float, "l": float, "series": int},
+    "core": {name: dict for name in ("m1", "m2", "m3", "m4", "m1c", "m2c")},
     "mirror": {"m1": int, "m2": int, "m3": int, "output": int},
-    "cascode_bias": {"series": int},
     "load": {"fixed": int, "segments": list},
     "switch": {"model": str, "w": float, "l": float},
     "inverter": {"nmodel": str, "pmodel": str, "wn": float, "wp": float, "l": float},
     "startup": {"sense": str, "pullup_model": str, "pullup_w": float, "pullup_l": float, "pullup_series": int,
                 "pulldown_model": str, "pulldown_w": float, "pulldown_l": float,
-                "injector_model": str, "injector_w": float, "injector_l": float},
+                "injector_model": str, "injector_w": float, "injector_l": float,
+                "switch_model": str, "switch_w": float, "switch_l": float,
+                "pullup_switch_model": str, "pullup_switch_w": float, "pullup_switch_l": float,
+                "reset_model": str, "reset_w": float, "reset_l": float,
+                "hold_model": str, "hold_w": float, "hold_l": float, "copy_series": int},
     "capacitor": {"model": str, "w": float, "l": float, "tiles": int},
 }
 SERIES = {"m3", "m4"}
@@ -136,8 +139,8 @@ def check(design, path="design"):
         count = entry.get(arrangement)
         if set(entry) != {arrangement} or not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise DesignError(f"{path}: [core] {name} must be {{{arrangement} = N}} with N at least 1")
-    if design["startup"]["sense"] not in ("VREF", "G34"):
-        raise DesignError(f"{path}: [startup] sense must be VREF or G34, not {design['startup']['sense']!r}")
+    if design["startup"]["sense"] != "VREF":
+        raise DesignError(f"{path}: [startup] sense must be VREF, not {design['startup']['sense']!r}")
     segments = design["load"]["segments"]
     if segments != [2 ** bit for bit in reversed(range(BITS))]:
         raise DesignError(f"{path}: [load] segments must be {[2 ** bit for bit in reversed(range(BITS))]}, not {segments}")
@@ -187,7 +190,7 @@ def parallel_islands(name, count, outer, inner):
     return islands
 
 
-def expand(design, row_units=17, pullup_row_units=6):
+def expand(design, row_units=17, stack_row_units=6):
     unit, punit = design["unit"], design["pmos_unit"]
     core = design["core"]
     if core["m4"]["series"] < 3:
@@ -212,14 +215,15 @@ def expand(design, row_units=17, pullup_row_units=6):
     nunit("M4B", "G34", ["M4_MID1", "M4_MID2"], [thirds[1]])
     nunit("M4C", "G34", ["M4_MID2", "VSS"], [thirds[2]])
 
-    # core parallel units
+    # core parallel units. M1 is a plain diode, because at ff and 80 C its V_GS
+    # of about 0.2 V cannot hold the saturation voltages of a self-cascode.
+    # The diode M1C stacked on it sets GC, the gate of the cascode M2C, so
+    # that the drain of M2 sits near G12 and M1 and M2 see nearly one V_DS.
     for name, count, outer, inner, gate in (
         ("M2", core["m2"]["parallel"], "X", "D2", "G12"),
-        ("M1", core["m1"]["parallel"], "VSS", "D1", "G12"),
-        ("M1C", core["m1c"]["parallel"], "D1", "G12", "G34"),
-        ("M2C", core["m2c"]["parallel"], "D2", "GP", "G34"),
-        ("M5", core["m5"]["parallel"], "VSS", "D5", "G12"),
-        ("M5C", core["m5c"]["parallel"], "D5", "PCAS", "G34"),
+        ("M1", core["m1"]["parallel"], "VSS", "G12", "G12"),
+        ("M1C", core["m1c"]["parallel"], "G12", "GC", "GC"),
+        ("M2C", core["m2c"]["parallel"], "D2", "GP", "GC"),
     ):
         for island, nodes, counts in parallel_islands(name, count, outer, inner):
             nunit(island, gate, nodes, counts)
@@ -239,27 +243,48 @@ def expand(design, row_units=17, pullup_row_units=6):
         add(f"INVN{bit}", inverter["nmodel"], inverter["wn"], inverter["l"], f"TRIM{bit}", [f"SWG{bit}", "VSS"], [1], "VSS")
         add(f"INVP{bit}", inverter["pmodel"], inverter["wp"], inverter["l"], f"TRIM{bit}", [f"SWG{bit}", "VDD"], [1], "VDD")
 
-    # start-up
+    # start-up. While ST is high, the injectors SUI1 to SUI3 feed GC, G34 and
+    # G12 from VDD through the switch SUIS, which turns M2, M2C and M4 on.
+    # G12 is fed directly, because through M1C alone it stays near 0.3 V at
+    # ss and -20 C, and M2 then takes milliseconds to pull the large gate
+    # capacitance of GP down. The pull-up of
+    # ST, the VREF-gated stack SUPU, is fed through the switch SUSW. SURS
+    # holds SUK, the gate of both switches, low while ST is high. Once the
+    # loop runs, VREF pulls ST down through SUPD, SURS lets go, and SUQ, a
+    # copy of the mirror, pulls SUK to VDD, which turns both switches off.
+    # SUSW is an hvt device: an lvt switch of the same size leaked 1.5 nA
+    # through the pull-up at ff, 80 C and 1.8 V once off. SUIS stays lvt, and
+    # its leak has no path but the off injectors.
+    # SUC holds SUK low during a power-up ramp. An nfet that pulled GP down
+    # leaked at ff and 80 C by GIDL, with 1.5 V between GP and its gate, and
+    # moved VREF by more than the residue row allows (Design review,
+    # Section 5). Here GC, G34 and G12 see only the sources of the injectors,
+    # whose gates sit below them.
     startup = design["startup"]
-    sense = startup["sense"]
-    add("SUPD", startup["pulldown_model"], startup["pulldown_w"], startup["pulldown_l"], sense, ["ST", "VSS"], [1], "VSS")
-    add("SUI1", startup["injector_model"], startup["injector_w"], startup["injector_l"], "ST", ["GP", "VSS"], [1], "VSS")
-    add("SUI2", startup["injector_model"], startup["injector_w"], startup["injector_l"], "ST", ["PCAS", "VSS"], [1], "VSS")
-    pullup = split_chain("SUPU", ["VDD", "ST"], [startup["pullup_series"]], pullup_row_units)
+    add("SUPD", startup["pulldown_model"], startup["pulldown_w"], startup["pulldown_l"], "VREF", ["ST", "VSS"], [1], "VSS")
+    add("SUIS", startup["switch_model"], startup["switch_w"], startup["switch_l"], "SUK", ["VDD", "SUI"], [1], "VDD")
+    add("SUI1", startup["injector_model"], startup["injector_w"], startup["injector_l"], "ST", ["SUI", "GC"], [1], "VSS")
+    add("SUI2", startup["injector_model"], startup["injector_w"], startup["injector_l"], "ST", ["SUI", "G34"], [1], "VSS")
+    add("SUI3", startup["injector_model"], startup["injector_w"], startup["injector_l"], "ST", ["SUI", "G12"], [1], "VSS")
+    add("SURS", startup["reset_model"], startup["reset_w"], startup["reset_l"], "ST", ["SUK", "VSS"], [1], "VSS")
+    add("SUC", startup["hold_model"], startup["hold_w"], startup["hold_l"], "SUK", ["VSS", "VSS"], [1], "VSS")
+    add("SUSW", startup["pullup_switch_model"], startup["pullup_switch_w"], startup["pullup_switch_l"], "SUK",
+        ["VDD", "SUS"], [1], "VDD")
+    for index, (nodes, run) in enumerate(split_chain("SUQ", ["VDD", "SUK"], [startup["copy_series"]], stack_row_units)):
+        punit_(f"SUQ{index + 1}", "GP", nodes, run)
+    pullup = split_chain("SUPU", ["SUS", "ST"], [startup["pullup_series"]], stack_row_units)
     for index, (nodes, run) in enumerate(pullup):
-        add(f"SUPU{index + 1}", startup["pullup_model"], startup["pullup_w"], startup["pullup_l"], sense, nodes, run, "VDD")
+        add(f"SUPU{index + 1}", startup["pullup_model"], startup["pullup_w"], startup["pullup_l"], "VREF", nodes, run, "VDD")
 
-    # PMOS mirror and cascodes
+    # PMOS mirror without cascodes. Each branch is a number of parallel
+    # stacks of pmos_unit.series units, one island each, with the source at
+    # VDD and all gates on GP; MP2 is the diode. A stack works as one long
+    # device, whose current moves by 0.1 to 0.2 % between 0.5 and 1.2 V of V_SD.
     mirror = design["mirror"]
-    for branch, inner, drain in (("1", "P1", "G12"), ("2", "P2", "GP"), ("3", "P3", "G34"), ("O", "PO", "VREF")):
+    for branch, drain in (("1", "GC"), ("2", "GP"), ("3", "G34"), ("O", "VREF")):
         count = mirror["output" if branch == "O" else f"m{branch}"]
-        for island, nodes, counts in parallel_islands(f"MP{branch}", count, "VDD", inner):
-            punit_(island, "GP", nodes, counts)
-        for island, nodes, counts in parallel_islands(f"MP{branch}C", count, inner, drain):
-            punit_(island, "PCAS", nodes, counts)
-    for index, (nodes, run) in enumerate(split_chain("MPB", ["VDD", "PCAS"], [design["cascode_bias"]["series"]],
-                                                     pullup_row_units)):
-        punit_(f"MPB{index + 1}", "PCAS", nodes, run)
+        for index in range(count):
+            punit_(f"MP{branch}_{index + 1}", "GP", ["VDD", drain], [punit["series"]])
 
     cap = design["capacitor"]
     capacitors = [Capacitor(f"C{index + 1}", cap["model"], "VREF", "VSS", cap["w"], cap["l"]) for index in range(cap["tiles"])]

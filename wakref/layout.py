@@ -5,8 +5,14 @@
 import collections
 import dataclasses
 
+from . import WakrefError
 from . import design as designs
 from .design import GAP, TAP
+
+
+class LayoutError(WakrefError):
+    pass
+
 
 # ------------------------------------------------------------------------------
 # Drawing rules, um
@@ -45,8 +51,16 @@ TYPES = {
 # ------------------------------------------------------------------------------
 
 NMOS_ROWS = ["dummy", "load", "core", "trim", "dummy"]
-PMOS_ROWS = ["dummy", "mirror", "cascode", "bias", "inverters", "pullup", "dummy"]
-STACKS = ["M3A", "M4A", "M4B", "M4C", "M3B"]
+PMOS_ROWS = ["dummy", "mirror", "inverters", "pullup", "dummy"]
+STACKS    = ["M3A", "M4A", "M4B", "M4C", "M3B"]
+BRANCHES  = ["MP1", "MP2", "MP3", "MPO"]
+
+# Row-end dummies in the PMOS array have 1 um gates. Dummies as long as the
+# 20 um mirror units would make a row of two stacks about 40 um wider than the
+# NMOS rows and put the cell over its area limit. The end islands still see a
+# neighbouring diffusion at ISLAND_GAP, and the common centroid of the mirror
+# spreads what remains of the end effect equally over the branches.
+PMOS_END_L = 1.0
 
 
 def group(circuit, entry):
@@ -54,39 +68,65 @@ def group(circuit, entry):
     names = [strip.name for strip in circuit.strips]
     pick = lambda *prefixes: [name for name in names if name.startswith(prefixes)]
     if entry == "load":
-        # the cascodes fill the shortest row of the load
+        # M1C and M2C fill the shortest row of the load
         rows = [[name] for name in names if name.startswith("MV")]
         shortest = min(rows, key=lambda row: circuit.strip(row[0]).gates)
-        shortest += [name for name in names if name.startswith(("M1C_", "M2C_", "M5C_"))]
+        shortest += pick("M1C_", "M2C_")
         return rows
     if entry == "core":
         return core_rows(circuit)
     if entry == "trim":
-        return [pick("SW") + pick("INVN") + pick("SUPD", "SUI")]
+        return [pick("SW") + pick("INVN") + pick("SUPD", "SUI1", "SUI2", "SUI3", "SURS", "SUC")]
     if entry == "mirror":
-        return halves([name for name in pick("MP") if "C_" not in name and not name.startswith("MPB")])
-    if entry == "cascode":
-        return halves([name for name in pick("MP") if "C_" in name])
-    if entry == "bias":
-        return [[name] for name in pick("MPB")]
+        return mirror_rows(circuit)
     if entry == "inverters":
-        return [pick("INVP")]
+        return [pick("INVP") + pick("SUSW", "SUIS")]
     if entry == "pullup":
-        return [[name] for name in pick("SUPU")]
+        # copy and pull-up stacks in rows no wider than the mirror's
+        width = max(strips_width(circuit, row) for row in mirror_rows(circuit))
+        return fill(circuit, pick("SUQ"), width) + fill(circuit, pick("SUPU"), width)
     raise ValueError(entry)
 
 
-def halves(names):
-    """A row of long PMOS units split in two, the second half reversed to keep the branches side by side."""
-    middle = (len(names) + 1) // 2
-    return [names[:middle], names[middle:][::-1]]
+def mirror_rows(circuit):
+    """Mirror stacks two to a row, each branch point-symmetric about the middle of the block.
+
+    The branches are dealt from the outside in, so MP1 takes the outer rows
+    and the output stacks the middle ones. An odd stack left in a branch goes
+    to the middle of the sequence."""
+    names = [strip.name for strip in circuit.strips]
+    front, middle, back = [], [], []
+    for branch in BRANCHES:
+        stacks = [name for name in names if name.startswith(f"{branch}_")]
+        for index in range(0, len(stacks) - 1, 2):
+            front.append(stacks[index])
+            back.append(stacks[index + 1])
+        if len(stacks) % 2:
+            middle.append(stacks[-1])
+    sequence = front + middle + back[::-1]
+    return [sequence[index:index + 2] for index in range(0, len(sequence), 2)]
+
+
+def fill(circuit, names, width):
+    """Islands in order, in rows no wider than width; an island wider than that has a row of its own."""
+    rows = []
+    for name in names:
+        if rows and strips_width(circuit, rows[-1] + [name]) <= width:
+            rows[-1].append(name)
+        else:
+            rows.append([name])
+    return rows
+
+
+def strips_width(circuit, names):
+    return sum(island_length(circuit.strip(name)) for name in names) + nm(ISLAND_GAP) * (len(names) - 1)
 
 
 def core_rows(circuit):
-    """M3 halves and M4 thirds in five rows, then the M2 pairs, M1 and M5, each to the row with fewest gates.
+    """M3 halves and M4 thirds in five rows, then the M2 pairs and M1, each to the row with fewest gates.
 
-    M1 and M5 go to the middle of their row, near the common centroid of the
-    M2 units around them."""
+    M1 goes to the middle of its row, near the common centroid of the M2
+    units around it."""
     names = [strip.name for strip in circuit.strips]
     rows = [[stack] for stack in STACKS if stack in names]
     gates = [circuit.strip(row[0]).gates for row in rows]
@@ -94,7 +134,7 @@ def core_rows(circuit):
         index = gates.index(min(gates))
         rows[index].append(name)
         gates[index] += circuit.strip(name).gates
-    for name in (name for name in names if name.startswith(("M1_", "M5_"))):
+    for name in (name for name in names if name.startswith("M1_")):
         index = gates.index(min(gates))
         row = rows[index]
         row.insert(1 + (len(row) - 1) // 2, name)
@@ -124,10 +164,11 @@ class Drawing:
         self.lines.append(f"box {x1 / 1000:g}um {y1 / 1000:g}um {x2 / 1000:g}um {y2 / 1000:g}um")
         self.lines.append(f"paint {layer}")
 
-    def label(self, text, layer, x1, y1, x2, y2):
+    def label(self, text, layer, x1, y1, x2, y2, port=True):
         self.lines.append(f"box {x1 / 1000:g}um {y1 / 1000:g}um {x2 / 1000:g}um {y2 / 1000:g}um")
         self.lines.append(f"label {text} c {layer}")
-        self.lines.append("port make")
+        if port:
+            self.lines.append("port make")
 
     def comment(self, text):
         self.lines.append("")
@@ -152,12 +193,17 @@ def draw_island(drawing, strip, x0, y0):
     length = island_length(strip)
     drawing.box(diff, x0, y0, x0 + length, y0 + w)
 
-    stubs, gates, x = [], [], x0
+    # The uncontacted nodes between gates carry the netlist's names. Without
+    # them the inner nodes of parallel mirror stacks, which netgen can swap,
+    # come out of extraction named by their place.
+    stubs, gates, x, gaps = [], [], x0, 0
     for index, count in enumerate(strip.counts):
         stubs.append(tap(drawing, contact, strip.nodes[index], x, y0, w))
         x += nm(TAP)
         for gate in range(count):
             if gate:
+                gaps += 1
+                drawing.label(f"{strip.name}_N{gaps}", diff, x, y0, x + nm(GAP), y0 + w, port=False)
                 x += nm(GAP)
             gates.append(x)
             x += l
@@ -199,6 +245,11 @@ def dummy_strip(model, w, l, tie):
     return designs.Strip("DUMMY", model, w, l, tie, [tie, tie], [1], tie)
 
 
+def end_dummy(strip, tie):
+    l = strip.l if strip.polarity == "n" else min(strip.l, PMOS_END_L)
+    return dummy_strip(strip.model, strip.w, l, tie)
+
+
 # ------------------------------------------------------------------------------
 # Rows and channels
 # ------------------------------------------------------------------------------
@@ -230,10 +281,16 @@ def plan_rows(circuit, plan, polarity, width_hint):
             rows += [[circuit.strip(name) for name in names] for names in group(circuit, entry) if names]
     for index, strips in enumerate(rows):
         if strips[0].name != "DUMMY":
-            first, last = strips[0], strips[-1]
-            rows[index] = ([dummy_strip(first.model, first.w, first.l, tie)] + strips
-                           + [dummy_strip(last.model, last.w, last.l, tie)])
+            rows[index] = [end_dummy(strips[0], tie)] + strips + [end_dummy(strips[-1], tie)]
     return [Row(strips) for strips in rows]
+
+
+def check_plan(circuit, rows):
+    """Stop on a strip that the floor plan leaves out or places twice, which LVS would only report as a mismatch."""
+    placed = collections.Counter(strip.name for row in rows for strip in row.strips if strip.name != "DUMMY")
+    wrong = [strip.name for strip in circuit.strips if placed[strip.name] != 1]
+    if wrong:
+        raise LayoutError(f"the floor plan does not place these strips exactly once: {', '.join(wrong)}")
 
 
 def row_width(row):
@@ -319,6 +376,7 @@ def script(circuit, source="designs/vref.toml", gds="build/gds/vref.gds"):
     # regions
     nrows = plan_rows(circuit, NMOS_ROWS, "n", width_hint)
     prows = plan_rows(circuit, PMOS_ROWS, "p", width_hint)
+    check_plan(circuit, nrows + prows)
     width = max(row_width(row) for row in nrows + prows)
     clear = nm(RING_CLEAR) + nm(RING)
     x0, left, right = 0, -clear, width + clear

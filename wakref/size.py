@@ -348,7 +348,7 @@ SCHEMA = {
     "mismatch":    {"samples": int, "seed": int, "sigmas": REAL},
     "leakage":     {"shift_max": REAL},
     "unit":        {"model": str, "w": REAL, "l": REAL},
-    "pmos_unit":   {"model": str, "w": REAL, "l": REAL},
+    "pmos_unit":   {"model": str, "w": REAL, "l": REAL, "series": int},
 }
 
 NAMES = {**KINDS, REAL: "a number"}
@@ -384,6 +384,8 @@ def load_spec(path):
         raise SizeError(f"{path}: bits must be at least 1")
     if spec["core"]["m1"] < 1 or spec["core"]["m2"] <= spec["core"]["m1"]:
         raise SizeError(f"{path}: core needs 1 <= m1 < m2")
+    if spec["pmos_unit"]["series"] < 1:
+        raise SizeError(f"{path}: pmos_unit.series must be at least 1")
     if spec["mismatch"]["samples"] < 1:
         raise SizeError(f"{path}: mismatch.samples must be at least 1")
     for name, value in (("alpha_t_max", spec["alpha_t_max"]), ("a", spec["a"]),

@@ -48,11 +48,30 @@ def reference_deck(circuit, title, corner, vdd, code, control):
 
 
 # ------------------------------------------------------------------------------
+# Slopes over the box
+# ------------------------------------------------------------------------------
+
+# The tc bench trims by the least-squares lines over -20 to 80 C in 5 C steps.
+# The slope at 27 C alone put the zero-TC code about four codes above the
+# code that the bench picks, because VREF is not a parabola in T.
+BOX_TEMPS = tuple(float(temp) for temp in range(-20, 81, 5))
+
+
+def fitted_slopes(table, temps):
+    """Least-squares slope of each row of table over temps."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(temps) or len(temps) < 2:
+        raise SimError(f"slopes: {table.shape} values do not fit {len(temps)} temperatures")
+    centred = np.asarray(temps, dtype=float) - np.mean(temps)
+    return (table - table.mean(axis=1, keepdims=True)) @ centred / np.dot(centred, centred)
+
+
+# ------------------------------------------------------------------------------
 # Untrimmed slope over mismatch
 # ------------------------------------------------------------------------------
 
-def mismatch_slopes(circuit, samples, seed, code, corner="tt", vdd=1.5, temps=(-20.0, 80.0)):
-    """Slope of VREF between two temperatures for each fixed-seed mismatch sample, V/K."""
+def mismatch_slopes(circuit, samples, seed, code, corner="tt", vdd=1.5, temps=BOX_TEMPS):
+    """Least-squares slope of VREF over temps for each fixed-seed mismatch sample, V/K."""
     control = [f"setseed {seed}", "let sample = 0", f"while sample < {samples}", "  reset"]
     for temp in temps:
         control += [f"  option temp={temp:g}", "  op", "  print v(vref)"]
@@ -62,11 +81,11 @@ def mismatch_slopes(circuit, samples, seed, code, corner="tt", vdd=1.5, temps=(-
     if len(values) != samples * len(temps):
         raise SimError(f"mismatch: {len(values)} values of VREF, expected {samples * len(temps)}")
     table = np.array(values).reshape(samples, len(temps))
-    return (table[:, -1] - table[:, 0]) / (temps[-1] - temps[0])
+    return fitted_slopes(table, temps)
 
 
-def code_slopes(circuit, codes=(0, 63), corner="tt", vdd=1.5, temps=(-20.0, 80.0)):
-    """Slope of VREF between two temperatures at each code, without mismatch, V/K."""
+def code_slopes(circuit, codes=(0, 63), corner="tt", vdd=1.5, temps=BOX_TEMPS):
+    """Least-squares slope of VREF over temps at each code, without mismatch, V/K."""
     slopes = {}
     for code in codes:
         control = []
@@ -76,7 +95,7 @@ def code_slopes(circuit, codes=(0, 63), corner="tt", vdd=1.5, temps=(-20.0, 80.0
                      f"slope_{code}").get("v(vref)", [])
         if len(values) != len(temps):
             raise SimError(f"slope_{code}: {len(values)} values of VREF, expected {len(temps)}")
-        slopes[code] = (values[-1] - values[0]) / (temps[-1] - temps[0])
+        slopes[code] = float(fitted_slopes(np.array([values]), temps)[0])
     return slopes
 
 
@@ -140,9 +159,12 @@ def leakage_shift(circuit, code, current, corner="ff", temp=80.0, vdd=1.8):
 def zero_tc_sweep(circuit, gains, units, corner="tt", vdd=1.5, temps=(22.0, 27.0, 32.0)):
     """Slope of a unit-geometry chain fed by a copy of the output branch, for each gain.
 
+    The slope is the least-squares one over temps, and the current and VREF
+    are those at 27 C.
+
     The core runs as drawn, with its own output branch and load held at code 0
-    so that the start-up senses a live VREF. The copy is one PMOS unit and its
-    cascode, whose multiplier is the gain against one mirror unit."""
+    so that the start-up senses a live VREF. The copy is one stack of PMOS
+    units, whose multiplier is the gain against one stack of the mirror."""
     unit, punit = circuit.design["unit"], circuit.design["pmos_unit"]
     lines = ["* zero-TC sweep", f".lib {library()} {corner}", ".param gain=1"]
     for strip in circuit.strips:
@@ -154,10 +176,11 @@ def zero_tc_sweep(circuit, gains, units, corner="tt", vdd=1.5, temps=(22.0, 27.0
                 nets.append("0" if net == "VSS" else "vdd" if net.startswith("SWG") else net.lower())
             lines.append(f"X{device.name} {' '.join(nets)} {device.model} w={device.w:g} l={device.l:g} "
                          f"ad={device.ad:g} as={device.as_:g} pd={device.pd:g} ps={device.ps:g}")
-    lines += [
-        f"XCOPY copy gp vdd vdd {punit['model']} w={punit['w']:g} l={punit['l']:g} m={{gain}}",
-        f"XCOPYC out pcas copy vdd {punit['model']} w={punit['w']:g} l={punit['l']:g} m={{gain}}",
-    ]
+    series = punit["series"]
+    for index in range(series):
+        upper = "vdd" if index == 0 else f"copy{index}"
+        lower = "out" if index == series - 1 else f"copy{index + 1}"
+        lines.append(f"XCOPY{index} {lower} gp {upper} vdd {punit['model']} w={punit['w']:g} l={punit['l']:g} m={{gain}}")
     previous = "out"
     for index in range(units):
         following = "bottom" if index == units - 1 else f"chain{index}"
@@ -168,18 +191,17 @@ def zero_tc_sweep(circuit, gains, units, corner="tt", vdd=1.5, temps=(22.0, 27.0
         lines.append(f"alterparam gain={gain:g}")
         lines.append("reset")
         for temp in temps:
-            lines += [f"option temp={temp:g}", "op", "print v(out)", "print i(vbottom)"]
+            lines += [f"option temp={temp:g}", "op", "print v(out)"]
+        lines += ["option temp=27", "op", "let out27 = v(out)", "print out27", "print i(vbottom)"]
     lines += [".endc", ".end", ""]
     values = run("\n".join(lines), "zero_tc")
     out, current = values.get("v(out)", []), values.get("i(vbottom)", [])
-    if len(out) != len(gains) * len(temps) or len(current) != len(out):
+    out27 = values.get("out27", [])
+    if len(out) != len(gains) * len(temps) or len(current) != len(gains) or len(out27) != len(gains):
         raise SimError("zero_tc: fewer values than gains and temperatures")
     out = np.array(out).reshape(len(gains), len(temps))
-    current = np.abs(np.array(current).reshape(len(gains), len(temps)))
-    slopes = (out[:, -1] - out[:, 0]) / (temps[-1] - temps[0])
-    middle = len(temps) // 2
-    return {"gain": np.array(gains, dtype=float), "slope": slopes, "current": current[:, middle],
-            "vout": out[:, middle]}
+    return {"gain": np.array(gains, dtype=float), "slope": fitted_slopes(out, temps),
+            "current": np.abs(np.array(current)), "vout": np.array(out27)}
 
 
 def unit_zero_tc_sweep(fit, levels, corner, temps=(22.0, 27.0, 32.0)):

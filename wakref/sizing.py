@@ -13,7 +13,7 @@ from . import acm
 from . import design as designs
 from . import progress, size, sizesim
 
-PASSED = ("mirror", "cascode_bias", "switch", "inverter", "startup", "capacitor")
+PASSED = ("mirror", "switch", "inverter", "startup", "capacitor")
 
 
 def at(fit, key, temp):
@@ -114,7 +114,7 @@ def simulated_level(job):
     # span by a factor of four, at most three times
     for _ in range(4):
         gains = [expected_gain * factor for factor in (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75, 2.1, 2.6)]
-        sweep = sizesim.zero_tc_sweep(circuit, gains, units, corner=corner)
+        sweep = sizesim.zero_tc_sweep(circuit, gains, units, corner=corner, temps=sizesim.BOX_TEMPS)
         if np.all(sweep["slope"] > 0):
             expected_gain /= 4.0
         elif np.all(sweep["slope"] <= 0):
@@ -132,7 +132,8 @@ def wide_level(spec, planned, source, units=50, factors=(0.2, 0.3, 0.4, 0.5, 0.6
     y, a = planned["counts"]["source"]["y"], spec["a"]
     branch_units = design["mirror"]["m1"]
     expected = planned["levels"]["tt"] / (a * y) * branch_units * a / units
-    sweep = sizesim.zero_tc_sweep(designs.expand(design), [expected * factor for factor in factors], units)
+    sweep = sizesim.zero_tc_sweep(designs.expand(design), [expected * factor for factor in factors], units,
+                                  temps=sizesim.BOX_TEMPS)
     current = sizesim.zero_crossing(sweep)
     gain = float(np.interp(current, sweep["current"], sweep["gain"]))
     return a * y * gain * units / (branch_units * a)

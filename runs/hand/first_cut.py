@@ -154,8 +154,7 @@ def main():
 
     # mirror gains and load lengths
     gain = mirror["output"] / mirror["m2"]
-    half = ratio(core["m5"]) / ratio(core["m1"])
-    supply_factor = 3.0 + half + gain
+    supply_factor = 3.0 + gain
     lengths = {0: load["fixed"], 63: load["fixed"] + sum(load["segments"])}
 
     with tempfile.TemporaryDirectory(prefix="first_cut_") as folder:

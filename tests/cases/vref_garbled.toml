@@ -17,9 +17,10 @@ l     = 8.5
 
 # PMOS mirror unit
 [pmos_unit]
-model = "sky130_fd_pr__pfet_01v8_lvt"
-w     = 2.0
-l     = 8.0
+model  = "sky130_fd_pr__pfet_01v8_lvt"
+w      = 2.0
+l      = 8.0
+series = 4
 
 # ------------------------------------------------------------------------------
 # Current source, unit counts
@@ -30,21 +31,15 @@ m1  = {parallel = 2}
 m2  = {parallel = 16}
 m3  = {series = 20}
 m4  = {series = 22}
-m5  = {parallel = 1}
-m1c = {parallel = 2}
+m1c = {parallel = 1}
 m2c = {parallel = 2}
-m5c = {parallel = 1}
 
-# PMOS units per branch: M1, M2 (diode), M3 and the output (a = 2)
+# PMOS stacks per branch: M1, M2 (diode), M3 and the output (a = 2)
 [mirror]
 m1     = 2
 m2     = 2
 m3     = 2
 output = 4
-
-# cascode bias diode of the half-current branch, units in series
-[cascode_bias]
-series = 12
 
 # ------------------------------------------------------------------------------
 # Load M_V

@@ -17,9 +17,10 @@ l     = 7.5
 
 # PMOS mirror unit
 [pmos_unit]
-model = "sky130_fd_pr__pfet_01v8_lvt"
-w     = 2.0
-l     = 8.0
+model  = "sky130_fd_pr__pfet_01v8_lvt"
+w      = 2.0
+l      = 8.0
+series = 4
 
 # ------------------------------------------------------------------------------
 # Current source, unit counts
@@ -30,21 +31,15 @@ m1  = {parallel = 2}
 m2  = {parallel = 16}
 m3  = {series = 20}
 m4  = {series = 22}
-m5  = {parallel = 1}
-m1c = {parallel = 2}
+m1c = {parallel = 1}
 m2c = {parallel = 2}
-m5c = {parallel = 1}
 
-# PMOS units per branch: M1, M2 (diode), M3 and the output (a = 2)
+# PMOS stacks per branch: M1, M2 (diode), M3 and the output (a = 2)
 [mirror]
 m1     = 2
 m2     = 2
 m3     = 2
 output = 4
-
-# cascode bias diode of the half-current branch, units in series
-[cascode_bias]
-series = 12
 
 # ------------------------------------------------------------------------------
 # Load M_V
@@ -71,9 +66,8 @@ l      = 1.0
 # Start-up
 # ------------------------------------------------------------------------------
 
-# The pull-up is a long hvt stack gated by G34, so it is strong while the loop
-# is dead and nearly off once G34 has risen. Its remaining current at 1.8 V
-# goes to ground through the pull-down and never into a loop node.
+# The pull-up is a long hvt stack gated by VREF, fed through a switch that a
+# copy of the mirror turns off once the loop runs.
 [startup]
 sense           = "VREF"
 pullup_model    = "sky130_fd_pr__pfet_01v8_hvt"
@@ -86,6 +80,19 @@ pulldown_l      = 1.0
 injector_model  = "sky130_fd_pr__nfet_01v8"
 injector_w      = 0.42
 injector_l      = 1.0
+switch_model    = "sky130_fd_pr__pfet_01v8_hvt"
+switch_w        = 0.6
+switch_l        = 1.0
+pullup_switch_model = "sky130_fd_pr__pfet_01v8_hvt"
+pullup_switch_w = 0.6
+pullup_switch_l = 1.0
+reset_model     = "sky130_fd_pr__nfet_01v8"
+reset_w         = 0.42
+reset_l         = 1.0
+hold_model      = "sky130_fd_pr__nfet_01v8"
+hold_w          = 4.0
+hold_l          = 20.0
+copy_series     = 8
 
 # ------------------------------------------------------------------------------
 # Output capacitor

@@ -29,6 +29,7 @@ w     = 2.0
 l     = 8.5
 
 [pmos_unit]
-model = "sky130_fd_pr__pfet_01v8_lvt"
-w     = 2.0
-l     = 8.0
+model  = "sky130_fd_pr__pfet_01v8_lvt"
+w      = 2.0
+l      = 8.0
+series = 4

@@ -21,7 +21,7 @@ def main():
     netlist = Path("netlist/vref.spice").read_text()
     trim = [f"VT{bit} t{bit} 0 {1.8 if (31 >> bit) & 1 else 0}" for bit in range(6)]
     deck = "\n".join(["* pull-up current", op.header("ff", 80, 1.8, "low", "low"), netlist, "Vdd vdd 0 1.8", *trim,
-                      "X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref", ".control", "op", "print -i(vdd)", f"print {PROBE}",
+                      "X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref", ".control", "set num_threads=1", "op", "print -i(vdd)", f"print {PROBE}",
                       ".endc", ".end", ""])
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "pullup.sp").write_text(deck)
@@ -36,7 +36,7 @@ def main():
         idd, pullup = values["-i(vdd)"], abs(values[PROBE.lower()])
     except KeyError:
         sys.exit("pullup: ngspice printed no supply or pull-up current")
-    print(f"ff, 80 C, 1.8 V, code 31: supply {idd * 1e9:.2f} nA, pull-up {pullup * 1e9:.2f} nA")
+    print(f"ff, 80 C, 1.8 V, code 31: supply {idd * 1e9:.2f} nA, pull-up {pullup * 1e12:.4g} pA")
 
 
 if __name__ == "__main__":

@@ -12,17 +12,17 @@ The core levels and both values of I_SQ are listed in the following table.
 
 | quantity                        | hand value            |
 |---------------------------------|-----------------------|
-| x = I/(I_SQ S_U)                | 0.0724                |
-| i_F1, M1                        | 0.0362                |
-| i_F2, M2                        | 0.0045                |
-| i_F3, M3                        | 1.449                 |
-| i_F4, M4                        | 5.796                 |
+| x = I/(I_SQ S_U)                | 0.0560                |
+| i_F1, M1                        | 0.0280                |
+| i_F2, M2                        | 0.0035                |
+| i_F3, M3                        | 1.120                 |
+| i_F4, M4                        | 4.816                 |
 | peak gm/ID of M_U               | 31.68 1/V (n = 1.220) |
 | V_G at i_f = 3                  | 439.3 mV              |
 | I_SQ, gm/ID point at V_DS = 1 V | 106.3 nA              |
 | I_SQ, ACM fit at 27 C           | 103.6 nA              |
 | mirror gain a                   | 2                     |
-| supply factor                   | 5.5 I                 |
+| supply factor                   | 5 I                   |
 
 ## 3. Hand against simulation
 
@@ -30,14 +30,14 @@ The hand figures and the operating point are compared in the following table. Ro
 
 | quantity                  | hand         | op.sp, tt, 27 °C, 1.5 V |
 |---------------------------|--------------|-------------------------|
-| branch current I          | 3.53 nA      | 3.21 nA (I_V/a)         |
-| M1 current                | 3.53 nA      | 3.21 nA                 |
-| output current I_V        | 7.06 nA      | 6.43 nA                 |
-| supply current IDD        | 19.4 nA      | 17.9 nA                 |
-| V(X), equation (15)       | 54.0 mV      | 54.9 mV                 |
-| i_FV, code 0 (108 units)  | 15.65        | 14.24                   |
-| i_FV, code 63 (171 units) | 24.78        | 22.55                   |
-| i_F step per LSB          | 0.145        | 0.132                   |
-| VREF, code 0              | not computed | 529.4 mV                |
-| VREF, code 63             | not computed | 564.5 mV                |
-| IDD, code 63              | 19.4 nA      | 17.8 nA                 |
+| branch current I          | 2.73 nA      | 2.25 nA (I_V/a)         |
+| M1 current                | 2.73 nA      | 2.24 nA                 |
+| output current I_V        | 5.46 nA      | 4.49 nA                 |
+| supply current IDD        | 13.7 nA      | 11.3 nA                 |
+| V(X), equation (15)       | 53.9 mV      | 54.7 mV                 |
+| i_FV, code 0 (129 units)  | 14.45        | 11.89                   |
+| i_FV, code 63 (192 units) | 21.50        | 17.69                   |
+| i_F step per LSB          | 0.112        | 0.092                   |
+| VREF, code 0              | not computed | 516.8 mV                |
+| VREF, code 63             | not computed | 545.1 mV                |
+| IDD, code 63              | 13.7 nA      | 11.3 nA                 |

@@ -2,31 +2,31 @@
 
 # Trim codes over mismatch
 
-Written by `python3 runs/mc/mc.py`, which ran `signoff sim signoff/wakref.toml tc --corner tt --samples 200 --seed 2412 --out build/mc -j 6` on the extracted netlist.
+Written by `python3 runs/mc/mc.py`, which ran `signoff sim signoff/wakref.toml tc --corner tt --samples 200 --seed 2412 --out build/mc -j 4` on the extracted netlist.
 Every sample is trimmed by the tc bench's own equation (32). Per-sample figures are in `samples.csv`.
 
 - samples: 200, seeds 24120001 to 24120200
-- nominal corner without mismatch: tc_ppm=26.375, trim_code=23, vhat0_mv=542.44
-- code: mean 23.6, standard deviation 7.69, from 7 to 42
-- samples clamped at code 0 or 63: 0
-- trimmed TC: median 27.9 ppm/C, worst 36.3 ppm/C (seed 24120158, code 41)
+- nominal corner without mismatch: tc_ppm=26.133, trim_code=29, vhat0_mv=529.9
+- code: mean 29.5, standard deviation 9.27, from 0 to 48
+- samples clamped at code 0 or 63: 1 (seed 24120156 at code 0)
+- trimmed TC: median 27.3 ppm/C, worst 49.0 ppm/C (seed 24120156, code 0)
 - samples over 50 ppm/C: 0
 
 Histogram of the code, four codes a bar:
 
-     0- 3 |  0
+     0- 3 | # 1
      4- 7 | ## 2
-     8-11 | ########### 11
-    12-15 | ##################### 21
-    16-19 | ###################### 22
-    20-23 | ############################################# 45
-    24-27 | ################################# 33
-    28-31 | ################################### 35
-    32-35 | ################# 17
-    36-39 | ########### 11
-    40-43 | ### 3
-    44-47 |  0
-    48-51 |  0
+     8-11 | #### 4
+    12-15 | ###### 6
+    16-19 | ############ 12
+    20-23 | ########################## 26
+    24-27 | ############################ 28
+    28-31 | ################################# 33
+    32-35 | ################################ 32
+    36-39 | ########################### 27
+    40-43 | ################# 17
+    44-47 | ########## 10
+    48-51 | ## 2
     52-55 |  0
     56-59 |  0
     60-63 |  0

@@ -6,26 +6,30 @@ Written by `wakref size` from `designs/vref_spec.toml` and the fits in `runs/fit
 
 | figure | value |
 |---|---|
-| zero-TC levels by equation (11) | tt 20.14, ss 20.10, ff 20.15, sf 20.62, fs 19.97 |
-| zero-TC levels swept, round 1 | tt 17.83, ss 17.71, ff 17.70, sf 17.52, fs 17.94 |
-| zero-TC levels swept, round 2 | tt 17.33, ss 17.13, ff 17.14, sf 16.94, fs 17.46 |
-| zero-TC levels swept, round 3 | tt 17.31, ss 17.40, ff 17.12, sf 16.91, fs 17.45 |
-| zero-TC levels swept, round 4 | tt 19.14, ss 19.14, ff 19.08, sf 18.96, fs 19.20 |
-| zero-TC levels swept, round 5 | tt 19.71, ss 19.70, ff 19.67, sf 19.56, fs 19.76 |
-| zero-TC levels swept, round 6 | tt 19.69, ss 19.64, ff 19.65, sf 19.54, fs 19.74 |
-| model tolerance | 15 % |
-| untrimmed slope sigma over mismatch | 8.41 uV/K (20 samples, seed 11) |
-| mismatch allowance | 1.382 |
-| trim range i_FMIN to i_FMAX | 15.227 to 24.086 |
-| step delta i_F | 0.1406 |
-| equation (26) bound and margin | 0.6069, 0.4662 |
-| N_T and fixed units | 171, 108 |
-| M1, M2, M3, M4 | 2P, 16P, 20S, 30S |
-| i_F1, i_F2, i_F3, i_F4 reached | 0.03622, 0.004528, 1.449, 5.796 |
-| load level at codes 0 and 63 | 15.648, 24.776 |
-| branch current at tt, 27 C | 7.080 nA |
-| output current at tt, 27 C | 14.159 nA |
-| output current at ff, 80 C | 16.348 nA |
-| load leakage at ff, 80 C | 38.80 pA |
-| VREF shift by that leakage | 53.90 uV (limit 300 uV) |
-| bias current of equation (30) | 6.645 nA |
+| zero-TC levels by equation (11) | tt 24.66, ss 24.81, ff 24.45, sf 24.30, fs 24.94 |
+| zero-TC levels predicted for the drawn core | tt 17.99, ss 18.11, ff 17.83, sf 17.71, fs 18.19 |
+| wide sweep at tt and the scale it gives the prediction | 17.61, 0.979 |
+| zero-TC levels swept, round 1 | tt 17.60, ss 17.58, ff 17.54, sf 17.88, fs 16.98 |
+| zero-TC levels swept, round 2 | tt 17.84, ss 17.82, ff 17.78, sf 18.07, fs 17.26 |
+| zero-TC levels swept, round 3 | tt 18.15, ss 18.13, ff 18.11, sf 18.36, fs 17.63 |
+| zero-TC levels swept, round 4 | tt 18.14, ss 18.12, ff 18.09, sf 18.35, fs 17.61 |
+| model tolerance of the rounds before the allowance | 15 % |
+| untrimmed slope sigma over mismatch | 12.24 uV/K (40 samples, seed 11) |
+| untrimmed slope at codes 0 and 63 | -57.90, 52.33 uV/K |
+| slope per level, simulated and by equations (24) and (25) | 16.985, 13.903 uV/K |
+| mismatch allowance, 4 sigma | 2.884 |
+| trim range i_FMIN to i_FMAX | 14.561 to 21.405 |
+| step delta i_F | 0.1120 |
+| equation (26) bound and margin | 0.7532, 0.6375 |
+| N_T and fixed units | 192, 129 |
+| M1, M2, M3, M4 | 2P, 16P, 20S, 33S |
+| i_F1, i_F2, i_F3, i_F4 reached | 0.028, 0.0035, 1.12, 4.816 |
+| load level at codes 0 and 63 | 14.447, 21.502 |
+| code of the swept zero-TC level | tt 33.0, ss 32.8, ff 32.6, sf 34.9, fs 28.3 |
+| standard deviation of the code | 6.44 codes, room 5.8 codes either side of 31.5 |
+| branch current at tt, 27 C | 2.731 nA (MISS: under the floor of 4.00 nA) |
+| output current at tt, 27 C | 5.462 nA |
+| output current at ff, 80 C | 6.968 nA |
+| load leakage at ff, 80 C | 35.73 pA |
+| VREF shift by that leakage | 97.60 uV (limit 300 uV) |
+| bias current of equation (30) | 6.829 nA |

@@ -7,13 +7,13 @@ between two named nets, |V_DS| and its saturation voltage. For
 U_T (3 + sqrt(1 + i_f)), with i_f = |I_D| / (I_SQ W/L) and I_SQ of the
 project's fit in `runs/fit` at the process, interpolated in temperature. The
 fit has no `pfet_01v8`, so for the standard-threshold mirror of the
-signed-off design it uses 2 U_T + 2 I_D / (n g_m) with n = 1 + g_mb/g_m,
+former design it uses 2 U_T + 2 I_D / (n g_m) with n = 1 + g_mb/g_m,
 which equals 4 U_T in weak inversion for an ideal device and reads high for
 this model, whose subthreshold slope is steeper than its body effect.
 
     python3 runs/probes/headroom/op.py netlist/vref.spice ss -20 1.2 high high 31 200
 
-## The signed-off design at 1.2 V, code 31
+## The former design at 1.2 V, code 31
 
 The least margins of `netlist/vref.spice` (the design of commit 39793de), from
 the command above at each condition:
@@ -40,5 +40,44 @@ mirror. On its schematic, before the last sizing, `op.py` gave a least margin
 of 21.5 to 52.6 mV at the seven conditions above and at sf and fs at the
 other temperature ends. Sized by `wakref size` (M4 37S, 78 fixed units,
 branch 1.96 nA at tt), its sign-off on the extracted netlist failed at the
-cold corners and at fs_cold (listed in `doc/design_review.rst`, Section 5),
+cold corners and at fs_cold (listed in *Design review*, Section 5),
 so it is not on main.
+
+## The reworked design at 1.2 V, code 31
+
+The reworked design has a mirror of stacked `pfet_01v8_lvt` units without
+cascodes, M1c stacked on M1 as a diode whose gate GC biases M2c, and no PCAS
+branch. `op.py` skips the inner units of the stacks, whose nodes it cannot
+name, so the mirror stacks are judged by the dc bench of the sign-off, which
+prints the least margin of each branch at 1.2 V. The core of
+`netlist/vref.spice` (M4 33S, 129 fixed units), from
+
+    python3 runs/probes/headroom/op.py netlist/vref.spice P T 1.2 typical typical 31 400
+
+| condition | GP | GC | D2 | G12 | X | margin of M2 | margin of M2c |
+|---|---|---|---|---|---|---|---|
+| ss, -20 C | 0.527 V | 0.715 V | 0.333 V | 0.317 V | 0.047 V | 198.7 mV | 107.0 mV |
+| sf, -20 C | 0.479 V | 0.614 V | 0.287 V | 0.271 V | 0.047 V | 152.8 mV | 104.3 mV |
+| fs, -20 C | 0.780 V | 0.732 V | 0.342 V | 0.326 V | 0.047 V | 208.4 mV | 350.5 mV |
+| tt, 27 C | 0.687 V | 0.589 V | 0.277 V | 0.258 V | 0.055 V | 119.3 mV | 305.7 mV |
+| ff, 80 C | 0.860 V | 0.449 V | 0.216 V | 0.191 V | 0.064 V | 30.6 mV | 522.1 mV |
+| sf, 80 C | 0.611 V | 0.430 V | 0.206 V | 0.183 V | 0.064 V | 20.9 mV | 283.0 mV |
+| fs, 80 C | 0.906 V | 0.551 V | 0.262 V | 0.238 V | 0.064 V | 76.7 mV | 521.3 mV |
+
+Every margin is positive. The least, 20.9 mV of M2 at sf and 80 C, is where
+G12 is lowest. `stack.py` gives the V_SG of a diode stack of four units at
+1.5 nA and the current of an equal stack over V_SD; its table is in
+*vref voltage reference*, Section 1.
+
+`pullup.py` gives a second simulation of what the start-up circuit draws once
+the loop runs, against the `startup_idd_na` figure of the dc bench. On this
+design it prints
+
+    ff, 80 C, 1.8 V, code 31: supply 14.97 nA, pull-up 1.319 pA
+
+On the design sized just before, with an lvt SUSW (M4 32S, 119 fixed units),
+it printed a pull-up current of 1.54 nA, where the dc bench of the sign-off
+run on that design's extraction gave `startup_idd_na` = 1.5399 at ff_hot. With the
+hvt SUSW the pull-up leak falls below the other leaks of the start-up circuit,
+which `startup_idd_na` (the change of the supply current when the whole
+start-up circuit is removed) also counts.
