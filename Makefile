@@ -21,13 +21,14 @@ SOURCES  := $(wildcard wakref/*.py)
 NETLIST  := netlist/vref.spice
 SCRIPT   := layout/vref.tcl
 GDS      := build/gds/vref.gds
+CELL     := vref
 CONFIG   := signoff/wakref.toml
 
 # signoff's benches call python3, which must be the environment's
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: design signoff views test fit size lock clean venv
+.PHONY: design signoff views antenna test fit size lock clean venv
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -35,7 +36,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 design: signoff
 
-signoff: views
+signoff: views antenna
 	signoff run $(CONFIG)
 
 test: venv
@@ -95,6 +96,15 @@ $(GDS): $(SCRIPT) | build/gds
 
 build/gds:
 	@mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Antenna check
+# ------------------------------------------------------------------------------
+
+# signoff does not judge antennas, so Magic's antenna check of the GDS must
+# pass before it runs. Magic's log and .ext files go to build/antenna/$(CELL).
+antenna: $(GDS) | venv
+	@$(WAKREF) antenna --gds $(GDS) --cell $(CELL)
 
 # ------------------------------------------------------------------------------
 # Maintenance

@@ -209,14 +209,14 @@ plan.
        Section 1). The own row ``headroom`` covers it at every corner.
    * - Area
      - The review estimated about 27,000 µm² with dummies, rings and
-       wiring, before the MIM capacitor. The drawn block is 47,747 µm²,
+       wiring, before the MIM capacitor. The drawn block is 37,264 µm²,
        including the four MIM tiles over the NMOS array (``signoff run
        signoff/wakref.toml``), against the limit of 50,000 µm².
    * - Noise
      - The gate capacitance of M_V places a pole near 1 kHz. White noise was
        estimated near 50 µVrms and flicker noise 10 to 20 µVrms, so the
        noise study decides whether the MIM capacitor earns its area. The
-       noise bench gives 101.6 to 116.3 µVrms with the four MIM tiles
+       noise bench gives 101.3 to 116.1 µVrms with the four MIM tiles
        (closing run of Section 5), well above that estimate.
    * - CI time
      - Fits within 60 minutes, with little slack once the zero-TC sweep,
@@ -322,7 +322,7 @@ They are given in the following table.
        (Section 5). A stack of four units at fs and 80 °C runs at
        V_SG = 0.297 V at 1.5 nA and its current at 0.3 V of V_SD lies
        within 0.3 % of that at 0.5 V (``python3
-       runs/probes/headroom/stack.py``), and the tc bench gives 30.16 ppm/°C
+       runs/probes/headroom/stack.py``), and the tc bench gives 30.95 ppm/°C
        at fs_cold in the closing run of Section 5.
    * - Leakage of the start-up injectors
      - With injectors of L = 1 µm, the dc bench of an earlier sign-off run
@@ -479,7 +479,7 @@ signoff/wakref.toml`` on the extracted netlist of this commit, which ends in
      - Three ``nfet_01v8_lvt`` injectors feed GC, G34 and G12 from SUI,
        which the switch SUIS connects to VDD, and none touches GP.
      - ``startup_residue`` at ff_hot (above), and the startup row at every
-       corner: 3.46 to 5.75 ms against 10 ms.
+       corner: 3.46 to 5.76 ms against 10 ms.
    * - Zero-TC level of the first repair
      - The repair on the branch ``wip/issue-11`` (M1 a plain diode, M2c
        gated by VREF) sized to a zero-TC level near 9.5 and a branch current
@@ -514,20 +514,95 @@ temperatures of the corner's dc runs.
 ==========  ========  ========  ========  ========  ========  ========  =========
 figure      tt        ss_cold   ff_hot    sf_hot    fs_cold   sf_cold   limit
 ==========  ========  ========  ========  ========  ========  ========  =========
-tc, ppm/°C  26.13     26.46     28.65     26.33     30.16     29.74     50
-trim code   29        28        30        30        26        32
-line, %/V   0.311     0.313     0.338     0.324     0.354     0.407     0.5
+tc, ppm/°C  28.06     28.35     27.13     28.42     30.95     26.66     50
+trim code   29        28        29        30        25        31
+line, %/V   0.311     0.313     0.337     0.324     0.354     0.407     0.5
 VDD min, V  0.84      1.01      0.79      0.84      0.94      1.02      1.2
-IDD, nA     15.07     14.84     15.34     15.02     15.22     15.02     120
-noise, µV   109.3     105.1     112.8     116.3     101.6     105.4     150
-start, ms   4.13      5.75      3.46      3.57      5.38      5.14      10
+IDD, nA     15.09     14.86     15.35     15.04     15.24     15.04     120
+noise, µV   109.1     104.9     112.4     116.1     101.3     105.8     150
+start, ms   4.15      5.76      3.46      3.57      5.41      5.16      10
 headroom    49.5      67.5      31.4      21.7      77.5      21.7      ≥ 0 mV
 ==========  ========  ========  ========  ========  ========  ========  =========
 
 ``startup_residue`` is 0.141 mV and ``startup_current`` 0.0044 nA at ff_hot.
-The area is 47,747 µm² against 50,000 µm². The stretch rows: ``supply_0v9``
+The area is 37,264 µm² against 50,000 µm² (Section 6). The stretch rows: ``supply_0v9``
 is missed at ss_cold (1.01 V), fs_cold (0.94 V) and sf_cold (1.02 V),
-``psrr_1k`` is missed at every corner (31.6 to 32.6 dB against 40 dB),
-``tc_mismatch`` is met (24.2 to 33.2 ppm/°C over 40 samples at tt) and
-``tc_best`` is met (20.3 to 24.5 ppm/°C). The faults ``m4_halved`` and
+``psrr_1k`` is missed at every corner (31.0 to 32.3 dB against 40 dB),
+``tc_mismatch`` is missed at one of its 40 samples at tt (24.7 to
+58.8 ppm/°C, sample 33 clamped at code 0, the trim range miss listed in
+``signoff/pending``) and ``tc_best`` is met (21.4 to 25.8 ppm/°C). The faults ``m4_halved`` and
 ``startup_removed`` are caught by ``tc_trimmed`` and ``startup``.
+
+--------------------------
+6. Review of the layout
+--------------------------
+
+A render of the generated layout of commit c604969, outside this repository,
+found the cases below. The floor plan was drawn again, and each row names the
+test or run that covers it. The figures are those of this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 29 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - No common centroid
+     - M1 sat at the edge of the M2 group, M3 and M4 were centred in y
+       only, and the mirror branches were separate islands across 169 µm,
+       while the loop amplifies a mirror error about nine times.
+     - Five core rows about the middle of the array: M3 halves outside, M4
+       thirds inside, every stack centred, M2 pairs beside them and the two
+       M1 units beside M4B. The mirror stacks two to a row, the upper half
+       the lower turned by 180° (*vref voltage reference*, Section 3).
+     - ``test_core_devices_share_one_centroid`` and
+       ``test_mirror_branches_share_one_centroid`` of
+       ``tests/test_views.py`` (centroids within 10 nm), and the gradient
+       check below.
+   * - Linear gradient
+     - The trim step of the large M_V segments and the core both moved with
+       a gradient. On the floor plan of commit 133bf1a, 0.1 mV/µm along x
+       moved VREF by −6.08 mV at code 0 and the trimmed TC by
+       +3.72 ppm/°C (``runs/gradient/old.md``).
+     - Every segment of two units or more is halved, its halves
+       point-symmetric about the middle of the array, and the fixed part of
+       M_V is halved below and above the core.
+     - ``wakref gradient --label new`` (``runs/gradient/new.md``): +0.10 mV
+       along x and −0.94 mV along y at code 0, trimmed TC changed by −0.82
+       and −0.06 ppm/°C. ``test_segment_halves_sit_about_the_middle_of_the_array``.
+   * - Short dummy rows
+     - The top and bottom dummy rows were 142 µm long, shorter than the
+       array, so the ends of longer rows were exposed.
+     - The dummy rows span the array, and every row of unit devices is
+       completed with dummy units to the array width.
+     - ``test_rows_end_in_dummies_and_dummy_rows_span_the_array``.
+   * - Ring contacts
+     - Each guard ring, and every tap strip with it, reached metal1 through
+       one contact at its lower left corner.
+     - A metal1 ring over each guard ring, contacted every 2 µm, and every
+       tap strip joined to the ring at both ends.
+     - ``test_rings_are_contacted_along_their_length``, and DRC and LVS of
+       ``signoff run signoff/wakref.toml``.
+   * - Ports inside the cell
+     - The port labels were on metal1 inside the spine field.
+     - VDD and VSS on the top edge, TRIM5 to TRIM0 and VREF on the left
+       edge from the top down.
+     - ``test_ports_sit_on_the_cell_edge_in_routing_order``.
+   * - Area
+     - 47,917 µm², of which about 14 % was the spine field and about
+       3,900 µm² the half-empty trim and inverter rows.
+     - Tracks over the diffusion of unit rows, supply taps and dummy gates
+       tied by local interconnect, links between neighbouring rows instead
+       of spines, the PMOS inverters after the pull-up and a spine pitch of
+       0.46 µm.
+     - ``vref.area_um2`` of ``signoff run signoff/wakref.toml``: 37,264 µm²,
+       and ``test_area_meets_the_goal`` (40,000 µm²).
+   * - Antennas
+     - ``signoff`` does not judge antennas.
+     - Magic's antenna check before every sign-off (``make antenna``).
+     - ``tests/test_antenna.py`` (a 100 µm gate wire is flagged, a wire just
+       past the metal1 limit is flagged and one just under passes). Magic
+       does not apply its poly, licon and cut rules, so those are not
+       checked (README, Section 1.1).

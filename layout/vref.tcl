@@ -9,11428 +9,10512 @@ load vref -silent
 cellname rename vref vref
 
 # NMOS array
-box -2.1um -1um 172.7um -0.5um
+box -1.4um -1um 172um -0.5um
 paint psd
-box -2.1um -1um 172.7um -0.5um
+box -1.4um -1um 172um -0.5um
 paint li
-box -1.8um -0.835um 172.4um -0.665um
+box -1.1um -0.835um 171.7um -0.665um
 paint psc
-box 0um 0um 9.4um 4um
+box 4.1um 0um 13.5um 4um
 paint ndiff
-box 0.14um 0.06um 0.31um 3.94um
+box 4.24um 0.06um 4.41um 3.94um
 paint ndc
-box 0.14um -0.02um 0.31um 4.02um
+box 4.24um -0.02um 4.41um 4.02um
 paint li
-box 0.14um 3.85um 0.31um 4.02um
-paint mcon
-box 9.09um 0.06um 9.26um 3.94um
+box 4.24um -0.5um 4.41um 0.06um
+paint li
+box 13.19um 0.06um 13.36um 3.94um
 paint ndc
-box 9.09um -0.02um 9.26um 4.02um
+box 13.19um -0.02um 13.36um 4.02um
 paint li
-box 9.09um 3.85um 9.26um 4.02um
-paint mcon
-box 0.45um 0um 8.95um 4um
+box 13.19um -0.5um 13.36um 0.06um
+paint li
+box 4.55um 0um 13.05um 4um
 paint nfetlvt
-box 0.45um -0.15um 8.95um 0um
+box 4.55um -0.15um 13.05um 0um
 paint poly
-box 0.45um 4um 8.95um 4.3um
+box 4.55um 4um 13.05um 4.3um
 paint poly
-box 0.45um 4.3um 8.95um 4.8um
+box 4.55um 4.3um 13.05um 4.8um
 paint poly
-box 4.615um 4.465um 4.785um 4.635um
+box 8.715um 4.465um 8.885um 4.635um
 paint pc
-box 4.535um 4.465um 4.865um 4.635um
+box 8.635um 4.465um 8.965um 4.635um
 paint li
-box 4.615um 4.465um 4.785um 5.2um
+box 8.715um 4.55um 8.885um 5.15um
 paint li
-box 4.615um 5.03um 4.785um 5.2um
-paint mcon
-box 10.2um 0um 19.6um 4um
+box 14.3um 0um 23.7um 4um
 paint ndiff
-box 10.34um 0.06um 10.51um 3.94um
+box 14.44um 0.06um 14.61um 3.94um
 paint ndc
-box 10.34um -0.02um 10.51um 4.02um
+box 14.44um -0.02um 14.61um 4.02um
 paint li
-box 10.34um 3.85um 10.51um 4.02um
-paint mcon
-box 19.29um 0.06um 19.46um 3.94um
+box 14.44um -0.5um 14.61um 0.06um
+paint li
+box 23.39um 0.06um 23.56um 3.94um
 paint ndc
-box 19.29um -0.02um 19.46um 4.02um
+box 23.39um -0.02um 23.56um 4.02um
 paint li
-box 19.29um 3.85um 19.46um 4.02um
-paint mcon
-box 10.65um 0um 19.15um 4um
+box 23.39um -0.5um 23.56um 0.06um
+paint li
+box 14.75um 0um 23.25um 4um
 paint nfetlvt
-box 10.65um -0.15um 19.15um 0um
+box 14.75um -0.15um 23.25um 0um
 paint poly
-box 10.65um 4um 19.15um 4.3um
+box 14.75um 4um 23.25um 4.3um
 paint poly
-box 10.65um 4.3um 19.15um 4.8um
+box 14.75um 4.3um 23.25um 4.8um
 paint poly
-box 14.815um 4.465um 14.985um 4.635um
+box 18.915um 4.465um 19.085um 4.635um
 paint pc
-box 14.735um 4.465um 15.065um 4.635um
+box 18.835um 4.465um 19.165um 4.635um
 paint li
-box 14.815um 4.465um 14.985um 5.2um
+box 18.915um 4.55um 19.085um 5.15um
 paint li
-box 14.815um 5.03um 14.985um 5.2um
-paint mcon
-box 20.4um 0um 29.8um 4um
+box 24.5um 0um 33.9um 4um
 paint ndiff
-box 20.54um 0.06um 20.71um 3.94um
+box 24.64um 0.06um 24.81um 3.94um
 paint ndc
-box 20.54um -0.02um 20.71um 4.02um
+box 24.64um -0.02um 24.81um 4.02um
 paint li
-box 20.54um 3.85um 20.71um 4.02um
-paint mcon
-box 29.49um 0.06um 29.66um 3.94um
+box 24.64um -0.5um 24.81um 0.06um
+paint li
+box 33.59um 0.06um 33.76um 3.94um
 paint ndc
-box 29.49um -0.02um 29.66um 4.02um
+box 33.59um -0.02um 33.76um 4.02um
 paint li
-box 29.49um 3.85um 29.66um 4.02um
-paint mcon
-box 20.85um 0um 29.35um 4um
+box 33.59um -0.5um 33.76um 0.06um
+paint li
+box 24.95um 0um 33.45um 4um
 paint nfetlvt
-box 20.85um -0.15um 29.35um 0um
+box 24.95um -0.15um 33.45um 0um
 paint poly
-box 20.85um 4um 29.35um 4.3um
+box 24.95um 4um 33.45um 4.3um
 paint poly
-box 20.85um 4.3um 29.35um 4.8um
+box 24.95um 4.3um 33.45um 4.8um
 paint poly
-box 25.015um 4.465um 25.185um 4.635um
+box 29.115um 4.465um 29.285um 4.635um
 paint pc
-box 24.935um 4.465um 25.265um 4.635um
+box 29.035um 4.465um 29.365um 4.635um
 paint li
-box 25.015um 4.465um 25.185um 5.2um
+box 29.115um 4.55um 29.285um 5.15um
 paint li
-box 25.015um 5.03um 25.185um 5.2um
-paint mcon
-box 30.6um 0um 40um 4um
+box 34.7um 0um 44.1um 4um
 paint ndiff
-box 30.74um 0.06um 30.91um 3.94um
+box 34.84um 0.06um 35.01um 3.94um
 paint ndc
-box 30.74um -0.02um 30.91um 4.02um
+box 34.84um -0.02um 35.01um 4.02um
 paint li
-box 30.74um 3.85um 30.91um 4.02um
-paint mcon
-box 39.69um 0.06um 39.86um 3.94um
+box 34.84um -0.5um 35.01um 0.06um
+paint li
+box 43.79um 0.06um 43.96um 3.94um
 paint ndc
-box 39.69um -0.02um 39.86um 4.02um
+box 43.79um -0.02um 43.96um 4.02um
 paint li
-box 39.69um 3.85um 39.86um 4.02um
-paint mcon
-box 31.05um 0um 39.55um 4um
+box 43.79um -0.5um 43.96um 0.06um
+paint li
+box 35.15um 0um 43.65um 4um
 paint nfetlvt
-box 31.05um -0.15um 39.55um 0um
+box 35.15um -0.15um 43.65um 0um
 paint poly
-box 31.05um 4um 39.55um 4.3um
+box 35.15um 4um 43.65um 4.3um
 paint poly
-box 31.05um 4.3um 39.55um 4.8um
+box 35.15um 4.3um 43.65um 4.8um
 paint poly
-box 35.215um 4.465um 35.385um 4.635um
+box 39.315um 4.465um 39.485um 4.635um
 paint pc
-box 35.135um 4.465um 35.465um 4.635um
+box 39.235um 4.465um 39.565um 4.635um
 paint li
-box 35.215um 4.465um 35.385um 5.2um
+box 39.315um 4.55um 39.485um 5.15um
 paint li
-box 35.215um 5.03um 35.385um 5.2um
-paint mcon
-box 40.8um 0um 50.2um 4um
+box 44.9um 0um 54.3um 4um
 paint ndiff
-box 40.94um 0.06um 41.11um 3.94um
+box 45.04um 0.06um 45.21um 3.94um
 paint ndc
-box 40.94um -0.02um 41.11um 4.02um
+box 45.04um -0.02um 45.21um 4.02um
 paint li
-box 40.94um 3.85um 41.11um 4.02um
-paint mcon
-box 49.89um 0.06um 50.06um 3.94um
+box 45.04um -0.5um 45.21um 0.06um
+paint li
+box 53.99um 0.06um 54.16um 3.94um
 paint ndc
-box 49.89um -0.02um 50.06um 4.02um
+box 53.99um -0.02um 54.16um 4.02um
 paint li
-box 49.89um 3.85um 50.06um 4.02um
-paint mcon
-box 41.25um 0um 49.75um 4um
+box 53.99um -0.5um 54.16um 0.06um
+paint li
+box 45.35um 0um 53.85um 4um
 paint nfetlvt
-box 41.25um -0.15um 49.75um 0um
+box 45.35um -0.15um 53.85um 0um
 paint poly
-box 41.25um 4um 49.75um 4.3um
+box 45.35um 4um 53.85um 4.3um
 paint poly
-box 41.25um 4.3um 49.75um 4.8um
+box 45.35um 4.3um 53.85um 4.8um
 paint poly
-box 45.415um 4.465um 45.585um 4.635um
+box 49.515um 4.465um 49.685um 4.635um
 paint pc
-box 45.335um 4.465um 45.665um 4.635um
+box 49.435um 4.465um 49.765um 4.635um
 paint li
-box 45.415um 4.465um 45.585um 5.2um
+box 49.515um 4.55um 49.685um 5.15um
 paint li
-box 45.415um 5.03um 45.585um 5.2um
-paint mcon
-box 51um 0um 60.4um 4um
+box 55.1um 0um 64.5um 4um
 paint ndiff
-box 51.14um 0.06um 51.31um 3.94um
+box 55.24um 0.06um 55.41um 3.94um
 paint ndc
-box 51.14um -0.02um 51.31um 4.02um
+box 55.24um -0.02um 55.41um 4.02um
 paint li
-box 51.14um 3.85um 51.31um 4.02um
-paint mcon
-box 60.09um 0.06um 60.26um 3.94um
+box 55.24um -0.5um 55.41um 0.06um
+paint li
+box 64.19um 0.06um 64.36um 3.94um
 paint ndc
-box 60.09um -0.02um 60.26um 4.02um
+box 64.19um -0.02um 64.36um 4.02um
 paint li
-box 60.09um 3.85um 60.26um 4.02um
-paint mcon
-box 51.45um 0um 59.95um 4um
+box 64.19um -0.5um 64.36um 0.06um
+paint li
+box 55.55um 0um 64.05um 4um
 paint nfetlvt
-box 51.45um -0.15um 59.95um 0um
+box 55.55um -0.15um 64.05um 0um
 paint poly
-box 51.45um 4um 59.95um 4.3um
+box 55.55um 4um 64.05um 4.3um
 paint poly
-box 51.45um 4.3um 59.95um 4.8um
+box 55.55um 4.3um 64.05um 4.8um
 paint poly
-box 55.615um 4.465um 55.785um 4.635um
+box 59.715um 4.465um 59.885um 4.635um
 paint pc
-box 55.535um 4.465um 55.865um 4.635um
+box 59.635um 4.465um 59.965um 4.635um
 paint li
-box 55.615um 4.465um 55.785um 5.2um
+box 59.715um 4.55um 59.885um 5.15um
 paint li
-box 55.615um 5.03um 55.785um 5.2um
-paint mcon
-box 61.2um 0um 70.6um 4um
+box 65.3um 0um 74.7um 4um
 paint ndiff
-box 61.34um 0.06um 61.51um 3.94um
+box 65.44um 0.06um 65.61um 3.94um
 paint ndc
-box 61.34um -0.02um 61.51um 4.02um
+box 65.44um -0.02um 65.61um 4.02um
 paint li
-box 61.34um 3.85um 61.51um 4.02um
-paint mcon
-box 70.29um 0.06um 70.46um 3.94um
+box 65.44um -0.5um 65.61um 0.06um
+paint li
+box 74.39um 0.06um 74.56um 3.94um
 paint ndc
-box 70.29um -0.02um 70.46um 4.02um
+box 74.39um -0.02um 74.56um 4.02um
 paint li
-box 70.29um 3.85um 70.46um 4.02um
-paint mcon
-box 61.65um 0um 70.15um 4um
+box 74.39um -0.5um 74.56um 0.06um
+paint li
+box 65.75um 0um 74.25um 4um
 paint nfetlvt
-box 61.65um -0.15um 70.15um 0um
+box 65.75um -0.15um 74.25um 0um
 paint poly
-box 61.65um 4um 70.15um 4.3um
+box 65.75um 4um 74.25um 4.3um
 paint poly
-box 61.65um 4.3um 70.15um 4.8um
+box 65.75um 4.3um 74.25um 4.8um
 paint poly
-box 65.815um 4.465um 65.985um 4.635um
+box 69.915um 4.465um 70.085um 4.635um
 paint pc
-box 65.735um 4.465um 66.065um 4.635um
+box 69.835um 4.465um 70.165um 4.635um
 paint li
-box 65.815um 4.465um 65.985um 5.2um
+box 69.915um 4.55um 70.085um 5.15um
 paint li
-box 65.815um 5.03um 65.985um 5.2um
-paint mcon
-box 71.4um 0um 80.8um 4um
+box 75.5um 0um 84.9um 4um
 paint ndiff
-box 71.54um 0.06um 71.71um 3.94um
+box 75.64um 0.06um 75.81um 3.94um
 paint ndc
-box 71.54um -0.02um 71.71um 4.02um
+box 75.64um -0.02um 75.81um 4.02um
 paint li
-box 71.54um 3.85um 71.71um 4.02um
-paint mcon
-box 80.49um 0.06um 80.66um 3.94um
+box 75.64um -0.5um 75.81um 0.06um
+paint li
+box 84.59um 0.06um 84.76um 3.94um
 paint ndc
-box 80.49um -0.02um 80.66um 4.02um
+box 84.59um -0.02um 84.76um 4.02um
 paint li
-box 80.49um 3.85um 80.66um 4.02um
-paint mcon
-box 71.85um 0um 80.35um 4um
+box 84.59um -0.5um 84.76um 0.06um
+paint li
+box 75.95um 0um 84.45um 4um
 paint nfetlvt
-box 71.85um -0.15um 80.35um 0um
+box 75.95um -0.15um 84.45um 0um
 paint poly
-box 71.85um 4um 80.35um 4.3um
+box 75.95um 4um 84.45um 4.3um
 paint poly
-box 71.85um 4.3um 80.35um 4.8um
+box 75.95um 4.3um 84.45um 4.8um
 paint poly
-box 76.015um 4.465um 76.185um 4.635um
+box 80.115um 4.465um 80.285um 4.635um
 paint pc
-box 75.935um 4.465um 76.265um 4.635um
+box 80.035um 4.465um 80.365um 4.635um
 paint li
-box 76.015um 4.465um 76.185um 5.2um
+box 80.115um 4.55um 80.285um 5.15um
 paint li
-box 76.015um 5.03um 76.185um 5.2um
-paint mcon
-box 81.6um 0um 91um 4um
+box 85.7um 0um 95.1um 4um
 paint ndiff
-box 81.74um 0.06um 81.91um 3.94um
+box 85.84um 0.06um 86.01um 3.94um
 paint ndc
-box 81.74um -0.02um 81.91um 4.02um
+box 85.84um -0.02um 86.01um 4.02um
 paint li
-box 81.74um 3.85um 81.91um 4.02um
-paint mcon
-box 90.69um 0.06um 90.86um 3.94um
+box 85.84um -0.5um 86.01um 0.06um
+paint li
+box 94.79um 0.06um 94.96um 3.94um
 paint ndc
-box 90.69um -0.02um 90.86um 4.02um
+box 94.79um -0.02um 94.96um 4.02um
 paint li
-box 90.69um 3.85um 90.86um 4.02um
-paint mcon
-box 82.05um 0um 90.55um 4um
+box 94.79um -0.5um 94.96um 0.06um
+paint li
+box 86.15um 0um 94.65um 4um
 paint nfetlvt
-box 82.05um -0.15um 90.55um 0um
+box 86.15um -0.15um 94.65um 0um
 paint poly
-box 82.05um 4um 90.55um 4.3um
+box 86.15um 4um 94.65um 4.3um
 paint poly
-box 82.05um 4.3um 90.55um 4.8um
+box 86.15um 4.3um 94.65um 4.8um
 paint poly
-box 86.215um 4.465um 86.385um 4.635um
+box 90.315um 4.465um 90.485um 4.635um
 paint pc
-box 86.135um 4.465um 86.465um 4.635um
+box 90.235um 4.465um 90.565um 4.635um
 paint li
-box 86.215um 4.465um 86.385um 5.2um
+box 90.315um 4.55um 90.485um 5.15um
 paint li
-box 86.215um 5.03um 86.385um 5.2um
-paint mcon
-box 91.8um 0um 101.2um 4um
+box 95.9um 0um 105.3um 4um
 paint ndiff
-box 91.94um 0.06um 92.11um 3.94um
+box 96.04um 0.06um 96.21um 3.94um
 paint ndc
-box 91.94um -0.02um 92.11um 4.02um
+box 96.04um -0.02um 96.21um 4.02um
 paint li
-box 91.94um 3.85um 92.11um 4.02um
-paint mcon
-box 100.89um 0.06um 101.06um 3.94um
+box 96.04um -0.5um 96.21um 0.06um
+paint li
+box 104.99um 0.06um 105.16um 3.94um
 paint ndc
-box 100.89um -0.02um 101.06um 4.02um
+box 104.99um -0.02um 105.16um 4.02um
 paint li
-box 100.89um 3.85um 101.06um 4.02um
-paint mcon
-box 92.25um 0um 100.75um 4um
+box 104.99um -0.5um 105.16um 0.06um
+paint li
+box 96.35um 0um 104.85um 4um
 paint nfetlvt
-box 92.25um -0.15um 100.75um 0um
+box 96.35um -0.15um 104.85um 0um
 paint poly
-box 92.25um 4um 100.75um 4.3um
+box 96.35um 4um 104.85um 4.3um
 paint poly
-box 92.25um 4.3um 100.75um 4.8um
+box 96.35um 4.3um 104.85um 4.8um
 paint poly
-box 96.415um 4.465um 96.585um 4.635um
+box 100.515um 4.465um 100.685um 4.635um
 paint pc
-box 96.335um 4.465um 96.665um 4.635um
+box 100.435um 4.465um 100.765um 4.635um
 paint li
-box 96.415um 4.465um 96.585um 5.2um
+box 100.515um 4.55um 100.685um 5.15um
 paint li
-box 96.415um 5.03um 96.585um 5.2um
-paint mcon
-box 102um 0um 111.4um 4um
+box 106.1um 0um 115.5um 4um
 paint ndiff
-box 102.14um 0.06um 102.31um 3.94um
+box 106.24um 0.06um 106.41um 3.94um
 paint ndc
-box 102.14um -0.02um 102.31um 4.02um
+box 106.24um -0.02um 106.41um 4.02um
 paint li
-box 102.14um 3.85um 102.31um 4.02um
-paint mcon
-box 111.09um 0.06um 111.26um 3.94um
+box 106.24um -0.5um 106.41um 0.06um
+paint li
+box 115.19um 0.06um 115.36um 3.94um
 paint ndc
-box 111.09um -0.02um 111.26um 4.02um
+box 115.19um -0.02um 115.36um 4.02um
 paint li
-box 111.09um 3.85um 111.26um 4.02um
-paint mcon
-box 102.45um 0um 110.95um 4um
+box 115.19um -0.5um 115.36um 0.06um
+paint li
+box 106.55um 0um 115.05um 4um
 paint nfetlvt
-box 102.45um -0.15um 110.95um 0um
+box 106.55um -0.15um 115.05um 0um
 paint poly
-box 102.45um 4um 110.95um 4.3um
+box 106.55um 4um 115.05um 4.3um
 paint poly
-box 102.45um 4.3um 110.95um 4.8um
+box 106.55um 4.3um 115.05um 4.8um
 paint poly
-box 106.615um 4.465um 106.785um 4.635um
+box 110.715um 4.465um 110.885um 4.635um
 paint pc
-box 106.535um 4.465um 106.865um 4.635um
+box 110.635um 4.465um 110.965um 4.635um
 paint li
-box 106.615um 4.465um 106.785um 5.2um
+box 110.715um 4.55um 110.885um 5.15um
 paint li
-box 106.615um 5.03um 106.785um 5.2um
-paint mcon
-box 112.2um 0um 121.6um 4um
+box 116.3um 0um 125.7um 4um
 paint ndiff
-box 112.34um 0.06um 112.51um 3.94um
+box 116.44um 0.06um 116.61um 3.94um
 paint ndc
-box 112.34um -0.02um 112.51um 4.02um
+box 116.44um -0.02um 116.61um 4.02um
 paint li
-box 112.34um 3.85um 112.51um 4.02um
-paint mcon
-box 121.29um 0.06um 121.46um 3.94um
+box 116.44um -0.5um 116.61um 0.06um
+paint li
+box 125.39um 0.06um 125.56um 3.94um
 paint ndc
-box 121.29um -0.02um 121.46um 4.02um
+box 125.39um -0.02um 125.56um 4.02um
 paint li
-box 121.29um 3.85um 121.46um 4.02um
-paint mcon
-box 112.65um 0um 121.15um 4um
+box 125.39um -0.5um 125.56um 0.06um
+paint li
+box 116.75um 0um 125.25um 4um
 paint nfetlvt
-box 112.65um -0.15um 121.15um 0um
+box 116.75um -0.15um 125.25um 0um
 paint poly
-box 112.65um 4um 121.15um 4.3um
+box 116.75um 4um 125.25um 4.3um
 paint poly
-box 112.65um 4.3um 121.15um 4.8um
+box 116.75um 4.3um 125.25um 4.8um
 paint poly
-box 116.815um 4.465um 116.985um 4.635um
+box 120.915um 4.465um 121.085um 4.635um
 paint pc
-box 116.735um 4.465um 117.065um 4.635um
+box 120.835um 4.465um 121.165um 4.635um
 paint li
-box 116.815um 4.465um 116.985um 5.2um
+box 120.915um 4.55um 121.085um 5.15um
 paint li
-box 116.815um 5.03um 116.985um 5.2um
-paint mcon
-box 122.4um 0um 131.8um 4um
+box 126.5um 0um 135.9um 4um
 paint ndiff
-box 122.54um 0.06um 122.71um 3.94um
+box 126.64um 0.06um 126.81um 3.94um
 paint ndc
-box 122.54um -0.02um 122.71um 4.02um
+box 126.64um -0.02um 126.81um 4.02um
 paint li
-box 122.54um 3.85um 122.71um 4.02um
-paint mcon
-box 131.49um 0.06um 131.66um 3.94um
+box 126.64um -0.5um 126.81um 0.06um
+paint li
+box 135.59um 0.06um 135.76um 3.94um
 paint ndc
-box 131.49um -0.02um 131.66um 4.02um
+box 135.59um -0.02um 135.76um 4.02um
 paint li
-box 131.49um 3.85um 131.66um 4.02um
-paint mcon
-box 122.85um 0um 131.35um 4um
+box 135.59um -0.5um 135.76um 0.06um
+paint li
+box 126.95um 0um 135.45um 4um
 paint nfetlvt
-box 122.85um -0.15um 131.35um 0um
+box 126.95um -0.15um 135.45um 0um
 paint poly
-box 122.85um 4um 131.35um 4.3um
+box 126.95um 4um 135.45um 4.3um
 paint poly
-box 122.85um 4.3um 131.35um 4.8um
+box 126.95um 4.3um 135.45um 4.8um
 paint poly
-box 127.015um 4.465um 127.185um 4.635um
+box 131.115um 4.465um 131.285um 4.635um
 paint pc
-box 126.935um 4.465um 127.265um 4.635um
+box 131.035um 4.465um 131.365um 4.635um
 paint li
-box 127.015um 4.465um 127.185um 5.2um
+box 131.115um 4.55um 131.285um 5.15um
 paint li
-box 127.015um 5.03um 127.185um 5.2um
-paint mcon
-box 132.6um 0um 142um 4um
+box 136.7um 0um 146.1um 4um
 paint ndiff
-box 132.74um 0.06um 132.91um 3.94um
+box 136.84um 0.06um 137.01um 3.94um
 paint ndc
-box 132.74um -0.02um 132.91um 4.02um
+box 136.84um -0.02um 137.01um 4.02um
 paint li
-box 132.74um 3.85um 132.91um 4.02um
-paint mcon
-box 141.69um 0.06um 141.86um 3.94um
+box 136.84um -0.5um 137.01um 0.06um
+paint li
+box 145.79um 0.06um 145.96um 3.94um
 paint ndc
-box 141.69um -0.02um 141.86um 4.02um
+box 145.79um -0.02um 145.96um 4.02um
 paint li
-box 141.69um 3.85um 141.86um 4.02um
-paint mcon
-box 133.05um 0um 141.55um 4um
+box 145.79um -0.5um 145.96um 0.06um
+paint li
+box 137.15um 0um 145.65um 4um
 paint nfetlvt
-box 133.05um -0.15um 141.55um 0um
+box 137.15um -0.15um 145.65um 0um
 paint poly
-box 133.05um 4um 141.55um 4.3um
+box 137.15um 4um 145.65um 4.3um
 paint poly
-box 133.05um 4.3um 141.55um 4.8um
+box 137.15um 4.3um 145.65um 4.8um
 paint poly
-box 137.215um 4.465um 137.385um 4.635um
+box 141.315um 4.465um 141.485um 4.635um
 paint pc
-box 137.135um 4.465um 137.465um 4.635um
+box 141.235um 4.465um 141.565um 4.635um
 paint li
-box 137.215um 4.465um 137.385um 5.2um
+box 141.315um 4.55um 141.485um 5.15um
 paint li
-box 137.215um 5.03um 137.385um 5.2um
-paint mcon
-box 0.065um 3.79um 0.385um 5.82um
-paint m1
-box 0.065um 5.44um 0.385um 5.88um
-paint m1
-box 0.005um 5.5um 0.445um 5.82um
-paint m2
-box 0.095um 5.53um 0.355um 5.79um
-paint via1
-box 9.015um 3.79um 9.335um 5.82um
-paint m1
-box 9.015um 5.44um 9.335um 5.88um
-paint m1
-box 8.955um 5.5um 9.395um 5.82um
-paint m2
-box 9.045um 5.53um 9.305um 5.79um
-paint via1
-box 4.54um 4.97um 4.86um 5.82um
-paint m1
-box 4.54um 5.44um 4.86um 5.88um
-paint m1
-box 4.48um 5.5um 4.92um 5.82um
-paint m2
-box 4.57um 5.53um 4.83um 5.79um
-paint via1
-box 10.265um 3.79um 10.585um 5.82um
-paint m1
-box 10.265um 5.44um 10.585um 5.88um
-paint m1
-box 10.205um 5.5um 10.645um 5.82um
-paint m2
-box 10.295um 5.53um 10.555um 5.79um
-paint via1
-box 19.215um 3.79um 19.535um 5.82um
-paint m1
-box 19.215um 5.44um 19.535um 5.88um
-paint m1
-box 19.155um 5.5um 19.595um 5.82um
-paint m2
-box 19.245um 5.53um 19.505um 5.79um
-paint via1
-box 14.74um 4.97um 15.06um 5.82um
-paint m1
-box 14.74um 5.44um 15.06um 5.88um
-paint m1
-box 14.68um 5.5um 15.12um 5.82um
-paint m2
-box 14.77um 5.53um 15.03um 5.79um
-paint via1
-box 20.465um 3.79um 20.785um 5.82um
-paint m1
-box 20.465um 5.44um 20.785um 5.88um
-paint m1
-box 20.405um 5.5um 20.845um 5.82um
-paint m2
-box 20.495um 5.53um 20.755um 5.79um
-paint via1
-box 29.415um 3.79um 29.735um 5.82um
-paint m1
-box 29.415um 5.44um 29.735um 5.88um
-paint m1
-box 29.355um 5.5um 29.795um 5.82um
-paint m2
-box 29.445um 5.53um 29.705um 5.79um
-paint via1
-box 24.94um 4.97um 25.26um 5.82um
-paint m1
-box 24.94um 5.44um 25.26um 5.88um
-paint m1
-box 24.88um 5.5um 25.32um 5.82um
-paint m2
-box 24.97um 5.53um 25.23um 5.79um
-paint via1
-box 30.665um 3.79um 30.985um 5.82um
-paint m1
-box 30.665um 5.44um 30.985um 5.88um
-paint m1
-box 30.605um 5.5um 31.045um 5.82um
-paint m2
-box 30.695um 5.53um 30.955um 5.79um
-paint via1
-box 39.615um 3.79um 39.935um 5.82um
-paint m1
-box 39.615um 5.44um 39.935um 5.88um
-paint m1
-box 39.555um 5.5um 39.995um 5.82um
-paint m2
-box 39.645um 5.53um 39.905um 5.79um
-paint via1
-box 35.14um 4.97um 35.46um 5.82um
-paint m1
-box 35.14um 5.44um 35.46um 5.88um
-paint m1
-box 35.08um 5.5um 35.52um 5.82um
-paint m2
-box 35.17um 5.53um 35.43um 5.79um
-paint via1
-box 40.865um 3.79um 41.185um 5.82um
-paint m1
-box 40.865um 5.44um 41.185um 5.88um
-paint m1
-box 40.805um 5.5um 41.245um 5.82um
-paint m2
-box 40.895um 5.53um 41.155um 5.79um
-paint via1
-box 49.815um 3.79um 50.135um 5.82um
-paint m1
-box 49.815um 5.44um 50.135um 5.88um
-paint m1
-box 49.755um 5.5um 50.195um 5.82um
-paint m2
-box 49.845um 5.53um 50.105um 5.79um
-paint via1
-box 45.34um 4.97um 45.66um 5.82um
-paint m1
-box 45.34um 5.44um 45.66um 5.88um
-paint m1
-box 45.28um 5.5um 45.72um 5.82um
-paint m2
-box 45.37um 5.53um 45.63um 5.79um
-paint via1
-box 51.065um 3.79um 51.385um 5.82um
-paint m1
-box 51.065um 5.44um 51.385um 5.88um
-paint m1
-box 51.005um 5.5um 51.445um 5.82um
-paint m2
-box 51.095um 5.53um 51.355um 5.79um
-paint via1
-box 60.015um 3.79um 60.335um 5.82um
-paint m1
-box 60.015um 5.44um 60.335um 5.88um
-paint m1
-box 59.955um 5.5um 60.395um 5.82um
-paint m2
-box 60.045um 5.53um 60.305um 5.79um
-paint via1
-box 55.54um 4.97um 55.86um 5.82um
-paint m1
-box 55.54um 5.44um 55.86um 5.88um
-paint m1
-box 55.48um 5.5um 55.92um 5.82um
-paint m2
-box 55.57um 5.53um 55.83um 5.79um
-paint via1
-box 61.265um 3.79um 61.585um 5.82um
-paint m1
-box 61.265um 5.44um 61.585um 5.88um
-paint m1
-box 61.205um 5.5um 61.645um 5.82um
-paint m2
-box 61.295um 5.53um 61.555um 5.79um
-paint via1
-box 70.215um 3.79um 70.535um 5.82um
-paint m1
-box 70.215um 5.44um 70.535um 5.88um
-paint m1
-box 70.155um 5.5um 70.595um 5.82um
-paint m2
-box 70.245um 5.53um 70.505um 5.79um
-paint via1
-box 65.74um 4.97um 66.06um 5.82um
-paint m1
-box 65.74um 5.44um 66.06um 5.88um
-paint m1
-box 65.68um 5.5um 66.12um 5.82um
-paint m2
-box 65.77um 5.53um 66.03um 5.79um
-paint via1
-box 71.465um 3.79um 71.785um 5.82um
-paint m1
-box 71.465um 5.44um 71.785um 5.88um
-paint m1
-box 71.405um 5.5um 71.845um 5.82um
-paint m2
-box 71.495um 5.53um 71.755um 5.79um
-paint via1
-box 80.415um 3.79um 80.735um 5.82um
-paint m1
-box 80.415um 5.44um 80.735um 5.88um
-paint m1
-box 80.355um 5.5um 80.795um 5.82um
-paint m2
-box 80.445um 5.53um 80.705um 5.79um
-paint via1
-box 75.94um 4.97um 76.26um 5.82um
-paint m1
-box 75.94um 5.44um 76.26um 5.88um
-paint m1
-box 75.88um 5.5um 76.32um 5.82um
-paint m2
-box 75.97um 5.53um 76.23um 5.79um
-paint via1
-box 81.665um 3.79um 81.985um 5.82um
-paint m1
-box 81.665um 5.44um 81.985um 5.88um
-paint m1
-box 81.605um 5.5um 82.045um 5.82um
-paint m2
-box 81.695um 5.53um 81.955um 5.79um
-paint via1
-box 90.615um 3.79um 90.935um 5.82um
-paint m1
-box 90.615um 5.44um 90.935um 5.88um
-paint m1
-box 90.555um 5.5um 90.995um 5.82um
-paint m2
-box 90.645um 5.53um 90.905um 5.79um
-paint via1
-box 86.14um 4.97um 86.46um 5.82um
-paint m1
-box 86.14um 5.44um 86.46um 5.88um
-paint m1
-box 86.08um 5.5um 86.52um 5.82um
-paint m2
-box 86.17um 5.53um 86.43um 5.79um
-paint via1
-box 91.865um 3.79um 92.185um 5.82um
-paint m1
-box 91.865um 5.44um 92.185um 5.88um
-paint m1
-box 91.805um 5.5um 92.245um 5.82um
-paint m2
-box 91.895um 5.53um 92.155um 5.79um
-paint via1
-box 100.815um 3.79um 101.135um 5.82um
-paint m1
-box 100.815um 5.44um 101.135um 5.88um
-paint m1
-box 100.755um 5.5um 101.195um 5.82um
-paint m2
-box 100.845um 5.53um 101.105um 5.79um
-paint via1
-box 96.34um 4.97um 96.66um 5.82um
-paint m1
-box 96.34um 5.44um 96.66um 5.88um
-paint m1
-box 96.28um 5.5um 96.72um 5.82um
-paint m2
-box 96.37um 5.53um 96.63um 5.79um
-paint via1
-box 102.065um 3.79um 102.385um 5.82um
-paint m1
-box 102.065um 5.44um 102.385um 5.88um
-paint m1
-box 102.005um 5.5um 102.445um 5.82um
-paint m2
-box 102.095um 5.53um 102.355um 5.79um
-paint via1
-box 111.015um 3.79um 111.335um 5.82um
-paint m1
-box 111.015um 5.44um 111.335um 5.88um
-paint m1
-box 110.955um 5.5um 111.395um 5.82um
-paint m2
-box 111.045um 5.53um 111.305um 5.79um
-paint via1
-box 106.54um 4.97um 106.86um 5.82um
-paint m1
-box 106.54um 5.44um 106.86um 5.88um
-paint m1
-box 106.48um 5.5um 106.92um 5.82um
-paint m2
-box 106.57um 5.53um 106.83um 5.79um
-paint via1
-box 112.265um 3.79um 112.585um 5.82um
-paint m1
-box 112.265um 5.44um 112.585um 5.88um
-paint m1
-box 112.205um 5.5um 112.645um 5.82um
-paint m2
-box 112.295um 5.53um 112.555um 5.79um
-paint via1
-box 121.215um 3.79um 121.535um 5.82um
-paint m1
-box 121.215um 5.44um 121.535um 5.88um
-paint m1
-box 121.155um 5.5um 121.595um 5.82um
-paint m2
-box 121.245um 5.53um 121.505um 5.79um
-paint via1
-box 116.74um 4.97um 117.06um 5.82um
-paint m1
-box 116.74um 5.44um 117.06um 5.88um
-paint m1
-box 116.68um 5.5um 117.12um 5.82um
-paint m2
-box 116.77um 5.53um 117.03um 5.79um
-paint via1
-box 122.465um 3.79um 122.785um 5.82um
-paint m1
-box 122.465um 5.44um 122.785um 5.88um
-paint m1
-box 122.405um 5.5um 122.845um 5.82um
-paint m2
-box 122.495um 5.53um 122.755um 5.79um
-paint via1
-box 131.415um 3.79um 131.735um 5.82um
-paint m1
-box 131.415um 5.44um 131.735um 5.88um
-paint m1
-box 131.355um 5.5um 131.795um 5.82um
-paint m2
-box 131.445um 5.53um 131.705um 5.79um
-paint via1
-box 126.94um 4.97um 127.26um 5.82um
-paint m1
-box 126.94um 5.44um 127.26um 5.88um
-paint m1
-box 126.88um 5.5um 127.32um 5.82um
-paint m2
-box 126.97um 5.53um 127.23um 5.79um
-paint via1
-box 132.665um 3.79um 132.985um 5.82um
-paint m1
-box 132.665um 5.44um 132.985um 5.88um
-paint m1
-box 132.605um 5.5um 133.045um 5.82um
-paint m2
-box 132.695um 5.53um 132.955um 5.79um
-paint via1
-box 141.615um 3.79um 141.935um 5.82um
-paint m1
-box 141.615um 5.44um 141.935um 5.88um
-paint m1
-box 141.555um 5.5um 141.995um 5.82um
-paint m2
-box 141.645um 5.53um 141.905um 5.79um
-paint via1
-box 137.14um 4.97um 137.46um 5.82um
-paint m1
-box 137.14um 5.44um 137.46um 5.88um
-paint m1
-box 137.08um 5.5um 137.52um 5.82um
-paint m2
-box 137.17um 5.53um 137.43um 5.79um
-paint via1
-box -2.1um 5.5um 172.7um 6um
+box 146.9um 0um 156.3um 4um
+paint ndiff
+box 147.04um 0.06um 147.21um 3.94um
+paint ndc
+box 147.04um -0.02um 147.21um 4.02um
+paint li
+box 147.04um -0.5um 147.21um 0.06um
+paint li
+box 155.99um 0.06um 156.16um 3.94um
+paint ndc
+box 155.99um -0.02um 156.16um 4.02um
+paint li
+box 155.99um -0.5um 156.16um 0.06um
+paint li
+box 147.35um 0um 155.85um 4um
+paint nfetlvt
+box 147.35um -0.15um 155.85um 0um
+paint poly
+box 147.35um 4um 155.85um 4.3um
+paint poly
+box 147.35um 4.3um 155.85um 4.8um
+paint poly
+box 151.515um 4.465um 151.685um 4.635um
+paint pc
+box 151.435um 4.465um 151.765um 4.635um
+paint li
+box 151.515um 4.55um 151.685um 5.15um
+paint li
+box 157.1um 0um 166.5um 4um
+paint ndiff
+box 157.24um 0.06um 157.41um 3.94um
+paint ndc
+box 157.24um -0.02um 157.41um 4.02um
+paint li
+box 157.24um -0.5um 157.41um 0.06um
+paint li
+box 166.19um 0.06um 166.36um 3.94um
+paint ndc
+box 166.19um -0.02um 166.36um 4.02um
+paint li
+box 166.19um -0.5um 166.36um 0.06um
+paint li
+box 157.55um 0um 166.05um 4um
+paint nfetlvt
+box 157.55um -0.15um 166.05um 0um
+paint poly
+box 157.55um 4um 166.05um 4.3um
+paint poly
+box 157.55um 4.3um 166.05um 4.8um
+paint poly
+box 161.715um 4.465um 161.885um 4.635um
+paint pc
+box 161.635um 4.465um 161.965um 4.635um
+paint li
+box 161.715um 4.55um 161.885um 5.15um
+paint li
+box -1.4um 5.15um 172um 5.65um
 paint psd
-box -2.1um 5.5um 172.7um 6um
+box -1.4um 5.15um 172um 5.65um
 paint li
-box -1.8um 5.665um 172.4um 5.835um
+box -1.1um 5.315um 171.7um 5.485um
 paint psc
-box 0um 6.5um 9.4um 10.5um
+box 0um 6.15um 9.4um 10.15um
 paint ndiff
-box 0.14um 6.56um 0.31um 10.44um
+box 0.14um 6.21um 0.31um 10.09um
 paint ndc
-box 0.14um 6.48um 0.31um 10.52um
+box 0.14um 6.13um 0.31um 10.17um
 paint li
-box 0.14um 10.35um 0.31um 10.52um
-paint mcon
-box 9.09um 6.56um 9.26um 10.44um
+box 0.14um 5.65um 0.31um 6.21um
+paint li
+box 9.09um 6.21um 9.26um 10.09um
 paint ndc
-box 9.09um 6.48um 9.26um 10.52um
+box 9.09um 6.13um 9.26um 10.17um
 paint li
-box 9.09um 10.35um 9.26um 10.52um
-paint mcon
-box 0.45um 6.5um 8.95um 10.5um
+box 9.09um 5.65um 9.26um 6.21um
+paint li
+box 0.45um 6.15um 8.95um 10.15um
 paint nfetlvt
-box 0.45um 6.35um 8.95um 6.5um
+box 0.45um 6um 8.95um 6.15um
 paint poly
-box 0.45um 10.5um 8.95um 10.8um
+box 0.45um 10.15um 8.95um 10.45um
 paint poly
-box 0.45um 10.8um 8.95um 11.3um
+box 0.45um 10.45um 8.95um 10.95um
 paint poly
-box 4.615um 10.965um 4.785um 11.135um
+box 4.615um 10.615um 4.785um 10.785um
 paint pc
-box 4.535um 10.965um 4.865um 11.135um
+box 4.535um 10.615um 4.865um 10.785um
 paint li
-box 4.615um 10.965um 4.785um 11.7um
+box 4.615um 10.7um 4.785um 11.3um
 paint li
-box 4.615um 11.53um 4.785um 11.7um
-paint mcon
-box 10.2um 6.5um 160.4um 10.5um
+box 10.2um 6.15um 160.4um 10.15um
 paint ndiff
-box 10.34um 6.56um 10.51um 10.44um
+box 10.34um 6.21um 10.51um 10.09um
 paint ndc
-box 10.34um 6.48um 10.51um 10.52um
+box 10.34um 6.13um 10.51um 10.17um
 paint li
-box 10.34um 10.35um 10.51um 10.52um
-paint mcon
-box 19.15um 6.5um 19.45um 10.5um
+box 19.15um 6.15um 19.45um 10.15um
 label MV1_N1 c ndiff
-box 27.95um 6.5um 28.25um 10.5um
+box 27.95um 6.15um 28.25um 10.15um
 label MV1_N2 c ndiff
-box 36.75um 6.5um 37.05um 10.5um
+box 36.75um 6.15um 37.05um 10.15um
 label MV1_N3 c ndiff
-box 45.55um 6.5um 45.85um 10.5um
+box 45.55um 6.15um 45.85um 10.15um
 label MV1_N4 c ndiff
-box 54.35um 6.5um 54.65um 10.5um
+box 54.35um 6.15um 54.65um 10.15um
 label MV1_N5 c ndiff
-box 63.15um 6.5um 63.45um 10.5um
+box 63.15um 6.15um 63.45um 10.15um
 label MV1_N6 c ndiff
-box 71.95um 6.5um 72.25um 10.5um
+box 71.95um 6.15um 72.25um 10.15um
 label MV1_N7 c ndiff
-box 80.75um 6.5um 81.05um 10.5um
+box 80.75um 6.15um 81.05um 10.15um
 label MV1_N8 c ndiff
-box 89.55um 6.5um 89.85um 10.5um
+box 89.55um 6.15um 89.85um 10.15um
 label MV1_N9 c ndiff
-box 98.35um 6.5um 98.65um 10.5um
+box 98.35um 6.15um 98.65um 10.15um
 label MV1_N10 c ndiff
-box 107.15um 6.5um 107.45um 10.5um
+box 107.15um 6.15um 107.45um 10.15um
 label MV1_N11 c ndiff
-box 115.95um 6.5um 116.25um 10.5um
+box 115.95um 6.15um 116.25um 10.15um
 label MV1_N12 c ndiff
-box 124.75um 6.5um 125.05um 10.5um
+box 124.75um 6.15um 125.05um 10.15um
 label MV1_N13 c ndiff
-box 133.55um 6.5um 133.85um 10.5um
+box 133.55um 6.15um 133.85um 10.15um
 label MV1_N14 c ndiff
-box 142.35um 6.5um 142.65um 10.5um
+box 142.35um 6.15um 142.65um 10.15um
 label MV1_N15 c ndiff
-box 151.15um 6.5um 151.45um 10.5um
+box 151.15um 6.15um 151.45um 10.15um
 label MV1_N16 c ndiff
-box 160.09um 6.56um 160.26um 10.44um
+box 160.09um 6.21um 160.26um 10.09um
 paint ndc
-box 160.09um 6.48um 160.26um 10.52um
+box 160.09um 6.13um 160.26um 10.17um
 paint li
-box 160.09um 10.35um 160.26um 10.52um
-paint mcon
-box 10.65um 6.5um 19.15um 10.5um
+box 10.65um 6.15um 19.15um 10.15um
 paint nfetlvt
-box 10.65um 6.35um 19.15um 6.5um
+box 10.65um 6um 19.15um 6.15um
 paint poly
-box 10.65um 10.5um 19.15um 10.8um
+box 10.65um 10.15um 19.15um 10.45um
 paint poly
-box 19.45um 6.5um 27.95um 10.5um
+box 19.45um 6.15um 27.95um 10.15um
 paint nfetlvt
-box 19.45um 6.35um 27.95um 6.5um
+box 19.45um 6um 27.95um 6.15um
 paint poly
-box 19.45um 10.5um 27.95um 10.8um
+box 19.45um 10.15um 27.95um 10.45um
 paint poly
-box 28.25um 6.5um 36.75um 10.5um
+box 28.25um 6.15um 36.75um 10.15um
 paint nfetlvt
-box 28.25um 6.35um 36.75um 6.5um
+box 28.25um 6um 36.75um 6.15um
 paint poly
-box 28.25um 10.5um 36.75um 10.8um
+box 28.25um 10.15um 36.75um 10.45um
 paint poly
-box 37.05um 6.5um 45.55um 10.5um
+box 37.05um 6.15um 45.55um 10.15um
 paint nfetlvt
-box 37.05um 6.35um 45.55um 6.5um
+box 37.05um 6um 45.55um 6.15um
 paint poly
-box 37.05um 10.5um 45.55um 10.8um
+box 37.05um 10.15um 45.55um 10.45um
 paint poly
-box 45.85um 6.5um 54.35um 10.5um
+box 45.85um 6.15um 54.35um 10.15um
 paint nfetlvt
-box 45.85um 6.35um 54.35um 6.5um
+box 45.85um 6um 54.35um 6.15um
 paint poly
-box 45.85um 10.5um 54.35um 10.8um
+box 45.85um 10.15um 54.35um 10.45um
 paint poly
-box 54.65um 6.5um 63.15um 10.5um
+box 54.65um 6.15um 63.15um 10.15um
 paint nfetlvt
-box 54.65um 6.35um 63.15um 6.5um
+box 54.65um 6um 63.15um 6.15um
 paint poly
-box 54.65um 10.5um 63.15um 10.8um
+box 54.65um 10.15um 63.15um 10.45um
 paint poly
-box 63.45um 6.5um 71.95um 10.5um
+box 63.45um 6.15um 71.95um 10.15um
 paint nfetlvt
-box 63.45um 6.35um 71.95um 6.5um
+box 63.45um 6um 71.95um 6.15um
 paint poly
-box 63.45um 10.5um 71.95um 10.8um
+box 63.45um 10.15um 71.95um 10.45um
 paint poly
-box 72.25um 6.5um 80.75um 10.5um
+box 72.25um 6.15um 80.75um 10.15um
 paint nfetlvt
-box 72.25um 6.35um 80.75um 6.5um
+box 72.25um 6um 80.75um 6.15um
 paint poly
-box 72.25um 10.5um 80.75um 10.8um
+box 72.25um 10.15um 80.75um 10.45um
 paint poly
-box 81.05um 6.5um 89.55um 10.5um
+box 81.05um 6.15um 89.55um 10.15um
 paint nfetlvt
-box 81.05um 6.35um 89.55um 6.5um
+box 81.05um 6um 89.55um 6.15um
 paint poly
-box 81.05um 10.5um 89.55um 10.8um
+box 81.05um 10.15um 89.55um 10.45um
 paint poly
-box 89.85um 6.5um 98.35um 10.5um
+box 89.85um 6.15um 98.35um 10.15um
 paint nfetlvt
-box 89.85um 6.35um 98.35um 6.5um
+box 89.85um 6um 98.35um 6.15um
 paint poly
-box 89.85um 10.5um 98.35um 10.8um
+box 89.85um 10.15um 98.35um 10.45um
 paint poly
-box 98.65um 6.5um 107.15um 10.5um
+box 98.65um 6.15um 107.15um 10.15um
 paint nfetlvt
-box 98.65um 6.35um 107.15um 6.5um
+box 98.65um 6um 107.15um 6.15um
 paint poly
-box 98.65um 10.5um 107.15um 10.8um
+box 98.65um 10.15um 107.15um 10.45um
 paint poly
-box 107.45um 6.5um 115.95um 10.5um
+box 107.45um 6.15um 115.95um 10.15um
 paint nfetlvt
-box 107.45um 6.35um 115.95um 6.5um
+box 107.45um 6um 115.95um 6.15um
 paint poly
-box 107.45um 10.5um 115.95um 10.8um
+box 107.45um 10.15um 115.95um 10.45um
 paint poly
-box 116.25um 6.5um 124.75um 10.5um
+box 116.25um 6.15um 124.75um 10.15um
 paint nfetlvt
-box 116.25um 6.35um 124.75um 6.5um
+box 116.25um 6um 124.75um 6.15um
 paint poly
-box 116.25um 10.5um 124.75um 10.8um
+box 116.25um 10.15um 124.75um 10.45um
 paint poly
-box 125.05um 6.5um 133.55um 10.5um
+box 125.05um 6.15um 133.55um 10.15um
 paint nfetlvt
-box 125.05um 6.35um 133.55um 6.5um
+box 125.05um 6um 133.55um 6.15um
 paint poly
-box 125.05um 10.5um 133.55um 10.8um
+box 125.05um 10.15um 133.55um 10.45um
 paint poly
-box 133.85um 6.5um 142.35um 10.5um
+box 133.85um 6.15um 142.35um 10.15um
 paint nfetlvt
-box 133.85um 6.35um 142.35um 6.5um
+box 133.85um 6um 142.35um 6.15um
 paint poly
-box 133.85um 10.5um 142.35um 10.8um
+box 133.85um 10.15um 142.35um 10.45um
 paint poly
-box 142.65um 6.5um 151.15um 10.5um
+box 142.65um 6.15um 151.15um 10.15um
 paint nfetlvt
-box 142.65um 6.35um 151.15um 6.5um
+box 142.65um 6um 151.15um 6.15um
 paint poly
-box 142.65um 10.5um 151.15um 10.8um
+box 142.65um 10.15um 151.15um 10.45um
 paint poly
-box 151.45um 6.5um 159.95um 10.5um
+box 151.45um 6.15um 159.95um 10.15um
 paint nfetlvt
-box 151.45um 6.35um 159.95um 6.5um
+box 151.45um 6um 159.95um 6.15um
 paint poly
-box 151.45um 10.5um 159.95um 10.8um
+box 151.45um 10.15um 159.95um 10.45um
 paint poly
-box 10.65um 10.8um 159.95um 11.3um
+box 10.65um 10.45um 159.95um 10.95um
 paint poly
-box 14.815um 10.965um 14.985um 11.135um
+box 14.815um 10.615um 14.985um 10.785um
 paint pc
-box 14.735um 10.965um 15.065um 11.135um
+box 14.735um 10.615um 15.065um 10.785um
 paint li
-box 14.815um 10.965um 14.985um 11.7um
-paint li
-box 14.815um 11.53um 14.985um 11.7um
-paint mcon
-box 161.2um 6.5um 170.6um 10.5um
+box 161.2um 6.15um 170.6um 10.15um
 paint ndiff
-box 161.34um 6.56um 161.51um 10.44um
+box 161.34um 6.21um 161.51um 10.09um
 paint ndc
-box 161.34um 6.48um 161.51um 10.52um
+box 161.34um 6.13um 161.51um 10.17um
 paint li
-box 161.34um 10.35um 161.51um 10.52um
-paint mcon
-box 170.29um 6.56um 170.46um 10.44um
+box 161.34um 5.65um 161.51um 6.21um
+paint li
+box 170.29um 6.21um 170.46um 10.09um
 paint ndc
-box 170.29um 6.48um 170.46um 10.52um
+box 170.29um 6.13um 170.46um 10.17um
 paint li
-box 170.29um 10.35um 170.46um 10.52um
-paint mcon
-box 161.65um 6.5um 170.15um 10.5um
+box 170.29um 5.65um 170.46um 6.21um
+paint li
+box 161.65um 6.15um 170.15um 10.15um
 paint nfetlvt
-box 161.65um 6.35um 170.15um 6.5um
+box 161.65um 6um 170.15um 6.15um
 paint poly
-box 161.65um 10.5um 170.15um 10.8um
+box 161.65um 10.15um 170.15um 10.45um
 paint poly
-box 161.65um 10.8um 170.15um 11.3um
+box 161.65um 10.45um 170.15um 10.95um
 paint poly
-box 165.815um 10.965um 165.985um 11.135um
+box 165.815um 10.615um 165.985um 10.785um
 paint pc
-box 165.735um 10.965um 166.065um 11.135um
+box 165.735um 10.615um 166.065um 10.785um
 paint li
-box 165.815um 10.965um 165.985um 11.7um
+box 165.815um 10.7um 165.985um 11.3um
 paint li
-box 165.815um 11.53um 165.985um 11.7um
+box 10.34um 6.905um 10.51um 7.075um
 paint mcon
-box 0.065um 10.29um 0.385um 13.28um
+box 10.265um 6.77um 10.585um 7.21um
 paint m1
-box 0.065um 12.9um 0.385um 13.34um
-paint m1
-box 0.005um 12.96um 0.445um 13.28um
+box 10.205um 6.83um 10.645um 7.15um
 paint m2
-box 0.095um 12.99um 0.355um 13.25um
+box 10.295um 6.86um 10.555um 7.12um
 paint via1
-box 9.015um 10.29um 9.335um 13.28um
+box 160.09um 6.425um 160.26um 6.595um
+paint mcon
+box 160.015um 6.29um 160.335um 6.73um
 paint m1
-box 9.015um 12.9um 9.335um 13.34um
-paint m1
-box 8.955um 12.96um 9.395um 13.28um
+box 159.955um 6.35um 160.395um 6.67um
 paint m2
-box 9.045um 12.99um 9.305um 13.25um
+box 160.045um 6.38um 160.305um 6.64um
 paint via1
-box 4.54um 11.47um 4.86um 13.28um
+box 14.815um 10.615um 14.985um 10.785um
+paint mcon
+box 14.74um 6.845um 15.06um 10.845um
 paint m1
-box 4.54um 12.9um 4.86um 13.34um
+box 14.74um 6.77um 15.06um 7.21um
 paint m1
-box 4.48um 12.96um 4.92um 13.28um
+box 14.68um 6.83um 15.12um 7.15um
 paint m2
-box 4.57um 12.99um 4.83um 13.25um
+box 14.77um 6.86um 15.03um 7.12um
 paint via1
-box 10.265um 10.29um 10.585um 12.8um
-paint m1
-box 10.265um 12.42um 10.585um 12.86um
-paint m1
-box 10.205um 12.48um 10.645um 12.8um
-paint m2
-box 10.295um 12.51um 10.555um 12.77um
-paint via1
-box 160.015um 10.29um 160.335um 12.32um
-paint m1
-box 160.015um 11.94um 160.335um 12.38um
-paint m1
-box 159.955um 12um 160.395um 12.32um
-paint m2
-box 160.045um 12.03um 160.305um 12.29um
-paint via1
-box 14.74um 11.47um 15.06um 12.8um
-paint m1
-box 14.74um 12.42um 15.06um 12.86um
-paint m1
-box 14.68um 12.48um 15.12um 12.8um
-paint m2
-box 14.77um 12.51um 15.03um 12.77um
-paint via1
-box 161.265um 10.29um 161.585um 13.28um
-paint m1
-box 161.265um 12.9um 161.585um 13.34um
-paint m1
-box 161.205um 12.96um 161.645um 13.28um
-paint m2
-box 161.295um 12.99um 161.555um 13.25um
-paint via1
-box 170.215um 10.29um 170.535um 13.28um
-paint m1
-box 170.215um 12.9um 170.535um 13.34um
-paint m1
-box 170.155um 12.96um 170.595um 13.28um
-paint m2
-box 170.245um 12.99um 170.505um 13.25um
-paint via1
-box 165.74um 11.47um 166.06um 13.28um
-paint m1
-box 165.74um 12.9um 166.06um 13.34um
-paint m1
-box 165.68um 12.96um 166.12um 13.28um
-paint m2
-box 165.77um 12.99um 166.03um 13.25um
-paint via1
-box -2.1um 12.74um 172.7um 13.24um
+box -1.4um 11.3um 172um 11.8um
 paint psd
-box -2.1um 12.74um 172.7um 13.24um
+box -1.4um 11.3um 172um 11.8um
 paint li
-box -1.8um 12.905um 172.4um 13.075um
+box -1.1um 11.465um 171.7um 11.635um
 paint psc
-box 0um 13.74um 9.4um 17.74um
+box 0um 12.3um 9.4um 16.3um
 paint ndiff
-box 0.14um 13.8um 0.31um 17.68um
+box 0.14um 12.36um 0.31um 16.24um
 paint ndc
-box 0.14um 13.72um 0.31um 17.76um
+box 0.14um 12.28um 0.31um 16.32um
 paint li
-box 0.14um 17.59um 0.31um 17.76um
-paint mcon
-box 9.09um 13.8um 9.26um 17.68um
+box 0.14um 11.8um 0.31um 12.36um
+paint li
+box 9.09um 12.36um 9.26um 16.24um
 paint ndc
-box 9.09um 13.72um 9.26um 17.76um
+box 9.09um 12.28um 9.26um 16.32um
 paint li
-box 9.09um 17.59um 9.26um 17.76um
-paint mcon
-box 0.45um 13.74um 8.95um 17.74um
+box 9.09um 11.8um 9.26um 12.36um
+paint li
+box 0.45um 12.3um 8.95um 16.3um
 paint nfetlvt
-box 0.45um 13.59um 8.95um 13.74um
+box 0.45um 12.15um 8.95um 12.3um
 paint poly
-box 0.45um 17.74um 8.95um 18.04um
+box 0.45um 16.3um 8.95um 16.6um
 paint poly
-box 0.45um 18.04um 8.95um 18.54um
+box 0.45um 16.6um 8.95um 17.1um
 paint poly
-box 4.615um 18.205um 4.785um 18.375um
+box 4.615um 16.765um 4.785um 16.935um
 paint pc
-box 4.535um 18.205um 4.865um 18.375um
+box 4.535um 16.765um 4.865um 16.935um
 paint li
-box 4.615um 18.205um 4.785um 18.94um
+box 4.615um 16.85um 4.785um 17.45um
 paint li
-box 4.615um 18.77um 4.785um 18.94um
-paint mcon
-box 10.2um 13.74um 160.4um 17.74um
+box 10.2um 12.3um 160.4um 16.3um
 paint ndiff
-box 10.34um 13.8um 10.51um 17.68um
+box 10.34um 12.36um 10.51um 16.24um
 paint ndc
-box 10.34um 13.72um 10.51um 17.76um
+box 10.34um 12.28um 10.51um 16.32um
 paint li
-box 10.34um 17.59um 10.51um 17.76um
-paint mcon
-box 19.15um 13.74um 19.45um 17.74um
-label MV2_N1 c ndiff
-box 27.95um 13.74um 28.25um 17.74um
-label MV2_N2 c ndiff
-box 36.75um 13.74um 37.05um 17.74um
-label MV2_N3 c ndiff
-box 45.55um 13.74um 45.85um 17.74um
-label MV2_N4 c ndiff
-box 54.35um 13.74um 54.65um 17.74um
-label MV2_N5 c ndiff
-box 63.15um 13.74um 63.45um 17.74um
-label MV2_N6 c ndiff
-box 71.95um 13.74um 72.25um 17.74um
-label MV2_N7 c ndiff
-box 80.75um 13.74um 81.05um 17.74um
-label MV2_N8 c ndiff
-box 89.55um 13.74um 89.85um 17.74um
-label MV2_N9 c ndiff
-box 98.35um 13.74um 98.65um 17.74um
-label MV2_N10 c ndiff
-box 107.15um 13.74um 107.45um 17.74um
-label MV2_N11 c ndiff
-box 115.95um 13.74um 116.25um 17.74um
-label MV2_N12 c ndiff
-box 124.75um 13.74um 125.05um 17.74um
-label MV2_N13 c ndiff
-box 133.55um 13.74um 133.85um 17.74um
-label MV2_N14 c ndiff
-box 142.35um 13.74um 142.65um 17.74um
-label MV2_N15 c ndiff
-box 151.15um 13.74um 151.45um 17.74um
+box 19.15um 12.3um 19.45um 16.3um
 label MV2_N16 c ndiff
-box 160.09um 13.8um 160.26um 17.68um
+box 27.95um 12.3um 28.25um 16.3um
+label MV2_N15 c ndiff
+box 36.75um 12.3um 37.05um 16.3um
+label MV2_N14 c ndiff
+box 45.55um 12.3um 45.85um 16.3um
+label MV2_N13 c ndiff
+box 54.35um 12.3um 54.65um 16.3um
+label MV2_N12 c ndiff
+box 63.15um 12.3um 63.45um 16.3um
+label MV2_N11 c ndiff
+box 71.95um 12.3um 72.25um 16.3um
+label MV2_N10 c ndiff
+box 80.75um 12.3um 81.05um 16.3um
+label MV2_N9 c ndiff
+box 89.55um 12.3um 89.85um 16.3um
+label MV2_N8 c ndiff
+box 98.35um 12.3um 98.65um 16.3um
+label MV2_N7 c ndiff
+box 107.15um 12.3um 107.45um 16.3um
+label MV2_N6 c ndiff
+box 115.95um 12.3um 116.25um 16.3um
+label MV2_N5 c ndiff
+box 124.75um 12.3um 125.05um 16.3um
+label MV2_N4 c ndiff
+box 133.55um 12.3um 133.85um 16.3um
+label MV2_N3 c ndiff
+box 142.35um 12.3um 142.65um 16.3um
+label MV2_N2 c ndiff
+box 151.15um 12.3um 151.45um 16.3um
+label MV2_N1 c ndiff
+box 160.09um 12.36um 160.26um 16.24um
 paint ndc
-box 160.09um 13.72um 160.26um 17.76um
+box 160.09um 12.28um 160.26um 16.32um
 paint li
-box 160.09um 17.59um 160.26um 17.76um
-paint mcon
-box 10.65um 13.74um 19.15um 17.74um
+box 10.65um 12.3um 19.15um 16.3um
 paint nfetlvt
-box 10.65um 13.59um 19.15um 13.74um
+box 10.65um 12.15um 19.15um 12.3um
 paint poly
-box 10.65um 17.74um 19.15um 18.04um
+box 10.65um 16.3um 19.15um 16.6um
 paint poly
-box 19.45um 13.74um 27.95um 17.74um
+box 19.45um 12.3um 27.95um 16.3um
 paint nfetlvt
-box 19.45um 13.59um 27.95um 13.74um
+box 19.45um 12.15um 27.95um 12.3um
 paint poly
-box 19.45um 17.74um 27.95um 18.04um
+box 19.45um 16.3um 27.95um 16.6um
 paint poly
-box 28.25um 13.74um 36.75um 17.74um
+box 28.25um 12.3um 36.75um 16.3um
 paint nfetlvt
-box 28.25um 13.59um 36.75um 13.74um
+box 28.25um 12.15um 36.75um 12.3um
 paint poly
-box 28.25um 17.74um 36.75um 18.04um
+box 28.25um 16.3um 36.75um 16.6um
 paint poly
-box 37.05um 13.74um 45.55um 17.74um
+box 37.05um 12.3um 45.55um 16.3um
 paint nfetlvt
-box 37.05um 13.59um 45.55um 13.74um
+box 37.05um 12.15um 45.55um 12.3um
 paint poly
-box 37.05um 17.74um 45.55um 18.04um
+box 37.05um 16.3um 45.55um 16.6um
 paint poly
-box 45.85um 13.74um 54.35um 17.74um
+box 45.85um 12.3um 54.35um 16.3um
 paint nfetlvt
-box 45.85um 13.59um 54.35um 13.74um
+box 45.85um 12.15um 54.35um 12.3um
 paint poly
-box 45.85um 17.74um 54.35um 18.04um
+box 45.85um 16.3um 54.35um 16.6um
 paint poly
-box 54.65um 13.74um 63.15um 17.74um
+box 54.65um 12.3um 63.15um 16.3um
 paint nfetlvt
-box 54.65um 13.59um 63.15um 13.74um
+box 54.65um 12.15um 63.15um 12.3um
 paint poly
-box 54.65um 17.74um 63.15um 18.04um
+box 54.65um 16.3um 63.15um 16.6um
 paint poly
-box 63.45um 13.74um 71.95um 17.74um
+box 63.45um 12.3um 71.95um 16.3um
 paint nfetlvt
-box 63.45um 13.59um 71.95um 13.74um
+box 63.45um 12.15um 71.95um 12.3um
 paint poly
-box 63.45um 17.74um 71.95um 18.04um
+box 63.45um 16.3um 71.95um 16.6um
 paint poly
-box 72.25um 13.74um 80.75um 17.74um
+box 72.25um 12.3um 80.75um 16.3um
 paint nfetlvt
-box 72.25um 13.59um 80.75um 13.74um
+box 72.25um 12.15um 80.75um 12.3um
 paint poly
-box 72.25um 17.74um 80.75um 18.04um
+box 72.25um 16.3um 80.75um 16.6um
 paint poly
-box 81.05um 13.74um 89.55um 17.74um
+box 81.05um 12.3um 89.55um 16.3um
 paint nfetlvt
-box 81.05um 13.59um 89.55um 13.74um
+box 81.05um 12.15um 89.55um 12.3um
 paint poly
-box 81.05um 17.74um 89.55um 18.04um
+box 81.05um 16.3um 89.55um 16.6um
 paint poly
-box 89.85um 13.74um 98.35um 17.74um
+box 89.85um 12.3um 98.35um 16.3um
 paint nfetlvt
-box 89.85um 13.59um 98.35um 13.74um
+box 89.85um 12.15um 98.35um 12.3um
 paint poly
-box 89.85um 17.74um 98.35um 18.04um
+box 89.85um 16.3um 98.35um 16.6um
 paint poly
-box 98.65um 13.74um 107.15um 17.74um
+box 98.65um 12.3um 107.15um 16.3um
 paint nfetlvt
-box 98.65um 13.59um 107.15um 13.74um
+box 98.65um 12.15um 107.15um 12.3um
 paint poly
-box 98.65um 17.74um 107.15um 18.04um
+box 98.65um 16.3um 107.15um 16.6um
 paint poly
-box 107.45um 13.74um 115.95um 17.74um
+box 107.45um 12.3um 115.95um 16.3um
 paint nfetlvt
-box 107.45um 13.59um 115.95um 13.74um
+box 107.45um 12.15um 115.95um 12.3um
 paint poly
-box 107.45um 17.74um 115.95um 18.04um
+box 107.45um 16.3um 115.95um 16.6um
 paint poly
-box 116.25um 13.74um 124.75um 17.74um
+box 116.25um 12.3um 124.75um 16.3um
 paint nfetlvt
-box 116.25um 13.59um 124.75um 13.74um
+box 116.25um 12.15um 124.75um 12.3um
 paint poly
-box 116.25um 17.74um 124.75um 18.04um
+box 116.25um 16.3um 124.75um 16.6um
 paint poly
-box 125.05um 13.74um 133.55um 17.74um
+box 125.05um 12.3um 133.55um 16.3um
 paint nfetlvt
-box 125.05um 13.59um 133.55um 13.74um
+box 125.05um 12.15um 133.55um 12.3um
 paint poly
-box 125.05um 17.74um 133.55um 18.04um
+box 125.05um 16.3um 133.55um 16.6um
 paint poly
-box 133.85um 13.74um 142.35um 17.74um
+box 133.85um 12.3um 142.35um 16.3um
 paint nfetlvt
-box 133.85um 13.59um 142.35um 13.74um
+box 133.85um 12.15um 142.35um 12.3um
 paint poly
-box 133.85um 17.74um 142.35um 18.04um
+box 133.85um 16.3um 142.35um 16.6um
 paint poly
-box 142.65um 13.74um 151.15um 17.74um
+box 142.65um 12.3um 151.15um 16.3um
 paint nfetlvt
-box 142.65um 13.59um 151.15um 13.74um
+box 142.65um 12.15um 151.15um 12.3um
 paint poly
-box 142.65um 17.74um 151.15um 18.04um
+box 142.65um 16.3um 151.15um 16.6um
 paint poly
-box 151.45um 13.74um 159.95um 17.74um
+box 151.45um 12.3um 159.95um 16.3um
 paint nfetlvt
-box 151.45um 13.59um 159.95um 13.74um
+box 151.45um 12.15um 159.95um 12.3um
 paint poly
-box 151.45um 17.74um 159.95um 18.04um
+box 151.45um 16.3um 159.95um 16.6um
 paint poly
-box 10.65um 18.04um 159.95um 18.54um
+box 10.65um 16.6um 159.95um 17.1um
 paint poly
-box 14.815um 18.205um 14.985um 18.375um
+box 14.815um 16.765um 14.985um 16.935um
 paint pc
-box 14.735um 18.205um 15.065um 18.375um
+box 14.735um 16.765um 15.065um 16.935um
 paint li
-box 14.815um 18.205um 14.985um 18.94um
-paint li
-box 14.815um 18.77um 14.985um 18.94um
-paint mcon
-box 161.2um 13.74um 170.6um 17.74um
+box 161.2um 12.3um 170.6um 16.3um
 paint ndiff
-box 161.34um 13.8um 161.51um 17.68um
+box 161.34um 12.36um 161.51um 16.24um
 paint ndc
-box 161.34um 13.72um 161.51um 17.76um
+box 161.34um 12.28um 161.51um 16.32um
 paint li
-box 161.34um 17.59um 161.51um 17.76um
-paint mcon
-box 170.29um 13.8um 170.46um 17.68um
+box 161.34um 11.8um 161.51um 12.36um
+paint li
+box 170.29um 12.36um 170.46um 16.24um
 paint ndc
-box 170.29um 13.72um 170.46um 17.76um
+box 170.29um 12.28um 170.46um 16.32um
 paint li
-box 170.29um 17.59um 170.46um 17.76um
-paint mcon
-box 161.65um 13.74um 170.15um 17.74um
+box 170.29um 11.8um 170.46um 12.36um
+paint li
+box 161.65um 12.3um 170.15um 16.3um
 paint nfetlvt
-box 161.65um 13.59um 170.15um 13.74um
+box 161.65um 12.15um 170.15um 12.3um
 paint poly
-box 161.65um 17.74um 170.15um 18.04um
+box 161.65um 16.3um 170.15um 16.6um
 paint poly
-box 161.65um 18.04um 170.15um 18.54um
+box 161.65um 16.6um 170.15um 17.1um
 paint poly
-box 165.815um 18.205um 165.985um 18.375um
+box 165.815um 16.765um 165.985um 16.935um
 paint pc
-box 165.735um 18.205um 166.065um 18.375um
+box 165.735um 16.765um 166.065um 16.935um
 paint li
-box 165.815um 18.205um 165.985um 18.94um
+box 165.815um 16.85um 165.985um 17.45um
 paint li
-box 165.815um 18.77um 165.985um 18.94um
+box 10.34um 13.055um 10.51um 13.225um
 paint mcon
-box 0.065um 17.53um 0.385um 21um
+box 10.265um 12.92um 10.585um 13.36um
 paint m1
-box 0.065um 20.62um 0.385um 21.06um
-paint m1
-box 0.005um 20.68um 0.445um 21um
+box 10.205um 12.98um 10.645um 13.3um
 paint m2
-box 0.095um 20.71um 0.355um 20.97um
+box 10.295um 13.01um 10.555um 13.27um
 paint via1
-box 9.015um 17.53um 9.335um 21um
+box 160.09um 12.575um 160.26um 12.745um
+paint mcon
+box 160.015um 12.44um 160.335um 12.88um
 paint m1
-box 9.015um 20.62um 9.335um 21.06um
-paint m1
-box 8.955um 20.68um 9.395um 21um
+box 159.955um 12.5um 160.395um 12.82um
 paint m2
-box 9.045um 20.71um 9.305um 20.97um
+box 160.045um 12.53um 160.305um 12.79um
 paint via1
-box 4.54um 18.71um 4.86um 21um
+box 14.815um 16.765um 14.985um 16.935um
+paint mcon
+box 14.74um 13.475um 15.06um 16.995um
 paint m1
-box 4.54um 20.62um 4.86um 21.06um
+box 14.74um 13.4um 15.06um 13.84um
 paint m1
-box 4.48um 20.68um 4.92um 21um
+box 14.68um 13.46um 15.12um 13.78um
 paint m2
-box 4.57um 20.71um 4.83um 20.97um
+box 14.77um 13.49um 15.03um 13.75um
 paint via1
-box 10.265um 17.53um 10.585um 19.56um
-paint m1
-box 10.265um 19.18um 10.585um 19.62um
-paint m1
-box 10.205um 19.24um 10.645um 19.56um
-paint m2
-box 10.295um 19.27um 10.555um 19.53um
-paint via1
-box 160.015um 17.53um 160.335um 20.04um
-paint m1
-box 160.015um 19.66um 160.335um 20.1um
-paint m1
-box 159.955um 19.72um 160.395um 20.04um
-paint m2
-box 160.045um 19.75um 160.305um 20.01um
-paint via1
-box 14.74um 18.71um 15.06um 20.52um
-paint m1
-box 14.74um 20.14um 15.06um 20.58um
-paint m1
-box 14.68um 20.2um 15.12um 20.52um
-paint m2
-box 14.77um 20.23um 15.03um 20.49um
-paint via1
-box 161.265um 17.53um 161.585um 21um
-paint m1
-box 161.265um 20.62um 161.585um 21.06um
-paint m1
-box 161.205um 20.68um 161.645um 21um
-paint m2
-box 161.295um 20.71um 161.555um 20.97um
-paint via1
-box 170.215um 17.53um 170.535um 21um
-paint m1
-box 170.215um 20.62um 170.535um 21.06um
-paint m1
-box 170.155um 20.68um 170.595um 21um
-paint m2
-box 170.245um 20.71um 170.505um 20.97um
-paint via1
-box 165.74um 18.71um 166.06um 21um
-paint m1
-box 165.74um 20.62um 166.06um 21.06um
-paint m1
-box 165.68um 20.68um 166.12um 21um
-paint m2
-box 165.77um 20.71um 166.03um 20.97um
-paint via1
-box -2.1um 20.46um 172.7um 20.96um
+box -1.4um 17.45um 172um 17.95um
 paint psd
-box -2.1um 20.46um 172.7um 20.96um
+box -1.4um 17.45um 172um 17.95um
 paint li
-box -1.8um 20.625um 172.4um 20.795um
+box -1.1um 17.615um 171.7um 17.785um
 paint psc
-box 0um 21.46um 9.4um 25.46um
+box 0um 18.45um 9.4um 22.45um
 paint ndiff
-box 0.14um 21.52um 0.31um 25.4um
+box 0.14um 18.51um 0.31um 22.39um
 paint ndc
-box 0.14um 21.44um 0.31um 25.48um
+box 0.14um 18.43um 0.31um 22.47um
 paint li
-box 0.14um 25.31um 0.31um 25.48um
-paint mcon
-box 9.09um 21.52um 9.26um 25.4um
+box 0.14um 17.95um 0.31um 18.51um
+paint li
+box 9.09um 18.51um 9.26um 22.39um
 paint ndc
-box 9.09um 21.44um 9.26um 25.48um
+box 9.09um 18.43um 9.26um 22.47um
 paint li
-box 9.09um 25.31um 9.26um 25.48um
-paint mcon
-box 0.45um 21.46um 8.95um 25.46um
+box 9.09um 17.95um 9.26um 18.51um
+paint li
+box 0.45um 18.45um 8.95um 22.45um
 paint nfetlvt
-box 0.45um 21.31um 8.95um 21.46um
+box 0.45um 18.3um 8.95um 18.45um
 paint poly
-box 0.45um 25.46um 8.95um 25.76um
+box 0.45um 22.45um 8.95um 22.75um
 paint poly
-box 0.45um 25.76um 8.95um 26.26um
+box 0.45um 22.75um 8.95um 23.25um
 paint poly
-box 4.615um 25.925um 4.785um 26.095um
+box 4.615um 22.915um 4.785um 23.085um
 paint pc
-box 4.535um 25.925um 4.865um 26.095um
+box 4.535um 22.915um 4.865um 23.085um
 paint li
-box 4.615um 25.925um 4.785um 26.66um
+box 4.615um 23um 4.785um 23.6um
 paint li
-box 4.615um 26.49um 4.785um 26.66um
-paint mcon
-box 10.2um 21.46um 160.4um 25.46um
+box 10.2um 18.45um 160.4um 22.45um
 paint ndiff
-box 10.34um 21.52um 10.51um 25.4um
+box 10.34um 18.51um 10.51um 22.39um
 paint ndc
-box 10.34um 21.44um 10.51um 25.48um
+box 10.34um 18.43um 10.51um 22.47um
 paint li
-box 10.34um 25.31um 10.51um 25.48um
-paint mcon
-box 19.15um 21.46um 19.45um 25.46um
+box 19.15um 18.45um 19.45um 22.45um
 label MV3_N1 c ndiff
-box 27.95um 21.46um 28.25um 25.46um
+box 27.95um 18.45um 28.25um 22.45um
 label MV3_N2 c ndiff
-box 36.75um 21.46um 37.05um 25.46um
+box 36.75um 18.45um 37.05um 22.45um
 label MV3_N3 c ndiff
-box 45.55um 21.46um 45.85um 25.46um
+box 45.55um 18.45um 45.85um 22.45um
 label MV3_N4 c ndiff
-box 54.35um 21.46um 54.65um 25.46um
+box 54.35um 18.45um 54.65um 22.45um
 label MV3_N5 c ndiff
-box 63.15um 21.46um 63.45um 25.46um
+box 63.15um 18.45um 63.45um 22.45um
 label MV3_N6 c ndiff
-box 71.95um 21.46um 72.25um 25.46um
+box 71.95um 18.45um 72.25um 22.45um
 label MV3_N7 c ndiff
-box 80.75um 21.46um 81.05um 25.46um
+box 80.75um 18.45um 81.05um 22.45um
 label MV3_N8 c ndiff
-box 89.55um 21.46um 89.85um 25.46um
+box 89.55um 18.45um 89.85um 22.45um
 label MV3_N9 c ndiff
-box 98.35um 21.46um 98.65um 25.46um
+box 98.35um 18.45um 98.65um 22.45um
 label MV3_N10 c ndiff
-box 107.15um 21.46um 107.45um 25.46um
+box 107.15um 18.45um 107.45um 22.45um
 label MV3_N11 c ndiff
-box 115.95um 21.46um 116.25um 25.46um
+box 115.95um 18.45um 116.25um 22.45um
 label MV3_N12 c ndiff
-box 124.75um 21.46um 125.05um 25.46um
+box 124.75um 18.45um 125.05um 22.45um
 label MV3_N13 c ndiff
-box 133.55um 21.46um 133.85um 25.46um
+box 133.55um 18.45um 133.85um 22.45um
 label MV3_N14 c ndiff
-box 142.35um 21.46um 142.65um 25.46um
+box 142.35um 18.45um 142.65um 22.45um
 label MV3_N15 c ndiff
-box 151.15um 21.46um 151.45um 25.46um
+box 151.15um 18.45um 151.45um 22.45um
 label MV3_N16 c ndiff
-box 160.09um 21.52um 160.26um 25.4um
+box 160.09um 18.51um 160.26um 22.39um
 paint ndc
-box 160.09um 21.44um 160.26um 25.48um
+box 160.09um 18.43um 160.26um 22.47um
 paint li
-box 160.09um 25.31um 160.26um 25.48um
-paint mcon
-box 10.65um 21.46um 19.15um 25.46um
+box 10.65um 18.45um 19.15um 22.45um
 paint nfetlvt
-box 10.65um 21.31um 19.15um 21.46um
+box 10.65um 18.3um 19.15um 18.45um
 paint poly
-box 10.65um 25.46um 19.15um 25.76um
+box 10.65um 22.45um 19.15um 22.75um
 paint poly
-box 19.45um 21.46um 27.95um 25.46um
+box 19.45um 18.45um 27.95um 22.45um
 paint nfetlvt
-box 19.45um 21.31um 27.95um 21.46um
+box 19.45um 18.3um 27.95um 18.45um
 paint poly
-box 19.45um 25.46um 27.95um 25.76um
+box 19.45um 22.45um 27.95um 22.75um
 paint poly
-box 28.25um 21.46um 36.75um 25.46um
+box 28.25um 18.45um 36.75um 22.45um
 paint nfetlvt
-box 28.25um 21.31um 36.75um 21.46um
+box 28.25um 18.3um 36.75um 18.45um
 paint poly
-box 28.25um 25.46um 36.75um 25.76um
+box 28.25um 22.45um 36.75um 22.75um
 paint poly
-box 37.05um 21.46um 45.55um 25.46um
+box 37.05um 18.45um 45.55um 22.45um
 paint nfetlvt
-box 37.05um 21.31um 45.55um 21.46um
+box 37.05um 18.3um 45.55um 18.45um
 paint poly
-box 37.05um 25.46um 45.55um 25.76um
+box 37.05um 22.45um 45.55um 22.75um
 paint poly
-box 45.85um 21.46um 54.35um 25.46um
+box 45.85um 18.45um 54.35um 22.45um
 paint nfetlvt
-box 45.85um 21.31um 54.35um 21.46um
+box 45.85um 18.3um 54.35um 18.45um
 paint poly
-box 45.85um 25.46um 54.35um 25.76um
+box 45.85um 22.45um 54.35um 22.75um
 paint poly
-box 54.65um 21.46um 63.15um 25.46um
+box 54.65um 18.45um 63.15um 22.45um
 paint nfetlvt
-box 54.65um 21.31um 63.15um 21.46um
+box 54.65um 18.3um 63.15um 18.45um
 paint poly
-box 54.65um 25.46um 63.15um 25.76um
+box 54.65um 22.45um 63.15um 22.75um
 paint poly
-box 63.45um 21.46um 71.95um 25.46um
+box 63.45um 18.45um 71.95um 22.45um
 paint nfetlvt
-box 63.45um 21.31um 71.95um 21.46um
+box 63.45um 18.3um 71.95um 18.45um
 paint poly
-box 63.45um 25.46um 71.95um 25.76um
+box 63.45um 22.45um 71.95um 22.75um
 paint poly
-box 72.25um 21.46um 80.75um 25.46um
+box 72.25um 18.45um 80.75um 22.45um
 paint nfetlvt
-box 72.25um 21.31um 80.75um 21.46um
+box 72.25um 18.3um 80.75um 18.45um
 paint poly
-box 72.25um 25.46um 80.75um 25.76um
+box 72.25um 22.45um 80.75um 22.75um
 paint poly
-box 81.05um 21.46um 89.55um 25.46um
+box 81.05um 18.45um 89.55um 22.45um
 paint nfetlvt
-box 81.05um 21.31um 89.55um 21.46um
+box 81.05um 18.3um 89.55um 18.45um
 paint poly
-box 81.05um 25.46um 89.55um 25.76um
+box 81.05um 22.45um 89.55um 22.75um
 paint poly
-box 89.85um 21.46um 98.35um 25.46um
+box 89.85um 18.45um 98.35um 22.45um
 paint nfetlvt
-box 89.85um 21.31um 98.35um 21.46um
+box 89.85um 18.3um 98.35um 18.45um
 paint poly
-box 89.85um 25.46um 98.35um 25.76um
+box 89.85um 22.45um 98.35um 22.75um
 paint poly
-box 98.65um 21.46um 107.15um 25.46um
+box 98.65um 18.45um 107.15um 22.45um
 paint nfetlvt
-box 98.65um 21.31um 107.15um 21.46um
+box 98.65um 18.3um 107.15um 18.45um
 paint poly
-box 98.65um 25.46um 107.15um 25.76um
+box 98.65um 22.45um 107.15um 22.75um
 paint poly
-box 107.45um 21.46um 115.95um 25.46um
+box 107.45um 18.45um 115.95um 22.45um
 paint nfetlvt
-box 107.45um 21.31um 115.95um 21.46um
+box 107.45um 18.3um 115.95um 18.45um
 paint poly
-box 107.45um 25.46um 115.95um 25.76um
+box 107.45um 22.45um 115.95um 22.75um
 paint poly
-box 116.25um 21.46um 124.75um 25.46um
+box 116.25um 18.45um 124.75um 22.45um
 paint nfetlvt
-box 116.25um 21.31um 124.75um 21.46um
+box 116.25um 18.3um 124.75um 18.45um
 paint poly
-box 116.25um 25.46um 124.75um 25.76um
+box 116.25um 22.45um 124.75um 22.75um
 paint poly
-box 125.05um 21.46um 133.55um 25.46um
+box 125.05um 18.45um 133.55um 22.45um
 paint nfetlvt
-box 125.05um 21.31um 133.55um 21.46um
+box 125.05um 18.3um 133.55um 18.45um
 paint poly
-box 125.05um 25.46um 133.55um 25.76um
+box 125.05um 22.45um 133.55um 22.75um
 paint poly
-box 133.85um 21.46um 142.35um 25.46um
+box 133.85um 18.45um 142.35um 22.45um
 paint nfetlvt
-box 133.85um 21.31um 142.35um 21.46um
+box 133.85um 18.3um 142.35um 18.45um
 paint poly
-box 133.85um 25.46um 142.35um 25.76um
+box 133.85um 22.45um 142.35um 22.75um
 paint poly
-box 142.65um 21.46um 151.15um 25.46um
+box 142.65um 18.45um 151.15um 22.45um
 paint nfetlvt
-box 142.65um 21.31um 151.15um 21.46um
+box 142.65um 18.3um 151.15um 18.45um
 paint poly
-box 142.65um 25.46um 151.15um 25.76um
+box 142.65um 22.45um 151.15um 22.75um
 paint poly
-box 151.45um 21.46um 159.95um 25.46um
+box 151.45um 18.45um 159.95um 22.45um
 paint nfetlvt
-box 151.45um 21.31um 159.95um 21.46um
+box 151.45um 18.3um 159.95um 18.45um
 paint poly
-box 151.45um 25.46um 159.95um 25.76um
+box 151.45um 22.45um 159.95um 22.75um
 paint poly
-box 10.65um 25.76um 159.95um 26.26um
+box 10.65um 22.75um 159.95um 23.25um
 paint poly
-box 14.815um 25.925um 14.985um 26.095um
+box 14.815um 22.915um 14.985um 23.085um
 paint pc
-box 14.735um 25.925um 15.065um 26.095um
+box 14.735um 22.915um 15.065um 23.085um
 paint li
-box 14.815um 25.925um 14.985um 26.66um
-paint li
-box 14.815um 26.49um 14.985um 26.66um
-paint mcon
-box 161.2um 21.46um 170.6um 25.46um
+box 161.2um 18.45um 170.6um 22.45um
 paint ndiff
-box 161.34um 21.52um 161.51um 25.4um
+box 161.34um 18.51um 161.51um 22.39um
 paint ndc
-box 161.34um 21.44um 161.51um 25.48um
+box 161.34um 18.43um 161.51um 22.47um
 paint li
-box 161.34um 25.31um 161.51um 25.48um
-paint mcon
-box 170.29um 21.52um 170.46um 25.4um
+box 161.34um 17.95um 161.51um 18.51um
+paint li
+box 170.29um 18.51um 170.46um 22.39um
 paint ndc
-box 170.29um 21.44um 170.46um 25.48um
+box 170.29um 18.43um 170.46um 22.47um
 paint li
-box 170.29um 25.31um 170.46um 25.48um
-paint mcon
-box 161.65um 21.46um 170.15um 25.46um
+box 170.29um 17.95um 170.46um 18.51um
+paint li
+box 161.65um 18.45um 170.15um 22.45um
 paint nfetlvt
-box 161.65um 21.31um 170.15um 21.46um
+box 161.65um 18.3um 170.15um 18.45um
 paint poly
-box 161.65um 25.46um 170.15um 25.76um
+box 161.65um 22.45um 170.15um 22.75um
 paint poly
-box 161.65um 25.76um 170.15um 26.26um
+box 161.65um 22.75um 170.15um 23.25um
 paint poly
-box 165.815um 25.925um 165.985um 26.095um
+box 165.815um 22.915um 165.985um 23.085um
 paint pc
-box 165.735um 25.925um 166.065um 26.095um
+box 165.735um 22.915um 166.065um 23.085um
 paint li
-box 165.815um 25.925um 165.985um 26.66um
+box 165.815um 23um 165.985um 23.6um
 paint li
-box 165.815um 26.49um 165.985um 26.66um
+box 10.34um 18.725um 10.51um 18.895um
 paint mcon
-box 0.065um 25.25um 0.385um 28.72um
+box 10.265um 18.59um 10.585um 19.03um
 paint m1
-box 0.065um 28.34um 0.385um 28.78um
-paint m1
-box 0.005um 28.4um 0.445um 28.72um
+box 10.205um 18.65um 10.645um 18.97um
 paint m2
-box 0.095um 28.43um 0.355um 28.69um
+box 10.295um 18.68um 10.555um 18.94um
 paint via1
-box 9.015um 25.25um 9.335um 28.72um
+box 160.09um 19.205um 160.26um 19.375um
+paint mcon
+box 160.015um 19.07um 160.335um 19.51um
 paint m1
-box 9.015um 28.34um 9.335um 28.78um
-paint m1
-box 8.955um 28.4um 9.395um 28.72um
+box 159.955um 19.13um 160.395um 19.45um
 paint m2
-box 9.045um 28.43um 9.305um 28.69um
+box 160.045um 19.16um 160.305um 19.42um
 paint via1
-box 4.54um 26.43um 4.86um 28.72um
+box 14.815um 22.915um 14.985um 23.085um
+paint mcon
+box 14.74um 19.625um 15.06um 23.145um
 paint m1
-box 4.54um 28.34um 4.86um 28.78um
+box 14.74um 19.55um 15.06um 19.99um
 paint m1
-box 4.48um 28.4um 4.92um 28.72um
+box 14.68um 19.61um 15.12um 19.93um
 paint m2
-box 4.57um 28.43um 4.83um 28.69um
+box 14.77um 19.64um 15.03um 19.9um
 paint via1
-box 10.265um 25.25um 10.585um 27.28um
-paint m1
-box 10.265um 26.9um 10.585um 27.34um
-paint m1
-box 10.205um 26.96um 10.645um 27.28um
-paint m2
-box 10.295um 26.99um 10.555um 27.25um
-paint via1
-box 160.015um 25.25um 160.335um 27.76um
-paint m1
-box 160.015um 27.38um 160.335um 27.82um
-paint m1
-box 159.955um 27.44um 160.395um 27.76um
-paint m2
-box 160.045um 27.47um 160.305um 27.73um
-paint via1
-box 14.74um 26.43um 15.06um 28.24um
-paint m1
-box 14.74um 27.86um 15.06um 28.3um
-paint m1
-box 14.68um 27.92um 15.12um 28.24um
-paint m2
-box 14.77um 27.95um 15.03um 28.21um
-paint via1
-box 161.265um 25.25um 161.585um 28.72um
-paint m1
-box 161.265um 28.34um 161.585um 28.78um
-paint m1
-box 161.205um 28.4um 161.645um 28.72um
-paint m2
-box 161.295um 28.43um 161.555um 28.69um
-paint via1
-box 170.215um 25.25um 170.535um 28.72um
-paint m1
-box 170.215um 28.34um 170.535um 28.78um
-paint m1
-box 170.155um 28.4um 170.595um 28.72um
-paint m2
-box 170.245um 28.43um 170.505um 28.69um
-paint via1
-box 165.74um 26.43um 166.06um 28.72um
-paint m1
-box 165.74um 28.34um 166.06um 28.78um
-paint m1
-box 165.68um 28.4um 166.12um 28.72um
-paint m2
-box 165.77um 28.43um 166.03um 28.69um
-paint via1
-box -2.1um 28.18um 172.7um 28.68um
+box -1.4um 23.6um 172um 24.1um
 paint psd
-box -2.1um 28.18um 172.7um 28.68um
+box -1.4um 23.6um 172um 24.1um
 paint li
-box -1.8um 28.345um 172.4um 28.515um
+box -1.1um 23.765um 171.7um 23.935um
 paint psc
-box 0um 29.18um 9.4um 33.18um
+box 7.4um 24.6um 16.8um 28.6um
 paint ndiff
-box 0.14um 29.24um 0.31um 33.12um
+box 7.54um 24.66um 7.71um 28.54um
 paint ndc
-box 0.14um 29.16um 0.31um 33.2um
+box 7.54um 24.58um 7.71um 28.62um
 paint li
-box 0.14um 33.03um 0.31um 33.2um
-paint mcon
-box 9.09um 29.24um 9.26um 33.12um
+box 7.54um 24.1um 7.71um 24.66um
+paint li
+box 16.49um 24.66um 16.66um 28.54um
 paint ndc
-box 9.09um 29.16um 9.26um 33.2um
+box 16.49um 24.58um 16.66um 28.62um
 paint li
-box 9.09um 33.03um 9.26um 33.2um
-paint mcon
-box 0.45um 29.18um 8.95um 33.18um
+box 16.49um 24.1um 16.66um 24.66um
+paint li
+box 7.85um 24.6um 16.35um 28.6um
 paint nfetlvt
-box 0.45um 29.03um 8.95um 29.18um
+box 7.85um 24.45um 16.35um 24.6um
 paint poly
-box 0.45um 33.18um 8.95um 33.48um
+box 7.85um 28.6um 16.35um 28.9um
 paint poly
-box 0.45um 33.48um 8.95um 33.98um
+box 7.85um 28.9um 16.35um 29.4um
 paint poly
-box 4.615um 33.645um 4.785um 33.815um
+box 12.015um 29.065um 12.185um 29.235um
 paint pc
-box 4.535um 33.645um 4.865um 33.815um
+box 11.935um 29.065um 12.265um 29.235um
 paint li
-box 4.615um 33.645um 4.785um 34.38um
+box 12.015um 29.15um 12.185um 30.85um
 paint li
-box 4.615um 34.21um 4.785um 34.38um
-paint mcon
-box 10.2um 29.18um 160.4um 33.18um
+box 17.6um 24.6um 27um 28.6um
 paint ndiff
-box 10.34um 29.24um 10.51um 33.12um
+box 17.74um 24.66um 17.91um 28.54um
 paint ndc
-box 10.34um 29.16um 10.51um 33.2um
+box 17.74um 24.58um 17.91um 28.62um
 paint li
-box 10.34um 33.03um 10.51um 33.2um
-paint mcon
-box 19.15um 29.18um 19.45um 33.18um
-label MV4_N1 c ndiff
-box 27.95um 29.18um 28.25um 33.18um
-label MV4_N2 c ndiff
-box 36.75um 29.18um 37.05um 33.18um
-label MV4_N3 c ndiff
-box 45.55um 29.18um 45.85um 33.18um
-label MV4_N4 c ndiff
-box 54.35um 29.18um 54.65um 33.18um
-label MV4_N5 c ndiff
-box 63.15um 29.18um 63.45um 33.18um
-label MV4_N6 c ndiff
-box 71.95um 29.18um 72.25um 33.18um
-label MV4_N7 c ndiff
-box 80.75um 29.18um 81.05um 33.18um
-label MV4_N8 c ndiff
-box 89.55um 29.18um 89.85um 33.18um
-label MV4_N9 c ndiff
-box 98.35um 29.18um 98.65um 33.18um
-label MV4_N10 c ndiff
-box 107.15um 29.18um 107.45um 33.18um
-label MV4_N11 c ndiff
-box 115.95um 29.18um 116.25um 33.18um
+box 17.74um 24.1um 17.91um 24.66um
+paint li
+box 26.69um 24.66um 26.86um 28.54um
+paint ndc
+box 26.69um 24.58um 26.86um 28.62um
+paint li
+box 26.69um 24.1um 26.86um 24.66um
+paint li
+box 18.05um 24.6um 26.55um 28.6um
+paint nfetlvt
+box 18.05um 24.45um 26.55um 24.6um
+paint poly
+box 18.05um 28.6um 26.55um 28.9um
+paint poly
+box 18.05um 28.9um 26.55um 29.4um
+paint poly
+box 22.215um 29.065um 22.385um 29.235um
+paint pc
+box 22.135um 29.065um 22.465um 29.235um
+paint li
+box 22.215um 29.15um 22.385um 30.85um
+paint li
+box 27.8um 24.6um 142.8um 28.6um
+paint ndiff
+box 27.94um 24.66um 28.11um 28.54um
+paint ndc
+box 27.94um 24.58um 28.11um 28.62um
+paint li
+box 36.75um 24.6um 37.05um 28.6um
 label MV4_N12 c ndiff
-box 124.75um 29.18um 125.05um 33.18um
-label MV4_N13 c ndiff
-box 133.55um 29.18um 133.85um 33.18um
-label MV4_N14 c ndiff
-box 142.35um 29.18um 142.65um 33.18um
-label MV4_N15 c ndiff
-box 151.15um 29.18um 151.45um 33.18um
-label MV4_N16 c ndiff
-box 160.09um 29.24um 160.26um 33.12um
+box 45.55um 24.6um 45.85um 28.6um
+label MV4_N11 c ndiff
+box 54.35um 24.6um 54.65um 28.6um
+label MV4_N10 c ndiff
+box 63.15um 24.6um 63.45um 28.6um
+label MV4_N9 c ndiff
+box 71.95um 24.6um 72.25um 28.6um
+label MV4_N8 c ndiff
+box 80.75um 24.6um 81.05um 28.6um
+label MV4_N7 c ndiff
+box 89.55um 24.6um 89.85um 28.6um
+label MV4_N6 c ndiff
+box 98.35um 24.6um 98.65um 28.6um
+label MV4_N5 c ndiff
+box 107.15um 24.6um 107.45um 28.6um
+label MV4_N4 c ndiff
+box 115.95um 24.6um 116.25um 28.6um
+label MV4_N3 c ndiff
+box 124.75um 24.6um 125.05um 28.6um
+label MV4_N2 c ndiff
+box 133.55um 24.6um 133.85um 28.6um
+label MV4_N1 c ndiff
+box 142.49um 24.66um 142.66um 28.54um
 paint ndc
-box 160.09um 29.16um 160.26um 33.2um
+box 142.49um 24.58um 142.66um 28.62um
 paint li
-box 160.09um 33.03um 160.26um 33.2um
-paint mcon
-box 10.65um 29.18um 19.15um 33.18um
+box 28.25um 24.6um 36.75um 28.6um
 paint nfetlvt
-box 10.65um 29.03um 19.15um 29.18um
+box 28.25um 24.45um 36.75um 24.6um
 paint poly
-box 10.65um 33.18um 19.15um 33.48um
+box 28.25um 28.6um 36.75um 28.9um
 paint poly
-box 19.45um 29.18um 27.95um 33.18um
+box 37.05um 24.6um 45.55um 28.6um
 paint nfetlvt
-box 19.45um 29.03um 27.95um 29.18um
+box 37.05um 24.45um 45.55um 24.6um
 paint poly
-box 19.45um 33.18um 27.95um 33.48um
+box 37.05um 28.6um 45.55um 28.9um
 paint poly
-box 28.25um 29.18um 36.75um 33.18um
+box 45.85um 24.6um 54.35um 28.6um
 paint nfetlvt
-box 28.25um 29.03um 36.75um 29.18um
+box 45.85um 24.45um 54.35um 24.6um
 paint poly
-box 28.25um 33.18um 36.75um 33.48um
+box 45.85um 28.6um 54.35um 28.9um
 paint poly
-box 37.05um 29.18um 45.55um 33.18um
+box 54.65um 24.6um 63.15um 28.6um
 paint nfetlvt
-box 37.05um 29.03um 45.55um 29.18um
+box 54.65um 24.45um 63.15um 24.6um
 paint poly
-box 37.05um 33.18um 45.55um 33.48um
+box 54.65um 28.6um 63.15um 28.9um
 paint poly
-box 45.85um 29.18um 54.35um 33.18um
+box 63.45um 24.6um 71.95um 28.6um
 paint nfetlvt
-box 45.85um 29.03um 54.35um 29.18um
+box 63.45um 24.45um 71.95um 24.6um
 paint poly
-box 45.85um 33.18um 54.35um 33.48um
+box 63.45um 28.6um 71.95um 28.9um
 paint poly
-box 54.65um 29.18um 63.15um 33.18um
+box 72.25um 24.6um 80.75um 28.6um
 paint nfetlvt
-box 54.65um 29.03um 63.15um 29.18um
+box 72.25um 24.45um 80.75um 24.6um
 paint poly
-box 54.65um 33.18um 63.15um 33.48um
+box 72.25um 28.6um 80.75um 28.9um
 paint poly
-box 63.45um 29.18um 71.95um 33.18um
+box 81.05um 24.6um 89.55um 28.6um
 paint nfetlvt
-box 63.45um 29.03um 71.95um 29.18um
+box 81.05um 24.45um 89.55um 24.6um
 paint poly
-box 63.45um 33.18um 71.95um 33.48um
+box 81.05um 28.6um 89.55um 28.9um
 paint poly
-box 72.25um 29.18um 80.75um 33.18um
+box 89.85um 24.6um 98.35um 28.6um
 paint nfetlvt
-box 72.25um 29.03um 80.75um 29.18um
+box 89.85um 24.45um 98.35um 24.6um
 paint poly
-box 72.25um 33.18um 80.75um 33.48um
+box 89.85um 28.6um 98.35um 28.9um
 paint poly
-box 81.05um 29.18um 89.55um 33.18um
+box 98.65um 24.6um 107.15um 28.6um
 paint nfetlvt
-box 81.05um 29.03um 89.55um 29.18um
+box 98.65um 24.45um 107.15um 24.6um
 paint poly
-box 81.05um 33.18um 89.55um 33.48um
+box 98.65um 28.6um 107.15um 28.9um
 paint poly
-box 89.85um 29.18um 98.35um 33.18um
+box 107.45um 24.6um 115.95um 28.6um
 paint nfetlvt
-box 89.85um 29.03um 98.35um 29.18um
+box 107.45um 24.45um 115.95um 24.6um
 paint poly
-box 89.85um 33.18um 98.35um 33.48um
+box 107.45um 28.6um 115.95um 28.9um
 paint poly
-box 98.65um 29.18um 107.15um 33.18um
+box 116.25um 24.6um 124.75um 28.6um
 paint nfetlvt
-box 98.65um 29.03um 107.15um 29.18um
+box 116.25um 24.45um 124.75um 24.6um
 paint poly
-box 98.65um 33.18um 107.15um 33.48um
+box 116.25um 28.6um 124.75um 28.9um
 paint poly
-box 107.45um 29.18um 115.95um 33.18um
+box 125.05um 24.6um 133.55um 28.6um
 paint nfetlvt
-box 107.45um 29.03um 115.95um 29.18um
+box 125.05um 24.45um 133.55um 24.6um
 paint poly
-box 107.45um 33.18um 115.95um 33.48um
+box 125.05um 28.6um 133.55um 28.9um
 paint poly
-box 116.25um 29.18um 124.75um 33.18um
+box 133.85um 24.6um 142.35um 28.6um
 paint nfetlvt
-box 116.25um 29.03um 124.75um 29.18um
+box 133.85um 24.45um 142.35um 24.6um
 paint poly
-box 116.25um 33.18um 124.75um 33.48um
+box 133.85um 28.6um 142.35um 28.9um
 paint poly
-box 125.05um 29.18um 133.55um 33.18um
-paint nfetlvt
-box 125.05um 29.03um 133.55um 29.18um
+box 28.25um 28.9um 142.35um 29.4um
 paint poly
-box 125.05um 33.18um 133.55um 33.48um
-paint poly
-box 133.85um 29.18um 142.35um 33.18um
-paint nfetlvt
-box 133.85um 29.03um 142.35um 29.18um
-paint poly
-box 133.85um 33.18um 142.35um 33.48um
-paint poly
-box 142.65um 29.18um 151.15um 33.18um
-paint nfetlvt
-box 142.65um 29.03um 151.15um 29.18um
-paint poly
-box 142.65um 33.18um 151.15um 33.48um
-paint poly
-box 151.45um 29.18um 159.95um 33.18um
-paint nfetlvt
-box 151.45um 29.03um 159.95um 29.18um
-paint poly
-box 151.45um 33.18um 159.95um 33.48um
-paint poly
-box 10.65um 33.48um 159.95um 33.98um
-paint poly
-box 14.815um 33.645um 14.985um 33.815um
+box 32.415um 29.065um 32.585um 29.235um
 paint pc
-box 14.735um 33.645um 15.065um 33.815um
+box 32.335um 29.065um 32.665um 29.235um
 paint li
-box 14.815um 33.645um 14.985um 34.38um
-paint li
-box 14.815um 34.21um 14.985um 34.38um
-paint mcon
-box 161.2um 29.18um 170.6um 33.18um
+box 143.6um 24.6um 153um 28.6um
 paint ndiff
-box 161.34um 29.24um 161.51um 33.12um
+box 143.74um 24.66um 143.91um 28.54um
 paint ndc
-box 161.34um 29.16um 161.51um 33.2um
+box 143.74um 24.58um 143.91um 28.62um
 paint li
-box 161.34um 33.03um 161.51um 33.2um
-paint mcon
-box 170.29um 29.24um 170.46um 33.12um
+box 143.74um 24.1um 143.91um 24.66um
+paint li
+box 152.69um 24.66um 152.86um 28.54um
 paint ndc
-box 170.29um 29.16um 170.46um 33.2um
+box 152.69um 24.58um 152.86um 28.62um
 paint li
-box 170.29um 33.03um 170.46um 33.2um
-paint mcon
-box 161.65um 29.18um 170.15um 33.18um
+box 152.69um 24.1um 152.86um 24.66um
+paint li
+box 144.05um 24.6um 152.55um 28.6um
 paint nfetlvt
-box 161.65um 29.03um 170.15um 29.18um
+box 144.05um 24.45um 152.55um 24.6um
 paint poly
-box 161.65um 33.18um 170.15um 33.48um
+box 144.05um 28.6um 152.55um 28.9um
 paint poly
-box 161.65um 33.48um 170.15um 33.98um
+box 144.05um 28.9um 152.55um 29.4um
 paint poly
-box 165.815um 33.645um 165.985um 33.815um
+box 148.215um 29.065um 148.385um 29.235um
 paint pc
-box 165.735um 33.645um 166.065um 33.815um
+box 148.135um 29.065um 148.465um 29.235um
 paint li
-box 165.815um 33.645um 165.985um 34.38um
+box 148.215um 29.15um 148.385um 30.85um
 paint li
-box 165.815um 34.21um 165.985um 34.38um
+box 153.8um 24.6um 163.2um 28.6um
+paint ndiff
+box 153.94um 24.66um 154.11um 28.54um
+paint ndc
+box 153.94um 24.58um 154.11um 28.62um
+paint li
+box 153.94um 24.1um 154.11um 24.66um
+paint li
+box 162.89um 24.66um 163.06um 28.54um
+paint ndc
+box 162.89um 24.58um 163.06um 28.62um
+paint li
+box 162.89um 24.1um 163.06um 24.66um
+paint li
+box 154.25um 24.6um 162.75um 28.6um
+paint nfetlvt
+box 154.25um 24.45um 162.75um 24.6um
+paint poly
+box 154.25um 28.6um 162.75um 28.9um
+paint poly
+box 154.25um 28.9um 162.75um 29.4um
+paint poly
+box 158.415um 29.065um 158.585um 29.235um
+paint pc
+box 158.335um 29.065um 158.665um 29.235um
+paint li
+box 158.415um 29.15um 158.585um 30.85um
+paint li
+box 27.94um 25.355um 28.11um 25.525um
 paint mcon
-box 0.065um 32.97um 0.385um 36.44um
+box 27.865um 25.22um 28.185um 25.66um
 paint m1
-box 0.065um 36.06um 0.385um 36.5um
-paint m1
-box 0.005um 36.12um 0.445um 36.44um
+box 27.805um 25.28um 28.245um 25.6um
 paint m2
-box 0.095um 36.15um 0.355um 36.41um
+box 27.895um 25.31um 28.155um 25.57um
 paint via1
-box 9.015um 32.97um 9.335um 36.44um
+box 142.49um 24.875um 142.66um 25.045um
+paint mcon
+box 142.415um 24.74um 142.735um 25.18um
 paint m1
-box 9.015um 36.06um 9.335um 36.5um
-paint m1
-box 8.955um 36.12um 9.395um 36.44um
+box 142.355um 24.8um 142.795um 25.12um
 paint m2
-box 9.045um 36.15um 9.305um 36.41um
+box 142.445um 24.83um 142.705um 25.09um
 paint via1
-box 4.54um 34.15um 4.86um 36.44um
+box 32.415um 29.065um 32.585um 29.235um
+paint mcon
+box 32.34um 25.775um 32.66um 29.295um
 paint m1
-box 4.54um 36.06um 4.86um 36.5um
+box 32.34um 25.7um 32.66um 26.14um
 paint m1
-box 4.48um 36.12um 4.92um 36.44um
+box 32.28um 25.76um 32.72um 26.08um
 paint m2
-box 4.57um 36.15um 4.83um 36.41um
+box 32.37um 25.79um 32.63um 26.05um
 paint via1
-box 10.265um 32.97um 10.585um 35um
-paint m1
-box 10.265um 34.62um 10.585um 35.06um
-paint m1
-box 10.205um 34.68um 10.645um 35um
-paint m2
-box 10.295um 34.71um 10.555um 34.97um
-paint via1
-box 160.015um 32.97um 160.335um 35.48um
-paint m1
-box 160.015um 35.1um 160.335um 35.54um
-paint m1
-box 159.955um 35.16um 160.395um 35.48um
-paint m2
-box 160.045um 35.19um 160.305um 35.45um
-paint via1
-box 14.74um 34.15um 15.06um 35.96um
-paint m1
-box 14.74um 35.58um 15.06um 36.02um
-paint m1
-box 14.68um 35.64um 15.12um 35.96um
-paint m2
-box 14.77um 35.67um 15.03um 35.93um
-paint via1
-box 161.265um 32.97um 161.585um 36.44um
-paint m1
-box 161.265um 36.06um 161.585um 36.5um
-paint m1
-box 161.205um 36.12um 161.645um 36.44um
-paint m2
-box 161.295um 36.15um 161.555um 36.41um
-paint via1
-box 170.215um 32.97um 170.535um 36.44um
-paint m1
-box 170.215um 36.06um 170.535um 36.5um
-paint m1
-box 170.155um 36.12um 170.595um 36.44um
-paint m2
-box 170.245um 36.15um 170.505um 36.41um
-paint via1
-box 165.74um 34.15um 166.06um 36.44um
-paint m1
-box 165.74um 36.06um 166.06um 36.5um
-paint m1
-box 165.68um 36.12um 166.12um 36.44um
-paint m2
-box 165.77um 36.15um 166.03um 36.41um
-paint via1
-box -2.1um 35.9um 172.7um 36.4um
+box -1.4um 30.85um 172um 31.35um
 paint psd
-box -2.1um 35.9um 172.7um 36.4um
+box -1.4um 30.85um 172um 31.35um
 paint li
-box -1.8um 36.065um 172.4um 36.235um
+box -1.1um 31.015um 171.7um 31.185um
 paint psc
-box 0um 36.9um 9.4um 40.9um
+box 6.7um 31.85um 16.1um 35.85um
 paint ndiff
-box 0.14um 36.96um 0.31um 40.84um
+box 6.84um 31.91um 7.01um 35.79um
 paint ndc
-box 0.14um 36.88um 0.31um 40.92um
+box 6.84um 31.83um 7.01um 35.87um
 paint li
-box 0.14um 40.75um 0.31um 40.92um
-paint mcon
-box 9.09um 36.96um 9.26um 40.84um
+box 6.84um 31.35um 7.01um 31.91um
+paint li
+box 15.79um 31.91um 15.96um 35.79um
 paint ndc
-box 9.09um 36.88um 9.26um 40.92um
+box 15.79um 31.83um 15.96um 35.87um
 paint li
-box 9.09um 40.75um 9.26um 40.92um
-paint mcon
-box 0.45um 36.9um 8.95um 40.9um
+box 15.79um 31.35um 15.96um 31.91um
+paint li
+box 7.15um 31.85um 15.65um 35.85um
 paint nfetlvt
-box 0.45um 36.75um 8.95um 36.9um
+box 7.15um 31.7um 15.65um 31.85um
 paint poly
-box 0.45um 40.9um 8.95um 41.2um
+box 7.15um 35.85um 15.65um 36.15um
 paint poly
-box 0.45um 41.2um 8.95um 41.7um
+box 7.15um 36.15um 15.65um 36.65um
 paint poly
-box 4.615um 41.365um 4.785um 41.535um
+box 11.315um 36.315um 11.485um 36.485um
 paint pc
-box 4.535um 41.365um 4.865um 41.535um
+box 11.235um 36.315um 11.565um 36.485um
 paint li
-box 4.615um 41.365um 4.785um 42.1um
+box 11.315um 36.4um 11.485um 38.1um
 paint li
-box 4.615um 41.93um 4.785um 42.1um
-paint mcon
-box 10.2um 36.9um 160.4um 40.9um
+box 16.9um 31.85um 87.9um 35.85um
 paint ndiff
-box 10.34um 36.96um 10.51um 40.84um
+box 17.04um 31.91um 17.21um 35.79um
 paint ndc
-box 10.34um 36.88um 10.51um 40.92um
+box 17.04um 31.83um 17.21um 35.87um
 paint li
-box 10.34um 40.75um 10.51um 40.92um
-paint mcon
-box 19.15um 36.9um 19.45um 40.9um
-label MV5_N1 c ndiff
-box 27.95um 36.9um 28.25um 40.9um
-label MV5_N2 c ndiff
-box 36.75um 36.9um 37.05um 40.9um
-label MV5_N3 c ndiff
-box 45.55um 36.9um 45.85um 40.9um
-label MV5_N4 c ndiff
-box 54.35um 36.9um 54.65um 40.9um
-label MV5_N5 c ndiff
-box 63.15um 36.9um 63.45um 40.9um
-label MV5_N6 c ndiff
-box 71.95um 36.9um 72.25um 40.9um
-label MV5_N7 c ndiff
-box 80.75um 36.9um 81.05um 40.9um
-label MV5_N8 c ndiff
-box 89.55um 36.9um 89.85um 40.9um
-label MV5_N9 c ndiff
-box 98.35um 36.9um 98.65um 40.9um
-label MV5_N10 c ndiff
-box 107.15um 36.9um 107.45um 40.9um
-label MV5_N11 c ndiff
-box 115.95um 36.9um 116.25um 40.9um
-label MV5_N12 c ndiff
-box 124.75um 36.9um 125.05um 40.9um
-label MV5_N13 c ndiff
-box 133.55um 36.9um 133.85um 40.9um
-label MV5_N14 c ndiff
-box 142.35um 36.9um 142.65um 40.9um
-label MV5_N15 c ndiff
-box 151.15um 36.9um 151.45um 40.9um
-label MV5_N16 c ndiff
-box 160.09um 36.96um 160.26um 40.84um
-paint ndc
-box 160.09um 36.88um 160.26um 40.92um
-paint li
-box 160.09um 40.75um 160.26um 40.92um
-paint mcon
-box 10.65um 36.9um 19.15um 40.9um
-paint nfetlvt
-box 10.65um 36.75um 19.15um 36.9um
-paint poly
-box 10.65um 40.9um 19.15um 41.2um
-paint poly
-box 19.45um 36.9um 27.95um 40.9um
-paint nfetlvt
-box 19.45um 36.75um 27.95um 36.9um
-paint poly
-box 19.45um 40.9um 27.95um 41.2um
-paint poly
-box 28.25um 36.9um 36.75um 40.9um
-paint nfetlvt
-box 28.25um 36.75um 36.75um 36.9um
-paint poly
-box 28.25um 40.9um 36.75um 41.2um
-paint poly
-box 37.05um 36.9um 45.55um 40.9um
-paint nfetlvt
-box 37.05um 36.75um 45.55um 36.9um
-paint poly
-box 37.05um 40.9um 45.55um 41.2um
-paint poly
-box 45.85um 36.9um 54.35um 40.9um
-paint nfetlvt
-box 45.85um 36.75um 54.35um 36.9um
-paint poly
-box 45.85um 40.9um 54.35um 41.2um
-paint poly
-box 54.65um 36.9um 63.15um 40.9um
-paint nfetlvt
-box 54.65um 36.75um 63.15um 36.9um
-paint poly
-box 54.65um 40.9um 63.15um 41.2um
-paint poly
-box 63.45um 36.9um 71.95um 40.9um
-paint nfetlvt
-box 63.45um 36.75um 71.95um 36.9um
-paint poly
-box 63.45um 40.9um 71.95um 41.2um
-paint poly
-box 72.25um 36.9um 80.75um 40.9um
-paint nfetlvt
-box 72.25um 36.75um 80.75um 36.9um
-paint poly
-box 72.25um 40.9um 80.75um 41.2um
-paint poly
-box 81.05um 36.9um 89.55um 40.9um
-paint nfetlvt
-box 81.05um 36.75um 89.55um 36.9um
-paint poly
-box 81.05um 40.9um 89.55um 41.2um
-paint poly
-box 89.85um 36.9um 98.35um 40.9um
-paint nfetlvt
-box 89.85um 36.75um 98.35um 36.9um
-paint poly
-box 89.85um 40.9um 98.35um 41.2um
-paint poly
-box 98.65um 36.9um 107.15um 40.9um
-paint nfetlvt
-box 98.65um 36.75um 107.15um 36.9um
-paint poly
-box 98.65um 40.9um 107.15um 41.2um
-paint poly
-box 107.45um 36.9um 115.95um 40.9um
-paint nfetlvt
-box 107.45um 36.75um 115.95um 36.9um
-paint poly
-box 107.45um 40.9um 115.95um 41.2um
-paint poly
-box 116.25um 36.9um 124.75um 40.9um
-paint nfetlvt
-box 116.25um 36.75um 124.75um 36.9um
-paint poly
-box 116.25um 40.9um 124.75um 41.2um
-paint poly
-box 125.05um 36.9um 133.55um 40.9um
-paint nfetlvt
-box 125.05um 36.75um 133.55um 36.9um
-paint poly
-box 125.05um 40.9um 133.55um 41.2um
-paint poly
-box 133.85um 36.9um 142.35um 40.9um
-paint nfetlvt
-box 133.85um 36.75um 142.35um 36.9um
-paint poly
-box 133.85um 40.9um 142.35um 41.2um
-paint poly
-box 142.65um 36.9um 151.15um 40.9um
-paint nfetlvt
-box 142.65um 36.75um 151.15um 36.9um
-paint poly
-box 142.65um 40.9um 151.15um 41.2um
-paint poly
-box 151.45um 36.9um 159.95um 40.9um
-paint nfetlvt
-box 151.45um 36.75um 159.95um 36.9um
-paint poly
-box 151.45um 40.9um 159.95um 41.2um
-paint poly
-box 10.65um 41.2um 159.95um 41.7um
-paint poly
-box 14.815um 41.365um 14.985um 41.535um
-paint pc
-box 14.735um 41.365um 15.065um 41.535um
-paint li
-box 14.815um 41.365um 14.985um 42.1um
-paint li
-box 14.815um 41.93um 14.985um 42.1um
-paint mcon
-box 161.2um 36.9um 170.6um 40.9um
-paint ndiff
-box 161.34um 36.96um 161.51um 40.84um
-paint ndc
-box 161.34um 36.88um 161.51um 40.92um
-paint li
-box 161.34um 40.75um 161.51um 40.92um
-paint mcon
-box 170.29um 36.96um 170.46um 40.84um
-paint ndc
-box 170.29um 36.88um 170.46um 40.92um
-paint li
-box 170.29um 40.75um 170.46um 40.92um
-paint mcon
-box 161.65um 36.9um 170.15um 40.9um
-paint nfetlvt
-box 161.65um 36.75um 170.15um 36.9um
-paint poly
-box 161.65um 40.9um 170.15um 41.2um
-paint poly
-box 161.65um 41.2um 170.15um 41.7um
-paint poly
-box 165.815um 41.365um 165.985um 41.535um
-paint pc
-box 165.735um 41.365um 166.065um 41.535um
-paint li
-box 165.815um 41.365um 165.985um 42.1um
-paint li
-box 165.815um 41.93um 165.985um 42.1um
-paint mcon
-box 0.065um 40.69um 0.385um 44.16um
-paint m1
-box 0.065um 43.78um 0.385um 44.22um
-paint m1
-box 0.005um 43.84um 0.445um 44.16um
-paint m2
-box 0.095um 43.87um 0.355um 44.13um
-paint via1
-box 9.015um 40.69um 9.335um 44.16um
-paint m1
-box 9.015um 43.78um 9.335um 44.22um
-paint m1
-box 8.955um 43.84um 9.395um 44.16um
-paint m2
-box 9.045um 43.87um 9.305um 44.13um
-paint via1
-box 4.54um 41.87um 4.86um 44.16um
-paint m1
-box 4.54um 43.78um 4.86um 44.22um
-paint m1
-box 4.48um 43.84um 4.92um 44.16um
-paint m2
-box 4.57um 43.87um 4.83um 44.13um
-paint via1
-box 10.265um 40.69um 10.585um 42.72um
-paint m1
-box 10.265um 42.34um 10.585um 42.78um
-paint m1
-box 10.205um 42.4um 10.645um 42.72um
-paint m2
-box 10.295um 42.43um 10.555um 42.69um
-paint via1
-box 160.015um 40.69um 160.335um 43.2um
-paint m1
-box 160.015um 42.82um 160.335um 43.26um
-paint m1
-box 159.955um 42.88um 160.395um 43.2um
-paint m2
-box 160.045um 42.91um 160.305um 43.17um
-paint via1
-box 14.74um 41.87um 15.06um 43.68um
-paint m1
-box 14.74um 43.3um 15.06um 43.74um
-paint m1
-box 14.68um 43.36um 15.12um 43.68um
-paint m2
-box 14.77um 43.39um 15.03um 43.65um
-paint via1
-box 161.265um 40.69um 161.585um 44.16um
-paint m1
-box 161.265um 43.78um 161.585um 44.22um
-paint m1
-box 161.205um 43.84um 161.645um 44.16um
-paint m2
-box 161.295um 43.87um 161.555um 44.13um
-paint via1
-box 170.215um 40.69um 170.535um 44.16um
-paint m1
-box 170.215um 43.78um 170.535um 44.22um
-paint m1
-box 170.155um 43.84um 170.595um 44.16um
-paint m2
-box 170.245um 43.87um 170.505um 44.13um
-paint via1
-box 165.74um 41.87um 166.06um 44.16um
-paint m1
-box 165.74um 43.78um 166.06um 44.22um
-paint m1
-box 165.68um 43.84um 166.12um 44.16um
-paint m2
-box 165.77um 43.87um 166.03um 44.13um
-paint via1
-box -2.1um 43.62um 172.7um 44.12um
-paint psd
-box -2.1um 43.62um 172.7um 44.12um
-paint li
-box -1.8um 43.785um 172.4um 43.955um
-paint psc
-box 0um 44.62um 9.4um 48.62um
-paint ndiff
-box 0.14um 44.68um 0.31um 48.56um
-paint ndc
-box 0.14um 44.6um 0.31um 48.64um
-paint li
-box 0.14um 48.47um 0.31um 48.64um
-paint mcon
-box 9.09um 44.68um 9.26um 48.56um
-paint ndc
-box 9.09um 44.6um 9.26um 48.64um
-paint li
-box 9.09um 48.47um 9.26um 48.64um
-paint mcon
-box 0.45um 44.62um 8.95um 48.62um
-paint nfetlvt
-box 0.45um 44.47um 8.95um 44.62um
-paint poly
-box 0.45um 48.62um 8.95um 48.92um
-paint poly
-box 0.45um 48.92um 8.95um 49.42um
-paint poly
-box 4.615um 49.085um 4.785um 49.255um
-paint pc
-box 4.535um 49.085um 4.865um 49.255um
-paint li
-box 4.615um 49.085um 4.785um 49.82um
-paint li
-box 4.615um 49.65um 4.785um 49.82um
-paint mcon
-box 10.2um 44.62um 160.4um 48.62um
-paint ndiff
-box 10.34um 44.68um 10.51um 48.56um
-paint ndc
-box 10.34um 44.6um 10.51um 48.64um
-paint li
-box 10.34um 48.47um 10.51um 48.64um
-paint mcon
-box 19.15um 44.62um 19.45um 48.62um
-label MV6_N1 c ndiff
-box 27.95um 44.62um 28.25um 48.62um
-label MV6_N2 c ndiff
-box 36.75um 44.62um 37.05um 48.62um
-label MV6_N3 c ndiff
-box 45.55um 44.62um 45.85um 48.62um
-label MV6_N4 c ndiff
-box 54.35um 44.62um 54.65um 48.62um
-label MV6_N5 c ndiff
-box 63.15um 44.62um 63.45um 48.62um
-label MV6_N6 c ndiff
-box 71.95um 44.62um 72.25um 48.62um
-label MV6_N7 c ndiff
-box 80.75um 44.62um 81.05um 48.62um
-label MV6_N8 c ndiff
-box 89.55um 44.62um 89.85um 48.62um
-label MV6_N9 c ndiff
-box 98.35um 44.62um 98.65um 48.62um
-label MV6_N10 c ndiff
-box 107.15um 44.62um 107.45um 48.62um
-label MV6_N11 c ndiff
-box 115.95um 44.62um 116.25um 48.62um
-label MV6_N12 c ndiff
-box 124.75um 44.62um 125.05um 48.62um
-label MV6_N13 c ndiff
-box 133.55um 44.62um 133.85um 48.62um
-label MV6_N14 c ndiff
-box 142.35um 44.62um 142.65um 48.62um
-label MV6_N15 c ndiff
-box 151.15um 44.62um 151.45um 48.62um
-label MV6_N16 c ndiff
-box 160.09um 44.68um 160.26um 48.56um
-paint ndc
-box 160.09um 44.6um 160.26um 48.64um
-paint li
-box 160.09um 48.47um 160.26um 48.64um
-paint mcon
-box 10.65um 44.62um 19.15um 48.62um
-paint nfetlvt
-box 10.65um 44.47um 19.15um 44.62um
-paint poly
-box 10.65um 48.62um 19.15um 48.92um
-paint poly
-box 19.45um 44.62um 27.95um 48.62um
-paint nfetlvt
-box 19.45um 44.47um 27.95um 44.62um
-paint poly
-box 19.45um 48.62um 27.95um 48.92um
-paint poly
-box 28.25um 44.62um 36.75um 48.62um
-paint nfetlvt
-box 28.25um 44.47um 36.75um 44.62um
-paint poly
-box 28.25um 48.62um 36.75um 48.92um
-paint poly
-box 37.05um 44.62um 45.55um 48.62um
-paint nfetlvt
-box 37.05um 44.47um 45.55um 44.62um
-paint poly
-box 37.05um 48.62um 45.55um 48.92um
-paint poly
-box 45.85um 44.62um 54.35um 48.62um
-paint nfetlvt
-box 45.85um 44.47um 54.35um 44.62um
-paint poly
-box 45.85um 48.62um 54.35um 48.92um
-paint poly
-box 54.65um 44.62um 63.15um 48.62um
-paint nfetlvt
-box 54.65um 44.47um 63.15um 44.62um
-paint poly
-box 54.65um 48.62um 63.15um 48.92um
-paint poly
-box 63.45um 44.62um 71.95um 48.62um
-paint nfetlvt
-box 63.45um 44.47um 71.95um 44.62um
-paint poly
-box 63.45um 48.62um 71.95um 48.92um
-paint poly
-box 72.25um 44.62um 80.75um 48.62um
-paint nfetlvt
-box 72.25um 44.47um 80.75um 44.62um
-paint poly
-box 72.25um 48.62um 80.75um 48.92um
-paint poly
-box 81.05um 44.62um 89.55um 48.62um
-paint nfetlvt
-box 81.05um 44.47um 89.55um 44.62um
-paint poly
-box 81.05um 48.62um 89.55um 48.92um
-paint poly
-box 89.85um 44.62um 98.35um 48.62um
-paint nfetlvt
-box 89.85um 44.47um 98.35um 44.62um
-paint poly
-box 89.85um 48.62um 98.35um 48.92um
-paint poly
-box 98.65um 44.62um 107.15um 48.62um
-paint nfetlvt
-box 98.65um 44.47um 107.15um 44.62um
-paint poly
-box 98.65um 48.62um 107.15um 48.92um
-paint poly
-box 107.45um 44.62um 115.95um 48.62um
-paint nfetlvt
-box 107.45um 44.47um 115.95um 44.62um
-paint poly
-box 107.45um 48.62um 115.95um 48.92um
-paint poly
-box 116.25um 44.62um 124.75um 48.62um
-paint nfetlvt
-box 116.25um 44.47um 124.75um 44.62um
-paint poly
-box 116.25um 48.62um 124.75um 48.92um
-paint poly
-box 125.05um 44.62um 133.55um 48.62um
-paint nfetlvt
-box 125.05um 44.47um 133.55um 44.62um
-paint poly
-box 125.05um 48.62um 133.55um 48.92um
-paint poly
-box 133.85um 44.62um 142.35um 48.62um
-paint nfetlvt
-box 133.85um 44.47um 142.35um 44.62um
-paint poly
-box 133.85um 48.62um 142.35um 48.92um
-paint poly
-box 142.65um 44.62um 151.15um 48.62um
-paint nfetlvt
-box 142.65um 44.47um 151.15um 44.62um
-paint poly
-box 142.65um 48.62um 151.15um 48.92um
-paint poly
-box 151.45um 44.62um 159.95um 48.62um
-paint nfetlvt
-box 151.45um 44.47um 159.95um 44.62um
-paint poly
-box 151.45um 48.62um 159.95um 48.92um
-paint poly
-box 10.65um 48.92um 159.95um 49.42um
-paint poly
-box 14.815um 49.085um 14.985um 49.255um
-paint pc
-box 14.735um 49.085um 15.065um 49.255um
-paint li
-box 14.815um 49.085um 14.985um 49.82um
-paint li
-box 14.815um 49.65um 14.985um 49.82um
-paint mcon
-box 161.2um 44.62um 170.6um 48.62um
-paint ndiff
-box 161.34um 44.68um 161.51um 48.56um
-paint ndc
-box 161.34um 44.6um 161.51um 48.64um
-paint li
-box 161.34um 48.47um 161.51um 48.64um
-paint mcon
-box 170.29um 44.68um 170.46um 48.56um
-paint ndc
-box 170.29um 44.6um 170.46um 48.64um
-paint li
-box 170.29um 48.47um 170.46um 48.64um
-paint mcon
-box 161.65um 44.62um 170.15um 48.62um
-paint nfetlvt
-box 161.65um 44.47um 170.15um 44.62um
-paint poly
-box 161.65um 48.62um 170.15um 48.92um
-paint poly
-box 161.65um 48.92um 170.15um 49.42um
-paint poly
-box 165.815um 49.085um 165.985um 49.255um
-paint pc
-box 165.735um 49.085um 166.065um 49.255um
-paint li
-box 165.815um 49.085um 165.985um 49.82um
-paint li
-box 165.815um 49.65um 165.985um 49.82um
-paint mcon
-box 0.065um 48.41um 0.385um 51.88um
-paint m1
-box 0.065um 51.5um 0.385um 51.94um
-paint m1
-box 0.005um 51.56um 0.445um 51.88um
-paint m2
-box 0.095um 51.59um 0.355um 51.85um
-paint via1
-box 9.015um 48.41um 9.335um 51.88um
-paint m1
-box 9.015um 51.5um 9.335um 51.94um
-paint m1
-box 8.955um 51.56um 9.395um 51.88um
-paint m2
-box 9.045um 51.59um 9.305um 51.85um
-paint via1
-box 4.54um 49.59um 4.86um 51.88um
-paint m1
-box 4.54um 51.5um 4.86um 51.94um
-paint m1
-box 4.48um 51.56um 4.92um 51.88um
-paint m2
-box 4.57um 51.59um 4.83um 51.85um
-paint via1
-box 10.265um 48.41um 10.585um 50.44um
-paint m1
-box 10.265um 50.06um 10.585um 50.5um
-paint m1
-box 10.205um 50.12um 10.645um 50.44um
-paint m2
-box 10.295um 50.15um 10.555um 50.41um
-paint via1
-box 160.015um 48.41um 160.335um 50.92um
-paint m1
-box 160.015um 50.54um 160.335um 50.98um
-paint m1
-box 159.955um 50.6um 160.395um 50.92um
-paint m2
-box 160.045um 50.63um 160.305um 50.89um
-paint via1
-box 14.74um 49.59um 15.06um 51.4um
-paint m1
-box 14.74um 51.02um 15.06um 51.46um
-paint m1
-box 14.68um 51.08um 15.12um 51.4um
-paint m2
-box 14.77um 51.11um 15.03um 51.37um
-paint via1
-box 161.265um 48.41um 161.585um 51.88um
-paint m1
-box 161.265um 51.5um 161.585um 51.94um
-paint m1
-box 161.205um 51.56um 161.645um 51.88um
-paint m2
-box 161.295um 51.59um 161.555um 51.85um
-paint via1
-box 170.215um 48.41um 170.535um 51.88um
-paint m1
-box 170.215um 51.5um 170.535um 51.94um
-paint m1
-box 170.155um 51.56um 170.595um 51.88um
-paint m2
-box 170.245um 51.59um 170.505um 51.85um
-paint via1
-box 165.74um 49.59um 166.06um 51.88um
-paint m1
-box 165.74um 51.5um 166.06um 51.94um
-paint m1
-box 165.68um 51.56um 166.12um 51.88um
-paint m2
-box 165.77um 51.59um 166.03um 51.85um
-paint via1
-box -2.1um 51.34um 172.7um 51.84um
-paint psd
-box -2.1um 51.34um 172.7um 51.84um
-paint li
-box -1.8um 51.505um 172.4um 51.675um
-paint psc
-box 0um 52.34um 9.4um 56.34um
-paint ndiff
-box 0.14um 52.4um 0.31um 56.28um
-paint ndc
-box 0.14um 52.32um 0.31um 56.36um
-paint li
-box 0.14um 56.19um 0.31um 56.36um
-paint mcon
-box 9.09um 52.4um 9.26um 56.28um
-paint ndc
-box 9.09um 52.32um 9.26um 56.36um
-paint li
-box 9.09um 56.19um 9.26um 56.36um
-paint mcon
-box 0.45um 52.34um 8.95um 56.34um
-paint nfetlvt
-box 0.45um 52.19um 8.95um 52.34um
-paint poly
-box 0.45um 56.34um 8.95um 56.64um
-paint poly
-box 0.45um 56.64um 8.95um 57.14um
-paint poly
-box 4.615um 56.805um 4.785um 56.975um
-paint pc
-box 4.535um 56.805um 4.865um 56.975um
-paint li
-box 4.615um 56.805um 4.785um 57.54um
-paint li
-box 4.615um 57.37um 4.785um 57.54um
-paint mcon
-box 10.2um 52.34um 160.4um 56.34um
-paint ndiff
-box 10.34um 52.4um 10.51um 56.28um
-paint ndc
-box 10.34um 52.32um 10.51um 56.36um
-paint li
-box 10.34um 56.19um 10.51um 56.36um
-paint mcon
-box 19.15um 52.34um 19.45um 56.34um
-label MV7_N1 c ndiff
-box 27.95um 52.34um 28.25um 56.34um
-label MV7_N2 c ndiff
-box 36.75um 52.34um 37.05um 56.34um
-label MV7_N3 c ndiff
-box 45.55um 52.34um 45.85um 56.34um
-label MV7_N4 c ndiff
-box 54.35um 52.34um 54.65um 56.34um
-label MV7_N5 c ndiff
-box 63.15um 52.34um 63.45um 56.34um
-label MV7_N6 c ndiff
-box 71.95um 52.34um 72.25um 56.34um
-label MV7_N7 c ndiff
-box 80.75um 52.34um 81.05um 56.34um
-label MV7_N8 c ndiff
-box 89.55um 52.34um 89.85um 56.34um
-label MV7_N9 c ndiff
-box 98.35um 52.34um 98.65um 56.34um
-label MV7_N10 c ndiff
-box 107.15um 52.34um 107.45um 56.34um
-label MV7_N11 c ndiff
-box 115.95um 52.34um 116.25um 56.34um
-label MV7_N12 c ndiff
-box 124.75um 52.34um 125.05um 56.34um
-label MV7_N13 c ndiff
-box 133.55um 52.34um 133.85um 56.34um
-label MV7_N14 c ndiff
-box 142.35um 52.34um 142.65um 56.34um
-label MV7_N15 c ndiff
-box 151.15um 52.34um 151.45um 56.34um
-label MV7_N16 c ndiff
-box 160.09um 52.4um 160.26um 56.28um
-paint ndc
-box 160.09um 52.32um 160.26um 56.36um
-paint li
-box 160.09um 56.19um 160.26um 56.36um
-paint mcon
-box 10.65um 52.34um 19.15um 56.34um
-paint nfetlvt
-box 10.65um 52.19um 19.15um 52.34um
-paint poly
-box 10.65um 56.34um 19.15um 56.64um
-paint poly
-box 19.45um 52.34um 27.95um 56.34um
-paint nfetlvt
-box 19.45um 52.19um 27.95um 52.34um
-paint poly
-box 19.45um 56.34um 27.95um 56.64um
-paint poly
-box 28.25um 52.34um 36.75um 56.34um
-paint nfetlvt
-box 28.25um 52.19um 36.75um 52.34um
-paint poly
-box 28.25um 56.34um 36.75um 56.64um
-paint poly
-box 37.05um 52.34um 45.55um 56.34um
-paint nfetlvt
-box 37.05um 52.19um 45.55um 52.34um
-paint poly
-box 37.05um 56.34um 45.55um 56.64um
-paint poly
-box 45.85um 52.34um 54.35um 56.34um
-paint nfetlvt
-box 45.85um 52.19um 54.35um 52.34um
-paint poly
-box 45.85um 56.34um 54.35um 56.64um
-paint poly
-box 54.65um 52.34um 63.15um 56.34um
-paint nfetlvt
-box 54.65um 52.19um 63.15um 52.34um
-paint poly
-box 54.65um 56.34um 63.15um 56.64um
-paint poly
-box 63.45um 52.34um 71.95um 56.34um
-paint nfetlvt
-box 63.45um 52.19um 71.95um 52.34um
-paint poly
-box 63.45um 56.34um 71.95um 56.64um
-paint poly
-box 72.25um 52.34um 80.75um 56.34um
-paint nfetlvt
-box 72.25um 52.19um 80.75um 52.34um
-paint poly
-box 72.25um 56.34um 80.75um 56.64um
-paint poly
-box 81.05um 52.34um 89.55um 56.34um
-paint nfetlvt
-box 81.05um 52.19um 89.55um 52.34um
-paint poly
-box 81.05um 56.34um 89.55um 56.64um
-paint poly
-box 89.85um 52.34um 98.35um 56.34um
-paint nfetlvt
-box 89.85um 52.19um 98.35um 52.34um
-paint poly
-box 89.85um 56.34um 98.35um 56.64um
-paint poly
-box 98.65um 52.34um 107.15um 56.34um
-paint nfetlvt
-box 98.65um 52.19um 107.15um 52.34um
-paint poly
-box 98.65um 56.34um 107.15um 56.64um
-paint poly
-box 107.45um 52.34um 115.95um 56.34um
-paint nfetlvt
-box 107.45um 52.19um 115.95um 52.34um
-paint poly
-box 107.45um 56.34um 115.95um 56.64um
-paint poly
-box 116.25um 52.34um 124.75um 56.34um
-paint nfetlvt
-box 116.25um 52.19um 124.75um 52.34um
-paint poly
-box 116.25um 56.34um 124.75um 56.64um
-paint poly
-box 125.05um 52.34um 133.55um 56.34um
-paint nfetlvt
-box 125.05um 52.19um 133.55um 52.34um
-paint poly
-box 125.05um 56.34um 133.55um 56.64um
-paint poly
-box 133.85um 52.34um 142.35um 56.34um
-paint nfetlvt
-box 133.85um 52.19um 142.35um 52.34um
-paint poly
-box 133.85um 56.34um 142.35um 56.64um
-paint poly
-box 142.65um 52.34um 151.15um 56.34um
-paint nfetlvt
-box 142.65um 52.19um 151.15um 52.34um
-paint poly
-box 142.65um 56.34um 151.15um 56.64um
-paint poly
-box 151.45um 52.34um 159.95um 56.34um
-paint nfetlvt
-box 151.45um 52.19um 159.95um 52.34um
-paint poly
-box 151.45um 56.34um 159.95um 56.64um
-paint poly
-box 10.65um 56.64um 159.95um 57.14um
-paint poly
-box 14.815um 56.805um 14.985um 56.975um
-paint pc
-box 14.735um 56.805um 15.065um 56.975um
-paint li
-box 14.815um 56.805um 14.985um 57.54um
-paint li
-box 14.815um 57.37um 14.985um 57.54um
-paint mcon
-box 161.2um 52.34um 170.6um 56.34um
-paint ndiff
-box 161.34um 52.4um 161.51um 56.28um
-paint ndc
-box 161.34um 52.32um 161.51um 56.36um
-paint li
-box 161.34um 56.19um 161.51um 56.36um
-paint mcon
-box 170.29um 52.4um 170.46um 56.28um
-paint ndc
-box 170.29um 52.32um 170.46um 56.36um
-paint li
-box 170.29um 56.19um 170.46um 56.36um
-paint mcon
-box 161.65um 52.34um 170.15um 56.34um
-paint nfetlvt
-box 161.65um 52.19um 170.15um 52.34um
-paint poly
-box 161.65um 56.34um 170.15um 56.64um
-paint poly
-box 161.65um 56.64um 170.15um 57.14um
-paint poly
-box 165.815um 56.805um 165.985um 56.975um
-paint pc
-box 165.735um 56.805um 166.065um 56.975um
-paint li
-box 165.815um 56.805um 165.985um 57.54um
-paint li
-box 165.815um 57.37um 165.985um 57.54um
-paint mcon
-box 0.065um 56.13um 0.385um 59.6um
-paint m1
-box 0.065um 59.22um 0.385um 59.66um
-paint m1
-box 0.005um 59.28um 0.445um 59.6um
-paint m2
-box 0.095um 59.31um 0.355um 59.57um
-paint via1
-box 9.015um 56.13um 9.335um 59.6um
-paint m1
-box 9.015um 59.22um 9.335um 59.66um
-paint m1
-box 8.955um 59.28um 9.395um 59.6um
-paint m2
-box 9.045um 59.31um 9.305um 59.57um
-paint via1
-box 4.54um 57.31um 4.86um 59.6um
-paint m1
-box 4.54um 59.22um 4.86um 59.66um
-paint m1
-box 4.48um 59.28um 4.92um 59.6um
-paint m2
-box 4.57um 59.31um 4.83um 59.57um
-paint via1
-box 10.265um 56.13um 10.585um 58.16um
-paint m1
-box 10.265um 57.78um 10.585um 58.22um
-paint m1
-box 10.205um 57.84um 10.645um 58.16um
-paint m2
-box 10.295um 57.87um 10.555um 58.13um
-paint via1
-box 160.015um 56.13um 160.335um 58.64um
-paint m1
-box 160.015um 58.26um 160.335um 58.7um
-paint m1
-box 159.955um 58.32um 160.395um 58.64um
-paint m2
-box 160.045um 58.35um 160.305um 58.61um
-paint via1
-box 14.74um 57.31um 15.06um 59.12um
-paint m1
-box 14.74um 58.74um 15.06um 59.18um
-paint m1
-box 14.68um 58.8um 15.12um 59.12um
-paint m2
-box 14.77um 58.83um 15.03um 59.09um
-paint via1
-box 161.265um 56.13um 161.585um 59.6um
-paint m1
-box 161.265um 59.22um 161.585um 59.66um
-paint m1
-box 161.205um 59.28um 161.645um 59.6um
-paint m2
-box 161.295um 59.31um 161.555um 59.57um
-paint via1
-box 170.215um 56.13um 170.535um 59.6um
-paint m1
-box 170.215um 59.22um 170.535um 59.66um
-paint m1
-box 170.155um 59.28um 170.595um 59.6um
-paint m2
-box 170.245um 59.31um 170.505um 59.57um
-paint via1
-box 165.74um 57.31um 166.06um 59.6um
-paint m1
-box 165.74um 59.22um 166.06um 59.66um
-paint m1
-box 165.68um 59.28um 166.12um 59.6um
-paint m2
-box 165.77um 59.31um 166.03um 59.57um
-paint via1
-box -2.1um 59.06um 172.7um 59.56um
-paint psd
-box -2.1um 59.06um 172.7um 59.56um
-paint li
-box -1.8um 59.225um 172.4um 59.395um
-paint psc
-box 0um 60.06um 9.4um 64.06um
-paint ndiff
-box 0.14um 60.12um 0.31um 64um
-paint ndc
-box 0.14um 60.04um 0.31um 64.08um
-paint li
-box 0.14um 63.91um 0.31um 64.08um
-paint mcon
-box 9.09um 60.12um 9.26um 64um
-paint ndc
-box 9.09um 60.04um 9.26um 64.08um
-paint li
-box 9.09um 63.91um 9.26um 64.08um
-paint mcon
-box 0.45um 60.06um 8.95um 64.06um
-paint nfetlvt
-box 0.45um 59.91um 8.95um 60.06um
-paint poly
-box 0.45um 64.06um 8.95um 64.36um
-paint poly
-box 0.45um 64.36um 8.95um 64.86um
-paint poly
-box 4.615um 64.525um 4.785um 64.695um
-paint pc
-box 4.535um 64.525um 4.865um 64.695um
-paint li
-box 4.615um 64.525um 4.785um 65.26um
-paint li
-box 4.615um 65.09um 4.785um 65.26um
-paint mcon
-box 10.2um 60.06um 98.8um 64.06um
-paint ndiff
-box 10.34um 60.12um 10.51um 64um
-paint ndc
-box 10.34um 60.04um 10.51um 64.08um
-paint li
-box 10.34um 63.91um 10.51um 64.08um
-paint mcon
-box 19.15um 60.06um 19.45um 64.06um
-label MV8_N1 c ndiff
-box 27.95um 60.06um 28.25um 64.06um
-label MV8_N2 c ndiff
-box 36.75um 60.06um 37.05um 64.06um
-label MV8_N3 c ndiff
-box 45.55um 60.06um 45.85um 64.06um
-label MV8_N4 c ndiff
-box 54.35um 60.06um 54.65um 64.06um
-label MV8_N5 c ndiff
-box 63.15um 60.06um 63.45um 64.06um
-label MV8_N6 c ndiff
-box 71.95um 60.06um 72.25um 64.06um
-label MV8_N7 c ndiff
-box 80.75um 60.06um 81.05um 64.06um
-label MV8_N8 c ndiff
-box 89.55um 60.06um 89.85um 64.06um
-label MV8_N9 c ndiff
-box 98.49um 60.12um 98.66um 64um
-paint ndc
-box 98.49um 60.04um 98.66um 64.08um
-paint li
-box 98.49um 63.91um 98.66um 64.08um
-paint mcon
-box 10.65um 60.06um 19.15um 64.06um
-paint nfetlvt
-box 10.65um 59.91um 19.15um 60.06um
-paint poly
-box 10.65um 64.06um 19.15um 64.36um
-paint poly
-box 19.45um 60.06um 27.95um 64.06um
-paint nfetlvt
-box 19.45um 59.91um 27.95um 60.06um
-paint poly
-box 19.45um 64.06um 27.95um 64.36um
-paint poly
-box 28.25um 60.06um 36.75um 64.06um
-paint nfetlvt
-box 28.25um 59.91um 36.75um 60.06um
-paint poly
-box 28.25um 64.06um 36.75um 64.36um
-paint poly
-box 37.05um 60.06um 45.55um 64.06um
-paint nfetlvt
-box 37.05um 59.91um 45.55um 60.06um
-paint poly
-box 37.05um 64.06um 45.55um 64.36um
-paint poly
-box 45.85um 60.06um 54.35um 64.06um
-paint nfetlvt
-box 45.85um 59.91um 54.35um 60.06um
-paint poly
-box 45.85um 64.06um 54.35um 64.36um
-paint poly
-box 54.65um 60.06um 63.15um 64.06um
-paint nfetlvt
-box 54.65um 59.91um 63.15um 60.06um
-paint poly
-box 54.65um 64.06um 63.15um 64.36um
-paint poly
-box 63.45um 60.06um 71.95um 64.06um
-paint nfetlvt
-box 63.45um 59.91um 71.95um 60.06um
-paint poly
-box 63.45um 64.06um 71.95um 64.36um
-paint poly
-box 72.25um 60.06um 80.75um 64.06um
-paint nfetlvt
-box 72.25um 59.91um 80.75um 60.06um
-paint poly
-box 72.25um 64.06um 80.75um 64.36um
-paint poly
-box 81.05um 60.06um 89.55um 64.06um
-paint nfetlvt
-box 81.05um 59.91um 89.55um 60.06um
-paint poly
-box 81.05um 64.06um 89.55um 64.36um
-paint poly
-box 89.85um 60.06um 98.35um 64.06um
-paint nfetlvt
-box 89.85um 59.91um 98.35um 60.06um
-paint poly
-box 89.85um 64.06um 98.35um 64.36um
-paint poly
-box 10.65um 64.36um 98.35um 64.86um
-paint poly
-box 14.815um 64.525um 14.985um 64.695um
-paint pc
-box 14.735um 64.525um 15.065um 64.695um
-paint li
-box 14.815um 64.525um 14.985um 65.26um
-paint li
-box 14.815um 65.09um 14.985um 65.26um
-paint mcon
-box 99.6um 60.06um 109um 64.06um
-paint ndiff
-box 99.74um 60.12um 99.91um 64um
-paint ndc
-box 99.74um 60.04um 99.91um 64.08um
-paint li
-box 99.74um 63.91um 99.91um 64.08um
-paint mcon
-box 108.69um 60.12um 108.86um 64um
-paint ndc
-box 108.69um 60.04um 108.86um 64.08um
-paint li
-box 108.69um 63.91um 108.86um 64.08um
-paint mcon
-box 100.05um 60.06um 108.55um 64.06um
-paint nfetlvt
-box 100.05um 59.91um 108.55um 60.06um
-paint poly
-box 100.05um 64.06um 108.55um 64.36um
-paint poly
-box 100.05um 64.36um 108.55um 64.86um
-paint poly
-box 104.215um 64.525um 104.385um 64.695um
-paint pc
-box 104.135um 64.525um 104.465um 64.695um
-paint li
-box 104.215um 64.525um 104.385um 65.26um
-paint li
-box 104.215um 65.09um 104.385um 65.26um
-paint mcon
-box 109.8um 60.06um 128.15um 64.06um
-paint ndiff
-box 109.94um 60.12um 110.11um 64um
-paint ndc
-box 109.94um 60.04um 110.11um 64.08um
-paint li
-box 109.94um 63.91um 110.11um 64.08um
-paint mcon
-box 118.89um 60.12um 119.06um 64um
-paint ndc
-box 118.89um 60.04um 119.06um 64.08um
-paint li
-box 118.89um 63.91um 119.06um 64.08um
-paint mcon
-box 127.84um 60.12um 128.01um 64um
-paint ndc
-box 127.84um 60.04um 128.01um 64.08um
-paint li
-box 127.84um 63.91um 128.01um 64.08um
-paint mcon
-box 110.25um 60.06um 118.75um 64.06um
-paint nfetlvt
-box 110.25um 59.91um 118.75um 60.06um
-paint poly
-box 110.25um 64.06um 118.75um 64.36um
-paint poly
-box 119.2um 60.06um 127.7um 64.06um
-paint nfetlvt
-box 119.2um 59.91um 127.7um 60.06um
-paint poly
-box 119.2um 64.06um 127.7um 64.36um
-paint poly
-box 110.25um 64.36um 127.7um 64.86um
-paint poly
-box 114.415um 64.525um 114.585um 64.695um
-paint pc
-box 114.335um 64.525um 114.665um 64.695um
-paint li
-box 114.415um 64.525um 114.585um 65.26um
-paint li
-box 114.415um 65.09um 114.585um 65.26um
-paint mcon
-box 128.95um 60.06um 138.35um 64.06um
-paint ndiff
-box 129.09um 60.12um 129.26um 64um
-paint ndc
-box 129.09um 60.04um 129.26um 64.08um
-paint li
-box 129.09um 63.91um 129.26um 64.08um
-paint mcon
-box 138.04um 60.12um 138.21um 64um
-paint ndc
-box 138.04um 60.04um 138.21um 64.08um
-paint li
-box 138.04um 63.91um 138.21um 64.08um
-paint mcon
-box 129.4um 60.06um 137.9um 64.06um
-paint nfetlvt
-box 129.4um 59.91um 137.9um 60.06um
-paint poly
-box 129.4um 64.06um 137.9um 64.36um
-paint poly
-box 129.4um 64.36um 137.9um 64.86um
-paint poly
-box 133.565um 64.525um 133.735um 64.695um
-paint pc
-box 133.485um 64.525um 133.815um 64.695um
-paint li
-box 133.565um 64.525um 133.735um 65.26um
-paint li
-box 133.565um 65.09um 133.735um 65.26um
-paint mcon
-box 0.065um 63.85um 0.385um 69.24um
-paint m1
-box 0.065um 68.86um 0.385um 69.3um
-paint m1
-box 0.005um 68.92um 0.445um 69.24um
-paint m2
-box 0.095um 68.95um 0.355um 69.21um
-paint via1
-box 9.015um 63.85um 9.335um 69.24um
-paint m1
-box 9.015um 68.86um 9.335um 69.3um
-paint m1
-box 8.955um 68.92um 9.395um 69.24um
-paint m2
-box 9.045um 68.95um 9.305um 69.21um
-paint via1
-box 4.54um 65.03um 4.86um 69.24um
-paint m1
-box 4.54um 68.86um 4.86um 69.3um
-paint m1
-box 4.48um 68.92um 4.92um 69.24um
-paint m2
-box 4.57um 68.95um 4.83um 69.21um
-paint via1
-box 10.265um 63.85um 10.585um 67.8um
-paint m1
-box 10.265um 67.42um 10.585um 67.86um
-paint m1
-box 10.205um 67.48um 10.645um 67.8um
-paint m2
-box 10.295um 67.51um 10.555um 67.77um
-paint via1
-box 98.415um 63.85um 98.735um 68.28um
-paint m1
-box 98.415um 67.9um 98.735um 68.34um
-paint m1
-box 98.355um 67.96um 98.795um 68.28um
-paint m2
-box 98.445um 67.99um 98.705um 68.25um
-paint via1
-box 14.74um 65.03um 15.06um 68.76um
-paint m1
-box 14.74um 68.38um 15.06um 68.82um
-paint m1
-box 14.68um 68.44um 15.12um 68.76um
-paint m2
-box 14.77um 68.47um 15.03um 68.73um
-paint via1
-box 99.665um 63.85um 99.985um 66.36um
-paint m1
-box 99.665um 65.98um 99.985um 66.42um
-paint m1
-box 99.605um 66.04um 100.045um 66.36um
-paint m2
-box 99.695um 66.07um 99.955um 66.33um
-paint via1
-box 108.615um 63.85um 108.935um 66.84um
-paint m1
-box 108.615um 66.46um 108.935um 66.9um
-paint m1
-box 108.555um 66.52um 108.995um 66.84um
-paint m2
-box 108.645um 66.55um 108.905um 66.81um
-paint via1
-box 104.14um 65.03um 104.46um 66.84um
-paint m1
-box 104.14um 66.46um 104.46um 66.9um
-paint m1
-box 104.08um 66.52um 104.52um 66.84um
-paint m2
-box 104.17um 66.55um 104.43um 66.81um
-paint via1
-box 109.865um 63.85um 110.185um 65.88um
-paint m1
-box 109.865um 65.5um 110.185um 65.94um
-paint m1
-box 109.805um 65.56um 110.245um 65.88um
-paint m2
-box 109.895um 65.59um 110.155um 65.85um
-paint via1
-box 118.815um 63.85um 119.135um 67.32um
-paint m1
-box 118.815um 66.94um 119.135um 67.38um
-paint m1
-box 118.755um 67um 119.195um 67.32um
-paint m2
-box 118.845um 67.03um 119.105um 67.29um
-paint via1
-box 127.765um 63.85um 128.085um 65.88um
-paint m1
-box 127.765um 65.5um 128.085um 65.94um
-paint m1
-box 127.705um 65.56um 128.145um 65.88um
-paint m2
-box 127.795um 65.59um 128.055um 65.85um
-paint via1
-box 114.34um 65.03um 114.66um 66.84um
-paint m1
-box 114.34um 66.46um 114.66um 66.9um
-paint m1
-box 114.28um 66.52um 114.72um 66.84um
-paint m2
-box 114.37um 66.55um 114.63um 66.81um
-paint via1
-box 129.015um 63.85um 129.335um 69.24um
-paint m1
-box 129.015um 68.86um 129.335um 69.3um
-paint m1
-box 128.955um 68.92um 129.395um 69.24um
-paint m2
-box 129.045um 68.95um 129.305um 69.21um
-paint via1
-box 137.965um 63.85um 138.285um 69.24um
-paint m1
-box 137.965um 68.86um 138.285um 69.3um
-paint m1
-box 137.905um 68.92um 138.345um 69.24um
-paint m2
-box 137.995um 68.95um 138.255um 69.21um
-paint via1
-box 133.49um 65.03um 133.81um 69.24um
-paint m1
-box 133.49um 68.86um 133.81um 69.3um
-paint m1
-box 133.43um 68.92um 133.87um 69.24um
-paint m2
-box 133.52um 68.95um 133.78um 69.21um
-paint via1
-box -2.1um 68.7um 172.7um 69.2um
-paint psd
-box -2.1um 68.7um 172.7um 69.2um
-paint li
-box -1.8um 68.865um 172.4um 69.035um
-paint psc
-box 0um 69.7um 9.4um 73.7um
-paint ndiff
-box 0.14um 69.76um 0.31um 73.64um
-paint ndc
-box 0.14um 69.68um 0.31um 73.72um
-paint li
-box 0.14um 73.55um 0.31um 73.72um
-paint mcon
-box 9.09um 69.76um 9.26um 73.64um
-paint ndc
-box 9.09um 69.68um 9.26um 73.72um
-paint li
-box 9.09um 73.55um 9.26um 73.72um
-paint mcon
-box 0.45um 69.7um 8.95um 73.7um
-paint nfetlvt
-box 0.45um 69.55um 8.95um 69.7um
-paint poly
-box 0.45um 73.7um 8.95um 74um
-paint poly
-box 0.45um 74um 8.95um 74.5um
-paint poly
-box 4.615um 74.165um 4.785um 74.335um
-paint pc
-box 4.535um 74.165um 4.865um 74.335um
-paint li
-box 4.615um 74.165um 4.785um 74.9um
-paint li
-box 4.615um 74.73um 4.785um 74.9um
-paint mcon
-box 10.2um 69.7um 160.4um 73.7um
-paint ndiff
-box 10.34um 69.76um 10.51um 73.64um
-paint ndc
-box 10.34um 69.68um 10.51um 73.72um
-paint li
-box 10.34um 73.55um 10.51um 73.72um
-paint mcon
-box 19.15um 69.7um 19.45um 73.7um
-label MV9_N1 c ndiff
-box 27.95um 69.7um 28.25um 73.7um
-label MV9_N2 c ndiff
-box 36.75um 69.7um 37.05um 73.7um
-label MV9_N3 c ndiff
-box 45.55um 69.7um 45.85um 73.7um
-label MV9_N4 c ndiff
-box 54.35um 69.7um 54.65um 73.7um
-label MV9_N5 c ndiff
-box 63.15um 69.7um 63.45um 73.7um
-label MV9_N6 c ndiff
-box 71.95um 69.7um 72.25um 73.7um
-label MV9_N7 c ndiff
-box 80.75um 69.7um 81.05um 73.7um
-label MV9_N8 c ndiff
-box 89.55um 69.7um 89.85um 73.7um
-label MV9_N9 c ndiff
-box 98.35um 69.7um 98.65um 73.7um
-label MV9_N10 c ndiff
-box 107.15um 69.7um 107.45um 73.7um
-label MV9_N11 c ndiff
-box 115.95um 69.7um 116.25um 73.7um
-label MV9_N12 c ndiff
-box 124.75um 69.7um 125.05um 73.7um
-label MV9_N13 c ndiff
-box 133.55um 69.7um 133.85um 73.7um
-label MV9_N14 c ndiff
-box 142.35um 69.7um 142.65um 73.7um
-label MV9_N15 c ndiff
-box 151.15um 69.7um 151.45um 73.7um
-label MV9_N16 c ndiff
-box 160.09um 69.76um 160.26um 73.64um
-paint ndc
-box 160.09um 69.68um 160.26um 73.72um
-paint li
-box 160.09um 73.55um 160.26um 73.72um
-paint mcon
-box 10.65um 69.7um 19.15um 73.7um
-paint nfetlvt
-box 10.65um 69.55um 19.15um 69.7um
-paint poly
-box 10.65um 73.7um 19.15um 74um
-paint poly
-box 19.45um 69.7um 27.95um 73.7um
-paint nfetlvt
-box 19.45um 69.55um 27.95um 69.7um
-paint poly
-box 19.45um 73.7um 27.95um 74um
-paint poly
-box 28.25um 69.7um 36.75um 73.7um
-paint nfetlvt
-box 28.25um 69.55um 36.75um 69.7um
-paint poly
-box 28.25um 73.7um 36.75um 74um
-paint poly
-box 37.05um 69.7um 45.55um 73.7um
-paint nfetlvt
-box 37.05um 69.55um 45.55um 69.7um
-paint poly
-box 37.05um 73.7um 45.55um 74um
-paint poly
-box 45.85um 69.7um 54.35um 73.7um
-paint nfetlvt
-box 45.85um 69.55um 54.35um 69.7um
-paint poly
-box 45.85um 73.7um 54.35um 74um
-paint poly
-box 54.65um 69.7um 63.15um 73.7um
-paint nfetlvt
-box 54.65um 69.55um 63.15um 69.7um
-paint poly
-box 54.65um 73.7um 63.15um 74um
-paint poly
-box 63.45um 69.7um 71.95um 73.7um
-paint nfetlvt
-box 63.45um 69.55um 71.95um 69.7um
-paint poly
-box 63.45um 73.7um 71.95um 74um
-paint poly
-box 72.25um 69.7um 80.75um 73.7um
-paint nfetlvt
-box 72.25um 69.55um 80.75um 69.7um
-paint poly
-box 72.25um 73.7um 80.75um 74um
-paint poly
-box 81.05um 69.7um 89.55um 73.7um
-paint nfetlvt
-box 81.05um 69.55um 89.55um 69.7um
-paint poly
-box 81.05um 73.7um 89.55um 74um
-paint poly
-box 89.85um 69.7um 98.35um 73.7um
-paint nfetlvt
-box 89.85um 69.55um 98.35um 69.7um
-paint poly
-box 89.85um 73.7um 98.35um 74um
-paint poly
-box 98.65um 69.7um 107.15um 73.7um
-paint nfetlvt
-box 98.65um 69.55um 107.15um 69.7um
-paint poly
-box 98.65um 73.7um 107.15um 74um
-paint poly
-box 107.45um 69.7um 115.95um 73.7um
-paint nfetlvt
-box 107.45um 69.55um 115.95um 69.7um
-paint poly
-box 107.45um 73.7um 115.95um 74um
-paint poly
-box 116.25um 69.7um 124.75um 73.7um
-paint nfetlvt
-box 116.25um 69.55um 124.75um 69.7um
-paint poly
-box 116.25um 73.7um 124.75um 74um
-paint poly
-box 125.05um 69.7um 133.55um 73.7um
-paint nfetlvt
-box 125.05um 69.55um 133.55um 69.7um
-paint poly
-box 125.05um 73.7um 133.55um 74um
-paint poly
-box 133.85um 69.7um 142.35um 73.7um
-paint nfetlvt
-box 133.85um 69.55um 142.35um 69.7um
-paint poly
-box 133.85um 73.7um 142.35um 74um
-paint poly
-box 142.65um 69.7um 151.15um 73.7um
-paint nfetlvt
-box 142.65um 69.55um 151.15um 69.7um
-paint poly
-box 142.65um 73.7um 151.15um 74um
-paint poly
-box 151.45um 69.7um 159.95um 73.7um
-paint nfetlvt
-box 151.45um 69.55um 159.95um 69.7um
-paint poly
-box 151.45um 73.7um 159.95um 74um
-paint poly
-box 10.65um 74um 159.95um 74.5um
-paint poly
-box 14.815um 74.165um 14.985um 74.335um
-paint pc
-box 14.735um 74.165um 15.065um 74.335um
-paint li
-box 14.815um 74.165um 14.985um 74.9um
-paint li
-box 14.815um 74.73um 14.985um 74.9um
-paint mcon
-box 161.2um 69.7um 170.6um 73.7um
-paint ndiff
-box 161.34um 69.76um 161.51um 73.64um
-paint ndc
-box 161.34um 69.68um 161.51um 73.72um
-paint li
-box 161.34um 73.55um 161.51um 73.72um
-paint mcon
-box 170.29um 69.76um 170.46um 73.64um
-paint ndc
-box 170.29um 69.68um 170.46um 73.72um
-paint li
-box 170.29um 73.55um 170.46um 73.72um
-paint mcon
-box 161.65um 69.7um 170.15um 73.7um
-paint nfetlvt
-box 161.65um 69.55um 170.15um 69.7um
-paint poly
-box 161.65um 73.7um 170.15um 74um
-paint poly
-box 161.65um 74um 170.15um 74.5um
-paint poly
-box 165.815um 74.165um 165.985um 74.335um
-paint pc
-box 165.735um 74.165um 166.065um 74.335um
-paint li
-box 165.815um 74.165um 165.985um 74.9um
-paint li
-box 165.815um 74.73um 165.985um 74.9um
-paint mcon
-box 0.065um 73.49um 0.385um 76.96um
-paint m1
-box 0.065um 76.58um 0.385um 77.02um
-paint m1
-box 0.005um 76.64um 0.445um 76.96um
-paint m2
-box 0.095um 76.67um 0.355um 76.93um
-paint via1
-box 9.015um 73.49um 9.335um 76.96um
-paint m1
-box 9.015um 76.58um 9.335um 77.02um
-paint m1
-box 8.955um 76.64um 9.395um 76.96um
-paint m2
-box 9.045um 76.67um 9.305um 76.93um
-paint via1
-box 4.54um 74.67um 4.86um 76.96um
-paint m1
-box 4.54um 76.58um 4.86um 77.02um
-paint m1
-box 4.48um 76.64um 4.92um 76.96um
-paint m2
-box 4.57um 76.67um 4.83um 76.93um
-paint via1
-box 10.265um 73.49um 10.585um 76um
-paint m1
-box 10.265um 75.62um 10.585um 76.06um
-paint m1
-box 10.205um 75.68um 10.645um 76um
-paint m2
-box 10.295um 75.71um 10.555um 75.97um
-paint via1
-box 160.015um 73.49um 160.335um 75.52um
-paint m1
-box 160.015um 75.14um 160.335um 75.58um
-paint m1
-box 159.955um 75.2um 160.395um 75.52um
-paint m2
-box 160.045um 75.23um 160.305um 75.49um
-paint via1
-box 14.74um 74.67um 15.06um 76.48um
-paint m1
-box 14.74um 76.1um 15.06um 76.54um
-paint m1
-box 14.68um 76.16um 15.12um 76.48um
-paint m2
-box 14.77um 76.19um 15.03um 76.45um
-paint via1
-box 161.265um 73.49um 161.585um 76.96um
-paint m1
-box 161.265um 76.58um 161.585um 77.02um
-paint m1
-box 161.205um 76.64um 161.645um 76.96um
-paint m2
-box 161.295um 76.67um 161.555um 76.93um
-paint via1
-box 170.215um 73.49um 170.535um 76.96um
-paint m1
-box 170.215um 76.58um 170.535um 77.02um
-paint m1
-box 170.155um 76.64um 170.595um 76.96um
-paint m2
-box 170.245um 76.67um 170.505um 76.93um
-paint via1
-box 165.74um 74.67um 166.06um 76.96um
-paint m1
-box 165.74um 76.58um 166.06um 77.02um
-paint m1
-box 165.68um 76.64um 166.12um 76.96um
-paint m2
-box 165.77um 76.67um 166.03um 76.93um
-paint via1
-box -2.1um 76.42um 172.7um 76.92um
-paint psd
-box -2.1um 76.42um 172.7um 76.92um
-paint li
-box -1.8um 76.585um 172.4um 76.755um
-paint psc
-box 0um 77.42um 9.4um 81.42um
-paint ndiff
-box 0.14um 77.48um 0.31um 81.36um
-paint ndc
-box 0.14um 77.4um 0.31um 81.44um
-paint li
-box 0.14um 81.27um 0.31um 81.44um
-paint mcon
-box 9.09um 77.48um 9.26um 81.36um
-paint ndc
-box 9.09um 77.4um 9.26um 81.44um
-paint li
-box 9.09um 81.27um 9.26um 81.44um
-paint mcon
-box 0.45um 77.42um 8.95um 81.42um
-paint nfetlvt
-box 0.45um 77.27um 8.95um 77.42um
-paint poly
-box 0.45um 81.42um 8.95um 81.72um
-paint poly
-box 0.45um 81.72um 8.95um 82.22um
-paint poly
-box 4.615um 81.885um 4.785um 82.055um
-paint pc
-box 4.535um 81.885um 4.865um 82.055um
-paint li
-box 4.615um 81.885um 4.785um 82.62um
-paint li
-box 4.615um 82.45um 4.785um 82.62um
-paint mcon
-box 10.2um 77.42um 142.8um 81.42um
-paint ndiff
-box 10.34um 77.48um 10.51um 81.36um
-paint ndc
-box 10.34um 77.4um 10.51um 81.44um
-paint li
-box 10.34um 81.27um 10.51um 81.44um
-paint mcon
-box 19.15um 77.42um 19.45um 81.42um
-label MV10_N1 c ndiff
-box 27.95um 77.42um 28.25um 81.42um
-label MV10_N2 c ndiff
-box 36.75um 77.42um 37.05um 81.42um
-label MV10_N3 c ndiff
-box 45.55um 77.42um 45.85um 81.42um
-label MV10_N4 c ndiff
-box 54.35um 77.42um 54.65um 81.42um
-label MV10_N5 c ndiff
-box 63.15um 77.42um 63.45um 81.42um
-label MV10_N6 c ndiff
-box 71.95um 77.42um 72.25um 81.42um
-label MV10_N7 c ndiff
-box 80.75um 77.42um 81.05um 81.42um
-label MV10_N8 c ndiff
-box 89.55um 77.42um 89.85um 81.42um
-label MV10_N9 c ndiff
-box 98.35um 77.42um 98.65um 81.42um
-label MV10_N10 c ndiff
-box 107.15um 77.42um 107.45um 81.42um
-label MV10_N11 c ndiff
-box 115.95um 77.42um 116.25um 81.42um
-label MV10_N12 c ndiff
-box 124.75um 77.42um 125.05um 81.42um
-label MV10_N13 c ndiff
-box 133.55um 77.42um 133.85um 81.42um
-label MV10_N14 c ndiff
-box 142.49um 77.48um 142.66um 81.36um
-paint ndc
-box 142.49um 77.4um 142.66um 81.44um
-paint li
-box 142.49um 81.27um 142.66um 81.44um
-paint mcon
-box 10.65um 77.42um 19.15um 81.42um
-paint nfetlvt
-box 10.65um 77.27um 19.15um 77.42um
-paint poly
-box 10.65um 81.42um 19.15um 81.72um
-paint poly
-box 19.45um 77.42um 27.95um 81.42um
-paint nfetlvt
-box 19.45um 77.27um 27.95um 77.42um
-paint poly
-box 19.45um 81.42um 27.95um 81.72um
-paint poly
-box 28.25um 77.42um 36.75um 81.42um
-paint nfetlvt
-box 28.25um 77.27um 36.75um 77.42um
-paint poly
-box 28.25um 81.42um 36.75um 81.72um
-paint poly
-box 37.05um 77.42um 45.55um 81.42um
-paint nfetlvt
-box 37.05um 77.27um 45.55um 77.42um
-paint poly
-box 37.05um 81.42um 45.55um 81.72um
-paint poly
-box 45.85um 77.42um 54.35um 81.42um
-paint nfetlvt
-box 45.85um 77.27um 54.35um 77.42um
-paint poly
-box 45.85um 81.42um 54.35um 81.72um
-paint poly
-box 54.65um 77.42um 63.15um 81.42um
-paint nfetlvt
-box 54.65um 77.27um 63.15um 77.42um
-paint poly
-box 54.65um 81.42um 63.15um 81.72um
-paint poly
-box 63.45um 77.42um 71.95um 81.42um
-paint nfetlvt
-box 63.45um 77.27um 71.95um 77.42um
-paint poly
-box 63.45um 81.42um 71.95um 81.72um
-paint poly
-box 72.25um 77.42um 80.75um 81.42um
-paint nfetlvt
-box 72.25um 77.27um 80.75um 77.42um
-paint poly
-box 72.25um 81.42um 80.75um 81.72um
-paint poly
-box 81.05um 77.42um 89.55um 81.42um
-paint nfetlvt
-box 81.05um 77.27um 89.55um 77.42um
-paint poly
-box 81.05um 81.42um 89.55um 81.72um
-paint poly
-box 89.85um 77.42um 98.35um 81.42um
-paint nfetlvt
-box 89.85um 77.27um 98.35um 77.42um
-paint poly
-box 89.85um 81.42um 98.35um 81.72um
-paint poly
-box 98.65um 77.42um 107.15um 81.42um
-paint nfetlvt
-box 98.65um 77.27um 107.15um 77.42um
-paint poly
-box 98.65um 81.42um 107.15um 81.72um
-paint poly
-box 107.45um 77.42um 115.95um 81.42um
-paint nfetlvt
-box 107.45um 77.27um 115.95um 77.42um
-paint poly
-box 107.45um 81.42um 115.95um 81.72um
-paint poly
-box 116.25um 77.42um 124.75um 81.42um
-paint nfetlvt
-box 116.25um 77.27um 124.75um 77.42um
-paint poly
-box 116.25um 81.42um 124.75um 81.72um
-paint poly
-box 125.05um 77.42um 133.55um 81.42um
-paint nfetlvt
-box 125.05um 77.27um 133.55um 77.42um
-paint poly
-box 125.05um 81.42um 133.55um 81.72um
-paint poly
-box 133.85um 77.42um 142.35um 81.42um
-paint nfetlvt
-box 133.85um 77.27um 142.35um 77.42um
-paint poly
-box 133.85um 81.42um 142.35um 81.72um
-paint poly
-box 10.65um 81.72um 142.35um 82.22um
-paint poly
-box 14.815um 81.885um 14.985um 82.055um
-paint pc
-box 14.735um 81.885um 15.065um 82.055um
-paint li
-box 14.815um 81.885um 14.985um 82.62um
-paint li
-box 14.815um 82.45um 14.985um 82.62um
-paint mcon
-box 143.6um 77.42um 153um 81.42um
-paint ndiff
-box 143.74um 77.48um 143.91um 81.36um
-paint ndc
-box 143.74um 77.4um 143.91um 81.44um
-paint li
-box 143.74um 81.27um 143.91um 81.44um
-paint mcon
-box 152.69um 77.48um 152.86um 81.36um
-paint ndc
-box 152.69um 77.4um 152.86um 81.44um
-paint li
-box 152.69um 81.27um 152.86um 81.44um
-paint mcon
-box 144.05um 77.42um 152.55um 81.42um
-paint nfetlvt
-box 144.05um 77.27um 152.55um 77.42um
-paint poly
-box 144.05um 81.42um 152.55um 81.72um
-paint poly
-box 144.05um 81.72um 152.55um 82.22um
-paint poly
-box 148.215um 81.885um 148.385um 82.055um
-paint pc
-box 148.135um 81.885um 148.465um 82.055um
-paint li
-box 148.215um 81.885um 148.385um 82.62um
-paint li
-box 148.215um 82.45um 148.385um 82.62um
-paint mcon
-box 0.065um 81.21um 0.385um 84.68um
-paint m1
-box 0.065um 84.3um 0.385um 84.74um
-paint m1
-box 0.005um 84.36um 0.445um 84.68um
-paint m2
-box 0.095um 84.39um 0.355um 84.65um
-paint via1
-box 9.015um 81.21um 9.335um 84.68um
-paint m1
-box 9.015um 84.3um 9.335um 84.74um
-paint m1
-box 8.955um 84.36um 9.395um 84.68um
-paint m2
-box 9.045um 84.39um 9.305um 84.65um
-paint via1
-box 4.54um 82.39um 4.86um 84.68um
-paint m1
-box 4.54um 84.3um 4.86um 84.74um
-paint m1
-box 4.48um 84.36um 4.92um 84.68um
-paint m2
-box 4.57um 84.39um 4.83um 84.65um
-paint via1
-box 10.265um 81.21um 10.585um 83.24um
-paint m1
-box 10.265um 82.86um 10.585um 83.3um
-paint m1
-box 10.205um 82.92um 10.645um 83.24um
-paint m2
-box 10.295um 82.95um 10.555um 83.21um
-paint via1
-box 142.415um 81.21um 142.735um 83.72um
-paint m1
-box 142.415um 83.34um 142.735um 83.78um
-paint m1
-box 142.355um 83.4um 142.795um 83.72um
-paint m2
-box 142.445um 83.43um 142.705um 83.69um
-paint via1
-box 14.74um 82.39um 15.06um 84.2um
-paint m1
-box 14.74um 83.82um 15.06um 84.26um
-paint m1
-box 14.68um 83.88um 15.12um 84.2um
-paint m2
-box 14.77um 83.91um 15.03um 84.17um
-paint via1
-box 143.665um 81.21um 143.985um 84.68um
-paint m1
-box 143.665um 84.3um 143.985um 84.74um
-paint m1
-box 143.605um 84.36um 144.045um 84.68um
-paint m2
-box 143.695um 84.39um 143.955um 84.65um
-paint via1
-box 152.615um 81.21um 152.935um 84.68um
-paint m1
-box 152.615um 84.3um 152.935um 84.74um
-paint m1
-box 152.555um 84.36um 152.995um 84.68um
-paint m2
-box 152.645um 84.39um 152.905um 84.65um
-paint via1
-box 148.14um 82.39um 148.46um 84.68um
-paint m1
-box 148.14um 84.3um 148.46um 84.74um
-paint m1
-box 148.08um 84.36um 148.52um 84.68um
-paint m2
-box 148.17um 84.39um 148.43um 84.65um
-paint via1
-box -2.1um 84.14um 172.7um 84.64um
-paint psd
-box -2.1um 84.14um 172.7um 84.64um
-paint li
-box -1.8um 84.305um 172.4um 84.475um
-paint psc
-box 0um 85.14um 9.4um 89.14um
-paint ndiff
-box 0.14um 85.2um 0.31um 89.08um
-paint ndc
-box 0.14um 85.12um 0.31um 89.16um
-paint li
-box 0.14um 88.99um 0.31um 89.16um
-paint mcon
-box 9.09um 85.2um 9.26um 89.08um
-paint ndc
-box 9.09um 85.12um 9.26um 89.16um
-paint li
-box 9.09um 88.99um 9.26um 89.16um
-paint mcon
-box 0.45um 85.14um 8.95um 89.14um
-paint nfetlvt
-box 0.45um 84.99um 8.95um 85.14um
-paint poly
-box 0.45um 89.14um 8.95um 89.44um
-paint poly
-box 0.45um 89.44um 8.95um 89.94um
-paint poly
-box 4.615um 89.605um 4.785um 89.775um
-paint pc
-box 4.535um 89.605um 4.865um 89.775um
-paint li
-box 4.615um 89.605um 4.785um 90.34um
-paint li
-box 4.615um 90.17um 4.785um 90.34um
-paint mcon
-box 10.2um 85.14um 151.6um 89.14um
-paint ndiff
-box 10.34um 85.2um 10.51um 89.08um
-paint ndc
-box 10.34um 85.12um 10.51um 89.16um
-paint li
-box 10.34um 88.99um 10.51um 89.16um
-paint mcon
-box 19.15um 85.14um 19.45um 89.14um
+box 25.85um 31.85um 26.15um 35.85um
 label MV11_N1 c ndiff
-box 27.95um 85.14um 28.25um 89.14um
+box 34.65um 31.85um 34.95um 35.85um
 label MV11_N2 c ndiff
-box 36.75um 85.14um 37.05um 89.14um
+box 43.45um 31.85um 43.75um 35.85um
 label MV11_N3 c ndiff
-box 45.55um 85.14um 45.85um 89.14um
+box 52.25um 31.85um 52.55um 35.85um
 label MV11_N4 c ndiff
-box 54.35um 85.14um 54.65um 89.14um
+box 61.05um 31.85um 61.35um 35.85um
 label MV11_N5 c ndiff
-box 63.15um 85.14um 63.45um 89.14um
+box 69.85um 31.85um 70.15um 35.85um
 label MV11_N6 c ndiff
-box 71.95um 85.14um 72.25um 89.14um
+box 78.65um 31.85um 78.95um 35.85um
 label MV11_N7 c ndiff
-box 80.75um 85.14um 81.05um 89.14um
-label MV11_N8 c ndiff
-box 89.55um 85.14um 89.85um 89.14um
-label MV11_N9 c ndiff
-box 98.35um 85.14um 98.65um 89.14um
-label MV11_N10 c ndiff
-box 107.15um 85.14um 107.45um 89.14um
-label MV11_N11 c ndiff
-box 115.95um 85.14um 116.25um 89.14um
-label MV11_N12 c ndiff
-box 124.75um 85.14um 125.05um 89.14um
-label MV11_N13 c ndiff
-box 133.55um 85.14um 133.85um 89.14um
-label MV11_N14 c ndiff
-box 142.35um 85.14um 142.65um 89.14um
-label MV11_N15 c ndiff
-box 151.29um 85.2um 151.46um 89.08um
+box 87.59um 31.91um 87.76um 35.79um
 paint ndc
-box 151.29um 85.12um 151.46um 89.16um
+box 87.59um 31.83um 87.76um 35.87um
 paint li
-box 151.29um 88.99um 151.46um 89.16um
-paint mcon
-box 10.65um 85.14um 19.15um 89.14um
+box 17.35um 31.85um 25.85um 35.85um
 paint nfetlvt
-box 10.65um 84.99um 19.15um 85.14um
+box 17.35um 31.7um 25.85um 31.85um
 paint poly
-box 10.65um 89.14um 19.15um 89.44um
+box 17.35um 35.85um 25.85um 36.15um
 paint poly
-box 19.45um 85.14um 27.95um 89.14um
+box 26.15um 31.85um 34.65um 35.85um
 paint nfetlvt
-box 19.45um 84.99um 27.95um 85.14um
+box 26.15um 31.7um 34.65um 31.85um
 paint poly
-box 19.45um 89.14um 27.95um 89.44um
+box 26.15um 35.85um 34.65um 36.15um
 paint poly
-box 28.25um 85.14um 36.75um 89.14um
+box 34.95um 31.85um 43.45um 35.85um
 paint nfetlvt
-box 28.25um 84.99um 36.75um 85.14um
+box 34.95um 31.7um 43.45um 31.85um
 paint poly
-box 28.25um 89.14um 36.75um 89.44um
+box 34.95um 35.85um 43.45um 36.15um
 paint poly
-box 37.05um 85.14um 45.55um 89.14um
+box 43.75um 31.85um 52.25um 35.85um
 paint nfetlvt
-box 37.05um 84.99um 45.55um 85.14um
+box 43.75um 31.7um 52.25um 31.85um
 paint poly
-box 37.05um 89.14um 45.55um 89.44um
+box 43.75um 35.85um 52.25um 36.15um
 paint poly
-box 45.85um 85.14um 54.35um 89.14um
+box 52.55um 31.85um 61.05um 35.85um
 paint nfetlvt
-box 45.85um 84.99um 54.35um 85.14um
+box 52.55um 31.7um 61.05um 31.85um
 paint poly
-box 45.85um 89.14um 54.35um 89.44um
+box 52.55um 35.85um 61.05um 36.15um
 paint poly
-box 54.65um 85.14um 63.15um 89.14um
+box 61.35um 31.85um 69.85um 35.85um
 paint nfetlvt
-box 54.65um 84.99um 63.15um 85.14um
+box 61.35um 31.7um 69.85um 31.85um
 paint poly
-box 54.65um 89.14um 63.15um 89.44um
+box 61.35um 35.85um 69.85um 36.15um
 paint poly
-box 63.45um 85.14um 71.95um 89.14um
+box 70.15um 31.85um 78.65um 35.85um
 paint nfetlvt
-box 63.45um 84.99um 71.95um 85.14um
+box 70.15um 31.7um 78.65um 31.85um
 paint poly
-box 63.45um 89.14um 71.95um 89.44um
+box 70.15um 35.85um 78.65um 36.15um
 paint poly
-box 72.25um 85.14um 80.75um 89.14um
+box 78.95um 31.85um 87.45um 35.85um
 paint nfetlvt
-box 72.25um 84.99um 80.75um 85.14um
+box 78.95um 31.7um 87.45um 31.85um
 paint poly
-box 72.25um 89.14um 80.75um 89.44um
+box 78.95um 35.85um 87.45um 36.15um
 paint poly
-box 81.05um 85.14um 89.55um 89.14um
-paint nfetlvt
-box 81.05um 84.99um 89.55um 85.14um
+box 17.35um 36.15um 87.45um 36.65um
 paint poly
-box 81.05um 89.14um 89.55um 89.44um
-paint poly
-box 89.85um 85.14um 98.35um 89.14um
-paint nfetlvt
-box 89.85um 84.99um 98.35um 85.14um
-paint poly
-box 89.85um 89.14um 98.35um 89.44um
-paint poly
-box 98.65um 85.14um 107.15um 89.14um
-paint nfetlvt
-box 98.65um 84.99um 107.15um 85.14um
-paint poly
-box 98.65um 89.14um 107.15um 89.44um
-paint poly
-box 107.45um 85.14um 115.95um 89.14um
-paint nfetlvt
-box 107.45um 84.99um 115.95um 85.14um
-paint poly
-box 107.45um 89.14um 115.95um 89.44um
-paint poly
-box 116.25um 85.14um 124.75um 89.14um
-paint nfetlvt
-box 116.25um 84.99um 124.75um 85.14um
-paint poly
-box 116.25um 89.14um 124.75um 89.44um
-paint poly
-box 125.05um 85.14um 133.55um 89.14um
-paint nfetlvt
-box 125.05um 84.99um 133.55um 85.14um
-paint poly
-box 125.05um 89.14um 133.55um 89.44um
-paint poly
-box 133.85um 85.14um 142.35um 89.14um
-paint nfetlvt
-box 133.85um 84.99um 142.35um 85.14um
-paint poly
-box 133.85um 89.14um 142.35um 89.44um
-paint poly
-box 142.65um 85.14um 151.15um 89.14um
-paint nfetlvt
-box 142.65um 84.99um 151.15um 85.14um
-paint poly
-box 142.65um 89.14um 151.15um 89.44um
-paint poly
-box 10.65um 89.44um 151.15um 89.94um
-paint poly
-box 14.815um 89.605um 14.985um 89.775um
+box 21.515um 36.315um 21.685um 36.485um
 paint pc
-box 14.735um 89.605um 15.065um 89.775um
+box 21.435um 36.315um 21.765um 36.485um
 paint li
-box 14.815um 89.605um 14.985um 90.34um
-paint li
-box 14.815um 90.17um 14.985um 90.34um
-paint mcon
-box 152.4um 85.14um 161.8um 89.14um
+box 88.7um 31.85um 124.5um 35.85um
 paint ndiff
-box 152.54um 85.2um 152.71um 89.08um
+box 88.84um 31.91um 89.01um 35.79um
 paint ndc
-box 152.54um 85.12um 152.71um 89.16um
+box 88.84um 31.83um 89.01um 35.87um
 paint li
-box 152.54um 88.99um 152.71um 89.16um
-paint mcon
-box 161.49um 85.2um 161.66um 89.08um
+box 97.65um 31.85um 97.95um 35.85um
+label MV13_N1 c ndiff
+box 106.45um 31.85um 106.75um 35.85um
+label MV13_N2 c ndiff
+box 115.25um 31.85um 115.55um 35.85um
+label MV13_N3 c ndiff
+box 124.19um 31.91um 124.36um 35.79um
 paint ndc
-box 161.49um 85.12um 161.66um 89.16um
+box 124.19um 31.83um 124.36um 35.87um
 paint li
-box 161.49um 88.99um 161.66um 89.16um
-paint mcon
-box 152.85um 85.14um 161.35um 89.14um
+box 89.15um 31.85um 97.65um 35.85um
 paint nfetlvt
-box 152.85um 84.99um 161.35um 85.14um
+box 89.15um 31.7um 97.65um 31.85um
 paint poly
-box 152.85um 89.14um 161.35um 89.44um
+box 89.15um 35.85um 97.65um 36.15um
 paint poly
-box 152.85um 89.44um 161.35um 89.94um
+box 97.95um 31.85um 106.45um 35.85um
+paint nfetlvt
+box 97.95um 31.7um 106.45um 31.85um
 paint poly
-box 157.015um 89.605um 157.185um 89.775um
+box 97.95um 35.85um 106.45um 36.15um
+paint poly
+box 106.75um 31.85um 115.25um 35.85um
+paint nfetlvt
+box 106.75um 31.7um 115.25um 31.85um
+paint poly
+box 106.75um 35.85um 115.25um 36.15um
+paint poly
+box 115.55um 31.85um 124.05um 35.85um
+paint nfetlvt
+box 115.55um 31.7um 124.05um 31.85um
+paint poly
+box 115.55um 35.85um 124.05um 36.15um
+paint poly
+box 89.15um 36.15um 124.05um 36.65um
+paint poly
+box 93.315um 36.315um 93.485um 36.485um
 paint pc
-box 156.935um 89.605um 157.265um 89.775um
+box 93.235um 36.315um 93.565um 36.485um
 paint li
-box 157.015um 89.605um 157.185um 90.34um
+box 125.3um 31.85um 143.5um 35.85um
+paint ndiff
+box 125.44um 31.91um 125.61um 35.79um
+paint ndc
+box 125.44um 31.83um 125.61um 35.87um
 paint li
-box 157.015um 90.17um 157.185um 90.34um
+box 134.25um 31.85um 134.55um 35.85um
+label MV15_N1 c ndiff
+box 143.19um 31.91um 143.36um 35.79um
+paint ndc
+box 143.19um 31.83um 143.36um 35.87um
+paint li
+box 125.75um 31.85um 134.25um 35.85um
+paint nfetlvt
+box 125.75um 31.7um 134.25um 31.85um
+paint poly
+box 125.75um 35.85um 134.25um 36.15um
+paint poly
+box 134.55um 31.85um 143.05um 35.85um
+paint nfetlvt
+box 134.55um 31.7um 143.05um 31.85um
+paint poly
+box 134.55um 35.85um 143.05um 36.15um
+paint poly
+box 125.75um 36.15um 143.05um 36.65um
+paint poly
+box 129.915um 36.315um 130.085um 36.485um
+paint pc
+box 129.835um 36.315um 130.165um 36.485um
+paint li
+box 144.3um 31.85um 153.7um 35.85um
+paint ndiff
+box 144.44um 31.91um 144.61um 35.79um
+paint ndc
+box 144.44um 31.83um 144.61um 35.87um
+paint li
+box 153.39um 31.91um 153.56um 35.79um
+paint ndc
+box 153.39um 31.83um 153.56um 35.87um
+paint li
+box 144.75um 31.85um 153.25um 35.85um
+paint nfetlvt
+box 144.75um 31.7um 153.25um 31.85um
+paint poly
+box 144.75um 35.85um 153.25um 36.15um
+paint poly
+box 144.75um 36.15um 153.25um 36.65um
+paint poly
+box 148.915um 36.315um 149.085um 36.485um
+paint pc
+box 148.835um 36.315um 149.165um 36.485um
+paint li
+box 154.5um 31.85um 163.9um 35.85um
+paint ndiff
+box 154.64um 31.91um 154.81um 35.79um
+paint ndc
+box 154.64um 31.83um 154.81um 35.87um
+paint li
+box 154.64um 31.35um 154.81um 31.91um
+paint li
+box 163.59um 31.91um 163.76um 35.79um
+paint ndc
+box 163.59um 31.83um 163.76um 35.87um
+paint li
+box 163.59um 31.35um 163.76um 31.91um
+paint li
+box 154.95um 31.85um 163.45um 35.85um
+paint nfetlvt
+box 154.95um 31.7um 163.45um 31.85um
+paint poly
+box 154.95um 35.85um 163.45um 36.15um
+paint poly
+box 154.95um 36.15um 163.45um 36.65um
+paint poly
+box 159.115um 36.315um 159.285um 36.485um
+paint pc
+box 159.035um 36.315um 159.365um 36.485um
+paint li
+box 159.115um 36.4um 159.285um 38.1um
+paint li
+box 17.04um 35.62um 17.21um 35.79um
 paint mcon
-box 0.065um 88.93um 0.385um 92.4um
+box 16.965um 35.56um 17.285um 37.255um
 paint m1
-box 0.065um 92.02um 0.385um 92.46um
+box 16.965um 36.89um 17.285um 37.33um
 paint m1
-box 0.005um 92.08um 0.445um 92.4um
+box 16.905um 36.95um 17.345um 37.27um
 paint m2
-box 0.095um 92.11um 0.355um 92.37um
+box 16.995um 36.98um 17.255um 37.24um
 paint via1
-box 9.015um 88.93um 9.335um 92.4um
+box 87.59um 33.565um 87.76um 33.735um
+paint mcon
+box 87.515um 33.43um 87.835um 33.87um
 paint m1
-box 9.015um 92.02um 9.335um 92.46um
-paint m1
-box 8.955um 92.08um 9.395um 92.4um
+box 87.455um 33.49um 87.895um 33.81um
 paint m2
-box 9.045um 92.11um 9.305um 92.37um
+box 87.545um 33.52um 87.805um 33.78um
 paint via1
-box 4.54um 90.11um 4.86um 92.4um
+box 21.515um 36.315um 21.685um 36.485um
+paint mcon
+box 21.44um 36.255um 21.76um 37.735um
 paint m1
-box 4.54um 92.02um 4.86um 92.46um
+box 21.44um 37.37um 21.76um 37.81um
 paint m1
-box 4.48um 92.08um 4.92um 92.4um
+box 21.38um 37.43um 21.82um 37.75um
 paint m2
-box 4.57um 92.11um 4.83um 92.37um
+box 21.47um 37.46um 21.73um 37.72um
 paint via1
-box 10.265um 88.93um 10.585um 91.44um
+box 88.84um 35.005um 89.01um 35.175um
+paint mcon
+box 88.765um 34.87um 89.085um 35.31um
 paint m1
-box 10.265um 91.06um 10.585um 91.5um
-paint m1
-box 10.205um 91.12um 10.645um 91.44um
+box 88.705um 34.93um 89.145um 35.25um
 paint m2
-box 10.295um 91.15um 10.555um 91.41um
+box 88.795um 34.96um 89.055um 35.22um
 paint via1
-box 151.215um 88.93um 151.535um 90.96um
+box 124.19um 32.125um 124.36um 32.295um
+paint mcon
+box 124.115um 31.99um 124.435um 32.43um
 paint m1
-box 151.215um 90.58um 151.535um 91.02um
-paint m1
-box 151.155um 90.64um 151.595um 90.96um
+box 124.055um 32.05um 124.495um 32.37um
 paint m2
-box 151.245um 90.67um 151.505um 90.93um
+box 124.145um 32.08um 124.405um 32.34um
 paint via1
-box 14.74um 90.11um 15.06um 91.92um
+box 93.315um 36.315um 93.485um 36.485um
+paint mcon
+box 93.24um 36.255um 93.56um 37.735um
 paint m1
-box 14.74um 91.54um 15.06um 91.98um
+box 93.24um 37.37um 93.56um 37.81um
 paint m1
-box 14.68um 91.6um 15.12um 91.92um
+box 93.18um 37.43um 93.62um 37.75um
 paint m2
-box 14.77um 91.63um 15.03um 91.89um
+box 93.27um 37.46um 93.53um 37.72um
 paint via1
-box 152.465um 88.93um 152.785um 92.4um
+box 125.44um 34.525um 125.61um 34.695um
+paint mcon
+box 125.365um 34.39um 125.685um 34.83um
 paint m1
-box 152.465um 92.02um 152.785um 92.46um
-paint m1
-box 152.405um 92.08um 152.845um 92.4um
+box 125.305um 34.45um 125.745um 34.77um
 paint m2
-box 152.495um 92.11um 152.755um 92.37um
+box 125.395um 34.48um 125.655um 34.74um
 paint via1
-box 161.415um 88.93um 161.735um 92.4um
+box 143.19um 32.605um 143.36um 32.775um
+paint mcon
+box 143.115um 32.47um 143.435um 32.91um
 paint m1
-box 161.415um 92.02um 161.735um 92.46um
-paint m1
-box 161.355um 92.08um 161.795um 92.4um
+box 143.055um 32.53um 143.495um 32.85um
 paint m2
-box 161.445um 92.11um 161.705um 92.37um
+box 143.145um 32.56um 143.405um 32.82um
 paint via1
-box 156.94um 90.11um 157.26um 92.4um
+box 129.915um 36.315um 130.085um 36.485um
+paint mcon
+box 129.84um 36.255um 130.16um 37.735um
 paint m1
-box 156.94um 92.02um 157.26um 92.46um
+box 129.84um 37.37um 130.16um 37.81um
 paint m1
-box 156.88um 92.08um 157.32um 92.4um
+box 129.78um 37.43um 130.22um 37.75um
 paint m2
-box 156.97um 92.11um 157.23um 92.37um
+box 129.87um 37.46um 130.13um 37.72um
 paint via1
-box -2.1um 91.86um 172.7um 92.36um
+box 144.44um 34.045um 144.61um 34.215um
+paint mcon
+box 144.365um 33.91um 144.685um 34.35um
+paint m1
+box 144.305um 33.97um 144.745um 34.29um
+paint m2
+box 144.395um 34um 144.655um 34.26um
+paint via1
+box 153.39um 33.085um 153.56um 33.255um
+paint mcon
+box 153.315um 32.95um 153.635um 33.39um
+paint m1
+box 153.255um 33.01um 153.695um 33.33um
+paint m2
+box 153.345um 33.04um 153.605um 33.3um
+paint via1
+box 148.915um 36.315um 149.085um 36.485um
+paint mcon
+box 148.84um 36.255um 149.16um 37.735um
+paint m1
+box 148.84um 37.37um 149.16um 37.81um
+paint m1
+box 148.78um 37.43um 149.22um 37.75um
+paint m2
+box 148.87um 37.46um 149.13um 37.72um
+paint via1
+box -1.4um 38.1um 172um 38.6um
 paint psd
-box -2.1um 91.86um 172.7um 92.36um
+box -1.4um 38.1um 172um 38.6um
 paint li
-box -1.8um 92.025um 172.4um 92.195um
+box -1.1um 38.265um 171.7um 38.435um
 paint psc
-box 0um 92.86um 9.4um 96.86um
+box 4.4um 39.1um 13.8um 43.1um
 paint ndiff
-box 0.14um 92.92um 0.31um 96.8um
+box 4.54um 39.16um 4.71um 43.04um
 paint ndc
-box 0.14um 92.84um 0.31um 96.88um
+box 4.54um 39.08um 4.71um 43.12um
 paint li
-box 0.14um 96.71um 0.31um 96.88um
-paint mcon
-box 9.09um 92.92um 9.26um 96.8um
+box 4.54um 38.6um 4.71um 39.16um
+paint li
+box 13.49um 39.16um 13.66um 43.04um
 paint ndc
-box 9.09um 92.84um 9.26um 96.88um
+box 13.49um 39.08um 13.66um 43.12um
 paint li
-box 9.09um 96.71um 9.26um 96.88um
-paint mcon
-box 0.45um 92.86um 8.95um 96.86um
+box 13.49um 38.6um 13.66um 39.16um
+paint li
+box 4.85um 39.1um 13.35um 43.1um
 paint nfetlvt
-box 0.45um 92.71um 8.95um 92.86um
+box 4.85um 38.95um 13.35um 39.1um
 paint poly
-box 0.45um 96.86um 8.95um 97.16um
+box 4.85um 43.1um 13.35um 43.4um
 paint poly
-box 0.45um 97.16um 8.95um 97.66um
+box 4.85um 43.4um 13.35um 43.9um
 paint poly
-box 4.615um 97.325um 4.785um 97.495um
+box 9.015um 43.565um 9.185um 43.735um
 paint pc
-box 4.535um 97.325um 4.865um 97.495um
+box 8.935um 43.565um 9.265um 43.735um
 paint li
-box 4.615um 97.325um 4.785um 98.06um
+box 9.015um 43.65um 9.185um 44.25um
 paint li
-box 4.615um 97.89um 4.785um 98.06um
-paint mcon
-box 10.2um 92.86um 143.25um 96.86um
+box 14.6um 39.1um 156um 43.1um
 paint ndiff
-box 10.34um 92.92um 10.51um 96.8um
+box 14.74um 39.16um 14.91um 43.04um
 paint ndc
-box 10.34um 92.84um 10.51um 96.88um
+box 14.74um 39.08um 14.91um 43.12um
 paint li
-box 10.34um 96.71um 10.51um 96.88um
-paint mcon
-box 19.15um 92.86um 19.45um 96.86um
-label MV12_N1 c ndiff
-box 27.95um 92.86um 28.25um 96.86um
-label MV12_N2 c ndiff
-box 36.75um 92.86um 37.05um 96.86um
-label MV12_N3 c ndiff
-box 45.55um 92.86um 45.85um 96.86um
-label MV12_N4 c ndiff
-box 54.35um 92.86um 54.65um 96.86um
-label MV12_N5 c ndiff
-box 63.15um 92.86um 63.45um 96.86um
-label MV12_N6 c ndiff
-box 71.95um 92.86um 72.25um 96.86um
-label MV12_N7 c ndiff
-box 80.89um 92.92um 81.06um 96.8um
+box 23.55um 39.1um 23.85um 43.1um
+label MV9_N1 c ndiff
+box 32.35um 39.1um 32.65um 43.1um
+label MV9_N2 c ndiff
+box 41.15um 39.1um 41.45um 43.1um
+label MV9_N3 c ndiff
+box 49.95um 39.1um 50.25um 43.1um
+label MV9_N4 c ndiff
+box 58.75um 39.1um 59.05um 43.1um
+label MV9_N5 c ndiff
+box 67.55um 39.1um 67.85um 43.1um
+label MV9_N6 c ndiff
+box 76.35um 39.1um 76.65um 43.1um
+label MV9_N7 c ndiff
+box 85.15um 39.1um 85.45um 43.1um
+label MV9_N8 c ndiff
+box 93.95um 39.1um 94.25um 43.1um
+label MV9_N9 c ndiff
+box 102.75um 39.1um 103.05um 43.1um
+label MV9_N10 c ndiff
+box 111.55um 39.1um 111.85um 43.1um
+label MV9_N11 c ndiff
+box 120.35um 39.1um 120.65um 43.1um
+label MV9_N12 c ndiff
+box 129.15um 39.1um 129.45um 43.1um
+label MV9_N13 c ndiff
+box 137.95um 39.1um 138.25um 43.1um
+label MV9_N14 c ndiff
+box 146.75um 39.1um 147.05um 43.1um
+label MV9_N15 c ndiff
+box 155.69um 39.16um 155.86um 43.04um
 paint ndc
-box 80.89um 92.84um 81.06um 96.88um
+box 155.69um 39.08um 155.86um 43.12um
 paint li
-box 80.89um 96.71um 81.06um 96.88um
-paint mcon
-box 89.7um 92.86um 90um 96.86um
-label MV12_N8 c ndiff
-box 98.5um 92.86um 98.8um 96.86um
-label MV12_N9 c ndiff
-box 107.3um 92.86um 107.6um 96.86um
-label MV12_N10 c ndiff
-box 116.24um 92.92um 116.41um 96.8um
-paint ndc
-box 116.24um 92.84um 116.41um 96.88um
-paint li
-box 116.24um 96.71um 116.41um 96.88um
-paint mcon
-box 125.05um 92.86um 125.35um 96.86um
-label MV12_N11 c ndiff
-box 133.99um 92.92um 134.16um 96.8um
-paint ndc
-box 133.99um 92.84um 134.16um 96.88um
-paint li
-box 133.99um 96.71um 134.16um 96.88um
-paint mcon
-box 142.94um 92.92um 143.11um 96.8um
-paint ndc
-box 142.94um 92.84um 143.11um 96.88um
-paint li
-box 142.94um 96.71um 143.11um 96.88um
-paint mcon
-box 10.65um 92.86um 19.15um 96.86um
+box 15.05um 39.1um 23.55um 43.1um
 paint nfetlvt
-box 10.65um 92.71um 19.15um 92.86um
+box 15.05um 38.95um 23.55um 39.1um
 paint poly
-box 10.65um 96.86um 19.15um 97.16um
+box 15.05um 43.1um 23.55um 43.4um
 paint poly
-box 19.45um 92.86um 27.95um 96.86um
+box 23.85um 39.1um 32.35um 43.1um
 paint nfetlvt
-box 19.45um 92.71um 27.95um 92.86um
+box 23.85um 38.95um 32.35um 39.1um
 paint poly
-box 19.45um 96.86um 27.95um 97.16um
+box 23.85um 43.1um 32.35um 43.4um
 paint poly
-box 28.25um 92.86um 36.75um 96.86um
+box 32.65um 39.1um 41.15um 43.1um
 paint nfetlvt
-box 28.25um 92.71um 36.75um 92.86um
+box 32.65um 38.95um 41.15um 39.1um
 paint poly
-box 28.25um 96.86um 36.75um 97.16um
+box 32.65um 43.1um 41.15um 43.4um
 paint poly
-box 37.05um 92.86um 45.55um 96.86um
+box 41.45um 39.1um 49.95um 43.1um
 paint nfetlvt
-box 37.05um 92.71um 45.55um 92.86um
+box 41.45um 38.95um 49.95um 39.1um
 paint poly
-box 37.05um 96.86um 45.55um 97.16um
+box 41.45um 43.1um 49.95um 43.4um
 paint poly
-box 45.85um 92.86um 54.35um 96.86um
+box 50.25um 39.1um 58.75um 43.1um
 paint nfetlvt
-box 45.85um 92.71um 54.35um 92.86um
+box 50.25um 38.95um 58.75um 39.1um
 paint poly
-box 45.85um 96.86um 54.35um 97.16um
+box 50.25um 43.1um 58.75um 43.4um
 paint poly
-box 54.65um 92.86um 63.15um 96.86um
+box 59.05um 39.1um 67.55um 43.1um
 paint nfetlvt
-box 54.65um 92.71um 63.15um 92.86um
+box 59.05um 38.95um 67.55um 39.1um
 paint poly
-box 54.65um 96.86um 63.15um 97.16um
+box 59.05um 43.1um 67.55um 43.4um
 paint poly
-box 63.45um 92.86um 71.95um 96.86um
+box 67.85um 39.1um 76.35um 43.1um
 paint nfetlvt
-box 63.45um 92.71um 71.95um 92.86um
+box 67.85um 38.95um 76.35um 39.1um
 paint poly
-box 63.45um 96.86um 71.95um 97.16um
+box 67.85um 43.1um 76.35um 43.4um
 paint poly
-box 72.25um 92.86um 80.75um 96.86um
+box 76.65um 39.1um 85.15um 43.1um
 paint nfetlvt
-box 72.25um 92.71um 80.75um 92.86um
+box 76.65um 38.95um 85.15um 39.1um
 paint poly
-box 72.25um 96.86um 80.75um 97.16um
+box 76.65um 43.1um 85.15um 43.4um
 paint poly
-box 81.2um 92.86um 89.7um 96.86um
+box 85.45um 39.1um 93.95um 43.1um
 paint nfetlvt
-box 81.2um 92.71um 89.7um 92.86um
+box 85.45um 38.95um 93.95um 39.1um
 paint poly
-box 81.2um 96.86um 89.7um 97.16um
+box 85.45um 43.1um 93.95um 43.4um
 paint poly
-box 90um 92.86um 98.5um 96.86um
+box 94.25um 39.1um 102.75um 43.1um
 paint nfetlvt
-box 90um 92.71um 98.5um 92.86um
+box 94.25um 38.95um 102.75um 39.1um
 paint poly
-box 90um 96.86um 98.5um 97.16um
+box 94.25um 43.1um 102.75um 43.4um
 paint poly
-box 98.8um 92.86um 107.3um 96.86um
+box 103.05um 39.1um 111.55um 43.1um
 paint nfetlvt
-box 98.8um 92.71um 107.3um 92.86um
+box 103.05um 38.95um 111.55um 39.1um
 paint poly
-box 98.8um 96.86um 107.3um 97.16um
+box 103.05um 43.1um 111.55um 43.4um
 paint poly
-box 107.6um 92.86um 116.1um 96.86um
+box 111.85um 39.1um 120.35um 43.1um
 paint nfetlvt
-box 107.6um 92.71um 116.1um 92.86um
+box 111.85um 38.95um 120.35um 39.1um
 paint poly
-box 107.6um 96.86um 116.1um 97.16um
+box 111.85um 43.1um 120.35um 43.4um
 paint poly
-box 116.55um 92.86um 125.05um 96.86um
+box 120.65um 39.1um 129.15um 43.1um
 paint nfetlvt
-box 116.55um 92.71um 125.05um 92.86um
+box 120.65um 38.95um 129.15um 39.1um
 paint poly
-box 116.55um 96.86um 125.05um 97.16um
+box 120.65um 43.1um 129.15um 43.4um
 paint poly
-box 125.35um 92.86um 133.85um 96.86um
+box 129.45um 39.1um 137.95um 43.1um
 paint nfetlvt
-box 125.35um 92.71um 133.85um 92.86um
+box 129.45um 38.95um 137.95um 39.1um
 paint poly
-box 125.35um 96.86um 133.85um 97.16um
+box 129.45um 43.1um 137.95um 43.4um
 paint poly
-box 134.3um 92.86um 142.8um 96.86um
+box 138.25um 39.1um 146.75um 43.1um
 paint nfetlvt
-box 134.3um 92.71um 142.8um 92.86um
+box 138.25um 38.95um 146.75um 39.1um
 paint poly
-box 134.3um 96.86um 142.8um 97.16um
+box 138.25um 43.1um 146.75um 43.4um
 paint poly
-box 10.65um 97.16um 142.8um 97.66um
+box 147.05um 39.1um 155.55um 43.1um
+paint nfetlvt
+box 147.05um 38.95um 155.55um 39.1um
 paint poly
-box 14.815um 97.325um 14.985um 97.495um
+box 147.05um 43.1um 155.55um 43.4um
+paint poly
+box 15.05um 43.4um 155.55um 43.9um
+paint poly
+box 19.215um 43.565um 19.385um 43.735um
 paint pc
-box 14.735um 97.325um 15.065um 97.495um
+box 19.135um 43.565um 19.465um 43.735um
 paint li
-box 14.815um 97.325um 14.985um 98.06um
-paint li
-box 14.815um 97.89um 14.985um 98.06um
-paint mcon
-box 144.05um 92.86um 153.45um 96.86um
+box 156.8um 39.1um 166.2um 43.1um
 paint ndiff
-box 144.19um 92.92um 144.36um 96.8um
+box 156.94um 39.16um 157.11um 43.04um
 paint ndc
-box 144.19um 92.84um 144.36um 96.88um
+box 156.94um 39.08um 157.11um 43.12um
 paint li
-box 144.19um 96.71um 144.36um 96.88um
-paint mcon
-box 153.14um 92.92um 153.31um 96.8um
+box 156.94um 38.6um 157.11um 39.16um
+paint li
+box 165.89um 39.16um 166.06um 43.04um
 paint ndc
-box 153.14um 92.84um 153.31um 96.88um
+box 165.89um 39.08um 166.06um 43.12um
 paint li
-box 153.14um 96.71um 153.31um 96.88um
-paint mcon
-box 144.5um 92.86um 153um 96.86um
+box 165.89um 38.6um 166.06um 39.16um
+paint li
+box 157.25um 39.1um 165.75um 43.1um
 paint nfetlvt
-box 144.5um 92.71um 153um 92.86um
+box 157.25um 38.95um 165.75um 39.1um
 paint poly
-box 144.5um 96.86um 153um 97.16um
+box 157.25um 43.1um 165.75um 43.4um
 paint poly
-box 144.5um 97.16um 153um 97.66um
+box 157.25um 43.4um 165.75um 43.9um
 paint poly
-box 148.665um 97.325um 148.835um 97.495um
+box 161.415um 43.565um 161.585um 43.735um
 paint pc
-box 148.585um 97.325um 148.915um 97.495um
+box 161.335um 43.565um 161.665um 43.735um
 paint li
-box 148.665um 97.325um 148.835um 98.06um
+box 161.415um 43.65um 161.585um 44.25um
 paint li
-box 148.665um 97.89um 148.835um 98.06um
+box 14.74um 39.855um 14.91um 40.025um
 paint mcon
-box 0.065um 96.65um 0.385um 101.08um
+box 14.665um 39.72um 14.985um 40.16um
 paint m1
-box 0.065um 100.7um 0.385um 101.14um
-paint m1
-box 0.005um 100.76um 0.445um 101.08um
+box 14.605um 39.78um 15.045um 40.1um
 paint m2
-box 0.095um 100.79um 0.355um 101.05um
+box 14.695um 39.81um 14.955um 40.07um
 paint via1
-box 9.015um 96.65um 9.335um 101.08um
+box 155.69um 39.375um 155.86um 39.545um
+paint mcon
+box 155.615um 39.24um 155.935um 39.68um
 paint m1
-box 9.015um 100.7um 9.335um 101.14um
-paint m1
-box 8.955um 100.76um 9.395um 101.08um
+box 155.555um 39.3um 155.995um 39.62um
 paint m2
-box 9.045um 100.79um 9.305um 101.05um
+box 155.645um 39.33um 155.905um 39.59um
 paint via1
-box 4.54um 97.83um 4.86um 101.08um
+box 19.215um 43.565um 19.385um 43.735um
+paint mcon
+box 19.14um 40.275um 19.46um 43.795um
 paint m1
-box 4.54um 100.7um 4.86um 101.14um
+box 19.14um 40.2um 19.46um 40.64um
 paint m1
-box 4.48um 100.76um 4.92um 101.08um
+box 19.08um 40.26um 19.52um 40.58um
 paint m2
-box 4.57um 100.79um 4.83um 101.05um
+box 19.17um 40.29um 19.43um 40.55um
 paint via1
-box 10.265um 96.65um 10.585um 100.12um
-paint m1
-box 10.265um 99.74um 10.585um 100.18um
-paint m1
-box 10.205um 99.8um 10.645um 100.12um
-paint m2
-box 10.295um 99.83um 10.555um 100.09um
-paint via1
-box 80.815um 96.65um 81.135um 99.64um
-paint m1
-box 80.815um 99.26um 81.135um 99.7um
-paint m1
-box 80.755um 99.32um 81.195um 99.64um
-paint m2
-box 80.845um 99.35um 81.105um 99.61um
-paint via1
-box 116.165um 96.65um 116.485um 99.16um
-paint m1
-box 116.165um 98.78um 116.485um 99.22um
-paint m1
-box 116.105um 98.84um 116.545um 99.16um
-paint m2
-box 116.195um 98.87um 116.455um 99.13um
-paint via1
-box 133.915um 96.65um 134.235um 98.68um
-paint m1
-box 133.915um 98.3um 134.235um 98.74um
-paint m1
-box 133.855um 98.36um 134.295um 98.68um
-paint m2
-box 133.945um 98.39um 134.205um 98.65um
-paint via1
-box 142.865um 96.65um 143.185um 101.08um
-paint m1
-box 142.865um 100.7um 143.185um 101.14um
-paint m1
-box 142.805um 100.76um 143.245um 101.08um
-paint m2
-box 142.895um 100.79um 143.155um 101.05um
-paint via1
-box 14.74um 97.83um 15.06um 100.6um
-paint m1
-box 14.74um 100.22um 15.06um 100.66um
-paint m1
-box 14.68um 100.28um 15.12um 100.6um
-paint m2
-box 14.77um 100.31um 15.03um 100.57um
-paint via1
-box 144.115um 96.65um 144.435um 101.08um
-paint m1
-box 144.115um 100.7um 144.435um 101.14um
-paint m1
-box 144.055um 100.76um 144.495um 101.08um
-paint m2
-box 144.145um 100.79um 144.405um 101.05um
-paint via1
-box 153.065um 96.65um 153.385um 101.08um
-paint m1
-box 153.065um 100.7um 153.385um 101.14um
-paint m1
-box 153.005um 100.76um 153.445um 101.08um
-paint m2
-box 153.095um 100.79um 153.355um 101.05um
-paint via1
-box 148.59um 97.83um 148.91um 101.08um
-paint m1
-box 148.59um 100.7um 148.91um 101.14um
-paint m1
-box 148.53um 100.76um 148.97um 101.08um
-paint m2
-box 148.62um 100.79um 148.88um 101.05um
-paint via1
-box -2.1um 100.54um 172.7um 101.04um
+box -1.4um 44.25um 172um 44.75um
 paint psd
-box -2.1um 100.54um 172.7um 101.04um
+box -1.4um 44.25um 172um 44.75um
 paint li
-box -1.8um 100.705um 172.4um 100.875um
+box -1.1um 44.415um 171.7um 44.585um
 paint psc
-box 0um 101.54um 9.4um 105.54um
+box 1.45um 45.25um 10.85um 49.25um
 paint ndiff
-box 0.14um 101.6um 0.31um 105.48um
+box 1.59um 45.31um 1.76um 49.19um
 paint ndc
-box 0.14um 101.52um 0.31um 105.56um
+box 1.59um 45.23um 1.76um 49.27um
 paint li
-box 0.14um 105.39um 0.31um 105.56um
-paint mcon
-box 9.09um 101.6um 9.26um 105.48um
+box 1.59um 44.75um 1.76um 45.31um
+paint li
+box 10.54um 45.31um 10.71um 49.19um
 paint ndc
-box 9.09um 101.52um 9.26um 105.56um
+box 10.54um 45.23um 10.71um 49.27um
 paint li
-box 9.09um 105.39um 9.26um 105.56um
-paint mcon
-box 0.45um 101.54um 8.95um 105.54um
+box 10.54um 44.75um 10.71um 45.31um
+paint li
+box 1.9um 45.25um 10.4um 49.25um
 paint nfetlvt
-box 0.45um 101.39um 8.95um 101.54um
+box 1.9um 45.1um 10.4um 45.25um
 paint poly
-box 0.45um 105.54um 8.95um 105.84um
+box 1.9um 49.25um 10.4um 49.55um
 paint poly
-box 0.45um 105.84um 8.95um 106.34um
+box 1.9um 49.55um 10.4um 50.05um
 paint poly
-box 4.615um 106.005um 4.785um 106.175um
+box 6.065um 49.715um 6.235um 49.885um
 paint pc
-box 4.535um 106.005um 4.865um 106.175um
+box 5.985um 49.715um 6.315um 49.885um
 paint li
-box 4.615um 106.005um 4.785um 106.74um
+box 6.065um 49.8um 6.235um 50.4um
 paint li
-box 4.615um 106.57um 4.785um 106.74um
-paint mcon
-box 10.2um 101.54um 98.8um 105.54um
+box 11.65um 45.25um 21.05um 49.25um
 paint ndiff
-box 10.34um 101.6um 10.51um 105.48um
+box 11.79um 45.31um 11.96um 49.19um
 paint ndc
-box 10.34um 101.52um 10.51um 105.56um
+box 11.79um 45.23um 11.96um 49.27um
 paint li
-box 10.34um 105.39um 10.51um 105.56um
-paint mcon
-box 19.15um 101.54um 19.45um 105.54um
+box 11.79um 44.75um 11.96um 45.31um
+paint li
+box 20.74um 45.31um 20.91um 49.19um
+paint ndc
+box 20.74um 45.23um 20.91um 49.27um
+paint li
+box 20.74um 44.75um 20.91um 45.31um
+paint li
+box 12.1um 45.25um 20.6um 49.25um
+paint nfetlvt
+box 12.1um 45.1um 20.6um 45.25um
+paint poly
+box 12.1um 49.25um 20.6um 49.55um
+paint poly
+box 12.1um 49.55um 20.6um 50.05um
+paint poly
+box 16.265um 49.715um 16.435um 49.885um
+paint pc
+box 16.185um 49.715um 16.515um 49.885um
+paint li
+box 16.265um 49.8um 16.435um 50.4um
+paint li
+box 21.85um 45.25um 40.2um 49.25um
+paint ndiff
+box 21.99um 45.31um 22.16um 49.19um
+paint ndc
+box 21.99um 45.23um 22.16um 49.27um
+paint li
+box 30.94um 45.31um 31.11um 49.19um
+paint ndc
+box 30.94um 45.23um 31.11um 49.27um
+paint li
+box 39.89um 45.31um 40.06um 49.19um
+paint ndc
+box 39.89um 45.23um 40.06um 49.27um
+paint li
+box 22.3um 45.25um 30.8um 49.25um
+paint nfetlvt
+box 22.3um 45.1um 30.8um 45.25um
+paint poly
+box 22.3um 49.25um 30.8um 49.55um
+paint poly
+box 31.25um 45.25um 39.75um 49.25um
+paint nfetlvt
+box 31.25um 45.1um 39.75um 45.25um
+paint poly
+box 31.25um 49.25um 39.75um 49.55um
+paint poly
+box 22.3um 49.55um 39.75um 50.05um
+paint poly
+box 26.465um 49.715um 26.635um 49.885um
+paint pc
+box 26.385um 49.715um 26.715um 49.885um
+paint li
+box 41um 45.25um 129.6um 49.25um
+paint ndiff
+box 41.14um 45.31um 41.31um 49.19um
+paint ndc
+box 41.14um 45.23um 41.31um 49.27um
+paint li
+box 49.95um 45.25um 50.25um 49.25um
 label M3A_N1 c ndiff
-box 27.95um 101.54um 28.25um 105.54um
+box 58.75um 45.25um 59.05um 49.25um
 label M3A_N2 c ndiff
-box 36.75um 101.54um 37.05um 105.54um
+box 67.55um 45.25um 67.85um 49.25um
 label M3A_N3 c ndiff
-box 45.55um 101.54um 45.85um 105.54um
+box 76.35um 45.25um 76.65um 49.25um
 label M3A_N4 c ndiff
-box 54.35um 101.54um 54.65um 105.54um
+box 85.15um 45.25um 85.45um 49.25um
 label M3A_N5 c ndiff
-box 63.15um 101.54um 63.45um 105.54um
+box 93.95um 45.25um 94.25um 49.25um
 label M3A_N6 c ndiff
-box 71.95um 101.54um 72.25um 105.54um
+box 102.75um 45.25um 103.05um 49.25um
 label M3A_N7 c ndiff
-box 80.75um 101.54um 81.05um 105.54um
+box 111.55um 45.25um 111.85um 49.25um
 label M3A_N8 c ndiff
-box 89.55um 101.54um 89.85um 105.54um
+box 120.35um 45.25um 120.65um 49.25um
 label M3A_N9 c ndiff
-box 98.49um 101.6um 98.66um 105.48um
+box 129.29um 45.31um 129.46um 49.19um
 paint ndc
-box 98.49um 101.52um 98.66um 105.56um
+box 129.29um 45.23um 129.46um 49.27um
 paint li
-box 98.49um 105.39um 98.66um 105.56um
-paint mcon
-box 10.65um 101.54um 19.15um 105.54um
+box 41.45um 45.25um 49.95um 49.25um
 paint nfetlvt
-box 10.65um 101.39um 19.15um 101.54um
+box 41.45um 45.1um 49.95um 45.25um
 paint poly
-box 10.65um 105.54um 19.15um 105.84um
+box 41.45um 49.25um 49.95um 49.55um
 paint poly
-box 19.45um 101.54um 27.95um 105.54um
+box 50.25um 45.25um 58.75um 49.25um
 paint nfetlvt
-box 19.45um 101.39um 27.95um 101.54um
+box 50.25um 45.1um 58.75um 45.25um
 paint poly
-box 19.45um 105.54um 27.95um 105.84um
+box 50.25um 49.25um 58.75um 49.55um
 paint poly
-box 28.25um 101.54um 36.75um 105.54um
+box 59.05um 45.25um 67.55um 49.25um
 paint nfetlvt
-box 28.25um 101.39um 36.75um 101.54um
+box 59.05um 45.1um 67.55um 45.25um
 paint poly
-box 28.25um 105.54um 36.75um 105.84um
+box 59.05um 49.25um 67.55um 49.55um
 paint poly
-box 37.05um 101.54um 45.55um 105.54um
+box 67.85um 45.25um 76.35um 49.25um
 paint nfetlvt
-box 37.05um 101.39um 45.55um 101.54um
+box 67.85um 45.1um 76.35um 45.25um
 paint poly
-box 37.05um 105.54um 45.55um 105.84um
+box 67.85um 49.25um 76.35um 49.55um
 paint poly
-box 45.85um 101.54um 54.35um 105.54um
+box 76.65um 45.25um 85.15um 49.25um
 paint nfetlvt
-box 45.85um 101.39um 54.35um 101.54um
+box 76.65um 45.1um 85.15um 45.25um
 paint poly
-box 45.85um 105.54um 54.35um 105.84um
+box 76.65um 49.25um 85.15um 49.55um
 paint poly
-box 54.65um 101.54um 63.15um 105.54um
+box 85.45um 45.25um 93.95um 49.25um
 paint nfetlvt
-box 54.65um 101.39um 63.15um 101.54um
+box 85.45um 45.1um 93.95um 45.25um
 paint poly
-box 54.65um 105.54um 63.15um 105.84um
+box 85.45um 49.25um 93.95um 49.55um
 paint poly
-box 63.45um 101.54um 71.95um 105.54um
+box 94.25um 45.25um 102.75um 49.25um
 paint nfetlvt
-box 63.45um 101.39um 71.95um 101.54um
+box 94.25um 45.1um 102.75um 45.25um
 paint poly
-box 63.45um 105.54um 71.95um 105.84um
+box 94.25um 49.25um 102.75um 49.55um
 paint poly
-box 72.25um 101.54um 80.75um 105.54um
+box 103.05um 45.25um 111.55um 49.25um
 paint nfetlvt
-box 72.25um 101.39um 80.75um 101.54um
+box 103.05um 45.1um 111.55um 45.25um
 paint poly
-box 72.25um 105.54um 80.75um 105.84um
+box 103.05um 49.25um 111.55um 49.55um
 paint poly
-box 81.05um 101.54um 89.55um 105.54um
+box 111.85um 45.25um 120.35um 49.25um
 paint nfetlvt
-box 81.05um 101.39um 89.55um 101.54um
+box 111.85um 45.1um 120.35um 45.25um
 paint poly
-box 81.05um 105.54um 89.55um 105.84um
+box 111.85um 49.25um 120.35um 49.55um
 paint poly
-box 89.85um 101.54um 98.35um 105.54um
+box 120.65um 45.25um 129.15um 49.25um
 paint nfetlvt
-box 89.85um 101.39um 98.35um 101.54um
+box 120.65um 45.1um 129.15um 45.25um
 paint poly
-box 89.85um 105.54um 98.35um 105.84um
+box 120.65um 49.25um 129.15um 49.55um
 paint poly
-box 10.65um 105.84um 98.35um 106.34um
+box 41.45um 49.55um 129.15um 50.05um
 paint poly
-box 14.815um 106.005um 14.985um 106.175um
+box 45.615um 49.715um 45.785um 49.885um
 paint pc
-box 14.735um 106.005um 15.065um 106.175um
+box 45.535um 49.715um 45.865um 49.885um
 paint li
-box 14.815um 106.005um 14.985um 106.74um
-paint li
-box 14.815um 106.57um 14.985um 106.74um
-paint mcon
-box 99.6um 101.54um 117.95um 105.54um
+box 130.4um 45.25um 148.75um 49.25um
 paint ndiff
-box 99.74um 101.6um 99.91um 105.48um
+box 130.54um 45.31um 130.71um 49.19um
 paint ndc
-box 99.74um 101.52um 99.91um 105.56um
+box 130.54um 45.23um 130.71um 49.27um
 paint li
-box 99.74um 105.39um 99.91um 105.56um
-paint mcon
-box 108.69um 101.6um 108.86um 105.48um
+box 139.49um 45.31um 139.66um 49.19um
 paint ndc
-box 108.69um 101.52um 108.86um 105.56um
+box 139.49um 45.23um 139.66um 49.27um
 paint li
-box 108.69um 105.39um 108.86um 105.56um
-paint mcon
-box 117.64um 101.6um 117.81um 105.48um
+box 148.44um 45.31um 148.61um 49.19um
 paint ndc
-box 117.64um 101.52um 117.81um 105.56um
+box 148.44um 45.23um 148.61um 49.27um
 paint li
-box 117.64um 105.39um 117.81um 105.56um
-paint mcon
-box 100.05um 101.54um 108.55um 105.54um
+box 130.85um 45.25um 139.35um 49.25um
 paint nfetlvt
-box 100.05um 101.39um 108.55um 101.54um
+box 130.85um 45.1um 139.35um 45.25um
 paint poly
-box 100.05um 105.54um 108.55um 105.84um
+box 130.85um 49.25um 139.35um 49.55um
 paint poly
-box 109um 101.54um 117.5um 105.54um
+box 139.8um 45.25um 148.3um 49.25um
 paint nfetlvt
-box 109um 101.39um 117.5um 101.54um
+box 139.8um 45.1um 148.3um 45.25um
 paint poly
-box 109um 105.54um 117.5um 105.84um
+box 139.8um 49.25um 148.3um 49.55um
 paint poly
-box 100.05um 105.84um 117.5um 106.34um
+box 130.85um 49.55um 148.3um 50.05um
 paint poly
-box 104.215um 106.005um 104.385um 106.175um
+box 135.015um 49.715um 135.185um 49.885um
 paint pc
-box 104.135um 106.005um 104.465um 106.175um
+box 134.935um 49.715um 135.265um 49.885um
 paint li
-box 104.215um 106.005um 104.385um 106.74um
-paint li
-box 104.215um 106.57um 104.385um 106.74um
-paint mcon
-box 118.75um 101.54um 137.1um 105.54um
+box 149.55um 45.25um 158.95um 49.25um
 paint ndiff
-box 118.89um 101.6um 119.06um 105.48um
+box 149.69um 45.31um 149.86um 49.19um
 paint ndc
-box 118.89um 101.52um 119.06um 105.56um
+box 149.69um 45.23um 149.86um 49.27um
 paint li
-box 118.89um 105.39um 119.06um 105.56um
-paint mcon
-box 127.84um 101.6um 128.01um 105.48um
+box 158.64um 45.31um 158.81um 49.19um
 paint ndc
-box 127.84um 101.52um 128.01um 105.56um
+box 158.64um 45.23um 158.81um 49.27um
 paint li
-box 127.84um 105.39um 128.01um 105.56um
-paint mcon
-box 136.79um 101.6um 136.96um 105.48um
-paint ndc
-box 136.79um 101.52um 136.96um 105.56um
-paint li
-box 136.79um 105.39um 136.96um 105.56um
-paint mcon
-box 119.2um 101.54um 127.7um 105.54um
+box 150um 45.25um 158.5um 49.25um
 paint nfetlvt
-box 119.2um 101.39um 127.7um 101.54um
+box 150um 45.1um 158.5um 45.25um
 paint poly
-box 119.2um 105.54um 127.7um 105.84um
+box 150um 49.25um 158.5um 49.55um
 paint poly
-box 128.15um 101.54um 136.65um 105.54um
-paint nfetlvt
-box 128.15um 101.39um 136.65um 101.54um
+box 150um 49.55um 158.5um 50.05um
 paint poly
-box 128.15um 105.54um 136.65um 105.84um
-paint poly
-box 119.2um 105.84um 136.65um 106.34um
-paint poly
-box 123.365um 106.005um 123.535um 106.175um
+box 154.165um 49.715um 154.335um 49.885um
 paint pc
-box 123.285um 106.005um 123.615um 106.175um
+box 154.085um 49.715um 154.415um 49.885um
 paint li
-box 123.365um 106.005um 123.535um 106.74um
-paint li
-box 123.365um 106.57um 123.535um 106.74um
-paint mcon
-box 137.9um 101.54um 147.3um 105.54um
+box 159.75um 45.25um 169.15um 49.25um
 paint ndiff
-box 138.04um 101.6um 138.21um 105.48um
+box 159.89um 45.31um 160.06um 49.19um
 paint ndc
-box 138.04um 101.52um 138.21um 105.56um
+box 159.89um 45.23um 160.06um 49.27um
 paint li
-box 138.04um 105.39um 138.21um 105.56um
-paint mcon
-box 146.99um 101.6um 147.16um 105.48um
+box 159.89um 44.75um 160.06um 45.31um
+paint li
+box 168.84um 45.31um 169.01um 49.19um
 paint ndc
-box 146.99um 101.52um 147.16um 105.56um
+box 168.84um 45.23um 169.01um 49.27um
 paint li
-box 146.99um 105.39um 147.16um 105.56um
-paint mcon
-box 138.35um 101.54um 146.85um 105.54um
+box 168.84um 44.75um 169.01um 45.31um
+paint li
+box 160.2um 45.25um 168.7um 49.25um
 paint nfetlvt
-box 138.35um 101.39um 146.85um 101.54um
+box 160.2um 45.1um 168.7um 45.25um
 paint poly
-box 138.35um 105.54um 146.85um 105.84um
+box 160.2um 49.25um 168.7um 49.55um
 paint poly
-box 138.35um 105.84um 146.85um 106.34um
+box 160.2um 49.55um 168.7um 50.05um
 paint poly
-box 142.515um 106.005um 142.685um 106.175um
+box 164.365um 49.715um 164.535um 49.885um
 paint pc
-box 142.435um 106.005um 142.765um 106.175um
+box 164.285um 49.715um 164.615um 49.885um
 paint li
-box 142.515um 106.005um 142.685um 106.74um
+box 164.365um 49.8um 164.535um 50.4um
 paint li
-box 142.515um 106.57um 142.685um 106.74um
+box 21.99um 47.925um 22.16um 48.095um
 paint mcon
-box 0.065um 105.33um 0.385um 109.28um
+box 21.915um 47.79um 22.235um 48.23um
 paint m1
-box 0.065um 108.9um 0.385um 109.34um
-paint m1
-box 0.005um 108.96um 0.445um 109.28um
+box 21.855um 47.85um 22.295um 48.17um
 paint m2
-box 0.095um 108.99um 0.355um 109.25um
+box 21.945um 47.88um 22.205um 48.14um
 paint via1
-box 9.015um 105.33um 9.335um 109.28um
+box 30.94um 45.525um 31.11um 45.695um
+paint mcon
+box 30.865um 45.39um 31.185um 45.83um
 paint m1
-box 9.015um 108.9um 9.335um 109.34um
-paint m1
-box 8.955um 108.96um 9.395um 109.28um
+box 30.805um 45.45um 31.245um 45.77um
 paint m2
-box 9.045um 108.99um 9.305um 109.25um
+box 30.895um 45.48um 31.155um 45.74um
 paint via1
-box 4.54um 106.51um 4.86um 109.28um
+box 39.89um 47.925um 40.06um 48.095um
+paint mcon
+box 39.815um 47.79um 40.135um 48.23um
 paint m1
-box 4.54um 108.9um 4.86um 109.34um
-paint m1
-box 4.48um 108.96um 4.92um 109.28um
+box 39.755um 47.85um 40.195um 48.17um
 paint m2
-box 4.57um 108.99um 4.83um 109.25um
+box 39.845um 47.88um 40.105um 48.14um
 paint via1
-box 10.265um 105.33um 10.585um 108.32um
+box 26.465um 49.715um 26.635um 49.885um
+paint mcon
+box 26.39um 45.945um 26.71um 49.945um
 paint m1
-box 10.265um 107.94um 10.585um 108.38um
+box 26.39um 45.87um 26.71um 46.31um
 paint m1
-box 10.205um 108um 10.645um 108.32um
+box 26.33um 45.93um 26.77um 46.25um
 paint m2
-box 10.295um 108.03um 10.555um 108.29um
+box 26.42um 45.96um 26.68um 46.22um
 paint via1
-box 98.415um 105.33um 98.735um 108.8um
+box 41.14um 46.485um 41.31um 46.655um
+paint mcon
+box 41.065um 46.35um 41.385um 46.79um
 paint m1
-box 98.415um 108.42um 98.735um 108.86um
-paint m1
-box 98.355um 108.48um 98.795um 108.8um
+box 41.005um 46.41um 41.445um 46.73um
 paint m2
-box 98.445um 108.51um 98.705um 108.77um
+box 41.095um 46.44um 41.355um 46.7um
 paint via1
-box 14.74um 106.51um 15.06um 108.32um
+box 129.29um 47.445um 129.46um 47.615um
+paint mcon
+box 129.215um 47.31um 129.535um 47.75um
 paint m1
-box 14.74um 107.94um 15.06um 108.38um
-paint m1
-box 14.68um 108um 15.12um 108.32um
+box 129.155um 47.37um 129.595um 47.69um
 paint m2
-box 14.77um 108.03um 15.03um 108.29um
+box 129.245um 47.4um 129.505um 47.66um
 paint via1
-box 99.665um 105.33um 99.985um 109.76um
+box 45.615um 49.715um 45.785um 49.885um
+paint mcon
+box 45.54um 46.425um 45.86um 49.945um
 paint m1
-box 99.665um 109.38um 99.985um 109.82um
+box 45.54um 46.35um 45.86um 46.79um
 paint m1
-box 99.605um 109.44um 100.045um 109.76um
+box 45.48um 46.41um 45.92um 46.73um
 paint m2
-box 99.695um 109.47um 99.955um 109.73um
+box 45.57um 46.44um 45.83um 46.7um
 paint via1
-box 108.615um 105.33um 108.935um 107.36um
+box 130.54um 47.925um 130.71um 48.095um
+paint mcon
+box 130.465um 47.79um 130.785um 48.23um
 paint m1
-box 108.615um 106.98um 108.935um 107.42um
-paint m1
-box 108.555um 107.04um 108.995um 107.36um
+box 130.405um 47.85um 130.845um 48.17um
 paint m2
-box 108.645um 107.07um 108.905um 107.33um
+box 130.495um 47.88um 130.755um 48.14um
 paint via1
-box 117.565um 105.33um 117.885um 109.76um
+box 139.49um 45.525um 139.66um 45.695um
+paint mcon
+box 139.415um 45.39um 139.735um 45.83um
 paint m1
-box 117.565um 109.38um 117.885um 109.82um
-paint m1
-box 117.505um 109.44um 117.945um 109.76um
+box 139.355um 45.45um 139.795um 45.77um
 paint m2
-box 117.595um 109.47um 117.855um 109.73um
+box 139.445um 45.48um 139.705um 45.74um
 paint via1
-box 104.14um 106.51um 104.46um 107.84um
+box 148.44um 47.925um 148.61um 48.095um
+paint mcon
+box 148.365um 47.79um 148.685um 48.23um
 paint m1
-box 104.14um 107.46um 104.46um 107.9um
-paint m1
-box 104.08um 107.52um 104.52um 107.84um
+box 148.305um 47.85um 148.745um 48.17um
 paint m2
-box 104.17um 107.55um 104.43um 107.81um
+box 148.395um 47.88um 148.655um 48.14um
 paint via1
-box 118.815um 105.33um 119.135um 109.76um
+box 135.015um 49.715um 135.185um 49.885um
+paint mcon
+box 134.94um 45.945um 135.26um 49.945um
 paint m1
-box 118.815um 109.38um 119.135um 109.82um
+box 134.94um 45.87um 135.26um 46.31um
 paint m1
-box 118.755um 109.44um 119.195um 109.76um
+box 134.88um 45.93um 135.32um 46.25um
 paint m2
-box 118.845um 109.47um 119.105um 109.73um
+box 134.97um 45.96um 135.23um 46.22um
 paint via1
-box 127.765um 105.33um 128.085um 107.36um
+box 149.69um 46.005um 149.86um 46.175um
+paint mcon
+box 149.615um 45.87um 149.935um 46.31um
 paint m1
-box 127.765um 106.98um 128.085um 107.42um
-paint m1
-box 127.705um 107.04um 128.145um 107.36um
+box 149.555um 45.93um 149.995um 46.25um
 paint m2
-box 127.795um 107.07um 128.055um 107.33um
+box 149.645um 45.96um 149.905um 46.22um
 paint via1
-box 136.715um 105.33um 137.035um 109.76um
+box 158.64um 46.965um 158.81um 47.135um
+paint mcon
+box 158.565um 46.83um 158.885um 47.27um
 paint m1
-box 136.715um 109.38um 137.035um 109.82um
-paint m1
-box 136.655um 109.44um 137.095um 109.76um
+box 158.505um 46.89um 158.945um 47.21um
 paint m2
-box 136.745um 109.47um 137.005um 109.73um
+box 158.595um 46.92um 158.855um 47.18um
 paint via1
-box 123.29um 106.51um 123.61um 107.84um
+box 154.165um 49.715um 154.335um 49.885um
+paint mcon
+box 154.09um 46.905um 154.41um 49.945um
 paint m1
-box 123.29um 107.46um 123.61um 107.9um
+box 154.09um 46.83um 154.41um 47.27um
 paint m1
-box 123.23um 107.52um 123.67um 107.84um
+box 154.03um 46.89um 154.47um 47.21um
 paint m2
-box 123.32um 107.55um 123.58um 107.81um
+box 154.12um 46.92um 154.38um 47.18um
 paint via1
-box 137.965um 105.33um 138.285um 109.28um
-paint m1
-box 137.965um 108.9um 138.285um 109.34um
-paint m1
-box 137.905um 108.96um 138.345um 109.28um
-paint m2
-box 137.995um 108.99um 138.255um 109.25um
-paint via1
-box 146.915um 105.33um 147.235um 109.28um
-paint m1
-box 146.915um 108.9um 147.235um 109.34um
-paint m1
-box 146.855um 108.96um 147.295um 109.28um
-paint m2
-box 146.945um 108.99um 147.205um 109.25um
-paint via1
-box 142.44um 106.51um 142.76um 109.28um
-paint m1
-box 142.44um 108.9um 142.76um 109.34um
-paint m1
-box 142.38um 108.96um 142.82um 109.28um
-paint m2
-box 142.47um 108.99um 142.73um 109.25um
-paint via1
-box -2.1um 109.22um 172.7um 109.72um
+box -1.4um 50.4um 172um 50.9um
 paint psd
-box -2.1um 109.22um 172.7um 109.72um
+box -1.4um 50.4um 172um 50.9um
 paint li
-box -1.8um 109.385um 172.4um 109.555um
+box -1.1um 50.565um 171.7um 50.735um
 paint psc
-box 0um 110.22um 9.4um 114.22um
+box 7.25um 51.4um 16.65um 55.4um
 paint ndiff
-box 0.14um 110.28um 0.31um 114.16um
+box 7.39um 51.46um 7.56um 55.34um
 paint ndc
-box 0.14um 110.2um 0.31um 114.24um
+box 7.39um 51.38um 7.56um 55.42um
 paint li
-box 0.14um 114.07um 0.31um 114.24um
-paint mcon
-box 9.09um 110.28um 9.26um 114.16um
+box 7.39um 50.9um 7.56um 51.46um
+paint li
+box 16.34um 51.46um 16.51um 55.34um
 paint ndc
-box 9.09um 110.2um 9.26um 114.24um
+box 16.34um 51.38um 16.51um 55.42um
 paint li
-box 9.09um 114.07um 9.26um 114.24um
-paint mcon
-box 0.45um 110.22um 8.95um 114.22um
+box 16.34um 50.9um 16.51um 51.46um
+paint li
+box 7.7um 51.4um 16.2um 55.4um
 paint nfetlvt
-box 0.45um 110.07um 8.95um 110.22um
+box 7.7um 51.25um 16.2um 51.4um
 paint poly
-box 0.45um 114.22um 8.95um 114.52um
+box 7.7um 55.4um 16.2um 55.7um
 paint poly
-box 0.45um 114.52um 8.95um 115.02um
+box 7.7um 55.7um 16.2um 56.2um
 paint poly
-box 4.615um 114.685um 4.785um 114.855um
+box 11.865um 55.865um 12.035um 56.035um
 paint pc
-box 4.535um 114.685um 4.865um 114.855um
+box 11.785um 55.865um 12.115um 56.035um
 paint li
-box 4.615um 114.685um 4.785um 115.42um
+box 11.865um 55.95um 12.035um 56.55um
 paint li
-box 4.615um 115.25um 4.785um 115.42um
-paint mcon
-box 10.2um 110.22um 107.6um 114.22um
+box 17.45um 51.4um 35.8um 55.4um
 paint ndiff
-box 10.34um 110.28um 10.51um 114.16um
+box 17.59um 51.46um 17.76um 55.34um
 paint ndc
-box 10.34um 110.2um 10.51um 114.24um
+box 17.59um 51.38um 17.76um 55.42um
 paint li
-box 10.34um 114.07um 10.51um 114.24um
-paint mcon
-box 19.15um 110.22um 19.45um 114.22um
-label M4A_N1 c ndiff
-box 27.95um 110.22um 28.25um 114.22um
-label M4A_N2 c ndiff
-box 36.75um 110.22um 37.05um 114.22um
-label M4A_N3 c ndiff
-box 45.55um 110.22um 45.85um 114.22um
-label M4A_N4 c ndiff
-box 54.35um 110.22um 54.65um 114.22um
-label M4A_N5 c ndiff
-box 63.15um 110.22um 63.45um 114.22um
-label M4A_N6 c ndiff
-box 71.95um 110.22um 72.25um 114.22um
-label M4A_N7 c ndiff
-box 80.75um 110.22um 81.05um 114.22um
-label M4A_N8 c ndiff
-box 89.55um 110.22um 89.85um 114.22um
-label M4A_N9 c ndiff
-box 98.35um 110.22um 98.65um 114.22um
+box 26.54um 51.46um 26.71um 55.34um
+paint ndc
+box 26.54um 51.38um 26.71um 55.42um
+paint li
+box 35.49um 51.46um 35.66um 55.34um
+paint ndc
+box 35.49um 51.38um 35.66um 55.42um
+paint li
+box 17.9um 51.4um 26.4um 55.4um
+paint nfetlvt
+box 17.9um 51.25um 26.4um 51.4um
+paint poly
+box 17.9um 55.4um 26.4um 55.7um
+paint poly
+box 26.85um 51.4um 35.35um 55.4um
+paint nfetlvt
+box 26.85um 51.25um 35.35um 51.4um
+paint poly
+box 26.85um 55.4um 35.35um 55.7um
+paint poly
+box 17.9um 55.7um 35.35um 56.2um
+paint poly
+box 22.065um 55.865um 22.235um 56.035um
+paint pc
+box 21.985um 55.865um 22.315um 56.035um
+paint li
+box 36.6um 51.4um 134um 55.4um
+paint ndiff
+box 36.74um 51.46um 36.91um 55.34um
+paint ndc
+box 36.74um 51.38um 36.91um 55.42um
+paint li
+box 45.55um 51.4um 45.85um 55.4um
 label M4A_N10 c ndiff
-box 107.29um 110.28um 107.46um 114.16um
+box 54.35um 51.4um 54.65um 55.4um
+label M4A_N9 c ndiff
+box 63.15um 51.4um 63.45um 55.4um
+label M4A_N8 c ndiff
+box 71.95um 51.4um 72.25um 55.4um
+label M4A_N7 c ndiff
+box 80.75um 51.4um 81.05um 55.4um
+label M4A_N6 c ndiff
+box 89.55um 51.4um 89.85um 55.4um
+label M4A_N5 c ndiff
+box 98.35um 51.4um 98.65um 55.4um
+label M4A_N4 c ndiff
+box 107.15um 51.4um 107.45um 55.4um
+label M4A_N3 c ndiff
+box 115.95um 51.4um 116.25um 55.4um
+label M4A_N2 c ndiff
+box 124.75um 51.4um 125.05um 55.4um
+label M4A_N1 c ndiff
+box 133.69um 51.46um 133.86um 55.34um
 paint ndc
-box 107.29um 110.2um 107.46um 114.24um
+box 133.69um 51.38um 133.86um 55.42um
 paint li
-box 107.29um 114.07um 107.46um 114.24um
-paint mcon
-box 10.65um 110.22um 19.15um 114.22um
+box 37.05um 51.4um 45.55um 55.4um
 paint nfetlvt
-box 10.65um 110.07um 19.15um 110.22um
+box 37.05um 51.25um 45.55um 51.4um
 paint poly
-box 10.65um 114.22um 19.15um 114.52um
+box 37.05um 55.4um 45.55um 55.7um
 paint poly
-box 19.45um 110.22um 27.95um 114.22um
+box 45.85um 51.4um 54.35um 55.4um
 paint nfetlvt
-box 19.45um 110.07um 27.95um 110.22um
+box 45.85um 51.25um 54.35um 51.4um
 paint poly
-box 19.45um 114.22um 27.95um 114.52um
+box 45.85um 55.4um 54.35um 55.7um
 paint poly
-box 28.25um 110.22um 36.75um 114.22um
+box 54.65um 51.4um 63.15um 55.4um
 paint nfetlvt
-box 28.25um 110.07um 36.75um 110.22um
+box 54.65um 51.25um 63.15um 51.4um
 paint poly
-box 28.25um 114.22um 36.75um 114.52um
+box 54.65um 55.4um 63.15um 55.7um
 paint poly
-box 37.05um 110.22um 45.55um 114.22um
+box 63.45um 51.4um 71.95um 55.4um
 paint nfetlvt
-box 37.05um 110.07um 45.55um 110.22um
+box 63.45um 51.25um 71.95um 51.4um
 paint poly
-box 37.05um 114.22um 45.55um 114.52um
+box 63.45um 55.4um 71.95um 55.7um
 paint poly
-box 45.85um 110.22um 54.35um 114.22um
+box 72.25um 51.4um 80.75um 55.4um
 paint nfetlvt
-box 45.85um 110.07um 54.35um 110.22um
+box 72.25um 51.25um 80.75um 51.4um
 paint poly
-box 45.85um 114.22um 54.35um 114.52um
+box 72.25um 55.4um 80.75um 55.7um
 paint poly
-box 54.65um 110.22um 63.15um 114.22um
+box 81.05um 51.4um 89.55um 55.4um
 paint nfetlvt
-box 54.65um 110.07um 63.15um 110.22um
+box 81.05um 51.25um 89.55um 51.4um
 paint poly
-box 54.65um 114.22um 63.15um 114.52um
+box 81.05um 55.4um 89.55um 55.7um
 paint poly
-box 63.45um 110.22um 71.95um 114.22um
+box 89.85um 51.4um 98.35um 55.4um
 paint nfetlvt
-box 63.45um 110.07um 71.95um 110.22um
+box 89.85um 51.25um 98.35um 51.4um
 paint poly
-box 63.45um 114.22um 71.95um 114.52um
+box 89.85um 55.4um 98.35um 55.7um
 paint poly
-box 72.25um 110.22um 80.75um 114.22um
+box 98.65um 51.4um 107.15um 55.4um
 paint nfetlvt
-box 72.25um 110.07um 80.75um 110.22um
+box 98.65um 51.25um 107.15um 51.4um
 paint poly
-box 72.25um 114.22um 80.75um 114.52um
+box 98.65um 55.4um 107.15um 55.7um
 paint poly
-box 81.05um 110.22um 89.55um 114.22um
+box 107.45um 51.4um 115.95um 55.4um
 paint nfetlvt
-box 81.05um 110.07um 89.55um 110.22um
+box 107.45um 51.25um 115.95um 51.4um
 paint poly
-box 81.05um 114.22um 89.55um 114.52um
+box 107.45um 55.4um 115.95um 55.7um
 paint poly
-box 89.85um 110.22um 98.35um 114.22um
+box 116.25um 51.4um 124.75um 55.4um
 paint nfetlvt
-box 89.85um 110.07um 98.35um 110.22um
+box 116.25um 51.25um 124.75um 51.4um
 paint poly
-box 89.85um 114.22um 98.35um 114.52um
+box 116.25um 55.4um 124.75um 55.7um
 paint poly
-box 98.65um 110.22um 107.15um 114.22um
+box 125.05um 51.4um 133.55um 55.4um
 paint nfetlvt
-box 98.65um 110.07um 107.15um 110.22um
+box 125.05um 51.25um 133.55um 51.4um
 paint poly
-box 98.65um 114.22um 107.15um 114.52um
+box 125.05um 55.4um 133.55um 55.7um
 paint poly
-box 10.65um 114.52um 107.15um 115.02um
+box 37.05um 55.7um 133.55um 56.2um
 paint poly
-box 14.815um 114.685um 14.985um 114.855um
+box 41.215um 55.865um 41.385um 56.035um
 paint pc
-box 14.735um 114.685um 15.065um 114.855um
+box 41.135um 55.865um 41.465um 56.035um
 paint li
-box 14.815um 114.685um 14.985um 115.42um
-paint li
-box 14.815um 115.25um 14.985um 115.42um
-paint mcon
-box 108.4um 110.22um 126.75um 114.22um
+box 134.8um 51.4um 153.15um 55.4um
 paint ndiff
-box 108.54um 110.28um 108.71um 114.16um
+box 134.94um 51.46um 135.11um 55.34um
 paint ndc
-box 108.54um 110.2um 108.71um 114.24um
+box 134.94um 51.38um 135.11um 55.42um
 paint li
-box 108.54um 114.07um 108.71um 114.24um
-paint mcon
-box 117.49um 110.28um 117.66um 114.16um
+box 143.89um 51.46um 144.06um 55.34um
 paint ndc
-box 117.49um 110.2um 117.66um 114.24um
+box 143.89um 51.38um 144.06um 55.42um
 paint li
-box 117.49um 114.07um 117.66um 114.24um
-paint mcon
-box 126.44um 110.28um 126.61um 114.16um
+box 152.84um 51.46um 153.01um 55.34um
 paint ndc
-box 126.44um 110.2um 126.61um 114.24um
+box 152.84um 51.38um 153.01um 55.42um
 paint li
-box 126.44um 114.07um 126.61um 114.24um
-paint mcon
-box 108.85um 110.22um 117.35um 114.22um
+box 135.25um 51.4um 143.75um 55.4um
 paint nfetlvt
-box 108.85um 110.07um 117.35um 110.22um
+box 135.25um 51.25um 143.75um 51.4um
 paint poly
-box 108.85um 114.22um 117.35um 114.52um
+box 135.25um 55.4um 143.75um 55.7um
 paint poly
-box 117.8um 110.22um 126.3um 114.22um
+box 144.2um 51.4um 152.7um 55.4um
 paint nfetlvt
-box 117.8um 110.07um 126.3um 110.22um
+box 144.2um 51.25um 152.7um 51.4um
 paint poly
-box 117.8um 114.22um 126.3um 114.52um
+box 144.2um 55.4um 152.7um 55.7um
 paint poly
-box 108.85um 114.52um 126.3um 115.02um
+box 135.25um 55.7um 152.7um 56.2um
 paint poly
-box 113.015um 114.685um 113.185um 114.855um
+box 139.415um 55.865um 139.585um 56.035um
 paint pc
-box 112.935um 114.685um 113.265um 114.855um
+box 139.335um 55.865um 139.665um 56.035um
 paint li
-box 113.015um 114.685um 113.185um 115.42um
-paint li
-box 113.015um 115.25um 113.185um 115.42um
-paint mcon
-box 127.55um 110.22um 145.9um 114.22um
+box 153.95um 51.4um 163.35um 55.4um
 paint ndiff
-box 127.69um 110.28um 127.86um 114.16um
+box 154.09um 51.46um 154.26um 55.34um
 paint ndc
-box 127.69um 110.2um 127.86um 114.24um
+box 154.09um 51.38um 154.26um 55.42um
 paint li
-box 127.69um 114.07um 127.86um 114.24um
-paint mcon
-box 136.64um 110.28um 136.81um 114.16um
+box 154.09um 50.9um 154.26um 51.46um
+paint li
+box 163.04um 51.46um 163.21um 55.34um
 paint ndc
-box 136.64um 110.2um 136.81um 114.24um
+box 163.04um 51.38um 163.21um 55.42um
 paint li
-box 136.64um 114.07um 136.81um 114.24um
-paint mcon
-box 145.59um 110.28um 145.76um 114.16um
-paint ndc
-box 145.59um 110.2um 145.76um 114.24um
+box 163.04um 50.9um 163.21um 51.46um
 paint li
-box 145.59um 114.07um 145.76um 114.24um
-paint mcon
-box 128um 110.22um 136.5um 114.22um
+box 154.4um 51.4um 162.9um 55.4um
 paint nfetlvt
-box 128um 110.07um 136.5um 110.22um
+box 154.4um 51.25um 162.9um 51.4um
 paint poly
-box 128um 114.22um 136.5um 114.52um
+box 154.4um 55.4um 162.9um 55.7um
 paint poly
-box 136.95um 110.22um 145.45um 114.22um
-paint nfetlvt
-box 136.95um 110.07um 145.45um 110.22um
+box 154.4um 55.7um 162.9um 56.2um
 paint poly
-box 136.95um 114.22um 145.45um 114.52um
-paint poly
-box 128um 114.52um 145.45um 115.02um
-paint poly
-box 132.165um 114.685um 132.335um 114.855um
+box 158.565um 55.865um 158.735um 56.035um
 paint pc
-box 132.085um 114.685um 132.415um 114.855um
+box 158.485um 55.865um 158.815um 56.035um
 paint li
-box 132.165um 114.685um 132.335um 115.42um
+box 158.565um 55.95um 158.735um 56.55um
 paint li
-box 132.165um 115.25um 132.335um 115.42um
+box 17.59um 53.595um 17.76um 53.765um
 paint mcon
-box 146.7um 110.22um 156.1um 114.22um
-paint ndiff
-box 146.84um 110.28um 147.01um 114.16um
-paint ndc
-box 146.84um 110.2um 147.01um 114.24um
-paint li
-box 146.84um 114.07um 147.01um 114.24um
+box 17.515um 53.46um 17.835um 53.9um
+paint m1
+box 17.455um 53.52um 17.895um 53.84um
+paint m2
+box 17.545um 53.55um 17.805um 53.81um
+paint via1
+box 26.54um 51.675um 26.71um 51.845um
 paint mcon
-box 155.79um 110.28um 155.96um 114.16um
-paint ndc
-box 155.79um 110.2um 155.96um 114.24um
-paint li
-box 155.79um 114.07um 155.96um 114.24um
+box 26.465um 51.54um 26.785um 51.98um
+paint m1
+box 26.405um 51.6um 26.845um 51.92um
+paint m2
+box 26.495um 51.63um 26.755um 51.89um
+paint via1
+box 35.49um 53.595um 35.66um 53.765um
 paint mcon
-box 147.15um 110.22um 155.65um 114.22um
-paint nfetlvt
-box 147.15um 110.07um 155.65um 110.22um
-paint poly
-box 147.15um 114.22um 155.65um 114.52um
-paint poly
-box 147.15um 114.52um 155.65um 115.02um
-paint poly
-box 151.315um 114.685um 151.485um 114.855um
-paint pc
-box 151.235um 114.685um 151.565um 114.855um
-paint li
-box 151.315um 114.685um 151.485um 115.42um
-paint li
-box 151.315um 115.25um 151.485um 115.42um
+box 35.415um 53.46um 35.735um 53.9um
+paint m1
+box 35.355um 53.52um 35.795um 53.84um
+paint m2
+box 35.445um 53.55um 35.705um 53.81um
+paint via1
+box 22.065um 55.865um 22.235um 56.035um
 paint mcon
-box 0.065um 114.01um 0.385um 117.96um
+box 21.99um 52.095um 22.31um 56.095um
 paint m1
-box 0.065um 117.58um 0.385um 118.02um
+box 21.99um 52.02um 22.31um 52.46um
 paint m1
-box 0.005um 117.64um 0.445um 117.96um
+box 21.93um 52.08um 22.37um 52.4um
 paint m2
-box 0.095um 117.67um 0.355um 117.93um
+box 22.02um 52.11um 22.28um 52.37um
 paint via1
-box 9.015um 114.01um 9.335um 117.96um
+box 36.74um 53.115um 36.91um 53.285um
+paint mcon
+box 36.665um 52.98um 36.985um 53.42um
 paint m1
-box 9.015um 117.58um 9.335um 118.02um
-paint m1
-box 8.955um 117.64um 9.395um 117.96um
+box 36.605um 53.04um 37.045um 53.36um
 paint m2
-box 9.045um 117.67um 9.305um 117.93um
+box 36.695um 53.07um 36.955um 53.33um
 paint via1
-box 4.54um 115.19um 4.86um 117.96um
+box 133.69um 53.595um 133.86um 53.765um
+paint mcon
+box 133.615um 53.46um 133.935um 53.9um
 paint m1
-box 4.54um 117.58um 4.86um 118.02um
-paint m1
-box 4.48um 117.64um 4.92um 117.96um
+box 133.555um 53.52um 133.995um 53.84um
 paint m2
-box 4.57um 117.67um 4.83um 117.93um
+box 133.645um 53.55um 133.905um 53.81um
 paint via1
-box 10.265um 114.01um 10.585um 118.44um
+box 41.215um 55.865um 41.385um 56.035um
+paint mcon
+box 41.14um 52.575um 41.46um 56.095um
 paint m1
-box 10.265um 118.06um 10.585um 118.5um
+box 41.14um 52.5um 41.46um 52.94um
 paint m1
-box 10.205um 118.12um 10.645um 118.44um
+box 41.08um 52.56um 41.52um 52.88um
 paint m2
-box 10.295um 118.15um 10.555um 118.41um
+box 41.17um 52.59um 41.43um 52.85um
 paint via1
-box 107.215um 114.01um 107.535um 117.48um
+box 134.94um 53.595um 135.11um 53.765um
+paint mcon
+box 134.865um 53.46um 135.185um 53.9um
 paint m1
-box 107.215um 117.1um 107.535um 117.54um
-paint m1
-box 107.155um 117.16um 107.595um 117.48um
+box 134.805um 53.52um 135.245um 53.84um
 paint m2
-box 107.245um 117.19um 107.505um 117.45um
+box 134.895um 53.55um 135.155um 53.81um
 paint via1
-box 14.74um 115.19um 15.06um 117um
+box 143.89um 51.675um 144.06um 51.845um
+paint mcon
+box 143.815um 51.54um 144.135um 51.98um
 paint m1
-box 14.74um 116.62um 15.06um 117.06um
-paint m1
-box 14.68um 116.68um 15.12um 117um
+box 143.755um 51.6um 144.195um 51.92um
 paint m2
-box 14.77um 116.71um 15.03um 116.97um
+box 143.845um 51.63um 144.105um 51.89um
 paint via1
-box 108.465um 114.01um 108.785um 118.44um
+box 152.84um 53.595um 153.01um 53.765um
+paint mcon
+box 152.765um 53.46um 153.085um 53.9um
 paint m1
-box 108.465um 118.06um 108.785um 118.5um
-paint m1
-box 108.405um 118.12um 108.845um 118.44um
+box 152.705um 53.52um 153.145um 53.84um
 paint m2
-box 108.495um 118.15um 108.755um 118.41um
+box 152.795um 53.55um 153.055um 53.81um
 paint via1
-box 117.415um 114.01um 117.735um 116.04um
+box 139.415um 55.865um 139.585um 56.035um
+paint mcon
+box 139.34um 52.095um 139.66um 56.095um
 paint m1
-box 117.415um 115.66um 117.735um 116.1um
+box 139.34um 52.02um 139.66um 52.46um
 paint m1
-box 117.355um 115.72um 117.795um 116.04um
+box 139.28um 52.08um 139.72um 52.4um
 paint m2
-box 117.445um 115.75um 117.705um 116.01um
+box 139.37um 52.11um 139.63um 52.37um
 paint via1
-box 126.365um 114.01um 126.685um 118.44um
-paint m1
-box 126.365um 118.06um 126.685um 118.5um
-paint m1
-box 126.305um 118.12um 126.745um 118.44um
-paint m2
-box 126.395um 118.15um 126.655um 118.41um
-paint via1
-box 112.94um 115.19um 113.26um 116.52um
-paint m1
-box 112.94um 116.14um 113.26um 116.58um
-paint m1
-box 112.88um 116.2um 113.32um 116.52um
-paint m2
-box 112.97um 116.23um 113.23um 116.49um
-paint via1
-box 127.615um 114.01um 127.935um 118.44um
-paint m1
-box 127.615um 118.06um 127.935um 118.5um
-paint m1
-box 127.555um 118.12um 127.995um 118.44um
-paint m2
-box 127.645um 118.15um 127.905um 118.41um
-paint via1
-box 136.565um 114.01um 136.885um 116.04um
-paint m1
-box 136.565um 115.66um 136.885um 116.1um
-paint m1
-box 136.505um 115.72um 136.945um 116.04um
-paint m2
-box 136.595um 115.75um 136.855um 116.01um
-paint via1
-box 145.515um 114.01um 145.835um 118.44um
-paint m1
-box 145.515um 118.06um 145.835um 118.5um
-paint m1
-box 145.455um 118.12um 145.895um 118.44um
-paint m2
-box 145.545um 118.15um 145.805um 118.41um
-paint via1
-box 132.09um 115.19um 132.41um 116.52um
-paint m1
-box 132.09um 116.14um 132.41um 116.58um
-paint m1
-box 132.03um 116.2um 132.47um 116.52um
-paint m2
-box 132.12um 116.23um 132.38um 116.49um
-paint via1
-box 146.765um 114.01um 147.085um 117.96um
-paint m1
-box 146.765um 117.58um 147.085um 118.02um
-paint m1
-box 146.705um 117.64um 147.145um 117.96um
-paint m2
-box 146.795um 117.67um 147.055um 117.93um
-paint via1
-box 155.715um 114.01um 156.035um 117.96um
-paint m1
-box 155.715um 117.58um 156.035um 118.02um
-paint m1
-box 155.655um 117.64um 156.095um 117.96um
-paint m2
-box 155.745um 117.67um 156.005um 117.93um
-paint via1
-box 151.24um 115.19um 151.56um 117.96um
-paint m1
-box 151.24um 117.58um 151.56um 118.02um
-paint m1
-box 151.18um 117.64um 151.62um 117.96um
-paint m2
-box 151.27um 117.67um 151.53um 117.93um
-paint via1
-box -2.1um 117.9um 172.7um 118.4um
+box -1.4um 56.55um 172um 57.05um
 paint psd
-box -2.1um 117.9um 172.7um 118.4um
+box -1.4um 56.55um 172um 57.05um
 paint li
-box -1.8um 118.065um 172.4um 118.235um
+box -1.1um 56.715um 171.7um 56.885um
 paint psc
-box 0um 118.9um 9.4um 122.9um
+box 6um 57.55um 15.4um 61.55um
 paint ndiff
-box 0.14um 118.96um 0.31um 122.84um
+box 6.14um 57.61um 6.31um 61.49um
 paint ndc
-box 0.14um 118.88um 0.31um 122.92um
+box 6.14um 57.53um 6.31um 61.57um
 paint li
-box 0.14um 122.75um 0.31um 122.92um
-paint mcon
-box 9.09um 118.96um 9.26um 122.84um
+box 6.14um 57.05um 6.31um 57.61um
+paint li
+box 15.09um 57.61um 15.26um 61.49um
 paint ndc
-box 9.09um 118.88um 9.26um 122.92um
+box 15.09um 57.53um 15.26um 61.57um
 paint li
-box 9.09um 122.75um 9.26um 122.92um
-paint mcon
-box 0.45um 118.9um 8.95um 122.9um
+box 15.09um 57.05um 15.26um 57.61um
+paint li
+box 6.45um 57.55um 14.95um 61.55um
 paint nfetlvt
-box 0.45um 118.75um 8.95um 118.9um
+box 6.45um 57.4um 14.95um 57.55um
 paint poly
-box 0.45um 122.9um 8.95um 123.2um
+box 6.45um 61.55um 14.95um 61.85um
 paint poly
-box 0.45um 123.2um 8.95um 123.7um
+box 6.45um 61.85um 14.95um 62.35um
 paint poly
-box 4.615um 123.365um 4.785um 123.535um
+box 10.615um 62.015um 10.785um 62.185um
 paint pc
-box 4.535um 123.365um 4.865um 123.535um
+box 10.535um 62.015um 10.865um 62.185um
 paint li
-box 4.615um 123.365um 4.785um 124.1um
+box 10.615um 62.1um 10.785um 62.7um
 paint li
-box 4.615um 123.93um 4.785um 124.1um
-paint mcon
-box 10.2um 118.9um 107.6um 122.9um
+box 16.2um 57.55um 25.6um 61.55um
 paint ndiff
-box 10.34um 118.96um 10.51um 122.84um
+box 16.34um 57.61um 16.51um 61.49um
 paint ndc
-box 10.34um 118.88um 10.51um 122.92um
+box 16.34um 57.53um 16.51um 61.57um
 paint li
-box 10.34um 122.75um 10.51um 122.92um
-paint mcon
-box 19.15um 118.9um 19.45um 122.9um
+box 25.29um 57.61um 25.46um 61.49um
+paint ndc
+box 25.29um 57.53um 25.46um 61.57um
+paint li
+box 16.65um 57.55um 25.15um 61.55um
+paint nfetlvt
+box 16.65um 57.4um 25.15um 57.55um
+paint poly
+box 16.65um 61.55um 25.15um 61.85um
+paint poly
+box 16.65um 61.85um 25.15um 62.35um
+paint poly
+box 20.815um 62.015um 20.985um 62.185um
+paint pc
+box 20.735um 62.015um 21.065um 62.185um
+paint li
+box 26.4um 57.55um 35.8um 61.55um
+paint ndiff
+box 26.54um 57.61um 26.71um 61.49um
+paint ndc
+box 26.54um 57.53um 26.71um 61.57um
+paint li
+box 35.49um 57.61um 35.66um 61.49um
+paint ndc
+box 35.49um 57.53um 35.66um 61.57um
+paint li
+box 35.49um 57.05um 35.66um 57.61um
+paint li
+box 26.85um 57.55um 35.35um 61.55um
+paint nfetlvt
+box 26.85um 57.4um 35.35um 57.55um
+paint poly
+box 26.85um 61.55um 35.35um 61.85um
+paint poly
+box 26.85um 61.85um 35.35um 62.35um
+paint poly
+box 31.015um 62.015um 31.185um 62.185um
+paint pc
+box 30.935um 62.015um 31.265um 62.185um
+paint li
+box 36.6um 57.55um 134um 61.55um
+paint ndiff
+box 36.74um 57.61um 36.91um 61.49um
+paint ndc
+box 36.74um 57.53um 36.91um 61.57um
+paint li
+box 45.55um 57.55um 45.85um 61.55um
 label M4B_N1 c ndiff
-box 27.95um 118.9um 28.25um 122.9um
+box 54.35um 57.55um 54.65um 61.55um
 label M4B_N2 c ndiff
-box 36.75um 118.9um 37.05um 122.9um
+box 63.15um 57.55um 63.45um 61.55um
 label M4B_N3 c ndiff
-box 45.55um 118.9um 45.85um 122.9um
+box 71.95um 57.55um 72.25um 61.55um
 label M4B_N4 c ndiff
-box 54.35um 118.9um 54.65um 122.9um
+box 80.75um 57.55um 81.05um 61.55um
 label M4B_N5 c ndiff
-box 63.15um 118.9um 63.45um 122.9um
+box 89.55um 57.55um 89.85um 61.55um
 label M4B_N6 c ndiff
-box 71.95um 118.9um 72.25um 122.9um
+box 98.35um 57.55um 98.65um 61.55um
 label M4B_N7 c ndiff
-box 80.75um 118.9um 81.05um 122.9um
+box 107.15um 57.55um 107.45um 61.55um
 label M4B_N8 c ndiff
-box 89.55um 118.9um 89.85um 122.9um
+box 115.95um 57.55um 116.25um 61.55um
 label M4B_N9 c ndiff
-box 98.35um 118.9um 98.65um 122.9um
+box 124.75um 57.55um 125.05um 61.55um
 label M4B_N10 c ndiff
-box 107.29um 118.96um 107.46um 122.84um
+box 133.69um 57.61um 133.86um 61.49um
 paint ndc
-box 107.29um 118.88um 107.46um 122.92um
+box 133.69um 57.53um 133.86um 61.57um
 paint li
-box 107.29um 122.75um 107.46um 122.92um
-paint mcon
-box 10.65um 118.9um 19.15um 122.9um
+box 37.05um 57.55um 45.55um 61.55um
 paint nfetlvt
-box 10.65um 118.75um 19.15um 118.9um
+box 37.05um 57.4um 45.55um 57.55um
 paint poly
-box 10.65um 122.9um 19.15um 123.2um
+box 37.05um 61.55um 45.55um 61.85um
 paint poly
-box 19.45um 118.9um 27.95um 122.9um
+box 45.85um 57.55um 54.35um 61.55um
 paint nfetlvt
-box 19.45um 118.75um 27.95um 118.9um
+box 45.85um 57.4um 54.35um 57.55um
 paint poly
-box 19.45um 122.9um 27.95um 123.2um
+box 45.85um 61.55um 54.35um 61.85um
 paint poly
-box 28.25um 118.9um 36.75um 122.9um
+box 54.65um 57.55um 63.15um 61.55um
 paint nfetlvt
-box 28.25um 118.75um 36.75um 118.9um
+box 54.65um 57.4um 63.15um 57.55um
 paint poly
-box 28.25um 122.9um 36.75um 123.2um
+box 54.65um 61.55um 63.15um 61.85um
 paint poly
-box 37.05um 118.9um 45.55um 122.9um
+box 63.45um 57.55um 71.95um 61.55um
 paint nfetlvt
-box 37.05um 118.75um 45.55um 118.9um
+box 63.45um 57.4um 71.95um 57.55um
 paint poly
-box 37.05um 122.9um 45.55um 123.2um
+box 63.45um 61.55um 71.95um 61.85um
 paint poly
-box 45.85um 118.9um 54.35um 122.9um
+box 72.25um 57.55um 80.75um 61.55um
 paint nfetlvt
-box 45.85um 118.75um 54.35um 118.9um
+box 72.25um 57.4um 80.75um 57.55um
 paint poly
-box 45.85um 122.9um 54.35um 123.2um
+box 72.25um 61.55um 80.75um 61.85um
 paint poly
-box 54.65um 118.9um 63.15um 122.9um
+box 81.05um 57.55um 89.55um 61.55um
 paint nfetlvt
-box 54.65um 118.75um 63.15um 118.9um
+box 81.05um 57.4um 89.55um 57.55um
 paint poly
-box 54.65um 122.9um 63.15um 123.2um
+box 81.05um 61.55um 89.55um 61.85um
 paint poly
-box 63.45um 118.9um 71.95um 122.9um
+box 89.85um 57.55um 98.35um 61.55um
 paint nfetlvt
-box 63.45um 118.75um 71.95um 118.9um
+box 89.85um 57.4um 98.35um 57.55um
 paint poly
-box 63.45um 122.9um 71.95um 123.2um
+box 89.85um 61.55um 98.35um 61.85um
 paint poly
-box 72.25um 118.9um 80.75um 122.9um
+box 98.65um 57.55um 107.15um 61.55um
 paint nfetlvt
-box 72.25um 118.75um 80.75um 118.9um
+box 98.65um 57.4um 107.15um 57.55um
 paint poly
-box 72.25um 122.9um 80.75um 123.2um
+box 98.65um 61.55um 107.15um 61.85um
 paint poly
-box 81.05um 118.9um 89.55um 122.9um
+box 107.45um 57.55um 115.95um 61.55um
 paint nfetlvt
-box 81.05um 118.75um 89.55um 118.9um
+box 107.45um 57.4um 115.95um 57.55um
 paint poly
-box 81.05um 122.9um 89.55um 123.2um
+box 107.45um 61.55um 115.95um 61.85um
 paint poly
-box 89.85um 118.9um 98.35um 122.9um
+box 116.25um 57.55um 124.75um 61.55um
 paint nfetlvt
-box 89.85um 118.75um 98.35um 118.9um
+box 116.25um 57.4um 124.75um 57.55um
 paint poly
-box 89.85um 122.9um 98.35um 123.2um
+box 116.25um 61.55um 124.75um 61.85um
 paint poly
-box 98.65um 118.9um 107.15um 122.9um
+box 125.05um 57.55um 133.55um 61.55um
 paint nfetlvt
-box 98.65um 118.75um 107.15um 118.9um
+box 125.05um 57.4um 133.55um 57.55um
 paint poly
-box 98.65um 122.9um 107.15um 123.2um
+box 125.05um 61.55um 133.55um 61.85um
 paint poly
-box 10.65um 123.2um 107.15um 123.7um
+box 37.05um 61.85um 133.55um 62.35um
 paint poly
-box 14.815um 123.365um 14.985um 123.535um
+box 41.215um 62.015um 41.385um 62.185um
 paint pc
-box 14.735um 123.365um 15.065um 123.535um
+box 41.135um 62.015um 41.465um 62.185um
 paint li
-box 14.815um 123.365um 14.985um 124.1um
-paint li
-box 14.815um 123.93um 14.985um 124.1um
-paint mcon
-box 108.4um 118.9um 126.75um 122.9um
+box 134.8um 57.55um 144.2um 61.55um
 paint ndiff
-box 108.54um 118.96um 108.71um 122.84um
+box 134.94um 57.61um 135.11um 61.49um
 paint ndc
-box 108.54um 118.88um 108.71um 122.92um
+box 134.94um 57.53um 135.11um 61.57um
 paint li
-box 108.54um 122.75um 108.71um 122.92um
-paint mcon
-box 117.49um 118.96um 117.66um 122.84um
+box 134.94um 57.05um 135.11um 57.61um
+paint li
+box 143.89um 57.61um 144.06um 61.49um
 paint ndc
-box 117.49um 118.88um 117.66um 122.92um
+box 143.89um 57.53um 144.06um 61.57um
 paint li
-box 117.49um 122.75um 117.66um 122.92um
-paint mcon
-box 126.44um 118.96um 126.61um 122.84um
-paint ndc
-box 126.44um 118.88um 126.61um 122.92um
-paint li
-box 126.44um 122.75um 126.61um 122.92um
-paint mcon
-box 108.85um 118.9um 117.35um 122.9um
+box 135.25um 57.55um 143.75um 61.55um
 paint nfetlvt
-box 108.85um 118.75um 117.35um 118.9um
+box 135.25um 57.4um 143.75um 57.55um
 paint poly
-box 108.85um 122.9um 117.35um 123.2um
+box 135.25um 61.55um 143.75um 61.85um
 paint poly
-box 117.8um 118.9um 126.3um 122.9um
-paint nfetlvt
-box 117.8um 118.75um 126.3um 118.9um
+box 135.25um 61.85um 143.75um 62.35um
 paint poly
-box 117.8um 122.9um 126.3um 123.2um
-paint poly
-box 108.85um 123.2um 126.3um 123.7um
-paint poly
-box 113.015um 123.365um 113.185um 123.535um
+box 139.415um 62.015um 139.585um 62.185um
 paint pc
-box 112.935um 123.365um 113.265um 123.535um
+box 139.335um 62.015um 139.665um 62.185um
 paint li
-box 113.015um 123.365um 113.185um 124.1um
-paint li
-box 113.015um 123.93um 113.185um 124.1um
-paint mcon
-box 127.55um 118.9um 145.9um 122.9um
+box 145um 57.55um 154.4um 61.55um
 paint ndiff
-box 127.69um 118.96um 127.86um 122.84um
+box 145.14um 57.61um 145.31um 61.49um
 paint ndc
-box 127.69um 118.88um 127.86um 122.92um
+box 145.14um 57.53um 145.31um 61.57um
 paint li
-box 127.69um 122.75um 127.86um 122.92um
-paint mcon
-box 136.64um 118.96um 136.81um 122.84um
+box 154.09um 57.61um 154.26um 61.49um
 paint ndc
-box 136.64um 118.88um 136.81um 122.92um
+box 154.09um 57.53um 154.26um 61.57um
 paint li
-box 136.64um 122.75um 136.81um 122.92um
-paint mcon
-box 145.59um 118.96um 145.76um 122.84um
-paint ndc
-box 145.59um 118.88um 145.76um 122.92um
-paint li
-box 145.59um 122.75um 145.76um 122.92um
-paint mcon
-box 128um 118.9um 136.5um 122.9um
+box 145.45um 57.55um 153.95um 61.55um
 paint nfetlvt
-box 128um 118.75um 136.5um 118.9um
+box 145.45um 57.4um 153.95um 57.55um
 paint poly
-box 128um 122.9um 136.5um 123.2um
+box 145.45um 61.55um 153.95um 61.85um
 paint poly
-box 136.95um 118.9um 145.45um 122.9um
-paint nfetlvt
-box 136.95um 118.75um 145.45um 118.9um
+box 145.45um 61.85um 153.95um 62.35um
 paint poly
-box 136.95um 122.9um 145.45um 123.2um
-paint poly
-box 128um 123.2um 145.45um 123.7um
-paint poly
-box 132.165um 123.365um 132.335um 123.535um
+box 149.615um 62.015um 149.785um 62.185um
 paint pc
-box 132.085um 123.365um 132.415um 123.535um
+box 149.535um 62.015um 149.865um 62.185um
 paint li
-box 132.165um 123.365um 132.335um 124.1um
-paint li
-box 132.165um 123.93um 132.335um 124.1um
-paint mcon
-box 146.7um 118.9um 156.1um 122.9um
+box 155.2um 57.55um 164.6um 61.55um
 paint ndiff
-box 146.84um 118.96um 147.01um 122.84um
+box 155.34um 57.61um 155.51um 61.49um
 paint ndc
-box 146.84um 118.88um 147.01um 122.92um
+box 155.34um 57.53um 155.51um 61.57um
 paint li
-box 146.84um 122.75um 147.01um 122.92um
-paint mcon
-box 155.79um 118.96um 155.96um 122.84um
+box 155.34um 57.05um 155.51um 57.61um
+paint li
+box 164.29um 57.61um 164.46um 61.49um
 paint ndc
-box 155.79um 118.88um 155.96um 122.92um
+box 164.29um 57.53um 164.46um 61.57um
 paint li
-box 155.79um 122.75um 155.96um 122.92um
-paint mcon
-box 147.15um 118.9um 155.65um 122.9um
+box 164.29um 57.05um 164.46um 57.61um
+paint li
+box 155.65um 57.55um 164.15um 61.55um
 paint nfetlvt
-box 147.15um 118.75um 155.65um 118.9um
+box 155.65um 57.4um 164.15um 57.55um
 paint poly
-box 147.15um 122.9um 155.65um 123.2um
+box 155.65um 61.55um 164.15um 61.85um
 paint poly
-box 147.15um 123.2um 155.65um 123.7um
+box 155.65um 61.85um 164.15um 62.35um
 paint poly
-box 151.315um 123.365um 151.485um 123.535um
+box 159.815um 62.015um 159.985um 62.185um
 paint pc
-box 151.235um 123.365um 151.565um 123.535um
+box 159.735um 62.015um 160.065um 62.185um
 paint li
-box 151.315um 123.365um 151.485um 124.1um
+box 159.815um 62.1um 159.985um 62.7um
 paint li
-box 151.315um 123.93um 151.485um 124.1um
+box 16.34um 59.745um 16.51um 59.915um
 paint mcon
-box 0.065um 122.69um 0.385um 127.12um
+box 16.265um 59.61um 16.585um 60.05um
 paint m1
-box 0.065um 126.74um 0.385um 127.18um
-paint m1
-box 0.005um 126.8um 0.445um 127.12um
+box 16.205um 59.67um 16.645um 59.99um
 paint m2
-box 0.095um 126.83um 0.355um 127.09um
+box 16.295um 59.7um 16.555um 59.96um
 paint via1
-box 9.015um 122.69um 9.335um 127.12um
+box 25.29um 57.825um 25.46um 57.995um
+paint mcon
+box 25.215um 57.69um 25.535um 58.13um
 paint m1
-box 9.015um 126.74um 9.335um 127.18um
-paint m1
-box 8.955um 126.8um 9.395um 127.12um
+box 25.155um 57.75um 25.595um 58.07um
 paint m2
-box 9.045um 126.83um 9.305um 127.09um
+box 25.245um 57.78um 25.505um 58.04um
 paint via1
-box 4.54um 123.87um 4.86um 127.12um
+box 20.815um 62.015um 20.985um 62.185um
+paint mcon
+box 20.74um 59.205um 21.06um 62.245um
 paint m1
-box 4.54um 126.74um 4.86um 127.18um
+box 20.74um 59.13um 21.06um 59.57um
 paint m1
-box 4.48um 126.8um 4.92um 127.12um
+box 20.68um 59.19um 21.12um 59.51um
 paint m2
-box 4.57um 126.83um 4.83um 127.09um
+box 20.77um 59.22um 21.03um 59.48um
 paint via1
-box 10.265um 122.69um 10.585um 126.16um
+box 26.54um 58.305um 26.71um 58.475um
+paint mcon
+box 26.465um 58.17um 26.785um 58.61um
 paint m1
-box 10.265um 125.78um 10.585um 126.22um
-paint m1
-box 10.205um 125.84um 10.645um 126.16um
+box 26.405um 58.23um 26.845um 58.55um
 paint m2
-box 10.295um 125.87um 10.555um 126.13um
+box 26.495um 58.26um 26.755um 58.52um
 paint via1
-box 107.215um 122.69um 107.535um 126.64um
+box 31.015um 62.015um 31.185um 62.185um
+paint mcon
+box 30.94um 58.245um 31.26um 62.245um
 paint m1
-box 107.215um 126.26um 107.535um 126.7um
+box 30.94um 58.17um 31.26um 58.61um
 paint m1
-box 107.155um 126.32um 107.595um 126.64um
+box 30.88um 58.23um 31.32um 58.55um
 paint m2
-box 107.245um 126.35um 107.505um 126.61um
+box 30.97um 58.26um 31.23um 58.52um
 paint via1
-box 14.74um 123.87um 15.06um 125.68um
+box 36.74um 60.225um 36.91um 60.395um
+paint mcon
+box 36.665um 60.09um 36.985um 60.53um
 paint m1
-box 14.74um 125.3um 15.06um 125.74um
-paint m1
-box 14.68um 125.36um 15.12um 125.68um
+box 36.605um 60.15um 37.045um 60.47um
 paint m2
-box 14.77um 125.39um 15.03um 125.65um
+box 36.695um 60.18um 36.955um 60.44um
 paint via1
-box 108.465um 122.69um 108.785um 127.12um
+box 133.69um 60.705um 133.86um 60.875um
+paint mcon
+box 133.615um 60.57um 133.935um 61.01um
 paint m1
-box 108.465um 126.74um 108.785um 127.18um
-paint m1
-box 108.405um 126.8um 108.845um 127.12um
+box 133.555um 60.63um 133.995um 60.95um
 paint m2
-box 108.495um 126.83um 108.755um 127.09um
+box 133.645um 60.66um 133.905um 60.92um
 paint via1
-box 117.415um 122.69um 117.735um 125.2um
+box 41.215um 62.015um 41.385um 62.185um
+paint mcon
+box 41.14um 58.725um 41.46um 62.245um
 paint m1
-box 117.415um 124.82um 117.735um 125.26um
+box 41.14um 58.65um 41.46um 59.09um
 paint m1
-box 117.355um 124.88um 117.795um 125.2um
+box 41.08um 58.71um 41.52um 59.03um
 paint m2
-box 117.445um 124.91um 117.705um 125.17um
+box 41.17um 58.74um 41.43um 59um
 paint via1
-box 126.365um 122.69um 126.685um 127.12um
+box 143.89um 58.305um 144.06um 58.475um
+paint mcon
+box 143.815um 58.17um 144.135um 58.61um
 paint m1
-box 126.365um 126.74um 126.685um 127.18um
-paint m1
-box 126.305um 126.8um 126.745um 127.12um
+box 143.755um 58.23um 144.195um 58.55um
 paint m2
-box 126.395um 126.83um 126.655um 127.09um
+box 143.845um 58.26um 144.105um 58.52um
 paint via1
-box 112.94um 123.87um 113.26um 125.2um
+box 139.415um 62.015um 139.585um 62.185um
+paint mcon
+box 139.34um 58.245um 139.66um 62.245um
 paint m1
-box 112.94um 124.82um 113.26um 125.26um
+box 139.34um 58.17um 139.66um 58.61um
 paint m1
-box 112.88um 124.88um 113.32um 125.2um
+box 139.28um 58.23um 139.72um 58.55um
 paint m2
-box 112.97um 124.91um 113.23um 125.17um
+box 139.37um 58.26um 139.63um 58.52um
 paint via1
-box 127.615um 122.69um 127.935um 127.6um
+box 145.14um 57.825um 145.31um 57.995um
+paint mcon
+box 145.065um 57.69um 145.385um 58.13um
 paint m1
-box 127.615um 127.22um 127.935um 127.66um
-paint m1
-box 127.555um 127.28um 127.995um 127.6um
+box 145.005um 57.75um 145.445um 58.07um
 paint m2
-box 127.645um 127.31um 127.905um 127.57um
+box 145.095um 57.78um 145.355um 58.04um
 paint via1
-box 136.565um 122.69um 136.885um 124.72um
+box 154.09um 59.745um 154.26um 59.915um
+paint mcon
+box 154.015um 59.61um 154.335um 60.05um
 paint m1
-box 136.565um 124.34um 136.885um 124.78um
-paint m1
-box 136.505um 124.4um 136.945um 124.72um
+box 153.955um 59.67um 154.395um 59.99um
 paint m2
-box 136.595um 124.43um 136.855um 124.69um
+box 154.045um 59.7um 154.305um 59.96um
 paint via1
-box 145.515um 122.69um 145.835um 127.6um
+box 149.615um 62.015um 149.785um 62.185um
+paint mcon
+box 149.54um 59.205um 149.86um 62.245um
 paint m1
-box 145.515um 127.22um 145.835um 127.66um
+box 149.54um 59.13um 149.86um 59.57um
 paint m1
-box 145.455um 127.28um 145.895um 127.6um
+box 149.48um 59.19um 149.92um 59.51um
 paint m2
-box 145.545um 127.31um 145.805um 127.57um
+box 149.57um 59.22um 149.83um 59.48um
 paint via1
-box 132.09um 123.87um 132.41um 125.2um
-paint m1
-box 132.09um 124.82um 132.41um 125.26um
-paint m1
-box 132.03um 124.88um 132.47um 125.2um
-paint m2
-box 132.12um 124.91um 132.38um 125.17um
-paint via1
-box 146.765um 122.69um 147.085um 127.12um
-paint m1
-box 146.765um 126.74um 147.085um 127.18um
-paint m1
-box 146.705um 126.8um 147.145um 127.12um
-paint m2
-box 146.795um 126.83um 147.055um 127.09um
-paint via1
-box 155.715um 122.69um 156.035um 127.12um
-paint m1
-box 155.715um 126.74um 156.035um 127.18um
-paint m1
-box 155.655um 126.8um 156.095um 127.12um
-paint m2
-box 155.745um 126.83um 156.005um 127.09um
-paint via1
-box 151.24um 123.87um 151.56um 127.12um
-paint m1
-box 151.24um 126.74um 151.56um 127.18um
-paint m1
-box 151.18um 126.8um 151.62um 127.12um
-paint m2
-box 151.27um 126.83um 151.53um 127.09um
-paint via1
-box -2.1um 127.06um 172.7um 127.56um
+box -1.4um 62.7um 172um 63.2um
 paint psd
-box -2.1um 127.06um 172.7um 127.56um
+box -1.4um 62.7um 172um 63.2um
 paint li
-box -1.8um 127.225um 172.4um 127.395um
+box -1.1um 62.865um 171.7um 63.035um
 paint psc
-box 0um 128.06um 9.4um 132.06um
+box 7.25um 63.7um 16.65um 67.7um
 paint ndiff
-box 0.14um 128.12um 0.31um 132um
+box 7.39um 63.76um 7.56um 67.64um
 paint ndc
-box 0.14um 128.04um 0.31um 132.08um
+box 7.39um 63.68um 7.56um 67.72um
 paint li
-box 0.14um 131.91um 0.31um 132.08um
-paint mcon
-box 9.09um 128.12um 9.26um 132um
+box 7.39um 63.2um 7.56um 63.76um
+paint li
+box 16.34um 63.76um 16.51um 67.64um
 paint ndc
-box 9.09um 128.04um 9.26um 132.08um
+box 16.34um 63.68um 16.51um 67.72um
 paint li
-box 9.09um 131.91um 9.26um 132.08um
-paint mcon
-box 0.45um 128.06um 8.95um 132.06um
+box 16.34um 63.2um 16.51um 63.76um
+paint li
+box 7.7um 63.7um 16.2um 67.7um
 paint nfetlvt
-box 0.45um 127.91um 8.95um 128.06um
+box 7.7um 63.55um 16.2um 63.7um
 paint poly
-box 0.45um 132.06um 8.95um 132.36um
+box 7.7um 67.7um 16.2um 68um
 paint poly
-box 0.45um 132.36um 8.95um 132.86um
+box 7.7um 68um 16.2um 68.5um
 paint poly
-box 4.615um 132.525um 4.785um 132.695um
+box 11.865um 68.165um 12.035um 68.335um
 paint pc
-box 4.535um 132.525um 4.865um 132.695um
+box 11.785um 68.165um 12.115um 68.335um
 paint li
-box 4.615um 132.525um 4.785um 133.26um
+box 11.865um 68.25um 12.035um 68.85um
 paint li
-box 4.615um 133.09um 4.785um 133.26um
-paint mcon
-box 10.2um 128.06um 107.6um 132.06um
+box 17.45um 63.7um 35.8um 67.7um
 paint ndiff
-box 10.34um 128.12um 10.51um 132um
+box 17.59um 63.76um 17.76um 67.64um
 paint ndc
-box 10.34um 128.04um 10.51um 132.08um
+box 17.59um 63.68um 17.76um 67.72um
 paint li
-box 10.34um 131.91um 10.51um 132.08um
-paint mcon
-box 19.15um 128.06um 19.45um 132.06um
-label M4C_N1 c ndiff
-box 27.95um 128.06um 28.25um 132.06um
-label M4C_N2 c ndiff
-box 36.75um 128.06um 37.05um 132.06um
-label M4C_N3 c ndiff
-box 45.55um 128.06um 45.85um 132.06um
-label M4C_N4 c ndiff
-box 54.35um 128.06um 54.65um 132.06um
-label M4C_N5 c ndiff
-box 63.15um 128.06um 63.45um 132.06um
-label M4C_N6 c ndiff
-box 71.95um 128.06um 72.25um 132.06um
-label M4C_N7 c ndiff
-box 80.75um 128.06um 81.05um 132.06um
-label M4C_N8 c ndiff
-box 89.55um 128.06um 89.85um 132.06um
-label M4C_N9 c ndiff
-box 98.35um 128.06um 98.65um 132.06um
+box 26.54um 63.76um 26.71um 67.64um
+paint ndc
+box 26.54um 63.68um 26.71um 67.72um
+paint li
+box 35.49um 63.76um 35.66um 67.64um
+paint ndc
+box 35.49um 63.68um 35.66um 67.72um
+paint li
+box 17.9um 63.7um 26.4um 67.7um
+paint nfetlvt
+box 17.9um 63.55um 26.4um 63.7um
+paint poly
+box 17.9um 67.7um 26.4um 68um
+paint poly
+box 26.85um 63.7um 35.35um 67.7um
+paint nfetlvt
+box 26.85um 63.55um 35.35um 63.7um
+paint poly
+box 26.85um 67.7um 35.35um 68um
+paint poly
+box 17.9um 68um 35.35um 68.5um
+paint poly
+box 22.065um 68.165um 22.235um 68.335um
+paint pc
+box 21.985um 68.165um 22.315um 68.335um
+paint li
+box 36.6um 63.7um 134um 67.7um
+paint ndiff
+box 36.74um 63.76um 36.91um 67.64um
+paint ndc
+box 36.74um 63.68um 36.91um 67.72um
+paint li
+box 36.74um 63.2um 36.91um 63.76um
+paint li
+box 45.55um 63.7um 45.85um 67.7um
 label M4C_N10 c ndiff
-box 107.29um 128.12um 107.46um 132um
+box 54.35um 63.7um 54.65um 67.7um
+label M4C_N9 c ndiff
+box 63.15um 63.7um 63.45um 67.7um
+label M4C_N8 c ndiff
+box 71.95um 63.7um 72.25um 67.7um
+label M4C_N7 c ndiff
+box 80.75um 63.7um 81.05um 67.7um
+label M4C_N6 c ndiff
+box 89.55um 63.7um 89.85um 67.7um
+label M4C_N5 c ndiff
+box 98.35um 63.7um 98.65um 67.7um
+label M4C_N4 c ndiff
+box 107.15um 63.7um 107.45um 67.7um
+label M4C_N3 c ndiff
+box 115.95um 63.7um 116.25um 67.7um
+label M4C_N2 c ndiff
+box 124.75um 63.7um 125.05um 67.7um
+label M4C_N1 c ndiff
+box 133.69um 63.76um 133.86um 67.64um
 paint ndc
-box 107.29um 128.04um 107.46um 132.08um
+box 133.69um 63.68um 133.86um 67.72um
 paint li
-box 107.29um 131.91um 107.46um 132.08um
-paint mcon
-box 10.65um 128.06um 19.15um 132.06um
+box 37.05um 63.7um 45.55um 67.7um
 paint nfetlvt
-box 10.65um 127.91um 19.15um 128.06um
+box 37.05um 63.55um 45.55um 63.7um
 paint poly
-box 10.65um 132.06um 19.15um 132.36um
+box 37.05um 67.7um 45.55um 68um
 paint poly
-box 19.45um 128.06um 27.95um 132.06um
+box 45.85um 63.7um 54.35um 67.7um
 paint nfetlvt
-box 19.45um 127.91um 27.95um 128.06um
+box 45.85um 63.55um 54.35um 63.7um
 paint poly
-box 19.45um 132.06um 27.95um 132.36um
+box 45.85um 67.7um 54.35um 68um
 paint poly
-box 28.25um 128.06um 36.75um 132.06um
+box 54.65um 63.7um 63.15um 67.7um
 paint nfetlvt
-box 28.25um 127.91um 36.75um 128.06um
+box 54.65um 63.55um 63.15um 63.7um
 paint poly
-box 28.25um 132.06um 36.75um 132.36um
+box 54.65um 67.7um 63.15um 68um
 paint poly
-box 37.05um 128.06um 45.55um 132.06um
+box 63.45um 63.7um 71.95um 67.7um
 paint nfetlvt
-box 37.05um 127.91um 45.55um 128.06um
+box 63.45um 63.55um 71.95um 63.7um
 paint poly
-box 37.05um 132.06um 45.55um 132.36um
+box 63.45um 67.7um 71.95um 68um
 paint poly
-box 45.85um 128.06um 54.35um 132.06um
+box 72.25um 63.7um 80.75um 67.7um
 paint nfetlvt
-box 45.85um 127.91um 54.35um 128.06um
+box 72.25um 63.55um 80.75um 63.7um
 paint poly
-box 45.85um 132.06um 54.35um 132.36um
+box 72.25um 67.7um 80.75um 68um
 paint poly
-box 54.65um 128.06um 63.15um 132.06um
+box 81.05um 63.7um 89.55um 67.7um
 paint nfetlvt
-box 54.65um 127.91um 63.15um 128.06um
+box 81.05um 63.55um 89.55um 63.7um
 paint poly
-box 54.65um 132.06um 63.15um 132.36um
+box 81.05um 67.7um 89.55um 68um
 paint poly
-box 63.45um 128.06um 71.95um 132.06um
+box 89.85um 63.7um 98.35um 67.7um
 paint nfetlvt
-box 63.45um 127.91um 71.95um 128.06um
+box 89.85um 63.55um 98.35um 63.7um
 paint poly
-box 63.45um 132.06um 71.95um 132.36um
+box 89.85um 67.7um 98.35um 68um
 paint poly
-box 72.25um 128.06um 80.75um 132.06um
+box 98.65um 63.7um 107.15um 67.7um
 paint nfetlvt
-box 72.25um 127.91um 80.75um 128.06um
+box 98.65um 63.55um 107.15um 63.7um
 paint poly
-box 72.25um 132.06um 80.75um 132.36um
+box 98.65um 67.7um 107.15um 68um
 paint poly
-box 81.05um 128.06um 89.55um 132.06um
+box 107.45um 63.7um 115.95um 67.7um
 paint nfetlvt
-box 81.05um 127.91um 89.55um 128.06um
+box 107.45um 63.55um 115.95um 63.7um
 paint poly
-box 81.05um 132.06um 89.55um 132.36um
+box 107.45um 67.7um 115.95um 68um
 paint poly
-box 89.85um 128.06um 98.35um 132.06um
+box 116.25um 63.7um 124.75um 67.7um
 paint nfetlvt
-box 89.85um 127.91um 98.35um 128.06um
+box 116.25um 63.55um 124.75um 63.7um
 paint poly
-box 89.85um 132.06um 98.35um 132.36um
+box 116.25um 67.7um 124.75um 68um
 paint poly
-box 98.65um 128.06um 107.15um 132.06um
+box 125.05um 63.7um 133.55um 67.7um
 paint nfetlvt
-box 98.65um 127.91um 107.15um 128.06um
+box 125.05um 63.55um 133.55um 63.7um
 paint poly
-box 98.65um 132.06um 107.15um 132.36um
+box 125.05um 67.7um 133.55um 68um
 paint poly
-box 10.65um 132.36um 107.15um 132.86um
+box 37.05um 68um 133.55um 68.5um
 paint poly
-box 14.815um 132.525um 14.985um 132.695um
+box 41.215um 68.165um 41.385um 68.335um
 paint pc
-box 14.735um 132.525um 15.065um 132.695um
+box 41.135um 68.165um 41.465um 68.335um
 paint li
-box 14.815um 132.525um 14.985um 133.26um
-paint li
-box 14.815um 133.09um 14.985um 133.26um
-paint mcon
-box 108.4um 128.06um 126.75um 132.06um
+box 134.8um 63.7um 153.15um 67.7um
 paint ndiff
-box 108.54um 128.12um 108.71um 132um
+box 134.94um 63.76um 135.11um 67.64um
 paint ndc
-box 108.54um 128.04um 108.71um 132.08um
+box 134.94um 63.68um 135.11um 67.72um
 paint li
-box 108.54um 131.91um 108.71um 132.08um
-paint mcon
-box 117.49um 128.12um 117.66um 132um
+box 143.89um 63.76um 144.06um 67.64um
 paint ndc
-box 117.49um 128.04um 117.66um 132.08um
+box 143.89um 63.68um 144.06um 67.72um
 paint li
-box 117.49um 131.91um 117.66um 132.08um
-paint mcon
-box 126.44um 128.12um 126.61um 132um
+box 152.84um 63.76um 153.01um 67.64um
 paint ndc
-box 126.44um 128.04um 126.61um 132.08um
+box 152.84um 63.68um 153.01um 67.72um
 paint li
-box 126.44um 131.91um 126.61um 132.08um
-paint mcon
-box 108.85um 128.06um 117.35um 132.06um
+box 135.25um 63.7um 143.75um 67.7um
 paint nfetlvt
-box 108.85um 127.91um 117.35um 128.06um
+box 135.25um 63.55um 143.75um 63.7um
 paint poly
-box 108.85um 132.06um 117.35um 132.36um
+box 135.25um 67.7um 143.75um 68um
 paint poly
-box 117.8um 128.06um 126.3um 132.06um
+box 144.2um 63.7um 152.7um 67.7um
 paint nfetlvt
-box 117.8um 127.91um 126.3um 128.06um
+box 144.2um 63.55um 152.7um 63.7um
 paint poly
-box 117.8um 132.06um 126.3um 132.36um
+box 144.2um 67.7um 152.7um 68um
 paint poly
-box 108.85um 132.36um 126.3um 132.86um
+box 135.25um 68um 152.7um 68.5um
 paint poly
-box 113.015um 132.525um 113.185um 132.695um
+box 139.415um 68.165um 139.585um 68.335um
 paint pc
-box 112.935um 132.525um 113.265um 132.695um
+box 139.335um 68.165um 139.665um 68.335um
 paint li
-box 113.015um 132.525um 113.185um 133.26um
-paint li
-box 113.015um 133.09um 113.185um 133.26um
-paint mcon
-box 127.55um 128.06um 136.95um 132.06um
+box 153.95um 63.7um 163.35um 67.7um
 paint ndiff
-box 127.69um 128.12um 127.86um 132um
+box 154.09um 63.76um 154.26um 67.64um
 paint ndc
-box 127.69um 128.04um 127.86um 132.08um
+box 154.09um 63.68um 154.26um 67.72um
 paint li
-box 127.69um 131.91um 127.86um 132.08um
-paint mcon
-box 136.64um 128.12um 136.81um 132um
+box 154.09um 63.2um 154.26um 63.76um
+paint li
+box 163.04um 63.76um 163.21um 67.64um
 paint ndc
-box 136.64um 128.04um 136.81um 132.08um
+box 163.04um 63.68um 163.21um 67.72um
 paint li
-box 136.64um 131.91um 136.81um 132.08um
-paint mcon
-box 128um 128.06um 136.5um 132.06um
+box 163.04um 63.2um 163.21um 63.76um
+paint li
+box 154.4um 63.7um 162.9um 67.7um
 paint nfetlvt
-box 128um 127.91um 136.5um 128.06um
+box 154.4um 63.55um 162.9um 63.7um
 paint poly
-box 128um 132.06um 136.5um 132.36um
+box 154.4um 67.7um 162.9um 68um
 paint poly
-box 128um 132.36um 136.5um 132.86um
+box 154.4um 68um 162.9um 68.5um
 paint poly
-box 132.165um 132.525um 132.335um 132.695um
+box 158.565um 68.165um 158.735um 68.335um
 paint pc
-box 132.085um 132.525um 132.415um 132.695um
+box 158.485um 68.165um 158.815um 68.335um
 paint li
-box 132.165um 132.525um 132.335um 133.26um
+box 158.565um 68.25um 158.735um 68.85um
 paint li
-box 132.165um 133.09um 132.335um 133.26um
+box 17.59um 65.895um 17.76um 66.065um
 paint mcon
-box 0.065um 131.85um 0.385um 135.8um
+box 17.515um 65.76um 17.835um 66.2um
 paint m1
-box 0.065um 135.42um 0.385um 135.86um
-paint m1
-box 0.005um 135.48um 0.445um 135.8um
+box 17.455um 65.82um 17.895um 66.14um
 paint m2
-box 0.095um 135.51um 0.355um 135.77um
+box 17.545um 65.85um 17.805um 66.11um
 paint via1
-box 9.015um 131.85um 9.335um 135.8um
+box 26.54um 63.975um 26.71um 64.145um
+paint mcon
+box 26.465um 63.84um 26.785um 64.28um
 paint m1
-box 9.015um 135.42um 9.335um 135.86um
-paint m1
-box 8.955um 135.48um 9.395um 135.8um
+box 26.405um 63.9um 26.845um 64.22um
 paint m2
-box 9.045um 135.51um 9.305um 135.77um
+box 26.495um 63.93um 26.755um 64.19um
 paint via1
-box 4.54um 133.03um 4.86um 135.8um
+box 35.49um 65.895um 35.66um 66.065um
+paint mcon
+box 35.415um 65.76um 35.735um 66.2um
 paint m1
-box 4.54um 135.42um 4.86um 135.86um
-paint m1
-box 4.48um 135.48um 4.92um 135.8um
+box 35.355um 65.82um 35.795um 66.14um
 paint m2
-box 4.57um 135.51um 4.83um 135.77um
+box 35.445um 65.85um 35.705um 66.11um
 paint via1
-box 10.265um 131.85um 10.585um 135.32um
+box 22.065um 68.165um 22.235um 68.335um
+paint mcon
+box 21.99um 64.395um 22.31um 68.395um
 paint m1
-box 10.265um 134.94um 10.585um 135.38um
+box 21.99um 64.32um 22.31um 64.76um
 paint m1
-box 10.205um 135um 10.645um 135.32um
+box 21.93um 64.38um 22.37um 64.7um
 paint m2
-box 10.295um 135.03um 10.555um 135.29um
+box 22.02um 64.41um 22.28um 64.67um
 paint via1
-box 107.215um 131.85um 107.535um 135.8um
+box 133.69um 65.415um 133.86um 65.585um
+paint mcon
+box 133.615um 65.28um 133.935um 65.72um
 paint m1
-box 107.215um 135.42um 107.535um 135.86um
-paint m1
-box 107.155um 135.48um 107.595um 135.8um
+box 133.555um 65.34um 133.995um 65.66um
 paint m2
-box 107.245um 135.51um 107.505um 135.77um
+box 133.645um 65.37um 133.905um 65.63um
 paint via1
-box 14.74um 133.03um 15.06um 134.84um
+box 41.215um 68.165um 41.385um 68.335um
+paint mcon
+box 41.14um 64.875um 41.46um 68.395um
 paint m1
-box 14.74um 134.46um 15.06um 134.9um
+box 41.14um 64.8um 41.46um 65.24um
 paint m1
-box 14.68um 134.52um 15.12um 134.84um
+box 41.08um 64.86um 41.52um 65.18um
 paint m2
-box 14.77um 134.55um 15.03um 134.81um
+box 41.17um 64.89um 41.43um 65.15um
 paint via1
-box 108.465um 131.85um 108.785um 136.28um
+box 134.94um 65.895um 135.11um 66.065um
+paint mcon
+box 134.865um 65.76um 135.185um 66.2um
 paint m1
-box 108.465um 135.9um 108.785um 136.34um
-paint m1
-box 108.405um 135.96um 108.845um 136.28um
+box 134.805um 65.82um 135.245um 66.14um
 paint m2
-box 108.495um 135.99um 108.755um 136.25um
+box 134.895um 65.85um 135.155um 66.11um
 paint via1
-box 117.415um 131.85um 117.735um 133.88um
+box 143.89um 63.975um 144.06um 64.145um
+paint mcon
+box 143.815um 63.84um 144.135um 64.28um
 paint m1
-box 117.415um 133.5um 117.735um 133.94um
-paint m1
-box 117.355um 133.56um 117.795um 133.88um
+box 143.755um 63.9um 144.195um 64.22um
 paint m2
-box 117.445um 133.59um 117.705um 133.85um
+box 143.845um 63.93um 144.105um 64.19um
 paint via1
-box 126.365um 131.85um 126.685um 136.28um
+box 152.84um 65.895um 153.01um 66.065um
+paint mcon
+box 152.765um 65.76um 153.085um 66.2um
 paint m1
-box 126.365um 135.9um 126.685um 136.34um
-paint m1
-box 126.305um 135.96um 126.745um 136.28um
+box 152.705um 65.82um 153.145um 66.14um
 paint m2
-box 126.395um 135.99um 126.655um 136.25um
+box 152.795um 65.85um 153.055um 66.11um
 paint via1
-box 112.94um 133.03um 113.26um 134.36um
+box 139.415um 68.165um 139.585um 68.335um
+paint mcon
+box 139.34um 64.395um 139.66um 68.395um
 paint m1
-box 112.94um 133.98um 113.26um 134.42um
+box 139.34um 64.32um 139.66um 64.76um
 paint m1
-box 112.88um 134.04um 113.32um 134.36um
+box 139.28um 64.38um 139.72um 64.7um
 paint m2
-box 112.97um 134.07um 113.23um 134.33um
+box 139.37um 64.41um 139.63um 64.67um
 paint via1
-box 127.615um 131.85um 127.935um 135.8um
-paint m1
-box 127.615um 135.42um 127.935um 135.86um
-paint m1
-box 127.555um 135.48um 127.995um 135.8um
-paint m2
-box 127.645um 135.51um 127.905um 135.77um
-paint via1
-box 136.565um 131.85um 136.885um 135.8um
-paint m1
-box 136.565um 135.42um 136.885um 135.86um
-paint m1
-box 136.505um 135.48um 136.945um 135.8um
-paint m2
-box 136.595um 135.51um 136.855um 135.77um
-paint via1
-box 132.09um 133.03um 132.41um 135.8um
-paint m1
-box 132.09um 135.42um 132.41um 135.86um
-paint m1
-box 132.03um 135.48um 132.47um 135.8um
-paint m2
-box 132.12um 135.51um 132.38um 135.77um
-paint via1
-box -2.1um 135.74um 172.7um 136.24um
+box -1.4um 68.85um 172um 69.35um
 paint psd
-box -2.1um 135.74um 172.7um 136.24um
+box -1.4um 68.85um 172um 69.35um
 paint li
-box -1.8um 135.905um 172.4um 136.075um
+box -1.1um 69.015um 171.7um 69.185um
 paint psc
-box 0um 136.74um 9.4um 140.74um
+box 1.45um 69.85um 10.85um 73.85um
 paint ndiff
-box 0.14um 136.8um 0.31um 140.68um
+box 1.59um 69.91um 1.76um 73.79um
 paint ndc
-box 0.14um 136.72um 0.31um 140.76um
+box 1.59um 69.83um 1.76um 73.87um
 paint li
-box 0.14um 140.59um 0.31um 140.76um
-paint mcon
-box 9.09um 136.8um 9.26um 140.68um
+box 1.59um 69.35um 1.76um 69.91um
+paint li
+box 10.54um 69.91um 10.71um 73.79um
 paint ndc
-box 9.09um 136.72um 9.26um 140.76um
+box 10.54um 69.83um 10.71um 73.87um
 paint li
-box 9.09um 140.59um 9.26um 140.76um
-paint mcon
-box 0.45um 136.74um 8.95um 140.74um
+box 10.54um 69.35um 10.71um 69.91um
+paint li
+box 1.9um 69.85um 10.4um 73.85um
 paint nfetlvt
-box 0.45um 136.59um 8.95um 136.74um
+box 1.9um 69.7um 10.4um 69.85um
 paint poly
-box 0.45um 140.74um 8.95um 141.04um
+box 1.9um 73.85um 10.4um 74.15um
 paint poly
-box 0.45um 141.04um 8.95um 141.54um
+box 1.9um 74.15um 10.4um 74.65um
 paint poly
-box 4.615um 141.205um 4.785um 141.375um
+box 6.065um 74.315um 6.235um 74.485um
 paint pc
-box 4.535um 141.205um 4.865um 141.375um
+box 5.985um 74.315um 6.315um 74.485um
 paint li
-box 4.615um 141.205um 4.785um 141.94um
+box 6.065um 74.4um 6.235um 75um
 paint li
-box 4.615um 141.77um 4.785um 141.94um
-paint mcon
-box 10.2um 136.74um 98.8um 140.74um
+box 11.65um 69.85um 21.05um 73.85um
 paint ndiff
-box 10.34um 136.8um 10.51um 140.68um
+box 11.79um 69.91um 11.96um 73.79um
 paint ndc
-box 10.34um 136.72um 10.51um 140.76um
+box 11.79um 69.83um 11.96um 73.87um
 paint li
-box 10.34um 140.59um 10.51um 140.76um
-paint mcon
-box 19.15um 136.74um 19.45um 140.74um
+box 20.74um 69.91um 20.91um 73.79um
+paint ndc
+box 20.74um 69.83um 20.91um 73.87um
+paint li
+box 20.74um 69.35um 20.91um 69.91um
+paint li
+box 12.1um 69.85um 20.6um 73.85um
+paint nfetlvt
+box 12.1um 69.7um 20.6um 69.85um
+paint poly
+box 12.1um 73.85um 20.6um 74.15um
+paint poly
+box 12.1um 74.15um 20.6um 74.65um
+paint poly
+box 16.265um 74.315um 16.435um 74.485um
+paint pc
+box 16.185um 74.315um 16.515um 74.485um
+paint li
+box 21.85um 69.85um 40.2um 73.85um
+paint ndiff
+box 21.99um 69.91um 22.16um 73.79um
+paint ndc
+box 21.99um 69.83um 22.16um 73.87um
+paint li
+box 30.94um 69.91um 31.11um 73.79um
+paint ndc
+box 30.94um 69.83um 31.11um 73.87um
+paint li
+box 39.89um 69.91um 40.06um 73.79um
+paint ndc
+box 39.89um 69.83um 40.06um 73.87um
+paint li
+box 22.3um 69.85um 30.8um 73.85um
+paint nfetlvt
+box 22.3um 69.7um 30.8um 69.85um
+paint poly
+box 22.3um 73.85um 30.8um 74.15um
+paint poly
+box 31.25um 69.85um 39.75um 73.85um
+paint nfetlvt
+box 31.25um 69.7um 39.75um 69.85um
+paint poly
+box 31.25um 73.85um 39.75um 74.15um
+paint poly
+box 22.3um 74.15um 39.75um 74.65um
+paint poly
+box 26.465um 74.315um 26.635um 74.485um
+paint pc
+box 26.385um 74.315um 26.715um 74.485um
+paint li
+box 41um 69.85um 129.6um 73.85um
+paint ndiff
+box 41.14um 69.91um 41.31um 73.79um
+paint ndc
+box 41.14um 69.83um 41.31um 73.87um
+paint li
+box 49.95um 69.85um 50.25um 73.85um
 label M3B_N1 c ndiff
-box 27.95um 136.74um 28.25um 140.74um
+box 58.75um 69.85um 59.05um 73.85um
 label M3B_N2 c ndiff
-box 36.75um 136.74um 37.05um 140.74um
+box 67.55um 69.85um 67.85um 73.85um
 label M3B_N3 c ndiff
-box 45.55um 136.74um 45.85um 140.74um
+box 76.35um 69.85um 76.65um 73.85um
 label M3B_N4 c ndiff
-box 54.35um 136.74um 54.65um 140.74um
+box 85.15um 69.85um 85.45um 73.85um
 label M3B_N5 c ndiff
-box 63.15um 136.74um 63.45um 140.74um
+box 93.95um 69.85um 94.25um 73.85um
 label M3B_N6 c ndiff
-box 71.95um 136.74um 72.25um 140.74um
+box 102.75um 69.85um 103.05um 73.85um
 label M3B_N7 c ndiff
-box 80.75um 136.74um 81.05um 140.74um
+box 111.55um 69.85um 111.85um 73.85um
 label M3B_N8 c ndiff
-box 89.55um 136.74um 89.85um 140.74um
+box 120.35um 69.85um 120.65um 73.85um
 label M3B_N9 c ndiff
-box 98.49um 136.8um 98.66um 140.68um
+box 129.29um 69.91um 129.46um 73.79um
 paint ndc
-box 98.49um 136.72um 98.66um 140.76um
+box 129.29um 69.83um 129.46um 73.87um
 paint li
-box 98.49um 140.59um 98.66um 140.76um
-paint mcon
-box 10.65um 136.74um 19.15um 140.74um
+box 41.45um 69.85um 49.95um 73.85um
 paint nfetlvt
-box 10.65um 136.59um 19.15um 136.74um
+box 41.45um 69.7um 49.95um 69.85um
 paint poly
-box 10.65um 140.74um 19.15um 141.04um
+box 41.45um 73.85um 49.95um 74.15um
 paint poly
-box 19.45um 136.74um 27.95um 140.74um
+box 50.25um 69.85um 58.75um 73.85um
 paint nfetlvt
-box 19.45um 136.59um 27.95um 136.74um
+box 50.25um 69.7um 58.75um 69.85um
 paint poly
-box 19.45um 140.74um 27.95um 141.04um
+box 50.25um 73.85um 58.75um 74.15um
 paint poly
-box 28.25um 136.74um 36.75um 140.74um
+box 59.05um 69.85um 67.55um 73.85um
 paint nfetlvt
-box 28.25um 136.59um 36.75um 136.74um
+box 59.05um 69.7um 67.55um 69.85um
 paint poly
-box 28.25um 140.74um 36.75um 141.04um
+box 59.05um 73.85um 67.55um 74.15um
 paint poly
-box 37.05um 136.74um 45.55um 140.74um
+box 67.85um 69.85um 76.35um 73.85um
 paint nfetlvt
-box 37.05um 136.59um 45.55um 136.74um
+box 67.85um 69.7um 76.35um 69.85um
 paint poly
-box 37.05um 140.74um 45.55um 141.04um
+box 67.85um 73.85um 76.35um 74.15um
 paint poly
-box 45.85um 136.74um 54.35um 140.74um
+box 76.65um 69.85um 85.15um 73.85um
 paint nfetlvt
-box 45.85um 136.59um 54.35um 136.74um
+box 76.65um 69.7um 85.15um 69.85um
 paint poly
-box 45.85um 140.74um 54.35um 141.04um
+box 76.65um 73.85um 85.15um 74.15um
 paint poly
-box 54.65um 136.74um 63.15um 140.74um
+box 85.45um 69.85um 93.95um 73.85um
 paint nfetlvt
-box 54.65um 136.59um 63.15um 136.74um
+box 85.45um 69.7um 93.95um 69.85um
 paint poly
-box 54.65um 140.74um 63.15um 141.04um
+box 85.45um 73.85um 93.95um 74.15um
 paint poly
-box 63.45um 136.74um 71.95um 140.74um
+box 94.25um 69.85um 102.75um 73.85um
 paint nfetlvt
-box 63.45um 136.59um 71.95um 136.74um
+box 94.25um 69.7um 102.75um 69.85um
 paint poly
-box 63.45um 140.74um 71.95um 141.04um
+box 94.25um 73.85um 102.75um 74.15um
 paint poly
-box 72.25um 136.74um 80.75um 140.74um
+box 103.05um 69.85um 111.55um 73.85um
 paint nfetlvt
-box 72.25um 136.59um 80.75um 136.74um
+box 103.05um 69.7um 111.55um 69.85um
 paint poly
-box 72.25um 140.74um 80.75um 141.04um
+box 103.05um 73.85um 111.55um 74.15um
 paint poly
-box 81.05um 136.74um 89.55um 140.74um
+box 111.85um 69.85um 120.35um 73.85um
 paint nfetlvt
-box 81.05um 136.59um 89.55um 136.74um
+box 111.85um 69.7um 120.35um 69.85um
 paint poly
-box 81.05um 140.74um 89.55um 141.04um
+box 111.85um 73.85um 120.35um 74.15um
 paint poly
-box 89.85um 136.74um 98.35um 140.74um
+box 120.65um 69.85um 129.15um 73.85um
 paint nfetlvt
-box 89.85um 136.59um 98.35um 136.74um
+box 120.65um 69.7um 129.15um 69.85um
 paint poly
-box 89.85um 140.74um 98.35um 141.04um
+box 120.65um 73.85um 129.15um 74.15um
 paint poly
-box 10.65um 141.04um 98.35um 141.54um
+box 41.45um 74.15um 129.15um 74.65um
 paint poly
-box 14.815um 141.205um 14.985um 141.375um
+box 45.615um 74.315um 45.785um 74.485um
 paint pc
-box 14.735um 141.205um 15.065um 141.375um
+box 45.535um 74.315um 45.865um 74.485um
 paint li
-box 14.815um 141.205um 14.985um 141.94um
-paint li
-box 14.815um 141.77um 14.985um 141.94um
-paint mcon
-box 99.6um 136.74um 117.95um 140.74um
+box 130.4um 69.85um 148.75um 73.85um
 paint ndiff
-box 99.74um 136.8um 99.91um 140.68um
+box 130.54um 69.91um 130.71um 73.79um
 paint ndc
-box 99.74um 136.72um 99.91um 140.76um
+box 130.54um 69.83um 130.71um 73.87um
 paint li
-box 99.74um 140.59um 99.91um 140.76um
-paint mcon
-box 108.69um 136.8um 108.86um 140.68um
+box 139.49um 69.91um 139.66um 73.79um
 paint ndc
-box 108.69um 136.72um 108.86um 140.76um
+box 139.49um 69.83um 139.66um 73.87um
 paint li
-box 108.69um 140.59um 108.86um 140.76um
-paint mcon
-box 117.64um 136.8um 117.81um 140.68um
+box 148.44um 69.91um 148.61um 73.79um
 paint ndc
-box 117.64um 136.72um 117.81um 140.76um
+box 148.44um 69.83um 148.61um 73.87um
 paint li
-box 117.64um 140.59um 117.81um 140.76um
-paint mcon
-box 100.05um 136.74um 108.55um 140.74um
+box 130.85um 69.85um 139.35um 73.85um
 paint nfetlvt
-box 100.05um 136.59um 108.55um 136.74um
+box 130.85um 69.7um 139.35um 69.85um
 paint poly
-box 100.05um 140.74um 108.55um 141.04um
+box 130.85um 73.85um 139.35um 74.15um
 paint poly
-box 109um 136.74um 117.5um 140.74um
+box 139.8um 69.85um 148.3um 73.85um
 paint nfetlvt
-box 109um 136.59um 117.5um 136.74um
+box 139.8um 69.7um 148.3um 69.85um
 paint poly
-box 109um 140.74um 117.5um 141.04um
+box 139.8um 73.85um 148.3um 74.15um
 paint poly
-box 100.05um 141.04um 117.5um 141.54um
+box 130.85um 74.15um 148.3um 74.65um
 paint poly
-box 104.215um 141.205um 104.385um 141.375um
+box 135.015um 74.315um 135.185um 74.485um
 paint pc
-box 104.135um 141.205um 104.465um 141.375um
+box 134.935um 74.315um 135.265um 74.485um
 paint li
-box 104.215um 141.205um 104.385um 141.94um
-paint li
-box 104.215um 141.77um 104.385um 141.94um
-paint mcon
-box 118.75um 136.74um 137.1um 140.74um
+box 149.55um 69.85um 158.95um 73.85um
 paint ndiff
-box 118.89um 136.8um 119.06um 140.68um
+box 149.69um 69.91um 149.86um 73.79um
 paint ndc
-box 118.89um 136.72um 119.06um 140.76um
+box 149.69um 69.83um 149.86um 73.87um
 paint li
-box 118.89um 140.59um 119.06um 140.76um
-paint mcon
-box 127.84um 136.8um 128.01um 140.68um
+box 149.69um 69.35um 149.86um 69.91um
+paint li
+box 158.64um 69.91um 158.81um 73.79um
 paint ndc
-box 127.84um 136.72um 128.01um 140.76um
+box 158.64um 69.83um 158.81um 73.87um
 paint li
-box 127.84um 140.59um 128.01um 140.76um
-paint mcon
-box 136.79um 136.8um 136.96um 140.68um
-paint ndc
-box 136.79um 136.72um 136.96um 140.76um
+box 158.64um 69.35um 158.81um 69.91um
 paint li
-box 136.79um 140.59um 136.96um 140.76um
-paint mcon
-box 119.2um 136.74um 127.7um 140.74um
+box 150um 69.85um 158.5um 73.85um
 paint nfetlvt
-box 119.2um 136.59um 127.7um 136.74um
+box 150um 69.7um 158.5um 69.85um
 paint poly
-box 119.2um 140.74um 127.7um 141.04um
+box 150um 73.85um 158.5um 74.15um
 paint poly
-box 128.15um 136.74um 136.65um 140.74um
-paint nfetlvt
-box 128.15um 136.59um 136.65um 136.74um
+box 150um 74.15um 158.5um 74.65um
 paint poly
-box 128.15um 140.74um 136.65um 141.04um
-paint poly
-box 119.2um 141.04um 136.65um 141.54um
-paint poly
-box 123.365um 141.205um 123.535um 141.375um
+box 154.165um 74.315um 154.335um 74.485um
 paint pc
-box 123.285um 141.205um 123.615um 141.375um
+box 154.085um 74.315um 154.415um 74.485um
 paint li
-box 123.365um 141.205um 123.535um 141.94um
+box 154.165um 74.4um 154.335um 75um
 paint li
-box 123.365um 141.77um 123.535um 141.94um
-paint mcon
-box 137.9um 136.74um 147.3um 140.74um
+box 159.75um 69.85um 169.15um 73.85um
 paint ndiff
-box 138.04um 136.8um 138.21um 140.68um
+box 159.89um 69.91um 160.06um 73.79um
 paint ndc
-box 138.04um 136.72um 138.21um 140.76um
+box 159.89um 69.83um 160.06um 73.87um
 paint li
-box 138.04um 140.59um 138.21um 140.76um
-paint mcon
-box 146.99um 136.8um 147.16um 140.68um
+box 159.89um 69.35um 160.06um 69.91um
+paint li
+box 168.84um 69.91um 169.01um 73.79um
 paint ndc
-box 146.99um 136.72um 147.16um 140.76um
+box 168.84um 69.83um 169.01um 73.87um
 paint li
-box 146.99um 140.59um 147.16um 140.76um
-paint mcon
-box 138.35um 136.74um 146.85um 140.74um
+box 168.84um 69.35um 169.01um 69.91um
+paint li
+box 160.2um 69.85um 168.7um 73.85um
 paint nfetlvt
-box 138.35um 136.59um 146.85um 136.74um
+box 160.2um 69.7um 168.7um 69.85um
 paint poly
-box 138.35um 140.74um 146.85um 141.04um
+box 160.2um 73.85um 168.7um 74.15um
 paint poly
-box 138.35um 141.04um 146.85um 141.54um
+box 160.2um 74.15um 168.7um 74.65um
 paint poly
-box 142.515um 141.205um 142.685um 141.375um
+box 164.365um 74.315um 164.535um 74.485um
 paint pc
-box 142.435um 141.205um 142.765um 141.375um
+box 164.285um 74.315um 164.615um 74.485um
 paint li
-box 142.515um 141.205um 142.685um 141.94um
+box 164.365um 74.4um 164.535um 75um
 paint li
-box 142.515um 141.77um 142.685um 141.94um
+box 11.79um 72.045um 11.96um 72.215um
 paint mcon
-box 0.065um 140.53um 0.385um 144.48um
+box 11.715um 71.91um 12.035um 72.35um
 paint m1
-box 0.065um 144.1um 0.385um 144.54um
-paint m1
-box 0.005um 144.16um 0.445um 144.48um
+box 11.655um 71.97um 12.095um 72.29um
 paint m2
-box 0.095um 144.19um 0.355um 144.45um
+box 11.745um 72um 12.005um 72.26um
 paint via1
-box 9.015um 140.53um 9.335um 144.48um
+box 16.265um 74.315um 16.435um 74.485um
+paint mcon
+box 16.19um 72.465um 16.51um 74.545um
 paint m1
-box 9.015um 144.1um 9.335um 144.54um
+box 16.19um 72.39um 16.51um 72.83um
 paint m1
-box 8.955um 144.16um 9.395um 144.48um
+box 16.13um 72.45um 16.57um 72.77um
 paint m2
-box 9.045um 144.19um 9.305um 144.45um
+box 16.22um 72.48um 16.48um 72.74um
 paint via1
-box 4.54um 141.71um 4.86um 144.48um
+box 21.99um 73.005um 22.16um 73.175um
+paint mcon
+box 21.915um 72.87um 22.235um 73.31um
 paint m1
-box 4.54um 144.1um 4.86um 144.54um
-paint m1
-box 4.48um 144.16um 4.92um 144.48um
+box 21.855um 72.93um 22.295um 73.25um
 paint m2
-box 4.57um 144.19um 4.83um 144.45um
+box 21.945um 72.96um 22.205um 73.22um
 paint via1
-box 10.265um 140.53um 10.585um 144um
+box 30.94um 70.125um 31.11um 70.295um
+paint mcon
+box 30.865um 69.99um 31.185um 70.43um
 paint m1
-box 10.265um 143.62um 10.585um 144.06um
-paint m1
-box 10.205um 143.68um 10.645um 144um
+box 30.805um 70.05um 31.245um 70.37um
 paint m2
-box 10.295um 143.71um 10.555um 143.97um
+box 30.895um 70.08um 31.155um 70.34um
 paint via1
-box 98.415um 140.53um 98.735um 144.96um
+box 39.89um 73.005um 40.06um 73.175um
+paint mcon
+box 39.815um 72.87um 40.135um 73.31um
 paint m1
-box 98.415um 144.58um 98.735um 145.02um
-paint m1
-box 98.355um 144.64um 98.795um 144.96um
+box 39.755um 72.93um 40.195um 73.25um
 paint m2
-box 98.445um 144.67um 98.705um 144.93um
+box 39.845um 72.96um 40.105um 73.22um
 paint via1
-box 14.74um 141.71um 15.06um 143.52um
+box 26.465um 74.315um 26.635um 74.485um
+paint mcon
+box 26.39um 70.545um 26.71um 74.545um
 paint m1
-box 14.74um 143.14um 15.06um 143.58um
+box 26.39um 70.47um 26.71um 70.91um
 paint m1
-box 14.68um 143.2um 15.12um 143.52um
+box 26.33um 70.53um 26.77um 70.85um
 paint m2
-box 14.77um 143.23um 15.03um 143.49um
+box 26.42um 70.56um 26.68um 70.82um
 paint via1
-box 99.665um 140.53um 99.985um 144.96um
+box 41.14um 71.565um 41.31um 71.735um
+paint mcon
+box 41.065um 71.43um 41.385um 71.87um
 paint m1
-box 99.665um 144.58um 99.985um 145.02um
-paint m1
-box 99.605um 144.64um 100.045um 144.96um
+box 41.005um 71.49um 41.445um 71.81um
 paint m2
-box 99.695um 144.67um 99.955um 144.93um
+box 41.095um 71.52um 41.355um 71.78um
 paint via1
-box 108.615um 140.53um 108.935um 142.56um
+box 129.29um 73.005um 129.46um 73.175um
+paint mcon
+box 129.215um 72.87um 129.535um 73.31um
 paint m1
-box 108.615um 142.18um 108.935um 142.62um
-paint m1
-box 108.555um 142.24um 108.995um 142.56um
+box 129.155um 72.93um 129.595um 73.25um
 paint m2
-box 108.645um 142.27um 108.905um 142.53um
+box 129.245um 72.96um 129.505um 73.22um
 paint via1
-box 117.565um 140.53um 117.885um 144.96um
+box 45.615um 74.315um 45.785um 74.485um
+paint mcon
+box 45.54um 71.025um 45.86um 74.545um
 paint m1
-box 117.565um 144.58um 117.885um 145.02um
+box 45.54um 70.95um 45.86um 71.39um
 paint m1
-box 117.505um 144.64um 117.945um 144.96um
+box 45.48um 71.01um 45.92um 71.33um
 paint m2
-box 117.595um 144.67um 117.855um 144.93um
+box 45.57um 71.04um 45.83um 71.3um
 paint via1
-box 104.14um 141.71um 104.46um 143.04um
+box 130.54um 73.005um 130.71um 73.175um
+paint mcon
+box 130.465um 72.87um 130.785um 73.31um
 paint m1
-box 104.14um 142.66um 104.46um 143.1um
-paint m1
-box 104.08um 142.72um 104.52um 143.04um
+box 130.405um 72.93um 130.845um 73.25um
 paint m2
-box 104.17um 142.75um 104.43um 143.01um
+box 130.495um 72.96um 130.755um 73.22um
 paint via1
-box 118.815um 140.53um 119.135um 144.96um
+box 139.49um 70.125um 139.66um 70.295um
+paint mcon
+box 139.415um 69.99um 139.735um 70.43um
 paint m1
-box 118.815um 144.58um 119.135um 145.02um
-paint m1
-box 118.755um 144.64um 119.195um 144.96um
+box 139.355um 70.05um 139.795um 70.37um
 paint m2
-box 118.845um 144.67um 119.105um 144.93um
+box 139.445um 70.08um 139.705um 70.34um
 paint via1
-box 127.765um 140.53um 128.085um 142.56um
+box 148.44um 73.005um 148.61um 73.175um
+paint mcon
+box 148.365um 72.87um 148.685um 73.31um
 paint m1
-box 127.765um 142.18um 128.085um 142.62um
-paint m1
-box 127.705um 142.24um 128.145um 142.56um
+box 148.305um 72.93um 148.745um 73.25um
 paint m2
-box 127.795um 142.27um 128.055um 142.53um
+box 148.395um 72.96um 148.655um 73.22um
 paint via1
-box 136.715um 140.53um 137.035um 144.96um
+box 135.015um 74.315um 135.185um 74.485um
+paint mcon
+box 134.94um 70.545um 135.26um 74.545um
 paint m1
-box 136.715um 144.58um 137.035um 145.02um
+box 134.94um 70.47um 135.26um 70.91um
 paint m1
-box 136.655um 144.64um 137.095um 144.96um
+box 134.88um 70.53um 135.32um 70.85um
 paint m2
-box 136.745um 144.67um 137.005um 144.93um
+box 134.97um 70.56um 135.23um 70.82um
 paint via1
-box 123.29um 141.71um 123.61um 143.04um
-paint m1
-box 123.29um 142.66um 123.61um 143.1um
-paint m1
-box 123.23um 142.72um 123.67um 143.04um
-paint m2
-box 123.32um 142.75um 123.58um 143.01um
-paint via1
-box 137.965um 140.53um 138.285um 144.48um
-paint m1
-box 137.965um 144.1um 138.285um 144.54um
-paint m1
-box 137.905um 144.16um 138.345um 144.48um
-paint m2
-box 137.995um 144.19um 138.255um 144.45um
-paint via1
-box 146.915um 140.53um 147.235um 144.48um
-paint m1
-box 146.915um 144.1um 147.235um 144.54um
-paint m1
-box 146.855um 144.16um 147.295um 144.48um
-paint m2
-box 146.945um 144.19um 147.205um 144.45um
-paint via1
-box 142.44um 141.71um 142.76um 144.48um
-paint m1
-box 142.44um 144.1um 142.76um 144.54um
-paint m1
-box 142.38um 144.16um 142.82um 144.48um
-paint m2
-box 142.47um 144.19um 142.73um 144.45um
-paint via1
-box -2.1um 144.42um 172.7um 144.92um
+box -1.4um 75um 172um 75.5um
 paint psd
-box -2.1um 144.42um 172.7um 144.92um
+box -1.4um 75um 172um 75.5um
 paint li
-box -1.8um 144.585um 172.4um 144.755um
+box -1.1um 75.165um 171.7um 75.335um
 paint psc
-box 0um 145.42um 1.4um 146.42um
+box 4.4um 76um 13.8um 80um
 paint ndiff
-box 0.14um 145.48um 0.31um 146.36um
+box 4.54um 76.06um 4.71um 79.94um
 paint ndc
-box 0.14um 145.4um 0.31um 146.44um
+box 4.54um 75.98um 4.71um 80.02um
 paint li
-box 0.14um 146.27um 0.31um 146.44um
-paint mcon
-box 1.09um 145.48um 1.26um 146.36um
+box 4.54um 75.5um 4.71um 76.06um
+paint li
+box 13.49um 76.06um 13.66um 79.94um
 paint ndc
-box 1.09um 145.4um 1.26um 146.44um
+box 13.49um 75.98um 13.66um 80.02um
 paint li
-box 1.09um 146.27um 1.26um 146.44um
-paint mcon
-box 0.45um 145.42um 0.95um 146.42um
-paint nfet
-box 0.45um 145.27um 0.95um 145.42um
-paint poly
-box 0.45um 146.42um 0.95um 146.72um
-paint poly
-box 0.45um 146.72um 0.95um 147.22um
-paint poly
-box 0.615um 146.885um 0.785um 147.055um
-paint pc
-box 0.535um 146.885um 0.865um 147.055um
+box 13.49um 75.5um 13.66um 76.06um
 paint li
-box 0.615um 146.885um 0.785um 147.62um
-paint li
-box 0.615um 147.45um 0.785um 147.62um
-paint mcon
-box 2.2um 145.42um 3.6um 146.42um
-paint ndiff
-box 2.34um 145.48um 2.51um 146.36um
-paint ndc
-box 2.34um 145.4um 2.51um 146.44um
-paint li
-box 2.34um 146.27um 2.51um 146.44um
-paint mcon
-box 3.29um 145.48um 3.46um 146.36um
-paint ndc
-box 3.29um 145.4um 3.46um 146.44um
-paint li
-box 3.29um 146.27um 3.46um 146.44um
-paint mcon
-box 2.65um 145.42um 3.15um 146.42um
-paint nfet
-box 2.65um 145.27um 3.15um 145.42um
-paint poly
-box 2.65um 146.42um 3.15um 146.72um
-paint poly
-box 2.65um 146.72um 3.15um 147.22um
-paint poly
-box 2.815um 146.885um 2.985um 147.055um
-paint pc
-box 2.735um 146.885um 3.065um 147.055um
-paint li
-box 2.815um 146.885um 2.985um 147.62um
-paint li
-box 2.815um 147.45um 2.985um 147.62um
-paint mcon
-box 4.4um 145.42um 5.8um 146.42um
-paint ndiff
-box 4.54um 145.48um 4.71um 146.36um
-paint ndc
-box 4.54um 145.4um 4.71um 146.44um
-paint li
-box 4.54um 146.27um 4.71um 146.44um
-paint mcon
-box 5.49um 145.48um 5.66um 146.36um
-paint ndc
-box 5.49um 145.4um 5.66um 146.44um
-paint li
-box 5.49um 146.27um 5.66um 146.44um
-paint mcon
-box 4.85um 145.42um 5.35um 146.42um
-paint nfet
-box 4.85um 145.27um 5.35um 145.42um
-paint poly
-box 4.85um 146.42um 5.35um 146.72um
-paint poly
-box 4.85um 146.72um 5.35um 147.22um
-paint poly
-box 5.015um 146.885um 5.185um 147.055um
-paint pc
-box 4.935um 146.885um 5.265um 147.055um
-paint li
-box 5.015um 146.885um 5.185um 147.62um
-paint li
-box 5.015um 147.45um 5.185um 147.62um
-paint mcon
-box 6.6um 145.42um 8um 146.42um
-paint ndiff
-box 6.74um 145.48um 6.91um 146.36um
-paint ndc
-box 6.74um 145.4um 6.91um 146.44um
-paint li
-box 6.74um 146.27um 6.91um 146.44um
-paint mcon
-box 7.69um 145.48um 7.86um 146.36um
-paint ndc
-box 7.69um 145.4um 7.86um 146.44um
-paint li
-box 7.69um 146.27um 7.86um 146.44um
-paint mcon
-box 7.05um 145.42um 7.55um 146.42um
-paint nfet
-box 7.05um 145.27um 7.55um 145.42um
-paint poly
-box 7.05um 146.42um 7.55um 146.72um
-paint poly
-box 7.05um 146.72um 7.55um 147.22um
-paint poly
-box 7.215um 146.885um 7.385um 147.055um
-paint pc
-box 7.135um 146.885um 7.465um 147.055um
-paint li
-box 7.215um 146.885um 7.385um 147.62um
-paint li
-box 7.215um 147.45um 7.385um 147.62um
-paint mcon
-box 8.8um 145.42um 10.2um 146.42um
-paint ndiff
-box 8.94um 145.48um 9.11um 146.36um
-paint ndc
-box 8.94um 145.4um 9.11um 146.44um
-paint li
-box 8.94um 146.27um 9.11um 146.44um
-paint mcon
-box 9.89um 145.48um 10.06um 146.36um
-paint ndc
-box 9.89um 145.4um 10.06um 146.44um
-paint li
-box 9.89um 146.27um 10.06um 146.44um
-paint mcon
-box 9.25um 145.42um 9.75um 146.42um
-paint nfet
-box 9.25um 145.27um 9.75um 145.42um
-paint poly
-box 9.25um 146.42um 9.75um 146.72um
-paint poly
-box 9.25um 146.72um 9.75um 147.22um
-paint poly
-box 9.415um 146.885um 9.585um 147.055um
-paint pc
-box 9.335um 146.885um 9.665um 147.055um
-paint li
-box 9.415um 146.885um 9.585um 147.62um
-paint li
-box 9.415um 147.45um 9.585um 147.62um
-paint mcon
-box 11um 145.42um 12.4um 146.42um
-paint ndiff
-box 11.14um 145.48um 11.31um 146.36um
-paint ndc
-box 11.14um 145.4um 11.31um 146.44um
-paint li
-box 11.14um 146.27um 11.31um 146.44um
-paint mcon
-box 12.09um 145.48um 12.26um 146.36um
-paint ndc
-box 12.09um 145.4um 12.26um 146.44um
-paint li
-box 12.09um 146.27um 12.26um 146.44um
-paint mcon
-box 11.45um 145.42um 11.95um 146.42um
-paint nfet
-box 11.45um 145.27um 11.95um 145.42um
-paint poly
-box 11.45um 146.42um 11.95um 146.72um
-paint poly
-box 11.45um 146.72um 11.95um 147.22um
-paint poly
-box 11.615um 146.885um 11.785um 147.055um
-paint pc
-box 11.535um 146.885um 11.865um 147.055um
-paint li
-box 11.615um 146.885um 11.785um 147.62um
-paint li
-box 11.615um 147.45um 11.785um 147.62um
-paint mcon
-box 13.2um 145.42um 14.6um 146.42um
-paint ndiff
-box 13.34um 145.48um 13.51um 146.36um
-paint ndc
-box 13.34um 145.4um 13.51um 146.44um
-paint li
-box 13.34um 146.27um 13.51um 146.44um
-paint mcon
-box 14.29um 145.48um 14.46um 146.36um
-paint ndc
-box 14.29um 145.4um 14.46um 146.44um
-paint li
-box 14.29um 146.27um 14.46um 146.44um
-paint mcon
-box 13.65um 145.42um 14.15um 146.42um
-paint nfet
-box 13.65um 145.27um 14.15um 145.42um
-paint poly
-box 13.65um 146.42um 14.15um 146.72um
-paint poly
-box 13.65um 146.72um 14.15um 147.22um
-paint poly
-box 13.815um 146.885um 13.985um 147.055um
-paint pc
-box 13.735um 146.885um 14.065um 147.055um
-paint li
-box 13.815um 146.885um 13.985um 147.62um
-paint li
-box 13.815um 147.45um 13.985um 147.62um
-paint mcon
-box 15.4um 145.42um 17.3um 146.42um
-paint ndiff
-box 15.54um 145.48um 15.71um 146.36um
-paint ndc
-box 15.54um 145.4um 15.71um 146.44um
-paint li
-box 15.54um 146.27um 15.71um 146.44um
-paint mcon
-box 16.99um 145.48um 17.16um 146.36um
-paint ndc
-box 16.99um 145.4um 17.16um 146.44um
-paint li
-box 16.99um 146.27um 17.16um 146.44um
-paint mcon
-box 15.85um 145.42um 16.85um 146.42um
-paint nfet
-box 15.85um 145.27um 16.85um 145.42um
-paint poly
-box 15.85um 146.42um 16.85um 146.72um
-paint poly
-box 15.85um 146.72um 16.85um 147.22um
-paint poly
-box 16.265um 146.885um 16.435um 147.055um
-paint pc
-box 16.185um 146.885um 16.515um 147.055um
-paint li
-box 16.265um 146.885um 16.435um 147.62um
-paint li
-box 16.265um 147.45um 16.435um 147.62um
-paint mcon
-box 18.1um 145.42um 20um 146.42um
-paint ndiff
-box 18.24um 145.48um 18.41um 146.36um
-paint ndc
-box 18.24um 145.4um 18.41um 146.44um
-paint li
-box 18.24um 146.27um 18.41um 146.44um
-paint mcon
-box 19.69um 145.48um 19.86um 146.36um
-paint ndc
-box 19.69um 145.4um 19.86um 146.44um
-paint li
-box 19.69um 146.27um 19.86um 146.44um
-paint mcon
-box 18.55um 145.42um 19.55um 146.42um
-paint nfet
-box 18.55um 145.27um 19.55um 145.42um
-paint poly
-box 18.55um 146.42um 19.55um 146.72um
-paint poly
-box 18.55um 146.72um 19.55um 147.22um
-paint poly
-box 18.965um 146.885um 19.135um 147.055um
-paint pc
-box 18.885um 146.885um 19.215um 147.055um
-paint li
-box 18.965um 146.885um 19.135um 147.62um
-paint li
-box 18.965um 147.45um 19.135um 147.62um
-paint mcon
-box 20.8um 145.42um 22.7um 146.42um
-paint ndiff
-box 20.94um 145.48um 21.11um 146.36um
-paint ndc
-box 20.94um 145.4um 21.11um 146.44um
-paint li
-box 20.94um 146.27um 21.11um 146.44um
-paint mcon
-box 22.39um 145.48um 22.56um 146.36um
-paint ndc
-box 22.39um 145.4um 22.56um 146.44um
-paint li
-box 22.39um 146.27um 22.56um 146.44um
-paint mcon
-box 21.25um 145.42um 22.25um 146.42um
-paint nfet
-box 21.25um 145.27um 22.25um 145.42um
-paint poly
-box 21.25um 146.42um 22.25um 146.72um
-paint poly
-box 21.25um 146.72um 22.25um 147.22um
-paint poly
-box 21.665um 146.885um 21.835um 147.055um
-paint pc
-box 21.585um 146.885um 21.915um 147.055um
-paint li
-box 21.665um 146.885um 21.835um 147.62um
-paint li
-box 21.665um 147.45um 21.835um 147.62um
-paint mcon
-box 23.5um 145.42um 25.4um 146.42um
-paint ndiff
-box 23.64um 145.48um 23.81um 146.36um
-paint ndc
-box 23.64um 145.4um 23.81um 146.44um
-paint li
-box 23.64um 146.27um 23.81um 146.44um
-paint mcon
-box 25.09um 145.48um 25.26um 146.36um
-paint ndc
-box 25.09um 145.4um 25.26um 146.44um
-paint li
-box 25.09um 146.27um 25.26um 146.44um
-paint mcon
-box 23.95um 145.42um 24.95um 146.42um
-paint nfet
-box 23.95um 145.27um 24.95um 145.42um
-paint poly
-box 23.95um 146.42um 24.95um 146.72um
-paint poly
-box 23.95um 146.72um 24.95um 147.22um
-paint poly
-box 24.365um 146.885um 24.535um 147.055um
-paint pc
-box 24.285um 146.885um 24.615um 147.055um
-paint li
-box 24.365um 146.885um 24.535um 147.62um
-paint li
-box 24.365um 147.45um 24.535um 147.62um
-paint mcon
-box 26.2um 145.42um 28.1um 146.42um
-paint ndiff
-box 26.34um 145.48um 26.51um 146.36um
-paint ndc
-box 26.34um 145.4um 26.51um 146.44um
-paint li
-box 26.34um 146.27um 26.51um 146.44um
-paint mcon
-box 27.79um 145.48um 27.96um 146.36um
-paint ndc
-box 27.79um 145.4um 27.96um 146.44um
-paint li
-box 27.79um 146.27um 27.96um 146.44um
-paint mcon
-box 26.65um 145.42um 27.65um 146.42um
-paint nfet
-box 26.65um 145.27um 27.65um 145.42um
-paint poly
-box 26.65um 146.42um 27.65um 146.72um
-paint poly
-box 26.65um 146.72um 27.65um 147.22um
-paint poly
-box 27.065um 146.885um 27.235um 147.055um
-paint pc
-box 26.985um 146.885um 27.315um 147.055um
-paint li
-box 27.065um 146.885um 27.235um 147.62um
-paint li
-box 27.065um 147.45um 27.235um 147.62um
-paint mcon
-box 28.9um 145.42um 30.8um 146.42um
-paint ndiff
-box 29.04um 145.48um 29.21um 146.36um
-paint ndc
-box 29.04um 145.4um 29.21um 146.44um
-paint li
-box 29.04um 146.27um 29.21um 146.44um
-paint mcon
-box 30.49um 145.48um 30.66um 146.36um
-paint ndc
-box 30.49um 145.4um 30.66um 146.44um
-paint li
-box 30.49um 146.27um 30.66um 146.44um
-paint mcon
-box 29.35um 145.42um 30.35um 146.42um
-paint nfet
-box 29.35um 145.27um 30.35um 145.42um
-paint poly
-box 29.35um 146.42um 30.35um 146.72um
-paint poly
-box 29.35um 146.72um 30.35um 147.22um
-paint poly
-box 29.765um 146.885um 29.935um 147.055um
-paint pc
-box 29.685um 146.885um 30.015um 147.055um
-paint li
-box 29.765um 146.885um 29.935um 147.62um
-paint li
-box 29.765um 147.45um 29.935um 147.62um
-paint mcon
-box 31.6um 145.42um 33.5um 146.42um
-paint ndiff
-box 31.74um 145.48um 31.91um 146.36um
-paint ndc
-box 31.74um 145.4um 31.91um 146.44um
-paint li
-box 31.74um 146.27um 31.91um 146.44um
-paint mcon
-box 33.19um 145.48um 33.36um 146.36um
-paint ndc
-box 33.19um 145.4um 33.36um 146.44um
-paint li
-box 33.19um 146.27um 33.36um 146.44um
-paint mcon
-box 32.05um 145.42um 33.05um 146.42um
-paint nfet
-box 32.05um 145.27um 33.05um 145.42um
-paint poly
-box 32.05um 146.42um 33.05um 146.72um
-paint poly
-box 32.05um 146.72um 33.05um 147.22um
-paint poly
-box 32.465um 146.885um 32.635um 147.055um
-paint pc
-box 32.385um 146.885um 32.715um 147.055um
-paint li
-box 32.465um 146.885um 32.635um 147.62um
-paint li
-box 32.465um 147.45um 32.635um 147.62um
-paint mcon
-box 34.3um 145.42um 39.2um 145.84um
-paint ndiff
-box 34.44um 145.48um 34.61um 145.78um
-paint ndc
-box 34.44um 145.4um 34.61um 145.86um
-paint li
-box 34.44um 145.69um 34.61um 145.86um
-paint mcon
-box 38.89um 145.48um 39.06um 145.78um
-paint ndc
-box 38.89um 145.4um 39.06um 145.86um
-paint li
-box 38.89um 145.69um 39.06um 145.86um
-paint mcon
-box 34.75um 145.42um 38.75um 145.84um
+box 4.85um 76um 13.35um 80um
 paint nfetlvt
-box 34.75um 145.27um 38.75um 145.42um
+box 4.85um 75.85um 13.35um 76um
 paint poly
-box 34.75um 145.84um 38.75um 146.14um
+box 4.85um 80um 13.35um 80.3um
 paint poly
-box 34.75um 146.14um 38.75um 146.64um
+box 4.85um 80.3um 13.35um 80.8um
 paint poly
-box 36.665um 146.305um 36.835um 146.475um
+box 9.015um 80.465um 9.185um 80.635um
 paint pc
-box 36.585um 146.305um 36.915um 146.475um
+box 8.935um 80.465um 9.265um 80.635um
 paint li
-box 36.665um 146.305um 36.835um 147.04um
+box 9.015um 80.55um 9.185um 82.25um
 paint li
-box 36.665um 146.87um 36.835um 147.04um
-paint mcon
-box 40um 145.42um 44.9um 145.84um
+box 14.6um 76um 156um 80um
 paint ndiff
-box 40.14um 145.48um 40.31um 145.78um
+box 14.74um 76.06um 14.91um 79.94um
 paint ndc
-box 40.14um 145.4um 40.31um 145.86um
+box 14.74um 75.98um 14.91um 80.02um
 paint li
-box 40.14um 145.69um 40.31um 145.86um
-paint mcon
-box 44.59um 145.48um 44.76um 145.78um
+box 23.55um 76um 23.85um 80um
+label MV10_N1 c ndiff
+box 32.35um 76um 32.65um 80um
+label MV10_N2 c ndiff
+box 41.15um 76um 41.45um 80um
+label MV10_N3 c ndiff
+box 49.95um 76um 50.25um 80um
+label MV10_N4 c ndiff
+box 58.75um 76um 59.05um 80um
+label MV10_N5 c ndiff
+box 67.55um 76um 67.85um 80um
+label MV10_N6 c ndiff
+box 76.35um 76um 76.65um 80um
+label MV10_N7 c ndiff
+box 85.15um 76um 85.45um 80um
+label MV10_N8 c ndiff
+box 93.95um 76um 94.25um 80um
+label MV10_N9 c ndiff
+box 102.75um 76um 103.05um 80um
+label MV10_N10 c ndiff
+box 111.55um 76um 111.85um 80um
+label MV10_N11 c ndiff
+box 120.35um 76um 120.65um 80um
+label MV10_N12 c ndiff
+box 129.15um 76um 129.45um 80um
+label MV10_N13 c ndiff
+box 137.95um 76um 138.25um 80um
+label MV10_N14 c ndiff
+box 146.75um 76um 147.05um 80um
+label MV10_N15 c ndiff
+box 155.69um 76.06um 155.86um 79.94um
 paint ndc
-box 44.59um 145.4um 44.76um 145.86um
+box 155.69um 75.98um 155.86um 80.02um
 paint li
-box 44.59um 145.69um 44.76um 145.86um
-paint mcon
-box 40.45um 145.42um 44.45um 145.84um
+box 15.05um 76um 23.55um 80um
 paint nfetlvt
-box 40.45um 145.27um 44.45um 145.42um
+box 15.05um 75.85um 23.55um 76um
 paint poly
-box 40.45um 145.84um 44.45um 146.14um
+box 15.05um 80um 23.55um 80.3um
 paint poly
-box 40.45um 146.14um 44.45um 146.64um
-paint poly
-box 42.365um 146.305um 42.535um 146.475um
-paint pc
-box 42.285um 146.305um 42.615um 146.475um
-paint li
-box 42.365um 146.305um 42.535um 147.04um
-paint li
-box 42.365um 146.87um 42.535um 147.04um
-paint mcon
-box 45.7um 145.42um 50.6um 145.84um
-paint ndiff
-box 45.84um 145.48um 46.01um 145.78um
-paint ndc
-box 45.84um 145.4um 46.01um 145.86um
-paint li
-box 45.84um 145.69um 46.01um 145.86um
-paint mcon
-box 50.29um 145.48um 50.46um 145.78um
-paint ndc
-box 50.29um 145.4um 50.46um 145.86um
-paint li
-box 50.29um 145.69um 50.46um 145.86um
-paint mcon
-box 46.15um 145.42um 50.15um 145.84um
+box 23.85um 76um 32.35um 80um
 paint nfetlvt
-box 46.15um 145.27um 50.15um 145.42um
+box 23.85um 75.85um 32.35um 76um
 paint poly
-box 46.15um 145.84um 50.15um 146.14um
+box 23.85um 80um 32.35um 80.3um
 paint poly
-box 46.15um 146.14um 50.15um 146.64um
+box 32.65um 76um 41.15um 80um
+paint nfetlvt
+box 32.65um 75.85um 41.15um 76um
 paint poly
-box 48.065um 146.305um 48.235um 146.475um
+box 32.65um 80um 41.15um 80.3um
+paint poly
+box 41.45um 76um 49.95um 80um
+paint nfetlvt
+box 41.45um 75.85um 49.95um 76um
+paint poly
+box 41.45um 80um 49.95um 80.3um
+paint poly
+box 50.25um 76um 58.75um 80um
+paint nfetlvt
+box 50.25um 75.85um 58.75um 76um
+paint poly
+box 50.25um 80um 58.75um 80.3um
+paint poly
+box 59.05um 76um 67.55um 80um
+paint nfetlvt
+box 59.05um 75.85um 67.55um 76um
+paint poly
+box 59.05um 80um 67.55um 80.3um
+paint poly
+box 67.85um 76um 76.35um 80um
+paint nfetlvt
+box 67.85um 75.85um 76.35um 76um
+paint poly
+box 67.85um 80um 76.35um 80.3um
+paint poly
+box 76.65um 76um 85.15um 80um
+paint nfetlvt
+box 76.65um 75.85um 85.15um 76um
+paint poly
+box 76.65um 80um 85.15um 80.3um
+paint poly
+box 85.45um 76um 93.95um 80um
+paint nfetlvt
+box 85.45um 75.85um 93.95um 76um
+paint poly
+box 85.45um 80um 93.95um 80.3um
+paint poly
+box 94.25um 76um 102.75um 80um
+paint nfetlvt
+box 94.25um 75.85um 102.75um 76um
+paint poly
+box 94.25um 80um 102.75um 80.3um
+paint poly
+box 103.05um 76um 111.55um 80um
+paint nfetlvt
+box 103.05um 75.85um 111.55um 76um
+paint poly
+box 103.05um 80um 111.55um 80.3um
+paint poly
+box 111.85um 76um 120.35um 80um
+paint nfetlvt
+box 111.85um 75.85um 120.35um 76um
+paint poly
+box 111.85um 80um 120.35um 80.3um
+paint poly
+box 120.65um 76um 129.15um 80um
+paint nfetlvt
+box 120.65um 75.85um 129.15um 76um
+paint poly
+box 120.65um 80um 129.15um 80.3um
+paint poly
+box 129.45um 76um 137.95um 80um
+paint nfetlvt
+box 129.45um 75.85um 137.95um 76um
+paint poly
+box 129.45um 80um 137.95um 80.3um
+paint poly
+box 138.25um 76um 146.75um 80um
+paint nfetlvt
+box 138.25um 75.85um 146.75um 76um
+paint poly
+box 138.25um 80um 146.75um 80.3um
+paint poly
+box 147.05um 76um 155.55um 80um
+paint nfetlvt
+box 147.05um 75.85um 155.55um 76um
+paint poly
+box 147.05um 80um 155.55um 80.3um
+paint poly
+box 15.05um 80.3um 155.55um 80.8um
+paint poly
+box 19.215um 80.465um 19.385um 80.635um
 paint pc
-box 47.985um 146.305um 48.315um 146.475um
+box 19.135um 80.465um 19.465um 80.635um
 paint li
-box 48.065um 146.305um 48.235um 147.04um
-paint li
-box 48.065um 146.87um 48.235um 147.04um
-paint mcon
-box 51.4um 145.42um 53.3um 145.84um
+box 156.8um 76um 166.2um 80um
 paint ndiff
-box 51.54um 145.48um 51.71um 145.78um
+box 156.94um 76.06um 157.11um 79.94um
 paint ndc
-box 51.54um 145.4um 51.71um 145.86um
+box 156.94um 75.98um 157.11um 80.02um
 paint li
-box 51.54um 145.69um 51.71um 145.86um
-paint mcon
-box 52.99um 145.48um 53.16um 145.78um
+box 156.94um 75.5um 157.11um 76.06um
+paint li
+box 165.89um 76.06um 166.06um 79.94um
 paint ndc
-box 52.99um 145.4um 53.16um 145.86um
+box 165.89um 75.98um 166.06um 80.02um
 paint li
-box 52.99um 145.69um 53.16um 145.86um
-paint mcon
-box 51.85um 145.42um 52.85um 145.84um
-paint nfet
-box 51.85um 145.27um 52.85um 145.42um
+box 165.89um 75.5um 166.06um 76.06um
+paint li
+box 157.25um 76um 165.75um 80um
+paint nfetlvt
+box 157.25um 75.85um 165.75um 76um
 paint poly
-box 51.85um 145.84um 52.85um 146.14um
+box 157.25um 80um 165.75um 80.3um
 paint poly
-box 51.85um 146.14um 52.85um 146.64um
+box 157.25um 80.3um 165.75um 80.8um
 paint poly
-box 52.265um 146.305um 52.435um 146.475um
+box 161.415um 80.465um 161.585um 80.635um
 paint pc
-box 52.185um 146.305um 52.515um 146.475um
+box 161.335um 80.465um 161.665um 80.635um
 paint li
-box 52.265um 146.305um 52.435um 147.04um
+box 161.415um 80.55um 161.585um 82.25um
 paint li
-box 52.265um 146.87um 52.435um 147.04um
+box 14.74um 76.275um 14.91um 76.445um
 paint mcon
-box 54.1um 145.42um 75um 149.42um
-paint ndiff
-box 54.24um 145.48um 54.41um 149.36um
-paint ndc
-box 54.24um 145.4um 54.41um 149.44um
-paint li
-box 54.24um 149.27um 54.41um 149.44um
+box 14.665um 76.14um 14.985um 76.58um
+paint m1
+box 14.605um 76.2um 15.045um 76.52um
+paint m2
+box 14.695um 76.23um 14.955um 76.49um
+paint via1
+box 155.69um 76.755um 155.86um 76.925um
 paint mcon
-box 74.69um 145.48um 74.86um 149.36um
-paint ndc
-box 74.69um 145.4um 74.86um 149.44um
-paint li
-box 74.69um 149.27um 74.86um 149.44um
+box 155.615um 76.62um 155.935um 77.06um
+paint m1
+box 155.555um 76.68um 155.995um 77um
+paint m2
+box 155.645um 76.71um 155.905um 76.97um
+paint via1
+box 19.215um 80.465um 19.385um 80.635um
 paint mcon
-box 54.55um 145.42um 74.55um 149.42um
-paint nfet
-box 54.55um 145.27um 74.55um 145.42um
-paint poly
-box 54.55um 149.42um 74.55um 149.72um
-paint poly
-box 54.55um 149.72um 74.55um 150.22um
-paint poly
-box 64.465um 149.885um 64.635um 150.055um
-paint pc
-box 64.385um 149.885um 64.715um 150.055um
-paint li
-box 64.465um 149.885um 64.635um 150.62um
-paint li
-box 64.465um 150.45um 64.635um 150.62um
-paint mcon
-box 75.8um 145.42um 96.7um 149.42um
-paint ndiff
-box 75.94um 145.48um 76.11um 149.36um
-paint ndc
-box 75.94um 145.4um 76.11um 149.44um
-paint li
-box 75.94um 149.27um 76.11um 149.44um
-paint mcon
-box 96.39um 145.48um 96.56um 149.36um
-paint ndc
-box 96.39um 145.4um 96.56um 149.44um
-paint li
-box 96.39um 149.27um 96.56um 149.44um
-paint mcon
-box 76.25um 145.42um 96.25um 149.42um
-paint nfet
-box 76.25um 145.27um 96.25um 145.42um
-paint poly
-box 76.25um 149.42um 96.25um 149.72um
-paint poly
-box 76.25um 149.72um 96.25um 150.22um
-paint poly
-box 86.165um 149.885um 86.335um 150.055um
-paint pc
-box 86.085um 149.885um 86.415um 150.055um
-paint li
-box 86.165um 149.885um 86.335um 150.62um
-paint li
-box 86.165um 150.45um 86.335um 150.62um
-paint mcon
-box 0.065um 146.21um 0.385um 163.24um
+box 19.14um 77.175um 19.46um 80.695um
 paint m1
-box 0.065um 162.86um 0.385um 163.3um
+box 19.14um 77.1um 19.46um 77.54um
 paint m1
-box 0.005um 162.92um 0.445um 163.24um
+box 19.08um 77.16um 19.52um 77.48um
 paint m2
-box 0.095um 162.95um 0.355um 163.21um
+box 19.17um 77.19um 19.43um 77.45um
 paint via1
-box 1.015um 146.21um 1.335um 163.24um
-paint m1
-box 1.015um 162.86um 1.335um 163.3um
-paint m1
-box 0.955um 162.92um 1.395um 163.24um
-paint m2
-box 1.045um 162.95um 1.305um 163.21um
-paint via1
-box 0.54um 147.39um 0.86um 163.24um
-paint m1
-box 0.54um 162.86um 0.86um 163.3um
-paint m1
-box 0.48um 162.92um 0.92um 163.24um
-paint m2
-box 0.57um 162.95um 0.83um 163.21um
-paint via1
-box 2.265um 146.21um 2.585um 157um
-paint m1
-box 2.265um 156.62um 2.585um 157.06um
-paint m1
-box 2.205um 156.68um 2.645um 157um
-paint m2
-box 2.295um 156.71um 2.555um 156.97um
-paint via1
-box 3.215um 146.21um 3.535um 163.24um
-paint m1
-box 3.215um 162.86um 3.535um 163.3um
-paint m1
-box 3.155um 162.92um 3.595um 163.24um
-paint m2
-box 3.245um 162.95um 3.505um 163.21um
-paint via1
-box 2.74um 147.39um 3.06um 154.12um
-paint m1
-box 2.74um 153.74um 3.06um 154.18um
-paint m1
-box 2.68um 153.8um 3.12um 154.12um
-paint m2
-box 2.77um 153.83um 3.03um 154.09um
-paint via1
-box 4.465um 146.21um 4.785um 157.48um
-paint m1
-box 4.465um 157.1um 4.785um 157.54um
-paint m1
-box 4.405um 157.16um 4.845um 157.48um
-paint m2
-box 4.495um 157.19um 4.755um 157.45um
-paint via1
-box 5.415um 146.21um 5.735um 157um
-paint m1
-box 5.415um 156.62um 5.735um 157.06um
-paint m1
-box 5.355um 156.68um 5.795um 157um
-paint m2
-box 5.445um 156.71um 5.705um 156.97um
-paint via1
-box 4.94um 147.39um 5.26um 154.6um
-paint m1
-box 4.94um 154.22um 5.26um 154.66um
-paint m1
-box 4.88um 154.28um 5.32um 154.6um
-paint m2
-box 4.97um 154.31um 5.23um 154.57um
-paint via1
-box 6.665um 146.21um 6.985um 157.96um
-paint m1
-box 6.665um 157.58um 6.985um 158.02um
-paint m1
-box 6.605um 157.64um 7.045um 157.96um
-paint m2
-box 6.695um 157.67um 6.955um 157.93um
-paint via1
-box 7.615um 146.21um 7.935um 157.48um
-paint m1
-box 7.615um 157.1um 7.935um 157.54um
-paint m1
-box 7.555um 157.16um 7.995um 157.48um
-paint m2
-box 7.645um 157.19um 7.905um 157.45um
-paint via1
-box 7.14um 147.39um 7.46um 155.08um
-paint m1
-box 7.14um 154.7um 7.46um 155.14um
-paint m1
-box 7.08um 154.76um 7.52um 155.08um
-paint m2
-box 7.17um 154.79um 7.43um 155.05um
-paint via1
-box 8.865um 146.21um 9.185um 158.44um
-paint m1
-box 8.865um 158.06um 9.185um 158.5um
-paint m1
-box 8.805um 158.12um 9.245um 158.44um
-paint m2
-box 8.895um 158.15um 9.155um 158.41um
-paint via1
-box 9.815um 146.21um 10.135um 157.96um
-paint m1
-box 9.815um 157.58um 10.135um 158.02um
-paint m1
-box 9.755um 157.64um 10.195um 157.96um
-paint m2
-box 9.845um 157.67um 10.105um 157.93um
-paint via1
-box 9.34um 147.39um 9.66um 155.56um
-paint m1
-box 9.34um 155.18um 9.66um 155.62um
-paint m1
-box 9.28um 155.24um 9.72um 155.56um
-paint m2
-box 9.37um 155.27um 9.63um 155.53um
-paint via1
-box 11.065um 146.21um 11.385um 158.92um
-paint m1
-box 11.065um 158.54um 11.385um 158.98um
-paint m1
-box 11.005um 158.6um 11.445um 158.92um
-paint m2
-box 11.095um 158.63um 11.355um 158.89um
-paint via1
-box 12.015um 146.21um 12.335um 158.44um
-paint m1
-box 12.015um 158.06um 12.335um 158.5um
-paint m1
-box 11.955um 158.12um 12.395um 158.44um
-paint m2
-box 12.045um 158.15um 12.305um 158.41um
-paint via1
-box 11.54um 147.39um 11.86um 156.04um
-paint m1
-box 11.54um 155.66um 11.86um 156.1um
-paint m1
-box 11.48um 155.72um 11.92um 156.04um
-paint m2
-box 11.57um 155.75um 11.83um 156.01um
-paint via1
-box 13.265um 146.21um 13.585um 159.4um
-paint m1
-box 13.265um 159.02um 13.585um 159.46um
-paint m1
-box 13.205um 159.08um 13.645um 159.4um
-paint m2
-box 13.295um 159.11um 13.555um 159.37um
-paint via1
-box 14.215um 146.21um 14.535um 158.92um
-paint m1
-box 14.215um 158.54um 14.535um 158.98um
-paint m1
-box 14.155um 158.6um 14.595um 158.92um
-paint m2
-box 14.245um 158.63um 14.505um 158.89um
-paint via1
-box 13.74um 147.39um 14.06um 156.52um
-paint m1
-box 13.74um 156.14um 14.06um 156.58um
-paint m1
-box 13.68um 156.2um 14.12um 156.52um
-paint m2
-box 13.77um 156.23um 14.03um 156.49um
-paint via1
-box 15.465um 146.21um 15.785um 154.12um
-paint m1
-box 15.465um 153.74um 15.785um 154.18um
-paint m1
-box 15.405um 153.8um 15.845um 154.12um
-paint m2
-box 15.495um 153.83um 15.755um 154.09um
-paint via1
-box 16.915um 146.21um 17.235um 163.24um
-paint m1
-box 16.915um 162.86um 17.235um 163.3um
-paint m1
-box 16.855um 162.92um 17.295um 163.24um
-paint m2
-box 16.945um 162.95um 17.205um 163.21um
-paint via1
-box 16.19um 147.39um 16.51um 159.88um
-paint m1
-box 16.19um 159.5um 16.51um 159.94um
-paint m1
-box 16.13um 159.56um 16.57um 159.88um
-paint m2
-box 16.22um 159.59um 16.48um 159.85um
-paint via1
-box 18.165um 146.21um 18.485um 154.6um
-paint m1
-box 18.165um 154.22um 18.485um 154.66um
-paint m1
-box 18.105um 154.28um 18.545um 154.6um
-paint m2
-box 18.195um 154.31um 18.455um 154.57um
-paint via1
-box 19.615um 146.21um 19.935um 163.24um
-paint m1
-box 19.615um 162.86um 19.935um 163.3um
-paint m1
-box 19.555um 162.92um 19.995um 163.24um
-paint m2
-box 19.645um 162.95um 19.905um 163.21um
-paint via1
-box 18.89um 147.39um 19.21um 160.36um
-paint m1
-box 18.89um 159.98um 19.21um 160.42um
-paint m1
-box 18.83um 160.04um 19.27um 160.36um
-paint m2
-box 18.92um 160.07um 19.18um 160.33um
-paint via1
-box 20.865um 146.21um 21.185um 155.08um
-paint m1
-box 20.865um 154.7um 21.185um 155.14um
-paint m1
-box 20.805um 154.76um 21.245um 155.08um
-paint m2
-box 20.895um 154.79um 21.155um 155.05um
-paint via1
-box 22.315um 146.21um 22.635um 163.24um
-paint m1
-box 22.315um 162.86um 22.635um 163.3um
-paint m1
-box 22.255um 162.92um 22.695um 163.24um
-paint m2
-box 22.345um 162.95um 22.605um 163.21um
-paint via1
-box 21.59um 147.39um 21.91um 160.84um
-paint m1
-box 21.59um 160.46um 21.91um 160.9um
-paint m1
-box 21.53um 160.52um 21.97um 160.84um
-paint m2
-box 21.62um 160.55um 21.88um 160.81um
-paint via1
-box 23.565um 146.21um 23.885um 155.56um
-paint m1
-box 23.565um 155.18um 23.885um 155.62um
-paint m1
-box 23.505um 155.24um 23.945um 155.56um
-paint m2
-box 23.595um 155.27um 23.855um 155.53um
-paint via1
-box 25.015um 146.21um 25.335um 163.24um
-paint m1
-box 25.015um 162.86um 25.335um 163.3um
-paint m1
-box 24.955um 162.92um 25.395um 163.24um
-paint m2
-box 25.045um 162.95um 25.305um 163.21um
-paint via1
-box 24.29um 147.39um 24.61um 161.32um
-paint m1
-box 24.29um 160.94um 24.61um 161.38um
-paint m1
-box 24.23um 161um 24.67um 161.32um
-paint m2
-box 24.32um 161.03um 24.58um 161.29um
-paint via1
-box 26.265um 146.21um 26.585um 156.04um
-paint m1
-box 26.265um 155.66um 26.585um 156.1um
-paint m1
-box 26.205um 155.72um 26.645um 156.04um
-paint m2
-box 26.295um 155.75um 26.555um 156.01um
-paint via1
-box 27.715um 146.21um 28.035um 163.24um
-paint m1
-box 27.715um 162.86um 28.035um 163.3um
-paint m1
-box 27.655um 162.92um 28.095um 163.24um
-paint m2
-box 27.745um 162.95um 28.005um 163.21um
-paint via1
-box 26.99um 147.39um 27.31um 161.8um
-paint m1
-box 26.99um 161.42um 27.31um 161.86um
-paint m1
-box 26.93um 161.48um 27.37um 161.8um
-paint m2
-box 27.02um 161.51um 27.28um 161.77um
-paint via1
-box 28.965um 146.21um 29.285um 156.52um
-paint m1
-box 28.965um 156.14um 29.285um 156.58um
-paint m1
-box 28.905um 156.2um 29.345um 156.52um
-paint m2
-box 28.995um 156.23um 29.255um 156.49um
-paint via1
-box 30.415um 146.21um 30.735um 163.24um
-paint m1
-box 30.415um 162.86um 30.735um 163.3um
-paint m1
-box 30.355um 162.92um 30.795um 163.24um
-paint m2
-box 30.445um 162.95um 30.705um 163.21um
-paint via1
-box 29.69um 147.39um 30.01um 162.28um
-paint m1
-box 29.69um 161.9um 30.01um 162.34um
-paint m1
-box 29.63um 161.96um 30.07um 162.28um
-paint m2
-box 29.72um 161.99um 29.98um 162.25um
-paint via1
-box 31.665um 146.21um 31.985um 152.68um
-paint m1
-box 31.665um 152.3um 31.985um 152.74um
-paint m1
-box 31.605um 152.36um 32.045um 152.68um
-paint m2
-box 31.695um 152.39um 31.955um 152.65um
-paint via1
-box 33.115um 146.21um 33.435um 163.24um
-paint m1
-box 33.115um 162.86um 33.435um 163.3um
-paint m1
-box 33.055um 162.92um 33.495um 163.24um
-paint m2
-box 33.145um 162.95um 33.405um 163.21um
-paint via1
-box 32.39um 147.39um 32.71um 162.76um
-paint m1
-box 32.39um 162.38um 32.71um 162.82um
-paint m1
-box 32.33um 162.44um 32.77um 162.76um
-paint m2
-box 32.42um 162.47um 32.68um 162.73um
-paint via1
-box 34.365um 145.63um 34.685um 153.16um
-paint m1
-box 34.365um 152.78um 34.685um 153.22um
-paint m1
-box 34.305um 152.84um 34.745um 153.16um
-paint m2
-box 34.395um 152.87um 34.655um 153.13um
-paint via1
-box 38.815um 145.63um 39.135um 152.2um
-paint m1
-box 38.815um 151.82um 39.135um 152.26um
-paint m1
-box 38.755um 151.88um 39.195um 152.2um
-paint m2
-box 38.845um 151.91um 39.105um 152.17um
-paint via1
-box 36.59um 146.81um 36.91um 152.68um
-paint m1
-box 36.59um 152.3um 36.91um 152.74um
-paint m1
-box 36.53um 152.36um 36.97um 152.68um
-paint m2
-box 36.62um 152.39um 36.88um 152.65um
-paint via1
-box 40.065um 145.63um 40.385um 153.16um
-paint m1
-box 40.065um 152.78um 40.385um 153.22um
-paint m1
-box 40.005um 152.84um 40.445um 153.16um
-paint m2
-box 40.095um 152.87um 40.355um 153.13um
-paint via1
-box 44.515um 145.63um 44.835um 151.72um
-paint m1
-box 44.515um 151.34um 44.835um 151.78um
-paint m1
-box 44.455um 151.4um 44.895um 151.72um
-paint m2
-box 44.545um 151.43um 44.805um 151.69um
-paint via1
-box 42.29um 146.81um 42.61um 152.68um
-paint m1
-box 42.29um 152.3um 42.61um 152.74um
-paint m1
-box 42.23um 152.36um 42.67um 152.68um
-paint m2
-box 42.32um 152.39um 42.58um 152.65um
-paint via1
-box 45.765um 145.63um 46.085um 153.16um
-paint m1
-box 45.765um 152.78um 46.085um 153.22um
-paint m1
-box 45.705um 152.84um 46.145um 153.16um
-paint m2
-box 45.795um 152.87um 46.055um 153.13um
-paint via1
-box 50.215um 145.63um 50.535um 151.24um
-paint m1
-box 50.215um 150.86um 50.535um 151.3um
-paint m1
-box 50.155um 150.92um 50.595um 151.24um
-paint m2
-box 50.245um 150.95um 50.505um 151.21um
-paint via1
-box 47.99um 146.81um 48.31um 152.68um
-paint m1
-box 47.99um 152.3um 48.31um 152.74um
-paint m1
-box 47.93um 152.36um 48.37um 152.68um
-paint m2
-box 48.02um 152.39um 48.28um 152.65um
-paint via1
-box 51.465um 145.63um 51.785um 153.64um
-paint m1
-box 51.465um 153.26um 51.785um 153.7um
-paint m1
-box 51.405um 153.32um 51.845um 153.64um
-paint m2
-box 51.495um 153.35um 51.755um 153.61um
-paint via1
-box 52.915um 145.63um 53.235um 163.24um
-paint m1
-box 52.915um 162.86um 53.235um 163.3um
-paint m1
-box 52.855um 162.92um 53.295um 163.24um
-paint m2
-box 52.945um 162.95um 53.205um 163.21um
-paint via1
-box 52.19um 146.81um 52.51um 152.68um
-paint m1
-box 52.19um 152.3um 52.51um 152.74um
-paint m1
-box 52.13um 152.36um 52.57um 152.68um
-paint m2
-box 52.22um 152.39um 52.48um 152.65um
-paint via1
-box 54.165um 149.21um 54.485um 163.24um
-paint m1
-box 54.165um 162.86um 54.485um 163.3um
-paint m1
-box 54.105um 162.92um 54.545um 163.24um
-paint m2
-box 54.195um 162.95um 54.455um 163.21um
-paint via1
-box 74.615um 149.21um 74.935um 163.24um
-paint m1
-box 74.615um 162.86um 74.935um 163.3um
-paint m1
-box 74.555um 162.92um 74.995um 163.24um
-paint m2
-box 74.645um 162.95um 74.905um 163.21um
-paint via1
-box 64.39um 150.39um 64.71um 153.64um
-paint m1
-box 64.39um 153.26um 64.71um 153.7um
-paint m1
-box 64.33um 153.32um 64.77um 153.64um
-paint m2
-box 64.42um 153.35um 64.68um 153.61um
-paint via1
-box 75.865um 149.21um 76.185um 163.24um
-paint m1
-box 75.865um 162.86um 76.185um 163.3um
-paint m1
-box 75.805um 162.92um 76.245um 163.24um
-paint m2
-box 75.895um 162.95um 76.155um 163.21um
-paint via1
-box 96.315um 149.21um 96.635um 163.24um
-paint m1
-box 96.315um 162.86um 96.635um 163.3um
-paint m1
-box 96.255um 162.92um 96.695um 163.24um
-paint m2
-box 96.345um 162.95um 96.605um 163.21um
-paint via1
-box 86.09um 150.39um 86.41um 163.24um
-paint m1
-box 86.09um 162.86um 86.41um 163.3um
-paint m1
-box 86.03um 162.92um 86.47um 163.24um
-paint m2
-box 86.12um 162.95um 86.38um 163.21um
-paint via1
-box -2.1um 162.7um 172.7um 163.2um
+box -1.4um 82.25um 172um 82.75um
 paint psd
-box -2.1um 162.7um 172.7um 163.2um
+box -1.4um 82.25um 172um 82.75um
 paint li
-box -1.8um 162.865um 172.4um 163.035um
+box -1.1um 82.415um 171.7um 82.585um
 paint psc
-box 0um 163.7um 9.4um 167.7um
+box 6.7um 83.25um 16.1um 87.25um
 paint ndiff
-box 0.14um 163.76um 0.31um 167.64um
+box 6.84um 83.31um 7.01um 87.19um
 paint ndc
-box 0.14um 163.68um 0.31um 167.72um
+box 6.84um 83.23um 7.01um 87.27um
 paint li
-box 0.14um 167.55um 0.31um 167.72um
-paint mcon
-box 9.09um 163.76um 9.26um 167.64um
+box 6.84um 82.75um 7.01um 83.31um
+paint li
+box 15.79um 83.31um 15.96um 87.19um
 paint ndc
-box 9.09um 163.68um 9.26um 167.72um
+box 15.79um 83.23um 15.96um 87.27um
 paint li
-box 9.09um 167.55um 9.26um 167.72um
-paint mcon
-box 0.45um 163.7um 8.95um 167.7um
+box 15.79um 82.75um 15.96um 83.31um
+paint li
+box 7.15um 83.25um 15.65um 87.25um
 paint nfetlvt
-box 0.45um 163.55um 8.95um 163.7um
+box 7.15um 83.1um 15.65um 83.25um
 paint poly
-box 0.45um 167.7um 8.95um 168um
+box 7.15um 87.25um 15.65um 87.55um
 paint poly
-box 0.45um 168um 8.95um 168.5um
+box 7.15um 87.55um 15.65um 88.05um
 paint poly
-box 4.615um 168.165um 4.785um 168.335um
+box 11.315um 87.715um 11.485um 87.885um
 paint pc
-box 4.535um 168.165um 4.865um 168.335um
+box 11.235um 87.715um 11.565um 87.885um
 paint li
-box 4.615um 168.165um 4.785um 168.9um
+box 11.315um 87.8um 11.485um 89.5um
 paint li
-box 4.615um 168.73um 4.785um 168.9um
-paint mcon
-box 10.2um 163.7um 19.6um 167.7um
+box 16.9um 83.25um 26.3um 87.25um
 paint ndiff
-box 10.34um 163.76um 10.51um 167.64um
+box 17.04um 83.31um 17.21um 87.19um
 paint ndc
-box 10.34um 163.68um 10.51um 167.72um
+box 17.04um 83.23um 17.21um 87.27um
 paint li
-box 10.34um 167.55um 10.51um 167.72um
-paint mcon
-box 19.29um 163.76um 19.46um 167.64um
+box 25.99um 83.31um 26.16um 87.19um
 paint ndc
-box 19.29um 163.68um 19.46um 167.72um
+box 25.99um 83.23um 26.16um 87.27um
 paint li
-box 19.29um 167.55um 19.46um 167.72um
-paint mcon
-box 10.65um 163.7um 19.15um 167.7um
+box 17.35um 83.25um 25.85um 87.25um
 paint nfetlvt
-box 10.65um 163.55um 19.15um 163.7um
+box 17.35um 83.1um 25.85um 83.25um
 paint poly
-box 10.65um 167.7um 19.15um 168um
+box 17.35um 87.25um 25.85um 87.55um
 paint poly
-box 10.65um 168um 19.15um 168.5um
+box 17.35um 87.55um 25.85um 88.05um
 paint poly
-box 14.815um 168.165um 14.985um 168.335um
+box 21.515um 87.715um 21.685um 87.885um
 paint pc
-box 14.735um 168.165um 15.065um 168.335um
+box 21.435um 87.715um 21.765um 87.885um
 paint li
-box 14.815um 168.165um 14.985um 168.9um
-paint li
-box 14.815um 168.73um 14.985um 168.9um
-paint mcon
-box 20.4um 163.7um 29.8um 167.7um
+box 27.1um 83.25um 45.3um 87.25um
 paint ndiff
-box 20.54um 163.76um 20.71um 167.64um
+box 27.24um 83.31um 27.41um 87.19um
 paint ndc
-box 20.54um 163.68um 20.71um 167.72um
+box 27.24um 83.23um 27.41um 87.27um
 paint li
-box 20.54um 167.55um 20.71um 167.72um
-paint mcon
-box 29.49um 163.76um 29.66um 167.64um
+box 36.05um 83.25um 36.35um 87.25um
+label MV16_N1 c ndiff
+box 44.99um 83.31um 45.16um 87.19um
 paint ndc
-box 29.49um 163.68um 29.66um 167.72um
+box 44.99um 83.23um 45.16um 87.27um
 paint li
-box 29.49um 167.55um 29.66um 167.72um
-paint mcon
-box 20.85um 163.7um 29.35um 167.7um
+box 27.55um 83.25um 36.05um 87.25um
 paint nfetlvt
-box 20.85um 163.55um 29.35um 163.7um
+box 27.55um 83.1um 36.05um 83.25um
 paint poly
-box 20.85um 167.7um 29.35um 168um
+box 27.55um 87.25um 36.05um 87.55um
 paint poly
-box 20.85um 168um 29.35um 168.5um
+box 36.35um 83.25um 44.85um 87.25um
+paint nfetlvt
+box 36.35um 83.1um 44.85um 83.25um
 paint poly
-box 25.015um 168.165um 25.185um 168.335um
+box 36.35um 87.25um 44.85um 87.55um
+paint poly
+box 27.55um 87.55um 44.85um 88.05um
+paint poly
+box 31.715um 87.715um 31.885um 87.885um
 paint pc
-box 24.935um 168.165um 25.265um 168.335um
+box 31.635um 87.715um 31.965um 87.885um
 paint li
-box 25.015um 168.165um 25.185um 168.9um
-paint li
-box 25.015um 168.73um 25.185um 168.9um
-paint mcon
-box 30.6um 163.7um 40um 167.7um
+box 46.1um 83.25um 81.9um 87.25um
 paint ndiff
-box 30.74um 163.76um 30.91um 167.64um
+box 46.24um 83.31um 46.41um 87.19um
 paint ndc
-box 30.74um 163.68um 30.91um 167.72um
+box 46.24um 83.23um 46.41um 87.27um
 paint li
-box 30.74um 167.55um 30.91um 167.72um
-paint mcon
-box 39.69um 163.76um 39.86um 167.64um
+box 55.05um 83.25um 55.35um 87.25um
+label MV14_N1 c ndiff
+box 63.85um 83.25um 64.15um 87.25um
+label MV14_N2 c ndiff
+box 72.65um 83.25um 72.95um 87.25um
+label MV14_N3 c ndiff
+box 81.59um 83.31um 81.76um 87.19um
 paint ndc
-box 39.69um 163.68um 39.86um 167.72um
+box 81.59um 83.23um 81.76um 87.27um
 paint li
-box 39.69um 167.55um 39.86um 167.72um
-paint mcon
-box 31.05um 163.7um 39.55um 167.7um
+box 46.55um 83.25um 55.05um 87.25um
 paint nfetlvt
-box 31.05um 163.55um 39.55um 163.7um
+box 46.55um 83.1um 55.05um 83.25um
 paint poly
-box 31.05um 167.7um 39.55um 168um
+box 46.55um 87.25um 55.05um 87.55um
 paint poly
-box 31.05um 168um 39.55um 168.5um
+box 55.35um 83.25um 63.85um 87.25um
+paint nfetlvt
+box 55.35um 83.1um 63.85um 83.25um
 paint poly
-box 35.215um 168.165um 35.385um 168.335um
+box 55.35um 87.25um 63.85um 87.55um
+paint poly
+box 64.15um 83.25um 72.65um 87.25um
+paint nfetlvt
+box 64.15um 83.1um 72.65um 83.25um
+paint poly
+box 64.15um 87.25um 72.65um 87.55um
+paint poly
+box 72.95um 83.25um 81.45um 87.25um
+paint nfetlvt
+box 72.95um 83.1um 81.45um 83.25um
+paint poly
+box 72.95um 87.25um 81.45um 87.55um
+paint poly
+box 46.55um 87.55um 81.45um 88.05um
+paint poly
+box 50.715um 87.715um 50.885um 87.885um
 paint pc
-box 35.135um 168.165um 35.465um 168.335um
+box 50.635um 87.715um 50.965um 87.885um
 paint li
-box 35.215um 168.165um 35.385um 168.9um
-paint li
-box 35.215um 168.73um 35.385um 168.9um
-paint mcon
-box 40.8um 163.7um 50.2um 167.7um
+box 82.7um 83.25um 153.7um 87.25um
 paint ndiff
-box 40.94um 163.76um 41.11um 167.64um
+box 82.84um 83.31um 83.01um 87.19um
 paint ndc
-box 40.94um 163.68um 41.11um 167.72um
+box 82.84um 83.23um 83.01um 87.27um
 paint li
-box 40.94um 167.55um 41.11um 167.72um
-paint mcon
-box 49.89um 163.76um 50.06um 167.64um
+box 91.65um 83.25um 91.95um 87.25um
+label MV12_N1 c ndiff
+box 100.45um 83.25um 100.75um 87.25um
+label MV12_N2 c ndiff
+box 109.25um 83.25um 109.55um 87.25um
+label MV12_N3 c ndiff
+box 118.05um 83.25um 118.35um 87.25um
+label MV12_N4 c ndiff
+box 126.85um 83.25um 127.15um 87.25um
+label MV12_N5 c ndiff
+box 135.65um 83.25um 135.95um 87.25um
+label MV12_N6 c ndiff
+box 144.45um 83.25um 144.75um 87.25um
+label MV12_N7 c ndiff
+box 153.39um 83.31um 153.56um 87.19um
 paint ndc
-box 49.89um 163.68um 50.06um 167.72um
+box 153.39um 83.23um 153.56um 87.27um
 paint li
-box 49.89um 167.55um 50.06um 167.72um
-paint mcon
-box 41.25um 163.7um 49.75um 167.7um
+box 83.15um 83.25um 91.65um 87.25um
 paint nfetlvt
-box 41.25um 163.55um 49.75um 163.7um
+box 83.15um 83.1um 91.65um 83.25um
 paint poly
-box 41.25um 167.7um 49.75um 168um
+box 83.15um 87.25um 91.65um 87.55um
 paint poly
-box 41.25um 168um 49.75um 168.5um
+box 91.95um 83.25um 100.45um 87.25um
+paint nfetlvt
+box 91.95um 83.1um 100.45um 83.25um
 paint poly
-box 45.415um 168.165um 45.585um 168.335um
+box 91.95um 87.25um 100.45um 87.55um
+paint poly
+box 100.75um 83.25um 109.25um 87.25um
+paint nfetlvt
+box 100.75um 83.1um 109.25um 83.25um
+paint poly
+box 100.75um 87.25um 109.25um 87.55um
+paint poly
+box 109.55um 83.25um 118.05um 87.25um
+paint nfetlvt
+box 109.55um 83.1um 118.05um 83.25um
+paint poly
+box 109.55um 87.25um 118.05um 87.55um
+paint poly
+box 118.35um 83.25um 126.85um 87.25um
+paint nfetlvt
+box 118.35um 83.1um 126.85um 83.25um
+paint poly
+box 118.35um 87.25um 126.85um 87.55um
+paint poly
+box 127.15um 83.25um 135.65um 87.25um
+paint nfetlvt
+box 127.15um 83.1um 135.65um 83.25um
+paint poly
+box 127.15um 87.25um 135.65um 87.55um
+paint poly
+box 135.95um 83.25um 144.45um 87.25um
+paint nfetlvt
+box 135.95um 83.1um 144.45um 83.25um
+paint poly
+box 135.95um 87.25um 144.45um 87.55um
+paint poly
+box 144.75um 83.25um 153.25um 87.25um
+paint nfetlvt
+box 144.75um 83.1um 153.25um 83.25um
+paint poly
+box 144.75um 87.25um 153.25um 87.55um
+paint poly
+box 83.15um 87.55um 153.25um 88.05um
+paint poly
+box 87.315um 87.715um 87.485um 87.885um
 paint pc
-box 45.335um 168.165um 45.665um 168.335um
+box 87.235um 87.715um 87.565um 87.885um
 paint li
-box 45.415um 168.165um 45.585um 168.9um
-paint li
-box 45.415um 168.73um 45.585um 168.9um
-paint mcon
-box 51um 163.7um 60.4um 167.7um
+box 154.5um 83.25um 163.9um 87.25um
 paint ndiff
-box 51.14um 163.76um 51.31um 167.64um
+box 154.64um 83.31um 154.81um 87.19um
 paint ndc
-box 51.14um 163.68um 51.31um 167.72um
+box 154.64um 83.23um 154.81um 87.27um
 paint li
-box 51.14um 167.55um 51.31um 167.72um
-paint mcon
-box 60.09um 163.76um 60.26um 167.64um
+box 154.64um 82.75um 154.81um 83.31um
+paint li
+box 163.59um 83.31um 163.76um 87.19um
 paint ndc
-box 60.09um 163.68um 60.26um 167.72um
+box 163.59um 83.23um 163.76um 87.27um
 paint li
-box 60.09um 167.55um 60.26um 167.72um
-paint mcon
-box 51.45um 163.7um 59.95um 167.7um
+box 163.59um 82.75um 163.76um 83.31um
+paint li
+box 154.95um 83.25um 163.45um 87.25um
 paint nfetlvt
-box 51.45um 163.55um 59.95um 163.7um
+box 154.95um 83.1um 163.45um 83.25um
 paint poly
-box 51.45um 167.7um 59.95um 168um
+box 154.95um 87.25um 163.45um 87.55um
 paint poly
-box 51.45um 168um 59.95um 168.5um
+box 154.95um 87.55um 163.45um 88.05um
 paint poly
-box 55.615um 168.165um 55.785um 168.335um
+box 159.115um 87.715um 159.285um 87.885um
 paint pc
-box 55.535um 168.165um 55.865um 168.335um
+box 159.035um 87.715um 159.365um 87.885um
 paint li
-box 55.615um 168.165um 55.785um 168.9um
+box 159.115um 87.8um 159.285um 89.5um
 paint li
-box 55.615um 168.73um 55.785um 168.9um
+box 17.04um 84.485um 17.21um 84.655um
 paint mcon
-box 61.2um 163.7um 70.6um 167.7um
+box 16.965um 84.35um 17.285um 84.79um
+paint m1
+box 16.905um 84.41um 17.345um 84.73um
+paint m2
+box 16.995um 84.44um 17.255um 84.7um
+paint via1
+box 25.99um 85.445um 26.16um 85.615um
+paint mcon
+box 25.915um 85.31um 26.235um 85.75um
+paint m1
+box 25.855um 85.37um 26.295um 85.69um
+paint m2
+box 25.945um 85.4um 26.205um 85.66um
+paint via1
+box 21.515um 87.715um 21.685um 87.885um
+paint mcon
+box 21.44um 87.655um 21.76um 89.135um
+paint m1
+box 21.44um 88.77um 21.76um 89.21um
+paint m1
+box 21.38um 88.83um 21.82um 89.15um
+paint m2
+box 21.47um 88.86um 21.73um 89.12um
+paint via1
+box 27.24um 84.005um 27.41um 84.175um
+paint mcon
+box 27.165um 83.87um 27.485um 84.31um
+paint m1
+box 27.105um 83.93um 27.545um 84.25um
+paint m2
+box 27.195um 83.96um 27.455um 84.22um
+paint via1
+box 44.99um 85.925um 45.16um 86.095um
+paint mcon
+box 44.915um 85.79um 45.235um 86.23um
+paint m1
+box 44.855um 85.85um 45.295um 86.17um
+paint m2
+box 44.945um 85.88um 45.205um 86.14um
+paint via1
+box 31.715um 87.715um 31.885um 87.885um
+paint mcon
+box 31.64um 87.655um 31.96um 89.135um
+paint m1
+box 31.64um 88.77um 31.96um 89.21um
+paint m1
+box 31.58um 88.83um 32.02um 89.15um
+paint m2
+box 31.67um 88.86um 31.93um 89.12um
+paint via1
+box 46.24um 83.525um 46.41um 83.695um
+paint mcon
+box 46.165um 83.39um 46.485um 83.83um
+paint m1
+box 46.105um 83.45um 46.545um 83.77um
+paint m2
+box 46.195um 83.48um 46.455um 83.74um
+paint via1
+box 81.59um 86.405um 81.76um 86.575um
+paint mcon
+box 81.515um 86.27um 81.835um 86.71um
+paint m1
+box 81.455um 86.33um 81.895um 86.65um
+paint m2
+box 81.545um 86.36um 81.805um 86.62um
+paint via1
+box 50.715um 87.715um 50.885um 87.885um
+paint mcon
+box 50.64um 87.655um 50.96um 89.135um
+paint m1
+box 50.64um 88.77um 50.96um 89.21um
+paint m1
+box 50.58um 88.83um 51.02um 89.15um
+paint m2
+box 50.67um 88.86um 50.93um 89.12um
+paint via1
+box 82.84um 84.965um 83.01um 85.135um
+paint mcon
+box 82.765um 84.83um 83.085um 85.27um
+paint m1
+box 82.705um 84.89um 83.145um 85.21um
+paint m2
+box 82.795um 84.92um 83.055um 85.18um
+paint via1
+box 153.39um 87.02um 153.56um 87.19um
+paint mcon
+box 153.315um 86.96um 153.635um 88.655um
+paint m1
+box 153.315um 88.29um 153.635um 88.73um
+paint m1
+box 153.255um 88.35um 153.695um 88.67um
+paint m2
+box 153.345um 88.38um 153.605um 88.64um
+paint via1
+box 87.315um 87.715um 87.485um 87.885um
+paint mcon
+box 87.24um 87.655um 87.56um 89.135um
+paint m1
+box 87.24um 88.77um 87.56um 89.21um
+paint m1
+box 87.18um 88.83um 87.62um 89.15um
+paint m2
+box 87.27um 88.86um 87.53um 89.12um
+paint via1
+box -1.4um 89.5um 172um 90um
+paint psd
+box -1.4um 89.5um 172um 90um
+paint li
+box -1.1um 89.665um 171.7um 89.835um
+paint psc
+box 3um 90.5um 12.4um 94.5um
 paint ndiff
-box 61.34um 163.76um 61.51um 167.64um
+box 3.14um 90.56um 3.31um 94.44um
 paint ndc
-box 61.34um 163.68um 61.51um 167.72um
+box 3.14um 90.48um 3.31um 94.52um
 paint li
-box 61.34um 167.55um 61.51um 167.72um
-paint mcon
-box 70.29um 163.76um 70.46um 167.64um
+box 3.14um 90um 3.31um 90.56um
+paint li
+box 12.09um 90.56um 12.26um 94.44um
 paint ndc
-box 70.29um 163.68um 70.46um 167.72um
+box 12.09um 90.48um 12.26um 94.52um
 paint li
-box 70.29um 167.55um 70.46um 167.72um
-paint mcon
-box 61.65um 163.7um 70.15um 167.7um
+box 12.09um 90um 12.26um 90.56um
+paint li
+box 3.45um 90.5um 11.95um 94.5um
 paint nfetlvt
-box 61.65um 163.55um 70.15um 163.7um
+box 3.45um 90.35um 11.95um 90.5um
 paint poly
-box 61.65um 167.7um 70.15um 168um
+box 3.45um 94.5um 11.95um 94.8um
 paint poly
-box 61.65um 168um 70.15um 168.5um
+box 3.45um 94.8um 11.95um 95.3um
 paint poly
-box 65.815um 168.165um 65.985um 168.335um
+box 7.615um 94.965um 7.785um 95.135um
 paint pc
-box 65.735um 168.165um 66.065um 168.335um
+box 7.535um 94.965um 7.865um 95.135um
 paint li
-box 65.815um 168.165um 65.985um 168.9um
+box 7.615um 95.05um 7.785um 95.65um
 paint li
-box 65.815um 168.73um 65.985um 168.9um
-paint mcon
-box 71.4um 163.7um 80.8um 167.7um
+box 13.2um 90.5um 22.6um 94.5um
 paint ndiff
-box 71.54um 163.76um 71.71um 167.64um
+box 13.34um 90.56um 13.51um 94.44um
 paint ndc
-box 71.54um 163.68um 71.71um 167.72um
+box 13.34um 90.48um 13.51um 94.52um
 paint li
-box 71.54um 167.55um 71.71um 167.72um
-paint mcon
-box 80.49um 163.76um 80.66um 167.64um
+box 13.34um 90um 13.51um 90.56um
+paint li
+box 22.29um 90.56um 22.46um 94.44um
 paint ndc
-box 80.49um 163.68um 80.66um 167.72um
+box 22.29um 90.48um 22.46um 94.52um
 paint li
-box 80.49um 167.55um 80.66um 167.72um
-paint mcon
-box 71.85um 163.7um 80.35um 167.7um
+box 22.29um 90um 22.46um 90.56um
+paint li
+box 13.65um 90.5um 22.15um 94.5um
 paint nfetlvt
-box 71.85um 163.55um 80.35um 163.7um
+box 13.65um 90.35um 22.15um 90.5um
 paint poly
-box 71.85um 167.7um 80.35um 168um
+box 13.65um 94.5um 22.15um 94.8um
 paint poly
-box 71.85um 168um 80.35um 168.5um
+box 13.65um 94.8um 22.15um 95.3um
 paint poly
-box 76.015um 168.165um 76.185um 168.335um
+box 17.815um 94.965um 17.985um 95.135um
 paint pc
-box 75.935um 168.165um 76.265um 168.335um
+box 17.735um 94.965um 18.065um 95.135um
 paint li
-box 76.015um 168.165um 76.185um 168.9um
+box 17.815um 95.05um 17.985um 95.65um
 paint li
-box 76.015um 168.73um 76.185um 168.9um
-paint mcon
-box 81.6um 163.7um 91um 167.7um
+box 23.4um 90.5um 147.2um 94.5um
 paint ndiff
-box 81.74um 163.76um 81.91um 167.64um
+box 23.54um 90.56um 23.71um 94.44um
 paint ndc
-box 81.74um 163.68um 81.91um 167.72um
+box 23.54um 90.48um 23.71um 94.52um
 paint li
-box 81.74um 167.55um 81.91um 167.72um
-paint mcon
-box 90.69um 163.76um 90.86um 167.64um
+box 32.35um 90.5um 32.65um 94.5um
+label MV5_N1 c ndiff
+box 41.15um 90.5um 41.45um 94.5um
+label MV5_N2 c ndiff
+box 49.95um 90.5um 50.25um 94.5um
+label MV5_N3 c ndiff
+box 58.75um 90.5um 59.05um 94.5um
+label MV5_N4 c ndiff
+box 67.55um 90.5um 67.85um 94.5um
+label MV5_N5 c ndiff
+box 76.35um 90.5um 76.65um 94.5um
+label MV5_N6 c ndiff
+box 85.15um 90.5um 85.45um 94.5um
+label MV5_N7 c ndiff
+box 93.95um 90.5um 94.25um 94.5um
+label MV5_N8 c ndiff
+box 102.75um 90.5um 103.05um 94.5um
+label MV5_N9 c ndiff
+box 111.55um 90.5um 111.85um 94.5um
+label MV5_N10 c ndiff
+box 120.35um 90.5um 120.65um 94.5um
+label MV5_N11 c ndiff
+box 129.15um 90.5um 129.45um 94.5um
+label MV5_N12 c ndiff
+box 137.95um 90.5um 138.25um 94.5um
+label MV5_N13 c ndiff
+box 146.89um 90.56um 147.06um 94.44um
 paint ndc
-box 90.69um 163.68um 90.86um 167.72um
+box 146.89um 90.48um 147.06um 94.52um
 paint li
-box 90.69um 167.55um 90.86um 167.72um
-paint mcon
-box 82.05um 163.7um 90.55um 167.7um
+box 23.85um 90.5um 32.35um 94.5um
 paint nfetlvt
-box 82.05um 163.55um 90.55um 163.7um
+box 23.85um 90.35um 32.35um 90.5um
 paint poly
-box 82.05um 167.7um 90.55um 168um
+box 23.85um 94.5um 32.35um 94.8um
 paint poly
-box 82.05um 168um 90.55um 168.5um
+box 32.65um 90.5um 41.15um 94.5um
+paint nfetlvt
+box 32.65um 90.35um 41.15um 90.5um
 paint poly
-box 86.215um 168.165um 86.385um 168.335um
+box 32.65um 94.5um 41.15um 94.8um
+paint poly
+box 41.45um 90.5um 49.95um 94.5um
+paint nfetlvt
+box 41.45um 90.35um 49.95um 90.5um
+paint poly
+box 41.45um 94.5um 49.95um 94.8um
+paint poly
+box 50.25um 90.5um 58.75um 94.5um
+paint nfetlvt
+box 50.25um 90.35um 58.75um 90.5um
+paint poly
+box 50.25um 94.5um 58.75um 94.8um
+paint poly
+box 59.05um 90.5um 67.55um 94.5um
+paint nfetlvt
+box 59.05um 90.35um 67.55um 90.5um
+paint poly
+box 59.05um 94.5um 67.55um 94.8um
+paint poly
+box 67.85um 90.5um 76.35um 94.5um
+paint nfetlvt
+box 67.85um 90.35um 76.35um 90.5um
+paint poly
+box 67.85um 94.5um 76.35um 94.8um
+paint poly
+box 76.65um 90.5um 85.15um 94.5um
+paint nfetlvt
+box 76.65um 90.35um 85.15um 90.5um
+paint poly
+box 76.65um 94.5um 85.15um 94.8um
+paint poly
+box 85.45um 90.5um 93.95um 94.5um
+paint nfetlvt
+box 85.45um 90.35um 93.95um 90.5um
+paint poly
+box 85.45um 94.5um 93.95um 94.8um
+paint poly
+box 94.25um 90.5um 102.75um 94.5um
+paint nfetlvt
+box 94.25um 90.35um 102.75um 90.5um
+paint poly
+box 94.25um 94.5um 102.75um 94.8um
+paint poly
+box 103.05um 90.5um 111.55um 94.5um
+paint nfetlvt
+box 103.05um 90.35um 111.55um 90.5um
+paint poly
+box 103.05um 94.5um 111.55um 94.8um
+paint poly
+box 111.85um 90.5um 120.35um 94.5um
+paint nfetlvt
+box 111.85um 90.35um 120.35um 90.5um
+paint poly
+box 111.85um 94.5um 120.35um 94.8um
+paint poly
+box 120.65um 90.5um 129.15um 94.5um
+paint nfetlvt
+box 120.65um 90.35um 129.15um 90.5um
+paint poly
+box 120.65um 94.5um 129.15um 94.8um
+paint poly
+box 129.45um 90.5um 137.95um 94.5um
+paint nfetlvt
+box 129.45um 90.35um 137.95um 90.5um
+paint poly
+box 129.45um 94.5um 137.95um 94.8um
+paint poly
+box 138.25um 90.5um 146.75um 94.5um
+paint nfetlvt
+box 138.25um 90.35um 146.75um 90.5um
+paint poly
+box 138.25um 94.5um 146.75um 94.8um
+paint poly
+box 23.85um 94.8um 146.75um 95.3um
+paint poly
+box 28.015um 94.965um 28.185um 95.135um
 paint pc
-box 86.135um 168.165um 86.465um 168.335um
+box 27.935um 94.965um 28.265um 95.135um
 paint li
-box 86.215um 168.165um 86.385um 168.9um
-paint li
-box 86.215um 168.73um 86.385um 168.9um
-paint mcon
-box 91.8um 163.7um 101.2um 167.7um
+box 148um 90.5um 157.4um 94.5um
 paint ndiff
-box 91.94um 163.76um 92.11um 167.64um
+box 148.14um 90.56um 148.31um 94.44um
 paint ndc
-box 91.94um 163.68um 92.11um 167.72um
+box 148.14um 90.48um 148.31um 94.52um
 paint li
-box 91.94um 167.55um 92.11um 167.72um
-paint mcon
-box 100.89um 163.76um 101.06um 167.64um
+box 148.14um 90um 148.31um 90.56um
+paint li
+box 157.09um 90.56um 157.26um 94.44um
 paint ndc
-box 100.89um 163.68um 101.06um 167.72um
+box 157.09um 90.48um 157.26um 94.52um
 paint li
-box 100.89um 167.55um 101.06um 167.72um
-paint mcon
-box 92.25um 163.7um 100.75um 167.7um
+box 157.09um 90um 157.26um 90.56um
+paint li
+box 148.45um 90.5um 156.95um 94.5um
 paint nfetlvt
-box 92.25um 163.55um 100.75um 163.7um
+box 148.45um 90.35um 156.95um 90.5um
 paint poly
-box 92.25um 167.7um 100.75um 168um
+box 148.45um 94.5um 156.95um 94.8um
 paint poly
-box 92.25um 168um 100.75um 168.5um
+box 148.45um 94.8um 156.95um 95.3um
 paint poly
-box 96.415um 168.165um 96.585um 168.335um
+box 152.615um 94.965um 152.785um 95.135um
 paint pc
-box 96.335um 168.165um 96.665um 168.335um
+box 152.535um 94.965um 152.865um 95.135um
 paint li
-box 96.415um 168.165um 96.585um 168.9um
+box 152.615um 95.05um 152.785um 95.65um
 paint li
-box 96.415um 168.73um 96.585um 168.9um
-paint mcon
-box 102um 163.7um 111.4um 167.7um
+box 158.2um 90.5um 167.6um 94.5um
 paint ndiff
-box 102.14um 163.76um 102.31um 167.64um
+box 158.34um 90.56um 158.51um 94.44um
 paint ndc
-box 102.14um 163.68um 102.31um 167.72um
+box 158.34um 90.48um 158.51um 94.52um
 paint li
-box 102.14um 167.55um 102.31um 167.72um
-paint mcon
-box 111.09um 163.76um 111.26um 167.64um
+box 158.34um 90um 158.51um 90.56um
+paint li
+box 167.29um 90.56um 167.46um 94.44um
 paint ndc
-box 111.09um 163.68um 111.26um 167.72um
+box 167.29um 90.48um 167.46um 94.52um
 paint li
-box 111.09um 167.55um 111.26um 167.72um
-paint mcon
-box 102.45um 163.7um 110.95um 167.7um
+box 167.29um 90um 167.46um 90.56um
+paint li
+box 158.65um 90.5um 167.15um 94.5um
 paint nfetlvt
-box 102.45um 163.55um 110.95um 163.7um
+box 158.65um 90.35um 167.15um 90.5um
 paint poly
-box 102.45um 167.7um 110.95um 168um
+box 158.65um 94.5um 167.15um 94.8um
 paint poly
-box 102.45um 168um 110.95um 168.5um
+box 158.65um 94.8um 167.15um 95.3um
 paint poly
-box 106.615um 168.165um 106.785um 168.335um
+box 162.815um 94.965um 162.985um 95.135um
 paint pc
-box 106.535um 168.165um 106.865um 168.335um
+box 162.735um 94.965um 163.065um 95.135um
 paint li
-box 106.615um 168.165um 106.785um 168.9um
+box 162.815um 95.05um 162.985um 95.65um
 paint li
-box 106.615um 168.73um 106.785um 168.9um
+box 23.54um 90.775um 23.71um 90.945um
 paint mcon
-box 112.2um 163.7um 121.6um 167.7um
+box 23.465um 90.64um 23.785um 91.08um
+paint m1
+box 23.405um 90.7um 23.845um 91.02um
+paint m2
+box 23.495um 90.73um 23.755um 90.99um
+paint via1
+box 146.89um 91.255um 147.06um 91.425um
+paint mcon
+box 146.815um 91.12um 147.135um 91.56um
+paint m1
+box 146.755um 91.18um 147.195um 91.5um
+paint m2
+box 146.845um 91.21um 147.105um 91.47um
+paint via1
+box 28.015um 94.965um 28.185um 95.135um
+paint mcon
+box 27.94um 91.675um 28.26um 95.195um
+paint m1
+box 27.94um 91.6um 28.26um 92.04um
+paint m1
+box 27.88um 91.66um 28.32um 91.98um
+paint m2
+box 27.97um 91.69um 28.23um 91.95um
+paint via1
+box -1.4um 95.65um 172um 96.15um
+paint psd
+box -1.4um 95.65um 172um 96.15um
+paint li
+box -1.1um 95.815um 171.7um 95.985um
+paint psc
+box 0um 96.65um 9.4um 100.65um
 paint ndiff
-box 112.34um 163.76um 112.51um 167.64um
+box 0.14um 96.71um 0.31um 100.59um
 paint ndc
-box 112.34um 163.68um 112.51um 167.72um
+box 0.14um 96.63um 0.31um 100.67um
 paint li
-box 112.34um 167.55um 112.51um 167.72um
-paint mcon
-box 121.29um 163.76um 121.46um 167.64um
+box 0.14um 96.15um 0.31um 96.71um
+paint li
+box 9.09um 96.71um 9.26um 100.59um
 paint ndc
-box 121.29um 163.68um 121.46um 167.72um
+box 9.09um 96.63um 9.26um 100.67um
 paint li
-box 121.29um 167.55um 121.46um 167.72um
-paint mcon
-box 112.65um 163.7um 121.15um 167.7um
+box 9.09um 96.15um 9.26um 96.71um
+paint li
+box 0.45um 96.65um 8.95um 100.65um
 paint nfetlvt
-box 112.65um 163.55um 121.15um 163.7um
+box 0.45um 96.5um 8.95um 96.65um
 paint poly
-box 112.65um 167.7um 121.15um 168um
+box 0.45um 100.65um 8.95um 100.95um
 paint poly
-box 112.65um 168um 121.15um 168.5um
+box 0.45um 100.95um 8.95um 101.45um
 paint poly
-box 116.815um 168.165um 116.985um 168.335um
+box 4.615um 101.115um 4.785um 101.285um
 paint pc
-box 116.735um 168.165um 117.065um 168.335um
+box 4.535um 101.115um 4.865um 101.285um
 paint li
-box 116.815um 168.165um 116.985um 168.9um
+box 4.615um 101.2um 4.785um 101.8um
 paint li
-box 116.815um 168.73um 116.985um 168.9um
-paint mcon
-box 122.4um 163.7um 131.8um 167.7um
+box 10.2um 96.65um 160.4um 100.65um
 paint ndiff
-box 122.54um 163.76um 122.71um 167.64um
+box 10.34um 96.71um 10.51um 100.59um
 paint ndc
-box 122.54um 163.68um 122.71um 167.72um
+box 10.34um 96.63um 10.51um 100.67um
 paint li
-box 122.54um 167.55um 122.71um 167.72um
-paint mcon
-box 131.49um 163.76um 131.66um 167.64um
+box 19.15um 96.65um 19.45um 100.65um
+label MV6_N16 c ndiff
+box 27.95um 96.65um 28.25um 100.65um
+label MV6_N15 c ndiff
+box 36.75um 96.65um 37.05um 100.65um
+label MV6_N14 c ndiff
+box 45.55um 96.65um 45.85um 100.65um
+label MV6_N13 c ndiff
+box 54.35um 96.65um 54.65um 100.65um
+label MV6_N12 c ndiff
+box 63.15um 96.65um 63.45um 100.65um
+label MV6_N11 c ndiff
+box 71.95um 96.65um 72.25um 100.65um
+label MV6_N10 c ndiff
+box 80.75um 96.65um 81.05um 100.65um
+label MV6_N9 c ndiff
+box 89.55um 96.65um 89.85um 100.65um
+label MV6_N8 c ndiff
+box 98.35um 96.65um 98.65um 100.65um
+label MV6_N7 c ndiff
+box 107.15um 96.65um 107.45um 100.65um
+label MV6_N6 c ndiff
+box 115.95um 96.65um 116.25um 100.65um
+label MV6_N5 c ndiff
+box 124.75um 96.65um 125.05um 100.65um
+label MV6_N4 c ndiff
+box 133.55um 96.65um 133.85um 100.65um
+label MV6_N3 c ndiff
+box 142.35um 96.65um 142.65um 100.65um
+label MV6_N2 c ndiff
+box 151.15um 96.65um 151.45um 100.65um
+label MV6_N1 c ndiff
+box 160.09um 96.71um 160.26um 100.59um
 paint ndc
-box 131.49um 163.68um 131.66um 167.72um
+box 160.09um 96.63um 160.26um 100.67um
 paint li
-box 131.49um 167.55um 131.66um 167.72um
-paint mcon
-box 122.85um 163.7um 131.35um 167.7um
+box 10.65um 96.65um 19.15um 100.65um
 paint nfetlvt
-box 122.85um 163.55um 131.35um 163.7um
+box 10.65um 96.5um 19.15um 96.65um
 paint poly
-box 122.85um 167.7um 131.35um 168um
+box 10.65um 100.65um 19.15um 100.95um
 paint poly
-box 122.85um 168um 131.35um 168.5um
+box 19.45um 96.65um 27.95um 100.65um
+paint nfetlvt
+box 19.45um 96.5um 27.95um 96.65um
 paint poly
-box 127.015um 168.165um 127.185um 168.335um
+box 19.45um 100.65um 27.95um 100.95um
+paint poly
+box 28.25um 96.65um 36.75um 100.65um
+paint nfetlvt
+box 28.25um 96.5um 36.75um 96.65um
+paint poly
+box 28.25um 100.65um 36.75um 100.95um
+paint poly
+box 37.05um 96.65um 45.55um 100.65um
+paint nfetlvt
+box 37.05um 96.5um 45.55um 96.65um
+paint poly
+box 37.05um 100.65um 45.55um 100.95um
+paint poly
+box 45.85um 96.65um 54.35um 100.65um
+paint nfetlvt
+box 45.85um 96.5um 54.35um 96.65um
+paint poly
+box 45.85um 100.65um 54.35um 100.95um
+paint poly
+box 54.65um 96.65um 63.15um 100.65um
+paint nfetlvt
+box 54.65um 96.5um 63.15um 96.65um
+paint poly
+box 54.65um 100.65um 63.15um 100.95um
+paint poly
+box 63.45um 96.65um 71.95um 100.65um
+paint nfetlvt
+box 63.45um 96.5um 71.95um 96.65um
+paint poly
+box 63.45um 100.65um 71.95um 100.95um
+paint poly
+box 72.25um 96.65um 80.75um 100.65um
+paint nfetlvt
+box 72.25um 96.5um 80.75um 96.65um
+paint poly
+box 72.25um 100.65um 80.75um 100.95um
+paint poly
+box 81.05um 96.65um 89.55um 100.65um
+paint nfetlvt
+box 81.05um 96.5um 89.55um 96.65um
+paint poly
+box 81.05um 100.65um 89.55um 100.95um
+paint poly
+box 89.85um 96.65um 98.35um 100.65um
+paint nfetlvt
+box 89.85um 96.5um 98.35um 96.65um
+paint poly
+box 89.85um 100.65um 98.35um 100.95um
+paint poly
+box 98.65um 96.65um 107.15um 100.65um
+paint nfetlvt
+box 98.65um 96.5um 107.15um 96.65um
+paint poly
+box 98.65um 100.65um 107.15um 100.95um
+paint poly
+box 107.45um 96.65um 115.95um 100.65um
+paint nfetlvt
+box 107.45um 96.5um 115.95um 96.65um
+paint poly
+box 107.45um 100.65um 115.95um 100.95um
+paint poly
+box 116.25um 96.65um 124.75um 100.65um
+paint nfetlvt
+box 116.25um 96.5um 124.75um 96.65um
+paint poly
+box 116.25um 100.65um 124.75um 100.95um
+paint poly
+box 125.05um 96.65um 133.55um 100.65um
+paint nfetlvt
+box 125.05um 96.5um 133.55um 96.65um
+paint poly
+box 125.05um 100.65um 133.55um 100.95um
+paint poly
+box 133.85um 96.65um 142.35um 100.65um
+paint nfetlvt
+box 133.85um 96.5um 142.35um 96.65um
+paint poly
+box 133.85um 100.65um 142.35um 100.95um
+paint poly
+box 142.65um 96.65um 151.15um 100.65um
+paint nfetlvt
+box 142.65um 96.5um 151.15um 96.65um
+paint poly
+box 142.65um 100.65um 151.15um 100.95um
+paint poly
+box 151.45um 96.65um 159.95um 100.65um
+paint nfetlvt
+box 151.45um 96.5um 159.95um 96.65um
+paint poly
+box 151.45um 100.65um 159.95um 100.95um
+paint poly
+box 10.65um 100.95um 159.95um 101.45um
+paint poly
+box 14.815um 101.115um 14.985um 101.285um
 paint pc
-box 126.935um 168.165um 127.265um 168.335um
+box 14.735um 101.115um 15.065um 101.285um
 paint li
-box 127.015um 168.165um 127.185um 168.9um
-paint li
-box 127.015um 168.73um 127.185um 168.9um
-paint mcon
-box 132.6um 163.7um 142um 167.7um
+box 161.2um 96.65um 170.6um 100.65um
 paint ndiff
-box 132.74um 163.76um 132.91um 167.64um
+box 161.34um 96.71um 161.51um 100.59um
 paint ndc
-box 132.74um 163.68um 132.91um 167.72um
+box 161.34um 96.63um 161.51um 100.67um
 paint li
-box 132.74um 167.55um 132.91um 167.72um
-paint mcon
-box 141.69um 163.76um 141.86um 167.64um
+box 161.34um 96.15um 161.51um 96.71um
+paint li
+box 170.29um 96.71um 170.46um 100.59um
 paint ndc
-box 141.69um 163.68um 141.86um 167.72um
+box 170.29um 96.63um 170.46um 100.67um
 paint li
-box 141.69um 167.55um 141.86um 167.72um
-paint mcon
-box 133.05um 163.7um 141.55um 167.7um
+box 170.29um 96.15um 170.46um 96.71um
+paint li
+box 161.65um 96.65um 170.15um 100.65um
 paint nfetlvt
-box 133.05um 163.55um 141.55um 163.7um
+box 161.65um 96.5um 170.15um 96.65um
 paint poly
-box 133.05um 167.7um 141.55um 168um
+box 161.65um 100.65um 170.15um 100.95um
 paint poly
-box 133.05um 168um 141.55um 168.5um
+box 161.65um 100.95um 170.15um 101.45um
 paint poly
-box 137.215um 168.165um 137.385um 168.335um
+box 165.815um 101.115um 165.985um 101.285um
 paint pc
-box 137.135um 168.165um 137.465um 168.335um
+box 165.735um 101.115um 166.065um 101.285um
 paint li
-box 137.215um 168.165um 137.385um 168.9um
+box 165.815um 101.2um 165.985um 101.8um
 paint li
-box 137.215um 168.73um 137.385um 168.9um
+box 10.34um 97.405um 10.51um 97.575um
 paint mcon
-box 0.065um 167.49um 0.385um 169.52um
+box 10.265um 97.27um 10.585um 97.71um
 paint m1
-box 0.065um 169.14um 0.385um 169.58um
-paint m1
-box 0.005um 169.2um 0.445um 169.52um
+box 10.205um 97.33um 10.645um 97.65um
 paint m2
-box 0.095um 169.23um 0.355um 169.49um
+box 10.295um 97.36um 10.555um 97.62um
 paint via1
-box 9.015um 167.49um 9.335um 169.52um
+box 160.09um 96.925um 160.26um 97.095um
+paint mcon
+box 160.015um 96.79um 160.335um 97.23um
 paint m1
-box 9.015um 169.14um 9.335um 169.58um
-paint m1
-box 8.955um 169.2um 9.395um 169.52um
+box 159.955um 96.85um 160.395um 97.17um
 paint m2
-box 9.045um 169.23um 9.305um 169.49um
+box 160.045um 96.88um 160.305um 97.14um
 paint via1
-box 4.54um 168.67um 4.86um 169.52um
+box 14.815um 101.115um 14.985um 101.285um
+paint mcon
+box 14.74um 97.825um 15.06um 101.345um
 paint m1
-box 4.54um 169.14um 4.86um 169.58um
+box 14.74um 97.75um 15.06um 98.19um
 paint m1
-box 4.48um 169.2um 4.92um 169.52um
+box 14.68um 97.81um 15.12um 98.13um
 paint m2
-box 4.57um 169.23um 4.83um 169.49um
+box 14.77um 97.84um 15.03um 98.1um
 paint via1
-box 10.265um 167.49um 10.585um 169.52um
+box -1.4um 101.8um 172um 102.3um
+paint psd
+box -1.4um 101.8um 172um 102.3um
+paint li
+box -1.1um 101.965um 171.7um 102.135um
+paint psc
+box 0um 102.8um 9.4um 106.8um
+paint ndiff
+box 0.14um 102.86um 0.31um 106.74um
+paint ndc
+box 0.14um 102.78um 0.31um 106.82um
+paint li
+box 0.14um 102.3um 0.31um 102.86um
+paint li
+box 9.09um 102.86um 9.26um 106.74um
+paint ndc
+box 9.09um 102.78um 9.26um 106.82um
+paint li
+box 9.09um 102.3um 9.26um 102.86um
+paint li
+box 0.45um 102.8um 8.95um 106.8um
+paint nfetlvt
+box 0.45um 102.65um 8.95um 102.8um
+paint poly
+box 0.45um 106.8um 8.95um 107.1um
+paint poly
+box 0.45um 107.1um 8.95um 107.6um
+paint poly
+box 4.615um 107.265um 4.785um 107.435um
+paint pc
+box 4.535um 107.265um 4.865um 107.435um
+paint li
+box 4.615um 107.35um 4.785um 107.95um
+paint li
+box 10.2um 102.8um 160.4um 106.8um
+paint ndiff
+box 10.34um 102.86um 10.51um 106.74um
+paint ndc
+box 10.34um 102.78um 10.51um 106.82um
+paint li
+box 19.15um 102.8um 19.45um 106.8um
+label MV7_N1 c ndiff
+box 27.95um 102.8um 28.25um 106.8um
+label MV7_N2 c ndiff
+box 36.75um 102.8um 37.05um 106.8um
+label MV7_N3 c ndiff
+box 45.55um 102.8um 45.85um 106.8um
+label MV7_N4 c ndiff
+box 54.35um 102.8um 54.65um 106.8um
+label MV7_N5 c ndiff
+box 63.15um 102.8um 63.45um 106.8um
+label MV7_N6 c ndiff
+box 71.95um 102.8um 72.25um 106.8um
+label MV7_N7 c ndiff
+box 80.75um 102.8um 81.05um 106.8um
+label MV7_N8 c ndiff
+box 89.55um 102.8um 89.85um 106.8um
+label MV7_N9 c ndiff
+box 98.35um 102.8um 98.65um 106.8um
+label MV7_N10 c ndiff
+box 107.15um 102.8um 107.45um 106.8um
+label MV7_N11 c ndiff
+box 115.95um 102.8um 116.25um 106.8um
+label MV7_N12 c ndiff
+box 124.75um 102.8um 125.05um 106.8um
+label MV7_N13 c ndiff
+box 133.55um 102.8um 133.85um 106.8um
+label MV7_N14 c ndiff
+box 142.35um 102.8um 142.65um 106.8um
+label MV7_N15 c ndiff
+box 151.15um 102.8um 151.45um 106.8um
+label MV7_N16 c ndiff
+box 160.09um 102.86um 160.26um 106.74um
+paint ndc
+box 160.09um 102.78um 160.26um 106.82um
+paint li
+box 10.65um 102.8um 19.15um 106.8um
+paint nfetlvt
+box 10.65um 102.65um 19.15um 102.8um
+paint poly
+box 10.65um 106.8um 19.15um 107.1um
+paint poly
+box 19.45um 102.8um 27.95um 106.8um
+paint nfetlvt
+box 19.45um 102.65um 27.95um 102.8um
+paint poly
+box 19.45um 106.8um 27.95um 107.1um
+paint poly
+box 28.25um 102.8um 36.75um 106.8um
+paint nfetlvt
+box 28.25um 102.65um 36.75um 102.8um
+paint poly
+box 28.25um 106.8um 36.75um 107.1um
+paint poly
+box 37.05um 102.8um 45.55um 106.8um
+paint nfetlvt
+box 37.05um 102.65um 45.55um 102.8um
+paint poly
+box 37.05um 106.8um 45.55um 107.1um
+paint poly
+box 45.85um 102.8um 54.35um 106.8um
+paint nfetlvt
+box 45.85um 102.65um 54.35um 102.8um
+paint poly
+box 45.85um 106.8um 54.35um 107.1um
+paint poly
+box 54.65um 102.8um 63.15um 106.8um
+paint nfetlvt
+box 54.65um 102.65um 63.15um 102.8um
+paint poly
+box 54.65um 106.8um 63.15um 107.1um
+paint poly
+box 63.45um 102.8um 71.95um 106.8um
+paint nfetlvt
+box 63.45um 102.65um 71.95um 102.8um
+paint poly
+box 63.45um 106.8um 71.95um 107.1um
+paint poly
+box 72.25um 102.8um 80.75um 106.8um
+paint nfetlvt
+box 72.25um 102.65um 80.75um 102.8um
+paint poly
+box 72.25um 106.8um 80.75um 107.1um
+paint poly
+box 81.05um 102.8um 89.55um 106.8um
+paint nfetlvt
+box 81.05um 102.65um 89.55um 102.8um
+paint poly
+box 81.05um 106.8um 89.55um 107.1um
+paint poly
+box 89.85um 102.8um 98.35um 106.8um
+paint nfetlvt
+box 89.85um 102.65um 98.35um 102.8um
+paint poly
+box 89.85um 106.8um 98.35um 107.1um
+paint poly
+box 98.65um 102.8um 107.15um 106.8um
+paint nfetlvt
+box 98.65um 102.65um 107.15um 102.8um
+paint poly
+box 98.65um 106.8um 107.15um 107.1um
+paint poly
+box 107.45um 102.8um 115.95um 106.8um
+paint nfetlvt
+box 107.45um 102.65um 115.95um 102.8um
+paint poly
+box 107.45um 106.8um 115.95um 107.1um
+paint poly
+box 116.25um 102.8um 124.75um 106.8um
+paint nfetlvt
+box 116.25um 102.65um 124.75um 102.8um
+paint poly
+box 116.25um 106.8um 124.75um 107.1um
+paint poly
+box 125.05um 102.8um 133.55um 106.8um
+paint nfetlvt
+box 125.05um 102.65um 133.55um 102.8um
+paint poly
+box 125.05um 106.8um 133.55um 107.1um
+paint poly
+box 133.85um 102.8um 142.35um 106.8um
+paint nfetlvt
+box 133.85um 102.65um 142.35um 102.8um
+paint poly
+box 133.85um 106.8um 142.35um 107.1um
+paint poly
+box 142.65um 102.8um 151.15um 106.8um
+paint nfetlvt
+box 142.65um 102.65um 151.15um 102.8um
+paint poly
+box 142.65um 106.8um 151.15um 107.1um
+paint poly
+box 151.45um 102.8um 159.95um 106.8um
+paint nfetlvt
+box 151.45um 102.65um 159.95um 102.8um
+paint poly
+box 151.45um 106.8um 159.95um 107.1um
+paint poly
+box 10.65um 107.1um 159.95um 107.6um
+paint poly
+box 14.815um 107.265um 14.985um 107.435um
+paint pc
+box 14.735um 107.265um 15.065um 107.435um
+paint li
+box 161.2um 102.8um 170.6um 106.8um
+paint ndiff
+box 161.34um 102.86um 161.51um 106.74um
+paint ndc
+box 161.34um 102.78um 161.51um 106.82um
+paint li
+box 161.34um 102.3um 161.51um 102.86um
+paint li
+box 170.29um 102.86um 170.46um 106.74um
+paint ndc
+box 170.29um 102.78um 170.46um 106.82um
+paint li
+box 170.29um 102.3um 170.46um 102.86um
+paint li
+box 161.65um 102.8um 170.15um 106.8um
+paint nfetlvt
+box 161.65um 102.65um 170.15um 102.8um
+paint poly
+box 161.65um 106.8um 170.15um 107.1um
+paint poly
+box 161.65um 107.1um 170.15um 107.6um
+paint poly
+box 165.815um 107.265um 165.985um 107.435um
+paint pc
+box 165.735um 107.265um 166.065um 107.435um
+paint li
+box 165.815um 107.35um 165.985um 107.95um
+paint li
+box 10.34um 103.075um 10.51um 103.245um
+paint mcon
+box 10.265um 102.94um 10.585um 103.38um
 paint m1
-box 10.265um 169.14um 10.585um 169.58um
-paint m1
-box 10.205um 169.2um 10.645um 169.52um
+box 10.205um 103um 10.645um 103.32um
 paint m2
-box 10.295um 169.23um 10.555um 169.49um
+box 10.295um 103.03um 10.555um 103.29um
 paint via1
-box 19.215um 167.49um 19.535um 169.52um
+box 160.09um 103.555um 160.26um 103.725um
+paint mcon
+box 160.015um 103.42um 160.335um 103.86um
 paint m1
-box 19.215um 169.14um 19.535um 169.58um
-paint m1
-box 19.155um 169.2um 19.595um 169.52um
+box 159.955um 103.48um 160.395um 103.8um
 paint m2
-box 19.245um 169.23um 19.505um 169.49um
+box 160.045um 103.51um 160.305um 103.77um
 paint via1
-box 14.74um 168.67um 15.06um 169.52um
+box 14.815um 107.265um 14.985um 107.435um
+paint mcon
+box 14.74um 103.975um 15.06um 107.495um
 paint m1
-box 14.74um 169.14um 15.06um 169.58um
+box 14.74um 103.9um 15.06um 104.34um
 paint m1
-box 14.68um 169.2um 15.12um 169.52um
+box 14.68um 103.96um 15.12um 104.28um
 paint m2
-box 14.77um 169.23um 15.03um 169.49um
+box 14.77um 103.99um 15.03um 104.25um
 paint via1
-box 20.465um 167.49um 20.785um 169.52um
+box -1.4um 107.95um 172um 108.45um
+paint psd
+box -1.4um 107.95um 172um 108.45um
+paint li
+box -1.1um 108.115um 171.7um 108.285um
+paint psc
+box 0um 108.95um 9.4um 112.95um
+paint ndiff
+box 0.14um 109.01um 0.31um 112.89um
+paint ndc
+box 0.14um 108.93um 0.31um 112.97um
+paint li
+box 0.14um 108.45um 0.31um 109.01um
+paint li
+box 9.09um 109.01um 9.26um 112.89um
+paint ndc
+box 9.09um 108.93um 9.26um 112.97um
+paint li
+box 9.09um 108.45um 9.26um 109.01um
+paint li
+box 0.45um 108.95um 8.95um 112.95um
+paint nfetlvt
+box 0.45um 108.8um 8.95um 108.95um
+paint poly
+box 0.45um 112.95um 8.95um 113.25um
+paint poly
+box 0.45um 113.25um 8.95um 113.75um
+paint poly
+box 4.615um 113.415um 4.785um 113.585um
+paint pc
+box 4.535um 113.415um 4.865um 113.585um
+paint li
+box 4.615um 113.5um 4.785um 114.1um
+paint li
+box 10.2um 108.95um 160.4um 112.95um
+paint ndiff
+box 10.34um 109.01um 10.51um 112.89um
+paint ndc
+box 10.34um 108.93um 10.51um 112.97um
+paint li
+box 19.15um 108.95um 19.45um 112.95um
+label MV8_N16 c ndiff
+box 27.95um 108.95um 28.25um 112.95um
+label MV8_N15 c ndiff
+box 36.75um 108.95um 37.05um 112.95um
+label MV8_N14 c ndiff
+box 45.55um 108.95um 45.85um 112.95um
+label MV8_N13 c ndiff
+box 54.35um 108.95um 54.65um 112.95um
+label MV8_N12 c ndiff
+box 63.15um 108.95um 63.45um 112.95um
+label MV8_N11 c ndiff
+box 71.95um 108.95um 72.25um 112.95um
+label MV8_N10 c ndiff
+box 80.75um 108.95um 81.05um 112.95um
+label MV8_N9 c ndiff
+box 89.55um 108.95um 89.85um 112.95um
+label MV8_N8 c ndiff
+box 98.35um 108.95um 98.65um 112.95um
+label MV8_N7 c ndiff
+box 107.15um 108.95um 107.45um 112.95um
+label MV8_N6 c ndiff
+box 115.95um 108.95um 116.25um 112.95um
+label MV8_N5 c ndiff
+box 124.75um 108.95um 125.05um 112.95um
+label MV8_N4 c ndiff
+box 133.55um 108.95um 133.85um 112.95um
+label MV8_N3 c ndiff
+box 142.35um 108.95um 142.65um 112.95um
+label MV8_N2 c ndiff
+box 151.15um 108.95um 151.45um 112.95um
+label MV8_N1 c ndiff
+box 160.09um 109.01um 160.26um 112.89um
+paint ndc
+box 160.09um 108.93um 160.26um 112.97um
+paint li
+box 10.65um 108.95um 19.15um 112.95um
+paint nfetlvt
+box 10.65um 108.8um 19.15um 108.95um
+paint poly
+box 10.65um 112.95um 19.15um 113.25um
+paint poly
+box 19.45um 108.95um 27.95um 112.95um
+paint nfetlvt
+box 19.45um 108.8um 27.95um 108.95um
+paint poly
+box 19.45um 112.95um 27.95um 113.25um
+paint poly
+box 28.25um 108.95um 36.75um 112.95um
+paint nfetlvt
+box 28.25um 108.8um 36.75um 108.95um
+paint poly
+box 28.25um 112.95um 36.75um 113.25um
+paint poly
+box 37.05um 108.95um 45.55um 112.95um
+paint nfetlvt
+box 37.05um 108.8um 45.55um 108.95um
+paint poly
+box 37.05um 112.95um 45.55um 113.25um
+paint poly
+box 45.85um 108.95um 54.35um 112.95um
+paint nfetlvt
+box 45.85um 108.8um 54.35um 108.95um
+paint poly
+box 45.85um 112.95um 54.35um 113.25um
+paint poly
+box 54.65um 108.95um 63.15um 112.95um
+paint nfetlvt
+box 54.65um 108.8um 63.15um 108.95um
+paint poly
+box 54.65um 112.95um 63.15um 113.25um
+paint poly
+box 63.45um 108.95um 71.95um 112.95um
+paint nfetlvt
+box 63.45um 108.8um 71.95um 108.95um
+paint poly
+box 63.45um 112.95um 71.95um 113.25um
+paint poly
+box 72.25um 108.95um 80.75um 112.95um
+paint nfetlvt
+box 72.25um 108.8um 80.75um 108.95um
+paint poly
+box 72.25um 112.95um 80.75um 113.25um
+paint poly
+box 81.05um 108.95um 89.55um 112.95um
+paint nfetlvt
+box 81.05um 108.8um 89.55um 108.95um
+paint poly
+box 81.05um 112.95um 89.55um 113.25um
+paint poly
+box 89.85um 108.95um 98.35um 112.95um
+paint nfetlvt
+box 89.85um 108.8um 98.35um 108.95um
+paint poly
+box 89.85um 112.95um 98.35um 113.25um
+paint poly
+box 98.65um 108.95um 107.15um 112.95um
+paint nfetlvt
+box 98.65um 108.8um 107.15um 108.95um
+paint poly
+box 98.65um 112.95um 107.15um 113.25um
+paint poly
+box 107.45um 108.95um 115.95um 112.95um
+paint nfetlvt
+box 107.45um 108.8um 115.95um 108.95um
+paint poly
+box 107.45um 112.95um 115.95um 113.25um
+paint poly
+box 116.25um 108.95um 124.75um 112.95um
+paint nfetlvt
+box 116.25um 108.8um 124.75um 108.95um
+paint poly
+box 116.25um 112.95um 124.75um 113.25um
+paint poly
+box 125.05um 108.95um 133.55um 112.95um
+paint nfetlvt
+box 125.05um 108.8um 133.55um 108.95um
+paint poly
+box 125.05um 112.95um 133.55um 113.25um
+paint poly
+box 133.85um 108.95um 142.35um 112.95um
+paint nfetlvt
+box 133.85um 108.8um 142.35um 108.95um
+paint poly
+box 133.85um 112.95um 142.35um 113.25um
+paint poly
+box 142.65um 108.95um 151.15um 112.95um
+paint nfetlvt
+box 142.65um 108.8um 151.15um 108.95um
+paint poly
+box 142.65um 112.95um 151.15um 113.25um
+paint poly
+box 151.45um 108.95um 159.95um 112.95um
+paint nfetlvt
+box 151.45um 108.8um 159.95um 108.95um
+paint poly
+box 151.45um 112.95um 159.95um 113.25um
+paint poly
+box 10.65um 113.25um 159.95um 113.75um
+paint poly
+box 14.815um 113.415um 14.985um 113.585um
+paint pc
+box 14.735um 113.415um 15.065um 113.585um
+paint li
+box 161.2um 108.95um 170.6um 112.95um
+paint ndiff
+box 161.34um 109.01um 161.51um 112.89um
+paint ndc
+box 161.34um 108.93um 161.51um 112.97um
+paint li
+box 161.34um 108.45um 161.51um 109.01um
+paint li
+box 170.29um 109.01um 170.46um 112.89um
+paint ndc
+box 170.29um 108.93um 170.46um 112.97um
+paint li
+box 170.29um 108.45um 170.46um 109.01um
+paint li
+box 161.65um 108.95um 170.15um 112.95um
+paint nfetlvt
+box 161.65um 108.8um 170.15um 108.95um
+paint poly
+box 161.65um 112.95um 170.15um 113.25um
+paint poly
+box 161.65um 113.25um 170.15um 113.75um
+paint poly
+box 165.815um 113.415um 165.985um 113.585um
+paint pc
+box 165.735um 113.415um 166.065um 113.585um
+paint li
+box 165.815um 113.5um 165.985um 114.1um
+paint li
+box 10.34um 109.705um 10.51um 109.875um
+paint mcon
+box 10.265um 109.57um 10.585um 110.01um
 paint m1
-box 20.465um 169.14um 20.785um 169.58um
-paint m1
-box 20.405um 169.2um 20.845um 169.52um
+box 10.205um 109.63um 10.645um 109.95um
 paint m2
-box 20.495um 169.23um 20.755um 169.49um
+box 10.295um 109.66um 10.555um 109.92um
 paint via1
-box 29.415um 167.49um 29.735um 169.52um
+box 160.09um 109.225um 160.26um 109.395um
+paint mcon
+box 160.015um 109.09um 160.335um 109.53um
 paint m1
-box 29.415um 169.14um 29.735um 169.58um
-paint m1
-box 29.355um 169.2um 29.795um 169.52um
+box 159.955um 109.15um 160.395um 109.47um
 paint m2
-box 29.445um 169.23um 29.705um 169.49um
+box 160.045um 109.18um 160.305um 109.44um
 paint via1
-box 24.94um 168.67um 25.26um 169.52um
+box 14.815um 113.415um 14.985um 113.585um
+paint mcon
+box 14.74um 110.125um 15.06um 113.645um
 paint m1
-box 24.94um 169.14um 25.26um 169.58um
+box 14.74um 110.05um 15.06um 110.49um
 paint m1
-box 24.88um 169.2um 25.32um 169.52um
+box 14.68um 110.11um 15.12um 110.43um
 paint m2
-box 24.97um 169.23um 25.23um 169.49um
+box 14.77um 110.14um 15.03um 110.4um
 paint via1
-box 30.665um 167.49um 30.985um 169.52um
+box -1.4um 114.1um 172um 114.6um
+paint psd
+box -1.4um 114.1um 172um 114.6um
+paint li
+box -1.1um 114.265um 171.7um 114.435um
+paint psc
+box 0um 115.1um 1.4um 116.1um
+paint ndiff
+box 0.14um 115.16um 0.31um 116.04um
+paint ndc
+box 0.14um 115.08um 0.31um 116.12um
+paint li
+box 0.14um 114.6um 0.31um 115.16um
+paint li
+box 1.09um 115.16um 1.26um 116.04um
+paint ndc
+box 1.09um 115.08um 1.26um 116.12um
+paint li
+box 1.09um 114.6um 1.26um 115.16um
+paint li
+box 0.45um 115.1um 0.95um 116.1um
+paint nfet
+box 0.45um 114.95um 0.95um 115.1um
+paint poly
+box 0.45um 116.1um 0.95um 116.4um
+paint poly
+box 0.45um 116.4um 0.95um 116.9um
+paint poly
+box 0.615um 116.565um 0.785um 116.735um
+paint pc
+box 0.535um 116.565um 0.865um 116.735um
+paint li
+box 0.615um 116.65um 0.785um 132.39um
+paint li
+box 2.2um 115.1um 3.6um 116.1um
+paint ndiff
+box 2.34um 115.16um 2.51um 116.04um
+paint ndc
+box 2.34um 115.08um 2.51um 116.12um
+paint li
+box 3.29um 115.16um 3.46um 116.04um
+paint ndc
+box 3.29um 115.08um 3.46um 116.12um
+paint li
+box 3.29um 114.6um 3.46um 115.16um
+paint li
+box 2.65um 115.1um 3.15um 116.1um
+paint nfet
+box 2.65um 114.95um 3.15um 115.1um
+paint poly
+box 2.65um 116.1um 3.15um 116.4um
+paint poly
+box 2.65um 116.4um 3.15um 116.9um
+paint poly
+box 2.815um 116.565um 2.985um 116.735um
+paint pc
+box 2.735um 116.565um 3.065um 116.735um
+paint li
+box 4.4um 115.1um 5.8um 116.1um
+paint ndiff
+box 4.54um 115.16um 4.71um 116.04um
+paint ndc
+box 4.54um 115.08um 4.71um 116.12um
+paint li
+box 5.49um 115.16um 5.66um 116.04um
+paint ndc
+box 5.49um 115.08um 5.66um 116.12um
+paint li
+box 4.85um 115.1um 5.35um 116.1um
+paint nfet
+box 4.85um 114.95um 5.35um 115.1um
+paint poly
+box 4.85um 116.1um 5.35um 116.4um
+paint poly
+box 4.85um 116.4um 5.35um 116.9um
+paint poly
+box 5.015um 116.565um 5.185um 116.735um
+paint pc
+box 4.935um 116.565um 5.265um 116.735um
+paint li
+box 6.6um 115.1um 8um 116.1um
+paint ndiff
+box 6.74um 115.16um 6.91um 116.04um
+paint ndc
+box 6.74um 115.08um 6.91um 116.12um
+paint li
+box 7.69um 115.16um 7.86um 116.04um
+paint ndc
+box 7.69um 115.08um 7.86um 116.12um
+paint li
+box 7.05um 115.1um 7.55um 116.1um
+paint nfet
+box 7.05um 114.95um 7.55um 115.1um
+paint poly
+box 7.05um 116.1um 7.55um 116.4um
+paint poly
+box 7.05um 116.4um 7.55um 116.9um
+paint poly
+box 7.215um 116.565um 7.385um 116.735um
+paint pc
+box 7.135um 116.565um 7.465um 116.735um
+paint li
+box 8.8um 115.1um 10.2um 116.1um
+paint ndiff
+box 8.94um 115.16um 9.11um 116.04um
+paint ndc
+box 8.94um 115.08um 9.11um 116.12um
+paint li
+box 9.89um 115.16um 10.06um 116.04um
+paint ndc
+box 9.89um 115.08um 10.06um 116.12um
+paint li
+box 9.25um 115.1um 9.75um 116.1um
+paint nfet
+box 9.25um 114.95um 9.75um 115.1um
+paint poly
+box 9.25um 116.1um 9.75um 116.4um
+paint poly
+box 9.25um 116.4um 9.75um 116.9um
+paint poly
+box 9.415um 116.565um 9.585um 116.735um
+paint pc
+box 9.335um 116.565um 9.665um 116.735um
+paint li
+box 11um 115.1um 12.4um 116.1um
+paint ndiff
+box 11.14um 115.16um 11.31um 116.04um
+paint ndc
+box 11.14um 115.08um 11.31um 116.12um
+paint li
+box 12.09um 115.16um 12.26um 116.04um
+paint ndc
+box 12.09um 115.08um 12.26um 116.12um
+paint li
+box 11.45um 115.1um 11.95um 116.1um
+paint nfet
+box 11.45um 114.95um 11.95um 115.1um
+paint poly
+box 11.45um 116.1um 11.95um 116.4um
+paint poly
+box 11.45um 116.4um 11.95um 116.9um
+paint poly
+box 11.615um 116.565um 11.785um 116.735um
+paint pc
+box 11.535um 116.565um 11.865um 116.735um
+paint li
+box 13.2um 115.1um 14.6um 116.1um
+paint ndiff
+box 13.34um 115.16um 13.51um 116.04um
+paint ndc
+box 13.34um 115.08um 13.51um 116.12um
+paint li
+box 14.29um 115.16um 14.46um 116.04um
+paint ndc
+box 14.29um 115.08um 14.46um 116.12um
+paint li
+box 13.65um 115.1um 14.15um 116.1um
+paint nfet
+box 13.65um 114.95um 14.15um 115.1um
+paint poly
+box 13.65um 116.1um 14.15um 116.4um
+paint poly
+box 13.65um 116.4um 14.15um 116.9um
+paint poly
+box 13.815um 116.565um 13.985um 116.735um
+paint pc
+box 13.735um 116.565um 14.065um 116.735um
+paint li
+box 15.4um 115.1um 17.3um 116.1um
+paint ndiff
+box 15.54um 115.16um 15.71um 116.04um
+paint ndc
+box 15.54um 115.08um 15.71um 116.12um
+paint li
+box 16.99um 115.16um 17.16um 116.04um
+paint ndc
+box 16.99um 115.08um 17.16um 116.12um
+paint li
+box 16.99um 114.6um 17.16um 115.16um
+paint li
+box 15.85um 115.1um 16.85um 116.1um
+paint nfet
+box 15.85um 114.95um 16.85um 115.1um
+paint poly
+box 15.85um 116.1um 16.85um 116.4um
+paint poly
+box 15.85um 116.4um 16.85um 116.9um
+paint poly
+box 16.265um 116.565um 16.435um 116.735um
+paint pc
+box 16.185um 116.565um 16.515um 116.735um
+paint li
+box 18.1um 115.1um 20um 116.1um
+paint ndiff
+box 18.24um 115.16um 18.41um 116.04um
+paint ndc
+box 18.24um 115.08um 18.41um 116.12um
+paint li
+box 19.69um 115.16um 19.86um 116.04um
+paint ndc
+box 19.69um 115.08um 19.86um 116.12um
+paint li
+box 19.69um 114.6um 19.86um 115.16um
+paint li
+box 18.55um 115.1um 19.55um 116.1um
+paint nfet
+box 18.55um 114.95um 19.55um 115.1um
+paint poly
+box 18.55um 116.1um 19.55um 116.4um
+paint poly
+box 18.55um 116.4um 19.55um 116.9um
+paint poly
+box 18.965um 116.565um 19.135um 116.735um
+paint pc
+box 18.885um 116.565um 19.215um 116.735um
+paint li
+box 20.8um 115.1um 22.7um 116.1um
+paint ndiff
+box 20.94um 115.16um 21.11um 116.04um
+paint ndc
+box 20.94um 115.08um 21.11um 116.12um
+paint li
+box 22.39um 115.16um 22.56um 116.04um
+paint ndc
+box 22.39um 115.08um 22.56um 116.12um
+paint li
+box 22.39um 114.6um 22.56um 115.16um
+paint li
+box 21.25um 115.1um 22.25um 116.1um
+paint nfet
+box 21.25um 114.95um 22.25um 115.1um
+paint poly
+box 21.25um 116.1um 22.25um 116.4um
+paint poly
+box 21.25um 116.4um 22.25um 116.9um
+paint poly
+box 21.665um 116.565um 21.835um 116.735um
+paint pc
+box 21.585um 116.565um 21.915um 116.735um
+paint li
+box 23.5um 115.1um 25.4um 116.1um
+paint ndiff
+box 23.64um 115.16um 23.81um 116.04um
+paint ndc
+box 23.64um 115.08um 23.81um 116.12um
+paint li
+box 25.09um 115.16um 25.26um 116.04um
+paint ndc
+box 25.09um 115.08um 25.26um 116.12um
+paint li
+box 25.09um 114.6um 25.26um 115.16um
+paint li
+box 23.95um 115.1um 24.95um 116.1um
+paint nfet
+box 23.95um 114.95um 24.95um 115.1um
+paint poly
+box 23.95um 116.1um 24.95um 116.4um
+paint poly
+box 23.95um 116.4um 24.95um 116.9um
+paint poly
+box 24.365um 116.565um 24.535um 116.735um
+paint pc
+box 24.285um 116.565um 24.615um 116.735um
+paint li
+box 26.2um 115.1um 28.1um 116.1um
+paint ndiff
+box 26.34um 115.16um 26.51um 116.04um
+paint ndc
+box 26.34um 115.08um 26.51um 116.12um
+paint li
+box 27.79um 115.16um 27.96um 116.04um
+paint ndc
+box 27.79um 115.08um 27.96um 116.12um
+paint li
+box 27.79um 114.6um 27.96um 115.16um
+paint li
+box 26.65um 115.1um 27.65um 116.1um
+paint nfet
+box 26.65um 114.95um 27.65um 115.1um
+paint poly
+box 26.65um 116.1um 27.65um 116.4um
+paint poly
+box 26.65um 116.4um 27.65um 116.9um
+paint poly
+box 27.065um 116.565um 27.235um 116.735um
+paint pc
+box 26.985um 116.565um 27.315um 116.735um
+paint li
+box 28.9um 115.1um 30.8um 116.1um
+paint ndiff
+box 29.04um 115.16um 29.21um 116.04um
+paint ndc
+box 29.04um 115.08um 29.21um 116.12um
+paint li
+box 30.49um 115.16um 30.66um 116.04um
+paint ndc
+box 30.49um 115.08um 30.66um 116.12um
+paint li
+box 30.49um 114.6um 30.66um 115.16um
+paint li
+box 29.35um 115.1um 30.35um 116.1um
+paint nfet
+box 29.35um 114.95um 30.35um 115.1um
+paint poly
+box 29.35um 116.1um 30.35um 116.4um
+paint poly
+box 29.35um 116.4um 30.35um 116.9um
+paint poly
+box 29.765um 116.565um 29.935um 116.735um
+paint pc
+box 29.685um 116.565um 30.015um 116.735um
+paint li
+box 31.6um 115.1um 33.5um 116.1um
+paint ndiff
+box 31.74um 115.16um 31.91um 116.04um
+paint ndc
+box 31.74um 115.08um 31.91um 116.12um
+paint li
+box 33.19um 115.16um 33.36um 116.04um
+paint ndc
+box 33.19um 115.08um 33.36um 116.12um
+paint li
+box 33.19um 114.6um 33.36um 115.16um
+paint li
+box 32.05um 115.1um 33.05um 116.1um
+paint nfet
+box 32.05um 114.95um 33.05um 115.1um
+paint poly
+box 32.05um 116.1um 33.05um 116.4um
+paint poly
+box 32.05um 116.4um 33.05um 116.9um
+paint poly
+box 32.465um 116.565um 32.635um 116.735um
+paint pc
+box 32.385um 116.565um 32.715um 116.735um
+paint li
+box 34.3um 115.1um 39.2um 115.52um
+paint ndiff
+box 34.44um 115.16um 34.61um 115.46um
+paint ndc
+box 34.44um 115.08um 34.61um 115.54um
+paint li
+box 38.89um 115.16um 39.06um 115.46um
+paint ndc
+box 38.89um 115.08um 39.06um 115.54um
+paint li
+box 34.75um 115.1um 38.75um 115.52um
+paint nfetlvt
+box 34.75um 114.95um 38.75um 115.1um
+paint poly
+box 34.75um 115.52um 38.75um 115.82um
+paint poly
+box 34.75um 115.82um 38.75um 116.32um
+paint poly
+box 36.665um 115.985um 36.835um 116.155um
+paint pc
+box 36.585um 115.985um 36.915um 116.155um
+paint li
+box 40um 115.1um 44.9um 115.52um
+paint ndiff
+box 40.14um 115.16um 40.31um 115.46um
+paint ndc
+box 40.14um 115.08um 40.31um 115.54um
+paint li
+box 44.59um 115.16um 44.76um 115.46um
+paint ndc
+box 44.59um 115.08um 44.76um 115.54um
+paint li
+box 40.45um 115.1um 44.45um 115.52um
+paint nfetlvt
+box 40.45um 114.95um 44.45um 115.1um
+paint poly
+box 40.45um 115.52um 44.45um 115.82um
+paint poly
+box 40.45um 115.82um 44.45um 116.32um
+paint poly
+box 42.365um 115.985um 42.535um 116.155um
+paint pc
+box 42.285um 115.985um 42.615um 116.155um
+paint li
+box 45.7um 115.1um 50.6um 115.52um
+paint ndiff
+box 45.84um 115.16um 46.01um 115.46um
+paint ndc
+box 45.84um 115.08um 46.01um 115.54um
+paint li
+box 50.29um 115.16um 50.46um 115.46um
+paint ndc
+box 50.29um 115.08um 50.46um 115.54um
+paint li
+box 46.15um 115.1um 50.15um 115.52um
+paint nfetlvt
+box 46.15um 114.95um 50.15um 115.1um
+paint poly
+box 46.15um 115.52um 50.15um 115.82um
+paint poly
+box 46.15um 115.82um 50.15um 116.32um
+paint poly
+box 48.065um 115.985um 48.235um 116.155um
+paint pc
+box 47.985um 115.985um 48.315um 116.155um
+paint li
+box 51.4um 115.1um 53.3um 115.52um
+paint ndiff
+box 51.54um 115.16um 51.71um 115.46um
+paint ndc
+box 51.54um 115.08um 51.71um 115.54um
+paint li
+box 52.99um 115.16um 53.16um 115.46um
+paint ndc
+box 52.99um 115.08um 53.16um 115.54um
+paint li
+box 52.99um 114.6um 53.16um 115.16um
+paint li
+box 51.85um 115.1um 52.85um 115.52um
+paint nfet
+box 51.85um 114.95um 52.85um 115.1um
+paint poly
+box 51.85um 115.52um 52.85um 115.82um
+paint poly
+box 51.85um 115.82um 52.85um 116.32um
+paint poly
+box 52.265um 115.985um 52.435um 116.155um
+paint pc
+box 52.185um 115.985um 52.515um 116.155um
+paint li
+box 54.1um 115.1um 75um 119.1um
+paint ndiff
+box 54.24um 115.16um 54.41um 119.04um
+paint ndc
+box 54.24um 115.08um 54.41um 119.12um
+paint li
+box 54.24um 114.6um 54.41um 115.16um
+paint li
+box 74.69um 115.16um 74.86um 119.04um
+paint ndc
+box 74.69um 115.08um 74.86um 119.12um
+paint li
+box 74.69um 114.6um 74.86um 115.16um
+paint li
+box 54.55um 115.1um 74.55um 119.1um
+paint nfet
+box 54.55um 114.95um 74.55um 115.1um
+paint poly
+box 54.55um 119.1um 74.55um 119.4um
+paint poly
+box 54.55um 119.4um 74.55um 119.9um
+paint poly
+box 64.465um 119.565um 64.635um 119.735um
+paint pc
+box 64.385um 119.565um 64.715um 119.735um
+paint li
+box 75.8um 115.1um 96.7um 119.1um
+paint ndiff
+box 75.94um 115.16um 76.11um 119.04um
+paint ndc
+box 75.94um 115.08um 76.11um 119.12um
+paint li
+box 75.94um 114.6um 76.11um 115.16um
+paint li
+box 96.39um 115.16um 96.56um 119.04um
+paint ndc
+box 96.39um 115.08um 96.56um 119.12um
+paint li
+box 96.39um 114.6um 96.56um 115.16um
+paint li
+box 76.25um 115.1um 96.25um 119.1um
+paint nfet
+box 76.25um 114.95um 96.25um 115.1um
+paint poly
+box 76.25um 119.1um 96.25um 119.4um
+paint poly
+box 76.25um 119.4um 96.25um 119.9um
+paint poly
+box 86.165um 119.565um 86.335um 119.735um
+paint pc
+box 86.085um 119.565um 86.415um 119.735um
+paint li
+box 86.165um 119.65um 86.335um 132.39um
+paint li
+box 2.34um 115.87um 2.51um 116.04um
+paint mcon
+box 2.265um 115.81um 2.585um 126.265um
 paint m1
-box 30.665um 169.14um 30.985um 169.58um
+box 2.265um 125.9um 2.585um 126.34um
 paint m1
-box 30.605um 169.2um 31.045um 169.52um
+box 2.205um 125.96um 2.645um 126.28um
 paint m2
-box 30.695um 169.23um 30.955um 169.49um
+box 2.295um 125.99um 2.555um 126.25um
 paint via1
-box 39.615um 167.49um 39.935um 169.52um
+box 2.815um 116.565um 2.985um 116.735um
+paint mcon
+box 2.74um 116.505um 3.06um 123.385um
 paint m1
-box 39.615um 169.14um 39.935um 169.58um
+box 2.74um 123.02um 3.06um 123.46um
 paint m1
-box 39.555um 169.2um 39.995um 169.52um
+box 2.68um 123.08um 3.12um 123.4um
 paint m2
-box 39.645um 169.23um 39.905um 169.49um
+box 2.77um 123.11um 3.03um 123.37um
 paint via1
-box 35.14um 168.67um 35.46um 169.52um
+box 4.54um 115.87um 4.71um 116.04um
+paint mcon
+box 4.465um 115.81um 4.785um 126.745um
 paint m1
-box 35.14um 169.14um 35.46um 169.58um
+box 4.465um 126.38um 4.785um 126.82um
 paint m1
-box 35.08um 169.2um 35.52um 169.52um
+box 4.405um 126.44um 4.845um 126.76um
 paint m2
-box 35.17um 169.23um 35.43um 169.49um
+box 4.495um 126.47um 4.755um 126.73um
 paint via1
-box 40.865um 167.49um 41.185um 169.52um
+box 5.49um 115.87um 5.66um 116.04um
+paint mcon
+box 5.415um 115.81um 5.735um 126.265um
 paint m1
-box 40.865um 169.14um 41.185um 169.58um
+box 5.415um 125.9um 5.735um 126.34um
 paint m1
-box 40.805um 169.2um 41.245um 169.52um
+box 5.355um 125.96um 5.795um 126.28um
 paint m2
-box 40.895um 169.23um 41.155um 169.49um
+box 5.445um 125.99um 5.705um 126.25um
 paint via1
-box 49.815um 167.49um 50.135um 169.52um
+box 5.015um 116.565um 5.185um 116.735um
+paint mcon
+box 4.94um 116.505um 5.26um 123.865um
 paint m1
-box 49.815um 169.14um 50.135um 169.58um
+box 4.94um 123.5um 5.26um 123.94um
 paint m1
-box 49.755um 169.2um 50.195um 169.52um
+box 4.88um 123.56um 5.32um 123.88um
 paint m2
-box 49.845um 169.23um 50.105um 169.49um
+box 4.97um 123.59um 5.23um 123.85um
 paint via1
-box 45.34um 168.67um 45.66um 169.52um
+box 6.74um 115.87um 6.91um 116.04um
+paint mcon
+box 6.665um 115.81um 6.985um 127.225um
 paint m1
-box 45.34um 169.14um 45.66um 169.58um
+box 6.665um 126.86um 6.985um 127.3um
 paint m1
-box 45.28um 169.2um 45.72um 169.52um
+box 6.605um 126.92um 7.045um 127.24um
 paint m2
-box 45.37um 169.23um 45.63um 169.49um
+box 6.695um 126.95um 6.955um 127.21um
 paint via1
-box 51.065um 167.49um 51.385um 169.52um
+box 7.69um 115.87um 7.86um 116.04um
+paint mcon
+box 7.615um 115.81um 7.935um 126.745um
 paint m1
-box 51.065um 169.14um 51.385um 169.58um
+box 7.615um 126.38um 7.935um 126.82um
 paint m1
-box 51.005um 169.2um 51.445um 169.52um
+box 7.555um 126.44um 7.995um 126.76um
 paint m2
-box 51.095um 169.23um 51.355um 169.49um
+box 7.645um 126.47um 7.905um 126.73um
 paint via1
-box 60.015um 167.49um 60.335um 169.52um
+box 7.215um 116.565um 7.385um 116.735um
+paint mcon
+box 7.14um 116.505um 7.46um 124.345um
 paint m1
-box 60.015um 169.14um 60.335um 169.58um
+box 7.14um 123.98um 7.46um 124.42um
 paint m1
-box 59.955um 169.2um 60.395um 169.52um
+box 7.08um 124.04um 7.52um 124.36um
 paint m2
-box 60.045um 169.23um 60.305um 169.49um
+box 7.17um 124.07um 7.43um 124.33um
 paint via1
-box 55.54um 168.67um 55.86um 169.52um
+box 8.94um 115.87um 9.11um 116.04um
+paint mcon
+box 8.865um 115.81um 9.185um 127.705um
 paint m1
-box 55.54um 169.14um 55.86um 169.58um
+box 8.865um 127.34um 9.185um 127.78um
 paint m1
-box 55.48um 169.2um 55.92um 169.52um
+box 8.805um 127.4um 9.245um 127.72um
 paint m2
-box 55.57um 169.23um 55.83um 169.49um
+box 8.895um 127.43um 9.155um 127.69um
 paint via1
-box 61.265um 167.49um 61.585um 169.52um
+box 9.89um 115.87um 10.06um 116.04um
+paint mcon
+box 9.815um 115.81um 10.135um 127.225um
 paint m1
-box 61.265um 169.14um 61.585um 169.58um
+box 9.815um 126.86um 10.135um 127.3um
 paint m1
-box 61.205um 169.2um 61.645um 169.52um
+box 9.755um 126.92um 10.195um 127.24um
 paint m2
-box 61.295um 169.23um 61.555um 169.49um
+box 9.845um 126.95um 10.105um 127.21um
 paint via1
-box 70.215um 167.49um 70.535um 169.52um
+box 9.415um 116.565um 9.585um 116.735um
+paint mcon
+box 9.34um 116.505um 9.66um 124.825um
 paint m1
-box 70.215um 169.14um 70.535um 169.58um
+box 9.34um 124.46um 9.66um 124.9um
 paint m1
-box 70.155um 169.2um 70.595um 169.52um
+box 9.28um 124.52um 9.72um 124.84um
 paint m2
-box 70.245um 169.23um 70.505um 169.49um
+box 9.37um 124.55um 9.63um 124.81um
 paint via1
-box 65.74um 168.67um 66.06um 169.52um
+box 11.14um 115.87um 11.31um 116.04um
+paint mcon
+box 11.065um 115.81um 11.385um 128.185um
 paint m1
-box 65.74um 169.14um 66.06um 169.58um
+box 11.065um 127.82um 11.385um 128.26um
 paint m1
-box 65.68um 169.2um 66.12um 169.52um
+box 11.005um 127.88um 11.445um 128.2um
 paint m2
-box 65.77um 169.23um 66.03um 169.49um
+box 11.095um 127.91um 11.355um 128.17um
 paint via1
-box 71.465um 167.49um 71.785um 169.52um
+box 12.09um 115.87um 12.26um 116.04um
+paint mcon
+box 12.015um 115.81um 12.335um 127.705um
 paint m1
-box 71.465um 169.14um 71.785um 169.58um
+box 12.015um 127.34um 12.335um 127.78um
 paint m1
-box 71.405um 169.2um 71.845um 169.52um
+box 11.955um 127.4um 12.395um 127.72um
 paint m2
-box 71.495um 169.23um 71.755um 169.49um
+box 12.045um 127.43um 12.305um 127.69um
 paint via1
-box 80.415um 167.49um 80.735um 169.52um
+box 11.615um 116.565um 11.785um 116.735um
+paint mcon
+box 11.54um 116.505um 11.86um 125.305um
 paint m1
-box 80.415um 169.14um 80.735um 169.58um
+box 11.54um 124.94um 11.86um 125.38um
 paint m1
-box 80.355um 169.2um 80.795um 169.52um
+box 11.48um 125um 11.92um 125.32um
 paint m2
-box 80.445um 169.23um 80.705um 169.49um
+box 11.57um 125.03um 11.83um 125.29um
 paint via1
-box 75.94um 168.67um 76.26um 169.52um
+box 13.34um 115.87um 13.51um 116.04um
+paint mcon
+box 13.265um 115.81um 13.585um 128.665um
 paint m1
-box 75.94um 169.14um 76.26um 169.58um
+box 13.265um 128.3um 13.585um 128.74um
 paint m1
-box 75.88um 169.2um 76.32um 169.52um
+box 13.205um 128.36um 13.645um 128.68um
 paint m2
-box 75.97um 169.23um 76.23um 169.49um
+box 13.295um 128.39um 13.555um 128.65um
 paint via1
-box 81.665um 167.49um 81.985um 169.52um
+box 14.29um 115.87um 14.46um 116.04um
+paint mcon
+box 14.215um 115.81um 14.535um 128.185um
 paint m1
-box 81.665um 169.14um 81.985um 169.58um
+box 14.215um 127.82um 14.535um 128.26um
 paint m1
-box 81.605um 169.2um 82.045um 169.52um
+box 14.155um 127.88um 14.595um 128.2um
 paint m2
-box 81.695um 169.23um 81.955um 169.49um
+box 14.245um 127.91um 14.505um 128.17um
 paint via1
-box 90.615um 167.49um 90.935um 169.52um
+box 13.815um 116.565um 13.985um 116.735um
+paint mcon
+box 13.74um 116.505um 14.06um 125.785um
 paint m1
-box 90.615um 169.14um 90.935um 169.58um
+box 13.74um 125.42um 14.06um 125.86um
 paint m1
-box 90.555um 169.2um 90.995um 169.52um
+box 13.68um 125.48um 14.12um 125.8um
 paint m2
-box 90.645um 169.23um 90.905um 169.49um
+box 13.77um 125.51um 14.03um 125.77um
 paint via1
-box 86.14um 168.67um 86.46um 169.52um
+box 15.54um 115.87um 15.71um 116.04um
+paint mcon
+box 15.465um 115.81um 15.785um 123.385um
 paint m1
-box 86.14um 169.14um 86.46um 169.58um
+box 15.465um 123.02um 15.785um 123.46um
 paint m1
-box 86.08um 169.2um 86.52um 169.52um
+box 15.405um 123.08um 15.845um 123.4um
 paint m2
-box 86.17um 169.23um 86.43um 169.49um
+box 15.495um 123.11um 15.755um 123.37um
 paint via1
-box 91.865um 167.49um 92.185um 169.52um
+box 16.265um 116.565um 16.435um 116.735um
+paint mcon
+box 16.19um 116.505um 16.51um 129.145um
 paint m1
-box 91.865um 169.14um 92.185um 169.58um
+box 16.19um 128.78um 16.51um 129.22um
 paint m1
-box 91.805um 169.2um 92.245um 169.52um
+box 16.13um 128.84um 16.57um 129.16um
 paint m2
-box 91.895um 169.23um 92.155um 169.49um
+box 16.22um 128.87um 16.48um 129.13um
 paint via1
-box 100.815um 167.49um 101.135um 169.52um
+box 18.24um 115.87um 18.41um 116.04um
+paint mcon
+box 18.165um 115.81um 18.485um 123.865um
 paint m1
-box 100.815um 169.14um 101.135um 169.58um
+box 18.165um 123.5um 18.485um 123.94um
 paint m1
-box 100.755um 169.2um 101.195um 169.52um
+box 18.105um 123.56um 18.545um 123.88um
 paint m2
-box 100.845um 169.23um 101.105um 169.49um
+box 18.195um 123.59um 18.455um 123.85um
 paint via1
-box 96.34um 168.67um 96.66um 169.52um
+box 18.965um 116.565um 19.135um 116.735um
+paint mcon
+box 18.89um 116.505um 19.21um 129.625um
 paint m1
-box 96.34um 169.14um 96.66um 169.58um
+box 18.89um 129.26um 19.21um 129.7um
 paint m1
-box 96.28um 169.2um 96.72um 169.52um
+box 18.83um 129.32um 19.27um 129.64um
 paint m2
-box 96.37um 169.23um 96.63um 169.49um
+box 18.92um 129.35um 19.18um 129.61um
 paint via1
-box 102.065um 167.49um 102.385um 169.52um
+box 20.94um 115.87um 21.11um 116.04um
+paint mcon
+box 20.865um 115.81um 21.185um 124.345um
 paint m1
-box 102.065um 169.14um 102.385um 169.58um
+box 20.865um 123.98um 21.185um 124.42um
 paint m1
-box 102.005um 169.2um 102.445um 169.52um
+box 20.805um 124.04um 21.245um 124.36um
 paint m2
-box 102.095um 169.23um 102.355um 169.49um
+box 20.895um 124.07um 21.155um 124.33um
 paint via1
-box 111.015um 167.49um 111.335um 169.52um
+box 21.665um 116.565um 21.835um 116.735um
+paint mcon
+box 21.59um 116.505um 21.91um 130.105um
 paint m1
-box 111.015um 169.14um 111.335um 169.58um
+box 21.59um 129.74um 21.91um 130.18um
 paint m1
-box 110.955um 169.2um 111.395um 169.52um
+box 21.53um 129.8um 21.97um 130.12um
 paint m2
-box 111.045um 169.23um 111.305um 169.49um
+box 21.62um 129.83um 21.88um 130.09um
 paint via1
-box 106.54um 168.67um 106.86um 169.52um
+box 23.64um 115.87um 23.81um 116.04um
+paint mcon
+box 23.565um 115.81um 23.885um 124.825um
 paint m1
-box 106.54um 169.14um 106.86um 169.58um
+box 23.565um 124.46um 23.885um 124.9um
 paint m1
-box 106.48um 169.2um 106.92um 169.52um
+box 23.505um 124.52um 23.945um 124.84um
 paint m2
-box 106.57um 169.23um 106.83um 169.49um
+box 23.595um 124.55um 23.855um 124.81um
 paint via1
-box 112.265um 167.49um 112.585um 169.52um
+box 24.365um 116.565um 24.535um 116.735um
+paint mcon
+box 24.29um 116.505um 24.61um 130.585um
 paint m1
-box 112.265um 169.14um 112.585um 169.58um
+box 24.29um 130.22um 24.61um 130.66um
 paint m1
-box 112.205um 169.2um 112.645um 169.52um
+box 24.23um 130.28um 24.67um 130.6um
 paint m2
-box 112.295um 169.23um 112.555um 169.49um
+box 24.32um 130.31um 24.58um 130.57um
 paint via1
-box 121.215um 167.49um 121.535um 169.52um
+box 26.34um 115.87um 26.51um 116.04um
+paint mcon
+box 26.265um 115.81um 26.585um 125.305um
 paint m1
-box 121.215um 169.14um 121.535um 169.58um
+box 26.265um 124.94um 26.585um 125.38um
 paint m1
-box 121.155um 169.2um 121.595um 169.52um
+box 26.205um 125um 26.645um 125.32um
 paint m2
-box 121.245um 169.23um 121.505um 169.49um
+box 26.295um 125.03um 26.555um 125.29um
 paint via1
-box 116.74um 168.67um 117.06um 169.52um
+box 27.065um 116.565um 27.235um 116.735um
+paint mcon
+box 26.99um 116.505um 27.31um 131.065um
 paint m1
-box 116.74um 169.14um 117.06um 169.58um
+box 26.99um 130.7um 27.31um 131.14um
 paint m1
-box 116.68um 169.2um 117.12um 169.52um
+box 26.93um 130.76um 27.37um 131.08um
 paint m2
-box 116.77um 169.23um 117.03um 169.49um
+box 27.02um 130.79um 27.28um 131.05um
 paint via1
-box 122.465um 167.49um 122.785um 169.52um
+box 29.04um 115.87um 29.21um 116.04um
+paint mcon
+box 28.965um 115.81um 29.285um 125.785um
 paint m1
-box 122.465um 169.14um 122.785um 169.58um
+box 28.965um 125.42um 29.285um 125.86um
 paint m1
-box 122.405um 169.2um 122.845um 169.52um
+box 28.905um 125.48um 29.345um 125.8um
 paint m2
-box 122.495um 169.23um 122.755um 169.49um
+box 28.995um 125.51um 29.255um 125.77um
 paint via1
-box 131.415um 167.49um 131.735um 169.52um
+box 29.765um 116.565um 29.935um 116.735um
+paint mcon
+box 29.69um 116.505um 30.01um 131.545um
 paint m1
-box 131.415um 169.14um 131.735um 169.58um
+box 29.69um 131.18um 30.01um 131.62um
 paint m1
-box 131.355um 169.2um 131.795um 169.52um
+box 29.63um 131.24um 30.07um 131.56um
 paint m2
-box 131.445um 169.23um 131.705um 169.49um
+box 29.72um 131.27um 29.98um 131.53um
 paint via1
-box 126.94um 168.67um 127.26um 169.52um
+box 31.74um 115.87um 31.91um 116.04um
+paint mcon
+box 31.665um 115.81um 31.985um 121.945um
 paint m1
-box 126.94um 169.14um 127.26um 169.58um
+box 31.665um 121.58um 31.985um 122.02um
 paint m1
-box 126.88um 169.2um 127.32um 169.52um
+box 31.605um 121.64um 32.045um 121.96um
 paint m2
-box 126.97um 169.23um 127.23um 169.49um
+box 31.695um 121.67um 31.955um 121.93um
 paint via1
-box 132.665um 167.49um 132.985um 169.52um
+box 32.465um 116.565um 32.635um 116.735um
+paint mcon
+box 32.39um 116.505um 32.71um 132.025um
 paint m1
-box 132.665um 169.14um 132.985um 169.58um
+box 32.39um 131.66um 32.71um 132.1um
 paint m1
-box 132.605um 169.2um 133.045um 169.52um
+box 32.33um 131.72um 32.77um 132.04um
 paint m2
-box 132.695um 169.23um 132.955um 169.49um
+box 32.42um 131.75um 32.68um 132.01um
 paint via1
-box 141.615um 167.49um 141.935um 169.52um
+box 34.44um 115.29um 34.61um 115.46um
+paint mcon
+box 34.365um 115.23um 34.685um 122.425um
 paint m1
-box 141.615um 169.14um 141.935um 169.58um
+box 34.365um 122.06um 34.685um 122.5um
 paint m1
-box 141.555um 169.2um 141.995um 169.52um
+box 34.305um 122.12um 34.745um 122.44um
 paint m2
-box 141.645um 169.23um 141.905um 169.49um
+box 34.395um 122.15um 34.655um 122.41um
 paint via1
-box 137.14um 168.67um 137.46um 169.52um
+box 38.89um 115.29um 39.06um 115.46um
+paint mcon
+box 38.815um 115.23um 39.135um 121.465um
 paint m1
-box 137.14um 169.14um 137.46um 169.58um
+box 38.815um 121.1um 39.135um 121.54um
 paint m1
-box 137.08um 169.2um 137.52um 169.52um
+box 38.755um 121.16um 39.195um 121.48um
 paint m2
-box 137.17um 169.23um 137.43um 169.49um
+box 38.845um 121.19um 39.105um 121.45um
 paint via1
+box 36.665um 115.985um 36.835um 116.155um
+paint mcon
+box 36.59um 115.925um 36.91um 121.945um
+paint m1
+box 36.59um 121.58um 36.91um 122.02um
+paint m1
+box 36.53um 121.64um 36.97um 121.96um
+paint m2
+box 36.62um 121.67um 36.88um 121.93um
+paint via1
+box 40.14um 115.29um 40.31um 115.46um
+paint mcon
+box 40.065um 115.23um 40.385um 122.425um
+paint m1
+box 40.065um 122.06um 40.385um 122.5um
+paint m1
+box 40.005um 122.12um 40.445um 122.44um
+paint m2
+box 40.095um 122.15um 40.355um 122.41um
+paint via1
+box 44.59um 115.29um 44.76um 115.46um
+paint mcon
+box 44.515um 115.23um 44.835um 120.985um
+paint m1
+box 44.515um 120.62um 44.835um 121.06um
+paint m1
+box 44.455um 120.68um 44.895um 121um
+paint m2
+box 44.545um 120.71um 44.805um 120.97um
+paint via1
+box 42.365um 115.985um 42.535um 116.155um
+paint mcon
+box 42.29um 115.925um 42.61um 121.945um
+paint m1
+box 42.29um 121.58um 42.61um 122.02um
+paint m1
+box 42.23um 121.64um 42.67um 121.96um
+paint m2
+box 42.32um 121.67um 42.58um 121.93um
+paint via1
+box 45.84um 115.29um 46.01um 115.46um
+paint mcon
+box 45.765um 115.23um 46.085um 122.425um
+paint m1
+box 45.765um 122.06um 46.085um 122.5um
+paint m1
+box 45.705um 122.12um 46.145um 122.44um
+paint m2
+box 45.795um 122.15um 46.055um 122.41um
+paint via1
+box 50.29um 115.29um 50.46um 115.46um
+paint mcon
+box 50.215um 115.23um 50.535um 120.505um
+paint m1
+box 50.215um 120.14um 50.535um 120.58um
+paint m1
+box 50.155um 120.2um 50.595um 120.52um
+paint m2
+box 50.245um 120.23um 50.505um 120.49um
+paint via1
+box 48.065um 115.985um 48.235um 116.155um
+paint mcon
+box 47.99um 115.925um 48.31um 121.945um
+paint m1
+box 47.99um 121.58um 48.31um 122.02um
+paint m1
+box 47.93um 121.64um 48.37um 121.96um
+paint m2
+box 48.02um 121.67um 48.28um 121.93um
+paint via1
+box 51.54um 115.29um 51.71um 115.46um
+paint mcon
+box 51.465um 115.23um 51.785um 122.905um
+paint m1
+box 51.465um 122.54um 51.785um 122.98um
+paint m1
+box 51.405um 122.6um 51.845um 122.92um
+paint m2
+box 51.495um 122.63um 51.755um 122.89um
+paint via1
+box 52.265um 115.985um 52.435um 116.155um
+paint mcon
+box 52.19um 115.925um 52.51um 121.945um
+paint m1
+box 52.19um 121.58um 52.51um 122.02um
+paint m1
+box 52.13um 121.64um 52.57um 121.96um
+paint m2
+box 52.22um 121.67um 52.48um 121.93um
+paint via1
+box 64.465um 119.565um 64.635um 119.735um
+paint mcon
+box 64.39um 119.505um 64.71um 122.905um
+paint m1
+box 64.39um 122.54um 64.71um 122.98um
+paint m1
+box 64.33um 122.6um 64.77um 122.92um
+paint m2
+box 64.42um 122.63um 64.68um 122.89um
+paint via1
+box -1.4um 132.39um 172um 132.89um
+paint psd
+box -1.4um 132.39um 172um 132.89um
+paint li
+box -1.1um 132.555um 171.7um 132.725um
+paint psc
+box 4.1um 133.39um 13.5um 137.39um
+paint ndiff
+box 4.24um 133.45um 4.41um 137.33um
+paint ndc
+box 4.24um 133.37um 4.41um 137.41um
+paint li
+box 4.24um 132.89um 4.41um 133.45um
+paint li
+box 13.19um 133.45um 13.36um 137.33um
+paint ndc
+box 13.19um 133.37um 13.36um 137.41um
+paint li
+box 13.19um 132.89um 13.36um 133.45um
+paint li
+box 4.55um 133.39um 13.05um 137.39um
+paint nfetlvt
+box 4.55um 133.24um 13.05um 133.39um
+paint poly
+box 4.55um 137.39um 13.05um 137.69um
+paint poly
+box 4.55um 137.69um 13.05um 138.19um
+paint poly
+box 8.715um 137.855um 8.885um 138.025um
+paint pc
+box 8.635um 137.855um 8.965um 138.025um
+paint li
+box 8.715um 137.94um 8.885um 138.54um
+paint li
+box 14.3um 133.39um 23.7um 137.39um
+paint ndiff
+box 14.44um 133.45um 14.61um 137.33um
+paint ndc
+box 14.44um 133.37um 14.61um 137.41um
+paint li
+box 14.44um 132.89um 14.61um 133.45um
+paint li
+box 23.39um 133.45um 23.56um 137.33um
+paint ndc
+box 23.39um 133.37um 23.56um 137.41um
+paint li
+box 23.39um 132.89um 23.56um 133.45um
+paint li
+box 14.75um 133.39um 23.25um 137.39um
+paint nfetlvt
+box 14.75um 133.24um 23.25um 133.39um
+paint poly
+box 14.75um 137.39um 23.25um 137.69um
+paint poly
+box 14.75um 137.69um 23.25um 138.19um
+paint poly
+box 18.915um 137.855um 19.085um 138.025um
+paint pc
+box 18.835um 137.855um 19.165um 138.025um
+paint li
+box 18.915um 137.94um 19.085um 138.54um
+paint li
+box 24.5um 133.39um 33.9um 137.39um
+paint ndiff
+box 24.64um 133.45um 24.81um 137.33um
+paint ndc
+box 24.64um 133.37um 24.81um 137.41um
+paint li
+box 24.64um 132.89um 24.81um 133.45um
+paint li
+box 33.59um 133.45um 33.76um 137.33um
+paint ndc
+box 33.59um 133.37um 33.76um 137.41um
+paint li
+box 33.59um 132.89um 33.76um 133.45um
+paint li
+box 24.95um 133.39um 33.45um 137.39um
+paint nfetlvt
+box 24.95um 133.24um 33.45um 133.39um
+paint poly
+box 24.95um 137.39um 33.45um 137.69um
+paint poly
+box 24.95um 137.69um 33.45um 138.19um
+paint poly
+box 29.115um 137.855um 29.285um 138.025um
+paint pc
+box 29.035um 137.855um 29.365um 138.025um
+paint li
+box 29.115um 137.94um 29.285um 138.54um
+paint li
+box 34.7um 133.39um 44.1um 137.39um
+paint ndiff
+box 34.84um 133.45um 35.01um 137.33um
+paint ndc
+box 34.84um 133.37um 35.01um 137.41um
+paint li
+box 34.84um 132.89um 35.01um 133.45um
+paint li
+box 43.79um 133.45um 43.96um 137.33um
+paint ndc
+box 43.79um 133.37um 43.96um 137.41um
+paint li
+box 43.79um 132.89um 43.96um 133.45um
+paint li
+box 35.15um 133.39um 43.65um 137.39um
+paint nfetlvt
+box 35.15um 133.24um 43.65um 133.39um
+paint poly
+box 35.15um 137.39um 43.65um 137.69um
+paint poly
+box 35.15um 137.69um 43.65um 138.19um
+paint poly
+box 39.315um 137.855um 39.485um 138.025um
+paint pc
+box 39.235um 137.855um 39.565um 138.025um
+paint li
+box 39.315um 137.94um 39.485um 138.54um
+paint li
+box 44.9um 133.39um 54.3um 137.39um
+paint ndiff
+box 45.04um 133.45um 45.21um 137.33um
+paint ndc
+box 45.04um 133.37um 45.21um 137.41um
+paint li
+box 45.04um 132.89um 45.21um 133.45um
+paint li
+box 53.99um 133.45um 54.16um 137.33um
+paint ndc
+box 53.99um 133.37um 54.16um 137.41um
+paint li
+box 53.99um 132.89um 54.16um 133.45um
+paint li
+box 45.35um 133.39um 53.85um 137.39um
+paint nfetlvt
+box 45.35um 133.24um 53.85um 133.39um
+paint poly
+box 45.35um 137.39um 53.85um 137.69um
+paint poly
+box 45.35um 137.69um 53.85um 138.19um
+paint poly
+box 49.515um 137.855um 49.685um 138.025um
+paint pc
+box 49.435um 137.855um 49.765um 138.025um
+paint li
+box 49.515um 137.94um 49.685um 138.54um
+paint li
+box 55.1um 133.39um 64.5um 137.39um
+paint ndiff
+box 55.24um 133.45um 55.41um 137.33um
+paint ndc
+box 55.24um 133.37um 55.41um 137.41um
+paint li
+box 55.24um 132.89um 55.41um 133.45um
+paint li
+box 64.19um 133.45um 64.36um 137.33um
+paint ndc
+box 64.19um 133.37um 64.36um 137.41um
+paint li
+box 64.19um 132.89um 64.36um 133.45um
+paint li
+box 55.55um 133.39um 64.05um 137.39um
+paint nfetlvt
+box 55.55um 133.24um 64.05um 133.39um
+paint poly
+box 55.55um 137.39um 64.05um 137.69um
+paint poly
+box 55.55um 137.69um 64.05um 138.19um
+paint poly
+box 59.715um 137.855um 59.885um 138.025um
+paint pc
+box 59.635um 137.855um 59.965um 138.025um
+paint li
+box 59.715um 137.94um 59.885um 138.54um
+paint li
+box 65.3um 133.39um 74.7um 137.39um
+paint ndiff
+box 65.44um 133.45um 65.61um 137.33um
+paint ndc
+box 65.44um 133.37um 65.61um 137.41um
+paint li
+box 65.44um 132.89um 65.61um 133.45um
+paint li
+box 74.39um 133.45um 74.56um 137.33um
+paint ndc
+box 74.39um 133.37um 74.56um 137.41um
+paint li
+box 74.39um 132.89um 74.56um 133.45um
+paint li
+box 65.75um 133.39um 74.25um 137.39um
+paint nfetlvt
+box 65.75um 133.24um 74.25um 133.39um
+paint poly
+box 65.75um 137.39um 74.25um 137.69um
+paint poly
+box 65.75um 137.69um 74.25um 138.19um
+paint poly
+box 69.915um 137.855um 70.085um 138.025um
+paint pc
+box 69.835um 137.855um 70.165um 138.025um
+paint li
+box 69.915um 137.94um 70.085um 138.54um
+paint li
+box 75.5um 133.39um 84.9um 137.39um
+paint ndiff
+box 75.64um 133.45um 75.81um 137.33um
+paint ndc
+box 75.64um 133.37um 75.81um 137.41um
+paint li
+box 75.64um 132.89um 75.81um 133.45um
+paint li
+box 84.59um 133.45um 84.76um 137.33um
+paint ndc
+box 84.59um 133.37um 84.76um 137.41um
+paint li
+box 84.59um 132.89um 84.76um 133.45um
+paint li
+box 75.95um 133.39um 84.45um 137.39um
+paint nfetlvt
+box 75.95um 133.24um 84.45um 133.39um
+paint poly
+box 75.95um 137.39um 84.45um 137.69um
+paint poly
+box 75.95um 137.69um 84.45um 138.19um
+paint poly
+box 80.115um 137.855um 80.285um 138.025um
+paint pc
+box 80.035um 137.855um 80.365um 138.025um
+paint li
+box 80.115um 137.94um 80.285um 138.54um
+paint li
+box 85.7um 133.39um 95.1um 137.39um
+paint ndiff
+box 85.84um 133.45um 86.01um 137.33um
+paint ndc
+box 85.84um 133.37um 86.01um 137.41um
+paint li
+box 85.84um 132.89um 86.01um 133.45um
+paint li
+box 94.79um 133.45um 94.96um 137.33um
+paint ndc
+box 94.79um 133.37um 94.96um 137.41um
+paint li
+box 94.79um 132.89um 94.96um 133.45um
+paint li
+box 86.15um 133.39um 94.65um 137.39um
+paint nfetlvt
+box 86.15um 133.24um 94.65um 133.39um
+paint poly
+box 86.15um 137.39um 94.65um 137.69um
+paint poly
+box 86.15um 137.69um 94.65um 138.19um
+paint poly
+box 90.315um 137.855um 90.485um 138.025um
+paint pc
+box 90.235um 137.855um 90.565um 138.025um
+paint li
+box 90.315um 137.94um 90.485um 138.54um
+paint li
+box 95.9um 133.39um 105.3um 137.39um
+paint ndiff
+box 96.04um 133.45um 96.21um 137.33um
+paint ndc
+box 96.04um 133.37um 96.21um 137.41um
+paint li
+box 96.04um 132.89um 96.21um 133.45um
+paint li
+box 104.99um 133.45um 105.16um 137.33um
+paint ndc
+box 104.99um 133.37um 105.16um 137.41um
+paint li
+box 104.99um 132.89um 105.16um 133.45um
+paint li
+box 96.35um 133.39um 104.85um 137.39um
+paint nfetlvt
+box 96.35um 133.24um 104.85um 133.39um
+paint poly
+box 96.35um 137.39um 104.85um 137.69um
+paint poly
+box 96.35um 137.69um 104.85um 138.19um
+paint poly
+box 100.515um 137.855um 100.685um 138.025um
+paint pc
+box 100.435um 137.855um 100.765um 138.025um
+paint li
+box 100.515um 137.94um 100.685um 138.54um
+paint li
+box 106.1um 133.39um 115.5um 137.39um
+paint ndiff
+box 106.24um 133.45um 106.41um 137.33um
+paint ndc
+box 106.24um 133.37um 106.41um 137.41um
+paint li
+box 106.24um 132.89um 106.41um 133.45um
+paint li
+box 115.19um 133.45um 115.36um 137.33um
+paint ndc
+box 115.19um 133.37um 115.36um 137.41um
+paint li
+box 115.19um 132.89um 115.36um 133.45um
+paint li
+box 106.55um 133.39um 115.05um 137.39um
+paint nfetlvt
+box 106.55um 133.24um 115.05um 133.39um
+paint poly
+box 106.55um 137.39um 115.05um 137.69um
+paint poly
+box 106.55um 137.69um 115.05um 138.19um
+paint poly
+box 110.715um 137.855um 110.885um 138.025um
+paint pc
+box 110.635um 137.855um 110.965um 138.025um
+paint li
+box 110.715um 137.94um 110.885um 138.54um
+paint li
+box 116.3um 133.39um 125.7um 137.39um
+paint ndiff
+box 116.44um 133.45um 116.61um 137.33um
+paint ndc
+box 116.44um 133.37um 116.61um 137.41um
+paint li
+box 116.44um 132.89um 116.61um 133.45um
+paint li
+box 125.39um 133.45um 125.56um 137.33um
+paint ndc
+box 125.39um 133.37um 125.56um 137.41um
+paint li
+box 125.39um 132.89um 125.56um 133.45um
+paint li
+box 116.75um 133.39um 125.25um 137.39um
+paint nfetlvt
+box 116.75um 133.24um 125.25um 133.39um
+paint poly
+box 116.75um 137.39um 125.25um 137.69um
+paint poly
+box 116.75um 137.69um 125.25um 138.19um
+paint poly
+box 120.915um 137.855um 121.085um 138.025um
+paint pc
+box 120.835um 137.855um 121.165um 138.025um
+paint li
+box 120.915um 137.94um 121.085um 138.54um
+paint li
+box 126.5um 133.39um 135.9um 137.39um
+paint ndiff
+box 126.64um 133.45um 126.81um 137.33um
+paint ndc
+box 126.64um 133.37um 126.81um 137.41um
+paint li
+box 126.64um 132.89um 126.81um 133.45um
+paint li
+box 135.59um 133.45um 135.76um 137.33um
+paint ndc
+box 135.59um 133.37um 135.76um 137.41um
+paint li
+box 135.59um 132.89um 135.76um 133.45um
+paint li
+box 126.95um 133.39um 135.45um 137.39um
+paint nfetlvt
+box 126.95um 133.24um 135.45um 133.39um
+paint poly
+box 126.95um 137.39um 135.45um 137.69um
+paint poly
+box 126.95um 137.69um 135.45um 138.19um
+paint poly
+box 131.115um 137.855um 131.285um 138.025um
+paint pc
+box 131.035um 137.855um 131.365um 138.025um
+paint li
+box 131.115um 137.94um 131.285um 138.54um
+paint li
+box 136.7um 133.39um 146.1um 137.39um
+paint ndiff
+box 136.84um 133.45um 137.01um 137.33um
+paint ndc
+box 136.84um 133.37um 137.01um 137.41um
+paint li
+box 136.84um 132.89um 137.01um 133.45um
+paint li
+box 145.79um 133.45um 145.96um 137.33um
+paint ndc
+box 145.79um 133.37um 145.96um 137.41um
+paint li
+box 145.79um 132.89um 145.96um 133.45um
+paint li
+box 137.15um 133.39um 145.65um 137.39um
+paint nfetlvt
+box 137.15um 133.24um 145.65um 133.39um
+paint poly
+box 137.15um 137.39um 145.65um 137.69um
+paint poly
+box 137.15um 137.69um 145.65um 138.19um
+paint poly
+box 141.315um 137.855um 141.485um 138.025um
+paint pc
+box 141.235um 137.855um 141.565um 138.025um
+paint li
+box 141.315um 137.94um 141.485um 138.54um
+paint li
+box 146.9um 133.39um 156.3um 137.39um
+paint ndiff
+box 147.04um 133.45um 147.21um 137.33um
+paint ndc
+box 147.04um 133.37um 147.21um 137.41um
+paint li
+box 147.04um 132.89um 147.21um 133.45um
+paint li
+box 155.99um 133.45um 156.16um 137.33um
+paint ndc
+box 155.99um 133.37um 156.16um 137.41um
+paint li
+box 155.99um 132.89um 156.16um 133.45um
+paint li
+box 147.35um 133.39um 155.85um 137.39um
+paint nfetlvt
+box 147.35um 133.24um 155.85um 133.39um
+paint poly
+box 147.35um 137.39um 155.85um 137.69um
+paint poly
+box 147.35um 137.69um 155.85um 138.19um
+paint poly
+box 151.515um 137.855um 151.685um 138.025um
+paint pc
+box 151.435um 137.855um 151.765um 138.025um
+paint li
+box 151.515um 137.94um 151.685um 138.54um
+paint li
+box 157.1um 133.39um 166.5um 137.39um
+paint ndiff
+box 157.24um 133.45um 157.41um 137.33um
+paint ndc
+box 157.24um 133.37um 157.41um 137.41um
+paint li
+box 157.24um 132.89um 157.41um 133.45um
+paint li
+box 166.19um 133.45um 166.36um 137.33um
+paint ndc
+box 166.19um 133.37um 166.36um 137.41um
+paint li
+box 166.19um 132.89um 166.36um 133.45um
+paint li
+box 157.55um 133.39um 166.05um 137.39um
+paint nfetlvt
+box 157.55um 133.24um 166.05um 133.39um
+paint poly
+box 157.55um 137.39um 166.05um 137.69um
+paint poly
+box 157.55um 137.69um 166.05um 138.19um
+paint poly
+box 161.715um 137.855um 161.885um 138.025um
+paint pc
+box 161.635um 137.855um 161.965um 138.025um
+paint li
+box 161.715um 137.94um 161.885um 138.54um
+paint li
 
 # substrate ring
-box -2.1um -2.1um 172.7um -1.5um
+box -1.4um -2.1um 172um -1.5um
 paint psd
-box -2.1um 171.7um 172.7um 172.3um
+box -1.4um -2.1um 172um -1.5um
+paint li
+box -1.4um -2.1um 172um -1.5um
+paint m1
+box -1.4um 138.54um 172um 139.14um
 paint psd
-box -2.1um -2.1um -1.5um 172.3um
+box -1.4um 138.54um 172um 139.14um
+paint li
+box -1.4um 138.54um 172um 139.14um
+paint m1
+box -1.4um -2.1um -0.8um 139.14um
 paint psd
-box 172.1um -2.1um 172.7um 172.3um
+box -1.4um -2.1um -0.8um 139.14um
+paint li
+box -1.4um -2.1um -0.8um 139.14um
+paint m1
+box 171.4um -2.1um 172um 139.14um
 paint psd
-box -1.885um -1.885um 172.485um -1.715um
-paint psc
-box -1.885um 171.915um 172.485um 172.085um
-paint psc
-box -1.885um -1.885um -1.715um 172.085um
-paint psc
-box 172.315um -1.885um 172.485um 172.085um
-paint psc
-box -2.1um -2.1um 172.7um -1.5um
+box 171.4um -2.1um 172um 139.14um
 paint li
-box -2.1um 171.7um 172.7um 172.3um
-paint li
-box -2.1um -2.1um -1.5um 172.3um
-paint li
-box 172.1um -2.1um 172.7um 172.3um
-paint li
-box -1.885um -1.885um -1.715um -1.715um
+box 171.4um -2.1um 172um 139.14um
+paint m1
+box -1.185um -1.885um 171.785um -1.715um
+paint psc
+box -1.185um 138.755um 171.785um 138.925um
+paint psc
+box -1.185um -1.885um -1.015um 138.925um
+paint psc
+box 171.615um -1.885um 171.785um 138.925um
+paint psc
+box -0.785um -1.885um -0.615um -1.715um
+paint mcon
+box 1.215um -1.885um 1.385um -1.715um
+paint mcon
+box 3.215um -1.885um 3.385um -1.715um
+paint mcon
+box 5.215um -1.885um 5.385um -1.715um
+paint mcon
+box 7.215um -1.885um 7.385um -1.715um
+paint mcon
+box 9.215um -1.885um 9.385um -1.715um
+paint mcon
+box 11.215um -1.885um 11.385um -1.715um
+paint mcon
+box 13.215um -1.885um 13.385um -1.715um
+paint mcon
+box 15.215um -1.885um 15.385um -1.715um
+paint mcon
+box 17.215um -1.885um 17.385um -1.715um
+paint mcon
+box 19.215um -1.885um 19.385um -1.715um
+paint mcon
+box 21.215um -1.885um 21.385um -1.715um
+paint mcon
+box 23.215um -1.885um 23.385um -1.715um
+paint mcon
+box 25.215um -1.885um 25.385um -1.715um
+paint mcon
+box 27.215um -1.885um 27.385um -1.715um
+paint mcon
+box 29.215um -1.885um 29.385um -1.715um
+paint mcon
+box 31.215um -1.885um 31.385um -1.715um
+paint mcon
+box 33.215um -1.885um 33.385um -1.715um
+paint mcon
+box 35.215um -1.885um 35.385um -1.715um
+paint mcon
+box 37.215um -1.885um 37.385um -1.715um
+paint mcon
+box 39.215um -1.885um 39.385um -1.715um
+paint mcon
+box 41.215um -1.885um 41.385um -1.715um
+paint mcon
+box 43.215um -1.885um 43.385um -1.715um
+paint mcon
+box 45.215um -1.885um 45.385um -1.715um
+paint mcon
+box 47.215um -1.885um 47.385um -1.715um
+paint mcon
+box 49.215um -1.885um 49.385um -1.715um
+paint mcon
+box 51.215um -1.885um 51.385um -1.715um
+paint mcon
+box 53.215um -1.885um 53.385um -1.715um
+paint mcon
+box 55.215um -1.885um 55.385um -1.715um
+paint mcon
+box 57.215um -1.885um 57.385um -1.715um
+paint mcon
+box 59.215um -1.885um 59.385um -1.715um
+paint mcon
+box 61.215um -1.885um 61.385um -1.715um
+paint mcon
+box 63.215um -1.885um 63.385um -1.715um
+paint mcon
+box 65.215um -1.885um 65.385um -1.715um
+paint mcon
+box 67.215um -1.885um 67.385um -1.715um
+paint mcon
+box 69.215um -1.885um 69.385um -1.715um
+paint mcon
+box 71.215um -1.885um 71.385um -1.715um
+paint mcon
+box 73.215um -1.885um 73.385um -1.715um
+paint mcon
+box 75.215um -1.885um 75.385um -1.715um
+paint mcon
+box 77.215um -1.885um 77.385um -1.715um
+paint mcon
+box 79.215um -1.885um 79.385um -1.715um
+paint mcon
+box 81.215um -1.885um 81.385um -1.715um
+paint mcon
+box 83.215um -1.885um 83.385um -1.715um
+paint mcon
+box 85.215um -1.885um 85.385um -1.715um
+paint mcon
+box 87.215um -1.885um 87.385um -1.715um
+paint mcon
+box 89.215um -1.885um 89.385um -1.715um
+paint mcon
+box 91.215um -1.885um 91.385um -1.715um
+paint mcon
+box 93.215um -1.885um 93.385um -1.715um
+paint mcon
+box 95.215um -1.885um 95.385um -1.715um
+paint mcon
+box 97.215um -1.885um 97.385um -1.715um
+paint mcon
+box 99.215um -1.885um 99.385um -1.715um
+paint mcon
+box 101.215um -1.885um 101.385um -1.715um
+paint mcon
+box 103.215um -1.885um 103.385um -1.715um
+paint mcon
+box 105.215um -1.885um 105.385um -1.715um
+paint mcon
+box 107.215um -1.885um 107.385um -1.715um
+paint mcon
+box 109.215um -1.885um 109.385um -1.715um
+paint mcon
+box 111.215um -1.885um 111.385um -1.715um
+paint mcon
+box 113.215um -1.885um 113.385um -1.715um
+paint mcon
+box 115.215um -1.885um 115.385um -1.715um
+paint mcon
+box 117.215um -1.885um 117.385um -1.715um
+paint mcon
+box 119.215um -1.885um 119.385um -1.715um
+paint mcon
+box 121.215um -1.885um 121.385um -1.715um
+paint mcon
+box 123.215um -1.885um 123.385um -1.715um
+paint mcon
+box 125.215um -1.885um 125.385um -1.715um
+paint mcon
+box 127.215um -1.885um 127.385um -1.715um
+paint mcon
+box 129.215um -1.885um 129.385um -1.715um
+paint mcon
+box 131.215um -1.885um 131.385um -1.715um
+paint mcon
+box 133.215um -1.885um 133.385um -1.715um
+paint mcon
+box 135.215um -1.885um 135.385um -1.715um
+paint mcon
+box 137.215um -1.885um 137.385um -1.715um
+paint mcon
+box 139.215um -1.885um 139.385um -1.715um
+paint mcon
+box 141.215um -1.885um 141.385um -1.715um
+paint mcon
+box 143.215um -1.885um 143.385um -1.715um
+paint mcon
+box 145.215um -1.885um 145.385um -1.715um
+paint mcon
+box 147.215um -1.885um 147.385um -1.715um
+paint mcon
+box 149.215um -1.885um 149.385um -1.715um
+paint mcon
+box 151.215um -1.885um 151.385um -1.715um
+paint mcon
+box 153.215um -1.885um 153.385um -1.715um
+paint mcon
+box 155.215um -1.885um 155.385um -1.715um
+paint mcon
+box 157.215um -1.885um 157.385um -1.715um
+paint mcon
+box 159.215um -1.885um 159.385um -1.715um
+paint mcon
+box 161.215um -1.885um 161.385um -1.715um
+paint mcon
+box 163.215um -1.885um 163.385um -1.715um
+paint mcon
+box 165.215um -1.885um 165.385um -1.715um
+paint mcon
+box 167.215um -1.885um 167.385um -1.715um
+paint mcon
+box 169.215um -1.885um 169.385um -1.715um
+paint mcon
+box 171.215um -1.885um 171.385um -1.715um
+paint mcon
+box -0.785um 138.755um -0.615um 138.925um
+paint mcon
+box 1.215um 138.755um 1.385um 138.925um
+paint mcon
+box 3.215um 138.755um 3.385um 138.925um
+paint mcon
+box 5.215um 138.755um 5.385um 138.925um
+paint mcon
+box 7.215um 138.755um 7.385um 138.925um
+paint mcon
+box 9.215um 138.755um 9.385um 138.925um
+paint mcon
+box 11.215um 138.755um 11.385um 138.925um
+paint mcon
+box 13.215um 138.755um 13.385um 138.925um
+paint mcon
+box 15.215um 138.755um 15.385um 138.925um
+paint mcon
+box 17.215um 138.755um 17.385um 138.925um
+paint mcon
+box 19.215um 138.755um 19.385um 138.925um
+paint mcon
+box 21.215um 138.755um 21.385um 138.925um
+paint mcon
+box 23.215um 138.755um 23.385um 138.925um
+paint mcon
+box 25.215um 138.755um 25.385um 138.925um
+paint mcon
+box 27.215um 138.755um 27.385um 138.925um
+paint mcon
+box 29.215um 138.755um 29.385um 138.925um
+paint mcon
+box 31.215um 138.755um 31.385um 138.925um
+paint mcon
+box 33.215um 138.755um 33.385um 138.925um
+paint mcon
+box 35.215um 138.755um 35.385um 138.925um
+paint mcon
+box 37.215um 138.755um 37.385um 138.925um
+paint mcon
+box 39.215um 138.755um 39.385um 138.925um
+paint mcon
+box 41.215um 138.755um 41.385um 138.925um
+paint mcon
+box 43.215um 138.755um 43.385um 138.925um
+paint mcon
+box 45.215um 138.755um 45.385um 138.925um
+paint mcon
+box 47.215um 138.755um 47.385um 138.925um
+paint mcon
+box 49.215um 138.755um 49.385um 138.925um
+paint mcon
+box 51.215um 138.755um 51.385um 138.925um
+paint mcon
+box 53.215um 138.755um 53.385um 138.925um
+paint mcon
+box 55.215um 138.755um 55.385um 138.925um
+paint mcon
+box 57.215um 138.755um 57.385um 138.925um
+paint mcon
+box 59.215um 138.755um 59.385um 138.925um
+paint mcon
+box 61.215um 138.755um 61.385um 138.925um
+paint mcon
+box 63.215um 138.755um 63.385um 138.925um
+paint mcon
+box 65.215um 138.755um 65.385um 138.925um
+paint mcon
+box 67.215um 138.755um 67.385um 138.925um
+paint mcon
+box 69.215um 138.755um 69.385um 138.925um
+paint mcon
+box 71.215um 138.755um 71.385um 138.925um
+paint mcon
+box 73.215um 138.755um 73.385um 138.925um
+paint mcon
+box 75.215um 138.755um 75.385um 138.925um
+paint mcon
+box 77.215um 138.755um 77.385um 138.925um
+paint mcon
+box 79.215um 138.755um 79.385um 138.925um
+paint mcon
+box 81.215um 138.755um 81.385um 138.925um
+paint mcon
+box 83.215um 138.755um 83.385um 138.925um
+paint mcon
+box 85.215um 138.755um 85.385um 138.925um
+paint mcon
+box 87.215um 138.755um 87.385um 138.925um
+paint mcon
+box 89.215um 138.755um 89.385um 138.925um
+paint mcon
+box 91.215um 138.755um 91.385um 138.925um
+paint mcon
+box 93.215um 138.755um 93.385um 138.925um
+paint mcon
+box 95.215um 138.755um 95.385um 138.925um
+paint mcon
+box 97.215um 138.755um 97.385um 138.925um
+paint mcon
+box 99.215um 138.755um 99.385um 138.925um
+paint mcon
+box 101.215um 138.755um 101.385um 138.925um
+paint mcon
+box 103.215um 138.755um 103.385um 138.925um
+paint mcon
+box 105.215um 138.755um 105.385um 138.925um
+paint mcon
+box 107.215um 138.755um 107.385um 138.925um
+paint mcon
+box 109.215um 138.755um 109.385um 138.925um
+paint mcon
+box 111.215um 138.755um 111.385um 138.925um
+paint mcon
+box 113.215um 138.755um 113.385um 138.925um
+paint mcon
+box 115.215um 138.755um 115.385um 138.925um
+paint mcon
+box 117.215um 138.755um 117.385um 138.925um
+paint mcon
+box 119.215um 138.755um 119.385um 138.925um
+paint mcon
+box 121.215um 138.755um 121.385um 138.925um
+paint mcon
+box 123.215um 138.755um 123.385um 138.925um
+paint mcon
+box 125.215um 138.755um 125.385um 138.925um
+paint mcon
+box 127.215um 138.755um 127.385um 138.925um
+paint mcon
+box 129.215um 138.755um 129.385um 138.925um
+paint mcon
+box 131.215um 138.755um 131.385um 138.925um
+paint mcon
+box 133.215um 138.755um 133.385um 138.925um
+paint mcon
+box 135.215um 138.755um 135.385um 138.925um
+paint mcon
+box 137.215um 138.755um 137.385um 138.925um
+paint mcon
+box 139.215um 138.755um 139.385um 138.925um
+paint mcon
+box 141.215um 138.755um 141.385um 138.925um
+paint mcon
+box 143.215um 138.755um 143.385um 138.925um
+paint mcon
+box 145.215um 138.755um 145.385um 138.925um
+paint mcon
+box 147.215um 138.755um 147.385um 138.925um
+paint mcon
+box 149.215um 138.755um 149.385um 138.925um
+paint mcon
+box 151.215um 138.755um 151.385um 138.925um
+paint mcon
+box 153.215um 138.755um 153.385um 138.925um
+paint mcon
+box 155.215um 138.755um 155.385um 138.925um
+paint mcon
+box 157.215um 138.755um 157.385um 138.925um
+paint mcon
+box 159.215um 138.755um 159.385um 138.925um
+paint mcon
+box 161.215um 138.755um 161.385um 138.925um
+paint mcon
+box 163.215um 138.755um 163.385um 138.925um
+paint mcon
+box 165.215um 138.755um 165.385um 138.925um
+paint mcon
+box 167.215um 138.755um 167.385um 138.925um
+paint mcon
+box 169.215um 138.755um 169.385um 138.925um
+paint mcon
+box 171.215um 138.755um 171.385um 138.925um
+paint mcon
+box -1.185um 0.435um -1.015um 0.605um
+paint mcon
+box -1.185um 2.435um -1.015um 2.605um
+paint mcon
+box -1.185um 4.435um -1.015um 4.605um
+paint mcon
+box -1.185um 6.435um -1.015um 6.605um
+paint mcon
+box -1.185um 8.435um -1.015um 8.605um
+paint mcon
+box -1.185um 10.435um -1.015um 10.605um
+paint mcon
+box -1.185um 12.435um -1.015um 12.605um
+paint mcon
+box -1.185um 14.435um -1.015um 14.605um
+paint mcon
+box -1.185um 16.435um -1.015um 16.605um
+paint mcon
+box -1.185um 18.435um -1.015um 18.605um
+paint mcon
+box -1.185um 20.435um -1.015um 20.605um
+paint mcon
+box -1.185um 22.435um -1.015um 22.605um
+paint mcon
+box -1.185um 24.435um -1.015um 24.605um
+paint mcon
+box -1.185um 26.435um -1.015um 26.605um
+paint mcon
+box -1.185um 28.435um -1.015um 28.605um
+paint mcon
+box -1.185um 30.435um -1.015um 30.605um
+paint mcon
+box -1.185um 32.435um -1.015um 32.605um
+paint mcon
+box -1.185um 34.435um -1.015um 34.605um
+paint mcon
+box -1.185um 36.435um -1.015um 36.605um
+paint mcon
+box -1.185um 38.435um -1.015um 38.605um
+paint mcon
+box -1.185um 40.435um -1.015um 40.605um
+paint mcon
+box -1.185um 42.435um -1.015um 42.605um
+paint mcon
+box -1.185um 44.435um -1.015um 44.605um
+paint mcon
+box -1.185um 46.435um -1.015um 46.605um
+paint mcon
+box -1.185um 48.435um -1.015um 48.605um
+paint mcon
+box -1.185um 50.435um -1.015um 50.605um
+paint mcon
+box -1.185um 52.435um -1.015um 52.605um
+paint mcon
+box -1.185um 54.435um -1.015um 54.605um
+paint mcon
+box -1.185um 56.435um -1.015um 56.605um
+paint mcon
+box -1.185um 58.435um -1.015um 58.605um
+paint mcon
+box -1.185um 60.435um -1.015um 60.605um
+paint mcon
+box -1.185um 62.435um -1.015um 62.605um
+paint mcon
+box -1.185um 64.435um -1.015um 64.605um
+paint mcon
+box -1.185um 66.435um -1.015um 66.605um
+paint mcon
+box -1.185um 68.435um -1.015um 68.605um
+paint mcon
+box -1.185um 70.435um -1.015um 70.605um
+paint mcon
+box -1.185um 72.435um -1.015um 72.605um
+paint mcon
+box -1.185um 74.435um -1.015um 74.605um
+paint mcon
+box -1.185um 76.435um -1.015um 76.605um
+paint mcon
+box -1.185um 78.435um -1.015um 78.605um
+paint mcon
+box -1.185um 80.435um -1.015um 80.605um
+paint mcon
+box -1.185um 82.435um -1.015um 82.605um
+paint mcon
+box -1.185um 84.435um -1.015um 84.605um
+paint mcon
+box -1.185um 86.435um -1.015um 86.605um
+paint mcon
+box -1.185um 88.435um -1.015um 88.605um
+paint mcon
+box -1.185um 90.435um -1.015um 90.605um
+paint mcon
+box -1.185um 92.435um -1.015um 92.605um
+paint mcon
+box -1.185um 94.435um -1.015um 94.605um
+paint mcon
+box -1.185um 96.435um -1.015um 96.605um
+paint mcon
+box -1.185um 98.435um -1.015um 98.605um
+paint mcon
+box -1.185um 100.435um -1.015um 100.605um
+paint mcon
+box -1.185um 102.435um -1.015um 102.605um
+paint mcon
+box -1.185um 104.435um -1.015um 104.605um
+paint mcon
+box -1.185um 106.435um -1.015um 106.605um
+paint mcon
+box -1.185um 108.435um -1.015um 108.605um
+paint mcon
+box -1.185um 110.435um -1.015um 110.605um
+paint mcon
+box -1.185um 112.435um -1.015um 112.605um
+paint mcon
+box -1.185um 114.435um -1.015um 114.605um
+paint mcon
+box -1.185um 116.435um -1.015um 116.605um
+paint mcon
+box -1.185um 118.435um -1.015um 118.605um
+paint mcon
+box -1.185um 120.435um -1.015um 120.605um
+paint mcon
+box -1.185um 122.435um -1.015um 122.605um
+paint mcon
+box -1.185um 124.435um -1.015um 124.605um
+paint mcon
+box -1.185um 126.435um -1.015um 126.605um
+paint mcon
+box -1.185um 128.435um -1.015um 128.605um
+paint mcon
+box -1.185um 130.435um -1.015um 130.605um
+paint mcon
+box -1.185um 132.435um -1.015um 132.605um
+paint mcon
+box -1.185um 134.435um -1.015um 134.605um
+paint mcon
+box -1.185um 136.435um -1.015um 136.605um
+paint mcon
+box 171.615um 0.435um 171.785um 0.605um
+paint mcon
+box 171.615um 2.435um 171.785um 2.605um
+paint mcon
+box 171.615um 4.435um 171.785um 4.605um
+paint mcon
+box 171.615um 6.435um 171.785um 6.605um
+paint mcon
+box 171.615um 8.435um 171.785um 8.605um
+paint mcon
+box 171.615um 10.435um 171.785um 10.605um
+paint mcon
+box 171.615um 12.435um 171.785um 12.605um
+paint mcon
+box 171.615um 14.435um 171.785um 14.605um
+paint mcon
+box 171.615um 16.435um 171.785um 16.605um
+paint mcon
+box 171.615um 18.435um 171.785um 18.605um
+paint mcon
+box 171.615um 20.435um 171.785um 20.605um
+paint mcon
+box 171.615um 22.435um 171.785um 22.605um
+paint mcon
+box 171.615um 24.435um 171.785um 24.605um
+paint mcon
+box 171.615um 26.435um 171.785um 26.605um
+paint mcon
+box 171.615um 28.435um 171.785um 28.605um
+paint mcon
+box 171.615um 30.435um 171.785um 30.605um
+paint mcon
+box 171.615um 32.435um 171.785um 32.605um
+paint mcon
+box 171.615um 34.435um 171.785um 34.605um
+paint mcon
+box 171.615um 36.435um 171.785um 36.605um
+paint mcon
+box 171.615um 38.435um 171.785um 38.605um
+paint mcon
+box 171.615um 40.435um 171.785um 40.605um
+paint mcon
+box 171.615um 42.435um 171.785um 42.605um
+paint mcon
+box 171.615um 44.435um 171.785um 44.605um
+paint mcon
+box 171.615um 46.435um 171.785um 46.605um
+paint mcon
+box 171.615um 48.435um 171.785um 48.605um
+paint mcon
+box 171.615um 50.435um 171.785um 50.605um
+paint mcon
+box 171.615um 52.435um 171.785um 52.605um
+paint mcon
+box 171.615um 54.435um 171.785um 54.605um
+paint mcon
+box 171.615um 56.435um 171.785um 56.605um
+paint mcon
+box 171.615um 58.435um 171.785um 58.605um
+paint mcon
+box 171.615um 60.435um 171.785um 60.605um
+paint mcon
+box 171.615um 62.435um 171.785um 62.605um
+paint mcon
+box 171.615um 64.435um 171.785um 64.605um
+paint mcon
+box 171.615um 66.435um 171.785um 66.605um
+paint mcon
+box 171.615um 68.435um 171.785um 68.605um
+paint mcon
+box 171.615um 70.435um 171.785um 70.605um
+paint mcon
+box 171.615um 72.435um 171.785um 72.605um
+paint mcon
+box 171.615um 74.435um 171.785um 74.605um
+paint mcon
+box 171.615um 76.435um 171.785um 76.605um
+paint mcon
+box 171.615um 78.435um 171.785um 78.605um
+paint mcon
+box 171.615um 80.435um 171.785um 80.605um
+paint mcon
+box 171.615um 82.435um 171.785um 82.605um
+paint mcon
+box 171.615um 84.435um 171.785um 84.605um
+paint mcon
+box 171.615um 86.435um 171.785um 86.605um
+paint mcon
+box 171.615um 88.435um 171.785um 88.605um
+paint mcon
+box 171.615um 90.435um 171.785um 90.605um
+paint mcon
+box 171.615um 92.435um 171.785um 92.605um
+paint mcon
+box 171.615um 94.435um 171.785um 94.605um
+paint mcon
+box 171.615um 96.435um 171.785um 96.605um
+paint mcon
+box 171.615um 98.435um 171.785um 98.605um
+paint mcon
+box 171.615um 100.435um 171.785um 100.605um
+paint mcon
+box 171.615um 102.435um 171.785um 102.605um
+paint mcon
+box 171.615um 104.435um 171.785um 104.605um
+paint mcon
+box 171.615um 106.435um 171.785um 106.605um
+paint mcon
+box 171.615um 108.435um 171.785um 108.605um
+paint mcon
+box 171.615um 110.435um 171.785um 110.605um
+paint mcon
+box 171.615um 112.435um 171.785um 112.605um
+paint mcon
+box 171.615um 114.435um 171.785um 114.605um
+paint mcon
+box 171.615um 116.435um 171.785um 116.605um
+paint mcon
+box 171.615um 118.435um 171.785um 118.605um
+paint mcon
+box 171.615um 120.435um 171.785um 120.605um
+paint mcon
+box 171.615um 122.435um 171.785um 122.605um
+paint mcon
+box 171.615um 124.435um 171.785um 124.605um
+paint mcon
+box 171.615um 126.435um 171.785um 126.605um
+paint mcon
+box 171.615um 128.435um 171.785um 128.605um
+paint mcon
+box 171.615um 130.435um 171.785um 130.605um
+paint mcon
+box 171.615um 132.435um 171.785um 132.605um
+paint mcon
+box 171.615um 134.435um 171.785um 134.605um
+paint mcon
+box 171.615um 136.435um 171.785um 136.605um
 paint mcon
 
 # PMOS array
-box -2.1um 177um 172.7um 177.5um
+box -1.4um 143.84um 172um 144.34um
 paint nsd
-box -2.1um 177um 172.7um 177.5um
+box -1.4um 143.84um 172um 144.34um
 paint li
-box -1.8um 177.165um 172.4um 177.335um
+box -1.1um 144.005um 171.7um 144.175um
 paint nsc
-box 0um 178um 20.9um 178.42um
+box 9.75um 144.84um 30.65um 145.26um
 paint pdiff
-box 0.14um 178.06um 0.31um 178.36um
+box 9.89um 144.9um 10.06um 145.2um
 paint pdc
-box 0.14um 177.98um 0.31um 178.44um
+box 9.89um 144.82um 10.06um 145.28um
 paint li
-box 0.14um 178.27um 0.31um 178.44um
-paint mcon
-box 20.59um 178.06um 20.76um 178.36um
+box 9.89um 144.34um 10.06um 144.9um
+paint li
+box 30.34um 144.9um 30.51um 145.2um
 paint pdc
-box 20.59um 177.98um 20.76um 178.44um
+box 30.34um 144.82um 30.51um 145.28um
 paint li
-box 20.59um 178.27um 20.76um 178.44um
-paint mcon
-box 0.45um 178um 20.45um 178.42um
+box 30.34um 144.34um 30.51um 144.9um
+paint li
+box 10.2um 144.84um 30.2um 145.26um
 paint pfetlvt
-box 0.45um 177.85um 20.45um 178um
+box 10.2um 144.69um 30.2um 144.84um
 paint poly
-box 0.45um 178.42um 20.45um 178.72um
+box 10.2um 145.26um 30.2um 145.56um
 paint poly
-box 0.45um 178.72um 20.45um 179.22um
+box 10.2um 145.56um 30.2um 146.06um
 paint poly
-box 10.365um 178.885um 10.535um 179.055um
+box 20.115um 145.725um 20.285um 145.895um
 paint pc
-box 10.285um 178.885um 10.615um 179.055um
+box 20.035um 145.725um 20.365um 145.895um
 paint li
-box 10.365um 178.885um 10.535um 179.62um
+box 20.115um 145.81um 20.285um 146.41um
 paint li
-box 10.365um 179.45um 10.535um 179.62um
-paint mcon
-box 21.7um 178um 42.6um 178.42um
+box 31.45um 144.84um 52.35um 145.26um
 paint pdiff
-box 21.84um 178.06um 22.01um 178.36um
+box 31.59um 144.9um 31.76um 145.2um
 paint pdc
-box 21.84um 177.98um 22.01um 178.44um
+box 31.59um 144.82um 31.76um 145.28um
 paint li
-box 21.84um 178.27um 22.01um 178.44um
-paint mcon
-box 42.29um 178.06um 42.46um 178.36um
+box 31.59um 144.34um 31.76um 144.9um
+paint li
+box 52.04um 144.9um 52.21um 145.2um
 paint pdc
-box 42.29um 177.98um 42.46um 178.44um
+box 52.04um 144.82um 52.21um 145.28um
 paint li
-box 42.29um 178.27um 42.46um 178.44um
-paint mcon
-box 22.15um 178um 42.15um 178.42um
+box 52.04um 144.34um 52.21um 144.9um
+paint li
+box 31.9um 144.84um 51.9um 145.26um
 paint pfetlvt
-box 22.15um 177.85um 42.15um 178um
+box 31.9um 144.69um 51.9um 144.84um
 paint poly
-box 22.15um 178.42um 42.15um 178.72um
+box 31.9um 145.26um 51.9um 145.56um
 paint poly
-box 22.15um 178.72um 42.15um 179.22um
+box 31.9um 145.56um 51.9um 146.06um
 paint poly
-box 32.065um 178.885um 32.235um 179.055um
+box 41.815um 145.725um 41.985um 145.895um
 paint pc
-box 31.985um 178.885um 32.315um 179.055um
+box 41.735um 145.725um 42.065um 145.895um
 paint li
-box 32.065um 178.885um 32.235um 179.62um
+box 41.815um 145.81um 41.985um 146.41um
 paint li
-box 32.065um 179.45um 32.235um 179.62um
-paint mcon
-box 43.4um 178um 64.3um 178.42um
+box 53.15um 144.84um 74.05um 145.26um
 paint pdiff
-box 43.54um 178.06um 43.71um 178.36um
+box 53.29um 144.9um 53.46um 145.2um
 paint pdc
-box 43.54um 177.98um 43.71um 178.44um
+box 53.29um 144.82um 53.46um 145.28um
 paint li
-box 43.54um 178.27um 43.71um 178.44um
-paint mcon
-box 63.99um 178.06um 64.16um 178.36um
+box 53.29um 144.34um 53.46um 144.9um
+paint li
+box 73.74um 144.9um 73.91um 145.2um
 paint pdc
-box 63.99um 177.98um 64.16um 178.44um
+box 73.74um 144.82um 73.91um 145.28um
 paint li
-box 63.99um 178.27um 64.16um 178.44um
-paint mcon
-box 43.85um 178um 63.85um 178.42um
+box 73.74um 144.34um 73.91um 144.9um
+paint li
+box 53.6um 144.84um 73.6um 145.26um
 paint pfetlvt
-box 43.85um 177.85um 63.85um 178um
+box 53.6um 144.69um 73.6um 144.84um
 paint poly
-box 43.85um 178.42um 63.85um 178.72um
+box 53.6um 145.26um 73.6um 145.56um
 paint poly
-box 43.85um 178.72um 63.85um 179.22um
+box 53.6um 145.56um 73.6um 146.06um
 paint poly
-box 53.765um 178.885um 53.935um 179.055um
+box 63.515um 145.725um 63.685um 145.895um
 paint pc
-box 53.685um 178.885um 54.015um 179.055um
+box 63.435um 145.725um 63.765um 145.895um
 paint li
-box 53.765um 178.885um 53.935um 179.62um
+box 63.515um 145.81um 63.685um 146.41um
 paint li
-box 53.765um 179.45um 53.935um 179.62um
-paint mcon
-box 65.1um 178um 86um 178.42um
+box 74.85um 144.84um 95.75um 145.26um
 paint pdiff
-box 65.24um 178.06um 65.41um 178.36um
+box 74.99um 144.9um 75.16um 145.2um
 paint pdc
-box 65.24um 177.98um 65.41um 178.44um
+box 74.99um 144.82um 75.16um 145.28um
 paint li
-box 65.24um 178.27um 65.41um 178.44um
-paint mcon
-box 85.69um 178.06um 85.86um 178.36um
+box 74.99um 144.34um 75.16um 144.9um
+paint li
+box 95.44um 144.9um 95.61um 145.2um
 paint pdc
-box 85.69um 177.98um 85.86um 178.44um
+box 95.44um 144.82um 95.61um 145.28um
 paint li
-box 85.69um 178.27um 85.86um 178.44um
-paint mcon
-box 65.55um 178um 85.55um 178.42um
+box 95.44um 144.34um 95.61um 144.9um
+paint li
+box 75.3um 144.84um 95.3um 145.26um
 paint pfetlvt
-box 65.55um 177.85um 85.55um 178um
+box 75.3um 144.69um 95.3um 144.84um
 paint poly
-box 65.55um 178.42um 85.55um 178.72um
+box 75.3um 145.26um 95.3um 145.56um
 paint poly
-box 65.55um 178.72um 85.55um 179.22um
+box 75.3um 145.56um 95.3um 146.06um
 paint poly
-box 75.465um 178.885um 75.635um 179.055um
+box 85.215um 145.725um 85.385um 145.895um
 paint pc
-box 75.385um 178.885um 75.715um 179.055um
+box 85.135um 145.725um 85.465um 145.895um
 paint li
-box 75.465um 178.885um 75.635um 179.62um
+box 85.215um 145.81um 85.385um 146.41um
 paint li
-box 75.465um 179.45um 75.635um 179.62um
-paint mcon
-box 86.8um 178um 107.7um 178.42um
+box 96.55um 144.84um 117.45um 145.26um
 paint pdiff
-box 86.94um 178.06um 87.11um 178.36um
+box 96.69um 144.9um 96.86um 145.2um
 paint pdc
-box 86.94um 177.98um 87.11um 178.44um
+box 96.69um 144.82um 96.86um 145.28um
 paint li
-box 86.94um 178.27um 87.11um 178.44um
-paint mcon
-box 107.39um 178.06um 107.56um 178.36um
+box 96.69um 144.34um 96.86um 144.9um
+paint li
+box 117.14um 144.9um 117.31um 145.2um
 paint pdc
-box 107.39um 177.98um 107.56um 178.44um
+box 117.14um 144.82um 117.31um 145.28um
 paint li
-box 107.39um 178.27um 107.56um 178.44um
-paint mcon
-box 87.25um 178um 107.25um 178.42um
+box 117.14um 144.34um 117.31um 144.9um
+paint li
+box 97um 144.84um 117um 145.26um
 paint pfetlvt
-box 87.25um 177.85um 107.25um 178um
+box 97um 144.69um 117um 144.84um
 paint poly
-box 87.25um 178.42um 107.25um 178.72um
+box 97um 145.26um 117um 145.56um
 paint poly
-box 87.25um 178.72um 107.25um 179.22um
+box 97um 145.56um 117um 146.06um
 paint poly
-box 97.165um 178.885um 97.335um 179.055um
+box 106.915um 145.725um 107.085um 145.895um
 paint pc
-box 97.085um 178.885um 97.415um 179.055um
+box 106.835um 145.725um 107.165um 145.895um
 paint li
-box 97.165um 178.885um 97.335um 179.62um
+box 106.915um 145.81um 107.085um 146.41um
 paint li
-box 97.165um 179.45um 97.335um 179.62um
-paint mcon
-box 108.5um 178um 129.4um 178.42um
+box 118.25um 144.84um 139.15um 145.26um
 paint pdiff
-box 108.64um 178.06um 108.81um 178.36um
+box 118.39um 144.9um 118.56um 145.2um
 paint pdc
-box 108.64um 177.98um 108.81um 178.44um
+box 118.39um 144.82um 118.56um 145.28um
 paint li
-box 108.64um 178.27um 108.81um 178.44um
-paint mcon
-box 129.09um 178.06um 129.26um 178.36um
+box 118.39um 144.34um 118.56um 144.9um
+paint li
+box 138.84um 144.9um 139.01um 145.2um
 paint pdc
-box 129.09um 177.98um 129.26um 178.44um
+box 138.84um 144.82um 139.01um 145.28um
 paint li
-box 129.09um 178.27um 129.26um 178.44um
-paint mcon
-box 108.95um 178um 128.95um 178.42um
+box 138.84um 144.34um 139.01um 144.9um
+paint li
+box 118.7um 144.84um 138.7um 145.26um
 paint pfetlvt
-box 108.95um 177.85um 128.95um 178um
+box 118.7um 144.69um 138.7um 144.84um
 paint poly
-box 108.95um 178.42um 128.95um 178.72um
+box 118.7um 145.26um 138.7um 145.56um
 paint poly
-box 108.95um 178.72um 128.95um 179.22um
+box 118.7um 145.56um 138.7um 146.06um
 paint poly
-box 118.865um 178.885um 119.035um 179.055um
+box 128.615um 145.725um 128.785um 145.895um
 paint pc
-box 118.785um 178.885um 119.115um 179.055um
+box 128.535um 145.725um 128.865um 145.895um
 paint li
-box 118.865um 178.885um 119.035um 179.62um
+box 128.615um 145.81um 128.785um 146.41um
 paint li
-box 118.865um 179.45um 119.035um 179.62um
-paint mcon
-box 0.065um 178.21um 0.385um 180.24um
-paint m1
-box 0.065um 179.86um 0.385um 180.3um
-paint m1
-box 0.005um 179.92um 0.445um 180.24um
-paint m2
-box 0.095um 179.95um 0.355um 180.21um
-paint via1
-box 20.515um 178.21um 20.835um 180.24um
-paint m1
-box 20.515um 179.86um 20.835um 180.3um
-paint m1
-box 20.455um 179.92um 20.895um 180.24um
-paint m2
-box 20.545um 179.95um 20.805um 180.21um
-paint via1
-box 10.29um 179.39um 10.61um 180.24um
-paint m1
-box 10.29um 179.86um 10.61um 180.3um
-paint m1
-box 10.23um 179.92um 10.67um 180.24um
-paint m2
-box 10.32um 179.95um 10.58um 180.21um
-paint via1
-box 21.765um 178.21um 22.085um 180.24um
-paint m1
-box 21.765um 179.86um 22.085um 180.3um
-paint m1
-box 21.705um 179.92um 22.145um 180.24um
-paint m2
-box 21.795um 179.95um 22.055um 180.21um
-paint via1
-box 42.215um 178.21um 42.535um 180.24um
-paint m1
-box 42.215um 179.86um 42.535um 180.3um
-paint m1
-box 42.155um 179.92um 42.595um 180.24um
-paint m2
-box 42.245um 179.95um 42.505um 180.21um
-paint via1
-box 31.99um 179.39um 32.31um 180.24um
-paint m1
-box 31.99um 179.86um 32.31um 180.3um
-paint m1
-box 31.93um 179.92um 32.37um 180.24um
-paint m2
-box 32.02um 179.95um 32.28um 180.21um
-paint via1
-box 43.465um 178.21um 43.785um 180.24um
-paint m1
-box 43.465um 179.86um 43.785um 180.3um
-paint m1
-box 43.405um 179.92um 43.845um 180.24um
-paint m2
-box 43.495um 179.95um 43.755um 180.21um
-paint via1
-box 63.915um 178.21um 64.235um 180.24um
-paint m1
-box 63.915um 179.86um 64.235um 180.3um
-paint m1
-box 63.855um 179.92um 64.295um 180.24um
-paint m2
-box 63.945um 179.95um 64.205um 180.21um
-paint via1
-box 53.69um 179.39um 54.01um 180.24um
-paint m1
-box 53.69um 179.86um 54.01um 180.3um
-paint m1
-box 53.63um 179.92um 54.07um 180.24um
-paint m2
-box 53.72um 179.95um 53.98um 180.21um
-paint via1
-box 65.165um 178.21um 65.485um 180.24um
-paint m1
-box 65.165um 179.86um 65.485um 180.3um
-paint m1
-box 65.105um 179.92um 65.545um 180.24um
-paint m2
-box 65.195um 179.95um 65.455um 180.21um
-paint via1
-box 85.615um 178.21um 85.935um 180.24um
-paint m1
-box 85.615um 179.86um 85.935um 180.3um
-paint m1
-box 85.555um 179.92um 85.995um 180.24um
-paint m2
-box 85.645um 179.95um 85.905um 180.21um
-paint via1
-box 75.39um 179.39um 75.71um 180.24um
-paint m1
-box 75.39um 179.86um 75.71um 180.3um
-paint m1
-box 75.33um 179.92um 75.77um 180.24um
-paint m2
-box 75.42um 179.95um 75.68um 180.21um
-paint via1
-box 86.865um 178.21um 87.185um 180.24um
-paint m1
-box 86.865um 179.86um 87.185um 180.3um
-paint m1
-box 86.805um 179.92um 87.245um 180.24um
-paint m2
-box 86.895um 179.95um 87.155um 180.21um
-paint via1
-box 107.315um 178.21um 107.635um 180.24um
-paint m1
-box 107.315um 179.86um 107.635um 180.3um
-paint m1
-box 107.255um 179.92um 107.695um 180.24um
-paint m2
-box 107.345um 179.95um 107.605um 180.21um
-paint via1
-box 97.09um 179.39um 97.41um 180.24um
-paint m1
-box 97.09um 179.86um 97.41um 180.3um
-paint m1
-box 97.03um 179.92um 97.47um 180.24um
-paint m2
-box 97.12um 179.95um 97.38um 180.21um
-paint via1
-box 108.565um 178.21um 108.885um 180.24um
-paint m1
-box 108.565um 179.86um 108.885um 180.3um
-paint m1
-box 108.505um 179.92um 108.945um 180.24um
-paint m2
-box 108.595um 179.95um 108.855um 180.21um
-paint via1
-box 129.015um 178.21um 129.335um 180.24um
-paint m1
-box 129.015um 179.86um 129.335um 180.3um
-paint m1
-box 128.955um 179.92um 129.395um 180.24um
-paint m2
-box 129.045um 179.95um 129.305um 180.21um
-paint via1
-box 118.79um 179.39um 119.11um 180.24um
-paint m1
-box 118.79um 179.86um 119.11um 180.3um
-paint m1
-box 118.73um 179.92um 119.17um 180.24um
-paint m2
-box 118.82um 179.95um 119.08um 180.21um
-paint via1
-box -2.1um 179.92um 172.7um 180.42um
+box 139.95um 144.84um 160.85um 145.26um
+paint pdiff
+box 140.09um 144.9um 140.26um 145.2um
+paint pdc
+box 140.09um 144.82um 140.26um 145.28um
+paint li
+box 140.09um 144.34um 140.26um 144.9um
+paint li
+box 160.54um 144.9um 160.71um 145.2um
+paint pdc
+box 160.54um 144.82um 160.71um 145.28um
+paint li
+box 160.54um 144.34um 160.71um 144.9um
+paint li
+box 140.4um 144.84um 160.4um 145.26um
+paint pfetlvt
+box 140.4um 144.69um 160.4um 144.84um
+paint poly
+box 140.4um 145.26um 160.4um 145.56um
+paint poly
+box 140.4um 145.56um 160.4um 146.06um
+paint poly
+box 150.315um 145.725um 150.485um 145.895um
+paint pc
+box 150.235um 145.725um 150.565um 145.895um
+paint li
+box 150.315um 145.81um 150.485um 146.41um
+paint li
+box -1.4um 146.41um 172um 146.91um
 paint nsd
-box -2.1um 179.92um 172.7um 180.42um
+box -1.4um 146.41um 172um 146.91um
 paint li
-box -1.8um 180.085um 172.4um 180.255um
+box -1.1um 146.575um 171.7um 146.745um
 paint nsc
-box 0um 180.92um 1.9um 181.34um
+box 0.4um 147.41um 2.3um 147.83um
 paint pdiff
-box 0.14um 180.98um 0.31um 181.28um
+box 0.54um 147.47um 0.71um 147.77um
 paint pdc
-box 0.14um 180.9um 0.31um 181.36um
+box 0.54um 147.39um 0.71um 147.85um
 paint li
-box 0.14um 181.19um 0.31um 181.36um
-paint mcon
-box 1.59um 180.98um 1.76um 181.28um
+box 0.54um 146.91um 0.71um 147.47um
+paint li
+box 1.99um 147.47um 2.16um 147.77um
 paint pdc
-box 1.59um 180.9um 1.76um 181.36um
+box 1.99um 147.39um 2.16um 147.85um
 paint li
-box 1.59um 181.19um 1.76um 181.36um
-paint mcon
-box 0.45um 180.92um 1.45um 181.34um
+box 1.99um 146.91um 2.16um 147.47um
+paint li
+box 0.85um 147.41um 1.85um 147.83um
 paint pfetlvt
-box 0.45um 180.77um 1.45um 180.92um
+box 0.85um 147.26um 1.85um 147.41um
 paint poly
-box 0.45um 181.34um 1.45um 181.64um
+box 0.85um 147.83um 1.85um 148.13um
 paint poly
-box 0.45um 181.64um 1.45um 182.14um
+box 0.85um 148.13um 1.85um 148.63um
 paint poly
-box 0.865um 181.805um 1.035um 181.975um
+box 1.265um 148.295um 1.435um 148.465um
 paint pc
-box 0.785um 181.805um 1.115um 181.975um
+box 1.185um 148.295um 1.515um 148.465um
 paint li
-box 0.865um 181.805um 1.035um 182.54um
+box 1.265um 148.38um 1.435um 150.56um
 paint li
-box 0.865um 182.37um 1.035um 182.54um
-paint mcon
-box 2.7um 180.92um 84.5um 181.34um
+box 3.1um 147.41um 84.9um 147.83um
 paint pdiff
-box 2.84um 180.98um 3.01um 181.28um
+box 3.24um 147.47um 3.41um 147.77um
 paint pdc
-box 2.84um 180.9um 3.01um 181.36um
+box 3.24um 147.39um 3.41um 147.85um
 paint li
-box 2.84um 181.19um 3.01um 181.36um
-paint mcon
-box 23.15um 180.92um 23.45um 181.34um
+box 3.24um 146.91um 3.41um 147.47um
+paint li
+box 23.55um 147.41um 23.85um 147.83um
 label MP1_1_N1 c pdiff
-box 43.45um 180.92um 43.75um 181.34um
+box 43.85um 147.41um 44.15um 147.83um
 label MP1_1_N2 c pdiff
-box 63.75um 180.92um 64.05um 181.34um
+box 64.15um 147.41um 64.45um 147.83um
 label MP1_1_N3 c pdiff
-box 84.19um 180.98um 84.36um 181.28um
+box 84.59um 147.47um 84.76um 147.77um
 paint pdc
-box 84.19um 180.9um 84.36um 181.36um
+box 84.59um 147.39um 84.76um 147.85um
 paint li
-box 84.19um 181.19um 84.36um 181.36um
-paint mcon
-box 3.15um 180.92um 23.15um 181.34um
+box 3.55um 147.41um 23.55um 147.83um
 paint pfetlvt
-box 3.15um 180.77um 23.15um 180.92um
+box 3.55um 147.26um 23.55um 147.41um
 paint poly
-box 3.15um 181.34um 23.15um 181.64um
+box 3.55um 147.83um 23.55um 148.13um
 paint poly
-box 23.45um 180.92um 43.45um 181.34um
+box 23.85um 147.41um 43.85um 147.83um
 paint pfetlvt
-box 23.45um 180.77um 43.45um 180.92um
+box 23.85um 147.26um 43.85um 147.41um
 paint poly
-box 23.45um 181.34um 43.45um 181.64um
+box 23.85um 147.83um 43.85um 148.13um
 paint poly
-box 43.75um 180.92um 63.75um 181.34um
+box 44.15um 147.41um 64.15um 147.83um
 paint pfetlvt
-box 43.75um 180.77um 63.75um 180.92um
+box 44.15um 147.26um 64.15um 147.41um
 paint poly
-box 43.75um 181.34um 63.75um 181.64um
+box 44.15um 147.83um 64.15um 148.13um
 paint poly
-box 64.05um 180.92um 84.05um 181.34um
+box 64.45um 147.41um 84.45um 147.83um
 paint pfetlvt
-box 64.05um 180.77um 84.05um 180.92um
+box 64.45um 147.26um 84.45um 147.41um
 paint poly
-box 64.05um 181.34um 84.05um 181.64um
+box 64.45um 147.83um 84.45um 148.13um
 paint poly
-box 3.15um 181.64um 84.05um 182.14um
+box 3.55um 148.13um 84.45um 148.63um
 paint poly
-box 13.065um 181.805um 13.235um 181.975um
+box 13.465um 148.295um 13.635um 148.465um
 paint pc
-box 12.985um 181.805um 13.315um 181.975um
+box 13.385um 148.295um 13.715um 148.465um
 paint li
-box 13.065um 181.805um 13.235um 182.54um
-paint li
-box 13.065um 182.37um 13.235um 182.54um
-paint mcon
-box 85.3um 180.92um 167.1um 181.34um
+box 85.7um 147.41um 167.5um 147.83um
 paint pdiff
-box 85.44um 180.98um 85.61um 181.28um
+box 85.84um 147.47um 86.01um 147.77um
 paint pdc
-box 85.44um 180.9um 85.61um 181.36um
+box 85.84um 147.39um 86.01um 147.85um
 paint li
-box 85.44um 181.19um 85.61um 181.36um
-paint mcon
-box 105.75um 180.92um 106.05um 181.34um
+box 85.84um 146.91um 86.01um 147.47um
+paint li
+box 106.15um 147.41um 106.45um 147.83um
 label MP2_1_N1 c pdiff
-box 126.05um 180.92um 126.35um 181.34um
+box 126.45um 147.41um 126.75um 147.83um
 label MP2_1_N2 c pdiff
-box 146.35um 180.92um 146.65um 181.34um
+box 146.75um 147.41um 147.05um 147.83um
 label MP2_1_N3 c pdiff
-box 166.79um 180.98um 166.96um 181.28um
+box 167.19um 147.47um 167.36um 147.77um
 paint pdc
-box 166.79um 180.9um 166.96um 181.36um
+box 167.19um 147.39um 167.36um 147.85um
 paint li
-box 166.79um 181.19um 166.96um 181.36um
-paint mcon
-box 85.75um 180.92um 105.75um 181.34um
+box 86.15um 147.41um 106.15um 147.83um
 paint pfetlvt
-box 85.75um 180.77um 105.75um 180.92um
+box 86.15um 147.26um 106.15um 147.41um
 paint poly
-box 85.75um 181.34um 105.75um 181.64um
+box 86.15um 147.83um 106.15um 148.13um
 paint poly
-box 106.05um 180.92um 126.05um 181.34um
+box 106.45um 147.41um 126.45um 147.83um
 paint pfetlvt
-box 106.05um 180.77um 126.05um 180.92um
+box 106.45um 147.26um 126.45um 147.41um
 paint poly
-box 106.05um 181.34um 126.05um 181.64um
+box 106.45um 147.83um 126.45um 148.13um
 paint poly
-box 126.35um 180.92um 146.35um 181.34um
+box 126.75um 147.41um 146.75um 147.83um
 paint pfetlvt
-box 126.35um 180.77um 146.35um 180.92um
+box 126.75um 147.26um 146.75um 147.41um
 paint poly
-box 126.35um 181.34um 146.35um 181.64um
+box 126.75um 147.83um 146.75um 148.13um
 paint poly
-box 146.65um 180.92um 166.65um 181.34um
+box 147.05um 147.41um 167.05um 147.83um
 paint pfetlvt
-box 146.65um 180.77um 166.65um 180.92um
+box 147.05um 147.26um 167.05um 147.41um
 paint poly
-box 146.65um 181.34um 166.65um 181.64um
+box 147.05um 147.83um 167.05um 148.13um
 paint poly
-box 85.75um 181.64um 166.65um 182.14um
+box 86.15um 148.13um 167.05um 148.63um
 paint poly
-box 95.665um 181.805um 95.835um 181.975um
+box 96.065um 148.295um 96.235um 148.465um
 paint pc
-box 95.585um 181.805um 95.915um 181.975um
+box 95.985um 148.295um 96.315um 148.465um
 paint li
-box 95.665um 181.805um 95.835um 182.54um
-paint li
-box 95.665um 182.37um 95.835um 182.54um
-paint mcon
-box 167.9um 180.92um 169.8um 181.34um
+box 168.3um 147.41um 170.2um 147.83um
 paint pdiff
-box 168.04um 180.98um 168.21um 181.28um
+box 168.44um 147.47um 168.61um 147.77um
 paint pdc
-box 168.04um 180.9um 168.21um 181.36um
+box 168.44um 147.39um 168.61um 147.85um
 paint li
-box 168.04um 181.19um 168.21um 181.36um
-paint mcon
-box 169.49um 180.98um 169.66um 181.28um
+box 168.44um 146.91um 168.61um 147.47um
+paint li
+box 169.89um 147.47um 170.06um 147.77um
 paint pdc
-box 169.49um 180.9um 169.66um 181.36um
+box 169.89um 147.39um 170.06um 147.85um
 paint li
-box 169.49um 181.19um 169.66um 181.36um
-paint mcon
-box 168.35um 180.92um 169.35um 181.34um
+box 169.89um 146.91um 170.06um 147.47um
+paint li
+box 168.75um 147.41um 169.75um 147.83um
 paint pfetlvt
-box 168.35um 180.77um 169.35um 180.92um
+box 168.75um 147.26um 169.75um 147.41um
 paint poly
-box 168.35um 181.34um 169.35um 181.64um
+box 168.75um 147.83um 169.75um 148.13um
 paint poly
-box 168.35um 181.64um 169.35um 182.14um
+box 168.75um 148.13um 169.75um 148.63um
 paint poly
-box 168.765um 181.805um 168.935um 181.975um
+box 169.165um 148.295um 169.335um 148.465um
 paint pc
-box 168.685um 181.805um 169.015um 181.975um
+box 169.085um 148.295um 169.415um 148.465um
 paint li
-box 168.765um 181.805um 168.935um 182.54um
+box 169.165um 148.38um 169.335um 150.56um
 paint li
-box 168.765um 182.37um 168.935um 182.54um
+box 84.59um 147.6um 84.76um 147.77um
 paint mcon
-box 0.065um 181.13um 0.385um 184.12um
+box 84.515um 147.54um 84.835um 149.235um
 paint m1
-box 0.065um 183.74um 0.385um 184.18um
+box 84.515um 148.87um 84.835um 149.31um
 paint m1
-box 0.005um 183.8um 0.445um 184.12um
+box 84.455um 148.93um 84.895um 149.25um
 paint m2
-box 0.095um 183.83um 0.355um 184.09um
+box 84.545um 148.96um 84.805um 149.22um
 paint via1
-box 1.515um 181.13um 1.835um 184.12um
+box 13.465um 148.295um 13.635um 148.465um
+paint mcon
+box 13.39um 148.235um 13.71um 149.715um
 paint m1
-box 1.515um 183.74um 1.835um 184.18um
+box 13.39um 149.35um 13.71um 149.79um
 paint m1
-box 1.455um 183.8um 1.895um 184.12um
+box 13.33um 149.41um 13.77um 149.73um
 paint m2
-box 1.545um 183.83um 1.805um 184.09um
+box 13.42um 149.44um 13.68um 149.7um
 paint via1
-box 0.79um 182.31um 1.11um 184.12um
+box 167.19um 147.6um 167.36um 147.77um
+paint mcon
+box 167.115um 147.54um 167.435um 149.715um
 paint m1
-box 0.79um 183.74um 1.11um 184.18um
+box 167.115um 149.35um 167.435um 149.79um
 paint m1
-box 0.73um 183.8um 1.17um 184.12um
+box 167.055um 149.41um 167.495um 149.73um
 paint m2
-box 0.82um 183.83um 1.08um 184.09um
+box 167.145um 149.44um 167.405um 149.7um
 paint via1
-box 2.765um 181.13um 3.085um 184.12um
+box 96.065um 148.295um 96.235um 148.465um
+paint mcon
+box 95.99um 148.235um 96.31um 149.715um
 paint m1
-box 2.765um 183.74um 3.085um 184.18um
+box 95.99um 149.35um 96.31um 149.79um
 paint m1
-box 2.705um 183.8um 3.145um 184.12um
+box 95.93um 149.41um 96.37um 149.73um
 paint m2
-box 2.795um 183.83um 3.055um 184.09um
+box 96.02um 149.44um 96.28um 149.7um
 paint via1
-box 84.115um 181.13um 84.435um 183.16um
-paint m1
-box 84.115um 182.78um 84.435um 183.22um
-paint m1
-box 84.055um 182.84um 84.495um 183.16um
-paint m2
-box 84.145um 182.87um 84.405um 183.13um
-paint via1
-box 12.99um 182.31um 13.31um 183.64um
-paint m1
-box 12.99um 183.26um 13.31um 183.7um
-paint m1
-box 12.93um 183.32um 13.37um 183.64um
-paint m2
-box 13.02um 183.35um 13.28um 183.61um
-paint via1
-box 85.365um 181.13um 85.685um 184.12um
-paint m1
-box 85.365um 183.74um 85.685um 184.18um
-paint m1
-box 85.305um 183.8um 85.745um 184.12um
-paint m2
-box 85.395um 183.83um 85.655um 184.09um
-paint via1
-box 166.715um 181.13um 167.035um 183.64um
-paint m1
-box 166.715um 183.26um 167.035um 183.7um
-paint m1
-box 166.655um 183.32um 167.095um 183.64um
-paint m2
-box 166.745um 183.35um 167.005um 183.61um
-paint via1
-box 95.59um 182.31um 95.91um 183.64um
-paint m1
-box 95.59um 183.26um 95.91um 183.7um
-paint m1
-box 95.53um 183.32um 95.97um 183.64um
-paint m2
-box 95.62um 183.35um 95.88um 183.61um
-paint via1
-box 167.965um 181.13um 168.285um 184.12um
-paint m1
-box 167.965um 183.74um 168.285um 184.18um
-paint m1
-box 167.905um 183.8um 168.345um 184.12um
-paint m2
-box 167.995um 183.83um 168.255um 184.09um
-paint via1
-box 169.415um 181.13um 169.735um 184.12um
-paint m1
-box 169.415um 183.74um 169.735um 184.18um
-paint m1
-box 169.355um 183.8um 169.795um 184.12um
-paint m2
-box 169.445um 183.83um 169.705um 184.09um
-paint via1
-box 168.69um 182.31um 169.01um 184.12um
-paint m1
-box 168.69um 183.74um 169.01um 184.18um
-paint m1
-box 168.63um 183.8um 169.07um 184.12um
-paint m2
-box 168.72um 183.83um 168.98um 184.09um
-paint via1
-box -2.1um 183.58um 172.7um 184.08um
+box -1.4um 150.56um 172um 151.06um
 paint nsd
-box -2.1um 183.58um 172.7um 184.08um
+box -1.4um 150.56um 172um 151.06um
 paint li
-box -1.8um 183.745um 172.4um 183.915um
+box -1.1um 150.725um 171.7um 150.895um
 paint nsc
-box 0um 184.58um 1.9um 185um
+box 0.4um 151.56um 2.3um 151.98um
 paint pdiff
-box 0.14um 184.64um 0.31um 184.94um
+box 0.54um 151.62um 0.71um 151.92um
 paint pdc
-box 0.14um 184.56um 0.31um 185.02um
+box 0.54um 151.54um 0.71um 152um
 paint li
-box 0.14um 184.85um 0.31um 185.02um
-paint mcon
-box 1.59um 184.64um 1.76um 184.94um
+box 0.54um 151.06um 0.71um 151.62um
+paint li
+box 1.99um 151.62um 2.16um 151.92um
 paint pdc
-box 1.59um 184.56um 1.76um 185.02um
+box 1.99um 151.54um 2.16um 152um
 paint li
-box 1.59um 184.85um 1.76um 185.02um
-paint mcon
-box 0.45um 184.58um 1.45um 185um
+box 1.99um 151.06um 2.16um 151.62um
+paint li
+box 0.85um 151.56um 1.85um 151.98um
 paint pfetlvt
-box 0.45um 184.43um 1.45um 184.58um
+box 0.85um 151.41um 1.85um 151.56um
 paint poly
-box 0.45um 185um 1.45um 185.3um
+box 0.85um 151.98um 1.85um 152.28um
 paint poly
-box 0.45um 185.3um 1.45um 185.8um
+box 0.85um 152.28um 1.85um 152.78um
 paint poly
-box 0.865um 185.465um 1.035um 185.635um
+box 1.265um 152.445um 1.435um 152.615um
 paint pc
-box 0.785um 185.465um 1.115um 185.635um
+box 1.185um 152.445um 1.515um 152.615um
 paint li
-box 0.865um 185.465um 1.035um 186.2um
+box 1.265um 152.53um 1.435um 154.71um
 paint li
-box 0.865um 186.03um 1.035um 186.2um
-paint mcon
-box 2.7um 184.58um 84.5um 185um
+box 3.1um 151.56um 84.9um 151.98um
 paint pdiff
-box 2.84um 184.64um 3.01um 184.94um
+box 3.24um 151.62um 3.41um 151.92um
 paint pdc
-box 2.84um 184.56um 3.01um 185.02um
+box 3.24um 151.54um 3.41um 152um
 paint li
-box 2.84um 184.85um 3.01um 185.02um
-paint mcon
-box 23.15um 184.58um 23.45um 185um
+box 3.24um 151.06um 3.41um 151.62um
+paint li
+box 23.55um 151.56um 23.85um 151.98um
 label MP3_1_N1 c pdiff
-box 43.45um 184.58um 43.75um 185um
+box 43.85um 151.56um 44.15um 151.98um
 label MP3_1_N2 c pdiff
-box 63.75um 184.58um 64.05um 185um
+box 64.15um 151.56um 64.45um 151.98um
 label MP3_1_N3 c pdiff
-box 84.19um 184.64um 84.36um 184.94um
+box 84.59um 151.62um 84.76um 151.92um
 paint pdc
-box 84.19um 184.56um 84.36um 185.02um
+box 84.59um 151.54um 84.76um 152um
 paint li
-box 84.19um 184.85um 84.36um 185.02um
-paint mcon
-box 3.15um 184.58um 23.15um 185um
+box 3.55um 151.56um 23.55um 151.98um
 paint pfetlvt
-box 3.15um 184.43um 23.15um 184.58um
+box 3.55um 151.41um 23.55um 151.56um
 paint poly
-box 3.15um 185um 23.15um 185.3um
+box 3.55um 151.98um 23.55um 152.28um
 paint poly
-box 23.45um 184.58um 43.45um 185um
+box 23.85um 151.56um 43.85um 151.98um
 paint pfetlvt
-box 23.45um 184.43um 43.45um 184.58um
+box 23.85um 151.41um 43.85um 151.56um
 paint poly
-box 23.45um 185um 43.45um 185.3um
+box 23.85um 151.98um 43.85um 152.28um
 paint poly
-box 43.75um 184.58um 63.75um 185um
+box 44.15um 151.56um 64.15um 151.98um
 paint pfetlvt
-box 43.75um 184.43um 63.75um 184.58um
+box 44.15um 151.41um 64.15um 151.56um
 paint poly
-box 43.75um 185um 63.75um 185.3um
+box 44.15um 151.98um 64.15um 152.28um
 paint poly
-box 64.05um 184.58um 84.05um 185um
+box 64.45um 151.56um 84.45um 151.98um
 paint pfetlvt
-box 64.05um 184.43um 84.05um 184.58um
+box 64.45um 151.41um 84.45um 151.56um
 paint poly
-box 64.05um 185um 84.05um 185.3um
+box 64.45um 151.98um 84.45um 152.28um
 paint poly
-box 3.15um 185.3um 84.05um 185.8um
+box 3.55um 152.28um 84.45um 152.78um
 paint poly
-box 13.065um 185.465um 13.235um 185.635um
+box 13.465um 152.445um 13.635um 152.615um
 paint pc
-box 12.985um 185.465um 13.315um 185.635um
+box 13.385um 152.445um 13.715um 152.615um
 paint li
-box 13.065um 185.465um 13.235um 186.2um
-paint li
-box 13.065um 186.03um 13.235um 186.2um
-paint mcon
-box 85.3um 184.58um 167.1um 185um
+box 85.7um 151.56um 167.5um 151.98um
 paint pdiff
-box 85.44um 184.64um 85.61um 184.94um
+box 85.84um 151.62um 86.01um 151.92um
 paint pdc
-box 85.44um 184.56um 85.61um 185.02um
+box 85.84um 151.54um 86.01um 152um
 paint li
-box 85.44um 184.85um 85.61um 185.02um
-paint mcon
-box 105.75um 184.58um 106.05um 185um
+box 85.84um 151.06um 86.01um 151.62um
+paint li
+box 106.15um 151.56um 106.45um 151.98um
 label MPO_1_N1 c pdiff
-box 126.05um 184.58um 126.35um 185um
+box 126.45um 151.56um 126.75um 151.98um
 label MPO_1_N2 c pdiff
-box 146.35um 184.58um 146.65um 185um
+box 146.75um 151.56um 147.05um 151.98um
 label MPO_1_N3 c pdiff
-box 166.79um 184.64um 166.96um 184.94um
+box 167.19um 151.62um 167.36um 151.92um
 paint pdc
-box 166.79um 184.56um 166.96um 185.02um
+box 167.19um 151.54um 167.36um 152um
 paint li
-box 166.79um 184.85um 166.96um 185.02um
-paint mcon
-box 85.75um 184.58um 105.75um 185um
+box 86.15um 151.56um 106.15um 151.98um
 paint pfetlvt
-box 85.75um 184.43um 105.75um 184.58um
+box 86.15um 151.41um 106.15um 151.56um
 paint poly
-box 85.75um 185um 105.75um 185.3um
+box 86.15um 151.98um 106.15um 152.28um
 paint poly
-box 106.05um 184.58um 126.05um 185um
+box 106.45um 151.56um 126.45um 151.98um
 paint pfetlvt
-box 106.05um 184.43um 126.05um 184.58um
+box 106.45um 151.41um 126.45um 151.56um
 paint poly
-box 106.05um 185um 126.05um 185.3um
+box 106.45um 151.98um 126.45um 152.28um
 paint poly
-box 126.35um 184.58um 146.35um 185um
+box 126.75um 151.56um 146.75um 151.98um
 paint pfetlvt
-box 126.35um 184.43um 146.35um 184.58um
+box 126.75um 151.41um 146.75um 151.56um
 paint poly
-box 126.35um 185um 146.35um 185.3um
+box 126.75um 151.98um 146.75um 152.28um
 paint poly
-box 146.65um 184.58um 166.65um 185um
+box 147.05um 151.56um 167.05um 151.98um
 paint pfetlvt
-box 146.65um 184.43um 166.65um 184.58um
+box 147.05um 151.41um 167.05um 151.56um
 paint poly
-box 146.65um 185um 166.65um 185.3um
+box 147.05um 151.98um 167.05um 152.28um
 paint poly
-box 85.75um 185.3um 166.65um 185.8um
+box 86.15um 152.28um 167.05um 152.78um
 paint poly
-box 95.665um 185.465um 95.835um 185.635um
+box 96.065um 152.445um 96.235um 152.615um
 paint pc
-box 95.585um 185.465um 95.915um 185.635um
+box 95.985um 152.445um 96.315um 152.615um
 paint li
-box 95.665um 185.465um 95.835um 186.2um
-paint li
-box 95.665um 186.03um 95.835um 186.2um
-paint mcon
-box 167.9um 184.58um 169.8um 185um
+box 168.3um 151.56um 170.2um 151.98um
 paint pdiff
-box 168.04um 184.64um 168.21um 184.94um
+box 168.44um 151.62um 168.61um 151.92um
 paint pdc
-box 168.04um 184.56um 168.21um 185.02um
+box 168.44um 151.54um 168.61um 152um
 paint li
-box 168.04um 184.85um 168.21um 185.02um
-paint mcon
-box 169.49um 184.64um 169.66um 184.94um
+box 168.44um 151.06um 168.61um 151.62um
+paint li
+box 169.89um 151.62um 170.06um 151.92um
 paint pdc
-box 169.49um 184.56um 169.66um 185.02um
+box 169.89um 151.54um 170.06um 152um
 paint li
-box 169.49um 184.85um 169.66um 185.02um
-paint mcon
-box 168.35um 184.58um 169.35um 185um
+box 169.89um 151.06um 170.06um 151.62um
+paint li
+box 168.75um 151.56um 169.75um 151.98um
 paint pfetlvt
-box 168.35um 184.43um 169.35um 184.58um
+box 168.75um 151.41um 169.75um 151.56um
 paint poly
-box 168.35um 185um 169.35um 185.3um
+box 168.75um 151.98um 169.75um 152.28um
 paint poly
-box 168.35um 185.3um 169.35um 185.8um
+box 168.75um 152.28um 169.75um 152.78um
 paint poly
-box 168.765um 185.465um 168.935um 185.635um
+box 169.165um 152.445um 169.335um 152.615um
 paint pc
-box 168.685um 185.465um 169.015um 185.635um
+box 169.085um 152.445um 169.415um 152.615um
 paint li
-box 168.765um 185.465um 168.935um 186.2um
+box 169.165um 152.53um 169.335um 154.71um
 paint li
-box 168.765um 186.03um 168.935um 186.2um
+box 84.59um 151.75um 84.76um 151.92um
 paint mcon
-box 0.065um 184.79um 0.385um 187.78um
+box 84.515um 151.69um 84.835um 153.385um
 paint m1
-box 0.065um 187.4um 0.385um 187.84um
+box 84.515um 153.02um 84.835um 153.46um
 paint m1
-box 0.005um 187.46um 0.445um 187.78um
+box 84.455um 153.08um 84.895um 153.4um
 paint m2
-box 0.095um 187.49um 0.355um 187.75um
+box 84.545um 153.11um 84.805um 153.37um
 paint via1
-box 1.515um 184.79um 1.835um 187.78um
+box 13.465um 152.445um 13.635um 152.615um
+paint mcon
+box 13.39um 152.385um 13.71um 153.865um
 paint m1
-box 1.515um 187.4um 1.835um 187.84um
+box 13.39um 153.5um 13.71um 153.94um
 paint m1
-box 1.455um 187.46um 1.895um 187.78um
+box 13.33um 153.56um 13.77um 153.88um
 paint m2
-box 1.545um 187.49um 1.805um 187.75um
+box 13.42um 153.59um 13.68um 153.85um
 paint via1
-box 0.79um 185.97um 1.11um 187.78um
+box 167.19um 151.75um 167.36um 151.92um
+paint mcon
+box 167.115um 151.69um 167.435um 154.345um
 paint m1
-box 0.79um 187.4um 1.11um 187.84um
+box 167.115um 153.98um 167.435um 154.42um
 paint m1
-box 0.73um 187.46um 1.17um 187.78um
+box 167.055um 154.04um 167.495um 154.36um
 paint m2
-box 0.82um 187.49um 1.08um 187.75um
+box 167.145um 154.07um 167.405um 154.33um
 paint via1
-box 2.765um 184.79um 3.085um 187.78um
+box 96.065um 152.445um 96.235um 152.615um
+paint mcon
+box 95.99um 152.385um 96.31um 153.865um
 paint m1
-box 2.765um 187.4um 3.085um 187.84um
+box 95.99um 153.5um 96.31um 153.94um
 paint m1
-box 2.705um 187.46um 3.145um 187.78um
+box 95.93um 153.56um 96.37um 153.88um
 paint m2
-box 2.795um 187.49um 3.055um 187.75um
+box 96.02um 153.59um 96.28um 153.85um
 paint via1
-box 84.115um 184.79um 84.435um 186.82um
-paint m1
-box 84.115um 186.44um 84.435um 186.88um
-paint m1
-box 84.055um 186.5um 84.495um 186.82um
-paint m2
-box 84.145um 186.53um 84.405um 186.79um
-paint via1
-box 12.99um 185.97um 13.31um 187.3um
-paint m1
-box 12.99um 186.92um 13.31um 187.36um
-paint m1
-box 12.93um 186.98um 13.37um 187.3um
-paint m2
-box 13.02um 187.01um 13.28um 187.27um
-paint via1
-box 85.365um 184.79um 85.685um 187.78um
-paint m1
-box 85.365um 187.4um 85.685um 187.84um
-paint m1
-box 85.305um 187.46um 85.745um 187.78um
-paint m2
-box 85.395um 187.49um 85.655um 187.75um
-paint via1
-box 166.715um 184.79um 167.035um 188.26um
-paint m1
-box 166.715um 187.88um 167.035um 188.32um
-paint m1
-box 166.655um 187.94um 167.095um 188.26um
-paint m2
-box 166.745um 187.97um 167.005um 188.23um
-paint via1
-box 95.59um 185.97um 95.91um 187.3um
-paint m1
-box 95.59um 186.92um 95.91um 187.36um
-paint m1
-box 95.53um 186.98um 95.97um 187.3um
-paint m2
-box 95.62um 187.01um 95.88um 187.27um
-paint via1
-box 167.965um 184.79um 168.285um 187.78um
-paint m1
-box 167.965um 187.4um 168.285um 187.84um
-paint m1
-box 167.905um 187.46um 168.345um 187.78um
-paint m2
-box 167.995um 187.49um 168.255um 187.75um
-paint via1
-box 169.415um 184.79um 169.735um 187.78um
-paint m1
-box 169.415um 187.4um 169.735um 187.84um
-paint m1
-box 169.355um 187.46um 169.795um 187.78um
-paint m2
-box 169.445um 187.49um 169.705um 187.75um
-paint via1
-box 168.69um 185.97um 169.01um 187.78um
-paint m1
-box 168.69um 187.4um 169.01um 187.84um
-paint m1
-box 168.63um 187.46um 169.07um 187.78um
-paint m2
-box 168.72um 187.49um 168.98um 187.75um
-paint via1
-box -2.1um 187.72um 172.7um 188.22um
+box -1.4um 154.71um 172um 155.21um
 paint nsd
-box -2.1um 187.72um 172.7um 188.22um
+box -1.4um 154.71um 172um 155.21um
 paint li
-box -1.8um 187.885um 172.4um 188.055um
+box -1.1um 154.875um 171.7um 155.045um
 paint nsc
-box 0um 188.72um 1.9um 189.14um
+box 0.4um 155.71um 2.3um 156.13um
 paint pdiff
-box 0.14um 188.78um 0.31um 189.08um
+box 0.54um 155.77um 0.71um 156.07um
 paint pdc
-box 0.14um 188.7um 0.31um 189.16um
+box 0.54um 155.69um 0.71um 156.15um
 paint li
-box 0.14um 188.99um 0.31um 189.16um
-paint mcon
-box 1.59um 188.78um 1.76um 189.08um
+box 0.54um 155.21um 0.71um 155.77um
+paint li
+box 1.99um 155.77um 2.16um 156.07um
 paint pdc
-box 1.59um 188.7um 1.76um 189.16um
+box 1.99um 155.69um 2.16um 156.15um
 paint li
-box 1.59um 188.99um 1.76um 189.16um
-paint mcon
-box 0.45um 188.72um 1.45um 189.14um
+box 1.99um 155.21um 2.16um 155.77um
+paint li
+box 0.85um 155.71um 1.85um 156.13um
 paint pfetlvt
-box 0.45um 188.57um 1.45um 188.72um
+box 0.85um 155.56um 1.85um 155.71um
 paint poly
-box 0.45um 189.14um 1.45um 189.44um
+box 0.85um 156.13um 1.85um 156.43um
 paint poly
-box 0.45um 189.44um 1.45um 189.94um
+box 0.85um 156.43um 1.85um 156.93um
 paint poly
-box 0.865um 189.605um 1.035um 189.775um
+box 1.265um 156.595um 1.435um 156.765um
 paint pc
-box 0.785um 189.605um 1.115um 189.775um
+box 1.185um 156.595um 1.515um 156.765um
 paint li
-box 0.865um 189.605um 1.035um 190.34um
+box 1.265um 156.68um 1.435um 158.86um
 paint li
-box 0.865um 190.17um 1.035um 190.34um
-paint mcon
-box 2.7um 188.72um 84.5um 189.14um
+box 3.1um 155.71um 84.9um 156.13um
 paint pdiff
-box 2.84um 188.78um 3.01um 189.08um
+box 3.24um 155.77um 3.41um 156.07um
 paint pdc
-box 2.84um 188.7um 3.01um 189.16um
+box 3.24um 155.69um 3.41um 156.15um
 paint li
-box 2.84um 188.99um 3.01um 189.16um
-paint mcon
-box 23.15um 188.72um 23.45um 189.14um
+box 3.24um 155.21um 3.41um 155.77um
+paint li
+box 23.55um 155.71um 23.85um 156.13um
 label MPO_3_N1 c pdiff
-box 43.45um 188.72um 43.75um 189.14um
+box 43.85um 155.71um 44.15um 156.13um
 label MPO_3_N2 c pdiff
-box 63.75um 188.72um 64.05um 189.14um
+box 64.15um 155.71um 64.45um 156.13um
 label MPO_3_N3 c pdiff
-box 84.19um 188.78um 84.36um 189.08um
+box 84.59um 155.77um 84.76um 156.07um
 paint pdc
-box 84.19um 188.7um 84.36um 189.16um
+box 84.59um 155.69um 84.76um 156.15um
 paint li
-box 84.19um 188.99um 84.36um 189.16um
-paint mcon
-box 3.15um 188.72um 23.15um 189.14um
+box 3.55um 155.71um 23.55um 156.13um
 paint pfetlvt
-box 3.15um 188.57um 23.15um 188.72um
+box 3.55um 155.56um 23.55um 155.71um
 paint poly
-box 3.15um 189.14um 23.15um 189.44um
+box 3.55um 156.13um 23.55um 156.43um
 paint poly
-box 23.45um 188.72um 43.45um 189.14um
+box 23.85um 155.71um 43.85um 156.13um
 paint pfetlvt
-box 23.45um 188.57um 43.45um 188.72um
+box 23.85um 155.56um 43.85um 155.71um
 paint poly
-box 23.45um 189.14um 43.45um 189.44um
+box 23.85um 156.13um 43.85um 156.43um
 paint poly
-box 43.75um 188.72um 63.75um 189.14um
+box 44.15um 155.71um 64.15um 156.13um
 paint pfetlvt
-box 43.75um 188.57um 63.75um 188.72um
+box 44.15um 155.56um 64.15um 155.71um
 paint poly
-box 43.75um 189.14um 63.75um 189.44um
+box 44.15um 156.13um 64.15um 156.43um
 paint poly
-box 64.05um 188.72um 84.05um 189.14um
+box 64.45um 155.71um 84.45um 156.13um
 paint pfetlvt
-box 64.05um 188.57um 84.05um 188.72um
+box 64.45um 155.56um 84.45um 155.71um
 paint poly
-box 64.05um 189.14um 84.05um 189.44um
+box 64.45um 156.13um 84.45um 156.43um
 paint poly
-box 3.15um 189.44um 84.05um 189.94um
+box 3.55um 156.43um 84.45um 156.93um
 paint poly
-box 13.065um 189.605um 13.235um 189.775um
+box 13.465um 156.595um 13.635um 156.765um
 paint pc
-box 12.985um 189.605um 13.315um 189.775um
+box 13.385um 156.595um 13.715um 156.765um
 paint li
-box 13.065um 189.605um 13.235um 190.34um
-paint li
-box 13.065um 190.17um 13.235um 190.34um
-paint mcon
-box 85.3um 188.72um 167.1um 189.14um
+box 85.7um 155.71um 167.5um 156.13um
 paint pdiff
-box 85.44um 188.78um 85.61um 189.08um
+box 85.84um 155.77um 86.01um 156.07um
 paint pdc
-box 85.44um 188.7um 85.61um 189.16um
+box 85.84um 155.69um 86.01um 156.15um
 paint li
-box 85.44um 188.99um 85.61um 189.16um
-paint mcon
-box 105.75um 188.72um 106.05um 189.14um
+box 85.84um 155.21um 86.01um 155.77um
+paint li
+box 106.15um 155.71um 106.45um 156.13um
 label MPO_4_N1 c pdiff
-box 126.05um 188.72um 126.35um 189.14um
+box 126.45um 155.71um 126.75um 156.13um
 label MPO_4_N2 c pdiff
-box 146.35um 188.72um 146.65um 189.14um
+box 146.75um 155.71um 147.05um 156.13um
 label MPO_4_N3 c pdiff
-box 166.79um 188.78um 166.96um 189.08um
+box 167.19um 155.77um 167.36um 156.07um
 paint pdc
-box 166.79um 188.7um 166.96um 189.16um
+box 167.19um 155.69um 167.36um 156.15um
 paint li
-box 166.79um 188.99um 166.96um 189.16um
-paint mcon
-box 85.75um 188.72um 105.75um 189.14um
+box 86.15um 155.71um 106.15um 156.13um
 paint pfetlvt
-box 85.75um 188.57um 105.75um 188.72um
+box 86.15um 155.56um 106.15um 155.71um
 paint poly
-box 85.75um 189.14um 105.75um 189.44um
+box 86.15um 156.13um 106.15um 156.43um
 paint poly
-box 106.05um 188.72um 126.05um 189.14um
+box 106.45um 155.71um 126.45um 156.13um
 paint pfetlvt
-box 106.05um 188.57um 126.05um 188.72um
+box 106.45um 155.56um 126.45um 155.71um
 paint poly
-box 106.05um 189.14um 126.05um 189.44um
+box 106.45um 156.13um 126.45um 156.43um
 paint poly
-box 126.35um 188.72um 146.35um 189.14um
+box 126.75um 155.71um 146.75um 156.13um
 paint pfetlvt
-box 126.35um 188.57um 146.35um 188.72um
+box 126.75um 155.56um 146.75um 155.71um
 paint poly
-box 126.35um 189.14um 146.35um 189.44um
+box 126.75um 156.13um 146.75um 156.43um
 paint poly
-box 146.65um 188.72um 166.65um 189.14um
+box 147.05um 155.71um 167.05um 156.13um
 paint pfetlvt
-box 146.65um 188.57um 166.65um 188.72um
+box 147.05um 155.56um 167.05um 155.71um
 paint poly
-box 146.65um 189.14um 166.65um 189.44um
+box 147.05um 156.13um 167.05um 156.43um
 paint poly
-box 85.75um 189.44um 166.65um 189.94um
+box 86.15um 156.43um 167.05um 156.93um
 paint poly
-box 95.665um 189.605um 95.835um 189.775um
+box 96.065um 156.595um 96.235um 156.765um
 paint pc
-box 95.585um 189.605um 95.915um 189.775um
+box 95.985um 156.595um 96.315um 156.765um
 paint li
-box 95.665um 189.605um 95.835um 190.34um
-paint li
-box 95.665um 190.17um 95.835um 190.34um
-paint mcon
-box 167.9um 188.72um 169.8um 189.14um
+box 168.3um 155.71um 170.2um 156.13um
 paint pdiff
-box 168.04um 188.78um 168.21um 189.08um
+box 168.44um 155.77um 168.61um 156.07um
 paint pdc
-box 168.04um 188.7um 168.21um 189.16um
+box 168.44um 155.69um 168.61um 156.15um
 paint li
-box 168.04um 188.99um 168.21um 189.16um
-paint mcon
-box 169.49um 188.78um 169.66um 189.08um
+box 168.44um 155.21um 168.61um 155.77um
+paint li
+box 169.89um 155.77um 170.06um 156.07um
 paint pdc
-box 169.49um 188.7um 169.66um 189.16um
+box 169.89um 155.69um 170.06um 156.15um
 paint li
-box 169.49um 188.99um 169.66um 189.16um
-paint mcon
-box 168.35um 188.72um 169.35um 189.14um
+box 169.89um 155.21um 170.06um 155.77um
+paint li
+box 168.75um 155.71um 169.75um 156.13um
 paint pfetlvt
-box 168.35um 188.57um 169.35um 188.72um
+box 168.75um 155.56um 169.75um 155.71um
 paint poly
-box 168.35um 189.14um 169.35um 189.44um
+box 168.75um 156.13um 169.75um 156.43um
 paint poly
-box 168.35um 189.44um 169.35um 189.94um
+box 168.75um 156.43um 169.75um 156.93um
 paint poly
-box 168.765um 189.605um 168.935um 189.775um
+box 169.165um 156.595um 169.335um 156.765um
 paint pc
-box 168.685um 189.605um 169.015um 189.775um
+box 169.085um 156.595um 169.415um 156.765um
 paint li
-box 168.765um 189.605um 168.935um 190.34um
+box 169.165um 156.68um 169.335um 158.86um
 paint li
-box 168.765um 190.17um 168.935um 190.34um
+box 84.59um 155.9um 84.76um 156.07um
 paint mcon
-box 0.065um 188.93um 0.385um 191.44um
+box 84.515um 155.84um 84.835um 158.015um
 paint m1
-box 0.065um 191.06um 0.385um 191.5um
+box 84.515um 157.65um 84.835um 158.09um
 paint m1
-box 0.005um 191.12um 0.445um 191.44um
+box 84.455um 157.71um 84.895um 158.03um
 paint m2
-box 0.095um 191.15um 0.355um 191.41um
+box 84.545um 157.74um 84.805um 158um
 paint via1
-box 1.515um 188.93um 1.835um 191.44um
+box 13.465um 156.595um 13.635um 156.765um
+paint mcon
+box 13.39um 156.535um 13.71um 157.535um
 paint m1
-box 1.515um 191.06um 1.835um 191.5um
+box 13.39um 157.17um 13.71um 157.61um
 paint m1
-box 1.455um 191.12um 1.895um 191.44um
+box 13.33um 157.23um 13.77um 157.55um
 paint m2
-box 1.545um 191.15um 1.805um 191.41um
+box 13.42um 157.26um 13.68um 157.52um
 paint via1
-box 0.79um 190.11um 1.11um 191.44um
+box 167.19um 155.9um 167.36um 156.07um
+paint mcon
+box 167.115um 155.84um 167.435um 158.015um
 paint m1
-box 0.79um 191.06um 1.11um 191.5um
+box 167.115um 157.65um 167.435um 158.09um
 paint m1
-box 0.73um 191.12um 1.17um 191.44um
+box 167.055um 157.71um 167.495um 158.03um
 paint m2
-box 0.82um 191.15um 1.08um 191.41um
+box 167.145um 157.74um 167.405um 158um
 paint via1
-box 2.765um 188.93um 3.085um 191.44um
+box 96.065um 156.595um 96.235um 156.765um
+paint mcon
+box 95.99um 156.535um 96.31um 157.535um
 paint m1
-box 2.765um 191.06um 3.085um 191.5um
+box 95.99um 157.17um 96.31um 157.61um
 paint m1
-box 2.705um 191.12um 3.145um 191.44um
+box 95.93um 157.23um 96.37um 157.55um
 paint m2
-box 2.795um 191.15um 3.055um 191.41um
+box 96.02um 157.26um 96.28um 157.52um
 paint via1
-box 84.115um 188.93um 84.435um 191.92um
-paint m1
-box 84.115um 191.54um 84.435um 191.98um
-paint m1
-box 84.055um 191.6um 84.495um 191.92um
-paint m2
-box 84.145um 191.63um 84.405um 191.89um
-paint via1
-box 12.99um 190.11um 13.31um 190.96um
-paint m1
-box 12.99um 190.58um 13.31um 191.02um
-paint m1
-box 12.93um 190.64um 13.37um 190.96um
-paint m2
-box 13.02um 190.67um 13.28um 190.93um
-paint via1
-box 85.365um 188.93um 85.685um 191.44um
-paint m1
-box 85.365um 191.06um 85.685um 191.5um
-paint m1
-box 85.305um 191.12um 85.745um 191.44um
-paint m2
-box 85.395um 191.15um 85.655um 191.41um
-paint via1
-box 166.715um 188.93um 167.035um 191.92um
-paint m1
-box 166.715um 191.54um 167.035um 191.98um
-paint m1
-box 166.655um 191.6um 167.095um 191.92um
-paint m2
-box 166.745um 191.63um 167.005um 191.89um
-paint via1
-box 95.59um 190.11um 95.91um 190.96um
-paint m1
-box 95.59um 190.58um 95.91um 191.02um
-paint m1
-box 95.53um 190.64um 95.97um 190.96um
-paint m2
-box 95.62um 190.67um 95.88um 190.93um
-paint via1
-box 167.965um 188.93um 168.285um 191.44um
-paint m1
-box 167.965um 191.06um 168.285um 191.5um
-paint m1
-box 167.905um 191.12um 168.345um 191.44um
-paint m2
-box 167.995um 191.15um 168.255um 191.41um
-paint via1
-box 169.415um 188.93um 169.735um 191.44um
-paint m1
-box 169.415um 191.06um 169.735um 191.5um
-paint m1
-box 169.355um 191.12um 169.795um 191.44um
-paint m2
-box 169.445um 191.15um 169.705um 191.41um
-paint via1
-box 168.69um 190.11um 169.01um 191.44um
-paint m1
-box 168.69um 191.06um 169.01um 191.5um
-paint m1
-box 168.63um 191.12um 169.07um 191.44um
-paint m2
-box 168.72um 191.15um 168.98um 191.41um
-paint via1
-box -2.1um 191.38um 172.7um 191.88um
+box -1.4um 158.86um 172um 159.36um
 paint nsd
-box -2.1um 191.38um 172.7um 191.88um
+box -1.4um 158.86um 172um 159.36um
 paint li
-box -1.8um 191.545um 172.4um 191.715um
+box -1.1um 159.025um 171.7um 159.195um
 paint nsc
-box 0um 192.38um 1.9um 192.8um
+box 0.4um 159.86um 2.3um 160.28um
 paint pdiff
-box 0.14um 192.44um 0.31um 192.74um
+box 0.54um 159.92um 0.71um 160.22um
 paint pdc
-box 0.14um 192.36um 0.31um 192.82um
+box 0.54um 159.84um 0.71um 160.3um
 paint li
-box 0.14um 192.65um 0.31um 192.82um
-paint mcon
-box 1.59um 192.44um 1.76um 192.74um
+box 0.54um 159.36um 0.71um 159.92um
+paint li
+box 1.99um 159.92um 2.16um 160.22um
 paint pdc
-box 1.59um 192.36um 1.76um 192.82um
+box 1.99um 159.84um 2.16um 160.3um
 paint li
-box 1.59um 192.65um 1.76um 192.82um
-paint mcon
-box 0.45um 192.38um 1.45um 192.8um
+box 1.99um 159.36um 2.16um 159.92um
+paint li
+box 0.85um 159.86um 1.85um 160.28um
 paint pfetlvt
-box 0.45um 192.23um 1.45um 192.38um
+box 0.85um 159.71um 1.85um 159.86um
 paint poly
-box 0.45um 192.8um 1.45um 193.1um
+box 0.85um 160.28um 1.85um 160.58um
 paint poly
-box 0.45um 193.1um 1.45um 193.6um
+box 0.85um 160.58um 1.85um 161.08um
 paint poly
-box 0.865um 193.265um 1.035um 193.435um
+box 1.265um 160.745um 1.435um 160.915um
 paint pc
-box 0.785um 193.265um 1.115um 193.435um
+box 1.185um 160.745um 1.515um 160.915um
 paint li
-box 0.865um 193.265um 1.035um 194um
+box 1.265um 160.83um 1.435um 163.01um
 paint li
-box 0.865um 193.83um 1.035um 194um
-paint mcon
-box 2.7um 192.38um 84.5um 192.8um
+box 3.1um 159.86um 84.9um 160.28um
 paint pdiff
-box 2.84um 192.44um 3.01um 192.74um
+box 3.24um 159.92um 3.41um 160.22um
 paint pdc
-box 2.84um 192.36um 3.01um 192.82um
+box 3.24um 159.84um 3.41um 160.3um
 paint li
-box 2.84um 192.65um 3.01um 192.82um
-paint mcon
-box 23.15um 192.38um 23.45um 192.8um
+box 3.24um 159.36um 3.41um 159.92um
+paint li
+box 23.55um 159.86um 23.85um 160.28um
 label MPO_2_N1 c pdiff
-box 43.45um 192.38um 43.75um 192.8um
+box 43.85um 159.86um 44.15um 160.28um
 label MPO_2_N2 c pdiff
-box 63.75um 192.38um 64.05um 192.8um
+box 64.15um 159.86um 64.45um 160.28um
 label MPO_2_N3 c pdiff
-box 84.19um 192.44um 84.36um 192.74um
+box 84.59um 159.92um 84.76um 160.22um
 paint pdc
-box 84.19um 192.36um 84.36um 192.82um
+box 84.59um 159.84um 84.76um 160.3um
 paint li
-box 84.19um 192.65um 84.36um 192.82um
-paint mcon
-box 3.15um 192.38um 23.15um 192.8um
+box 3.55um 159.86um 23.55um 160.28um
 paint pfetlvt
-box 3.15um 192.23um 23.15um 192.38um
+box 3.55um 159.71um 23.55um 159.86um
 paint poly
-box 3.15um 192.8um 23.15um 193.1um
+box 3.55um 160.28um 23.55um 160.58um
 paint poly
-box 23.45um 192.38um 43.45um 192.8um
+box 23.85um 159.86um 43.85um 160.28um
 paint pfetlvt
-box 23.45um 192.23um 43.45um 192.38um
+box 23.85um 159.71um 43.85um 159.86um
 paint poly
-box 23.45um 192.8um 43.45um 193.1um
+box 23.85um 160.28um 43.85um 160.58um
 paint poly
-box 43.75um 192.38um 63.75um 192.8um
+box 44.15um 159.86um 64.15um 160.28um
 paint pfetlvt
-box 43.75um 192.23um 63.75um 192.38um
+box 44.15um 159.71um 64.15um 159.86um
 paint poly
-box 43.75um 192.8um 63.75um 193.1um
+box 44.15um 160.28um 64.15um 160.58um
 paint poly
-box 64.05um 192.38um 84.05um 192.8um
+box 64.45um 159.86um 84.45um 160.28um
 paint pfetlvt
-box 64.05um 192.23um 84.05um 192.38um
+box 64.45um 159.71um 84.45um 159.86um
 paint poly
-box 64.05um 192.8um 84.05um 193.1um
+box 64.45um 160.28um 84.45um 160.58um
 paint poly
-box 3.15um 193.1um 84.05um 193.6um
+box 3.55um 160.58um 84.45um 161.08um
 paint poly
-box 13.065um 193.265um 13.235um 193.435um
+box 13.465um 160.745um 13.635um 160.915um
 paint pc
-box 12.985um 193.265um 13.315um 193.435um
+box 13.385um 160.745um 13.715um 160.915um
 paint li
-box 13.065um 193.265um 13.235um 194um
-paint li
-box 13.065um 193.83um 13.235um 194um
-paint mcon
-box 85.3um 192.38um 167.1um 192.8um
+box 85.7um 159.86um 167.5um 160.28um
 paint pdiff
-box 85.44um 192.44um 85.61um 192.74um
+box 85.84um 159.92um 86.01um 160.22um
 paint pdc
-box 85.44um 192.36um 85.61um 192.82um
+box 85.84um 159.84um 86.01um 160.3um
 paint li
-box 85.44um 192.65um 85.61um 192.82um
-paint mcon
-box 105.75um 192.38um 106.05um 192.8um
+box 85.84um 159.36um 86.01um 159.92um
+paint li
+box 106.15um 159.86um 106.45um 160.28um
 label MP3_2_N1 c pdiff
-box 126.05um 192.38um 126.35um 192.8um
+box 126.45um 159.86um 126.75um 160.28um
 label MP3_2_N2 c pdiff
-box 146.35um 192.38um 146.65um 192.8um
+box 146.75um 159.86um 147.05um 160.28um
 label MP3_2_N3 c pdiff
-box 166.79um 192.44um 166.96um 192.74um
+box 167.19um 159.92um 167.36um 160.22um
 paint pdc
-box 166.79um 192.36um 166.96um 192.82um
+box 167.19um 159.84um 167.36um 160.3um
 paint li
-box 166.79um 192.65um 166.96um 192.82um
-paint mcon
-box 85.75um 192.38um 105.75um 192.8um
+box 86.15um 159.86um 106.15um 160.28um
 paint pfetlvt
-box 85.75um 192.23um 105.75um 192.38um
+box 86.15um 159.71um 106.15um 159.86um
 paint poly
-box 85.75um 192.8um 105.75um 193.1um
+box 86.15um 160.28um 106.15um 160.58um
 paint poly
-box 106.05um 192.38um 126.05um 192.8um
+box 106.45um 159.86um 126.45um 160.28um
 paint pfetlvt
-box 106.05um 192.23um 126.05um 192.38um
+box 106.45um 159.71um 126.45um 159.86um
 paint poly
-box 106.05um 192.8um 126.05um 193.1um
+box 106.45um 160.28um 126.45um 160.58um
 paint poly
-box 126.35um 192.38um 146.35um 192.8um
+box 126.75um 159.86um 146.75um 160.28um
 paint pfetlvt
-box 126.35um 192.23um 146.35um 192.38um
+box 126.75um 159.71um 146.75um 159.86um
 paint poly
-box 126.35um 192.8um 146.35um 193.1um
+box 126.75um 160.28um 146.75um 160.58um
 paint poly
-box 146.65um 192.38um 166.65um 192.8um
+box 147.05um 159.86um 167.05um 160.28um
 paint pfetlvt
-box 146.65um 192.23um 166.65um 192.38um
+box 147.05um 159.71um 167.05um 159.86um
 paint poly
-box 146.65um 192.8um 166.65um 193.1um
+box 147.05um 160.28um 167.05um 160.58um
 paint poly
-box 85.75um 193.1um 166.65um 193.6um
+box 86.15um 160.58um 167.05um 161.08um
 paint poly
-box 95.665um 193.265um 95.835um 193.435um
+box 96.065um 160.745um 96.235um 160.915um
 paint pc
-box 95.585um 193.265um 95.915um 193.435um
+box 95.985um 160.745um 96.315um 160.915um
 paint li
-box 95.665um 193.265um 95.835um 194um
-paint li
-box 95.665um 193.83um 95.835um 194um
-paint mcon
-box 167.9um 192.38um 169.8um 192.8um
+box 168.3um 159.86um 170.2um 160.28um
 paint pdiff
-box 168.04um 192.44um 168.21um 192.74um
+box 168.44um 159.92um 168.61um 160.22um
 paint pdc
-box 168.04um 192.36um 168.21um 192.82um
+box 168.44um 159.84um 168.61um 160.3um
 paint li
-box 168.04um 192.65um 168.21um 192.82um
-paint mcon
-box 169.49um 192.44um 169.66um 192.74um
+box 168.44um 159.36um 168.61um 159.92um
+paint li
+box 169.89um 159.92um 170.06um 160.22um
 paint pdc
-box 169.49um 192.36um 169.66um 192.82um
+box 169.89um 159.84um 170.06um 160.3um
 paint li
-box 169.49um 192.65um 169.66um 192.82um
-paint mcon
-box 168.35um 192.38um 169.35um 192.8um
+box 169.89um 159.36um 170.06um 159.92um
+paint li
+box 168.75um 159.86um 169.75um 160.28um
 paint pfetlvt
-box 168.35um 192.23um 169.35um 192.38um
+box 168.75um 159.71um 169.75um 159.86um
 paint poly
-box 168.35um 192.8um 169.35um 193.1um
+box 168.75um 160.28um 169.75um 160.58um
 paint poly
-box 168.35um 193.1um 169.35um 193.6um
+box 168.75um 160.58um 169.75um 161.08um
 paint poly
-box 168.765um 193.265um 168.935um 193.435um
+box 169.165um 160.745um 169.335um 160.915um
 paint pc
-box 168.685um 193.265um 169.015um 193.435um
+box 169.085um 160.745um 169.415um 160.915um
 paint li
-box 168.765um 193.265um 168.935um 194um
+box 169.165um 160.83um 169.335um 163.01um
 paint li
-box 168.765um 193.83um 168.935um 194um
+box 84.59um 160.05um 84.76um 160.22um
 paint mcon
-box 0.065um 192.59um 0.385um 195.58um
+box 84.515um 159.99um 84.835um 162.645um
 paint m1
-box 0.065um 195.2um 0.385um 195.64um
+box 84.515um 162.28um 84.835um 162.72um
 paint m1
-box 0.005um 195.26um 0.445um 195.58um
+box 84.455um 162.34um 84.895um 162.66um
 paint m2
-box 0.095um 195.29um 0.355um 195.55um
+box 84.545um 162.37um 84.805um 162.63um
 paint via1
-box 1.515um 192.59um 1.835um 195.58um
+box 13.465um 160.745um 13.635um 160.915um
+paint mcon
+box 13.39um 160.685um 13.71um 162.165um
 paint m1
-box 1.515um 195.2um 1.835um 195.64um
+box 13.39um 161.8um 13.71um 162.24um
 paint m1
-box 1.455um 195.26um 1.895um 195.58um
+box 13.33um 161.86um 13.77um 162.18um
 paint m2
-box 1.545um 195.29um 1.805um 195.55um
+box 13.42um 161.89um 13.68um 162.15um
 paint via1
-box 0.79um 193.77um 1.11um 195.58um
+box 167.19um 160.05um 167.36um 160.22um
+paint mcon
+box 167.115um 159.99um 167.435um 161.685um
 paint m1
-box 0.79um 195.2um 1.11um 195.64um
+box 167.115um 161.32um 167.435um 161.76um
 paint m1
-box 0.73um 195.26um 1.17um 195.58um
+box 167.055um 161.38um 167.495um 161.7um
 paint m2
-box 0.82um 195.29um 1.08um 195.55um
+box 167.145um 161.41um 167.405um 161.67um
 paint via1
-box 2.765um 192.59um 3.085um 195.58um
+box 96.065um 160.745um 96.235um 160.915um
+paint mcon
+box 95.99um 160.685um 96.31um 162.165um
 paint m1
-box 2.765um 195.2um 3.085um 195.64um
+box 95.99um 161.8um 96.31um 162.24um
 paint m1
-box 2.705um 195.26um 3.145um 195.58um
+box 95.93um 161.86um 96.37um 162.18um
 paint m2
-box 2.795um 195.29um 3.055um 195.55um
+box 96.02um 161.89um 96.28um 162.15um
 paint via1
-box 84.115um 192.59um 84.435um 196.06um
-paint m1
-box 84.115um 195.68um 84.435um 196.12um
-paint m1
-box 84.055um 195.74um 84.495um 196.06um
-paint m2
-box 84.145um 195.77um 84.405um 196.03um
-paint via1
-box 12.99um 193.77um 13.31um 195.1um
-paint m1
-box 12.99um 194.72um 13.31um 195.16um
-paint m1
-box 12.93um 194.78um 13.37um 195.1um
-paint m2
-box 13.02um 194.81um 13.28um 195.07um
-paint via1
-box 85.365um 192.59um 85.685um 195.58um
-paint m1
-box 85.365um 195.2um 85.685um 195.64um
-paint m1
-box 85.305um 195.26um 85.745um 195.58um
-paint m2
-box 85.395um 195.29um 85.655um 195.55um
-paint via1
-box 166.715um 192.59um 167.035um 194.62um
-paint m1
-box 166.715um 194.24um 167.035um 194.68um
-paint m1
-box 166.655um 194.3um 167.095um 194.62um
-paint m2
-box 166.745um 194.33um 167.005um 194.59um
-paint via1
-box 95.59um 193.77um 95.91um 195.1um
-paint m1
-box 95.59um 194.72um 95.91um 195.16um
-paint m1
-box 95.53um 194.78um 95.97um 195.1um
-paint m2
-box 95.62um 194.81um 95.88um 195.07um
-paint via1
-box 167.965um 192.59um 168.285um 195.58um
-paint m1
-box 167.965um 195.2um 168.285um 195.64um
-paint m1
-box 167.905um 195.26um 168.345um 195.58um
-paint m2
-box 167.995um 195.29um 168.255um 195.55um
-paint via1
-box 169.415um 192.59um 169.735um 195.58um
-paint m1
-box 169.415um 195.2um 169.735um 195.64um
-paint m1
-box 169.355um 195.26um 169.795um 195.58um
-paint m2
-box 169.445um 195.29um 169.705um 195.55um
-paint via1
-box 168.69um 193.77um 169.01um 195.58um
-paint m1
-box 168.69um 195.2um 169.01um 195.64um
-paint m1
-box 168.63um 195.26um 169.07um 195.58um
-paint m2
-box 168.72um 195.29um 168.98um 195.55um
-paint via1
-box -2.1um 195.52um 172.7um 196.02um
+box -1.4um 163.01um 172um 163.51um
 paint nsd
-box -2.1um 195.52um 172.7um 196.02um
+box -1.4um 163.01um 172um 163.51um
 paint li
-box -1.8um 195.685um 172.4um 195.855um
+box -1.1um 163.175um 171.7um 163.345um
 paint nsc
-box 0um 196.52um 1.9um 196.94um
+box 0.4um 164.01um 2.3um 164.43um
 paint pdiff
-box 0.14um 196.58um 0.31um 196.88um
+box 0.54um 164.07um 0.71um 164.37um
 paint pdc
-box 0.14um 196.5um 0.31um 196.96um
+box 0.54um 163.99um 0.71um 164.45um
 paint li
-box 0.14um 196.79um 0.31um 196.96um
-paint mcon
-box 1.59um 196.58um 1.76um 196.88um
+box 0.54um 163.51um 0.71um 164.07um
+paint li
+box 1.99um 164.07um 2.16um 164.37um
 paint pdc
-box 1.59um 196.5um 1.76um 196.96um
+box 1.99um 163.99um 2.16um 164.45um
 paint li
-box 1.59um 196.79um 1.76um 196.96um
-paint mcon
-box 0.45um 196.52um 1.45um 196.94um
+box 1.99um 163.51um 2.16um 164.07um
+paint li
+box 0.85um 164.01um 1.85um 164.43um
 paint pfetlvt
-box 0.45um 196.37um 1.45um 196.52um
+box 0.85um 163.86um 1.85um 164.01um
 paint poly
-box 0.45um 196.94um 1.45um 197.24um
+box 0.85um 164.43um 1.85um 164.73um
 paint poly
-box 0.45um 197.24um 1.45um 197.74um
+box 0.85um 164.73um 1.85um 165.23um
 paint poly
-box 0.865um 197.405um 1.035um 197.575um
+box 1.265um 164.895um 1.435um 165.065um
 paint pc
-box 0.785um 197.405um 1.115um 197.575um
+box 1.185um 164.895um 1.515um 165.065um
 paint li
-box 0.865um 197.405um 1.035um 198.14um
+box 1.265um 164.98um 1.435um 166.68um
 paint li
-box 0.865um 197.97um 1.035um 198.14um
-paint mcon
-box 2.7um 196.52um 84.5um 196.94um
+box 3.1um 164.01um 84.9um 164.43um
 paint pdiff
-box 2.84um 196.58um 3.01um 196.88um
+box 3.24um 164.07um 3.41um 164.37um
 paint pdc
-box 2.84um 196.5um 3.01um 196.96um
+box 3.24um 163.99um 3.41um 164.45um
 paint li
-box 2.84um 196.79um 3.01um 196.96um
-paint mcon
-box 23.15um 196.52um 23.45um 196.94um
+box 3.24um 163.51um 3.41um 164.07um
+paint li
+box 23.55um 164.01um 23.85um 164.43um
 label MP2_2_N1 c pdiff
-box 43.45um 196.52um 43.75um 196.94um
+box 43.85um 164.01um 44.15um 164.43um
 label MP2_2_N2 c pdiff
-box 63.75um 196.52um 64.05um 196.94um
+box 64.15um 164.01um 64.45um 164.43um
 label MP2_2_N3 c pdiff
-box 84.19um 196.58um 84.36um 196.88um
+box 84.59um 164.07um 84.76um 164.37um
 paint pdc
-box 84.19um 196.5um 84.36um 196.96um
+box 84.59um 163.99um 84.76um 164.45um
 paint li
-box 84.19um 196.79um 84.36um 196.96um
-paint mcon
-box 3.15um 196.52um 23.15um 196.94um
+box 3.55um 164.01um 23.55um 164.43um
 paint pfetlvt
-box 3.15um 196.37um 23.15um 196.52um
+box 3.55um 163.86um 23.55um 164.01um
 paint poly
-box 3.15um 196.94um 23.15um 197.24um
+box 3.55um 164.43um 23.55um 164.73um
 paint poly
-box 23.45um 196.52um 43.45um 196.94um
+box 23.85um 164.01um 43.85um 164.43um
 paint pfetlvt
-box 23.45um 196.37um 43.45um 196.52um
+box 23.85um 163.86um 43.85um 164.01um
 paint poly
-box 23.45um 196.94um 43.45um 197.24um
+box 23.85um 164.43um 43.85um 164.73um
 paint poly
-box 43.75um 196.52um 63.75um 196.94um
+box 44.15um 164.01um 64.15um 164.43um
 paint pfetlvt
-box 43.75um 196.37um 63.75um 196.52um
+box 44.15um 163.86um 64.15um 164.01um
 paint poly
-box 43.75um 196.94um 63.75um 197.24um
+box 44.15um 164.43um 64.15um 164.73um
 paint poly
-box 64.05um 196.52um 84.05um 196.94um
+box 64.45um 164.01um 84.45um 164.43um
 paint pfetlvt
-box 64.05um 196.37um 84.05um 196.52um
+box 64.45um 163.86um 84.45um 164.01um
 paint poly
-box 64.05um 196.94um 84.05um 197.24um
+box 64.45um 164.43um 84.45um 164.73um
 paint poly
-box 3.15um 197.24um 84.05um 197.74um
+box 3.55um 164.73um 84.45um 165.23um
 paint poly
-box 13.065um 197.405um 13.235um 197.575um
+box 13.465um 164.895um 13.635um 165.065um
 paint pc
-box 12.985um 197.405um 13.315um 197.575um
+box 13.385um 164.895um 13.715um 165.065um
 paint li
-box 13.065um 197.405um 13.235um 198.14um
-paint li
-box 13.065um 197.97um 13.235um 198.14um
-paint mcon
-box 85.3um 196.52um 167.1um 196.94um
+box 85.7um 164.01um 167.5um 164.43um
 paint pdiff
-box 85.44um 196.58um 85.61um 196.88um
+box 85.84um 164.07um 86.01um 164.37um
 paint pdc
-box 85.44um 196.5um 85.61um 196.96um
+box 85.84um 163.99um 86.01um 164.45um
 paint li
-box 85.44um 196.79um 85.61um 196.96um
-paint mcon
-box 105.75um 196.52um 106.05um 196.94um
+box 85.84um 163.51um 86.01um 164.07um
+paint li
+box 106.15um 164.01um 106.45um 164.43um
 label MP1_2_N1 c pdiff
-box 126.05um 196.52um 126.35um 196.94um
+box 126.45um 164.01um 126.75um 164.43um
 label MP1_2_N2 c pdiff
-box 146.35um 196.52um 146.65um 196.94um
+box 146.75um 164.01um 147.05um 164.43um
 label MP1_2_N3 c pdiff
-box 166.79um 196.58um 166.96um 196.88um
+box 167.19um 164.07um 167.36um 164.37um
 paint pdc
-box 166.79um 196.5um 166.96um 196.96um
+box 167.19um 163.99um 167.36um 164.45um
 paint li
-box 166.79um 196.79um 166.96um 196.96um
-paint mcon
-box 85.75um 196.52um 105.75um 196.94um
+box 86.15um 164.01um 106.15um 164.43um
 paint pfetlvt
-box 85.75um 196.37um 105.75um 196.52um
+box 86.15um 163.86um 106.15um 164.01um
 paint poly
-box 85.75um 196.94um 105.75um 197.24um
+box 86.15um 164.43um 106.15um 164.73um
 paint poly
-box 106.05um 196.52um 126.05um 196.94um
+box 106.45um 164.01um 126.45um 164.43um
 paint pfetlvt
-box 106.05um 196.37um 126.05um 196.52um
+box 106.45um 163.86um 126.45um 164.01um
 paint poly
-box 106.05um 196.94um 126.05um 197.24um
+box 106.45um 164.43um 126.45um 164.73um
 paint poly
-box 126.35um 196.52um 146.35um 196.94um
+box 126.75um 164.01um 146.75um 164.43um
 paint pfetlvt
-box 126.35um 196.37um 146.35um 196.52um
+box 126.75um 163.86um 146.75um 164.01um
 paint poly
-box 126.35um 196.94um 146.35um 197.24um
+box 126.75um 164.43um 146.75um 164.73um
 paint poly
-box 146.65um 196.52um 166.65um 196.94um
+box 147.05um 164.01um 167.05um 164.43um
 paint pfetlvt
-box 146.65um 196.37um 166.65um 196.52um
+box 147.05um 163.86um 167.05um 164.01um
 paint poly
-box 146.65um 196.94um 166.65um 197.24um
+box 147.05um 164.43um 167.05um 164.73um
 paint poly
-box 85.75um 197.24um 166.65um 197.74um
+box 86.15um 164.73um 167.05um 165.23um
 paint poly
-box 95.665um 197.405um 95.835um 197.575um
+box 96.065um 164.895um 96.235um 165.065um
 paint pc
-box 95.585um 197.405um 95.915um 197.575um
+box 95.985um 164.895um 96.315um 165.065um
 paint li
-box 95.665um 197.405um 95.835um 198.14um
-paint li
-box 95.665um 197.97um 95.835um 198.14um
-paint mcon
-box 167.9um 196.52um 169.8um 196.94um
+box 168.3um 164.01um 170.2um 164.43um
 paint pdiff
-box 168.04um 196.58um 168.21um 196.88um
+box 168.44um 164.07um 168.61um 164.37um
 paint pdc
-box 168.04um 196.5um 168.21um 196.96um
+box 168.44um 163.99um 168.61um 164.45um
 paint li
-box 168.04um 196.79um 168.21um 196.96um
-paint mcon
-box 169.49um 196.58um 169.66um 196.88um
+box 168.44um 163.51um 168.61um 164.07um
+paint li
+box 169.89um 164.07um 170.06um 164.37um
 paint pdc
-box 169.49um 196.5um 169.66um 196.96um
+box 169.89um 163.99um 170.06um 164.45um
 paint li
-box 169.49um 196.79um 169.66um 196.96um
-paint mcon
-box 168.35um 196.52um 169.35um 196.94um
+box 169.89um 163.51um 170.06um 164.07um
+paint li
+box 168.75um 164.01um 169.75um 164.43um
 paint pfetlvt
-box 168.35um 196.37um 169.35um 196.52um
+box 168.75um 163.86um 169.75um 164.01um
 paint poly
-box 168.35um 196.94um 169.35um 197.24um
+box 168.75um 164.43um 169.75um 164.73um
 paint poly
-box 168.35um 197.24um 169.35um 197.74um
+box 168.75um 164.73um 169.75um 165.23um
 paint poly
-box 168.765um 197.405um 168.935um 197.575um
+box 169.165um 164.895um 169.335um 165.065um
 paint pc
-box 168.685um 197.405um 169.015um 197.575um
+box 169.085um 164.895um 169.415um 165.065um
 paint li
-box 168.765um 197.405um 168.935um 198.14um
+box 169.165um 164.98um 169.335um 166.68um
 paint li
-box 168.765um 197.97um 168.935um 198.14um
+box 84.59um 164.2um 84.76um 164.37um
 paint mcon
-box 0.065um 196.73um 0.385um 199.72um
+box 84.515um 164.14um 84.835um 166.315um
 paint m1
-box 0.065um 199.34um 0.385um 199.78um
+box 84.515um 165.95um 84.835um 166.39um
 paint m1
-box 0.005um 199.4um 0.445um 199.72um
+box 84.455um 166.01um 84.895um 166.33um
 paint m2
-box 0.095um 199.43um 0.355um 199.69um
+box 84.545um 166.04um 84.805um 166.3um
 paint via1
-box 1.515um 196.73um 1.835um 199.72um
+box 13.465um 164.895um 13.635um 165.065um
+paint mcon
+box 13.39um 164.835um 13.71um 166.315um
 paint m1
-box 1.515um 199.34um 1.835um 199.78um
+box 13.39um 165.95um 13.71um 166.39um
 paint m1
-box 1.455um 199.4um 1.895um 199.72um
+box 13.33um 166.01um 13.77um 166.33um
 paint m2
-box 1.545um 199.43um 1.805um 199.69um
+box 13.42um 166.04um 13.68um 166.3um
 paint via1
-box 0.79um 197.91um 1.11um 199.72um
+box 167.19um 164.2um 167.36um 164.37um
+paint mcon
+box 167.115um 164.14um 167.435um 165.835um
 paint m1
-box 0.79um 199.34um 1.11um 199.78um
+box 167.115um 165.47um 167.435um 165.91um
 paint m1
-box 0.73um 199.4um 1.17um 199.72um
+box 167.055um 165.53um 167.495um 165.85um
 paint m2
-box 0.82um 199.43um 1.08um 199.69um
+box 167.145um 165.56um 167.405um 165.82um
 paint via1
-box 2.765um 196.73um 3.085um 199.72um
+box 96.065um 164.895um 96.235um 165.065um
+paint mcon
+box 95.99um 164.835um 96.31um 166.315um
 paint m1
-box 2.765um 199.34um 3.085um 199.78um
+box 95.99um 165.95um 96.31um 166.39um
 paint m1
-box 2.705um 199.4um 3.145um 199.72um
+box 95.93um 166.01um 96.37um 166.33um
 paint m2
-box 2.795um 199.43um 3.055um 199.69um
+box 96.02um 166.04um 96.28um 166.3um
 paint via1
-box 84.115um 196.73um 84.435um 199.24um
-paint m1
-box 84.115um 198.86um 84.435um 199.3um
-paint m1
-box 84.055um 198.92um 84.495um 199.24um
-paint m2
-box 84.145um 198.95um 84.405um 199.21um
-paint via1
-box 12.99um 197.91um 13.31um 199.24um
-paint m1
-box 12.99um 198.86um 13.31um 199.3um
-paint m1
-box 12.93um 198.92um 13.37um 199.24um
-paint m2
-box 13.02um 198.95um 13.28um 199.21um
-paint via1
-box 85.365um 196.73um 85.685um 199.72um
-paint m1
-box 85.365um 199.34um 85.685um 199.78um
-paint m1
-box 85.305um 199.4um 85.745um 199.72um
-paint m2
-box 85.395um 199.43um 85.655um 199.69um
-paint via1
-box 166.715um 196.73um 167.035um 198.76um
-paint m1
-box 166.715um 198.38um 167.035um 198.82um
-paint m1
-box 166.655um 198.44um 167.095um 198.76um
-paint m2
-box 166.745um 198.47um 167.005um 198.73um
-paint via1
-box 95.59um 197.91um 95.91um 199.24um
-paint m1
-box 95.59um 198.86um 95.91um 199.3um
-paint m1
-box 95.53um 198.92um 95.97um 199.24um
-paint m2
-box 95.62um 198.95um 95.88um 199.21um
-paint via1
-box 167.965um 196.73um 168.285um 199.72um
-paint m1
-box 167.965um 199.34um 168.285um 199.78um
-paint m1
-box 167.905um 199.4um 168.345um 199.72um
-paint m2
-box 167.995um 199.43um 168.255um 199.69um
-paint via1
-box 169.415um 196.73um 169.735um 199.72um
-paint m1
-box 169.415um 199.34um 169.735um 199.78um
-paint m1
-box 169.355um 199.4um 169.795um 199.72um
-paint m2
-box 169.445um 199.43um 169.705um 199.69um
-paint via1
-box 168.69um 197.91um 169.01um 199.72um
-paint m1
-box 168.69um 199.34um 169.01um 199.78um
-paint m1
-box 168.63um 199.4um 169.07um 199.72um
-paint m2
-box 168.72um 199.43um 168.98um 199.69um
-paint via1
-box -2.1um 199.18um 172.7um 199.68um
+box -1.4um 166.68um 172um 167.18um
 paint nsd
-box -2.1um 199.18um 172.7um 199.68um
+box -1.4um 166.68um 172um 167.18um
 paint li
-box -1.8um 199.345um 172.4um 199.515um
+box -1.1um 166.845um 171.7um 167.015um
 paint nsc
-box 0um 200.18um 1.9um 201.18um
+box 0um 167.68um 1.9um 168.1um
 paint pdiff
-box 0.14um 200.24um 0.31um 201.12um
+box 0.14um 167.74um 0.31um 168.04um
 paint pdc
-box 0.14um 200.16um 0.31um 201.2um
+box 0.14um 167.66um 0.31um 168.12um
 paint li
-box 0.14um 201.03um 0.31um 201.2um
-paint mcon
-box 1.59um 200.24um 1.76um 201.12um
+box 0.14um 167.18um 0.31um 167.74um
+paint li
+box 1.59um 167.74um 1.76um 168.04um
 paint pdc
-box 1.59um 200.16um 1.76um 201.2um
+box 1.59um 167.66um 1.76um 168.12um
 paint li
-box 1.59um 201.03um 1.76um 201.2um
-paint mcon
-box 0.45um 200.18um 1.45um 201.18um
-paint pfet
-box 0.45um 200.03um 1.45um 200.18um
-paint poly
-box 0.45um 201.18um 1.45um 201.48um
-paint poly
-box 0.45um 201.48um 1.45um 201.98um
-paint poly
-box 0.865um 201.645um 1.035um 201.815um
-paint pc
-box 0.785um 201.645um 1.115um 201.815um
+box 1.59um 167.18um 1.76um 167.74um
 paint li
-box 0.865um 201.645um 1.035um 202.38um
-paint li
-box 0.865um 202.21um 1.035um 202.38um
-paint mcon
-box 2.7um 200.18um 4.6um 201.18um
-paint pdiff
-box 2.84um 200.24um 3.01um 201.12um
-paint pdc
-box 2.84um 200.16um 3.01um 201.2um
-paint li
-box 2.84um 201.03um 3.01um 201.2um
-paint mcon
-box 4.29um 200.24um 4.46um 201.12um
-paint pdc
-box 4.29um 200.16um 4.46um 201.2um
-paint li
-box 4.29um 201.03um 4.46um 201.2um
-paint mcon
-box 3.15um 200.18um 4.15um 201.18um
-paint pfet
-box 3.15um 200.03um 4.15um 200.18um
-paint poly
-box 3.15um 201.18um 4.15um 201.48um
-paint poly
-box 3.15um 201.48um 4.15um 201.98um
-paint poly
-box 3.565um 201.645um 3.735um 201.815um
-paint pc
-box 3.485um 201.645um 3.815um 201.815um
-paint li
-box 3.565um 201.645um 3.735um 202.38um
-paint li
-box 3.565um 202.21um 3.735um 202.38um
-paint mcon
-box 5.4um 200.18um 7.3um 201.18um
-paint pdiff
-box 5.54um 200.24um 5.71um 201.12um
-paint pdc
-box 5.54um 200.16um 5.71um 201.2um
-paint li
-box 5.54um 201.03um 5.71um 201.2um
-paint mcon
-box 6.99um 200.24um 7.16um 201.12um
-paint pdc
-box 6.99um 200.16um 7.16um 201.2um
-paint li
-box 6.99um 201.03um 7.16um 201.2um
-paint mcon
-box 5.85um 200.18um 6.85um 201.18um
-paint pfet
-box 5.85um 200.03um 6.85um 200.18um
-paint poly
-box 5.85um 201.18um 6.85um 201.48um
-paint poly
-box 5.85um 201.48um 6.85um 201.98um
-paint poly
-box 6.265um 201.645um 6.435um 201.815um
-paint pc
-box 6.185um 201.645um 6.515um 201.815um
-paint li
-box 6.265um 201.645um 6.435um 202.38um
-paint li
-box 6.265um 202.21um 6.435um 202.38um
-paint mcon
-box 8.1um 200.18um 10um 201.18um
-paint pdiff
-box 8.24um 200.24um 8.41um 201.12um
-paint pdc
-box 8.24um 200.16um 8.41um 201.2um
-paint li
-box 8.24um 201.03um 8.41um 201.2um
-paint mcon
-box 9.69um 200.24um 9.86um 201.12um
-paint pdc
-box 9.69um 200.16um 9.86um 201.2um
-paint li
-box 9.69um 201.03um 9.86um 201.2um
-paint mcon
-box 8.55um 200.18um 9.55um 201.18um
-paint pfet
-box 8.55um 200.03um 9.55um 200.18um
-paint poly
-box 8.55um 201.18um 9.55um 201.48um
-paint poly
-box 8.55um 201.48um 9.55um 201.98um
-paint poly
-box 8.965um 201.645um 9.135um 201.815um
-paint pc
-box 8.885um 201.645um 9.215um 201.815um
-paint li
-box 8.965um 201.645um 9.135um 202.38um
-paint li
-box 8.965um 202.21um 9.135um 202.38um
-paint mcon
-box 10.8um 200.18um 12.7um 201.18um
-paint pdiff
-box 10.94um 200.24um 11.11um 201.12um
-paint pdc
-box 10.94um 200.16um 11.11um 201.2um
-paint li
-box 10.94um 201.03um 11.11um 201.2um
-paint mcon
-box 12.39um 200.24um 12.56um 201.12um
-paint pdc
-box 12.39um 200.16um 12.56um 201.2um
-paint li
-box 12.39um 201.03um 12.56um 201.2um
-paint mcon
-box 11.25um 200.18um 12.25um 201.18um
-paint pfet
-box 11.25um 200.03um 12.25um 200.18um
-paint poly
-box 11.25um 201.18um 12.25um 201.48um
-paint poly
-box 11.25um 201.48um 12.25um 201.98um
-paint poly
-box 11.665um 201.645um 11.835um 201.815um
-paint pc
-box 11.585um 201.645um 11.915um 201.815um
-paint li
-box 11.665um 201.645um 11.835um 202.38um
-paint li
-box 11.665um 202.21um 11.835um 202.38um
-paint mcon
-box 13.5um 200.18um 15.4um 201.18um
-paint pdiff
-box 13.64um 200.24um 13.81um 201.12um
-paint pdc
-box 13.64um 200.16um 13.81um 201.2um
-paint li
-box 13.64um 201.03um 13.81um 201.2um
-paint mcon
-box 15.09um 200.24um 15.26um 201.12um
-paint pdc
-box 15.09um 200.16um 15.26um 201.2um
-paint li
-box 15.09um 201.03um 15.26um 201.2um
-paint mcon
-box 13.95um 200.18um 14.95um 201.18um
-paint pfet
-box 13.95um 200.03um 14.95um 200.18um
-paint poly
-box 13.95um 201.18um 14.95um 201.48um
-paint poly
-box 13.95um 201.48um 14.95um 201.98um
-paint poly
-box 14.365um 201.645um 14.535um 201.815um
-paint pc
-box 14.285um 201.645um 14.615um 201.815um
-paint li
-box 14.365um 201.645um 14.535um 202.38um
-paint li
-box 14.365um 202.21um 14.535um 202.38um
-paint mcon
-box 16.2um 200.18um 18.1um 201.18um
-paint pdiff
-box 16.34um 200.24um 16.51um 201.12um
-paint pdc
-box 16.34um 200.16um 16.51um 201.2um
-paint li
-box 16.34um 201.03um 16.51um 201.2um
-paint mcon
-box 17.79um 200.24um 17.96um 201.12um
-paint pdc
-box 17.79um 200.16um 17.96um 201.2um
-paint li
-box 17.79um 201.03um 17.96um 201.2um
-paint mcon
-box 16.65um 200.18um 17.65um 201.18um
-paint pfet
-box 16.65um 200.03um 17.65um 200.18um
-paint poly
-box 16.65um 201.18um 17.65um 201.48um
-paint poly
-box 16.65um 201.48um 17.65um 201.98um
-paint poly
-box 17.065um 201.645um 17.235um 201.815um
-paint pc
-box 16.985um 201.645um 17.315um 201.815um
-paint li
-box 17.065um 201.645um 17.235um 202.38um
-paint li
-box 17.065um 202.21um 17.235um 202.38um
-paint mcon
-box 18.9um 200.18um 20.8um 200.78um
-paint pdiff
-box 19.04um 200.24um 19.21um 200.72um
-paint pdc
-box 19.04um 200.16um 19.21um 200.8um
-paint li
-box 19.04um 200.63um 19.21um 200.8um
-paint mcon
-box 20.49um 200.24um 20.66um 200.72um
-paint pdc
-box 20.49um 200.16um 20.66um 200.8um
-paint li
-box 20.49um 200.63um 20.66um 200.8um
-paint mcon
-box 19.35um 200.18um 20.35um 200.78um
+box 0.45um 167.68um 1.45um 168.1um
 paint pfetlvt
-box 19.35um 200.03um 20.35um 200.18um
+box 0.45um 167.53um 1.45um 167.68um
 paint poly
-box 19.35um 200.78um 20.35um 201.08um
+box 0.45um 168.1um 1.45um 168.4um
 paint poly
-box 19.35um 201.08um 20.35um 201.58um
+box 0.45um 168.4um 1.45um 168.9um
 paint poly
-box 19.765um 201.245um 19.935um 201.415um
+box 0.865um 168.565um 1.035um 168.735um
 paint pc
-box 19.685um 201.245um 20.015um 201.415um
+box 0.785um 168.565um 1.115um 168.735um
 paint li
-box 19.765um 201.245um 19.935um 201.98um
+box 0.865um 168.65um 1.035um 170.83um
 paint li
-box 19.765um 201.81um 19.935um 201.98um
-paint mcon
-box 21.6um 200.18um 23.5um 200.78um
+box 2.7um 167.68um 125.1um 168.1um
 paint pdiff
-box 21.74um 200.24um 21.91um 200.72um
+box 2.84um 167.74um 3.01um 168.04um
 paint pdc
-box 21.74um 200.16um 21.91um 200.8um
+box 2.84um 167.66um 3.01um 168.12um
 paint li
-box 21.74um 200.63um 21.91um 200.8um
-paint mcon
-box 23.19um 200.24um 23.36um 200.72um
-paint pdc
-box 23.19um 200.16um 23.36um 200.8um
+box 2.84um 167.18um 3.01um 167.74um
 paint li
-box 23.19um 200.63um 23.36um 200.8um
-paint mcon
-box 22.05um 200.18um 23.05um 200.78um
-paint pfethvt
-box 22.05um 200.03um 23.05um 200.18um
-paint poly
-box 22.05um 200.78um 23.05um 201.08um
-paint poly
-box 22.05um 201.08um 23.05um 201.58um
-paint poly
-box 22.465um 201.245um 22.635um 201.415um
-paint pc
-box 22.385um 201.245um 22.715um 201.415um
-paint li
-box 22.465um 201.245um 22.635um 201.98um
-paint li
-box 22.465um 201.81um 22.635um 201.98um
-paint mcon
-box 24.3um 200.18um 26.2um 200.78um
-paint pdiff
-box 24.44um 200.24um 24.61um 200.72um
-paint pdc
-box 24.44um 200.16um 24.61um 200.8um
-paint li
-box 24.44um 200.63um 24.61um 200.8um
-paint mcon
-box 25.89um 200.24um 26.06um 200.72um
-paint pdc
-box 25.89um 200.16um 26.06um 200.8um
-paint li
-box 25.89um 200.63um 26.06um 200.8um
-paint mcon
-box 24.75um 200.18um 25.75um 200.78um
-paint pfethvt
-box 24.75um 200.03um 25.75um 200.18um
-paint poly
-box 24.75um 200.78um 25.75um 201.08um
-paint poly
-box 24.75um 201.08um 25.75um 201.58um
-paint poly
-box 25.165um 201.245um 25.335um 201.415um
-paint pc
-box 25.085um 201.245um 25.415um 201.415um
-paint li
-box 25.165um 201.245um 25.335um 201.98um
-paint li
-box 25.165um 201.81um 25.335um 201.98um
-paint mcon
-box 0.065um 200.97um 0.385um 210.2um
-paint m1
-box 0.065um 209.82um 0.385um 210.26um
-paint m1
-box 0.005um 209.88um 0.445um 210.2um
-paint m2
-box 0.095um 209.91um 0.355um 210.17um
-paint via1
-box 1.515um 200.97um 1.835um 210.2um
-paint m1
-box 1.515um 209.82um 1.835um 210.26um
-paint m1
-box 1.455um 209.88um 1.895um 210.2um
-paint m2
-box 1.545um 209.91um 1.805um 210.17um
-paint via1
-box 0.79um 202.15um 1.11um 210.2um
-paint m1
-box 0.79um 209.82um 1.11um 210.26um
-paint m1
-box 0.73um 209.88um 1.17um 210.2um
-paint m2
-box 0.82um 209.91um 1.08um 210.17um
-paint via1
-box 2.765um 200.97um 3.085um 204.44um
-paint m1
-box 2.765um 204.06um 3.085um 204.5um
-paint m1
-box 2.705um 204.12um 3.145um 204.44um
-paint m2
-box 2.795um 204.15um 3.055um 204.41um
-paint via1
-box 4.215um 200.97um 4.535um 210.2um
-paint m1
-box 4.215um 209.82um 4.535um 210.26um
-paint m1
-box 4.155um 209.88um 4.595um 210.2um
-paint m2
-box 4.245um 209.91um 4.505um 210.17um
-paint via1
-box 3.49um 202.15um 3.81um 207.32um
-paint m1
-box 3.49um 206.94um 3.81um 207.38um
-paint m1
-box 3.43um 207um 3.87um 207.32um
-paint m2
-box 3.52um 207.03um 3.78um 207.29um
-paint via1
-box 5.465um 200.97um 5.785um 204.92um
-paint m1
-box 5.465um 204.54um 5.785um 204.98um
-paint m1
-box 5.405um 204.6um 5.845um 204.92um
-paint m2
-box 5.495um 204.63um 5.755um 204.89um
-paint via1
-box 6.915um 200.97um 7.235um 210.2um
-paint m1
-box 6.915um 209.82um 7.235um 210.26um
-paint m1
-box 6.855um 209.88um 7.295um 210.2um
-paint m2
-box 6.945um 209.91um 7.205um 210.17um
-paint via1
-box 6.19um 202.15um 6.51um 207.8um
-paint m1
-box 6.19um 207.42um 6.51um 207.86um
-paint m1
-box 6.13um 207.48um 6.57um 207.8um
-paint m2
-box 6.22um 207.51um 6.48um 207.77um
-paint via1
-box 8.165um 200.97um 8.485um 205.4um
-paint m1
-box 8.165um 205.02um 8.485um 205.46um
-paint m1
-box 8.105um 205.08um 8.545um 205.4um
-paint m2
-box 8.195um 205.11um 8.455um 205.37um
-paint via1
-box 9.615um 200.97um 9.935um 210.2um
-paint m1
-box 9.615um 209.82um 9.935um 210.26um
-paint m1
-box 9.555um 209.88um 9.995um 210.2um
-paint m2
-box 9.645um 209.91um 9.905um 210.17um
-paint via1
-box 8.89um 202.15um 9.21um 208.28um
-paint m1
-box 8.89um 207.9um 9.21um 208.34um
-paint m1
-box 8.83um 207.96um 9.27um 208.28um
-paint m2
-box 8.92um 207.99um 9.18um 208.25um
-paint via1
-box 10.865um 200.97um 11.185um 205.88um
-paint m1
-box 10.865um 205.5um 11.185um 205.94um
-paint m1
-box 10.805um 205.56um 11.245um 205.88um
-paint m2
-box 10.895um 205.59um 11.155um 205.85um
-paint via1
-box 12.315um 200.97um 12.635um 210.2um
-paint m1
-box 12.315um 209.82um 12.635um 210.26um
-paint m1
-box 12.255um 209.88um 12.695um 210.2um
-paint m2
-box 12.345um 209.91um 12.605um 210.17um
-paint via1
-box 11.59um 202.15um 11.91um 208.76um
-paint m1
-box 11.59um 208.38um 11.91um 208.82um
-paint m1
-box 11.53um 208.44um 11.97um 208.76um
-paint m2
-box 11.62um 208.47um 11.88um 208.73um
-paint via1
-box 13.565um 200.97um 13.885um 206.36um
-paint m1
-box 13.565um 205.98um 13.885um 206.42um
-paint m1
-box 13.505um 206.04um 13.945um 206.36um
-paint m2
-box 13.595um 206.07um 13.855um 206.33um
-paint via1
-box 15.015um 200.97um 15.335um 210.2um
-paint m1
-box 15.015um 209.82um 15.335um 210.26um
-paint m1
-box 14.955um 209.88um 15.395um 210.2um
-paint m2
-box 15.045um 209.91um 15.305um 210.17um
-paint via1
-box 14.29um 202.15um 14.61um 209.24um
-paint m1
-box 14.29um 208.86um 14.61um 209.3um
-paint m1
-box 14.23um 208.92um 14.67um 209.24um
-paint m2
-box 14.32um 208.95um 14.58um 209.21um
-paint via1
-box 16.265um 200.97um 16.585um 206.84um
-paint m1
-box 16.265um 206.46um 16.585um 206.9um
-paint m1
-box 16.205um 206.52um 16.645um 206.84um
-paint m2
-box 16.295um 206.55um 16.555um 206.81um
-paint via1
-box 17.715um 200.97um 18.035um 210.2um
-paint m1
-box 17.715um 209.82um 18.035um 210.26um
-paint m1
-box 17.655um 209.88um 18.095um 210.2um
-paint m2
-box 17.745um 209.91um 18.005um 210.17um
-paint via1
-box 16.99um 202.15um 17.31um 209.72um
-paint m1
-box 16.99um 209.34um 17.31um 209.78um
-paint m1
-box 16.93um 209.4um 17.37um 209.72um
-paint m2
-box 17.02um 209.43um 17.28um 209.69um
-paint via1
-box 18.965um 200.57um 19.285um 210.2um
-paint m1
-box 18.965um 209.82um 19.285um 210.26um
-paint m1
-box 18.905um 209.88um 19.345um 210.2um
-paint m2
-box 18.995um 209.91um 19.255um 210.17um
-paint via1
-box 20.415um 200.57um 20.735um 203um
-paint m1
-box 20.415um 202.62um 20.735um 203.06um
-paint m1
-box 20.355um 202.68um 20.795um 203um
-paint m2
-box 20.445um 202.71um 20.705um 202.97um
-paint via1
-box 19.69um 201.75um 20.01um 203.48um
-paint m1
-box 19.69um 203.1um 20.01um 203.54um
-paint m1
-box 19.63um 203.16um 20.07um 203.48um
-paint m2
-box 19.72um 203.19um 19.98um 203.45um
-paint via1
-box 21.665um 200.57um 21.985um 210.2um
-paint m1
-box 21.665um 209.82um 21.985um 210.26um
-paint m1
-box 21.605um 209.88um 22.045um 210.2um
-paint m2
-box 21.695um 209.91um 21.955um 210.17um
-paint via1
-box 23.115um 200.57um 23.435um 203.96um
-paint m1
-box 23.115um 203.58um 23.435um 204.02um
-paint m1
-box 23.055um 203.64um 23.495um 203.96um
-paint m2
-box 23.145um 203.67um 23.405um 203.93um
-paint via1
-box 22.39um 201.75um 22.71um 203.48um
-paint m1
-box 22.39um 203.1um 22.71um 203.54um
-paint m1
-box 22.33um 203.16um 22.77um 203.48um
-paint m2
-box 22.42um 203.19um 22.68um 203.45um
-paint via1
-box 24.365um 200.57um 24.685um 210.2um
-paint m1
-box 24.365um 209.82um 24.685um 210.26um
-paint m1
-box 24.305um 209.88um 24.745um 210.2um
-paint m2
-box 24.395um 209.91um 24.655um 210.17um
-paint via1
-box 25.815um 200.57um 26.135um 210.2um
-paint m1
-box 25.815um 209.82um 26.135um 210.26um
-paint m1
-box 25.755um 209.88um 26.195um 210.2um
-paint m2
-box 25.845um 209.91um 26.105um 210.17um
-paint via1
-box 25.09um 201.75um 25.41um 210.2um
-paint m1
-box 25.09um 209.82um 25.41um 210.26um
-paint m1
-box 25.03um 209.88um 25.47um 210.2um
-paint m2
-box 25.12um 209.91um 25.38um 210.17um
-paint via1
-box -2.1um 209.66um 172.7um 210.16um
-paint nsd
-box -2.1um 209.66um 172.7um 210.16um
-paint li
-box -1.8um 209.825um 172.4um 209.995um
-paint nsc
-box 0um 210.66um 1.9um 211.08um
-paint pdiff
-box 0.14um 210.72um 0.31um 211.02um
-paint pdc
-box 0.14um 210.64um 0.31um 211.1um
-paint li
-box 0.14um 210.93um 0.31um 211.1um
-paint mcon
-box 1.59um 210.72um 1.76um 211.02um
-paint pdc
-box 1.59um 210.64um 1.76um 211.1um
-paint li
-box 1.59um 210.93um 1.76um 211.1um
-paint mcon
-box 0.45um 210.66um 1.45um 211.08um
-paint pfetlvt
-box 0.45um 210.51um 1.45um 210.66um
-paint poly
-box 0.45um 211.08um 1.45um 211.38um
-paint poly
-box 0.45um 211.38um 1.45um 211.88um
-paint poly
-box 0.865um 211.545um 1.035um 211.715um
-paint pc
-box 0.785um 211.545um 1.115um 211.715um
-paint li
-box 0.865um 211.545um 1.035um 212.28um
-paint li
-box 0.865um 212.11um 1.035um 212.28um
-paint mcon
-box 2.7um 210.66um 125.1um 211.08um
-paint pdiff
-box 2.84um 210.72um 3.01um 211.02um
-paint pdc
-box 2.84um 210.64um 3.01um 211.1um
-paint li
-box 2.84um 210.93um 3.01um 211.1um
-paint mcon
-box 23.15um 210.66um 23.45um 211.08um
+box 23.15um 167.68um 23.45um 168.1um
 label SUQ1_N1 c pdiff
-box 43.45um 210.66um 43.75um 211.08um
+box 43.45um 167.68um 43.75um 168.1um
 label SUQ1_N2 c pdiff
-box 63.75um 210.66um 64.05um 211.08um
+box 63.75um 167.68um 64.05um 168.1um
 label SUQ1_N3 c pdiff
-box 84.05um 210.66um 84.35um 211.08um
+box 84.05um 167.68um 84.35um 168.1um
 label SUQ1_N4 c pdiff
-box 104.35um 210.66um 104.65um 211.08um
+box 104.35um 167.68um 104.65um 168.1um
 label SUQ1_N5 c pdiff
-box 124.79um 210.72um 124.96um 211.02um
+box 124.79um 167.74um 124.96um 168.04um
 paint pdc
-box 124.79um 210.64um 124.96um 211.1um
+box 124.79um 167.66um 124.96um 168.12um
 paint li
-box 124.79um 210.93um 124.96um 211.1um
-paint mcon
-box 3.15um 210.66um 23.15um 211.08um
+box 3.15um 167.68um 23.15um 168.1um
 paint pfetlvt
-box 3.15um 210.51um 23.15um 210.66um
+box 3.15um 167.53um 23.15um 167.68um
 paint poly
-box 3.15um 211.08um 23.15um 211.38um
+box 3.15um 168.1um 23.15um 168.4um
 paint poly
-box 23.45um 210.66um 43.45um 211.08um
+box 23.45um 167.68um 43.45um 168.1um
 paint pfetlvt
-box 23.45um 210.51um 43.45um 210.66um
+box 23.45um 167.53um 43.45um 167.68um
 paint poly
-box 23.45um 211.08um 43.45um 211.38um
+box 23.45um 168.1um 43.45um 168.4um
 paint poly
-box 43.75um 210.66um 63.75um 211.08um
+box 43.75um 167.68um 63.75um 168.1um
 paint pfetlvt
-box 43.75um 210.51um 63.75um 210.66um
+box 43.75um 167.53um 63.75um 167.68um
 paint poly
-box 43.75um 211.08um 63.75um 211.38um
+box 43.75um 168.1um 63.75um 168.4um
 paint poly
-box 64.05um 210.66um 84.05um 211.08um
+box 64.05um 167.68um 84.05um 168.1um
 paint pfetlvt
-box 64.05um 210.51um 84.05um 210.66um
+box 64.05um 167.53um 84.05um 167.68um
 paint poly
-box 64.05um 211.08um 84.05um 211.38um
+box 64.05um 168.1um 84.05um 168.4um
 paint poly
-box 84.35um 210.66um 104.35um 211.08um
+box 84.35um 167.68um 104.35um 168.1um
 paint pfetlvt
-box 84.35um 210.51um 104.35um 210.66um
+box 84.35um 167.53um 104.35um 167.68um
 paint poly
-box 84.35um 211.08um 104.35um 211.38um
+box 84.35um 168.1um 104.35um 168.4um
 paint poly
-box 104.65um 210.66um 124.65um 211.08um
+box 104.65um 167.68um 124.65um 168.1um
 paint pfetlvt
-box 104.65um 210.51um 124.65um 210.66um
+box 104.65um 167.53um 124.65um 167.68um
 paint poly
-box 104.65um 211.08um 124.65um 211.38um
+box 104.65um 168.1um 124.65um 168.4um
 paint poly
-box 3.15um 211.38um 124.65um 211.88um
+box 3.15um 168.4um 124.65um 168.9um
 paint poly
-box 13.065um 211.545um 13.235um 211.715um
+box 13.065um 168.565um 13.235um 168.735um
 paint pc
-box 12.985um 211.545um 13.315um 211.715um
+box 12.985um 168.565um 13.315um 168.735um
 paint li
-box 13.065um 211.545um 13.235um 212.28um
-paint li
-box 13.065um 212.11um 13.235um 212.28um
-paint mcon
-box 125.9um 210.66um 167.1um 211.08um
+box 125.9um 167.68um 167.1um 168.1um
 paint pdiff
-box 126.04um 210.72um 126.21um 211.02um
+box 126.04um 167.74um 126.21um 168.04um
 paint pdc
-box 126.04um 210.64um 126.21um 211.1um
+box 126.04um 167.66um 126.21um 168.12um
 paint li
-box 126.04um 210.93um 126.21um 211.1um
-paint mcon
-box 146.35um 210.66um 146.65um 211.08um
+box 146.35um 167.68um 146.65um 168.1um
 label SUQ2_N1 c pdiff
-box 166.79um 210.72um 166.96um 211.02um
+box 166.79um 167.74um 166.96um 168.04um
 paint pdc
-box 166.79um 210.64um 166.96um 211.1um
+box 166.79um 167.66um 166.96um 168.12um
 paint li
-box 166.79um 210.93um 166.96um 211.1um
-paint mcon
-box 126.35um 210.66um 146.35um 211.08um
+box 126.35um 167.68um 146.35um 168.1um
 paint pfetlvt
-box 126.35um 210.51um 146.35um 210.66um
+box 126.35um 167.53um 146.35um 167.68um
 paint poly
-box 126.35um 211.08um 146.35um 211.38um
+box 126.35um 168.1um 146.35um 168.4um
 paint poly
-box 146.65um 210.66um 166.65um 211.08um
+box 146.65um 167.68um 166.65um 168.1um
 paint pfetlvt
-box 146.65um 210.51um 166.65um 210.66um
+box 146.65um 167.53um 166.65um 167.68um
 paint poly
-box 146.65um 211.08um 166.65um 211.38um
+box 146.65um 168.1um 166.65um 168.4um
 paint poly
-box 126.35um 211.38um 166.65um 211.88um
+box 126.35um 168.4um 166.65um 168.9um
 paint poly
-box 136.265um 211.545um 136.435um 211.715um
+box 136.265um 168.565um 136.435um 168.735um
 paint pc
-box 136.185um 211.545um 136.515um 211.715um
+box 136.185um 168.565um 136.515um 168.735um
 paint li
-box 136.265um 211.545um 136.435um 212.28um
-paint li
-box 136.265um 212.11um 136.435um 212.28um
-paint mcon
-box 167.9um 210.66um 169.8um 211.08um
+box 167.9um 167.68um 169.8um 168.1um
 paint pdiff
-box 168.04um 210.72um 168.21um 211.02um
+box 168.04um 167.74um 168.21um 168.04um
 paint pdc
-box 168.04um 210.64um 168.21um 211.1um
+box 168.04um 167.66um 168.21um 168.12um
 paint li
-box 168.04um 210.93um 168.21um 211.1um
-paint mcon
-box 169.49um 210.72um 169.66um 211.02um
+box 168.04um 167.18um 168.21um 167.74um
+paint li
+box 169.49um 167.74um 169.66um 168.04um
 paint pdc
-box 169.49um 210.64um 169.66um 211.1um
+box 169.49um 167.66um 169.66um 168.12um
 paint li
-box 169.49um 210.93um 169.66um 211.1um
-paint mcon
-box 168.35um 210.66um 169.35um 211.08um
+box 169.49um 167.18um 169.66um 167.74um
+paint li
+box 168.35um 167.68um 169.35um 168.1um
 paint pfetlvt
-box 168.35um 210.51um 169.35um 210.66um
+box 168.35um 167.53um 169.35um 167.68um
 paint poly
-box 168.35um 211.08um 169.35um 211.38um
+box 168.35um 168.1um 169.35um 168.4um
 paint poly
-box 168.35um 211.38um 169.35um 211.88um
+box 168.35um 168.4um 169.35um 168.9um
 paint poly
-box 168.765um 211.545um 168.935um 211.715um
+box 168.765um 168.565um 168.935um 168.735um
 paint pc
-box 168.685um 211.545um 169.015um 211.715um
+box 168.685um 168.565um 169.015um 168.735um
 paint li
-box 168.765um 211.545um 168.935um 212.28um
+box 168.765um 168.65um 168.935um 170.83um
 paint li
-box 168.765um 212.11um 168.935um 212.28um
+box 124.79um 167.87um 124.96um 168.04um
 paint mcon
-box 0.065um 210.87um 0.385um 214.34um
+box 124.715um 167.81um 125.035um 170.465um
 paint m1
-box 0.065um 213.96um 0.385um 214.4um
+box 124.715um 170.1um 125.035um 170.54um
 paint m1
-box 0.005um 214.02um 0.445um 214.34um
+box 124.655um 170.16um 125.095um 170.48um
 paint m2
-box 0.095um 214.05um 0.355um 214.31um
+box 124.745um 170.19um 125.005um 170.45um
 paint via1
-box 1.515um 210.87um 1.835um 214.34um
+box 13.065um 168.565um 13.235um 168.735um
+paint mcon
+box 12.99um 168.505um 13.31um 169.505um
 paint m1
-box 1.515um 213.96um 1.835um 214.4um
+box 12.99um 169.14um 13.31um 169.58um
 paint m1
-box 1.455um 214.02um 1.895um 214.34um
+box 12.93um 169.2um 13.37um 169.52um
 paint m2
-box 1.545um 214.05um 1.805um 214.31um
+box 13.02um 169.23um 13.28um 169.49um
 paint via1
-box 0.79um 212.05um 1.11um 214.34um
+box 126.04um 167.87um 126.21um 168.04um
+paint mcon
+box 125.965um 167.81um 126.285um 170.465um
 paint m1
-box 0.79um 213.96um 1.11um 214.4um
+box 125.965um 170.1um 126.285um 170.54um
 paint m1
-box 0.73um 214.02um 1.17um 214.34um
+box 125.905um 170.16um 126.345um 170.48um
 paint m2
-box 0.82um 214.05um 1.08um 214.31um
+box 125.995um 170.19um 126.255um 170.45um
 paint via1
-box 2.765um 210.87um 3.085um 214.34um
+box 166.79um 167.87um 166.96um 168.04um
+paint mcon
+box 166.715um 167.81um 167.035um 169.985um
 paint m1
-box 2.765um 213.96um 3.085um 214.4um
+box 166.715um 169.62um 167.035um 170.06um
 paint m1
-box 2.705um 214.02um 3.145um 214.34um
+box 166.655um 169.68um 167.095um 170um
 paint m2
-box 2.795um 214.05um 3.055um 214.31um
+box 166.745um 169.71um 167.005um 169.97um
 paint via1
-box 124.715um 210.87um 125.035um 213.86um
+box 136.265um 168.565um 136.435um 168.735um
+paint mcon
+box 136.19um 168.505um 136.51um 169.505um
 paint m1
-box 124.715um 213.48um 125.035um 213.92um
+box 136.19um 169.14um 136.51um 169.58um
 paint m1
-box 124.655um 213.54um 125.095um 213.86um
+box 136.13um 169.2um 136.57um 169.52um
 paint m2
-box 124.745um 213.57um 125.005um 213.83um
+box 136.22um 169.23um 136.48um 169.49um
 paint via1
-box 12.99um 212.05um 13.31um 212.9um
-paint m1
-box 12.99um 212.52um 13.31um 212.96um
-paint m1
-box 12.93um 212.58um 13.37um 212.9um
-paint m2
-box 13.02um 212.61um 13.28um 212.87um
-paint via1
-box 125.965um 210.87um 126.285um 213.86um
-paint m1
-box 125.965um 213.48um 126.285um 213.92um
-paint m1
-box 125.905um 213.54um 126.345um 213.86um
-paint m2
-box 125.995um 213.57um 126.255um 213.83um
-paint via1
-box 166.715um 210.87um 167.035um 213.38um
-paint m1
-box 166.715um 213um 167.035um 213.44um
-paint m1
-box 166.655um 213.06um 167.095um 213.38um
-paint m2
-box 166.745um 213.09um 167.005um 213.35um
-paint via1
-box 136.19um 212.05um 136.51um 212.9um
-paint m1
-box 136.19um 212.52um 136.51um 212.96um
-paint m1
-box 136.13um 212.58um 136.57um 212.9um
-paint m2
-box 136.22um 212.61um 136.48um 212.87um
-paint via1
-box 167.965um 210.87um 168.285um 214.34um
-paint m1
-box 167.965um 213.96um 168.285um 214.4um
-paint m1
-box 167.905um 214.02um 168.345um 214.34um
-paint m2
-box 167.995um 214.05um 168.255um 214.31um
-paint via1
-box 169.415um 210.87um 169.735um 214.34um
-paint m1
-box 169.415um 213.96um 169.735um 214.4um
-paint m1
-box 169.355um 214.02um 169.795um 214.34um
-paint m2
-box 169.445um 214.05um 169.705um 214.31um
-paint via1
-box 168.69um 212.05um 169.01um 214.34um
-paint m1
-box 168.69um 213.96um 169.01um 214.4um
-paint m1
-box 168.63um 214.02um 169.07um 214.34um
-paint m2
-box 168.72um 214.05um 168.98um 214.31um
-paint via1
-box -2.1um 213.8um 172.7um 214.3um
+box -1.4um 170.83um 172um 171.33um
 paint nsd
-box -2.1um 213.8um 172.7um 214.3um
+box -1.4um 170.83um 172um 171.33um
 paint li
-box -1.8um 213.965um 172.4um 214.135um
+box -1.1um 170.995um 171.7um 171.165um
 paint nsc
-box 0um 214.8um 1.9um 215.4um
+box 0um 171.83um 1.9um 172.43um
 paint pdiff
-box 0.14um 214.86um 0.31um 215.34um
+box 0.14um 171.89um 0.31um 172.37um
 paint pdc
-box 0.14um 214.78um 0.31um 215.42um
+box 0.14um 171.81um 0.31um 172.45um
 paint li
-box 0.14um 215.25um 0.31um 215.42um
-paint mcon
-box 1.59um 214.86um 1.76um 215.34um
+box 0.14um 171.33um 0.31um 171.89um
+paint li
+box 1.59um 171.89um 1.76um 172.37um
 paint pdc
-box 1.59um 214.78um 1.76um 215.42um
+box 1.59um 171.81um 1.76um 172.45um
 paint li
-box 1.59um 215.25um 1.76um 215.42um
-paint mcon
-box 0.45um 214.8um 1.45um 215.4um
+box 1.59um 171.33um 1.76um 171.89um
+paint li
+box 0.45um 171.83um 1.45um 172.43um
 paint pfethvt
-box 0.45um 214.65um 1.45um 214.8um
+box 0.45um 171.68um 1.45um 171.83um
 paint poly
-box 0.45um 215.4um 1.45um 215.7um
+box 0.45um 172.43um 1.45um 172.73um
 paint poly
-box 0.45um 215.7um 1.45um 216.2um
+box 0.45um 172.73um 1.45um 173.23um
 paint poly
-box 0.865um 215.865um 1.035um 216.035um
+box 0.865um 172.895um 1.035um 173.065um
 paint pc
-box 0.785um 215.865um 1.115um 216.035um
+box 0.785um 172.895um 1.115um 173.065um
 paint li
-box 0.865um 215.865um 1.035um 216.6um
+box 0.865um 172.98um 1.035um 175.16um
 paint li
-box 0.865um 216.43um 1.035um 216.6um
-paint mcon
-box 2.7um 214.8um 125.1um 215.4um
+box 2.7um 171.83um 125.1um 172.43um
 paint pdiff
-box 2.84um 214.86um 3.01um 215.34um
+box 2.84um 171.89um 3.01um 172.37um
 paint pdc
-box 2.84um 214.78um 3.01um 215.42um
+box 2.84um 171.81um 3.01um 172.45um
 paint li
-box 2.84um 215.25um 3.01um 215.42um
-paint mcon
-box 23.15um 214.8um 23.45um 215.4um
+box 23.15um 171.83um 23.45um 172.43um
 label SUPU1_N1 c pdiff
-box 43.45um 214.8um 43.75um 215.4um
+box 43.45um 171.83um 43.75um 172.43um
 label SUPU1_N2 c pdiff
-box 63.75um 214.8um 64.05um 215.4um
+box 63.75um 171.83um 64.05um 172.43um
 label SUPU1_N3 c pdiff
-box 84.05um 214.8um 84.35um 215.4um
+box 84.05um 171.83um 84.35um 172.43um
 label SUPU1_N4 c pdiff
-box 104.35um 214.8um 104.65um 215.4um
+box 104.35um 171.83um 104.65um 172.43um
 label SUPU1_N5 c pdiff
-box 124.79um 214.86um 124.96um 215.34um
+box 124.79um 171.89um 124.96um 172.37um
 paint pdc
-box 124.79um 214.78um 124.96um 215.42um
+box 124.79um 171.81um 124.96um 172.45um
 paint li
-box 124.79um 215.25um 124.96um 215.42um
-paint mcon
-box 3.15um 214.8um 23.15um 215.4um
+box 3.15um 171.83um 23.15um 172.43um
 paint pfethvt
-box 3.15um 214.65um 23.15um 214.8um
+box 3.15um 171.68um 23.15um 171.83um
 paint poly
-box 3.15um 215.4um 23.15um 215.7um
+box 3.15um 172.43um 23.15um 172.73um
 paint poly
-box 23.45um 214.8um 43.45um 215.4um
+box 23.45um 171.83um 43.45um 172.43um
 paint pfethvt
-box 23.45um 214.65um 43.45um 214.8um
+box 23.45um 171.68um 43.45um 171.83um
 paint poly
-box 23.45um 215.4um 43.45um 215.7um
+box 23.45um 172.43um 43.45um 172.73um
 paint poly
-box 43.75um 214.8um 63.75um 215.4um
+box 43.75um 171.83um 63.75um 172.43um
 paint pfethvt
-box 43.75um 214.65um 63.75um 214.8um
+box 43.75um 171.68um 63.75um 171.83um
 paint poly
-box 43.75um 215.4um 63.75um 215.7um
+box 43.75um 172.43um 63.75um 172.73um
 paint poly
-box 64.05um 214.8um 84.05um 215.4um
+box 64.05um 171.83um 84.05um 172.43um
 paint pfethvt
-box 64.05um 214.65um 84.05um 214.8um
+box 64.05um 171.68um 84.05um 171.83um
 paint poly
-box 64.05um 215.4um 84.05um 215.7um
+box 64.05um 172.43um 84.05um 172.73um
 paint poly
-box 84.35um 214.8um 104.35um 215.4um
+box 84.35um 171.83um 104.35um 172.43um
 paint pfethvt
-box 84.35um 214.65um 104.35um 214.8um
+box 84.35um 171.68um 104.35um 171.83um
 paint poly
-box 84.35um 215.4um 104.35um 215.7um
+box 84.35um 172.43um 104.35um 172.73um
 paint poly
-box 104.65um 214.8um 124.65um 215.4um
+box 104.65um 171.83um 124.65um 172.43um
 paint pfethvt
-box 104.65um 214.65um 124.65um 214.8um
+box 104.65um 171.68um 124.65um 171.83um
 paint poly
-box 104.65um 215.4um 124.65um 215.7um
+box 104.65um 172.43um 124.65um 172.73um
 paint poly
-box 3.15um 215.7um 124.65um 216.2um
+box 3.15um 172.73um 124.65um 173.23um
 paint poly
-box 13.065um 215.865um 13.235um 216.035um
+box 13.065um 172.895um 13.235um 173.065um
 paint pc
-box 12.985um 215.865um 13.315um 216.035um
+box 12.985um 172.895um 13.315um 173.065um
 paint li
-box 13.065um 215.865um 13.235um 216.6um
-paint li
-box 13.065um 216.43um 13.235um 216.6um
-paint mcon
-box 125.9um 214.8um 127.8um 215.4um
+box 125.9um 171.83um 127.8um 172.43um
 paint pdiff
-box 126.04um 214.86um 126.21um 215.34um
+box 126.04um 171.89um 126.21um 172.37um
 paint pdc
-box 126.04um 214.78um 126.21um 215.42um
+box 126.04um 171.81um 126.21um 172.45um
 paint li
-box 126.04um 215.25um 126.21um 215.42um
-paint mcon
-box 127.49um 214.86um 127.66um 215.34um
+box 126.04um 171.33um 126.21um 171.89um
+paint li
+box 127.49um 171.89um 127.66um 172.37um
 paint pdc
-box 127.49um 214.78um 127.66um 215.42um
+box 127.49um 171.81um 127.66um 172.45um
 paint li
-box 127.49um 215.25um 127.66um 215.42um
-paint mcon
-box 126.35um 214.8um 127.35um 215.4um
+box 127.49um 171.33um 127.66um 171.89um
+paint li
+box 126.35um 171.83um 127.35um 172.43um
 paint pfethvt
-box 126.35um 214.65um 127.35um 214.8um
+box 126.35um 171.68um 127.35um 171.83um
 paint poly
-box 126.35um 215.4um 127.35um 215.7um
+box 126.35um 172.43um 127.35um 172.73um
 paint poly
-box 126.35um 215.7um 127.35um 216.2um
+box 126.35um 172.73um 127.35um 173.23um
 paint poly
-box 126.765um 215.865um 126.935um 216.035um
+box 126.765um 172.895um 126.935um 173.065um
 paint pc
-box 126.685um 215.865um 127.015um 216.035um
+box 126.685um 172.895um 127.015um 173.065um
 paint li
-box 126.765um 215.865um 126.935um 216.6um
+box 126.765um 172.98um 126.935um 175.16um
 paint li
-box 126.765um 216.43um 126.935um 216.6um
+box 2.84um 172.2um 3.01um 172.37um
 paint mcon
-box 0.065um 215.19um 0.385um 218.18um
+box 2.765um 172.14um 3.085um 174.315um
 paint m1
-box 0.065um 217.8um 0.385um 218.24um
+box 2.765um 173.95um 3.085um 174.39um
 paint m1
-box 0.005um 217.86um 0.445um 218.18um
+box 2.705um 174.01um 3.145um 174.33um
 paint m2
-box 0.095um 217.89um 0.355um 218.15um
+box 2.795um 174.04um 3.055um 174.3um
 paint via1
-box 1.515um 215.19um 1.835um 218.18um
+box 124.79um 172.2um 124.96um 172.37um
+paint mcon
+box 124.715um 172.14um 125.035um 173.835um
 paint m1
-box 1.515um 217.8um 1.835um 218.24um
+box 124.715um 173.47um 125.035um 173.91um
 paint m1
-box 1.455um 217.86um 1.895um 218.18um
+box 124.655um 173.53um 125.095um 173.85um
 paint m2
-box 1.545um 217.89um 1.805um 218.15um
+box 124.745um 173.56um 125.005um 173.82um
 paint via1
-box 0.79um 216.37um 1.11um 218.18um
+box 13.065um 172.895um 13.235um 173.065um
+paint mcon
+box 12.99um 172.835um 13.31um 174.795um
 paint m1
-box 0.79um 217.8um 1.11um 218.24um
+box 12.99um 174.43um 13.31um 174.87um
 paint m1
-box 0.73um 217.86um 1.17um 218.18um
+box 12.93um 174.49um 13.37um 174.81um
 paint m2
-box 0.82um 217.89um 1.08um 218.15um
+box 13.02um 174.52um 13.28um 174.78um
 paint via1
-box 2.765um 215.19um 3.085um 217.7um
-paint m1
-box 2.765um 217.32um 3.085um 217.76um
-paint m1
-box 2.705um 217.38um 3.145um 217.7um
-paint m2
-box 2.795um 217.41um 3.055um 217.67um
-paint via1
-box 124.715um 215.19um 125.035um 217.22um
-paint m1
-box 124.715um 216.84um 125.035um 217.28um
-paint m1
-box 124.655um 216.9um 125.095um 217.22um
-paint m2
-box 124.745um 216.93um 125.005um 217.19um
-paint via1
-box 12.99um 216.37um 13.31um 218.66um
-paint m1
-box 12.99um 218.28um 13.31um 218.72um
-paint m1
-box 12.93um 218.34um 13.37um 218.66um
-paint m2
-box 13.02um 218.37um 13.28um 218.63um
-paint via1
-box 125.965um 215.19um 126.285um 218.18um
-paint m1
-box 125.965um 217.8um 126.285um 218.24um
-paint m1
-box 125.905um 217.86um 126.345um 218.18um
-paint m2
-box 125.995um 217.89um 126.255um 218.15um
-paint via1
-box 127.415um 215.19um 127.735um 218.18um
-paint m1
-box 127.415um 217.8um 127.735um 218.24um
-paint m1
-box 127.355um 217.86um 127.795um 218.18um
-paint m2
-box 127.445um 217.89um 127.705um 218.15um
-paint via1
-box 126.69um 216.37um 127.01um 218.18um
-paint m1
-box 126.69um 217.8um 127.01um 218.24um
-paint m1
-box 126.63um 217.86um 127.07um 218.18um
-paint m2
-box 126.72um 217.89um 126.98um 218.15um
-paint via1
-box -2.1um 218.12um 172.7um 218.62um
+box -1.4um 175.16um 172um 175.66um
 paint nsd
-box -2.1um 218.12um 172.7um 218.62um
+box -1.4um 175.16um 172um 175.66um
 paint li
-box -1.8um 218.285um 172.4um 218.455um
+box -1.1um 175.325um 171.7um 175.495um
 paint nsc
-box 0um 219.12um 1.9um 219.72um
+box 0um 176.16um 1.9um 176.76um
 paint pdiff
-box 0.14um 219.18um 0.31um 219.66um
+box 0.14um 176.22um 0.31um 176.7um
 paint pdc
-box 0.14um 219.1um 0.31um 219.74um
+box 0.14um 176.14um 0.31um 176.78um
 paint li
-box 0.14um 219.57um 0.31um 219.74um
-paint mcon
-box 1.59um 219.18um 1.76um 219.66um
+box 0.14um 175.66um 0.31um 176.22um
+paint li
+box 1.59um 176.22um 1.76um 176.7um
 paint pdc
-box 1.59um 219.1um 1.76um 219.74um
+box 1.59um 176.14um 1.76um 176.78um
 paint li
-box 1.59um 219.57um 1.76um 219.74um
-paint mcon
-box 0.45um 219.12um 1.45um 219.72um
+box 1.59um 175.66um 1.76um 176.22um
+paint li
+box 0.45um 176.16um 1.45um 176.76um
 paint pfethvt
-box 0.45um 218.97um 1.45um 219.12um
+box 0.45um 176.01um 1.45um 176.16um
 paint poly
-box 0.45um 219.72um 1.45um 220.02um
+box 0.45um 176.76um 1.45um 177.06um
 paint poly
-box 0.45um 220.02um 1.45um 220.52um
+box 0.45um 177.06um 1.45um 177.56um
 paint poly
-box 0.865um 220.185um 1.035um 220.355um
+box 0.865um 177.225um 1.035um 177.395um
 paint pc
-box 0.785um 220.185um 1.115um 220.355um
+box 0.785um 177.225um 1.115um 177.395um
 paint li
-box 0.865um 220.185um 1.035um 220.92um
+box 0.865um 177.31um 1.035um 187.09um
 paint li
-box 0.865um 220.75um 1.035um 220.92um
-paint mcon
-box 2.7um 219.12um 125.1um 219.72um
+box 2.7um 176.16um 125.1um 176.76um
 paint pdiff
-box 2.84um 219.18um 3.01um 219.66um
+box 2.84um 176.22um 3.01um 176.7um
 paint pdc
-box 2.84um 219.1um 3.01um 219.74um
+box 2.84um 176.14um 3.01um 176.78um
 paint li
-box 2.84um 219.57um 3.01um 219.74um
-paint mcon
-box 23.15um 219.12um 23.45um 219.72um
+box 23.15um 176.16um 23.45um 176.76um
 label SUPU2_N1 c pdiff
-box 43.45um 219.12um 43.75um 219.72um
+box 43.45um 176.16um 43.75um 176.76um
 label SUPU2_N2 c pdiff
-box 63.75um 219.12um 64.05um 219.72um
+box 63.75um 176.16um 64.05um 176.76um
 label SUPU2_N3 c pdiff
-box 84.05um 219.12um 84.35um 219.72um
+box 84.05um 176.16um 84.35um 176.76um
 label SUPU2_N4 c pdiff
-box 104.35um 219.12um 104.65um 219.72um
+box 104.35um 176.16um 104.65um 176.76um
 label SUPU2_N5 c pdiff
-box 124.79um 219.18um 124.96um 219.66um
+box 124.79um 176.22um 124.96um 176.7um
 paint pdc
-box 124.79um 219.1um 124.96um 219.74um
+box 124.79um 176.14um 124.96um 176.78um
 paint li
-box 124.79um 219.57um 124.96um 219.74um
-paint mcon
-box 3.15um 219.12um 23.15um 219.72um
+box 3.15um 176.16um 23.15um 176.76um
 paint pfethvt
-box 3.15um 218.97um 23.15um 219.12um
+box 3.15um 176.01um 23.15um 176.16um
 paint poly
-box 3.15um 219.72um 23.15um 220.02um
+box 3.15um 176.76um 23.15um 177.06um
 paint poly
-box 23.45um 219.12um 43.45um 219.72um
+box 23.45um 176.16um 43.45um 176.76um
 paint pfethvt
-box 23.45um 218.97um 43.45um 219.12um
+box 23.45um 176.01um 43.45um 176.16um
 paint poly
-box 23.45um 219.72um 43.45um 220.02um
+box 23.45um 176.76um 43.45um 177.06um
 paint poly
-box 43.75um 219.12um 63.75um 219.72um
+box 43.75um 176.16um 63.75um 176.76um
 paint pfethvt
-box 43.75um 218.97um 63.75um 219.12um
+box 43.75um 176.01um 63.75um 176.16um
 paint poly
-box 43.75um 219.72um 63.75um 220.02um
+box 43.75um 176.76um 63.75um 177.06um
 paint poly
-box 64.05um 219.12um 84.05um 219.72um
+box 64.05um 176.16um 84.05um 176.76um
 paint pfethvt
-box 64.05um 218.97um 84.05um 219.12um
+box 64.05um 176.01um 84.05um 176.16um
 paint poly
-box 64.05um 219.72um 84.05um 220.02um
+box 64.05um 176.76um 84.05um 177.06um
 paint poly
-box 84.35um 219.12um 104.35um 219.72um
+box 84.35um 176.16um 104.35um 176.76um
 paint pfethvt
-box 84.35um 218.97um 104.35um 219.12um
+box 84.35um 176.01um 104.35um 176.16um
 paint poly
-box 84.35um 219.72um 104.35um 220.02um
+box 84.35um 176.76um 104.35um 177.06um
 paint poly
-box 104.65um 219.12um 124.65um 219.72um
+box 104.65um 176.16um 124.65um 176.76um
 paint pfethvt
-box 104.65um 218.97um 124.65um 219.12um
+box 104.65um 176.01um 124.65um 176.16um
 paint poly
-box 104.65um 219.72um 124.65um 220.02um
+box 104.65um 176.76um 124.65um 177.06um
 paint poly
-box 3.15um 220.02um 124.65um 220.52um
+box 3.15um 177.06um 124.65um 177.56um
 paint poly
-box 13.065um 220.185um 13.235um 220.355um
+box 13.065um 177.225um 13.235um 177.395um
 paint pc
-box 12.985um 220.185um 13.315um 220.355um
+box 12.985um 177.225um 13.315um 177.395um
 paint li
-box 13.065um 220.185um 13.235um 220.92um
-paint li
-box 13.065um 220.75um 13.235um 220.92um
-paint mcon
-box 125.9um 219.12um 127.8um 219.72um
+box 125.9um 176.16um 127.8um 177.16um
 paint pdiff
-box 126.04um 219.18um 126.21um 219.66um
+box 126.04um 176.22um 126.21um 177.1um
 paint pdc
-box 126.04um 219.1um 126.21um 219.74um
+box 126.04um 176.14um 126.21um 177.18um
 paint li
-box 126.04um 219.57um 126.21um 219.74um
-paint mcon
-box 127.49um 219.18um 127.66um 219.66um
+box 127.49um 176.22um 127.66um 177.1um
 paint pdc
-box 127.49um 219.1um 127.66um 219.74um
+box 127.49um 176.14um 127.66um 177.18um
 paint li
-box 127.49um 219.57um 127.66um 219.74um
-paint mcon
-box 126.35um 219.12um 127.35um 219.72um
-paint pfethvt
-box 126.35um 218.97um 127.35um 219.12um
+box 127.49um 175.66um 127.66um 176.22um
+paint li
+box 126.35um 176.16um 127.35um 177.16um
+paint pfet
+box 126.35um 176.01um 127.35um 176.16um
 paint poly
-box 126.35um 219.72um 127.35um 220.02um
+box 126.35um 177.16um 127.35um 177.46um
 paint poly
-box 126.35um 220.02um 127.35um 220.52um
+box 126.35um 177.46um 127.35um 177.96um
 paint poly
-box 126.765um 220.185um 126.935um 220.355um
+box 126.765um 177.625um 126.935um 177.795um
 paint pc
-box 126.685um 220.185um 127.015um 220.355um
+box 126.685um 177.625um 127.015um 177.795um
 paint li
-box 126.765um 220.185um 126.935um 220.92um
+box 128.6um 176.16um 130.5um 177.16um
+paint pdiff
+box 128.74um 176.22um 128.91um 177.1um
+paint pdc
+box 128.74um 176.14um 128.91um 177.18um
 paint li
-box 126.765um 220.75um 126.935um 220.92um
+box 130.19um 176.22um 130.36um 177.1um
+paint pdc
+box 130.19um 176.14um 130.36um 177.18um
+paint li
+box 130.19um 175.66um 130.36um 176.22um
+paint li
+box 129.05um 176.16um 130.05um 177.16um
+paint pfet
+box 129.05um 176.01um 130.05um 176.16um
+paint poly
+box 129.05um 177.16um 130.05um 177.46um
+paint poly
+box 129.05um 177.46um 130.05um 177.96um
+paint poly
+box 129.465um 177.625um 129.635um 177.795um
+paint pc
+box 129.385um 177.625um 129.715um 177.795um
+paint li
+box 131.3um 176.16um 133.2um 177.16um
+paint pdiff
+box 131.44um 176.22um 131.61um 177.1um
+paint pdc
+box 131.44um 176.14um 131.61um 177.18um
+paint li
+box 132.89um 176.22um 133.06um 177.1um
+paint pdc
+box 132.89um 176.14um 133.06um 177.18um
+paint li
+box 132.89um 175.66um 133.06um 176.22um
+paint li
+box 131.75um 176.16um 132.75um 177.16um
+paint pfet
+box 131.75um 176.01um 132.75um 176.16um
+paint poly
+box 131.75um 177.16um 132.75um 177.46um
+paint poly
+box 131.75um 177.46um 132.75um 177.96um
+paint poly
+box 132.165um 177.625um 132.335um 177.795um
+paint pc
+box 132.085um 177.625um 132.415um 177.795um
+paint li
+box 134um 176.16um 135.9um 177.16um
+paint pdiff
+box 134.14um 176.22um 134.31um 177.1um
+paint pdc
+box 134.14um 176.14um 134.31um 177.18um
+paint li
+box 135.59um 176.22um 135.76um 177.1um
+paint pdc
+box 135.59um 176.14um 135.76um 177.18um
+paint li
+box 135.59um 175.66um 135.76um 176.22um
+paint li
+box 134.45um 176.16um 135.45um 177.16um
+paint pfet
+box 134.45um 176.01um 135.45um 176.16um
+paint poly
+box 134.45um 177.16um 135.45um 177.46um
+paint poly
+box 134.45um 177.46um 135.45um 177.96um
+paint poly
+box 134.865um 177.625um 135.035um 177.795um
+paint pc
+box 134.785um 177.625um 135.115um 177.795um
+paint li
+box 136.7um 176.16um 138.6um 177.16um
+paint pdiff
+box 136.84um 176.22um 137.01um 177.1um
+paint pdc
+box 136.84um 176.14um 137.01um 177.18um
+paint li
+box 138.29um 176.22um 138.46um 177.1um
+paint pdc
+box 138.29um 176.14um 138.46um 177.18um
+paint li
+box 138.29um 175.66um 138.46um 176.22um
+paint li
+box 137.15um 176.16um 138.15um 177.16um
+paint pfet
+box 137.15um 176.01um 138.15um 176.16um
+paint poly
+box 137.15um 177.16um 138.15um 177.46um
+paint poly
+box 137.15um 177.46um 138.15um 177.96um
+paint poly
+box 137.565um 177.625um 137.735um 177.795um
+paint pc
+box 137.485um 177.625um 137.815um 177.795um
+paint li
+box 139.4um 176.16um 141.3um 177.16um
+paint pdiff
+box 139.54um 176.22um 139.71um 177.1um
+paint pdc
+box 139.54um 176.14um 139.71um 177.18um
+paint li
+box 140.99um 176.22um 141.16um 177.1um
+paint pdc
+box 140.99um 176.14um 141.16um 177.18um
+paint li
+box 140.99um 175.66um 141.16um 176.22um
+paint li
+box 139.85um 176.16um 140.85um 177.16um
+paint pfet
+box 139.85um 176.01um 140.85um 176.16um
+paint poly
+box 139.85um 177.16um 140.85um 177.46um
+paint poly
+box 139.85um 177.46um 140.85um 177.96um
+paint poly
+box 140.265um 177.625um 140.435um 177.795um
+paint pc
+box 140.185um 177.625um 140.515um 177.795um
+paint li
+box 142.1um 176.16um 144um 176.76um
+paint pdiff
+box 142.24um 176.22um 142.41um 176.7um
+paint pdc
+box 142.24um 176.14um 142.41um 176.78um
+paint li
+box 142.24um 175.66um 142.41um 176.22um
+paint li
+box 143.69um 176.22um 143.86um 176.7um
+paint pdc
+box 143.69um 176.14um 143.86um 176.78um
+paint li
+box 142.55um 176.16um 143.55um 176.76um
+paint pfetlvt
+box 142.55um 176.01um 143.55um 176.16um
+paint poly
+box 142.55um 176.76um 143.55um 177.06um
+paint poly
+box 142.55um 177.06um 143.55um 177.56um
+paint poly
+box 142.965um 177.225um 143.135um 177.395um
+paint pc
+box 142.885um 177.225um 143.215um 177.395um
+paint li
+box 144.8um 176.16um 146.7um 176.76um
+paint pdiff
+box 144.94um 176.22um 145.11um 176.7um
+paint pdc
+box 144.94um 176.14um 145.11um 176.78um
+paint li
+box 144.94um 175.66um 145.11um 176.22um
+paint li
+box 146.39um 176.22um 146.56um 176.7um
+paint pdc
+box 146.39um 176.14um 146.56um 176.78um
+paint li
+box 145.25um 176.16um 146.25um 176.76um
+paint pfethvt
+box 145.25um 176.01um 146.25um 176.16um
+paint poly
+box 145.25um 176.76um 146.25um 177.06um
+paint poly
+box 145.25um 177.06um 146.25um 177.56um
+paint poly
+box 145.665um 177.225um 145.835um 177.395um
+paint pc
+box 145.585um 177.225um 145.915um 177.395um
+paint li
+box 147.5um 176.16um 149.4um 176.76um
+paint pdiff
+box 147.64um 176.22um 147.81um 176.7um
+paint pdc
+box 147.64um 176.14um 147.81um 176.78um
+paint li
+box 147.64um 175.66um 147.81um 176.22um
+paint li
+box 149.09um 176.22um 149.26um 176.7um
+paint pdc
+box 149.09um 176.14um 149.26um 176.78um
+paint li
+box 149.09um 175.66um 149.26um 176.22um
+paint li
+box 147.95um 176.16um 148.95um 176.76um
+paint pfethvt
+box 147.95um 176.01um 148.95um 176.16um
+paint poly
+box 147.95um 176.76um 148.95um 177.06um
+paint poly
+box 147.95um 177.06um 148.95um 177.56um
+paint poly
+box 148.365um 177.225um 148.535um 177.395um
+paint pc
+box 148.285um 177.225um 148.615um 177.395um
+paint li
+box 148.365um 177.31um 148.535um 187.09um
+paint li
+box 2.84um 176.53um 3.01um 176.7um
 paint mcon
-box 0.065um 219.51um 0.385um 222.5um
+box 2.765um 176.47um 3.085um 180.005um
 paint m1
-box 0.065um 222.12um 0.385um 222.56um
+box 2.765um 179.64um 3.085um 180.08um
 paint m1
-box 0.005um 222.18um 0.445um 222.5um
+box 2.705um 179.7um 3.145um 180.02um
 paint m2
-box 0.095um 222.21um 0.355um 222.47um
+box 2.795um 179.73um 3.055um 179.99um
 paint via1
-box 1.515um 219.51um 1.835um 222.5um
+box 124.79um 176.53um 124.96um 176.7um
+paint mcon
+box 124.715um 176.47um 125.035um 178.565um
 paint m1
-box 1.515um 222.12um 1.835um 222.56um
+box 124.715um 178.2um 125.035um 178.64um
 paint m1
-box 1.455um 222.18um 1.895um 222.5um
+box 124.655um 178.26um 125.095um 178.58um
 paint m2
-box 1.545um 222.21um 1.805um 222.47um
+box 124.745um 178.29um 125.005um 178.55um
 paint via1
-box 0.79um 220.69um 1.11um 222.5um
+box 13.065um 177.225um 13.235um 177.395um
+paint mcon
+box 12.99um 177.165um 13.31um 186.725um
 paint m1
-box 0.79um 222.12um 1.11um 222.56um
+box 12.99um 186.36um 13.31um 186.8um
 paint m1
-box 0.73um 222.18um 1.17um 222.5um
+box 12.93um 186.42um 13.37um 186.74um
 paint m2
-box 0.82um 222.21um 1.08um 222.47um
+box 13.02um 186.45um 13.28um 186.71um
 paint via1
-box 2.765um 219.51um 3.085um 222.02um
+box 126.04um 176.93um 126.21um 177.1um
+paint mcon
+box 125.965um 176.87um 126.285um 180.965um
 paint m1
-box 2.765um 221.64um 3.085um 222.08um
+box 125.965um 180.6um 126.285um 181.04um
 paint m1
-box 2.705um 221.7um 3.145um 222.02um
+box 125.905um 180.66um 126.345um 180.98um
 paint m2
-box 2.795um 221.73um 3.055um 221.99um
+box 125.995um 180.69um 126.255um 180.95um
 paint via1
-box 124.715um 219.51um 125.035um 221.54um
+box 126.765um 177.625um 126.935um 177.795um
+paint mcon
+box 126.69um 177.565um 127.01um 183.845um
 paint m1
-box 124.715um 221.16um 125.035um 221.6um
+box 126.69um 183.48um 127.01um 183.92um
 paint m1
-box 124.655um 221.22um 125.095um 221.54um
+box 126.63um 183.54um 127.07um 183.86um
 paint m2
-box 124.745um 221.25um 125.005um 221.51um
+box 126.72um 183.57um 126.98um 183.83um
 paint via1
-box 12.99um 220.69um 13.31um 222.98um
+box 128.74um 176.93um 128.91um 177.1um
+paint mcon
+box 128.665um 176.87um 128.985um 181.445um
 paint m1
-box 12.99um 222.6um 13.31um 223.04um
+box 128.665um 181.08um 128.985um 181.52um
 paint m1
-box 12.93um 222.66um 13.37um 222.98um
+box 128.605um 181.14um 129.045um 181.46um
 paint m2
-box 13.02um 222.69um 13.28um 222.95um
+box 128.695um 181.17um 128.955um 181.43um
 paint via1
-box 125.965um 219.51um 126.285um 222.5um
+box 129.465um 177.625um 129.635um 177.795um
+paint mcon
+box 129.39um 177.565um 129.71um 184.325um
 paint m1
-box 125.965um 222.12um 126.285um 222.56um
+box 129.39um 183.96um 129.71um 184.4um
 paint m1
-box 125.905um 222.18um 126.345um 222.5um
+box 129.33um 184.02um 129.77um 184.34um
 paint m2
-box 125.995um 222.21um 126.255um 222.47um
+box 129.42um 184.05um 129.68um 184.31um
 paint via1
-box 127.415um 219.51um 127.735um 222.5um
+box 131.44um 176.93um 131.61um 177.1um
+paint mcon
+box 131.365um 176.87um 131.685um 181.925um
 paint m1
-box 127.415um 222.12um 127.735um 222.56um
+box 131.365um 181.56um 131.685um 182um
 paint m1
-box 127.355um 222.18um 127.795um 222.5um
+box 131.305um 181.62um 131.745um 181.94um
 paint m2
-box 127.445um 222.21um 127.705um 222.47um
+box 131.395um 181.65um 131.655um 181.91um
 paint via1
-box 126.69um 220.69um 127.01um 222.5um
+box 132.165um 177.625um 132.335um 177.795um
+paint mcon
+box 132.09um 177.565um 132.41um 184.805um
 paint m1
-box 126.69um 222.12um 127.01um 222.56um
+box 132.09um 184.44um 132.41um 184.88um
 paint m1
-box 126.63um 222.18um 127.07um 222.5um
+box 132.03um 184.5um 132.47um 184.82um
 paint m2
-box 126.72um 222.21um 126.98um 222.47um
+box 132.12um 184.53um 132.38um 184.79um
 paint via1
-box -2.1um 222.44um 172.7um 222.94um
+box 134.14um 176.93um 134.31um 177.1um
+paint mcon
+box 134.065um 176.87um 134.385um 182.405um
+paint m1
+box 134.065um 182.04um 134.385um 182.48um
+paint m1
+box 134.005um 182.1um 134.445um 182.42um
+paint m2
+box 134.095um 182.13um 134.355um 182.39um
+paint via1
+box 134.865um 177.625um 135.035um 177.795um
+paint mcon
+box 134.79um 177.565um 135.11um 185.285um
+paint m1
+box 134.79um 184.92um 135.11um 185.36um
+paint m1
+box 134.73um 184.98um 135.17um 185.3um
+paint m2
+box 134.82um 185.01um 135.08um 185.27um
+paint via1
+box 136.84um 176.93um 137.01um 177.1um
+paint mcon
+box 136.765um 176.87um 137.085um 182.885um
+paint m1
+box 136.765um 182.52um 137.085um 182.96um
+paint m1
+box 136.705um 182.58um 137.145um 182.9um
+paint m2
+box 136.795um 182.61um 137.055um 182.87um
+paint via1
+box 137.565um 177.625um 137.735um 177.795um
+paint mcon
+box 137.49um 177.565um 137.81um 185.765um
+paint m1
+box 137.49um 185.4um 137.81um 185.84um
+paint m1
+box 137.43um 185.46um 137.87um 185.78um
+paint m2
+box 137.52um 185.49um 137.78um 185.75um
+paint via1
+box 139.54um 176.93um 139.71um 177.1um
+paint mcon
+box 139.465um 176.87um 139.785um 183.365um
+paint m1
+box 139.465um 183um 139.785um 183.44um
+paint m1
+box 139.405um 183.06um 139.845um 183.38um
+paint m2
+box 139.495um 183.09um 139.755um 183.35um
+paint via1
+box 140.265um 177.625um 140.435um 177.795um
+paint mcon
+box 140.19um 177.565um 140.51um 186.245um
+paint m1
+box 140.19um 185.88um 140.51um 186.32um
+paint m1
+box 140.13um 185.94um 140.57um 186.26um
+paint m2
+box 140.22um 185.97um 140.48um 186.23um
+paint via1
+box 143.69um 176.53um 143.86um 176.7um
+paint mcon
+box 143.615um 176.47um 143.935um 179.045um
+paint m1
+box 143.615um 178.68um 143.935um 179.12um
+paint m1
+box 143.555um 178.74um 143.995um 179.06um
+paint m2
+box 143.645um 178.77um 143.905um 179.03um
+paint via1
+box 142.965um 177.225um 143.135um 177.395um
+paint mcon
+box 142.89um 177.165um 143.21um 179.525um
+paint m1
+box 142.89um 179.16um 143.21um 179.6um
+paint m1
+box 142.83um 179.22um 143.27um 179.54um
+paint m2
+box 142.92um 179.25um 143.18um 179.51um
+paint via1
+box 146.39um 176.53um 146.56um 176.7um
+paint mcon
+box 146.315um 176.47um 146.635um 180.485um
+paint m1
+box 146.315um 180.12um 146.635um 180.56um
+paint m1
+box 146.255um 180.18um 146.695um 180.5um
+paint m2
+box 146.345um 180.21um 146.605um 180.47um
+paint via1
+box 145.665um 177.225um 145.835um 177.395um
+paint mcon
+box 145.59um 177.165um 145.91um 179.525um
+paint m1
+box 145.59um 179.16um 145.91um 179.6um
+paint m1
+box 145.53um 179.22um 145.97um 179.54um
+paint m2
+box 145.62um 179.25um 145.88um 179.51um
+paint via1
+box -1.4um 187.09um 172um 187.59um
 paint nsd
-box -2.1um 222.44um 172.7um 222.94um
+box -1.4um 187.09um 172um 187.59um
 paint li
-box -1.8um 222.605um 172.4um 222.775um
+box -1.1um 187.255um 171.7um 187.425um
 paint nsc
-box 0um 223.44um 20.9um 223.86um
+box 9.75um 188.09um 30.65um 188.51um
 paint pdiff
-box 0.14um 223.5um 0.31um 223.8um
+box 9.89um 188.15um 10.06um 188.45um
 paint pdc
-box 0.14um 223.42um 0.31um 223.88um
+box 9.89um 188.07um 10.06um 188.53um
 paint li
-box 0.14um 223.71um 0.31um 223.88um
-paint mcon
-box 20.59um 223.5um 20.76um 223.8um
+box 9.89um 187.59um 10.06um 188.15um
+paint li
+box 30.34um 188.15um 30.51um 188.45um
 paint pdc
-box 20.59um 223.42um 20.76um 223.88um
+box 30.34um 188.07um 30.51um 188.53um
 paint li
-box 20.59um 223.71um 20.76um 223.88um
-paint mcon
-box 0.45um 223.44um 20.45um 223.86um
+box 30.34um 187.59um 30.51um 188.15um
+paint li
+box 10.2um 188.09um 30.2um 188.51um
 paint pfetlvt
-box 0.45um 223.29um 20.45um 223.44um
+box 10.2um 187.94um 30.2um 188.09um
 paint poly
-box 0.45um 223.86um 20.45um 224.16um
+box 10.2um 188.51um 30.2um 188.81um
 paint poly
-box 0.45um 224.16um 20.45um 224.66um
+box 10.2um 188.81um 30.2um 189.31um
 paint poly
-box 10.365um 224.325um 10.535um 224.495um
+box 20.115um 188.975um 20.285um 189.145um
 paint pc
-box 10.285um 224.325um 10.615um 224.495um
+box 20.035um 188.975um 20.365um 189.145um
 paint li
-box 10.365um 224.325um 10.535um 225.06um
+box 20.115um 189.06um 20.285um 189.66um
 paint li
-box 10.365um 224.89um 10.535um 225.06um
-paint mcon
-box 21.7um 223.44um 42.6um 223.86um
+box 31.45um 188.09um 52.35um 188.51um
 paint pdiff
-box 21.84um 223.5um 22.01um 223.8um
+box 31.59um 188.15um 31.76um 188.45um
 paint pdc
-box 21.84um 223.42um 22.01um 223.88um
+box 31.59um 188.07um 31.76um 188.53um
 paint li
-box 21.84um 223.71um 22.01um 223.88um
-paint mcon
-box 42.29um 223.5um 42.46um 223.8um
+box 31.59um 187.59um 31.76um 188.15um
+paint li
+box 52.04um 188.15um 52.21um 188.45um
 paint pdc
-box 42.29um 223.42um 42.46um 223.88um
+box 52.04um 188.07um 52.21um 188.53um
 paint li
-box 42.29um 223.71um 42.46um 223.88um
-paint mcon
-box 22.15um 223.44um 42.15um 223.86um
+box 52.04um 187.59um 52.21um 188.15um
+paint li
+box 31.9um 188.09um 51.9um 188.51um
 paint pfetlvt
-box 22.15um 223.29um 42.15um 223.44um
+box 31.9um 187.94um 51.9um 188.09um
 paint poly
-box 22.15um 223.86um 42.15um 224.16um
+box 31.9um 188.51um 51.9um 188.81um
 paint poly
-box 22.15um 224.16um 42.15um 224.66um
+box 31.9um 188.81um 51.9um 189.31um
 paint poly
-box 32.065um 224.325um 32.235um 224.495um
+box 41.815um 188.975um 41.985um 189.145um
 paint pc
-box 31.985um 224.325um 32.315um 224.495um
+box 41.735um 188.975um 42.065um 189.145um
 paint li
-box 32.065um 224.325um 32.235um 225.06um
+box 41.815um 189.06um 41.985um 189.66um
 paint li
-box 32.065um 224.89um 32.235um 225.06um
-paint mcon
-box 43.4um 223.44um 64.3um 223.86um
+box 53.15um 188.09um 74.05um 188.51um
 paint pdiff
-box 43.54um 223.5um 43.71um 223.8um
+box 53.29um 188.15um 53.46um 188.45um
 paint pdc
-box 43.54um 223.42um 43.71um 223.88um
+box 53.29um 188.07um 53.46um 188.53um
 paint li
-box 43.54um 223.71um 43.71um 223.88um
-paint mcon
-box 63.99um 223.5um 64.16um 223.8um
+box 53.29um 187.59um 53.46um 188.15um
+paint li
+box 73.74um 188.15um 73.91um 188.45um
 paint pdc
-box 63.99um 223.42um 64.16um 223.88um
+box 73.74um 188.07um 73.91um 188.53um
 paint li
-box 63.99um 223.71um 64.16um 223.88um
-paint mcon
-box 43.85um 223.44um 63.85um 223.86um
+box 73.74um 187.59um 73.91um 188.15um
+paint li
+box 53.6um 188.09um 73.6um 188.51um
 paint pfetlvt
-box 43.85um 223.29um 63.85um 223.44um
+box 53.6um 187.94um 73.6um 188.09um
 paint poly
-box 43.85um 223.86um 63.85um 224.16um
+box 53.6um 188.51um 73.6um 188.81um
 paint poly
-box 43.85um 224.16um 63.85um 224.66um
+box 53.6um 188.81um 73.6um 189.31um
 paint poly
-box 53.765um 224.325um 53.935um 224.495um
+box 63.515um 188.975um 63.685um 189.145um
 paint pc
-box 53.685um 224.325um 54.015um 224.495um
+box 63.435um 188.975um 63.765um 189.145um
 paint li
-box 53.765um 224.325um 53.935um 225.06um
+box 63.515um 189.06um 63.685um 189.66um
 paint li
-box 53.765um 224.89um 53.935um 225.06um
-paint mcon
-box 65.1um 223.44um 86um 223.86um
+box 74.85um 188.09um 95.75um 188.51um
 paint pdiff
-box 65.24um 223.5um 65.41um 223.8um
+box 74.99um 188.15um 75.16um 188.45um
 paint pdc
-box 65.24um 223.42um 65.41um 223.88um
+box 74.99um 188.07um 75.16um 188.53um
 paint li
-box 65.24um 223.71um 65.41um 223.88um
-paint mcon
-box 85.69um 223.5um 85.86um 223.8um
+box 74.99um 187.59um 75.16um 188.15um
+paint li
+box 95.44um 188.15um 95.61um 188.45um
 paint pdc
-box 85.69um 223.42um 85.86um 223.88um
+box 95.44um 188.07um 95.61um 188.53um
 paint li
-box 85.69um 223.71um 85.86um 223.88um
-paint mcon
-box 65.55um 223.44um 85.55um 223.86um
+box 95.44um 187.59um 95.61um 188.15um
+paint li
+box 75.3um 188.09um 95.3um 188.51um
 paint pfetlvt
-box 65.55um 223.29um 85.55um 223.44um
+box 75.3um 187.94um 95.3um 188.09um
 paint poly
-box 65.55um 223.86um 85.55um 224.16um
+box 75.3um 188.51um 95.3um 188.81um
 paint poly
-box 65.55um 224.16um 85.55um 224.66um
+box 75.3um 188.81um 95.3um 189.31um
 paint poly
-box 75.465um 224.325um 75.635um 224.495um
+box 85.215um 188.975um 85.385um 189.145um
 paint pc
-box 75.385um 224.325um 75.715um 224.495um
+box 85.135um 188.975um 85.465um 189.145um
 paint li
-box 75.465um 224.325um 75.635um 225.06um
+box 85.215um 189.06um 85.385um 189.66um
 paint li
-box 75.465um 224.89um 75.635um 225.06um
-paint mcon
-box 86.8um 223.44um 107.7um 223.86um
+box 96.55um 188.09um 117.45um 188.51um
 paint pdiff
-box 86.94um 223.5um 87.11um 223.8um
+box 96.69um 188.15um 96.86um 188.45um
 paint pdc
-box 86.94um 223.42um 87.11um 223.88um
+box 96.69um 188.07um 96.86um 188.53um
 paint li
-box 86.94um 223.71um 87.11um 223.88um
-paint mcon
-box 107.39um 223.5um 107.56um 223.8um
+box 96.69um 187.59um 96.86um 188.15um
+paint li
+box 117.14um 188.15um 117.31um 188.45um
 paint pdc
-box 107.39um 223.42um 107.56um 223.88um
+box 117.14um 188.07um 117.31um 188.53um
 paint li
-box 107.39um 223.71um 107.56um 223.88um
-paint mcon
-box 87.25um 223.44um 107.25um 223.86um
+box 117.14um 187.59um 117.31um 188.15um
+paint li
+box 97um 188.09um 117um 188.51um
 paint pfetlvt
-box 87.25um 223.29um 107.25um 223.44um
+box 97um 187.94um 117um 188.09um
 paint poly
-box 87.25um 223.86um 107.25um 224.16um
+box 97um 188.51um 117um 188.81um
 paint poly
-box 87.25um 224.16um 107.25um 224.66um
+box 97um 188.81um 117um 189.31um
 paint poly
-box 97.165um 224.325um 97.335um 224.495um
+box 106.915um 188.975um 107.085um 189.145um
 paint pc
-box 97.085um 224.325um 97.415um 224.495um
+box 106.835um 188.975um 107.165um 189.145um
 paint li
-box 97.165um 224.325um 97.335um 225.06um
+box 106.915um 189.06um 107.085um 189.66um
 paint li
-box 97.165um 224.89um 97.335um 225.06um
-paint mcon
-box 108.5um 223.44um 129.4um 223.86um
+box 118.25um 188.09um 139.15um 188.51um
 paint pdiff
-box 108.64um 223.5um 108.81um 223.8um
+box 118.39um 188.15um 118.56um 188.45um
 paint pdc
-box 108.64um 223.42um 108.81um 223.88um
+box 118.39um 188.07um 118.56um 188.53um
 paint li
-box 108.64um 223.71um 108.81um 223.88um
-paint mcon
-box 129.09um 223.5um 129.26um 223.8um
+box 118.39um 187.59um 118.56um 188.15um
+paint li
+box 138.84um 188.15um 139.01um 188.45um
 paint pdc
-box 129.09um 223.42um 129.26um 223.88um
+box 138.84um 188.07um 139.01um 188.53um
 paint li
-box 129.09um 223.71um 129.26um 223.88um
-paint mcon
-box 108.95um 223.44um 128.95um 223.86um
+box 138.84um 187.59um 139.01um 188.15um
+paint li
+box 118.7um 188.09um 138.7um 188.51um
 paint pfetlvt
-box 108.95um 223.29um 128.95um 223.44um
+box 118.7um 187.94um 138.7um 188.09um
 paint poly
-box 108.95um 223.86um 128.95um 224.16um
+box 118.7um 188.51um 138.7um 188.81um
 paint poly
-box 108.95um 224.16um 128.95um 224.66um
+box 118.7um 188.81um 138.7um 189.31um
 paint poly
-box 118.865um 224.325um 119.035um 224.495um
+box 128.615um 188.975um 128.785um 189.145um
 paint pc
-box 118.785um 224.325um 119.115um 224.495um
+box 128.535um 188.975um 128.865um 189.145um
 paint li
-box 118.865um 224.325um 119.035um 225.06um
+box 128.615um 189.06um 128.785um 189.66um
 paint li
-box 118.865um 224.89um 119.035um 225.06um
-paint mcon
-box 0.065um 223.65um 0.385um 225.68um
-paint m1
-box 0.065um 225.3um 0.385um 225.74um
-paint m1
-box 0.005um 225.36um 0.445um 225.68um
-paint m2
-box 0.095um 225.39um 0.355um 225.65um
-paint via1
-box 20.515um 223.65um 20.835um 225.68um
-paint m1
-box 20.515um 225.3um 20.835um 225.74um
-paint m1
-box 20.455um 225.36um 20.895um 225.68um
-paint m2
-box 20.545um 225.39um 20.805um 225.65um
-paint via1
-box 10.29um 224.83um 10.61um 225.68um
-paint m1
-box 10.29um 225.3um 10.61um 225.74um
-paint m1
-box 10.23um 225.36um 10.67um 225.68um
-paint m2
-box 10.32um 225.39um 10.58um 225.65um
-paint via1
-box 21.765um 223.65um 22.085um 225.68um
-paint m1
-box 21.765um 225.3um 22.085um 225.74um
-paint m1
-box 21.705um 225.36um 22.145um 225.68um
-paint m2
-box 21.795um 225.39um 22.055um 225.65um
-paint via1
-box 42.215um 223.65um 42.535um 225.68um
-paint m1
-box 42.215um 225.3um 42.535um 225.74um
-paint m1
-box 42.155um 225.36um 42.595um 225.68um
-paint m2
-box 42.245um 225.39um 42.505um 225.65um
-paint via1
-box 31.99um 224.83um 32.31um 225.68um
-paint m1
-box 31.99um 225.3um 32.31um 225.74um
-paint m1
-box 31.93um 225.36um 32.37um 225.68um
-paint m2
-box 32.02um 225.39um 32.28um 225.65um
-paint via1
-box 43.465um 223.65um 43.785um 225.68um
-paint m1
-box 43.465um 225.3um 43.785um 225.74um
-paint m1
-box 43.405um 225.36um 43.845um 225.68um
-paint m2
-box 43.495um 225.39um 43.755um 225.65um
-paint via1
-box 63.915um 223.65um 64.235um 225.68um
-paint m1
-box 63.915um 225.3um 64.235um 225.74um
-paint m1
-box 63.855um 225.36um 64.295um 225.68um
-paint m2
-box 63.945um 225.39um 64.205um 225.65um
-paint via1
-box 53.69um 224.83um 54.01um 225.68um
-paint m1
-box 53.69um 225.3um 54.01um 225.74um
-paint m1
-box 53.63um 225.36um 54.07um 225.68um
-paint m2
-box 53.72um 225.39um 53.98um 225.65um
-paint via1
-box 65.165um 223.65um 65.485um 225.68um
-paint m1
-box 65.165um 225.3um 65.485um 225.74um
-paint m1
-box 65.105um 225.36um 65.545um 225.68um
-paint m2
-box 65.195um 225.39um 65.455um 225.65um
-paint via1
-box 85.615um 223.65um 85.935um 225.68um
-paint m1
-box 85.615um 225.3um 85.935um 225.74um
-paint m1
-box 85.555um 225.36um 85.995um 225.68um
-paint m2
-box 85.645um 225.39um 85.905um 225.65um
-paint via1
-box 75.39um 224.83um 75.71um 225.68um
-paint m1
-box 75.39um 225.3um 75.71um 225.74um
-paint m1
-box 75.33um 225.36um 75.77um 225.68um
-paint m2
-box 75.42um 225.39um 75.68um 225.65um
-paint via1
-box 86.865um 223.65um 87.185um 225.68um
-paint m1
-box 86.865um 225.3um 87.185um 225.74um
-paint m1
-box 86.805um 225.36um 87.245um 225.68um
-paint m2
-box 86.895um 225.39um 87.155um 225.65um
-paint via1
-box 107.315um 223.65um 107.635um 225.68um
-paint m1
-box 107.315um 225.3um 107.635um 225.74um
-paint m1
-box 107.255um 225.36um 107.695um 225.68um
-paint m2
-box 107.345um 225.39um 107.605um 225.65um
-paint via1
-box 97.09um 224.83um 97.41um 225.68um
-paint m1
-box 97.09um 225.3um 97.41um 225.74um
-paint m1
-box 97.03um 225.36um 97.47um 225.68um
-paint m2
-box 97.12um 225.39um 97.38um 225.65um
-paint via1
-box 108.565um 223.65um 108.885um 225.68um
-paint m1
-box 108.565um 225.3um 108.885um 225.74um
-paint m1
-box 108.505um 225.36um 108.945um 225.68um
-paint m2
-box 108.595um 225.39um 108.855um 225.65um
-paint via1
-box 129.015um 223.65um 129.335um 225.68um
-paint m1
-box 129.015um 225.3um 129.335um 225.74um
-paint m1
-box 128.955um 225.36um 129.395um 225.68um
-paint m2
-box 129.045um 225.39um 129.305um 225.65um
-paint via1
-box 118.79um 224.83um 119.11um 225.68um
-paint m1
-box 118.79um 225.3um 119.11um 225.74um
-paint m1
-box 118.73um 225.36um 119.17um 225.68um
-paint m2
-box 118.82um 225.39um 119.08um 225.65um
-paint via1
+box 139.95um 188.09um 160.85um 188.51um
+paint pdiff
+box 140.09um 188.15um 140.26um 188.45um
+paint pdc
+box 140.09um 188.07um 140.26um 188.53um
+paint li
+box 140.09um 187.59um 140.26um 188.15um
+paint li
+box 160.54um 188.15um 160.71um 188.45um
+paint pdc
+box 160.54um 188.07um 160.71um 188.53um
+paint li
+box 160.54um 187.59um 160.71um 188.15um
+paint li
+box 140.4um 188.09um 160.4um 188.51um
+paint pfetlvt
+box 140.4um 187.94um 160.4um 188.09um
+paint poly
+box 140.4um 188.51um 160.4um 188.81um
+paint poly
+box 140.4um 188.81um 160.4um 189.31um
+paint poly
+box 150.315um 188.975um 150.485um 189.145um
+paint pc
+box 150.235um 188.975um 150.565um 189.145um
+paint li
+box 150.315um 189.06um 150.485um 189.66um
+paint li
 
 # well ring
-box -2.1um 175.9um 172.7um 176.5um
+box -1.4um 142.74um 172um 143.34um
 paint nsd
-box -2.1um 227.86um 172.7um 228.46um
+box -1.4um 142.74um 172um 143.34um
+paint li
+box -1.4um 142.74um 172um 143.34um
+paint m1
+box -1.4um 189.66um 172um 190.26um
 paint nsd
-box -2.1um 175.9um -1.5um 228.46um
+box -1.4um 189.66um 172um 190.26um
+paint li
+box -1.4um 189.66um 172um 190.26um
+paint m1
+box -1.4um 142.74um -0.8um 190.26um
 paint nsd
-box 172.1um 175.9um 172.7um 228.46um
+box -1.4um 142.74um -0.8um 190.26um
+paint li
+box -1.4um 142.74um -0.8um 190.26um
+paint m1
+box 171.4um 142.74um 172um 190.26um
 paint nsd
-box -1.885um 176.115um 172.485um 176.285um
-paint nsc
-box -1.885um 228.075um 172.485um 228.245um
-paint nsc
-box -1.885um 176.115um -1.715um 228.245um
-paint nsc
-box 172.315um 176.115um 172.485um 228.245um
-paint nsc
-box -2.1um 175.9um 172.7um 176.5um
+box 171.4um 142.74um 172um 190.26um
 paint li
-box -2.1um 227.86um 172.7um 228.46um
-paint li
-box -2.1um 175.9um -1.5um 228.46um
-paint li
-box 172.1um 175.9um 172.7um 228.46um
-paint li
-box -1.885um 176.115um -1.715um 176.285um
+box 171.4um 142.74um 172um 190.26um
+paint m1
+box -1.185um 142.955um 171.785um 143.125um
+paint nsc
+box -1.185um 189.875um 171.785um 190.045um
+paint nsc
+box -1.185um 142.955um -1.015um 190.045um
+paint nsc
+box 171.615um 142.955um 171.785um 190.045um
+paint nsc
+box -0.785um 142.955um -0.615um 143.125um
 paint mcon
-box -2.7um 175.3um 173.3um 229.06um
+box 1.215um 142.955um 1.385um 143.125um
+paint mcon
+box 3.215um 142.955um 3.385um 143.125um
+paint mcon
+box 5.215um 142.955um 5.385um 143.125um
+paint mcon
+box 7.215um 142.955um 7.385um 143.125um
+paint mcon
+box 9.215um 142.955um 9.385um 143.125um
+paint mcon
+box 11.215um 142.955um 11.385um 143.125um
+paint mcon
+box 13.215um 142.955um 13.385um 143.125um
+paint mcon
+box 15.215um 142.955um 15.385um 143.125um
+paint mcon
+box 17.215um 142.955um 17.385um 143.125um
+paint mcon
+box 19.215um 142.955um 19.385um 143.125um
+paint mcon
+box 21.215um 142.955um 21.385um 143.125um
+paint mcon
+box 23.215um 142.955um 23.385um 143.125um
+paint mcon
+box 25.215um 142.955um 25.385um 143.125um
+paint mcon
+box 27.215um 142.955um 27.385um 143.125um
+paint mcon
+box 29.215um 142.955um 29.385um 143.125um
+paint mcon
+box 31.215um 142.955um 31.385um 143.125um
+paint mcon
+box 33.215um 142.955um 33.385um 143.125um
+paint mcon
+box 35.215um 142.955um 35.385um 143.125um
+paint mcon
+box 37.215um 142.955um 37.385um 143.125um
+paint mcon
+box 39.215um 142.955um 39.385um 143.125um
+paint mcon
+box 41.215um 142.955um 41.385um 143.125um
+paint mcon
+box 43.215um 142.955um 43.385um 143.125um
+paint mcon
+box 45.215um 142.955um 45.385um 143.125um
+paint mcon
+box 47.215um 142.955um 47.385um 143.125um
+paint mcon
+box 49.215um 142.955um 49.385um 143.125um
+paint mcon
+box 51.215um 142.955um 51.385um 143.125um
+paint mcon
+box 53.215um 142.955um 53.385um 143.125um
+paint mcon
+box 55.215um 142.955um 55.385um 143.125um
+paint mcon
+box 57.215um 142.955um 57.385um 143.125um
+paint mcon
+box 59.215um 142.955um 59.385um 143.125um
+paint mcon
+box 61.215um 142.955um 61.385um 143.125um
+paint mcon
+box 63.215um 142.955um 63.385um 143.125um
+paint mcon
+box 65.215um 142.955um 65.385um 143.125um
+paint mcon
+box 67.215um 142.955um 67.385um 143.125um
+paint mcon
+box 69.215um 142.955um 69.385um 143.125um
+paint mcon
+box 71.215um 142.955um 71.385um 143.125um
+paint mcon
+box 73.215um 142.955um 73.385um 143.125um
+paint mcon
+box 75.215um 142.955um 75.385um 143.125um
+paint mcon
+box 77.215um 142.955um 77.385um 143.125um
+paint mcon
+box 79.215um 142.955um 79.385um 143.125um
+paint mcon
+box 81.215um 142.955um 81.385um 143.125um
+paint mcon
+box 83.215um 142.955um 83.385um 143.125um
+paint mcon
+box 85.215um 142.955um 85.385um 143.125um
+paint mcon
+box 87.215um 142.955um 87.385um 143.125um
+paint mcon
+box 89.215um 142.955um 89.385um 143.125um
+paint mcon
+box 91.215um 142.955um 91.385um 143.125um
+paint mcon
+box 93.215um 142.955um 93.385um 143.125um
+paint mcon
+box 95.215um 142.955um 95.385um 143.125um
+paint mcon
+box 97.215um 142.955um 97.385um 143.125um
+paint mcon
+box 99.215um 142.955um 99.385um 143.125um
+paint mcon
+box 101.215um 142.955um 101.385um 143.125um
+paint mcon
+box 103.215um 142.955um 103.385um 143.125um
+paint mcon
+box 105.215um 142.955um 105.385um 143.125um
+paint mcon
+box 107.215um 142.955um 107.385um 143.125um
+paint mcon
+box 109.215um 142.955um 109.385um 143.125um
+paint mcon
+box 111.215um 142.955um 111.385um 143.125um
+paint mcon
+box 113.215um 142.955um 113.385um 143.125um
+paint mcon
+box 115.215um 142.955um 115.385um 143.125um
+paint mcon
+box 117.215um 142.955um 117.385um 143.125um
+paint mcon
+box 119.215um 142.955um 119.385um 143.125um
+paint mcon
+box 121.215um 142.955um 121.385um 143.125um
+paint mcon
+box 123.215um 142.955um 123.385um 143.125um
+paint mcon
+box 125.215um 142.955um 125.385um 143.125um
+paint mcon
+box 127.215um 142.955um 127.385um 143.125um
+paint mcon
+box 129.215um 142.955um 129.385um 143.125um
+paint mcon
+box 131.215um 142.955um 131.385um 143.125um
+paint mcon
+box 133.215um 142.955um 133.385um 143.125um
+paint mcon
+box 135.215um 142.955um 135.385um 143.125um
+paint mcon
+box 137.215um 142.955um 137.385um 143.125um
+paint mcon
+box 139.215um 142.955um 139.385um 143.125um
+paint mcon
+box 141.215um 142.955um 141.385um 143.125um
+paint mcon
+box 143.215um 142.955um 143.385um 143.125um
+paint mcon
+box 145.215um 142.955um 145.385um 143.125um
+paint mcon
+box 147.215um 142.955um 147.385um 143.125um
+paint mcon
+box 149.215um 142.955um 149.385um 143.125um
+paint mcon
+box 151.215um 142.955um 151.385um 143.125um
+paint mcon
+box 153.215um 142.955um 153.385um 143.125um
+paint mcon
+box 155.215um 142.955um 155.385um 143.125um
+paint mcon
+box 157.215um 142.955um 157.385um 143.125um
+paint mcon
+box 159.215um 142.955um 159.385um 143.125um
+paint mcon
+box 161.215um 142.955um 161.385um 143.125um
+paint mcon
+box 163.215um 142.955um 163.385um 143.125um
+paint mcon
+box 165.215um 142.955um 165.385um 143.125um
+paint mcon
+box 167.215um 142.955um 167.385um 143.125um
+paint mcon
+box 169.215um 142.955um 169.385um 143.125um
+paint mcon
+box 171.215um 142.955um 171.385um 143.125um
+paint mcon
+box -0.785um 189.875um -0.615um 190.045um
+paint mcon
+box 1.215um 189.875um 1.385um 190.045um
+paint mcon
+box 3.215um 189.875um 3.385um 190.045um
+paint mcon
+box 5.215um 189.875um 5.385um 190.045um
+paint mcon
+box 7.215um 189.875um 7.385um 190.045um
+paint mcon
+box 9.215um 189.875um 9.385um 190.045um
+paint mcon
+box 11.215um 189.875um 11.385um 190.045um
+paint mcon
+box 13.215um 189.875um 13.385um 190.045um
+paint mcon
+box 15.215um 189.875um 15.385um 190.045um
+paint mcon
+box 17.215um 189.875um 17.385um 190.045um
+paint mcon
+box 19.215um 189.875um 19.385um 190.045um
+paint mcon
+box 21.215um 189.875um 21.385um 190.045um
+paint mcon
+box 23.215um 189.875um 23.385um 190.045um
+paint mcon
+box 25.215um 189.875um 25.385um 190.045um
+paint mcon
+box 27.215um 189.875um 27.385um 190.045um
+paint mcon
+box 29.215um 189.875um 29.385um 190.045um
+paint mcon
+box 31.215um 189.875um 31.385um 190.045um
+paint mcon
+box 33.215um 189.875um 33.385um 190.045um
+paint mcon
+box 35.215um 189.875um 35.385um 190.045um
+paint mcon
+box 37.215um 189.875um 37.385um 190.045um
+paint mcon
+box 39.215um 189.875um 39.385um 190.045um
+paint mcon
+box 41.215um 189.875um 41.385um 190.045um
+paint mcon
+box 43.215um 189.875um 43.385um 190.045um
+paint mcon
+box 45.215um 189.875um 45.385um 190.045um
+paint mcon
+box 47.215um 189.875um 47.385um 190.045um
+paint mcon
+box 49.215um 189.875um 49.385um 190.045um
+paint mcon
+box 51.215um 189.875um 51.385um 190.045um
+paint mcon
+box 53.215um 189.875um 53.385um 190.045um
+paint mcon
+box 55.215um 189.875um 55.385um 190.045um
+paint mcon
+box 57.215um 189.875um 57.385um 190.045um
+paint mcon
+box 59.215um 189.875um 59.385um 190.045um
+paint mcon
+box 61.215um 189.875um 61.385um 190.045um
+paint mcon
+box 63.215um 189.875um 63.385um 190.045um
+paint mcon
+box 65.215um 189.875um 65.385um 190.045um
+paint mcon
+box 67.215um 189.875um 67.385um 190.045um
+paint mcon
+box 69.215um 189.875um 69.385um 190.045um
+paint mcon
+box 71.215um 189.875um 71.385um 190.045um
+paint mcon
+box 73.215um 189.875um 73.385um 190.045um
+paint mcon
+box 75.215um 189.875um 75.385um 190.045um
+paint mcon
+box 77.215um 189.875um 77.385um 190.045um
+paint mcon
+box 79.215um 189.875um 79.385um 190.045um
+paint mcon
+box 81.215um 189.875um 81.385um 190.045um
+paint mcon
+box 83.215um 189.875um 83.385um 190.045um
+paint mcon
+box 85.215um 189.875um 85.385um 190.045um
+paint mcon
+box 87.215um 189.875um 87.385um 190.045um
+paint mcon
+box 89.215um 189.875um 89.385um 190.045um
+paint mcon
+box 91.215um 189.875um 91.385um 190.045um
+paint mcon
+box 93.215um 189.875um 93.385um 190.045um
+paint mcon
+box 95.215um 189.875um 95.385um 190.045um
+paint mcon
+box 97.215um 189.875um 97.385um 190.045um
+paint mcon
+box 99.215um 189.875um 99.385um 190.045um
+paint mcon
+box 101.215um 189.875um 101.385um 190.045um
+paint mcon
+box 103.215um 189.875um 103.385um 190.045um
+paint mcon
+box 105.215um 189.875um 105.385um 190.045um
+paint mcon
+box 107.215um 189.875um 107.385um 190.045um
+paint mcon
+box 109.215um 189.875um 109.385um 190.045um
+paint mcon
+box 111.215um 189.875um 111.385um 190.045um
+paint mcon
+box 113.215um 189.875um 113.385um 190.045um
+paint mcon
+box 115.215um 189.875um 115.385um 190.045um
+paint mcon
+box 117.215um 189.875um 117.385um 190.045um
+paint mcon
+box 119.215um 189.875um 119.385um 190.045um
+paint mcon
+box 121.215um 189.875um 121.385um 190.045um
+paint mcon
+box 123.215um 189.875um 123.385um 190.045um
+paint mcon
+box 125.215um 189.875um 125.385um 190.045um
+paint mcon
+box 127.215um 189.875um 127.385um 190.045um
+paint mcon
+box 129.215um 189.875um 129.385um 190.045um
+paint mcon
+box 131.215um 189.875um 131.385um 190.045um
+paint mcon
+box 133.215um 189.875um 133.385um 190.045um
+paint mcon
+box 135.215um 189.875um 135.385um 190.045um
+paint mcon
+box 137.215um 189.875um 137.385um 190.045um
+paint mcon
+box 139.215um 189.875um 139.385um 190.045um
+paint mcon
+box 141.215um 189.875um 141.385um 190.045um
+paint mcon
+box 143.215um 189.875um 143.385um 190.045um
+paint mcon
+box 145.215um 189.875um 145.385um 190.045um
+paint mcon
+box 147.215um 189.875um 147.385um 190.045um
+paint mcon
+box 149.215um 189.875um 149.385um 190.045um
+paint mcon
+box 151.215um 189.875um 151.385um 190.045um
+paint mcon
+box 153.215um 189.875um 153.385um 190.045um
+paint mcon
+box 155.215um 189.875um 155.385um 190.045um
+paint mcon
+box 157.215um 189.875um 157.385um 190.045um
+paint mcon
+box 159.215um 189.875um 159.385um 190.045um
+paint mcon
+box 161.215um 189.875um 161.385um 190.045um
+paint mcon
+box 163.215um 189.875um 163.385um 190.045um
+paint mcon
+box 165.215um 189.875um 165.385um 190.045um
+paint mcon
+box 167.215um 189.875um 167.385um 190.045um
+paint mcon
+box 169.215um 189.875um 169.385um 190.045um
+paint mcon
+box 171.215um 189.875um 171.385um 190.045um
+paint mcon
+box -1.185um 145.415um -1.015um 145.585um
+paint mcon
+box -1.185um 147.415um -1.015um 147.585um
+paint mcon
+box -1.185um 149.415um -1.015um 149.585um
+paint mcon
+box -1.185um 151.415um -1.015um 151.585um
+paint mcon
+box -1.185um 153.415um -1.015um 153.585um
+paint mcon
+box -1.185um 155.415um -1.015um 155.585um
+paint mcon
+box -1.185um 157.415um -1.015um 157.585um
+paint mcon
+box -1.185um 159.415um -1.015um 159.585um
+paint mcon
+box -1.185um 161.415um -1.015um 161.585um
+paint mcon
+box -1.185um 163.415um -1.015um 163.585um
+paint mcon
+box -1.185um 165.415um -1.015um 165.585um
+paint mcon
+box -1.185um 167.415um -1.015um 167.585um
+paint mcon
+box -1.185um 169.415um -1.015um 169.585um
+paint mcon
+box -1.185um 171.415um -1.015um 171.585um
+paint mcon
+box -1.185um 173.415um -1.015um 173.585um
+paint mcon
+box -1.185um 175.415um -1.015um 175.585um
+paint mcon
+box -1.185um 177.415um -1.015um 177.585um
+paint mcon
+box -1.185um 179.415um -1.015um 179.585um
+paint mcon
+box -1.185um 181.415um -1.015um 181.585um
+paint mcon
+box -1.185um 183.415um -1.015um 183.585um
+paint mcon
+box -1.185um 185.415um -1.015um 185.585um
+paint mcon
+box -1.185um 187.415um -1.015um 187.585um
+paint mcon
+box 171.615um 145.415um 171.785um 145.585um
+paint mcon
+box 171.615um 147.415um 171.785um 147.585um
+paint mcon
+box 171.615um 149.415um 171.785um 149.585um
+paint mcon
+box 171.615um 151.415um 171.785um 151.585um
+paint mcon
+box 171.615um 153.415um 171.785um 153.585um
+paint mcon
+box 171.615um 155.415um 171.785um 155.585um
+paint mcon
+box 171.615um 157.415um 171.785um 157.585um
+paint mcon
+box 171.615um 159.415um 171.785um 159.585um
+paint mcon
+box 171.615um 161.415um 171.785um 161.585um
+paint mcon
+box 171.615um 163.415um 171.785um 163.585um
+paint mcon
+box 171.615um 165.415um 171.785um 165.585um
+paint mcon
+box 171.615um 167.415um 171.785um 167.585um
+paint mcon
+box 171.615um 169.415um 171.785um 169.585um
+paint mcon
+box 171.615um 171.415um 171.785um 171.585um
+paint mcon
+box 171.615um 173.415um 171.785um 173.585um
+paint mcon
+box 171.615um 175.415um 171.785um 175.585um
+paint mcon
+box 171.615um 177.415um 171.785um 177.585um
+paint mcon
+box 171.615um 179.415um 171.785um 179.585um
+paint mcon
+box 171.615um 181.415um 171.785um 181.585um
+paint mcon
+box 171.615um 183.415um 171.785um 183.585um
+paint mcon
+box 171.615um 185.415um 171.785um 185.585um
+paint mcon
+box 171.615um 187.415um 171.785um 187.585um
+paint mcon
+box -2um 142.14um 172.6um 190.86um
 paint nwell
+
+# links between neighbouring rows
+box 36.665um 53.2um 36.985um 60.31um
+paint m1
+box 36.665um 52.98um 36.985um 53.42um
+paint m1
+box 36.605um 53.04um 37.045um 53.36um
+paint m2
+box 36.695um 53.07um 36.955um 53.33um
+paint via1
+box 36.665um 60.09um 36.985um 60.53um
+paint m1
+box 36.605um 60.15um 37.045um 60.47um
+paint m2
+box 36.695um 60.18um 36.955um 60.44um
+paint via1
+box 133.615um 60.79um 133.935um 65.5um
+paint m1
+box 133.615um 60.57um 133.935um 61.01um
+paint m1
+box 133.555um 60.63um 133.995um 60.95um
+paint m2
+box 133.645um 60.66um 133.905um 60.92um
+paint via1
+box 133.615um 65.28um 133.935um 65.72um
+paint m1
+box 133.555um 65.34um 133.995um 65.66um
+paint m2
+box 133.645um 65.37um 133.905um 65.63um
+paint via1
+box 160.015um 6.51um 160.335um 12.66um
+paint m1
+box 160.015um 6.29um 160.335um 6.73um
+paint m1
+box 159.955um 6.35um 160.395um 6.67um
+paint m2
+box 160.045um 6.38um 160.305um 6.64um
+paint via1
+box 160.015um 12.44um 160.335um 12.88um
+paint m1
+box 159.955um 12.5um 160.395um 12.82um
+paint m2
+box 160.045um 12.53um 160.305um 12.79um
+paint via1
+box 10.265um 13.14um 10.585um 18.81um
+paint m1
+box 10.265um 12.92um 10.585um 13.36um
+paint m1
+box 10.205um 12.98um 10.645um 13.3um
+paint m2
+box 10.295um 13.01um 10.555um 13.27um
+paint via1
+box 10.265um 18.59um 10.585um 19.03um
+paint m1
+box 10.205um 18.65um 10.645um 18.97um
+paint m2
+box 10.295um 18.68um 10.555um 18.94um
+paint via1
+box 142.415um 19.29um 142.735um 24.96um
+paint m1
+box 142.415um 19.07um 142.735um 19.51um
+paint m1
+box 142.355um 19.13um 142.795um 19.45um
+paint m2
+box 142.445um 19.16um 142.705um 19.42um
+paint via1
+box 142.415um 24.74um 142.735um 25.18um
+paint m1
+box 142.355um 24.8um 142.795um 25.12um
+paint m2
+box 142.445um 24.83um 142.705um 25.09um
+paint via1
+box 160.015um 91.34um 160.335um 97.01um
+paint m1
+box 160.015um 91.12um 160.335um 91.56um
+paint m1
+box 159.955um 91.18um 160.395um 91.5um
+paint m2
+box 160.045um 91.21um 160.305um 91.47um
+paint via1
+box 160.015um 96.79um 160.335um 97.23um
+paint m1
+box 159.955um 96.85um 160.395um 97.17um
+paint m2
+box 160.045um 96.88um 160.305um 97.14um
+paint via1
+box 10.265um 97.49um 10.585um 103.16um
+paint m1
+box 10.265um 97.27um 10.585um 97.71um
+paint m1
+box 10.205um 97.33um 10.645um 97.65um
+paint m2
+box 10.295um 97.36um 10.555um 97.62um
+paint via1
+box 10.265um 102.94um 10.585um 103.38um
+paint m1
+box 10.205um 103um 10.645um 103.32um
+paint m2
+box 10.295um 103.03um 10.555um 103.29um
+paint via1
+box 160.015um 103.64um 160.335um 109.31um
+paint m1
+box 160.015um 103.42um 160.335um 103.86um
+paint m1
+box 159.955um 103.48um 160.395um 103.8um
+paint m2
+box 160.045um 103.51um 160.305um 103.77um
+paint via1
+box 160.015um 109.09um 160.335um 109.53um
+paint m1
+box 159.955um 109.15um 160.395um 109.47um
+paint m2
+box 160.045um 109.18um 160.305um 109.44um
+paint via1
+box 146.315um 174.17um 146.635um 180.34um
+paint m1
+box 146.315um 173.95um 146.635um 174.39um
+paint m1
+box 146.255um 174.01um 146.695um 174.33um
+paint m2
+box 146.345um 174.04um 146.605um 174.3um
+paint via1
+box 146.315um 180.12um 146.635um 180.56um
+paint m1
+box 146.255um 180.18um 146.695um 180.5um
+paint m2
+box 146.345um 180.21um 146.605um 180.47um
+paint via1
+
+# channel tracks
+box 160.015um 6.35um 160.335um 6.67um
+paint m2
+box -19.8um 6.83um 15.06um 7.15um
+paint m2
+box 160.015um 12.5um 160.335um 12.82um
+paint m2
+box 10.265um 12.98um 10.585um 13.3um
+paint m2
+box -19.8um 13.46um 15.06um 13.78um
+paint m2
+box 10.265um 18.65um 10.585um 18.97um
+paint m2
+box 142.415um 19.13um 160.335um 19.45um
+paint m2
+box -19.8um 19.61um 15.06um 19.93um
+paint m2
+box 142.415um 24.8um 142.735um 25.12um
+paint m2
+box -8.3um 25.28um 28.185um 25.6um
+paint m2
+box -19.8um 25.76um 32.66um 26.08um
+paint m2
+box -6.92um 32.05um 124.435um 32.37um
+paint m2
+box -7.38um 32.53um 143.435um 32.85um
+paint m2
+box -7.84um 33.01um 153.635um 33.33um
+paint m2
+box -9.22um 33.49um 87.835um 33.81um
+paint m2
+box -14.74um 33.97um 144.685um 34.29um
+paint m2
+box -15.2um 34.45um 125.685um 34.77um
+paint m2
+box -15.66um 34.93um 89.085um 35.25um
+paint m2
+box -16.12um 36.95um 17.285um 37.27um
+paint m2
+box -19.8um 37.43um 149.16um 37.75um
+paint m2
+box -8.76um 39.3um 155.935um 39.62um
+paint m2
+box -16.58um 39.78um 14.985um 40.1um
+paint m2
+box -19.8um 40.26um 19.46um 40.58um
+paint m2
+box -4.16um 45.45um 139.735um 45.77um
+paint m2
+box -4.62um 45.93um 149.935um 46.25um
+paint m2
+box -5.08um 46.41um 45.86um 46.73um
+paint m2
+box -5.54um 46.89um 158.885um 47.21um
+paint m2
+box -6.46um 47.37um 129.535um 47.69um
+paint m2
+box -20.26um 47.85um 148.685um 48.17um
+paint m2
+box -4.16um 51.6um 144.135um 51.92um
+paint m2
+box -4.62um 52.08um 139.66um 52.4um
+paint m2
+box -5.08um 52.56um 41.46um 52.88um
+paint m2
+box 36.665um 53.04um 36.985um 53.36um
+paint m2
+box -20.26um 53.52um 153.085um 53.84um
+paint m2
+box -4.16um 57.75um 145.385um 58.07um
+paint m2
+box -4.62um 58.23um 144.135um 58.55um
+paint m2
+box -5.08um 58.71um 41.46um 59.03um
+paint m2
+box -5.54um 59.19um 149.86um 59.51um
+paint m2
+box -6um 59.67um 154.335um 59.99um
+paint m2
+box 36.665um 60.15um 36.985um 60.47um
+paint m2
+box 133.615um 60.63um 133.935um 60.95um
+paint m2
+box -4.16um 63.9um 144.135um 64.22um
+paint m2
+box -4.62um 64.38um 139.66um 64.7um
+paint m2
+box -5.08um 64.86um 41.46um 65.18um
+paint m2
+box 133.615um 65.34um 133.935um 65.66um
+paint m2
+box -20.26um 65.82um 153.085um 66.14um
+paint m2
+box -4.16um 70.05um 139.735um 70.37um
+paint m2
+box -4.62um 70.53um 135.26um 70.85um
+paint m2
+box -5.08um 71.01um 45.86um 71.33um
+paint m2
+box -6.46um 71.49um 41.385um 71.81um
+paint m2
+box -14.28um 71.97um 12.035um 72.29um
+paint m2
+box -19.8um 72.45um 16.51um 72.77um
+paint m2
+box -20.26um 72.93um 148.685um 73.25um
+paint m2
+box -8.76um 76.2um 14.985um 76.52um
+paint m2
+box -16.12um 76.68um 155.935um 77um
+paint m2
+box -19.8um 77.16um 19.46um 77.48um
+paint m2
+box -6.92um 83.45um 46.485um 83.77um
+paint m2
+box -7.38um 83.93um 27.485um 84.25um
+paint m2
+box -7.84um 84.41um 17.285um 84.73um
+paint m2
+box -9.22um 84.89um 83.085um 85.21um
+paint m2
+box -14.28um 85.37um 26.235um 85.69um
+paint m2
+box -14.74um 85.85um 45.235um 86.17um
+paint m2
+box -15.2um 86.33um 81.835um 86.65um
+paint m2
+box -15.66um 88.35um 153.635um 88.67um
+paint m2
+box -19.8um 88.83um 87.56um 89.15um
+paint m2
+box -8.3um 90.7um 23.785um 91.02um
+paint m2
+box 146.815um 91.18um 160.335um 91.5um
+paint m2
+box -19.8um 91.66um 28.26um 91.98um
+paint m2
+box 160.015um 96.85um 160.335um 97.17um
+paint m2
+box 10.265um 97.33um 10.585um 97.65um
+paint m2
+box -19.8um 97.81um 15.06um 98.13um
+paint m2
+box 10.265um 103um 10.585um 103.32um
+paint m2
+box 160.015um 103.48um 160.335um 103.8um
+paint m2
+box -19.8um 103.96um 15.06um 104.28um
+paint m2
+box 160.015um 109.15um 160.335um 109.47um
+paint m2
+box -16.58um 109.63um 10.585um 109.95um
+paint m2
+box -19.8um 110.11um 15.06um 110.43um
+paint m2
+box -4.62um 120.2um 50.535um 120.52um
+paint m2
+box -5.08um 120.68um 44.835um 121um
+paint m2
+box -5.54um 121.16um 39.135um 121.48um
+paint m2
+box -9.68um 121.64um 52.51um 121.96um
+paint m2
+box -10.14um 122.12um 46.085um 122.44um
+paint m2
+box -10.6um 122.6um 64.71um 122.92um
+paint m2
+box -11.52um 123.08um 15.785um 123.4um
+paint m2
+box -11.98um 123.56um 18.485um 123.88um
+paint m2
+box -12.44um 124.04um 21.185um 124.36um
+paint m2
+box -12.9um 124.52um 23.885um 124.84um
+paint m2
+box -13.36um 125um 26.585um 125.32um
+paint m2
+box -13.82um 125.48um 29.285um 125.8um
+paint m2
+box -14.28um 125.96um 5.735um 126.28um
+paint m2
+box -14.74um 126.44um 7.935um 126.76um
+paint m2
+box -15.2um 126.92um 10.135um 127.24um
+paint m2
+box -15.66um 127.4um 12.335um 127.72um
+paint m2
+box -16.12um 127.88um 14.535um 128.2um
+paint m2
+box -16.58um 128.36um 13.585um 128.68um
+paint m2
+box -17.04um 128.84um 16.51um 129.16um
+paint m2
+box -17.5um 129.32um 19.21um 129.64um
+paint m2
+box -17.96um 129.8um 21.91um 130.12um
+paint m2
+box -18.42um 130.28um 24.61um 130.6um
+paint m2
+box -18.88um 130.76um 27.31um 131.08um
+paint m2
+box -19.34um 131.24um 30.01um 131.56um
+paint m2
+box -19.8um 131.72um 32.71um 132.04um
+paint m2
+box -5.54um 148.93um 84.835um 149.25um
+paint m2
+box -6um 149.41um 167.435um 149.73um
+paint m2
+box -5.08um 153.08um 84.835um 153.4um
+paint m2
+box -6um 153.56um 96.31um 153.88um
+paint m2
+box -19.8um 154.04um 167.435um 154.36um
+paint m2
+box -6um 157.23um 96.31um 157.55um
+paint m2
+box -19.8um 157.71um 167.435um 158.03um
+paint m2
+box -5.08um 161.38um 167.435um 161.7um
+paint m2
+box -6um 161.86um 96.31um 162.18um
+paint m2
+box -19.8um 162.34um 84.835um 162.66um
+paint m2
+box -5.54um 165.53um 167.435um 165.85um
+paint m2
+box -6um 166.01um 96.31um 166.33um
+paint m2
+box -6um 169.2um 136.51um 169.52um
+paint m2
+box -10.6um 169.68um 167.035um 170um
+paint m2
+box 124.715um 170.16um 126.285um 170.48um
+paint m2
+box -11.06um 173.53um 125.035um 173.85um
+paint m2
+box 2.765um 174.01um 146.635um 174.33um
+paint m2
+box -19.8um 174.49um 13.31um 174.81um
+paint m2
+box -9.68um 178.26um 125.035um 178.58um
+paint m2
+box -10.14um 178.74um 143.935um 179.06um
+paint m2
+box -10.6um 179.22um 145.91um 179.54um
+paint m2
+box -11.06um 179.7um 3.085um 180.02um
+paint m2
+box 146.315um 180.18um 146.635um 180.5um
+paint m2
+box -11.52um 180.66um 126.285um 180.98um
+paint m2
+box -11.98um 181.14um 128.985um 181.46um
+paint m2
+box -12.44um 181.62um 131.685um 181.94um
+paint m2
+box -12.9um 182.1um 134.385um 182.42um
+paint m2
+box -13.36um 182.58um 137.085um 182.9um
+paint m2
+box -13.82um 183.06um 139.785um 183.38um
+paint m2
+box -17.04um 183.54um 127.01um 183.86um
+paint m2
+box -17.5um 184.02um 129.71um 184.34um
+paint m2
+box -17.96um 184.5um 132.41um 184.82um
+paint m2
+box -18.42um 184.98um 135.11um 185.3um
+paint m2
+box -18.88um 185.46um 137.81um 185.78um
+paint m2
+box -19.34um 185.94um 140.51um 186.26um
+paint m2
+box -19.8um 186.42um 13.31um 186.74um
+paint m2
 
 # output capacitor
 box 4um 5.9um 4um 5.9um
@@ -11457,1466 +10541,950 @@ box 81um 24.9um 91um 27.9um
 paint m4
 box 97.36um 4.3um 97.84um 6um
 paint m4
-box -5.5um 27.3um 91um 27.9um
+box -2.9um 27.3um 91um 27.9um
 paint m4
-box -3um 4.3um 97.84um 4.9um
+box 4um 4.3um 97.84um 4.9um
 paint m4
-box -5.5um -4.6um -4.5um 27.9um
+box -2.9um 0.5um -1.9um 27.9um
 paint m4
-box -3um -6.1um -2um 4.9um
+box -2.9um 0.5um -1.9um 1.5um
 paint m4
-box -5.5um -4.6um -4.5um -3.6um
-paint m4
-box -5.2um -4.3um -4.8um -3.9um
+box -2.6um 0.8um -2.2um 1.2um
 paint via3
-box -5.5um -4.6um -4.5um -3.6um
+box -2.9um 0.5um -1.9um 1.5um
 paint m3
-box -5.2um -4.3um -4.8um -3.9um
+box -2.6um 0.8um -2.2um 1.2um
 paint via2
-box -5.5um -4.6um -4.5um -3.6um
+box -2.9um 0.5um -1.9um 1.5um
 paint m2
-box -3um -6.1um -2um -5.1um
+box 97.1um -2.3um 98.1um 4.9um
 paint m4
-box -2.7um -5.8um -2.3um -5.4um
+box 97.1um -2.3um 98.1um -1.3um
+paint m4
+box 97.4um -2um 97.8um -1.6um
 paint via3
-box -3um -6.1um -2um -5.1um
+box 97.1um -2.3um 98.1um -1.3um
 paint m3
-box -2.7um -5.8um -2.3um -5.4um
+box 97.4um -2um 97.8um -1.6um
 paint via2
-box -3um -6.1um -2um -5.1um
+box 97.1um -2.3um 98.1um -1.3um
 paint m2
+box 97.44um -2.02um 97.76um -1.58um
+paint m1
+box 97.38um -1.96um 97.82um -1.64um
+paint m2
+box 97.47um -1.93um 97.73um -1.67um
+paint via1
 
-# channel tracks
-box -29.08um 5.5um 141.935um 5.82um
-paint m2
-box -9.28um 12um 160.335um 12.32um
-paint m2
-box -28.48um 12.48um 15.06um 12.8um
-paint m2
-box -29.08um 12.96um 170.535um 13.28um
-paint m2
-box -9.28um 19.24um 10.585um 19.56um
-paint m2
-box -9.88um 19.72um 160.335um 20.04um
-paint m2
-box -28.48um 20.2um 15.06um 20.52um
-paint m2
-box -29.08um 20.68um 170.535um 21um
-paint m2
-box -9.88um 26.96um 10.585um 27.28um
-paint m2
-box -10.48um 27.44um 160.335um 27.76um
-paint m2
-box -28.48um 27.92um 15.06um 28.24um
-paint m2
-box -29.08um 28.4um 170.535um 28.72um
-paint m2
-box -10.48um 34.68um 10.585um 35um
-paint m2
-box -11.08um 35.16um 160.335um 35.48um
-paint m2
-box -28.48um 35.64um 15.06um 35.96um
-paint m2
-box -29.08um 36.12um 170.535um 36.44um
-paint m2
-box -11.08um 42.4um 10.585um 42.72um
-paint m2
-box -11.68um 42.88um 160.335um 43.2um
-paint m2
-box -28.48um 43.36um 15.06um 43.68um
-paint m2
-box -29.08um 43.84um 170.535um 44.16um
-paint m2
-box -11.68um 50.12um 10.585um 50.44um
-paint m2
-box -12.28um 50.6um 160.335um 50.92um
-paint m2
-box -28.48um 51.08um 15.06um 51.4um
-paint m2
-box -29.08um 51.56um 170.535um 51.88um
-paint m2
-box -12.28um 57.84um 10.585um 58.16um
-paint m2
-box -12.88um 58.32um 160.335um 58.64um
-paint m2
-box -28.48um 58.8um 15.06um 59.12um
-paint m2
-box -29.08um 59.28um 170.535um 59.6um
-paint m2
-box -4.48um 65.56um 128.085um 65.88um
-paint m2
-box -5.08um 66.04um 99.985um 66.36um
-paint m2
-box -6.28um 66.52um 114.66um 66.84um
-paint m2
-box -6.88um 67um 119.135um 67.32um
-paint m2
-box -12.88um 67.48um 10.585um 67.8um
-paint m2
-box -23.68um 67.96um 98.735um 68.28um
-paint m2
-box -28.48um 68.44um 15.06um 68.76um
-paint m2
-box -29.08um 68.92um 138.285um 69.24um
-paint m2
-box -13.48um 75.2um 160.335um 75.52um
-paint m2
-box -23.68um 75.68um 10.585um 76um
-paint m2
-box -28.48um 76.16um 15.06um 76.48um
-paint m2
-box -29.08um 76.64um 170.535um 76.96um
-paint m2
-box -13.48um 82.92um 10.585um 83.24um
-paint m2
-box -23.08um 83.4um 142.735um 83.72um
-paint m2
-box -28.48um 83.88um 15.06um 84.2um
-paint m2
-box -29.08um 84.36um 152.935um 84.68um
-paint m2
-box -22.48um 90.64um 151.535um 90.96um
-paint m2
-box -23.08um 91.12um 10.585um 91.44um
-paint m2
-box -28.48um 91.6um 15.06um 91.92um
-paint m2
-box -29.08um 92.08um 161.735um 92.4um
-paint m2
-box -20.68um 98.36um 134.235um 98.68um
-paint m2
-box -21.28um 98.84um 116.485um 99.16um
-paint m2
-box -21.88um 99.32um 81.135um 99.64um
-paint m2
-box -22.48um 99.8um 10.585um 100.12um
-paint m2
-box -28.48um 100.28um 15.06um 100.6um
-paint m2
-box -29.08um 100.76um 153.385um 101.08um
-paint m2
-box -4.48um 107.04um 128.085um 107.36um
-paint m2
-box -5.08um 107.52um 123.61um 107.84um
-paint m2
-box -5.68um 108um 15.06um 108.32um
-paint m2
-box -7.48um 108.48um 98.735um 108.8um
-paint m2
-box -29.08um 108.96um 147.235um 109.28um
-paint m2
-box -29.68um 109.44um 137.035um 109.76um
-paint m2
-box -4.48um 115.72um 136.885um 116.04um
-paint m2
-box -5.08um 116.2um 132.41um 116.52um
-paint m2
-box -5.68um 116.68um 15.06um 117um
-paint m2
-box -8.08um 117.16um 107.535um 117.48um
-paint m2
-box -29.08um 117.64um 156.035um 117.96um
-paint m2
-box -29.68um 118.12um 145.835um 118.44um
-paint m2
-box -4.48um 124.4um 136.885um 124.72um
-paint m2
-box -5.08um 124.88um 132.41um 125.2um
-paint m2
-box -5.68um 125.36um 15.06um 125.68um
-paint m2
-box -8.08um 125.84um 10.585um 126.16um
-paint m2
-box -8.68um 126.32um 107.535um 126.64um
-paint m2
-box -29.08um 126.8um 156.035um 127.12um
-paint m2
-box -29.68um 127.28um 145.835um 127.6um
-paint m2
-box -4.48um 133.56um 117.735um 133.88um
-paint m2
-box -5.08um 134.04um 113.26um 134.36um
-paint m2
-box -5.68um 134.52um 15.06um 134.84um
-paint m2
-box -8.68um 135um 10.585um 135.32um
-paint m2
-box -29.08um 135.48um 136.885um 135.8um
-paint m2
-box -29.68um 135.96um 126.685um 136.28um
-paint m2
-box -4.48um 142.24um 128.085um 142.56um
-paint m2
-box -5.08um 142.72um 123.61um 143.04um
-paint m2
-box -5.68um 143.2um 15.06um 143.52um
-paint m2
-box -7.48um 143.68um 10.585um 144um
-paint m2
-box -29.08um 144.16um 147.235um 144.48um
-paint m2
-box -29.68um 144.64um 137.035um 144.96um
-paint m2
-box -5.08um 150.92um 50.535um 151.24um
-paint m2
-box -5.68um 151.4um 44.835um 151.72um
-paint m2
-box -6.28um 151.88um 39.135um 152.2um
-paint m2
-box -14.08um 152.36um 52.51um 152.68um
-paint m2
-box -14.68um 152.84um 46.085um 153.16um
-paint m2
-box -15.28um 153.32um 64.71um 153.64um
-paint m2
-box -17.08um 153.8um 15.785um 154.12um
-paint m2
-box -17.68um 154.28um 18.485um 154.6um
-paint m2
-box -18.28um 154.76um 21.185um 155.08um
-paint m2
-box -18.88um 155.24um 23.885um 155.56um
-paint m2
-box -19.48um 155.72um 26.585um 156.04um
-paint m2
-box -20.08um 156.2um 29.285um 156.52um
-paint m2
-box -20.68um 156.68um 5.735um 157um
-paint m2
-box -21.28um 157.16um 7.935um 157.48um
-paint m2
-box -21.88um 157.64um 10.135um 157.96um
-paint m2
-box -22.48um 158.12um 12.335um 158.44um
-paint m2
-box -23.08um 158.6um 14.535um 158.92um
-paint m2
-box -23.68um 159.08um 13.585um 159.4um
-paint m2
-box -24.28um 159.56um 16.51um 159.88um
-paint m2
-box -24.88um 160.04um 19.21um 160.36um
-paint m2
-box -25.48um 160.52um 21.91um 160.84um
-paint m2
-box -26.08um 161um 24.61um 161.32um
-paint m2
-box -26.68um 161.48um 27.31um 161.8um
-paint m2
-box -27.28um 161.96um 30.01um 162.28um
-paint m2
-box -28.48um 162.44um 32.71um 162.76um
-paint m2
-box -29.08um 162.92um 96.635um 163.24um
-paint m2
-box -29.08um 169.2um 141.935um 169.52um
-paint m2
-box -27.88um 179.92um 129.335um 180.24um
-paint m2
-box -6.28um 182.84um 84.435um 183.16um
-paint m2
-box -6.88um 183.32um 167.035um 183.64um
-paint m2
-box -27.88um 183.8um 169.735um 184.12um
-paint m2
-box -5.68um 186.5um 84.435um 186.82um
-paint m2
-box -6.88um 186.98um 95.91um 187.3um
-paint m2
-box -27.88um 187.46um 169.735um 187.78um
-paint m2
-box -28.48um 187.94um 167.035um 188.26um
-paint m2
-box -6.88um 190.64um 95.91um 190.96um
-paint m2
-box -27.88um 191.12um 169.735um 191.44um
-paint m2
-box -28.48um 191.6um 167.035um 191.92um
-paint m2
-box -5.68um 194.3um 167.035um 194.62um
-paint m2
-box -6.88um 194.78um 95.91um 195.1um
-paint m2
-box -27.88um 195.26um 169.735um 195.58um
-paint m2
-box -28.48um 195.74um 84.435um 196.06um
-paint m2
-box -6.28um 198.44um 167.035um 198.76um
-paint m2
-box -6.88um 198.92um 95.91um 199.24um
-paint m2
-box -27.88um 199.4um 169.735um 199.72um
-paint m2
-box -14.68um 202.68um 20.735um 203um
-paint m2
-box -15.28um 203.16um 22.71um 203.48um
-paint m2
-box -16.48um 203.64um 23.435um 203.96um
-paint m2
-box -17.08um 204.12um 3.085um 204.44um
-paint m2
-box -17.68um 204.6um 5.785um 204.92um
-paint m2
-box -18.28um 205.08um 8.485um 205.4um
-paint m2
-box -18.88um 205.56um 11.185um 205.88um
-paint m2
-box -19.48um 206.04um 13.885um 206.36um
-paint m2
-box -20.08um 206.52um 16.585um 206.84um
-paint m2
-box -24.28um 207um 3.81um 207.32um
-paint m2
-box -24.88um 207.48um 6.51um 207.8um
-paint m2
-box -25.48um 207.96um 9.21um 208.28um
-paint m2
-box -26.08um 208.44um 11.91um 208.76um
-paint m2
-box -26.68um 208.92um 14.61um 209.24um
-paint m2
-box -27.28um 209.4um 17.31um 209.72um
-paint m2
-box -27.88um 209.88um 26.135um 210.2um
-paint m2
-box -6.88um 212.58um 136.51um 212.9um
-paint m2
-box -15.28um 213.06um 167.035um 213.38um
-paint m2
-box 124.715um 213.54um 126.285um 213.86um
-paint m2
-box -27.88um 214.02um 169.735um 214.34um
-paint m2
-box -15.88um 216.9um 125.035um 217.22um
-paint m2
-box -16.48um 217.38um 3.085um 217.7um
-paint m2
-box -27.88um 217.86um 127.735um 218.18um
-paint m2
-box -28.48um 218.34um 13.31um 218.66um
-paint m2
-box -14.08um 221.22um 125.035um 221.54um
-paint m2
-box -15.88um 221.7um 3.085um 222.02um
-paint m2
-box -27.88um 222.18um 127.735um 222.5um
-paint m2
-box -28.48um 222.66um 13.31um 222.98um
-paint m2
-box -27.88um 225.36um 129.335um 225.68um
-paint m2
+# substrate strap
+box 171.2um -2.1um 172.2um 190.86um
+paint m2
+box 171.54um -2.02um 171.86um -1.58um
+paint m1
+box 171.48um -1.96um 171.92um -1.64um
+paint m2
+box 171.57um -1.93um 171.83um -1.67um
+paint via1
+box 171.54um 44.86um 171.86um 45.3um
+paint m1
+box 171.48um 44.92um 171.92um 45.24um
+paint m2
+box 171.57um 44.95um 171.83um 45.21um
+paint via1
+box 171.54um 91.74um 171.86um 92.18um
+paint m1
+box 171.48um 91.8um 171.92um 92.12um
+paint m2
+box 171.57um 91.83um 171.83um 92.09um
+paint via1
+box 171.54um 138.62um 171.86um 139.06um
+paint m1
+box 171.48um 138.68um 171.92um 139um
+paint m2
+box 171.57um 138.71um 171.83um 138.97um
+paint via1
 
 # spines
-box -4.48um 65.5um -4.16um 65.94um
+box -4.16um 45.39um -3.84um 45.83um
 paint m1
-box -4.54um 65.56um -4.1um 65.88um
+box -4.22um 45.45um -3.78um 45.77um
 paint m2
-box -4.45um 65.59um -4.19um 65.85um
+box -4.13um 45.48um -3.87um 45.74um
 paint via1
-box -4.48um 106.98um -4.16um 107.42um
+box -4.16um 51.54um -3.84um 51.98um
 paint m1
-box -4.54um 107.04um -4.1um 107.36um
+box -4.22um 51.6um -3.78um 51.92um
 paint m2
-box -4.45um 107.07um -4.19um 107.33um
+box -4.13um 51.63um -3.87um 51.89um
 paint via1
-box -4.48um 115.66um -4.16um 116.1um
+box -4.16um 57.69um -3.84um 58.13um
 paint m1
-box -4.54um 115.72um -4.1um 116.04um
+box -4.22um 57.75um -3.78um 58.07um
 paint m2
-box -4.45um 115.75um -4.19um 116.01um
+box -4.13um 57.78um -3.87um 58.04um
 paint via1
-box -4.48um 124.34um -4.16um 124.78um
+box -4.16um 63.84um -3.84um 64.28um
 paint m1
-box -4.54um 124.4um -4.1um 124.72um
+box -4.22um 63.9um -3.78um 64.22um
 paint m2
-box -4.45um 124.43um -4.19um 124.69um
+box -4.13um 63.93um -3.87um 64.19um
 paint via1
-box -4.48um 133.5um -4.16um 133.94um
+box -4.16um 69.99um -3.84um 70.43um
 paint m1
-box -4.54um 133.56um -4.1um 133.88um
+box -4.22um 70.05um -3.78um 70.37um
 paint m2
-box -4.45um 133.59um -4.19um 133.85um
+box -4.13um 70.08um -3.87um 70.34um
 paint via1
-box -4.48um 142.18um -4.16um 142.62um
+box -4.16um 45.39um -3.84um 70.43um
 paint m1
-box -4.54um 142.24um -4.1um 142.56um
-paint m2
-box -4.45um 142.27um -4.19um 142.53um
-paint via1
-box -4.48um 65.72um -4.16um 143.4um
-paint m1
-box -5.08um 65.98um -4.76um 66.42um
-paint m1
-box -5.14um 66.04um -4.7um 66.36um
-paint m2
-box -5.05um 66.07um -4.79um 66.33um
-paint via1
-box -5.08um 107.46um -4.76um 107.9um
-paint m1
-box -5.14um 107.52um -4.7um 107.84um
-paint m2
-box -5.05um 107.55um -4.79um 107.81um
-paint via1
-box -5.08um 116.14um -4.76um 116.58um
-paint m1
-box -5.14um 116.2um -4.7um 116.52um
-paint m2
-box -5.05um 116.23um -4.79um 116.49um
-paint via1
-box -5.08um 124.82um -4.76um 125.26um
-paint m1
-box -5.14um 124.88um -4.7um 125.2um
-paint m2
-box -5.05um 124.91um -4.79um 125.17um
-paint via1
-box -5.08um 133.98um -4.76um 134.42um
-paint m1
-box -5.14um 134.04um -4.7um 134.36um
-paint m2
-box -5.05um 134.07um -4.79um 134.33um
-paint via1
-box -5.08um 142.66um -4.76um 143.1um
-paint m1
-box -5.14um 142.72um -4.7um 143.04um
-paint m2
-box -5.05um 142.75um -4.79um 143.01um
-paint via1
-box -5.08um 150.86um -4.76um 151.3um
-paint m1
-box -5.14um 150.92um -4.7um 151.24um
-paint m2
-box -5.05um 150.95um -4.79um 151.21um
-paint via1
-box -5.08um 66.2um -4.76um 152.08um
-paint m1
-box -5.68um 107.94um -5.36um 108.38um
-paint m1
-box -5.74um 108um -5.3um 108.32um
-paint m2
-box -5.65um 108.03um -5.39um 108.29um
-paint via1
-box -5.68um 116.62um -5.36um 117.06um
-paint m1
-box -5.74um 116.68um -5.3um 117um
-paint m2
-box -5.65um 116.71um -5.39um 116.97um
-paint via1
-box -5.68um 125.3um -5.36um 125.74um
-paint m1
-box -5.74um 125.36um -5.3um 125.68um
-paint m2
-box -5.65um 125.39um -5.39um 125.65um
-paint via1
-box -5.68um 134.46um -5.36um 134.9um
-paint m1
-box -5.74um 134.52um -5.3um 134.84um
-paint m2
-box -5.65um 134.55um -5.39um 134.81um
-paint via1
-box -5.68um 143.14um -5.36um 143.58um
-paint m1
-box -5.74um 143.2um -5.3um 143.52um
-paint m2
-box -5.65um 143.23um -5.39um 143.49um
-paint via1
-box -5.68um 151.34um -5.36um 151.78um
-paint m1
-box -5.74um 151.4um -5.3um 151.72um
-paint m2
-box -5.65um 151.43um -5.39um 151.69um
-paint via1
-box -5.68um 186.44um -5.36um 186.88um
-paint m1
-box -5.74um 186.5um -5.3um 186.82um
-paint m2
-box -5.65um 186.53um -5.39um 186.79um
-paint via1
-box -5.68um 194.24um -5.36um 194.68um
-paint m1
-box -5.74um 194.3um -5.3um 194.62um
-paint m2
-box -5.65um 194.33um -5.39um 194.59um
-paint via1
-box -5.68um 108.16um -5.36um 195.46um
+box -4.62um 45.87um -4.3um 46.31um
 paint m1
-box -6.28um 66.46um -5.96um 66.9um
-paint m1
-box -6.34um 66.52um -5.9um 66.84um
+box -4.68um 45.93um -4.24um 46.25um
 paint m2
-box -6.25um 66.55um -5.99um 66.81um
+box -4.59um 45.96um -4.33um 46.22um
 paint via1
-box -6.28um 151.82um -5.96um 152.26um
+box -4.62um 52.02um -4.3um 52.46um
 paint m1
-box -6.34um 151.88um -5.9um 152.2um
+box -4.68um 52.08um -4.24um 52.4um
 paint m2
-box -6.25um 151.91um -5.99um 152.17um
+box -4.59um 52.11um -4.33um 52.37um
 paint via1
-box -6.28um 182.78um -5.96um 183.22um
+box -4.62um 58.17um -4.3um 58.61um
 paint m1
-box -6.34um 182.84um -5.9um 183.16um
+box -4.68um 58.23um -4.24um 58.55um
 paint m2
-box -6.25um 182.87um -5.99um 183.13um
+box -4.59um 58.26um -4.33um 58.52um
 paint via1
-box -6.28um 198.38um -5.96um 198.82um
+box -4.62um 64.32um -4.3um 64.76um
 paint m1
-box -6.34um 198.44um -5.9um 198.76um
+box -4.68um 64.38um -4.24um 64.7um
 paint m2
-box -6.25um 198.47um -5.99um 198.73um
+box -4.59um 64.41um -4.33um 64.67um
 paint via1
-box -6.28um 66.68um -5.96um 199.6um
-paint m1
-box -6.88um 66.94um -6.56um 67.38um
+box -4.62um 70.47um -4.3um 70.91um
 paint m1
-box -6.94um 67um -6.5um 67.32um
+box -4.68um 70.53um -4.24um 70.85um
 paint m2
-box -6.85um 67.03um -6.59um 67.29um
+box -4.59um 70.56um -4.33um 70.82um
 paint via1
-box -6.88um 183.26um -6.56um 183.7um
+box -4.62um 120.14um -4.3um 120.58um
 paint m1
-box -6.94um 183.32um -6.5um 183.64um
+box -4.68um 120.2um -4.24um 120.52um
 paint m2
-box -6.85um 183.35um -6.59um 183.61um
+box -4.59um 120.23um -4.33um 120.49um
 paint via1
-box -6.88um 186.92um -6.56um 187.36um
+box -4.62um 45.87um -4.3um 120.58um
 paint m1
-box -6.94um 186.98um -6.5um 187.3um
-paint m2
-box -6.85um 187.01um -6.59um 187.27um
-paint via1
-box -6.88um 190.58um -6.56um 191.02um
+box -5.08um 46.35um -4.76um 46.79um
 paint m1
-box -6.94um 190.64um -6.5um 190.96um
+box -5.14um 46.41um -4.7um 46.73um
 paint m2
-box -6.85um 190.67um -6.59um 190.93um
+box -5.05um 46.44um -4.79um 46.7um
 paint via1
-box -6.88um 194.72um -6.56um 195.16um
+box -5.08um 52.5um -4.76um 52.94um
 paint m1
-box -6.94um 194.78um -6.5um 195.1um
+box -5.14um 52.56um -4.7um 52.88um
 paint m2
-box -6.85um 194.81um -6.59um 195.07um
+box -5.05um 52.59um -4.79um 52.85um
 paint via1
-box -6.88um 198.86um -6.56um 199.3um
+box -5.08um 58.65um -4.76um 59.09um
 paint m1
-box -6.94um 198.92um -6.5um 199.24um
+box -5.14um 58.71um -4.7um 59.03um
 paint m2
-box -6.85um 198.95um -6.59um 199.21um
+box -5.05um 58.74um -4.79um 59um
 paint via1
-box -6.88um 212.52um -6.56um 212.96um
+box -5.08um 64.8um -4.76um 65.24um
 paint m1
-box -6.94um 212.58um -6.5um 212.9um
+box -5.14um 64.86um -4.7um 65.18um
 paint m2
-box -6.85um 212.61um -6.59um 212.87um
+box -5.05um 64.89um -4.79um 65.15um
 paint via1
-box -6.88um 67.16um -6.56um 213.74um
+box -5.08um 70.95um -4.76um 71.39um
 paint m1
-box -7.48um 108.42um -7.16um 108.86um
-paint m1
-box -7.54um 108.48um -7.1um 108.8um
+box -5.14um 71.01um -4.7um 71.33um
 paint m2
-box -7.45um 108.51um -7.19um 108.77um
+box -5.05um 71.04um -4.79um 71.3um
 paint via1
-box -7.48um 143.62um -7.16um 144.06um
+box -5.08um 120.62um -4.76um 121.06um
 paint m1
-box -7.54um 143.68um -7.1um 144um
+box -5.14um 120.68um -4.7um 121um
 paint m2
-box -7.45um 143.71um -7.19um 143.97um
+box -5.05um 120.71um -4.79um 120.97um
 paint via1
-box -7.48um 108.64um -7.16um 144.84um
-paint m1
-box -8.08um 117.1um -7.76um 117.54um
+box -5.08um 153.02um -4.76um 153.46um
 paint m1
-box -8.14um 117.16um -7.7um 117.48um
+box -5.14um 153.08um -4.7um 153.4um
 paint m2
-box -8.05um 117.19um -7.79um 117.45um
+box -5.05um 153.11um -4.79um 153.37um
 paint via1
-box -8.08um 125.78um -7.76um 126.22um
+box -5.08um 161.32um -4.76um 161.76um
 paint m1
-box -8.14um 125.84um -7.7um 126.16um
+box -5.14um 161.38um -4.7um 161.7um
 paint m2
-box -8.05um 125.87um -7.79um 126.13um
+box -5.05um 161.41um -4.79um 161.67um
 paint via1
-box -8.08um 117.32um -7.76um 127um
+box -5.08um 46.35um -4.76um 161.76um
 paint m1
-box -8.68um 126.26um -8.36um 126.7um
-paint m1
-box -8.74um 126.32um -8.3um 126.64um
-paint m2
-box -8.65um 126.35um -8.39um 126.61um
-paint via1
-box -8.68um 134.94um -8.36um 135.38um
+box -5.54um 46.83um -5.22um 47.27um
 paint m1
-box -8.74um 135um -8.3um 135.32um
+box -5.6um 46.89um -5.16um 47.21um
 paint m2
-box -8.65um 135.03um -8.39um 135.29um
+box -5.51um 46.92um -5.25um 47.18um
 paint via1
-box -8.68um 126.48um -8.36um 136.16um
-paint m1
-box -9.28um 11.94um -8.96um 12.38um
+box -5.54um 59.13um -5.22um 59.57um
 paint m1
-box -9.34um 12um -8.9um 12.32um
+box -5.6um 59.19um -5.16um 59.51um
 paint m2
-box -9.25um 12.03um -8.99um 12.29um
+box -5.51um 59.22um -5.25um 59.48um
 paint via1
-box -9.28um 19.18um -8.96um 19.62um
+box -5.54um 121.1um -5.22um 121.54um
 paint m1
-box -9.34um 19.24um -8.9um 19.56um
+box -5.6um 121.16um -5.16um 121.48um
 paint m2
-box -9.25um 19.27um -8.99um 19.53um
+box -5.51um 121.19um -5.25um 121.45um
 paint via1
-box -9.28um 12.16um -8.96um 20.4um
+box -5.54um 148.87um -5.22um 149.31um
 paint m1
-box -9.88um 19.66um -9.56um 20.1um
-paint m1
-box -9.94um 19.72um -9.5um 20.04um
+box -5.6um 148.93um -5.16um 149.25um
 paint m2
-box -9.85um 19.75um -9.59um 20.01um
+box -5.51um 148.96um -5.25um 149.22um
 paint via1
-box -9.88um 26.9um -9.56um 27.34um
+box -5.54um 165.47um -5.22um 165.91um
 paint m1
-box -9.94um 26.96um -9.5um 27.28um
+box -5.6um 165.53um -5.16um 165.85um
 paint m2
-box -9.85um 26.99um -9.59um 27.25um
+box -5.51um 165.56um -5.25um 165.82um
 paint via1
-box -9.88um 19.88um -9.56um 28.12um
-paint m1
-box -10.48um 27.38um -10.16um 27.82um
+box -5.54um 46.83um -5.22um 165.91um
 paint m1
-box -10.54um 27.44um -10.1um 27.76um
-paint m2
-box -10.45um 27.47um -10.19um 27.73um
-paint via1
-box -10.48um 34.62um -10.16um 35.06um
+box -6um 59.61um -5.68um 60.05um
 paint m1
-box -10.54um 34.68um -10.1um 35um
+box -6.06um 59.67um -5.62um 59.99um
 paint m2
-box -10.45um 34.71um -10.19um 34.97um
+box -5.97um 59.7um -5.71um 59.96um
 paint via1
-box -10.48um 27.6um -10.16um 35.84um
-paint m1
-box -11.08um 35.1um -10.76um 35.54um
+box -6um 149.35um -5.68um 149.79um
 paint m1
-box -11.14um 35.16um -10.7um 35.48um
+box -6.06um 149.41um -5.62um 149.73um
 paint m2
-box -11.05um 35.19um -10.79um 35.45um
+box -5.97um 149.44um -5.71um 149.7um
 paint via1
-box -11.08um 42.34um -10.76um 42.78um
+box -6um 153.5um -5.68um 153.94um
 paint m1
-box -11.14um 42.4um -10.7um 42.72um
+box -6.06um 153.56um -5.62um 153.88um
 paint m2
-box -11.05um 42.43um -10.79um 42.69um
+box -5.97um 153.59um -5.71um 153.85um
 paint via1
-box -11.08um 35.32um -10.76um 43.56um
+box -6um 157.17um -5.68um 157.61um
 paint m1
-box -11.68um 42.82um -11.36um 43.26um
-paint m1
-box -11.74um 42.88um -11.3um 43.2um
+box -6.06um 157.23um -5.62um 157.55um
 paint m2
-box -11.65um 42.91um -11.39um 43.17um
+box -5.97um 157.26um -5.71um 157.52um
 paint via1
-box -11.68um 50.06um -11.36um 50.5um
+box -6um 161.8um -5.68um 162.24um
 paint m1
-box -11.74um 50.12um -11.3um 50.44um
+box -6.06um 161.86um -5.62um 162.18um
 paint m2
-box -11.65um 50.15um -11.39um 50.41um
+box -5.97um 161.89um -5.71um 162.15um
 paint via1
-box -11.68um 43.04um -11.36um 51.28um
-paint m1
-box -12.28um 50.54um -11.96um 50.98um
+box -6um 165.95um -5.68um 166.39um
 paint m1
-box -12.34um 50.6um -11.9um 50.92um
+box -6.06um 166.01um -5.62um 166.33um
 paint m2
-box -12.25um 50.63um -11.99um 50.89um
+box -5.97um 166.04um -5.71um 166.3um
 paint via1
-box -12.28um 57.78um -11.96um 58.22um
+box -6um 169.14um -5.68um 169.58um
 paint m1
-box -12.34um 57.84um -11.9um 58.16um
+box -6.06um 169.2um -5.62um 169.52um
 paint m2
-box -12.25um 57.87um -11.99um 58.13um
+box -5.97um 169.23um -5.71um 169.49um
 paint via1
-box -12.28um 50.76um -11.96um 59um
+box -6um 59.61um -5.68um 169.58um
 paint m1
-box -12.88um 58.26um -12.56um 58.7um
+box -6.46um 47.31um -6.14um 47.75um
 paint m1
-box -12.94um 58.32um -12.5um 58.64um
+box -6.52um 47.37um -6.08um 47.69um
 paint m2
-box -12.85um 58.35um -12.59um 58.61um
+box -6.43um 47.4um -6.17um 47.66um
 paint via1
-box -12.88um 67.42um -12.56um 67.86um
+box -6.46um 71.43um -6.14um 71.87um
 paint m1
-box -12.94um 67.48um -12.5um 67.8um
+box -6.52um 71.49um -6.08um 71.81um
 paint m2
-box -12.85um 67.51um -12.59um 67.77um
+box -6.43um 71.52um -6.17um 71.78um
 paint via1
-box -12.88um 58.48um -12.56um 68.64um
+box -6.46um 47.31um -6.14um 71.87um
 paint m1
-box -13.48um 75.14um -13.16um 75.58um
+box -6.92um 31.99um -6.6um 32.43um
 paint m1
-box -13.54um 75.2um -13.1um 75.52um
+box -6.98um 32.05um -6.54um 32.37um
 paint m2
-box -13.45um 75.23um -13.19um 75.49um
+box -6.89um 32.08um -6.63um 32.34um
 paint via1
-box -13.48um 82.86um -13.16um 83.3um
+box -6.92um 83.39um -6.6um 83.83um
 paint m1
-box -13.54um 82.92um -13.1um 83.24um
+box -6.98um 83.45um -6.54um 83.77um
 paint m2
-box -13.45um 82.95um -13.19um 83.21um
+box -6.89um 83.48um -6.63um 83.74um
 paint via1
-box -13.48um 75.36um -13.16um 84.08um
+box -6.92um 31.99um -6.6um 83.83um
 paint m1
-box -14.08um 152.3um -13.76um 152.74um
+box -7.38um 32.47um -7.06um 32.91um
 paint m1
-box -14.14um 152.36um -13.7um 152.68um
+box -7.44um 32.53um -7um 32.85um
 paint m2
-box -14.05um 152.39um -13.79um 152.65um
+box -7.35um 32.56um -7.09um 32.82um
 paint via1
-box -14.08um 221.16um -13.76um 221.6um
+box -7.38um 83.87um -7.06um 84.31um
 paint m1
-box -14.14um 221.22um -13.7um 221.54um
+box -7.44um 83.93um -7um 84.25um
 paint m2
-box -14.05um 221.25um -13.79um 221.51um
+box -7.35um 83.96um -7.09um 84.22um
 paint via1
-box -14.08um 152.52um -13.76um 222.38um
+box -7.38um 32.47um -7.06um 84.31um
 paint m1
-box -14.68um 152.78um -14.36um 153.22um
+box -7.84um 32.95um -7.52um 33.39um
 paint m1
-box -14.74um 152.84um -14.3um 153.16um
+box -7.9um 33.01um -7.46um 33.33um
 paint m2
-box -14.65um 152.87um -14.39um 153.13um
+box -7.81um 33.04um -7.55um 33.3um
 paint via1
-box -14.68um 202.62um -14.36um 203.06um
+box -7.84um 84.35um -7.52um 84.79um
 paint m1
-box -14.74um 202.68um -14.3um 203um
+box -7.9um 84.41um -7.46um 84.73um
 paint m2
-box -14.65um 202.71um -14.39um 202.97um
+box -7.81um 84.44um -7.55um 84.7um
 paint via1
-box -14.68um 153um -14.36um 203.84um
+box -7.84um 32.95um -7.52um 84.79um
 paint m1
-box -15.28um 153.26um -14.96um 153.7um
-paint m1
-box -15.34um 153.32um -14.9um 153.64um
-paint m2
-box -15.25um 153.35um -14.99um 153.61um
-paint via1
-box -15.28um 203.1um -14.96um 203.54um
+box -8.3um 25.22um -7.98um 25.66um
 paint m1
-box -15.34um 203.16um -14.9um 203.48um
+box -8.36um 25.28um -7.92um 25.6um
 paint m2
-box -15.25um 203.19um -14.99um 203.45um
+box -8.27um 25.31um -8.01um 25.57um
 paint via1
-box -15.28um 213um -14.96um 213.44um
+box -8.3um 90.64um -7.98um 91.08um
 paint m1
-box -15.34um 213.06um -14.9um 213.38um
+box -8.36um 90.7um -7.92um 91.02um
 paint m2
-box -15.25um 213.09um -14.99um 213.35um
+box -8.27um 90.73um -8.01um 90.99um
 paint via1
-box -15.28um 153.48um -14.96um 214.22um
+box -8.3um 25.22um -7.98um 91.08um
 paint m1
-box -15.88um 216.84um -15.56um 217.28um
+box -8.76um 39.24um -8.44um 39.68um
 paint m1
-box -15.94um 216.9um -15.5um 217.22um
+box -8.82um 39.3um -8.38um 39.62um
 paint m2
-box -15.85um 216.93um -15.59um 217.19um
+box -8.73um 39.33um -8.47um 39.59um
 paint via1
-box -15.88um 221.64um -15.56um 222.08um
+box -8.76um 76.14um -8.44um 76.58um
 paint m1
-box -15.94um 221.7um -15.5um 222.02um
+box -8.82um 76.2um -8.38um 76.52um
 paint m2
-box -15.85um 221.73um -15.59um 221.99um
+box -8.73um 76.23um -8.47um 76.49um
 paint via1
-box -15.88um 217.06um -15.56um 222.86um
+box -8.76um 39.24um -8.44um 76.58um
 paint m1
-box -16.48um 203.58um -16.16um 204.02um
+box -9.22um 33.43um -8.9um 33.87um
 paint m1
-box -16.54um 203.64um -16.1um 203.96um
+box -9.28um 33.49um -8.84um 33.81um
 paint m2
-box -16.45um 203.67um -16.19um 203.93um
+box -9.19um 33.52um -8.93um 33.78um
 paint via1
-box -16.48um 217.32um -16.16um 217.76um
+box -9.22um 84.83um -8.9um 85.27um
 paint m1
-box -16.54um 217.38um -16.1um 217.7um
+box -9.28um 84.89um -8.84um 85.21um
 paint m2
-box -16.45um 217.41um -16.19um 217.67um
+box -9.19um 84.92um -8.93um 85.18um
 paint via1
-box -16.48um 203.8um -16.16um 218.54um
+box -9.22um 33.43um -8.9um 85.27um
 paint m1
-box -17.08um 153.74um -16.76um 154.18um
+box -9.68um 121.58um -9.36um 122.02um
 paint m1
-box -17.14um 153.8um -16.7um 154.12um
+box -9.74um 121.64um -9.3um 121.96um
 paint m2
-box -17.05um 153.83um -16.79um 154.09um
+box -9.65um 121.67um -9.39um 121.93um
 paint via1
-box -17.08um 204.06um -16.76um 204.5um
+box -9.68um 178.2um -9.36um 178.64um
 paint m1
-box -17.14um 204.12um -16.7um 204.44um
+box -9.74um 178.26um -9.3um 178.58um
 paint m2
-box -17.05um 204.15um -16.79um 204.41um
+box -9.65um 178.29um -9.39um 178.55um
 paint via1
-box -17.08um 153.96um -16.76um 205.28um
+box -9.68um 121.58um -9.36um 178.64um
 paint m1
-box -17.68um 154.22um -17.36um 154.66um
+box -10.14um 122.06um -9.82um 122.5um
 paint m1
-box -17.74um 154.28um -17.3um 154.6um
+box -10.2um 122.12um -9.76um 122.44um
 paint m2
-box -17.65um 154.31um -17.39um 154.57um
+box -10.11um 122.15um -9.85um 122.41um
 paint via1
-box -17.68um 204.54um -17.36um 204.98um
+box -10.14um 178.68um -9.82um 179.12um
 paint m1
-box -17.74um 204.6um -17.3um 204.92um
+box -10.2um 178.74um -9.76um 179.06um
 paint m2
-box -17.65um 204.63um -17.39um 204.89um
+box -10.11um 178.77um -9.85um 179.03um
 paint via1
-box -17.68um 154.44um -17.36um 205.76um
-paint m1
-box -18.28um 154.7um -17.96um 155.14um
+box -10.14um 122.06um -9.82um 179.12um
 paint m1
-box -18.34um 154.76um -17.9um 155.08um
-paint m2
-box -18.25um 154.79um -17.99um 155.05um
-paint via1
-box -18.28um 205.02um -17.96um 205.46um
+box -10.6um 122.54um -10.28um 122.98um
 paint m1
-box -18.34um 205.08um -17.9um 205.4um
+box -10.66um 122.6um -10.22um 122.92um
 paint m2
-box -18.25um 205.11um -17.99um 205.37um
+box -10.57um 122.63um -10.31um 122.89um
 paint via1
-box -18.28um 154.92um -17.96um 206.24um
+box -10.6um 169.62um -10.28um 170.06um
 paint m1
-box -18.88um 155.18um -18.56um 155.62um
-paint m1
-box -18.94um 155.24um -18.5um 155.56um
+box -10.66um 169.68um -10.22um 170um
 paint m2
-box -18.85um 155.27um -18.59um 155.53um
+box -10.57um 169.71um -10.31um 169.97um
 paint via1
-box -18.88um 205.5um -18.56um 205.94um
+box -10.6um 179.16um -10.28um 179.6um
 paint m1
-box -18.94um 205.56um -18.5um 205.88um
+box -10.66um 179.22um -10.22um 179.54um
 paint m2
-box -18.85um 205.59um -18.59um 205.85um
+box -10.57um 179.25um -10.31um 179.51um
 paint via1
-box -18.88um 155.4um -18.56um 206.72um
+box -10.6um 122.54um -10.28um 179.6um
 paint m1
-box -19.48um 155.66um -19.16um 156.1um
+box -11.06um 173.47um -10.74um 173.91um
 paint m1
-box -19.54um 155.72um -19.1um 156.04um
+box -11.12um 173.53um -10.68um 173.85um
 paint m2
-box -19.45um 155.75um -19.19um 156.01um
+box -11.03um 173.56um -10.77um 173.82um
 paint via1
-box -19.48um 205.98um -19.16um 206.42um
+box -11.06um 179.64um -10.74um 180.08um
 paint m1
-box -19.54um 206.04um -19.1um 206.36um
+box -11.12um 179.7um -10.68um 180.02um
 paint m2
-box -19.45um 206.07um -19.19um 206.33um
+box -11.03um 179.73um -10.77um 179.99um
 paint via1
-box -19.48um 155.88um -19.16um 207.2um
+box -11.06um 173.47um -10.74um 180.08um
 paint m1
-box -20.08um 156.14um -19.76um 156.58um
+box -11.52um 123.02um -11.2um 123.46um
 paint m1
-box -20.14um 156.2um -19.7um 156.52um
+box -11.58um 123.08um -11.14um 123.4um
 paint m2
-box -20.05um 156.23um -19.79um 156.49um
+box -11.49um 123.11um -11.23um 123.37um
 paint via1
-box -20.08um 206.46um -19.76um 206.9um
+box -11.52um 180.6um -11.2um 181.04um
 paint m1
-box -20.14um 206.52um -19.7um 206.84um
+box -11.58um 180.66um -11.14um 180.98um
 paint m2
-box -20.05um 206.55um -19.79um 206.81um
+box -11.49um 180.69um -11.23um 180.95um
 paint via1
-box -20.08um 156.36um -19.76um 207.68um
+box -11.52um 123.02um -11.2um 181.04um
 paint m1
-box -20.68um 98.3um -20.36um 98.74um
+box -11.98um 123.5um -11.66um 123.94um
 paint m1
-box -20.74um 98.36um -20.3um 98.68um
+box -12.04um 123.56um -11.6um 123.88um
 paint m2
-box -20.65um 98.39um -20.39um 98.65um
+box -11.95um 123.59um -11.69um 123.85um
 paint via1
-box -20.68um 156.62um -20.36um 157.06um
+box -11.98um 181.08um -11.66um 181.52um
 paint m1
-box -20.74um 156.68um -20.3um 157um
+box -12.04um 181.14um -11.6um 181.46um
 paint m2
-box -20.65um 156.71um -20.39um 156.97um
+box -11.95um 181.17um -11.69um 181.43um
 paint via1
-box -20.68um 98.52um -20.36um 157.84um
+box -11.98um 123.5um -11.66um 181.52um
 paint m1
-box -21.28um 98.78um -20.96um 99.22um
+box -12.44um 123.98um -12.12um 124.42um
 paint m1
-box -21.34um 98.84um -20.9um 99.16um
+box -12.5um 124.04um -12.06um 124.36um
 paint m2
-box -21.25um 98.87um -20.99um 99.13um
+box -12.41um 124.07um -12.15um 124.33um
 paint via1
-box -21.28um 157.1um -20.96um 157.54um
+box -12.44um 181.56um -12.12um 182um
 paint m1
-box -21.34um 157.16um -20.9um 157.48um
+box -12.5um 181.62um -12.06um 181.94um
 paint m2
-box -21.25um 157.19um -20.99um 157.45um
+box -12.41um 181.65um -12.15um 181.91um
 paint via1
-box -21.28um 99um -20.96um 158.32um
-paint m1
-box -21.88um 99.26um -21.56um 99.7um
+box -12.44um 123.98um -12.12um 182um
 paint m1
-box -21.94um 99.32um -21.5um 99.64um
-paint m2
-box -21.85um 99.35um -21.59um 99.61um
-paint via1
-box -21.88um 157.58um -21.56um 158.02um
+box -12.9um 124.46um -12.58um 124.9um
 paint m1
-box -21.94um 157.64um -21.5um 157.96um
+box -12.96um 124.52um -12.52um 124.84um
 paint m2
-box -21.85um 157.67um -21.59um 157.93um
+box -12.87um 124.55um -12.61um 124.81um
 paint via1
-box -21.88um 99.48um -21.56um 158.8um
+box -12.9um 182.04um -12.58um 182.48um
 paint m1
-box -22.48um 90.58um -22.16um 91.02um
-paint m1
-box -22.54um 90.64um -22.1um 90.96um
+box -12.96um 182.1um -12.52um 182.42um
 paint m2
-box -22.45um 90.67um -22.19um 90.93um
+box -12.87um 182.13um -12.61um 182.39um
 paint via1
-box -22.48um 99.74um -22.16um 100.18um
+box -12.9um 124.46um -12.58um 182.48um
 paint m1
-box -22.54um 99.8um -22.1um 100.12um
-paint m2
-box -22.45um 99.83um -22.19um 100.09um
-paint via1
-box -22.48um 158.06um -22.16um 158.5um
+box -13.36um 124.94um -13.04um 125.38um
 paint m1
-box -22.54um 158.12um -22.1um 158.44um
+box -13.42um 125um -12.98um 125.32um
 paint m2
-box -22.45um 158.15um -22.19um 158.41um
+box -13.33um 125.03um -13.07um 125.29um
 paint via1
-box -22.48um 90.8um -22.16um 159.28um
-paint m1
-box -23.08um 83.34um -22.76um 83.78um
+box -13.36um 182.52um -13.04um 182.96um
 paint m1
-box -23.14um 83.4um -22.7um 83.72um
+box -13.42um 182.58um -12.98um 182.9um
 paint m2
-box -23.05um 83.43um -22.79um 83.69um
+box -13.33um 182.61um -13.07um 182.87um
 paint via1
-box -23.08um 91.06um -22.76um 91.5um
+box -13.36um 124.94um -13.04um 182.96um
 paint m1
-box -23.14um 91.12um -22.7um 91.44um
-paint m2
-box -23.05um 91.15um -22.79um 91.41um
-paint via1
-box -23.08um 158.54um -22.76um 158.98um
+box -13.82um 125.42um -13.5um 125.86um
 paint m1
-box -23.14um 158.6um -22.7um 158.92um
+box -13.88um 125.48um -13.44um 125.8um
 paint m2
-box -23.05um 158.63um -22.79um 158.89um
+box -13.79um 125.51um -13.53um 125.77um
 paint via1
-box -23.08um 83.56um -22.76um 159.76um
+box -13.82um 183um -13.5um 183.44um
 paint m1
-box -23.68um 67.9um -23.36um 68.34um
-paint m1
-box -23.74um 67.96um -23.3um 68.28um
+box -13.88um 183.06um -13.44um 183.38um
 paint m2
-box -23.65um 67.99um -23.39um 68.25um
+box -13.79um 183.09um -13.53um 183.35um
 paint via1
-box -23.68um 75.62um -23.36um 76.06um
+box -13.82um 125.42um -13.5um 183.44um
 paint m1
-box -23.74um 75.68um -23.3um 76um
-paint m2
-box -23.65um 75.71um -23.39um 75.97um
-paint via1
-box -23.68um 159.02um -23.36um 159.46um
+box -14.28um 71.91um -13.96um 72.35um
 paint m1
-box -23.74um 159.08um -23.3um 159.4um
+box -14.34um 71.97um -13.9um 72.29um
 paint m2
-box -23.65um 159.11um -23.39um 159.37um
+box -14.25um 72um -13.99um 72.26um
 paint via1
-box -23.68um 68.12um -23.36um 160.24um
-paint m1
-box -24.28um 159.5um -23.96um 159.94um
+box -14.28um 85.31um -13.96um 85.75um
 paint m1
-box -24.34um 159.56um -23.9um 159.88um
+box -14.34um 85.37um -13.9um 85.69um
 paint m2
-box -24.25um 159.59um -23.99um 159.85um
+box -14.25um 85.4um -13.99um 85.66um
 paint via1
-box -24.28um 206.94um -23.96um 207.38um
+box -14.28um 125.9um -13.96um 126.34um
 paint m1
-box -24.34um 207um -23.9um 207.32um
+box -14.34um 125.96um -13.9um 126.28um
 paint m2
-box -24.25um 207.03um -23.99um 207.29um
+box -14.25um 125.99um -13.99um 126.25um
 paint via1
-box -24.28um 159.72um -23.96um 208.16um
+box -14.28um 71.91um -13.96um 126.34um
 paint m1
-box -24.88um 159.98um -24.56um 160.42um
-paint m1
-box -24.94um 160.04um -24.5um 160.36um
-paint m2
-box -24.85um 160.07um -24.59um 160.33um
-paint via1
-box -24.88um 207.42um -24.56um 207.86um
+box -14.74um 33.91um -14.42um 34.35um
 paint m1
-box -24.94um 207.48um -24.5um 207.8um
+box -14.8um 33.97um -14.36um 34.29um
 paint m2
-box -24.85um 207.51um -24.59um 207.77um
+box -14.71um 34um -14.45um 34.26um
 paint via1
-box -24.88um 160.2um -24.56um 208.64um
-paint m1
-box -25.48um 160.46um -25.16um 160.9um
+box -14.74um 85.79um -14.42um 86.23um
 paint m1
-box -25.54um 160.52um -25.1um 160.84um
+box -14.8um 85.85um -14.36um 86.17um
 paint m2
-box -25.45um 160.55um -25.19um 160.81um
+box -14.71um 85.88um -14.45um 86.14um
 paint via1
-box -25.48um 207.9um -25.16um 208.34um
+box -14.74um 126.38um -14.42um 126.82um
 paint m1
-box -25.54um 207.96um -25.1um 208.28um
+box -14.8um 126.44um -14.36um 126.76um
 paint m2
-box -25.45um 207.99um -25.19um 208.25um
+box -14.71um 126.47um -14.45um 126.73um
 paint via1
-box -25.48um 160.68um -25.16um 209.12um
+box -14.74um 33.91um -14.42um 126.82um
 paint m1
-box -26.08um 160.94um -25.76um 161.38um
-paint m1
-box -26.14um 161um -25.7um 161.32um
-paint m2
-box -26.05um 161.03um -25.79um 161.29um
-paint via1
-box -26.08um 208.38um -25.76um 208.82um
+box -15.2um 34.39um -14.88um 34.83um
 paint m1
-box -26.14um 208.44um -25.7um 208.76um
+box -15.26um 34.45um -14.82um 34.77um
 paint m2
-box -26.05um 208.47um -25.79um 208.73um
+box -15.17um 34.48um -14.91um 34.74um
 paint via1
-box -26.08um 161.16um -25.76um 209.6um
+box -15.2um 86.27um -14.88um 86.71um
 paint m1
-box -26.68um 161.42um -26.36um 161.86um
-paint m1
-box -26.74um 161.48um -26.3um 161.8um
+box -15.26um 86.33um -14.82um 86.65um
 paint m2
-box -26.65um 161.51um -26.39um 161.77um
+box -15.17um 86.36um -14.91um 86.62um
 paint via1
-box -26.68um 208.86um -26.36um 209.3um
+box -15.2um 126.86um -14.88um 127.3um
 paint m1
-box -26.74um 208.92um -26.3um 209.24um
+box -15.26um 126.92um -14.82um 127.24um
 paint m2
-box -26.65um 208.95um -26.39um 209.21um
+box -15.17um 126.95um -14.91um 127.21um
 paint via1
-box -26.68um 161.64um -26.36um 210.08um
+box -15.2um 34.39um -14.88um 127.3um
 paint m1
-box -27.28um 161.9um -26.96um 162.34um
+box -15.66um 34.87um -15.34um 35.31um
 paint m1
-box -27.34um 161.96um -26.9um 162.28um
+box -15.72um 34.93um -15.28um 35.25um
 paint m2
-box -27.25um 161.99um -26.99um 162.25um
+box -15.63um 34.96um -15.37um 35.22um
 paint via1
-box -27.28um 209.34um -26.96um 209.78um
+box -15.66um 88.29um -15.34um 88.73um
 paint m1
-box -27.34um 209.4um -26.9um 209.72um
+box -15.72um 88.35um -15.28um 88.67um
 paint m2
-box -27.25um 209.43um -26.99um 209.69um
+box -15.63um 88.38um -15.37um 88.64um
 paint via1
-box -27.28um 162.12um -26.96um 210.56um
-paint m1
-box -1.96um 176.04um -1.64um 176.36um
+box -15.66um 127.34um -15.34um 127.78um
 paint m1
-box -1.96um 175.98um -1.64um 176.42um
-paint m1
-box -2.02um 176.04um -1.58um 176.36um
+box -15.72um 127.4um -15.28um 127.72um
 paint m2
-box -1.93um 176.07um -1.67um 176.33um
+box -15.63um 127.43um -15.37um 127.69um
 paint via1
-box -27.88um 176.04um -1.64um 176.36um
-paint m2
-box -27.88um 179.86um -27.56um 180.3um
+box -15.66um 34.87um -15.34um 127.78um
 paint m1
-box -27.94um 179.92um -27.5um 180.24um
-paint m2
-box -27.85um 179.95um -27.59um 180.21um
-paint via1
-box -27.88um 183.74um -27.56um 184.18um
+box -16.12um 36.89um -15.8um 37.33um
 paint m1
-box -27.94um 183.8um -27.5um 184.12um
+box -16.18um 36.95um -15.74um 37.27um
 paint m2
-box -27.85um 183.83um -27.59um 184.09um
+box -16.09um 36.98um -15.83um 37.24um
 paint via1
-box -27.88um 187.4um -27.56um 187.84um
+box -16.12um 76.62um -15.8um 77.06um
 paint m1
-box -27.94um 187.46um -27.5um 187.78um
+box -16.18um 76.68um -15.74um 77um
 paint m2
-box -27.85um 187.49um -27.59um 187.75um
+box -16.09um 76.71um -15.83um 76.97um
 paint via1
-box -27.88um 191.06um -27.56um 191.5um
+box -16.12um 127.82um -15.8um 128.26um
 paint m1
-box -27.94um 191.12um -27.5um 191.44um
+box -16.18um 127.88um -15.74um 128.2um
 paint m2
-box -27.85um 191.15um -27.59um 191.41um
+box -16.09um 127.91um -15.83um 128.17um
 paint via1
-box -27.88um 195.2um -27.56um 195.64um
+box -16.12um 36.89um -15.8um 128.26um
 paint m1
-box -27.94um 195.26um -27.5um 195.58um
-paint m2
-box -27.85um 195.29um -27.59um 195.55um
-paint via1
-box -27.88um 199.34um -27.56um 199.78um
+box -16.58um 39.72um -16.26um 40.16um
 paint m1
-box -27.94um 199.4um -27.5um 199.72um
+box -16.64um 39.78um -16.2um 40.1um
 paint m2
-box -27.85um 199.43um -27.59um 199.69um
+box -16.55um 39.81um -16.29um 40.07um
 paint via1
-box -27.88um 209.82um -27.56um 210.26um
+box -16.58um 109.57um -16.26um 110.01um
 paint m1
-box -27.94um 209.88um -27.5um 210.2um
+box -16.64um 109.63um -16.2um 109.95um
 paint m2
-box -27.85um 209.91um -27.59um 210.17um
+box -16.55um 109.66um -16.29um 109.92um
 paint via1
-box -27.88um 213.96um -27.56um 214.4um
+box -16.58um 128.3um -16.26um 128.74um
 paint m1
-box -27.94um 214.02um -27.5um 214.34um
+box -16.64um 128.36um -16.2um 128.68um
 paint m2
-box -27.85um 214.05um -27.59um 214.31um
+box -16.55um 128.39um -16.29um 128.65um
 paint via1
-box -27.88um 217.8um -27.56um 218.24um
+box -16.58um 39.72um -16.26um 128.74um
 paint m1
-box -27.94um 217.86um -27.5um 218.18um
-paint m2
-box -27.85um 217.89um -27.59um 218.15um
-paint via1
-box -27.88um 222.12um -27.56um 222.56um
+box -17.04um 128.78um -16.72um 129.22um
 paint m1
-box -27.94um 222.18um -27.5um 222.5um
+box -17.1um 128.84um -16.66um 129.16um
 paint m2
-box -27.85um 222.21um -27.59um 222.47um
+box -17.01um 128.87um -16.75um 129.13um
 paint via1
-box -27.88um 225.3um -27.56um 225.74um
+box -17.04um 183.48um -16.72um 183.92um
 paint m1
-box -27.94um 225.36um -27.5um 225.68um
+box -17.1um 183.54um -16.66um 183.86um
 paint m2
-box -27.85um 225.39um -27.59um 225.65um
+box -17.01um 183.57um -16.75um 183.83um
 paint via1
-box -27.88um 175.98um -27.56um 176.42um
+box -17.04um 139.7um -16.72um 140.14um
 paint m1
-box -27.94um 176.04um -27.5um 176.36um
+box -17.1um 139.76um -16.66um 140.08um
 paint m2
-box -27.85um 176.07um -27.59um 176.33um
+box -17.01um 139.79um -16.75um 140.05um
 paint via1
-box -27.88um 176.2um -27.56um 226.52um
+box -17.04um 128.78um -16.72um 183.92um
 paint m1
-box -28.48um -4.26um -4.84um -3.94um
-paint m2
-box -28.48um 12.42um -28.16um 12.86um
-paint m1
-box -28.54um 12.48um -28.1um 12.8um
-paint m2
-box -28.45um 12.51um -28.19um 12.77um
-paint via1
-box -28.48um 20.14um -28.16um 20.58um
+box -17.5um 129.26um -17.18um 129.7um
 paint m1
-box -28.54um 20.2um -28.1um 20.52um
+box -17.56um 129.32um -17.12um 129.64um
 paint m2
-box -28.45um 20.23um -28.19um 20.49um
+box -17.47um 129.35um -17.21um 129.61um
 paint via1
-box -28.48um 27.86um -28.16um 28.3um
+box -17.5um 183.96um -17.18um 184.4um
 paint m1
-box -28.54um 27.92um -28.1um 28.24um
+box -17.56um 184.02um -17.12um 184.34um
 paint m2
-box -28.45um 27.95um -28.19um 28.21um
+box -17.47um 184.05um -17.21um 184.31um
 paint via1
-box -28.48um 35.58um -28.16um 36.02um
+box -17.5um 140.18um -17.18um 140.62um
 paint m1
-box -28.54um 35.64um -28.1um 35.96um
+box -17.56um 140.24um -17.12um 140.56um
 paint m2
-box -28.45um 35.67um -28.19um 35.93um
+box -17.47um 140.27um -17.21um 140.53um
 paint via1
-box -28.48um 43.3um -28.16um 43.74um
+box -17.5um 129.26um -17.18um 184.4um
 paint m1
-box -28.54um 43.36um -28.1um 43.68um
-paint m2
-box -28.45um 43.39um -28.19um 43.65um
-paint via1
-box -28.48um 51.02um -28.16um 51.46um
+box -17.96um 129.74um -17.64um 130.18um
 paint m1
-box -28.54um 51.08um -28.1um 51.4um
+box -18.02um 129.8um -17.58um 130.12um
 paint m2
-box -28.45um 51.11um -28.19um 51.37um
+box -17.93um 129.83um -17.67um 130.09um
 paint via1
-box -28.48um 58.74um -28.16um 59.18um
+box -17.96um 184.44um -17.64um 184.88um
 paint m1
-box -28.54um 58.8um -28.1um 59.12um
+box -18.02um 184.5um -17.58um 184.82um
 paint m2
-box -28.45um 58.83um -28.19um 59.09um
+box -17.93um 184.53um -17.67um 184.79um
 paint via1
-box -28.48um 68.38um -28.16um 68.82um
+box -17.96um 140.66um -17.64um 141.1um
 paint m1
-box -28.54um 68.44um -28.1um 68.76um
+box -18.02um 140.72um -17.58um 141.04um
 paint m2
-box -28.45um 68.47um -28.19um 68.73um
+box -17.93um 140.75um -17.67um 141.01um
 paint via1
-box -28.48um 76.1um -28.16um 76.54um
+box -17.96um 129.74um -17.64um 184.88um
 paint m1
-box -28.54um 76.16um -28.1um 76.48um
-paint m2
-box -28.45um 76.19um -28.19um 76.45um
-paint via1
-box -28.48um 83.82um -28.16um 84.26um
+box -18.42um 130.22um -18.1um 130.66um
 paint m1
-box -28.54um 83.88um -28.1um 84.2um
+box -18.48um 130.28um -18.04um 130.6um
 paint m2
-box -28.45um 83.91um -28.19um 84.17um
+box -18.39um 130.31um -18.13um 130.57um
 paint via1
-box -28.48um 91.54um -28.16um 91.98um
+box -18.42um 184.92um -18.1um 185.36um
 paint m1
-box -28.54um 91.6um -28.1um 91.92um
+box -18.48um 184.98um -18.04um 185.3um
 paint m2
-box -28.45um 91.63um -28.19um 91.89um
+box -18.39um 185.01um -18.13um 185.27um
 paint via1
-box -28.48um 100.22um -28.16um 100.66um
+box -18.42um 141.14um -18.1um 141.58um
 paint m1
-box -28.54um 100.28um -28.1um 100.6um
+box -18.48um 141.2um -18.04um 141.52um
 paint m2
-box -28.45um 100.31um -28.19um 100.57um
+box -18.39um 141.23um -18.13um 141.49um
 paint via1
-box -28.48um 162.38um -28.16um 162.82um
+box -18.42um 130.22um -18.1um 185.36um
 paint m1
-box -28.54um 162.44um -28.1um 162.76um
-paint m2
-box -28.45um 162.47um -28.19um 162.73um
-paint via1
-box -28.48um 187.88um -28.16um 188.32um
+box -18.88um 130.7um -18.56um 131.14um
 paint m1
-box -28.54um 187.94um -28.1um 188.26um
+box -18.94um 130.76um -18.5um 131.08um
 paint m2
-box -28.45um 187.97um -28.19um 188.23um
+box -18.85um 130.79um -18.59um 131.05um
 paint via1
-box -28.48um 191.54um -28.16um 191.98um
+box -18.88um 185.4um -18.56um 185.84um
 paint m1
-box -28.54um 191.6um -28.1um 191.92um
+box -18.94um 185.46um -18.5um 185.78um
 paint m2
-box -28.45um 191.63um -28.19um 191.89um
+box -18.85um 185.49um -18.59um 185.75um
 paint via1
-box -28.48um 195.68um -28.16um 196.12um
+box -18.88um 141.62um -18.56um 142.06um
 paint m1
-box -28.54um 195.74um -28.1um 196.06um
+box -18.94um 141.68um -18.5um 142um
 paint m2
-box -28.45um 195.77um -28.19um 196.03um
+box -18.85um 141.71um -18.59um 141.97um
 paint via1
-box -28.48um 218.28um -28.16um 218.72um
+box -18.88um 130.7um -18.56um 185.84um
 paint m1
-box -28.54um 218.34um -28.1um 218.66um
-paint m2
-box -28.45um 218.37um -28.19um 218.63um
-paint via1
-box -28.48um 222.6um -28.16um 223.04um
+box -19.34um 131.18um -19.02um 131.62um
 paint m1
-box -28.54um 222.66um -28.1um 222.98um
+box -19.4um 131.24um -18.96um 131.56um
 paint m2
-box -28.45um 222.69um -28.19um 222.95um
+box -19.31um 131.27um -19.05um 131.53um
 paint via1
-box -28.48um -4.32um -28.16um -3.88um
+box -19.34um 185.88um -19.02um 186.32um
 paint m1
-box -28.54um -4.26um -28.1um -3.94um
+box -19.4um 185.94um -18.96um 186.26um
 paint m2
-box -28.45um -4.23um -28.19um -3.97um
+box -19.31um 185.97um -19.05um 186.23um
 paint via1
-box -28.48um -4.1um -28.16um 223.82um
+box -19.34um 142.1um -19.02um 142.54um
 paint m1
-box -1.96um -1.96um -1.64um -1.64um
-paint m1
-box -1.96um -2.02um -1.64um -1.58um
-paint m1
-box -2.02um -1.96um -1.58um -1.64um
+box -19.4um 142.16um -18.96um 142.48um
 paint m2
-box -1.93um -1.93um -1.67um -1.67um
+box -19.31um 142.19um -19.05um 142.45um
 paint via1
-box -29.08um -1.96um -1.64um -1.64um
-paint m2
-box -29.08um -5.76um -2.34um -5.44um
-paint m2
-box -29.08um 5.44um -28.76um 5.88um
+box -19.34um 131.18um -19.02um 186.32um
 paint m1
-box -29.14um 5.5um -28.7um 5.82um
+box -19.8um 0.84um -2.4um 1.16um
 paint m2
-box -29.05um 5.53um -28.79um 5.79um
-paint via1
-box -29.08um 12.9um -28.76um 13.34um
+box -19.8um 6.77um -19.48um 7.21um
 paint m1
-box -29.14um 12.96um -28.7um 13.28um
+box -19.86um 6.83um -19.42um 7.15um
 paint m2
-box -29.05um 12.99um -28.79um 13.25um
+box -19.77um 6.86um -19.51um 7.12um
 paint via1
-box -29.08um 20.62um -28.76um 21.06um
+box -19.8um 13.4um -19.48um 13.84um
 paint m1
-box -29.14um 20.68um -28.7um 21um
+box -19.86um 13.46um -19.42um 13.78um
 paint m2
-box -29.05um 20.71um -28.79um 20.97um
+box -19.77um 13.49um -19.51um 13.75um
 paint via1
-box -29.08um 28.34um -28.76um 28.78um
+box -19.8um 19.55um -19.48um 19.99um
 paint m1
-box -29.14um 28.4um -28.7um 28.72um
+box -19.86um 19.61um -19.42um 19.93um
 paint m2
-box -29.05um 28.43um -28.79um 28.69um
+box -19.77um 19.64um -19.51um 19.9um
 paint via1
-box -29.08um 36.06um -28.76um 36.5um
+box -19.8um 25.7um -19.48um 26.14um
 paint m1
-box -29.14um 36.12um -28.7um 36.44um
+box -19.86um 25.76um -19.42um 26.08um
 paint m2
-box -29.05um 36.15um -28.79um 36.41um
+box -19.77um 25.79um -19.51um 26.05um
 paint via1
-box -29.08um 43.78um -28.76um 44.22um
+box -19.8um 37.37um -19.48um 37.81um
 paint m1
-box -29.14um 43.84um -28.7um 44.16um
+box -19.86um 37.43um -19.42um 37.75um
 paint m2
-box -29.05um 43.87um -28.79um 44.13um
+box -19.77um 37.46um -19.51um 37.72um
 paint via1
-box -29.08um 51.5um -28.76um 51.94um
+box -19.8um 40.2um -19.48um 40.64um
 paint m1
-box -29.14um 51.56um -28.7um 51.88um
+box -19.86um 40.26um -19.42um 40.58um
 paint m2
-box -29.05um 51.59um -28.79um 51.85um
+box -19.77um 40.29um -19.51um 40.55um
 paint via1
-box -29.08um 59.22um -28.76um 59.66um
+box -19.8um 72.39um -19.48um 72.83um
 paint m1
-box -29.14um 59.28um -28.7um 59.6um
+box -19.86um 72.45um -19.42um 72.77um
 paint m2
-box -29.05um 59.31um -28.79um 59.57um
+box -19.77um 72.48um -19.51um 72.74um
 paint via1
-box -29.08um 68.86um -28.76um 69.3um
+box -19.8um 77.1um -19.48um 77.54um
 paint m1
-box -29.14um 68.92um -28.7um 69.24um
+box -19.86um 77.16um -19.42um 77.48um
 paint m2
-box -29.05um 68.95um -28.79um 69.21um
+box -19.77um 77.19um -19.51um 77.45um
 paint via1
-box -29.08um 76.58um -28.76um 77.02um
+box -19.8um 88.77um -19.48um 89.21um
 paint m1
-box -29.14um 76.64um -28.7um 76.96um
+box -19.86um 88.83um -19.42um 89.15um
 paint m2
-box -29.05um 76.67um -28.79um 76.93um
+box -19.77um 88.86um -19.51um 89.12um
 paint via1
-box -29.08um 84.3um -28.76um 84.74um
+box -19.8um 91.6um -19.48um 92.04um
 paint m1
-box -29.14um 84.36um -28.7um 84.68um
+box -19.86um 91.66um -19.42um 91.98um
 paint m2
-box -29.05um 84.39um -28.79um 84.65um
+box -19.77um 91.69um -19.51um 91.95um
 paint via1
-box -29.08um 92.02um -28.76um 92.46um
+box -19.8um 97.75um -19.48um 98.19um
 paint m1
-box -29.14um 92.08um -28.7um 92.4um
+box -19.86um 97.81um -19.42um 98.13um
 paint m2
-box -29.05um 92.11um -28.79um 92.37um
+box -19.77um 97.84um -19.51um 98.1um
 paint via1
-box -29.08um 100.7um -28.76um 101.14um
+box -19.8um 103.9um -19.48um 104.34um
 paint m1
-box -29.14um 100.76um -28.7um 101.08um
+box -19.86um 103.96um -19.42um 104.28um
 paint m2
-box -29.05um 100.79um -28.79um 101.05um
+box -19.77um 103.99um -19.51um 104.25um
 paint via1
-box -29.08um 108.9um -28.76um 109.34um
+box -19.8um 110.05um -19.48um 110.49um
 paint m1
-box -29.14um 108.96um -28.7um 109.28um
+box -19.86um 110.11um -19.42um 110.43um
 paint m2
-box -29.05um 108.99um -28.79um 109.25um
+box -19.77um 110.14um -19.51um 110.4um
 paint via1
-box -29.08um 117.58um -28.76um 118.02um
+box -19.8um 131.66um -19.48um 132.1um
 paint m1
-box -29.14um 117.64um -28.7um 117.96um
+box -19.86um 131.72um -19.42um 132.04um
 paint m2
-box -29.05um 117.67um -28.79um 117.93um
+box -19.77um 131.75um -19.51um 132.01um
 paint via1
-box -29.08um 126.74um -28.76um 127.18um
+box -19.8um 153.98um -19.48um 154.42um
 paint m1
-box -29.14um 126.8um -28.7um 127.12um
+box -19.86um 154.04um -19.42um 154.36um
 paint m2
-box -29.05um 126.83um -28.79um 127.09um
+box -19.77um 154.07um -19.51um 154.33um
 paint via1
-box -29.08um 135.42um -28.76um 135.86um
+box -19.8um 157.65um -19.48um 158.09um
 paint m1
-box -29.14um 135.48um -28.7um 135.8um
+box -19.86um 157.71um -19.42um 158.03um
 paint m2
-box -29.05um 135.51um -28.79um 135.77um
+box -19.77um 157.74um -19.51um 158um
 paint via1
-box -29.08um 144.1um -28.76um 144.54um
+box -19.8um 162.28um -19.48um 162.72um
 paint m1
-box -29.14um 144.16um -28.7um 144.48um
+box -19.86um 162.34um -19.42um 162.66um
 paint m2
-box -29.05um 144.19um -28.79um 144.45um
+box -19.77um 162.37um -19.51um 162.63um
 paint via1
-box -29.08um 162.86um -28.76um 163.3um
+box -19.8um 174.43um -19.48um 174.87um
 paint m1
-box -29.14um 162.92um -28.7um 163.24um
+box -19.86um 174.49um -19.42um 174.81um
 paint m2
-box -29.05um 162.95um -28.79um 163.21um
+box -19.77um 174.52um -19.51um 174.78um
 paint via1
-box -29.08um 169.14um -28.76um 169.58um
+box -19.8um 186.36um -19.48um 186.8um
 paint m1
-box -29.14um 169.2um -28.7um 169.52um
+box -19.86um 186.42um -19.42um 186.74um
 paint m2
-box -29.05um 169.23um -28.79um 169.49um
+box -19.77um 186.45um -19.51um 186.71um
 paint via1
-box -29.08um -2.02um -28.76um -1.58um
+box -19.8um 0.78um -19.48um 1.22um
 paint m1
-box -29.14um -1.96um -28.7um -1.64um
+box -19.86um 0.84um -19.42um 1.16um
 paint m2
-box -29.05um -1.93um -28.79um -1.67um
+box -19.77um 0.87um -19.51um 1.13um
 paint via1
-box -29.08um -5.82um -28.76um -5.38um
+box -19.8um 139.22um -19.48um 139.66um
 paint m1
-box -29.14um -5.76um -28.7um -5.44um
+box -19.86um 139.28um -19.42um 139.6um
 paint m2
-box -29.05um -5.73um -28.79um -5.47um
+box -19.77um 139.31um -19.51um 139.57um
 paint via1
-box -29.08um -5.6um -28.76um 170.36um
-paint m1
-box -29.68um 109.38um -29.36um 109.82um
+box -19.8um 0.78um -19.48um 186.8um
 paint m1
-box -29.74um 109.44um -29.3um 109.76um
-paint m2
-box -29.65um 109.47um -29.39um 109.73um
-paint via1
-box -29.68um 118.06um -29.36um 118.5um
+box -20.26um 47.79um -19.94um 48.23um
 paint m1
-box -29.74um 118.12um -29.3um 118.44um
+box -20.32um 47.85um -19.88um 48.17um
 paint m2
-box -29.65um 118.15um -29.39um 118.41um
+box -20.23um 47.88um -19.97um 48.14um
 paint via1
-box -29.68um 127.22um -29.36um 127.66um
+box -20.26um 53.46um -19.94um 53.9um
 paint m1
-box -29.74um 127.28um -29.3um 127.6um
+box -20.32um 53.52um -19.88um 53.84um
 paint m2
-box -29.65um 127.31um -29.39um 127.57um
+box -20.23um 53.55um -19.97um 53.81um
 paint via1
-box -29.68um 135.9um -29.36um 136.34um
+box -20.26um 65.76um -19.94um 66.2um
 paint m1
-box -29.74um 135.96um -29.3um 136.28um
+box -20.32um 65.82um -19.88um 66.14um
 paint m2
-box -29.65um 135.99um -29.39um 136.25um
+box -20.23um 65.85um -19.97um 66.11um
 paint via1
-box -29.68um 144.58um -29.36um 145.02um
+box -20.26um 72.87um -19.94um 73.31um
 paint m1
-box -29.74um 144.64um -29.3um 144.96um
+box -20.32um 72.93um -19.88um 73.25um
 paint m2
-box -29.65um 144.67um -29.39um 144.93um
+box -20.23um 72.96um -19.97um 73.22um
 paint via1
-box -29.68um 109.6um -29.36um 145.8um
+box -20.26um 47.79um -19.94um 73.31um
 paint m1
 
 # ports
-box -27.88um 226.12um -27.56um 226.52um
+box -20.32um 142.16um -19.18um 142.48um
+paint m2
+box -20.32um 142.16um -19.92um 142.48um
+label TRIM5 c metal2
+port make
+box -20.32um 141.68um -18.72um 142um
+paint m2
+box -20.32um 141.68um -19.92um 142um
+label TRIM4 c metal2
+port make
+box -20.32um 141.2um -18.26um 141.52um
+paint m2
+box -20.32um 141.2um -19.92um 141.52um
+label TRIM3 c metal2
+port make
+box -20.32um 140.72um -17.8um 141.04um
+paint m2
+box -20.32um 140.72um -19.92um 141.04um
+label TRIM2 c metal2
+port make
+box -20.32um 140.24um -17.34um 140.56um
+paint m2
+box -20.32um 140.24um -19.92um 140.56um
+label TRIM1 c metal2
+port make
+box -20.32um 139.76um -16.88um 140.08um
+paint m2
+box -20.32um 139.76um -19.92um 140.08um
+label TRIM0 c metal2
+port make
+box -20.32um 139.28um -19.64um 139.6um
+paint m2
+box -20.32um 139.28um -19.92um 139.6um
+label VREF c metal2
+port make
+box 0.6um 189.66um 1.6um 190.86um
+paint m1
+box 0.6um 190.46um 1.6um 190.86um
 label VDD c metal1
 port make
-box -29.08um 169.96um -28.76um 170.36um
-label VSS c metal1
-port make
-box -28.48um 223.42um -28.16um 223.82um
-label VREF c metal1
-port make
-box -24.28um 207.76um -23.96um 208.16um
-label TRIM0 c metal1
-port make
-box -24.88um 208.24um -24.56um 208.64um
-label TRIM1 c metal1
-port make
-box -25.48um 208.72um -25.16um 209.12um
-label TRIM2 c metal1
-port make
-box -26.08um 209.2um -25.76um 209.6um
-label TRIM3 c metal1
-port make
-box -26.68um 209.68um -26.36um 210.08um
-label TRIM4 c metal1
-port make
-box -27.28um 210.16um -26.96um 210.56um
-label TRIM5 c metal1
+box 171.2um 190.46um 172.2um 190.86um
+label VSS c metal2
 port make
 
 # rules and stream out

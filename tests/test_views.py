@@ -75,23 +75,31 @@ def test_trim_sense_switch_across_its_segment():
 # Changed unit counts reach both views
 # ------------------------------------------------------------------------------
 
+def drawn(circuit, prefix):
+    return [name for name in layout.positions(circuit) if name.startswith(prefix)]
+
+
 def test_fewer_units_show_in_netlist_and_layout():
-    base_text, base_script = views(CASES / "vref_base.toml")
-    fewer_text, fewer_script = views(CASES / "vref_fewer_units.toml")
+    base_text, _ = views(CASES / "vref_base.toml")
+    fewer_text, _ = views(CASES / "vref_fewer_units.toml")
     lvt = "sky130_fd_pr__nfet_01v8_lvt"
     assert len(instances(base_text, lvt)) - len(instances(fewer_text, lvt)) == 10 + 2
-    assert gates(base_script, "nfetlvt") - gates(fewer_script, "nfetlvt") == 10 + 2
+    base = design.expand(design.load(CASES / "vref_base.toml"))
+    fewer = design.expand(design.load(CASES / "vref_fewer_units.toml"))
+    assert len(drawn(base, "MV")) - len(drawn(fewer, "MV")) == 10
+    assert len(drawn(base, "M2_")) - len(drawn(fewer, "M2_")) == 2
 
 
 def test_layout_gates_are_netlist_devices_plus_dummies():
     circuit = design.expand(design.load(CASES / "vref_base.toml"))
     text, script = netlist.spice(circuit), layout.script(circuit)
-    width = layout.dummy_width(circuit)
-    rows = (layout.plan_rows(circuit, layout.NMOS_ROWS, "n", width)
-            + layout.plan_rows(circuit, layout.PMOS_ROWS, "p", width))
+    rows = layout.draw(circuit).rows
     for model, (device_type, _) in layout.TYPES.items():
-        dummies = sum(1 for row in rows for strip in row.strips if strip.name == "DUMMY" and strip.model == model)
+        dummies = sum(1 for row in rows for item in row.items
+                      if item.strip.name == "DUMMY" and item.strip.model == model)
         assert gates(script, device_type) == len(instances(text, model)) + dummies, model
+    names = {line.split()[0][1:] for line in text.splitlines() if line.startswith("X") and "fet" in line}
+    assert set(layout.positions(circuit)) == names
 
 
 # ------------------------------------------------------------------------------
@@ -102,20 +110,44 @@ def test_layout_labels_every_port_and_writes_gds():
     _, script = views(CASES / "vref_base.toml")
     assert "generated" in script.splitlines()[1]
     for port in design.PORTS:
-        assert f"label {port} c metal1" in script
+        assert re.search(rf"^label {port} c metal[12]$", script, re.M), port
     assert "gds write build/gds/vref.gds" in script
     assert script.count("magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1") == 4
+
+
+def label_boxes(script):
+    """Box of every port label, in um."""
+    lines = script.splitlines()
+    boxes = {}
+    for index, line in enumerate(lines):
+        match = re.match(r"label (\S+) c metal[12]$", line)
+        if match:
+            boxes[match.group(1)] = [float(value[:-2]) for value in lines[index - 1].split()[1:]]
+    return boxes
+
+
+def test_ports_sit_on_the_cell_edge_in_routing_order():
+    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+    x1, y1, x2, y2 = (value / 1000 for value in layout.draw(circuit).extent)
+    boxes = label_boxes(layout.script(circuit))
+    assert sorted(boxes) == sorted(design.PORTS)
+    for port in layout.SUPPLY_PORTS:
+        assert boxes[port][3] == pytest.approx(y2), port
+    for port in layout.SIGNAL_PORTS:
+        assert boxes[port][0] == pytest.approx(x1), port
+    heights = [boxes[port][1] for port in layout.SIGNAL_PORTS]
+    assert heights == sorted(heights, reverse=True)
+    assert boxes["VDD"][0] < boxes["VSS"][0]
 
 
 def test_floor_plan_places_every_strip_once():
     for path in (CASES / "vref_base.toml", ROOT / "designs" / "vref.toml"):
         circuit = design.expand(design.load(path))
-        width = layout.dummy_width(circuit)
-        rows = (layout.plan_rows(circuit, layout.NMOS_ROWS, "n", width)
-                + layout.plan_rows(circuit, layout.PMOS_ROWS, "p", width))
-        placed = [strip.name for row in rows for strip in row.strips if strip.name != "DUMMY"]
+        rows = layout.draw(circuit).rows
+        placed = [item.strip.name for row in rows for item in row.items if item.strip.name != "DUMMY"]
         assert sorted(placed) == sorted(strip.name for strip in circuit.strips), path
-        assert sum(all(strip.name == "DUMMY" for strip in row.strips) for row in rows) == 4, path
+        assert [row.name for row in rows].count("dummy bottom") == 2, path
+        assert [row.name for row in rows].count("dummy top") == 2, path
 
 
 def test_strip_left_out_of_floor_plan_stops_layout():
@@ -125,46 +157,91 @@ def test_strip_left_out_of_floor_plan_stops_layout():
         layout.script(circuit)
 
 
+def centroid(places, names):
+    xs, ys = zip(*(places[name] for name in names))
+    return sum(xs) / len(xs), sum(ys) / len(ys)
+
+
+def test_core_devices_share_one_centroid():
+    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+    places = layout.positions(circuit)
+    m2 = centroid(places, drawn(circuit, "M2_"))
+    assert centroid(places, drawn(circuit, "M1_")) == pytest.approx(m2, abs=0.01)
+    m4 = centroid(places, drawn(circuit, "M4"))
+    assert centroid(places, drawn(circuit, "M3")) == pytest.approx(m4, abs=0.01)
+    assert m2 == pytest.approx(m4, abs=0.01)
+
+
 def test_mirror_branches_share_one_centroid():
-    # two stacks to a row, MP1 in the outer rows and the output stacks in the middle
-    circuit = design.expand(design.load(CASES / "vref_base.toml"))
-    rows = layout.mirror_rows(circuit)
-    assert [len(row) for row in rows] == [2] * 5
-    assert rows[0][0].startswith("MP1_") and rows[-1][-1].startswith("MP1_")
-    assert all(name.startswith("MPO_") for name in rows[2])
-    for branch in layout.BRANCHES:
-        places = [(index, slot) for index, row in enumerate(rows) for slot, name in enumerate(row)
-                  if name.startswith(f"{branch}_")]
-        assert sum(index for index, _ in places) / len(places) == pytest.approx(2.0), branch
-        assert sum(slot for _, slot in places) / len(places) == pytest.approx(0.5), branch
+    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+    places = layout.positions(circuit)
+    middle = centroid(places, [name for name in places if name.startswith("MP")])
+    for branch in ("MP1_", "MP2_", "MP3_", "MPO_"):
+        assert centroid(places, drawn(circuit, branch)) == pytest.approx(middle, abs=0.01), branch
 
 
-def test_pmos_rows_are_no_wider_than_nmos_rows():
-    circuit = design.expand(design.load(CASES / "vref_base.toml"))
-    width = layout.dummy_width(circuit)
-    nrows = layout.plan_rows(circuit, layout.NMOS_ROWS, "n", width)
-    prows = layout.plan_rows(circuit, layout.PMOS_ROWS, "p", width)
-    assert max(map(layout.row_width, prows)) <= max(map(layout.row_width, nrows))
+def test_segment_halves_sit_about_the_middle_of_the_array():
+    # a linear gradient then moves each segment as much as the whole chain
+    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+    places = layout.positions(circuit)
+    core = centroid(places, drawn(circuit, "M2_"))
+    pieces = design.load_pieces(circuit.design)
+    for bit in range(1, design.BITS):
+        names = [name for piece in pieces if piece.bit == bit for name in drawn(circuit, f"{piece.name}_")]
+        assert len(names) == 2 ** bit
+        assert centroid(places, names) == pytest.approx(core, abs=0.01), bit
+    chain = centroid(places, drawn(circuit, "MV"))
+    assert chain == pytest.approx(core, abs=1.0)
 
 
-def test_row_end_dummies_are_short_only_in_pmos_array():
-    circuit = design.expand(design.load(CASES / "vref_base.toml"))
-    width = layout.dummy_width(circuit)
-    for polarity, plan in (("n", layout.NMOS_ROWS), ("p", layout.PMOS_ROWS)):
-        for row in layout.plan_rows(circuit, plan, polarity, width):
-            if row.strips[1].name == "DUMMY":
+def test_load_pieces_keep_every_unit_in_chain_order():
+    pieces = design.load_pieces(design.load(ROOT / "designs" / "vref.toml"))
+    assert pieces[0].nodes[0] == "VREF" and pieces[-1].nodes[-1] == "VSS"
+    for first, second in zip(pieces, pieces[1:]):
+        assert first.nodes[-1] == second.nodes[0]
+    assert sum(piece.count for piece in pieces if piece.part in ("low", "high")) == 129
+    assert [piece.count for piece in pieces if piece.part == "low"] == [17, 17, 17, 13]
+    assert [piece.count for piece in pieces if piece.part == "high"] == [14, 17, 17, 17]
+    assert max(piece.count for piece in pieces) <= design.ROW_UNITS
+
+
+def test_rows_end_in_dummies_and_dummy_rows_span_the_array():
+    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+    nrows, prows, width = layout.plan(circuit)
+    for polarity, rows in (("n", nrows), ("p", prows)):
+        for row in rows:
+            first, last = row.items[0], row.items[-1]
+            if row.name.startswith("dummy"):
+                step = layout.island_length(first.strip) + layout.nm(layout.ISLAND_GAP)
+                assert first.x < step and width - (last.x + layout.island_length(last.strip)) < step
                 continue
-            for end, inner in ((row.strips[0], row.strips[1]), (row.strips[-1], row.strips[-2])):
-                assert end.name == "DUMMY" and end.model == inner.model and end.w == inner.w
-                assert end.l == (inner.l if polarity == "n" else min(inner.l, layout.PMOS_END_L))
+            for end, inner in ((first, row.items[1]), (last, row.items[-2])):
+                assert end.strip.name == "DUMMY" and end.strip.model == inner.strip.model, row.name
+                if polarity == "p":
+                    assert end.strip.l == min(inner.strip.l, layout.PMOS_END_L)
+    assert max(row.items[-1].x + layout.island_length(row.items[-1].strip) for row in prows) <= width
+
+
+def test_rings_are_contacted_along_their_length():
+    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+    script = layout.script(circuit)
+    contacts = len(re.findall(r"^paint mcon$", script, re.M))
+    drawing = layout.draw(circuit)
+    x1, y1, x2, y2 = drawing.extent
+    perimeter = 2 * ((x2 - x1) + (y2 - y1)) / 1000
+    assert contacts > 2 * perimeter / layout.RING_CONTACT * 0.8
+
+
+def test_area_meets_the_goal():
+    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+    assert layout.area(circuit) <= 40000
 
 
 def test_lvt_copy_and_hvt_pull_up_keep_to_their_own_rows():
     circuit = design.expand(design.load(CASES / "vref_base.toml"))
-    rows = layout.group(circuit, "pullup")
-    kinds = [{name.rstrip("0123456789") for name in row} for row in rows]
-    assert {"SUQ"} in kinds and {"SUPU"} in kinds
-    assert all(len(kind) == 1 for kind in kinds)
+    rows = [[item.strip.name for item in row.items] for row in layout.draw(circuit).rows]
+    assert not any(any(name.startswith("SUQ") for name in row) and any(name.startswith("SUPU") for name in row)
+                   for row in rows)
 
 
 def test_inner_nodes_are_labelled_with_their_netlist_names():

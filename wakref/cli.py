@@ -54,6 +54,33 @@ def size(args):
     print(f"wrote {args.design} and {args.report}/")
 
 
+def antenna(args):
+    from . import antenna as antennas
+    result = antennas.check(args.gds, args.cell)
+    for violation in result.violations:
+        print(f"{args.cell}: {violation.line()}")
+    count = len(result.violations)
+    warnings = f" ({result.extraction_warnings} extraction warnings)" if result.extraction_warnings else ""
+    print(f"{args.cell}: {count} antenna violation{'' if count == 1 else 's'}{warnings}")
+    return 1 if count else 0
+
+
+def gradient(args):
+    from . import gradient as gradients
+    from . import layout as layouts
+    circuit = designs.expand(designs.load(args.design))
+    outcome = gradients.check(args.label, circuit, layouts.positions(circuit), args.netlist, args.workers)
+    print(gradients.console(outcome))
+    command = f"wakref gradient --label {args.label}" + "".join(
+        f" --{key} {value}" for key, value, default in (("design", args.design, "designs/vref.toml"),
+                                                        ("netlist", args.netlist, gradients.NETLIST))
+        if value != default)
+    write(args.report or gradients.REPORTS / f"{args.label}.md", gradients.report(outcome, command))
+    if not outcome.agreed:
+        raise gradients.GradientError("the gate sources do not agree with delvto, so the figures are not trusted")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -86,13 +113,26 @@ def main(argv=None):
     step.add_argument("--report", default="runs/size")
     step.set_defaults(run=size)
 
+    step = commands.add_parser("antenna", help="check the antenna rules of a GDS cell with Magic")
+    step.add_argument("--gds", default="build/gds/vref.gds")
+    step.add_argument("--cell", default="vref")
+    step.set_defaults(run=antenna)
+
+    step = commands.add_parser("gradient", help="trim vref again under a threshold gradient along x and y")
+    step.add_argument("--label", required=True, help="name of the run folder and of the report")
+    step.add_argument("--design", default="designs/vref.toml")
+    step.add_argument("--netlist", default="build/extracted/vref.spice")
+    step.add_argument("--report", help="default runs/gradient/LABEL.md")
+    step.add_argument("--workers", type=int, default=2)
+    step.set_defaults(run=gradient)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except WakrefError as error:
         print(f"wakref: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

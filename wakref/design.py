@@ -17,6 +17,9 @@ from .files import kind_name, read_toml
 GAP = 0.30
 TAP = 0.45
 
+# units in a full row of the NMOS array
+ROW_UNITS = 17
+
 PORTS = ["VDD", "VSS", "VREF"] + [f"TRIM{bit}" for bit in range(6)]
 BITS = 6
 
@@ -190,7 +193,63 @@ def parallel_islands(name, count, outer, inner):
     return islands
 
 
-def expand(design, row_units=17, stack_row_units=6):
+def single_islands(name, count, source, drain):
+    """Parallel units one to an island, so that they can be placed apart."""
+    return [(f"{name}_{index + 1}", [source, drain], [1]) for index in range(count)]
+
+
+@dataclasses.dataclass
+class Piece:
+    """One island of the load chain and the part of the floor plan it belongs to."""
+
+    name: str
+    nodes: list
+    count: int
+    part: str
+    bit: int = None
+
+
+def row_runs(units, row_units):
+    """Full rows of row_units, then what is left."""
+    runs = [row_units] * (units // row_units)
+    return runs + [units % row_units] if units % row_units else runs
+
+
+def load_pieces(design, row_units=ROW_UNITS):
+    """Islands of the load chain in chain order, from VREF down to VSS.
+
+    The fixed part is halved, one half below the core and one above, with the
+    shorter row of each half next to the core. Each segment of two units or
+    more is halved the same way, so that a linear gradient leaves the centroid
+    of the segment, and with it the trim step, where it is for the whole chain."""
+    fixed, segments = design["load"]["fixed"], design["load"]["segments"]
+    if fixed < 2:
+        raise DesignError("[load] fixed needs at least 2 units, one for each half of the array")
+    low = fixed // 2
+    runs = [(count, "low", None) for count in row_runs(low, row_units)]
+    runs += [(count, "high", None) for count in reversed(row_runs(fixed - low, row_units))]
+    ends = {len(runs) - 1: "T5"}
+    for index, count in enumerate(segments):
+        bit = BITS - 1 - index
+        if count > 1:
+            runs += [(count // 2, "a", bit), (count - count // 2, "b", bit)]
+        else:
+            runs.append((count, "lsb", bit))
+        ends[len(runs) - 1] = f"T{bit - 1}" if bit else "VSS"
+
+    pieces, node, cuts = [], "VREF", 0
+    for index, (count, part, bit) in enumerate(runs):
+        if index in ends:
+            end = ends[index]
+        else:
+            cuts += 1
+            end = f"MV_CUT{cuts}"
+        pieces.append(Piece(f"MV{index + 1}", [node, end], count, part, bit))
+        node = end
+    return pieces
+
+
+def expand(design, stack_row_units=6):
     unit, punit = design["unit"], design["pmos_unit"]
     core = design["core"]
     if core["m4"]["series"] < 3:
@@ -219,21 +278,21 @@ def expand(design, row_units=17, stack_row_units=6):
     # of about 0.2 V cannot hold the saturation voltages of a self-cascode.
     # The diode M1C stacked on it sets GC, the gate of the cascode M2C, so
     # that the drain of M2 sits near G12 and M1 and M2 see nearly one V_DS.
-    for name, count, outer, inner, gate in (
-        ("M2", core["m2"]["parallel"], "X", "D2", "G12"),
+    # M1, M1C and M2C are single units, so that the floor plan can place them
+    # apart about the common centroid of the M2 pairs.
+    for island, nodes, counts in parallel_islands("M2", core["m2"]["parallel"], "X", "D2"):
+        nunit(island, "G12", nodes, counts)
+    for name, count, source, drain, gate in (
         ("M1", core["m1"]["parallel"], "VSS", "G12", "G12"),
         ("M1C", core["m1c"]["parallel"], "G12", "GC", "GC"),
         ("M2C", core["m2c"]["parallel"], "D2", "GP", "GC"),
     ):
-        for island, nodes, counts in parallel_islands(name, count, outer, inner):
+        for island, nodes, counts in single_islands(name, count, source, drain):
             nunit(island, gate, nodes, counts)
 
     # load chain, from VREF down to the LSB segment at VSS
-    segments = design["load"]["segments"]
-    taps = ["VREF"] + [f"T{BITS - 1 - index}" for index in range(BITS)] + ["VSS"]
-    counts = [design["load"]["fixed"]] + segments
-    for index, (nodes, run) in enumerate(split_chain("MV", taps, counts, row_units)):
-        nunit(f"MV{index + 1}", "VREF", nodes, run)
+    for piece in load_pieces(design):
+        nunit(piece.name, "VREF", piece.nodes, [piece.count])
 
     # trim switches and inverters
     switch, inverter = design["switch"], design["inverter"]
