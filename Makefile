@@ -28,7 +28,7 @@ CONFIG   := signoff/wakref.toml
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: design signoff views antenna test fit size lock clean venv
+.PHONY: design signoff views antenna test fit size optimize-check lock clean venv
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -42,6 +42,7 @@ signoff: views antenna
 test: venv
 	$(PYTHON) -m pytest -q tests || { status=$$?; \
 	  [ $$status -ne 5 ] || echo "pytest collected no tests" >&2; exit $$status; }
+	$(MAKE) --no-print-directory optimize-check
 	$(MAKE) --no-print-directory signoff
 
 # ------------------------------------------------------------------------------
@@ -69,6 +70,16 @@ fit: venv
 
 size: venv
 	$(WAKREF) size
+
+# ------------------------------------------------------------------------------
+# Width and capacitor study
+# ------------------------------------------------------------------------------
+
+# The study rewrites runs/optimize and is run by hand (runs/optimize/README.md).
+# Its first trial is simulated again in build/optimize/check, on one core in
+# about 3 min, and must agree with runs/optimize/trials.csv.
+optimize-check: venv
+	$(WAKREF) optimize --check 1
 
 # ------------------------------------------------------------------------------
 # Views

@@ -14,13 +14,15 @@ ACM fit of the unit devices
 ``designs/fit.toml``, following the definitions of the ACM model rather than a
 curve fit. Equation numbers refer to "Nanopower, Sub-1 V, CMOS Voltage
 References with Digitally-Trimmable Temperature Coefficient". Only W and L are
-taken from the unit tables of ``designs/vref.toml``, 4/8.5 µm for the NMOS
+taken from the unit tables of ``designs/vref.toml``, 4.5/8.5 µm for the NMOS
 unit M_U and 0.42/20 µm for the PMOS unit, of which the mirror stacks four in
 series (*vref voltage reference*, Section 1). The sizing uses the NMOS fit
 only. The dc bench takes I_SQ of the PMOS fit for the saturation voltages of
 the mirror stacks (*Testbenches of vref*, Section 1.1). The PMOS fit was run
 again at 0.42/20 µm when the mirror changed, and the NMOS results of that run
-are the same as before to the last digit.
+are the same as before to the last digit. The whole fit was run again at
+4.5/8.5 µm when the noise study chose that width (*vref voltage reference*,
+Section 4), and the tables below are from that run.
 
 Each device and corner is one ngspice run on the kit's combined library, at
 temperatures from -20 to 80 °C in 10 °C steps. One gate source is swept from 0
@@ -91,33 +93,33 @@ units at tt are given in the following table, with I_SQ, V_T and the slope facto
 =======================  =================  =================
 parameter                ``nfet_01v8_lvt``  ``pfet_01v8_lvt``
 =======================  =================  =================
-unit W/L                 4/8.5 µm           0.42/20 µm
-I_SQ                     105.3 nA           13.2 nA
-V_T                      439.2 mV           398.4 mV
-n, diode                 1.090              1.220
-n_weak                   1.182              1.435
-n_chain                  1.136              not run
+unit W/L                 4.5/8.5 µm         0.42/20 µm
+I_SQ                     102.6 nA           13.2 nA
+V_T                      436.5 mV           398.4 mV
+n, diode                 1.085              1.220
+n_weak                   1.172              1.435
+n_chain                  1.127              not run
 sigma                    0.0074             0.0004
-V0                       566.5 mV           812.5 mV
-k_VT                     -125.8 mV          -408.1 mV
-quadratic term of V_T    0.150 µV/K²        1.724 µV/K²
-residual, median         2.57 %             6.78 %
-residual, worst point    10.23 %            20.18 %
-I_SQ, full-curve fit     209.0 nA           55.3 nA
-n, full-curve fit        1.386              1.833
+V0                       565.0 mV           812.5 mV
+k_VT                     -127.0 mV          -408.1 mV
+quadratic term of V_T    0.142 µV/K²        1.724 µV/K²
+residual, median         2.88 %             6.78 %
+residual, worst point    11.19 %            20.18 %
+I_SQ, full-curve fit     206.2 nA           55.3 nA
+n, full-curve fit        1.382              1.833
 =======================  =================  =================
 
 I_SQ and V_T of the NMOS unit at tt and 30 °C are compared in
 ``tests/test_fit.py`` with a separate run of five operating points at
-V_DS = U_T/2. The current at V_G = V_T gives 105.27 nA against the fitted
-105.25 nA, and g_m/I_D at V_T, from ±0.5 mV about it, is 0.531 of its value at
+V_DS = U_T/2. The current at V_G = V_T gives 102.60 nA against the fitted
+102.58 nA, and g_m/I_D at V_T, from ±0.5 mV about it, is 0.531 of its value at
 V_G = 0 (test output of the run above).
 
 3. Extractions against swept levels
 ===================================
 
 Each extraction is judged by the model check, which compares equation (11)
-with the level at which one 4/8.5 µm unit diode, fed by an ideal current
+with the level at which one 4.5/8.5 µm unit diode, fed by an ideal current
 i_F S I_SQ(T) that follows the I_SQ(T) of the same extraction, has zero slope
 at 27 °C. The figures at tt are given in the following table, from
 ``runs/fit/variants.md`` (``python3 runs/fit/variants.py``), which lists all
@@ -126,14 +128,14 @@ five corners.
 =============================================  ========  =======  =========  ==============  =======  =======
 extraction                                     I_SQ      n        k_VT       equation (11)   swept    ratio
 =============================================  ========  =======  =========  ==============  =======  =======
-full curve at V_DS = 1 V, levels 0.01 to 20    207.3 nA  1.389    -138.3 mV  19.93           25.05    0.796
-0.531 point, n of the weak-inversion slope     103.6 nA  1.182    -125.8 mV  21.89           23.05    0.950
-0.531 point, n from the diode sweep            103.6 nA  1.089    -125.8 mV  24.66           23.05    1.070
+full curve at V_DS = 1 V, levels 0.01 to 20    202.7 nA  1.383    -139.6 mV  20.30           25.23    0.805
+0.531 point, n of the weak-inversion slope     101.0 nA  1.172    -127.0 mV  22.47           23.17    0.970
+0.531 point, n from the diode sweep            101.0 nA  1.085    -127.0 mV  25.15           23.17    1.085
 =============================================  ========  =======  =========  ==============  =======  =======
 
 I_SQ and n in this table are taken at 27 °C from a quadratic in T through the
-fitted points. The tool's extraction is the last row. It lands within 7.2 % at
-every corner (1.069 to 1.072). The same check at a second geometry of the same
+fitted points. The tool's extraction is the last row. It lands within 8.6 % at
+every corner (1.083 to 1.086). The same check at a second geometry of the same
 model bin, 2/16 µm, gives 1.014 to 1.019 at the five corners
 (``runs/fit/second_geometry.md``, ``python3 runs/fit/second_geometry.py``).
 The model check runs in CI at every corner (``tests/test_zero_tc.py``), with

@@ -281,8 +281,8 @@ given in the sign-off report of the closing run.
      - Patch
      - Must fail
    * - ``m4_halved``
-     - M4 of 16 series units instead of 33 in ``designs/vref.toml``, which
-       raises the core current about 5.8 times by equations (14) and (17)
+     - M4 of 15 series units instead of 30 in ``designs/vref.toml``, which
+       raises the core current about 5.2 times by equations (14) and (17)
      - ``spec:tc_trimmed``
    * - ``startup_removed``
      - The injectors SUI1, SUI2 and SUI3 left out by the design generator, so

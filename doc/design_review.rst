@@ -195,9 +195,9 @@ plan.
      - Result
    * - Halved M4
      - The core current rises 4.8 to 5.2 times on the paper's counts
-       (``tests/test_size.py``), and about 5.8 times on this design by
+       (``tests/test_size.py``), and about 5.2 times on this design by
        equations (14) and (17), so ``spec:tc_trimmed`` fails at any trim
-       code. The fault ``m4_halved`` (M4 of 16 instead of 33 units) is
+       code. The fault ``m4_halved`` (M4 of 15 instead of 30 units) is
        caught by ``spec:tc_trimmed`` in the faults of ``signoff run
        signoff/wakref.toml``.
    * - Headroom at 1.2 V, ss, -20 °C
@@ -209,14 +209,14 @@ plan.
        Section 1). The own row ``headroom`` covers it at every corner.
    * - Area
      - The review estimated about 27,000 µm² with dummies, rings and
-       wiring, before the MIM capacitor. The drawn block is 37,264 µm²,
-       including the four MIM tiles over the NMOS array (``signoff run
+       wiring, before the MIM capacitor. The drawn block is 39,271 µm²,
+       including the 48 MIM tiles over both arrays (``signoff run
        signoff/wakref.toml``), against the limit of 50,000 µm².
    * - Noise
      - The gate capacitance of M_V places a pole near 1 kHz. White noise was
        estimated near 50 µVrms and flicker noise 10 to 20 µVrms, so the
        noise study decides whether the MIM capacitor earns its area. The
-       noise bench gives 101.3 to 116.1 µVrms with the four MIM tiles
+       noise bench gives 82.3 to 87.8 µVrms with 48 MIM tiles
        (closing run of Section 5), well above that estimate.
    * - CI time
      - Fits within 60 minutes, with little slack once the zero-TC sweep,
@@ -322,7 +322,7 @@ They are given in the following table.
        (Section 5). A stack of four units at fs and 80 °C runs at
        V_SG = 0.297 V at 1.5 nA and its current at 0.3 V of V_SD lies
        within 0.3 % of that at 0.5 V (``python3
-       runs/probes/headroom/stack.py``), and the tc bench gives 30.95 ppm/°C
+       runs/probes/headroom/stack.py``), and the tc bench gives 24.66 ppm/°C
        at fs_cold in the closing run of Section 5.
    * - Leakage of the start-up injectors
      - With injectors of L = 1 µm, the dc bench of an earlier sign-off run
@@ -363,11 +363,14 @@ miss that led to them.
        levels 5 to 50, sigma from the V_DS dependence. The check is split
        into a model check (one unit) and a circuit check (the chain fed by
        the core, with the chain's n and the core's temperature law). I_SQ
-       is now 105.3 nA at tt and 30 °C (*ACM fit of the unit devices*).
-     - ``tests/test_zero_tc.py`` in CI: model check 1.069 to 1.072 at the
-       five corners, against 15 %. The circuit check gave 0.999 to 1.014 on
-       the cascoded core of commit 7363c8a; on the core of this design it
-       gives 1.159 to 1.210 and is a listed miss (Section 5). The
+       is now 102.6 nA at tt and 30 °C at the 4.5 µm unit (*ACM fit of the unit
+       devices*).
+     - ``tests/test_zero_tc.py`` in CI: model check 1.083 to 1.086 at the
+       five corners on the fit of the 4.5 µm unit (1.069 to 1.072 on that
+       of the 4 µm unit), against 15 %. The circuit check gave 0.999 to 1.014 on
+       the cascoded core of commit 7363c8a and 1.159 to 1.210 on the core
+       before the noise study (Section 5), a listed miss then. On the core
+       of this design it gives 0.948 to 0.989 and is met. The
        second geometry, 2/16 µm, gives 1.014 to 1.019 outside CI
        (``runs/fit/second_geometry.md``). ``tests/test_extract.py`` recovers
        I_SQ, n and sigma within 1 % from synthetic curves, and
@@ -397,9 +400,12 @@ found four cases beside DR-12 of *Design review of the architecture*. Every
 binding row still passed at the five corners, so they were weaknesses that
 the corners without mismatch did not show. The design was reworked and sized
 again by ``wakref size``, and the rows below name the figures of the reworked
-design with the run that made each. The closing run is ``signoff run
-signoff/wakref.toml`` on the extracted netlist of this commit, which ends in
-``SIGNOFF OPEN`` with only the rows of ``fuse_read`` open.
+design of commit f7b7c85 with the run that made each, except where a row
+names this design. The design was then laid out again (Section 6) and given
+the unit width and capacitor of the noise study (Section 7). The table after
+the rows gives the closing run ``signoff run signoff/wakref.toml`` on the
+extracted netlist of this commit, which ends in ``SIGNOFF OPEN`` with only
+the rows of ``fuse_read`` open.
 
 .. list-table::
    :header-rows: 1
@@ -451,13 +457,15 @@ signoff/wakref.toml`` on the extracted netlist of this commit, which ends in
      - ``tests/test_size.py`` (the conversion by hand, a code just past
        the room, garbled input), and the 200-sample report
        ``runs/mc/README.md`` (``python3 runs/mc/mc.py --samples 200 --seed
-       2412 --cores 6``, extracted netlist, tt): codes from 0 to 48, mean 29.5, standard deviation 9.27 codes,
-       one sample clamped at code 0 (seed 24120156), trimmed TC median
-       27.3 ppm/°C and worst 49.0 ppm/°C at that sample, none over 50. The
-       spread is 1.44 times the 6.44 codes that the sizing converts from 40
-       samples of the untrimmed slope, so four standard deviations, 37
-       codes, do not fit on either side of the nominal code 29. This stands
-       as a miss in ``signoff/pending``.
+       2412 --cores 4``, extracted netlist of this design, tt): codes from 9
+       to 51, mean 31.4, standard deviation 8.17 codes, no sample clamped,
+       trimmed TC median 24.5 ppm/°C and worst 31.5 ppm/°C (seed 24120020),
+       none over 50. The spread is 1.17 times the 7.00 codes that the sizing
+       converts from 40 samples of the untrimmed slope, so four standard
+       deviations, 32.7 codes, do not quite fit on either side of the
+       nominal code 30. This stands as a miss in ``signoff/pending``. The
+       same report on the design before the noise study gave 9.27 codes and
+       one sample clamped at code 0.
    * - Start-up current after start-up
      - The VREF-gated pull-up stayed on and drew 7.99 nA of 30.99 nA at ff,
        80 °C, 1.8 V and code 31 on the schematic of the former design
@@ -489,12 +497,14 @@ signoff/wakref.toml`` on the extracted netlist of this commit, which ends in
        explanation is withdrawn.
      - The reworked core stacks M1c on M1 and gives M1 and M2 nearly one
        V_DS (V(D2) 16 to 25 mV above V(G12) at 1.2 V). Its zero-TC level
-       is 18.14 at tt (*Sizing of vref*, Section 2), and it delivers 0.78
-       to 0.88 of the predicted current from -20 to 80 °C (``python3
+       was 18.14 at tt with the 4 µm unit and is 19.83 after the noise
+       study (*Sizing of vref*, Section 2), and it delivers 0.92 to 0.94 of
+       the predicted current from -20 to 80 °C (``python3
        runs/hand/core_current.py``).
      - The sizing run of ``runs/size/README.md``. The circuit check of
-       ``tests/test_zero_tc.py`` misses on this core, 1.159 to 1.210
-       against 15 %, and is a listed miss in ``signoff/pending``.
+       ``tests/test_zero_tc.py`` missed on that core, 1.159 to 1.210
+       against 15 %. On the core sized after the noise study (M4 of 30
+       units, 4.5 µm unit) it gives 0.948 to 0.989 and is met.
    * - Restart with SUK high (found in this work)
      - Once the loop runs, SUQ holds SUK at VDD and both start-up switches
        are off. A loop that dies while the supply stays up leaves SUK high,
@@ -514,23 +524,22 @@ temperatures of the corner's dc runs.
 ==========  ========  ========  ========  ========  ========  ========  =========
 figure      tt        ss_cold   ff_hot    sf_hot    fs_cold   sf_cold   limit
 ==========  ========  ========  ========  ========  ========  ========  =========
-tc, ppm/°C  28.06     28.35     27.13     28.42     30.95     26.66     50
-trim code   29        28        29        30        25        31
-line, %/V   0.311     0.313     0.337     0.324     0.354     0.407     0.5
-VDD min, V  0.84      1.01      0.79      0.84      0.94      1.02      1.2
-IDD, nA     15.09     14.86     15.35     15.04     15.24     15.04     120
-noise, µV   109.1     104.9     112.4     116.1     101.3     105.8     150
-start, ms   4.15      5.76      3.46      3.57      5.41      5.16      10
-headroom    49.5      67.5      31.4      21.7      77.5      21.7      ≥ 0 mV
+tc, ppm/°C  21.11     23.87     23.11     21.70     24.66     24.39     50
+trim code   30        30        31        31        28        32
+line, %/V   0.237     0.239     0.261     0.247     0.273     0.307     0.5
+VDD min, V  0.87      1.04      0.81      0.87      0.96      1.05      1.2
+IDD, nA     23.41     23.08     23.77     23.38     23.53     23.38     120
+noise, µV   84.4      83.7      87.1      87.8      82.3      85.3      150
+start, ms   3.52      4.87      3.02      3.24      4.58      4.36      10
+headroom    60.9      58.6      42.9      33.4      88.7      33.4      ≥ 0 mV
 ==========  ========  ========  ========  ========  ========  ========  =========
 
-``startup_residue`` is 0.141 mV and ``startup_current`` 0.0044 nA at ff_hot.
-The area is 37,264 µm² against 50,000 µm² (Section 6). The stretch rows: ``supply_0v9``
-is missed at ss_cold (1.01 V), fs_cold (0.94 V) and sf_cold (1.02 V),
-``psrr_1k`` is missed at every corner (31.0 to 32.3 dB against 40 dB),
-``tc_mismatch`` is missed at one of its 40 samples at tt (24.7 to
-58.8 ppm/°C, sample 33 clamped at code 0, the trim range miss listed in
-``signoff/pending``) and ``tc_best`` is met (21.4 to 25.8 ppm/°C). The faults ``m4_halved`` and
+``startup_residue`` is 0.084 mV and ``startup_current`` 0.0068 nA at ff_hot.
+The area is 39,271 µm² against 50,000 µm² (Section 6). The stretch rows: ``supply_0v9``
+is missed at ss_cold (1.04 V), fs_cold (0.96 V) and sf_cold (1.05 V),
+``psrr_1k`` is missed at every corner (35.2 to 36.9 dB against 40 dB),
+``tc_mismatch`` is met (20.7 to 28.8 ppm/°C over 40 samples at tt) and
+``tc_best`` is met (16.6 to 19.5 ppm/°C). The faults ``m4_halved`` and
 ``startup_removed`` are caught by ``tc_trimmed`` and ``startup``.
 
 --------------------------
@@ -569,9 +578,11 @@ test or run that covers it. The figures are those of this design.
      - Every segment of two units or more is halved, its halves
        point-symmetric about the middle of the array, and the fixed part of
        M_V is halved below and above the core.
-     - ``wakref gradient --label new`` (``runs/gradient/new.md``): +0.10 mV
-       along x and −0.94 mV along y at code 0, trimmed TC changed by −0.82
-       and −0.06 ppm/°C. ``test_segment_halves_sit_about_the_middle_of_the_array``.
+     - ``wakref gradient --label new`` (``runs/gradient/new.md``, on this
+       design): +0.26 mV along x and −1.06 mV along y at code 0. The trimmed
+       TC still changes by 3.6 to 3.8 ppm/°C, because the trim moves by 2 or
+       3 codes on either floor plan.
+       ``test_segment_halves_sit_about_the_middle_of_the_array``.
    * - Short dummy rows
      - The top and bottom dummy rows were 142 µm long, shorter than the
        array, so the ends of longer rows were exposed.
@@ -597,8 +608,9 @@ test or run that covers it. The figures are those of this design.
        tied by local interconnect, links between neighbouring rows instead
        of spines, the PMOS inverters after the pull-up and a spine pitch of
        0.46 µm.
-     - ``vref.area_um2`` of ``signoff run signoff/wakref.toml``: 37,264 µm²,
-       and ``test_area_meets_the_goal`` (40,000 µm²).
+     - ``vref.area_um2`` of ``signoff run signoff/wakref.toml``: 37,264 µm²
+       with the 4 µm unit (commit 488c2dd) and 39,271 µm² for this design,
+       and ``test_area_of_the_floor_plan_meets_its_goal`` (40,000 µm² with the 4 µm unit and four tiles).
    * - Antennas
      - ``signoff`` does not judge antennas.
      - Magic's antenna check before every sign-off (``make antenna``).
@@ -606,3 +618,41 @@ test or run that covers it. The figures are those of this design.
        past the metal1 limit is flagged and one just under passes). Magic
        does not apply its poly, licon and cut rules, so those are not
        checked (README, Section 1.1).
+
+--------------------------
+7. Noise study
+--------------------------
+
+The study of bias current and MIM capacitance against noise of
+*Design review of the architecture*, DR-13, is built as ``wakref optimize``
+(*vref voltage reference*, Section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 29 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-13, the branch current is no free variable, and a large capacitor
+       breaks the start-up row
+     - With the unit and the chain length fixed, a branch current away from
+       the design value runs the chain far from its zero-TC level, outside
+       the trim range. 75 pF of MIM and M_V gate at 4.8 nA take about 9.4 ms
+       to reach 0.6 V, so a start from the zero-current state can pass
+       10 ms.
+     - The study varies the unit width, with L kept at 8.5 µm, and the
+       count of MIM tiles. Every count of the sized design stays, so every
+       inversion level stays and the current follows the width. A trial
+       that breaks the TC, line or supply-range row at any corner, or whose
+       start from the zero-current state at ss_cold passes 10 ms, is
+       infeasible.
+     - ``tests/test_optimize.py`` (a trial just past each of the four
+       constraints is infeasible and one just inside is feasible,
+       non-dominated sorting in either order, a garbled trials or settings
+       file fails), ``make optimize-check`` in CI (the first trial is
+       simulated again and must match ``runs/optimize/trials.csv``), and
+       the sign-off of the chosen point. Over the 64 trials of
+       ``runs/optimize`` no constraint was active: the slowest start was
+       6.56 ms and the largest line sensitivity 0.478 %/V, at W = 2.5 µm.

@@ -9,10511 +9,10843 @@ load vref -silent
 cellname rename vref vref
 
 # NMOS array
-box -1.4um -1um 172um -0.5um
+box -1.4um -1um 171.2um -0.5um
 paint psd
-box -1.4um -1um 172um -0.5um
+box -1.4um -1um 171.2um -0.5um
 paint li
-box -1.1um -0.835um 171.7um -0.665um
+box -1.1um -0.835um 170.9um -0.665um
 paint psc
-box 4.1um 0um 13.5um 4um
+box 3.7um 0um 13.1um 4.5um
 paint ndiff
-box 4.24um 0.06um 4.41um 3.94um
+box 3.84um 0.06um 4.01um 4.44um
 paint ndc
-box 4.24um -0.02um 4.41um 4.02um
+box 3.84um -0.02um 4.01um 4.52um
 paint li
-box 4.24um -0.5um 4.41um 0.06um
+box 3.84um -0.5um 4.01um 0.06um
 paint li
-box 13.19um 0.06um 13.36um 3.94um
+box 12.79um 0.06um 12.96um 4.44um
 paint ndc
-box 13.19um -0.02um 13.36um 4.02um
+box 12.79um -0.02um 12.96um 4.52um
 paint li
-box 13.19um -0.5um 13.36um 0.06um
+box 12.79um -0.5um 12.96um 0.06um
 paint li
-box 4.55um 0um 13.05um 4um
+box 4.15um 0um 12.65um 4.5um
 paint nfetlvt
-box 4.55um -0.15um 13.05um 0um
+box 4.15um -0.15um 12.65um 0um
 paint poly
-box 4.55um 4um 13.05um 4.3um
+box 4.15um 4.5um 12.65um 4.8um
 paint poly
-box 4.55um 4.3um 13.05um 4.8um
+box 4.15um 4.8um 12.65um 5.3um
 paint poly
-box 8.715um 4.465um 8.885um 4.635um
+box 8.315um 4.965um 8.485um 5.135um
 paint pc
-box 8.635um 4.465um 8.965um 4.635um
+box 8.235um 4.965um 8.565um 5.135um
 paint li
-box 8.715um 4.55um 8.885um 5.15um
+box 8.315um 5.05um 8.485um 5.65um
 paint li
-box 14.3um 0um 23.7um 4um
+box 13.9um 0um 23.3um 4.5um
 paint ndiff
-box 14.44um 0.06um 14.61um 3.94um
+box 14.04um 0.06um 14.21um 4.44um
 paint ndc
-box 14.44um -0.02um 14.61um 4.02um
+box 14.04um -0.02um 14.21um 4.52um
 paint li
-box 14.44um -0.5um 14.61um 0.06um
+box 14.04um -0.5um 14.21um 0.06um
 paint li
-box 23.39um 0.06um 23.56um 3.94um
+box 22.99um 0.06um 23.16um 4.44um
 paint ndc
-box 23.39um -0.02um 23.56um 4.02um
+box 22.99um -0.02um 23.16um 4.52um
 paint li
-box 23.39um -0.5um 23.56um 0.06um
+box 22.99um -0.5um 23.16um 0.06um
 paint li
-box 14.75um 0um 23.25um 4um
+box 14.35um 0um 22.85um 4.5um
 paint nfetlvt
-box 14.75um -0.15um 23.25um 0um
+box 14.35um -0.15um 22.85um 0um
 paint poly
-box 14.75um 4um 23.25um 4.3um
+box 14.35um 4.5um 22.85um 4.8um
 paint poly
-box 14.75um 4.3um 23.25um 4.8um
+box 14.35um 4.8um 22.85um 5.3um
 paint poly
-box 18.915um 4.465um 19.085um 4.635um
+box 18.515um 4.965um 18.685um 5.135um
 paint pc
-box 18.835um 4.465um 19.165um 4.635um
+box 18.435um 4.965um 18.765um 5.135um
 paint li
-box 18.915um 4.55um 19.085um 5.15um
+box 18.515um 5.05um 18.685um 5.65um
 paint li
-box 24.5um 0um 33.9um 4um
+box 24.1um 0um 33.5um 4.5um
 paint ndiff
-box 24.64um 0.06um 24.81um 3.94um
+box 24.24um 0.06um 24.41um 4.44um
 paint ndc
-box 24.64um -0.02um 24.81um 4.02um
+box 24.24um -0.02um 24.41um 4.52um
 paint li
-box 24.64um -0.5um 24.81um 0.06um
+box 24.24um -0.5um 24.41um 0.06um
 paint li
-box 33.59um 0.06um 33.76um 3.94um
+box 33.19um 0.06um 33.36um 4.44um
 paint ndc
-box 33.59um -0.02um 33.76um 4.02um
+box 33.19um -0.02um 33.36um 4.52um
 paint li
-box 33.59um -0.5um 33.76um 0.06um
+box 33.19um -0.5um 33.36um 0.06um
 paint li
-box 24.95um 0um 33.45um 4um
+box 24.55um 0um 33.05um 4.5um
 paint nfetlvt
-box 24.95um -0.15um 33.45um 0um
+box 24.55um -0.15um 33.05um 0um
 paint poly
-box 24.95um 4um 33.45um 4.3um
+box 24.55um 4.5um 33.05um 4.8um
 paint poly
-box 24.95um 4.3um 33.45um 4.8um
+box 24.55um 4.8um 33.05um 5.3um
 paint poly
-box 29.115um 4.465um 29.285um 4.635um
+box 28.715um 4.965um 28.885um 5.135um
 paint pc
-box 29.035um 4.465um 29.365um 4.635um
+box 28.635um 4.965um 28.965um 5.135um
 paint li
-box 29.115um 4.55um 29.285um 5.15um
+box 28.715um 5.05um 28.885um 5.65um
 paint li
-box 34.7um 0um 44.1um 4um
+box 34.3um 0um 43.7um 4.5um
 paint ndiff
-box 34.84um 0.06um 35.01um 3.94um
+box 34.44um 0.06um 34.61um 4.44um
 paint ndc
-box 34.84um -0.02um 35.01um 4.02um
+box 34.44um -0.02um 34.61um 4.52um
 paint li
-box 34.84um -0.5um 35.01um 0.06um
+box 34.44um -0.5um 34.61um 0.06um
 paint li
-box 43.79um 0.06um 43.96um 3.94um
+box 43.39um 0.06um 43.56um 4.44um
 paint ndc
-box 43.79um -0.02um 43.96um 4.02um
+box 43.39um -0.02um 43.56um 4.52um
 paint li
-box 43.79um -0.5um 43.96um 0.06um
+box 43.39um -0.5um 43.56um 0.06um
 paint li
-box 35.15um 0um 43.65um 4um
+box 34.75um 0um 43.25um 4.5um
 paint nfetlvt
-box 35.15um -0.15um 43.65um 0um
+box 34.75um -0.15um 43.25um 0um
 paint poly
-box 35.15um 4um 43.65um 4.3um
+box 34.75um 4.5um 43.25um 4.8um
 paint poly
-box 35.15um 4.3um 43.65um 4.8um
+box 34.75um 4.8um 43.25um 5.3um
 paint poly
-box 39.315um 4.465um 39.485um 4.635um
+box 38.915um 4.965um 39.085um 5.135um
 paint pc
-box 39.235um 4.465um 39.565um 4.635um
+box 38.835um 4.965um 39.165um 5.135um
 paint li
-box 39.315um 4.55um 39.485um 5.15um
+box 38.915um 5.05um 39.085um 5.65um
 paint li
-box 44.9um 0um 54.3um 4um
+box 44.5um 0um 53.9um 4.5um
 paint ndiff
-box 45.04um 0.06um 45.21um 3.94um
+box 44.64um 0.06um 44.81um 4.44um
 paint ndc
-box 45.04um -0.02um 45.21um 4.02um
+box 44.64um -0.02um 44.81um 4.52um
 paint li
-box 45.04um -0.5um 45.21um 0.06um
+box 44.64um -0.5um 44.81um 0.06um
 paint li
-box 53.99um 0.06um 54.16um 3.94um
+box 53.59um 0.06um 53.76um 4.44um
 paint ndc
-box 53.99um -0.02um 54.16um 4.02um
+box 53.59um -0.02um 53.76um 4.52um
 paint li
-box 53.99um -0.5um 54.16um 0.06um
+box 53.59um -0.5um 53.76um 0.06um
 paint li
-box 45.35um 0um 53.85um 4um
+box 44.95um 0um 53.45um 4.5um
 paint nfetlvt
-box 45.35um -0.15um 53.85um 0um
+box 44.95um -0.15um 53.45um 0um
 paint poly
-box 45.35um 4um 53.85um 4.3um
+box 44.95um 4.5um 53.45um 4.8um
 paint poly
-box 45.35um 4.3um 53.85um 4.8um
+box 44.95um 4.8um 53.45um 5.3um
 paint poly
-box 49.515um 4.465um 49.685um 4.635um
+box 49.115um 4.965um 49.285um 5.135um
 paint pc
-box 49.435um 4.465um 49.765um 4.635um
+box 49.035um 4.965um 49.365um 5.135um
 paint li
-box 49.515um 4.55um 49.685um 5.15um
+box 49.115um 5.05um 49.285um 5.65um
 paint li
-box 55.1um 0um 64.5um 4um
+box 54.7um 0um 64.1um 4.5um
 paint ndiff
-box 55.24um 0.06um 55.41um 3.94um
+box 54.84um 0.06um 55.01um 4.44um
 paint ndc
-box 55.24um -0.02um 55.41um 4.02um
+box 54.84um -0.02um 55.01um 4.52um
 paint li
-box 55.24um -0.5um 55.41um 0.06um
+box 54.84um -0.5um 55.01um 0.06um
 paint li
-box 64.19um 0.06um 64.36um 3.94um
+box 63.79um 0.06um 63.96um 4.44um
 paint ndc
-box 64.19um -0.02um 64.36um 4.02um
+box 63.79um -0.02um 63.96um 4.52um
 paint li
-box 64.19um -0.5um 64.36um 0.06um
+box 63.79um -0.5um 63.96um 0.06um
 paint li
-box 55.55um 0um 64.05um 4um
+box 55.15um 0um 63.65um 4.5um
 paint nfetlvt
-box 55.55um -0.15um 64.05um 0um
+box 55.15um -0.15um 63.65um 0um
 paint poly
-box 55.55um 4um 64.05um 4.3um
+box 55.15um 4.5um 63.65um 4.8um
 paint poly
-box 55.55um 4.3um 64.05um 4.8um
+box 55.15um 4.8um 63.65um 5.3um
 paint poly
-box 59.715um 4.465um 59.885um 4.635um
+box 59.315um 4.965um 59.485um 5.135um
 paint pc
-box 59.635um 4.465um 59.965um 4.635um
+box 59.235um 4.965um 59.565um 5.135um
 paint li
-box 59.715um 4.55um 59.885um 5.15um
+box 59.315um 5.05um 59.485um 5.65um
 paint li
-box 65.3um 0um 74.7um 4um
+box 64.9um 0um 74.3um 4.5um
 paint ndiff
-box 65.44um 0.06um 65.61um 3.94um
+box 65.04um 0.06um 65.21um 4.44um
 paint ndc
-box 65.44um -0.02um 65.61um 4.02um
+box 65.04um -0.02um 65.21um 4.52um
 paint li
-box 65.44um -0.5um 65.61um 0.06um
+box 65.04um -0.5um 65.21um 0.06um
 paint li
-box 74.39um 0.06um 74.56um 3.94um
+box 73.99um 0.06um 74.16um 4.44um
 paint ndc
-box 74.39um -0.02um 74.56um 4.02um
+box 73.99um -0.02um 74.16um 4.52um
 paint li
-box 74.39um -0.5um 74.56um 0.06um
+box 73.99um -0.5um 74.16um 0.06um
 paint li
-box 65.75um 0um 74.25um 4um
+box 65.35um 0um 73.85um 4.5um
 paint nfetlvt
-box 65.75um -0.15um 74.25um 0um
+box 65.35um -0.15um 73.85um 0um
 paint poly
-box 65.75um 4um 74.25um 4.3um
+box 65.35um 4.5um 73.85um 4.8um
 paint poly
-box 65.75um 4.3um 74.25um 4.8um
+box 65.35um 4.8um 73.85um 5.3um
 paint poly
-box 69.915um 4.465um 70.085um 4.635um
+box 69.515um 4.965um 69.685um 5.135um
 paint pc
-box 69.835um 4.465um 70.165um 4.635um
+box 69.435um 4.965um 69.765um 5.135um
 paint li
-box 69.915um 4.55um 70.085um 5.15um
+box 69.515um 5.05um 69.685um 5.65um
 paint li
-box 75.5um 0um 84.9um 4um
+box 75.1um 0um 84.5um 4.5um
 paint ndiff
-box 75.64um 0.06um 75.81um 3.94um
+box 75.24um 0.06um 75.41um 4.44um
 paint ndc
-box 75.64um -0.02um 75.81um 4.02um
+box 75.24um -0.02um 75.41um 4.52um
 paint li
-box 75.64um -0.5um 75.81um 0.06um
+box 75.24um -0.5um 75.41um 0.06um
 paint li
-box 84.59um 0.06um 84.76um 3.94um
+box 84.19um 0.06um 84.36um 4.44um
 paint ndc
-box 84.59um -0.02um 84.76um 4.02um
+box 84.19um -0.02um 84.36um 4.52um
 paint li
-box 84.59um -0.5um 84.76um 0.06um
+box 84.19um -0.5um 84.36um 0.06um
 paint li
-box 75.95um 0um 84.45um 4um
+box 75.55um 0um 84.05um 4.5um
 paint nfetlvt
-box 75.95um -0.15um 84.45um 0um
+box 75.55um -0.15um 84.05um 0um
 paint poly
-box 75.95um 4um 84.45um 4.3um
+box 75.55um 4.5um 84.05um 4.8um
 paint poly
-box 75.95um 4.3um 84.45um 4.8um
+box 75.55um 4.8um 84.05um 5.3um
 paint poly
-box 80.115um 4.465um 80.285um 4.635um
+box 79.715um 4.965um 79.885um 5.135um
 paint pc
-box 80.035um 4.465um 80.365um 4.635um
+box 79.635um 4.965um 79.965um 5.135um
 paint li
-box 80.115um 4.55um 80.285um 5.15um
+box 79.715um 5.05um 79.885um 5.65um
 paint li
-box 85.7um 0um 95.1um 4um
+box 85.3um 0um 94.7um 4.5um
 paint ndiff
-box 85.84um 0.06um 86.01um 3.94um
+box 85.44um 0.06um 85.61um 4.44um
 paint ndc
-box 85.84um -0.02um 86.01um 4.02um
+box 85.44um -0.02um 85.61um 4.52um
 paint li
-box 85.84um -0.5um 86.01um 0.06um
+box 85.44um -0.5um 85.61um 0.06um
 paint li
-box 94.79um 0.06um 94.96um 3.94um
+box 94.39um 0.06um 94.56um 4.44um
 paint ndc
-box 94.79um -0.02um 94.96um 4.02um
+box 94.39um -0.02um 94.56um 4.52um
 paint li
-box 94.79um -0.5um 94.96um 0.06um
+box 94.39um -0.5um 94.56um 0.06um
 paint li
-box 86.15um 0um 94.65um 4um
+box 85.75um 0um 94.25um 4.5um
 paint nfetlvt
-box 86.15um -0.15um 94.65um 0um
+box 85.75um -0.15um 94.25um 0um
 paint poly
-box 86.15um 4um 94.65um 4.3um
+box 85.75um 4.5um 94.25um 4.8um
 paint poly
-box 86.15um 4.3um 94.65um 4.8um
+box 85.75um 4.8um 94.25um 5.3um
 paint poly
-box 90.315um 4.465um 90.485um 4.635um
+box 89.915um 4.965um 90.085um 5.135um
 paint pc
-box 90.235um 4.465um 90.565um 4.635um
+box 89.835um 4.965um 90.165um 5.135um
 paint li
-box 90.315um 4.55um 90.485um 5.15um
+box 89.915um 5.05um 90.085um 5.65um
 paint li
-box 95.9um 0um 105.3um 4um
+box 95.5um 0um 104.9um 4.5um
 paint ndiff
-box 96.04um 0.06um 96.21um 3.94um
+box 95.64um 0.06um 95.81um 4.44um
 paint ndc
-box 96.04um -0.02um 96.21um 4.02um
+box 95.64um -0.02um 95.81um 4.52um
 paint li
-box 96.04um -0.5um 96.21um 0.06um
+box 95.64um -0.5um 95.81um 0.06um
 paint li
-box 104.99um 0.06um 105.16um 3.94um
+box 104.59um 0.06um 104.76um 4.44um
 paint ndc
-box 104.99um -0.02um 105.16um 4.02um
+box 104.59um -0.02um 104.76um 4.52um
 paint li
-box 104.99um -0.5um 105.16um 0.06um
+box 104.59um -0.5um 104.76um 0.06um
 paint li
-box 96.35um 0um 104.85um 4um
+box 95.95um 0um 104.45um 4.5um
 paint nfetlvt
-box 96.35um -0.15um 104.85um 0um
+box 95.95um -0.15um 104.45um 0um
 paint poly
-box 96.35um 4um 104.85um 4.3um
+box 95.95um 4.5um 104.45um 4.8um
 paint poly
-box 96.35um 4.3um 104.85um 4.8um
+box 95.95um 4.8um 104.45um 5.3um
 paint poly
-box 100.515um 4.465um 100.685um 4.635um
+box 100.115um 4.965um 100.285um 5.135um
 paint pc
-box 100.435um 4.465um 100.765um 4.635um
+box 100.035um 4.965um 100.365um 5.135um
 paint li
-box 100.515um 4.55um 100.685um 5.15um
+box 100.115um 5.05um 100.285um 5.65um
 paint li
-box 106.1um 0um 115.5um 4um
+box 105.7um 0um 115.1um 4.5um
 paint ndiff
-box 106.24um 0.06um 106.41um 3.94um
+box 105.84um 0.06um 106.01um 4.44um
 paint ndc
-box 106.24um -0.02um 106.41um 4.02um
+box 105.84um -0.02um 106.01um 4.52um
 paint li
-box 106.24um -0.5um 106.41um 0.06um
+box 105.84um -0.5um 106.01um 0.06um
 paint li
-box 115.19um 0.06um 115.36um 3.94um
+box 114.79um 0.06um 114.96um 4.44um
 paint ndc
-box 115.19um -0.02um 115.36um 4.02um
+box 114.79um -0.02um 114.96um 4.52um
 paint li
-box 115.19um -0.5um 115.36um 0.06um
+box 114.79um -0.5um 114.96um 0.06um
 paint li
-box 106.55um 0um 115.05um 4um
+box 106.15um 0um 114.65um 4.5um
 paint nfetlvt
-box 106.55um -0.15um 115.05um 0um
+box 106.15um -0.15um 114.65um 0um
 paint poly
-box 106.55um 4um 115.05um 4.3um
+box 106.15um 4.5um 114.65um 4.8um
 paint poly
-box 106.55um 4.3um 115.05um 4.8um
+box 106.15um 4.8um 114.65um 5.3um
 paint poly
-box 110.715um 4.465um 110.885um 4.635um
+box 110.315um 4.965um 110.485um 5.135um
 paint pc
-box 110.635um 4.465um 110.965um 4.635um
+box 110.235um 4.965um 110.565um 5.135um
 paint li
-box 110.715um 4.55um 110.885um 5.15um
+box 110.315um 5.05um 110.485um 5.65um
 paint li
-box 116.3um 0um 125.7um 4um
+box 115.9um 0um 125.3um 4.5um
 paint ndiff
-box 116.44um 0.06um 116.61um 3.94um
+box 116.04um 0.06um 116.21um 4.44um
 paint ndc
-box 116.44um -0.02um 116.61um 4.02um
+box 116.04um -0.02um 116.21um 4.52um
 paint li
-box 116.44um -0.5um 116.61um 0.06um
+box 116.04um -0.5um 116.21um 0.06um
 paint li
-box 125.39um 0.06um 125.56um 3.94um
+box 124.99um 0.06um 125.16um 4.44um
 paint ndc
-box 125.39um -0.02um 125.56um 4.02um
+box 124.99um -0.02um 125.16um 4.52um
 paint li
-box 125.39um -0.5um 125.56um 0.06um
+box 124.99um -0.5um 125.16um 0.06um
 paint li
-box 116.75um 0um 125.25um 4um
+box 116.35um 0um 124.85um 4.5um
 paint nfetlvt
-box 116.75um -0.15um 125.25um 0um
+box 116.35um -0.15um 124.85um 0um
 paint poly
-box 116.75um 4um 125.25um 4.3um
+box 116.35um 4.5um 124.85um 4.8um
 paint poly
-box 116.75um 4.3um 125.25um 4.8um
+box 116.35um 4.8um 124.85um 5.3um
 paint poly
-box 120.915um 4.465um 121.085um 4.635um
+box 120.515um 4.965um 120.685um 5.135um
 paint pc
-box 120.835um 4.465um 121.165um 4.635um
+box 120.435um 4.965um 120.765um 5.135um
 paint li
-box 120.915um 4.55um 121.085um 5.15um
+box 120.515um 5.05um 120.685um 5.65um
 paint li
-box 126.5um 0um 135.9um 4um
+box 126.1um 0um 135.5um 4.5um
 paint ndiff
-box 126.64um 0.06um 126.81um 3.94um
+box 126.24um 0.06um 126.41um 4.44um
 paint ndc
-box 126.64um -0.02um 126.81um 4.02um
+box 126.24um -0.02um 126.41um 4.52um
 paint li
-box 126.64um -0.5um 126.81um 0.06um
+box 126.24um -0.5um 126.41um 0.06um
 paint li
-box 135.59um 0.06um 135.76um 3.94um
+box 135.19um 0.06um 135.36um 4.44um
 paint ndc
-box 135.59um -0.02um 135.76um 4.02um
+box 135.19um -0.02um 135.36um 4.52um
 paint li
-box 135.59um -0.5um 135.76um 0.06um
+box 135.19um -0.5um 135.36um 0.06um
 paint li
-box 126.95um 0um 135.45um 4um
+box 126.55um 0um 135.05um 4.5um
 paint nfetlvt
-box 126.95um -0.15um 135.45um 0um
+box 126.55um -0.15um 135.05um 0um
 paint poly
-box 126.95um 4um 135.45um 4.3um
+box 126.55um 4.5um 135.05um 4.8um
 paint poly
-box 126.95um 4.3um 135.45um 4.8um
+box 126.55um 4.8um 135.05um 5.3um
 paint poly
-box 131.115um 4.465um 131.285um 4.635um
+box 130.715um 4.965um 130.885um 5.135um
 paint pc
-box 131.035um 4.465um 131.365um 4.635um
+box 130.635um 4.965um 130.965um 5.135um
 paint li
-box 131.115um 4.55um 131.285um 5.15um
+box 130.715um 5.05um 130.885um 5.65um
 paint li
-box 136.7um 0um 146.1um 4um
+box 136.3um 0um 145.7um 4.5um
 paint ndiff
-box 136.84um 0.06um 137.01um 3.94um
+box 136.44um 0.06um 136.61um 4.44um
 paint ndc
-box 136.84um -0.02um 137.01um 4.02um
+box 136.44um -0.02um 136.61um 4.52um
 paint li
-box 136.84um -0.5um 137.01um 0.06um
+box 136.44um -0.5um 136.61um 0.06um
 paint li
-box 145.79um 0.06um 145.96um 3.94um
+box 145.39um 0.06um 145.56um 4.44um
 paint ndc
-box 145.79um -0.02um 145.96um 4.02um
+box 145.39um -0.02um 145.56um 4.52um
 paint li
-box 145.79um -0.5um 145.96um 0.06um
+box 145.39um -0.5um 145.56um 0.06um
 paint li
-box 137.15um 0um 145.65um 4um
+box 136.75um 0um 145.25um 4.5um
 paint nfetlvt
-box 137.15um -0.15um 145.65um 0um
+box 136.75um -0.15um 145.25um 0um
 paint poly
-box 137.15um 4um 145.65um 4.3um
+box 136.75um 4.5um 145.25um 4.8um
 paint poly
-box 137.15um 4.3um 145.65um 4.8um
+box 136.75um 4.8um 145.25um 5.3um
 paint poly
-box 141.315um 4.465um 141.485um 4.635um
+box 140.915um 4.965um 141.085um 5.135um
 paint pc
-box 141.235um 4.465um 141.565um 4.635um
+box 140.835um 4.965um 141.165um 5.135um
 paint li
-box 141.315um 4.55um 141.485um 5.15um
+box 140.915um 5.05um 141.085um 5.65um
 paint li
-box 146.9um 0um 156.3um 4um
+box 146.5um 0um 155.9um 4.5um
 paint ndiff
-box 147.04um 0.06um 147.21um 3.94um
+box 146.64um 0.06um 146.81um 4.44um
 paint ndc
-box 147.04um -0.02um 147.21um 4.02um
+box 146.64um -0.02um 146.81um 4.52um
 paint li
-box 147.04um -0.5um 147.21um 0.06um
+box 146.64um -0.5um 146.81um 0.06um
 paint li
-box 155.99um 0.06um 156.16um 3.94um
+box 155.59um 0.06um 155.76um 4.44um
 paint ndc
-box 155.99um -0.02um 156.16um 4.02um
+box 155.59um -0.02um 155.76um 4.52um
 paint li
-box 155.99um -0.5um 156.16um 0.06um
+box 155.59um -0.5um 155.76um 0.06um
 paint li
-box 147.35um 0um 155.85um 4um
+box 146.95um 0um 155.45um 4.5um
 paint nfetlvt
-box 147.35um -0.15um 155.85um 0um
+box 146.95um -0.15um 155.45um 0um
 paint poly
-box 147.35um 4um 155.85um 4.3um
+box 146.95um 4.5um 155.45um 4.8um
 paint poly
-box 147.35um 4.3um 155.85um 4.8um
+box 146.95um 4.8um 155.45um 5.3um
 paint poly
-box 151.515um 4.465um 151.685um 4.635um
+box 151.115um 4.965um 151.285um 5.135um
 paint pc
-box 151.435um 4.465um 151.765um 4.635um
+box 151.035um 4.965um 151.365um 5.135um
 paint li
-box 151.515um 4.55um 151.685um 5.15um
+box 151.115um 5.05um 151.285um 5.65um
 paint li
-box 157.1um 0um 166.5um 4um
+box 156.7um 0um 166.1um 4.5um
 paint ndiff
-box 157.24um 0.06um 157.41um 3.94um
+box 156.84um 0.06um 157.01um 4.44um
 paint ndc
-box 157.24um -0.02um 157.41um 4.02um
+box 156.84um -0.02um 157.01um 4.52um
 paint li
-box 157.24um -0.5um 157.41um 0.06um
+box 156.84um -0.5um 157.01um 0.06um
 paint li
-box 166.19um 0.06um 166.36um 3.94um
+box 165.79um 0.06um 165.96um 4.44um
 paint ndc
-box 166.19um -0.02um 166.36um 4.02um
+box 165.79um -0.02um 165.96um 4.52um
 paint li
-box 166.19um -0.5um 166.36um 0.06um
+box 165.79um -0.5um 165.96um 0.06um
 paint li
-box 157.55um 0um 166.05um 4um
+box 157.15um 0um 165.65um 4.5um
 paint nfetlvt
-box 157.55um -0.15um 166.05um 0um
+box 157.15um -0.15um 165.65um 0um
 paint poly
-box 157.55um 4um 166.05um 4.3um
+box 157.15um 4.5um 165.65um 4.8um
 paint poly
-box 157.55um 4.3um 166.05um 4.8um
+box 157.15um 4.8um 165.65um 5.3um
 paint poly
-box 161.715um 4.465um 161.885um 4.635um
+box 161.315um 4.965um 161.485um 5.135um
 paint pc
-box 161.635um 4.465um 161.965um 4.635um
+box 161.235um 4.965um 161.565um 5.135um
 paint li
-box 161.715um 4.55um 161.885um 5.15um
+box 161.315um 5.05um 161.485um 5.65um
 paint li
-box -1.4um 5.15um 172um 5.65um
+box -1.4um 5.65um 171.2um 6.15um
 paint psd
-box -1.4um 5.15um 172um 5.65um
+box -1.4um 5.65um 171.2um 6.15um
 paint li
-box -1.1um 5.315um 171.7um 5.485um
+box -1.1um 5.815um 170.9um 5.985um
 paint psc
-box 0um 6.15um 9.4um 10.15um
+box 7um 6.65um 16.4um 11.15um
 paint ndiff
-box 0.14um 6.21um 0.31um 10.09um
+box 7.14um 6.71um 7.31um 11.09um
 paint ndc
-box 0.14um 6.13um 0.31um 10.17um
+box 7.14um 6.63um 7.31um 11.17um
 paint li
-box 0.14um 5.65um 0.31um 6.21um
+box 7.14um 6.15um 7.31um 6.71um
 paint li
-box 9.09um 6.21um 9.26um 10.09um
+box 16.09um 6.71um 16.26um 11.09um
 paint ndc
-box 9.09um 6.13um 9.26um 10.17um
+box 16.09um 6.63um 16.26um 11.17um
 paint li
-box 9.09um 5.65um 9.26um 6.21um
+box 16.09um 6.15um 16.26um 6.71um
 paint li
-box 0.45um 6.15um 8.95um 10.15um
+box 7.45um 6.65um 15.95um 11.15um
 paint nfetlvt
-box 0.45um 6um 8.95um 6.15um
+box 7.45um 6.5um 15.95um 6.65um
 paint poly
-box 0.45um 10.15um 8.95um 10.45um
+box 7.45um 11.15um 15.95um 11.45um
 paint poly
-box 0.45um 10.45um 8.95um 10.95um
+box 7.45um 11.45um 15.95um 11.95um
 paint poly
-box 4.615um 10.615um 4.785um 10.785um
+box 11.615um 11.615um 11.785um 11.785um
 paint pc
-box 4.535um 10.615um 4.865um 10.785um
+box 11.535um 11.615um 11.865um 11.785um
 paint li
-box 4.615um 10.7um 4.785um 11.3um
+box 11.615um 11.7um 11.785um 12.3um
 paint li
-box 10.2um 6.15um 160.4um 10.15um
+box 17.2um 6.65um 26.6um 11.15um
 paint ndiff
-box 10.34um 6.21um 10.51um 10.09um
+box 17.34um 6.71um 17.51um 11.09um
 paint ndc
-box 10.34um 6.13um 10.51um 10.17um
+box 17.34um 6.63um 17.51um 11.17um
 paint li
-box 19.15um 6.15um 19.45um 10.15um
+box 17.34um 6.15um 17.51um 6.71um
+paint li
+box 26.29um 6.71um 26.46um 11.09um
+paint ndc
+box 26.29um 6.63um 26.46um 11.17um
+paint li
+box 26.29um 6.15um 26.46um 6.71um
+paint li
+box 17.65um 6.65um 26.15um 11.15um
+paint nfetlvt
+box 17.65um 6.5um 26.15um 6.65um
+paint poly
+box 17.65um 11.15um 26.15um 11.45um
+paint poly
+box 17.65um 11.45um 26.15um 11.95um
+paint poly
+box 21.815um 11.615um 21.985um 11.785um
+paint pc
+box 21.735um 11.615um 22.065um 11.785um
+paint li
+box 21.815um 11.7um 21.985um 12.3um
+paint li
+box 27.4um 6.65um 142.4um 11.15um
+paint ndiff
+box 27.54um 6.71um 27.71um 11.09um
+paint ndc
+box 27.54um 6.63um 27.71um 11.17um
+paint li
+box 36.35um 6.65um 36.65um 11.15um
 label MV1_N1 c ndiff
-box 27.95um 6.15um 28.25um 10.15um
+box 45.15um 6.65um 45.45um 11.15um
 label MV1_N2 c ndiff
-box 36.75um 6.15um 37.05um 10.15um
+box 53.95um 6.65um 54.25um 11.15um
 label MV1_N3 c ndiff
-box 45.55um 6.15um 45.85um 10.15um
+box 62.75um 6.65um 63.05um 11.15um
 label MV1_N4 c ndiff
-box 54.35um 6.15um 54.65um 10.15um
+box 71.55um 6.65um 71.85um 11.15um
 label MV1_N5 c ndiff
-box 63.15um 6.15um 63.45um 10.15um
+box 80.35um 6.65um 80.65um 11.15um
 label MV1_N6 c ndiff
-box 71.95um 6.15um 72.25um 10.15um
+box 89.15um 6.65um 89.45um 11.15um
 label MV1_N7 c ndiff
-box 80.75um 6.15um 81.05um 10.15um
+box 97.95um 6.65um 98.25um 11.15um
 label MV1_N8 c ndiff
-box 89.55um 6.15um 89.85um 10.15um
+box 106.75um 6.65um 107.05um 11.15um
 label MV1_N9 c ndiff
-box 98.35um 6.15um 98.65um 10.15um
+box 115.55um 6.65um 115.85um 11.15um
 label MV1_N10 c ndiff
-box 107.15um 6.15um 107.45um 10.15um
+box 124.35um 6.65um 124.65um 11.15um
 label MV1_N11 c ndiff
-box 115.95um 6.15um 116.25um 10.15um
+box 133.15um 6.65um 133.45um 11.15um
 label MV1_N12 c ndiff
-box 124.75um 6.15um 125.05um 10.15um
-label MV1_N13 c ndiff
-box 133.55um 6.15um 133.85um 10.15um
-label MV1_N14 c ndiff
-box 142.35um 6.15um 142.65um 10.15um
-label MV1_N15 c ndiff
-box 151.15um 6.15um 151.45um 10.15um
-label MV1_N16 c ndiff
-box 160.09um 6.21um 160.26um 10.09um
+box 142.09um 6.71um 142.26um 11.09um
 paint ndc
-box 160.09um 6.13um 160.26um 10.17um
+box 142.09um 6.63um 142.26um 11.17um
 paint li
-box 10.65um 6.15um 19.15um 10.15um
+box 27.85um 6.65um 36.35um 11.15um
 paint nfetlvt
-box 10.65um 6um 19.15um 6.15um
+box 27.85um 6.5um 36.35um 6.65um
 paint poly
-box 10.65um 10.15um 19.15um 10.45um
+box 27.85um 11.15um 36.35um 11.45um
 paint poly
-box 19.45um 6.15um 27.95um 10.15um
+box 36.65um 6.65um 45.15um 11.15um
 paint nfetlvt
-box 19.45um 6um 27.95um 6.15um
+box 36.65um 6.5um 45.15um 6.65um
 paint poly
-box 19.45um 10.15um 27.95um 10.45um
+box 36.65um 11.15um 45.15um 11.45um
 paint poly
-box 28.25um 6.15um 36.75um 10.15um
+box 45.45um 6.65um 53.95um 11.15um
 paint nfetlvt
-box 28.25um 6um 36.75um 6.15um
+box 45.45um 6.5um 53.95um 6.65um
 paint poly
-box 28.25um 10.15um 36.75um 10.45um
+box 45.45um 11.15um 53.95um 11.45um
 paint poly
-box 37.05um 6.15um 45.55um 10.15um
+box 54.25um 6.65um 62.75um 11.15um
 paint nfetlvt
-box 37.05um 6um 45.55um 6.15um
+box 54.25um 6.5um 62.75um 6.65um
 paint poly
-box 37.05um 10.15um 45.55um 10.45um
+box 54.25um 11.15um 62.75um 11.45um
 paint poly
-box 45.85um 6.15um 54.35um 10.15um
+box 63.05um 6.65um 71.55um 11.15um
 paint nfetlvt
-box 45.85um 6um 54.35um 6.15um
+box 63.05um 6.5um 71.55um 6.65um
 paint poly
-box 45.85um 10.15um 54.35um 10.45um
+box 63.05um 11.15um 71.55um 11.45um
 paint poly
-box 54.65um 6.15um 63.15um 10.15um
+box 71.85um 6.65um 80.35um 11.15um
 paint nfetlvt
-box 54.65um 6um 63.15um 6.15um
+box 71.85um 6.5um 80.35um 6.65um
 paint poly
-box 54.65um 10.15um 63.15um 10.45um
+box 71.85um 11.15um 80.35um 11.45um
 paint poly
-box 63.45um 6.15um 71.95um 10.15um
+box 80.65um 6.65um 89.15um 11.15um
 paint nfetlvt
-box 63.45um 6um 71.95um 6.15um
+box 80.65um 6.5um 89.15um 6.65um
 paint poly
-box 63.45um 10.15um 71.95um 10.45um
+box 80.65um 11.15um 89.15um 11.45um
 paint poly
-box 72.25um 6.15um 80.75um 10.15um
+box 89.45um 6.65um 97.95um 11.15um
 paint nfetlvt
-box 72.25um 6um 80.75um 6.15um
+box 89.45um 6.5um 97.95um 6.65um
 paint poly
-box 72.25um 10.15um 80.75um 10.45um
+box 89.45um 11.15um 97.95um 11.45um
 paint poly
-box 81.05um 6.15um 89.55um 10.15um
+box 98.25um 6.65um 106.75um 11.15um
 paint nfetlvt
-box 81.05um 6um 89.55um 6.15um
+box 98.25um 6.5um 106.75um 6.65um
 paint poly
-box 81.05um 10.15um 89.55um 10.45um
+box 98.25um 11.15um 106.75um 11.45um
 paint poly
-box 89.85um 6.15um 98.35um 10.15um
+box 107.05um 6.65um 115.55um 11.15um
 paint nfetlvt
-box 89.85um 6um 98.35um 6.15um
+box 107.05um 6.5um 115.55um 6.65um
 paint poly
-box 89.85um 10.15um 98.35um 10.45um
+box 107.05um 11.15um 115.55um 11.45um
 paint poly
-box 98.65um 6.15um 107.15um 10.15um
+box 115.85um 6.65um 124.35um 11.15um
 paint nfetlvt
-box 98.65um 6um 107.15um 6.15um
+box 115.85um 6.5um 124.35um 6.65um
 paint poly
-box 98.65um 10.15um 107.15um 10.45um
+box 115.85um 11.15um 124.35um 11.45um
 paint poly
-box 107.45um 6.15um 115.95um 10.15um
+box 124.65um 6.65um 133.15um 11.15um
 paint nfetlvt
-box 107.45um 6um 115.95um 6.15um
+box 124.65um 6.5um 133.15um 6.65um
 paint poly
-box 107.45um 10.15um 115.95um 10.45um
+box 124.65um 11.15um 133.15um 11.45um
 paint poly
-box 116.25um 6.15um 124.75um 10.15um
+box 133.45um 6.65um 141.95um 11.15um
 paint nfetlvt
-box 116.25um 6um 124.75um 6.15um
+box 133.45um 6.5um 141.95um 6.65um
 paint poly
-box 116.25um 10.15um 124.75um 10.45um
+box 133.45um 11.15um 141.95um 11.45um
 paint poly
-box 125.05um 6.15um 133.55um 10.15um
-paint nfetlvt
-box 125.05um 6um 133.55um 6.15um
+box 27.85um 11.45um 141.95um 11.95um
 paint poly
-box 125.05um 10.15um 133.55um 10.45um
-paint poly
-box 133.85um 6.15um 142.35um 10.15um
-paint nfetlvt
-box 133.85um 6um 142.35um 6.15um
-paint poly
-box 133.85um 10.15um 142.35um 10.45um
-paint poly
-box 142.65um 6.15um 151.15um 10.15um
-paint nfetlvt
-box 142.65um 6um 151.15um 6.15um
-paint poly
-box 142.65um 10.15um 151.15um 10.45um
-paint poly
-box 151.45um 6.15um 159.95um 10.15um
-paint nfetlvt
-box 151.45um 6um 159.95um 6.15um
-paint poly
-box 151.45um 10.15um 159.95um 10.45um
-paint poly
-box 10.65um 10.45um 159.95um 10.95um
-paint poly
-box 14.815um 10.615um 14.985um 10.785um
+box 32.015um 11.615um 32.185um 11.785um
 paint pc
-box 14.735um 10.615um 15.065um 10.785um
+box 31.935um 11.615um 32.265um 11.785um
 paint li
-box 161.2um 6.15um 170.6um 10.15um
+box 143.2um 6.65um 152.6um 11.15um
 paint ndiff
-box 161.34um 6.21um 161.51um 10.09um
+box 143.34um 6.71um 143.51um 11.09um
 paint ndc
-box 161.34um 6.13um 161.51um 10.17um
+box 143.34um 6.63um 143.51um 11.17um
 paint li
-box 161.34um 5.65um 161.51um 6.21um
+box 143.34um 6.15um 143.51um 6.71um
 paint li
-box 170.29um 6.21um 170.46um 10.09um
+box 152.29um 6.71um 152.46um 11.09um
 paint ndc
-box 170.29um 6.13um 170.46um 10.17um
+box 152.29um 6.63um 152.46um 11.17um
 paint li
-box 170.29um 5.65um 170.46um 6.21um
+box 152.29um 6.15um 152.46um 6.71um
 paint li
-box 161.65um 6.15um 170.15um 10.15um
+box 143.65um 6.65um 152.15um 11.15um
 paint nfetlvt
-box 161.65um 6um 170.15um 6.15um
+box 143.65um 6.5um 152.15um 6.65um
 paint poly
-box 161.65um 10.15um 170.15um 10.45um
+box 143.65um 11.15um 152.15um 11.45um
 paint poly
-box 161.65um 10.45um 170.15um 10.95um
+box 143.65um 11.45um 152.15um 11.95um
 paint poly
-box 165.815um 10.615um 165.985um 10.785um
+box 147.815um 11.615um 147.985um 11.785um
 paint pc
-box 165.735um 10.615um 166.065um 10.785um
+box 147.735um 11.615um 148.065um 11.785um
 paint li
-box 165.815um 10.7um 165.985um 11.3um
+box 147.815um 11.7um 147.985um 12.3um
 paint li
-box 10.34um 6.905um 10.51um 7.075um
+box 153.4um 6.65um 162.8um 11.15um
+paint ndiff
+box 153.54um 6.71um 153.71um 11.09um
+paint ndc
+box 153.54um 6.63um 153.71um 11.17um
+paint li
+box 153.54um 6.15um 153.71um 6.71um
+paint li
+box 162.49um 6.71um 162.66um 11.09um
+paint ndc
+box 162.49um 6.63um 162.66um 11.17um
+paint li
+box 162.49um 6.15um 162.66um 6.71um
+paint li
+box 153.85um 6.65um 162.35um 11.15um
+paint nfetlvt
+box 153.85um 6.5um 162.35um 6.65um
+paint poly
+box 153.85um 11.15um 162.35um 11.45um
+paint poly
+box 153.85um 11.45um 162.35um 11.95um
+paint poly
+box 158.015um 11.615um 158.185um 11.785um
+paint pc
+box 157.935um 11.615um 158.265um 11.785um
+paint li
+box 158.015um 11.7um 158.185um 12.3um
+paint li
+box 27.54um 7.405um 27.71um 7.575um
 paint mcon
-box 10.265um 6.77um 10.585um 7.21um
+box 27.465um 7.27um 27.785um 7.71um
 paint m1
-box 10.205um 6.83um 10.645um 7.15um
+box 27.405um 7.33um 27.845um 7.65um
 paint m2
-box 10.295um 6.86um 10.555um 7.12um
+box 27.495um 7.36um 27.755um 7.62um
 paint via1
-box 160.09um 6.425um 160.26um 6.595um
+box 142.09um 6.925um 142.26um 7.095um
 paint mcon
-box 160.015um 6.29um 160.335um 6.73um
+box 142.015um 6.79um 142.335um 7.23um
 paint m1
-box 159.955um 6.35um 160.395um 6.67um
+box 141.955um 6.85um 142.395um 7.17um
 paint m2
-box 160.045um 6.38um 160.305um 6.64um
+box 142.045um 6.88um 142.305um 7.14um
 paint via1
-box 14.815um 10.615um 14.985um 10.785um
+box 32.015um 11.615um 32.185um 11.785um
 paint mcon
-box 14.74um 6.845um 15.06um 10.845um
+box 31.94um 7.345um 32.26um 11.845um
 paint m1
-box 14.74um 6.77um 15.06um 7.21um
+box 31.94um 7.27um 32.26um 7.71um
 paint m1
-box 14.68um 6.83um 15.12um 7.15um
+box 31.88um 7.33um 32.32um 7.65um
 paint m2
-box 14.77um 6.86um 15.03um 7.12um
+box 31.97um 7.36um 32.23um 7.62um
 paint via1
-box -1.4um 11.3um 172um 11.8um
+box -1.4um 12.3um 171.2um 12.8um
 paint psd
-box -1.4um 11.3um 172um 11.8um
+box -1.4um 12.3um 171.2um 12.8um
 paint li
-box -1.1um 11.465um 171.7um 11.635um
+box -1.1um 12.465um 170.9um 12.635um
 paint psc
-box 0um 12.3um 9.4um 16.3um
+box 7um 13.3um 16.4um 17.8um
 paint ndiff
-box 0.14um 12.36um 0.31um 16.24um
+box 7.14um 13.36um 7.31um 17.74um
 paint ndc
-box 0.14um 12.28um 0.31um 16.32um
+box 7.14um 13.28um 7.31um 17.82um
 paint li
-box 0.14um 11.8um 0.31um 12.36um
+box 7.14um 12.8um 7.31um 13.36um
 paint li
-box 9.09um 12.36um 9.26um 16.24um
+box 16.09um 13.36um 16.26um 17.74um
 paint ndc
-box 9.09um 12.28um 9.26um 16.32um
+box 16.09um 13.28um 16.26um 17.82um
 paint li
-box 9.09um 11.8um 9.26um 12.36um
+box 16.09um 12.8um 16.26um 13.36um
 paint li
-box 0.45um 12.3um 8.95um 16.3um
+box 7.45um 13.3um 15.95um 17.8um
 paint nfetlvt
-box 0.45um 12.15um 8.95um 12.3um
+box 7.45um 13.15um 15.95um 13.3um
 paint poly
-box 0.45um 16.3um 8.95um 16.6um
+box 7.45um 17.8um 15.95um 18.1um
 paint poly
-box 0.45um 16.6um 8.95um 17.1um
+box 7.45um 18.1um 15.95um 18.6um
 paint poly
-box 4.615um 16.765um 4.785um 16.935um
+box 11.615um 18.265um 11.785um 18.435um
 paint pc
-box 4.535um 16.765um 4.865um 16.935um
+box 11.535um 18.265um 11.865um 18.435um
 paint li
-box 4.615um 16.85um 4.785um 17.45um
+box 11.615um 18.35um 11.785um 18.95um
 paint li
-box 10.2um 12.3um 160.4um 16.3um
+box 17.2um 13.3um 26.6um 17.8um
 paint ndiff
-box 10.34um 12.36um 10.51um 16.24um
+box 17.34um 13.36um 17.51um 17.74um
 paint ndc
-box 10.34um 12.28um 10.51um 16.32um
+box 17.34um 13.28um 17.51um 17.82um
 paint li
-box 19.15um 12.3um 19.45um 16.3um
-label MV2_N16 c ndiff
-box 27.95um 12.3um 28.25um 16.3um
-label MV2_N15 c ndiff
-box 36.75um 12.3um 37.05um 16.3um
-label MV2_N14 c ndiff
-box 45.55um 12.3um 45.85um 16.3um
-label MV2_N13 c ndiff
-box 54.35um 12.3um 54.65um 16.3um
+box 17.34um 12.8um 17.51um 13.36um
+paint li
+box 26.29um 13.36um 26.46um 17.74um
+paint ndc
+box 26.29um 13.28um 26.46um 17.82um
+paint li
+box 26.29um 12.8um 26.46um 13.36um
+paint li
+box 17.65um 13.3um 26.15um 17.8um
+paint nfetlvt
+box 17.65um 13.15um 26.15um 13.3um
+paint poly
+box 17.65um 17.8um 26.15um 18.1um
+paint poly
+box 17.65um 18.1um 26.15um 18.6um
+paint poly
+box 21.815um 18.265um 21.985um 18.435um
+paint pc
+box 21.735um 18.265um 22.065um 18.435um
+paint li
+box 21.815um 18.35um 21.985um 18.95um
+paint li
+box 27.4um 13.3um 142.4um 17.8um
+paint ndiff
+box 27.54um 13.36um 27.71um 17.74um
+paint ndc
+box 27.54um 13.28um 27.71um 17.82um
+paint li
+box 36.35um 13.3um 36.65um 17.8um
 label MV2_N12 c ndiff
-box 63.15um 12.3um 63.45um 16.3um
+box 45.15um 13.3um 45.45um 17.8um
 label MV2_N11 c ndiff
-box 71.95um 12.3um 72.25um 16.3um
+box 53.95um 13.3um 54.25um 17.8um
 label MV2_N10 c ndiff
-box 80.75um 12.3um 81.05um 16.3um
+box 62.75um 13.3um 63.05um 17.8um
 label MV2_N9 c ndiff
-box 89.55um 12.3um 89.85um 16.3um
+box 71.55um 13.3um 71.85um 17.8um
 label MV2_N8 c ndiff
-box 98.35um 12.3um 98.65um 16.3um
+box 80.35um 13.3um 80.65um 17.8um
 label MV2_N7 c ndiff
-box 107.15um 12.3um 107.45um 16.3um
+box 89.15um 13.3um 89.45um 17.8um
 label MV2_N6 c ndiff
-box 115.95um 12.3um 116.25um 16.3um
+box 97.95um 13.3um 98.25um 17.8um
 label MV2_N5 c ndiff
-box 124.75um 12.3um 125.05um 16.3um
+box 106.75um 13.3um 107.05um 17.8um
 label MV2_N4 c ndiff
-box 133.55um 12.3um 133.85um 16.3um
+box 115.55um 13.3um 115.85um 17.8um
 label MV2_N3 c ndiff
-box 142.35um 12.3um 142.65um 16.3um
+box 124.35um 13.3um 124.65um 17.8um
 label MV2_N2 c ndiff
-box 151.15um 12.3um 151.45um 16.3um
+box 133.15um 13.3um 133.45um 17.8um
 label MV2_N1 c ndiff
-box 160.09um 12.36um 160.26um 16.24um
+box 142.09um 13.36um 142.26um 17.74um
 paint ndc
-box 160.09um 12.28um 160.26um 16.32um
+box 142.09um 13.28um 142.26um 17.82um
 paint li
-box 10.65um 12.3um 19.15um 16.3um
+box 27.85um 13.3um 36.35um 17.8um
 paint nfetlvt
-box 10.65um 12.15um 19.15um 12.3um
+box 27.85um 13.15um 36.35um 13.3um
 paint poly
-box 10.65um 16.3um 19.15um 16.6um
+box 27.85um 17.8um 36.35um 18.1um
 paint poly
-box 19.45um 12.3um 27.95um 16.3um
+box 36.65um 13.3um 45.15um 17.8um
 paint nfetlvt
-box 19.45um 12.15um 27.95um 12.3um
+box 36.65um 13.15um 45.15um 13.3um
 paint poly
-box 19.45um 16.3um 27.95um 16.6um
+box 36.65um 17.8um 45.15um 18.1um
 paint poly
-box 28.25um 12.3um 36.75um 16.3um
+box 45.45um 13.3um 53.95um 17.8um
 paint nfetlvt
-box 28.25um 12.15um 36.75um 12.3um
+box 45.45um 13.15um 53.95um 13.3um
 paint poly
-box 28.25um 16.3um 36.75um 16.6um
+box 45.45um 17.8um 53.95um 18.1um
 paint poly
-box 37.05um 12.3um 45.55um 16.3um
+box 54.25um 13.3um 62.75um 17.8um
 paint nfetlvt
-box 37.05um 12.15um 45.55um 12.3um
+box 54.25um 13.15um 62.75um 13.3um
 paint poly
-box 37.05um 16.3um 45.55um 16.6um
+box 54.25um 17.8um 62.75um 18.1um
 paint poly
-box 45.85um 12.3um 54.35um 16.3um
+box 63.05um 13.3um 71.55um 17.8um
 paint nfetlvt
-box 45.85um 12.15um 54.35um 12.3um
+box 63.05um 13.15um 71.55um 13.3um
 paint poly
-box 45.85um 16.3um 54.35um 16.6um
+box 63.05um 17.8um 71.55um 18.1um
 paint poly
-box 54.65um 12.3um 63.15um 16.3um
+box 71.85um 13.3um 80.35um 17.8um
 paint nfetlvt
-box 54.65um 12.15um 63.15um 12.3um
+box 71.85um 13.15um 80.35um 13.3um
 paint poly
-box 54.65um 16.3um 63.15um 16.6um
+box 71.85um 17.8um 80.35um 18.1um
 paint poly
-box 63.45um 12.3um 71.95um 16.3um
+box 80.65um 13.3um 89.15um 17.8um
 paint nfetlvt
-box 63.45um 12.15um 71.95um 12.3um
+box 80.65um 13.15um 89.15um 13.3um
 paint poly
-box 63.45um 16.3um 71.95um 16.6um
+box 80.65um 17.8um 89.15um 18.1um
 paint poly
-box 72.25um 12.3um 80.75um 16.3um
+box 89.45um 13.3um 97.95um 17.8um
 paint nfetlvt
-box 72.25um 12.15um 80.75um 12.3um
+box 89.45um 13.15um 97.95um 13.3um
 paint poly
-box 72.25um 16.3um 80.75um 16.6um
+box 89.45um 17.8um 97.95um 18.1um
 paint poly
-box 81.05um 12.3um 89.55um 16.3um
+box 98.25um 13.3um 106.75um 17.8um
 paint nfetlvt
-box 81.05um 12.15um 89.55um 12.3um
+box 98.25um 13.15um 106.75um 13.3um
 paint poly
-box 81.05um 16.3um 89.55um 16.6um
+box 98.25um 17.8um 106.75um 18.1um
 paint poly
-box 89.85um 12.3um 98.35um 16.3um
+box 107.05um 13.3um 115.55um 17.8um
 paint nfetlvt
-box 89.85um 12.15um 98.35um 12.3um
+box 107.05um 13.15um 115.55um 13.3um
 paint poly
-box 89.85um 16.3um 98.35um 16.6um
+box 107.05um 17.8um 115.55um 18.1um
 paint poly
-box 98.65um 12.3um 107.15um 16.3um
+box 115.85um 13.3um 124.35um 17.8um
 paint nfetlvt
-box 98.65um 12.15um 107.15um 12.3um
+box 115.85um 13.15um 124.35um 13.3um
 paint poly
-box 98.65um 16.3um 107.15um 16.6um
+box 115.85um 17.8um 124.35um 18.1um
 paint poly
-box 107.45um 12.3um 115.95um 16.3um
+box 124.65um 13.3um 133.15um 17.8um
 paint nfetlvt
-box 107.45um 12.15um 115.95um 12.3um
+box 124.65um 13.15um 133.15um 13.3um
 paint poly
-box 107.45um 16.3um 115.95um 16.6um
+box 124.65um 17.8um 133.15um 18.1um
 paint poly
-box 116.25um 12.3um 124.75um 16.3um
+box 133.45um 13.3um 141.95um 17.8um
 paint nfetlvt
-box 116.25um 12.15um 124.75um 12.3um
+box 133.45um 13.15um 141.95um 13.3um
 paint poly
-box 116.25um 16.3um 124.75um 16.6um
+box 133.45um 17.8um 141.95um 18.1um
 paint poly
-box 125.05um 12.3um 133.55um 16.3um
-paint nfetlvt
-box 125.05um 12.15um 133.55um 12.3um
+box 27.85um 18.1um 141.95um 18.6um
 paint poly
-box 125.05um 16.3um 133.55um 16.6um
-paint poly
-box 133.85um 12.3um 142.35um 16.3um
-paint nfetlvt
-box 133.85um 12.15um 142.35um 12.3um
-paint poly
-box 133.85um 16.3um 142.35um 16.6um
-paint poly
-box 142.65um 12.3um 151.15um 16.3um
-paint nfetlvt
-box 142.65um 12.15um 151.15um 12.3um
-paint poly
-box 142.65um 16.3um 151.15um 16.6um
-paint poly
-box 151.45um 12.3um 159.95um 16.3um
-paint nfetlvt
-box 151.45um 12.15um 159.95um 12.3um
-paint poly
-box 151.45um 16.3um 159.95um 16.6um
-paint poly
-box 10.65um 16.6um 159.95um 17.1um
-paint poly
-box 14.815um 16.765um 14.985um 16.935um
+box 32.015um 18.265um 32.185um 18.435um
 paint pc
-box 14.735um 16.765um 15.065um 16.935um
+box 31.935um 18.265um 32.265um 18.435um
 paint li
-box 161.2um 12.3um 170.6um 16.3um
+box 143.2um 13.3um 152.6um 17.8um
 paint ndiff
-box 161.34um 12.36um 161.51um 16.24um
+box 143.34um 13.36um 143.51um 17.74um
 paint ndc
-box 161.34um 12.28um 161.51um 16.32um
+box 143.34um 13.28um 143.51um 17.82um
 paint li
-box 161.34um 11.8um 161.51um 12.36um
+box 143.34um 12.8um 143.51um 13.36um
 paint li
-box 170.29um 12.36um 170.46um 16.24um
+box 152.29um 13.36um 152.46um 17.74um
 paint ndc
-box 170.29um 12.28um 170.46um 16.32um
+box 152.29um 13.28um 152.46um 17.82um
 paint li
-box 170.29um 11.8um 170.46um 12.36um
+box 152.29um 12.8um 152.46um 13.36um
 paint li
-box 161.65um 12.3um 170.15um 16.3um
+box 143.65um 13.3um 152.15um 17.8um
 paint nfetlvt
-box 161.65um 12.15um 170.15um 12.3um
+box 143.65um 13.15um 152.15um 13.3um
 paint poly
-box 161.65um 16.3um 170.15um 16.6um
+box 143.65um 17.8um 152.15um 18.1um
 paint poly
-box 161.65um 16.6um 170.15um 17.1um
+box 143.65um 18.1um 152.15um 18.6um
 paint poly
-box 165.815um 16.765um 165.985um 16.935um
+box 147.815um 18.265um 147.985um 18.435um
 paint pc
-box 165.735um 16.765um 166.065um 16.935um
+box 147.735um 18.265um 148.065um 18.435um
 paint li
-box 165.815um 16.85um 165.985um 17.45um
+box 147.815um 18.35um 147.985um 18.95um
 paint li
-box 10.34um 13.055um 10.51um 13.225um
+box 153.4um 13.3um 162.8um 17.8um
+paint ndiff
+box 153.54um 13.36um 153.71um 17.74um
+paint ndc
+box 153.54um 13.28um 153.71um 17.82um
+paint li
+box 153.54um 12.8um 153.71um 13.36um
+paint li
+box 162.49um 13.36um 162.66um 17.74um
+paint ndc
+box 162.49um 13.28um 162.66um 17.82um
+paint li
+box 162.49um 12.8um 162.66um 13.36um
+paint li
+box 153.85um 13.3um 162.35um 17.8um
+paint nfetlvt
+box 153.85um 13.15um 162.35um 13.3um
+paint poly
+box 153.85um 17.8um 162.35um 18.1um
+paint poly
+box 153.85um 18.1um 162.35um 18.6um
+paint poly
+box 158.015um 18.265um 158.185um 18.435um
+paint pc
+box 157.935um 18.265um 158.265um 18.435um
+paint li
+box 158.015um 18.35um 158.185um 18.95um
+paint li
+box 27.54um 14.055um 27.71um 14.225um
 paint mcon
-box 10.265um 12.92um 10.585um 13.36um
+box 27.465um 13.92um 27.785um 14.36um
 paint m1
-box 10.205um 12.98um 10.645um 13.3um
+box 27.405um 13.98um 27.845um 14.3um
 paint m2
-box 10.295um 13.01um 10.555um 13.27um
+box 27.495um 14.01um 27.755um 14.27um
 paint via1
-box 160.09um 12.575um 160.26um 12.745um
+box 142.09um 13.575um 142.26um 13.745um
 paint mcon
-box 160.015um 12.44um 160.335um 12.88um
+box 142.015um 13.44um 142.335um 13.88um
 paint m1
-box 159.955um 12.5um 160.395um 12.82um
+box 141.955um 13.5um 142.395um 13.82um
 paint m2
-box 160.045um 12.53um 160.305um 12.79um
+box 142.045um 13.53um 142.305um 13.79um
 paint via1
-box 14.815um 16.765um 14.985um 16.935um
+box 32.015um 18.265um 32.185um 18.435um
 paint mcon
-box 14.74um 13.475um 15.06um 16.995um
+box 31.94um 14.475um 32.26um 18.495um
 paint m1
-box 14.74um 13.4um 15.06um 13.84um
+box 31.94um 14.4um 32.26um 14.84um
 paint m1
-box 14.68um 13.46um 15.12um 13.78um
+box 31.88um 14.46um 32.32um 14.78um
 paint m2
-box 14.77um 13.49um 15.03um 13.75um
+box 31.97um 14.49um 32.23um 14.75um
 paint via1
-box -1.4um 17.45um 172um 17.95um
+box -1.4um 18.95um 171.2um 19.45um
 paint psd
-box -1.4um 17.45um 172um 17.95um
+box -1.4um 18.95um 171.2um 19.45um
 paint li
-box -1.1um 17.615um 171.7um 17.785um
+box -1.1um 19.115um 170.9um 19.285um
 paint psc
-box 0um 18.45um 9.4um 22.45um
+box 7um 19.95um 16.4um 24.45um
 paint ndiff
-box 0.14um 18.51um 0.31um 22.39um
+box 7.14um 20.01um 7.31um 24.39um
 paint ndc
-box 0.14um 18.43um 0.31um 22.47um
+box 7.14um 19.93um 7.31um 24.47um
 paint li
-box 0.14um 17.95um 0.31um 18.51um
+box 7.14um 19.45um 7.31um 20.01um
 paint li
-box 9.09um 18.51um 9.26um 22.39um
+box 16.09um 20.01um 16.26um 24.39um
 paint ndc
-box 9.09um 18.43um 9.26um 22.47um
+box 16.09um 19.93um 16.26um 24.47um
 paint li
-box 9.09um 17.95um 9.26um 18.51um
+box 16.09um 19.45um 16.26um 20.01um
 paint li
-box 0.45um 18.45um 8.95um 22.45um
+box 7.45um 19.95um 15.95um 24.45um
 paint nfetlvt
-box 0.45um 18.3um 8.95um 18.45um
+box 7.45um 19.8um 15.95um 19.95um
 paint poly
-box 0.45um 22.45um 8.95um 22.75um
+box 7.45um 24.45um 15.95um 24.75um
 paint poly
-box 0.45um 22.75um 8.95um 23.25um
+box 7.45um 24.75um 15.95um 25.25um
 paint poly
-box 4.615um 22.915um 4.785um 23.085um
+box 11.615um 24.915um 11.785um 25.085um
 paint pc
-box 4.535um 22.915um 4.865um 23.085um
+box 11.535um 24.915um 11.865um 25.085um
 paint li
-box 4.615um 23um 4.785um 23.6um
+box 11.615um 25um 11.785um 25.6um
 paint li
-box 10.2um 18.45um 160.4um 22.45um
+box 17.2um 19.95um 26.6um 24.45um
 paint ndiff
-box 10.34um 18.51um 10.51um 22.39um
+box 17.34um 20.01um 17.51um 24.39um
 paint ndc
-box 10.34um 18.43um 10.51um 22.47um
+box 17.34um 19.93um 17.51um 24.47um
 paint li
-box 19.15um 18.45um 19.45um 22.45um
+box 17.34um 19.45um 17.51um 20.01um
+paint li
+box 26.29um 20.01um 26.46um 24.39um
+paint ndc
+box 26.29um 19.93um 26.46um 24.47um
+paint li
+box 26.29um 19.45um 26.46um 20.01um
+paint li
+box 17.65um 19.95um 26.15um 24.45um
+paint nfetlvt
+box 17.65um 19.8um 26.15um 19.95um
+paint poly
+box 17.65um 24.45um 26.15um 24.75um
+paint poly
+box 17.65um 24.75um 26.15um 25.25um
+paint poly
+box 21.815um 24.915um 21.985um 25.085um
+paint pc
+box 21.735um 24.915um 22.065um 25.085um
+paint li
+box 21.815um 25um 21.985um 25.6um
+paint li
+box 27.4um 19.95um 142.4um 24.45um
+paint ndiff
+box 27.54um 20.01um 27.71um 24.39um
+paint ndc
+box 27.54um 19.93um 27.71um 24.47um
+paint li
+box 36.35um 19.95um 36.65um 24.45um
 label MV3_N1 c ndiff
-box 27.95um 18.45um 28.25um 22.45um
+box 45.15um 19.95um 45.45um 24.45um
 label MV3_N2 c ndiff
-box 36.75um 18.45um 37.05um 22.45um
+box 53.95um 19.95um 54.25um 24.45um
 label MV3_N3 c ndiff
-box 45.55um 18.45um 45.85um 22.45um
+box 62.75um 19.95um 63.05um 24.45um
 label MV3_N4 c ndiff
-box 54.35um 18.45um 54.65um 22.45um
+box 71.55um 19.95um 71.85um 24.45um
 label MV3_N5 c ndiff
-box 63.15um 18.45um 63.45um 22.45um
+box 80.35um 19.95um 80.65um 24.45um
 label MV3_N6 c ndiff
-box 71.95um 18.45um 72.25um 22.45um
+box 89.15um 19.95um 89.45um 24.45um
 label MV3_N7 c ndiff
-box 80.75um 18.45um 81.05um 22.45um
+box 97.95um 19.95um 98.25um 24.45um
 label MV3_N8 c ndiff
-box 89.55um 18.45um 89.85um 22.45um
+box 106.75um 19.95um 107.05um 24.45um
 label MV3_N9 c ndiff
-box 98.35um 18.45um 98.65um 22.45um
+box 115.55um 19.95um 115.85um 24.45um
 label MV3_N10 c ndiff
-box 107.15um 18.45um 107.45um 22.45um
+box 124.35um 19.95um 124.65um 24.45um
 label MV3_N11 c ndiff
-box 115.95um 18.45um 116.25um 22.45um
+box 133.15um 19.95um 133.45um 24.45um
 label MV3_N12 c ndiff
-box 124.75um 18.45um 125.05um 22.45um
-label MV3_N13 c ndiff
-box 133.55um 18.45um 133.85um 22.45um
-label MV3_N14 c ndiff
-box 142.35um 18.45um 142.65um 22.45um
-label MV3_N15 c ndiff
-box 151.15um 18.45um 151.45um 22.45um
-label MV3_N16 c ndiff
-box 160.09um 18.51um 160.26um 22.39um
+box 142.09um 20.01um 142.26um 24.39um
 paint ndc
-box 160.09um 18.43um 160.26um 22.47um
+box 142.09um 19.93um 142.26um 24.47um
 paint li
-box 10.65um 18.45um 19.15um 22.45um
+box 27.85um 19.95um 36.35um 24.45um
 paint nfetlvt
-box 10.65um 18.3um 19.15um 18.45um
+box 27.85um 19.8um 36.35um 19.95um
 paint poly
-box 10.65um 22.45um 19.15um 22.75um
+box 27.85um 24.45um 36.35um 24.75um
 paint poly
-box 19.45um 18.45um 27.95um 22.45um
+box 36.65um 19.95um 45.15um 24.45um
 paint nfetlvt
-box 19.45um 18.3um 27.95um 18.45um
+box 36.65um 19.8um 45.15um 19.95um
 paint poly
-box 19.45um 22.45um 27.95um 22.75um
+box 36.65um 24.45um 45.15um 24.75um
 paint poly
-box 28.25um 18.45um 36.75um 22.45um
+box 45.45um 19.95um 53.95um 24.45um
 paint nfetlvt
-box 28.25um 18.3um 36.75um 18.45um
+box 45.45um 19.8um 53.95um 19.95um
 paint poly
-box 28.25um 22.45um 36.75um 22.75um
+box 45.45um 24.45um 53.95um 24.75um
 paint poly
-box 37.05um 18.45um 45.55um 22.45um
+box 54.25um 19.95um 62.75um 24.45um
 paint nfetlvt
-box 37.05um 18.3um 45.55um 18.45um
+box 54.25um 19.8um 62.75um 19.95um
 paint poly
-box 37.05um 22.45um 45.55um 22.75um
+box 54.25um 24.45um 62.75um 24.75um
 paint poly
-box 45.85um 18.45um 54.35um 22.45um
+box 63.05um 19.95um 71.55um 24.45um
 paint nfetlvt
-box 45.85um 18.3um 54.35um 18.45um
+box 63.05um 19.8um 71.55um 19.95um
 paint poly
-box 45.85um 22.45um 54.35um 22.75um
+box 63.05um 24.45um 71.55um 24.75um
 paint poly
-box 54.65um 18.45um 63.15um 22.45um
+box 71.85um 19.95um 80.35um 24.45um
 paint nfetlvt
-box 54.65um 18.3um 63.15um 18.45um
+box 71.85um 19.8um 80.35um 19.95um
 paint poly
-box 54.65um 22.45um 63.15um 22.75um
+box 71.85um 24.45um 80.35um 24.75um
 paint poly
-box 63.45um 18.45um 71.95um 22.45um
+box 80.65um 19.95um 89.15um 24.45um
 paint nfetlvt
-box 63.45um 18.3um 71.95um 18.45um
+box 80.65um 19.8um 89.15um 19.95um
 paint poly
-box 63.45um 22.45um 71.95um 22.75um
+box 80.65um 24.45um 89.15um 24.75um
 paint poly
-box 72.25um 18.45um 80.75um 22.45um
+box 89.45um 19.95um 97.95um 24.45um
 paint nfetlvt
-box 72.25um 18.3um 80.75um 18.45um
+box 89.45um 19.8um 97.95um 19.95um
 paint poly
-box 72.25um 22.45um 80.75um 22.75um
+box 89.45um 24.45um 97.95um 24.75um
 paint poly
-box 81.05um 18.45um 89.55um 22.45um
+box 98.25um 19.95um 106.75um 24.45um
 paint nfetlvt
-box 81.05um 18.3um 89.55um 18.45um
+box 98.25um 19.8um 106.75um 19.95um
 paint poly
-box 81.05um 22.45um 89.55um 22.75um
+box 98.25um 24.45um 106.75um 24.75um
 paint poly
-box 89.85um 18.45um 98.35um 22.45um
+box 107.05um 19.95um 115.55um 24.45um
 paint nfetlvt
-box 89.85um 18.3um 98.35um 18.45um
+box 107.05um 19.8um 115.55um 19.95um
 paint poly
-box 89.85um 22.45um 98.35um 22.75um
+box 107.05um 24.45um 115.55um 24.75um
 paint poly
-box 98.65um 18.45um 107.15um 22.45um
+box 115.85um 19.95um 124.35um 24.45um
 paint nfetlvt
-box 98.65um 18.3um 107.15um 18.45um
+box 115.85um 19.8um 124.35um 19.95um
 paint poly
-box 98.65um 22.45um 107.15um 22.75um
+box 115.85um 24.45um 124.35um 24.75um
 paint poly
-box 107.45um 18.45um 115.95um 22.45um
+box 124.65um 19.95um 133.15um 24.45um
 paint nfetlvt
-box 107.45um 18.3um 115.95um 18.45um
+box 124.65um 19.8um 133.15um 19.95um
 paint poly
-box 107.45um 22.45um 115.95um 22.75um
+box 124.65um 24.45um 133.15um 24.75um
 paint poly
-box 116.25um 18.45um 124.75um 22.45um
+box 133.45um 19.95um 141.95um 24.45um
 paint nfetlvt
-box 116.25um 18.3um 124.75um 18.45um
+box 133.45um 19.8um 141.95um 19.95um
 paint poly
-box 116.25um 22.45um 124.75um 22.75um
+box 133.45um 24.45um 141.95um 24.75um
 paint poly
-box 125.05um 18.45um 133.55um 22.45um
-paint nfetlvt
-box 125.05um 18.3um 133.55um 18.45um
+box 27.85um 24.75um 141.95um 25.25um
 paint poly
-box 125.05um 22.45um 133.55um 22.75um
-paint poly
-box 133.85um 18.45um 142.35um 22.45um
-paint nfetlvt
-box 133.85um 18.3um 142.35um 18.45um
-paint poly
-box 133.85um 22.45um 142.35um 22.75um
-paint poly
-box 142.65um 18.45um 151.15um 22.45um
-paint nfetlvt
-box 142.65um 18.3um 151.15um 18.45um
-paint poly
-box 142.65um 22.45um 151.15um 22.75um
-paint poly
-box 151.45um 18.45um 159.95um 22.45um
-paint nfetlvt
-box 151.45um 18.3um 159.95um 18.45um
-paint poly
-box 151.45um 22.45um 159.95um 22.75um
-paint poly
-box 10.65um 22.75um 159.95um 23.25um
-paint poly
-box 14.815um 22.915um 14.985um 23.085um
+box 32.015um 24.915um 32.185um 25.085um
 paint pc
-box 14.735um 22.915um 15.065um 23.085um
+box 31.935um 24.915um 32.265um 25.085um
 paint li
-box 161.2um 18.45um 170.6um 22.45um
+box 143.2um 19.95um 152.6um 24.45um
 paint ndiff
-box 161.34um 18.51um 161.51um 22.39um
+box 143.34um 20.01um 143.51um 24.39um
 paint ndc
-box 161.34um 18.43um 161.51um 22.47um
+box 143.34um 19.93um 143.51um 24.47um
 paint li
-box 161.34um 17.95um 161.51um 18.51um
+box 143.34um 19.45um 143.51um 20.01um
 paint li
-box 170.29um 18.51um 170.46um 22.39um
+box 152.29um 20.01um 152.46um 24.39um
 paint ndc
-box 170.29um 18.43um 170.46um 22.47um
+box 152.29um 19.93um 152.46um 24.47um
 paint li
-box 170.29um 17.95um 170.46um 18.51um
+box 152.29um 19.45um 152.46um 20.01um
 paint li
-box 161.65um 18.45um 170.15um 22.45um
+box 143.65um 19.95um 152.15um 24.45um
 paint nfetlvt
-box 161.65um 18.3um 170.15um 18.45um
+box 143.65um 19.8um 152.15um 19.95um
 paint poly
-box 161.65um 22.45um 170.15um 22.75um
+box 143.65um 24.45um 152.15um 24.75um
 paint poly
-box 161.65um 22.75um 170.15um 23.25um
+box 143.65um 24.75um 152.15um 25.25um
 paint poly
-box 165.815um 22.915um 165.985um 23.085um
+box 147.815um 24.915um 147.985um 25.085um
 paint pc
-box 165.735um 22.915um 166.065um 23.085um
+box 147.735um 24.915um 148.065um 25.085um
 paint li
-box 165.815um 23um 165.985um 23.6um
+box 147.815um 25um 147.985um 25.6um
 paint li
-box 10.34um 18.725um 10.51um 18.895um
+box 153.4um 19.95um 162.8um 24.45um
+paint ndiff
+box 153.54um 20.01um 153.71um 24.39um
+paint ndc
+box 153.54um 19.93um 153.71um 24.47um
+paint li
+box 153.54um 19.45um 153.71um 20.01um
+paint li
+box 162.49um 20.01um 162.66um 24.39um
+paint ndc
+box 162.49um 19.93um 162.66um 24.47um
+paint li
+box 162.49um 19.45um 162.66um 20.01um
+paint li
+box 153.85um 19.95um 162.35um 24.45um
+paint nfetlvt
+box 153.85um 19.8um 162.35um 19.95um
+paint poly
+box 153.85um 24.45um 162.35um 24.75um
+paint poly
+box 153.85um 24.75um 162.35um 25.25um
+paint poly
+box 158.015um 24.915um 158.185um 25.085um
+paint pc
+box 157.935um 24.915um 158.265um 25.085um
+paint li
+box 158.015um 25um 158.185um 25.6um
+paint li
+box 27.54um 20.225um 27.71um 20.395um
 paint mcon
-box 10.265um 18.59um 10.585um 19.03um
+box 27.465um 20.09um 27.785um 20.53um
 paint m1
-box 10.205um 18.65um 10.645um 18.97um
+box 27.405um 20.15um 27.845um 20.47um
 paint m2
-box 10.295um 18.68um 10.555um 18.94um
+box 27.495um 20.18um 27.755um 20.44um
 paint via1
-box 160.09um 19.205um 160.26um 19.375um
+box 142.09um 20.705um 142.26um 20.875um
 paint mcon
-box 160.015um 19.07um 160.335um 19.51um
+box 142.015um 20.57um 142.335um 21.01um
 paint m1
-box 159.955um 19.13um 160.395um 19.45um
+box 141.955um 20.63um 142.395um 20.95um
 paint m2
-box 160.045um 19.16um 160.305um 19.42um
+box 142.045um 20.66um 142.305um 20.92um
 paint via1
-box 14.815um 22.915um 14.985um 23.085um
+box 32.015um 24.915um 32.185um 25.085um
 paint mcon
-box 14.74um 19.625um 15.06um 23.145um
+box 31.94um 21.125um 32.26um 25.145um
 paint m1
-box 14.74um 19.55um 15.06um 19.99um
+box 31.94um 21.05um 32.26um 21.49um
 paint m1
-box 14.68um 19.61um 15.12um 19.93um
+box 31.88um 21.11um 32.32um 21.43um
 paint m2
-box 14.77um 19.64um 15.03um 19.9um
+box 31.97um 21.14um 32.23um 21.4um
 paint via1
-box -1.4um 23.6um 172um 24.1um
+box -1.4um 25.6um 171.2um 26.1um
 paint psd
-box -1.4um 23.6um 172um 24.1um
+box -1.4um 25.6um 171.2um 26.1um
 paint li
-box -1.1um 23.765um 171.7um 23.935um
+box -1.1um 25.765um 170.9um 25.935um
 paint psc
-box 7.4um 24.6um 16.8um 28.6um
+box 7um 26.6um 16.4um 31.1um
 paint ndiff
-box 7.54um 24.66um 7.71um 28.54um
+box 7.14um 26.66um 7.31um 31.04um
 paint ndc
-box 7.54um 24.58um 7.71um 28.62um
+box 7.14um 26.58um 7.31um 31.12um
 paint li
-box 7.54um 24.1um 7.71um 24.66um
+box 7.14um 26.1um 7.31um 26.66um
 paint li
-box 16.49um 24.66um 16.66um 28.54um
+box 16.09um 26.66um 16.26um 31.04um
 paint ndc
-box 16.49um 24.58um 16.66um 28.62um
+box 16.09um 26.58um 16.26um 31.12um
 paint li
-box 16.49um 24.1um 16.66um 24.66um
+box 16.09um 26.1um 16.26um 26.66um
 paint li
-box 7.85um 24.6um 16.35um 28.6um
+box 7.45um 26.6um 15.95um 31.1um
 paint nfetlvt
-box 7.85um 24.45um 16.35um 24.6um
+box 7.45um 26.45um 15.95um 26.6um
 paint poly
-box 7.85um 28.6um 16.35um 28.9um
+box 7.45um 31.1um 15.95um 31.4um
 paint poly
-box 7.85um 28.9um 16.35um 29.4um
+box 7.45um 31.4um 15.95um 31.9um
 paint poly
-box 12.015um 29.065um 12.185um 29.235um
+box 11.615um 31.565um 11.785um 31.735um
 paint pc
-box 11.935um 29.065um 12.265um 29.235um
+box 11.535um 31.565um 11.865um 31.735um
 paint li
-box 12.015um 29.15um 12.185um 30.85um
+box 11.615um 31.65um 11.785um 32.87um
 paint li
-box 17.6um 24.6um 27um 28.6um
+box 17.2um 26.6um 26.6um 31.1um
 paint ndiff
-box 17.74um 24.66um 17.91um 28.54um
+box 17.34um 26.66um 17.51um 31.04um
 paint ndc
-box 17.74um 24.58um 17.91um 28.62um
+box 17.34um 26.58um 17.51um 31.12um
 paint li
-box 17.74um 24.1um 17.91um 24.66um
+box 17.34um 26.1um 17.51um 26.66um
 paint li
-box 26.69um 24.66um 26.86um 28.54um
+box 26.29um 26.66um 26.46um 31.04um
 paint ndc
-box 26.69um 24.58um 26.86um 28.62um
+box 26.29um 26.58um 26.46um 31.12um
 paint li
-box 26.69um 24.1um 26.86um 24.66um
+box 26.29um 26.1um 26.46um 26.66um
 paint li
-box 18.05um 24.6um 26.55um 28.6um
+box 17.65um 26.6um 26.15um 31.1um
 paint nfetlvt
-box 18.05um 24.45um 26.55um 24.6um
+box 17.65um 26.45um 26.15um 26.6um
 paint poly
-box 18.05um 28.6um 26.55um 28.9um
+box 17.65um 31.1um 26.15um 31.4um
 paint poly
-box 18.05um 28.9um 26.55um 29.4um
+box 17.65um 31.4um 26.15um 31.9um
 paint poly
-box 22.215um 29.065um 22.385um 29.235um
+box 21.815um 31.565um 21.985um 31.735um
 paint pc
-box 22.135um 29.065um 22.465um 29.235um
+box 21.735um 31.565um 22.065um 31.735um
 paint li
-box 22.215um 29.15um 22.385um 30.85um
+box 21.815um 31.65um 21.985um 32.87um
 paint li
-box 27.8um 24.6um 142.8um 28.6um
+box 27.4um 26.6um 142.4um 31.1um
 paint ndiff
-box 27.94um 24.66um 28.11um 28.54um
+box 27.54um 26.66um 27.71um 31.04um
 paint ndc
-box 27.94um 24.58um 28.11um 28.62um
+box 27.54um 26.58um 27.71um 31.12um
 paint li
-box 36.75um 24.6um 37.05um 28.6um
+box 36.35um 26.6um 36.65um 31.1um
 label MV4_N12 c ndiff
-box 45.55um 24.6um 45.85um 28.6um
+box 45.15um 26.6um 45.45um 31.1um
 label MV4_N11 c ndiff
-box 54.35um 24.6um 54.65um 28.6um
+box 53.95um 26.6um 54.25um 31.1um
 label MV4_N10 c ndiff
-box 63.15um 24.6um 63.45um 28.6um
+box 62.75um 26.6um 63.05um 31.1um
 label MV4_N9 c ndiff
-box 71.95um 24.6um 72.25um 28.6um
+box 71.55um 26.6um 71.85um 31.1um
 label MV4_N8 c ndiff
-box 80.75um 24.6um 81.05um 28.6um
+box 80.35um 26.6um 80.65um 31.1um
 label MV4_N7 c ndiff
-box 89.55um 24.6um 89.85um 28.6um
+box 89.15um 26.6um 89.45um 31.1um
 label MV4_N6 c ndiff
-box 98.35um 24.6um 98.65um 28.6um
+box 97.95um 26.6um 98.25um 31.1um
 label MV4_N5 c ndiff
-box 107.15um 24.6um 107.45um 28.6um
+box 106.75um 26.6um 107.05um 31.1um
 label MV4_N4 c ndiff
-box 115.95um 24.6um 116.25um 28.6um
+box 115.55um 26.6um 115.85um 31.1um
 label MV4_N3 c ndiff
-box 124.75um 24.6um 125.05um 28.6um
+box 124.35um 26.6um 124.65um 31.1um
 label MV4_N2 c ndiff
-box 133.55um 24.6um 133.85um 28.6um
+box 133.15um 26.6um 133.45um 31.1um
 label MV4_N1 c ndiff
-box 142.49um 24.66um 142.66um 28.54um
+box 142.09um 26.66um 142.26um 31.04um
 paint ndc
-box 142.49um 24.58um 142.66um 28.62um
+box 142.09um 26.58um 142.26um 31.12um
 paint li
-box 28.25um 24.6um 36.75um 28.6um
+box 27.85um 26.6um 36.35um 31.1um
 paint nfetlvt
-box 28.25um 24.45um 36.75um 24.6um
+box 27.85um 26.45um 36.35um 26.6um
 paint poly
-box 28.25um 28.6um 36.75um 28.9um
+box 27.85um 31.1um 36.35um 31.4um
 paint poly
-box 37.05um 24.6um 45.55um 28.6um
+box 36.65um 26.6um 45.15um 31.1um
 paint nfetlvt
-box 37.05um 24.45um 45.55um 24.6um
+box 36.65um 26.45um 45.15um 26.6um
 paint poly
-box 37.05um 28.6um 45.55um 28.9um
+box 36.65um 31.1um 45.15um 31.4um
 paint poly
-box 45.85um 24.6um 54.35um 28.6um
+box 45.45um 26.6um 53.95um 31.1um
 paint nfetlvt
-box 45.85um 24.45um 54.35um 24.6um
+box 45.45um 26.45um 53.95um 26.6um
 paint poly
-box 45.85um 28.6um 54.35um 28.9um
+box 45.45um 31.1um 53.95um 31.4um
 paint poly
-box 54.65um 24.6um 63.15um 28.6um
+box 54.25um 26.6um 62.75um 31.1um
 paint nfetlvt
-box 54.65um 24.45um 63.15um 24.6um
+box 54.25um 26.45um 62.75um 26.6um
 paint poly
-box 54.65um 28.6um 63.15um 28.9um
+box 54.25um 31.1um 62.75um 31.4um
 paint poly
-box 63.45um 24.6um 71.95um 28.6um
+box 63.05um 26.6um 71.55um 31.1um
 paint nfetlvt
-box 63.45um 24.45um 71.95um 24.6um
+box 63.05um 26.45um 71.55um 26.6um
 paint poly
-box 63.45um 28.6um 71.95um 28.9um
+box 63.05um 31.1um 71.55um 31.4um
 paint poly
-box 72.25um 24.6um 80.75um 28.6um
+box 71.85um 26.6um 80.35um 31.1um
 paint nfetlvt
-box 72.25um 24.45um 80.75um 24.6um
+box 71.85um 26.45um 80.35um 26.6um
 paint poly
-box 72.25um 28.6um 80.75um 28.9um
+box 71.85um 31.1um 80.35um 31.4um
 paint poly
-box 81.05um 24.6um 89.55um 28.6um
+box 80.65um 26.6um 89.15um 31.1um
 paint nfetlvt
-box 81.05um 24.45um 89.55um 24.6um
+box 80.65um 26.45um 89.15um 26.6um
 paint poly
-box 81.05um 28.6um 89.55um 28.9um
+box 80.65um 31.1um 89.15um 31.4um
 paint poly
-box 89.85um 24.6um 98.35um 28.6um
+box 89.45um 26.6um 97.95um 31.1um
 paint nfetlvt
-box 89.85um 24.45um 98.35um 24.6um
+box 89.45um 26.45um 97.95um 26.6um
 paint poly
-box 89.85um 28.6um 98.35um 28.9um
+box 89.45um 31.1um 97.95um 31.4um
 paint poly
-box 98.65um 24.6um 107.15um 28.6um
+box 98.25um 26.6um 106.75um 31.1um
 paint nfetlvt
-box 98.65um 24.45um 107.15um 24.6um
+box 98.25um 26.45um 106.75um 26.6um
 paint poly
-box 98.65um 28.6um 107.15um 28.9um
+box 98.25um 31.1um 106.75um 31.4um
 paint poly
-box 107.45um 24.6um 115.95um 28.6um
+box 107.05um 26.6um 115.55um 31.1um
 paint nfetlvt
-box 107.45um 24.45um 115.95um 24.6um
+box 107.05um 26.45um 115.55um 26.6um
 paint poly
-box 107.45um 28.6um 115.95um 28.9um
+box 107.05um 31.1um 115.55um 31.4um
 paint poly
-box 116.25um 24.6um 124.75um 28.6um
+box 115.85um 26.6um 124.35um 31.1um
 paint nfetlvt
-box 116.25um 24.45um 124.75um 24.6um
+box 115.85um 26.45um 124.35um 26.6um
 paint poly
-box 116.25um 28.6um 124.75um 28.9um
+box 115.85um 31.1um 124.35um 31.4um
 paint poly
-box 125.05um 24.6um 133.55um 28.6um
+box 124.65um 26.6um 133.15um 31.1um
 paint nfetlvt
-box 125.05um 24.45um 133.55um 24.6um
+box 124.65um 26.45um 133.15um 26.6um
 paint poly
-box 125.05um 28.6um 133.55um 28.9um
+box 124.65um 31.1um 133.15um 31.4um
 paint poly
-box 133.85um 24.6um 142.35um 28.6um
+box 133.45um 26.6um 141.95um 31.1um
 paint nfetlvt
-box 133.85um 24.45um 142.35um 24.6um
+box 133.45um 26.45um 141.95um 26.6um
 paint poly
-box 133.85um 28.6um 142.35um 28.9um
+box 133.45um 31.1um 141.95um 31.4um
 paint poly
-box 28.25um 28.9um 142.35um 29.4um
+box 27.85um 31.4um 141.95um 31.9um
 paint poly
-box 32.415um 29.065um 32.585um 29.235um
+box 32.015um 31.565um 32.185um 31.735um
 paint pc
-box 32.335um 29.065um 32.665um 29.235um
+box 31.935um 31.565um 32.265um 31.735um
 paint li
-box 143.6um 24.6um 153um 28.6um
+box 143.2um 26.6um 152.6um 31.1um
 paint ndiff
-box 143.74um 24.66um 143.91um 28.54um
+box 143.34um 26.66um 143.51um 31.04um
 paint ndc
-box 143.74um 24.58um 143.91um 28.62um
+box 143.34um 26.58um 143.51um 31.12um
 paint li
-box 143.74um 24.1um 143.91um 24.66um
+box 143.34um 26.1um 143.51um 26.66um
 paint li
-box 152.69um 24.66um 152.86um 28.54um
+box 152.29um 26.66um 152.46um 31.04um
 paint ndc
-box 152.69um 24.58um 152.86um 28.62um
+box 152.29um 26.58um 152.46um 31.12um
 paint li
-box 152.69um 24.1um 152.86um 24.66um
+box 152.29um 26.1um 152.46um 26.66um
 paint li
-box 144.05um 24.6um 152.55um 28.6um
+box 143.65um 26.6um 152.15um 31.1um
 paint nfetlvt
-box 144.05um 24.45um 152.55um 24.6um
+box 143.65um 26.45um 152.15um 26.6um
 paint poly
-box 144.05um 28.6um 152.55um 28.9um
+box 143.65um 31.1um 152.15um 31.4um
 paint poly
-box 144.05um 28.9um 152.55um 29.4um
+box 143.65um 31.4um 152.15um 31.9um
 paint poly
-box 148.215um 29.065um 148.385um 29.235um
+box 147.815um 31.565um 147.985um 31.735um
 paint pc
-box 148.135um 29.065um 148.465um 29.235um
+box 147.735um 31.565um 148.065um 31.735um
 paint li
-box 148.215um 29.15um 148.385um 30.85um
+box 147.815um 31.65um 147.985um 32.87um
 paint li
-box 153.8um 24.6um 163.2um 28.6um
+box 153.4um 26.6um 162.8um 31.1um
 paint ndiff
-box 153.94um 24.66um 154.11um 28.54um
+box 153.54um 26.66um 153.71um 31.04um
 paint ndc
-box 153.94um 24.58um 154.11um 28.62um
+box 153.54um 26.58um 153.71um 31.12um
 paint li
-box 153.94um 24.1um 154.11um 24.66um
+box 153.54um 26.1um 153.71um 26.66um
 paint li
-box 162.89um 24.66um 163.06um 28.54um
+box 162.49um 26.66um 162.66um 31.04um
 paint ndc
-box 162.89um 24.58um 163.06um 28.62um
+box 162.49um 26.58um 162.66um 31.12um
 paint li
-box 162.89um 24.1um 163.06um 24.66um
+box 162.49um 26.1um 162.66um 26.66um
 paint li
-box 154.25um 24.6um 162.75um 28.6um
+box 153.85um 26.6um 162.35um 31.1um
 paint nfetlvt
-box 154.25um 24.45um 162.75um 24.6um
+box 153.85um 26.45um 162.35um 26.6um
 paint poly
-box 154.25um 28.6um 162.75um 28.9um
+box 153.85um 31.1um 162.35um 31.4um
 paint poly
-box 154.25um 28.9um 162.75um 29.4um
+box 153.85um 31.4um 162.35um 31.9um
 paint poly
-box 158.415um 29.065um 158.585um 29.235um
+box 158.015um 31.565um 158.185um 31.735um
 paint pc
-box 158.335um 29.065um 158.665um 29.235um
+box 157.935um 31.565um 158.265um 31.735um
 paint li
-box 158.415um 29.15um 158.585um 30.85um
+box 158.015um 31.65um 158.185um 32.87um
 paint li
-box 27.94um 25.355um 28.11um 25.525um
+box 27.54um 27.355um 27.71um 27.525um
 paint mcon
-box 27.865um 25.22um 28.185um 25.66um
+box 27.465um 27.22um 27.785um 27.66um
 paint m1
-box 27.805um 25.28um 28.245um 25.6um
+box 27.405um 27.28um 27.845um 27.6um
 paint m2
-box 27.895um 25.31um 28.155um 25.57um
+box 27.495um 27.31um 27.755um 27.57um
 paint via1
-box 142.49um 24.875um 142.66um 25.045um
+box 142.09um 26.875um 142.26um 27.045um
 paint mcon
-box 142.415um 24.74um 142.735um 25.18um
+box 142.015um 26.74um 142.335um 27.18um
 paint m1
-box 142.355um 24.8um 142.795um 25.12um
+box 141.955um 26.8um 142.395um 27.12um
 paint m2
-box 142.445um 24.83um 142.705um 25.09um
+box 142.045um 26.83um 142.305um 27.09um
 paint via1
-box 32.415um 29.065um 32.585um 29.235um
+box 32.015um 31.565um 32.185um 31.735um
 paint mcon
-box 32.34um 25.775um 32.66um 29.295um
+box 31.94um 27.775um 32.26um 31.795um
 paint m1
-box 32.34um 25.7um 32.66um 26.14um
+box 31.94um 27.7um 32.26um 28.14um
 paint m1
-box 32.28um 25.76um 32.72um 26.08um
+box 31.88um 27.76um 32.32um 28.08um
 paint m2
-box 32.37um 25.79um 32.63um 26.05um
+box 31.97um 27.79um 32.23um 28.05um
 paint via1
-box -1.4um 30.85um 172um 31.35um
+box -1.4um 32.87um 171.2um 33.37um
 paint psd
-box -1.4um 30.85um 172um 31.35um
+box -1.4um 32.87um 171.2um 33.37um
 paint li
-box -1.1um 31.015um 171.7um 31.185um
+box -1.1um 33.035um 170.9um 33.205um
 paint psc
-box 6.7um 31.85um 16.1um 35.85um
+box 6.3um 33.87um 15.7um 38.37um
 paint ndiff
-box 6.84um 31.91um 7.01um 35.79um
+box 6.44um 33.93um 6.61um 38.31um
 paint ndc
-box 6.84um 31.83um 7.01um 35.87um
+box 6.44um 33.85um 6.61um 38.39um
 paint li
-box 6.84um 31.35um 7.01um 31.91um
+box 6.44um 33.37um 6.61um 33.93um
 paint li
-box 15.79um 31.91um 15.96um 35.79um
+box 15.39um 33.93um 15.56um 38.31um
 paint ndc
-box 15.79um 31.83um 15.96um 35.87um
+box 15.39um 33.85um 15.56um 38.39um
 paint li
-box 15.79um 31.35um 15.96um 31.91um
+box 15.39um 33.37um 15.56um 33.93um
 paint li
-box 7.15um 31.85um 15.65um 35.85um
+box 6.75um 33.87um 15.25um 38.37um
 paint nfetlvt
-box 7.15um 31.7um 15.65um 31.85um
+box 6.75um 33.72um 15.25um 33.87um
 paint poly
-box 7.15um 35.85um 15.65um 36.15um
+box 6.75um 38.37um 15.25um 38.67um
 paint poly
-box 7.15um 36.15um 15.65um 36.65um
+box 6.75um 38.67um 15.25um 39.17um
 paint poly
-box 11.315um 36.315um 11.485um 36.485um
+box 10.915um 38.835um 11.085um 39.005um
 paint pc
-box 11.235um 36.315um 11.565um 36.485um
+box 10.835um 38.835um 11.165um 39.005um
 paint li
-box 11.315um 36.4um 11.485um 38.1um
+box 10.915um 38.92um 11.085um 40.14um
 paint li
-box 16.9um 31.85um 87.9um 35.85um
+box 16.5um 33.87um 87.5um 38.37um
 paint ndiff
-box 17.04um 31.91um 17.21um 35.79um
+box 16.64um 33.93um 16.81um 38.31um
 paint ndc
-box 17.04um 31.83um 17.21um 35.87um
+box 16.64um 33.85um 16.81um 38.39um
 paint li
-box 25.85um 31.85um 26.15um 35.85um
+box 25.45um 33.87um 25.75um 38.37um
 label MV11_N1 c ndiff
-box 34.65um 31.85um 34.95um 35.85um
+box 34.25um 33.87um 34.55um 38.37um
 label MV11_N2 c ndiff
-box 43.45um 31.85um 43.75um 35.85um
+box 43.05um 33.87um 43.35um 38.37um
 label MV11_N3 c ndiff
-box 52.25um 31.85um 52.55um 35.85um
+box 51.85um 33.87um 52.15um 38.37um
 label MV11_N4 c ndiff
-box 61.05um 31.85um 61.35um 35.85um
+box 60.65um 33.87um 60.95um 38.37um
 label MV11_N5 c ndiff
-box 69.85um 31.85um 70.15um 35.85um
+box 69.45um 33.87um 69.75um 38.37um
 label MV11_N6 c ndiff
-box 78.65um 31.85um 78.95um 35.85um
+box 78.25um 33.87um 78.55um 38.37um
 label MV11_N7 c ndiff
-box 87.59um 31.91um 87.76um 35.79um
+box 87.19um 33.93um 87.36um 38.31um
 paint ndc
-box 87.59um 31.83um 87.76um 35.87um
+box 87.19um 33.85um 87.36um 38.39um
 paint li
-box 17.35um 31.85um 25.85um 35.85um
+box 16.95um 33.87um 25.45um 38.37um
 paint nfetlvt
-box 17.35um 31.7um 25.85um 31.85um
+box 16.95um 33.72um 25.45um 33.87um
 paint poly
-box 17.35um 35.85um 25.85um 36.15um
+box 16.95um 38.37um 25.45um 38.67um
 paint poly
-box 26.15um 31.85um 34.65um 35.85um
+box 25.75um 33.87um 34.25um 38.37um
 paint nfetlvt
-box 26.15um 31.7um 34.65um 31.85um
+box 25.75um 33.72um 34.25um 33.87um
 paint poly
-box 26.15um 35.85um 34.65um 36.15um
+box 25.75um 38.37um 34.25um 38.67um
 paint poly
-box 34.95um 31.85um 43.45um 35.85um
+box 34.55um 33.87um 43.05um 38.37um
 paint nfetlvt
-box 34.95um 31.7um 43.45um 31.85um
+box 34.55um 33.72um 43.05um 33.87um
 paint poly
-box 34.95um 35.85um 43.45um 36.15um
+box 34.55um 38.37um 43.05um 38.67um
 paint poly
-box 43.75um 31.85um 52.25um 35.85um
+box 43.35um 33.87um 51.85um 38.37um
 paint nfetlvt
-box 43.75um 31.7um 52.25um 31.85um
+box 43.35um 33.72um 51.85um 33.87um
 paint poly
-box 43.75um 35.85um 52.25um 36.15um
+box 43.35um 38.37um 51.85um 38.67um
 paint poly
-box 52.55um 31.85um 61.05um 35.85um
+box 52.15um 33.87um 60.65um 38.37um
 paint nfetlvt
-box 52.55um 31.7um 61.05um 31.85um
+box 52.15um 33.72um 60.65um 33.87um
 paint poly
-box 52.55um 35.85um 61.05um 36.15um
+box 52.15um 38.37um 60.65um 38.67um
 paint poly
-box 61.35um 31.85um 69.85um 35.85um
+box 60.95um 33.87um 69.45um 38.37um
 paint nfetlvt
-box 61.35um 31.7um 69.85um 31.85um
+box 60.95um 33.72um 69.45um 33.87um
 paint poly
-box 61.35um 35.85um 69.85um 36.15um
+box 60.95um 38.37um 69.45um 38.67um
 paint poly
-box 70.15um 31.85um 78.65um 35.85um
+box 69.75um 33.87um 78.25um 38.37um
 paint nfetlvt
-box 70.15um 31.7um 78.65um 31.85um
+box 69.75um 33.72um 78.25um 33.87um
 paint poly
-box 70.15um 35.85um 78.65um 36.15um
+box 69.75um 38.37um 78.25um 38.67um
 paint poly
-box 78.95um 31.85um 87.45um 35.85um
+box 78.55um 33.87um 87.05um 38.37um
 paint nfetlvt
-box 78.95um 31.7um 87.45um 31.85um
+box 78.55um 33.72um 87.05um 33.87um
 paint poly
-box 78.95um 35.85um 87.45um 36.15um
+box 78.55um 38.37um 87.05um 38.67um
 paint poly
-box 17.35um 36.15um 87.45um 36.65um
+box 16.95um 38.67um 87.05um 39.17um
 paint poly
-box 21.515um 36.315um 21.685um 36.485um
+box 21.115um 38.835um 21.285um 39.005um
 paint pc
-box 21.435um 36.315um 21.765um 36.485um
+box 21.035um 38.835um 21.365um 39.005um
 paint li
-box 88.7um 31.85um 124.5um 35.85um
+box 88.3um 33.87um 124.1um 38.37um
 paint ndiff
-box 88.84um 31.91um 89.01um 35.79um
+box 88.44um 33.93um 88.61um 38.31um
 paint ndc
-box 88.84um 31.83um 89.01um 35.87um
+box 88.44um 33.85um 88.61um 38.39um
 paint li
-box 97.65um 31.85um 97.95um 35.85um
+box 97.25um 33.87um 97.55um 38.37um
 label MV13_N1 c ndiff
-box 106.45um 31.85um 106.75um 35.85um
+box 106.05um 33.87um 106.35um 38.37um
 label MV13_N2 c ndiff
-box 115.25um 31.85um 115.55um 35.85um
+box 114.85um 33.87um 115.15um 38.37um
 label MV13_N3 c ndiff
-box 124.19um 31.91um 124.36um 35.79um
+box 123.79um 33.93um 123.96um 38.31um
 paint ndc
-box 124.19um 31.83um 124.36um 35.87um
+box 123.79um 33.85um 123.96um 38.39um
 paint li
-box 89.15um 31.85um 97.65um 35.85um
+box 88.75um 33.87um 97.25um 38.37um
 paint nfetlvt
-box 89.15um 31.7um 97.65um 31.85um
+box 88.75um 33.72um 97.25um 33.87um
 paint poly
-box 89.15um 35.85um 97.65um 36.15um
+box 88.75um 38.37um 97.25um 38.67um
 paint poly
-box 97.95um 31.85um 106.45um 35.85um
+box 97.55um 33.87um 106.05um 38.37um
 paint nfetlvt
-box 97.95um 31.7um 106.45um 31.85um
+box 97.55um 33.72um 106.05um 33.87um
 paint poly
-box 97.95um 35.85um 106.45um 36.15um
+box 97.55um 38.37um 106.05um 38.67um
 paint poly
-box 106.75um 31.85um 115.25um 35.85um
+box 106.35um 33.87um 114.85um 38.37um
 paint nfetlvt
-box 106.75um 31.7um 115.25um 31.85um
+box 106.35um 33.72um 114.85um 33.87um
 paint poly
-box 106.75um 35.85um 115.25um 36.15um
+box 106.35um 38.37um 114.85um 38.67um
 paint poly
-box 115.55um 31.85um 124.05um 35.85um
+box 115.15um 33.87um 123.65um 38.37um
 paint nfetlvt
-box 115.55um 31.7um 124.05um 31.85um
+box 115.15um 33.72um 123.65um 33.87um
 paint poly
-box 115.55um 35.85um 124.05um 36.15um
+box 115.15um 38.37um 123.65um 38.67um
 paint poly
-box 89.15um 36.15um 124.05um 36.65um
+box 88.75um 38.67um 123.65um 39.17um
 paint poly
-box 93.315um 36.315um 93.485um 36.485um
+box 92.915um 38.835um 93.085um 39.005um
 paint pc
-box 93.235um 36.315um 93.565um 36.485um
+box 92.835um 38.835um 93.165um 39.005um
 paint li
-box 125.3um 31.85um 143.5um 35.85um
+box 124.9um 33.87um 143.1um 38.37um
 paint ndiff
-box 125.44um 31.91um 125.61um 35.79um
+box 125.04um 33.93um 125.21um 38.31um
 paint ndc
-box 125.44um 31.83um 125.61um 35.87um
+box 125.04um 33.85um 125.21um 38.39um
 paint li
-box 134.25um 31.85um 134.55um 35.85um
+box 133.85um 33.87um 134.15um 38.37um
 label MV15_N1 c ndiff
-box 143.19um 31.91um 143.36um 35.79um
+box 142.79um 33.93um 142.96um 38.31um
 paint ndc
-box 143.19um 31.83um 143.36um 35.87um
+box 142.79um 33.85um 142.96um 38.39um
 paint li
-box 125.75um 31.85um 134.25um 35.85um
+box 125.35um 33.87um 133.85um 38.37um
 paint nfetlvt
-box 125.75um 31.7um 134.25um 31.85um
+box 125.35um 33.72um 133.85um 33.87um
 paint poly
-box 125.75um 35.85um 134.25um 36.15um
+box 125.35um 38.37um 133.85um 38.67um
 paint poly
-box 134.55um 31.85um 143.05um 35.85um
+box 134.15um 33.87um 142.65um 38.37um
 paint nfetlvt
-box 134.55um 31.7um 143.05um 31.85um
+box 134.15um 33.72um 142.65um 33.87um
 paint poly
-box 134.55um 35.85um 143.05um 36.15um
+box 134.15um 38.37um 142.65um 38.67um
 paint poly
-box 125.75um 36.15um 143.05um 36.65um
+box 125.35um 38.67um 142.65um 39.17um
 paint poly
-box 129.915um 36.315um 130.085um 36.485um
+box 129.515um 38.835um 129.685um 39.005um
 paint pc
-box 129.835um 36.315um 130.165um 36.485um
+box 129.435um 38.835um 129.765um 39.005um
 paint li
-box 144.3um 31.85um 153.7um 35.85um
+box 143.9um 33.87um 153.3um 38.37um
 paint ndiff
-box 144.44um 31.91um 144.61um 35.79um
+box 144.04um 33.93um 144.21um 38.31um
 paint ndc
-box 144.44um 31.83um 144.61um 35.87um
+box 144.04um 33.85um 144.21um 38.39um
 paint li
-box 153.39um 31.91um 153.56um 35.79um
+box 152.99um 33.93um 153.16um 38.31um
 paint ndc
-box 153.39um 31.83um 153.56um 35.87um
+box 152.99um 33.85um 153.16um 38.39um
 paint li
-box 144.75um 31.85um 153.25um 35.85um
+box 144.35um 33.87um 152.85um 38.37um
 paint nfetlvt
-box 144.75um 31.7um 153.25um 31.85um
+box 144.35um 33.72um 152.85um 33.87um
 paint poly
-box 144.75um 35.85um 153.25um 36.15um
+box 144.35um 38.37um 152.85um 38.67um
 paint poly
-box 144.75um 36.15um 153.25um 36.65um
+box 144.35um 38.67um 152.85um 39.17um
 paint poly
-box 148.915um 36.315um 149.085um 36.485um
+box 148.515um 38.835um 148.685um 39.005um
 paint pc
-box 148.835um 36.315um 149.165um 36.485um
+box 148.435um 38.835um 148.765um 39.005um
 paint li
-box 154.5um 31.85um 163.9um 35.85um
+box 154.1um 33.87um 163.5um 38.37um
 paint ndiff
-box 154.64um 31.91um 154.81um 35.79um
+box 154.24um 33.93um 154.41um 38.31um
 paint ndc
-box 154.64um 31.83um 154.81um 35.87um
+box 154.24um 33.85um 154.41um 38.39um
 paint li
-box 154.64um 31.35um 154.81um 31.91um
+box 154.24um 33.37um 154.41um 33.93um
 paint li
-box 163.59um 31.91um 163.76um 35.79um
+box 163.19um 33.93um 163.36um 38.31um
 paint ndc
-box 163.59um 31.83um 163.76um 35.87um
+box 163.19um 33.85um 163.36um 38.39um
 paint li
-box 163.59um 31.35um 163.76um 31.91um
+box 163.19um 33.37um 163.36um 33.93um
 paint li
-box 154.95um 31.85um 163.45um 35.85um
+box 154.55um 33.87um 163.05um 38.37um
 paint nfetlvt
-box 154.95um 31.7um 163.45um 31.85um
+box 154.55um 33.72um 163.05um 33.87um
 paint poly
-box 154.95um 35.85um 163.45um 36.15um
+box 154.55um 38.37um 163.05um 38.67um
 paint poly
-box 154.95um 36.15um 163.45um 36.65um
+box 154.55um 38.67um 163.05um 39.17um
 paint poly
-box 159.115um 36.315um 159.285um 36.485um
+box 158.715um 38.835um 158.885um 39.005um
 paint pc
-box 159.035um 36.315um 159.365um 36.485um
+box 158.635um 38.835um 158.965um 39.005um
 paint li
-box 159.115um 36.4um 159.285um 38.1um
+box 158.715um 38.92um 158.885um 40.14um
 paint li
-box 17.04um 35.62um 17.21um 35.79um
+box 16.64um 37.505um 16.81um 37.675um
 paint mcon
-box 16.965um 35.56um 17.285um 37.255um
+box 16.565um 37.37um 16.885um 37.81um
 paint m1
-box 16.965um 36.89um 17.285um 37.33um
-paint m1
-box 16.905um 36.95um 17.345um 37.27um
+box 16.505um 37.43um 16.945um 37.75um
 paint m2
-box 16.995um 36.98um 17.255um 37.24um
+box 16.595um 37.46um 16.855um 37.72um
 paint via1
-box 87.59um 33.565um 87.76um 33.735um
+box 87.19um 35.585um 87.36um 35.755um
 paint mcon
-box 87.515um 33.43um 87.835um 33.87um
+box 87.115um 35.45um 87.435um 35.89um
 paint m1
-box 87.455um 33.49um 87.895um 33.81um
+box 87.055um 35.51um 87.495um 35.83um
 paint m2
-box 87.545um 33.52um 87.805um 33.78um
+box 87.145um 35.54um 87.405um 35.8um
 paint via1
-box 21.515um 36.315um 21.685um 36.485um
+box 21.115um 38.835um 21.285um 39.005um
 paint mcon
-box 21.44um 36.255um 21.76um 37.735um
+box 21.04um 38.775um 21.36um 39.775um
 paint m1
-box 21.44um 37.37um 21.76um 37.81um
+box 21.04um 39.41um 21.36um 39.85um
 paint m1
-box 21.38um 37.43um 21.82um 37.75um
+box 20.98um 39.47um 21.42um 39.79um
 paint m2
-box 21.47um 37.46um 21.73um 37.72um
+box 21.07um 39.5um 21.33um 39.76um
 paint via1
-box 88.84um 35.005um 89.01um 35.175um
+box 88.44um 37.025um 88.61um 37.195um
 paint mcon
-box 88.765um 34.87um 89.085um 35.31um
+box 88.365um 36.89um 88.685um 37.33um
 paint m1
-box 88.705um 34.93um 89.145um 35.25um
+box 88.305um 36.95um 88.745um 37.27um
 paint m2
-box 88.795um 34.96um 89.055um 35.22um
+box 88.395um 36.98um 88.655um 37.24um
 paint via1
-box 124.19um 32.125um 124.36um 32.295um
+box 123.79um 34.145um 123.96um 34.315um
 paint mcon
-box 124.115um 31.99um 124.435um 32.43um
+box 123.715um 34.01um 124.035um 34.45um
 paint m1
-box 124.055um 32.05um 124.495um 32.37um
+box 123.655um 34.07um 124.095um 34.39um
 paint m2
-box 124.145um 32.08um 124.405um 32.34um
+box 123.745um 34.1um 124.005um 34.36um
 paint via1
-box 93.315um 36.315um 93.485um 36.485um
+box 92.915um 38.835um 93.085um 39.005um
 paint mcon
-box 93.24um 36.255um 93.56um 37.735um
+box 92.84um 38.775um 93.16um 39.775um
 paint m1
-box 93.24um 37.37um 93.56um 37.81um
+box 92.84um 39.41um 93.16um 39.85um
 paint m1
-box 93.18um 37.43um 93.62um 37.75um
+box 92.78um 39.47um 93.22um 39.79um
 paint m2
-box 93.27um 37.46um 93.53um 37.72um
+box 92.87um 39.5um 93.13um 39.76um
 paint via1
-box 125.44um 34.525um 125.61um 34.695um
+box 125.04um 36.545um 125.21um 36.715um
 paint mcon
-box 125.365um 34.39um 125.685um 34.83um
+box 124.965um 36.41um 125.285um 36.85um
 paint m1
-box 125.305um 34.45um 125.745um 34.77um
+box 124.905um 36.47um 125.345um 36.79um
 paint m2
-box 125.395um 34.48um 125.655um 34.74um
+box 124.995um 36.5um 125.255um 36.76um
 paint via1
-box 143.19um 32.605um 143.36um 32.775um
+box 142.79um 34.625um 142.96um 34.795um
 paint mcon
-box 143.115um 32.47um 143.435um 32.91um
+box 142.715um 34.49um 143.035um 34.93um
 paint m1
-box 143.055um 32.53um 143.495um 32.85um
+box 142.655um 34.55um 143.095um 34.87um
 paint m2
-box 143.145um 32.56um 143.405um 32.82um
+box 142.745um 34.58um 143.005um 34.84um
 paint via1
-box 129.915um 36.315um 130.085um 36.485um
+box 129.515um 38.835um 129.685um 39.005um
 paint mcon
-box 129.84um 36.255um 130.16um 37.735um
+box 129.44um 38.775um 129.76um 39.775um
 paint m1
-box 129.84um 37.37um 130.16um 37.81um
+box 129.44um 39.41um 129.76um 39.85um
 paint m1
-box 129.78um 37.43um 130.22um 37.75um
+box 129.38um 39.47um 129.82um 39.79um
 paint m2
-box 129.87um 37.46um 130.13um 37.72um
+box 129.47um 39.5um 129.73um 39.76um
 paint via1
-box 144.44um 34.045um 144.61um 34.215um
+box 144.04um 36.065um 144.21um 36.235um
 paint mcon
-box 144.365um 33.91um 144.685um 34.35um
+box 143.965um 35.93um 144.285um 36.37um
 paint m1
-box 144.305um 33.97um 144.745um 34.29um
+box 143.905um 35.99um 144.345um 36.31um
 paint m2
-box 144.395um 34um 144.655um 34.26um
+box 143.995um 36.02um 144.255um 36.28um
 paint via1
-box 153.39um 33.085um 153.56um 33.255um
+box 152.99um 35.105um 153.16um 35.275um
 paint mcon
-box 153.315um 32.95um 153.635um 33.39um
+box 152.915um 34.97um 153.235um 35.41um
 paint m1
-box 153.255um 33.01um 153.695um 33.33um
+box 152.855um 35.03um 153.295um 35.35um
 paint m2
-box 153.345um 33.04um 153.605um 33.3um
+box 152.945um 35.06um 153.205um 35.32um
 paint via1
-box 148.915um 36.315um 149.085um 36.485um
+box 148.515um 38.835um 148.685um 39.005um
 paint mcon
-box 148.84um 36.255um 149.16um 37.735um
+box 148.44um 38.775um 148.76um 39.775um
 paint m1
-box 148.84um 37.37um 149.16um 37.81um
+box 148.44um 39.41um 148.76um 39.85um
 paint m1
-box 148.78um 37.43um 149.22um 37.75um
+box 148.38um 39.47um 148.82um 39.79um
 paint m2
-box 148.87um 37.46um 149.13um 37.72um
+box 148.47um 39.5um 148.73um 39.76um
 paint via1
-box -1.4um 38.1um 172um 38.6um
+box -1.4um 40.14um 171.2um 40.64um
 paint psd
-box -1.4um 38.1um 172um 38.6um
+box -1.4um 40.14um 171.2um 40.64um
 paint li
-box -1.1um 38.265um 171.7um 38.435um
+box -1.1um 40.305um 170.9um 40.475um
 paint psc
-box 4.4um 39.1um 13.8um 43.1um
+box 4um 41.14um 13.4um 45.64um
 paint ndiff
-box 4.54um 39.16um 4.71um 43.04um
+box 4.14um 41.2um 4.31um 45.58um
 paint ndc
-box 4.54um 39.08um 4.71um 43.12um
+box 4.14um 41.12um 4.31um 45.66um
 paint li
-box 4.54um 38.6um 4.71um 39.16um
+box 4.14um 40.64um 4.31um 41.2um
 paint li
-box 13.49um 39.16um 13.66um 43.04um
+box 13.09um 41.2um 13.26um 45.58um
 paint ndc
-box 13.49um 39.08um 13.66um 43.12um
+box 13.09um 41.12um 13.26um 45.66um
 paint li
-box 13.49um 38.6um 13.66um 39.16um
+box 13.09um 40.64um 13.26um 41.2um
 paint li
-box 4.85um 39.1um 13.35um 43.1um
+box 4.45um 41.14um 12.95um 45.64um
 paint nfetlvt
-box 4.85um 38.95um 13.35um 39.1um
+box 4.45um 40.99um 12.95um 41.14um
 paint poly
-box 4.85um 43.1um 13.35um 43.4um
+box 4.45um 45.64um 12.95um 45.94um
 paint poly
-box 4.85um 43.4um 13.35um 43.9um
+box 4.45um 45.94um 12.95um 46.44um
 paint poly
-box 9.015um 43.565um 9.185um 43.735um
+box 8.615um 46.105um 8.785um 46.275um
 paint pc
-box 8.935um 43.565um 9.265um 43.735um
+box 8.535um 46.105um 8.865um 46.275um
 paint li
-box 9.015um 43.65um 9.185um 44.25um
+box 8.615um 46.19um 8.785um 46.79um
 paint li
-box 14.6um 39.1um 156um 43.1um
+box 14.2um 41.14um 155.6um 45.64um
 paint ndiff
-box 14.74um 39.16um 14.91um 43.04um
+box 14.34um 41.2um 14.51um 45.58um
 paint ndc
-box 14.74um 39.08um 14.91um 43.12um
+box 14.34um 41.12um 14.51um 45.66um
 paint li
-box 23.55um 39.1um 23.85um 43.1um
+box 23.15um 41.14um 23.45um 45.64um
 label MV9_N1 c ndiff
-box 32.35um 39.1um 32.65um 43.1um
+box 31.95um 41.14um 32.25um 45.64um
 label MV9_N2 c ndiff
-box 41.15um 39.1um 41.45um 43.1um
+box 40.75um 41.14um 41.05um 45.64um
 label MV9_N3 c ndiff
-box 49.95um 39.1um 50.25um 43.1um
+box 49.55um 41.14um 49.85um 45.64um
 label MV9_N4 c ndiff
-box 58.75um 39.1um 59.05um 43.1um
+box 58.35um 41.14um 58.65um 45.64um
 label MV9_N5 c ndiff
-box 67.55um 39.1um 67.85um 43.1um
+box 67.15um 41.14um 67.45um 45.64um
 label MV9_N6 c ndiff
-box 76.35um 39.1um 76.65um 43.1um
+box 75.95um 41.14um 76.25um 45.64um
 label MV9_N7 c ndiff
-box 85.15um 39.1um 85.45um 43.1um
+box 84.75um 41.14um 85.05um 45.64um
 label MV9_N8 c ndiff
-box 93.95um 39.1um 94.25um 43.1um
+box 93.55um 41.14um 93.85um 45.64um
 label MV9_N9 c ndiff
-box 102.75um 39.1um 103.05um 43.1um
+box 102.35um 41.14um 102.65um 45.64um
 label MV9_N10 c ndiff
-box 111.55um 39.1um 111.85um 43.1um
+box 111.15um 41.14um 111.45um 45.64um
 label MV9_N11 c ndiff
-box 120.35um 39.1um 120.65um 43.1um
+box 119.95um 41.14um 120.25um 45.64um
 label MV9_N12 c ndiff
-box 129.15um 39.1um 129.45um 43.1um
+box 128.75um 41.14um 129.05um 45.64um
 label MV9_N13 c ndiff
-box 137.95um 39.1um 138.25um 43.1um
+box 137.55um 41.14um 137.85um 45.64um
 label MV9_N14 c ndiff
-box 146.75um 39.1um 147.05um 43.1um
+box 146.35um 41.14um 146.65um 45.64um
 label MV9_N15 c ndiff
-box 155.69um 39.16um 155.86um 43.04um
+box 155.29um 41.2um 155.46um 45.58um
 paint ndc
-box 155.69um 39.08um 155.86um 43.12um
+box 155.29um 41.12um 155.46um 45.66um
 paint li
-box 15.05um 39.1um 23.55um 43.1um
+box 14.65um 41.14um 23.15um 45.64um
 paint nfetlvt
-box 15.05um 38.95um 23.55um 39.1um
+box 14.65um 40.99um 23.15um 41.14um
 paint poly
-box 15.05um 43.1um 23.55um 43.4um
+box 14.65um 45.64um 23.15um 45.94um
 paint poly
-box 23.85um 39.1um 32.35um 43.1um
+box 23.45um 41.14um 31.95um 45.64um
 paint nfetlvt
-box 23.85um 38.95um 32.35um 39.1um
+box 23.45um 40.99um 31.95um 41.14um
 paint poly
-box 23.85um 43.1um 32.35um 43.4um
+box 23.45um 45.64um 31.95um 45.94um
 paint poly
-box 32.65um 39.1um 41.15um 43.1um
+box 32.25um 41.14um 40.75um 45.64um
 paint nfetlvt
-box 32.65um 38.95um 41.15um 39.1um
+box 32.25um 40.99um 40.75um 41.14um
 paint poly
-box 32.65um 43.1um 41.15um 43.4um
+box 32.25um 45.64um 40.75um 45.94um
 paint poly
-box 41.45um 39.1um 49.95um 43.1um
+box 41.05um 41.14um 49.55um 45.64um
 paint nfetlvt
-box 41.45um 38.95um 49.95um 39.1um
+box 41.05um 40.99um 49.55um 41.14um
 paint poly
-box 41.45um 43.1um 49.95um 43.4um
+box 41.05um 45.64um 49.55um 45.94um
 paint poly
-box 50.25um 39.1um 58.75um 43.1um
+box 49.85um 41.14um 58.35um 45.64um
 paint nfetlvt
-box 50.25um 38.95um 58.75um 39.1um
+box 49.85um 40.99um 58.35um 41.14um
 paint poly
-box 50.25um 43.1um 58.75um 43.4um
+box 49.85um 45.64um 58.35um 45.94um
 paint poly
-box 59.05um 39.1um 67.55um 43.1um
+box 58.65um 41.14um 67.15um 45.64um
 paint nfetlvt
-box 59.05um 38.95um 67.55um 39.1um
+box 58.65um 40.99um 67.15um 41.14um
 paint poly
-box 59.05um 43.1um 67.55um 43.4um
+box 58.65um 45.64um 67.15um 45.94um
 paint poly
-box 67.85um 39.1um 76.35um 43.1um
+box 67.45um 41.14um 75.95um 45.64um
 paint nfetlvt
-box 67.85um 38.95um 76.35um 39.1um
+box 67.45um 40.99um 75.95um 41.14um
 paint poly
-box 67.85um 43.1um 76.35um 43.4um
+box 67.45um 45.64um 75.95um 45.94um
 paint poly
-box 76.65um 39.1um 85.15um 43.1um
+box 76.25um 41.14um 84.75um 45.64um
 paint nfetlvt
-box 76.65um 38.95um 85.15um 39.1um
+box 76.25um 40.99um 84.75um 41.14um
 paint poly
-box 76.65um 43.1um 85.15um 43.4um
+box 76.25um 45.64um 84.75um 45.94um
 paint poly
-box 85.45um 39.1um 93.95um 43.1um
+box 85.05um 41.14um 93.55um 45.64um
 paint nfetlvt
-box 85.45um 38.95um 93.95um 39.1um
+box 85.05um 40.99um 93.55um 41.14um
 paint poly
-box 85.45um 43.1um 93.95um 43.4um
+box 85.05um 45.64um 93.55um 45.94um
 paint poly
-box 94.25um 39.1um 102.75um 43.1um
+box 93.85um 41.14um 102.35um 45.64um
 paint nfetlvt
-box 94.25um 38.95um 102.75um 39.1um
+box 93.85um 40.99um 102.35um 41.14um
 paint poly
-box 94.25um 43.1um 102.75um 43.4um
+box 93.85um 45.64um 102.35um 45.94um
 paint poly
-box 103.05um 39.1um 111.55um 43.1um
+box 102.65um 41.14um 111.15um 45.64um
 paint nfetlvt
-box 103.05um 38.95um 111.55um 39.1um
+box 102.65um 40.99um 111.15um 41.14um
 paint poly
-box 103.05um 43.1um 111.55um 43.4um
+box 102.65um 45.64um 111.15um 45.94um
 paint poly
-box 111.85um 39.1um 120.35um 43.1um
+box 111.45um 41.14um 119.95um 45.64um
 paint nfetlvt
-box 111.85um 38.95um 120.35um 39.1um
+box 111.45um 40.99um 119.95um 41.14um
 paint poly
-box 111.85um 43.1um 120.35um 43.4um
+box 111.45um 45.64um 119.95um 45.94um
 paint poly
-box 120.65um 39.1um 129.15um 43.1um
+box 120.25um 41.14um 128.75um 45.64um
 paint nfetlvt
-box 120.65um 38.95um 129.15um 39.1um
+box 120.25um 40.99um 128.75um 41.14um
 paint poly
-box 120.65um 43.1um 129.15um 43.4um
+box 120.25um 45.64um 128.75um 45.94um
 paint poly
-box 129.45um 39.1um 137.95um 43.1um
+box 129.05um 41.14um 137.55um 45.64um
 paint nfetlvt
-box 129.45um 38.95um 137.95um 39.1um
+box 129.05um 40.99um 137.55um 41.14um
 paint poly
-box 129.45um 43.1um 137.95um 43.4um
+box 129.05um 45.64um 137.55um 45.94um
 paint poly
-box 138.25um 39.1um 146.75um 43.1um
+box 137.85um 41.14um 146.35um 45.64um
 paint nfetlvt
-box 138.25um 38.95um 146.75um 39.1um
+box 137.85um 40.99um 146.35um 41.14um
 paint poly
-box 138.25um 43.1um 146.75um 43.4um
+box 137.85um 45.64um 146.35um 45.94um
 paint poly
-box 147.05um 39.1um 155.55um 43.1um
+box 146.65um 41.14um 155.15um 45.64um
 paint nfetlvt
-box 147.05um 38.95um 155.55um 39.1um
+box 146.65um 40.99um 155.15um 41.14um
 paint poly
-box 147.05um 43.1um 155.55um 43.4um
+box 146.65um 45.64um 155.15um 45.94um
 paint poly
-box 15.05um 43.4um 155.55um 43.9um
+box 14.65um 45.94um 155.15um 46.44um
 paint poly
-box 19.215um 43.565um 19.385um 43.735um
+box 18.815um 46.105um 18.985um 46.275um
 paint pc
-box 19.135um 43.565um 19.465um 43.735um
+box 18.735um 46.105um 19.065um 46.275um
 paint li
-box 156.8um 39.1um 166.2um 43.1um
+box 156.4um 41.14um 165.8um 45.64um
 paint ndiff
-box 156.94um 39.16um 157.11um 43.04um
+box 156.54um 41.2um 156.71um 45.58um
 paint ndc
-box 156.94um 39.08um 157.11um 43.12um
+box 156.54um 41.12um 156.71um 45.66um
 paint li
-box 156.94um 38.6um 157.11um 39.16um
+box 156.54um 40.64um 156.71um 41.2um
 paint li
-box 165.89um 39.16um 166.06um 43.04um
+box 165.49um 41.2um 165.66um 45.58um
 paint ndc
-box 165.89um 39.08um 166.06um 43.12um
+box 165.49um 41.12um 165.66um 45.66um
 paint li
-box 165.89um 38.6um 166.06um 39.16um
+box 165.49um 40.64um 165.66um 41.2um
 paint li
-box 157.25um 39.1um 165.75um 43.1um
+box 156.85um 41.14um 165.35um 45.64um
 paint nfetlvt
-box 157.25um 38.95um 165.75um 39.1um
+box 156.85um 40.99um 165.35um 41.14um
 paint poly
-box 157.25um 43.1um 165.75um 43.4um
+box 156.85um 45.64um 165.35um 45.94um
 paint poly
-box 157.25um 43.4um 165.75um 43.9um
+box 156.85um 45.94um 165.35um 46.44um
 paint poly
-box 161.415um 43.565um 161.585um 43.735um
+box 161.015um 46.105um 161.185um 46.275um
 paint pc
-box 161.335um 43.565um 161.665um 43.735um
+box 160.935um 46.105um 161.265um 46.275um
 paint li
-box 161.415um 43.65um 161.585um 44.25um
+box 161.015um 46.19um 161.185um 46.79um
 paint li
-box 14.74um 39.855um 14.91um 40.025um
+box 14.34um 41.895um 14.51um 42.065um
 paint mcon
-box 14.665um 39.72um 14.985um 40.16um
+box 14.265um 41.76um 14.585um 42.2um
 paint m1
-box 14.605um 39.78um 15.045um 40.1um
+box 14.205um 41.82um 14.645um 42.14um
 paint m2
-box 14.695um 39.81um 14.955um 40.07um
+box 14.295um 41.85um 14.555um 42.11um
 paint via1
-box 155.69um 39.375um 155.86um 39.545um
+box 155.29um 41.415um 155.46um 41.585um
 paint mcon
-box 155.615um 39.24um 155.935um 39.68um
+box 155.215um 41.28um 155.535um 41.72um
 paint m1
-box 155.555um 39.3um 155.995um 39.62um
+box 155.155um 41.34um 155.595um 41.66um
 paint m2
-box 155.645um 39.33um 155.905um 39.59um
+box 155.245um 41.37um 155.505um 41.63um
 paint via1
-box 19.215um 43.565um 19.385um 43.735um
+box 18.815um 46.105um 18.985um 46.275um
 paint mcon
-box 19.14um 40.275um 19.46um 43.795um
+box 18.74um 42.315um 19.06um 46.335um
 paint m1
-box 19.14um 40.2um 19.46um 40.64um
+box 18.74um 42.24um 19.06um 42.68um
 paint m1
-box 19.08um 40.26um 19.52um 40.58um
+box 18.68um 42.3um 19.12um 42.62um
 paint m2
-box 19.17um 40.29um 19.43um 40.55um
+box 18.77um 42.33um 19.03um 42.59um
 paint via1
-box -1.4um 44.25um 172um 44.75um
+box -1.4um 46.79um 171.2um 47.29um
 paint psd
-box -1.4um 44.25um 172um 44.75um
+box -1.4um 46.79um 171.2um 47.29um
 paint li
-box -1.1um 44.415um 171.7um 44.585um
+box -1.1um 46.955um 170.9um 47.125um
 paint psc
-box 1.45um 45.25um 10.85um 49.25um
+box 1.05um 47.79um 10.45um 52.29um
 paint ndiff
-box 1.59um 45.31um 1.76um 49.19um
+box 1.19um 47.85um 1.36um 52.23um
 paint ndc
-box 1.59um 45.23um 1.76um 49.27um
+box 1.19um 47.77um 1.36um 52.31um
 paint li
-box 1.59um 44.75um 1.76um 45.31um
+box 1.19um 47.29um 1.36um 47.85um
 paint li
-box 10.54um 45.31um 10.71um 49.19um
+box 10.14um 47.85um 10.31um 52.23um
 paint ndc
-box 10.54um 45.23um 10.71um 49.27um
+box 10.14um 47.77um 10.31um 52.31um
 paint li
-box 10.54um 44.75um 10.71um 45.31um
+box 10.14um 47.29um 10.31um 47.85um
 paint li
-box 1.9um 45.25um 10.4um 49.25um
+box 1.5um 47.79um 10um 52.29um
 paint nfetlvt
-box 1.9um 45.1um 10.4um 45.25um
+box 1.5um 47.64um 10um 47.79um
 paint poly
-box 1.9um 49.25um 10.4um 49.55um
+box 1.5um 52.29um 10um 52.59um
 paint poly
-box 1.9um 49.55um 10.4um 50.05um
+box 1.5um 52.59um 10um 53.09um
 paint poly
-box 6.065um 49.715um 6.235um 49.885um
+box 5.665um 52.755um 5.835um 52.925um
 paint pc
-box 5.985um 49.715um 6.315um 49.885um
+box 5.585um 52.755um 5.915um 52.925um
 paint li
-box 6.065um 49.8um 6.235um 50.4um
+box 5.665um 52.84um 5.835um 53.44um
 paint li
-box 11.65um 45.25um 21.05um 49.25um
+box 11.25um 47.79um 20.65um 52.29um
 paint ndiff
-box 11.79um 45.31um 11.96um 49.19um
+box 11.39um 47.85um 11.56um 52.23um
 paint ndc
-box 11.79um 45.23um 11.96um 49.27um
+box 11.39um 47.77um 11.56um 52.31um
 paint li
-box 11.79um 44.75um 11.96um 45.31um
+box 11.39um 47.29um 11.56um 47.85um
 paint li
-box 20.74um 45.31um 20.91um 49.19um
+box 20.34um 47.85um 20.51um 52.23um
 paint ndc
-box 20.74um 45.23um 20.91um 49.27um
+box 20.34um 47.77um 20.51um 52.31um
 paint li
-box 20.74um 44.75um 20.91um 45.31um
+box 20.34um 47.29um 20.51um 47.85um
 paint li
-box 12.1um 45.25um 20.6um 49.25um
+box 11.7um 47.79um 20.2um 52.29um
 paint nfetlvt
-box 12.1um 45.1um 20.6um 45.25um
+box 11.7um 47.64um 20.2um 47.79um
 paint poly
-box 12.1um 49.25um 20.6um 49.55um
+box 11.7um 52.29um 20.2um 52.59um
 paint poly
-box 12.1um 49.55um 20.6um 50.05um
+box 11.7um 52.59um 20.2um 53.09um
 paint poly
-box 16.265um 49.715um 16.435um 49.885um
+box 15.865um 52.755um 16.035um 52.925um
 paint pc
-box 16.185um 49.715um 16.515um 49.885um
+box 15.785um 52.755um 16.115um 52.925um
 paint li
-box 16.265um 49.8um 16.435um 50.4um
+box 15.865um 52.84um 16.035um 53.44um
 paint li
-box 21.85um 45.25um 40.2um 49.25um
+box 21.45um 47.79um 39.8um 52.29um
 paint ndiff
-box 21.99um 45.31um 22.16um 49.19um
+box 21.59um 47.85um 21.76um 52.23um
 paint ndc
-box 21.99um 45.23um 22.16um 49.27um
+box 21.59um 47.77um 21.76um 52.31um
 paint li
-box 30.94um 45.31um 31.11um 49.19um
+box 30.54um 47.85um 30.71um 52.23um
 paint ndc
-box 30.94um 45.23um 31.11um 49.27um
+box 30.54um 47.77um 30.71um 52.31um
 paint li
-box 39.89um 45.31um 40.06um 49.19um
+box 39.49um 47.85um 39.66um 52.23um
 paint ndc
-box 39.89um 45.23um 40.06um 49.27um
+box 39.49um 47.77um 39.66um 52.31um
 paint li
-box 22.3um 45.25um 30.8um 49.25um
+box 21.9um 47.79um 30.4um 52.29um
 paint nfetlvt
-box 22.3um 45.1um 30.8um 45.25um
+box 21.9um 47.64um 30.4um 47.79um
 paint poly
-box 22.3um 49.25um 30.8um 49.55um
+box 21.9um 52.29um 30.4um 52.59um
 paint poly
-box 31.25um 45.25um 39.75um 49.25um
+box 30.85um 47.79um 39.35um 52.29um
 paint nfetlvt
-box 31.25um 45.1um 39.75um 45.25um
+box 30.85um 47.64um 39.35um 47.79um
 paint poly
-box 31.25um 49.25um 39.75um 49.55um
+box 30.85um 52.29um 39.35um 52.59um
 paint poly
-box 22.3um 49.55um 39.75um 50.05um
+box 21.9um 52.59um 39.35um 53.09um
 paint poly
-box 26.465um 49.715um 26.635um 49.885um
+box 26.065um 52.755um 26.235um 52.925um
 paint pc
-box 26.385um 49.715um 26.715um 49.885um
+box 25.985um 52.755um 26.315um 52.925um
 paint li
-box 41um 45.25um 129.6um 49.25um
+box 40.6um 47.79um 129.2um 52.29um
 paint ndiff
-box 41.14um 45.31um 41.31um 49.19um
+box 40.74um 47.85um 40.91um 52.23um
 paint ndc
-box 41.14um 45.23um 41.31um 49.27um
+box 40.74um 47.77um 40.91um 52.31um
 paint li
-box 49.95um 45.25um 50.25um 49.25um
+box 49.55um 47.79um 49.85um 52.29um
 label M3A_N1 c ndiff
-box 58.75um 45.25um 59.05um 49.25um
+box 58.35um 47.79um 58.65um 52.29um
 label M3A_N2 c ndiff
-box 67.55um 45.25um 67.85um 49.25um
+box 67.15um 47.79um 67.45um 52.29um
 label M3A_N3 c ndiff
-box 76.35um 45.25um 76.65um 49.25um
+box 75.95um 47.79um 76.25um 52.29um
 label M3A_N4 c ndiff
-box 85.15um 45.25um 85.45um 49.25um
+box 84.75um 47.79um 85.05um 52.29um
 label M3A_N5 c ndiff
-box 93.95um 45.25um 94.25um 49.25um
+box 93.55um 47.79um 93.85um 52.29um
 label M3A_N6 c ndiff
-box 102.75um 45.25um 103.05um 49.25um
+box 102.35um 47.79um 102.65um 52.29um
 label M3A_N7 c ndiff
-box 111.55um 45.25um 111.85um 49.25um
+box 111.15um 47.79um 111.45um 52.29um
 label M3A_N8 c ndiff
-box 120.35um 45.25um 120.65um 49.25um
+box 119.95um 47.79um 120.25um 52.29um
 label M3A_N9 c ndiff
-box 129.29um 45.31um 129.46um 49.19um
+box 128.89um 47.85um 129.06um 52.23um
 paint ndc
-box 129.29um 45.23um 129.46um 49.27um
+box 128.89um 47.77um 129.06um 52.31um
 paint li
-box 41.45um 45.25um 49.95um 49.25um
+box 41.05um 47.79um 49.55um 52.29um
 paint nfetlvt
-box 41.45um 45.1um 49.95um 45.25um
+box 41.05um 47.64um 49.55um 47.79um
 paint poly
-box 41.45um 49.25um 49.95um 49.55um
+box 41.05um 52.29um 49.55um 52.59um
 paint poly
-box 50.25um 45.25um 58.75um 49.25um
+box 49.85um 47.79um 58.35um 52.29um
 paint nfetlvt
-box 50.25um 45.1um 58.75um 45.25um
+box 49.85um 47.64um 58.35um 47.79um
 paint poly
-box 50.25um 49.25um 58.75um 49.55um
+box 49.85um 52.29um 58.35um 52.59um
 paint poly
-box 59.05um 45.25um 67.55um 49.25um
+box 58.65um 47.79um 67.15um 52.29um
 paint nfetlvt
-box 59.05um 45.1um 67.55um 45.25um
+box 58.65um 47.64um 67.15um 47.79um
 paint poly
-box 59.05um 49.25um 67.55um 49.55um
+box 58.65um 52.29um 67.15um 52.59um
 paint poly
-box 67.85um 45.25um 76.35um 49.25um
+box 67.45um 47.79um 75.95um 52.29um
 paint nfetlvt
-box 67.85um 45.1um 76.35um 45.25um
+box 67.45um 47.64um 75.95um 47.79um
 paint poly
-box 67.85um 49.25um 76.35um 49.55um
+box 67.45um 52.29um 75.95um 52.59um
 paint poly
-box 76.65um 45.25um 85.15um 49.25um
+box 76.25um 47.79um 84.75um 52.29um
 paint nfetlvt
-box 76.65um 45.1um 85.15um 45.25um
+box 76.25um 47.64um 84.75um 47.79um
 paint poly
-box 76.65um 49.25um 85.15um 49.55um
+box 76.25um 52.29um 84.75um 52.59um
 paint poly
-box 85.45um 45.25um 93.95um 49.25um
+box 85.05um 47.79um 93.55um 52.29um
 paint nfetlvt
-box 85.45um 45.1um 93.95um 45.25um
+box 85.05um 47.64um 93.55um 47.79um
 paint poly
-box 85.45um 49.25um 93.95um 49.55um
+box 85.05um 52.29um 93.55um 52.59um
 paint poly
-box 94.25um 45.25um 102.75um 49.25um
+box 93.85um 47.79um 102.35um 52.29um
 paint nfetlvt
-box 94.25um 45.1um 102.75um 45.25um
+box 93.85um 47.64um 102.35um 47.79um
 paint poly
-box 94.25um 49.25um 102.75um 49.55um
+box 93.85um 52.29um 102.35um 52.59um
 paint poly
-box 103.05um 45.25um 111.55um 49.25um
+box 102.65um 47.79um 111.15um 52.29um
 paint nfetlvt
-box 103.05um 45.1um 111.55um 45.25um
+box 102.65um 47.64um 111.15um 47.79um
 paint poly
-box 103.05um 49.25um 111.55um 49.55um
+box 102.65um 52.29um 111.15um 52.59um
 paint poly
-box 111.85um 45.25um 120.35um 49.25um
+box 111.45um 47.79um 119.95um 52.29um
 paint nfetlvt
-box 111.85um 45.1um 120.35um 45.25um
+box 111.45um 47.64um 119.95um 47.79um
 paint poly
-box 111.85um 49.25um 120.35um 49.55um
+box 111.45um 52.29um 119.95um 52.59um
 paint poly
-box 120.65um 45.25um 129.15um 49.25um
+box 120.25um 47.79um 128.75um 52.29um
 paint nfetlvt
-box 120.65um 45.1um 129.15um 45.25um
+box 120.25um 47.64um 128.75um 47.79um
 paint poly
-box 120.65um 49.25um 129.15um 49.55um
+box 120.25um 52.29um 128.75um 52.59um
 paint poly
-box 41.45um 49.55um 129.15um 50.05um
+box 41.05um 52.59um 128.75um 53.09um
 paint poly
-box 45.615um 49.715um 45.785um 49.885um
+box 45.215um 52.755um 45.385um 52.925um
 paint pc
-box 45.535um 49.715um 45.865um 49.885um
+box 45.135um 52.755um 45.465um 52.925um
 paint li
-box 130.4um 45.25um 148.75um 49.25um
+box 130um 47.79um 148.35um 52.29um
 paint ndiff
-box 130.54um 45.31um 130.71um 49.19um
+box 130.14um 47.85um 130.31um 52.23um
 paint ndc
-box 130.54um 45.23um 130.71um 49.27um
+box 130.14um 47.77um 130.31um 52.31um
 paint li
-box 139.49um 45.31um 139.66um 49.19um
+box 139.09um 47.85um 139.26um 52.23um
 paint ndc
-box 139.49um 45.23um 139.66um 49.27um
+box 139.09um 47.77um 139.26um 52.31um
 paint li
-box 148.44um 45.31um 148.61um 49.19um
+box 148.04um 47.85um 148.21um 52.23um
 paint ndc
-box 148.44um 45.23um 148.61um 49.27um
+box 148.04um 47.77um 148.21um 52.31um
 paint li
-box 130.85um 45.25um 139.35um 49.25um
+box 130.45um 47.79um 138.95um 52.29um
 paint nfetlvt
-box 130.85um 45.1um 139.35um 45.25um
+box 130.45um 47.64um 138.95um 47.79um
 paint poly
-box 130.85um 49.25um 139.35um 49.55um
+box 130.45um 52.29um 138.95um 52.59um
 paint poly
-box 139.8um 45.25um 148.3um 49.25um
+box 139.4um 47.79um 147.9um 52.29um
 paint nfetlvt
-box 139.8um 45.1um 148.3um 45.25um
+box 139.4um 47.64um 147.9um 47.79um
 paint poly
-box 139.8um 49.25um 148.3um 49.55um
+box 139.4um 52.29um 147.9um 52.59um
 paint poly
-box 130.85um 49.55um 148.3um 50.05um
+box 130.45um 52.59um 147.9um 53.09um
 paint poly
-box 135.015um 49.715um 135.185um 49.885um
+box 134.615um 52.755um 134.785um 52.925um
 paint pc
-box 134.935um 49.715um 135.265um 49.885um
+box 134.535um 52.755um 134.865um 52.925um
 paint li
-box 149.55um 45.25um 158.95um 49.25um
+box 149.15um 47.79um 158.55um 52.29um
 paint ndiff
-box 149.69um 45.31um 149.86um 49.19um
+box 149.29um 47.85um 149.46um 52.23um
 paint ndc
-box 149.69um 45.23um 149.86um 49.27um
+box 149.29um 47.77um 149.46um 52.31um
 paint li
-box 158.64um 45.31um 158.81um 49.19um
+box 158.24um 47.85um 158.41um 52.23um
 paint ndc
-box 158.64um 45.23um 158.81um 49.27um
+box 158.24um 47.77um 158.41um 52.31um
 paint li
-box 150um 45.25um 158.5um 49.25um
+box 149.6um 47.79um 158.1um 52.29um
 paint nfetlvt
-box 150um 45.1um 158.5um 45.25um
+box 149.6um 47.64um 158.1um 47.79um
 paint poly
-box 150um 49.25um 158.5um 49.55um
+box 149.6um 52.29um 158.1um 52.59um
 paint poly
-box 150um 49.55um 158.5um 50.05um
+box 149.6um 52.59um 158.1um 53.09um
 paint poly
-box 154.165um 49.715um 154.335um 49.885um
+box 153.765um 52.755um 153.935um 52.925um
 paint pc
-box 154.085um 49.715um 154.415um 49.885um
+box 153.685um 52.755um 154.015um 52.925um
 paint li
-box 159.75um 45.25um 169.15um 49.25um
+box 159.35um 47.79um 168.75um 52.29um
 paint ndiff
-box 159.89um 45.31um 160.06um 49.19um
+box 159.49um 47.85um 159.66um 52.23um
 paint ndc
-box 159.89um 45.23um 160.06um 49.27um
+box 159.49um 47.77um 159.66um 52.31um
 paint li
-box 159.89um 44.75um 160.06um 45.31um
+box 159.49um 47.29um 159.66um 47.85um
 paint li
-box 168.84um 45.31um 169.01um 49.19um
+box 168.44um 47.85um 168.61um 52.23um
 paint ndc
-box 168.84um 45.23um 169.01um 49.27um
+box 168.44um 47.77um 168.61um 52.31um
 paint li
-box 168.84um 44.75um 169.01um 45.31um
+box 168.44um 47.29um 168.61um 47.85um
 paint li
-box 160.2um 45.25um 168.7um 49.25um
+box 159.8um 47.79um 168.3um 52.29um
 paint nfetlvt
-box 160.2um 45.1um 168.7um 45.25um
+box 159.8um 47.64um 168.3um 47.79um
 paint poly
-box 160.2um 49.25um 168.7um 49.55um
+box 159.8um 52.29um 168.3um 52.59um
 paint poly
-box 160.2um 49.55um 168.7um 50.05um
+box 159.8um 52.59um 168.3um 53.09um
 paint poly
-box 164.365um 49.715um 164.535um 49.885um
+box 163.965um 52.755um 164.135um 52.925um
 paint pc
-box 164.285um 49.715um 164.615um 49.885um
+box 163.885um 52.755um 164.215um 52.925um
 paint li
-box 164.365um 49.8um 164.535um 50.4um
+box 163.965um 52.84um 164.135um 53.44um
 paint li
-box 21.99um 47.925um 22.16um 48.095um
+box 21.59um 50.465um 21.76um 50.635um
 paint mcon
-box 21.915um 47.79um 22.235um 48.23um
+box 21.515um 50.33um 21.835um 50.77um
 paint m1
-box 21.855um 47.85um 22.295um 48.17um
+box 21.455um 50.39um 21.895um 50.71um
 paint m2
-box 21.945um 47.88um 22.205um 48.14um
+box 21.545um 50.42um 21.805um 50.68um
 paint via1
-box 30.94um 45.525um 31.11um 45.695um
+box 30.54um 48.065um 30.71um 48.235um
 paint mcon
-box 30.865um 45.39um 31.185um 45.83um
+box 30.465um 47.93um 30.785um 48.37um
 paint m1
-box 30.805um 45.45um 31.245um 45.77um
+box 30.405um 47.99um 30.845um 48.31um
 paint m2
-box 30.895um 45.48um 31.155um 45.74um
+box 30.495um 48.02um 30.755um 48.28um
 paint via1
-box 39.89um 47.925um 40.06um 48.095um
+box 39.49um 50.465um 39.66um 50.635um
 paint mcon
-box 39.815um 47.79um 40.135um 48.23um
+box 39.415um 50.33um 39.735um 50.77um
 paint m1
-box 39.755um 47.85um 40.195um 48.17um
+box 39.355um 50.39um 39.795um 50.71um
 paint m2
-box 39.845um 47.88um 40.105um 48.14um
+box 39.445um 50.42um 39.705um 50.68um
 paint via1
-box 26.465um 49.715um 26.635um 49.885um
+box 26.065um 52.755um 26.235um 52.925um
 paint mcon
-box 26.39um 45.945um 26.71um 49.945um
+box 25.99um 48.485um 26.31um 52.985um
 paint m1
-box 26.39um 45.87um 26.71um 46.31um
+box 25.99um 48.41um 26.31um 48.85um
 paint m1
-box 26.33um 45.93um 26.77um 46.25um
+box 25.93um 48.47um 26.37um 48.79um
 paint m2
-box 26.42um 45.96um 26.68um 46.22um
+box 26.02um 48.5um 26.28um 48.76um
 paint via1
-box 41.14um 46.485um 41.31um 46.655um
+box 40.74um 49.025um 40.91um 49.195um
 paint mcon
-box 41.065um 46.35um 41.385um 46.79um
+box 40.665um 48.89um 40.985um 49.33um
 paint m1
-box 41.005um 46.41um 41.445um 46.73um
+box 40.605um 48.95um 41.045um 49.27um
 paint m2
-box 41.095um 46.44um 41.355um 46.7um
+box 40.695um 48.98um 40.955um 49.24um
 paint via1
-box 129.29um 47.445um 129.46um 47.615um
+box 128.89um 49.985um 129.06um 50.155um
 paint mcon
-box 129.215um 47.31um 129.535um 47.75um
+box 128.815um 49.85um 129.135um 50.29um
 paint m1
-box 129.155um 47.37um 129.595um 47.69um
+box 128.755um 49.91um 129.195um 50.23um
 paint m2
-box 129.245um 47.4um 129.505um 47.66um
+box 128.845um 49.94um 129.105um 50.2um
 paint via1
-box 45.615um 49.715um 45.785um 49.885um
+box 45.215um 52.755um 45.385um 52.925um
 paint mcon
-box 45.54um 46.425um 45.86um 49.945um
+box 45.14um 48.965um 45.46um 52.985um
 paint m1
-box 45.54um 46.35um 45.86um 46.79um
+box 45.14um 48.89um 45.46um 49.33um
 paint m1
-box 45.48um 46.41um 45.92um 46.73um
+box 45.08um 48.95um 45.52um 49.27um
 paint m2
-box 45.57um 46.44um 45.83um 46.7um
+box 45.17um 48.98um 45.43um 49.24um
 paint via1
-box 130.54um 47.925um 130.71um 48.095um
+box 130.14um 50.465um 130.31um 50.635um
 paint mcon
-box 130.465um 47.79um 130.785um 48.23um
+box 130.065um 50.33um 130.385um 50.77um
 paint m1
-box 130.405um 47.85um 130.845um 48.17um
+box 130.005um 50.39um 130.445um 50.71um
 paint m2
-box 130.495um 47.88um 130.755um 48.14um
+box 130.095um 50.42um 130.355um 50.68um
 paint via1
-box 139.49um 45.525um 139.66um 45.695um
+box 139.09um 48.065um 139.26um 48.235um
 paint mcon
-box 139.415um 45.39um 139.735um 45.83um
+box 139.015um 47.93um 139.335um 48.37um
 paint m1
-box 139.355um 45.45um 139.795um 45.77um
+box 138.955um 47.99um 139.395um 48.31um
 paint m2
-box 139.445um 45.48um 139.705um 45.74um
+box 139.045um 48.02um 139.305um 48.28um
 paint via1
-box 148.44um 47.925um 148.61um 48.095um
+box 148.04um 50.465um 148.21um 50.635um
 paint mcon
-box 148.365um 47.79um 148.685um 48.23um
+box 147.965um 50.33um 148.285um 50.77um
 paint m1
-box 148.305um 47.85um 148.745um 48.17um
+box 147.905um 50.39um 148.345um 50.71um
 paint m2
-box 148.395um 47.88um 148.655um 48.14um
+box 147.995um 50.42um 148.255um 50.68um
 paint via1
-box 135.015um 49.715um 135.185um 49.885um
+box 134.615um 52.755um 134.785um 52.925um
 paint mcon
-box 134.94um 45.945um 135.26um 49.945um
+box 134.54um 48.485um 134.86um 52.985um
 paint m1
-box 134.94um 45.87um 135.26um 46.31um
+box 134.54um 48.41um 134.86um 48.85um
 paint m1
-box 134.88um 45.93um 135.32um 46.25um
+box 134.48um 48.47um 134.92um 48.79um
 paint m2
-box 134.97um 45.96um 135.23um 46.22um
+box 134.57um 48.5um 134.83um 48.76um
 paint via1
-box 149.69um 46.005um 149.86um 46.175um
+box 149.29um 48.545um 149.46um 48.715um
 paint mcon
-box 149.615um 45.87um 149.935um 46.31um
+box 149.215um 48.41um 149.535um 48.85um
 paint m1
-box 149.555um 45.93um 149.995um 46.25um
+box 149.155um 48.47um 149.595um 48.79um
 paint m2
-box 149.645um 45.96um 149.905um 46.22um
+box 149.245um 48.5um 149.505um 48.76um
 paint via1
-box 158.64um 46.965um 158.81um 47.135um
+box 158.24um 49.505um 158.41um 49.675um
 paint mcon
-box 158.565um 46.83um 158.885um 47.27um
+box 158.165um 49.37um 158.485um 49.81um
 paint m1
-box 158.505um 46.89um 158.945um 47.21um
+box 158.105um 49.43um 158.545um 49.75um
 paint m2
-box 158.595um 46.92um 158.855um 47.18um
+box 158.195um 49.46um 158.455um 49.72um
 paint via1
-box 154.165um 49.715um 154.335um 49.885um
+box 153.765um 52.755um 153.935um 52.925um
 paint mcon
-box 154.09um 46.905um 154.41um 49.945um
+box 153.69um 49.445um 154.01um 52.985um
 paint m1
-box 154.09um 46.83um 154.41um 47.27um
+box 153.69um 49.37um 154.01um 49.81um
 paint m1
-box 154.03um 46.89um 154.47um 47.21um
+box 153.63um 49.43um 154.07um 49.75um
 paint m2
-box 154.12um 46.92um 154.38um 47.18um
+box 153.72um 49.46um 153.98um 49.72um
 paint via1
-box -1.4um 50.4um 172um 50.9um
+box -1.4um 53.44um 171.2um 53.94um
 paint psd
-box -1.4um 50.4um 172um 50.9um
+box -1.4um 53.44um 171.2um 53.94um
 paint li
-box -1.1um 50.565um 171.7um 50.735um
+box -1.1um 53.605um 170.9um 53.775um
 paint psc
-box 7.25um 51.4um 16.65um 55.4um
+box 1.05um 54.44um 10.45um 58.94um
 paint ndiff
-box 7.39um 51.46um 7.56um 55.34um
+box 1.19um 54.5um 1.36um 58.88um
 paint ndc
-box 7.39um 51.38um 7.56um 55.42um
+box 1.19um 54.42um 1.36um 58.96um
 paint li
-box 7.39um 50.9um 7.56um 51.46um
+box 1.19um 53.94um 1.36um 54.5um
 paint li
-box 16.34um 51.46um 16.51um 55.34um
+box 10.14um 54.5um 10.31um 58.88um
 paint ndc
-box 16.34um 51.38um 16.51um 55.42um
+box 10.14um 54.42um 10.31um 58.96um
 paint li
-box 16.34um 50.9um 16.51um 51.46um
+box 10.14um 53.94um 10.31um 54.5um
 paint li
-box 7.7um 51.4um 16.2um 55.4um
+box 1.5um 54.44um 10um 58.94um
 paint nfetlvt
-box 7.7um 51.25um 16.2um 51.4um
+box 1.5um 54.29um 10um 54.44um
 paint poly
-box 7.7um 55.4um 16.2um 55.7um
+box 1.5um 58.94um 10um 59.24um
 paint poly
-box 7.7um 55.7um 16.2um 56.2um
+box 1.5um 59.24um 10um 59.74um
 paint poly
-box 11.865um 55.865um 12.035um 56.035um
+box 5.665um 59.405um 5.835um 59.575um
 paint pc
-box 11.785um 55.865um 12.115um 56.035um
+box 5.585um 59.405um 5.915um 59.575um
 paint li
-box 11.865um 55.95um 12.035um 56.55um
+box 5.665um 59.49um 5.835um 60.09um
 paint li
-box 17.45um 51.4um 35.8um 55.4um
+box 11.25um 54.44um 20.65um 58.94um
 paint ndiff
-box 17.59um 51.46um 17.76um 55.34um
+box 11.39um 54.5um 11.56um 58.88um
 paint ndc
-box 17.59um 51.38um 17.76um 55.42um
+box 11.39um 54.42um 11.56um 58.96um
 paint li
-box 26.54um 51.46um 26.71um 55.34um
+box 11.39um 53.94um 11.56um 54.5um
+paint li
+box 20.34um 54.5um 20.51um 58.88um
 paint ndc
-box 26.54um 51.38um 26.71um 55.42um
+box 20.34um 54.42um 20.51um 58.96um
 paint li
-box 35.49um 51.46um 35.66um 55.34um
-paint ndc
-box 35.49um 51.38um 35.66um 55.42um
+box 20.34um 53.94um 20.51um 54.5um
 paint li
-box 17.9um 51.4um 26.4um 55.4um
+box 11.7um 54.44um 20.2um 58.94um
 paint nfetlvt
-box 17.9um 51.25um 26.4um 51.4um
+box 11.7um 54.29um 20.2um 54.44um
 paint poly
-box 17.9um 55.4um 26.4um 55.7um
+box 11.7um 58.94um 20.2um 59.24um
 paint poly
-box 26.85um 51.4um 35.35um 55.4um
-paint nfetlvt
-box 26.85um 51.25um 35.35um 51.4um
+box 11.7um 59.24um 20.2um 59.74um
 paint poly
-box 26.85um 55.4um 35.35um 55.7um
-paint poly
-box 17.9um 55.7um 35.35um 56.2um
-paint poly
-box 22.065um 55.865um 22.235um 56.035um
+box 15.865um 59.405um 16.035um 59.575um
 paint pc
-box 21.985um 55.865um 22.315um 56.035um
+box 15.785um 59.405um 16.115um 59.575um
 paint li
-box 36.6um 51.4um 134um 55.4um
+box 15.865um 59.49um 16.035um 60.09um
+paint li
+box 21.45um 54.44um 39.8um 58.94um
 paint ndiff
-box 36.74um 51.46um 36.91um 55.34um
+box 21.59um 54.5um 21.76um 58.88um
 paint ndc
-box 36.74um 51.38um 36.91um 55.42um
+box 21.59um 54.42um 21.76um 58.96um
 paint li
-box 45.55um 51.4um 45.85um 55.4um
-label M4A_N10 c ndiff
-box 54.35um 51.4um 54.65um 55.4um
+box 30.54um 54.5um 30.71um 58.88um
+paint ndc
+box 30.54um 54.42um 30.71um 58.96um
+paint li
+box 39.49um 54.5um 39.66um 58.88um
+paint ndc
+box 39.49um 54.42um 39.66um 58.96um
+paint li
+box 21.9um 54.44um 30.4um 58.94um
+paint nfetlvt
+box 21.9um 54.29um 30.4um 54.44um
+paint poly
+box 21.9um 58.94um 30.4um 59.24um
+paint poly
+box 30.85um 54.44um 39.35um 58.94um
+paint nfetlvt
+box 30.85um 54.29um 39.35um 54.44um
+paint poly
+box 30.85um 58.94um 39.35um 59.24um
+paint poly
+box 21.9um 59.24um 39.35um 59.74um
+paint poly
+box 26.065um 59.405um 26.235um 59.575um
+paint pc
+box 25.985um 59.405um 26.315um 59.575um
+paint li
+box 40.6um 54.44um 129.2um 58.94um
+paint ndiff
+box 40.74um 54.5um 40.91um 58.88um
+paint ndc
+box 40.74um 54.42um 40.91um 58.96um
+paint li
+box 49.55um 54.44um 49.85um 58.94um
 label M4A_N9 c ndiff
-box 63.15um 51.4um 63.45um 55.4um
+box 58.35um 54.44um 58.65um 58.94um
 label M4A_N8 c ndiff
-box 71.95um 51.4um 72.25um 55.4um
+box 67.15um 54.44um 67.45um 58.94um
 label M4A_N7 c ndiff
-box 80.75um 51.4um 81.05um 55.4um
+box 75.95um 54.44um 76.25um 58.94um
 label M4A_N6 c ndiff
-box 89.55um 51.4um 89.85um 55.4um
+box 84.75um 54.44um 85.05um 58.94um
 label M4A_N5 c ndiff
-box 98.35um 51.4um 98.65um 55.4um
+box 93.55um 54.44um 93.85um 58.94um
 label M4A_N4 c ndiff
-box 107.15um 51.4um 107.45um 55.4um
+box 102.35um 54.44um 102.65um 58.94um
 label M4A_N3 c ndiff
-box 115.95um 51.4um 116.25um 55.4um
+box 111.15um 54.44um 111.45um 58.94um
 label M4A_N2 c ndiff
-box 124.75um 51.4um 125.05um 55.4um
+box 119.95um 54.44um 120.25um 58.94um
 label M4A_N1 c ndiff
-box 133.69um 51.46um 133.86um 55.34um
+box 128.89um 54.5um 129.06um 58.88um
 paint ndc
-box 133.69um 51.38um 133.86um 55.42um
+box 128.89um 54.42um 129.06um 58.96um
 paint li
-box 37.05um 51.4um 45.55um 55.4um
+box 41.05um 54.44um 49.55um 58.94um
 paint nfetlvt
-box 37.05um 51.25um 45.55um 51.4um
+box 41.05um 54.29um 49.55um 54.44um
 paint poly
-box 37.05um 55.4um 45.55um 55.7um
+box 41.05um 58.94um 49.55um 59.24um
 paint poly
-box 45.85um 51.4um 54.35um 55.4um
+box 49.85um 54.44um 58.35um 58.94um
 paint nfetlvt
-box 45.85um 51.25um 54.35um 51.4um
+box 49.85um 54.29um 58.35um 54.44um
 paint poly
-box 45.85um 55.4um 54.35um 55.7um
+box 49.85um 58.94um 58.35um 59.24um
 paint poly
-box 54.65um 51.4um 63.15um 55.4um
+box 58.65um 54.44um 67.15um 58.94um
 paint nfetlvt
-box 54.65um 51.25um 63.15um 51.4um
+box 58.65um 54.29um 67.15um 54.44um
 paint poly
-box 54.65um 55.4um 63.15um 55.7um
+box 58.65um 58.94um 67.15um 59.24um
 paint poly
-box 63.45um 51.4um 71.95um 55.4um
+box 67.45um 54.44um 75.95um 58.94um
 paint nfetlvt
-box 63.45um 51.25um 71.95um 51.4um
+box 67.45um 54.29um 75.95um 54.44um
 paint poly
-box 63.45um 55.4um 71.95um 55.7um
+box 67.45um 58.94um 75.95um 59.24um
 paint poly
-box 72.25um 51.4um 80.75um 55.4um
+box 76.25um 54.44um 84.75um 58.94um
 paint nfetlvt
-box 72.25um 51.25um 80.75um 51.4um
+box 76.25um 54.29um 84.75um 54.44um
 paint poly
-box 72.25um 55.4um 80.75um 55.7um
+box 76.25um 58.94um 84.75um 59.24um
 paint poly
-box 81.05um 51.4um 89.55um 55.4um
+box 85.05um 54.44um 93.55um 58.94um
 paint nfetlvt
-box 81.05um 51.25um 89.55um 51.4um
+box 85.05um 54.29um 93.55um 54.44um
 paint poly
-box 81.05um 55.4um 89.55um 55.7um
+box 85.05um 58.94um 93.55um 59.24um
 paint poly
-box 89.85um 51.4um 98.35um 55.4um
+box 93.85um 54.44um 102.35um 58.94um
 paint nfetlvt
-box 89.85um 51.25um 98.35um 51.4um
+box 93.85um 54.29um 102.35um 54.44um
 paint poly
-box 89.85um 55.4um 98.35um 55.7um
+box 93.85um 58.94um 102.35um 59.24um
 paint poly
-box 98.65um 51.4um 107.15um 55.4um
+box 102.65um 54.44um 111.15um 58.94um
 paint nfetlvt
-box 98.65um 51.25um 107.15um 51.4um
+box 102.65um 54.29um 111.15um 54.44um
 paint poly
-box 98.65um 55.4um 107.15um 55.7um
+box 102.65um 58.94um 111.15um 59.24um
 paint poly
-box 107.45um 51.4um 115.95um 55.4um
+box 111.45um 54.44um 119.95um 58.94um
 paint nfetlvt
-box 107.45um 51.25um 115.95um 51.4um
+box 111.45um 54.29um 119.95um 54.44um
 paint poly
-box 107.45um 55.4um 115.95um 55.7um
+box 111.45um 58.94um 119.95um 59.24um
 paint poly
-box 116.25um 51.4um 124.75um 55.4um
+box 120.25um 54.44um 128.75um 58.94um
 paint nfetlvt
-box 116.25um 51.25um 124.75um 51.4um
+box 120.25um 54.29um 128.75um 54.44um
 paint poly
-box 116.25um 55.4um 124.75um 55.7um
+box 120.25um 58.94um 128.75um 59.24um
 paint poly
-box 125.05um 51.4um 133.55um 55.4um
-paint nfetlvt
-box 125.05um 51.25um 133.55um 51.4um
+box 41.05um 59.24um 128.75um 59.74um
 paint poly
-box 125.05um 55.4um 133.55um 55.7um
-paint poly
-box 37.05um 55.7um 133.55um 56.2um
-paint poly
-box 41.215um 55.865um 41.385um 56.035um
+box 45.215um 59.405um 45.385um 59.575um
 paint pc
-box 41.135um 55.865um 41.465um 56.035um
+box 45.135um 59.405um 45.465um 59.575um
 paint li
-box 134.8um 51.4um 153.15um 55.4um
+box 130um 54.44um 148.35um 58.94um
 paint ndiff
-box 134.94um 51.46um 135.11um 55.34um
+box 130.14um 54.5um 130.31um 58.88um
 paint ndc
-box 134.94um 51.38um 135.11um 55.42um
+box 130.14um 54.42um 130.31um 58.96um
 paint li
-box 143.89um 51.46um 144.06um 55.34um
+box 139.09um 54.5um 139.26um 58.88um
 paint ndc
-box 143.89um 51.38um 144.06um 55.42um
+box 139.09um 54.42um 139.26um 58.96um
 paint li
-box 152.84um 51.46um 153.01um 55.34um
+box 148.04um 54.5um 148.21um 58.88um
 paint ndc
-box 152.84um 51.38um 153.01um 55.42um
+box 148.04um 54.42um 148.21um 58.96um
 paint li
-box 135.25um 51.4um 143.75um 55.4um
+box 130.45um 54.44um 138.95um 58.94um
 paint nfetlvt
-box 135.25um 51.25um 143.75um 51.4um
+box 130.45um 54.29um 138.95um 54.44um
 paint poly
-box 135.25um 55.4um 143.75um 55.7um
+box 130.45um 58.94um 138.95um 59.24um
 paint poly
-box 144.2um 51.4um 152.7um 55.4um
+box 139.4um 54.44um 147.9um 58.94um
 paint nfetlvt
-box 144.2um 51.25um 152.7um 51.4um
+box 139.4um 54.29um 147.9um 54.44um
 paint poly
-box 144.2um 55.4um 152.7um 55.7um
+box 139.4um 58.94um 147.9um 59.24um
 paint poly
-box 135.25um 55.7um 152.7um 56.2um
+box 130.45um 59.24um 147.9um 59.74um
 paint poly
-box 139.415um 55.865um 139.585um 56.035um
+box 134.615um 59.405um 134.785um 59.575um
 paint pc
-box 139.335um 55.865um 139.665um 56.035um
+box 134.535um 59.405um 134.865um 59.575um
 paint li
-box 153.95um 51.4um 163.35um 55.4um
+box 149.15um 54.44um 158.55um 58.94um
 paint ndiff
-box 154.09um 51.46um 154.26um 55.34um
+box 149.29um 54.5um 149.46um 58.88um
 paint ndc
-box 154.09um 51.38um 154.26um 55.42um
+box 149.29um 54.42um 149.46um 58.96um
 paint li
-box 154.09um 50.9um 154.26um 51.46um
+box 149.29um 53.94um 149.46um 54.5um
 paint li
-box 163.04um 51.46um 163.21um 55.34um
+box 158.24um 54.5um 158.41um 58.88um
 paint ndc
-box 163.04um 51.38um 163.21um 55.42um
+box 158.24um 54.42um 158.41um 58.96um
 paint li
-box 163.04um 50.9um 163.21um 51.46um
+box 158.24um 53.94um 158.41um 54.5um
 paint li
-box 154.4um 51.4um 162.9um 55.4um
+box 149.6um 54.44um 158.1um 58.94um
 paint nfetlvt
-box 154.4um 51.25um 162.9um 51.4um
+box 149.6um 54.29um 158.1um 54.44um
 paint poly
-box 154.4um 55.4um 162.9um 55.7um
+box 149.6um 58.94um 158.1um 59.24um
 paint poly
-box 154.4um 55.7um 162.9um 56.2um
+box 149.6um 59.24um 158.1um 59.74um
 paint poly
-box 158.565um 55.865um 158.735um 56.035um
+box 153.765um 59.405um 153.935um 59.575um
 paint pc
-box 158.485um 55.865um 158.815um 56.035um
+box 153.685um 59.405um 154.015um 59.575um
 paint li
-box 158.565um 55.95um 158.735um 56.55um
+box 153.765um 59.49um 153.935um 60.09um
 paint li
-box 17.59um 53.595um 17.76um 53.765um
+box 159.35um 54.44um 168.75um 58.94um
+paint ndiff
+box 159.49um 54.5um 159.66um 58.88um
+paint ndc
+box 159.49um 54.42um 159.66um 58.96um
+paint li
+box 159.49um 53.94um 159.66um 54.5um
+paint li
+box 168.44um 54.5um 168.61um 58.88um
+paint ndc
+box 168.44um 54.42um 168.61um 58.96um
+paint li
+box 168.44um 53.94um 168.61um 54.5um
+paint li
+box 159.8um 54.44um 168.3um 58.94um
+paint nfetlvt
+box 159.8um 54.29um 168.3um 54.44um
+paint poly
+box 159.8um 58.94um 168.3um 59.24um
+paint poly
+box 159.8um 59.24um 168.3um 59.74um
+paint poly
+box 163.965um 59.405um 164.135um 59.575um
+paint pc
+box 163.885um 59.405um 164.215um 59.575um
+paint li
+box 163.965um 59.49um 164.135um 60.09um
+paint li
+box 21.59um 56.635um 21.76um 56.805um
 paint mcon
-box 17.515um 53.46um 17.835um 53.9um
+box 21.515um 56.5um 21.835um 56.94um
 paint m1
-box 17.455um 53.52um 17.895um 53.84um
+box 21.455um 56.56um 21.895um 56.88um
 paint m2
-box 17.545um 53.55um 17.805um 53.81um
+box 21.545um 56.59um 21.805um 56.85um
 paint via1
-box 26.54um 51.675um 26.71um 51.845um
+box 30.54um 54.715um 30.71um 54.885um
 paint mcon
-box 26.465um 51.54um 26.785um 51.98um
+box 30.465um 54.58um 30.785um 55.02um
 paint m1
-box 26.405um 51.6um 26.845um 51.92um
+box 30.405um 54.64um 30.845um 54.96um
 paint m2
-box 26.495um 51.63um 26.755um 51.89um
+box 30.495um 54.67um 30.755um 54.93um
 paint via1
-box 35.49um 53.595um 35.66um 53.765um
+box 39.49um 56.635um 39.66um 56.805um
 paint mcon
-box 35.415um 53.46um 35.735um 53.9um
+box 39.415um 56.5um 39.735um 56.94um
 paint m1
-box 35.355um 53.52um 35.795um 53.84um
+box 39.355um 56.56um 39.795um 56.88um
 paint m2
-box 35.445um 53.55um 35.705um 53.81um
+box 39.445um 56.59um 39.705um 56.85um
 paint via1
-box 22.065um 55.865um 22.235um 56.035um
+box 26.065um 59.405um 26.235um 59.575um
 paint mcon
-box 21.99um 52.095um 22.31um 56.095um
+box 25.99um 55.135um 26.31um 59.635um
 paint m1
-box 21.99um 52.02um 22.31um 52.46um
+box 25.99um 55.06um 26.31um 55.5um
 paint m1
-box 21.93um 52.08um 22.37um 52.4um
+box 25.93um 55.12um 26.37um 55.44um
 paint m2
-box 22.02um 52.11um 22.28um 52.37um
+box 26.02um 55.15um 26.28um 55.41um
 paint via1
-box 36.74um 53.115um 36.91um 53.285um
+box 40.74um 56.155um 40.91um 56.325um
 paint mcon
-box 36.665um 52.98um 36.985um 53.42um
+box 40.665um 56.02um 40.985um 56.46um
 paint m1
-box 36.605um 53.04um 37.045um 53.36um
+box 40.605um 56.08um 41.045um 56.4um
 paint m2
-box 36.695um 53.07um 36.955um 53.33um
+box 40.695um 56.11um 40.955um 56.37um
 paint via1
-box 133.69um 53.595um 133.86um 53.765um
+box 128.89um 56.635um 129.06um 56.805um
 paint mcon
-box 133.615um 53.46um 133.935um 53.9um
+box 128.815um 56.5um 129.135um 56.94um
 paint m1
-box 133.555um 53.52um 133.995um 53.84um
+box 128.755um 56.56um 129.195um 56.88um
 paint m2
-box 133.645um 53.55um 133.905um 53.81um
+box 128.845um 56.59um 129.105um 56.85um
 paint via1
-box 41.215um 55.865um 41.385um 56.035um
+box 45.215um 59.405um 45.385um 59.575um
 paint mcon
-box 41.14um 52.575um 41.46um 56.095um
+box 45.14um 55.615um 45.46um 59.635um
 paint m1
-box 41.14um 52.5um 41.46um 52.94um
+box 45.14um 55.54um 45.46um 55.98um
 paint m1
-box 41.08um 52.56um 41.52um 52.88um
+box 45.08um 55.6um 45.52um 55.92um
 paint m2
-box 41.17um 52.59um 41.43um 52.85um
+box 45.17um 55.63um 45.43um 55.89um
 paint via1
-box 134.94um 53.595um 135.11um 53.765um
+box 130.14um 56.635um 130.31um 56.805um
 paint mcon
-box 134.865um 53.46um 135.185um 53.9um
+box 130.065um 56.5um 130.385um 56.94um
 paint m1
-box 134.805um 53.52um 135.245um 53.84um
+box 130.005um 56.56um 130.445um 56.88um
 paint m2
-box 134.895um 53.55um 135.155um 53.81um
+box 130.095um 56.59um 130.355um 56.85um
 paint via1
-box 143.89um 51.675um 144.06um 51.845um
+box 139.09um 54.715um 139.26um 54.885um
 paint mcon
-box 143.815um 51.54um 144.135um 51.98um
+box 139.015um 54.58um 139.335um 55.02um
 paint m1
-box 143.755um 51.6um 144.195um 51.92um
+box 138.955um 54.64um 139.395um 54.96um
 paint m2
-box 143.845um 51.63um 144.105um 51.89um
+box 139.045um 54.67um 139.305um 54.93um
 paint via1
-box 152.84um 53.595um 153.01um 53.765um
+box 148.04um 56.635um 148.21um 56.805um
 paint mcon
-box 152.765um 53.46um 153.085um 53.9um
+box 147.965um 56.5um 148.285um 56.94um
 paint m1
-box 152.705um 53.52um 153.145um 53.84um
+box 147.905um 56.56um 148.345um 56.88um
 paint m2
-box 152.795um 53.55um 153.055um 53.81um
+box 147.995um 56.59um 148.255um 56.85um
 paint via1
-box 139.415um 55.865um 139.585um 56.035um
+box 134.615um 59.405um 134.785um 59.575um
 paint mcon
-box 139.34um 52.095um 139.66um 56.095um
+box 134.54um 55.135um 134.86um 59.635um
 paint m1
-box 139.34um 52.02um 139.66um 52.46um
+box 134.54um 55.06um 134.86um 55.5um
 paint m1
-box 139.28um 52.08um 139.72um 52.4um
+box 134.48um 55.12um 134.92um 55.44um
 paint m2
-box 139.37um 52.11um 139.63um 52.37um
+box 134.57um 55.15um 134.83um 55.41um
 paint via1
-box -1.4um 56.55um 172um 57.05um
+box -1.4um 60.09um 171.2um 60.59um
 paint psd
-box -1.4um 56.55um 172um 57.05um
+box -1.4um 60.09um 171.2um 60.59um
 paint li
-box -1.1um 56.715um 171.7um 56.885um
+box -1.1um 60.255um 170.9um 60.425um
 paint psc
-box 6um 57.55um 15.4um 61.55um
+box 10um 61.09um 19.4um 65.59um
 paint ndiff
-box 6.14um 57.61um 6.31um 61.49um
+box 10.14um 61.15um 10.31um 65.53um
 paint ndc
-box 6.14um 57.53um 6.31um 61.57um
+box 10.14um 61.07um 10.31um 65.61um
 paint li
-box 6.14um 57.05um 6.31um 57.61um
+box 10.14um 60.59um 10.31um 61.15um
 paint li
-box 15.09um 57.61um 15.26um 61.49um
+box 19.09um 61.15um 19.26um 65.53um
 paint ndc
-box 15.09um 57.53um 15.26um 61.57um
+box 19.09um 61.07um 19.26um 65.61um
 paint li
-box 15.09um 57.05um 15.26um 57.61um
+box 19.09um 60.59um 19.26um 61.15um
 paint li
-box 6.45um 57.55um 14.95um 61.55um
+box 10.45um 61.09um 18.95um 65.59um
 paint nfetlvt
-box 6.45um 57.4um 14.95um 57.55um
+box 10.45um 60.94um 18.95um 61.09um
 paint poly
-box 6.45um 61.55um 14.95um 61.85um
+box 10.45um 65.59um 18.95um 65.89um
 paint poly
-box 6.45um 61.85um 14.95um 62.35um
+box 10.45um 65.89um 18.95um 66.39um
 paint poly
-box 10.615um 62.015um 10.785um 62.185um
+box 14.615um 66.055um 14.785um 66.225um
 paint pc
-box 10.535um 62.015um 10.865um 62.185um
+box 14.535um 66.055um 14.865um 66.225um
 paint li
-box 10.615um 62.1um 10.785um 62.7um
+box 14.615um 66.14um 14.785um 66.74um
 paint li
-box 16.2um 57.55um 25.6um 61.55um
+box 20.2um 61.09um 29.6um 65.59um
 paint ndiff
-box 16.34um 57.61um 16.51um 61.49um
+box 20.34um 61.15um 20.51um 65.53um
 paint ndc
-box 16.34um 57.53um 16.51um 61.57um
+box 20.34um 61.07um 20.51um 65.61um
 paint li
-box 25.29um 57.61um 25.46um 61.49um
+box 29.29um 61.15um 29.46um 65.53um
 paint ndc
-box 25.29um 57.53um 25.46um 61.57um
+box 29.29um 61.07um 29.46um 65.61um
 paint li
-box 16.65um 57.55um 25.15um 61.55um
+box 20.65um 61.09um 29.15um 65.59um
 paint nfetlvt
-box 16.65um 57.4um 25.15um 57.55um
+box 20.65um 60.94um 29.15um 61.09um
 paint poly
-box 16.65um 61.55um 25.15um 61.85um
+box 20.65um 65.59um 29.15um 65.89um
 paint poly
-box 16.65um 61.85um 25.15um 62.35um
+box 20.65um 65.89um 29.15um 66.39um
 paint poly
-box 20.815um 62.015um 20.985um 62.185um
+box 24.815um 66.055um 24.985um 66.225um
 paint pc
-box 20.735um 62.015um 21.065um 62.185um
+box 24.735um 66.055um 25.065um 66.225um
 paint li
-box 26.4um 57.55um 35.8um 61.55um
+box 30.4um 61.09um 39.8um 65.59um
 paint ndiff
-box 26.54um 57.61um 26.71um 61.49um
+box 30.54um 61.15um 30.71um 65.53um
 paint ndc
-box 26.54um 57.53um 26.71um 61.57um
+box 30.54um 61.07um 30.71um 65.61um
 paint li
-box 35.49um 57.61um 35.66um 61.49um
+box 39.49um 61.15um 39.66um 65.53um
 paint ndc
-box 35.49um 57.53um 35.66um 61.57um
+box 39.49um 61.07um 39.66um 65.61um
 paint li
-box 35.49um 57.05um 35.66um 57.61um
+box 39.49um 60.59um 39.66um 61.15um
 paint li
-box 26.85um 57.55um 35.35um 61.55um
+box 30.85um 61.09um 39.35um 65.59um
 paint nfetlvt
-box 26.85um 57.4um 35.35um 57.55um
+box 30.85um 60.94um 39.35um 61.09um
 paint poly
-box 26.85um 61.55um 35.35um 61.85um
+box 30.85um 65.59um 39.35um 65.89um
 paint poly
-box 26.85um 61.85um 35.35um 62.35um
+box 30.85um 65.89um 39.35um 66.39um
 paint poly
-box 31.015um 62.015um 31.185um 62.185um
+box 35.015um 66.055um 35.185um 66.225um
 paint pc
-box 30.935um 62.015um 31.265um 62.185um
+box 34.935um 66.055um 35.265um 66.225um
 paint li
-box 36.6um 57.55um 134um 61.55um
+box 40.6um 61.09um 129.2um 65.59um
 paint ndiff
-box 36.74um 57.61um 36.91um 61.49um
+box 40.74um 61.15um 40.91um 65.53um
 paint ndc
-box 36.74um 57.53um 36.91um 61.57um
+box 40.74um 61.07um 40.91um 65.61um
 paint li
-box 45.55um 57.55um 45.85um 61.55um
+box 49.55um 61.09um 49.85um 65.59um
 label M4B_N1 c ndiff
-box 54.35um 57.55um 54.65um 61.55um
+box 58.35um 61.09um 58.65um 65.59um
 label M4B_N2 c ndiff
-box 63.15um 57.55um 63.45um 61.55um
+box 67.15um 61.09um 67.45um 65.59um
 label M4B_N3 c ndiff
-box 71.95um 57.55um 72.25um 61.55um
+box 75.95um 61.09um 76.25um 65.59um
 label M4B_N4 c ndiff
-box 80.75um 57.55um 81.05um 61.55um
+box 84.75um 61.09um 85.05um 65.59um
 label M4B_N5 c ndiff
-box 89.55um 57.55um 89.85um 61.55um
+box 93.55um 61.09um 93.85um 65.59um
 label M4B_N6 c ndiff
-box 98.35um 57.55um 98.65um 61.55um
+box 102.35um 61.09um 102.65um 65.59um
 label M4B_N7 c ndiff
-box 107.15um 57.55um 107.45um 61.55um
+box 111.15um 61.09um 111.45um 65.59um
 label M4B_N8 c ndiff
-box 115.95um 57.55um 116.25um 61.55um
+box 119.95um 61.09um 120.25um 65.59um
 label M4B_N9 c ndiff
-box 124.75um 57.55um 125.05um 61.55um
-label M4B_N10 c ndiff
-box 133.69um 57.61um 133.86um 61.49um
+box 128.89um 61.15um 129.06um 65.53um
 paint ndc
-box 133.69um 57.53um 133.86um 61.57um
+box 128.89um 61.07um 129.06um 65.61um
 paint li
-box 37.05um 57.55um 45.55um 61.55um
+box 41.05um 61.09um 49.55um 65.59um
 paint nfetlvt
-box 37.05um 57.4um 45.55um 57.55um
+box 41.05um 60.94um 49.55um 61.09um
 paint poly
-box 37.05um 61.55um 45.55um 61.85um
+box 41.05um 65.59um 49.55um 65.89um
 paint poly
-box 45.85um 57.55um 54.35um 61.55um
+box 49.85um 61.09um 58.35um 65.59um
 paint nfetlvt
-box 45.85um 57.4um 54.35um 57.55um
+box 49.85um 60.94um 58.35um 61.09um
 paint poly
-box 45.85um 61.55um 54.35um 61.85um
+box 49.85um 65.59um 58.35um 65.89um
 paint poly
-box 54.65um 57.55um 63.15um 61.55um
+box 58.65um 61.09um 67.15um 65.59um
 paint nfetlvt
-box 54.65um 57.4um 63.15um 57.55um
+box 58.65um 60.94um 67.15um 61.09um
 paint poly
-box 54.65um 61.55um 63.15um 61.85um
+box 58.65um 65.59um 67.15um 65.89um
 paint poly
-box 63.45um 57.55um 71.95um 61.55um
+box 67.45um 61.09um 75.95um 65.59um
 paint nfetlvt
-box 63.45um 57.4um 71.95um 57.55um
+box 67.45um 60.94um 75.95um 61.09um
 paint poly
-box 63.45um 61.55um 71.95um 61.85um
+box 67.45um 65.59um 75.95um 65.89um
 paint poly
-box 72.25um 57.55um 80.75um 61.55um
+box 76.25um 61.09um 84.75um 65.59um
 paint nfetlvt
-box 72.25um 57.4um 80.75um 57.55um
+box 76.25um 60.94um 84.75um 61.09um
 paint poly
-box 72.25um 61.55um 80.75um 61.85um
+box 76.25um 65.59um 84.75um 65.89um
 paint poly
-box 81.05um 57.55um 89.55um 61.55um
+box 85.05um 61.09um 93.55um 65.59um
 paint nfetlvt
-box 81.05um 57.4um 89.55um 57.55um
+box 85.05um 60.94um 93.55um 61.09um
 paint poly
-box 81.05um 61.55um 89.55um 61.85um
+box 85.05um 65.59um 93.55um 65.89um
 paint poly
-box 89.85um 57.55um 98.35um 61.55um
+box 93.85um 61.09um 102.35um 65.59um
 paint nfetlvt
-box 89.85um 57.4um 98.35um 57.55um
+box 93.85um 60.94um 102.35um 61.09um
 paint poly
-box 89.85um 61.55um 98.35um 61.85um
+box 93.85um 65.59um 102.35um 65.89um
 paint poly
-box 98.65um 57.55um 107.15um 61.55um
+box 102.65um 61.09um 111.15um 65.59um
 paint nfetlvt
-box 98.65um 57.4um 107.15um 57.55um
+box 102.65um 60.94um 111.15um 61.09um
 paint poly
-box 98.65um 61.55um 107.15um 61.85um
+box 102.65um 65.59um 111.15um 65.89um
 paint poly
-box 107.45um 57.55um 115.95um 61.55um
+box 111.45um 61.09um 119.95um 65.59um
 paint nfetlvt
-box 107.45um 57.4um 115.95um 57.55um
+box 111.45um 60.94um 119.95um 61.09um
 paint poly
-box 107.45um 61.55um 115.95um 61.85um
+box 111.45um 65.59um 119.95um 65.89um
 paint poly
-box 116.25um 57.55um 124.75um 61.55um
+box 120.25um 61.09um 128.75um 65.59um
 paint nfetlvt
-box 116.25um 57.4um 124.75um 57.55um
+box 120.25um 60.94um 128.75um 61.09um
 paint poly
-box 116.25um 61.55um 124.75um 61.85um
+box 120.25um 65.59um 128.75um 65.89um
 paint poly
-box 125.05um 57.55um 133.55um 61.55um
-paint nfetlvt
-box 125.05um 57.4um 133.55um 57.55um
+box 41.05um 65.89um 128.75um 66.39um
 paint poly
-box 125.05um 61.55um 133.55um 61.85um
-paint poly
-box 37.05um 61.85um 133.55um 62.35um
-paint poly
-box 41.215um 62.015um 41.385um 62.185um
+box 45.215um 66.055um 45.385um 66.225um
 paint pc
-box 41.135um 62.015um 41.465um 62.185um
+box 45.135um 66.055um 45.465um 66.225um
 paint li
-box 134.8um 57.55um 144.2um 61.55um
+box 130um 61.09um 139.4um 65.59um
 paint ndiff
-box 134.94um 57.61um 135.11um 61.49um
+box 130.14um 61.15um 130.31um 65.53um
 paint ndc
-box 134.94um 57.53um 135.11um 61.57um
+box 130.14um 61.07um 130.31um 65.61um
 paint li
-box 134.94um 57.05um 135.11um 57.61um
+box 130.14um 60.59um 130.31um 61.15um
 paint li
-box 143.89um 57.61um 144.06um 61.49um
+box 139.09um 61.15um 139.26um 65.53um
 paint ndc
-box 143.89um 57.53um 144.06um 61.57um
+box 139.09um 61.07um 139.26um 65.61um
 paint li
-box 135.25um 57.55um 143.75um 61.55um
+box 130.45um 61.09um 138.95um 65.59um
 paint nfetlvt
-box 135.25um 57.4um 143.75um 57.55um
+box 130.45um 60.94um 138.95um 61.09um
 paint poly
-box 135.25um 61.55um 143.75um 61.85um
+box 130.45um 65.59um 138.95um 65.89um
 paint poly
-box 135.25um 61.85um 143.75um 62.35um
+box 130.45um 65.89um 138.95um 66.39um
 paint poly
-box 139.415um 62.015um 139.585um 62.185um
+box 134.615um 66.055um 134.785um 66.225um
 paint pc
-box 139.335um 62.015um 139.665um 62.185um
+box 134.535um 66.055um 134.865um 66.225um
 paint li
-box 145um 57.55um 154.4um 61.55um
+box 140.2um 61.09um 149.6um 65.59um
 paint ndiff
-box 145.14um 57.61um 145.31um 61.49um
+box 140.34um 61.15um 140.51um 65.53um
 paint ndc
-box 145.14um 57.53um 145.31um 61.57um
+box 140.34um 61.07um 140.51um 65.61um
 paint li
-box 154.09um 57.61um 154.26um 61.49um
+box 149.29um 61.15um 149.46um 65.53um
 paint ndc
-box 154.09um 57.53um 154.26um 61.57um
+box 149.29um 61.07um 149.46um 65.61um
 paint li
-box 145.45um 57.55um 153.95um 61.55um
+box 140.65um 61.09um 149.15um 65.59um
 paint nfetlvt
-box 145.45um 57.4um 153.95um 57.55um
+box 140.65um 60.94um 149.15um 61.09um
 paint poly
-box 145.45um 61.55um 153.95um 61.85um
+box 140.65um 65.59um 149.15um 65.89um
 paint poly
-box 145.45um 61.85um 153.95um 62.35um
+box 140.65um 65.89um 149.15um 66.39um
 paint poly
-box 149.615um 62.015um 149.785um 62.185um
+box 144.815um 66.055um 144.985um 66.225um
 paint pc
-box 149.535um 62.015um 149.865um 62.185um
+box 144.735um 66.055um 145.065um 66.225um
 paint li
-box 155.2um 57.55um 164.6um 61.55um
+box 150.4um 61.09um 159.8um 65.59um
 paint ndiff
-box 155.34um 57.61um 155.51um 61.49um
+box 150.54um 61.15um 150.71um 65.53um
 paint ndc
-box 155.34um 57.53um 155.51um 61.57um
+box 150.54um 61.07um 150.71um 65.61um
 paint li
-box 155.34um 57.05um 155.51um 57.61um
+box 150.54um 60.59um 150.71um 61.15um
 paint li
-box 164.29um 57.61um 164.46um 61.49um
+box 159.49um 61.15um 159.66um 65.53um
 paint ndc
-box 164.29um 57.53um 164.46um 61.57um
+box 159.49um 61.07um 159.66um 65.61um
 paint li
-box 164.29um 57.05um 164.46um 57.61um
+box 159.49um 60.59um 159.66um 61.15um
 paint li
-box 155.65um 57.55um 164.15um 61.55um
+box 150.85um 61.09um 159.35um 65.59um
 paint nfetlvt
-box 155.65um 57.4um 164.15um 57.55um
+box 150.85um 60.94um 159.35um 61.09um
 paint poly
-box 155.65um 61.55um 164.15um 61.85um
+box 150.85um 65.59um 159.35um 65.89um
 paint poly
-box 155.65um 61.85um 164.15um 62.35um
+box 150.85um 65.89um 159.35um 66.39um
 paint poly
-box 159.815um 62.015um 159.985um 62.185um
+box 155.015um 66.055um 155.185um 66.225um
 paint pc
-box 159.735um 62.015um 160.065um 62.185um
+box 154.935um 66.055um 155.265um 66.225um
 paint li
-box 159.815um 62.1um 159.985um 62.7um
+box 155.015um 66.14um 155.185um 66.74um
 paint li
-box 16.34um 59.745um 16.51um 59.915um
+box 20.34um 63.285um 20.51um 63.455um
 paint mcon
-box 16.265um 59.61um 16.585um 60.05um
+box 20.265um 63.15um 20.585um 63.59um
 paint m1
-box 16.205um 59.67um 16.645um 59.99um
+box 20.205um 63.21um 20.645um 63.53um
 paint m2
-box 16.295um 59.7um 16.555um 59.96um
+box 20.295um 63.24um 20.555um 63.5um
 paint via1
-box 25.29um 57.825um 25.46um 57.995um
+box 29.29um 61.365um 29.46um 61.535um
 paint mcon
-box 25.215um 57.69um 25.535um 58.13um
+box 29.215um 61.23um 29.535um 61.67um
 paint m1
-box 25.155um 57.75um 25.595um 58.07um
+box 29.155um 61.29um 29.595um 61.61um
 paint m2
-box 25.245um 57.78um 25.505um 58.04um
+box 29.245um 61.32um 29.505um 61.58um
 paint via1
-box 20.815um 62.015um 20.985um 62.185um
+box 24.815um 66.055um 24.985um 66.225um
 paint mcon
-box 20.74um 59.205um 21.06um 62.245um
+box 24.74um 62.745um 25.06um 66.285um
 paint m1
-box 20.74um 59.13um 21.06um 59.57um
+box 24.74um 62.67um 25.06um 63.11um
 paint m1
-box 20.68um 59.19um 21.12um 59.51um
+box 24.68um 62.73um 25.12um 63.05um
 paint m2
-box 20.77um 59.22um 21.03um 59.48um
+box 24.77um 62.76um 25.03um 63.02um
 paint via1
-box 26.54um 58.305um 26.71um 58.475um
+box 30.54um 61.845um 30.71um 62.015um
 paint mcon
-box 26.465um 58.17um 26.785um 58.61um
+box 30.465um 61.71um 30.785um 62.15um
 paint m1
-box 26.405um 58.23um 26.845um 58.55um
+box 30.405um 61.77um 30.845um 62.09um
 paint m2
-box 26.495um 58.26um 26.755um 58.52um
+box 30.495um 61.8um 30.755um 62.06um
 paint via1
-box 31.015um 62.015um 31.185um 62.185um
+box 35.015um 66.055um 35.185um 66.225um
 paint mcon
-box 30.94um 58.245um 31.26um 62.245um
+box 34.94um 61.785um 35.26um 66.285um
 paint m1
-box 30.94um 58.17um 31.26um 58.61um
+box 34.94um 61.71um 35.26um 62.15um
 paint m1
-box 30.88um 58.23um 31.32um 58.55um
+box 34.88um 61.77um 35.32um 62.09um
 paint m2
-box 30.97um 58.26um 31.23um 58.52um
+box 34.97um 61.8um 35.23um 62.06um
 paint via1
-box 36.74um 60.225um 36.91um 60.395um
+box 40.74um 63.765um 40.91um 63.935um
 paint mcon
-box 36.665um 60.09um 36.985um 60.53um
+box 40.665um 63.63um 40.985um 64.07um
 paint m1
-box 36.605um 60.15um 37.045um 60.47um
+box 40.605um 63.69um 41.045um 64.01um
 paint m2
-box 36.695um 60.18um 36.955um 60.44um
+box 40.695um 63.72um 40.955um 63.98um
 paint via1
-box 133.69um 60.705um 133.86um 60.875um
+box 128.89um 64.245um 129.06um 64.415um
 paint mcon
-box 133.615um 60.57um 133.935um 61.01um
+box 128.815um 64.11um 129.135um 64.55um
 paint m1
-box 133.555um 60.63um 133.995um 60.95um
+box 128.755um 64.17um 129.195um 64.49um
 paint m2
-box 133.645um 60.66um 133.905um 60.92um
+box 128.845um 64.2um 129.105um 64.46um
 paint via1
-box 41.215um 62.015um 41.385um 62.185um
+box 45.215um 66.055um 45.385um 66.225um
 paint mcon
-box 41.14um 58.725um 41.46um 62.245um
+box 45.14um 62.265um 45.46um 66.285um
 paint m1
-box 41.14um 58.65um 41.46um 59.09um
+box 45.14um 62.19um 45.46um 62.63um
 paint m1
-box 41.08um 58.71um 41.52um 59.03um
+box 45.08um 62.25um 45.52um 62.57um
 paint m2
-box 41.17um 58.74um 41.43um 59um
+box 45.17um 62.28um 45.43um 62.54um
 paint via1
-box 143.89um 58.305um 144.06um 58.475um
+box 139.09um 61.845um 139.26um 62.015um
 paint mcon
-box 143.815um 58.17um 144.135um 58.61um
+box 139.015um 61.71um 139.335um 62.15um
 paint m1
-box 143.755um 58.23um 144.195um 58.55um
+box 138.955um 61.77um 139.395um 62.09um
 paint m2
-box 143.845um 58.26um 144.105um 58.52um
+box 139.045um 61.8um 139.305um 62.06um
 paint via1
-box 139.415um 62.015um 139.585um 62.185um
+box 134.615um 66.055um 134.785um 66.225um
 paint mcon
-box 139.34um 58.245um 139.66um 62.245um
+box 134.54um 61.785um 134.86um 66.285um
 paint m1
-box 139.34um 58.17um 139.66um 58.61um
+box 134.54um 61.71um 134.86um 62.15um
 paint m1
-box 139.28um 58.23um 139.72um 58.55um
+box 134.48um 61.77um 134.92um 62.09um
 paint m2
-box 139.37um 58.26um 139.63um 58.52um
+box 134.57um 61.8um 134.83um 62.06um
 paint via1
-box 145.14um 57.825um 145.31um 57.995um
+box 140.34um 61.365um 140.51um 61.535um
 paint mcon
-box 145.065um 57.69um 145.385um 58.13um
+box 140.265um 61.23um 140.585um 61.67um
 paint m1
-box 145.005um 57.75um 145.445um 58.07um
+box 140.205um 61.29um 140.645um 61.61um
 paint m2
-box 145.095um 57.78um 145.355um 58.04um
+box 140.295um 61.32um 140.555um 61.58um
 paint via1
-box 154.09um 59.745um 154.26um 59.915um
+box 149.29um 63.285um 149.46um 63.455um
 paint mcon
-box 154.015um 59.61um 154.335um 60.05um
+box 149.215um 63.15um 149.535um 63.59um
 paint m1
-box 153.955um 59.67um 154.395um 59.99um
+box 149.155um 63.21um 149.595um 63.53um
 paint m2
-box 154.045um 59.7um 154.305um 59.96um
+box 149.245um 63.24um 149.505um 63.5um
 paint via1
-box 149.615um 62.015um 149.785um 62.185um
+box 144.815um 66.055um 144.985um 66.225um
 paint mcon
-box 149.54um 59.205um 149.86um 62.245um
+box 144.74um 62.745um 145.06um 66.285um
 paint m1
-box 149.54um 59.13um 149.86um 59.57um
+box 144.74um 62.67um 145.06um 63.11um
 paint m1
-box 149.48um 59.19um 149.92um 59.51um
+box 144.68um 62.73um 145.12um 63.05um
 paint m2
-box 149.57um 59.22um 149.83um 59.48um
+box 144.77um 62.76um 145.03um 63.02um
 paint via1
-box -1.4um 62.7um 172um 63.2um
+box -1.4um 66.74um 171.2um 67.24um
 paint psd
-box -1.4um 62.7um 172um 63.2um
+box -1.4um 66.74um 171.2um 67.24um
 paint li
-box -1.1um 62.865um 171.7um 63.035um
+box -1.1um 66.905um 170.9um 67.075um
 paint psc
-box 7.25um 63.7um 16.65um 67.7um
+box 1.05um 67.74um 10.45um 72.24um
 paint ndiff
-box 7.39um 63.76um 7.56um 67.64um
+box 1.19um 67.8um 1.36um 72.18um
 paint ndc
-box 7.39um 63.68um 7.56um 67.72um
+box 1.19um 67.72um 1.36um 72.26um
 paint li
-box 7.39um 63.2um 7.56um 63.76um
+box 1.19um 67.24um 1.36um 67.8um
 paint li
-box 16.34um 63.76um 16.51um 67.64um
+box 10.14um 67.8um 10.31um 72.18um
 paint ndc
-box 16.34um 63.68um 16.51um 67.72um
+box 10.14um 67.72um 10.31um 72.26um
 paint li
-box 16.34um 63.2um 16.51um 63.76um
+box 10.14um 67.24um 10.31um 67.8um
 paint li
-box 7.7um 63.7um 16.2um 67.7um
+box 1.5um 67.74um 10um 72.24um
 paint nfetlvt
-box 7.7um 63.55um 16.2um 63.7um
+box 1.5um 67.59um 10um 67.74um
 paint poly
-box 7.7um 67.7um 16.2um 68um
+box 1.5um 72.24um 10um 72.54um
 paint poly
-box 7.7um 68um 16.2um 68.5um
+box 1.5um 72.54um 10um 73.04um
 paint poly
-box 11.865um 68.165um 12.035um 68.335um
+box 5.665um 72.705um 5.835um 72.875um
 paint pc
-box 11.785um 68.165um 12.115um 68.335um
+box 5.585um 72.705um 5.915um 72.875um
 paint li
-box 11.865um 68.25um 12.035um 68.85um
+box 5.665um 72.79um 5.835um 73.39um
 paint li
-box 17.45um 63.7um 35.8um 67.7um
+box 11.25um 67.74um 20.65um 72.24um
 paint ndiff
-box 17.59um 63.76um 17.76um 67.64um
+box 11.39um 67.8um 11.56um 72.18um
 paint ndc
-box 17.59um 63.68um 17.76um 67.72um
+box 11.39um 67.72um 11.56um 72.26um
 paint li
-box 26.54um 63.76um 26.71um 67.64um
+box 11.39um 67.24um 11.56um 67.8um
+paint li
+box 20.34um 67.8um 20.51um 72.18um
 paint ndc
-box 26.54um 63.68um 26.71um 67.72um
+box 20.34um 67.72um 20.51um 72.26um
 paint li
-box 35.49um 63.76um 35.66um 67.64um
-paint ndc
-box 35.49um 63.68um 35.66um 67.72um
+box 20.34um 67.24um 20.51um 67.8um
 paint li
-box 17.9um 63.7um 26.4um 67.7um
+box 11.7um 67.74um 20.2um 72.24um
 paint nfetlvt
-box 17.9um 63.55um 26.4um 63.7um
+box 11.7um 67.59um 20.2um 67.74um
 paint poly
-box 17.9um 67.7um 26.4um 68um
+box 11.7um 72.24um 20.2um 72.54um
 paint poly
-box 26.85um 63.7um 35.35um 67.7um
-paint nfetlvt
-box 26.85um 63.55um 35.35um 63.7um
+box 11.7um 72.54um 20.2um 73.04um
 paint poly
-box 26.85um 67.7um 35.35um 68um
-paint poly
-box 17.9um 68um 35.35um 68.5um
-paint poly
-box 22.065um 68.165um 22.235um 68.335um
+box 15.865um 72.705um 16.035um 72.875um
 paint pc
-box 21.985um 68.165um 22.315um 68.335um
+box 15.785um 72.705um 16.115um 72.875um
 paint li
-box 36.6um 63.7um 134um 67.7um
+box 15.865um 72.79um 16.035um 73.39um
+paint li
+box 21.45um 67.74um 39.8um 72.24um
 paint ndiff
-box 36.74um 63.76um 36.91um 67.64um
+box 21.59um 67.8um 21.76um 72.18um
 paint ndc
-box 36.74um 63.68um 36.91um 67.72um
+box 21.59um 67.72um 21.76um 72.26um
 paint li
-box 36.74um 63.2um 36.91um 63.76um
+box 30.54um 67.8um 30.71um 72.18um
+paint ndc
+box 30.54um 67.72um 30.71um 72.26um
 paint li
-box 45.55um 63.7um 45.85um 67.7um
-label M4C_N10 c ndiff
-box 54.35um 63.7um 54.65um 67.7um
+box 39.49um 67.8um 39.66um 72.18um
+paint ndc
+box 39.49um 67.72um 39.66um 72.26um
+paint li
+box 21.9um 67.74um 30.4um 72.24um
+paint nfetlvt
+box 21.9um 67.59um 30.4um 67.74um
+paint poly
+box 21.9um 72.24um 30.4um 72.54um
+paint poly
+box 30.85um 67.74um 39.35um 72.24um
+paint nfetlvt
+box 30.85um 67.59um 39.35um 67.74um
+paint poly
+box 30.85um 72.24um 39.35um 72.54um
+paint poly
+box 21.9um 72.54um 39.35um 73.04um
+paint poly
+box 26.065um 72.705um 26.235um 72.875um
+paint pc
+box 25.985um 72.705um 26.315um 72.875um
+paint li
+box 40.6um 67.74um 129.2um 72.24um
+paint ndiff
+box 40.74um 67.8um 40.91um 72.18um
+paint ndc
+box 40.74um 67.72um 40.91um 72.26um
+paint li
+box 40.74um 67.24um 40.91um 67.8um
+paint li
+box 49.55um 67.74um 49.85um 72.24um
 label M4C_N9 c ndiff
-box 63.15um 63.7um 63.45um 67.7um
+box 58.35um 67.74um 58.65um 72.24um
 label M4C_N8 c ndiff
-box 71.95um 63.7um 72.25um 67.7um
+box 67.15um 67.74um 67.45um 72.24um
 label M4C_N7 c ndiff
-box 80.75um 63.7um 81.05um 67.7um
+box 75.95um 67.74um 76.25um 72.24um
 label M4C_N6 c ndiff
-box 89.55um 63.7um 89.85um 67.7um
+box 84.75um 67.74um 85.05um 72.24um
 label M4C_N5 c ndiff
-box 98.35um 63.7um 98.65um 67.7um
+box 93.55um 67.74um 93.85um 72.24um
 label M4C_N4 c ndiff
-box 107.15um 63.7um 107.45um 67.7um
+box 102.35um 67.74um 102.65um 72.24um
 label M4C_N3 c ndiff
-box 115.95um 63.7um 116.25um 67.7um
+box 111.15um 67.74um 111.45um 72.24um
 label M4C_N2 c ndiff
-box 124.75um 63.7um 125.05um 67.7um
+box 119.95um 67.74um 120.25um 72.24um
 label M4C_N1 c ndiff
-box 133.69um 63.76um 133.86um 67.64um
+box 128.89um 67.8um 129.06um 72.18um
 paint ndc
-box 133.69um 63.68um 133.86um 67.72um
+box 128.89um 67.72um 129.06um 72.26um
 paint li
-box 37.05um 63.7um 45.55um 67.7um
+box 41.05um 67.74um 49.55um 72.24um
 paint nfetlvt
-box 37.05um 63.55um 45.55um 63.7um
+box 41.05um 67.59um 49.55um 67.74um
 paint poly
-box 37.05um 67.7um 45.55um 68um
+box 41.05um 72.24um 49.55um 72.54um
 paint poly
-box 45.85um 63.7um 54.35um 67.7um
+box 49.85um 67.74um 58.35um 72.24um
 paint nfetlvt
-box 45.85um 63.55um 54.35um 63.7um
+box 49.85um 67.59um 58.35um 67.74um
 paint poly
-box 45.85um 67.7um 54.35um 68um
+box 49.85um 72.24um 58.35um 72.54um
 paint poly
-box 54.65um 63.7um 63.15um 67.7um
+box 58.65um 67.74um 67.15um 72.24um
 paint nfetlvt
-box 54.65um 63.55um 63.15um 63.7um
+box 58.65um 67.59um 67.15um 67.74um
 paint poly
-box 54.65um 67.7um 63.15um 68um
+box 58.65um 72.24um 67.15um 72.54um
 paint poly
-box 63.45um 63.7um 71.95um 67.7um
+box 67.45um 67.74um 75.95um 72.24um
 paint nfetlvt
-box 63.45um 63.55um 71.95um 63.7um
+box 67.45um 67.59um 75.95um 67.74um
 paint poly
-box 63.45um 67.7um 71.95um 68um
+box 67.45um 72.24um 75.95um 72.54um
 paint poly
-box 72.25um 63.7um 80.75um 67.7um
+box 76.25um 67.74um 84.75um 72.24um
 paint nfetlvt
-box 72.25um 63.55um 80.75um 63.7um
+box 76.25um 67.59um 84.75um 67.74um
 paint poly
-box 72.25um 67.7um 80.75um 68um
+box 76.25um 72.24um 84.75um 72.54um
 paint poly
-box 81.05um 63.7um 89.55um 67.7um
+box 85.05um 67.74um 93.55um 72.24um
 paint nfetlvt
-box 81.05um 63.55um 89.55um 63.7um
+box 85.05um 67.59um 93.55um 67.74um
 paint poly
-box 81.05um 67.7um 89.55um 68um
+box 85.05um 72.24um 93.55um 72.54um
 paint poly
-box 89.85um 63.7um 98.35um 67.7um
+box 93.85um 67.74um 102.35um 72.24um
 paint nfetlvt
-box 89.85um 63.55um 98.35um 63.7um
+box 93.85um 67.59um 102.35um 67.74um
 paint poly
-box 89.85um 67.7um 98.35um 68um
+box 93.85um 72.24um 102.35um 72.54um
 paint poly
-box 98.65um 63.7um 107.15um 67.7um
+box 102.65um 67.74um 111.15um 72.24um
 paint nfetlvt
-box 98.65um 63.55um 107.15um 63.7um
+box 102.65um 67.59um 111.15um 67.74um
 paint poly
-box 98.65um 67.7um 107.15um 68um
+box 102.65um 72.24um 111.15um 72.54um
 paint poly
-box 107.45um 63.7um 115.95um 67.7um
+box 111.45um 67.74um 119.95um 72.24um
 paint nfetlvt
-box 107.45um 63.55um 115.95um 63.7um
+box 111.45um 67.59um 119.95um 67.74um
 paint poly
-box 107.45um 67.7um 115.95um 68um
+box 111.45um 72.24um 119.95um 72.54um
 paint poly
-box 116.25um 63.7um 124.75um 67.7um
+box 120.25um 67.74um 128.75um 72.24um
 paint nfetlvt
-box 116.25um 63.55um 124.75um 63.7um
+box 120.25um 67.59um 128.75um 67.74um
 paint poly
-box 116.25um 67.7um 124.75um 68um
+box 120.25um 72.24um 128.75um 72.54um
 paint poly
-box 125.05um 63.7um 133.55um 67.7um
-paint nfetlvt
-box 125.05um 63.55um 133.55um 63.7um
+box 41.05um 72.54um 128.75um 73.04um
 paint poly
-box 125.05um 67.7um 133.55um 68um
-paint poly
-box 37.05um 68um 133.55um 68.5um
-paint poly
-box 41.215um 68.165um 41.385um 68.335um
+box 45.215um 72.705um 45.385um 72.875um
 paint pc
-box 41.135um 68.165um 41.465um 68.335um
+box 45.135um 72.705um 45.465um 72.875um
 paint li
-box 134.8um 63.7um 153.15um 67.7um
+box 130um 67.74um 148.35um 72.24um
 paint ndiff
-box 134.94um 63.76um 135.11um 67.64um
+box 130.14um 67.8um 130.31um 72.18um
 paint ndc
-box 134.94um 63.68um 135.11um 67.72um
+box 130.14um 67.72um 130.31um 72.26um
 paint li
-box 143.89um 63.76um 144.06um 67.64um
+box 139.09um 67.8um 139.26um 72.18um
 paint ndc
-box 143.89um 63.68um 144.06um 67.72um
+box 139.09um 67.72um 139.26um 72.26um
 paint li
-box 152.84um 63.76um 153.01um 67.64um
+box 148.04um 67.8um 148.21um 72.18um
 paint ndc
-box 152.84um 63.68um 153.01um 67.72um
+box 148.04um 67.72um 148.21um 72.26um
 paint li
-box 135.25um 63.7um 143.75um 67.7um
+box 130.45um 67.74um 138.95um 72.24um
 paint nfetlvt
-box 135.25um 63.55um 143.75um 63.7um
+box 130.45um 67.59um 138.95um 67.74um
 paint poly
-box 135.25um 67.7um 143.75um 68um
+box 130.45um 72.24um 138.95um 72.54um
 paint poly
-box 144.2um 63.7um 152.7um 67.7um
+box 139.4um 67.74um 147.9um 72.24um
 paint nfetlvt
-box 144.2um 63.55um 152.7um 63.7um
+box 139.4um 67.59um 147.9um 67.74um
 paint poly
-box 144.2um 67.7um 152.7um 68um
+box 139.4um 72.24um 147.9um 72.54um
 paint poly
-box 135.25um 68um 152.7um 68.5um
+box 130.45um 72.54um 147.9um 73.04um
 paint poly
-box 139.415um 68.165um 139.585um 68.335um
+box 134.615um 72.705um 134.785um 72.875um
 paint pc
-box 139.335um 68.165um 139.665um 68.335um
+box 134.535um 72.705um 134.865um 72.875um
 paint li
-box 153.95um 63.7um 163.35um 67.7um
+box 149.15um 67.74um 158.55um 72.24um
 paint ndiff
-box 154.09um 63.76um 154.26um 67.64um
+box 149.29um 67.8um 149.46um 72.18um
 paint ndc
-box 154.09um 63.68um 154.26um 67.72um
+box 149.29um 67.72um 149.46um 72.26um
 paint li
-box 154.09um 63.2um 154.26um 63.76um
+box 149.29um 67.24um 149.46um 67.8um
 paint li
-box 163.04um 63.76um 163.21um 67.64um
+box 158.24um 67.8um 158.41um 72.18um
 paint ndc
-box 163.04um 63.68um 163.21um 67.72um
+box 158.24um 67.72um 158.41um 72.26um
 paint li
-box 163.04um 63.2um 163.21um 63.76um
+box 158.24um 67.24um 158.41um 67.8um
 paint li
-box 154.4um 63.7um 162.9um 67.7um
+box 149.6um 67.74um 158.1um 72.24um
 paint nfetlvt
-box 154.4um 63.55um 162.9um 63.7um
+box 149.6um 67.59um 158.1um 67.74um
 paint poly
-box 154.4um 67.7um 162.9um 68um
+box 149.6um 72.24um 158.1um 72.54um
 paint poly
-box 154.4um 68um 162.9um 68.5um
+box 149.6um 72.54um 158.1um 73.04um
 paint poly
-box 158.565um 68.165um 158.735um 68.335um
+box 153.765um 72.705um 153.935um 72.875um
 paint pc
-box 158.485um 68.165um 158.815um 68.335um
+box 153.685um 72.705um 154.015um 72.875um
 paint li
-box 158.565um 68.25um 158.735um 68.85um
+box 153.765um 72.79um 153.935um 73.39um
 paint li
-box 17.59um 65.895um 17.76um 66.065um
+box 159.35um 67.74um 168.75um 72.24um
+paint ndiff
+box 159.49um 67.8um 159.66um 72.18um
+paint ndc
+box 159.49um 67.72um 159.66um 72.26um
+paint li
+box 159.49um 67.24um 159.66um 67.8um
+paint li
+box 168.44um 67.8um 168.61um 72.18um
+paint ndc
+box 168.44um 67.72um 168.61um 72.26um
+paint li
+box 168.44um 67.24um 168.61um 67.8um
+paint li
+box 159.8um 67.74um 168.3um 72.24um
+paint nfetlvt
+box 159.8um 67.59um 168.3um 67.74um
+paint poly
+box 159.8um 72.24um 168.3um 72.54um
+paint poly
+box 159.8um 72.54um 168.3um 73.04um
+paint poly
+box 163.965um 72.705um 164.135um 72.875um
+paint pc
+box 163.885um 72.705um 164.215um 72.875um
+paint li
+box 163.965um 72.79um 164.135um 73.39um
+paint li
+box 21.59um 69.935um 21.76um 70.105um
 paint mcon
-box 17.515um 65.76um 17.835um 66.2um
+box 21.515um 69.8um 21.835um 70.24um
 paint m1
-box 17.455um 65.82um 17.895um 66.14um
+box 21.455um 69.86um 21.895um 70.18um
 paint m2
-box 17.545um 65.85um 17.805um 66.11um
+box 21.545um 69.89um 21.805um 70.15um
 paint via1
-box 26.54um 63.975um 26.71um 64.145um
+box 30.54um 68.015um 30.71um 68.185um
 paint mcon
-box 26.465um 63.84um 26.785um 64.28um
+box 30.465um 67.88um 30.785um 68.32um
 paint m1
-box 26.405um 63.9um 26.845um 64.22um
+box 30.405um 67.94um 30.845um 68.26um
 paint m2
-box 26.495um 63.93um 26.755um 64.19um
+box 30.495um 67.97um 30.755um 68.23um
 paint via1
-box 35.49um 65.895um 35.66um 66.065um
+box 39.49um 69.935um 39.66um 70.105um
 paint mcon
-box 35.415um 65.76um 35.735um 66.2um
+box 39.415um 69.8um 39.735um 70.24um
 paint m1
-box 35.355um 65.82um 35.795um 66.14um
+box 39.355um 69.86um 39.795um 70.18um
 paint m2
-box 35.445um 65.85um 35.705um 66.11um
+box 39.445um 69.89um 39.705um 70.15um
 paint via1
-box 22.065um 68.165um 22.235um 68.335um
+box 26.065um 72.705um 26.235um 72.875um
 paint mcon
-box 21.99um 64.395um 22.31um 68.395um
+box 25.99um 68.435um 26.31um 72.935um
 paint m1
-box 21.99um 64.32um 22.31um 64.76um
+box 25.99um 68.36um 26.31um 68.8um
 paint m1
-box 21.93um 64.38um 22.37um 64.7um
+box 25.93um 68.42um 26.37um 68.74um
 paint m2
-box 22.02um 64.41um 22.28um 64.67um
+box 26.02um 68.45um 26.28um 68.71um
 paint via1
-box 133.69um 65.415um 133.86um 65.585um
+box 128.89um 69.455um 129.06um 69.625um
 paint mcon
-box 133.615um 65.28um 133.935um 65.72um
+box 128.815um 69.32um 129.135um 69.76um
 paint m1
-box 133.555um 65.34um 133.995um 65.66um
+box 128.755um 69.38um 129.195um 69.7um
 paint m2
-box 133.645um 65.37um 133.905um 65.63um
+box 128.845um 69.41um 129.105um 69.67um
 paint via1
-box 41.215um 68.165um 41.385um 68.335um
+box 45.215um 72.705um 45.385um 72.875um
 paint mcon
-box 41.14um 64.875um 41.46um 68.395um
+box 45.14um 68.915um 45.46um 72.935um
 paint m1
-box 41.14um 64.8um 41.46um 65.24um
+box 45.14um 68.84um 45.46um 69.28um
 paint m1
-box 41.08um 64.86um 41.52um 65.18um
+box 45.08um 68.9um 45.52um 69.22um
 paint m2
-box 41.17um 64.89um 41.43um 65.15um
+box 45.17um 68.93um 45.43um 69.19um
 paint via1
-box 134.94um 65.895um 135.11um 66.065um
+box 130.14um 69.935um 130.31um 70.105um
 paint mcon
-box 134.865um 65.76um 135.185um 66.2um
+box 130.065um 69.8um 130.385um 70.24um
 paint m1
-box 134.805um 65.82um 135.245um 66.14um
+box 130.005um 69.86um 130.445um 70.18um
 paint m2
-box 134.895um 65.85um 135.155um 66.11um
+box 130.095um 69.89um 130.355um 70.15um
 paint via1
-box 143.89um 63.975um 144.06um 64.145um
+box 139.09um 68.015um 139.26um 68.185um
 paint mcon
-box 143.815um 63.84um 144.135um 64.28um
+box 139.015um 67.88um 139.335um 68.32um
 paint m1
-box 143.755um 63.9um 144.195um 64.22um
+box 138.955um 67.94um 139.395um 68.26um
 paint m2
-box 143.845um 63.93um 144.105um 64.19um
+box 139.045um 67.97um 139.305um 68.23um
 paint via1
-box 152.84um 65.895um 153.01um 66.065um
+box 148.04um 69.935um 148.21um 70.105um
 paint mcon
-box 152.765um 65.76um 153.085um 66.2um
+box 147.965um 69.8um 148.285um 70.24um
 paint m1
-box 152.705um 65.82um 153.145um 66.14um
+box 147.905um 69.86um 148.345um 70.18um
 paint m2
-box 152.795um 65.85um 153.055um 66.11um
+box 147.995um 69.89um 148.255um 70.15um
 paint via1
-box 139.415um 68.165um 139.585um 68.335um
+box 134.615um 72.705um 134.785um 72.875um
 paint mcon
-box 139.34um 64.395um 139.66um 68.395um
+box 134.54um 68.435um 134.86um 72.935um
 paint m1
-box 139.34um 64.32um 139.66um 64.76um
+box 134.54um 68.36um 134.86um 68.8um
 paint m1
-box 139.28um 64.38um 139.72um 64.7um
+box 134.48um 68.42um 134.92um 68.74um
 paint m2
-box 139.37um 64.41um 139.63um 64.67um
+box 134.57um 68.45um 134.83um 68.71um
 paint via1
-box -1.4um 68.85um 172um 69.35um
+box -1.4um 73.39um 171.2um 73.89um
 paint psd
-box -1.4um 68.85um 172um 69.35um
+box -1.4um 73.39um 171.2um 73.89um
 paint li
-box -1.1um 69.015um 171.7um 69.185um
+box -1.1um 73.555um 170.9um 73.725um
 paint psc
-box 1.45um 69.85um 10.85um 73.85um
+box 1.05um 74.39um 10.45um 78.89um
 paint ndiff
-box 1.59um 69.91um 1.76um 73.79um
+box 1.19um 74.45um 1.36um 78.83um
 paint ndc
-box 1.59um 69.83um 1.76um 73.87um
+box 1.19um 74.37um 1.36um 78.91um
 paint li
-box 1.59um 69.35um 1.76um 69.91um
+box 1.19um 73.89um 1.36um 74.45um
 paint li
-box 10.54um 69.91um 10.71um 73.79um
+box 10.14um 74.45um 10.31um 78.83um
 paint ndc
-box 10.54um 69.83um 10.71um 73.87um
+box 10.14um 74.37um 10.31um 78.91um
 paint li
-box 10.54um 69.35um 10.71um 69.91um
+box 10.14um 73.89um 10.31um 74.45um
 paint li
-box 1.9um 69.85um 10.4um 73.85um
+box 1.5um 74.39um 10um 78.89um
 paint nfetlvt
-box 1.9um 69.7um 10.4um 69.85um
+box 1.5um 74.24um 10um 74.39um
 paint poly
-box 1.9um 73.85um 10.4um 74.15um
+box 1.5um 78.89um 10um 79.19um
 paint poly
-box 1.9um 74.15um 10.4um 74.65um
+box 1.5um 79.19um 10um 79.69um
 paint poly
-box 6.065um 74.315um 6.235um 74.485um
+box 5.665um 79.355um 5.835um 79.525um
 paint pc
-box 5.985um 74.315um 6.315um 74.485um
+box 5.585um 79.355um 5.915um 79.525um
 paint li
-box 6.065um 74.4um 6.235um 75um
+box 5.665um 79.44um 5.835um 80.04um
 paint li
-box 11.65um 69.85um 21.05um 73.85um
+box 11.25um 74.39um 20.65um 78.89um
 paint ndiff
-box 11.79um 69.91um 11.96um 73.79um
+box 11.39um 74.45um 11.56um 78.83um
 paint ndc
-box 11.79um 69.83um 11.96um 73.87um
+box 11.39um 74.37um 11.56um 78.91um
 paint li
-box 20.74um 69.91um 20.91um 73.79um
+box 20.34um 74.45um 20.51um 78.83um
 paint ndc
-box 20.74um 69.83um 20.91um 73.87um
+box 20.34um 74.37um 20.51um 78.91um
 paint li
-box 20.74um 69.35um 20.91um 69.91um
+box 20.34um 73.89um 20.51um 74.45um
 paint li
-box 12.1um 69.85um 20.6um 73.85um
+box 11.7um 74.39um 20.2um 78.89um
 paint nfetlvt
-box 12.1um 69.7um 20.6um 69.85um
+box 11.7um 74.24um 20.2um 74.39um
 paint poly
-box 12.1um 73.85um 20.6um 74.15um
+box 11.7um 78.89um 20.2um 79.19um
 paint poly
-box 12.1um 74.15um 20.6um 74.65um
+box 11.7um 79.19um 20.2um 79.69um
 paint poly
-box 16.265um 74.315um 16.435um 74.485um
+box 15.865um 79.355um 16.035um 79.525um
 paint pc
-box 16.185um 74.315um 16.515um 74.485um
+box 15.785um 79.355um 16.115um 79.525um
 paint li
-box 21.85um 69.85um 40.2um 73.85um
+box 21.45um 74.39um 39.8um 78.89um
 paint ndiff
-box 21.99um 69.91um 22.16um 73.79um
+box 21.59um 74.45um 21.76um 78.83um
 paint ndc
-box 21.99um 69.83um 22.16um 73.87um
+box 21.59um 74.37um 21.76um 78.91um
 paint li
-box 30.94um 69.91um 31.11um 73.79um
+box 30.54um 74.45um 30.71um 78.83um
 paint ndc
-box 30.94um 69.83um 31.11um 73.87um
+box 30.54um 74.37um 30.71um 78.91um
 paint li
-box 39.89um 69.91um 40.06um 73.79um
+box 39.49um 74.45um 39.66um 78.83um
 paint ndc
-box 39.89um 69.83um 40.06um 73.87um
+box 39.49um 74.37um 39.66um 78.91um
 paint li
-box 22.3um 69.85um 30.8um 73.85um
+box 21.9um 74.39um 30.4um 78.89um
 paint nfetlvt
-box 22.3um 69.7um 30.8um 69.85um
+box 21.9um 74.24um 30.4um 74.39um
 paint poly
-box 22.3um 73.85um 30.8um 74.15um
+box 21.9um 78.89um 30.4um 79.19um
 paint poly
-box 31.25um 69.85um 39.75um 73.85um
+box 30.85um 74.39um 39.35um 78.89um
 paint nfetlvt
-box 31.25um 69.7um 39.75um 69.85um
+box 30.85um 74.24um 39.35um 74.39um
 paint poly
-box 31.25um 73.85um 39.75um 74.15um
+box 30.85um 78.89um 39.35um 79.19um
 paint poly
-box 22.3um 74.15um 39.75um 74.65um
+box 21.9um 79.19um 39.35um 79.69um
 paint poly
-box 26.465um 74.315um 26.635um 74.485um
+box 26.065um 79.355um 26.235um 79.525um
 paint pc
-box 26.385um 74.315um 26.715um 74.485um
+box 25.985um 79.355um 26.315um 79.525um
 paint li
-box 41um 69.85um 129.6um 73.85um
+box 40.6um 74.39um 129.2um 78.89um
 paint ndiff
-box 41.14um 69.91um 41.31um 73.79um
+box 40.74um 74.45um 40.91um 78.83um
 paint ndc
-box 41.14um 69.83um 41.31um 73.87um
+box 40.74um 74.37um 40.91um 78.91um
 paint li
-box 49.95um 69.85um 50.25um 73.85um
+box 49.55um 74.39um 49.85um 78.89um
 label M3B_N1 c ndiff
-box 58.75um 69.85um 59.05um 73.85um
+box 58.35um 74.39um 58.65um 78.89um
 label M3B_N2 c ndiff
-box 67.55um 69.85um 67.85um 73.85um
+box 67.15um 74.39um 67.45um 78.89um
 label M3B_N3 c ndiff
-box 76.35um 69.85um 76.65um 73.85um
+box 75.95um 74.39um 76.25um 78.89um
 label M3B_N4 c ndiff
-box 85.15um 69.85um 85.45um 73.85um
+box 84.75um 74.39um 85.05um 78.89um
 label M3B_N5 c ndiff
-box 93.95um 69.85um 94.25um 73.85um
+box 93.55um 74.39um 93.85um 78.89um
 label M3B_N6 c ndiff
-box 102.75um 69.85um 103.05um 73.85um
+box 102.35um 74.39um 102.65um 78.89um
 label M3B_N7 c ndiff
-box 111.55um 69.85um 111.85um 73.85um
+box 111.15um 74.39um 111.45um 78.89um
 label M3B_N8 c ndiff
-box 120.35um 69.85um 120.65um 73.85um
+box 119.95um 74.39um 120.25um 78.89um
 label M3B_N9 c ndiff
-box 129.29um 69.91um 129.46um 73.79um
+box 128.89um 74.45um 129.06um 78.83um
 paint ndc
-box 129.29um 69.83um 129.46um 73.87um
+box 128.89um 74.37um 129.06um 78.91um
 paint li
-box 41.45um 69.85um 49.95um 73.85um
+box 41.05um 74.39um 49.55um 78.89um
 paint nfetlvt
-box 41.45um 69.7um 49.95um 69.85um
+box 41.05um 74.24um 49.55um 74.39um
 paint poly
-box 41.45um 73.85um 49.95um 74.15um
+box 41.05um 78.89um 49.55um 79.19um
 paint poly
-box 50.25um 69.85um 58.75um 73.85um
+box 49.85um 74.39um 58.35um 78.89um
 paint nfetlvt
-box 50.25um 69.7um 58.75um 69.85um
+box 49.85um 74.24um 58.35um 74.39um
 paint poly
-box 50.25um 73.85um 58.75um 74.15um
+box 49.85um 78.89um 58.35um 79.19um
 paint poly
-box 59.05um 69.85um 67.55um 73.85um
+box 58.65um 74.39um 67.15um 78.89um
 paint nfetlvt
-box 59.05um 69.7um 67.55um 69.85um
+box 58.65um 74.24um 67.15um 74.39um
 paint poly
-box 59.05um 73.85um 67.55um 74.15um
+box 58.65um 78.89um 67.15um 79.19um
 paint poly
-box 67.85um 69.85um 76.35um 73.85um
+box 67.45um 74.39um 75.95um 78.89um
 paint nfetlvt
-box 67.85um 69.7um 76.35um 69.85um
+box 67.45um 74.24um 75.95um 74.39um
 paint poly
-box 67.85um 73.85um 76.35um 74.15um
+box 67.45um 78.89um 75.95um 79.19um
 paint poly
-box 76.65um 69.85um 85.15um 73.85um
+box 76.25um 74.39um 84.75um 78.89um
 paint nfetlvt
-box 76.65um 69.7um 85.15um 69.85um
+box 76.25um 74.24um 84.75um 74.39um
 paint poly
-box 76.65um 73.85um 85.15um 74.15um
+box 76.25um 78.89um 84.75um 79.19um
 paint poly
-box 85.45um 69.85um 93.95um 73.85um
+box 85.05um 74.39um 93.55um 78.89um
 paint nfetlvt
-box 85.45um 69.7um 93.95um 69.85um
+box 85.05um 74.24um 93.55um 74.39um
 paint poly
-box 85.45um 73.85um 93.95um 74.15um
+box 85.05um 78.89um 93.55um 79.19um
 paint poly
-box 94.25um 69.85um 102.75um 73.85um
+box 93.85um 74.39um 102.35um 78.89um
 paint nfetlvt
-box 94.25um 69.7um 102.75um 69.85um
+box 93.85um 74.24um 102.35um 74.39um
 paint poly
-box 94.25um 73.85um 102.75um 74.15um
+box 93.85um 78.89um 102.35um 79.19um
 paint poly
-box 103.05um 69.85um 111.55um 73.85um
+box 102.65um 74.39um 111.15um 78.89um
 paint nfetlvt
-box 103.05um 69.7um 111.55um 69.85um
+box 102.65um 74.24um 111.15um 74.39um
 paint poly
-box 103.05um 73.85um 111.55um 74.15um
+box 102.65um 78.89um 111.15um 79.19um
 paint poly
-box 111.85um 69.85um 120.35um 73.85um
+box 111.45um 74.39um 119.95um 78.89um
 paint nfetlvt
-box 111.85um 69.7um 120.35um 69.85um
+box 111.45um 74.24um 119.95um 74.39um
 paint poly
-box 111.85um 73.85um 120.35um 74.15um
+box 111.45um 78.89um 119.95um 79.19um
 paint poly
-box 120.65um 69.85um 129.15um 73.85um
+box 120.25um 74.39um 128.75um 78.89um
 paint nfetlvt
-box 120.65um 69.7um 129.15um 69.85um
+box 120.25um 74.24um 128.75um 74.39um
 paint poly
-box 120.65um 73.85um 129.15um 74.15um
+box 120.25um 78.89um 128.75um 79.19um
 paint poly
-box 41.45um 74.15um 129.15um 74.65um
+box 41.05um 79.19um 128.75um 79.69um
 paint poly
-box 45.615um 74.315um 45.785um 74.485um
+box 45.215um 79.355um 45.385um 79.525um
 paint pc
-box 45.535um 74.315um 45.865um 74.485um
+box 45.135um 79.355um 45.465um 79.525um
 paint li
-box 130.4um 69.85um 148.75um 73.85um
+box 130um 74.39um 148.35um 78.89um
 paint ndiff
-box 130.54um 69.91um 130.71um 73.79um
+box 130.14um 74.45um 130.31um 78.83um
 paint ndc
-box 130.54um 69.83um 130.71um 73.87um
+box 130.14um 74.37um 130.31um 78.91um
 paint li
-box 139.49um 69.91um 139.66um 73.79um
+box 139.09um 74.45um 139.26um 78.83um
 paint ndc
-box 139.49um 69.83um 139.66um 73.87um
+box 139.09um 74.37um 139.26um 78.91um
 paint li
-box 148.44um 69.91um 148.61um 73.79um
+box 148.04um 74.45um 148.21um 78.83um
 paint ndc
-box 148.44um 69.83um 148.61um 73.87um
+box 148.04um 74.37um 148.21um 78.91um
 paint li
-box 130.85um 69.85um 139.35um 73.85um
+box 130.45um 74.39um 138.95um 78.89um
 paint nfetlvt
-box 130.85um 69.7um 139.35um 69.85um
+box 130.45um 74.24um 138.95um 74.39um
 paint poly
-box 130.85um 73.85um 139.35um 74.15um
+box 130.45um 78.89um 138.95um 79.19um
 paint poly
-box 139.8um 69.85um 148.3um 73.85um
+box 139.4um 74.39um 147.9um 78.89um
 paint nfetlvt
-box 139.8um 69.7um 148.3um 69.85um
+box 139.4um 74.24um 147.9um 74.39um
 paint poly
-box 139.8um 73.85um 148.3um 74.15um
+box 139.4um 78.89um 147.9um 79.19um
 paint poly
-box 130.85um 74.15um 148.3um 74.65um
+box 130.45um 79.19um 147.9um 79.69um
 paint poly
-box 135.015um 74.315um 135.185um 74.485um
+box 134.615um 79.355um 134.785um 79.525um
 paint pc
-box 134.935um 74.315um 135.265um 74.485um
+box 134.535um 79.355um 134.865um 79.525um
 paint li
-box 149.55um 69.85um 158.95um 73.85um
+box 149.15um 74.39um 158.55um 78.89um
 paint ndiff
-box 149.69um 69.91um 149.86um 73.79um
+box 149.29um 74.45um 149.46um 78.83um
 paint ndc
-box 149.69um 69.83um 149.86um 73.87um
+box 149.29um 74.37um 149.46um 78.91um
 paint li
-box 149.69um 69.35um 149.86um 69.91um
+box 149.29um 73.89um 149.46um 74.45um
 paint li
-box 158.64um 69.91um 158.81um 73.79um
+box 158.24um 74.45um 158.41um 78.83um
 paint ndc
-box 158.64um 69.83um 158.81um 73.87um
+box 158.24um 74.37um 158.41um 78.91um
 paint li
-box 158.64um 69.35um 158.81um 69.91um
+box 158.24um 73.89um 158.41um 74.45um
 paint li
-box 150um 69.85um 158.5um 73.85um
+box 149.6um 74.39um 158.1um 78.89um
 paint nfetlvt
-box 150um 69.7um 158.5um 69.85um
+box 149.6um 74.24um 158.1um 74.39um
 paint poly
-box 150um 73.85um 158.5um 74.15um
+box 149.6um 78.89um 158.1um 79.19um
 paint poly
-box 150um 74.15um 158.5um 74.65um
+box 149.6um 79.19um 158.1um 79.69um
 paint poly
-box 154.165um 74.315um 154.335um 74.485um
+box 153.765um 79.355um 153.935um 79.525um
 paint pc
-box 154.085um 74.315um 154.415um 74.485um
+box 153.685um 79.355um 154.015um 79.525um
 paint li
-box 154.165um 74.4um 154.335um 75um
+box 153.765um 79.44um 153.935um 80.04um
 paint li
-box 159.75um 69.85um 169.15um 73.85um
+box 159.35um 74.39um 168.75um 78.89um
 paint ndiff
-box 159.89um 69.91um 160.06um 73.79um
+box 159.49um 74.45um 159.66um 78.83um
 paint ndc
-box 159.89um 69.83um 160.06um 73.87um
+box 159.49um 74.37um 159.66um 78.91um
 paint li
-box 159.89um 69.35um 160.06um 69.91um
+box 159.49um 73.89um 159.66um 74.45um
 paint li
-box 168.84um 69.91um 169.01um 73.79um
+box 168.44um 74.45um 168.61um 78.83um
 paint ndc
-box 168.84um 69.83um 169.01um 73.87um
+box 168.44um 74.37um 168.61um 78.91um
 paint li
-box 168.84um 69.35um 169.01um 69.91um
+box 168.44um 73.89um 168.61um 74.45um
 paint li
-box 160.2um 69.85um 168.7um 73.85um
+box 159.8um 74.39um 168.3um 78.89um
 paint nfetlvt
-box 160.2um 69.7um 168.7um 69.85um
+box 159.8um 74.24um 168.3um 74.39um
 paint poly
-box 160.2um 73.85um 168.7um 74.15um
+box 159.8um 78.89um 168.3um 79.19um
 paint poly
-box 160.2um 74.15um 168.7um 74.65um
+box 159.8um 79.19um 168.3um 79.69um
 paint poly
-box 164.365um 74.315um 164.535um 74.485um
+box 163.965um 79.355um 164.135um 79.525um
 paint pc
-box 164.285um 74.315um 164.615um 74.485um
+box 163.885um 79.355um 164.215um 79.525um
 paint li
-box 164.365um 74.4um 164.535um 75um
+box 163.965um 79.44um 164.135um 80.04um
 paint li
-box 11.79um 72.045um 11.96um 72.215um
+box 11.39um 76.585um 11.56um 76.755um
 paint mcon
-box 11.715um 71.91um 12.035um 72.35um
+box 11.315um 76.45um 11.635um 76.89um
 paint m1
-box 11.655um 71.97um 12.095um 72.29um
+box 11.255um 76.51um 11.695um 76.83um
 paint m2
-box 11.745um 72um 12.005um 72.26um
+box 11.345um 76.54um 11.605um 76.8um
 paint via1
-box 16.265um 74.315um 16.435um 74.485um
+box 15.865um 79.355um 16.035um 79.525um
 paint mcon
-box 16.19um 72.465um 16.51um 74.545um
+box 15.79um 77.005um 16.11um 79.585um
 paint m1
-box 16.19um 72.39um 16.51um 72.83um
+box 15.79um 76.93um 16.11um 77.37um
 paint m1
-box 16.13um 72.45um 16.57um 72.77um
+box 15.73um 76.99um 16.17um 77.31um
 paint m2
-box 16.22um 72.48um 16.48um 72.74um
+box 15.82um 77.02um 16.08um 77.28um
 paint via1
-box 21.99um 73.005um 22.16um 73.175um
+box 21.59um 77.545um 21.76um 77.715um
 paint mcon
-box 21.915um 72.87um 22.235um 73.31um
+box 21.515um 77.41um 21.835um 77.85um
 paint m1
-box 21.855um 72.93um 22.295um 73.25um
+box 21.455um 77.47um 21.895um 77.79um
 paint m2
-box 21.945um 72.96um 22.205um 73.22um
+box 21.545um 77.5um 21.805um 77.76um
 paint via1
-box 30.94um 70.125um 31.11um 70.295um
+box 30.54um 74.665um 30.71um 74.835um
 paint mcon
-box 30.865um 69.99um 31.185um 70.43um
+box 30.465um 74.53um 30.785um 74.97um
 paint m1
-box 30.805um 70.05um 31.245um 70.37um
+box 30.405um 74.59um 30.845um 74.91um
 paint m2
-box 30.895um 70.08um 31.155um 70.34um
+box 30.495um 74.62um 30.755um 74.88um
 paint via1
-box 39.89um 73.005um 40.06um 73.175um
+box 39.49um 77.545um 39.66um 77.715um
 paint mcon
-box 39.815um 72.87um 40.135um 73.31um
+box 39.415um 77.41um 39.735um 77.85um
 paint m1
-box 39.755um 72.93um 40.195um 73.25um
+box 39.355um 77.47um 39.795um 77.79um
 paint m2
-box 39.845um 72.96um 40.105um 73.22um
+box 39.445um 77.5um 39.705um 77.76um
 paint via1
-box 26.465um 74.315um 26.635um 74.485um
+box 26.065um 79.355um 26.235um 79.525um
 paint mcon
-box 26.39um 70.545um 26.71um 74.545um
+box 25.99um 75.085um 26.31um 79.585um
 paint m1
-box 26.39um 70.47um 26.71um 70.91um
+box 25.99um 75.01um 26.31um 75.45um
 paint m1
-box 26.33um 70.53um 26.77um 70.85um
+box 25.93um 75.07um 26.37um 75.39um
 paint m2
-box 26.42um 70.56um 26.68um 70.82um
+box 26.02um 75.1um 26.28um 75.36um
 paint via1
-box 41.14um 71.565um 41.31um 71.735um
+box 40.74um 76.105um 40.91um 76.275um
 paint mcon
-box 41.065um 71.43um 41.385um 71.87um
+box 40.665um 75.97um 40.985um 76.41um
 paint m1
-box 41.005um 71.49um 41.445um 71.81um
+box 40.605um 76.03um 41.045um 76.35um
 paint m2
-box 41.095um 71.52um 41.355um 71.78um
+box 40.695um 76.06um 40.955um 76.32um
 paint via1
-box 129.29um 73.005um 129.46um 73.175um
+box 128.89um 77.545um 129.06um 77.715um
 paint mcon
-box 129.215um 72.87um 129.535um 73.31um
+box 128.815um 77.41um 129.135um 77.85um
 paint m1
-box 129.155um 72.93um 129.595um 73.25um
+box 128.755um 77.47um 129.195um 77.79um
 paint m2
-box 129.245um 72.96um 129.505um 73.22um
+box 128.845um 77.5um 129.105um 77.76um
 paint via1
-box 45.615um 74.315um 45.785um 74.485um
+box 45.215um 79.355um 45.385um 79.525um
 paint mcon
-box 45.54um 71.025um 45.86um 74.545um
+box 45.14um 75.565um 45.46um 79.585um
 paint m1
-box 45.54um 70.95um 45.86um 71.39um
+box 45.14um 75.49um 45.46um 75.93um
 paint m1
-box 45.48um 71.01um 45.92um 71.33um
+box 45.08um 75.55um 45.52um 75.87um
 paint m2
-box 45.57um 71.04um 45.83um 71.3um
+box 45.17um 75.58um 45.43um 75.84um
 paint via1
-box 130.54um 73.005um 130.71um 73.175um
+box 130.14um 77.545um 130.31um 77.715um
 paint mcon
-box 130.465um 72.87um 130.785um 73.31um
+box 130.065um 77.41um 130.385um 77.85um
 paint m1
-box 130.405um 72.93um 130.845um 73.25um
+box 130.005um 77.47um 130.445um 77.79um
 paint m2
-box 130.495um 72.96um 130.755um 73.22um
+box 130.095um 77.5um 130.355um 77.76um
 paint via1
-box 139.49um 70.125um 139.66um 70.295um
+box 139.09um 74.665um 139.26um 74.835um
 paint mcon
-box 139.415um 69.99um 139.735um 70.43um
+box 139.015um 74.53um 139.335um 74.97um
 paint m1
-box 139.355um 70.05um 139.795um 70.37um
+box 138.955um 74.59um 139.395um 74.91um
 paint m2
-box 139.445um 70.08um 139.705um 70.34um
+box 139.045um 74.62um 139.305um 74.88um
 paint via1
-box 148.44um 73.005um 148.61um 73.175um
+box 148.04um 77.545um 148.21um 77.715um
 paint mcon
-box 148.365um 72.87um 148.685um 73.31um
+box 147.965um 77.41um 148.285um 77.85um
 paint m1
-box 148.305um 72.93um 148.745um 73.25um
+box 147.905um 77.47um 148.345um 77.79um
 paint m2
-box 148.395um 72.96um 148.655um 73.22um
+box 147.995um 77.5um 148.255um 77.76um
 paint via1
-box 135.015um 74.315um 135.185um 74.485um
+box 134.615um 79.355um 134.785um 79.525um
 paint mcon
-box 134.94um 70.545um 135.26um 74.545um
+box 134.54um 75.085um 134.86um 79.585um
 paint m1
-box 134.94um 70.47um 135.26um 70.91um
+box 134.54um 75.01um 134.86um 75.45um
 paint m1
-box 134.88um 70.53um 135.32um 70.85um
+box 134.48um 75.07um 134.92um 75.39um
 paint m2
-box 134.97um 70.56um 135.23um 70.82um
+box 134.57um 75.1um 134.83um 75.36um
 paint via1
-box -1.4um 75um 172um 75.5um
+box -1.4um 80.04um 171.2um 80.54um
 paint psd
-box -1.4um 75um 172um 75.5um
+box -1.4um 80.04um 171.2um 80.54um
 paint li
-box -1.1um 75.165um 171.7um 75.335um
+box -1.1um 80.205um 170.9um 80.375um
 paint psc
-box 4.4um 76um 13.8um 80um
+box 4um 81.04um 13.4um 85.54um
 paint ndiff
-box 4.54um 76.06um 4.71um 79.94um
+box 4.14um 81.1um 4.31um 85.48um
 paint ndc
-box 4.54um 75.98um 4.71um 80.02um
+box 4.14um 81.02um 4.31um 85.56um
 paint li
-box 4.54um 75.5um 4.71um 76.06um
+box 4.14um 80.54um 4.31um 81.1um
 paint li
-box 13.49um 76.06um 13.66um 79.94um
+box 13.09um 81.1um 13.26um 85.48um
 paint ndc
-box 13.49um 75.98um 13.66um 80.02um
+box 13.09um 81.02um 13.26um 85.56um
 paint li
-box 13.49um 75.5um 13.66um 76.06um
+box 13.09um 80.54um 13.26um 81.1um
 paint li
-box 4.85um 76um 13.35um 80um
+box 4.45um 81.04um 12.95um 85.54um
 paint nfetlvt
-box 4.85um 75.85um 13.35um 76um
+box 4.45um 80.89um 12.95um 81.04um
 paint poly
-box 4.85um 80um 13.35um 80.3um
+box 4.45um 85.54um 12.95um 85.84um
 paint poly
-box 4.85um 80.3um 13.35um 80.8um
+box 4.45um 85.84um 12.95um 86.34um
 paint poly
-box 9.015um 80.465um 9.185um 80.635um
+box 8.615um 86.005um 8.785um 86.175um
 paint pc
-box 8.935um 80.465um 9.265um 80.635um
+box 8.535um 86.005um 8.865um 86.175um
 paint li
-box 9.015um 80.55um 9.185um 82.25um
+box 8.615um 86.09um 8.785um 87.31um
 paint li
-box 14.6um 76um 156um 80um
+box 14.2um 81.04um 155.6um 85.54um
 paint ndiff
-box 14.74um 76.06um 14.91um 79.94um
+box 14.34um 81.1um 14.51um 85.48um
 paint ndc
-box 14.74um 75.98um 14.91um 80.02um
+box 14.34um 81.02um 14.51um 85.56um
 paint li
-box 23.55um 76um 23.85um 80um
+box 23.15um 81.04um 23.45um 85.54um
 label MV10_N1 c ndiff
-box 32.35um 76um 32.65um 80um
+box 31.95um 81.04um 32.25um 85.54um
 label MV10_N2 c ndiff
-box 41.15um 76um 41.45um 80um
+box 40.75um 81.04um 41.05um 85.54um
 label MV10_N3 c ndiff
-box 49.95um 76um 50.25um 80um
+box 49.55um 81.04um 49.85um 85.54um
 label MV10_N4 c ndiff
-box 58.75um 76um 59.05um 80um
+box 58.35um 81.04um 58.65um 85.54um
 label MV10_N5 c ndiff
-box 67.55um 76um 67.85um 80um
+box 67.15um 81.04um 67.45um 85.54um
 label MV10_N6 c ndiff
-box 76.35um 76um 76.65um 80um
+box 75.95um 81.04um 76.25um 85.54um
 label MV10_N7 c ndiff
-box 85.15um 76um 85.45um 80um
+box 84.75um 81.04um 85.05um 85.54um
 label MV10_N8 c ndiff
-box 93.95um 76um 94.25um 80um
+box 93.55um 81.04um 93.85um 85.54um
 label MV10_N9 c ndiff
-box 102.75um 76um 103.05um 80um
+box 102.35um 81.04um 102.65um 85.54um
 label MV10_N10 c ndiff
-box 111.55um 76um 111.85um 80um
+box 111.15um 81.04um 111.45um 85.54um
 label MV10_N11 c ndiff
-box 120.35um 76um 120.65um 80um
+box 119.95um 81.04um 120.25um 85.54um
 label MV10_N12 c ndiff
-box 129.15um 76um 129.45um 80um
+box 128.75um 81.04um 129.05um 85.54um
 label MV10_N13 c ndiff
-box 137.95um 76um 138.25um 80um
+box 137.55um 81.04um 137.85um 85.54um
 label MV10_N14 c ndiff
-box 146.75um 76um 147.05um 80um
+box 146.35um 81.04um 146.65um 85.54um
 label MV10_N15 c ndiff
-box 155.69um 76.06um 155.86um 79.94um
+box 155.29um 81.1um 155.46um 85.48um
 paint ndc
-box 155.69um 75.98um 155.86um 80.02um
+box 155.29um 81.02um 155.46um 85.56um
 paint li
-box 15.05um 76um 23.55um 80um
+box 14.65um 81.04um 23.15um 85.54um
 paint nfetlvt
-box 15.05um 75.85um 23.55um 76um
+box 14.65um 80.89um 23.15um 81.04um
 paint poly
-box 15.05um 80um 23.55um 80.3um
+box 14.65um 85.54um 23.15um 85.84um
 paint poly
-box 23.85um 76um 32.35um 80um
+box 23.45um 81.04um 31.95um 85.54um
 paint nfetlvt
-box 23.85um 75.85um 32.35um 76um
+box 23.45um 80.89um 31.95um 81.04um
 paint poly
-box 23.85um 80um 32.35um 80.3um
+box 23.45um 85.54um 31.95um 85.84um
 paint poly
-box 32.65um 76um 41.15um 80um
+box 32.25um 81.04um 40.75um 85.54um
 paint nfetlvt
-box 32.65um 75.85um 41.15um 76um
+box 32.25um 80.89um 40.75um 81.04um
 paint poly
-box 32.65um 80um 41.15um 80.3um
+box 32.25um 85.54um 40.75um 85.84um
 paint poly
-box 41.45um 76um 49.95um 80um
+box 41.05um 81.04um 49.55um 85.54um
 paint nfetlvt
-box 41.45um 75.85um 49.95um 76um
+box 41.05um 80.89um 49.55um 81.04um
 paint poly
-box 41.45um 80um 49.95um 80.3um
+box 41.05um 85.54um 49.55um 85.84um
 paint poly
-box 50.25um 76um 58.75um 80um
+box 49.85um 81.04um 58.35um 85.54um
 paint nfetlvt
-box 50.25um 75.85um 58.75um 76um
+box 49.85um 80.89um 58.35um 81.04um
 paint poly
-box 50.25um 80um 58.75um 80.3um
+box 49.85um 85.54um 58.35um 85.84um
 paint poly
-box 59.05um 76um 67.55um 80um
+box 58.65um 81.04um 67.15um 85.54um
 paint nfetlvt
-box 59.05um 75.85um 67.55um 76um
+box 58.65um 80.89um 67.15um 81.04um
 paint poly
-box 59.05um 80um 67.55um 80.3um
+box 58.65um 85.54um 67.15um 85.84um
 paint poly
-box 67.85um 76um 76.35um 80um
+box 67.45um 81.04um 75.95um 85.54um
 paint nfetlvt
-box 67.85um 75.85um 76.35um 76um
+box 67.45um 80.89um 75.95um 81.04um
 paint poly
-box 67.85um 80um 76.35um 80.3um
+box 67.45um 85.54um 75.95um 85.84um
 paint poly
-box 76.65um 76um 85.15um 80um
+box 76.25um 81.04um 84.75um 85.54um
 paint nfetlvt
-box 76.65um 75.85um 85.15um 76um
+box 76.25um 80.89um 84.75um 81.04um
 paint poly
-box 76.65um 80um 85.15um 80.3um
+box 76.25um 85.54um 84.75um 85.84um
 paint poly
-box 85.45um 76um 93.95um 80um
+box 85.05um 81.04um 93.55um 85.54um
 paint nfetlvt
-box 85.45um 75.85um 93.95um 76um
+box 85.05um 80.89um 93.55um 81.04um
 paint poly
-box 85.45um 80um 93.95um 80.3um
+box 85.05um 85.54um 93.55um 85.84um
 paint poly
-box 94.25um 76um 102.75um 80um
+box 93.85um 81.04um 102.35um 85.54um
 paint nfetlvt
-box 94.25um 75.85um 102.75um 76um
+box 93.85um 80.89um 102.35um 81.04um
 paint poly
-box 94.25um 80um 102.75um 80.3um
+box 93.85um 85.54um 102.35um 85.84um
 paint poly
-box 103.05um 76um 111.55um 80um
+box 102.65um 81.04um 111.15um 85.54um
 paint nfetlvt
-box 103.05um 75.85um 111.55um 76um
+box 102.65um 80.89um 111.15um 81.04um
 paint poly
-box 103.05um 80um 111.55um 80.3um
+box 102.65um 85.54um 111.15um 85.84um
 paint poly
-box 111.85um 76um 120.35um 80um
+box 111.45um 81.04um 119.95um 85.54um
 paint nfetlvt
-box 111.85um 75.85um 120.35um 76um
+box 111.45um 80.89um 119.95um 81.04um
 paint poly
-box 111.85um 80um 120.35um 80.3um
+box 111.45um 85.54um 119.95um 85.84um
 paint poly
-box 120.65um 76um 129.15um 80um
+box 120.25um 81.04um 128.75um 85.54um
 paint nfetlvt
-box 120.65um 75.85um 129.15um 76um
+box 120.25um 80.89um 128.75um 81.04um
 paint poly
-box 120.65um 80um 129.15um 80.3um
+box 120.25um 85.54um 128.75um 85.84um
 paint poly
-box 129.45um 76um 137.95um 80um
+box 129.05um 81.04um 137.55um 85.54um
 paint nfetlvt
-box 129.45um 75.85um 137.95um 76um
+box 129.05um 80.89um 137.55um 81.04um
 paint poly
-box 129.45um 80um 137.95um 80.3um
+box 129.05um 85.54um 137.55um 85.84um
 paint poly
-box 138.25um 76um 146.75um 80um
+box 137.85um 81.04um 146.35um 85.54um
 paint nfetlvt
-box 138.25um 75.85um 146.75um 76um
+box 137.85um 80.89um 146.35um 81.04um
 paint poly
-box 138.25um 80um 146.75um 80.3um
+box 137.85um 85.54um 146.35um 85.84um
 paint poly
-box 147.05um 76um 155.55um 80um
+box 146.65um 81.04um 155.15um 85.54um
 paint nfetlvt
-box 147.05um 75.85um 155.55um 76um
+box 146.65um 80.89um 155.15um 81.04um
 paint poly
-box 147.05um 80um 155.55um 80.3um
+box 146.65um 85.54um 155.15um 85.84um
 paint poly
-box 15.05um 80.3um 155.55um 80.8um
+box 14.65um 85.84um 155.15um 86.34um
 paint poly
-box 19.215um 80.465um 19.385um 80.635um
+box 18.815um 86.005um 18.985um 86.175um
 paint pc
-box 19.135um 80.465um 19.465um 80.635um
+box 18.735um 86.005um 19.065um 86.175um
 paint li
-box 156.8um 76um 166.2um 80um
+box 156.4um 81.04um 165.8um 85.54um
 paint ndiff
-box 156.94um 76.06um 157.11um 79.94um
+box 156.54um 81.1um 156.71um 85.48um
 paint ndc
-box 156.94um 75.98um 157.11um 80.02um
+box 156.54um 81.02um 156.71um 85.56um
 paint li
-box 156.94um 75.5um 157.11um 76.06um
+box 156.54um 80.54um 156.71um 81.1um
 paint li
-box 165.89um 76.06um 166.06um 79.94um
+box 165.49um 81.1um 165.66um 85.48um
 paint ndc
-box 165.89um 75.98um 166.06um 80.02um
+box 165.49um 81.02um 165.66um 85.56um
 paint li
-box 165.89um 75.5um 166.06um 76.06um
+box 165.49um 80.54um 165.66um 81.1um
 paint li
-box 157.25um 76um 165.75um 80um
+box 156.85um 81.04um 165.35um 85.54um
 paint nfetlvt
-box 157.25um 75.85um 165.75um 76um
+box 156.85um 80.89um 165.35um 81.04um
 paint poly
-box 157.25um 80um 165.75um 80.3um
+box 156.85um 85.54um 165.35um 85.84um
 paint poly
-box 157.25um 80.3um 165.75um 80.8um
+box 156.85um 85.84um 165.35um 86.34um
 paint poly
-box 161.415um 80.465um 161.585um 80.635um
+box 161.015um 86.005um 161.185um 86.175um
 paint pc
-box 161.335um 80.465um 161.665um 80.635um
+box 160.935um 86.005um 161.265um 86.175um
 paint li
-box 161.415um 80.55um 161.585um 82.25um
+box 161.015um 86.09um 161.185um 87.31um
 paint li
-box 14.74um 76.275um 14.91um 76.445um
+box 14.34um 81.315um 14.51um 81.485um
 paint mcon
-box 14.665um 76.14um 14.985um 76.58um
+box 14.265um 81.18um 14.585um 81.62um
 paint m1
-box 14.605um 76.2um 15.045um 76.52um
+box 14.205um 81.24um 14.645um 81.56um
 paint m2
-box 14.695um 76.23um 14.955um 76.49um
+box 14.295um 81.27um 14.555um 81.53um
 paint via1
-box 155.69um 76.755um 155.86um 76.925um
+box 155.29um 81.795um 155.46um 81.965um
 paint mcon
-box 155.615um 76.62um 155.935um 77.06um
+box 155.215um 81.66um 155.535um 82.1um
 paint m1
-box 155.555um 76.68um 155.995um 77um
+box 155.155um 81.72um 155.595um 82.04um
 paint m2
-box 155.645um 76.71um 155.905um 76.97um
+box 155.245um 81.75um 155.505um 82.01um
 paint via1
-box 19.215um 80.465um 19.385um 80.635um
+box 18.815um 86.005um 18.985um 86.175um
 paint mcon
-box 19.14um 77.175um 19.46um 80.695um
+box 18.74um 82.215um 19.06um 86.235um
 paint m1
-box 19.14um 77.1um 19.46um 77.54um
+box 18.74um 82.14um 19.06um 82.58um
 paint m1
-box 19.08um 77.16um 19.52um 77.48um
+box 18.68um 82.2um 19.12um 82.52um
 paint m2
-box 19.17um 77.19um 19.43um 77.45um
+box 18.77um 82.23um 19.03um 82.49um
 paint via1
-box -1.4um 82.25um 172um 82.75um
+box -1.4um 87.31um 171.2um 87.81um
 paint psd
-box -1.4um 82.25um 172um 82.75um
+box -1.4um 87.31um 171.2um 87.81um
 paint li
-box -1.1um 82.415um 171.7um 82.585um
+box -1.1um 87.475um 170.9um 87.645um
 paint psc
-box 6.7um 83.25um 16.1um 87.25um
+box 6.3um 88.31um 15.7um 92.81um
 paint ndiff
-box 6.84um 83.31um 7.01um 87.19um
+box 6.44um 88.37um 6.61um 92.75um
 paint ndc
-box 6.84um 83.23um 7.01um 87.27um
+box 6.44um 88.29um 6.61um 92.83um
 paint li
-box 6.84um 82.75um 7.01um 83.31um
+box 6.44um 87.81um 6.61um 88.37um
 paint li
-box 15.79um 83.31um 15.96um 87.19um
+box 15.39um 88.37um 15.56um 92.75um
 paint ndc
-box 15.79um 83.23um 15.96um 87.27um
+box 15.39um 88.29um 15.56um 92.83um
 paint li
-box 15.79um 82.75um 15.96um 83.31um
+box 15.39um 87.81um 15.56um 88.37um
 paint li
-box 7.15um 83.25um 15.65um 87.25um
+box 6.75um 88.31um 15.25um 92.81um
 paint nfetlvt
-box 7.15um 83.1um 15.65um 83.25um
+box 6.75um 88.16um 15.25um 88.31um
 paint poly
-box 7.15um 87.25um 15.65um 87.55um
+box 6.75um 92.81um 15.25um 93.11um
 paint poly
-box 7.15um 87.55um 15.65um 88.05um
+box 6.75um 93.11um 15.25um 93.61um
 paint poly
-box 11.315um 87.715um 11.485um 87.885um
+box 10.915um 93.275um 11.085um 93.445um
 paint pc
-box 11.235um 87.715um 11.565um 87.885um
+box 10.835um 93.275um 11.165um 93.445um
 paint li
-box 11.315um 87.8um 11.485um 89.5um
+box 10.915um 93.36um 11.085um 94.58um
 paint li
-box 16.9um 83.25um 26.3um 87.25um
+box 16.5um 88.31um 25.9um 92.81um
 paint ndiff
-box 17.04um 83.31um 17.21um 87.19um
+box 16.64um 88.37um 16.81um 92.75um
 paint ndc
-box 17.04um 83.23um 17.21um 87.27um
+box 16.64um 88.29um 16.81um 92.83um
 paint li
-box 25.99um 83.31um 26.16um 87.19um
+box 25.59um 88.37um 25.76um 92.75um
 paint ndc
-box 25.99um 83.23um 26.16um 87.27um
+box 25.59um 88.29um 25.76um 92.83um
 paint li
-box 17.35um 83.25um 25.85um 87.25um
+box 16.95um 88.31um 25.45um 92.81um
 paint nfetlvt
-box 17.35um 83.1um 25.85um 83.25um
+box 16.95um 88.16um 25.45um 88.31um
 paint poly
-box 17.35um 87.25um 25.85um 87.55um
+box 16.95um 92.81um 25.45um 93.11um
 paint poly
-box 17.35um 87.55um 25.85um 88.05um
+box 16.95um 93.11um 25.45um 93.61um
 paint poly
-box 21.515um 87.715um 21.685um 87.885um
+box 21.115um 93.275um 21.285um 93.445um
 paint pc
-box 21.435um 87.715um 21.765um 87.885um
+box 21.035um 93.275um 21.365um 93.445um
 paint li
-box 27.1um 83.25um 45.3um 87.25um
+box 26.7um 88.31um 44.9um 92.81um
 paint ndiff
-box 27.24um 83.31um 27.41um 87.19um
+box 26.84um 88.37um 27.01um 92.75um
 paint ndc
-box 27.24um 83.23um 27.41um 87.27um
+box 26.84um 88.29um 27.01um 92.83um
 paint li
-box 36.05um 83.25um 36.35um 87.25um
+box 35.65um 88.31um 35.95um 92.81um
 label MV16_N1 c ndiff
-box 44.99um 83.31um 45.16um 87.19um
+box 44.59um 88.37um 44.76um 92.75um
 paint ndc
-box 44.99um 83.23um 45.16um 87.27um
+box 44.59um 88.29um 44.76um 92.83um
 paint li
-box 27.55um 83.25um 36.05um 87.25um
+box 27.15um 88.31um 35.65um 92.81um
 paint nfetlvt
-box 27.55um 83.1um 36.05um 83.25um
+box 27.15um 88.16um 35.65um 88.31um
 paint poly
-box 27.55um 87.25um 36.05um 87.55um
+box 27.15um 92.81um 35.65um 93.11um
 paint poly
-box 36.35um 83.25um 44.85um 87.25um
+box 35.95um 88.31um 44.45um 92.81um
 paint nfetlvt
-box 36.35um 83.1um 44.85um 83.25um
+box 35.95um 88.16um 44.45um 88.31um
 paint poly
-box 36.35um 87.25um 44.85um 87.55um
+box 35.95um 92.81um 44.45um 93.11um
 paint poly
-box 27.55um 87.55um 44.85um 88.05um
+box 27.15um 93.11um 44.45um 93.61um
 paint poly
-box 31.715um 87.715um 31.885um 87.885um
+box 31.315um 93.275um 31.485um 93.445um
 paint pc
-box 31.635um 87.715um 31.965um 87.885um
+box 31.235um 93.275um 31.565um 93.445um
 paint li
-box 46.1um 83.25um 81.9um 87.25um
+box 45.7um 88.31um 81.5um 92.81um
 paint ndiff
-box 46.24um 83.31um 46.41um 87.19um
+box 45.84um 88.37um 46.01um 92.75um
 paint ndc
-box 46.24um 83.23um 46.41um 87.27um
+box 45.84um 88.29um 46.01um 92.83um
 paint li
-box 55.05um 83.25um 55.35um 87.25um
+box 54.65um 88.31um 54.95um 92.81um
 label MV14_N1 c ndiff
-box 63.85um 83.25um 64.15um 87.25um
+box 63.45um 88.31um 63.75um 92.81um
 label MV14_N2 c ndiff
-box 72.65um 83.25um 72.95um 87.25um
+box 72.25um 88.31um 72.55um 92.81um
 label MV14_N3 c ndiff
-box 81.59um 83.31um 81.76um 87.19um
+box 81.19um 88.37um 81.36um 92.75um
 paint ndc
-box 81.59um 83.23um 81.76um 87.27um
+box 81.19um 88.29um 81.36um 92.83um
 paint li
-box 46.55um 83.25um 55.05um 87.25um
+box 46.15um 88.31um 54.65um 92.81um
 paint nfetlvt
-box 46.55um 83.1um 55.05um 83.25um
+box 46.15um 88.16um 54.65um 88.31um
 paint poly
-box 46.55um 87.25um 55.05um 87.55um
+box 46.15um 92.81um 54.65um 93.11um
 paint poly
-box 55.35um 83.25um 63.85um 87.25um
+box 54.95um 88.31um 63.45um 92.81um
 paint nfetlvt
-box 55.35um 83.1um 63.85um 83.25um
+box 54.95um 88.16um 63.45um 88.31um
 paint poly
-box 55.35um 87.25um 63.85um 87.55um
+box 54.95um 92.81um 63.45um 93.11um
 paint poly
-box 64.15um 83.25um 72.65um 87.25um
+box 63.75um 88.31um 72.25um 92.81um
 paint nfetlvt
-box 64.15um 83.1um 72.65um 83.25um
+box 63.75um 88.16um 72.25um 88.31um
 paint poly
-box 64.15um 87.25um 72.65um 87.55um
+box 63.75um 92.81um 72.25um 93.11um
 paint poly
-box 72.95um 83.25um 81.45um 87.25um
+box 72.55um 88.31um 81.05um 92.81um
 paint nfetlvt
-box 72.95um 83.1um 81.45um 83.25um
+box 72.55um 88.16um 81.05um 88.31um
 paint poly
-box 72.95um 87.25um 81.45um 87.55um
+box 72.55um 92.81um 81.05um 93.11um
 paint poly
-box 46.55um 87.55um 81.45um 88.05um
+box 46.15um 93.11um 81.05um 93.61um
 paint poly
-box 50.715um 87.715um 50.885um 87.885um
+box 50.315um 93.275um 50.485um 93.445um
 paint pc
-box 50.635um 87.715um 50.965um 87.885um
+box 50.235um 93.275um 50.565um 93.445um
 paint li
-box 82.7um 83.25um 153.7um 87.25um
+box 82.3um 88.31um 153.3um 92.81um
 paint ndiff
-box 82.84um 83.31um 83.01um 87.19um
+box 82.44um 88.37um 82.61um 92.75um
 paint ndc
-box 82.84um 83.23um 83.01um 87.27um
+box 82.44um 88.29um 82.61um 92.83um
 paint li
-box 91.65um 83.25um 91.95um 87.25um
+box 91.25um 88.31um 91.55um 92.81um
 label MV12_N1 c ndiff
-box 100.45um 83.25um 100.75um 87.25um
+box 100.05um 88.31um 100.35um 92.81um
 label MV12_N2 c ndiff
-box 109.25um 83.25um 109.55um 87.25um
+box 108.85um 88.31um 109.15um 92.81um
 label MV12_N3 c ndiff
-box 118.05um 83.25um 118.35um 87.25um
+box 117.65um 88.31um 117.95um 92.81um
 label MV12_N4 c ndiff
-box 126.85um 83.25um 127.15um 87.25um
+box 126.45um 88.31um 126.75um 92.81um
 label MV12_N5 c ndiff
-box 135.65um 83.25um 135.95um 87.25um
+box 135.25um 88.31um 135.55um 92.81um
 label MV12_N6 c ndiff
-box 144.45um 83.25um 144.75um 87.25um
+box 144.05um 88.31um 144.35um 92.81um
 label MV12_N7 c ndiff
-box 153.39um 83.31um 153.56um 87.19um
+box 152.99um 88.37um 153.16um 92.75um
 paint ndc
-box 153.39um 83.23um 153.56um 87.27um
+box 152.99um 88.29um 153.16um 92.83um
 paint li
-box 83.15um 83.25um 91.65um 87.25um
+box 82.75um 88.31um 91.25um 92.81um
 paint nfetlvt
-box 83.15um 83.1um 91.65um 83.25um
+box 82.75um 88.16um 91.25um 88.31um
 paint poly
-box 83.15um 87.25um 91.65um 87.55um
+box 82.75um 92.81um 91.25um 93.11um
 paint poly
-box 91.95um 83.25um 100.45um 87.25um
+box 91.55um 88.31um 100.05um 92.81um
 paint nfetlvt
-box 91.95um 83.1um 100.45um 83.25um
+box 91.55um 88.16um 100.05um 88.31um
 paint poly
-box 91.95um 87.25um 100.45um 87.55um
+box 91.55um 92.81um 100.05um 93.11um
 paint poly
-box 100.75um 83.25um 109.25um 87.25um
+box 100.35um 88.31um 108.85um 92.81um
 paint nfetlvt
-box 100.75um 83.1um 109.25um 83.25um
+box 100.35um 88.16um 108.85um 88.31um
 paint poly
-box 100.75um 87.25um 109.25um 87.55um
+box 100.35um 92.81um 108.85um 93.11um
 paint poly
-box 109.55um 83.25um 118.05um 87.25um
+box 109.15um 88.31um 117.65um 92.81um
 paint nfetlvt
-box 109.55um 83.1um 118.05um 83.25um
+box 109.15um 88.16um 117.65um 88.31um
 paint poly
-box 109.55um 87.25um 118.05um 87.55um
+box 109.15um 92.81um 117.65um 93.11um
 paint poly
-box 118.35um 83.25um 126.85um 87.25um
+box 117.95um 88.31um 126.45um 92.81um
 paint nfetlvt
-box 118.35um 83.1um 126.85um 83.25um
+box 117.95um 88.16um 126.45um 88.31um
 paint poly
-box 118.35um 87.25um 126.85um 87.55um
+box 117.95um 92.81um 126.45um 93.11um
 paint poly
-box 127.15um 83.25um 135.65um 87.25um
+box 126.75um 88.31um 135.25um 92.81um
 paint nfetlvt
-box 127.15um 83.1um 135.65um 83.25um
+box 126.75um 88.16um 135.25um 88.31um
 paint poly
-box 127.15um 87.25um 135.65um 87.55um
+box 126.75um 92.81um 135.25um 93.11um
 paint poly
-box 135.95um 83.25um 144.45um 87.25um
+box 135.55um 88.31um 144.05um 92.81um
 paint nfetlvt
-box 135.95um 83.1um 144.45um 83.25um
+box 135.55um 88.16um 144.05um 88.31um
 paint poly
-box 135.95um 87.25um 144.45um 87.55um
+box 135.55um 92.81um 144.05um 93.11um
 paint poly
-box 144.75um 83.25um 153.25um 87.25um
+box 144.35um 88.31um 152.85um 92.81um
 paint nfetlvt
-box 144.75um 83.1um 153.25um 83.25um
+box 144.35um 88.16um 152.85um 88.31um
 paint poly
-box 144.75um 87.25um 153.25um 87.55um
+box 144.35um 92.81um 152.85um 93.11um
 paint poly
-box 83.15um 87.55um 153.25um 88.05um
+box 82.75um 93.11um 152.85um 93.61um
 paint poly
-box 87.315um 87.715um 87.485um 87.885um
+box 86.915um 93.275um 87.085um 93.445um
 paint pc
-box 87.235um 87.715um 87.565um 87.885um
+box 86.835um 93.275um 87.165um 93.445um
 paint li
-box 154.5um 83.25um 163.9um 87.25um
+box 154.1um 88.31um 163.5um 92.81um
 paint ndiff
-box 154.64um 83.31um 154.81um 87.19um
+box 154.24um 88.37um 154.41um 92.75um
 paint ndc
-box 154.64um 83.23um 154.81um 87.27um
+box 154.24um 88.29um 154.41um 92.83um
 paint li
-box 154.64um 82.75um 154.81um 83.31um
+box 154.24um 87.81um 154.41um 88.37um
 paint li
-box 163.59um 83.31um 163.76um 87.19um
+box 163.19um 88.37um 163.36um 92.75um
 paint ndc
-box 163.59um 83.23um 163.76um 87.27um
+box 163.19um 88.29um 163.36um 92.83um
 paint li
-box 163.59um 82.75um 163.76um 83.31um
+box 163.19um 87.81um 163.36um 88.37um
 paint li
-box 154.95um 83.25um 163.45um 87.25um
+box 154.55um 88.31um 163.05um 92.81um
 paint nfetlvt
-box 154.95um 83.1um 163.45um 83.25um
+box 154.55um 88.16um 163.05um 88.31um
 paint poly
-box 154.95um 87.25um 163.45um 87.55um
+box 154.55um 92.81um 163.05um 93.11um
 paint poly
-box 154.95um 87.55um 163.45um 88.05um
+box 154.55um 93.11um 163.05um 93.61um
 paint poly
-box 159.115um 87.715um 159.285um 87.885um
+box 158.715um 93.275um 158.885um 93.445um
 paint pc
-box 159.035um 87.715um 159.365um 87.885um
+box 158.635um 93.275um 158.965um 93.445um
 paint li
-box 159.115um 87.8um 159.285um 89.5um
+box 158.715um 93.36um 158.885um 94.58um
 paint li
-box 17.04um 84.485um 17.21um 84.655um
+box 16.64um 89.545um 16.81um 89.715um
 paint mcon
-box 16.965um 84.35um 17.285um 84.79um
+box 16.565um 89.41um 16.885um 89.85um
 paint m1
-box 16.905um 84.41um 17.345um 84.73um
+box 16.505um 89.47um 16.945um 89.79um
 paint m2
-box 16.995um 84.44um 17.255um 84.7um
+box 16.595um 89.5um 16.855um 89.76um
 paint via1
-box 25.99um 85.445um 26.16um 85.615um
+box 25.59um 90.505um 25.76um 90.675um
 paint mcon
-box 25.915um 85.31um 26.235um 85.75um
+box 25.515um 90.37um 25.835um 90.81um
 paint m1
-box 25.855um 85.37um 26.295um 85.69um
+box 25.455um 90.43um 25.895um 90.75um
 paint m2
-box 25.945um 85.4um 26.205um 85.66um
+box 25.545um 90.46um 25.805um 90.72um
 paint via1
-box 21.515um 87.715um 21.685um 87.885um
+box 21.115um 93.275um 21.285um 93.445um
 paint mcon
-box 21.44um 87.655um 21.76um 89.135um
+box 21.04um 93.215um 21.36um 94.215um
 paint m1
-box 21.44um 88.77um 21.76um 89.21um
+box 21.04um 93.85um 21.36um 94.29um
 paint m1
-box 21.38um 88.83um 21.82um 89.15um
+box 20.98um 93.91um 21.42um 94.23um
 paint m2
-box 21.47um 88.86um 21.73um 89.12um
+box 21.07um 93.94um 21.33um 94.2um
 paint via1
-box 27.24um 84.005um 27.41um 84.175um
+box 26.84um 89.065um 27.01um 89.235um
 paint mcon
-box 27.165um 83.87um 27.485um 84.31um
+box 26.765um 88.93um 27.085um 89.37um
 paint m1
-box 27.105um 83.93um 27.545um 84.25um
+box 26.705um 88.99um 27.145um 89.31um
 paint m2
-box 27.195um 83.96um 27.455um 84.22um
+box 26.795um 89.02um 27.055um 89.28um
 paint via1
-box 44.99um 85.925um 45.16um 86.095um
+box 44.59um 90.985um 44.76um 91.155um
 paint mcon
-box 44.915um 85.79um 45.235um 86.23um
+box 44.515um 90.85um 44.835um 91.29um
 paint m1
-box 44.855um 85.85um 45.295um 86.17um
+box 44.455um 90.91um 44.895um 91.23um
 paint m2
-box 44.945um 85.88um 45.205um 86.14um
+box 44.545um 90.94um 44.805um 91.2um
 paint via1
-box 31.715um 87.715um 31.885um 87.885um
+box 31.315um 93.275um 31.485um 93.445um
 paint mcon
-box 31.64um 87.655um 31.96um 89.135um
+box 31.24um 93.215um 31.56um 94.215um
 paint m1
-box 31.64um 88.77um 31.96um 89.21um
+box 31.24um 93.85um 31.56um 94.29um
 paint m1
-box 31.58um 88.83um 32.02um 89.15um
+box 31.18um 93.91um 31.62um 94.23um
 paint m2
-box 31.67um 88.86um 31.93um 89.12um
+box 31.27um 93.94um 31.53um 94.2um
 paint via1
-box 46.24um 83.525um 46.41um 83.695um
+box 45.84um 88.585um 46.01um 88.755um
 paint mcon
-box 46.165um 83.39um 46.485um 83.83um
+box 45.765um 88.45um 46.085um 88.89um
 paint m1
-box 46.105um 83.45um 46.545um 83.77um
+box 45.705um 88.51um 46.145um 88.83um
 paint m2
-box 46.195um 83.48um 46.455um 83.74um
+box 45.795um 88.54um 46.055um 88.8um
 paint via1
-box 81.59um 86.405um 81.76um 86.575um
+box 81.19um 91.465um 81.36um 91.635um
 paint mcon
-box 81.515um 86.27um 81.835um 86.71um
+box 81.115um 91.33um 81.435um 91.77um
 paint m1
-box 81.455um 86.33um 81.895um 86.65um
+box 81.055um 91.39um 81.495um 91.71um
 paint m2
-box 81.545um 86.36um 81.805um 86.62um
+box 81.145um 91.42um 81.405um 91.68um
 paint via1
-box 50.715um 87.715um 50.885um 87.885um
+box 50.315um 93.275um 50.485um 93.445um
 paint mcon
-box 50.64um 87.655um 50.96um 89.135um
+box 50.24um 93.215um 50.56um 94.215um
 paint m1
-box 50.64um 88.77um 50.96um 89.21um
+box 50.24um 93.85um 50.56um 94.29um
 paint m1
-box 50.58um 88.83um 51.02um 89.15um
+box 50.18um 93.91um 50.62um 94.23um
 paint m2
-box 50.67um 88.86um 50.93um 89.12um
+box 50.27um 93.94um 50.53um 94.2um
 paint via1
-box 82.84um 84.965um 83.01um 85.135um
+box 82.44um 90.025um 82.61um 90.195um
 paint mcon
-box 82.765um 84.83um 83.085um 85.27um
+box 82.365um 89.89um 82.685um 90.33um
 paint m1
-box 82.705um 84.89um 83.145um 85.21um
+box 82.305um 89.95um 82.745um 90.27um
 paint m2
-box 82.795um 84.92um 83.055um 85.18um
+box 82.395um 89.98um 82.655um 90.24um
 paint via1
-box 153.39um 87.02um 153.56um 87.19um
+box 152.99um 91.945um 153.16um 92.115um
 paint mcon
-box 153.315um 86.96um 153.635um 88.655um
+box 152.915um 91.81um 153.235um 92.25um
 paint m1
-box 153.315um 88.29um 153.635um 88.73um
-paint m1
-box 153.255um 88.35um 153.695um 88.67um
+box 152.855um 91.87um 153.295um 92.19um
 paint m2
-box 153.345um 88.38um 153.605um 88.64um
+box 152.945um 91.9um 153.205um 92.16um
 paint via1
-box 87.315um 87.715um 87.485um 87.885um
+box 86.915um 93.275um 87.085um 93.445um
 paint mcon
-box 87.24um 87.655um 87.56um 89.135um
+box 86.84um 93.215um 87.16um 94.215um
 paint m1
-box 87.24um 88.77um 87.56um 89.21um
+box 86.84um 93.85um 87.16um 94.29um
 paint m1
-box 87.18um 88.83um 87.62um 89.15um
+box 86.78um 93.91um 87.22um 94.23um
 paint m2
-box 87.27um 88.86um 87.53um 89.12um
+box 86.87um 93.94um 87.13um 94.2um
 paint via1
-box -1.4um 89.5um 172um 90um
+box -1.4um 94.58um 171.2um 95.08um
 paint psd
-box -1.4um 89.5um 172um 90um
+box -1.4um 94.58um 171.2um 95.08um
 paint li
-box -1.1um 89.665um 171.7um 89.835um
+box -1.1um 94.745um 170.9um 94.915um
 paint psc
-box 3um 90.5um 12.4um 94.5um
+box 7um 95.58um 16.4um 100.08um
 paint ndiff
-box 3.14um 90.56um 3.31um 94.44um
+box 7.14um 95.64um 7.31um 100.02um
 paint ndc
-box 3.14um 90.48um 3.31um 94.52um
+box 7.14um 95.56um 7.31um 100.1um
 paint li
-box 3.14um 90um 3.31um 90.56um
+box 7.14um 95.08um 7.31um 95.64um
 paint li
-box 12.09um 90.56um 12.26um 94.44um
+box 16.09um 95.64um 16.26um 100.02um
 paint ndc
-box 12.09um 90.48um 12.26um 94.52um
+box 16.09um 95.56um 16.26um 100.1um
 paint li
-box 12.09um 90um 12.26um 90.56um
+box 16.09um 95.08um 16.26um 95.64um
 paint li
-box 3.45um 90.5um 11.95um 94.5um
+box 7.45um 95.58um 15.95um 100.08um
 paint nfetlvt
-box 3.45um 90.35um 11.95um 90.5um
+box 7.45um 95.43um 15.95um 95.58um
 paint poly
-box 3.45um 94.5um 11.95um 94.8um
+box 7.45um 100.08um 15.95um 100.38um
 paint poly
-box 3.45um 94.8um 11.95um 95.3um
+box 7.45um 100.38um 15.95um 100.88um
 paint poly
-box 7.615um 94.965um 7.785um 95.135um
+box 11.615um 100.545um 11.785um 100.715um
 paint pc
-box 7.535um 94.965um 7.865um 95.135um
+box 11.535um 100.545um 11.865um 100.715um
 paint li
-box 7.615um 95.05um 7.785um 95.65um
+box 11.615um 100.63um 11.785um 101.23um
 paint li
-box 13.2um 90.5um 22.6um 94.5um
+box 17.2um 95.58um 26.6um 100.08um
 paint ndiff
-box 13.34um 90.56um 13.51um 94.44um
+box 17.34um 95.64um 17.51um 100.02um
 paint ndc
-box 13.34um 90.48um 13.51um 94.52um
+box 17.34um 95.56um 17.51um 100.1um
 paint li
-box 13.34um 90um 13.51um 90.56um
+box 17.34um 95.08um 17.51um 95.64um
 paint li
-box 22.29um 90.56um 22.46um 94.44um
+box 26.29um 95.64um 26.46um 100.02um
 paint ndc
-box 22.29um 90.48um 22.46um 94.52um
+box 26.29um 95.56um 26.46um 100.1um
 paint li
-box 22.29um 90um 22.46um 90.56um
+box 26.29um 95.08um 26.46um 95.64um
 paint li
-box 13.65um 90.5um 22.15um 94.5um
+box 17.65um 95.58um 26.15um 100.08um
 paint nfetlvt
-box 13.65um 90.35um 22.15um 90.5um
+box 17.65um 95.43um 26.15um 95.58um
 paint poly
-box 13.65um 94.5um 22.15um 94.8um
+box 17.65um 100.08um 26.15um 100.38um
 paint poly
-box 13.65um 94.8um 22.15um 95.3um
+box 17.65um 100.38um 26.15um 100.88um
 paint poly
-box 17.815um 94.965um 17.985um 95.135um
+box 21.815um 100.545um 21.985um 100.715um
 paint pc
-box 17.735um 94.965um 18.065um 95.135um
+box 21.735um 100.545um 22.065um 100.715um
 paint li
-box 17.815um 95.05um 17.985um 95.65um
+box 21.815um 100.63um 21.985um 101.23um
 paint li
-box 23.4um 90.5um 147.2um 94.5um
+box 27.4um 95.58um 142.4um 100.08um
 paint ndiff
-box 23.54um 90.56um 23.71um 94.44um
+box 27.54um 95.64um 27.71um 100.02um
 paint ndc
-box 23.54um 90.48um 23.71um 94.52um
+box 27.54um 95.56um 27.71um 100.1um
 paint li
-box 32.35um 90.5um 32.65um 94.5um
+box 36.35um 95.58um 36.65um 100.08um
 label MV5_N1 c ndiff
-box 41.15um 90.5um 41.45um 94.5um
+box 45.15um 95.58um 45.45um 100.08um
 label MV5_N2 c ndiff
-box 49.95um 90.5um 50.25um 94.5um
+box 53.95um 95.58um 54.25um 100.08um
 label MV5_N3 c ndiff
-box 58.75um 90.5um 59.05um 94.5um
+box 62.75um 95.58um 63.05um 100.08um
 label MV5_N4 c ndiff
-box 67.55um 90.5um 67.85um 94.5um
+box 71.55um 95.58um 71.85um 100.08um
 label MV5_N5 c ndiff
-box 76.35um 90.5um 76.65um 94.5um
+box 80.35um 95.58um 80.65um 100.08um
 label MV5_N6 c ndiff
-box 85.15um 90.5um 85.45um 94.5um
+box 89.15um 95.58um 89.45um 100.08um
 label MV5_N7 c ndiff
-box 93.95um 90.5um 94.25um 94.5um
+box 97.95um 95.58um 98.25um 100.08um
 label MV5_N8 c ndiff
-box 102.75um 90.5um 103.05um 94.5um
+box 106.75um 95.58um 107.05um 100.08um
 label MV5_N9 c ndiff
-box 111.55um 90.5um 111.85um 94.5um
+box 115.55um 95.58um 115.85um 100.08um
 label MV5_N10 c ndiff
-box 120.35um 90.5um 120.65um 94.5um
+box 124.35um 95.58um 124.65um 100.08um
 label MV5_N11 c ndiff
-box 129.15um 90.5um 129.45um 94.5um
+box 133.15um 95.58um 133.45um 100.08um
 label MV5_N12 c ndiff
-box 137.95um 90.5um 138.25um 94.5um
-label MV5_N13 c ndiff
-box 146.89um 90.56um 147.06um 94.44um
+box 142.09um 95.64um 142.26um 100.02um
 paint ndc
-box 146.89um 90.48um 147.06um 94.52um
+box 142.09um 95.56um 142.26um 100.1um
 paint li
-box 23.85um 90.5um 32.35um 94.5um
+box 27.85um 95.58um 36.35um 100.08um
 paint nfetlvt
-box 23.85um 90.35um 32.35um 90.5um
+box 27.85um 95.43um 36.35um 95.58um
 paint poly
-box 23.85um 94.5um 32.35um 94.8um
+box 27.85um 100.08um 36.35um 100.38um
 paint poly
-box 32.65um 90.5um 41.15um 94.5um
+box 36.65um 95.58um 45.15um 100.08um
 paint nfetlvt
-box 32.65um 90.35um 41.15um 90.5um
+box 36.65um 95.43um 45.15um 95.58um
 paint poly
-box 32.65um 94.5um 41.15um 94.8um
+box 36.65um 100.08um 45.15um 100.38um
 paint poly
-box 41.45um 90.5um 49.95um 94.5um
+box 45.45um 95.58um 53.95um 100.08um
 paint nfetlvt
-box 41.45um 90.35um 49.95um 90.5um
+box 45.45um 95.43um 53.95um 95.58um
 paint poly
-box 41.45um 94.5um 49.95um 94.8um
+box 45.45um 100.08um 53.95um 100.38um
 paint poly
-box 50.25um 90.5um 58.75um 94.5um
+box 54.25um 95.58um 62.75um 100.08um
 paint nfetlvt
-box 50.25um 90.35um 58.75um 90.5um
+box 54.25um 95.43um 62.75um 95.58um
 paint poly
-box 50.25um 94.5um 58.75um 94.8um
+box 54.25um 100.08um 62.75um 100.38um
 paint poly
-box 59.05um 90.5um 67.55um 94.5um
+box 63.05um 95.58um 71.55um 100.08um
 paint nfetlvt
-box 59.05um 90.35um 67.55um 90.5um
+box 63.05um 95.43um 71.55um 95.58um
 paint poly
-box 59.05um 94.5um 67.55um 94.8um
+box 63.05um 100.08um 71.55um 100.38um
 paint poly
-box 67.85um 90.5um 76.35um 94.5um
+box 71.85um 95.58um 80.35um 100.08um
 paint nfetlvt
-box 67.85um 90.35um 76.35um 90.5um
+box 71.85um 95.43um 80.35um 95.58um
 paint poly
-box 67.85um 94.5um 76.35um 94.8um
+box 71.85um 100.08um 80.35um 100.38um
 paint poly
-box 76.65um 90.5um 85.15um 94.5um
+box 80.65um 95.58um 89.15um 100.08um
 paint nfetlvt
-box 76.65um 90.35um 85.15um 90.5um
+box 80.65um 95.43um 89.15um 95.58um
 paint poly
-box 76.65um 94.5um 85.15um 94.8um
+box 80.65um 100.08um 89.15um 100.38um
 paint poly
-box 85.45um 90.5um 93.95um 94.5um
+box 89.45um 95.58um 97.95um 100.08um
 paint nfetlvt
-box 85.45um 90.35um 93.95um 90.5um
+box 89.45um 95.43um 97.95um 95.58um
 paint poly
-box 85.45um 94.5um 93.95um 94.8um
+box 89.45um 100.08um 97.95um 100.38um
 paint poly
-box 94.25um 90.5um 102.75um 94.5um
+box 98.25um 95.58um 106.75um 100.08um
 paint nfetlvt
-box 94.25um 90.35um 102.75um 90.5um
+box 98.25um 95.43um 106.75um 95.58um
 paint poly
-box 94.25um 94.5um 102.75um 94.8um
+box 98.25um 100.08um 106.75um 100.38um
 paint poly
-box 103.05um 90.5um 111.55um 94.5um
+box 107.05um 95.58um 115.55um 100.08um
 paint nfetlvt
-box 103.05um 90.35um 111.55um 90.5um
+box 107.05um 95.43um 115.55um 95.58um
 paint poly
-box 103.05um 94.5um 111.55um 94.8um
+box 107.05um 100.08um 115.55um 100.38um
 paint poly
-box 111.85um 90.5um 120.35um 94.5um
+box 115.85um 95.58um 124.35um 100.08um
 paint nfetlvt
-box 111.85um 90.35um 120.35um 90.5um
+box 115.85um 95.43um 124.35um 95.58um
 paint poly
-box 111.85um 94.5um 120.35um 94.8um
+box 115.85um 100.08um 124.35um 100.38um
 paint poly
-box 120.65um 90.5um 129.15um 94.5um
+box 124.65um 95.58um 133.15um 100.08um
 paint nfetlvt
-box 120.65um 90.35um 129.15um 90.5um
+box 124.65um 95.43um 133.15um 95.58um
 paint poly
-box 120.65um 94.5um 129.15um 94.8um
+box 124.65um 100.08um 133.15um 100.38um
 paint poly
-box 129.45um 90.5um 137.95um 94.5um
+box 133.45um 95.58um 141.95um 100.08um
 paint nfetlvt
-box 129.45um 90.35um 137.95um 90.5um
+box 133.45um 95.43um 141.95um 95.58um
 paint poly
-box 129.45um 94.5um 137.95um 94.8um
+box 133.45um 100.08um 141.95um 100.38um
 paint poly
-box 138.25um 90.5um 146.75um 94.5um
-paint nfetlvt
-box 138.25um 90.35um 146.75um 90.5um
+box 27.85um 100.38um 141.95um 100.88um
 paint poly
-box 138.25um 94.5um 146.75um 94.8um
-paint poly
-box 23.85um 94.8um 146.75um 95.3um
-paint poly
-box 28.015um 94.965um 28.185um 95.135um
+box 32.015um 100.545um 32.185um 100.715um
 paint pc
-box 27.935um 94.965um 28.265um 95.135um
+box 31.935um 100.545um 32.265um 100.715um
 paint li
-box 148um 90.5um 157.4um 94.5um
+box 143.2um 95.58um 152.6um 100.08um
 paint ndiff
-box 148.14um 90.56um 148.31um 94.44um
+box 143.34um 95.64um 143.51um 100.02um
 paint ndc
-box 148.14um 90.48um 148.31um 94.52um
+box 143.34um 95.56um 143.51um 100.1um
 paint li
-box 148.14um 90um 148.31um 90.56um
+box 143.34um 95.08um 143.51um 95.64um
 paint li
-box 157.09um 90.56um 157.26um 94.44um
+box 152.29um 95.64um 152.46um 100.02um
 paint ndc
-box 157.09um 90.48um 157.26um 94.52um
+box 152.29um 95.56um 152.46um 100.1um
 paint li
-box 157.09um 90um 157.26um 90.56um
+box 152.29um 95.08um 152.46um 95.64um
 paint li
-box 148.45um 90.5um 156.95um 94.5um
+box 143.65um 95.58um 152.15um 100.08um
 paint nfetlvt
-box 148.45um 90.35um 156.95um 90.5um
+box 143.65um 95.43um 152.15um 95.58um
 paint poly
-box 148.45um 94.5um 156.95um 94.8um
+box 143.65um 100.08um 152.15um 100.38um
 paint poly
-box 148.45um 94.8um 156.95um 95.3um
+box 143.65um 100.38um 152.15um 100.88um
 paint poly
-box 152.615um 94.965um 152.785um 95.135um
+box 147.815um 100.545um 147.985um 100.715um
 paint pc
-box 152.535um 94.965um 152.865um 95.135um
+box 147.735um 100.545um 148.065um 100.715um
 paint li
-box 152.615um 95.05um 152.785um 95.65um
+box 147.815um 100.63um 147.985um 101.23um
 paint li
-box 158.2um 90.5um 167.6um 94.5um
+box 153.4um 95.58um 162.8um 100.08um
 paint ndiff
-box 158.34um 90.56um 158.51um 94.44um
+box 153.54um 95.64um 153.71um 100.02um
 paint ndc
-box 158.34um 90.48um 158.51um 94.52um
+box 153.54um 95.56um 153.71um 100.1um
 paint li
-box 158.34um 90um 158.51um 90.56um
+box 153.54um 95.08um 153.71um 95.64um
 paint li
-box 167.29um 90.56um 167.46um 94.44um
+box 162.49um 95.64um 162.66um 100.02um
 paint ndc
-box 167.29um 90.48um 167.46um 94.52um
+box 162.49um 95.56um 162.66um 100.1um
 paint li
-box 167.29um 90um 167.46um 90.56um
+box 162.49um 95.08um 162.66um 95.64um
 paint li
-box 158.65um 90.5um 167.15um 94.5um
+box 153.85um 95.58um 162.35um 100.08um
 paint nfetlvt
-box 158.65um 90.35um 167.15um 90.5um
+box 153.85um 95.43um 162.35um 95.58um
 paint poly
-box 158.65um 94.5um 167.15um 94.8um
+box 153.85um 100.08um 162.35um 100.38um
 paint poly
-box 158.65um 94.8um 167.15um 95.3um
+box 153.85um 100.38um 162.35um 100.88um
 paint poly
-box 162.815um 94.965um 162.985um 95.135um
+box 158.015um 100.545um 158.185um 100.715um
 paint pc
-box 162.735um 94.965um 163.065um 95.135um
+box 157.935um 100.545um 158.265um 100.715um
 paint li
-box 162.815um 95.05um 162.985um 95.65um
+box 158.015um 100.63um 158.185um 101.23um
 paint li
-box 23.54um 90.775um 23.71um 90.945um
+box 27.54um 95.855um 27.71um 96.025um
 paint mcon
-box 23.465um 90.64um 23.785um 91.08um
+box 27.465um 95.72um 27.785um 96.16um
 paint m1
-box 23.405um 90.7um 23.845um 91.02um
+box 27.405um 95.78um 27.845um 96.1um
 paint m2
-box 23.495um 90.73um 23.755um 90.99um
+box 27.495um 95.81um 27.755um 96.07um
 paint via1
-box 146.89um 91.255um 147.06um 91.425um
+box 142.09um 96.335um 142.26um 96.505um
 paint mcon
-box 146.815um 91.12um 147.135um 91.56um
+box 142.015um 96.2um 142.335um 96.64um
 paint m1
-box 146.755um 91.18um 147.195um 91.5um
+box 141.955um 96.26um 142.395um 96.58um
 paint m2
-box 146.845um 91.21um 147.105um 91.47um
+box 142.045um 96.29um 142.305um 96.55um
 paint via1
-box 28.015um 94.965um 28.185um 95.135um
+box 32.015um 100.545um 32.185um 100.715um
 paint mcon
-box 27.94um 91.675um 28.26um 95.195um
+box 31.94um 96.755um 32.26um 100.775um
 paint m1
-box 27.94um 91.6um 28.26um 92.04um
+box 31.94um 96.68um 32.26um 97.12um
 paint m1
-box 27.88um 91.66um 28.32um 91.98um
+box 31.88um 96.74um 32.32um 97.06um
 paint m2
-box 27.97um 91.69um 28.23um 91.95um
+box 31.97um 96.77um 32.23um 97.03um
 paint via1
-box -1.4um 95.65um 172um 96.15um
+box -1.4um 101.23um 171.2um 101.73um
 paint psd
-box -1.4um 95.65um 172um 96.15um
+box -1.4um 101.23um 171.2um 101.73um
 paint li
-box -1.1um 95.815um 171.7um 95.985um
+box -1.1um 101.395um 170.9um 101.565um
 paint psc
-box 0um 96.65um 9.4um 100.65um
+box 7um 102.23um 16.4um 106.73um
 paint ndiff
-box 0.14um 96.71um 0.31um 100.59um
+box 7.14um 102.29um 7.31um 106.67um
 paint ndc
-box 0.14um 96.63um 0.31um 100.67um
+box 7.14um 102.21um 7.31um 106.75um
 paint li
-box 0.14um 96.15um 0.31um 96.71um
+box 7.14um 101.73um 7.31um 102.29um
 paint li
-box 9.09um 96.71um 9.26um 100.59um
+box 16.09um 102.29um 16.26um 106.67um
 paint ndc
-box 9.09um 96.63um 9.26um 100.67um
+box 16.09um 102.21um 16.26um 106.75um
 paint li
-box 9.09um 96.15um 9.26um 96.71um
+box 16.09um 101.73um 16.26um 102.29um
 paint li
-box 0.45um 96.65um 8.95um 100.65um
+box 7.45um 102.23um 15.95um 106.73um
 paint nfetlvt
-box 0.45um 96.5um 8.95um 96.65um
+box 7.45um 102.08um 15.95um 102.23um
 paint poly
-box 0.45um 100.65um 8.95um 100.95um
+box 7.45um 106.73um 15.95um 107.03um
 paint poly
-box 0.45um 100.95um 8.95um 101.45um
+box 7.45um 107.03um 15.95um 107.53um
 paint poly
-box 4.615um 101.115um 4.785um 101.285um
+box 11.615um 107.195um 11.785um 107.365um
 paint pc
-box 4.535um 101.115um 4.865um 101.285um
+box 11.535um 107.195um 11.865um 107.365um
 paint li
-box 4.615um 101.2um 4.785um 101.8um
+box 11.615um 107.28um 11.785um 107.88um
 paint li
-box 10.2um 96.65um 160.4um 100.65um
+box 17.2um 102.23um 26.6um 106.73um
 paint ndiff
-box 10.34um 96.71um 10.51um 100.59um
+box 17.34um 102.29um 17.51um 106.67um
 paint ndc
-box 10.34um 96.63um 10.51um 100.67um
+box 17.34um 102.21um 17.51um 106.75um
 paint li
-box 19.15um 96.65um 19.45um 100.65um
-label MV6_N16 c ndiff
-box 27.95um 96.65um 28.25um 100.65um
-label MV6_N15 c ndiff
-box 36.75um 96.65um 37.05um 100.65um
-label MV6_N14 c ndiff
-box 45.55um 96.65um 45.85um 100.65um
-label MV6_N13 c ndiff
-box 54.35um 96.65um 54.65um 100.65um
+box 17.34um 101.73um 17.51um 102.29um
+paint li
+box 26.29um 102.29um 26.46um 106.67um
+paint ndc
+box 26.29um 102.21um 26.46um 106.75um
+paint li
+box 26.29um 101.73um 26.46um 102.29um
+paint li
+box 17.65um 102.23um 26.15um 106.73um
+paint nfetlvt
+box 17.65um 102.08um 26.15um 102.23um
+paint poly
+box 17.65um 106.73um 26.15um 107.03um
+paint poly
+box 17.65um 107.03um 26.15um 107.53um
+paint poly
+box 21.815um 107.195um 21.985um 107.365um
+paint pc
+box 21.735um 107.195um 22.065um 107.365um
+paint li
+box 21.815um 107.28um 21.985um 107.88um
+paint li
+box 27.4um 102.23um 142.4um 106.73um
+paint ndiff
+box 27.54um 102.29um 27.71um 106.67um
+paint ndc
+box 27.54um 102.21um 27.71um 106.75um
+paint li
+box 36.35um 102.23um 36.65um 106.73um
 label MV6_N12 c ndiff
-box 63.15um 96.65um 63.45um 100.65um
+box 45.15um 102.23um 45.45um 106.73um
 label MV6_N11 c ndiff
-box 71.95um 96.65um 72.25um 100.65um
+box 53.95um 102.23um 54.25um 106.73um
 label MV6_N10 c ndiff
-box 80.75um 96.65um 81.05um 100.65um
+box 62.75um 102.23um 63.05um 106.73um
 label MV6_N9 c ndiff
-box 89.55um 96.65um 89.85um 100.65um
+box 71.55um 102.23um 71.85um 106.73um
 label MV6_N8 c ndiff
-box 98.35um 96.65um 98.65um 100.65um
+box 80.35um 102.23um 80.65um 106.73um
 label MV6_N7 c ndiff
-box 107.15um 96.65um 107.45um 100.65um
+box 89.15um 102.23um 89.45um 106.73um
 label MV6_N6 c ndiff
-box 115.95um 96.65um 116.25um 100.65um
+box 97.95um 102.23um 98.25um 106.73um
 label MV6_N5 c ndiff
-box 124.75um 96.65um 125.05um 100.65um
+box 106.75um 102.23um 107.05um 106.73um
 label MV6_N4 c ndiff
-box 133.55um 96.65um 133.85um 100.65um
+box 115.55um 102.23um 115.85um 106.73um
 label MV6_N3 c ndiff
-box 142.35um 96.65um 142.65um 100.65um
+box 124.35um 102.23um 124.65um 106.73um
 label MV6_N2 c ndiff
-box 151.15um 96.65um 151.45um 100.65um
+box 133.15um 102.23um 133.45um 106.73um
 label MV6_N1 c ndiff
-box 160.09um 96.71um 160.26um 100.59um
+box 142.09um 102.29um 142.26um 106.67um
 paint ndc
-box 160.09um 96.63um 160.26um 100.67um
+box 142.09um 102.21um 142.26um 106.75um
 paint li
-box 10.65um 96.65um 19.15um 100.65um
+box 27.85um 102.23um 36.35um 106.73um
 paint nfetlvt
-box 10.65um 96.5um 19.15um 96.65um
+box 27.85um 102.08um 36.35um 102.23um
 paint poly
-box 10.65um 100.65um 19.15um 100.95um
+box 27.85um 106.73um 36.35um 107.03um
 paint poly
-box 19.45um 96.65um 27.95um 100.65um
+box 36.65um 102.23um 45.15um 106.73um
 paint nfetlvt
-box 19.45um 96.5um 27.95um 96.65um
+box 36.65um 102.08um 45.15um 102.23um
 paint poly
-box 19.45um 100.65um 27.95um 100.95um
+box 36.65um 106.73um 45.15um 107.03um
 paint poly
-box 28.25um 96.65um 36.75um 100.65um
+box 45.45um 102.23um 53.95um 106.73um
 paint nfetlvt
-box 28.25um 96.5um 36.75um 96.65um
+box 45.45um 102.08um 53.95um 102.23um
 paint poly
-box 28.25um 100.65um 36.75um 100.95um
+box 45.45um 106.73um 53.95um 107.03um
 paint poly
-box 37.05um 96.65um 45.55um 100.65um
+box 54.25um 102.23um 62.75um 106.73um
 paint nfetlvt
-box 37.05um 96.5um 45.55um 96.65um
+box 54.25um 102.08um 62.75um 102.23um
 paint poly
-box 37.05um 100.65um 45.55um 100.95um
+box 54.25um 106.73um 62.75um 107.03um
 paint poly
-box 45.85um 96.65um 54.35um 100.65um
+box 63.05um 102.23um 71.55um 106.73um
 paint nfetlvt
-box 45.85um 96.5um 54.35um 96.65um
+box 63.05um 102.08um 71.55um 102.23um
 paint poly
-box 45.85um 100.65um 54.35um 100.95um
+box 63.05um 106.73um 71.55um 107.03um
 paint poly
-box 54.65um 96.65um 63.15um 100.65um
+box 71.85um 102.23um 80.35um 106.73um
 paint nfetlvt
-box 54.65um 96.5um 63.15um 96.65um
+box 71.85um 102.08um 80.35um 102.23um
 paint poly
-box 54.65um 100.65um 63.15um 100.95um
+box 71.85um 106.73um 80.35um 107.03um
 paint poly
-box 63.45um 96.65um 71.95um 100.65um
+box 80.65um 102.23um 89.15um 106.73um
 paint nfetlvt
-box 63.45um 96.5um 71.95um 96.65um
+box 80.65um 102.08um 89.15um 102.23um
 paint poly
-box 63.45um 100.65um 71.95um 100.95um
+box 80.65um 106.73um 89.15um 107.03um
 paint poly
-box 72.25um 96.65um 80.75um 100.65um
+box 89.45um 102.23um 97.95um 106.73um
 paint nfetlvt
-box 72.25um 96.5um 80.75um 96.65um
+box 89.45um 102.08um 97.95um 102.23um
 paint poly
-box 72.25um 100.65um 80.75um 100.95um
+box 89.45um 106.73um 97.95um 107.03um
 paint poly
-box 81.05um 96.65um 89.55um 100.65um
+box 98.25um 102.23um 106.75um 106.73um
 paint nfetlvt
-box 81.05um 96.5um 89.55um 96.65um
+box 98.25um 102.08um 106.75um 102.23um
 paint poly
-box 81.05um 100.65um 89.55um 100.95um
+box 98.25um 106.73um 106.75um 107.03um
 paint poly
-box 89.85um 96.65um 98.35um 100.65um
+box 107.05um 102.23um 115.55um 106.73um
 paint nfetlvt
-box 89.85um 96.5um 98.35um 96.65um
+box 107.05um 102.08um 115.55um 102.23um
 paint poly
-box 89.85um 100.65um 98.35um 100.95um
+box 107.05um 106.73um 115.55um 107.03um
 paint poly
-box 98.65um 96.65um 107.15um 100.65um
+box 115.85um 102.23um 124.35um 106.73um
 paint nfetlvt
-box 98.65um 96.5um 107.15um 96.65um
+box 115.85um 102.08um 124.35um 102.23um
 paint poly
-box 98.65um 100.65um 107.15um 100.95um
+box 115.85um 106.73um 124.35um 107.03um
 paint poly
-box 107.45um 96.65um 115.95um 100.65um
+box 124.65um 102.23um 133.15um 106.73um
 paint nfetlvt
-box 107.45um 96.5um 115.95um 96.65um
+box 124.65um 102.08um 133.15um 102.23um
 paint poly
-box 107.45um 100.65um 115.95um 100.95um
+box 124.65um 106.73um 133.15um 107.03um
 paint poly
-box 116.25um 96.65um 124.75um 100.65um
+box 133.45um 102.23um 141.95um 106.73um
 paint nfetlvt
-box 116.25um 96.5um 124.75um 96.65um
+box 133.45um 102.08um 141.95um 102.23um
 paint poly
-box 116.25um 100.65um 124.75um 100.95um
+box 133.45um 106.73um 141.95um 107.03um
 paint poly
-box 125.05um 96.65um 133.55um 100.65um
-paint nfetlvt
-box 125.05um 96.5um 133.55um 96.65um
+box 27.85um 107.03um 141.95um 107.53um
 paint poly
-box 125.05um 100.65um 133.55um 100.95um
-paint poly
-box 133.85um 96.65um 142.35um 100.65um
-paint nfetlvt
-box 133.85um 96.5um 142.35um 96.65um
-paint poly
-box 133.85um 100.65um 142.35um 100.95um
-paint poly
-box 142.65um 96.65um 151.15um 100.65um
-paint nfetlvt
-box 142.65um 96.5um 151.15um 96.65um
-paint poly
-box 142.65um 100.65um 151.15um 100.95um
-paint poly
-box 151.45um 96.65um 159.95um 100.65um
-paint nfetlvt
-box 151.45um 96.5um 159.95um 96.65um
-paint poly
-box 151.45um 100.65um 159.95um 100.95um
-paint poly
-box 10.65um 100.95um 159.95um 101.45um
-paint poly
-box 14.815um 101.115um 14.985um 101.285um
+box 32.015um 107.195um 32.185um 107.365um
 paint pc
-box 14.735um 101.115um 15.065um 101.285um
+box 31.935um 107.195um 32.265um 107.365um
 paint li
-box 161.2um 96.65um 170.6um 100.65um
+box 143.2um 102.23um 152.6um 106.73um
 paint ndiff
-box 161.34um 96.71um 161.51um 100.59um
+box 143.34um 102.29um 143.51um 106.67um
 paint ndc
-box 161.34um 96.63um 161.51um 100.67um
+box 143.34um 102.21um 143.51um 106.75um
 paint li
-box 161.34um 96.15um 161.51um 96.71um
+box 143.34um 101.73um 143.51um 102.29um
 paint li
-box 170.29um 96.71um 170.46um 100.59um
+box 152.29um 102.29um 152.46um 106.67um
 paint ndc
-box 170.29um 96.63um 170.46um 100.67um
+box 152.29um 102.21um 152.46um 106.75um
 paint li
-box 170.29um 96.15um 170.46um 96.71um
+box 152.29um 101.73um 152.46um 102.29um
 paint li
-box 161.65um 96.65um 170.15um 100.65um
+box 143.65um 102.23um 152.15um 106.73um
 paint nfetlvt
-box 161.65um 96.5um 170.15um 96.65um
+box 143.65um 102.08um 152.15um 102.23um
 paint poly
-box 161.65um 100.65um 170.15um 100.95um
+box 143.65um 106.73um 152.15um 107.03um
 paint poly
-box 161.65um 100.95um 170.15um 101.45um
+box 143.65um 107.03um 152.15um 107.53um
 paint poly
-box 165.815um 101.115um 165.985um 101.285um
+box 147.815um 107.195um 147.985um 107.365um
 paint pc
-box 165.735um 101.115um 166.065um 101.285um
+box 147.735um 107.195um 148.065um 107.365um
 paint li
-box 165.815um 101.2um 165.985um 101.8um
+box 147.815um 107.28um 147.985um 107.88um
 paint li
-box 10.34um 97.405um 10.51um 97.575um
+box 153.4um 102.23um 162.8um 106.73um
+paint ndiff
+box 153.54um 102.29um 153.71um 106.67um
+paint ndc
+box 153.54um 102.21um 153.71um 106.75um
+paint li
+box 153.54um 101.73um 153.71um 102.29um
+paint li
+box 162.49um 102.29um 162.66um 106.67um
+paint ndc
+box 162.49um 102.21um 162.66um 106.75um
+paint li
+box 162.49um 101.73um 162.66um 102.29um
+paint li
+box 153.85um 102.23um 162.35um 106.73um
+paint nfetlvt
+box 153.85um 102.08um 162.35um 102.23um
+paint poly
+box 153.85um 106.73um 162.35um 107.03um
+paint poly
+box 153.85um 107.03um 162.35um 107.53um
+paint poly
+box 158.015um 107.195um 158.185um 107.365um
+paint pc
+box 157.935um 107.195um 158.265um 107.365um
+paint li
+box 158.015um 107.28um 158.185um 107.88um
+paint li
+box 27.54um 102.985um 27.71um 103.155um
 paint mcon
-box 10.265um 97.27um 10.585um 97.71um
+box 27.465um 102.85um 27.785um 103.29um
 paint m1
-box 10.205um 97.33um 10.645um 97.65um
+box 27.405um 102.91um 27.845um 103.23um
 paint m2
-box 10.295um 97.36um 10.555um 97.62um
+box 27.495um 102.94um 27.755um 103.2um
 paint via1
-box 160.09um 96.925um 160.26um 97.095um
+box 142.09um 102.505um 142.26um 102.675um
 paint mcon
-box 160.015um 96.79um 160.335um 97.23um
+box 142.015um 102.37um 142.335um 102.81um
 paint m1
-box 159.955um 96.85um 160.395um 97.17um
+box 141.955um 102.43um 142.395um 102.75um
 paint m2
-box 160.045um 96.88um 160.305um 97.14um
+box 142.045um 102.46um 142.305um 102.72um
 paint via1
-box 14.815um 101.115um 14.985um 101.285um
+box 32.015um 107.195um 32.185um 107.365um
 paint mcon
-box 14.74um 97.825um 15.06um 101.345um
+box 31.94um 103.405um 32.26um 107.425um
 paint m1
-box 14.74um 97.75um 15.06um 98.19um
+box 31.94um 103.33um 32.26um 103.77um
 paint m1
-box 14.68um 97.81um 15.12um 98.13um
+box 31.88um 103.39um 32.32um 103.71um
 paint m2
-box 14.77um 97.84um 15.03um 98.1um
+box 31.97um 103.42um 32.23um 103.68um
 paint via1
-box -1.4um 101.8um 172um 102.3um
+box -1.4um 107.88um 171.2um 108.38um
 paint psd
-box -1.4um 101.8um 172um 102.3um
+box -1.4um 107.88um 171.2um 108.38um
 paint li
-box -1.1um 101.965um 171.7um 102.135um
+box -1.1um 108.045um 170.9um 108.215um
 paint psc
-box 0um 102.8um 9.4um 106.8um
+box 7um 108.88um 16.4um 113.38um
 paint ndiff
-box 0.14um 102.86um 0.31um 106.74um
+box 7.14um 108.94um 7.31um 113.32um
 paint ndc
-box 0.14um 102.78um 0.31um 106.82um
+box 7.14um 108.86um 7.31um 113.4um
 paint li
-box 0.14um 102.3um 0.31um 102.86um
+box 7.14um 108.38um 7.31um 108.94um
 paint li
-box 9.09um 102.86um 9.26um 106.74um
+box 16.09um 108.94um 16.26um 113.32um
 paint ndc
-box 9.09um 102.78um 9.26um 106.82um
+box 16.09um 108.86um 16.26um 113.4um
 paint li
-box 9.09um 102.3um 9.26um 102.86um
+box 16.09um 108.38um 16.26um 108.94um
 paint li
-box 0.45um 102.8um 8.95um 106.8um
+box 7.45um 108.88um 15.95um 113.38um
 paint nfetlvt
-box 0.45um 102.65um 8.95um 102.8um
+box 7.45um 108.73um 15.95um 108.88um
 paint poly
-box 0.45um 106.8um 8.95um 107.1um
+box 7.45um 113.38um 15.95um 113.68um
 paint poly
-box 0.45um 107.1um 8.95um 107.6um
+box 7.45um 113.68um 15.95um 114.18um
 paint poly
-box 4.615um 107.265um 4.785um 107.435um
+box 11.615um 113.845um 11.785um 114.015um
 paint pc
-box 4.535um 107.265um 4.865um 107.435um
+box 11.535um 113.845um 11.865um 114.015um
 paint li
-box 4.615um 107.35um 4.785um 107.95um
+box 11.615um 113.93um 11.785um 114.53um
 paint li
-box 10.2um 102.8um 160.4um 106.8um
+box 17.2um 108.88um 26.6um 113.38um
 paint ndiff
-box 10.34um 102.86um 10.51um 106.74um
+box 17.34um 108.94um 17.51um 113.32um
 paint ndc
-box 10.34um 102.78um 10.51um 106.82um
+box 17.34um 108.86um 17.51um 113.4um
 paint li
-box 19.15um 102.8um 19.45um 106.8um
+box 17.34um 108.38um 17.51um 108.94um
+paint li
+box 26.29um 108.94um 26.46um 113.32um
+paint ndc
+box 26.29um 108.86um 26.46um 113.4um
+paint li
+box 26.29um 108.38um 26.46um 108.94um
+paint li
+box 17.65um 108.88um 26.15um 113.38um
+paint nfetlvt
+box 17.65um 108.73um 26.15um 108.88um
+paint poly
+box 17.65um 113.38um 26.15um 113.68um
+paint poly
+box 17.65um 113.68um 26.15um 114.18um
+paint poly
+box 21.815um 113.845um 21.985um 114.015um
+paint pc
+box 21.735um 113.845um 22.065um 114.015um
+paint li
+box 21.815um 113.93um 21.985um 114.53um
+paint li
+box 27.4um 108.88um 142.4um 113.38um
+paint ndiff
+box 27.54um 108.94um 27.71um 113.32um
+paint ndc
+box 27.54um 108.86um 27.71um 113.4um
+paint li
+box 36.35um 108.88um 36.65um 113.38um
 label MV7_N1 c ndiff
-box 27.95um 102.8um 28.25um 106.8um
+box 45.15um 108.88um 45.45um 113.38um
 label MV7_N2 c ndiff
-box 36.75um 102.8um 37.05um 106.8um
+box 53.95um 108.88um 54.25um 113.38um
 label MV7_N3 c ndiff
-box 45.55um 102.8um 45.85um 106.8um
+box 62.75um 108.88um 63.05um 113.38um
 label MV7_N4 c ndiff
-box 54.35um 102.8um 54.65um 106.8um
+box 71.55um 108.88um 71.85um 113.38um
 label MV7_N5 c ndiff
-box 63.15um 102.8um 63.45um 106.8um
+box 80.35um 108.88um 80.65um 113.38um
 label MV7_N6 c ndiff
-box 71.95um 102.8um 72.25um 106.8um
+box 89.15um 108.88um 89.45um 113.38um
 label MV7_N7 c ndiff
-box 80.75um 102.8um 81.05um 106.8um
+box 97.95um 108.88um 98.25um 113.38um
 label MV7_N8 c ndiff
-box 89.55um 102.8um 89.85um 106.8um
+box 106.75um 108.88um 107.05um 113.38um
 label MV7_N9 c ndiff
-box 98.35um 102.8um 98.65um 106.8um
+box 115.55um 108.88um 115.85um 113.38um
 label MV7_N10 c ndiff
-box 107.15um 102.8um 107.45um 106.8um
+box 124.35um 108.88um 124.65um 113.38um
 label MV7_N11 c ndiff
-box 115.95um 102.8um 116.25um 106.8um
+box 133.15um 108.88um 133.45um 113.38um
 label MV7_N12 c ndiff
-box 124.75um 102.8um 125.05um 106.8um
-label MV7_N13 c ndiff
-box 133.55um 102.8um 133.85um 106.8um
-label MV7_N14 c ndiff
-box 142.35um 102.8um 142.65um 106.8um
-label MV7_N15 c ndiff
-box 151.15um 102.8um 151.45um 106.8um
-label MV7_N16 c ndiff
-box 160.09um 102.86um 160.26um 106.74um
+box 142.09um 108.94um 142.26um 113.32um
 paint ndc
-box 160.09um 102.78um 160.26um 106.82um
+box 142.09um 108.86um 142.26um 113.4um
 paint li
-box 10.65um 102.8um 19.15um 106.8um
+box 27.85um 108.88um 36.35um 113.38um
 paint nfetlvt
-box 10.65um 102.65um 19.15um 102.8um
+box 27.85um 108.73um 36.35um 108.88um
 paint poly
-box 10.65um 106.8um 19.15um 107.1um
+box 27.85um 113.38um 36.35um 113.68um
 paint poly
-box 19.45um 102.8um 27.95um 106.8um
+box 36.65um 108.88um 45.15um 113.38um
 paint nfetlvt
-box 19.45um 102.65um 27.95um 102.8um
+box 36.65um 108.73um 45.15um 108.88um
 paint poly
-box 19.45um 106.8um 27.95um 107.1um
+box 36.65um 113.38um 45.15um 113.68um
 paint poly
-box 28.25um 102.8um 36.75um 106.8um
+box 45.45um 108.88um 53.95um 113.38um
 paint nfetlvt
-box 28.25um 102.65um 36.75um 102.8um
+box 45.45um 108.73um 53.95um 108.88um
 paint poly
-box 28.25um 106.8um 36.75um 107.1um
+box 45.45um 113.38um 53.95um 113.68um
 paint poly
-box 37.05um 102.8um 45.55um 106.8um
+box 54.25um 108.88um 62.75um 113.38um
 paint nfetlvt
-box 37.05um 102.65um 45.55um 102.8um
+box 54.25um 108.73um 62.75um 108.88um
 paint poly
-box 37.05um 106.8um 45.55um 107.1um
+box 54.25um 113.38um 62.75um 113.68um
 paint poly
-box 45.85um 102.8um 54.35um 106.8um
+box 63.05um 108.88um 71.55um 113.38um
 paint nfetlvt
-box 45.85um 102.65um 54.35um 102.8um
+box 63.05um 108.73um 71.55um 108.88um
 paint poly
-box 45.85um 106.8um 54.35um 107.1um
+box 63.05um 113.38um 71.55um 113.68um
 paint poly
-box 54.65um 102.8um 63.15um 106.8um
+box 71.85um 108.88um 80.35um 113.38um
 paint nfetlvt
-box 54.65um 102.65um 63.15um 102.8um
+box 71.85um 108.73um 80.35um 108.88um
 paint poly
-box 54.65um 106.8um 63.15um 107.1um
+box 71.85um 113.38um 80.35um 113.68um
 paint poly
-box 63.45um 102.8um 71.95um 106.8um
+box 80.65um 108.88um 89.15um 113.38um
 paint nfetlvt
-box 63.45um 102.65um 71.95um 102.8um
+box 80.65um 108.73um 89.15um 108.88um
 paint poly
-box 63.45um 106.8um 71.95um 107.1um
+box 80.65um 113.38um 89.15um 113.68um
 paint poly
-box 72.25um 102.8um 80.75um 106.8um
+box 89.45um 108.88um 97.95um 113.38um
 paint nfetlvt
-box 72.25um 102.65um 80.75um 102.8um
+box 89.45um 108.73um 97.95um 108.88um
 paint poly
-box 72.25um 106.8um 80.75um 107.1um
+box 89.45um 113.38um 97.95um 113.68um
 paint poly
-box 81.05um 102.8um 89.55um 106.8um
+box 98.25um 108.88um 106.75um 113.38um
 paint nfetlvt
-box 81.05um 102.65um 89.55um 102.8um
+box 98.25um 108.73um 106.75um 108.88um
 paint poly
-box 81.05um 106.8um 89.55um 107.1um
+box 98.25um 113.38um 106.75um 113.68um
 paint poly
-box 89.85um 102.8um 98.35um 106.8um
+box 107.05um 108.88um 115.55um 113.38um
 paint nfetlvt
-box 89.85um 102.65um 98.35um 102.8um
+box 107.05um 108.73um 115.55um 108.88um
 paint poly
-box 89.85um 106.8um 98.35um 107.1um
+box 107.05um 113.38um 115.55um 113.68um
 paint poly
-box 98.65um 102.8um 107.15um 106.8um
+box 115.85um 108.88um 124.35um 113.38um
 paint nfetlvt
-box 98.65um 102.65um 107.15um 102.8um
+box 115.85um 108.73um 124.35um 108.88um
 paint poly
-box 98.65um 106.8um 107.15um 107.1um
+box 115.85um 113.38um 124.35um 113.68um
 paint poly
-box 107.45um 102.8um 115.95um 106.8um
+box 124.65um 108.88um 133.15um 113.38um
 paint nfetlvt
-box 107.45um 102.65um 115.95um 102.8um
+box 124.65um 108.73um 133.15um 108.88um
 paint poly
-box 107.45um 106.8um 115.95um 107.1um
+box 124.65um 113.38um 133.15um 113.68um
 paint poly
-box 116.25um 102.8um 124.75um 106.8um
+box 133.45um 108.88um 141.95um 113.38um
 paint nfetlvt
-box 116.25um 102.65um 124.75um 102.8um
+box 133.45um 108.73um 141.95um 108.88um
 paint poly
-box 116.25um 106.8um 124.75um 107.1um
+box 133.45um 113.38um 141.95um 113.68um
 paint poly
-box 125.05um 102.8um 133.55um 106.8um
-paint nfetlvt
-box 125.05um 102.65um 133.55um 102.8um
+box 27.85um 113.68um 141.95um 114.18um
 paint poly
-box 125.05um 106.8um 133.55um 107.1um
-paint poly
-box 133.85um 102.8um 142.35um 106.8um
-paint nfetlvt
-box 133.85um 102.65um 142.35um 102.8um
-paint poly
-box 133.85um 106.8um 142.35um 107.1um
-paint poly
-box 142.65um 102.8um 151.15um 106.8um
-paint nfetlvt
-box 142.65um 102.65um 151.15um 102.8um
-paint poly
-box 142.65um 106.8um 151.15um 107.1um
-paint poly
-box 151.45um 102.8um 159.95um 106.8um
-paint nfetlvt
-box 151.45um 102.65um 159.95um 102.8um
-paint poly
-box 151.45um 106.8um 159.95um 107.1um
-paint poly
-box 10.65um 107.1um 159.95um 107.6um
-paint poly
-box 14.815um 107.265um 14.985um 107.435um
+box 32.015um 113.845um 32.185um 114.015um
 paint pc
-box 14.735um 107.265um 15.065um 107.435um
+box 31.935um 113.845um 32.265um 114.015um
 paint li
-box 161.2um 102.8um 170.6um 106.8um
+box 143.2um 108.88um 152.6um 113.38um
 paint ndiff
-box 161.34um 102.86um 161.51um 106.74um
+box 143.34um 108.94um 143.51um 113.32um
 paint ndc
-box 161.34um 102.78um 161.51um 106.82um
+box 143.34um 108.86um 143.51um 113.4um
 paint li
-box 161.34um 102.3um 161.51um 102.86um
+box 143.34um 108.38um 143.51um 108.94um
 paint li
-box 170.29um 102.86um 170.46um 106.74um
+box 152.29um 108.94um 152.46um 113.32um
 paint ndc
-box 170.29um 102.78um 170.46um 106.82um
+box 152.29um 108.86um 152.46um 113.4um
 paint li
-box 170.29um 102.3um 170.46um 102.86um
+box 152.29um 108.38um 152.46um 108.94um
 paint li
-box 161.65um 102.8um 170.15um 106.8um
+box 143.65um 108.88um 152.15um 113.38um
 paint nfetlvt
-box 161.65um 102.65um 170.15um 102.8um
+box 143.65um 108.73um 152.15um 108.88um
 paint poly
-box 161.65um 106.8um 170.15um 107.1um
+box 143.65um 113.38um 152.15um 113.68um
 paint poly
-box 161.65um 107.1um 170.15um 107.6um
+box 143.65um 113.68um 152.15um 114.18um
 paint poly
-box 165.815um 107.265um 165.985um 107.435um
+box 147.815um 113.845um 147.985um 114.015um
 paint pc
-box 165.735um 107.265um 166.065um 107.435um
+box 147.735um 113.845um 148.065um 114.015um
 paint li
-box 165.815um 107.35um 165.985um 107.95um
+box 147.815um 113.93um 147.985um 114.53um
 paint li
-box 10.34um 103.075um 10.51um 103.245um
+box 153.4um 108.88um 162.8um 113.38um
+paint ndiff
+box 153.54um 108.94um 153.71um 113.32um
+paint ndc
+box 153.54um 108.86um 153.71um 113.4um
+paint li
+box 153.54um 108.38um 153.71um 108.94um
+paint li
+box 162.49um 108.94um 162.66um 113.32um
+paint ndc
+box 162.49um 108.86um 162.66um 113.4um
+paint li
+box 162.49um 108.38um 162.66um 108.94um
+paint li
+box 153.85um 108.88um 162.35um 113.38um
+paint nfetlvt
+box 153.85um 108.73um 162.35um 108.88um
+paint poly
+box 153.85um 113.38um 162.35um 113.68um
+paint poly
+box 153.85um 113.68um 162.35um 114.18um
+paint poly
+box 158.015um 113.845um 158.185um 114.015um
+paint pc
+box 157.935um 113.845um 158.265um 114.015um
+paint li
+box 158.015um 113.93um 158.185um 114.53um
+paint li
+box 27.54um 109.155um 27.71um 109.325um
 paint mcon
-box 10.265um 102.94um 10.585um 103.38um
+box 27.465um 109.02um 27.785um 109.46um
 paint m1
-box 10.205um 103um 10.645um 103.32um
+box 27.405um 109.08um 27.845um 109.4um
 paint m2
-box 10.295um 103.03um 10.555um 103.29um
+box 27.495um 109.11um 27.755um 109.37um
 paint via1
-box 160.09um 103.555um 160.26um 103.725um
+box 142.09um 109.635um 142.26um 109.805um
 paint mcon
-box 160.015um 103.42um 160.335um 103.86um
+box 142.015um 109.5um 142.335um 109.94um
 paint m1
-box 159.955um 103.48um 160.395um 103.8um
+box 141.955um 109.56um 142.395um 109.88um
 paint m2
-box 160.045um 103.51um 160.305um 103.77um
+box 142.045um 109.59um 142.305um 109.85um
 paint via1
-box 14.815um 107.265um 14.985um 107.435um
+box 32.015um 113.845um 32.185um 114.015um
 paint mcon
-box 14.74um 103.975um 15.06um 107.495um
+box 31.94um 110.055um 32.26um 114.075um
 paint m1
-box 14.74um 103.9um 15.06um 104.34um
+box 31.94um 109.98um 32.26um 110.42um
 paint m1
-box 14.68um 103.96um 15.12um 104.28um
+box 31.88um 110.04um 32.32um 110.36um
 paint m2
-box 14.77um 103.99um 15.03um 104.25um
+box 31.97um 110.07um 32.23um 110.33um
 paint via1
-box -1.4um 107.95um 172um 108.45um
+box -1.4um 114.53um 171.2um 115.03um
 paint psd
-box -1.4um 107.95um 172um 108.45um
+box -1.4um 114.53um 171.2um 115.03um
 paint li
-box -1.1um 108.115um 171.7um 108.285um
+box -1.1um 114.695um 170.9um 114.865um
 paint psc
-box 0um 108.95um 9.4um 112.95um
+box 2.6um 115.53um 12um 120.03um
 paint ndiff
-box 0.14um 109.01um 0.31um 112.89um
+box 2.74um 115.59um 2.91um 119.97um
 paint ndc
-box 0.14um 108.93um 0.31um 112.97um
+box 2.74um 115.51um 2.91um 120.05um
 paint li
-box 0.14um 108.45um 0.31um 109.01um
+box 2.74um 115.03um 2.91um 115.59um
 paint li
-box 9.09um 109.01um 9.26um 112.89um
+box 11.69um 115.59um 11.86um 119.97um
 paint ndc
-box 9.09um 108.93um 9.26um 112.97um
+box 11.69um 115.51um 11.86um 120.05um
 paint li
-box 9.09um 108.45um 9.26um 109.01um
+box 11.69um 115.03um 11.86um 115.59um
 paint li
-box 0.45um 108.95um 8.95um 112.95um
+box 3.05um 115.53um 11.55um 120.03um
 paint nfetlvt
-box 0.45um 108.8um 8.95um 108.95um
+box 3.05um 115.38um 11.55um 115.53um
 paint poly
-box 0.45um 112.95um 8.95um 113.25um
+box 3.05um 120.03um 11.55um 120.33um
 paint poly
-box 0.45um 113.25um 8.95um 113.75um
+box 3.05um 120.33um 11.55um 120.83um
 paint poly
-box 4.615um 113.415um 4.785um 113.585um
+box 7.215um 120.495um 7.385um 120.665um
 paint pc
-box 4.535um 113.415um 4.865um 113.585um
+box 7.135um 120.495um 7.465um 120.665um
 paint li
-box 4.615um 113.5um 4.785um 114.1um
+box 7.215um 120.58um 7.385um 121.18um
 paint li
-box 10.2um 108.95um 160.4um 112.95um
+box 12.8um 115.53um 22.2um 120.03um
 paint ndiff
-box 10.34um 109.01um 10.51um 112.89um
+box 12.94um 115.59um 13.11um 119.97um
 paint ndc
-box 10.34um 108.93um 10.51um 112.97um
+box 12.94um 115.51um 13.11um 120.05um
 paint li
-box 19.15um 108.95um 19.45um 112.95um
-label MV8_N16 c ndiff
-box 27.95um 108.95um 28.25um 112.95um
-label MV8_N15 c ndiff
-box 36.75um 108.95um 37.05um 112.95um
-label MV8_N14 c ndiff
-box 45.55um 108.95um 45.85um 112.95um
+box 12.94um 115.03um 13.11um 115.59um
+paint li
+box 21.89um 115.59um 22.06um 119.97um
+paint ndc
+box 21.89um 115.51um 22.06um 120.05um
+paint li
+box 21.89um 115.03um 22.06um 115.59um
+paint li
+box 13.25um 115.53um 21.75um 120.03um
+paint nfetlvt
+box 13.25um 115.38um 21.75um 115.53um
+paint poly
+box 13.25um 120.03um 21.75um 120.33um
+paint poly
+box 13.25um 120.33um 21.75um 120.83um
+paint poly
+box 17.415um 120.495um 17.585um 120.665um
+paint pc
+box 17.335um 120.495um 17.665um 120.665um
+paint li
+box 17.415um 120.58um 17.585um 121.18um
+paint li
+box 23um 115.53um 146.8um 120.03um
+paint ndiff
+box 23.14um 115.59um 23.31um 119.97um
+paint ndc
+box 23.14um 115.51um 23.31um 120.05um
+paint li
+box 31.95um 115.53um 32.25um 120.03um
 label MV8_N13 c ndiff
-box 54.35um 108.95um 54.65um 112.95um
+box 40.75um 115.53um 41.05um 120.03um
 label MV8_N12 c ndiff
-box 63.15um 108.95um 63.45um 112.95um
+box 49.55um 115.53um 49.85um 120.03um
 label MV8_N11 c ndiff
-box 71.95um 108.95um 72.25um 112.95um
+box 58.35um 115.53um 58.65um 120.03um
 label MV8_N10 c ndiff
-box 80.75um 108.95um 81.05um 112.95um
+box 67.15um 115.53um 67.45um 120.03um
 label MV8_N9 c ndiff
-box 89.55um 108.95um 89.85um 112.95um
+box 75.95um 115.53um 76.25um 120.03um
 label MV8_N8 c ndiff
-box 98.35um 108.95um 98.65um 112.95um
+box 84.75um 115.53um 85.05um 120.03um
 label MV8_N7 c ndiff
-box 107.15um 108.95um 107.45um 112.95um
+box 93.55um 115.53um 93.85um 120.03um
 label MV8_N6 c ndiff
-box 115.95um 108.95um 116.25um 112.95um
+box 102.35um 115.53um 102.65um 120.03um
 label MV8_N5 c ndiff
-box 124.75um 108.95um 125.05um 112.95um
+box 111.15um 115.53um 111.45um 120.03um
 label MV8_N4 c ndiff
-box 133.55um 108.95um 133.85um 112.95um
+box 119.95um 115.53um 120.25um 120.03um
 label MV8_N3 c ndiff
-box 142.35um 108.95um 142.65um 112.95um
+box 128.75um 115.53um 129.05um 120.03um
 label MV8_N2 c ndiff
-box 151.15um 108.95um 151.45um 112.95um
+box 137.55um 115.53um 137.85um 120.03um
 label MV8_N1 c ndiff
-box 160.09um 109.01um 160.26um 112.89um
+box 146.49um 115.59um 146.66um 119.97um
 paint ndc
-box 160.09um 108.93um 160.26um 112.97um
+box 146.49um 115.51um 146.66um 120.05um
 paint li
-box 10.65um 108.95um 19.15um 112.95um
+box 23.45um 115.53um 31.95um 120.03um
 paint nfetlvt
-box 10.65um 108.8um 19.15um 108.95um
+box 23.45um 115.38um 31.95um 115.53um
 paint poly
-box 10.65um 112.95um 19.15um 113.25um
+box 23.45um 120.03um 31.95um 120.33um
 paint poly
-box 19.45um 108.95um 27.95um 112.95um
+box 32.25um 115.53um 40.75um 120.03um
 paint nfetlvt
-box 19.45um 108.8um 27.95um 108.95um
+box 32.25um 115.38um 40.75um 115.53um
 paint poly
-box 19.45um 112.95um 27.95um 113.25um
+box 32.25um 120.03um 40.75um 120.33um
 paint poly
-box 28.25um 108.95um 36.75um 112.95um
+box 41.05um 115.53um 49.55um 120.03um
 paint nfetlvt
-box 28.25um 108.8um 36.75um 108.95um
+box 41.05um 115.38um 49.55um 115.53um
 paint poly
-box 28.25um 112.95um 36.75um 113.25um
+box 41.05um 120.03um 49.55um 120.33um
 paint poly
-box 37.05um 108.95um 45.55um 112.95um
+box 49.85um 115.53um 58.35um 120.03um
 paint nfetlvt
-box 37.05um 108.8um 45.55um 108.95um
+box 49.85um 115.38um 58.35um 115.53um
 paint poly
-box 37.05um 112.95um 45.55um 113.25um
+box 49.85um 120.03um 58.35um 120.33um
 paint poly
-box 45.85um 108.95um 54.35um 112.95um
+box 58.65um 115.53um 67.15um 120.03um
 paint nfetlvt
-box 45.85um 108.8um 54.35um 108.95um
+box 58.65um 115.38um 67.15um 115.53um
 paint poly
-box 45.85um 112.95um 54.35um 113.25um
+box 58.65um 120.03um 67.15um 120.33um
 paint poly
-box 54.65um 108.95um 63.15um 112.95um
+box 67.45um 115.53um 75.95um 120.03um
 paint nfetlvt
-box 54.65um 108.8um 63.15um 108.95um
+box 67.45um 115.38um 75.95um 115.53um
 paint poly
-box 54.65um 112.95um 63.15um 113.25um
+box 67.45um 120.03um 75.95um 120.33um
 paint poly
-box 63.45um 108.95um 71.95um 112.95um
+box 76.25um 115.53um 84.75um 120.03um
 paint nfetlvt
-box 63.45um 108.8um 71.95um 108.95um
+box 76.25um 115.38um 84.75um 115.53um
 paint poly
-box 63.45um 112.95um 71.95um 113.25um
+box 76.25um 120.03um 84.75um 120.33um
 paint poly
-box 72.25um 108.95um 80.75um 112.95um
+box 85.05um 115.53um 93.55um 120.03um
 paint nfetlvt
-box 72.25um 108.8um 80.75um 108.95um
+box 85.05um 115.38um 93.55um 115.53um
 paint poly
-box 72.25um 112.95um 80.75um 113.25um
+box 85.05um 120.03um 93.55um 120.33um
 paint poly
-box 81.05um 108.95um 89.55um 112.95um
+box 93.85um 115.53um 102.35um 120.03um
 paint nfetlvt
-box 81.05um 108.8um 89.55um 108.95um
+box 93.85um 115.38um 102.35um 115.53um
 paint poly
-box 81.05um 112.95um 89.55um 113.25um
+box 93.85um 120.03um 102.35um 120.33um
 paint poly
-box 89.85um 108.95um 98.35um 112.95um
+box 102.65um 115.53um 111.15um 120.03um
 paint nfetlvt
-box 89.85um 108.8um 98.35um 108.95um
+box 102.65um 115.38um 111.15um 115.53um
 paint poly
-box 89.85um 112.95um 98.35um 113.25um
+box 102.65um 120.03um 111.15um 120.33um
 paint poly
-box 98.65um 108.95um 107.15um 112.95um
+box 111.45um 115.53um 119.95um 120.03um
 paint nfetlvt
-box 98.65um 108.8um 107.15um 108.95um
+box 111.45um 115.38um 119.95um 115.53um
 paint poly
-box 98.65um 112.95um 107.15um 113.25um
+box 111.45um 120.03um 119.95um 120.33um
 paint poly
-box 107.45um 108.95um 115.95um 112.95um
+box 120.25um 115.53um 128.75um 120.03um
 paint nfetlvt
-box 107.45um 108.8um 115.95um 108.95um
+box 120.25um 115.38um 128.75um 115.53um
 paint poly
-box 107.45um 112.95um 115.95um 113.25um
+box 120.25um 120.03um 128.75um 120.33um
 paint poly
-box 116.25um 108.95um 124.75um 112.95um
+box 129.05um 115.53um 137.55um 120.03um
 paint nfetlvt
-box 116.25um 108.8um 124.75um 108.95um
+box 129.05um 115.38um 137.55um 115.53um
 paint poly
-box 116.25um 112.95um 124.75um 113.25um
+box 129.05um 120.03um 137.55um 120.33um
 paint poly
-box 125.05um 108.95um 133.55um 112.95um
+box 137.85um 115.53um 146.35um 120.03um
 paint nfetlvt
-box 125.05um 108.8um 133.55um 108.95um
+box 137.85um 115.38um 146.35um 115.53um
 paint poly
-box 125.05um 112.95um 133.55um 113.25um
+box 137.85um 120.03um 146.35um 120.33um
 paint poly
-box 133.85um 108.95um 142.35um 112.95um
-paint nfetlvt
-box 133.85um 108.8um 142.35um 108.95um
+box 23.45um 120.33um 146.35um 120.83um
 paint poly
-box 133.85um 112.95um 142.35um 113.25um
-paint poly
-box 142.65um 108.95um 151.15um 112.95um
-paint nfetlvt
-box 142.65um 108.8um 151.15um 108.95um
-paint poly
-box 142.65um 112.95um 151.15um 113.25um
-paint poly
-box 151.45um 108.95um 159.95um 112.95um
-paint nfetlvt
-box 151.45um 108.8um 159.95um 108.95um
-paint poly
-box 151.45um 112.95um 159.95um 113.25um
-paint poly
-box 10.65um 113.25um 159.95um 113.75um
-paint poly
-box 14.815um 113.415um 14.985um 113.585um
+box 27.615um 120.495um 27.785um 120.665um
 paint pc
-box 14.735um 113.415um 15.065um 113.585um
+box 27.535um 120.495um 27.865um 120.665um
 paint li
-box 161.2um 108.95um 170.6um 112.95um
+box 147.6um 115.53um 157um 120.03um
 paint ndiff
-box 161.34um 109.01um 161.51um 112.89um
+box 147.74um 115.59um 147.91um 119.97um
 paint ndc
-box 161.34um 108.93um 161.51um 112.97um
+box 147.74um 115.51um 147.91um 120.05um
 paint li
-box 161.34um 108.45um 161.51um 109.01um
+box 147.74um 115.03um 147.91um 115.59um
 paint li
-box 170.29um 109.01um 170.46um 112.89um
+box 156.69um 115.59um 156.86um 119.97um
 paint ndc
-box 170.29um 108.93um 170.46um 112.97um
+box 156.69um 115.51um 156.86um 120.05um
 paint li
-box 170.29um 108.45um 170.46um 109.01um
+box 156.69um 115.03um 156.86um 115.59um
 paint li
-box 161.65um 108.95um 170.15um 112.95um
+box 148.05um 115.53um 156.55um 120.03um
 paint nfetlvt
-box 161.65um 108.8um 170.15um 108.95um
+box 148.05um 115.38um 156.55um 115.53um
 paint poly
-box 161.65um 112.95um 170.15um 113.25um
+box 148.05um 120.03um 156.55um 120.33um
 paint poly
-box 161.65um 113.25um 170.15um 113.75um
+box 148.05um 120.33um 156.55um 120.83um
 paint poly
-box 165.815um 113.415um 165.985um 113.585um
+box 152.215um 120.495um 152.385um 120.665um
 paint pc
-box 165.735um 113.415um 166.065um 113.585um
+box 152.135um 120.495um 152.465um 120.665um
 paint li
-box 165.815um 113.5um 165.985um 114.1um
+box 152.215um 120.58um 152.385um 121.18um
 paint li
-box 10.34um 109.705um 10.51um 109.875um
+box 157.8um 115.53um 167.2um 120.03um
+paint ndiff
+box 157.94um 115.59um 158.11um 119.97um
+paint ndc
+box 157.94um 115.51um 158.11um 120.05um
+paint li
+box 157.94um 115.03um 158.11um 115.59um
+paint li
+box 166.89um 115.59um 167.06um 119.97um
+paint ndc
+box 166.89um 115.51um 167.06um 120.05um
+paint li
+box 166.89um 115.03um 167.06um 115.59um
+paint li
+box 158.25um 115.53um 166.75um 120.03um
+paint nfetlvt
+box 158.25um 115.38um 166.75um 115.53um
+paint poly
+box 158.25um 120.03um 166.75um 120.33um
+paint poly
+box 158.25um 120.33um 166.75um 120.83um
+paint poly
+box 162.415um 120.495um 162.585um 120.665um
+paint pc
+box 162.335um 120.495um 162.665um 120.665um
+paint li
+box 162.415um 120.58um 162.585um 121.18um
+paint li
+box 23.14um 116.285um 23.31um 116.455um
 paint mcon
-box 10.265um 109.57um 10.585um 110.01um
+box 23.065um 116.15um 23.385um 116.59um
 paint m1
-box 10.205um 109.63um 10.645um 109.95um
+box 23.005um 116.21um 23.445um 116.53um
 paint m2
-box 10.295um 109.66um 10.555um 109.92um
+box 23.095um 116.24um 23.355um 116.5um
 paint via1
-box 160.09um 109.225um 160.26um 109.395um
+box 146.49um 115.805um 146.66um 115.975um
 paint mcon
-box 160.015um 109.09um 160.335um 109.53um
+box 146.415um 115.67um 146.735um 116.11um
 paint m1
-box 159.955um 109.15um 160.395um 109.47um
+box 146.355um 115.73um 146.795um 116.05um
 paint m2
-box 160.045um 109.18um 160.305um 109.44um
+box 146.445um 115.76um 146.705um 116.02um
 paint via1
-box 14.815um 113.415um 14.985um 113.585um
+box 27.615um 120.495um 27.785um 120.665um
 paint mcon
-box 14.74um 110.125um 15.06um 113.645um
+box 27.54um 116.705um 27.86um 120.725um
 paint m1
-box 14.74um 110.05um 15.06um 110.49um
+box 27.54um 116.63um 27.86um 117.07um
 paint m1
-box 14.68um 110.11um 15.12um 110.43um
+box 27.48um 116.69um 27.92um 117.01um
 paint m2
-box 14.77um 110.14um 15.03um 110.4um
+box 27.57um 116.72um 27.83um 116.98um
 paint via1
-box -1.4um 114.1um 172um 114.6um
+box -1.4um 121.18um 171.2um 121.68um
 paint psd
-box -1.4um 114.1um 172um 114.6um
+box -1.4um 121.18um 171.2um 121.68um
 paint li
-box -1.1um 114.265um 171.7um 114.435um
+box -1.1um 121.345um 170.9um 121.515um
 paint psc
-box 0um 115.1um 1.4um 116.1um
+box 0um 122.18um 1.4um 123.18um
 paint ndiff
-box 0.14um 115.16um 0.31um 116.04um
+box 0.14um 122.24um 0.31um 123.12um
 paint ndc
-box 0.14um 115.08um 0.31um 116.12um
+box 0.14um 122.16um 0.31um 123.2um
 paint li
-box 0.14um 114.6um 0.31um 115.16um
+box 0.14um 121.68um 0.31um 122.24um
 paint li
-box 1.09um 115.16um 1.26um 116.04um
+box 1.09um 122.24um 1.26um 123.12um
 paint ndc
-box 1.09um 115.08um 1.26um 116.12um
+box 1.09um 122.16um 1.26um 123.2um
 paint li
-box 1.09um 114.6um 1.26um 115.16um
+box 1.09um 121.68um 1.26um 122.24um
 paint li
-box 0.45um 115.1um 0.95um 116.1um
+box 0.45um 122.18um 0.95um 123.18um
 paint nfet
-box 0.45um 114.95um 0.95um 115.1um
+box 0.45um 122.03um 0.95um 122.18um
 paint poly
-box 0.45um 116.1um 0.95um 116.4um
+box 0.45um 123.18um 0.95um 123.48um
 paint poly
-box 0.45um 116.4um 0.95um 116.9um
+box 0.45um 123.48um 0.95um 123.98um
 paint poly
-box 0.615um 116.565um 0.785um 116.735um
+box 0.615um 123.645um 0.785um 123.815um
 paint pc
-box 0.535um 116.565um 0.865um 116.735um
+box 0.535um 123.645um 0.865um 123.815um
 paint li
-box 0.615um 116.65um 0.785um 132.39um
+box 0.615um 123.73um 0.785um 139.47um
 paint li
-box 2.2um 115.1um 3.6um 116.1um
+box 2.2um 122.18um 3.6um 123.18um
 paint ndiff
-box 2.34um 115.16um 2.51um 116.04um
+box 2.34um 122.24um 2.51um 123.12um
 paint ndc
-box 2.34um 115.08um 2.51um 116.12um
+box 2.34um 122.16um 2.51um 123.2um
 paint li
-box 3.29um 115.16um 3.46um 116.04um
+box 3.29um 122.24um 3.46um 123.12um
 paint ndc
-box 3.29um 115.08um 3.46um 116.12um
+box 3.29um 122.16um 3.46um 123.2um
 paint li
-box 3.29um 114.6um 3.46um 115.16um
+box 3.29um 121.68um 3.46um 122.24um
 paint li
-box 2.65um 115.1um 3.15um 116.1um
+box 2.65um 122.18um 3.15um 123.18um
 paint nfet
-box 2.65um 114.95um 3.15um 115.1um
+box 2.65um 122.03um 3.15um 122.18um
 paint poly
-box 2.65um 116.1um 3.15um 116.4um
+box 2.65um 123.18um 3.15um 123.48um
 paint poly
-box 2.65um 116.4um 3.15um 116.9um
+box 2.65um 123.48um 3.15um 123.98um
 paint poly
-box 2.815um 116.565um 2.985um 116.735um
+box 2.815um 123.645um 2.985um 123.815um
 paint pc
-box 2.735um 116.565um 3.065um 116.735um
+box 2.735um 123.645um 3.065um 123.815um
 paint li
-box 4.4um 115.1um 5.8um 116.1um
+box 4.4um 122.18um 5.8um 123.18um
 paint ndiff
-box 4.54um 115.16um 4.71um 116.04um
+box 4.54um 122.24um 4.71um 123.12um
 paint ndc
-box 4.54um 115.08um 4.71um 116.12um
+box 4.54um 122.16um 4.71um 123.2um
 paint li
-box 5.49um 115.16um 5.66um 116.04um
+box 5.49um 122.24um 5.66um 123.12um
 paint ndc
-box 5.49um 115.08um 5.66um 116.12um
+box 5.49um 122.16um 5.66um 123.2um
 paint li
-box 4.85um 115.1um 5.35um 116.1um
+box 4.85um 122.18um 5.35um 123.18um
 paint nfet
-box 4.85um 114.95um 5.35um 115.1um
+box 4.85um 122.03um 5.35um 122.18um
 paint poly
-box 4.85um 116.1um 5.35um 116.4um
+box 4.85um 123.18um 5.35um 123.48um
 paint poly
-box 4.85um 116.4um 5.35um 116.9um
+box 4.85um 123.48um 5.35um 123.98um
 paint poly
-box 5.015um 116.565um 5.185um 116.735um
+box 5.015um 123.645um 5.185um 123.815um
 paint pc
-box 4.935um 116.565um 5.265um 116.735um
+box 4.935um 123.645um 5.265um 123.815um
 paint li
-box 6.6um 115.1um 8um 116.1um
+box 6.6um 122.18um 8um 123.18um
 paint ndiff
-box 6.74um 115.16um 6.91um 116.04um
+box 6.74um 122.24um 6.91um 123.12um
 paint ndc
-box 6.74um 115.08um 6.91um 116.12um
+box 6.74um 122.16um 6.91um 123.2um
 paint li
-box 7.69um 115.16um 7.86um 116.04um
+box 7.69um 122.24um 7.86um 123.12um
 paint ndc
-box 7.69um 115.08um 7.86um 116.12um
+box 7.69um 122.16um 7.86um 123.2um
 paint li
-box 7.05um 115.1um 7.55um 116.1um
+box 7.05um 122.18um 7.55um 123.18um
 paint nfet
-box 7.05um 114.95um 7.55um 115.1um
+box 7.05um 122.03um 7.55um 122.18um
 paint poly
-box 7.05um 116.1um 7.55um 116.4um
+box 7.05um 123.18um 7.55um 123.48um
 paint poly
-box 7.05um 116.4um 7.55um 116.9um
+box 7.05um 123.48um 7.55um 123.98um
 paint poly
-box 7.215um 116.565um 7.385um 116.735um
+box 7.215um 123.645um 7.385um 123.815um
 paint pc
-box 7.135um 116.565um 7.465um 116.735um
+box 7.135um 123.645um 7.465um 123.815um
 paint li
-box 8.8um 115.1um 10.2um 116.1um
+box 8.8um 122.18um 10.2um 123.18um
 paint ndiff
-box 8.94um 115.16um 9.11um 116.04um
+box 8.94um 122.24um 9.11um 123.12um
 paint ndc
-box 8.94um 115.08um 9.11um 116.12um
+box 8.94um 122.16um 9.11um 123.2um
 paint li
-box 9.89um 115.16um 10.06um 116.04um
+box 9.89um 122.24um 10.06um 123.12um
 paint ndc
-box 9.89um 115.08um 10.06um 116.12um
+box 9.89um 122.16um 10.06um 123.2um
 paint li
-box 9.25um 115.1um 9.75um 116.1um
+box 9.25um 122.18um 9.75um 123.18um
 paint nfet
-box 9.25um 114.95um 9.75um 115.1um
+box 9.25um 122.03um 9.75um 122.18um
 paint poly
-box 9.25um 116.1um 9.75um 116.4um
+box 9.25um 123.18um 9.75um 123.48um
 paint poly
-box 9.25um 116.4um 9.75um 116.9um
+box 9.25um 123.48um 9.75um 123.98um
 paint poly
-box 9.415um 116.565um 9.585um 116.735um
+box 9.415um 123.645um 9.585um 123.815um
 paint pc
-box 9.335um 116.565um 9.665um 116.735um
+box 9.335um 123.645um 9.665um 123.815um
 paint li
-box 11um 115.1um 12.4um 116.1um
+box 11um 122.18um 12.4um 123.18um
 paint ndiff
-box 11.14um 115.16um 11.31um 116.04um
+box 11.14um 122.24um 11.31um 123.12um
 paint ndc
-box 11.14um 115.08um 11.31um 116.12um
+box 11.14um 122.16um 11.31um 123.2um
 paint li
-box 12.09um 115.16um 12.26um 116.04um
+box 12.09um 122.24um 12.26um 123.12um
 paint ndc
-box 12.09um 115.08um 12.26um 116.12um
+box 12.09um 122.16um 12.26um 123.2um
 paint li
-box 11.45um 115.1um 11.95um 116.1um
+box 11.45um 122.18um 11.95um 123.18um
 paint nfet
-box 11.45um 114.95um 11.95um 115.1um
+box 11.45um 122.03um 11.95um 122.18um
 paint poly
-box 11.45um 116.1um 11.95um 116.4um
+box 11.45um 123.18um 11.95um 123.48um
 paint poly
-box 11.45um 116.4um 11.95um 116.9um
+box 11.45um 123.48um 11.95um 123.98um
 paint poly
-box 11.615um 116.565um 11.785um 116.735um
+box 11.615um 123.645um 11.785um 123.815um
 paint pc
-box 11.535um 116.565um 11.865um 116.735um
+box 11.535um 123.645um 11.865um 123.815um
 paint li
-box 13.2um 115.1um 14.6um 116.1um
+box 13.2um 122.18um 14.6um 123.18um
 paint ndiff
-box 13.34um 115.16um 13.51um 116.04um
+box 13.34um 122.24um 13.51um 123.12um
 paint ndc
-box 13.34um 115.08um 13.51um 116.12um
+box 13.34um 122.16um 13.51um 123.2um
 paint li
-box 14.29um 115.16um 14.46um 116.04um
+box 14.29um 122.24um 14.46um 123.12um
 paint ndc
-box 14.29um 115.08um 14.46um 116.12um
+box 14.29um 122.16um 14.46um 123.2um
 paint li
-box 13.65um 115.1um 14.15um 116.1um
+box 13.65um 122.18um 14.15um 123.18um
 paint nfet
-box 13.65um 114.95um 14.15um 115.1um
+box 13.65um 122.03um 14.15um 122.18um
 paint poly
-box 13.65um 116.1um 14.15um 116.4um
+box 13.65um 123.18um 14.15um 123.48um
 paint poly
-box 13.65um 116.4um 14.15um 116.9um
+box 13.65um 123.48um 14.15um 123.98um
 paint poly
-box 13.815um 116.565um 13.985um 116.735um
+box 13.815um 123.645um 13.985um 123.815um
 paint pc
-box 13.735um 116.565um 14.065um 116.735um
+box 13.735um 123.645um 14.065um 123.815um
 paint li
-box 15.4um 115.1um 17.3um 116.1um
+box 15.4um 122.18um 17.3um 123.18um
 paint ndiff
-box 15.54um 115.16um 15.71um 116.04um
+box 15.54um 122.24um 15.71um 123.12um
 paint ndc
-box 15.54um 115.08um 15.71um 116.12um
+box 15.54um 122.16um 15.71um 123.2um
 paint li
-box 16.99um 115.16um 17.16um 116.04um
+box 16.99um 122.24um 17.16um 123.12um
 paint ndc
-box 16.99um 115.08um 17.16um 116.12um
+box 16.99um 122.16um 17.16um 123.2um
 paint li
-box 16.99um 114.6um 17.16um 115.16um
+box 16.99um 121.68um 17.16um 122.24um
 paint li
-box 15.85um 115.1um 16.85um 116.1um
+box 15.85um 122.18um 16.85um 123.18um
 paint nfet
-box 15.85um 114.95um 16.85um 115.1um
+box 15.85um 122.03um 16.85um 122.18um
 paint poly
-box 15.85um 116.1um 16.85um 116.4um
+box 15.85um 123.18um 16.85um 123.48um
 paint poly
-box 15.85um 116.4um 16.85um 116.9um
+box 15.85um 123.48um 16.85um 123.98um
 paint poly
-box 16.265um 116.565um 16.435um 116.735um
+box 16.265um 123.645um 16.435um 123.815um
 paint pc
-box 16.185um 116.565um 16.515um 116.735um
+box 16.185um 123.645um 16.515um 123.815um
 paint li
-box 18.1um 115.1um 20um 116.1um
+box 18.1um 122.18um 20um 123.18um
 paint ndiff
-box 18.24um 115.16um 18.41um 116.04um
+box 18.24um 122.24um 18.41um 123.12um
 paint ndc
-box 18.24um 115.08um 18.41um 116.12um
+box 18.24um 122.16um 18.41um 123.2um
 paint li
-box 19.69um 115.16um 19.86um 116.04um
+box 19.69um 122.24um 19.86um 123.12um
 paint ndc
-box 19.69um 115.08um 19.86um 116.12um
+box 19.69um 122.16um 19.86um 123.2um
 paint li
-box 19.69um 114.6um 19.86um 115.16um
+box 19.69um 121.68um 19.86um 122.24um
 paint li
-box 18.55um 115.1um 19.55um 116.1um
+box 18.55um 122.18um 19.55um 123.18um
 paint nfet
-box 18.55um 114.95um 19.55um 115.1um
+box 18.55um 122.03um 19.55um 122.18um
 paint poly
-box 18.55um 116.1um 19.55um 116.4um
+box 18.55um 123.18um 19.55um 123.48um
 paint poly
-box 18.55um 116.4um 19.55um 116.9um
+box 18.55um 123.48um 19.55um 123.98um
 paint poly
-box 18.965um 116.565um 19.135um 116.735um
+box 18.965um 123.645um 19.135um 123.815um
 paint pc
-box 18.885um 116.565um 19.215um 116.735um
+box 18.885um 123.645um 19.215um 123.815um
 paint li
-box 20.8um 115.1um 22.7um 116.1um
+box 20.8um 122.18um 22.7um 123.18um
 paint ndiff
-box 20.94um 115.16um 21.11um 116.04um
+box 20.94um 122.24um 21.11um 123.12um
 paint ndc
-box 20.94um 115.08um 21.11um 116.12um
+box 20.94um 122.16um 21.11um 123.2um
 paint li
-box 22.39um 115.16um 22.56um 116.04um
+box 22.39um 122.24um 22.56um 123.12um
 paint ndc
-box 22.39um 115.08um 22.56um 116.12um
+box 22.39um 122.16um 22.56um 123.2um
 paint li
-box 22.39um 114.6um 22.56um 115.16um
+box 22.39um 121.68um 22.56um 122.24um
 paint li
-box 21.25um 115.1um 22.25um 116.1um
+box 21.25um 122.18um 22.25um 123.18um
 paint nfet
-box 21.25um 114.95um 22.25um 115.1um
+box 21.25um 122.03um 22.25um 122.18um
 paint poly
-box 21.25um 116.1um 22.25um 116.4um
+box 21.25um 123.18um 22.25um 123.48um
 paint poly
-box 21.25um 116.4um 22.25um 116.9um
+box 21.25um 123.48um 22.25um 123.98um
 paint poly
-box 21.665um 116.565um 21.835um 116.735um
+box 21.665um 123.645um 21.835um 123.815um
 paint pc
-box 21.585um 116.565um 21.915um 116.735um
+box 21.585um 123.645um 21.915um 123.815um
 paint li
-box 23.5um 115.1um 25.4um 116.1um
+box 23.5um 122.18um 25.4um 123.18um
 paint ndiff
-box 23.64um 115.16um 23.81um 116.04um
+box 23.64um 122.24um 23.81um 123.12um
 paint ndc
-box 23.64um 115.08um 23.81um 116.12um
+box 23.64um 122.16um 23.81um 123.2um
 paint li
-box 25.09um 115.16um 25.26um 116.04um
+box 25.09um 122.24um 25.26um 123.12um
 paint ndc
-box 25.09um 115.08um 25.26um 116.12um
+box 25.09um 122.16um 25.26um 123.2um
 paint li
-box 25.09um 114.6um 25.26um 115.16um
+box 25.09um 121.68um 25.26um 122.24um
 paint li
-box 23.95um 115.1um 24.95um 116.1um
+box 23.95um 122.18um 24.95um 123.18um
 paint nfet
-box 23.95um 114.95um 24.95um 115.1um
+box 23.95um 122.03um 24.95um 122.18um
 paint poly
-box 23.95um 116.1um 24.95um 116.4um
+box 23.95um 123.18um 24.95um 123.48um
 paint poly
-box 23.95um 116.4um 24.95um 116.9um
+box 23.95um 123.48um 24.95um 123.98um
 paint poly
-box 24.365um 116.565um 24.535um 116.735um
+box 24.365um 123.645um 24.535um 123.815um
 paint pc
-box 24.285um 116.565um 24.615um 116.735um
+box 24.285um 123.645um 24.615um 123.815um
 paint li
-box 26.2um 115.1um 28.1um 116.1um
+box 26.2um 122.18um 28.1um 123.18um
 paint ndiff
-box 26.34um 115.16um 26.51um 116.04um
+box 26.34um 122.24um 26.51um 123.12um
 paint ndc
-box 26.34um 115.08um 26.51um 116.12um
+box 26.34um 122.16um 26.51um 123.2um
 paint li
-box 27.79um 115.16um 27.96um 116.04um
+box 27.79um 122.24um 27.96um 123.12um
 paint ndc
-box 27.79um 115.08um 27.96um 116.12um
+box 27.79um 122.16um 27.96um 123.2um
 paint li
-box 27.79um 114.6um 27.96um 115.16um
+box 27.79um 121.68um 27.96um 122.24um
 paint li
-box 26.65um 115.1um 27.65um 116.1um
+box 26.65um 122.18um 27.65um 123.18um
 paint nfet
-box 26.65um 114.95um 27.65um 115.1um
+box 26.65um 122.03um 27.65um 122.18um
 paint poly
-box 26.65um 116.1um 27.65um 116.4um
+box 26.65um 123.18um 27.65um 123.48um
 paint poly
-box 26.65um 116.4um 27.65um 116.9um
+box 26.65um 123.48um 27.65um 123.98um
 paint poly
-box 27.065um 116.565um 27.235um 116.735um
+box 27.065um 123.645um 27.235um 123.815um
 paint pc
-box 26.985um 116.565um 27.315um 116.735um
+box 26.985um 123.645um 27.315um 123.815um
 paint li
-box 28.9um 115.1um 30.8um 116.1um
+box 28.9um 122.18um 30.8um 123.18um
 paint ndiff
-box 29.04um 115.16um 29.21um 116.04um
+box 29.04um 122.24um 29.21um 123.12um
 paint ndc
-box 29.04um 115.08um 29.21um 116.12um
+box 29.04um 122.16um 29.21um 123.2um
 paint li
-box 30.49um 115.16um 30.66um 116.04um
+box 30.49um 122.24um 30.66um 123.12um
 paint ndc
-box 30.49um 115.08um 30.66um 116.12um
+box 30.49um 122.16um 30.66um 123.2um
 paint li
-box 30.49um 114.6um 30.66um 115.16um
+box 30.49um 121.68um 30.66um 122.24um
 paint li
-box 29.35um 115.1um 30.35um 116.1um
+box 29.35um 122.18um 30.35um 123.18um
 paint nfet
-box 29.35um 114.95um 30.35um 115.1um
+box 29.35um 122.03um 30.35um 122.18um
 paint poly
-box 29.35um 116.1um 30.35um 116.4um
+box 29.35um 123.18um 30.35um 123.48um
 paint poly
-box 29.35um 116.4um 30.35um 116.9um
+box 29.35um 123.48um 30.35um 123.98um
 paint poly
-box 29.765um 116.565um 29.935um 116.735um
+box 29.765um 123.645um 29.935um 123.815um
 paint pc
-box 29.685um 116.565um 30.015um 116.735um
+box 29.685um 123.645um 30.015um 123.815um
 paint li
-box 31.6um 115.1um 33.5um 116.1um
+box 31.6um 122.18um 33.5um 123.18um
 paint ndiff
-box 31.74um 115.16um 31.91um 116.04um
+box 31.74um 122.24um 31.91um 123.12um
 paint ndc
-box 31.74um 115.08um 31.91um 116.12um
+box 31.74um 122.16um 31.91um 123.2um
 paint li
-box 33.19um 115.16um 33.36um 116.04um
+box 33.19um 122.24um 33.36um 123.12um
 paint ndc
-box 33.19um 115.08um 33.36um 116.12um
+box 33.19um 122.16um 33.36um 123.2um
 paint li
-box 33.19um 114.6um 33.36um 115.16um
+box 33.19um 121.68um 33.36um 122.24um
 paint li
-box 32.05um 115.1um 33.05um 116.1um
+box 32.05um 122.18um 33.05um 123.18um
 paint nfet
-box 32.05um 114.95um 33.05um 115.1um
+box 32.05um 122.03um 33.05um 122.18um
 paint poly
-box 32.05um 116.1um 33.05um 116.4um
+box 32.05um 123.18um 33.05um 123.48um
 paint poly
-box 32.05um 116.4um 33.05um 116.9um
+box 32.05um 123.48um 33.05um 123.98um
 paint poly
-box 32.465um 116.565um 32.635um 116.735um
+box 32.465um 123.645um 32.635um 123.815um
 paint pc
-box 32.385um 116.565um 32.715um 116.735um
+box 32.385um 123.645um 32.715um 123.815um
 paint li
-box 34.3um 115.1um 39.2um 115.52um
+box 34.3um 122.18um 39.2um 122.6um
 paint ndiff
-box 34.44um 115.16um 34.61um 115.46um
+box 34.44um 122.24um 34.61um 122.54um
 paint ndc
-box 34.44um 115.08um 34.61um 115.54um
+box 34.44um 122.16um 34.61um 122.62um
 paint li
-box 38.89um 115.16um 39.06um 115.46um
+box 38.89um 122.24um 39.06um 122.54um
 paint ndc
-box 38.89um 115.08um 39.06um 115.54um
+box 38.89um 122.16um 39.06um 122.62um
 paint li
-box 34.75um 115.1um 38.75um 115.52um
+box 34.75um 122.18um 38.75um 122.6um
 paint nfetlvt
-box 34.75um 114.95um 38.75um 115.1um
+box 34.75um 122.03um 38.75um 122.18um
 paint poly
-box 34.75um 115.52um 38.75um 115.82um
+box 34.75um 122.6um 38.75um 122.9um
 paint poly
-box 34.75um 115.82um 38.75um 116.32um
+box 34.75um 122.9um 38.75um 123.4um
 paint poly
-box 36.665um 115.985um 36.835um 116.155um
+box 36.665um 123.065um 36.835um 123.235um
 paint pc
-box 36.585um 115.985um 36.915um 116.155um
+box 36.585um 123.065um 36.915um 123.235um
 paint li
-box 40um 115.1um 44.9um 115.52um
+box 40um 122.18um 44.9um 122.6um
 paint ndiff
-box 40.14um 115.16um 40.31um 115.46um
+box 40.14um 122.24um 40.31um 122.54um
 paint ndc
-box 40.14um 115.08um 40.31um 115.54um
+box 40.14um 122.16um 40.31um 122.62um
 paint li
-box 44.59um 115.16um 44.76um 115.46um
+box 44.59um 122.24um 44.76um 122.54um
 paint ndc
-box 44.59um 115.08um 44.76um 115.54um
+box 44.59um 122.16um 44.76um 122.62um
 paint li
-box 40.45um 115.1um 44.45um 115.52um
+box 40.45um 122.18um 44.45um 122.6um
 paint nfetlvt
-box 40.45um 114.95um 44.45um 115.1um
+box 40.45um 122.03um 44.45um 122.18um
 paint poly
-box 40.45um 115.52um 44.45um 115.82um
+box 40.45um 122.6um 44.45um 122.9um
 paint poly
-box 40.45um 115.82um 44.45um 116.32um
+box 40.45um 122.9um 44.45um 123.4um
 paint poly
-box 42.365um 115.985um 42.535um 116.155um
+box 42.365um 123.065um 42.535um 123.235um
 paint pc
-box 42.285um 115.985um 42.615um 116.155um
+box 42.285um 123.065um 42.615um 123.235um
 paint li
-box 45.7um 115.1um 50.6um 115.52um
+box 45.7um 122.18um 50.6um 122.6um
 paint ndiff
-box 45.84um 115.16um 46.01um 115.46um
+box 45.84um 122.24um 46.01um 122.54um
 paint ndc
-box 45.84um 115.08um 46.01um 115.54um
+box 45.84um 122.16um 46.01um 122.62um
 paint li
-box 50.29um 115.16um 50.46um 115.46um
+box 50.29um 122.24um 50.46um 122.54um
 paint ndc
-box 50.29um 115.08um 50.46um 115.54um
+box 50.29um 122.16um 50.46um 122.62um
 paint li
-box 46.15um 115.1um 50.15um 115.52um
+box 46.15um 122.18um 50.15um 122.6um
 paint nfetlvt
-box 46.15um 114.95um 50.15um 115.1um
+box 46.15um 122.03um 50.15um 122.18um
 paint poly
-box 46.15um 115.52um 50.15um 115.82um
+box 46.15um 122.6um 50.15um 122.9um
 paint poly
-box 46.15um 115.82um 50.15um 116.32um
+box 46.15um 122.9um 50.15um 123.4um
 paint poly
-box 48.065um 115.985um 48.235um 116.155um
+box 48.065um 123.065um 48.235um 123.235um
 paint pc
-box 47.985um 115.985um 48.315um 116.155um
+box 47.985um 123.065um 48.315um 123.235um
 paint li
-box 51.4um 115.1um 53.3um 115.52um
+box 51.4um 122.18um 53.3um 122.6um
 paint ndiff
-box 51.54um 115.16um 51.71um 115.46um
+box 51.54um 122.24um 51.71um 122.54um
 paint ndc
-box 51.54um 115.08um 51.71um 115.54um
+box 51.54um 122.16um 51.71um 122.62um
 paint li
-box 52.99um 115.16um 53.16um 115.46um
+box 52.99um 122.24um 53.16um 122.54um
 paint ndc
-box 52.99um 115.08um 53.16um 115.54um
+box 52.99um 122.16um 53.16um 122.62um
 paint li
-box 52.99um 114.6um 53.16um 115.16um
+box 52.99um 121.68um 53.16um 122.24um
 paint li
-box 51.85um 115.1um 52.85um 115.52um
+box 51.85um 122.18um 52.85um 122.6um
 paint nfet
-box 51.85um 114.95um 52.85um 115.1um
+box 51.85um 122.03um 52.85um 122.18um
 paint poly
-box 51.85um 115.52um 52.85um 115.82um
+box 51.85um 122.6um 52.85um 122.9um
 paint poly
-box 51.85um 115.82um 52.85um 116.32um
+box 51.85um 122.9um 52.85um 123.4um
 paint poly
-box 52.265um 115.985um 52.435um 116.155um
+box 52.265um 123.065um 52.435um 123.235um
 paint pc
-box 52.185um 115.985um 52.515um 116.155um
+box 52.185um 123.065um 52.515um 123.235um
 paint li
-box 54.1um 115.1um 75um 119.1um
+box 54.1um 122.18um 75um 126.18um
 paint ndiff
-box 54.24um 115.16um 54.41um 119.04um
+box 54.24um 122.24um 54.41um 126.12um
 paint ndc
-box 54.24um 115.08um 54.41um 119.12um
+box 54.24um 122.16um 54.41um 126.2um
 paint li
-box 54.24um 114.6um 54.41um 115.16um
+box 54.24um 121.68um 54.41um 122.24um
 paint li
-box 74.69um 115.16um 74.86um 119.04um
+box 74.69um 122.24um 74.86um 126.12um
 paint ndc
-box 74.69um 115.08um 74.86um 119.12um
+box 74.69um 122.16um 74.86um 126.2um
 paint li
-box 74.69um 114.6um 74.86um 115.16um
+box 74.69um 121.68um 74.86um 122.24um
 paint li
-box 54.55um 115.1um 74.55um 119.1um
+box 54.55um 122.18um 74.55um 126.18um
 paint nfet
-box 54.55um 114.95um 74.55um 115.1um
+box 54.55um 122.03um 74.55um 122.18um
 paint poly
-box 54.55um 119.1um 74.55um 119.4um
+box 54.55um 126.18um 74.55um 126.48um
 paint poly
-box 54.55um 119.4um 74.55um 119.9um
+box 54.55um 126.48um 74.55um 126.98um
 paint poly
-box 64.465um 119.565um 64.635um 119.735um
+box 64.465um 126.645um 64.635um 126.815um
 paint pc
-box 64.385um 119.565um 64.715um 119.735um
+box 64.385um 126.645um 64.715um 126.815um
 paint li
-box 75.8um 115.1um 96.7um 119.1um
+box 75.8um 122.18um 96.7um 126.18um
 paint ndiff
-box 75.94um 115.16um 76.11um 119.04um
+box 75.94um 122.24um 76.11um 126.12um
 paint ndc
-box 75.94um 115.08um 76.11um 119.12um
+box 75.94um 122.16um 76.11um 126.2um
 paint li
-box 75.94um 114.6um 76.11um 115.16um
+box 75.94um 121.68um 76.11um 122.24um
 paint li
-box 96.39um 115.16um 96.56um 119.04um
+box 96.39um 122.24um 96.56um 126.12um
 paint ndc
-box 96.39um 115.08um 96.56um 119.12um
+box 96.39um 122.16um 96.56um 126.2um
 paint li
-box 96.39um 114.6um 96.56um 115.16um
+box 96.39um 121.68um 96.56um 122.24um
 paint li
-box 76.25um 115.1um 96.25um 119.1um
+box 76.25um 122.18um 96.25um 126.18um
 paint nfet
-box 76.25um 114.95um 96.25um 115.1um
+box 76.25um 122.03um 96.25um 122.18um
 paint poly
-box 76.25um 119.1um 96.25um 119.4um
+box 76.25um 126.18um 96.25um 126.48um
 paint poly
-box 76.25um 119.4um 96.25um 119.9um
+box 76.25um 126.48um 96.25um 126.98um
 paint poly
-box 86.165um 119.565um 86.335um 119.735um
+box 86.165um 126.645um 86.335um 126.815um
 paint pc
-box 86.085um 119.565um 86.415um 119.735um
+box 86.085um 126.645um 86.415um 126.815um
 paint li
-box 86.165um 119.65um 86.335um 132.39um
+box 86.165um 126.73um 86.335um 139.47um
 paint li
-box 2.34um 115.87um 2.51um 116.04um
+box 2.34um 122.95um 2.51um 123.12um
 paint mcon
-box 2.265um 115.81um 2.585um 126.265um
+box 2.265um 122.89um 2.585um 133.345um
 paint m1
-box 2.265um 125.9um 2.585um 126.34um
+box 2.265um 132.98um 2.585um 133.42um
 paint m1
-box 2.205um 125.96um 2.645um 126.28um
+box 2.205um 133.04um 2.645um 133.36um
 paint m2
-box 2.295um 125.99um 2.555um 126.25um
+box 2.295um 133.07um 2.555um 133.33um
 paint via1
-box 2.815um 116.565um 2.985um 116.735um
+box 2.815um 123.645um 2.985um 123.815um
 paint mcon
-box 2.74um 116.505um 3.06um 123.385um
+box 2.74um 123.585um 3.06um 130.465um
 paint m1
-box 2.74um 123.02um 3.06um 123.46um
+box 2.74um 130.1um 3.06um 130.54um
 paint m1
-box 2.68um 123.08um 3.12um 123.4um
+box 2.68um 130.16um 3.12um 130.48um
 paint m2
-box 2.77um 123.11um 3.03um 123.37um
+box 2.77um 130.19um 3.03um 130.45um
 paint via1
-box 4.54um 115.87um 4.71um 116.04um
+box 4.54um 122.95um 4.71um 123.12um
 paint mcon
-box 4.465um 115.81um 4.785um 126.745um
+box 4.465um 122.89um 4.785um 133.825um
 paint m1
-box 4.465um 126.38um 4.785um 126.82um
+box 4.465um 133.46um 4.785um 133.9um
 paint m1
-box 4.405um 126.44um 4.845um 126.76um
+box 4.405um 133.52um 4.845um 133.84um
 paint m2
-box 4.495um 126.47um 4.755um 126.73um
+box 4.495um 133.55um 4.755um 133.81um
 paint via1
-box 5.49um 115.87um 5.66um 116.04um
+box 5.49um 122.95um 5.66um 123.12um
 paint mcon
-box 5.415um 115.81um 5.735um 126.265um
+box 5.415um 122.89um 5.735um 133.345um
 paint m1
-box 5.415um 125.9um 5.735um 126.34um
+box 5.415um 132.98um 5.735um 133.42um
 paint m1
-box 5.355um 125.96um 5.795um 126.28um
+box 5.355um 133.04um 5.795um 133.36um
 paint m2
-box 5.445um 125.99um 5.705um 126.25um
+box 5.445um 133.07um 5.705um 133.33um
 paint via1
-box 5.015um 116.565um 5.185um 116.735um
+box 5.015um 123.645um 5.185um 123.815um
 paint mcon
-box 4.94um 116.505um 5.26um 123.865um
+box 4.94um 123.585um 5.26um 130.945um
 paint m1
-box 4.94um 123.5um 5.26um 123.94um
+box 4.94um 130.58um 5.26um 131.02um
 paint m1
-box 4.88um 123.56um 5.32um 123.88um
+box 4.88um 130.64um 5.32um 130.96um
 paint m2
-box 4.97um 123.59um 5.23um 123.85um
+box 4.97um 130.67um 5.23um 130.93um
 paint via1
-box 6.74um 115.87um 6.91um 116.04um
+box 6.74um 122.95um 6.91um 123.12um
 paint mcon
-box 6.665um 115.81um 6.985um 127.225um
+box 6.665um 122.89um 6.985um 134.305um
 paint m1
-box 6.665um 126.86um 6.985um 127.3um
+box 6.665um 133.94um 6.985um 134.38um
 paint m1
-box 6.605um 126.92um 7.045um 127.24um
+box 6.605um 134um 7.045um 134.32um
 paint m2
-box 6.695um 126.95um 6.955um 127.21um
+box 6.695um 134.03um 6.955um 134.29um
 paint via1
-box 7.69um 115.87um 7.86um 116.04um
+box 7.69um 122.95um 7.86um 123.12um
 paint mcon
-box 7.615um 115.81um 7.935um 126.745um
+box 7.615um 122.89um 7.935um 133.825um
 paint m1
-box 7.615um 126.38um 7.935um 126.82um
+box 7.615um 133.46um 7.935um 133.9um
 paint m1
-box 7.555um 126.44um 7.995um 126.76um
+box 7.555um 133.52um 7.995um 133.84um
 paint m2
-box 7.645um 126.47um 7.905um 126.73um
+box 7.645um 133.55um 7.905um 133.81um
 paint via1
-box 7.215um 116.565um 7.385um 116.735um
+box 7.215um 123.645um 7.385um 123.815um
 paint mcon
-box 7.14um 116.505um 7.46um 124.345um
+box 7.14um 123.585um 7.46um 131.425um
 paint m1
-box 7.14um 123.98um 7.46um 124.42um
+box 7.14um 131.06um 7.46um 131.5um
 paint m1
-box 7.08um 124.04um 7.52um 124.36um
+box 7.08um 131.12um 7.52um 131.44um
 paint m2
-box 7.17um 124.07um 7.43um 124.33um
+box 7.17um 131.15um 7.43um 131.41um
 paint via1
-box 8.94um 115.87um 9.11um 116.04um
+box 8.94um 122.95um 9.11um 123.12um
 paint mcon
-box 8.865um 115.81um 9.185um 127.705um
+box 8.865um 122.89um 9.185um 134.785um
 paint m1
-box 8.865um 127.34um 9.185um 127.78um
+box 8.865um 134.42um 9.185um 134.86um
 paint m1
-box 8.805um 127.4um 9.245um 127.72um
+box 8.805um 134.48um 9.245um 134.8um
 paint m2
-box 8.895um 127.43um 9.155um 127.69um
+box 8.895um 134.51um 9.155um 134.77um
 paint via1
-box 9.89um 115.87um 10.06um 116.04um
+box 9.89um 122.95um 10.06um 123.12um
 paint mcon
-box 9.815um 115.81um 10.135um 127.225um
+box 9.815um 122.89um 10.135um 134.305um
 paint m1
-box 9.815um 126.86um 10.135um 127.3um
+box 9.815um 133.94um 10.135um 134.38um
 paint m1
-box 9.755um 126.92um 10.195um 127.24um
+box 9.755um 134um 10.195um 134.32um
 paint m2
-box 9.845um 126.95um 10.105um 127.21um
+box 9.845um 134.03um 10.105um 134.29um
 paint via1
-box 9.415um 116.565um 9.585um 116.735um
+box 9.415um 123.645um 9.585um 123.815um
 paint mcon
-box 9.34um 116.505um 9.66um 124.825um
+box 9.34um 123.585um 9.66um 131.905um
 paint m1
-box 9.34um 124.46um 9.66um 124.9um
+box 9.34um 131.54um 9.66um 131.98um
 paint m1
-box 9.28um 124.52um 9.72um 124.84um
+box 9.28um 131.6um 9.72um 131.92um
 paint m2
-box 9.37um 124.55um 9.63um 124.81um
+box 9.37um 131.63um 9.63um 131.89um
 paint via1
-box 11.14um 115.87um 11.31um 116.04um
+box 11.14um 122.95um 11.31um 123.12um
 paint mcon
-box 11.065um 115.81um 11.385um 128.185um
+box 11.065um 122.89um 11.385um 135.265um
 paint m1
-box 11.065um 127.82um 11.385um 128.26um
+box 11.065um 134.9um 11.385um 135.34um
 paint m1
-box 11.005um 127.88um 11.445um 128.2um
+box 11.005um 134.96um 11.445um 135.28um
 paint m2
-box 11.095um 127.91um 11.355um 128.17um
+box 11.095um 134.99um 11.355um 135.25um
 paint via1
-box 12.09um 115.87um 12.26um 116.04um
+box 12.09um 122.95um 12.26um 123.12um
 paint mcon
-box 12.015um 115.81um 12.335um 127.705um
+box 12.015um 122.89um 12.335um 134.785um
 paint m1
-box 12.015um 127.34um 12.335um 127.78um
+box 12.015um 134.42um 12.335um 134.86um
 paint m1
-box 11.955um 127.4um 12.395um 127.72um
+box 11.955um 134.48um 12.395um 134.8um
 paint m2
-box 12.045um 127.43um 12.305um 127.69um
+box 12.045um 134.51um 12.305um 134.77um
 paint via1
-box 11.615um 116.565um 11.785um 116.735um
+box 11.615um 123.645um 11.785um 123.815um
 paint mcon
-box 11.54um 116.505um 11.86um 125.305um
+box 11.54um 123.585um 11.86um 132.385um
 paint m1
-box 11.54um 124.94um 11.86um 125.38um
+box 11.54um 132.02um 11.86um 132.46um
 paint m1
-box 11.48um 125um 11.92um 125.32um
+box 11.48um 132.08um 11.92um 132.4um
 paint m2
-box 11.57um 125.03um 11.83um 125.29um
+box 11.57um 132.11um 11.83um 132.37um
 paint via1
-box 13.34um 115.87um 13.51um 116.04um
+box 13.34um 122.95um 13.51um 123.12um
 paint mcon
-box 13.265um 115.81um 13.585um 128.665um
+box 13.265um 122.89um 13.585um 135.745um
 paint m1
-box 13.265um 128.3um 13.585um 128.74um
+box 13.265um 135.38um 13.585um 135.82um
 paint m1
-box 13.205um 128.36um 13.645um 128.68um
+box 13.205um 135.44um 13.645um 135.76um
 paint m2
-box 13.295um 128.39um 13.555um 128.65um
+box 13.295um 135.47um 13.555um 135.73um
 paint via1
-box 14.29um 115.87um 14.46um 116.04um
+box 14.29um 122.95um 14.46um 123.12um
 paint mcon
-box 14.215um 115.81um 14.535um 128.185um
+box 14.215um 122.89um 14.535um 135.265um
 paint m1
-box 14.215um 127.82um 14.535um 128.26um
+box 14.215um 134.9um 14.535um 135.34um
 paint m1
-box 14.155um 127.88um 14.595um 128.2um
+box 14.155um 134.96um 14.595um 135.28um
 paint m2
-box 14.245um 127.91um 14.505um 128.17um
+box 14.245um 134.99um 14.505um 135.25um
 paint via1
-box 13.815um 116.565um 13.985um 116.735um
+box 13.815um 123.645um 13.985um 123.815um
 paint mcon
-box 13.74um 116.505um 14.06um 125.785um
+box 13.74um 123.585um 14.06um 132.865um
 paint m1
-box 13.74um 125.42um 14.06um 125.86um
+box 13.74um 132.5um 14.06um 132.94um
 paint m1
-box 13.68um 125.48um 14.12um 125.8um
+box 13.68um 132.56um 14.12um 132.88um
 paint m2
-box 13.77um 125.51um 14.03um 125.77um
+box 13.77um 132.59um 14.03um 132.85um
 paint via1
-box 15.54um 115.87um 15.71um 116.04um
+box 15.54um 122.95um 15.71um 123.12um
 paint mcon
-box 15.465um 115.81um 15.785um 123.385um
+box 15.465um 122.89um 15.785um 130.465um
 paint m1
-box 15.465um 123.02um 15.785um 123.46um
+box 15.465um 130.1um 15.785um 130.54um
 paint m1
-box 15.405um 123.08um 15.845um 123.4um
+box 15.405um 130.16um 15.845um 130.48um
 paint m2
-box 15.495um 123.11um 15.755um 123.37um
+box 15.495um 130.19um 15.755um 130.45um
 paint via1
-box 16.265um 116.565um 16.435um 116.735um
+box 16.265um 123.645um 16.435um 123.815um
 paint mcon
-box 16.19um 116.505um 16.51um 129.145um
+box 16.19um 123.585um 16.51um 136.225um
 paint m1
-box 16.19um 128.78um 16.51um 129.22um
+box 16.19um 135.86um 16.51um 136.3um
 paint m1
-box 16.13um 128.84um 16.57um 129.16um
+box 16.13um 135.92um 16.57um 136.24um
 paint m2
-box 16.22um 128.87um 16.48um 129.13um
+box 16.22um 135.95um 16.48um 136.21um
 paint via1
-box 18.24um 115.87um 18.41um 116.04um
+box 18.24um 122.95um 18.41um 123.12um
 paint mcon
-box 18.165um 115.81um 18.485um 123.865um
+box 18.165um 122.89um 18.485um 130.945um
 paint m1
-box 18.165um 123.5um 18.485um 123.94um
+box 18.165um 130.58um 18.485um 131.02um
 paint m1
-box 18.105um 123.56um 18.545um 123.88um
+box 18.105um 130.64um 18.545um 130.96um
 paint m2
-box 18.195um 123.59um 18.455um 123.85um
+box 18.195um 130.67um 18.455um 130.93um
 paint via1
-box 18.965um 116.565um 19.135um 116.735um
+box 18.965um 123.645um 19.135um 123.815um
 paint mcon
-box 18.89um 116.505um 19.21um 129.625um
+box 18.89um 123.585um 19.21um 136.705um
 paint m1
-box 18.89um 129.26um 19.21um 129.7um
+box 18.89um 136.34um 19.21um 136.78um
 paint m1
-box 18.83um 129.32um 19.27um 129.64um
+box 18.83um 136.4um 19.27um 136.72um
 paint m2
-box 18.92um 129.35um 19.18um 129.61um
+box 18.92um 136.43um 19.18um 136.69um
 paint via1
-box 20.94um 115.87um 21.11um 116.04um
+box 20.94um 122.95um 21.11um 123.12um
 paint mcon
-box 20.865um 115.81um 21.185um 124.345um
+box 20.865um 122.89um 21.185um 131.425um
 paint m1
-box 20.865um 123.98um 21.185um 124.42um
+box 20.865um 131.06um 21.185um 131.5um
 paint m1
-box 20.805um 124.04um 21.245um 124.36um
+box 20.805um 131.12um 21.245um 131.44um
 paint m2
-box 20.895um 124.07um 21.155um 124.33um
+box 20.895um 131.15um 21.155um 131.41um
 paint via1
-box 21.665um 116.565um 21.835um 116.735um
+box 21.665um 123.645um 21.835um 123.815um
 paint mcon
-box 21.59um 116.505um 21.91um 130.105um
+box 21.59um 123.585um 21.91um 137.185um
 paint m1
-box 21.59um 129.74um 21.91um 130.18um
+box 21.59um 136.82um 21.91um 137.26um
 paint m1
-box 21.53um 129.8um 21.97um 130.12um
+box 21.53um 136.88um 21.97um 137.2um
 paint m2
-box 21.62um 129.83um 21.88um 130.09um
+box 21.62um 136.91um 21.88um 137.17um
 paint via1
-box 23.64um 115.87um 23.81um 116.04um
+box 23.64um 122.95um 23.81um 123.12um
 paint mcon
-box 23.565um 115.81um 23.885um 124.825um
+box 23.565um 122.89um 23.885um 131.905um
 paint m1
-box 23.565um 124.46um 23.885um 124.9um
+box 23.565um 131.54um 23.885um 131.98um
 paint m1
-box 23.505um 124.52um 23.945um 124.84um
+box 23.505um 131.6um 23.945um 131.92um
 paint m2
-box 23.595um 124.55um 23.855um 124.81um
+box 23.595um 131.63um 23.855um 131.89um
 paint via1
-box 24.365um 116.565um 24.535um 116.735um
+box 24.365um 123.645um 24.535um 123.815um
 paint mcon
-box 24.29um 116.505um 24.61um 130.585um
+box 24.29um 123.585um 24.61um 137.665um
 paint m1
-box 24.29um 130.22um 24.61um 130.66um
+box 24.29um 137.3um 24.61um 137.74um
 paint m1
-box 24.23um 130.28um 24.67um 130.6um
+box 24.23um 137.36um 24.67um 137.68um
 paint m2
-box 24.32um 130.31um 24.58um 130.57um
+box 24.32um 137.39um 24.58um 137.65um
 paint via1
-box 26.34um 115.87um 26.51um 116.04um
+box 26.34um 122.95um 26.51um 123.12um
 paint mcon
-box 26.265um 115.81um 26.585um 125.305um
+box 26.265um 122.89um 26.585um 132.385um
 paint m1
-box 26.265um 124.94um 26.585um 125.38um
+box 26.265um 132.02um 26.585um 132.46um
 paint m1
-box 26.205um 125um 26.645um 125.32um
+box 26.205um 132.08um 26.645um 132.4um
 paint m2
-box 26.295um 125.03um 26.555um 125.29um
+box 26.295um 132.11um 26.555um 132.37um
 paint via1
-box 27.065um 116.565um 27.235um 116.735um
+box 27.065um 123.645um 27.235um 123.815um
 paint mcon
-box 26.99um 116.505um 27.31um 131.065um
+box 26.99um 123.585um 27.31um 138.145um
 paint m1
-box 26.99um 130.7um 27.31um 131.14um
+box 26.99um 137.78um 27.31um 138.22um
 paint m1
-box 26.93um 130.76um 27.37um 131.08um
+box 26.93um 137.84um 27.37um 138.16um
 paint m2
-box 27.02um 130.79um 27.28um 131.05um
+box 27.02um 137.87um 27.28um 138.13um
 paint via1
-box 29.04um 115.87um 29.21um 116.04um
+box 29.04um 122.95um 29.21um 123.12um
 paint mcon
-box 28.965um 115.81um 29.285um 125.785um
+box 28.965um 122.89um 29.285um 132.865um
 paint m1
-box 28.965um 125.42um 29.285um 125.86um
+box 28.965um 132.5um 29.285um 132.94um
 paint m1
-box 28.905um 125.48um 29.345um 125.8um
+box 28.905um 132.56um 29.345um 132.88um
 paint m2
-box 28.995um 125.51um 29.255um 125.77um
+box 28.995um 132.59um 29.255um 132.85um
 paint via1
-box 29.765um 116.565um 29.935um 116.735um
+box 29.765um 123.645um 29.935um 123.815um
 paint mcon
-box 29.69um 116.505um 30.01um 131.545um
+box 29.69um 123.585um 30.01um 138.625um
 paint m1
-box 29.69um 131.18um 30.01um 131.62um
+box 29.69um 138.26um 30.01um 138.7um
 paint m1
-box 29.63um 131.24um 30.07um 131.56um
+box 29.63um 138.32um 30.07um 138.64um
 paint m2
-box 29.72um 131.27um 29.98um 131.53um
+box 29.72um 138.35um 29.98um 138.61um
 paint via1
-box 31.74um 115.87um 31.91um 116.04um
+box 31.74um 122.95um 31.91um 123.12um
 paint mcon
-box 31.665um 115.81um 31.985um 121.945um
+box 31.665um 122.89um 31.985um 129.025um
 paint m1
-box 31.665um 121.58um 31.985um 122.02um
+box 31.665um 128.66um 31.985um 129.1um
 paint m1
-box 31.605um 121.64um 32.045um 121.96um
+box 31.605um 128.72um 32.045um 129.04um
 paint m2
-box 31.695um 121.67um 31.955um 121.93um
+box 31.695um 128.75um 31.955um 129.01um
 paint via1
-box 32.465um 116.565um 32.635um 116.735um
+box 32.465um 123.645um 32.635um 123.815um
 paint mcon
-box 32.39um 116.505um 32.71um 132.025um
+box 32.39um 123.585um 32.71um 139.105um
 paint m1
-box 32.39um 131.66um 32.71um 132.1um
+box 32.39um 138.74um 32.71um 139.18um
 paint m1
-box 32.33um 131.72um 32.77um 132.04um
+box 32.33um 138.8um 32.77um 139.12um
 paint m2
-box 32.42um 131.75um 32.68um 132.01um
+box 32.42um 138.83um 32.68um 139.09um
 paint via1
-box 34.44um 115.29um 34.61um 115.46um
+box 34.44um 122.37um 34.61um 122.54um
 paint mcon
-box 34.365um 115.23um 34.685um 122.425um
+box 34.365um 122.31um 34.685um 129.505um
 paint m1
-box 34.365um 122.06um 34.685um 122.5um
+box 34.365um 129.14um 34.685um 129.58um
 paint m1
-box 34.305um 122.12um 34.745um 122.44um
+box 34.305um 129.2um 34.745um 129.52um
 paint m2
-box 34.395um 122.15um 34.655um 122.41um
+box 34.395um 129.23um 34.655um 129.49um
 paint via1
-box 38.89um 115.29um 39.06um 115.46um
+box 38.89um 122.37um 39.06um 122.54um
 paint mcon
-box 38.815um 115.23um 39.135um 121.465um
+box 38.815um 122.31um 39.135um 128.545um
 paint m1
-box 38.815um 121.1um 39.135um 121.54um
+box 38.815um 128.18um 39.135um 128.62um
 paint m1
-box 38.755um 121.16um 39.195um 121.48um
+box 38.755um 128.24um 39.195um 128.56um
 paint m2
-box 38.845um 121.19um 39.105um 121.45um
+box 38.845um 128.27um 39.105um 128.53um
 paint via1
-box 36.665um 115.985um 36.835um 116.155um
+box 36.665um 123.065um 36.835um 123.235um
 paint mcon
-box 36.59um 115.925um 36.91um 121.945um
+box 36.59um 123.005um 36.91um 129.025um
 paint m1
-box 36.59um 121.58um 36.91um 122.02um
+box 36.59um 128.66um 36.91um 129.1um
 paint m1
-box 36.53um 121.64um 36.97um 121.96um
+box 36.53um 128.72um 36.97um 129.04um
 paint m2
-box 36.62um 121.67um 36.88um 121.93um
+box 36.62um 128.75um 36.88um 129.01um
 paint via1
-box 40.14um 115.29um 40.31um 115.46um
+box 40.14um 122.37um 40.31um 122.54um
 paint mcon
-box 40.065um 115.23um 40.385um 122.425um
+box 40.065um 122.31um 40.385um 129.505um
 paint m1
-box 40.065um 122.06um 40.385um 122.5um
+box 40.065um 129.14um 40.385um 129.58um
 paint m1
-box 40.005um 122.12um 40.445um 122.44um
+box 40.005um 129.2um 40.445um 129.52um
 paint m2
-box 40.095um 122.15um 40.355um 122.41um
+box 40.095um 129.23um 40.355um 129.49um
 paint via1
-box 44.59um 115.29um 44.76um 115.46um
+box 44.59um 122.37um 44.76um 122.54um
 paint mcon
-box 44.515um 115.23um 44.835um 120.985um
+box 44.515um 122.31um 44.835um 128.065um
 paint m1
-box 44.515um 120.62um 44.835um 121.06um
+box 44.515um 127.7um 44.835um 128.14um
 paint m1
-box 44.455um 120.68um 44.895um 121um
+box 44.455um 127.76um 44.895um 128.08um
 paint m2
-box 44.545um 120.71um 44.805um 120.97um
+box 44.545um 127.79um 44.805um 128.05um
 paint via1
-box 42.365um 115.985um 42.535um 116.155um
+box 42.365um 123.065um 42.535um 123.235um
 paint mcon
-box 42.29um 115.925um 42.61um 121.945um
+box 42.29um 123.005um 42.61um 129.025um
 paint m1
-box 42.29um 121.58um 42.61um 122.02um
+box 42.29um 128.66um 42.61um 129.1um
 paint m1
-box 42.23um 121.64um 42.67um 121.96um
+box 42.23um 128.72um 42.67um 129.04um
 paint m2
-box 42.32um 121.67um 42.58um 121.93um
+box 42.32um 128.75um 42.58um 129.01um
 paint via1
-box 45.84um 115.29um 46.01um 115.46um
+box 45.84um 122.37um 46.01um 122.54um
 paint mcon
-box 45.765um 115.23um 46.085um 122.425um
+box 45.765um 122.31um 46.085um 129.505um
 paint m1
-box 45.765um 122.06um 46.085um 122.5um
+box 45.765um 129.14um 46.085um 129.58um
 paint m1
-box 45.705um 122.12um 46.145um 122.44um
+box 45.705um 129.2um 46.145um 129.52um
 paint m2
-box 45.795um 122.15um 46.055um 122.41um
+box 45.795um 129.23um 46.055um 129.49um
 paint via1
-box 50.29um 115.29um 50.46um 115.46um
+box 50.29um 122.37um 50.46um 122.54um
 paint mcon
-box 50.215um 115.23um 50.535um 120.505um
+box 50.215um 122.31um 50.535um 127.585um
 paint m1
-box 50.215um 120.14um 50.535um 120.58um
+box 50.215um 127.22um 50.535um 127.66um
 paint m1
-box 50.155um 120.2um 50.595um 120.52um
+box 50.155um 127.28um 50.595um 127.6um
 paint m2
-box 50.245um 120.23um 50.505um 120.49um
+box 50.245um 127.31um 50.505um 127.57um
 paint via1
-box 48.065um 115.985um 48.235um 116.155um
+box 48.065um 123.065um 48.235um 123.235um
 paint mcon
-box 47.99um 115.925um 48.31um 121.945um
+box 47.99um 123.005um 48.31um 129.025um
 paint m1
-box 47.99um 121.58um 48.31um 122.02um
+box 47.99um 128.66um 48.31um 129.1um
 paint m1
-box 47.93um 121.64um 48.37um 121.96um
+box 47.93um 128.72um 48.37um 129.04um
 paint m2
-box 48.02um 121.67um 48.28um 121.93um
+box 48.02um 128.75um 48.28um 129.01um
 paint via1
-box 51.54um 115.29um 51.71um 115.46um
+box 51.54um 122.37um 51.71um 122.54um
 paint mcon
-box 51.465um 115.23um 51.785um 122.905um
+box 51.465um 122.31um 51.785um 129.985um
 paint m1
-box 51.465um 122.54um 51.785um 122.98um
+box 51.465um 129.62um 51.785um 130.06um
 paint m1
-box 51.405um 122.6um 51.845um 122.92um
+box 51.405um 129.68um 51.845um 130um
 paint m2
-box 51.495um 122.63um 51.755um 122.89um
+box 51.495um 129.71um 51.755um 129.97um
 paint via1
-box 52.265um 115.985um 52.435um 116.155um
+box 52.265um 123.065um 52.435um 123.235um
 paint mcon
-box 52.19um 115.925um 52.51um 121.945um
+box 52.19um 123.005um 52.51um 129.025um
 paint m1
-box 52.19um 121.58um 52.51um 122.02um
+box 52.19um 128.66um 52.51um 129.1um
 paint m1
-box 52.13um 121.64um 52.57um 121.96um
+box 52.13um 128.72um 52.57um 129.04um
 paint m2
-box 52.22um 121.67um 52.48um 121.93um
+box 52.22um 128.75um 52.48um 129.01um
 paint via1
-box 64.465um 119.565um 64.635um 119.735um
+box 64.465um 126.645um 64.635um 126.815um
 paint mcon
-box 64.39um 119.505um 64.71um 122.905um
+box 64.39um 126.585um 64.71um 129.985um
 paint m1
-box 64.39um 122.54um 64.71um 122.98um
+box 64.39um 129.62um 64.71um 130.06um
 paint m1
-box 64.33um 122.6um 64.77um 122.92um
+box 64.33um 129.68um 64.77um 130um
 paint m2
-box 64.42um 122.63um 64.68um 122.89um
+box 64.42um 129.71um 64.68um 129.97um
 paint via1
-box -1.4um 132.39um 172um 132.89um
+box -1.4um 139.47um 171.2um 139.97um
 paint psd
-box -1.4um 132.39um 172um 132.89um
+box -1.4um 139.47um 171.2um 139.97um
 paint li
-box -1.1um 132.555um 171.7um 132.725um
+box -1.1um 139.635um 170.9um 139.805um
 paint psc
-box 4.1um 133.39um 13.5um 137.39um
+box 3.7um 140.47um 13.1um 144.97um
 paint ndiff
-box 4.24um 133.45um 4.41um 137.33um
+box 3.84um 140.53um 4.01um 144.91um
 paint ndc
-box 4.24um 133.37um 4.41um 137.41um
+box 3.84um 140.45um 4.01um 144.99um
 paint li
-box 4.24um 132.89um 4.41um 133.45um
+box 3.84um 139.97um 4.01um 140.53um
 paint li
-box 13.19um 133.45um 13.36um 137.33um
+box 12.79um 140.53um 12.96um 144.91um
 paint ndc
-box 13.19um 133.37um 13.36um 137.41um
+box 12.79um 140.45um 12.96um 144.99um
 paint li
-box 13.19um 132.89um 13.36um 133.45um
+box 12.79um 139.97um 12.96um 140.53um
 paint li
-box 4.55um 133.39um 13.05um 137.39um
+box 4.15um 140.47um 12.65um 144.97um
 paint nfetlvt
-box 4.55um 133.24um 13.05um 133.39um
+box 4.15um 140.32um 12.65um 140.47um
 paint poly
-box 4.55um 137.39um 13.05um 137.69um
+box 4.15um 144.97um 12.65um 145.27um
 paint poly
-box 4.55um 137.69um 13.05um 138.19um
+box 4.15um 145.27um 12.65um 145.77um
 paint poly
-box 8.715um 137.855um 8.885um 138.025um
+box 8.315um 145.435um 8.485um 145.605um
 paint pc
-box 8.635um 137.855um 8.965um 138.025um
+box 8.235um 145.435um 8.565um 145.605um
 paint li
-box 8.715um 137.94um 8.885um 138.54um
+box 8.315um 145.52um 8.485um 146.12um
 paint li
-box 14.3um 133.39um 23.7um 137.39um
+box 13.9um 140.47um 23.3um 144.97um
 paint ndiff
-box 14.44um 133.45um 14.61um 137.33um
+box 14.04um 140.53um 14.21um 144.91um
 paint ndc
-box 14.44um 133.37um 14.61um 137.41um
+box 14.04um 140.45um 14.21um 144.99um
 paint li
-box 14.44um 132.89um 14.61um 133.45um
+box 14.04um 139.97um 14.21um 140.53um
 paint li
-box 23.39um 133.45um 23.56um 137.33um
+box 22.99um 140.53um 23.16um 144.91um
 paint ndc
-box 23.39um 133.37um 23.56um 137.41um
+box 22.99um 140.45um 23.16um 144.99um
 paint li
-box 23.39um 132.89um 23.56um 133.45um
+box 22.99um 139.97um 23.16um 140.53um
 paint li
-box 14.75um 133.39um 23.25um 137.39um
+box 14.35um 140.47um 22.85um 144.97um
 paint nfetlvt
-box 14.75um 133.24um 23.25um 133.39um
+box 14.35um 140.32um 22.85um 140.47um
 paint poly
-box 14.75um 137.39um 23.25um 137.69um
+box 14.35um 144.97um 22.85um 145.27um
 paint poly
-box 14.75um 137.69um 23.25um 138.19um
+box 14.35um 145.27um 22.85um 145.77um
 paint poly
-box 18.915um 137.855um 19.085um 138.025um
+box 18.515um 145.435um 18.685um 145.605um
 paint pc
-box 18.835um 137.855um 19.165um 138.025um
+box 18.435um 145.435um 18.765um 145.605um
 paint li
-box 18.915um 137.94um 19.085um 138.54um
+box 18.515um 145.52um 18.685um 146.12um
 paint li
-box 24.5um 133.39um 33.9um 137.39um
+box 24.1um 140.47um 33.5um 144.97um
 paint ndiff
-box 24.64um 133.45um 24.81um 137.33um
+box 24.24um 140.53um 24.41um 144.91um
 paint ndc
-box 24.64um 133.37um 24.81um 137.41um
+box 24.24um 140.45um 24.41um 144.99um
 paint li
-box 24.64um 132.89um 24.81um 133.45um
+box 24.24um 139.97um 24.41um 140.53um
 paint li
-box 33.59um 133.45um 33.76um 137.33um
+box 33.19um 140.53um 33.36um 144.91um
 paint ndc
-box 33.59um 133.37um 33.76um 137.41um
+box 33.19um 140.45um 33.36um 144.99um
 paint li
-box 33.59um 132.89um 33.76um 133.45um
+box 33.19um 139.97um 33.36um 140.53um
 paint li
-box 24.95um 133.39um 33.45um 137.39um
+box 24.55um 140.47um 33.05um 144.97um
 paint nfetlvt
-box 24.95um 133.24um 33.45um 133.39um
+box 24.55um 140.32um 33.05um 140.47um
 paint poly
-box 24.95um 137.39um 33.45um 137.69um
+box 24.55um 144.97um 33.05um 145.27um
 paint poly
-box 24.95um 137.69um 33.45um 138.19um
+box 24.55um 145.27um 33.05um 145.77um
 paint poly
-box 29.115um 137.855um 29.285um 138.025um
+box 28.715um 145.435um 28.885um 145.605um
 paint pc
-box 29.035um 137.855um 29.365um 138.025um
+box 28.635um 145.435um 28.965um 145.605um
 paint li
-box 29.115um 137.94um 29.285um 138.54um
+box 28.715um 145.52um 28.885um 146.12um
 paint li
-box 34.7um 133.39um 44.1um 137.39um
+box 34.3um 140.47um 43.7um 144.97um
 paint ndiff
-box 34.84um 133.45um 35.01um 137.33um
+box 34.44um 140.53um 34.61um 144.91um
 paint ndc
-box 34.84um 133.37um 35.01um 137.41um
+box 34.44um 140.45um 34.61um 144.99um
 paint li
-box 34.84um 132.89um 35.01um 133.45um
+box 34.44um 139.97um 34.61um 140.53um
 paint li
-box 43.79um 133.45um 43.96um 137.33um
+box 43.39um 140.53um 43.56um 144.91um
 paint ndc
-box 43.79um 133.37um 43.96um 137.41um
+box 43.39um 140.45um 43.56um 144.99um
 paint li
-box 43.79um 132.89um 43.96um 133.45um
+box 43.39um 139.97um 43.56um 140.53um
 paint li
-box 35.15um 133.39um 43.65um 137.39um
+box 34.75um 140.47um 43.25um 144.97um
 paint nfetlvt
-box 35.15um 133.24um 43.65um 133.39um
+box 34.75um 140.32um 43.25um 140.47um
 paint poly
-box 35.15um 137.39um 43.65um 137.69um
+box 34.75um 144.97um 43.25um 145.27um
 paint poly
-box 35.15um 137.69um 43.65um 138.19um
+box 34.75um 145.27um 43.25um 145.77um
 paint poly
-box 39.315um 137.855um 39.485um 138.025um
+box 38.915um 145.435um 39.085um 145.605um
 paint pc
-box 39.235um 137.855um 39.565um 138.025um
+box 38.835um 145.435um 39.165um 145.605um
 paint li
-box 39.315um 137.94um 39.485um 138.54um
+box 38.915um 145.52um 39.085um 146.12um
 paint li
-box 44.9um 133.39um 54.3um 137.39um
+box 44.5um 140.47um 53.9um 144.97um
 paint ndiff
-box 45.04um 133.45um 45.21um 137.33um
+box 44.64um 140.53um 44.81um 144.91um
 paint ndc
-box 45.04um 133.37um 45.21um 137.41um
+box 44.64um 140.45um 44.81um 144.99um
 paint li
-box 45.04um 132.89um 45.21um 133.45um
+box 44.64um 139.97um 44.81um 140.53um
 paint li
-box 53.99um 133.45um 54.16um 137.33um
+box 53.59um 140.53um 53.76um 144.91um
 paint ndc
-box 53.99um 133.37um 54.16um 137.41um
+box 53.59um 140.45um 53.76um 144.99um
 paint li
-box 53.99um 132.89um 54.16um 133.45um
+box 53.59um 139.97um 53.76um 140.53um
 paint li
-box 45.35um 133.39um 53.85um 137.39um
+box 44.95um 140.47um 53.45um 144.97um
 paint nfetlvt
-box 45.35um 133.24um 53.85um 133.39um
+box 44.95um 140.32um 53.45um 140.47um
 paint poly
-box 45.35um 137.39um 53.85um 137.69um
+box 44.95um 144.97um 53.45um 145.27um
 paint poly
-box 45.35um 137.69um 53.85um 138.19um
+box 44.95um 145.27um 53.45um 145.77um
 paint poly
-box 49.515um 137.855um 49.685um 138.025um
+box 49.115um 145.435um 49.285um 145.605um
 paint pc
-box 49.435um 137.855um 49.765um 138.025um
+box 49.035um 145.435um 49.365um 145.605um
 paint li
-box 49.515um 137.94um 49.685um 138.54um
+box 49.115um 145.52um 49.285um 146.12um
 paint li
-box 55.1um 133.39um 64.5um 137.39um
+box 54.7um 140.47um 64.1um 144.97um
 paint ndiff
-box 55.24um 133.45um 55.41um 137.33um
+box 54.84um 140.53um 55.01um 144.91um
 paint ndc
-box 55.24um 133.37um 55.41um 137.41um
+box 54.84um 140.45um 55.01um 144.99um
 paint li
-box 55.24um 132.89um 55.41um 133.45um
+box 54.84um 139.97um 55.01um 140.53um
 paint li
-box 64.19um 133.45um 64.36um 137.33um
+box 63.79um 140.53um 63.96um 144.91um
 paint ndc
-box 64.19um 133.37um 64.36um 137.41um
+box 63.79um 140.45um 63.96um 144.99um
 paint li
-box 64.19um 132.89um 64.36um 133.45um
+box 63.79um 139.97um 63.96um 140.53um
 paint li
-box 55.55um 133.39um 64.05um 137.39um
+box 55.15um 140.47um 63.65um 144.97um
 paint nfetlvt
-box 55.55um 133.24um 64.05um 133.39um
+box 55.15um 140.32um 63.65um 140.47um
 paint poly
-box 55.55um 137.39um 64.05um 137.69um
+box 55.15um 144.97um 63.65um 145.27um
 paint poly
-box 55.55um 137.69um 64.05um 138.19um
+box 55.15um 145.27um 63.65um 145.77um
 paint poly
-box 59.715um 137.855um 59.885um 138.025um
+box 59.315um 145.435um 59.485um 145.605um
 paint pc
-box 59.635um 137.855um 59.965um 138.025um
+box 59.235um 145.435um 59.565um 145.605um
 paint li
-box 59.715um 137.94um 59.885um 138.54um
+box 59.315um 145.52um 59.485um 146.12um
 paint li
-box 65.3um 133.39um 74.7um 137.39um
+box 64.9um 140.47um 74.3um 144.97um
 paint ndiff
-box 65.44um 133.45um 65.61um 137.33um
+box 65.04um 140.53um 65.21um 144.91um
 paint ndc
-box 65.44um 133.37um 65.61um 137.41um
+box 65.04um 140.45um 65.21um 144.99um
 paint li
-box 65.44um 132.89um 65.61um 133.45um
+box 65.04um 139.97um 65.21um 140.53um
 paint li
-box 74.39um 133.45um 74.56um 137.33um
+box 73.99um 140.53um 74.16um 144.91um
 paint ndc
-box 74.39um 133.37um 74.56um 137.41um
+box 73.99um 140.45um 74.16um 144.99um
 paint li
-box 74.39um 132.89um 74.56um 133.45um
+box 73.99um 139.97um 74.16um 140.53um
 paint li
-box 65.75um 133.39um 74.25um 137.39um
+box 65.35um 140.47um 73.85um 144.97um
 paint nfetlvt
-box 65.75um 133.24um 74.25um 133.39um
+box 65.35um 140.32um 73.85um 140.47um
 paint poly
-box 65.75um 137.39um 74.25um 137.69um
+box 65.35um 144.97um 73.85um 145.27um
 paint poly
-box 65.75um 137.69um 74.25um 138.19um
+box 65.35um 145.27um 73.85um 145.77um
 paint poly
-box 69.915um 137.855um 70.085um 138.025um
+box 69.515um 145.435um 69.685um 145.605um
 paint pc
-box 69.835um 137.855um 70.165um 138.025um
+box 69.435um 145.435um 69.765um 145.605um
 paint li
-box 69.915um 137.94um 70.085um 138.54um
+box 69.515um 145.52um 69.685um 146.12um
 paint li
-box 75.5um 133.39um 84.9um 137.39um
+box 75.1um 140.47um 84.5um 144.97um
 paint ndiff
-box 75.64um 133.45um 75.81um 137.33um
+box 75.24um 140.53um 75.41um 144.91um
 paint ndc
-box 75.64um 133.37um 75.81um 137.41um
+box 75.24um 140.45um 75.41um 144.99um
 paint li
-box 75.64um 132.89um 75.81um 133.45um
+box 75.24um 139.97um 75.41um 140.53um
 paint li
-box 84.59um 133.45um 84.76um 137.33um
+box 84.19um 140.53um 84.36um 144.91um
 paint ndc
-box 84.59um 133.37um 84.76um 137.41um
+box 84.19um 140.45um 84.36um 144.99um
 paint li
-box 84.59um 132.89um 84.76um 133.45um
+box 84.19um 139.97um 84.36um 140.53um
 paint li
-box 75.95um 133.39um 84.45um 137.39um
+box 75.55um 140.47um 84.05um 144.97um
 paint nfetlvt
-box 75.95um 133.24um 84.45um 133.39um
+box 75.55um 140.32um 84.05um 140.47um
 paint poly
-box 75.95um 137.39um 84.45um 137.69um
+box 75.55um 144.97um 84.05um 145.27um
 paint poly
-box 75.95um 137.69um 84.45um 138.19um
+box 75.55um 145.27um 84.05um 145.77um
 paint poly
-box 80.115um 137.855um 80.285um 138.025um
+box 79.715um 145.435um 79.885um 145.605um
 paint pc
-box 80.035um 137.855um 80.365um 138.025um
+box 79.635um 145.435um 79.965um 145.605um
 paint li
-box 80.115um 137.94um 80.285um 138.54um
+box 79.715um 145.52um 79.885um 146.12um
 paint li
-box 85.7um 133.39um 95.1um 137.39um
+box 85.3um 140.47um 94.7um 144.97um
 paint ndiff
-box 85.84um 133.45um 86.01um 137.33um
+box 85.44um 140.53um 85.61um 144.91um
 paint ndc
-box 85.84um 133.37um 86.01um 137.41um
+box 85.44um 140.45um 85.61um 144.99um
 paint li
-box 85.84um 132.89um 86.01um 133.45um
+box 85.44um 139.97um 85.61um 140.53um
 paint li
-box 94.79um 133.45um 94.96um 137.33um
+box 94.39um 140.53um 94.56um 144.91um
 paint ndc
-box 94.79um 133.37um 94.96um 137.41um
+box 94.39um 140.45um 94.56um 144.99um
 paint li
-box 94.79um 132.89um 94.96um 133.45um
+box 94.39um 139.97um 94.56um 140.53um
 paint li
-box 86.15um 133.39um 94.65um 137.39um
+box 85.75um 140.47um 94.25um 144.97um
 paint nfetlvt
-box 86.15um 133.24um 94.65um 133.39um
+box 85.75um 140.32um 94.25um 140.47um
 paint poly
-box 86.15um 137.39um 94.65um 137.69um
+box 85.75um 144.97um 94.25um 145.27um
 paint poly
-box 86.15um 137.69um 94.65um 138.19um
+box 85.75um 145.27um 94.25um 145.77um
 paint poly
-box 90.315um 137.855um 90.485um 138.025um
+box 89.915um 145.435um 90.085um 145.605um
 paint pc
-box 90.235um 137.855um 90.565um 138.025um
+box 89.835um 145.435um 90.165um 145.605um
 paint li
-box 90.315um 137.94um 90.485um 138.54um
+box 89.915um 145.52um 90.085um 146.12um
 paint li
-box 95.9um 133.39um 105.3um 137.39um
+box 95.5um 140.47um 104.9um 144.97um
 paint ndiff
-box 96.04um 133.45um 96.21um 137.33um
+box 95.64um 140.53um 95.81um 144.91um
 paint ndc
-box 96.04um 133.37um 96.21um 137.41um
+box 95.64um 140.45um 95.81um 144.99um
 paint li
-box 96.04um 132.89um 96.21um 133.45um
+box 95.64um 139.97um 95.81um 140.53um
 paint li
-box 104.99um 133.45um 105.16um 137.33um
+box 104.59um 140.53um 104.76um 144.91um
 paint ndc
-box 104.99um 133.37um 105.16um 137.41um
+box 104.59um 140.45um 104.76um 144.99um
 paint li
-box 104.99um 132.89um 105.16um 133.45um
+box 104.59um 139.97um 104.76um 140.53um
 paint li
-box 96.35um 133.39um 104.85um 137.39um
+box 95.95um 140.47um 104.45um 144.97um
 paint nfetlvt
-box 96.35um 133.24um 104.85um 133.39um
+box 95.95um 140.32um 104.45um 140.47um
 paint poly
-box 96.35um 137.39um 104.85um 137.69um
+box 95.95um 144.97um 104.45um 145.27um
 paint poly
-box 96.35um 137.69um 104.85um 138.19um
+box 95.95um 145.27um 104.45um 145.77um
 paint poly
-box 100.515um 137.855um 100.685um 138.025um
+box 100.115um 145.435um 100.285um 145.605um
 paint pc
-box 100.435um 137.855um 100.765um 138.025um
+box 100.035um 145.435um 100.365um 145.605um
 paint li
-box 100.515um 137.94um 100.685um 138.54um
+box 100.115um 145.52um 100.285um 146.12um
 paint li
-box 106.1um 133.39um 115.5um 137.39um
+box 105.7um 140.47um 115.1um 144.97um
 paint ndiff
-box 106.24um 133.45um 106.41um 137.33um
+box 105.84um 140.53um 106.01um 144.91um
 paint ndc
-box 106.24um 133.37um 106.41um 137.41um
+box 105.84um 140.45um 106.01um 144.99um
 paint li
-box 106.24um 132.89um 106.41um 133.45um
+box 105.84um 139.97um 106.01um 140.53um
 paint li
-box 115.19um 133.45um 115.36um 137.33um
+box 114.79um 140.53um 114.96um 144.91um
 paint ndc
-box 115.19um 133.37um 115.36um 137.41um
+box 114.79um 140.45um 114.96um 144.99um
 paint li
-box 115.19um 132.89um 115.36um 133.45um
+box 114.79um 139.97um 114.96um 140.53um
 paint li
-box 106.55um 133.39um 115.05um 137.39um
+box 106.15um 140.47um 114.65um 144.97um
 paint nfetlvt
-box 106.55um 133.24um 115.05um 133.39um
+box 106.15um 140.32um 114.65um 140.47um
 paint poly
-box 106.55um 137.39um 115.05um 137.69um
+box 106.15um 144.97um 114.65um 145.27um
 paint poly
-box 106.55um 137.69um 115.05um 138.19um
+box 106.15um 145.27um 114.65um 145.77um
 paint poly
-box 110.715um 137.855um 110.885um 138.025um
+box 110.315um 145.435um 110.485um 145.605um
 paint pc
-box 110.635um 137.855um 110.965um 138.025um
+box 110.235um 145.435um 110.565um 145.605um
 paint li
-box 110.715um 137.94um 110.885um 138.54um
+box 110.315um 145.52um 110.485um 146.12um
 paint li
-box 116.3um 133.39um 125.7um 137.39um
+box 115.9um 140.47um 125.3um 144.97um
 paint ndiff
-box 116.44um 133.45um 116.61um 137.33um
+box 116.04um 140.53um 116.21um 144.91um
 paint ndc
-box 116.44um 133.37um 116.61um 137.41um
+box 116.04um 140.45um 116.21um 144.99um
 paint li
-box 116.44um 132.89um 116.61um 133.45um
+box 116.04um 139.97um 116.21um 140.53um
 paint li
-box 125.39um 133.45um 125.56um 137.33um
+box 124.99um 140.53um 125.16um 144.91um
 paint ndc
-box 125.39um 133.37um 125.56um 137.41um
+box 124.99um 140.45um 125.16um 144.99um
 paint li
-box 125.39um 132.89um 125.56um 133.45um
+box 124.99um 139.97um 125.16um 140.53um
 paint li
-box 116.75um 133.39um 125.25um 137.39um
+box 116.35um 140.47um 124.85um 144.97um
 paint nfetlvt
-box 116.75um 133.24um 125.25um 133.39um
+box 116.35um 140.32um 124.85um 140.47um
 paint poly
-box 116.75um 137.39um 125.25um 137.69um
+box 116.35um 144.97um 124.85um 145.27um
 paint poly
-box 116.75um 137.69um 125.25um 138.19um
+box 116.35um 145.27um 124.85um 145.77um
 paint poly
-box 120.915um 137.855um 121.085um 138.025um
+box 120.515um 145.435um 120.685um 145.605um
 paint pc
-box 120.835um 137.855um 121.165um 138.025um
+box 120.435um 145.435um 120.765um 145.605um
 paint li
-box 120.915um 137.94um 121.085um 138.54um
+box 120.515um 145.52um 120.685um 146.12um
 paint li
-box 126.5um 133.39um 135.9um 137.39um
+box 126.1um 140.47um 135.5um 144.97um
 paint ndiff
-box 126.64um 133.45um 126.81um 137.33um
+box 126.24um 140.53um 126.41um 144.91um
 paint ndc
-box 126.64um 133.37um 126.81um 137.41um
+box 126.24um 140.45um 126.41um 144.99um
 paint li
-box 126.64um 132.89um 126.81um 133.45um
+box 126.24um 139.97um 126.41um 140.53um
 paint li
-box 135.59um 133.45um 135.76um 137.33um
+box 135.19um 140.53um 135.36um 144.91um
 paint ndc
-box 135.59um 133.37um 135.76um 137.41um
+box 135.19um 140.45um 135.36um 144.99um
 paint li
-box 135.59um 132.89um 135.76um 133.45um
+box 135.19um 139.97um 135.36um 140.53um
 paint li
-box 126.95um 133.39um 135.45um 137.39um
+box 126.55um 140.47um 135.05um 144.97um
 paint nfetlvt
-box 126.95um 133.24um 135.45um 133.39um
+box 126.55um 140.32um 135.05um 140.47um
 paint poly
-box 126.95um 137.39um 135.45um 137.69um
+box 126.55um 144.97um 135.05um 145.27um
 paint poly
-box 126.95um 137.69um 135.45um 138.19um
+box 126.55um 145.27um 135.05um 145.77um
 paint poly
-box 131.115um 137.855um 131.285um 138.025um
+box 130.715um 145.435um 130.885um 145.605um
 paint pc
-box 131.035um 137.855um 131.365um 138.025um
+box 130.635um 145.435um 130.965um 145.605um
 paint li
-box 131.115um 137.94um 131.285um 138.54um
+box 130.715um 145.52um 130.885um 146.12um
 paint li
-box 136.7um 133.39um 146.1um 137.39um
+box 136.3um 140.47um 145.7um 144.97um
 paint ndiff
-box 136.84um 133.45um 137.01um 137.33um
+box 136.44um 140.53um 136.61um 144.91um
 paint ndc
-box 136.84um 133.37um 137.01um 137.41um
+box 136.44um 140.45um 136.61um 144.99um
 paint li
-box 136.84um 132.89um 137.01um 133.45um
+box 136.44um 139.97um 136.61um 140.53um
 paint li
-box 145.79um 133.45um 145.96um 137.33um
+box 145.39um 140.53um 145.56um 144.91um
 paint ndc
-box 145.79um 133.37um 145.96um 137.41um
+box 145.39um 140.45um 145.56um 144.99um
 paint li
-box 145.79um 132.89um 145.96um 133.45um
+box 145.39um 139.97um 145.56um 140.53um
 paint li
-box 137.15um 133.39um 145.65um 137.39um
+box 136.75um 140.47um 145.25um 144.97um
 paint nfetlvt
-box 137.15um 133.24um 145.65um 133.39um
+box 136.75um 140.32um 145.25um 140.47um
 paint poly
-box 137.15um 137.39um 145.65um 137.69um
+box 136.75um 144.97um 145.25um 145.27um
 paint poly
-box 137.15um 137.69um 145.65um 138.19um
+box 136.75um 145.27um 145.25um 145.77um
 paint poly
-box 141.315um 137.855um 141.485um 138.025um
+box 140.915um 145.435um 141.085um 145.605um
 paint pc
-box 141.235um 137.855um 141.565um 138.025um
+box 140.835um 145.435um 141.165um 145.605um
 paint li
-box 141.315um 137.94um 141.485um 138.54um
+box 140.915um 145.52um 141.085um 146.12um
 paint li
-box 146.9um 133.39um 156.3um 137.39um
+box 146.5um 140.47um 155.9um 144.97um
 paint ndiff
-box 147.04um 133.45um 147.21um 137.33um
+box 146.64um 140.53um 146.81um 144.91um
 paint ndc
-box 147.04um 133.37um 147.21um 137.41um
+box 146.64um 140.45um 146.81um 144.99um
 paint li
-box 147.04um 132.89um 147.21um 133.45um
+box 146.64um 139.97um 146.81um 140.53um
 paint li
-box 155.99um 133.45um 156.16um 137.33um
+box 155.59um 140.53um 155.76um 144.91um
 paint ndc
-box 155.99um 133.37um 156.16um 137.41um
+box 155.59um 140.45um 155.76um 144.99um
 paint li
-box 155.99um 132.89um 156.16um 133.45um
+box 155.59um 139.97um 155.76um 140.53um
 paint li
-box 147.35um 133.39um 155.85um 137.39um
+box 146.95um 140.47um 155.45um 144.97um
 paint nfetlvt
-box 147.35um 133.24um 155.85um 133.39um
+box 146.95um 140.32um 155.45um 140.47um
 paint poly
-box 147.35um 137.39um 155.85um 137.69um
+box 146.95um 144.97um 155.45um 145.27um
 paint poly
-box 147.35um 137.69um 155.85um 138.19um
+box 146.95um 145.27um 155.45um 145.77um
 paint poly
-box 151.515um 137.855um 151.685um 138.025um
+box 151.115um 145.435um 151.285um 145.605um
 paint pc
-box 151.435um 137.855um 151.765um 138.025um
+box 151.035um 145.435um 151.365um 145.605um
 paint li
-box 151.515um 137.94um 151.685um 138.54um
+box 151.115um 145.52um 151.285um 146.12um
 paint li
-box 157.1um 133.39um 166.5um 137.39um
+box 156.7um 140.47um 166.1um 144.97um
 paint ndiff
-box 157.24um 133.45um 157.41um 137.33um
+box 156.84um 140.53um 157.01um 144.91um
 paint ndc
-box 157.24um 133.37um 157.41um 137.41um
+box 156.84um 140.45um 157.01um 144.99um
 paint li
-box 157.24um 132.89um 157.41um 133.45um
+box 156.84um 139.97um 157.01um 140.53um
 paint li
-box 166.19um 133.45um 166.36um 137.33um
+box 165.79um 140.53um 165.96um 144.91um
 paint ndc
-box 166.19um 133.37um 166.36um 137.41um
+box 165.79um 140.45um 165.96um 144.99um
 paint li
-box 166.19um 132.89um 166.36um 133.45um
+box 165.79um 139.97um 165.96um 140.53um
 paint li
-box 157.55um 133.39um 166.05um 137.39um
+box 157.15um 140.47um 165.65um 144.97um
 paint nfetlvt
-box 157.55um 133.24um 166.05um 133.39um
+box 157.15um 140.32um 165.65um 140.47um
 paint poly
-box 157.55um 137.39um 166.05um 137.69um
+box 157.15um 144.97um 165.65um 145.27um
 paint poly
-box 157.55um 137.69um 166.05um 138.19um
+box 157.15um 145.27um 165.65um 145.77um
 paint poly
-box 161.715um 137.855um 161.885um 138.025um
+box 161.315um 145.435um 161.485um 145.605um
 paint pc
-box 161.635um 137.855um 161.965um 138.025um
+box 161.235um 145.435um 161.565um 145.605um
 paint li
-box 161.715um 137.94um 161.885um 138.54um
+box 161.315um 145.52um 161.485um 146.12um
 paint li
 
 # substrate ring
-box -1.4um -2.1um 172um -1.5um
+box -1.4um -2.1um 171.2um -1.5um
 paint psd
-box -1.4um -2.1um 172um -1.5um
+box -1.4um -2.1um 171.2um -1.5um
 paint li
-box -1.4um -2.1um 172um -1.5um
+box -1.4um -2.1um 171.2um -1.5um
 paint m1
-box -1.4um 138.54um 172um 139.14um
+box -1.4um 146.12um 171.2um 146.72um
 paint psd
-box -1.4um 138.54um 172um 139.14um
+box -1.4um 146.12um 171.2um 146.72um
 paint li
-box -1.4um 138.54um 172um 139.14um
+box -1.4um 146.12um 171.2um 146.72um
 paint m1
-box -1.4um -2.1um -0.8um 139.14um
+box -1.4um -2.1um -0.8um 146.72um
 paint psd
-box -1.4um -2.1um -0.8um 139.14um
+box -1.4um -2.1um -0.8um 146.72um
 paint li
-box -1.4um -2.1um -0.8um 139.14um
+box -1.4um -2.1um -0.8um 146.72um
 paint m1
-box 171.4um -2.1um 172um 139.14um
+box 170.6um -2.1um 171.2um 146.72um
 paint psd
-box 171.4um -2.1um 172um 139.14um
+box 170.6um -2.1um 171.2um 146.72um
 paint li
-box 171.4um -2.1um 172um 139.14um
+box 170.6um -2.1um 171.2um 146.72um
 paint m1
-box -1.185um -1.885um 171.785um -1.715um
+box -1.185um -1.885um 170.985um -1.715um
 paint psc
-box -1.185um 138.755um 171.785um 138.925um
+box -1.185um 146.335um 170.985um 146.505um
 paint psc
-box -1.185um -1.885um -1.015um 138.925um
+box -1.185um -1.885um -1.015um 146.505um
 paint psc
-box 171.615um -1.885um 171.785um 138.925um
+box 170.815um -1.885um 170.985um 146.505um
 paint psc
-box -0.785um -1.885um -0.615um -1.715um
+box -1.185um -1.885um -1.015um -1.715um
 paint mcon
-box 1.215um -1.885um 1.385um -1.715um
+box 0.815um -1.885um 0.985um -1.715um
 paint mcon
-box 3.215um -1.885um 3.385um -1.715um
+box 2.815um -1.885um 2.985um -1.715um
 paint mcon
-box 5.215um -1.885um 5.385um -1.715um
+box 4.815um -1.885um 4.985um -1.715um
 paint mcon
-box 7.215um -1.885um 7.385um -1.715um
+box 6.815um -1.885um 6.985um -1.715um
 paint mcon
-box 9.215um -1.885um 9.385um -1.715um
+box 8.815um -1.885um 8.985um -1.715um
 paint mcon
-box 11.215um -1.885um 11.385um -1.715um
+box 10.815um -1.885um 10.985um -1.715um
 paint mcon
-box 13.215um -1.885um 13.385um -1.715um
+box 12.815um -1.885um 12.985um -1.715um
 paint mcon
-box 15.215um -1.885um 15.385um -1.715um
+box 14.815um -1.885um 14.985um -1.715um
 paint mcon
-box 17.215um -1.885um 17.385um -1.715um
+box 16.815um -1.885um 16.985um -1.715um
 paint mcon
-box 19.215um -1.885um 19.385um -1.715um
+box 18.815um -1.885um 18.985um -1.715um
 paint mcon
-box 21.215um -1.885um 21.385um -1.715um
+box 20.815um -1.885um 20.985um -1.715um
 paint mcon
-box 23.215um -1.885um 23.385um -1.715um
+box 22.815um -1.885um 22.985um -1.715um
 paint mcon
-box 25.215um -1.885um 25.385um -1.715um
+box 24.815um -1.885um 24.985um -1.715um
 paint mcon
-box 27.215um -1.885um 27.385um -1.715um
+box 26.815um -1.885um 26.985um -1.715um
 paint mcon
-box 29.215um -1.885um 29.385um -1.715um
+box 28.815um -1.885um 28.985um -1.715um
 paint mcon
-box 31.215um -1.885um 31.385um -1.715um
+box 30.815um -1.885um 30.985um -1.715um
 paint mcon
-box 33.215um -1.885um 33.385um -1.715um
+box 32.815um -1.885um 32.985um -1.715um
 paint mcon
-box 35.215um -1.885um 35.385um -1.715um
+box 34.815um -1.885um 34.985um -1.715um
 paint mcon
-box 37.215um -1.885um 37.385um -1.715um
+box 36.815um -1.885um 36.985um -1.715um
 paint mcon
-box 39.215um -1.885um 39.385um -1.715um
+box 38.815um -1.885um 38.985um -1.715um
 paint mcon
-box 41.215um -1.885um 41.385um -1.715um
+box 40.815um -1.885um 40.985um -1.715um
 paint mcon
-box 43.215um -1.885um 43.385um -1.715um
+box 42.815um -1.885um 42.985um -1.715um
 paint mcon
-box 45.215um -1.885um 45.385um -1.715um
+box 44.815um -1.885um 44.985um -1.715um
 paint mcon
-box 47.215um -1.885um 47.385um -1.715um
+box 46.815um -1.885um 46.985um -1.715um
 paint mcon
-box 49.215um -1.885um 49.385um -1.715um
+box 48.815um -1.885um 48.985um -1.715um
 paint mcon
-box 51.215um -1.885um 51.385um -1.715um
+box 50.815um -1.885um 50.985um -1.715um
 paint mcon
-box 53.215um -1.885um 53.385um -1.715um
+box 52.815um -1.885um 52.985um -1.715um
 paint mcon
-box 55.215um -1.885um 55.385um -1.715um
+box 54.815um -1.885um 54.985um -1.715um
 paint mcon
-box 57.215um -1.885um 57.385um -1.715um
+box 56.815um -1.885um 56.985um -1.715um
 paint mcon
-box 59.215um -1.885um 59.385um -1.715um
+box 58.815um -1.885um 58.985um -1.715um
 paint mcon
-box 61.215um -1.885um 61.385um -1.715um
+box 60.815um -1.885um 60.985um -1.715um
 paint mcon
-box 63.215um -1.885um 63.385um -1.715um
+box 62.815um -1.885um 62.985um -1.715um
 paint mcon
-box 65.215um -1.885um 65.385um -1.715um
+box 64.815um -1.885um 64.985um -1.715um
 paint mcon
-box 67.215um -1.885um 67.385um -1.715um
+box 66.815um -1.885um 66.985um -1.715um
 paint mcon
-box 69.215um -1.885um 69.385um -1.715um
+box 68.815um -1.885um 68.985um -1.715um
 paint mcon
-box 71.215um -1.885um 71.385um -1.715um
+box 70.815um -1.885um 70.985um -1.715um
 paint mcon
-box 73.215um -1.885um 73.385um -1.715um
+box 72.815um -1.885um 72.985um -1.715um
 paint mcon
-box 75.215um -1.885um 75.385um -1.715um
+box 74.815um -1.885um 74.985um -1.715um
 paint mcon
-box 77.215um -1.885um 77.385um -1.715um
+box 76.815um -1.885um 76.985um -1.715um
 paint mcon
-box 79.215um -1.885um 79.385um -1.715um
+box 78.815um -1.885um 78.985um -1.715um
 paint mcon
-box 81.215um -1.885um 81.385um -1.715um
+box 80.815um -1.885um 80.985um -1.715um
 paint mcon
-box 83.215um -1.885um 83.385um -1.715um
+box 82.815um -1.885um 82.985um -1.715um
 paint mcon
-box 85.215um -1.885um 85.385um -1.715um
+box 84.815um -1.885um 84.985um -1.715um
 paint mcon
-box 87.215um -1.885um 87.385um -1.715um
+box 86.815um -1.885um 86.985um -1.715um
 paint mcon
-box 89.215um -1.885um 89.385um -1.715um
+box 88.815um -1.885um 88.985um -1.715um
 paint mcon
-box 91.215um -1.885um 91.385um -1.715um
+box 90.815um -1.885um 90.985um -1.715um
 paint mcon
-box 93.215um -1.885um 93.385um -1.715um
+box 92.815um -1.885um 92.985um -1.715um
 paint mcon
-box 95.215um -1.885um 95.385um -1.715um
+box 94.815um -1.885um 94.985um -1.715um
 paint mcon
-box 97.215um -1.885um 97.385um -1.715um
+box 96.815um -1.885um 96.985um -1.715um
 paint mcon
-box 99.215um -1.885um 99.385um -1.715um
+box 98.815um -1.885um 98.985um -1.715um
 paint mcon
-box 101.215um -1.885um 101.385um -1.715um
+box 100.815um -1.885um 100.985um -1.715um
 paint mcon
-box 103.215um -1.885um 103.385um -1.715um
+box 102.815um -1.885um 102.985um -1.715um
 paint mcon
-box 105.215um -1.885um 105.385um -1.715um
+box 104.815um -1.885um 104.985um -1.715um
 paint mcon
-box 107.215um -1.885um 107.385um -1.715um
+box 106.815um -1.885um 106.985um -1.715um
 paint mcon
-box 109.215um -1.885um 109.385um -1.715um
+box 108.815um -1.885um 108.985um -1.715um
 paint mcon
-box 111.215um -1.885um 111.385um -1.715um
+box 110.815um -1.885um 110.985um -1.715um
 paint mcon
-box 113.215um -1.885um 113.385um -1.715um
+box 112.815um -1.885um 112.985um -1.715um
 paint mcon
-box 115.215um -1.885um 115.385um -1.715um
+box 114.815um -1.885um 114.985um -1.715um
 paint mcon
-box 117.215um -1.885um 117.385um -1.715um
+box 116.815um -1.885um 116.985um -1.715um
 paint mcon
-box 119.215um -1.885um 119.385um -1.715um
+box 118.815um -1.885um 118.985um -1.715um
 paint mcon
-box 121.215um -1.885um 121.385um -1.715um
+box 120.815um -1.885um 120.985um -1.715um
 paint mcon
-box 123.215um -1.885um 123.385um -1.715um
+box 122.815um -1.885um 122.985um -1.715um
 paint mcon
-box 125.215um -1.885um 125.385um -1.715um
+box 124.815um -1.885um 124.985um -1.715um
 paint mcon
-box 127.215um -1.885um 127.385um -1.715um
+box 126.815um -1.885um 126.985um -1.715um
 paint mcon
-box 129.215um -1.885um 129.385um -1.715um
+box 128.815um -1.885um 128.985um -1.715um
 paint mcon
-box 131.215um -1.885um 131.385um -1.715um
+box 130.815um -1.885um 130.985um -1.715um
 paint mcon
-box 133.215um -1.885um 133.385um -1.715um
+box 132.815um -1.885um 132.985um -1.715um
 paint mcon
-box 135.215um -1.885um 135.385um -1.715um
+box 134.815um -1.885um 134.985um -1.715um
 paint mcon
-box 137.215um -1.885um 137.385um -1.715um
+box 136.815um -1.885um 136.985um -1.715um
 paint mcon
-box 139.215um -1.885um 139.385um -1.715um
+box 138.815um -1.885um 138.985um -1.715um
 paint mcon
-box 141.215um -1.885um 141.385um -1.715um
+box 140.815um -1.885um 140.985um -1.715um
 paint mcon
-box 143.215um -1.885um 143.385um -1.715um
+box 142.815um -1.885um 142.985um -1.715um
 paint mcon
-box 145.215um -1.885um 145.385um -1.715um
+box 144.815um -1.885um 144.985um -1.715um
 paint mcon
-box 147.215um -1.885um 147.385um -1.715um
+box 146.815um -1.885um 146.985um -1.715um
 paint mcon
-box 149.215um -1.885um 149.385um -1.715um
+box 148.815um -1.885um 148.985um -1.715um
 paint mcon
-box 151.215um -1.885um 151.385um -1.715um
+box 150.815um -1.885um 150.985um -1.715um
 paint mcon
-box 153.215um -1.885um 153.385um -1.715um
+box 152.815um -1.885um 152.985um -1.715um
 paint mcon
-box 155.215um -1.885um 155.385um -1.715um
+box 154.815um -1.885um 154.985um -1.715um
 paint mcon
-box 157.215um -1.885um 157.385um -1.715um
+box 156.815um -1.885um 156.985um -1.715um
 paint mcon
-box 159.215um -1.885um 159.385um -1.715um
+box 158.815um -1.885um 158.985um -1.715um
 paint mcon
-box 161.215um -1.885um 161.385um -1.715um
+box 160.815um -1.885um 160.985um -1.715um
 paint mcon
-box 163.215um -1.885um 163.385um -1.715um
+box 162.815um -1.885um 162.985um -1.715um
 paint mcon
-box 165.215um -1.885um 165.385um -1.715um
+box 164.815um -1.885um 164.985um -1.715um
 paint mcon
-box 167.215um -1.885um 167.385um -1.715um
+box 166.815um -1.885um 166.985um -1.715um
 paint mcon
-box 169.215um -1.885um 169.385um -1.715um
+box 168.815um -1.885um 168.985um -1.715um
 paint mcon
-box 171.215um -1.885um 171.385um -1.715um
+box 170.815um -1.885um 170.985um -1.715um
 paint mcon
-box -0.785um 138.755um -0.615um 138.925um
+box -1.185um 146.335um -1.015um 146.505um
 paint mcon
-box 1.215um 138.755um 1.385um 138.925um
+box 0.815um 146.335um 0.985um 146.505um
 paint mcon
-box 3.215um 138.755um 3.385um 138.925um
+box 2.815um 146.335um 2.985um 146.505um
 paint mcon
-box 5.215um 138.755um 5.385um 138.925um
+box 4.815um 146.335um 4.985um 146.505um
 paint mcon
-box 7.215um 138.755um 7.385um 138.925um
+box 6.815um 146.335um 6.985um 146.505um
 paint mcon
-box 9.215um 138.755um 9.385um 138.925um
+box 8.815um 146.335um 8.985um 146.505um
 paint mcon
-box 11.215um 138.755um 11.385um 138.925um
+box 10.815um 146.335um 10.985um 146.505um
 paint mcon
-box 13.215um 138.755um 13.385um 138.925um
+box 12.815um 146.335um 12.985um 146.505um
 paint mcon
-box 15.215um 138.755um 15.385um 138.925um
+box 14.815um 146.335um 14.985um 146.505um
 paint mcon
-box 17.215um 138.755um 17.385um 138.925um
+box 16.815um 146.335um 16.985um 146.505um
 paint mcon
-box 19.215um 138.755um 19.385um 138.925um
+box 18.815um 146.335um 18.985um 146.505um
 paint mcon
-box 21.215um 138.755um 21.385um 138.925um
+box 20.815um 146.335um 20.985um 146.505um
 paint mcon
-box 23.215um 138.755um 23.385um 138.925um
+box 22.815um 146.335um 22.985um 146.505um
 paint mcon
-box 25.215um 138.755um 25.385um 138.925um
+box 24.815um 146.335um 24.985um 146.505um
 paint mcon
-box 27.215um 138.755um 27.385um 138.925um
+box 26.815um 146.335um 26.985um 146.505um
 paint mcon
-box 29.215um 138.755um 29.385um 138.925um
+box 28.815um 146.335um 28.985um 146.505um
 paint mcon
-box 31.215um 138.755um 31.385um 138.925um
+box 30.815um 146.335um 30.985um 146.505um
 paint mcon
-box 33.215um 138.755um 33.385um 138.925um
+box 32.815um 146.335um 32.985um 146.505um
 paint mcon
-box 35.215um 138.755um 35.385um 138.925um
+box 34.815um 146.335um 34.985um 146.505um
 paint mcon
-box 37.215um 138.755um 37.385um 138.925um
+box 36.815um 146.335um 36.985um 146.505um
 paint mcon
-box 39.215um 138.755um 39.385um 138.925um
+box 38.815um 146.335um 38.985um 146.505um
 paint mcon
-box 41.215um 138.755um 41.385um 138.925um
+box 40.815um 146.335um 40.985um 146.505um
 paint mcon
-box 43.215um 138.755um 43.385um 138.925um
+box 42.815um 146.335um 42.985um 146.505um
 paint mcon
-box 45.215um 138.755um 45.385um 138.925um
+box 44.815um 146.335um 44.985um 146.505um
 paint mcon
-box 47.215um 138.755um 47.385um 138.925um
+box 46.815um 146.335um 46.985um 146.505um
 paint mcon
-box 49.215um 138.755um 49.385um 138.925um
+box 48.815um 146.335um 48.985um 146.505um
 paint mcon
-box 51.215um 138.755um 51.385um 138.925um
+box 50.815um 146.335um 50.985um 146.505um
 paint mcon
-box 53.215um 138.755um 53.385um 138.925um
+box 52.815um 146.335um 52.985um 146.505um
 paint mcon
-box 55.215um 138.755um 55.385um 138.925um
+box 54.815um 146.335um 54.985um 146.505um
 paint mcon
-box 57.215um 138.755um 57.385um 138.925um
+box 56.815um 146.335um 56.985um 146.505um
 paint mcon
-box 59.215um 138.755um 59.385um 138.925um
+box 58.815um 146.335um 58.985um 146.505um
 paint mcon
-box 61.215um 138.755um 61.385um 138.925um
+box 60.815um 146.335um 60.985um 146.505um
 paint mcon
-box 63.215um 138.755um 63.385um 138.925um
+box 62.815um 146.335um 62.985um 146.505um
 paint mcon
-box 65.215um 138.755um 65.385um 138.925um
+box 64.815um 146.335um 64.985um 146.505um
 paint mcon
-box 67.215um 138.755um 67.385um 138.925um
+box 66.815um 146.335um 66.985um 146.505um
 paint mcon
-box 69.215um 138.755um 69.385um 138.925um
+box 68.815um 146.335um 68.985um 146.505um
 paint mcon
-box 71.215um 138.755um 71.385um 138.925um
+box 70.815um 146.335um 70.985um 146.505um
 paint mcon
-box 73.215um 138.755um 73.385um 138.925um
+box 72.815um 146.335um 72.985um 146.505um
 paint mcon
-box 75.215um 138.755um 75.385um 138.925um
+box 74.815um 146.335um 74.985um 146.505um
 paint mcon
-box 77.215um 138.755um 77.385um 138.925um
+box 76.815um 146.335um 76.985um 146.505um
 paint mcon
-box 79.215um 138.755um 79.385um 138.925um
+box 78.815um 146.335um 78.985um 146.505um
 paint mcon
-box 81.215um 138.755um 81.385um 138.925um
+box 80.815um 146.335um 80.985um 146.505um
 paint mcon
-box 83.215um 138.755um 83.385um 138.925um
+box 82.815um 146.335um 82.985um 146.505um
 paint mcon
-box 85.215um 138.755um 85.385um 138.925um
+box 84.815um 146.335um 84.985um 146.505um
 paint mcon
-box 87.215um 138.755um 87.385um 138.925um
+box 86.815um 146.335um 86.985um 146.505um
 paint mcon
-box 89.215um 138.755um 89.385um 138.925um
+box 88.815um 146.335um 88.985um 146.505um
 paint mcon
-box 91.215um 138.755um 91.385um 138.925um
+box 90.815um 146.335um 90.985um 146.505um
 paint mcon
-box 93.215um 138.755um 93.385um 138.925um
+box 92.815um 146.335um 92.985um 146.505um
 paint mcon
-box 95.215um 138.755um 95.385um 138.925um
+box 94.815um 146.335um 94.985um 146.505um
 paint mcon
-box 97.215um 138.755um 97.385um 138.925um
+box 96.815um 146.335um 96.985um 146.505um
 paint mcon
-box 99.215um 138.755um 99.385um 138.925um
+box 98.815um 146.335um 98.985um 146.505um
 paint mcon
-box 101.215um 138.755um 101.385um 138.925um
+box 100.815um 146.335um 100.985um 146.505um
 paint mcon
-box 103.215um 138.755um 103.385um 138.925um
+box 102.815um 146.335um 102.985um 146.505um
 paint mcon
-box 105.215um 138.755um 105.385um 138.925um
+box 104.815um 146.335um 104.985um 146.505um
 paint mcon
-box 107.215um 138.755um 107.385um 138.925um
+box 106.815um 146.335um 106.985um 146.505um
 paint mcon
-box 109.215um 138.755um 109.385um 138.925um
+box 108.815um 146.335um 108.985um 146.505um
 paint mcon
-box 111.215um 138.755um 111.385um 138.925um
+box 110.815um 146.335um 110.985um 146.505um
 paint mcon
-box 113.215um 138.755um 113.385um 138.925um
+box 112.815um 146.335um 112.985um 146.505um
 paint mcon
-box 115.215um 138.755um 115.385um 138.925um
+box 114.815um 146.335um 114.985um 146.505um
 paint mcon
-box 117.215um 138.755um 117.385um 138.925um
+box 116.815um 146.335um 116.985um 146.505um
 paint mcon
-box 119.215um 138.755um 119.385um 138.925um
+box 118.815um 146.335um 118.985um 146.505um
 paint mcon
-box 121.215um 138.755um 121.385um 138.925um
+box 120.815um 146.335um 120.985um 146.505um
 paint mcon
-box 123.215um 138.755um 123.385um 138.925um
+box 122.815um 146.335um 122.985um 146.505um
 paint mcon
-box 125.215um 138.755um 125.385um 138.925um
+box 124.815um 146.335um 124.985um 146.505um
 paint mcon
-box 127.215um 138.755um 127.385um 138.925um
+box 126.815um 146.335um 126.985um 146.505um
 paint mcon
-box 129.215um 138.755um 129.385um 138.925um
+box 128.815um 146.335um 128.985um 146.505um
 paint mcon
-box 131.215um 138.755um 131.385um 138.925um
+box 130.815um 146.335um 130.985um 146.505um
 paint mcon
-box 133.215um 138.755um 133.385um 138.925um
+box 132.815um 146.335um 132.985um 146.505um
 paint mcon
-box 135.215um 138.755um 135.385um 138.925um
+box 134.815um 146.335um 134.985um 146.505um
 paint mcon
-box 137.215um 138.755um 137.385um 138.925um
+box 136.815um 146.335um 136.985um 146.505um
 paint mcon
-box 139.215um 138.755um 139.385um 138.925um
+box 138.815um 146.335um 138.985um 146.505um
 paint mcon
-box 141.215um 138.755um 141.385um 138.925um
+box 140.815um 146.335um 140.985um 146.505um
 paint mcon
-box 143.215um 138.755um 143.385um 138.925um
+box 142.815um 146.335um 142.985um 146.505um
 paint mcon
-box 145.215um 138.755um 145.385um 138.925um
+box 144.815um 146.335um 144.985um 146.505um
 paint mcon
-box 147.215um 138.755um 147.385um 138.925um
+box 146.815um 146.335um 146.985um 146.505um
 paint mcon
-box 149.215um 138.755um 149.385um 138.925um
+box 148.815um 146.335um 148.985um 146.505um
 paint mcon
-box 151.215um 138.755um 151.385um 138.925um
+box 150.815um 146.335um 150.985um 146.505um
 paint mcon
-box 153.215um 138.755um 153.385um 138.925um
+box 152.815um 146.335um 152.985um 146.505um
 paint mcon
-box 155.215um 138.755um 155.385um 138.925um
+box 154.815um 146.335um 154.985um 146.505um
 paint mcon
-box 157.215um 138.755um 157.385um 138.925um
+box 156.815um 146.335um 156.985um 146.505um
 paint mcon
-box 159.215um 138.755um 159.385um 138.925um
+box 158.815um 146.335um 158.985um 146.505um
 paint mcon
-box 161.215um 138.755um 161.385um 138.925um
+box 160.815um 146.335um 160.985um 146.505um
 paint mcon
-box 163.215um 138.755um 163.385um 138.925um
+box 162.815um 146.335um 162.985um 146.505um
 paint mcon
-box 165.215um 138.755um 165.385um 138.925um
+box 164.815um 146.335um 164.985um 146.505um
 paint mcon
-box 167.215um 138.755um 167.385um 138.925um
+box 166.815um 146.335um 166.985um 146.505um
 paint mcon
-box 169.215um 138.755um 169.385um 138.925um
+box 168.815um 146.335um 168.985um 146.505um
 paint mcon
-box 171.215um 138.755um 171.385um 138.925um
+box 170.815um 146.335um 170.985um 146.505um
 paint mcon
-box -1.185um 0.435um -1.015um 0.605um
+box -1.185um 0.225um -1.015um 0.395um
 paint mcon
-box -1.185um 2.435um -1.015um 2.605um
+box -1.185um 2.225um -1.015um 2.395um
 paint mcon
-box -1.185um 4.435um -1.015um 4.605um
+box -1.185um 4.225um -1.015um 4.395um
 paint mcon
-box -1.185um 6.435um -1.015um 6.605um
+box -1.185um 6.225um -1.015um 6.395um
 paint mcon
-box -1.185um 8.435um -1.015um 8.605um
+box -1.185um 8.225um -1.015um 8.395um
 paint mcon
-box -1.185um 10.435um -1.015um 10.605um
+box -1.185um 10.225um -1.015um 10.395um
 paint mcon
-box -1.185um 12.435um -1.015um 12.605um
+box -1.185um 12.225um -1.015um 12.395um
 paint mcon
-box -1.185um 14.435um -1.015um 14.605um
+box -1.185um 14.225um -1.015um 14.395um
 paint mcon
-box -1.185um 16.435um -1.015um 16.605um
+box -1.185um 16.225um -1.015um 16.395um
 paint mcon
-box -1.185um 18.435um -1.015um 18.605um
+box -1.185um 18.225um -1.015um 18.395um
 paint mcon
-box -1.185um 20.435um -1.015um 20.605um
+box -1.185um 20.225um -1.015um 20.395um
 paint mcon
-box -1.185um 22.435um -1.015um 22.605um
+box -1.185um 22.225um -1.015um 22.395um
 paint mcon
-box -1.185um 24.435um -1.015um 24.605um
+box -1.185um 24.225um -1.015um 24.395um
 paint mcon
-box -1.185um 26.435um -1.015um 26.605um
+box -1.185um 26.225um -1.015um 26.395um
 paint mcon
-box -1.185um 28.435um -1.015um 28.605um
+box -1.185um 28.225um -1.015um 28.395um
 paint mcon
-box -1.185um 30.435um -1.015um 30.605um
+box -1.185um 30.225um -1.015um 30.395um
 paint mcon
-box -1.185um 32.435um -1.015um 32.605um
+box -1.185um 32.225um -1.015um 32.395um
 paint mcon
-box -1.185um 34.435um -1.015um 34.605um
+box -1.185um 34.225um -1.015um 34.395um
 paint mcon
-box -1.185um 36.435um -1.015um 36.605um
+box -1.185um 36.225um -1.015um 36.395um
 paint mcon
-box -1.185um 38.435um -1.015um 38.605um
+box -1.185um 38.225um -1.015um 38.395um
 paint mcon
-box -1.185um 40.435um -1.015um 40.605um
+box -1.185um 40.225um -1.015um 40.395um
 paint mcon
-box -1.185um 42.435um -1.015um 42.605um
+box -1.185um 42.225um -1.015um 42.395um
 paint mcon
-box -1.185um 44.435um -1.015um 44.605um
+box -1.185um 44.225um -1.015um 44.395um
 paint mcon
-box -1.185um 46.435um -1.015um 46.605um
+box -1.185um 46.225um -1.015um 46.395um
 paint mcon
-box -1.185um 48.435um -1.015um 48.605um
+box -1.185um 48.225um -1.015um 48.395um
 paint mcon
-box -1.185um 50.435um -1.015um 50.605um
+box -1.185um 50.225um -1.015um 50.395um
 paint mcon
-box -1.185um 52.435um -1.015um 52.605um
+box -1.185um 52.225um -1.015um 52.395um
 paint mcon
-box -1.185um 54.435um -1.015um 54.605um
+box -1.185um 54.225um -1.015um 54.395um
 paint mcon
-box -1.185um 56.435um -1.015um 56.605um
+box -1.185um 56.225um -1.015um 56.395um
 paint mcon
-box -1.185um 58.435um -1.015um 58.605um
+box -1.185um 58.225um -1.015um 58.395um
 paint mcon
-box -1.185um 60.435um -1.015um 60.605um
+box -1.185um 60.225um -1.015um 60.395um
 paint mcon
-box -1.185um 62.435um -1.015um 62.605um
+box -1.185um 62.225um -1.015um 62.395um
 paint mcon
-box -1.185um 64.435um -1.015um 64.605um
+box -1.185um 64.225um -1.015um 64.395um
 paint mcon
-box -1.185um 66.435um -1.015um 66.605um
+box -1.185um 66.225um -1.015um 66.395um
 paint mcon
-box -1.185um 68.435um -1.015um 68.605um
+box -1.185um 68.225um -1.015um 68.395um
 paint mcon
-box -1.185um 70.435um -1.015um 70.605um
+box -1.185um 70.225um -1.015um 70.395um
 paint mcon
-box -1.185um 72.435um -1.015um 72.605um
+box -1.185um 72.225um -1.015um 72.395um
 paint mcon
-box -1.185um 74.435um -1.015um 74.605um
+box -1.185um 74.225um -1.015um 74.395um
 paint mcon
-box -1.185um 76.435um -1.015um 76.605um
+box -1.185um 76.225um -1.015um 76.395um
 paint mcon
-box -1.185um 78.435um -1.015um 78.605um
+box -1.185um 78.225um -1.015um 78.395um
 paint mcon
-box -1.185um 80.435um -1.015um 80.605um
+box -1.185um 80.225um -1.015um 80.395um
 paint mcon
-box -1.185um 82.435um -1.015um 82.605um
+box -1.185um 82.225um -1.015um 82.395um
 paint mcon
-box -1.185um 84.435um -1.015um 84.605um
+box -1.185um 84.225um -1.015um 84.395um
 paint mcon
-box -1.185um 86.435um -1.015um 86.605um
+box -1.185um 86.225um -1.015um 86.395um
 paint mcon
-box -1.185um 88.435um -1.015um 88.605um
+box -1.185um 88.225um -1.015um 88.395um
 paint mcon
-box -1.185um 90.435um -1.015um 90.605um
+box -1.185um 90.225um -1.015um 90.395um
 paint mcon
-box -1.185um 92.435um -1.015um 92.605um
+box -1.185um 92.225um -1.015um 92.395um
 paint mcon
-box -1.185um 94.435um -1.015um 94.605um
+box -1.185um 94.225um -1.015um 94.395um
 paint mcon
-box -1.185um 96.435um -1.015um 96.605um
+box -1.185um 96.225um -1.015um 96.395um
 paint mcon
-box -1.185um 98.435um -1.015um 98.605um
+box -1.185um 98.225um -1.015um 98.395um
 paint mcon
-box -1.185um 100.435um -1.015um 100.605um
+box -1.185um 100.225um -1.015um 100.395um
 paint mcon
-box -1.185um 102.435um -1.015um 102.605um
+box -1.185um 102.225um -1.015um 102.395um
 paint mcon
-box -1.185um 104.435um -1.015um 104.605um
+box -1.185um 104.225um -1.015um 104.395um
 paint mcon
-box -1.185um 106.435um -1.015um 106.605um
+box -1.185um 106.225um -1.015um 106.395um
 paint mcon
-box -1.185um 108.435um -1.015um 108.605um
+box -1.185um 108.225um -1.015um 108.395um
 paint mcon
-box -1.185um 110.435um -1.015um 110.605um
+box -1.185um 110.225um -1.015um 110.395um
 paint mcon
-box -1.185um 112.435um -1.015um 112.605um
+box -1.185um 112.225um -1.015um 112.395um
 paint mcon
-box -1.185um 114.435um -1.015um 114.605um
+box -1.185um 114.225um -1.015um 114.395um
 paint mcon
-box -1.185um 116.435um -1.015um 116.605um
+box -1.185um 116.225um -1.015um 116.395um
 paint mcon
-box -1.185um 118.435um -1.015um 118.605um
+box -1.185um 118.225um -1.015um 118.395um
 paint mcon
-box -1.185um 120.435um -1.015um 120.605um
+box -1.185um 120.225um -1.015um 120.395um
 paint mcon
-box -1.185um 122.435um -1.015um 122.605um
+box -1.185um 122.225um -1.015um 122.395um
 paint mcon
-box -1.185um 124.435um -1.015um 124.605um
+box -1.185um 124.225um -1.015um 124.395um
 paint mcon
-box -1.185um 126.435um -1.015um 126.605um
+box -1.185um 126.225um -1.015um 126.395um
 paint mcon
-box -1.185um 128.435um -1.015um 128.605um
+box -1.185um 128.225um -1.015um 128.395um
 paint mcon
-box -1.185um 130.435um -1.015um 130.605um
+box -1.185um 130.225um -1.015um 130.395um
 paint mcon
-box -1.185um 132.435um -1.015um 132.605um
+box -1.185um 132.225um -1.015um 132.395um
 paint mcon
-box -1.185um 134.435um -1.015um 134.605um
+box -1.185um 134.225um -1.015um 134.395um
 paint mcon
-box -1.185um 136.435um -1.015um 136.605um
+box -1.185um 136.225um -1.015um 136.395um
 paint mcon
-box 171.615um 0.435um 171.785um 0.605um
+box -1.185um 138.225um -1.015um 138.395um
 paint mcon
-box 171.615um 2.435um 171.785um 2.605um
+box -1.185um 140.225um -1.015um 140.395um
 paint mcon
-box 171.615um 4.435um 171.785um 4.605um
+box -1.185um 142.225um -1.015um 142.395um
 paint mcon
-box 171.615um 6.435um 171.785um 6.605um
+box -1.185um 144.225um -1.015um 144.395um
 paint mcon
-box 171.615um 8.435um 171.785um 8.605um
+box 170.815um 0.225um 170.985um 0.395um
 paint mcon
-box 171.615um 10.435um 171.785um 10.605um
+box 170.815um 2.225um 170.985um 2.395um
 paint mcon
-box 171.615um 12.435um 171.785um 12.605um
+box 170.815um 4.225um 170.985um 4.395um
 paint mcon
-box 171.615um 14.435um 171.785um 14.605um
+box 170.815um 6.225um 170.985um 6.395um
 paint mcon
-box 171.615um 16.435um 171.785um 16.605um
+box 170.815um 8.225um 170.985um 8.395um
 paint mcon
-box 171.615um 18.435um 171.785um 18.605um
+box 170.815um 10.225um 170.985um 10.395um
 paint mcon
-box 171.615um 20.435um 171.785um 20.605um
+box 170.815um 12.225um 170.985um 12.395um
 paint mcon
-box 171.615um 22.435um 171.785um 22.605um
+box 170.815um 14.225um 170.985um 14.395um
 paint mcon
-box 171.615um 24.435um 171.785um 24.605um
+box 170.815um 16.225um 170.985um 16.395um
 paint mcon
-box 171.615um 26.435um 171.785um 26.605um
+box 170.815um 18.225um 170.985um 18.395um
 paint mcon
-box 171.615um 28.435um 171.785um 28.605um
+box 170.815um 20.225um 170.985um 20.395um
 paint mcon
-box 171.615um 30.435um 171.785um 30.605um
+box 170.815um 22.225um 170.985um 22.395um
 paint mcon
-box 171.615um 32.435um 171.785um 32.605um
+box 170.815um 24.225um 170.985um 24.395um
 paint mcon
-box 171.615um 34.435um 171.785um 34.605um
+box 170.815um 26.225um 170.985um 26.395um
 paint mcon
-box 171.615um 36.435um 171.785um 36.605um
+box 170.815um 28.225um 170.985um 28.395um
 paint mcon
-box 171.615um 38.435um 171.785um 38.605um
+box 170.815um 30.225um 170.985um 30.395um
 paint mcon
-box 171.615um 40.435um 171.785um 40.605um
+box 170.815um 32.225um 170.985um 32.395um
 paint mcon
-box 171.615um 42.435um 171.785um 42.605um
+box 170.815um 34.225um 170.985um 34.395um
 paint mcon
-box 171.615um 44.435um 171.785um 44.605um
+box 170.815um 36.225um 170.985um 36.395um
 paint mcon
-box 171.615um 46.435um 171.785um 46.605um
+box 170.815um 38.225um 170.985um 38.395um
 paint mcon
-box 171.615um 48.435um 171.785um 48.605um
+box 170.815um 40.225um 170.985um 40.395um
 paint mcon
-box 171.615um 50.435um 171.785um 50.605um
+box 170.815um 42.225um 170.985um 42.395um
 paint mcon
-box 171.615um 52.435um 171.785um 52.605um
+box 170.815um 44.225um 170.985um 44.395um
 paint mcon
-box 171.615um 54.435um 171.785um 54.605um
+box 170.815um 46.225um 170.985um 46.395um
 paint mcon
-box 171.615um 56.435um 171.785um 56.605um
+box 170.815um 48.225um 170.985um 48.395um
 paint mcon
-box 171.615um 58.435um 171.785um 58.605um
+box 170.815um 50.225um 170.985um 50.395um
 paint mcon
-box 171.615um 60.435um 171.785um 60.605um
+box 170.815um 52.225um 170.985um 52.395um
 paint mcon
-box 171.615um 62.435um 171.785um 62.605um
+box 170.815um 54.225um 170.985um 54.395um
 paint mcon
-box 171.615um 64.435um 171.785um 64.605um
+box 170.815um 56.225um 170.985um 56.395um
 paint mcon
-box 171.615um 66.435um 171.785um 66.605um
+box 170.815um 58.225um 170.985um 58.395um
 paint mcon
-box 171.615um 68.435um 171.785um 68.605um
+box 170.815um 60.225um 170.985um 60.395um
 paint mcon
-box 171.615um 70.435um 171.785um 70.605um
+box 170.815um 62.225um 170.985um 62.395um
 paint mcon
-box 171.615um 72.435um 171.785um 72.605um
+box 170.815um 64.225um 170.985um 64.395um
 paint mcon
-box 171.615um 74.435um 171.785um 74.605um
+box 170.815um 66.225um 170.985um 66.395um
 paint mcon
-box 171.615um 76.435um 171.785um 76.605um
+box 170.815um 68.225um 170.985um 68.395um
 paint mcon
-box 171.615um 78.435um 171.785um 78.605um
+box 170.815um 70.225um 170.985um 70.395um
 paint mcon
-box 171.615um 80.435um 171.785um 80.605um
+box 170.815um 72.225um 170.985um 72.395um
 paint mcon
-box 171.615um 82.435um 171.785um 82.605um
+box 170.815um 74.225um 170.985um 74.395um
 paint mcon
-box 171.615um 84.435um 171.785um 84.605um
+box 170.815um 76.225um 170.985um 76.395um
 paint mcon
-box 171.615um 86.435um 171.785um 86.605um
+box 170.815um 78.225um 170.985um 78.395um
 paint mcon
-box 171.615um 88.435um 171.785um 88.605um
+box 170.815um 80.225um 170.985um 80.395um
 paint mcon
-box 171.615um 90.435um 171.785um 90.605um
+box 170.815um 82.225um 170.985um 82.395um
 paint mcon
-box 171.615um 92.435um 171.785um 92.605um
+box 170.815um 84.225um 170.985um 84.395um
 paint mcon
-box 171.615um 94.435um 171.785um 94.605um
+box 170.815um 86.225um 170.985um 86.395um
 paint mcon
-box 171.615um 96.435um 171.785um 96.605um
+box 170.815um 88.225um 170.985um 88.395um
 paint mcon
-box 171.615um 98.435um 171.785um 98.605um
+box 170.815um 90.225um 170.985um 90.395um
 paint mcon
-box 171.615um 100.435um 171.785um 100.605um
+box 170.815um 92.225um 170.985um 92.395um
 paint mcon
-box 171.615um 102.435um 171.785um 102.605um
+box 170.815um 94.225um 170.985um 94.395um
 paint mcon
-box 171.615um 104.435um 171.785um 104.605um
+box 170.815um 96.225um 170.985um 96.395um
 paint mcon
-box 171.615um 106.435um 171.785um 106.605um
+box 170.815um 98.225um 170.985um 98.395um
 paint mcon
-box 171.615um 108.435um 171.785um 108.605um
+box 170.815um 100.225um 170.985um 100.395um
 paint mcon
-box 171.615um 110.435um 171.785um 110.605um
+box 170.815um 102.225um 170.985um 102.395um
 paint mcon
-box 171.615um 112.435um 171.785um 112.605um
+box 170.815um 104.225um 170.985um 104.395um
 paint mcon
-box 171.615um 114.435um 171.785um 114.605um
+box 170.815um 106.225um 170.985um 106.395um
 paint mcon
-box 171.615um 116.435um 171.785um 116.605um
+box 170.815um 108.225um 170.985um 108.395um
 paint mcon
-box 171.615um 118.435um 171.785um 118.605um
+box 170.815um 110.225um 170.985um 110.395um
 paint mcon
-box 171.615um 120.435um 171.785um 120.605um
+box 170.815um 112.225um 170.985um 112.395um
 paint mcon
-box 171.615um 122.435um 171.785um 122.605um
+box 170.815um 114.225um 170.985um 114.395um
 paint mcon
-box 171.615um 124.435um 171.785um 124.605um
+box 170.815um 116.225um 170.985um 116.395um
 paint mcon
-box 171.615um 126.435um 171.785um 126.605um
+box 170.815um 118.225um 170.985um 118.395um
 paint mcon
-box 171.615um 128.435um 171.785um 128.605um
+box 170.815um 120.225um 170.985um 120.395um
 paint mcon
-box 171.615um 130.435um 171.785um 130.605um
+box 170.815um 122.225um 170.985um 122.395um
 paint mcon
-box 171.615um 132.435um 171.785um 132.605um
+box 170.815um 124.225um 170.985um 124.395um
 paint mcon
-box 171.615um 134.435um 171.785um 134.605um
+box 170.815um 126.225um 170.985um 126.395um
 paint mcon
-box 171.615um 136.435um 171.785um 136.605um
+box 170.815um 128.225um 170.985um 128.395um
+paint mcon
+box 170.815um 130.225um 170.985um 130.395um
+paint mcon
+box 170.815um 132.225um 170.985um 132.395um
+paint mcon
+box 170.815um 134.225um 170.985um 134.395um
+paint mcon
+box 170.815um 136.225um 170.985um 136.395um
+paint mcon
+box 170.815um 138.225um 170.985um 138.395um
+paint mcon
+box 170.815um 140.225um 170.985um 140.395um
+paint mcon
+box 170.815um 142.225um 170.985um 142.395um
+paint mcon
+box 170.815um 144.225um 170.985um 144.395um
 paint mcon
 
 # PMOS array
-box -1.4um 143.84um 172um 144.34um
+box -1.4um 151.42um 171.2um 151.92um
 paint nsd
-box -1.4um 143.84um 172um 144.34um
+box -1.4um 151.42um 171.2um 151.92um
 paint li
-box -1.1um 144.005um 171.7um 144.175um
+box -1.1um 151.585um 170.9um 151.755um
 paint nsc
-box 9.75um 144.84um 30.65um 145.26um
+box 9.35um 152.42um 30.25um 152.84um
 paint pdiff
-box 9.89um 144.9um 10.06um 145.2um
+box 9.49um 152.48um 9.66um 152.78um
 paint pdc
-box 9.89um 144.82um 10.06um 145.28um
+box 9.49um 152.4um 9.66um 152.86um
 paint li
-box 9.89um 144.34um 10.06um 144.9um
+box 9.49um 151.92um 9.66um 152.48um
 paint li
-box 30.34um 144.9um 30.51um 145.2um
+box 29.94um 152.48um 30.11um 152.78um
 paint pdc
-box 30.34um 144.82um 30.51um 145.28um
+box 29.94um 152.4um 30.11um 152.86um
 paint li
-box 30.34um 144.34um 30.51um 144.9um
+box 29.94um 151.92um 30.11um 152.48um
 paint li
-box 10.2um 144.84um 30.2um 145.26um
+box 9.8um 152.42um 29.8um 152.84um
 paint pfetlvt
-box 10.2um 144.69um 30.2um 144.84um
+box 9.8um 152.27um 29.8um 152.42um
 paint poly
-box 10.2um 145.26um 30.2um 145.56um
+box 9.8um 152.84um 29.8um 153.14um
 paint poly
-box 10.2um 145.56um 30.2um 146.06um
+box 9.8um 153.14um 29.8um 153.64um
 paint poly
-box 20.115um 145.725um 20.285um 145.895um
+box 19.715um 153.305um 19.885um 153.475um
 paint pc
-box 20.035um 145.725um 20.365um 145.895um
+box 19.635um 153.305um 19.965um 153.475um
 paint li
-box 20.115um 145.81um 20.285um 146.41um
+box 19.715um 153.39um 19.885um 153.99um
 paint li
-box 31.45um 144.84um 52.35um 145.26um
+box 31.05um 152.42um 51.95um 152.84um
 paint pdiff
-box 31.59um 144.9um 31.76um 145.2um
+box 31.19um 152.48um 31.36um 152.78um
 paint pdc
-box 31.59um 144.82um 31.76um 145.28um
+box 31.19um 152.4um 31.36um 152.86um
 paint li
-box 31.59um 144.34um 31.76um 144.9um
+box 31.19um 151.92um 31.36um 152.48um
 paint li
-box 52.04um 144.9um 52.21um 145.2um
+box 51.64um 152.48um 51.81um 152.78um
 paint pdc
-box 52.04um 144.82um 52.21um 145.28um
+box 51.64um 152.4um 51.81um 152.86um
 paint li
-box 52.04um 144.34um 52.21um 144.9um
+box 51.64um 151.92um 51.81um 152.48um
 paint li
-box 31.9um 144.84um 51.9um 145.26um
+box 31.5um 152.42um 51.5um 152.84um
 paint pfetlvt
-box 31.9um 144.69um 51.9um 144.84um
+box 31.5um 152.27um 51.5um 152.42um
 paint poly
-box 31.9um 145.26um 51.9um 145.56um
+box 31.5um 152.84um 51.5um 153.14um
 paint poly
-box 31.9um 145.56um 51.9um 146.06um
+box 31.5um 153.14um 51.5um 153.64um
 paint poly
-box 41.815um 145.725um 41.985um 145.895um
+box 41.415um 153.305um 41.585um 153.475um
 paint pc
-box 41.735um 145.725um 42.065um 145.895um
+box 41.335um 153.305um 41.665um 153.475um
 paint li
-box 41.815um 145.81um 41.985um 146.41um
+box 41.415um 153.39um 41.585um 153.99um
 paint li
-box 53.15um 144.84um 74.05um 145.26um
+box 52.75um 152.42um 73.65um 152.84um
 paint pdiff
-box 53.29um 144.9um 53.46um 145.2um
+box 52.89um 152.48um 53.06um 152.78um
 paint pdc
-box 53.29um 144.82um 53.46um 145.28um
+box 52.89um 152.4um 53.06um 152.86um
 paint li
-box 53.29um 144.34um 53.46um 144.9um
+box 52.89um 151.92um 53.06um 152.48um
 paint li
-box 73.74um 144.9um 73.91um 145.2um
+box 73.34um 152.48um 73.51um 152.78um
 paint pdc
-box 73.74um 144.82um 73.91um 145.28um
+box 73.34um 152.4um 73.51um 152.86um
 paint li
-box 73.74um 144.34um 73.91um 144.9um
+box 73.34um 151.92um 73.51um 152.48um
 paint li
-box 53.6um 144.84um 73.6um 145.26um
+box 53.2um 152.42um 73.2um 152.84um
 paint pfetlvt
-box 53.6um 144.69um 73.6um 144.84um
+box 53.2um 152.27um 73.2um 152.42um
 paint poly
-box 53.6um 145.26um 73.6um 145.56um
+box 53.2um 152.84um 73.2um 153.14um
 paint poly
-box 53.6um 145.56um 73.6um 146.06um
+box 53.2um 153.14um 73.2um 153.64um
 paint poly
-box 63.515um 145.725um 63.685um 145.895um
+box 63.115um 153.305um 63.285um 153.475um
 paint pc
-box 63.435um 145.725um 63.765um 145.895um
+box 63.035um 153.305um 63.365um 153.475um
 paint li
-box 63.515um 145.81um 63.685um 146.41um
+box 63.115um 153.39um 63.285um 153.99um
 paint li
-box 74.85um 144.84um 95.75um 145.26um
+box 74.45um 152.42um 95.35um 152.84um
 paint pdiff
-box 74.99um 144.9um 75.16um 145.2um
+box 74.59um 152.48um 74.76um 152.78um
 paint pdc
-box 74.99um 144.82um 75.16um 145.28um
+box 74.59um 152.4um 74.76um 152.86um
 paint li
-box 74.99um 144.34um 75.16um 144.9um
+box 74.59um 151.92um 74.76um 152.48um
 paint li
-box 95.44um 144.9um 95.61um 145.2um
+box 95.04um 152.48um 95.21um 152.78um
 paint pdc
-box 95.44um 144.82um 95.61um 145.28um
+box 95.04um 152.4um 95.21um 152.86um
 paint li
-box 95.44um 144.34um 95.61um 144.9um
+box 95.04um 151.92um 95.21um 152.48um
 paint li
-box 75.3um 144.84um 95.3um 145.26um
+box 74.9um 152.42um 94.9um 152.84um
 paint pfetlvt
-box 75.3um 144.69um 95.3um 144.84um
+box 74.9um 152.27um 94.9um 152.42um
 paint poly
-box 75.3um 145.26um 95.3um 145.56um
+box 74.9um 152.84um 94.9um 153.14um
 paint poly
-box 75.3um 145.56um 95.3um 146.06um
+box 74.9um 153.14um 94.9um 153.64um
 paint poly
-box 85.215um 145.725um 85.385um 145.895um
+box 84.815um 153.305um 84.985um 153.475um
 paint pc
-box 85.135um 145.725um 85.465um 145.895um
+box 84.735um 153.305um 85.065um 153.475um
 paint li
-box 85.215um 145.81um 85.385um 146.41um
+box 84.815um 153.39um 84.985um 153.99um
 paint li
-box 96.55um 144.84um 117.45um 145.26um
+box 96.15um 152.42um 117.05um 152.84um
 paint pdiff
-box 96.69um 144.9um 96.86um 145.2um
+box 96.29um 152.48um 96.46um 152.78um
 paint pdc
-box 96.69um 144.82um 96.86um 145.28um
+box 96.29um 152.4um 96.46um 152.86um
 paint li
-box 96.69um 144.34um 96.86um 144.9um
+box 96.29um 151.92um 96.46um 152.48um
 paint li
-box 117.14um 144.9um 117.31um 145.2um
+box 116.74um 152.48um 116.91um 152.78um
 paint pdc
-box 117.14um 144.82um 117.31um 145.28um
+box 116.74um 152.4um 116.91um 152.86um
 paint li
-box 117.14um 144.34um 117.31um 144.9um
+box 116.74um 151.92um 116.91um 152.48um
 paint li
-box 97um 144.84um 117um 145.26um
+box 96.6um 152.42um 116.6um 152.84um
 paint pfetlvt
-box 97um 144.69um 117um 144.84um
+box 96.6um 152.27um 116.6um 152.42um
 paint poly
-box 97um 145.26um 117um 145.56um
+box 96.6um 152.84um 116.6um 153.14um
 paint poly
-box 97um 145.56um 117um 146.06um
+box 96.6um 153.14um 116.6um 153.64um
 paint poly
-box 106.915um 145.725um 107.085um 145.895um
+box 106.515um 153.305um 106.685um 153.475um
 paint pc
-box 106.835um 145.725um 107.165um 145.895um
+box 106.435um 153.305um 106.765um 153.475um
 paint li
-box 106.915um 145.81um 107.085um 146.41um
+box 106.515um 153.39um 106.685um 153.99um
 paint li
-box 118.25um 144.84um 139.15um 145.26um
+box 117.85um 152.42um 138.75um 152.84um
 paint pdiff
-box 118.39um 144.9um 118.56um 145.2um
+box 117.99um 152.48um 118.16um 152.78um
 paint pdc
-box 118.39um 144.82um 118.56um 145.28um
+box 117.99um 152.4um 118.16um 152.86um
 paint li
-box 118.39um 144.34um 118.56um 144.9um
+box 117.99um 151.92um 118.16um 152.48um
 paint li
-box 138.84um 144.9um 139.01um 145.2um
+box 138.44um 152.48um 138.61um 152.78um
 paint pdc
-box 138.84um 144.82um 139.01um 145.28um
+box 138.44um 152.4um 138.61um 152.86um
 paint li
-box 138.84um 144.34um 139.01um 144.9um
+box 138.44um 151.92um 138.61um 152.48um
 paint li
-box 118.7um 144.84um 138.7um 145.26um
+box 118.3um 152.42um 138.3um 152.84um
 paint pfetlvt
-box 118.7um 144.69um 138.7um 144.84um
+box 118.3um 152.27um 138.3um 152.42um
 paint poly
-box 118.7um 145.26um 138.7um 145.56um
+box 118.3um 152.84um 138.3um 153.14um
 paint poly
-box 118.7um 145.56um 138.7um 146.06um
+box 118.3um 153.14um 138.3um 153.64um
 paint poly
-box 128.615um 145.725um 128.785um 145.895um
+box 128.215um 153.305um 128.385um 153.475um
 paint pc
-box 128.535um 145.725um 128.865um 145.895um
+box 128.135um 153.305um 128.465um 153.475um
 paint li
-box 128.615um 145.81um 128.785um 146.41um
+box 128.215um 153.39um 128.385um 153.99um
 paint li
-box 139.95um 144.84um 160.85um 145.26um
+box 139.55um 152.42um 160.45um 152.84um
 paint pdiff
-box 140.09um 144.9um 140.26um 145.2um
+box 139.69um 152.48um 139.86um 152.78um
 paint pdc
-box 140.09um 144.82um 140.26um 145.28um
+box 139.69um 152.4um 139.86um 152.86um
 paint li
-box 140.09um 144.34um 140.26um 144.9um
+box 139.69um 151.92um 139.86um 152.48um
 paint li
-box 160.54um 144.9um 160.71um 145.2um
+box 160.14um 152.48um 160.31um 152.78um
 paint pdc
-box 160.54um 144.82um 160.71um 145.28um
+box 160.14um 152.4um 160.31um 152.86um
 paint li
-box 160.54um 144.34um 160.71um 144.9um
+box 160.14um 151.92um 160.31um 152.48um
 paint li
-box 140.4um 144.84um 160.4um 145.26um
+box 140um 152.42um 160um 152.84um
 paint pfetlvt
-box 140.4um 144.69um 160.4um 144.84um
+box 140um 152.27um 160um 152.42um
 paint poly
-box 140.4um 145.26um 160.4um 145.56um
+box 140um 152.84um 160um 153.14um
 paint poly
-box 140.4um 145.56um 160.4um 146.06um
+box 140um 153.14um 160um 153.64um
 paint poly
-box 150.315um 145.725um 150.485um 145.895um
+box 149.915um 153.305um 150.085um 153.475um
 paint pc
-box 150.235um 145.725um 150.565um 145.895um
+box 149.835um 153.305um 150.165um 153.475um
 paint li
-box 150.315um 145.81um 150.485um 146.41um
+box 149.915um 153.39um 150.085um 153.99um
 paint li
-box -1.4um 146.41um 172um 146.91um
+box -1.4um 153.99um 171.2um 154.49um
 paint nsd
-box -1.4um 146.41um 172um 146.91um
+box -1.4um 153.99um 171.2um 154.49um
 paint li
-box -1.1um 146.575um 171.7um 146.745um
+box -1.1um 154.155um 170.9um 154.325um
 paint nsc
-box 0.4um 147.41um 2.3um 147.83um
+box 0um 154.99um 1.9um 155.41um
 paint pdiff
-box 0.54um 147.47um 0.71um 147.77um
+box 0.14um 155.05um 0.31um 155.35um
 paint pdc
-box 0.54um 147.39um 0.71um 147.85um
+box 0.14um 154.97um 0.31um 155.43um
 paint li
-box 0.54um 146.91um 0.71um 147.47um
+box 0.14um 154.49um 0.31um 155.05um
 paint li
-box 1.99um 147.47um 2.16um 147.77um
+box 1.59um 155.05um 1.76um 155.35um
 paint pdc
-box 1.99um 147.39um 2.16um 147.85um
+box 1.59um 154.97um 1.76um 155.43um
 paint li
-box 1.99um 146.91um 2.16um 147.47um
+box 1.59um 154.49um 1.76um 155.05um
 paint li
-box 0.85um 147.41um 1.85um 147.83um
+box 0.45um 154.99um 1.45um 155.41um
 paint pfetlvt
-box 0.85um 147.26um 1.85um 147.41um
+box 0.45um 154.84um 1.45um 154.99um
 paint poly
-box 0.85um 147.83um 1.85um 148.13um
+box 0.45um 155.41um 1.45um 155.71um
 paint poly
-box 0.85um 148.13um 1.85um 148.63um
+box 0.45um 155.71um 1.45um 156.21um
 paint poly
-box 1.265um 148.295um 1.435um 148.465um
+box 0.865um 155.875um 1.035um 156.045um
 paint pc
-box 1.185um 148.295um 1.515um 148.465um
+box 0.785um 155.875um 1.115um 156.045um
 paint li
-box 1.265um 148.38um 1.435um 150.56um
+box 0.865um 155.96um 1.035um 158.14um
 paint li
-box 3.1um 147.41um 84.9um 147.83um
+box 2.7um 154.99um 84.5um 155.41um
 paint pdiff
-box 3.24um 147.47um 3.41um 147.77um
+box 2.84um 155.05um 3.01um 155.35um
 paint pdc
-box 3.24um 147.39um 3.41um 147.85um
+box 2.84um 154.97um 3.01um 155.43um
 paint li
-box 3.24um 146.91um 3.41um 147.47um
+box 2.84um 154.49um 3.01um 155.05um
 paint li
-box 23.55um 147.41um 23.85um 147.83um
+box 23.15um 154.99um 23.45um 155.41um
 label MP1_1_N1 c pdiff
-box 43.85um 147.41um 44.15um 147.83um
+box 43.45um 154.99um 43.75um 155.41um
 label MP1_1_N2 c pdiff
-box 64.15um 147.41um 64.45um 147.83um
+box 63.75um 154.99um 64.05um 155.41um
 label MP1_1_N3 c pdiff
-box 84.59um 147.47um 84.76um 147.77um
+box 84.19um 155.05um 84.36um 155.35um
 paint pdc
-box 84.59um 147.39um 84.76um 147.85um
+box 84.19um 154.97um 84.36um 155.43um
 paint li
-box 3.55um 147.41um 23.55um 147.83um
+box 3.15um 154.99um 23.15um 155.41um
 paint pfetlvt
-box 3.55um 147.26um 23.55um 147.41um
+box 3.15um 154.84um 23.15um 154.99um
 paint poly
-box 3.55um 147.83um 23.55um 148.13um
+box 3.15um 155.41um 23.15um 155.71um
 paint poly
-box 23.85um 147.41um 43.85um 147.83um
+box 23.45um 154.99um 43.45um 155.41um
 paint pfetlvt
-box 23.85um 147.26um 43.85um 147.41um
+box 23.45um 154.84um 43.45um 154.99um
 paint poly
-box 23.85um 147.83um 43.85um 148.13um
+box 23.45um 155.41um 43.45um 155.71um
 paint poly
-box 44.15um 147.41um 64.15um 147.83um
+box 43.75um 154.99um 63.75um 155.41um
 paint pfetlvt
-box 44.15um 147.26um 64.15um 147.41um
+box 43.75um 154.84um 63.75um 154.99um
 paint poly
-box 44.15um 147.83um 64.15um 148.13um
+box 43.75um 155.41um 63.75um 155.71um
 paint poly
-box 64.45um 147.41um 84.45um 147.83um
+box 64.05um 154.99um 84.05um 155.41um
 paint pfetlvt
-box 64.45um 147.26um 84.45um 147.41um
+box 64.05um 154.84um 84.05um 154.99um
 paint poly
-box 64.45um 147.83um 84.45um 148.13um
+box 64.05um 155.41um 84.05um 155.71um
 paint poly
-box 3.55um 148.13um 84.45um 148.63um
+box 3.15um 155.71um 84.05um 156.21um
 paint poly
-box 13.465um 148.295um 13.635um 148.465um
+box 13.065um 155.875um 13.235um 156.045um
 paint pc
-box 13.385um 148.295um 13.715um 148.465um
+box 12.985um 155.875um 13.315um 156.045um
 paint li
-box 85.7um 147.41um 167.5um 147.83um
+box 85.3um 154.99um 167.1um 155.41um
 paint pdiff
-box 85.84um 147.47um 86.01um 147.77um
+box 85.44um 155.05um 85.61um 155.35um
 paint pdc
-box 85.84um 147.39um 86.01um 147.85um
+box 85.44um 154.97um 85.61um 155.43um
 paint li
-box 85.84um 146.91um 86.01um 147.47um
+box 85.44um 154.49um 85.61um 155.05um
 paint li
-box 106.15um 147.41um 106.45um 147.83um
+box 105.75um 154.99um 106.05um 155.41um
 label MP2_1_N1 c pdiff
-box 126.45um 147.41um 126.75um 147.83um
+box 126.05um 154.99um 126.35um 155.41um
 label MP2_1_N2 c pdiff
-box 146.75um 147.41um 147.05um 147.83um
+box 146.35um 154.99um 146.65um 155.41um
 label MP2_1_N3 c pdiff
-box 167.19um 147.47um 167.36um 147.77um
+box 166.79um 155.05um 166.96um 155.35um
 paint pdc
-box 167.19um 147.39um 167.36um 147.85um
+box 166.79um 154.97um 166.96um 155.43um
 paint li
-box 86.15um 147.41um 106.15um 147.83um
+box 85.75um 154.99um 105.75um 155.41um
 paint pfetlvt
-box 86.15um 147.26um 106.15um 147.41um
+box 85.75um 154.84um 105.75um 154.99um
 paint poly
-box 86.15um 147.83um 106.15um 148.13um
+box 85.75um 155.41um 105.75um 155.71um
 paint poly
-box 106.45um 147.41um 126.45um 147.83um
+box 106.05um 154.99um 126.05um 155.41um
 paint pfetlvt
-box 106.45um 147.26um 126.45um 147.41um
+box 106.05um 154.84um 126.05um 154.99um
 paint poly
-box 106.45um 147.83um 126.45um 148.13um
+box 106.05um 155.41um 126.05um 155.71um
 paint poly
-box 126.75um 147.41um 146.75um 147.83um
+box 126.35um 154.99um 146.35um 155.41um
 paint pfetlvt
-box 126.75um 147.26um 146.75um 147.41um
+box 126.35um 154.84um 146.35um 154.99um
 paint poly
-box 126.75um 147.83um 146.75um 148.13um
+box 126.35um 155.41um 146.35um 155.71um
 paint poly
-box 147.05um 147.41um 167.05um 147.83um
+box 146.65um 154.99um 166.65um 155.41um
 paint pfetlvt
-box 147.05um 147.26um 167.05um 147.41um
+box 146.65um 154.84um 166.65um 154.99um
 paint poly
-box 147.05um 147.83um 167.05um 148.13um
+box 146.65um 155.41um 166.65um 155.71um
 paint poly
-box 86.15um 148.13um 167.05um 148.63um
+box 85.75um 155.71um 166.65um 156.21um
 paint poly
-box 96.065um 148.295um 96.235um 148.465um
+box 95.665um 155.875um 95.835um 156.045um
 paint pc
-box 95.985um 148.295um 96.315um 148.465um
+box 95.585um 155.875um 95.915um 156.045um
 paint li
-box 168.3um 147.41um 170.2um 147.83um
+box 167.9um 154.99um 169.8um 155.41um
 paint pdiff
-box 168.44um 147.47um 168.61um 147.77um
+box 168.04um 155.05um 168.21um 155.35um
 paint pdc
-box 168.44um 147.39um 168.61um 147.85um
+box 168.04um 154.97um 168.21um 155.43um
 paint li
-box 168.44um 146.91um 168.61um 147.47um
+box 168.04um 154.49um 168.21um 155.05um
 paint li
-box 169.89um 147.47um 170.06um 147.77um
+box 169.49um 155.05um 169.66um 155.35um
 paint pdc
-box 169.89um 147.39um 170.06um 147.85um
+box 169.49um 154.97um 169.66um 155.43um
 paint li
-box 169.89um 146.91um 170.06um 147.47um
+box 169.49um 154.49um 169.66um 155.05um
 paint li
-box 168.75um 147.41um 169.75um 147.83um
+box 168.35um 154.99um 169.35um 155.41um
 paint pfetlvt
-box 168.75um 147.26um 169.75um 147.41um
+box 168.35um 154.84um 169.35um 154.99um
 paint poly
-box 168.75um 147.83um 169.75um 148.13um
+box 168.35um 155.41um 169.35um 155.71um
 paint poly
-box 168.75um 148.13um 169.75um 148.63um
+box 168.35um 155.71um 169.35um 156.21um
 paint poly
-box 169.165um 148.295um 169.335um 148.465um
+box 168.765um 155.875um 168.935um 156.045um
 paint pc
-box 169.085um 148.295um 169.415um 148.465um
+box 168.685um 155.875um 169.015um 156.045um
 paint li
-box 169.165um 148.38um 169.335um 150.56um
+box 168.765um 155.96um 168.935um 158.14um
 paint li
-box 84.59um 147.6um 84.76um 147.77um
+box 84.19um 155.18um 84.36um 155.35um
 paint mcon
-box 84.515um 147.54um 84.835um 149.235um
+box 84.115um 155.12um 84.435um 156.815um
 paint m1
-box 84.515um 148.87um 84.835um 149.31um
+box 84.115um 156.45um 84.435um 156.89um
 paint m1
-box 84.455um 148.93um 84.895um 149.25um
+box 84.055um 156.51um 84.495um 156.83um
 paint m2
-box 84.545um 148.96um 84.805um 149.22um
+box 84.145um 156.54um 84.405um 156.8um
 paint via1
-box 13.465um 148.295um 13.635um 148.465um
+box 13.065um 155.875um 13.235um 156.045um
 paint mcon
-box 13.39um 148.235um 13.71um 149.715um
+box 12.99um 155.815um 13.31um 157.295um
 paint m1
-box 13.39um 149.35um 13.71um 149.79um
+box 12.99um 156.93um 13.31um 157.37um
 paint m1
-box 13.33um 149.41um 13.77um 149.73um
+box 12.93um 156.99um 13.37um 157.31um
 paint m2
-box 13.42um 149.44um 13.68um 149.7um
+box 13.02um 157.02um 13.28um 157.28um
 paint via1
-box 167.19um 147.6um 167.36um 147.77um
+box 166.79um 155.18um 166.96um 155.35um
 paint mcon
-box 167.115um 147.54um 167.435um 149.715um
+box 166.715um 155.12um 167.035um 157.295um
 paint m1
-box 167.115um 149.35um 167.435um 149.79um
+box 166.715um 156.93um 167.035um 157.37um
 paint m1
-box 167.055um 149.41um 167.495um 149.73um
+box 166.655um 156.99um 167.095um 157.31um
 paint m2
-box 167.145um 149.44um 167.405um 149.7um
+box 166.745um 157.02um 167.005um 157.28um
 paint via1
-box 96.065um 148.295um 96.235um 148.465um
+box 95.665um 155.875um 95.835um 156.045um
 paint mcon
-box 95.99um 148.235um 96.31um 149.715um
+box 95.59um 155.815um 95.91um 157.295um
 paint m1
-box 95.99um 149.35um 96.31um 149.79um
+box 95.59um 156.93um 95.91um 157.37um
 paint m1
-box 95.93um 149.41um 96.37um 149.73um
+box 95.53um 156.99um 95.97um 157.31um
 paint m2
-box 96.02um 149.44um 96.28um 149.7um
+box 95.62um 157.02um 95.88um 157.28um
 paint via1
-box -1.4um 150.56um 172um 151.06um
+box -1.4um 158.14um 171.2um 158.64um
 paint nsd
-box -1.4um 150.56um 172um 151.06um
+box -1.4um 158.14um 171.2um 158.64um
 paint li
-box -1.1um 150.725um 171.7um 150.895um
+box -1.1um 158.305um 170.9um 158.475um
 paint nsc
-box 0.4um 151.56um 2.3um 151.98um
+box 0um 159.14um 1.9um 159.56um
 paint pdiff
-box 0.54um 151.62um 0.71um 151.92um
+box 0.14um 159.2um 0.31um 159.5um
 paint pdc
-box 0.54um 151.54um 0.71um 152um
+box 0.14um 159.12um 0.31um 159.58um
 paint li
-box 0.54um 151.06um 0.71um 151.62um
+box 0.14um 158.64um 0.31um 159.2um
 paint li
-box 1.99um 151.62um 2.16um 151.92um
+box 1.59um 159.2um 1.76um 159.5um
 paint pdc
-box 1.99um 151.54um 2.16um 152um
+box 1.59um 159.12um 1.76um 159.58um
 paint li
-box 1.99um 151.06um 2.16um 151.62um
+box 1.59um 158.64um 1.76um 159.2um
 paint li
-box 0.85um 151.56um 1.85um 151.98um
+box 0.45um 159.14um 1.45um 159.56um
 paint pfetlvt
-box 0.85um 151.41um 1.85um 151.56um
+box 0.45um 158.99um 1.45um 159.14um
 paint poly
-box 0.85um 151.98um 1.85um 152.28um
+box 0.45um 159.56um 1.45um 159.86um
 paint poly
-box 0.85um 152.28um 1.85um 152.78um
+box 0.45um 159.86um 1.45um 160.36um
 paint poly
-box 1.265um 152.445um 1.435um 152.615um
+box 0.865um 160.025um 1.035um 160.195um
 paint pc
-box 1.185um 152.445um 1.515um 152.615um
+box 0.785um 160.025um 1.115um 160.195um
 paint li
-box 1.265um 152.53um 1.435um 154.71um
+box 0.865um 160.11um 1.035um 162.29um
 paint li
-box 3.1um 151.56um 84.9um 151.98um
+box 2.7um 159.14um 84.5um 159.56um
 paint pdiff
-box 3.24um 151.62um 3.41um 151.92um
+box 2.84um 159.2um 3.01um 159.5um
 paint pdc
-box 3.24um 151.54um 3.41um 152um
+box 2.84um 159.12um 3.01um 159.58um
 paint li
-box 3.24um 151.06um 3.41um 151.62um
+box 2.84um 158.64um 3.01um 159.2um
 paint li
-box 23.55um 151.56um 23.85um 151.98um
+box 23.15um 159.14um 23.45um 159.56um
 label MP3_1_N1 c pdiff
-box 43.85um 151.56um 44.15um 151.98um
+box 43.45um 159.14um 43.75um 159.56um
 label MP3_1_N2 c pdiff
-box 64.15um 151.56um 64.45um 151.98um
+box 63.75um 159.14um 64.05um 159.56um
 label MP3_1_N3 c pdiff
-box 84.59um 151.62um 84.76um 151.92um
+box 84.19um 159.2um 84.36um 159.5um
 paint pdc
-box 84.59um 151.54um 84.76um 152um
+box 84.19um 159.12um 84.36um 159.58um
 paint li
-box 3.55um 151.56um 23.55um 151.98um
+box 3.15um 159.14um 23.15um 159.56um
 paint pfetlvt
-box 3.55um 151.41um 23.55um 151.56um
+box 3.15um 158.99um 23.15um 159.14um
 paint poly
-box 3.55um 151.98um 23.55um 152.28um
+box 3.15um 159.56um 23.15um 159.86um
 paint poly
-box 23.85um 151.56um 43.85um 151.98um
+box 23.45um 159.14um 43.45um 159.56um
 paint pfetlvt
-box 23.85um 151.41um 43.85um 151.56um
+box 23.45um 158.99um 43.45um 159.14um
 paint poly
-box 23.85um 151.98um 43.85um 152.28um
+box 23.45um 159.56um 43.45um 159.86um
 paint poly
-box 44.15um 151.56um 64.15um 151.98um
+box 43.75um 159.14um 63.75um 159.56um
 paint pfetlvt
-box 44.15um 151.41um 64.15um 151.56um
+box 43.75um 158.99um 63.75um 159.14um
 paint poly
-box 44.15um 151.98um 64.15um 152.28um
+box 43.75um 159.56um 63.75um 159.86um
 paint poly
-box 64.45um 151.56um 84.45um 151.98um
+box 64.05um 159.14um 84.05um 159.56um
 paint pfetlvt
-box 64.45um 151.41um 84.45um 151.56um
+box 64.05um 158.99um 84.05um 159.14um
 paint poly
-box 64.45um 151.98um 84.45um 152.28um
+box 64.05um 159.56um 84.05um 159.86um
 paint poly
-box 3.55um 152.28um 84.45um 152.78um
+box 3.15um 159.86um 84.05um 160.36um
 paint poly
-box 13.465um 152.445um 13.635um 152.615um
+box 13.065um 160.025um 13.235um 160.195um
 paint pc
-box 13.385um 152.445um 13.715um 152.615um
+box 12.985um 160.025um 13.315um 160.195um
 paint li
-box 85.7um 151.56um 167.5um 151.98um
+box 85.3um 159.14um 167.1um 159.56um
 paint pdiff
-box 85.84um 151.62um 86.01um 151.92um
+box 85.44um 159.2um 85.61um 159.5um
 paint pdc
-box 85.84um 151.54um 86.01um 152um
+box 85.44um 159.12um 85.61um 159.58um
 paint li
-box 85.84um 151.06um 86.01um 151.62um
+box 85.44um 158.64um 85.61um 159.2um
 paint li
-box 106.15um 151.56um 106.45um 151.98um
+box 105.75um 159.14um 106.05um 159.56um
 label MPO_1_N1 c pdiff
-box 126.45um 151.56um 126.75um 151.98um
+box 126.05um 159.14um 126.35um 159.56um
 label MPO_1_N2 c pdiff
-box 146.75um 151.56um 147.05um 151.98um
+box 146.35um 159.14um 146.65um 159.56um
 label MPO_1_N3 c pdiff
-box 167.19um 151.62um 167.36um 151.92um
+box 166.79um 159.2um 166.96um 159.5um
 paint pdc
-box 167.19um 151.54um 167.36um 152um
+box 166.79um 159.12um 166.96um 159.58um
 paint li
-box 86.15um 151.56um 106.15um 151.98um
+box 85.75um 159.14um 105.75um 159.56um
 paint pfetlvt
-box 86.15um 151.41um 106.15um 151.56um
+box 85.75um 158.99um 105.75um 159.14um
 paint poly
-box 86.15um 151.98um 106.15um 152.28um
+box 85.75um 159.56um 105.75um 159.86um
 paint poly
-box 106.45um 151.56um 126.45um 151.98um
+box 106.05um 159.14um 126.05um 159.56um
 paint pfetlvt
-box 106.45um 151.41um 126.45um 151.56um
+box 106.05um 158.99um 126.05um 159.14um
 paint poly
-box 106.45um 151.98um 126.45um 152.28um
+box 106.05um 159.56um 126.05um 159.86um
 paint poly
-box 126.75um 151.56um 146.75um 151.98um
+box 126.35um 159.14um 146.35um 159.56um
 paint pfetlvt
-box 126.75um 151.41um 146.75um 151.56um
+box 126.35um 158.99um 146.35um 159.14um
 paint poly
-box 126.75um 151.98um 146.75um 152.28um
+box 126.35um 159.56um 146.35um 159.86um
 paint poly
-box 147.05um 151.56um 167.05um 151.98um
+box 146.65um 159.14um 166.65um 159.56um
 paint pfetlvt
-box 147.05um 151.41um 167.05um 151.56um
+box 146.65um 158.99um 166.65um 159.14um
 paint poly
-box 147.05um 151.98um 167.05um 152.28um
+box 146.65um 159.56um 166.65um 159.86um
 paint poly
-box 86.15um 152.28um 167.05um 152.78um
+box 85.75um 159.86um 166.65um 160.36um
 paint poly
-box 96.065um 152.445um 96.235um 152.615um
+box 95.665um 160.025um 95.835um 160.195um
 paint pc
-box 95.985um 152.445um 96.315um 152.615um
+box 95.585um 160.025um 95.915um 160.195um
 paint li
-box 168.3um 151.56um 170.2um 151.98um
+box 167.9um 159.14um 169.8um 159.56um
 paint pdiff
-box 168.44um 151.62um 168.61um 151.92um
+box 168.04um 159.2um 168.21um 159.5um
 paint pdc
-box 168.44um 151.54um 168.61um 152um
+box 168.04um 159.12um 168.21um 159.58um
 paint li
-box 168.44um 151.06um 168.61um 151.62um
+box 168.04um 158.64um 168.21um 159.2um
 paint li
-box 169.89um 151.62um 170.06um 151.92um
+box 169.49um 159.2um 169.66um 159.5um
 paint pdc
-box 169.89um 151.54um 170.06um 152um
+box 169.49um 159.12um 169.66um 159.58um
 paint li
-box 169.89um 151.06um 170.06um 151.62um
+box 169.49um 158.64um 169.66um 159.2um
 paint li
-box 168.75um 151.56um 169.75um 151.98um
+box 168.35um 159.14um 169.35um 159.56um
 paint pfetlvt
-box 168.75um 151.41um 169.75um 151.56um
+box 168.35um 158.99um 169.35um 159.14um
 paint poly
-box 168.75um 151.98um 169.75um 152.28um
+box 168.35um 159.56um 169.35um 159.86um
 paint poly
-box 168.75um 152.28um 169.75um 152.78um
+box 168.35um 159.86um 169.35um 160.36um
 paint poly
-box 169.165um 152.445um 169.335um 152.615um
+box 168.765um 160.025um 168.935um 160.195um
 paint pc
-box 169.085um 152.445um 169.415um 152.615um
+box 168.685um 160.025um 169.015um 160.195um
 paint li
-box 169.165um 152.53um 169.335um 154.71um
+box 168.765um 160.11um 168.935um 162.29um
 paint li
-box 84.59um 151.75um 84.76um 151.92um
+box 84.19um 159.33um 84.36um 159.5um
 paint mcon
-box 84.515um 151.69um 84.835um 153.385um
+box 84.115um 159.27um 84.435um 160.965um
 paint m1
-box 84.515um 153.02um 84.835um 153.46um
+box 84.115um 160.6um 84.435um 161.04um
 paint m1
-box 84.455um 153.08um 84.895um 153.4um
+box 84.055um 160.66um 84.495um 160.98um
 paint m2
-box 84.545um 153.11um 84.805um 153.37um
+box 84.145um 160.69um 84.405um 160.95um
 paint via1
-box 13.465um 152.445um 13.635um 152.615um
+box 13.065um 160.025um 13.235um 160.195um
 paint mcon
-box 13.39um 152.385um 13.71um 153.865um
+box 12.99um 159.965um 13.31um 161.445um
 paint m1
-box 13.39um 153.5um 13.71um 153.94um
+box 12.99um 161.08um 13.31um 161.52um
 paint m1
-box 13.33um 153.56um 13.77um 153.88um
+box 12.93um 161.14um 13.37um 161.46um
 paint m2
-box 13.42um 153.59um 13.68um 153.85um
+box 13.02um 161.17um 13.28um 161.43um
 paint via1
-box 167.19um 151.75um 167.36um 151.92um
+box 166.79um 159.33um 166.96um 159.5um
 paint mcon
-box 167.115um 151.69um 167.435um 154.345um
+box 166.715um 159.27um 167.035um 161.925um
 paint m1
-box 167.115um 153.98um 167.435um 154.42um
+box 166.715um 161.56um 167.035um 162um
 paint m1
-box 167.055um 154.04um 167.495um 154.36um
+box 166.655um 161.62um 167.095um 161.94um
 paint m2
-box 167.145um 154.07um 167.405um 154.33um
+box 166.745um 161.65um 167.005um 161.91um
 paint via1
-box 96.065um 152.445um 96.235um 152.615um
+box 95.665um 160.025um 95.835um 160.195um
 paint mcon
-box 95.99um 152.385um 96.31um 153.865um
+box 95.59um 159.965um 95.91um 161.445um
 paint m1
-box 95.99um 153.5um 96.31um 153.94um
+box 95.59um 161.08um 95.91um 161.52um
 paint m1
-box 95.93um 153.56um 96.37um 153.88um
+box 95.53um 161.14um 95.97um 161.46um
 paint m2
-box 96.02um 153.59um 96.28um 153.85um
+box 95.62um 161.17um 95.88um 161.43um
 paint via1
-box -1.4um 154.71um 172um 155.21um
+box -1.4um 162.29um 171.2um 162.79um
 paint nsd
-box -1.4um 154.71um 172um 155.21um
+box -1.4um 162.29um 171.2um 162.79um
 paint li
-box -1.1um 154.875um 171.7um 155.045um
+box -1.1um 162.455um 170.9um 162.625um
 paint nsc
-box 0.4um 155.71um 2.3um 156.13um
+box 0um 163.29um 1.9um 163.71um
 paint pdiff
-box 0.54um 155.77um 0.71um 156.07um
+box 0.14um 163.35um 0.31um 163.65um
 paint pdc
-box 0.54um 155.69um 0.71um 156.15um
+box 0.14um 163.27um 0.31um 163.73um
 paint li
-box 0.54um 155.21um 0.71um 155.77um
+box 0.14um 162.79um 0.31um 163.35um
 paint li
-box 1.99um 155.77um 2.16um 156.07um
+box 1.59um 163.35um 1.76um 163.65um
 paint pdc
-box 1.99um 155.69um 2.16um 156.15um
+box 1.59um 163.27um 1.76um 163.73um
 paint li
-box 1.99um 155.21um 2.16um 155.77um
+box 1.59um 162.79um 1.76um 163.35um
 paint li
-box 0.85um 155.71um 1.85um 156.13um
+box 0.45um 163.29um 1.45um 163.71um
 paint pfetlvt
-box 0.85um 155.56um 1.85um 155.71um
+box 0.45um 163.14um 1.45um 163.29um
 paint poly
-box 0.85um 156.13um 1.85um 156.43um
+box 0.45um 163.71um 1.45um 164.01um
 paint poly
-box 0.85um 156.43um 1.85um 156.93um
+box 0.45um 164.01um 1.45um 164.51um
 paint poly
-box 1.265um 156.595um 1.435um 156.765um
+box 0.865um 164.175um 1.035um 164.345um
 paint pc
-box 1.185um 156.595um 1.515um 156.765um
+box 0.785um 164.175um 1.115um 164.345um
 paint li
-box 1.265um 156.68um 1.435um 158.86um
+box 0.865um 164.26um 1.035um 166.44um
 paint li
-box 3.1um 155.71um 84.9um 156.13um
+box 2.7um 163.29um 84.5um 163.71um
 paint pdiff
-box 3.24um 155.77um 3.41um 156.07um
+box 2.84um 163.35um 3.01um 163.65um
 paint pdc
-box 3.24um 155.69um 3.41um 156.15um
+box 2.84um 163.27um 3.01um 163.73um
 paint li
-box 3.24um 155.21um 3.41um 155.77um
+box 2.84um 162.79um 3.01um 163.35um
 paint li
-box 23.55um 155.71um 23.85um 156.13um
+box 23.15um 163.29um 23.45um 163.71um
 label MPO_3_N1 c pdiff
-box 43.85um 155.71um 44.15um 156.13um
+box 43.45um 163.29um 43.75um 163.71um
 label MPO_3_N2 c pdiff
-box 64.15um 155.71um 64.45um 156.13um
+box 63.75um 163.29um 64.05um 163.71um
 label MPO_3_N3 c pdiff
-box 84.59um 155.77um 84.76um 156.07um
+box 84.19um 163.35um 84.36um 163.65um
 paint pdc
-box 84.59um 155.69um 84.76um 156.15um
+box 84.19um 163.27um 84.36um 163.73um
 paint li
-box 3.55um 155.71um 23.55um 156.13um
+box 3.15um 163.29um 23.15um 163.71um
 paint pfetlvt
-box 3.55um 155.56um 23.55um 155.71um
+box 3.15um 163.14um 23.15um 163.29um
 paint poly
-box 3.55um 156.13um 23.55um 156.43um
+box 3.15um 163.71um 23.15um 164.01um
 paint poly
-box 23.85um 155.71um 43.85um 156.13um
+box 23.45um 163.29um 43.45um 163.71um
 paint pfetlvt
-box 23.85um 155.56um 43.85um 155.71um
+box 23.45um 163.14um 43.45um 163.29um
 paint poly
-box 23.85um 156.13um 43.85um 156.43um
+box 23.45um 163.71um 43.45um 164.01um
 paint poly
-box 44.15um 155.71um 64.15um 156.13um
+box 43.75um 163.29um 63.75um 163.71um
 paint pfetlvt
-box 44.15um 155.56um 64.15um 155.71um
+box 43.75um 163.14um 63.75um 163.29um
 paint poly
-box 44.15um 156.13um 64.15um 156.43um
+box 43.75um 163.71um 63.75um 164.01um
 paint poly
-box 64.45um 155.71um 84.45um 156.13um
+box 64.05um 163.29um 84.05um 163.71um
 paint pfetlvt
-box 64.45um 155.56um 84.45um 155.71um
+box 64.05um 163.14um 84.05um 163.29um
 paint poly
-box 64.45um 156.13um 84.45um 156.43um
+box 64.05um 163.71um 84.05um 164.01um
 paint poly
-box 3.55um 156.43um 84.45um 156.93um
+box 3.15um 164.01um 84.05um 164.51um
 paint poly
-box 13.465um 156.595um 13.635um 156.765um
+box 13.065um 164.175um 13.235um 164.345um
 paint pc
-box 13.385um 156.595um 13.715um 156.765um
+box 12.985um 164.175um 13.315um 164.345um
 paint li
-box 85.7um 155.71um 167.5um 156.13um
+box 85.3um 163.29um 167.1um 163.71um
 paint pdiff
-box 85.84um 155.77um 86.01um 156.07um
+box 85.44um 163.35um 85.61um 163.65um
 paint pdc
-box 85.84um 155.69um 86.01um 156.15um
+box 85.44um 163.27um 85.61um 163.73um
 paint li
-box 85.84um 155.21um 86.01um 155.77um
+box 85.44um 162.79um 85.61um 163.35um
 paint li
-box 106.15um 155.71um 106.45um 156.13um
+box 105.75um 163.29um 106.05um 163.71um
 label MPO_4_N1 c pdiff
-box 126.45um 155.71um 126.75um 156.13um
+box 126.05um 163.29um 126.35um 163.71um
 label MPO_4_N2 c pdiff
-box 146.75um 155.71um 147.05um 156.13um
+box 146.35um 163.29um 146.65um 163.71um
 label MPO_4_N3 c pdiff
-box 167.19um 155.77um 167.36um 156.07um
+box 166.79um 163.35um 166.96um 163.65um
 paint pdc
-box 167.19um 155.69um 167.36um 156.15um
+box 166.79um 163.27um 166.96um 163.73um
 paint li
-box 86.15um 155.71um 106.15um 156.13um
+box 85.75um 163.29um 105.75um 163.71um
 paint pfetlvt
-box 86.15um 155.56um 106.15um 155.71um
+box 85.75um 163.14um 105.75um 163.29um
 paint poly
-box 86.15um 156.13um 106.15um 156.43um
+box 85.75um 163.71um 105.75um 164.01um
 paint poly
-box 106.45um 155.71um 126.45um 156.13um
+box 106.05um 163.29um 126.05um 163.71um
 paint pfetlvt
-box 106.45um 155.56um 126.45um 155.71um
+box 106.05um 163.14um 126.05um 163.29um
 paint poly
-box 106.45um 156.13um 126.45um 156.43um
+box 106.05um 163.71um 126.05um 164.01um
 paint poly
-box 126.75um 155.71um 146.75um 156.13um
+box 126.35um 163.29um 146.35um 163.71um
 paint pfetlvt
-box 126.75um 155.56um 146.75um 155.71um
+box 126.35um 163.14um 146.35um 163.29um
 paint poly
-box 126.75um 156.13um 146.75um 156.43um
+box 126.35um 163.71um 146.35um 164.01um
 paint poly
-box 147.05um 155.71um 167.05um 156.13um
+box 146.65um 163.29um 166.65um 163.71um
 paint pfetlvt
-box 147.05um 155.56um 167.05um 155.71um
+box 146.65um 163.14um 166.65um 163.29um
 paint poly
-box 147.05um 156.13um 167.05um 156.43um
+box 146.65um 163.71um 166.65um 164.01um
 paint poly
-box 86.15um 156.43um 167.05um 156.93um
+box 85.75um 164.01um 166.65um 164.51um
 paint poly
-box 96.065um 156.595um 96.235um 156.765um
+box 95.665um 164.175um 95.835um 164.345um
 paint pc
-box 95.985um 156.595um 96.315um 156.765um
+box 95.585um 164.175um 95.915um 164.345um
 paint li
-box 168.3um 155.71um 170.2um 156.13um
+box 167.9um 163.29um 169.8um 163.71um
 paint pdiff
-box 168.44um 155.77um 168.61um 156.07um
+box 168.04um 163.35um 168.21um 163.65um
 paint pdc
-box 168.44um 155.69um 168.61um 156.15um
+box 168.04um 163.27um 168.21um 163.73um
 paint li
-box 168.44um 155.21um 168.61um 155.77um
+box 168.04um 162.79um 168.21um 163.35um
 paint li
-box 169.89um 155.77um 170.06um 156.07um
+box 169.49um 163.35um 169.66um 163.65um
 paint pdc
-box 169.89um 155.69um 170.06um 156.15um
+box 169.49um 163.27um 169.66um 163.73um
 paint li
-box 169.89um 155.21um 170.06um 155.77um
+box 169.49um 162.79um 169.66um 163.35um
 paint li
-box 168.75um 155.71um 169.75um 156.13um
+box 168.35um 163.29um 169.35um 163.71um
 paint pfetlvt
-box 168.75um 155.56um 169.75um 155.71um
+box 168.35um 163.14um 169.35um 163.29um
 paint poly
-box 168.75um 156.13um 169.75um 156.43um
+box 168.35um 163.71um 169.35um 164.01um
 paint poly
-box 168.75um 156.43um 169.75um 156.93um
+box 168.35um 164.01um 169.35um 164.51um
 paint poly
-box 169.165um 156.595um 169.335um 156.765um
+box 168.765um 164.175um 168.935um 164.345um
 paint pc
-box 169.085um 156.595um 169.415um 156.765um
+box 168.685um 164.175um 169.015um 164.345um
 paint li
-box 169.165um 156.68um 169.335um 158.86um
+box 168.765um 164.26um 168.935um 166.44um
 paint li
-box 84.59um 155.9um 84.76um 156.07um
+box 84.19um 163.48um 84.36um 163.65um
 paint mcon
-box 84.515um 155.84um 84.835um 158.015um
+box 84.115um 163.42um 84.435um 165.595um
 paint m1
-box 84.515um 157.65um 84.835um 158.09um
+box 84.115um 165.23um 84.435um 165.67um
 paint m1
-box 84.455um 157.71um 84.895um 158.03um
+box 84.055um 165.29um 84.495um 165.61um
 paint m2
-box 84.545um 157.74um 84.805um 158um
+box 84.145um 165.32um 84.405um 165.58um
 paint via1
-box 13.465um 156.595um 13.635um 156.765um
+box 13.065um 164.175um 13.235um 164.345um
 paint mcon
-box 13.39um 156.535um 13.71um 157.535um
+box 12.99um 164.115um 13.31um 165.115um
 paint m1
-box 13.39um 157.17um 13.71um 157.61um
+box 12.99um 164.75um 13.31um 165.19um
 paint m1
-box 13.33um 157.23um 13.77um 157.55um
+box 12.93um 164.81um 13.37um 165.13um
 paint m2
-box 13.42um 157.26um 13.68um 157.52um
+box 13.02um 164.84um 13.28um 165.1um
 paint via1
-box 167.19um 155.9um 167.36um 156.07um
+box 166.79um 163.48um 166.96um 163.65um
 paint mcon
-box 167.115um 155.84um 167.435um 158.015um
+box 166.715um 163.42um 167.035um 165.595um
 paint m1
-box 167.115um 157.65um 167.435um 158.09um
+box 166.715um 165.23um 167.035um 165.67um
 paint m1
-box 167.055um 157.71um 167.495um 158.03um
+box 166.655um 165.29um 167.095um 165.61um
 paint m2
-box 167.145um 157.74um 167.405um 158um
+box 166.745um 165.32um 167.005um 165.58um
 paint via1
-box 96.065um 156.595um 96.235um 156.765um
+box 95.665um 164.175um 95.835um 164.345um
 paint mcon
-box 95.99um 156.535um 96.31um 157.535um
+box 95.59um 164.115um 95.91um 165.115um
 paint m1
-box 95.99um 157.17um 96.31um 157.61um
+box 95.59um 164.75um 95.91um 165.19um
 paint m1
-box 95.93um 157.23um 96.37um 157.55um
+box 95.53um 164.81um 95.97um 165.13um
 paint m2
-box 96.02um 157.26um 96.28um 157.52um
+box 95.62um 164.84um 95.88um 165.1um
 paint via1
-box -1.4um 158.86um 172um 159.36um
+box -1.4um 166.44um 171.2um 166.94um
 paint nsd
-box -1.4um 158.86um 172um 159.36um
+box -1.4um 166.44um 171.2um 166.94um
 paint li
-box -1.1um 159.025um 171.7um 159.195um
+box -1.1um 166.605um 170.9um 166.775um
 paint nsc
-box 0.4um 159.86um 2.3um 160.28um
+box 0um 167.44um 1.9um 167.86um
 paint pdiff
-box 0.54um 159.92um 0.71um 160.22um
+box 0.14um 167.5um 0.31um 167.8um
 paint pdc
-box 0.54um 159.84um 0.71um 160.3um
+box 0.14um 167.42um 0.31um 167.88um
 paint li
-box 0.54um 159.36um 0.71um 159.92um
+box 0.14um 166.94um 0.31um 167.5um
 paint li
-box 1.99um 159.92um 2.16um 160.22um
+box 1.59um 167.5um 1.76um 167.8um
 paint pdc
-box 1.99um 159.84um 2.16um 160.3um
+box 1.59um 167.42um 1.76um 167.88um
 paint li
-box 1.99um 159.36um 2.16um 159.92um
+box 1.59um 166.94um 1.76um 167.5um
 paint li
-box 0.85um 159.86um 1.85um 160.28um
+box 0.45um 167.44um 1.45um 167.86um
 paint pfetlvt
-box 0.85um 159.71um 1.85um 159.86um
+box 0.45um 167.29um 1.45um 167.44um
 paint poly
-box 0.85um 160.28um 1.85um 160.58um
+box 0.45um 167.86um 1.45um 168.16um
 paint poly
-box 0.85um 160.58um 1.85um 161.08um
+box 0.45um 168.16um 1.45um 168.66um
 paint poly
-box 1.265um 160.745um 1.435um 160.915um
+box 0.865um 168.325um 1.035um 168.495um
 paint pc
-box 1.185um 160.745um 1.515um 160.915um
+box 0.785um 168.325um 1.115um 168.495um
 paint li
-box 1.265um 160.83um 1.435um 163.01um
+box 0.865um 168.41um 1.035um 170.59um
 paint li
-box 3.1um 159.86um 84.9um 160.28um
+box 2.7um 167.44um 84.5um 167.86um
 paint pdiff
-box 3.24um 159.92um 3.41um 160.22um
+box 2.84um 167.5um 3.01um 167.8um
 paint pdc
-box 3.24um 159.84um 3.41um 160.3um
+box 2.84um 167.42um 3.01um 167.88um
 paint li
-box 3.24um 159.36um 3.41um 159.92um
+box 2.84um 166.94um 3.01um 167.5um
 paint li
-box 23.55um 159.86um 23.85um 160.28um
+box 23.15um 167.44um 23.45um 167.86um
 label MPO_2_N1 c pdiff
-box 43.85um 159.86um 44.15um 160.28um
+box 43.45um 167.44um 43.75um 167.86um
 label MPO_2_N2 c pdiff
-box 64.15um 159.86um 64.45um 160.28um
+box 63.75um 167.44um 64.05um 167.86um
 label MPO_2_N3 c pdiff
-box 84.59um 159.92um 84.76um 160.22um
+box 84.19um 167.5um 84.36um 167.8um
 paint pdc
-box 84.59um 159.84um 84.76um 160.3um
+box 84.19um 167.42um 84.36um 167.88um
 paint li
-box 3.55um 159.86um 23.55um 160.28um
+box 3.15um 167.44um 23.15um 167.86um
 paint pfetlvt
-box 3.55um 159.71um 23.55um 159.86um
+box 3.15um 167.29um 23.15um 167.44um
 paint poly
-box 3.55um 160.28um 23.55um 160.58um
+box 3.15um 167.86um 23.15um 168.16um
 paint poly
-box 23.85um 159.86um 43.85um 160.28um
+box 23.45um 167.44um 43.45um 167.86um
 paint pfetlvt
-box 23.85um 159.71um 43.85um 159.86um
+box 23.45um 167.29um 43.45um 167.44um
 paint poly
-box 23.85um 160.28um 43.85um 160.58um
+box 23.45um 167.86um 43.45um 168.16um
 paint poly
-box 44.15um 159.86um 64.15um 160.28um
+box 43.75um 167.44um 63.75um 167.86um
 paint pfetlvt
-box 44.15um 159.71um 64.15um 159.86um
+box 43.75um 167.29um 63.75um 167.44um
 paint poly
-box 44.15um 160.28um 64.15um 160.58um
+box 43.75um 167.86um 63.75um 168.16um
 paint poly
-box 64.45um 159.86um 84.45um 160.28um
+box 64.05um 167.44um 84.05um 167.86um
 paint pfetlvt
-box 64.45um 159.71um 84.45um 159.86um
+box 64.05um 167.29um 84.05um 167.44um
 paint poly
-box 64.45um 160.28um 84.45um 160.58um
+box 64.05um 167.86um 84.05um 168.16um
 paint poly
-box 3.55um 160.58um 84.45um 161.08um
+box 3.15um 168.16um 84.05um 168.66um
 paint poly
-box 13.465um 160.745um 13.635um 160.915um
+box 13.065um 168.325um 13.235um 168.495um
 paint pc
-box 13.385um 160.745um 13.715um 160.915um
+box 12.985um 168.325um 13.315um 168.495um
 paint li
-box 85.7um 159.86um 167.5um 160.28um
+box 85.3um 167.44um 167.1um 167.86um
 paint pdiff
-box 85.84um 159.92um 86.01um 160.22um
+box 85.44um 167.5um 85.61um 167.8um
 paint pdc
-box 85.84um 159.84um 86.01um 160.3um
+box 85.44um 167.42um 85.61um 167.88um
 paint li
-box 85.84um 159.36um 86.01um 159.92um
+box 85.44um 166.94um 85.61um 167.5um
 paint li
-box 106.15um 159.86um 106.45um 160.28um
+box 105.75um 167.44um 106.05um 167.86um
 label MP3_2_N1 c pdiff
-box 126.45um 159.86um 126.75um 160.28um
+box 126.05um 167.44um 126.35um 167.86um
 label MP3_2_N2 c pdiff
-box 146.75um 159.86um 147.05um 160.28um
+box 146.35um 167.44um 146.65um 167.86um
 label MP3_2_N3 c pdiff
-box 167.19um 159.92um 167.36um 160.22um
+box 166.79um 167.5um 166.96um 167.8um
 paint pdc
-box 167.19um 159.84um 167.36um 160.3um
+box 166.79um 167.42um 166.96um 167.88um
 paint li
-box 86.15um 159.86um 106.15um 160.28um
+box 85.75um 167.44um 105.75um 167.86um
 paint pfetlvt
-box 86.15um 159.71um 106.15um 159.86um
+box 85.75um 167.29um 105.75um 167.44um
 paint poly
-box 86.15um 160.28um 106.15um 160.58um
+box 85.75um 167.86um 105.75um 168.16um
 paint poly
-box 106.45um 159.86um 126.45um 160.28um
+box 106.05um 167.44um 126.05um 167.86um
 paint pfetlvt
-box 106.45um 159.71um 126.45um 159.86um
+box 106.05um 167.29um 126.05um 167.44um
 paint poly
-box 106.45um 160.28um 126.45um 160.58um
+box 106.05um 167.86um 126.05um 168.16um
 paint poly
-box 126.75um 159.86um 146.75um 160.28um
+box 126.35um 167.44um 146.35um 167.86um
 paint pfetlvt
-box 126.75um 159.71um 146.75um 159.86um
+box 126.35um 167.29um 146.35um 167.44um
 paint poly
-box 126.75um 160.28um 146.75um 160.58um
+box 126.35um 167.86um 146.35um 168.16um
 paint poly
-box 147.05um 159.86um 167.05um 160.28um
+box 146.65um 167.44um 166.65um 167.86um
 paint pfetlvt
-box 147.05um 159.71um 167.05um 159.86um
+box 146.65um 167.29um 166.65um 167.44um
 paint poly
-box 147.05um 160.28um 167.05um 160.58um
+box 146.65um 167.86um 166.65um 168.16um
 paint poly
-box 86.15um 160.58um 167.05um 161.08um
+box 85.75um 168.16um 166.65um 168.66um
 paint poly
-box 96.065um 160.745um 96.235um 160.915um
+box 95.665um 168.325um 95.835um 168.495um
 paint pc
-box 95.985um 160.745um 96.315um 160.915um
+box 95.585um 168.325um 95.915um 168.495um
 paint li
-box 168.3um 159.86um 170.2um 160.28um
+box 167.9um 167.44um 169.8um 167.86um
 paint pdiff
-box 168.44um 159.92um 168.61um 160.22um
+box 168.04um 167.5um 168.21um 167.8um
 paint pdc
-box 168.44um 159.84um 168.61um 160.3um
+box 168.04um 167.42um 168.21um 167.88um
 paint li
-box 168.44um 159.36um 168.61um 159.92um
+box 168.04um 166.94um 168.21um 167.5um
 paint li
-box 169.89um 159.92um 170.06um 160.22um
+box 169.49um 167.5um 169.66um 167.8um
 paint pdc
-box 169.89um 159.84um 170.06um 160.3um
+box 169.49um 167.42um 169.66um 167.88um
 paint li
-box 169.89um 159.36um 170.06um 159.92um
+box 169.49um 166.94um 169.66um 167.5um
 paint li
-box 168.75um 159.86um 169.75um 160.28um
+box 168.35um 167.44um 169.35um 167.86um
 paint pfetlvt
-box 168.75um 159.71um 169.75um 159.86um
+box 168.35um 167.29um 169.35um 167.44um
 paint poly
-box 168.75um 160.28um 169.75um 160.58um
+box 168.35um 167.86um 169.35um 168.16um
 paint poly
-box 168.75um 160.58um 169.75um 161.08um
+box 168.35um 168.16um 169.35um 168.66um
 paint poly
-box 169.165um 160.745um 169.335um 160.915um
+box 168.765um 168.325um 168.935um 168.495um
 paint pc
-box 169.085um 160.745um 169.415um 160.915um
+box 168.685um 168.325um 169.015um 168.495um
 paint li
-box 169.165um 160.83um 169.335um 163.01um
+box 168.765um 168.41um 168.935um 170.59um
 paint li
-box 84.59um 160.05um 84.76um 160.22um
+box 84.19um 167.63um 84.36um 167.8um
 paint mcon
-box 84.515um 159.99um 84.835um 162.645um
+box 84.115um 167.57um 84.435um 170.225um
 paint m1
-box 84.515um 162.28um 84.835um 162.72um
+box 84.115um 169.86um 84.435um 170.3um
 paint m1
-box 84.455um 162.34um 84.895um 162.66um
+box 84.055um 169.92um 84.495um 170.24um
 paint m2
-box 84.545um 162.37um 84.805um 162.63um
+box 84.145um 169.95um 84.405um 170.21um
 paint via1
-box 13.465um 160.745um 13.635um 160.915um
+box 13.065um 168.325um 13.235um 168.495um
 paint mcon
-box 13.39um 160.685um 13.71um 162.165um
+box 12.99um 168.265um 13.31um 169.745um
 paint m1
-box 13.39um 161.8um 13.71um 162.24um
+box 12.99um 169.38um 13.31um 169.82um
 paint m1
-box 13.33um 161.86um 13.77um 162.18um
+box 12.93um 169.44um 13.37um 169.76um
 paint m2
-box 13.42um 161.89um 13.68um 162.15um
+box 13.02um 169.47um 13.28um 169.73um
 paint via1
-box 167.19um 160.05um 167.36um 160.22um
+box 166.79um 167.63um 166.96um 167.8um
 paint mcon
-box 167.115um 159.99um 167.435um 161.685um
+box 166.715um 167.57um 167.035um 169.265um
 paint m1
-box 167.115um 161.32um 167.435um 161.76um
+box 166.715um 168.9um 167.035um 169.34um
 paint m1
-box 167.055um 161.38um 167.495um 161.7um
+box 166.655um 168.96um 167.095um 169.28um
 paint m2
-box 167.145um 161.41um 167.405um 161.67um
+box 166.745um 168.99um 167.005um 169.25um
 paint via1
-box 96.065um 160.745um 96.235um 160.915um
+box 95.665um 168.325um 95.835um 168.495um
 paint mcon
-box 95.99um 160.685um 96.31um 162.165um
+box 95.59um 168.265um 95.91um 169.745um
 paint m1
-box 95.99um 161.8um 96.31um 162.24um
+box 95.59um 169.38um 95.91um 169.82um
 paint m1
-box 95.93um 161.86um 96.37um 162.18um
+box 95.53um 169.44um 95.97um 169.76um
 paint m2
-box 96.02um 161.89um 96.28um 162.15um
+box 95.62um 169.47um 95.88um 169.73um
 paint via1
-box -1.4um 163.01um 172um 163.51um
+box -1.4um 170.59um 171.2um 171.09um
 paint nsd
-box -1.4um 163.01um 172um 163.51um
+box -1.4um 170.59um 171.2um 171.09um
 paint li
-box -1.1um 163.175um 171.7um 163.345um
+box -1.1um 170.755um 170.9um 170.925um
 paint nsc
-box 0.4um 164.01um 2.3um 164.43um
+box 0um 171.59um 1.9um 172.01um
 paint pdiff
-box 0.54um 164.07um 0.71um 164.37um
+box 0.14um 171.65um 0.31um 171.95um
 paint pdc
-box 0.54um 163.99um 0.71um 164.45um
+box 0.14um 171.57um 0.31um 172.03um
 paint li
-box 0.54um 163.51um 0.71um 164.07um
+box 0.14um 171.09um 0.31um 171.65um
 paint li
-box 1.99um 164.07um 2.16um 164.37um
+box 1.59um 171.65um 1.76um 171.95um
 paint pdc
-box 1.99um 163.99um 2.16um 164.45um
+box 1.59um 171.57um 1.76um 172.03um
 paint li
-box 1.99um 163.51um 2.16um 164.07um
+box 1.59um 171.09um 1.76um 171.65um
 paint li
-box 0.85um 164.01um 1.85um 164.43um
+box 0.45um 171.59um 1.45um 172.01um
 paint pfetlvt
-box 0.85um 163.86um 1.85um 164.01um
+box 0.45um 171.44um 1.45um 171.59um
 paint poly
-box 0.85um 164.43um 1.85um 164.73um
+box 0.45um 172.01um 1.45um 172.31um
 paint poly
-box 0.85um 164.73um 1.85um 165.23um
+box 0.45um 172.31um 1.45um 172.81um
 paint poly
-box 1.265um 164.895um 1.435um 165.065um
+box 0.865um 172.475um 1.035um 172.645um
 paint pc
-box 1.185um 164.895um 1.515um 165.065um
+box 0.785um 172.475um 1.115um 172.645um
 paint li
-box 1.265um 164.98um 1.435um 166.68um
+box 0.865um 172.56um 1.035um 174.26um
 paint li
-box 3.1um 164.01um 84.9um 164.43um
+box 2.7um 171.59um 84.5um 172.01um
 paint pdiff
-box 3.24um 164.07um 3.41um 164.37um
+box 2.84um 171.65um 3.01um 171.95um
 paint pdc
-box 3.24um 163.99um 3.41um 164.45um
+box 2.84um 171.57um 3.01um 172.03um
 paint li
-box 3.24um 163.51um 3.41um 164.07um
+box 2.84um 171.09um 3.01um 171.65um
 paint li
-box 23.55um 164.01um 23.85um 164.43um
+box 23.15um 171.59um 23.45um 172.01um
 label MP2_2_N1 c pdiff
-box 43.85um 164.01um 44.15um 164.43um
+box 43.45um 171.59um 43.75um 172.01um
 label MP2_2_N2 c pdiff
-box 64.15um 164.01um 64.45um 164.43um
+box 63.75um 171.59um 64.05um 172.01um
 label MP2_2_N3 c pdiff
-box 84.59um 164.07um 84.76um 164.37um
+box 84.19um 171.65um 84.36um 171.95um
 paint pdc
-box 84.59um 163.99um 84.76um 164.45um
+box 84.19um 171.57um 84.36um 172.03um
 paint li
-box 3.55um 164.01um 23.55um 164.43um
+box 3.15um 171.59um 23.15um 172.01um
 paint pfetlvt
-box 3.55um 163.86um 23.55um 164.01um
+box 3.15um 171.44um 23.15um 171.59um
 paint poly
-box 3.55um 164.43um 23.55um 164.73um
+box 3.15um 172.01um 23.15um 172.31um
 paint poly
-box 23.85um 164.01um 43.85um 164.43um
+box 23.45um 171.59um 43.45um 172.01um
 paint pfetlvt
-box 23.85um 163.86um 43.85um 164.01um
+box 23.45um 171.44um 43.45um 171.59um
 paint poly
-box 23.85um 164.43um 43.85um 164.73um
+box 23.45um 172.01um 43.45um 172.31um
 paint poly
-box 44.15um 164.01um 64.15um 164.43um
+box 43.75um 171.59um 63.75um 172.01um
 paint pfetlvt
-box 44.15um 163.86um 64.15um 164.01um
+box 43.75um 171.44um 63.75um 171.59um
 paint poly
-box 44.15um 164.43um 64.15um 164.73um
+box 43.75um 172.01um 63.75um 172.31um
 paint poly
-box 64.45um 164.01um 84.45um 164.43um
+box 64.05um 171.59um 84.05um 172.01um
 paint pfetlvt
-box 64.45um 163.86um 84.45um 164.01um
+box 64.05um 171.44um 84.05um 171.59um
 paint poly
-box 64.45um 164.43um 84.45um 164.73um
+box 64.05um 172.01um 84.05um 172.31um
 paint poly
-box 3.55um 164.73um 84.45um 165.23um
+box 3.15um 172.31um 84.05um 172.81um
 paint poly
-box 13.465um 164.895um 13.635um 165.065um
+box 13.065um 172.475um 13.235um 172.645um
 paint pc
-box 13.385um 164.895um 13.715um 165.065um
+box 12.985um 172.475um 13.315um 172.645um
 paint li
-box 85.7um 164.01um 167.5um 164.43um
+box 85.3um 171.59um 167.1um 172.01um
 paint pdiff
-box 85.84um 164.07um 86.01um 164.37um
+box 85.44um 171.65um 85.61um 171.95um
 paint pdc
-box 85.84um 163.99um 86.01um 164.45um
+box 85.44um 171.57um 85.61um 172.03um
 paint li
-box 85.84um 163.51um 86.01um 164.07um
+box 85.44um 171.09um 85.61um 171.65um
 paint li
-box 106.15um 164.01um 106.45um 164.43um
+box 105.75um 171.59um 106.05um 172.01um
 label MP1_2_N1 c pdiff
-box 126.45um 164.01um 126.75um 164.43um
+box 126.05um 171.59um 126.35um 172.01um
 label MP1_2_N2 c pdiff
-box 146.75um 164.01um 147.05um 164.43um
+box 146.35um 171.59um 146.65um 172.01um
 label MP1_2_N3 c pdiff
-box 167.19um 164.07um 167.36um 164.37um
+box 166.79um 171.65um 166.96um 171.95um
 paint pdc
-box 167.19um 163.99um 167.36um 164.45um
+box 166.79um 171.57um 166.96um 172.03um
 paint li
-box 86.15um 164.01um 106.15um 164.43um
+box 85.75um 171.59um 105.75um 172.01um
 paint pfetlvt
-box 86.15um 163.86um 106.15um 164.01um
+box 85.75um 171.44um 105.75um 171.59um
 paint poly
-box 86.15um 164.43um 106.15um 164.73um
+box 85.75um 172.01um 105.75um 172.31um
 paint poly
-box 106.45um 164.01um 126.45um 164.43um
+box 106.05um 171.59um 126.05um 172.01um
 paint pfetlvt
-box 106.45um 163.86um 126.45um 164.01um
+box 106.05um 171.44um 126.05um 171.59um
 paint poly
-box 106.45um 164.43um 126.45um 164.73um
+box 106.05um 172.01um 126.05um 172.31um
 paint poly
-box 126.75um 164.01um 146.75um 164.43um
+box 126.35um 171.59um 146.35um 172.01um
 paint pfetlvt
-box 126.75um 163.86um 146.75um 164.01um
+box 126.35um 171.44um 146.35um 171.59um
 paint poly
-box 126.75um 164.43um 146.75um 164.73um
+box 126.35um 172.01um 146.35um 172.31um
 paint poly
-box 147.05um 164.01um 167.05um 164.43um
+box 146.65um 171.59um 166.65um 172.01um
 paint pfetlvt
-box 147.05um 163.86um 167.05um 164.01um
+box 146.65um 171.44um 166.65um 171.59um
 paint poly
-box 147.05um 164.43um 167.05um 164.73um
+box 146.65um 172.01um 166.65um 172.31um
 paint poly
-box 86.15um 164.73um 167.05um 165.23um
+box 85.75um 172.31um 166.65um 172.81um
 paint poly
-box 96.065um 164.895um 96.235um 165.065um
+box 95.665um 172.475um 95.835um 172.645um
 paint pc
-box 95.985um 164.895um 96.315um 165.065um
+box 95.585um 172.475um 95.915um 172.645um
 paint li
-box 168.3um 164.01um 170.2um 164.43um
+box 167.9um 171.59um 169.8um 172.01um
 paint pdiff
-box 168.44um 164.07um 168.61um 164.37um
+box 168.04um 171.65um 168.21um 171.95um
 paint pdc
-box 168.44um 163.99um 168.61um 164.45um
+box 168.04um 171.57um 168.21um 172.03um
 paint li
-box 168.44um 163.51um 168.61um 164.07um
+box 168.04um 171.09um 168.21um 171.65um
 paint li
-box 169.89um 164.07um 170.06um 164.37um
+box 169.49um 171.65um 169.66um 171.95um
 paint pdc
-box 169.89um 163.99um 170.06um 164.45um
+box 169.49um 171.57um 169.66um 172.03um
 paint li
-box 169.89um 163.51um 170.06um 164.07um
+box 169.49um 171.09um 169.66um 171.65um
 paint li
-box 168.75um 164.01um 169.75um 164.43um
+box 168.35um 171.59um 169.35um 172.01um
 paint pfetlvt
-box 168.75um 163.86um 169.75um 164.01um
+box 168.35um 171.44um 169.35um 171.59um
 paint poly
-box 168.75um 164.43um 169.75um 164.73um
+box 168.35um 172.01um 169.35um 172.31um
 paint poly
-box 168.75um 164.73um 169.75um 165.23um
+box 168.35um 172.31um 169.35um 172.81um
 paint poly
-box 169.165um 164.895um 169.335um 165.065um
+box 168.765um 172.475um 168.935um 172.645um
 paint pc
-box 169.085um 164.895um 169.415um 165.065um
+box 168.685um 172.475um 169.015um 172.645um
 paint li
-box 169.165um 164.98um 169.335um 166.68um
+box 168.765um 172.56um 168.935um 174.26um
 paint li
-box 84.59um 164.2um 84.76um 164.37um
+box 84.19um 171.78um 84.36um 171.95um
 paint mcon
-box 84.515um 164.14um 84.835um 166.315um
+box 84.115um 171.72um 84.435um 173.895um
 paint m1
-box 84.515um 165.95um 84.835um 166.39um
+box 84.115um 173.53um 84.435um 173.97um
 paint m1
-box 84.455um 166.01um 84.895um 166.33um
+box 84.055um 173.59um 84.495um 173.91um
 paint m2
-box 84.545um 166.04um 84.805um 166.3um
+box 84.145um 173.62um 84.405um 173.88um
 paint via1
-box 13.465um 164.895um 13.635um 165.065um
+box 13.065um 172.475um 13.235um 172.645um
 paint mcon
-box 13.39um 164.835um 13.71um 166.315um
+box 12.99um 172.415um 13.31um 173.895um
 paint m1
-box 13.39um 165.95um 13.71um 166.39um
+box 12.99um 173.53um 13.31um 173.97um
 paint m1
-box 13.33um 166.01um 13.77um 166.33um
+box 12.93um 173.59um 13.37um 173.91um
 paint m2
-box 13.42um 166.04um 13.68um 166.3um
+box 13.02um 173.62um 13.28um 173.88um
 paint via1
-box 167.19um 164.2um 167.36um 164.37um
+box 166.79um 171.78um 166.96um 171.95um
 paint mcon
-box 167.115um 164.14um 167.435um 165.835um
+box 166.715um 171.72um 167.035um 173.415um
 paint m1
-box 167.115um 165.47um 167.435um 165.91um
+box 166.715um 173.05um 167.035um 173.49um
 paint m1
-box 167.055um 165.53um 167.495um 165.85um
+box 166.655um 173.11um 167.095um 173.43um
 paint m2
-box 167.145um 165.56um 167.405um 165.82um
+box 166.745um 173.14um 167.005um 173.4um
 paint via1
-box 96.065um 164.895um 96.235um 165.065um
+box 95.665um 172.475um 95.835um 172.645um
 paint mcon
-box 95.99um 164.835um 96.31um 166.315um
+box 95.59um 172.415um 95.91um 173.895um
 paint m1
-box 95.99um 165.95um 96.31um 166.39um
+box 95.59um 173.53um 95.91um 173.97um
 paint m1
-box 95.93um 166.01um 96.37um 166.33um
+box 95.53um 173.59um 95.97um 173.91um
 paint m2
-box 96.02um 166.04um 96.28um 166.3um
+box 95.62um 173.62um 95.88um 173.88um
 paint via1
-box -1.4um 166.68um 172um 167.18um
+box -1.4um 174.26um 171.2um 174.76um
 paint nsd
-box -1.4um 166.68um 172um 167.18um
+box -1.4um 174.26um 171.2um 174.76um
 paint li
-box -1.1um 166.845um 171.7um 167.015um
+box -1.1um 174.425um 170.9um 174.595um
 paint nsc
-box 0um 167.68um 1.9um 168.1um
+box 0um 175.26um 1.9um 175.68um
 paint pdiff
-box 0.14um 167.74um 0.31um 168.04um
+box 0.14um 175.32um 0.31um 175.62um
 paint pdc
-box 0.14um 167.66um 0.31um 168.12um
+box 0.14um 175.24um 0.31um 175.7um
 paint li
-box 0.14um 167.18um 0.31um 167.74um
+box 0.14um 174.76um 0.31um 175.32um
 paint li
-box 1.59um 167.74um 1.76um 168.04um
+box 1.59um 175.32um 1.76um 175.62um
 paint pdc
-box 1.59um 167.66um 1.76um 168.12um
+box 1.59um 175.24um 1.76um 175.7um
 paint li
-box 1.59um 167.18um 1.76um 167.74um
+box 1.59um 174.76um 1.76um 175.32um
 paint li
-box 0.45um 167.68um 1.45um 168.1um
+box 0.45um 175.26um 1.45um 175.68um
 paint pfetlvt
-box 0.45um 167.53um 1.45um 167.68um
+box 0.45um 175.11um 1.45um 175.26um
 paint poly
-box 0.45um 168.1um 1.45um 168.4um
+box 0.45um 175.68um 1.45um 175.98um
 paint poly
-box 0.45um 168.4um 1.45um 168.9um
+box 0.45um 175.98um 1.45um 176.48um
 paint poly
-box 0.865um 168.565um 1.035um 168.735um
+box 0.865um 176.145um 1.035um 176.315um
 paint pc
-box 0.785um 168.565um 1.115um 168.735um
+box 0.785um 176.145um 1.115um 176.315um
 paint li
-box 0.865um 168.65um 1.035um 170.83um
+box 0.865um 176.23um 1.035um 177.93um
 paint li
-box 2.7um 167.68um 125.1um 168.1um
+box 2.7um 175.26um 125.1um 175.68um
 paint pdiff
-box 2.84um 167.74um 3.01um 168.04um
+box 2.84um 175.32um 3.01um 175.62um
 paint pdc
-box 2.84um 167.66um 3.01um 168.12um
+box 2.84um 175.24um 3.01um 175.7um
 paint li
-box 2.84um 167.18um 3.01um 167.74um
+box 2.84um 174.76um 3.01um 175.32um
 paint li
-box 23.15um 167.68um 23.45um 168.1um
+box 23.15um 175.26um 23.45um 175.68um
 label SUQ1_N1 c pdiff
-box 43.45um 167.68um 43.75um 168.1um
+box 43.45um 175.26um 43.75um 175.68um
 label SUQ1_N2 c pdiff
-box 63.75um 167.68um 64.05um 168.1um
+box 63.75um 175.26um 64.05um 175.68um
 label SUQ1_N3 c pdiff
-box 84.05um 167.68um 84.35um 168.1um
+box 84.05um 175.26um 84.35um 175.68um
 label SUQ1_N4 c pdiff
-box 104.35um 167.68um 104.65um 168.1um
+box 104.35um 175.26um 104.65um 175.68um
 label SUQ1_N5 c pdiff
-box 124.79um 167.74um 124.96um 168.04um
+box 124.79um 175.32um 124.96um 175.62um
 paint pdc
-box 124.79um 167.66um 124.96um 168.12um
+box 124.79um 175.24um 124.96um 175.7um
 paint li
-box 3.15um 167.68um 23.15um 168.1um
+box 3.15um 175.26um 23.15um 175.68um
 paint pfetlvt
-box 3.15um 167.53um 23.15um 167.68um
+box 3.15um 175.11um 23.15um 175.26um
 paint poly
-box 3.15um 168.1um 23.15um 168.4um
+box 3.15um 175.68um 23.15um 175.98um
 paint poly
-box 23.45um 167.68um 43.45um 168.1um
+box 23.45um 175.26um 43.45um 175.68um
 paint pfetlvt
-box 23.45um 167.53um 43.45um 167.68um
+box 23.45um 175.11um 43.45um 175.26um
 paint poly
-box 23.45um 168.1um 43.45um 168.4um
+box 23.45um 175.68um 43.45um 175.98um
 paint poly
-box 43.75um 167.68um 63.75um 168.1um
+box 43.75um 175.26um 63.75um 175.68um
 paint pfetlvt
-box 43.75um 167.53um 63.75um 167.68um
+box 43.75um 175.11um 63.75um 175.26um
 paint poly
-box 43.75um 168.1um 63.75um 168.4um
+box 43.75um 175.68um 63.75um 175.98um
 paint poly
-box 64.05um 167.68um 84.05um 168.1um
+box 64.05um 175.26um 84.05um 175.68um
 paint pfetlvt
-box 64.05um 167.53um 84.05um 167.68um
+box 64.05um 175.11um 84.05um 175.26um
 paint poly
-box 64.05um 168.1um 84.05um 168.4um
+box 64.05um 175.68um 84.05um 175.98um
 paint poly
-box 84.35um 167.68um 104.35um 168.1um
+box 84.35um 175.26um 104.35um 175.68um
 paint pfetlvt
-box 84.35um 167.53um 104.35um 167.68um
+box 84.35um 175.11um 104.35um 175.26um
 paint poly
-box 84.35um 168.1um 104.35um 168.4um
+box 84.35um 175.68um 104.35um 175.98um
 paint poly
-box 104.65um 167.68um 124.65um 168.1um
+box 104.65um 175.26um 124.65um 175.68um
 paint pfetlvt
-box 104.65um 167.53um 124.65um 167.68um
+box 104.65um 175.11um 124.65um 175.26um
 paint poly
-box 104.65um 168.1um 124.65um 168.4um
+box 104.65um 175.68um 124.65um 175.98um
 paint poly
-box 3.15um 168.4um 124.65um 168.9um
+box 3.15um 175.98um 124.65um 176.48um
 paint poly
-box 13.065um 168.565um 13.235um 168.735um
+box 13.065um 176.145um 13.235um 176.315um
 paint pc
-box 12.985um 168.565um 13.315um 168.735um
+box 12.985um 176.145um 13.315um 176.315um
 paint li
-box 125.9um 167.68um 167.1um 168.1um
+box 125.9um 175.26um 127.8um 175.68um
 paint pdiff
-box 126.04um 167.74um 126.21um 168.04um
+box 126.04um 175.32um 126.21um 175.62um
 paint pdc
-box 126.04um 167.66um 126.21um 168.12um
+box 126.04um 175.24um 126.21um 175.7um
 paint li
-box 146.35um 167.68um 146.65um 168.1um
+box 126.04um 174.76um 126.21um 175.32um
+paint li
+box 127.49um 175.32um 127.66um 175.62um
+paint pdc
+box 127.49um 175.24um 127.66um 175.7um
+paint li
+box 127.49um 174.76um 127.66um 175.32um
+paint li
+box 126.35um 175.26um 127.35um 175.68um
+paint pfetlvt
+box 126.35um 175.11um 127.35um 175.26um
+paint poly
+box 126.35um 175.68um 127.35um 175.98um
+paint poly
+box 126.35um 175.98um 127.35um 176.48um
+paint poly
+box 126.765um 176.145um 126.935um 176.315um
+paint pc
+box 126.685um 176.145um 127.015um 176.315um
+paint li
+box 126.765um 176.23um 126.935um 177.93um
+paint li
+box 124.79um 175.45um 124.96um 175.62um
+paint mcon
+box 124.715um 175.39um 125.035um 177.565um
+paint m1
+box 124.715um 177.2um 125.035um 177.64um
+paint m1
+box 124.655um 177.26um 125.095um 177.58um
+paint m2
+box 124.745um 177.29um 125.005um 177.55um
+paint via1
+box 13.065um 176.145um 13.235um 176.315um
+paint mcon
+box 12.99um 176.085um 13.31um 177.085um
+paint m1
+box 12.99um 176.72um 13.31um 177.16um
+paint m1
+box 12.93um 176.78um 13.37um 177.1um
+paint m2
+box 13.02um 176.81um 13.28um 177.07um
+paint via1
+box -1.4um 177.93um 171.2um 178.43um
+paint nsd
+box -1.4um 177.93um 171.2um 178.43um
+paint li
+box -1.1um 178.095um 170.9um 178.265um
+paint nsc
+box 0um 178.93um 1.9um 179.35um
+paint pdiff
+box 0.14um 178.99um 0.31um 179.29um
+paint pdc
+box 0.14um 178.91um 0.31um 179.37um
+paint li
+box 0.14um 178.43um 0.31um 178.99um
+paint li
+box 1.59um 178.99um 1.76um 179.29um
+paint pdc
+box 1.59um 178.91um 1.76um 179.37um
+paint li
+box 1.59um 178.43um 1.76um 178.99um
+paint li
+box 0.45um 178.93um 1.45um 179.35um
+paint pfetlvt
+box 0.45um 178.78um 1.45um 178.93um
+paint poly
+box 0.45um 179.35um 1.45um 179.65um
+paint poly
+box 0.45um 179.65um 1.45um 180.15um
+paint poly
+box 0.865um 179.815um 1.035um 179.985um
+paint pc
+box 0.785um 179.815um 1.115um 179.985um
+paint li
+box 0.865um 179.9um 1.035um 182.08um
+paint li
+box 2.7um 178.93um 43.9um 179.35um
+paint pdiff
+box 2.84um 178.99um 3.01um 179.29um
+paint pdc
+box 2.84um 178.91um 3.01um 179.37um
+paint li
+box 23.15um 178.93um 23.45um 179.35um
 label SUQ2_N1 c pdiff
-box 166.79um 167.74um 166.96um 168.04um
+box 43.59um 178.99um 43.76um 179.29um
 paint pdc
-box 166.79um 167.66um 166.96um 168.12um
+box 43.59um 178.91um 43.76um 179.37um
 paint li
-box 126.35um 167.68um 146.35um 168.1um
+box 3.15um 178.93um 23.15um 179.35um
 paint pfetlvt
-box 126.35um 167.53um 146.35um 167.68um
+box 3.15um 178.78um 23.15um 178.93um
 paint poly
-box 126.35um 168.1um 146.35um 168.4um
+box 3.15um 179.35um 23.15um 179.65um
 paint poly
-box 146.65um 167.68um 166.65um 168.1um
+box 23.45um 178.93um 43.45um 179.35um
 paint pfetlvt
-box 146.65um 167.53um 166.65um 167.68um
+box 23.45um 178.78um 43.45um 178.93um
 paint poly
-box 146.65um 168.1um 166.65um 168.4um
+box 23.45um 179.35um 43.45um 179.65um
 paint poly
-box 126.35um 168.4um 166.65um 168.9um
+box 3.15um 179.65um 43.45um 180.15um
 paint poly
-box 136.265um 168.565um 136.435um 168.735um
+box 13.065um 179.815um 13.235um 179.985um
 paint pc
-box 136.185um 168.565um 136.515um 168.735um
+box 12.985um 179.815um 13.315um 179.985um
 paint li
-box 167.9um 167.68um 169.8um 168.1um
+box 44.7um 178.93um 46.6um 179.35um
 paint pdiff
-box 168.04um 167.74um 168.21um 168.04um
+box 44.84um 178.99um 45.01um 179.29um
 paint pdc
-box 168.04um 167.66um 168.21um 168.12um
+box 44.84um 178.91um 45.01um 179.37um
 paint li
-box 168.04um 167.18um 168.21um 167.74um
+box 44.84um 178.43um 45.01um 178.99um
 paint li
-box 169.49um 167.74um 169.66um 168.04um
+box 46.29um 178.99um 46.46um 179.29um
 paint pdc
-box 169.49um 167.66um 169.66um 168.12um
+box 46.29um 178.91um 46.46um 179.37um
 paint li
-box 169.49um 167.18um 169.66um 167.74um
+box 46.29um 178.43um 46.46um 178.99um
 paint li
-box 168.35um 167.68um 169.35um 168.1um
+box 45.15um 178.93um 46.15um 179.35um
 paint pfetlvt
-box 168.35um 167.53um 169.35um 167.68um
+box 45.15um 178.78um 46.15um 178.93um
 paint poly
-box 168.35um 168.1um 169.35um 168.4um
+box 45.15um 179.35um 46.15um 179.65um
 paint poly
-box 168.35um 168.4um 169.35um 168.9um
+box 45.15um 179.65um 46.15um 180.15um
 paint poly
-box 168.765um 168.565um 168.935um 168.735um
+box 45.565um 179.815um 45.735um 179.985um
 paint pc
-box 168.685um 168.565um 169.015um 168.735um
+box 45.485um 179.815um 45.815um 179.985um
 paint li
-box 168.765um 168.65um 168.935um 170.83um
+box 45.565um 179.9um 45.735um 182.08um
 paint li
-box 124.79um 167.87um 124.96um 168.04um
+box 2.84um 179.12um 3.01um 179.29um
 paint mcon
-box 124.715um 167.81um 125.035um 170.465um
+box 2.765um 179.06um 3.085um 181.715um
 paint m1
-box 124.715um 170.1um 125.035um 170.54um
+box 2.765um 181.35um 3.085um 181.79um
 paint m1
-box 124.655um 170.16um 125.095um 170.48um
+box 2.705um 181.41um 3.145um 181.73um
 paint m2
-box 124.745um 170.19um 125.005um 170.45um
+box 2.795um 181.44um 3.055um 181.7um
 paint via1
-box 13.065um 168.565um 13.235um 168.735um
+box 43.59um 179.12um 43.76um 179.29um
 paint mcon
-box 12.99um 168.505um 13.31um 169.505um
+box 43.515um 179.06um 43.835um 181.235um
 paint m1
-box 12.99um 169.14um 13.31um 169.58um
+box 43.515um 180.87um 43.835um 181.31um
 paint m1
-box 12.93um 169.2um 13.37um 169.52um
+box 43.455um 180.93um 43.895um 181.25um
 paint m2
-box 13.02um 169.23um 13.28um 169.49um
+box 43.545um 180.96um 43.805um 181.22um
 paint via1
-box 126.04um 167.87um 126.21um 168.04um
+box 13.065um 179.815um 13.235um 179.985um
 paint mcon
-box 125.965um 167.81um 126.285um 170.465um
+box 12.99um 179.755um 13.31um 180.755um
 paint m1
-box 125.965um 170.1um 126.285um 170.54um
+box 12.99um 180.39um 13.31um 180.83um
 paint m1
-box 125.905um 170.16um 126.345um 170.48um
+box 12.93um 180.45um 13.37um 180.77um
 paint m2
-box 125.995um 170.19um 126.255um 170.45um
+box 13.02um 180.48um 13.28um 180.74um
 paint via1
-box 166.79um 167.87um 166.96um 168.04um
-paint mcon
-box 166.715um 167.81um 167.035um 169.985um
-paint m1
-box 166.715um 169.62um 167.035um 170.06um
-paint m1
-box 166.655um 169.68um 167.095um 170um
-paint m2
-box 166.745um 169.71um 167.005um 169.97um
-paint via1
-box 136.265um 168.565um 136.435um 168.735um
-paint mcon
-box 136.19um 168.505um 136.51um 169.505um
-paint m1
-box 136.19um 169.14um 136.51um 169.58um
-paint m1
-box 136.13um 169.2um 136.57um 169.52um
-paint m2
-box 136.22um 169.23um 136.48um 169.49um
-paint via1
-box -1.4um 170.83um 172um 171.33um
+box -1.4um 182.08um 171.2um 182.58um
 paint nsd
-box -1.4um 170.83um 172um 171.33um
+box -1.4um 182.08um 171.2um 182.58um
 paint li
-box -1.1um 170.995um 171.7um 171.165um
+box -1.1um 182.245um 170.9um 182.415um
 paint nsc
-box 0um 171.83um 1.9um 172.43um
+box 0um 183.08um 1.9um 183.68um
 paint pdiff
-box 0.14um 171.89um 0.31um 172.37um
+box 0.14um 183.14um 0.31um 183.62um
 paint pdc
-box 0.14um 171.81um 0.31um 172.45um
+box 0.14um 183.06um 0.31um 183.7um
 paint li
-box 0.14um 171.33um 0.31um 171.89um
+box 0.14um 182.58um 0.31um 183.14um
 paint li
-box 1.59um 171.89um 1.76um 172.37um
+box 1.59um 183.14um 1.76um 183.62um
 paint pdc
-box 1.59um 171.81um 1.76um 172.45um
+box 1.59um 183.06um 1.76um 183.7um
 paint li
-box 1.59um 171.33um 1.76um 171.89um
+box 1.59um 182.58um 1.76um 183.14um
 paint li
-box 0.45um 171.83um 1.45um 172.43um
+box 0.45um 183.08um 1.45um 183.68um
 paint pfethvt
-box 0.45um 171.68um 1.45um 171.83um
+box 0.45um 182.93um 1.45um 183.08um
 paint poly
-box 0.45um 172.43um 1.45um 172.73um
+box 0.45um 183.68um 1.45um 183.98um
 paint poly
-box 0.45um 172.73um 1.45um 173.23um
+box 0.45um 183.98um 1.45um 184.48um
 paint poly
-box 0.865um 172.895um 1.035um 173.065um
+box 0.865um 184.145um 1.035um 184.315um
 paint pc
-box 0.785um 172.895um 1.115um 173.065um
+box 0.785um 184.145um 1.115um 184.315um
 paint li
-box 0.865um 172.98um 1.035um 175.16um
+box 0.865um 184.23um 1.035um 186.41um
 paint li
-box 2.7um 171.83um 125.1um 172.43um
+box 2.7um 183.08um 125.1um 183.68um
 paint pdiff
-box 2.84um 171.89um 3.01um 172.37um
+box 2.84um 183.14um 3.01um 183.62um
 paint pdc
-box 2.84um 171.81um 3.01um 172.45um
+box 2.84um 183.06um 3.01um 183.7um
 paint li
-box 23.15um 171.83um 23.45um 172.43um
+box 23.15um 183.08um 23.45um 183.68um
 label SUPU1_N1 c pdiff
-box 43.45um 171.83um 43.75um 172.43um
+box 43.45um 183.08um 43.75um 183.68um
 label SUPU1_N2 c pdiff
-box 63.75um 171.83um 64.05um 172.43um
+box 63.75um 183.08um 64.05um 183.68um
 label SUPU1_N3 c pdiff
-box 84.05um 171.83um 84.35um 172.43um
+box 84.05um 183.08um 84.35um 183.68um
 label SUPU1_N4 c pdiff
-box 104.35um 171.83um 104.65um 172.43um
+box 104.35um 183.08um 104.65um 183.68um
 label SUPU1_N5 c pdiff
-box 124.79um 171.89um 124.96um 172.37um
+box 124.79um 183.14um 124.96um 183.62um
 paint pdc
-box 124.79um 171.81um 124.96um 172.45um
+box 124.79um 183.06um 124.96um 183.7um
 paint li
-box 3.15um 171.83um 23.15um 172.43um
+box 3.15um 183.08um 23.15um 183.68um
 paint pfethvt
-box 3.15um 171.68um 23.15um 171.83um
+box 3.15um 182.93um 23.15um 183.08um
 paint poly
-box 3.15um 172.43um 23.15um 172.73um
+box 3.15um 183.68um 23.15um 183.98um
 paint poly
-box 23.45um 171.83um 43.45um 172.43um
+box 23.45um 183.08um 43.45um 183.68um
 paint pfethvt
-box 23.45um 171.68um 43.45um 171.83um
+box 23.45um 182.93um 43.45um 183.08um
 paint poly
-box 23.45um 172.43um 43.45um 172.73um
+box 23.45um 183.68um 43.45um 183.98um
 paint poly
-box 43.75um 171.83um 63.75um 172.43um
+box 43.75um 183.08um 63.75um 183.68um
 paint pfethvt
-box 43.75um 171.68um 63.75um 171.83um
+box 43.75um 182.93um 63.75um 183.08um
 paint poly
-box 43.75um 172.43um 63.75um 172.73um
+box 43.75um 183.68um 63.75um 183.98um
 paint poly
-box 64.05um 171.83um 84.05um 172.43um
+box 64.05um 183.08um 84.05um 183.68um
 paint pfethvt
-box 64.05um 171.68um 84.05um 171.83um
+box 64.05um 182.93um 84.05um 183.08um
 paint poly
-box 64.05um 172.43um 84.05um 172.73um
+box 64.05um 183.68um 84.05um 183.98um
 paint poly
-box 84.35um 171.83um 104.35um 172.43um
+box 84.35um 183.08um 104.35um 183.68um
 paint pfethvt
-box 84.35um 171.68um 104.35um 171.83um
+box 84.35um 182.93um 104.35um 183.08um
 paint poly
-box 84.35um 172.43um 104.35um 172.73um
+box 84.35um 183.68um 104.35um 183.98um
 paint poly
-box 104.65um 171.83um 124.65um 172.43um
+box 104.65um 183.08um 124.65um 183.68um
 paint pfethvt
-box 104.65um 171.68um 124.65um 171.83um
+box 104.65um 182.93um 124.65um 183.08um
 paint poly
-box 104.65um 172.43um 124.65um 172.73um
+box 104.65um 183.68um 124.65um 183.98um
 paint poly
-box 3.15um 172.73um 124.65um 173.23um
+box 3.15um 183.98um 124.65um 184.48um
 paint poly
-box 13.065um 172.895um 13.235um 173.065um
+box 13.065um 184.145um 13.235um 184.315um
 paint pc
-box 12.985um 172.895um 13.315um 173.065um
+box 12.985um 184.145um 13.315um 184.315um
 paint li
-box 125.9um 171.83um 127.8um 172.43um
+box 125.9um 183.08um 127.8um 183.68um
 paint pdiff
-box 126.04um 171.89um 126.21um 172.37um
+box 126.04um 183.14um 126.21um 183.62um
 paint pdc
-box 126.04um 171.81um 126.21um 172.45um
+box 126.04um 183.06um 126.21um 183.7um
 paint li
-box 126.04um 171.33um 126.21um 171.89um
+box 126.04um 182.58um 126.21um 183.14um
 paint li
-box 127.49um 171.89um 127.66um 172.37um
+box 127.49um 183.14um 127.66um 183.62um
 paint pdc
-box 127.49um 171.81um 127.66um 172.45um
+box 127.49um 183.06um 127.66um 183.7um
 paint li
-box 127.49um 171.33um 127.66um 171.89um
+box 127.49um 182.58um 127.66um 183.14um
 paint li
-box 126.35um 171.83um 127.35um 172.43um
+box 126.35um 183.08um 127.35um 183.68um
 paint pfethvt
-box 126.35um 171.68um 127.35um 171.83um
+box 126.35um 182.93um 127.35um 183.08um
 paint poly
-box 126.35um 172.43um 127.35um 172.73um
+box 126.35um 183.68um 127.35um 183.98um
 paint poly
-box 126.35um 172.73um 127.35um 173.23um
+box 126.35um 183.98um 127.35um 184.48um
 paint poly
-box 126.765um 172.895um 126.935um 173.065um
+box 126.765um 184.145um 126.935um 184.315um
 paint pc
-box 126.685um 172.895um 127.015um 173.065um
+box 126.685um 184.145um 127.015um 184.315um
 paint li
-box 126.765um 172.98um 126.935um 175.16um
+box 126.765um 184.23um 126.935um 186.41um
 paint li
-box 2.84um 172.2um 3.01um 172.37um
+box 2.84um 183.45um 3.01um 183.62um
 paint mcon
-box 2.765um 172.14um 3.085um 174.315um
+box 2.765um 183.39um 3.085um 185.565um
 paint m1
-box 2.765um 173.95um 3.085um 174.39um
+box 2.765um 185.2um 3.085um 185.64um
 paint m1
-box 2.705um 174.01um 3.145um 174.33um
+box 2.705um 185.26um 3.145um 185.58um
 paint m2
-box 2.795um 174.04um 3.055um 174.3um
+box 2.795um 185.29um 3.055um 185.55um
 paint via1
-box 124.79um 172.2um 124.96um 172.37um
+box 124.79um 183.45um 124.96um 183.62um
 paint mcon
-box 124.715um 172.14um 125.035um 173.835um
+box 124.715um 183.39um 125.035um 185.085um
 paint m1
-box 124.715um 173.47um 125.035um 173.91um
+box 124.715um 184.72um 125.035um 185.16um
 paint m1
-box 124.655um 173.53um 125.095um 173.85um
+box 124.655um 184.78um 125.095um 185.1um
 paint m2
-box 124.745um 173.56um 125.005um 173.82um
+box 124.745um 184.81um 125.005um 185.07um
 paint via1
-box 13.065um 172.895um 13.235um 173.065um
+box 13.065um 184.145um 13.235um 184.315um
 paint mcon
-box 12.99um 172.835um 13.31um 174.795um
+box 12.99um 184.085um 13.31um 186.045um
 paint m1
-box 12.99um 174.43um 13.31um 174.87um
+box 12.99um 185.68um 13.31um 186.12um
 paint m1
-box 12.93um 174.49um 13.37um 174.81um
+box 12.93um 185.74um 13.37um 186.06um
 paint m2
-box 13.02um 174.52um 13.28um 174.78um
+box 13.02um 185.77um 13.28um 186.03um
 paint via1
-box -1.4um 175.16um 172um 175.66um
+box -1.4um 186.41um 171.2um 186.91um
 paint nsd
-box -1.4um 175.16um 172um 175.66um
+box -1.4um 186.41um 171.2um 186.91um
 paint li
-box -1.1um 175.325um 171.7um 175.495um
+box -1.1um 186.575um 170.9um 186.745um
 paint nsc
-box 0um 176.16um 1.9um 176.76um
+box 0um 187.41um 1.9um 188.01um
 paint pdiff
-box 0.14um 176.22um 0.31um 176.7um
+box 0.14um 187.47um 0.31um 187.95um
 paint pdc
-box 0.14um 176.14um 0.31um 176.78um
+box 0.14um 187.39um 0.31um 188.03um
 paint li
-box 0.14um 175.66um 0.31um 176.22um
+box 0.14um 186.91um 0.31um 187.47um
 paint li
-box 1.59um 176.22um 1.76um 176.7um
+box 1.59um 187.47um 1.76um 187.95um
 paint pdc
-box 1.59um 176.14um 1.76um 176.78um
+box 1.59um 187.39um 1.76um 188.03um
 paint li
-box 1.59um 175.66um 1.76um 176.22um
+box 1.59um 186.91um 1.76um 187.47um
 paint li
-box 0.45um 176.16um 1.45um 176.76um
+box 0.45um 187.41um 1.45um 188.01um
 paint pfethvt
-box 0.45um 176.01um 1.45um 176.16um
+box 0.45um 187.26um 1.45um 187.41um
 paint poly
-box 0.45um 176.76um 1.45um 177.06um
+box 0.45um 188.01um 1.45um 188.31um
 paint poly
-box 0.45um 177.06um 1.45um 177.56um
+box 0.45um 188.31um 1.45um 188.81um
 paint poly
-box 0.865um 177.225um 1.035um 177.395um
+box 0.865um 188.475um 1.035um 188.645um
 paint pc
-box 0.785um 177.225um 1.115um 177.395um
+box 0.785um 188.475um 1.115um 188.645um
 paint li
-box 0.865um 177.31um 1.035um 187.09um
+box 0.865um 188.56um 1.035um 198.34um
 paint li
-box 2.7um 176.16um 125.1um 176.76um
+box 2.7um 187.41um 125.1um 188.01um
 paint pdiff
-box 2.84um 176.22um 3.01um 176.7um
+box 2.84um 187.47um 3.01um 187.95um
 paint pdc
-box 2.84um 176.14um 3.01um 176.78um
+box 2.84um 187.39um 3.01um 188.03um
 paint li
-box 23.15um 176.16um 23.45um 176.76um
+box 23.15um 187.41um 23.45um 188.01um
 label SUPU2_N1 c pdiff
-box 43.45um 176.16um 43.75um 176.76um
+box 43.45um 187.41um 43.75um 188.01um
 label SUPU2_N2 c pdiff
-box 63.75um 176.16um 64.05um 176.76um
+box 63.75um 187.41um 64.05um 188.01um
 label SUPU2_N3 c pdiff
-box 84.05um 176.16um 84.35um 176.76um
+box 84.05um 187.41um 84.35um 188.01um
 label SUPU2_N4 c pdiff
-box 104.35um 176.16um 104.65um 176.76um
+box 104.35um 187.41um 104.65um 188.01um
 label SUPU2_N5 c pdiff
-box 124.79um 176.22um 124.96um 176.7um
+box 124.79um 187.47um 124.96um 187.95um
 paint pdc
-box 124.79um 176.14um 124.96um 176.78um
+box 124.79um 187.39um 124.96um 188.03um
 paint li
-box 3.15um 176.16um 23.15um 176.76um
+box 3.15um 187.41um 23.15um 188.01um
 paint pfethvt
-box 3.15um 176.01um 23.15um 176.16um
+box 3.15um 187.26um 23.15um 187.41um
 paint poly
-box 3.15um 176.76um 23.15um 177.06um
+box 3.15um 188.01um 23.15um 188.31um
 paint poly
-box 23.45um 176.16um 43.45um 176.76um
+box 23.45um 187.41um 43.45um 188.01um
 paint pfethvt
-box 23.45um 176.01um 43.45um 176.16um
+box 23.45um 187.26um 43.45um 187.41um
 paint poly
-box 23.45um 176.76um 43.45um 177.06um
+box 23.45um 188.01um 43.45um 188.31um
 paint poly
-box 43.75um 176.16um 63.75um 176.76um
+box 43.75um 187.41um 63.75um 188.01um
 paint pfethvt
-box 43.75um 176.01um 63.75um 176.16um
+box 43.75um 187.26um 63.75um 187.41um
 paint poly
-box 43.75um 176.76um 63.75um 177.06um
+box 43.75um 188.01um 63.75um 188.31um
 paint poly
-box 64.05um 176.16um 84.05um 176.76um
+box 64.05um 187.41um 84.05um 188.01um
 paint pfethvt
-box 64.05um 176.01um 84.05um 176.16um
+box 64.05um 187.26um 84.05um 187.41um
 paint poly
-box 64.05um 176.76um 84.05um 177.06um
+box 64.05um 188.01um 84.05um 188.31um
 paint poly
-box 84.35um 176.16um 104.35um 176.76um
+box 84.35um 187.41um 104.35um 188.01um
 paint pfethvt
-box 84.35um 176.01um 104.35um 176.16um
+box 84.35um 187.26um 104.35um 187.41um
 paint poly
-box 84.35um 176.76um 104.35um 177.06um
+box 84.35um 188.01um 104.35um 188.31um
 paint poly
-box 104.65um 176.16um 124.65um 176.76um
+box 104.65um 187.41um 124.65um 188.01um
 paint pfethvt
-box 104.65um 176.01um 124.65um 176.16um
+box 104.65um 187.26um 124.65um 187.41um
 paint poly
-box 104.65um 176.76um 124.65um 177.06um
+box 104.65um 188.01um 124.65um 188.31um
 paint poly
-box 3.15um 177.06um 124.65um 177.56um
+box 3.15um 188.31um 124.65um 188.81um
 paint poly
-box 13.065um 177.225um 13.235um 177.395um
+box 13.065um 188.475um 13.235um 188.645um
 paint pc
-box 12.985um 177.225um 13.315um 177.395um
+box 12.985um 188.475um 13.315um 188.645um
 paint li
-box 125.9um 176.16um 127.8um 177.16um
+box 125.9um 187.41um 127.8um 188.41um
 paint pdiff
-box 126.04um 176.22um 126.21um 177.1um
+box 126.04um 187.47um 126.21um 188.35um
 paint pdc
-box 126.04um 176.14um 126.21um 177.18um
+box 126.04um 187.39um 126.21um 188.43um
 paint li
-box 127.49um 176.22um 127.66um 177.1um
+box 127.49um 187.47um 127.66um 188.35um
 paint pdc
-box 127.49um 176.14um 127.66um 177.18um
+box 127.49um 187.39um 127.66um 188.43um
 paint li
-box 127.49um 175.66um 127.66um 176.22um
+box 127.49um 186.91um 127.66um 187.47um
 paint li
-box 126.35um 176.16um 127.35um 177.16um
+box 126.35um 187.41um 127.35um 188.41um
 paint pfet
-box 126.35um 176.01um 127.35um 176.16um
+box 126.35um 187.26um 127.35um 187.41um
 paint poly
-box 126.35um 177.16um 127.35um 177.46um
+box 126.35um 188.41um 127.35um 188.71um
 paint poly
-box 126.35um 177.46um 127.35um 177.96um
+box 126.35um 188.71um 127.35um 189.21um
 paint poly
-box 126.765um 177.625um 126.935um 177.795um
+box 126.765um 188.875um 126.935um 189.045um
 paint pc
-box 126.685um 177.625um 127.015um 177.795um
+box 126.685um 188.875um 127.015um 189.045um
 paint li
-box 128.6um 176.16um 130.5um 177.16um
+box 128.6um 187.41um 130.5um 188.41um
 paint pdiff
-box 128.74um 176.22um 128.91um 177.1um
+box 128.74um 187.47um 128.91um 188.35um
 paint pdc
-box 128.74um 176.14um 128.91um 177.18um
+box 128.74um 187.39um 128.91um 188.43um
 paint li
-box 130.19um 176.22um 130.36um 177.1um
+box 130.19um 187.47um 130.36um 188.35um
 paint pdc
-box 130.19um 176.14um 130.36um 177.18um
+box 130.19um 187.39um 130.36um 188.43um
 paint li
-box 130.19um 175.66um 130.36um 176.22um
+box 130.19um 186.91um 130.36um 187.47um
 paint li
-box 129.05um 176.16um 130.05um 177.16um
+box 129.05um 187.41um 130.05um 188.41um
 paint pfet
-box 129.05um 176.01um 130.05um 176.16um
+box 129.05um 187.26um 130.05um 187.41um
 paint poly
-box 129.05um 177.16um 130.05um 177.46um
+box 129.05um 188.41um 130.05um 188.71um
 paint poly
-box 129.05um 177.46um 130.05um 177.96um
+box 129.05um 188.71um 130.05um 189.21um
 paint poly
-box 129.465um 177.625um 129.635um 177.795um
+box 129.465um 188.875um 129.635um 189.045um
 paint pc
-box 129.385um 177.625um 129.715um 177.795um
+box 129.385um 188.875um 129.715um 189.045um
 paint li
-box 131.3um 176.16um 133.2um 177.16um
+box 131.3um 187.41um 133.2um 188.41um
 paint pdiff
-box 131.44um 176.22um 131.61um 177.1um
+box 131.44um 187.47um 131.61um 188.35um
 paint pdc
-box 131.44um 176.14um 131.61um 177.18um
+box 131.44um 187.39um 131.61um 188.43um
 paint li
-box 132.89um 176.22um 133.06um 177.1um
+box 132.89um 187.47um 133.06um 188.35um
 paint pdc
-box 132.89um 176.14um 133.06um 177.18um
+box 132.89um 187.39um 133.06um 188.43um
 paint li
-box 132.89um 175.66um 133.06um 176.22um
+box 132.89um 186.91um 133.06um 187.47um
 paint li
-box 131.75um 176.16um 132.75um 177.16um
+box 131.75um 187.41um 132.75um 188.41um
 paint pfet
-box 131.75um 176.01um 132.75um 176.16um
+box 131.75um 187.26um 132.75um 187.41um
 paint poly
-box 131.75um 177.16um 132.75um 177.46um
+box 131.75um 188.41um 132.75um 188.71um
 paint poly
-box 131.75um 177.46um 132.75um 177.96um
+box 131.75um 188.71um 132.75um 189.21um
 paint poly
-box 132.165um 177.625um 132.335um 177.795um
+box 132.165um 188.875um 132.335um 189.045um
 paint pc
-box 132.085um 177.625um 132.415um 177.795um
+box 132.085um 188.875um 132.415um 189.045um
 paint li
-box 134um 176.16um 135.9um 177.16um
+box 134um 187.41um 135.9um 188.41um
 paint pdiff
-box 134.14um 176.22um 134.31um 177.1um
+box 134.14um 187.47um 134.31um 188.35um
 paint pdc
-box 134.14um 176.14um 134.31um 177.18um
+box 134.14um 187.39um 134.31um 188.43um
 paint li
-box 135.59um 176.22um 135.76um 177.1um
+box 135.59um 187.47um 135.76um 188.35um
 paint pdc
-box 135.59um 176.14um 135.76um 177.18um
+box 135.59um 187.39um 135.76um 188.43um
 paint li
-box 135.59um 175.66um 135.76um 176.22um
+box 135.59um 186.91um 135.76um 187.47um
 paint li
-box 134.45um 176.16um 135.45um 177.16um
+box 134.45um 187.41um 135.45um 188.41um
 paint pfet
-box 134.45um 176.01um 135.45um 176.16um
+box 134.45um 187.26um 135.45um 187.41um
 paint poly
-box 134.45um 177.16um 135.45um 177.46um
+box 134.45um 188.41um 135.45um 188.71um
 paint poly
-box 134.45um 177.46um 135.45um 177.96um
+box 134.45um 188.71um 135.45um 189.21um
 paint poly
-box 134.865um 177.625um 135.035um 177.795um
+box 134.865um 188.875um 135.035um 189.045um
 paint pc
-box 134.785um 177.625um 135.115um 177.795um
+box 134.785um 188.875um 135.115um 189.045um
 paint li
-box 136.7um 176.16um 138.6um 177.16um
+box 136.7um 187.41um 138.6um 188.41um
 paint pdiff
-box 136.84um 176.22um 137.01um 177.1um
+box 136.84um 187.47um 137.01um 188.35um
 paint pdc
-box 136.84um 176.14um 137.01um 177.18um
+box 136.84um 187.39um 137.01um 188.43um
 paint li
-box 138.29um 176.22um 138.46um 177.1um
+box 138.29um 187.47um 138.46um 188.35um
 paint pdc
-box 138.29um 176.14um 138.46um 177.18um
+box 138.29um 187.39um 138.46um 188.43um
 paint li
-box 138.29um 175.66um 138.46um 176.22um
+box 138.29um 186.91um 138.46um 187.47um
 paint li
-box 137.15um 176.16um 138.15um 177.16um
+box 137.15um 187.41um 138.15um 188.41um
 paint pfet
-box 137.15um 176.01um 138.15um 176.16um
+box 137.15um 187.26um 138.15um 187.41um
 paint poly
-box 137.15um 177.16um 138.15um 177.46um
+box 137.15um 188.41um 138.15um 188.71um
 paint poly
-box 137.15um 177.46um 138.15um 177.96um
+box 137.15um 188.71um 138.15um 189.21um
 paint poly
-box 137.565um 177.625um 137.735um 177.795um
+box 137.565um 188.875um 137.735um 189.045um
 paint pc
-box 137.485um 177.625um 137.815um 177.795um
+box 137.485um 188.875um 137.815um 189.045um
 paint li
-box 139.4um 176.16um 141.3um 177.16um
+box 139.4um 187.41um 141.3um 188.41um
 paint pdiff
-box 139.54um 176.22um 139.71um 177.1um
+box 139.54um 187.47um 139.71um 188.35um
 paint pdc
-box 139.54um 176.14um 139.71um 177.18um
+box 139.54um 187.39um 139.71um 188.43um
 paint li
-box 140.99um 176.22um 141.16um 177.1um
+box 140.99um 187.47um 141.16um 188.35um
 paint pdc
-box 140.99um 176.14um 141.16um 177.18um
+box 140.99um 187.39um 141.16um 188.43um
 paint li
-box 140.99um 175.66um 141.16um 176.22um
+box 140.99um 186.91um 141.16um 187.47um
 paint li
-box 139.85um 176.16um 140.85um 177.16um
+box 139.85um 187.41um 140.85um 188.41um
 paint pfet
-box 139.85um 176.01um 140.85um 176.16um
+box 139.85um 187.26um 140.85um 187.41um
 paint poly
-box 139.85um 177.16um 140.85um 177.46um
+box 139.85um 188.41um 140.85um 188.71um
 paint poly
-box 139.85um 177.46um 140.85um 177.96um
+box 139.85um 188.71um 140.85um 189.21um
 paint poly
-box 140.265um 177.625um 140.435um 177.795um
+box 140.265um 188.875um 140.435um 189.045um
 paint pc
-box 140.185um 177.625um 140.515um 177.795um
+box 140.185um 188.875um 140.515um 189.045um
 paint li
-box 142.1um 176.16um 144um 176.76um
+box 142.1um 187.41um 144um 188.01um
 paint pdiff
-box 142.24um 176.22um 142.41um 176.7um
+box 142.24um 187.47um 142.41um 187.95um
 paint pdc
-box 142.24um 176.14um 142.41um 176.78um
+box 142.24um 187.39um 142.41um 188.03um
 paint li
-box 142.24um 175.66um 142.41um 176.22um
+box 142.24um 186.91um 142.41um 187.47um
 paint li
-box 143.69um 176.22um 143.86um 176.7um
+box 143.69um 187.47um 143.86um 187.95um
 paint pdc
-box 143.69um 176.14um 143.86um 176.78um
+box 143.69um 187.39um 143.86um 188.03um
 paint li
-box 142.55um 176.16um 143.55um 176.76um
+box 142.55um 187.41um 143.55um 188.01um
 paint pfetlvt
-box 142.55um 176.01um 143.55um 176.16um
+box 142.55um 187.26um 143.55um 187.41um
 paint poly
-box 142.55um 176.76um 143.55um 177.06um
+box 142.55um 188.01um 143.55um 188.31um
 paint poly
-box 142.55um 177.06um 143.55um 177.56um
+box 142.55um 188.31um 143.55um 188.81um
 paint poly
-box 142.965um 177.225um 143.135um 177.395um
+box 142.965um 188.475um 143.135um 188.645um
 paint pc
-box 142.885um 177.225um 143.215um 177.395um
+box 142.885um 188.475um 143.215um 188.645um
 paint li
-box 144.8um 176.16um 146.7um 176.76um
+box 144.8um 187.41um 146.7um 188.01um
 paint pdiff
-box 144.94um 176.22um 145.11um 176.7um
+box 144.94um 187.47um 145.11um 187.95um
 paint pdc
-box 144.94um 176.14um 145.11um 176.78um
+box 144.94um 187.39um 145.11um 188.03um
 paint li
-box 144.94um 175.66um 145.11um 176.22um
+box 144.94um 186.91um 145.11um 187.47um
 paint li
-box 146.39um 176.22um 146.56um 176.7um
+box 146.39um 187.47um 146.56um 187.95um
 paint pdc
-box 146.39um 176.14um 146.56um 176.78um
+box 146.39um 187.39um 146.56um 188.03um
 paint li
-box 145.25um 176.16um 146.25um 176.76um
+box 145.25um 187.41um 146.25um 188.01um
 paint pfethvt
-box 145.25um 176.01um 146.25um 176.16um
+box 145.25um 187.26um 146.25um 187.41um
 paint poly
-box 145.25um 176.76um 146.25um 177.06um
+box 145.25um 188.01um 146.25um 188.31um
 paint poly
-box 145.25um 177.06um 146.25um 177.56um
+box 145.25um 188.31um 146.25um 188.81um
 paint poly
-box 145.665um 177.225um 145.835um 177.395um
+box 145.665um 188.475um 145.835um 188.645um
 paint pc
-box 145.585um 177.225um 145.915um 177.395um
+box 145.585um 188.475um 145.915um 188.645um
 paint li
-box 147.5um 176.16um 149.4um 176.76um
+box 147.5um 187.41um 149.4um 188.01um
 paint pdiff
-box 147.64um 176.22um 147.81um 176.7um
+box 147.64um 187.47um 147.81um 187.95um
 paint pdc
-box 147.64um 176.14um 147.81um 176.78um
+box 147.64um 187.39um 147.81um 188.03um
 paint li
-box 147.64um 175.66um 147.81um 176.22um
+box 147.64um 186.91um 147.81um 187.47um
 paint li
-box 149.09um 176.22um 149.26um 176.7um
+box 149.09um 187.47um 149.26um 187.95um
 paint pdc
-box 149.09um 176.14um 149.26um 176.78um
+box 149.09um 187.39um 149.26um 188.03um
 paint li
-box 149.09um 175.66um 149.26um 176.22um
+box 149.09um 186.91um 149.26um 187.47um
 paint li
-box 147.95um 176.16um 148.95um 176.76um
+box 147.95um 187.41um 148.95um 188.01um
 paint pfethvt
-box 147.95um 176.01um 148.95um 176.16um
+box 147.95um 187.26um 148.95um 187.41um
 paint poly
-box 147.95um 176.76um 148.95um 177.06um
+box 147.95um 188.01um 148.95um 188.31um
 paint poly
-box 147.95um 177.06um 148.95um 177.56um
+box 147.95um 188.31um 148.95um 188.81um
 paint poly
-box 148.365um 177.225um 148.535um 177.395um
+box 148.365um 188.475um 148.535um 188.645um
 paint pc
-box 148.285um 177.225um 148.615um 177.395um
+box 148.285um 188.475um 148.615um 188.645um
 paint li
-box 148.365um 177.31um 148.535um 187.09um
+box 148.365um 188.56um 148.535um 198.34um
 paint li
-box 2.84um 176.53um 3.01um 176.7um
+box 2.84um 187.78um 3.01um 187.95um
 paint mcon
-box 2.765um 176.47um 3.085um 180.005um
+box 2.765um 187.72um 3.085um 191.255um
 paint m1
-box 2.765um 179.64um 3.085um 180.08um
+box 2.765um 190.89um 3.085um 191.33um
 paint m1
-box 2.705um 179.7um 3.145um 180.02um
+box 2.705um 190.95um 3.145um 191.27um
 paint m2
-box 2.795um 179.73um 3.055um 179.99um
+box 2.795um 190.98um 3.055um 191.24um
 paint via1
-box 124.79um 176.53um 124.96um 176.7um
+box 124.79um 187.78um 124.96um 187.95um
 paint mcon
-box 124.715um 176.47um 125.035um 178.565um
+box 124.715um 187.72um 125.035um 189.815um
 paint m1
-box 124.715um 178.2um 125.035um 178.64um
+box 124.715um 189.45um 125.035um 189.89um
 paint m1
-box 124.655um 178.26um 125.095um 178.58um
+box 124.655um 189.51um 125.095um 189.83um
 paint m2
-box 124.745um 178.29um 125.005um 178.55um
+box 124.745um 189.54um 125.005um 189.8um
 paint via1
-box 13.065um 177.225um 13.235um 177.395um
+box 13.065um 188.475um 13.235um 188.645um
 paint mcon
-box 12.99um 177.165um 13.31um 186.725um
+box 12.99um 188.415um 13.31um 197.975um
 paint m1
-box 12.99um 186.36um 13.31um 186.8um
+box 12.99um 197.61um 13.31um 198.05um
 paint m1
-box 12.93um 186.42um 13.37um 186.74um
+box 12.93um 197.67um 13.37um 197.99um
 paint m2
-box 13.02um 186.45um 13.28um 186.71um
+box 13.02um 197.7um 13.28um 197.96um
 paint via1
-box 126.04um 176.93um 126.21um 177.1um
+box 126.04um 188.18um 126.21um 188.35um
 paint mcon
-box 125.965um 176.87um 126.285um 180.965um
+box 125.965um 188.12um 126.285um 192.215um
 paint m1
-box 125.965um 180.6um 126.285um 181.04um
+box 125.965um 191.85um 126.285um 192.29um
 paint m1
-box 125.905um 180.66um 126.345um 180.98um
+box 125.905um 191.91um 126.345um 192.23um
 paint m2
-box 125.995um 180.69um 126.255um 180.95um
+box 125.995um 191.94um 126.255um 192.2um
 paint via1
-box 126.765um 177.625um 126.935um 177.795um
+box 126.765um 188.875um 126.935um 189.045um
 paint mcon
-box 126.69um 177.565um 127.01um 183.845um
+box 126.69um 188.815um 127.01um 195.095um
 paint m1
-box 126.69um 183.48um 127.01um 183.92um
+box 126.69um 194.73um 127.01um 195.17um
 paint m1
-box 126.63um 183.54um 127.07um 183.86um
+box 126.63um 194.79um 127.07um 195.11um
 paint m2
-box 126.72um 183.57um 126.98um 183.83um
+box 126.72um 194.82um 126.98um 195.08um
 paint via1
-box 128.74um 176.93um 128.91um 177.1um
+box 128.74um 188.18um 128.91um 188.35um
 paint mcon
-box 128.665um 176.87um 128.985um 181.445um
+box 128.665um 188.12um 128.985um 192.695um
 paint m1
-box 128.665um 181.08um 128.985um 181.52um
+box 128.665um 192.33um 128.985um 192.77um
 paint m1
-box 128.605um 181.14um 129.045um 181.46um
+box 128.605um 192.39um 129.045um 192.71um
 paint m2
-box 128.695um 181.17um 128.955um 181.43um
+box 128.695um 192.42um 128.955um 192.68um
 paint via1
-box 129.465um 177.625um 129.635um 177.795um
+box 129.465um 188.875um 129.635um 189.045um
 paint mcon
-box 129.39um 177.565um 129.71um 184.325um
+box 129.39um 188.815um 129.71um 195.575um
 paint m1
-box 129.39um 183.96um 129.71um 184.4um
+box 129.39um 195.21um 129.71um 195.65um
 paint m1
-box 129.33um 184.02um 129.77um 184.34um
+box 129.33um 195.27um 129.77um 195.59um
 paint m2
-box 129.42um 184.05um 129.68um 184.31um
+box 129.42um 195.3um 129.68um 195.56um
 paint via1
-box 131.44um 176.93um 131.61um 177.1um
+box 131.44um 188.18um 131.61um 188.35um
 paint mcon
-box 131.365um 176.87um 131.685um 181.925um
+box 131.365um 188.12um 131.685um 193.175um
 paint m1
-box 131.365um 181.56um 131.685um 182um
+box 131.365um 192.81um 131.685um 193.25um
 paint m1
-box 131.305um 181.62um 131.745um 181.94um
+box 131.305um 192.87um 131.745um 193.19um
 paint m2
-box 131.395um 181.65um 131.655um 181.91um
+box 131.395um 192.9um 131.655um 193.16um
 paint via1
-box 132.165um 177.625um 132.335um 177.795um
+box 132.165um 188.875um 132.335um 189.045um
 paint mcon
-box 132.09um 177.565um 132.41um 184.805um
+box 132.09um 188.815um 132.41um 196.055um
 paint m1
-box 132.09um 184.44um 132.41um 184.88um
+box 132.09um 195.69um 132.41um 196.13um
 paint m1
-box 132.03um 184.5um 132.47um 184.82um
+box 132.03um 195.75um 132.47um 196.07um
 paint m2
-box 132.12um 184.53um 132.38um 184.79um
+box 132.12um 195.78um 132.38um 196.04um
 paint via1
-box 134.14um 176.93um 134.31um 177.1um
+box 134.14um 188.18um 134.31um 188.35um
 paint mcon
-box 134.065um 176.87um 134.385um 182.405um
+box 134.065um 188.12um 134.385um 193.655um
 paint m1
-box 134.065um 182.04um 134.385um 182.48um
+box 134.065um 193.29um 134.385um 193.73um
 paint m1
-box 134.005um 182.1um 134.445um 182.42um
+box 134.005um 193.35um 134.445um 193.67um
 paint m2
-box 134.095um 182.13um 134.355um 182.39um
+box 134.095um 193.38um 134.355um 193.64um
 paint via1
-box 134.865um 177.625um 135.035um 177.795um
+box 134.865um 188.875um 135.035um 189.045um
 paint mcon
-box 134.79um 177.565um 135.11um 185.285um
+box 134.79um 188.815um 135.11um 196.535um
 paint m1
-box 134.79um 184.92um 135.11um 185.36um
+box 134.79um 196.17um 135.11um 196.61um
 paint m1
-box 134.73um 184.98um 135.17um 185.3um
+box 134.73um 196.23um 135.17um 196.55um
 paint m2
-box 134.82um 185.01um 135.08um 185.27um
+box 134.82um 196.26um 135.08um 196.52um
 paint via1
-box 136.84um 176.93um 137.01um 177.1um
+box 136.84um 188.18um 137.01um 188.35um
 paint mcon
-box 136.765um 176.87um 137.085um 182.885um
+box 136.765um 188.12um 137.085um 194.135um
 paint m1
-box 136.765um 182.52um 137.085um 182.96um
+box 136.765um 193.77um 137.085um 194.21um
 paint m1
-box 136.705um 182.58um 137.145um 182.9um
+box 136.705um 193.83um 137.145um 194.15um
 paint m2
-box 136.795um 182.61um 137.055um 182.87um
+box 136.795um 193.86um 137.055um 194.12um
 paint via1
-box 137.565um 177.625um 137.735um 177.795um
+box 137.565um 188.875um 137.735um 189.045um
 paint mcon
-box 137.49um 177.565um 137.81um 185.765um
+box 137.49um 188.815um 137.81um 197.015um
 paint m1
-box 137.49um 185.4um 137.81um 185.84um
+box 137.49um 196.65um 137.81um 197.09um
 paint m1
-box 137.43um 185.46um 137.87um 185.78um
+box 137.43um 196.71um 137.87um 197.03um
 paint m2
-box 137.52um 185.49um 137.78um 185.75um
+box 137.52um 196.74um 137.78um 197um
 paint via1
-box 139.54um 176.93um 139.71um 177.1um
+box 139.54um 188.18um 139.71um 188.35um
 paint mcon
-box 139.465um 176.87um 139.785um 183.365um
+box 139.465um 188.12um 139.785um 194.615um
 paint m1
-box 139.465um 183um 139.785um 183.44um
+box 139.465um 194.25um 139.785um 194.69um
 paint m1
-box 139.405um 183.06um 139.845um 183.38um
+box 139.405um 194.31um 139.845um 194.63um
 paint m2
-box 139.495um 183.09um 139.755um 183.35um
+box 139.495um 194.34um 139.755um 194.6um
 paint via1
-box 140.265um 177.625um 140.435um 177.795um
+box 140.265um 188.875um 140.435um 189.045um
 paint mcon
-box 140.19um 177.565um 140.51um 186.245um
+box 140.19um 188.815um 140.51um 197.495um
 paint m1
-box 140.19um 185.88um 140.51um 186.32um
+box 140.19um 197.13um 140.51um 197.57um
 paint m1
-box 140.13um 185.94um 140.57um 186.26um
+box 140.13um 197.19um 140.57um 197.51um
 paint m2
-box 140.22um 185.97um 140.48um 186.23um
+box 140.22um 197.22um 140.48um 197.48um
 paint via1
-box 143.69um 176.53um 143.86um 176.7um
+box 143.69um 187.78um 143.86um 187.95um
 paint mcon
-box 143.615um 176.47um 143.935um 179.045um
+box 143.615um 187.72um 143.935um 190.295um
 paint m1
-box 143.615um 178.68um 143.935um 179.12um
+box 143.615um 189.93um 143.935um 190.37um
 paint m1
-box 143.555um 178.74um 143.995um 179.06um
+box 143.555um 189.99um 143.995um 190.31um
 paint m2
-box 143.645um 178.77um 143.905um 179.03um
+box 143.645um 190.02um 143.905um 190.28um
 paint via1
-box 142.965um 177.225um 143.135um 177.395um
+box 142.965um 188.475um 143.135um 188.645um
 paint mcon
-box 142.89um 177.165um 143.21um 179.525um
+box 142.89um 188.415um 143.21um 190.775um
 paint m1
-box 142.89um 179.16um 143.21um 179.6um
+box 142.89um 190.41um 143.21um 190.85um
 paint m1
-box 142.83um 179.22um 143.27um 179.54um
+box 142.83um 190.47um 143.27um 190.79um
 paint m2
-box 142.92um 179.25um 143.18um 179.51um
+box 142.92um 190.5um 143.18um 190.76um
 paint via1
-box 146.39um 176.53um 146.56um 176.7um
+box 146.39um 187.78um 146.56um 187.95um
 paint mcon
-box 146.315um 176.47um 146.635um 180.485um
+box 146.315um 187.72um 146.635um 191.735um
 paint m1
-box 146.315um 180.12um 146.635um 180.56um
+box 146.315um 191.37um 146.635um 191.81um
 paint m1
-box 146.255um 180.18um 146.695um 180.5um
+box 146.255um 191.43um 146.695um 191.75um
 paint m2
-box 146.345um 180.21um 146.605um 180.47um
+box 146.345um 191.46um 146.605um 191.72um
 paint via1
-box 145.665um 177.225um 145.835um 177.395um
+box 145.665um 188.475um 145.835um 188.645um
 paint mcon
-box 145.59um 177.165um 145.91um 179.525um
+box 145.59um 188.415um 145.91um 190.775um
 paint m1
-box 145.59um 179.16um 145.91um 179.6um
+box 145.59um 190.41um 145.91um 190.85um
 paint m1
-box 145.53um 179.22um 145.97um 179.54um
+box 145.53um 190.47um 145.97um 190.79um
 paint m2
-box 145.62um 179.25um 145.88um 179.51um
+box 145.62um 190.5um 145.88um 190.76um
 paint via1
-box -1.4um 187.09um 172um 187.59um
+box -1.4um 198.34um 171.2um 198.84um
 paint nsd
-box -1.4um 187.09um 172um 187.59um
+box -1.4um 198.34um 171.2um 198.84um
 paint li
-box -1.1um 187.255um 171.7um 187.425um
+box -1.1um 198.505um 170.9um 198.675um
 paint nsc
-box 9.75um 188.09um 30.65um 188.51um
+box 9.35um 199.34um 30.25um 199.76um
 paint pdiff
-box 9.89um 188.15um 10.06um 188.45um
+box 9.49um 199.4um 9.66um 199.7um
 paint pdc
-box 9.89um 188.07um 10.06um 188.53um
+box 9.49um 199.32um 9.66um 199.78um
 paint li
-box 9.89um 187.59um 10.06um 188.15um
+box 9.49um 198.84um 9.66um 199.4um
 paint li
-box 30.34um 188.15um 30.51um 188.45um
+box 29.94um 199.4um 30.11um 199.7um
 paint pdc
-box 30.34um 188.07um 30.51um 188.53um
+box 29.94um 199.32um 30.11um 199.78um
 paint li
-box 30.34um 187.59um 30.51um 188.15um
+box 29.94um 198.84um 30.11um 199.4um
 paint li
-box 10.2um 188.09um 30.2um 188.51um
+box 9.8um 199.34um 29.8um 199.76um
 paint pfetlvt
-box 10.2um 187.94um 30.2um 188.09um
+box 9.8um 199.19um 29.8um 199.34um
 paint poly
-box 10.2um 188.51um 30.2um 188.81um
+box 9.8um 199.76um 29.8um 200.06um
 paint poly
-box 10.2um 188.81um 30.2um 189.31um
+box 9.8um 200.06um 29.8um 200.56um
 paint poly
-box 20.115um 188.975um 20.285um 189.145um
+box 19.715um 200.225um 19.885um 200.395um
 paint pc
-box 20.035um 188.975um 20.365um 189.145um
+box 19.635um 200.225um 19.965um 200.395um
 paint li
-box 20.115um 189.06um 20.285um 189.66um
+box 19.715um 200.31um 19.885um 200.91um
 paint li
-box 31.45um 188.09um 52.35um 188.51um
+box 31.05um 199.34um 51.95um 199.76um
 paint pdiff
-box 31.59um 188.15um 31.76um 188.45um
+box 31.19um 199.4um 31.36um 199.7um
 paint pdc
-box 31.59um 188.07um 31.76um 188.53um
+box 31.19um 199.32um 31.36um 199.78um
 paint li
-box 31.59um 187.59um 31.76um 188.15um
+box 31.19um 198.84um 31.36um 199.4um
 paint li
-box 52.04um 188.15um 52.21um 188.45um
+box 51.64um 199.4um 51.81um 199.7um
 paint pdc
-box 52.04um 188.07um 52.21um 188.53um
+box 51.64um 199.32um 51.81um 199.78um
 paint li
-box 52.04um 187.59um 52.21um 188.15um
+box 51.64um 198.84um 51.81um 199.4um
 paint li
-box 31.9um 188.09um 51.9um 188.51um
+box 31.5um 199.34um 51.5um 199.76um
 paint pfetlvt
-box 31.9um 187.94um 51.9um 188.09um
+box 31.5um 199.19um 51.5um 199.34um
 paint poly
-box 31.9um 188.51um 51.9um 188.81um
+box 31.5um 199.76um 51.5um 200.06um
 paint poly
-box 31.9um 188.81um 51.9um 189.31um
+box 31.5um 200.06um 51.5um 200.56um
 paint poly
-box 41.815um 188.975um 41.985um 189.145um
+box 41.415um 200.225um 41.585um 200.395um
 paint pc
-box 41.735um 188.975um 42.065um 189.145um
+box 41.335um 200.225um 41.665um 200.395um
 paint li
-box 41.815um 189.06um 41.985um 189.66um
+box 41.415um 200.31um 41.585um 200.91um
 paint li
-box 53.15um 188.09um 74.05um 188.51um
+box 52.75um 199.34um 73.65um 199.76um
 paint pdiff
-box 53.29um 188.15um 53.46um 188.45um
+box 52.89um 199.4um 53.06um 199.7um
 paint pdc
-box 53.29um 188.07um 53.46um 188.53um
+box 52.89um 199.32um 53.06um 199.78um
 paint li
-box 53.29um 187.59um 53.46um 188.15um
+box 52.89um 198.84um 53.06um 199.4um
 paint li
-box 73.74um 188.15um 73.91um 188.45um
+box 73.34um 199.4um 73.51um 199.7um
 paint pdc
-box 73.74um 188.07um 73.91um 188.53um
+box 73.34um 199.32um 73.51um 199.78um
 paint li
-box 73.74um 187.59um 73.91um 188.15um
+box 73.34um 198.84um 73.51um 199.4um
 paint li
-box 53.6um 188.09um 73.6um 188.51um
+box 53.2um 199.34um 73.2um 199.76um
 paint pfetlvt
-box 53.6um 187.94um 73.6um 188.09um
+box 53.2um 199.19um 73.2um 199.34um
 paint poly
-box 53.6um 188.51um 73.6um 188.81um
+box 53.2um 199.76um 73.2um 200.06um
 paint poly
-box 53.6um 188.81um 73.6um 189.31um
+box 53.2um 200.06um 73.2um 200.56um
 paint poly
-box 63.515um 188.975um 63.685um 189.145um
+box 63.115um 200.225um 63.285um 200.395um
 paint pc
-box 63.435um 188.975um 63.765um 189.145um
+box 63.035um 200.225um 63.365um 200.395um
 paint li
-box 63.515um 189.06um 63.685um 189.66um
+box 63.115um 200.31um 63.285um 200.91um
 paint li
-box 74.85um 188.09um 95.75um 188.51um
+box 74.45um 199.34um 95.35um 199.76um
 paint pdiff
-box 74.99um 188.15um 75.16um 188.45um
+box 74.59um 199.4um 74.76um 199.7um
 paint pdc
-box 74.99um 188.07um 75.16um 188.53um
+box 74.59um 199.32um 74.76um 199.78um
 paint li
-box 74.99um 187.59um 75.16um 188.15um
+box 74.59um 198.84um 74.76um 199.4um
 paint li
-box 95.44um 188.15um 95.61um 188.45um
+box 95.04um 199.4um 95.21um 199.7um
 paint pdc
-box 95.44um 188.07um 95.61um 188.53um
+box 95.04um 199.32um 95.21um 199.78um
 paint li
-box 95.44um 187.59um 95.61um 188.15um
+box 95.04um 198.84um 95.21um 199.4um
 paint li
-box 75.3um 188.09um 95.3um 188.51um
+box 74.9um 199.34um 94.9um 199.76um
 paint pfetlvt
-box 75.3um 187.94um 95.3um 188.09um
+box 74.9um 199.19um 94.9um 199.34um
 paint poly
-box 75.3um 188.51um 95.3um 188.81um
+box 74.9um 199.76um 94.9um 200.06um
 paint poly
-box 75.3um 188.81um 95.3um 189.31um
+box 74.9um 200.06um 94.9um 200.56um
 paint poly
-box 85.215um 188.975um 85.385um 189.145um
+box 84.815um 200.225um 84.985um 200.395um
 paint pc
-box 85.135um 188.975um 85.465um 189.145um
+box 84.735um 200.225um 85.065um 200.395um
 paint li
-box 85.215um 189.06um 85.385um 189.66um
+box 84.815um 200.31um 84.985um 200.91um
 paint li
-box 96.55um 188.09um 117.45um 188.51um
+box 96.15um 199.34um 117.05um 199.76um
 paint pdiff
-box 96.69um 188.15um 96.86um 188.45um
+box 96.29um 199.4um 96.46um 199.7um
 paint pdc
-box 96.69um 188.07um 96.86um 188.53um
+box 96.29um 199.32um 96.46um 199.78um
 paint li
-box 96.69um 187.59um 96.86um 188.15um
+box 96.29um 198.84um 96.46um 199.4um
 paint li
-box 117.14um 188.15um 117.31um 188.45um
+box 116.74um 199.4um 116.91um 199.7um
 paint pdc
-box 117.14um 188.07um 117.31um 188.53um
+box 116.74um 199.32um 116.91um 199.78um
 paint li
-box 117.14um 187.59um 117.31um 188.15um
+box 116.74um 198.84um 116.91um 199.4um
 paint li
-box 97um 188.09um 117um 188.51um
+box 96.6um 199.34um 116.6um 199.76um
 paint pfetlvt
-box 97um 187.94um 117um 188.09um
+box 96.6um 199.19um 116.6um 199.34um
 paint poly
-box 97um 188.51um 117um 188.81um
+box 96.6um 199.76um 116.6um 200.06um
 paint poly
-box 97um 188.81um 117um 189.31um
+box 96.6um 200.06um 116.6um 200.56um
 paint poly
-box 106.915um 188.975um 107.085um 189.145um
+box 106.515um 200.225um 106.685um 200.395um
 paint pc
-box 106.835um 188.975um 107.165um 189.145um
+box 106.435um 200.225um 106.765um 200.395um
 paint li
-box 106.915um 189.06um 107.085um 189.66um
+box 106.515um 200.31um 106.685um 200.91um
 paint li
-box 118.25um 188.09um 139.15um 188.51um
+box 117.85um 199.34um 138.75um 199.76um
 paint pdiff
-box 118.39um 188.15um 118.56um 188.45um
+box 117.99um 199.4um 118.16um 199.7um
 paint pdc
-box 118.39um 188.07um 118.56um 188.53um
+box 117.99um 199.32um 118.16um 199.78um
 paint li
-box 118.39um 187.59um 118.56um 188.15um
+box 117.99um 198.84um 118.16um 199.4um
 paint li
-box 138.84um 188.15um 139.01um 188.45um
+box 138.44um 199.4um 138.61um 199.7um
 paint pdc
-box 138.84um 188.07um 139.01um 188.53um
+box 138.44um 199.32um 138.61um 199.78um
 paint li
-box 138.84um 187.59um 139.01um 188.15um
+box 138.44um 198.84um 138.61um 199.4um
 paint li
-box 118.7um 188.09um 138.7um 188.51um
+box 118.3um 199.34um 138.3um 199.76um
 paint pfetlvt
-box 118.7um 187.94um 138.7um 188.09um
+box 118.3um 199.19um 138.3um 199.34um
 paint poly
-box 118.7um 188.51um 138.7um 188.81um
+box 118.3um 199.76um 138.3um 200.06um
 paint poly
-box 118.7um 188.81um 138.7um 189.31um
+box 118.3um 200.06um 138.3um 200.56um
 paint poly
-box 128.615um 188.975um 128.785um 189.145um
+box 128.215um 200.225um 128.385um 200.395um
 paint pc
-box 128.535um 188.975um 128.865um 189.145um
+box 128.135um 200.225um 128.465um 200.395um
 paint li
-box 128.615um 189.06um 128.785um 189.66um
+box 128.215um 200.31um 128.385um 200.91um
 paint li
-box 139.95um 188.09um 160.85um 188.51um
+box 139.55um 199.34um 160.45um 199.76um
 paint pdiff
-box 140.09um 188.15um 140.26um 188.45um
+box 139.69um 199.4um 139.86um 199.7um
 paint pdc
-box 140.09um 188.07um 140.26um 188.53um
+box 139.69um 199.32um 139.86um 199.78um
 paint li
-box 140.09um 187.59um 140.26um 188.15um
+box 139.69um 198.84um 139.86um 199.4um
 paint li
-box 160.54um 188.15um 160.71um 188.45um
+box 160.14um 199.4um 160.31um 199.7um
 paint pdc
-box 160.54um 188.07um 160.71um 188.53um
+box 160.14um 199.32um 160.31um 199.78um
 paint li
-box 160.54um 187.59um 160.71um 188.15um
+box 160.14um 198.84um 160.31um 199.4um
 paint li
-box 140.4um 188.09um 160.4um 188.51um
+box 140um 199.34um 160um 199.76um
 paint pfetlvt
-box 140.4um 187.94um 160.4um 188.09um
+box 140um 199.19um 160um 199.34um
 paint poly
-box 140.4um 188.51um 160.4um 188.81um
+box 140um 199.76um 160um 200.06um
 paint poly
-box 140.4um 188.81um 160.4um 189.31um
+box 140um 200.06um 160um 200.56um
 paint poly
-box 150.315um 188.975um 150.485um 189.145um
+box 149.915um 200.225um 150.085um 200.395um
 paint pc
-box 150.235um 188.975um 150.565um 189.145um
+box 149.835um 200.225um 150.165um 200.395um
 paint li
-box 150.315um 189.06um 150.485um 189.66um
+box 149.915um 200.31um 150.085um 200.91um
 paint li
 
 # well ring
-box -1.4um 142.74um 172um 143.34um
+box -1.4um 150.32um 171.2um 150.92um
 paint nsd
-box -1.4um 142.74um 172um 143.34um
+box -1.4um 150.32um 171.2um 150.92um
 paint li
-box -1.4um 142.74um 172um 143.34um
+box -1.4um 150.32um 171.2um 150.92um
 paint m1
-box -1.4um 189.66um 172um 190.26um
+box -1.4um 200.91um 171.2um 201.51um
 paint nsd
-box -1.4um 189.66um 172um 190.26um
+box -1.4um 200.91um 171.2um 201.51um
 paint li
-box -1.4um 189.66um 172um 190.26um
+box -1.4um 200.91um 171.2um 201.51um
 paint m1
-box -1.4um 142.74um -0.8um 190.26um
+box -1.4um 150.32um -0.8um 201.51um
 paint nsd
-box -1.4um 142.74um -0.8um 190.26um
+box -1.4um 150.32um -0.8um 201.51um
 paint li
-box -1.4um 142.74um -0.8um 190.26um
+box -1.4um 150.32um -0.8um 201.51um
 paint m1
-box 171.4um 142.74um 172um 190.26um
+box 170.6um 150.32um 171.2um 201.51um
 paint nsd
-box 171.4um 142.74um 172um 190.26um
+box 170.6um 150.32um 171.2um 201.51um
 paint li
-box 171.4um 142.74um 172um 190.26um
+box 170.6um 150.32um 171.2um 201.51um
 paint m1
-box -1.185um 142.955um 171.785um 143.125um
+box -1.185um 150.535um 170.985um 150.705um
 paint nsc
-box -1.185um 189.875um 171.785um 190.045um
+box -1.185um 201.125um 170.985um 201.295um
 paint nsc
-box -1.185um 142.955um -1.015um 190.045um
+box -1.185um 150.535um -1.015um 201.295um
 paint nsc
-box 171.615um 142.955um 171.785um 190.045um
+box 170.815um 150.535um 170.985um 201.295um
 paint nsc
-box -0.785um 142.955um -0.615um 143.125um
+box -1.185um 150.535um -1.015um 150.705um
 paint mcon
-box 1.215um 142.955um 1.385um 143.125um
+box 0.815um 150.535um 0.985um 150.705um
 paint mcon
-box 3.215um 142.955um 3.385um 143.125um
+box 2.815um 150.535um 2.985um 150.705um
 paint mcon
-box 5.215um 142.955um 5.385um 143.125um
+box 4.815um 150.535um 4.985um 150.705um
 paint mcon
-box 7.215um 142.955um 7.385um 143.125um
+box 6.815um 150.535um 6.985um 150.705um
 paint mcon
-box 9.215um 142.955um 9.385um 143.125um
+box 8.815um 150.535um 8.985um 150.705um
 paint mcon
-box 11.215um 142.955um 11.385um 143.125um
+box 10.815um 150.535um 10.985um 150.705um
 paint mcon
-box 13.215um 142.955um 13.385um 143.125um
+box 12.815um 150.535um 12.985um 150.705um
 paint mcon
-box 15.215um 142.955um 15.385um 143.125um
+box 14.815um 150.535um 14.985um 150.705um
 paint mcon
-box 17.215um 142.955um 17.385um 143.125um
+box 16.815um 150.535um 16.985um 150.705um
 paint mcon
-box 19.215um 142.955um 19.385um 143.125um
+box 18.815um 150.535um 18.985um 150.705um
 paint mcon
-box 21.215um 142.955um 21.385um 143.125um
+box 20.815um 150.535um 20.985um 150.705um
 paint mcon
-box 23.215um 142.955um 23.385um 143.125um
+box 22.815um 150.535um 22.985um 150.705um
 paint mcon
-box 25.215um 142.955um 25.385um 143.125um
+box 24.815um 150.535um 24.985um 150.705um
 paint mcon
-box 27.215um 142.955um 27.385um 143.125um
+box 26.815um 150.535um 26.985um 150.705um
 paint mcon
-box 29.215um 142.955um 29.385um 143.125um
+box 28.815um 150.535um 28.985um 150.705um
 paint mcon
-box 31.215um 142.955um 31.385um 143.125um
+box 30.815um 150.535um 30.985um 150.705um
 paint mcon
-box 33.215um 142.955um 33.385um 143.125um
+box 32.815um 150.535um 32.985um 150.705um
 paint mcon
-box 35.215um 142.955um 35.385um 143.125um
+box 34.815um 150.535um 34.985um 150.705um
 paint mcon
-box 37.215um 142.955um 37.385um 143.125um
+box 36.815um 150.535um 36.985um 150.705um
 paint mcon
-box 39.215um 142.955um 39.385um 143.125um
+box 38.815um 150.535um 38.985um 150.705um
 paint mcon
-box 41.215um 142.955um 41.385um 143.125um
+box 40.815um 150.535um 40.985um 150.705um
 paint mcon
-box 43.215um 142.955um 43.385um 143.125um
+box 42.815um 150.535um 42.985um 150.705um
 paint mcon
-box 45.215um 142.955um 45.385um 143.125um
+box 44.815um 150.535um 44.985um 150.705um
 paint mcon
-box 47.215um 142.955um 47.385um 143.125um
+box 46.815um 150.535um 46.985um 150.705um
 paint mcon
-box 49.215um 142.955um 49.385um 143.125um
+box 48.815um 150.535um 48.985um 150.705um
 paint mcon
-box 51.215um 142.955um 51.385um 143.125um
+box 50.815um 150.535um 50.985um 150.705um
 paint mcon
-box 53.215um 142.955um 53.385um 143.125um
+box 52.815um 150.535um 52.985um 150.705um
 paint mcon
-box 55.215um 142.955um 55.385um 143.125um
+box 54.815um 150.535um 54.985um 150.705um
 paint mcon
-box 57.215um 142.955um 57.385um 143.125um
+box 56.815um 150.535um 56.985um 150.705um
 paint mcon
-box 59.215um 142.955um 59.385um 143.125um
+box 58.815um 150.535um 58.985um 150.705um
 paint mcon
-box 61.215um 142.955um 61.385um 143.125um
+box 60.815um 150.535um 60.985um 150.705um
 paint mcon
-box 63.215um 142.955um 63.385um 143.125um
+box 62.815um 150.535um 62.985um 150.705um
 paint mcon
-box 65.215um 142.955um 65.385um 143.125um
+box 64.815um 150.535um 64.985um 150.705um
 paint mcon
-box 67.215um 142.955um 67.385um 143.125um
+box 66.815um 150.535um 66.985um 150.705um
 paint mcon
-box 69.215um 142.955um 69.385um 143.125um
+box 68.815um 150.535um 68.985um 150.705um
 paint mcon
-box 71.215um 142.955um 71.385um 143.125um
+box 70.815um 150.535um 70.985um 150.705um
 paint mcon
-box 73.215um 142.955um 73.385um 143.125um
+box 72.815um 150.535um 72.985um 150.705um
 paint mcon
-box 75.215um 142.955um 75.385um 143.125um
+box 74.815um 150.535um 74.985um 150.705um
 paint mcon
-box 77.215um 142.955um 77.385um 143.125um
+box 76.815um 150.535um 76.985um 150.705um
 paint mcon
-box 79.215um 142.955um 79.385um 143.125um
+box 78.815um 150.535um 78.985um 150.705um
 paint mcon
-box 81.215um 142.955um 81.385um 143.125um
+box 80.815um 150.535um 80.985um 150.705um
 paint mcon
-box 83.215um 142.955um 83.385um 143.125um
+box 82.815um 150.535um 82.985um 150.705um
 paint mcon
-box 85.215um 142.955um 85.385um 143.125um
+box 84.815um 150.535um 84.985um 150.705um
 paint mcon
-box 87.215um 142.955um 87.385um 143.125um
+box 86.815um 150.535um 86.985um 150.705um
 paint mcon
-box 89.215um 142.955um 89.385um 143.125um
+box 88.815um 150.535um 88.985um 150.705um
 paint mcon
-box 91.215um 142.955um 91.385um 143.125um
+box 90.815um 150.535um 90.985um 150.705um
 paint mcon
-box 93.215um 142.955um 93.385um 143.125um
+box 92.815um 150.535um 92.985um 150.705um
 paint mcon
-box 95.215um 142.955um 95.385um 143.125um
+box 94.815um 150.535um 94.985um 150.705um
 paint mcon
-box 97.215um 142.955um 97.385um 143.125um
+box 96.815um 150.535um 96.985um 150.705um
 paint mcon
-box 99.215um 142.955um 99.385um 143.125um
+box 98.815um 150.535um 98.985um 150.705um
 paint mcon
-box 101.215um 142.955um 101.385um 143.125um
+box 100.815um 150.535um 100.985um 150.705um
 paint mcon
-box 103.215um 142.955um 103.385um 143.125um
+box 102.815um 150.535um 102.985um 150.705um
 paint mcon
-box 105.215um 142.955um 105.385um 143.125um
+box 104.815um 150.535um 104.985um 150.705um
 paint mcon
-box 107.215um 142.955um 107.385um 143.125um
+box 106.815um 150.535um 106.985um 150.705um
 paint mcon
-box 109.215um 142.955um 109.385um 143.125um
+box 108.815um 150.535um 108.985um 150.705um
 paint mcon
-box 111.215um 142.955um 111.385um 143.125um
+box 110.815um 150.535um 110.985um 150.705um
 paint mcon
-box 113.215um 142.955um 113.385um 143.125um
+box 112.815um 150.535um 112.985um 150.705um
 paint mcon
-box 115.215um 142.955um 115.385um 143.125um
+box 114.815um 150.535um 114.985um 150.705um
 paint mcon
-box 117.215um 142.955um 117.385um 143.125um
+box 116.815um 150.535um 116.985um 150.705um
 paint mcon
-box 119.215um 142.955um 119.385um 143.125um
+box 118.815um 150.535um 118.985um 150.705um
 paint mcon
-box 121.215um 142.955um 121.385um 143.125um
+box 120.815um 150.535um 120.985um 150.705um
 paint mcon
-box 123.215um 142.955um 123.385um 143.125um
+box 122.815um 150.535um 122.985um 150.705um
 paint mcon
-box 125.215um 142.955um 125.385um 143.125um
+box 124.815um 150.535um 124.985um 150.705um
 paint mcon
-box 127.215um 142.955um 127.385um 143.125um
+box 126.815um 150.535um 126.985um 150.705um
 paint mcon
-box 129.215um 142.955um 129.385um 143.125um
+box 128.815um 150.535um 128.985um 150.705um
 paint mcon
-box 131.215um 142.955um 131.385um 143.125um
+box 130.815um 150.535um 130.985um 150.705um
 paint mcon
-box 133.215um 142.955um 133.385um 143.125um
+box 132.815um 150.535um 132.985um 150.705um
 paint mcon
-box 135.215um 142.955um 135.385um 143.125um
+box 134.815um 150.535um 134.985um 150.705um
 paint mcon
-box 137.215um 142.955um 137.385um 143.125um
+box 136.815um 150.535um 136.985um 150.705um
 paint mcon
-box 139.215um 142.955um 139.385um 143.125um
+box 138.815um 150.535um 138.985um 150.705um
 paint mcon
-box 141.215um 142.955um 141.385um 143.125um
+box 140.815um 150.535um 140.985um 150.705um
 paint mcon
-box 143.215um 142.955um 143.385um 143.125um
+box 142.815um 150.535um 142.985um 150.705um
 paint mcon
-box 145.215um 142.955um 145.385um 143.125um
+box 144.815um 150.535um 144.985um 150.705um
 paint mcon
-box 147.215um 142.955um 147.385um 143.125um
+box 146.815um 150.535um 146.985um 150.705um
 paint mcon
-box 149.215um 142.955um 149.385um 143.125um
+box 148.815um 150.535um 148.985um 150.705um
 paint mcon
-box 151.215um 142.955um 151.385um 143.125um
+box 150.815um 150.535um 150.985um 150.705um
 paint mcon
-box 153.215um 142.955um 153.385um 143.125um
+box 152.815um 150.535um 152.985um 150.705um
 paint mcon
-box 155.215um 142.955um 155.385um 143.125um
+box 154.815um 150.535um 154.985um 150.705um
 paint mcon
-box 157.215um 142.955um 157.385um 143.125um
+box 156.815um 150.535um 156.985um 150.705um
 paint mcon
-box 159.215um 142.955um 159.385um 143.125um
+box 158.815um 150.535um 158.985um 150.705um
 paint mcon
-box 161.215um 142.955um 161.385um 143.125um
+box 160.815um 150.535um 160.985um 150.705um
 paint mcon
-box 163.215um 142.955um 163.385um 143.125um
+box 162.815um 150.535um 162.985um 150.705um
 paint mcon
-box 165.215um 142.955um 165.385um 143.125um
+box 164.815um 150.535um 164.985um 150.705um
 paint mcon
-box 167.215um 142.955um 167.385um 143.125um
+box 166.815um 150.535um 166.985um 150.705um
 paint mcon
-box 169.215um 142.955um 169.385um 143.125um
+box 168.815um 150.535um 168.985um 150.705um
 paint mcon
-box 171.215um 142.955um 171.385um 143.125um
+box 170.815um 150.535um 170.985um 150.705um
 paint mcon
-box -0.785um 189.875um -0.615um 190.045um
+box -1.185um 201.125um -1.015um 201.295um
 paint mcon
-box 1.215um 189.875um 1.385um 190.045um
+box 0.815um 201.125um 0.985um 201.295um
 paint mcon
-box 3.215um 189.875um 3.385um 190.045um
+box 2.815um 201.125um 2.985um 201.295um
 paint mcon
-box 5.215um 189.875um 5.385um 190.045um
+box 4.815um 201.125um 4.985um 201.295um
 paint mcon
-box 7.215um 189.875um 7.385um 190.045um
+box 6.815um 201.125um 6.985um 201.295um
 paint mcon
-box 9.215um 189.875um 9.385um 190.045um
+box 8.815um 201.125um 8.985um 201.295um
 paint mcon
-box 11.215um 189.875um 11.385um 190.045um
+box 10.815um 201.125um 10.985um 201.295um
 paint mcon
-box 13.215um 189.875um 13.385um 190.045um
+box 12.815um 201.125um 12.985um 201.295um
 paint mcon
-box 15.215um 189.875um 15.385um 190.045um
+box 14.815um 201.125um 14.985um 201.295um
 paint mcon
-box 17.215um 189.875um 17.385um 190.045um
+box 16.815um 201.125um 16.985um 201.295um
 paint mcon
-box 19.215um 189.875um 19.385um 190.045um
+box 18.815um 201.125um 18.985um 201.295um
 paint mcon
-box 21.215um 189.875um 21.385um 190.045um
+box 20.815um 201.125um 20.985um 201.295um
 paint mcon
-box 23.215um 189.875um 23.385um 190.045um
+box 22.815um 201.125um 22.985um 201.295um
 paint mcon
-box 25.215um 189.875um 25.385um 190.045um
+box 24.815um 201.125um 24.985um 201.295um
 paint mcon
-box 27.215um 189.875um 27.385um 190.045um
+box 26.815um 201.125um 26.985um 201.295um
 paint mcon
-box 29.215um 189.875um 29.385um 190.045um
+box 28.815um 201.125um 28.985um 201.295um
 paint mcon
-box 31.215um 189.875um 31.385um 190.045um
+box 30.815um 201.125um 30.985um 201.295um
 paint mcon
-box 33.215um 189.875um 33.385um 190.045um
+box 32.815um 201.125um 32.985um 201.295um
 paint mcon
-box 35.215um 189.875um 35.385um 190.045um
+box 34.815um 201.125um 34.985um 201.295um
 paint mcon
-box 37.215um 189.875um 37.385um 190.045um
+box 36.815um 201.125um 36.985um 201.295um
 paint mcon
-box 39.215um 189.875um 39.385um 190.045um
+box 38.815um 201.125um 38.985um 201.295um
 paint mcon
-box 41.215um 189.875um 41.385um 190.045um
+box 40.815um 201.125um 40.985um 201.295um
 paint mcon
-box 43.215um 189.875um 43.385um 190.045um
+box 42.815um 201.125um 42.985um 201.295um
 paint mcon
-box 45.215um 189.875um 45.385um 190.045um
+box 44.815um 201.125um 44.985um 201.295um
 paint mcon
-box 47.215um 189.875um 47.385um 190.045um
+box 46.815um 201.125um 46.985um 201.295um
 paint mcon
-box 49.215um 189.875um 49.385um 190.045um
+box 48.815um 201.125um 48.985um 201.295um
 paint mcon
-box 51.215um 189.875um 51.385um 190.045um
+box 50.815um 201.125um 50.985um 201.295um
 paint mcon
-box 53.215um 189.875um 53.385um 190.045um
+box 52.815um 201.125um 52.985um 201.295um
 paint mcon
-box 55.215um 189.875um 55.385um 190.045um
+box 54.815um 201.125um 54.985um 201.295um
 paint mcon
-box 57.215um 189.875um 57.385um 190.045um
+box 56.815um 201.125um 56.985um 201.295um
 paint mcon
-box 59.215um 189.875um 59.385um 190.045um
+box 58.815um 201.125um 58.985um 201.295um
 paint mcon
-box 61.215um 189.875um 61.385um 190.045um
+box 60.815um 201.125um 60.985um 201.295um
 paint mcon
-box 63.215um 189.875um 63.385um 190.045um
+box 62.815um 201.125um 62.985um 201.295um
 paint mcon
-box 65.215um 189.875um 65.385um 190.045um
+box 64.815um 201.125um 64.985um 201.295um
 paint mcon
-box 67.215um 189.875um 67.385um 190.045um
+box 66.815um 201.125um 66.985um 201.295um
 paint mcon
-box 69.215um 189.875um 69.385um 190.045um
+box 68.815um 201.125um 68.985um 201.295um
 paint mcon
-box 71.215um 189.875um 71.385um 190.045um
+box 70.815um 201.125um 70.985um 201.295um
 paint mcon
-box 73.215um 189.875um 73.385um 190.045um
+box 72.815um 201.125um 72.985um 201.295um
 paint mcon
-box 75.215um 189.875um 75.385um 190.045um
+box 74.815um 201.125um 74.985um 201.295um
 paint mcon
-box 77.215um 189.875um 77.385um 190.045um
+box 76.815um 201.125um 76.985um 201.295um
 paint mcon
-box 79.215um 189.875um 79.385um 190.045um
+box 78.815um 201.125um 78.985um 201.295um
 paint mcon
-box 81.215um 189.875um 81.385um 190.045um
+box 80.815um 201.125um 80.985um 201.295um
 paint mcon
-box 83.215um 189.875um 83.385um 190.045um
+box 82.815um 201.125um 82.985um 201.295um
 paint mcon
-box 85.215um 189.875um 85.385um 190.045um
+box 84.815um 201.125um 84.985um 201.295um
 paint mcon
-box 87.215um 189.875um 87.385um 190.045um
+box 86.815um 201.125um 86.985um 201.295um
 paint mcon
-box 89.215um 189.875um 89.385um 190.045um
+box 88.815um 201.125um 88.985um 201.295um
 paint mcon
-box 91.215um 189.875um 91.385um 190.045um
+box 90.815um 201.125um 90.985um 201.295um
 paint mcon
-box 93.215um 189.875um 93.385um 190.045um
+box 92.815um 201.125um 92.985um 201.295um
 paint mcon
-box 95.215um 189.875um 95.385um 190.045um
+box 94.815um 201.125um 94.985um 201.295um
 paint mcon
-box 97.215um 189.875um 97.385um 190.045um
+box 96.815um 201.125um 96.985um 201.295um
 paint mcon
-box 99.215um 189.875um 99.385um 190.045um
+box 98.815um 201.125um 98.985um 201.295um
 paint mcon
-box 101.215um 189.875um 101.385um 190.045um
+box 100.815um 201.125um 100.985um 201.295um
 paint mcon
-box 103.215um 189.875um 103.385um 190.045um
+box 102.815um 201.125um 102.985um 201.295um
 paint mcon
-box 105.215um 189.875um 105.385um 190.045um
+box 104.815um 201.125um 104.985um 201.295um
 paint mcon
-box 107.215um 189.875um 107.385um 190.045um
+box 106.815um 201.125um 106.985um 201.295um
 paint mcon
-box 109.215um 189.875um 109.385um 190.045um
+box 108.815um 201.125um 108.985um 201.295um
 paint mcon
-box 111.215um 189.875um 111.385um 190.045um
+box 110.815um 201.125um 110.985um 201.295um
 paint mcon
-box 113.215um 189.875um 113.385um 190.045um
+box 112.815um 201.125um 112.985um 201.295um
 paint mcon
-box 115.215um 189.875um 115.385um 190.045um
+box 114.815um 201.125um 114.985um 201.295um
 paint mcon
-box 117.215um 189.875um 117.385um 190.045um
+box 116.815um 201.125um 116.985um 201.295um
 paint mcon
-box 119.215um 189.875um 119.385um 190.045um
+box 118.815um 201.125um 118.985um 201.295um
 paint mcon
-box 121.215um 189.875um 121.385um 190.045um
+box 120.815um 201.125um 120.985um 201.295um
 paint mcon
-box 123.215um 189.875um 123.385um 190.045um
+box 122.815um 201.125um 122.985um 201.295um
 paint mcon
-box 125.215um 189.875um 125.385um 190.045um
+box 124.815um 201.125um 124.985um 201.295um
 paint mcon
-box 127.215um 189.875um 127.385um 190.045um
+box 126.815um 201.125um 126.985um 201.295um
 paint mcon
-box 129.215um 189.875um 129.385um 190.045um
+box 128.815um 201.125um 128.985um 201.295um
 paint mcon
-box 131.215um 189.875um 131.385um 190.045um
+box 130.815um 201.125um 130.985um 201.295um
 paint mcon
-box 133.215um 189.875um 133.385um 190.045um
+box 132.815um 201.125um 132.985um 201.295um
 paint mcon
-box 135.215um 189.875um 135.385um 190.045um
+box 134.815um 201.125um 134.985um 201.295um
 paint mcon
-box 137.215um 189.875um 137.385um 190.045um
+box 136.815um 201.125um 136.985um 201.295um
 paint mcon
-box 139.215um 189.875um 139.385um 190.045um
+box 138.815um 201.125um 138.985um 201.295um
 paint mcon
-box 141.215um 189.875um 141.385um 190.045um
+box 140.815um 201.125um 140.985um 201.295um
 paint mcon
-box 143.215um 189.875um 143.385um 190.045um
+box 142.815um 201.125um 142.985um 201.295um
 paint mcon
-box 145.215um 189.875um 145.385um 190.045um
+box 144.815um 201.125um 144.985um 201.295um
 paint mcon
-box 147.215um 189.875um 147.385um 190.045um
+box 146.815um 201.125um 146.985um 201.295um
 paint mcon
-box 149.215um 189.875um 149.385um 190.045um
+box 148.815um 201.125um 148.985um 201.295um
 paint mcon
-box 151.215um 189.875um 151.385um 190.045um
+box 150.815um 201.125um 150.985um 201.295um
 paint mcon
-box 153.215um 189.875um 153.385um 190.045um
+box 152.815um 201.125um 152.985um 201.295um
 paint mcon
-box 155.215um 189.875um 155.385um 190.045um
+box 154.815um 201.125um 154.985um 201.295um
 paint mcon
-box 157.215um 189.875um 157.385um 190.045um
+box 156.815um 201.125um 156.985um 201.295um
 paint mcon
-box 159.215um 189.875um 159.385um 190.045um
+box 158.815um 201.125um 158.985um 201.295um
 paint mcon
-box 161.215um 189.875um 161.385um 190.045um
+box 160.815um 201.125um 160.985um 201.295um
 paint mcon
-box 163.215um 189.875um 163.385um 190.045um
+box 162.815um 201.125um 162.985um 201.295um
 paint mcon
-box 165.215um 189.875um 165.385um 190.045um
+box 164.815um 201.125um 164.985um 201.295um
 paint mcon
-box 167.215um 189.875um 167.385um 190.045um
+box 166.815um 201.125um 166.985um 201.295um
 paint mcon
-box 169.215um 189.875um 169.385um 190.045um
+box 168.815um 201.125um 168.985um 201.295um
 paint mcon
-box 171.215um 189.875um 171.385um 190.045um
+box 170.815um 201.125um 170.985um 201.295um
 paint mcon
-box -1.185um 145.415um -1.015um 145.585um
+box -1.185um 152.83um -1.015um 153um
 paint mcon
-box -1.185um 147.415um -1.015um 147.585um
+box -1.185um 154.83um -1.015um 155um
 paint mcon
-box -1.185um 149.415um -1.015um 149.585um
+box -1.185um 156.83um -1.015um 157um
 paint mcon
-box -1.185um 151.415um -1.015um 151.585um
+box -1.185um 158.83um -1.015um 159um
 paint mcon
-box -1.185um 153.415um -1.015um 153.585um
+box -1.185um 160.83um -1.015um 161um
 paint mcon
-box -1.185um 155.415um -1.015um 155.585um
+box -1.185um 162.83um -1.015um 163um
 paint mcon
-box -1.185um 157.415um -1.015um 157.585um
+box -1.185um 164.83um -1.015um 165um
 paint mcon
-box -1.185um 159.415um -1.015um 159.585um
+box -1.185um 166.83um -1.015um 167um
 paint mcon
-box -1.185um 161.415um -1.015um 161.585um
+box -1.185um 168.83um -1.015um 169um
 paint mcon
-box -1.185um 163.415um -1.015um 163.585um
+box -1.185um 170.83um -1.015um 171um
 paint mcon
-box -1.185um 165.415um -1.015um 165.585um
+box -1.185um 172.83um -1.015um 173um
 paint mcon
-box -1.185um 167.415um -1.015um 167.585um
+box -1.185um 174.83um -1.015um 175um
 paint mcon
-box -1.185um 169.415um -1.015um 169.585um
+box -1.185um 176.83um -1.015um 177um
 paint mcon
-box -1.185um 171.415um -1.015um 171.585um
+box -1.185um 178.83um -1.015um 179um
 paint mcon
-box -1.185um 173.415um -1.015um 173.585um
+box -1.185um 180.83um -1.015um 181um
 paint mcon
-box -1.185um 175.415um -1.015um 175.585um
+box -1.185um 182.83um -1.015um 183um
 paint mcon
-box -1.185um 177.415um -1.015um 177.585um
+box -1.185um 184.83um -1.015um 185um
 paint mcon
-box -1.185um 179.415um -1.015um 179.585um
+box -1.185um 186.83um -1.015um 187um
 paint mcon
-box -1.185um 181.415um -1.015um 181.585um
+box -1.185um 188.83um -1.015um 189um
 paint mcon
-box -1.185um 183.415um -1.015um 183.585um
+box -1.185um 190.83um -1.015um 191um
 paint mcon
-box -1.185um 185.415um -1.015um 185.585um
+box -1.185um 192.83um -1.015um 193um
 paint mcon
-box -1.185um 187.415um -1.015um 187.585um
+box -1.185um 194.83um -1.015um 195um
 paint mcon
-box 171.615um 145.415um 171.785um 145.585um
+box -1.185um 196.83um -1.015um 197um
 paint mcon
-box 171.615um 147.415um 171.785um 147.585um
+box -1.185um 198.83um -1.015um 199um
 paint mcon
-box 171.615um 149.415um 171.785um 149.585um
+box 170.815um 152.83um 170.985um 153um
 paint mcon
-box 171.615um 151.415um 171.785um 151.585um
+box 170.815um 154.83um 170.985um 155um
 paint mcon
-box 171.615um 153.415um 171.785um 153.585um
+box 170.815um 156.83um 170.985um 157um
 paint mcon
-box 171.615um 155.415um 171.785um 155.585um
+box 170.815um 158.83um 170.985um 159um
 paint mcon
-box 171.615um 157.415um 171.785um 157.585um
+box 170.815um 160.83um 170.985um 161um
 paint mcon
-box 171.615um 159.415um 171.785um 159.585um
+box 170.815um 162.83um 170.985um 163um
 paint mcon
-box 171.615um 161.415um 171.785um 161.585um
+box 170.815um 164.83um 170.985um 165um
 paint mcon
-box 171.615um 163.415um 171.785um 163.585um
+box 170.815um 166.83um 170.985um 167um
 paint mcon
-box 171.615um 165.415um 171.785um 165.585um
+box 170.815um 168.83um 170.985um 169um
 paint mcon
-box 171.615um 167.415um 171.785um 167.585um
+box 170.815um 170.83um 170.985um 171um
 paint mcon
-box 171.615um 169.415um 171.785um 169.585um
+box 170.815um 172.83um 170.985um 173um
 paint mcon
-box 171.615um 171.415um 171.785um 171.585um
+box 170.815um 174.83um 170.985um 175um
 paint mcon
-box 171.615um 173.415um 171.785um 173.585um
+box 170.815um 176.83um 170.985um 177um
 paint mcon
-box 171.615um 175.415um 171.785um 175.585um
+box 170.815um 178.83um 170.985um 179um
 paint mcon
-box 171.615um 177.415um 171.785um 177.585um
+box 170.815um 180.83um 170.985um 181um
 paint mcon
-box 171.615um 179.415um 171.785um 179.585um
+box 170.815um 182.83um 170.985um 183um
 paint mcon
-box 171.615um 181.415um 171.785um 181.585um
+box 170.815um 184.83um 170.985um 185um
 paint mcon
-box 171.615um 183.415um 171.785um 183.585um
+box 170.815um 186.83um 170.985um 187um
 paint mcon
-box 171.615um 185.415um 171.785um 185.585um
+box 170.815um 188.83um 170.985um 189um
 paint mcon
-box 171.615um 187.415um 171.785um 187.585um
+box 170.815um 190.83um 170.985um 191um
 paint mcon
-box -2um 142.14um 172.6um 190.86um
+box 170.815um 192.83um 170.985um 193um
+paint mcon
+box 170.815um 194.83um 170.985um 195um
+paint mcon
+box 170.815um 196.83um 170.985um 197um
+paint mcon
+box 170.815um 198.83um 170.985um 199um
+paint mcon
+box -2um 149.72um 171.8um 202.11um
 paint nwell
 
 # links between neighbouring rows
-box 36.665um 53.2um 36.985um 60.31um
+box 40.665um 56.24um 40.985um 63.85um
 paint m1
-box 36.665um 52.98um 36.985um 53.42um
+box 40.665um 56.02um 40.985um 56.46um
 paint m1
-box 36.605um 53.04um 37.045um 53.36um
+box 40.605um 56.08um 41.045um 56.4um
 paint m2
-box 36.695um 53.07um 36.955um 53.33um
+box 40.695um 56.11um 40.955um 56.37um
 paint via1
-box 36.665um 60.09um 36.985um 60.53um
+box 40.665um 63.63um 40.985um 64.07um
 paint m1
-box 36.605um 60.15um 37.045um 60.47um
+box 40.605um 63.69um 41.045um 64.01um
 paint m2
-box 36.695um 60.18um 36.955um 60.44um
+box 40.695um 63.72um 40.955um 63.98um
 paint via1
-box 133.615um 60.79um 133.935um 65.5um
+box 128.815um 64.33um 129.135um 69.54um
 paint m1
-box 133.615um 60.57um 133.935um 61.01um
+box 128.815um 64.11um 129.135um 64.55um
 paint m1
-box 133.555um 60.63um 133.995um 60.95um
+box 128.755um 64.17um 129.195um 64.49um
 paint m2
-box 133.645um 60.66um 133.905um 60.92um
+box 128.845um 64.2um 129.105um 64.46um
 paint via1
-box 133.615um 65.28um 133.935um 65.72um
+box 128.815um 69.32um 129.135um 69.76um
 paint m1
-box 133.555um 65.34um 133.995um 65.66um
+box 128.755um 69.38um 129.195um 69.7um
 paint m2
-box 133.645um 65.37um 133.905um 65.63um
+box 128.845um 69.41um 129.105um 69.67um
 paint via1
-box 160.015um 6.51um 160.335um 12.66um
+box 142.015um 7.01um 142.335um 13.66um
 paint m1
-box 160.015um 6.29um 160.335um 6.73um
+box 142.015um 6.79um 142.335um 7.23um
 paint m1
-box 159.955um 6.35um 160.395um 6.67um
+box 141.955um 6.85um 142.395um 7.17um
 paint m2
-box 160.045um 6.38um 160.305um 6.64um
+box 142.045um 6.88um 142.305um 7.14um
 paint via1
-box 160.015um 12.44um 160.335um 12.88um
+box 142.015um 13.44um 142.335um 13.88um
 paint m1
-box 159.955um 12.5um 160.395um 12.82um
+box 141.955um 13.5um 142.395um 13.82um
 paint m2
-box 160.045um 12.53um 160.305um 12.79um
+box 142.045um 13.53um 142.305um 13.79um
 paint via1
-box 10.265um 13.14um 10.585um 18.81um
+box 27.465um 14.14um 27.785um 20.31um
 paint m1
-box 10.265um 12.92um 10.585um 13.36um
+box 27.465um 13.92um 27.785um 14.36um
 paint m1
-box 10.205um 12.98um 10.645um 13.3um
+box 27.405um 13.98um 27.845um 14.3um
 paint m2
-box 10.295um 13.01um 10.555um 13.27um
+box 27.495um 14.01um 27.755um 14.27um
 paint via1
-box 10.265um 18.59um 10.585um 19.03um
+box 27.465um 20.09um 27.785um 20.53um
 paint m1
-box 10.205um 18.65um 10.645um 18.97um
+box 27.405um 20.15um 27.845um 20.47um
 paint m2
-box 10.295um 18.68um 10.555um 18.94um
+box 27.495um 20.18um 27.755um 20.44um
 paint via1
-box 142.415um 19.29um 142.735um 24.96um
+box 142.015um 20.79um 142.335um 26.96um
 paint m1
-box 142.415um 19.07um 142.735um 19.51um
+box 142.015um 20.57um 142.335um 21.01um
 paint m1
-box 142.355um 19.13um 142.795um 19.45um
+box 141.955um 20.63um 142.395um 20.95um
 paint m2
-box 142.445um 19.16um 142.705um 19.42um
+box 142.045um 20.66um 142.305um 20.92um
 paint via1
-box 142.415um 24.74um 142.735um 25.18um
+box 142.015um 26.74um 142.335um 27.18um
 paint m1
-box 142.355um 24.8um 142.795um 25.12um
+box 141.955um 26.8um 142.395um 27.12um
 paint m2
-box 142.445um 24.83um 142.705um 25.09um
+box 142.045um 26.83um 142.305um 27.09um
 paint via1
-box 160.015um 91.34um 160.335um 97.01um
+box 142.015um 96.42um 142.335um 102.59um
 paint m1
-box 160.015um 91.12um 160.335um 91.56um
+box 142.015um 96.2um 142.335um 96.64um
 paint m1
-box 159.955um 91.18um 160.395um 91.5um
+box 141.955um 96.26um 142.395um 96.58um
 paint m2
-box 160.045um 91.21um 160.305um 91.47um
+box 142.045um 96.29um 142.305um 96.55um
 paint via1
-box 160.015um 96.79um 160.335um 97.23um
+box 142.015um 102.37um 142.335um 102.81um
 paint m1
-box 159.955um 96.85um 160.395um 97.17um
+box 141.955um 102.43um 142.395um 102.75um
 paint m2
-box 160.045um 96.88um 160.305um 97.14um
+box 142.045um 102.46um 142.305um 102.72um
 paint via1
-box 10.265um 97.49um 10.585um 103.16um
+box 27.465um 103.07um 27.785um 109.24um
 paint m1
-box 10.265um 97.27um 10.585um 97.71um
+box 27.465um 102.85um 27.785um 103.29um
 paint m1
-box 10.205um 97.33um 10.645um 97.65um
+box 27.405um 102.91um 27.845um 103.23um
 paint m2
-box 10.295um 97.36um 10.555um 97.62um
+box 27.495um 102.94um 27.755um 103.2um
 paint via1
-box 10.265um 102.94um 10.585um 103.38um
+box 27.465um 109.02um 27.785um 109.46um
 paint m1
-box 10.205um 103um 10.645um 103.32um
+box 27.405um 109.08um 27.845um 109.4um
 paint m2
-box 10.295um 103.03um 10.555um 103.29um
+box 27.495um 109.11um 27.755um 109.37um
 paint via1
-box 160.015um 103.64um 160.335um 109.31um
+box 146.415um 109.72um 146.735um 115.89um
 paint m1
-box 160.015um 103.42um 160.335um 103.86um
+box 146.415um 109.5um 146.735um 109.94um
 paint m1
-box 159.955um 103.48um 160.395um 103.8um
+box 146.355um 109.56um 146.795um 109.88um
 paint m2
-box 160.045um 103.51um 160.305um 103.77um
+box 146.445um 109.59um 146.705um 109.85um
 paint via1
-box 160.015um 109.09um 160.335um 109.53um
+box 146.415um 115.67um 146.735um 116.11um
 paint m1
-box 159.955um 109.15um 160.395um 109.47um
+box 146.355um 115.73um 146.795um 116.05um
 paint m2
-box 160.045um 109.18um 160.305um 109.44um
+box 146.445um 115.76um 146.705um 116.02um
 paint via1
-box 146.315um 174.17um 146.635um 180.34um
+box 2.765um 177.42um 3.085um 181.57um
 paint m1
-box 146.315um 173.95um 146.635um 174.39um
+box 2.765um 177.2um 3.085um 177.64um
 paint m1
-box 146.255um 174.01um 146.695um 174.33um
+box 2.705um 177.26um 3.145um 177.58um
 paint m2
-box 146.345um 174.04um 146.605um 174.3um
+box 2.795um 177.29um 3.055um 177.55um
 paint via1
-box 146.315um 180.12um 146.635um 180.56um
+box 2.765um 181.35um 3.085um 181.79um
 paint m1
-box 146.255um 180.18um 146.695um 180.5um
+box 2.705um 181.41um 3.145um 181.73um
 paint m2
-box 146.345um 180.21um 146.605um 180.47um
+box 2.795um 181.44um 3.055um 181.7um
+paint via1
+box 146.315um 185.42um 146.635um 191.59um
+paint m1
+box 146.315um 185.2um 146.635um 185.64um
+paint m1
+box 146.255um 185.26um 146.695um 185.58um
+paint m2
+box 146.345um 185.29um 146.605um 185.55um
+paint via1
+box 146.315um 191.37um 146.635um 191.81um
+paint m1
+box 146.255um 191.43um 146.695um 191.75um
+paint m2
+box 146.345um 191.46um 146.605um 191.72um
 paint via1
 
 # channel tracks
-box 160.015um 6.35um 160.335um 6.67um
+box 142.015um 6.85um 142.335um 7.17um
 paint m2
-box -19.8um 6.83um 15.06um 7.15um
+box -19.8um 7.33um 32.26um 7.65um
 paint m2
-box 160.015um 12.5um 160.335um 12.82um
+box 142.015um 13.5um 142.335um 13.82um
 paint m2
-box 10.265um 12.98um 10.585um 13.3um
+box 27.465um 13.98um 27.785um 14.3um
 paint m2
-box -19.8um 13.46um 15.06um 13.78um
+box -19.8um 14.46um 32.26um 14.78um
 paint m2
-box 10.265um 18.65um 10.585um 18.97um
+box 27.465um 20.15um 27.785um 20.47um
 paint m2
-box 142.415um 19.13um 160.335um 19.45um
+box 142.015um 20.63um 142.335um 20.95um
 paint m2
-box -19.8um 19.61um 15.06um 19.93um
+box -19.8um 21.11um 32.26um 21.43um
 paint m2
-box 142.415um 24.8um 142.735um 25.12um
+box 142.015um 26.8um 142.335um 27.12um
 paint m2
-box -8.3um 25.28um 28.185um 25.6um
+box -8.3um 27.28um 27.785um 27.6um
 paint m2
-box -19.8um 25.76um 32.66um 26.08um
+box -19.8um 27.76um 32.26um 28.08um
 paint m2
-box -6.92um 32.05um 124.435um 32.37um
+box -6.92um 34.07um 124.035um 34.39um
 paint m2
-box -7.38um 32.53um 143.435um 32.85um
+box -7.38um 34.55um 143.035um 34.87um
 paint m2
-box -7.84um 33.01um 153.635um 33.33um
+box -7.84um 35.03um 153.235um 35.35um
 paint m2
-box -9.22um 33.49um 87.835um 33.81um
+box -9.22um 35.51um 87.435um 35.83um
 paint m2
-box -14.74um 33.97um 144.685um 34.29um
+box -14.74um 35.99um 144.285um 36.31um
 paint m2
-box -15.2um 34.45um 125.685um 34.77um
+box -15.2um 36.47um 125.285um 36.79um
 paint m2
-box -15.66um 34.93um 89.085um 35.25um
+box -15.66um 36.95um 88.685um 37.27um
 paint m2
-box -16.12um 36.95um 17.285um 37.27um
+box -16.12um 37.43um 16.885um 37.75um
 paint m2
-box -19.8um 37.43um 149.16um 37.75um
+box -19.8um 39.47um 148.76um 39.79um
 paint m2
-box -8.76um 39.3um 155.935um 39.62um
+box -8.76um 41.34um 155.535um 41.66um
 paint m2
-box -16.58um 39.78um 14.985um 40.1um
+box -16.58um 41.82um 14.585um 42.14um
 paint m2
-box -19.8um 40.26um 19.46um 40.58um
+box -19.8um 42.3um 19.06um 42.62um
 paint m2
-box -4.16um 45.45um 139.735um 45.77um
+box -4.16um 47.99um 139.335um 48.31um
 paint m2
-box -4.62um 45.93um 149.935um 46.25um
+box -4.62um 48.47um 149.535um 48.79um
 paint m2
-box -5.08um 46.41um 45.86um 46.73um
+box -5.08um 48.95um 45.46um 49.27um
 paint m2
-box -5.54um 46.89um 158.885um 47.21um
+box -5.54um 49.43um 158.485um 49.75um
 paint m2
-box -6.46um 47.37um 129.535um 47.69um
+box -6.46um 49.91um 129.135um 50.23um
 paint m2
-box -20.26um 47.85um 148.685um 48.17um
+box -20.26um 50.39um 148.285um 50.71um
 paint m2
-box -4.16um 51.6um 144.135um 51.92um
+box -4.16um 54.64um 139.335um 54.96um
 paint m2
-box -4.62um 52.08um 139.66um 52.4um
+box -4.62um 55.12um 134.86um 55.44um
 paint m2
-box -5.08um 52.56um 41.46um 52.88um
+box -5.08um 55.6um 45.46um 55.92um
 paint m2
-box 36.665um 53.04um 36.985um 53.36um
+box 40.665um 56.08um 40.985um 56.4um
 paint m2
-box -20.26um 53.52um 153.085um 53.84um
+box -20.26um 56.56um 148.285um 56.88um
 paint m2
-box -4.16um 57.75um 145.385um 58.07um
+box -4.16um 61.29um 140.585um 61.61um
 paint m2
-box -4.62um 58.23um 144.135um 58.55um
+box -4.62um 61.77um 139.335um 62.09um
 paint m2
-box -5.08um 58.71um 41.46um 59.03um
+box -5.08um 62.25um 45.46um 62.57um
 paint m2
-box -5.54um 59.19um 149.86um 59.51um
+box -5.54um 62.73um 145.06um 63.05um
 paint m2
-box -6um 59.67um 154.335um 59.99um
+box -6um 63.21um 149.535um 63.53um
 paint m2
-box 36.665um 60.15um 36.985um 60.47um
+box 40.665um 63.69um 40.985um 64.01um
 paint m2
-box 133.615um 60.63um 133.935um 60.95um
+box 128.815um 64.17um 129.135um 64.49um
 paint m2
-box -4.16um 63.9um 144.135um 64.22um
+box -4.16um 67.94um 139.335um 68.26um
 paint m2
-box -4.62um 64.38um 139.66um 64.7um
+box -4.62um 68.42um 134.86um 68.74um
 paint m2
-box -5.08um 64.86um 41.46um 65.18um
+box -5.08um 68.9um 45.46um 69.22um
 paint m2
-box 133.615um 65.34um 133.935um 65.66um
+box 128.815um 69.38um 129.135um 69.7um
 paint m2
-box -20.26um 65.82um 153.085um 66.14um
+box -20.26um 69.86um 148.285um 70.18um
 paint m2
-box -4.16um 70.05um 139.735um 70.37um
+box -4.16um 74.59um 139.335um 74.91um
 paint m2
-box -4.62um 70.53um 135.26um 70.85um
+box -4.62um 75.07um 134.86um 75.39um
 paint m2
-box -5.08um 71.01um 45.86um 71.33um
+box -5.08um 75.55um 45.46um 75.87um
 paint m2
-box -6.46um 71.49um 41.385um 71.81um
+box -6.46um 76.03um 40.985um 76.35um
 paint m2
-box -14.28um 71.97um 12.035um 72.29um
+box -14.28um 76.51um 11.635um 76.83um
 paint m2
-box -19.8um 72.45um 16.51um 72.77um
+box -19.8um 76.99um 16.11um 77.31um
 paint m2
-box -20.26um 72.93um 148.685um 73.25um
+box -20.26um 77.47um 148.285um 77.79um
 paint m2
-box -8.76um 76.2um 14.985um 76.52um
+box -8.76um 81.24um 14.585um 81.56um
 paint m2
-box -16.12um 76.68um 155.935um 77um
+box -16.12um 81.72um 155.535um 82.04um
 paint m2
-box -19.8um 77.16um 19.46um 77.48um
+box -19.8um 82.2um 19.06um 82.52um
 paint m2
-box -6.92um 83.45um 46.485um 83.77um
+box -6.92um 88.51um 46.085um 88.83um
 paint m2
-box -7.38um 83.93um 27.485um 84.25um
+box -7.38um 88.99um 27.085um 89.31um
 paint m2
-box -7.84um 84.41um 17.285um 84.73um
+box -7.84um 89.47um 16.885um 89.79um
 paint m2
-box -9.22um 84.89um 83.085um 85.21um
+box -9.22um 89.95um 82.685um 90.27um
 paint m2
-box -14.28um 85.37um 26.235um 85.69um
+box -14.28um 90.43um 25.835um 90.75um
 paint m2
-box -14.74um 85.85um 45.235um 86.17um
+box -14.74um 90.91um 44.835um 91.23um
 paint m2
-box -15.2um 86.33um 81.835um 86.65um
+box -15.2um 91.39um 81.435um 91.71um
 paint m2
-box -15.66um 88.35um 153.635um 88.67um
+box -15.66um 91.87um 153.235um 92.19um
 paint m2
-box -19.8um 88.83um 87.56um 89.15um
+box -19.8um 93.91um 87.16um 94.23um
 paint m2
-box -8.3um 90.7um 23.785um 91.02um
+box -8.3um 95.78um 27.785um 96.1um
 paint m2
-box 146.815um 91.18um 160.335um 91.5um
+box 142.015um 96.26um 142.335um 96.58um
 paint m2
-box -19.8um 91.66um 28.26um 91.98um
+box -19.8um 96.74um 32.26um 97.06um
 paint m2
-box 160.015um 96.85um 160.335um 97.17um
+box 142.015um 102.43um 142.335um 102.75um
 paint m2
-box 10.265um 97.33um 10.585um 97.65um
+box 27.465um 102.91um 27.785um 103.23um
 paint m2
-box -19.8um 97.81um 15.06um 98.13um
+box -19.8um 103.39um 32.26um 103.71um
 paint m2
-box 10.265um 103um 10.585um 103.32um
+box 27.465um 109.08um 27.785um 109.4um
 paint m2
-box 160.015um 103.48um 160.335um 103.8um
+box 142.015um 109.56um 146.735um 109.88um
 paint m2
-box -19.8um 103.96um 15.06um 104.28um
+box -19.8um 110.04um 32.26um 110.36um
 paint m2
-box 160.015um 109.15um 160.335um 109.47um
+box 146.415um 115.73um 146.735um 116.05um
 paint m2
-box -16.58um 109.63um 10.585um 109.95um
+box -16.58um 116.21um 23.385um 116.53um
 paint m2
-box -19.8um 110.11um 15.06um 110.43um
+box -19.8um 116.69um 27.86um 117.01um
 paint m2
-box -4.62um 120.2um 50.535um 120.52um
+box -4.62um 127.28um 50.535um 127.6um
 paint m2
-box -5.08um 120.68um 44.835um 121um
+box -5.08um 127.76um 44.835um 128.08um
 paint m2
-box -5.54um 121.16um 39.135um 121.48um
+box -5.54um 128.24um 39.135um 128.56um
 paint m2
-box -9.68um 121.64um 52.51um 121.96um
+box -9.68um 128.72um 52.51um 129.04um
 paint m2
-box -10.14um 122.12um 46.085um 122.44um
+box -10.14um 129.2um 46.085um 129.52um
 paint m2
-box -10.6um 122.6um 64.71um 122.92um
+box -10.6um 129.68um 64.71um 130um
 paint m2
-box -11.52um 123.08um 15.785um 123.4um
+box -11.52um 130.16um 15.785um 130.48um
 paint m2
-box -11.98um 123.56um 18.485um 123.88um
+box -11.98um 130.64um 18.485um 130.96um
 paint m2
-box -12.44um 124.04um 21.185um 124.36um
+box -12.44um 131.12um 21.185um 131.44um
 paint m2
-box -12.9um 124.52um 23.885um 124.84um
+box -12.9um 131.6um 23.885um 131.92um
 paint m2
-box -13.36um 125um 26.585um 125.32um
+box -13.36um 132.08um 26.585um 132.4um
 paint m2
-box -13.82um 125.48um 29.285um 125.8um
+box -13.82um 132.56um 29.285um 132.88um
 paint m2
-box -14.28um 125.96um 5.735um 126.28um
+box -14.28um 133.04um 5.735um 133.36um
 paint m2
-box -14.74um 126.44um 7.935um 126.76um
+box -14.74um 133.52um 7.935um 133.84um
 paint m2
-box -15.2um 126.92um 10.135um 127.24um
+box -15.2um 134um 10.135um 134.32um
 paint m2
-box -15.66um 127.4um 12.335um 127.72um
+box -15.66um 134.48um 12.335um 134.8um
 paint m2
-box -16.12um 127.88um 14.535um 128.2um
+box -16.12um 134.96um 14.535um 135.28um
 paint m2
-box -16.58um 128.36um 13.585um 128.68um
+box -16.58um 135.44um 13.585um 135.76um
 paint m2
-box -17.04um 128.84um 16.51um 129.16um
+box -17.04um 135.92um 16.51um 136.24um
 paint m2
-box -17.5um 129.32um 19.21um 129.64um
+box -17.5um 136.4um 19.21um 136.72um
 paint m2
-box -17.96um 129.8um 21.91um 130.12um
+box -17.96um 136.88um 21.91um 137.2um
 paint m2
-box -18.42um 130.28um 24.61um 130.6um
+box -18.42um 137.36um 24.61um 137.68um
 paint m2
-box -18.88um 130.76um 27.31um 131.08um
+box -18.88um 137.84um 27.31um 138.16um
 paint m2
-box -19.34um 131.24um 30.01um 131.56um
+box -19.34um 138.32um 30.01um 138.64um
 paint m2
-box -19.8um 131.72um 32.71um 132.04um
+box -19.8um 138.8um 32.71um 139.12um
 paint m2
-box -5.54um 148.93um 84.835um 149.25um
+box -5.54um 156.51um 84.435um 156.83um
 paint m2
-box -6um 149.41um 167.435um 149.73um
+box -6um 156.99um 167.035um 157.31um
 paint m2
-box -5.08um 153.08um 84.835um 153.4um
+box -5.08um 160.66um 84.435um 160.98um
 paint m2
-box -6um 153.56um 96.31um 153.88um
+box -6um 161.14um 95.91um 161.46um
 paint m2
-box -19.8um 154.04um 167.435um 154.36um
+box -19.8um 161.62um 167.035um 161.94um
 paint m2
-box -6um 157.23um 96.31um 157.55um
+box -6um 164.81um 95.91um 165.13um
 paint m2
-box -19.8um 157.71um 167.435um 158.03um
+box -19.8um 165.29um 167.035um 165.61um
 paint m2
-box -5.08um 161.38um 167.435um 161.7um
+box -5.08um 168.96um 167.035um 169.28um
 paint m2
-box -6um 161.86um 96.31um 162.18um
+box -6um 169.44um 95.91um 169.76um
 paint m2
-box -19.8um 162.34um 84.835um 162.66um
+box -19.8um 169.92um 84.435um 170.24um
 paint m2
-box -5.54um 165.53um 167.435um 165.85um
+box -5.54um 173.11um 167.035um 173.43um
 paint m2
-box -6um 166.01um 96.31um 166.33um
+box -6um 173.59um 95.91um 173.91um
 paint m2
-box -6um 169.2um 136.51um 169.52um
+box -6um 176.78um 13.31um 177.1um
 paint m2
-box -10.6um 169.68um 167.035um 170um
+box 2.765um 177.26um 125.035um 177.58um
 paint m2
-box 124.715um 170.16um 126.285um 170.48um
+box -6um 180.45um 13.31um 180.77um
 paint m2
-box -11.06um 173.53um 125.035um 173.85um
+box -10.6um 180.93um 43.835um 181.25um
 paint m2
-box 2.765um 174.01um 146.635um 174.33um
+box 2.765um 181.41um 3.085um 181.73um
 paint m2
-box -19.8um 174.49um 13.31um 174.81um
+box -11.06um 184.78um 125.035um 185.1um
 paint m2
-box -9.68um 178.26um 125.035um 178.58um
+box 2.765um 185.26um 146.635um 185.58um
 paint m2
-box -10.14um 178.74um 143.935um 179.06um
+box -19.8um 185.74um 13.31um 186.06um
 paint m2
-box -10.6um 179.22um 145.91um 179.54um
+box -9.68um 189.51um 125.035um 189.83um
 paint m2
-box -11.06um 179.7um 3.085um 180.02um
+box -10.14um 189.99um 143.935um 190.31um
 paint m2
-box 146.315um 180.18um 146.635um 180.5um
+box -10.6um 190.47um 145.91um 190.79um
 paint m2
-box -11.52um 180.66um 126.285um 180.98um
+box -11.06um 190.95um 3.085um 191.27um
 paint m2
-box -11.98um 181.14um 128.985um 181.46um
+box 146.315um 191.43um 146.635um 191.75um
 paint m2
-box -12.44um 181.62um 131.685um 181.94um
+box -11.52um 191.91um 126.285um 192.23um
 paint m2
-box -12.9um 182.1um 134.385um 182.42um
+box -11.98um 192.39um 128.985um 192.71um
 paint m2
-box -13.36um 182.58um 137.085um 182.9um
+box -12.44um 192.87um 131.685um 193.19um
 paint m2
-box -13.82um 183.06um 139.785um 183.38um
+box -12.9um 193.35um 134.385um 193.67um
 paint m2
-box -17.04um 183.54um 127.01um 183.86um
+box -13.36um 193.83um 137.085um 194.15um
 paint m2
-box -17.5um 184.02um 129.71um 184.34um
+box -13.82um 194.31um 139.785um 194.63um
 paint m2
-box -17.96um 184.5um 132.41um 184.82um
+box -17.04um 194.79um 127.01um 195.11um
 paint m2
-box -18.42um 184.98um 135.11um 185.3um
+box -17.5um 195.27um 129.71um 195.59um
 paint m2
-box -18.88um 185.46um 137.81um 185.78um
+box -17.96um 195.75um 132.41um 196.07um
 paint m2
-box -19.34um 185.94um 140.51um 186.26um
+box -18.42um 196.23um 135.11um 196.55um
 paint m2
-box -19.8um 186.42um 13.31um 186.74um
+box -18.88um 196.71um 137.81um 197.03um
+paint m2
+box -19.34um 197.19um 140.51um 197.51um
+paint m2
+box -19.8um 197.67um 13.31um 197.99um
 paint m2
 
 # output capacitor
@@ -10541,11 +10873,303 @@ box 81um 24.9um 91um 27.9um
 paint m4
 box 97.36um 4.3um 97.84um 6um
 paint m4
-box -2.9um 27.3um 91um 27.9um
+box 100um 5.9um 100um 5.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c5 w 20 l 20
+box 105um 24.9um 115um 27.9um
 paint m4
-box 4um 4.3um 97.84um 4.9um
+box 121.36um 4.3um 121.84um 6um
 paint m4
-box -2.9um 0.5um -1.9um 27.9um
+box 124um 5.9um 124um 5.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c6 w 20 l 20
+box 129um 24.9um 139um 27.9um
+paint m4
+box 145.36um 4.3um 145.84um 6um
+paint m4
+box 4um 30.3um 4um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c7 w 20 l 20
+box 9um 49.3um 19um 52.3um
+paint m4
+box 25.36um 28.7um 25.84um 30.4um
+paint m4
+box 28um 30.3um 28um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c8 w 20 l 20
+box 33um 49.3um 43um 52.3um
+paint m4
+box 49.36um 28.7um 49.84um 30.4um
+paint m4
+box 52um 30.3um 52um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c9 w 20 l 20
+box 57um 49.3um 67um 52.3um
+paint m4
+box 73.36um 28.7um 73.84um 30.4um
+paint m4
+box 76um 30.3um 76um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c10 w 20 l 20
+box 81um 49.3um 91um 52.3um
+paint m4
+box 97.36um 28.7um 97.84um 30.4um
+paint m4
+box 100um 30.3um 100um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c11 w 20 l 20
+box 105um 49.3um 115um 52.3um
+paint m4
+box 121.36um 28.7um 121.84um 30.4um
+paint m4
+box 124um 30.3um 124um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c12 w 20 l 20
+box 129um 49.3um 139um 52.3um
+paint m4
+box 145.36um 28.7um 145.84um 30.4um
+paint m4
+box 4um 54.7um 4um 54.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c13 w 20 l 20
+box 9um 73.7um 19um 76.7um
+paint m4
+box 25.36um 53.1um 25.84um 54.8um
+paint m4
+box 28um 54.7um 28um 54.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c14 w 20 l 20
+box 33um 73.7um 43um 76.7um
+paint m4
+box 49.36um 53.1um 49.84um 54.8um
+paint m4
+box 52um 54.7um 52um 54.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c15 w 20 l 20
+box 57um 73.7um 67um 76.7um
+paint m4
+box 73.36um 53.1um 73.84um 54.8um
+paint m4
+box 76um 54.7um 76um 54.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c16 w 20 l 20
+box 81um 73.7um 91um 76.7um
+paint m4
+box 97.36um 53.1um 97.84um 54.8um
+paint m4
+box 100um 54.7um 100um 54.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c17 w 20 l 20
+box 105um 73.7um 115um 76.7um
+paint m4
+box 121.36um 53.1um 121.84um 54.8um
+paint m4
+box 124um 54.7um 124um 54.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c18 w 20 l 20
+box 129um 73.7um 139um 76.7um
+paint m4
+box 145.36um 53.1um 145.84um 54.8um
+paint m4
+box 4um 79.1um 4um 79.1um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c19 w 20 l 20
+box 9um 98.1um 19um 101.1um
+paint m4
+box 25.36um 77.5um 25.84um 79.2um
+paint m4
+box 28um 79.1um 28um 79.1um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c20 w 20 l 20
+box 33um 98.1um 43um 101.1um
+paint m4
+box 49.36um 77.5um 49.84um 79.2um
+paint m4
+box 52um 79.1um 52um 79.1um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c21 w 20 l 20
+box 57um 98.1um 67um 101.1um
+paint m4
+box 73.36um 77.5um 73.84um 79.2um
+paint m4
+box 76um 79.1um 76um 79.1um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c22 w 20 l 20
+box 81um 98.1um 91um 101.1um
+paint m4
+box 97.36um 77.5um 97.84um 79.2um
+paint m4
+box 100um 79.1um 100um 79.1um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c23 w 20 l 20
+box 105um 98.1um 115um 101.1um
+paint m4
+box 121.36um 77.5um 121.84um 79.2um
+paint m4
+box 124um 79.1um 124um 79.1um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c24 w 20 l 20
+box 129um 98.1um 139um 101.1um
+paint m4
+box 145.36um 77.5um 145.84um 79.2um
+paint m4
+box 4um 103.5um 4um 103.5um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c25 w 20 l 20
+box 9um 122.5um 19um 125.5um
+paint m4
+box 25.36um 101.9um 25.84um 103.6um
+paint m4
+box 28um 103.5um 28um 103.5um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c26 w 20 l 20
+box 33um 122.5um 43um 125.5um
+paint m4
+box 49.36um 101.9um 49.84um 103.6um
+paint m4
+box 52um 103.5um 52um 103.5um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c27 w 20 l 20
+box 57um 122.5um 67um 125.5um
+paint m4
+box 73.36um 101.9um 73.84um 103.6um
+paint m4
+box 76um 103.5um 76um 103.5um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c28 w 20 l 20
+box 81um 122.5um 91um 125.5um
+paint m4
+box 97.36um 101.9um 97.84um 103.6um
+paint m4
+box 100um 103.5um 100um 103.5um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c29 w 20 l 20
+box 105um 122.5um 115um 125.5um
+paint m4
+box 121.36um 101.9um 121.84um 103.6um
+paint m4
+box 124um 103.5um 124um 103.5um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c30 w 20 l 20
+box 129um 122.5um 139um 125.5um
+paint m4
+box 145.36um 101.9um 145.84um 103.6um
+paint m4
+box 4um 127.9um 4um 127.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c31 w 20 l 20
+box 9um 146.9um 19um 149.9um
+paint m4
+box 25.36um 126.3um 25.84um 128um
+paint m4
+box 28um 127.9um 28um 127.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c32 w 20 l 20
+box 33um 146.9um 43um 149.9um
+paint m4
+box 49.36um 126.3um 49.84um 128um
+paint m4
+box 52um 127.9um 52um 127.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c33 w 20 l 20
+box 57um 146.9um 67um 149.9um
+paint m4
+box 73.36um 126.3um 73.84um 128um
+paint m4
+box 76um 127.9um 76um 127.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c34 w 20 l 20
+box 81um 146.9um 91um 149.9um
+paint m4
+box 97.36um 126.3um 97.84um 128um
+paint m4
+box 100um 127.9um 100um 127.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c35 w 20 l 20
+box 105um 146.9um 115um 149.9um
+paint m4
+box 121.36um 126.3um 121.84um 128um
+paint m4
+box 124um 127.9um 124um 127.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c36 w 20 l 20
+box 129um 146.9um 139um 149.9um
+paint m4
+box 145.36um 126.3um 145.84um 128um
+paint m4
+box 4um 152.3um 4um 152.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c37 w 20 l 20
+box 9um 171.3um 19um 174.3um
+paint m4
+box 25.36um 150.7um 25.84um 152.4um
+paint m4
+box 28um 152.3um 28um 152.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c38 w 20 l 20
+box 33um 171.3um 43um 174.3um
+paint m4
+box 49.36um 150.7um 49.84um 152.4um
+paint m4
+box 52um 152.3um 52um 152.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c39 w 20 l 20
+box 57um 171.3um 67um 174.3um
+paint m4
+box 73.36um 150.7um 73.84um 152.4um
+paint m4
+box 76um 152.3um 76um 152.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c40 w 20 l 20
+box 81um 171.3um 91um 174.3um
+paint m4
+box 97.36um 150.7um 97.84um 152.4um
+paint m4
+box 100um 152.3um 100um 152.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c41 w 20 l 20
+box 105um 171.3um 115um 174.3um
+paint m4
+box 121.36um 150.7um 121.84um 152.4um
+paint m4
+box 124um 152.3um 124um 152.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c42 w 20 l 20
+box 129um 171.3um 139um 174.3um
+paint m4
+box 145.36um 150.7um 145.84um 152.4um
+paint m4
+box 4um 176.7um 4um 176.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c43 w 20 l 20
+box 9um 195.7um 19um 198.7um
+paint m4
+box 25.36um 175.1um 25.84um 176.8um
+paint m4
+box 28um 176.7um 28um 176.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c44 w 20 l 20
+box 33um 195.7um 43um 198.7um
+paint m4
+box 49.36um 175.1um 49.84um 176.8um
+paint m4
+box 52um 176.7um 52um 176.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c45 w 20 l 20
+box 57um 195.7um 67um 198.7um
+paint m4
+box 73.36um 175.1um 73.84um 176.8um
+paint m4
+box 76um 176.7um 76um 176.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c46 w 20 l 20
+box 81um 195.7um 91um 198.7um
+paint m4
+box 97.36um 175.1um 97.84um 176.8um
+paint m4
+box 100um 176.7um 100um 176.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c47 w 20 l 20
+box 105um 195.7um 115um 198.7um
+paint m4
+box 121.36um 175.1um 121.84um 176.8um
+paint m4
+box 124um 176.7um 124um 176.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c48 w 20 l 20
+box 129um 195.7um 139um 198.7um
+paint m4
+box 145.36um 175.1um 145.84um 176.8um
+paint m4
+box -2.9um 27.3um 139um 27.9um
+paint m4
+box 4um 4.3um 146.1um 4.9um
+paint m4
+box -2.9um 51.7um 139um 52.3um
+paint m4
+box 4um 28.7um 146.1um 29.3um
+paint m4
+box -2.9um 76.1um 139um 76.7um
+paint m4
+box 4um 53.1um 146.1um 53.7um
+paint m4
+box -2.9um 100.5um 139um 101.1um
+paint m4
+box 4um 77.5um 146.1um 78.1um
+paint m4
+box -2.9um 124.9um 139um 125.5um
+paint m4
+box 4um 101.9um 146.1um 102.5um
+paint m4
+box -2.9um 149.3um 139um 149.9um
+paint m4
+box 4um 126.3um 146.1um 126.9um
+paint m4
+box -2.9um 173.7um 139um 174.3um
+paint m4
+box 4um 150.7um 146.1um 151.3um
+paint m4
+box -2.9um 198.1um 139um 198.7um
+paint m4
+box 4um 175.1um 146.1um 175.7um
+paint m4
+box -2.9um 0.5um -1.9um 198.7um
 paint m4
 box -2.9um 0.5um -1.9um 1.5um
 paint m4
@@ -10557,849 +11181,855 @@ box -2.6um 0.8um -2.2um 1.2um
 paint via2
 box -2.9um 0.5um -1.9um 1.5um
 paint m2
-box 97.1um -2.3um 98.1um 4.9um
+box 145.1um -2.3um 146.1um 175.7um
 paint m4
-box 97.1um -2.3um 98.1um -1.3um
+box 145.1um -2.3um 146.1um -1.3um
 paint m4
-box 97.4um -2um 97.8um -1.6um
+box 145.4um -2um 145.8um -1.6um
 paint via3
-box 97.1um -2.3um 98.1um -1.3um
+box 145.1um -2.3um 146.1um -1.3um
 paint m3
-box 97.4um -2um 97.8um -1.6um
+box 145.4um -2um 145.8um -1.6um
 paint via2
-box 97.1um -2.3um 98.1um -1.3um
+box 145.1um -2.3um 146.1um -1.3um
 paint m2
-box 97.44um -2.02um 97.76um -1.58um
+box 145.44um -2.02um 145.76um -1.58um
 paint m1
-box 97.38um -1.96um 97.82um -1.64um
+box 145.38um -1.96um 145.82um -1.64um
 paint m2
-box 97.47um -1.93um 97.73um -1.67um
+box 145.47um -1.93um 145.73um -1.67um
 paint via1
 
 # substrate strap
-box 171.2um -2.1um 172.2um 190.86um
+box 170.4um -2.1um 171.4um 202.11um
 paint m2
-box 171.54um -2.02um 171.86um -1.58um
+box 170.74um -2.02um 171.06um -1.58um
 paint m1
-box 171.48um -1.96um 171.92um -1.64um
+box 170.68um -1.96um 171.12um -1.64um
 paint m2
-box 171.57um -1.93um 171.83um -1.67um
+box 170.77um -1.93um 171.03um -1.67um
 paint via1
-box 171.54um 44.86um 171.86um 45.3um
+box 170.74um 47.386um 171.06um 47.826um
 paint m1
-box 171.48um 44.92um 171.92um 45.24um
+box 170.68um 47.446um 171.12um 47.766um
 paint m2
-box 171.57um 44.95um 171.83um 45.21um
+box 170.77um 47.476um 171.03um 47.736um
 paint via1
-box 171.54um 91.74um 171.86um 92.18um
+box 170.74um 96.793um 171.06um 97.233um
 paint m1
-box 171.48um 91.8um 171.92um 92.12um
+box 170.68um 96.853um 171.12um 97.173um
 paint m2
-box 171.57um 91.83um 171.83um 92.09um
+box 170.77um 96.883um 171.03um 97.143um
 paint via1
-box 171.54um 138.62um 171.86um 139.06um
+box 170.74um 146.2um 171.06um 146.64um
 paint m1
-box 171.48um 138.68um 171.92um 139um
+box 170.68um 146.26um 171.12um 146.58um
 paint m2
-box 171.57um 138.71um 171.83um 138.97um
+box 170.77um 146.29um 171.03um 146.55um
 paint via1
 
 # spines
-box -4.16um 45.39um -3.84um 45.83um
+box -4.16um 47.93um -3.84um 48.37um
 paint m1
-box -4.22um 45.45um -3.78um 45.77um
+box -4.22um 47.99um -3.78um 48.31um
 paint m2
-box -4.13um 45.48um -3.87um 45.74um
+box -4.13um 48.02um -3.87um 48.28um
 paint via1
-box -4.16um 51.54um -3.84um 51.98um
+box -4.16um 54.58um -3.84um 55.02um
 paint m1
-box -4.22um 51.6um -3.78um 51.92um
+box -4.22um 54.64um -3.78um 54.96um
 paint m2
-box -4.13um 51.63um -3.87um 51.89um
+box -4.13um 54.67um -3.87um 54.93um
 paint via1
-box -4.16um 57.69um -3.84um 58.13um
+box -4.16um 61.23um -3.84um 61.67um
 paint m1
-box -4.22um 57.75um -3.78um 58.07um
+box -4.22um 61.29um -3.78um 61.61um
 paint m2
-box -4.13um 57.78um -3.87um 58.04um
+box -4.13um 61.32um -3.87um 61.58um
 paint via1
-box -4.16um 63.84um -3.84um 64.28um
+box -4.16um 67.88um -3.84um 68.32um
 paint m1
-box -4.22um 63.9um -3.78um 64.22um
+box -4.22um 67.94um -3.78um 68.26um
 paint m2
-box -4.13um 63.93um -3.87um 64.19um
+box -4.13um 67.97um -3.87um 68.23um
 paint via1
-box -4.16um 69.99um -3.84um 70.43um
+box -4.16um 74.53um -3.84um 74.97um
 paint m1
-box -4.22um 70.05um -3.78um 70.37um
+box -4.22um 74.59um -3.78um 74.91um
 paint m2
-box -4.13um 70.08um -3.87um 70.34um
+box -4.13um 74.62um -3.87um 74.88um
 paint via1
-box -4.16um 45.39um -3.84um 70.43um
+box -4.16um 47.93um -3.84um 74.97um
 paint m1
-box -4.62um 45.87um -4.3um 46.31um
+box -4.62um 48.41um -4.3um 48.85um
 paint m1
-box -4.68um 45.93um -4.24um 46.25um
+box -4.68um 48.47um -4.24um 48.79um
 paint m2
-box -4.59um 45.96um -4.33um 46.22um
+box -4.59um 48.5um -4.33um 48.76um
 paint via1
-box -4.62um 52.02um -4.3um 52.46um
+box -4.62um 55.06um -4.3um 55.5um
 paint m1
-box -4.68um 52.08um -4.24um 52.4um
+box -4.68um 55.12um -4.24um 55.44um
 paint m2
-box -4.59um 52.11um -4.33um 52.37um
+box -4.59um 55.15um -4.33um 55.41um
 paint via1
-box -4.62um 58.17um -4.3um 58.61um
+box -4.62um 61.71um -4.3um 62.15um
 paint m1
-box -4.68um 58.23um -4.24um 58.55um
+box -4.68um 61.77um -4.24um 62.09um
 paint m2
-box -4.59um 58.26um -4.33um 58.52um
+box -4.59um 61.8um -4.33um 62.06um
 paint via1
-box -4.62um 64.32um -4.3um 64.76um
+box -4.62um 68.36um -4.3um 68.8um
 paint m1
-box -4.68um 64.38um -4.24um 64.7um
+box -4.68um 68.42um -4.24um 68.74um
 paint m2
-box -4.59um 64.41um -4.33um 64.67um
+box -4.59um 68.45um -4.33um 68.71um
 paint via1
-box -4.62um 70.47um -4.3um 70.91um
+box -4.62um 75.01um -4.3um 75.45um
 paint m1
-box -4.68um 70.53um -4.24um 70.85um
+box -4.68um 75.07um -4.24um 75.39um
 paint m2
-box -4.59um 70.56um -4.33um 70.82um
+box -4.59um 75.1um -4.33um 75.36um
 paint via1
-box -4.62um 120.14um -4.3um 120.58um
+box -4.62um 127.22um -4.3um 127.66um
 paint m1
-box -4.68um 120.2um -4.24um 120.52um
+box -4.68um 127.28um -4.24um 127.6um
 paint m2
-box -4.59um 120.23um -4.33um 120.49um
+box -4.59um 127.31um -4.33um 127.57um
 paint via1
-box -4.62um 45.87um -4.3um 120.58um
+box -4.62um 48.41um -4.3um 127.66um
 paint m1
-box -5.08um 46.35um -4.76um 46.79um
+box -5.08um 48.89um -4.76um 49.33um
 paint m1
-box -5.14um 46.41um -4.7um 46.73um
+box -5.14um 48.95um -4.7um 49.27um
 paint m2
-box -5.05um 46.44um -4.79um 46.7um
+box -5.05um 48.98um -4.79um 49.24um
 paint via1
-box -5.08um 52.5um -4.76um 52.94um
+box -5.08um 55.54um -4.76um 55.98um
 paint m1
-box -5.14um 52.56um -4.7um 52.88um
+box -5.14um 55.6um -4.7um 55.92um
 paint m2
-box -5.05um 52.59um -4.79um 52.85um
+box -5.05um 55.63um -4.79um 55.89um
 paint via1
-box -5.08um 58.65um -4.76um 59.09um
+box -5.08um 62.19um -4.76um 62.63um
 paint m1
-box -5.14um 58.71um -4.7um 59.03um
+box -5.14um 62.25um -4.7um 62.57um
 paint m2
-box -5.05um 58.74um -4.79um 59um
+box -5.05um 62.28um -4.79um 62.54um
 paint via1
-box -5.08um 64.8um -4.76um 65.24um
+box -5.08um 68.84um -4.76um 69.28um
 paint m1
-box -5.14um 64.86um -4.7um 65.18um
+box -5.14um 68.9um -4.7um 69.22um
 paint m2
-box -5.05um 64.89um -4.79um 65.15um
+box -5.05um 68.93um -4.79um 69.19um
 paint via1
-box -5.08um 70.95um -4.76um 71.39um
+box -5.08um 75.49um -4.76um 75.93um
 paint m1
-box -5.14um 71.01um -4.7um 71.33um
+box -5.14um 75.55um -4.7um 75.87um
 paint m2
-box -5.05um 71.04um -4.79um 71.3um
+box -5.05um 75.58um -4.79um 75.84um
 paint via1
-box -5.08um 120.62um -4.76um 121.06um
+box -5.08um 127.7um -4.76um 128.14um
 paint m1
-box -5.14um 120.68um -4.7um 121um
+box -5.14um 127.76um -4.7um 128.08um
 paint m2
-box -5.05um 120.71um -4.79um 120.97um
+box -5.05um 127.79um -4.79um 128.05um
 paint via1
-box -5.08um 153.02um -4.76um 153.46um
+box -5.08um 160.6um -4.76um 161.04um
 paint m1
-box -5.14um 153.08um -4.7um 153.4um
+box -5.14um 160.66um -4.7um 160.98um
 paint m2
-box -5.05um 153.11um -4.79um 153.37um
+box -5.05um 160.69um -4.79um 160.95um
 paint via1
-box -5.08um 161.32um -4.76um 161.76um
+box -5.08um 168.9um -4.76um 169.34um
 paint m1
-box -5.14um 161.38um -4.7um 161.7um
+box -5.14um 168.96um -4.7um 169.28um
 paint m2
-box -5.05um 161.41um -4.79um 161.67um
+box -5.05um 168.99um -4.79um 169.25um
 paint via1
-box -5.08um 46.35um -4.76um 161.76um
+box -5.08um 48.89um -4.76um 169.34um
 paint m1
-box -5.54um 46.83um -5.22um 47.27um
+box -5.54um 49.37um -5.22um 49.81um
 paint m1
-box -5.6um 46.89um -5.16um 47.21um
+box -5.6um 49.43um -5.16um 49.75um
 paint m2
-box -5.51um 46.92um -5.25um 47.18um
+box -5.51um 49.46um -5.25um 49.72um
 paint via1
-box -5.54um 59.13um -5.22um 59.57um
+box -5.54um 62.67um -5.22um 63.11um
 paint m1
-box -5.6um 59.19um -5.16um 59.51um
+box -5.6um 62.73um -5.16um 63.05um
 paint m2
-box -5.51um 59.22um -5.25um 59.48um
+box -5.51um 62.76um -5.25um 63.02um
 paint via1
-box -5.54um 121.1um -5.22um 121.54um
+box -5.54um 128.18um -5.22um 128.62um
 paint m1
-box -5.6um 121.16um -5.16um 121.48um
+box -5.6um 128.24um -5.16um 128.56um
 paint m2
-box -5.51um 121.19um -5.25um 121.45um
+box -5.51um 128.27um -5.25um 128.53um
 paint via1
-box -5.54um 148.87um -5.22um 149.31um
+box -5.54um 156.45um -5.22um 156.89um
 paint m1
-box -5.6um 148.93um -5.16um 149.25um
+box -5.6um 156.51um -5.16um 156.83um
 paint m2
-box -5.51um 148.96um -5.25um 149.22um
+box -5.51um 156.54um -5.25um 156.8um
 paint via1
-box -5.54um 165.47um -5.22um 165.91um
+box -5.54um 173.05um -5.22um 173.49um
 paint m1
-box -5.6um 165.53um -5.16um 165.85um
+box -5.6um 173.11um -5.16um 173.43um
 paint m2
-box -5.51um 165.56um -5.25um 165.82um
+box -5.51um 173.14um -5.25um 173.4um
 paint via1
-box -5.54um 46.83um -5.22um 165.91um
+box -5.54um 49.37um -5.22um 173.49um
 paint m1
-box -6um 59.61um -5.68um 60.05um
+box -6um 63.15um -5.68um 63.59um
 paint m1
-box -6.06um 59.67um -5.62um 59.99um
+box -6.06um 63.21um -5.62um 63.53um
 paint m2
-box -5.97um 59.7um -5.71um 59.96um
+box -5.97um 63.24um -5.71um 63.5um
 paint via1
-box -6um 149.35um -5.68um 149.79um
+box -6um 156.93um -5.68um 157.37um
 paint m1
-box -6.06um 149.41um -5.62um 149.73um
+box -6.06um 156.99um -5.62um 157.31um
 paint m2
-box -5.97um 149.44um -5.71um 149.7um
+box -5.97um 157.02um -5.71um 157.28um
 paint via1
-box -6um 153.5um -5.68um 153.94um
+box -6um 161.08um -5.68um 161.52um
 paint m1
-box -6.06um 153.56um -5.62um 153.88um
+box -6.06um 161.14um -5.62um 161.46um
 paint m2
-box -5.97um 153.59um -5.71um 153.85um
+box -5.97um 161.17um -5.71um 161.43um
 paint via1
-box -6um 157.17um -5.68um 157.61um
+box -6um 164.75um -5.68um 165.19um
 paint m1
-box -6.06um 157.23um -5.62um 157.55um
+box -6.06um 164.81um -5.62um 165.13um
 paint m2
-box -5.97um 157.26um -5.71um 157.52um
+box -5.97um 164.84um -5.71um 165.1um
 paint via1
-box -6um 161.8um -5.68um 162.24um
+box -6um 169.38um -5.68um 169.82um
 paint m1
-box -6.06um 161.86um -5.62um 162.18um
+box -6.06um 169.44um -5.62um 169.76um
 paint m2
-box -5.97um 161.89um -5.71um 162.15um
+box -5.97um 169.47um -5.71um 169.73um
 paint via1
-box -6um 165.95um -5.68um 166.39um
+box -6um 173.53um -5.68um 173.97um
 paint m1
-box -6.06um 166.01um -5.62um 166.33um
+box -6.06um 173.59um -5.62um 173.91um
 paint m2
-box -5.97um 166.04um -5.71um 166.3um
+box -5.97um 173.62um -5.71um 173.88um
 paint via1
-box -6um 169.14um -5.68um 169.58um
+box -6um 176.72um -5.68um 177.16um
 paint m1
-box -6.06um 169.2um -5.62um 169.52um
+box -6.06um 176.78um -5.62um 177.1um
 paint m2
-box -5.97um 169.23um -5.71um 169.49um
+box -5.97um 176.81um -5.71um 177.07um
 paint via1
-box -6um 59.61um -5.68um 169.58um
+box -6um 180.39um -5.68um 180.83um
 paint m1
-box -6.46um 47.31um -6.14um 47.75um
+box -6.06um 180.45um -5.62um 180.77um
+paint m2
+box -5.97um 180.48um -5.71um 180.74um
+paint via1
+box -6um 63.15um -5.68um 180.83um
+paint m1
+box -6.46um 49.85um -6.14um 50.29um
 paint m1
-box -6.52um 47.37um -6.08um 47.69um
+box -6.52um 49.91um -6.08um 50.23um
 paint m2
-box -6.43um 47.4um -6.17um 47.66um
+box -6.43um 49.94um -6.17um 50.2um
 paint via1
-box -6.46um 71.43um -6.14um 71.87um
+box -6.46um 75.97um -6.14um 76.41um
 paint m1
-box -6.52um 71.49um -6.08um 71.81um
+box -6.52um 76.03um -6.08um 76.35um
 paint m2
-box -6.43um 71.52um -6.17um 71.78um
+box -6.43um 76.06um -6.17um 76.32um
 paint via1
-box -6.46um 47.31um -6.14um 71.87um
+box -6.46um 49.85um -6.14um 76.41um
 paint m1
-box -6.92um 31.99um -6.6um 32.43um
+box -6.92um 34.01um -6.6um 34.45um
 paint m1
-box -6.98um 32.05um -6.54um 32.37um
+box -6.98um 34.07um -6.54um 34.39um
 paint m2
-box -6.89um 32.08um -6.63um 32.34um
+box -6.89um 34.1um -6.63um 34.36um
 paint via1
-box -6.92um 83.39um -6.6um 83.83um
+box -6.92um 88.45um -6.6um 88.89um
 paint m1
-box -6.98um 83.45um -6.54um 83.77um
+box -6.98um 88.51um -6.54um 88.83um
 paint m2
-box -6.89um 83.48um -6.63um 83.74um
+box -6.89um 88.54um -6.63um 88.8um
 paint via1
-box -6.92um 31.99um -6.6um 83.83um
+box -6.92um 34.01um -6.6um 88.89um
 paint m1
-box -7.38um 32.47um -7.06um 32.91um
+box -7.38um 34.49um -7.06um 34.93um
 paint m1
-box -7.44um 32.53um -7um 32.85um
+box -7.44um 34.55um -7um 34.87um
 paint m2
-box -7.35um 32.56um -7.09um 32.82um
+box -7.35um 34.58um -7.09um 34.84um
 paint via1
-box -7.38um 83.87um -7.06um 84.31um
+box -7.38um 88.93um -7.06um 89.37um
 paint m1
-box -7.44um 83.93um -7um 84.25um
+box -7.44um 88.99um -7um 89.31um
 paint m2
-box -7.35um 83.96um -7.09um 84.22um
+box -7.35um 89.02um -7.09um 89.28um
 paint via1
-box -7.38um 32.47um -7.06um 84.31um
+box -7.38um 34.49um -7.06um 89.37um
 paint m1
-box -7.84um 32.95um -7.52um 33.39um
+box -7.84um 34.97um -7.52um 35.41um
 paint m1
-box -7.9um 33.01um -7.46um 33.33um
+box -7.9um 35.03um -7.46um 35.35um
 paint m2
-box -7.81um 33.04um -7.55um 33.3um
+box -7.81um 35.06um -7.55um 35.32um
 paint via1
-box -7.84um 84.35um -7.52um 84.79um
+box -7.84um 89.41um -7.52um 89.85um
 paint m1
-box -7.9um 84.41um -7.46um 84.73um
+box -7.9um 89.47um -7.46um 89.79um
 paint m2
-box -7.81um 84.44um -7.55um 84.7um
+box -7.81um 89.5um -7.55um 89.76um
 paint via1
-box -7.84um 32.95um -7.52um 84.79um
+box -7.84um 34.97um -7.52um 89.85um
 paint m1
-box -8.3um 25.22um -7.98um 25.66um
+box -8.3um 27.22um -7.98um 27.66um
 paint m1
-box -8.36um 25.28um -7.92um 25.6um
+box -8.36um 27.28um -7.92um 27.6um
 paint m2
-box -8.27um 25.31um -8.01um 25.57um
+box -8.27um 27.31um -8.01um 27.57um
 paint via1
-box -8.3um 90.64um -7.98um 91.08um
+box -8.3um 95.72um -7.98um 96.16um
 paint m1
-box -8.36um 90.7um -7.92um 91.02um
+box -8.36um 95.78um -7.92um 96.1um
 paint m2
-box -8.27um 90.73um -8.01um 90.99um
+box -8.27um 95.81um -8.01um 96.07um
 paint via1
-box -8.3um 25.22um -7.98um 91.08um
+box -8.3um 27.22um -7.98um 96.16um
 paint m1
-box -8.76um 39.24um -8.44um 39.68um
+box -8.76um 41.28um -8.44um 41.72um
 paint m1
-box -8.82um 39.3um -8.38um 39.62um
+box -8.82um 41.34um -8.38um 41.66um
 paint m2
-box -8.73um 39.33um -8.47um 39.59um
+box -8.73um 41.37um -8.47um 41.63um
 paint via1
-box -8.76um 76.14um -8.44um 76.58um
+box -8.76um 81.18um -8.44um 81.62um
 paint m1
-box -8.82um 76.2um -8.38um 76.52um
+box -8.82um 81.24um -8.38um 81.56um
 paint m2
-box -8.73um 76.23um -8.47um 76.49um
+box -8.73um 81.27um -8.47um 81.53um
 paint via1
-box -8.76um 39.24um -8.44um 76.58um
+box -8.76um 41.28um -8.44um 81.62um
 paint m1
-box -9.22um 33.43um -8.9um 33.87um
+box -9.22um 35.45um -8.9um 35.89um
 paint m1
-box -9.28um 33.49um -8.84um 33.81um
+box -9.28um 35.51um -8.84um 35.83um
 paint m2
-box -9.19um 33.52um -8.93um 33.78um
+box -9.19um 35.54um -8.93um 35.8um
 paint via1
-box -9.22um 84.83um -8.9um 85.27um
+box -9.22um 89.89um -8.9um 90.33um
 paint m1
-box -9.28um 84.89um -8.84um 85.21um
+box -9.28um 89.95um -8.84um 90.27um
 paint m2
-box -9.19um 84.92um -8.93um 85.18um
+box -9.19um 89.98um -8.93um 90.24um
 paint via1
-box -9.22um 33.43um -8.9um 85.27um
+box -9.22um 35.45um -8.9um 90.33um
 paint m1
-box -9.68um 121.58um -9.36um 122.02um
+box -9.68um 128.66um -9.36um 129.1um
 paint m1
-box -9.74um 121.64um -9.3um 121.96um
+box -9.74um 128.72um -9.3um 129.04um
 paint m2
-box -9.65um 121.67um -9.39um 121.93um
+box -9.65um 128.75um -9.39um 129.01um
 paint via1
-box -9.68um 178.2um -9.36um 178.64um
+box -9.68um 189.45um -9.36um 189.89um
 paint m1
-box -9.74um 178.26um -9.3um 178.58um
+box -9.74um 189.51um -9.3um 189.83um
 paint m2
-box -9.65um 178.29um -9.39um 178.55um
+box -9.65um 189.54um -9.39um 189.8um
 paint via1
-box -9.68um 121.58um -9.36um 178.64um
+box -9.68um 128.66um -9.36um 189.89um
 paint m1
-box -10.14um 122.06um -9.82um 122.5um
+box -10.14um 129.14um -9.82um 129.58um
 paint m1
-box -10.2um 122.12um -9.76um 122.44um
+box -10.2um 129.2um -9.76um 129.52um
 paint m2
-box -10.11um 122.15um -9.85um 122.41um
+box -10.11um 129.23um -9.85um 129.49um
 paint via1
-box -10.14um 178.68um -9.82um 179.12um
+box -10.14um 189.93um -9.82um 190.37um
 paint m1
-box -10.2um 178.74um -9.76um 179.06um
+box -10.2um 189.99um -9.76um 190.31um
 paint m2
-box -10.11um 178.77um -9.85um 179.03um
+box -10.11um 190.02um -9.85um 190.28um
 paint via1
-box -10.14um 122.06um -9.82um 179.12um
+box -10.14um 129.14um -9.82um 190.37um
 paint m1
-box -10.6um 122.54um -10.28um 122.98um
+box -10.6um 129.62um -10.28um 130.06um
 paint m1
-box -10.66um 122.6um -10.22um 122.92um
+box -10.66um 129.68um -10.22um 130um
 paint m2
-box -10.57um 122.63um -10.31um 122.89um
+box -10.57um 129.71um -10.31um 129.97um
 paint via1
-box -10.6um 169.62um -10.28um 170.06um
+box -10.6um 180.87um -10.28um 181.31um
 paint m1
-box -10.66um 169.68um -10.22um 170um
+box -10.66um 180.93um -10.22um 181.25um
 paint m2
-box -10.57um 169.71um -10.31um 169.97um
+box -10.57um 180.96um -10.31um 181.22um
 paint via1
-box -10.6um 179.16um -10.28um 179.6um
+box -10.6um 190.41um -10.28um 190.85um
 paint m1
-box -10.66um 179.22um -10.22um 179.54um
+box -10.66um 190.47um -10.22um 190.79um
 paint m2
-box -10.57um 179.25um -10.31um 179.51um
+box -10.57um 190.5um -10.31um 190.76um
 paint via1
-box -10.6um 122.54um -10.28um 179.6um
+box -10.6um 129.62um -10.28um 190.85um
 paint m1
-box -11.06um 173.47um -10.74um 173.91um
+box -11.06um 184.72um -10.74um 185.16um
 paint m1
-box -11.12um 173.53um -10.68um 173.85um
+box -11.12um 184.78um -10.68um 185.1um
 paint m2
-box -11.03um 173.56um -10.77um 173.82um
+box -11.03um 184.81um -10.77um 185.07um
 paint via1
-box -11.06um 179.64um -10.74um 180.08um
+box -11.06um 190.89um -10.74um 191.33um
 paint m1
-box -11.12um 179.7um -10.68um 180.02um
+box -11.12um 190.95um -10.68um 191.27um
 paint m2
-box -11.03um 179.73um -10.77um 179.99um
+box -11.03um 190.98um -10.77um 191.24um
 paint via1
-box -11.06um 173.47um -10.74um 180.08um
+box -11.06um 184.72um -10.74um 191.33um
 paint m1
-box -11.52um 123.02um -11.2um 123.46um
+box -11.52um 130.1um -11.2um 130.54um
 paint m1
-box -11.58um 123.08um -11.14um 123.4um
+box -11.58um 130.16um -11.14um 130.48um
 paint m2
-box -11.49um 123.11um -11.23um 123.37um
+box -11.49um 130.19um -11.23um 130.45um
 paint via1
-box -11.52um 180.6um -11.2um 181.04um
+box -11.52um 191.85um -11.2um 192.29um
 paint m1
-box -11.58um 180.66um -11.14um 180.98um
+box -11.58um 191.91um -11.14um 192.23um
 paint m2
-box -11.49um 180.69um -11.23um 180.95um
+box -11.49um 191.94um -11.23um 192.2um
 paint via1
-box -11.52um 123.02um -11.2um 181.04um
+box -11.52um 130.1um -11.2um 192.29um
 paint m1
-box -11.98um 123.5um -11.66um 123.94um
+box -11.98um 130.58um -11.66um 131.02um
 paint m1
-box -12.04um 123.56um -11.6um 123.88um
+box -12.04um 130.64um -11.6um 130.96um
 paint m2
-box -11.95um 123.59um -11.69um 123.85um
+box -11.95um 130.67um -11.69um 130.93um
 paint via1
-box -11.98um 181.08um -11.66um 181.52um
+box -11.98um 192.33um -11.66um 192.77um
 paint m1
-box -12.04um 181.14um -11.6um 181.46um
+box -12.04um 192.39um -11.6um 192.71um
 paint m2
-box -11.95um 181.17um -11.69um 181.43um
+box -11.95um 192.42um -11.69um 192.68um
 paint via1
-box -11.98um 123.5um -11.66um 181.52um
+box -11.98um 130.58um -11.66um 192.77um
 paint m1
-box -12.44um 123.98um -12.12um 124.42um
+box -12.44um 131.06um -12.12um 131.5um
 paint m1
-box -12.5um 124.04um -12.06um 124.36um
+box -12.5um 131.12um -12.06um 131.44um
 paint m2
-box -12.41um 124.07um -12.15um 124.33um
+box -12.41um 131.15um -12.15um 131.41um
 paint via1
-box -12.44um 181.56um -12.12um 182um
+box -12.44um 192.81um -12.12um 193.25um
 paint m1
-box -12.5um 181.62um -12.06um 181.94um
+box -12.5um 192.87um -12.06um 193.19um
 paint m2
-box -12.41um 181.65um -12.15um 181.91um
+box -12.41um 192.9um -12.15um 193.16um
 paint via1
-box -12.44um 123.98um -12.12um 182um
+box -12.44um 131.06um -12.12um 193.25um
 paint m1
-box -12.9um 124.46um -12.58um 124.9um
+box -12.9um 131.54um -12.58um 131.98um
 paint m1
-box -12.96um 124.52um -12.52um 124.84um
+box -12.96um 131.6um -12.52um 131.92um
 paint m2
-box -12.87um 124.55um -12.61um 124.81um
+box -12.87um 131.63um -12.61um 131.89um
 paint via1
-box -12.9um 182.04um -12.58um 182.48um
+box -12.9um 193.29um -12.58um 193.73um
 paint m1
-box -12.96um 182.1um -12.52um 182.42um
+box -12.96um 193.35um -12.52um 193.67um
 paint m2
-box -12.87um 182.13um -12.61um 182.39um
+box -12.87um 193.38um -12.61um 193.64um
 paint via1
-box -12.9um 124.46um -12.58um 182.48um
+box -12.9um 131.54um -12.58um 193.73um
 paint m1
-box -13.36um 124.94um -13.04um 125.38um
+box -13.36um 132.02um -13.04um 132.46um
 paint m1
-box -13.42um 125um -12.98um 125.32um
+box -13.42um 132.08um -12.98um 132.4um
 paint m2
-box -13.33um 125.03um -13.07um 125.29um
+box -13.33um 132.11um -13.07um 132.37um
 paint via1
-box -13.36um 182.52um -13.04um 182.96um
+box -13.36um 193.77um -13.04um 194.21um
 paint m1
-box -13.42um 182.58um -12.98um 182.9um
+box -13.42um 193.83um -12.98um 194.15um
 paint m2
-box -13.33um 182.61um -13.07um 182.87um
+box -13.33um 193.86um -13.07um 194.12um
 paint via1
-box -13.36um 124.94um -13.04um 182.96um
+box -13.36um 132.02um -13.04um 194.21um
 paint m1
-box -13.82um 125.42um -13.5um 125.86um
+box -13.82um 132.5um -13.5um 132.94um
 paint m1
-box -13.88um 125.48um -13.44um 125.8um
+box -13.88um 132.56um -13.44um 132.88um
 paint m2
-box -13.79um 125.51um -13.53um 125.77um
+box -13.79um 132.59um -13.53um 132.85um
 paint via1
-box -13.82um 183um -13.5um 183.44um
+box -13.82um 194.25um -13.5um 194.69um
 paint m1
-box -13.88um 183.06um -13.44um 183.38um
+box -13.88um 194.31um -13.44um 194.63um
 paint m2
-box -13.79um 183.09um -13.53um 183.35um
+box -13.79um 194.34um -13.53um 194.6um
 paint via1
-box -13.82um 125.42um -13.5um 183.44um
+box -13.82um 132.5um -13.5um 194.69um
 paint m1
-box -14.28um 71.91um -13.96um 72.35um
+box -14.28um 76.45um -13.96um 76.89um
 paint m1
-box -14.34um 71.97um -13.9um 72.29um
+box -14.34um 76.51um -13.9um 76.83um
 paint m2
-box -14.25um 72um -13.99um 72.26um
+box -14.25um 76.54um -13.99um 76.8um
 paint via1
-box -14.28um 85.31um -13.96um 85.75um
+box -14.28um 90.37um -13.96um 90.81um
 paint m1
-box -14.34um 85.37um -13.9um 85.69um
+box -14.34um 90.43um -13.9um 90.75um
 paint m2
-box -14.25um 85.4um -13.99um 85.66um
+box -14.25um 90.46um -13.99um 90.72um
 paint via1
-box -14.28um 125.9um -13.96um 126.34um
+box -14.28um 132.98um -13.96um 133.42um
 paint m1
-box -14.34um 125.96um -13.9um 126.28um
+box -14.34um 133.04um -13.9um 133.36um
 paint m2
-box -14.25um 125.99um -13.99um 126.25um
+box -14.25um 133.07um -13.99um 133.33um
 paint via1
-box -14.28um 71.91um -13.96um 126.34um
+box -14.28um 76.45um -13.96um 133.42um
 paint m1
-box -14.74um 33.91um -14.42um 34.35um
+box -14.74um 35.93um -14.42um 36.37um
 paint m1
-box -14.8um 33.97um -14.36um 34.29um
+box -14.8um 35.99um -14.36um 36.31um
 paint m2
-box -14.71um 34um -14.45um 34.26um
+box -14.71um 36.02um -14.45um 36.28um
 paint via1
-box -14.74um 85.79um -14.42um 86.23um
+box -14.74um 90.85um -14.42um 91.29um
 paint m1
-box -14.8um 85.85um -14.36um 86.17um
+box -14.8um 90.91um -14.36um 91.23um
 paint m2
-box -14.71um 85.88um -14.45um 86.14um
+box -14.71um 90.94um -14.45um 91.2um
 paint via1
-box -14.74um 126.38um -14.42um 126.82um
+box -14.74um 133.46um -14.42um 133.9um
 paint m1
-box -14.8um 126.44um -14.36um 126.76um
+box -14.8um 133.52um -14.36um 133.84um
 paint m2
-box -14.71um 126.47um -14.45um 126.73um
+box -14.71um 133.55um -14.45um 133.81um
 paint via1
-box -14.74um 33.91um -14.42um 126.82um
+box -14.74um 35.93um -14.42um 133.9um
 paint m1
-box -15.2um 34.39um -14.88um 34.83um
+box -15.2um 36.41um -14.88um 36.85um
 paint m1
-box -15.26um 34.45um -14.82um 34.77um
+box -15.26um 36.47um -14.82um 36.79um
 paint m2
-box -15.17um 34.48um -14.91um 34.74um
+box -15.17um 36.5um -14.91um 36.76um
 paint via1
-box -15.2um 86.27um -14.88um 86.71um
+box -15.2um 91.33um -14.88um 91.77um
 paint m1
-box -15.26um 86.33um -14.82um 86.65um
+box -15.26um 91.39um -14.82um 91.71um
 paint m2
-box -15.17um 86.36um -14.91um 86.62um
+box -15.17um 91.42um -14.91um 91.68um
 paint via1
-box -15.2um 126.86um -14.88um 127.3um
+box -15.2um 133.94um -14.88um 134.38um
 paint m1
-box -15.26um 126.92um -14.82um 127.24um
+box -15.26um 134um -14.82um 134.32um
 paint m2
-box -15.17um 126.95um -14.91um 127.21um
+box -15.17um 134.03um -14.91um 134.29um
 paint via1
-box -15.2um 34.39um -14.88um 127.3um
+box -15.2um 36.41um -14.88um 134.38um
 paint m1
-box -15.66um 34.87um -15.34um 35.31um
+box -15.66um 36.89um -15.34um 37.33um
 paint m1
-box -15.72um 34.93um -15.28um 35.25um
+box -15.72um 36.95um -15.28um 37.27um
 paint m2
-box -15.63um 34.96um -15.37um 35.22um
+box -15.63um 36.98um -15.37um 37.24um
 paint via1
-box -15.66um 88.29um -15.34um 88.73um
+box -15.66um 91.81um -15.34um 92.25um
 paint m1
-box -15.72um 88.35um -15.28um 88.67um
+box -15.72um 91.87um -15.28um 92.19um
 paint m2
-box -15.63um 88.38um -15.37um 88.64um
+box -15.63um 91.9um -15.37um 92.16um
 paint via1
-box -15.66um 127.34um -15.34um 127.78um
+box -15.66um 134.42um -15.34um 134.86um
 paint m1
-box -15.72um 127.4um -15.28um 127.72um
+box -15.72um 134.48um -15.28um 134.8um
 paint m2
-box -15.63um 127.43um -15.37um 127.69um
+box -15.63um 134.51um -15.37um 134.77um
 paint via1
-box -15.66um 34.87um -15.34um 127.78um
+box -15.66um 36.89um -15.34um 134.86um
 paint m1
-box -16.12um 36.89um -15.8um 37.33um
+box -16.12um 37.37um -15.8um 37.81um
 paint m1
-box -16.18um 36.95um -15.74um 37.27um
+box -16.18um 37.43um -15.74um 37.75um
 paint m2
-box -16.09um 36.98um -15.83um 37.24um
+box -16.09um 37.46um -15.83um 37.72um
 paint via1
-box -16.12um 76.62um -15.8um 77.06um
+box -16.12um 81.66um -15.8um 82.1um
 paint m1
-box -16.18um 76.68um -15.74um 77um
+box -16.18um 81.72um -15.74um 82.04um
 paint m2
-box -16.09um 76.71um -15.83um 76.97um
+box -16.09um 81.75um -15.83um 82.01um
 paint via1
-box -16.12um 127.82um -15.8um 128.26um
+box -16.12um 134.9um -15.8um 135.34um
 paint m1
-box -16.18um 127.88um -15.74um 128.2um
+box -16.18um 134.96um -15.74um 135.28um
 paint m2
-box -16.09um 127.91um -15.83um 128.17um
+box -16.09um 134.99um -15.83um 135.25um
 paint via1
-box -16.12um 36.89um -15.8um 128.26um
+box -16.12um 37.37um -15.8um 135.34um
 paint m1
-box -16.58um 39.72um -16.26um 40.16um
+box -16.58um 41.76um -16.26um 42.2um
 paint m1
-box -16.64um 39.78um -16.2um 40.1um
+box -16.64um 41.82um -16.2um 42.14um
 paint m2
-box -16.55um 39.81um -16.29um 40.07um
+box -16.55um 41.85um -16.29um 42.11um
 paint via1
-box -16.58um 109.57um -16.26um 110.01um
+box -16.58um 116.15um -16.26um 116.59um
 paint m1
-box -16.64um 109.63um -16.2um 109.95um
+box -16.64um 116.21um -16.2um 116.53um
 paint m2
-box -16.55um 109.66um -16.29um 109.92um
+box -16.55um 116.24um -16.29um 116.5um
 paint via1
-box -16.58um 128.3um -16.26um 128.74um
+box -16.58um 135.38um -16.26um 135.82um
 paint m1
-box -16.64um 128.36um -16.2um 128.68um
+box -16.64um 135.44um -16.2um 135.76um
 paint m2
-box -16.55um 128.39um -16.29um 128.65um
+box -16.55um 135.47um -16.29um 135.73um
 paint via1
-box -16.58um 39.72um -16.26um 128.74um
+box -16.58um 41.76um -16.26um 135.82um
 paint m1
-box -17.04um 128.78um -16.72um 129.22um
+box -17.04um 135.86um -16.72um 136.3um
 paint m1
-box -17.1um 128.84um -16.66um 129.16um
+box -17.1um 135.92um -16.66um 136.24um
 paint m2
-box -17.01um 128.87um -16.75um 129.13um
+box -17.01um 135.95um -16.75um 136.21um
 paint via1
-box -17.04um 183.48um -16.72um 183.92um
+box -17.04um 194.73um -16.72um 195.17um
 paint m1
-box -17.1um 183.54um -16.66um 183.86um
+box -17.1um 194.79um -16.66um 195.11um
 paint m2
-box -17.01um 183.57um -16.75um 183.83um
+box -17.01um 194.82um -16.75um 195.08um
 paint via1
-box -17.04um 139.7um -16.72um 140.14um
+box -17.04um 147.28um -16.72um 147.72um
 paint m1
-box -17.1um 139.76um -16.66um 140.08um
+box -17.1um 147.34um -16.66um 147.66um
 paint m2
-box -17.01um 139.79um -16.75um 140.05um
+box -17.01um 147.37um -16.75um 147.63um
 paint via1
-box -17.04um 128.78um -16.72um 183.92um
+box -17.04um 135.86um -16.72um 195.17um
 paint m1
-box -17.5um 129.26um -17.18um 129.7um
+box -17.5um 136.34um -17.18um 136.78um
 paint m1
-box -17.56um 129.32um -17.12um 129.64um
+box -17.56um 136.4um -17.12um 136.72um
 paint m2
-box -17.47um 129.35um -17.21um 129.61um
+box -17.47um 136.43um -17.21um 136.69um
 paint via1
-box -17.5um 183.96um -17.18um 184.4um
+box -17.5um 195.21um -17.18um 195.65um
 paint m1
-box -17.56um 184.02um -17.12um 184.34um
+box -17.56um 195.27um -17.12um 195.59um
 paint m2
-box -17.47um 184.05um -17.21um 184.31um
+box -17.47um 195.3um -17.21um 195.56um
 paint via1
-box -17.5um 140.18um -17.18um 140.62um
+box -17.5um 147.76um -17.18um 148.2um
 paint m1
-box -17.56um 140.24um -17.12um 140.56um
+box -17.56um 147.82um -17.12um 148.14um
 paint m2
-box -17.47um 140.27um -17.21um 140.53um
+box -17.47um 147.85um -17.21um 148.11um
 paint via1
-box -17.5um 129.26um -17.18um 184.4um
+box -17.5um 136.34um -17.18um 195.65um
 paint m1
-box -17.96um 129.74um -17.64um 130.18um
+box -17.96um 136.82um -17.64um 137.26um
 paint m1
-box -18.02um 129.8um -17.58um 130.12um
+box -18.02um 136.88um -17.58um 137.2um
 paint m2
-box -17.93um 129.83um -17.67um 130.09um
+box -17.93um 136.91um -17.67um 137.17um
 paint via1
-box -17.96um 184.44um -17.64um 184.88um
+box -17.96um 195.69um -17.64um 196.13um
 paint m1
-box -18.02um 184.5um -17.58um 184.82um
+box -18.02um 195.75um -17.58um 196.07um
 paint m2
-box -17.93um 184.53um -17.67um 184.79um
+box -17.93um 195.78um -17.67um 196.04um
 paint via1
-box -17.96um 140.66um -17.64um 141.1um
+box -17.96um 148.24um -17.64um 148.68um
 paint m1
-box -18.02um 140.72um -17.58um 141.04um
+box -18.02um 148.3um -17.58um 148.62um
 paint m2
-box -17.93um 140.75um -17.67um 141.01um
+box -17.93um 148.33um -17.67um 148.59um
 paint via1
-box -17.96um 129.74um -17.64um 184.88um
+box -17.96um 136.82um -17.64um 196.13um
 paint m1
-box -18.42um 130.22um -18.1um 130.66um
+box -18.42um 137.3um -18.1um 137.74um
 paint m1
-box -18.48um 130.28um -18.04um 130.6um
+box -18.48um 137.36um -18.04um 137.68um
 paint m2
-box -18.39um 130.31um -18.13um 130.57um
+box -18.39um 137.39um -18.13um 137.65um
 paint via1
-box -18.42um 184.92um -18.1um 185.36um
+box -18.42um 196.17um -18.1um 196.61um
 paint m1
-box -18.48um 184.98um -18.04um 185.3um
+box -18.48um 196.23um -18.04um 196.55um
 paint m2
-box -18.39um 185.01um -18.13um 185.27um
+box -18.39um 196.26um -18.13um 196.52um
 paint via1
-box -18.42um 141.14um -18.1um 141.58um
+box -18.42um 148.72um -18.1um 149.16um
 paint m1
-box -18.48um 141.2um -18.04um 141.52um
+box -18.48um 148.78um -18.04um 149.1um
 paint m2
-box -18.39um 141.23um -18.13um 141.49um
+box -18.39um 148.81um -18.13um 149.07um
 paint via1
-box -18.42um 130.22um -18.1um 185.36um
+box -18.42um 137.3um -18.1um 196.61um
 paint m1
-box -18.88um 130.7um -18.56um 131.14um
+box -18.88um 137.78um -18.56um 138.22um
 paint m1
-box -18.94um 130.76um -18.5um 131.08um
+box -18.94um 137.84um -18.5um 138.16um
 paint m2
-box -18.85um 130.79um -18.59um 131.05um
+box -18.85um 137.87um -18.59um 138.13um
 paint via1
-box -18.88um 185.4um -18.56um 185.84um
+box -18.88um 196.65um -18.56um 197.09um
 paint m1
-box -18.94um 185.46um -18.5um 185.78um
+box -18.94um 196.71um -18.5um 197.03um
 paint m2
-box -18.85um 185.49um -18.59um 185.75um
+box -18.85um 196.74um -18.59um 197um
 paint via1
-box -18.88um 141.62um -18.56um 142.06um
+box -18.88um 149.2um -18.56um 149.64um
 paint m1
-box -18.94um 141.68um -18.5um 142um
+box -18.94um 149.26um -18.5um 149.58um
 paint m2
-box -18.85um 141.71um -18.59um 141.97um
+box -18.85um 149.29um -18.59um 149.55um
 paint via1
-box -18.88um 130.7um -18.56um 185.84um
+box -18.88um 137.78um -18.56um 197.09um
 paint m1
-box -19.34um 131.18um -19.02um 131.62um
+box -19.34um 138.26um -19.02um 138.7um
 paint m1
-box -19.4um 131.24um -18.96um 131.56um
+box -19.4um 138.32um -18.96um 138.64um
 paint m2
-box -19.31um 131.27um -19.05um 131.53um
+box -19.31um 138.35um -19.05um 138.61um
 paint via1
-box -19.34um 185.88um -19.02um 186.32um
+box -19.34um 197.13um -19.02um 197.57um
 paint m1
-box -19.4um 185.94um -18.96um 186.26um
+box -19.4um 197.19um -18.96um 197.51um
 paint m2
-box -19.31um 185.97um -19.05um 186.23um
+box -19.31um 197.22um -19.05um 197.48um
 paint via1
-box -19.34um 142.1um -19.02um 142.54um
+box -19.34um 149.68um -19.02um 150.12um
 paint m1
-box -19.4um 142.16um -18.96um 142.48um
+box -19.4um 149.74um -18.96um 150.06um
 paint m2
-box -19.31um 142.19um -19.05um 142.45um
+box -19.31um 149.77um -19.05um 150.03um
 paint via1
-box -19.34um 131.18um -19.02um 186.32um
+box -19.34um 138.26um -19.02um 197.57um
 paint m1
 box -19.8um 0.84um -2.4um 1.16um
 paint m2
-box -19.8um 6.77um -19.48um 7.21um
+box -19.8um 7.27um -19.48um 7.71um
 paint m1
-box -19.86um 6.83um -19.42um 7.15um
+box -19.86um 7.33um -19.42um 7.65um
 paint m2
-box -19.77um 6.86um -19.51um 7.12um
+box -19.77um 7.36um -19.51um 7.62um
 paint via1
-box -19.8um 13.4um -19.48um 13.84um
+box -19.8um 14.4um -19.48um 14.84um
 paint m1
-box -19.86um 13.46um -19.42um 13.78um
+box -19.86um 14.46um -19.42um 14.78um
 paint m2
-box -19.77um 13.49um -19.51um 13.75um
+box -19.77um 14.49um -19.51um 14.75um
 paint via1
-box -19.8um 19.55um -19.48um 19.99um
+box -19.8um 21.05um -19.48um 21.49um
 paint m1
-box -19.86um 19.61um -19.42um 19.93um
+box -19.86um 21.11um -19.42um 21.43um
 paint m2
-box -19.77um 19.64um -19.51um 19.9um
+box -19.77um 21.14um -19.51um 21.4um
 paint via1
-box -19.8um 25.7um -19.48um 26.14um
+box -19.8um 27.7um -19.48um 28.14um
 paint m1
-box -19.86um 25.76um -19.42um 26.08um
+box -19.86um 27.76um -19.42um 28.08um
 paint m2
-box -19.77um 25.79um -19.51um 26.05um
+box -19.77um 27.79um -19.51um 28.05um
 paint via1
-box -19.8um 37.37um -19.48um 37.81um
+box -19.8um 39.41um -19.48um 39.85um
 paint m1
-box -19.86um 37.43um -19.42um 37.75um
+box -19.86um 39.47um -19.42um 39.79um
 paint m2
-box -19.77um 37.46um -19.51um 37.72um
+box -19.77um 39.5um -19.51um 39.76um
 paint via1
-box -19.8um 40.2um -19.48um 40.64um
+box -19.8um 42.24um -19.48um 42.68um
 paint m1
-box -19.86um 40.26um -19.42um 40.58um
+box -19.86um 42.3um -19.42um 42.62um
 paint m2
-box -19.77um 40.29um -19.51um 40.55um
+box -19.77um 42.33um -19.51um 42.59um
 paint via1
-box -19.8um 72.39um -19.48um 72.83um
+box -19.8um 76.93um -19.48um 77.37um
 paint m1
-box -19.86um 72.45um -19.42um 72.77um
+box -19.86um 76.99um -19.42um 77.31um
 paint m2
-box -19.77um 72.48um -19.51um 72.74um
+box -19.77um 77.02um -19.51um 77.28um
 paint via1
-box -19.8um 77.1um -19.48um 77.54um
+box -19.8um 82.14um -19.48um 82.58um
 paint m1
-box -19.86um 77.16um -19.42um 77.48um
+box -19.86um 82.2um -19.42um 82.52um
 paint m2
-box -19.77um 77.19um -19.51um 77.45um
+box -19.77um 82.23um -19.51um 82.49um
 paint via1
-box -19.8um 88.77um -19.48um 89.21um
+box -19.8um 93.85um -19.48um 94.29um
 paint m1
-box -19.86um 88.83um -19.42um 89.15um
+box -19.86um 93.91um -19.42um 94.23um
 paint m2
-box -19.77um 88.86um -19.51um 89.12um
+box -19.77um 93.94um -19.51um 94.2um
 paint via1
-box -19.8um 91.6um -19.48um 92.04um
+box -19.8um 96.68um -19.48um 97.12um
 paint m1
-box -19.86um 91.66um -19.42um 91.98um
+box -19.86um 96.74um -19.42um 97.06um
 paint m2
-box -19.77um 91.69um -19.51um 91.95um
+box -19.77um 96.77um -19.51um 97.03um
 paint via1
-box -19.8um 97.75um -19.48um 98.19um
+box -19.8um 103.33um -19.48um 103.77um
 paint m1
-box -19.86um 97.81um -19.42um 98.13um
+box -19.86um 103.39um -19.42um 103.71um
 paint m2
-box -19.77um 97.84um -19.51um 98.1um
+box -19.77um 103.42um -19.51um 103.68um
 paint via1
-box -19.8um 103.9um -19.48um 104.34um
+box -19.8um 109.98um -19.48um 110.42um
 paint m1
-box -19.86um 103.96um -19.42um 104.28um
+box -19.86um 110.04um -19.42um 110.36um
 paint m2
-box -19.77um 103.99um -19.51um 104.25um
+box -19.77um 110.07um -19.51um 110.33um
 paint via1
-box -19.8um 110.05um -19.48um 110.49um
+box -19.8um 116.63um -19.48um 117.07um
 paint m1
-box -19.86um 110.11um -19.42um 110.43um
+box -19.86um 116.69um -19.42um 117.01um
 paint m2
-box -19.77um 110.14um -19.51um 110.4um
+box -19.77um 116.72um -19.51um 116.98um
 paint via1
-box -19.8um 131.66um -19.48um 132.1um
+box -19.8um 138.74um -19.48um 139.18um
 paint m1
-box -19.86um 131.72um -19.42um 132.04um
+box -19.86um 138.8um -19.42um 139.12um
 paint m2
-box -19.77um 131.75um -19.51um 132.01um
+box -19.77um 138.83um -19.51um 139.09um
 paint via1
-box -19.8um 153.98um -19.48um 154.42um
+box -19.8um 161.56um -19.48um 162um
 paint m1
-box -19.86um 154.04um -19.42um 154.36um
+box -19.86um 161.62um -19.42um 161.94um
 paint m2
-box -19.77um 154.07um -19.51um 154.33um
+box -19.77um 161.65um -19.51um 161.91um
 paint via1
-box -19.8um 157.65um -19.48um 158.09um
+box -19.8um 165.23um -19.48um 165.67um
 paint m1
-box -19.86um 157.71um -19.42um 158.03um
+box -19.86um 165.29um -19.42um 165.61um
 paint m2
-box -19.77um 157.74um -19.51um 158um
+box -19.77um 165.32um -19.51um 165.58um
 paint via1
-box -19.8um 162.28um -19.48um 162.72um
+box -19.8um 169.86um -19.48um 170.3um
 paint m1
-box -19.86um 162.34um -19.42um 162.66um
+box -19.86um 169.92um -19.42um 170.24um
 paint m2
-box -19.77um 162.37um -19.51um 162.63um
+box -19.77um 169.95um -19.51um 170.21um
 paint via1
-box -19.8um 174.43um -19.48um 174.87um
+box -19.8um 185.68um -19.48um 186.12um
 paint m1
-box -19.86um 174.49um -19.42um 174.81um
+box -19.86um 185.74um -19.42um 186.06um
 paint m2
-box -19.77um 174.52um -19.51um 174.78um
+box -19.77um 185.77um -19.51um 186.03um
 paint via1
-box -19.8um 186.36um -19.48um 186.8um
+box -19.8um 197.61um -19.48um 198.05um
 paint m1
-box -19.86um 186.42um -19.42um 186.74um
+box -19.86um 197.67um -19.42um 197.99um
 paint m2
-box -19.77um 186.45um -19.51um 186.71um
+box -19.77um 197.7um -19.51um 197.96um
 paint via1
 box -19.8um 0.78um -19.48um 1.22um
 paint m1
@@ -11407,83 +12037,83 @@ box -19.86um 0.84um -19.42um 1.16um
 paint m2
 box -19.77um 0.87um -19.51um 1.13um
 paint via1
-box -19.8um 139.22um -19.48um 139.66um
+box -19.8um 146.8um -19.48um 147.24um
 paint m1
-box -19.86um 139.28um -19.42um 139.6um
+box -19.86um 146.86um -19.42um 147.18um
 paint m2
-box -19.77um 139.31um -19.51um 139.57um
+box -19.77um 146.89um -19.51um 147.15um
 paint via1
-box -19.8um 0.78um -19.48um 186.8um
+box -19.8um 0.78um -19.48um 198.05um
 paint m1
-box -20.26um 47.79um -19.94um 48.23um
+box -20.26um 50.33um -19.94um 50.77um
 paint m1
-box -20.32um 47.85um -19.88um 48.17um
+box -20.32um 50.39um -19.88um 50.71um
 paint m2
-box -20.23um 47.88um -19.97um 48.14um
+box -20.23um 50.42um -19.97um 50.68um
 paint via1
-box -20.26um 53.46um -19.94um 53.9um
+box -20.26um 56.5um -19.94um 56.94um
 paint m1
-box -20.32um 53.52um -19.88um 53.84um
+box -20.32um 56.56um -19.88um 56.88um
 paint m2
-box -20.23um 53.55um -19.97um 53.81um
+box -20.23um 56.59um -19.97um 56.85um
 paint via1
-box -20.26um 65.76um -19.94um 66.2um
+box -20.26um 69.8um -19.94um 70.24um
 paint m1
-box -20.32um 65.82um -19.88um 66.14um
+box -20.32um 69.86um -19.88um 70.18um
 paint m2
-box -20.23um 65.85um -19.97um 66.11um
+box -20.23um 69.89um -19.97um 70.15um
 paint via1
-box -20.26um 72.87um -19.94um 73.31um
+box -20.26um 77.41um -19.94um 77.85um
 paint m1
-box -20.32um 72.93um -19.88um 73.25um
+box -20.32um 77.47um -19.88um 77.79um
 paint m2
-box -20.23um 72.96um -19.97um 73.22um
+box -20.23um 77.5um -19.97um 77.76um
 paint via1
-box -20.26um 47.79um -19.94um 73.31um
+box -20.26um 50.33um -19.94um 77.85um
 paint m1
 
 # ports
-box -20.32um 142.16um -19.18um 142.48um
+box -20.32um 149.74um -19.18um 150.06um
 paint m2
-box -20.32um 142.16um -19.92um 142.48um
+box -20.32um 149.74um -19.92um 150.06um
 label TRIM5 c metal2
 port make
-box -20.32um 141.68um -18.72um 142um
+box -20.32um 149.26um -18.72um 149.58um
 paint m2
-box -20.32um 141.68um -19.92um 142um
+box -20.32um 149.26um -19.92um 149.58um
 label TRIM4 c metal2
 port make
-box -20.32um 141.2um -18.26um 141.52um
+box -20.32um 148.78um -18.26um 149.1um
 paint m2
-box -20.32um 141.2um -19.92um 141.52um
+box -20.32um 148.78um -19.92um 149.1um
 label TRIM3 c metal2
 port make
-box -20.32um 140.72um -17.8um 141.04um
+box -20.32um 148.3um -17.8um 148.62um
 paint m2
-box -20.32um 140.72um -19.92um 141.04um
+box -20.32um 148.3um -19.92um 148.62um
 label TRIM2 c metal2
 port make
-box -20.32um 140.24um -17.34um 140.56um
+box -20.32um 147.82um -17.34um 148.14um
 paint m2
-box -20.32um 140.24um -19.92um 140.56um
+box -20.32um 147.82um -19.92um 148.14um
 label TRIM1 c metal2
 port make
-box -20.32um 139.76um -16.88um 140.08um
+box -20.32um 147.34um -16.88um 147.66um
 paint m2
-box -20.32um 139.76um -19.92um 140.08um
+box -20.32um 147.34um -19.92um 147.66um
 label TRIM0 c metal2
 port make
-box -20.32um 139.28um -19.64um 139.6um
+box -20.32um 146.86um -19.64um 147.18um
 paint m2
-box -20.32um 139.28um -19.92um 139.6um
+box -20.32um 146.86um -19.92um 147.18um
 label VREF c metal2
 port make
-box 0.6um 189.66um 1.6um 190.86um
+box 0.6um 200.91um 1.6um 202.11um
 paint m1
-box 0.6um 190.46um 1.6um 190.86um
+box 0.6um 201.71um 1.6um 202.11um
 label VDD c metal1
 port make
-box 171.2um 190.46um 172.2um 190.86um
+box 170.4um 201.71um 171.4um 202.11um
 label VSS c metal2
 port make
 

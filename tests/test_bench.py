@@ -300,12 +300,13 @@ def test_dc_on_the_schematic(monkeypatch, capsys, tmp_path):
     # difference can fall just below zero
     assert -0.05 < printed["startup_idd_na"] < 1.0
 
-    # MP2 by hand at 1.2 V: V_SD = 1.2 V - V(GP), W/L = w / (N l), I_SQ between the fit's points
+    # MP2 by hand at 1.2 V: V_SD = 1.2 V - V(GP), W/L = w / (N l), I_SQ between
+    # the fit's points on a log scale, as I_SQ grows about exponentially with T
     unit = design.load(DESIGN)["pmos_unit"]
     first = f"@m.x1.xmp2_1_1.m{PMOS}[id]"
     low = operating_point(tmp_path, "low", cells.read_text(), 1.2, ["v(x1.gp)", first])
     points = tomllib.loads((ROOT / "runs" / "fit" / "pfet_01v8_lvt-tt.toml").read_text())["point"]
-    isq = np.interp(27.0, [point["temp"] for point in points], [point["isq"] for point in points])
+    isq = math.exp(np.interp(27.0, [point["temp"] for point in points], [math.log(point["isq"]) for point in points]))
     level = abs(low[first]) / (isq * unit["w"] / (unit["series"] * unit["l"]))
     vsat = 8.617333e-5 * 300.15 * (3 + math.sqrt(1 + level))
     assert least["MP2"] == pytest.approx((1.2 - low["v(x1.gp)"] - vsat) * 1e3, abs=0.05)

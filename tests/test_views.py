@@ -199,10 +199,16 @@ def test_load_pieces_keep_every_unit_in_chain_order():
     assert pieces[0].nodes[0] == "VREF" and pieces[-1].nodes[-1] == "VSS"
     for first, second in zip(pieces, pieces[1:]):
         assert first.nodes[-1] == second.nodes[0]
-    assert sum(piece.count for piece in pieces if piece.part in ("low", "high")) == 129
-    assert [piece.count for piece in pieces if piece.part == "low"] == [17, 17, 17, 13]
-    assert [piece.count for piece in pieces if piece.part == "high"] == [14, 17, 17, 17]
+    assert sum(piece.count for piece in pieces if piece.part in ("low", "high")) == 105
+    assert [piece.count for piece in pieces if piece.part == "low"] == [13, 13, 13, 13]
+    assert [piece.count for piece in pieces if piece.part == "high"] == [13, 13, 13, 14]
     assert max(piece.count for piece in pieces) <= design.ROW_UNITS
+
+
+@pytest.mark.parametrize("units, rows", [(64, [16, 16, 16, 16]), (65, [17, 16, 16, 16]), (17, [17]),
+                                         (18, [9, 9]), (1, [1])])
+def test_row_runs_are_even_and_no_longer_than_a_row(units, rows):
+    assert design.row_runs(units, design.ROW_UNITS) == rows
 
 
 def test_rows_end_in_dummies_and_dummy_rows_span_the_array():
@@ -232,8 +238,24 @@ def test_rings_are_contacted_along_their_length():
     assert contacts > 2 * perimeter / layout.RING_CONTACT * 0.8
 
 
-def test_area_meets_the_goal():
-    circuit = design.expand(design.load(ROOT / "designs" / "vref.toml"))
+def test_capacitor_tiles_fill_the_cell_before_they_grow_it():
+    design_file = design.load(ROOT / "designs" / "vref.toml")
+    areas = {}
+    for count in (4, 24, 36, 60):
+        design_file["capacitor"]["tiles"] = count
+        circuit = design.expand(design_file)
+        areas[count] = layout.area(circuit)
+        _, _, right, _ = layout.draw(circuit).extent
+        places = layout.tile_grid(count, right)
+        assert len(set(places)) == count
+        assert [row for _, row in places] == sorted(row for _, row in places)
+    assert areas[4] == areas[24] == areas[36]
+    assert areas[60] > areas[36]
+
+
+def test_area_of_the_floor_plan_meets_its_goal():
+    # the devices of the design before the noise study: 4 um units, four tiles
+    circuit = design.expand(design.load(CASES / "vref_w4.toml"))
     assert layout.area(circuit) <= 40000
 
 

@@ -48,11 +48,6 @@ def test_model_check(levels, corner):
     size.agreement(level["eq11"], level["unit"], TOLERANCE, f"model check at {corner}")
 
 
-# Listed miss (signoff/pending, unbuilt:flow:zero_tc_check): on the core with
-# M1c stacked on M1 the prediction lies 16 to 21 % above the chain's zero-TC
-# level at 27 C at the five corners, outside the 15 % bound.
-@pytest.mark.xfail(strict=True, raises=size.SizeError,
-                   reason="listed miss: circuit prediction 16 to 21 % above the swept level on this core")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_circuit_check(levels, corner):
     level = levels[corner]

@@ -81,6 +81,15 @@ def gradient(args):
     return 0
 
 
+def optimize(args):
+    from . import optimize as optimizer
+    if args.check is not None:
+        return optimizer.check(args.check)
+    command = f"wakref optimize --sampler {args.sampler}" + "".join(
+        f" --{key} {value}" for key, value in (("trials", args.trials), ("workers", args.workers)) if value)
+    return optimizer.optimize(args.sampler, args.trials, args.workers, command)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -125,6 +134,13 @@ def main(argv=None):
     step.add_argument("--report", help="default runs/gradient/LABEL.md")
     step.add_argument("--workers", type=int, default=2)
     step.set_defaults(run=gradient)
+
+    step = commands.add_parser("optimize", help="Optuna study of unit width and MIM tiles against noise")
+    step.add_argument("--sampler", choices=("nsga", "random"), default="nsga")
+    step.add_argument("--trials", type=int, help="default: the count of designs/optimize.toml")
+    step.add_argument("--workers", type=int, default=1)
+    step.add_argument("--check", type=int, metavar="K", help="run the first K trials again against runs/optimize")
+    step.set_defaults(run=optimize)
 
     args = parser.parse_args(argv)
     try:

@@ -210,16 +210,16 @@ class Piece:
 
 
 def row_runs(units, row_units):
-    """Full rows of row_units, then what is left."""
-    runs = [row_units] * (units // row_units)
-    return runs + [units % row_units] if units % row_units else runs
+    """As few rows of at most row_units as hold units, as even as can be, the longer ones first."""
+    rows = -(-units // row_units)
+    return [units // rows + (1 if index < units % rows else 0) for index in range(rows)]
 
 
 def load_pieces(design, row_units=ROW_UNITS):
     """Islands of the load chain in chain order, from VREF down to VSS.
 
     The fixed part is halved, one half below the core and one above, with the
-    shorter row of each half next to the core. Each segment of two units or
+    shorter rows of each half next to the core. Each segment of two units or
     more is halved the same way, so that a linear gradient leaves the centroid
     of the segment, and with it the trim step, where it is for the whole chain."""
     fixed, segments = design["load"]["fixed"], design["load"]["segments"]

@@ -43,7 +43,9 @@ RING_GAP     = 0.50    # ring to the first tap strip
 RING_CONTACT = 2.00    # mcon pitch along a ring
 WELL_EDGE    = 0.60    # n-well past the n+ ring
 REGION_GAP   = 3.00    # p+ ring to n-well
-MIM_PITCH    = 24.0    # capacitor tiles
+MIM_PITCH    = 24.0    # capacitor tiles along a row
+MIM_ROW      = 24.4    # rows of capacitor tiles
+MIM_EDGE     = 21.6    # tile origin to the bottom-plate strap
 VSS_STRAP    = 1.00    # metal2 from the substrate ring to the top edge
 
 TYPES = {
@@ -726,34 +728,14 @@ def draw(circuit):
     # capacitor tiles over the NMOS array; the top plate leaves on metal4 to
     # the VREF spine, the bottom plate drops onto the substrate ring
     drawing.comment("output capacitor")
-    cap_y = n_box[1] + nm(8.0)
-    top_bar = cap_y + nm(20.4) + nm(1.0)
-    bottom_bar = cap_y - nm(1.0)
-    strap_vref = left - nm(1.0)
-    ring_y = n_box[1] + nm(RING) // 2
-    low_vref = nrows[0].y + nm(1.0)
-    last = 0
-    for index, tile in enumerate(circuit.capacitors):
-        x = nm(4.0) + index * nm(MIM_PITCH)
-        last = x
-        drawing.lines.append(f"box {x / 1000:g}um {cap_y / 1000:g}um {x / 1000:g}um {cap_y / 1000:g}um")
-        drawing.lines.append(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {tile.name.lower()} "
-                             f"w {tile.w:g} l {tile.l:g}")
-        drawing.box("m4", x + nm(5), cap_y + nm(19), x + nm(15), top_bar + nm(0.6))
-        drawing.box("m4", x + nm(21.36), bottom_bar - nm(0.6), x + nm(21.84), cap_y + nm(0.1))
-    drawing.box("m4", strap_vref - nm(0.5), top_bar, last + nm(15), top_bar + nm(0.6))
-    drawing.box("m4", x0 + nm(4.0), bottom_bar - nm(0.6), last + nm(21.84), bottom_bar)
-    drawing.box("m4", strap_vref - nm(0.5), low_vref - nm(0.5), strap_vref + nm(0.5), top_bar + nm(0.6))
-    stack(drawing, strap_vref, low_vref)
-    drop = last + nm(21.6)
-    drawing.box("m4", drop - nm(0.5), ring_y - nm(0.5), drop + nm(0.5), bottom_bar)
-    stack(drawing, drop, ring_y)
-    via(drawing, drop, ring_y)
+    strap_vref, low_vref = left - nm(1.0), nrows[0].y + nm(1.0)
+    tiles(drawing, circuit.capacitors, n_box, left, right, low_vref)
 
     # supplies at the top edge: the well ring, and metal2 up from the substrate ring
     drawing.comment("substrate strap")
     strap_x = right - nm(RING) // 2
-    drawing.box("m2", strap_x - nm(VSS_STRAP) // 2, n_box[1], strap_x + nm(VSS_STRAP) // 2, well[3])
+    drawing.box("m2", strap_x - nm(VSS_STRAP) // 2, n_box[1], strap_x + nm(VSS_STRAP) // 2,
+                max(well[3], drawing.extent[3]))
     for index in range(4):
         via(drawing, strap_x, n_box[1] + nm(RING) // 2 + index * (n_box[3] - n_box[1] - nm(RING)) // 3)
 
@@ -786,6 +768,52 @@ def draw(circuit):
     drawing.label("VSS", "metal2", strap_x - nm(VSS_STRAP) // 2, edge[3] - nm(0.4),
                   strap_x + nm(VSS_STRAP) // 2, edge[3])
     return drawing
+
+
+def tile_grid(count, right):
+    """Column and row of each capacitor tile, rows filled from the bottom of the NMOS array up.
+
+    The bottom-plate strap of the last column keeps 2 um from the right ring."""
+    columns = max(1, (right - nm(2.0) - nm(4.0) - nm(MIM_EDGE)) // nm(MIM_PITCH) + 1)
+    return [(index % columns, index // columns) for index in range(count)]
+
+
+def tiles(drawing, capacitors, n_box, left, right, low_vref):
+    """MIM tiles in rows over the NMOS array, then over the PMOS array and above it.
+
+    Each row has a metal4 bar on its top plates and one on its bottom plates.
+    The top-plate bars meet a metal4 strap at the left, which drops to the
+    VREF spine; the bottom-plate bars meet one at the right, which drops onto
+    the substrate ring."""
+    if not capacitors:
+        return
+    places = tile_grid(len(capacitors), right)
+    columns = max(column for column, _ in places) + 1
+    rows = max(row for _, row in places) + 1
+    base = n_box[1] + nm(8.0)
+    strap_vref = left - nm(1.0)
+    strap_vss = nm(4.0) + (columns - 1) * nm(MIM_PITCH) + nm(MIM_EDGE)
+    ring_y = n_box[1] + nm(RING) // 2
+    for tile, (column, row) in zip(capacitors, places):
+        x, y = nm(4.0) + column * nm(MIM_PITCH), base + row * nm(MIM_ROW)
+        drawing.lines.append(f"box {x / 1000:g}um {y / 1000:g}um {x / 1000:g}um {y / 1000:g}um")
+        drawing.lines.append(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {tile.name.lower()} "
+                             f"w {tile.w:g} l {tile.l:g}")
+        top_bar, bottom_bar = y + nm(21.4), y - nm(1.0)
+        drawing.box("m4", x + nm(5), y + nm(19), x + nm(15), top_bar + nm(0.6))
+        drawing.box("m4", x + nm(21.36), bottom_bar - nm(0.6), x + nm(21.84), y + nm(0.1))
+    for row in range(rows):
+        y = base + row * nm(MIM_ROW)
+        last = nm(4.0) + (max(column for column, line in places if line == row)) * nm(MIM_PITCH)
+        top_bar, bottom_bar = y + nm(21.4), y - nm(1.0)
+        drawing.box("m4", strap_vref - nm(0.5), top_bar, last + nm(15), top_bar + nm(0.6))
+        drawing.box("m4", nm(4.0), bottom_bar - nm(0.6), strap_vss + nm(0.5), bottom_bar)
+    top = base + (rows - 1) * nm(MIM_ROW)
+    drawing.box("m4", strap_vref - nm(0.5), low_vref - nm(0.5), strap_vref + nm(0.5), top + nm(22.0))
+    stack(drawing, strap_vref, low_vref)
+    drawing.box("m4", strap_vss - nm(0.5), ring_y - nm(0.5), strap_vss + nm(0.5), top - nm(1.0))
+    stack(drawing, strap_vss, ring_y)
+    via(drawing, strap_vss, ring_y)
 
 
 def stack(drawing, x, y):

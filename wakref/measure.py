@@ -18,6 +18,7 @@
 #            noise_trim.txt                              frequency   onoise_spectrum
 #   startup  startup_fast.txt  _slow.txt  _zero.txt      time        vref
 #            startup_final.txt  startup_ramps.txt        fast slow zero, one value each
+#   startup_zero  as startup, the zero case alone
 #
 # startup_final.txt holds the final DC VREF of each case, startup_ramps.txt the
 # time at which VDD reaches its corner value. Both may be one wrdata row (any
@@ -488,23 +489,29 @@ def bench_noise(folder):
     return {"vn_uvrms": noise * 1e6, "noise_code": code}
 
 
-def bench_startup(folder):
-    finals = read_values(folder / "startup_final.txt", STARTUPS)
-    ramps = read_values(folder / "startup_ramps.txt", STARTUPS)
+def bench_startup(folder, cases=STARTUPS):
+    finals = read_values(folder / "startup_final.txt", cases)
+    ramps = read_values(folder / "startup_ramps.txt", cases)
     times = {}
-    for case in STARTUPS:
+    for case in cases:
         table = read_table(folder / f"startup_{case}.txt", ("time", "vref"))
         seconds = settle_time(table["time"], table["vref"], finals[case], ramps[case])
         times[case] = NEVER_MS if math.isinf(seconds) else min(seconds * 1e3, NEVER_MS)
-    return {"t_settle_ms": worst(times.values()), **{f"t_{case}_ms": times[case] for case in STARTUPS}}
+    return {"t_settle_ms": worst(times.values()), **{f"t_{case}_ms": times[case] for case in cases}}
+
+
+def bench_startup_zero(folder):
+    """The zero-current case alone, for decks that run only the first transient of startup.sp."""
+    return bench_startup(folder, ("zero",))
 
 
 BENCHES = {
-    "line":    bench_line,
-    "tc":      bench_tc,
-    "tcscan":  bench_tcscan,
-    "noise":   bench_noise,
-    "startup": bench_startup,
+    "line":         bench_line,
+    "tc":           bench_tc,
+    "tcscan":       bench_tcscan,
+    "noise":        bench_noise,
+    "startup":      bench_startup,
+    "startup_zero": bench_startup_zero,
 }
 
 

@@ -20,7 +20,7 @@ foreach level 0 1.5
   alter vtrim dc=$level
   op
   let iv  = @m.x1.xmv1_1.msky130_fd_pr__nfet_01v8_lvt[id]
-  let i1  = @m.x1.xm1_1_1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.x1.xm1_1_2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i1  = @m.x1.xm1_1_1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.x1.xm1_2_1.msky130_fd_pr__nfet_01v8_lvt[id]
   let idd = -i(vsupply)
   echo "trim $level vref $&v(vref) iv $&iv i1 $&i1 idd $&idd x $&v(x1.x)"
 end

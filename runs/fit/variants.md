@@ -9,18 +9,18 @@ fitted points.
 
 | extraction | corner | I_SQ (nA) | n | k_VT (mV) | equation (11) | swept | ratio |
 |---|---|---|---|---|---|---|---|
-| full curve at V_DS = 1 V, levels 0.01 to 20 | tt | 207.3 | 1.389 | -138.3 | 19.93 | 25.05 | 0.796 |
-| full curve at V_DS = 1 V, levels 0.01 to 20 | ss | 205.1 | 1.390 | -138.4 | 19.93 | 25.12 | 0.793 |
-| full curve at V_DS = 1 V, levels 0.01 to 20 | ff | 209.6 | 1.389 | -139.1 | 20.11 | 25.43 | 0.791 |
-| full curve at V_DS = 1 V, levels 0.01 to 20 | sf | 206.6 | 1.387 | -136.9 | 19.71 | 24.41 | 0.807 |
-| full curve at V_DS = 1 V, levels 0.01 to 20 | fs | 205.0 | 1.387 | -137.4 | 19.80 | 24.68 | 0.802 |
-| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | tt | 103.6 | 1.182 | -125.8 | 21.89 | 23.05 | 0.950 |
-| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | ss | 102.4 | 1.183 | -126.3 | 22.00 | 23.20 | 0.948 |
-| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | ff | 104.8 | 1.182 | -125.1 | 21.74 | 22.85 | 0.951 |
-| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | sf | 103.9 | 1.183 | -124.6 | 21.58 | 22.74 | 0.949 |
-| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | fs | 103.3 | 1.182 | -126.6 | 22.12 | 23.25 | 0.951 |
-| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | tt | 103.6 | 1.089 | -125.8 | 24.66 | 23.05 | 1.070 |
-| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | ss | 102.4 | 1.089 | -126.3 | 24.81 | 23.20 | 1.070 |
-| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | ff | 104.8 | 1.089 | -125.1 | 24.45 | 22.85 | 1.070 |
-| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | sf | 103.9 | 1.090 | -124.6 | 24.30 | 22.74 | 1.069 |
-| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | fs | 103.3 | 1.088 | -126.6 | 24.94 | 23.25 | 1.072 |
+| full curve at V_DS = 1 V, levels 0.01 to 20 | tt | 202.7 | 1.383 | -139.6 | 20.30 | 25.23 | 0.805 |
+| full curve at V_DS = 1 V, levels 0.01 to 20 | ss | 198.4 | 1.381 | -141.3 | 20.71 | 26.13 | 0.793 |
+| full curve at V_DS = 1 V, levels 0.01 to 20 | ff | 206.4 | 1.385 | -143.9 | 21.16 | 26.92 | 0.786 |
+| full curve at V_DS = 1 V, levels 0.01 to 20 | sf | 202.8 | 1.383 | -142.4 | 20.91 | 26.49 | 0.789 |
+| full curve at V_DS = 1 V, levels 0.01 to 20 | fs | 202.0 | 1.383 | -141.8 | 20.77 | 25.99 | 0.799 |
+| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | tt | 101.0 | 1.172 | -127.0 | 22.47 | 23.17 | 0.970 |
+| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | ss | 99.9 | 1.172 | -127.5 | 22.59 | 23.32 | 0.969 |
+| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | ff | 102.1 | 1.172 | -126.3 | 22.30 | 22.98 | 0.970 |
+| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | sf | 101.2 | 1.173 | -125.8 | 22.15 | 22.86 | 0.969 |
+| 0.531 point at V_DS = U_T/2, n of the weak-inversion slope | fs | 100.7 | 1.171 | -127.8 | 22.70 | 23.39 | 0.970 |
+| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | tt | 101.0 | 1.085 | -127.0 | 25.15 | 23.17 | 1.085 |
+| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | ss | 99.9 | 1.085 | -127.5 | 25.27 | 23.32 | 1.084 |
+| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | ff | 102.1 | 1.086 | -126.3 | 24.93 | 22.98 | 1.085 |
+| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | sf | 101.2 | 1.086 | -125.8 | 24.76 | 22.86 | 1.083 |
+| 0.531 point at V_DS = U_T/2, n from the diode sweep (the tool's) | fs | 100.7 | 1.085 | -127.8 | 25.39 | 23.39 | 1.086 |

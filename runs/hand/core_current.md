@@ -3,13 +3,13 @@
 # Core current at tt
 
 Written by `python3 runs/hand/core_current.py` from `runs/fit/nfet_01v8_lvt-tt.toml` and
-`designs/vref.toml` (M1 to M4 of 2P, 16P, 20S, 33S). The predicted
+`designs/vref.toml` (M1 to M4 of 2P, 16P, 20S, 30S). The predicted
 branch current is y S_U I_SQ(T), with y from equations (14) and (17), and again with the DIBL term of
 the circuit prediction (`doc/sizing.rst`, Section 3). The simulated current is that of M1 in the
 netlist at tt, 1.5 V and code 0.
 
 | temperature (C) | I_SQ (nA) | predicted, (14) and (17) (nA) | predicted with DIBL (nA) | simulated (nA) | simulated over predicted with DIBL |
 |---|---|---|---|---|---|
-| -20 | 77.0 | 2.028 | 1.969 | 1.539 | 0.782 |
-| 27 | 103.6 | 2.731 | 2.655 | 2.244 | 0.845 |
-| 80 | 129.7 | 3.417 | 3.327 | 2.917 | 0.877 |
+| -20 | 74.7 | 2.865 | 2.786 | 2.636 | 0.946 |
+| 27 | 101.0 | 3.873 | 3.774 | 3.636 | 0.963 |
+| 80 | 126.7 | 4.858 | 4.740 | 4.578 | 0.966 |

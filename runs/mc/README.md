@@ -6,27 +6,27 @@ Written by `python3 runs/mc/mc.py`, which ran `signoff sim signoff/wakref.toml t
 Every sample is trimmed by the tc bench's own equation (32). Per-sample figures are in `samples.csv`.
 
 - samples: 200, seeds 24120001 to 24120200
-- nominal corner without mismatch: tc_ppm=26.133, trim_code=29, vhat0_mv=529.9
-- code: mean 29.5, standard deviation 9.27, from 0 to 48
-- samples clamped at code 0 or 63: 1 (seed 24120156 at code 0)
-- trimmed TC: median 27.3 ppm/C, worst 49.0 ppm/C (seed 24120156, code 0)
+- nominal corner without mismatch: tc_ppm=21.107, trim_code=30, vhat0_mv=543.59
+- code: mean 31.4, standard deviation 8.17, from 9 to 51
+- samples clamped at code 0 or 63: 0
+- trimmed TC: median 24.5 ppm/C, worst 31.5 ppm/C (seed 24120020, code 51)
 - samples over 50 ppm/C: 0
 
 Histogram of the code, four codes a bar:
 
-     0- 3 | # 1
-     4- 7 | ## 2
-     8-11 | #### 4
-    12-15 | ###### 6
-    16-19 | ############ 12
-    20-23 | ########################## 26
-    24-27 | ############################ 28
-    28-31 | ################################# 33
-    32-35 | ################################ 32
-    36-39 | ########################### 27
-    40-43 | ################# 17
-    44-47 | ########## 10
-    48-51 | ## 2
+     0- 3 |  0
+     4- 7 |  0
+     8-11 | ### 3
+    12-15 | ##### 5
+    16-19 | ######## 8
+    20-23 | #################### 20
+    24-27 | ########################## 26
+    28-31 | ############################### 31
+    32-35 | ############################################# 45
+    36-39 | ############################# 29
+    40-43 | ######################## 24
+    44-47 | ##### 5
+    48-51 | #### 4
     52-55 |  0
     56-59 |  0
     60-63 |  0

@@ -6,30 +6,30 @@ Written by `wakref size` from `designs/vref_spec.toml` and the fits in `runs/fit
 
 | figure | value |
 |---|---|
-| zero-TC levels by equation (11) | tt 24.66, ss 24.81, ff 24.45, sf 24.30, fs 24.94 |
-| zero-TC levels predicted for the drawn core | tt 17.99, ss 18.11, ff 17.83, sf 17.71, fs 18.19 |
-| wide sweep at tt and the scale it gives the prediction | 17.61, 0.979 |
-| zero-TC levels swept, round 1 | tt 17.60, ss 17.58, ff 17.54, sf 17.88, fs 16.98 |
-| zero-TC levels swept, round 2 | tt 17.84, ss 17.82, ff 17.78, sf 18.07, fs 17.26 |
-| zero-TC levels swept, round 3 | tt 18.15, ss 18.13, ff 18.11, sf 18.36, fs 17.63 |
-| zero-TC levels swept, round 4 | tt 18.14, ss 18.12, ff 18.09, sf 18.35, fs 17.61 |
+| zero-TC levels by equation (11) | tt 25.15, ss 25.27, ff 24.93, sf 24.76, fs 25.39 |
+| zero-TC levels predicted for the drawn core | tt 18.28, ss 18.40, ff 18.14, sf 17.95, fs 18.49 |
+| wide sweep at tt and the scale it gives the prediction | 17.85, 0.977 |
+| zero-TC levels swept, round 1 | tt 17.58, ss 17.56, ff 17.53, sf 17.85, fs 16.99 |
+| zero-TC levels swept, round 2 | tt 17.85, ss 17.83, ff 17.81, sf 18.09, fs 17.31 |
+| zero-TC levels swept, round 3 | tt 19.86, ss 19.82, ff 19.86, sf 20.05, fs 19.46 |
+| zero-TC levels swept, round 4 | tt 19.83, ss 19.79, ff 19.82, sf 20.01, fs 19.43 |
 | model tolerance of the rounds before the allowance | 15 % |
-| untrimmed slope sigma over mismatch | 12.24 uV/K (40 samples, seed 11) |
-| untrimmed slope at codes 0 and 63 | -57.90, 52.33 uV/K |
-| slope per level, simulated and by equations (24) and (25) | 16.985, 13.903 uV/K |
-| mismatch allowance, 4 sigma | 2.884 |
-| trim range i_FMIN to i_FMAX | 14.561 to 21.405 |
-| step delta i_F | 0.1120 |
-| equation (26) bound and margin | 0.7532, 0.6375 |
-| N_T and fixed units | 192, 129 |
-| M1, M2, M3, M4 | 2P, 16P, 20S, 33S |
-| i_F1, i_F2, i_F3, i_F4 reached | 0.028, 0.0035, 1.12, 4.816 |
-| load level at codes 0 and 63 | 14.447, 21.502 |
-| code of the swept zero-TC level | tt 33.0, ss 32.8, ff 32.6, sf 34.9, fs 28.3 |
-| standard deviation of the code | 6.44 codes, room 5.8 codes either side of 31.5 |
-| branch current at tt, 27 C | 2.731 nA (MISS: under the floor of 4.00 nA) |
-| output current at tt, 27 C | 5.462 nA |
-| output current at ff, 80 C | 6.968 nA |
-| load leakage at ff, 80 C | 35.73 pA |
-| VREF shift by that leakage | 97.60 uV (limit 300 uV) |
-| bias current of equation (30) | 6.829 nA |
+| untrimmed slope sigma over mismatch | 17.19 uV/K (40 samples, seed 11) |
+| untrimmed slope at codes 0 and 63 | -58.03, 51.86 uV/K |
+| slope per level, simulated and by equations (24) and (25) | 16.933, 13.117 uV/K |
+| mismatch allowance, 4 sigma | 4.060 |
+| trim range i_FMIN to i_FMAX | 15.145 to 24.289 |
+| step delta i_F | 0.1449 |
+| equation (26) bound and margin | 0.7748, 0.6321 |
+| N_T and fixed units | 168, 105 |
+| M1, M2, M3, M4 | 2P, 16P, 20S, 30S |
+| i_F1, i_F2, i_F3, i_F4 reached | 0.03622, 0.004528, 1.449, 5.796 |
+| load level at codes 0 and 63 | 15.214, 24.342 |
+| code of the swept zero-TC level | tt 31.8, ss 31.6, ff 31.8, sf 33.1, fs 29.1 |
+| standard deviation of the code | 7.00 codes, room 3.5 codes either side of 31.5 |
+| branch current at tt, 27 C | 3.873 nA |
+| output current at tt, 27 C | 7.746 nA |
+| output current at ff, 80 C | 9.897 nA |
+| load leakage at ff, 80 C | 38.21 pA |
+| VREF shift by that leakage | 93.70 uV (limit 300 uV) |
+| bias current of equation (30) | 6.406 nA |
