@@ -580,8 +580,8 @@ test or run that covers it. The figures are those of this design.
        M_V is halved below and above the core.
      - ``wakref gradient --label new`` (``runs/gradient/new.md``, on this
        design): +0.26 mV along x and −1.06 mV along y at code 0. The trimmed
-       TC still changes by 3.6 to 3.8 ppm/°C, because the trim moves by 2 or
-       3 codes on either floor plan.
+       TC still changes by 3.6 to 3.8 ppm/°C, because the trim moves by 2 to
+       5 codes on either floor plan.
        ``test_segment_halves_sit_about_the_middle_of_the_array``.
    * - Short dummy rows
      - The top and bottom dummy rows were 142 µm long, shorter than the
