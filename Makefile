@@ -121,9 +121,9 @@ antenna: $(GDS) | venv
 # Maintenance
 # ------------------------------------------------------------------------------
 
-# Only the limits are copied. The pending list is narrowed after its first copy.
+# Every locked file but the pending list, which is narrowed after its first copy
 lock:
-	cp -f ../shared/lock/signoff/wakref.limits.toml signoff/
+	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build
