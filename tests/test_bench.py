@@ -179,14 +179,14 @@ def test_margin_just_past_the_saturation_voltage(tmp_path, item, offset):
 
 
 @pytest.mark.parametrize("order", [(0.10, 0.30), (0.30, 0.10)])
-def test_least_margin_in_either_order(tmp_path, order):
+def test_margin_of_each_item_in_either_order(tmp_path, order):
     fit_file(tmp_path)
     fit_file(tmp_path, "pfet_01v8_lvt", isq=10e-9)
     items = [single(), stack()]
     found = bench.margins(items, values(items[0], order[0]) | values(items[1], order[1]), "tt", 27.0, tmp_path)
-    worst = min(found, key=lambda entry: entry[0])
-    assert worst[3] is items[order.index(0.10)]
-    assert worst[0] == pytest.approx(0.10 - worst[2])
+    assert [entry[3] for entry in found] == items
+    for (margin, vds, vsat, _), wanted in zip(found, order):
+        assert vds == pytest.approx(wanted) and margin == pytest.approx(wanted - vsat)
 
 
 @pytest.mark.parametrize("key", ["@m.x1.x33.msky130_fd_pr__pfet_01v8_lvt[id]", "v(vref)"])
@@ -310,3 +310,56 @@ def test_dc_on_the_schematic(monkeypatch, capsys, tmp_path):
     level = abs(low[first]) / (isq * unit["w"] / (unit["series"] * unit["l"]))
     vsat = 8.617333e-5 * 300.15 * (3 + math.sqrt(1 + level))
     assert least["MP2"] == pytest.approx((1.2 - low["v(x1.gp)"] - vsat) * 1e3, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Least margin picked by the dc bench
+# ------------------------------------------------------------------------------
+
+# Every judged device of the extraction sees 0.3 V. Its current is set by its
+# inversion level, so its V_sat is U_T (3 + sqrt(1 + level)).
+HEADROOM_NETS = {"v(vdd)": 1.2, "v(vref)": 0.9, "v(x1.g12)": 0.3, "v(x1.x)": 0.3, "v(x1.d2)": 0.6,
+                 "v(x1.gp)": 0.9, "v(x1.gc)": 0.9, "v(x1.g34)": 0.9}
+
+
+def headroom_values(levels):
+    devices = bench.transistors(bench.lines_of((CASES / "extracted.spice").read_text()))
+    printed = dict(HEADROOM_NETS)
+    for item in bench.judged(devices, bench.startup_devices(devices)):
+        isq = bench.specific_current(item.probe.model, "tt", 27.0, ROOT / "runs" / "fit")
+        current = levels.get(item.probe.name, 1) * isq * item.ratio
+        printed[bench.vector(item.probe)] = -current if item.probe.model == PMOS else current
+    return printed
+
+
+def margin_mv(level):
+    return (0.3 - float(acm.thermal_voltage(27.0)) * (3 + math.sqrt(1 + level))) * 1e3
+
+
+ONLY = {"M1": "X16", "M2C": "X19", "MP1": "X20", "MP2": "X25", "MP3": "X28"}
+
+
+@pytest.mark.parametrize("levels, least", [
+    ({"X16": 48, "X17": 8, "X33": 8}, ONLY | {"M2": "X17", "MPO": "X33"}),
+    ({"X36": 48, "X18": 8}, ONLY | {"M2": "X18", "MPO": "X36"}),
+], ids=["first", "last"])
+def test_dc_prints_the_least_margin_in_either_order(monkeypatch, capsys, tmp_path, levels, least):
+    settings(monkeypatch, tmp_path, CASES / "extracted.spice")
+    printed = headroom_values(levels)
+
+    def simulate(folder, name, text):
+        if name == "dc_headroom":
+            assert all(f"print {key}" in text for key in printed)
+            return printed
+        return {"idd": 40.0, "vout": 560.0} if name == "dc" else {"idd": 39.9, "vout": 560.1}
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert bench.main(["dc"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out if " = " in line)}
+    rows = {line.split()[0]: line.split() for line in out if line.startswith("  ")}
+
+    assert figures["headroom_mv"] == pytest.approx(margin_mv(48), abs=1e-4)
+    assert {role: row[1] for role, row in rows.items()} == least
+    for role, row in rows.items():
+        assert float(row[-1]) == pytest.approx(margin_mv(levels.get(row[1], 1)), abs=1e-3)
