@@ -630,13 +630,19 @@ def plan(label, matching, positions, bench, netlist, inner):
 
 def compare(runs):
     """Change of VREF at codes 0 and 63 by delvto and by gate sources, and whether every pair agrees."""
+    def value(name, figure):
+        try:
+            return runs[name].figures[figure]
+        except KeyError:
+            raise GradientError(f"run {name} has no {figure}") from None
+
     rows, agreed = [], True
-    base = runs["none"].figures
     for axis in DIRECTIONS:
         for code in (0, measure.TOP):
             figure = f"vref{code}_mv"
-            first = (runs[axis].figures[figure] - base[figure]) * 1e-3
-            second = (runs[f"{axis}_series"].figures[figure] - base[figure]) * 1e-3
+            base = value("none", figure)
+            first = (value(axis, figure) - base) * 1e-3
+            second = (value(f"{axis}_series", figure) - base) * 1e-3
             difference = abs(first - second)
             good = difference <= max(AGREEMENT * max(abs(first), abs(second)), FLOOR)
             agreed &= good
