@@ -11,10 +11,11 @@ WAKREF   := $(PYTHON) -m wakref.cli
 PDK_ROOT ?= $(shell python3 -m wakref.kit)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Python 3.11 with venv support; pyenv's versions are found by path, because
-# HOME may be empty
-BASE_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.11*/bin/python3 \
-                 /root/.pyenv/versions/3.11*/bin/python3) $(shell command -v python3.11) python3)
+# Python 3.11 with venv support, found on PATH unless BASE_PYTHON is set. It
+# is looked up once, before PATH below puts the environment's own first.
+ifeq ($(origin BASE_PYTHON), undefined)
+BASE_PYTHON := $(firstword $(shell command -v python3.11) python3)
+endif
 
 DESIGN   := designs/vref.toml
 SOURCES  := $(wildcard wakref/*.py)

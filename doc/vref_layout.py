@@ -6,8 +6,12 @@
 
 import os
 import sys
+from pathlib import Path
 
 import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wakref import kit  # noqa: E402
 
 SIZE = 900
 
@@ -17,13 +21,13 @@ def main():
     png = sys.argv[2] if len(sys.argv) > 2 else "doc/vref_layout.png"
     if not os.path.isfile(gds):
         sys.exit(f"vref_layout: {gds} not found; run 'make views' first")
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if not os.path.isfile(properties):
+    properties = kit.root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not properties.is_file():
         sys.exit(f"vref_layout: layer properties {properties} not found")
 
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    view.load_layer_props(properties)
+    view.load_layer_props(str(properties))
     view.set_config("text-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -5,7 +5,6 @@
 # Run from the repository root after 'wakref fit', which leaves the sweeps of
 # nfet_01v8_lvt at tt in build/fit. Writes runs/fit/window_study.md.
 
-import os
 import subprocess
 import sys
 import tempfile
@@ -96,5 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     main()
