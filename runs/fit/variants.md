@@ -3,7 +3,7 @@
 # Extractions against the swept zero-TC level of one unit
 
 Written by `python3 runs/fit/variants.py` from the fit results in `runs/fit`. Each row compares
-equation (11) with the level at which one 4/8.5 um unit diode, fed by i_F S I_SQ(T) of the same
+equation (11) with the level at which one 4.5/8.5 um unit diode, fed by i_F S I_SQ(T) of the same
 extraction, has zero slope at 27 C. I_SQ and n are taken at 27 C from the quadratic in T of the
 fitted points.
 
