@@ -360,33 +360,3 @@ def test_load_spec_wrong_type(tmp_path, old, new, message):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(SizeError, match=message):
         size.load_spec(path)
-
-
-# ------------------------------------------------------------------------------
-# Slope per level from the simulated slopes at codes 0 and 63
-# ------------------------------------------------------------------------------
-
-def test_simulated_slope_per_level_by_hand():
-    # 63 uV/K more at code 63 over 6.3 levels is 10 uV/K per level
-    assert sizing.simulated_slope_per_level({0: -31.5e-6, 63: 31.5e-6}, 10.0, 16.3) == pytest.approx(10e-6)
-
-
-@pytest.mark.parametrize("slopes", [{0: 1e-6, 63: 1e-6}, {0: 2e-6, 63: 1e-6}])
-def test_simulated_slope_that_does_not_rise_fails(slopes):
-    with pytest.raises(size.SizeError, match="does not rise"):
-        sizing.simulated_slope_per_level(slopes, 10.0, 16.3)
-
-
-def test_simulated_slope_just_rising_passes():
-    assert sizing.simulated_slope_per_level({0: 1e-6, 63: 1e-6 + 1e-12}, 10.0, 16.3) > 0
-
-
-@pytest.mark.parametrize("slopes, low, high", [
-    ({0: -1e-6}, 10.0, 16.3),
-    ({0: "x", 63: 1e-6}, 10.0, 16.3),
-    ({0: -1e-6, 63: 1e-6}, 16.3, 10.0),
-    ({0: -1e-6, 63: 1e-6}, float("nan"), 16.3),
-])
-def test_garbled_slopes_or_levels_fail(slopes, low, high):
-    with pytest.raises(size.SizeError):
-        sizing.simulated_slope_per_level(slopes, low, high)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from wakref import acm, sizesim, sizing
+from wakref import sizesim, sizing
 
 
 def sweep(slopes, currents):
@@ -30,16 +30,61 @@ def test_zero_crossing_missing_fails(slopes):
         sizesim.zero_crossing(sweep(slopes, [1e-9, 2e-9, 3e-9]))
 
 
-def test_slope_per_level_by_hand():
-    # equations (24) and (25): n U_TR / T_R / (2 (sqrt(1 + i) - 1)) at i = 15 and n = 1.4
-    expected = 1.4 * acm.U_TR / acm.T_R / (2 * (math.sqrt(16.0) - 1.0))
-    assert sizing.slope_per_level(15.0, 1.4) == pytest.approx(expected)
-    assert sizing.slope_per_level(24.0, 1.4) < sizing.slope_per_level(15.0, 1.4)
-
-
 def test_fit_value_outside_the_fitted_temperatures_fails():
     fit = {"device": "nfet_01v8_lvt", "corner": "tt",
            "point": [{"temp": -20.0, "isq": 1e-7}, {"temp": 80.0, "isq": 2e-7}]}
     assert sizing.at(fit, "isq", 30.0) == pytest.approx(1.5e-7)
     with pytest.raises(Exception, match="outside the fitted temperatures"):
         sizing.at(fit, "isq", 80.5)
+
+
+# ------------------------------------------------------------------------------
+# Unrounded code of equation (32)
+# ------------------------------------------------------------------------------
+
+TEMPS = np.arange(-20.0, 81.0, 5.0)
+
+
+def lines(slope_low, slope_high, crossing=0.0, at_crossing=0.55):
+    """Straight sweeps at codes 0 and 63 that cross at the given temperature and VREF."""
+    return (at_crossing + slope_low * (TEMPS - crossing), at_crossing + slope_high * (TEMPS - crossing))
+
+
+def test_code_position_by_hand():
+    # the lines cross at 0 C and 0.55 V; at 27 C code 0 lies 27 K x 60 uV/K below, code 63 27 K x 40 uV/K above
+    low, high = lines(-60e-6, 40e-6)
+    vout_min, vout_max = 0.55 - 27 * 60e-6, 0.55 + 27 * 40e-6
+    expected = (0.55 - vout_min) / ((vout_max - vout_min) / 63)
+    assert sizesim.code_positions(TEMPS, low, high)[0] == pytest.approx(expected)
+    assert expected == pytest.approx(63 * 0.6)
+
+
+def test_code_position_is_not_clipped():
+    # both slopes positive puts the crossing below code 0, both negative above code 63
+    assert sizesim.code_positions(TEMPS, *lines(20e-6, 60e-6))[0] == pytest.approx(-31.5)
+    assert sizesim.code_positions(TEMPS, *lines(-60e-6, -20e-6))[0] == pytest.approx(94.5)
+
+
+def test_code_positions_keep_sample_order():
+    first, second = lines(-60e-6, 40e-6), lines(-40e-6, 60e-6)
+    positions = sizesim.code_positions(TEMPS, [first[0], second[0]], [first[1], second[1]])
+    assert positions[0] == pytest.approx(63 * 0.6)
+    assert positions[1] == pytest.approx(63 * 0.4)
+    reversed_order = sizesim.code_positions(TEMPS, [second[0], first[0]], [second[1], first[1]])
+    assert list(reversed_order) == pytest.approx(list(positions[::-1]))
+
+
+@pytest.mark.parametrize("change", ["reversed", "parallel", "nan", "short"])
+def test_garbled_code_sweeps_fail(change):
+    low, high = lines(-60e-6, 40e-6)
+    if change == "reversed":
+        low, high = high, low
+    elif change == "parallel":
+        high = low + 1e-3
+    elif change == "nan":
+        high = high.copy()
+        high[4] = float("nan")
+    else:
+        low, high = low[:-1], high[:-1]
+    with pytest.raises(sizesim.SimError):
+        sizesim.code_positions(TEMPS, low, high)

@@ -386,8 +386,8 @@ def load_spec(path):
         raise SizeError(f"{path}: core needs 1 <= m1 < m2")
     if spec["pmos_unit"]["series"] < 1:
         raise SizeError(f"{path}: pmos_unit.series must be at least 1")
-    if spec["mismatch"]["samples"] < 1:
-        raise SizeError(f"{path}: mismatch.samples must be at least 1")
+    if spec["mismatch"]["samples"] < 2:
+        raise SizeError(f"{path}: mismatch.samples must be at least 2")
     for name, value in (("alpha_t_max", spec["alpha_t_max"]), ("a", spec["a"]),
                         ("core.ratio3", spec["core"]["ratio3"]), ("mismatch.sigmas", spec["mismatch"]["sigmas"]),
                         ("leakage.shift_max", spec["leakage"]["shift_max"]),

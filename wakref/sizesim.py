@@ -2,11 +2,12 @@
 # sizesim.py  ngspice runs behind the sizing of vref
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import tempfile
 
 import numpy as np
 
-from . import WakrefError, kit, netlist, size, spice
+from . import WakrefError, kit, measure, netlist, progress, size, spice
 from . import design as designs
 
 
@@ -55,6 +56,7 @@ def reference_deck(circuit, title, corner, vdd, code, control):
 # The slope at 27 C alone put the zero-TC code about four codes above the
 # code that the bench picks, because VREF is not a parabola in T.
 BOX_TEMPS = tuple(float(temp) for temp in range(-20, 81, 5))
+TOP       = 2 ** designs.BITS - 1
 
 
 def fitted_slopes(table, temps):
@@ -67,36 +69,71 @@ def fitted_slopes(table, temps):
 
 
 # ------------------------------------------------------------------------------
-# Untrimmed slope over mismatch
+# Code of equation (32) over mismatch
 # ------------------------------------------------------------------------------
 
-def mismatch_slopes(circuit, samples, seed, code, corner="tt", vdd=1.5, temps=BOX_TEMPS):
-    """Least-squares slope of VREF over temps for each fixed-seed mismatch sample, V/K."""
+def code_positions(temps, low, high):
+    """Unrounded code of equation (32) of each row of the sweeps at codes 0 and 63.
+
+    V-hat-0 is where the least-squares lines of the two codes cross, and
+    V_out,MIN and V_out,MAX are VREF at 27 C, as in the tc bench. The position
+    is not rounded or held to 0 to 63, so that its spread is not clipped."""
+    low, high = np.atleast_2d(np.asarray(low, dtype=float)), np.atleast_2d(np.asarray(high, dtype=float))
+    if low.shape != high.shape or low.shape[1] != len(temps):
+        raise SimError(f"codes: sweeps of {low.shape} and {high.shape} do not fit {len(temps)} temperatures")
+    if not np.all(np.isfinite(low)) or not np.all(np.isfinite(high)):
+        raise SimError("codes: a sweep holds a value that is not a number")
+    positions = []
+    for row_low, row_high in zip(low, high):
+        try:
+            estimate, _ = measure.vhat0(temps, row_low, row_high)
+        except measure.MeasureError as error:
+            raise SimError(f"codes: {error}") from None
+        vout_min = float(np.interp(measure.ROOM, temps, row_low))
+        vout_max = float(np.interp(measure.ROOM, temps, row_high))
+        if not vout_max > vout_min:
+            raise SimError(f"codes: VREF at code {TOP} ({vout_max * 1e3:.4f} mV) is not above VREF at code 0 "
+                           f"({vout_min * 1e3:.4f} mV)")
+        positions.append((estimate - vout_min) / ((vout_max - vout_min) / TOP))
+    return np.array(positions)
+
+
+def mismatch_sweeps(job):
+    """VREF over temps at codes 0 and 63 for each sample of one fixed-seed ngspice run."""
+    design, samples, seed, corner, vdd, temps = job
+    circuit = designs.expand(design)
     control = [f"setseed {seed}", "let sample = 0", f"while sample < {samples}", "  reset"]
-    for temp in temps:
-        control += [f"  option temp={temp:g}", "  op", "  print v(vref)"]
+    for code in (0, TOP):
+        control += [f"  alter VT{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(designs.BITS)]
+        control += [f"  dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}", "  let sweep = v(vref)",
+                    "  let point = 0", f"  while point < {len(temps)}", "    let vout = sweep[point]",
+                    "    print vout", "    let point = point + 1", "  end"]
     control += ["  let sample = sample + 1", "end"]
-    deck = reference_deck(circuit, "untrimmed slope over mismatch", f"{corner}_mm", vdd, code, control)
-    values = run(deck, "mismatch").get("v(vref)", [])
-    if len(values) != samples * len(temps):
-        raise SimError(f"mismatch: {len(values)} values of VREF, expected {samples * len(temps)}")
-    table = np.array(values).reshape(samples, len(temps))
-    return fitted_slopes(table, temps)
+    deck = reference_deck(circuit, "code of equation (32) over mismatch", f"{corner}_mm", vdd, 0, control)
+    values = run(deck, f"codes_{seed}").get("vout", [])
+    if len(values) != samples * 2 * len(temps):
+        raise SimError(f"codes_{seed}: {len(values)} values of VREF, expected {samples * 2 * len(temps)}")
+    table = np.array(values).reshape(samples, 2, len(temps))
+    return table[:, 0, :], table[:, 1, :]
 
 
-def code_slopes(circuit, codes=(0, 63), corner="tt", vdd=1.5, temps=BOX_TEMPS):
-    """Least-squares slope of VREF over temps at each code, without mismatch, V/K."""
-    slopes = {}
-    for code in codes:
-        control = []
-        for temp in temps:
-            control += [f"option temp={temp:g}", "op", "print v(vref)"]
-        values = run(reference_deck(circuit, f"slope at code {code}", corner, vdd, code, control),
-                     f"slope_{code}").get("v(vref)", [])
-        if len(values) != len(temps):
-            raise SimError(f"slope_{code}: {len(values)} values of VREF, expected {len(temps)}")
-        slopes[code] = float(fitted_slopes(np.array([values]), temps)[0])
-    return slopes
+def mismatch_codes(design, samples, seed, corner="tt", vdd=1.5, temps=BOX_TEMPS, per_run=20, workers=1,
+                   step="size"):
+    """Unrounded code of equation (32) of each fixed-seed mismatch sample.
+
+    The samples run in ngspice runs of per_run samples each, run k with the
+    seed 1000 seed + k, so the draw does not depend on the count of workers."""
+    runs = [(design, min(per_run, samples - start), 1000 * seed + index, corner, vdd, temps)
+            for index, start in enumerate(range(0, samples, per_run))]
+    found = [None] * len(runs)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(mismatch_sweeps, job): index for index, job in enumerate(runs)}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            found[futures[future]] = future.result()
+            progress.report(step, done, len(runs), f"mismatch run of {runs[futures[future]][1]} samples")
+    low = np.concatenate([sweeps[0] for sweeps in found])
+    high = np.concatenate([sweeps[1] for sweeps in found])
+    return code_positions(temps, low, high)
 
 
 # ------------------------------------------------------------------------------

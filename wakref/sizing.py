@@ -15,6 +15,9 @@ from . import progress, size, sizesim
 
 PASSED = ("mirror", "switch", "inverter", "startup", "capacitor")
 
+SPREAD_ROUNDS    = 3
+SPREAD_TOLERANCE = 0.03
+
 
 def at(fit, key, temp):
     points = sorted(fit["point"], key=lambda point: point["temp"])
@@ -24,25 +27,13 @@ def at(fit, key, temp):
     return float(np.interp(temp, temps, [point[key] for point in points]))
 
 
-def slope_per_level(i_f, n):
-    """d(alpha_T)/d(i_F) of equations (24) and (25) at the level i_f, V/K."""
-    return n * acm.U_TR / acm.T_R * 0.5 / (math.sqrt(1.0 + i_f) - 1.0)
-
-
-def simulated_slope_per_level(slopes, low, high):
-    """d(alpha_T)/d(i_F) from the simulated slopes at codes 0 and 63 and the load levels there, V/K.
-
-    The slope rises with the level, so a fall, a flat line or a garbled level fails."""
-    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
-        raise size.SizeError(f"load levels {low} to {high} at codes 0 and 63 do not rise")
-    try:
-        rise = float(slopes[63]) - float(slopes[0])
-    except (KeyError, TypeError, ValueError):
-        raise size.SizeError(f"no slopes at codes 0 and 63 in {slopes!r}") from None
-    if not rise > 0:
-        raise size.SizeError(f"the slope does not rise from code 0 ({slopes[0] * 1e6:.3f} uV/K) to code 63 "
-                             f"({slopes[63] * 1e6:.3f} uV/K)")
-    return rise / (high - low)
+def code_spread(design, counts, mismatch, step, workers=5):
+    """Spread of the code of equation (32) of a design over mismatch, in codes and in level, and its mean code."""
+    positions = sizesim.mismatch_codes(design, mismatch["samples"], mismatch["seed"], workers=workers, step=step)
+    sigma_code = float(np.std(positions, ddof=1))
+    per_code = (counts["i_f_high"] - counts["i_f_low"]) / (2 ** designs.BITS - 1)
+    return {"positions": positions, "sigma_code": sigma_code, "sigma_level": sigma_code * per_code,
+            "mean_code": float(np.mean(positions))}
 
 
 # ------------------------------------------------------------------------------
@@ -240,22 +231,30 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     history = []
     levels, _ = settle(spec, fits, predicted, 0.0, spec_path, history)
 
-    # mismatch allowance, from the design sized without one
-    candidate = designs.expand(design_of(spec, plan(spec, fits, levels, 0.0), spec_path))
+    # Mismatch allowance. The code of equation (32) is simulated for each
+    # sample, as the tc bench trims it, and its spread is turned into a level
+    # by the step of that design. A range widened by the allowance shortens
+    # the chain, which spreads the level a little more, so the sized design
+    # is drawn again until its own spread fits the allowance it was sized for.
     mismatch = spec["mismatch"]
-    print(f"size: untrimmed slope over {mismatch['samples']} mismatch samples", flush=True)
-    slopes = sizesim.mismatch_slopes(candidate, mismatch["samples"], mismatch["seed"], mismatch.get("code", 31))
-    sigma = float(np.std(slopes, ddof=1))
-    # the slope is turned into a level by the simulated change of slope from
-    # code 0 to code 63 of that design, not by equations (24) and (25), which
-    # carry the model's error
-    print("size: slope at codes 0 and 63 without mismatch", flush=True)
-    ends = sizesim.code_slopes(candidate)
-    counts = plan(spec, fits, levels, 0.0)["counts"]
-    per_level = simulated_slope_per_level(ends, counts["i_f_low"], counts["i_f_high"])
-    allowance = mismatch["sigmas"] * sigma / per_level
-
-    levels, final = settle(spec, fits, levels, allowance, spec_path, history)
+    planned = plan(spec, fits, levels, 0.0)
+    spreads = []
+    for attempt in range(1, SPREAD_ROUNDS + 1):
+        spread = code_spread(design_of(spec, planned, spec_path), planned["counts"], mismatch,
+                             f"size: code of equation (32) over {mismatch['samples']} mismatch samples, "
+                             f"design {attempt} of at most {SPREAD_ROUNDS}")
+        spreads.append(spread)
+        print(f"size: design {attempt} spreads the code by {spread['sigma_code']:.2f} codes "
+              f"({spread['sigma_level']:.4f} in level), mean code {spread['mean_code']:.1f}", flush=True)
+        if attempt > 1 and spread["sigma_level"] <= spreads[-2]["sigma_level"] * (1.0 + SPREAD_TOLERANCE):
+            break
+        if attempt == SPREAD_ROUNDS:
+            grown = ", ".join(f"{item['sigma_level']:.4f}" for item in spreads)
+            raise size.SizeError(f"the spread of the code still grew after {SPREAD_ROUNDS} designs "
+                                 f"({grown} in level)")
+        allowance = mismatch["sigmas"] * spread["sigma_level"]
+        levels, final = settle(spec, fits, levels, allowance, spec_path, history)
+        planned = final
     design = design_of(spec, final, spec_path)
     circuit = designs.expand(design)
 
@@ -264,9 +263,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     print("size: load leakage at ff and 80 C", flush=True)
     leakage = sizesim.leakage_shift(circuit, code, final["output_ff_hot"])
     eq30 = size.eq30_current(leakage["leak"], 0.0, final["step"]["delta"], final["i_fmax"])
-    final.update({"slopes": slopes, "slope_sigma": sigma, "leakage": leakage, "eq30_current": eq30,
-                  "code_slopes": ends, "per_level": per_level,
-                  "per_level_acm": slope_per_level(levels["tt"], at(fits["tt"], "n", 27.0)),
+    final.update({"spreads": spreads, "leakage": leakage, "eq30_current": eq30,
                   "eq11": eq11, "predicted": raw, "scale": scale, "swept_tt": swept_tt, "history": history})
     if leakage["shift"] > spec["leakage"]["shift_max"]:
         raise size.SizeError(f"load leakage moves VREF by {leakage['shift'] * 1e3:.3f} mV at ff and 80 C, over "
@@ -288,7 +285,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
                              f"{low:.2f} to {high:.2f}")
 
     # every swept zero four standard deviations of the code inside either end
-    centring = size.trim_codes(levels, low, high, allowance / mismatch["sigmas"])
+    centring = size.trim_codes(levels, low, high, spreads[-1]["sigma_level"], mismatch["sigmas"])
     final["centring"] = centring
 
     if floor_miss:
@@ -326,11 +323,10 @@ def write_report(folder, final, spec, source, command):
         "zero_tc_level_rounds": [{corner: float(level) for corner, level in swept.items()}
                                  for swept in final["history"]],
         "n_tt_27": final["n_tt"],
-        "slope_sigma": final["slope_sigma"],
-        "slopes": [float(value) for value in final["slopes"]],
+        "code_spread_rounds": [{"sigma_code": item["sigma_code"], "sigma_level": item["sigma_level"],
+                                "mean_code": item["mean_code"]} for item in final["spreads"]],
+        "code_positions": [float(value) for value in final["spreads"][-1]["positions"]],
         "allowance": final["allowance"],
-        "slope_code0": final["code_slopes"][0], "slope_code63": final["code_slopes"][63],
-        "slope_per_level": final["per_level"], "slope_per_level_eq24_25": final["per_level_acm"],
         "i_fmin": final["i_fmin"], "i_fmax": final["i_fmax"],
         "delta_i_f": step["delta"], "n_total": step["n_total"], "fixed": step["fixed"],
         "eq26_bound": final["eq26_bound"], "eq26_margin": final["eq26_margin"],
@@ -353,12 +349,11 @@ def write_report(folder, final, spec, source, command):
                                                                  for corner, level in swept.items()))
           for index, swept in enumerate(final["history"])),
         ("model tolerance of the rounds before the allowance", f"{spec.get('model_tolerance', 0.0) * 100:.0f} %"),
-        ("untrimmed slope sigma over mismatch", f"{final['slope_sigma'] * 1e6:.2f} uV/K "
-                                                f"({len(final['slopes'])} samples, seed {spec['mismatch']['seed']})"),
-        ("untrimmed slope at codes 0 and 63", f"{final['code_slopes'][0] * 1e6:.2f}, "
-                                              f"{final['code_slopes'][63] * 1e6:.2f} uV/K"),
-        ("slope per level, simulated and by equations (24) and (25)",
-         f"{final['per_level'] * 1e6:.3f}, {final['per_level_acm'] * 1e6:.3f} uV/K"),
+        *((f"code of equation (32) over mismatch, design {index + 1}",
+           f"mean {item['mean_code']:.1f}, standard deviation {item['sigma_code']:.2f} codes, "
+           f"{item['sigma_level']:.4f} in level ({len(item['positions'])} samples at tt, seed "
+           f"{spec['mismatch']['seed']})")
+          for index, item in enumerate(final["spreads"])),
         (f"mismatch allowance, {spec['mismatch']['sigmas']:g} sigma", f"{final['allowance']:.3f}"),
         ("trim range i_FMIN to i_FMAX", f"{final['i_fmin']:.3f} to {final['i_fmax']:.3f}"),
         ("step delta i_F", f"{step['delta']:.4f}"),
