@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_sizesim.py  zero crossing of the swept slope, by hand
+# test_sizesim.py  zero crossing and unit deck of the zero-TC sweeps
 # ------------------------------------------------------------------------------
 
 import math
@@ -43,3 +43,57 @@ def test_fit_value_outside_the_fitted_temperatures_fails():
     assert sizing.at(fit, "isq", 30.0) == pytest.approx(1.5e-7)
     with pytest.raises(Exception, match="outside the fitted temperatures"):
         sizing.at(fit, "isq", 80.5)
+
+
+# ------------------------------------------------------------------------------
+# Deck of the unit zero-TC sweep
+# ------------------------------------------------------------------------------
+
+def unit_fit(model):
+    points = [{"temp": temp, "isq": 1e-8 * math.exp(0.01 * temp)} for temp in (-20.0, 30.0, 80.0)]
+    return {"device": model, "corner": "tt", "model": model, "w": 0.42, "l": 20.0, "point": points}
+
+
+def captured_deck(monkeypatch, model, levels, values):
+    decks = []
+
+    def run(deck, name, folder=None):
+        decks.append(deck)
+        return {"v(d)": values}
+
+    monkeypatch.setattr(sizesim, "library", lambda: "models.lib")
+    monkeypatch.setattr(sizesim, "run", run)
+    sweep = sizesim.unit_zero_tc_sweep(unit_fit(model), levels, "tt")
+    return decks[0], sweep
+
+
+@pytest.mark.parametrize("model, terminals", [
+    ("sky130_fd_pr__nfet_01v8_lvt", "XU d d 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20"),
+    ("sky130_fd_pr__pfet_01v8_lvt", "XU 0 0 d d sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20"),
+])
+def test_unit_sweep_drives_the_diode_node(monkeypatch, model, terminals):
+    # the current enters d, the drain of an NMOS diode and the source of a PMOS one
+    deck, sweep = captured_deck(monkeypatch, model, [10.0, 20.0], [0.60, 0.61, 0.62, 0.70, 0.70, 0.70])
+    assert terminals in deck.splitlines()
+    assert "IU 0 d DC 1n" in deck.splitlines()
+    assert sweep["slope"] == pytest.approx([0.002, 0.0])
+    assert list(sweep["current"]) == [10.0, 20.0]
+
+
+def test_unit_sweep_current_follows_isq(monkeypatch):
+    deck, _ = captured_deck(monkeypatch, "sky130_fd_pr__pfet_01v8_lvt", [10.0], [0.6, 0.6, 0.6])
+    currents = [float(line.split("dc=")[1]) for line in deck.splitlines() if line.startswith("alter IU")]
+    s = 0.42 / 20.0
+    assert currents == pytest.approx([10.0 * s * 1e-8 * math.exp(0.01 * temp) for temp in (22.0, 27.0, 32.0)],
+                                     rel=1e-4)
+
+
+def test_unit_sweep_needs_a_known_polarity(monkeypatch):
+    with pytest.raises(sizesim.SimError, match="neither an nfet nor a pfet"):
+        captured_deck(monkeypatch, "sky130_fd_pr__res_generic_nd", [10.0], [0.6, 0.6, 0.6])
+
+
+@pytest.mark.parametrize("values", [[0.6, 0.6], [0.6, 0.6, 0.6, 0.6], []])
+def test_unit_sweep_short_or_long_output_fails(monkeypatch, values):
+    with pytest.raises(sizesim.SimError, match="expected 3"):
+        captured_deck(monkeypatch, "sky130_fd_pr__pfet_01v8_lvt", [10.0], values)

@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TOLERANCE = 0.15
 
+PMOS_MISS = ("miss:zero_tc:pmos_model_check: equation (11) lies 1.35 to 1.88 times over the swept zero of "
+             "the 0.42/20 um unit, because its n rises by 12 to 20e-4 per K at that level (runs/fit/pmos_n_window.md)")
+
 
 def levels_of(corner):
     """Equation (11) against one unit, and the circuit prediction against the drawn core's chain."""
@@ -27,6 +30,15 @@ def levels_of(corner):
                                      core["m3"]["series"], core["m4"]["series"])
     chain = sizesim.chain_zero_tc(circuit, fit, corner, predicted)
     return corner, {"eq11": eq11, "unit": unit, "predicted": predicted, "chain": chain}
+
+
+def pmos_levels_of(corner):
+    """Equation (11) against one unit of the PMOS fit, and the n window of that fit."""
+    os.chdir(ROOT)
+    fit = size.load_fits("runs/fit", "pfet_01v8_lvt", [corner])[corner]
+    eq11 = size.zero_tc_levels({corner: fit})[corner]
+    unit = sizesim.unit_zero_tc(fit, corner, eq11, sizesim.PMOS_FACTORS)
+    return corner, {"eq11": eq11, "unit": unit, "window": fit["n_window"]}
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +64,29 @@ def test_model_check(levels, corner):
 def test_circuit_check(levels, corner):
     level = levels[corner]
     size.agreement(level["predicted"], level["chain"], TOLERANCE, f"circuit check at {corner}")
+
+
+# ------------------------------------------------------------------------------
+# Model check of the PMOS unit
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def pmos_levels():
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        found = dict(pool.map(pmos_levels_of, CORNERS))
+    print()
+    for corner, level in found.items():
+        low, high = level["window"]
+        print(f"PMOS zero-TC level at {corner}: equation (11) {level['eq11']:.2f} against one unit "
+              f"{level['unit']:.2f} (ratio {level['eq11'] / level['unit']:.3f}), n fitted over {low:g} to {high:g}")
+    return found
+
+
+@pytest.mark.xfail(strict=True, raises=size.SizeError, reason=PMOS_MISS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pmos_model_check(pmos_levels, corner):
+    level = pmos_levels[corner]
+    size.agreement(level["eq11"], level["unit"], TOLERANCE, f"PMOS model check at {corner}")
 
 
 # ------------------------------------------------------------------------------

@@ -205,13 +205,20 @@ def zero_tc_sweep(circuit, gains, units, corner="tt", vdd=1.5, temps=(22.0, 27.0
 
 
 def unit_zero_tc_sweep(fit, levels, corner, temps=(22.0, 27.0, 32.0)):
-    """Slope of one diode-connected unit fed by an ideal level S I_SQ(T) that follows the fitted I_SQ(T)."""
+    """Slope of one diode-connected unit fed by an ideal level S I_SQ(T) that follows the fitted I_SQ(T).
+
+    The current enters node d, which is the drain and gate of an NMOS and
+    the source and body of a PMOS, so v(d) is V_GS or V_SG."""
     s = fit["w"] / fit["l"]
+    terminals = {"nfet": "d d 0 0", "pfet": "0 0 d d"}
+    kind = [name for name in terminals if name in fit["model"]]
+    if len(kind) != 1:
+        raise SimError(f"unit_zero_tc: {fit['model']} is neither an nfet nor a pfet")
     lines = [
         "* zero-TC sweep of one unit",
         f".lib {library()} {corner}",
         "IU 0 d DC 1n",
-        f"XU d d 0 0 {fit['model']} w={fit['w']:g} l={fit['l']:g}",
+        f"XU {terminals[kind[0]]} {fit['model']} w={fit['w']:g} l={fit['l']:g}",
         ".control",
         "set num_threads=1",
     ]
@@ -225,6 +232,11 @@ def unit_zero_tc_sweep(fit, levels, corner, temps=(22.0, 27.0, 32.0)):
         raise SimError(f"unit_zero_tc: {len(out)} values, expected {len(levels) * len(temps)}")
     out = np.array(out).reshape(len(levels), len(temps))
     return {"slope": (out[:, -1] - out[:, 0]) / (temps[-1] - temps[0]), "current": np.array(levels, dtype=float)}
+
+
+# Equation (11) lies 1.4 to 1.9 times over the zero of the PMOS unit, so its
+# grid reaches further below the prediction than the default one.
+PMOS_FACTORS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5)
 
 
 def unit_zero_tc(fit, corner, predicted, factors=(0.5, 0.65, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 2.0)):
