@@ -139,10 +139,53 @@ every corner (1.083 to 1.086). The same check at a second geometry of the same
 model bin, 2/16 µm, gives 1.014 to 1.019 at the five corners
 (``runs/fit/second_geometry.md``, ``python3 runs/fit/second_geometry.py``).
 The model check runs in CI at every corner (``tests/test_zero_tc.py``), with
-the circuit check of *Sizing of vref*, Section 3.
+the circuit check of *Sizing of vref*, Section 3, and on the PMOS unit of
+Section 4.
 
 The first attempt at the check fitted the full curve at V_DS = 1 V, and its
 window study is kept in ``runs/fit/window_study.md``. Over windows from 0.01
 to 10 up to 3 to 60 that fit moved equation (11) from 12.4 to 56.6 at tt,
 because n of the real device falls with the inversion level and one constant
 n follows a different part of the curve in each window.
+
+4. Model check of the PMOS unit
+===============================
+
+The model check is also run on the 0.42/20 µm ``pfet_01v8_lvt`` unit, at every
+corner and on the committed fit. The ideal current enters the source and body
+of the unit, whose gate and drain are grounded, and the zero is found on ten
+levels from 0.3 to 1.5 times equation (11). The PMOS fit does not feed the
+sizing, so the check judges the extraction alone.
+
+Equation (11) places the zero of the PMOS unit at levels of 73 to 189, above
+the levels 5 to 50 over which n is fitted, and lies 1.35 to 1.88 times over the
+swept level. The check therefore stays in ``tests/test_zero_tc.py`` as a
+strict expected failure at each corner, listed as the miss
+``miss:zero_tc:pmos_model_check``. The sweep of one corner takes 4 to 6 s on
+one core.
+
+The committed results hold n over the levels 5 to 50 only, so n about the
+predicted level needs the diode sweeps again. ``runs/fit/pmos_n_window.py``
+runs them, checks that they give the committed n, and fits n over level/2 to
+2 level about the level of equation (11) until that level settles. At those
+levels n falls to 0.99 to 1.22, and equation (11) moves further from the swept
+level. The miss comes instead from the rise of n with temperature, which
+equation (11) leaves out. Near the swept level n rises by 12 to 20 × 10⁻⁴ per
+K, and with the term U_T F dn/dT of equation (6) kept, the zero lands within
+3.2 % of the swept level at every corner. That term is a diagnostic and is not
+part of the check.
+
+The ratios of each prediction to the swept level are given in the following
+table, from ``.venv/bin/pytest -q tests/test_zero_tc.py -s`` and
+``python3 runs/fit/pmos_n_window.py`` at commit 1b15f84. The NMOS ratios of
+the same test run are those of Section 3 (1.083 to 1.086).
+
+======  =============  ======  =====  =============  =========
+corner  equation (11)  swept   ratio  n about level  with dn/dT
+======  =============  ======  =====  =============  =========
+tt      155.27         103.65  1.498  2.175          0.996
+ss      163.86         119.26  1.374  1.994          1.011
+ff      111.24         61.45   1.810  2.317          0.968
+sf      188.66         139.43  1.353  2.017          1.017
+fs      72.90          38.80   1.879  2.076          0.990
+======  =============  ======  =====  =============  =========
