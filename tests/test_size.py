@@ -360,3 +360,44 @@ def test_load_spec_wrong_type(tmp_path, old, new, message):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(SizeError, match=message):
         size.load_spec(path)
+
+
+# ------------------------------------------------------------------------------
+# Plans of the sizing rounds
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sizing_inputs():
+    spec = size.load_spec(ROOT / "designs" / "vref_spec.toml")
+    return spec, size.load_fits(COMMITTED, DEVICE, CORNERS)
+
+
+def levels_at(value):
+    return {corner: value + 0.1 * index for index, corner in enumerate(CORNERS)}
+
+
+def middle_code(planned):
+    counts = planned["counts"]
+    middle = (planned["i_fmin"] + planned["i_fmax"]) / 2.0
+    return (middle - counts["i_f_low"]) / ((counts["i_f_high"] - counts["i_f_low"]) / 63)
+
+
+@pytest.mark.parametrize("shift", [-0.8, 0.8])
+def test_kept_core_is_centred_on_other_levels(sizing_inputs, shift):
+    # a core kept from an earlier plan keeps its counts, and M_V moves so
+    # that code 31.5 lies on the middle of the new levels, above or below
+    spec, fits = sizing_inputs
+    first = sizing.plan(spec, fits, levels_at(20.0), 4.4)
+    kept = sizing.plan(spec, fits, levels_at(20.0 + shift), 4.4, core=first["counts"])
+    assert all(kept["counts"][key] == first["counts"][key] for key in ("m1", "m2", "n3", "n4"))
+    assert kept["counts"]["source"] == first["counts"]["source"]
+    assert abs(middle_code(kept) - 31.5) <= 0.5
+    assert (kept["step"]["fixed"] - first["step"]["fixed"]) * shift > 0
+    assert kept["step"]["n_total"] == kept["step"]["fixed"] + 63
+    assert first["counts"]["i_f_low"] == pytest.approx(sizing.plan(spec, fits, levels_at(20.0), 4.4)["counts"]
+                                                        ["i_f_low"])
+
+
+def test_plan_is_centred_on_its_levels(sizing_inputs):
+    spec, fits = sizing_inputs
+    assert abs(middle_code(sizing.plan(spec, fits, levels_at(20.0), 4.4)) - 31.5) <= 0.5

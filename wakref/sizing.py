@@ -40,7 +40,8 @@ def code_spread(design, counts, mismatch, step, workers=5):
 # Sizing steps
 # ------------------------------------------------------------------------------
 
-def plan(spec, fits, levels, allowance):
+def plan(spec, fits, levels, allowance, core=None):
+    """The range, load and current source for the levels; core keeps the counts of an earlier plan."""
     # Before the mismatch allowance is known, the range is widened by the
     # model tolerance, so that the chain of the first rounds has a length near
     # that of the final design; the final range is the corners' spread and
@@ -50,15 +51,17 @@ def plan(spec, fits, levels, allowance):
     high = max(levels.values()) * (1.0 + tolerance)
     i_fmin, i_fmax = size.trim_range({"low": low, "high": high}, allowance)
     n_tt = at(fits["tt"], "n", 27.0)
-    core = spec["core"]
     need = i_fmax - i_fmin
     # the rounded core reaches a step of its own; a range planned too narrow
     # for it is widened about its middle and planned again
     for _ in range(6):
         step = size.trim_step(i_fmin, i_fmax, spec["bits"])
         margin = size.check_eq26(step["delta"], i_fmin, spec["alpha_t_max"], n_tt)
-        counts = size.core_counts(i_fmin, step["fixed"], spec["a"], core["m1"], core["m2"], core["ratio3"],
-                                  spec["bits"])
+        if core is not None:
+            counts = dict(core)
+            break
+        counts = size.core_counts(i_fmin, step["fixed"], spec["a"], spec["core"]["m1"], spec["core"]["m2"],
+                                  spec["core"]["ratio3"], spec["bits"])
         span = (2 ** spec["bits"] - 1) * spec["a"] * counts["source"]["y"]
         if span >= need:
             break
@@ -69,7 +72,10 @@ def plan(spec, fits, levels, allowance):
     a, top = spec["a"], 2 ** spec["bits"] - 1
     reached = counts["source"]["y"]
     fixed = round((i_fmin + i_fmax) / 2.0 / (a * reached) - top / 2.0)
-    if fixed != step["fixed"] and fixed >= 1:
+    if fixed < 1:
+        raise size.SizeError(f"the core's step {a * reached:.4g} leaves no fixed units for the range "
+                             f"{i_fmin:.4g} to {i_fmax:.4g}")
+    if fixed != step["fixed"] or core is not None:
         step = dict(step, fixed=fixed, n_total=fixed + top, delta=a * reached)
         counts["i_f_low"] = size.load_level(reached, a, fixed)
         counts["i_f_high"] = size.load_level(reached, a, fixed + top)
@@ -160,18 +166,21 @@ def settle(spec, fits, levels, allowance, source, history, rounds=6, tolerance=0
     """Plan, sweep the planned core, and plan again until its zero-TC levels move by under 2 %.
 
     Rounded unit counts can make the rounds alternate between designs. When a
-    plan repeats a design already swept, that design is kept with its own
-    swept levels."""
+    plan repeats a design already swept, its core is kept with its own swept
+    levels, and its fixed units are centred on them. The swept chain is a
+    copy apart from M_V, so its levels do not move with the fixed units."""
     seen = {}
     for index in range(rounds):
         planned = plan(spec, fits, levels, allowance)
         key = design_key(planned)
         if key in seen:
+            swept, earlier = seen[key]
             print(f"size: round {index + 1} plans the design of an earlier round again (M1 to M4 {key[:4]}, "
-                  f"{key[4]} fixed units); it is kept with its swept levels", flush=True)
-            return seen[key], planned
+                  f"{key[4]} fixed units); its core is kept with its swept levels and M_V is centred on them",
+                  flush=True)
+            return swept, plan(spec, fits, swept, allowance, core=earlier["counts"])
         swept = simulated_levels(spec, planned, source, step=f"size: round {index + 1} of at most {rounds}")
-        seen[key] = swept
+        seen[key] = (swept, planned)
         history.append(swept)
         change = max(abs(swept[corner] / levels[corner] - 1.0) for corner in swept)
         levels = swept
@@ -235,7 +244,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     # sample, as the tc bench trims it, and its spread is turned into a level
     # by the step of that design. A range widened by the allowance shortens
     # the chain, which spreads the level a little more, so the sized design
-    # is drawn again until its own spread fits the allowance it was sized for.
+    # is simulated again and sized anew while its spread grows by over 3 %.
     mismatch = spec["mismatch"]
     planned = plan(spec, fits, levels, 0.0)
     spreads = []
@@ -248,10 +257,11 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
               f"({spread['sigma_level']:.4f} in level), mean code {spread['mean_code']:.1f}", flush=True)
         if attempt > 1 and spread["sigma_level"] <= spreads[-2]["sigma_level"] * (1.0 + SPREAD_TOLERANCE):
             break
+        # the last design is judged on its own spread by the centring check below
         if attempt == SPREAD_ROUNDS:
-            grown = ", ".join(f"{item['sigma_level']:.4f}" for item in spreads)
-            raise size.SizeError(f"the spread of the code still grew after {SPREAD_ROUNDS} designs "
-                                 f"({grown} in level)")
+            print(f"size: the spread still moves after {SPREAD_ROUNDS} designs; the last is judged on its own "
+                  f"spread", flush=True)
+            break
         allowance = mismatch["sigmas"] * spread["sigma_level"]
         levels, final = settle(spec, fits, levels, allowance, spec_path, history)
         planned = final
