@@ -9,10843 +9,10027 @@ load vref -silent
 cellname rename vref vref
 
 # NMOS array
-box -1.4um -1um 171.2um -0.5um
+box -1.4um -1um 172um -0.5um
 paint psd
-box -1.4um -1um 171.2um -0.5um
+box -1.4um -1um 172um -0.5um
 paint li
-box -1.1um -0.835um 170.9um -0.665um
+box -1.1um -0.835um 171.7um -0.665um
 paint psc
-box 3.7um 0um 13.1um 4.5um
+box 4.1um 0um 13.5um 4.5um
 paint ndiff
-box 3.84um 0.06um 4.01um 4.44um
+box 4.24um 0.06um 4.41um 4.44um
 paint ndc
-box 3.84um -0.02um 4.01um 4.52um
+box 4.24um -0.02um 4.41um 4.52um
 paint li
-box 3.84um -0.5um 4.01um 0.06um
+box 4.24um -0.5um 4.41um 0.06um
 paint li
-box 12.79um 0.06um 12.96um 4.44um
+box 13.19um 0.06um 13.36um 4.44um
 paint ndc
-box 12.79um -0.02um 12.96um 4.52um
+box 13.19um -0.02um 13.36um 4.52um
 paint li
-box 12.79um -0.5um 12.96um 0.06um
+box 13.19um -0.5um 13.36um 0.06um
 paint li
-box 4.15um 0um 12.65um 4.5um
+box 4.55um 0um 13.05um 4.5um
 paint nfetlvt
-box 4.15um -0.15um 12.65um 0um
+box 4.55um -0.15um 13.05um 0um
 paint poly
-box 4.15um 4.5um 12.65um 4.8um
+box 4.55um 4.5um 13.05um 4.8um
 paint poly
-box 4.15um 4.8um 12.65um 5.3um
+box 4.55um 4.8um 13.05um 5.3um
 paint poly
-box 8.315um 4.965um 8.485um 5.135um
+box 8.715um 4.965um 8.885um 5.135um
 paint pc
-box 8.235um 4.965um 8.565um 5.135um
+box 8.635um 4.965um 8.965um 5.135um
 paint li
-box 8.315um 5.05um 8.485um 5.65um
+box 8.715um 5.05um 8.885um 5.65um
 paint li
-box 13.9um 0um 23.3um 4.5um
+box 14.3um 0um 23.7um 4.5um
 paint ndiff
-box 14.04um 0.06um 14.21um 4.44um
+box 14.44um 0.06um 14.61um 4.44um
 paint ndc
-box 14.04um -0.02um 14.21um 4.52um
+box 14.44um -0.02um 14.61um 4.52um
 paint li
-box 14.04um -0.5um 14.21um 0.06um
+box 14.44um -0.5um 14.61um 0.06um
 paint li
-box 22.99um 0.06um 23.16um 4.44um
+box 23.39um 0.06um 23.56um 4.44um
 paint ndc
-box 22.99um -0.02um 23.16um 4.52um
+box 23.39um -0.02um 23.56um 4.52um
 paint li
-box 22.99um -0.5um 23.16um 0.06um
+box 23.39um -0.5um 23.56um 0.06um
 paint li
-box 14.35um 0um 22.85um 4.5um
+box 14.75um 0um 23.25um 4.5um
 paint nfetlvt
-box 14.35um -0.15um 22.85um 0um
+box 14.75um -0.15um 23.25um 0um
 paint poly
-box 14.35um 4.5um 22.85um 4.8um
+box 14.75um 4.5um 23.25um 4.8um
 paint poly
-box 14.35um 4.8um 22.85um 5.3um
+box 14.75um 4.8um 23.25um 5.3um
 paint poly
-box 18.515um 4.965um 18.685um 5.135um
+box 18.915um 4.965um 19.085um 5.135um
 paint pc
-box 18.435um 4.965um 18.765um 5.135um
+box 18.835um 4.965um 19.165um 5.135um
 paint li
-box 18.515um 5.05um 18.685um 5.65um
+box 18.915um 5.05um 19.085um 5.65um
 paint li
-box 24.1um 0um 33.5um 4.5um
+box 24.5um 0um 33.9um 4.5um
 paint ndiff
-box 24.24um 0.06um 24.41um 4.44um
+box 24.64um 0.06um 24.81um 4.44um
 paint ndc
-box 24.24um -0.02um 24.41um 4.52um
+box 24.64um -0.02um 24.81um 4.52um
 paint li
-box 24.24um -0.5um 24.41um 0.06um
+box 24.64um -0.5um 24.81um 0.06um
 paint li
-box 33.19um 0.06um 33.36um 4.44um
+box 33.59um 0.06um 33.76um 4.44um
 paint ndc
-box 33.19um -0.02um 33.36um 4.52um
+box 33.59um -0.02um 33.76um 4.52um
 paint li
-box 33.19um -0.5um 33.36um 0.06um
+box 33.59um -0.5um 33.76um 0.06um
 paint li
-box 24.55um 0um 33.05um 4.5um
+box 24.95um 0um 33.45um 4.5um
 paint nfetlvt
-box 24.55um -0.15um 33.05um 0um
+box 24.95um -0.15um 33.45um 0um
 paint poly
-box 24.55um 4.5um 33.05um 4.8um
+box 24.95um 4.5um 33.45um 4.8um
 paint poly
-box 24.55um 4.8um 33.05um 5.3um
+box 24.95um 4.8um 33.45um 5.3um
 paint poly
-box 28.715um 4.965um 28.885um 5.135um
+box 29.115um 4.965um 29.285um 5.135um
 paint pc
-box 28.635um 4.965um 28.965um 5.135um
+box 29.035um 4.965um 29.365um 5.135um
 paint li
-box 28.715um 5.05um 28.885um 5.65um
+box 29.115um 5.05um 29.285um 5.65um
 paint li
-box 34.3um 0um 43.7um 4.5um
+box 34.7um 0um 44.1um 4.5um
 paint ndiff
-box 34.44um 0.06um 34.61um 4.44um
+box 34.84um 0.06um 35.01um 4.44um
 paint ndc
-box 34.44um -0.02um 34.61um 4.52um
+box 34.84um -0.02um 35.01um 4.52um
 paint li
-box 34.44um -0.5um 34.61um 0.06um
+box 34.84um -0.5um 35.01um 0.06um
 paint li
-box 43.39um 0.06um 43.56um 4.44um
+box 43.79um 0.06um 43.96um 4.44um
 paint ndc
-box 43.39um -0.02um 43.56um 4.52um
+box 43.79um -0.02um 43.96um 4.52um
 paint li
-box 43.39um -0.5um 43.56um 0.06um
+box 43.79um -0.5um 43.96um 0.06um
 paint li
-box 34.75um 0um 43.25um 4.5um
+box 35.15um 0um 43.65um 4.5um
 paint nfetlvt
-box 34.75um -0.15um 43.25um 0um
+box 35.15um -0.15um 43.65um 0um
 paint poly
-box 34.75um 4.5um 43.25um 4.8um
+box 35.15um 4.5um 43.65um 4.8um
 paint poly
-box 34.75um 4.8um 43.25um 5.3um
+box 35.15um 4.8um 43.65um 5.3um
 paint poly
-box 38.915um 4.965um 39.085um 5.135um
+box 39.315um 4.965um 39.485um 5.135um
 paint pc
-box 38.835um 4.965um 39.165um 5.135um
+box 39.235um 4.965um 39.565um 5.135um
 paint li
-box 38.915um 5.05um 39.085um 5.65um
+box 39.315um 5.05um 39.485um 5.65um
 paint li
-box 44.5um 0um 53.9um 4.5um
+box 44.9um 0um 54.3um 4.5um
 paint ndiff
-box 44.64um 0.06um 44.81um 4.44um
+box 45.04um 0.06um 45.21um 4.44um
 paint ndc
-box 44.64um -0.02um 44.81um 4.52um
+box 45.04um -0.02um 45.21um 4.52um
 paint li
-box 44.64um -0.5um 44.81um 0.06um
+box 45.04um -0.5um 45.21um 0.06um
 paint li
-box 53.59um 0.06um 53.76um 4.44um
+box 53.99um 0.06um 54.16um 4.44um
 paint ndc
-box 53.59um -0.02um 53.76um 4.52um
+box 53.99um -0.02um 54.16um 4.52um
 paint li
-box 53.59um -0.5um 53.76um 0.06um
+box 53.99um -0.5um 54.16um 0.06um
 paint li
-box 44.95um 0um 53.45um 4.5um
+box 45.35um 0um 53.85um 4.5um
 paint nfetlvt
-box 44.95um -0.15um 53.45um 0um
+box 45.35um -0.15um 53.85um 0um
 paint poly
-box 44.95um 4.5um 53.45um 4.8um
+box 45.35um 4.5um 53.85um 4.8um
 paint poly
-box 44.95um 4.8um 53.45um 5.3um
+box 45.35um 4.8um 53.85um 5.3um
 paint poly
-box 49.115um 4.965um 49.285um 5.135um
+box 49.515um 4.965um 49.685um 5.135um
 paint pc
-box 49.035um 4.965um 49.365um 5.135um
+box 49.435um 4.965um 49.765um 5.135um
 paint li
-box 49.115um 5.05um 49.285um 5.65um
+box 49.515um 5.05um 49.685um 5.65um
 paint li
-box 54.7um 0um 64.1um 4.5um
+box 55.1um 0um 64.5um 4.5um
 paint ndiff
-box 54.84um 0.06um 55.01um 4.44um
+box 55.24um 0.06um 55.41um 4.44um
 paint ndc
-box 54.84um -0.02um 55.01um 4.52um
+box 55.24um -0.02um 55.41um 4.52um
 paint li
-box 54.84um -0.5um 55.01um 0.06um
+box 55.24um -0.5um 55.41um 0.06um
 paint li
-box 63.79um 0.06um 63.96um 4.44um
+box 64.19um 0.06um 64.36um 4.44um
 paint ndc
-box 63.79um -0.02um 63.96um 4.52um
+box 64.19um -0.02um 64.36um 4.52um
 paint li
-box 63.79um -0.5um 63.96um 0.06um
+box 64.19um -0.5um 64.36um 0.06um
 paint li
-box 55.15um 0um 63.65um 4.5um
+box 55.55um 0um 64.05um 4.5um
 paint nfetlvt
-box 55.15um -0.15um 63.65um 0um
+box 55.55um -0.15um 64.05um 0um
 paint poly
-box 55.15um 4.5um 63.65um 4.8um
+box 55.55um 4.5um 64.05um 4.8um
 paint poly
-box 55.15um 4.8um 63.65um 5.3um
+box 55.55um 4.8um 64.05um 5.3um
 paint poly
-box 59.315um 4.965um 59.485um 5.135um
+box 59.715um 4.965um 59.885um 5.135um
 paint pc
-box 59.235um 4.965um 59.565um 5.135um
+box 59.635um 4.965um 59.965um 5.135um
 paint li
-box 59.315um 5.05um 59.485um 5.65um
+box 59.715um 5.05um 59.885um 5.65um
 paint li
-box 64.9um 0um 74.3um 4.5um
+box 65.3um 0um 74.7um 4.5um
 paint ndiff
-box 65.04um 0.06um 65.21um 4.44um
+box 65.44um 0.06um 65.61um 4.44um
 paint ndc
-box 65.04um -0.02um 65.21um 4.52um
+box 65.44um -0.02um 65.61um 4.52um
 paint li
-box 65.04um -0.5um 65.21um 0.06um
+box 65.44um -0.5um 65.61um 0.06um
 paint li
-box 73.99um 0.06um 74.16um 4.44um
+box 74.39um 0.06um 74.56um 4.44um
 paint ndc
-box 73.99um -0.02um 74.16um 4.52um
+box 74.39um -0.02um 74.56um 4.52um
 paint li
-box 73.99um -0.5um 74.16um 0.06um
+box 74.39um -0.5um 74.56um 0.06um
 paint li
-box 65.35um 0um 73.85um 4.5um
+box 65.75um 0um 74.25um 4.5um
 paint nfetlvt
-box 65.35um -0.15um 73.85um 0um
+box 65.75um -0.15um 74.25um 0um
 paint poly
-box 65.35um 4.5um 73.85um 4.8um
+box 65.75um 4.5um 74.25um 4.8um
 paint poly
-box 65.35um 4.8um 73.85um 5.3um
+box 65.75um 4.8um 74.25um 5.3um
 paint poly
-box 69.515um 4.965um 69.685um 5.135um
+box 69.915um 4.965um 70.085um 5.135um
 paint pc
-box 69.435um 4.965um 69.765um 5.135um
+box 69.835um 4.965um 70.165um 5.135um
 paint li
-box 69.515um 5.05um 69.685um 5.65um
+box 69.915um 5.05um 70.085um 5.65um
 paint li
-box 75.1um 0um 84.5um 4.5um
+box 75.5um 0um 84.9um 4.5um
 paint ndiff
-box 75.24um 0.06um 75.41um 4.44um
+box 75.64um 0.06um 75.81um 4.44um
 paint ndc
-box 75.24um -0.02um 75.41um 4.52um
+box 75.64um -0.02um 75.81um 4.52um
 paint li
-box 75.24um -0.5um 75.41um 0.06um
+box 75.64um -0.5um 75.81um 0.06um
 paint li
-box 84.19um 0.06um 84.36um 4.44um
+box 84.59um 0.06um 84.76um 4.44um
 paint ndc
-box 84.19um -0.02um 84.36um 4.52um
+box 84.59um -0.02um 84.76um 4.52um
 paint li
-box 84.19um -0.5um 84.36um 0.06um
+box 84.59um -0.5um 84.76um 0.06um
 paint li
-box 75.55um 0um 84.05um 4.5um
+box 75.95um 0um 84.45um 4.5um
 paint nfetlvt
-box 75.55um -0.15um 84.05um 0um
+box 75.95um -0.15um 84.45um 0um
 paint poly
-box 75.55um 4.5um 84.05um 4.8um
+box 75.95um 4.5um 84.45um 4.8um
 paint poly
-box 75.55um 4.8um 84.05um 5.3um
+box 75.95um 4.8um 84.45um 5.3um
 paint poly
-box 79.715um 4.965um 79.885um 5.135um
+box 80.115um 4.965um 80.285um 5.135um
 paint pc
-box 79.635um 4.965um 79.965um 5.135um
+box 80.035um 4.965um 80.365um 5.135um
 paint li
-box 79.715um 5.05um 79.885um 5.65um
+box 80.115um 5.05um 80.285um 5.65um
 paint li
-box 85.3um 0um 94.7um 4.5um
+box 85.7um 0um 95.1um 4.5um
 paint ndiff
-box 85.44um 0.06um 85.61um 4.44um
+box 85.84um 0.06um 86.01um 4.44um
 paint ndc
-box 85.44um -0.02um 85.61um 4.52um
+box 85.84um -0.02um 86.01um 4.52um
 paint li
-box 85.44um -0.5um 85.61um 0.06um
+box 85.84um -0.5um 86.01um 0.06um
 paint li
-box 94.39um 0.06um 94.56um 4.44um
+box 94.79um 0.06um 94.96um 4.44um
 paint ndc
-box 94.39um -0.02um 94.56um 4.52um
+box 94.79um -0.02um 94.96um 4.52um
 paint li
-box 94.39um -0.5um 94.56um 0.06um
+box 94.79um -0.5um 94.96um 0.06um
 paint li
-box 85.75um 0um 94.25um 4.5um
+box 86.15um 0um 94.65um 4.5um
 paint nfetlvt
-box 85.75um -0.15um 94.25um 0um
+box 86.15um -0.15um 94.65um 0um
 paint poly
-box 85.75um 4.5um 94.25um 4.8um
+box 86.15um 4.5um 94.65um 4.8um
 paint poly
-box 85.75um 4.8um 94.25um 5.3um
+box 86.15um 4.8um 94.65um 5.3um
 paint poly
-box 89.915um 4.965um 90.085um 5.135um
+box 90.315um 4.965um 90.485um 5.135um
 paint pc
-box 89.835um 4.965um 90.165um 5.135um
+box 90.235um 4.965um 90.565um 5.135um
 paint li
-box 89.915um 5.05um 90.085um 5.65um
+box 90.315um 5.05um 90.485um 5.65um
 paint li
-box 95.5um 0um 104.9um 4.5um
+box 95.9um 0um 105.3um 4.5um
 paint ndiff
-box 95.64um 0.06um 95.81um 4.44um
+box 96.04um 0.06um 96.21um 4.44um
 paint ndc
-box 95.64um -0.02um 95.81um 4.52um
+box 96.04um -0.02um 96.21um 4.52um
 paint li
-box 95.64um -0.5um 95.81um 0.06um
+box 96.04um -0.5um 96.21um 0.06um
 paint li
-box 104.59um 0.06um 104.76um 4.44um
+box 104.99um 0.06um 105.16um 4.44um
 paint ndc
-box 104.59um -0.02um 104.76um 4.52um
+box 104.99um -0.02um 105.16um 4.52um
 paint li
-box 104.59um -0.5um 104.76um 0.06um
+box 104.99um -0.5um 105.16um 0.06um
 paint li
-box 95.95um 0um 104.45um 4.5um
+box 96.35um 0um 104.85um 4.5um
 paint nfetlvt
-box 95.95um -0.15um 104.45um 0um
+box 96.35um -0.15um 104.85um 0um
 paint poly
-box 95.95um 4.5um 104.45um 4.8um
+box 96.35um 4.5um 104.85um 4.8um
 paint poly
-box 95.95um 4.8um 104.45um 5.3um
+box 96.35um 4.8um 104.85um 5.3um
 paint poly
-box 100.115um 4.965um 100.285um 5.135um
+box 100.515um 4.965um 100.685um 5.135um
 paint pc
-box 100.035um 4.965um 100.365um 5.135um
+box 100.435um 4.965um 100.765um 5.135um
 paint li
-box 100.115um 5.05um 100.285um 5.65um
+box 100.515um 5.05um 100.685um 5.65um
 paint li
-box 105.7um 0um 115.1um 4.5um
+box 106.1um 0um 115.5um 4.5um
 paint ndiff
-box 105.84um 0.06um 106.01um 4.44um
+box 106.24um 0.06um 106.41um 4.44um
 paint ndc
-box 105.84um -0.02um 106.01um 4.52um
+box 106.24um -0.02um 106.41um 4.52um
 paint li
-box 105.84um -0.5um 106.01um 0.06um
+box 106.24um -0.5um 106.41um 0.06um
 paint li
-box 114.79um 0.06um 114.96um 4.44um
+box 115.19um 0.06um 115.36um 4.44um
 paint ndc
-box 114.79um -0.02um 114.96um 4.52um
+box 115.19um -0.02um 115.36um 4.52um
 paint li
-box 114.79um -0.5um 114.96um 0.06um
+box 115.19um -0.5um 115.36um 0.06um
 paint li
-box 106.15um 0um 114.65um 4.5um
+box 106.55um 0um 115.05um 4.5um
 paint nfetlvt
-box 106.15um -0.15um 114.65um 0um
+box 106.55um -0.15um 115.05um 0um
 paint poly
-box 106.15um 4.5um 114.65um 4.8um
+box 106.55um 4.5um 115.05um 4.8um
 paint poly
-box 106.15um 4.8um 114.65um 5.3um
+box 106.55um 4.8um 115.05um 5.3um
 paint poly
-box 110.315um 4.965um 110.485um 5.135um
+box 110.715um 4.965um 110.885um 5.135um
 paint pc
-box 110.235um 4.965um 110.565um 5.135um
+box 110.635um 4.965um 110.965um 5.135um
 paint li
-box 110.315um 5.05um 110.485um 5.65um
+box 110.715um 5.05um 110.885um 5.65um
 paint li
-box 115.9um 0um 125.3um 4.5um
+box 116.3um 0um 125.7um 4.5um
 paint ndiff
-box 116.04um 0.06um 116.21um 4.44um
+box 116.44um 0.06um 116.61um 4.44um
 paint ndc
-box 116.04um -0.02um 116.21um 4.52um
+box 116.44um -0.02um 116.61um 4.52um
 paint li
-box 116.04um -0.5um 116.21um 0.06um
+box 116.44um -0.5um 116.61um 0.06um
 paint li
-box 124.99um 0.06um 125.16um 4.44um
+box 125.39um 0.06um 125.56um 4.44um
 paint ndc
-box 124.99um -0.02um 125.16um 4.52um
+box 125.39um -0.02um 125.56um 4.52um
 paint li
-box 124.99um -0.5um 125.16um 0.06um
+box 125.39um -0.5um 125.56um 0.06um
 paint li
-box 116.35um 0um 124.85um 4.5um
+box 116.75um 0um 125.25um 4.5um
 paint nfetlvt
-box 116.35um -0.15um 124.85um 0um
+box 116.75um -0.15um 125.25um 0um
 paint poly
-box 116.35um 4.5um 124.85um 4.8um
+box 116.75um 4.5um 125.25um 4.8um
 paint poly
-box 116.35um 4.8um 124.85um 5.3um
+box 116.75um 4.8um 125.25um 5.3um
 paint poly
-box 120.515um 4.965um 120.685um 5.135um
+box 120.915um 4.965um 121.085um 5.135um
 paint pc
-box 120.435um 4.965um 120.765um 5.135um
+box 120.835um 4.965um 121.165um 5.135um
 paint li
-box 120.515um 5.05um 120.685um 5.65um
+box 120.915um 5.05um 121.085um 5.65um
 paint li
-box 126.1um 0um 135.5um 4.5um
+box 126.5um 0um 135.9um 4.5um
 paint ndiff
-box 126.24um 0.06um 126.41um 4.44um
+box 126.64um 0.06um 126.81um 4.44um
 paint ndc
-box 126.24um -0.02um 126.41um 4.52um
+box 126.64um -0.02um 126.81um 4.52um
 paint li
-box 126.24um -0.5um 126.41um 0.06um
+box 126.64um -0.5um 126.81um 0.06um
 paint li
-box 135.19um 0.06um 135.36um 4.44um
+box 135.59um 0.06um 135.76um 4.44um
 paint ndc
-box 135.19um -0.02um 135.36um 4.52um
+box 135.59um -0.02um 135.76um 4.52um
 paint li
-box 135.19um -0.5um 135.36um 0.06um
+box 135.59um -0.5um 135.76um 0.06um
 paint li
-box 126.55um 0um 135.05um 4.5um
+box 126.95um 0um 135.45um 4.5um
 paint nfetlvt
-box 126.55um -0.15um 135.05um 0um
+box 126.95um -0.15um 135.45um 0um
 paint poly
-box 126.55um 4.5um 135.05um 4.8um
+box 126.95um 4.5um 135.45um 4.8um
 paint poly
-box 126.55um 4.8um 135.05um 5.3um
+box 126.95um 4.8um 135.45um 5.3um
 paint poly
-box 130.715um 4.965um 130.885um 5.135um
+box 131.115um 4.965um 131.285um 5.135um
 paint pc
-box 130.635um 4.965um 130.965um 5.135um
+box 131.035um 4.965um 131.365um 5.135um
 paint li
-box 130.715um 5.05um 130.885um 5.65um
+box 131.115um 5.05um 131.285um 5.65um
 paint li
-box 136.3um 0um 145.7um 4.5um
+box 136.7um 0um 146.1um 4.5um
 paint ndiff
-box 136.44um 0.06um 136.61um 4.44um
+box 136.84um 0.06um 137.01um 4.44um
 paint ndc
-box 136.44um -0.02um 136.61um 4.52um
+box 136.84um -0.02um 137.01um 4.52um
 paint li
-box 136.44um -0.5um 136.61um 0.06um
+box 136.84um -0.5um 137.01um 0.06um
 paint li
-box 145.39um 0.06um 145.56um 4.44um
+box 145.79um 0.06um 145.96um 4.44um
 paint ndc
-box 145.39um -0.02um 145.56um 4.52um
+box 145.79um -0.02um 145.96um 4.52um
 paint li
-box 145.39um -0.5um 145.56um 0.06um
+box 145.79um -0.5um 145.96um 0.06um
 paint li
-box 136.75um 0um 145.25um 4.5um
+box 137.15um 0um 145.65um 4.5um
 paint nfetlvt
-box 136.75um -0.15um 145.25um 0um
+box 137.15um -0.15um 145.65um 0um
 paint poly
-box 136.75um 4.5um 145.25um 4.8um
+box 137.15um 4.5um 145.65um 4.8um
 paint poly
-box 136.75um 4.8um 145.25um 5.3um
+box 137.15um 4.8um 145.65um 5.3um
 paint poly
-box 140.915um 4.965um 141.085um 5.135um
+box 141.315um 4.965um 141.485um 5.135um
 paint pc
-box 140.835um 4.965um 141.165um 5.135um
+box 141.235um 4.965um 141.565um 5.135um
 paint li
-box 140.915um 5.05um 141.085um 5.65um
+box 141.315um 5.05um 141.485um 5.65um
 paint li
-box 146.5um 0um 155.9um 4.5um
+box 146.9um 0um 156.3um 4.5um
 paint ndiff
-box 146.64um 0.06um 146.81um 4.44um
+box 147.04um 0.06um 147.21um 4.44um
 paint ndc
-box 146.64um -0.02um 146.81um 4.52um
+box 147.04um -0.02um 147.21um 4.52um
 paint li
-box 146.64um -0.5um 146.81um 0.06um
+box 147.04um -0.5um 147.21um 0.06um
 paint li
-box 155.59um 0.06um 155.76um 4.44um
+box 155.99um 0.06um 156.16um 4.44um
 paint ndc
-box 155.59um -0.02um 155.76um 4.52um
+box 155.99um -0.02um 156.16um 4.52um
 paint li
-box 155.59um -0.5um 155.76um 0.06um
+box 155.99um -0.5um 156.16um 0.06um
 paint li
-box 146.95um 0um 155.45um 4.5um
+box 147.35um 0um 155.85um 4.5um
 paint nfetlvt
-box 146.95um -0.15um 155.45um 0um
+box 147.35um -0.15um 155.85um 0um
 paint poly
-box 146.95um 4.5um 155.45um 4.8um
+box 147.35um 4.5um 155.85um 4.8um
 paint poly
-box 146.95um 4.8um 155.45um 5.3um
+box 147.35um 4.8um 155.85um 5.3um
 paint poly
-box 151.115um 4.965um 151.285um 5.135um
+box 151.515um 4.965um 151.685um 5.135um
 paint pc
-box 151.035um 4.965um 151.365um 5.135um
+box 151.435um 4.965um 151.765um 5.135um
 paint li
-box 151.115um 5.05um 151.285um 5.65um
+box 151.515um 5.05um 151.685um 5.65um
 paint li
-box 156.7um 0um 166.1um 4.5um
+box 157.1um 0um 166.5um 4.5um
 paint ndiff
-box 156.84um 0.06um 157.01um 4.44um
+box 157.24um 0.06um 157.41um 4.44um
 paint ndc
-box 156.84um -0.02um 157.01um 4.52um
+box 157.24um -0.02um 157.41um 4.52um
 paint li
-box 156.84um -0.5um 157.01um 0.06um
+box 157.24um -0.5um 157.41um 0.06um
 paint li
-box 165.79um 0.06um 165.96um 4.44um
+box 166.19um 0.06um 166.36um 4.44um
 paint ndc
-box 165.79um -0.02um 165.96um 4.52um
+box 166.19um -0.02um 166.36um 4.52um
 paint li
-box 165.79um -0.5um 165.96um 0.06um
+box 166.19um -0.5um 166.36um 0.06um
 paint li
-box 157.15um 0um 165.65um 4.5um
+box 157.55um 0um 166.05um 4.5um
 paint nfetlvt
-box 157.15um -0.15um 165.65um 0um
+box 157.55um -0.15um 166.05um 0um
 paint poly
-box 157.15um 4.5um 165.65um 4.8um
+box 157.55um 4.5um 166.05um 4.8um
 paint poly
-box 157.15um 4.8um 165.65um 5.3um
+box 157.55um 4.8um 166.05um 5.3um
 paint poly
-box 161.315um 4.965um 161.485um 5.135um
+box 161.715um 4.965um 161.885um 5.135um
 paint pc
-box 161.235um 4.965um 161.565um 5.135um
+box 161.635um 4.965um 161.965um 5.135um
 paint li
-box 161.315um 5.05um 161.485um 5.65um
+box 161.715um 5.05um 161.885um 5.65um
 paint li
-box -1.4um 5.65um 171.2um 6.15um
+box -1.4um 5.65um 172um 6.15um
 paint psd
-box -1.4um 5.65um 171.2um 6.15um
+box -1.4um 5.65um 172um 6.15um
 paint li
-box -1.1um 5.815um 170.9um 5.985um
+box -1.1um 5.815um 171.7um 5.985um
 paint psc
-box 7um 6.65um 16.4um 11.15um
+box 0um 6.65um 9.4um 11.15um
 paint ndiff
-box 7.14um 6.71um 7.31um 11.09um
+box 0.14um 6.71um 0.31um 11.09um
 paint ndc
-box 7.14um 6.63um 7.31um 11.17um
+box 0.14um 6.63um 0.31um 11.17um
 paint li
-box 7.14um 6.15um 7.31um 6.71um
+box 0.14um 6.15um 0.31um 6.71um
 paint li
-box 16.09um 6.71um 16.26um 11.09um
+box 9.09um 6.71um 9.26um 11.09um
 paint ndc
-box 16.09um 6.63um 16.26um 11.17um
+box 9.09um 6.63um 9.26um 11.17um
 paint li
-box 16.09um 6.15um 16.26um 6.71um
+box 9.09um 6.15um 9.26um 6.71um
 paint li
-box 7.45um 6.65um 15.95um 11.15um
+box 0.45um 6.65um 8.95um 11.15um
 paint nfetlvt
-box 7.45um 6.5um 15.95um 6.65um
+box 0.45um 6.5um 8.95um 6.65um
 paint poly
-box 7.45um 11.15um 15.95um 11.45um
+box 0.45um 11.15um 8.95um 11.45um
 paint poly
-box 7.45um 11.45um 15.95um 11.95um
+box 0.45um 11.45um 8.95um 11.95um
 paint poly
-box 11.615um 11.615um 11.785um 11.785um
+box 4.615um 11.615um 4.785um 11.785um
 paint pc
-box 11.535um 11.615um 11.865um 11.785um
+box 4.535um 11.615um 4.865um 11.785um
 paint li
-box 11.615um 11.7um 11.785um 12.3um
+box 4.615um 11.7um 4.785um 12.3um
 paint li
-box 17.2um 6.65um 26.6um 11.15um
+box 10.2um 6.65um 160.4um 11.15um
 paint ndiff
-box 17.34um 6.71um 17.51um 11.09um
+box 10.34um 6.71um 10.51um 11.09um
 paint ndc
-box 17.34um 6.63um 17.51um 11.17um
+box 10.34um 6.63um 10.51um 11.17um
 paint li
-box 17.34um 6.15um 17.51um 6.71um
-paint li
-box 26.29um 6.71um 26.46um 11.09um
-paint ndc
-box 26.29um 6.63um 26.46um 11.17um
-paint li
-box 26.29um 6.15um 26.46um 6.71um
-paint li
-box 17.65um 6.65um 26.15um 11.15um
-paint nfetlvt
-box 17.65um 6.5um 26.15um 6.65um
-paint poly
-box 17.65um 11.15um 26.15um 11.45um
-paint poly
-box 17.65um 11.45um 26.15um 11.95um
-paint poly
-box 21.815um 11.615um 21.985um 11.785um
-paint pc
-box 21.735um 11.615um 22.065um 11.785um
-paint li
-box 21.815um 11.7um 21.985um 12.3um
-paint li
-box 27.4um 6.65um 142.4um 11.15um
-paint ndiff
-box 27.54um 6.71um 27.71um 11.09um
-paint ndc
-box 27.54um 6.63um 27.71um 11.17um
-paint li
-box 36.35um 6.65um 36.65um 11.15um
+box 19.15um 6.65um 19.45um 11.15um
 label MV1_N1 c ndiff
-box 45.15um 6.65um 45.45um 11.15um
+box 27.95um 6.65um 28.25um 11.15um
 label MV1_N2 c ndiff
-box 53.95um 6.65um 54.25um 11.15um
+box 36.75um 6.65um 37.05um 11.15um
 label MV1_N3 c ndiff
-box 62.75um 6.65um 63.05um 11.15um
+box 45.55um 6.65um 45.85um 11.15um
 label MV1_N4 c ndiff
-box 71.55um 6.65um 71.85um 11.15um
+box 54.35um 6.65um 54.65um 11.15um
 label MV1_N5 c ndiff
-box 80.35um 6.65um 80.65um 11.15um
+box 63.15um 6.65um 63.45um 11.15um
 label MV1_N6 c ndiff
-box 89.15um 6.65um 89.45um 11.15um
+box 71.95um 6.65um 72.25um 11.15um
 label MV1_N7 c ndiff
-box 97.95um 6.65um 98.25um 11.15um
+box 80.75um 6.65um 81.05um 11.15um
 label MV1_N8 c ndiff
-box 106.75um 6.65um 107.05um 11.15um
+box 89.55um 6.65um 89.85um 11.15um
 label MV1_N9 c ndiff
-box 115.55um 6.65um 115.85um 11.15um
+box 98.35um 6.65um 98.65um 11.15um
 label MV1_N10 c ndiff
-box 124.35um 6.65um 124.65um 11.15um
+box 107.15um 6.65um 107.45um 11.15um
 label MV1_N11 c ndiff
-box 133.15um 6.65um 133.45um 11.15um
+box 115.95um 6.65um 116.25um 11.15um
 label MV1_N12 c ndiff
-box 142.09um 6.71um 142.26um 11.09um
+box 124.75um 6.65um 125.05um 11.15um
+label MV1_N13 c ndiff
+box 133.55um 6.65um 133.85um 11.15um
+label MV1_N14 c ndiff
+box 142.35um 6.65um 142.65um 11.15um
+label MV1_N15 c ndiff
+box 151.15um 6.65um 151.45um 11.15um
+label MV1_N16 c ndiff
+box 160.09um 6.71um 160.26um 11.09um
 paint ndc
-box 142.09um 6.63um 142.26um 11.17um
+box 160.09um 6.63um 160.26um 11.17um
 paint li
-box 27.85um 6.65um 36.35um 11.15um
+box 10.65um 6.65um 19.15um 11.15um
 paint nfetlvt
-box 27.85um 6.5um 36.35um 6.65um
+box 10.65um 6.5um 19.15um 6.65um
 paint poly
-box 27.85um 11.15um 36.35um 11.45um
+box 10.65um 11.15um 19.15um 11.45um
 paint poly
-box 36.65um 6.65um 45.15um 11.15um
+box 19.45um 6.65um 27.95um 11.15um
 paint nfetlvt
-box 36.65um 6.5um 45.15um 6.65um
+box 19.45um 6.5um 27.95um 6.65um
 paint poly
-box 36.65um 11.15um 45.15um 11.45um
+box 19.45um 11.15um 27.95um 11.45um
 paint poly
-box 45.45um 6.65um 53.95um 11.15um
+box 28.25um 6.65um 36.75um 11.15um
 paint nfetlvt
-box 45.45um 6.5um 53.95um 6.65um
+box 28.25um 6.5um 36.75um 6.65um
 paint poly
-box 45.45um 11.15um 53.95um 11.45um
+box 28.25um 11.15um 36.75um 11.45um
 paint poly
-box 54.25um 6.65um 62.75um 11.15um
+box 37.05um 6.65um 45.55um 11.15um
 paint nfetlvt
-box 54.25um 6.5um 62.75um 6.65um
+box 37.05um 6.5um 45.55um 6.65um
 paint poly
-box 54.25um 11.15um 62.75um 11.45um
+box 37.05um 11.15um 45.55um 11.45um
 paint poly
-box 63.05um 6.65um 71.55um 11.15um
+box 45.85um 6.65um 54.35um 11.15um
 paint nfetlvt
-box 63.05um 6.5um 71.55um 6.65um
+box 45.85um 6.5um 54.35um 6.65um
 paint poly
-box 63.05um 11.15um 71.55um 11.45um
+box 45.85um 11.15um 54.35um 11.45um
 paint poly
-box 71.85um 6.65um 80.35um 11.15um
+box 54.65um 6.65um 63.15um 11.15um
 paint nfetlvt
-box 71.85um 6.5um 80.35um 6.65um
+box 54.65um 6.5um 63.15um 6.65um
 paint poly
-box 71.85um 11.15um 80.35um 11.45um
+box 54.65um 11.15um 63.15um 11.45um
 paint poly
-box 80.65um 6.65um 89.15um 11.15um
+box 63.45um 6.65um 71.95um 11.15um
 paint nfetlvt
-box 80.65um 6.5um 89.15um 6.65um
+box 63.45um 6.5um 71.95um 6.65um
 paint poly
-box 80.65um 11.15um 89.15um 11.45um
+box 63.45um 11.15um 71.95um 11.45um
 paint poly
-box 89.45um 6.65um 97.95um 11.15um
+box 72.25um 6.65um 80.75um 11.15um
 paint nfetlvt
-box 89.45um 6.5um 97.95um 6.65um
+box 72.25um 6.5um 80.75um 6.65um
 paint poly
-box 89.45um 11.15um 97.95um 11.45um
+box 72.25um 11.15um 80.75um 11.45um
 paint poly
-box 98.25um 6.65um 106.75um 11.15um
+box 81.05um 6.65um 89.55um 11.15um
 paint nfetlvt
-box 98.25um 6.5um 106.75um 6.65um
+box 81.05um 6.5um 89.55um 6.65um
 paint poly
-box 98.25um 11.15um 106.75um 11.45um
+box 81.05um 11.15um 89.55um 11.45um
 paint poly
-box 107.05um 6.65um 115.55um 11.15um
+box 89.85um 6.65um 98.35um 11.15um
 paint nfetlvt
-box 107.05um 6.5um 115.55um 6.65um
+box 89.85um 6.5um 98.35um 6.65um
 paint poly
-box 107.05um 11.15um 115.55um 11.45um
+box 89.85um 11.15um 98.35um 11.45um
 paint poly
-box 115.85um 6.65um 124.35um 11.15um
+box 98.65um 6.65um 107.15um 11.15um
 paint nfetlvt
-box 115.85um 6.5um 124.35um 6.65um
+box 98.65um 6.5um 107.15um 6.65um
 paint poly
-box 115.85um 11.15um 124.35um 11.45um
+box 98.65um 11.15um 107.15um 11.45um
 paint poly
-box 124.65um 6.65um 133.15um 11.15um
+box 107.45um 6.65um 115.95um 11.15um
 paint nfetlvt
-box 124.65um 6.5um 133.15um 6.65um
+box 107.45um 6.5um 115.95um 6.65um
 paint poly
-box 124.65um 11.15um 133.15um 11.45um
+box 107.45um 11.15um 115.95um 11.45um
 paint poly
-box 133.45um 6.65um 141.95um 11.15um
+box 116.25um 6.65um 124.75um 11.15um
 paint nfetlvt
-box 133.45um 6.5um 141.95um 6.65um
+box 116.25um 6.5um 124.75um 6.65um
 paint poly
-box 133.45um 11.15um 141.95um 11.45um
+box 116.25um 11.15um 124.75um 11.45um
 paint poly
-box 27.85um 11.45um 141.95um 11.95um
+box 125.05um 6.65um 133.55um 11.15um
+paint nfetlvt
+box 125.05um 6.5um 133.55um 6.65um
 paint poly
-box 32.015um 11.615um 32.185um 11.785um
+box 125.05um 11.15um 133.55um 11.45um
+paint poly
+box 133.85um 6.65um 142.35um 11.15um
+paint nfetlvt
+box 133.85um 6.5um 142.35um 6.65um
+paint poly
+box 133.85um 11.15um 142.35um 11.45um
+paint poly
+box 142.65um 6.65um 151.15um 11.15um
+paint nfetlvt
+box 142.65um 6.5um 151.15um 6.65um
+paint poly
+box 142.65um 11.15um 151.15um 11.45um
+paint poly
+box 151.45um 6.65um 159.95um 11.15um
+paint nfetlvt
+box 151.45um 6.5um 159.95um 6.65um
+paint poly
+box 151.45um 11.15um 159.95um 11.45um
+paint poly
+box 10.65um 11.45um 159.95um 11.95um
+paint poly
+box 14.815um 11.615um 14.985um 11.785um
 paint pc
-box 31.935um 11.615um 32.265um 11.785um
+box 14.735um 11.615um 15.065um 11.785um
 paint li
-box 143.2um 6.65um 152.6um 11.15um
+box 161.2um 6.65um 170.6um 11.15um
 paint ndiff
-box 143.34um 6.71um 143.51um 11.09um
+box 161.34um 6.71um 161.51um 11.09um
 paint ndc
-box 143.34um 6.63um 143.51um 11.17um
+box 161.34um 6.63um 161.51um 11.17um
 paint li
-box 143.34um 6.15um 143.51um 6.71um
+box 161.34um 6.15um 161.51um 6.71um
 paint li
-box 152.29um 6.71um 152.46um 11.09um
+box 170.29um 6.71um 170.46um 11.09um
 paint ndc
-box 152.29um 6.63um 152.46um 11.17um
+box 170.29um 6.63um 170.46um 11.17um
 paint li
-box 152.29um 6.15um 152.46um 6.71um
+box 170.29um 6.15um 170.46um 6.71um
 paint li
-box 143.65um 6.65um 152.15um 11.15um
+box 161.65um 6.65um 170.15um 11.15um
 paint nfetlvt
-box 143.65um 6.5um 152.15um 6.65um
+box 161.65um 6.5um 170.15um 6.65um
 paint poly
-box 143.65um 11.15um 152.15um 11.45um
+box 161.65um 11.15um 170.15um 11.45um
 paint poly
-box 143.65um 11.45um 152.15um 11.95um
+box 161.65um 11.45um 170.15um 11.95um
 paint poly
-box 147.815um 11.615um 147.985um 11.785um
+box 165.815um 11.615um 165.985um 11.785um
 paint pc
-box 147.735um 11.615um 148.065um 11.785um
+box 165.735um 11.615um 166.065um 11.785um
 paint li
-box 147.815um 11.7um 147.985um 12.3um
+box 165.815um 11.7um 165.985um 12.3um
 paint li
-box 153.4um 6.65um 162.8um 11.15um
-paint ndiff
-box 153.54um 6.71um 153.71um 11.09um
-paint ndc
-box 153.54um 6.63um 153.71um 11.17um
-paint li
-box 153.54um 6.15um 153.71um 6.71um
-paint li
-box 162.49um 6.71um 162.66um 11.09um
-paint ndc
-box 162.49um 6.63um 162.66um 11.17um
-paint li
-box 162.49um 6.15um 162.66um 6.71um
-paint li
-box 153.85um 6.65um 162.35um 11.15um
-paint nfetlvt
-box 153.85um 6.5um 162.35um 6.65um
-paint poly
-box 153.85um 11.15um 162.35um 11.45um
-paint poly
-box 153.85um 11.45um 162.35um 11.95um
-paint poly
-box 158.015um 11.615um 158.185um 11.785um
-paint pc
-box 157.935um 11.615um 158.265um 11.785um
-paint li
-box 158.015um 11.7um 158.185um 12.3um
-paint li
-box 27.54um 7.405um 27.71um 7.575um
+box 10.34um 7.405um 10.51um 7.575um
 paint mcon
-box 27.465um 7.27um 27.785um 7.71um
+box 10.265um 7.27um 10.585um 7.71um
 paint m1
-box 27.405um 7.33um 27.845um 7.65um
+box 10.205um 7.33um 10.645um 7.65um
 paint m2
-box 27.495um 7.36um 27.755um 7.62um
+box 10.295um 7.36um 10.555um 7.62um
 paint via1
-box 142.09um 6.925um 142.26um 7.095um
+box 160.09um 6.925um 160.26um 7.095um
 paint mcon
-box 142.015um 6.79um 142.335um 7.23um
+box 160.015um 6.79um 160.335um 7.23um
 paint m1
-box 141.955um 6.85um 142.395um 7.17um
+box 159.955um 6.85um 160.395um 7.17um
 paint m2
-box 142.045um 6.88um 142.305um 7.14um
+box 160.045um 6.88um 160.305um 7.14um
 paint via1
-box 32.015um 11.615um 32.185um 11.785um
+box 14.815um 11.615um 14.985um 11.785um
 paint mcon
-box 31.94um 7.345um 32.26um 11.845um
+box 14.74um 7.345um 15.06um 11.845um
 paint m1
-box 31.94um 7.27um 32.26um 7.71um
+box 14.74um 7.27um 15.06um 7.71um
 paint m1
-box 31.88um 7.33um 32.32um 7.65um
+box 14.68um 7.33um 15.12um 7.65um
 paint m2
-box 31.97um 7.36um 32.23um 7.62um
+box 14.77um 7.36um 15.03um 7.62um
 paint via1
-box -1.4um 12.3um 171.2um 12.8um
+box -1.4um 12.3um 172um 12.8um
 paint psd
-box -1.4um 12.3um 171.2um 12.8um
+box -1.4um 12.3um 172um 12.8um
 paint li
-box -1.1um 12.465um 170.9um 12.635um
+box -1.1um 12.465um 171.7um 12.635um
 paint psc
-box 7um 13.3um 16.4um 17.8um
+box 4.4um 13.3um 13.8um 17.8um
 paint ndiff
-box 7.14um 13.36um 7.31um 17.74um
+box 4.54um 13.36um 4.71um 17.74um
 paint ndc
-box 7.14um 13.28um 7.31um 17.82um
+box 4.54um 13.28um 4.71um 17.82um
 paint li
-box 7.14um 12.8um 7.31um 13.36um
+box 4.54um 12.8um 4.71um 13.36um
 paint li
-box 16.09um 13.36um 16.26um 17.74um
+box 13.49um 13.36um 13.66um 17.74um
 paint ndc
-box 16.09um 13.28um 16.26um 17.82um
+box 13.49um 13.28um 13.66um 17.82um
 paint li
-box 16.09um 12.8um 16.26um 13.36um
+box 13.49um 12.8um 13.66um 13.36um
 paint li
-box 7.45um 13.3um 15.95um 17.8um
+box 4.85um 13.3um 13.35um 17.8um
 paint nfetlvt
-box 7.45um 13.15um 15.95um 13.3um
+box 4.85um 13.15um 13.35um 13.3um
 paint poly
-box 7.45um 17.8um 15.95um 18.1um
+box 4.85um 17.8um 13.35um 18.1um
 paint poly
-box 7.45um 18.1um 15.95um 18.6um
+box 4.85um 18.1um 13.35um 18.6um
 paint poly
-box 11.615um 18.265um 11.785um 18.435um
+box 9.015um 18.265um 9.185um 18.435um
 paint pc
-box 11.535um 18.265um 11.865um 18.435um
+box 8.935um 18.265um 9.265um 18.435um
 paint li
-box 11.615um 18.35um 11.785um 18.95um
+box 9.015um 18.35um 9.185um 18.95um
 paint li
-box 17.2um 13.3um 26.6um 17.8um
+box 14.6um 13.3um 156um 17.8um
 paint ndiff
-box 17.34um 13.36um 17.51um 17.74um
+box 14.74um 13.36um 14.91um 17.74um
 paint ndc
-box 17.34um 13.28um 17.51um 17.82um
+box 14.74um 13.28um 14.91um 17.82um
 paint li
-box 17.34um 12.8um 17.51um 13.36um
-paint li
-box 26.29um 13.36um 26.46um 17.74um
-paint ndc
-box 26.29um 13.28um 26.46um 17.82um
-paint li
-box 26.29um 12.8um 26.46um 13.36um
-paint li
-box 17.65um 13.3um 26.15um 17.8um
-paint nfetlvt
-box 17.65um 13.15um 26.15um 13.3um
-paint poly
-box 17.65um 17.8um 26.15um 18.1um
-paint poly
-box 17.65um 18.1um 26.15um 18.6um
-paint poly
-box 21.815um 18.265um 21.985um 18.435um
-paint pc
-box 21.735um 18.265um 22.065um 18.435um
-paint li
-box 21.815um 18.35um 21.985um 18.95um
-paint li
-box 27.4um 13.3um 142.4um 17.8um
-paint ndiff
-box 27.54um 13.36um 27.71um 17.74um
-paint ndc
-box 27.54um 13.28um 27.71um 17.82um
-paint li
-box 36.35um 13.3um 36.65um 17.8um
+box 23.55um 13.3um 23.85um 17.8um
+label MV2_N15 c ndiff
+box 32.35um 13.3um 32.65um 17.8um
+label MV2_N14 c ndiff
+box 41.15um 13.3um 41.45um 17.8um
+label MV2_N13 c ndiff
+box 49.95um 13.3um 50.25um 17.8um
 label MV2_N12 c ndiff
-box 45.15um 13.3um 45.45um 17.8um
+box 58.75um 13.3um 59.05um 17.8um
 label MV2_N11 c ndiff
-box 53.95um 13.3um 54.25um 17.8um
+box 67.55um 13.3um 67.85um 17.8um
 label MV2_N10 c ndiff
-box 62.75um 13.3um 63.05um 17.8um
+box 76.35um 13.3um 76.65um 17.8um
 label MV2_N9 c ndiff
-box 71.55um 13.3um 71.85um 17.8um
+box 85.15um 13.3um 85.45um 17.8um
 label MV2_N8 c ndiff
-box 80.35um 13.3um 80.65um 17.8um
+box 93.95um 13.3um 94.25um 17.8um
 label MV2_N7 c ndiff
-box 89.15um 13.3um 89.45um 17.8um
+box 102.75um 13.3um 103.05um 17.8um
 label MV2_N6 c ndiff
-box 97.95um 13.3um 98.25um 17.8um
+box 111.55um 13.3um 111.85um 17.8um
 label MV2_N5 c ndiff
-box 106.75um 13.3um 107.05um 17.8um
+box 120.35um 13.3um 120.65um 17.8um
 label MV2_N4 c ndiff
-box 115.55um 13.3um 115.85um 17.8um
+box 129.15um 13.3um 129.45um 17.8um
 label MV2_N3 c ndiff
-box 124.35um 13.3um 124.65um 17.8um
+box 137.95um 13.3um 138.25um 17.8um
 label MV2_N2 c ndiff
-box 133.15um 13.3um 133.45um 17.8um
+box 146.75um 13.3um 147.05um 17.8um
 label MV2_N1 c ndiff
-box 142.09um 13.36um 142.26um 17.74um
+box 155.69um 13.36um 155.86um 17.74um
 paint ndc
-box 142.09um 13.28um 142.26um 17.82um
+box 155.69um 13.28um 155.86um 17.82um
 paint li
-box 27.85um 13.3um 36.35um 17.8um
+box 15.05um 13.3um 23.55um 17.8um
 paint nfetlvt
-box 27.85um 13.15um 36.35um 13.3um
+box 15.05um 13.15um 23.55um 13.3um
 paint poly
-box 27.85um 17.8um 36.35um 18.1um
+box 15.05um 17.8um 23.55um 18.1um
 paint poly
-box 36.65um 13.3um 45.15um 17.8um
+box 23.85um 13.3um 32.35um 17.8um
 paint nfetlvt
-box 36.65um 13.15um 45.15um 13.3um
+box 23.85um 13.15um 32.35um 13.3um
 paint poly
-box 36.65um 17.8um 45.15um 18.1um
+box 23.85um 17.8um 32.35um 18.1um
 paint poly
-box 45.45um 13.3um 53.95um 17.8um
+box 32.65um 13.3um 41.15um 17.8um
 paint nfetlvt
-box 45.45um 13.15um 53.95um 13.3um
+box 32.65um 13.15um 41.15um 13.3um
 paint poly
-box 45.45um 17.8um 53.95um 18.1um
+box 32.65um 17.8um 41.15um 18.1um
 paint poly
-box 54.25um 13.3um 62.75um 17.8um
+box 41.45um 13.3um 49.95um 17.8um
 paint nfetlvt
-box 54.25um 13.15um 62.75um 13.3um
+box 41.45um 13.15um 49.95um 13.3um
 paint poly
-box 54.25um 17.8um 62.75um 18.1um
+box 41.45um 17.8um 49.95um 18.1um
 paint poly
-box 63.05um 13.3um 71.55um 17.8um
+box 50.25um 13.3um 58.75um 17.8um
 paint nfetlvt
-box 63.05um 13.15um 71.55um 13.3um
+box 50.25um 13.15um 58.75um 13.3um
 paint poly
-box 63.05um 17.8um 71.55um 18.1um
+box 50.25um 17.8um 58.75um 18.1um
 paint poly
-box 71.85um 13.3um 80.35um 17.8um
+box 59.05um 13.3um 67.55um 17.8um
 paint nfetlvt
-box 71.85um 13.15um 80.35um 13.3um
+box 59.05um 13.15um 67.55um 13.3um
 paint poly
-box 71.85um 17.8um 80.35um 18.1um
+box 59.05um 17.8um 67.55um 18.1um
 paint poly
-box 80.65um 13.3um 89.15um 17.8um
+box 67.85um 13.3um 76.35um 17.8um
 paint nfetlvt
-box 80.65um 13.15um 89.15um 13.3um
+box 67.85um 13.15um 76.35um 13.3um
 paint poly
-box 80.65um 17.8um 89.15um 18.1um
+box 67.85um 17.8um 76.35um 18.1um
 paint poly
-box 89.45um 13.3um 97.95um 17.8um
+box 76.65um 13.3um 85.15um 17.8um
 paint nfetlvt
-box 89.45um 13.15um 97.95um 13.3um
+box 76.65um 13.15um 85.15um 13.3um
 paint poly
-box 89.45um 17.8um 97.95um 18.1um
+box 76.65um 17.8um 85.15um 18.1um
 paint poly
-box 98.25um 13.3um 106.75um 17.8um
+box 85.45um 13.3um 93.95um 17.8um
 paint nfetlvt
-box 98.25um 13.15um 106.75um 13.3um
+box 85.45um 13.15um 93.95um 13.3um
 paint poly
-box 98.25um 17.8um 106.75um 18.1um
+box 85.45um 17.8um 93.95um 18.1um
 paint poly
-box 107.05um 13.3um 115.55um 17.8um
+box 94.25um 13.3um 102.75um 17.8um
 paint nfetlvt
-box 107.05um 13.15um 115.55um 13.3um
+box 94.25um 13.15um 102.75um 13.3um
 paint poly
-box 107.05um 17.8um 115.55um 18.1um
+box 94.25um 17.8um 102.75um 18.1um
 paint poly
-box 115.85um 13.3um 124.35um 17.8um
+box 103.05um 13.3um 111.55um 17.8um
 paint nfetlvt
-box 115.85um 13.15um 124.35um 13.3um
+box 103.05um 13.15um 111.55um 13.3um
 paint poly
-box 115.85um 17.8um 124.35um 18.1um
+box 103.05um 17.8um 111.55um 18.1um
 paint poly
-box 124.65um 13.3um 133.15um 17.8um
+box 111.85um 13.3um 120.35um 17.8um
 paint nfetlvt
-box 124.65um 13.15um 133.15um 13.3um
+box 111.85um 13.15um 120.35um 13.3um
 paint poly
-box 124.65um 17.8um 133.15um 18.1um
+box 111.85um 17.8um 120.35um 18.1um
 paint poly
-box 133.45um 13.3um 141.95um 17.8um
+box 120.65um 13.3um 129.15um 17.8um
 paint nfetlvt
-box 133.45um 13.15um 141.95um 13.3um
+box 120.65um 13.15um 129.15um 13.3um
 paint poly
-box 133.45um 17.8um 141.95um 18.1um
+box 120.65um 17.8um 129.15um 18.1um
 paint poly
-box 27.85um 18.1um 141.95um 18.6um
+box 129.45um 13.3um 137.95um 17.8um
+paint nfetlvt
+box 129.45um 13.15um 137.95um 13.3um
 paint poly
-box 32.015um 18.265um 32.185um 18.435um
+box 129.45um 17.8um 137.95um 18.1um
+paint poly
+box 138.25um 13.3um 146.75um 17.8um
+paint nfetlvt
+box 138.25um 13.15um 146.75um 13.3um
+paint poly
+box 138.25um 17.8um 146.75um 18.1um
+paint poly
+box 147.05um 13.3um 155.55um 17.8um
+paint nfetlvt
+box 147.05um 13.15um 155.55um 13.3um
+paint poly
+box 147.05um 17.8um 155.55um 18.1um
+paint poly
+box 15.05um 18.1um 155.55um 18.6um
+paint poly
+box 19.215um 18.265um 19.385um 18.435um
 paint pc
-box 31.935um 18.265um 32.265um 18.435um
+box 19.135um 18.265um 19.465um 18.435um
 paint li
-box 143.2um 13.3um 152.6um 17.8um
+box 156.8um 13.3um 166.2um 17.8um
 paint ndiff
-box 143.34um 13.36um 143.51um 17.74um
+box 156.94um 13.36um 157.11um 17.74um
 paint ndc
-box 143.34um 13.28um 143.51um 17.82um
+box 156.94um 13.28um 157.11um 17.82um
 paint li
-box 143.34um 12.8um 143.51um 13.36um
+box 156.94um 12.8um 157.11um 13.36um
 paint li
-box 152.29um 13.36um 152.46um 17.74um
+box 165.89um 13.36um 166.06um 17.74um
 paint ndc
-box 152.29um 13.28um 152.46um 17.82um
+box 165.89um 13.28um 166.06um 17.82um
 paint li
-box 152.29um 12.8um 152.46um 13.36um
+box 165.89um 12.8um 166.06um 13.36um
 paint li
-box 143.65um 13.3um 152.15um 17.8um
+box 157.25um 13.3um 165.75um 17.8um
 paint nfetlvt
-box 143.65um 13.15um 152.15um 13.3um
+box 157.25um 13.15um 165.75um 13.3um
 paint poly
-box 143.65um 17.8um 152.15um 18.1um
+box 157.25um 17.8um 165.75um 18.1um
 paint poly
-box 143.65um 18.1um 152.15um 18.6um
+box 157.25um 18.1um 165.75um 18.6um
 paint poly
-box 147.815um 18.265um 147.985um 18.435um
+box 161.415um 18.265um 161.585um 18.435um
 paint pc
-box 147.735um 18.265um 148.065um 18.435um
+box 161.335um 18.265um 161.665um 18.435um
 paint li
-box 147.815um 18.35um 147.985um 18.95um
+box 161.415um 18.35um 161.585um 18.95um
 paint li
-box 153.4um 13.3um 162.8um 17.8um
-paint ndiff
-box 153.54um 13.36um 153.71um 17.74um
-paint ndc
-box 153.54um 13.28um 153.71um 17.82um
-paint li
-box 153.54um 12.8um 153.71um 13.36um
-paint li
-box 162.49um 13.36um 162.66um 17.74um
-paint ndc
-box 162.49um 13.28um 162.66um 17.82um
-paint li
-box 162.49um 12.8um 162.66um 13.36um
-paint li
-box 153.85um 13.3um 162.35um 17.8um
-paint nfetlvt
-box 153.85um 13.15um 162.35um 13.3um
-paint poly
-box 153.85um 17.8um 162.35um 18.1um
-paint poly
-box 153.85um 18.1um 162.35um 18.6um
-paint poly
-box 158.015um 18.265um 158.185um 18.435um
-paint pc
-box 157.935um 18.265um 158.265um 18.435um
-paint li
-box 158.015um 18.35um 158.185um 18.95um
-paint li
-box 27.54um 14.055um 27.71um 14.225um
+box 14.74um 14.055um 14.91um 14.225um
 paint mcon
-box 27.465um 13.92um 27.785um 14.36um
+box 14.665um 13.92um 14.985um 14.36um
 paint m1
-box 27.405um 13.98um 27.845um 14.3um
+box 14.605um 13.98um 15.045um 14.3um
 paint m2
-box 27.495um 14.01um 27.755um 14.27um
+box 14.695um 14.01um 14.955um 14.27um
 paint via1
-box 142.09um 13.575um 142.26um 13.745um
+box 155.69um 13.575um 155.86um 13.745um
 paint mcon
-box 142.015um 13.44um 142.335um 13.88um
+box 155.615um 13.44um 155.935um 13.88um
 paint m1
-box 141.955um 13.5um 142.395um 13.82um
+box 155.555um 13.5um 155.995um 13.82um
 paint m2
-box 142.045um 13.53um 142.305um 13.79um
+box 155.645um 13.53um 155.905um 13.79um
 paint via1
-box 32.015um 18.265um 32.185um 18.435um
+box 19.215um 18.265um 19.385um 18.435um
 paint mcon
-box 31.94um 14.475um 32.26um 18.495um
+box 19.14um 14.475um 19.46um 18.495um
 paint m1
-box 31.94um 14.4um 32.26um 14.84um
+box 19.14um 14.4um 19.46um 14.84um
 paint m1
-box 31.88um 14.46um 32.32um 14.78um
+box 19.08um 14.46um 19.52um 14.78um
 paint m2
-box 31.97um 14.49um 32.23um 14.75um
+box 19.17um 14.49um 19.43um 14.75um
 paint via1
-box -1.4um 18.95um 171.2um 19.45um
+box -1.4um 18.95um 172um 19.45um
 paint psd
-box -1.4um 18.95um 171.2um 19.45um
+box -1.4um 18.95um 172um 19.45um
 paint li
-box -1.1um 19.115um 170.9um 19.285um
+box -1.1um 19.115um 171.7um 19.285um
 paint psc
-box 7um 19.95um 16.4um 24.45um
+box 4.4um 19.95um 13.8um 24.45um
 paint ndiff
-box 7.14um 20.01um 7.31um 24.39um
+box 4.54um 20.01um 4.71um 24.39um
 paint ndc
-box 7.14um 19.93um 7.31um 24.47um
+box 4.54um 19.93um 4.71um 24.47um
 paint li
-box 7.14um 19.45um 7.31um 20.01um
+box 4.54um 19.45um 4.71um 20.01um
 paint li
-box 16.09um 20.01um 16.26um 24.39um
+box 13.49um 20.01um 13.66um 24.39um
 paint ndc
-box 16.09um 19.93um 16.26um 24.47um
+box 13.49um 19.93um 13.66um 24.47um
 paint li
-box 16.09um 19.45um 16.26um 20.01um
+box 13.49um 19.45um 13.66um 20.01um
 paint li
-box 7.45um 19.95um 15.95um 24.45um
+box 4.85um 19.95um 13.35um 24.45um
 paint nfetlvt
-box 7.45um 19.8um 15.95um 19.95um
+box 4.85um 19.8um 13.35um 19.95um
 paint poly
-box 7.45um 24.45um 15.95um 24.75um
+box 4.85um 24.45um 13.35um 24.75um
 paint poly
-box 7.45um 24.75um 15.95um 25.25um
+box 4.85um 24.75um 13.35um 25.25um
 paint poly
-box 11.615um 24.915um 11.785um 25.085um
+box 9.015um 24.915um 9.185um 25.085um
 paint pc
-box 11.535um 24.915um 11.865um 25.085um
+box 8.935um 24.915um 9.265um 25.085um
 paint li
-box 11.615um 25um 11.785um 25.6um
+box 9.015um 25um 9.185um 26.22um
 paint li
-box 17.2um 19.95um 26.6um 24.45um
+box 14.6um 19.95um 156um 24.45um
 paint ndiff
-box 17.34um 20.01um 17.51um 24.39um
+box 14.74um 20.01um 14.91um 24.39um
 paint ndc
-box 17.34um 19.93um 17.51um 24.47um
+box 14.74um 19.93um 14.91um 24.47um
 paint li
-box 17.34um 19.45um 17.51um 20.01um
-paint li
-box 26.29um 20.01um 26.46um 24.39um
-paint ndc
-box 26.29um 19.93um 26.46um 24.47um
-paint li
-box 26.29um 19.45um 26.46um 20.01um
-paint li
-box 17.65um 19.95um 26.15um 24.45um
-paint nfetlvt
-box 17.65um 19.8um 26.15um 19.95um
-paint poly
-box 17.65um 24.45um 26.15um 24.75um
-paint poly
-box 17.65um 24.75um 26.15um 25.25um
-paint poly
-box 21.815um 24.915um 21.985um 25.085um
-paint pc
-box 21.735um 24.915um 22.065um 25.085um
-paint li
-box 21.815um 25um 21.985um 25.6um
-paint li
-box 27.4um 19.95um 142.4um 24.45um
-paint ndiff
-box 27.54um 20.01um 27.71um 24.39um
-paint ndc
-box 27.54um 19.93um 27.71um 24.47um
-paint li
-box 36.35um 19.95um 36.65um 24.45um
+box 23.55um 19.95um 23.85um 24.45um
 label MV3_N1 c ndiff
-box 45.15um 19.95um 45.45um 24.45um
+box 32.35um 19.95um 32.65um 24.45um
 label MV3_N2 c ndiff
-box 53.95um 19.95um 54.25um 24.45um
+box 41.15um 19.95um 41.45um 24.45um
 label MV3_N3 c ndiff
-box 62.75um 19.95um 63.05um 24.45um
+box 49.95um 19.95um 50.25um 24.45um
 label MV3_N4 c ndiff
-box 71.55um 19.95um 71.85um 24.45um
+box 58.75um 19.95um 59.05um 24.45um
 label MV3_N5 c ndiff
-box 80.35um 19.95um 80.65um 24.45um
+box 67.55um 19.95um 67.85um 24.45um
 label MV3_N6 c ndiff
-box 89.15um 19.95um 89.45um 24.45um
+box 76.35um 19.95um 76.65um 24.45um
 label MV3_N7 c ndiff
-box 97.95um 19.95um 98.25um 24.45um
+box 85.15um 19.95um 85.45um 24.45um
 label MV3_N8 c ndiff
-box 106.75um 19.95um 107.05um 24.45um
+box 93.95um 19.95um 94.25um 24.45um
 label MV3_N9 c ndiff
-box 115.55um 19.95um 115.85um 24.45um
+box 102.75um 19.95um 103.05um 24.45um
 label MV3_N10 c ndiff
-box 124.35um 19.95um 124.65um 24.45um
+box 111.55um 19.95um 111.85um 24.45um
 label MV3_N11 c ndiff
-box 133.15um 19.95um 133.45um 24.45um
+box 120.35um 19.95um 120.65um 24.45um
 label MV3_N12 c ndiff
-box 142.09um 20.01um 142.26um 24.39um
+box 129.15um 19.95um 129.45um 24.45um
+label MV3_N13 c ndiff
+box 137.95um 19.95um 138.25um 24.45um
+label MV3_N14 c ndiff
+box 146.75um 19.95um 147.05um 24.45um
+label MV3_N15 c ndiff
+box 155.69um 20.01um 155.86um 24.39um
 paint ndc
-box 142.09um 19.93um 142.26um 24.47um
+box 155.69um 19.93um 155.86um 24.47um
 paint li
-box 27.85um 19.95um 36.35um 24.45um
+box 15.05um 19.95um 23.55um 24.45um
 paint nfetlvt
-box 27.85um 19.8um 36.35um 19.95um
+box 15.05um 19.8um 23.55um 19.95um
 paint poly
-box 27.85um 24.45um 36.35um 24.75um
+box 15.05um 24.45um 23.55um 24.75um
 paint poly
-box 36.65um 19.95um 45.15um 24.45um
+box 23.85um 19.95um 32.35um 24.45um
 paint nfetlvt
-box 36.65um 19.8um 45.15um 19.95um
+box 23.85um 19.8um 32.35um 19.95um
 paint poly
-box 36.65um 24.45um 45.15um 24.75um
+box 23.85um 24.45um 32.35um 24.75um
 paint poly
-box 45.45um 19.95um 53.95um 24.45um
+box 32.65um 19.95um 41.15um 24.45um
 paint nfetlvt
-box 45.45um 19.8um 53.95um 19.95um
+box 32.65um 19.8um 41.15um 19.95um
 paint poly
-box 45.45um 24.45um 53.95um 24.75um
+box 32.65um 24.45um 41.15um 24.75um
 paint poly
-box 54.25um 19.95um 62.75um 24.45um
+box 41.45um 19.95um 49.95um 24.45um
 paint nfetlvt
-box 54.25um 19.8um 62.75um 19.95um
+box 41.45um 19.8um 49.95um 19.95um
 paint poly
-box 54.25um 24.45um 62.75um 24.75um
+box 41.45um 24.45um 49.95um 24.75um
 paint poly
-box 63.05um 19.95um 71.55um 24.45um
+box 50.25um 19.95um 58.75um 24.45um
 paint nfetlvt
-box 63.05um 19.8um 71.55um 19.95um
+box 50.25um 19.8um 58.75um 19.95um
 paint poly
-box 63.05um 24.45um 71.55um 24.75um
+box 50.25um 24.45um 58.75um 24.75um
 paint poly
-box 71.85um 19.95um 80.35um 24.45um
+box 59.05um 19.95um 67.55um 24.45um
 paint nfetlvt
-box 71.85um 19.8um 80.35um 19.95um
+box 59.05um 19.8um 67.55um 19.95um
 paint poly
-box 71.85um 24.45um 80.35um 24.75um
+box 59.05um 24.45um 67.55um 24.75um
 paint poly
-box 80.65um 19.95um 89.15um 24.45um
+box 67.85um 19.95um 76.35um 24.45um
 paint nfetlvt
-box 80.65um 19.8um 89.15um 19.95um
+box 67.85um 19.8um 76.35um 19.95um
 paint poly
-box 80.65um 24.45um 89.15um 24.75um
+box 67.85um 24.45um 76.35um 24.75um
 paint poly
-box 89.45um 19.95um 97.95um 24.45um
+box 76.65um 19.95um 85.15um 24.45um
 paint nfetlvt
-box 89.45um 19.8um 97.95um 19.95um
+box 76.65um 19.8um 85.15um 19.95um
 paint poly
-box 89.45um 24.45um 97.95um 24.75um
+box 76.65um 24.45um 85.15um 24.75um
 paint poly
-box 98.25um 19.95um 106.75um 24.45um
+box 85.45um 19.95um 93.95um 24.45um
 paint nfetlvt
-box 98.25um 19.8um 106.75um 19.95um
+box 85.45um 19.8um 93.95um 19.95um
 paint poly
-box 98.25um 24.45um 106.75um 24.75um
+box 85.45um 24.45um 93.95um 24.75um
 paint poly
-box 107.05um 19.95um 115.55um 24.45um
+box 94.25um 19.95um 102.75um 24.45um
 paint nfetlvt
-box 107.05um 19.8um 115.55um 19.95um
+box 94.25um 19.8um 102.75um 19.95um
 paint poly
-box 107.05um 24.45um 115.55um 24.75um
+box 94.25um 24.45um 102.75um 24.75um
 paint poly
-box 115.85um 19.95um 124.35um 24.45um
+box 103.05um 19.95um 111.55um 24.45um
 paint nfetlvt
-box 115.85um 19.8um 124.35um 19.95um
+box 103.05um 19.8um 111.55um 19.95um
 paint poly
-box 115.85um 24.45um 124.35um 24.75um
+box 103.05um 24.45um 111.55um 24.75um
 paint poly
-box 124.65um 19.95um 133.15um 24.45um
+box 111.85um 19.95um 120.35um 24.45um
 paint nfetlvt
-box 124.65um 19.8um 133.15um 19.95um
+box 111.85um 19.8um 120.35um 19.95um
 paint poly
-box 124.65um 24.45um 133.15um 24.75um
+box 111.85um 24.45um 120.35um 24.75um
 paint poly
-box 133.45um 19.95um 141.95um 24.45um
+box 120.65um 19.95um 129.15um 24.45um
 paint nfetlvt
-box 133.45um 19.8um 141.95um 19.95um
+box 120.65um 19.8um 129.15um 19.95um
 paint poly
-box 133.45um 24.45um 141.95um 24.75um
+box 120.65um 24.45um 129.15um 24.75um
 paint poly
-box 27.85um 24.75um 141.95um 25.25um
+box 129.45um 19.95um 137.95um 24.45um
+paint nfetlvt
+box 129.45um 19.8um 137.95um 19.95um
 paint poly
-box 32.015um 24.915um 32.185um 25.085um
+box 129.45um 24.45um 137.95um 24.75um
+paint poly
+box 138.25um 19.95um 146.75um 24.45um
+paint nfetlvt
+box 138.25um 19.8um 146.75um 19.95um
+paint poly
+box 138.25um 24.45um 146.75um 24.75um
+paint poly
+box 147.05um 19.95um 155.55um 24.45um
+paint nfetlvt
+box 147.05um 19.8um 155.55um 19.95um
+paint poly
+box 147.05um 24.45um 155.55um 24.75um
+paint poly
+box 15.05um 24.75um 155.55um 25.25um
+paint poly
+box 19.215um 24.915um 19.385um 25.085um
 paint pc
-box 31.935um 24.915um 32.265um 25.085um
+box 19.135um 24.915um 19.465um 25.085um
 paint li
-box 143.2um 19.95um 152.6um 24.45um
+box 156.8um 19.95um 166.2um 24.45um
 paint ndiff
-box 143.34um 20.01um 143.51um 24.39um
+box 156.94um 20.01um 157.11um 24.39um
 paint ndc
-box 143.34um 19.93um 143.51um 24.47um
+box 156.94um 19.93um 157.11um 24.47um
 paint li
-box 143.34um 19.45um 143.51um 20.01um
+box 156.94um 19.45um 157.11um 20.01um
 paint li
-box 152.29um 20.01um 152.46um 24.39um
+box 165.89um 20.01um 166.06um 24.39um
 paint ndc
-box 152.29um 19.93um 152.46um 24.47um
+box 165.89um 19.93um 166.06um 24.47um
 paint li
-box 152.29um 19.45um 152.46um 20.01um
+box 165.89um 19.45um 166.06um 20.01um
 paint li
-box 143.65um 19.95um 152.15um 24.45um
+box 157.25um 19.95um 165.75um 24.45um
 paint nfetlvt
-box 143.65um 19.8um 152.15um 19.95um
+box 157.25um 19.8um 165.75um 19.95um
 paint poly
-box 143.65um 24.45um 152.15um 24.75um
+box 157.25um 24.45um 165.75um 24.75um
 paint poly
-box 143.65um 24.75um 152.15um 25.25um
+box 157.25um 24.75um 165.75um 25.25um
 paint poly
-box 147.815um 24.915um 147.985um 25.085um
+box 161.415um 24.915um 161.585um 25.085um
 paint pc
-box 147.735um 24.915um 148.065um 25.085um
+box 161.335um 24.915um 161.665um 25.085um
 paint li
-box 147.815um 25um 147.985um 25.6um
+box 161.415um 25um 161.585um 26.22um
 paint li
-box 153.4um 19.95um 162.8um 24.45um
-paint ndiff
-box 153.54um 20.01um 153.71um 24.39um
-paint ndc
-box 153.54um 19.93um 153.71um 24.47um
-paint li
-box 153.54um 19.45um 153.71um 20.01um
-paint li
-box 162.49um 20.01um 162.66um 24.39um
-paint ndc
-box 162.49um 19.93um 162.66um 24.47um
-paint li
-box 162.49um 19.45um 162.66um 20.01um
-paint li
-box 153.85um 19.95um 162.35um 24.45um
-paint nfetlvt
-box 153.85um 19.8um 162.35um 19.95um
-paint poly
-box 153.85um 24.45um 162.35um 24.75um
-paint poly
-box 153.85um 24.75um 162.35um 25.25um
-paint poly
-box 158.015um 24.915um 158.185um 25.085um
-paint pc
-box 157.935um 24.915um 158.265um 25.085um
-paint li
-box 158.015um 25um 158.185um 25.6um
-paint li
-box 27.54um 20.225um 27.71um 20.395um
+box 14.74um 20.225um 14.91um 20.395um
 paint mcon
-box 27.465um 20.09um 27.785um 20.53um
+box 14.665um 20.09um 14.985um 20.53um
 paint m1
-box 27.405um 20.15um 27.845um 20.47um
+box 14.605um 20.15um 15.045um 20.47um
 paint m2
-box 27.495um 20.18um 27.755um 20.44um
+box 14.695um 20.18um 14.955um 20.44um
 paint via1
-box 142.09um 20.705um 142.26um 20.875um
+box 155.69um 20.705um 155.86um 20.875um
 paint mcon
-box 142.015um 20.57um 142.335um 21.01um
+box 155.615um 20.57um 155.935um 21.01um
 paint m1
-box 141.955um 20.63um 142.395um 20.95um
+box 155.555um 20.63um 155.995um 20.95um
 paint m2
-box 142.045um 20.66um 142.305um 20.92um
+box 155.645um 20.66um 155.905um 20.92um
 paint via1
-box 32.015um 24.915um 32.185um 25.085um
+box 19.215um 24.915um 19.385um 25.085um
 paint mcon
-box 31.94um 21.125um 32.26um 25.145um
+box 19.14um 21.125um 19.46um 25.145um
 paint m1
-box 31.94um 21.05um 32.26um 21.49um
+box 19.14um 21.05um 19.46um 21.49um
 paint m1
-box 31.88um 21.11um 32.32um 21.43um
+box 19.08um 21.11um 19.52um 21.43um
 paint m2
-box 31.97um 21.14um 32.23um 21.4um
+box 19.17um 21.14um 19.43um 21.4um
 paint via1
-box -1.4um 25.6um 171.2um 26.1um
+box -1.4um 26.22um 172um 26.72um
 paint psd
-box -1.4um 25.6um 171.2um 26.1um
+box -1.4um 26.22um 172um 26.72um
 paint li
-box -1.1um 25.765um 170.9um 25.935um
+box -1.1um 26.385um 171.7um 26.555um
 paint psc
-box 7um 26.6um 16.4um 31.1um
+box 6.7um 27.22um 16.1um 31.72um
 paint ndiff
-box 7.14um 26.66um 7.31um 31.04um
+box 6.84um 27.28um 7.01um 31.66um
 paint ndc
-box 7.14um 26.58um 7.31um 31.12um
+box 6.84um 27.2um 7.01um 31.74um
 paint li
-box 7.14um 26.1um 7.31um 26.66um
+box 6.84um 26.72um 7.01um 27.28um
 paint li
-box 16.09um 26.66um 16.26um 31.04um
+box 15.79um 27.28um 15.96um 31.66um
 paint ndc
-box 16.09um 26.58um 16.26um 31.12um
+box 15.79um 27.2um 15.96um 31.74um
 paint li
-box 16.09um 26.1um 16.26um 26.66um
+box 15.79um 26.72um 15.96um 27.28um
 paint li
-box 7.45um 26.6um 15.95um 31.1um
+box 7.15um 27.22um 15.65um 31.72um
 paint nfetlvt
-box 7.45um 26.45um 15.95um 26.6um
+box 7.15um 27.07um 15.65um 27.22um
 paint poly
-box 7.45um 31.1um 15.95um 31.4um
+box 7.15um 31.72um 15.65um 32.02um
 paint poly
-box 7.45um 31.4um 15.95um 31.9um
+box 7.15um 32.02um 15.65um 32.52um
 paint poly
-box 11.615um 31.565um 11.785um 31.735um
+box 11.315um 32.185um 11.485um 32.355um
 paint pc
-box 11.535um 31.565um 11.865um 31.735um
+box 11.235um 32.185um 11.565um 32.355um
 paint li
-box 11.615um 31.65um 11.785um 32.87um
+box 11.315um 32.27um 11.485um 33.49um
 paint li
-box 17.2um 26.6um 26.6um 31.1um
+box 16.9um 27.22um 87.9um 31.72um
 paint ndiff
-box 17.34um 26.66um 17.51um 31.04um
+box 17.04um 27.28um 17.21um 31.66um
 paint ndc
-box 17.34um 26.58um 17.51um 31.12um
+box 17.04um 27.2um 17.21um 31.74um
 paint li
-box 17.34um 26.1um 17.51um 26.66um
-paint li
-box 26.29um 26.66um 26.46um 31.04um
-paint ndc
-box 26.29um 26.58um 26.46um 31.12um
-paint li
-box 26.29um 26.1um 26.46um 26.66um
-paint li
-box 17.65um 26.6um 26.15um 31.1um
-paint nfetlvt
-box 17.65um 26.45um 26.15um 26.6um
-paint poly
-box 17.65um 31.1um 26.15um 31.4um
-paint poly
-box 17.65um 31.4um 26.15um 31.9um
-paint poly
-box 21.815um 31.565um 21.985um 31.735um
-paint pc
-box 21.735um 31.565um 22.065um 31.735um
-paint li
-box 21.815um 31.65um 21.985um 32.87um
-paint li
-box 27.4um 26.6um 142.4um 31.1um
-paint ndiff
-box 27.54um 26.66um 27.71um 31.04um
-paint ndc
-box 27.54um 26.58um 27.71um 31.12um
-paint li
-box 36.35um 26.6um 36.65um 31.1um
-label MV4_N12 c ndiff
-box 45.15um 26.6um 45.45um 31.1um
-label MV4_N11 c ndiff
-box 53.95um 26.6um 54.25um 31.1um
-label MV4_N10 c ndiff
-box 62.75um 26.6um 63.05um 31.1um
-label MV4_N9 c ndiff
-box 71.55um 26.6um 71.85um 31.1um
-label MV4_N8 c ndiff
-box 80.35um 26.6um 80.65um 31.1um
-label MV4_N7 c ndiff
-box 89.15um 26.6um 89.45um 31.1um
-label MV4_N6 c ndiff
-box 97.95um 26.6um 98.25um 31.1um
-label MV4_N5 c ndiff
-box 106.75um 26.6um 107.05um 31.1um
-label MV4_N4 c ndiff
-box 115.55um 26.6um 115.85um 31.1um
-label MV4_N3 c ndiff
-box 124.35um 26.6um 124.65um 31.1um
-label MV4_N2 c ndiff
-box 133.15um 26.6um 133.45um 31.1um
-label MV4_N1 c ndiff
-box 142.09um 26.66um 142.26um 31.04um
-paint ndc
-box 142.09um 26.58um 142.26um 31.12um
-paint li
-box 27.85um 26.6um 36.35um 31.1um
-paint nfetlvt
-box 27.85um 26.45um 36.35um 26.6um
-paint poly
-box 27.85um 31.1um 36.35um 31.4um
-paint poly
-box 36.65um 26.6um 45.15um 31.1um
-paint nfetlvt
-box 36.65um 26.45um 45.15um 26.6um
-paint poly
-box 36.65um 31.1um 45.15um 31.4um
-paint poly
-box 45.45um 26.6um 53.95um 31.1um
-paint nfetlvt
-box 45.45um 26.45um 53.95um 26.6um
-paint poly
-box 45.45um 31.1um 53.95um 31.4um
-paint poly
-box 54.25um 26.6um 62.75um 31.1um
-paint nfetlvt
-box 54.25um 26.45um 62.75um 26.6um
-paint poly
-box 54.25um 31.1um 62.75um 31.4um
-paint poly
-box 63.05um 26.6um 71.55um 31.1um
-paint nfetlvt
-box 63.05um 26.45um 71.55um 26.6um
-paint poly
-box 63.05um 31.1um 71.55um 31.4um
-paint poly
-box 71.85um 26.6um 80.35um 31.1um
-paint nfetlvt
-box 71.85um 26.45um 80.35um 26.6um
-paint poly
-box 71.85um 31.1um 80.35um 31.4um
-paint poly
-box 80.65um 26.6um 89.15um 31.1um
-paint nfetlvt
-box 80.65um 26.45um 89.15um 26.6um
-paint poly
-box 80.65um 31.1um 89.15um 31.4um
-paint poly
-box 89.45um 26.6um 97.95um 31.1um
-paint nfetlvt
-box 89.45um 26.45um 97.95um 26.6um
-paint poly
-box 89.45um 31.1um 97.95um 31.4um
-paint poly
-box 98.25um 26.6um 106.75um 31.1um
-paint nfetlvt
-box 98.25um 26.45um 106.75um 26.6um
-paint poly
-box 98.25um 31.1um 106.75um 31.4um
-paint poly
-box 107.05um 26.6um 115.55um 31.1um
-paint nfetlvt
-box 107.05um 26.45um 115.55um 26.6um
-paint poly
-box 107.05um 31.1um 115.55um 31.4um
-paint poly
-box 115.85um 26.6um 124.35um 31.1um
-paint nfetlvt
-box 115.85um 26.45um 124.35um 26.6um
-paint poly
-box 115.85um 31.1um 124.35um 31.4um
-paint poly
-box 124.65um 26.6um 133.15um 31.1um
-paint nfetlvt
-box 124.65um 26.45um 133.15um 26.6um
-paint poly
-box 124.65um 31.1um 133.15um 31.4um
-paint poly
-box 133.45um 26.6um 141.95um 31.1um
-paint nfetlvt
-box 133.45um 26.45um 141.95um 26.6um
-paint poly
-box 133.45um 31.1um 141.95um 31.4um
-paint poly
-box 27.85um 31.4um 141.95um 31.9um
-paint poly
-box 32.015um 31.565um 32.185um 31.735um
-paint pc
-box 31.935um 31.565um 32.265um 31.735um
-paint li
-box 143.2um 26.6um 152.6um 31.1um
-paint ndiff
-box 143.34um 26.66um 143.51um 31.04um
-paint ndc
-box 143.34um 26.58um 143.51um 31.12um
-paint li
-box 143.34um 26.1um 143.51um 26.66um
-paint li
-box 152.29um 26.66um 152.46um 31.04um
-paint ndc
-box 152.29um 26.58um 152.46um 31.12um
-paint li
-box 152.29um 26.1um 152.46um 26.66um
-paint li
-box 143.65um 26.6um 152.15um 31.1um
-paint nfetlvt
-box 143.65um 26.45um 152.15um 26.6um
-paint poly
-box 143.65um 31.1um 152.15um 31.4um
-paint poly
-box 143.65um 31.4um 152.15um 31.9um
-paint poly
-box 147.815um 31.565um 147.985um 31.735um
-paint pc
-box 147.735um 31.565um 148.065um 31.735um
-paint li
-box 147.815um 31.65um 147.985um 32.87um
-paint li
-box 153.4um 26.6um 162.8um 31.1um
-paint ndiff
-box 153.54um 26.66um 153.71um 31.04um
-paint ndc
-box 153.54um 26.58um 153.71um 31.12um
-paint li
-box 153.54um 26.1um 153.71um 26.66um
-paint li
-box 162.49um 26.66um 162.66um 31.04um
-paint ndc
-box 162.49um 26.58um 162.66um 31.12um
-paint li
-box 162.49um 26.1um 162.66um 26.66um
-paint li
-box 153.85um 26.6um 162.35um 31.1um
-paint nfetlvt
-box 153.85um 26.45um 162.35um 26.6um
-paint poly
-box 153.85um 31.1um 162.35um 31.4um
-paint poly
-box 153.85um 31.4um 162.35um 31.9um
-paint poly
-box 158.015um 31.565um 158.185um 31.735um
-paint pc
-box 157.935um 31.565um 158.265um 31.735um
-paint li
-box 158.015um 31.65um 158.185um 32.87um
-paint li
-box 27.54um 27.355um 27.71um 27.525um
-paint mcon
-box 27.465um 27.22um 27.785um 27.66um
-paint m1
-box 27.405um 27.28um 27.845um 27.6um
-paint m2
-box 27.495um 27.31um 27.755um 27.57um
-paint via1
-box 142.09um 26.875um 142.26um 27.045um
-paint mcon
-box 142.015um 26.74um 142.335um 27.18um
-paint m1
-box 141.955um 26.8um 142.395um 27.12um
-paint m2
-box 142.045um 26.83um 142.305um 27.09um
-paint via1
-box 32.015um 31.565um 32.185um 31.735um
-paint mcon
-box 31.94um 27.775um 32.26um 31.795um
-paint m1
-box 31.94um 27.7um 32.26um 28.14um
-paint m1
-box 31.88um 27.76um 32.32um 28.08um
-paint m2
-box 31.97um 27.79um 32.23um 28.05um
-paint via1
-box -1.4um 32.87um 171.2um 33.37um
-paint psd
-box -1.4um 32.87um 171.2um 33.37um
-paint li
-box -1.1um 33.035um 170.9um 33.205um
-paint psc
-box 6.3um 33.87um 15.7um 38.37um
-paint ndiff
-box 6.44um 33.93um 6.61um 38.31um
-paint ndc
-box 6.44um 33.85um 6.61um 38.39um
-paint li
-box 6.44um 33.37um 6.61um 33.93um
-paint li
-box 15.39um 33.93um 15.56um 38.31um
-paint ndc
-box 15.39um 33.85um 15.56um 38.39um
-paint li
-box 15.39um 33.37um 15.56um 33.93um
-paint li
-box 6.75um 33.87um 15.25um 38.37um
-paint nfetlvt
-box 6.75um 33.72um 15.25um 33.87um
-paint poly
-box 6.75um 38.37um 15.25um 38.67um
-paint poly
-box 6.75um 38.67um 15.25um 39.17um
-paint poly
-box 10.915um 38.835um 11.085um 39.005um
-paint pc
-box 10.835um 38.835um 11.165um 39.005um
-paint li
-box 10.915um 38.92um 11.085um 40.14um
-paint li
-box 16.5um 33.87um 87.5um 38.37um
-paint ndiff
-box 16.64um 33.93um 16.81um 38.31um
-paint ndc
-box 16.64um 33.85um 16.81um 38.39um
-paint li
-box 25.45um 33.87um 25.75um 38.37um
-label MV11_N1 c ndiff
-box 34.25um 33.87um 34.55um 38.37um
-label MV11_N2 c ndiff
-box 43.05um 33.87um 43.35um 38.37um
-label MV11_N3 c ndiff
-box 51.85um 33.87um 52.15um 38.37um
-label MV11_N4 c ndiff
-box 60.65um 33.87um 60.95um 38.37um
-label MV11_N5 c ndiff
-box 69.45um 33.87um 69.75um 38.37um
-label MV11_N6 c ndiff
-box 78.25um 33.87um 78.55um 38.37um
-label MV11_N7 c ndiff
-box 87.19um 33.93um 87.36um 38.31um
-paint ndc
-box 87.19um 33.85um 87.36um 38.39um
-paint li
-box 16.95um 33.87um 25.45um 38.37um
-paint nfetlvt
-box 16.95um 33.72um 25.45um 33.87um
-paint poly
-box 16.95um 38.37um 25.45um 38.67um
-paint poly
-box 25.75um 33.87um 34.25um 38.37um
-paint nfetlvt
-box 25.75um 33.72um 34.25um 33.87um
-paint poly
-box 25.75um 38.37um 34.25um 38.67um
-paint poly
-box 34.55um 33.87um 43.05um 38.37um
-paint nfetlvt
-box 34.55um 33.72um 43.05um 33.87um
-paint poly
-box 34.55um 38.37um 43.05um 38.67um
-paint poly
-box 43.35um 33.87um 51.85um 38.37um
-paint nfetlvt
-box 43.35um 33.72um 51.85um 33.87um
-paint poly
-box 43.35um 38.37um 51.85um 38.67um
-paint poly
-box 52.15um 33.87um 60.65um 38.37um
-paint nfetlvt
-box 52.15um 33.72um 60.65um 33.87um
-paint poly
-box 52.15um 38.37um 60.65um 38.67um
-paint poly
-box 60.95um 33.87um 69.45um 38.37um
-paint nfetlvt
-box 60.95um 33.72um 69.45um 33.87um
-paint poly
-box 60.95um 38.37um 69.45um 38.67um
-paint poly
-box 69.75um 33.87um 78.25um 38.37um
-paint nfetlvt
-box 69.75um 33.72um 78.25um 33.87um
-paint poly
-box 69.75um 38.37um 78.25um 38.67um
-paint poly
-box 78.55um 33.87um 87.05um 38.37um
-paint nfetlvt
-box 78.55um 33.72um 87.05um 33.87um
-paint poly
-box 78.55um 38.37um 87.05um 38.67um
-paint poly
-box 16.95um 38.67um 87.05um 39.17um
-paint poly
-box 21.115um 38.835um 21.285um 39.005um
-paint pc
-box 21.035um 38.835um 21.365um 39.005um
-paint li
-box 88.3um 33.87um 124.1um 38.37um
-paint ndiff
-box 88.44um 33.93um 88.61um 38.31um
-paint ndc
-box 88.44um 33.85um 88.61um 38.39um
-paint li
-box 97.25um 33.87um 97.55um 38.37um
-label MV13_N1 c ndiff
-box 106.05um 33.87um 106.35um 38.37um
-label MV13_N2 c ndiff
-box 114.85um 33.87um 115.15um 38.37um
-label MV13_N3 c ndiff
-box 123.79um 33.93um 123.96um 38.31um
-paint ndc
-box 123.79um 33.85um 123.96um 38.39um
-paint li
-box 88.75um 33.87um 97.25um 38.37um
-paint nfetlvt
-box 88.75um 33.72um 97.25um 33.87um
-paint poly
-box 88.75um 38.37um 97.25um 38.67um
-paint poly
-box 97.55um 33.87um 106.05um 38.37um
-paint nfetlvt
-box 97.55um 33.72um 106.05um 33.87um
-paint poly
-box 97.55um 38.37um 106.05um 38.67um
-paint poly
-box 106.35um 33.87um 114.85um 38.37um
-paint nfetlvt
-box 106.35um 33.72um 114.85um 33.87um
-paint poly
-box 106.35um 38.37um 114.85um 38.67um
-paint poly
-box 115.15um 33.87um 123.65um 38.37um
-paint nfetlvt
-box 115.15um 33.72um 123.65um 33.87um
-paint poly
-box 115.15um 38.37um 123.65um 38.67um
-paint poly
-box 88.75um 38.67um 123.65um 39.17um
-paint poly
-box 92.915um 38.835um 93.085um 39.005um
-paint pc
-box 92.835um 38.835um 93.165um 39.005um
-paint li
-box 124.9um 33.87um 143.1um 38.37um
-paint ndiff
-box 125.04um 33.93um 125.21um 38.31um
-paint ndc
-box 125.04um 33.85um 125.21um 38.39um
-paint li
-box 133.85um 33.87um 134.15um 38.37um
-label MV15_N1 c ndiff
-box 142.79um 33.93um 142.96um 38.31um
-paint ndc
-box 142.79um 33.85um 142.96um 38.39um
-paint li
-box 125.35um 33.87um 133.85um 38.37um
-paint nfetlvt
-box 125.35um 33.72um 133.85um 33.87um
-paint poly
-box 125.35um 38.37um 133.85um 38.67um
-paint poly
-box 134.15um 33.87um 142.65um 38.37um
-paint nfetlvt
-box 134.15um 33.72um 142.65um 33.87um
-paint poly
-box 134.15um 38.37um 142.65um 38.67um
-paint poly
-box 125.35um 38.67um 142.65um 39.17um
-paint poly
-box 129.515um 38.835um 129.685um 39.005um
-paint pc
-box 129.435um 38.835um 129.765um 39.005um
-paint li
-box 143.9um 33.87um 153.3um 38.37um
-paint ndiff
-box 144.04um 33.93um 144.21um 38.31um
-paint ndc
-box 144.04um 33.85um 144.21um 38.39um
-paint li
-box 152.99um 33.93um 153.16um 38.31um
-paint ndc
-box 152.99um 33.85um 153.16um 38.39um
-paint li
-box 144.35um 33.87um 152.85um 38.37um
-paint nfetlvt
-box 144.35um 33.72um 152.85um 33.87um
-paint poly
-box 144.35um 38.37um 152.85um 38.67um
-paint poly
-box 144.35um 38.67um 152.85um 39.17um
-paint poly
-box 148.515um 38.835um 148.685um 39.005um
-paint pc
-box 148.435um 38.835um 148.765um 39.005um
-paint li
-box 154.1um 33.87um 163.5um 38.37um
-paint ndiff
-box 154.24um 33.93um 154.41um 38.31um
-paint ndc
-box 154.24um 33.85um 154.41um 38.39um
-paint li
-box 154.24um 33.37um 154.41um 33.93um
-paint li
-box 163.19um 33.93um 163.36um 38.31um
-paint ndc
-box 163.19um 33.85um 163.36um 38.39um
-paint li
-box 163.19um 33.37um 163.36um 33.93um
-paint li
-box 154.55um 33.87um 163.05um 38.37um
-paint nfetlvt
-box 154.55um 33.72um 163.05um 33.87um
-paint poly
-box 154.55um 38.37um 163.05um 38.67um
-paint poly
-box 154.55um 38.67um 163.05um 39.17um
-paint poly
-box 158.715um 38.835um 158.885um 39.005um
-paint pc
-box 158.635um 38.835um 158.965um 39.005um
-paint li
-box 158.715um 38.92um 158.885um 40.14um
-paint li
-box 16.64um 37.505um 16.81um 37.675um
-paint mcon
-box 16.565um 37.37um 16.885um 37.81um
-paint m1
-box 16.505um 37.43um 16.945um 37.75um
-paint m2
-box 16.595um 37.46um 16.855um 37.72um
-paint via1
-box 87.19um 35.585um 87.36um 35.755um
-paint mcon
-box 87.115um 35.45um 87.435um 35.89um
-paint m1
-box 87.055um 35.51um 87.495um 35.83um
-paint m2
-box 87.145um 35.54um 87.405um 35.8um
-paint via1
-box 21.115um 38.835um 21.285um 39.005um
-paint mcon
-box 21.04um 38.775um 21.36um 39.775um
-paint m1
-box 21.04um 39.41um 21.36um 39.85um
-paint m1
-box 20.98um 39.47um 21.42um 39.79um
-paint m2
-box 21.07um 39.5um 21.33um 39.76um
-paint via1
-box 88.44um 37.025um 88.61um 37.195um
-paint mcon
-box 88.365um 36.89um 88.685um 37.33um
-paint m1
-box 88.305um 36.95um 88.745um 37.27um
-paint m2
-box 88.395um 36.98um 88.655um 37.24um
-paint via1
-box 123.79um 34.145um 123.96um 34.315um
-paint mcon
-box 123.715um 34.01um 124.035um 34.45um
-paint m1
-box 123.655um 34.07um 124.095um 34.39um
-paint m2
-box 123.745um 34.1um 124.005um 34.36um
-paint via1
-box 92.915um 38.835um 93.085um 39.005um
-paint mcon
-box 92.84um 38.775um 93.16um 39.775um
-paint m1
-box 92.84um 39.41um 93.16um 39.85um
-paint m1
-box 92.78um 39.47um 93.22um 39.79um
-paint m2
-box 92.87um 39.5um 93.13um 39.76um
-paint via1
-box 125.04um 36.545um 125.21um 36.715um
-paint mcon
-box 124.965um 36.41um 125.285um 36.85um
-paint m1
-box 124.905um 36.47um 125.345um 36.79um
-paint m2
-box 124.995um 36.5um 125.255um 36.76um
-paint via1
-box 142.79um 34.625um 142.96um 34.795um
-paint mcon
-box 142.715um 34.49um 143.035um 34.93um
-paint m1
-box 142.655um 34.55um 143.095um 34.87um
-paint m2
-box 142.745um 34.58um 143.005um 34.84um
-paint via1
-box 129.515um 38.835um 129.685um 39.005um
-paint mcon
-box 129.44um 38.775um 129.76um 39.775um
-paint m1
-box 129.44um 39.41um 129.76um 39.85um
-paint m1
-box 129.38um 39.47um 129.82um 39.79um
-paint m2
-box 129.47um 39.5um 129.73um 39.76um
-paint via1
-box 144.04um 36.065um 144.21um 36.235um
-paint mcon
-box 143.965um 35.93um 144.285um 36.37um
-paint m1
-box 143.905um 35.99um 144.345um 36.31um
-paint m2
-box 143.995um 36.02um 144.255um 36.28um
-paint via1
-box 152.99um 35.105um 153.16um 35.275um
-paint mcon
-box 152.915um 34.97um 153.235um 35.41um
-paint m1
-box 152.855um 35.03um 153.295um 35.35um
-paint m2
-box 152.945um 35.06um 153.205um 35.32um
-paint via1
-box 148.515um 38.835um 148.685um 39.005um
-paint mcon
-box 148.44um 38.775um 148.76um 39.775um
-paint m1
-box 148.44um 39.41um 148.76um 39.85um
-paint m1
-box 148.38um 39.47um 148.82um 39.79um
-paint m2
-box 148.47um 39.5um 148.73um 39.76um
-paint via1
-box -1.4um 40.14um 171.2um 40.64um
-paint psd
-box -1.4um 40.14um 171.2um 40.64um
-paint li
-box -1.1um 40.305um 170.9um 40.475um
-paint psc
-box 4um 41.14um 13.4um 45.64um
-paint ndiff
-box 4.14um 41.2um 4.31um 45.58um
-paint ndc
-box 4.14um 41.12um 4.31um 45.66um
-paint li
-box 4.14um 40.64um 4.31um 41.2um
-paint li
-box 13.09um 41.2um 13.26um 45.58um
-paint ndc
-box 13.09um 41.12um 13.26um 45.66um
-paint li
-box 13.09um 40.64um 13.26um 41.2um
-paint li
-box 4.45um 41.14um 12.95um 45.64um
-paint nfetlvt
-box 4.45um 40.99um 12.95um 41.14um
-paint poly
-box 4.45um 45.64um 12.95um 45.94um
-paint poly
-box 4.45um 45.94um 12.95um 46.44um
-paint poly
-box 8.615um 46.105um 8.785um 46.275um
-paint pc
-box 8.535um 46.105um 8.865um 46.275um
-paint li
-box 8.615um 46.19um 8.785um 46.79um
-paint li
-box 14.2um 41.14um 155.6um 45.64um
-paint ndiff
-box 14.34um 41.2um 14.51um 45.58um
-paint ndc
-box 14.34um 41.12um 14.51um 45.66um
-paint li
-box 23.15um 41.14um 23.45um 45.64um
+box 25.85um 27.22um 26.15um 31.72um
 label MV9_N1 c ndiff
-box 31.95um 41.14um 32.25um 45.64um
+box 34.65um 27.22um 34.95um 31.72um
 label MV9_N2 c ndiff
-box 40.75um 41.14um 41.05um 45.64um
+box 43.45um 27.22um 43.75um 31.72um
 label MV9_N3 c ndiff
-box 49.55um 41.14um 49.85um 45.64um
+box 52.25um 27.22um 52.55um 31.72um
 label MV9_N4 c ndiff
-box 58.35um 41.14um 58.65um 45.64um
+box 61.05um 27.22um 61.35um 31.72um
 label MV9_N5 c ndiff
-box 67.15um 41.14um 67.45um 45.64um
+box 69.85um 27.22um 70.15um 31.72um
 label MV9_N6 c ndiff
-box 75.95um 41.14um 76.25um 45.64um
+box 78.65um 27.22um 78.95um 31.72um
 label MV9_N7 c ndiff
-box 84.75um 41.14um 85.05um 45.64um
-label MV9_N8 c ndiff
-box 93.55um 41.14um 93.85um 45.64um
-label MV9_N9 c ndiff
-box 102.35um 41.14um 102.65um 45.64um
-label MV9_N10 c ndiff
-box 111.15um 41.14um 111.45um 45.64um
-label MV9_N11 c ndiff
-box 119.95um 41.14um 120.25um 45.64um
-label MV9_N12 c ndiff
-box 128.75um 41.14um 129.05um 45.64um
-label MV9_N13 c ndiff
-box 137.55um 41.14um 137.85um 45.64um
-label MV9_N14 c ndiff
-box 146.35um 41.14um 146.65um 45.64um
-label MV9_N15 c ndiff
-box 155.29um 41.2um 155.46um 45.58um
+box 87.59um 27.28um 87.76um 31.66um
 paint ndc
-box 155.29um 41.12um 155.46um 45.66um
+box 87.59um 27.2um 87.76um 31.74um
 paint li
-box 14.65um 41.14um 23.15um 45.64um
+box 17.35um 27.22um 25.85um 31.72um
 paint nfetlvt
-box 14.65um 40.99um 23.15um 41.14um
+box 17.35um 27.07um 25.85um 27.22um
 paint poly
-box 14.65um 45.64um 23.15um 45.94um
+box 17.35um 31.72um 25.85um 32.02um
 paint poly
-box 23.45um 41.14um 31.95um 45.64um
+box 26.15um 27.22um 34.65um 31.72um
 paint nfetlvt
-box 23.45um 40.99um 31.95um 41.14um
+box 26.15um 27.07um 34.65um 27.22um
 paint poly
-box 23.45um 45.64um 31.95um 45.94um
+box 26.15um 31.72um 34.65um 32.02um
 paint poly
-box 32.25um 41.14um 40.75um 45.64um
+box 34.95um 27.22um 43.45um 31.72um
 paint nfetlvt
-box 32.25um 40.99um 40.75um 41.14um
+box 34.95um 27.07um 43.45um 27.22um
 paint poly
-box 32.25um 45.64um 40.75um 45.94um
+box 34.95um 31.72um 43.45um 32.02um
 paint poly
-box 41.05um 41.14um 49.55um 45.64um
+box 43.75um 27.22um 52.25um 31.72um
 paint nfetlvt
-box 41.05um 40.99um 49.55um 41.14um
+box 43.75um 27.07um 52.25um 27.22um
 paint poly
-box 41.05um 45.64um 49.55um 45.94um
+box 43.75um 31.72um 52.25um 32.02um
 paint poly
-box 49.85um 41.14um 58.35um 45.64um
+box 52.55um 27.22um 61.05um 31.72um
 paint nfetlvt
-box 49.85um 40.99um 58.35um 41.14um
+box 52.55um 27.07um 61.05um 27.22um
 paint poly
-box 49.85um 45.64um 58.35um 45.94um
+box 52.55um 31.72um 61.05um 32.02um
 paint poly
-box 58.65um 41.14um 67.15um 45.64um
+box 61.35um 27.22um 69.85um 31.72um
 paint nfetlvt
-box 58.65um 40.99um 67.15um 41.14um
+box 61.35um 27.07um 69.85um 27.22um
 paint poly
-box 58.65um 45.64um 67.15um 45.94um
+box 61.35um 31.72um 69.85um 32.02um
 paint poly
-box 67.45um 41.14um 75.95um 45.64um
+box 70.15um 27.22um 78.65um 31.72um
 paint nfetlvt
-box 67.45um 40.99um 75.95um 41.14um
+box 70.15um 27.07um 78.65um 27.22um
 paint poly
-box 67.45um 45.64um 75.95um 45.94um
+box 70.15um 31.72um 78.65um 32.02um
 paint poly
-box 76.25um 41.14um 84.75um 45.64um
+box 78.95um 27.22um 87.45um 31.72um
 paint nfetlvt
-box 76.25um 40.99um 84.75um 41.14um
+box 78.95um 27.07um 87.45um 27.22um
 paint poly
-box 76.25um 45.64um 84.75um 45.94um
+box 78.95um 31.72um 87.45um 32.02um
 paint poly
-box 85.05um 41.14um 93.55um 45.64um
-paint nfetlvt
-box 85.05um 40.99um 93.55um 41.14um
+box 17.35um 32.02um 87.45um 32.52um
 paint poly
-box 85.05um 45.64um 93.55um 45.94um
-paint poly
-box 93.85um 41.14um 102.35um 45.64um
-paint nfetlvt
-box 93.85um 40.99um 102.35um 41.14um
-paint poly
-box 93.85um 45.64um 102.35um 45.94um
-paint poly
-box 102.65um 41.14um 111.15um 45.64um
-paint nfetlvt
-box 102.65um 40.99um 111.15um 41.14um
-paint poly
-box 102.65um 45.64um 111.15um 45.94um
-paint poly
-box 111.45um 41.14um 119.95um 45.64um
-paint nfetlvt
-box 111.45um 40.99um 119.95um 41.14um
-paint poly
-box 111.45um 45.64um 119.95um 45.94um
-paint poly
-box 120.25um 41.14um 128.75um 45.64um
-paint nfetlvt
-box 120.25um 40.99um 128.75um 41.14um
-paint poly
-box 120.25um 45.64um 128.75um 45.94um
-paint poly
-box 129.05um 41.14um 137.55um 45.64um
-paint nfetlvt
-box 129.05um 40.99um 137.55um 41.14um
-paint poly
-box 129.05um 45.64um 137.55um 45.94um
-paint poly
-box 137.85um 41.14um 146.35um 45.64um
-paint nfetlvt
-box 137.85um 40.99um 146.35um 41.14um
-paint poly
-box 137.85um 45.64um 146.35um 45.94um
-paint poly
-box 146.65um 41.14um 155.15um 45.64um
-paint nfetlvt
-box 146.65um 40.99um 155.15um 41.14um
-paint poly
-box 146.65um 45.64um 155.15um 45.94um
-paint poly
-box 14.65um 45.94um 155.15um 46.44um
-paint poly
-box 18.815um 46.105um 18.985um 46.275um
+box 21.515um 32.185um 21.685um 32.355um
 paint pc
-box 18.735um 46.105um 19.065um 46.275um
+box 21.435um 32.185um 21.765um 32.355um
 paint li
-box 156.4um 41.14um 165.8um 45.64um
+box 88.7um 27.22um 124.5um 31.72um
 paint ndiff
-box 156.54um 41.2um 156.71um 45.58um
+box 88.84um 27.28um 89.01um 31.66um
 paint ndc
-box 156.54um 41.12um 156.71um 45.66um
+box 88.84um 27.2um 89.01um 31.74um
 paint li
-box 156.54um 40.64um 156.71um 41.2um
-paint li
-box 165.49um 41.2um 165.66um 45.58um
+box 97.65um 27.22um 97.95um 31.72um
+label MV11_N1 c ndiff
+box 106.45um 27.22um 106.75um 31.72um
+label MV11_N2 c ndiff
+box 115.25um 27.22um 115.55um 31.72um
+label MV11_N3 c ndiff
+box 124.19um 27.28um 124.36um 31.66um
 paint ndc
-box 165.49um 41.12um 165.66um 45.66um
+box 124.19um 27.2um 124.36um 31.74um
 paint li
-box 165.49um 40.64um 165.66um 41.2um
-paint li
-box 156.85um 41.14um 165.35um 45.64um
+box 89.15um 27.22um 97.65um 31.72um
 paint nfetlvt
-box 156.85um 40.99um 165.35um 41.14um
+box 89.15um 27.07um 97.65um 27.22um
 paint poly
-box 156.85um 45.64um 165.35um 45.94um
+box 89.15um 31.72um 97.65um 32.02um
 paint poly
-box 156.85um 45.94um 165.35um 46.44um
+box 97.95um 27.22um 106.45um 31.72um
+paint nfetlvt
+box 97.95um 27.07um 106.45um 27.22um
 paint poly
-box 161.015um 46.105um 161.185um 46.275um
+box 97.95um 31.72um 106.45um 32.02um
+paint poly
+box 106.75um 27.22um 115.25um 31.72um
+paint nfetlvt
+box 106.75um 27.07um 115.25um 27.22um
+paint poly
+box 106.75um 31.72um 115.25um 32.02um
+paint poly
+box 115.55um 27.22um 124.05um 31.72um
+paint nfetlvt
+box 115.55um 27.07um 124.05um 27.22um
+paint poly
+box 115.55um 31.72um 124.05um 32.02um
+paint poly
+box 89.15um 32.02um 124.05um 32.52um
+paint poly
+box 93.315um 32.185um 93.485um 32.355um
 paint pc
-box 160.935um 46.105um 161.265um 46.275um
+box 93.235um 32.185um 93.565um 32.355um
 paint li
-box 161.015um 46.19um 161.185um 46.79um
+box 125.3um 27.22um 143.5um 31.72um
+paint ndiff
+box 125.44um 27.28um 125.61um 31.66um
+paint ndc
+box 125.44um 27.2um 125.61um 31.74um
 paint li
-box 14.34um 41.895um 14.51um 42.065um
+box 134.25um 27.22um 134.55um 31.72um
+label MV13_N1 c ndiff
+box 143.19um 27.28um 143.36um 31.66um
+paint ndc
+box 143.19um 27.2um 143.36um 31.74um
+paint li
+box 125.75um 27.22um 134.25um 31.72um
+paint nfetlvt
+box 125.75um 27.07um 134.25um 27.22um
+paint poly
+box 125.75um 31.72um 134.25um 32.02um
+paint poly
+box 134.55um 27.22um 143.05um 31.72um
+paint nfetlvt
+box 134.55um 27.07um 143.05um 27.22um
+paint poly
+box 134.55um 31.72um 143.05um 32.02um
+paint poly
+box 125.75um 32.02um 143.05um 32.52um
+paint poly
+box 129.915um 32.185um 130.085um 32.355um
+paint pc
+box 129.835um 32.185um 130.165um 32.355um
+paint li
+box 144.3um 27.22um 153.7um 31.72um
+paint ndiff
+box 144.44um 27.28um 144.61um 31.66um
+paint ndc
+box 144.44um 27.2um 144.61um 31.74um
+paint li
+box 153.39um 27.28um 153.56um 31.66um
+paint ndc
+box 153.39um 27.2um 153.56um 31.74um
+paint li
+box 144.75um 27.22um 153.25um 31.72um
+paint nfetlvt
+box 144.75um 27.07um 153.25um 27.22um
+paint poly
+box 144.75um 31.72um 153.25um 32.02um
+paint poly
+box 144.75um 32.02um 153.25um 32.52um
+paint poly
+box 148.915um 32.185um 149.085um 32.355um
+paint pc
+box 148.835um 32.185um 149.165um 32.355um
+paint li
+box 154.5um 27.22um 163.9um 31.72um
+paint ndiff
+box 154.64um 27.28um 154.81um 31.66um
+paint ndc
+box 154.64um 27.2um 154.81um 31.74um
+paint li
+box 154.64um 26.72um 154.81um 27.28um
+paint li
+box 163.59um 27.28um 163.76um 31.66um
+paint ndc
+box 163.59um 27.2um 163.76um 31.74um
+paint li
+box 163.59um 26.72um 163.76um 27.28um
+paint li
+box 154.95um 27.22um 163.45um 31.72um
+paint nfetlvt
+box 154.95um 27.07um 163.45um 27.22um
+paint poly
+box 154.95um 31.72um 163.45um 32.02um
+paint poly
+box 154.95um 32.02um 163.45um 32.52um
+paint poly
+box 159.115um 32.185um 159.285um 32.355um
+paint pc
+box 159.035um 32.185um 159.365um 32.355um
+paint li
+box 159.115um 32.27um 159.285um 33.49um
+paint li
+box 17.04um 30.855um 17.21um 31.025um
 paint mcon
-box 14.265um 41.76um 14.585um 42.2um
+box 16.965um 30.72um 17.285um 31.16um
 paint m1
-box 14.205um 41.82um 14.645um 42.14um
+box 16.905um 30.78um 17.345um 31.1um
 paint m2
-box 14.295um 41.85um 14.555um 42.11um
+box 16.995um 30.81um 17.255um 31.07um
 paint via1
-box 155.29um 41.415um 155.46um 41.585um
+box 87.59um 27.975um 87.76um 28.145um
 paint mcon
-box 155.215um 41.28um 155.535um 41.72um
+box 87.515um 27.84um 87.835um 28.28um
 paint m1
-box 155.155um 41.34um 155.595um 41.66um
+box 87.455um 27.9um 87.895um 28.22um
 paint m2
-box 155.245um 41.37um 155.505um 41.63um
+box 87.545um 27.93um 87.805um 28.19um
 paint via1
-box 18.815um 46.105um 18.985um 46.275um
+box 21.515um 32.185um 21.685um 32.355um
 paint mcon
-box 18.74um 42.315um 19.06um 46.335um
+box 21.44um 32.125um 21.76um 33.125um
 paint m1
-box 18.74um 42.24um 19.06um 42.68um
+box 21.44um 32.76um 21.76um 33.2um
 paint m1
-box 18.68um 42.3um 19.12um 42.62um
+box 21.38um 32.82um 21.82um 33.14um
 paint m2
-box 18.77um 42.33um 19.03um 42.59um
+box 21.47um 32.85um 21.73um 33.11um
 paint via1
-box -1.4um 46.79um 171.2um 47.29um
+box 88.84um 30.375um 89.01um 30.545um
+paint mcon
+box 88.765um 30.24um 89.085um 30.68um
+paint m1
+box 88.705um 30.3um 89.145um 30.62um
+paint m2
+box 88.795um 30.33um 89.055um 30.59um
+paint via1
+box 124.19um 28.455um 124.36um 28.625um
+paint mcon
+box 124.115um 28.32um 124.435um 28.76um
+paint m1
+box 124.055um 28.38um 124.495um 28.7um
+paint m2
+box 124.145um 28.41um 124.405um 28.67um
+paint via1
+box 93.315um 32.185um 93.485um 32.355um
+paint mcon
+box 93.24um 32.125um 93.56um 33.125um
+paint m1
+box 93.24um 32.76um 93.56um 33.2um
+paint m1
+box 93.18um 32.82um 93.62um 33.14um
+paint m2
+box 93.27um 32.85um 93.53um 33.11um
+paint via1
+box 125.44um 29.895um 125.61um 30.065um
+paint mcon
+box 125.365um 29.76um 125.685um 30.2um
+paint m1
+box 125.305um 29.82um 125.745um 30.14um
+paint m2
+box 125.395um 29.85um 125.655um 30.11um
+paint via1
+box 143.19um 28.935um 143.36um 29.105um
+paint mcon
+box 143.115um 28.8um 143.435um 29.24um
+paint m1
+box 143.055um 28.86um 143.495um 29.18um
+paint m2
+box 143.145um 28.89um 143.405um 29.15um
+paint via1
+box 129.915um 32.185um 130.085um 32.355um
+paint mcon
+box 129.84um 32.125um 130.16um 33.125um
+paint m1
+box 129.84um 32.76um 130.16um 33.2um
+paint m1
+box 129.78um 32.82um 130.22um 33.14um
+paint m2
+box 129.87um 32.85um 130.13um 33.11um
+paint via1
+box 144.44um 29.415um 144.61um 29.585um
+paint mcon
+box 144.365um 29.28um 144.685um 29.72um
+paint m1
+box 144.305um 29.34um 144.745um 29.66um
+paint m2
+box 144.395um 29.37um 144.655um 29.63um
+paint via1
+box 153.39um 27.495um 153.56um 27.665um
+paint mcon
+box 153.315um 27.36um 153.635um 27.8um
+paint m1
+box 153.255um 27.42um 153.695um 27.74um
+paint m2
+box 153.345um 27.45um 153.605um 27.71um
+paint via1
+box 148.915um 32.185um 149.085um 32.355um
+paint mcon
+box 148.84um 32.125um 149.16um 33.125um
+paint m1
+box 148.84um 32.76um 149.16um 33.2um
+paint m1
+box 148.78um 32.82um 149.22um 33.14um
+paint m2
+box 148.87um 32.85um 149.13um 33.11um
+paint via1
+box -1.4um 33.49um 172um 33.99um
 paint psd
-box -1.4um 46.79um 171.2um 47.29um
+box -1.4um 33.49um 172um 33.99um
 paint li
-box -1.1um 46.955um 170.9um 47.125um
+box -1.1um 33.655um 171.7um 33.825um
 paint psc
-box 1.05um 47.79um 10.45um 52.29um
+box 4.4um 34.49um 13.8um 38.99um
 paint ndiff
-box 1.19um 47.85um 1.36um 52.23um
+box 4.54um 34.55um 4.71um 38.93um
 paint ndc
-box 1.19um 47.77um 1.36um 52.31um
+box 4.54um 34.47um 4.71um 39.01um
 paint li
-box 1.19um 47.29um 1.36um 47.85um
+box 4.54um 33.99um 4.71um 34.55um
 paint li
-box 10.14um 47.85um 10.31um 52.23um
+box 13.49um 34.55um 13.66um 38.93um
 paint ndc
-box 10.14um 47.77um 10.31um 52.31um
+box 13.49um 34.47um 13.66um 39.01um
 paint li
-box 10.14um 47.29um 10.31um 47.85um
+box 13.49um 33.99um 13.66um 34.55um
 paint li
-box 1.5um 47.79um 10um 52.29um
+box 4.85um 34.49um 13.35um 38.99um
 paint nfetlvt
-box 1.5um 47.64um 10um 47.79um
+box 4.85um 34.34um 13.35um 34.49um
 paint poly
-box 1.5um 52.29um 10um 52.59um
+box 4.85um 38.99um 13.35um 39.29um
 paint poly
-box 1.5um 52.59um 10um 53.09um
+box 4.85um 39.29um 13.35um 39.79um
 paint poly
-box 5.665um 52.755um 5.835um 52.925um
+box 9.015um 39.455um 9.185um 39.625um
 paint pc
-box 5.585um 52.755um 5.915um 52.925um
+box 8.935um 39.455um 9.265um 39.625um
 paint li
-box 5.665um 52.84um 5.835um 53.44um
+box 9.015um 39.54um 9.185um 40.14um
 paint li
-box 11.25um 47.79um 20.65um 52.29um
+box 14.6um 34.49um 156um 38.99um
 paint ndiff
-box 11.39um 47.85um 11.56um 52.23um
+box 14.74um 34.55um 14.91um 38.93um
 paint ndc
-box 11.39um 47.77um 11.56um 52.31um
+box 14.74um 34.47um 14.91um 39.01um
 paint li
-box 11.39um 47.29um 11.56um 47.85um
-paint li
-box 20.34um 47.85um 20.51um 52.23um
-paint ndc
-box 20.34um 47.77um 20.51um 52.31um
-paint li
-box 20.34um 47.29um 20.51um 47.85um
-paint li
-box 11.7um 47.79um 20.2um 52.29um
-paint nfetlvt
-box 11.7um 47.64um 20.2um 47.79um
-paint poly
-box 11.7um 52.29um 20.2um 52.59um
-paint poly
-box 11.7um 52.59um 20.2um 53.09um
-paint poly
-box 15.865um 52.755um 16.035um 52.925um
-paint pc
-box 15.785um 52.755um 16.115um 52.925um
-paint li
-box 15.865um 52.84um 16.035um 53.44um
-paint li
-box 21.45um 47.79um 39.8um 52.29um
-paint ndiff
-box 21.59um 47.85um 21.76um 52.23um
-paint ndc
-box 21.59um 47.77um 21.76um 52.31um
-paint li
-box 30.54um 47.85um 30.71um 52.23um
-paint ndc
-box 30.54um 47.77um 30.71um 52.31um
-paint li
-box 39.49um 47.85um 39.66um 52.23um
-paint ndc
-box 39.49um 47.77um 39.66um 52.31um
-paint li
-box 21.9um 47.79um 30.4um 52.29um
-paint nfetlvt
-box 21.9um 47.64um 30.4um 47.79um
-paint poly
-box 21.9um 52.29um 30.4um 52.59um
-paint poly
-box 30.85um 47.79um 39.35um 52.29um
-paint nfetlvt
-box 30.85um 47.64um 39.35um 47.79um
-paint poly
-box 30.85um 52.29um 39.35um 52.59um
-paint poly
-box 21.9um 52.59um 39.35um 53.09um
-paint poly
-box 26.065um 52.755um 26.235um 52.925um
-paint pc
-box 25.985um 52.755um 26.315um 52.925um
-paint li
-box 40.6um 47.79um 129.2um 52.29um
-paint ndiff
-box 40.74um 47.85um 40.91um 52.23um
-paint ndc
-box 40.74um 47.77um 40.91um 52.31um
-paint li
-box 49.55um 47.79um 49.85um 52.29um
-label M3A_N1 c ndiff
-box 58.35um 47.79um 58.65um 52.29um
-label M3A_N2 c ndiff
-box 67.15um 47.79um 67.45um 52.29um
-label M3A_N3 c ndiff
-box 75.95um 47.79um 76.25um 52.29um
-label M3A_N4 c ndiff
-box 84.75um 47.79um 85.05um 52.29um
-label M3A_N5 c ndiff
-box 93.55um 47.79um 93.85um 52.29um
-label M3A_N6 c ndiff
-box 102.35um 47.79um 102.65um 52.29um
-label M3A_N7 c ndiff
-box 111.15um 47.79um 111.45um 52.29um
-label M3A_N8 c ndiff
-box 119.95um 47.79um 120.25um 52.29um
-label M3A_N9 c ndiff
-box 128.89um 47.85um 129.06um 52.23um
-paint ndc
-box 128.89um 47.77um 129.06um 52.31um
-paint li
-box 41.05um 47.79um 49.55um 52.29um
-paint nfetlvt
-box 41.05um 47.64um 49.55um 47.79um
-paint poly
-box 41.05um 52.29um 49.55um 52.59um
-paint poly
-box 49.85um 47.79um 58.35um 52.29um
-paint nfetlvt
-box 49.85um 47.64um 58.35um 47.79um
-paint poly
-box 49.85um 52.29um 58.35um 52.59um
-paint poly
-box 58.65um 47.79um 67.15um 52.29um
-paint nfetlvt
-box 58.65um 47.64um 67.15um 47.79um
-paint poly
-box 58.65um 52.29um 67.15um 52.59um
-paint poly
-box 67.45um 47.79um 75.95um 52.29um
-paint nfetlvt
-box 67.45um 47.64um 75.95um 47.79um
-paint poly
-box 67.45um 52.29um 75.95um 52.59um
-paint poly
-box 76.25um 47.79um 84.75um 52.29um
-paint nfetlvt
-box 76.25um 47.64um 84.75um 47.79um
-paint poly
-box 76.25um 52.29um 84.75um 52.59um
-paint poly
-box 85.05um 47.79um 93.55um 52.29um
-paint nfetlvt
-box 85.05um 47.64um 93.55um 47.79um
-paint poly
-box 85.05um 52.29um 93.55um 52.59um
-paint poly
-box 93.85um 47.79um 102.35um 52.29um
-paint nfetlvt
-box 93.85um 47.64um 102.35um 47.79um
-paint poly
-box 93.85um 52.29um 102.35um 52.59um
-paint poly
-box 102.65um 47.79um 111.15um 52.29um
-paint nfetlvt
-box 102.65um 47.64um 111.15um 47.79um
-paint poly
-box 102.65um 52.29um 111.15um 52.59um
-paint poly
-box 111.45um 47.79um 119.95um 52.29um
-paint nfetlvt
-box 111.45um 47.64um 119.95um 47.79um
-paint poly
-box 111.45um 52.29um 119.95um 52.59um
-paint poly
-box 120.25um 47.79um 128.75um 52.29um
-paint nfetlvt
-box 120.25um 47.64um 128.75um 47.79um
-paint poly
-box 120.25um 52.29um 128.75um 52.59um
-paint poly
-box 41.05um 52.59um 128.75um 53.09um
-paint poly
-box 45.215um 52.755um 45.385um 52.925um
-paint pc
-box 45.135um 52.755um 45.465um 52.925um
-paint li
-box 130um 47.79um 148.35um 52.29um
-paint ndiff
-box 130.14um 47.85um 130.31um 52.23um
-paint ndc
-box 130.14um 47.77um 130.31um 52.31um
-paint li
-box 139.09um 47.85um 139.26um 52.23um
-paint ndc
-box 139.09um 47.77um 139.26um 52.31um
-paint li
-box 148.04um 47.85um 148.21um 52.23um
-paint ndc
-box 148.04um 47.77um 148.21um 52.31um
-paint li
-box 130.45um 47.79um 138.95um 52.29um
-paint nfetlvt
-box 130.45um 47.64um 138.95um 47.79um
-paint poly
-box 130.45um 52.29um 138.95um 52.59um
-paint poly
-box 139.4um 47.79um 147.9um 52.29um
-paint nfetlvt
-box 139.4um 47.64um 147.9um 47.79um
-paint poly
-box 139.4um 52.29um 147.9um 52.59um
-paint poly
-box 130.45um 52.59um 147.9um 53.09um
-paint poly
-box 134.615um 52.755um 134.785um 52.925um
-paint pc
-box 134.535um 52.755um 134.865um 52.925um
-paint li
-box 149.15um 47.79um 158.55um 52.29um
-paint ndiff
-box 149.29um 47.85um 149.46um 52.23um
-paint ndc
-box 149.29um 47.77um 149.46um 52.31um
-paint li
-box 158.24um 47.85um 158.41um 52.23um
-paint ndc
-box 158.24um 47.77um 158.41um 52.31um
-paint li
-box 149.6um 47.79um 158.1um 52.29um
-paint nfetlvt
-box 149.6um 47.64um 158.1um 47.79um
-paint poly
-box 149.6um 52.29um 158.1um 52.59um
-paint poly
-box 149.6um 52.59um 158.1um 53.09um
-paint poly
-box 153.765um 52.755um 153.935um 52.925um
-paint pc
-box 153.685um 52.755um 154.015um 52.925um
-paint li
-box 159.35um 47.79um 168.75um 52.29um
-paint ndiff
-box 159.49um 47.85um 159.66um 52.23um
-paint ndc
-box 159.49um 47.77um 159.66um 52.31um
-paint li
-box 159.49um 47.29um 159.66um 47.85um
-paint li
-box 168.44um 47.85um 168.61um 52.23um
-paint ndc
-box 168.44um 47.77um 168.61um 52.31um
-paint li
-box 168.44um 47.29um 168.61um 47.85um
-paint li
-box 159.8um 47.79um 168.3um 52.29um
-paint nfetlvt
-box 159.8um 47.64um 168.3um 47.79um
-paint poly
-box 159.8um 52.29um 168.3um 52.59um
-paint poly
-box 159.8um 52.59um 168.3um 53.09um
-paint poly
-box 163.965um 52.755um 164.135um 52.925um
-paint pc
-box 163.885um 52.755um 164.215um 52.925um
-paint li
-box 163.965um 52.84um 164.135um 53.44um
-paint li
-box 21.59um 50.465um 21.76um 50.635um
-paint mcon
-box 21.515um 50.33um 21.835um 50.77um
-paint m1
-box 21.455um 50.39um 21.895um 50.71um
-paint m2
-box 21.545um 50.42um 21.805um 50.68um
-paint via1
-box 30.54um 48.065um 30.71um 48.235um
-paint mcon
-box 30.465um 47.93um 30.785um 48.37um
-paint m1
-box 30.405um 47.99um 30.845um 48.31um
-paint m2
-box 30.495um 48.02um 30.755um 48.28um
-paint via1
-box 39.49um 50.465um 39.66um 50.635um
-paint mcon
-box 39.415um 50.33um 39.735um 50.77um
-paint m1
-box 39.355um 50.39um 39.795um 50.71um
-paint m2
-box 39.445um 50.42um 39.705um 50.68um
-paint via1
-box 26.065um 52.755um 26.235um 52.925um
-paint mcon
-box 25.99um 48.485um 26.31um 52.985um
-paint m1
-box 25.99um 48.41um 26.31um 48.85um
-paint m1
-box 25.93um 48.47um 26.37um 48.79um
-paint m2
-box 26.02um 48.5um 26.28um 48.76um
-paint via1
-box 40.74um 49.025um 40.91um 49.195um
-paint mcon
-box 40.665um 48.89um 40.985um 49.33um
-paint m1
-box 40.605um 48.95um 41.045um 49.27um
-paint m2
-box 40.695um 48.98um 40.955um 49.24um
-paint via1
-box 128.89um 49.985um 129.06um 50.155um
-paint mcon
-box 128.815um 49.85um 129.135um 50.29um
-paint m1
-box 128.755um 49.91um 129.195um 50.23um
-paint m2
-box 128.845um 49.94um 129.105um 50.2um
-paint via1
-box 45.215um 52.755um 45.385um 52.925um
-paint mcon
-box 45.14um 48.965um 45.46um 52.985um
-paint m1
-box 45.14um 48.89um 45.46um 49.33um
-paint m1
-box 45.08um 48.95um 45.52um 49.27um
-paint m2
-box 45.17um 48.98um 45.43um 49.24um
-paint via1
-box 130.14um 50.465um 130.31um 50.635um
-paint mcon
-box 130.065um 50.33um 130.385um 50.77um
-paint m1
-box 130.005um 50.39um 130.445um 50.71um
-paint m2
-box 130.095um 50.42um 130.355um 50.68um
-paint via1
-box 139.09um 48.065um 139.26um 48.235um
-paint mcon
-box 139.015um 47.93um 139.335um 48.37um
-paint m1
-box 138.955um 47.99um 139.395um 48.31um
-paint m2
-box 139.045um 48.02um 139.305um 48.28um
-paint via1
-box 148.04um 50.465um 148.21um 50.635um
-paint mcon
-box 147.965um 50.33um 148.285um 50.77um
-paint m1
-box 147.905um 50.39um 148.345um 50.71um
-paint m2
-box 147.995um 50.42um 148.255um 50.68um
-paint via1
-box 134.615um 52.755um 134.785um 52.925um
-paint mcon
-box 134.54um 48.485um 134.86um 52.985um
-paint m1
-box 134.54um 48.41um 134.86um 48.85um
-paint m1
-box 134.48um 48.47um 134.92um 48.79um
-paint m2
-box 134.57um 48.5um 134.83um 48.76um
-paint via1
-box 149.29um 48.545um 149.46um 48.715um
-paint mcon
-box 149.215um 48.41um 149.535um 48.85um
-paint m1
-box 149.155um 48.47um 149.595um 48.79um
-paint m2
-box 149.245um 48.5um 149.505um 48.76um
-paint via1
-box 158.24um 49.505um 158.41um 49.675um
-paint mcon
-box 158.165um 49.37um 158.485um 49.81um
-paint m1
-box 158.105um 49.43um 158.545um 49.75um
-paint m2
-box 158.195um 49.46um 158.455um 49.72um
-paint via1
-box 153.765um 52.755um 153.935um 52.925um
-paint mcon
-box 153.69um 49.445um 154.01um 52.985um
-paint m1
-box 153.69um 49.37um 154.01um 49.81um
-paint m1
-box 153.63um 49.43um 154.07um 49.75um
-paint m2
-box 153.72um 49.46um 153.98um 49.72um
-paint via1
-box -1.4um 53.44um 171.2um 53.94um
-paint psd
-box -1.4um 53.44um 171.2um 53.94um
-paint li
-box -1.1um 53.605um 170.9um 53.775um
-paint psc
-box 1.05um 54.44um 10.45um 58.94um
-paint ndiff
-box 1.19um 54.5um 1.36um 58.88um
-paint ndc
-box 1.19um 54.42um 1.36um 58.96um
-paint li
-box 1.19um 53.94um 1.36um 54.5um
-paint li
-box 10.14um 54.5um 10.31um 58.88um
-paint ndc
-box 10.14um 54.42um 10.31um 58.96um
-paint li
-box 10.14um 53.94um 10.31um 54.5um
-paint li
-box 1.5um 54.44um 10um 58.94um
-paint nfetlvt
-box 1.5um 54.29um 10um 54.44um
-paint poly
-box 1.5um 58.94um 10um 59.24um
-paint poly
-box 1.5um 59.24um 10um 59.74um
-paint poly
-box 5.665um 59.405um 5.835um 59.575um
-paint pc
-box 5.585um 59.405um 5.915um 59.575um
-paint li
-box 5.665um 59.49um 5.835um 60.09um
-paint li
-box 11.25um 54.44um 20.65um 58.94um
-paint ndiff
-box 11.39um 54.5um 11.56um 58.88um
-paint ndc
-box 11.39um 54.42um 11.56um 58.96um
-paint li
-box 11.39um 53.94um 11.56um 54.5um
-paint li
-box 20.34um 54.5um 20.51um 58.88um
-paint ndc
-box 20.34um 54.42um 20.51um 58.96um
-paint li
-box 20.34um 53.94um 20.51um 54.5um
-paint li
-box 11.7um 54.44um 20.2um 58.94um
-paint nfetlvt
-box 11.7um 54.29um 20.2um 54.44um
-paint poly
-box 11.7um 58.94um 20.2um 59.24um
-paint poly
-box 11.7um 59.24um 20.2um 59.74um
-paint poly
-box 15.865um 59.405um 16.035um 59.575um
-paint pc
-box 15.785um 59.405um 16.115um 59.575um
-paint li
-box 15.865um 59.49um 16.035um 60.09um
-paint li
-box 21.45um 54.44um 39.8um 58.94um
-paint ndiff
-box 21.59um 54.5um 21.76um 58.88um
-paint ndc
-box 21.59um 54.42um 21.76um 58.96um
-paint li
-box 30.54um 54.5um 30.71um 58.88um
-paint ndc
-box 30.54um 54.42um 30.71um 58.96um
-paint li
-box 39.49um 54.5um 39.66um 58.88um
-paint ndc
-box 39.49um 54.42um 39.66um 58.96um
-paint li
-box 21.9um 54.44um 30.4um 58.94um
-paint nfetlvt
-box 21.9um 54.29um 30.4um 54.44um
-paint poly
-box 21.9um 58.94um 30.4um 59.24um
-paint poly
-box 30.85um 54.44um 39.35um 58.94um
-paint nfetlvt
-box 30.85um 54.29um 39.35um 54.44um
-paint poly
-box 30.85um 58.94um 39.35um 59.24um
-paint poly
-box 21.9um 59.24um 39.35um 59.74um
-paint poly
-box 26.065um 59.405um 26.235um 59.575um
-paint pc
-box 25.985um 59.405um 26.315um 59.575um
-paint li
-box 40.6um 54.44um 129.2um 58.94um
-paint ndiff
-box 40.74um 54.5um 40.91um 58.88um
-paint ndc
-box 40.74um 54.42um 40.91um 58.96um
-paint li
-box 49.55um 54.44um 49.85um 58.94um
-label M4A_N9 c ndiff
-box 58.35um 54.44um 58.65um 58.94um
-label M4A_N8 c ndiff
-box 67.15um 54.44um 67.45um 58.94um
-label M4A_N7 c ndiff
-box 75.95um 54.44um 76.25um 58.94um
-label M4A_N6 c ndiff
-box 84.75um 54.44um 85.05um 58.94um
-label M4A_N5 c ndiff
-box 93.55um 54.44um 93.85um 58.94um
-label M4A_N4 c ndiff
-box 102.35um 54.44um 102.65um 58.94um
-label M4A_N3 c ndiff
-box 111.15um 54.44um 111.45um 58.94um
-label M4A_N2 c ndiff
-box 119.95um 54.44um 120.25um 58.94um
-label M4A_N1 c ndiff
-box 128.89um 54.5um 129.06um 58.88um
-paint ndc
-box 128.89um 54.42um 129.06um 58.96um
-paint li
-box 41.05um 54.44um 49.55um 58.94um
-paint nfetlvt
-box 41.05um 54.29um 49.55um 54.44um
-paint poly
-box 41.05um 58.94um 49.55um 59.24um
-paint poly
-box 49.85um 54.44um 58.35um 58.94um
-paint nfetlvt
-box 49.85um 54.29um 58.35um 54.44um
-paint poly
-box 49.85um 58.94um 58.35um 59.24um
-paint poly
-box 58.65um 54.44um 67.15um 58.94um
-paint nfetlvt
-box 58.65um 54.29um 67.15um 54.44um
-paint poly
-box 58.65um 58.94um 67.15um 59.24um
-paint poly
-box 67.45um 54.44um 75.95um 58.94um
-paint nfetlvt
-box 67.45um 54.29um 75.95um 54.44um
-paint poly
-box 67.45um 58.94um 75.95um 59.24um
-paint poly
-box 76.25um 54.44um 84.75um 58.94um
-paint nfetlvt
-box 76.25um 54.29um 84.75um 54.44um
-paint poly
-box 76.25um 58.94um 84.75um 59.24um
-paint poly
-box 85.05um 54.44um 93.55um 58.94um
-paint nfetlvt
-box 85.05um 54.29um 93.55um 54.44um
-paint poly
-box 85.05um 58.94um 93.55um 59.24um
-paint poly
-box 93.85um 54.44um 102.35um 58.94um
-paint nfetlvt
-box 93.85um 54.29um 102.35um 54.44um
-paint poly
-box 93.85um 58.94um 102.35um 59.24um
-paint poly
-box 102.65um 54.44um 111.15um 58.94um
-paint nfetlvt
-box 102.65um 54.29um 111.15um 54.44um
-paint poly
-box 102.65um 58.94um 111.15um 59.24um
-paint poly
-box 111.45um 54.44um 119.95um 58.94um
-paint nfetlvt
-box 111.45um 54.29um 119.95um 54.44um
-paint poly
-box 111.45um 58.94um 119.95um 59.24um
-paint poly
-box 120.25um 54.44um 128.75um 58.94um
-paint nfetlvt
-box 120.25um 54.29um 128.75um 54.44um
-paint poly
-box 120.25um 58.94um 128.75um 59.24um
-paint poly
-box 41.05um 59.24um 128.75um 59.74um
-paint poly
-box 45.215um 59.405um 45.385um 59.575um
-paint pc
-box 45.135um 59.405um 45.465um 59.575um
-paint li
-box 130um 54.44um 148.35um 58.94um
-paint ndiff
-box 130.14um 54.5um 130.31um 58.88um
-paint ndc
-box 130.14um 54.42um 130.31um 58.96um
-paint li
-box 139.09um 54.5um 139.26um 58.88um
-paint ndc
-box 139.09um 54.42um 139.26um 58.96um
-paint li
-box 148.04um 54.5um 148.21um 58.88um
-paint ndc
-box 148.04um 54.42um 148.21um 58.96um
-paint li
-box 130.45um 54.44um 138.95um 58.94um
-paint nfetlvt
-box 130.45um 54.29um 138.95um 54.44um
-paint poly
-box 130.45um 58.94um 138.95um 59.24um
-paint poly
-box 139.4um 54.44um 147.9um 58.94um
-paint nfetlvt
-box 139.4um 54.29um 147.9um 54.44um
-paint poly
-box 139.4um 58.94um 147.9um 59.24um
-paint poly
-box 130.45um 59.24um 147.9um 59.74um
-paint poly
-box 134.615um 59.405um 134.785um 59.575um
-paint pc
-box 134.535um 59.405um 134.865um 59.575um
-paint li
-box 149.15um 54.44um 158.55um 58.94um
-paint ndiff
-box 149.29um 54.5um 149.46um 58.88um
-paint ndc
-box 149.29um 54.42um 149.46um 58.96um
-paint li
-box 149.29um 53.94um 149.46um 54.5um
-paint li
-box 158.24um 54.5um 158.41um 58.88um
-paint ndc
-box 158.24um 54.42um 158.41um 58.96um
-paint li
-box 158.24um 53.94um 158.41um 54.5um
-paint li
-box 149.6um 54.44um 158.1um 58.94um
-paint nfetlvt
-box 149.6um 54.29um 158.1um 54.44um
-paint poly
-box 149.6um 58.94um 158.1um 59.24um
-paint poly
-box 149.6um 59.24um 158.1um 59.74um
-paint poly
-box 153.765um 59.405um 153.935um 59.575um
-paint pc
-box 153.685um 59.405um 154.015um 59.575um
-paint li
-box 153.765um 59.49um 153.935um 60.09um
-paint li
-box 159.35um 54.44um 168.75um 58.94um
-paint ndiff
-box 159.49um 54.5um 159.66um 58.88um
-paint ndc
-box 159.49um 54.42um 159.66um 58.96um
-paint li
-box 159.49um 53.94um 159.66um 54.5um
-paint li
-box 168.44um 54.5um 168.61um 58.88um
-paint ndc
-box 168.44um 54.42um 168.61um 58.96um
-paint li
-box 168.44um 53.94um 168.61um 54.5um
-paint li
-box 159.8um 54.44um 168.3um 58.94um
-paint nfetlvt
-box 159.8um 54.29um 168.3um 54.44um
-paint poly
-box 159.8um 58.94um 168.3um 59.24um
-paint poly
-box 159.8um 59.24um 168.3um 59.74um
-paint poly
-box 163.965um 59.405um 164.135um 59.575um
-paint pc
-box 163.885um 59.405um 164.215um 59.575um
-paint li
-box 163.965um 59.49um 164.135um 60.09um
-paint li
-box 21.59um 56.635um 21.76um 56.805um
-paint mcon
-box 21.515um 56.5um 21.835um 56.94um
-paint m1
-box 21.455um 56.56um 21.895um 56.88um
-paint m2
-box 21.545um 56.59um 21.805um 56.85um
-paint via1
-box 30.54um 54.715um 30.71um 54.885um
-paint mcon
-box 30.465um 54.58um 30.785um 55.02um
-paint m1
-box 30.405um 54.64um 30.845um 54.96um
-paint m2
-box 30.495um 54.67um 30.755um 54.93um
-paint via1
-box 39.49um 56.635um 39.66um 56.805um
-paint mcon
-box 39.415um 56.5um 39.735um 56.94um
-paint m1
-box 39.355um 56.56um 39.795um 56.88um
-paint m2
-box 39.445um 56.59um 39.705um 56.85um
-paint via1
-box 26.065um 59.405um 26.235um 59.575um
-paint mcon
-box 25.99um 55.135um 26.31um 59.635um
-paint m1
-box 25.99um 55.06um 26.31um 55.5um
-paint m1
-box 25.93um 55.12um 26.37um 55.44um
-paint m2
-box 26.02um 55.15um 26.28um 55.41um
-paint via1
-box 40.74um 56.155um 40.91um 56.325um
-paint mcon
-box 40.665um 56.02um 40.985um 56.46um
-paint m1
-box 40.605um 56.08um 41.045um 56.4um
-paint m2
-box 40.695um 56.11um 40.955um 56.37um
-paint via1
-box 128.89um 56.635um 129.06um 56.805um
-paint mcon
-box 128.815um 56.5um 129.135um 56.94um
-paint m1
-box 128.755um 56.56um 129.195um 56.88um
-paint m2
-box 128.845um 56.59um 129.105um 56.85um
-paint via1
-box 45.215um 59.405um 45.385um 59.575um
-paint mcon
-box 45.14um 55.615um 45.46um 59.635um
-paint m1
-box 45.14um 55.54um 45.46um 55.98um
-paint m1
-box 45.08um 55.6um 45.52um 55.92um
-paint m2
-box 45.17um 55.63um 45.43um 55.89um
-paint via1
-box 130.14um 56.635um 130.31um 56.805um
-paint mcon
-box 130.065um 56.5um 130.385um 56.94um
-paint m1
-box 130.005um 56.56um 130.445um 56.88um
-paint m2
-box 130.095um 56.59um 130.355um 56.85um
-paint via1
-box 139.09um 54.715um 139.26um 54.885um
-paint mcon
-box 139.015um 54.58um 139.335um 55.02um
-paint m1
-box 138.955um 54.64um 139.395um 54.96um
-paint m2
-box 139.045um 54.67um 139.305um 54.93um
-paint via1
-box 148.04um 56.635um 148.21um 56.805um
-paint mcon
-box 147.965um 56.5um 148.285um 56.94um
-paint m1
-box 147.905um 56.56um 148.345um 56.88um
-paint m2
-box 147.995um 56.59um 148.255um 56.85um
-paint via1
-box 134.615um 59.405um 134.785um 59.575um
-paint mcon
-box 134.54um 55.135um 134.86um 59.635um
-paint m1
-box 134.54um 55.06um 134.86um 55.5um
-paint m1
-box 134.48um 55.12um 134.92um 55.44um
-paint m2
-box 134.57um 55.15um 134.83um 55.41um
-paint via1
-box -1.4um 60.09um 171.2um 60.59um
-paint psd
-box -1.4um 60.09um 171.2um 60.59um
-paint li
-box -1.1um 60.255um 170.9um 60.425um
-paint psc
-box 10um 61.09um 19.4um 65.59um
-paint ndiff
-box 10.14um 61.15um 10.31um 65.53um
-paint ndc
-box 10.14um 61.07um 10.31um 65.61um
-paint li
-box 10.14um 60.59um 10.31um 61.15um
-paint li
-box 19.09um 61.15um 19.26um 65.53um
-paint ndc
-box 19.09um 61.07um 19.26um 65.61um
-paint li
-box 19.09um 60.59um 19.26um 61.15um
-paint li
-box 10.45um 61.09um 18.95um 65.59um
-paint nfetlvt
-box 10.45um 60.94um 18.95um 61.09um
-paint poly
-box 10.45um 65.59um 18.95um 65.89um
-paint poly
-box 10.45um 65.89um 18.95um 66.39um
-paint poly
-box 14.615um 66.055um 14.785um 66.225um
-paint pc
-box 14.535um 66.055um 14.865um 66.225um
-paint li
-box 14.615um 66.14um 14.785um 66.74um
-paint li
-box 20.2um 61.09um 29.6um 65.59um
-paint ndiff
-box 20.34um 61.15um 20.51um 65.53um
-paint ndc
-box 20.34um 61.07um 20.51um 65.61um
-paint li
-box 29.29um 61.15um 29.46um 65.53um
-paint ndc
-box 29.29um 61.07um 29.46um 65.61um
-paint li
-box 20.65um 61.09um 29.15um 65.59um
-paint nfetlvt
-box 20.65um 60.94um 29.15um 61.09um
-paint poly
-box 20.65um 65.59um 29.15um 65.89um
-paint poly
-box 20.65um 65.89um 29.15um 66.39um
-paint poly
-box 24.815um 66.055um 24.985um 66.225um
-paint pc
-box 24.735um 66.055um 25.065um 66.225um
-paint li
-box 30.4um 61.09um 39.8um 65.59um
-paint ndiff
-box 30.54um 61.15um 30.71um 65.53um
-paint ndc
-box 30.54um 61.07um 30.71um 65.61um
-paint li
-box 39.49um 61.15um 39.66um 65.53um
-paint ndc
-box 39.49um 61.07um 39.66um 65.61um
-paint li
-box 39.49um 60.59um 39.66um 61.15um
-paint li
-box 30.85um 61.09um 39.35um 65.59um
-paint nfetlvt
-box 30.85um 60.94um 39.35um 61.09um
-paint poly
-box 30.85um 65.59um 39.35um 65.89um
-paint poly
-box 30.85um 65.89um 39.35um 66.39um
-paint poly
-box 35.015um 66.055um 35.185um 66.225um
-paint pc
-box 34.935um 66.055um 35.265um 66.225um
-paint li
-box 40.6um 61.09um 129.2um 65.59um
-paint ndiff
-box 40.74um 61.15um 40.91um 65.53um
-paint ndc
-box 40.74um 61.07um 40.91um 65.61um
-paint li
-box 49.55um 61.09um 49.85um 65.59um
-label M4B_N1 c ndiff
-box 58.35um 61.09um 58.65um 65.59um
-label M4B_N2 c ndiff
-box 67.15um 61.09um 67.45um 65.59um
-label M4B_N3 c ndiff
-box 75.95um 61.09um 76.25um 65.59um
-label M4B_N4 c ndiff
-box 84.75um 61.09um 85.05um 65.59um
-label M4B_N5 c ndiff
-box 93.55um 61.09um 93.85um 65.59um
-label M4B_N6 c ndiff
-box 102.35um 61.09um 102.65um 65.59um
-label M4B_N7 c ndiff
-box 111.15um 61.09um 111.45um 65.59um
-label M4B_N8 c ndiff
-box 119.95um 61.09um 120.25um 65.59um
-label M4B_N9 c ndiff
-box 128.89um 61.15um 129.06um 65.53um
-paint ndc
-box 128.89um 61.07um 129.06um 65.61um
-paint li
-box 41.05um 61.09um 49.55um 65.59um
-paint nfetlvt
-box 41.05um 60.94um 49.55um 61.09um
-paint poly
-box 41.05um 65.59um 49.55um 65.89um
-paint poly
-box 49.85um 61.09um 58.35um 65.59um
-paint nfetlvt
-box 49.85um 60.94um 58.35um 61.09um
-paint poly
-box 49.85um 65.59um 58.35um 65.89um
-paint poly
-box 58.65um 61.09um 67.15um 65.59um
-paint nfetlvt
-box 58.65um 60.94um 67.15um 61.09um
-paint poly
-box 58.65um 65.59um 67.15um 65.89um
-paint poly
-box 67.45um 61.09um 75.95um 65.59um
-paint nfetlvt
-box 67.45um 60.94um 75.95um 61.09um
-paint poly
-box 67.45um 65.59um 75.95um 65.89um
-paint poly
-box 76.25um 61.09um 84.75um 65.59um
-paint nfetlvt
-box 76.25um 60.94um 84.75um 61.09um
-paint poly
-box 76.25um 65.59um 84.75um 65.89um
-paint poly
-box 85.05um 61.09um 93.55um 65.59um
-paint nfetlvt
-box 85.05um 60.94um 93.55um 61.09um
-paint poly
-box 85.05um 65.59um 93.55um 65.89um
-paint poly
-box 93.85um 61.09um 102.35um 65.59um
-paint nfetlvt
-box 93.85um 60.94um 102.35um 61.09um
-paint poly
-box 93.85um 65.59um 102.35um 65.89um
-paint poly
-box 102.65um 61.09um 111.15um 65.59um
-paint nfetlvt
-box 102.65um 60.94um 111.15um 61.09um
-paint poly
-box 102.65um 65.59um 111.15um 65.89um
-paint poly
-box 111.45um 61.09um 119.95um 65.59um
-paint nfetlvt
-box 111.45um 60.94um 119.95um 61.09um
-paint poly
-box 111.45um 65.59um 119.95um 65.89um
-paint poly
-box 120.25um 61.09um 128.75um 65.59um
-paint nfetlvt
-box 120.25um 60.94um 128.75um 61.09um
-paint poly
-box 120.25um 65.59um 128.75um 65.89um
-paint poly
-box 41.05um 65.89um 128.75um 66.39um
-paint poly
-box 45.215um 66.055um 45.385um 66.225um
-paint pc
-box 45.135um 66.055um 45.465um 66.225um
-paint li
-box 130um 61.09um 139.4um 65.59um
-paint ndiff
-box 130.14um 61.15um 130.31um 65.53um
-paint ndc
-box 130.14um 61.07um 130.31um 65.61um
-paint li
-box 130.14um 60.59um 130.31um 61.15um
-paint li
-box 139.09um 61.15um 139.26um 65.53um
-paint ndc
-box 139.09um 61.07um 139.26um 65.61um
-paint li
-box 130.45um 61.09um 138.95um 65.59um
-paint nfetlvt
-box 130.45um 60.94um 138.95um 61.09um
-paint poly
-box 130.45um 65.59um 138.95um 65.89um
-paint poly
-box 130.45um 65.89um 138.95um 66.39um
-paint poly
-box 134.615um 66.055um 134.785um 66.225um
-paint pc
-box 134.535um 66.055um 134.865um 66.225um
-paint li
-box 140.2um 61.09um 149.6um 65.59um
-paint ndiff
-box 140.34um 61.15um 140.51um 65.53um
-paint ndc
-box 140.34um 61.07um 140.51um 65.61um
-paint li
-box 149.29um 61.15um 149.46um 65.53um
-paint ndc
-box 149.29um 61.07um 149.46um 65.61um
-paint li
-box 140.65um 61.09um 149.15um 65.59um
-paint nfetlvt
-box 140.65um 60.94um 149.15um 61.09um
-paint poly
-box 140.65um 65.59um 149.15um 65.89um
-paint poly
-box 140.65um 65.89um 149.15um 66.39um
-paint poly
-box 144.815um 66.055um 144.985um 66.225um
-paint pc
-box 144.735um 66.055um 145.065um 66.225um
-paint li
-box 150.4um 61.09um 159.8um 65.59um
-paint ndiff
-box 150.54um 61.15um 150.71um 65.53um
-paint ndc
-box 150.54um 61.07um 150.71um 65.61um
-paint li
-box 150.54um 60.59um 150.71um 61.15um
-paint li
-box 159.49um 61.15um 159.66um 65.53um
-paint ndc
-box 159.49um 61.07um 159.66um 65.61um
-paint li
-box 159.49um 60.59um 159.66um 61.15um
-paint li
-box 150.85um 61.09um 159.35um 65.59um
-paint nfetlvt
-box 150.85um 60.94um 159.35um 61.09um
-paint poly
-box 150.85um 65.59um 159.35um 65.89um
-paint poly
-box 150.85um 65.89um 159.35um 66.39um
-paint poly
-box 155.015um 66.055um 155.185um 66.225um
-paint pc
-box 154.935um 66.055um 155.265um 66.225um
-paint li
-box 155.015um 66.14um 155.185um 66.74um
-paint li
-box 20.34um 63.285um 20.51um 63.455um
-paint mcon
-box 20.265um 63.15um 20.585um 63.59um
-paint m1
-box 20.205um 63.21um 20.645um 63.53um
-paint m2
-box 20.295um 63.24um 20.555um 63.5um
-paint via1
-box 29.29um 61.365um 29.46um 61.535um
-paint mcon
-box 29.215um 61.23um 29.535um 61.67um
-paint m1
-box 29.155um 61.29um 29.595um 61.61um
-paint m2
-box 29.245um 61.32um 29.505um 61.58um
-paint via1
-box 24.815um 66.055um 24.985um 66.225um
-paint mcon
-box 24.74um 62.745um 25.06um 66.285um
-paint m1
-box 24.74um 62.67um 25.06um 63.11um
-paint m1
-box 24.68um 62.73um 25.12um 63.05um
-paint m2
-box 24.77um 62.76um 25.03um 63.02um
-paint via1
-box 30.54um 61.845um 30.71um 62.015um
-paint mcon
-box 30.465um 61.71um 30.785um 62.15um
-paint m1
-box 30.405um 61.77um 30.845um 62.09um
-paint m2
-box 30.495um 61.8um 30.755um 62.06um
-paint via1
-box 35.015um 66.055um 35.185um 66.225um
-paint mcon
-box 34.94um 61.785um 35.26um 66.285um
-paint m1
-box 34.94um 61.71um 35.26um 62.15um
-paint m1
-box 34.88um 61.77um 35.32um 62.09um
-paint m2
-box 34.97um 61.8um 35.23um 62.06um
-paint via1
-box 40.74um 63.765um 40.91um 63.935um
-paint mcon
-box 40.665um 63.63um 40.985um 64.07um
-paint m1
-box 40.605um 63.69um 41.045um 64.01um
-paint m2
-box 40.695um 63.72um 40.955um 63.98um
-paint via1
-box 128.89um 64.245um 129.06um 64.415um
-paint mcon
-box 128.815um 64.11um 129.135um 64.55um
-paint m1
-box 128.755um 64.17um 129.195um 64.49um
-paint m2
-box 128.845um 64.2um 129.105um 64.46um
-paint via1
-box 45.215um 66.055um 45.385um 66.225um
-paint mcon
-box 45.14um 62.265um 45.46um 66.285um
-paint m1
-box 45.14um 62.19um 45.46um 62.63um
-paint m1
-box 45.08um 62.25um 45.52um 62.57um
-paint m2
-box 45.17um 62.28um 45.43um 62.54um
-paint via1
-box 139.09um 61.845um 139.26um 62.015um
-paint mcon
-box 139.015um 61.71um 139.335um 62.15um
-paint m1
-box 138.955um 61.77um 139.395um 62.09um
-paint m2
-box 139.045um 61.8um 139.305um 62.06um
-paint via1
-box 134.615um 66.055um 134.785um 66.225um
-paint mcon
-box 134.54um 61.785um 134.86um 66.285um
-paint m1
-box 134.54um 61.71um 134.86um 62.15um
-paint m1
-box 134.48um 61.77um 134.92um 62.09um
-paint m2
-box 134.57um 61.8um 134.83um 62.06um
-paint via1
-box 140.34um 61.365um 140.51um 61.535um
-paint mcon
-box 140.265um 61.23um 140.585um 61.67um
-paint m1
-box 140.205um 61.29um 140.645um 61.61um
-paint m2
-box 140.295um 61.32um 140.555um 61.58um
-paint via1
-box 149.29um 63.285um 149.46um 63.455um
-paint mcon
-box 149.215um 63.15um 149.535um 63.59um
-paint m1
-box 149.155um 63.21um 149.595um 63.53um
-paint m2
-box 149.245um 63.24um 149.505um 63.5um
-paint via1
-box 144.815um 66.055um 144.985um 66.225um
-paint mcon
-box 144.74um 62.745um 145.06um 66.285um
-paint m1
-box 144.74um 62.67um 145.06um 63.11um
-paint m1
-box 144.68um 62.73um 145.12um 63.05um
-paint m2
-box 144.77um 62.76um 145.03um 63.02um
-paint via1
-box -1.4um 66.74um 171.2um 67.24um
-paint psd
-box -1.4um 66.74um 171.2um 67.24um
-paint li
-box -1.1um 66.905um 170.9um 67.075um
-paint psc
-box 1.05um 67.74um 10.45um 72.24um
-paint ndiff
-box 1.19um 67.8um 1.36um 72.18um
-paint ndc
-box 1.19um 67.72um 1.36um 72.26um
-paint li
-box 1.19um 67.24um 1.36um 67.8um
-paint li
-box 10.14um 67.8um 10.31um 72.18um
-paint ndc
-box 10.14um 67.72um 10.31um 72.26um
-paint li
-box 10.14um 67.24um 10.31um 67.8um
-paint li
-box 1.5um 67.74um 10um 72.24um
-paint nfetlvt
-box 1.5um 67.59um 10um 67.74um
-paint poly
-box 1.5um 72.24um 10um 72.54um
-paint poly
-box 1.5um 72.54um 10um 73.04um
-paint poly
-box 5.665um 72.705um 5.835um 72.875um
-paint pc
-box 5.585um 72.705um 5.915um 72.875um
-paint li
-box 5.665um 72.79um 5.835um 73.39um
-paint li
-box 11.25um 67.74um 20.65um 72.24um
-paint ndiff
-box 11.39um 67.8um 11.56um 72.18um
-paint ndc
-box 11.39um 67.72um 11.56um 72.26um
-paint li
-box 11.39um 67.24um 11.56um 67.8um
-paint li
-box 20.34um 67.8um 20.51um 72.18um
-paint ndc
-box 20.34um 67.72um 20.51um 72.26um
-paint li
-box 20.34um 67.24um 20.51um 67.8um
-paint li
-box 11.7um 67.74um 20.2um 72.24um
-paint nfetlvt
-box 11.7um 67.59um 20.2um 67.74um
-paint poly
-box 11.7um 72.24um 20.2um 72.54um
-paint poly
-box 11.7um 72.54um 20.2um 73.04um
-paint poly
-box 15.865um 72.705um 16.035um 72.875um
-paint pc
-box 15.785um 72.705um 16.115um 72.875um
-paint li
-box 15.865um 72.79um 16.035um 73.39um
-paint li
-box 21.45um 67.74um 39.8um 72.24um
-paint ndiff
-box 21.59um 67.8um 21.76um 72.18um
-paint ndc
-box 21.59um 67.72um 21.76um 72.26um
-paint li
-box 30.54um 67.8um 30.71um 72.18um
-paint ndc
-box 30.54um 67.72um 30.71um 72.26um
-paint li
-box 39.49um 67.8um 39.66um 72.18um
-paint ndc
-box 39.49um 67.72um 39.66um 72.26um
-paint li
-box 21.9um 67.74um 30.4um 72.24um
-paint nfetlvt
-box 21.9um 67.59um 30.4um 67.74um
-paint poly
-box 21.9um 72.24um 30.4um 72.54um
-paint poly
-box 30.85um 67.74um 39.35um 72.24um
-paint nfetlvt
-box 30.85um 67.59um 39.35um 67.74um
-paint poly
-box 30.85um 72.24um 39.35um 72.54um
-paint poly
-box 21.9um 72.54um 39.35um 73.04um
-paint poly
-box 26.065um 72.705um 26.235um 72.875um
-paint pc
-box 25.985um 72.705um 26.315um 72.875um
-paint li
-box 40.6um 67.74um 129.2um 72.24um
-paint ndiff
-box 40.74um 67.8um 40.91um 72.18um
-paint ndc
-box 40.74um 67.72um 40.91um 72.26um
-paint li
-box 40.74um 67.24um 40.91um 67.8um
-paint li
-box 49.55um 67.74um 49.85um 72.24um
-label M4C_N9 c ndiff
-box 58.35um 67.74um 58.65um 72.24um
-label M4C_N8 c ndiff
-box 67.15um 67.74um 67.45um 72.24um
-label M4C_N7 c ndiff
-box 75.95um 67.74um 76.25um 72.24um
-label M4C_N6 c ndiff
-box 84.75um 67.74um 85.05um 72.24um
-label M4C_N5 c ndiff
-box 93.55um 67.74um 93.85um 72.24um
-label M4C_N4 c ndiff
-box 102.35um 67.74um 102.65um 72.24um
-label M4C_N3 c ndiff
-box 111.15um 67.74um 111.45um 72.24um
-label M4C_N2 c ndiff
-box 119.95um 67.74um 120.25um 72.24um
-label M4C_N1 c ndiff
-box 128.89um 67.8um 129.06um 72.18um
-paint ndc
-box 128.89um 67.72um 129.06um 72.26um
-paint li
-box 41.05um 67.74um 49.55um 72.24um
-paint nfetlvt
-box 41.05um 67.59um 49.55um 67.74um
-paint poly
-box 41.05um 72.24um 49.55um 72.54um
-paint poly
-box 49.85um 67.74um 58.35um 72.24um
-paint nfetlvt
-box 49.85um 67.59um 58.35um 67.74um
-paint poly
-box 49.85um 72.24um 58.35um 72.54um
-paint poly
-box 58.65um 67.74um 67.15um 72.24um
-paint nfetlvt
-box 58.65um 67.59um 67.15um 67.74um
-paint poly
-box 58.65um 72.24um 67.15um 72.54um
-paint poly
-box 67.45um 67.74um 75.95um 72.24um
-paint nfetlvt
-box 67.45um 67.59um 75.95um 67.74um
-paint poly
-box 67.45um 72.24um 75.95um 72.54um
-paint poly
-box 76.25um 67.74um 84.75um 72.24um
-paint nfetlvt
-box 76.25um 67.59um 84.75um 67.74um
-paint poly
-box 76.25um 72.24um 84.75um 72.54um
-paint poly
-box 85.05um 67.74um 93.55um 72.24um
-paint nfetlvt
-box 85.05um 67.59um 93.55um 67.74um
-paint poly
-box 85.05um 72.24um 93.55um 72.54um
-paint poly
-box 93.85um 67.74um 102.35um 72.24um
-paint nfetlvt
-box 93.85um 67.59um 102.35um 67.74um
-paint poly
-box 93.85um 72.24um 102.35um 72.54um
-paint poly
-box 102.65um 67.74um 111.15um 72.24um
-paint nfetlvt
-box 102.65um 67.59um 111.15um 67.74um
-paint poly
-box 102.65um 72.24um 111.15um 72.54um
-paint poly
-box 111.45um 67.74um 119.95um 72.24um
-paint nfetlvt
-box 111.45um 67.59um 119.95um 67.74um
-paint poly
-box 111.45um 72.24um 119.95um 72.54um
-paint poly
-box 120.25um 67.74um 128.75um 72.24um
-paint nfetlvt
-box 120.25um 67.59um 128.75um 67.74um
-paint poly
-box 120.25um 72.24um 128.75um 72.54um
-paint poly
-box 41.05um 72.54um 128.75um 73.04um
-paint poly
-box 45.215um 72.705um 45.385um 72.875um
-paint pc
-box 45.135um 72.705um 45.465um 72.875um
-paint li
-box 130um 67.74um 148.35um 72.24um
-paint ndiff
-box 130.14um 67.8um 130.31um 72.18um
-paint ndc
-box 130.14um 67.72um 130.31um 72.26um
-paint li
-box 139.09um 67.8um 139.26um 72.18um
-paint ndc
-box 139.09um 67.72um 139.26um 72.26um
-paint li
-box 148.04um 67.8um 148.21um 72.18um
-paint ndc
-box 148.04um 67.72um 148.21um 72.26um
-paint li
-box 130.45um 67.74um 138.95um 72.24um
-paint nfetlvt
-box 130.45um 67.59um 138.95um 67.74um
-paint poly
-box 130.45um 72.24um 138.95um 72.54um
-paint poly
-box 139.4um 67.74um 147.9um 72.24um
-paint nfetlvt
-box 139.4um 67.59um 147.9um 67.74um
-paint poly
-box 139.4um 72.24um 147.9um 72.54um
-paint poly
-box 130.45um 72.54um 147.9um 73.04um
-paint poly
-box 134.615um 72.705um 134.785um 72.875um
-paint pc
-box 134.535um 72.705um 134.865um 72.875um
-paint li
-box 149.15um 67.74um 158.55um 72.24um
-paint ndiff
-box 149.29um 67.8um 149.46um 72.18um
-paint ndc
-box 149.29um 67.72um 149.46um 72.26um
-paint li
-box 149.29um 67.24um 149.46um 67.8um
-paint li
-box 158.24um 67.8um 158.41um 72.18um
-paint ndc
-box 158.24um 67.72um 158.41um 72.26um
-paint li
-box 158.24um 67.24um 158.41um 67.8um
-paint li
-box 149.6um 67.74um 158.1um 72.24um
-paint nfetlvt
-box 149.6um 67.59um 158.1um 67.74um
-paint poly
-box 149.6um 72.24um 158.1um 72.54um
-paint poly
-box 149.6um 72.54um 158.1um 73.04um
-paint poly
-box 153.765um 72.705um 153.935um 72.875um
-paint pc
-box 153.685um 72.705um 154.015um 72.875um
-paint li
-box 153.765um 72.79um 153.935um 73.39um
-paint li
-box 159.35um 67.74um 168.75um 72.24um
-paint ndiff
-box 159.49um 67.8um 159.66um 72.18um
-paint ndc
-box 159.49um 67.72um 159.66um 72.26um
-paint li
-box 159.49um 67.24um 159.66um 67.8um
-paint li
-box 168.44um 67.8um 168.61um 72.18um
-paint ndc
-box 168.44um 67.72um 168.61um 72.26um
-paint li
-box 168.44um 67.24um 168.61um 67.8um
-paint li
-box 159.8um 67.74um 168.3um 72.24um
-paint nfetlvt
-box 159.8um 67.59um 168.3um 67.74um
-paint poly
-box 159.8um 72.24um 168.3um 72.54um
-paint poly
-box 159.8um 72.54um 168.3um 73.04um
-paint poly
-box 163.965um 72.705um 164.135um 72.875um
-paint pc
-box 163.885um 72.705um 164.215um 72.875um
-paint li
-box 163.965um 72.79um 164.135um 73.39um
-paint li
-box 21.59um 69.935um 21.76um 70.105um
-paint mcon
-box 21.515um 69.8um 21.835um 70.24um
-paint m1
-box 21.455um 69.86um 21.895um 70.18um
-paint m2
-box 21.545um 69.89um 21.805um 70.15um
-paint via1
-box 30.54um 68.015um 30.71um 68.185um
-paint mcon
-box 30.465um 67.88um 30.785um 68.32um
-paint m1
-box 30.405um 67.94um 30.845um 68.26um
-paint m2
-box 30.495um 67.97um 30.755um 68.23um
-paint via1
-box 39.49um 69.935um 39.66um 70.105um
-paint mcon
-box 39.415um 69.8um 39.735um 70.24um
-paint m1
-box 39.355um 69.86um 39.795um 70.18um
-paint m2
-box 39.445um 69.89um 39.705um 70.15um
-paint via1
-box 26.065um 72.705um 26.235um 72.875um
-paint mcon
-box 25.99um 68.435um 26.31um 72.935um
-paint m1
-box 25.99um 68.36um 26.31um 68.8um
-paint m1
-box 25.93um 68.42um 26.37um 68.74um
-paint m2
-box 26.02um 68.45um 26.28um 68.71um
-paint via1
-box 128.89um 69.455um 129.06um 69.625um
-paint mcon
-box 128.815um 69.32um 129.135um 69.76um
-paint m1
-box 128.755um 69.38um 129.195um 69.7um
-paint m2
-box 128.845um 69.41um 129.105um 69.67um
-paint via1
-box 45.215um 72.705um 45.385um 72.875um
-paint mcon
-box 45.14um 68.915um 45.46um 72.935um
-paint m1
-box 45.14um 68.84um 45.46um 69.28um
-paint m1
-box 45.08um 68.9um 45.52um 69.22um
-paint m2
-box 45.17um 68.93um 45.43um 69.19um
-paint via1
-box 130.14um 69.935um 130.31um 70.105um
-paint mcon
-box 130.065um 69.8um 130.385um 70.24um
-paint m1
-box 130.005um 69.86um 130.445um 70.18um
-paint m2
-box 130.095um 69.89um 130.355um 70.15um
-paint via1
-box 139.09um 68.015um 139.26um 68.185um
-paint mcon
-box 139.015um 67.88um 139.335um 68.32um
-paint m1
-box 138.955um 67.94um 139.395um 68.26um
-paint m2
-box 139.045um 67.97um 139.305um 68.23um
-paint via1
-box 148.04um 69.935um 148.21um 70.105um
-paint mcon
-box 147.965um 69.8um 148.285um 70.24um
-paint m1
-box 147.905um 69.86um 148.345um 70.18um
-paint m2
-box 147.995um 69.89um 148.255um 70.15um
-paint via1
-box 134.615um 72.705um 134.785um 72.875um
-paint mcon
-box 134.54um 68.435um 134.86um 72.935um
-paint m1
-box 134.54um 68.36um 134.86um 68.8um
-paint m1
-box 134.48um 68.42um 134.92um 68.74um
-paint m2
-box 134.57um 68.45um 134.83um 68.71um
-paint via1
-box -1.4um 73.39um 171.2um 73.89um
-paint psd
-box -1.4um 73.39um 171.2um 73.89um
-paint li
-box -1.1um 73.555um 170.9um 73.725um
-paint psc
-box 1.05um 74.39um 10.45um 78.89um
-paint ndiff
-box 1.19um 74.45um 1.36um 78.83um
-paint ndc
-box 1.19um 74.37um 1.36um 78.91um
-paint li
-box 1.19um 73.89um 1.36um 74.45um
-paint li
-box 10.14um 74.45um 10.31um 78.83um
-paint ndc
-box 10.14um 74.37um 10.31um 78.91um
-paint li
-box 10.14um 73.89um 10.31um 74.45um
-paint li
-box 1.5um 74.39um 10um 78.89um
-paint nfetlvt
-box 1.5um 74.24um 10um 74.39um
-paint poly
-box 1.5um 78.89um 10um 79.19um
-paint poly
-box 1.5um 79.19um 10um 79.69um
-paint poly
-box 5.665um 79.355um 5.835um 79.525um
-paint pc
-box 5.585um 79.355um 5.915um 79.525um
-paint li
-box 5.665um 79.44um 5.835um 80.04um
-paint li
-box 11.25um 74.39um 20.65um 78.89um
-paint ndiff
-box 11.39um 74.45um 11.56um 78.83um
-paint ndc
-box 11.39um 74.37um 11.56um 78.91um
-paint li
-box 20.34um 74.45um 20.51um 78.83um
-paint ndc
-box 20.34um 74.37um 20.51um 78.91um
-paint li
-box 20.34um 73.89um 20.51um 74.45um
-paint li
-box 11.7um 74.39um 20.2um 78.89um
-paint nfetlvt
-box 11.7um 74.24um 20.2um 74.39um
-paint poly
-box 11.7um 78.89um 20.2um 79.19um
-paint poly
-box 11.7um 79.19um 20.2um 79.69um
-paint poly
-box 15.865um 79.355um 16.035um 79.525um
-paint pc
-box 15.785um 79.355um 16.115um 79.525um
-paint li
-box 21.45um 74.39um 39.8um 78.89um
-paint ndiff
-box 21.59um 74.45um 21.76um 78.83um
-paint ndc
-box 21.59um 74.37um 21.76um 78.91um
-paint li
-box 30.54um 74.45um 30.71um 78.83um
-paint ndc
-box 30.54um 74.37um 30.71um 78.91um
-paint li
-box 39.49um 74.45um 39.66um 78.83um
-paint ndc
-box 39.49um 74.37um 39.66um 78.91um
-paint li
-box 21.9um 74.39um 30.4um 78.89um
-paint nfetlvt
-box 21.9um 74.24um 30.4um 74.39um
-paint poly
-box 21.9um 78.89um 30.4um 79.19um
-paint poly
-box 30.85um 74.39um 39.35um 78.89um
-paint nfetlvt
-box 30.85um 74.24um 39.35um 74.39um
-paint poly
-box 30.85um 78.89um 39.35um 79.19um
-paint poly
-box 21.9um 79.19um 39.35um 79.69um
-paint poly
-box 26.065um 79.355um 26.235um 79.525um
-paint pc
-box 25.985um 79.355um 26.315um 79.525um
-paint li
-box 40.6um 74.39um 129.2um 78.89um
-paint ndiff
-box 40.74um 74.45um 40.91um 78.83um
-paint ndc
-box 40.74um 74.37um 40.91um 78.91um
-paint li
-box 49.55um 74.39um 49.85um 78.89um
-label M3B_N1 c ndiff
-box 58.35um 74.39um 58.65um 78.89um
-label M3B_N2 c ndiff
-box 67.15um 74.39um 67.45um 78.89um
-label M3B_N3 c ndiff
-box 75.95um 74.39um 76.25um 78.89um
-label M3B_N4 c ndiff
-box 84.75um 74.39um 85.05um 78.89um
-label M3B_N5 c ndiff
-box 93.55um 74.39um 93.85um 78.89um
-label M3B_N6 c ndiff
-box 102.35um 74.39um 102.65um 78.89um
-label M3B_N7 c ndiff
-box 111.15um 74.39um 111.45um 78.89um
-label M3B_N8 c ndiff
-box 119.95um 74.39um 120.25um 78.89um
-label M3B_N9 c ndiff
-box 128.89um 74.45um 129.06um 78.83um
-paint ndc
-box 128.89um 74.37um 129.06um 78.91um
-paint li
-box 41.05um 74.39um 49.55um 78.89um
-paint nfetlvt
-box 41.05um 74.24um 49.55um 74.39um
-paint poly
-box 41.05um 78.89um 49.55um 79.19um
-paint poly
-box 49.85um 74.39um 58.35um 78.89um
-paint nfetlvt
-box 49.85um 74.24um 58.35um 74.39um
-paint poly
-box 49.85um 78.89um 58.35um 79.19um
-paint poly
-box 58.65um 74.39um 67.15um 78.89um
-paint nfetlvt
-box 58.65um 74.24um 67.15um 74.39um
-paint poly
-box 58.65um 78.89um 67.15um 79.19um
-paint poly
-box 67.45um 74.39um 75.95um 78.89um
-paint nfetlvt
-box 67.45um 74.24um 75.95um 74.39um
-paint poly
-box 67.45um 78.89um 75.95um 79.19um
-paint poly
-box 76.25um 74.39um 84.75um 78.89um
-paint nfetlvt
-box 76.25um 74.24um 84.75um 74.39um
-paint poly
-box 76.25um 78.89um 84.75um 79.19um
-paint poly
-box 85.05um 74.39um 93.55um 78.89um
-paint nfetlvt
-box 85.05um 74.24um 93.55um 74.39um
-paint poly
-box 85.05um 78.89um 93.55um 79.19um
-paint poly
-box 93.85um 74.39um 102.35um 78.89um
-paint nfetlvt
-box 93.85um 74.24um 102.35um 74.39um
-paint poly
-box 93.85um 78.89um 102.35um 79.19um
-paint poly
-box 102.65um 74.39um 111.15um 78.89um
-paint nfetlvt
-box 102.65um 74.24um 111.15um 74.39um
-paint poly
-box 102.65um 78.89um 111.15um 79.19um
-paint poly
-box 111.45um 74.39um 119.95um 78.89um
-paint nfetlvt
-box 111.45um 74.24um 119.95um 74.39um
-paint poly
-box 111.45um 78.89um 119.95um 79.19um
-paint poly
-box 120.25um 74.39um 128.75um 78.89um
-paint nfetlvt
-box 120.25um 74.24um 128.75um 74.39um
-paint poly
-box 120.25um 78.89um 128.75um 79.19um
-paint poly
-box 41.05um 79.19um 128.75um 79.69um
-paint poly
-box 45.215um 79.355um 45.385um 79.525um
-paint pc
-box 45.135um 79.355um 45.465um 79.525um
-paint li
-box 130um 74.39um 148.35um 78.89um
-paint ndiff
-box 130.14um 74.45um 130.31um 78.83um
-paint ndc
-box 130.14um 74.37um 130.31um 78.91um
-paint li
-box 139.09um 74.45um 139.26um 78.83um
-paint ndc
-box 139.09um 74.37um 139.26um 78.91um
-paint li
-box 148.04um 74.45um 148.21um 78.83um
-paint ndc
-box 148.04um 74.37um 148.21um 78.91um
-paint li
-box 130.45um 74.39um 138.95um 78.89um
-paint nfetlvt
-box 130.45um 74.24um 138.95um 74.39um
-paint poly
-box 130.45um 78.89um 138.95um 79.19um
-paint poly
-box 139.4um 74.39um 147.9um 78.89um
-paint nfetlvt
-box 139.4um 74.24um 147.9um 74.39um
-paint poly
-box 139.4um 78.89um 147.9um 79.19um
-paint poly
-box 130.45um 79.19um 147.9um 79.69um
-paint poly
-box 134.615um 79.355um 134.785um 79.525um
-paint pc
-box 134.535um 79.355um 134.865um 79.525um
-paint li
-box 149.15um 74.39um 158.55um 78.89um
-paint ndiff
-box 149.29um 74.45um 149.46um 78.83um
-paint ndc
-box 149.29um 74.37um 149.46um 78.91um
-paint li
-box 149.29um 73.89um 149.46um 74.45um
-paint li
-box 158.24um 74.45um 158.41um 78.83um
-paint ndc
-box 158.24um 74.37um 158.41um 78.91um
-paint li
-box 158.24um 73.89um 158.41um 74.45um
-paint li
-box 149.6um 74.39um 158.1um 78.89um
-paint nfetlvt
-box 149.6um 74.24um 158.1um 74.39um
-paint poly
-box 149.6um 78.89um 158.1um 79.19um
-paint poly
-box 149.6um 79.19um 158.1um 79.69um
-paint poly
-box 153.765um 79.355um 153.935um 79.525um
-paint pc
-box 153.685um 79.355um 154.015um 79.525um
-paint li
-box 153.765um 79.44um 153.935um 80.04um
-paint li
-box 159.35um 74.39um 168.75um 78.89um
-paint ndiff
-box 159.49um 74.45um 159.66um 78.83um
-paint ndc
-box 159.49um 74.37um 159.66um 78.91um
-paint li
-box 159.49um 73.89um 159.66um 74.45um
-paint li
-box 168.44um 74.45um 168.61um 78.83um
-paint ndc
-box 168.44um 74.37um 168.61um 78.91um
-paint li
-box 168.44um 73.89um 168.61um 74.45um
-paint li
-box 159.8um 74.39um 168.3um 78.89um
-paint nfetlvt
-box 159.8um 74.24um 168.3um 74.39um
-paint poly
-box 159.8um 78.89um 168.3um 79.19um
-paint poly
-box 159.8um 79.19um 168.3um 79.69um
-paint poly
-box 163.965um 79.355um 164.135um 79.525um
-paint pc
-box 163.885um 79.355um 164.215um 79.525um
-paint li
-box 163.965um 79.44um 164.135um 80.04um
-paint li
-box 11.39um 76.585um 11.56um 76.755um
-paint mcon
-box 11.315um 76.45um 11.635um 76.89um
-paint m1
-box 11.255um 76.51um 11.695um 76.83um
-paint m2
-box 11.345um 76.54um 11.605um 76.8um
-paint via1
-box 15.865um 79.355um 16.035um 79.525um
-paint mcon
-box 15.79um 77.005um 16.11um 79.585um
-paint m1
-box 15.79um 76.93um 16.11um 77.37um
-paint m1
-box 15.73um 76.99um 16.17um 77.31um
-paint m2
-box 15.82um 77.02um 16.08um 77.28um
-paint via1
-box 21.59um 77.545um 21.76um 77.715um
-paint mcon
-box 21.515um 77.41um 21.835um 77.85um
-paint m1
-box 21.455um 77.47um 21.895um 77.79um
-paint m2
-box 21.545um 77.5um 21.805um 77.76um
-paint via1
-box 30.54um 74.665um 30.71um 74.835um
-paint mcon
-box 30.465um 74.53um 30.785um 74.97um
-paint m1
-box 30.405um 74.59um 30.845um 74.91um
-paint m2
-box 30.495um 74.62um 30.755um 74.88um
-paint via1
-box 39.49um 77.545um 39.66um 77.715um
-paint mcon
-box 39.415um 77.41um 39.735um 77.85um
-paint m1
-box 39.355um 77.47um 39.795um 77.79um
-paint m2
-box 39.445um 77.5um 39.705um 77.76um
-paint via1
-box 26.065um 79.355um 26.235um 79.525um
-paint mcon
-box 25.99um 75.085um 26.31um 79.585um
-paint m1
-box 25.99um 75.01um 26.31um 75.45um
-paint m1
-box 25.93um 75.07um 26.37um 75.39um
-paint m2
-box 26.02um 75.1um 26.28um 75.36um
-paint via1
-box 40.74um 76.105um 40.91um 76.275um
-paint mcon
-box 40.665um 75.97um 40.985um 76.41um
-paint m1
-box 40.605um 76.03um 41.045um 76.35um
-paint m2
-box 40.695um 76.06um 40.955um 76.32um
-paint via1
-box 128.89um 77.545um 129.06um 77.715um
-paint mcon
-box 128.815um 77.41um 129.135um 77.85um
-paint m1
-box 128.755um 77.47um 129.195um 77.79um
-paint m2
-box 128.845um 77.5um 129.105um 77.76um
-paint via1
-box 45.215um 79.355um 45.385um 79.525um
-paint mcon
-box 45.14um 75.565um 45.46um 79.585um
-paint m1
-box 45.14um 75.49um 45.46um 75.93um
-paint m1
-box 45.08um 75.55um 45.52um 75.87um
-paint m2
-box 45.17um 75.58um 45.43um 75.84um
-paint via1
-box 130.14um 77.545um 130.31um 77.715um
-paint mcon
-box 130.065um 77.41um 130.385um 77.85um
-paint m1
-box 130.005um 77.47um 130.445um 77.79um
-paint m2
-box 130.095um 77.5um 130.355um 77.76um
-paint via1
-box 139.09um 74.665um 139.26um 74.835um
-paint mcon
-box 139.015um 74.53um 139.335um 74.97um
-paint m1
-box 138.955um 74.59um 139.395um 74.91um
-paint m2
-box 139.045um 74.62um 139.305um 74.88um
-paint via1
-box 148.04um 77.545um 148.21um 77.715um
-paint mcon
-box 147.965um 77.41um 148.285um 77.85um
-paint m1
-box 147.905um 77.47um 148.345um 77.79um
-paint m2
-box 147.995um 77.5um 148.255um 77.76um
-paint via1
-box 134.615um 79.355um 134.785um 79.525um
-paint mcon
-box 134.54um 75.085um 134.86um 79.585um
-paint m1
-box 134.54um 75.01um 134.86um 75.45um
-paint m1
-box 134.48um 75.07um 134.92um 75.39um
-paint m2
-box 134.57um 75.1um 134.83um 75.36um
-paint via1
-box -1.4um 80.04um 171.2um 80.54um
-paint psd
-box -1.4um 80.04um 171.2um 80.54um
-paint li
-box -1.1um 80.205um 170.9um 80.375um
-paint psc
-box 4um 81.04um 13.4um 85.54um
-paint ndiff
-box 4.14um 81.1um 4.31um 85.48um
-paint ndc
-box 4.14um 81.02um 4.31um 85.56um
-paint li
-box 4.14um 80.54um 4.31um 81.1um
-paint li
-box 13.09um 81.1um 13.26um 85.48um
-paint ndc
-box 13.09um 81.02um 13.26um 85.56um
-paint li
-box 13.09um 80.54um 13.26um 81.1um
-paint li
-box 4.45um 81.04um 12.95um 85.54um
-paint nfetlvt
-box 4.45um 80.89um 12.95um 81.04um
-paint poly
-box 4.45um 85.54um 12.95um 85.84um
-paint poly
-box 4.45um 85.84um 12.95um 86.34um
-paint poly
-box 8.615um 86.005um 8.785um 86.175um
-paint pc
-box 8.535um 86.005um 8.865um 86.175um
-paint li
-box 8.615um 86.09um 8.785um 87.31um
-paint li
-box 14.2um 81.04um 155.6um 85.54um
-paint ndiff
-box 14.34um 81.1um 14.51um 85.48um
-paint ndc
-box 14.34um 81.02um 14.51um 85.56um
-paint li
-box 23.15um 81.04um 23.45um 85.54um
-label MV10_N1 c ndiff
-box 31.95um 81.04um 32.25um 85.54um
-label MV10_N2 c ndiff
-box 40.75um 81.04um 41.05um 85.54um
-label MV10_N3 c ndiff
-box 49.55um 81.04um 49.85um 85.54um
-label MV10_N4 c ndiff
-box 58.35um 81.04um 58.65um 85.54um
-label MV10_N5 c ndiff
-box 67.15um 81.04um 67.45um 85.54um
-label MV10_N6 c ndiff
-box 75.95um 81.04um 76.25um 85.54um
-label MV10_N7 c ndiff
-box 84.75um 81.04um 85.05um 85.54um
-label MV10_N8 c ndiff
-box 93.55um 81.04um 93.85um 85.54um
-label MV10_N9 c ndiff
-box 102.35um 81.04um 102.65um 85.54um
-label MV10_N10 c ndiff
-box 111.15um 81.04um 111.45um 85.54um
-label MV10_N11 c ndiff
-box 119.95um 81.04um 120.25um 85.54um
-label MV10_N12 c ndiff
-box 128.75um 81.04um 129.05um 85.54um
-label MV10_N13 c ndiff
-box 137.55um 81.04um 137.85um 85.54um
-label MV10_N14 c ndiff
-box 146.35um 81.04um 146.65um 85.54um
-label MV10_N15 c ndiff
-box 155.29um 81.1um 155.46um 85.48um
-paint ndc
-box 155.29um 81.02um 155.46um 85.56um
-paint li
-box 14.65um 81.04um 23.15um 85.54um
-paint nfetlvt
-box 14.65um 80.89um 23.15um 81.04um
-paint poly
-box 14.65um 85.54um 23.15um 85.84um
-paint poly
-box 23.45um 81.04um 31.95um 85.54um
-paint nfetlvt
-box 23.45um 80.89um 31.95um 81.04um
-paint poly
-box 23.45um 85.54um 31.95um 85.84um
-paint poly
-box 32.25um 81.04um 40.75um 85.54um
-paint nfetlvt
-box 32.25um 80.89um 40.75um 81.04um
-paint poly
-box 32.25um 85.54um 40.75um 85.84um
-paint poly
-box 41.05um 81.04um 49.55um 85.54um
-paint nfetlvt
-box 41.05um 80.89um 49.55um 81.04um
-paint poly
-box 41.05um 85.54um 49.55um 85.84um
-paint poly
-box 49.85um 81.04um 58.35um 85.54um
-paint nfetlvt
-box 49.85um 80.89um 58.35um 81.04um
-paint poly
-box 49.85um 85.54um 58.35um 85.84um
-paint poly
-box 58.65um 81.04um 67.15um 85.54um
-paint nfetlvt
-box 58.65um 80.89um 67.15um 81.04um
-paint poly
-box 58.65um 85.54um 67.15um 85.84um
-paint poly
-box 67.45um 81.04um 75.95um 85.54um
-paint nfetlvt
-box 67.45um 80.89um 75.95um 81.04um
-paint poly
-box 67.45um 85.54um 75.95um 85.84um
-paint poly
-box 76.25um 81.04um 84.75um 85.54um
-paint nfetlvt
-box 76.25um 80.89um 84.75um 81.04um
-paint poly
-box 76.25um 85.54um 84.75um 85.84um
-paint poly
-box 85.05um 81.04um 93.55um 85.54um
-paint nfetlvt
-box 85.05um 80.89um 93.55um 81.04um
-paint poly
-box 85.05um 85.54um 93.55um 85.84um
-paint poly
-box 93.85um 81.04um 102.35um 85.54um
-paint nfetlvt
-box 93.85um 80.89um 102.35um 81.04um
-paint poly
-box 93.85um 85.54um 102.35um 85.84um
-paint poly
-box 102.65um 81.04um 111.15um 85.54um
-paint nfetlvt
-box 102.65um 80.89um 111.15um 81.04um
-paint poly
-box 102.65um 85.54um 111.15um 85.84um
-paint poly
-box 111.45um 81.04um 119.95um 85.54um
-paint nfetlvt
-box 111.45um 80.89um 119.95um 81.04um
-paint poly
-box 111.45um 85.54um 119.95um 85.84um
-paint poly
-box 120.25um 81.04um 128.75um 85.54um
-paint nfetlvt
-box 120.25um 80.89um 128.75um 81.04um
-paint poly
-box 120.25um 85.54um 128.75um 85.84um
-paint poly
-box 129.05um 81.04um 137.55um 85.54um
-paint nfetlvt
-box 129.05um 80.89um 137.55um 81.04um
-paint poly
-box 129.05um 85.54um 137.55um 85.84um
-paint poly
-box 137.85um 81.04um 146.35um 85.54um
-paint nfetlvt
-box 137.85um 80.89um 146.35um 81.04um
-paint poly
-box 137.85um 85.54um 146.35um 85.84um
-paint poly
-box 146.65um 81.04um 155.15um 85.54um
-paint nfetlvt
-box 146.65um 80.89um 155.15um 81.04um
-paint poly
-box 146.65um 85.54um 155.15um 85.84um
-paint poly
-box 14.65um 85.84um 155.15um 86.34um
-paint poly
-box 18.815um 86.005um 18.985um 86.175um
-paint pc
-box 18.735um 86.005um 19.065um 86.175um
-paint li
-box 156.4um 81.04um 165.8um 85.54um
-paint ndiff
-box 156.54um 81.1um 156.71um 85.48um
-paint ndc
-box 156.54um 81.02um 156.71um 85.56um
-paint li
-box 156.54um 80.54um 156.71um 81.1um
-paint li
-box 165.49um 81.1um 165.66um 85.48um
-paint ndc
-box 165.49um 81.02um 165.66um 85.56um
-paint li
-box 165.49um 80.54um 165.66um 81.1um
-paint li
-box 156.85um 81.04um 165.35um 85.54um
-paint nfetlvt
-box 156.85um 80.89um 165.35um 81.04um
-paint poly
-box 156.85um 85.54um 165.35um 85.84um
-paint poly
-box 156.85um 85.84um 165.35um 86.34um
-paint poly
-box 161.015um 86.005um 161.185um 86.175um
-paint pc
-box 160.935um 86.005um 161.265um 86.175um
-paint li
-box 161.015um 86.09um 161.185um 87.31um
-paint li
-box 14.34um 81.315um 14.51um 81.485um
-paint mcon
-box 14.265um 81.18um 14.585um 81.62um
-paint m1
-box 14.205um 81.24um 14.645um 81.56um
-paint m2
-box 14.295um 81.27um 14.555um 81.53um
-paint via1
-box 155.29um 81.795um 155.46um 81.965um
-paint mcon
-box 155.215um 81.66um 155.535um 82.1um
-paint m1
-box 155.155um 81.72um 155.595um 82.04um
-paint m2
-box 155.245um 81.75um 155.505um 82.01um
-paint via1
-box 18.815um 86.005um 18.985um 86.175um
-paint mcon
-box 18.74um 82.215um 19.06um 86.235um
-paint m1
-box 18.74um 82.14um 19.06um 82.58um
-paint m1
-box 18.68um 82.2um 19.12um 82.52um
-paint m2
-box 18.77um 82.23um 19.03um 82.49um
-paint via1
-box -1.4um 87.31um 171.2um 87.81um
-paint psd
-box -1.4um 87.31um 171.2um 87.81um
-paint li
-box -1.1um 87.475um 170.9um 87.645um
-paint psc
-box 6.3um 88.31um 15.7um 92.81um
-paint ndiff
-box 6.44um 88.37um 6.61um 92.75um
-paint ndc
-box 6.44um 88.29um 6.61um 92.83um
-paint li
-box 6.44um 87.81um 6.61um 88.37um
-paint li
-box 15.39um 88.37um 15.56um 92.75um
-paint ndc
-box 15.39um 88.29um 15.56um 92.83um
-paint li
-box 15.39um 87.81um 15.56um 88.37um
-paint li
-box 6.75um 88.31um 15.25um 92.81um
-paint nfetlvt
-box 6.75um 88.16um 15.25um 88.31um
-paint poly
-box 6.75um 92.81um 15.25um 93.11um
-paint poly
-box 6.75um 93.11um 15.25um 93.61um
-paint poly
-box 10.915um 93.275um 11.085um 93.445um
-paint pc
-box 10.835um 93.275um 11.165um 93.445um
-paint li
-box 10.915um 93.36um 11.085um 94.58um
-paint li
-box 16.5um 88.31um 25.9um 92.81um
-paint ndiff
-box 16.64um 88.37um 16.81um 92.75um
-paint ndc
-box 16.64um 88.29um 16.81um 92.83um
-paint li
-box 25.59um 88.37um 25.76um 92.75um
-paint ndc
-box 25.59um 88.29um 25.76um 92.83um
-paint li
-box 16.95um 88.31um 25.45um 92.81um
-paint nfetlvt
-box 16.95um 88.16um 25.45um 88.31um
-paint poly
-box 16.95um 92.81um 25.45um 93.11um
-paint poly
-box 16.95um 93.11um 25.45um 93.61um
-paint poly
-box 21.115um 93.275um 21.285um 93.445um
-paint pc
-box 21.035um 93.275um 21.365um 93.445um
-paint li
-box 26.7um 88.31um 44.9um 92.81um
-paint ndiff
-box 26.84um 88.37um 27.01um 92.75um
-paint ndc
-box 26.84um 88.29um 27.01um 92.83um
-paint li
-box 35.65um 88.31um 35.95um 92.81um
-label MV16_N1 c ndiff
-box 44.59um 88.37um 44.76um 92.75um
-paint ndc
-box 44.59um 88.29um 44.76um 92.83um
-paint li
-box 27.15um 88.31um 35.65um 92.81um
-paint nfetlvt
-box 27.15um 88.16um 35.65um 88.31um
-paint poly
-box 27.15um 92.81um 35.65um 93.11um
-paint poly
-box 35.95um 88.31um 44.45um 92.81um
-paint nfetlvt
-box 35.95um 88.16um 44.45um 88.31um
-paint poly
-box 35.95um 92.81um 44.45um 93.11um
-paint poly
-box 27.15um 93.11um 44.45um 93.61um
-paint poly
-box 31.315um 93.275um 31.485um 93.445um
-paint pc
-box 31.235um 93.275um 31.565um 93.445um
-paint li
-box 45.7um 88.31um 81.5um 92.81um
-paint ndiff
-box 45.84um 88.37um 46.01um 92.75um
-paint ndc
-box 45.84um 88.29um 46.01um 92.83um
-paint li
-box 54.65um 88.31um 54.95um 92.81um
-label MV14_N1 c ndiff
-box 63.45um 88.31um 63.75um 92.81um
-label MV14_N2 c ndiff
-box 72.25um 88.31um 72.55um 92.81um
-label MV14_N3 c ndiff
-box 81.19um 88.37um 81.36um 92.75um
-paint ndc
-box 81.19um 88.29um 81.36um 92.83um
-paint li
-box 46.15um 88.31um 54.65um 92.81um
-paint nfetlvt
-box 46.15um 88.16um 54.65um 88.31um
-paint poly
-box 46.15um 92.81um 54.65um 93.11um
-paint poly
-box 54.95um 88.31um 63.45um 92.81um
-paint nfetlvt
-box 54.95um 88.16um 63.45um 88.31um
-paint poly
-box 54.95um 92.81um 63.45um 93.11um
-paint poly
-box 63.75um 88.31um 72.25um 92.81um
-paint nfetlvt
-box 63.75um 88.16um 72.25um 88.31um
-paint poly
-box 63.75um 92.81um 72.25um 93.11um
-paint poly
-box 72.55um 88.31um 81.05um 92.81um
-paint nfetlvt
-box 72.55um 88.16um 81.05um 88.31um
-paint poly
-box 72.55um 92.81um 81.05um 93.11um
-paint poly
-box 46.15um 93.11um 81.05um 93.61um
-paint poly
-box 50.315um 93.275um 50.485um 93.445um
-paint pc
-box 50.235um 93.275um 50.565um 93.445um
-paint li
-box 82.3um 88.31um 153.3um 92.81um
-paint ndiff
-box 82.44um 88.37um 82.61um 92.75um
-paint ndc
-box 82.44um 88.29um 82.61um 92.83um
-paint li
-box 91.25um 88.31um 91.55um 92.81um
-label MV12_N1 c ndiff
-box 100.05um 88.31um 100.35um 92.81um
-label MV12_N2 c ndiff
-box 108.85um 88.31um 109.15um 92.81um
-label MV12_N3 c ndiff
-box 117.65um 88.31um 117.95um 92.81um
-label MV12_N4 c ndiff
-box 126.45um 88.31um 126.75um 92.81um
-label MV12_N5 c ndiff
-box 135.25um 88.31um 135.55um 92.81um
-label MV12_N6 c ndiff
-box 144.05um 88.31um 144.35um 92.81um
-label MV12_N7 c ndiff
-box 152.99um 88.37um 153.16um 92.75um
-paint ndc
-box 152.99um 88.29um 153.16um 92.83um
-paint li
-box 82.75um 88.31um 91.25um 92.81um
-paint nfetlvt
-box 82.75um 88.16um 91.25um 88.31um
-paint poly
-box 82.75um 92.81um 91.25um 93.11um
-paint poly
-box 91.55um 88.31um 100.05um 92.81um
-paint nfetlvt
-box 91.55um 88.16um 100.05um 88.31um
-paint poly
-box 91.55um 92.81um 100.05um 93.11um
-paint poly
-box 100.35um 88.31um 108.85um 92.81um
-paint nfetlvt
-box 100.35um 88.16um 108.85um 88.31um
-paint poly
-box 100.35um 92.81um 108.85um 93.11um
-paint poly
-box 109.15um 88.31um 117.65um 92.81um
-paint nfetlvt
-box 109.15um 88.16um 117.65um 88.31um
-paint poly
-box 109.15um 92.81um 117.65um 93.11um
-paint poly
-box 117.95um 88.31um 126.45um 92.81um
-paint nfetlvt
-box 117.95um 88.16um 126.45um 88.31um
-paint poly
-box 117.95um 92.81um 126.45um 93.11um
-paint poly
-box 126.75um 88.31um 135.25um 92.81um
-paint nfetlvt
-box 126.75um 88.16um 135.25um 88.31um
-paint poly
-box 126.75um 92.81um 135.25um 93.11um
-paint poly
-box 135.55um 88.31um 144.05um 92.81um
-paint nfetlvt
-box 135.55um 88.16um 144.05um 88.31um
-paint poly
-box 135.55um 92.81um 144.05um 93.11um
-paint poly
-box 144.35um 88.31um 152.85um 92.81um
-paint nfetlvt
-box 144.35um 88.16um 152.85um 88.31um
-paint poly
-box 144.35um 92.81um 152.85um 93.11um
-paint poly
-box 82.75um 93.11um 152.85um 93.61um
-paint poly
-box 86.915um 93.275um 87.085um 93.445um
-paint pc
-box 86.835um 93.275um 87.165um 93.445um
-paint li
-box 154.1um 88.31um 163.5um 92.81um
-paint ndiff
-box 154.24um 88.37um 154.41um 92.75um
-paint ndc
-box 154.24um 88.29um 154.41um 92.83um
-paint li
-box 154.24um 87.81um 154.41um 88.37um
-paint li
-box 163.19um 88.37um 163.36um 92.75um
-paint ndc
-box 163.19um 88.29um 163.36um 92.83um
-paint li
-box 163.19um 87.81um 163.36um 88.37um
-paint li
-box 154.55um 88.31um 163.05um 92.81um
-paint nfetlvt
-box 154.55um 88.16um 163.05um 88.31um
-paint poly
-box 154.55um 92.81um 163.05um 93.11um
-paint poly
-box 154.55um 93.11um 163.05um 93.61um
-paint poly
-box 158.715um 93.275um 158.885um 93.445um
-paint pc
-box 158.635um 93.275um 158.965um 93.445um
-paint li
-box 158.715um 93.36um 158.885um 94.58um
-paint li
-box 16.64um 89.545um 16.81um 89.715um
-paint mcon
-box 16.565um 89.41um 16.885um 89.85um
-paint m1
-box 16.505um 89.47um 16.945um 89.79um
-paint m2
-box 16.595um 89.5um 16.855um 89.76um
-paint via1
-box 25.59um 90.505um 25.76um 90.675um
-paint mcon
-box 25.515um 90.37um 25.835um 90.81um
-paint m1
-box 25.455um 90.43um 25.895um 90.75um
-paint m2
-box 25.545um 90.46um 25.805um 90.72um
-paint via1
-box 21.115um 93.275um 21.285um 93.445um
-paint mcon
-box 21.04um 93.215um 21.36um 94.215um
-paint m1
-box 21.04um 93.85um 21.36um 94.29um
-paint m1
-box 20.98um 93.91um 21.42um 94.23um
-paint m2
-box 21.07um 93.94um 21.33um 94.2um
-paint via1
-box 26.84um 89.065um 27.01um 89.235um
-paint mcon
-box 26.765um 88.93um 27.085um 89.37um
-paint m1
-box 26.705um 88.99um 27.145um 89.31um
-paint m2
-box 26.795um 89.02um 27.055um 89.28um
-paint via1
-box 44.59um 90.985um 44.76um 91.155um
-paint mcon
-box 44.515um 90.85um 44.835um 91.29um
-paint m1
-box 44.455um 90.91um 44.895um 91.23um
-paint m2
-box 44.545um 90.94um 44.805um 91.2um
-paint via1
-box 31.315um 93.275um 31.485um 93.445um
-paint mcon
-box 31.24um 93.215um 31.56um 94.215um
-paint m1
-box 31.24um 93.85um 31.56um 94.29um
-paint m1
-box 31.18um 93.91um 31.62um 94.23um
-paint m2
-box 31.27um 93.94um 31.53um 94.2um
-paint via1
-box 45.84um 88.585um 46.01um 88.755um
-paint mcon
-box 45.765um 88.45um 46.085um 88.89um
-paint m1
-box 45.705um 88.51um 46.145um 88.83um
-paint m2
-box 45.795um 88.54um 46.055um 88.8um
-paint via1
-box 81.19um 91.465um 81.36um 91.635um
-paint mcon
-box 81.115um 91.33um 81.435um 91.77um
-paint m1
-box 81.055um 91.39um 81.495um 91.71um
-paint m2
-box 81.145um 91.42um 81.405um 91.68um
-paint via1
-box 50.315um 93.275um 50.485um 93.445um
-paint mcon
-box 50.24um 93.215um 50.56um 94.215um
-paint m1
-box 50.24um 93.85um 50.56um 94.29um
-paint m1
-box 50.18um 93.91um 50.62um 94.23um
-paint m2
-box 50.27um 93.94um 50.53um 94.2um
-paint via1
-box 82.44um 90.025um 82.61um 90.195um
-paint mcon
-box 82.365um 89.89um 82.685um 90.33um
-paint m1
-box 82.305um 89.95um 82.745um 90.27um
-paint m2
-box 82.395um 89.98um 82.655um 90.24um
-paint via1
-box 152.99um 91.945um 153.16um 92.115um
-paint mcon
-box 152.915um 91.81um 153.235um 92.25um
-paint m1
-box 152.855um 91.87um 153.295um 92.19um
-paint m2
-box 152.945um 91.9um 153.205um 92.16um
-paint via1
-box 86.915um 93.275um 87.085um 93.445um
-paint mcon
-box 86.84um 93.215um 87.16um 94.215um
-paint m1
-box 86.84um 93.85um 87.16um 94.29um
-paint m1
-box 86.78um 93.91um 87.22um 94.23um
-paint m2
-box 86.87um 93.94um 87.13um 94.2um
-paint via1
-box -1.4um 94.58um 171.2um 95.08um
-paint psd
-box -1.4um 94.58um 171.2um 95.08um
-paint li
-box -1.1um 94.745um 170.9um 94.915um
-paint psc
-box 7um 95.58um 16.4um 100.08um
-paint ndiff
-box 7.14um 95.64um 7.31um 100.02um
-paint ndc
-box 7.14um 95.56um 7.31um 100.1um
-paint li
-box 7.14um 95.08um 7.31um 95.64um
-paint li
-box 16.09um 95.64um 16.26um 100.02um
-paint ndc
-box 16.09um 95.56um 16.26um 100.1um
-paint li
-box 16.09um 95.08um 16.26um 95.64um
-paint li
-box 7.45um 95.58um 15.95um 100.08um
-paint nfetlvt
-box 7.45um 95.43um 15.95um 95.58um
-paint poly
-box 7.45um 100.08um 15.95um 100.38um
-paint poly
-box 7.45um 100.38um 15.95um 100.88um
-paint poly
-box 11.615um 100.545um 11.785um 100.715um
-paint pc
-box 11.535um 100.545um 11.865um 100.715um
-paint li
-box 11.615um 100.63um 11.785um 101.23um
-paint li
-box 17.2um 95.58um 26.6um 100.08um
-paint ndiff
-box 17.34um 95.64um 17.51um 100.02um
-paint ndc
-box 17.34um 95.56um 17.51um 100.1um
-paint li
-box 17.34um 95.08um 17.51um 95.64um
-paint li
-box 26.29um 95.64um 26.46um 100.02um
-paint ndc
-box 26.29um 95.56um 26.46um 100.1um
-paint li
-box 26.29um 95.08um 26.46um 95.64um
-paint li
-box 17.65um 95.58um 26.15um 100.08um
-paint nfetlvt
-box 17.65um 95.43um 26.15um 95.58um
-paint poly
-box 17.65um 100.08um 26.15um 100.38um
-paint poly
-box 17.65um 100.38um 26.15um 100.88um
-paint poly
-box 21.815um 100.545um 21.985um 100.715um
-paint pc
-box 21.735um 100.545um 22.065um 100.715um
-paint li
-box 21.815um 100.63um 21.985um 101.23um
-paint li
-box 27.4um 95.58um 142.4um 100.08um
-paint ndiff
-box 27.54um 95.64um 27.71um 100.02um
-paint ndc
-box 27.54um 95.56um 27.71um 100.1um
-paint li
-box 36.35um 95.58um 36.65um 100.08um
-label MV5_N1 c ndiff
-box 45.15um 95.58um 45.45um 100.08um
-label MV5_N2 c ndiff
-box 53.95um 95.58um 54.25um 100.08um
-label MV5_N3 c ndiff
-box 62.75um 95.58um 63.05um 100.08um
-label MV5_N4 c ndiff
-box 71.55um 95.58um 71.85um 100.08um
-label MV5_N5 c ndiff
-box 80.35um 95.58um 80.65um 100.08um
-label MV5_N6 c ndiff
-box 89.15um 95.58um 89.45um 100.08um
-label MV5_N7 c ndiff
-box 97.95um 95.58um 98.25um 100.08um
-label MV5_N8 c ndiff
-box 106.75um 95.58um 107.05um 100.08um
-label MV5_N9 c ndiff
-box 115.55um 95.58um 115.85um 100.08um
-label MV5_N10 c ndiff
-box 124.35um 95.58um 124.65um 100.08um
-label MV5_N11 c ndiff
-box 133.15um 95.58um 133.45um 100.08um
-label MV5_N12 c ndiff
-box 142.09um 95.64um 142.26um 100.02um
-paint ndc
-box 142.09um 95.56um 142.26um 100.1um
-paint li
-box 27.85um 95.58um 36.35um 100.08um
-paint nfetlvt
-box 27.85um 95.43um 36.35um 95.58um
-paint poly
-box 27.85um 100.08um 36.35um 100.38um
-paint poly
-box 36.65um 95.58um 45.15um 100.08um
-paint nfetlvt
-box 36.65um 95.43um 45.15um 95.58um
-paint poly
-box 36.65um 100.08um 45.15um 100.38um
-paint poly
-box 45.45um 95.58um 53.95um 100.08um
-paint nfetlvt
-box 45.45um 95.43um 53.95um 95.58um
-paint poly
-box 45.45um 100.08um 53.95um 100.38um
-paint poly
-box 54.25um 95.58um 62.75um 100.08um
-paint nfetlvt
-box 54.25um 95.43um 62.75um 95.58um
-paint poly
-box 54.25um 100.08um 62.75um 100.38um
-paint poly
-box 63.05um 95.58um 71.55um 100.08um
-paint nfetlvt
-box 63.05um 95.43um 71.55um 95.58um
-paint poly
-box 63.05um 100.08um 71.55um 100.38um
-paint poly
-box 71.85um 95.58um 80.35um 100.08um
-paint nfetlvt
-box 71.85um 95.43um 80.35um 95.58um
-paint poly
-box 71.85um 100.08um 80.35um 100.38um
-paint poly
-box 80.65um 95.58um 89.15um 100.08um
-paint nfetlvt
-box 80.65um 95.43um 89.15um 95.58um
-paint poly
-box 80.65um 100.08um 89.15um 100.38um
-paint poly
-box 89.45um 95.58um 97.95um 100.08um
-paint nfetlvt
-box 89.45um 95.43um 97.95um 95.58um
-paint poly
-box 89.45um 100.08um 97.95um 100.38um
-paint poly
-box 98.25um 95.58um 106.75um 100.08um
-paint nfetlvt
-box 98.25um 95.43um 106.75um 95.58um
-paint poly
-box 98.25um 100.08um 106.75um 100.38um
-paint poly
-box 107.05um 95.58um 115.55um 100.08um
-paint nfetlvt
-box 107.05um 95.43um 115.55um 95.58um
-paint poly
-box 107.05um 100.08um 115.55um 100.38um
-paint poly
-box 115.85um 95.58um 124.35um 100.08um
-paint nfetlvt
-box 115.85um 95.43um 124.35um 95.58um
-paint poly
-box 115.85um 100.08um 124.35um 100.38um
-paint poly
-box 124.65um 95.58um 133.15um 100.08um
-paint nfetlvt
-box 124.65um 95.43um 133.15um 95.58um
-paint poly
-box 124.65um 100.08um 133.15um 100.38um
-paint poly
-box 133.45um 95.58um 141.95um 100.08um
-paint nfetlvt
-box 133.45um 95.43um 141.95um 95.58um
-paint poly
-box 133.45um 100.08um 141.95um 100.38um
-paint poly
-box 27.85um 100.38um 141.95um 100.88um
-paint poly
-box 32.015um 100.545um 32.185um 100.715um
-paint pc
-box 31.935um 100.545um 32.265um 100.715um
-paint li
-box 143.2um 95.58um 152.6um 100.08um
-paint ndiff
-box 143.34um 95.64um 143.51um 100.02um
-paint ndc
-box 143.34um 95.56um 143.51um 100.1um
-paint li
-box 143.34um 95.08um 143.51um 95.64um
-paint li
-box 152.29um 95.64um 152.46um 100.02um
-paint ndc
-box 152.29um 95.56um 152.46um 100.1um
-paint li
-box 152.29um 95.08um 152.46um 95.64um
-paint li
-box 143.65um 95.58um 152.15um 100.08um
-paint nfetlvt
-box 143.65um 95.43um 152.15um 95.58um
-paint poly
-box 143.65um 100.08um 152.15um 100.38um
-paint poly
-box 143.65um 100.38um 152.15um 100.88um
-paint poly
-box 147.815um 100.545um 147.985um 100.715um
-paint pc
-box 147.735um 100.545um 148.065um 100.715um
-paint li
-box 147.815um 100.63um 147.985um 101.23um
-paint li
-box 153.4um 95.58um 162.8um 100.08um
-paint ndiff
-box 153.54um 95.64um 153.71um 100.02um
-paint ndc
-box 153.54um 95.56um 153.71um 100.1um
-paint li
-box 153.54um 95.08um 153.71um 95.64um
-paint li
-box 162.49um 95.64um 162.66um 100.02um
-paint ndc
-box 162.49um 95.56um 162.66um 100.1um
-paint li
-box 162.49um 95.08um 162.66um 95.64um
-paint li
-box 153.85um 95.58um 162.35um 100.08um
-paint nfetlvt
-box 153.85um 95.43um 162.35um 95.58um
-paint poly
-box 153.85um 100.08um 162.35um 100.38um
-paint poly
-box 153.85um 100.38um 162.35um 100.88um
-paint poly
-box 158.015um 100.545um 158.185um 100.715um
-paint pc
-box 157.935um 100.545um 158.265um 100.715um
-paint li
-box 158.015um 100.63um 158.185um 101.23um
-paint li
-box 27.54um 95.855um 27.71um 96.025um
-paint mcon
-box 27.465um 95.72um 27.785um 96.16um
-paint m1
-box 27.405um 95.78um 27.845um 96.1um
-paint m2
-box 27.495um 95.81um 27.755um 96.07um
-paint via1
-box 142.09um 96.335um 142.26um 96.505um
-paint mcon
-box 142.015um 96.2um 142.335um 96.64um
-paint m1
-box 141.955um 96.26um 142.395um 96.58um
-paint m2
-box 142.045um 96.29um 142.305um 96.55um
-paint via1
-box 32.015um 100.545um 32.185um 100.715um
-paint mcon
-box 31.94um 96.755um 32.26um 100.775um
-paint m1
-box 31.94um 96.68um 32.26um 97.12um
-paint m1
-box 31.88um 96.74um 32.32um 97.06um
-paint m2
-box 31.97um 96.77um 32.23um 97.03um
-paint via1
-box -1.4um 101.23um 171.2um 101.73um
-paint psd
-box -1.4um 101.23um 171.2um 101.73um
-paint li
-box -1.1um 101.395um 170.9um 101.565um
-paint psc
-box 7um 102.23um 16.4um 106.73um
-paint ndiff
-box 7.14um 102.29um 7.31um 106.67um
-paint ndc
-box 7.14um 102.21um 7.31um 106.75um
-paint li
-box 7.14um 101.73um 7.31um 102.29um
-paint li
-box 16.09um 102.29um 16.26um 106.67um
-paint ndc
-box 16.09um 102.21um 16.26um 106.75um
-paint li
-box 16.09um 101.73um 16.26um 102.29um
-paint li
-box 7.45um 102.23um 15.95um 106.73um
-paint nfetlvt
-box 7.45um 102.08um 15.95um 102.23um
-paint poly
-box 7.45um 106.73um 15.95um 107.03um
-paint poly
-box 7.45um 107.03um 15.95um 107.53um
-paint poly
-box 11.615um 107.195um 11.785um 107.365um
-paint pc
-box 11.535um 107.195um 11.865um 107.365um
-paint li
-box 11.615um 107.28um 11.785um 107.88um
-paint li
-box 17.2um 102.23um 26.6um 106.73um
-paint ndiff
-box 17.34um 102.29um 17.51um 106.67um
-paint ndc
-box 17.34um 102.21um 17.51um 106.75um
-paint li
-box 17.34um 101.73um 17.51um 102.29um
-paint li
-box 26.29um 102.29um 26.46um 106.67um
-paint ndc
-box 26.29um 102.21um 26.46um 106.75um
-paint li
-box 26.29um 101.73um 26.46um 102.29um
-paint li
-box 17.65um 102.23um 26.15um 106.73um
-paint nfetlvt
-box 17.65um 102.08um 26.15um 102.23um
-paint poly
-box 17.65um 106.73um 26.15um 107.03um
-paint poly
-box 17.65um 107.03um 26.15um 107.53um
-paint poly
-box 21.815um 107.195um 21.985um 107.365um
-paint pc
-box 21.735um 107.195um 22.065um 107.365um
-paint li
-box 21.815um 107.28um 21.985um 107.88um
-paint li
-box 27.4um 102.23um 142.4um 106.73um
-paint ndiff
-box 27.54um 102.29um 27.71um 106.67um
-paint ndc
-box 27.54um 102.21um 27.71um 106.75um
-paint li
-box 36.35um 102.23um 36.65um 106.73um
-label MV6_N12 c ndiff
-box 45.15um 102.23um 45.45um 106.73um
-label MV6_N11 c ndiff
-box 53.95um 102.23um 54.25um 106.73um
-label MV6_N10 c ndiff
-box 62.75um 102.23um 63.05um 106.73um
-label MV6_N9 c ndiff
-box 71.55um 102.23um 71.85um 106.73um
-label MV6_N8 c ndiff
-box 80.35um 102.23um 80.65um 106.73um
-label MV6_N7 c ndiff
-box 89.15um 102.23um 89.45um 106.73um
-label MV6_N6 c ndiff
-box 97.95um 102.23um 98.25um 106.73um
-label MV6_N5 c ndiff
-box 106.75um 102.23um 107.05um 106.73um
-label MV6_N4 c ndiff
-box 115.55um 102.23um 115.85um 106.73um
-label MV6_N3 c ndiff
-box 124.35um 102.23um 124.65um 106.73um
-label MV6_N2 c ndiff
-box 133.15um 102.23um 133.45um 106.73um
-label MV6_N1 c ndiff
-box 142.09um 102.29um 142.26um 106.67um
-paint ndc
-box 142.09um 102.21um 142.26um 106.75um
-paint li
-box 27.85um 102.23um 36.35um 106.73um
-paint nfetlvt
-box 27.85um 102.08um 36.35um 102.23um
-paint poly
-box 27.85um 106.73um 36.35um 107.03um
-paint poly
-box 36.65um 102.23um 45.15um 106.73um
-paint nfetlvt
-box 36.65um 102.08um 45.15um 102.23um
-paint poly
-box 36.65um 106.73um 45.15um 107.03um
-paint poly
-box 45.45um 102.23um 53.95um 106.73um
-paint nfetlvt
-box 45.45um 102.08um 53.95um 102.23um
-paint poly
-box 45.45um 106.73um 53.95um 107.03um
-paint poly
-box 54.25um 102.23um 62.75um 106.73um
-paint nfetlvt
-box 54.25um 102.08um 62.75um 102.23um
-paint poly
-box 54.25um 106.73um 62.75um 107.03um
-paint poly
-box 63.05um 102.23um 71.55um 106.73um
-paint nfetlvt
-box 63.05um 102.08um 71.55um 102.23um
-paint poly
-box 63.05um 106.73um 71.55um 107.03um
-paint poly
-box 71.85um 102.23um 80.35um 106.73um
-paint nfetlvt
-box 71.85um 102.08um 80.35um 102.23um
-paint poly
-box 71.85um 106.73um 80.35um 107.03um
-paint poly
-box 80.65um 102.23um 89.15um 106.73um
-paint nfetlvt
-box 80.65um 102.08um 89.15um 102.23um
-paint poly
-box 80.65um 106.73um 89.15um 107.03um
-paint poly
-box 89.45um 102.23um 97.95um 106.73um
-paint nfetlvt
-box 89.45um 102.08um 97.95um 102.23um
-paint poly
-box 89.45um 106.73um 97.95um 107.03um
-paint poly
-box 98.25um 102.23um 106.75um 106.73um
-paint nfetlvt
-box 98.25um 102.08um 106.75um 102.23um
-paint poly
-box 98.25um 106.73um 106.75um 107.03um
-paint poly
-box 107.05um 102.23um 115.55um 106.73um
-paint nfetlvt
-box 107.05um 102.08um 115.55um 102.23um
-paint poly
-box 107.05um 106.73um 115.55um 107.03um
-paint poly
-box 115.85um 102.23um 124.35um 106.73um
-paint nfetlvt
-box 115.85um 102.08um 124.35um 102.23um
-paint poly
-box 115.85um 106.73um 124.35um 107.03um
-paint poly
-box 124.65um 102.23um 133.15um 106.73um
-paint nfetlvt
-box 124.65um 102.08um 133.15um 102.23um
-paint poly
-box 124.65um 106.73um 133.15um 107.03um
-paint poly
-box 133.45um 102.23um 141.95um 106.73um
-paint nfetlvt
-box 133.45um 102.08um 141.95um 102.23um
-paint poly
-box 133.45um 106.73um 141.95um 107.03um
-paint poly
-box 27.85um 107.03um 141.95um 107.53um
-paint poly
-box 32.015um 107.195um 32.185um 107.365um
-paint pc
-box 31.935um 107.195um 32.265um 107.365um
-paint li
-box 143.2um 102.23um 152.6um 106.73um
-paint ndiff
-box 143.34um 102.29um 143.51um 106.67um
-paint ndc
-box 143.34um 102.21um 143.51um 106.75um
-paint li
-box 143.34um 101.73um 143.51um 102.29um
-paint li
-box 152.29um 102.29um 152.46um 106.67um
-paint ndc
-box 152.29um 102.21um 152.46um 106.75um
-paint li
-box 152.29um 101.73um 152.46um 102.29um
-paint li
-box 143.65um 102.23um 152.15um 106.73um
-paint nfetlvt
-box 143.65um 102.08um 152.15um 102.23um
-paint poly
-box 143.65um 106.73um 152.15um 107.03um
-paint poly
-box 143.65um 107.03um 152.15um 107.53um
-paint poly
-box 147.815um 107.195um 147.985um 107.365um
-paint pc
-box 147.735um 107.195um 148.065um 107.365um
-paint li
-box 147.815um 107.28um 147.985um 107.88um
-paint li
-box 153.4um 102.23um 162.8um 106.73um
-paint ndiff
-box 153.54um 102.29um 153.71um 106.67um
-paint ndc
-box 153.54um 102.21um 153.71um 106.75um
-paint li
-box 153.54um 101.73um 153.71um 102.29um
-paint li
-box 162.49um 102.29um 162.66um 106.67um
-paint ndc
-box 162.49um 102.21um 162.66um 106.75um
-paint li
-box 162.49um 101.73um 162.66um 102.29um
-paint li
-box 153.85um 102.23um 162.35um 106.73um
-paint nfetlvt
-box 153.85um 102.08um 162.35um 102.23um
-paint poly
-box 153.85um 106.73um 162.35um 107.03um
-paint poly
-box 153.85um 107.03um 162.35um 107.53um
-paint poly
-box 158.015um 107.195um 158.185um 107.365um
-paint pc
-box 157.935um 107.195um 158.265um 107.365um
-paint li
-box 158.015um 107.28um 158.185um 107.88um
-paint li
-box 27.54um 102.985um 27.71um 103.155um
-paint mcon
-box 27.465um 102.85um 27.785um 103.29um
-paint m1
-box 27.405um 102.91um 27.845um 103.23um
-paint m2
-box 27.495um 102.94um 27.755um 103.2um
-paint via1
-box 142.09um 102.505um 142.26um 102.675um
-paint mcon
-box 142.015um 102.37um 142.335um 102.81um
-paint m1
-box 141.955um 102.43um 142.395um 102.75um
-paint m2
-box 142.045um 102.46um 142.305um 102.72um
-paint via1
-box 32.015um 107.195um 32.185um 107.365um
-paint mcon
-box 31.94um 103.405um 32.26um 107.425um
-paint m1
-box 31.94um 103.33um 32.26um 103.77um
-paint m1
-box 31.88um 103.39um 32.32um 103.71um
-paint m2
-box 31.97um 103.42um 32.23um 103.68um
-paint via1
-box -1.4um 107.88um 171.2um 108.38um
-paint psd
-box -1.4um 107.88um 171.2um 108.38um
-paint li
-box -1.1um 108.045um 170.9um 108.215um
-paint psc
-box 7um 108.88um 16.4um 113.38um
-paint ndiff
-box 7.14um 108.94um 7.31um 113.32um
-paint ndc
-box 7.14um 108.86um 7.31um 113.4um
-paint li
-box 7.14um 108.38um 7.31um 108.94um
-paint li
-box 16.09um 108.94um 16.26um 113.32um
-paint ndc
-box 16.09um 108.86um 16.26um 113.4um
-paint li
-box 16.09um 108.38um 16.26um 108.94um
-paint li
-box 7.45um 108.88um 15.95um 113.38um
-paint nfetlvt
-box 7.45um 108.73um 15.95um 108.88um
-paint poly
-box 7.45um 113.38um 15.95um 113.68um
-paint poly
-box 7.45um 113.68um 15.95um 114.18um
-paint poly
-box 11.615um 113.845um 11.785um 114.015um
-paint pc
-box 11.535um 113.845um 11.865um 114.015um
-paint li
-box 11.615um 113.93um 11.785um 114.53um
-paint li
-box 17.2um 108.88um 26.6um 113.38um
-paint ndiff
-box 17.34um 108.94um 17.51um 113.32um
-paint ndc
-box 17.34um 108.86um 17.51um 113.4um
-paint li
-box 17.34um 108.38um 17.51um 108.94um
-paint li
-box 26.29um 108.94um 26.46um 113.32um
-paint ndc
-box 26.29um 108.86um 26.46um 113.4um
-paint li
-box 26.29um 108.38um 26.46um 108.94um
-paint li
-box 17.65um 108.88um 26.15um 113.38um
-paint nfetlvt
-box 17.65um 108.73um 26.15um 108.88um
-paint poly
-box 17.65um 113.38um 26.15um 113.68um
-paint poly
-box 17.65um 113.68um 26.15um 114.18um
-paint poly
-box 21.815um 113.845um 21.985um 114.015um
-paint pc
-box 21.735um 113.845um 22.065um 114.015um
-paint li
-box 21.815um 113.93um 21.985um 114.53um
-paint li
-box 27.4um 108.88um 142.4um 113.38um
-paint ndiff
-box 27.54um 108.94um 27.71um 113.32um
-paint ndc
-box 27.54um 108.86um 27.71um 113.4um
-paint li
-box 36.35um 108.88um 36.65um 113.38um
+box 23.55um 34.49um 23.85um 38.99um
 label MV7_N1 c ndiff
-box 45.15um 108.88um 45.45um 113.38um
+box 32.35um 34.49um 32.65um 38.99um
 label MV7_N2 c ndiff
-box 53.95um 108.88um 54.25um 113.38um
+box 41.15um 34.49um 41.45um 38.99um
 label MV7_N3 c ndiff
-box 62.75um 108.88um 63.05um 113.38um
+box 49.95um 34.49um 50.25um 38.99um
 label MV7_N4 c ndiff
-box 71.55um 108.88um 71.85um 113.38um
+box 58.75um 34.49um 59.05um 38.99um
 label MV7_N5 c ndiff
-box 80.35um 108.88um 80.65um 113.38um
+box 67.55um 34.49um 67.85um 38.99um
 label MV7_N6 c ndiff
-box 89.15um 108.88um 89.45um 113.38um
+box 76.35um 34.49um 76.65um 38.99um
 label MV7_N7 c ndiff
-box 97.95um 108.88um 98.25um 113.38um
+box 85.15um 34.49um 85.45um 38.99um
 label MV7_N8 c ndiff
-box 106.75um 108.88um 107.05um 113.38um
+box 93.95um 34.49um 94.25um 38.99um
 label MV7_N9 c ndiff
-box 115.55um 108.88um 115.85um 113.38um
+box 102.75um 34.49um 103.05um 38.99um
 label MV7_N10 c ndiff
-box 124.35um 108.88um 124.65um 113.38um
+box 111.55um 34.49um 111.85um 38.99um
 label MV7_N11 c ndiff
-box 133.15um 108.88um 133.45um 113.38um
+box 120.35um 34.49um 120.65um 38.99um
 label MV7_N12 c ndiff
-box 142.09um 108.94um 142.26um 113.32um
+box 129.15um 34.49um 129.45um 38.99um
+label MV7_N13 c ndiff
+box 137.95um 34.49um 138.25um 38.99um
+label MV7_N14 c ndiff
+box 146.75um 34.49um 147.05um 38.99um
+label MV7_N15 c ndiff
+box 155.69um 34.55um 155.86um 38.93um
 paint ndc
-box 142.09um 108.86um 142.26um 113.4um
+box 155.69um 34.47um 155.86um 39.01um
 paint li
-box 27.85um 108.88um 36.35um 113.38um
+box 15.05um 34.49um 23.55um 38.99um
 paint nfetlvt
-box 27.85um 108.73um 36.35um 108.88um
+box 15.05um 34.34um 23.55um 34.49um
 paint poly
-box 27.85um 113.38um 36.35um 113.68um
+box 15.05um 38.99um 23.55um 39.29um
 paint poly
-box 36.65um 108.88um 45.15um 113.38um
+box 23.85um 34.49um 32.35um 38.99um
 paint nfetlvt
-box 36.65um 108.73um 45.15um 108.88um
+box 23.85um 34.34um 32.35um 34.49um
 paint poly
-box 36.65um 113.38um 45.15um 113.68um
+box 23.85um 38.99um 32.35um 39.29um
 paint poly
-box 45.45um 108.88um 53.95um 113.38um
+box 32.65um 34.49um 41.15um 38.99um
 paint nfetlvt
-box 45.45um 108.73um 53.95um 108.88um
+box 32.65um 34.34um 41.15um 34.49um
 paint poly
-box 45.45um 113.38um 53.95um 113.68um
+box 32.65um 38.99um 41.15um 39.29um
 paint poly
-box 54.25um 108.88um 62.75um 113.38um
+box 41.45um 34.49um 49.95um 38.99um
 paint nfetlvt
-box 54.25um 108.73um 62.75um 108.88um
+box 41.45um 34.34um 49.95um 34.49um
 paint poly
-box 54.25um 113.38um 62.75um 113.68um
+box 41.45um 38.99um 49.95um 39.29um
 paint poly
-box 63.05um 108.88um 71.55um 113.38um
+box 50.25um 34.49um 58.75um 38.99um
 paint nfetlvt
-box 63.05um 108.73um 71.55um 108.88um
+box 50.25um 34.34um 58.75um 34.49um
 paint poly
-box 63.05um 113.38um 71.55um 113.68um
+box 50.25um 38.99um 58.75um 39.29um
 paint poly
-box 71.85um 108.88um 80.35um 113.38um
+box 59.05um 34.49um 67.55um 38.99um
 paint nfetlvt
-box 71.85um 108.73um 80.35um 108.88um
+box 59.05um 34.34um 67.55um 34.49um
 paint poly
-box 71.85um 113.38um 80.35um 113.68um
+box 59.05um 38.99um 67.55um 39.29um
 paint poly
-box 80.65um 108.88um 89.15um 113.38um
+box 67.85um 34.49um 76.35um 38.99um
 paint nfetlvt
-box 80.65um 108.73um 89.15um 108.88um
+box 67.85um 34.34um 76.35um 34.49um
 paint poly
-box 80.65um 113.38um 89.15um 113.68um
+box 67.85um 38.99um 76.35um 39.29um
 paint poly
-box 89.45um 108.88um 97.95um 113.38um
+box 76.65um 34.49um 85.15um 38.99um
 paint nfetlvt
-box 89.45um 108.73um 97.95um 108.88um
+box 76.65um 34.34um 85.15um 34.49um
 paint poly
-box 89.45um 113.38um 97.95um 113.68um
+box 76.65um 38.99um 85.15um 39.29um
 paint poly
-box 98.25um 108.88um 106.75um 113.38um
+box 85.45um 34.49um 93.95um 38.99um
 paint nfetlvt
-box 98.25um 108.73um 106.75um 108.88um
+box 85.45um 34.34um 93.95um 34.49um
 paint poly
-box 98.25um 113.38um 106.75um 113.68um
+box 85.45um 38.99um 93.95um 39.29um
 paint poly
-box 107.05um 108.88um 115.55um 113.38um
+box 94.25um 34.49um 102.75um 38.99um
 paint nfetlvt
-box 107.05um 108.73um 115.55um 108.88um
+box 94.25um 34.34um 102.75um 34.49um
 paint poly
-box 107.05um 113.38um 115.55um 113.68um
+box 94.25um 38.99um 102.75um 39.29um
 paint poly
-box 115.85um 108.88um 124.35um 113.38um
+box 103.05um 34.49um 111.55um 38.99um
 paint nfetlvt
-box 115.85um 108.73um 124.35um 108.88um
+box 103.05um 34.34um 111.55um 34.49um
 paint poly
-box 115.85um 113.38um 124.35um 113.68um
+box 103.05um 38.99um 111.55um 39.29um
 paint poly
-box 124.65um 108.88um 133.15um 113.38um
+box 111.85um 34.49um 120.35um 38.99um
 paint nfetlvt
-box 124.65um 108.73um 133.15um 108.88um
+box 111.85um 34.34um 120.35um 34.49um
 paint poly
-box 124.65um 113.38um 133.15um 113.68um
+box 111.85um 38.99um 120.35um 39.29um
 paint poly
-box 133.45um 108.88um 141.95um 113.38um
+box 120.65um 34.49um 129.15um 38.99um
 paint nfetlvt
-box 133.45um 108.73um 141.95um 108.88um
+box 120.65um 34.34um 129.15um 34.49um
 paint poly
-box 133.45um 113.38um 141.95um 113.68um
+box 120.65um 38.99um 129.15um 39.29um
 paint poly
-box 27.85um 113.68um 141.95um 114.18um
+box 129.45um 34.49um 137.95um 38.99um
+paint nfetlvt
+box 129.45um 34.34um 137.95um 34.49um
 paint poly
-box 32.015um 113.845um 32.185um 114.015um
+box 129.45um 38.99um 137.95um 39.29um
+paint poly
+box 138.25um 34.49um 146.75um 38.99um
+paint nfetlvt
+box 138.25um 34.34um 146.75um 34.49um
+paint poly
+box 138.25um 38.99um 146.75um 39.29um
+paint poly
+box 147.05um 34.49um 155.55um 38.99um
+paint nfetlvt
+box 147.05um 34.34um 155.55um 34.49um
+paint poly
+box 147.05um 38.99um 155.55um 39.29um
+paint poly
+box 15.05um 39.29um 155.55um 39.79um
+paint poly
+box 19.215um 39.455um 19.385um 39.625um
 paint pc
-box 31.935um 113.845um 32.265um 114.015um
+box 19.135um 39.455um 19.465um 39.625um
 paint li
-box 143.2um 108.88um 152.6um 113.38um
+box 156.8um 34.49um 166.2um 38.99um
 paint ndiff
-box 143.34um 108.94um 143.51um 113.32um
+box 156.94um 34.55um 157.11um 38.93um
 paint ndc
-box 143.34um 108.86um 143.51um 113.4um
+box 156.94um 34.47um 157.11um 39.01um
 paint li
-box 143.34um 108.38um 143.51um 108.94um
+box 156.94um 33.99um 157.11um 34.55um
 paint li
-box 152.29um 108.94um 152.46um 113.32um
+box 165.89um 34.55um 166.06um 38.93um
 paint ndc
-box 152.29um 108.86um 152.46um 113.4um
+box 165.89um 34.47um 166.06um 39.01um
 paint li
-box 152.29um 108.38um 152.46um 108.94um
+box 165.89um 33.99um 166.06um 34.55um
 paint li
-box 143.65um 108.88um 152.15um 113.38um
+box 157.25um 34.49um 165.75um 38.99um
 paint nfetlvt
-box 143.65um 108.73um 152.15um 108.88um
+box 157.25um 34.34um 165.75um 34.49um
 paint poly
-box 143.65um 113.38um 152.15um 113.68um
+box 157.25um 38.99um 165.75um 39.29um
 paint poly
-box 143.65um 113.68um 152.15um 114.18um
+box 157.25um 39.29um 165.75um 39.79um
 paint poly
-box 147.815um 113.845um 147.985um 114.015um
+box 161.415um 39.455um 161.585um 39.625um
 paint pc
-box 147.735um 113.845um 148.065um 114.015um
+box 161.335um 39.455um 161.665um 39.625um
 paint li
-box 147.815um 113.93um 147.985um 114.53um
+box 161.415um 39.54um 161.585um 40.14um
 paint li
-box 153.4um 108.88um 162.8um 113.38um
-paint ndiff
-box 153.54um 108.94um 153.71um 113.32um
-paint ndc
-box 153.54um 108.86um 153.71um 113.4um
-paint li
-box 153.54um 108.38um 153.71um 108.94um
-paint li
-box 162.49um 108.94um 162.66um 113.32um
-paint ndc
-box 162.49um 108.86um 162.66um 113.4um
-paint li
-box 162.49um 108.38um 162.66um 108.94um
-paint li
-box 153.85um 108.88um 162.35um 113.38um
-paint nfetlvt
-box 153.85um 108.73um 162.35um 108.88um
-paint poly
-box 153.85um 113.38um 162.35um 113.68um
-paint poly
-box 153.85um 113.68um 162.35um 114.18um
-paint poly
-box 158.015um 113.845um 158.185um 114.015um
-paint pc
-box 157.935um 113.845um 158.265um 114.015um
-paint li
-box 158.015um 113.93um 158.185um 114.53um
-paint li
-box 27.54um 109.155um 27.71um 109.325um
+box 14.74um 35.245um 14.91um 35.415um
 paint mcon
-box 27.465um 109.02um 27.785um 109.46um
+box 14.665um 35.11um 14.985um 35.55um
 paint m1
-box 27.405um 109.08um 27.845um 109.4um
+box 14.605um 35.17um 15.045um 35.49um
 paint m2
-box 27.495um 109.11um 27.755um 109.37um
+box 14.695um 35.2um 14.955um 35.46um
 paint via1
-box 142.09um 109.635um 142.26um 109.805um
+box 155.69um 34.765um 155.86um 34.935um
 paint mcon
-box 142.015um 109.5um 142.335um 109.94um
+box 155.615um 34.63um 155.935um 35.07um
 paint m1
-box 141.955um 109.56um 142.395um 109.88um
+box 155.555um 34.69um 155.995um 35.01um
 paint m2
-box 142.045um 109.59um 142.305um 109.85um
+box 155.645um 34.72um 155.905um 34.98um
 paint via1
-box 32.015um 113.845um 32.185um 114.015um
+box 19.215um 39.455um 19.385um 39.625um
 paint mcon
-box 31.94um 110.055um 32.26um 114.075um
+box 19.14um 35.665um 19.46um 39.685um
 paint m1
-box 31.94um 109.98um 32.26um 110.42um
+box 19.14um 35.59um 19.46um 36.03um
 paint m1
-box 31.88um 110.04um 32.32um 110.36um
+box 19.08um 35.65um 19.52um 35.97um
 paint m2
-box 31.97um 110.07um 32.23um 110.33um
+box 19.17um 35.68um 19.43um 35.94um
 paint via1
-box -1.4um 114.53um 171.2um 115.03um
+box -1.4um 40.14um 172um 40.64um
 paint psd
-box -1.4um 114.53um 171.2um 115.03um
+box -1.4um 40.14um 172um 40.64um
 paint li
-box -1.1um 114.695um 170.9um 114.865um
+box -1.1um 40.305um 171.7um 40.475um
 paint psc
-box 2.6um 115.53um 12um 120.03um
+box 1.45um 41.14um 10.85um 45.64um
 paint ndiff
-box 2.74um 115.59um 2.91um 119.97um
+box 1.59um 41.2um 1.76um 45.58um
 paint ndc
-box 2.74um 115.51um 2.91um 120.05um
+box 1.59um 41.12um 1.76um 45.66um
 paint li
-box 2.74um 115.03um 2.91um 115.59um
+box 1.59um 40.64um 1.76um 41.2um
 paint li
-box 11.69um 115.59um 11.86um 119.97um
+box 10.54um 41.2um 10.71um 45.58um
 paint ndc
-box 11.69um 115.51um 11.86um 120.05um
+box 10.54um 41.12um 10.71um 45.66um
 paint li
-box 11.69um 115.03um 11.86um 115.59um
+box 10.54um 40.64um 10.71um 41.2um
 paint li
-box 3.05um 115.53um 11.55um 120.03um
+box 1.9um 41.14um 10.4um 45.64um
 paint nfetlvt
-box 3.05um 115.38um 11.55um 115.53um
+box 1.9um 40.99um 10.4um 41.14um
 paint poly
-box 3.05um 120.03um 11.55um 120.33um
+box 1.9um 45.64um 10.4um 45.94um
 paint poly
-box 3.05um 120.33um 11.55um 120.83um
+box 1.9um 45.94um 10.4um 46.44um
 paint poly
-box 7.215um 120.495um 7.385um 120.665um
+box 6.065um 46.105um 6.235um 46.275um
 paint pc
-box 7.135um 120.495um 7.465um 120.665um
+box 5.985um 46.105um 6.315um 46.275um
 paint li
-box 7.215um 120.58um 7.385um 121.18um
+box 6.065um 46.19um 6.235um 46.79um
 paint li
-box 12.8um 115.53um 22.2um 120.03um
+box 11.65um 41.14um 21.05um 45.64um
 paint ndiff
-box 12.94um 115.59um 13.11um 119.97um
+box 11.79um 41.2um 11.96um 45.58um
 paint ndc
-box 12.94um 115.51um 13.11um 120.05um
+box 11.79um 41.12um 11.96um 45.66um
 paint li
-box 12.94um 115.03um 13.11um 115.59um
+box 11.79um 40.64um 11.96um 41.2um
 paint li
-box 21.89um 115.59um 22.06um 119.97um
+box 20.74um 41.2um 20.91um 45.58um
 paint ndc
-box 21.89um 115.51um 22.06um 120.05um
+box 20.74um 41.12um 20.91um 45.66um
 paint li
-box 21.89um 115.03um 22.06um 115.59um
+box 20.74um 40.64um 20.91um 41.2um
 paint li
-box 13.25um 115.53um 21.75um 120.03um
+box 12.1um 41.14um 20.6um 45.64um
 paint nfetlvt
-box 13.25um 115.38um 21.75um 115.53um
+box 12.1um 40.99um 20.6um 41.14um
 paint poly
-box 13.25um 120.03um 21.75um 120.33um
+box 12.1um 45.64um 20.6um 45.94um
 paint poly
-box 13.25um 120.33um 21.75um 120.83um
+box 12.1um 45.94um 20.6um 46.44um
 paint poly
-box 17.415um 120.495um 17.585um 120.665um
+box 16.265um 46.105um 16.435um 46.275um
 paint pc
-box 17.335um 120.495um 17.665um 120.665um
+box 16.185um 46.105um 16.515um 46.275um
 paint li
-box 17.415um 120.58um 17.585um 121.18um
+box 16.265um 46.19um 16.435um 46.79um
 paint li
-box 23um 115.53um 146.8um 120.03um
+box 21.85um 41.14um 40.2um 45.64um
 paint ndiff
-box 23.14um 115.59um 23.31um 119.97um
+box 21.99um 41.2um 22.16um 45.58um
 paint ndc
-box 23.14um 115.51um 23.31um 120.05um
+box 21.99um 41.12um 22.16um 45.66um
 paint li
-box 31.95um 115.53um 32.25um 120.03um
-label MV8_N13 c ndiff
-box 40.75um 115.53um 41.05um 120.03um
-label MV8_N12 c ndiff
-box 49.55um 115.53um 49.85um 120.03um
-label MV8_N11 c ndiff
-box 58.35um 115.53um 58.65um 120.03um
-label MV8_N10 c ndiff
-box 67.15um 115.53um 67.45um 120.03um
-label MV8_N9 c ndiff
-box 75.95um 115.53um 76.25um 120.03um
-label MV8_N8 c ndiff
-box 84.75um 115.53um 85.05um 120.03um
-label MV8_N7 c ndiff
-box 93.55um 115.53um 93.85um 120.03um
-label MV8_N6 c ndiff
-box 102.35um 115.53um 102.65um 120.03um
-label MV8_N5 c ndiff
-box 111.15um 115.53um 111.45um 120.03um
-label MV8_N4 c ndiff
-box 119.95um 115.53um 120.25um 120.03um
-label MV8_N3 c ndiff
-box 128.75um 115.53um 129.05um 120.03um
-label MV8_N2 c ndiff
-box 137.55um 115.53um 137.85um 120.03um
+box 30.94um 41.2um 31.11um 45.58um
+paint ndc
+box 30.94um 41.12um 31.11um 45.66um
+paint li
+box 39.89um 41.2um 40.06um 45.58um
+paint ndc
+box 39.89um 41.12um 40.06um 45.66um
+paint li
+box 22.3um 41.14um 30.8um 45.64um
+paint nfetlvt
+box 22.3um 40.99um 30.8um 41.14um
+paint poly
+box 22.3um 45.64um 30.8um 45.94um
+paint poly
+box 31.25um 41.14um 39.75um 45.64um
+paint nfetlvt
+box 31.25um 40.99um 39.75um 41.14um
+paint poly
+box 31.25um 45.64um 39.75um 45.94um
+paint poly
+box 22.3um 45.94um 39.75um 46.44um
+paint poly
+box 26.465um 46.105um 26.635um 46.275um
+paint pc
+box 26.385um 46.105um 26.715um 46.275um
+paint li
+box 41um 41.14um 129.6um 45.64um
+paint ndiff
+box 41.14um 41.2um 41.31um 45.58um
+paint ndc
+box 41.14um 41.12um 41.31um 45.66um
+paint li
+box 49.95um 41.14um 50.25um 45.64um
+label M3A_N1 c ndiff
+box 58.75um 41.14um 59.05um 45.64um
+label M3A_N2 c ndiff
+box 67.55um 41.14um 67.85um 45.64um
+label M3A_N3 c ndiff
+box 76.35um 41.14um 76.65um 45.64um
+label M3A_N4 c ndiff
+box 85.15um 41.14um 85.45um 45.64um
+label M3A_N5 c ndiff
+box 93.95um 41.14um 94.25um 45.64um
+label M3A_N6 c ndiff
+box 102.75um 41.14um 103.05um 45.64um
+label M3A_N7 c ndiff
+box 111.55um 41.14um 111.85um 45.64um
+label M3A_N8 c ndiff
+box 120.35um 41.14um 120.65um 45.64um
+label M3A_N9 c ndiff
+box 129.29um 41.2um 129.46um 45.58um
+paint ndc
+box 129.29um 41.12um 129.46um 45.66um
+paint li
+box 41.45um 41.14um 49.95um 45.64um
+paint nfetlvt
+box 41.45um 40.99um 49.95um 41.14um
+paint poly
+box 41.45um 45.64um 49.95um 45.94um
+paint poly
+box 50.25um 41.14um 58.75um 45.64um
+paint nfetlvt
+box 50.25um 40.99um 58.75um 41.14um
+paint poly
+box 50.25um 45.64um 58.75um 45.94um
+paint poly
+box 59.05um 41.14um 67.55um 45.64um
+paint nfetlvt
+box 59.05um 40.99um 67.55um 41.14um
+paint poly
+box 59.05um 45.64um 67.55um 45.94um
+paint poly
+box 67.85um 41.14um 76.35um 45.64um
+paint nfetlvt
+box 67.85um 40.99um 76.35um 41.14um
+paint poly
+box 67.85um 45.64um 76.35um 45.94um
+paint poly
+box 76.65um 41.14um 85.15um 45.64um
+paint nfetlvt
+box 76.65um 40.99um 85.15um 41.14um
+paint poly
+box 76.65um 45.64um 85.15um 45.94um
+paint poly
+box 85.45um 41.14um 93.95um 45.64um
+paint nfetlvt
+box 85.45um 40.99um 93.95um 41.14um
+paint poly
+box 85.45um 45.64um 93.95um 45.94um
+paint poly
+box 94.25um 41.14um 102.75um 45.64um
+paint nfetlvt
+box 94.25um 40.99um 102.75um 41.14um
+paint poly
+box 94.25um 45.64um 102.75um 45.94um
+paint poly
+box 103.05um 41.14um 111.55um 45.64um
+paint nfetlvt
+box 103.05um 40.99um 111.55um 41.14um
+paint poly
+box 103.05um 45.64um 111.55um 45.94um
+paint poly
+box 111.85um 41.14um 120.35um 45.64um
+paint nfetlvt
+box 111.85um 40.99um 120.35um 41.14um
+paint poly
+box 111.85um 45.64um 120.35um 45.94um
+paint poly
+box 120.65um 41.14um 129.15um 45.64um
+paint nfetlvt
+box 120.65um 40.99um 129.15um 41.14um
+paint poly
+box 120.65um 45.64um 129.15um 45.94um
+paint poly
+box 41.45um 45.94um 129.15um 46.44um
+paint poly
+box 45.615um 46.105um 45.785um 46.275um
+paint pc
+box 45.535um 46.105um 45.865um 46.275um
+paint li
+box 130.4um 41.14um 148.75um 45.64um
+paint ndiff
+box 130.54um 41.2um 130.71um 45.58um
+paint ndc
+box 130.54um 41.12um 130.71um 45.66um
+paint li
+box 139.49um 41.2um 139.66um 45.58um
+paint ndc
+box 139.49um 41.12um 139.66um 45.66um
+paint li
+box 148.44um 41.2um 148.61um 45.58um
+paint ndc
+box 148.44um 41.12um 148.61um 45.66um
+paint li
+box 130.85um 41.14um 139.35um 45.64um
+paint nfetlvt
+box 130.85um 40.99um 139.35um 41.14um
+paint poly
+box 130.85um 45.64um 139.35um 45.94um
+paint poly
+box 139.8um 41.14um 148.3um 45.64um
+paint nfetlvt
+box 139.8um 40.99um 148.3um 41.14um
+paint poly
+box 139.8um 45.64um 148.3um 45.94um
+paint poly
+box 130.85um 45.94um 148.3um 46.44um
+paint poly
+box 135.015um 46.105um 135.185um 46.275um
+paint pc
+box 134.935um 46.105um 135.265um 46.275um
+paint li
+box 149.55um 41.14um 158.95um 45.64um
+paint ndiff
+box 149.69um 41.2um 149.86um 45.58um
+paint ndc
+box 149.69um 41.12um 149.86um 45.66um
+paint li
+box 158.64um 41.2um 158.81um 45.58um
+paint ndc
+box 158.64um 41.12um 158.81um 45.66um
+paint li
+box 150um 41.14um 158.5um 45.64um
+paint nfetlvt
+box 150um 40.99um 158.5um 41.14um
+paint poly
+box 150um 45.64um 158.5um 45.94um
+paint poly
+box 150um 45.94um 158.5um 46.44um
+paint poly
+box 154.165um 46.105um 154.335um 46.275um
+paint pc
+box 154.085um 46.105um 154.415um 46.275um
+paint li
+box 159.75um 41.14um 169.15um 45.64um
+paint ndiff
+box 159.89um 41.2um 160.06um 45.58um
+paint ndc
+box 159.89um 41.12um 160.06um 45.66um
+paint li
+box 159.89um 40.64um 160.06um 41.2um
+paint li
+box 168.84um 41.2um 169.01um 45.58um
+paint ndc
+box 168.84um 41.12um 169.01um 45.66um
+paint li
+box 168.84um 40.64um 169.01um 41.2um
+paint li
+box 160.2um 41.14um 168.7um 45.64um
+paint nfetlvt
+box 160.2um 40.99um 168.7um 41.14um
+paint poly
+box 160.2um 45.64um 168.7um 45.94um
+paint poly
+box 160.2um 45.94um 168.7um 46.44um
+paint poly
+box 164.365um 46.105um 164.535um 46.275um
+paint pc
+box 164.285um 46.105um 164.615um 46.275um
+paint li
+box 164.365um 46.19um 164.535um 46.79um
+paint li
+box 21.99um 43.815um 22.16um 43.985um
+paint mcon
+box 21.915um 43.68um 22.235um 44.12um
+paint m1
+box 21.855um 43.74um 22.295um 44.06um
+paint m2
+box 21.945um 43.77um 22.205um 44.03um
+paint via1
+box 30.94um 41.415um 31.11um 41.585um
+paint mcon
+box 30.865um 41.28um 31.185um 41.72um
+paint m1
+box 30.805um 41.34um 31.245um 41.66um
+paint m2
+box 30.895um 41.37um 31.155um 41.63um
+paint via1
+box 39.89um 43.815um 40.06um 43.985um
+paint mcon
+box 39.815um 43.68um 40.135um 44.12um
+paint m1
+box 39.755um 43.74um 40.195um 44.06um
+paint m2
+box 39.845um 43.77um 40.105um 44.03um
+paint via1
+box 26.465um 46.105um 26.635um 46.275um
+paint mcon
+box 26.39um 41.835um 26.71um 46.335um
+paint m1
+box 26.39um 41.76um 26.71um 42.2um
+paint m1
+box 26.33um 41.82um 26.77um 42.14um
+paint m2
+box 26.42um 41.85um 26.68um 42.11um
+paint via1
+box 41.14um 42.375um 41.31um 42.545um
+paint mcon
+box 41.065um 42.24um 41.385um 42.68um
+paint m1
+box 41.005um 42.3um 41.445um 42.62um
+paint m2
+box 41.095um 42.33um 41.355um 42.59um
+paint via1
+box 129.29um 43.335um 129.46um 43.505um
+paint mcon
+box 129.215um 43.2um 129.535um 43.64um
+paint m1
+box 129.155um 43.26um 129.595um 43.58um
+paint m2
+box 129.245um 43.29um 129.505um 43.55um
+paint via1
+box 45.615um 46.105um 45.785um 46.275um
+paint mcon
+box 45.54um 42.315um 45.86um 46.335um
+paint m1
+box 45.54um 42.24um 45.86um 42.68um
+paint m1
+box 45.48um 42.3um 45.92um 42.62um
+paint m2
+box 45.57um 42.33um 45.83um 42.59um
+paint via1
+box 130.54um 43.815um 130.71um 43.985um
+paint mcon
+box 130.465um 43.68um 130.785um 44.12um
+paint m1
+box 130.405um 43.74um 130.845um 44.06um
+paint m2
+box 130.495um 43.77um 130.755um 44.03um
+paint via1
+box 139.49um 41.415um 139.66um 41.585um
+paint mcon
+box 139.415um 41.28um 139.735um 41.72um
+paint m1
+box 139.355um 41.34um 139.795um 41.66um
+paint m2
+box 139.445um 41.37um 139.705um 41.63um
+paint via1
+box 148.44um 43.815um 148.61um 43.985um
+paint mcon
+box 148.365um 43.68um 148.685um 44.12um
+paint m1
+box 148.305um 43.74um 148.745um 44.06um
+paint m2
+box 148.395um 43.77um 148.655um 44.03um
+paint via1
+box 135.015um 46.105um 135.185um 46.275um
+paint mcon
+box 134.94um 41.835um 135.26um 46.335um
+paint m1
+box 134.94um 41.76um 135.26um 42.2um
+paint m1
+box 134.88um 41.82um 135.32um 42.14um
+paint m2
+box 134.97um 41.85um 135.23um 42.11um
+paint via1
+box 149.69um 41.895um 149.86um 42.065um
+paint mcon
+box 149.615um 41.76um 149.935um 42.2um
+paint m1
+box 149.555um 41.82um 149.995um 42.14um
+paint m2
+box 149.645um 41.85um 149.905um 42.11um
+paint via1
+box 158.64um 42.855um 158.81um 43.025um
+paint mcon
+box 158.565um 42.72um 158.885um 43.16um
+paint m1
+box 158.505um 42.78um 158.945um 43.1um
+paint m2
+box 158.595um 42.81um 158.855um 43.07um
+paint via1
+box 154.165um 46.105um 154.335um 46.275um
+paint mcon
+box 154.09um 42.795um 154.41um 46.335um
+paint m1
+box 154.09um 42.72um 154.41um 43.16um
+paint m1
+box 154.03um 42.78um 154.47um 43.1um
+paint m2
+box 154.12um 42.81um 154.38um 43.07um
+paint via1
+box -1.4um 46.79um 172um 47.29um
+paint psd
+box -1.4um 46.79um 172um 47.29um
+paint li
+box -1.1um 46.955um 171.7um 47.125um
+paint psc
+box 1.45um 47.79um 10.85um 52.29um
+paint ndiff
+box 1.59um 47.85um 1.76um 52.23um
+paint ndc
+box 1.59um 47.77um 1.76um 52.31um
+paint li
+box 1.59um 47.29um 1.76um 47.85um
+paint li
+box 10.54um 47.85um 10.71um 52.23um
+paint ndc
+box 10.54um 47.77um 10.71um 52.31um
+paint li
+box 10.54um 47.29um 10.71um 47.85um
+paint li
+box 1.9um 47.79um 10.4um 52.29um
+paint nfetlvt
+box 1.9um 47.64um 10.4um 47.79um
+paint poly
+box 1.9um 52.29um 10.4um 52.59um
+paint poly
+box 1.9um 52.59um 10.4um 53.09um
+paint poly
+box 6.065um 52.755um 6.235um 52.925um
+paint pc
+box 5.985um 52.755um 6.315um 52.925um
+paint li
+box 6.065um 52.84um 6.235um 53.44um
+paint li
+box 11.65um 47.79um 21.05um 52.29um
+paint ndiff
+box 11.79um 47.85um 11.96um 52.23um
+paint ndc
+box 11.79um 47.77um 11.96um 52.31um
+paint li
+box 11.79um 47.29um 11.96um 47.85um
+paint li
+box 20.74um 47.85um 20.91um 52.23um
+paint ndc
+box 20.74um 47.77um 20.91um 52.31um
+paint li
+box 20.74um 47.29um 20.91um 47.85um
+paint li
+box 12.1um 47.79um 20.6um 52.29um
+paint nfetlvt
+box 12.1um 47.64um 20.6um 47.79um
+paint poly
+box 12.1um 52.29um 20.6um 52.59um
+paint poly
+box 12.1um 52.59um 20.6um 53.09um
+paint poly
+box 16.265um 52.755um 16.435um 52.925um
+paint pc
+box 16.185um 52.755um 16.515um 52.925um
+paint li
+box 16.265um 52.84um 16.435um 53.44um
+paint li
+box 21.85um 47.79um 40.2um 52.29um
+paint ndiff
+box 21.99um 47.85um 22.16um 52.23um
+paint ndc
+box 21.99um 47.77um 22.16um 52.31um
+paint li
+box 30.94um 47.85um 31.11um 52.23um
+paint ndc
+box 30.94um 47.77um 31.11um 52.31um
+paint li
+box 39.89um 47.85um 40.06um 52.23um
+paint ndc
+box 39.89um 47.77um 40.06um 52.31um
+paint li
+box 22.3um 47.79um 30.8um 52.29um
+paint nfetlvt
+box 22.3um 47.64um 30.8um 47.79um
+paint poly
+box 22.3um 52.29um 30.8um 52.59um
+paint poly
+box 31.25um 47.79um 39.75um 52.29um
+paint nfetlvt
+box 31.25um 47.64um 39.75um 47.79um
+paint poly
+box 31.25um 52.29um 39.75um 52.59um
+paint poly
+box 22.3um 52.59um 39.75um 53.09um
+paint poly
+box 26.465um 52.755um 26.635um 52.925um
+paint pc
+box 26.385um 52.755um 26.715um 52.925um
+paint li
+box 41um 47.79um 129.6um 52.29um
+paint ndiff
+box 41.14um 47.85um 41.31um 52.23um
+paint ndc
+box 41.14um 47.77um 41.31um 52.31um
+paint li
+box 49.95um 47.79um 50.25um 52.29um
+label M4A_N9 c ndiff
+box 58.75um 47.79um 59.05um 52.29um
+label M4A_N8 c ndiff
+box 67.55um 47.79um 67.85um 52.29um
+label M4A_N7 c ndiff
+box 76.35um 47.79um 76.65um 52.29um
+label M4A_N6 c ndiff
+box 85.15um 47.79um 85.45um 52.29um
+label M4A_N5 c ndiff
+box 93.95um 47.79um 94.25um 52.29um
+label M4A_N4 c ndiff
+box 102.75um 47.79um 103.05um 52.29um
+label M4A_N3 c ndiff
+box 111.55um 47.79um 111.85um 52.29um
+label M4A_N2 c ndiff
+box 120.35um 47.79um 120.65um 52.29um
+label M4A_N1 c ndiff
+box 129.29um 47.85um 129.46um 52.23um
+paint ndc
+box 129.29um 47.77um 129.46um 52.31um
+paint li
+box 41.45um 47.79um 49.95um 52.29um
+paint nfetlvt
+box 41.45um 47.64um 49.95um 47.79um
+paint poly
+box 41.45um 52.29um 49.95um 52.59um
+paint poly
+box 50.25um 47.79um 58.75um 52.29um
+paint nfetlvt
+box 50.25um 47.64um 58.75um 47.79um
+paint poly
+box 50.25um 52.29um 58.75um 52.59um
+paint poly
+box 59.05um 47.79um 67.55um 52.29um
+paint nfetlvt
+box 59.05um 47.64um 67.55um 47.79um
+paint poly
+box 59.05um 52.29um 67.55um 52.59um
+paint poly
+box 67.85um 47.79um 76.35um 52.29um
+paint nfetlvt
+box 67.85um 47.64um 76.35um 47.79um
+paint poly
+box 67.85um 52.29um 76.35um 52.59um
+paint poly
+box 76.65um 47.79um 85.15um 52.29um
+paint nfetlvt
+box 76.65um 47.64um 85.15um 47.79um
+paint poly
+box 76.65um 52.29um 85.15um 52.59um
+paint poly
+box 85.45um 47.79um 93.95um 52.29um
+paint nfetlvt
+box 85.45um 47.64um 93.95um 47.79um
+paint poly
+box 85.45um 52.29um 93.95um 52.59um
+paint poly
+box 94.25um 47.79um 102.75um 52.29um
+paint nfetlvt
+box 94.25um 47.64um 102.75um 47.79um
+paint poly
+box 94.25um 52.29um 102.75um 52.59um
+paint poly
+box 103.05um 47.79um 111.55um 52.29um
+paint nfetlvt
+box 103.05um 47.64um 111.55um 47.79um
+paint poly
+box 103.05um 52.29um 111.55um 52.59um
+paint poly
+box 111.85um 47.79um 120.35um 52.29um
+paint nfetlvt
+box 111.85um 47.64um 120.35um 47.79um
+paint poly
+box 111.85um 52.29um 120.35um 52.59um
+paint poly
+box 120.65um 47.79um 129.15um 52.29um
+paint nfetlvt
+box 120.65um 47.64um 129.15um 47.79um
+paint poly
+box 120.65um 52.29um 129.15um 52.59um
+paint poly
+box 41.45um 52.59um 129.15um 53.09um
+paint poly
+box 45.615um 52.755um 45.785um 52.925um
+paint pc
+box 45.535um 52.755um 45.865um 52.925um
+paint li
+box 130.4um 47.79um 148.75um 52.29um
+paint ndiff
+box 130.54um 47.85um 130.71um 52.23um
+paint ndc
+box 130.54um 47.77um 130.71um 52.31um
+paint li
+box 139.49um 47.85um 139.66um 52.23um
+paint ndc
+box 139.49um 47.77um 139.66um 52.31um
+paint li
+box 148.44um 47.85um 148.61um 52.23um
+paint ndc
+box 148.44um 47.77um 148.61um 52.31um
+paint li
+box 130.85um 47.79um 139.35um 52.29um
+paint nfetlvt
+box 130.85um 47.64um 139.35um 47.79um
+paint poly
+box 130.85um 52.29um 139.35um 52.59um
+paint poly
+box 139.8um 47.79um 148.3um 52.29um
+paint nfetlvt
+box 139.8um 47.64um 148.3um 47.79um
+paint poly
+box 139.8um 52.29um 148.3um 52.59um
+paint poly
+box 130.85um 52.59um 148.3um 53.09um
+paint poly
+box 135.015um 52.755um 135.185um 52.925um
+paint pc
+box 134.935um 52.755um 135.265um 52.925um
+paint li
+box 149.55um 47.79um 158.95um 52.29um
+paint ndiff
+box 149.69um 47.85um 149.86um 52.23um
+paint ndc
+box 149.69um 47.77um 149.86um 52.31um
+paint li
+box 149.69um 47.29um 149.86um 47.85um
+paint li
+box 158.64um 47.85um 158.81um 52.23um
+paint ndc
+box 158.64um 47.77um 158.81um 52.31um
+paint li
+box 158.64um 47.29um 158.81um 47.85um
+paint li
+box 150um 47.79um 158.5um 52.29um
+paint nfetlvt
+box 150um 47.64um 158.5um 47.79um
+paint poly
+box 150um 52.29um 158.5um 52.59um
+paint poly
+box 150um 52.59um 158.5um 53.09um
+paint poly
+box 154.165um 52.755um 154.335um 52.925um
+paint pc
+box 154.085um 52.755um 154.415um 52.925um
+paint li
+box 154.165um 52.84um 154.335um 53.44um
+paint li
+box 159.75um 47.79um 169.15um 52.29um
+paint ndiff
+box 159.89um 47.85um 160.06um 52.23um
+paint ndc
+box 159.89um 47.77um 160.06um 52.31um
+paint li
+box 159.89um 47.29um 160.06um 47.85um
+paint li
+box 168.84um 47.85um 169.01um 52.23um
+paint ndc
+box 168.84um 47.77um 169.01um 52.31um
+paint li
+box 168.84um 47.29um 169.01um 47.85um
+paint li
+box 160.2um 47.79um 168.7um 52.29um
+paint nfetlvt
+box 160.2um 47.64um 168.7um 47.79um
+paint poly
+box 160.2um 52.29um 168.7um 52.59um
+paint poly
+box 160.2um 52.59um 168.7um 53.09um
+paint poly
+box 164.365um 52.755um 164.535um 52.925um
+paint pc
+box 164.285um 52.755um 164.615um 52.925um
+paint li
+box 164.365um 52.84um 164.535um 53.44um
+paint li
+box 21.99um 49.985um 22.16um 50.155um
+paint mcon
+box 21.915um 49.85um 22.235um 50.29um
+paint m1
+box 21.855um 49.91um 22.295um 50.23um
+paint m2
+box 21.945um 49.94um 22.205um 50.2um
+paint via1
+box 30.94um 48.065um 31.11um 48.235um
+paint mcon
+box 30.865um 47.93um 31.185um 48.37um
+paint m1
+box 30.805um 47.99um 31.245um 48.31um
+paint m2
+box 30.895um 48.02um 31.155um 48.28um
+paint via1
+box 39.89um 49.985um 40.06um 50.155um
+paint mcon
+box 39.815um 49.85um 40.135um 50.29um
+paint m1
+box 39.755um 49.91um 40.195um 50.23um
+paint m2
+box 39.845um 49.94um 40.105um 50.2um
+paint via1
+box 26.465um 52.755um 26.635um 52.925um
+paint mcon
+box 26.39um 48.485um 26.71um 52.985um
+paint m1
+box 26.39um 48.41um 26.71um 48.85um
+paint m1
+box 26.33um 48.47um 26.77um 48.79um
+paint m2
+box 26.42um 48.5um 26.68um 48.76um
+paint via1
+box 41.14um 49.505um 41.31um 49.675um
+paint mcon
+box 41.065um 49.37um 41.385um 49.81um
+paint m1
+box 41.005um 49.43um 41.445um 49.75um
+paint m2
+box 41.095um 49.46um 41.355um 49.72um
+paint via1
+box 129.29um 49.985um 129.46um 50.155um
+paint mcon
+box 129.215um 49.85um 129.535um 50.29um
+paint m1
+box 129.155um 49.91um 129.595um 50.23um
+paint m2
+box 129.245um 49.94um 129.505um 50.2um
+paint via1
+box 45.615um 52.755um 45.785um 52.925um
+paint mcon
+box 45.54um 48.965um 45.86um 52.985um
+paint m1
+box 45.54um 48.89um 45.86um 49.33um
+paint m1
+box 45.48um 48.95um 45.92um 49.27um
+paint m2
+box 45.57um 48.98um 45.83um 49.24um
+paint via1
+box 130.54um 49.985um 130.71um 50.155um
+paint mcon
+box 130.465um 49.85um 130.785um 50.29um
+paint m1
+box 130.405um 49.91um 130.845um 50.23um
+paint m2
+box 130.495um 49.94um 130.755um 50.2um
+paint via1
+box 139.49um 48.065um 139.66um 48.235um
+paint mcon
+box 139.415um 47.93um 139.735um 48.37um
+paint m1
+box 139.355um 47.99um 139.795um 48.31um
+paint m2
+box 139.445um 48.02um 139.705um 48.28um
+paint via1
+box 148.44um 49.985um 148.61um 50.155um
+paint mcon
+box 148.365um 49.85um 148.685um 50.29um
+paint m1
+box 148.305um 49.91um 148.745um 50.23um
+paint m2
+box 148.395um 49.94um 148.655um 50.2um
+paint via1
+box 135.015um 52.755um 135.185um 52.925um
+paint mcon
+box 134.94um 48.485um 135.26um 52.985um
+paint m1
+box 134.94um 48.41um 135.26um 48.85um
+paint m1
+box 134.88um 48.47um 135.32um 48.79um
+paint m2
+box 134.97um 48.5um 135.23um 48.76um
+paint via1
+box -1.4um 53.44um 172um 53.94um
+paint psd
+box -1.4um 53.44um 172um 53.94um
+paint li
+box -1.1um 53.605um 171.7um 53.775um
+paint psc
+box 0.2um 54.44um 9.6um 58.94um
+paint ndiff
+box 0.34um 54.5um 0.51um 58.88um
+paint ndc
+box 0.34um 54.42um 0.51um 58.96um
+paint li
+box 0.34um 53.94um 0.51um 54.5um
+paint li
+box 9.29um 54.5um 9.46um 58.88um
+paint ndc
+box 9.29um 54.42um 9.46um 58.96um
+paint li
+box 9.29um 53.94um 9.46um 54.5um
+paint li
+box 0.65um 54.44um 9.15um 58.94um
+paint nfetlvt
+box 0.65um 54.29um 9.15um 54.44um
+paint poly
+box 0.65um 58.94um 9.15um 59.24um
+paint poly
+box 0.65um 59.24um 9.15um 59.74um
+paint poly
+box 4.815um 59.405um 4.985um 59.575um
+paint pc
+box 4.735um 59.405um 5.065um 59.575um
+paint li
+box 4.815um 59.49um 4.985um 60.09um
+paint li
+box 10.4um 54.44um 19.8um 58.94um
+paint ndiff
+box 10.54um 54.5um 10.71um 58.88um
+paint ndc
+box 10.54um 54.42um 10.71um 58.96um
+paint li
+box 10.54um 53.94um 10.71um 54.5um
+paint li
+box 19.49um 54.5um 19.66um 58.88um
+paint ndc
+box 19.49um 54.42um 19.66um 58.96um
+paint li
+box 19.49um 53.94um 19.66um 54.5um
+paint li
+box 10.85um 54.44um 19.35um 58.94um
+paint nfetlvt
+box 10.85um 54.29um 19.35um 54.44um
+paint poly
+box 10.85um 58.94um 19.35um 59.24um
+paint poly
+box 10.85um 59.24um 19.35um 59.74um
+paint poly
+box 15.015um 59.405um 15.185um 59.575um
+paint pc
+box 14.935um 59.405um 15.265um 59.575um
+paint li
+box 15.015um 59.49um 15.185um 60.09um
+paint li
+box 20.6um 54.44um 30um 58.94um
+paint ndiff
+box 20.74um 54.5um 20.91um 58.88um
+paint ndc
+box 20.74um 54.42um 20.91um 58.96um
+paint li
+box 29.69um 54.5um 29.86um 58.88um
+paint ndc
+box 29.69um 54.42um 29.86um 58.96um
+paint li
+box 21.05um 54.44um 29.55um 58.94um
+paint nfetlvt
+box 21.05um 54.29um 29.55um 54.44um
+paint poly
+box 21.05um 58.94um 29.55um 59.24um
+paint poly
+box 21.05um 59.24um 29.55um 59.74um
+paint poly
+box 25.215um 59.405um 25.385um 59.575um
+paint pc
+box 25.135um 59.405um 25.465um 59.575um
+paint li
+box 30.8um 54.44um 40.2um 58.94um
+paint ndiff
+box 30.94um 54.5um 31.11um 58.88um
+paint ndc
+box 30.94um 54.42um 31.11um 58.96um
+paint li
+box 39.89um 54.5um 40.06um 58.88um
+paint ndc
+box 39.89um 54.42um 40.06um 58.96um
+paint li
+box 39.89um 53.94um 40.06um 54.5um
+paint li
+box 31.25um 54.44um 39.75um 58.94um
+paint nfetlvt
+box 31.25um 54.29um 39.75um 54.44um
+paint poly
+box 31.25um 58.94um 39.75um 59.24um
+paint poly
+box 31.25um 59.24um 39.75um 59.74um
+paint poly
+box 35.415um 59.405um 35.585um 59.575um
+paint pc
+box 35.335um 59.405um 35.665um 59.575um
+paint li
+box 41um 54.44um 129.6um 58.94um
+paint ndiff
+box 41.14um 54.5um 41.31um 58.88um
+paint ndc
+box 41.14um 54.42um 41.31um 58.96um
+paint li
+box 49.95um 54.44um 50.25um 58.94um
+label M4B_N1 c ndiff
+box 58.75um 54.44um 59.05um 58.94um
+label M4B_N2 c ndiff
+box 67.55um 54.44um 67.85um 58.94um
+label M4B_N3 c ndiff
+box 76.35um 54.44um 76.65um 58.94um
+label M4B_N4 c ndiff
+box 85.15um 54.44um 85.45um 58.94um
+label M4B_N5 c ndiff
+box 93.95um 54.44um 94.25um 58.94um
+label M4B_N6 c ndiff
+box 102.75um 54.44um 103.05um 58.94um
+label M4B_N7 c ndiff
+box 111.55um 54.44um 111.85um 58.94um
+label M4B_N8 c ndiff
+box 120.35um 54.44um 120.65um 58.94um
+label M4B_N9 c ndiff
+box 129.29um 54.5um 129.46um 58.88um
+paint ndc
+box 129.29um 54.42um 129.46um 58.96um
+paint li
+box 41.45um 54.44um 49.95um 58.94um
+paint nfetlvt
+box 41.45um 54.29um 49.95um 54.44um
+paint poly
+box 41.45um 58.94um 49.95um 59.24um
+paint poly
+box 50.25um 54.44um 58.75um 58.94um
+paint nfetlvt
+box 50.25um 54.29um 58.75um 54.44um
+paint poly
+box 50.25um 58.94um 58.75um 59.24um
+paint poly
+box 59.05um 54.44um 67.55um 58.94um
+paint nfetlvt
+box 59.05um 54.29um 67.55um 54.44um
+paint poly
+box 59.05um 58.94um 67.55um 59.24um
+paint poly
+box 67.85um 54.44um 76.35um 58.94um
+paint nfetlvt
+box 67.85um 54.29um 76.35um 54.44um
+paint poly
+box 67.85um 58.94um 76.35um 59.24um
+paint poly
+box 76.65um 54.44um 85.15um 58.94um
+paint nfetlvt
+box 76.65um 54.29um 85.15um 54.44um
+paint poly
+box 76.65um 58.94um 85.15um 59.24um
+paint poly
+box 85.45um 54.44um 93.95um 58.94um
+paint nfetlvt
+box 85.45um 54.29um 93.95um 54.44um
+paint poly
+box 85.45um 58.94um 93.95um 59.24um
+paint poly
+box 94.25um 54.44um 102.75um 58.94um
+paint nfetlvt
+box 94.25um 54.29um 102.75um 54.44um
+paint poly
+box 94.25um 58.94um 102.75um 59.24um
+paint poly
+box 103.05um 54.44um 111.55um 58.94um
+paint nfetlvt
+box 103.05um 54.29um 111.55um 54.44um
+paint poly
+box 103.05um 58.94um 111.55um 59.24um
+paint poly
+box 111.85um 54.44um 120.35um 58.94um
+paint nfetlvt
+box 111.85um 54.29um 120.35um 54.44um
+paint poly
+box 111.85um 58.94um 120.35um 59.24um
+paint poly
+box 120.65um 54.44um 129.15um 58.94um
+paint nfetlvt
+box 120.65um 54.29um 129.15um 54.44um
+paint poly
+box 120.65um 58.94um 129.15um 59.24um
+paint poly
+box 41.45um 59.24um 129.15um 59.74um
+paint poly
+box 45.615um 59.405um 45.785um 59.575um
+paint pc
+box 45.535um 59.405um 45.865um 59.575um
+paint li
+box 130.4um 54.44um 139.8um 58.94um
+paint ndiff
+box 130.54um 54.5um 130.71um 58.88um
+paint ndc
+box 130.54um 54.42um 130.71um 58.96um
+paint li
+box 130.54um 53.94um 130.71um 54.5um
+paint li
+box 139.49um 54.5um 139.66um 58.88um
+paint ndc
+box 139.49um 54.42um 139.66um 58.96um
+paint li
+box 130.85um 54.44um 139.35um 58.94um
+paint nfetlvt
+box 130.85um 54.29um 139.35um 54.44um
+paint poly
+box 130.85um 58.94um 139.35um 59.24um
+paint poly
+box 130.85um 59.24um 139.35um 59.74um
+paint poly
+box 135.015um 59.405um 135.185um 59.575um
+paint pc
+box 134.935um 59.405um 135.265um 59.575um
+paint li
+box 140.6um 54.44um 150um 58.94um
+paint ndiff
+box 140.74um 54.5um 140.91um 58.88um
+paint ndc
+box 140.74um 54.42um 140.91um 58.96um
+paint li
+box 149.69um 54.5um 149.86um 58.88um
+paint ndc
+box 149.69um 54.42um 149.86um 58.96um
+paint li
+box 141.05um 54.44um 149.55um 58.94um
+paint nfetlvt
+box 141.05um 54.29um 149.55um 54.44um
+paint poly
+box 141.05um 58.94um 149.55um 59.24um
+paint poly
+box 141.05um 59.24um 149.55um 59.74um
+paint poly
+box 145.215um 59.405um 145.385um 59.575um
+paint pc
+box 145.135um 59.405um 145.465um 59.575um
+paint li
+box 150.8um 54.44um 160.2um 58.94um
+paint ndiff
+box 150.94um 54.5um 151.11um 58.88um
+paint ndc
+box 150.94um 54.42um 151.11um 58.96um
+paint li
+box 150.94um 53.94um 151.11um 54.5um
+paint li
+box 159.89um 54.5um 160.06um 58.88um
+paint ndc
+box 159.89um 54.42um 160.06um 58.96um
+paint li
+box 159.89um 53.94um 160.06um 54.5um
+paint li
+box 151.25um 54.44um 159.75um 58.94um
+paint nfetlvt
+box 151.25um 54.29um 159.75um 54.44um
+paint poly
+box 151.25um 58.94um 159.75um 59.24um
+paint poly
+box 151.25um 59.24um 159.75um 59.74um
+paint poly
+box 155.415um 59.405um 155.585um 59.575um
+paint pc
+box 155.335um 59.405um 155.665um 59.575um
+paint li
+box 155.415um 59.49um 155.585um 60.09um
+paint li
+box 161um 54.44um 170.4um 58.94um
+paint ndiff
+box 161.14um 54.5um 161.31um 58.88um
+paint ndc
+box 161.14um 54.42um 161.31um 58.96um
+paint li
+box 161.14um 53.94um 161.31um 54.5um
+paint li
+box 170.09um 54.5um 170.26um 58.88um
+paint ndc
+box 170.09um 54.42um 170.26um 58.96um
+paint li
+box 170.09um 53.94um 170.26um 54.5um
+paint li
+box 161.45um 54.44um 169.95um 58.94um
+paint nfetlvt
+box 161.45um 54.29um 169.95um 54.44um
+paint poly
+box 161.45um 58.94um 169.95um 59.24um
+paint poly
+box 161.45um 59.24um 169.95um 59.74um
+paint poly
+box 165.615um 59.405um 165.785um 59.575um
+paint pc
+box 165.535um 59.405um 165.865um 59.575um
+paint li
+box 165.615um 59.49um 165.785um 60.09um
+paint li
+box 20.74um 56.635um 20.91um 56.805um
+paint mcon
+box 20.665um 56.5um 20.985um 56.94um
+paint m1
+box 20.605um 56.56um 21.045um 56.88um
+paint m2
+box 20.695um 56.59um 20.955um 56.85um
+paint via1
+box 29.69um 54.715um 29.86um 54.885um
+paint mcon
+box 29.615um 54.58um 29.935um 55.02um
+paint m1
+box 29.555um 54.64um 29.995um 54.96um
+paint m2
+box 29.645um 54.67um 29.905um 54.93um
+paint via1
+box 25.215um 59.405um 25.385um 59.575um
+paint mcon
+box 25.14um 56.095um 25.46um 59.635um
+paint m1
+box 25.14um 56.02um 25.46um 56.46um
+paint m1
+box 25.08um 56.08um 25.52um 56.4um
+paint m2
+box 25.17um 56.11um 25.43um 56.37um
+paint via1
+box 30.94um 55.195um 31.11um 55.365um
+paint mcon
+box 30.865um 55.06um 31.185um 55.5um
+paint m1
+box 30.805um 55.12um 31.245um 55.44um
+paint m2
+box 30.895um 55.15um 31.155um 55.41um
+paint via1
+box 35.415um 59.405um 35.585um 59.575um
+paint mcon
+box 35.34um 55.135um 35.66um 59.635um
+paint m1
+box 35.34um 55.06um 35.66um 55.5um
+paint m1
+box 35.28um 55.12um 35.72um 55.44um
+paint m2
+box 35.37um 55.15um 35.63um 55.41um
+paint via1
+box 41.14um 57.115um 41.31um 57.285um
+paint mcon
+box 41.065um 56.98um 41.385um 57.42um
+paint m1
+box 41.005um 57.04um 41.445um 57.36um
+paint m2
+box 41.095um 57.07um 41.355um 57.33um
+paint via1
+box 129.29um 57.595um 129.46um 57.765um
+paint mcon
+box 129.215um 57.46um 129.535um 57.9um
+paint m1
+box 129.155um 57.52um 129.595um 57.84um
+paint m2
+box 129.245um 57.55um 129.505um 57.81um
+paint via1
+box 45.615um 59.405um 45.785um 59.575um
+paint mcon
+box 45.54um 55.615um 45.86um 59.635um
+paint m1
+box 45.54um 55.54um 45.86um 55.98um
+paint m1
+box 45.48um 55.6um 45.92um 55.92um
+paint m2
+box 45.57um 55.63um 45.83um 55.89um
+paint via1
+box 139.49um 55.195um 139.66um 55.365um
+paint mcon
+box 139.415um 55.06um 139.735um 55.5um
+paint m1
+box 139.355um 55.12um 139.795um 55.44um
+paint m2
+box 139.445um 55.15um 139.705um 55.41um
+paint via1
+box 135.015um 59.405um 135.185um 59.575um
+paint mcon
+box 134.94um 55.135um 135.26um 59.635um
+paint m1
+box 134.94um 55.06um 135.26um 55.5um
+paint m1
+box 134.88um 55.12um 135.32um 55.44um
+paint m2
+box 134.97um 55.15um 135.23um 55.41um
+paint via1
+box 140.74um 54.715um 140.91um 54.885um
+paint mcon
+box 140.665um 54.58um 140.985um 55.02um
+paint m1
+box 140.605um 54.64um 141.045um 54.96um
+paint m2
+box 140.695um 54.67um 140.955um 54.93um
+paint via1
+box 149.69um 56.635um 149.86um 56.805um
+paint mcon
+box 149.615um 56.5um 149.935um 56.94um
+paint m1
+box 149.555um 56.56um 149.995um 56.88um
+paint m2
+box 149.645um 56.59um 149.905um 56.85um
+paint via1
+box 145.215um 59.405um 145.385um 59.575um
+paint mcon
+box 145.14um 56.095um 145.46um 59.635um
+paint m1
+box 145.14um 56.02um 145.46um 56.46um
+paint m1
+box 145.08um 56.08um 145.52um 56.4um
+paint m2
+box 145.17um 56.11um 145.43um 56.37um
+paint via1
+box -1.4um 60.09um 172um 60.59um
+paint psd
+box -1.4um 60.09um 172um 60.59um
+paint li
+box -1.1um 60.255um 171.7um 60.425um
+paint psc
+box 5.85um 61.09um 15.25um 65.59um
+paint ndiff
+box 5.99um 61.15um 6.16um 65.53um
+paint ndc
+box 5.99um 61.07um 6.16um 65.61um
+paint li
+box 5.99um 60.59um 6.16um 61.15um
+paint li
+box 14.94um 61.15um 15.11um 65.53um
+paint ndc
+box 14.94um 61.07um 15.11um 65.61um
+paint li
+box 14.94um 60.59um 15.11um 61.15um
+paint li
+box 6.3um 61.09um 14.8um 65.59um
+paint nfetlvt
+box 6.3um 60.94um 14.8um 61.09um
+paint poly
+box 6.3um 65.59um 14.8um 65.89um
+paint poly
+box 6.3um 65.89um 14.8um 66.39um
+paint poly
+box 10.465um 66.055um 10.635um 66.225um
+paint pc
+box 10.385um 66.055um 10.715um 66.225um
+paint li
+box 10.465um 66.14um 10.635um 66.74um
+paint li
+box 16.05um 61.09um 25.45um 65.59um
+paint ndiff
+box 16.19um 61.15um 16.36um 65.53um
+paint ndc
+box 16.19um 61.07um 16.36um 65.61um
+paint li
+box 16.19um 60.59um 16.36um 61.15um
+paint li
+box 25.14um 61.15um 25.31um 65.53um
+paint ndc
+box 25.14um 61.07um 25.31um 65.61um
+paint li
+box 25.14um 60.59um 25.31um 61.15um
+paint li
+box 16.5um 61.09um 25um 65.59um
+paint nfetlvt
+box 16.5um 60.94um 25um 61.09um
+paint poly
+box 16.5um 65.59um 25um 65.89um
+paint poly
+box 16.5um 65.89um 25um 66.39um
+paint poly
+box 20.665um 66.055um 20.835um 66.225um
+paint pc
+box 20.585um 66.055um 20.915um 66.225um
+paint li
+box 20.665um 66.14um 20.835um 66.74um
+paint li
+box 26.25um 61.09um 44.6um 65.59um
+paint ndiff
+box 26.39um 61.15um 26.56um 65.53um
+paint ndc
+box 26.39um 61.07um 26.56um 65.61um
+paint li
+box 35.34um 61.15um 35.51um 65.53um
+paint ndc
+box 35.34um 61.07um 35.51um 65.61um
+paint li
+box 44.29um 61.15um 44.46um 65.53um
+paint ndc
+box 44.29um 61.07um 44.46um 65.61um
+paint li
+box 26.7um 61.09um 35.2um 65.59um
+paint nfetlvt
+box 26.7um 60.94um 35.2um 61.09um
+paint poly
+box 26.7um 65.59um 35.2um 65.89um
+paint poly
+box 35.65um 61.09um 44.15um 65.59um
+paint nfetlvt
+box 35.65um 60.94um 44.15um 61.09um
+paint poly
+box 35.65um 65.59um 44.15um 65.89um
+paint poly
+box 26.7um 65.89um 44.15um 66.39um
+paint poly
+box 30.865um 66.055um 31.035um 66.225um
+paint pc
+box 30.785um 66.055um 31.115um 66.225um
+paint li
+box 45.4um 61.09um 125.2um 65.59um
+paint ndiff
+box 45.54um 61.15um 45.71um 65.53um
+paint ndc
+box 45.54um 61.07um 45.71um 65.61um
+paint li
+box 45.54um 60.59um 45.71um 61.15um
+paint li
+box 54.35um 61.09um 54.65um 65.59um
+label M4C_N8 c ndiff
+box 63.15um 61.09um 63.45um 65.59um
+label M4C_N7 c ndiff
+box 71.95um 61.09um 72.25um 65.59um
+label M4C_N6 c ndiff
+box 80.75um 61.09um 81.05um 65.59um
+label M4C_N5 c ndiff
+box 89.55um 61.09um 89.85um 65.59um
+label M4C_N4 c ndiff
+box 98.35um 61.09um 98.65um 65.59um
+label M4C_N3 c ndiff
+box 107.15um 61.09um 107.45um 65.59um
+label M4C_N2 c ndiff
+box 115.95um 61.09um 116.25um 65.59um
+label M4C_N1 c ndiff
+box 124.89um 61.15um 125.06um 65.53um
+paint ndc
+box 124.89um 61.07um 125.06um 65.61um
+paint li
+box 45.85um 61.09um 54.35um 65.59um
+paint nfetlvt
+box 45.85um 60.94um 54.35um 61.09um
+paint poly
+box 45.85um 65.59um 54.35um 65.89um
+paint poly
+box 54.65um 61.09um 63.15um 65.59um
+paint nfetlvt
+box 54.65um 60.94um 63.15um 61.09um
+paint poly
+box 54.65um 65.59um 63.15um 65.89um
+paint poly
+box 63.45um 61.09um 71.95um 65.59um
+paint nfetlvt
+box 63.45um 60.94um 71.95um 61.09um
+paint poly
+box 63.45um 65.59um 71.95um 65.89um
+paint poly
+box 72.25um 61.09um 80.75um 65.59um
+paint nfetlvt
+box 72.25um 60.94um 80.75um 61.09um
+paint poly
+box 72.25um 65.59um 80.75um 65.89um
+paint poly
+box 81.05um 61.09um 89.55um 65.59um
+paint nfetlvt
+box 81.05um 60.94um 89.55um 61.09um
+paint poly
+box 81.05um 65.59um 89.55um 65.89um
+paint poly
+box 89.85um 61.09um 98.35um 65.59um
+paint nfetlvt
+box 89.85um 60.94um 98.35um 61.09um
+paint poly
+box 89.85um 65.59um 98.35um 65.89um
+paint poly
+box 98.65um 61.09um 107.15um 65.59um
+paint nfetlvt
+box 98.65um 60.94um 107.15um 61.09um
+paint poly
+box 98.65um 65.59um 107.15um 65.89um
+paint poly
+box 107.45um 61.09um 115.95um 65.59um
+paint nfetlvt
+box 107.45um 60.94um 115.95um 61.09um
+paint poly
+box 107.45um 65.59um 115.95um 65.89um
+paint poly
+box 116.25um 61.09um 124.75um 65.59um
+paint nfetlvt
+box 116.25um 60.94um 124.75um 61.09um
+paint poly
+box 116.25um 65.59um 124.75um 65.89um
+paint poly
+box 45.85um 65.89um 124.75um 66.39um
+paint poly
+box 50.015um 66.055um 50.185um 66.225um
+paint pc
+box 49.935um 66.055um 50.265um 66.225um
+paint li
+box 126um 61.09um 144.35um 65.59um
+paint ndiff
+box 126.14um 61.15um 126.31um 65.53um
+paint ndc
+box 126.14um 61.07um 126.31um 65.61um
+paint li
+box 135.09um 61.15um 135.26um 65.53um
+paint ndc
+box 135.09um 61.07um 135.26um 65.61um
+paint li
+box 144.04um 61.15um 144.21um 65.53um
+paint ndc
+box 144.04um 61.07um 144.21um 65.61um
+paint li
+box 126.45um 61.09um 134.95um 65.59um
+paint nfetlvt
+box 126.45um 60.94um 134.95um 61.09um
+paint poly
+box 126.45um 65.59um 134.95um 65.89um
+paint poly
+box 135.4um 61.09um 143.9um 65.59um
+paint nfetlvt
+box 135.4um 60.94um 143.9um 61.09um
+paint poly
+box 135.4um 65.59um 143.9um 65.89um
+paint poly
+box 126.45um 65.89um 143.9um 66.39um
+paint poly
+box 130.615um 66.055um 130.785um 66.225um
+paint pc
+box 130.535um 66.055um 130.865um 66.225um
+paint li
+box 145.15um 61.09um 154.55um 65.59um
+paint ndiff
+box 145.29um 61.15um 145.46um 65.53um
+paint ndc
+box 145.29um 61.07um 145.46um 65.61um
+paint li
+box 145.29um 60.59um 145.46um 61.15um
+paint li
+box 154.24um 61.15um 154.41um 65.53um
+paint ndc
+box 154.24um 61.07um 154.41um 65.61um
+paint li
+box 154.24um 60.59um 154.41um 61.15um
+paint li
+box 145.6um 61.09um 154.1um 65.59um
+paint nfetlvt
+box 145.6um 60.94um 154.1um 61.09um
+paint poly
+box 145.6um 65.59um 154.1um 65.89um
+paint poly
+box 145.6um 65.89um 154.1um 66.39um
+paint poly
+box 149.765um 66.055um 149.935um 66.225um
+paint pc
+box 149.685um 66.055um 150.015um 66.225um
+paint li
+box 149.765um 66.14um 149.935um 66.74um
+paint li
+box 155.35um 61.09um 164.75um 65.59um
+paint ndiff
+box 155.49um 61.15um 155.66um 65.53um
+paint ndc
+box 155.49um 61.07um 155.66um 65.61um
+paint li
+box 155.49um 60.59um 155.66um 61.15um
+paint li
+box 164.44um 61.15um 164.61um 65.53um
+paint ndc
+box 164.44um 61.07um 164.61um 65.61um
+paint li
+box 164.44um 60.59um 164.61um 61.15um
+paint li
+box 155.8um 61.09um 164.3um 65.59um
+paint nfetlvt
+box 155.8um 60.94um 164.3um 61.09um
+paint poly
+box 155.8um 65.59um 164.3um 65.89um
+paint poly
+box 155.8um 65.89um 164.3um 66.39um
+paint poly
+box 159.965um 66.055um 160.135um 66.225um
+paint pc
+box 159.885um 66.055um 160.215um 66.225um
+paint li
+box 159.965um 66.14um 160.135um 66.74um
+paint li
+box 26.39um 63.285um 26.56um 63.455um
+paint mcon
+box 26.315um 63.15um 26.635um 63.59um
+paint m1
+box 26.255um 63.21um 26.695um 63.53um
+paint m2
+box 26.345um 63.24um 26.605um 63.5um
+paint via1
+box 35.34um 61.365um 35.51um 61.535um
+paint mcon
+box 35.265um 61.23um 35.585um 61.67um
+paint m1
+box 35.205um 61.29um 35.645um 61.61um
+paint m2
+box 35.295um 61.32um 35.555um 61.58um
+paint via1
+box 44.29um 63.285um 44.46um 63.455um
+paint mcon
+box 44.215um 63.15um 44.535um 63.59um
+paint m1
+box 44.155um 63.21um 44.595um 63.53um
+paint m2
+box 44.245um 63.24um 44.505um 63.5um
+paint via1
+box 30.865um 66.055um 31.035um 66.225um
+paint mcon
+box 30.79um 61.785um 31.11um 66.285um
+paint m1
+box 30.79um 61.71um 31.11um 62.15um
+paint m1
+box 30.73um 61.77um 31.17um 62.09um
+paint m2
+box 30.82um 61.8um 31.08um 62.06um
+paint via1
+box 124.89um 62.805um 125.06um 62.975um
+paint mcon
+box 124.815um 62.67um 125.135um 63.11um
+paint m1
+box 124.755um 62.73um 125.195um 63.05um
+paint m2
+box 124.845um 62.76um 125.105um 63.02um
+paint via1
+box 50.015um 66.055um 50.185um 66.225um
+paint mcon
+box 49.94um 62.265um 50.26um 66.285um
+paint m1
+box 49.94um 62.19um 50.26um 62.63um
+paint m1
+box 49.88um 62.25um 50.32um 62.57um
+paint m2
+box 49.97um 62.28um 50.23um 62.54um
+paint via1
+box 126.14um 63.285um 126.31um 63.455um
+paint mcon
+box 126.065um 63.15um 126.385um 63.59um
+paint m1
+box 126.005um 63.21um 126.445um 63.53um
+paint m2
+box 126.095um 63.24um 126.355um 63.5um
+paint via1
+box 135.09um 61.365um 135.26um 61.535um
+paint mcon
+box 135.015um 61.23um 135.335um 61.67um
+paint m1
+box 134.955um 61.29um 135.395um 61.61um
+paint m2
+box 135.045um 61.32um 135.305um 61.58um
+paint via1
+box 144.04um 63.285um 144.21um 63.455um
+paint mcon
+box 143.965um 63.15um 144.285um 63.59um
+paint m1
+box 143.905um 63.21um 144.345um 63.53um
+paint m2
+box 143.995um 63.24um 144.255um 63.5um
+paint via1
+box 130.615um 66.055um 130.785um 66.225um
+paint mcon
+box 130.54um 61.785um 130.86um 66.285um
+paint m1
+box 130.54um 61.71um 130.86um 62.15um
+paint m1
+box 130.48um 61.77um 130.92um 62.09um
+paint m2
+box 130.57um 61.8um 130.83um 62.06um
+paint via1
+box -1.4um 66.74um 172um 67.24um
+paint psd
+box -1.4um 66.74um 172um 67.24um
+paint li
+box -1.1um 66.905um 171.7um 67.075um
+paint psc
+box 1.45um 67.74um 10.85um 72.24um
+paint ndiff
+box 1.59um 67.8um 1.76um 72.18um
+paint ndc
+box 1.59um 67.72um 1.76um 72.26um
+paint li
+box 1.59um 67.24um 1.76um 67.8um
+paint li
+box 10.54um 67.8um 10.71um 72.18um
+paint ndc
+box 10.54um 67.72um 10.71um 72.26um
+paint li
+box 10.54um 67.24um 10.71um 67.8um
+paint li
+box 1.9um 67.74um 10.4um 72.24um
+paint nfetlvt
+box 1.9um 67.59um 10.4um 67.74um
+paint poly
+box 1.9um 72.24um 10.4um 72.54um
+paint poly
+box 1.9um 72.54um 10.4um 73.04um
+paint poly
+box 6.065um 72.705um 6.235um 72.875um
+paint pc
+box 5.985um 72.705um 6.315um 72.875um
+paint li
+box 6.065um 72.79um 6.235um 73.39um
+paint li
+box 11.65um 67.74um 21.05um 72.24um
+paint ndiff
+box 11.79um 67.8um 11.96um 72.18um
+paint ndc
+box 11.79um 67.72um 11.96um 72.26um
+paint li
+box 20.74um 67.8um 20.91um 72.18um
+paint ndc
+box 20.74um 67.72um 20.91um 72.26um
+paint li
+box 20.74um 67.24um 20.91um 67.8um
+paint li
+box 12.1um 67.74um 20.6um 72.24um
+paint nfetlvt
+box 12.1um 67.59um 20.6um 67.74um
+paint poly
+box 12.1um 72.24um 20.6um 72.54um
+paint poly
+box 12.1um 72.54um 20.6um 73.04um
+paint poly
+box 16.265um 72.705um 16.435um 72.875um
+paint pc
+box 16.185um 72.705um 16.515um 72.875um
+paint li
+box 21.85um 67.74um 40.2um 72.24um
+paint ndiff
+box 21.99um 67.8um 22.16um 72.18um
+paint ndc
+box 21.99um 67.72um 22.16um 72.26um
+paint li
+box 30.94um 67.8um 31.11um 72.18um
+paint ndc
+box 30.94um 67.72um 31.11um 72.26um
+paint li
+box 39.89um 67.8um 40.06um 72.18um
+paint ndc
+box 39.89um 67.72um 40.06um 72.26um
+paint li
+box 22.3um 67.74um 30.8um 72.24um
+paint nfetlvt
+box 22.3um 67.59um 30.8um 67.74um
+paint poly
+box 22.3um 72.24um 30.8um 72.54um
+paint poly
+box 31.25um 67.74um 39.75um 72.24um
+paint nfetlvt
+box 31.25um 67.59um 39.75um 67.74um
+paint poly
+box 31.25um 72.24um 39.75um 72.54um
+paint poly
+box 22.3um 72.54um 39.75um 73.04um
+paint poly
+box 26.465um 72.705um 26.635um 72.875um
+paint pc
+box 26.385um 72.705um 26.715um 72.875um
+paint li
+box 41um 67.74um 129.6um 72.24um
+paint ndiff
+box 41.14um 67.8um 41.31um 72.18um
+paint ndc
+box 41.14um 67.72um 41.31um 72.26um
+paint li
+box 49.95um 67.74um 50.25um 72.24um
+label M3B_N1 c ndiff
+box 58.75um 67.74um 59.05um 72.24um
+label M3B_N2 c ndiff
+box 67.55um 67.74um 67.85um 72.24um
+label M3B_N3 c ndiff
+box 76.35um 67.74um 76.65um 72.24um
+label M3B_N4 c ndiff
+box 85.15um 67.74um 85.45um 72.24um
+label M3B_N5 c ndiff
+box 93.95um 67.74um 94.25um 72.24um
+label M3B_N6 c ndiff
+box 102.75um 67.74um 103.05um 72.24um
+label M3B_N7 c ndiff
+box 111.55um 67.74um 111.85um 72.24um
+label M3B_N8 c ndiff
+box 120.35um 67.74um 120.65um 72.24um
+label M3B_N9 c ndiff
+box 129.29um 67.8um 129.46um 72.18um
+paint ndc
+box 129.29um 67.72um 129.46um 72.26um
+paint li
+box 41.45um 67.74um 49.95um 72.24um
+paint nfetlvt
+box 41.45um 67.59um 49.95um 67.74um
+paint poly
+box 41.45um 72.24um 49.95um 72.54um
+paint poly
+box 50.25um 67.74um 58.75um 72.24um
+paint nfetlvt
+box 50.25um 67.59um 58.75um 67.74um
+paint poly
+box 50.25um 72.24um 58.75um 72.54um
+paint poly
+box 59.05um 67.74um 67.55um 72.24um
+paint nfetlvt
+box 59.05um 67.59um 67.55um 67.74um
+paint poly
+box 59.05um 72.24um 67.55um 72.54um
+paint poly
+box 67.85um 67.74um 76.35um 72.24um
+paint nfetlvt
+box 67.85um 67.59um 76.35um 67.74um
+paint poly
+box 67.85um 72.24um 76.35um 72.54um
+paint poly
+box 76.65um 67.74um 85.15um 72.24um
+paint nfetlvt
+box 76.65um 67.59um 85.15um 67.74um
+paint poly
+box 76.65um 72.24um 85.15um 72.54um
+paint poly
+box 85.45um 67.74um 93.95um 72.24um
+paint nfetlvt
+box 85.45um 67.59um 93.95um 67.74um
+paint poly
+box 85.45um 72.24um 93.95um 72.54um
+paint poly
+box 94.25um 67.74um 102.75um 72.24um
+paint nfetlvt
+box 94.25um 67.59um 102.75um 67.74um
+paint poly
+box 94.25um 72.24um 102.75um 72.54um
+paint poly
+box 103.05um 67.74um 111.55um 72.24um
+paint nfetlvt
+box 103.05um 67.59um 111.55um 67.74um
+paint poly
+box 103.05um 72.24um 111.55um 72.54um
+paint poly
+box 111.85um 67.74um 120.35um 72.24um
+paint nfetlvt
+box 111.85um 67.59um 120.35um 67.74um
+paint poly
+box 111.85um 72.24um 120.35um 72.54um
+paint poly
+box 120.65um 67.74um 129.15um 72.24um
+paint nfetlvt
+box 120.65um 67.59um 129.15um 67.74um
+paint poly
+box 120.65um 72.24um 129.15um 72.54um
+paint poly
+box 41.45um 72.54um 129.15um 73.04um
+paint poly
+box 45.615um 72.705um 45.785um 72.875um
+paint pc
+box 45.535um 72.705um 45.865um 72.875um
+paint li
+box 130.4um 67.74um 148.75um 72.24um
+paint ndiff
+box 130.54um 67.8um 130.71um 72.18um
+paint ndc
+box 130.54um 67.72um 130.71um 72.26um
+paint li
+box 139.49um 67.8um 139.66um 72.18um
+paint ndc
+box 139.49um 67.72um 139.66um 72.26um
+paint li
+box 148.44um 67.8um 148.61um 72.18um
+paint ndc
+box 148.44um 67.72um 148.61um 72.26um
+paint li
+box 130.85um 67.74um 139.35um 72.24um
+paint nfetlvt
+box 130.85um 67.59um 139.35um 67.74um
+paint poly
+box 130.85um 72.24um 139.35um 72.54um
+paint poly
+box 139.8um 67.74um 148.3um 72.24um
+paint nfetlvt
+box 139.8um 67.59um 148.3um 67.74um
+paint poly
+box 139.8um 72.24um 148.3um 72.54um
+paint poly
+box 130.85um 72.54um 148.3um 73.04um
+paint poly
+box 135.015um 72.705um 135.185um 72.875um
+paint pc
+box 134.935um 72.705um 135.265um 72.875um
+paint li
+box 149.55um 67.74um 158.95um 72.24um
+paint ndiff
+box 149.69um 67.8um 149.86um 72.18um
+paint ndc
+box 149.69um 67.72um 149.86um 72.26um
+paint li
+box 149.69um 67.24um 149.86um 67.8um
+paint li
+box 158.64um 67.8um 158.81um 72.18um
+paint ndc
+box 158.64um 67.72um 158.81um 72.26um
+paint li
+box 158.64um 67.24um 158.81um 67.8um
+paint li
+box 150um 67.74um 158.5um 72.24um
+paint nfetlvt
+box 150um 67.59um 158.5um 67.74um
+paint poly
+box 150um 72.24um 158.5um 72.54um
+paint poly
+box 150um 72.54um 158.5um 73.04um
+paint poly
+box 154.165um 72.705um 154.335um 72.875um
+paint pc
+box 154.085um 72.705um 154.415um 72.875um
+paint li
+box 154.165um 72.79um 154.335um 73.39um
+paint li
+box 159.75um 67.74um 169.15um 72.24um
+paint ndiff
+box 159.89um 67.8um 160.06um 72.18um
+paint ndc
+box 159.89um 67.72um 160.06um 72.26um
+paint li
+box 159.89um 67.24um 160.06um 67.8um
+paint li
+box 168.84um 67.8um 169.01um 72.18um
+paint ndc
+box 168.84um 67.72um 169.01um 72.26um
+paint li
+box 168.84um 67.24um 169.01um 67.8um
+paint li
+box 160.2um 67.74um 168.7um 72.24um
+paint nfetlvt
+box 160.2um 67.59um 168.7um 67.74um
+paint poly
+box 160.2um 72.24um 168.7um 72.54um
+paint poly
+box 160.2um 72.54um 168.7um 73.04um
+paint poly
+box 164.365um 72.705um 164.535um 72.875um
+paint pc
+box 164.285um 72.705um 164.615um 72.875um
+paint li
+box 164.365um 72.79um 164.535um 73.39um
+paint li
+box 11.79um 69.935um 11.96um 70.105um
+paint mcon
+box 11.715um 69.8um 12.035um 70.24um
+paint m1
+box 11.655um 69.86um 12.095um 70.18um
+paint m2
+box 11.745um 69.89um 12.005um 70.15um
+paint via1
+box 16.265um 72.705um 16.435um 72.875um
+paint mcon
+box 16.19um 70.355um 16.51um 72.935um
+paint m1
+box 16.19um 70.28um 16.51um 70.72um
+paint m1
+box 16.13um 70.34um 16.57um 70.66um
+paint m2
+box 16.22um 70.37um 16.48um 70.63um
+paint via1
+box 21.99um 70.895um 22.16um 71.065um
+paint mcon
+box 21.915um 70.76um 22.235um 71.2um
+paint m1
+box 21.855um 70.82um 22.295um 71.14um
+paint m2
+box 21.945um 70.85um 22.205um 71.11um
+paint via1
+box 30.94um 68.015um 31.11um 68.185um
+paint mcon
+box 30.865um 67.88um 31.185um 68.32um
+paint m1
+box 30.805um 67.94um 31.245um 68.26um
+paint m2
+box 30.895um 67.97um 31.155um 68.23um
+paint via1
+box 39.89um 70.895um 40.06um 71.065um
+paint mcon
+box 39.815um 70.76um 40.135um 71.2um
+paint m1
+box 39.755um 70.82um 40.195um 71.14um
+paint m2
+box 39.845um 70.85um 40.105um 71.11um
+paint via1
+box 26.465um 72.705um 26.635um 72.875um
+paint mcon
+box 26.39um 68.435um 26.71um 72.935um
+paint m1
+box 26.39um 68.36um 26.71um 68.8um
+paint m1
+box 26.33um 68.42um 26.77um 68.74um
+paint m2
+box 26.42um 68.45um 26.68um 68.71um
+paint via1
+box 41.14um 69.455um 41.31um 69.625um
+paint mcon
+box 41.065um 69.32um 41.385um 69.76um
+paint m1
+box 41.005um 69.38um 41.445um 69.7um
+paint m2
+box 41.095um 69.41um 41.355um 69.67um
+paint via1
+box 129.29um 70.895um 129.46um 71.065um
+paint mcon
+box 129.215um 70.76um 129.535um 71.2um
+paint m1
+box 129.155um 70.82um 129.595um 71.14um
+paint m2
+box 129.245um 70.85um 129.505um 71.11um
+paint via1
+box 45.615um 72.705um 45.785um 72.875um
+paint mcon
+box 45.54um 68.915um 45.86um 72.935um
+paint m1
+box 45.54um 68.84um 45.86um 69.28um
+paint m1
+box 45.48um 68.9um 45.92um 69.22um
+paint m2
+box 45.57um 68.93um 45.83um 69.19um
+paint via1
+box 130.54um 70.895um 130.71um 71.065um
+paint mcon
+box 130.465um 70.76um 130.785um 71.2um
+paint m1
+box 130.405um 70.82um 130.845um 71.14um
+paint m2
+box 130.495um 70.85um 130.755um 71.11um
+paint via1
+box 139.49um 68.015um 139.66um 68.185um
+paint mcon
+box 139.415um 67.88um 139.735um 68.32um
+paint m1
+box 139.355um 67.94um 139.795um 68.26um
+paint m2
+box 139.445um 67.97um 139.705um 68.23um
+paint via1
+box 148.44um 70.895um 148.61um 71.065um
+paint mcon
+box 148.365um 70.76um 148.685um 71.2um
+paint m1
+box 148.305um 70.82um 148.745um 71.14um
+paint m2
+box 148.395um 70.85um 148.655um 71.11um
+paint via1
+box 135.015um 72.705um 135.185um 72.875um
+paint mcon
+box 134.94um 68.435um 135.26um 72.935um
+paint m1
+box 134.94um 68.36um 135.26um 68.8um
+paint m1
+box 134.88um 68.42um 135.32um 68.74um
+paint m2
+box 134.97um 68.45um 135.23um 68.71um
+paint via1
+box -1.4um 73.39um 172um 73.89um
+paint psd
+box -1.4um 73.39um 172um 73.89um
+paint li
+box -1.1um 73.555um 171.7um 73.725um
+paint psc
+box 4.4um 74.39um 13.8um 78.89um
+paint ndiff
+box 4.54um 74.45um 4.71um 78.83um
+paint ndc
+box 4.54um 74.37um 4.71um 78.91um
+paint li
+box 4.54um 73.89um 4.71um 74.45um
+paint li
+box 13.49um 74.45um 13.66um 78.83um
+paint ndc
+box 13.49um 74.37um 13.66um 78.91um
+paint li
+box 13.49um 73.89um 13.66um 74.45um
+paint li
+box 4.85um 74.39um 13.35um 78.89um
+paint nfetlvt
+box 4.85um 74.24um 13.35um 74.39um
+paint poly
+box 4.85um 78.89um 13.35um 79.19um
+paint poly
+box 4.85um 79.19um 13.35um 79.69um
+paint poly
+box 9.015um 79.355um 9.185um 79.525um
+paint pc
+box 8.935um 79.355um 9.265um 79.525um
+paint li
+box 9.015um 79.44um 9.185um 80.66um
+paint li
+box 14.6um 74.39um 156um 78.89um
+paint ndiff
+box 14.74um 74.45um 14.91um 78.83um
+paint ndc
+box 14.74um 74.37um 14.91um 78.91um
+paint li
+box 23.55um 74.39um 23.85um 78.89um
 label MV8_N1 c ndiff
-box 146.49um 115.59um 146.66um 119.97um
+box 32.35um 74.39um 32.65um 78.89um
+label MV8_N2 c ndiff
+box 41.15um 74.39um 41.45um 78.89um
+label MV8_N3 c ndiff
+box 49.95um 74.39um 50.25um 78.89um
+label MV8_N4 c ndiff
+box 58.75um 74.39um 59.05um 78.89um
+label MV8_N5 c ndiff
+box 67.55um 74.39um 67.85um 78.89um
+label MV8_N6 c ndiff
+box 76.35um 74.39um 76.65um 78.89um
+label MV8_N7 c ndiff
+box 85.15um 74.39um 85.45um 78.89um
+label MV8_N8 c ndiff
+box 93.95um 74.39um 94.25um 78.89um
+label MV8_N9 c ndiff
+box 102.75um 74.39um 103.05um 78.89um
+label MV8_N10 c ndiff
+box 111.55um 74.39um 111.85um 78.89um
+label MV8_N11 c ndiff
+box 120.35um 74.39um 120.65um 78.89um
+label MV8_N12 c ndiff
+box 129.15um 74.39um 129.45um 78.89um
+label MV8_N13 c ndiff
+box 137.95um 74.39um 138.25um 78.89um
+label MV8_N14 c ndiff
+box 146.75um 74.39um 147.05um 78.89um
+label MV8_N15 c ndiff
+box 155.69um 74.45um 155.86um 78.83um
 paint ndc
-box 146.49um 115.51um 146.66um 120.05um
+box 155.69um 74.37um 155.86um 78.91um
 paint li
-box 23.45um 115.53um 31.95um 120.03um
+box 15.05um 74.39um 23.55um 78.89um
 paint nfetlvt
-box 23.45um 115.38um 31.95um 115.53um
+box 15.05um 74.24um 23.55um 74.39um
 paint poly
-box 23.45um 120.03um 31.95um 120.33um
+box 15.05um 78.89um 23.55um 79.19um
 paint poly
-box 32.25um 115.53um 40.75um 120.03um
+box 23.85um 74.39um 32.35um 78.89um
 paint nfetlvt
-box 32.25um 115.38um 40.75um 115.53um
+box 23.85um 74.24um 32.35um 74.39um
 paint poly
-box 32.25um 120.03um 40.75um 120.33um
+box 23.85um 78.89um 32.35um 79.19um
 paint poly
-box 41.05um 115.53um 49.55um 120.03um
+box 32.65um 74.39um 41.15um 78.89um
 paint nfetlvt
-box 41.05um 115.38um 49.55um 115.53um
+box 32.65um 74.24um 41.15um 74.39um
 paint poly
-box 41.05um 120.03um 49.55um 120.33um
+box 32.65um 78.89um 41.15um 79.19um
 paint poly
-box 49.85um 115.53um 58.35um 120.03um
+box 41.45um 74.39um 49.95um 78.89um
 paint nfetlvt
-box 49.85um 115.38um 58.35um 115.53um
+box 41.45um 74.24um 49.95um 74.39um
 paint poly
-box 49.85um 120.03um 58.35um 120.33um
+box 41.45um 78.89um 49.95um 79.19um
 paint poly
-box 58.65um 115.53um 67.15um 120.03um
+box 50.25um 74.39um 58.75um 78.89um
 paint nfetlvt
-box 58.65um 115.38um 67.15um 115.53um
+box 50.25um 74.24um 58.75um 74.39um
 paint poly
-box 58.65um 120.03um 67.15um 120.33um
+box 50.25um 78.89um 58.75um 79.19um
 paint poly
-box 67.45um 115.53um 75.95um 120.03um
+box 59.05um 74.39um 67.55um 78.89um
 paint nfetlvt
-box 67.45um 115.38um 75.95um 115.53um
+box 59.05um 74.24um 67.55um 74.39um
 paint poly
-box 67.45um 120.03um 75.95um 120.33um
+box 59.05um 78.89um 67.55um 79.19um
 paint poly
-box 76.25um 115.53um 84.75um 120.03um
+box 67.85um 74.39um 76.35um 78.89um
 paint nfetlvt
-box 76.25um 115.38um 84.75um 115.53um
+box 67.85um 74.24um 76.35um 74.39um
 paint poly
-box 76.25um 120.03um 84.75um 120.33um
+box 67.85um 78.89um 76.35um 79.19um
 paint poly
-box 85.05um 115.53um 93.55um 120.03um
+box 76.65um 74.39um 85.15um 78.89um
 paint nfetlvt
-box 85.05um 115.38um 93.55um 115.53um
+box 76.65um 74.24um 85.15um 74.39um
 paint poly
-box 85.05um 120.03um 93.55um 120.33um
+box 76.65um 78.89um 85.15um 79.19um
 paint poly
-box 93.85um 115.53um 102.35um 120.03um
+box 85.45um 74.39um 93.95um 78.89um
 paint nfetlvt
-box 93.85um 115.38um 102.35um 115.53um
+box 85.45um 74.24um 93.95um 74.39um
 paint poly
-box 93.85um 120.03um 102.35um 120.33um
+box 85.45um 78.89um 93.95um 79.19um
 paint poly
-box 102.65um 115.53um 111.15um 120.03um
+box 94.25um 74.39um 102.75um 78.89um
 paint nfetlvt
-box 102.65um 115.38um 111.15um 115.53um
+box 94.25um 74.24um 102.75um 74.39um
 paint poly
-box 102.65um 120.03um 111.15um 120.33um
+box 94.25um 78.89um 102.75um 79.19um
 paint poly
-box 111.45um 115.53um 119.95um 120.03um
+box 103.05um 74.39um 111.55um 78.89um
 paint nfetlvt
-box 111.45um 115.38um 119.95um 115.53um
+box 103.05um 74.24um 111.55um 74.39um
 paint poly
-box 111.45um 120.03um 119.95um 120.33um
+box 103.05um 78.89um 111.55um 79.19um
 paint poly
-box 120.25um 115.53um 128.75um 120.03um
+box 111.85um 74.39um 120.35um 78.89um
 paint nfetlvt
-box 120.25um 115.38um 128.75um 115.53um
+box 111.85um 74.24um 120.35um 74.39um
 paint poly
-box 120.25um 120.03um 128.75um 120.33um
+box 111.85um 78.89um 120.35um 79.19um
 paint poly
-box 129.05um 115.53um 137.55um 120.03um
+box 120.65um 74.39um 129.15um 78.89um
 paint nfetlvt
-box 129.05um 115.38um 137.55um 115.53um
+box 120.65um 74.24um 129.15um 74.39um
 paint poly
-box 129.05um 120.03um 137.55um 120.33um
+box 120.65um 78.89um 129.15um 79.19um
 paint poly
-box 137.85um 115.53um 146.35um 120.03um
+box 129.45um 74.39um 137.95um 78.89um
 paint nfetlvt
-box 137.85um 115.38um 146.35um 115.53um
+box 129.45um 74.24um 137.95um 74.39um
 paint poly
-box 137.85um 120.03um 146.35um 120.33um
+box 129.45um 78.89um 137.95um 79.19um
 paint poly
-box 23.45um 120.33um 146.35um 120.83um
+box 138.25um 74.39um 146.75um 78.89um
+paint nfetlvt
+box 138.25um 74.24um 146.75um 74.39um
 paint poly
-box 27.615um 120.495um 27.785um 120.665um
+box 138.25um 78.89um 146.75um 79.19um
+paint poly
+box 147.05um 74.39um 155.55um 78.89um
+paint nfetlvt
+box 147.05um 74.24um 155.55um 74.39um
+paint poly
+box 147.05um 78.89um 155.55um 79.19um
+paint poly
+box 15.05um 79.19um 155.55um 79.69um
+paint poly
+box 19.215um 79.355um 19.385um 79.525um
 paint pc
-box 27.535um 120.495um 27.865um 120.665um
+box 19.135um 79.355um 19.465um 79.525um
 paint li
-box 147.6um 115.53um 157um 120.03um
+box 156.8um 74.39um 166.2um 78.89um
 paint ndiff
-box 147.74um 115.59um 147.91um 119.97um
+box 156.94um 74.45um 157.11um 78.83um
 paint ndc
-box 147.74um 115.51um 147.91um 120.05um
+box 156.94um 74.37um 157.11um 78.91um
 paint li
-box 147.74um 115.03um 147.91um 115.59um
+box 156.94um 73.89um 157.11um 74.45um
 paint li
-box 156.69um 115.59um 156.86um 119.97um
+box 165.89um 74.45um 166.06um 78.83um
 paint ndc
-box 156.69um 115.51um 156.86um 120.05um
+box 165.89um 74.37um 166.06um 78.91um
 paint li
-box 156.69um 115.03um 156.86um 115.59um
+box 165.89um 73.89um 166.06um 74.45um
 paint li
-box 148.05um 115.53um 156.55um 120.03um
+box 157.25um 74.39um 165.75um 78.89um
 paint nfetlvt
-box 148.05um 115.38um 156.55um 115.53um
+box 157.25um 74.24um 165.75um 74.39um
 paint poly
-box 148.05um 120.03um 156.55um 120.33um
+box 157.25um 78.89um 165.75um 79.19um
 paint poly
-box 148.05um 120.33um 156.55um 120.83um
+box 157.25um 79.19um 165.75um 79.69um
 paint poly
-box 152.215um 120.495um 152.385um 120.665um
+box 161.415um 79.355um 161.585um 79.525um
 paint pc
-box 152.135um 120.495um 152.465um 120.665um
+box 161.335um 79.355um 161.665um 79.525um
 paint li
-box 152.215um 120.58um 152.385um 121.18um
+box 161.415um 79.44um 161.585um 80.66um
 paint li
-box 157.8um 115.53um 167.2um 120.03um
-paint ndiff
-box 157.94um 115.59um 158.11um 119.97um
-paint ndc
-box 157.94um 115.51um 158.11um 120.05um
-paint li
-box 157.94um 115.03um 158.11um 115.59um
-paint li
-box 166.89um 115.59um 167.06um 119.97um
-paint ndc
-box 166.89um 115.51um 167.06um 120.05um
-paint li
-box 166.89um 115.03um 167.06um 115.59um
-paint li
-box 158.25um 115.53um 166.75um 120.03um
-paint nfetlvt
-box 158.25um 115.38um 166.75um 115.53um
-paint poly
-box 158.25um 120.03um 166.75um 120.33um
-paint poly
-box 158.25um 120.33um 166.75um 120.83um
-paint poly
-box 162.415um 120.495um 162.585um 120.665um
-paint pc
-box 162.335um 120.495um 162.665um 120.665um
-paint li
-box 162.415um 120.58um 162.585um 121.18um
-paint li
-box 23.14um 116.285um 23.31um 116.455um
+box 14.74um 74.665um 14.91um 74.835um
 paint mcon
-box 23.065um 116.15um 23.385um 116.59um
+box 14.665um 74.53um 14.985um 74.97um
 paint m1
-box 23.005um 116.21um 23.445um 116.53um
+box 14.605um 74.59um 15.045um 74.91um
 paint m2
-box 23.095um 116.24um 23.355um 116.5um
+box 14.695um 74.62um 14.955um 74.88um
 paint via1
-box 146.49um 115.805um 146.66um 115.975um
+box 155.69um 75.145um 155.86um 75.315um
 paint mcon
-box 146.415um 115.67um 146.735um 116.11um
+box 155.615um 75.01um 155.935um 75.45um
 paint m1
-box 146.355um 115.73um 146.795um 116.05um
+box 155.555um 75.07um 155.995um 75.39um
 paint m2
-box 146.445um 115.76um 146.705um 116.02um
+box 155.645um 75.1um 155.905um 75.36um
 paint via1
-box 27.615um 120.495um 27.785um 120.665um
+box 19.215um 79.355um 19.385um 79.525um
 paint mcon
-box 27.54um 116.705um 27.86um 120.725um
+box 19.14um 75.565um 19.46um 79.585um
 paint m1
-box 27.54um 116.63um 27.86um 117.07um
+box 19.14um 75.49um 19.46um 75.93um
 paint m1
-box 27.48um 116.69um 27.92um 117.01um
+box 19.08um 75.55um 19.52um 75.87um
 paint m2
-box 27.57um 116.72um 27.83um 116.98um
+box 19.17um 75.58um 19.43um 75.84um
 paint via1
-box -1.4um 121.18um 171.2um 121.68um
+box -1.4um 80.66um 172um 81.16um
 paint psd
-box -1.4um 121.18um 171.2um 121.68um
+box -1.4um 80.66um 172um 81.16um
 paint li
-box -1.1um 121.345um 170.9um 121.515um
+box -1.1um 80.825um 171.7um 80.995um
 paint psc
-box 0um 122.18um 1.4um 123.18um
+box 6.7um 81.66um 16.1um 86.16um
 paint ndiff
-box 0.14um 122.24um 0.31um 123.12um
+box 6.84um 81.72um 7.01um 86.1um
 paint ndc
-box 0.14um 122.16um 0.31um 123.2um
+box 6.84um 81.64um 7.01um 86.18um
 paint li
-box 0.14um 121.68um 0.31um 122.24um
+box 6.84um 81.16um 7.01um 81.72um
 paint li
-box 1.09um 122.24um 1.26um 123.12um
+box 15.79um 81.72um 15.96um 86.1um
 paint ndc
-box 1.09um 122.16um 1.26um 123.2um
+box 15.79um 81.64um 15.96um 86.18um
 paint li
-box 1.09um 121.68um 1.26um 122.24um
+box 15.79um 81.16um 15.96um 81.72um
 paint li
-box 0.45um 122.18um 0.95um 123.18um
-paint nfet
-box 0.45um 122.03um 0.95um 122.18um
-paint poly
-box 0.45um 123.18um 0.95um 123.48um
-paint poly
-box 0.45um 123.48um 0.95um 123.98um
-paint poly
-box 0.615um 123.645um 0.785um 123.815um
-paint pc
-box 0.535um 123.645um 0.865um 123.815um
-paint li
-box 0.615um 123.73um 0.785um 139.47um
-paint li
-box 2.2um 122.18um 3.6um 123.18um
-paint ndiff
-box 2.34um 122.24um 2.51um 123.12um
-paint ndc
-box 2.34um 122.16um 2.51um 123.2um
-paint li
-box 3.29um 122.24um 3.46um 123.12um
-paint ndc
-box 3.29um 122.16um 3.46um 123.2um
-paint li
-box 3.29um 121.68um 3.46um 122.24um
-paint li
-box 2.65um 122.18um 3.15um 123.18um
-paint nfet
-box 2.65um 122.03um 3.15um 122.18um
-paint poly
-box 2.65um 123.18um 3.15um 123.48um
-paint poly
-box 2.65um 123.48um 3.15um 123.98um
-paint poly
-box 2.815um 123.645um 2.985um 123.815um
-paint pc
-box 2.735um 123.645um 3.065um 123.815um
-paint li
-box 4.4um 122.18um 5.8um 123.18um
-paint ndiff
-box 4.54um 122.24um 4.71um 123.12um
-paint ndc
-box 4.54um 122.16um 4.71um 123.2um
-paint li
-box 5.49um 122.24um 5.66um 123.12um
-paint ndc
-box 5.49um 122.16um 5.66um 123.2um
-paint li
-box 4.85um 122.18um 5.35um 123.18um
-paint nfet
-box 4.85um 122.03um 5.35um 122.18um
-paint poly
-box 4.85um 123.18um 5.35um 123.48um
-paint poly
-box 4.85um 123.48um 5.35um 123.98um
-paint poly
-box 5.015um 123.645um 5.185um 123.815um
-paint pc
-box 4.935um 123.645um 5.265um 123.815um
-paint li
-box 6.6um 122.18um 8um 123.18um
-paint ndiff
-box 6.74um 122.24um 6.91um 123.12um
-paint ndc
-box 6.74um 122.16um 6.91um 123.2um
-paint li
-box 7.69um 122.24um 7.86um 123.12um
-paint ndc
-box 7.69um 122.16um 7.86um 123.2um
-paint li
-box 7.05um 122.18um 7.55um 123.18um
-paint nfet
-box 7.05um 122.03um 7.55um 122.18um
-paint poly
-box 7.05um 123.18um 7.55um 123.48um
-paint poly
-box 7.05um 123.48um 7.55um 123.98um
-paint poly
-box 7.215um 123.645um 7.385um 123.815um
-paint pc
-box 7.135um 123.645um 7.465um 123.815um
-paint li
-box 8.8um 122.18um 10.2um 123.18um
-paint ndiff
-box 8.94um 122.24um 9.11um 123.12um
-paint ndc
-box 8.94um 122.16um 9.11um 123.2um
-paint li
-box 9.89um 122.24um 10.06um 123.12um
-paint ndc
-box 9.89um 122.16um 10.06um 123.2um
-paint li
-box 9.25um 122.18um 9.75um 123.18um
-paint nfet
-box 9.25um 122.03um 9.75um 122.18um
-paint poly
-box 9.25um 123.18um 9.75um 123.48um
-paint poly
-box 9.25um 123.48um 9.75um 123.98um
-paint poly
-box 9.415um 123.645um 9.585um 123.815um
-paint pc
-box 9.335um 123.645um 9.665um 123.815um
-paint li
-box 11um 122.18um 12.4um 123.18um
-paint ndiff
-box 11.14um 122.24um 11.31um 123.12um
-paint ndc
-box 11.14um 122.16um 11.31um 123.2um
-paint li
-box 12.09um 122.24um 12.26um 123.12um
-paint ndc
-box 12.09um 122.16um 12.26um 123.2um
-paint li
-box 11.45um 122.18um 11.95um 123.18um
-paint nfet
-box 11.45um 122.03um 11.95um 122.18um
-paint poly
-box 11.45um 123.18um 11.95um 123.48um
-paint poly
-box 11.45um 123.48um 11.95um 123.98um
-paint poly
-box 11.615um 123.645um 11.785um 123.815um
-paint pc
-box 11.535um 123.645um 11.865um 123.815um
-paint li
-box 13.2um 122.18um 14.6um 123.18um
-paint ndiff
-box 13.34um 122.24um 13.51um 123.12um
-paint ndc
-box 13.34um 122.16um 13.51um 123.2um
-paint li
-box 14.29um 122.24um 14.46um 123.12um
-paint ndc
-box 14.29um 122.16um 14.46um 123.2um
-paint li
-box 13.65um 122.18um 14.15um 123.18um
-paint nfet
-box 13.65um 122.03um 14.15um 122.18um
-paint poly
-box 13.65um 123.18um 14.15um 123.48um
-paint poly
-box 13.65um 123.48um 14.15um 123.98um
-paint poly
-box 13.815um 123.645um 13.985um 123.815um
-paint pc
-box 13.735um 123.645um 14.065um 123.815um
-paint li
-box 15.4um 122.18um 17.3um 123.18um
-paint ndiff
-box 15.54um 122.24um 15.71um 123.12um
-paint ndc
-box 15.54um 122.16um 15.71um 123.2um
-paint li
-box 16.99um 122.24um 17.16um 123.12um
-paint ndc
-box 16.99um 122.16um 17.16um 123.2um
-paint li
-box 16.99um 121.68um 17.16um 122.24um
-paint li
-box 15.85um 122.18um 16.85um 123.18um
-paint nfet
-box 15.85um 122.03um 16.85um 122.18um
-paint poly
-box 15.85um 123.18um 16.85um 123.48um
-paint poly
-box 15.85um 123.48um 16.85um 123.98um
-paint poly
-box 16.265um 123.645um 16.435um 123.815um
-paint pc
-box 16.185um 123.645um 16.515um 123.815um
-paint li
-box 18.1um 122.18um 20um 123.18um
-paint ndiff
-box 18.24um 122.24um 18.41um 123.12um
-paint ndc
-box 18.24um 122.16um 18.41um 123.2um
-paint li
-box 19.69um 122.24um 19.86um 123.12um
-paint ndc
-box 19.69um 122.16um 19.86um 123.2um
-paint li
-box 19.69um 121.68um 19.86um 122.24um
-paint li
-box 18.55um 122.18um 19.55um 123.18um
-paint nfet
-box 18.55um 122.03um 19.55um 122.18um
-paint poly
-box 18.55um 123.18um 19.55um 123.48um
-paint poly
-box 18.55um 123.48um 19.55um 123.98um
-paint poly
-box 18.965um 123.645um 19.135um 123.815um
-paint pc
-box 18.885um 123.645um 19.215um 123.815um
-paint li
-box 20.8um 122.18um 22.7um 123.18um
-paint ndiff
-box 20.94um 122.24um 21.11um 123.12um
-paint ndc
-box 20.94um 122.16um 21.11um 123.2um
-paint li
-box 22.39um 122.24um 22.56um 123.12um
-paint ndc
-box 22.39um 122.16um 22.56um 123.2um
-paint li
-box 22.39um 121.68um 22.56um 122.24um
-paint li
-box 21.25um 122.18um 22.25um 123.18um
-paint nfet
-box 21.25um 122.03um 22.25um 122.18um
-paint poly
-box 21.25um 123.18um 22.25um 123.48um
-paint poly
-box 21.25um 123.48um 22.25um 123.98um
-paint poly
-box 21.665um 123.645um 21.835um 123.815um
-paint pc
-box 21.585um 123.645um 21.915um 123.815um
-paint li
-box 23.5um 122.18um 25.4um 123.18um
-paint ndiff
-box 23.64um 122.24um 23.81um 123.12um
-paint ndc
-box 23.64um 122.16um 23.81um 123.2um
-paint li
-box 25.09um 122.24um 25.26um 123.12um
-paint ndc
-box 25.09um 122.16um 25.26um 123.2um
-paint li
-box 25.09um 121.68um 25.26um 122.24um
-paint li
-box 23.95um 122.18um 24.95um 123.18um
-paint nfet
-box 23.95um 122.03um 24.95um 122.18um
-paint poly
-box 23.95um 123.18um 24.95um 123.48um
-paint poly
-box 23.95um 123.48um 24.95um 123.98um
-paint poly
-box 24.365um 123.645um 24.535um 123.815um
-paint pc
-box 24.285um 123.645um 24.615um 123.815um
-paint li
-box 26.2um 122.18um 28.1um 123.18um
-paint ndiff
-box 26.34um 122.24um 26.51um 123.12um
-paint ndc
-box 26.34um 122.16um 26.51um 123.2um
-paint li
-box 27.79um 122.24um 27.96um 123.12um
-paint ndc
-box 27.79um 122.16um 27.96um 123.2um
-paint li
-box 27.79um 121.68um 27.96um 122.24um
-paint li
-box 26.65um 122.18um 27.65um 123.18um
-paint nfet
-box 26.65um 122.03um 27.65um 122.18um
-paint poly
-box 26.65um 123.18um 27.65um 123.48um
-paint poly
-box 26.65um 123.48um 27.65um 123.98um
-paint poly
-box 27.065um 123.645um 27.235um 123.815um
-paint pc
-box 26.985um 123.645um 27.315um 123.815um
-paint li
-box 28.9um 122.18um 30.8um 123.18um
-paint ndiff
-box 29.04um 122.24um 29.21um 123.12um
-paint ndc
-box 29.04um 122.16um 29.21um 123.2um
-paint li
-box 30.49um 122.24um 30.66um 123.12um
-paint ndc
-box 30.49um 122.16um 30.66um 123.2um
-paint li
-box 30.49um 121.68um 30.66um 122.24um
-paint li
-box 29.35um 122.18um 30.35um 123.18um
-paint nfet
-box 29.35um 122.03um 30.35um 122.18um
-paint poly
-box 29.35um 123.18um 30.35um 123.48um
-paint poly
-box 29.35um 123.48um 30.35um 123.98um
-paint poly
-box 29.765um 123.645um 29.935um 123.815um
-paint pc
-box 29.685um 123.645um 30.015um 123.815um
-paint li
-box 31.6um 122.18um 33.5um 123.18um
-paint ndiff
-box 31.74um 122.24um 31.91um 123.12um
-paint ndc
-box 31.74um 122.16um 31.91um 123.2um
-paint li
-box 33.19um 122.24um 33.36um 123.12um
-paint ndc
-box 33.19um 122.16um 33.36um 123.2um
-paint li
-box 33.19um 121.68um 33.36um 122.24um
-paint li
-box 32.05um 122.18um 33.05um 123.18um
-paint nfet
-box 32.05um 122.03um 33.05um 122.18um
-paint poly
-box 32.05um 123.18um 33.05um 123.48um
-paint poly
-box 32.05um 123.48um 33.05um 123.98um
-paint poly
-box 32.465um 123.645um 32.635um 123.815um
-paint pc
-box 32.385um 123.645um 32.715um 123.815um
-paint li
-box 34.3um 122.18um 39.2um 122.6um
-paint ndiff
-box 34.44um 122.24um 34.61um 122.54um
-paint ndc
-box 34.44um 122.16um 34.61um 122.62um
-paint li
-box 38.89um 122.24um 39.06um 122.54um
-paint ndc
-box 38.89um 122.16um 39.06um 122.62um
-paint li
-box 34.75um 122.18um 38.75um 122.6um
+box 7.15um 81.66um 15.65um 86.16um
 paint nfetlvt
-box 34.75um 122.03um 38.75um 122.18um
+box 7.15um 81.51um 15.65um 81.66um
 paint poly
-box 34.75um 122.6um 38.75um 122.9um
+box 7.15um 86.16um 15.65um 86.46um
 paint poly
-box 34.75um 122.9um 38.75um 123.4um
+box 7.15um 86.46um 15.65um 86.96um
 paint poly
-box 36.665um 123.065um 36.835um 123.235um
+box 11.315um 86.625um 11.485um 86.795um
 paint pc
-box 36.585um 123.065um 36.915um 123.235um
+box 11.235um 86.625um 11.565um 86.795um
 paint li
-box 40um 122.18um 44.9um 122.6um
+box 11.315um 86.71um 11.485um 87.93um
+paint li
+box 16.9um 81.66um 26.3um 86.16um
 paint ndiff
-box 40.14um 122.24um 40.31um 122.54um
+box 17.04um 81.72um 17.21um 86.1um
 paint ndc
-box 40.14um 122.16um 40.31um 122.62um
+box 17.04um 81.64um 17.21um 86.18um
 paint li
-box 44.59um 122.24um 44.76um 122.54um
+box 25.99um 81.72um 26.16um 86.1um
 paint ndc
-box 44.59um 122.16um 44.76um 122.62um
+box 25.99um 81.64um 26.16um 86.18um
 paint li
-box 40.45um 122.18um 44.45um 122.6um
+box 17.35um 81.66um 25.85um 86.16um
 paint nfetlvt
-box 40.45um 122.03um 44.45um 122.18um
+box 17.35um 81.51um 25.85um 81.66um
 paint poly
-box 40.45um 122.6um 44.45um 122.9um
+box 17.35um 86.16um 25.85um 86.46um
 paint poly
-box 40.45um 122.9um 44.45um 123.4um
+box 17.35um 86.46um 25.85um 86.96um
 paint poly
-box 42.365um 123.065um 42.535um 123.235um
+box 21.515um 86.625um 21.685um 86.795um
 paint pc
-box 42.285um 123.065um 42.615um 123.235um
+box 21.435um 86.625um 21.765um 86.795um
 paint li
-box 45.7um 122.18um 50.6um 122.6um
+box 27.1um 81.66um 45.3um 86.16um
 paint ndiff
-box 45.84um 122.24um 46.01um 122.54um
+box 27.24um 81.72um 27.41um 86.1um
 paint ndc
-box 45.84um 122.16um 46.01um 122.62um
+box 27.24um 81.64um 27.41um 86.18um
 paint li
-box 50.29um 122.24um 50.46um 122.54um
+box 36.05um 81.66um 36.35um 86.16um
+label MV14_N1 c ndiff
+box 44.99um 81.72um 45.16um 86.1um
 paint ndc
-box 50.29um 122.16um 50.46um 122.62um
+box 44.99um 81.64um 45.16um 86.18um
 paint li
-box 46.15um 122.18um 50.15um 122.6um
+box 27.55um 81.66um 36.05um 86.16um
 paint nfetlvt
-box 46.15um 122.03um 50.15um 122.18um
+box 27.55um 81.51um 36.05um 81.66um
 paint poly
-box 46.15um 122.6um 50.15um 122.9um
+box 27.55um 86.16um 36.05um 86.46um
 paint poly
-box 46.15um 122.9um 50.15um 123.4um
+box 36.35um 81.66um 44.85um 86.16um
+paint nfetlvt
+box 36.35um 81.51um 44.85um 81.66um
 paint poly
-box 48.065um 123.065um 48.235um 123.235um
+box 36.35um 86.16um 44.85um 86.46um
+paint poly
+box 27.55um 86.46um 44.85um 86.96um
+paint poly
+box 31.715um 86.625um 31.885um 86.795um
 paint pc
-box 47.985um 123.065um 48.315um 123.235um
+box 31.635um 86.625um 31.965um 86.795um
 paint li
-box 51.4um 122.18um 53.3um 122.6um
+box 46.1um 81.66um 81.9um 86.16um
 paint ndiff
-box 51.54um 122.24um 51.71um 122.54um
+box 46.24um 81.72um 46.41um 86.1um
 paint ndc
-box 51.54um 122.16um 51.71um 122.62um
+box 46.24um 81.64um 46.41um 86.18um
 paint li
-box 52.99um 122.24um 53.16um 122.54um
+box 55.05um 81.66um 55.35um 86.16um
+label MV12_N1 c ndiff
+box 63.85um 81.66um 64.15um 86.16um
+label MV12_N2 c ndiff
+box 72.65um 81.66um 72.95um 86.16um
+label MV12_N3 c ndiff
+box 81.59um 81.72um 81.76um 86.1um
 paint ndc
-box 52.99um 122.16um 53.16um 122.62um
+box 81.59um 81.64um 81.76um 86.18um
 paint li
-box 52.99um 121.68um 53.16um 122.24um
-paint li
-box 51.85um 122.18um 52.85um 122.6um
-paint nfet
-box 51.85um 122.03um 52.85um 122.18um
+box 46.55um 81.66um 55.05um 86.16um
+paint nfetlvt
+box 46.55um 81.51um 55.05um 81.66um
 paint poly
-box 51.85um 122.6um 52.85um 122.9um
+box 46.55um 86.16um 55.05um 86.46um
 paint poly
-box 51.85um 122.9um 52.85um 123.4um
+box 55.35um 81.66um 63.85um 86.16um
+paint nfetlvt
+box 55.35um 81.51um 63.85um 81.66um
 paint poly
-box 52.265um 123.065um 52.435um 123.235um
+box 55.35um 86.16um 63.85um 86.46um
+paint poly
+box 64.15um 81.66um 72.65um 86.16um
+paint nfetlvt
+box 64.15um 81.51um 72.65um 81.66um
+paint poly
+box 64.15um 86.16um 72.65um 86.46um
+paint poly
+box 72.95um 81.66um 81.45um 86.16um
+paint nfetlvt
+box 72.95um 81.51um 81.45um 81.66um
+paint poly
+box 72.95um 86.16um 81.45um 86.46um
+paint poly
+box 46.55um 86.46um 81.45um 86.96um
+paint poly
+box 50.715um 86.625um 50.885um 86.795um
 paint pc
-box 52.185um 123.065um 52.515um 123.235um
+box 50.635um 86.625um 50.965um 86.795um
 paint li
-box 54.1um 122.18um 75um 126.18um
+box 82.7um 81.66um 153.7um 86.16um
 paint ndiff
-box 54.24um 122.24um 54.41um 126.12um
+box 82.84um 81.72um 83.01um 86.1um
 paint ndc
-box 54.24um 122.16um 54.41um 126.2um
+box 82.84um 81.64um 83.01um 86.18um
 paint li
-box 54.24um 121.68um 54.41um 122.24um
-paint li
-box 74.69um 122.24um 74.86um 126.12um
+box 91.65um 81.66um 91.95um 86.16um
+label MV10_N1 c ndiff
+box 100.45um 81.66um 100.75um 86.16um
+label MV10_N2 c ndiff
+box 109.25um 81.66um 109.55um 86.16um
+label MV10_N3 c ndiff
+box 118.05um 81.66um 118.35um 86.16um
+label MV10_N4 c ndiff
+box 126.85um 81.66um 127.15um 86.16um
+label MV10_N5 c ndiff
+box 135.65um 81.66um 135.95um 86.16um
+label MV10_N6 c ndiff
+box 144.45um 81.66um 144.75um 86.16um
+label MV10_N7 c ndiff
+box 153.39um 81.72um 153.56um 86.1um
 paint ndc
-box 74.69um 122.16um 74.86um 126.2um
+box 153.39um 81.64um 153.56um 86.18um
 paint li
-box 74.69um 121.68um 74.86um 122.24um
-paint li
-box 54.55um 122.18um 74.55um 126.18um
-paint nfet
-box 54.55um 122.03um 74.55um 122.18um
+box 83.15um 81.66um 91.65um 86.16um
+paint nfetlvt
+box 83.15um 81.51um 91.65um 81.66um
 paint poly
-box 54.55um 126.18um 74.55um 126.48um
+box 83.15um 86.16um 91.65um 86.46um
 paint poly
-box 54.55um 126.48um 74.55um 126.98um
+box 91.95um 81.66um 100.45um 86.16um
+paint nfetlvt
+box 91.95um 81.51um 100.45um 81.66um
 paint poly
-box 64.465um 126.645um 64.635um 126.815um
+box 91.95um 86.16um 100.45um 86.46um
+paint poly
+box 100.75um 81.66um 109.25um 86.16um
+paint nfetlvt
+box 100.75um 81.51um 109.25um 81.66um
+paint poly
+box 100.75um 86.16um 109.25um 86.46um
+paint poly
+box 109.55um 81.66um 118.05um 86.16um
+paint nfetlvt
+box 109.55um 81.51um 118.05um 81.66um
+paint poly
+box 109.55um 86.16um 118.05um 86.46um
+paint poly
+box 118.35um 81.66um 126.85um 86.16um
+paint nfetlvt
+box 118.35um 81.51um 126.85um 81.66um
+paint poly
+box 118.35um 86.16um 126.85um 86.46um
+paint poly
+box 127.15um 81.66um 135.65um 86.16um
+paint nfetlvt
+box 127.15um 81.51um 135.65um 81.66um
+paint poly
+box 127.15um 86.16um 135.65um 86.46um
+paint poly
+box 135.95um 81.66um 144.45um 86.16um
+paint nfetlvt
+box 135.95um 81.51um 144.45um 81.66um
+paint poly
+box 135.95um 86.16um 144.45um 86.46um
+paint poly
+box 144.75um 81.66um 153.25um 86.16um
+paint nfetlvt
+box 144.75um 81.51um 153.25um 81.66um
+paint poly
+box 144.75um 86.16um 153.25um 86.46um
+paint poly
+box 83.15um 86.46um 153.25um 86.96um
+paint poly
+box 87.315um 86.625um 87.485um 86.795um
 paint pc
-box 64.385um 126.645um 64.715um 126.815um
+box 87.235um 86.625um 87.565um 86.795um
 paint li
-box 75.8um 122.18um 96.7um 126.18um
+box 154.5um 81.66um 163.9um 86.16um
 paint ndiff
-box 75.94um 122.24um 76.11um 126.12um
+box 154.64um 81.72um 154.81um 86.1um
 paint ndc
-box 75.94um 122.16um 76.11um 126.2um
+box 154.64um 81.64um 154.81um 86.18um
 paint li
-box 75.94um 121.68um 76.11um 122.24um
+box 154.64um 81.16um 154.81um 81.72um
 paint li
-box 96.39um 122.24um 96.56um 126.12um
+box 163.59um 81.72um 163.76um 86.1um
 paint ndc
-box 96.39um 122.16um 96.56um 126.2um
+box 163.59um 81.64um 163.76um 86.18um
 paint li
-box 96.39um 121.68um 96.56um 122.24um
+box 163.59um 81.16um 163.76um 81.72um
 paint li
-box 76.25um 122.18um 96.25um 126.18um
-paint nfet
-box 76.25um 122.03um 96.25um 122.18um
+box 154.95um 81.66um 163.45um 86.16um
+paint nfetlvt
+box 154.95um 81.51um 163.45um 81.66um
 paint poly
-box 76.25um 126.18um 96.25um 126.48um
+box 154.95um 86.16um 163.45um 86.46um
 paint poly
-box 76.25um 126.48um 96.25um 126.98um
+box 154.95um 86.46um 163.45um 86.96um
 paint poly
-box 86.165um 126.645um 86.335um 126.815um
+box 159.115um 86.625um 159.285um 86.795um
 paint pc
-box 86.085um 126.645um 86.415um 126.815um
+box 159.035um 86.625um 159.365um 86.795um
 paint li
-box 86.165um 126.73um 86.335um 139.47um
+box 159.115um 86.71um 159.285um 87.93um
 paint li
-box 2.34um 122.95um 2.51um 123.12um
+box 17.04um 81.935um 17.21um 82.105um
 paint mcon
-box 2.265um 122.89um 2.585um 133.345um
+box 16.965um 81.8um 17.285um 82.24um
 paint m1
-box 2.265um 132.98um 2.585um 133.42um
-paint m1
-box 2.205um 133.04um 2.645um 133.36um
+box 16.905um 81.86um 17.345um 82.18um
 paint m2
-box 2.295um 133.07um 2.555um 133.33um
+box 16.995um 81.89um 17.255um 82.15um
 paint via1
-box 2.815um 123.645um 2.985um 123.815um
+box 25.99um 83.855um 26.16um 84.025um
 paint mcon
-box 2.74um 123.585um 3.06um 130.465um
+box 25.915um 83.72um 26.235um 84.16um
 paint m1
-box 2.74um 130.1um 3.06um 130.54um
-paint m1
-box 2.68um 130.16um 3.12um 130.48um
+box 25.855um 83.78um 26.295um 84.1um
 paint m2
-box 2.77um 130.19um 3.03um 130.45um
+box 25.945um 83.81um 26.205um 84.07um
 paint via1
-box 4.54um 122.95um 4.71um 123.12um
+box 21.515um 86.625um 21.685um 86.795um
 paint mcon
-box 4.465um 122.89um 4.785um 133.825um
+box 21.44um 86.565um 21.76um 87.565um
 paint m1
-box 4.465um 133.46um 4.785um 133.9um
+box 21.44um 87.2um 21.76um 87.64um
 paint m1
-box 4.405um 133.52um 4.845um 133.84um
+box 21.38um 87.26um 21.82um 87.58um
 paint m2
-box 4.495um 133.55um 4.755um 133.81um
+box 21.47um 87.29um 21.73um 87.55um
 paint via1
-box 5.49um 122.95um 5.66um 123.12um
+box 27.24um 83.375um 27.41um 83.545um
 paint mcon
-box 5.415um 122.89um 5.735um 133.345um
+box 27.165um 83.24um 27.485um 83.68um
 paint m1
-box 5.415um 132.98um 5.735um 133.42um
-paint m1
-box 5.355um 133.04um 5.795um 133.36um
+box 27.105um 83.3um 27.545um 83.62um
 paint m2
-box 5.445um 133.07um 5.705um 133.33um
+box 27.195um 83.33um 27.455um 83.59um
 paint via1
-box 5.015um 123.645um 5.185um 123.815um
+box 44.99um 84.335um 45.16um 84.505um
 paint mcon
-box 4.94um 123.585um 5.26um 130.945um
+box 44.915um 84.2um 45.235um 84.64um
 paint m1
-box 4.94um 130.58um 5.26um 131.02um
-paint m1
-box 4.88um 130.64um 5.32um 130.96um
+box 44.855um 84.26um 45.295um 84.58um
 paint m2
-box 4.97um 130.67um 5.23um 130.93um
+box 44.945um 84.29um 45.205um 84.55um
 paint via1
-box 6.74um 122.95um 6.91um 123.12um
+box 31.715um 86.625um 31.885um 86.795um
 paint mcon
-box 6.665um 122.89um 6.985um 134.305um
+box 31.64um 86.565um 31.96um 87.565um
 paint m1
-box 6.665um 133.94um 6.985um 134.38um
+box 31.64um 87.2um 31.96um 87.64um
 paint m1
-box 6.605um 134um 7.045um 134.32um
+box 31.58um 87.26um 32.02um 87.58um
 paint m2
-box 6.695um 134.03um 6.955um 134.29um
+box 31.67um 87.29um 31.93um 87.55um
 paint via1
-box 7.69um 122.95um 7.86um 123.12um
+box 46.24um 82.895um 46.41um 83.065um
 paint mcon
-box 7.615um 122.89um 7.935um 133.825um
+box 46.165um 82.76um 46.485um 83.2um
 paint m1
-box 7.615um 133.46um 7.935um 133.9um
-paint m1
-box 7.555um 133.52um 7.995um 133.84um
+box 46.105um 82.82um 46.545um 83.14um
 paint m2
-box 7.645um 133.55um 7.905um 133.81um
+box 46.195um 82.85um 46.455um 83.11um
 paint via1
-box 7.215um 123.645um 7.385um 123.815um
+box 81.59um 84.815um 81.76um 84.985um
 paint mcon
-box 7.14um 123.585um 7.46um 131.425um
+box 81.515um 84.68um 81.835um 85.12um
 paint m1
-box 7.14um 131.06um 7.46um 131.5um
-paint m1
-box 7.08um 131.12um 7.52um 131.44um
+box 81.455um 84.74um 81.895um 85.06um
 paint m2
-box 7.17um 131.15um 7.43um 131.41um
+box 81.545um 84.77um 81.805um 85.03um
 paint via1
-box 8.94um 122.95um 9.11um 123.12um
+box 50.715um 86.625um 50.885um 86.795um
 paint mcon
-box 8.865um 122.89um 9.185um 134.785um
+box 50.64um 86.565um 50.96um 87.565um
 paint m1
-box 8.865um 134.42um 9.185um 134.86um
+box 50.64um 87.2um 50.96um 87.64um
 paint m1
-box 8.805um 134.48um 9.245um 134.8um
+box 50.58um 87.26um 51.02um 87.58um
 paint m2
-box 8.895um 134.51um 9.155um 134.77um
+box 50.67um 87.29um 50.93um 87.55um
 paint via1
-box 9.89um 122.95um 10.06um 123.12um
+box 82.84um 82.415um 83.01um 82.585um
 paint mcon
-box 9.815um 122.89um 10.135um 134.305um
+box 82.765um 82.28um 83.085um 82.72um
 paint m1
-box 9.815um 133.94um 10.135um 134.38um
-paint m1
-box 9.755um 134um 10.195um 134.32um
+box 82.705um 82.34um 83.145um 82.66um
 paint m2
-box 9.845um 134.03um 10.105um 134.29um
+box 82.795um 82.37um 83.055um 82.63um
 paint via1
-box 9.415um 123.645um 9.585um 123.815um
+box 153.39um 85.295um 153.56um 85.465um
 paint mcon
-box 9.34um 123.585um 9.66um 131.905um
+box 153.315um 85.16um 153.635um 85.6um
 paint m1
-box 9.34um 131.54um 9.66um 131.98um
-paint m1
-box 9.28um 131.6um 9.72um 131.92um
+box 153.255um 85.22um 153.695um 85.54um
 paint m2
-box 9.37um 131.63um 9.63um 131.89um
+box 153.345um 85.25um 153.605um 85.51um
 paint via1
-box 11.14um 122.95um 11.31um 123.12um
+box 87.315um 86.625um 87.485um 86.795um
 paint mcon
-box 11.065um 122.89um 11.385um 135.265um
+box 87.24um 86.565um 87.56um 87.565um
 paint m1
-box 11.065um 134.9um 11.385um 135.34um
+box 87.24um 87.2um 87.56um 87.64um
 paint m1
-box 11.005um 134.96um 11.445um 135.28um
+box 87.18um 87.26um 87.62um 87.58um
 paint m2
-box 11.095um 134.99um 11.355um 135.25um
+box 87.27um 87.29um 87.53um 87.55um
 paint via1
-box 12.09um 122.95um 12.26um 123.12um
-paint mcon
-box 12.015um 122.89um 12.335um 134.785um
-paint m1
-box 12.015um 134.42um 12.335um 134.86um
-paint m1
-box 11.955um 134.48um 12.395um 134.8um
-paint m2
-box 12.045um 134.51um 12.305um 134.77um
-paint via1
-box 11.615um 123.645um 11.785um 123.815um
-paint mcon
-box 11.54um 123.585um 11.86um 132.385um
-paint m1
-box 11.54um 132.02um 11.86um 132.46um
-paint m1
-box 11.48um 132.08um 11.92um 132.4um
-paint m2
-box 11.57um 132.11um 11.83um 132.37um
-paint via1
-box 13.34um 122.95um 13.51um 123.12um
-paint mcon
-box 13.265um 122.89um 13.585um 135.745um
-paint m1
-box 13.265um 135.38um 13.585um 135.82um
-paint m1
-box 13.205um 135.44um 13.645um 135.76um
-paint m2
-box 13.295um 135.47um 13.555um 135.73um
-paint via1
-box 14.29um 122.95um 14.46um 123.12um
-paint mcon
-box 14.215um 122.89um 14.535um 135.265um
-paint m1
-box 14.215um 134.9um 14.535um 135.34um
-paint m1
-box 14.155um 134.96um 14.595um 135.28um
-paint m2
-box 14.245um 134.99um 14.505um 135.25um
-paint via1
-box 13.815um 123.645um 13.985um 123.815um
-paint mcon
-box 13.74um 123.585um 14.06um 132.865um
-paint m1
-box 13.74um 132.5um 14.06um 132.94um
-paint m1
-box 13.68um 132.56um 14.12um 132.88um
-paint m2
-box 13.77um 132.59um 14.03um 132.85um
-paint via1
-box 15.54um 122.95um 15.71um 123.12um
-paint mcon
-box 15.465um 122.89um 15.785um 130.465um
-paint m1
-box 15.465um 130.1um 15.785um 130.54um
-paint m1
-box 15.405um 130.16um 15.845um 130.48um
-paint m2
-box 15.495um 130.19um 15.755um 130.45um
-paint via1
-box 16.265um 123.645um 16.435um 123.815um
-paint mcon
-box 16.19um 123.585um 16.51um 136.225um
-paint m1
-box 16.19um 135.86um 16.51um 136.3um
-paint m1
-box 16.13um 135.92um 16.57um 136.24um
-paint m2
-box 16.22um 135.95um 16.48um 136.21um
-paint via1
-box 18.24um 122.95um 18.41um 123.12um
-paint mcon
-box 18.165um 122.89um 18.485um 130.945um
-paint m1
-box 18.165um 130.58um 18.485um 131.02um
-paint m1
-box 18.105um 130.64um 18.545um 130.96um
-paint m2
-box 18.195um 130.67um 18.455um 130.93um
-paint via1
-box 18.965um 123.645um 19.135um 123.815um
-paint mcon
-box 18.89um 123.585um 19.21um 136.705um
-paint m1
-box 18.89um 136.34um 19.21um 136.78um
-paint m1
-box 18.83um 136.4um 19.27um 136.72um
-paint m2
-box 18.92um 136.43um 19.18um 136.69um
-paint via1
-box 20.94um 122.95um 21.11um 123.12um
-paint mcon
-box 20.865um 122.89um 21.185um 131.425um
-paint m1
-box 20.865um 131.06um 21.185um 131.5um
-paint m1
-box 20.805um 131.12um 21.245um 131.44um
-paint m2
-box 20.895um 131.15um 21.155um 131.41um
-paint via1
-box 21.665um 123.645um 21.835um 123.815um
-paint mcon
-box 21.59um 123.585um 21.91um 137.185um
-paint m1
-box 21.59um 136.82um 21.91um 137.26um
-paint m1
-box 21.53um 136.88um 21.97um 137.2um
-paint m2
-box 21.62um 136.91um 21.88um 137.17um
-paint via1
-box 23.64um 122.95um 23.81um 123.12um
-paint mcon
-box 23.565um 122.89um 23.885um 131.905um
-paint m1
-box 23.565um 131.54um 23.885um 131.98um
-paint m1
-box 23.505um 131.6um 23.945um 131.92um
-paint m2
-box 23.595um 131.63um 23.855um 131.89um
-paint via1
-box 24.365um 123.645um 24.535um 123.815um
-paint mcon
-box 24.29um 123.585um 24.61um 137.665um
-paint m1
-box 24.29um 137.3um 24.61um 137.74um
-paint m1
-box 24.23um 137.36um 24.67um 137.68um
-paint m2
-box 24.32um 137.39um 24.58um 137.65um
-paint via1
-box 26.34um 122.95um 26.51um 123.12um
-paint mcon
-box 26.265um 122.89um 26.585um 132.385um
-paint m1
-box 26.265um 132.02um 26.585um 132.46um
-paint m1
-box 26.205um 132.08um 26.645um 132.4um
-paint m2
-box 26.295um 132.11um 26.555um 132.37um
-paint via1
-box 27.065um 123.645um 27.235um 123.815um
-paint mcon
-box 26.99um 123.585um 27.31um 138.145um
-paint m1
-box 26.99um 137.78um 27.31um 138.22um
-paint m1
-box 26.93um 137.84um 27.37um 138.16um
-paint m2
-box 27.02um 137.87um 27.28um 138.13um
-paint via1
-box 29.04um 122.95um 29.21um 123.12um
-paint mcon
-box 28.965um 122.89um 29.285um 132.865um
-paint m1
-box 28.965um 132.5um 29.285um 132.94um
-paint m1
-box 28.905um 132.56um 29.345um 132.88um
-paint m2
-box 28.995um 132.59um 29.255um 132.85um
-paint via1
-box 29.765um 123.645um 29.935um 123.815um
-paint mcon
-box 29.69um 123.585um 30.01um 138.625um
-paint m1
-box 29.69um 138.26um 30.01um 138.7um
-paint m1
-box 29.63um 138.32um 30.07um 138.64um
-paint m2
-box 29.72um 138.35um 29.98um 138.61um
-paint via1
-box 31.74um 122.95um 31.91um 123.12um
-paint mcon
-box 31.665um 122.89um 31.985um 129.025um
-paint m1
-box 31.665um 128.66um 31.985um 129.1um
-paint m1
-box 31.605um 128.72um 32.045um 129.04um
-paint m2
-box 31.695um 128.75um 31.955um 129.01um
-paint via1
-box 32.465um 123.645um 32.635um 123.815um
-paint mcon
-box 32.39um 123.585um 32.71um 139.105um
-paint m1
-box 32.39um 138.74um 32.71um 139.18um
-paint m1
-box 32.33um 138.8um 32.77um 139.12um
-paint m2
-box 32.42um 138.83um 32.68um 139.09um
-paint via1
-box 34.44um 122.37um 34.61um 122.54um
-paint mcon
-box 34.365um 122.31um 34.685um 129.505um
-paint m1
-box 34.365um 129.14um 34.685um 129.58um
-paint m1
-box 34.305um 129.2um 34.745um 129.52um
-paint m2
-box 34.395um 129.23um 34.655um 129.49um
-paint via1
-box 38.89um 122.37um 39.06um 122.54um
-paint mcon
-box 38.815um 122.31um 39.135um 128.545um
-paint m1
-box 38.815um 128.18um 39.135um 128.62um
-paint m1
-box 38.755um 128.24um 39.195um 128.56um
-paint m2
-box 38.845um 128.27um 39.105um 128.53um
-paint via1
-box 36.665um 123.065um 36.835um 123.235um
-paint mcon
-box 36.59um 123.005um 36.91um 129.025um
-paint m1
-box 36.59um 128.66um 36.91um 129.1um
-paint m1
-box 36.53um 128.72um 36.97um 129.04um
-paint m2
-box 36.62um 128.75um 36.88um 129.01um
-paint via1
-box 40.14um 122.37um 40.31um 122.54um
-paint mcon
-box 40.065um 122.31um 40.385um 129.505um
-paint m1
-box 40.065um 129.14um 40.385um 129.58um
-paint m1
-box 40.005um 129.2um 40.445um 129.52um
-paint m2
-box 40.095um 129.23um 40.355um 129.49um
-paint via1
-box 44.59um 122.37um 44.76um 122.54um
-paint mcon
-box 44.515um 122.31um 44.835um 128.065um
-paint m1
-box 44.515um 127.7um 44.835um 128.14um
-paint m1
-box 44.455um 127.76um 44.895um 128.08um
-paint m2
-box 44.545um 127.79um 44.805um 128.05um
-paint via1
-box 42.365um 123.065um 42.535um 123.235um
-paint mcon
-box 42.29um 123.005um 42.61um 129.025um
-paint m1
-box 42.29um 128.66um 42.61um 129.1um
-paint m1
-box 42.23um 128.72um 42.67um 129.04um
-paint m2
-box 42.32um 128.75um 42.58um 129.01um
-paint via1
-box 45.84um 122.37um 46.01um 122.54um
-paint mcon
-box 45.765um 122.31um 46.085um 129.505um
-paint m1
-box 45.765um 129.14um 46.085um 129.58um
-paint m1
-box 45.705um 129.2um 46.145um 129.52um
-paint m2
-box 45.795um 129.23um 46.055um 129.49um
-paint via1
-box 50.29um 122.37um 50.46um 122.54um
-paint mcon
-box 50.215um 122.31um 50.535um 127.585um
-paint m1
-box 50.215um 127.22um 50.535um 127.66um
-paint m1
-box 50.155um 127.28um 50.595um 127.6um
-paint m2
-box 50.245um 127.31um 50.505um 127.57um
-paint via1
-box 48.065um 123.065um 48.235um 123.235um
-paint mcon
-box 47.99um 123.005um 48.31um 129.025um
-paint m1
-box 47.99um 128.66um 48.31um 129.1um
-paint m1
-box 47.93um 128.72um 48.37um 129.04um
-paint m2
-box 48.02um 128.75um 48.28um 129.01um
-paint via1
-box 51.54um 122.37um 51.71um 122.54um
-paint mcon
-box 51.465um 122.31um 51.785um 129.985um
-paint m1
-box 51.465um 129.62um 51.785um 130.06um
-paint m1
-box 51.405um 129.68um 51.845um 130um
-paint m2
-box 51.495um 129.71um 51.755um 129.97um
-paint via1
-box 52.265um 123.065um 52.435um 123.235um
-paint mcon
-box 52.19um 123.005um 52.51um 129.025um
-paint m1
-box 52.19um 128.66um 52.51um 129.1um
-paint m1
-box 52.13um 128.72um 52.57um 129.04um
-paint m2
-box 52.22um 128.75um 52.48um 129.01um
-paint via1
-box 64.465um 126.645um 64.635um 126.815um
-paint mcon
-box 64.39um 126.585um 64.71um 129.985um
-paint m1
-box 64.39um 129.62um 64.71um 130.06um
-paint m1
-box 64.33um 129.68um 64.77um 130um
-paint m2
-box 64.42um 129.71um 64.68um 129.97um
-paint via1
-box -1.4um 139.47um 171.2um 139.97um
+box -1.4um 87.93um 172um 88.43um
 paint psd
-box -1.4um 139.47um 171.2um 139.97um
+box -1.4um 87.93um 172um 88.43um
 paint li
-box -1.1um 139.635um 170.9um 139.805um
+box -1.1um 88.095um 171.7um 88.265um
 paint psc
-box 3.7um 140.47um 13.1um 144.97um
+box 4.4um 88.93um 13.8um 93.43um
 paint ndiff
-box 3.84um 140.53um 4.01um 144.91um
+box 4.54um 88.99um 4.71um 93.37um
 paint ndc
-box 3.84um 140.45um 4.01um 144.99um
+box 4.54um 88.91um 4.71um 93.45um
 paint li
-box 3.84um 139.97um 4.01um 140.53um
+box 4.54um 88.43um 4.71um 88.99um
 paint li
-box 12.79um 140.53um 12.96um 144.91um
+box 13.49um 88.99um 13.66um 93.37um
 paint ndc
-box 12.79um 140.45um 12.96um 144.99um
+box 13.49um 88.91um 13.66um 93.45um
 paint li
-box 12.79um 139.97um 12.96um 140.53um
+box 13.49um 88.43um 13.66um 88.99um
 paint li
-box 4.15um 140.47um 12.65um 144.97um
+box 4.85um 88.93um 13.35um 93.43um
 paint nfetlvt
-box 4.15um 140.32um 12.65um 140.47um
+box 4.85um 88.78um 13.35um 88.93um
 paint poly
-box 4.15um 144.97um 12.65um 145.27um
+box 4.85um 93.43um 13.35um 93.73um
 paint poly
-box 4.15um 145.27um 12.65um 145.77um
+box 4.85um 93.73um 13.35um 94.23um
 paint poly
-box 8.315um 145.435um 8.485um 145.605um
+box 9.015um 93.895um 9.185um 94.065um
 paint pc
-box 8.235um 145.435um 8.565um 145.605um
+box 8.935um 93.895um 9.265um 94.065um
 paint li
-box 8.315um 145.52um 8.485um 146.12um
+box 9.015um 93.98um 9.185um 94.58um
 paint li
-box 13.9um 140.47um 23.3um 144.97um
+box 14.6um 88.93um 156um 93.43um
 paint ndiff
-box 14.04um 140.53um 14.21um 144.91um
+box 14.74um 88.99um 14.91um 93.37um
 paint ndc
-box 14.04um 140.45um 14.21um 144.99um
+box 14.74um 88.91um 14.91um 93.45um
 paint li
-box 14.04um 139.97um 14.21um 140.53um
-paint li
-box 22.99um 140.53um 23.16um 144.91um
+box 23.55um 88.93um 23.85um 93.43um
+label MV4_N1 c ndiff
+box 32.35um 88.93um 32.65um 93.43um
+label MV4_N2 c ndiff
+box 41.15um 88.93um 41.45um 93.43um
+label MV4_N3 c ndiff
+box 49.95um 88.93um 50.25um 93.43um
+label MV4_N4 c ndiff
+box 58.75um 88.93um 59.05um 93.43um
+label MV4_N5 c ndiff
+box 67.55um 88.93um 67.85um 93.43um
+label MV4_N6 c ndiff
+box 76.35um 88.93um 76.65um 93.43um
+label MV4_N7 c ndiff
+box 85.15um 88.93um 85.45um 93.43um
+label MV4_N8 c ndiff
+box 93.95um 88.93um 94.25um 93.43um
+label MV4_N9 c ndiff
+box 102.75um 88.93um 103.05um 93.43um
+label MV4_N10 c ndiff
+box 111.55um 88.93um 111.85um 93.43um
+label MV4_N11 c ndiff
+box 120.35um 88.93um 120.65um 93.43um
+label MV4_N12 c ndiff
+box 129.15um 88.93um 129.45um 93.43um
+label MV4_N13 c ndiff
+box 137.95um 88.93um 138.25um 93.43um
+label MV4_N14 c ndiff
+box 146.75um 88.93um 147.05um 93.43um
+label MV4_N15 c ndiff
+box 155.69um 88.99um 155.86um 93.37um
 paint ndc
-box 22.99um 140.45um 23.16um 144.99um
+box 155.69um 88.91um 155.86um 93.45um
 paint li
-box 22.99um 139.97um 23.16um 140.53um
-paint li
-box 14.35um 140.47um 22.85um 144.97um
+box 15.05um 88.93um 23.55um 93.43um
 paint nfetlvt
-box 14.35um 140.32um 22.85um 140.47um
+box 15.05um 88.78um 23.55um 88.93um
 paint poly
-box 14.35um 144.97um 22.85um 145.27um
+box 15.05um 93.43um 23.55um 93.73um
 paint poly
-box 14.35um 145.27um 22.85um 145.77um
+box 23.85um 88.93um 32.35um 93.43um
+paint nfetlvt
+box 23.85um 88.78um 32.35um 88.93um
 paint poly
-box 18.515um 145.435um 18.685um 145.605um
+box 23.85um 93.43um 32.35um 93.73um
+paint poly
+box 32.65um 88.93um 41.15um 93.43um
+paint nfetlvt
+box 32.65um 88.78um 41.15um 88.93um
+paint poly
+box 32.65um 93.43um 41.15um 93.73um
+paint poly
+box 41.45um 88.93um 49.95um 93.43um
+paint nfetlvt
+box 41.45um 88.78um 49.95um 88.93um
+paint poly
+box 41.45um 93.43um 49.95um 93.73um
+paint poly
+box 50.25um 88.93um 58.75um 93.43um
+paint nfetlvt
+box 50.25um 88.78um 58.75um 88.93um
+paint poly
+box 50.25um 93.43um 58.75um 93.73um
+paint poly
+box 59.05um 88.93um 67.55um 93.43um
+paint nfetlvt
+box 59.05um 88.78um 67.55um 88.93um
+paint poly
+box 59.05um 93.43um 67.55um 93.73um
+paint poly
+box 67.85um 88.93um 76.35um 93.43um
+paint nfetlvt
+box 67.85um 88.78um 76.35um 88.93um
+paint poly
+box 67.85um 93.43um 76.35um 93.73um
+paint poly
+box 76.65um 88.93um 85.15um 93.43um
+paint nfetlvt
+box 76.65um 88.78um 85.15um 88.93um
+paint poly
+box 76.65um 93.43um 85.15um 93.73um
+paint poly
+box 85.45um 88.93um 93.95um 93.43um
+paint nfetlvt
+box 85.45um 88.78um 93.95um 88.93um
+paint poly
+box 85.45um 93.43um 93.95um 93.73um
+paint poly
+box 94.25um 88.93um 102.75um 93.43um
+paint nfetlvt
+box 94.25um 88.78um 102.75um 88.93um
+paint poly
+box 94.25um 93.43um 102.75um 93.73um
+paint poly
+box 103.05um 88.93um 111.55um 93.43um
+paint nfetlvt
+box 103.05um 88.78um 111.55um 88.93um
+paint poly
+box 103.05um 93.43um 111.55um 93.73um
+paint poly
+box 111.85um 88.93um 120.35um 93.43um
+paint nfetlvt
+box 111.85um 88.78um 120.35um 88.93um
+paint poly
+box 111.85um 93.43um 120.35um 93.73um
+paint poly
+box 120.65um 88.93um 129.15um 93.43um
+paint nfetlvt
+box 120.65um 88.78um 129.15um 88.93um
+paint poly
+box 120.65um 93.43um 129.15um 93.73um
+paint poly
+box 129.45um 88.93um 137.95um 93.43um
+paint nfetlvt
+box 129.45um 88.78um 137.95um 88.93um
+paint poly
+box 129.45um 93.43um 137.95um 93.73um
+paint poly
+box 138.25um 88.93um 146.75um 93.43um
+paint nfetlvt
+box 138.25um 88.78um 146.75um 88.93um
+paint poly
+box 138.25um 93.43um 146.75um 93.73um
+paint poly
+box 147.05um 88.93um 155.55um 93.43um
+paint nfetlvt
+box 147.05um 88.78um 155.55um 88.93um
+paint poly
+box 147.05um 93.43um 155.55um 93.73um
+paint poly
+box 15.05um 93.73um 155.55um 94.23um
+paint poly
+box 19.215um 93.895um 19.385um 94.065um
 paint pc
-box 18.435um 145.435um 18.765um 145.605um
+box 19.135um 93.895um 19.465um 94.065um
 paint li
-box 18.515um 145.52um 18.685um 146.12um
-paint li
-box 24.1um 140.47um 33.5um 144.97um
+box 156.8um 88.93um 166.2um 93.43um
 paint ndiff
-box 24.24um 140.53um 24.41um 144.91um
+box 156.94um 88.99um 157.11um 93.37um
 paint ndc
-box 24.24um 140.45um 24.41um 144.99um
+box 156.94um 88.91um 157.11um 93.45um
 paint li
-box 24.24um 139.97um 24.41um 140.53um
+box 156.94um 88.43um 157.11um 88.99um
 paint li
-box 33.19um 140.53um 33.36um 144.91um
+box 165.89um 88.99um 166.06um 93.37um
 paint ndc
-box 33.19um 140.45um 33.36um 144.99um
+box 165.89um 88.91um 166.06um 93.45um
 paint li
-box 33.19um 139.97um 33.36um 140.53um
+box 165.89um 88.43um 166.06um 88.99um
 paint li
-box 24.55um 140.47um 33.05um 144.97um
+box 157.25um 88.93um 165.75um 93.43um
 paint nfetlvt
-box 24.55um 140.32um 33.05um 140.47um
+box 157.25um 88.78um 165.75um 88.93um
 paint poly
-box 24.55um 144.97um 33.05um 145.27um
+box 157.25um 93.43um 165.75um 93.73um
 paint poly
-box 24.55um 145.27um 33.05um 145.77um
+box 157.25um 93.73um 165.75um 94.23um
 paint poly
-box 28.715um 145.435um 28.885um 145.605um
+box 161.415um 93.895um 161.585um 94.065um
 paint pc
-box 28.635um 145.435um 28.965um 145.605um
+box 161.335um 93.895um 161.665um 94.065um
 paint li
-box 28.715um 145.52um 28.885um 146.12um
+box 161.415um 93.98um 161.585um 94.58um
 paint li
-box 34.3um 140.47um 43.7um 144.97um
+box 14.74um 89.205um 14.91um 89.375um
+paint mcon
+box 14.665um 89.07um 14.985um 89.51um
+paint m1
+box 14.605um 89.13um 15.045um 89.45um
+paint m2
+box 14.695um 89.16um 14.955um 89.42um
+paint via1
+box 155.69um 89.685um 155.86um 89.855um
+paint mcon
+box 155.615um 89.55um 155.935um 89.99um
+paint m1
+box 155.555um 89.61um 155.995um 89.93um
+paint m2
+box 155.645um 89.64um 155.905um 89.9um
+paint via1
+box 19.215um 93.895um 19.385um 94.065um
+paint mcon
+box 19.14um 90.105um 19.46um 94.125um
+paint m1
+box 19.14um 90.03um 19.46um 90.47um
+paint m1
+box 19.08um 90.09um 19.52um 90.41um
+paint m2
+box 19.17um 90.12um 19.43um 90.38um
+paint via1
+box -1.4um 94.58um 172um 95.08um
+paint psd
+box -1.4um 94.58um 172um 95.08um
+paint li
+box -1.1um 94.745um 171.7um 94.915um
+paint psc
+box 4.4um 95.58um 13.8um 100.08um
 paint ndiff
-box 34.44um 140.53um 34.61um 144.91um
+box 4.54um 95.64um 4.71um 100.02um
 paint ndc
-box 34.44um 140.45um 34.61um 144.99um
+box 4.54um 95.56um 4.71um 100.1um
 paint li
-box 34.44um 139.97um 34.61um 140.53um
+box 4.54um 95.08um 4.71um 95.64um
 paint li
-box 43.39um 140.53um 43.56um 144.91um
+box 13.49um 95.64um 13.66um 100.02um
 paint ndc
-box 43.39um 140.45um 43.56um 144.99um
+box 13.49um 95.56um 13.66um 100.1um
 paint li
-box 43.39um 139.97um 43.56um 140.53um
+box 13.49um 95.08um 13.66um 95.64um
 paint li
-box 34.75um 140.47um 43.25um 144.97um
+box 4.85um 95.58um 13.35um 100.08um
 paint nfetlvt
-box 34.75um 140.32um 43.25um 140.47um
+box 4.85um 95.43um 13.35um 95.58um
 paint poly
-box 34.75um 144.97um 43.25um 145.27um
+box 4.85um 100.08um 13.35um 100.38um
 paint poly
-box 34.75um 145.27um 43.25um 145.77um
+box 4.85um 100.38um 13.35um 100.88um
 paint poly
-box 38.915um 145.435um 39.085um 145.605um
+box 9.015um 100.545um 9.185um 100.715um
 paint pc
-box 38.835um 145.435um 39.165um 145.605um
+box 8.935um 100.545um 9.265um 100.715um
 paint li
-box 38.915um 145.52um 39.085um 146.12um
+box 9.015um 100.63um 9.185um 101.23um
 paint li
-box 44.5um 140.47um 53.9um 144.97um
+box 14.6um 95.58um 156um 100.08um
 paint ndiff
-box 44.64um 140.53um 44.81um 144.91um
+box 14.74um 95.64um 14.91um 100.02um
 paint ndc
-box 44.64um 140.45um 44.81um 144.99um
+box 14.74um 95.56um 14.91um 100.1um
 paint li
-box 44.64um 139.97um 44.81um 140.53um
-paint li
-box 53.59um 140.53um 53.76um 144.91um
+box 23.55um 95.58um 23.85um 100.08um
+label MV5_N15 c ndiff
+box 32.35um 95.58um 32.65um 100.08um
+label MV5_N14 c ndiff
+box 41.15um 95.58um 41.45um 100.08um
+label MV5_N13 c ndiff
+box 49.95um 95.58um 50.25um 100.08um
+label MV5_N12 c ndiff
+box 58.75um 95.58um 59.05um 100.08um
+label MV5_N11 c ndiff
+box 67.55um 95.58um 67.85um 100.08um
+label MV5_N10 c ndiff
+box 76.35um 95.58um 76.65um 100.08um
+label MV5_N9 c ndiff
+box 85.15um 95.58um 85.45um 100.08um
+label MV5_N8 c ndiff
+box 93.95um 95.58um 94.25um 100.08um
+label MV5_N7 c ndiff
+box 102.75um 95.58um 103.05um 100.08um
+label MV5_N6 c ndiff
+box 111.55um 95.58um 111.85um 100.08um
+label MV5_N5 c ndiff
+box 120.35um 95.58um 120.65um 100.08um
+label MV5_N4 c ndiff
+box 129.15um 95.58um 129.45um 100.08um
+label MV5_N3 c ndiff
+box 137.95um 95.58um 138.25um 100.08um
+label MV5_N2 c ndiff
+box 146.75um 95.58um 147.05um 100.08um
+label MV5_N1 c ndiff
+box 155.69um 95.64um 155.86um 100.02um
 paint ndc
-box 53.59um 140.45um 53.76um 144.99um
+box 155.69um 95.56um 155.86um 100.1um
 paint li
-box 53.59um 139.97um 53.76um 140.53um
-paint li
-box 44.95um 140.47um 53.45um 144.97um
+box 15.05um 95.58um 23.55um 100.08um
 paint nfetlvt
-box 44.95um 140.32um 53.45um 140.47um
+box 15.05um 95.43um 23.55um 95.58um
 paint poly
-box 44.95um 144.97um 53.45um 145.27um
+box 15.05um 100.08um 23.55um 100.38um
 paint poly
-box 44.95um 145.27um 53.45um 145.77um
+box 23.85um 95.58um 32.35um 100.08um
+paint nfetlvt
+box 23.85um 95.43um 32.35um 95.58um
 paint poly
-box 49.115um 145.435um 49.285um 145.605um
+box 23.85um 100.08um 32.35um 100.38um
+paint poly
+box 32.65um 95.58um 41.15um 100.08um
+paint nfetlvt
+box 32.65um 95.43um 41.15um 95.58um
+paint poly
+box 32.65um 100.08um 41.15um 100.38um
+paint poly
+box 41.45um 95.58um 49.95um 100.08um
+paint nfetlvt
+box 41.45um 95.43um 49.95um 95.58um
+paint poly
+box 41.45um 100.08um 49.95um 100.38um
+paint poly
+box 50.25um 95.58um 58.75um 100.08um
+paint nfetlvt
+box 50.25um 95.43um 58.75um 95.58um
+paint poly
+box 50.25um 100.08um 58.75um 100.38um
+paint poly
+box 59.05um 95.58um 67.55um 100.08um
+paint nfetlvt
+box 59.05um 95.43um 67.55um 95.58um
+paint poly
+box 59.05um 100.08um 67.55um 100.38um
+paint poly
+box 67.85um 95.58um 76.35um 100.08um
+paint nfetlvt
+box 67.85um 95.43um 76.35um 95.58um
+paint poly
+box 67.85um 100.08um 76.35um 100.38um
+paint poly
+box 76.65um 95.58um 85.15um 100.08um
+paint nfetlvt
+box 76.65um 95.43um 85.15um 95.58um
+paint poly
+box 76.65um 100.08um 85.15um 100.38um
+paint poly
+box 85.45um 95.58um 93.95um 100.08um
+paint nfetlvt
+box 85.45um 95.43um 93.95um 95.58um
+paint poly
+box 85.45um 100.08um 93.95um 100.38um
+paint poly
+box 94.25um 95.58um 102.75um 100.08um
+paint nfetlvt
+box 94.25um 95.43um 102.75um 95.58um
+paint poly
+box 94.25um 100.08um 102.75um 100.38um
+paint poly
+box 103.05um 95.58um 111.55um 100.08um
+paint nfetlvt
+box 103.05um 95.43um 111.55um 95.58um
+paint poly
+box 103.05um 100.08um 111.55um 100.38um
+paint poly
+box 111.85um 95.58um 120.35um 100.08um
+paint nfetlvt
+box 111.85um 95.43um 120.35um 95.58um
+paint poly
+box 111.85um 100.08um 120.35um 100.38um
+paint poly
+box 120.65um 95.58um 129.15um 100.08um
+paint nfetlvt
+box 120.65um 95.43um 129.15um 95.58um
+paint poly
+box 120.65um 100.08um 129.15um 100.38um
+paint poly
+box 129.45um 95.58um 137.95um 100.08um
+paint nfetlvt
+box 129.45um 95.43um 137.95um 95.58um
+paint poly
+box 129.45um 100.08um 137.95um 100.38um
+paint poly
+box 138.25um 95.58um 146.75um 100.08um
+paint nfetlvt
+box 138.25um 95.43um 146.75um 95.58um
+paint poly
+box 138.25um 100.08um 146.75um 100.38um
+paint poly
+box 147.05um 95.58um 155.55um 100.08um
+paint nfetlvt
+box 147.05um 95.43um 155.55um 95.58um
+paint poly
+box 147.05um 100.08um 155.55um 100.38um
+paint poly
+box 15.05um 100.38um 155.55um 100.88um
+paint poly
+box 19.215um 100.545um 19.385um 100.715um
 paint pc
-box 49.035um 145.435um 49.365um 145.605um
+box 19.135um 100.545um 19.465um 100.715um
 paint li
-box 49.115um 145.52um 49.285um 146.12um
-paint li
-box 54.7um 140.47um 64.1um 144.97um
+box 156.8um 95.58um 166.2um 100.08um
 paint ndiff
-box 54.84um 140.53um 55.01um 144.91um
+box 156.94um 95.64um 157.11um 100.02um
 paint ndc
-box 54.84um 140.45um 55.01um 144.99um
+box 156.94um 95.56um 157.11um 100.1um
 paint li
-box 54.84um 139.97um 55.01um 140.53um
+box 156.94um 95.08um 157.11um 95.64um
 paint li
-box 63.79um 140.53um 63.96um 144.91um
+box 165.89um 95.64um 166.06um 100.02um
 paint ndc
-box 63.79um 140.45um 63.96um 144.99um
+box 165.89um 95.56um 166.06um 100.1um
 paint li
-box 63.79um 139.97um 63.96um 140.53um
+box 165.89um 95.08um 166.06um 95.64um
 paint li
-box 55.15um 140.47um 63.65um 144.97um
+box 157.25um 95.58um 165.75um 100.08um
 paint nfetlvt
-box 55.15um 140.32um 63.65um 140.47um
+box 157.25um 95.43um 165.75um 95.58um
 paint poly
-box 55.15um 144.97um 63.65um 145.27um
+box 157.25um 100.08um 165.75um 100.38um
 paint poly
-box 55.15um 145.27um 63.65um 145.77um
+box 157.25um 100.38um 165.75um 100.88um
 paint poly
-box 59.315um 145.435um 59.485um 145.605um
+box 161.415um 100.545um 161.585um 100.715um
 paint pc
-box 59.235um 145.435um 59.565um 145.605um
+box 161.335um 100.545um 161.665um 100.715um
 paint li
-box 59.315um 145.52um 59.485um 146.12um
+box 161.415um 100.63um 161.585um 101.23um
 paint li
-box 64.9um 140.47um 74.3um 144.97um
+box 14.74um 96.335um 14.91um 96.505um
+paint mcon
+box 14.665um 96.2um 14.985um 96.64um
+paint m1
+box 14.605um 96.26um 15.045um 96.58um
+paint m2
+box 14.695um 96.29um 14.955um 96.55um
+paint via1
+box 155.69um 95.855um 155.86um 96.025um
+paint mcon
+box 155.615um 95.72um 155.935um 96.16um
+paint m1
+box 155.555um 95.78um 155.995um 96.1um
+paint m2
+box 155.645um 95.81um 155.905um 96.07um
+paint via1
+box 19.215um 100.545um 19.385um 100.715um
+paint mcon
+box 19.14um 96.755um 19.46um 100.775um
+paint m1
+box 19.14um 96.68um 19.46um 97.12um
+paint m1
+box 19.08um 96.74um 19.52um 97.06um
+paint m2
+box 19.17um 96.77um 19.43um 97.03um
+paint via1
+box -1.4um 101.23um 172um 101.73um
+paint psd
+box -1.4um 101.23um 172um 101.73um
+paint li
+box -1.1um 101.395um 171.7um 101.565um
+paint psc
+box 0um 102.23um 9.4um 106.73um
 paint ndiff
-box 65.04um 140.53um 65.21um 144.91um
+box 0.14um 102.29um 0.31um 106.67um
 paint ndc
-box 65.04um 140.45um 65.21um 144.99um
+box 0.14um 102.21um 0.31um 106.75um
 paint li
-box 65.04um 139.97um 65.21um 140.53um
+box 0.14um 101.73um 0.31um 102.29um
 paint li
-box 73.99um 140.53um 74.16um 144.91um
+box 9.09um 102.29um 9.26um 106.67um
 paint ndc
-box 73.99um 140.45um 74.16um 144.99um
+box 9.09um 102.21um 9.26um 106.75um
 paint li
-box 73.99um 139.97um 74.16um 140.53um
+box 9.09um 101.73um 9.26um 102.29um
 paint li
-box 65.35um 140.47um 73.85um 144.97um
+box 0.45um 102.23um 8.95um 106.73um
 paint nfetlvt
-box 65.35um 140.32um 73.85um 140.47um
+box 0.45um 102.08um 8.95um 102.23um
 paint poly
-box 65.35um 144.97um 73.85um 145.27um
+box 0.45um 106.73um 8.95um 107.03um
 paint poly
-box 65.35um 145.27um 73.85um 145.77um
+box 0.45um 107.03um 8.95um 107.53um
 paint poly
-box 69.515um 145.435um 69.685um 145.605um
+box 4.615um 107.195um 4.785um 107.365um
 paint pc
-box 69.435um 145.435um 69.765um 145.605um
+box 4.535um 107.195um 4.865um 107.365um
 paint li
-box 69.515um 145.52um 69.685um 146.12um
+box 4.615um 107.28um 4.785um 107.88um
 paint li
-box 75.1um 140.47um 84.5um 144.97um
+box 10.2um 102.23um 160.4um 106.73um
 paint ndiff
-box 75.24um 140.53um 75.41um 144.91um
+box 10.34um 102.29um 10.51um 106.67um
 paint ndc
-box 75.24um 140.45um 75.41um 144.99um
+box 10.34um 102.21um 10.51um 106.75um
 paint li
-box 75.24um 139.97um 75.41um 140.53um
-paint li
-box 84.19um 140.53um 84.36um 144.91um
+box 19.15um 102.23um 19.45um 106.73um
+label MV6_N1 c ndiff
+box 27.95um 102.23um 28.25um 106.73um
+label MV6_N2 c ndiff
+box 36.75um 102.23um 37.05um 106.73um
+label MV6_N3 c ndiff
+box 45.55um 102.23um 45.85um 106.73um
+label MV6_N4 c ndiff
+box 54.35um 102.23um 54.65um 106.73um
+label MV6_N5 c ndiff
+box 63.15um 102.23um 63.45um 106.73um
+label MV6_N6 c ndiff
+box 71.95um 102.23um 72.25um 106.73um
+label MV6_N7 c ndiff
+box 80.75um 102.23um 81.05um 106.73um
+label MV6_N8 c ndiff
+box 89.55um 102.23um 89.85um 106.73um
+label MV6_N9 c ndiff
+box 98.35um 102.23um 98.65um 106.73um
+label MV6_N10 c ndiff
+box 107.15um 102.23um 107.45um 106.73um
+label MV6_N11 c ndiff
+box 115.95um 102.23um 116.25um 106.73um
+label MV6_N12 c ndiff
+box 124.75um 102.23um 125.05um 106.73um
+label MV6_N13 c ndiff
+box 133.55um 102.23um 133.85um 106.73um
+label MV6_N14 c ndiff
+box 142.35um 102.23um 142.65um 106.73um
+label MV6_N15 c ndiff
+box 151.15um 102.23um 151.45um 106.73um
+label MV6_N16 c ndiff
+box 160.09um 102.29um 160.26um 106.67um
 paint ndc
-box 84.19um 140.45um 84.36um 144.99um
+box 160.09um 102.21um 160.26um 106.75um
 paint li
-box 84.19um 139.97um 84.36um 140.53um
-paint li
-box 75.55um 140.47um 84.05um 144.97um
+box 10.65um 102.23um 19.15um 106.73um
 paint nfetlvt
-box 75.55um 140.32um 84.05um 140.47um
+box 10.65um 102.08um 19.15um 102.23um
 paint poly
-box 75.55um 144.97um 84.05um 145.27um
+box 10.65um 106.73um 19.15um 107.03um
 paint poly
-box 75.55um 145.27um 84.05um 145.77um
+box 19.45um 102.23um 27.95um 106.73um
+paint nfetlvt
+box 19.45um 102.08um 27.95um 102.23um
 paint poly
-box 79.715um 145.435um 79.885um 145.605um
+box 19.45um 106.73um 27.95um 107.03um
+paint poly
+box 28.25um 102.23um 36.75um 106.73um
+paint nfetlvt
+box 28.25um 102.08um 36.75um 102.23um
+paint poly
+box 28.25um 106.73um 36.75um 107.03um
+paint poly
+box 37.05um 102.23um 45.55um 106.73um
+paint nfetlvt
+box 37.05um 102.08um 45.55um 102.23um
+paint poly
+box 37.05um 106.73um 45.55um 107.03um
+paint poly
+box 45.85um 102.23um 54.35um 106.73um
+paint nfetlvt
+box 45.85um 102.08um 54.35um 102.23um
+paint poly
+box 45.85um 106.73um 54.35um 107.03um
+paint poly
+box 54.65um 102.23um 63.15um 106.73um
+paint nfetlvt
+box 54.65um 102.08um 63.15um 102.23um
+paint poly
+box 54.65um 106.73um 63.15um 107.03um
+paint poly
+box 63.45um 102.23um 71.95um 106.73um
+paint nfetlvt
+box 63.45um 102.08um 71.95um 102.23um
+paint poly
+box 63.45um 106.73um 71.95um 107.03um
+paint poly
+box 72.25um 102.23um 80.75um 106.73um
+paint nfetlvt
+box 72.25um 102.08um 80.75um 102.23um
+paint poly
+box 72.25um 106.73um 80.75um 107.03um
+paint poly
+box 81.05um 102.23um 89.55um 106.73um
+paint nfetlvt
+box 81.05um 102.08um 89.55um 102.23um
+paint poly
+box 81.05um 106.73um 89.55um 107.03um
+paint poly
+box 89.85um 102.23um 98.35um 106.73um
+paint nfetlvt
+box 89.85um 102.08um 98.35um 102.23um
+paint poly
+box 89.85um 106.73um 98.35um 107.03um
+paint poly
+box 98.65um 102.23um 107.15um 106.73um
+paint nfetlvt
+box 98.65um 102.08um 107.15um 102.23um
+paint poly
+box 98.65um 106.73um 107.15um 107.03um
+paint poly
+box 107.45um 102.23um 115.95um 106.73um
+paint nfetlvt
+box 107.45um 102.08um 115.95um 102.23um
+paint poly
+box 107.45um 106.73um 115.95um 107.03um
+paint poly
+box 116.25um 102.23um 124.75um 106.73um
+paint nfetlvt
+box 116.25um 102.08um 124.75um 102.23um
+paint poly
+box 116.25um 106.73um 124.75um 107.03um
+paint poly
+box 125.05um 102.23um 133.55um 106.73um
+paint nfetlvt
+box 125.05um 102.08um 133.55um 102.23um
+paint poly
+box 125.05um 106.73um 133.55um 107.03um
+paint poly
+box 133.85um 102.23um 142.35um 106.73um
+paint nfetlvt
+box 133.85um 102.08um 142.35um 102.23um
+paint poly
+box 133.85um 106.73um 142.35um 107.03um
+paint poly
+box 142.65um 102.23um 151.15um 106.73um
+paint nfetlvt
+box 142.65um 102.08um 151.15um 102.23um
+paint poly
+box 142.65um 106.73um 151.15um 107.03um
+paint poly
+box 151.45um 102.23um 159.95um 106.73um
+paint nfetlvt
+box 151.45um 102.08um 159.95um 102.23um
+paint poly
+box 151.45um 106.73um 159.95um 107.03um
+paint poly
+box 10.65um 107.03um 159.95um 107.53um
+paint poly
+box 14.815um 107.195um 14.985um 107.365um
 paint pc
-box 79.635um 145.435um 79.965um 145.605um
+box 14.735um 107.195um 15.065um 107.365um
 paint li
-box 79.715um 145.52um 79.885um 146.12um
-paint li
-box 85.3um 140.47um 94.7um 144.97um
+box 161.2um 102.23um 170.6um 106.73um
 paint ndiff
-box 85.44um 140.53um 85.61um 144.91um
+box 161.34um 102.29um 161.51um 106.67um
 paint ndc
-box 85.44um 140.45um 85.61um 144.99um
+box 161.34um 102.21um 161.51um 106.75um
 paint li
-box 85.44um 139.97um 85.61um 140.53um
+box 161.34um 101.73um 161.51um 102.29um
 paint li
-box 94.39um 140.53um 94.56um 144.91um
+box 170.29um 102.29um 170.46um 106.67um
 paint ndc
-box 94.39um 140.45um 94.56um 144.99um
+box 170.29um 102.21um 170.46um 106.75um
 paint li
-box 94.39um 139.97um 94.56um 140.53um
+box 170.29um 101.73um 170.46um 102.29um
 paint li
-box 85.75um 140.47um 94.25um 144.97um
+box 161.65um 102.23um 170.15um 106.73um
 paint nfetlvt
-box 85.75um 140.32um 94.25um 140.47um
+box 161.65um 102.08um 170.15um 102.23um
 paint poly
-box 85.75um 144.97um 94.25um 145.27um
+box 161.65um 106.73um 170.15um 107.03um
 paint poly
-box 85.75um 145.27um 94.25um 145.77um
+box 161.65um 107.03um 170.15um 107.53um
 paint poly
-box 89.915um 145.435um 90.085um 145.605um
+box 165.815um 107.195um 165.985um 107.365um
 paint pc
-box 89.835um 145.435um 90.165um 145.605um
+box 165.735um 107.195um 166.065um 107.365um
 paint li
-box 89.915um 145.52um 90.085um 146.12um
+box 165.815um 107.28um 165.985um 107.88um
 paint li
-box 95.5um 140.47um 104.9um 144.97um
+box 10.34um 102.505um 10.51um 102.675um
+paint mcon
+box 10.265um 102.37um 10.585um 102.81um
+paint m1
+box 10.205um 102.43um 10.645um 102.75um
+paint m2
+box 10.295um 102.46um 10.555um 102.72um
+paint via1
+box 160.09um 102.985um 160.26um 103.155um
+paint mcon
+box 160.015um 102.85um 160.335um 103.29um
+paint m1
+box 159.955um 102.91um 160.395um 103.23um
+paint m2
+box 160.045um 102.94um 160.305um 103.2um
+paint via1
+box 14.815um 107.195um 14.985um 107.365um
+paint mcon
+box 14.74um 103.405um 15.06um 107.425um
+paint m1
+box 14.74um 103.33um 15.06um 103.77um
+paint m1
+box 14.68um 103.39um 15.12um 103.71um
+paint m2
+box 14.77um 103.42um 15.03um 103.68um
+paint via1
+box -1.4um 107.88um 172um 108.38um
+paint psd
+box -1.4um 107.88um 172um 108.38um
+paint li
+box -1.1um 108.045um 171.7um 108.215um
+paint psc
+box 0um 108.88um 1.4um 109.88um
 paint ndiff
-box 95.64um 140.53um 95.81um 144.91um
+box 0.14um 108.94um 0.31um 109.82um
 paint ndc
-box 95.64um 140.45um 95.81um 144.99um
+box 0.14um 108.86um 0.31um 109.9um
 paint li
-box 95.64um 139.97um 95.81um 140.53um
+box 0.14um 108.38um 0.31um 108.94um
 paint li
-box 104.59um 140.53um 104.76um 144.91um
+box 1.09um 108.94um 1.26um 109.82um
 paint ndc
-box 104.59um 140.45um 104.76um 144.99um
+box 1.09um 108.86um 1.26um 109.9um
 paint li
-box 104.59um 139.97um 104.76um 140.53um
+box 1.09um 108.38um 1.26um 108.94um
 paint li
-box 95.95um 140.47um 104.45um 144.97um
-paint nfetlvt
-box 95.95um 140.32um 104.45um 140.47um
+box 0.45um 108.88um 0.95um 109.88um
+paint nfet
+box 0.45um 108.73um 0.95um 108.88um
 paint poly
-box 95.95um 144.97um 104.45um 145.27um
+box 0.45um 109.88um 0.95um 110.18um
 paint poly
-box 95.95um 145.27um 104.45um 145.77um
+box 0.45um 110.18um 0.95um 110.68um
 paint poly
-box 100.115um 145.435um 100.285um 145.605um
+box 0.615um 110.345um 0.785um 110.515um
 paint pc
-box 100.035um 145.435um 100.365um 145.605um
+box 0.535um 110.345um 0.865um 110.515um
 paint li
-box 100.115um 145.52um 100.285um 146.12um
+box 0.615um 110.43um 0.785um 126.17um
 paint li
-box 105.7um 140.47um 115.1um 144.97um
+box 2.2um 108.88um 3.6um 109.88um
 paint ndiff
-box 105.84um 140.53um 106.01um 144.91um
+box 2.34um 108.94um 2.51um 109.82um
 paint ndc
-box 105.84um 140.45um 106.01um 144.99um
+box 2.34um 108.86um 2.51um 109.9um
 paint li
-box 105.84um 139.97um 106.01um 140.53um
-paint li
-box 114.79um 140.53um 114.96um 144.91um
+box 3.29um 108.94um 3.46um 109.82um
 paint ndc
-box 114.79um 140.45um 114.96um 144.99um
+box 3.29um 108.86um 3.46um 109.9um
 paint li
-box 114.79um 139.97um 114.96um 140.53um
+box 3.29um 108.38um 3.46um 108.94um
 paint li
-box 106.15um 140.47um 114.65um 144.97um
-paint nfetlvt
-box 106.15um 140.32um 114.65um 140.47um
+box 2.65um 108.88um 3.15um 109.88um
+paint nfet
+box 2.65um 108.73um 3.15um 108.88um
 paint poly
-box 106.15um 144.97um 114.65um 145.27um
+box 2.65um 109.88um 3.15um 110.18um
 paint poly
-box 106.15um 145.27um 114.65um 145.77um
+box 2.65um 110.18um 3.15um 110.68um
 paint poly
-box 110.315um 145.435um 110.485um 145.605um
+box 2.815um 110.345um 2.985um 110.515um
 paint pc
-box 110.235um 145.435um 110.565um 145.605um
+box 2.735um 110.345um 3.065um 110.515um
 paint li
-box 110.315um 145.52um 110.485um 146.12um
-paint li
-box 115.9um 140.47um 125.3um 144.97um
+box 4.4um 108.88um 5.8um 109.88um
 paint ndiff
-box 116.04um 140.53um 116.21um 144.91um
+box 4.54um 108.94um 4.71um 109.82um
 paint ndc
-box 116.04um 140.45um 116.21um 144.99um
+box 4.54um 108.86um 4.71um 109.9um
 paint li
-box 116.04um 139.97um 116.21um 140.53um
-paint li
-box 124.99um 140.53um 125.16um 144.91um
+box 5.49um 108.94um 5.66um 109.82um
 paint ndc
-box 124.99um 140.45um 125.16um 144.99um
+box 5.49um 108.86um 5.66um 109.9um
 paint li
-box 124.99um 139.97um 125.16um 140.53um
-paint li
-box 116.35um 140.47um 124.85um 144.97um
-paint nfetlvt
-box 116.35um 140.32um 124.85um 140.47um
+box 4.85um 108.88um 5.35um 109.88um
+paint nfet
+box 4.85um 108.73um 5.35um 108.88um
 paint poly
-box 116.35um 144.97um 124.85um 145.27um
+box 4.85um 109.88um 5.35um 110.18um
 paint poly
-box 116.35um 145.27um 124.85um 145.77um
+box 4.85um 110.18um 5.35um 110.68um
 paint poly
-box 120.515um 145.435um 120.685um 145.605um
+box 5.015um 110.345um 5.185um 110.515um
 paint pc
-box 120.435um 145.435um 120.765um 145.605um
+box 4.935um 110.345um 5.265um 110.515um
 paint li
-box 120.515um 145.52um 120.685um 146.12um
-paint li
-box 126.1um 140.47um 135.5um 144.97um
+box 6.6um 108.88um 8um 109.88um
 paint ndiff
-box 126.24um 140.53um 126.41um 144.91um
+box 6.74um 108.94um 6.91um 109.82um
 paint ndc
-box 126.24um 140.45um 126.41um 144.99um
+box 6.74um 108.86um 6.91um 109.9um
 paint li
-box 126.24um 139.97um 126.41um 140.53um
-paint li
-box 135.19um 140.53um 135.36um 144.91um
+box 7.69um 108.94um 7.86um 109.82um
 paint ndc
-box 135.19um 140.45um 135.36um 144.99um
+box 7.69um 108.86um 7.86um 109.9um
 paint li
-box 135.19um 139.97um 135.36um 140.53um
-paint li
-box 126.55um 140.47um 135.05um 144.97um
-paint nfetlvt
-box 126.55um 140.32um 135.05um 140.47um
+box 7.05um 108.88um 7.55um 109.88um
+paint nfet
+box 7.05um 108.73um 7.55um 108.88um
 paint poly
-box 126.55um 144.97um 135.05um 145.27um
+box 7.05um 109.88um 7.55um 110.18um
 paint poly
-box 126.55um 145.27um 135.05um 145.77um
+box 7.05um 110.18um 7.55um 110.68um
 paint poly
-box 130.715um 145.435um 130.885um 145.605um
+box 7.215um 110.345um 7.385um 110.515um
 paint pc
-box 130.635um 145.435um 130.965um 145.605um
+box 7.135um 110.345um 7.465um 110.515um
 paint li
-box 130.715um 145.52um 130.885um 146.12um
-paint li
-box 136.3um 140.47um 145.7um 144.97um
+box 8.8um 108.88um 10.2um 109.88um
 paint ndiff
-box 136.44um 140.53um 136.61um 144.91um
+box 8.94um 108.94um 9.11um 109.82um
 paint ndc
-box 136.44um 140.45um 136.61um 144.99um
+box 8.94um 108.86um 9.11um 109.9um
 paint li
-box 136.44um 139.97um 136.61um 140.53um
-paint li
-box 145.39um 140.53um 145.56um 144.91um
+box 9.89um 108.94um 10.06um 109.82um
 paint ndc
-box 145.39um 140.45um 145.56um 144.99um
+box 9.89um 108.86um 10.06um 109.9um
 paint li
-box 145.39um 139.97um 145.56um 140.53um
-paint li
-box 136.75um 140.47um 145.25um 144.97um
-paint nfetlvt
-box 136.75um 140.32um 145.25um 140.47um
+box 9.25um 108.88um 9.75um 109.88um
+paint nfet
+box 9.25um 108.73um 9.75um 108.88um
 paint poly
-box 136.75um 144.97um 145.25um 145.27um
+box 9.25um 109.88um 9.75um 110.18um
 paint poly
-box 136.75um 145.27um 145.25um 145.77um
+box 9.25um 110.18um 9.75um 110.68um
 paint poly
-box 140.915um 145.435um 141.085um 145.605um
+box 9.415um 110.345um 9.585um 110.515um
 paint pc
-box 140.835um 145.435um 141.165um 145.605um
+box 9.335um 110.345um 9.665um 110.515um
 paint li
-box 140.915um 145.52um 141.085um 146.12um
-paint li
-box 146.5um 140.47um 155.9um 144.97um
+box 11um 108.88um 12.4um 109.88um
 paint ndiff
-box 146.64um 140.53um 146.81um 144.91um
+box 11.14um 108.94um 11.31um 109.82um
 paint ndc
-box 146.64um 140.45um 146.81um 144.99um
+box 11.14um 108.86um 11.31um 109.9um
 paint li
-box 146.64um 139.97um 146.81um 140.53um
-paint li
-box 155.59um 140.53um 155.76um 144.91um
+box 12.09um 108.94um 12.26um 109.82um
 paint ndc
-box 155.59um 140.45um 155.76um 144.99um
+box 12.09um 108.86um 12.26um 109.9um
 paint li
-box 155.59um 139.97um 155.76um 140.53um
-paint li
-box 146.95um 140.47um 155.45um 144.97um
-paint nfetlvt
-box 146.95um 140.32um 155.45um 140.47um
+box 11.45um 108.88um 11.95um 109.88um
+paint nfet
+box 11.45um 108.73um 11.95um 108.88um
 paint poly
-box 146.95um 144.97um 155.45um 145.27um
+box 11.45um 109.88um 11.95um 110.18um
 paint poly
-box 146.95um 145.27um 155.45um 145.77um
+box 11.45um 110.18um 11.95um 110.68um
 paint poly
-box 151.115um 145.435um 151.285um 145.605um
+box 11.615um 110.345um 11.785um 110.515um
 paint pc
-box 151.035um 145.435um 151.365um 145.605um
+box 11.535um 110.345um 11.865um 110.515um
 paint li
-box 151.115um 145.52um 151.285um 146.12um
-paint li
-box 156.7um 140.47um 166.1um 144.97um
+box 13.2um 108.88um 14.6um 109.88um
 paint ndiff
-box 156.84um 140.53um 157.01um 144.91um
+box 13.34um 108.94um 13.51um 109.82um
 paint ndc
-box 156.84um 140.45um 157.01um 144.99um
+box 13.34um 108.86um 13.51um 109.9um
 paint li
-box 156.84um 139.97um 157.01um 140.53um
-paint li
-box 165.79um 140.53um 165.96um 144.91um
+box 14.29um 108.94um 14.46um 109.82um
 paint ndc
-box 165.79um 140.45um 165.96um 144.99um
+box 14.29um 108.86um 14.46um 109.9um
 paint li
-box 165.79um 139.97um 165.96um 140.53um
-paint li
-box 157.15um 140.47um 165.65um 144.97um
-paint nfetlvt
-box 157.15um 140.32um 165.65um 140.47um
+box 13.65um 108.88um 14.15um 109.88um
+paint nfet
+box 13.65um 108.73um 14.15um 108.88um
 paint poly
-box 157.15um 144.97um 165.65um 145.27um
+box 13.65um 109.88um 14.15um 110.18um
 paint poly
-box 157.15um 145.27um 165.65um 145.77um
+box 13.65um 110.18um 14.15um 110.68um
 paint poly
-box 161.315um 145.435um 161.485um 145.605um
+box 13.815um 110.345um 13.985um 110.515um
 paint pc
-box 161.235um 145.435um 161.565um 145.605um
+box 13.735um 110.345um 14.065um 110.515um
 paint li
-box 161.315um 145.52um 161.485um 146.12um
+box 15.4um 108.88um 17.3um 109.88um
+paint ndiff
+box 15.54um 108.94um 15.71um 109.82um
+paint ndc
+box 15.54um 108.86um 15.71um 109.9um
+paint li
+box 16.99um 108.94um 17.16um 109.82um
+paint ndc
+box 16.99um 108.86um 17.16um 109.9um
+paint li
+box 16.99um 108.38um 17.16um 108.94um
+paint li
+box 15.85um 108.88um 16.85um 109.88um
+paint nfet
+box 15.85um 108.73um 16.85um 108.88um
+paint poly
+box 15.85um 109.88um 16.85um 110.18um
+paint poly
+box 15.85um 110.18um 16.85um 110.68um
+paint poly
+box 16.265um 110.345um 16.435um 110.515um
+paint pc
+box 16.185um 110.345um 16.515um 110.515um
+paint li
+box 18.1um 108.88um 20um 109.88um
+paint ndiff
+box 18.24um 108.94um 18.41um 109.82um
+paint ndc
+box 18.24um 108.86um 18.41um 109.9um
+paint li
+box 19.69um 108.94um 19.86um 109.82um
+paint ndc
+box 19.69um 108.86um 19.86um 109.9um
+paint li
+box 19.69um 108.38um 19.86um 108.94um
+paint li
+box 18.55um 108.88um 19.55um 109.88um
+paint nfet
+box 18.55um 108.73um 19.55um 108.88um
+paint poly
+box 18.55um 109.88um 19.55um 110.18um
+paint poly
+box 18.55um 110.18um 19.55um 110.68um
+paint poly
+box 18.965um 110.345um 19.135um 110.515um
+paint pc
+box 18.885um 110.345um 19.215um 110.515um
+paint li
+box 20.8um 108.88um 22.7um 109.88um
+paint ndiff
+box 20.94um 108.94um 21.11um 109.82um
+paint ndc
+box 20.94um 108.86um 21.11um 109.9um
+paint li
+box 22.39um 108.94um 22.56um 109.82um
+paint ndc
+box 22.39um 108.86um 22.56um 109.9um
+paint li
+box 22.39um 108.38um 22.56um 108.94um
+paint li
+box 21.25um 108.88um 22.25um 109.88um
+paint nfet
+box 21.25um 108.73um 22.25um 108.88um
+paint poly
+box 21.25um 109.88um 22.25um 110.18um
+paint poly
+box 21.25um 110.18um 22.25um 110.68um
+paint poly
+box 21.665um 110.345um 21.835um 110.515um
+paint pc
+box 21.585um 110.345um 21.915um 110.515um
+paint li
+box 23.5um 108.88um 25.4um 109.88um
+paint ndiff
+box 23.64um 108.94um 23.81um 109.82um
+paint ndc
+box 23.64um 108.86um 23.81um 109.9um
+paint li
+box 25.09um 108.94um 25.26um 109.82um
+paint ndc
+box 25.09um 108.86um 25.26um 109.9um
+paint li
+box 25.09um 108.38um 25.26um 108.94um
+paint li
+box 23.95um 108.88um 24.95um 109.88um
+paint nfet
+box 23.95um 108.73um 24.95um 108.88um
+paint poly
+box 23.95um 109.88um 24.95um 110.18um
+paint poly
+box 23.95um 110.18um 24.95um 110.68um
+paint poly
+box 24.365um 110.345um 24.535um 110.515um
+paint pc
+box 24.285um 110.345um 24.615um 110.515um
+paint li
+box 26.2um 108.88um 28.1um 109.88um
+paint ndiff
+box 26.34um 108.94um 26.51um 109.82um
+paint ndc
+box 26.34um 108.86um 26.51um 109.9um
+paint li
+box 27.79um 108.94um 27.96um 109.82um
+paint ndc
+box 27.79um 108.86um 27.96um 109.9um
+paint li
+box 27.79um 108.38um 27.96um 108.94um
+paint li
+box 26.65um 108.88um 27.65um 109.88um
+paint nfet
+box 26.65um 108.73um 27.65um 108.88um
+paint poly
+box 26.65um 109.88um 27.65um 110.18um
+paint poly
+box 26.65um 110.18um 27.65um 110.68um
+paint poly
+box 27.065um 110.345um 27.235um 110.515um
+paint pc
+box 26.985um 110.345um 27.315um 110.515um
+paint li
+box 28.9um 108.88um 30.8um 109.88um
+paint ndiff
+box 29.04um 108.94um 29.21um 109.82um
+paint ndc
+box 29.04um 108.86um 29.21um 109.9um
+paint li
+box 30.49um 108.94um 30.66um 109.82um
+paint ndc
+box 30.49um 108.86um 30.66um 109.9um
+paint li
+box 30.49um 108.38um 30.66um 108.94um
+paint li
+box 29.35um 108.88um 30.35um 109.88um
+paint nfet
+box 29.35um 108.73um 30.35um 108.88um
+paint poly
+box 29.35um 109.88um 30.35um 110.18um
+paint poly
+box 29.35um 110.18um 30.35um 110.68um
+paint poly
+box 29.765um 110.345um 29.935um 110.515um
+paint pc
+box 29.685um 110.345um 30.015um 110.515um
+paint li
+box 31.6um 108.88um 33.5um 109.88um
+paint ndiff
+box 31.74um 108.94um 31.91um 109.82um
+paint ndc
+box 31.74um 108.86um 31.91um 109.9um
+paint li
+box 33.19um 108.94um 33.36um 109.82um
+paint ndc
+box 33.19um 108.86um 33.36um 109.9um
+paint li
+box 33.19um 108.38um 33.36um 108.94um
+paint li
+box 32.05um 108.88um 33.05um 109.88um
+paint nfet
+box 32.05um 108.73um 33.05um 108.88um
+paint poly
+box 32.05um 109.88um 33.05um 110.18um
+paint poly
+box 32.05um 110.18um 33.05um 110.68um
+paint poly
+box 32.465um 110.345um 32.635um 110.515um
+paint pc
+box 32.385um 110.345um 32.715um 110.515um
+paint li
+box 34.3um 108.88um 39.2um 109.3um
+paint ndiff
+box 34.44um 108.94um 34.61um 109.24um
+paint ndc
+box 34.44um 108.86um 34.61um 109.32um
+paint li
+box 38.89um 108.94um 39.06um 109.24um
+paint ndc
+box 38.89um 108.86um 39.06um 109.32um
+paint li
+box 34.75um 108.88um 38.75um 109.3um
+paint nfetlvt
+box 34.75um 108.73um 38.75um 108.88um
+paint poly
+box 34.75um 109.3um 38.75um 109.6um
+paint poly
+box 34.75um 109.6um 38.75um 110.1um
+paint poly
+box 36.665um 109.765um 36.835um 109.935um
+paint pc
+box 36.585um 109.765um 36.915um 109.935um
+paint li
+box 40um 108.88um 44.9um 109.3um
+paint ndiff
+box 40.14um 108.94um 40.31um 109.24um
+paint ndc
+box 40.14um 108.86um 40.31um 109.32um
+paint li
+box 44.59um 108.94um 44.76um 109.24um
+paint ndc
+box 44.59um 108.86um 44.76um 109.32um
+paint li
+box 40.45um 108.88um 44.45um 109.3um
+paint nfetlvt
+box 40.45um 108.73um 44.45um 108.88um
+paint poly
+box 40.45um 109.3um 44.45um 109.6um
+paint poly
+box 40.45um 109.6um 44.45um 110.1um
+paint poly
+box 42.365um 109.765um 42.535um 109.935um
+paint pc
+box 42.285um 109.765um 42.615um 109.935um
+paint li
+box 45.7um 108.88um 50.6um 109.3um
+paint ndiff
+box 45.84um 108.94um 46.01um 109.24um
+paint ndc
+box 45.84um 108.86um 46.01um 109.32um
+paint li
+box 50.29um 108.94um 50.46um 109.24um
+paint ndc
+box 50.29um 108.86um 50.46um 109.32um
+paint li
+box 46.15um 108.88um 50.15um 109.3um
+paint nfetlvt
+box 46.15um 108.73um 50.15um 108.88um
+paint poly
+box 46.15um 109.3um 50.15um 109.6um
+paint poly
+box 46.15um 109.6um 50.15um 110.1um
+paint poly
+box 48.065um 109.765um 48.235um 109.935um
+paint pc
+box 47.985um 109.765um 48.315um 109.935um
+paint li
+box 51.4um 108.88um 53.3um 109.3um
+paint ndiff
+box 51.54um 108.94um 51.71um 109.24um
+paint ndc
+box 51.54um 108.86um 51.71um 109.32um
+paint li
+box 52.99um 108.94um 53.16um 109.24um
+paint ndc
+box 52.99um 108.86um 53.16um 109.32um
+paint li
+box 52.99um 108.38um 53.16um 108.94um
+paint li
+box 51.85um 108.88um 52.85um 109.3um
+paint nfet
+box 51.85um 108.73um 52.85um 108.88um
+paint poly
+box 51.85um 109.3um 52.85um 109.6um
+paint poly
+box 51.85um 109.6um 52.85um 110.1um
+paint poly
+box 52.265um 109.765um 52.435um 109.935um
+paint pc
+box 52.185um 109.765um 52.515um 109.935um
+paint li
+box 54.1um 108.88um 75um 112.88um
+paint ndiff
+box 54.24um 108.94um 54.41um 112.82um
+paint ndc
+box 54.24um 108.86um 54.41um 112.9um
+paint li
+box 54.24um 108.38um 54.41um 108.94um
+paint li
+box 74.69um 108.94um 74.86um 112.82um
+paint ndc
+box 74.69um 108.86um 74.86um 112.9um
+paint li
+box 74.69um 108.38um 74.86um 108.94um
+paint li
+box 54.55um 108.88um 74.55um 112.88um
+paint nfet
+box 54.55um 108.73um 74.55um 108.88um
+paint poly
+box 54.55um 112.88um 74.55um 113.18um
+paint poly
+box 54.55um 113.18um 74.55um 113.68um
+paint poly
+box 64.465um 113.345um 64.635um 113.515um
+paint pc
+box 64.385um 113.345um 64.715um 113.515um
+paint li
+box 75.8um 108.88um 96.7um 112.88um
+paint ndiff
+box 75.94um 108.94um 76.11um 112.82um
+paint ndc
+box 75.94um 108.86um 76.11um 112.9um
+paint li
+box 75.94um 108.38um 76.11um 108.94um
+paint li
+box 96.39um 108.94um 96.56um 112.82um
+paint ndc
+box 96.39um 108.86um 96.56um 112.9um
+paint li
+box 96.39um 108.38um 96.56um 108.94um
+paint li
+box 76.25um 108.88um 96.25um 112.88um
+paint nfet
+box 76.25um 108.73um 96.25um 108.88um
+paint poly
+box 76.25um 112.88um 96.25um 113.18um
+paint poly
+box 76.25um 113.18um 96.25um 113.68um
+paint poly
+box 86.165um 113.345um 86.335um 113.515um
+paint pc
+box 86.085um 113.345um 86.415um 113.515um
+paint li
+box 86.165um 113.43um 86.335um 126.17um
+paint li
+box 2.34um 109.65um 2.51um 109.82um
+paint mcon
+box 2.265um 109.59um 2.585um 120.045um
+paint m1
+box 2.265um 119.68um 2.585um 120.12um
+paint m1
+box 2.205um 119.74um 2.645um 120.06um
+paint m2
+box 2.295um 119.77um 2.555um 120.03um
+paint via1
+box 2.815um 110.345um 2.985um 110.515um
+paint mcon
+box 2.74um 110.285um 3.06um 117.165um
+paint m1
+box 2.74um 116.8um 3.06um 117.24um
+paint m1
+box 2.68um 116.86um 3.12um 117.18um
+paint m2
+box 2.77um 116.89um 3.03um 117.15um
+paint via1
+box 4.54um 109.65um 4.71um 109.82um
+paint mcon
+box 4.465um 109.59um 4.785um 120.525um
+paint m1
+box 4.465um 120.16um 4.785um 120.6um
+paint m1
+box 4.405um 120.22um 4.845um 120.54um
+paint m2
+box 4.495um 120.25um 4.755um 120.51um
+paint via1
+box 5.49um 109.65um 5.66um 109.82um
+paint mcon
+box 5.415um 109.59um 5.735um 120.045um
+paint m1
+box 5.415um 119.68um 5.735um 120.12um
+paint m1
+box 5.355um 119.74um 5.795um 120.06um
+paint m2
+box 5.445um 119.77um 5.705um 120.03um
+paint via1
+box 5.015um 110.345um 5.185um 110.515um
+paint mcon
+box 4.94um 110.285um 5.26um 117.645um
+paint m1
+box 4.94um 117.28um 5.26um 117.72um
+paint m1
+box 4.88um 117.34um 5.32um 117.66um
+paint m2
+box 4.97um 117.37um 5.23um 117.63um
+paint via1
+box 6.74um 109.65um 6.91um 109.82um
+paint mcon
+box 6.665um 109.59um 6.985um 121.005um
+paint m1
+box 6.665um 120.64um 6.985um 121.08um
+paint m1
+box 6.605um 120.7um 7.045um 121.02um
+paint m2
+box 6.695um 120.73um 6.955um 120.99um
+paint via1
+box 7.69um 109.65um 7.86um 109.82um
+paint mcon
+box 7.615um 109.59um 7.935um 120.525um
+paint m1
+box 7.615um 120.16um 7.935um 120.6um
+paint m1
+box 7.555um 120.22um 7.995um 120.54um
+paint m2
+box 7.645um 120.25um 7.905um 120.51um
+paint via1
+box 7.215um 110.345um 7.385um 110.515um
+paint mcon
+box 7.14um 110.285um 7.46um 118.125um
+paint m1
+box 7.14um 117.76um 7.46um 118.2um
+paint m1
+box 7.08um 117.82um 7.52um 118.14um
+paint m2
+box 7.17um 117.85um 7.43um 118.11um
+paint via1
+box 8.94um 109.65um 9.11um 109.82um
+paint mcon
+box 8.865um 109.59um 9.185um 121.485um
+paint m1
+box 8.865um 121.12um 9.185um 121.56um
+paint m1
+box 8.805um 121.18um 9.245um 121.5um
+paint m2
+box 8.895um 121.21um 9.155um 121.47um
+paint via1
+box 9.89um 109.65um 10.06um 109.82um
+paint mcon
+box 9.815um 109.59um 10.135um 121.005um
+paint m1
+box 9.815um 120.64um 10.135um 121.08um
+paint m1
+box 9.755um 120.7um 10.195um 121.02um
+paint m2
+box 9.845um 120.73um 10.105um 120.99um
+paint via1
+box 9.415um 110.345um 9.585um 110.515um
+paint mcon
+box 9.34um 110.285um 9.66um 118.605um
+paint m1
+box 9.34um 118.24um 9.66um 118.68um
+paint m1
+box 9.28um 118.3um 9.72um 118.62um
+paint m2
+box 9.37um 118.33um 9.63um 118.59um
+paint via1
+box 11.14um 109.65um 11.31um 109.82um
+paint mcon
+box 11.065um 109.59um 11.385um 121.965um
+paint m1
+box 11.065um 121.6um 11.385um 122.04um
+paint m1
+box 11.005um 121.66um 11.445um 121.98um
+paint m2
+box 11.095um 121.69um 11.355um 121.95um
+paint via1
+box 12.09um 109.65um 12.26um 109.82um
+paint mcon
+box 12.015um 109.59um 12.335um 121.485um
+paint m1
+box 12.015um 121.12um 12.335um 121.56um
+paint m1
+box 11.955um 121.18um 12.395um 121.5um
+paint m2
+box 12.045um 121.21um 12.305um 121.47um
+paint via1
+box 11.615um 110.345um 11.785um 110.515um
+paint mcon
+box 11.54um 110.285um 11.86um 119.085um
+paint m1
+box 11.54um 118.72um 11.86um 119.16um
+paint m1
+box 11.48um 118.78um 11.92um 119.1um
+paint m2
+box 11.57um 118.81um 11.83um 119.07um
+paint via1
+box 13.34um 109.65um 13.51um 109.82um
+paint mcon
+box 13.265um 109.59um 13.585um 122.445um
+paint m1
+box 13.265um 122.08um 13.585um 122.52um
+paint m1
+box 13.205um 122.14um 13.645um 122.46um
+paint m2
+box 13.295um 122.17um 13.555um 122.43um
+paint via1
+box 14.29um 109.65um 14.46um 109.82um
+paint mcon
+box 14.215um 109.59um 14.535um 121.965um
+paint m1
+box 14.215um 121.6um 14.535um 122.04um
+paint m1
+box 14.155um 121.66um 14.595um 121.98um
+paint m2
+box 14.245um 121.69um 14.505um 121.95um
+paint via1
+box 13.815um 110.345um 13.985um 110.515um
+paint mcon
+box 13.74um 110.285um 14.06um 119.565um
+paint m1
+box 13.74um 119.2um 14.06um 119.64um
+paint m1
+box 13.68um 119.26um 14.12um 119.58um
+paint m2
+box 13.77um 119.29um 14.03um 119.55um
+paint via1
+box 15.54um 109.65um 15.71um 109.82um
+paint mcon
+box 15.465um 109.59um 15.785um 117.165um
+paint m1
+box 15.465um 116.8um 15.785um 117.24um
+paint m1
+box 15.405um 116.86um 15.845um 117.18um
+paint m2
+box 15.495um 116.89um 15.755um 117.15um
+paint via1
+box 16.265um 110.345um 16.435um 110.515um
+paint mcon
+box 16.19um 110.285um 16.51um 122.925um
+paint m1
+box 16.19um 122.56um 16.51um 123um
+paint m1
+box 16.13um 122.62um 16.57um 122.94um
+paint m2
+box 16.22um 122.65um 16.48um 122.91um
+paint via1
+box 18.24um 109.65um 18.41um 109.82um
+paint mcon
+box 18.165um 109.59um 18.485um 117.645um
+paint m1
+box 18.165um 117.28um 18.485um 117.72um
+paint m1
+box 18.105um 117.34um 18.545um 117.66um
+paint m2
+box 18.195um 117.37um 18.455um 117.63um
+paint via1
+box 18.965um 110.345um 19.135um 110.515um
+paint mcon
+box 18.89um 110.285um 19.21um 123.405um
+paint m1
+box 18.89um 123.04um 19.21um 123.48um
+paint m1
+box 18.83um 123.1um 19.27um 123.42um
+paint m2
+box 18.92um 123.13um 19.18um 123.39um
+paint via1
+box 20.94um 109.65um 21.11um 109.82um
+paint mcon
+box 20.865um 109.59um 21.185um 118.125um
+paint m1
+box 20.865um 117.76um 21.185um 118.2um
+paint m1
+box 20.805um 117.82um 21.245um 118.14um
+paint m2
+box 20.895um 117.85um 21.155um 118.11um
+paint via1
+box 21.665um 110.345um 21.835um 110.515um
+paint mcon
+box 21.59um 110.285um 21.91um 123.885um
+paint m1
+box 21.59um 123.52um 21.91um 123.96um
+paint m1
+box 21.53um 123.58um 21.97um 123.9um
+paint m2
+box 21.62um 123.61um 21.88um 123.87um
+paint via1
+box 23.64um 109.65um 23.81um 109.82um
+paint mcon
+box 23.565um 109.59um 23.885um 118.605um
+paint m1
+box 23.565um 118.24um 23.885um 118.68um
+paint m1
+box 23.505um 118.3um 23.945um 118.62um
+paint m2
+box 23.595um 118.33um 23.855um 118.59um
+paint via1
+box 24.365um 110.345um 24.535um 110.515um
+paint mcon
+box 24.29um 110.285um 24.61um 124.365um
+paint m1
+box 24.29um 124um 24.61um 124.44um
+paint m1
+box 24.23um 124.06um 24.67um 124.38um
+paint m2
+box 24.32um 124.09um 24.58um 124.35um
+paint via1
+box 26.34um 109.65um 26.51um 109.82um
+paint mcon
+box 26.265um 109.59um 26.585um 119.085um
+paint m1
+box 26.265um 118.72um 26.585um 119.16um
+paint m1
+box 26.205um 118.78um 26.645um 119.1um
+paint m2
+box 26.295um 118.81um 26.555um 119.07um
+paint via1
+box 27.065um 110.345um 27.235um 110.515um
+paint mcon
+box 26.99um 110.285um 27.31um 124.845um
+paint m1
+box 26.99um 124.48um 27.31um 124.92um
+paint m1
+box 26.93um 124.54um 27.37um 124.86um
+paint m2
+box 27.02um 124.57um 27.28um 124.83um
+paint via1
+box 29.04um 109.65um 29.21um 109.82um
+paint mcon
+box 28.965um 109.59um 29.285um 119.565um
+paint m1
+box 28.965um 119.2um 29.285um 119.64um
+paint m1
+box 28.905um 119.26um 29.345um 119.58um
+paint m2
+box 28.995um 119.29um 29.255um 119.55um
+paint via1
+box 29.765um 110.345um 29.935um 110.515um
+paint mcon
+box 29.69um 110.285um 30.01um 125.325um
+paint m1
+box 29.69um 124.96um 30.01um 125.4um
+paint m1
+box 29.63um 125.02um 30.07um 125.34um
+paint m2
+box 29.72um 125.05um 29.98um 125.31um
+paint via1
+box 31.74um 109.65um 31.91um 109.82um
+paint mcon
+box 31.665um 109.59um 31.985um 115.725um
+paint m1
+box 31.665um 115.36um 31.985um 115.8um
+paint m1
+box 31.605um 115.42um 32.045um 115.74um
+paint m2
+box 31.695um 115.45um 31.955um 115.71um
+paint via1
+box 32.465um 110.345um 32.635um 110.515um
+paint mcon
+box 32.39um 110.285um 32.71um 125.805um
+paint m1
+box 32.39um 125.44um 32.71um 125.88um
+paint m1
+box 32.33um 125.5um 32.77um 125.82um
+paint m2
+box 32.42um 125.53um 32.68um 125.79um
+paint via1
+box 34.44um 109.07um 34.61um 109.24um
+paint mcon
+box 34.365um 109.01um 34.685um 116.205um
+paint m1
+box 34.365um 115.84um 34.685um 116.28um
+paint m1
+box 34.305um 115.9um 34.745um 116.22um
+paint m2
+box 34.395um 115.93um 34.655um 116.19um
+paint via1
+box 38.89um 109.07um 39.06um 109.24um
+paint mcon
+box 38.815um 109.01um 39.135um 115.245um
+paint m1
+box 38.815um 114.88um 39.135um 115.32um
+paint m1
+box 38.755um 114.94um 39.195um 115.26um
+paint m2
+box 38.845um 114.97um 39.105um 115.23um
+paint via1
+box 36.665um 109.765um 36.835um 109.935um
+paint mcon
+box 36.59um 109.705um 36.91um 115.725um
+paint m1
+box 36.59um 115.36um 36.91um 115.8um
+paint m1
+box 36.53um 115.42um 36.97um 115.74um
+paint m2
+box 36.62um 115.45um 36.88um 115.71um
+paint via1
+box 40.14um 109.07um 40.31um 109.24um
+paint mcon
+box 40.065um 109.01um 40.385um 116.205um
+paint m1
+box 40.065um 115.84um 40.385um 116.28um
+paint m1
+box 40.005um 115.9um 40.445um 116.22um
+paint m2
+box 40.095um 115.93um 40.355um 116.19um
+paint via1
+box 44.59um 109.07um 44.76um 109.24um
+paint mcon
+box 44.515um 109.01um 44.835um 114.765um
+paint m1
+box 44.515um 114.4um 44.835um 114.84um
+paint m1
+box 44.455um 114.46um 44.895um 114.78um
+paint m2
+box 44.545um 114.49um 44.805um 114.75um
+paint via1
+box 42.365um 109.765um 42.535um 109.935um
+paint mcon
+box 42.29um 109.705um 42.61um 115.725um
+paint m1
+box 42.29um 115.36um 42.61um 115.8um
+paint m1
+box 42.23um 115.42um 42.67um 115.74um
+paint m2
+box 42.32um 115.45um 42.58um 115.71um
+paint via1
+box 45.84um 109.07um 46.01um 109.24um
+paint mcon
+box 45.765um 109.01um 46.085um 116.205um
+paint m1
+box 45.765um 115.84um 46.085um 116.28um
+paint m1
+box 45.705um 115.9um 46.145um 116.22um
+paint m2
+box 45.795um 115.93um 46.055um 116.19um
+paint via1
+box 50.29um 109.07um 50.46um 109.24um
+paint mcon
+box 50.215um 109.01um 50.535um 114.285um
+paint m1
+box 50.215um 113.92um 50.535um 114.36um
+paint m1
+box 50.155um 113.98um 50.595um 114.3um
+paint m2
+box 50.245um 114.01um 50.505um 114.27um
+paint via1
+box 48.065um 109.765um 48.235um 109.935um
+paint mcon
+box 47.99um 109.705um 48.31um 115.725um
+paint m1
+box 47.99um 115.36um 48.31um 115.8um
+paint m1
+box 47.93um 115.42um 48.37um 115.74um
+paint m2
+box 48.02um 115.45um 48.28um 115.71um
+paint via1
+box 51.54um 109.07um 51.71um 109.24um
+paint mcon
+box 51.465um 109.01um 51.785um 116.685um
+paint m1
+box 51.465um 116.32um 51.785um 116.76um
+paint m1
+box 51.405um 116.38um 51.845um 116.7um
+paint m2
+box 51.495um 116.41um 51.755um 116.67um
+paint via1
+box 52.265um 109.765um 52.435um 109.935um
+paint mcon
+box 52.19um 109.705um 52.51um 115.725um
+paint m1
+box 52.19um 115.36um 52.51um 115.8um
+paint m1
+box 52.13um 115.42um 52.57um 115.74um
+paint m2
+box 52.22um 115.45um 52.48um 115.71um
+paint via1
+box 64.465um 113.345um 64.635um 113.515um
+paint mcon
+box 64.39um 113.285um 64.71um 116.685um
+paint m1
+box 64.39um 116.32um 64.71um 116.76um
+paint m1
+box 64.33um 116.38um 64.77um 116.7um
+paint m2
+box 64.42um 116.41um 64.68um 116.67um
+paint via1
+box -1.4um 126.17um 172um 126.67um
+paint psd
+box -1.4um 126.17um 172um 126.67um
+paint li
+box -1.1um 126.335um 171.7um 126.505um
+paint psc
+box 4.1um 127.17um 13.5um 131.67um
+paint ndiff
+box 4.24um 127.23um 4.41um 131.61um
+paint ndc
+box 4.24um 127.15um 4.41um 131.69um
+paint li
+box 4.24um 126.67um 4.41um 127.23um
+paint li
+box 13.19um 127.23um 13.36um 131.61um
+paint ndc
+box 13.19um 127.15um 13.36um 131.69um
+paint li
+box 13.19um 126.67um 13.36um 127.23um
+paint li
+box 4.55um 127.17um 13.05um 131.67um
+paint nfetlvt
+box 4.55um 127.02um 13.05um 127.17um
+paint poly
+box 4.55um 131.67um 13.05um 131.97um
+paint poly
+box 4.55um 131.97um 13.05um 132.47um
+paint poly
+box 8.715um 132.135um 8.885um 132.305um
+paint pc
+box 8.635um 132.135um 8.965um 132.305um
+paint li
+box 8.715um 132.22um 8.885um 132.82um
+paint li
+box 14.3um 127.17um 23.7um 131.67um
+paint ndiff
+box 14.44um 127.23um 14.61um 131.61um
+paint ndc
+box 14.44um 127.15um 14.61um 131.69um
+paint li
+box 14.44um 126.67um 14.61um 127.23um
+paint li
+box 23.39um 127.23um 23.56um 131.61um
+paint ndc
+box 23.39um 127.15um 23.56um 131.69um
+paint li
+box 23.39um 126.67um 23.56um 127.23um
+paint li
+box 14.75um 127.17um 23.25um 131.67um
+paint nfetlvt
+box 14.75um 127.02um 23.25um 127.17um
+paint poly
+box 14.75um 131.67um 23.25um 131.97um
+paint poly
+box 14.75um 131.97um 23.25um 132.47um
+paint poly
+box 18.915um 132.135um 19.085um 132.305um
+paint pc
+box 18.835um 132.135um 19.165um 132.305um
+paint li
+box 18.915um 132.22um 19.085um 132.82um
+paint li
+box 24.5um 127.17um 33.9um 131.67um
+paint ndiff
+box 24.64um 127.23um 24.81um 131.61um
+paint ndc
+box 24.64um 127.15um 24.81um 131.69um
+paint li
+box 24.64um 126.67um 24.81um 127.23um
+paint li
+box 33.59um 127.23um 33.76um 131.61um
+paint ndc
+box 33.59um 127.15um 33.76um 131.69um
+paint li
+box 33.59um 126.67um 33.76um 127.23um
+paint li
+box 24.95um 127.17um 33.45um 131.67um
+paint nfetlvt
+box 24.95um 127.02um 33.45um 127.17um
+paint poly
+box 24.95um 131.67um 33.45um 131.97um
+paint poly
+box 24.95um 131.97um 33.45um 132.47um
+paint poly
+box 29.115um 132.135um 29.285um 132.305um
+paint pc
+box 29.035um 132.135um 29.365um 132.305um
+paint li
+box 29.115um 132.22um 29.285um 132.82um
+paint li
+box 34.7um 127.17um 44.1um 131.67um
+paint ndiff
+box 34.84um 127.23um 35.01um 131.61um
+paint ndc
+box 34.84um 127.15um 35.01um 131.69um
+paint li
+box 34.84um 126.67um 35.01um 127.23um
+paint li
+box 43.79um 127.23um 43.96um 131.61um
+paint ndc
+box 43.79um 127.15um 43.96um 131.69um
+paint li
+box 43.79um 126.67um 43.96um 127.23um
+paint li
+box 35.15um 127.17um 43.65um 131.67um
+paint nfetlvt
+box 35.15um 127.02um 43.65um 127.17um
+paint poly
+box 35.15um 131.67um 43.65um 131.97um
+paint poly
+box 35.15um 131.97um 43.65um 132.47um
+paint poly
+box 39.315um 132.135um 39.485um 132.305um
+paint pc
+box 39.235um 132.135um 39.565um 132.305um
+paint li
+box 39.315um 132.22um 39.485um 132.82um
+paint li
+box 44.9um 127.17um 54.3um 131.67um
+paint ndiff
+box 45.04um 127.23um 45.21um 131.61um
+paint ndc
+box 45.04um 127.15um 45.21um 131.69um
+paint li
+box 45.04um 126.67um 45.21um 127.23um
+paint li
+box 53.99um 127.23um 54.16um 131.61um
+paint ndc
+box 53.99um 127.15um 54.16um 131.69um
+paint li
+box 53.99um 126.67um 54.16um 127.23um
+paint li
+box 45.35um 127.17um 53.85um 131.67um
+paint nfetlvt
+box 45.35um 127.02um 53.85um 127.17um
+paint poly
+box 45.35um 131.67um 53.85um 131.97um
+paint poly
+box 45.35um 131.97um 53.85um 132.47um
+paint poly
+box 49.515um 132.135um 49.685um 132.305um
+paint pc
+box 49.435um 132.135um 49.765um 132.305um
+paint li
+box 49.515um 132.22um 49.685um 132.82um
+paint li
+box 55.1um 127.17um 64.5um 131.67um
+paint ndiff
+box 55.24um 127.23um 55.41um 131.61um
+paint ndc
+box 55.24um 127.15um 55.41um 131.69um
+paint li
+box 55.24um 126.67um 55.41um 127.23um
+paint li
+box 64.19um 127.23um 64.36um 131.61um
+paint ndc
+box 64.19um 127.15um 64.36um 131.69um
+paint li
+box 64.19um 126.67um 64.36um 127.23um
+paint li
+box 55.55um 127.17um 64.05um 131.67um
+paint nfetlvt
+box 55.55um 127.02um 64.05um 127.17um
+paint poly
+box 55.55um 131.67um 64.05um 131.97um
+paint poly
+box 55.55um 131.97um 64.05um 132.47um
+paint poly
+box 59.715um 132.135um 59.885um 132.305um
+paint pc
+box 59.635um 132.135um 59.965um 132.305um
+paint li
+box 59.715um 132.22um 59.885um 132.82um
+paint li
+box 65.3um 127.17um 74.7um 131.67um
+paint ndiff
+box 65.44um 127.23um 65.61um 131.61um
+paint ndc
+box 65.44um 127.15um 65.61um 131.69um
+paint li
+box 65.44um 126.67um 65.61um 127.23um
+paint li
+box 74.39um 127.23um 74.56um 131.61um
+paint ndc
+box 74.39um 127.15um 74.56um 131.69um
+paint li
+box 74.39um 126.67um 74.56um 127.23um
+paint li
+box 65.75um 127.17um 74.25um 131.67um
+paint nfetlvt
+box 65.75um 127.02um 74.25um 127.17um
+paint poly
+box 65.75um 131.67um 74.25um 131.97um
+paint poly
+box 65.75um 131.97um 74.25um 132.47um
+paint poly
+box 69.915um 132.135um 70.085um 132.305um
+paint pc
+box 69.835um 132.135um 70.165um 132.305um
+paint li
+box 69.915um 132.22um 70.085um 132.82um
+paint li
+box 75.5um 127.17um 84.9um 131.67um
+paint ndiff
+box 75.64um 127.23um 75.81um 131.61um
+paint ndc
+box 75.64um 127.15um 75.81um 131.69um
+paint li
+box 75.64um 126.67um 75.81um 127.23um
+paint li
+box 84.59um 127.23um 84.76um 131.61um
+paint ndc
+box 84.59um 127.15um 84.76um 131.69um
+paint li
+box 84.59um 126.67um 84.76um 127.23um
+paint li
+box 75.95um 127.17um 84.45um 131.67um
+paint nfetlvt
+box 75.95um 127.02um 84.45um 127.17um
+paint poly
+box 75.95um 131.67um 84.45um 131.97um
+paint poly
+box 75.95um 131.97um 84.45um 132.47um
+paint poly
+box 80.115um 132.135um 80.285um 132.305um
+paint pc
+box 80.035um 132.135um 80.365um 132.305um
+paint li
+box 80.115um 132.22um 80.285um 132.82um
+paint li
+box 85.7um 127.17um 95.1um 131.67um
+paint ndiff
+box 85.84um 127.23um 86.01um 131.61um
+paint ndc
+box 85.84um 127.15um 86.01um 131.69um
+paint li
+box 85.84um 126.67um 86.01um 127.23um
+paint li
+box 94.79um 127.23um 94.96um 131.61um
+paint ndc
+box 94.79um 127.15um 94.96um 131.69um
+paint li
+box 94.79um 126.67um 94.96um 127.23um
+paint li
+box 86.15um 127.17um 94.65um 131.67um
+paint nfetlvt
+box 86.15um 127.02um 94.65um 127.17um
+paint poly
+box 86.15um 131.67um 94.65um 131.97um
+paint poly
+box 86.15um 131.97um 94.65um 132.47um
+paint poly
+box 90.315um 132.135um 90.485um 132.305um
+paint pc
+box 90.235um 132.135um 90.565um 132.305um
+paint li
+box 90.315um 132.22um 90.485um 132.82um
+paint li
+box 95.9um 127.17um 105.3um 131.67um
+paint ndiff
+box 96.04um 127.23um 96.21um 131.61um
+paint ndc
+box 96.04um 127.15um 96.21um 131.69um
+paint li
+box 96.04um 126.67um 96.21um 127.23um
+paint li
+box 104.99um 127.23um 105.16um 131.61um
+paint ndc
+box 104.99um 127.15um 105.16um 131.69um
+paint li
+box 104.99um 126.67um 105.16um 127.23um
+paint li
+box 96.35um 127.17um 104.85um 131.67um
+paint nfetlvt
+box 96.35um 127.02um 104.85um 127.17um
+paint poly
+box 96.35um 131.67um 104.85um 131.97um
+paint poly
+box 96.35um 131.97um 104.85um 132.47um
+paint poly
+box 100.515um 132.135um 100.685um 132.305um
+paint pc
+box 100.435um 132.135um 100.765um 132.305um
+paint li
+box 100.515um 132.22um 100.685um 132.82um
+paint li
+box 106.1um 127.17um 115.5um 131.67um
+paint ndiff
+box 106.24um 127.23um 106.41um 131.61um
+paint ndc
+box 106.24um 127.15um 106.41um 131.69um
+paint li
+box 106.24um 126.67um 106.41um 127.23um
+paint li
+box 115.19um 127.23um 115.36um 131.61um
+paint ndc
+box 115.19um 127.15um 115.36um 131.69um
+paint li
+box 115.19um 126.67um 115.36um 127.23um
+paint li
+box 106.55um 127.17um 115.05um 131.67um
+paint nfetlvt
+box 106.55um 127.02um 115.05um 127.17um
+paint poly
+box 106.55um 131.67um 115.05um 131.97um
+paint poly
+box 106.55um 131.97um 115.05um 132.47um
+paint poly
+box 110.715um 132.135um 110.885um 132.305um
+paint pc
+box 110.635um 132.135um 110.965um 132.305um
+paint li
+box 110.715um 132.22um 110.885um 132.82um
+paint li
+box 116.3um 127.17um 125.7um 131.67um
+paint ndiff
+box 116.44um 127.23um 116.61um 131.61um
+paint ndc
+box 116.44um 127.15um 116.61um 131.69um
+paint li
+box 116.44um 126.67um 116.61um 127.23um
+paint li
+box 125.39um 127.23um 125.56um 131.61um
+paint ndc
+box 125.39um 127.15um 125.56um 131.69um
+paint li
+box 125.39um 126.67um 125.56um 127.23um
+paint li
+box 116.75um 127.17um 125.25um 131.67um
+paint nfetlvt
+box 116.75um 127.02um 125.25um 127.17um
+paint poly
+box 116.75um 131.67um 125.25um 131.97um
+paint poly
+box 116.75um 131.97um 125.25um 132.47um
+paint poly
+box 120.915um 132.135um 121.085um 132.305um
+paint pc
+box 120.835um 132.135um 121.165um 132.305um
+paint li
+box 120.915um 132.22um 121.085um 132.82um
+paint li
+box 126.5um 127.17um 135.9um 131.67um
+paint ndiff
+box 126.64um 127.23um 126.81um 131.61um
+paint ndc
+box 126.64um 127.15um 126.81um 131.69um
+paint li
+box 126.64um 126.67um 126.81um 127.23um
+paint li
+box 135.59um 127.23um 135.76um 131.61um
+paint ndc
+box 135.59um 127.15um 135.76um 131.69um
+paint li
+box 135.59um 126.67um 135.76um 127.23um
+paint li
+box 126.95um 127.17um 135.45um 131.67um
+paint nfetlvt
+box 126.95um 127.02um 135.45um 127.17um
+paint poly
+box 126.95um 131.67um 135.45um 131.97um
+paint poly
+box 126.95um 131.97um 135.45um 132.47um
+paint poly
+box 131.115um 132.135um 131.285um 132.305um
+paint pc
+box 131.035um 132.135um 131.365um 132.305um
+paint li
+box 131.115um 132.22um 131.285um 132.82um
+paint li
+box 136.7um 127.17um 146.1um 131.67um
+paint ndiff
+box 136.84um 127.23um 137.01um 131.61um
+paint ndc
+box 136.84um 127.15um 137.01um 131.69um
+paint li
+box 136.84um 126.67um 137.01um 127.23um
+paint li
+box 145.79um 127.23um 145.96um 131.61um
+paint ndc
+box 145.79um 127.15um 145.96um 131.69um
+paint li
+box 145.79um 126.67um 145.96um 127.23um
+paint li
+box 137.15um 127.17um 145.65um 131.67um
+paint nfetlvt
+box 137.15um 127.02um 145.65um 127.17um
+paint poly
+box 137.15um 131.67um 145.65um 131.97um
+paint poly
+box 137.15um 131.97um 145.65um 132.47um
+paint poly
+box 141.315um 132.135um 141.485um 132.305um
+paint pc
+box 141.235um 132.135um 141.565um 132.305um
+paint li
+box 141.315um 132.22um 141.485um 132.82um
+paint li
+box 146.9um 127.17um 156.3um 131.67um
+paint ndiff
+box 147.04um 127.23um 147.21um 131.61um
+paint ndc
+box 147.04um 127.15um 147.21um 131.69um
+paint li
+box 147.04um 126.67um 147.21um 127.23um
+paint li
+box 155.99um 127.23um 156.16um 131.61um
+paint ndc
+box 155.99um 127.15um 156.16um 131.69um
+paint li
+box 155.99um 126.67um 156.16um 127.23um
+paint li
+box 147.35um 127.17um 155.85um 131.67um
+paint nfetlvt
+box 147.35um 127.02um 155.85um 127.17um
+paint poly
+box 147.35um 131.67um 155.85um 131.97um
+paint poly
+box 147.35um 131.97um 155.85um 132.47um
+paint poly
+box 151.515um 132.135um 151.685um 132.305um
+paint pc
+box 151.435um 132.135um 151.765um 132.305um
+paint li
+box 151.515um 132.22um 151.685um 132.82um
+paint li
+box 157.1um 127.17um 166.5um 131.67um
+paint ndiff
+box 157.24um 127.23um 157.41um 131.61um
+paint ndc
+box 157.24um 127.15um 157.41um 131.69um
+paint li
+box 157.24um 126.67um 157.41um 127.23um
+paint li
+box 166.19um 127.23um 166.36um 131.61um
+paint ndc
+box 166.19um 127.15um 166.36um 131.69um
+paint li
+box 166.19um 126.67um 166.36um 127.23um
+paint li
+box 157.55um 127.17um 166.05um 131.67um
+paint nfetlvt
+box 157.55um 127.02um 166.05um 127.17um
+paint poly
+box 157.55um 131.67um 166.05um 131.97um
+paint poly
+box 157.55um 131.97um 166.05um 132.47um
+paint poly
+box 161.715um 132.135um 161.885um 132.305um
+paint pc
+box 161.635um 132.135um 161.965um 132.305um
+paint li
+box 161.715um 132.22um 161.885um 132.82um
 paint li
 
 # substrate ring
-box -1.4um -2.1um 171.2um -1.5um
+box -1.4um -2.1um 172um -1.5um
 paint psd
-box -1.4um -2.1um 171.2um -1.5um
+box -1.4um -2.1um 172um -1.5um
 paint li
-box -1.4um -2.1um 171.2um -1.5um
+box -1.4um -2.1um 172um -1.5um
 paint m1
-box -1.4um 146.12um 171.2um 146.72um
+box -1.4um 132.82um 172um 133.42um
 paint psd
-box -1.4um 146.12um 171.2um 146.72um
+box -1.4um 132.82um 172um 133.42um
 paint li
-box -1.4um 146.12um 171.2um 146.72um
+box -1.4um 132.82um 172um 133.42um
 paint m1
-box -1.4um -2.1um -0.8um 146.72um
+box -1.4um -2.1um -0.8um 133.42um
 paint psd
-box -1.4um -2.1um -0.8um 146.72um
+box -1.4um -2.1um -0.8um 133.42um
 paint li
-box -1.4um -2.1um -0.8um 146.72um
+box -1.4um -2.1um -0.8um 133.42um
 paint m1
-box 170.6um -2.1um 171.2um 146.72um
+box 171.4um -2.1um 172um 133.42um
 paint psd
-box 170.6um -2.1um 171.2um 146.72um
+box 171.4um -2.1um 172um 133.42um
 paint li
-box 170.6um -2.1um 171.2um 146.72um
+box 171.4um -2.1um 172um 133.42um
 paint m1
-box -1.185um -1.885um 170.985um -1.715um
+box -1.185um -1.885um 171.785um -1.715um
 paint psc
-box -1.185um 146.335um 170.985um 146.505um
+box -1.185um 133.035um 171.785um 133.205um
 paint psc
-box -1.185um -1.885um -1.015um 146.505um
+box -1.185um -1.885um -1.015um 133.205um
 paint psc
-box 170.815um -1.885um 170.985um 146.505um
+box 171.615um -1.885um 171.785um 133.205um
 paint psc
-box -1.185um -1.885um -1.015um -1.715um
+box -0.785um -1.885um -0.615um -1.715um
 paint mcon
-box 0.815um -1.885um 0.985um -1.715um
+box 1.215um -1.885um 1.385um -1.715um
 paint mcon
-box 2.815um -1.885um 2.985um -1.715um
+box 3.215um -1.885um 3.385um -1.715um
 paint mcon
-box 4.815um -1.885um 4.985um -1.715um
+box 5.215um -1.885um 5.385um -1.715um
 paint mcon
-box 6.815um -1.885um 6.985um -1.715um
+box 7.215um -1.885um 7.385um -1.715um
 paint mcon
-box 8.815um -1.885um 8.985um -1.715um
+box 9.215um -1.885um 9.385um -1.715um
 paint mcon
-box 10.815um -1.885um 10.985um -1.715um
+box 11.215um -1.885um 11.385um -1.715um
 paint mcon
-box 12.815um -1.885um 12.985um -1.715um
+box 13.215um -1.885um 13.385um -1.715um
 paint mcon
-box 14.815um -1.885um 14.985um -1.715um
+box 15.215um -1.885um 15.385um -1.715um
 paint mcon
-box 16.815um -1.885um 16.985um -1.715um
+box 17.215um -1.885um 17.385um -1.715um
 paint mcon
-box 18.815um -1.885um 18.985um -1.715um
+box 19.215um -1.885um 19.385um -1.715um
 paint mcon
-box 20.815um -1.885um 20.985um -1.715um
+box 21.215um -1.885um 21.385um -1.715um
 paint mcon
-box 22.815um -1.885um 22.985um -1.715um
+box 23.215um -1.885um 23.385um -1.715um
 paint mcon
-box 24.815um -1.885um 24.985um -1.715um
+box 25.215um -1.885um 25.385um -1.715um
 paint mcon
-box 26.815um -1.885um 26.985um -1.715um
+box 27.215um -1.885um 27.385um -1.715um
 paint mcon
-box 28.815um -1.885um 28.985um -1.715um
+box 29.215um -1.885um 29.385um -1.715um
 paint mcon
-box 30.815um -1.885um 30.985um -1.715um
+box 31.215um -1.885um 31.385um -1.715um
 paint mcon
-box 32.815um -1.885um 32.985um -1.715um
+box 33.215um -1.885um 33.385um -1.715um
 paint mcon
-box 34.815um -1.885um 34.985um -1.715um
+box 35.215um -1.885um 35.385um -1.715um
 paint mcon
-box 36.815um -1.885um 36.985um -1.715um
+box 37.215um -1.885um 37.385um -1.715um
 paint mcon
-box 38.815um -1.885um 38.985um -1.715um
+box 39.215um -1.885um 39.385um -1.715um
 paint mcon
-box 40.815um -1.885um 40.985um -1.715um
+box 41.215um -1.885um 41.385um -1.715um
 paint mcon
-box 42.815um -1.885um 42.985um -1.715um
+box 43.215um -1.885um 43.385um -1.715um
 paint mcon
-box 44.815um -1.885um 44.985um -1.715um
+box 45.215um -1.885um 45.385um -1.715um
 paint mcon
-box 46.815um -1.885um 46.985um -1.715um
+box 47.215um -1.885um 47.385um -1.715um
 paint mcon
-box 48.815um -1.885um 48.985um -1.715um
+box 49.215um -1.885um 49.385um -1.715um
 paint mcon
-box 50.815um -1.885um 50.985um -1.715um
+box 51.215um -1.885um 51.385um -1.715um
 paint mcon
-box 52.815um -1.885um 52.985um -1.715um
+box 53.215um -1.885um 53.385um -1.715um
 paint mcon
-box 54.815um -1.885um 54.985um -1.715um
+box 55.215um -1.885um 55.385um -1.715um
 paint mcon
-box 56.815um -1.885um 56.985um -1.715um
+box 57.215um -1.885um 57.385um -1.715um
 paint mcon
-box 58.815um -1.885um 58.985um -1.715um
+box 59.215um -1.885um 59.385um -1.715um
 paint mcon
-box 60.815um -1.885um 60.985um -1.715um
+box 61.215um -1.885um 61.385um -1.715um
 paint mcon
-box 62.815um -1.885um 62.985um -1.715um
+box 63.215um -1.885um 63.385um -1.715um
 paint mcon
-box 64.815um -1.885um 64.985um -1.715um
+box 65.215um -1.885um 65.385um -1.715um
 paint mcon
-box 66.815um -1.885um 66.985um -1.715um
+box 67.215um -1.885um 67.385um -1.715um
 paint mcon
-box 68.815um -1.885um 68.985um -1.715um
+box 69.215um -1.885um 69.385um -1.715um
 paint mcon
-box 70.815um -1.885um 70.985um -1.715um
+box 71.215um -1.885um 71.385um -1.715um
 paint mcon
-box 72.815um -1.885um 72.985um -1.715um
+box 73.215um -1.885um 73.385um -1.715um
 paint mcon
-box 74.815um -1.885um 74.985um -1.715um
+box 75.215um -1.885um 75.385um -1.715um
 paint mcon
-box 76.815um -1.885um 76.985um -1.715um
+box 77.215um -1.885um 77.385um -1.715um
 paint mcon
-box 78.815um -1.885um 78.985um -1.715um
+box 79.215um -1.885um 79.385um -1.715um
 paint mcon
-box 80.815um -1.885um 80.985um -1.715um
+box 81.215um -1.885um 81.385um -1.715um
 paint mcon
-box 82.815um -1.885um 82.985um -1.715um
+box 83.215um -1.885um 83.385um -1.715um
 paint mcon
-box 84.815um -1.885um 84.985um -1.715um
+box 85.215um -1.885um 85.385um -1.715um
 paint mcon
-box 86.815um -1.885um 86.985um -1.715um
+box 87.215um -1.885um 87.385um -1.715um
 paint mcon
-box 88.815um -1.885um 88.985um -1.715um
+box 89.215um -1.885um 89.385um -1.715um
 paint mcon
-box 90.815um -1.885um 90.985um -1.715um
+box 91.215um -1.885um 91.385um -1.715um
 paint mcon
-box 92.815um -1.885um 92.985um -1.715um
+box 93.215um -1.885um 93.385um -1.715um
 paint mcon
-box 94.815um -1.885um 94.985um -1.715um
+box 95.215um -1.885um 95.385um -1.715um
 paint mcon
-box 96.815um -1.885um 96.985um -1.715um
+box 97.215um -1.885um 97.385um -1.715um
 paint mcon
-box 98.815um -1.885um 98.985um -1.715um
+box 99.215um -1.885um 99.385um -1.715um
 paint mcon
-box 100.815um -1.885um 100.985um -1.715um
+box 101.215um -1.885um 101.385um -1.715um
 paint mcon
-box 102.815um -1.885um 102.985um -1.715um
+box 103.215um -1.885um 103.385um -1.715um
 paint mcon
-box 104.815um -1.885um 104.985um -1.715um
+box 105.215um -1.885um 105.385um -1.715um
 paint mcon
-box 106.815um -1.885um 106.985um -1.715um
+box 107.215um -1.885um 107.385um -1.715um
 paint mcon
-box 108.815um -1.885um 108.985um -1.715um
+box 109.215um -1.885um 109.385um -1.715um
 paint mcon
-box 110.815um -1.885um 110.985um -1.715um
+box 111.215um -1.885um 111.385um -1.715um
 paint mcon
-box 112.815um -1.885um 112.985um -1.715um
+box 113.215um -1.885um 113.385um -1.715um
 paint mcon
-box 114.815um -1.885um 114.985um -1.715um
+box 115.215um -1.885um 115.385um -1.715um
 paint mcon
-box 116.815um -1.885um 116.985um -1.715um
+box 117.215um -1.885um 117.385um -1.715um
 paint mcon
-box 118.815um -1.885um 118.985um -1.715um
+box 119.215um -1.885um 119.385um -1.715um
 paint mcon
-box 120.815um -1.885um 120.985um -1.715um
+box 121.215um -1.885um 121.385um -1.715um
 paint mcon
-box 122.815um -1.885um 122.985um -1.715um
+box 123.215um -1.885um 123.385um -1.715um
 paint mcon
-box 124.815um -1.885um 124.985um -1.715um
+box 125.215um -1.885um 125.385um -1.715um
 paint mcon
-box 126.815um -1.885um 126.985um -1.715um
+box 127.215um -1.885um 127.385um -1.715um
 paint mcon
-box 128.815um -1.885um 128.985um -1.715um
+box 129.215um -1.885um 129.385um -1.715um
 paint mcon
-box 130.815um -1.885um 130.985um -1.715um
+box 131.215um -1.885um 131.385um -1.715um
 paint mcon
-box 132.815um -1.885um 132.985um -1.715um
+box 133.215um -1.885um 133.385um -1.715um
 paint mcon
-box 134.815um -1.885um 134.985um -1.715um
+box 135.215um -1.885um 135.385um -1.715um
 paint mcon
-box 136.815um -1.885um 136.985um -1.715um
+box 137.215um -1.885um 137.385um -1.715um
 paint mcon
-box 138.815um -1.885um 138.985um -1.715um
+box 139.215um -1.885um 139.385um -1.715um
 paint mcon
-box 140.815um -1.885um 140.985um -1.715um
+box 141.215um -1.885um 141.385um -1.715um
 paint mcon
-box 142.815um -1.885um 142.985um -1.715um
+box 143.215um -1.885um 143.385um -1.715um
 paint mcon
-box 144.815um -1.885um 144.985um -1.715um
+box 145.215um -1.885um 145.385um -1.715um
 paint mcon
-box 146.815um -1.885um 146.985um -1.715um
+box 147.215um -1.885um 147.385um -1.715um
 paint mcon
-box 148.815um -1.885um 148.985um -1.715um
+box 149.215um -1.885um 149.385um -1.715um
 paint mcon
-box 150.815um -1.885um 150.985um -1.715um
+box 151.215um -1.885um 151.385um -1.715um
 paint mcon
-box 152.815um -1.885um 152.985um -1.715um
+box 153.215um -1.885um 153.385um -1.715um
 paint mcon
-box 154.815um -1.885um 154.985um -1.715um
+box 155.215um -1.885um 155.385um -1.715um
 paint mcon
-box 156.815um -1.885um 156.985um -1.715um
+box 157.215um -1.885um 157.385um -1.715um
 paint mcon
-box 158.815um -1.885um 158.985um -1.715um
+box 159.215um -1.885um 159.385um -1.715um
 paint mcon
-box 160.815um -1.885um 160.985um -1.715um
+box 161.215um -1.885um 161.385um -1.715um
 paint mcon
-box 162.815um -1.885um 162.985um -1.715um
+box 163.215um -1.885um 163.385um -1.715um
 paint mcon
-box 164.815um -1.885um 164.985um -1.715um
+box 165.215um -1.885um 165.385um -1.715um
 paint mcon
-box 166.815um -1.885um 166.985um -1.715um
+box 167.215um -1.885um 167.385um -1.715um
 paint mcon
-box 168.815um -1.885um 168.985um -1.715um
+box 169.215um -1.885um 169.385um -1.715um
 paint mcon
-box 170.815um -1.885um 170.985um -1.715um
+box 171.215um -1.885um 171.385um -1.715um
 paint mcon
-box -1.185um 146.335um -1.015um 146.505um
+box -0.785um 133.035um -0.615um 133.205um
 paint mcon
-box 0.815um 146.335um 0.985um 146.505um
+box 1.215um 133.035um 1.385um 133.205um
 paint mcon
-box 2.815um 146.335um 2.985um 146.505um
+box 3.215um 133.035um 3.385um 133.205um
 paint mcon
-box 4.815um 146.335um 4.985um 146.505um
+box 5.215um 133.035um 5.385um 133.205um
 paint mcon
-box 6.815um 146.335um 6.985um 146.505um
+box 7.215um 133.035um 7.385um 133.205um
 paint mcon
-box 8.815um 146.335um 8.985um 146.505um
+box 9.215um 133.035um 9.385um 133.205um
 paint mcon
-box 10.815um 146.335um 10.985um 146.505um
+box 11.215um 133.035um 11.385um 133.205um
 paint mcon
-box 12.815um 146.335um 12.985um 146.505um
+box 13.215um 133.035um 13.385um 133.205um
 paint mcon
-box 14.815um 146.335um 14.985um 146.505um
+box 15.215um 133.035um 15.385um 133.205um
 paint mcon
-box 16.815um 146.335um 16.985um 146.505um
+box 17.215um 133.035um 17.385um 133.205um
 paint mcon
-box 18.815um 146.335um 18.985um 146.505um
+box 19.215um 133.035um 19.385um 133.205um
 paint mcon
-box 20.815um 146.335um 20.985um 146.505um
+box 21.215um 133.035um 21.385um 133.205um
 paint mcon
-box 22.815um 146.335um 22.985um 146.505um
+box 23.215um 133.035um 23.385um 133.205um
 paint mcon
-box 24.815um 146.335um 24.985um 146.505um
+box 25.215um 133.035um 25.385um 133.205um
 paint mcon
-box 26.815um 146.335um 26.985um 146.505um
+box 27.215um 133.035um 27.385um 133.205um
 paint mcon
-box 28.815um 146.335um 28.985um 146.505um
+box 29.215um 133.035um 29.385um 133.205um
 paint mcon
-box 30.815um 146.335um 30.985um 146.505um
+box 31.215um 133.035um 31.385um 133.205um
 paint mcon
-box 32.815um 146.335um 32.985um 146.505um
+box 33.215um 133.035um 33.385um 133.205um
 paint mcon
-box 34.815um 146.335um 34.985um 146.505um
+box 35.215um 133.035um 35.385um 133.205um
 paint mcon
-box 36.815um 146.335um 36.985um 146.505um
+box 37.215um 133.035um 37.385um 133.205um
 paint mcon
-box 38.815um 146.335um 38.985um 146.505um
+box 39.215um 133.035um 39.385um 133.205um
 paint mcon
-box 40.815um 146.335um 40.985um 146.505um
+box 41.215um 133.035um 41.385um 133.205um
 paint mcon
-box 42.815um 146.335um 42.985um 146.505um
+box 43.215um 133.035um 43.385um 133.205um
 paint mcon
-box 44.815um 146.335um 44.985um 146.505um
+box 45.215um 133.035um 45.385um 133.205um
 paint mcon
-box 46.815um 146.335um 46.985um 146.505um
+box 47.215um 133.035um 47.385um 133.205um
 paint mcon
-box 48.815um 146.335um 48.985um 146.505um
+box 49.215um 133.035um 49.385um 133.205um
 paint mcon
-box 50.815um 146.335um 50.985um 146.505um
+box 51.215um 133.035um 51.385um 133.205um
 paint mcon
-box 52.815um 146.335um 52.985um 146.505um
+box 53.215um 133.035um 53.385um 133.205um
 paint mcon
-box 54.815um 146.335um 54.985um 146.505um
+box 55.215um 133.035um 55.385um 133.205um
 paint mcon
-box 56.815um 146.335um 56.985um 146.505um
+box 57.215um 133.035um 57.385um 133.205um
 paint mcon
-box 58.815um 146.335um 58.985um 146.505um
+box 59.215um 133.035um 59.385um 133.205um
 paint mcon
-box 60.815um 146.335um 60.985um 146.505um
+box 61.215um 133.035um 61.385um 133.205um
 paint mcon
-box 62.815um 146.335um 62.985um 146.505um
+box 63.215um 133.035um 63.385um 133.205um
 paint mcon
-box 64.815um 146.335um 64.985um 146.505um
+box 65.215um 133.035um 65.385um 133.205um
 paint mcon
-box 66.815um 146.335um 66.985um 146.505um
+box 67.215um 133.035um 67.385um 133.205um
 paint mcon
-box 68.815um 146.335um 68.985um 146.505um
+box 69.215um 133.035um 69.385um 133.205um
 paint mcon
-box 70.815um 146.335um 70.985um 146.505um
+box 71.215um 133.035um 71.385um 133.205um
 paint mcon
-box 72.815um 146.335um 72.985um 146.505um
+box 73.215um 133.035um 73.385um 133.205um
 paint mcon
-box 74.815um 146.335um 74.985um 146.505um
+box 75.215um 133.035um 75.385um 133.205um
 paint mcon
-box 76.815um 146.335um 76.985um 146.505um
+box 77.215um 133.035um 77.385um 133.205um
 paint mcon
-box 78.815um 146.335um 78.985um 146.505um
+box 79.215um 133.035um 79.385um 133.205um
 paint mcon
-box 80.815um 146.335um 80.985um 146.505um
+box 81.215um 133.035um 81.385um 133.205um
 paint mcon
-box 82.815um 146.335um 82.985um 146.505um
+box 83.215um 133.035um 83.385um 133.205um
 paint mcon
-box 84.815um 146.335um 84.985um 146.505um
+box 85.215um 133.035um 85.385um 133.205um
 paint mcon
-box 86.815um 146.335um 86.985um 146.505um
+box 87.215um 133.035um 87.385um 133.205um
 paint mcon
-box 88.815um 146.335um 88.985um 146.505um
+box 89.215um 133.035um 89.385um 133.205um
 paint mcon
-box 90.815um 146.335um 90.985um 146.505um
+box 91.215um 133.035um 91.385um 133.205um
 paint mcon
-box 92.815um 146.335um 92.985um 146.505um
+box 93.215um 133.035um 93.385um 133.205um
 paint mcon
-box 94.815um 146.335um 94.985um 146.505um
+box 95.215um 133.035um 95.385um 133.205um
 paint mcon
-box 96.815um 146.335um 96.985um 146.505um
+box 97.215um 133.035um 97.385um 133.205um
 paint mcon
-box 98.815um 146.335um 98.985um 146.505um
+box 99.215um 133.035um 99.385um 133.205um
 paint mcon
-box 100.815um 146.335um 100.985um 146.505um
+box 101.215um 133.035um 101.385um 133.205um
 paint mcon
-box 102.815um 146.335um 102.985um 146.505um
+box 103.215um 133.035um 103.385um 133.205um
 paint mcon
-box 104.815um 146.335um 104.985um 146.505um
+box 105.215um 133.035um 105.385um 133.205um
 paint mcon
-box 106.815um 146.335um 106.985um 146.505um
+box 107.215um 133.035um 107.385um 133.205um
 paint mcon
-box 108.815um 146.335um 108.985um 146.505um
+box 109.215um 133.035um 109.385um 133.205um
 paint mcon
-box 110.815um 146.335um 110.985um 146.505um
+box 111.215um 133.035um 111.385um 133.205um
 paint mcon
-box 112.815um 146.335um 112.985um 146.505um
+box 113.215um 133.035um 113.385um 133.205um
 paint mcon
-box 114.815um 146.335um 114.985um 146.505um
+box 115.215um 133.035um 115.385um 133.205um
 paint mcon
-box 116.815um 146.335um 116.985um 146.505um
+box 117.215um 133.035um 117.385um 133.205um
 paint mcon
-box 118.815um 146.335um 118.985um 146.505um
+box 119.215um 133.035um 119.385um 133.205um
 paint mcon
-box 120.815um 146.335um 120.985um 146.505um
+box 121.215um 133.035um 121.385um 133.205um
 paint mcon
-box 122.815um 146.335um 122.985um 146.505um
+box 123.215um 133.035um 123.385um 133.205um
 paint mcon
-box 124.815um 146.335um 124.985um 146.505um
+box 125.215um 133.035um 125.385um 133.205um
 paint mcon
-box 126.815um 146.335um 126.985um 146.505um
+box 127.215um 133.035um 127.385um 133.205um
 paint mcon
-box 128.815um 146.335um 128.985um 146.505um
+box 129.215um 133.035um 129.385um 133.205um
 paint mcon
-box 130.815um 146.335um 130.985um 146.505um
+box 131.215um 133.035um 131.385um 133.205um
 paint mcon
-box 132.815um 146.335um 132.985um 146.505um
+box 133.215um 133.035um 133.385um 133.205um
 paint mcon
-box 134.815um 146.335um 134.985um 146.505um
+box 135.215um 133.035um 135.385um 133.205um
 paint mcon
-box 136.815um 146.335um 136.985um 146.505um
+box 137.215um 133.035um 137.385um 133.205um
 paint mcon
-box 138.815um 146.335um 138.985um 146.505um
+box 139.215um 133.035um 139.385um 133.205um
 paint mcon
-box 140.815um 146.335um 140.985um 146.505um
+box 141.215um 133.035um 141.385um 133.205um
 paint mcon
-box 142.815um 146.335um 142.985um 146.505um
+box 143.215um 133.035um 143.385um 133.205um
 paint mcon
-box 144.815um 146.335um 144.985um 146.505um
+box 145.215um 133.035um 145.385um 133.205um
 paint mcon
-box 146.815um 146.335um 146.985um 146.505um
+box 147.215um 133.035um 147.385um 133.205um
 paint mcon
-box 148.815um 146.335um 148.985um 146.505um
+box 149.215um 133.035um 149.385um 133.205um
 paint mcon
-box 150.815um 146.335um 150.985um 146.505um
+box 151.215um 133.035um 151.385um 133.205um
 paint mcon
-box 152.815um 146.335um 152.985um 146.505um
+box 153.215um 133.035um 153.385um 133.205um
 paint mcon
-box 154.815um 146.335um 154.985um 146.505um
+box 155.215um 133.035um 155.385um 133.205um
 paint mcon
-box 156.815um 146.335um 156.985um 146.505um
+box 157.215um 133.035um 157.385um 133.205um
 paint mcon
-box 158.815um 146.335um 158.985um 146.505um
+box 159.215um 133.035um 159.385um 133.205um
 paint mcon
-box 160.815um 146.335um 160.985um 146.505um
+box 161.215um 133.035um 161.385um 133.205um
 paint mcon
-box 162.815um 146.335um 162.985um 146.505um
+box 163.215um 133.035um 163.385um 133.205um
 paint mcon
-box 164.815um 146.335um 164.985um 146.505um
+box 165.215um 133.035um 165.385um 133.205um
 paint mcon
-box 166.815um 146.335um 166.985um 146.505um
+box 167.215um 133.035um 167.385um 133.205um
 paint mcon
-box 168.815um 146.335um 168.985um 146.505um
+box 169.215um 133.035um 169.385um 133.205um
 paint mcon
-box 170.815um 146.335um 170.985um 146.505um
+box 171.215um 133.035um 171.385um 133.205um
 paint mcon
-box -1.185um 0.225um -1.015um 0.395um
+box -1.185um 0.575um -1.015um 0.745um
 paint mcon
-box -1.185um 2.225um -1.015um 2.395um
+box -1.185um 2.575um -1.015um 2.745um
 paint mcon
-box -1.185um 4.225um -1.015um 4.395um
+box -1.185um 4.575um -1.015um 4.745um
 paint mcon
-box -1.185um 6.225um -1.015um 6.395um
+box -1.185um 6.575um -1.015um 6.745um
 paint mcon
-box -1.185um 8.225um -1.015um 8.395um
+box -1.185um 8.575um -1.015um 8.745um
 paint mcon
-box -1.185um 10.225um -1.015um 10.395um
+box -1.185um 10.575um -1.015um 10.745um
 paint mcon
-box -1.185um 12.225um -1.015um 12.395um
+box -1.185um 12.575um -1.015um 12.745um
 paint mcon
-box -1.185um 14.225um -1.015um 14.395um
+box -1.185um 14.575um -1.015um 14.745um
 paint mcon
-box -1.185um 16.225um -1.015um 16.395um
+box -1.185um 16.575um -1.015um 16.745um
 paint mcon
-box -1.185um 18.225um -1.015um 18.395um
+box -1.185um 18.575um -1.015um 18.745um
 paint mcon
-box -1.185um 20.225um -1.015um 20.395um
+box -1.185um 20.575um -1.015um 20.745um
 paint mcon
-box -1.185um 22.225um -1.015um 22.395um
+box -1.185um 22.575um -1.015um 22.745um
 paint mcon
-box -1.185um 24.225um -1.015um 24.395um
+box -1.185um 24.575um -1.015um 24.745um
 paint mcon
-box -1.185um 26.225um -1.015um 26.395um
+box -1.185um 26.575um -1.015um 26.745um
 paint mcon
-box -1.185um 28.225um -1.015um 28.395um
+box -1.185um 28.575um -1.015um 28.745um
 paint mcon
-box -1.185um 30.225um -1.015um 30.395um
+box -1.185um 30.575um -1.015um 30.745um
 paint mcon
-box -1.185um 32.225um -1.015um 32.395um
+box -1.185um 32.575um -1.015um 32.745um
 paint mcon
-box -1.185um 34.225um -1.015um 34.395um
+box -1.185um 34.575um -1.015um 34.745um
 paint mcon
-box -1.185um 36.225um -1.015um 36.395um
+box -1.185um 36.575um -1.015um 36.745um
 paint mcon
-box -1.185um 38.225um -1.015um 38.395um
+box -1.185um 38.575um -1.015um 38.745um
 paint mcon
-box -1.185um 40.225um -1.015um 40.395um
+box -1.185um 40.575um -1.015um 40.745um
 paint mcon
-box -1.185um 42.225um -1.015um 42.395um
+box -1.185um 42.575um -1.015um 42.745um
 paint mcon
-box -1.185um 44.225um -1.015um 44.395um
+box -1.185um 44.575um -1.015um 44.745um
 paint mcon
-box -1.185um 46.225um -1.015um 46.395um
+box -1.185um 46.575um -1.015um 46.745um
 paint mcon
-box -1.185um 48.225um -1.015um 48.395um
+box -1.185um 48.575um -1.015um 48.745um
 paint mcon
-box -1.185um 50.225um -1.015um 50.395um
+box -1.185um 50.575um -1.015um 50.745um
 paint mcon
-box -1.185um 52.225um -1.015um 52.395um
+box -1.185um 52.575um -1.015um 52.745um
 paint mcon
-box -1.185um 54.225um -1.015um 54.395um
+box -1.185um 54.575um -1.015um 54.745um
 paint mcon
-box -1.185um 56.225um -1.015um 56.395um
+box -1.185um 56.575um -1.015um 56.745um
 paint mcon
-box -1.185um 58.225um -1.015um 58.395um
+box -1.185um 58.575um -1.015um 58.745um
 paint mcon
-box -1.185um 60.225um -1.015um 60.395um
+box -1.185um 60.575um -1.015um 60.745um
 paint mcon
-box -1.185um 62.225um -1.015um 62.395um
+box -1.185um 62.575um -1.015um 62.745um
 paint mcon
-box -1.185um 64.225um -1.015um 64.395um
+box -1.185um 64.575um -1.015um 64.745um
 paint mcon
-box -1.185um 66.225um -1.015um 66.395um
+box -1.185um 66.575um -1.015um 66.745um
 paint mcon
-box -1.185um 68.225um -1.015um 68.395um
+box -1.185um 68.575um -1.015um 68.745um
 paint mcon
-box -1.185um 70.225um -1.015um 70.395um
+box -1.185um 70.575um -1.015um 70.745um
 paint mcon
-box -1.185um 72.225um -1.015um 72.395um
+box -1.185um 72.575um -1.015um 72.745um
 paint mcon
-box -1.185um 74.225um -1.015um 74.395um
+box -1.185um 74.575um -1.015um 74.745um
 paint mcon
-box -1.185um 76.225um -1.015um 76.395um
+box -1.185um 76.575um -1.015um 76.745um
 paint mcon
-box -1.185um 78.225um -1.015um 78.395um
+box -1.185um 78.575um -1.015um 78.745um
 paint mcon
-box -1.185um 80.225um -1.015um 80.395um
+box -1.185um 80.575um -1.015um 80.745um
 paint mcon
-box -1.185um 82.225um -1.015um 82.395um
+box -1.185um 82.575um -1.015um 82.745um
 paint mcon
-box -1.185um 84.225um -1.015um 84.395um
+box -1.185um 84.575um -1.015um 84.745um
 paint mcon
-box -1.185um 86.225um -1.015um 86.395um
+box -1.185um 86.575um -1.015um 86.745um
 paint mcon
-box -1.185um 88.225um -1.015um 88.395um
+box -1.185um 88.575um -1.015um 88.745um
 paint mcon
-box -1.185um 90.225um -1.015um 90.395um
+box -1.185um 90.575um -1.015um 90.745um
 paint mcon
-box -1.185um 92.225um -1.015um 92.395um
+box -1.185um 92.575um -1.015um 92.745um
 paint mcon
-box -1.185um 94.225um -1.015um 94.395um
+box -1.185um 94.575um -1.015um 94.745um
 paint mcon
-box -1.185um 96.225um -1.015um 96.395um
+box -1.185um 96.575um -1.015um 96.745um
 paint mcon
-box -1.185um 98.225um -1.015um 98.395um
+box -1.185um 98.575um -1.015um 98.745um
 paint mcon
-box -1.185um 100.225um -1.015um 100.395um
+box -1.185um 100.575um -1.015um 100.745um
 paint mcon
-box -1.185um 102.225um -1.015um 102.395um
+box -1.185um 102.575um -1.015um 102.745um
 paint mcon
-box -1.185um 104.225um -1.015um 104.395um
+box -1.185um 104.575um -1.015um 104.745um
 paint mcon
-box -1.185um 106.225um -1.015um 106.395um
+box -1.185um 106.575um -1.015um 106.745um
 paint mcon
-box -1.185um 108.225um -1.015um 108.395um
+box -1.185um 108.575um -1.015um 108.745um
 paint mcon
-box -1.185um 110.225um -1.015um 110.395um
+box -1.185um 110.575um -1.015um 110.745um
 paint mcon
-box -1.185um 112.225um -1.015um 112.395um
+box -1.185um 112.575um -1.015um 112.745um
 paint mcon
-box -1.185um 114.225um -1.015um 114.395um
+box -1.185um 114.575um -1.015um 114.745um
 paint mcon
-box -1.185um 116.225um -1.015um 116.395um
+box -1.185um 116.575um -1.015um 116.745um
 paint mcon
-box -1.185um 118.225um -1.015um 118.395um
+box -1.185um 118.575um -1.015um 118.745um
 paint mcon
-box -1.185um 120.225um -1.015um 120.395um
+box -1.185um 120.575um -1.015um 120.745um
 paint mcon
-box -1.185um 122.225um -1.015um 122.395um
+box -1.185um 122.575um -1.015um 122.745um
 paint mcon
-box -1.185um 124.225um -1.015um 124.395um
+box -1.185um 124.575um -1.015um 124.745um
 paint mcon
-box -1.185um 126.225um -1.015um 126.395um
+box -1.185um 126.575um -1.015um 126.745um
 paint mcon
-box -1.185um 128.225um -1.015um 128.395um
+box -1.185um 128.575um -1.015um 128.745um
 paint mcon
-box -1.185um 130.225um -1.015um 130.395um
+box -1.185um 130.575um -1.015um 130.745um
 paint mcon
-box -1.185um 132.225um -1.015um 132.395um
+box 171.615um 0.575um 171.785um 0.745um
 paint mcon
-box -1.185um 134.225um -1.015um 134.395um
+box 171.615um 2.575um 171.785um 2.745um
 paint mcon
-box -1.185um 136.225um -1.015um 136.395um
+box 171.615um 4.575um 171.785um 4.745um
 paint mcon
-box -1.185um 138.225um -1.015um 138.395um
+box 171.615um 6.575um 171.785um 6.745um
 paint mcon
-box -1.185um 140.225um -1.015um 140.395um
+box 171.615um 8.575um 171.785um 8.745um
 paint mcon
-box -1.185um 142.225um -1.015um 142.395um
+box 171.615um 10.575um 171.785um 10.745um
 paint mcon
-box -1.185um 144.225um -1.015um 144.395um
+box 171.615um 12.575um 171.785um 12.745um
 paint mcon
-box 170.815um 0.225um 170.985um 0.395um
+box 171.615um 14.575um 171.785um 14.745um
 paint mcon
-box 170.815um 2.225um 170.985um 2.395um
+box 171.615um 16.575um 171.785um 16.745um
 paint mcon
-box 170.815um 4.225um 170.985um 4.395um
+box 171.615um 18.575um 171.785um 18.745um
 paint mcon
-box 170.815um 6.225um 170.985um 6.395um
+box 171.615um 20.575um 171.785um 20.745um
 paint mcon
-box 170.815um 8.225um 170.985um 8.395um
+box 171.615um 22.575um 171.785um 22.745um
 paint mcon
-box 170.815um 10.225um 170.985um 10.395um
+box 171.615um 24.575um 171.785um 24.745um
 paint mcon
-box 170.815um 12.225um 170.985um 12.395um
+box 171.615um 26.575um 171.785um 26.745um
 paint mcon
-box 170.815um 14.225um 170.985um 14.395um
+box 171.615um 28.575um 171.785um 28.745um
 paint mcon
-box 170.815um 16.225um 170.985um 16.395um
+box 171.615um 30.575um 171.785um 30.745um
 paint mcon
-box 170.815um 18.225um 170.985um 18.395um
+box 171.615um 32.575um 171.785um 32.745um
 paint mcon
-box 170.815um 20.225um 170.985um 20.395um
+box 171.615um 34.575um 171.785um 34.745um
 paint mcon
-box 170.815um 22.225um 170.985um 22.395um
+box 171.615um 36.575um 171.785um 36.745um
 paint mcon
-box 170.815um 24.225um 170.985um 24.395um
+box 171.615um 38.575um 171.785um 38.745um
 paint mcon
-box 170.815um 26.225um 170.985um 26.395um
+box 171.615um 40.575um 171.785um 40.745um
 paint mcon
-box 170.815um 28.225um 170.985um 28.395um
+box 171.615um 42.575um 171.785um 42.745um
 paint mcon
-box 170.815um 30.225um 170.985um 30.395um
+box 171.615um 44.575um 171.785um 44.745um
 paint mcon
-box 170.815um 32.225um 170.985um 32.395um
+box 171.615um 46.575um 171.785um 46.745um
 paint mcon
-box 170.815um 34.225um 170.985um 34.395um
+box 171.615um 48.575um 171.785um 48.745um
 paint mcon
-box 170.815um 36.225um 170.985um 36.395um
+box 171.615um 50.575um 171.785um 50.745um
 paint mcon
-box 170.815um 38.225um 170.985um 38.395um
+box 171.615um 52.575um 171.785um 52.745um
 paint mcon
-box 170.815um 40.225um 170.985um 40.395um
+box 171.615um 54.575um 171.785um 54.745um
 paint mcon
-box 170.815um 42.225um 170.985um 42.395um
+box 171.615um 56.575um 171.785um 56.745um
 paint mcon
-box 170.815um 44.225um 170.985um 44.395um
+box 171.615um 58.575um 171.785um 58.745um
 paint mcon
-box 170.815um 46.225um 170.985um 46.395um
+box 171.615um 60.575um 171.785um 60.745um
 paint mcon
-box 170.815um 48.225um 170.985um 48.395um
+box 171.615um 62.575um 171.785um 62.745um
 paint mcon
-box 170.815um 50.225um 170.985um 50.395um
+box 171.615um 64.575um 171.785um 64.745um
 paint mcon
-box 170.815um 52.225um 170.985um 52.395um
+box 171.615um 66.575um 171.785um 66.745um
 paint mcon
-box 170.815um 54.225um 170.985um 54.395um
+box 171.615um 68.575um 171.785um 68.745um
 paint mcon
-box 170.815um 56.225um 170.985um 56.395um
+box 171.615um 70.575um 171.785um 70.745um
 paint mcon
-box 170.815um 58.225um 170.985um 58.395um
+box 171.615um 72.575um 171.785um 72.745um
 paint mcon
-box 170.815um 60.225um 170.985um 60.395um
+box 171.615um 74.575um 171.785um 74.745um
 paint mcon
-box 170.815um 62.225um 170.985um 62.395um
+box 171.615um 76.575um 171.785um 76.745um
 paint mcon
-box 170.815um 64.225um 170.985um 64.395um
+box 171.615um 78.575um 171.785um 78.745um
 paint mcon
-box 170.815um 66.225um 170.985um 66.395um
+box 171.615um 80.575um 171.785um 80.745um
 paint mcon
-box 170.815um 68.225um 170.985um 68.395um
+box 171.615um 82.575um 171.785um 82.745um
 paint mcon
-box 170.815um 70.225um 170.985um 70.395um
+box 171.615um 84.575um 171.785um 84.745um
 paint mcon
-box 170.815um 72.225um 170.985um 72.395um
+box 171.615um 86.575um 171.785um 86.745um
 paint mcon
-box 170.815um 74.225um 170.985um 74.395um
+box 171.615um 88.575um 171.785um 88.745um
 paint mcon
-box 170.815um 76.225um 170.985um 76.395um
+box 171.615um 90.575um 171.785um 90.745um
 paint mcon
-box 170.815um 78.225um 170.985um 78.395um
+box 171.615um 92.575um 171.785um 92.745um
 paint mcon
-box 170.815um 80.225um 170.985um 80.395um
+box 171.615um 94.575um 171.785um 94.745um
 paint mcon
-box 170.815um 82.225um 170.985um 82.395um
+box 171.615um 96.575um 171.785um 96.745um
 paint mcon
-box 170.815um 84.225um 170.985um 84.395um
+box 171.615um 98.575um 171.785um 98.745um
 paint mcon
-box 170.815um 86.225um 170.985um 86.395um
+box 171.615um 100.575um 171.785um 100.745um
 paint mcon
-box 170.815um 88.225um 170.985um 88.395um
+box 171.615um 102.575um 171.785um 102.745um
 paint mcon
-box 170.815um 90.225um 170.985um 90.395um
+box 171.615um 104.575um 171.785um 104.745um
 paint mcon
-box 170.815um 92.225um 170.985um 92.395um
+box 171.615um 106.575um 171.785um 106.745um
 paint mcon
-box 170.815um 94.225um 170.985um 94.395um
+box 171.615um 108.575um 171.785um 108.745um
 paint mcon
-box 170.815um 96.225um 170.985um 96.395um
+box 171.615um 110.575um 171.785um 110.745um
 paint mcon
-box 170.815um 98.225um 170.985um 98.395um
+box 171.615um 112.575um 171.785um 112.745um
 paint mcon
-box 170.815um 100.225um 170.985um 100.395um
+box 171.615um 114.575um 171.785um 114.745um
 paint mcon
-box 170.815um 102.225um 170.985um 102.395um
+box 171.615um 116.575um 171.785um 116.745um
 paint mcon
-box 170.815um 104.225um 170.985um 104.395um
+box 171.615um 118.575um 171.785um 118.745um
 paint mcon
-box 170.815um 106.225um 170.985um 106.395um
+box 171.615um 120.575um 171.785um 120.745um
 paint mcon
-box 170.815um 108.225um 170.985um 108.395um
+box 171.615um 122.575um 171.785um 122.745um
 paint mcon
-box 170.815um 110.225um 170.985um 110.395um
+box 171.615um 124.575um 171.785um 124.745um
 paint mcon
-box 170.815um 112.225um 170.985um 112.395um
+box 171.615um 126.575um 171.785um 126.745um
 paint mcon
-box 170.815um 114.225um 170.985um 114.395um
+box 171.615um 128.575um 171.785um 128.745um
 paint mcon
-box 170.815um 116.225um 170.985um 116.395um
-paint mcon
-box 170.815um 118.225um 170.985um 118.395um
-paint mcon
-box 170.815um 120.225um 170.985um 120.395um
-paint mcon
-box 170.815um 122.225um 170.985um 122.395um
-paint mcon
-box 170.815um 124.225um 170.985um 124.395um
-paint mcon
-box 170.815um 126.225um 170.985um 126.395um
-paint mcon
-box 170.815um 128.225um 170.985um 128.395um
-paint mcon
-box 170.815um 130.225um 170.985um 130.395um
-paint mcon
-box 170.815um 132.225um 170.985um 132.395um
-paint mcon
-box 170.815um 134.225um 170.985um 134.395um
-paint mcon
-box 170.815um 136.225um 170.985um 136.395um
-paint mcon
-box 170.815um 138.225um 170.985um 138.395um
-paint mcon
-box 170.815um 140.225um 170.985um 140.395um
-paint mcon
-box 170.815um 142.225um 170.985um 142.395um
-paint mcon
-box 170.815um 144.225um 170.985um 144.395um
+box 171.615um 130.575um 171.785um 130.745um
 paint mcon
 
 # PMOS array
-box -1.4um 151.42um 171.2um 151.92um
+box -1.4um 138.12um 172um 138.62um
 paint nsd
-box -1.4um 151.42um 171.2um 151.92um
+box -1.4um 138.12um 172um 138.62um
 paint li
-box -1.1um 151.585um 170.9um 151.755um
+box -1.1um 138.285um 171.7um 138.455um
 paint nsc
-box 9.35um 152.42um 30.25um 152.84um
+box 9.75um 139.12um 30.65um 139.54um
 paint pdiff
-box 9.49um 152.48um 9.66um 152.78um
+box 9.89um 139.18um 10.06um 139.48um
 paint pdc
-box 9.49um 152.4um 9.66um 152.86um
+box 9.89um 139.1um 10.06um 139.56um
 paint li
-box 9.49um 151.92um 9.66um 152.48um
+box 9.89um 138.62um 10.06um 139.18um
 paint li
-box 29.94um 152.48um 30.11um 152.78um
+box 30.34um 139.18um 30.51um 139.48um
 paint pdc
-box 29.94um 152.4um 30.11um 152.86um
+box 30.34um 139.1um 30.51um 139.56um
 paint li
-box 29.94um 151.92um 30.11um 152.48um
+box 30.34um 138.62um 30.51um 139.18um
 paint li
-box 9.8um 152.42um 29.8um 152.84um
+box 10.2um 139.12um 30.2um 139.54um
 paint pfetlvt
-box 9.8um 152.27um 29.8um 152.42um
+box 10.2um 138.97um 30.2um 139.12um
 paint poly
-box 9.8um 152.84um 29.8um 153.14um
+box 10.2um 139.54um 30.2um 139.84um
 paint poly
-box 9.8um 153.14um 29.8um 153.64um
+box 10.2um 139.84um 30.2um 140.34um
 paint poly
-box 19.715um 153.305um 19.885um 153.475um
+box 20.115um 140.005um 20.285um 140.175um
 paint pc
-box 19.635um 153.305um 19.965um 153.475um
+box 20.035um 140.005um 20.365um 140.175um
 paint li
-box 19.715um 153.39um 19.885um 153.99um
+box 20.115um 140.09um 20.285um 140.69um
 paint li
-box 31.05um 152.42um 51.95um 152.84um
+box 31.45um 139.12um 52.35um 139.54um
 paint pdiff
-box 31.19um 152.48um 31.36um 152.78um
+box 31.59um 139.18um 31.76um 139.48um
 paint pdc
-box 31.19um 152.4um 31.36um 152.86um
+box 31.59um 139.1um 31.76um 139.56um
 paint li
-box 31.19um 151.92um 31.36um 152.48um
+box 31.59um 138.62um 31.76um 139.18um
 paint li
-box 51.64um 152.48um 51.81um 152.78um
+box 52.04um 139.18um 52.21um 139.48um
 paint pdc
-box 51.64um 152.4um 51.81um 152.86um
+box 52.04um 139.1um 52.21um 139.56um
 paint li
-box 51.64um 151.92um 51.81um 152.48um
+box 52.04um 138.62um 52.21um 139.18um
 paint li
-box 31.5um 152.42um 51.5um 152.84um
+box 31.9um 139.12um 51.9um 139.54um
 paint pfetlvt
-box 31.5um 152.27um 51.5um 152.42um
+box 31.9um 138.97um 51.9um 139.12um
 paint poly
-box 31.5um 152.84um 51.5um 153.14um
+box 31.9um 139.54um 51.9um 139.84um
 paint poly
-box 31.5um 153.14um 51.5um 153.64um
+box 31.9um 139.84um 51.9um 140.34um
 paint poly
-box 41.415um 153.305um 41.585um 153.475um
+box 41.815um 140.005um 41.985um 140.175um
 paint pc
-box 41.335um 153.305um 41.665um 153.475um
+box 41.735um 140.005um 42.065um 140.175um
 paint li
-box 41.415um 153.39um 41.585um 153.99um
+box 41.815um 140.09um 41.985um 140.69um
 paint li
-box 52.75um 152.42um 73.65um 152.84um
+box 53.15um 139.12um 74.05um 139.54um
 paint pdiff
-box 52.89um 152.48um 53.06um 152.78um
+box 53.29um 139.18um 53.46um 139.48um
 paint pdc
-box 52.89um 152.4um 53.06um 152.86um
+box 53.29um 139.1um 53.46um 139.56um
 paint li
-box 52.89um 151.92um 53.06um 152.48um
+box 53.29um 138.62um 53.46um 139.18um
 paint li
-box 73.34um 152.48um 73.51um 152.78um
+box 73.74um 139.18um 73.91um 139.48um
 paint pdc
-box 73.34um 152.4um 73.51um 152.86um
+box 73.74um 139.1um 73.91um 139.56um
 paint li
-box 73.34um 151.92um 73.51um 152.48um
+box 73.74um 138.62um 73.91um 139.18um
 paint li
-box 53.2um 152.42um 73.2um 152.84um
+box 53.6um 139.12um 73.6um 139.54um
 paint pfetlvt
-box 53.2um 152.27um 73.2um 152.42um
+box 53.6um 138.97um 73.6um 139.12um
 paint poly
-box 53.2um 152.84um 73.2um 153.14um
+box 53.6um 139.54um 73.6um 139.84um
 paint poly
-box 53.2um 153.14um 73.2um 153.64um
+box 53.6um 139.84um 73.6um 140.34um
 paint poly
-box 63.115um 153.305um 63.285um 153.475um
+box 63.515um 140.005um 63.685um 140.175um
 paint pc
-box 63.035um 153.305um 63.365um 153.475um
+box 63.435um 140.005um 63.765um 140.175um
 paint li
-box 63.115um 153.39um 63.285um 153.99um
+box 63.515um 140.09um 63.685um 140.69um
 paint li
-box 74.45um 152.42um 95.35um 152.84um
+box 74.85um 139.12um 95.75um 139.54um
 paint pdiff
-box 74.59um 152.48um 74.76um 152.78um
+box 74.99um 139.18um 75.16um 139.48um
 paint pdc
-box 74.59um 152.4um 74.76um 152.86um
+box 74.99um 139.1um 75.16um 139.56um
 paint li
-box 74.59um 151.92um 74.76um 152.48um
+box 74.99um 138.62um 75.16um 139.18um
 paint li
-box 95.04um 152.48um 95.21um 152.78um
+box 95.44um 139.18um 95.61um 139.48um
 paint pdc
-box 95.04um 152.4um 95.21um 152.86um
+box 95.44um 139.1um 95.61um 139.56um
 paint li
-box 95.04um 151.92um 95.21um 152.48um
+box 95.44um 138.62um 95.61um 139.18um
 paint li
-box 74.9um 152.42um 94.9um 152.84um
+box 75.3um 139.12um 95.3um 139.54um
 paint pfetlvt
-box 74.9um 152.27um 94.9um 152.42um
+box 75.3um 138.97um 95.3um 139.12um
 paint poly
-box 74.9um 152.84um 94.9um 153.14um
+box 75.3um 139.54um 95.3um 139.84um
 paint poly
-box 74.9um 153.14um 94.9um 153.64um
+box 75.3um 139.84um 95.3um 140.34um
 paint poly
-box 84.815um 153.305um 84.985um 153.475um
+box 85.215um 140.005um 85.385um 140.175um
 paint pc
-box 84.735um 153.305um 85.065um 153.475um
+box 85.135um 140.005um 85.465um 140.175um
 paint li
-box 84.815um 153.39um 84.985um 153.99um
+box 85.215um 140.09um 85.385um 140.69um
 paint li
-box 96.15um 152.42um 117.05um 152.84um
+box 96.55um 139.12um 117.45um 139.54um
 paint pdiff
-box 96.29um 152.48um 96.46um 152.78um
+box 96.69um 139.18um 96.86um 139.48um
 paint pdc
-box 96.29um 152.4um 96.46um 152.86um
+box 96.69um 139.1um 96.86um 139.56um
 paint li
-box 96.29um 151.92um 96.46um 152.48um
+box 96.69um 138.62um 96.86um 139.18um
 paint li
-box 116.74um 152.48um 116.91um 152.78um
+box 117.14um 139.18um 117.31um 139.48um
 paint pdc
-box 116.74um 152.4um 116.91um 152.86um
+box 117.14um 139.1um 117.31um 139.56um
 paint li
-box 116.74um 151.92um 116.91um 152.48um
+box 117.14um 138.62um 117.31um 139.18um
 paint li
-box 96.6um 152.42um 116.6um 152.84um
+box 97um 139.12um 117um 139.54um
 paint pfetlvt
-box 96.6um 152.27um 116.6um 152.42um
+box 97um 138.97um 117um 139.12um
 paint poly
-box 96.6um 152.84um 116.6um 153.14um
+box 97um 139.54um 117um 139.84um
 paint poly
-box 96.6um 153.14um 116.6um 153.64um
+box 97um 139.84um 117um 140.34um
 paint poly
-box 106.515um 153.305um 106.685um 153.475um
+box 106.915um 140.005um 107.085um 140.175um
 paint pc
-box 106.435um 153.305um 106.765um 153.475um
+box 106.835um 140.005um 107.165um 140.175um
 paint li
-box 106.515um 153.39um 106.685um 153.99um
+box 106.915um 140.09um 107.085um 140.69um
 paint li
-box 117.85um 152.42um 138.75um 152.84um
+box 118.25um 139.12um 139.15um 139.54um
 paint pdiff
-box 117.99um 152.48um 118.16um 152.78um
+box 118.39um 139.18um 118.56um 139.48um
 paint pdc
-box 117.99um 152.4um 118.16um 152.86um
+box 118.39um 139.1um 118.56um 139.56um
 paint li
-box 117.99um 151.92um 118.16um 152.48um
+box 118.39um 138.62um 118.56um 139.18um
 paint li
-box 138.44um 152.48um 138.61um 152.78um
+box 138.84um 139.18um 139.01um 139.48um
 paint pdc
-box 138.44um 152.4um 138.61um 152.86um
+box 138.84um 139.1um 139.01um 139.56um
 paint li
-box 138.44um 151.92um 138.61um 152.48um
+box 138.84um 138.62um 139.01um 139.18um
 paint li
-box 118.3um 152.42um 138.3um 152.84um
+box 118.7um 139.12um 138.7um 139.54um
 paint pfetlvt
-box 118.3um 152.27um 138.3um 152.42um
+box 118.7um 138.97um 138.7um 139.12um
 paint poly
-box 118.3um 152.84um 138.3um 153.14um
+box 118.7um 139.54um 138.7um 139.84um
 paint poly
-box 118.3um 153.14um 138.3um 153.64um
+box 118.7um 139.84um 138.7um 140.34um
 paint poly
-box 128.215um 153.305um 128.385um 153.475um
+box 128.615um 140.005um 128.785um 140.175um
 paint pc
-box 128.135um 153.305um 128.465um 153.475um
+box 128.535um 140.005um 128.865um 140.175um
 paint li
-box 128.215um 153.39um 128.385um 153.99um
+box 128.615um 140.09um 128.785um 140.69um
 paint li
-box 139.55um 152.42um 160.45um 152.84um
+box 139.95um 139.12um 160.85um 139.54um
 paint pdiff
-box 139.69um 152.48um 139.86um 152.78um
+box 140.09um 139.18um 140.26um 139.48um
 paint pdc
-box 139.69um 152.4um 139.86um 152.86um
+box 140.09um 139.1um 140.26um 139.56um
 paint li
-box 139.69um 151.92um 139.86um 152.48um
+box 140.09um 138.62um 140.26um 139.18um
 paint li
-box 160.14um 152.48um 160.31um 152.78um
+box 160.54um 139.18um 160.71um 139.48um
 paint pdc
-box 160.14um 152.4um 160.31um 152.86um
+box 160.54um 139.1um 160.71um 139.56um
 paint li
-box 160.14um 151.92um 160.31um 152.48um
+box 160.54um 138.62um 160.71um 139.18um
 paint li
-box 140um 152.42um 160um 152.84um
+box 140.4um 139.12um 160.4um 139.54um
 paint pfetlvt
-box 140um 152.27um 160um 152.42um
+box 140.4um 138.97um 160.4um 139.12um
 paint poly
-box 140um 152.84um 160um 153.14um
+box 140.4um 139.54um 160.4um 139.84um
 paint poly
-box 140um 153.14um 160um 153.64um
+box 140.4um 139.84um 160.4um 140.34um
 paint poly
-box 149.915um 153.305um 150.085um 153.475um
+box 150.315um 140.005um 150.485um 140.175um
 paint pc
-box 149.835um 153.305um 150.165um 153.475um
+box 150.235um 140.005um 150.565um 140.175um
 paint li
-box 149.915um 153.39um 150.085um 153.99um
+box 150.315um 140.09um 150.485um 140.69um
 paint li
-box -1.4um 153.99um 171.2um 154.49um
+box -1.4um 140.69um 172um 141.19um
 paint nsd
-box -1.4um 153.99um 171.2um 154.49um
+box -1.4um 140.69um 172um 141.19um
 paint li
-box -1.1um 154.155um 170.9um 154.325um
+box -1.1um 140.855um 171.7um 141.025um
 paint nsc
-box 0um 154.99um 1.9um 155.41um
+box 0.4um 141.69um 2.3um 142.11um
 paint pdiff
-box 0.14um 155.05um 0.31um 155.35um
+box 0.54um 141.75um 0.71um 142.05um
 paint pdc
-box 0.14um 154.97um 0.31um 155.43um
+box 0.54um 141.67um 0.71um 142.13um
 paint li
-box 0.14um 154.49um 0.31um 155.05um
+box 0.54um 141.19um 0.71um 141.75um
 paint li
-box 1.59um 155.05um 1.76um 155.35um
+box 1.99um 141.75um 2.16um 142.05um
 paint pdc
-box 1.59um 154.97um 1.76um 155.43um
+box 1.99um 141.67um 2.16um 142.13um
 paint li
-box 1.59um 154.49um 1.76um 155.05um
+box 1.99um 141.19um 2.16um 141.75um
 paint li
-box 0.45um 154.99um 1.45um 155.41um
+box 0.85um 141.69um 1.85um 142.11um
 paint pfetlvt
-box 0.45um 154.84um 1.45um 154.99um
+box 0.85um 141.54um 1.85um 141.69um
 paint poly
-box 0.45um 155.41um 1.45um 155.71um
+box 0.85um 142.11um 1.85um 142.41um
 paint poly
-box 0.45um 155.71um 1.45um 156.21um
+box 0.85um 142.41um 1.85um 142.91um
 paint poly
-box 0.865um 155.875um 1.035um 156.045um
+box 1.265um 142.575um 1.435um 142.745um
 paint pc
-box 0.785um 155.875um 1.115um 156.045um
+box 1.185um 142.575um 1.515um 142.745um
 paint li
-box 0.865um 155.96um 1.035um 158.14um
+box 1.265um 142.66um 1.435um 144.84um
 paint li
-box 2.7um 154.99um 84.5um 155.41um
+box 3.1um 141.69um 84.9um 142.11um
 paint pdiff
-box 2.84um 155.05um 3.01um 155.35um
+box 3.24um 141.75um 3.41um 142.05um
 paint pdc
-box 2.84um 154.97um 3.01um 155.43um
+box 3.24um 141.67um 3.41um 142.13um
 paint li
-box 2.84um 154.49um 3.01um 155.05um
+box 3.24um 141.19um 3.41um 141.75um
 paint li
-box 23.15um 154.99um 23.45um 155.41um
+box 23.55um 141.69um 23.85um 142.11um
 label MP1_1_N1 c pdiff
-box 43.45um 154.99um 43.75um 155.41um
+box 43.85um 141.69um 44.15um 142.11um
 label MP1_1_N2 c pdiff
-box 63.75um 154.99um 64.05um 155.41um
+box 64.15um 141.69um 64.45um 142.11um
 label MP1_1_N3 c pdiff
-box 84.19um 155.05um 84.36um 155.35um
+box 84.59um 141.75um 84.76um 142.05um
 paint pdc
-box 84.19um 154.97um 84.36um 155.43um
+box 84.59um 141.67um 84.76um 142.13um
 paint li
-box 3.15um 154.99um 23.15um 155.41um
+box 3.55um 141.69um 23.55um 142.11um
 paint pfetlvt
-box 3.15um 154.84um 23.15um 154.99um
+box 3.55um 141.54um 23.55um 141.69um
 paint poly
-box 3.15um 155.41um 23.15um 155.71um
+box 3.55um 142.11um 23.55um 142.41um
 paint poly
-box 23.45um 154.99um 43.45um 155.41um
+box 23.85um 141.69um 43.85um 142.11um
 paint pfetlvt
-box 23.45um 154.84um 43.45um 154.99um
+box 23.85um 141.54um 43.85um 141.69um
 paint poly
-box 23.45um 155.41um 43.45um 155.71um
+box 23.85um 142.11um 43.85um 142.41um
 paint poly
-box 43.75um 154.99um 63.75um 155.41um
+box 44.15um 141.69um 64.15um 142.11um
 paint pfetlvt
-box 43.75um 154.84um 63.75um 154.99um
+box 44.15um 141.54um 64.15um 141.69um
 paint poly
-box 43.75um 155.41um 63.75um 155.71um
+box 44.15um 142.11um 64.15um 142.41um
 paint poly
-box 64.05um 154.99um 84.05um 155.41um
+box 64.45um 141.69um 84.45um 142.11um
 paint pfetlvt
-box 64.05um 154.84um 84.05um 154.99um
+box 64.45um 141.54um 84.45um 141.69um
 paint poly
-box 64.05um 155.41um 84.05um 155.71um
+box 64.45um 142.11um 84.45um 142.41um
 paint poly
-box 3.15um 155.71um 84.05um 156.21um
+box 3.55um 142.41um 84.45um 142.91um
 paint poly
-box 13.065um 155.875um 13.235um 156.045um
+box 13.465um 142.575um 13.635um 142.745um
 paint pc
-box 12.985um 155.875um 13.315um 156.045um
+box 13.385um 142.575um 13.715um 142.745um
 paint li
-box 85.3um 154.99um 167.1um 155.41um
+box 85.7um 141.69um 167.5um 142.11um
 paint pdiff
-box 85.44um 155.05um 85.61um 155.35um
+box 85.84um 141.75um 86.01um 142.05um
 paint pdc
-box 85.44um 154.97um 85.61um 155.43um
+box 85.84um 141.67um 86.01um 142.13um
 paint li
-box 85.44um 154.49um 85.61um 155.05um
+box 85.84um 141.19um 86.01um 141.75um
 paint li
-box 105.75um 154.99um 106.05um 155.41um
+box 106.15um 141.69um 106.45um 142.11um
 label MP2_1_N1 c pdiff
-box 126.05um 154.99um 126.35um 155.41um
+box 126.45um 141.69um 126.75um 142.11um
 label MP2_1_N2 c pdiff
-box 146.35um 154.99um 146.65um 155.41um
+box 146.75um 141.69um 147.05um 142.11um
 label MP2_1_N3 c pdiff
-box 166.79um 155.05um 166.96um 155.35um
+box 167.19um 141.75um 167.36um 142.05um
 paint pdc
-box 166.79um 154.97um 166.96um 155.43um
+box 167.19um 141.67um 167.36um 142.13um
 paint li
-box 85.75um 154.99um 105.75um 155.41um
+box 86.15um 141.69um 106.15um 142.11um
 paint pfetlvt
-box 85.75um 154.84um 105.75um 154.99um
+box 86.15um 141.54um 106.15um 141.69um
 paint poly
-box 85.75um 155.41um 105.75um 155.71um
+box 86.15um 142.11um 106.15um 142.41um
 paint poly
-box 106.05um 154.99um 126.05um 155.41um
+box 106.45um 141.69um 126.45um 142.11um
 paint pfetlvt
-box 106.05um 154.84um 126.05um 154.99um
+box 106.45um 141.54um 126.45um 141.69um
 paint poly
-box 106.05um 155.41um 126.05um 155.71um
+box 106.45um 142.11um 126.45um 142.41um
 paint poly
-box 126.35um 154.99um 146.35um 155.41um
+box 126.75um 141.69um 146.75um 142.11um
 paint pfetlvt
-box 126.35um 154.84um 146.35um 154.99um
+box 126.75um 141.54um 146.75um 141.69um
 paint poly
-box 126.35um 155.41um 146.35um 155.71um
+box 126.75um 142.11um 146.75um 142.41um
 paint poly
-box 146.65um 154.99um 166.65um 155.41um
+box 147.05um 141.69um 167.05um 142.11um
 paint pfetlvt
-box 146.65um 154.84um 166.65um 154.99um
+box 147.05um 141.54um 167.05um 141.69um
 paint poly
-box 146.65um 155.41um 166.65um 155.71um
+box 147.05um 142.11um 167.05um 142.41um
 paint poly
-box 85.75um 155.71um 166.65um 156.21um
+box 86.15um 142.41um 167.05um 142.91um
 paint poly
-box 95.665um 155.875um 95.835um 156.045um
+box 96.065um 142.575um 96.235um 142.745um
 paint pc
-box 95.585um 155.875um 95.915um 156.045um
+box 95.985um 142.575um 96.315um 142.745um
 paint li
-box 167.9um 154.99um 169.8um 155.41um
+box 168.3um 141.69um 170.2um 142.11um
 paint pdiff
-box 168.04um 155.05um 168.21um 155.35um
+box 168.44um 141.75um 168.61um 142.05um
 paint pdc
-box 168.04um 154.97um 168.21um 155.43um
+box 168.44um 141.67um 168.61um 142.13um
 paint li
-box 168.04um 154.49um 168.21um 155.05um
+box 168.44um 141.19um 168.61um 141.75um
 paint li
-box 169.49um 155.05um 169.66um 155.35um
+box 169.89um 141.75um 170.06um 142.05um
 paint pdc
-box 169.49um 154.97um 169.66um 155.43um
+box 169.89um 141.67um 170.06um 142.13um
 paint li
-box 169.49um 154.49um 169.66um 155.05um
+box 169.89um 141.19um 170.06um 141.75um
 paint li
-box 168.35um 154.99um 169.35um 155.41um
+box 168.75um 141.69um 169.75um 142.11um
 paint pfetlvt
-box 168.35um 154.84um 169.35um 154.99um
+box 168.75um 141.54um 169.75um 141.69um
 paint poly
-box 168.35um 155.41um 169.35um 155.71um
+box 168.75um 142.11um 169.75um 142.41um
 paint poly
-box 168.35um 155.71um 169.35um 156.21um
+box 168.75um 142.41um 169.75um 142.91um
 paint poly
-box 168.765um 155.875um 168.935um 156.045um
+box 169.165um 142.575um 169.335um 142.745um
 paint pc
-box 168.685um 155.875um 169.015um 156.045um
+box 169.085um 142.575um 169.415um 142.745um
 paint li
-box 168.765um 155.96um 168.935um 158.14um
+box 169.165um 142.66um 169.335um 144.84um
 paint li
-box 84.19um 155.18um 84.36um 155.35um
+box 84.59um 141.88um 84.76um 142.05um
 paint mcon
-box 84.115um 155.12um 84.435um 156.815um
+box 84.515um 141.82um 84.835um 143.515um
 paint m1
-box 84.115um 156.45um 84.435um 156.89um
+box 84.515um 143.15um 84.835um 143.59um
 paint m1
-box 84.055um 156.51um 84.495um 156.83um
+box 84.455um 143.21um 84.895um 143.53um
 paint m2
-box 84.145um 156.54um 84.405um 156.8um
+box 84.545um 143.24um 84.805um 143.5um
 paint via1
-box 13.065um 155.875um 13.235um 156.045um
+box 13.465um 142.575um 13.635um 142.745um
 paint mcon
-box 12.99um 155.815um 13.31um 157.295um
+box 13.39um 142.515um 13.71um 143.995um
 paint m1
-box 12.99um 156.93um 13.31um 157.37um
+box 13.39um 143.63um 13.71um 144.07um
 paint m1
-box 12.93um 156.99um 13.37um 157.31um
+box 13.33um 143.69um 13.77um 144.01um
 paint m2
-box 13.02um 157.02um 13.28um 157.28um
+box 13.42um 143.72um 13.68um 143.98um
 paint via1
-box 166.79um 155.18um 166.96um 155.35um
+box 167.19um 141.88um 167.36um 142.05um
 paint mcon
-box 166.715um 155.12um 167.035um 157.295um
+box 167.115um 141.82um 167.435um 143.995um
 paint m1
-box 166.715um 156.93um 167.035um 157.37um
+box 167.115um 143.63um 167.435um 144.07um
 paint m1
-box 166.655um 156.99um 167.095um 157.31um
+box 167.055um 143.69um 167.495um 144.01um
 paint m2
-box 166.745um 157.02um 167.005um 157.28um
+box 167.145um 143.72um 167.405um 143.98um
 paint via1
-box 95.665um 155.875um 95.835um 156.045um
+box 96.065um 142.575um 96.235um 142.745um
 paint mcon
-box 95.59um 155.815um 95.91um 157.295um
+box 95.99um 142.515um 96.31um 143.995um
 paint m1
-box 95.59um 156.93um 95.91um 157.37um
+box 95.99um 143.63um 96.31um 144.07um
 paint m1
-box 95.53um 156.99um 95.97um 157.31um
+box 95.93um 143.69um 96.37um 144.01um
 paint m2
-box 95.62um 157.02um 95.88um 157.28um
+box 96.02um 143.72um 96.28um 143.98um
 paint via1
-box -1.4um 158.14um 171.2um 158.64um
+box -1.4um 144.84um 172um 145.34um
 paint nsd
-box -1.4um 158.14um 171.2um 158.64um
+box -1.4um 144.84um 172um 145.34um
 paint li
-box -1.1um 158.305um 170.9um 158.475um
+box -1.1um 145.005um 171.7um 145.175um
 paint nsc
-box 0um 159.14um 1.9um 159.56um
+box 0.4um 145.84um 2.3um 146.26um
 paint pdiff
-box 0.14um 159.2um 0.31um 159.5um
+box 0.54um 145.9um 0.71um 146.2um
 paint pdc
-box 0.14um 159.12um 0.31um 159.58um
+box 0.54um 145.82um 0.71um 146.28um
 paint li
-box 0.14um 158.64um 0.31um 159.2um
+box 0.54um 145.34um 0.71um 145.9um
 paint li
-box 1.59um 159.2um 1.76um 159.5um
+box 1.99um 145.9um 2.16um 146.2um
 paint pdc
-box 1.59um 159.12um 1.76um 159.58um
+box 1.99um 145.82um 2.16um 146.28um
 paint li
-box 1.59um 158.64um 1.76um 159.2um
+box 1.99um 145.34um 2.16um 145.9um
 paint li
-box 0.45um 159.14um 1.45um 159.56um
+box 0.85um 145.84um 1.85um 146.26um
 paint pfetlvt
-box 0.45um 158.99um 1.45um 159.14um
+box 0.85um 145.69um 1.85um 145.84um
 paint poly
-box 0.45um 159.56um 1.45um 159.86um
+box 0.85um 146.26um 1.85um 146.56um
 paint poly
-box 0.45um 159.86um 1.45um 160.36um
+box 0.85um 146.56um 1.85um 147.06um
 paint poly
-box 0.865um 160.025um 1.035um 160.195um
+box 1.265um 146.725um 1.435um 146.895um
 paint pc
-box 0.785um 160.025um 1.115um 160.195um
+box 1.185um 146.725um 1.515um 146.895um
 paint li
-box 0.865um 160.11um 1.035um 162.29um
+box 1.265um 146.81um 1.435um 148.99um
 paint li
-box 2.7um 159.14um 84.5um 159.56um
+box 3.1um 145.84um 84.9um 146.26um
 paint pdiff
-box 2.84um 159.2um 3.01um 159.5um
+box 3.24um 145.9um 3.41um 146.2um
 paint pdc
-box 2.84um 159.12um 3.01um 159.58um
+box 3.24um 145.82um 3.41um 146.28um
 paint li
-box 2.84um 158.64um 3.01um 159.2um
+box 3.24um 145.34um 3.41um 145.9um
 paint li
-box 23.15um 159.14um 23.45um 159.56um
+box 23.55um 145.84um 23.85um 146.26um
 label MP3_1_N1 c pdiff
-box 43.45um 159.14um 43.75um 159.56um
+box 43.85um 145.84um 44.15um 146.26um
 label MP3_1_N2 c pdiff
-box 63.75um 159.14um 64.05um 159.56um
+box 64.15um 145.84um 64.45um 146.26um
 label MP3_1_N3 c pdiff
-box 84.19um 159.2um 84.36um 159.5um
+box 84.59um 145.9um 84.76um 146.2um
 paint pdc
-box 84.19um 159.12um 84.36um 159.58um
+box 84.59um 145.82um 84.76um 146.28um
 paint li
-box 3.15um 159.14um 23.15um 159.56um
+box 3.55um 145.84um 23.55um 146.26um
 paint pfetlvt
-box 3.15um 158.99um 23.15um 159.14um
+box 3.55um 145.69um 23.55um 145.84um
 paint poly
-box 3.15um 159.56um 23.15um 159.86um
+box 3.55um 146.26um 23.55um 146.56um
 paint poly
-box 23.45um 159.14um 43.45um 159.56um
+box 23.85um 145.84um 43.85um 146.26um
 paint pfetlvt
-box 23.45um 158.99um 43.45um 159.14um
+box 23.85um 145.69um 43.85um 145.84um
 paint poly
-box 23.45um 159.56um 43.45um 159.86um
+box 23.85um 146.26um 43.85um 146.56um
 paint poly
-box 43.75um 159.14um 63.75um 159.56um
+box 44.15um 145.84um 64.15um 146.26um
 paint pfetlvt
-box 43.75um 158.99um 63.75um 159.14um
+box 44.15um 145.69um 64.15um 145.84um
 paint poly
-box 43.75um 159.56um 63.75um 159.86um
+box 44.15um 146.26um 64.15um 146.56um
 paint poly
-box 64.05um 159.14um 84.05um 159.56um
+box 64.45um 145.84um 84.45um 146.26um
 paint pfetlvt
-box 64.05um 158.99um 84.05um 159.14um
+box 64.45um 145.69um 84.45um 145.84um
 paint poly
-box 64.05um 159.56um 84.05um 159.86um
+box 64.45um 146.26um 84.45um 146.56um
 paint poly
-box 3.15um 159.86um 84.05um 160.36um
+box 3.55um 146.56um 84.45um 147.06um
 paint poly
-box 13.065um 160.025um 13.235um 160.195um
+box 13.465um 146.725um 13.635um 146.895um
 paint pc
-box 12.985um 160.025um 13.315um 160.195um
+box 13.385um 146.725um 13.715um 146.895um
 paint li
-box 85.3um 159.14um 167.1um 159.56um
+box 85.7um 145.84um 167.5um 146.26um
 paint pdiff
-box 85.44um 159.2um 85.61um 159.5um
+box 85.84um 145.9um 86.01um 146.2um
 paint pdc
-box 85.44um 159.12um 85.61um 159.58um
+box 85.84um 145.82um 86.01um 146.28um
 paint li
-box 85.44um 158.64um 85.61um 159.2um
+box 85.84um 145.34um 86.01um 145.9um
 paint li
-box 105.75um 159.14um 106.05um 159.56um
+box 106.15um 145.84um 106.45um 146.26um
 label MPO_1_N1 c pdiff
-box 126.05um 159.14um 126.35um 159.56um
+box 126.45um 145.84um 126.75um 146.26um
 label MPO_1_N2 c pdiff
-box 146.35um 159.14um 146.65um 159.56um
+box 146.75um 145.84um 147.05um 146.26um
 label MPO_1_N3 c pdiff
-box 166.79um 159.2um 166.96um 159.5um
+box 167.19um 145.9um 167.36um 146.2um
 paint pdc
-box 166.79um 159.12um 166.96um 159.58um
+box 167.19um 145.82um 167.36um 146.28um
 paint li
-box 85.75um 159.14um 105.75um 159.56um
+box 86.15um 145.84um 106.15um 146.26um
 paint pfetlvt
-box 85.75um 158.99um 105.75um 159.14um
+box 86.15um 145.69um 106.15um 145.84um
 paint poly
-box 85.75um 159.56um 105.75um 159.86um
+box 86.15um 146.26um 106.15um 146.56um
 paint poly
-box 106.05um 159.14um 126.05um 159.56um
+box 106.45um 145.84um 126.45um 146.26um
 paint pfetlvt
-box 106.05um 158.99um 126.05um 159.14um
+box 106.45um 145.69um 126.45um 145.84um
 paint poly
-box 106.05um 159.56um 126.05um 159.86um
+box 106.45um 146.26um 126.45um 146.56um
 paint poly
-box 126.35um 159.14um 146.35um 159.56um
+box 126.75um 145.84um 146.75um 146.26um
 paint pfetlvt
-box 126.35um 158.99um 146.35um 159.14um
+box 126.75um 145.69um 146.75um 145.84um
 paint poly
-box 126.35um 159.56um 146.35um 159.86um
+box 126.75um 146.26um 146.75um 146.56um
 paint poly
-box 146.65um 159.14um 166.65um 159.56um
+box 147.05um 145.84um 167.05um 146.26um
 paint pfetlvt
-box 146.65um 158.99um 166.65um 159.14um
+box 147.05um 145.69um 167.05um 145.84um
 paint poly
-box 146.65um 159.56um 166.65um 159.86um
+box 147.05um 146.26um 167.05um 146.56um
 paint poly
-box 85.75um 159.86um 166.65um 160.36um
+box 86.15um 146.56um 167.05um 147.06um
 paint poly
-box 95.665um 160.025um 95.835um 160.195um
+box 96.065um 146.725um 96.235um 146.895um
 paint pc
-box 95.585um 160.025um 95.915um 160.195um
+box 95.985um 146.725um 96.315um 146.895um
 paint li
-box 167.9um 159.14um 169.8um 159.56um
+box 168.3um 145.84um 170.2um 146.26um
 paint pdiff
-box 168.04um 159.2um 168.21um 159.5um
+box 168.44um 145.9um 168.61um 146.2um
 paint pdc
-box 168.04um 159.12um 168.21um 159.58um
+box 168.44um 145.82um 168.61um 146.28um
 paint li
-box 168.04um 158.64um 168.21um 159.2um
+box 168.44um 145.34um 168.61um 145.9um
 paint li
-box 169.49um 159.2um 169.66um 159.5um
+box 169.89um 145.9um 170.06um 146.2um
 paint pdc
-box 169.49um 159.12um 169.66um 159.58um
+box 169.89um 145.82um 170.06um 146.28um
 paint li
-box 169.49um 158.64um 169.66um 159.2um
+box 169.89um 145.34um 170.06um 145.9um
 paint li
-box 168.35um 159.14um 169.35um 159.56um
+box 168.75um 145.84um 169.75um 146.26um
 paint pfetlvt
-box 168.35um 158.99um 169.35um 159.14um
+box 168.75um 145.69um 169.75um 145.84um
 paint poly
-box 168.35um 159.56um 169.35um 159.86um
+box 168.75um 146.26um 169.75um 146.56um
 paint poly
-box 168.35um 159.86um 169.35um 160.36um
+box 168.75um 146.56um 169.75um 147.06um
 paint poly
-box 168.765um 160.025um 168.935um 160.195um
+box 169.165um 146.725um 169.335um 146.895um
 paint pc
-box 168.685um 160.025um 169.015um 160.195um
+box 169.085um 146.725um 169.415um 146.895um
 paint li
-box 168.765um 160.11um 168.935um 162.29um
+box 169.165um 146.81um 169.335um 148.99um
 paint li
-box 84.19um 159.33um 84.36um 159.5um
+box 84.59um 146.03um 84.76um 146.2um
 paint mcon
-box 84.115um 159.27um 84.435um 160.965um
+box 84.515um 145.97um 84.835um 147.665um
 paint m1
-box 84.115um 160.6um 84.435um 161.04um
+box 84.515um 147.3um 84.835um 147.74um
 paint m1
-box 84.055um 160.66um 84.495um 160.98um
+box 84.455um 147.36um 84.895um 147.68um
 paint m2
-box 84.145um 160.69um 84.405um 160.95um
+box 84.545um 147.39um 84.805um 147.65um
 paint via1
-box 13.065um 160.025um 13.235um 160.195um
+box 13.465um 146.725um 13.635um 146.895um
 paint mcon
-box 12.99um 159.965um 13.31um 161.445um
+box 13.39um 146.665um 13.71um 148.145um
 paint m1
-box 12.99um 161.08um 13.31um 161.52um
+box 13.39um 147.78um 13.71um 148.22um
 paint m1
-box 12.93um 161.14um 13.37um 161.46um
+box 13.33um 147.84um 13.77um 148.16um
 paint m2
-box 13.02um 161.17um 13.28um 161.43um
+box 13.42um 147.87um 13.68um 148.13um
 paint via1
-box 166.79um 159.33um 166.96um 159.5um
+box 167.19um 146.03um 167.36um 146.2um
 paint mcon
-box 166.715um 159.27um 167.035um 161.925um
+box 167.115um 145.97um 167.435um 148.625um
 paint m1
-box 166.715um 161.56um 167.035um 162um
+box 167.115um 148.26um 167.435um 148.7um
 paint m1
-box 166.655um 161.62um 167.095um 161.94um
+box 167.055um 148.32um 167.495um 148.64um
 paint m2
-box 166.745um 161.65um 167.005um 161.91um
+box 167.145um 148.35um 167.405um 148.61um
 paint via1
-box 95.665um 160.025um 95.835um 160.195um
+box 96.065um 146.725um 96.235um 146.895um
 paint mcon
-box 95.59um 159.965um 95.91um 161.445um
+box 95.99um 146.665um 96.31um 148.145um
 paint m1
-box 95.59um 161.08um 95.91um 161.52um
+box 95.99um 147.78um 96.31um 148.22um
 paint m1
-box 95.53um 161.14um 95.97um 161.46um
+box 95.93um 147.84um 96.37um 148.16um
 paint m2
-box 95.62um 161.17um 95.88um 161.43um
+box 96.02um 147.87um 96.28um 148.13um
 paint via1
-box -1.4um 162.29um 171.2um 162.79um
+box -1.4um 148.99um 172um 149.49um
 paint nsd
-box -1.4um 162.29um 171.2um 162.79um
+box -1.4um 148.99um 172um 149.49um
 paint li
-box -1.1um 162.455um 170.9um 162.625um
+box -1.1um 149.155um 171.7um 149.325um
 paint nsc
-box 0um 163.29um 1.9um 163.71um
+box 0.4um 149.99um 2.3um 150.41um
 paint pdiff
-box 0.14um 163.35um 0.31um 163.65um
+box 0.54um 150.05um 0.71um 150.35um
 paint pdc
-box 0.14um 163.27um 0.31um 163.73um
+box 0.54um 149.97um 0.71um 150.43um
 paint li
-box 0.14um 162.79um 0.31um 163.35um
+box 0.54um 149.49um 0.71um 150.05um
 paint li
-box 1.59um 163.35um 1.76um 163.65um
+box 1.99um 150.05um 2.16um 150.35um
 paint pdc
-box 1.59um 163.27um 1.76um 163.73um
+box 1.99um 149.97um 2.16um 150.43um
 paint li
-box 1.59um 162.79um 1.76um 163.35um
+box 1.99um 149.49um 2.16um 150.05um
 paint li
-box 0.45um 163.29um 1.45um 163.71um
+box 0.85um 149.99um 1.85um 150.41um
 paint pfetlvt
-box 0.45um 163.14um 1.45um 163.29um
+box 0.85um 149.84um 1.85um 149.99um
 paint poly
-box 0.45um 163.71um 1.45um 164.01um
+box 0.85um 150.41um 1.85um 150.71um
 paint poly
-box 0.45um 164.01um 1.45um 164.51um
+box 0.85um 150.71um 1.85um 151.21um
 paint poly
-box 0.865um 164.175um 1.035um 164.345um
+box 1.265um 150.875um 1.435um 151.045um
 paint pc
-box 0.785um 164.175um 1.115um 164.345um
+box 1.185um 150.875um 1.515um 151.045um
 paint li
-box 0.865um 164.26um 1.035um 166.44um
+box 1.265um 150.96um 1.435um 153.14um
 paint li
-box 2.7um 163.29um 84.5um 163.71um
+box 3.1um 149.99um 84.9um 150.41um
 paint pdiff
-box 2.84um 163.35um 3.01um 163.65um
+box 3.24um 150.05um 3.41um 150.35um
 paint pdc
-box 2.84um 163.27um 3.01um 163.73um
+box 3.24um 149.97um 3.41um 150.43um
 paint li
-box 2.84um 162.79um 3.01um 163.35um
+box 3.24um 149.49um 3.41um 150.05um
 paint li
-box 23.15um 163.29um 23.45um 163.71um
+box 23.55um 149.99um 23.85um 150.41um
 label MPO_3_N1 c pdiff
-box 43.45um 163.29um 43.75um 163.71um
+box 43.85um 149.99um 44.15um 150.41um
 label MPO_3_N2 c pdiff
-box 63.75um 163.29um 64.05um 163.71um
+box 64.15um 149.99um 64.45um 150.41um
 label MPO_3_N3 c pdiff
-box 84.19um 163.35um 84.36um 163.65um
+box 84.59um 150.05um 84.76um 150.35um
 paint pdc
-box 84.19um 163.27um 84.36um 163.73um
+box 84.59um 149.97um 84.76um 150.43um
 paint li
-box 3.15um 163.29um 23.15um 163.71um
+box 3.55um 149.99um 23.55um 150.41um
 paint pfetlvt
-box 3.15um 163.14um 23.15um 163.29um
+box 3.55um 149.84um 23.55um 149.99um
 paint poly
-box 3.15um 163.71um 23.15um 164.01um
+box 3.55um 150.41um 23.55um 150.71um
 paint poly
-box 23.45um 163.29um 43.45um 163.71um
+box 23.85um 149.99um 43.85um 150.41um
 paint pfetlvt
-box 23.45um 163.14um 43.45um 163.29um
+box 23.85um 149.84um 43.85um 149.99um
 paint poly
-box 23.45um 163.71um 43.45um 164.01um
+box 23.85um 150.41um 43.85um 150.71um
 paint poly
-box 43.75um 163.29um 63.75um 163.71um
+box 44.15um 149.99um 64.15um 150.41um
 paint pfetlvt
-box 43.75um 163.14um 63.75um 163.29um
+box 44.15um 149.84um 64.15um 149.99um
 paint poly
-box 43.75um 163.71um 63.75um 164.01um
+box 44.15um 150.41um 64.15um 150.71um
 paint poly
-box 64.05um 163.29um 84.05um 163.71um
+box 64.45um 149.99um 84.45um 150.41um
 paint pfetlvt
-box 64.05um 163.14um 84.05um 163.29um
+box 64.45um 149.84um 84.45um 149.99um
 paint poly
-box 64.05um 163.71um 84.05um 164.01um
+box 64.45um 150.41um 84.45um 150.71um
 paint poly
-box 3.15um 164.01um 84.05um 164.51um
+box 3.55um 150.71um 84.45um 151.21um
 paint poly
-box 13.065um 164.175um 13.235um 164.345um
+box 13.465um 150.875um 13.635um 151.045um
 paint pc
-box 12.985um 164.175um 13.315um 164.345um
+box 13.385um 150.875um 13.715um 151.045um
 paint li
-box 85.3um 163.29um 167.1um 163.71um
+box 85.7um 149.99um 167.5um 150.41um
 paint pdiff
-box 85.44um 163.35um 85.61um 163.65um
+box 85.84um 150.05um 86.01um 150.35um
 paint pdc
-box 85.44um 163.27um 85.61um 163.73um
+box 85.84um 149.97um 86.01um 150.43um
 paint li
-box 85.44um 162.79um 85.61um 163.35um
+box 85.84um 149.49um 86.01um 150.05um
 paint li
-box 105.75um 163.29um 106.05um 163.71um
+box 106.15um 149.99um 106.45um 150.41um
 label MPO_4_N1 c pdiff
-box 126.05um 163.29um 126.35um 163.71um
+box 126.45um 149.99um 126.75um 150.41um
 label MPO_4_N2 c pdiff
-box 146.35um 163.29um 146.65um 163.71um
+box 146.75um 149.99um 147.05um 150.41um
 label MPO_4_N3 c pdiff
-box 166.79um 163.35um 166.96um 163.65um
+box 167.19um 150.05um 167.36um 150.35um
 paint pdc
-box 166.79um 163.27um 166.96um 163.73um
+box 167.19um 149.97um 167.36um 150.43um
 paint li
-box 85.75um 163.29um 105.75um 163.71um
+box 86.15um 149.99um 106.15um 150.41um
 paint pfetlvt
-box 85.75um 163.14um 105.75um 163.29um
+box 86.15um 149.84um 106.15um 149.99um
 paint poly
-box 85.75um 163.71um 105.75um 164.01um
+box 86.15um 150.41um 106.15um 150.71um
 paint poly
-box 106.05um 163.29um 126.05um 163.71um
+box 106.45um 149.99um 126.45um 150.41um
 paint pfetlvt
-box 106.05um 163.14um 126.05um 163.29um
+box 106.45um 149.84um 126.45um 149.99um
 paint poly
-box 106.05um 163.71um 126.05um 164.01um
+box 106.45um 150.41um 126.45um 150.71um
 paint poly
-box 126.35um 163.29um 146.35um 163.71um
+box 126.75um 149.99um 146.75um 150.41um
 paint pfetlvt
-box 126.35um 163.14um 146.35um 163.29um
+box 126.75um 149.84um 146.75um 149.99um
 paint poly
-box 126.35um 163.71um 146.35um 164.01um
+box 126.75um 150.41um 146.75um 150.71um
 paint poly
-box 146.65um 163.29um 166.65um 163.71um
+box 147.05um 149.99um 167.05um 150.41um
 paint pfetlvt
-box 146.65um 163.14um 166.65um 163.29um
+box 147.05um 149.84um 167.05um 149.99um
 paint poly
-box 146.65um 163.71um 166.65um 164.01um
+box 147.05um 150.41um 167.05um 150.71um
 paint poly
-box 85.75um 164.01um 166.65um 164.51um
+box 86.15um 150.71um 167.05um 151.21um
 paint poly
-box 95.665um 164.175um 95.835um 164.345um
+box 96.065um 150.875um 96.235um 151.045um
 paint pc
-box 95.585um 164.175um 95.915um 164.345um
+box 95.985um 150.875um 96.315um 151.045um
 paint li
-box 167.9um 163.29um 169.8um 163.71um
+box 168.3um 149.99um 170.2um 150.41um
 paint pdiff
-box 168.04um 163.35um 168.21um 163.65um
+box 168.44um 150.05um 168.61um 150.35um
 paint pdc
-box 168.04um 163.27um 168.21um 163.73um
+box 168.44um 149.97um 168.61um 150.43um
 paint li
-box 168.04um 162.79um 168.21um 163.35um
+box 168.44um 149.49um 168.61um 150.05um
 paint li
-box 169.49um 163.35um 169.66um 163.65um
+box 169.89um 150.05um 170.06um 150.35um
 paint pdc
-box 169.49um 163.27um 169.66um 163.73um
+box 169.89um 149.97um 170.06um 150.43um
 paint li
-box 169.49um 162.79um 169.66um 163.35um
+box 169.89um 149.49um 170.06um 150.05um
 paint li
-box 168.35um 163.29um 169.35um 163.71um
+box 168.75um 149.99um 169.75um 150.41um
 paint pfetlvt
-box 168.35um 163.14um 169.35um 163.29um
+box 168.75um 149.84um 169.75um 149.99um
 paint poly
-box 168.35um 163.71um 169.35um 164.01um
+box 168.75um 150.41um 169.75um 150.71um
 paint poly
-box 168.35um 164.01um 169.35um 164.51um
+box 168.75um 150.71um 169.75um 151.21um
 paint poly
-box 168.765um 164.175um 168.935um 164.345um
+box 169.165um 150.875um 169.335um 151.045um
 paint pc
-box 168.685um 164.175um 169.015um 164.345um
+box 169.085um 150.875um 169.415um 151.045um
 paint li
-box 168.765um 164.26um 168.935um 166.44um
+box 169.165um 150.96um 169.335um 153.14um
 paint li
-box 84.19um 163.48um 84.36um 163.65um
+box 84.59um 150.18um 84.76um 150.35um
 paint mcon
-box 84.115um 163.42um 84.435um 165.595um
+box 84.515um 150.12um 84.835um 152.295um
 paint m1
-box 84.115um 165.23um 84.435um 165.67um
+box 84.515um 151.93um 84.835um 152.37um
 paint m1
-box 84.055um 165.29um 84.495um 165.61um
+box 84.455um 151.99um 84.895um 152.31um
 paint m2
-box 84.145um 165.32um 84.405um 165.58um
+box 84.545um 152.02um 84.805um 152.28um
 paint via1
-box 13.065um 164.175um 13.235um 164.345um
+box 13.465um 150.875um 13.635um 151.045um
 paint mcon
-box 12.99um 164.115um 13.31um 165.115um
+box 13.39um 150.815um 13.71um 151.815um
 paint m1
-box 12.99um 164.75um 13.31um 165.19um
+box 13.39um 151.45um 13.71um 151.89um
 paint m1
-box 12.93um 164.81um 13.37um 165.13um
+box 13.33um 151.51um 13.77um 151.83um
 paint m2
-box 13.02um 164.84um 13.28um 165.1um
+box 13.42um 151.54um 13.68um 151.8um
 paint via1
-box 166.79um 163.48um 166.96um 163.65um
+box 167.19um 150.18um 167.36um 150.35um
 paint mcon
-box 166.715um 163.42um 167.035um 165.595um
+box 167.115um 150.12um 167.435um 152.295um
 paint m1
-box 166.715um 165.23um 167.035um 165.67um
+box 167.115um 151.93um 167.435um 152.37um
 paint m1
-box 166.655um 165.29um 167.095um 165.61um
+box 167.055um 151.99um 167.495um 152.31um
 paint m2
-box 166.745um 165.32um 167.005um 165.58um
+box 167.145um 152.02um 167.405um 152.28um
 paint via1
-box 95.665um 164.175um 95.835um 164.345um
+box 96.065um 150.875um 96.235um 151.045um
 paint mcon
-box 95.59um 164.115um 95.91um 165.115um
+box 95.99um 150.815um 96.31um 151.815um
 paint m1
-box 95.59um 164.75um 95.91um 165.19um
+box 95.99um 151.45um 96.31um 151.89um
 paint m1
-box 95.53um 164.81um 95.97um 165.13um
+box 95.93um 151.51um 96.37um 151.83um
 paint m2
-box 95.62um 164.84um 95.88um 165.1um
+box 96.02um 151.54um 96.28um 151.8um
 paint via1
-box -1.4um 166.44um 171.2um 166.94um
+box -1.4um 153.14um 172um 153.64um
 paint nsd
-box -1.4um 166.44um 171.2um 166.94um
+box -1.4um 153.14um 172um 153.64um
 paint li
-box -1.1um 166.605um 170.9um 166.775um
+box -1.1um 153.305um 171.7um 153.475um
 paint nsc
-box 0um 167.44um 1.9um 167.86um
+box 0.4um 154.14um 2.3um 154.56um
 paint pdiff
-box 0.14um 167.5um 0.31um 167.8um
+box 0.54um 154.2um 0.71um 154.5um
 paint pdc
-box 0.14um 167.42um 0.31um 167.88um
+box 0.54um 154.12um 0.71um 154.58um
 paint li
-box 0.14um 166.94um 0.31um 167.5um
+box 0.54um 153.64um 0.71um 154.2um
 paint li
-box 1.59um 167.5um 1.76um 167.8um
+box 1.99um 154.2um 2.16um 154.5um
 paint pdc
-box 1.59um 167.42um 1.76um 167.88um
+box 1.99um 154.12um 2.16um 154.58um
 paint li
-box 1.59um 166.94um 1.76um 167.5um
+box 1.99um 153.64um 2.16um 154.2um
 paint li
-box 0.45um 167.44um 1.45um 167.86um
+box 0.85um 154.14um 1.85um 154.56um
 paint pfetlvt
-box 0.45um 167.29um 1.45um 167.44um
+box 0.85um 153.99um 1.85um 154.14um
 paint poly
-box 0.45um 167.86um 1.45um 168.16um
+box 0.85um 154.56um 1.85um 154.86um
 paint poly
-box 0.45um 168.16um 1.45um 168.66um
+box 0.85um 154.86um 1.85um 155.36um
 paint poly
-box 0.865um 168.325um 1.035um 168.495um
+box 1.265um 155.025um 1.435um 155.195um
 paint pc
-box 0.785um 168.325um 1.115um 168.495um
+box 1.185um 155.025um 1.515um 155.195um
 paint li
-box 0.865um 168.41um 1.035um 170.59um
+box 1.265um 155.11um 1.435um 157.29um
 paint li
-box 2.7um 167.44um 84.5um 167.86um
+box 3.1um 154.14um 84.9um 154.56um
 paint pdiff
-box 2.84um 167.5um 3.01um 167.8um
+box 3.24um 154.2um 3.41um 154.5um
 paint pdc
-box 2.84um 167.42um 3.01um 167.88um
+box 3.24um 154.12um 3.41um 154.58um
 paint li
-box 2.84um 166.94um 3.01um 167.5um
+box 3.24um 153.64um 3.41um 154.2um
 paint li
-box 23.15um 167.44um 23.45um 167.86um
+box 23.55um 154.14um 23.85um 154.56um
 label MPO_2_N1 c pdiff
-box 43.45um 167.44um 43.75um 167.86um
+box 43.85um 154.14um 44.15um 154.56um
 label MPO_2_N2 c pdiff
-box 63.75um 167.44um 64.05um 167.86um
+box 64.15um 154.14um 64.45um 154.56um
 label MPO_2_N3 c pdiff
-box 84.19um 167.5um 84.36um 167.8um
+box 84.59um 154.2um 84.76um 154.5um
 paint pdc
-box 84.19um 167.42um 84.36um 167.88um
+box 84.59um 154.12um 84.76um 154.58um
 paint li
-box 3.15um 167.44um 23.15um 167.86um
+box 3.55um 154.14um 23.55um 154.56um
 paint pfetlvt
-box 3.15um 167.29um 23.15um 167.44um
+box 3.55um 153.99um 23.55um 154.14um
 paint poly
-box 3.15um 167.86um 23.15um 168.16um
+box 3.55um 154.56um 23.55um 154.86um
 paint poly
-box 23.45um 167.44um 43.45um 167.86um
+box 23.85um 154.14um 43.85um 154.56um
 paint pfetlvt
-box 23.45um 167.29um 43.45um 167.44um
+box 23.85um 153.99um 43.85um 154.14um
 paint poly
-box 23.45um 167.86um 43.45um 168.16um
+box 23.85um 154.56um 43.85um 154.86um
 paint poly
-box 43.75um 167.44um 63.75um 167.86um
+box 44.15um 154.14um 64.15um 154.56um
 paint pfetlvt
-box 43.75um 167.29um 63.75um 167.44um
+box 44.15um 153.99um 64.15um 154.14um
 paint poly
-box 43.75um 167.86um 63.75um 168.16um
+box 44.15um 154.56um 64.15um 154.86um
 paint poly
-box 64.05um 167.44um 84.05um 167.86um
+box 64.45um 154.14um 84.45um 154.56um
 paint pfetlvt
-box 64.05um 167.29um 84.05um 167.44um
+box 64.45um 153.99um 84.45um 154.14um
 paint poly
-box 64.05um 167.86um 84.05um 168.16um
+box 64.45um 154.56um 84.45um 154.86um
 paint poly
-box 3.15um 168.16um 84.05um 168.66um
+box 3.55um 154.86um 84.45um 155.36um
 paint poly
-box 13.065um 168.325um 13.235um 168.495um
+box 13.465um 155.025um 13.635um 155.195um
 paint pc
-box 12.985um 168.325um 13.315um 168.495um
+box 13.385um 155.025um 13.715um 155.195um
 paint li
-box 85.3um 167.44um 167.1um 167.86um
+box 85.7um 154.14um 167.5um 154.56um
 paint pdiff
-box 85.44um 167.5um 85.61um 167.8um
+box 85.84um 154.2um 86.01um 154.5um
 paint pdc
-box 85.44um 167.42um 85.61um 167.88um
+box 85.84um 154.12um 86.01um 154.58um
 paint li
-box 85.44um 166.94um 85.61um 167.5um
+box 85.84um 153.64um 86.01um 154.2um
 paint li
-box 105.75um 167.44um 106.05um 167.86um
+box 106.15um 154.14um 106.45um 154.56um
 label MP3_2_N1 c pdiff
-box 126.05um 167.44um 126.35um 167.86um
+box 126.45um 154.14um 126.75um 154.56um
 label MP3_2_N2 c pdiff
-box 146.35um 167.44um 146.65um 167.86um
+box 146.75um 154.14um 147.05um 154.56um
 label MP3_2_N3 c pdiff
-box 166.79um 167.5um 166.96um 167.8um
+box 167.19um 154.2um 167.36um 154.5um
 paint pdc
-box 166.79um 167.42um 166.96um 167.88um
+box 167.19um 154.12um 167.36um 154.58um
 paint li
-box 85.75um 167.44um 105.75um 167.86um
+box 86.15um 154.14um 106.15um 154.56um
 paint pfetlvt
-box 85.75um 167.29um 105.75um 167.44um
+box 86.15um 153.99um 106.15um 154.14um
 paint poly
-box 85.75um 167.86um 105.75um 168.16um
+box 86.15um 154.56um 106.15um 154.86um
 paint poly
-box 106.05um 167.44um 126.05um 167.86um
+box 106.45um 154.14um 126.45um 154.56um
 paint pfetlvt
-box 106.05um 167.29um 126.05um 167.44um
+box 106.45um 153.99um 126.45um 154.14um
 paint poly
-box 106.05um 167.86um 126.05um 168.16um
+box 106.45um 154.56um 126.45um 154.86um
 paint poly
-box 126.35um 167.44um 146.35um 167.86um
+box 126.75um 154.14um 146.75um 154.56um
 paint pfetlvt
-box 126.35um 167.29um 146.35um 167.44um
+box 126.75um 153.99um 146.75um 154.14um
 paint poly
-box 126.35um 167.86um 146.35um 168.16um
+box 126.75um 154.56um 146.75um 154.86um
 paint poly
-box 146.65um 167.44um 166.65um 167.86um
+box 147.05um 154.14um 167.05um 154.56um
 paint pfetlvt
-box 146.65um 167.29um 166.65um 167.44um
+box 147.05um 153.99um 167.05um 154.14um
 paint poly
-box 146.65um 167.86um 166.65um 168.16um
+box 147.05um 154.56um 167.05um 154.86um
 paint poly
-box 85.75um 168.16um 166.65um 168.66um
+box 86.15um 154.86um 167.05um 155.36um
 paint poly
-box 95.665um 168.325um 95.835um 168.495um
+box 96.065um 155.025um 96.235um 155.195um
 paint pc
-box 95.585um 168.325um 95.915um 168.495um
+box 95.985um 155.025um 96.315um 155.195um
 paint li
-box 167.9um 167.44um 169.8um 167.86um
+box 168.3um 154.14um 170.2um 154.56um
 paint pdiff
-box 168.04um 167.5um 168.21um 167.8um
+box 168.44um 154.2um 168.61um 154.5um
 paint pdc
-box 168.04um 167.42um 168.21um 167.88um
+box 168.44um 154.12um 168.61um 154.58um
 paint li
-box 168.04um 166.94um 168.21um 167.5um
+box 168.44um 153.64um 168.61um 154.2um
 paint li
-box 169.49um 167.5um 169.66um 167.8um
+box 169.89um 154.2um 170.06um 154.5um
 paint pdc
-box 169.49um 167.42um 169.66um 167.88um
+box 169.89um 154.12um 170.06um 154.58um
 paint li
-box 169.49um 166.94um 169.66um 167.5um
+box 169.89um 153.64um 170.06um 154.2um
 paint li
-box 168.35um 167.44um 169.35um 167.86um
+box 168.75um 154.14um 169.75um 154.56um
 paint pfetlvt
-box 168.35um 167.29um 169.35um 167.44um
+box 168.75um 153.99um 169.75um 154.14um
 paint poly
-box 168.35um 167.86um 169.35um 168.16um
+box 168.75um 154.56um 169.75um 154.86um
 paint poly
-box 168.35um 168.16um 169.35um 168.66um
+box 168.75um 154.86um 169.75um 155.36um
 paint poly
-box 168.765um 168.325um 168.935um 168.495um
+box 169.165um 155.025um 169.335um 155.195um
 paint pc
-box 168.685um 168.325um 169.015um 168.495um
+box 169.085um 155.025um 169.415um 155.195um
 paint li
-box 168.765um 168.41um 168.935um 170.59um
+box 169.165um 155.11um 169.335um 157.29um
 paint li
-box 84.19um 167.63um 84.36um 167.8um
+box 84.59um 154.33um 84.76um 154.5um
 paint mcon
-box 84.115um 167.57um 84.435um 170.225um
+box 84.515um 154.27um 84.835um 156.925um
 paint m1
-box 84.115um 169.86um 84.435um 170.3um
+box 84.515um 156.56um 84.835um 157um
 paint m1
-box 84.055um 169.92um 84.495um 170.24um
+box 84.455um 156.62um 84.895um 156.94um
 paint m2
-box 84.145um 169.95um 84.405um 170.21um
+box 84.545um 156.65um 84.805um 156.91um
 paint via1
-box 13.065um 168.325um 13.235um 168.495um
+box 13.465um 155.025um 13.635um 155.195um
 paint mcon
-box 12.99um 168.265um 13.31um 169.745um
+box 13.39um 154.965um 13.71um 156.445um
 paint m1
-box 12.99um 169.38um 13.31um 169.82um
+box 13.39um 156.08um 13.71um 156.52um
 paint m1
-box 12.93um 169.44um 13.37um 169.76um
+box 13.33um 156.14um 13.77um 156.46um
 paint m2
-box 13.02um 169.47um 13.28um 169.73um
+box 13.42um 156.17um 13.68um 156.43um
 paint via1
-box 166.79um 167.63um 166.96um 167.8um
+box 167.19um 154.33um 167.36um 154.5um
 paint mcon
-box 166.715um 167.57um 167.035um 169.265um
+box 167.115um 154.27um 167.435um 155.965um
 paint m1
-box 166.715um 168.9um 167.035um 169.34um
+box 167.115um 155.6um 167.435um 156.04um
 paint m1
-box 166.655um 168.96um 167.095um 169.28um
+box 167.055um 155.66um 167.495um 155.98um
 paint m2
-box 166.745um 168.99um 167.005um 169.25um
+box 167.145um 155.69um 167.405um 155.95um
 paint via1
-box 95.665um 168.325um 95.835um 168.495um
+box 96.065um 155.025um 96.235um 155.195um
 paint mcon
-box 95.59um 168.265um 95.91um 169.745um
+box 95.99um 154.965um 96.31um 156.445um
 paint m1
-box 95.59um 169.38um 95.91um 169.82um
+box 95.99um 156.08um 96.31um 156.52um
 paint m1
-box 95.53um 169.44um 95.97um 169.76um
+box 95.93um 156.14um 96.37um 156.46um
 paint m2
-box 95.62um 169.47um 95.88um 169.73um
+box 96.02um 156.17um 96.28um 156.43um
 paint via1
-box -1.4um 170.59um 171.2um 171.09um
+box -1.4um 157.29um 172um 157.79um
 paint nsd
-box -1.4um 170.59um 171.2um 171.09um
+box -1.4um 157.29um 172um 157.79um
 paint li
-box -1.1um 170.755um 170.9um 170.925um
+box -1.1um 157.455um 171.7um 157.625um
 paint nsc
-box 0um 171.59um 1.9um 172.01um
+box 0.4um 158.29um 2.3um 158.71um
 paint pdiff
-box 0.14um 171.65um 0.31um 171.95um
+box 0.54um 158.35um 0.71um 158.65um
 paint pdc
-box 0.14um 171.57um 0.31um 172.03um
+box 0.54um 158.27um 0.71um 158.73um
 paint li
-box 0.14um 171.09um 0.31um 171.65um
+box 0.54um 157.79um 0.71um 158.35um
 paint li
-box 1.59um 171.65um 1.76um 171.95um
+box 1.99um 158.35um 2.16um 158.65um
 paint pdc
-box 1.59um 171.57um 1.76um 172.03um
+box 1.99um 158.27um 2.16um 158.73um
 paint li
-box 1.59um 171.09um 1.76um 171.65um
+box 1.99um 157.79um 2.16um 158.35um
 paint li
-box 0.45um 171.59um 1.45um 172.01um
+box 0.85um 158.29um 1.85um 158.71um
 paint pfetlvt
-box 0.45um 171.44um 1.45um 171.59um
+box 0.85um 158.14um 1.85um 158.29um
 paint poly
-box 0.45um 172.01um 1.45um 172.31um
+box 0.85um 158.71um 1.85um 159.01um
 paint poly
-box 0.45um 172.31um 1.45um 172.81um
+box 0.85um 159.01um 1.85um 159.51um
 paint poly
-box 0.865um 172.475um 1.035um 172.645um
+box 1.265um 159.175um 1.435um 159.345um
 paint pc
-box 0.785um 172.475um 1.115um 172.645um
+box 1.185um 159.175um 1.515um 159.345um
 paint li
-box 0.865um 172.56um 1.035um 174.26um
+box 1.265um 159.26um 1.435um 160.96um
 paint li
-box 2.7um 171.59um 84.5um 172.01um
+box 3.1um 158.29um 84.9um 158.71um
 paint pdiff
-box 2.84um 171.65um 3.01um 171.95um
+box 3.24um 158.35um 3.41um 158.65um
 paint pdc
-box 2.84um 171.57um 3.01um 172.03um
+box 3.24um 158.27um 3.41um 158.73um
 paint li
-box 2.84um 171.09um 3.01um 171.65um
+box 3.24um 157.79um 3.41um 158.35um
 paint li
-box 23.15um 171.59um 23.45um 172.01um
+box 23.55um 158.29um 23.85um 158.71um
 label MP2_2_N1 c pdiff
-box 43.45um 171.59um 43.75um 172.01um
+box 43.85um 158.29um 44.15um 158.71um
 label MP2_2_N2 c pdiff
-box 63.75um 171.59um 64.05um 172.01um
+box 64.15um 158.29um 64.45um 158.71um
 label MP2_2_N3 c pdiff
-box 84.19um 171.65um 84.36um 171.95um
+box 84.59um 158.35um 84.76um 158.65um
 paint pdc
-box 84.19um 171.57um 84.36um 172.03um
+box 84.59um 158.27um 84.76um 158.73um
 paint li
-box 3.15um 171.59um 23.15um 172.01um
+box 3.55um 158.29um 23.55um 158.71um
 paint pfetlvt
-box 3.15um 171.44um 23.15um 171.59um
+box 3.55um 158.14um 23.55um 158.29um
 paint poly
-box 3.15um 172.01um 23.15um 172.31um
+box 3.55um 158.71um 23.55um 159.01um
 paint poly
-box 23.45um 171.59um 43.45um 172.01um
+box 23.85um 158.29um 43.85um 158.71um
 paint pfetlvt
-box 23.45um 171.44um 43.45um 171.59um
+box 23.85um 158.14um 43.85um 158.29um
 paint poly
-box 23.45um 172.01um 43.45um 172.31um
+box 23.85um 158.71um 43.85um 159.01um
 paint poly
-box 43.75um 171.59um 63.75um 172.01um
+box 44.15um 158.29um 64.15um 158.71um
 paint pfetlvt
-box 43.75um 171.44um 63.75um 171.59um
+box 44.15um 158.14um 64.15um 158.29um
 paint poly
-box 43.75um 172.01um 63.75um 172.31um
+box 44.15um 158.71um 64.15um 159.01um
 paint poly
-box 64.05um 171.59um 84.05um 172.01um
+box 64.45um 158.29um 84.45um 158.71um
 paint pfetlvt
-box 64.05um 171.44um 84.05um 171.59um
+box 64.45um 158.14um 84.45um 158.29um
 paint poly
-box 64.05um 172.01um 84.05um 172.31um
+box 64.45um 158.71um 84.45um 159.01um
 paint poly
-box 3.15um 172.31um 84.05um 172.81um
+box 3.55um 159.01um 84.45um 159.51um
 paint poly
-box 13.065um 172.475um 13.235um 172.645um
+box 13.465um 159.175um 13.635um 159.345um
 paint pc
-box 12.985um 172.475um 13.315um 172.645um
+box 13.385um 159.175um 13.715um 159.345um
 paint li
-box 85.3um 171.59um 167.1um 172.01um
+box 85.7um 158.29um 167.5um 158.71um
 paint pdiff
-box 85.44um 171.65um 85.61um 171.95um
+box 85.84um 158.35um 86.01um 158.65um
 paint pdc
-box 85.44um 171.57um 85.61um 172.03um
+box 85.84um 158.27um 86.01um 158.73um
 paint li
-box 85.44um 171.09um 85.61um 171.65um
+box 85.84um 157.79um 86.01um 158.35um
 paint li
-box 105.75um 171.59um 106.05um 172.01um
+box 106.15um 158.29um 106.45um 158.71um
 label MP1_2_N1 c pdiff
-box 126.05um 171.59um 126.35um 172.01um
+box 126.45um 158.29um 126.75um 158.71um
 label MP1_2_N2 c pdiff
-box 146.35um 171.59um 146.65um 172.01um
+box 146.75um 158.29um 147.05um 158.71um
 label MP1_2_N3 c pdiff
-box 166.79um 171.65um 166.96um 171.95um
+box 167.19um 158.35um 167.36um 158.65um
 paint pdc
-box 166.79um 171.57um 166.96um 172.03um
+box 167.19um 158.27um 167.36um 158.73um
 paint li
-box 85.75um 171.59um 105.75um 172.01um
+box 86.15um 158.29um 106.15um 158.71um
 paint pfetlvt
-box 85.75um 171.44um 105.75um 171.59um
+box 86.15um 158.14um 106.15um 158.29um
 paint poly
-box 85.75um 172.01um 105.75um 172.31um
+box 86.15um 158.71um 106.15um 159.01um
 paint poly
-box 106.05um 171.59um 126.05um 172.01um
+box 106.45um 158.29um 126.45um 158.71um
 paint pfetlvt
-box 106.05um 171.44um 126.05um 171.59um
+box 106.45um 158.14um 126.45um 158.29um
 paint poly
-box 106.05um 172.01um 126.05um 172.31um
+box 106.45um 158.71um 126.45um 159.01um
 paint poly
-box 126.35um 171.59um 146.35um 172.01um
+box 126.75um 158.29um 146.75um 158.71um
 paint pfetlvt
-box 126.35um 171.44um 146.35um 171.59um
+box 126.75um 158.14um 146.75um 158.29um
 paint poly
-box 126.35um 172.01um 146.35um 172.31um
+box 126.75um 158.71um 146.75um 159.01um
 paint poly
-box 146.65um 171.59um 166.65um 172.01um
+box 147.05um 158.29um 167.05um 158.71um
 paint pfetlvt
-box 146.65um 171.44um 166.65um 171.59um
+box 147.05um 158.14um 167.05um 158.29um
 paint poly
-box 146.65um 172.01um 166.65um 172.31um
+box 147.05um 158.71um 167.05um 159.01um
 paint poly
-box 85.75um 172.31um 166.65um 172.81um
+box 86.15um 159.01um 167.05um 159.51um
 paint poly
-box 95.665um 172.475um 95.835um 172.645um
+box 96.065um 159.175um 96.235um 159.345um
 paint pc
-box 95.585um 172.475um 95.915um 172.645um
+box 95.985um 159.175um 96.315um 159.345um
 paint li
-box 167.9um 171.59um 169.8um 172.01um
+box 168.3um 158.29um 170.2um 158.71um
 paint pdiff
-box 168.04um 171.65um 168.21um 171.95um
+box 168.44um 158.35um 168.61um 158.65um
 paint pdc
-box 168.04um 171.57um 168.21um 172.03um
+box 168.44um 158.27um 168.61um 158.73um
 paint li
-box 168.04um 171.09um 168.21um 171.65um
+box 168.44um 157.79um 168.61um 158.35um
 paint li
-box 169.49um 171.65um 169.66um 171.95um
+box 169.89um 158.35um 170.06um 158.65um
 paint pdc
-box 169.49um 171.57um 169.66um 172.03um
+box 169.89um 158.27um 170.06um 158.73um
 paint li
-box 169.49um 171.09um 169.66um 171.65um
+box 169.89um 157.79um 170.06um 158.35um
 paint li
-box 168.35um 171.59um 169.35um 172.01um
+box 168.75um 158.29um 169.75um 158.71um
 paint pfetlvt
-box 168.35um 171.44um 169.35um 171.59um
+box 168.75um 158.14um 169.75um 158.29um
 paint poly
-box 168.35um 172.01um 169.35um 172.31um
+box 168.75um 158.71um 169.75um 159.01um
 paint poly
-box 168.35um 172.31um 169.35um 172.81um
+box 168.75um 159.01um 169.75um 159.51um
 paint poly
-box 168.765um 172.475um 168.935um 172.645um
+box 169.165um 159.175um 169.335um 159.345um
 paint pc
-box 168.685um 172.475um 169.015um 172.645um
+box 169.085um 159.175um 169.415um 159.345um
 paint li
-box 168.765um 172.56um 168.935um 174.26um
+box 169.165um 159.26um 169.335um 160.96um
 paint li
-box 84.19um 171.78um 84.36um 171.95um
+box 84.59um 158.48um 84.76um 158.65um
 paint mcon
-box 84.115um 171.72um 84.435um 173.895um
+box 84.515um 158.42um 84.835um 160.595um
 paint m1
-box 84.115um 173.53um 84.435um 173.97um
+box 84.515um 160.23um 84.835um 160.67um
 paint m1
-box 84.055um 173.59um 84.495um 173.91um
+box 84.455um 160.29um 84.895um 160.61um
 paint m2
-box 84.145um 173.62um 84.405um 173.88um
+box 84.545um 160.32um 84.805um 160.58um
 paint via1
-box 13.065um 172.475um 13.235um 172.645um
+box 13.465um 159.175um 13.635um 159.345um
 paint mcon
-box 12.99um 172.415um 13.31um 173.895um
+box 13.39um 159.115um 13.71um 160.595um
 paint m1
-box 12.99um 173.53um 13.31um 173.97um
+box 13.39um 160.23um 13.71um 160.67um
 paint m1
-box 12.93um 173.59um 13.37um 173.91um
+box 13.33um 160.29um 13.77um 160.61um
 paint m2
-box 13.02um 173.62um 13.28um 173.88um
+box 13.42um 160.32um 13.68um 160.58um
 paint via1
-box 166.79um 171.78um 166.96um 171.95um
+box 167.19um 158.48um 167.36um 158.65um
 paint mcon
-box 166.715um 171.72um 167.035um 173.415um
+box 167.115um 158.42um 167.435um 160.115um
 paint m1
-box 166.715um 173.05um 167.035um 173.49um
+box 167.115um 159.75um 167.435um 160.19um
 paint m1
-box 166.655um 173.11um 167.095um 173.43um
+box 167.055um 159.81um 167.495um 160.13um
 paint m2
-box 166.745um 173.14um 167.005um 173.4um
+box 167.145um 159.84um 167.405um 160.1um
 paint via1
-box 95.665um 172.475um 95.835um 172.645um
+box 96.065um 159.175um 96.235um 159.345um
 paint mcon
-box 95.59um 172.415um 95.91um 173.895um
+box 95.99um 159.115um 96.31um 160.595um
 paint m1
-box 95.59um 173.53um 95.91um 173.97um
+box 95.99um 160.23um 96.31um 160.67um
 paint m1
-box 95.53um 173.59um 95.97um 173.91um
+box 95.93um 160.29um 96.37um 160.61um
 paint m2
-box 95.62um 173.62um 95.88um 173.88um
+box 96.02um 160.32um 96.28um 160.58um
 paint via1
-box -1.4um 174.26um 171.2um 174.76um
+box -1.4um 160.96um 172um 161.46um
 paint nsd
-box -1.4um 174.26um 171.2um 174.76um
+box -1.4um 160.96um 172um 161.46um
 paint li
-box -1.1um 174.425um 170.9um 174.595um
+box -1.1um 161.125um 171.7um 161.295um
 paint nsc
-box 0um 175.26um 1.9um 175.68um
+box 0um 161.96um 1.9um 162.38um
 paint pdiff
-box 0.14um 175.32um 0.31um 175.62um
+box 0.14um 162.02um 0.31um 162.32um
 paint pdc
-box 0.14um 175.24um 0.31um 175.7um
+box 0.14um 161.94um 0.31um 162.4um
 paint li
-box 0.14um 174.76um 0.31um 175.32um
+box 0.14um 161.46um 0.31um 162.02um
 paint li
-box 1.59um 175.32um 1.76um 175.62um
+box 1.59um 162.02um 1.76um 162.32um
 paint pdc
-box 1.59um 175.24um 1.76um 175.7um
+box 1.59um 161.94um 1.76um 162.4um
 paint li
-box 1.59um 174.76um 1.76um 175.32um
+box 1.59um 161.46um 1.76um 162.02um
 paint li
-box 0.45um 175.26um 1.45um 175.68um
+box 0.45um 161.96um 1.45um 162.38um
 paint pfetlvt
-box 0.45um 175.11um 1.45um 175.26um
+box 0.45um 161.81um 1.45um 161.96um
 paint poly
-box 0.45um 175.68um 1.45um 175.98um
+box 0.45um 162.38um 1.45um 162.68um
 paint poly
-box 0.45um 175.98um 1.45um 176.48um
+box 0.45um 162.68um 1.45um 163.18um
 paint poly
-box 0.865um 176.145um 1.035um 176.315um
+box 0.865um 162.845um 1.035um 163.015um
 paint pc
-box 0.785um 176.145um 1.115um 176.315um
+box 0.785um 162.845um 1.115um 163.015um
 paint li
-box 0.865um 176.23um 1.035um 177.93um
+box 0.865um 162.93um 1.035um 165.11um
 paint li
-box 2.7um 175.26um 125.1um 175.68um
+box 2.7um 161.96um 125.1um 162.38um
 paint pdiff
-box 2.84um 175.32um 3.01um 175.62um
+box 2.84um 162.02um 3.01um 162.32um
 paint pdc
-box 2.84um 175.24um 3.01um 175.7um
+box 2.84um 161.94um 3.01um 162.4um
 paint li
-box 2.84um 174.76um 3.01um 175.32um
+box 2.84um 161.46um 3.01um 162.02um
 paint li
-box 23.15um 175.26um 23.45um 175.68um
+box 23.15um 161.96um 23.45um 162.38um
 label SUQ1_N1 c pdiff
-box 43.45um 175.26um 43.75um 175.68um
+box 43.45um 161.96um 43.75um 162.38um
 label SUQ1_N2 c pdiff
-box 63.75um 175.26um 64.05um 175.68um
+box 63.75um 161.96um 64.05um 162.38um
 label SUQ1_N3 c pdiff
-box 84.05um 175.26um 84.35um 175.68um
+box 84.05um 161.96um 84.35um 162.38um
 label SUQ1_N4 c pdiff
-box 104.35um 175.26um 104.65um 175.68um
+box 104.35um 161.96um 104.65um 162.38um
 label SUQ1_N5 c pdiff
-box 124.79um 175.32um 124.96um 175.62um
+box 124.79um 162.02um 124.96um 162.32um
 paint pdc
-box 124.79um 175.24um 124.96um 175.7um
+box 124.79um 161.94um 124.96um 162.4um
 paint li
-box 3.15um 175.26um 23.15um 175.68um
+box 3.15um 161.96um 23.15um 162.38um
 paint pfetlvt
-box 3.15um 175.11um 23.15um 175.26um
+box 3.15um 161.81um 23.15um 161.96um
 paint poly
-box 3.15um 175.68um 23.15um 175.98um
+box 3.15um 162.38um 23.15um 162.68um
 paint poly
-box 23.45um 175.26um 43.45um 175.68um
+box 23.45um 161.96um 43.45um 162.38um
 paint pfetlvt
-box 23.45um 175.11um 43.45um 175.26um
+box 23.45um 161.81um 43.45um 161.96um
 paint poly
-box 23.45um 175.68um 43.45um 175.98um
+box 23.45um 162.38um 43.45um 162.68um
 paint poly
-box 43.75um 175.26um 63.75um 175.68um
+box 43.75um 161.96um 63.75um 162.38um
 paint pfetlvt
-box 43.75um 175.11um 63.75um 175.26um
+box 43.75um 161.81um 63.75um 161.96um
 paint poly
-box 43.75um 175.68um 63.75um 175.98um
+box 43.75um 162.38um 63.75um 162.68um
 paint poly
-box 64.05um 175.26um 84.05um 175.68um
+box 64.05um 161.96um 84.05um 162.38um
 paint pfetlvt
-box 64.05um 175.11um 84.05um 175.26um
+box 64.05um 161.81um 84.05um 161.96um
 paint poly
-box 64.05um 175.68um 84.05um 175.98um
+box 64.05um 162.38um 84.05um 162.68um
 paint poly
-box 84.35um 175.26um 104.35um 175.68um
+box 84.35um 161.96um 104.35um 162.38um
 paint pfetlvt
-box 84.35um 175.11um 104.35um 175.26um
+box 84.35um 161.81um 104.35um 161.96um
 paint poly
-box 84.35um 175.68um 104.35um 175.98um
+box 84.35um 162.38um 104.35um 162.68um
 paint poly
-box 104.65um 175.26um 124.65um 175.68um
+box 104.65um 161.96um 124.65um 162.38um
 paint pfetlvt
-box 104.65um 175.11um 124.65um 175.26um
+box 104.65um 161.81um 124.65um 161.96um
 paint poly
-box 104.65um 175.68um 124.65um 175.98um
+box 104.65um 162.38um 124.65um 162.68um
 paint poly
-box 3.15um 175.98um 124.65um 176.48um
+box 3.15um 162.68um 124.65um 163.18um
 paint poly
-box 13.065um 176.145um 13.235um 176.315um
+box 13.065um 162.845um 13.235um 163.015um
 paint pc
-box 12.985um 176.145um 13.315um 176.315um
+box 12.985um 162.845um 13.315um 163.015um
 paint li
-box 125.9um 175.26um 127.8um 175.68um
+box 125.9um 161.96um 167.1um 162.38um
 paint pdiff
-box 126.04um 175.32um 126.21um 175.62um
+box 126.04um 162.02um 126.21um 162.32um
 paint pdc
-box 126.04um 175.24um 126.21um 175.7um
+box 126.04um 161.94um 126.21um 162.4um
 paint li
-box 126.04um 174.76um 126.21um 175.32um
-paint li
-box 127.49um 175.32um 127.66um 175.62um
-paint pdc
-box 127.49um 175.24um 127.66um 175.7um
-paint li
-box 127.49um 174.76um 127.66um 175.32um
-paint li
-box 126.35um 175.26um 127.35um 175.68um
-paint pfetlvt
-box 126.35um 175.11um 127.35um 175.26um
-paint poly
-box 126.35um 175.68um 127.35um 175.98um
-paint poly
-box 126.35um 175.98um 127.35um 176.48um
-paint poly
-box 126.765um 176.145um 126.935um 176.315um
-paint pc
-box 126.685um 176.145um 127.015um 176.315um
-paint li
-box 126.765um 176.23um 126.935um 177.93um
-paint li
-box 124.79um 175.45um 124.96um 175.62um
-paint mcon
-box 124.715um 175.39um 125.035um 177.565um
-paint m1
-box 124.715um 177.2um 125.035um 177.64um
-paint m1
-box 124.655um 177.26um 125.095um 177.58um
-paint m2
-box 124.745um 177.29um 125.005um 177.55um
-paint via1
-box 13.065um 176.145um 13.235um 176.315um
-paint mcon
-box 12.99um 176.085um 13.31um 177.085um
-paint m1
-box 12.99um 176.72um 13.31um 177.16um
-paint m1
-box 12.93um 176.78um 13.37um 177.1um
-paint m2
-box 13.02um 176.81um 13.28um 177.07um
-paint via1
-box -1.4um 177.93um 171.2um 178.43um
-paint nsd
-box -1.4um 177.93um 171.2um 178.43um
-paint li
-box -1.1um 178.095um 170.9um 178.265um
-paint nsc
-box 0um 178.93um 1.9um 179.35um
-paint pdiff
-box 0.14um 178.99um 0.31um 179.29um
-paint pdc
-box 0.14um 178.91um 0.31um 179.37um
-paint li
-box 0.14um 178.43um 0.31um 178.99um
-paint li
-box 1.59um 178.99um 1.76um 179.29um
-paint pdc
-box 1.59um 178.91um 1.76um 179.37um
-paint li
-box 1.59um 178.43um 1.76um 178.99um
-paint li
-box 0.45um 178.93um 1.45um 179.35um
-paint pfetlvt
-box 0.45um 178.78um 1.45um 178.93um
-paint poly
-box 0.45um 179.35um 1.45um 179.65um
-paint poly
-box 0.45um 179.65um 1.45um 180.15um
-paint poly
-box 0.865um 179.815um 1.035um 179.985um
-paint pc
-box 0.785um 179.815um 1.115um 179.985um
-paint li
-box 0.865um 179.9um 1.035um 182.08um
-paint li
-box 2.7um 178.93um 43.9um 179.35um
-paint pdiff
-box 2.84um 178.99um 3.01um 179.29um
-paint pdc
-box 2.84um 178.91um 3.01um 179.37um
-paint li
-box 23.15um 178.93um 23.45um 179.35um
+box 146.35um 161.96um 146.65um 162.38um
 label SUQ2_N1 c pdiff
-box 43.59um 178.99um 43.76um 179.29um
+box 166.79um 162.02um 166.96um 162.32um
 paint pdc
-box 43.59um 178.91um 43.76um 179.37um
+box 166.79um 161.94um 166.96um 162.4um
 paint li
-box 3.15um 178.93um 23.15um 179.35um
+box 126.35um 161.96um 146.35um 162.38um
 paint pfetlvt
-box 3.15um 178.78um 23.15um 178.93um
+box 126.35um 161.81um 146.35um 161.96um
 paint poly
-box 3.15um 179.35um 23.15um 179.65um
+box 126.35um 162.38um 146.35um 162.68um
 paint poly
-box 23.45um 178.93um 43.45um 179.35um
+box 146.65um 161.96um 166.65um 162.38um
 paint pfetlvt
-box 23.45um 178.78um 43.45um 178.93um
+box 146.65um 161.81um 166.65um 161.96um
 paint poly
-box 23.45um 179.35um 43.45um 179.65um
+box 146.65um 162.38um 166.65um 162.68um
 paint poly
-box 3.15um 179.65um 43.45um 180.15um
+box 126.35um 162.68um 166.65um 163.18um
 paint poly
-box 13.065um 179.815um 13.235um 179.985um
+box 136.265um 162.845um 136.435um 163.015um
 paint pc
-box 12.985um 179.815um 13.315um 179.985um
+box 136.185um 162.845um 136.515um 163.015um
 paint li
-box 44.7um 178.93um 46.6um 179.35um
+box 167.9um 161.96um 169.8um 162.38um
 paint pdiff
-box 44.84um 178.99um 45.01um 179.29um
+box 168.04um 162.02um 168.21um 162.32um
 paint pdc
-box 44.84um 178.91um 45.01um 179.37um
+box 168.04um 161.94um 168.21um 162.4um
 paint li
-box 44.84um 178.43um 45.01um 178.99um
+box 168.04um 161.46um 168.21um 162.02um
 paint li
-box 46.29um 178.99um 46.46um 179.29um
+box 169.49um 162.02um 169.66um 162.32um
 paint pdc
-box 46.29um 178.91um 46.46um 179.37um
+box 169.49um 161.94um 169.66um 162.4um
 paint li
-box 46.29um 178.43um 46.46um 178.99um
+box 169.49um 161.46um 169.66um 162.02um
 paint li
-box 45.15um 178.93um 46.15um 179.35um
+box 168.35um 161.96um 169.35um 162.38um
 paint pfetlvt
-box 45.15um 178.78um 46.15um 178.93um
+box 168.35um 161.81um 169.35um 161.96um
 paint poly
-box 45.15um 179.35um 46.15um 179.65um
+box 168.35um 162.38um 169.35um 162.68um
 paint poly
-box 45.15um 179.65um 46.15um 180.15um
+box 168.35um 162.68um 169.35um 163.18um
 paint poly
-box 45.565um 179.815um 45.735um 179.985um
+box 168.765um 162.845um 168.935um 163.015um
 paint pc
-box 45.485um 179.815um 45.815um 179.985um
+box 168.685um 162.845um 169.015um 163.015um
 paint li
-box 45.565um 179.9um 45.735um 182.08um
+box 168.765um 162.93um 168.935um 165.11um
 paint li
-box 2.84um 179.12um 3.01um 179.29um
+box 124.79um 162.15um 124.96um 162.32um
 paint mcon
-box 2.765um 179.06um 3.085um 181.715um
+box 124.715um 162.09um 125.035um 164.745um
 paint m1
-box 2.765um 181.35um 3.085um 181.79um
+box 124.715um 164.38um 125.035um 164.82um
 paint m1
-box 2.705um 181.41um 3.145um 181.73um
+box 124.655um 164.44um 125.095um 164.76um
 paint m2
-box 2.795um 181.44um 3.055um 181.7um
+box 124.745um 164.47um 125.005um 164.73um
 paint via1
-box 43.59um 179.12um 43.76um 179.29um
+box 13.065um 162.845um 13.235um 163.015um
 paint mcon
-box 43.515um 179.06um 43.835um 181.235um
+box 12.99um 162.785um 13.31um 163.785um
 paint m1
-box 43.515um 180.87um 43.835um 181.31um
+box 12.99um 163.42um 13.31um 163.86um
 paint m1
-box 43.455um 180.93um 43.895um 181.25um
+box 12.93um 163.48um 13.37um 163.8um
 paint m2
-box 43.545um 180.96um 43.805um 181.22um
+box 13.02um 163.51um 13.28um 163.77um
 paint via1
-box 13.065um 179.815um 13.235um 179.985um
+box 126.04um 162.15um 126.21um 162.32um
 paint mcon
-box 12.99um 179.755um 13.31um 180.755um
+box 125.965um 162.09um 126.285um 164.745um
 paint m1
-box 12.99um 180.39um 13.31um 180.83um
+box 125.965um 164.38um 126.285um 164.82um
 paint m1
-box 12.93um 180.45um 13.37um 180.77um
+box 125.905um 164.44um 126.345um 164.76um
 paint m2
-box 13.02um 180.48um 13.28um 180.74um
+box 125.995um 164.47um 126.255um 164.73um
 paint via1
-box -1.4um 182.08um 171.2um 182.58um
+box 166.79um 162.15um 166.96um 162.32um
+paint mcon
+box 166.715um 162.09um 167.035um 164.265um
+paint m1
+box 166.715um 163.9um 167.035um 164.34um
+paint m1
+box 166.655um 163.96um 167.095um 164.28um
+paint m2
+box 166.745um 163.99um 167.005um 164.25um
+paint via1
+box 136.265um 162.845um 136.435um 163.015um
+paint mcon
+box 136.19um 162.785um 136.51um 163.785um
+paint m1
+box 136.19um 163.42um 136.51um 163.86um
+paint m1
+box 136.13um 163.48um 136.57um 163.8um
+paint m2
+box 136.22um 163.51um 136.48um 163.77um
+paint via1
+box -1.4um 165.11um 172um 165.61um
 paint nsd
-box -1.4um 182.08um 171.2um 182.58um
+box -1.4um 165.11um 172um 165.61um
 paint li
-box -1.1um 182.245um 170.9um 182.415um
+box -1.1um 165.275um 171.7um 165.445um
 paint nsc
-box 0um 183.08um 1.9um 183.68um
+box 0um 166.11um 1.9um 166.71um
 paint pdiff
-box 0.14um 183.14um 0.31um 183.62um
+box 0.14um 166.17um 0.31um 166.65um
 paint pdc
-box 0.14um 183.06um 0.31um 183.7um
+box 0.14um 166.09um 0.31um 166.73um
 paint li
-box 0.14um 182.58um 0.31um 183.14um
+box 0.14um 165.61um 0.31um 166.17um
 paint li
-box 1.59um 183.14um 1.76um 183.62um
+box 1.59um 166.17um 1.76um 166.65um
 paint pdc
-box 1.59um 183.06um 1.76um 183.7um
+box 1.59um 166.09um 1.76um 166.73um
 paint li
-box 1.59um 182.58um 1.76um 183.14um
+box 1.59um 165.61um 1.76um 166.17um
 paint li
-box 0.45um 183.08um 1.45um 183.68um
+box 0.45um 166.11um 1.45um 166.71um
 paint pfethvt
-box 0.45um 182.93um 1.45um 183.08um
+box 0.45um 165.96um 1.45um 166.11um
 paint poly
-box 0.45um 183.68um 1.45um 183.98um
+box 0.45um 166.71um 1.45um 167.01um
 paint poly
-box 0.45um 183.98um 1.45um 184.48um
+box 0.45um 167.01um 1.45um 167.51um
 paint poly
-box 0.865um 184.145um 1.035um 184.315um
+box 0.865um 167.175um 1.035um 167.345um
 paint pc
-box 0.785um 184.145um 1.115um 184.315um
+box 0.785um 167.175um 1.115um 167.345um
 paint li
-box 0.865um 184.23um 1.035um 186.41um
+box 0.865um 167.26um 1.035um 169.44um
 paint li
-box 2.7um 183.08um 125.1um 183.68um
+box 2.7um 166.11um 125.1um 166.71um
 paint pdiff
-box 2.84um 183.14um 3.01um 183.62um
+box 2.84um 166.17um 3.01um 166.65um
 paint pdc
-box 2.84um 183.06um 3.01um 183.7um
+box 2.84um 166.09um 3.01um 166.73um
 paint li
-box 23.15um 183.08um 23.45um 183.68um
+box 23.15um 166.11um 23.45um 166.71um
 label SUPU1_N1 c pdiff
-box 43.45um 183.08um 43.75um 183.68um
+box 43.45um 166.11um 43.75um 166.71um
 label SUPU1_N2 c pdiff
-box 63.75um 183.08um 64.05um 183.68um
+box 63.75um 166.11um 64.05um 166.71um
 label SUPU1_N3 c pdiff
-box 84.05um 183.08um 84.35um 183.68um
+box 84.05um 166.11um 84.35um 166.71um
 label SUPU1_N4 c pdiff
-box 104.35um 183.08um 104.65um 183.68um
+box 104.35um 166.11um 104.65um 166.71um
 label SUPU1_N5 c pdiff
-box 124.79um 183.14um 124.96um 183.62um
+box 124.79um 166.17um 124.96um 166.65um
 paint pdc
-box 124.79um 183.06um 124.96um 183.7um
+box 124.79um 166.09um 124.96um 166.73um
 paint li
-box 3.15um 183.08um 23.15um 183.68um
+box 3.15um 166.11um 23.15um 166.71um
 paint pfethvt
-box 3.15um 182.93um 23.15um 183.08um
+box 3.15um 165.96um 23.15um 166.11um
 paint poly
-box 3.15um 183.68um 23.15um 183.98um
+box 3.15um 166.71um 23.15um 167.01um
 paint poly
-box 23.45um 183.08um 43.45um 183.68um
+box 23.45um 166.11um 43.45um 166.71um
 paint pfethvt
-box 23.45um 182.93um 43.45um 183.08um
+box 23.45um 165.96um 43.45um 166.11um
 paint poly
-box 23.45um 183.68um 43.45um 183.98um
+box 23.45um 166.71um 43.45um 167.01um
 paint poly
-box 43.75um 183.08um 63.75um 183.68um
+box 43.75um 166.11um 63.75um 166.71um
 paint pfethvt
-box 43.75um 182.93um 63.75um 183.08um
+box 43.75um 165.96um 63.75um 166.11um
 paint poly
-box 43.75um 183.68um 63.75um 183.98um
+box 43.75um 166.71um 63.75um 167.01um
 paint poly
-box 64.05um 183.08um 84.05um 183.68um
+box 64.05um 166.11um 84.05um 166.71um
 paint pfethvt
-box 64.05um 182.93um 84.05um 183.08um
+box 64.05um 165.96um 84.05um 166.11um
 paint poly
-box 64.05um 183.68um 84.05um 183.98um
+box 64.05um 166.71um 84.05um 167.01um
 paint poly
-box 84.35um 183.08um 104.35um 183.68um
+box 84.35um 166.11um 104.35um 166.71um
 paint pfethvt
-box 84.35um 182.93um 104.35um 183.08um
+box 84.35um 165.96um 104.35um 166.11um
 paint poly
-box 84.35um 183.68um 104.35um 183.98um
+box 84.35um 166.71um 104.35um 167.01um
 paint poly
-box 104.65um 183.08um 124.65um 183.68um
+box 104.65um 166.11um 124.65um 166.71um
 paint pfethvt
-box 104.65um 182.93um 124.65um 183.08um
+box 104.65um 165.96um 124.65um 166.11um
 paint poly
-box 104.65um 183.68um 124.65um 183.98um
+box 104.65um 166.71um 124.65um 167.01um
 paint poly
-box 3.15um 183.98um 124.65um 184.48um
+box 3.15um 167.01um 124.65um 167.51um
 paint poly
-box 13.065um 184.145um 13.235um 184.315um
+box 13.065um 167.175um 13.235um 167.345um
 paint pc
-box 12.985um 184.145um 13.315um 184.315um
+box 12.985um 167.175um 13.315um 167.345um
 paint li
-box 125.9um 183.08um 127.8um 183.68um
+box 125.9um 166.11um 127.8um 166.71um
 paint pdiff
-box 126.04um 183.14um 126.21um 183.62um
+box 126.04um 166.17um 126.21um 166.65um
 paint pdc
-box 126.04um 183.06um 126.21um 183.7um
+box 126.04um 166.09um 126.21um 166.73um
 paint li
-box 126.04um 182.58um 126.21um 183.14um
+box 126.04um 165.61um 126.21um 166.17um
 paint li
-box 127.49um 183.14um 127.66um 183.62um
+box 127.49um 166.17um 127.66um 166.65um
 paint pdc
-box 127.49um 183.06um 127.66um 183.7um
+box 127.49um 166.09um 127.66um 166.73um
 paint li
-box 127.49um 182.58um 127.66um 183.14um
+box 127.49um 165.61um 127.66um 166.17um
 paint li
-box 126.35um 183.08um 127.35um 183.68um
+box 126.35um 166.11um 127.35um 166.71um
 paint pfethvt
-box 126.35um 182.93um 127.35um 183.08um
+box 126.35um 165.96um 127.35um 166.11um
 paint poly
-box 126.35um 183.68um 127.35um 183.98um
+box 126.35um 166.71um 127.35um 167.01um
 paint poly
-box 126.35um 183.98um 127.35um 184.48um
+box 126.35um 167.01um 127.35um 167.51um
 paint poly
-box 126.765um 184.145um 126.935um 184.315um
+box 126.765um 167.175um 126.935um 167.345um
 paint pc
-box 126.685um 184.145um 127.015um 184.315um
+box 126.685um 167.175um 127.015um 167.345um
 paint li
-box 126.765um 184.23um 126.935um 186.41um
+box 126.765um 167.26um 126.935um 169.44um
 paint li
-box 2.84um 183.45um 3.01um 183.62um
+box 2.84um 166.48um 3.01um 166.65um
 paint mcon
-box 2.765um 183.39um 3.085um 185.565um
+box 2.765um 166.42um 3.085um 168.595um
 paint m1
-box 2.765um 185.2um 3.085um 185.64um
+box 2.765um 168.23um 3.085um 168.67um
 paint m1
-box 2.705um 185.26um 3.145um 185.58um
+box 2.705um 168.29um 3.145um 168.61um
 paint m2
-box 2.795um 185.29um 3.055um 185.55um
+box 2.795um 168.32um 3.055um 168.58um
 paint via1
-box 124.79um 183.45um 124.96um 183.62um
+box 124.79um 166.48um 124.96um 166.65um
 paint mcon
-box 124.715um 183.39um 125.035um 185.085um
+box 124.715um 166.42um 125.035um 168.115um
 paint m1
-box 124.715um 184.72um 125.035um 185.16um
+box 124.715um 167.75um 125.035um 168.19um
 paint m1
-box 124.655um 184.78um 125.095um 185.1um
+box 124.655um 167.81um 125.095um 168.13um
 paint m2
-box 124.745um 184.81um 125.005um 185.07um
+box 124.745um 167.84um 125.005um 168.1um
 paint via1
-box 13.065um 184.145um 13.235um 184.315um
+box 13.065um 167.175um 13.235um 167.345um
 paint mcon
-box 12.99um 184.085um 13.31um 186.045um
+box 12.99um 167.115um 13.31um 169.075um
 paint m1
-box 12.99um 185.68um 13.31um 186.12um
+box 12.99um 168.71um 13.31um 169.15um
 paint m1
-box 12.93um 185.74um 13.37um 186.06um
+box 12.93um 168.77um 13.37um 169.09um
 paint m2
-box 13.02um 185.77um 13.28um 186.03um
+box 13.02um 168.8um 13.28um 169.06um
 paint via1
-box -1.4um 186.41um 171.2um 186.91um
+box -1.4um 169.44um 172um 169.94um
 paint nsd
-box -1.4um 186.41um 171.2um 186.91um
+box -1.4um 169.44um 172um 169.94um
 paint li
-box -1.1um 186.575um 170.9um 186.745um
+box -1.1um 169.605um 171.7um 169.775um
 paint nsc
-box 0um 187.41um 1.9um 188.01um
+box 0um 170.44um 1.9um 171.04um
 paint pdiff
-box 0.14um 187.47um 0.31um 187.95um
+box 0.14um 170.5um 0.31um 170.98um
 paint pdc
-box 0.14um 187.39um 0.31um 188.03um
+box 0.14um 170.42um 0.31um 171.06um
 paint li
-box 0.14um 186.91um 0.31um 187.47um
+box 0.14um 169.94um 0.31um 170.5um
 paint li
-box 1.59um 187.47um 1.76um 187.95um
+box 1.59um 170.5um 1.76um 170.98um
 paint pdc
-box 1.59um 187.39um 1.76um 188.03um
+box 1.59um 170.42um 1.76um 171.06um
 paint li
-box 1.59um 186.91um 1.76um 187.47um
+box 1.59um 169.94um 1.76um 170.5um
 paint li
-box 0.45um 187.41um 1.45um 188.01um
+box 0.45um 170.44um 1.45um 171.04um
 paint pfethvt
-box 0.45um 187.26um 1.45um 187.41um
+box 0.45um 170.29um 1.45um 170.44um
 paint poly
-box 0.45um 188.01um 1.45um 188.31um
+box 0.45um 171.04um 1.45um 171.34um
 paint poly
-box 0.45um 188.31um 1.45um 188.81um
+box 0.45um 171.34um 1.45um 171.84um
 paint poly
-box 0.865um 188.475um 1.035um 188.645um
+box 0.865um 171.505um 1.035um 171.675um
 paint pc
-box 0.785um 188.475um 1.115um 188.645um
+box 0.785um 171.505um 1.115um 171.675um
 paint li
-box 0.865um 188.56um 1.035um 198.34um
+box 0.865um 171.59um 1.035um 181.37um
 paint li
-box 2.7um 187.41um 125.1um 188.01um
+box 2.7um 170.44um 125.1um 171.04um
 paint pdiff
-box 2.84um 187.47um 3.01um 187.95um
+box 2.84um 170.5um 3.01um 170.98um
 paint pdc
-box 2.84um 187.39um 3.01um 188.03um
+box 2.84um 170.42um 3.01um 171.06um
 paint li
-box 23.15um 187.41um 23.45um 188.01um
+box 23.15um 170.44um 23.45um 171.04um
 label SUPU2_N1 c pdiff
-box 43.45um 187.41um 43.75um 188.01um
+box 43.45um 170.44um 43.75um 171.04um
 label SUPU2_N2 c pdiff
-box 63.75um 187.41um 64.05um 188.01um
+box 63.75um 170.44um 64.05um 171.04um
 label SUPU2_N3 c pdiff
-box 84.05um 187.41um 84.35um 188.01um
+box 84.05um 170.44um 84.35um 171.04um
 label SUPU2_N4 c pdiff
-box 104.35um 187.41um 104.65um 188.01um
+box 104.35um 170.44um 104.65um 171.04um
 label SUPU2_N5 c pdiff
-box 124.79um 187.47um 124.96um 187.95um
+box 124.79um 170.5um 124.96um 170.98um
 paint pdc
-box 124.79um 187.39um 124.96um 188.03um
+box 124.79um 170.42um 124.96um 171.06um
 paint li
-box 3.15um 187.41um 23.15um 188.01um
+box 3.15um 170.44um 23.15um 171.04um
 paint pfethvt
-box 3.15um 187.26um 23.15um 187.41um
+box 3.15um 170.29um 23.15um 170.44um
 paint poly
-box 3.15um 188.01um 23.15um 188.31um
+box 3.15um 171.04um 23.15um 171.34um
 paint poly
-box 23.45um 187.41um 43.45um 188.01um
+box 23.45um 170.44um 43.45um 171.04um
 paint pfethvt
-box 23.45um 187.26um 43.45um 187.41um
+box 23.45um 170.29um 43.45um 170.44um
 paint poly
-box 23.45um 188.01um 43.45um 188.31um
+box 23.45um 171.04um 43.45um 171.34um
 paint poly
-box 43.75um 187.41um 63.75um 188.01um
+box 43.75um 170.44um 63.75um 171.04um
 paint pfethvt
-box 43.75um 187.26um 63.75um 187.41um
+box 43.75um 170.29um 63.75um 170.44um
 paint poly
-box 43.75um 188.01um 63.75um 188.31um
+box 43.75um 171.04um 63.75um 171.34um
 paint poly
-box 64.05um 187.41um 84.05um 188.01um
+box 64.05um 170.44um 84.05um 171.04um
 paint pfethvt
-box 64.05um 187.26um 84.05um 187.41um
+box 64.05um 170.29um 84.05um 170.44um
 paint poly
-box 64.05um 188.01um 84.05um 188.31um
+box 64.05um 171.04um 84.05um 171.34um
 paint poly
-box 84.35um 187.41um 104.35um 188.01um
+box 84.35um 170.44um 104.35um 171.04um
 paint pfethvt
-box 84.35um 187.26um 104.35um 187.41um
+box 84.35um 170.29um 104.35um 170.44um
 paint poly
-box 84.35um 188.01um 104.35um 188.31um
+box 84.35um 171.04um 104.35um 171.34um
 paint poly
-box 104.65um 187.41um 124.65um 188.01um
+box 104.65um 170.44um 124.65um 171.04um
 paint pfethvt
-box 104.65um 187.26um 124.65um 187.41um
+box 104.65um 170.29um 124.65um 170.44um
 paint poly
-box 104.65um 188.01um 124.65um 188.31um
+box 104.65um 171.04um 124.65um 171.34um
 paint poly
-box 3.15um 188.31um 124.65um 188.81um
+box 3.15um 171.34um 124.65um 171.84um
 paint poly
-box 13.065um 188.475um 13.235um 188.645um
+box 13.065um 171.505um 13.235um 171.675um
 paint pc
-box 12.985um 188.475um 13.315um 188.645um
+box 12.985um 171.505um 13.315um 171.675um
 paint li
-box 125.9um 187.41um 127.8um 188.41um
+box 125.9um 170.44um 127.8um 171.44um
 paint pdiff
-box 126.04um 187.47um 126.21um 188.35um
+box 126.04um 170.5um 126.21um 171.38um
 paint pdc
-box 126.04um 187.39um 126.21um 188.43um
+box 126.04um 170.42um 126.21um 171.46um
 paint li
-box 127.49um 187.47um 127.66um 188.35um
+box 127.49um 170.5um 127.66um 171.38um
 paint pdc
-box 127.49um 187.39um 127.66um 188.43um
+box 127.49um 170.42um 127.66um 171.46um
 paint li
-box 127.49um 186.91um 127.66um 187.47um
+box 127.49um 169.94um 127.66um 170.5um
 paint li
-box 126.35um 187.41um 127.35um 188.41um
+box 126.35um 170.44um 127.35um 171.44um
 paint pfet
-box 126.35um 187.26um 127.35um 187.41um
+box 126.35um 170.29um 127.35um 170.44um
 paint poly
-box 126.35um 188.41um 127.35um 188.71um
+box 126.35um 171.44um 127.35um 171.74um
 paint poly
-box 126.35um 188.71um 127.35um 189.21um
+box 126.35um 171.74um 127.35um 172.24um
 paint poly
-box 126.765um 188.875um 126.935um 189.045um
+box 126.765um 171.905um 126.935um 172.075um
 paint pc
-box 126.685um 188.875um 127.015um 189.045um
+box 126.685um 171.905um 127.015um 172.075um
 paint li
-box 128.6um 187.41um 130.5um 188.41um
+box 128.6um 170.44um 130.5um 171.44um
 paint pdiff
-box 128.74um 187.47um 128.91um 188.35um
+box 128.74um 170.5um 128.91um 171.38um
 paint pdc
-box 128.74um 187.39um 128.91um 188.43um
+box 128.74um 170.42um 128.91um 171.46um
 paint li
-box 130.19um 187.47um 130.36um 188.35um
+box 130.19um 170.5um 130.36um 171.38um
 paint pdc
-box 130.19um 187.39um 130.36um 188.43um
+box 130.19um 170.42um 130.36um 171.46um
 paint li
-box 130.19um 186.91um 130.36um 187.47um
+box 130.19um 169.94um 130.36um 170.5um
 paint li
-box 129.05um 187.41um 130.05um 188.41um
+box 129.05um 170.44um 130.05um 171.44um
 paint pfet
-box 129.05um 187.26um 130.05um 187.41um
+box 129.05um 170.29um 130.05um 170.44um
 paint poly
-box 129.05um 188.41um 130.05um 188.71um
+box 129.05um 171.44um 130.05um 171.74um
 paint poly
-box 129.05um 188.71um 130.05um 189.21um
+box 129.05um 171.74um 130.05um 172.24um
 paint poly
-box 129.465um 188.875um 129.635um 189.045um
+box 129.465um 171.905um 129.635um 172.075um
 paint pc
-box 129.385um 188.875um 129.715um 189.045um
+box 129.385um 171.905um 129.715um 172.075um
 paint li
-box 131.3um 187.41um 133.2um 188.41um
+box 131.3um 170.44um 133.2um 171.44um
 paint pdiff
-box 131.44um 187.47um 131.61um 188.35um
+box 131.44um 170.5um 131.61um 171.38um
 paint pdc
-box 131.44um 187.39um 131.61um 188.43um
+box 131.44um 170.42um 131.61um 171.46um
 paint li
-box 132.89um 187.47um 133.06um 188.35um
+box 132.89um 170.5um 133.06um 171.38um
 paint pdc
-box 132.89um 187.39um 133.06um 188.43um
+box 132.89um 170.42um 133.06um 171.46um
 paint li
-box 132.89um 186.91um 133.06um 187.47um
+box 132.89um 169.94um 133.06um 170.5um
 paint li
-box 131.75um 187.41um 132.75um 188.41um
+box 131.75um 170.44um 132.75um 171.44um
 paint pfet
-box 131.75um 187.26um 132.75um 187.41um
+box 131.75um 170.29um 132.75um 170.44um
 paint poly
-box 131.75um 188.41um 132.75um 188.71um
+box 131.75um 171.44um 132.75um 171.74um
 paint poly
-box 131.75um 188.71um 132.75um 189.21um
+box 131.75um 171.74um 132.75um 172.24um
 paint poly
-box 132.165um 188.875um 132.335um 189.045um
+box 132.165um 171.905um 132.335um 172.075um
 paint pc
-box 132.085um 188.875um 132.415um 189.045um
+box 132.085um 171.905um 132.415um 172.075um
 paint li
-box 134um 187.41um 135.9um 188.41um
+box 134um 170.44um 135.9um 171.44um
 paint pdiff
-box 134.14um 187.47um 134.31um 188.35um
+box 134.14um 170.5um 134.31um 171.38um
 paint pdc
-box 134.14um 187.39um 134.31um 188.43um
+box 134.14um 170.42um 134.31um 171.46um
 paint li
-box 135.59um 187.47um 135.76um 188.35um
+box 135.59um 170.5um 135.76um 171.38um
 paint pdc
-box 135.59um 187.39um 135.76um 188.43um
+box 135.59um 170.42um 135.76um 171.46um
 paint li
-box 135.59um 186.91um 135.76um 187.47um
+box 135.59um 169.94um 135.76um 170.5um
 paint li
-box 134.45um 187.41um 135.45um 188.41um
+box 134.45um 170.44um 135.45um 171.44um
 paint pfet
-box 134.45um 187.26um 135.45um 187.41um
+box 134.45um 170.29um 135.45um 170.44um
 paint poly
-box 134.45um 188.41um 135.45um 188.71um
+box 134.45um 171.44um 135.45um 171.74um
 paint poly
-box 134.45um 188.71um 135.45um 189.21um
+box 134.45um 171.74um 135.45um 172.24um
 paint poly
-box 134.865um 188.875um 135.035um 189.045um
+box 134.865um 171.905um 135.035um 172.075um
 paint pc
-box 134.785um 188.875um 135.115um 189.045um
+box 134.785um 171.905um 135.115um 172.075um
 paint li
-box 136.7um 187.41um 138.6um 188.41um
+box 136.7um 170.44um 138.6um 171.44um
 paint pdiff
-box 136.84um 187.47um 137.01um 188.35um
+box 136.84um 170.5um 137.01um 171.38um
 paint pdc
-box 136.84um 187.39um 137.01um 188.43um
+box 136.84um 170.42um 137.01um 171.46um
 paint li
-box 138.29um 187.47um 138.46um 188.35um
+box 138.29um 170.5um 138.46um 171.38um
 paint pdc
-box 138.29um 187.39um 138.46um 188.43um
+box 138.29um 170.42um 138.46um 171.46um
 paint li
-box 138.29um 186.91um 138.46um 187.47um
+box 138.29um 169.94um 138.46um 170.5um
 paint li
-box 137.15um 187.41um 138.15um 188.41um
+box 137.15um 170.44um 138.15um 171.44um
 paint pfet
-box 137.15um 187.26um 138.15um 187.41um
+box 137.15um 170.29um 138.15um 170.44um
 paint poly
-box 137.15um 188.41um 138.15um 188.71um
+box 137.15um 171.44um 138.15um 171.74um
 paint poly
-box 137.15um 188.71um 138.15um 189.21um
+box 137.15um 171.74um 138.15um 172.24um
 paint poly
-box 137.565um 188.875um 137.735um 189.045um
+box 137.565um 171.905um 137.735um 172.075um
 paint pc
-box 137.485um 188.875um 137.815um 189.045um
+box 137.485um 171.905um 137.815um 172.075um
 paint li
-box 139.4um 187.41um 141.3um 188.41um
+box 139.4um 170.44um 141.3um 171.44um
 paint pdiff
-box 139.54um 187.47um 139.71um 188.35um
+box 139.54um 170.5um 139.71um 171.38um
 paint pdc
-box 139.54um 187.39um 139.71um 188.43um
+box 139.54um 170.42um 139.71um 171.46um
 paint li
-box 140.99um 187.47um 141.16um 188.35um
+box 140.99um 170.5um 141.16um 171.38um
 paint pdc
-box 140.99um 187.39um 141.16um 188.43um
+box 140.99um 170.42um 141.16um 171.46um
 paint li
-box 140.99um 186.91um 141.16um 187.47um
+box 140.99um 169.94um 141.16um 170.5um
 paint li
-box 139.85um 187.41um 140.85um 188.41um
+box 139.85um 170.44um 140.85um 171.44um
 paint pfet
-box 139.85um 187.26um 140.85um 187.41um
+box 139.85um 170.29um 140.85um 170.44um
 paint poly
-box 139.85um 188.41um 140.85um 188.71um
+box 139.85um 171.44um 140.85um 171.74um
 paint poly
-box 139.85um 188.71um 140.85um 189.21um
+box 139.85um 171.74um 140.85um 172.24um
 paint poly
-box 140.265um 188.875um 140.435um 189.045um
+box 140.265um 171.905um 140.435um 172.075um
 paint pc
-box 140.185um 188.875um 140.515um 189.045um
+box 140.185um 171.905um 140.515um 172.075um
 paint li
-box 142.1um 187.41um 144um 188.01um
+box 142.1um 170.44um 144um 171.04um
 paint pdiff
-box 142.24um 187.47um 142.41um 187.95um
+box 142.24um 170.5um 142.41um 170.98um
 paint pdc
-box 142.24um 187.39um 142.41um 188.03um
+box 142.24um 170.42um 142.41um 171.06um
 paint li
-box 142.24um 186.91um 142.41um 187.47um
+box 142.24um 169.94um 142.41um 170.5um
 paint li
-box 143.69um 187.47um 143.86um 187.95um
+box 143.69um 170.5um 143.86um 170.98um
 paint pdc
-box 143.69um 187.39um 143.86um 188.03um
+box 143.69um 170.42um 143.86um 171.06um
 paint li
-box 142.55um 187.41um 143.55um 188.01um
+box 142.55um 170.44um 143.55um 171.04um
 paint pfetlvt
-box 142.55um 187.26um 143.55um 187.41um
+box 142.55um 170.29um 143.55um 170.44um
 paint poly
-box 142.55um 188.01um 143.55um 188.31um
+box 142.55um 171.04um 143.55um 171.34um
 paint poly
-box 142.55um 188.31um 143.55um 188.81um
+box 142.55um 171.34um 143.55um 171.84um
 paint poly
-box 142.965um 188.475um 143.135um 188.645um
+box 142.965um 171.505um 143.135um 171.675um
 paint pc
-box 142.885um 188.475um 143.215um 188.645um
+box 142.885um 171.505um 143.215um 171.675um
 paint li
-box 144.8um 187.41um 146.7um 188.01um
+box 144.8um 170.44um 146.7um 171.04um
 paint pdiff
-box 144.94um 187.47um 145.11um 187.95um
+box 144.94um 170.5um 145.11um 170.98um
 paint pdc
-box 144.94um 187.39um 145.11um 188.03um
+box 144.94um 170.42um 145.11um 171.06um
 paint li
-box 144.94um 186.91um 145.11um 187.47um
+box 144.94um 169.94um 145.11um 170.5um
 paint li
-box 146.39um 187.47um 146.56um 187.95um
+box 146.39um 170.5um 146.56um 170.98um
 paint pdc
-box 146.39um 187.39um 146.56um 188.03um
+box 146.39um 170.42um 146.56um 171.06um
 paint li
-box 145.25um 187.41um 146.25um 188.01um
+box 145.25um 170.44um 146.25um 171.04um
 paint pfethvt
-box 145.25um 187.26um 146.25um 187.41um
+box 145.25um 170.29um 146.25um 170.44um
 paint poly
-box 145.25um 188.01um 146.25um 188.31um
+box 145.25um 171.04um 146.25um 171.34um
 paint poly
-box 145.25um 188.31um 146.25um 188.81um
+box 145.25um 171.34um 146.25um 171.84um
 paint poly
-box 145.665um 188.475um 145.835um 188.645um
+box 145.665um 171.505um 145.835um 171.675um
 paint pc
-box 145.585um 188.475um 145.915um 188.645um
+box 145.585um 171.505um 145.915um 171.675um
 paint li
-box 147.5um 187.41um 149.4um 188.01um
+box 147.5um 170.44um 149.4um 171.04um
 paint pdiff
-box 147.64um 187.47um 147.81um 187.95um
+box 147.64um 170.5um 147.81um 170.98um
 paint pdc
-box 147.64um 187.39um 147.81um 188.03um
+box 147.64um 170.42um 147.81um 171.06um
 paint li
-box 147.64um 186.91um 147.81um 187.47um
+box 147.64um 169.94um 147.81um 170.5um
 paint li
-box 149.09um 187.47um 149.26um 187.95um
+box 149.09um 170.5um 149.26um 170.98um
 paint pdc
-box 149.09um 187.39um 149.26um 188.03um
+box 149.09um 170.42um 149.26um 171.06um
 paint li
-box 149.09um 186.91um 149.26um 187.47um
+box 149.09um 169.94um 149.26um 170.5um
 paint li
-box 147.95um 187.41um 148.95um 188.01um
+box 147.95um 170.44um 148.95um 171.04um
 paint pfethvt
-box 147.95um 187.26um 148.95um 187.41um
+box 147.95um 170.29um 148.95um 170.44um
 paint poly
-box 147.95um 188.01um 148.95um 188.31um
+box 147.95um 171.04um 148.95um 171.34um
 paint poly
-box 147.95um 188.31um 148.95um 188.81um
+box 147.95um 171.34um 148.95um 171.84um
 paint poly
-box 148.365um 188.475um 148.535um 188.645um
+box 148.365um 171.505um 148.535um 171.675um
 paint pc
-box 148.285um 188.475um 148.615um 188.645um
+box 148.285um 171.505um 148.615um 171.675um
 paint li
-box 148.365um 188.56um 148.535um 198.34um
+box 148.365um 171.59um 148.535um 181.37um
 paint li
-box 2.84um 187.78um 3.01um 187.95um
+box 2.84um 170.81um 3.01um 170.98um
 paint mcon
-box 2.765um 187.72um 3.085um 191.255um
+box 2.765um 170.75um 3.085um 174.285um
 paint m1
-box 2.765um 190.89um 3.085um 191.33um
+box 2.765um 173.92um 3.085um 174.36um
 paint m1
-box 2.705um 190.95um 3.145um 191.27um
+box 2.705um 173.98um 3.145um 174.3um
 paint m2
-box 2.795um 190.98um 3.055um 191.24um
+box 2.795um 174.01um 3.055um 174.27um
 paint via1
-box 124.79um 187.78um 124.96um 187.95um
+box 124.79um 170.81um 124.96um 170.98um
 paint mcon
-box 124.715um 187.72um 125.035um 189.815um
+box 124.715um 170.75um 125.035um 172.845um
 paint m1
-box 124.715um 189.45um 125.035um 189.89um
+box 124.715um 172.48um 125.035um 172.92um
 paint m1
-box 124.655um 189.51um 125.095um 189.83um
+box 124.655um 172.54um 125.095um 172.86um
 paint m2
-box 124.745um 189.54um 125.005um 189.8um
+box 124.745um 172.57um 125.005um 172.83um
 paint via1
-box 13.065um 188.475um 13.235um 188.645um
+box 13.065um 171.505um 13.235um 171.675um
 paint mcon
-box 12.99um 188.415um 13.31um 197.975um
+box 12.99um 171.445um 13.31um 181.005um
 paint m1
-box 12.99um 197.61um 13.31um 198.05um
+box 12.99um 180.64um 13.31um 181.08um
 paint m1
-box 12.93um 197.67um 13.37um 197.99um
+box 12.93um 180.7um 13.37um 181.02um
 paint m2
-box 13.02um 197.7um 13.28um 197.96um
+box 13.02um 180.73um 13.28um 180.99um
 paint via1
-box 126.04um 188.18um 126.21um 188.35um
+box 126.04um 171.21um 126.21um 171.38um
 paint mcon
-box 125.965um 188.12um 126.285um 192.215um
+box 125.965um 171.15um 126.285um 175.245um
 paint m1
-box 125.965um 191.85um 126.285um 192.29um
+box 125.965um 174.88um 126.285um 175.32um
 paint m1
-box 125.905um 191.91um 126.345um 192.23um
+box 125.905um 174.94um 126.345um 175.26um
 paint m2
-box 125.995um 191.94um 126.255um 192.2um
+box 125.995um 174.97um 126.255um 175.23um
 paint via1
-box 126.765um 188.875um 126.935um 189.045um
+box 126.765um 171.905um 126.935um 172.075um
 paint mcon
-box 126.69um 188.815um 127.01um 195.095um
+box 126.69um 171.845um 127.01um 178.125um
 paint m1
-box 126.69um 194.73um 127.01um 195.17um
+box 126.69um 177.76um 127.01um 178.2um
 paint m1
-box 126.63um 194.79um 127.07um 195.11um
+box 126.63um 177.82um 127.07um 178.14um
 paint m2
-box 126.72um 194.82um 126.98um 195.08um
+box 126.72um 177.85um 126.98um 178.11um
 paint via1
-box 128.74um 188.18um 128.91um 188.35um
+box 128.74um 171.21um 128.91um 171.38um
 paint mcon
-box 128.665um 188.12um 128.985um 192.695um
+box 128.665um 171.15um 128.985um 175.725um
 paint m1
-box 128.665um 192.33um 128.985um 192.77um
+box 128.665um 175.36um 128.985um 175.8um
 paint m1
-box 128.605um 192.39um 129.045um 192.71um
+box 128.605um 175.42um 129.045um 175.74um
 paint m2
-box 128.695um 192.42um 128.955um 192.68um
+box 128.695um 175.45um 128.955um 175.71um
 paint via1
-box 129.465um 188.875um 129.635um 189.045um
+box 129.465um 171.905um 129.635um 172.075um
 paint mcon
-box 129.39um 188.815um 129.71um 195.575um
+box 129.39um 171.845um 129.71um 178.605um
 paint m1
-box 129.39um 195.21um 129.71um 195.65um
+box 129.39um 178.24um 129.71um 178.68um
 paint m1
-box 129.33um 195.27um 129.77um 195.59um
+box 129.33um 178.3um 129.77um 178.62um
 paint m2
-box 129.42um 195.3um 129.68um 195.56um
+box 129.42um 178.33um 129.68um 178.59um
 paint via1
-box 131.44um 188.18um 131.61um 188.35um
+box 131.44um 171.21um 131.61um 171.38um
 paint mcon
-box 131.365um 188.12um 131.685um 193.175um
+box 131.365um 171.15um 131.685um 176.205um
 paint m1
-box 131.365um 192.81um 131.685um 193.25um
+box 131.365um 175.84um 131.685um 176.28um
 paint m1
-box 131.305um 192.87um 131.745um 193.19um
+box 131.305um 175.9um 131.745um 176.22um
 paint m2
-box 131.395um 192.9um 131.655um 193.16um
+box 131.395um 175.93um 131.655um 176.19um
 paint via1
-box 132.165um 188.875um 132.335um 189.045um
+box 132.165um 171.905um 132.335um 172.075um
 paint mcon
-box 132.09um 188.815um 132.41um 196.055um
+box 132.09um 171.845um 132.41um 179.085um
 paint m1
-box 132.09um 195.69um 132.41um 196.13um
+box 132.09um 178.72um 132.41um 179.16um
 paint m1
-box 132.03um 195.75um 132.47um 196.07um
+box 132.03um 178.78um 132.47um 179.1um
 paint m2
-box 132.12um 195.78um 132.38um 196.04um
+box 132.12um 178.81um 132.38um 179.07um
 paint via1
-box 134.14um 188.18um 134.31um 188.35um
+box 134.14um 171.21um 134.31um 171.38um
 paint mcon
-box 134.065um 188.12um 134.385um 193.655um
+box 134.065um 171.15um 134.385um 176.685um
 paint m1
-box 134.065um 193.29um 134.385um 193.73um
+box 134.065um 176.32um 134.385um 176.76um
 paint m1
-box 134.005um 193.35um 134.445um 193.67um
+box 134.005um 176.38um 134.445um 176.7um
 paint m2
-box 134.095um 193.38um 134.355um 193.64um
+box 134.095um 176.41um 134.355um 176.67um
 paint via1
-box 134.865um 188.875um 135.035um 189.045um
+box 134.865um 171.905um 135.035um 172.075um
 paint mcon
-box 134.79um 188.815um 135.11um 196.535um
+box 134.79um 171.845um 135.11um 179.565um
 paint m1
-box 134.79um 196.17um 135.11um 196.61um
+box 134.79um 179.2um 135.11um 179.64um
 paint m1
-box 134.73um 196.23um 135.17um 196.55um
+box 134.73um 179.26um 135.17um 179.58um
 paint m2
-box 134.82um 196.26um 135.08um 196.52um
+box 134.82um 179.29um 135.08um 179.55um
 paint via1
-box 136.84um 188.18um 137.01um 188.35um
+box 136.84um 171.21um 137.01um 171.38um
 paint mcon
-box 136.765um 188.12um 137.085um 194.135um
+box 136.765um 171.15um 137.085um 177.165um
 paint m1
-box 136.765um 193.77um 137.085um 194.21um
+box 136.765um 176.8um 137.085um 177.24um
 paint m1
-box 136.705um 193.83um 137.145um 194.15um
+box 136.705um 176.86um 137.145um 177.18um
 paint m2
-box 136.795um 193.86um 137.055um 194.12um
+box 136.795um 176.89um 137.055um 177.15um
 paint via1
-box 137.565um 188.875um 137.735um 189.045um
+box 137.565um 171.905um 137.735um 172.075um
 paint mcon
-box 137.49um 188.815um 137.81um 197.015um
+box 137.49um 171.845um 137.81um 180.045um
 paint m1
-box 137.49um 196.65um 137.81um 197.09um
+box 137.49um 179.68um 137.81um 180.12um
 paint m1
-box 137.43um 196.71um 137.87um 197.03um
+box 137.43um 179.74um 137.87um 180.06um
 paint m2
-box 137.52um 196.74um 137.78um 197um
+box 137.52um 179.77um 137.78um 180.03um
 paint via1
-box 139.54um 188.18um 139.71um 188.35um
+box 139.54um 171.21um 139.71um 171.38um
 paint mcon
-box 139.465um 188.12um 139.785um 194.615um
+box 139.465um 171.15um 139.785um 177.645um
 paint m1
-box 139.465um 194.25um 139.785um 194.69um
+box 139.465um 177.28um 139.785um 177.72um
 paint m1
-box 139.405um 194.31um 139.845um 194.63um
+box 139.405um 177.34um 139.845um 177.66um
 paint m2
-box 139.495um 194.34um 139.755um 194.6um
+box 139.495um 177.37um 139.755um 177.63um
 paint via1
-box 140.265um 188.875um 140.435um 189.045um
+box 140.265um 171.905um 140.435um 172.075um
 paint mcon
-box 140.19um 188.815um 140.51um 197.495um
+box 140.19um 171.845um 140.51um 180.525um
 paint m1
-box 140.19um 197.13um 140.51um 197.57um
+box 140.19um 180.16um 140.51um 180.6um
 paint m1
-box 140.13um 197.19um 140.57um 197.51um
+box 140.13um 180.22um 140.57um 180.54um
 paint m2
-box 140.22um 197.22um 140.48um 197.48um
+box 140.22um 180.25um 140.48um 180.51um
 paint via1
-box 143.69um 187.78um 143.86um 187.95um
+box 143.69um 170.81um 143.86um 170.98um
 paint mcon
-box 143.615um 187.72um 143.935um 190.295um
+box 143.615um 170.75um 143.935um 173.325um
 paint m1
-box 143.615um 189.93um 143.935um 190.37um
+box 143.615um 172.96um 143.935um 173.4um
 paint m1
-box 143.555um 189.99um 143.995um 190.31um
+box 143.555um 173.02um 143.995um 173.34um
 paint m2
-box 143.645um 190.02um 143.905um 190.28um
+box 143.645um 173.05um 143.905um 173.31um
 paint via1
-box 142.965um 188.475um 143.135um 188.645um
+box 142.965um 171.505um 143.135um 171.675um
 paint mcon
-box 142.89um 188.415um 143.21um 190.775um
+box 142.89um 171.445um 143.21um 173.805um
 paint m1
-box 142.89um 190.41um 143.21um 190.85um
+box 142.89um 173.44um 143.21um 173.88um
 paint m1
-box 142.83um 190.47um 143.27um 190.79um
+box 142.83um 173.5um 143.27um 173.82um
 paint m2
-box 142.92um 190.5um 143.18um 190.76um
+box 142.92um 173.53um 143.18um 173.79um
 paint via1
-box 146.39um 187.78um 146.56um 187.95um
+box 146.39um 170.81um 146.56um 170.98um
 paint mcon
-box 146.315um 187.72um 146.635um 191.735um
+box 146.315um 170.75um 146.635um 174.765um
 paint m1
-box 146.315um 191.37um 146.635um 191.81um
+box 146.315um 174.4um 146.635um 174.84um
 paint m1
-box 146.255um 191.43um 146.695um 191.75um
+box 146.255um 174.46um 146.695um 174.78um
 paint m2
-box 146.345um 191.46um 146.605um 191.72um
+box 146.345um 174.49um 146.605um 174.75um
 paint via1
-box 145.665um 188.475um 145.835um 188.645um
+box 145.665um 171.505um 145.835um 171.675um
 paint mcon
-box 145.59um 188.415um 145.91um 190.775um
+box 145.59um 171.445um 145.91um 173.805um
 paint m1
-box 145.59um 190.41um 145.91um 190.85um
+box 145.59um 173.44um 145.91um 173.88um
 paint m1
-box 145.53um 190.47um 145.97um 190.79um
+box 145.53um 173.5um 145.97um 173.82um
 paint m2
-box 145.62um 190.5um 145.88um 190.76um
+box 145.62um 173.53um 145.88um 173.79um
 paint via1
-box -1.4um 198.34um 171.2um 198.84um
+box -1.4um 181.37um 172um 181.87um
 paint nsd
-box -1.4um 198.34um 171.2um 198.84um
+box -1.4um 181.37um 172um 181.87um
 paint li
-box -1.1um 198.505um 170.9um 198.675um
+box -1.1um 181.535um 171.7um 181.705um
 paint nsc
-box 9.35um 199.34um 30.25um 199.76um
+box 9.75um 182.37um 30.65um 182.79um
 paint pdiff
-box 9.49um 199.4um 9.66um 199.7um
+box 9.89um 182.43um 10.06um 182.73um
 paint pdc
-box 9.49um 199.32um 9.66um 199.78um
+box 9.89um 182.35um 10.06um 182.81um
 paint li
-box 9.49um 198.84um 9.66um 199.4um
+box 9.89um 181.87um 10.06um 182.43um
 paint li
-box 29.94um 199.4um 30.11um 199.7um
+box 30.34um 182.43um 30.51um 182.73um
 paint pdc
-box 29.94um 199.32um 30.11um 199.78um
+box 30.34um 182.35um 30.51um 182.81um
 paint li
-box 29.94um 198.84um 30.11um 199.4um
+box 30.34um 181.87um 30.51um 182.43um
 paint li
-box 9.8um 199.34um 29.8um 199.76um
+box 10.2um 182.37um 30.2um 182.79um
 paint pfetlvt
-box 9.8um 199.19um 29.8um 199.34um
+box 10.2um 182.22um 30.2um 182.37um
 paint poly
-box 9.8um 199.76um 29.8um 200.06um
+box 10.2um 182.79um 30.2um 183.09um
 paint poly
-box 9.8um 200.06um 29.8um 200.56um
+box 10.2um 183.09um 30.2um 183.59um
 paint poly
-box 19.715um 200.225um 19.885um 200.395um
+box 20.115um 183.255um 20.285um 183.425um
 paint pc
-box 19.635um 200.225um 19.965um 200.395um
+box 20.035um 183.255um 20.365um 183.425um
 paint li
-box 19.715um 200.31um 19.885um 200.91um
+box 20.115um 183.34um 20.285um 183.94um
 paint li
-box 31.05um 199.34um 51.95um 199.76um
+box 31.45um 182.37um 52.35um 182.79um
 paint pdiff
-box 31.19um 199.4um 31.36um 199.7um
+box 31.59um 182.43um 31.76um 182.73um
 paint pdc
-box 31.19um 199.32um 31.36um 199.78um
+box 31.59um 182.35um 31.76um 182.81um
 paint li
-box 31.19um 198.84um 31.36um 199.4um
+box 31.59um 181.87um 31.76um 182.43um
 paint li
-box 51.64um 199.4um 51.81um 199.7um
+box 52.04um 182.43um 52.21um 182.73um
 paint pdc
-box 51.64um 199.32um 51.81um 199.78um
+box 52.04um 182.35um 52.21um 182.81um
 paint li
-box 51.64um 198.84um 51.81um 199.4um
+box 52.04um 181.87um 52.21um 182.43um
 paint li
-box 31.5um 199.34um 51.5um 199.76um
+box 31.9um 182.37um 51.9um 182.79um
 paint pfetlvt
-box 31.5um 199.19um 51.5um 199.34um
+box 31.9um 182.22um 51.9um 182.37um
 paint poly
-box 31.5um 199.76um 51.5um 200.06um
+box 31.9um 182.79um 51.9um 183.09um
 paint poly
-box 31.5um 200.06um 51.5um 200.56um
+box 31.9um 183.09um 51.9um 183.59um
 paint poly
-box 41.415um 200.225um 41.585um 200.395um
+box 41.815um 183.255um 41.985um 183.425um
 paint pc
-box 41.335um 200.225um 41.665um 200.395um
+box 41.735um 183.255um 42.065um 183.425um
 paint li
-box 41.415um 200.31um 41.585um 200.91um
+box 41.815um 183.34um 41.985um 183.94um
 paint li
-box 52.75um 199.34um 73.65um 199.76um
+box 53.15um 182.37um 74.05um 182.79um
 paint pdiff
-box 52.89um 199.4um 53.06um 199.7um
+box 53.29um 182.43um 53.46um 182.73um
 paint pdc
-box 52.89um 199.32um 53.06um 199.78um
+box 53.29um 182.35um 53.46um 182.81um
 paint li
-box 52.89um 198.84um 53.06um 199.4um
+box 53.29um 181.87um 53.46um 182.43um
 paint li
-box 73.34um 199.4um 73.51um 199.7um
+box 73.74um 182.43um 73.91um 182.73um
 paint pdc
-box 73.34um 199.32um 73.51um 199.78um
+box 73.74um 182.35um 73.91um 182.81um
 paint li
-box 73.34um 198.84um 73.51um 199.4um
+box 73.74um 181.87um 73.91um 182.43um
 paint li
-box 53.2um 199.34um 73.2um 199.76um
+box 53.6um 182.37um 73.6um 182.79um
 paint pfetlvt
-box 53.2um 199.19um 73.2um 199.34um
+box 53.6um 182.22um 73.6um 182.37um
 paint poly
-box 53.2um 199.76um 73.2um 200.06um
+box 53.6um 182.79um 73.6um 183.09um
 paint poly
-box 53.2um 200.06um 73.2um 200.56um
+box 53.6um 183.09um 73.6um 183.59um
 paint poly
-box 63.115um 200.225um 63.285um 200.395um
+box 63.515um 183.255um 63.685um 183.425um
 paint pc
-box 63.035um 200.225um 63.365um 200.395um
+box 63.435um 183.255um 63.765um 183.425um
 paint li
-box 63.115um 200.31um 63.285um 200.91um
+box 63.515um 183.34um 63.685um 183.94um
 paint li
-box 74.45um 199.34um 95.35um 199.76um
+box 74.85um 182.37um 95.75um 182.79um
 paint pdiff
-box 74.59um 199.4um 74.76um 199.7um
+box 74.99um 182.43um 75.16um 182.73um
 paint pdc
-box 74.59um 199.32um 74.76um 199.78um
+box 74.99um 182.35um 75.16um 182.81um
 paint li
-box 74.59um 198.84um 74.76um 199.4um
+box 74.99um 181.87um 75.16um 182.43um
 paint li
-box 95.04um 199.4um 95.21um 199.7um
+box 95.44um 182.43um 95.61um 182.73um
 paint pdc
-box 95.04um 199.32um 95.21um 199.78um
+box 95.44um 182.35um 95.61um 182.81um
 paint li
-box 95.04um 198.84um 95.21um 199.4um
+box 95.44um 181.87um 95.61um 182.43um
 paint li
-box 74.9um 199.34um 94.9um 199.76um
+box 75.3um 182.37um 95.3um 182.79um
 paint pfetlvt
-box 74.9um 199.19um 94.9um 199.34um
+box 75.3um 182.22um 95.3um 182.37um
 paint poly
-box 74.9um 199.76um 94.9um 200.06um
+box 75.3um 182.79um 95.3um 183.09um
 paint poly
-box 74.9um 200.06um 94.9um 200.56um
+box 75.3um 183.09um 95.3um 183.59um
 paint poly
-box 84.815um 200.225um 84.985um 200.395um
+box 85.215um 183.255um 85.385um 183.425um
 paint pc
-box 84.735um 200.225um 85.065um 200.395um
+box 85.135um 183.255um 85.465um 183.425um
 paint li
-box 84.815um 200.31um 84.985um 200.91um
+box 85.215um 183.34um 85.385um 183.94um
 paint li
-box 96.15um 199.34um 117.05um 199.76um
+box 96.55um 182.37um 117.45um 182.79um
 paint pdiff
-box 96.29um 199.4um 96.46um 199.7um
+box 96.69um 182.43um 96.86um 182.73um
 paint pdc
-box 96.29um 199.32um 96.46um 199.78um
+box 96.69um 182.35um 96.86um 182.81um
 paint li
-box 96.29um 198.84um 96.46um 199.4um
+box 96.69um 181.87um 96.86um 182.43um
 paint li
-box 116.74um 199.4um 116.91um 199.7um
+box 117.14um 182.43um 117.31um 182.73um
 paint pdc
-box 116.74um 199.32um 116.91um 199.78um
+box 117.14um 182.35um 117.31um 182.81um
 paint li
-box 116.74um 198.84um 116.91um 199.4um
+box 117.14um 181.87um 117.31um 182.43um
 paint li
-box 96.6um 199.34um 116.6um 199.76um
+box 97um 182.37um 117um 182.79um
 paint pfetlvt
-box 96.6um 199.19um 116.6um 199.34um
+box 97um 182.22um 117um 182.37um
 paint poly
-box 96.6um 199.76um 116.6um 200.06um
+box 97um 182.79um 117um 183.09um
 paint poly
-box 96.6um 200.06um 116.6um 200.56um
+box 97um 183.09um 117um 183.59um
 paint poly
-box 106.515um 200.225um 106.685um 200.395um
+box 106.915um 183.255um 107.085um 183.425um
 paint pc
-box 106.435um 200.225um 106.765um 200.395um
+box 106.835um 183.255um 107.165um 183.425um
 paint li
-box 106.515um 200.31um 106.685um 200.91um
+box 106.915um 183.34um 107.085um 183.94um
 paint li
-box 117.85um 199.34um 138.75um 199.76um
+box 118.25um 182.37um 139.15um 182.79um
 paint pdiff
-box 117.99um 199.4um 118.16um 199.7um
+box 118.39um 182.43um 118.56um 182.73um
 paint pdc
-box 117.99um 199.32um 118.16um 199.78um
+box 118.39um 182.35um 118.56um 182.81um
 paint li
-box 117.99um 198.84um 118.16um 199.4um
+box 118.39um 181.87um 118.56um 182.43um
 paint li
-box 138.44um 199.4um 138.61um 199.7um
+box 138.84um 182.43um 139.01um 182.73um
 paint pdc
-box 138.44um 199.32um 138.61um 199.78um
+box 138.84um 182.35um 139.01um 182.81um
 paint li
-box 138.44um 198.84um 138.61um 199.4um
+box 138.84um 181.87um 139.01um 182.43um
 paint li
-box 118.3um 199.34um 138.3um 199.76um
+box 118.7um 182.37um 138.7um 182.79um
 paint pfetlvt
-box 118.3um 199.19um 138.3um 199.34um
+box 118.7um 182.22um 138.7um 182.37um
 paint poly
-box 118.3um 199.76um 138.3um 200.06um
+box 118.7um 182.79um 138.7um 183.09um
 paint poly
-box 118.3um 200.06um 138.3um 200.56um
+box 118.7um 183.09um 138.7um 183.59um
 paint poly
-box 128.215um 200.225um 128.385um 200.395um
+box 128.615um 183.255um 128.785um 183.425um
 paint pc
-box 128.135um 200.225um 128.465um 200.395um
+box 128.535um 183.255um 128.865um 183.425um
 paint li
-box 128.215um 200.31um 128.385um 200.91um
+box 128.615um 183.34um 128.785um 183.94um
 paint li
-box 139.55um 199.34um 160.45um 199.76um
+box 139.95um 182.37um 160.85um 182.79um
 paint pdiff
-box 139.69um 199.4um 139.86um 199.7um
+box 140.09um 182.43um 140.26um 182.73um
 paint pdc
-box 139.69um 199.32um 139.86um 199.78um
+box 140.09um 182.35um 140.26um 182.81um
 paint li
-box 139.69um 198.84um 139.86um 199.4um
+box 140.09um 181.87um 140.26um 182.43um
 paint li
-box 160.14um 199.4um 160.31um 199.7um
+box 160.54um 182.43um 160.71um 182.73um
 paint pdc
-box 160.14um 199.32um 160.31um 199.78um
+box 160.54um 182.35um 160.71um 182.81um
 paint li
-box 160.14um 198.84um 160.31um 199.4um
+box 160.54um 181.87um 160.71um 182.43um
 paint li
-box 140um 199.34um 160um 199.76um
+box 140.4um 182.37um 160.4um 182.79um
 paint pfetlvt
-box 140um 199.19um 160um 199.34um
+box 140.4um 182.22um 160.4um 182.37um
 paint poly
-box 140um 199.76um 160um 200.06um
+box 140.4um 182.79um 160.4um 183.09um
 paint poly
-box 140um 200.06um 160um 200.56um
+box 140.4um 183.09um 160.4um 183.59um
 paint poly
-box 149.915um 200.225um 150.085um 200.395um
+box 150.315um 183.255um 150.485um 183.425um
 paint pc
-box 149.835um 200.225um 150.165um 200.395um
+box 150.235um 183.255um 150.565um 183.425um
 paint li
-box 149.915um 200.31um 150.085um 200.91um
+box 150.315um 183.34um 150.485um 183.94um
 paint li
 
 # well ring
-box -1.4um 150.32um 171.2um 150.92um
+box -1.4um 137.02um 172um 137.62um
 paint nsd
-box -1.4um 150.32um 171.2um 150.92um
+box -1.4um 137.02um 172um 137.62um
 paint li
-box -1.4um 150.32um 171.2um 150.92um
+box -1.4um 137.02um 172um 137.62um
 paint m1
-box -1.4um 200.91um 171.2um 201.51um
+box -1.4um 183.94um 172um 184.54um
 paint nsd
-box -1.4um 200.91um 171.2um 201.51um
+box -1.4um 183.94um 172um 184.54um
 paint li
-box -1.4um 200.91um 171.2um 201.51um
+box -1.4um 183.94um 172um 184.54um
 paint m1
-box -1.4um 150.32um -0.8um 201.51um
+box -1.4um 137.02um -0.8um 184.54um
 paint nsd
-box -1.4um 150.32um -0.8um 201.51um
+box -1.4um 137.02um -0.8um 184.54um
 paint li
-box -1.4um 150.32um -0.8um 201.51um
+box -1.4um 137.02um -0.8um 184.54um
 paint m1
-box 170.6um 150.32um 171.2um 201.51um
+box 171.4um 137.02um 172um 184.54um
 paint nsd
-box 170.6um 150.32um 171.2um 201.51um
+box 171.4um 137.02um 172um 184.54um
 paint li
-box 170.6um 150.32um 171.2um 201.51um
+box 171.4um 137.02um 172um 184.54um
 paint m1
-box -1.185um 150.535um 170.985um 150.705um
+box -1.185um 137.235um 171.785um 137.405um
 paint nsc
-box -1.185um 201.125um 170.985um 201.295um
+box -1.185um 184.155um 171.785um 184.325um
 paint nsc
-box -1.185um 150.535um -1.015um 201.295um
+box -1.185um 137.235um -1.015um 184.325um
 paint nsc
-box 170.815um 150.535um 170.985um 201.295um
+box 171.615um 137.235um 171.785um 184.325um
 paint nsc
-box -1.185um 150.535um -1.015um 150.705um
+box -0.785um 137.235um -0.615um 137.405um
 paint mcon
-box 0.815um 150.535um 0.985um 150.705um
+box 1.215um 137.235um 1.385um 137.405um
 paint mcon
-box 2.815um 150.535um 2.985um 150.705um
+box 3.215um 137.235um 3.385um 137.405um
 paint mcon
-box 4.815um 150.535um 4.985um 150.705um
+box 5.215um 137.235um 5.385um 137.405um
 paint mcon
-box 6.815um 150.535um 6.985um 150.705um
+box 7.215um 137.235um 7.385um 137.405um
 paint mcon
-box 8.815um 150.535um 8.985um 150.705um
+box 9.215um 137.235um 9.385um 137.405um
 paint mcon
-box 10.815um 150.535um 10.985um 150.705um
+box 11.215um 137.235um 11.385um 137.405um
 paint mcon
-box 12.815um 150.535um 12.985um 150.705um
+box 13.215um 137.235um 13.385um 137.405um
 paint mcon
-box 14.815um 150.535um 14.985um 150.705um
+box 15.215um 137.235um 15.385um 137.405um
 paint mcon
-box 16.815um 150.535um 16.985um 150.705um
+box 17.215um 137.235um 17.385um 137.405um
 paint mcon
-box 18.815um 150.535um 18.985um 150.705um
+box 19.215um 137.235um 19.385um 137.405um
 paint mcon
-box 20.815um 150.535um 20.985um 150.705um
+box 21.215um 137.235um 21.385um 137.405um
 paint mcon
-box 22.815um 150.535um 22.985um 150.705um
+box 23.215um 137.235um 23.385um 137.405um
 paint mcon
-box 24.815um 150.535um 24.985um 150.705um
+box 25.215um 137.235um 25.385um 137.405um
 paint mcon
-box 26.815um 150.535um 26.985um 150.705um
+box 27.215um 137.235um 27.385um 137.405um
 paint mcon
-box 28.815um 150.535um 28.985um 150.705um
+box 29.215um 137.235um 29.385um 137.405um
 paint mcon
-box 30.815um 150.535um 30.985um 150.705um
+box 31.215um 137.235um 31.385um 137.405um
 paint mcon
-box 32.815um 150.535um 32.985um 150.705um
+box 33.215um 137.235um 33.385um 137.405um
 paint mcon
-box 34.815um 150.535um 34.985um 150.705um
+box 35.215um 137.235um 35.385um 137.405um
 paint mcon
-box 36.815um 150.535um 36.985um 150.705um
+box 37.215um 137.235um 37.385um 137.405um
 paint mcon
-box 38.815um 150.535um 38.985um 150.705um
+box 39.215um 137.235um 39.385um 137.405um
 paint mcon
-box 40.815um 150.535um 40.985um 150.705um
+box 41.215um 137.235um 41.385um 137.405um
 paint mcon
-box 42.815um 150.535um 42.985um 150.705um
+box 43.215um 137.235um 43.385um 137.405um
 paint mcon
-box 44.815um 150.535um 44.985um 150.705um
+box 45.215um 137.235um 45.385um 137.405um
 paint mcon
-box 46.815um 150.535um 46.985um 150.705um
+box 47.215um 137.235um 47.385um 137.405um
 paint mcon
-box 48.815um 150.535um 48.985um 150.705um
+box 49.215um 137.235um 49.385um 137.405um
 paint mcon
-box 50.815um 150.535um 50.985um 150.705um
+box 51.215um 137.235um 51.385um 137.405um
 paint mcon
-box 52.815um 150.535um 52.985um 150.705um
+box 53.215um 137.235um 53.385um 137.405um
 paint mcon
-box 54.815um 150.535um 54.985um 150.705um
+box 55.215um 137.235um 55.385um 137.405um
 paint mcon
-box 56.815um 150.535um 56.985um 150.705um
+box 57.215um 137.235um 57.385um 137.405um
 paint mcon
-box 58.815um 150.535um 58.985um 150.705um
+box 59.215um 137.235um 59.385um 137.405um
 paint mcon
-box 60.815um 150.535um 60.985um 150.705um
+box 61.215um 137.235um 61.385um 137.405um
 paint mcon
-box 62.815um 150.535um 62.985um 150.705um
+box 63.215um 137.235um 63.385um 137.405um
 paint mcon
-box 64.815um 150.535um 64.985um 150.705um
+box 65.215um 137.235um 65.385um 137.405um
 paint mcon
-box 66.815um 150.535um 66.985um 150.705um
+box 67.215um 137.235um 67.385um 137.405um
 paint mcon
-box 68.815um 150.535um 68.985um 150.705um
+box 69.215um 137.235um 69.385um 137.405um
 paint mcon
-box 70.815um 150.535um 70.985um 150.705um
+box 71.215um 137.235um 71.385um 137.405um
 paint mcon
-box 72.815um 150.535um 72.985um 150.705um
+box 73.215um 137.235um 73.385um 137.405um
 paint mcon
-box 74.815um 150.535um 74.985um 150.705um
+box 75.215um 137.235um 75.385um 137.405um
 paint mcon
-box 76.815um 150.535um 76.985um 150.705um
+box 77.215um 137.235um 77.385um 137.405um
 paint mcon
-box 78.815um 150.535um 78.985um 150.705um
+box 79.215um 137.235um 79.385um 137.405um
 paint mcon
-box 80.815um 150.535um 80.985um 150.705um
+box 81.215um 137.235um 81.385um 137.405um
 paint mcon
-box 82.815um 150.535um 82.985um 150.705um
+box 83.215um 137.235um 83.385um 137.405um
 paint mcon
-box 84.815um 150.535um 84.985um 150.705um
+box 85.215um 137.235um 85.385um 137.405um
 paint mcon
-box 86.815um 150.535um 86.985um 150.705um
+box 87.215um 137.235um 87.385um 137.405um
 paint mcon
-box 88.815um 150.535um 88.985um 150.705um
+box 89.215um 137.235um 89.385um 137.405um
 paint mcon
-box 90.815um 150.535um 90.985um 150.705um
+box 91.215um 137.235um 91.385um 137.405um
 paint mcon
-box 92.815um 150.535um 92.985um 150.705um
+box 93.215um 137.235um 93.385um 137.405um
 paint mcon
-box 94.815um 150.535um 94.985um 150.705um
+box 95.215um 137.235um 95.385um 137.405um
 paint mcon
-box 96.815um 150.535um 96.985um 150.705um
+box 97.215um 137.235um 97.385um 137.405um
 paint mcon
-box 98.815um 150.535um 98.985um 150.705um
+box 99.215um 137.235um 99.385um 137.405um
 paint mcon
-box 100.815um 150.535um 100.985um 150.705um
+box 101.215um 137.235um 101.385um 137.405um
 paint mcon
-box 102.815um 150.535um 102.985um 150.705um
+box 103.215um 137.235um 103.385um 137.405um
 paint mcon
-box 104.815um 150.535um 104.985um 150.705um
+box 105.215um 137.235um 105.385um 137.405um
 paint mcon
-box 106.815um 150.535um 106.985um 150.705um
+box 107.215um 137.235um 107.385um 137.405um
 paint mcon
-box 108.815um 150.535um 108.985um 150.705um
+box 109.215um 137.235um 109.385um 137.405um
 paint mcon
-box 110.815um 150.535um 110.985um 150.705um
+box 111.215um 137.235um 111.385um 137.405um
 paint mcon
-box 112.815um 150.535um 112.985um 150.705um
+box 113.215um 137.235um 113.385um 137.405um
 paint mcon
-box 114.815um 150.535um 114.985um 150.705um
+box 115.215um 137.235um 115.385um 137.405um
 paint mcon
-box 116.815um 150.535um 116.985um 150.705um
+box 117.215um 137.235um 117.385um 137.405um
 paint mcon
-box 118.815um 150.535um 118.985um 150.705um
+box 119.215um 137.235um 119.385um 137.405um
 paint mcon
-box 120.815um 150.535um 120.985um 150.705um
+box 121.215um 137.235um 121.385um 137.405um
 paint mcon
-box 122.815um 150.535um 122.985um 150.705um
+box 123.215um 137.235um 123.385um 137.405um
 paint mcon
-box 124.815um 150.535um 124.985um 150.705um
+box 125.215um 137.235um 125.385um 137.405um
 paint mcon
-box 126.815um 150.535um 126.985um 150.705um
+box 127.215um 137.235um 127.385um 137.405um
 paint mcon
-box 128.815um 150.535um 128.985um 150.705um
+box 129.215um 137.235um 129.385um 137.405um
 paint mcon
-box 130.815um 150.535um 130.985um 150.705um
+box 131.215um 137.235um 131.385um 137.405um
 paint mcon
-box 132.815um 150.535um 132.985um 150.705um
+box 133.215um 137.235um 133.385um 137.405um
 paint mcon
-box 134.815um 150.535um 134.985um 150.705um
+box 135.215um 137.235um 135.385um 137.405um
 paint mcon
-box 136.815um 150.535um 136.985um 150.705um
+box 137.215um 137.235um 137.385um 137.405um
 paint mcon
-box 138.815um 150.535um 138.985um 150.705um
+box 139.215um 137.235um 139.385um 137.405um
 paint mcon
-box 140.815um 150.535um 140.985um 150.705um
+box 141.215um 137.235um 141.385um 137.405um
 paint mcon
-box 142.815um 150.535um 142.985um 150.705um
+box 143.215um 137.235um 143.385um 137.405um
 paint mcon
-box 144.815um 150.535um 144.985um 150.705um
+box 145.215um 137.235um 145.385um 137.405um
 paint mcon
-box 146.815um 150.535um 146.985um 150.705um
+box 147.215um 137.235um 147.385um 137.405um
 paint mcon
-box 148.815um 150.535um 148.985um 150.705um
+box 149.215um 137.235um 149.385um 137.405um
 paint mcon
-box 150.815um 150.535um 150.985um 150.705um
+box 151.215um 137.235um 151.385um 137.405um
 paint mcon
-box 152.815um 150.535um 152.985um 150.705um
+box 153.215um 137.235um 153.385um 137.405um
 paint mcon
-box 154.815um 150.535um 154.985um 150.705um
+box 155.215um 137.235um 155.385um 137.405um
 paint mcon
-box 156.815um 150.535um 156.985um 150.705um
+box 157.215um 137.235um 157.385um 137.405um
 paint mcon
-box 158.815um 150.535um 158.985um 150.705um
+box 159.215um 137.235um 159.385um 137.405um
 paint mcon
-box 160.815um 150.535um 160.985um 150.705um
+box 161.215um 137.235um 161.385um 137.405um
 paint mcon
-box 162.815um 150.535um 162.985um 150.705um
+box 163.215um 137.235um 163.385um 137.405um
 paint mcon
-box 164.815um 150.535um 164.985um 150.705um
+box 165.215um 137.235um 165.385um 137.405um
 paint mcon
-box 166.815um 150.535um 166.985um 150.705um
+box 167.215um 137.235um 167.385um 137.405um
 paint mcon
-box 168.815um 150.535um 168.985um 150.705um
+box 169.215um 137.235um 169.385um 137.405um
 paint mcon
-box 170.815um 150.535um 170.985um 150.705um
+box 171.215um 137.235um 171.385um 137.405um
 paint mcon
-box -1.185um 201.125um -1.015um 201.295um
+box -0.785um 184.155um -0.615um 184.325um
 paint mcon
-box 0.815um 201.125um 0.985um 201.295um
+box 1.215um 184.155um 1.385um 184.325um
 paint mcon
-box 2.815um 201.125um 2.985um 201.295um
+box 3.215um 184.155um 3.385um 184.325um
 paint mcon
-box 4.815um 201.125um 4.985um 201.295um
+box 5.215um 184.155um 5.385um 184.325um
 paint mcon
-box 6.815um 201.125um 6.985um 201.295um
+box 7.215um 184.155um 7.385um 184.325um
 paint mcon
-box 8.815um 201.125um 8.985um 201.295um
+box 9.215um 184.155um 9.385um 184.325um
 paint mcon
-box 10.815um 201.125um 10.985um 201.295um
+box 11.215um 184.155um 11.385um 184.325um
 paint mcon
-box 12.815um 201.125um 12.985um 201.295um
+box 13.215um 184.155um 13.385um 184.325um
 paint mcon
-box 14.815um 201.125um 14.985um 201.295um
+box 15.215um 184.155um 15.385um 184.325um
 paint mcon
-box 16.815um 201.125um 16.985um 201.295um
+box 17.215um 184.155um 17.385um 184.325um
 paint mcon
-box 18.815um 201.125um 18.985um 201.295um
+box 19.215um 184.155um 19.385um 184.325um
 paint mcon
-box 20.815um 201.125um 20.985um 201.295um
+box 21.215um 184.155um 21.385um 184.325um
 paint mcon
-box 22.815um 201.125um 22.985um 201.295um
+box 23.215um 184.155um 23.385um 184.325um
 paint mcon
-box 24.815um 201.125um 24.985um 201.295um
+box 25.215um 184.155um 25.385um 184.325um
 paint mcon
-box 26.815um 201.125um 26.985um 201.295um
+box 27.215um 184.155um 27.385um 184.325um
 paint mcon
-box 28.815um 201.125um 28.985um 201.295um
+box 29.215um 184.155um 29.385um 184.325um
 paint mcon
-box 30.815um 201.125um 30.985um 201.295um
+box 31.215um 184.155um 31.385um 184.325um
 paint mcon
-box 32.815um 201.125um 32.985um 201.295um
+box 33.215um 184.155um 33.385um 184.325um
 paint mcon
-box 34.815um 201.125um 34.985um 201.295um
+box 35.215um 184.155um 35.385um 184.325um
 paint mcon
-box 36.815um 201.125um 36.985um 201.295um
+box 37.215um 184.155um 37.385um 184.325um
 paint mcon
-box 38.815um 201.125um 38.985um 201.295um
+box 39.215um 184.155um 39.385um 184.325um
 paint mcon
-box 40.815um 201.125um 40.985um 201.295um
+box 41.215um 184.155um 41.385um 184.325um
 paint mcon
-box 42.815um 201.125um 42.985um 201.295um
+box 43.215um 184.155um 43.385um 184.325um
 paint mcon
-box 44.815um 201.125um 44.985um 201.295um
+box 45.215um 184.155um 45.385um 184.325um
 paint mcon
-box 46.815um 201.125um 46.985um 201.295um
+box 47.215um 184.155um 47.385um 184.325um
 paint mcon
-box 48.815um 201.125um 48.985um 201.295um
+box 49.215um 184.155um 49.385um 184.325um
 paint mcon
-box 50.815um 201.125um 50.985um 201.295um
+box 51.215um 184.155um 51.385um 184.325um
 paint mcon
-box 52.815um 201.125um 52.985um 201.295um
+box 53.215um 184.155um 53.385um 184.325um
 paint mcon
-box 54.815um 201.125um 54.985um 201.295um
+box 55.215um 184.155um 55.385um 184.325um
 paint mcon
-box 56.815um 201.125um 56.985um 201.295um
+box 57.215um 184.155um 57.385um 184.325um
 paint mcon
-box 58.815um 201.125um 58.985um 201.295um
+box 59.215um 184.155um 59.385um 184.325um
 paint mcon
-box 60.815um 201.125um 60.985um 201.295um
+box 61.215um 184.155um 61.385um 184.325um
 paint mcon
-box 62.815um 201.125um 62.985um 201.295um
+box 63.215um 184.155um 63.385um 184.325um
 paint mcon
-box 64.815um 201.125um 64.985um 201.295um
+box 65.215um 184.155um 65.385um 184.325um
 paint mcon
-box 66.815um 201.125um 66.985um 201.295um
+box 67.215um 184.155um 67.385um 184.325um
 paint mcon
-box 68.815um 201.125um 68.985um 201.295um
+box 69.215um 184.155um 69.385um 184.325um
 paint mcon
-box 70.815um 201.125um 70.985um 201.295um
+box 71.215um 184.155um 71.385um 184.325um
 paint mcon
-box 72.815um 201.125um 72.985um 201.295um
+box 73.215um 184.155um 73.385um 184.325um
 paint mcon
-box 74.815um 201.125um 74.985um 201.295um
+box 75.215um 184.155um 75.385um 184.325um
 paint mcon
-box 76.815um 201.125um 76.985um 201.295um
+box 77.215um 184.155um 77.385um 184.325um
 paint mcon
-box 78.815um 201.125um 78.985um 201.295um
+box 79.215um 184.155um 79.385um 184.325um
 paint mcon
-box 80.815um 201.125um 80.985um 201.295um
+box 81.215um 184.155um 81.385um 184.325um
 paint mcon
-box 82.815um 201.125um 82.985um 201.295um
+box 83.215um 184.155um 83.385um 184.325um
 paint mcon
-box 84.815um 201.125um 84.985um 201.295um
+box 85.215um 184.155um 85.385um 184.325um
 paint mcon
-box 86.815um 201.125um 86.985um 201.295um
+box 87.215um 184.155um 87.385um 184.325um
 paint mcon
-box 88.815um 201.125um 88.985um 201.295um
+box 89.215um 184.155um 89.385um 184.325um
 paint mcon
-box 90.815um 201.125um 90.985um 201.295um
+box 91.215um 184.155um 91.385um 184.325um
 paint mcon
-box 92.815um 201.125um 92.985um 201.295um
+box 93.215um 184.155um 93.385um 184.325um
 paint mcon
-box 94.815um 201.125um 94.985um 201.295um
+box 95.215um 184.155um 95.385um 184.325um
 paint mcon
-box 96.815um 201.125um 96.985um 201.295um
+box 97.215um 184.155um 97.385um 184.325um
 paint mcon
-box 98.815um 201.125um 98.985um 201.295um
+box 99.215um 184.155um 99.385um 184.325um
 paint mcon
-box 100.815um 201.125um 100.985um 201.295um
+box 101.215um 184.155um 101.385um 184.325um
 paint mcon
-box 102.815um 201.125um 102.985um 201.295um
+box 103.215um 184.155um 103.385um 184.325um
 paint mcon
-box 104.815um 201.125um 104.985um 201.295um
+box 105.215um 184.155um 105.385um 184.325um
 paint mcon
-box 106.815um 201.125um 106.985um 201.295um
+box 107.215um 184.155um 107.385um 184.325um
 paint mcon
-box 108.815um 201.125um 108.985um 201.295um
+box 109.215um 184.155um 109.385um 184.325um
 paint mcon
-box 110.815um 201.125um 110.985um 201.295um
+box 111.215um 184.155um 111.385um 184.325um
 paint mcon
-box 112.815um 201.125um 112.985um 201.295um
+box 113.215um 184.155um 113.385um 184.325um
 paint mcon
-box 114.815um 201.125um 114.985um 201.295um
+box 115.215um 184.155um 115.385um 184.325um
 paint mcon
-box 116.815um 201.125um 116.985um 201.295um
+box 117.215um 184.155um 117.385um 184.325um
 paint mcon
-box 118.815um 201.125um 118.985um 201.295um
+box 119.215um 184.155um 119.385um 184.325um
 paint mcon
-box 120.815um 201.125um 120.985um 201.295um
+box 121.215um 184.155um 121.385um 184.325um
 paint mcon
-box 122.815um 201.125um 122.985um 201.295um
+box 123.215um 184.155um 123.385um 184.325um
 paint mcon
-box 124.815um 201.125um 124.985um 201.295um
+box 125.215um 184.155um 125.385um 184.325um
 paint mcon
-box 126.815um 201.125um 126.985um 201.295um
+box 127.215um 184.155um 127.385um 184.325um
 paint mcon
-box 128.815um 201.125um 128.985um 201.295um
+box 129.215um 184.155um 129.385um 184.325um
 paint mcon
-box 130.815um 201.125um 130.985um 201.295um
+box 131.215um 184.155um 131.385um 184.325um
 paint mcon
-box 132.815um 201.125um 132.985um 201.295um
+box 133.215um 184.155um 133.385um 184.325um
 paint mcon
-box 134.815um 201.125um 134.985um 201.295um
+box 135.215um 184.155um 135.385um 184.325um
 paint mcon
-box 136.815um 201.125um 136.985um 201.295um
+box 137.215um 184.155um 137.385um 184.325um
 paint mcon
-box 138.815um 201.125um 138.985um 201.295um
+box 139.215um 184.155um 139.385um 184.325um
 paint mcon
-box 140.815um 201.125um 140.985um 201.295um
+box 141.215um 184.155um 141.385um 184.325um
 paint mcon
-box 142.815um 201.125um 142.985um 201.295um
+box 143.215um 184.155um 143.385um 184.325um
 paint mcon
-box 144.815um 201.125um 144.985um 201.295um
+box 145.215um 184.155um 145.385um 184.325um
 paint mcon
-box 146.815um 201.125um 146.985um 201.295um
+box 147.215um 184.155um 147.385um 184.325um
 paint mcon
-box 148.815um 201.125um 148.985um 201.295um
+box 149.215um 184.155um 149.385um 184.325um
 paint mcon
-box 150.815um 201.125um 150.985um 201.295um
+box 151.215um 184.155um 151.385um 184.325um
 paint mcon
-box 152.815um 201.125um 152.985um 201.295um
+box 153.215um 184.155um 153.385um 184.325um
 paint mcon
-box 154.815um 201.125um 154.985um 201.295um
+box 155.215um 184.155um 155.385um 184.325um
 paint mcon
-box 156.815um 201.125um 156.985um 201.295um
+box 157.215um 184.155um 157.385um 184.325um
 paint mcon
-box 158.815um 201.125um 158.985um 201.295um
+box 159.215um 184.155um 159.385um 184.325um
 paint mcon
-box 160.815um 201.125um 160.985um 201.295um
+box 161.215um 184.155um 161.385um 184.325um
 paint mcon
-box 162.815um 201.125um 162.985um 201.295um
+box 163.215um 184.155um 163.385um 184.325um
 paint mcon
-box 164.815um 201.125um 164.985um 201.295um
+box 165.215um 184.155um 165.385um 184.325um
 paint mcon
-box 166.815um 201.125um 166.985um 201.295um
+box 167.215um 184.155um 167.385um 184.325um
 paint mcon
-box 168.815um 201.125um 168.985um 201.295um
+box 169.215um 184.155um 169.385um 184.325um
 paint mcon
-box 170.815um 201.125um 170.985um 201.295um
+box 171.215um 184.155um 171.385um 184.325um
 paint mcon
-box -1.185um 152.83um -1.015um 153um
+box -1.185um 139.695um -1.015um 139.865um
 paint mcon
-box -1.185um 154.83um -1.015um 155um
+box -1.185um 141.695um -1.015um 141.865um
 paint mcon
-box -1.185um 156.83um -1.015um 157um
+box -1.185um 143.695um -1.015um 143.865um
 paint mcon
-box -1.185um 158.83um -1.015um 159um
+box -1.185um 145.695um -1.015um 145.865um
 paint mcon
-box -1.185um 160.83um -1.015um 161um
+box -1.185um 147.695um -1.015um 147.865um
 paint mcon
-box -1.185um 162.83um -1.015um 163um
+box -1.185um 149.695um -1.015um 149.865um
 paint mcon
-box -1.185um 164.83um -1.015um 165um
+box -1.185um 151.695um -1.015um 151.865um
 paint mcon
-box -1.185um 166.83um -1.015um 167um
+box -1.185um 153.695um -1.015um 153.865um
 paint mcon
-box -1.185um 168.83um -1.015um 169um
+box -1.185um 155.695um -1.015um 155.865um
 paint mcon
-box -1.185um 170.83um -1.015um 171um
+box -1.185um 157.695um -1.015um 157.865um
 paint mcon
-box -1.185um 172.83um -1.015um 173um
+box -1.185um 159.695um -1.015um 159.865um
 paint mcon
-box -1.185um 174.83um -1.015um 175um
+box -1.185um 161.695um -1.015um 161.865um
 paint mcon
-box -1.185um 176.83um -1.015um 177um
+box -1.185um 163.695um -1.015um 163.865um
 paint mcon
-box -1.185um 178.83um -1.015um 179um
+box -1.185um 165.695um -1.015um 165.865um
 paint mcon
-box -1.185um 180.83um -1.015um 181um
+box -1.185um 167.695um -1.015um 167.865um
 paint mcon
-box -1.185um 182.83um -1.015um 183um
+box -1.185um 169.695um -1.015um 169.865um
 paint mcon
-box -1.185um 184.83um -1.015um 185um
+box -1.185um 171.695um -1.015um 171.865um
 paint mcon
-box -1.185um 186.83um -1.015um 187um
+box -1.185um 173.695um -1.015um 173.865um
 paint mcon
-box -1.185um 188.83um -1.015um 189um
+box -1.185um 175.695um -1.015um 175.865um
 paint mcon
-box -1.185um 190.83um -1.015um 191um
+box -1.185um 177.695um -1.015um 177.865um
 paint mcon
-box -1.185um 192.83um -1.015um 193um
+box -1.185um 179.695um -1.015um 179.865um
 paint mcon
-box -1.185um 194.83um -1.015um 195um
+box -1.185um 181.695um -1.015um 181.865um
 paint mcon
-box -1.185um 196.83um -1.015um 197um
+box 171.615um 139.695um 171.785um 139.865um
 paint mcon
-box -1.185um 198.83um -1.015um 199um
+box 171.615um 141.695um 171.785um 141.865um
 paint mcon
-box 170.815um 152.83um 170.985um 153um
+box 171.615um 143.695um 171.785um 143.865um
 paint mcon
-box 170.815um 154.83um 170.985um 155um
+box 171.615um 145.695um 171.785um 145.865um
 paint mcon
-box 170.815um 156.83um 170.985um 157um
+box 171.615um 147.695um 171.785um 147.865um
 paint mcon
-box 170.815um 158.83um 170.985um 159um
+box 171.615um 149.695um 171.785um 149.865um
 paint mcon
-box 170.815um 160.83um 170.985um 161um
+box 171.615um 151.695um 171.785um 151.865um
 paint mcon
-box 170.815um 162.83um 170.985um 163um
+box 171.615um 153.695um 171.785um 153.865um
 paint mcon
-box 170.815um 164.83um 170.985um 165um
+box 171.615um 155.695um 171.785um 155.865um
 paint mcon
-box 170.815um 166.83um 170.985um 167um
+box 171.615um 157.695um 171.785um 157.865um
 paint mcon
-box 170.815um 168.83um 170.985um 169um
+box 171.615um 159.695um 171.785um 159.865um
 paint mcon
-box 170.815um 170.83um 170.985um 171um
+box 171.615um 161.695um 171.785um 161.865um
 paint mcon
-box 170.815um 172.83um 170.985um 173um
+box 171.615um 163.695um 171.785um 163.865um
 paint mcon
-box 170.815um 174.83um 170.985um 175um
+box 171.615um 165.695um 171.785um 165.865um
 paint mcon
-box 170.815um 176.83um 170.985um 177um
+box 171.615um 167.695um 171.785um 167.865um
 paint mcon
-box 170.815um 178.83um 170.985um 179um
+box 171.615um 169.695um 171.785um 169.865um
 paint mcon
-box 170.815um 180.83um 170.985um 181um
+box 171.615um 171.695um 171.785um 171.865um
 paint mcon
-box 170.815um 182.83um 170.985um 183um
+box 171.615um 173.695um 171.785um 173.865um
 paint mcon
-box 170.815um 184.83um 170.985um 185um
+box 171.615um 175.695um 171.785um 175.865um
 paint mcon
-box 170.815um 186.83um 170.985um 187um
+box 171.615um 177.695um 171.785um 177.865um
 paint mcon
-box 170.815um 188.83um 170.985um 189um
+box 171.615um 179.695um 171.785um 179.865um
 paint mcon
-box 170.815um 190.83um 170.985um 191um
+box 171.615um 181.695um 171.785um 181.865um
 paint mcon
-box 170.815um 192.83um 170.985um 193um
-paint mcon
-box 170.815um 194.83um 170.985um 195um
-paint mcon
-box 170.815um 196.83um 170.985um 197um
-paint mcon
-box 170.815um 198.83um 170.985um 199um
-paint mcon
-box -2um 149.72um 171.8um 202.11um
+box -2um 136.42um 172.6um 185.14um
 paint nwell
 
 # links between neighbouring rows
-box 40.665um 56.24um 40.985um 63.85um
+box 41.065um 49.59um 41.385um 57.2um
 paint m1
-box 40.665um 56.02um 40.985um 56.46um
+box 41.065um 49.37um 41.385um 49.81um
 paint m1
-box 40.605um 56.08um 41.045um 56.4um
+box 41.005um 49.43um 41.445um 49.75um
 paint m2
-box 40.695um 56.11um 40.955um 56.37um
+box 41.095um 49.46um 41.355um 49.72um
 paint via1
-box 40.665um 63.63um 40.985um 64.07um
+box 41.065um 56.98um 41.385um 57.42um
 paint m1
-box 40.605um 63.69um 41.045um 64.01um
+box 41.005um 57.04um 41.445um 57.36um
 paint m2
-box 40.695um 63.72um 40.955um 63.98um
+box 41.095um 57.07um 41.355um 57.33um
 paint via1
-box 128.815um 64.33um 129.135um 69.54um
+box 124.815um 57.68um 125.135um 62.89um
 paint m1
-box 128.815um 64.11um 129.135um 64.55um
+box 124.815um 57.46um 125.135um 57.9um
 paint m1
-box 128.755um 64.17um 129.195um 64.49um
+box 124.755um 57.52um 125.195um 57.84um
 paint m2
-box 128.845um 64.2um 129.105um 64.46um
+box 124.845um 57.55um 125.105um 57.81um
 paint via1
-box 128.815um 69.32um 129.135um 69.76um
+box 124.815um 62.67um 125.135um 63.11um
 paint m1
-box 128.755um 69.38um 129.195um 69.7um
+box 124.755um 62.73um 125.195um 63.05um
 paint m2
-box 128.845um 69.41um 129.105um 69.67um
+box 124.845um 62.76um 125.105um 63.02um
 paint via1
-box 142.015um 7.01um 142.335um 13.66um
+box 155.615um 7.01um 155.935um 13.66um
 paint m1
-box 142.015um 6.79um 142.335um 7.23um
+box 155.615um 6.79um 155.935um 7.23um
 paint m1
-box 141.955um 6.85um 142.395um 7.17um
+box 155.555um 6.85um 155.995um 7.17um
 paint m2
-box 142.045um 6.88um 142.305um 7.14um
+box 155.645um 6.88um 155.905um 7.14um
 paint via1
-box 142.015um 13.44um 142.335um 13.88um
+box 155.615um 13.44um 155.935um 13.88um
 paint m1
-box 141.955um 13.5um 142.395um 13.82um
+box 155.555um 13.5um 155.995um 13.82um
 paint m2
-box 142.045um 13.53um 142.305um 13.79um
+box 155.645um 13.53um 155.905um 13.79um
 paint via1
-box 27.465um 14.14um 27.785um 20.31um
+box 14.665um 14.14um 14.985um 20.31um
 paint m1
-box 27.465um 13.92um 27.785um 14.36um
+box 14.665um 13.92um 14.985um 14.36um
 paint m1
-box 27.405um 13.98um 27.845um 14.3um
+box 14.605um 13.98um 15.045um 14.3um
 paint m2
-box 27.495um 14.01um 27.755um 14.27um
+box 14.695um 14.01um 14.955um 14.27um
 paint via1
-box 27.465um 20.09um 27.785um 20.53um
+box 14.665um 20.09um 14.985um 20.53um
 paint m1
-box 27.405um 20.15um 27.845um 20.47um
+box 14.605um 20.15um 15.045um 20.47um
 paint m2
-box 27.495um 20.18um 27.755um 20.44um
+box 14.695um 20.18um 14.955um 20.44um
 paint via1
-box 142.015um 20.79um 142.335um 26.96um
+box 155.615um 89.77um 155.935um 95.94um
 paint m1
-box 142.015um 20.57um 142.335um 21.01um
+box 155.615um 89.55um 155.935um 89.99um
 paint m1
-box 141.955um 20.63um 142.395um 20.95um
+box 155.555um 89.61um 155.995um 89.93um
 paint m2
-box 142.045um 20.66um 142.305um 20.92um
+box 155.645um 89.64um 155.905um 89.9um
 paint via1
-box 142.015um 26.74um 142.335um 27.18um
+box 155.615um 95.72um 155.935um 96.16um
 paint m1
-box 141.955um 26.8um 142.395um 27.12um
+box 155.555um 95.78um 155.995um 96.1um
 paint m2
-box 142.045um 26.83um 142.305um 27.09um
+box 155.645um 95.81um 155.905um 96.07um
 paint via1
-box 142.015um 96.42um 142.335um 102.59um
+box 10.265um 96.42um 10.585um 102.59um
 paint m1
-box 142.015um 96.2um 142.335um 96.64um
+box 10.265um 96.2um 10.585um 96.64um
 paint m1
-box 141.955um 96.26um 142.395um 96.58um
+box 10.205um 96.26um 10.645um 96.58um
 paint m2
-box 142.045um 96.29um 142.305um 96.55um
+box 10.295um 96.29um 10.555um 96.55um
 paint via1
-box 142.015um 102.37um 142.335um 102.81um
+box 10.265um 102.37um 10.585um 102.81um
 paint m1
-box 141.955um 102.43um 142.395um 102.75um
+box 10.205um 102.43um 10.645um 102.75um
 paint m2
-box 142.045um 102.46um 142.305um 102.72um
+box 10.295um 102.46um 10.555um 102.72um
 paint via1
-box 27.465um 103.07um 27.785um 109.24um
+box 146.315um 168.45um 146.635um 174.62um
 paint m1
-box 27.465um 102.85um 27.785um 103.29um
+box 146.315um 168.23um 146.635um 168.67um
 paint m1
-box 27.405um 102.91um 27.845um 103.23um
+box 146.255um 168.29um 146.695um 168.61um
 paint m2
-box 27.495um 102.94um 27.755um 103.2um
+box 146.345um 168.32um 146.605um 168.58um
 paint via1
-box 27.465um 109.02um 27.785um 109.46um
+box 146.315um 174.4um 146.635um 174.84um
 paint m1
-box 27.405um 109.08um 27.845um 109.4um
+box 146.255um 174.46um 146.695um 174.78um
 paint m2
-box 27.495um 109.11um 27.755um 109.37um
-paint via1
-box 146.415um 109.72um 146.735um 115.89um
-paint m1
-box 146.415um 109.5um 146.735um 109.94um
-paint m1
-box 146.355um 109.56um 146.795um 109.88um
-paint m2
-box 146.445um 109.59um 146.705um 109.85um
-paint via1
-box 146.415um 115.67um 146.735um 116.11um
-paint m1
-box 146.355um 115.73um 146.795um 116.05um
-paint m2
-box 146.445um 115.76um 146.705um 116.02um
-paint via1
-box 2.765um 177.42um 3.085um 181.57um
-paint m1
-box 2.765um 177.2um 3.085um 177.64um
-paint m1
-box 2.705um 177.26um 3.145um 177.58um
-paint m2
-box 2.795um 177.29um 3.055um 177.55um
-paint via1
-box 2.765um 181.35um 3.085um 181.79um
-paint m1
-box 2.705um 181.41um 3.145um 181.73um
-paint m2
-box 2.795um 181.44um 3.055um 181.7um
-paint via1
-box 146.315um 185.42um 146.635um 191.59um
-paint m1
-box 146.315um 185.2um 146.635um 185.64um
-paint m1
-box 146.255um 185.26um 146.695um 185.58um
-paint m2
-box 146.345um 185.29um 146.605um 185.55um
-paint via1
-box 146.315um 191.37um 146.635um 191.81um
-paint m1
-box 146.255um 191.43um 146.695um 191.75um
-paint m2
-box 146.345um 191.46um 146.605um 191.72um
+box 146.345um 174.49um 146.605um 174.75um
 paint via1
 
 # channel tracks
-box 142.015um 6.85um 142.335um 7.17um
+box 155.615um 6.85um 160.335um 7.17um
 paint m2
-box -19.8um 7.33um 32.26um 7.65um
+box -19.8um 7.33um 15.06um 7.65um
 paint m2
-box 142.015um 13.5um 142.335um 13.82um
+box 155.615um 13.5um 155.935um 13.82um
 paint m2
-box 27.465um 13.98um 27.785um 14.3um
+box 14.665um 13.98um 14.985um 14.3um
 paint m2
-box -19.8um 14.46um 32.26um 14.78um
+box -19.8um 14.46um 19.46um 14.78um
 paint m2
-box 27.465um 20.15um 27.785um 20.47um
+box 14.665um 20.15um 14.985um 20.47um
 paint m2
-box 142.015um 20.63um 142.335um 20.95um
+box -7.38um 20.63um 155.935um 20.95um
 paint m2
-box -19.8um 21.11um 32.26um 21.43um
+box -19.8um 21.11um 19.46um 21.43um
 paint m2
-box 142.015um 26.8um 142.335um 27.12um
+box -6.92um 27.42um 153.635um 27.74um
 paint m2
-box -8.3um 27.28um 27.785um 27.6um
+box -8.3um 27.9um 87.835um 28.22um
 paint m2
-box -19.8um 27.76um 32.26um 28.08um
+box -8.76um 28.38um 124.435um 28.7um
 paint m2
-box -6.92um 34.07um 124.035um 34.39um
+box -9.22um 28.86um 143.435um 29.18um
 paint m2
-box -7.38um 34.55um 143.035um 34.87um
+box -14.74um 29.34um 144.685um 29.66um
 paint m2
-box -7.84um 35.03um 153.235um 35.35um
+box -15.2um 29.82um 125.685um 30.14um
 paint m2
-box -9.22um 35.51um 87.435um 35.83um
+box -15.66um 30.3um 89.085um 30.62um
 paint m2
-box -14.74um 35.99um 144.285um 36.31um
+box -16.12um 30.78um 17.285um 31.1um
 paint m2
-box -15.2um 36.47um 125.285um 36.79um
+box -19.8um 32.82um 149.16um 33.14um
 paint m2
-box -15.66um 36.95um 88.685um 37.27um
+box -7.84um 34.69um 155.935um 35.01um
 paint m2
-box -16.12um 37.43um 16.885um 37.75um
+box -16.58um 35.17um 14.985um 35.49um
 paint m2
-box -19.8um 39.47um 148.76um 39.79um
+box -19.8um 35.65um 19.46um 35.97um
 paint m2
-box -8.76um 41.34um 155.535um 41.66um
+box -4.16um 41.34um 139.735um 41.66um
 paint m2
-box -16.58um 41.82um 14.585um 42.14um
+box -4.62um 41.82um 149.935um 42.14um
 paint m2
-box -19.8um 42.3um 19.06um 42.62um
+box -5.08um 42.3um 45.86um 42.62um
 paint m2
-box -4.16um 47.99um 139.335um 48.31um
+box -5.54um 42.78um 158.885um 43.1um
 paint m2
-box -4.62um 48.47um 149.535um 48.79um
+box -6.46um 43.26um 129.535um 43.58um
 paint m2
-box -5.08um 48.95um 45.46um 49.27um
+box -20.26um 43.74um 148.685um 44.06um
 paint m2
-box -5.54um 49.43um 158.485um 49.75um
+box -4.16um 47.99um 139.735um 48.31um
 paint m2
-box -6.46um 49.91um 129.135um 50.23um
+box -4.62um 48.47um 135.26um 48.79um
 paint m2
-box -20.26um 50.39um 148.285um 50.71um
+box -5.08um 48.95um 45.86um 49.27um
 paint m2
-box -4.16um 54.64um 139.335um 54.96um
+box 41.065um 49.43um 41.385um 49.75um
 paint m2
-box -4.62um 55.12um 134.86um 55.44um
+box -20.26um 49.91um 148.685um 50.23um
 paint m2
-box -5.08um 55.6um 45.46um 55.92um
+box -4.16um 54.64um 140.985um 54.96um
 paint m2
-box 40.665um 56.08um 40.985um 56.4um
+box -4.62um 55.12um 139.735um 55.44um
 paint m2
-box -20.26um 56.56um 148.285um 56.88um
+box -5.08um 55.6um 45.86um 55.92um
 paint m2
-box -4.16um 61.29um 140.585um 61.61um
+box -5.54um 56.08um 145.46um 56.4um
 paint m2
-box -4.62um 61.77um 139.335um 62.09um
+box -6um 56.56um 149.935um 56.88um
 paint m2
-box -5.08um 62.25um 45.46um 62.57um
+box 41.065um 57.04um 41.385um 57.36um
 paint m2
-box -5.54um 62.73um 145.06um 63.05um
+box 124.815um 57.52um 129.535um 57.84um
 paint m2
-box -6um 63.21um 149.535um 63.53um
+box -4.16um 61.29um 135.335um 61.61um
 paint m2
-box 40.665um 63.69um 40.985um 64.01um
+box -4.62um 61.77um 130.86um 62.09um
 paint m2
-box 128.815um 64.17um 129.135um 64.49um
+box -5.08um 62.25um 50.26um 62.57um
 paint m2
-box -4.16um 67.94um 139.335um 68.26um
+box 124.815um 62.73um 125.135um 63.05um
 paint m2
-box -4.62um 68.42um 134.86um 68.74um
+box -20.26um 63.21um 144.285um 63.53um
 paint m2
-box -5.08um 68.9um 45.46um 69.22um
+box -4.16um 67.94um 139.735um 68.26um
 paint m2
-box 128.815um 69.38um 129.135um 69.7um
+box -4.62um 68.42um 135.26um 68.74um
 paint m2
-box -20.26um 69.86um 148.285um 70.18um
+box -5.08um 68.9um 45.86um 69.22um
 paint m2
-box -4.16um 74.59um 139.335um 74.91um
+box -6.46um 69.38um 41.385um 69.7um
 paint m2
-box -4.62um 75.07um 134.86um 75.39um
+box -14.28um 69.86um 12.035um 70.18um
 paint m2
-box -5.08um 75.55um 45.46um 75.87um
+box -19.8um 70.34um 16.51um 70.66um
 paint m2
-box -6.46um 76.03um 40.985um 76.35um
+box -20.26um 70.82um 148.685um 71.14um
 paint m2
-box -14.28um 76.51um 11.635um 76.83um
+box -7.84um 74.59um 14.985um 74.91um
 paint m2
-box -19.8um 76.99um 16.11um 77.31um
+box -16.12um 75.07um 155.935um 75.39um
 paint m2
-box -20.26um 77.47um 148.285um 77.79um
+box -19.8um 75.55um 19.46um 75.87um
 paint m2
-box -8.76um 81.24um 14.585um 81.56um
+box -6.92um 81.86um 17.285um 82.18um
 paint m2
-box -16.12um 81.72um 155.535um 82.04um
+box -8.3um 82.34um 83.085um 82.66um
 paint m2
-box -19.8um 82.2um 19.06um 82.52um
+box -8.76um 82.82um 46.485um 83.14um
 paint m2
-box -6.92um 88.51um 46.085um 88.83um
+box -9.22um 83.3um 27.485um 83.62um
 paint m2
-box -7.38um 88.99um 27.085um 89.31um
+box -14.28um 83.78um 26.235um 84.1um
 paint m2
-box -7.84um 89.47um 16.885um 89.79um
+box -14.74um 84.26um 45.235um 84.58um
 paint m2
-box -9.22um 89.95um 82.685um 90.27um
+box -15.2um 84.74um 81.835um 85.06um
 paint m2
-box -14.28um 90.43um 25.835um 90.75um
+box -15.66um 85.22um 153.635um 85.54um
 paint m2
-box -14.74um 90.91um 44.835um 91.23um
+box -19.8um 87.26um 87.56um 87.58um
 paint m2
-box -15.2um 91.39um 81.435um 91.71um
+box -7.38um 89.13um 14.985um 89.45um
 paint m2
-box -15.66um 91.87um 153.235um 92.19um
+box 155.615um 89.61um 155.935um 89.93um
 paint m2
-box -19.8um 93.91um 87.16um 94.23um
+box -19.8um 90.09um 19.46um 90.41um
 paint m2
-box -8.3um 95.78um 27.785um 96.1um
+box 155.615um 95.78um 155.935um 96.1um
 paint m2
-box 142.015um 96.26um 142.335um 96.58um
+box 10.265um 96.26um 14.985um 96.58um
 paint m2
-box -19.8um 96.74um 32.26um 97.06um
+box -19.8um 96.74um 19.46um 97.06um
 paint m2
-box 142.015um 102.43um 142.335um 102.75um
+box 10.265um 102.43um 10.585um 102.75um
 paint m2
-box 27.465um 102.91um 27.785um 103.23um
+box -16.58um 102.91um 160.335um 103.23um
 paint m2
-box -19.8um 103.39um 32.26um 103.71um
+box -19.8um 103.39um 15.06um 103.71um
 paint m2
-box 27.465um 109.08um 27.785um 109.4um
+box -4.62um 113.98um 50.535um 114.3um
 paint m2
-box 142.015um 109.56um 146.735um 109.88um
+box -5.08um 114.46um 44.835um 114.78um
 paint m2
-box -19.8um 110.04um 32.26um 110.36um
+box -5.54um 114.94um 39.135um 115.26um
 paint m2
-box 146.415um 115.73um 146.735um 116.05um
+box -9.68um 115.42um 52.51um 115.74um
 paint m2
-box -16.58um 116.21um 23.385um 116.53um
+box -10.14um 115.9um 46.085um 116.22um
 paint m2
-box -19.8um 116.69um 27.86um 117.01um
+box -10.6um 116.38um 64.71um 116.7um
 paint m2
-box -4.62um 127.28um 50.535um 127.6um
+box -11.52um 116.86um 15.785um 117.18um
 paint m2
-box -5.08um 127.76um 44.835um 128.08um
+box -11.98um 117.34um 18.485um 117.66um
 paint m2
-box -5.54um 128.24um 39.135um 128.56um
+box -12.44um 117.82um 21.185um 118.14um
 paint m2
-box -9.68um 128.72um 52.51um 129.04um
+box -12.9um 118.3um 23.885um 118.62um
 paint m2
-box -10.14um 129.2um 46.085um 129.52um
+box -13.36um 118.78um 26.585um 119.1um
 paint m2
-box -10.6um 129.68um 64.71um 130um
+box -13.82um 119.26um 29.285um 119.58um
 paint m2
-box -11.52um 130.16um 15.785um 130.48um
+box -14.28um 119.74um 5.735um 120.06um
 paint m2
-box -11.98um 130.64um 18.485um 130.96um
+box -14.74um 120.22um 7.935um 120.54um
 paint m2
-box -12.44um 131.12um 21.185um 131.44um
+box -15.2um 120.7um 10.135um 121.02um
 paint m2
-box -12.9um 131.6um 23.885um 131.92um
+box -15.66um 121.18um 12.335um 121.5um
 paint m2
-box -13.36um 132.08um 26.585um 132.4um
+box -16.12um 121.66um 14.535um 121.98um
 paint m2
-box -13.82um 132.56um 29.285um 132.88um
+box -16.58um 122.14um 13.585um 122.46um
 paint m2
-box -14.28um 133.04um 5.735um 133.36um
+box -17.04um 122.62um 16.51um 122.94um
 paint m2
-box -14.74um 133.52um 7.935um 133.84um
+box -17.5um 123.1um 19.21um 123.42um
 paint m2
-box -15.2um 134um 10.135um 134.32um
+box -17.96um 123.58um 21.91um 123.9um
 paint m2
-box -15.66um 134.48um 12.335um 134.8um
+box -18.42um 124.06um 24.61um 124.38um
 paint m2
-box -16.12um 134.96um 14.535um 135.28um
+box -18.88um 124.54um 27.31um 124.86um
 paint m2
-box -16.58um 135.44um 13.585um 135.76um
+box -19.34um 125.02um 30.01um 125.34um
 paint m2
-box -17.04um 135.92um 16.51um 136.24um
+box -19.8um 125.5um 32.71um 125.82um
 paint m2
-box -17.5um 136.4um 19.21um 136.72um
+box -5.54um 143.21um 84.835um 143.53um
 paint m2
-box -17.96um 136.88um 21.91um 137.2um
+box -6um 143.69um 167.435um 144.01um
 paint m2
-box -18.42um 137.36um 24.61um 137.68um
+box -5.08um 147.36um 84.835um 147.68um
 paint m2
-box -18.88um 137.84um 27.31um 138.16um
+box -6um 147.84um 96.31um 148.16um
 paint m2
-box -19.34um 138.32um 30.01um 138.64um
+box -19.8um 148.32um 167.435um 148.64um
 paint m2
-box -19.8um 138.8um 32.71um 139.12um
+box -6um 151.51um 96.31um 151.83um
 paint m2
-box -5.54um 156.51um 84.435um 156.83um
+box -19.8um 151.99um 167.435um 152.31um
 paint m2
-box -6um 156.99um 167.035um 157.31um
+box -5.08um 155.66um 167.435um 155.98um
 paint m2
-box -5.08um 160.66um 84.435um 160.98um
+box -6um 156.14um 96.31um 156.46um
 paint m2
-box -6um 161.14um 95.91um 161.46um
+box -19.8um 156.62um 84.835um 156.94um
 paint m2
-box -19.8um 161.62um 167.035um 161.94um
+box -5.54um 159.81um 167.435um 160.13um
 paint m2
-box -6um 164.81um 95.91um 165.13um
+box -6um 160.29um 96.31um 160.61um
 paint m2
-box -19.8um 165.29um 167.035um 165.61um
+box -6um 163.48um 136.51um 163.8um
 paint m2
-box -5.08um 168.96um 167.035um 169.28um
+box -10.6um 163.96um 167.035um 164.28um
 paint m2
-box -6um 169.44um 95.91um 169.76um
+box 124.715um 164.44um 126.285um 164.76um
 paint m2
-box -19.8um 169.92um 84.435um 170.24um
+box -11.06um 167.81um 125.035um 168.13um
 paint m2
-box -5.54um 173.11um 167.035um 173.43um
+box 2.765um 168.29um 146.635um 168.61um
 paint m2
-box -6um 173.59um 95.91um 173.91um
+box -19.8um 168.77um 13.31um 169.09um
 paint m2
-box -6um 176.78um 13.31um 177.1um
+box -9.68um 172.54um 125.035um 172.86um
 paint m2
-box 2.765um 177.26um 125.035um 177.58um
+box -10.14um 173.02um 143.935um 173.34um
 paint m2
-box -6um 180.45um 13.31um 180.77um
+box -10.6um 173.5um 145.91um 173.82um
 paint m2
-box -10.6um 180.93um 43.835um 181.25um
+box -11.06um 173.98um 3.085um 174.3um
 paint m2
-box 2.765um 181.41um 3.085um 181.73um
+box 146.315um 174.46um 146.635um 174.78um
 paint m2
-box -11.06um 184.78um 125.035um 185.1um
+box -11.52um 174.94um 126.285um 175.26um
 paint m2
-box 2.765um 185.26um 146.635um 185.58um
+box -11.98um 175.42um 128.985um 175.74um
 paint m2
-box -19.8um 185.74um 13.31um 186.06um
+box -12.44um 175.9um 131.685um 176.22um
 paint m2
-box -9.68um 189.51um 125.035um 189.83um
+box -12.9um 176.38um 134.385um 176.7um
 paint m2
-box -10.14um 189.99um 143.935um 190.31um
+box -13.36um 176.86um 137.085um 177.18um
 paint m2
-box -10.6um 190.47um 145.91um 190.79um
+box -13.82um 177.34um 139.785um 177.66um
 paint m2
-box -11.06um 190.95um 3.085um 191.27um
+box -17.04um 177.82um 127.01um 178.14um
 paint m2
-box 146.315um 191.43um 146.635um 191.75um
+box -17.5um 178.3um 129.71um 178.62um
 paint m2
-box -11.52um 191.91um 126.285um 192.23um
+box -17.96um 178.78um 132.41um 179.1um
 paint m2
-box -11.98um 192.39um 128.985um 192.71um
+box -18.42um 179.26um 135.11um 179.58um
 paint m2
-box -12.44um 192.87um 131.685um 193.19um
+box -18.88um 179.74um 137.81um 180.06um
 paint m2
-box -12.9um 193.35um 134.385um 193.67um
+box -19.34um 180.22um 140.51um 180.54um
 paint m2
-box -13.36um 193.83um 137.085um 194.15um
-paint m2
-box -13.82um 194.31um 139.785um 194.63um
-paint m2
-box -17.04um 194.79um 127.01um 195.11um
-paint m2
-box -17.5um 195.27um 129.71um 195.59um
-paint m2
-box -17.96um 195.75um 132.41um 196.07um
-paint m2
-box -18.42um 196.23um 135.11um 196.55um
-paint m2
-box -18.88um 196.71um 137.81um 197.03um
-paint m2
-box -19.34um 197.19um 140.51um 197.51um
-paint m2
-box -19.8um 197.67um 13.31um 197.99um
+box -19.8um 180.7um 13.31um 181.02um
 paint m2
 
 # output capacitor
@@ -10885,291 +10069,287 @@ box 129um 24.9um 139um 27.9um
 paint m4
 box 145.36um 4.3um 145.84um 6um
 paint m4
-box 4um 30.3um 4um 30.3um
+box 148um 5.9um 148um 5.9um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c7 w 20 l 20
+box 153um 24.9um 163um 27.9um
+paint m4
+box 169.36um 4.3um 169.84um 6um
+paint m4
+box 4um 30.3um 4um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c8 w 20 l 20
 box 9um 49.3um 19um 52.3um
 paint m4
 box 25.36um 28.7um 25.84um 30.4um
 paint m4
 box 28um 30.3um 28um 30.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c8 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c9 w 20 l 20
 box 33um 49.3um 43um 52.3um
 paint m4
 box 49.36um 28.7um 49.84um 30.4um
 paint m4
 box 52um 30.3um 52um 30.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c9 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c10 w 20 l 20
 box 57um 49.3um 67um 52.3um
 paint m4
 box 73.36um 28.7um 73.84um 30.4um
 paint m4
 box 76um 30.3um 76um 30.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c10 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c11 w 20 l 20
 box 81um 49.3um 91um 52.3um
 paint m4
 box 97.36um 28.7um 97.84um 30.4um
 paint m4
 box 100um 30.3um 100um 30.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c11 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c12 w 20 l 20
 box 105um 49.3um 115um 52.3um
 paint m4
 box 121.36um 28.7um 121.84um 30.4um
 paint m4
 box 124um 30.3um 124um 30.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c12 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c13 w 20 l 20
 box 129um 49.3um 139um 52.3um
 paint m4
 box 145.36um 28.7um 145.84um 30.4um
 paint m4
+box 148um 30.3um 148um 30.3um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c14 w 20 l 20
+box 153um 49.3um 163um 52.3um
+paint m4
+box 169.36um 28.7um 169.84um 30.4um
+paint m4
 box 4um 54.7um 4um 54.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c13 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c15 w 20 l 20
 box 9um 73.7um 19um 76.7um
 paint m4
 box 25.36um 53.1um 25.84um 54.8um
 paint m4
 box 28um 54.7um 28um 54.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c14 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c16 w 20 l 20
 box 33um 73.7um 43um 76.7um
 paint m4
 box 49.36um 53.1um 49.84um 54.8um
 paint m4
 box 52um 54.7um 52um 54.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c15 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c17 w 20 l 20
 box 57um 73.7um 67um 76.7um
 paint m4
 box 73.36um 53.1um 73.84um 54.8um
 paint m4
 box 76um 54.7um 76um 54.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c16 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c18 w 20 l 20
 box 81um 73.7um 91um 76.7um
 paint m4
 box 97.36um 53.1um 97.84um 54.8um
 paint m4
 box 100um 54.7um 100um 54.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c17 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c19 w 20 l 20
 box 105um 73.7um 115um 76.7um
 paint m4
 box 121.36um 53.1um 121.84um 54.8um
 paint m4
 box 124um 54.7um 124um 54.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c18 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c20 w 20 l 20
 box 129um 73.7um 139um 76.7um
 paint m4
 box 145.36um 53.1um 145.84um 54.8um
 paint m4
+box 148um 54.7um 148um 54.7um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c21 w 20 l 20
+box 153um 73.7um 163um 76.7um
+paint m4
+box 169.36um 53.1um 169.84um 54.8um
+paint m4
 box 4um 79.1um 4um 79.1um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c19 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c22 w 20 l 20
 box 9um 98.1um 19um 101.1um
 paint m4
 box 25.36um 77.5um 25.84um 79.2um
 paint m4
 box 28um 79.1um 28um 79.1um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c20 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c23 w 20 l 20
 box 33um 98.1um 43um 101.1um
 paint m4
 box 49.36um 77.5um 49.84um 79.2um
 paint m4
 box 52um 79.1um 52um 79.1um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c21 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c24 w 20 l 20
 box 57um 98.1um 67um 101.1um
 paint m4
 box 73.36um 77.5um 73.84um 79.2um
 paint m4
 box 76um 79.1um 76um 79.1um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c22 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c25 w 20 l 20
 box 81um 98.1um 91um 101.1um
 paint m4
 box 97.36um 77.5um 97.84um 79.2um
 paint m4
 box 100um 79.1um 100um 79.1um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c23 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c26 w 20 l 20
 box 105um 98.1um 115um 101.1um
 paint m4
 box 121.36um 77.5um 121.84um 79.2um
 paint m4
 box 124um 79.1um 124um 79.1um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c24 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c27 w 20 l 20
 box 129um 98.1um 139um 101.1um
 paint m4
 box 145.36um 77.5um 145.84um 79.2um
 paint m4
+box 148um 79.1um 148um 79.1um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c28 w 20 l 20
+box 153um 98.1um 163um 101.1um
+paint m4
+box 169.36um 77.5um 169.84um 79.2um
+paint m4
 box 4um 103.5um 4um 103.5um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c25 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c29 w 20 l 20
 box 9um 122.5um 19um 125.5um
 paint m4
 box 25.36um 101.9um 25.84um 103.6um
 paint m4
 box 28um 103.5um 28um 103.5um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c26 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c30 w 20 l 20
 box 33um 122.5um 43um 125.5um
 paint m4
 box 49.36um 101.9um 49.84um 103.6um
 paint m4
 box 52um 103.5um 52um 103.5um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c27 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c31 w 20 l 20
 box 57um 122.5um 67um 125.5um
 paint m4
 box 73.36um 101.9um 73.84um 103.6um
 paint m4
 box 76um 103.5um 76um 103.5um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c28 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c32 w 20 l 20
 box 81um 122.5um 91um 125.5um
 paint m4
 box 97.36um 101.9um 97.84um 103.6um
 paint m4
 box 100um 103.5um 100um 103.5um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c29 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c33 w 20 l 20
 box 105um 122.5um 115um 125.5um
 paint m4
 box 121.36um 101.9um 121.84um 103.6um
 paint m4
 box 124um 103.5um 124um 103.5um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c30 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c34 w 20 l 20
 box 129um 122.5um 139um 125.5um
 paint m4
 box 145.36um 101.9um 145.84um 103.6um
 paint m4
+box 148um 103.5um 148um 103.5um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c35 w 20 l 20
+box 153um 122.5um 163um 125.5um
+paint m4
+box 169.36um 101.9um 169.84um 103.6um
+paint m4
 box 4um 127.9um 4um 127.9um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c31 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c36 w 20 l 20
 box 9um 146.9um 19um 149.9um
 paint m4
 box 25.36um 126.3um 25.84um 128um
 paint m4
 box 28um 127.9um 28um 127.9um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c32 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c37 w 20 l 20
 box 33um 146.9um 43um 149.9um
 paint m4
 box 49.36um 126.3um 49.84um 128um
 paint m4
 box 52um 127.9um 52um 127.9um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c33 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c38 w 20 l 20
 box 57um 146.9um 67um 149.9um
 paint m4
 box 73.36um 126.3um 73.84um 128um
 paint m4
 box 76um 127.9um 76um 127.9um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c34 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c39 w 20 l 20
 box 81um 146.9um 91um 149.9um
 paint m4
 box 97.36um 126.3um 97.84um 128um
 paint m4
 box 100um 127.9um 100um 127.9um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c35 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c40 w 20 l 20
 box 105um 146.9um 115um 149.9um
 paint m4
 box 121.36um 126.3um 121.84um 128um
 paint m4
 box 124um 127.9um 124um 127.9um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c36 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c41 w 20 l 20
 box 129um 146.9um 139um 149.9um
 paint m4
 box 145.36um 126.3um 145.84um 128um
 paint m4
+box 148um 127.9um 148um 127.9um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c42 w 20 l 20
+box 153um 146.9um 163um 149.9um
+paint m4
+box 169.36um 126.3um 169.84um 128um
+paint m4
 box 4um 152.3um 4um 152.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c37 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c43 w 20 l 20
 box 9um 171.3um 19um 174.3um
 paint m4
 box 25.36um 150.7um 25.84um 152.4um
 paint m4
 box 28um 152.3um 28um 152.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c38 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c44 w 20 l 20
 box 33um 171.3um 43um 174.3um
 paint m4
 box 49.36um 150.7um 49.84um 152.4um
 paint m4
 box 52um 152.3um 52um 152.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c39 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c45 w 20 l 20
 box 57um 171.3um 67um 174.3um
 paint m4
 box 73.36um 150.7um 73.84um 152.4um
 paint m4
 box 76um 152.3um 76um 152.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c40 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c46 w 20 l 20
 box 81um 171.3um 91um 174.3um
 paint m4
 box 97.36um 150.7um 97.84um 152.4um
 paint m4
 box 100um 152.3um 100um 152.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c41 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c47 w 20 l 20
 box 105um 171.3um 115um 174.3um
 paint m4
 box 121.36um 150.7um 121.84um 152.4um
 paint m4
 box 124um 152.3um 124um 152.3um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c42 w 20 l 20
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c48 w 20 l 20
 box 129um 171.3um 139um 174.3um
 paint m4
 box 145.36um 150.7um 145.84um 152.4um
 paint m4
-box 4um 176.7um 4um 176.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c43 w 20 l 20
-box 9um 195.7um 19um 198.7um
+box -2.9um 27.3um 163um 27.9um
 paint m4
-box 25.36um 175.1um 25.84um 176.8um
+box 4um 4.3um 170.1um 4.9um
 paint m4
-box 28um 176.7um 28um 176.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c44 w 20 l 20
-box 33um 195.7um 43um 198.7um
+box -2.9um 51.7um 163um 52.3um
 paint m4
-box 49.36um 175.1um 49.84um 176.8um
+box 4um 28.7um 170.1um 29.3um
 paint m4
-box 52um 176.7um 52um 176.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c45 w 20 l 20
-box 57um 195.7um 67um 198.7um
+box -2.9um 76.1um 163um 76.7um
 paint m4
-box 73.36um 175.1um 73.84um 176.8um
+box 4um 53.1um 170.1um 53.7um
 paint m4
-box 76um 176.7um 76um 176.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c46 w 20 l 20
-box 81um 195.7um 91um 198.7um
+box -2.9um 100.5um 163um 101.1um
 paint m4
-box 97.36um 175.1um 97.84um 176.8um
+box 4um 77.5um 170.1um 78.1um
 paint m4
-box 100um 176.7um 100um 176.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c47 w 20 l 20
-box 105um 195.7um 115um 198.7um
+box -2.9um 124.9um 163um 125.5um
 paint m4
-box 121.36um 175.1um 121.84um 176.8um
+box 4um 101.9um 170.1um 102.5um
 paint m4
-box 124um 176.7um 124um 176.7um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c48 w 20 l 20
-box 129um 195.7um 139um 198.7um
+box -2.9um 149.3um 163um 149.9um
 paint m4
-box 145.36um 175.1um 145.84um 176.8um
-paint m4
-box -2.9um 27.3um 139um 27.9um
-paint m4
-box 4um 4.3um 146.1um 4.9um
-paint m4
-box -2.9um 51.7um 139um 52.3um
-paint m4
-box 4um 28.7um 146.1um 29.3um
-paint m4
-box -2.9um 76.1um 139um 76.7um
-paint m4
-box 4um 53.1um 146.1um 53.7um
-paint m4
-box -2.9um 100.5um 139um 101.1um
-paint m4
-box 4um 77.5um 146.1um 78.1um
-paint m4
-box -2.9um 124.9um 139um 125.5um
-paint m4
-box 4um 101.9um 146.1um 102.5um
-paint m4
-box -2.9um 149.3um 139um 149.9um
-paint m4
-box 4um 126.3um 146.1um 126.9um
+box 4um 126.3um 170.1um 126.9um
 paint m4
 box -2.9um 173.7um 139um 174.3um
 paint m4
-box 4um 150.7um 146.1um 151.3um
+box 4um 150.7um 170.1um 151.3um
 paint m4
-box -2.9um 198.1um 139um 198.7um
-paint m4
-box 4um 175.1um 146.1um 175.7um
-paint m4
-box -2.9um 0.5um -1.9um 198.7um
+box -2.9um 0.5um -1.9um 174.3um
 paint m4
 box -2.9um 0.5um -1.9um 1.5um
 paint m4
@@ -11181,54 +10361,60 @@ box -2.6um 0.8um -2.2um 1.2um
 paint via2
 box -2.9um 0.5um -1.9um 1.5um
 paint m2
-box 145.1um -2.3um 146.1um 175.7um
+box 169.1um -2.3um 170.1um 151.3um
 paint m4
-box 145.1um -2.3um 146.1um -1.3um
+box 169.1um -2.3um 170.1um -1.3um
 paint m4
-box 145.4um -2um 145.8um -1.6um
+box 169.4um -2um 169.8um -1.6um
 paint via3
-box 145.1um -2.3um 146.1um -1.3um
+box 169.1um -2.3um 170.1um -1.3um
 paint m3
-box 145.4um -2um 145.8um -1.6um
+box 169.4um -2um 169.8um -1.6um
 paint via2
-box 145.1um -2.3um 146.1um -1.3um
+box 169.1um -2.3um 170.1um -1.3um
 paint m2
-box 145.44um -2.02um 145.76um -1.58um
+box 169.44um -2.02um 169.76um -1.58um
 paint m1
-box 145.38um -1.96um 145.82um -1.64um
+box 169.38um -1.96um 169.82um -1.64um
 paint m2
-box 145.47um -1.93um 145.73um -1.67um
+box 169.47um -1.93um 169.73um -1.67um
 paint via1
 
 # substrate strap
-box 170.4um -2.1um 171.4um 202.11um
+box 171.2um -2.1um 172.2um 185.14um
 paint m2
-box 170.74um -2.02um 171.06um -1.58um
+box 171.54um -2.02um 171.86um -1.58um
 paint m1
-box 170.68um -1.96um 171.12um -1.64um
+box 171.48um -1.96um 171.92um -1.64um
 paint m2
-box 170.77um -1.93um 171.03um -1.67um
+box 171.57um -1.93um 171.83um -1.67um
 paint via1
-box 170.74um 47.386um 171.06um 47.826um
+box 171.54um 42.953um 171.86um 43.393um
 paint m1
-box 170.68um 47.446um 171.12um 47.766um
+box 171.48um 43.013um 171.92um 43.333um
 paint m2
-box 170.77um 47.476um 171.03um 47.736um
+box 171.57um 43.043um 171.83um 43.303um
 paint via1
-box 170.74um 96.793um 171.06um 97.233um
+box 171.54um 87.926um 171.86um 88.366um
 paint m1
-box 170.68um 96.853um 171.12um 97.173um
+box 171.48um 87.986um 171.92um 88.306um
 paint m2
-box 170.77um 96.883um 171.03um 97.143um
+box 171.57um 88.016um 171.83um 88.276um
 paint via1
-box 170.74um 146.2um 171.06um 146.64um
+box 171.54um 132.9um 171.86um 133.34um
 paint m1
-box 170.68um 146.26um 171.12um 146.58um
+box 171.48um 132.96um 171.92um 133.28um
 paint m2
-box 170.77um 146.29um 171.03um 146.55um
+box 171.57um 132.99um 171.83um 133.25um
 paint via1
 
 # spines
+box -4.16um 41.28um -3.84um 41.72um
+paint m1
+box -4.22um 41.34um -3.78um 41.66um
+paint m2
+box -4.13um 41.37um -3.87um 41.63um
+paint via1
 box -4.16um 47.93um -3.84um 48.37um
 paint m1
 box -4.22um 47.99um -3.78um 48.31um
@@ -11253,14 +10439,14 @@ box -4.22um 67.94um -3.78um 68.26um
 paint m2
 box -4.13um 67.97um -3.87um 68.23um
 paint via1
-box -4.16um 74.53um -3.84um 74.97um
+box -4.16um 41.28um -3.84um 68.32um
 paint m1
-box -4.22um 74.59um -3.78um 74.91um
+box -4.62um 41.76um -4.3um 42.2um
+paint m1
+box -4.68um 41.82um -4.24um 42.14um
 paint m2
-box -4.13um 74.62um -3.87um 74.88um
+box -4.59um 41.85um -4.33um 42.11um
 paint via1
-box -4.16um 47.93um -3.84um 74.97um
-paint m1
 box -4.62um 48.41um -4.3um 48.85um
 paint m1
 box -4.68um 48.47um -4.24um 48.79um
@@ -11285,20 +10471,20 @@ box -4.68um 68.42um -4.24um 68.74um
 paint m2
 box -4.59um 68.45um -4.33um 68.71um
 paint via1
-box -4.62um 75.01um -4.3um 75.45um
+box -4.62um 113.92um -4.3um 114.36um
 paint m1
-box -4.68um 75.07um -4.24um 75.39um
+box -4.68um 113.98um -4.24um 114.3um
 paint m2
-box -4.59um 75.1um -4.33um 75.36um
+box -4.59um 114.01um -4.33um 114.27um
 paint via1
-box -4.62um 127.22um -4.3um 127.66um
+box -4.62um 41.76um -4.3um 114.36um
 paint m1
-box -4.68um 127.28um -4.24um 127.6um
+box -5.08um 42.24um -4.76um 42.68um
+paint m1
+box -5.14um 42.3um -4.7um 42.62um
 paint m2
-box -4.59um 127.31um -4.33um 127.57um
+box -5.05um 42.33um -4.79um 42.59um
 paint via1
-box -4.62um 48.41um -4.3um 127.66um
-paint m1
 box -5.08um 48.89um -4.76um 49.33um
 paint m1
 box -5.14um 48.95um -4.7um 49.27um
@@ -11323,597 +10509,585 @@ box -5.14um 68.9um -4.7um 69.22um
 paint m2
 box -5.05um 68.93um -4.79um 69.19um
 paint via1
-box -5.08um 75.49um -4.76um 75.93um
+box -5.08um 114.4um -4.76um 114.84um
 paint m1
-box -5.14um 75.55um -4.7um 75.87um
+box -5.14um 114.46um -4.7um 114.78um
 paint m2
-box -5.05um 75.58um -4.79um 75.84um
+box -5.05um 114.49um -4.79um 114.75um
 paint via1
-box -5.08um 127.7um -4.76um 128.14um
+box -5.08um 147.3um -4.76um 147.74um
 paint m1
-box -5.14um 127.76um -4.7um 128.08um
+box -5.14um 147.36um -4.7um 147.68um
 paint m2
-box -5.05um 127.79um -4.79um 128.05um
+box -5.05um 147.39um -4.79um 147.65um
 paint via1
-box -5.08um 160.6um -4.76um 161.04um
+box -5.08um 155.6um -4.76um 156.04um
 paint m1
-box -5.14um 160.66um -4.7um 160.98um
+box -5.14um 155.66um -4.7um 155.98um
 paint m2
-box -5.05um 160.69um -4.79um 160.95um
+box -5.05um 155.69um -4.79um 155.95um
 paint via1
-box -5.08um 168.9um -4.76um 169.34um
+box -5.08um 42.24um -4.76um 156.04um
 paint m1
-box -5.14um 168.96um -4.7um 169.28um
-paint m2
-box -5.05um 168.99um -4.79um 169.25um
-paint via1
-box -5.08um 48.89um -4.76um 169.34um
-paint m1
-box -5.54um 49.37um -5.22um 49.81um
+box -5.54um 42.72um -5.22um 43.16um
 paint m1
-box -5.6um 49.43um -5.16um 49.75um
+box -5.6um 42.78um -5.16um 43.1um
 paint m2
-box -5.51um 49.46um -5.25um 49.72um
+box -5.51um 42.81um -5.25um 43.07um
 paint via1
-box -5.54um 62.67um -5.22um 63.11um
+box -5.54um 56.02um -5.22um 56.46um
 paint m1
-box -5.6um 62.73um -5.16um 63.05um
+box -5.6um 56.08um -5.16um 56.4um
 paint m2
-box -5.51um 62.76um -5.25um 63.02um
+box -5.51um 56.11um -5.25um 56.37um
 paint via1
-box -5.54um 128.18um -5.22um 128.62um
+box -5.54um 114.88um -5.22um 115.32um
 paint m1
-box -5.6um 128.24um -5.16um 128.56um
+box -5.6um 114.94um -5.16um 115.26um
 paint m2
-box -5.51um 128.27um -5.25um 128.53um
+box -5.51um 114.97um -5.25um 115.23um
 paint via1
-box -5.54um 156.45um -5.22um 156.89um
+box -5.54um 143.15um -5.22um 143.59um
 paint m1
-box -5.6um 156.51um -5.16um 156.83um
+box -5.6um 143.21um -5.16um 143.53um
 paint m2
-box -5.51um 156.54um -5.25um 156.8um
+box -5.51um 143.24um -5.25um 143.5um
 paint via1
-box -5.54um 173.05um -5.22um 173.49um
+box -5.54um 159.75um -5.22um 160.19um
 paint m1
-box -5.6um 173.11um -5.16um 173.43um
+box -5.6um 159.81um -5.16um 160.13um
 paint m2
-box -5.51um 173.14um -5.25um 173.4um
+box -5.51um 159.84um -5.25um 160.1um
 paint via1
-box -5.54um 49.37um -5.22um 173.49um
+box -5.54um 42.72um -5.22um 160.19um
 paint m1
-box -6um 63.15um -5.68um 63.59um
-paint m1
-box -6.06um 63.21um -5.62um 63.53um
-paint m2
-box -5.97um 63.24um -5.71um 63.5um
-paint via1
-box -6um 156.93um -5.68um 157.37um
+box -6um 56.5um -5.68um 56.94um
 paint m1
-box -6.06um 156.99um -5.62um 157.31um
+box -6.06um 56.56um -5.62um 56.88um
 paint m2
-box -5.97um 157.02um -5.71um 157.28um
+box -5.97um 56.59um -5.71um 56.85um
 paint via1
-box -6um 161.08um -5.68um 161.52um
+box -6um 143.63um -5.68um 144.07um
 paint m1
-box -6.06um 161.14um -5.62um 161.46um
+box -6.06um 143.69um -5.62um 144.01um
 paint m2
-box -5.97um 161.17um -5.71um 161.43um
+box -5.97um 143.72um -5.71um 143.98um
 paint via1
-box -6um 164.75um -5.68um 165.19um
+box -6um 147.78um -5.68um 148.22um
 paint m1
-box -6.06um 164.81um -5.62um 165.13um
+box -6.06um 147.84um -5.62um 148.16um
 paint m2
-box -5.97um 164.84um -5.71um 165.1um
+box -5.97um 147.87um -5.71um 148.13um
 paint via1
-box -6um 169.38um -5.68um 169.82um
+box -6um 151.45um -5.68um 151.89um
 paint m1
-box -6.06um 169.44um -5.62um 169.76um
+box -6.06um 151.51um -5.62um 151.83um
 paint m2
-box -5.97um 169.47um -5.71um 169.73um
+box -5.97um 151.54um -5.71um 151.8um
 paint via1
-box -6um 173.53um -5.68um 173.97um
+box -6um 156.08um -5.68um 156.52um
 paint m1
-box -6.06um 173.59um -5.62um 173.91um
+box -6.06um 156.14um -5.62um 156.46um
 paint m2
-box -5.97um 173.62um -5.71um 173.88um
+box -5.97um 156.17um -5.71um 156.43um
 paint via1
-box -6um 176.72um -5.68um 177.16um
+box -6um 160.23um -5.68um 160.67um
 paint m1
-box -6.06um 176.78um -5.62um 177.1um
+box -6.06um 160.29um -5.62um 160.61um
 paint m2
-box -5.97um 176.81um -5.71um 177.07um
+box -5.97um 160.32um -5.71um 160.58um
 paint via1
-box -6um 180.39um -5.68um 180.83um
+box -6um 163.42um -5.68um 163.86um
 paint m1
-box -6.06um 180.45um -5.62um 180.77um
+box -6.06um 163.48um -5.62um 163.8um
 paint m2
-box -5.97um 180.48um -5.71um 180.74um
+box -5.97um 163.51um -5.71um 163.77um
 paint via1
-box -6um 63.15um -5.68um 180.83um
+box -6um 56.5um -5.68um 163.86um
 paint m1
-box -6.46um 49.85um -6.14um 50.29um
+box -6.46um 43.2um -6.14um 43.64um
 paint m1
-box -6.52um 49.91um -6.08um 50.23um
+box -6.52um 43.26um -6.08um 43.58um
 paint m2
-box -6.43um 49.94um -6.17um 50.2um
+box -6.43um 43.29um -6.17um 43.55um
 paint via1
-box -6.46um 75.97um -6.14um 76.41um
+box -6.46um 69.32um -6.14um 69.76um
 paint m1
-box -6.52um 76.03um -6.08um 76.35um
+box -6.52um 69.38um -6.08um 69.7um
 paint m2
-box -6.43um 76.06um -6.17um 76.32um
+box -6.43um 69.41um -6.17um 69.67um
 paint via1
-box -6.46um 49.85um -6.14um 76.41um
+box -6.46um 43.2um -6.14um 69.76um
 paint m1
-box -6.92um 34.01um -6.6um 34.45um
+box -6.92um 27.36um -6.6um 27.8um
 paint m1
-box -6.98um 34.07um -6.54um 34.39um
+box -6.98um 27.42um -6.54um 27.74um
 paint m2
-box -6.89um 34.1um -6.63um 34.36um
+box -6.89um 27.45um -6.63um 27.71um
 paint via1
-box -6.92um 88.45um -6.6um 88.89um
+box -6.92um 81.8um -6.6um 82.24um
 paint m1
-box -6.98um 88.51um -6.54um 88.83um
+box -6.98um 81.86um -6.54um 82.18um
 paint m2
-box -6.89um 88.54um -6.63um 88.8um
+box -6.89um 81.89um -6.63um 82.15um
 paint via1
-box -6.92um 34.01um -6.6um 88.89um
+box -6.92um 27.36um -6.6um 82.24um
 paint m1
-box -7.38um 34.49um -7.06um 34.93um
+box -7.38um 20.57um -7.06um 21.01um
 paint m1
-box -7.44um 34.55um -7um 34.87um
+box -7.44um 20.63um -7um 20.95um
 paint m2
-box -7.35um 34.58um -7.09um 34.84um
+box -7.35um 20.66um -7.09um 20.92um
 paint via1
-box -7.38um 88.93um -7.06um 89.37um
+box -7.38um 89.07um -7.06um 89.51um
 paint m1
-box -7.44um 88.99um -7um 89.31um
+box -7.44um 89.13um -7um 89.45um
 paint m2
-box -7.35um 89.02um -7.09um 89.28um
+box -7.35um 89.16um -7.09um 89.42um
 paint via1
-box -7.38um 34.49um -7.06um 89.37um
+box -7.38um 20.57um -7.06um 89.51um
 paint m1
-box -7.84um 34.97um -7.52um 35.41um
+box -7.84um 34.63um -7.52um 35.07um
 paint m1
-box -7.9um 35.03um -7.46um 35.35um
+box -7.9um 34.69um -7.46um 35.01um
 paint m2
-box -7.81um 35.06um -7.55um 35.32um
+box -7.81um 34.72um -7.55um 34.98um
 paint via1
-box -7.84um 89.41um -7.52um 89.85um
+box -7.84um 74.53um -7.52um 74.97um
 paint m1
-box -7.9um 89.47um -7.46um 89.79um
+box -7.9um 74.59um -7.46um 74.91um
 paint m2
-box -7.81um 89.5um -7.55um 89.76um
+box -7.81um 74.62um -7.55um 74.88um
 paint via1
-box -7.84um 34.97um -7.52um 89.85um
+box -7.84um 34.63um -7.52um 74.97um
 paint m1
-box -8.3um 27.22um -7.98um 27.66um
+box -8.3um 27.84um -7.98um 28.28um
 paint m1
-box -8.36um 27.28um -7.92um 27.6um
+box -8.36um 27.9um -7.92um 28.22um
 paint m2
-box -8.27um 27.31um -8.01um 27.57um
+box -8.27um 27.93um -8.01um 28.19um
 paint via1
-box -8.3um 95.72um -7.98um 96.16um
+box -8.3um 82.28um -7.98um 82.72um
 paint m1
-box -8.36um 95.78um -7.92um 96.1um
+box -8.36um 82.34um -7.92um 82.66um
 paint m2
-box -8.27um 95.81um -8.01um 96.07um
+box -8.27um 82.37um -8.01um 82.63um
 paint via1
-box -8.3um 27.22um -7.98um 96.16um
+box -8.3um 27.84um -7.98um 82.72um
 paint m1
-box -8.76um 41.28um -8.44um 41.72um
+box -8.76um 28.32um -8.44um 28.76um
 paint m1
-box -8.82um 41.34um -8.38um 41.66um
+box -8.82um 28.38um -8.38um 28.7um
 paint m2
-box -8.73um 41.37um -8.47um 41.63um
+box -8.73um 28.41um -8.47um 28.67um
 paint via1
-box -8.76um 81.18um -8.44um 81.62um
+box -8.76um 82.76um -8.44um 83.2um
 paint m1
-box -8.82um 81.24um -8.38um 81.56um
+box -8.82um 82.82um -8.38um 83.14um
 paint m2
-box -8.73um 81.27um -8.47um 81.53um
+box -8.73um 82.85um -8.47um 83.11um
 paint via1
-box -8.76um 41.28um -8.44um 81.62um
+box -8.76um 28.32um -8.44um 83.2um
 paint m1
-box -9.22um 35.45um -8.9um 35.89um
+box -9.22um 28.8um -8.9um 29.24um
 paint m1
-box -9.28um 35.51um -8.84um 35.83um
+box -9.28um 28.86um -8.84um 29.18um
 paint m2
-box -9.19um 35.54um -8.93um 35.8um
+box -9.19um 28.89um -8.93um 29.15um
 paint via1
-box -9.22um 89.89um -8.9um 90.33um
+box -9.22um 83.24um -8.9um 83.68um
 paint m1
-box -9.28um 89.95um -8.84um 90.27um
+box -9.28um 83.3um -8.84um 83.62um
 paint m2
-box -9.19um 89.98um -8.93um 90.24um
+box -9.19um 83.33um -8.93um 83.59um
 paint via1
-box -9.22um 35.45um -8.9um 90.33um
+box -9.22um 28.8um -8.9um 83.68um
 paint m1
-box -9.68um 128.66um -9.36um 129.1um
+box -9.68um 115.36um -9.36um 115.8um
 paint m1
-box -9.74um 128.72um -9.3um 129.04um
+box -9.74um 115.42um -9.3um 115.74um
 paint m2
-box -9.65um 128.75um -9.39um 129.01um
+box -9.65um 115.45um -9.39um 115.71um
 paint via1
-box -9.68um 189.45um -9.36um 189.89um
+box -9.68um 172.48um -9.36um 172.92um
 paint m1
-box -9.74um 189.51um -9.3um 189.83um
+box -9.74um 172.54um -9.3um 172.86um
 paint m2
-box -9.65um 189.54um -9.39um 189.8um
+box -9.65um 172.57um -9.39um 172.83um
 paint via1
-box -9.68um 128.66um -9.36um 189.89um
+box -9.68um 115.36um -9.36um 172.92um
 paint m1
-box -10.14um 129.14um -9.82um 129.58um
+box -10.14um 115.84um -9.82um 116.28um
 paint m1
-box -10.2um 129.2um -9.76um 129.52um
+box -10.2um 115.9um -9.76um 116.22um
 paint m2
-box -10.11um 129.23um -9.85um 129.49um
+box -10.11um 115.93um -9.85um 116.19um
 paint via1
-box -10.14um 189.93um -9.82um 190.37um
+box -10.14um 172.96um -9.82um 173.4um
 paint m1
-box -10.2um 189.99um -9.76um 190.31um
+box -10.2um 173.02um -9.76um 173.34um
 paint m2
-box -10.11um 190.02um -9.85um 190.28um
+box -10.11um 173.05um -9.85um 173.31um
 paint via1
-box -10.14um 129.14um -9.82um 190.37um
+box -10.14um 115.84um -9.82um 173.4um
 paint m1
-box -10.6um 129.62um -10.28um 130.06um
+box -10.6um 116.32um -10.28um 116.76um
 paint m1
-box -10.66um 129.68um -10.22um 130um
+box -10.66um 116.38um -10.22um 116.7um
 paint m2
-box -10.57um 129.71um -10.31um 129.97um
+box -10.57um 116.41um -10.31um 116.67um
 paint via1
-box -10.6um 180.87um -10.28um 181.31um
+box -10.6um 163.9um -10.28um 164.34um
 paint m1
-box -10.66um 180.93um -10.22um 181.25um
+box -10.66um 163.96um -10.22um 164.28um
 paint m2
-box -10.57um 180.96um -10.31um 181.22um
+box -10.57um 163.99um -10.31um 164.25um
 paint via1
-box -10.6um 190.41um -10.28um 190.85um
+box -10.6um 173.44um -10.28um 173.88um
 paint m1
-box -10.66um 190.47um -10.22um 190.79um
+box -10.66um 173.5um -10.22um 173.82um
 paint m2
-box -10.57um 190.5um -10.31um 190.76um
+box -10.57um 173.53um -10.31um 173.79um
 paint via1
-box -10.6um 129.62um -10.28um 190.85um
+box -10.6um 116.32um -10.28um 173.88um
 paint m1
-box -11.06um 184.72um -10.74um 185.16um
+box -11.06um 167.75um -10.74um 168.19um
 paint m1
-box -11.12um 184.78um -10.68um 185.1um
+box -11.12um 167.81um -10.68um 168.13um
 paint m2
-box -11.03um 184.81um -10.77um 185.07um
+box -11.03um 167.84um -10.77um 168.1um
 paint via1
-box -11.06um 190.89um -10.74um 191.33um
+box -11.06um 173.92um -10.74um 174.36um
 paint m1
-box -11.12um 190.95um -10.68um 191.27um
+box -11.12um 173.98um -10.68um 174.3um
 paint m2
-box -11.03um 190.98um -10.77um 191.24um
+box -11.03um 174.01um -10.77um 174.27um
 paint via1
-box -11.06um 184.72um -10.74um 191.33um
+box -11.06um 167.75um -10.74um 174.36um
 paint m1
-box -11.52um 130.1um -11.2um 130.54um
+box -11.52um 116.8um -11.2um 117.24um
 paint m1
-box -11.58um 130.16um -11.14um 130.48um
+box -11.58um 116.86um -11.14um 117.18um
 paint m2
-box -11.49um 130.19um -11.23um 130.45um
+box -11.49um 116.89um -11.23um 117.15um
 paint via1
-box -11.52um 191.85um -11.2um 192.29um
+box -11.52um 174.88um -11.2um 175.32um
 paint m1
-box -11.58um 191.91um -11.14um 192.23um
+box -11.58um 174.94um -11.14um 175.26um
 paint m2
-box -11.49um 191.94um -11.23um 192.2um
+box -11.49um 174.97um -11.23um 175.23um
 paint via1
-box -11.52um 130.1um -11.2um 192.29um
+box -11.52um 116.8um -11.2um 175.32um
 paint m1
-box -11.98um 130.58um -11.66um 131.02um
+box -11.98um 117.28um -11.66um 117.72um
 paint m1
-box -12.04um 130.64um -11.6um 130.96um
+box -12.04um 117.34um -11.6um 117.66um
 paint m2
-box -11.95um 130.67um -11.69um 130.93um
+box -11.95um 117.37um -11.69um 117.63um
 paint via1
-box -11.98um 192.33um -11.66um 192.77um
+box -11.98um 175.36um -11.66um 175.8um
 paint m1
-box -12.04um 192.39um -11.6um 192.71um
+box -12.04um 175.42um -11.6um 175.74um
 paint m2
-box -11.95um 192.42um -11.69um 192.68um
+box -11.95um 175.45um -11.69um 175.71um
 paint via1
-box -11.98um 130.58um -11.66um 192.77um
+box -11.98um 117.28um -11.66um 175.8um
 paint m1
-box -12.44um 131.06um -12.12um 131.5um
+box -12.44um 117.76um -12.12um 118.2um
 paint m1
-box -12.5um 131.12um -12.06um 131.44um
+box -12.5um 117.82um -12.06um 118.14um
 paint m2
-box -12.41um 131.15um -12.15um 131.41um
+box -12.41um 117.85um -12.15um 118.11um
 paint via1
-box -12.44um 192.81um -12.12um 193.25um
+box -12.44um 175.84um -12.12um 176.28um
 paint m1
-box -12.5um 192.87um -12.06um 193.19um
+box -12.5um 175.9um -12.06um 176.22um
 paint m2
-box -12.41um 192.9um -12.15um 193.16um
+box -12.41um 175.93um -12.15um 176.19um
 paint via1
-box -12.44um 131.06um -12.12um 193.25um
+box -12.44um 117.76um -12.12um 176.28um
 paint m1
-box -12.9um 131.54um -12.58um 131.98um
+box -12.9um 118.24um -12.58um 118.68um
 paint m1
-box -12.96um 131.6um -12.52um 131.92um
+box -12.96um 118.3um -12.52um 118.62um
 paint m2
-box -12.87um 131.63um -12.61um 131.89um
+box -12.87um 118.33um -12.61um 118.59um
 paint via1
-box -12.9um 193.29um -12.58um 193.73um
+box -12.9um 176.32um -12.58um 176.76um
 paint m1
-box -12.96um 193.35um -12.52um 193.67um
+box -12.96um 176.38um -12.52um 176.7um
 paint m2
-box -12.87um 193.38um -12.61um 193.64um
+box -12.87um 176.41um -12.61um 176.67um
 paint via1
-box -12.9um 131.54um -12.58um 193.73um
+box -12.9um 118.24um -12.58um 176.76um
 paint m1
-box -13.36um 132.02um -13.04um 132.46um
+box -13.36um 118.72um -13.04um 119.16um
 paint m1
-box -13.42um 132.08um -12.98um 132.4um
+box -13.42um 118.78um -12.98um 119.1um
 paint m2
-box -13.33um 132.11um -13.07um 132.37um
+box -13.33um 118.81um -13.07um 119.07um
 paint via1
-box -13.36um 193.77um -13.04um 194.21um
+box -13.36um 176.8um -13.04um 177.24um
 paint m1
-box -13.42um 193.83um -12.98um 194.15um
+box -13.42um 176.86um -12.98um 177.18um
 paint m2
-box -13.33um 193.86um -13.07um 194.12um
+box -13.33um 176.89um -13.07um 177.15um
 paint via1
-box -13.36um 132.02um -13.04um 194.21um
+box -13.36um 118.72um -13.04um 177.24um
 paint m1
-box -13.82um 132.5um -13.5um 132.94um
+box -13.82um 119.2um -13.5um 119.64um
 paint m1
-box -13.88um 132.56um -13.44um 132.88um
+box -13.88um 119.26um -13.44um 119.58um
 paint m2
-box -13.79um 132.59um -13.53um 132.85um
+box -13.79um 119.29um -13.53um 119.55um
 paint via1
-box -13.82um 194.25um -13.5um 194.69um
+box -13.82um 177.28um -13.5um 177.72um
 paint m1
-box -13.88um 194.31um -13.44um 194.63um
+box -13.88um 177.34um -13.44um 177.66um
 paint m2
-box -13.79um 194.34um -13.53um 194.6um
+box -13.79um 177.37um -13.53um 177.63um
 paint via1
-box -13.82um 132.5um -13.5um 194.69um
+box -13.82um 119.2um -13.5um 177.72um
 paint m1
-box -14.28um 76.45um -13.96um 76.89um
+box -14.28um 69.8um -13.96um 70.24um
 paint m1
-box -14.34um 76.51um -13.9um 76.83um
+box -14.34um 69.86um -13.9um 70.18um
 paint m2
-box -14.25um 76.54um -13.99um 76.8um
+box -14.25um 69.89um -13.99um 70.15um
 paint via1
-box -14.28um 90.37um -13.96um 90.81um
+box -14.28um 83.72um -13.96um 84.16um
 paint m1
-box -14.34um 90.43um -13.9um 90.75um
+box -14.34um 83.78um -13.9um 84.1um
 paint m2
-box -14.25um 90.46um -13.99um 90.72um
+box -14.25um 83.81um -13.99um 84.07um
 paint via1
-box -14.28um 132.98um -13.96um 133.42um
+box -14.28um 119.68um -13.96um 120.12um
 paint m1
-box -14.34um 133.04um -13.9um 133.36um
+box -14.34um 119.74um -13.9um 120.06um
 paint m2
-box -14.25um 133.07um -13.99um 133.33um
+box -14.25um 119.77um -13.99um 120.03um
 paint via1
-box -14.28um 76.45um -13.96um 133.42um
+box -14.28um 69.8um -13.96um 120.12um
 paint m1
-box -14.74um 35.93um -14.42um 36.37um
+box -14.74um 29.28um -14.42um 29.72um
 paint m1
-box -14.8um 35.99um -14.36um 36.31um
+box -14.8um 29.34um -14.36um 29.66um
 paint m2
-box -14.71um 36.02um -14.45um 36.28um
+box -14.71um 29.37um -14.45um 29.63um
 paint via1
-box -14.74um 90.85um -14.42um 91.29um
+box -14.74um 84.2um -14.42um 84.64um
 paint m1
-box -14.8um 90.91um -14.36um 91.23um
+box -14.8um 84.26um -14.36um 84.58um
 paint m2
-box -14.71um 90.94um -14.45um 91.2um
+box -14.71um 84.29um -14.45um 84.55um
 paint via1
-box -14.74um 133.46um -14.42um 133.9um
+box -14.74um 120.16um -14.42um 120.6um
 paint m1
-box -14.8um 133.52um -14.36um 133.84um
+box -14.8um 120.22um -14.36um 120.54um
 paint m2
-box -14.71um 133.55um -14.45um 133.81um
+box -14.71um 120.25um -14.45um 120.51um
 paint via1
-box -14.74um 35.93um -14.42um 133.9um
+box -14.74um 29.28um -14.42um 120.6um
 paint m1
-box -15.2um 36.41um -14.88um 36.85um
+box -15.2um 29.76um -14.88um 30.2um
 paint m1
-box -15.26um 36.47um -14.82um 36.79um
+box -15.26um 29.82um -14.82um 30.14um
 paint m2
-box -15.17um 36.5um -14.91um 36.76um
+box -15.17um 29.85um -14.91um 30.11um
 paint via1
-box -15.2um 91.33um -14.88um 91.77um
+box -15.2um 84.68um -14.88um 85.12um
 paint m1
-box -15.26um 91.39um -14.82um 91.71um
+box -15.26um 84.74um -14.82um 85.06um
 paint m2
-box -15.17um 91.42um -14.91um 91.68um
+box -15.17um 84.77um -14.91um 85.03um
 paint via1
-box -15.2um 133.94um -14.88um 134.38um
+box -15.2um 120.64um -14.88um 121.08um
 paint m1
-box -15.26um 134um -14.82um 134.32um
+box -15.26um 120.7um -14.82um 121.02um
 paint m2
-box -15.17um 134.03um -14.91um 134.29um
+box -15.17um 120.73um -14.91um 120.99um
 paint via1
-box -15.2um 36.41um -14.88um 134.38um
+box -15.2um 29.76um -14.88um 121.08um
 paint m1
-box -15.66um 36.89um -15.34um 37.33um
+box -15.66um 30.24um -15.34um 30.68um
 paint m1
-box -15.72um 36.95um -15.28um 37.27um
+box -15.72um 30.3um -15.28um 30.62um
 paint m2
-box -15.63um 36.98um -15.37um 37.24um
+box -15.63um 30.33um -15.37um 30.59um
 paint via1
-box -15.66um 91.81um -15.34um 92.25um
+box -15.66um 85.16um -15.34um 85.6um
 paint m1
-box -15.72um 91.87um -15.28um 92.19um
+box -15.72um 85.22um -15.28um 85.54um
 paint m2
-box -15.63um 91.9um -15.37um 92.16um
+box -15.63um 85.25um -15.37um 85.51um
 paint via1
-box -15.66um 134.42um -15.34um 134.86um
+box -15.66um 121.12um -15.34um 121.56um
 paint m1
-box -15.72um 134.48um -15.28um 134.8um
+box -15.72um 121.18um -15.28um 121.5um
 paint m2
-box -15.63um 134.51um -15.37um 134.77um
+box -15.63um 121.21um -15.37um 121.47um
 paint via1
-box -15.66um 36.89um -15.34um 134.86um
+box -15.66um 30.24um -15.34um 121.56um
 paint m1
-box -16.12um 37.37um -15.8um 37.81um
+box -16.12um 30.72um -15.8um 31.16um
 paint m1
-box -16.18um 37.43um -15.74um 37.75um
+box -16.18um 30.78um -15.74um 31.1um
 paint m2
-box -16.09um 37.46um -15.83um 37.72um
+box -16.09um 30.81um -15.83um 31.07um
 paint via1
-box -16.12um 81.66um -15.8um 82.1um
+box -16.12um 75.01um -15.8um 75.45um
 paint m1
-box -16.18um 81.72um -15.74um 82.04um
+box -16.18um 75.07um -15.74um 75.39um
 paint m2
-box -16.09um 81.75um -15.83um 82.01um
+box -16.09um 75.1um -15.83um 75.36um
 paint via1
-box -16.12um 134.9um -15.8um 135.34um
+box -16.12um 121.6um -15.8um 122.04um
 paint m1
-box -16.18um 134.96um -15.74um 135.28um
+box -16.18um 121.66um -15.74um 121.98um
 paint m2
-box -16.09um 134.99um -15.83um 135.25um
+box -16.09um 121.69um -15.83um 121.95um
 paint via1
-box -16.12um 37.37um -15.8um 135.34um
+box -16.12um 30.72um -15.8um 122.04um
 paint m1
-box -16.58um 41.76um -16.26um 42.2um
+box -16.58um 35.11um -16.26um 35.55um
 paint m1
-box -16.64um 41.82um -16.2um 42.14um
+box -16.64um 35.17um -16.2um 35.49um
 paint m2
-box -16.55um 41.85um -16.29um 42.11um
+box -16.55um 35.2um -16.29um 35.46um
 paint via1
-box -16.58um 116.15um -16.26um 116.59um
+box -16.58um 102.85um -16.26um 103.29um
 paint m1
-box -16.64um 116.21um -16.2um 116.53um
+box -16.64um 102.91um -16.2um 103.23um
 paint m2
-box -16.55um 116.24um -16.29um 116.5um
+box -16.55um 102.94um -16.29um 103.2um
 paint via1
-box -16.58um 135.38um -16.26um 135.82um
+box -16.58um 122.08um -16.26um 122.52um
 paint m1
-box -16.64um 135.44um -16.2um 135.76um
+box -16.64um 122.14um -16.2um 122.46um
 paint m2
-box -16.55um 135.47um -16.29um 135.73um
+box -16.55um 122.17um -16.29um 122.43um
 paint via1
-box -16.58um 41.76um -16.26um 135.82um
+box -16.58um 35.11um -16.26um 122.52um
 paint m1
-box -17.04um 135.86um -16.72um 136.3um
+box -17.04um 122.56um -16.72um 123um
 paint m1
-box -17.1um 135.92um -16.66um 136.24um
+box -17.1um 122.62um -16.66um 122.94um
 paint m2
-box -17.01um 135.95um -16.75um 136.21um
+box -17.01um 122.65um -16.75um 122.91um
 paint via1
-box -17.04um 194.73um -16.72um 195.17um
+box -17.04um 177.76um -16.72um 178.2um
 paint m1
-box -17.1um 194.79um -16.66um 195.11um
+box -17.1um 177.82um -16.66um 178.14um
 paint m2
-box -17.01um 194.82um -16.75um 195.08um
+box -17.01um 177.85um -16.75um 178.11um
 paint via1
-box -17.04um 147.28um -16.72um 147.72um
+box -17.04um 133.98um -16.72um 134.42um
 paint m1
-box -17.1um 147.34um -16.66um 147.66um
+box -17.1um 134.04um -16.66um 134.36um
 paint m2
-box -17.01um 147.37um -16.75um 147.63um
+box -17.01um 134.07um -16.75um 134.33um
 paint via1
-box -17.04um 135.86um -16.72um 195.17um
+box -17.04um 122.56um -16.72um 178.2um
 paint m1
-box -17.5um 136.34um -17.18um 136.78um
+box -17.5um 123.04um -17.18um 123.48um
 paint m1
-box -17.56um 136.4um -17.12um 136.72um
+box -17.56um 123.1um -17.12um 123.42um
 paint m2
-box -17.47um 136.43um -17.21um 136.69um
+box -17.47um 123.13um -17.21um 123.39um
 paint via1
-box -17.5um 195.21um -17.18um 195.65um
+box -17.5um 178.24um -17.18um 178.68um
 paint m1
-box -17.56um 195.27um -17.12um 195.59um
+box -17.56um 178.3um -17.12um 178.62um
 paint m2
-box -17.47um 195.3um -17.21um 195.56um
+box -17.47um 178.33um -17.21um 178.59um
 paint via1
-box -17.5um 147.76um -17.18um 148.2um
+box -17.5um 134.46um -17.18um 134.9um
 paint m1
-box -17.56um 147.82um -17.12um 148.14um
+box -17.56um 134.52um -17.12um 134.84um
 paint m2
-box -17.47um 147.85um -17.21um 148.11um
+box -17.47um 134.55um -17.21um 134.81um
 paint via1
-box -17.5um 136.34um -17.18um 195.65um
+box -17.5um 123.04um -17.18um 178.68um
 paint m1
-box -17.96um 136.82um -17.64um 137.26um
+box -17.96um 123.52um -17.64um 123.96um
 paint m1
-box -18.02um 136.88um -17.58um 137.2um
+box -18.02um 123.58um -17.58um 123.9um
 paint m2
-box -17.93um 136.91um -17.67um 137.17um
+box -17.93um 123.61um -17.67um 123.87um
 paint via1
-box -17.96um 195.69um -17.64um 196.13um
+box -17.96um 178.72um -17.64um 179.16um
 paint m1
-box -18.02um 195.75um -17.58um 196.07um
+box -18.02um 178.78um -17.58um 179.1um
 paint m2
-box -17.93um 195.78um -17.67um 196.04um
+box -17.93um 178.81um -17.67um 179.07um
 paint via1
-box -17.96um 148.24um -17.64um 148.68um
+box -17.96um 134.94um -17.64um 135.38um
 paint m1
-box -18.02um 148.3um -17.58um 148.62um
+box -18.02um 135um -17.58um 135.32um
 paint m2
-box -17.93um 148.33um -17.67um 148.59um
+box -17.93um 135.03um -17.67um 135.29um
 paint via1
-box -17.96um 136.82um -17.64um 196.13um
+box -17.96um 123.52um -17.64um 179.16um
 paint m1
-box -18.42um 137.3um -18.1um 137.74um
+box -18.42um 124um -18.1um 124.44um
 paint m1
-box -18.48um 137.36um -18.04um 137.68um
+box -18.48um 124.06um -18.04um 124.38um
 paint m2
-box -18.39um 137.39um -18.13um 137.65um
+box -18.39um 124.09um -18.13um 124.35um
 paint via1
-box -18.42um 196.17um -18.1um 196.61um
+box -18.42um 179.2um -18.1um 179.64um
 paint m1
-box -18.48um 196.23um -18.04um 196.55um
+box -18.48um 179.26um -18.04um 179.58um
 paint m2
-box -18.39um 196.26um -18.13um 196.52um
+box -18.39um 179.29um -18.13um 179.55um
 paint via1
-box -18.42um 148.72um -18.1um 149.16um
+box -18.42um 135.42um -18.1um 135.86um
 paint m1
-box -18.48um 148.78um -18.04um 149.1um
+box -18.48um 135.48um -18.04um 135.8um
 paint m2
-box -18.39um 148.81um -18.13um 149.07um
+box -18.39um 135.51um -18.13um 135.77um
 paint via1
-box -18.42um 137.3um -18.1um 196.61um
+box -18.42um 124um -18.1um 179.64um
 paint m1
-box -18.88um 137.78um -18.56um 138.22um
+box -18.88um 124.48um -18.56um 124.92um
 paint m1
-box -18.94um 137.84um -18.5um 138.16um
+box -18.94um 124.54um -18.5um 124.86um
 paint m2
-box -18.85um 137.87um -18.59um 138.13um
+box -18.85um 124.57um -18.59um 124.83um
 paint via1
-box -18.88um 196.65um -18.56um 197.09um
+box -18.88um 179.68um -18.56um 180.12um
 paint m1
-box -18.94um 196.71um -18.5um 197.03um
+box -18.94um 179.74um -18.5um 180.06um
 paint m2
-box -18.85um 196.74um -18.59um 197um
+box -18.85um 179.77um -18.59um 180.03um
 paint via1
-box -18.88um 149.2um -18.56um 149.64um
+box -18.88um 135.9um -18.56um 136.34um
 paint m1
-box -18.94um 149.26um -18.5um 149.58um
+box -18.94um 135.96um -18.5um 136.28um
 paint m2
-box -18.85um 149.29um -18.59um 149.55um
+box -18.85um 135.99um -18.59um 136.25um
 paint via1
-box -18.88um 137.78um -18.56um 197.09um
+box -18.88um 124.48um -18.56um 180.12um
 paint m1
-box -19.34um 138.26um -19.02um 138.7um
+box -19.34um 124.96um -19.02um 125.4um
 paint m1
-box -19.4um 138.32um -18.96um 138.64um
+box -19.4um 125.02um -18.96um 125.34um
 paint m2
-box -19.31um 138.35um -19.05um 138.61um
+box -19.31um 125.05um -19.05um 125.31um
 paint via1
-box -19.34um 197.13um -19.02um 197.57um
+box -19.34um 180.16um -19.02um 180.6um
 paint m1
-box -19.4um 197.19um -18.96um 197.51um
+box -19.4um 180.22um -18.96um 180.54um
 paint m2
-box -19.31um 197.22um -19.05um 197.48um
+box -19.31um 180.25um -19.05um 180.51um
 paint via1
-box -19.34um 149.68um -19.02um 150.12um
+box -19.34um 136.38um -19.02um 136.82um
 paint m1
-box -19.4um 149.74um -18.96um 150.06um
+box -19.4um 136.44um -18.96um 136.76um
 paint m2
-box -19.31um 149.77um -19.05um 150.03um
+box -19.31um 136.47um -19.05um 136.73um
 paint via1
-box -19.34um 138.26um -19.02um 197.57um
+box -19.34um 124.96um -19.02um 180.6um
 paint m1
 box -19.8um 0.84um -2.4um 1.16um
 paint m2
@@ -11935,41 +11109,41 @@ box -19.86um 21.11um -19.42um 21.43um
 paint m2
 box -19.77um 21.14um -19.51um 21.4um
 paint via1
-box -19.8um 27.7um -19.48um 28.14um
+box -19.8um 32.76um -19.48um 33.2um
 paint m1
-box -19.86um 27.76um -19.42um 28.08um
+box -19.86um 32.82um -19.42um 33.14um
 paint m2
-box -19.77um 27.79um -19.51um 28.05um
+box -19.77um 32.85um -19.51um 33.11um
 paint via1
-box -19.8um 39.41um -19.48um 39.85um
+box -19.8um 35.59um -19.48um 36.03um
 paint m1
-box -19.86um 39.47um -19.42um 39.79um
+box -19.86um 35.65um -19.42um 35.97um
 paint m2
-box -19.77um 39.5um -19.51um 39.76um
+box -19.77um 35.68um -19.51um 35.94um
 paint via1
-box -19.8um 42.24um -19.48um 42.68um
+box -19.8um 70.28um -19.48um 70.72um
 paint m1
-box -19.86um 42.3um -19.42um 42.62um
+box -19.86um 70.34um -19.42um 70.66um
 paint m2
-box -19.77um 42.33um -19.51um 42.59um
+box -19.77um 70.37um -19.51um 70.63um
 paint via1
-box -19.8um 76.93um -19.48um 77.37um
+box -19.8um 75.49um -19.48um 75.93um
 paint m1
-box -19.86um 76.99um -19.42um 77.31um
+box -19.86um 75.55um -19.42um 75.87um
 paint m2
-box -19.77um 77.02um -19.51um 77.28um
+box -19.77um 75.58um -19.51um 75.84um
 paint via1
-box -19.8um 82.14um -19.48um 82.58um
+box -19.8um 87.2um -19.48um 87.64um
 paint m1
-box -19.86um 82.2um -19.42um 82.52um
+box -19.86um 87.26um -19.42um 87.58um
 paint m2
-box -19.77um 82.23um -19.51um 82.49um
+box -19.77um 87.29um -19.51um 87.55um
 paint via1
-box -19.8um 93.85um -19.48um 94.29um
+box -19.8um 90.03um -19.48um 90.47um
 paint m1
-box -19.86um 93.91um -19.42um 94.23um
+box -19.86um 90.09um -19.42um 90.41um
 paint m2
-box -19.77um 93.94um -19.51um 94.2um
+box -19.77um 90.12um -19.51um 90.38um
 paint via1
 box -19.8um 96.68um -19.48um 97.12um
 paint m1
@@ -11983,53 +11157,41 @@ box -19.86um 103.39um -19.42um 103.71um
 paint m2
 box -19.77um 103.42um -19.51um 103.68um
 paint via1
-box -19.8um 109.98um -19.48um 110.42um
+box -19.8um 125.44um -19.48um 125.88um
 paint m1
-box -19.86um 110.04um -19.42um 110.36um
+box -19.86um 125.5um -19.42um 125.82um
 paint m2
-box -19.77um 110.07um -19.51um 110.33um
+box -19.77um 125.53um -19.51um 125.79um
 paint via1
-box -19.8um 116.63um -19.48um 117.07um
+box -19.8um 148.26um -19.48um 148.7um
 paint m1
-box -19.86um 116.69um -19.42um 117.01um
+box -19.86um 148.32um -19.42um 148.64um
 paint m2
-box -19.77um 116.72um -19.51um 116.98um
+box -19.77um 148.35um -19.51um 148.61um
 paint via1
-box -19.8um 138.74um -19.48um 139.18um
+box -19.8um 151.93um -19.48um 152.37um
 paint m1
-box -19.86um 138.8um -19.42um 139.12um
+box -19.86um 151.99um -19.42um 152.31um
 paint m2
-box -19.77um 138.83um -19.51um 139.09um
+box -19.77um 152.02um -19.51um 152.28um
 paint via1
-box -19.8um 161.56um -19.48um 162um
+box -19.8um 156.56um -19.48um 157um
 paint m1
-box -19.86um 161.62um -19.42um 161.94um
+box -19.86um 156.62um -19.42um 156.94um
 paint m2
-box -19.77um 161.65um -19.51um 161.91um
+box -19.77um 156.65um -19.51um 156.91um
 paint via1
-box -19.8um 165.23um -19.48um 165.67um
+box -19.8um 168.71um -19.48um 169.15um
 paint m1
-box -19.86um 165.29um -19.42um 165.61um
+box -19.86um 168.77um -19.42um 169.09um
 paint m2
-box -19.77um 165.32um -19.51um 165.58um
+box -19.77um 168.8um -19.51um 169.06um
 paint via1
-box -19.8um 169.86um -19.48um 170.3um
+box -19.8um 180.64um -19.48um 181.08um
 paint m1
-box -19.86um 169.92um -19.42um 170.24um
+box -19.86um 180.7um -19.42um 181.02um
 paint m2
-box -19.77um 169.95um -19.51um 170.21um
-paint via1
-box -19.8um 185.68um -19.48um 186.12um
-paint m1
-box -19.86um 185.74um -19.42um 186.06um
-paint m2
-box -19.77um 185.77um -19.51um 186.03um
-paint via1
-box -19.8um 197.61um -19.48um 198.05um
-paint m1
-box -19.86um 197.67um -19.42um 197.99um
-paint m2
-box -19.77um 197.7um -19.51um 197.96um
+box -19.77um 180.73um -19.51um 180.99um
 paint via1
 box -19.8um 0.78um -19.48um 1.22um
 paint m1
@@ -12037,83 +11199,83 @@ box -19.86um 0.84um -19.42um 1.16um
 paint m2
 box -19.77um 0.87um -19.51um 1.13um
 paint via1
-box -19.8um 146.8um -19.48um 147.24um
+box -19.8um 133.5um -19.48um 133.94um
 paint m1
-box -19.86um 146.86um -19.42um 147.18um
+box -19.86um 133.56um -19.42um 133.88um
 paint m2
-box -19.77um 146.89um -19.51um 147.15um
+box -19.77um 133.59um -19.51um 133.85um
 paint via1
-box -19.8um 0.78um -19.48um 198.05um
+box -19.8um 0.78um -19.48um 181.08um
 paint m1
-box -20.26um 50.33um -19.94um 50.77um
+box -20.26um 43.68um -19.94um 44.12um
 paint m1
-box -20.32um 50.39um -19.88um 50.71um
+box -20.32um 43.74um -19.88um 44.06um
 paint m2
-box -20.23um 50.42um -19.97um 50.68um
+box -20.23um 43.77um -19.97um 44.03um
 paint via1
-box -20.26um 56.5um -19.94um 56.94um
+box -20.26um 49.85um -19.94um 50.29um
 paint m1
-box -20.32um 56.56um -19.88um 56.88um
+box -20.32um 49.91um -19.88um 50.23um
 paint m2
-box -20.23um 56.59um -19.97um 56.85um
+box -20.23um 49.94um -19.97um 50.2um
 paint via1
-box -20.26um 69.8um -19.94um 70.24um
+box -20.26um 63.15um -19.94um 63.59um
 paint m1
-box -20.32um 69.86um -19.88um 70.18um
+box -20.32um 63.21um -19.88um 63.53um
 paint m2
-box -20.23um 69.89um -19.97um 70.15um
+box -20.23um 63.24um -19.97um 63.5um
 paint via1
-box -20.26um 77.41um -19.94um 77.85um
+box -20.26um 70.76um -19.94um 71.2um
 paint m1
-box -20.32um 77.47um -19.88um 77.79um
+box -20.32um 70.82um -19.88um 71.14um
 paint m2
-box -20.23um 77.5um -19.97um 77.76um
+box -20.23um 70.85um -19.97um 71.11um
 paint via1
-box -20.26um 50.33um -19.94um 77.85um
+box -20.26um 43.68um -19.94um 71.2um
 paint m1
 
 # ports
-box -20.32um 149.74um -19.18um 150.06um
+box -20.32um 136.44um -19.18um 136.76um
 paint m2
-box -20.32um 149.74um -19.92um 150.06um
+box -20.32um 136.44um -19.92um 136.76um
 label TRIM5 c metal2
 port make
-box -20.32um 149.26um -18.72um 149.58um
+box -20.32um 135.96um -18.72um 136.28um
 paint m2
-box -20.32um 149.26um -19.92um 149.58um
+box -20.32um 135.96um -19.92um 136.28um
 label TRIM4 c metal2
 port make
-box -20.32um 148.78um -18.26um 149.1um
+box -20.32um 135.48um -18.26um 135.8um
 paint m2
-box -20.32um 148.78um -19.92um 149.1um
+box -20.32um 135.48um -19.92um 135.8um
 label TRIM3 c metal2
 port make
-box -20.32um 148.3um -17.8um 148.62um
+box -20.32um 135um -17.8um 135.32um
 paint m2
-box -20.32um 148.3um -19.92um 148.62um
+box -20.32um 135um -19.92um 135.32um
 label TRIM2 c metal2
 port make
-box -20.32um 147.82um -17.34um 148.14um
+box -20.32um 134.52um -17.34um 134.84um
 paint m2
-box -20.32um 147.82um -19.92um 148.14um
+box -20.32um 134.52um -19.92um 134.84um
 label TRIM1 c metal2
 port make
-box -20.32um 147.34um -16.88um 147.66um
+box -20.32um 134.04um -16.88um 134.36um
 paint m2
-box -20.32um 147.34um -19.92um 147.66um
+box -20.32um 134.04um -19.92um 134.36um
 label TRIM0 c metal2
 port make
-box -20.32um 146.86um -19.64um 147.18um
+box -20.32um 133.56um -19.64um 133.88um
 paint m2
-box -20.32um 146.86um -19.92um 147.18um
+box -20.32um 133.56um -19.92um 133.88um
 label VREF c metal2
 port make
-box 0.6um 200.91um 1.6um 202.11um
+box 0.6um 183.94um 1.6um 185.14um
 paint m1
-box 0.6um 201.71um 1.6um 202.11um
+box 0.6um 184.74um 1.6um 185.14um
 label VDD c metal1
 port make
-box 170.4um 201.71um 171.4um 202.11um
+box 171.2um 184.74um 172.2um 185.14um
 label VSS c metal2
 port make
 

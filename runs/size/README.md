@@ -13,23 +13,25 @@ Written by `wakref size` from `designs/vref_spec.toml` and the fits in `runs/fit
 | zero-TC levels swept, round 2 | tt 17.85, ss 17.83, ff 17.81, sf 18.09, fs 17.31 |
 | zero-TC levels swept, round 3 | tt 19.86, ss 19.82, ff 19.86, sf 20.05, fs 19.46 |
 | zero-TC levels swept, round 4 | tt 19.83, ss 19.79, ff 19.82, sf 20.01, fs 19.43 |
+| zero-TC levels swept, round 5 | tt 20.60, ss 20.55, ff 20.60, sf 20.77, fs 20.22 |
+| zero-TC levels swept, round 6 | tt 19.85, ss 19.81, ff 19.84, sf 20.03, fs 19.45 |
 | model tolerance of the rounds before the allowance | 15 % |
-| untrimmed slope sigma over mismatch | 17.19 uV/K (40 samples, seed 11) |
-| untrimmed slope at codes 0 and 63 | -58.03, 51.86 uV/K |
-| slope per level, simulated and by equations (24) and (25) | 16.933, 13.117 uV/K |
-| mismatch allowance, 4 sigma | 4.060 |
-| trim range i_FMIN to i_FMAX | 15.145 to 24.289 |
-| step delta i_F | 0.1449 |
-| equation (26) bound and margin | 0.7748, 0.6321 |
-| N_T and fixed units | 168, 105 |
-| M1, M2, M3, M4 | 2P, 16P, 20S, 30S |
-| i_F1, i_F2, i_F3, i_F4 reached | 0.03622, 0.004528, 1.449, 5.796 |
-| load level at codes 0 and 63 | 15.214, 24.342 |
-| code of the swept zero-TC level | tt 31.8, ss 31.6, ff 31.8, sf 33.1, fs 29.1 |
-| standard deviation of the code | 7.00 codes, room 3.5 codes either side of 31.5 |
-| branch current at tt, 27 C | 3.873 nA |
-| output current at tt, 27 C | 7.746 nA |
-| output current at ff, 80 C | 9.897 nA |
-| load leakage at ff, 80 C | 38.21 pA |
-| VREF shift by that leakage | 93.70 uV (limit 300 uV) |
-| bias current of equation (30) | 6.406 nA |
+| code of equation (32) over mismatch, design 1 | mean 32.8, standard deviation 9.75 codes, 1.0039 in level (400 samples at tt, seed 29) |
+| code of equation (32) over mismatch, design 2 | mean 32.3, standard deviation 7.38 codes, 1.0693 in level (400 samples at tt, seed 29) |
+| code of equation (32) over mismatch, design 3 | mean 32.8, standard deviation 6.46 codes, 1.0226 in level (400 samples at tt, seed 29) |
+| mismatch allowance, 4 sigma | 4.277 |
+| trim range i_FMIN to i_FMAX | 15.938 to 25.050 |
+| step delta i_F | 0.1583 |
+| equation (26) bound and margin | 0.7998, 0.6282 |
+| N_T and fixed units | 161, 98 |
+| M1, M2, M3, M4 | 2P, 16P, 20S, 29S |
+| i_F1, i_F2, i_F3, i_F4 reached | 0.03958, 0.004948, 1.583, 6.175 |
+| load level at codes 0 and 63 | 15.516, 25.490 |
+| code of the swept zero-TC level | tt 32.1, ss 31.8, ff 32.1, sf 33.2, fs 29.7 |
+| standard deviation of the code | 6.46 codes, room 5.7 codes either side of 31.5 |
+| branch current at tt, 27 C | 4.232 nA |
+| output current at tt, 27 C | 8.464 nA |
+| output current at ff, 80 C | 10.815 nA |
+| load leakage at ff, 80 C | 34.35 pA |
+| VREF shift by that leakage | 67.00 uV (limit 300 uV) |
+| bias current of equation (30) | 5.434 nA |
