@@ -683,11 +683,26 @@ def test_module_entry_point():
 # Equation (32) on the reference itself
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the sized reference at tt the code of equation (32) "
-                                        "lies 5 codes above the best code of the scan, against a budget of 2")
-def test_trim_code_near_best_code_on_vref():
-    folder = CASES / "vref_tt"
+def trim_against_best(folder):
     trimmed, scanned = measure.bench_tc(folder), measure.bench_tcscan(folder)
     print(f"\ncode of equation (32) {trimmed['trim_code']} at {trimmed['tc_ppm']:.2f} ppm/C, "
           f"best code {scanned['best_code']} at {scanned['tc_best_ppm']:.2f} ppm/C")
-    assert abs(trimmed["trim_code"] - scanned["best_code"]) <= 2
+    return trimmed["trim_code"], scanned["best_code"]
+
+
+# The sweeps of vref_tt come from a design three changes back and are kept
+# as they were written.
+@pytest.mark.xfail(strict=True, reason="listed miss miss:trim:eq32_code: on the tt sweeps of a former design the "
+                                       "code of equation (32) lies 5 codes above the best code of the scan, "
+                                       "against a budget of 2")
+def test_trim_code_near_best_code_on_former_vref():
+    code, best = trim_against_best(CASES / "vref_tt")
+    assert abs(code - best) <= 2
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:trim:eq32_code_present: on the tt sweeps of the present "
+                                       "design the code of equation (32) lies 4 codes above the best code of the "
+                                       "scan, against a budget of 2")
+def test_trim_code_near_best_code_on_present_vref():
+    code, best = trim_against_best(CASES / "vref_tt_present")
+    assert abs(code - best) <= 2

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -401,3 +402,27 @@ def test_kept_core_is_centred_on_other_levels(sizing_inputs, shift):
 def test_plan_is_centred_on_its_levels(sizing_inputs):
     spec, fits = sizing_inputs
     assert abs(middle_code(sizing.plan(spec, fits, levels_at(20.0), 4.4)) - 31.5) <= 0.5
+
+
+# ------------------------------------------------------------------------------
+# Sizing report against the Monte Carlo report of the same design
+# ------------------------------------------------------------------------------
+
+def monte_carlo():
+    text = (ROOT / "runs" / "mc" / "README.md").read_text()
+    found = re.search(r"^- code: mean ([\d.]+), standard deviation ([\d.]+), from", text, re.M)
+    assert found, "runs/mc/README.md gives no mean and standard deviation of the code"
+    return float(found.group(1)), float(found.group(2))
+
+
+def test_four_sigmas_of_the_monte_carlo_fit_either_side():
+    mean, sigma = monte_carlo()
+    assert mean - 4 * sigma >= 0
+    assert mean + 4 * sigma <= 63
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:sizing:spread_prediction: the sizing predicts 6.46 codes "
+                                       "against 7.43 codes of the 200-sample run, a ratio of 0.869")
+def test_predicted_spread_within_ten_percent_of_the_monte_carlo():
+    predicted = tomllib.loads((ROOT / "runs" / "size" / "report.toml").read_text())["code_sigma"]
+    assert abs(predicted / monte_carlo()[1] - 1.0) <= 0.10

@@ -2,7 +2,7 @@
 
 # Threshold gradient of the vref placement (new)
 
-A linear threshold gradient of 0.1 mV/um is laid over the extracted devices of `vref`, first along x and then along y, and the reference is trimmed again at the tt corner. The figures below come from the extracted netlist `build/extracted/vref.spice` and from the gate centres that the layout generator draws. The runs were made at commit 488c2dd with uncommitted changes to the design, its generators, the netlist or the layout script, and each is kept in its own folder under `build/gradient/new`.
+A linear threshold gradient of 0.1 mV/um is laid over the extracted devices of `vref`, first along x and then along y, and the reference is trimmed again at the tt corner. The figures below come from the extracted netlist `build/extracted/vref.spice` and from the gate centres that the layout generator draws. The runs were made at commit 7bce6b1, with the design, its generators, the netlist and the layout script as committed, and each is kept in its own folder under `build/gradient/new`.
 
 ## 1. Method
 
@@ -16,9 +16,9 @@ The extracted devices were matched to the schematic by model and terminal nets, 
 
 | item | count |
 |---|---|
-| extracted MOS devices | 447 |
-| dummies, left out | 122 |
-| matched NMOS | 257 |
+| extracted MOS devices | 419 |
+| dummies, left out | 102 |
+| matched NMOS | 249 |
 | matched PMOS | 68 |
 | MIM capacitors | 48 |
 
@@ -26,8 +26,8 @@ The centroids from which the shift is counted are given below in um.
 
 | polarity | x_c | y_c |
 |---|---|---|
-| NMOS | 84.90 | 63.57 |
-| PMOS | 84.90 | 163.50 |
+| NMOS | 85.30 | 56.66 |
+| PMOS | 85.30 | 150.20 |
 
 ## 3. Results
 
@@ -35,9 +35,9 @@ The figures of the runs without gradient, with the gradient along x and with the
 
 | run | code | VREF at 27 C (mV) | trimmed TC (ppm/C) | Δcode | ΔVREF (mV) | ΔTC (ppm/C) |
 |---|---|---|---|---|---|---|
-| none | 30 | 544.692 | 21.11 | +0 | +0.000 | +0.00 |
-| x | 33 | 546.676 | 24.92 | +3 | +1.984 | +3.81 |
-| y | 32 | 544.953 | 24.70 | +2 | +0.261 | +3.59 |
+| none | 31 | 551.643 | 21.99 | +0 | +0.000 | +0.00 |
+| x | 33 | 553.025 | 24.05 | +2 | +1.382 | +2.06 |
+| y | 32 | 551.548 | 22.84 | +1 | -0.095 | +0.85 |
 
 ## 4. Second method
 
@@ -45,26 +45,26 @@ The same shifts were applied a second way, by a source of −delvto in series wi
 
 | direction | code | ΔVREF by delvto (uV) | ΔVREF by gate sources (uV) | difference (uV) | verdict |
 |---|---|---|---|---|---|
-| x | 0 | +256.1 | +258.2 | 2.1 | agree |
-| x | 63 | +272.2 | +274.0 | 1.8 | agree |
-| y | 0 | -1058.4 | -1060.7 | 2.3 | agree |
-| y | 63 | -860.7 | -862.2 | 1.6 | agree |
+| x | 0 | +96.5 | +97.7 | 1.3 | agree |
+| x | 63 | +103.5 | +104.2 | 0.8 | agree |
+| y | 0 | -945.5 | -947.6 | 2.1 | agree |
+| y | 63 | -727.7 | -728.9 | 1.2 | agree |
 
 The trimmed figures of the runs with gate sources are listed below for reference.
 
 | run | code | VREF at 27 C (mV) | trimmed TC (ppm/C) | Δcode | ΔVREF (mV) | ΔTC (ppm/C) |
 |---|---|---|---|---|---|---|
-| x_series | 33 | 546.678 | 24.77 | +3 | +1.986 | +3.67 |
-| y_series | 32 | 544.951 | 24.57 | +2 | +0.259 | +3.46 |
+| x_series | 33 | 553.026 | 24.01 | +2 | +1.383 | +2.02 |
+| y_series | 32 | 551.546 | 22.80 | +1 | -0.097 | +0.81 |
 
 ## 5. Runs
 
-The runs below were made by `signoff sim`, with one ngspice thread each and at most 2 at once. The whole check took 50 s.
+The runs below were made by `signoff sim`, with one ngspice thread each and at most 5 at once. The whole check took 35 s.
 
 | run | testbench | wall time (s) |
 |---|---|---|
-| none | tc | 16.1 |
-| x | tc_gradient | 14.2 |
-| x_series | tc_gradient | 26.8 |
-| y | tc_gradient | 9.7 |
-| y_series | tc_gradient | 24.0 |
+| none | tc | 11.1 |
+| x | tc_gradient | 10.6 |
+| x_series | tc_gradient | 29.8 |
+| y | tc_gradient | 13.0 |
+| y_series | tc_gradient | 34.8 |

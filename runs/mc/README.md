@@ -2,31 +2,31 @@
 
 # Trim codes over mismatch
 
-Written by `python3 runs/mc/mc.py`, which ran `signoff sim signoff/wakref.toml tc --corner tt --samples 200 --seed 2412 --out build/mc -j 4` on the extracted netlist.
+Written by `python3 runs/mc/mc.py`, which ran `signoff sim signoff/wakref.toml tc --corner tt --samples 200 --seed 6121 --out build/mc -j 6` on the extracted netlist.
 Every sample is trimmed by the tc bench's own equation (32). Per-sample figures are in `samples.csv`.
 
-- samples: 200, seeds 24120001 to 24120200
-- nominal corner without mismatch: tc_ppm=21.107, trim_code=30, vhat0_mv=543.59
-- code: mean 31.4, standard deviation 8.17, from 9 to 51
+- samples: 200, seeds 61210001 to 61210200
+- nominal corner without mismatch: tc_ppm=21.988, trim_code=31, vhat0_mv=550.22
+- code: mean 30.7, standard deviation 7.43, from 8 to 47
 - samples clamped at code 0 or 63: 0
-- trimmed TC: median 24.5 ppm/C, worst 31.5 ppm/C (seed 24120020, code 51)
+- trimmed TC: median 24.6 ppm/C, worst 32.4 ppm/C (seed 61210193, code 47)
 - samples over 50 ppm/C: 0
 
 Histogram of the code, four codes a bar:
 
      0- 3 |  0
      4- 7 |  0
-     8-11 | ### 3
-    12-15 | ##### 5
-    16-19 | ######## 8
-    20-23 | #################### 20
-    24-27 | ########################## 26
-    28-31 | ############################### 31
-    32-35 | ############################################# 45
-    36-39 | ############################# 29
-    40-43 | ######################## 24
-    44-47 | ##### 5
-    48-51 | #### 4
+     8-11 | ## 2
+    12-15 | ### 3
+    16-19 | ######### 9
+    20-23 | ################# 17
+    24-27 | ################################## 34
+    28-31 | ################################# 33
+    32-35 | ##################################################### 53
+    36-39 | ############################ 28
+    40-43 | ############ 12
+    44-47 | ######### 9
+    48-51 |  0
     52-55 |  0
     56-59 |  0
     60-63 |  0
