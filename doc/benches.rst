@@ -84,9 +84,8 @@ The benches are listed in the following table.
      - ``startup``
 
 The dc bench runs at VDD of 1.2 and 1.8 V and at -20 and 80 °C at every
-corner for ``supply_current``, and at the corner's own conditions for
-``headroom``. ``startup_residue`` and ``startup_current`` are judged at
-ff_hot only. The tc bench also runs on 40 mismatch samples at tt for
+corner for ``supply_current``, ``startup_residue`` and ``startup_current``,
+and at the corner's own conditions for ``headroom``. The tc bench also runs on 40 mismatch samples at tt for
 ``tc_mismatch``. The scan of every code is a bench of its own so that it is not
 repeated on those samples. The area row reads ``vref.area_um2`` of the layout
 and needs no bench.
@@ -239,8 +238,10 @@ row                    unit    limit    judged at                               
 ``noise``              µVrms   ≤ 150    every corner                              binding
 ``area``               µm²     ≤ 50000  bounding box of the layout                binding
 ``startup``            ms      ≤ 10     every corner                              binding
-``startup_residue``    mV      ≤ 0.3    ff_hot                                    own
-``startup_current``    nA      ≤ 1.0    ff_hot                                    own
+``startup_residue``    mV      ≤ 0.3    every corner, VDD 1.2 and 1.8 V,          own
+                                        -20 and 80 °C
+``startup_current``    nA      ≤ 1.0    every corner, VDD 1.2 and 1.8 V,          own
+                                        -20 and 80 °C
 ``headroom``           mV      ≥ 0      every corner, VDD 1.2 V                   own
 ``supply_0v9``         V       ≤ 0.9    every corner                              stretch
 ``tc_mismatch``        ppm/°C  ≤ 50     tt, 40 mismatch samples                   stretch
@@ -251,19 +252,20 @@ row                    unit    limit    judged at                               
 5. Open points
 ==============
 
-The noise study that sets the bias current and the MIM capacitance is not
-built. The four MIM tiles of ``designs/vref_spec.toml`` are its first value,
-and the branch-current floor of the sizing stands in for it (*Sizing of
-vref*, Section 1.5).
+The unit width and the count of MIM tiles are the point chosen from the
+noise study (*vref voltage reference*, Section 4), and the 48 tiles of
+``designs/vref_spec.toml`` sit over both arrays.
 
-On the tt sweeps of the former design, which are kept in
-``tests/cases/measure/vref_tt``, the code of equation (32) lies above the best
-code of the scan by more than the 2 codes that the TC budget allows for the
-V̂0 estimate. The test of that budget on these sweeps is a listed miss in
-``tests/test_measure.py``. The synthetic family of the same tests lands on its
-best code, but the curvature of the reference biases the crossing of the two
-lines. For the redrawn design, ``trim_code`` and ``best_code`` of the closing
-run show whether the offset remains.
+On the tt sweeps of a former design, which are kept in
+``tests/cases/measure/vref_tt``, the code of equation (32) lies 5 codes above
+the best code of the scan, against the 2 codes that the TC budget allows for
+the V̂0 estimate. The test of that budget on these sweeps is a strict xfail
+of ``tests/test_measure.py`` with the row ``miss:trim:eq32_code`` in
+``signoff/pending``. The sweeps of the present design are written by
+``tests/cases/measure/make_vref_case.py`` into
+``tests/cases/measure/vref_tt_present`` and judged by a test of their own.
+The synthetic family of the same tests lands on its best code, but the
+curvature of the reference biases the crossing of the two lines.
 
 6. Faults
 =========

@@ -656,3 +656,77 @@ The study of bias current and MIM capacitance against noise of
        the sign-off of the chosen point. Over the 64 trials of
        ``runs/optimize`` no constraint was active: the slowest start was
        6.56 ms and the largest line sensitivity 0.478 %/V, at W = 2.5 µm.
+
+------------------------------
+8. Review of the third plan
+------------------------------
+
+The plan gained the review repairs, a designer's own spec taken to a verdict,
+the latch cell with its own configuration and the release with its
+datasheet, and was read again against the requirements (*Design review of
+the architecture*, Section 4). The rows below give where each finding
+stands. Open rows name the issue that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 29 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-15, the fuse bench on the 10 ms ramp does not fit the CI hour
+     - Six patterns and two blown values on the 10 ms ramp at six corners
+       are 72 slow power-ups of 20 ms or more with ``vref`` attached, over
+       100 minutes on 2 cores before the mismatch runs, the bit-swap fault
+       and the kick bench.
+     - Patterns and blown values are read on the 10 µs ramp, and the 10 ms
+       ramp reads one word per corner (101010 with the blown links at
+       10 kΩ). A mismatch run ends once the word is latched, and one
+       power-up of both cells on each ramp is timed before the bench is
+       built.
+     - Open, issue 23 (the fuse bench). The bench time of ``vref`` was cut
+       first (*Testbenches of vref*, Section 8).
+   * - DR-16, a regenerated case of equation (32) would replace a failing
+       one
+     - The test of the 2-code budget of equation (32) fails on the sweeps of
+       ``tests/cases/measure/vref_tt`` (5 codes). Regenerating them from the
+       present design under a strict xfail either fails CI on an
+       unexpected pass or drops the failing case.
+     - The former sweeps stay as their own case under a strict xfail and
+       the row ``miss:trim:eq32_code``. The sweeps of the present design are
+       written by ``tests/cases/measure/make_vref_case.py`` into
+       ``tests/cases/measure/vref_tt_present`` and judged by a test of
+       their own.
+     - ``test_trim_code_near_best_code_on_former_vref`` (strict xfail) and
+       ``test_trim_code_near_best_code_on_present_vref`` of
+       ``tests/test_measure.py``.
+   * - DR-17, a designer's own design cannot pass the project's
+       configuration
+     - The faults of ``signoff/wakref.toml`` patch the repository's design
+       and rebuild its views, while the benches read the designer's netlist
+       and GDS, so both faults go uncaught and the verdict is
+       ``SIGNOFF FAIL``. The dc bench reads the fixed fit folder
+       ``runs/fit``.
+     - ``wakref`` writes a configuration of the designer's own beside the
+       design, with the same benches and rows, limits of its own and no
+       faults, and the fit folder reaches every bench that reads it.
+     - Open, issue 22.
+   * - DR-18, the read path never runs at the crossings
+     - The read compares poly resistors through transistor latches, and the
+       locked corners move both together, so ss with low R and C and ff with
+       high R and C are never simulated for the read.
+     - One 10 µs-ramp read of the six patterns and the kick on both
+       extracted cells at every crossing, in ``runs/crossings/``. The row
+       ``unbuilt:run:fuse_crossings`` stands in ``signoff/pending`` until
+       then.
+     - Open, issue 25.
+   * - DR-19, the kick bench after the layout would model the wrong return
+     - The drawn VSS wiring of ``fuse_read`` lies inside its rc netlist on
+       its own side of its VSS pin. Put in place of the shared 1 Ω, it makes
+       the bench easier whenever it is under 1 Ω, and the hand figure counts
+       it twice.
+     - The shared 1 Ω stays as a floor-plan assumption until a top cell that
+       abuts both blocks is drawn and extracted with wire resistance, and
+       R_wiring of the hand figure is read from the rc netlist alone.
+     - Open, issue 25.
