@@ -16,7 +16,7 @@ X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref
 .control
 set wr_singlescale
 set wr_vecnames
-op
+save vref
 dc Vdd 1.8 0.5 -0.01
 let vref = v(vref)
 wrdata line_0.txt vref

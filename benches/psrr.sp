@@ -14,7 +14,6 @@ ET5 t5 0 vdd 0 {b5}
 X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref
 
 .control
-op
 ac lin 1 1k 1k
 let psrr_db = -20*log10(mag(v(vref)))
 print psrr_db

@@ -22,7 +22,7 @@ X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref
 .control
 set wr_singlescale
 set wr_vecnames
-op
+save vref
 
 * codes 0 and 63
 dc temp -20 80 5

@@ -19,7 +19,7 @@ X1 vdd 0 vref t0 t1 t2 t3 t4 t5 vref
 .control
 set wr_singlescale
 set wr_vecnames
-op
+save vref
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let c = $code
   let bit0 = floor(c/1) - 2*floor(c/2)
