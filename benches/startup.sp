@@ -11,14 +11,14 @@
 * (runs/probes/startup_latch). The inverter outputs start at their DC values
 * to avoid a step at t = 0 that the first time steps cannot follow.
 *
-* Most of the time went into time points where Newton failed, each failure
+* Much of the time went into time points where Newton failed, each failure
 * costing 100 iterations (ngspice's floor of itl4) before the step is cut by
 * 8. A truncation-error tolerance 70 times below ngspice's 7 keeps the steps
-* below that size during start-up, so the maximum step can be 10 us in all
-* three cases with fewer iterations in all. The first step of the 10 ms ramp
-* comes from a TSTEP of 100 us. With the first step of a 10 us TSTEP, Newton
-* failed thousands of times at ff_hot below 0.1 mV of VDD, and that case took
-* 9 min instead of 10 s. Only VREF is saved.
+* smaller during start-up, so fewer time points fail, and the maximum step
+* can be 10 us in all three cases with fewer iterations in all. The first
+* step of the 10 ms ramp comes from a TSTEP of 100 us. With the first step of
+* a 10 us TSTEP, Newton failed thousands of times at ff_hot below 0.1 mV of
+* VDD, and that case took 9 min instead of 10 s. Only VREF is saved.
 .param b0=1 b1=1 b2=1 b3=1 b4=1 b5=0
 .param v0={vdd} icp={vdd} tramp=1u
 Vdd vdd 0 PWL(0 {v0} {tramp} {vdd})

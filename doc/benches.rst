@@ -178,6 +178,7 @@ starts as a power-up leaves it, with ST and SUK at 0 V, and the capacitor SUC
 holds SUK there. A start with SUK at VDD is not part of the bench
 (``runs/probes/startup_latch``). The trim inverter outputs start at their DC
 values, because a step at t = 0 is more than the first time steps can follow.
+The step control of the three transients is given in Section 8.1.
 
 2. Trim code
 ============
@@ -301,3 +302,123 @@ of ngspice for sky130, and with it ngspice fell back to gmin stepping at nearly
 every point of a DC sweep of this reference, which slowed the line bench many
 times over with identical figures. The decks and the extracted netlist need no
 HSPICE syntax, so the standard behaviour is restored.
+
+8. Run time of the benches
+==========================
+
+The decks of commit 347f65b reach the figures of the decks of commit e9ba4ea
+in less time. Both were run on the design of commit e9ba4ea
+(``designs/vref.toml`` as sized then), so the times and the comparison below
+hold for that design and must be taken again once it is sized anew.
+
+8.1 Changes
+-----------
+
+The three transients of the startup bench spent much of their time on time
+points where Newton did not converge. ngspice raises the iteration limit of a
+time point (itl4) to at least 100, so every failure cost 100 iterations before
+the step was cut by 8. The deck now sets ``trtol=0.1``, a truncation-error
+tolerance 70 times tighter than ngspice's 7, which keeps the steps smaller
+during start-up, so that fewer time points fail. The maximum step of the 10 µs ramp and of the
+zero-current case was raised from 2 µs to 10 µs, that of the 10 ms ramp stays
+10 µs, and only VREF is saved. The 10 ms ramp takes its first step from a TSTEP
+of 100 µs instead of 10 µs. With the old first step, Newton failed about 5,000
+times at ff_hot while VDD was below about 0.1 mV, and that case took about
+9 minutes of the bench's 9.4. At tt, the zero-current case now takes about
+22,000 Newton iterations instead of 58,000 (ngspice's ``rusage`` after each
+transient, on copies of both decks run by hand).
+
+The tc, tcscan and line decks no longer run an operating point that no figure
+reads, and save only VREF. The noise and psrr decks no longer run that
+operating point. Every file that the tc, tcscan, line and noise decks write is
+byte-identical to the old one at all six corners, and so are the files of the
+40 mismatch samples of the tc bench at tt. The psrr deck prints the same value
+as before, so the figures of these five benches are unchanged. Their run times
+moved within the scatter of the machine.
+
+8.2 Times
+---------
+
+Each time is that of ngspice and the post script of one run on one core, from
+the run's deck to the last file it wrote, without the extraction. The old runs
+were made one per core with ``taskset -c 2`` or ``taskset -c 3`` and
+``signoff sim signoff/wakref.toml BENCH --corner CORNER --samples 0`` on the
+decks of commit e9ba4ea. The new runs are those of the spec stage of
+Section 8.4, two side by side on cores 2 and 3. The machine has eight cores,
+and other jobs ran on the other six throughout, so repeated runs of one deck
+differed by up to about 50 %. The times in seconds are given in the following
+table, old and new.
+
+=========  ============  ===========  ===========  ==========  ============  ===========
+bench      tt            ss_cold      ff_hot       sf_hot      fs_cold       sf_cold
+=========  ============  ===========  ===========  ==========  ============  ===========
+startup    141.6, 83.5   163.4, 69.6  561.7, 68.3  67.4, 41.9  189.6, 67.9   216.2, 92.4
+tcscan     107.4, 114.0  87.5, 87.8   88.8, 89.9   98.1, 80.4  114.8, 103.5  94.3, 87.7
+tc         8.2, 7.8      5.5, 5.3     6.3, 7.2     8.9, 9.0    6.7, 9.5      6.0, 8.5
+noise      7.8, 6.7      6.4, 6.1     7.2, 5.9     6.0, 6.9    6.6, 6.8      5.7, 4.8
+line       5.8, 6.9      6.1, 6.6     6.3, 6.3     6.2, 5.5    5.5, 5.5      6.3, 7.7
+psrr       2.9, 2.6      5.3, 3.4     3.1, 2.4     3.0, 2.5    3.5, 2.6      3.2, 2.6
+=========  ============  ===========  ===========  ==========  ============  ===========
+
+Over the six corners the startup bench went from 1340 s to 424 s.
+
+8.3 Figures
+-----------
+
+The figures of the startup bench at the six corners are given in the following
+table, old and new, in ms. The slowest corner of the old deck is ff_hot. The
+largest change is 0.08 %, against the allowed 2 %.
+
+=========  ===================  ===================  ===================  ===================
+corner     ``t_settle_ms``      ``t_fast_ms``        ``t_slow_ms``        ``t_zero_ms``
+=========  ===================  ===================  ===================  ===================
+tt         3.51816, 3.51878     3.50809, 3.50874     1.67558, 1.67619     3.51816, 3.51878
+ss_cold    4.86982, 4.86982     4.83212, 4.83207     3.86352, 3.86416     4.86982, 4.86982
+ff_hot     3.01509, 3.01633     3.00805, 3.00855     1.42079, 1.42084     3.01509, 3.01633
+sf_hot     3.23837, 3.23739     3.22893, 3.22797     1.66754, 1.66630     3.23837, 3.23739
+fs_cold    4.58451, 4.58543     4.57608, 4.57682     2.55945, 2.55957     4.58451, 4.58543
+sf_cold    4.35670, 4.35744     4.34767, 4.34839     2.48156, 2.48139     4.35670, 4.35744
+=========  ===================  ===================  ===================  ===================
+
+The other five benches print the same figures as before at every corner,
+because their files are unchanged (Section 8.1).
+
+8.4 Spec stage
+--------------
+
+The spec stage was run with ``taskset -c 2,3 signoff run signoff/wakref.toml
+--only spec --out build/signoff/speed``, once on the decks of commit 347f65b
+and once on a copy of commit e9ba4ea with the same netlist and GDS. Both ended
+with the verdict ``SIGNOFF PARTIAL``, with only the pending rows of
+``fuse_read`` failing, and their ``spec/values.csv`` differ only in the rows of
+the startup bench. The wall times and the time of the runs of each bench,
+added up over corners, points and samples, are given in the following table in
+seconds. The two stages ran at different times, with other jobs on the other
+cores.
+
+========================  ==============  ==============
+part                      e9ba4ea         347f65b
+========================  ==============  ==============
+wall time of the stage    1532 (25:32)    841 (14:01)
+startup, 6 runs           1673            424
+tcscan, 6 runs            655             563
+tc, 46 runs               325             302
+dc, 30 runs               282             284
+line, 6 runs              35              39
+noise, 6 runs             37              37
+psrr, 6 runs              21              16
+========================  ==============  ==============
+
+8.5 DC sweeps
+-------------
+
+The sweeps of the tc, tcscan, line and noise benches were left as they were.
+A DC point of this reference takes about 90 Newton iterations, and a point
+reached along another path is another solution within ngspice's tolerances.
+At tt, code 0, a temperature sweep in 2.5 °C steps moved VREF at the 21 points
+of the 5 °C sweep by up to 4.3 µV, and the same sweep run from 80 down to
+-20 °C moved it by up to 16.6 µV. Against a box TC of about 20 ppm/°C, which is
+a spread of about 1.1 mV, that is up to 1.5 %, so a change of the sweeps cannot
+promise the figures within 1 %. A nested sweep of code and temperature in one
+``dc`` command took 265 s at tt, against 107 s for the 64 separate sweeps of
+tcscan.
