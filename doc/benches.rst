@@ -409,6 +409,11 @@ noise, 6 runs             37              37
 psrr, 6 runs              21              16
 ========================  ==============  ==============
 
+With the decks of commit 347f65b, ``taskset -c 2,3 signoff run
+signoff/wakref.toml --only faults`` passed both faults. The startup bench of
+``startup_removed`` printed 1000 ms at all six corners in 180 s, and the tc
+bench of ``m4_halved`` failed ``tc_trimmed`` in 38 s.
+
 8.5 DC sweeps
 -------------
 
