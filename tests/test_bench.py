@@ -348,10 +348,11 @@ def test_dc_prints_the_least_margin_in_either_order(monkeypatch, capsys, tmp_pat
     printed = headroom_values(levels)
 
     def simulate(folder, name, text):
-        if name == "dc_headroom":
+        if name == "dc":
             assert all(f"print {key}" in text for key in printed)
-            return printed
-        return {"idd": 40.0, "vout": 560.0} if name == "dc" else {"idd": 39.9, "vout": 560.1}
+            assert "alter vdd dc=1.2" in text
+            return {"idd": 40.0, "vout": 560.0, **printed}
+        return {"idd": 39.9, "vout": 560.1}
 
     monkeypatch.setattr(bench, "simulate", simulate)
     assert bench.main(["dc"]) == 0
@@ -363,3 +364,8 @@ def test_dc_prints_the_least_margin_in_either_order(monkeypatch, capsys, tmp_pat
     assert {role: row[1] for role, row in rows.items()} == least
     for role, row in rows.items():
         assert float(row[-1]) == pytest.approx(margin_mv(levels.get(row[1], 1)), abs=1e-3)
+
+
+def test_lowered_supply_moves_vdd_and_the_high_trim_bits_only():
+    # code 31 holds bits 0 to 4 high and bit 5 low
+    assert bench.lowered(1.2) == ["alter vdd dc=1.2"] + [f"alter vt{bit} dc=1.2" for bit in range(5)]

@@ -302,6 +302,11 @@ def margins(items, values, process, temp, folder=FITS):
 OP = ["set num_threads=1", "op", "let idd = -i(vdd)*1e9", "let vout = v(vref)*1e3", "print idd", "print vout"]
 
 
+def lowered(vdd):
+    """alter lines that move VDD and the high TRIM bits to vdd."""
+    return [f"alter vdd dc={vdd}"] + [f"alter vt{bit} dc={vdd}" for bit in range(6) if (CODE >> bit) & 1]
+
+
 def deck(header, netlist, vdd, control):
     trim = [f"VT{bit} t{bit} 0 {vdd if (CODE >> bit) & 1 else 0}" for bit in range(6)]
     return "\n".join([
@@ -329,13 +334,15 @@ def dc():
     startup = startup_devices(devices)
     items = judged(devices, startup)
 
+    # the operating point at 1.2 V follows in the same run, with VDD and the
+    # high TRIM bits altered, and prints only its probes
     netlist = "\n".join(lines)
-    full = simulate(folder, "dc", deck(header, netlist, vdd, OP))
+    full = simulate(folder, "dc", deck(header, netlist, vdd, OP + lowered(HEADROOM_VDD) + ["op"] + probes(items)))
+    low = full
     # the start-up nets keep their capacitors, so they are tied down to avoid
     # floating nodes in the operating point
     bare = simulate(folder, "dc_no_startup",
                     deck(header, without(lines, startup, orphans(devices, startup)), vdd, OP))
-    low = simulate(folder, "dc_headroom", deck(header, netlist, HEADROOM_VDD, OP + probes(items)))
     for run, source in (("dc", full), ("dc_no_startup", bare)):
         for name in ("idd", "vout"):
             if not math.isfinite(source.get(name, math.nan)):
