@@ -17,22 +17,28 @@ def write(path, text):
     print(f"wrote {path}")
 
 
+def circuit_of(path):
+    """The expanded design, with every model checked against the kit first."""
+    from . import kit
+    design = designs.load(path)
+    designs.check_models(design, path, kit.devices(), kit.root())
+    return designs.expand(design)
+
+
 def netlist(args):
     from . import netlist as netlists
-    circuit = designs.expand(designs.load(args.design))
-    write(args.output, netlists.spice(circuit, args.design))
+    write(args.output, netlists.spice(circuit_of(args.design), args.design))
 
 
 def layout(args):
     from . import layout as layouts
-    circuit = designs.expand(designs.load(args.design))
-    write(args.output, layouts.script(circuit, args.design, args.gds))
+    write(args.output, layouts.script(circuit_of(args.design), args.design, args.gds))
 
 
 def fit(args):
     from . import fit as fits
-    temps = [float(value) for value in args.temps.split(",")] if args.temps else None
-    corners = args.corners.split(",") if args.corners else None
+    temps = fits.temperatures(args.temps) if args.temps is not None else None
+    corners = fits.corner_names(args.corners) if args.corners is not None else None
     command = "wakref fit" + "".join(f" --{key} {value}" for key, value in
                                      (("corners", args.corners), ("temps", args.temps)) if value)
     results, runs, elapsed = fits.fit(args.settings, args.output, args.build, corners, temps, args.workers,
@@ -68,7 +74,7 @@ def antenna(args):
 def gradient(args):
     from . import gradient as gradients
     from . import layout as layouts
-    circuit = designs.expand(designs.load(args.design))
+    circuit = circuit_of(args.design)
     outcome = gradients.check(args.label, circuit, layouts.positions(circuit), args.netlist, args.workers)
     print(gradients.console(outcome))
     command = f"wakref gradient --label {args.label}" + "".join(
@@ -88,6 +94,17 @@ def optimize(args):
     command = f"wakref optimize --sampler {args.sampler}" + "".join(
         f" --{key} {value}" for key, value in (("trials", args.trials), ("workers", args.workers)) if value)
     return optimizer.optimize(args.sampler, args.trials, args.workers, command)
+
+
+def count(text):
+    """A whole number of at least 1, for --workers, --trials and --check."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is less than 1")
+    return value
 
 
 def main(argv=None):
@@ -111,7 +128,7 @@ def main(argv=None):
     step.add_argument("--build", default="build/fit")
     step.add_argument("--corners", help="comma-separated subset of the corners")
     step.add_argument("--temps", help="comma-separated temperatures in C")
-    step.add_argument("--workers", type=int)
+    step.add_argument("--workers", type=count)
     step.add_argument("--no-plots", action="store_true")
     step.add_argument("--benchmark", metavar="FILE", help="also write the wall time of the fit to FILE")
     step.set_defaults(run=fit)
@@ -132,14 +149,14 @@ def main(argv=None):
     step.add_argument("--design", default="designs/vref.toml")
     step.add_argument("--netlist", default="build/extracted/vref.spice")
     step.add_argument("--report", help="default runs/gradient/LABEL.md")
-    step.add_argument("--workers", type=int, default=2)
+    step.add_argument("--workers", type=count, default=2)
     step.set_defaults(run=gradient)
 
     step = commands.add_parser("optimize", help="Optuna study of unit width and MIM tiles against noise")
     step.add_argument("--sampler", choices=("nsga", "random"), default="nsga")
-    step.add_argument("--trials", type=int, help="default: the count of designs/optimize.toml")
-    step.add_argument("--workers", type=int, default=1)
-    step.add_argument("--check", type=int, metavar="K", help="run the first K trials again against runs/optimize")
+    step.add_argument("--trials", type=count, help="default: the count of designs/optimize.toml")
+    step.add_argument("--workers", type=count, default=1)
+    step.add_argument("--check", type=count, metavar="K", help="run the first K trials again against runs/optimize")
     step.set_defaults(run=optimize)
 
     args = parser.parse_args(argv)

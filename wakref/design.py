@@ -152,6 +152,21 @@ def check(design, path="design"):
     return design
 
 
+def models(design):
+    """(table, key, model) of every key of the design file that names a model."""
+    return [(table, key, value) for table, entries in design.items() if isinstance(entries, dict)
+            for key, value in entries.items() if key.endswith("model")]
+
+
+def check_models(design, path, devices, kit_root):
+    """Every model of the design must be a subcircuit of the kit."""
+    for table, key, model in models(design):
+        if not isinstance(model, str):
+            raise DesignError(f"{path}: [{table}] {key} must be a string, not {model!r}")
+        if model.lower() not in devices:
+            raise DesignError(f"{path}: [{table}] {key} {model!r} is not a device of the kit under {kit_root}")
+
+
 # ------------------------------------------------------------------------------
 # Expansion into strips
 # ------------------------------------------------------------------------------

@@ -110,6 +110,49 @@ def kit_library(settings, pdk_root=None):
     return library
 
 
+def temperatures(text):
+    """Temperatures in C from the comma-separated text of --temps."""
+    values = []
+    for item in text.split(","):
+        try:
+            value = float(item)
+        except ValueError:
+            raise FitError(f"--temps: {item.strip()!r} in {text!r} is not a temperature in C") from None
+        if not np.isfinite(value):
+            raise FitError(f"--temps: {item.strip()!r} in {text!r} is not a temperature in C")
+        if value in values:
+            raise FitError(f"--temps: {item.strip()} is given twice in {text!r}")
+        values.append(value)
+    return values
+
+
+def corner_names(text):
+    """Corner names from the comma-separated text of --corners."""
+    names = [item.strip() for item in text.split(",")]
+    for name in names:
+        if not name:
+            raise FitError(f"--corners: empty corner name in {text!r}")
+        if names.count(name) > 1:
+            raise FitError(f"--corners: {name} is given twice in {text!r}")
+    return names
+
+
+def check_kit(settings, path, library, corners=None):
+    """Corners and devices of the settings, and the corners asked for, against the kit, before any run."""
+    sections = kits.corners(library)
+    for corner in settings["corners"]:
+        if corner not in sections:
+            raise FitError(f"{path}: corner {corner!r} is not a section of {library}")
+    for name in corners or []:
+        if name not in settings["corners"]:
+            raise FitError(f"--corners: {name!r} is not a corner of {path} ({', '.join(settings['corners'])})")
+    devices = kits.devices(library)
+    for device in settings["device"]:
+        if device["model"].lower() not in devices:
+            raise FitError(f"{path}: device {device['name']} has model {device['model']!r}, "
+                           f"which is not a device of {library}")
+
+
 # ------------------------------------------------------------------------------
 # Decks and runs
 # ------------------------------------------------------------------------------
@@ -278,6 +321,7 @@ def fit(settings_path="designs/fit.toml", output="runs/fit", build="build/fit", 
         workers=None, plots=True, command="wakref fit", pdk_root=None, benchmark=None):
     settings = load_settings(settings_path)
     library = kit_library(settings, pdk_root)
+    check_kit(settings, settings_path, library, corners)
     todo = jobs(settings, library, build, corners, temps)
     workers = workers or settings["workers"]
     started = time.monotonic()

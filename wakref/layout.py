@@ -55,6 +55,7 @@ TYPES = {
     "sky130_fd_pr__pfet_01v8":     ("pfet", "p"),
     "sky130_fd_pr__pfet_01v8_hvt": ("pfethvt", "p"),
 }
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # Ports on the left edge from the top; the supplies leave at the top edge
 SIGNAL_PORTS = [f"TRIM{bit}" for bit in reversed(range(designs.BITS))] + ["VREF"]
@@ -671,7 +672,18 @@ def links(rows, spine_nets):
     return found
 
 
+def check_models(circuit):
+    """The layout draws the transistors of TYPES and one MIM capacitor, nothing else."""
+    for strip in circuit.strips:
+        if strip.model not in TYPES:
+            raise LayoutError(f"{strip.name}: the layout cannot draw {strip.model}, only {', '.join(TYPES)}")
+    for capacitor in circuit.capacitors:
+        if capacitor.model != MIM:
+            raise LayoutError(f"{capacitor.name}: the layout cannot draw {capacitor.model}, only {MIM}")
+
+
 def draw(circuit):
+    check_models(circuit)
     drawing = Drawing()
     nrows, prows, width = plan(circuit)
     drawing.rows = nrows + prows
@@ -797,7 +809,7 @@ def tiles(drawing, capacitors, n_box, left, right, low_vref):
     for tile, (column, row) in zip(capacitors, places):
         x, y = nm(4.0) + column * nm(MIM_PITCH), base + row * nm(MIM_ROW)
         drawing.lines.append(f"box {x / 1000:g}um {y / 1000:g}um {x / 1000:g}um {y / 1000:g}um")
-        drawing.lines.append(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {tile.name.lower()} "
+        drawing.lines.append(f"magic::gencell sky130::{MIM} {tile.name.lower()} "
                              f"w {tile.w:g} l {tile.l:g}")
         top_bar, bottom_bar = y + nm(21.4), y - nm(1.0)
         drawing.box("m4", x + nm(5), y + nm(19), x + nm(15), top_bar + nm(0.6))
