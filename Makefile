@@ -65,18 +65,20 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 
 # Both rewrite committed results (runs/fit, designs/vref.toml, runs/size), so
-# they are run on purpose, not as dependencies of the views.
+# they are run on purpose, not as dependencies of the views. The tool writes
+# them only when their paths are given.
 fit: venv
-	$(WAKREF) fit
+	$(WAKREF) fit --output runs/fit
 
 size: venv
-	$(WAKREF) size
+	$(WAKREF) size --spec designs/vref_spec.toml --design $(DESIGN) --report runs/size
 
 # ------------------------------------------------------------------------------
 # Width and capacitor study
 # ------------------------------------------------------------------------------
 
-# The study rewrites runs/optimize and is run by hand (runs/optimize/README.md).
+# The study writes runs/optimize when given --output runs/optimize, and is run
+# by hand (runs/optimize/README.md).
 # Its first trial is simulated again in build/optimize/check, on one core in
 # about 3 min, and must agree with runs/optimize/trials.csv.
 optimize-check: venv
@@ -89,10 +91,10 @@ optimize-check: venv
 views: $(NETLIST) $(SCRIPT) $(GDS)
 
 $(NETLIST): $(DESIGN) $(SOURCES) | venv
-	@$(WAKREF) netlist
+	@$(WAKREF) netlist --design $(DESIGN) --output $@
 
 $(SCRIPT): $(DESIGN) $(SOURCES) | venv
-	@$(WAKREF) layout
+	@$(WAKREF) layout --design $(DESIGN) --output $@ --gds $(GDS)
 
 # Magic's output goes to a log beside the GDS. Magic exits 0 even when the
 # script stops on an error, so the old GDS is removed first, the new one must

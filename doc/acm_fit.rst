@@ -82,10 +82,11 @@ twice the I_SQ and a larger n.
 2. Results
 ==========
 
-The parameters and the residuals are written by ``wakref fit`` to
-``runs/fit/README.md``, beside one TOML file per device and corner and one plot
-per device. The wall time changes from run to run, so it is written only on
-request, by ``wakref fit --benchmark runs/fit/benchmark.md``. The whole fit of
+The parameters and the residuals are written by ``make fit`` (``wakref fit
+--output runs/fit``) to ``runs/fit/README.md``, beside one TOML file per device
+and corner and one plot per device. Without ``--output`` the fit writes to
+``build/fit/results``. The wall time changes from run to run, so it is written
+only on request, by ``--benchmark runs/fit/benchmark.md``. The whole fit of
 10 runs took 23.7 s on two workers with two cores in that run
 (``taskset -c 5,6``), before the PMOS unit changed. The parameters of both
 units at tt are given in the following table, with I_SQ, V_T and the slope factors at 30 °C.

@@ -211,7 +211,7 @@ def test_check_without_a_readable_table_exits_2(settings, tmp_path, monkeypatch,
         path.unlink(missing_ok=True)
         if text is not None:
             path.write_text(text)
-        monkeypatch.setitem(optimize.OUTPUTS, "nsga", path)
+        monkeypatch.setattr(optimize, "TABLE", path)
         assert cli.main(["optimize", "--check", "1"]) == 2
         assert "trials.csv" in capsys.readouterr().err
 
@@ -236,7 +236,7 @@ def test_check_against_the_table(settings, tmp_path, monkeypatch, capsys, scale,
 
     monkeypatch.setattr(optimize, "BUILD", tmp_path / "build")
     monkeypatch.setattr(optimize, "Evaluator", Rerun)
-    monkeypatch.setitem(optimize.OUTPUTS, "nsga", table)
+    monkeypatch.setattr(optimize, "TABLE", table)
     assert cli.main(["optimize", "--check", "2"]) == status
     assert ("FAIL" in capsys.readouterr().out) == bool(status)
 

@@ -52,6 +52,7 @@ def fit(args):
 
 def size(args):
     from . import sizing
+    Path(args.design).parent.mkdir(parents=True, exist_ok=True)
     final, design = sizing.size_reference(args.spec, args.design, args.report)
     counts = final["counts"]
     print(f"i_F {final['i_fmin']:.2f} to {final['i_fmax']:.2f}, M_V {design['load']['fixed']} + 63 units, "
@@ -81,7 +82,7 @@ def gradient(args):
         f" --{key} {value}" for key, value, default in (("design", args.design, "designs/vref.toml"),
                                                         ("netlist", args.netlist, gradients.NETLIST))
         if value != default)
-    write(args.report or gradients.REPORTS / f"{args.label}.md", gradients.report(outcome, command))
+    write(args.report or gradients.BUILD / f"{args.label}.md", gradients.report(outcome, command))
     if not outcome.agreed:
         raise gradients.GradientError("the gate sources do not agree with delvto, so the figures are not trusted")
     return 0
@@ -93,8 +94,12 @@ def optimize(args):
         return optimizer.check(args.check)
     command = f"wakref optimize --sampler {args.sampler}" + "".join(
         f" --{key} {value}" for key, value in (("trials", args.trials), ("workers", args.workers)) if value)
-    return optimizer.optimize(args.sampler, args.trials, args.workers, command)
+    return optimizer.optimize(args.sampler, args.trials, args.workers, command, args.output)
 
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
 
 def count(text):
     """A whole number of at least 1, for --workers, --trials and --check."""
@@ -107,59 +112,74 @@ def count(text):
     return value
 
 
+def command(commands, name, run, help, description=None):
+    step = commands.add_parser(name, help=help, description=description or help)
+    step.set_defaults(run=run)
+    return step
+
+
+def option(step, flag, help, **settings):
+    """An option whose help ends in its default; an option without one says in its help what stands in."""
+    if settings.get("default") is not None:
+        help += " (default: %(default)s)"
+    step.add_argument(flag, help=help, **settings)
+
+
+# Every default output lies under build/. The committed views and results
+# (netlist/, layout/, designs/vref.toml, runs/) are written only when their
+# path is given, as the Makefile does.
+def parser():
+    top = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    step = command(commands, "netlist", netlist, "write the SPICE netlist of vref")
+    option(step, "--design", "design file", default="designs/vref.toml")
+    option(step, "--output", "netlist to write, committed as netlist/vref.spice", default="build/netlist/vref.spice")
+
+    step = command(commands, "layout", layout, "write the Magic script of vref")
+    option(step, "--design", "design file", default="designs/vref.toml")
+    option(step, "--output", "Magic script to write, committed as layout/vref.tcl", default="build/layout/vref.tcl")
+    option(step, "--gds", "GDS that the script writes", default="build/gds/vref.gds")
+
+    step = command(commands, "fit", fit, "fit ACM parameters from ngspice sweeps")
+    option(step, "--settings", "fit settings", default="designs/fit.toml")
+    option(step, "--output", "folder of the results, committed as runs/fit", default="build/fit/results")
+    option(step, "--build", "folder of the ngspice runs", default="build/fit")
+    option(step, "--corners", "comma-separated subset of the corners (default: those of the settings)")
+    option(step, "--temps", "comma-separated temperatures in C (default: those of the settings)")
+    option(step, "--workers", "parallel ngspice runs (default: workers of the settings)", type=count)
+    option(step, "--no-plots", "leave out the plots (default: plots are drawn)", action="store_true")
+    option(step, "--benchmark", "also write the wall time of the fit to FILE (default: none)", metavar="FILE")
+
+    step = command(commands, "size", size, "size the reference from the fit")
+    option(step, "--spec", "sizing specification", default="designs/vref_spec.toml")
+    option(step, "--design", "design file to write, committed as designs/vref.toml", default="build/size/vref.toml")
+    option(step, "--report", "folder of the report, committed as runs/size", default="build/size/report")
+
+    step = command(commands, "antenna", antenna, "check the antenna rules of a GDS cell with Magic")
+    option(step, "--gds", "GDS to check", default="build/gds/vref.gds")
+    option(step, "--cell", "cell to check", default="vref")
+
+    step = command(commands, "gradient", gradient, "trim vref again under a threshold gradient along x and y")
+    option(step, "--label", "name of the run folder and of the report (required)", required=True)
+    option(step, "--design", "design file", default="designs/vref.toml")
+    option(step, "--netlist", "extracted netlist", default="build/extracted/vref.spice")
+    option(step, "--report", "report to write, committed in runs/gradient (default: build/gradient/LABEL.md)")
+    option(step, "--workers", "parallel ngspice runs", type=count, default=2)
+
+    step = command(commands, "optimize", optimize, "Optuna study of unit width and MIM tiles against noise")
+    option(step, "--sampler", "sampler of the study", choices=("nsga", "random"), default="nsga")
+    option(step, "--trials", "trials of the study (default: the count of designs/optimize.toml)", type=count)
+    option(step, "--workers", "trials run at once", type=count, default=1)
+    option(step, "--output", "folder of the tables and report, committed as runs/optimize",
+           default="build/optimize/results")
+    option(step, "--check", "run the first K trials again against runs/optimize/trials.csv (default: no check)",
+           type=count, metavar="K")
+    return top
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    step = commands.add_parser("netlist", help="write the SPICE netlist of vref")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--output", default="netlist/vref.spice")
-    step.set_defaults(run=netlist)
-
-    step = commands.add_parser("layout", help="write the Magic script of vref")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--output", default="layout/vref.tcl")
-    step.add_argument("--gds", default="build/gds/vref.gds")
-    step.set_defaults(run=layout)
-
-    step = commands.add_parser("fit", help="fit ACM parameters from ngspice sweeps")
-    step.add_argument("--settings", default="designs/fit.toml")
-    step.add_argument("--output", default="runs/fit")
-    step.add_argument("--build", default="build/fit")
-    step.add_argument("--corners", help="comma-separated subset of the corners")
-    step.add_argument("--temps", help="comma-separated temperatures in C")
-    step.add_argument("--workers", type=count)
-    step.add_argument("--no-plots", action="store_true")
-    step.add_argument("--benchmark", metavar="FILE", help="also write the wall time of the fit to FILE")
-    step.set_defaults(run=fit)
-
-    step = commands.add_parser("size", help="size the reference from the fit")
-    step.add_argument("--spec", default="designs/vref_spec.toml")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--report", default="runs/size")
-    step.set_defaults(run=size)
-
-    step = commands.add_parser("antenna", help="check the antenna rules of a GDS cell with Magic")
-    step.add_argument("--gds", default="build/gds/vref.gds")
-    step.add_argument("--cell", default="vref")
-    step.set_defaults(run=antenna)
-
-    step = commands.add_parser("gradient", help="trim vref again under a threshold gradient along x and y")
-    step.add_argument("--label", required=True, help="name of the run folder and of the report")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--netlist", default="build/extracted/vref.spice")
-    step.add_argument("--report", help="default runs/gradient/LABEL.md")
-    step.add_argument("--workers", type=count, default=2)
-    step.set_defaults(run=gradient)
-
-    step = commands.add_parser("optimize", help="Optuna study of unit width and MIM tiles against noise")
-    step.add_argument("--sampler", choices=("nsga", "random"), default="nsga")
-    step.add_argument("--trials", type=count, help="default: the count of designs/optimize.toml")
-    step.add_argument("--workers", type=count, default=1)
-    step.add_argument("--check", type=count, metavar="K", help="run the first K trials again against runs/optimize")
-    step.set_defaults(run=optimize)
-
-    args = parser.parse_args(argv)
+    args = parser().parse_args(argv)
     try:
         status = args.run(args)
     except WakrefError as error:

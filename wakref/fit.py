@@ -317,7 +317,7 @@ def jobs(settings, library, build, corners=None, temps=None):
     return result
 
 
-def fit(settings_path="designs/fit.toml", output="runs/fit", build="build/fit", corners=None, temps=None,
+def fit(settings_path="designs/fit.toml", output="build/fit/results", build="build/fit", corners=None, temps=None,
         workers=None, plots=True, command="wakref fit", pdk_root=None, benchmark=None):
     settings = load_settings(settings_path)
     library = kit_library(settings, pdk_root)

@@ -28,7 +28,6 @@ CONFIG     = "signoff/wakref.toml"
 BENCH      = "benches/tc.sp"
 NETLIST    = "build/extracted/vref.spice"
 BUILD      = Path("build/gradient")
-REPORTS    = Path("runs/gradient")
 CELL       = "vref"
 OWN_BENCH  = "tc_gradient"
 FIGURES    = ("tc_ppm", "trim_code", "vhat0_mv")

@@ -31,6 +31,7 @@ SETTINGS   = Path("designs/optimize.toml")
 CONFIG     = Path("signoff/wakref.toml")
 STARTUP    = Path("benches/startup.sp")
 BUILD      = Path("build/optimize")
+RESULTS    = BUILD / "results"
 RUNS       = Path("runs/optimize")
 CELL       = "vref"
 ZERO_BENCH = "startup_zero"
@@ -38,7 +39,8 @@ KIT_CAPS   = "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
 
 SAMPLERS   = ("nsga", "random")
 TITLES     = {"nsga": "NSGA-II study", "random": "random search"}
-OUTPUTS    = {"nsga": RUNS / "trials.csv", "random": RUNS / "random.csv"}
+OUTPUTS    = {"nsga": "trials.csv", "random": "random.csv"}
+TABLE      = RUNS / OUTPUTS["nsga"]
 AGREEMENT  = 0.005      # relative, --check against the committed trials
 WITHIN     = 0.01       # relative, of the final hypervolume
 
@@ -1168,8 +1170,8 @@ def report(settings, studies, sessions, comparison, length):
     return "\n".join(lines)
 
 
-def write_report(settings, storages):
-    """front.csv, front.png and README.md, once both studies hold their trials."""
+def write_report(settings, storages, output):
+    """front.csv, front.png and README.md in output, once both studies hold their trials."""
     studies, sessions = {}, {}
     for name in SAMPLERS:
         study = open_study(name, settings, storages[name])
@@ -1179,10 +1181,10 @@ def write_report(settings, storages):
     feasible = [item for item in studies["nsga"] if item.state == "feasible"]
     chosen = sorted((feasible[index] for index in front([item.objectives() for item in feasible])),
                     key=lambda item: item.figures["area_um2"])
-    write_trials(RUNS / "front.csv", chosen, command)
-    plot(RUNS / "front.png", studies["nsga"], settings.limits, command)
+    write_trials(output / "front.csv", chosen, command)
+    plot(output / "front.png", studies["nsga"], settings.limits, command)
     comparison = compare(studies, settings.limits)
-    path = RUNS / "README.md"
+    path = output / "README.md"
     path.write_text(report(settings, studies, sessions, comparison, designs.load(settings.design)["unit"]["l"]))
     print(f"wrote {path}")
     return comparison
@@ -1217,7 +1219,7 @@ def together(sessions):
     return f"They ran {'at the same time' if overlap else 'one after the other'} on {cores} cores."
 
 
-def optimize(name, trials=None, workers=1, command="wakref optimize"):
+def optimize(name, trials=None, workers=1, command="wakref optimize", output=RESULTS):
     if name not in SAMPLERS:
         raise OptimizeError(f"sampler {name!r} is not one of {', '.join(SAMPLERS)}")
     settings = load_settings()
@@ -1225,7 +1227,9 @@ def optimize(name, trials=None, workers=1, command="wakref optimize"):
     if count < 1:
         raise OptimizeError(f"trials must be at least 1, not {count}")
     ctx = context(settings, BUILD)
+    output = Path(output)
     BUILD.mkdir(parents=True, exist_ok=True)
+    output.mkdir(parents=True, exist_ok=True)
     storages = {other: storage_of(BUILD, other) for other in SAMPLERS}
 
     start, began = time.monotonic(), time.time()
@@ -1236,7 +1240,7 @@ def optimize(name, trials=None, workers=1, command="wakref optimize"):
                          "seconds": round(time.monotonic() - start, 1), "start": began, "end": time.time()})
         study.set_user_attr("sessions", sessions)
     items = records(study, settings.limits)
-    write_trials(OUTPUTS[name], items, command)
+    write_trials(output / OUTPUTS[name], items, command)
     print(f"optimize {name}: {len(items)} trials, {sum(item.state == 'feasible' for item in items)} feasible, "
           f"{sum(item.state == 'failed' for item in items)} failed, {ran} run now in "
           f"{minutes(time.monotonic() - start)}")
@@ -1246,13 +1250,13 @@ def optimize(name, trials=None, workers=1, command="wakref optimize"):
         fcntl.flock(handle, fcntl.LOCK_EX)
         other = next(item for item in SAMPLERS if item != name)
         if not (BUILD / f"{other}.db").is_file():
-            print(f"optimize: {RUNS}/README.md waits for the {other} study")
+            print(f"optimize: {output}/README.md waits for the {other} study")
             return 0
         done = open_study(other, settings, storages[other])
         if len(done.trials) < count or any(not trial.state.is_finished() for trial in done.trials):
-            print(f"optimize: {RUNS}/README.md waits for the {other} study ({len(done.trials)} of {count} trials)")
+            print(f"optimize: {output}/README.md waits for the {other} study ({len(done.trials)} of {count} trials)")
             return 0
-        comparison = write_report(settings, storages)
+        comparison = write_report(settings, storages, output)
     ratio = f"{comparison.ratio:.2f}" if comparison.ratio is not None else "none"
     print(f"optimize: final hypervolume {comparison.final:.5f}, trials to reach it nsga "
           f"{comparison.needed['nsga']}, random {comparison.needed['random']}, ratio {ratio}")
@@ -1265,7 +1269,7 @@ def agree(first, second):
 
 def check(count, path=None):
     """Run the first count trials of the NSGA-II study again and compare them with the committed table."""
-    path = Path(path) if path else OUTPUTS["nsga"]
+    path = Path(path) if path else TABLE
     if count < 1:
         raise OptimizeError(f"--check needs at least one trial, not {count}")
     settings = load_settings()
