@@ -37,7 +37,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 design: signoff
 
+# signoff prints nothing until its verdict, so its last measured time is
+# given first. The figure is that of the README's table.
 signoff: views antenna
+	@echo "signoff: spec benches and faults of $(CONFIG), silent until the verdict; the README's table" \
+	  "gives 21 min 23 s and 4 min 55 s on 2 cores for them at commit a2a3ad8"
 	signoff run $(CONFIG)
 
 test: venv
@@ -82,6 +86,8 @@ size: venv
 # Its first trial is simulated again in build/optimize/check, on one core in
 # about 3 min, and must agree with runs/optimize/trials.csv.
 optimize-check: venv
+	@echo "optimize-check: first trial of the study again; the README's table gives" \
+	  "2 min 12 s on 2 cores for it at commit a2a3ad8"
 	$(WAKREF) optimize --check 1
 
 # ------------------------------------------------------------------------------

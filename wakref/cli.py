@@ -4,10 +4,15 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from . import WakrefError
 from . import design as designs
+
+# The range reported for sizing runs with 5 workers. No timed run is kept, so
+# the command prints its own time at the end.
+SIZE_TIME = "about 20 to 60 minutes on 5 cores, by the count of rounds it needs"
 
 
 def write(path, text):
@@ -52,13 +57,15 @@ def fit(args):
 
 def size(args):
     from . import sizing
+    print(f"size: sizing from {args.spec}, {SIZE_TIME}", flush=True)
+    started = time.monotonic()
     Path(args.design).parent.mkdir(parents=True, exist_ok=True)
     final, design = sizing.size_reference(args.spec, args.design, args.report)
     counts = final["counts"]
     print(f"i_F {final['i_fmin']:.2f} to {final['i_fmax']:.2f}, M_V {design['load']['fixed']} + 63 units, "
           f"M1..M4 {counts['m1']}P {counts['m2']}P {counts['n3']}S {counts['n4']}S, "
           f"branch {final['branch_tt'] * 1e9:.2f} nA at tt")
-    print(f"wrote {args.design} and {args.report}/")
+    print(f"wrote {args.design} and {args.report}/ in {(time.monotonic() - started) / 60:.0f} min")
 
 
 def antenna(args):
@@ -151,7 +158,9 @@ def parser():
     option(step, "--no-plots", "leave out the plots (default: plots are drawn)", action="store_true")
     option(step, "--benchmark", "also write the wall time of the fit to FILE (default: none)", metavar="FILE")
 
-    step = command(commands, "size", size, "size the reference from the fit")
+    step = command(commands, "size", size, "size the reference from the fit",
+                   f"Size the reference from the fit. It takes {SIZE_TIME}, and prints a line for every "
+                   "finished part.")
     option(step, "--spec", "sizing specification", default="designs/vref_spec.toml")
     option(step, "--design", "design file to write, committed as designs/vref.toml", default="build/size/vref.toml")
     option(step, "--report", "folder of the report, committed as runs/size", default="build/size/report")

@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import math
+import time
 from pathlib import Path
 
 import numpy as np
@@ -170,6 +171,8 @@ def settle(spec, fits, levels, allowance, source, history, rounds=6, tolerance=0
             print(f"size: round {index + 1} plans the design of an earlier round again (M1 to M4 {key[:4]}, "
                   f"{key[4]} fixed units); it is kept with its swept levels", flush=True)
             return seen[key], planned
+        print(f"size: round {index + 1} of at most {rounds}, zero-TC sweeps at {len(planned['levels'])} corners",
+              flush=True)
         swept = simulated_levels(spec, planned, source, step=f"size: round {index + 1} of at most {rounds}")
         seen[key] = swept
         history.append(swept)
@@ -221,10 +224,15 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     # The prediction can miss the swept level by more than one sweep spans,
     # for example when the mirror's branches run at unequal V_SD, which it
     # leaves out, so its levels are scaled by one wide sweep at tt first
-    print("size: one wide zero-TC sweep at tt to scale the prediction", flush=True)
+    # The wide sweep alone took 118 s at commit 007e6b7 on one free core
+    # (designs/vref_spec.toml, taskset -c 6).
+    print("size: one wide zero-TC sweep at tt to scale the prediction, one ngspice run of 10 gains "
+          "that took 2 min on one core last time", flush=True)
+    started = time.monotonic()
     swept_tt = wide_level(spec, plan(spec, fits, predicted, 0.0), spec_path)
     scale = swept_tt / predicted["tt"]
-    print(f"size: swept {swept_tt:.3f} at tt against {predicted['tt']:.3f} predicted, scale {scale:.3f}", flush=True)
+    print(f"size: swept {swept_tt:.3f} at tt against {predicted['tt']:.3f} predicted, scale {scale:.3f}, "
+          f"in {(time.monotonic() - started) / 60:.1f} min", flush=True)
     raw, predicted = predicted, {corner: level * scale for corner, level in predicted.items()}
 
     # zero-TC levels of the real core; the core follows the range, so sweep until they settle
