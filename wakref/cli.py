@@ -4,10 +4,15 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from . import WakrefError
 from . import design as designs
+
+# The range reported for sizing runs with 5 workers. No timed run is kept, so
+# the command prints its own time at the end.
+SIZE_TIME = "about 20 to 60 minutes on 5 cores, by the count of rounds it needs"
 
 
 def write(path, text):
@@ -17,22 +22,28 @@ def write(path, text):
     print(f"wrote {path}")
 
 
+def circuit_of(path):
+    """The expanded design, with every model checked against the kit first."""
+    from . import kit
+    design = designs.load(path)
+    designs.check_models(design, path, kit.devices(), kit.root())
+    return designs.expand(design)
+
+
 def netlist(args):
     from . import netlist as netlists
-    circuit = designs.expand(designs.load(args.design))
-    write(args.output, netlists.spice(circuit, args.design))
+    write(args.output, netlists.spice(circuit_of(args.design), args.design))
 
 
 def layout(args):
     from . import layout as layouts
-    circuit = designs.expand(designs.load(args.design))
-    write(args.output, layouts.script(circuit, args.design, args.gds))
+    write(args.output, layouts.script(circuit_of(args.design), args.design, args.gds))
 
 
 def fit(args):
     from . import fit as fits
-    temps = [float(value) for value in args.temps.split(",")] if args.temps else None
-    corners = args.corners.split(",") if args.corners else None
+    temps = fits.temperatures(args.temps) if args.temps is not None else None
+    corners = fits.corner_names(args.corners) if args.corners is not None else None
     command = "wakref fit" + "".join(f" --{key} {value}" for key, value in
                                      (("corners", args.corners), ("temps", args.temps)) if value)
     results, runs, elapsed = fits.fit(args.settings, args.output, args.build, corners, temps, args.workers,
@@ -46,12 +57,15 @@ def fit(args):
 
 def size(args):
     from . import sizing
+    print(f"size: sizing from {args.spec}, {SIZE_TIME}", flush=True)
+    started = time.monotonic()
+    Path(args.design).parent.mkdir(parents=True, exist_ok=True)
     final, design = sizing.size_reference(args.spec, args.design, args.report)
     counts = final["counts"]
     print(f"i_F {final['i_fmin']:.2f} to {final['i_fmax']:.2f}, M_V {design['load']['fixed']} + 63 units, "
           f"M1..M4 {counts['m1']}P {counts['m2']}P {counts['n3']}S {counts['n4']}S, "
           f"branch {final['branch_tt'] * 1e9:.2f} nA at tt")
-    print(f"wrote {args.design} and {args.report}/")
+    print(f"wrote {args.design} and {args.report}/ in {(time.monotonic() - started) / 60:.0f} min")
 
 
 def antenna(args):
@@ -68,14 +82,14 @@ def antenna(args):
 def gradient(args):
     from . import gradient as gradients
     from . import layout as layouts
-    circuit = designs.expand(designs.load(args.design))
+    circuit = circuit_of(args.design)
     outcome = gradients.check(args.label, circuit, layouts.positions(circuit), args.netlist, args.workers)
     print(gradients.console(outcome))
     command = f"wakref gradient --label {args.label}" + "".join(
         f" --{key} {value}" for key, value, default in (("design", args.design, "designs/vref.toml"),
                                                         ("netlist", args.netlist, gradients.NETLIST))
         if value != default)
-    write(args.report or gradients.REPORTS / f"{args.label}.md", gradients.report(outcome, command))
+    write(args.report or gradients.BUILD / f"{args.label}.md", gradients.report(outcome, command))
     if not outcome.agreed:
         raise gradients.GradientError("the gate sources do not agree with delvto, so the figures are not trusted")
     return 0
@@ -87,62 +101,94 @@ def optimize(args):
         return optimizer.check(args.check)
     command = f"wakref optimize --sampler {args.sampler}" + "".join(
         f" --{key} {value}" for key, value in (("trials", args.trials), ("workers", args.workers)) if value)
-    return optimizer.optimize(args.sampler, args.trials, args.workers, command)
+    return optimizer.optimize(args.sampler, args.trials, args.workers, command, args.output)
+
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+
+def count(text):
+    """A whole number of at least 1, for --workers, --trials and --check."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is less than 1")
+    return value
+
+
+def command(commands, name, run, help, description=None):
+    step = commands.add_parser(name, help=help, description=description or help)
+    step.set_defaults(run=run)
+    return step
+
+
+def option(step, flag, help, **settings):
+    """An option whose help ends in its default; an option without one says in its help what stands in."""
+    if settings.get("default") is not None:
+        help += " (default: %(default)s)"
+    step.add_argument(flag, help=help, **settings)
+
+
+# Every default output lies under build/. The committed views and results
+# (netlist/, layout/, designs/vref.toml, runs/) are written only when their
+# path is given, as the Makefile does.
+def parser():
+    top = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    step = command(commands, "netlist", netlist, "write the SPICE netlist of vref")
+    option(step, "--design", "design file", default="designs/vref.toml")
+    option(step, "--output", "netlist to write, committed as netlist/vref.spice", default="build/netlist/vref.spice")
+
+    step = command(commands, "layout", layout, "write the Magic script of vref")
+    option(step, "--design", "design file", default="designs/vref.toml")
+    option(step, "--output", "Magic script to write, committed as layout/vref.tcl", default="build/layout/vref.tcl")
+    option(step, "--gds", "GDS that the script writes", default="build/gds/vref.gds")
+
+    step = command(commands, "fit", fit, "fit ACM parameters from ngspice sweeps")
+    option(step, "--settings", "fit settings", default="designs/fit.toml")
+    option(step, "--output", "folder of the results, committed as runs/fit", default="build/fit/results")
+    option(step, "--build", "folder of the ngspice runs", default="build/fit")
+    option(step, "--corners", "comma-separated subset of the corners (default: those of the settings)")
+    option(step, "--temps", "comma-separated temperatures in C (default: those of the settings)")
+    option(step, "--workers", "parallel ngspice runs (default: workers of the settings)", type=count)
+    option(step, "--no-plots", "leave out the plots (default: plots are drawn)", action="store_true")
+    option(step, "--benchmark", "also write the wall time of the fit to FILE (default: none)", metavar="FILE")
+
+    step = command(commands, "size", size, "size the reference from the fit",
+                   f"Size the reference from the fit. It takes {SIZE_TIME}, and prints a line for every "
+                   "finished part.")
+    option(step, "--spec", "sizing specification", default="designs/vref_spec.toml")
+    option(step, "--design", "design file to write, committed as designs/vref.toml", default="build/size/vref.toml")
+    option(step, "--report", "folder of the report, committed as runs/size", default="build/size/report")
+
+    step = command(commands, "antenna", antenna, "check the antenna rules of a GDS cell with Magic")
+    option(step, "--gds", "GDS to check", default="build/gds/vref.gds")
+    option(step, "--cell", "cell to check", default="vref")
+
+    step = command(commands, "gradient", gradient, "trim vref again under a threshold gradient along x and y")
+    option(step, "--label", "name of the run folder and of the report (required)", required=True)
+    option(step, "--design", "design file", default="designs/vref.toml")
+    option(step, "--netlist", "extracted netlist", default="build/extracted/vref.spice")
+    option(step, "--report", "report to write, committed in runs/gradient (default: build/gradient/LABEL.md)")
+    option(step, "--workers", "parallel ngspice runs", type=count, default=2)
+
+    step = command(commands, "optimize", optimize, "Optuna study of unit width and MIM tiles against noise")
+    option(step, "--sampler", "sampler of the study", choices=("nsga", "random"), default="nsga")
+    option(step, "--trials", "trials of the study (default: the count of designs/optimize.toml)", type=count)
+    option(step, "--workers", "trials run at once", type=count, default=1)
+    option(step, "--output", "folder of the tables and report, committed as runs/optimize",
+           default="build/optimize/results")
+    option(step, "--check", "run the first K trials again against runs/optimize/trials.csv (default: no check)",
+           type=count, metavar="K")
+    return top
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wakref", description="nanopower reference flow")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    step = commands.add_parser("netlist", help="write the SPICE netlist of vref")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--output", default="netlist/vref.spice")
-    step.set_defaults(run=netlist)
-
-    step = commands.add_parser("layout", help="write the Magic script of vref")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--output", default="layout/vref.tcl")
-    step.add_argument("--gds", default="build/gds/vref.gds")
-    step.set_defaults(run=layout)
-
-    step = commands.add_parser("fit", help="fit ACM parameters from ngspice sweeps")
-    step.add_argument("--settings", default="designs/fit.toml")
-    step.add_argument("--output", default="runs/fit")
-    step.add_argument("--build", default="build/fit")
-    step.add_argument("--corners", help="comma-separated subset of the corners")
-    step.add_argument("--temps", help="comma-separated temperatures in C")
-    step.add_argument("--workers", type=int)
-    step.add_argument("--no-plots", action="store_true")
-    step.add_argument("--benchmark", metavar="FILE", help="also write the wall time of the fit to FILE")
-    step.set_defaults(run=fit)
-
-    step = commands.add_parser("size", help="size the reference from the fit")
-    step.add_argument("--spec", default="designs/vref_spec.toml")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--report", default="runs/size")
-    step.set_defaults(run=size)
-
-    step = commands.add_parser("antenna", help="check the antenna rules of a GDS cell with Magic")
-    step.add_argument("--gds", default="build/gds/vref.gds")
-    step.add_argument("--cell", default="vref")
-    step.set_defaults(run=antenna)
-
-    step = commands.add_parser("gradient", help="trim vref again under a threshold gradient along x and y")
-    step.add_argument("--label", required=True, help="name of the run folder and of the report")
-    step.add_argument("--design", default="designs/vref.toml")
-    step.add_argument("--netlist", default="build/extracted/vref.spice")
-    step.add_argument("--report", help="default runs/gradient/LABEL.md")
-    step.add_argument("--workers", type=int, default=2)
-    step.set_defaults(run=gradient)
-
-    step = commands.add_parser("optimize", help="Optuna study of unit width and MIM tiles against noise")
-    step.add_argument("--sampler", choices=("nsga", "random"), default="nsga")
-    step.add_argument("--trials", type=int, help="default: the count of designs/optimize.toml")
-    step.add_argument("--workers", type=int, default=1)
-    step.add_argument("--check", type=int, metavar="K", help="run the first K trials again against runs/optimize")
-    step.set_defaults(run=optimize)
-
-    args = parser.parse_args(argv)
+    args = parser().parse_args(argv)
     try:
         status = args.run(args)
     except WakrefError as error:
