@@ -63,7 +63,7 @@ def test_views_go_to_build_by_default(step, written, tmp_path, monkeypatch, caps
 
 def test_size_help_gives_its_run_time():
     text = " ".join(subcommands()["size"].format_help().split())
-    assert "about 20 to 60 minutes on 5 cores" in text
+    assert "about 30 minutes on 5 cores" in text
 
 
 def test_size_makes_the_folder_of_its_design_file(tmp_path, monkeypatch, capsys):

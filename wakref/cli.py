@@ -12,7 +12,7 @@ from . import design as designs
 
 # The range reported for sizing runs with 5 workers. No timed run is kept, so
 # the command prints its own time at the end.
-SIZE_TIME = "about 20 to 60 minutes on 5 cores, by the count of rounds it needs"
+SIZE_TIME = "about 30 minutes on 5 cores with 400 mismatch samples, by the count of rounds it needs"
 
 
 def write(path, text):
