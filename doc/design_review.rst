@@ -45,14 +45,19 @@ architecture*, Section 1, and where each stands in this repository.
        The start-up residue must stay under 50 pA into any loop node, and
        the latched read path is given 30 nA.
      - Applied in ``designs/vref.toml``. The start-up uses a
-       ``pfet_01v8_hvt`` stack of L = 20 µm units, an ``nfet_01v8``
-       pull-down of L = 1 µm and ``nfet_01v8`` injectors of L = 4 µm, the
-       trim inverters use L = 1 µm and the trim switches ``nfet_01v8`` of
-       L = 0.5 µm. The dc bench prints ``startup_shift_mv``, the change of
-       VREF at code 31 when the injectors are removed, and the own row
-       ``startup_residue`` holds it to 0.3 mV at ff_hot, where it is
-       0.237 mV (``signoff run signoff/wakref.toml``). Not built:
-       ``fuse.idd_na`` at ff_hot, which needs the read path, and the
+       ``pfet_01v8_hvt`` stack of L = 20 µm units fed through a
+       ``pfet_01v8_hvt`` switch, an ``nfet_01v8`` pull-down of L = 1 µm and
+       ``nfet_01v8_lvt`` injectors of L = 4 µm, the trim inverters use
+       L = 1 µm and the trim switches ``nfet_01v8`` of L = 0.5 µm. The dc
+       bench prints ``startup_shift_mv``, the change of VREF at code 31 when
+       the start-up circuit is removed, and ``startup_idd_na``, its supply
+       current after start-up. The own rows ``startup_residue`` (0.3 mV) and
+       ``startup_current`` (1 nA) judge them at every corner at VDD 1.2 and
+       1.8 V and -20 and 80 °C. In the closing run of Section 9 they are at
+       most 0.117 mV (fs, -20 °C, 1.8 V) and 0.0081 nA (sf, 80 °C, 1.8 V).
+       At ff_hot alone the residue was 0.237 mV on the design of commit
+       fa12a68 (``signoff run signoff/wakref.toml`` on that commit). Not
+       built: ``fuse.idd_na`` at ff_hot, which needs the read path, and the
        one-device hand-check deck of a 0.42/0.15 µm ``pfet_01v8`` at ff and
        80 °C (about 2.5 nA).
    * - DR-2, junction leakage of contacted units
@@ -68,10 +73,10 @@ architecture*, Section 1, and where each stands in this repository.
      - In part by the views, because ``wakref netlist`` writes the drawn
        ad, as, pd and ps and ``wakref layout`` draws series stacks as shared
        uncontacted diffusion. ``wakref size`` simulates the drawn load at
-       ff, 80 °C and code 31 (53.90 µV, ``runs/size/README.md``), and the tc
-       and dc benches run at ff_hot and sf_hot on the extracted netlist
-       (``doc/benches.rst``). The unit test that simulates the generated M_V
-       with its drawn geometry is not built.
+       ff, 80 °C and code 31 (67.00 µV, ``runs/size/README.md`` of commit
+       7bce6b1), and the tc and dc benches run at ff_hot and sf_hot on the
+       extracted netlist (``doc/benches.rst``). The unit test that
+       simulates the generated M_V with its drawn geometry is not built.
    * - DR-3, fast ramp hides a dead start-up circuit
      - high
      - At ss_cold a 10 µs ramp to 1.2 V drives 2.4 to 6 nA of displacement
@@ -83,9 +88,10 @@ architecture*, Section 1, and where each stands in this repository.
        a start from the zero-current state. The power-on pulse of the read
        path must form on both ramps.
      - The startup bench takes the worst of the three cases at every
-       corner, at most 3.10 ms at ss_cold (``signoff run
-       signoff/wakref.toml``). The fault ``startup_removed`` is caught by
-       ``spec:startup`` (``signoff run signoff/wakref.toml --only faults``).
+       corner, at most 4.25 ms at ss_cold in the closing run of Section 9
+       (3.10 ms on the design of commit fa12a68). The fault
+       ``startup_removed`` is caught by ``spec:startup`` in the same run,
+       with 1000 ms at every corner.
        The fuse bench on the slow ramp is not built, because it
        needs the read path.
    * - DR-4, two-point V̂0 in equation (32)
@@ -100,15 +106,17 @@ architecture*, Section 1, and where each stands in this repository.
      - ``tests/test_measure.py``. On the synthetic family with a curvature
        of 0.8 µV/K² the V̂0 estimator picks the best box code exactly, and a
        line through 27 and 80 °C lands 8 codes off. The tcscan bench prints
-       ``tc_best_ppm`` beside ``tc_ppm`` of the tc bench at every corner. On
-       the extracted netlist the code of equation (32) gives 22.5 to
-       34.2 ppm/°C and the best code of the scan 18.0 to 27.2 ppm/°C
-       (``signoff run signoff/wakref.toml``, ``doc/benches.rst``,
-       Section 4.2). On the reference itself the code lands 5 or 6 codes
-       above the best code at every corner, over the 2-code budget, which
-       a test on the kept tt sweeps lists as a miss. The quadratic term of
-       V_T(T) is
-       reported by ``wakref fit`` (1.082 µV/K² for ``nfet_01v8_lvt`` at tt,
+       ``tc_best_ppm`` beside ``tc_ppm`` of the tc bench at every corner. In
+       the closing run of Section 9 the code of equation (32) gives 21.21
+       to 25.35 ppm/°C and the best code of the scan 16.94 to
+       19.86 ppm/°C, and the code lands 4 or 5 codes above the best code at
+       every corner, over the 2-code budget. On the design of commit
+       fa12a68 the figures were 22.5 to 34.2 ppm/°C, 18.0 to 27.2 ppm/°C
+       and 5 or 6 codes (``signoff run signoff/wakref.toml`` on that
+       commit). The tests on the kept tt sweeps list both designs as misses,
+       ``miss:trim:eq32_code`` and ``miss:trim:eq32_code_present``
+       (Section 9). The quadratic term of V_T(T) is reported by ``wakref
+       fit`` (1.082 µV/K² for ``nfet_01v8_lvt`` at tt,
        ``runs/fit/README.md``).
    * - DR-5, too few units from equations (26) and (29)
      - high
@@ -124,7 +132,8 @@ architecture*, Section 1, and where each stands in this repository.
        M_V = 106 + 32, 16, 8, 4, 2, 1, the bound of equation (26) is 0.67
        with a positive margin, and a bound set just under the step must
        fail. ``wakref size`` stops on a negative margin of equation (26),
-       which is 0.4662 for the sized design (``runs/size/README.md``).
+       which is 0.6282 for the sized design (``runs/size/README.md`` of
+       commit 7bce6b1).
    * - DR-6, read-path rows need its layout
      - high (schedule)
      - ``fuse_word``, ``fuse_supply_current`` and ``fuse_kick`` are binding on
@@ -163,8 +172,9 @@ architecture*, Section 1, and where each stands in this repository.
        ``trim_code`` with VREF(0) below VREF(63), and the reversed case, which
        must fail, both for the function and for the post script of the tc
        bench. The tc bench runs at every corner, and its post script
-       accepted the sweeps of all five, where the trimmed TC is 22.5 to
-       34.2 ppm/°C (``signoff run signoff/wakref.toml``).
+       accepted the sweeps of all six in the closing run of Section 9,
+       where the trimmed TC is 21.21 to 25.35 ppm/°C (22.5 to 34.2 ppm/°C
+       at five corners on the design of commit fa12a68).
    * - DR-9, zero-TC check cannot sweep the M_V length
      - medium
      - A single ``nfet_01v8_lvt`` of L = 100 µm has no model ("could not find
@@ -176,7 +186,7 @@ architecture*, Section 1, and where each stands in this repository.
        i_F = 21.3 against 22.7 from a full-curve ACM fit, inside the 15 %
        tolerance, where a gm/ID point fit gave 9.0.
      - ``tests/test_zero_tc.py``, which runs in CI. It keeps M_V at unit
-       geometry (4/8.5 µm) and sweeps the gain of a copy of the output
+       geometry (4.5/8.5 µm) and sweeps the gain of a copy of the output
        branch into a chain of 50 units. With the repaired extraction of
        Section 4 the check passes at every corner (``doc/sizing.rst``,
        Section 3).
@@ -195,29 +205,35 @@ plan.
      - Result
    * - Halved M4
      - The core current rises 4.8 to 5.2 times on the paper's counts
-       (``tests/test_size.py``), and about 5.2 times on this design by
-       equations (14) and (17), so ``spec:tc_trimmed`` fails at any trim
-       code. The fault ``m4_halved`` (M4 of 15 instead of 30 units) is
-       caught by ``spec:tc_trimmed`` in the faults of ``signoff run
-       signoff/wakref.toml``.
+       (``tests/test_size.py``), and by equations (14) and (17) about
+       5.2 times on the design of commit 04dfbf6 and about 4.8 times on this
+       design (the note of ``tests/faults/m4_halved.patch``), so
+       ``spec:tc_trimmed`` fails at any trim code. The fault ``m4_halved``
+       (M4 of 15 instead of 29 units) is caught by ``spec:tc_trimmed`` in
+       the closing run of Section 9, with 259 to 432 ppm/°C at the six
+       corners.
    * - Headroom at 1.2 V, ss, -20 °C
      - The review put the PMOS gate node near 0.65 V. That predates the
        standard-threshold mirror, whose gate node fell to 0.21 V (DR-12,
-       Section 5). With the stacked lvt mirror of this design GP sits at
-       0.527 V at ss, -20 °C and 1.2 V, and at 0.479 V at sf, -20 °C
-       (``python3 runs/probes/headroom/op.py``, *vref voltage reference*,
-       Section 1). The own row ``headroom`` covers it at every corner.
+       Section 5). With the stacked lvt mirror GP sat at 0.527 V at ss,
+       -20 °C and 1.2 V, and at 0.479 V at sf, -20 °C, on the netlist of
+       commit f7b7c85 (``python3 runs/probes/headroom/op.py``, *vref voltage
+       reference*, Section 1). The own row ``headroom`` covers it at every
+       corner. In the closing run of Section 9 its least margin at ss_cold
+       is 42.0 mV, of M2c.
    * - Area
      - The review estimated about 27,000 µm² with dummies, rings and
-       wiring, before the MIM capacitor. The drawn block is 39,271 µm²,
-       including the 48 MIM tiles over both arrays (``signoff run
-       signoff/wakref.toml``), against the limit of 50,000 µm².
+       wiring, before the MIM capacitor. The drawn block is 36,161 µm²,
+       including the 48 MIM tiles over both arrays (closing run of
+       Section 9), against the limit of 50,000 µm². The design of commit
+       04dfbf6 gave 39,271 µm².
    * - Noise
      - The gate capacitance of M_V places a pole near 1 kHz. White noise was
        estimated near 50 µVrms and flicker noise 10 to 20 µVrms, so the
        noise study decides whether the MIM capacitor earns its area. The
-       noise bench gives 82.3 to 87.8 µVrms with 48 MIM tiles
-       (closing run of Section 5), well above that estimate.
+       noise bench gives 81.4 to 85.9 µVrms with 48 MIM tiles (closing run
+       of Section 9) and gave 82.3 to 87.8 µVrms on the design of commit
+       04dfbf6 (closing run of Section 5), well above that estimate.
    * - CI time
      - Fits within 60 minutes, with little slack once the zero-TC sweep,
        the short study and the tighter kick tolerance are added.
@@ -322,15 +338,20 @@ They are given in the following table.
        (Section 5). A stack of four units at fs and 80 °C runs at
        V_SG = 0.297 V at 1.5 nA and its current at 0.3 V of V_SD lies
        within 0.3 % of that at 0.5 V (``python3
-       runs/probes/headroom/stack.py``), and the tc bench gives 24.66 ppm/°C
-       at fs_cold in the closing run of Section 5.
+       runs/probes/headroom/stack.py`` at commit f7b7c85), and the tc bench
+       gives 25.05 ppm/°C at fs_cold in the closing run of Section 9
+       (24.66 ppm/°C on the design of commit 04dfbf6, Section 5).
    * - Leakage of the start-up injectors
-     - With injectors of L = 1 µm, the dc bench of an earlier sign-off run
-       moved VREF by 0.36 mV at ff, 80 °C and 1.8 V when they were removed,
-       over the 0.3 mV of the residue row.
-     - Injectors of L = 4 µm, which give 0.237 mV.
-     - The own row ``startup_residue`` of the dc bench at ff_hot (``signoff
-       run signoff/wakref.toml``).
+     - With injectors of L = 1 µm, the dc bench of a sign-off run in the
+       work of commit fa12a68 moved VREF by 0.36 mV at ff, 80 °C and 1.8 V
+       when they were removed, over the 0.3 mV of the residue row.
+     - Injectors of L = 4 µm, which gave 0.237 mV at ff_hot on the design
+       of commit fa12a68 (``signoff run signoff/wakref.toml`` on that
+       commit).
+     - The own row ``startup_residue`` of the dc bench, judged at every
+       corner at VDD 1.2 and 1.8 V and -20 and 80 °C since commit 2d4dacc.
+       In the closing run of Section 9 it binds at fs, -20 °C and 1.8 V
+       with 0.117 mV, and gives 0.101 mV at most at ff_hot.
 
 ----------------------------------
 4. Review of the changed plan
@@ -370,7 +391,8 @@ miss that led to them.
        of the 4 µm unit), against 15 %. The circuit check gave 0.999 to 1.014 on
        the cascoded core of commit 7363c8a and 1.159 to 1.210 on the core
        before the noise study (Section 5), a listed miss then. On the core
-       of this design it gives 0.948 to 0.989 and is met. The
+       of commit 04dfbf6 (M4 of 30 units) it gave 0.948 to 0.989 and was
+       met (*Sizing of vref*, Section 3). The
        second geometry, 2/16 µm, gives 1.014 to 1.019 outside CI
        (``runs/fit/second_geometry.md``). ``tests/test_extract.py`` recovers
        I_SQ, n and sigma within 1 % from synthetic curves, and
@@ -388,8 +410,9 @@ miss that led to them.
        deviations of the code from code 31.5.
      - ``tests/test_size.py`` (``test_trim_codes_just_past_the_room`` and
        the tests beside it), and the sizing run of *Sizing of vref*,
-       Section 2, whose codes lie at 28.3 to 34.9 with a room of 5.8 codes
-       either side of 31.5. The 200-sample report is given in Section 5.
+       Section 2 (commit 7bce6b1), whose codes lie at 29.7 to 33.2 with a
+       room of 5.7 codes either side of 31.5. The 200-sample report of this
+       design is given in Section 9.
 
 -------------------------------
 5. Repairs of the sized design
@@ -401,11 +424,12 @@ binding row still passed at the five corners, so they were weaknesses that
 the corners without mismatch did not show. The design was reworked and sized
 again by ``wakref size``, and the rows below name the figures of the reworked
 design of commit f7b7c85 with the run that made each, except where a row
-names this design. The design was then laid out again (Section 6) and given
-the unit width and capacitor of the noise study (Section 7). The table after
-the rows gives the closing run ``signoff run signoff/wakref.toml`` on the
-extracted netlist of this commit, which ends in ``SIGNOFF OPEN`` with only
-the rows of ``fuse_read`` open.
+names another commit or the closing run of Section 9. The design was then
+laid out again (Section 6), given the unit width and capacitor of the noise
+study (Section 7) and sized again at commit 7bce6b1 (Section 9). The table
+after the rows gives the closing run ``signoff run signoff/wakref.toml`` on
+the extracted netlist of the design of commit 04dfbf6, which ended in
+``SIGNOFF OPEN`` with only the rows of ``fuse_read`` open.
 
 .. list-table::
    :header-rows: 1
@@ -430,9 +454,13 @@ the rows of ``fuse_read`` open.
        (``python3 runs/probes/headroom/stack.py``), leaves GP 0.43 V above
        VSS at 1.2 V.
      - The own row ``headroom`` (dc bench, VDD = 1.2 V at every corner and
-       at sf_cold): least margin 21.7 mV, of M2 at sf, 80 °C and 1.2 V (sf_hot and sf_cold), and 104.3 mV at sf, -20 °C. The operating points of the
-       core at seven conditions at 1.2 V are tabled in *vref voltage
-       reference*, Section 1 (``python3 runs/probes/headroom/op.py``).
+       at sf_cold): least margin 21.7 mV, of M2 at sf, 80 °C and 1.2 V
+       (sf_hot and sf_cold), and 104.3 mV at sf, -20 °C. The operating
+       points of the core at seven conditions at 1.2 V are tabled in *vref
+       voltage reference*, Section 1 (``python3
+       runs/probes/headroom/op.py``). In the closing run of Section 9 the
+       least margin is 37.8 mV, of M2 at sf_hot, and 41.1 mV, of M2c, at
+       sf_cold.
    * - The cold skew crossing, sf, -20 °C, 1.8 V
      - The review found the line row missed there, 0.587 %/V with a lowest
        supply of 1.19 V. No corner of the configuration ran this case.
@@ -440,8 +468,10 @@ the rows of ``fuse_read`` open.
        ``signoff/wakref.toml``, at which every row without a list of
        corners runs, the dc bench with its headroom at 1.2 V and the line
        bench among them.
-     - The line row at sf_cold: 0.407 %/V, with a lowest supply of 1.02 V. Every binding row meets its
-       limit there (table below).
+     - The line row at sf_cold: 0.407 %/V, with a lowest supply of 1.02 V.
+       Every binding row meets its limit there (table below). In the
+       closing run of Section 9 sf_cold gives 0.285 %/V, the largest line
+       sensitivity of the six corners, and a lowest supply of 1.06 V.
    * - Trim range against mismatch
      - The allowance of the first sizing was three standard deviations of
        3.2 codes, converted by equations (24) and (25), which carry the
@@ -449,23 +479,30 @@ the rows of ``fuse_read`` open.
        the code with a standard deviation of 7.69 codes (the report of
        ``runs/mc`` at commit 7363c8a, seed 2412), so four standard deviations below
        its mean would have reached code -7.
-     - ``wakref size`` converts the spread of the untrimmed slope by the
-       simulated change of slope with level (16.985 µV/K per unit of i_F, where equations (24) and (25) give 13.903) and holds four
-       standard deviations of the code on each side of code 31.5 at every
-       corner (*Sizing of vref*, Section 1.3), with every slope taken as
-       the least-squares slope from -20 to 80 °C, as the tc bench takes it.
-     - ``tests/test_size.py`` (the conversion by hand, a code just past
-       the room, garbled input), and the 200-sample report
-       ``runs/mc/README.md`` (``python3 runs/mc/mc.py --samples 200 --seed
-       2412 --cores 4``, extracted netlist of this design, tt): codes from 9
-       to 51, mean 31.4, standard deviation 8.17 codes, no sample clamped,
-       trimmed TC median 24.5 ppm/°C and worst 31.5 ppm/°C (seed 24120020),
-       none over 50. The spread is 1.17 times the 7.00 codes that the sizing
-       converts from 40 samples of the untrimmed slope, so four standard
-       deviations, 32.7 codes, do not quite fit on either side of the
-       nominal code 30. This stands as a miss in ``signoff/pending``. The
-       same report on the design before the noise study gave 9.27 codes and
-       one sample clamped at code 0.
+     - ``wakref size`` takes the spread of the code of equation (32) itself,
+       found as the tc bench finds it over 400 fixed-seed mismatch samples
+       at tt, unrounded and not held to 0 to 63, and holds four standard
+       deviations of the code on each side of code 31.5 at every corner. It
+       sizes again while the spread of the new design is more than 3 % above
+       the one it was sized for (*Sizing of vref*, Section 1.3, commit
+       7bce6b1). The fix of commit f7b7c85 converted the spread of the
+       untrimmed slope over 40 samples by the simulated change of slope with
+       level (16.985 µV/K per unit of i_F, where equations (24) and (25) give
+       13.903).
+     - ``tests/test_size.py`` (a code just past the room, garbled input),
+       and the 200-sample report of this design, ``runs/mc/README.md``
+       (``python3 runs/mc/mc.py --samples 200 --seed 6121 --cores 6``,
+       extracted netlist of commit 7bce6b1, tt): mean code 30.7, standard
+       deviation 7.43 codes, codes 8 to 47, no sample clamped, worst
+       trimmed TC 32.4 ppm/°C and none over 50. Four standard deviations
+       reach codes 1.0 and 60.4, so they fit on both sides. The sizing
+       predicted 6.46 codes, 0.869 of that report and outside the 10 %
+       asked of it, which stands as ``miss:sizing:spread_prediction`` in
+       ``signoff/pending``. On the design of commit 04dfbf6 the slope
+       conversion predicted 7.00 codes where 200 samples gave 8.17 (seed
+       2412, codes 9 to 51), and four standard deviations did not fit
+       about the nominal code 30. The design before the noise study gave
+       9.27 codes and one sample clamped at code 0.
    * - Start-up current after start-up
      - The VREF-gated pull-up stayed on and drew 7.99 nA of 30.99 nA at ff,
        80 °C, 1.8 V and code 31 on the schematic of the former design
@@ -475,10 +512,15 @@ the rows of ``fuse_read`` open.
        ``pfet_01v8_hvt`` device: an lvt switch of 0.6/1 µm left 1.54 nA at
        ff_hot (over the row) and 4.37 nA at fs, 80 °C, 1.8 V, in the dc
        bench of the sign-off run before this change.
-     - The own row ``startup_current`` at ff_hot: 0.0044 nA. The residue row
-       ``startup_residue`` keeps 0.141 mV against 0.3 mV. A second
-       simulation, ``python3 runs/probes/headroom/pullup.py``, gives
-       1.319 pA through the pull-up at the same corner.
+     - The own row ``startup_current``, at ff_hot on the design of commit
+       f7b7c85: 0.0044 nA, with 0.141 mV of ``startup_residue`` against
+       0.3 mV. A second simulation on that design, ``python3
+       runs/probes/headroom/pullup.py``, gave 1.319 pA through the pull-up
+       at the same corner. Both rows are now judged at every corner at VDD
+       1.2 and 1.8 V and -20 and 80 °C (Section 9). In the closing run of
+       that section ``startup_current`` is at most 0.0081 nA (sf, 80 °C,
+       1.8 V), and at fs, 80 °C and 1.8 V, where the lvt switch leaked
+       most, it is 0.0027 nA with a residue of 0.082 mV.
    * - Leakage of a GP injector (found in this work)
      - An ``nfet_01v8`` injector that pulled GP down leaked at ff and
        80 °C, mostly by GIDL with about 1.5 V between GP and its gate at
@@ -486,8 +528,9 @@ the rows of ``fuse_read`` open.
        the schematic of an intermediate variant (that run is not kept).
      - Three ``nfet_01v8_lvt`` injectors feed GC, G34 and G12 from SUI,
        which the switch SUIS connects to VDD, and none touches GP.
-     - ``startup_residue`` at ff_hot (above), and the startup row at every
-       corner: 3.46 to 5.76 ms against 10 ms.
+     - ``startup_residue`` (above), and the startup row at every corner:
+       3.46 to 5.76 ms against 10 ms on the design of commit f7b7c85, and
+       2.68 to 4.25 ms in the closing run of Section 9.
    * - Zero-TC level of the first repair
      - The repair on the branch ``wip/issue-11`` (M1 a plain diode, M2c
        gated by VREF) sized to a zero-TC level near 9.5 and a branch current
@@ -497,14 +540,16 @@ the rows of ``fuse_read`` open.
        explanation is withdrawn.
      - The reworked core stacks M1c on M1 and gives M1 and M2 nearly one
        V_DS (V(D2) 16 to 25 mV above V(G12) at 1.2 V). Its zero-TC level
-       was 18.14 at tt with the 4 µm unit and is 19.83 after the noise
-       study (*Sizing of vref*, Section 2), and it delivers 0.92 to 0.94 of
-       the predicted current from -20 to 80 °C (``python3
-       runs/hand/core_current.py``).
-     - The sizing run of ``runs/size/README.md``. The circuit check of
+       was 18.14 at tt with the 4 µm unit and 19.83 after the noise study
+       (``runs/size/README.md`` of commit 04dfbf6). On that design it
+       delivered 0.92 to 0.94 of the current of equations (14) and (17)
+       from -20 to 80 °C (``python3 runs/hand/core_current.py`` on commit
+       04dfbf6, *vref voltage reference*, Section 2.3).
+     - The sizing run of commit f7b7c85. The circuit check of
        ``tests/test_zero_tc.py`` missed on that core, 1.159 to 1.210
-       against 15 %. On the core sized after the noise study (M4 of 30
-       units, 4.5 µm unit) it gives 0.948 to 0.989 and is met.
+       against 15 %. On the core sized after the noise study (commit
+       04dfbf6, M4 of 30 units, 4.5 µm unit) it gave 0.948 to 0.989 and
+       was met (*Sizing of vref*, Section 3).
    * - Restart with SUK high (found in this work)
      - Once the loop runs, SUQ holds SUK at VDD and both start-up switches
        are off. A loop that dies while the supply stays up leaves SUK high,
@@ -516,10 +561,10 @@ the rows of ``fuse_read`` open.
        at 0 V and kick the loop (``runs/probes/startup_latch``), so it does
        not decide the case.
 
-The figures of the closing run at each corner are given in the following
-table. The supply current is the largest of the dc bench's four points of
-VDD and temperature, and the headroom the least margin at 1.2 V over the two
-temperatures of the corner's dc runs.
+The figures of the closing run on the design of commit 04dfbf6 at each
+corner are given in the following table. The supply current is the largest
+of the dc bench's four points of VDD and temperature, and the headroom the
+least margin at 1.2 V over the two temperatures of the corner's dc runs.
 
 ==========  ========  ========  ========  ========  ========  ========  =========
 figure      tt        ss_cold   ff_hot    sf_hot    fs_cold   sf_cold   limit
@@ -534,13 +579,15 @@ start, ms   3.52      4.87      3.02      3.24      4.58      4.36      10
 headroom    60.9      58.6      42.9      33.4      88.7      33.4      ≥ 0 mV
 ==========  ========  ========  ========  ========  ========  ========  =========
 
-``startup_residue`` is 0.084 mV and ``startup_current`` 0.0068 nA at ff_hot.
-The area is 39,271 µm² against 50,000 µm² (Section 6). The stretch rows: ``supply_0v9``
+``startup_residue`` is 0.084 mV and ``startup_current`` 0.0068 nA at ff_hot,
+the only corner at which that run judged them. The area is 39,271 µm²
+against 50,000 µm² (Section 6). The stretch rows: ``supply_0v9``
 is missed at ss_cold (1.04 V), fs_cold (0.96 V) and sf_cold (1.05 V),
 ``psrr_1k`` is missed at every corner (35.2 to 36.9 dB against 40 dB),
 ``tc_mismatch`` is met (20.7 to 28.8 ppm/°C over 40 samples at tt) and
 ``tc_best`` is met (16.6 to 19.5 ppm/°C). The faults ``m4_halved`` and
-``startup_removed`` are caught by ``tc_trimmed`` and ``startup``.
+``startup_removed`` are caught by ``tc_trimmed`` and ``startup``. The
+closing run of the present design is given in Section 9.
 
 --------------------------
 6. Review of the layout
@@ -548,7 +595,7 @@ is missed at ss_cold (1.04 V), fs_cold (0.96 V) and sf_cold (1.05 V),
 
 A render of the generated layout of commit c604969, outside this repository,
 found the cases below. The floor plan was drawn again, and each row names the
-test or run that covers it. The figures are those of this design.
+test or run that covers it with the commit of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -569,7 +616,10 @@ test or run that covers it. The figures are those of this design.
      - ``test_core_devices_share_one_centroid`` and
        ``test_mirror_branches_share_one_centroid`` of
        ``tests/test_views.py`` (centroids within 10 nm), and the gradient
-       check below.
+       check below. M4 of 29 units was first drawn as thirds of 10, 10 and
+       9 units at commit 7bce6b1, which put its centroid 0.23 µm below that
+       of M3 and failed the first test. The outer thirds are now equal
+       (10, 9 and 10 units, *vref voltage reference*, Section 3.1).
    * - Linear gradient
      - The trim step of the large M_V segments and the core both moved with
        a gradient. On the floor plan of commit 133bf1a, 0.1 mV/µm along x
@@ -578,10 +628,12 @@ test or run that covers it. The figures are those of this design.
      - Every segment of two units or more is halved, its halves
        point-symmetric about the middle of the array, and the fixed part of
        M_V is halved below and above the core.
-     - ``wakref gradient --label new`` (``runs/gradient/new.md``, on this
-       design): +0.26 mV along x and −1.06 mV along y at code 0. The trimmed
-       TC still changes by 3.6 to 3.8 ppm/°C, because the trim moves by 2 to
-       5 codes on either floor plan.
+     - ``wakref gradient --label new`` (``runs/gradient/new.md``, run at
+       commit 7bce6b1): +0.097 mV along x and −0.946 mV along y at code 0.
+       The trim moves by 2 and 1 codes and the trimmed TC by +2.06 and
+       +0.85 ppm/°C. On the design of commit 04dfbf6 the same check gave
+       +0.26 and −1.06 mV, with 3.6 to 3.8 ppm/°C after a trim that moved
+       by 2 and 3 codes (*vref voltage reference*, Section 3.4).
        ``test_segment_halves_sit_about_the_middle_of_the_array``.
    * - Short dummy rows
      - The top and bottom dummy rows were 142 µm long, shorter than the
@@ -609,8 +661,9 @@ test or run that covers it. The figures are those of this design.
        of spines, the PMOS inverters after the pull-up and a spine pitch of
        0.46 µm.
      - ``vref.area_um2`` of ``signoff run signoff/wakref.toml``: 37,264 µm²
-       with the 4 µm unit (commit 488c2dd) and 39,271 µm² for this design,
-       and ``test_area_of_the_floor_plan_meets_its_goal`` (40,000 µm² with the 4 µm unit and four tiles).
+       with the 4 µm unit (commit 488c2dd), 39,271 µm² for the design of
+       commit 04dfbf6 and 36,161 µm² for this design (closing run of
+       Section 9), and ``test_area_of_the_floor_plan_meets_its_goal`` (40,000 µm² with the 4 µm unit and four tiles).
    * - Antennas
      - ``signoff`` does not judge antennas.
      - Magic's antenna check before every sign-off (``make antenna``).
@@ -730,3 +783,154 @@ stands. Open rows name the issue that will cover them.
        abuts both blocks is drawn and extracted with wire resistance, and
        R_wiring of the hand figure is read from the rc netlist alone.
      - Open, issue 25.
+
+------------------------------
+9. Repairs of the third review
+------------------------------
+
+The review of main at commit e9ba4ea, outside this repository, which also
+led to the third plan of Section 8, asked for the repairs below. The design
+of commit e9ba4ea is that of commit 04dfbf6. The reference was then sized
+again by ``wakref size`` at commit 7bce6b1 (*Sizing of vref*, Sections 1.3
+and 2) with the 4.5/8.5 µm unit, M1 of 2 parallel units, M2 of 16, M3 of 20
+in series, M4 of 29 in series, M_V of 98 fixed units and segments of 32,
+16, 8, 4, 2 and 1 units, and 48 MIM tiles of 20 × 20 µm.
+
+The closing run ``signoff run signoff/wakref.toml --out build/signoff/final``
+was made on the extracted netlist of the design of commit 7bce6b1 with the
+bench decks of commit b2c4c88. It ended in ``SIGNOFF OPEN`` with only the
+rows of ``fuse_read`` open. Lock, DRC, LVS and pex passed, and both faults
+were caught. Its figures at each corner are given in the following table.
+The supply current, ``startup_residue`` and ``startup_current`` are the
+worst of the four points of VDD 1.2 and 1.8 V and -20 and 80 °C, and the
+headroom is the least margin at 1.2 V in the dc run of the corner.
+
+================  ========  ========  ========  ========  ========  ========  =========
+figure            tt        ss_cold   ff_hot    sf_hot    fs_cold   sf_cold   limit
+================  ========  ========  ========  ========  ========  ========  =========
+tc, ppm/°C        21.99     21.21     25.35     25.23     25.05     25.20     50
+trim code         31        30        32        32        29        33
+best code         27        26        27        28        24        28
+tc_best, ppm/°C   17.50     16.98     18.07     17.06     19.86     16.94
+line, %/V         0.222     0.225     0.244     0.231     0.257     0.285     0.5
+VDD min, V        0.88      1.06      0.82      0.88      0.98      1.06      1.2
+IDD, nA           26.37     26.00     26.77     26.36     26.48     26.36     120
+noise, µVrms      83.1      82.6      85.2      85.9      81.4      84.6      150
+start-up, ms      3.09      4.25      2.68      3.00      3.99      3.77      10
+headroom, mV      134.4     42.0      47.3      37.8      223.0     41.1      ≥ 0
+residue, mV       0.108     0.112     0.101     0.097     0.117     0.097     0.3
+start-up IDD, nA  0.0047    0.0025    0.0074    0.0081    0.0027    0.0081    1.0
+PSRR 1 kHz, dB    35.2      35.8      34.4      34.6      36.0      35.7      ≥ 40
+================  ========  ========  ========  ========  ========  ========  =========
+
+The area ``vref.area_um2`` is 36,161 µm² against 50,000 µm². The stretch
+rows: ``supply_0v9`` is missed at ss_cold (1.06 V), fs_cold (0.98 V) and
+sf_cold (1.06 V), ``psrr_1k`` is missed at every corner (34.4 to 36.0 dB
+against 40 dB), ``tc_mismatch`` is met (21.65 to 31.14 ppm/°C over 40
+samples at tt) and ``tc_best`` is met (16.94 to 19.86 ppm/°C). The fault
+``m4_halved`` is caught by ``tc_trimmed`` (259 to 432 ppm/°C) and
+``startup_removed`` by ``startup`` (1000 ms at every corner).
+
+The repairs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 29 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - Start-up rows at one corner
+     - ``startup_residue`` and ``startup_current`` were judged at ff_hot
+       alone, where the start-up was taken to leak most. An off switch
+       leaks more at fs than at ff, and the lvt SUSW of a variant in the work
+       of commit f7b7c85 drew 1.54 nA at ff, 80 °C and 1.8 V against 4.37 nA
+       at fs, 80 °C and 1.8 V (Section 5).
+     - Both rows are judged at every corner at VDD 1.2 and 1.8 V and -20
+       and 80 °C, the points of ``supply_current`` (``signoff/wakref.toml``,
+       commit 2d4dacc).
+     - The closing run above. ``startup_residue`` binds at fs, -20 °C and
+       1.8 V with 0.117 mV against 0.3 mV, and ``startup_current`` at sf,
+       80 °C and 1.8 V with 0.0081 nA against 1 nA (sf_hot and sf_cold
+       share that point). At fs, 80 °C and 1.8 V they are 0.082 mV and
+       0.0027 nA.
+   * - Choice of the least margin in the dc bench
+     - The dc bench prints the least margin of each role and the least of
+       all as ``headroom_mv``, and no test gave it unequal margins with the
+       least one first and last, so a bench that kept the first or the last
+       device of a role would have passed.
+     - A test of the choice inside the dc bench itself, on the extracted
+       test netlist with the printed operating point replaced by device
+       currents that make one device of a role the least, first in its role
+       in one case and last in the other.
+     - ``test_dc_prints_the_least_margin_in_either_order`` of
+       ``tests/test_bench.py`` (commit 14616fe), which checks
+       ``headroom_mv`` and the device printed for every role. The closing
+       run gives 37.8 mV, of M2 at sf_hot.
+   * - Trim range against mismatch, attempt 3
+     - 200 samples of the tc bench on the extraction of the design of
+       commit e9ba4ea spread the code with 8.17 codes (seed 2412), 1.17
+       times the 7.00 codes that the sizing converted from 40 samples of
+       the untrimmed slope, so four standard deviations did not fit about
+       the nominal code 30 (attempt 2, Section 5).
+     - The sizing takes the spread of the code of equation (32) itself
+       over 400 samples and sizes again until it settles (*Sizing of vref*,
+       Section 1.3, commits 013254c and 7bce6b1). It gives 6.46 codes and a
+       room of 5.7 codes either side of 31.5.
+     - ``runs/mc/README.md`` (``python3 runs/mc/mc.py --samples 200 --seed
+       6121 --cores 6``, extraction of commit 7bce6b1, tt): mean code 30.7,
+       standard deviation 7.43 codes, codes 8 to 47, no sample clamped,
+       worst trimmed TC 32.4 ppm/°C. Four standard deviations reach codes
+       1.0 and 60.4, so the range is met at tt. The prediction of the
+       sizing, 6.46 codes, is 0.869 of that report, outside 0.9 to 1.1, and
+       stands as ``miss:sizing:spread_prediction`` (strict xfail
+       ``test_predicted_spread_within_ten_percent_of_the_monte_carlo`` of
+       ``tests/test_size.py``). The sizing's own samples spread the code 7
+       to 13 % less than the sign-off's on both designs, which is not traced
+       yet (*Sizing of vref*, Section 2.1).
+   * - Listed misses under one key
+     - The trim-range miss and the strict xfail of equation (32) on the
+       former tt sweeps stood in one row of ``signoff/pending`` under the
+       key ``unbuilt:flow:sizing``, and the strict xfail of the PMOS model
+       check (commit 1b15f84) had no row.
+     - Every strict xfail has a row of its own under a ``miss`` key
+       (commit 2d4dacc).
+     - ``signoff/pending``: ``miss:sizing:spread_prediction`` (above),
+       ``miss:trim:eq32_code`` (the former sweeps of
+       ``tests/cases/measure/vref_tt``, 5 codes above the best code against
+       a budget of 2), ``miss:trim:eq32_code_present`` (the tt sweeps of
+       commit 7bce6b1, code 31 against the best code 27, 4 codes) and
+       ``miss:zero_tc:pmos_model_check`` (equation (11) over the swept level
+       of the PMOS unit is 1.353 to 1.879 against 15 %, *ACM fit of the
+       unit devices*, Section 4). In the closing run the code lies 4 or 5
+       codes above the best code at every corner.
+   * - Bench time
+     - The spec stage took 25 min 32 s on 2 cores with the decks of commit
+       e9ba4ea, 1673 s of its runs in the startup bench, before any bench
+       of the read path (*Testbenches of vref*, Section 8.4).
+     - The startup deck sets ``trtol=0.1``, a larger maximum step for the
+       10 µs ramp and the zero-current case and a first step of 100 µs for
+       the 10 ms ramp, and the decks drop the operating points that no
+       figure reads and save only VREF (commit 347f65b, *Testbenches of
+       vref*, Section 8.1).
+     - The spec stage took 14 min 01 s on 2 cores on the design of commit
+       e9ba4ea, with the figures of the startup bench within 0.08 % and
+       the others unchanged (*Testbenches of vref*, Sections 8.3 and 8.4).
+       The closing run above took 15 min 16 s for the spec stage and
+       2 min 40 s for the faults, on 2 cores beside other jobs.
+   * - Gradient tests and kit default
+     - The size slack, the read-back tolerance and the agreement bound of
+       ``wakref gradient`` had no case just inside and just past each
+       limit, and a run or figure missing from the comparison stopped it
+       with a bare ``KeyError``. ``doc/vref_layout.py`` and
+       ``runs/fit/window_study.py`` carried a default of ``PDK_ROOT`` of
+       their own, and the layout picture read an empty ``PDK_ROOT`` as a path
+       relative to the working directory.
+     - Tests of each limit in both directions, of VREF at room
+       temperature, of the revision that a report names and of a missing
+       run or figure, which the comparison now names (commit 4d7ac21). Both
+       scripts take the default from ``wakref/kit.py`` (commit a176db1).
+     - ``tests/test_gradient.py``, and the gradient report of this design
+       (``runs/gradient/new.md``, run at commit 7bce6b1), whose two methods
+       agree within 2.1 µV.

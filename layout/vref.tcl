@@ -2499,417 +2499,409 @@ box -1.4um 53.44um 172um 53.94um
 paint li
 box -1.1um 53.605um 171.7um 53.775um
 paint psc
-box 0.2um 54.44um 9.6um 58.94um
+box 4.6um 54.44um 14um 58.94um
 paint ndiff
-box 0.34um 54.5um 0.51um 58.88um
+box 4.74um 54.5um 4.91um 58.88um
 paint ndc
-box 0.34um 54.42um 0.51um 58.96um
+box 4.74um 54.42um 4.91um 58.96um
 paint li
-box 0.34um 53.94um 0.51um 54.5um
+box 4.74um 53.94um 4.91um 54.5um
 paint li
-box 9.29um 54.5um 9.46um 58.88um
+box 13.69um 54.5um 13.86um 58.88um
 paint ndc
-box 9.29um 54.42um 9.46um 58.96um
+box 13.69um 54.42um 13.86um 58.96um
 paint li
-box 9.29um 53.94um 9.46um 54.5um
+box 13.69um 53.94um 13.86um 54.5um
 paint li
-box 0.65um 54.44um 9.15um 58.94um
+box 5.05um 54.44um 13.55um 58.94um
 paint nfetlvt
-box 0.65um 54.29um 9.15um 54.44um
+box 5.05um 54.29um 13.55um 54.44um
 paint poly
-box 0.65um 58.94um 9.15um 59.24um
+box 5.05um 58.94um 13.55um 59.24um
 paint poly
-box 0.65um 59.24um 9.15um 59.74um
+box 5.05um 59.24um 13.55um 59.74um
 paint poly
-box 4.815um 59.405um 4.985um 59.575um
+box 9.215um 59.405um 9.385um 59.575um
 paint pc
-box 4.735um 59.405um 5.065um 59.575um
+box 9.135um 59.405um 9.465um 59.575um
 paint li
-box 4.815um 59.49um 4.985um 60.09um
+box 9.215um 59.49um 9.385um 60.09um
 paint li
-box 10.4um 54.44um 19.8um 58.94um
+box 14.8um 54.44um 24.2um 58.94um
 paint ndiff
-box 10.54um 54.5um 10.71um 58.88um
+box 14.94um 54.5um 15.11um 58.88um
 paint ndc
-box 10.54um 54.42um 10.71um 58.96um
+box 14.94um 54.42um 15.11um 58.96um
 paint li
-box 10.54um 53.94um 10.71um 54.5um
+box 14.94um 53.94um 15.11um 54.5um
 paint li
-box 19.49um 54.5um 19.66um 58.88um
+box 23.89um 54.5um 24.06um 58.88um
 paint ndc
-box 19.49um 54.42um 19.66um 58.96um
+box 23.89um 54.42um 24.06um 58.96um
 paint li
-box 19.49um 53.94um 19.66um 54.5um
+box 23.89um 53.94um 24.06um 54.5um
 paint li
-box 10.85um 54.44um 19.35um 58.94um
+box 15.25um 54.44um 23.75um 58.94um
 paint nfetlvt
-box 10.85um 54.29um 19.35um 54.44um
+box 15.25um 54.29um 23.75um 54.44um
 paint poly
-box 10.85um 58.94um 19.35um 59.24um
+box 15.25um 58.94um 23.75um 59.24um
 paint poly
-box 10.85um 59.24um 19.35um 59.74um
+box 15.25um 59.24um 23.75um 59.74um
 paint poly
-box 15.015um 59.405um 15.185um 59.575um
+box 19.415um 59.405um 19.585um 59.575um
 paint pc
-box 14.935um 59.405um 15.265um 59.575um
+box 19.335um 59.405um 19.665um 59.575um
 paint li
-box 15.015um 59.49um 15.185um 60.09um
+box 19.415um 59.49um 19.585um 60.09um
 paint li
-box 20.6um 54.44um 30um 58.94um
+box 25um 54.44um 34.4um 58.94um
 paint ndiff
-box 20.74um 54.5um 20.91um 58.88um
+box 25.14um 54.5um 25.31um 58.88um
 paint ndc
-box 20.74um 54.42um 20.91um 58.96um
+box 25.14um 54.42um 25.31um 58.96um
 paint li
-box 29.69um 54.5um 29.86um 58.88um
+box 34.09um 54.5um 34.26um 58.88um
 paint ndc
-box 29.69um 54.42um 29.86um 58.96um
+box 34.09um 54.42um 34.26um 58.96um
 paint li
-box 21.05um 54.44um 29.55um 58.94um
+box 25.45um 54.44um 33.95um 58.94um
 paint nfetlvt
-box 21.05um 54.29um 29.55um 54.44um
+box 25.45um 54.29um 33.95um 54.44um
 paint poly
-box 21.05um 58.94um 29.55um 59.24um
+box 25.45um 58.94um 33.95um 59.24um
 paint poly
-box 21.05um 59.24um 29.55um 59.74um
+box 25.45um 59.24um 33.95um 59.74um
 paint poly
-box 25.215um 59.405um 25.385um 59.575um
+box 29.615um 59.405um 29.785um 59.575um
 paint pc
-box 25.135um 59.405um 25.465um 59.575um
+box 29.535um 59.405um 29.865um 59.575um
 paint li
-box 30.8um 54.44um 40.2um 58.94um
+box 35.2um 54.44um 44.6um 58.94um
 paint ndiff
-box 30.94um 54.5um 31.11um 58.88um
+box 35.34um 54.5um 35.51um 58.88um
 paint ndc
-box 30.94um 54.42um 31.11um 58.96um
+box 35.34um 54.42um 35.51um 58.96um
 paint li
-box 39.89um 54.5um 40.06um 58.88um
+box 44.29um 54.5um 44.46um 58.88um
 paint ndc
-box 39.89um 54.42um 40.06um 58.96um
+box 44.29um 54.42um 44.46um 58.96um
 paint li
-box 39.89um 53.94um 40.06um 54.5um
+box 44.29um 53.94um 44.46um 54.5um
 paint li
-box 31.25um 54.44um 39.75um 58.94um
+box 35.65um 54.44um 44.15um 58.94um
 paint nfetlvt
-box 31.25um 54.29um 39.75um 54.44um
+box 35.65um 54.29um 44.15um 54.44um
 paint poly
-box 31.25um 58.94um 39.75um 59.24um
+box 35.65um 58.94um 44.15um 59.24um
 paint poly
-box 31.25um 59.24um 39.75um 59.74um
+box 35.65um 59.24um 44.15um 59.74um
 paint poly
-box 35.415um 59.405um 35.585um 59.575um
+box 39.815um 59.405um 39.985um 59.575um
 paint pc
-box 35.335um 59.405um 35.665um 59.575um
+box 39.735um 59.405um 40.065um 59.575um
 paint li
-box 41um 54.44um 129.6um 58.94um
+box 45.4um 54.44um 125.2um 58.94um
 paint ndiff
-box 41.14um 54.5um 41.31um 58.88um
+box 45.54um 54.5um 45.71um 58.88um
 paint ndc
-box 41.14um 54.42um 41.31um 58.96um
+box 45.54um 54.42um 45.71um 58.96um
 paint li
-box 49.95um 54.44um 50.25um 58.94um
+box 54.35um 54.44um 54.65um 58.94um
 label M4B_N1 c ndiff
-box 58.75um 54.44um 59.05um 58.94um
+box 63.15um 54.44um 63.45um 58.94um
 label M4B_N2 c ndiff
-box 67.55um 54.44um 67.85um 58.94um
+box 71.95um 54.44um 72.25um 58.94um
 label M4B_N3 c ndiff
-box 76.35um 54.44um 76.65um 58.94um
+box 80.75um 54.44um 81.05um 58.94um
 label M4B_N4 c ndiff
-box 85.15um 54.44um 85.45um 58.94um
+box 89.55um 54.44um 89.85um 58.94um
 label M4B_N5 c ndiff
-box 93.95um 54.44um 94.25um 58.94um
+box 98.35um 54.44um 98.65um 58.94um
 label M4B_N6 c ndiff
-box 102.75um 54.44um 103.05um 58.94um
+box 107.15um 54.44um 107.45um 58.94um
 label M4B_N7 c ndiff
-box 111.55um 54.44um 111.85um 58.94um
+box 115.95um 54.44um 116.25um 58.94um
 label M4B_N8 c ndiff
-box 120.35um 54.44um 120.65um 58.94um
-label M4B_N9 c ndiff
-box 129.29um 54.5um 129.46um 58.88um
+box 124.89um 54.5um 125.06um 58.88um
 paint ndc
-box 129.29um 54.42um 129.46um 58.96um
+box 124.89um 54.42um 125.06um 58.96um
 paint li
-box 41.45um 54.44um 49.95um 58.94um
+box 45.85um 54.44um 54.35um 58.94um
 paint nfetlvt
-box 41.45um 54.29um 49.95um 54.44um
+box 45.85um 54.29um 54.35um 54.44um
 paint poly
-box 41.45um 58.94um 49.95um 59.24um
+box 45.85um 58.94um 54.35um 59.24um
 paint poly
-box 50.25um 54.44um 58.75um 58.94um
+box 54.65um 54.44um 63.15um 58.94um
 paint nfetlvt
-box 50.25um 54.29um 58.75um 54.44um
+box 54.65um 54.29um 63.15um 54.44um
 paint poly
-box 50.25um 58.94um 58.75um 59.24um
+box 54.65um 58.94um 63.15um 59.24um
 paint poly
-box 59.05um 54.44um 67.55um 58.94um
+box 63.45um 54.44um 71.95um 58.94um
 paint nfetlvt
-box 59.05um 54.29um 67.55um 54.44um
+box 63.45um 54.29um 71.95um 54.44um
 paint poly
-box 59.05um 58.94um 67.55um 59.24um
+box 63.45um 58.94um 71.95um 59.24um
 paint poly
-box 67.85um 54.44um 76.35um 58.94um
+box 72.25um 54.44um 80.75um 58.94um
 paint nfetlvt
-box 67.85um 54.29um 76.35um 54.44um
+box 72.25um 54.29um 80.75um 54.44um
 paint poly
-box 67.85um 58.94um 76.35um 59.24um
+box 72.25um 58.94um 80.75um 59.24um
 paint poly
-box 76.65um 54.44um 85.15um 58.94um
+box 81.05um 54.44um 89.55um 58.94um
 paint nfetlvt
-box 76.65um 54.29um 85.15um 54.44um
+box 81.05um 54.29um 89.55um 54.44um
 paint poly
-box 76.65um 58.94um 85.15um 59.24um
+box 81.05um 58.94um 89.55um 59.24um
 paint poly
-box 85.45um 54.44um 93.95um 58.94um
+box 89.85um 54.44um 98.35um 58.94um
 paint nfetlvt
-box 85.45um 54.29um 93.95um 54.44um
+box 89.85um 54.29um 98.35um 54.44um
 paint poly
-box 85.45um 58.94um 93.95um 59.24um
+box 89.85um 58.94um 98.35um 59.24um
 paint poly
-box 94.25um 54.44um 102.75um 58.94um
+box 98.65um 54.44um 107.15um 58.94um
 paint nfetlvt
-box 94.25um 54.29um 102.75um 54.44um
+box 98.65um 54.29um 107.15um 54.44um
 paint poly
-box 94.25um 58.94um 102.75um 59.24um
+box 98.65um 58.94um 107.15um 59.24um
 paint poly
-box 103.05um 54.44um 111.55um 58.94um
+box 107.45um 54.44um 115.95um 58.94um
 paint nfetlvt
-box 103.05um 54.29um 111.55um 54.44um
+box 107.45um 54.29um 115.95um 54.44um
 paint poly
-box 103.05um 58.94um 111.55um 59.24um
+box 107.45um 58.94um 115.95um 59.24um
 paint poly
-box 111.85um 54.44um 120.35um 58.94um
+box 116.25um 54.44um 124.75um 58.94um
 paint nfetlvt
-box 111.85um 54.29um 120.35um 54.44um
+box 116.25um 54.29um 124.75um 54.44um
 paint poly
-box 111.85um 58.94um 120.35um 59.24um
+box 116.25um 58.94um 124.75um 59.24um
 paint poly
-box 120.65um 54.44um 129.15um 58.94um
-paint nfetlvt
-box 120.65um 54.29um 129.15um 54.44um
+box 45.85um 59.24um 124.75um 59.74um
 paint poly
-box 120.65um 58.94um 129.15um 59.24um
-paint poly
-box 41.45um 59.24um 129.15um 59.74um
-paint poly
-box 45.615um 59.405um 45.785um 59.575um
+box 50.015um 59.405um 50.185um 59.575um
 paint pc
-box 45.535um 59.405um 45.865um 59.575um
+box 49.935um 59.405um 50.265um 59.575um
 paint li
-box 130.4um 54.44um 139.8um 58.94um
+box 126um 54.44um 135.4um 58.94um
 paint ndiff
-box 130.54um 54.5um 130.71um 58.88um
+box 126.14um 54.5um 126.31um 58.88um
 paint ndc
-box 130.54um 54.42um 130.71um 58.96um
+box 126.14um 54.42um 126.31um 58.96um
 paint li
-box 130.54um 53.94um 130.71um 54.5um
+box 126.14um 53.94um 126.31um 54.5um
 paint li
-box 139.49um 54.5um 139.66um 58.88um
+box 135.09um 54.5um 135.26um 58.88um
 paint ndc
-box 139.49um 54.42um 139.66um 58.96um
+box 135.09um 54.42um 135.26um 58.96um
 paint li
-box 130.85um 54.44um 139.35um 58.94um
+box 126.45um 54.44um 134.95um 58.94um
 paint nfetlvt
-box 130.85um 54.29um 139.35um 54.44um
+box 126.45um 54.29um 134.95um 54.44um
 paint poly
-box 130.85um 58.94um 139.35um 59.24um
+box 126.45um 58.94um 134.95um 59.24um
 paint poly
-box 130.85um 59.24um 139.35um 59.74um
+box 126.45um 59.24um 134.95um 59.74um
 paint poly
-box 135.015um 59.405um 135.185um 59.575um
+box 130.615um 59.405um 130.785um 59.575um
 paint pc
-box 134.935um 59.405um 135.265um 59.575um
+box 130.535um 59.405um 130.865um 59.575um
 paint li
-box 140.6um 54.44um 150um 58.94um
+box 136.2um 54.44um 145.6um 58.94um
 paint ndiff
-box 140.74um 54.5um 140.91um 58.88um
+box 136.34um 54.5um 136.51um 58.88um
 paint ndc
-box 140.74um 54.42um 140.91um 58.96um
+box 136.34um 54.42um 136.51um 58.96um
 paint li
-box 149.69um 54.5um 149.86um 58.88um
+box 145.29um 54.5um 145.46um 58.88um
 paint ndc
-box 149.69um 54.42um 149.86um 58.96um
+box 145.29um 54.42um 145.46um 58.96um
 paint li
-box 141.05um 54.44um 149.55um 58.94um
+box 136.65um 54.44um 145.15um 58.94um
 paint nfetlvt
-box 141.05um 54.29um 149.55um 54.44um
+box 136.65um 54.29um 145.15um 54.44um
 paint poly
-box 141.05um 58.94um 149.55um 59.24um
+box 136.65um 58.94um 145.15um 59.24um
 paint poly
-box 141.05um 59.24um 149.55um 59.74um
+box 136.65um 59.24um 145.15um 59.74um
 paint poly
-box 145.215um 59.405um 145.385um 59.575um
+box 140.815um 59.405um 140.985um 59.575um
 paint pc
-box 145.135um 59.405um 145.465um 59.575um
+box 140.735um 59.405um 141.065um 59.575um
 paint li
-box 150.8um 54.44um 160.2um 58.94um
+box 146.4um 54.44um 155.8um 58.94um
 paint ndiff
-box 150.94um 54.5um 151.11um 58.88um
+box 146.54um 54.5um 146.71um 58.88um
 paint ndc
-box 150.94um 54.42um 151.11um 58.96um
+box 146.54um 54.42um 146.71um 58.96um
 paint li
-box 150.94um 53.94um 151.11um 54.5um
+box 146.54um 53.94um 146.71um 54.5um
 paint li
-box 159.89um 54.5um 160.06um 58.88um
+box 155.49um 54.5um 155.66um 58.88um
 paint ndc
-box 159.89um 54.42um 160.06um 58.96um
+box 155.49um 54.42um 155.66um 58.96um
 paint li
-box 159.89um 53.94um 160.06um 54.5um
+box 155.49um 53.94um 155.66um 54.5um
 paint li
-box 151.25um 54.44um 159.75um 58.94um
+box 146.85um 54.44um 155.35um 58.94um
 paint nfetlvt
-box 151.25um 54.29um 159.75um 54.44um
+box 146.85um 54.29um 155.35um 54.44um
 paint poly
-box 151.25um 58.94um 159.75um 59.24um
+box 146.85um 58.94um 155.35um 59.24um
 paint poly
-box 151.25um 59.24um 159.75um 59.74um
+box 146.85um 59.24um 155.35um 59.74um
 paint poly
-box 155.415um 59.405um 155.585um 59.575um
+box 151.015um 59.405um 151.185um 59.575um
 paint pc
-box 155.335um 59.405um 155.665um 59.575um
+box 150.935um 59.405um 151.265um 59.575um
 paint li
-box 155.415um 59.49um 155.585um 60.09um
+box 151.015um 59.49um 151.185um 60.09um
 paint li
-box 161um 54.44um 170.4um 58.94um
+box 156.6um 54.44um 166um 58.94um
 paint ndiff
-box 161.14um 54.5um 161.31um 58.88um
+box 156.74um 54.5um 156.91um 58.88um
 paint ndc
-box 161.14um 54.42um 161.31um 58.96um
+box 156.74um 54.42um 156.91um 58.96um
 paint li
-box 161.14um 53.94um 161.31um 54.5um
+box 156.74um 53.94um 156.91um 54.5um
 paint li
-box 170.09um 54.5um 170.26um 58.88um
+box 165.69um 54.5um 165.86um 58.88um
 paint ndc
-box 170.09um 54.42um 170.26um 58.96um
+box 165.69um 54.42um 165.86um 58.96um
 paint li
-box 170.09um 53.94um 170.26um 54.5um
+box 165.69um 53.94um 165.86um 54.5um
 paint li
-box 161.45um 54.44um 169.95um 58.94um
+box 157.05um 54.44um 165.55um 58.94um
 paint nfetlvt
-box 161.45um 54.29um 169.95um 54.44um
+box 157.05um 54.29um 165.55um 54.44um
 paint poly
-box 161.45um 58.94um 169.95um 59.24um
+box 157.05um 58.94um 165.55um 59.24um
 paint poly
-box 161.45um 59.24um 169.95um 59.74um
+box 157.05um 59.24um 165.55um 59.74um
 paint poly
-box 165.615um 59.405um 165.785um 59.575um
+box 161.215um 59.405um 161.385um 59.575um
 paint pc
-box 165.535um 59.405um 165.865um 59.575um
+box 161.135um 59.405um 161.465um 59.575um
 paint li
-box 165.615um 59.49um 165.785um 60.09um
+box 161.215um 59.49um 161.385um 60.09um
 paint li
-box 20.74um 56.635um 20.91um 56.805um
+box 25.14um 56.635um 25.31um 56.805um
 paint mcon
-box 20.665um 56.5um 20.985um 56.94um
+box 25.065um 56.5um 25.385um 56.94um
 paint m1
-box 20.605um 56.56um 21.045um 56.88um
+box 25.005um 56.56um 25.445um 56.88um
 paint m2
-box 20.695um 56.59um 20.955um 56.85um
+box 25.095um 56.59um 25.355um 56.85um
 paint via1
-box 29.69um 54.715um 29.86um 54.885um
+box 34.09um 54.715um 34.26um 54.885um
 paint mcon
-box 29.615um 54.58um 29.935um 55.02um
+box 34.015um 54.58um 34.335um 55.02um
 paint m1
-box 29.555um 54.64um 29.995um 54.96um
+box 33.955um 54.64um 34.395um 54.96um
 paint m2
-box 29.645um 54.67um 29.905um 54.93um
+box 34.045um 54.67um 34.305um 54.93um
 paint via1
-box 25.215um 59.405um 25.385um 59.575um
+box 29.615um 59.405um 29.785um 59.575um
 paint mcon
-box 25.14um 56.095um 25.46um 59.635um
+box 29.54um 56.095um 29.86um 59.635um
 paint m1
-box 25.14um 56.02um 25.46um 56.46um
+box 29.54um 56.02um 29.86um 56.46um
 paint m1
-box 25.08um 56.08um 25.52um 56.4um
+box 29.48um 56.08um 29.92um 56.4um
 paint m2
-box 25.17um 56.11um 25.43um 56.37um
+box 29.57um 56.11um 29.83um 56.37um
 paint via1
-box 30.94um 55.195um 31.11um 55.365um
+box 35.34um 55.195um 35.51um 55.365um
 paint mcon
-box 30.865um 55.06um 31.185um 55.5um
+box 35.265um 55.06um 35.585um 55.5um
 paint m1
-box 30.805um 55.12um 31.245um 55.44um
+box 35.205um 55.12um 35.645um 55.44um
 paint m2
-box 30.895um 55.15um 31.155um 55.41um
+box 35.295um 55.15um 35.555um 55.41um
 paint via1
-box 35.415um 59.405um 35.585um 59.575um
+box 39.815um 59.405um 39.985um 59.575um
 paint mcon
-box 35.34um 55.135um 35.66um 59.635um
+box 39.74um 55.135um 40.06um 59.635um
 paint m1
-box 35.34um 55.06um 35.66um 55.5um
+box 39.74um 55.06um 40.06um 55.5um
 paint m1
-box 35.28um 55.12um 35.72um 55.44um
+box 39.68um 55.12um 40.12um 55.44um
 paint m2
-box 35.37um 55.15um 35.63um 55.41um
+box 39.77um 55.15um 40.03um 55.41um
 paint via1
-box 41.14um 57.115um 41.31um 57.285um
+box 45.54um 57.115um 45.71um 57.285um
 paint mcon
-box 41.065um 56.98um 41.385um 57.42um
+box 45.465um 56.98um 45.785um 57.42um
 paint m1
-box 41.005um 57.04um 41.445um 57.36um
+box 45.405um 57.04um 45.845um 57.36um
 paint m2
-box 41.095um 57.07um 41.355um 57.33um
+box 45.495um 57.07um 45.755um 57.33um
 paint via1
-box 129.29um 57.595um 129.46um 57.765um
+box 124.89um 57.595um 125.06um 57.765um
 paint mcon
-box 129.215um 57.46um 129.535um 57.9um
+box 124.815um 57.46um 125.135um 57.9um
 paint m1
-box 129.155um 57.52um 129.595um 57.84um
+box 124.755um 57.52um 125.195um 57.84um
 paint m2
-box 129.245um 57.55um 129.505um 57.81um
+box 124.845um 57.55um 125.105um 57.81um
 paint via1
-box 45.615um 59.405um 45.785um 59.575um
+box 50.015um 59.405um 50.185um 59.575um
 paint mcon
-box 45.54um 55.615um 45.86um 59.635um
+box 49.94um 55.615um 50.26um 59.635um
 paint m1
-box 45.54um 55.54um 45.86um 55.98um
+box 49.94um 55.54um 50.26um 55.98um
 paint m1
-box 45.48um 55.6um 45.92um 55.92um
+box 49.88um 55.6um 50.32um 55.92um
 paint m2
-box 45.57um 55.63um 45.83um 55.89um
+box 49.97um 55.63um 50.23um 55.89um
 paint via1
-box 139.49um 55.195um 139.66um 55.365um
+box 135.09um 55.195um 135.26um 55.365um
 paint mcon
-box 139.415um 55.06um 139.735um 55.5um
+box 135.015um 55.06um 135.335um 55.5um
 paint m1
-box 139.355um 55.12um 139.795um 55.44um
+box 134.955um 55.12um 135.395um 55.44um
 paint m2
-box 139.445um 55.15um 139.705um 55.41um
+box 135.045um 55.15um 135.305um 55.41um
 paint via1
-box 135.015um 59.405um 135.185um 59.575um
+box 130.615um 59.405um 130.785um 59.575um
 paint mcon
-box 134.94um 55.135um 135.26um 59.635um
+box 130.54um 55.135um 130.86um 59.635um
 paint m1
-box 134.94um 55.06um 135.26um 55.5um
+box 130.54um 55.06um 130.86um 55.5um
 paint m1
-box 134.88um 55.12um 135.32um 55.44um
+box 130.48um 55.12um 130.92um 55.44um
 paint m2
-box 134.97um 55.15um 135.23um 55.41um
+box 130.57um 55.15um 130.83um 55.41um
 paint via1
-box 140.74um 54.715um 140.91um 54.885um
+box 136.34um 54.715um 136.51um 54.885um
 paint mcon
-box 140.665um 54.58um 140.985um 55.02um
+box 136.265um 54.58um 136.585um 55.02um
 paint m1
-box 140.605um 54.64um 141.045um 54.96um
+box 136.205um 54.64um 136.645um 54.96um
 paint m2
-box 140.695um 54.67um 140.955um 54.93um
+box 136.295um 54.67um 136.555um 54.93um
 paint via1
-box 149.69um 56.635um 149.86um 56.805um
+box 145.29um 56.635um 145.46um 56.805um
 paint mcon
-box 149.615um 56.5um 149.935um 56.94um
+box 145.215um 56.5um 145.535um 56.94um
 paint m1
-box 149.555um 56.56um 149.995um 56.88um
+box 145.155um 56.56um 145.595um 56.88um
 paint m2
-box 149.645um 56.59um 149.905um 56.85um
+box 145.245um 56.59um 145.505um 56.85um
 paint via1
-box 145.215um 59.405um 145.385um 59.575um
+box 140.815um 59.405um 140.985um 59.575um
 paint mcon
-box 145.14um 56.095um 145.46um 59.635um
+box 140.74um 56.095um 141.06um 59.635um
 paint m1
-box 145.14um 56.02um 145.46um 56.46um
+box 140.74um 56.02um 141.06um 56.46um
 paint m1
-box 145.08um 56.08um 145.52um 56.4um
+box 140.68um 56.08um 141.12um 56.4um
 paint m2
-box 145.17um 56.11um 145.43um 56.37um
+box 140.77um 56.11um 141.03um 56.37um
 paint via1
 box -1.4um 60.09um 172um 60.59um
 paint psd
@@ -2917,355 +2909,363 @@ box -1.4um 60.09um 172um 60.59um
 paint li
 box -1.1um 60.255um 171.7um 60.425um
 paint psc
-box 5.85um 61.09um 15.25um 65.59um
+box 1.45um 61.09um 10.85um 65.59um
 paint ndiff
-box 5.99um 61.15um 6.16um 65.53um
+box 1.59um 61.15um 1.76um 65.53um
 paint ndc
-box 5.99um 61.07um 6.16um 65.61um
+box 1.59um 61.07um 1.76um 65.61um
 paint li
-box 5.99um 60.59um 6.16um 61.15um
+box 1.59um 60.59um 1.76um 61.15um
 paint li
-box 14.94um 61.15um 15.11um 65.53um
+box 10.54um 61.15um 10.71um 65.53um
 paint ndc
-box 14.94um 61.07um 15.11um 65.61um
+box 10.54um 61.07um 10.71um 65.61um
 paint li
-box 14.94um 60.59um 15.11um 61.15um
+box 10.54um 60.59um 10.71um 61.15um
 paint li
-box 6.3um 61.09um 14.8um 65.59um
+box 1.9um 61.09um 10.4um 65.59um
 paint nfetlvt
-box 6.3um 60.94um 14.8um 61.09um
+box 1.9um 60.94um 10.4um 61.09um
 paint poly
-box 6.3um 65.59um 14.8um 65.89um
+box 1.9um 65.59um 10.4um 65.89um
 paint poly
-box 6.3um 65.89um 14.8um 66.39um
+box 1.9um 65.89um 10.4um 66.39um
 paint poly
-box 10.465um 66.055um 10.635um 66.225um
+box 6.065um 66.055um 6.235um 66.225um
 paint pc
-box 10.385um 66.055um 10.715um 66.225um
+box 5.985um 66.055um 6.315um 66.225um
 paint li
-box 10.465um 66.14um 10.635um 66.74um
+box 6.065um 66.14um 6.235um 66.74um
 paint li
-box 16.05um 61.09um 25.45um 65.59um
+box 11.65um 61.09um 21.05um 65.59um
 paint ndiff
-box 16.19um 61.15um 16.36um 65.53um
+box 11.79um 61.15um 11.96um 65.53um
 paint ndc
-box 16.19um 61.07um 16.36um 65.61um
+box 11.79um 61.07um 11.96um 65.61um
 paint li
-box 16.19um 60.59um 16.36um 61.15um
+box 11.79um 60.59um 11.96um 61.15um
 paint li
-box 25.14um 61.15um 25.31um 65.53um
+box 20.74um 61.15um 20.91um 65.53um
 paint ndc
-box 25.14um 61.07um 25.31um 65.61um
+box 20.74um 61.07um 20.91um 65.61um
 paint li
-box 25.14um 60.59um 25.31um 61.15um
+box 20.74um 60.59um 20.91um 61.15um
 paint li
-box 16.5um 61.09um 25um 65.59um
+box 12.1um 61.09um 20.6um 65.59um
 paint nfetlvt
-box 16.5um 60.94um 25um 61.09um
+box 12.1um 60.94um 20.6um 61.09um
 paint poly
-box 16.5um 65.59um 25um 65.89um
+box 12.1um 65.59um 20.6um 65.89um
 paint poly
-box 16.5um 65.89um 25um 66.39um
+box 12.1um 65.89um 20.6um 66.39um
 paint poly
-box 20.665um 66.055um 20.835um 66.225um
+box 16.265um 66.055um 16.435um 66.225um
 paint pc
-box 20.585um 66.055um 20.915um 66.225um
+box 16.185um 66.055um 16.515um 66.225um
 paint li
-box 20.665um 66.14um 20.835um 66.74um
+box 16.265um 66.14um 16.435um 66.74um
 paint li
-box 26.25um 61.09um 44.6um 65.59um
+box 21.85um 61.09um 40.2um 65.59um
 paint ndiff
-box 26.39um 61.15um 26.56um 65.53um
+box 21.99um 61.15um 22.16um 65.53um
 paint ndc
-box 26.39um 61.07um 26.56um 65.61um
+box 21.99um 61.07um 22.16um 65.61um
 paint li
-box 35.34um 61.15um 35.51um 65.53um
+box 30.94um 61.15um 31.11um 65.53um
 paint ndc
-box 35.34um 61.07um 35.51um 65.61um
+box 30.94um 61.07um 31.11um 65.61um
 paint li
-box 44.29um 61.15um 44.46um 65.53um
+box 39.89um 61.15um 40.06um 65.53um
 paint ndc
-box 44.29um 61.07um 44.46um 65.61um
+box 39.89um 61.07um 40.06um 65.61um
 paint li
-box 26.7um 61.09um 35.2um 65.59um
+box 22.3um 61.09um 30.8um 65.59um
 paint nfetlvt
-box 26.7um 60.94um 35.2um 61.09um
+box 22.3um 60.94um 30.8um 61.09um
 paint poly
-box 26.7um 65.59um 35.2um 65.89um
+box 22.3um 65.59um 30.8um 65.89um
 paint poly
-box 35.65um 61.09um 44.15um 65.59um
+box 31.25um 61.09um 39.75um 65.59um
 paint nfetlvt
-box 35.65um 60.94um 44.15um 61.09um
+box 31.25um 60.94um 39.75um 61.09um
 paint poly
-box 35.65um 65.59um 44.15um 65.89um
+box 31.25um 65.59um 39.75um 65.89um
 paint poly
-box 26.7um 65.89um 44.15um 66.39um
+box 22.3um 65.89um 39.75um 66.39um
 paint poly
-box 30.865um 66.055um 31.035um 66.225um
+box 26.465um 66.055um 26.635um 66.225um
 paint pc
-box 30.785um 66.055um 31.115um 66.225um
+box 26.385um 66.055um 26.715um 66.225um
 paint li
-box 45.4um 61.09um 125.2um 65.59um
+box 41um 61.09um 129.6um 65.59um
 paint ndiff
-box 45.54um 61.15um 45.71um 65.53um
+box 41.14um 61.15um 41.31um 65.53um
 paint ndc
-box 45.54um 61.07um 45.71um 65.61um
+box 41.14um 61.07um 41.31um 65.61um
 paint li
-box 45.54um 60.59um 45.71um 61.15um
+box 41.14um 60.59um 41.31um 61.15um
 paint li
-box 54.35um 61.09um 54.65um 65.59um
+box 49.95um 61.09um 50.25um 65.59um
+label M4C_N9 c ndiff
+box 58.75um 61.09um 59.05um 65.59um
 label M4C_N8 c ndiff
-box 63.15um 61.09um 63.45um 65.59um
+box 67.55um 61.09um 67.85um 65.59um
 label M4C_N7 c ndiff
-box 71.95um 61.09um 72.25um 65.59um
+box 76.35um 61.09um 76.65um 65.59um
 label M4C_N6 c ndiff
-box 80.75um 61.09um 81.05um 65.59um
+box 85.15um 61.09um 85.45um 65.59um
 label M4C_N5 c ndiff
-box 89.55um 61.09um 89.85um 65.59um
+box 93.95um 61.09um 94.25um 65.59um
 label M4C_N4 c ndiff
-box 98.35um 61.09um 98.65um 65.59um
+box 102.75um 61.09um 103.05um 65.59um
 label M4C_N3 c ndiff
-box 107.15um 61.09um 107.45um 65.59um
+box 111.55um 61.09um 111.85um 65.59um
 label M4C_N2 c ndiff
-box 115.95um 61.09um 116.25um 65.59um
+box 120.35um 61.09um 120.65um 65.59um
 label M4C_N1 c ndiff
-box 124.89um 61.15um 125.06um 65.53um
+box 129.29um 61.15um 129.46um 65.53um
 paint ndc
-box 124.89um 61.07um 125.06um 65.61um
+box 129.29um 61.07um 129.46um 65.61um
 paint li
-box 45.85um 61.09um 54.35um 65.59um
+box 41.45um 61.09um 49.95um 65.59um
 paint nfetlvt
-box 45.85um 60.94um 54.35um 61.09um
+box 41.45um 60.94um 49.95um 61.09um
 paint poly
-box 45.85um 65.59um 54.35um 65.89um
+box 41.45um 65.59um 49.95um 65.89um
 paint poly
-box 54.65um 61.09um 63.15um 65.59um
+box 50.25um 61.09um 58.75um 65.59um
 paint nfetlvt
-box 54.65um 60.94um 63.15um 61.09um
+box 50.25um 60.94um 58.75um 61.09um
 paint poly
-box 54.65um 65.59um 63.15um 65.89um
+box 50.25um 65.59um 58.75um 65.89um
 paint poly
-box 63.45um 61.09um 71.95um 65.59um
+box 59.05um 61.09um 67.55um 65.59um
 paint nfetlvt
-box 63.45um 60.94um 71.95um 61.09um
+box 59.05um 60.94um 67.55um 61.09um
 paint poly
-box 63.45um 65.59um 71.95um 65.89um
+box 59.05um 65.59um 67.55um 65.89um
 paint poly
-box 72.25um 61.09um 80.75um 65.59um
+box 67.85um 61.09um 76.35um 65.59um
 paint nfetlvt
-box 72.25um 60.94um 80.75um 61.09um
+box 67.85um 60.94um 76.35um 61.09um
 paint poly
-box 72.25um 65.59um 80.75um 65.89um
+box 67.85um 65.59um 76.35um 65.89um
 paint poly
-box 81.05um 61.09um 89.55um 65.59um
+box 76.65um 61.09um 85.15um 65.59um
 paint nfetlvt
-box 81.05um 60.94um 89.55um 61.09um
+box 76.65um 60.94um 85.15um 61.09um
 paint poly
-box 81.05um 65.59um 89.55um 65.89um
+box 76.65um 65.59um 85.15um 65.89um
 paint poly
-box 89.85um 61.09um 98.35um 65.59um
+box 85.45um 61.09um 93.95um 65.59um
 paint nfetlvt
-box 89.85um 60.94um 98.35um 61.09um
+box 85.45um 60.94um 93.95um 61.09um
 paint poly
-box 89.85um 65.59um 98.35um 65.89um
+box 85.45um 65.59um 93.95um 65.89um
 paint poly
-box 98.65um 61.09um 107.15um 65.59um
+box 94.25um 61.09um 102.75um 65.59um
 paint nfetlvt
-box 98.65um 60.94um 107.15um 61.09um
+box 94.25um 60.94um 102.75um 61.09um
 paint poly
-box 98.65um 65.59um 107.15um 65.89um
+box 94.25um 65.59um 102.75um 65.89um
 paint poly
-box 107.45um 61.09um 115.95um 65.59um
+box 103.05um 61.09um 111.55um 65.59um
 paint nfetlvt
-box 107.45um 60.94um 115.95um 61.09um
+box 103.05um 60.94um 111.55um 61.09um
 paint poly
-box 107.45um 65.59um 115.95um 65.89um
+box 103.05um 65.59um 111.55um 65.89um
 paint poly
-box 116.25um 61.09um 124.75um 65.59um
+box 111.85um 61.09um 120.35um 65.59um
 paint nfetlvt
-box 116.25um 60.94um 124.75um 61.09um
+box 111.85um 60.94um 120.35um 61.09um
 paint poly
-box 116.25um 65.59um 124.75um 65.89um
+box 111.85um 65.59um 120.35um 65.89um
 paint poly
-box 45.85um 65.89um 124.75um 66.39um
+box 120.65um 61.09um 129.15um 65.59um
+paint nfetlvt
+box 120.65um 60.94um 129.15um 61.09um
 paint poly
-box 50.015um 66.055um 50.185um 66.225um
+box 120.65um 65.59um 129.15um 65.89um
+paint poly
+box 41.45um 65.89um 129.15um 66.39um
+paint poly
+box 45.615um 66.055um 45.785um 66.225um
 paint pc
-box 49.935um 66.055um 50.265um 66.225um
+box 45.535um 66.055um 45.865um 66.225um
 paint li
-box 126um 61.09um 144.35um 65.59um
+box 130.4um 61.09um 148.75um 65.59um
 paint ndiff
-box 126.14um 61.15um 126.31um 65.53um
+box 130.54um 61.15um 130.71um 65.53um
 paint ndc
-box 126.14um 61.07um 126.31um 65.61um
+box 130.54um 61.07um 130.71um 65.61um
 paint li
-box 135.09um 61.15um 135.26um 65.53um
+box 139.49um 61.15um 139.66um 65.53um
 paint ndc
-box 135.09um 61.07um 135.26um 65.61um
+box 139.49um 61.07um 139.66um 65.61um
 paint li
-box 144.04um 61.15um 144.21um 65.53um
+box 148.44um 61.15um 148.61um 65.53um
 paint ndc
-box 144.04um 61.07um 144.21um 65.61um
+box 148.44um 61.07um 148.61um 65.61um
 paint li
-box 126.45um 61.09um 134.95um 65.59um
+box 130.85um 61.09um 139.35um 65.59um
 paint nfetlvt
-box 126.45um 60.94um 134.95um 61.09um
+box 130.85um 60.94um 139.35um 61.09um
 paint poly
-box 126.45um 65.59um 134.95um 65.89um
+box 130.85um 65.59um 139.35um 65.89um
 paint poly
-box 135.4um 61.09um 143.9um 65.59um
+box 139.8um 61.09um 148.3um 65.59um
 paint nfetlvt
-box 135.4um 60.94um 143.9um 61.09um
+box 139.8um 60.94um 148.3um 61.09um
 paint poly
-box 135.4um 65.59um 143.9um 65.89um
+box 139.8um 65.59um 148.3um 65.89um
 paint poly
-box 126.45um 65.89um 143.9um 66.39um
+box 130.85um 65.89um 148.3um 66.39um
 paint poly
-box 130.615um 66.055um 130.785um 66.225um
+box 135.015um 66.055um 135.185um 66.225um
 paint pc
-box 130.535um 66.055um 130.865um 66.225um
+box 134.935um 66.055um 135.265um 66.225um
 paint li
-box 145.15um 61.09um 154.55um 65.59um
+box 149.55um 61.09um 158.95um 65.59um
 paint ndiff
-box 145.29um 61.15um 145.46um 65.53um
+box 149.69um 61.15um 149.86um 65.53um
 paint ndc
-box 145.29um 61.07um 145.46um 65.61um
+box 149.69um 61.07um 149.86um 65.61um
 paint li
-box 145.29um 60.59um 145.46um 61.15um
+box 149.69um 60.59um 149.86um 61.15um
 paint li
-box 154.24um 61.15um 154.41um 65.53um
+box 158.64um 61.15um 158.81um 65.53um
 paint ndc
-box 154.24um 61.07um 154.41um 65.61um
+box 158.64um 61.07um 158.81um 65.61um
 paint li
-box 154.24um 60.59um 154.41um 61.15um
+box 158.64um 60.59um 158.81um 61.15um
 paint li
-box 145.6um 61.09um 154.1um 65.59um
+box 150um 61.09um 158.5um 65.59um
 paint nfetlvt
-box 145.6um 60.94um 154.1um 61.09um
+box 150um 60.94um 158.5um 61.09um
 paint poly
-box 145.6um 65.59um 154.1um 65.89um
+box 150um 65.59um 158.5um 65.89um
 paint poly
-box 145.6um 65.89um 154.1um 66.39um
+box 150um 65.89um 158.5um 66.39um
 paint poly
-box 149.765um 66.055um 149.935um 66.225um
+box 154.165um 66.055um 154.335um 66.225um
 paint pc
-box 149.685um 66.055um 150.015um 66.225um
+box 154.085um 66.055um 154.415um 66.225um
 paint li
-box 149.765um 66.14um 149.935um 66.74um
+box 154.165um 66.14um 154.335um 66.74um
 paint li
-box 155.35um 61.09um 164.75um 65.59um
+box 159.75um 61.09um 169.15um 65.59um
 paint ndiff
-box 155.49um 61.15um 155.66um 65.53um
+box 159.89um 61.15um 160.06um 65.53um
 paint ndc
-box 155.49um 61.07um 155.66um 65.61um
+box 159.89um 61.07um 160.06um 65.61um
 paint li
-box 155.49um 60.59um 155.66um 61.15um
+box 159.89um 60.59um 160.06um 61.15um
 paint li
-box 164.44um 61.15um 164.61um 65.53um
+box 168.84um 61.15um 169.01um 65.53um
 paint ndc
-box 164.44um 61.07um 164.61um 65.61um
+box 168.84um 61.07um 169.01um 65.61um
 paint li
-box 164.44um 60.59um 164.61um 61.15um
+box 168.84um 60.59um 169.01um 61.15um
 paint li
-box 155.8um 61.09um 164.3um 65.59um
+box 160.2um 61.09um 168.7um 65.59um
 paint nfetlvt
-box 155.8um 60.94um 164.3um 61.09um
+box 160.2um 60.94um 168.7um 61.09um
 paint poly
-box 155.8um 65.59um 164.3um 65.89um
+box 160.2um 65.59um 168.7um 65.89um
 paint poly
-box 155.8um 65.89um 164.3um 66.39um
+box 160.2um 65.89um 168.7um 66.39um
 paint poly
-box 159.965um 66.055um 160.135um 66.225um
+box 164.365um 66.055um 164.535um 66.225um
 paint pc
-box 159.885um 66.055um 160.215um 66.225um
+box 164.285um 66.055um 164.615um 66.225um
 paint li
-box 159.965um 66.14um 160.135um 66.74um
+box 164.365um 66.14um 164.535um 66.74um
 paint li
-box 26.39um 63.285um 26.56um 63.455um
+box 21.99um 63.285um 22.16um 63.455um
 paint mcon
-box 26.315um 63.15um 26.635um 63.59um
+box 21.915um 63.15um 22.235um 63.59um
 paint m1
-box 26.255um 63.21um 26.695um 63.53um
+box 21.855um 63.21um 22.295um 63.53um
 paint m2
-box 26.345um 63.24um 26.605um 63.5um
+box 21.945um 63.24um 22.205um 63.5um
 paint via1
-box 35.34um 61.365um 35.51um 61.535um
+box 30.94um 61.365um 31.11um 61.535um
 paint mcon
-box 35.265um 61.23um 35.585um 61.67um
+box 30.865um 61.23um 31.185um 61.67um
 paint m1
-box 35.205um 61.29um 35.645um 61.61um
+box 30.805um 61.29um 31.245um 61.61um
 paint m2
-box 35.295um 61.32um 35.555um 61.58um
+box 30.895um 61.32um 31.155um 61.58um
 paint via1
-box 44.29um 63.285um 44.46um 63.455um
+box 39.89um 63.285um 40.06um 63.455um
 paint mcon
-box 44.215um 63.15um 44.535um 63.59um
+box 39.815um 63.15um 40.135um 63.59um
 paint m1
-box 44.155um 63.21um 44.595um 63.53um
+box 39.755um 63.21um 40.195um 63.53um
 paint m2
-box 44.245um 63.24um 44.505um 63.5um
+box 39.845um 63.24um 40.105um 63.5um
 paint via1
-box 30.865um 66.055um 31.035um 66.225um
+box 26.465um 66.055um 26.635um 66.225um
 paint mcon
-box 30.79um 61.785um 31.11um 66.285um
+box 26.39um 61.785um 26.71um 66.285um
 paint m1
-box 30.79um 61.71um 31.11um 62.15um
+box 26.39um 61.71um 26.71um 62.15um
 paint m1
-box 30.73um 61.77um 31.17um 62.09um
+box 26.33um 61.77um 26.77um 62.09um
 paint m2
-box 30.82um 61.8um 31.08um 62.06um
+box 26.42um 61.8um 26.68um 62.06um
 paint via1
-box 124.89um 62.805um 125.06um 62.975um
+box 129.29um 62.805um 129.46um 62.975um
 paint mcon
-box 124.815um 62.67um 125.135um 63.11um
+box 129.215um 62.67um 129.535um 63.11um
 paint m1
-box 124.755um 62.73um 125.195um 63.05um
+box 129.155um 62.73um 129.595um 63.05um
 paint m2
-box 124.845um 62.76um 125.105um 63.02um
+box 129.245um 62.76um 129.505um 63.02um
 paint via1
-box 50.015um 66.055um 50.185um 66.225um
+box 45.615um 66.055um 45.785um 66.225um
 paint mcon
-box 49.94um 62.265um 50.26um 66.285um
+box 45.54um 62.265um 45.86um 66.285um
 paint m1
-box 49.94um 62.19um 50.26um 62.63um
+box 45.54um 62.19um 45.86um 62.63um
 paint m1
-box 49.88um 62.25um 50.32um 62.57um
+box 45.48um 62.25um 45.92um 62.57um
 paint m2
-box 49.97um 62.28um 50.23um 62.54um
+box 45.57um 62.28um 45.83um 62.54um
 paint via1
-box 126.14um 63.285um 126.31um 63.455um
+box 130.54um 63.285um 130.71um 63.455um
 paint mcon
-box 126.065um 63.15um 126.385um 63.59um
+box 130.465um 63.15um 130.785um 63.59um
 paint m1
-box 126.005um 63.21um 126.445um 63.53um
+box 130.405um 63.21um 130.845um 63.53um
 paint m2
-box 126.095um 63.24um 126.355um 63.5um
+box 130.495um 63.24um 130.755um 63.5um
 paint via1
-box 135.09um 61.365um 135.26um 61.535um
+box 139.49um 61.365um 139.66um 61.535um
 paint mcon
-box 135.015um 61.23um 135.335um 61.67um
+box 139.415um 61.23um 139.735um 61.67um
 paint m1
-box 134.955um 61.29um 135.395um 61.61um
+box 139.355um 61.29um 139.795um 61.61um
 paint m2
-box 135.045um 61.32um 135.305um 61.58um
+box 139.445um 61.32um 139.705um 61.58um
 paint via1
-box 144.04um 63.285um 144.21um 63.455um
+box 148.44um 63.285um 148.61um 63.455um
 paint mcon
-box 143.965um 63.15um 144.285um 63.59um
+box 148.365um 63.15um 148.685um 63.59um
 paint m1
-box 143.905um 63.21um 144.345um 63.53um
+box 148.305um 63.21um 148.745um 63.53um
 paint m2
-box 143.995um 63.24um 144.255um 63.5um
+box 148.395um 63.24um 148.655um 63.5um
 paint via1
-box 130.615um 66.055um 130.785um 66.225um
+box 135.015um 66.055um 135.185um 66.225um
 paint mcon
-box 130.54um 61.785um 130.86um 66.285um
+box 134.94um 61.785um 135.26um 66.285um
 paint m1
-box 130.54um 61.71um 130.86um 62.15um
+box 134.94um 61.71um 135.26um 62.15um
 paint m1
-box 130.48um 61.77um 130.92um 62.09um
+box 134.88um 61.77um 135.32um 62.09um
 paint m2
-box 130.57um 61.8um 130.83um 62.06um
+box 134.97um 61.8um 135.23um 62.06um
 paint via1
 box -1.4um 66.74um 172um 67.24um
 paint psd
@@ -9681,19 +9681,19 @@ box 41.005um 57.04um 41.445um 57.36um
 paint m2
 box 41.095um 57.07um 41.355um 57.33um
 paint via1
-box 124.815um 57.68um 125.135um 62.89um
+box 129.215um 57.68um 129.535um 62.89um
 paint m1
-box 124.815um 57.46um 125.135um 57.9um
+box 129.215um 57.46um 129.535um 57.9um
 paint m1
-box 124.755um 57.52um 125.195um 57.84um
+box 129.155um 57.52um 129.595um 57.84um
 paint m2
-box 124.845um 57.55um 125.105um 57.81um
+box 129.245um 57.55um 129.505um 57.81um
 paint via1
-box 124.815um 62.67um 125.135um 63.11um
+box 129.215um 62.67um 129.535um 63.11um
 paint m1
-box 124.755um 62.73um 125.195um 63.05um
+box 129.155um 62.73um 129.595um 63.05um
 paint m2
-box 124.845um 62.76um 125.105um 63.02um
+box 129.245um 62.76um 129.505um 63.02um
 paint via1
 box 155.615um 7.01um 155.935um 13.66um
 paint m1
@@ -9829,29 +9829,29 @@ box 41.065um 49.43um 41.385um 49.75um
 paint m2
 box -20.26um 49.91um 148.685um 50.23um
 paint m2
-box -4.16um 54.64um 140.985um 54.96um
+box -4.16um 54.64um 136.585um 54.96um
 paint m2
-box -4.62um 55.12um 139.735um 55.44um
+box -4.62um 55.12um 135.335um 55.44um
 paint m2
-box -5.08um 55.6um 45.86um 55.92um
+box -5.08um 55.6um 50.26um 55.92um
 paint m2
-box -5.54um 56.08um 145.46um 56.4um
+box -5.54um 56.08um 141.06um 56.4um
 paint m2
-box -6um 56.56um 149.935um 56.88um
+box -6um 56.56um 145.535um 56.88um
 paint m2
-box 41.065um 57.04um 41.385um 57.36um
+box 41.065um 57.04um 45.785um 57.36um
 paint m2
 box 124.815um 57.52um 129.535um 57.84um
 paint m2
-box -4.16um 61.29um 135.335um 61.61um
+box -4.16um 61.29um 139.735um 61.61um
 paint m2
-box -4.62um 61.77um 130.86um 62.09um
+box -4.62um 61.77um 135.26um 62.09um
 paint m2
-box -5.08um 62.25um 50.26um 62.57um
+box -5.08um 62.25um 45.86um 62.57um
 paint m2
-box 124.815um 62.73um 125.135um 63.05um
+box 129.215um 62.73um 129.535um 63.05um
 paint m2
-box -20.26um 63.21um 144.285um 63.53um
+box -20.26um 63.21um 148.685um 63.53um
 paint m2
 box -4.16um 67.94um 139.735um 68.26um
 paint m2

@@ -298,7 +298,7 @@ def test_zero_current_deck_keeps_the_first_transient(monkeypatch):
     assert lines[0].startswith("* startup_zero:")
     assert [line for line in lines if line.startswith(".ic")] == [line for line in bench.splitlines()
                                                                  if line.startswith(".ic")]
-    assert [line for line in lines if line.startswith("tran")] == ["tran 2u 15m uic"]
+    assert [line for line in lines if line.startswith("tran")] == ["tran 2u 15m 0 10u uic"]
     assert "wrdata startup_zero.txt vref" in lines and "wrdata startup_ramps.txt fast slow zero" in lines
     with pytest.raises(OptimizeError, match="expected one line"):
         optimize.zero_deck(bench.replace("wrdata startup_zero.txt vref", "wrdata zero.txt vref"))

@@ -199,9 +199,9 @@ def test_load_pieces_keep_every_unit_in_chain_order():
     assert pieces[0].nodes[0] == "VREF" and pieces[-1].nodes[-1] == "VSS"
     for first, second in zip(pieces, pieces[1:]):
         assert first.nodes[-1] == second.nodes[0]
-    assert sum(piece.count for piece in pieces if piece.part in ("low", "high")) == 105
-    assert [piece.count for piece in pieces if piece.part == "low"] == [13, 13, 13, 13]
-    assert [piece.count for piece in pieces if piece.part == "high"] == [13, 13, 13, 14]
+    assert sum(piece.count for piece in pieces if piece.part in ("low", "high")) == 98
+    assert [piece.count for piece in pieces if piece.part == "low"] == [17, 16, 16]
+    assert [piece.count for piece in pieces if piece.part == "high"] == [16, 16, 17]
     assert max(piece.count for piece in pieces) <= design.ROW_UNITS
 
 

@@ -284,7 +284,10 @@ def expand(design, stack_row_units=6):
     m3, m4 = core["m3"]["series"], core["m4"]["series"]
     nunit("M3A", "G34", ["G34", "M3_MID"], [m3 // 2])
     nunit("M3B", "G34", ["M3_MID", "X"], [m3 - m3 // 2])
-    thirds = [m4 // 3 + (1 if index < m4 % 3 else 0) for index in range(3)]
+    # the outer thirds are equal, so that the middle one keeps M4 on the
+    # centroid of the core rows whatever the count
+    outer = round(m4 / 3)
+    thirds = [outer, m4 - 2 * outer, outer]
     nunit("M4A", "G34", ["X", "M4_MID1"], [thirds[0]])
     nunit("M4B", "G34", ["M4_MID1", "M4_MID2"], [thirds[1]])
     nunit("M4C", "G34", ["M4_MID2", "VSS"], [thirds[2]])

@@ -65,7 +65,7 @@ The antenna rules of the tech file are given in the following table, as limits o
 | via2 | surface | 6 | no |
 | via3, via4 | surface | 6 | not tried |
 
-The GDS of this design has no violation, and the check takes about 30 s on two cores. Its extraction gives 105 warnings of a device missing one terminal, as many as the layout has dummies whose drain and source are one net. They are counted on the last line and do not fail the check.
+The GDS of this design has no violation, and the check takes about 30 s on two cores. Its extraction gives 103 warnings of a device missing one terminal (design of commit 7bce6b1), one for each device whose drain and source are one net: the 102 dummies and the hold capacitor SUC. They are counted on the last line and do not fail the check.
 
 Note the following limits of Magic's check.
 
