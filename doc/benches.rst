@@ -99,7 +99,13 @@ The first is at the corner's VDD and gives ``idd_na`` and ``vref_mv``. The
 second is the same with the start-up circuit removed, and
 ``startup_shift_mv`` and ``startup_idd_na`` are the magnitude of the change of
 VREF and the change of the supply current between the two. The third is at
-VDD = 1.2 V, whatever the corner's own VDD, and gives ``headroom_mv``.
+VDD = 1.2 V, whatever the corner's own VDD, and gives ``headroom_mv``. It
+runs in the ngspice run of the first, after VDD and the high TRIM bits are
+altered to 1.2 V, which saves one run of about 2.5 s at every point. The
+figures of the dc bench at the six corners and 24 points were the same to
+the printed digits with two and with three runs (``signoff sim
+signoff/wakref.toml dc`` at commit 3254c7e, against the closing run of
+*Design review*, Section 9).
 
 The start-up circuit is every device with a terminal on ST, SUK, SUS or SUI,
 and the stack SUQ, whose inner units touch none of these nets. SUQ is found by
@@ -222,9 +228,9 @@ not built, so no bench uses the network yet. The read-path rows are listed in
 4. Results
 ==========
 
-The figures of the redrawn design are given in the sign-off report of the
-closing run of ``signoff run signoff/wakref.toml``, and per corner in the
-table of *Design review*, Section 5. The rows of ``vref`` and
+The figures of the present design are given per corner in the table of the
+closing run of ``signoff run signoff/wakref.toml`` in *Design review*,
+Section 9. The rows of ``vref`` and
 their limits are given in the following table, in which every corner means
 the five corners and sf_cold.
 

@@ -54,7 +54,7 @@ architecture*, Section 1, and where each stands in this repository.
        current after start-up. The own rows ``startup_residue`` (0.3 mV) and
        ``startup_current`` (1 nA) judge them at every corner at VDD 1.2 and
        1.8 V and -20 and 80 °C. In the closing run of Section 9 they are at
-       most 0.117 mV (fs, -20 °C, 1.8 V) and 0.0081 nA (sf, 80 °C, 1.8 V).
+       most 0.118 mV (fs, -20 °C, 1.8 V) and 0.0082 nA (sf, 80 °C, 1.8 V).
        At ff_hot alone the residue was 0.237 mV on the design of commit
        fa12a68 (``signoff run signoff/wakref.toml`` on that commit). Not
        built: ``fuse.idd_na`` at ff_hot, which needs the read path, and the
@@ -107,9 +107,9 @@ architecture*, Section 1, and where each stands in this repository.
        of 0.8 µV/K² the V̂0 estimator picks the best box code exactly, and a
        line through 27 and 80 °C lands 8 codes off. The tcscan bench prints
        ``tc_best_ppm`` beside ``tc_ppm`` of the tc bench at every corner. In
-       the closing run of Section 9 the code of equation (32) gives 21.21
-       to 25.35 ppm/°C and the best code of the scan 16.94 to
-       19.86 ppm/°C, and the code lands 4 or 5 codes above the best code at
+       the closing run of Section 9 the code of equation (32) gives 21.24
+       to 25.39 ppm/°C and the best code of the scan 16.97 to
+       19.85 ppm/°C, and the code lands 4 or 5 codes above the best code at
        every corner, over the 2-code budget. On the design of commit
        fa12a68 the figures were 22.5 to 34.2 ppm/°C, 18.0 to 27.2 ppm/°C
        and 5 or 6 codes (``signoff run signoff/wakref.toml`` on that
@@ -173,7 +173,7 @@ architecture*, Section 1, and where each stands in this repository.
        must fail, both for the function and for the post script of the tc
        bench. The tc bench runs at every corner, and its post script
        accepted the sweeps of all six in the closing run of Section 9,
-       where the trimmed TC is 21.21 to 25.35 ppm/°C (22.5 to 34.2 ppm/°C
+       where the trimmed TC is 21.24 to 25.39 ppm/°C (22.5 to 34.2 ppm/°C
        at five corners on the design of commit fa12a68).
    * - DR-9, zero-TC check cannot sweep the M_V length
      - medium
@@ -339,7 +339,7 @@ They are given in the following table.
        V_SG = 0.297 V at 1.5 nA and its current at 0.3 V of V_SD lies
        within 0.3 % of that at 0.5 V (``python3
        runs/probes/headroom/stack.py`` at commit f7b7c85), and the tc bench
-       gives 25.05 ppm/°C at fs_cold in the closing run of Section 9
+       gives 25.08 ppm/°C at fs_cold in the closing run of Section 9
        (24.66 ppm/°C on the design of commit 04dfbf6, Section 5).
    * - Leakage of the start-up injectors
      - With injectors of L = 1 µm, the dc bench of a sign-off run in the
@@ -351,7 +351,7 @@ They are given in the following table.
      - The own row ``startup_residue`` of the dc bench, judged at every
        corner at VDD 1.2 and 1.8 V and -20 and 80 °C since commit 2d4dacc.
        In the closing run of Section 9 it binds at fs, -20 °C and 1.8 V
-       with 0.117 mV, and gives 0.101 mV at most at ff_hot.
+       with 0.118 mV, and gives 0.101 mV at most at ff_hot.
 
 ----------------------------------
 4. Review of the changed plan
@@ -518,7 +518,7 @@ the extracted netlist of the design of commit 04dfbf6, which ended in
        runs/probes/headroom/pullup.py``, gave 1.319 pA through the pull-up
        at the same corner. Both rows are now judged at every corner at VDD
        1.2 and 1.8 V and -20 and 80 °C (Section 9). In the closing run of
-       that section ``startup_current`` is at most 0.0081 nA (sf, 80 °C,
+       that section ``startup_current`` is at most 0.0082 nA (sf, 80 °C,
        1.8 V), and at fs, 80 °C and 1.8 V, where the lvt switch leaked
        most, it is 0.0027 nA with a residue of 0.082 mV.
    * - Leakage of a GP injector (found in this work)
@@ -629,9 +629,9 @@ test or run that covers it with the commit of each figure.
        point-symmetric about the middle of the array, and the fixed part of
        M_V is halved below and above the core.
      - ``wakref gradient --label new`` (``runs/gradient/new.md``, run at
-       commit 7bce6b1): +0.097 mV along x and −0.946 mV along y at code 0.
-       The trim moves by 2 and 1 codes and the trimmed TC by +2.06 and
-       +0.85 ppm/°C. On the design of commit 04dfbf6 the same check gave
+       commit 4ea4e56): +0.548 mV along x and −1.045 mV along y at code 0.
+       The trim moves by 3 and 1 codes and the trimmed TC by +2.28 and
+       +0.96 ppm/°C. On the design of commit 04dfbf6 the same check gave
        +0.26 and −1.06 mV, with 3.6 to 3.8 ppm/°C after a trim that moved
        by 2 and 3 codes (*vref voltage reference*, Section 3.4).
        ``test_segment_halves_sit_about_the_middle_of_the_array``.
@@ -796,9 +796,9 @@ and 2) with the 4.5/8.5 µm unit, M1 of 2 parallel units, M2 of 16, M3 of 20
 in series, M4 of 29 in series, M_V of 98 fixed units and segments of 32,
 16, 8, 4, 2 and 1 units, and 48 MIM tiles of 20 × 20 µm.
 
-The closing run ``signoff run signoff/wakref.toml --out build/signoff/final``
-was made on the extracted netlist of the design of commit 7bce6b1 with the
-bench decks of commit b2c4c88. It ended in ``SIGNOFF OPEN`` with only the
+The closing run ``signoff run signoff/wakref.toml --out build/signoff/closing``
+was made on the extracted netlist of commit 4ea4e56, the design of commit
+7bce6b1 with the M4 thirds of 10, 9 and 10 units. It ended in ``SIGNOFF OPEN`` with only the
 rows of ``fuse_read`` open. Lock, DRC, LVS and pex passed, and both faults
 were caught. Its figures at each corner are given in the following table.
 The supply current, ``startup_residue`` and ``startup_current`` are the
@@ -808,26 +808,26 @@ headroom is the least margin at 1.2 V in the dc run of the corner.
 ================  ========  ========  ========  ========  ========  ========  =========
 figure            tt        ss_cold   ff_hot    sf_hot    fs_cold   sf_cold   limit
 ================  ========  ========  ========  ========  ========  ========  =========
-tc, ppm/°C        21.99     21.21     25.35     25.23     25.05     25.20     50
+tc, ppm/°C        22.02     21.24     25.39     25.27     25.08     25.23     50
 trim code         31        30        32        32        29        33
 best code         27        26        27        28        24        28
-tc_best, ppm/°C   17.50     16.98     18.07     17.06     19.86     16.94
+tc_best, ppm/°C   17.53     17.01     18.10     17.06     19.85     16.97
 line, %/V         0.222     0.225     0.244     0.231     0.257     0.285     0.5
 VDD min, V        0.88      1.06      0.82      0.88      0.98      1.06      1.2
 IDD, nA           26.37     26.00     26.77     26.36     26.48     26.36     120
 noise, µVrms      83.1      82.6      85.2      85.9      81.4      84.6      150
-start-up, ms      3.09      4.25      2.68      3.00      3.99      3.77      10
+start-up, ms      3.09      4.25      2.68      3.00      3.98      3.76      10
 headroom, mV      134.4     42.0      47.3      37.8      223.0     41.1      ≥ 0
-residue, mV       0.108     0.112     0.101     0.097     0.117     0.097     0.3
-start-up IDD, nA  0.0047    0.0025    0.0074    0.0081    0.0027    0.0081    1.0
-PSRR 1 kHz, dB    35.2      35.8      34.4      34.6      36.0      35.7      ≥ 40
+residue, mV       0.108     0.112     0.101     0.097     0.118     0.097     0.3
+start-up IDD, nA  0.0046    0.0024    0.0071    0.0082    0.0027    0.0082    1.0
+PSRR 1 kHz, dB    35.2      35.9      34.5      34.6      36.0      35.7      ≥ 40
 ================  ========  ========  ========  ========  ========  ========  =========
 
 The area ``vref.area_um2`` is 36,161 µm² against 50,000 µm². The stretch
 rows: ``supply_0v9`` is missed at ss_cold (1.06 V), fs_cold (0.98 V) and
-sf_cold (1.06 V), ``psrr_1k`` is missed at every corner (34.4 to 36.0 dB
-against 40 dB), ``tc_mismatch`` is met (21.65 to 31.14 ppm/°C over 40
-samples at tt) and ``tc_best`` is met (16.94 to 19.86 ppm/°C). The fault
+sf_cold (1.06 V), ``psrr_1k`` is missed at every corner (34.5 to 36.0 dB
+against 40 dB), ``tc_mismatch`` is met (20.79 to 34.82 ppm/°C over 40
+samples at tt) and ``tc_best`` is met (16.97 to 19.85 ppm/°C). The fault
 ``m4_halved`` is caught by ``tc_trimmed`` (259 to 432 ppm/°C) and
 ``startup_removed`` by ``startup`` (1000 ms at every corner).
 
@@ -851,8 +851,8 @@ The repairs are given in the following table.
        and 80 °C, the points of ``supply_current`` (``signoff/wakref.toml``,
        commit 2d4dacc).
      - The closing run above. ``startup_residue`` binds at fs, -20 °C and
-       1.8 V with 0.117 mV against 0.3 mV, and ``startup_current`` at sf,
-       80 °C and 1.8 V with 0.0081 nA against 1 nA (sf_hot and sf_cold
+       1.8 V with 0.118 mV against 0.3 mV, and ``startup_current`` at sf,
+       80 °C and 1.8 V with 0.0082 nA against 1 nA (sf_hot and sf_cold
        share that point). At fs, 80 °C and 1.8 V they are 0.082 mV and
        0.0027 nA.
    * - Choice of the least margin in the dc bench
@@ -932,5 +932,5 @@ The repairs are given in the following table.
        run or figure, which the comparison now names (commit 4d7ac21). Both
        scripts take the default from ``wakref/kit.py`` (commit a176db1).
      - ``tests/test_gradient.py``, and the gradient report of this design
-       (``runs/gradient/new.md``, run at commit 7bce6b1), whose two methods
-       agree within 2.1 µV.
+       (``runs/gradient/new.md``, run at commit 4ea4e56), whose two methods
+       agree within 4.8 µV.

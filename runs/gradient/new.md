@@ -2,7 +2,7 @@
 
 # Threshold gradient of the vref placement (new)
 
-A linear threshold gradient of 0.1 mV/um is laid over the extracted devices of `vref`, first along x and then along y, and the reference is trimmed again at the tt corner. The figures below come from the extracted netlist `build/extracted/vref.spice` and from the gate centres that the layout generator draws. The runs were made at commit 7bce6b1, with the design, its generators, the netlist and the layout script as committed, and each is kept in its own folder under `build/gradient/new`.
+A linear threshold gradient of 0.1 mV/um is laid over the extracted devices of `vref`, first along x and then along y, and the reference is trimmed again at the tt corner. The figures below come from the extracted netlist `build/extracted/vref.spice` and from the gate centres that the layout generator draws. The runs were made at commit 4ea4e56, with the design, its generators, the netlist and the layout script as committed, and each is kept in its own folder under `build/gradient/new`.
 
 ## 1. Method
 
@@ -26,7 +26,7 @@ The centroids from which the shift is counted are given below in um.
 
 | polarity | x_c | y_c |
 |---|---|---|
-| NMOS | 85.30 | 56.66 |
+| NMOS | 85.30 | 56.69 |
 | PMOS | 85.30 | 150.20 |
 
 ## 3. Results
@@ -35,9 +35,9 @@ The figures of the runs without gradient, with the gradient along x and with the
 
 | run | code | VREF at 27 C (mV) | trimmed TC (ppm/C) | Δcode | ΔVREF (mV) | ΔTC (ppm/C) |
 |---|---|---|---|---|---|---|
-| none | 31 | 551.643 | 21.99 | +0 | +0.000 | +0.00 |
-| x | 33 | 553.025 | 24.05 | +2 | +1.382 | +2.06 |
-| y | 32 | 551.548 | 22.84 | +1 | -0.095 | +0.85 |
+| none | 31 | 551.643 | 22.02 | +0 | +0.000 | +0.00 |
+| x | 34 | 554.160 | 24.30 | +3 | +2.518 | +2.28 |
+| y | 32 | 551.438 | 22.98 | +1 | -0.204 | +0.96 |
 
 ## 4. Second method
 
@@ -45,26 +45,26 @@ The same shifts were applied a second way, by a source of −delvto in series wi
 
 | direction | code | ΔVREF by delvto (uV) | ΔVREF by gate sources (uV) | difference (uV) | verdict |
 |---|---|---|---|---|---|
-| x | 0 | +96.5 | +97.7 | 1.3 | agree |
-| x | 63 | +103.5 | +104.2 | 0.8 | agree |
-| y | 0 | -945.5 | -947.6 | 2.1 | agree |
-| y | 63 | -727.7 | -728.9 | 1.2 | agree |
+| x | 0 | +547.7 | +552.4 | 4.7 | agree |
+| x | 63 | +636.4 | +641.1 | 4.8 | agree |
+| y | 0 | -1045.4 | -1047.8 | 2.4 | agree |
+| y | 63 | -845.3 | -846.9 | 1.6 | agree |
 
 The trimmed figures of the runs with gate sources are listed below for reference.
 
 | run | code | VREF at 27 C (mV) | trimmed TC (ppm/C) | Δcode | ΔVREF (mV) | ΔTC (ppm/C) |
 |---|---|---|---|---|---|---|
-| x_series | 33 | 553.026 | 24.01 | +2 | +1.383 | +2.02 |
-| y_series | 32 | 551.546 | 22.80 | +1 | -0.097 | +0.81 |
+| x_series | 34 | 554.165 | 24.21 | +3 | +2.522 | +2.19 |
+| y_series | 32 | 551.436 | 22.94 | +1 | -0.206 | +0.93 |
 
 ## 5. Runs
 
-The runs below were made by `signoff sim`, with one ngspice thread each and at most 5 at once. The whole check took 35 s.
+The runs below were made by `signoff sim`, with one ngspice thread each and at most 3 at once. The whole check took 61 s.
 
 | run | testbench | wall time (s) |
 |---|---|---|
-| none | tc | 11.1 |
-| x | tc_gradient | 10.6 |
-| x_series | tc_gradient | 29.8 |
-| y | tc_gradient | 13.0 |
-| y_series | tc_gradient | 34.8 |
+| none | tc | 22.5 |
+| x | tc_gradient | 22.0 |
+| x_series | tc_gradient | 52.0 |
+| y | tc_gradient | 19.3 |
+| y_series | tc_gradient | 38.6 |
