@@ -103,9 +103,10 @@ VDD = 1.2 V, whatever the corner's own VDD, and gives ``headroom_mv``. It
 runs in the ngspice run of the first, after VDD and the high TRIM bits are
 altered to 1.2 V, which saves one run of about 2.5 s at every point. The
 figures of the dc bench at the six corners and 24 points were the same to
-the printed digits with two and with three runs (``signoff sim
-signoff/wakref.toml dc`` at commit 3254c7e, against the closing run of
-*Design review*, Section 9).
+the printed digits with two and with three runs on the extraction of the
+design of commit 7bce6b1 (``signoff sim signoff/wakref.toml dc`` at commit
+3254c7e, against ``signoff run signoff/wakref.toml --out build/signoff/final``
+before that commit).
 
 The start-up circuit is every device with a terminal on ST, SUK, SUS or SUI,
 and the stack SUQ, whose inner units touch none of these nets. SUQ is found by
