@@ -14,7 +14,7 @@ ACM fit of the unit devices
 ``designs/fit.toml``, following the definitions of the ACM model rather than a
 curve fit. Equation numbers refer to "Nanopower, Sub-1 V, CMOS Voltage
 References with Digitally-Trimmable Temperature Coefficient". Only W and L are
-taken from the unit tables of ``designs/vref.toml``, 4.5/8.5 µm for the NMOS
+taken from the unit tables of ``designs/vref_spec.toml``, 4.5/8.5 µm for the NMOS
 unit M_U and 0.42/20 µm for the PMOS unit, of which the mirror stacks four in
 series (*vref voltage reference*, Section 1). The sizing uses the NMOS fit
 only. The dc bench takes I_SQ of the PMOS fit for the saturation voltages of

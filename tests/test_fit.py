@@ -175,3 +175,56 @@ def test_summary_carries_no_timing(reduced):
     summary = (folder / "out" / "README.md").read_text()
     assert " s of wall time" not in summary and "cores" not in summary
     assert not list((folder / "out").glob("*benchmark*"))
+
+
+# ------------------------------------------------------------------------------
+# Unit geometry of the settings' design file or specification
+# ------------------------------------------------------------------------------
+
+def own_settings(folder, spec_text):
+    """A copy of the project's settings beside a specification of its own."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "vref_spec.toml").write_text(spec_text)
+    path = Path(folder) / "fit.toml"
+    path.write_text((ROOT / "designs" / "fit.toml").read_text())
+    return path
+
+
+def test_geometry_from_the_specification_beside_the_settings(tmp_path, monkeypatch):
+    spec = (ROOT / "designs" / "vref_spec.toml").read_text().replace("w     = 4.5\n", "w     = 5.0\n", 1)
+    path = own_settings(tmp_path / "own", spec)
+    monkeypatch.chdir(tmp_path)
+    settings = fit.load_settings(Path("own") / "fit.toml")
+    assert settings["design"] == Path("own") / "vref_spec.toml"
+    found = {job.name: (job.w, job.l) for job in fit.jobs(settings, Path("unused"), tmp_path, ["tt"])}
+    assert found == {"nfet_01v8_lvt-tt": (5.0, 8.5), "pfet_01v8_lvt-tt": (0.42, 20.0)}
+
+
+def test_project_settings_take_the_project_specification():
+    settings = fit.load_settings(ROOT / "designs" / "fit.toml")
+    assert settings["design"] == ROOT / "designs" / "vref_spec.toml"
+    assert {(job.w, job.l) for job in fit.jobs(settings, Path("unused"), Path("unused"))} == {(4.5, 8.5), (0.42, 20.0)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[unit]\n", "[own_unit]\n", r"\[unit\] is missing, so nfet_01v8_lvt has no unit geometry"),
+    ("w     = 4.5\n", 'w     = "4.5"\n', r"\[unit\] w must be a positive number, not '4.5'"),
+    ("w     = 4.5\n", "w     = 0.0\n", r"\[unit\] w must be a positive number, not 0.0"),
+    ('model  = "sky130_fd_pr__pfet_01v8_lvt"', 'model  = "sky130_fd_pr__pfet_01v8"',
+     r"\[pmos_unit\] is a sky130_fd_pr__pfet_01v8, not the sky130_fd_pr__pfet_01v8_lvt of device pfet_01v8_lvt"),
+])
+def test_bad_unit_geometry_fails(tmp_path, old, new, message):
+    spec = (ROOT / "designs" / "vref_spec.toml").read_text()
+    assert old in spec
+    settings = fit.load_settings(own_settings(tmp_path, spec.replace(old, new, 1)))
+    with pytest.raises(fit.FitError, match=message):
+        fit.jobs(settings, Path("unused"), tmp_path)
+
+
+def test_missing_or_garbled_geometry_file_fails(tmp_path):
+    settings = fit.load_settings(own_settings(tmp_path, "[unit\n"))
+    with pytest.raises(fit.FitError, match="not valid TOML"):
+        fit.jobs(settings, Path("unused"), tmp_path)
+    (tmp_path / "vref_spec.toml").unlink()
+    with pytest.raises(fit.FitError, match="design or sizing specification not found"):
+        fit.jobs(settings, Path("unused"), tmp_path)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -360,3 +361,63 @@ def test_load_spec_wrong_type(tmp_path, old, new, message):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(SizeError, match=message):
         size.load_spec(path)
+
+
+# ------------------------------------------------------------------------------
+# Paths of the specification and the fit it names
+# ------------------------------------------------------------------------------
+
+SPEC = ROOT / "designs" / "vref_spec.toml"
+
+
+def spec_copy(folder, fits, width=None):
+    text = SPEC.read_text().replace('fits        = "../runs/fit"', f'fits        = "{fits}"', 1)
+    if width is not None:
+        text = text.replace("w     = 4.5\n", f"w     = {width}\n", 1)
+    path = Path(folder) / "own_spec.toml"
+    path.write_text(text)
+    return path
+
+
+def test_fits_are_read_against_the_spec_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert size.load_spec(SPEC)["fits"] == COMMITTED
+    assert size.load_spec(spec_copy(tmp_path, "fit"))["fits"] == tmp_path / "fit"
+    assert size.load_spec(spec_copy(tmp_path, str(COMMITTED)))["fits"] == COMMITTED
+    (tmp_path / "designs").mkdir()
+    assert size.load_spec(Path("designs") / spec_copy(tmp_path / "designs", "../fit").name)["fits"] == Path("fit")
+
+
+def test_sizing_from_another_folder_finds_its_fits(tmp_path, monkeypatch):
+    """The fits of the project's specification are found from an empty working directory."""
+    monkeypatch.chdir(tmp_path)
+
+    def stop(spec, fits, levels):
+        raise RuntimeError(sorted((corner, fit["device"], fit["w"]) for corner, fit in fits.items()))
+
+    monkeypatch.setattr(sizing, "first_prediction", stop)
+    with pytest.raises(RuntimeError) as error:
+        sizing.size_reference(SPEC, tmp_path / "vref.toml", tmp_path / "report")
+    assert error.value.args[0] == [(corner, DEVICE, 4.5) for corner in sorted(CORNERS)]
+
+
+@pytest.mark.parametrize("width", [5.0, 4.5000001, 4.4999999])
+def test_sizing_against_the_fit_of_another_unit_fails(tmp_path, width):
+    path = spec_copy(tmp_path, str(COMMITTED), width)
+    wanted = rf"W/L = 4\.5/8\.5 um, but the unit to size is \S+ W/L = {re.escape(str(width))}/8\.5 um"
+    with pytest.raises(SizeError, match=wanted):
+        sizing.size_reference(path, tmp_path / "vref.toml", tmp_path / "report")
+
+
+@pytest.mark.parametrize("key, value", [("model", "sky130_fd_pr__nfet_01v8"), ("l", 9.0)])
+def test_fit_of_another_model_or_length_fails(key, value):
+    unit = {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 4.5, "l": 8.5, key: value}
+    with pytest.raises(SizeError, match="fit that unit first"):
+        size.load_fits(COMMITTED, DEVICE, ["tt"], unit)
+
+
+def test_fit_without_geometry_fails(tmp_path):
+    text = (COMMITTED / f"{DEVICE}-tt.toml").read_text().replace("w = 4.5\n", "", 1)
+    (tmp_path / f"{DEVICE}-tt.toml").write_text(text)
+    with pytest.raises(SizeError, match="gives no unit geometry"):
+        size.load_fits(tmp_path, DEVICE, ["tt"], {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 4.5, "l": 8.5})

@@ -2,6 +2,7 @@
 # files.py  reading the project's TOML files
 # ------------------------------------------------------------------------------
 
+import os
 import tomllib
 from pathlib import Path
 
@@ -23,3 +24,11 @@ KINDS = {int: "an integer", float: "a number", str: "a string", list: "a list", 
 
 def kind_name(kind):
     return KINDS.get(kind, f"a {kind.__name__}")
+
+
+def beside(path, value):
+    """A path named inside the file at path, read against that file's folder."""
+    value = Path(value)
+    if value.is_absolute():
+        return value
+    return Path(os.path.normpath(Path(path).parent / value))

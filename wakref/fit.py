@@ -15,8 +15,7 @@ import tomli_w
 from . import WakrefError, acm, spice
 from . import kit as kits
 from . import progress
-from . import design as designs
-from .files import kind_name, read_toml
+from .files import beside, kind_name, read_toml
 
 
 class FitError(WakrefError):
@@ -93,6 +92,7 @@ def load_settings(path):
         chain = device.get("chain", 0)
         if isinstance(chain, bool) or not isinstance(chain, int) or chain < 0:
             raise FitError(f"{path}: device {device['name']} has chain = {chain!r}, not a unit count")
+    settings["design"] = beside(path, settings["design"])
     return settings
 
 
@@ -301,17 +301,29 @@ def one(job):
     return fit_job(job, run(job))
 
 
+def unit_geometry(path, device):
+    """W and L of the device's unit table in a design file or a sizing specification."""
+    unit = read_toml(path, FitError, "design or sizing specification").get(device["unit"])
+    if not isinstance(unit, dict):
+        raise FitError(f"{path}: [{device['unit']}] is missing, so {device['name']} has no unit geometry")
+    for key in ("w", "l"):
+        value = unit.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise FitError(f"{path}: [{device['unit']}] {key} must be a positive number, not {value!r}")
+    if unit.get("model", device["model"]) != device["model"]:
+        raise FitError(f"{path}: [{device['unit']}] is a {unit['model']}, not the {device['model']} of "
+                       f"device {device['name']}")
+    return float(unit["w"]), float(unit["l"])
+
+
 def jobs(settings, library, build, corners=None, temps=None):
-    design = designs.load(settings["design"])
     result = []
     for device in settings["device"]:
         # the unit table gives the geometry; the device fitted is the one named here
-        unit = design.get(device["unit"])
-        if not isinstance(unit, dict) or not all(isinstance(unit.get(key), float) for key in ("w", "l")):
-            raise FitError(f"{settings['design']}: [{device['unit']}] gives no unit geometry")
+        w, l = unit_geometry(settings["design"], device)
         for corner in corners or settings["corners"]:
             job = Job(device, corner, list(temps or settings["temps"]), settings["sweep"], library,
-                      Path(build) / f"{device['name']}-{corner}", unit["w"], unit["l"], tuple(settings["window"]),
+                      Path(build) / f"{device['name']}-{corner}", w, l, tuple(settings["window"]),
                       tuple(settings["n_window"]), settings["sigma_level"])
             result.append(job)
     return result

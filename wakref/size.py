@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 
 from . import WakrefError, acm
 from . import fit
-from .files import KINDS, read_toml
+from .files import KINDS, beside, read_toml
 
 SCAN = 400
 
@@ -315,7 +315,8 @@ def trim_codes(levels, low, high, sigma_level, sigmas=4.0, bits=6):
     return {"codes": codes, "sigma_code": sigma_code, "room": room}
 
 
-def load_fits(folder, device, corners):
+def load_fits(folder, device, corners, unit=None):
+    """Fit results by corner; with a unit table, each must be a fit of that model and geometry."""
     results = {}
     for corner in corners:
         path = Path(folder) / f"{device}-{corner}.toml"
@@ -325,8 +326,20 @@ def load_fits(folder, device, corners):
             raise SizeError(str(error)) from None
         if result["device"] != device or result["corner"] != corner:
             raise SizeError(f"{path}: holds {result['device']} at {result['corner']}, not {device} at {corner}")
+        if unit is not None:
+            _same_unit(path, result, unit)
         results[corner] = result
     return results
+
+
+def _same_unit(path, result, unit):
+    fitted = tuple(result.get(key) for key in ("model", "w", "l"))
+    if not all(isinstance(value, REAL) and not isinstance(value, bool) for value in fitted[1:]):
+        raise SizeError(f"{path}: fit result gives no unit geometry w and l")
+    if fitted[0] != unit["model"] or not all(math.isclose(fitted[index], unit[key], rel_tol=1e-9)
+                                             for index, key in ((1, "w"), (2, "l"))):
+        raise SizeError(f"{path}: fit of {fitted[0]} W/L = {fitted[1]}/{fitted[2]} um, but the unit to "
+                        f"size is {unit['model']} W/L = {unit['w']}/{unit['l']} um; fit that unit first")
 
 
 # ------------------------------------------------------------------------------
@@ -371,6 +384,7 @@ def _check(path, table, schema, prefix=""):
 def load_spec(path):
     spec = read_toml(path, SizeError, "sizing inputs")
     _check(path, spec, SCHEMA)
+    spec["fits"] = beside(path, spec["fits"])
 
     # values
     corners = spec["corners"]

@@ -214,7 +214,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     for table in PASSED + ("cascodes",):
         if not isinstance(spec.get(table), dict):
             raise size.SizeError(f"{spec_path}: table [{table}] is missing")
-    fits = size.load_fits(spec["fits"], spec["device"], spec["corners"])
+    fits = size.load_fits(spec["fits"], spec["device"], spec["corners"], spec["unit"])
     for corner in ("tt", "ff"):
         if corner not in fits:
             raise size.SizeError(f"{spec_path}: the corners must include {corner}")

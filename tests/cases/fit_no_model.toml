@@ -4,7 +4,7 @@
 
 kit     = "sky130A"
 library = "libs.tech/combined/sky130.lib.spice"
-design  = "tests/cases/vref_narrow_unit.toml"
+design  = "vref_narrow_unit.toml"
 corners = ["tt"]
 temps   = [27]
 workers = 2

@@ -4,7 +4,7 @@
 
 kit     = "nokit"
 library = "libs.tech/combined/sky130.lib.spice"
-design  = "designs/vref.toml"
+design  = "../../designs/vref.toml"
 corners = ["tt", "ss", "ff", "sf", "fs"]
 temps   = [-20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80]
 workers = 2

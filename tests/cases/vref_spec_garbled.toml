@@ -2,7 +2,7 @@
 # vref_spec_garbled.toml  sizing inputs cut off inside a table
 # ------------------------------------------------------------------------------
 
-fits        = "runs/fit"
+fits        = "../../runs/fit"
 device      = "nfet_01v8_lvt"
 corners     = ["tt", "ss", "ff", "sf", "fs"]
 temp_min    = -20

@@ -2,7 +2,7 @@
 # vref_spec_good.toml  complete and valid sizing inputs
 # ------------------------------------------------------------------------------
 
-fits        = "runs/fit"
+fits        = "../../runs/fit"
 device      = "nfet_01v8_lvt"
 corners     = ["tt", "ss", "ff", "sf", "fs"]
 temp_min    = -20
