@@ -34,7 +34,7 @@ The benches are listed in the following table.
      - Code
      - Rows
    * - dc
-     - ``python3 -m wakref.bench dc``
+     - ``python3 -m wakref.bench dc --fits runs/fit``
      - Operating point, again with the start-up circuit removed from a copy
        of the netlist, and once more at VDD = 1.2 V
      - ``idd_na``, ``vref_mv``, ``startup_shift_mv``, ``startup_idd_na``,
@@ -114,9 +114,11 @@ point without the start-up circuit has no floating node.
 ``headroom_mv`` is the least saturation margin ``|V_DS| - V_sat`` over the
 devices of the following table. V_sat is the ACM saturation voltage
 ``U_T (3 + sqrt(1 + i_f))``, with ``i_f = |I_D| / (I_SQ W/L)``. I_SQ is taken
-from the fit of the model in ``runs/fit`` at the corner's process, as a
-quadratic in temperature of ln I_SQ over the fit's points, at the corner's
-temperature.
+from the fit of the model at the corner's process, as a quadratic in
+temperature of ln I_SQ over the fit's points, at the corner's temperature.
+The fit folder is given by ``--fits`` and has no default (``runs/fit`` in
+the project's configuration), so that a design is never judged with the fit
+of another unit.
 
 .. list-table::
    :header-rows: 1

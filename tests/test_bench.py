@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -15,6 +16,7 @@ from wakref import acm, bench, design, kit, netlist
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
 DESIGN = ROOT / "designs" / "vref.toml"
+FITS = ROOT / "runs" / "fit"
 PDK_ROOT = str(kit.root())
 NMOS, PMOS = bench.NMOS, bench.PMOS
 
@@ -206,7 +208,7 @@ def test_missing_or_garbled_fit_fails(tmp_path):
 
 
 def test_project_fit_gives_the_unit_current():
-    assert 80e-9 < bench.specific_current(NMOS, "tt", 27.0, ROOT / "runs" / "fit") < 130e-9
+    assert 80e-9 < bench.specific_current(NMOS, "tt", 27.0, FITS) < 130e-9
 
 
 # ------------------------------------------------------------------------------
@@ -216,13 +218,30 @@ def test_project_fit_gives_the_unit_current():
 def test_dc_without_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main(["dc"]) == 1
+    assert bench.main(["dc", "--fits", str(FITS)]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-def test_unknown_bench_fails(capsys):
-    assert bench.main(["tc"]) == 1
-    assert "usage" in capsys.readouterr().err
+@pytest.mark.parametrize("argv", [["tc", "--fits", "runs/fit"], ["dc"], ["dc", "runs/fit"], ["dc", "--fits"],
+                                  ["dc", "--folder", "runs/fit"]])
+def test_unknown_bench_or_no_fit_folder_fails(capsys, argv):
+    assert bench.main(argv) == 1
+    assert "usage: python3 -m wakref.bench {dc} --fits FOLDER" in capsys.readouterr().err
+
+
+def test_missing_fit_folder_fails(monkeypatch, capsys, tmp_path):
+    settings(monkeypatch, tmp_path, CASES / "extracted.spice")
+    assert bench.main(["dc", "--fits", str(tmp_path / "fit")]) == 1
+    assert f"--fits: no fit folder {tmp_path / 'fit'}" in capsys.readouterr().err
+
+
+def test_dc_reads_the_fit_folder_given(monkeypatch, capsys, tmp_path):
+    """An empty fit folder stops the bench at the first I_SQ it needs, naming that folder."""
+    settings(monkeypatch, tmp_path, CASES / "extracted.spice")
+    (tmp_path / "fit").mkdir()
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: {"idd": 40.0, "vout": 560.0})
+    assert bench.main(["dc", "--fits", str(tmp_path / "fit")]) == 1
+    assert f"headroom: {tmp_path / 'fit'}/" in capsys.readouterr().err
 
 
 def header(tmp_path):
@@ -243,14 +262,14 @@ def settings(monkeypatch, tmp_path, netlist_path):
 
 def test_dc_without_the_injector_fails(monkeypatch, capsys, tmp_path):
     settings(monkeypatch, tmp_path, CASES / "extracted_no_injector.spice")
-    assert bench.main(["dc"]) == 1
+    assert bench.main(["dc", "--fits", str(FITS)]) == 1
     assert "found 0" in capsys.readouterr().err
 
 
 def test_dc_with_a_garbled_temperature_fails(monkeypatch, capsys, tmp_path):
     settings(monkeypatch, tmp_path, CASES / "extracted.spice")
     monkeypatch.setenv("SIGNOFF_TEMP", "warm")
-    assert bench.main(["dc"]) == 1
+    assert bench.main(["dc", "--fits", str(FITS)]) == 1
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
 
 
@@ -276,7 +295,7 @@ def test_dc_on_the_schematic(monkeypatch, capsys, tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(schematic())
     settings(monkeypatch, tmp_path, cells)
-    assert bench.main(["dc"]) == 0
+    assert bench.main(["dc", "--fits", str(FITS)]) == 0
     out = capsys.readouterr().out.splitlines()
     printed = {name: float(value) for name, value in (line.split(" = ") for line in out if " = " in line)}
     least = {line.split()[0]: float(line.split()[-1]) for line in out if line.startswith("  ")}
@@ -305,7 +324,7 @@ def test_dc_on_the_schematic(monkeypatch, capsys, tmp_path):
     unit = design.load(DESIGN)["pmos_unit"]
     first = f"@m.x1.xmp2_1_1.m{PMOS}[id]"
     low = operating_point(tmp_path, "low", cells.read_text(), 1.2, ["v(x1.gp)", first])
-    points = tomllib.loads((ROOT / "runs" / "fit" / "pfet_01v8_lvt-tt.toml").read_text())["point"]
+    points = tomllib.loads((FITS / "pfet_01v8_lvt-tt.toml").read_text())["point"]
     isq = math.exp(np.interp(27.0, [point["temp"] for point in points], [math.log(point["isq"]) for point in points]))
     level = abs(low[first]) / (isq * unit["w"] / (unit["series"] * unit["l"]))
     vsat = 8.617333e-5 * 300.15 * (3 + math.sqrt(1 + level))
@@ -326,7 +345,7 @@ def headroom_values(levels):
     devices = bench.transistors(bench.lines_of((CASES / "extracted.spice").read_text()))
     printed = dict(HEADROOM_NETS)
     for item in bench.judged(devices, bench.startup_devices(devices)):
-        isq = bench.specific_current(item.probe.model, "tt", 27.0, ROOT / "runs" / "fit")
+        isq = bench.specific_current(item.probe.model, "tt", 27.0, FITS)
         current = levels.get(item.probe.name, 1) * isq * item.ratio
         printed[bench.vector(item.probe)] = -current if item.probe.model == PMOS else current
     return printed
@@ -354,7 +373,7 @@ def test_dc_prints_the_least_margin_in_either_order(monkeypatch, capsys, tmp_pat
         return {"idd": 40.0, "vout": 560.0} if name == "dc" else {"idd": 39.9, "vout": 560.1}
 
     monkeypatch.setattr(bench, "simulate", simulate)
-    assert bench.main(["dc"]) == 0
+    assert bench.main(["dc", "--fits", str(FITS)]) == 0
     out = capsys.readouterr().out.splitlines()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out if " = " in line)}
     rows = {line.split()[0]: line.split() for line in out if line.startswith("  ")}
@@ -363,3 +382,20 @@ def test_dc_prints_the_least_margin_in_either_order(monkeypatch, capsys, tmp_pat
     assert {role: row[1] for role, row in rows.items()} == least
     for role, row in rows.items():
         assert float(row[-1]) == pytest.approx(margin_mv(levels.get(row[1], 1)), abs=1e-3)
+
+
+def test_dc_reads_its_fit_from_the_folder_given(monkeypatch, capsys, tmp_path):
+    """A fit folder with four times the I_SQ, named relative to another working directory, quarters the levels."""
+    settings(monkeypatch, tmp_path, CASES / "extracted.spice")
+    printed = headroom_values({"X16": 48})
+    (tmp_path / "fit").mkdir()
+    for path in FITS.glob("*fet_01v8_lvt-tt.toml"):
+        text = re.sub(r"^isq = (\S+)$", lambda match: f"isq = {float(match.group(1)) * 4!r}", path.read_text(),
+                      flags=re.M)
+        (tmp_path / "fit" / path.name).write_text(text)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: printed if name == "dc_headroom"
+                        else {"idd": 40.0, "vout": 560.0})
+    monkeypatch.chdir(tmp_path)
+    assert bench.main(["dc", "--fits", "fit"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["headroom_mv"]) == pytest.approx(margin_mv(12), abs=1e-4)

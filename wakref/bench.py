@@ -12,7 +12,6 @@ from . import WakrefError, acm, fit, size, spice
 
 CODE         = 31
 HEADROOM_VDD = 1.2
-FITS         = Path("runs/fit")
 
 NMOS     = "sky130_fd_pr__nfet_01v8_lvt"
 PMOS     = "sky130_fd_pr__pfet_01v8_lvt"
@@ -246,8 +245,8 @@ def judged(devices, startup):
 # Saturation margin
 # ------------------------------------------------------------------------------
 
-def specific_current(model, process, temp, folder=FITS):
-    """I_SQ of the model at the process and temperature, from the project's ACM fit."""
+def specific_current(model, process, temp, folder):
+    """I_SQ of the model at the process and temperature, from the ACM fit in folder."""
     path = Path(folder) / f"{model.removeprefix('sky130_fd_pr__')}-{process}.toml"
     try:
         return size.temperature_law(fit.read_result(path), "isq", temp, log=True)
@@ -276,7 +275,7 @@ def probes(items):
     return [f"print {voltage(net)}" for net in nets] + [f"print {vector(item.probe)}" for item in items]
 
 
-def margins(items, values, process, temp, folder=FITS):
+def margins(items, values, process, temp, folder):
     """[(margin in V, |V_DS|, V_sat, item)] from the printed op values."""
     isq, found = {}, []
     for item in items:
@@ -318,7 +317,7 @@ def simulate(folder, name, text):
     return {key: every[-1] for key, every in found.items()}
 
 
-def dc():
+def dc(fits):
     folder = Path(setting("SIGNOFF_DIR"))
     header = Path(setting("SIGNOFF_HEADER")).read_text()
     lines = lines_of(Path(setting("SIGNOFF_NETLIST")).read_text())
@@ -341,7 +340,7 @@ def dc():
             if not math.isfinite(source.get(name, math.nan)):
                 raise BenchError(f"{run}: ngspice printed no {name}")
 
-    found = margins(items, low, process, temp)
+    found = margins(items, low, process, temp, fits)
     print(f"idd_na = {full['idd']:.6g}")
     print(f"vref_mv = {full['vout']:.6g}")
     print(f"startup_shift_mv = {abs(full['vout'] - bare['vout']):.6g}")
@@ -362,9 +361,12 @@ BENCHES = {"dc": dc}
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) != 1 or argv[0] not in BENCHES:
-            raise BenchError(f"usage: python3 -m wakref.bench {{{','.join(BENCHES)}}}")
-        BENCHES[argv[0]]()
+        if len(argv) != 3 or argv[0] not in BENCHES or argv[1] != "--fits":
+            raise BenchError(f"usage: python3 -m wakref.bench {{{','.join(BENCHES)}}} --fits FOLDER")
+        fits = Path(argv[2])
+        if not fits.is_dir():
+            raise BenchError(f"--fits: no fit folder {fits}")
+        BENCHES[argv[0]](fits)
     except (BenchError, OSError) as error:
         print(f"bench: ERROR {error}", file=sys.stderr)
         return 1
