@@ -9,7 +9,6 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 WAKREF   := $(PYTHON) -m wakref.cli
 PDK_ROOT ?= $(shell python3 -m wakref.kit)
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Python 3.11 with venv support, found on PATH unless BASE_PYTHON is set. It
 # is looked up once, before PATH below puts the environment's own first.
@@ -102,20 +101,10 @@ $(NETLIST): $(DESIGN) $(SOURCES) | venv
 $(SCRIPT): $(DESIGN) $(SOURCES) | venv
 	@$(WAKREF) layout --design $(DESIGN) --output $@ --gds $(GDS)
 
-# Magic's output goes to a log beside the GDS. Magic exits 0 even when the
-# script stops on an error, so the old GDS is removed first, the new one must
-# exist afterwards, and the log must hold no error.
-$(GDS): $(SCRIPT) | build/gds
-	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(MAGICRC) $(SCRIPT) < /dev/null > $(GDS:.gds=.magic.log) 2>&1 \
-	  || { echo "magic failed, see $(GDS:.gds=.magic.log)" >&2; exit 1; }
-	@! grep -E '^Error|^Tcl error|invalid command name' $(GDS:.gds=.magic.log) >&2 \
-	  || { echo "magic stopped on an error, see $(GDS:.gds=.magic.log)" >&2; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@, see $(GDS:.gds=.magic.log)" >&2; exit 1; }
-	@echo "wrote $@, $$(grep -E 'Magic DRC errors' $(GDS:.gds=.magic.log))"
-
-build/gds:
-	@mkdir -p $@
+# Magic's output goes to build/gds/vref.magic.log, and the step fails on an
+# error in it, on a missing GDS or on Magic's exit status
+$(GDS): $(SCRIPT) | venv
+	@$(WAKREF) gds --script $(SCRIPT) --gds $@
 
 # ------------------------------------------------------------------------------
 # Antenna check

@@ -40,6 +40,12 @@ def layout(args):
     write(args.output, layouts.script(circuit_of(args.design), args.design, args.gds))
 
 
+def gds(args):
+    from . import gds as streams
+    path, drc = streams.write(args.script, args.gds)
+    print(f"wrote {path}" + (f", {drc}" if drc else ""))
+
+
 def fit(args):
     from . import fit as fits
     temps = fits.temperatures(args.temps) if args.temps is not None else None
@@ -147,6 +153,13 @@ def parser():
     option(step, "--design", "design file", default="designs/vref.toml")
     option(step, "--output", "Magic script to write, committed as layout/vref.tcl", default="build/layout/vref.tcl")
     option(step, "--gds", "GDS that the script writes", default="build/gds/vref.gds")
+
+    step = command(commands, "gds", gds, "run Magic on a layout script to write its GDS",
+                   "Run Magic on a layout script to write its GDS, with Magic's log beside the GDS "
+                   "(NAME.magic.log for NAME.gds).")
+    option(step, "--script", "Magic script, committed as layout/vref.tcl", default="build/layout/vref.tcl")
+    option(step, "--gds", "GDS to write, which must be the one that the script names "
+           "(default: the script's)")
 
     step = command(commands, "fit", fit, "fit ACM parameters from ngspice sweeps")
     option(step, "--settings", "fit settings", default="designs/fit.toml")
