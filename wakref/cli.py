@@ -46,6 +46,20 @@ def gds(args):
     print(f"wrote {path}" + (f", {drc}" if drc else ""))
 
 
+def config(args):
+    from . import config as configs
+    command = f"wakref config --name {args.name} --fits {args.fits}" + "".join(
+        f" --{key} {value}" for key, value in (("schematic", args.schematic), ("layout", args.layout),
+                                               ("limits", args.limits)) if value)
+    written, rows = configs.write(args.name, args.fits, args.schematic, args.layout, args.limits,
+                                  command=command)
+    for path in written:
+        print(f"wrote {path}")
+    if rows:
+        print(f"{len(rows)} pending rows for the rows of cells that this design does not hold")
+    print(f"run from here: signoff run {written[0]}")
+
+
 def fit(args):
     from . import fit as fits
     temps = fits.temperatures(args.temps) if args.temps is not None else None
@@ -160,6 +174,21 @@ def parser():
     option(step, "--script", "Magic script, committed as layout/vref.tcl", default="build/layout/vref.tcl")
     option(step, "--gds", "GDS to write, which must be the one that the script names "
            "(default: the script's)")
+
+    step = command(commands, "config", config, "write the sign-off configuration of a design of your own",
+                   "Write signoff/NAME.toml under the working directory, a sign-off configuration with the "
+                   "benches and rows of the project's own but no faults, together with its limits "
+                   "signoff/NAME.limits.toml and, in signoff/pending, a row for every spec row of a cell that "
+                   "the design does not hold. The benches are the repository's, run by this environment's "
+                   "python. signoff runs it from the working directory.")
+    option(step, "--name", "name of the configuration (required)", required=True)
+    option(step, "--fits", "fit folder of the design's units, read by the dc bench (required)", required=True)
+    option(step, "--schematic", "netlist of each cell (default: that of the project's configuration, "
+           "netlist/{cell}.spice)")
+    option(step, "--layout", "GDS of each cell (default: that of the project's configuration, "
+           "build/gds/{cell}.gds)")
+    option(step, "--limits", "limits file to include (default: a copy of the specification's limits as "
+           "signoff/NAME.limits.toml)")
 
     step = command(commands, "fit", fit, "fit ACM parameters from ngspice sweeps")
     option(step, "--settings", "fit settings", default="designs/fit.toml")
