@@ -48,6 +48,10 @@ Each step of the tool is a subcommand of `wakref` (`.venv/bin/wakref` or `python
 
 A bad input stops a step with a one-line message that names the bad value, and the step exits 2. Every model of a design file must be a device of the kit under `PDK_ROOT`, and the corners and temperatures of `wakref fit` are checked before any ngspice run.
 
+A path inside a file is read against the folder of that file, so that the fit folder of a sizing specification (`fits = "../runs/fit"` in `designs/vref_spec.toml`) and the file of the units in the fit settings (`design = "vref_spec.toml"` in `designs/fit.toml`) are found from any working directory. `wakref size` stops when the fit is not one of the specification's unit, with its model, W and L.
+
+`wakref gds --script FILE` runs Magic on a layout script and writes the GDS that the script names, with Magic's log beside it (`build/gds/vref.magic.log` for `build/gds/vref.gds`), as `make views` does. The old GDS is removed first, and the step exits 2 when Magic exits with an error status, prints an error line or writes no GDS.
+
 ### 1.2 Antenna check
 
 The sign-off does not judge antennas, so `make design` and `make test` run Magic's antenna check on the GDS first (`make antenna`) and stop on a violation. The cell is extracted in `build/antenna/vref`, where Magic's log is kept, and `antennacheck` applies the antenna rules of the sky130A Magic tech file with its partial model. One line is printed per violation, with the plane, the ratio, the limit and the gate rectangle, and the last line gives the count (`vref: 0 antenna violations`). The command exits 1 on a violation and 2 when the check cannot run, which covers a missing `magic`, GDS or cell, an error from Magic and any line of the antenna step that is not understood. `wakref antenna --gds FILE --cell NAME` checks any other GDS.
@@ -75,7 +79,55 @@ Note the following limits of Magic's check.
 - The ratio and limit are printed scaled to the largest limit in force (400 without diffusion), so only their quotient is the margin. A li wire at 2.5 times its limit of 75 is printed as a ratio of 1007 against 400.
 - No net names are printed, so a violation is placed by its gate rectangle.
 
-## 2. Tools
+## 2. A design of your own
+
+A reference with sizing inputs of its own can be taken from its specification to a sign-off verdict in a folder outside this repository, and the repository is left unchanged. The folder is the sign-off's project root, so every command below runs in it. Its parent must not hold `shared/lock`, because the sign-off's lock check compares a project with `../shared/lock` and fails on a folder that does not carry the project's locked files. The repository's environment is made once by `make venv`.
+
+The example below sizes the reference with a unit 5.0 µm wide instead of 4.5 µm. The committed fit in `runs/fit` is that of the 4.5/8.5 µm unit, so the units are fitted again in the folder with a copy of the fit settings. The committed fit may be named instead (`fits = "/path/to/wakref/runs/fit"`) only where the device, the unit geometry and the corners are those of `designs/vref_spec.toml`.
+
+```sh
+REPO=/path/to/wakref
+export PATH="$REPO/.venv/bin:$PATH"
+mkdir -p ~/vref5 && cd ~/vref5
+
+# own specification (fits of this folder, 5.0 um unit) and fit settings
+sed -e 's|^fits .*|fits        = "fit"|' -e 's|^w     = 4.5$|w     = 5.0|' \
+    $REPO/designs/vref_spec.toml > vref_spec.toml
+cp $REPO/designs/fit.toml .
+
+wakref fit --settings fit.toml --output fit
+wakref size --spec vref_spec.toml --design vref5.toml --report size
+wakref netlist --design vref5.toml --output netlist/vref.spice
+wakref layout --design vref5.toml --output layout/vref.tcl --gds build/gds/vref.gds
+wakref gds --script layout/vref.tcl
+wakref antenna --gds build/gds/vref.gds --cell vref
+wakref config --name vref5 --fits fit
+signoff run signoff/vref5.toml
+```
+
+The copied `fit.toml` takes the unit geometry from the `vref_spec.toml` beside it. `wakref config` writes the sign-off configuration `signoff/NAME.toml` from the project's `signoff/wakref.toml`, so it follows the project's benches and rows whenever it is written again. It differs from the project's configuration in the following points.
+
+- The views are those of the folder (`netlist/{cell}.spice` and `build/gds/{cell}.gds`, or those given by `--schematic` and `--layout`).
+- The decks are the repository's, named through `$repo` of `[vars]`, and the bench scripts run under the repository's environment, named as `$python`, so `PATH` need not hold it when the sign-off runs.
+- The dc bench reads the fit given by `--fits`, because the saturation margins of the headroom row take I_SQ from the fit of the units.
+- The limits are those of `signoff/NAME.limits.toml`, a copy of the specification's `signoff/wakref.limits.toml` that each run of the command writes again, or those of the file given by `--limits`. The sign-off notes that a configuration which includes no locked limits file has limits of its own.
+- There is no `[[fault]]`. The faults patch the repository's design file and generator, and they are proved on the repository's design by `make test` in CI.
+- The rows of the read path `fuse_read`, which is not built, stand in `signoff/pending` as `NAME:spec:ROW`, as they do for the project. The command writes a row for every spec row of a cell that the design does not hold, and keeps every other row of that list.
+
+The folder holds the files of the following table after the sequence.
+
+| path | contents | written by |
+|---|---|---|
+| `vref_spec.toml`, `fit.toml` | specification and fit settings | the user |
+| `fit/`, `build/fit/` | ACM fit of the units, and its ngspice runs | `wakref fit` |
+| `vref5.toml`, `size/` | sized design and sizing report | `wakref size` |
+| `netlist/vref.spice`, `layout/vref.tcl` | netlist and Magic script | `wakref netlist`, `wakref layout` |
+| `build/gds/vref.gds`, `build/gds/vref.magic.log` | GDS and Magic's log | `wakref gds` |
+| `build/antenna/vref/` | extraction of the antenna check | `wakref antenna` |
+| `signoff/vref5.toml`, `signoff/vref5.limits.toml`, `signoff/pending` | sign-off configuration, limits and open rows | `wakref config` |
+| `build/signoff/vref5/` | sign-off report and logs | `signoff run` |
+
+## 3. Tools
 
 The following tools must be installed on the machine.
 
@@ -91,7 +143,7 @@ The following tools must be installed on the machine.
 
 Open items are listed in `signoff/pending`, one row each, and are still run and printed.
 
-## 3. Repository layout
+## 4. Repository layout
 
 The repository is arranged as follows. Build products go to `build/`, which is not committed.
 
