@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases"
 
 # options that name what a command writes
 OUTPUTS = {"netlist": ["output"], "layout": ["output", "gds"], "fit": ["output", "build"],
-           "size": ["design", "report"], "antenna": [], "gradient": [], "optimize": ["output"]}
+           "size": ["design", "report"], "antenna": [], "gradient": [], "optimize": ["output"], "gds": [],
+           "config": []}
 
 
 def subcommands():

@@ -35,7 +35,7 @@ Sizes are taken from the design files under `designs/`. Netlists and layout scri
 
 ### 1.1 The wakref command
 
-Each step of the tool is a subcommand of `wakref` (`.venv/bin/wakref` or `python -m wakref.cli`), and `wakref STEP --help` lists its options with their defaults. By default every step writes under `build/`, so a trial run never rewrites a committed file. A committed file is written only when its path is given, as the Makefile does. The steps that write committed files are listed in the following table.
+Each step of the tool is a subcommand of `wakref` (`.venv/bin/wakref` or `python -m wakref.cli`), and `wakref STEP --help` lists its options with their defaults. By default every step writes under `build/`, so a trial run never rewrites a committed file. The exception is `wakref config` (Section 2), which writes under `signoff/` of the working directory and refuses to run where that folder is the repository's. A committed file is written only when its path is given, as the Makefile does. The steps that write committed files are listed in the following table.
 
 | step | default output | committed output | written by |
 |---|---|---|---|
