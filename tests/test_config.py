@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import tomli_w
 
 from wakref import cli, config
 from wakref.config import ConfigError
@@ -146,11 +147,26 @@ def test_command_that_cannot_be_carried_over_fails(text, message):
     ('include = "signoff/wakref.limits.toml"', 'include = "signoff/absent.limits.toml"', "limits file not found"),
     ('[library]\n', '[[rebuilt]]\ncommitted = "a"\nbuilt = "b"\n\n[library]\n', "rebuilt is not known"),
     ('cells     = ["vref"]\n', '', r"\[library\] with its cells is missing"),
-], ids=["library_key", "bench_key", "deck", "two_includes", "missing_limits", "table", "no_cells"])
+    ('layout    = "build/gds/{cell}.gds"\n', '', "gives no layout and schematic"),
+], ids=["library_key", "bench_key", "deck", "two_includes", "missing_limits", "table", "no_cells", "no_layout"])
 def test_configuration_that_cannot_be_carried_over_fails(user, tmp_path, old, new, message):
     with pytest.raises(ConfigError, match=message):
         config.write("vref5", "fit", source=source_with(tmp_path, old, new))
     assert not (user / "signoff" / "vref5.toml").exists()
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("bench", 1, "bench must be an array of tables"),
+    ("bench", ["dc"], "bench must be an array of tables"),
+    ("spice", "std", r"\[spice\] must be a table"),
+    ("spec", {"name": "noise"}, "spec must be an array of tables"),
+])
+def test_table_of_the_wrong_kind_fails(user, tmp_path, key, value, message):
+    data = load(SOURCE) | {key: value}
+    path = tmp_path / "source.toml"
+    path.write_text(tomli_w.dumps(data))
+    with pytest.raises(ConfigError, match=message):
+        config.write("vref5", "fit", source=path)
 
 
 def test_missing_or_garbled_source_fails(user, tmp_path):
@@ -158,6 +174,12 @@ def test_missing_or_garbled_source_fails(user, tmp_path):
         config.write("vref5", "fit", source=tmp_path / "absent.toml")
     with pytest.raises(ConfigError, match="not valid TOML"):
         config.write("vref5", "fit", source=source_with(tmp_path, "[library]", "[library"))
+
+
+def test_limits_row_without_a_name_fails(user):
+    (user / "own.limits.toml").write_text('kind = "analog"\n[[spec]]\nfigure = "dc.idd_na"\nmax = 1\n')
+    with pytest.raises(ConfigError, match="a spec row without a name"):
+        config.write("vref5", "fit", limits="own.limits.toml")
 
 
 def test_missing_or_garbled_limits_fail(user):

@@ -71,6 +71,14 @@ def command_line(text, fits, where):
     return " ".join(placed)
 
 
+def tables(data, key, where):
+    """The array of tables under key, every entry a table."""
+    entries = data.get(key, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ConfigError(f"{where}: {key} must be an array of tables")
+    return entries
+
+
 def unknown(table, known, where):
     if extra := sorted(set(table) - known):
         raise ConfigError(f"{where}: {', '.join(extra)} is not known to wakref config")
@@ -101,12 +109,15 @@ def convert(source, data, fits, schematic, layout, include):
         "vars":    {"repo": str(REPOSITORY), "python": sys.executable},
         "library": {"cells": list(library["cells"]), "layout": str(layout), "schematic": str(schematic)},
     }
-    for cell in data.get("cell", []):
+    for cell in tables(data, "cell", source):
         unknown(cell, CELL, f"{source} [[cell]] {cell.get('name')}")
     if "cell" in data:
         config["cell"] = data["cell"]
 
-    spice = dict(data.get("spice", {}))
+    spice = data.get("spice", {})
+    if not isinstance(spice, dict):
+        raise ConfigError(f"{source}: [spice] must be a table")
+    spice = dict(spice)
     unknown(spice, SPICE, f"{source} [spice]")
     for key in ("include", "osdi"):
         if key in spice:
@@ -117,7 +128,7 @@ def convert(source, data, fits, schematic, layout, include):
         config["corner"] = data["corner"]
 
     benches = []
-    for bench in data.get("bench", []):
+    for bench in tables(data, "bench", source):
         where = f"{source} [[bench]] {bench.get('name')}"
         unknown(bench, BENCH, where)
         bench = dict(bench)
@@ -130,7 +141,7 @@ def convert(source, data, fits, schematic, layout, include):
     config["bench"] = benches
     for key in ("spec", "goal"):
         if key in data:
-            config[key] = data[key]
+            config[key] = tables(data, key, source)
     return config
 
 
@@ -138,7 +149,9 @@ def pending_rows(name, config, limits):
     """Rows of the pending list for every spec row of a cell that the design does not hold."""
     cells = config["library"]["cells"]
     rows = []
-    for row in limits.get("spec", []) + config.get("spec", []):
+    for row in tables(limits, "spec", "limits") + config.get("spec", []):
+        if not isinstance(row.get("name"), str):
+            raise ConfigError(f"a spec row without a name: {row}")
         cell = row.get("cell")
         if cell is not None and cell not in cells:
             rows.append(f"{name}:spec:{row['name']}  the cell {cell} is not part of this design "
@@ -170,9 +183,11 @@ def write(name, fits, schematic=None, layout=None, limits=None, source=SOURCE, c
         raise ConfigError(f"{FOLDER.resolve()} holds the project's own configuration; run from another folder")
 
     data = read(source, "sign-off configuration")
-    library = data.get("library", {})
+    library = data.get("library") if isinstance(data.get("library"), dict) else {}
     schematic = schematic or library.get("schematic")
     layout = layout or library.get("layout")
+    if not (isinstance(schematic, str) and isinstance(layout, str)):
+        raise ConfigError(f"{source}: [library] gives no layout and schematic; give --layout and --schematic")
 
     # the specification's limits, copied, unless another limits file is given
     config_path, written = FOLDER / f"{name}.toml", []
