@@ -118,7 +118,7 @@ The folder holds the files of the following table after the sequence.
 
 | path | contents | written by |
 |---|---|---|
-| `vref_spec.toml`, `fit.toml` | specification and fit settings | the user |
+| `vref_spec.toml`, `fit.toml` | specification and fit settings | `sed` and `cp` above |
 | `fit/`, `build/fit/` | ACM fit of the units, and its ngspice runs | `wakref fit` |
 | `vref5.toml`, `size/` | sized design and sizing report | `wakref size` |
 | `netlist/vref.spice`, `layout/vref.tcl` | netlist and Magic script | `wakref netlist`, `wakref layout` |
@@ -126,6 +126,19 @@ The folder holds the files of the following table after the sequence.
 | `build/antenna/vref/` | extraction of the antenna check | `wakref antenna` |
 | `signoff/vref5.toml`, `signoff/vref5.limits.toml`, `signoff/pending` | sign-off configuration, limits and open rows | `wakref config` |
 | `build/signoff/vref5/` | sign-off report and logs | `signoff run` |
+
+The sequence above was run in `/tmp/ownspec-user` with an empty HOME, on a clean clone of this branch whose `.venv` had just been made. The fit ran at commit a7f139f and every later step at commit 51a48bd, which leaves the fit's code unchanged. The clone's `git status` was clean afterwards. The run ended with `SIGNOFF OPEN`: DRC, LVS and extraction passed, every row of `vref` was met, and only the six rows of `fuse_read` failed, each of them on the pending list. The wall time of each step is given in the following table, with the cores that `taskset` allowed.
+
+| step | cores | wall time |
+|---|---|---|
+| `make venv` in the clone | 6 | 25 s |
+| `wakref fit` (2 workers) | 6 | 1 min 00 s |
+| `wakref size` (5 workers) | 6 for the first 20 min, then 4 to 7 | 43 min 07 s |
+| `wakref netlist`, `wakref layout` | 4 to 7 | under 1 s each |
+| `wakref gds` | 4 to 7 | 2 s |
+| `wakref antenna` | 4 to 7 | 29 s |
+| `wakref config` | 4 to 7 | under 1 s |
+| `signoff run signoff/vref5.toml` | 4 to 7 | 11 min 21 s |
 
 ## 3. Tools
 
