@@ -35,7 +35,7 @@ Sizes are taken from the design files under `designs/`. Netlists and layout scri
 
 ### 1.1 The wakref command
 
-Each step of the tool is a subcommand of `wakref` (`.venv/bin/wakref` or `python -m wakref.cli`), and `wakref STEP --help` lists its options with their defaults. By default every step writes under `build/`, so a trial run never rewrites a committed file. A committed file is written only when its path is given, as the Makefile does. The steps that write committed files are listed in the following table.
+Each step of the tool is a subcommand of `wakref` (`.venv/bin/wakref` or `python -m wakref.cli`), and `wakref STEP --help` lists its options with their defaults. By default every step writes under `build/`, so a trial run never rewrites a committed file. The exception is `wakref config` (Section 2), which writes under `signoff/` of the working directory and refuses to run where that folder is the repository's. A committed file is written only when its path is given, as the Makefile does. The steps that write committed files are listed in the following table.
 
 | step | default output | committed output | written by |
 |---|---|---|---|
@@ -47,6 +47,10 @@ Each step of the tool is a subcommand of `wakref` (`.venv/bin/wakref` or `python
 | `wakref gradient` | `build/gradient/LABEL.md` | `runs/gradient/LABEL.md` | `wakref gradient --report runs/gradient/LABEL.md` |
 
 A bad input stops a step with a one-line message that names the bad value, and the step exits 2. Every model of a design file must be a device of the kit under `PDK_ROOT`, and the corners and temperatures of `wakref fit` are checked before any ngspice run.
+
+A path inside a file is read against the folder of that file, so that the fit folder of a sizing specification (`fits = "../runs/fit"` in `designs/vref_spec.toml`) and the file of the units in the fit settings (`design = "vref_spec.toml"` in `designs/fit.toml`) are found from any working directory. `wakref size` stops when the fit is not one of the specification's unit, with its model, W and L.
+
+`wakref gds --script FILE` runs Magic on a layout script and writes the GDS that the script names, with Magic's log beside it (`build/gds/vref.magic.log` for `build/gds/vref.gds`), as `make views` does. The old GDS is removed first, and the step exits 2 when Magic exits with an error status, prints an error line or writes no GDS.
 
 ### 1.2 Antenna check
 
@@ -75,7 +79,68 @@ Note the following limits of Magic's check.
 - The ratio and limit are printed scaled to the largest limit in force (400 without diffusion), so only their quotient is the margin. A li wire at 2.5 times its limit of 75 is printed as a ratio of 1007 against 400.
 - No net names are printed, so a violation is placed by its gate rectangle.
 
-## 2. Tools
+## 2. A design of your own
+
+A reference with sizing inputs of its own can be taken from its specification to a sign-off verdict in a folder outside this repository, and the repository is left unchanged. The folder is the sign-off's project root, so every command below runs in it. Its parent must not hold `shared/lock`, because the sign-off's lock check compares a project with `../shared/lock` and fails on a folder that does not carry the project's locked files. The repository's environment is made once by `make venv`.
+
+The example below sizes the reference with a unit 5.0 µm wide instead of 4.5 µm. The committed fit in `runs/fit` is that of the 4.5/8.5 µm unit, so the units are fitted again in the folder with a copy of the fit settings. The committed fit may be named instead (`fits = "/path/to/wakref/runs/fit"`) only where the device, the unit geometry and the corners are those of `designs/vref_spec.toml`.
+
+```sh
+REPO=/path/to/wakref
+export PATH="$REPO/.venv/bin:$PATH"
+mkdir -p ~/vref5 && cd ~/vref5
+
+# own specification (fits of this folder, 5.0 um unit) and fit settings
+sed -e 's|^fits .*|fits        = "fit"|' -e 's|^w     = 4.5$|w     = 5.0|' \
+    $REPO/designs/vref_spec.toml > vref_spec.toml
+cp $REPO/designs/fit.toml .
+
+wakref fit --settings fit.toml --output fit
+wakref size --spec vref_spec.toml --design vref5.toml --report size
+wakref netlist --design vref5.toml --output netlist/vref.spice
+wakref layout --design vref5.toml --output layout/vref.tcl --gds build/gds/vref.gds
+wakref gds --script layout/vref.tcl
+wakref antenna --gds build/gds/vref.gds --cell vref
+wakref config --name vref5 --fits fit
+signoff run signoff/vref5.toml
+```
+
+The copied `fit.toml` takes the unit geometry from the `vref_spec.toml` beside it. `wakref config` writes the sign-off configuration `signoff/NAME.toml` from the project's `signoff/wakref.toml`, so it follows the project's benches and rows whenever it is written again. It differs from the project's configuration in the following points.
+
+- The views are those of the folder (`netlist/{cell}.spice` and `build/gds/{cell}.gds`, or those given by `--schematic` and `--layout`).
+- The decks are the repository's, named through `$repo` of `[vars]`, and the bench scripts run under the repository's environment, named as `$python`, so `PATH` need not hold it when the sign-off runs.
+- The dc bench reads the fit given by `--fits`, because the saturation margins of the headroom row take I_SQ from the fit of the units.
+- The limits are those of `signoff/NAME.limits.toml`, a copy of the specification's `signoff/wakref.limits.toml` that each run of the command writes again, or those of the file given by `--limits`. The sign-off notes that a configuration which includes no locked limits file has limits of its own.
+- There is no `[[fault]]`. The faults patch the repository's design file and generator, and they are proved on the repository's design by `make test` in CI.
+- The rows of the read path `fuse_read`, which is not built, stand in `signoff/pending` as `NAME:spec:ROW`, as they do for the project. The command writes a row for every spec row of a cell that the design does not hold, and keeps every other row of that list.
+
+The folder holds the files of the following table after the sequence.
+
+| path | contents | written by |
+|---|---|---|
+| `vref_spec.toml`, `fit.toml` | specification and fit settings | `sed` and `cp` above |
+| `fit/`, `build/fit/` | ACM fit of the units, and its ngspice runs | `wakref fit` |
+| `vref5.toml`, `size/` | sized design and sizing report | `wakref size` |
+| `netlist/vref.spice`, `layout/vref.tcl` | netlist and Magic script | `wakref netlist`, `wakref layout` |
+| `build/gds/vref.gds`, `build/gds/vref.magic.log` | GDS and Magic's log | `wakref gds` |
+| `build/antenna/vref/` | extraction of the antenna check | `wakref antenna` |
+| `signoff/vref5.toml`, `signoff/vref5.limits.toml`, `signoff/pending` | sign-off configuration, limits and open rows | `wakref config` |
+| `build/signoff/vref5/` | sign-off report and logs | `signoff run` |
+
+The sequence above was run in `/tmp/ownspec-user` with an empty HOME, on a clean clone of this branch whose `.venv` had just been made. The fit ran at commit a7f139f and every later step at commit 51a48bd, which leaves the fit's code unchanged. The clone's `git status` was clean afterwards. The run ended with `SIGNOFF OPEN`: DRC, LVS and extraction passed, every row of `vref` was met, and only the six rows of `fuse_read` failed, each of them on the pending list. The wall time of each step is given in the following table, with the cores that `taskset` allowed.
+
+| step | cores | wall time |
+|---|---|---|
+| `make venv` in the clone | 6 | 25 s |
+| `wakref fit` (2 workers) | 6 | 1 min 00 s |
+| `wakref size` (5 workers) | 6 for the first 20 min, then 4 to 7 | 43 min 07 s |
+| `wakref netlist`, `wakref layout` | 4 to 7 | under 1 s each |
+| `wakref gds` | 4 to 7 | 2 s |
+| `wakref antenna` | 4 to 7 | 29 s |
+| `wakref config` | 4 to 7 | under 1 s |
+| `signoff run signoff/vref5.toml` | 4 to 7 | 11 min 21 s |
+
+## 3. Tools
 
 The following tools must be installed on the machine.
 
@@ -91,7 +156,7 @@ The following tools must be installed on the machine.
 
 Open items are listed in `signoff/pending`, one row each, and are still run and printed.
 
-## 3. Repository layout
+## 4. Repository layout
 
 The repository is arranged as follows. Build products go to `build/`, which is not committed.
 
