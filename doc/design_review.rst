@@ -761,10 +761,17 @@ stands. Open rows name the issue that will cover them.
        and GDS, so both faults go uncaught and the verdict is
        ``SIGNOFF FAIL``. The dc bench reads the fixed fit folder
        ``runs/fit``.
-     - ``wakref`` writes a configuration of the designer's own beside the
-       design, with the same benches and rows, limits of its own and no
-       faults, and the fit folder reaches every bench that reads it.
-     - Open, issue 22.
+     - ``wakref config`` writes a configuration of the designer's own
+       beside the design, with the same benches and rows, limits of its own
+       and no faults, and the fit folder reaches the dc bench through
+       ``--fits``. Paths in a specification are read against its folder.
+     - The second specification of the README, Section 2 (the unit 5.0 µm
+       wide), taken through that command sequence in a folder outside a
+       clean clone with an empty HOME, at commits a7f139f (fit) and 51a48bd
+       (every later step): ``SIGNOFF OPEN`` with every row of ``vref`` met
+       and only the rows of ``fuse_read`` open, and the clone's
+       ``git status`` clean afterwards. ``tests/test_config.py`` tests the
+       configuration it writes.
    * - DR-18, the read path never runs at the crossings
      - The read compares poly resistors through transistor latches, and the
        locked corners move both together, so ss with low R and C and ff with
