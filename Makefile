@@ -40,7 +40,7 @@ design: signoff
 # given first. The figure is that of the README's table.
 signoff: views antenna
 	@echo "signoff: spec benches and faults of $(CONFIG), silent until the verdict; the README's table" \
-	  "gives 21 min 23 s and 4 min 55 s on 2 cores for them at commit a2a3ad8"
+	  "gives 11 min 48 s and 2 min 17 s on 2 cores for them at commit e6e1a39"
 	signoff run $(CONFIG)
 
 test: venv
@@ -86,7 +86,7 @@ size: venv
 # about 3 min, and must agree with runs/optimize/trials.csv.
 optimize-check: venv
 	@echo "optimize-check: first trial of the study again; the README's table gives" \
-	  "2 min 12 s on 2 cores for it at commit a2a3ad8"
+	  "94 s of simulation on 2 cores for its trial at commit e6e1a39"
 	$(WAKREF) optimize --check 1
 
 # ------------------------------------------------------------------------------

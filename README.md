@@ -20,12 +20,12 @@ Every step runs from the repository root through the two commands below. On firs
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it exits 0 like a pass. `SIGNOFF FAIL` exits 1.
 
-The times below were measured on a clean clone with an empty HOME and no `.venv`, on two cores pinned with `taskset`. `make design` was measured at commit 8acf646, started alone from this README. `make test` was measured inside `.ci/run` at commit a2a3ad8, whose whole run took 32 min 51 s, with another CI run and other jobs on other cores of the machine. Both ended with `SIGNOFF OPEN`.
+The times below were measured on a clean clone with an empty HOME and no `.venv`, on two cores pinned with `taskset`, with other jobs on the other cores of the machine. `make test` was measured inside `.ci/run` at commit e6e1a39, whose whole run took 20 min 27 s and ended with `SIGNOFF OPEN`. `make design` was not timed alone at that commit. It runs the views, the antenna check and the sign-off of `make test`, which took about 15 minutes of that run.
 
 | command | wall time on 2 cores |
 |---|---|
-| `make design` | 19 min 03 s (commit 8acf646) |
-| `make test` | under 32 min 51 s (commit a2a3ad8: unit tests 3 min 20 s, study check trial 2 min 12 s, sign-off 21 min 23 s of spec benches and 4 min 55 s of faults) |
+| `make design` | about 15 min (the views, antenna check and sign-off inside `make test` at commit e6e1a39) |
+| `make test` | 20 min 27 s in `.ci/run` (commit e6e1a39: unit tests 3 min 50 s, study check trial 94 s of simulation, sign-off 11 min 48 s of spec benches and 2 min 17 s of faults) |
 
 Magic's output goes to `build/gds/vref.magic.log`, and the console shows one line per view with the count of Magic's DRC errors.
 
