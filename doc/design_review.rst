@@ -127,7 +127,7 @@ architecture*, Section 1, and where each stands in this repository.
      - Δi_F = (i_FMAX - i_FMIN)/63 and N_T = 63 i_FMAX/(i_FMAX - i_FMIN).
        Equation (26) is kept as a bound, and a negative margin on it fails
        the tool.
-     - ``tests/test_size.py``. The inputs of Table I of the paper (i_F of 37
+     - ``tests/test_vref_equations.py``. The inputs of Table I of the paper (i_F of 37
        to 59, six bits) give Δi_F = 22/63, N_T = 169 and
        M_V = 106 + 32, 16, 8, 4, 2, 1, the bound of equation (26) is 0.67
        with a positive margin, and a bound set just under the step must
@@ -205,7 +205,7 @@ plan.
      - Result
    * - Halved M4
      - The core current rises 4.8 to 5.2 times on the paper's counts
-       (``tests/test_size.py``), and by equations (14) and (17) about
+       (``tests/test_vref_equations.py``), and by equations (14) and (17) about
        5.2 times on the design of commit 04dfbf6 and about 4.8 times on this
        design (the note of ``tests/faults/m4_halved.patch``), so
        ``spec:tc_trimmed`` fails at any trim code. The fault ``m4_halved``
@@ -408,7 +408,7 @@ miss that led to them.
        on the swept levels of the last round, and the tool stops when a
        corner's swept zero lies more than 31.5 minus four standard
        deviations of the code from code 31.5.
-     - ``tests/test_size.py`` (``test_trim_codes_just_past_the_room`` and
+     - ``tests/test_vref_equations.py`` (``test_trim_codes_just_past_the_room`` and
        the tests beside it), and the sizing run of *Sizing of vref*,
        Section 2 (commit 7bce6b1), whose codes lie at 29.7 to 33.2 with a
        room of 5.7 codes either side of 31.5. The 200-sample report of this
@@ -489,7 +489,8 @@ the extracted netlist of the design of commit 04dfbf6, which ended in
        untrimmed slope over 40 samples by the simulated change of slope with
        level (16.985 µV/K per unit of i_F, where equations (24) and (25) give
        13.903).
-     - ``tests/test_size.py`` (a code just past the room, garbled input),
+     - ``tests/test_vref_equations.py`` (a code just past the room),
+       ``tests/test_spec.py`` (garbled input),
        and the 200-sample report of this design, ``runs/mc/README.md``
        (``python3 runs/mc/mc.py --samples 200 --seed 6121 --cores 6``,
        extracted netlist of commit 7bce6b1, tt): mean code 30.7, standard
@@ -893,7 +894,7 @@ The repairs are given in the following table.
        sizing, 6.46 codes, is 0.869 of that report, outside 0.9 to 1.1, and
        stands as ``miss:sizing:spread_prediction`` (strict xfail
        ``test_predicted_spread_within_ten_percent_of_the_monte_carlo`` of
-       ``tests/test_size.py``). The sizing's own samples spread the code 7
+       ``tests/test_vref_sizing.py``). The sizing's own samples spread the code 7
        to 13 % less than the sign-off's on both designs, which is not traced
        yet (*Sizing of vref*, Section 2.1).
    * - Listed misses under one key

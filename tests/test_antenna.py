@@ -20,7 +20,7 @@ CASES = ROOT / "tests" / "cases" / "antenna"
 def drawn(tmp_path_factory):
     """The GDS files of gate_wire.tcl, one per cell."""
     folder = tmp_path_factory.mktemp("gates")
-    rcfile = kit.installed_root() / antenna.MAGICRC
+    rcfile = kit.installed_root() / kit.MAGICRC
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(CASES / "gate_wire.tcl")],
                    cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, check=True)
     return folder

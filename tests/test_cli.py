@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wakref import cli, sizing
+from wakref import cli, vref_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -75,6 +75,6 @@ def test_size_makes_the_folder_of_its_design_file(tmp_path, monkeypatch, capsys)
         return final, {"load": {"fixed": 105}}
 
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(sizing, "size_reference", size_reference)
+    monkeypatch.setattr(vref_sizing, "size_reference", size_reference)
     assert cli.main(["size"]) == 0
     assert "wrote build/size/vref.toml and build/size/report/" in capsys.readouterr().out

@@ -27,7 +27,7 @@ def test_integer_setting_given_as_text():
 def test_integer_count_given_as_text(tmp_path, capsys):
     status = cli.main(["netlist", "--design", str(CASES / "vref_text_count.toml"), "--output", str(tmp_path / "x")])
     assert status == 2
-    assert "[mirror] m1 must be an integer, not '2'" in capsys.readouterr().err
+    assert "mirror.m1 must be an integer, not '2'" in capsys.readouterr().err
 
 
 def test_missing_ngspice_is_named(monkeypatch, tmp_path):

@@ -264,7 +264,7 @@ SETTINGS = (ROOT / "designs" / "optimize.toml").read_text()
 @pytest.mark.parametrize("old, new, message", [
     ("seed       = 7", "seed       = [", "not valid TOML"),
     ("seed       = 7\n", "", "has no seed"),
-    ('design     = "runs/optimize/base.toml"\n', "", "design must name the design file"),
+    ('design     = "../runs/optimize/base.toml"\n', "", "design must name the design file"),
     ("population = 8", 'population = "8"', "population must be a whole number"),
     ("step = 0.5", "step = 0.4", "whole number of steps"),
     ("high = 48", "high = 1", "low < high"),
@@ -281,6 +281,15 @@ def test_garbled_settings_fail(monkeypatch, tmp_path, old, new, message):
     path.write_text(SETTINGS.replace(old, new, 1))
     with pytest.raises(OptimizeError, match=message):
         optimize.load_settings(path)
+
+
+def test_settings_design_is_read_against_the_settings_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    assert optimize.load_settings().design == "runs/optimize/base.toml"
+    (tmp_path / "designs").mkdir()
+    path = tmp_path / "designs" / "optimize.toml"
+    path.write_text(SETTINGS)
+    assert optimize.load_settings(path).design == str(tmp_path / "runs" / "optimize" / "base.toml")
 
 
 def test_zero_case_is_measured_as_in_the_startup_bench():

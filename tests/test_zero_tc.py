@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from wakref import design, size, sizesim
+from wakref import design, vref_equations, vref_sweeps
+from wakref.fit import read_results
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -21,23 +22,23 @@ PMOS_MISS = ("miss:zero_tc:pmos_model_check: equation (11) lies 1.35 to 1.88 tim
 def levels_of(corner):
     """Equation (11) against one unit, and the circuit prediction against the drawn core's chain."""
     os.chdir(ROOT)
-    fit = size.load_fits("runs/fit", "nfet_01v8_lvt", [corner])[corner]
+    fit = read_results("runs/fit", "nfet_01v8_lvt", [corner])[corner]
     circuit = design.expand(design.load("designs/vref.toml"))
     core = circuit.design["core"]
-    eq11 = size.zero_tc_levels({corner: fit})[corner]
-    unit = sizesim.unit_zero_tc(fit, corner, eq11)
-    predicted = size.circuit_zero_tc(fit, core["m1"]["parallel"], core["m2"]["parallel"],
+    eq11 = vref_equations.zero_tc_levels({corner: fit})[corner]
+    unit = vref_sweeps.unit_zero_tc(fit, corner, eq11)
+    predicted = vref_equations.circuit_zero_tc(fit, core["m1"]["parallel"], core["m2"]["parallel"],
                                      core["m3"]["series"], core["m4"]["series"])
-    chain = sizesim.chain_zero_tc(circuit, fit, corner, predicted)
+    chain = vref_sweeps.chain_zero_tc(circuit, fit, corner, predicted)
     return corner, {"eq11": eq11, "unit": unit, "predicted": predicted, "chain": chain}
 
 
 def pmos_levels_of(corner):
     """Equation (11) against one unit of the PMOS fit, and the n window of that fit."""
     os.chdir(ROOT)
-    fit = size.load_fits("runs/fit", "pfet_01v8_lvt", [corner])[corner]
-    eq11 = size.zero_tc_levels({corner: fit})[corner]
-    unit = sizesim.unit_zero_tc(fit, corner, eq11, sizesim.PMOS_FACTORS)
+    fit = read_results("runs/fit", "pfet_01v8_lvt", [corner])[corner]
+    eq11 = vref_equations.zero_tc_levels({corner: fit})[corner]
+    unit = vref_sweeps.unit_zero_tc(fit, corner, eq11, vref_sweeps.PMOS_FACTORS)
     return corner, {"eq11": eq11, "unit": unit, "window": fit["n_window"]}
 
 
@@ -57,13 +58,13 @@ def levels():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_model_check(levels, corner):
     level = levels[corner]
-    size.agreement(level["eq11"], level["unit"], TOLERANCE, f"model check at {corner}")
+    vref_equations.agreement(level["eq11"], level["unit"], TOLERANCE, f"model check at {corner}")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_circuit_check(levels, corner):
     level = levels[corner]
-    size.agreement(level["predicted"], level["chain"], TOLERANCE, f"circuit check at {corner}")
+    vref_equations.agreement(level["predicted"], level["chain"], TOLERANCE, f"circuit check at {corner}")
 
 
 # ------------------------------------------------------------------------------
@@ -82,11 +83,11 @@ def pmos_levels():
     return found
 
 
-@pytest.mark.xfail(strict=True, raises=size.SizeError, reason=PMOS_MISS)
+@pytest.mark.xfail(strict=True, raises=vref_equations.SizeError, reason=PMOS_MISS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_pmos_model_check(pmos_levels, corner):
     level = pmos_levels[corner]
-    size.agreement(level["eq11"], level["unit"], TOLERANCE, f"PMOS model check at {corner}")
+    vref_equations.agreement(level["eq11"], level["unit"], TOLERANCE, f"PMOS model check at {corner}")
 
 
 # ------------------------------------------------------------------------------
@@ -102,13 +103,13 @@ def test_pmos_model_check(pmos_levels, corner):
 ])
 def test_agreement_bound(what, predicted, swept, passes):
     if passes:
-        assert size.agreement(predicted, swept, TOLERANCE, what) == pytest.approx(predicted / swept)
+        assert vref_equations.agreement(predicted, swept, TOLERANCE, what) == pytest.approx(predicted / swept)
     else:
-        with pytest.raises(size.SizeError, match=f"{what}: predicted .* outside 15 %"):
-            size.agreement(predicted, swept, TOLERANCE, what)
+        with pytest.raises(vref_equations.SizeError, match=f"{what}: predicted .* outside 15 %"):
+            vref_equations.agreement(predicted, swept, TOLERANCE, what)
 
 
 @pytest.mark.parametrize("swept", [0.0, -3.0, float("nan")])
 def test_agreement_needs_a_level(swept):
-    with pytest.raises(size.SizeError):
-        size.agreement(10.0, swept)
+    with pytest.raises(vref_equations.SizeError):
+        vref_equations.agreement(10.0, swept)

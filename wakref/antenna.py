@@ -4,13 +4,11 @@
 
 import dataclasses
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 from . import WakrefError, kit
 
-MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 RUNS    = Path("build/antenna")
 MARK    = "wakref-antenna:"
 
@@ -106,12 +104,10 @@ def check(gds, cell, runs=RUNS):
         raise AntennaError(f"cell name {cell!r} is not a plain GDS name")
     if any(character in str(gds.resolve()) for character in '{}\\"'):
         raise AntennaError(f"GDS path {gds.resolve()} holds braces, quotes or backslashes")
-    magic = shutil.which("magic")
-    if magic is None:
-        raise AntennaError("magic is not on PATH")
-    rcfile = kit.installed_root() / MAGICRC
-    if not rcfile.is_file():
-        raise AntennaError(f"no Magic rc file at {rcfile}")
+    try:
+        magic, rcfile = kit.magic()
+    except kit.KitError as error:
+        raise AntennaError(str(error)) from None
 
     # Stale .ext files of an earlier run would be read in place of missing ones.
     folder = Path(runs) / cell

@@ -8,7 +8,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import WakrefError, acm, fit, size, spice
+from . import WakrefError, acm, fit, spice
+from .vref_equations import SizeError, temperature_law
 
 CODE         = 31
 HEADROOM_VDD = 1.2
@@ -249,8 +250,8 @@ def specific_current(model, process, temp, folder):
     """I_SQ of the model at the process and temperature, from the ACM fit in folder."""
     path = Path(folder) / f"{model.removeprefix('sky130_fd_pr__')}-{process}.toml"
     try:
-        return size.temperature_law(fit.read_result(path), "isq", temp, log=True)
-    except (fit.FitError, size.SizeError) as error:
+        return temperature_law(fit.read_result(path), "isq", temp, log=True)
+    except (fit.FitError, SizeError) as error:
         raise BenchError(f"headroom: {error}") from None
 
 

@@ -76,11 +76,11 @@ def fit(args):
 
 
 def size(args):
-    from . import sizing
+    from . import vref_sizing
     print(f"size: sizing from {args.spec}, {SIZE_TIME}", flush=True)
     started = time.monotonic()
     Path(args.design).parent.mkdir(parents=True, exist_ok=True)
-    final, design = sizing.size_reference(args.spec, args.design, args.report)
+    final, design = vref_sizing.size_reference(args.spec, args.design, args.report)
     counts = final["counts"]
     print(f"i_F {final['i_fmin']:.2f} to {final['i_fmax']:.2f}, M_V {design['load']['fixed']} + 63 units, "
           f"M1..M4 {counts['m1']}P {counts['m2']}P {counts['n3']}S {counts['n4']}S, "

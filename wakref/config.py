@@ -9,13 +9,12 @@ from pathlib import Path
 import tomli_w
 
 from . import WakrefError
-from .files import read_toml
+from .files import RULE, banner, read_toml
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 SOURCE     = REPOSITORY / "signoff" / "wakref.toml"
 FOLDER     = Path("signoff")
 NAME       = re.compile(r"\w[\w.-]*")
-RULE       = "# " + "-" * 78
 
 # Keys of the project's configuration that this writer knows how to carry
 # over. Any other key may hold a path into the repository, so it stops the
@@ -32,10 +31,6 @@ SHELL = re.compile(r"""['"`;|&<>\\$()]""")
 
 class ConfigError(WakrefError):
     pass
-
-
-def banner(title, *lines):
-    return "\n".join([RULE, f"# {title}", RULE, *(f"# {line}" for line in lines), "", ""])
 
 
 def read(path, what):

@@ -5,7 +5,7 @@
 import dataclasses
 
 from . import WakrefError
-from .files import kind_name, read_toml
+from .files import check_table, read_toml
 
 # ------------------------------------------------------------------------------
 # Drawn diffusion
@@ -127,16 +127,16 @@ def check(design, path="design"):
     for table, keys in SCHEMA.items():
         if not isinstance(design.get(table), dict):
             raise DesignError(f"{path}: table [{table}] is missing")
+        # a length or width may be written without a point
         for key, kind in keys.items():
             value = design[table].get(key)
-            if value is None:
-                raise DesignError(f"{path}: [{table}] has no {key}")
             if kind is float and isinstance(value, int) and not isinstance(value, bool):
-                value = design[table][key] = float(value)
-            if not isinstance(value, kind) or isinstance(value, bool):
-                raise DesignError(f"{path}: [{table}] {key} must be {kind_name(kind)}, not {value!r}")
-            if kind in (int, float) and value <= 0:
-                raise DesignError(f"{path}: [{table}] {key} must be positive, not {value}")
+                design[table][key] = float(value)
+    check_table(path, design, SCHEMA, DesignError)
+    for table, keys in SCHEMA.items():
+        for key, kind in keys.items():
+            if kind in (int, float) and design[table][key] <= 0:
+                raise DesignError(f"{path}: {table}.{key} must be positive, not {design[table][key]}")
     for name, entry in design["core"].items():
         arrangement = "series" if name in SERIES else "parallel"
         count = entry.get(arrangement)

@@ -4,18 +4,18 @@
 
 import concurrent.futures
 import dataclasses
+import math
 import os
 import shutil
 import time
 from pathlib import Path
 
 import numpy as np
-import tomli_w
 
 from . import WakrefError, acm, spice
 from . import kit as kits
 from . import progress
-from .files import beside, kind_name, read_toml
+from .files import beside, kind_name, read_toml, write_toml
 
 
 class FitError(WakrefError):
@@ -371,14 +371,7 @@ def fit(settings_path="designs/fit.toml", output="build/fit/results", build="bui
 # ------------------------------------------------------------------------------
 
 def write_result(path, result, source, command):
-    banner = "\n".join([
-        "# " + "-" * 78,
-        f"# {Path(path).name}  ACM parameters, generated",
-        "# " + "-" * 78,
-        f"# Written by '{command}' from {source}. Do not edit.",
-        "",
-    ])
-    Path(path).write_text(banner + "\n" + tomli_w.dumps(result))
+    write_toml(path, "ACM parameters, generated", result, f"Written by '{command}' from {source}. Do not edit.")
 
 
 def read_result(path):
@@ -387,6 +380,31 @@ def read_result(path):
         if key not in result:
             raise FitError(f"{path}: fit result has no {key}")
     return result
+
+
+def read_results(folder, device, corners, unit=None):
+    """Fit results by corner; with a unit table, each must be a fit of that model and geometry."""
+    results = {}
+    for corner in corners:
+        path = Path(folder) / f"{device}-{corner}.toml"
+        result = read_result(path)
+        if result["device"] != device or result["corner"] != corner:
+            raise FitError(f"{path}: holds {result['device']} at {result['corner']}, not {device} at {corner}")
+        if unit is not None:
+            same_unit(path, result, unit)
+        results[corner] = result
+    return results
+
+
+def same_unit(path, result, unit):
+    """The fit result must be of the unit's model, width and length."""
+    fitted = tuple(result.get(key) for key in ("model", "w", "l"))
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in fitted[1:]):
+        raise FitError(f"{path}: fit result gives no unit geometry w and l")
+    if fitted[0] != unit["model"] or not all(math.isclose(fitted[index], unit[key], rel_tol=1e-9)
+                                             for index, key in ((1, "w"), (2, "l"))):
+        raise FitError(f"{path}: fit of {fitted[0]} W/L = {fitted[1]}/{fitted[2]} um, but the unit to "
+                       f"size is {unit['model']} W/L = {unit['w']}/{unit['l']} um; fit that unit first")
 
 
 def model_current(point, vg, w, l):

@@ -3,12 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 from . import WakrefError, kit
-from .antenna import MAGICRC
 
 # Magic exits 0 even when a script stops on an error, so its log is searched
 FAILURE = re.compile(r"^(Error|Tcl error)|invalid command name", re.M)
@@ -42,12 +40,10 @@ def write(script, gds=None):
     gds = Path(gds) if gds is not None else named
     if gds.resolve() != named.resolve():
         raise GdsError(f"{script} writes {named}, not {gds}")
-    magic = shutil.which("magic")
-    if magic is None:
-        raise GdsError("magic is not on PATH")
-    rcfile = kit.installed_root() / MAGICRC
-    if not rcfile.is_file():
-        raise GdsError(f"no Magic rc file at {rcfile}")
+    try:
+        magic, rcfile = kit.magic()
+    except kit.KitError as error:
+        raise GdsError(str(error)) from None
 
     # An old GDS would hide a script that stopped before writing
     gds.parent.mkdir(parents=True, exist_ok=True)

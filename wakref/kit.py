@@ -5,6 +5,7 @@
 import functools
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -12,7 +13,8 @@ from . import WakrefError
 
 # The one default of PDK_ROOT. The Makefile and the tests read it from here.
 DEFAULT_ROOT = "/opt/pdk"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 class KitError(WakrefError):
@@ -37,6 +39,17 @@ def models():
     if not path.is_file():
         raise KitError(f"no sky130A model library at {path}")
     return path
+
+
+def magic():
+    """The Magic program on PATH and the kit's rc file for it."""
+    program = shutil.which("magic")
+    if program is None:
+        raise KitError("magic is not on PATH")
+    rcfile = installed_root() / MAGICRC
+    if not rcfile.is_file():
+        raise KitError(f"no Magic rc file at {rcfile}")
+    return program, rcfile
 
 
 # ------------------------------------------------------------------------------

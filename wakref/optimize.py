@@ -25,7 +25,7 @@ import tomli_w
 from . import WakrefError, kit, progress
 from . import design as designs
 from . import netlist as netlists
-from .files import read_toml
+from .files import beside, read_toml
 
 SETTINGS   = Path("designs/optimize.toml")
 CONFIG     = Path("signoff/wakref.toml")
@@ -147,6 +147,7 @@ def load_settings(path=SETTINGS, config=CONFIG):
     design = data.get("design")
     if not isinstance(design, str) or not design:
         raise OptimizeError(f"{where}: design must name the design file that the trials vary")
+    design = str(beside(path, design))
     seed = _entry(data, "seed", int, where)
     population = _entry(data, "population", int, where)
     trials = _entry(data, "trials", int, where)

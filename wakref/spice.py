@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
-# spice.py  one batch ngspice run and its printed values
+# spice.py  batch ngspice runs, their printed values and the model library
 # ------------------------------------------------------------------------------
 
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
+
+from . import kit
 
 # ngspice goes on after these, so the log is searched rather than the exit code alone
 ERRORS = re.compile(r"\bError\b|\bFatal\b|could not find a valid modelname|Timestep too small"
@@ -43,3 +46,15 @@ def values(log, name, error):
             except ValueError:
                 raise error(f"{name}: unreadable value in {line.strip()!r}") from None
     return found
+
+
+def library():
+    """The model library of the kit under PDK_ROOT, for a .lib line."""
+    return kit.models()
+
+
+def run_values(deck, name, error, folder=None):
+    """Run one deck in folder, or in a scratch folder, and return its printed values by name, in order."""
+    with tempfile.TemporaryDirectory() as scratch:
+        log = run(folder or scratch, name, deck, error)
+    return values(log, name, error)

@@ -16,7 +16,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from wakref import acm, fit, size, sizesim  # noqa: E402
+from wakref import acm, fit, vref_equations, vref_sweeps  # noqa: E402
+from wakref.vref_equations import temperature_law  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = Path("build/pmos_n_window")
@@ -55,14 +56,14 @@ def settle(result, sweeps, width, start, level_of):
 
 
 def eq11(result):
-    return size.zero_tc_levels({result["corner"]: result})[result["corner"]]
+    return vref_equations.zero_tc_levels({result["corner"]: result})[result["corner"]]
 
 
 def with_dn_dt(result):
     """F of the zero where V_T'(T) + (k/q) F (n + T dn/dT) vanishes, at 27 C."""
-    n = size.temperature_law(result, "n", 27.0)
+    n = temperature_law(result, "n", 27.0)
     step = 1.0
-    dn_dt = (size.temperature_law(result, "n", 27.0 + step) - size.temperature_law(result, "n", 27.0 - step)) \
+    dn_dt = (temperature_law(result, "n", 27.0 + step) - temperature_law(result, "n", 27.0 - step)) \
         / (2.0 * step)
     return float(acm.F_inv(-result["kvt"] / (acm.U_TR * (n + acm.T_R * dn_dt))))
 
@@ -87,17 +88,17 @@ def check(job):
                              f"{window}, the committed fit {point['n']:.6f}")
 
     predicted = eq11(committed)
-    swept = sizesim.unit_zero_tc(committed, job.corner, predicted, sizesim.PMOS_FACTORS)
+    swept = vref_sweeps.unit_zero_tc(committed, job.corner, predicted, vref_sweeps.PMOS_FACTORS)
     row = {"corner": job.corner, "reach": reach(committed, sweeps), "swept": swept, "window": window,
-           "fitted": {"level": predicted, "n": size.temperature_law(committed, "n", 27.0), "settled": 0.0}}
+           "fitted": {"level": predicted, "n": temperature_law(committed, "n", 27.0), "settled": 0.0}}
     for width in WIDTHS:
         level, points, settled = settle(committed, sweeps, width, predicted, eq11)
-        row[width] = {"level": level, "n": size.temperature_law({**committed, "point": points}, "n", 27.0),
+        row[width] = {"level": level, "n": temperature_law({**committed, "point": points}, "n", 27.0),
                       "settled": settled}
     level, points, settled = settle(committed, sweeps, WIDTHS[0], predicted, with_dn_dt)
     changed = {**committed, "point": points}
-    row["dn_dt"] = {"level": level, "n": size.temperature_law(changed, "n", 27.0), "settled": settled,
-                    "slope": (size.temperature_law(changed, "n", 28.0) - size.temperature_law(changed, "n", 26.0))
+    row["dn_dt"] = {"level": level, "n": temperature_law(changed, "n", 27.0), "settled": settled,
+                    "slope": (temperature_law(changed, "n", 28.0) - temperature_law(changed, "n", 26.0))
                     / 2.0}
     return row
 

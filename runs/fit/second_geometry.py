@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from wakref import fit, size, sizesim  # noqa: E402
+from wakref import fit, vref_equations, vref_sweeps  # noqa: E402
 
 WIDTH, LENGTH = 2.0, 16.0
 HERE = Path(__file__).resolve().parent
@@ -21,8 +21,8 @@ HERE = Path(__file__).resolve().parent
 
 def check(job):
     result = fit.one(job)[0]
-    eq11 = size.zero_tc_levels({job.corner: result})[job.corner]
-    swept = sizesim.unit_zero_tc(result, job.corner, eq11)
+    eq11 = vref_equations.zero_tc_levels({job.corner: result})[job.corner]
+    swept = vref_sweeps.unit_zero_tc(result, job.corner, eq11)
     point = min(result["point"], key=lambda point: abs(point["temp"] - 27.0))
     return job.corner, point["isq"], point["n"], result["kvt"], eq11, swept
 

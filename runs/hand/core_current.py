@@ -11,7 +11,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from wakref import design, size, sizesim  # noqa: E402
+from wakref import design, vref_equations, vref_sweeps  # noqa: E402
+from wakref.vref_equations import temperature_law  # noqa: E402
+from wakref.fit import read_results  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 TEMPS = (-20.0, 27.0, 80.0)
@@ -21,7 +23,7 @@ def main():
     circuit = design.expand(design.load("designs/vref.toml"))
     core, unit = circuit.design["core"], circuit.design["unit"]
     counts = (core["m1"]["parallel"], core["m2"]["parallel"], core["m3"]["series"], core["m4"]["series"])
-    fit = size.load_fits("runs/fit", "nfet_01v8_lvt", ["tt"])["tt"]
+    fit = read_results("runs/fit", "nfet_01v8_lvt", ["tt"])["tt"]
     s_unit = unit["w"] / unit["l"]
 
     m1_units = [device.name for device in circuit.devices if device.name.startswith("M1_")]
@@ -29,14 +31,15 @@ def main():
     control = []
     for temp in TEMPS:
         control += [f"option temp={temp:g}", "op", f"let m1 = {' + '.join(probes)}", "print m1"]
-    simulated = sizesim.run(sizesim.reference_deck(circuit, "core current", "tt", 1.5, 0, control), "core")["m1"]
+    deck = vref_sweeps.reference_deck(circuit, "core current", "tt", 1.5, 0, control)
+    simulated = vref_sweeps.run(deck, "core")["m1"]
 
     rows = []
     for temp, current in zip(TEMPS, simulated):
-        isq = size.temperature_law(fit, "isq", temp, log=True)
-        plain = size.core_level(*counts) * s_unit * isq
-        dibl = size.core_level(*counts, size.temperature_law(fit, "sigma", temp),
-                               size.temperature_law(fit, "n_weak", temp)) * s_unit * isq
+        isq = temperature_law(fit, "isq", temp, log=True)
+        plain = vref_equations.core_level(*counts) * s_unit * isq
+        dibl = vref_equations.core_level(*counts, temperature_law(fit, "sigma", temp),
+                               temperature_law(fit, "n_weak", temp)) * s_unit * isq
         rows.append((temp, isq, plain, dibl, current))
 
     lines = [

@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from wakref import design as designs  # noqa: E402
-from wakref import sizesim  # noqa: E402
+from wakref import vref_sweeps  # noqa: E402
 
 REPORT = ROOT / "runs/mc/spread.md"
 HEADER = [
@@ -51,7 +51,7 @@ def main():
                             text=True, check=True).stdout.strip()
     design = designs.check(tomllib.loads(shown.stdout), f"designs/vref.toml at {commit}")
 
-    positions = sizesim.mismatch_codes(design, args.samples, args.seed, workers=args.workers, step="spread")
+    positions = vref_sweeps.mismatch_codes(design, args.samples, args.seed, workers=args.workers, step="spread")
     row = (f"| {commit} | {args.samples} | {args.seed} | {np.mean(positions):.1f} | "
            f"{np.std(positions, ddof=1):.2f} |")
     lines = REPORT.read_text().splitlines() if REPORT.exists() else HEADER

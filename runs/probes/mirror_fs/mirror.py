@@ -11,14 +11,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
-from wakref import design, sizesim  # noqa: E402
+from wakref import design, vref_sweeps  # noqa: E402
 
 
 def probe(name, circuit, model):
     currents = [f"@m.x1.{device}.m{model}[id]" for device in ("xmp1_1_1", "xmp2_1_1")]
     control = ["option temp=80", "op", "print v(x1.gp)", *[f"print {current}" for current in currents],
                "print v(vref)", "option temp=27", "op", "print v(vref)"]
-    values = sizesim.run(sizesim.reference_deck(circuit, "mirror", "fs", 1.8, 31, control), "mirror")
+    values = vref_sweeps.run(vref_sweeps.reference_deck(circuit, "mirror", "fs", 1.8, 31, control), "mirror")
     mp1, mp2 = (values[current.lower()][0] for current in currents)
     hot, room = values["v(vref)"]
     print(f"{name:28} V_SG {1.8 - values['v(x1.gp)'][0]:.3f} V   MP1/MP2 {mp1 / mp2 - 1:+.2%}   "

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# size.py  sizing equations of the reference core and load
+# vref_equations.py  sizing equations of the reference, without ngspice
 # ------------------------------------------------------------------------------
 
 # Equation numbers follow "Nanopower, Sub-1 V, CMOS Voltage References with
@@ -7,14 +7,11 @@
 
 import math
 import numbers
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from . import WakrefError, acm
-from . import fit
-from .files import KINDS, beside, read_toml
 
 SCAN = 400
 
@@ -219,6 +216,15 @@ def zero_tc_levels(fits, temp=27.0):
     return levels
 
 
+def fitted_at(fit, key, temp):
+    """A fitted parameter at temp, interpolated between the fit's temperatures."""
+    points = sorted(fit["point"], key=lambda point: point["temp"])
+    temps = [point["temp"] for point in points]
+    if not temps[0] <= temp <= temps[-1]:
+        raise SizeError(f"{fit['device']}-{fit['corner']}: {temp:g} C is outside the fitted temperatures")
+    return float(np.interp(temp, temps, [point[key] for point in points]))
+
+
 def temperature_law(fit, key, temp, log=False):
     """A fitted parameter at temp from a quadratic in T over the fit's points, smooth enough to differentiate."""
     points = sorted(fit["point"], key=lambda point: point["temp"])
@@ -313,100 +319,3 @@ def trim_codes(levels, low, high, sigma_level, sigmas=4.0, bits=6):
         raise SizeError(f"swept zero-TC levels lie more than {centre:g} - {sigmas:g} x {sigma_code:.2f} codes "
                         f"from code {centre:g}: {shown}")
     return {"codes": codes, "sigma_code": sigma_code, "room": room}
-
-
-def load_fits(folder, device, corners, unit=None):
-    """Fit results by corner; with a unit table, each must be a fit of that model and geometry."""
-    results = {}
-    for corner in corners:
-        path = Path(folder) / f"{device}-{corner}.toml"
-        try:
-            result = fit.read_result(path)
-        except fit.FitError as error:
-            raise SizeError(str(error)) from None
-        if result["device"] != device or result["corner"] != corner:
-            raise SizeError(f"{path}: holds {result['device']} at {result['corner']}, not {device} at {corner}")
-        if unit is not None:
-            _same_unit(path, result, unit)
-        results[corner] = result
-    return results
-
-
-def _same_unit(path, result, unit):
-    fitted = tuple(result.get(key) for key in ("model", "w", "l"))
-    if not all(isinstance(value, REAL) and not isinstance(value, bool) for value in fitted[1:]):
-        raise SizeError(f"{path}: fit result gives no unit geometry w and l")
-    if fitted[0] != unit["model"] or not all(math.isclose(fitted[index], unit[key], rel_tol=1e-9)
-                                             for index, key in ((1, "w"), (2, "l"))):
-        raise SizeError(f"{path}: fit of {fitted[0]} W/L = {fitted[1]}/{fitted[2]} um, but the unit to "
-                        f"size is {unit['model']} W/L = {unit['w']}/{unit['l']} um; fit that unit first")
-
-
-# ------------------------------------------------------------------------------
-# Sizing inputs
-# ------------------------------------------------------------------------------
-
-REAL = (int, float)
-
-SCHEMA = {
-    "fits":        str,
-    "device":      str,
-    "corners":     list,
-    "temp_min":    REAL,
-    "temp_max":    REAL,
-    "bits":        int,
-    "alpha_t_max": REAL,
-    "a":           REAL,
-    "core":        {"m1": int, "m2": int, "ratio3": REAL},
-    "mismatch":    {"samples": int, "seed": int, "sigmas": REAL},
-    "leakage":     {"shift_max": REAL},
-    "unit":        {"model": str, "w": REAL, "l": REAL},
-    "pmos_unit":   {"model": str, "w": REAL, "l": REAL, "series": int},
-}
-
-NAMES = {**KINDS, REAL: "a number"}
-
-
-def _check(path, table, schema, prefix=""):
-    for key, kind in schema.items():
-        name = prefix + key
-        if key not in table:
-            raise SizeError(f"{path}: {name} is missing")
-        value = table[key]
-        if isinstance(kind, dict):
-            if not isinstance(value, dict):
-                raise SizeError(f"{path}: {name} must be a table")
-            _check(path, value, kind, name + ".")
-        elif isinstance(value, bool) or not isinstance(value, kind):
-            raise SizeError(f"{path}: {name} must be {NAMES[kind]}, not {value!r}")
-
-
-def load_spec(path):
-    spec = read_toml(path, SizeError, "sizing inputs")
-    _check(path, spec, SCHEMA)
-    spec["fits"] = beside(path, spec["fits"])
-
-    # values
-    corners = spec["corners"]
-    if not corners or not all(isinstance(corner, str) for corner in corners):
-        raise SizeError(f"{path}: corners must be a list of corner names")
-    if len(set(corners)) != len(corners):
-        raise SizeError(f"{path}: corners repeat")
-    if spec["temp_min"] >= spec["temp_max"]:
-        raise SizeError(f"{path}: temp_min {spec['temp_min']} is not below temp_max {spec['temp_max']}")
-    if spec["bits"] < 1:
-        raise SizeError(f"{path}: bits must be at least 1")
-    if spec["core"]["m1"] < 1 or spec["core"]["m2"] <= spec["core"]["m1"]:
-        raise SizeError(f"{path}: core needs 1 <= m1 < m2")
-    if spec["pmos_unit"]["series"] < 1:
-        raise SizeError(f"{path}: pmos_unit.series must be at least 1")
-    if spec["mismatch"]["samples"] < 2:
-        raise SizeError(f"{path}: mismatch.samples must be at least 2")
-    for name, value in (("alpha_t_max", spec["alpha_t_max"]), ("a", spec["a"]),
-                        ("core.ratio3", spec["core"]["ratio3"]), ("mismatch.sigmas", spec["mismatch"]["sigmas"]),
-                        ("leakage.shift_max", spec["leakage"]["shift_max"]),
-                        ("unit.w", spec["unit"]["w"]), ("unit.l", spec["unit"]["l"]),
-                        ("pmos_unit.w", spec["pmos_unit"]["w"]), ("pmos_unit.l", spec["pmos_unit"]["l"])):
-        if not value > 0:
-            raise SizeError(f"{path}: {name} must be positive, not {value}")
-    return spec

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_sizesim.py  zero crossing and unit deck of the zero-TC sweeps
+# test_vref_sweeps.py  zero crossing and unit deck of the zero-TC sweeps
 # ------------------------------------------------------------------------------
 
 import math
@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from wakref import sizesim, sizing
+from wakref import spice, vref_sweeps
+from wakref.vref_equations import SizeError, fitted_at
 
 
 def sweep(slopes, currents):
@@ -16,26 +17,26 @@ def sweep(slopes, currents):
 
 def test_zero_crossing_by_hand():
     # slope -10 uV/K at 4 nA and +30 uV/K at 8 nA cross a quarter of the way
-    assert sizesim.zero_crossing(sweep([-30e-6, -10e-6, 30e-6], [2e-9, 4e-9, 8e-9])) == pytest.approx(5e-9)
+    assert vref_sweeps.zero_crossing(sweep([-30e-6, -10e-6, 30e-6], [2e-9, 4e-9, 8e-9])) == pytest.approx(5e-9)
 
 
 def test_zero_crossing_at_a_point():
-    assert sizesim.zero_crossing(sweep([-1e-6, 0.0, 2e-6], [1e-9, 2e-9, 3e-9])) == pytest.approx(2e-9)
+    assert vref_sweeps.zero_crossing(sweep([-1e-6, 0.0, 2e-6], [1e-9, 2e-9, 3e-9])) == pytest.approx(2e-9)
 
 
 @pytest.mark.parametrize("slopes", [[-3e-6, -2e-6, -1e-9], [1e-9, 2e-6, 3e-6], [3e-6, 1e-6, -1e-6]])
 def test_zero_crossing_missing_fails(slopes):
     # all below zero, all above (just past each end), and a falling slope, which is not a reference's
-    with pytest.raises(sizesim.SimError, match="does not cross zero"):
-        sizesim.zero_crossing(sweep(slopes, [1e-9, 2e-9, 3e-9]))
+    with pytest.raises(vref_sweeps.SimError, match="does not cross zero"):
+        vref_sweeps.zero_crossing(sweep(slopes, [1e-9, 2e-9, 3e-9]))
 
 
 def test_fit_value_outside_the_fitted_temperatures_fails():
     fit = {"device": "nfet_01v8_lvt", "corner": "tt",
            "point": [{"temp": -20.0, "isq": 1e-7}, {"temp": 80.0, "isq": 2e-7}]}
-    assert sizing.at(fit, "isq", 30.0) == pytest.approx(1.5e-7)
-    with pytest.raises(Exception, match="outside the fitted temperatures"):
-        sizing.at(fit, "isq", 80.5)
+    assert fitted_at(fit, "isq", 30.0) == pytest.approx(1.5e-7)
+    with pytest.raises(SizeError, match="outside the fitted temperatures"):
+        fitted_at(fit, "isq", 80.5)
 
 
 # ------------------------------------------------------------------------------
@@ -55,22 +56,22 @@ def test_code_position_by_hand():
     low, high = lines(-60e-6, 40e-6)
     vout_min, vout_max = 0.55 - 27 * 60e-6, 0.55 + 27 * 40e-6
     expected = (0.55 - vout_min) / ((vout_max - vout_min) / 63)
-    assert sizesim.code_positions(TEMPS, low, high)[0] == pytest.approx(expected)
+    assert vref_sweeps.code_positions(TEMPS, low, high)[0] == pytest.approx(expected)
     assert expected == pytest.approx(63 * 0.6)
 
 
 def test_code_position_is_not_clipped():
     # both slopes positive puts the crossing below code 0, both negative above code 63
-    assert sizesim.code_positions(TEMPS, *lines(20e-6, 60e-6))[0] == pytest.approx(-31.5)
-    assert sizesim.code_positions(TEMPS, *lines(-60e-6, -20e-6))[0] == pytest.approx(94.5)
+    assert vref_sweeps.code_positions(TEMPS, *lines(20e-6, 60e-6))[0] == pytest.approx(-31.5)
+    assert vref_sweeps.code_positions(TEMPS, *lines(-60e-6, -20e-6))[0] == pytest.approx(94.5)
 
 
 def test_code_positions_keep_sample_order():
     first, second = lines(-60e-6, 40e-6), lines(-40e-6, 60e-6)
-    positions = sizesim.code_positions(TEMPS, [first[0], second[0]], [first[1], second[1]])
+    positions = vref_sweeps.code_positions(TEMPS, [first[0], second[0]], [first[1], second[1]])
     assert positions[0] == pytest.approx(63 * 0.6)
     assert positions[1] == pytest.approx(63 * 0.4)
-    reversed_order = sizesim.code_positions(TEMPS, [second[0], first[0]], [second[1], first[1]])
+    reversed_order = vref_sweeps.code_positions(TEMPS, [second[0], first[0]], [second[1], first[1]])
     assert list(reversed_order) == pytest.approx(list(positions[::-1]))
 
 
@@ -86,8 +87,8 @@ def test_garbled_code_sweeps_fail(change):
         high[4] = float("nan")
     else:
         low, high = low[:-1], high[:-1]
-    with pytest.raises(sizesim.SimError):
-        sizesim.code_positions(TEMPS, low, high)
+    with pytest.raises(vref_sweeps.SimError):
+        vref_sweeps.code_positions(TEMPS, low, high)
 
 
 # ------------------------------------------------------------------------------
@@ -106,9 +107,9 @@ def captured_deck(monkeypatch, model, levels, values):
         decks.append(deck)
         return {"v(d)": values}
 
-    monkeypatch.setattr(sizesim, "library", lambda: "models.lib")
-    monkeypatch.setattr(sizesim, "run", run)
-    sweep = sizesim.unit_zero_tc_sweep(unit_fit(model), levels, "tt")
+    monkeypatch.setattr(spice, "library", lambda: "models.lib")
+    monkeypatch.setattr(vref_sweeps, "run", run)
+    sweep = vref_sweeps.unit_zero_tc_sweep(unit_fit(model), levels, "tt")
     return decks[0], sweep
 
 
@@ -134,11 +135,11 @@ def test_unit_sweep_current_follows_isq(monkeypatch):
 
 
 def test_unit_sweep_needs_a_known_polarity(monkeypatch):
-    with pytest.raises(sizesim.SimError, match="neither an nfet nor a pfet"):
+    with pytest.raises(vref_sweeps.SimError, match="neither an nfet nor a pfet"):
         captured_deck(monkeypatch, "sky130_fd_pr__res_generic_nd", [10.0], [0.6, 0.6, 0.6])
 
 
 @pytest.mark.parametrize("values", [[0.6, 0.6], [0.6, 0.6, 0.6, 0.6], []])
 def test_unit_sweep_short_or_long_output_fails(monkeypatch, values):
-    with pytest.raises(sizesim.SimError, match="expected 3"):
+    with pytest.raises(vref_sweeps.SimError, match="expected 3"):
         captured_deck(monkeypatch, "sky130_fd_pr__pfet_01v8_lvt", [10.0], values)

@@ -1,36 +1,27 @@
 # ------------------------------------------------------------------------------
-# sizing.py  wakref size, from the fit to the design file
+# vref_sizing.py  wakref size, from specification to design file
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
-import math
 import time
 from pathlib import Path
 
 import numpy as np
-import tomli_w
 
-from . import acm
 from . import design as designs
-from . import progress, size, sizesim
-
-PASSED = ("mirror", "switch", "inverter", "startup", "capacitor")
+from . import files, progress
+from . import vref_equations as equations
+from . import vref_sweeps as sweeps
+from .fit import read_results
+from .vref_equations import SizeError, fitted_at
 
 SPREAD_ROUNDS    = 3
 SPREAD_TOLERANCE = 0.03
 
 
-def at(fit, key, temp):
-    points = sorted(fit["point"], key=lambda point: point["temp"])
-    temps = [point["temp"] for point in points]
-    if not temps[0] <= temp <= temps[-1]:
-        raise size.SizeError(f"{fit['device']}-{fit['corner']}: {temp:g} C is outside the fitted temperatures")
-    return float(np.interp(temp, temps, [point[key] for point in points]))
-
-
 def code_spread(design, counts, mismatch, step, workers=5):
     """Spread of the code of equation (32) of a design over mismatch, in codes and in level, and its mean code."""
-    positions = sizesim.mismatch_codes(design, mismatch["samples"], mismatch["seed"], workers=workers, step=step)
+    positions = sweeps.mismatch_codes(design, mismatch["samples"], mismatch["seed"], workers=workers, step=step)
     sigma_code = float(np.std(positions, ddof=1))
     per_code = (counts["i_f_high"] - counts["i_f_low"]) / (2 ** designs.BITS - 1)
     return {"positions": positions, "sigma_code": sigma_code, "sigma_level": sigma_code * per_code,
@@ -50,18 +41,18 @@ def plan(spec, fits, levels, allowance, core=None):
     tolerance = spec.get("model_tolerance", 0.0) if allowance == 0 else 0.0
     low = min(levels.values()) * (1.0 - tolerance)
     high = max(levels.values()) * (1.0 + tolerance)
-    i_fmin, i_fmax = size.trim_range({"low": low, "high": high}, allowance)
-    n_tt = at(fits["tt"], "n", 27.0)
+    i_fmin, i_fmax = equations.trim_range({"low": low, "high": high}, allowance)
+    n_tt = fitted_at(fits["tt"], "n", 27.0)
     need = i_fmax - i_fmin
     # the rounded core reaches a step of its own; a range planned too narrow
     # for it is widened about its middle and planned again
     for _ in range(6):
-        step = size.trim_step(i_fmin, i_fmax, spec["bits"])
-        margin = size.check_eq26(step["delta"], i_fmin, spec["alpha_t_max"], n_tt)
+        step = equations.trim_step(i_fmin, i_fmax, spec["bits"])
+        margin = equations.check_eq26(step["delta"], i_fmin, spec["alpha_t_max"], n_tt)
         if core is not None:
             counts = dict(core)
             break
-        counts = size.core_counts(i_fmin, step["fixed"], spec["a"], spec["core"]["m1"], spec["core"]["m2"],
+        counts = equations.core_counts(i_fmin, step["fixed"], spec["a"], spec["core"]["m1"], spec["core"]["m2"],
                                   spec["core"]["ratio3"], spec["bits"])
         span = (2 ** spec["bits"] - 1) * spec["a"] * counts["source"]["y"]
         if span >= need:
@@ -74,20 +65,20 @@ def plan(spec, fits, levels, allowance, core=None):
     reached = counts["source"]["y"]
     fixed = round((i_fmin + i_fmax) / 2.0 / (a * reached) - top / 2.0)
     if fixed < 1:
-        raise size.SizeError(f"the core's step {a * reached:.4g} leaves no fixed units for the range "
+        raise SizeError(f"the core's step {a * reached:.4g} leaves no fixed units for the range "
                              f"{i_fmin:.4g} to {i_fmax:.4g}")
     if fixed != step["fixed"] or core is not None:
         step = dict(step, fixed=fixed, n_total=fixed + top, delta=a * reached)
-        counts["i_f_low"] = size.load_level(reached, a, fixed)
-        counts["i_f_high"] = size.load_level(reached, a, fixed + top)
-        margin = size.check_eq26(step["delta"], counts["i_f_low"], spec["alpha_t_max"], n_tt)
+        counts["i_f_low"] = equations.load_level(reached, a, fixed)
+        counts["i_f_high"] = equations.load_level(reached, a, fixed + top)
+        margin = equations.check_eq26(step["delta"], counts["i_f_low"], spec["alpha_t_max"], n_tt)
     unit = spec["unit"]
     s_unit = unit["w"] / unit["l"]
-    branch = counts["source"]["y"] * at(fits["tt"], "isq", 27.0) * s_unit
-    hot = counts["source"]["y"] * at(fits["ff"], "isq", 80.0) * s_unit
+    branch = counts["source"]["y"] * fitted_at(fits["tt"], "isq", 27.0) * s_unit
+    hot = counts["source"]["y"] * fitted_at(fits["ff"], "isq", 80.0) * s_unit
     return {
         "levels": levels, "i_fmin": i_fmin, "i_fmax": i_fmax, "allowance": allowance, "step": step,
-        "eq26_margin": margin, "eq26_bound": size.eq26_bound(i_fmin, spec["alpha_t_max"], n_tt), "n_tt": n_tt,
+        "eq26_margin": margin, "eq26_bound": equations.eq26_bound(i_fmin, spec["alpha_t_max"], n_tt), "n_tt": n_tt,
         "counts": counts, "branch_tt": branch, "output_tt": spec["a"] * branch, "output_ff_hot": spec["a"] * hot,
     }
 
@@ -100,7 +91,7 @@ def first_prediction(spec, fits, levels, rounds=5):
         if counts and all(planned[key] == counts[key] for key in ("m1", "m2", "n3", "n4")):
             break
         counts = planned
-        levels = size.circuit_zero_tc_levels(fits, counts)
+        levels = equations.circuit_zero_tc_levels(fits, counts)
     return levels
 
 
@@ -112,14 +103,14 @@ def simulated_level(job):
     # span by a factor of four, at most three times
     for _ in range(4):
         gains = [expected_gain * factor for factor in (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75, 2.1, 2.6)]
-        sweep = sizesim.zero_tc_sweep(circuit, gains, units, corner=corner, temps=sizesim.BOX_TEMPS)
+        sweep = sweeps.zero_tc_sweep(circuit, gains, units, corner=corner, temps=sweeps.BOX_TEMPS)
         if np.all(sweep["slope"] > 0):
             expected_gain /= 4.0
         elif np.all(sweep["slope"] <= 0):
             expected_gain *= 4.0
         else:
             break
-    current = sizesim.zero_crossing(sweep)
+    current = sweeps.zero_crossing(sweep)
     gain = float(np.interp(current, sweep["current"], sweep["gain"]))
     return corner, gain
 
@@ -130,9 +121,9 @@ def wide_level(spec, planned, source, units=50, factors=(0.2, 0.3, 0.4, 0.5, 0.6
     y, a = planned["counts"]["source"]["y"], spec["a"]
     branch_units = design["mirror"]["m1"]
     expected = planned["levels"]["tt"] / (a * y) * branch_units * a / units
-    sweep = sizesim.zero_tc_sweep(designs.expand(design), [expected * factor for factor in factors], units,
-                                  temps=sizesim.BOX_TEMPS)
-    current = sizesim.zero_crossing(sweep)
+    sweep = sweeps.zero_tc_sweep(designs.expand(design), [expected * factor for factor in factors], units,
+                                  temps=sweeps.BOX_TEMPS)
+    current = sweeps.zero_crossing(sweep)
     gain = float(np.interp(current, sweep["current"], sweep["gain"]))
     return a * y * gain * units / (branch_units * a)
 
@@ -193,7 +184,7 @@ def settle(spec, fits, levels, allowance, source, history, rounds=6, tolerance=0
               f"{'settled' if change < tolerance else f'at most {rounds - index - 1} rounds left'}", flush=True)
         if change < tolerance:
             return levels, plan(spec, fits, levels, allowance)
-    raise size.SizeError(f"zero-TC levels still moved by {change * 100:.1f} % after {rounds} rounds of sizing")
+    raise SizeError(f"zero-TC levels still moved by {change * 100:.1f} % after {rounds} rounds of sizing")
 
 
 def design_of(spec, planned, source):
@@ -212,22 +203,16 @@ def design_of(spec, planned, source):
         },
         "load": {"fixed": step["fixed"], "segments": step["segments"]},
     }
-    for table in PASSED:
+    for table in files.SPEC_PASSED:
         design[table] = dict(spec[table])
     return designs.check(design, source)
 
 
 def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref.toml", report="runs/size",
                    command="wakref size"):
-    spec = size.load_spec(spec_path)
-    for table in PASSED + ("cascodes",):
-        if not isinstance(spec.get(table), dict):
-            raise size.SizeError(f"{spec_path}: table [{table}] is missing")
-    fits = size.load_fits(spec["fits"], spec["device"], spec["corners"], spec["unit"])
-    for corner in ("tt", "ff"):
-        if corner not in fits:
-            raise size.SizeError(f"{spec_path}: the corners must include {corner}")
-    eq11 = size.zero_tc_levels(fits)
+    spec = files.read_spec(spec_path)
+    fits = read_results(spec["fits"], spec["device"], spec["corners"], spec["unit"])
+    eq11 = equations.zero_tc_levels(fits)
     predicted = first_prediction(spec, fits, eq11)
 
     # The prediction can miss the swept level by more than one sweep spans,
@@ -279,12 +264,12 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     # hot-end leakage of the load at the trimmed code
     code = spec["leakage"].get("code", 31)
     print("size: load leakage at ff and 80 C", flush=True)
-    leakage = sizesim.leakage_shift(circuit, code, final["output_ff_hot"])
-    eq30 = size.eq30_current(leakage["leak"], 0.0, final["step"]["delta"], final["i_fmax"])
+    leakage = sweeps.leakage_shift(circuit, code, final["output_ff_hot"])
+    eq30 = equations.eq30_current(leakage["leak"], 0.0, final["step"]["delta"], final["i_fmax"])
     final.update({"spreads": spreads, "leakage": leakage, "eq30_current": eq30,
                   "eq11": eq11, "predicted": raw, "scale": scale, "swept_tt": swept_tt, "history": history})
     if leakage["shift"] > spec["leakage"]["shift_max"]:
-        raise size.SizeError(f"load leakage moves VREF by {leakage['shift'] * 1e3:.3f} mV at ff and 80 C, over "
+        raise SizeError(f"load leakage moves VREF by {leakage['shift'] * 1e3:.3f} mV at ff and 80 C, over "
                              f"{spec['leakage']['shift_max'] * 1e3:.3f} mV; widen the unit to raise the current")
     # The floor stands in for the noise study. A design under it is written
     # with the miss in its origin and in the report, and the command still
@@ -299,11 +284,11 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     low, high = final["counts"]["i_f_low"], final["counts"]["i_f_high"]
     outside = {corner: level for corner, level in levels.items() if not low < level < high}
     if outside:
-        raise size.SizeError(f"zero-TC levels {outside} of the sized core fall outside its trim range "
+        raise SizeError(f"zero-TC levels {outside} of the sized core fall outside its trim range "
                              f"{low:.2f} to {high:.2f}")
 
     # every swept zero four standard deviations of the code inside either end
-    centring = size.trim_codes(levels, low, high, spreads[-1]["sigma_level"], mismatch["sigmas"])
+    centring = equations.trim_codes(levels, low, high, spreads[-1]["sigma_level"], mismatch["sigmas"])
     final["centring"] = centring
 
     if floor_miss:
@@ -311,7 +296,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     write_design(design_path, design, spec_path, command)
     write_report(Path(report), final, spec, spec_path, command)
     if floor_miss:
-        raise size.SizeError(f"{floor_miss}; {design_path} and {report} are written with this miss")
+        raise SizeError(f"{floor_miss}; {design_path} and {report} are written with this miss")
     return final, design
 
 
@@ -319,14 +304,12 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
 # Files
 # ------------------------------------------------------------------------------
 
-def banner(name, what, command, source):
-    return "\n".join(["# " + "-" * 78, f"# {name}  {what}", "# " + "-" * 78,
-                      f"# Written by '{command}' from {source}. Do not edit.", "", ""])
+def written_by(command, source):
+    return f"Written by '{command}' from {source}. Do not edit."
 
 
 def write_design(path, design, source, command):
-    path = Path(path)
-    path.write_text(banner(path.name, "sized reference, generated", command, source) + tomli_w.dumps(design))
+    files.write_toml(path, "sized reference, generated", design, written_by(command, source))
 
 
 def write_report(folder, final, spec, source, command):
@@ -355,8 +338,7 @@ def write_report(folder, final, spec, source, command):
         "output_current_ff_hot": final["output_ff_hot"],
         "leakage_shift": leak["shift"], "leakage_current": leak["leak"], "eq30_current": final["eq30_current"],
     }
-    (folder / "report.toml").write_text(banner("report.toml", "sizing figures, generated", command, source)
-                                        + tomli_w.dumps(figures))
+    files.write_toml(folder / "report.toml", "sizing figures, generated", figures, written_by(command, source))
     rows = [
         ("zero-TC levels by equation (11)", ", ".join(f"{corner} {level:.2f}"
                                                       for corner, level in final["eq11"].items())),

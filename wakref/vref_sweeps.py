@@ -1,29 +1,22 @@
 # ------------------------------------------------------------------------------
-# sizesim.py  ngspice runs behind the sizing of vref
+# vref_sweeps.py  ngspice sweeps of vref behind its sizing
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
-import tempfile
 
 import numpy as np
 
-from . import WakrefError, kit, measure, netlist, progress, size, spice
+from . import WakrefError, measure, netlist, progress, spice
 from . import design as designs
+from .vref_equations import temperature_law
 
 
 class SimError(WakrefError):
     pass
 
 
-def library():
-    return kit.models()
-
-
 def run(deck, name, folder=None):
-    """Run one deck in its own folder and return the printed values by name, in order."""
-    with tempfile.TemporaryDirectory() as scratch:
-        log = spice.run(folder or scratch, name, deck, SimError)
-    return spice.values(log, name, SimError)
+    return spice.run_values(deck, name, SimError, folder)
 
 
 def trim_sources(code, vdd):
@@ -34,7 +27,7 @@ def reference_deck(circuit, title, corner, vdd, code, control):
     ports = " ".join(["vdd", "0", "vref"] + [f"trim{bit}" for bit in range(designs.BITS)])
     return "\n".join([
         f"* {title}",
-        f".lib {library()} {corner}",
+        f".lib {spice.library()} {corner}",
         netlist.spice(circuit),
         f"Vdd vdd 0 {vdd}",
         *trim_sources(code, vdd),
@@ -171,7 +164,7 @@ def leakage_shift(circuit, code, current, corner="ff", temp=80.0, vdd=1.8):
     for drawn in (True, False):
         deck = "\n".join([
             "* load leakage at the hot end",
-            f".lib {library()} {corner}",
+            f".lib {spice.library()} {corner}",
             f".temp {temp:g}",
             f"Vdd vdd 0 {vdd}",
             *load_chain(circuit, code, current, drawn),
@@ -203,7 +196,7 @@ def zero_tc_sweep(circuit, gains, units, corner="tt", vdd=1.5, temps=(22.0, 27.0
     so that the start-up senses a live VREF. The copy is one stack of PMOS
     units, whose multiplier is the gain against one stack of the mirror."""
     unit, punit = circuit.design["unit"], circuit.design["pmos_unit"]
-    lines = ["* zero-TC sweep", f".lib {library()} {corner}", ".param gain=1"]
+    lines = ["* zero-TC sweep", f".lib {spice.library()} {corner}", ".param gain=1"]
     for strip in circuit.strips:
         if strip.name.startswith("INV"):
             continue
@@ -253,7 +246,7 @@ def unit_zero_tc_sweep(fit, levels, corner, temps=(22.0, 27.0, 32.0)):
         raise SimError(f"unit_zero_tc: {fit['model']} is neither an nfet nor a pfet")
     lines = [
         "* zero-TC sweep of one unit",
-        f".lib {library()} {corner}",
+        f".lib {spice.library()} {corner}",
         "IU 0 d DC 1n",
         f"XU {terminals[kind[0]]} {fit['model']} w={fit['w']:g} l={fit['l']:g}",
         ".control",
@@ -261,7 +254,7 @@ def unit_zero_tc_sweep(fit, levels, corner, temps=(22.0, 27.0, 32.0)):
     ]
     for level in levels:
         for temp in temps:
-            current = level * s * size.temperature_law(fit, "isq", temp, log=True)
+            current = level * s * temperature_law(fit, "isq", temp, log=True)
             lines += [f"option temp={temp:g}", f"alter IU dc={current:.6e}", "op", "print v(d)"]
     lines += [".endc", ".end", ""]
     out = run("\n".join(lines), "unit_zero_tc").get("v(d)", [])
@@ -288,7 +281,7 @@ def chain_zero_tc(circuit, fit, corner, predicted, units=50, factors=(0.5, 0.65,
     simulated current of one M1 unit at 27 C. Every corner runs at 1.5 V, as
     the sweeps of the sizing do."""
     unit = circuit.design["unit"]
-    isq = size.temperature_law(fit, "isq", 27.0, log=True)
+    isq = temperature_law(fit, "isq", 27.0, log=True)
     s_unit = unit["w"] / unit["l"]
     probe = f"@m.x1.xm1_1_1.m{unit['model']}[id]"
     values = run(reference_deck(circuit, "branch current", corner, 1.5, 0, ["option temp=27", "op",

@@ -171,3 +171,20 @@ The repository is arranged as follows. Build products go to `build/`, which is n
 | `doc/` | datasheet and design notes |
 | `tests/` | pytest unit tests |
 | `runs/` | kept results of fits, studies and corner runs |
+
+The modules of the package `wakref/` are listed below. The ones named after `vref` hold what belongs to that block alone, and the others serve every block.
+
+| module | contents |
+|---|---|
+| `files.py` | TOML reading and writing, the schema check, the reader of the sizing specification |
+| `spice.py` | batch ngspice runs, their printed values and the model library |
+| `kit.py` | where the process kit is installed, and its device names |
+| `acm.py`, `fit.py` | ACM model, and its fit of the unit devices from ngspice sweeps |
+| `design.py`, `netlist.py`, `layout.py` | design file of vref, its SPICE netlist and its Magic script |
+| `vref_equations.py` | sizing equations of the reference from the paper, without ngspice |
+| `vref_sweeps.py` | ngspice sweeps of the vref subcircuit behind its sizing |
+| `vref_sizing.py` | `wakref size`, from the specification and the fit to the design file |
+| `bench.py`, `measure.py` | command benches of the sign-off and the figures of the benches |
+| `optimize.py` | Optuna study of unit width and output capacitor |
+| `gds.py`, `antenna.py`, `gradient.py` | GDS through Magic, the antenna check, the threshold gradient check |
+| `config.py`, `cli.py` | sign-off configuration of a design of the user's own, and the `wakref` command |
