@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 
 * The code of equation (32) is found as in the tc bench, from the crossing of
-* the least-squares lines of codes 0 and 63, and the noise is run at that code.
+* the least-squares lines of codes 0 and 63 and the steps of the trim at
+* 27 C, and the noise is run at that code.
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 Vdd vdd 0 {vdd} AC 1
 ET0 t0 0 vdd 0 {b0}
@@ -37,7 +38,7 @@ set high = $curplot
 let vref = v(vref)
 wrdata tc_63.txt vref
 
-* equation (32), V-hat-0 where the two lines cross, VREF at 27 C between 25 and 30 C
+* V-hat-0 where the least-squares lines of codes 0 and 63 cross
 setplot const
 let v0 = {$low}.v0
 let v63 = {$high}.v63
@@ -48,11 +49,53 @@ let slope63 = (mean(kelvin*v63) - mean(kelvin)*mean(v63))/(mean(kelvin*kelvin) -
 let offset63 = mean(v63) - slope63*mean(kelvin)
 let cross = (offset63 - offset0)/(slope0 - slope63)
 let vhat = offset0 + slope0*cross
-let vmin = v0[9] + 0.4*(v0[10] - v0[9])
-let vmax = v63[9] + 0.4*(v63[10] - v63[9])
-let raw = floor((vhat - vmin)/((vmax - vmin)/63) + 0.5)
-let low = (raw + abs(raw))/2
-let code = 63 - ((63 - low) + abs(63 - low))/2
+
+* equation (32) with the steps measured at 27 C, as in Fig. 11 of the paper.
+* Each bit from the top is kept while VREF stays at or below V-hat-0, then
+* the nearer of that code and the next is taken. The staircase is not
+* linear in code, so the mean step of codes 0 and 63 would misplace it.
+let tried = vector(8)*0
+let ambient = vector(8)*0
+let code = 0
+let bit = 32
+let index = 0
+while index < 8
+  let trial = code + bit
+  if index = 6
+    let trial = code
+  end
+  if index = 7
+    let trial = code + 1 - floor(code/63)
+  end
+  let bit0 = floor(trial/1) - 2*floor(trial/2)
+  alter ET0 gain = $&bit0
+  let bit1 = floor(trial/2) - 2*floor(trial/4)
+  alter ET1 gain = $&bit1
+  let bit2 = floor(trial/4) - 2*floor(trial/8)
+  alter ET2 gain = $&bit2
+  let bit3 = floor(trial/8) - 2*floor(trial/16)
+  alter ET3 gain = $&bit3
+  let bit4 = floor(trial/16) - 2*floor(trial/32)
+  alter ET4 gain = $&bit4
+  let bit5 = floor(trial/32) - 2*floor(trial/64)
+  alter ET5 gain = $&bit5
+  dc temp 27 27 1
+  let room = v(vref)
+  set point = $curplot
+  setplot const
+  let tried[index] = trial
+  let ambient[index] = {$point}.room
+  if index < 6
+    if ambient[index] <= vhat
+      let code = trial
+    end
+    let bit = bit/2
+  end
+  let index = index + 1
+end
+if abs(ambient[7] - vhat) < abs(ambient[6] - vhat)
+  let code = tried[7]
+end
 let bit0 = floor(code/1) - 2*floor(code/2)
 alter ET0 gain = $&bit0
 let bit1 = floor(code/2) - 2*floor(code/4)
@@ -65,6 +108,12 @@ let bit4 = floor(code/16) - 2*floor(code/32)
 alter ET4 gain = $&bit4
 let bit5 = floor(code/32) - 2*floor(code/64)
 alter ET5 gain = $&bit5
+setplot new
+let search_step = vector(8)
+let trial_code = const.tried
+let vref_27 = const.ambient
+wrdata tc_steps.txt trial_code vref_27
+setplot const
 noise v(vref) Vdd dec 10 1 100k
 setplot previous
 wrdata noise_trim.txt onoise_spectrum

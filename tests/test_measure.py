@@ -175,6 +175,10 @@ def test_line_fit():
 # V-hat-0 and equation (32)
 # ------------------------------------------------------------------------------
 
+def ambient_of(scan):
+    return {code: at_27(vref) for code, vref in scan.items()}
+
+
 def test_vhat0_within_two_codes_of_best():
     scan = scan_of()
     tcs = {code: measure.box_tc_ppm(TEMPS, vref) for code, vref in scan.items()}
@@ -182,7 +186,7 @@ def test_vhat0_within_two_codes_of_best():
     assert best == 32
 
     estimate, crossing = measure.vhat0(TEMPS, scan[0], scan[63])
-    code = measure.trim_code(estimate, at_27(scan[0]), at_27(scan[63]))
+    code, _ = measure.stepped_code(estimate, ambient_of(scan).__getitem__)
     assert abs(code - best) <= 2
     assert code == 32
 
@@ -195,7 +199,7 @@ def test_vhat0_within_two_codes_of_best():
         lines[end] = (slope, at_27(scan[end]) - slope * 27.0)
     two_point = (lines[63][1] - lines[0][1]) / (lines[0][0] - lines[63][0])
     two_point_v = lines[0][1] + lines[0][0] * two_point
-    two_point_code = measure.trim_code(two_point_v, at_27(scan[0]), at_27(scan[63]))
+    two_point_code, _ = measure.stepped_code(two_point_v, ambient_of(scan).__getitem__)
     assert estimate - two_point_v == pytest.approx(10.2e-3, abs=0.1e-3)
     assert two_point_code == 24
     assert tcs[best] == pytest.approx(33.2, abs=0.1)
@@ -227,46 +231,93 @@ def test_vhat0_garbled():
         measure.vhat0(TEMPS, family(0), broken)
 
 
-def test_trim_code_paper_sense():
-    # dV = (0.663 - 0.600) / 63 = 1 mV
-    assert measure.trim_code(0.6321, 0.600, 0.663) == 32
-    assert measure.trim_code(0.63249, 0.600, 0.663) == 32
-    assert measure.trim_code(0.63251, 0.600, 0.663) == 33
-    assert isinstance(measure.trim_code(0.6321, 0.600, 0.663), int)
+def linear_steps(code):
+    # 1 mV a code from 0.600 V at code 0
+    return 0.600 + code * 1e-3
 
 
-def test_trim_code_clamps():
-    assert measure.trim_code(0.6004, 0.600, 0.663) == 0
-    assert measure.trim_code(0.5996, 0.600, 0.663) == 0
-    assert measure.trim_code(0.5994, 0.600, 0.663) == 0
-    assert measure.trim_code(0.6624, 0.600, 0.663) == 62
-    assert measure.trim_code(0.6634, 0.600, 0.663) == 63
-    assert measure.trim_code(0.6636, 0.600, 0.663) == 63
-    assert measure.trim_code(0.8, 0.600, 0.663) == 63
+def test_stepped_code_nearest_step():
+    assert measure.stepped_code(0.6321, linear_steps)[0] == 32
+    assert measure.stepped_code(0.63249, linear_steps)[0] == 32
+    assert measure.stepped_code(0.63251, linear_steps)[0] == 33
+    assert isinstance(measure.stepped_code(0.6321, linear_steps)[0], int)
 
 
-def test_trim_code_reversed_sense_refused():
-    with pytest.raises(MeasureError, match="reversed or dead"):
-        measure.trim_code(0.6321, 0.663, 0.600)
-    with pytest.raises(MeasureError, match="reversed or dead"):
-        measure.trim_code(0.6321, 0.600, 0.600)
-    assert measure.trim_code(0.600, 0.600, 0.600 + 1e-9) == 0
+def test_stepped_code_tie_takes_the_lower_code():
+    # codes 2 and 3 lie at 0.5 and 0.75, exactly 0.125 either side of 0.625
+    assert measure.stepped_code(0.625, lambda code: code * 0.25)[0] == 2
+    assert measure.stepped_code(0.625 + 1e-9, lambda code: code * 0.25)[0] == 3
+    assert measure.stepped_code(0.625 - 1e-9, lambda code: code * 0.25)[0] == 2
+
+
+def test_stepped_code_measures_the_search_in_order():
+    code, measured = measure.stepped_code(0.6311, linear_steps)
+    assert code == 31
+    assert [entry[0] for entry in measured] == [32, 16, 24, 28, 30, 31, 31, 32]
+    assert [entry[0] for entry in measure.stepped_code(0.6321, linear_steps)[1]] == [32, 48, 40, 36, 34, 33,
+                                                                                     32, 33]
+    assert all(value == pytest.approx(linear_steps(entry)) for entry, value in measured)
+
+
+def test_stepped_code_ends():
+    assert measure.stepped_code(0.6004, linear_steps)[0] == 0
+    assert measure.stepped_code(0.6006, linear_steps)[0] == 1
+    assert measure.stepped_code(0.5994, linear_steps)[0] == 0
+    assert measure.stepped_code(0.6624, linear_steps)[0] == 62
+    assert measure.stepped_code(0.6626, linear_steps)[0] == 63
+    assert measure.stepped_code(0.8, linear_steps)[0] == 63
+    assert [entry[0] for entry in measure.stepped_code(0.8, linear_steps)[1]][-2:] == [63, 63]
+
+
+def test_stepped_code_follows_an_uneven_staircase():
+    # Steps shrink from 1.5 to 0.5 mV across the range. The mean step of codes
+    # 0 and 63 would put 0.63 V at code 30, the staircase has it at code 23.
+    def shrinking(code):
+        return 0.600 + 1.5e-3 * code - 0.5e-3 * code * code / 63
+    mean_step = (shrinking(63) - shrinking(0)) / 63
+    assert round((0.63 - shrinking(0)) / mean_step) == 30
+    code, _ = measure.stepped_code(0.63, shrinking)
+    assert code == min(range(64), key=lambda other: abs(shrinking(other) - 0.63)) == 23
 
 
 @pytest.mark.parametrize("arguments", [
-    (float("nan"), 0.600, 0.663),
-    (0.63, "low", 0.663),
-    (0.63, 0.600, None),
-    (0.63, 0.600, 0.663, 0),
+    (float("nan"), linear_steps),
+    ("low", linear_steps),
+    (0.63, lambda code: float("nan")),
+    (0.63, lambda code: "x"),
+    (0.63, linear_steps, 0),
 ])
-def test_trim_code_garbled(arguments):
+def test_stepped_code_garbled(arguments):
     with pytest.raises(MeasureError):
-        measure.trim_code(*arguments)
+        measure.stepped_code(*arguments)
+
+
+def search_rows(vhat, steps=linear_steps):
+    measured = measure.stepped_code(vhat, steps)[1]
+    return [entry[0] for entry in measured], [entry[1] for entry in measured]
+
+
+def test_code_from_steps_of_the_deck():
+    codes, values = search_rows(0.6321)
+    assert measure.code_from_steps(0.6321, codes, values) == 32
+    assert measure.code_from_steps(0.6321, [float(code) for code in codes], values) == 32
+
+
+def test_code_from_steps_refuses_another_search():
+    codes, values = search_rows(0.6321)
+    with pytest.raises(MeasureError, match="step 2: the deck measured code 41 where the search measures code 40"):
+        measure.code_from_steps(0.6321, codes[:2] + [41] + codes[3:], values)
+    with pytest.raises(MeasureError, match="fewer than the search needs"):
+        measure.code_from_steps(0.6321, codes[:-1], values[:-1])
+    with pytest.raises(MeasureError, match="more than the 8 of the search"):
+        measure.code_from_steps(0.6321, codes + [33], values + [0.633])
+    with pytest.raises(MeasureError, match="8 codes against 7 values"):
+        measure.code_from_steps(0.6321, codes, values[:-1])
 
 
 def test_trimmed_tc_on_the_family():
     scan = scan_of()
-    result = measure.trimmed_tc(TEMPS, scan, {0: at_27(scan[0]), 63: at_27(scan[63])})
+    result = measure.trimmed_tc(TEMPS, scan, ambient_of(scan))
     assert result["trim_code"] == 32 and result["best_code"] == 32
     assert result["tc_ppm"] == pytest.approx(measure.box_tc_ppm(TEMPS, scan[32]))
     assert result["tc_best_ppm"] == result["tc_ppm"]
@@ -283,7 +334,7 @@ def test_trimmed_tc_best_code_either_side(slope_0, slope_63, best):
     scan = scan_of(slope_0, slope_63)
     backwards = dict(reversed(list(scan.items())))
     for order in (scan, backwards):
-        result = measure.trimmed_tc(TEMPS, order, {0: at_27(scan[0]), 63: at_27(scan[63])})
+        result = measure.trimmed_tc(TEMPS, order, ambient_of(scan))
         assert result["best_code"] == best
         assert abs(result["trim_code"] - best) <= 2
         assert result["tc_best_ppm"] <= result["tc_ppm"]
@@ -291,19 +342,21 @@ def test_trimmed_tc_best_code_either_side(slope_0, slope_63, best):
 
 def test_trimmed_tc_missing_codes():
     scan = scan_of()
-    room = {0: at_27(scan[0]), 63: at_27(scan[63])}
+    room = ambient_of(scan)
     with pytest.raises(MeasureError, match="no sweep at code 63"):
         measure.trimmed_tc(TEMPS, {code: scan[code] for code in range(63)}, room)
     with pytest.raises(MeasureError, match="no sweep at the trimmed code 32"):
         measure.trimmed_tc(TEMPS, {0: scan[0], 63: scan[63]}, room)
     with pytest.raises(MeasureError, match="no VREF at 27 C for code 0"):
         measure.trimmed_tc(TEMPS, scan, {63: room[63]})
+    with pytest.raises(MeasureError, match="no VREF at 27 C for code 48"):
+        measure.trimmed_tc(TEMPS, scan, {0: room[0], 63: room[63], 32: room[32]})
 
 
 def test_trimmed_tc_reversed_family():
     scan = {code: family(63 - code, SLOPE_63, SLOPE_0) for code in range(64)}
     with pytest.raises(MeasureError, match="reversed"):
-        measure.trimmed_tc(TEMPS, scan, {0: at_27(scan[0]), 63: at_27(scan[63])})
+        measure.trimmed_tc(TEMPS, scan, ambient_of(scan))
 
 
 # ------------------------------------------------------------------------------
@@ -533,7 +586,9 @@ def write_tc_folder(folder, shape):
         write_table(folder / f"tc_{code}.txt", ["temp-sweep", "vref"], [TEMPS, shape(code, TEMPS)])
     low, high = shape(0, TEMPS), shape(63, TEMPS)
     estimate, _ = measure.vhat0(TEMPS, low, high)
-    code = measure.trim_code(estimate, at_27(low), at_27(high))
+    code, measured = measure.stepped_code(estimate, lambda other: float(shape(other, np.array([27.0]))[0]))
+    write_table(folder / "tc_steps.txt", ["search_step", "trial_code", "vref_27"],
+                [np.arange(len(measured)), [entry[0] for entry in measured], [entry[1] for entry in measured]])
     write_table(folder / "tc_trim.txt", ["temp-sweep", "vref"], [TEMPS, shape(code, TEMPS)])
     write_table(folder / "tc_code.txt", ["yes", "trim_code"], [[1.0], [float(code)]])
     return code
@@ -623,7 +678,7 @@ def test_main_noise(monkeypatch, capsys):
 
 
 def test_main_noise_spectrum_missing(monkeypatch, capsys, tmp_path):
-    for name in ("tc_0.txt", "tc_63.txt", "tc_code.txt"):
+    for name in ("tc_0.txt", "tc_63.txt", "tc_code.txt", "tc_steps.txt"):
         shutil.copy(CASES / "trim" / name, tmp_path)
     status, _, err = run(monkeypatch, capsys, "noise", tmp_path)
     assert status == 1 and "noise_trim.txt: file missing" in err
@@ -684,25 +739,26 @@ def test_module_entry_point():
 # ------------------------------------------------------------------------------
 
 def trim_against_best(folder):
-    trimmed, scanned = measure.bench_tc(folder), measure.bench_tcscan(folder)
-    print(f"\ncode of equation (32) {trimmed['trim_code']} at {trimmed['tc_ppm']:.2f} ppm/C, "
-          f"best code {scanned['best_code']} at {scanned['tc_best_ppm']:.2f} ppm/C")
-    return trimmed["trim_code"], scanned["best_code"]
+    """The code of equation (32) on the kept scan, its steps at 27 C read off the scan between 25 and 30 C."""
+    temps, _ = measure._sweep(folder, 0, prefix="scan")
+    scan = {code: measure._sweep(folder, code, temps, prefix="scan")[1] for code in range(64)}
+    ambient = {code: float(np.interp(27.0, temps, vref)) for code, vref in scan.items()}
+    result = measure.trimmed_tc(temps, scan, ambient)
+    print(f"\ncode of equation (32) {result['trim_code']} at {result['tc_ppm']:.2f} ppm/C, "
+          f"best code {result['best_code']} at {result['tc_best_ppm']:.2f} ppm/C")
+    return result["trim_code"], result["best_code"]
 
 
 # The sweeps of vref_tt come from a design three changes back and are kept
 # as they were written.
 @pytest.mark.xfail(strict=True, reason="listed miss miss:trim:eq32_code: on the tt sweeps of a former design the "
-                                       "code of equation (32) lies 5 codes above the best code of the scan, "
+                                       "code of equation (32) lies 3 codes above the best code of the scan, "
                                        "against a budget of 2")
 def test_trim_code_near_best_code_on_former_vref():
     code, best = trim_against_best(CASES / "vref_tt")
     assert abs(code - best) <= 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss miss:trim:eq32_code_present: on the tt sweeps of the present "
-                                       "design the code of equation (32) lies 4 codes above the best code of the "
-                                       "scan, against a budget of 2")
 def test_trim_code_near_best_code_on_present_vref():
     code, best = trim_against_best(CASES / "vref_tt_present")
     assert abs(code - best) <= 2

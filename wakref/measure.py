@@ -11,9 +11,11 @@
 #   bench    files                                       columns
 #   line     line_0.txt  line_63.txt                     v-sweep     vref
 #   tc       tc_0.txt  tc_63.txt  tc_trim.txt            temp-sweep  vref
+#            tc_steps.txt, the codes measured at 27 C    search_step trial_code vref_27
 #            tc_code.txt, the code the deck swept        trim_code, one value
 #   tcscan   scan_0.txt ... scan_63.txt                  temp-sweep  vref
 #   noise    tc_0.txt  tc_63.txt                         temp-sweep  vref
+#            tc_steps.txt, the codes measured at 27 C    search_step trial_code vref_27
 #            tc_code.txt, the code the deck ran          trim_code, one value
 #            noise_trim.txt                              frequency   onoise_spectrum
 #   startup  startup_fast.txt  _slow.txt  _zero.txt      time        vref
@@ -248,42 +250,95 @@ def vhat0(temps, vref_low, vref_high):
     return float(intercept_low + slope_low * crossing), float(crossing)
 
 
-def trim_code(vhat0, vout_min, vout_max, bits=BITS):
-    """Code of equation (32), rounded and held to 0 .. 2**bits - 1."""
+def stepped_code(vhat0, vref_at, bits=BITS):
+    """Code of equation (32) from the steps of the trim at 27 C, and the codes it measured.
+
+    vref_at(code) gives VREF at 27 C. Each bit from the top is kept while
+    VREF stays at or below V-hat-0, and the nearer of that code and the next
+    is taken, the lower one on a tie. The steps are measured rather than
+    taken as the mean step of codes 0 and 63, because the staircase is not
+    linear in code."""
     vhat0 = _value(vhat0, "vhat0")
-    vout_min = _value(vout_min, "vout_min")
-    vout_max = _value(vout_max, "vout_max")
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise MeasureError(f"bits = {bits!r} is not a positive whole number")
     highest = 2 ** bits - 1
+    measured = []
 
+    def at(code):
+        value = _value(vref_at(code), f"VREF at 27 C of code {code}")
+        measured.append((code, value))
+        return value
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code + 2 ** bit
+        if at(trial) <= vhat0:
+            code = trial
+    below = at(code)
+    upper = min(code + 1, highest)
+    above = at(upper)
+    if abs(above - vhat0) < abs(below - vhat0):
+        code = upper
+    return code, measured
+
+
+def code_from_steps(vhat0, codes, values, bits=BITS):
+    """The code of stepped_code from the codes and values that a deck measured, which must be its own."""
+    codes, values = list(codes), list(values)
+    if len(codes) != len(values):
+        raise MeasureError(f"{len(codes)} codes against {len(values)} values of VREF at 27 C")
+    position = 0
+
+    def vref_at(code):
+        nonlocal position
+        if position >= len(codes):
+            raise MeasureError(f"the deck measured {len(codes)} codes, fewer than the search needs")
+        found = codes[position]
+        if found != code:
+            raise MeasureError(f"step {position}: the deck measured code {found:g} where the search "
+                               f"measures code {code}")
+        position += 1
+        return values[position - 1]
+
+    code, _ = stepped_code(vhat0, vref_at, bits)
+    if position != len(codes):
+        raise MeasureError(f"the deck measured {len(codes)} codes, more than the {position} of the search")
+    return code
+
+
+def _rising(vout_min, vout_max, bits=BITS):
     # A reversed sense would clamp to one end at every corner and still print
     # a plausible code, so it is refused here.
+    vout_min, vout_max = _value(vout_min, "vout_min"), _value(vout_max, "vout_max")
     if vout_max <= vout_min:
-        raise MeasureError(f"VREF at code {highest} ({vout_max * 1e3:.4f} mV) is not above VREF at code 0 "
+        raise MeasureError(f"VREF at code {2 ** bits - 1} ({vout_max * 1e3:.4f} mV) is not above VREF at code 0 "
                            f"({vout_min * 1e3:.4f} mV), so the trim sense is reversed or dead")
-    step = (vout_max - vout_min) / highest
-    code = math.floor((vhat0 - vout_min) / step + 0.5)
-    return int(min(max(code, 0), highest))
+    return vout_min, vout_max
 
 
-def trimmed_tc(temps, scan, vout27, bits=BITS):
+def trimmed_tc(temps, scan, ambient, bits=BITS):
     """Code of (32) and its box TC, beside the best code of the full scan.
 
-    scan maps each code to VREF over temps, and vout27 maps codes 0 and
-    2**bits - 1 to their VREF at 27 C.
+    scan maps each code to VREF over temps, and ambient maps codes to their
+    VREF at 27 C, at least codes 0 and 2**bits - 1 and those of the search.
     """
     highest = 2 ** bits - 1
     for code in (0, highest):
         if code not in scan:
             raise MeasureError(f"the scan has no sweep at code {code}")
-        if code not in vout27:
+        if code not in ambient:
             raise MeasureError(f"no VREF at 27 C for code {code}")
     tcs = {code: box_tc_ppm(temps, vref) for code, vref in scan.items()}
 
     estimate, _ = vhat0(temps, scan[0], scan[highest])
-    vout_min, vout_max = _value(vout27[0], "vout27[0]"), _value(vout27[highest], f"vout27[{highest}]")
-    code = trim_code(estimate, vout_min, vout_max, bits)
+    vout_min, vout_max = _rising(ambient[0], ambient[highest], bits)
+
+    def vref_at(code):
+        if code not in ambient:
+            raise MeasureError(f"no VREF at 27 C for code {code}")
+        return ambient[code]
+
+    code, _ = stepped_code(estimate, vref_at, bits)
     if code not in tcs:
         raise MeasureError(f"the scan has no sweep at the trimmed code {code}")
     best = min(tcs, key=lambda candidate: (tcs[candidate], candidate))
@@ -297,10 +352,6 @@ def trimmed_tc(temps, scan, vout27, bits=BITS):
         "vout_max_mv": vout_max * 1e3,
     }
 
-
-# ------------------------------------------------------------------------------
-# Supply, equation (33)
-# ------------------------------------------------------------------------------
 
 def line_sensitivity(vdd, vref, low=1.2, high=1.8):
     """Line sensitivity of equation (33) between two supplies, in %/V."""
@@ -456,10 +507,15 @@ def bench_line(folder):
 
 
 def _deck_code(folder):
-    """The code of equation (32) from the end sweeps, which must be the one the deck went on with."""
+    """The code of equation (32) from the end sweeps and the steps, which must be the one the deck went on with."""
     temps, ends, vout27 = _end_codes(folder)
     estimate, _ = vhat0(temps, ends[0], ends[TOP])
-    code = trim_code(estimate, vout27[0], vout27[TOP])
+    _rising(vout27[0], vout27[TOP])
+    steps = read_table(folder / "tc_steps.txt", ("search_step", "trial_code", "vref_27"))
+    try:
+        code = code_from_steps(estimate, steps["trial_code"], steps["vref_27"])
+    except MeasureError as error:
+        raise MeasureError(f"{folder / 'tc_steps.txt'}: {error}") from None
     swept = read_values(folder / "tc_code.txt", ("trim_code",))["trim_code"]
     if swept != code:
         raise MeasureError(f"the deck went on with code {swept:g}, but equation (32) gives {code}")

@@ -71,6 +71,25 @@ def family(code, temps=TEMPS):
     return V0 + code * STEP + slope * (temps - 27.0) + CURVE * (temps - 30.0) ** 2
 
 
+def vhat0(low, high):
+    """VREF where the least-squares lines of two sweeps cross."""
+    slope_low, offset_low = np.polyfit(TEMPS, low, 1)
+    slope_high, offset_high = np.polyfit(TEMPS, high, 1)
+    return offset_low + slope_low * (offset_high - offset_low) / (slope_low - slope_high)
+
+
+def search(vhat):
+    """Codes and VREF at 27 C that the tc deck measures: six bits from the top, the code and the next."""
+    at_27 = {code: float(family(code, np.array([27.0]))[0]) for code in range(64)}
+    code, codes = 0, []
+    for bit in (32, 16, 8, 4, 2, 1):
+        codes.append(code + bit)
+        if at_27[code + bit] <= vhat:
+            code += bit
+    codes += [code, min(code + 1, 63)]
+    return np.array(codes, dtype=float), np.array([at_27[code] for code in codes])
+
+
 def rise(time, case):
     start, end = case["rise_from"], case["rise_to"]
     return FINAL * np.clip((time - start) / (end - start), 0.0, 1.0)
@@ -110,6 +129,9 @@ def synthetic():
 
     write(HERE / "trim" / "tc_trim.txt", text(["temp-sweep", "vref"], [TEMPS, family(TRIMMED)]))
     write(HERE / "trim" / "tc_code.txt", text(["yes", "trim_code"], [[1.0], [float(TRIMMED)]]))
+    codes, values = search(vhat0(family(0), family(63)))
+    write(HERE / "trim" / "tc_steps.txt", text(["search_step", "trial_code", "vref_27"],
+                                               [np.arange(len(codes), dtype=float), codes, values]))
 
     for code in LINE:
         write(HERE / "line" / f"line_{code}.txt", text(["v-sweep", "vref"], [SUPPLY, line_vref(SUPPLY, code)]))

@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parents[3]
 CASE   = Path(__file__).resolve().parent / "vref_tt_present"
 OUT    = Path("build/vref_case")
-FILES  = {"tc": ["tc_0.txt", "tc_63.txt", "tc_code.txt", "tc_trim.txt"],
+FILES  = {"tc": ["tc_0.txt", "tc_63.txt", "tc_code.txt", "tc_steps.txt", "tc_trim.txt"],
           "tcscan": [f"scan_{code}.txt" for code in range(64)]}
 
 
