@@ -199,18 +199,32 @@ following:
 2. A least-squares line of VREF against temperature is fitted to each sweep.
    V̂0 is VREF where the two lines cross (Fig. 10 of "Nanopower, Sub-1 V, CMOS
    Voltage References with Digitally-Trimmable Temperature Coefficient").
-3. V_out,MIN and V_out,MAX are VREF of codes 0 and 63 at 27 °C, interpolated
-   between the points at 25 and 30 °C.
-4. The code is (V̂0 - V_out,MIN)/ΔV with ΔV = (V_out,MAX - V_out,MIN)/63,
-   rounded and held to 0 to 63.
+3. The steps of the trim are measured at 27 °C, as in Fig. 11 of the same
+   paper. Each bit from bit 5 down is set in turn and kept while VREF at
+   27 °C stays at or below V̂0. The code so found and the next code up are
+   measured, and the one whose VREF lies nearer V̂0 is taken, the lower on a
+   tie. This is equation (32) with ΔV taken step by step.
 
 The deck sets the six TRIM gains from the bits of that code, sweeps it or runs
-the noise analysis at it, and writes the code to ``tc_code.txt``.
-``wakref.measure`` computes the code again from the two end sweeps and stops
-with an error when it differs from the code the deck used. It also refuses the
-sweeps when VREF at code 63 is not above VREF at code 0, because a reversed
-trim sense clamps to one end at every corner and would still print a plausible
-code.
+the noise analysis at it, and writes the eight codes it measured at 27 °C with
+their VREF to ``tc_steps.txt`` and the code to ``tc_code.txt``.
+``wakref.measure`` computes V̂0 again from the two end sweeps, repeats the
+search on the measured values, and stops with an error when the deck measured
+other codes or went on with another code. It also refuses the sweeps when VREF
+at code 63 is not above VREF at code 0, because a reversed trim sense clamps to
+one end at every corner and would still print a plausible code.
+
+The first form of the bench took ΔV as (V_out,MAX - V_out,MIN)/63 from codes 0
+and 63 at 27 °C. The staircase of the load is not linear in code, because VREF
+follows F(i_F) and its steps shrink from about 0.71 mV at code 0 to 0.50 mV at
+code 63 on the tt sweeps of ``tests/cases/measure/vref_tt_present``. The mean
+step put the code 4 codes above the best code of the scan on those sweeps
+(31 against 27) and 5 codes above it on the former sweeps of
+``tests/cases/measure/vref_tt`` (23 against 18). The measured steps give 29 and
+21, so the budget of 2 codes is met on the present design and missed by one
+code on the former design. The remaining offset comes from the curvature of
+VREF, which moves the zero of the least-squares slope above the code of the
+least box TC. The former case stays a listed miss, ``miss:trim:eq32_code``.
 
 V̂0 is not taken from a line through two temperatures. On the synthetic family
 of ``tests/test_measure.py`` (curvature 0.8 µV/K²) the crossing of the
@@ -267,15 +281,15 @@ noise study (*vref voltage reference*, Section 4), and the 48 tiles of
 ``designs/vref_spec.toml`` sit over both arrays.
 
 On the tt sweeps of a former design, which are kept in
-``tests/cases/measure/vref_tt``, the code of equation (32) lies 5 codes above
+``tests/cases/measure/vref_tt``, the code of equation (32) lies 3 codes above
 the best code of the scan, against the 2 codes that the TC budget allows for
-the V̂0 estimate. The test of that budget on these sweeps is a strict xfail
-of ``tests/test_measure.py`` with the row ``miss:trim:eq32_code`` in
-``signoff/pending``. The sweeps of the present design are written by
+the V̂0 estimate (Section 2). The test of that budget on these sweeps is a
+strict xfail of ``tests/test_measure.py`` with the row ``miss:trim:eq32_code``
+in ``signoff/pending``. The sweeps of the present design, written by
 ``tests/cases/measure/make_vref_case.py`` into
-``tests/cases/measure/vref_tt_present`` and judged by a test of their own.
-The synthetic family of the same tests lands on its best code, but the
-curvature of the reference biases the crossing of the two lines.
+``tests/cases/measure/vref_tt_present``, meet the budget in a test of their
+own. Both tests take the steps at 27 °C from the scan, interpolated between
+25 and 30 °C.
 
 6. Faults
 =========

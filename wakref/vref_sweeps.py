@@ -69,8 +69,9 @@ def code_positions(temps, low, high):
     """Unrounded code of equation (32) of each row of the sweeps at codes 0 and 63.
 
     V-hat-0 is where the least-squares lines of the two codes cross, and
-    V_out,MIN and V_out,MAX are VREF at 27 C, as in the tc bench. The position
-    is not rounded or held to 0 to 63, so that its spread is not clipped."""
+    V_out,MIN and V_out,MAX are VREF at 27 C. The step is their mean step,
+    where the tc bench measures the steps. The position is not rounded or
+    held to 0 to 63, so that its spread is not clipped."""
     low, high = np.atleast_2d(np.asarray(low, dtype=float)), np.atleast_2d(np.asarray(high, dtype=float))
     if low.shape != high.shape or low.shape[1] != len(temps):
         raise SimError(f"codes: sweeps of {low.shape} and {high.shape} do not fit {len(temps)} temperatures")
