@@ -56,9 +56,22 @@ def test_drawn_junctions_by_hand():
     fields = dict(field.split("=") for field in line.split()[6:])
     w, tap, gap = 2.0, 0.45, 0.30
     assert float(fields["ad"]) == pytest.approx(w * tap)
-    assert float(fields["pd"]) == pytest.approx(2 * tap + w)
+    assert float(fields["pd"]) == pytest.approx(2 * (tap + w))
     assert float(fields["as"]) == pytest.approx(w * gap / 2)
-    assert float(fields["ps"]) == pytest.approx(gap)
+    assert float(fields["ps"]) == pytest.approx(gap + w)
+
+
+def test_junctions_as_magic_extracts_them():
+    # Magic's extraction of the layout of commit 4ea4e56 gave the 4.5/8.5 um
+    # load units these junctions: a contacted end tap, and a gap between two
+    # gates shared evenly. Both perimeters hold the gate edges.
+    text = (ROOT / "netlist" / "vref.spice").read_text()
+    extracted = {"XMV1_1": {"ad": 2.025, "pd": 9.9, "as": 0.675, "ps": 4.8},
+                 "XMV1_2": {"ad": 0.675, "pd": 4.8, "as": 0.675, "ps": 4.8}}
+    for name, junctions in extracted.items():
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        fields = dict(field.split("=") for field in line.split()[6:])
+        assert {key: float(fields[key]) for key in junctions} == pytest.approx(junctions), name
 
 
 def test_trim_sense_switch_across_its_segment():

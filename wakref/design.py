@@ -384,13 +384,17 @@ def strip_devices(strip):
             sequence.append(("gate", None))
     sequence.append(("tap", strip.nodes[-1]))
 
+    # The kit's models take the perimeter with the gate edges (permod = 1) and
+    # subtract the width from it, as Magic extracts it. A perimeter without
+    # them fell below the width, which dropped the sidewall leakage of the
+    # load at 80 C and made the schematic's trimmed TC three times too good.
     def junction(position):
         kind, _ = sequence[position]
         length = TAP if kind == "tap" else GAP
         end = position in (0, len(sequence) - 1)
         share = 1.0 if end else 0.5
         area = strip.w * length * share
-        perimeter = 2 * length * share + (strip.w if end else 0.0)
+        perimeter = 2 * (length + strip.w) * share
         return area, perimeter
 
     devices = []
