@@ -44,23 +44,23 @@ TC, line sensitivity, supply range and supply current are DC figures that do not
 
 ## 3. Runs
 
-The two studies ran with the commands below, each with one thread of ngspice per worker. They ran at the same time on 6 cores.
+The two studies ran with the commands below, each with one thread of ngspice per worker. They ran at the same time on 3 cores.
 
 | study | command | workers | trials | feasible | infeasible | failed | wall time |
 |---|---|---|---|---|---|---|---|
-| nsga | `wakref optimize --sampler nsga --workers 3` | 3 | 32 | 32 | 0 | 0 | 12 min 51 s |
-| random | `wakref optimize --sampler random --workers 3` | 3 | 32 | 32 | 0 | 0 | 17 min 07 s |
+| nsga | `wakref optimize --sampler nsga --workers 3` | 3 | 32 | 32 | 0 | 0 | 12 min 37 s |
+| random | `wakref optimize --sampler random --workers 3` | 3 | 32 | 32 | 0 | 0 | 15 min 44 s |
 
-A trial took 38 to 162 s of one worker, 75 s on average, including the runs of a new W or the wait for them.
+A trial took 22 to 233 s of one worker, 71 s on average, including the runs of a new W or the wait for them.
 
 The worst figure of each constraint over all trials of both studies is given below.
 
 | row | worst figure | limit | study and trial |
 |---|---|---|---|
-| tc_trimmed | 24.52 | 50 | nsga 0 |
+| tc_trimmed | 32.1 | 50 | nsga 3 |
 | line_sensitivity | 0.4776 | 0.5 | nsga 3 |
 | supply_range | 1.03 | 1.2 | nsga 2 |
-| startup | 6.56 | 10 | nsga 25 |
+| startup | 6.558 | 10 | nsga 25 |
 
 The NSGA-II study ran 22 distinct designs in its 32 trials, and the random search 31 in 32. The area of every trial is that of its W alone, so up to 48 tiles fit within the drawn cell and the capacitor costs no area.
 
@@ -70,16 +70,16 @@ The non-dominated feasible trials of the NSGA-II study (`wakref optimize --sampl
 
 | trial | W (um) | tiles | C (pF) | noise (uVrms) | IDD (nA) | area (um2) | TC (ppm/C) | LS (%/V) | lowest VDD (V) | start-up (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 25 | 2.5 | 45 | 36.5 | 114.8 | 10.49 | 34521 | 19.7 | 0.478 | 1.02 | 6.56 |
-| 27 | 3 | 45 | 36.5 | 109.9 | 12.34 | 35428 | 18.0 | 0.436 | 1.02 | 4.63 |
-| 16 | 4.5 | 48 | 39.0 | 98.0 | 16.33 | 38727 | 22.7 | 0.395 | 1.02 | 6.22 |
-| 20 | 5.5 | 41 | 33.3 | 93.9 | 20.01 | 41914 | 24.4 | 0.345 | 1.02 | 6.10 |
-| 31 | 6 | 43 | 34.9 | 89.8 | 22.26 | 43747 | 22.3 | 0.315 | 1.02 | 5.91 |
-| 9, 17, 19, 24, 28 | 6.5 | 45 | 36.5 | 86.4 | 24.52 | 45579 | 22.3 | 0.291 | 1.03 | 5.75 |
+| 25 | 2.5 | 45 | 36.5 | 111.5 | 10.71 | 34521 | 32.1 | 0.478 | 1.02 | 6.56 |
+| 27 | 3 | 45 | 36.5 | 106.7 | 12.61 | 35428 | 30.1 | 0.436 | 1.02 | 4.62 |
+| 16 | 4.5 | 48 | 39.0 | 95.4 | 16.74 | 38727 | 29.2 | 0.395 | 1.02 | 6.23 |
+| 20 | 5.5 | 41 | 33.3 | 91.4 | 20.50 | 41914 | 28.0 | 0.345 | 1.02 | 6.10 |
+| 31 | 6 | 43 | 34.9 | 87.7 | 22.80 | 43747 | 27.0 | 0.315 | 1.02 | 5.91 |
+| 9, 17, 19, 24, 28 | 6.5 | 45 | 36.5 | 84.4 | 25.11 | 45579 | 26.2 | 0.291 | 1.03 | 5.75 |
 
 A design that was run in more than one trial is listed once, with every trial that ran it. 11 designs were run more than once, and their figures agree exactly.
 
-The feasible design with the lowest noise within 50000 um2 has W = 6.5 um and 45 tiles, with 86.4 uVrms, 24.52 nA and 45579 um2. It was run in trials 9, 17, 19, 24, 28 of the NSGA-II study and trial 8 of the random search.
+The feasible design with the lowest noise within 50000 um2 has W = 6.5 um and 45 tiles, with 84.4 uVrms, 25.11 nA and 45579 um2. It was run in trials 9, 17, 19, 24, 28 of the NSGA-II study and trial 8 of the random search.
 
 The figure `front.png` shows the noise of every trial of the NSGA-II study against its area, with the supply current as colour and the front circled.
 
@@ -91,62 +91,62 @@ The hypervolume is that of the feasible trials, with each objective divided by i
 
 | study | hypervolume after all trials | trials to reach the final hypervolume |
 |---|---|---|
-| nsga | 0.09833 | not reached in 32 |
-| random | 0.09772 | not reached in 32 |
+| nsga | 0.10298 | not reached in 32 |
+| random | 0.10222 | not reached in 32 |
 
-The final hypervolume is 0.10053, and the target is 0.09952. The NSGA-II study and the random search do not reach it within their trials, so no ratio is given.
+The final hypervolume is 0.10496, and the target is 0.10392. The NSGA-II study and the random search do not reach it within their trials, so no ratio is given.
 
-Taken against the front of the NSGA-II study alone, with a hypervolume of 0.09833, the NSGA-II study needs 28 trials and the random search 32 to come within 1 % of it, a ratio of 1.14 (random over NSGA-II).
+Taken against the front of the NSGA-II study alone, with a hypervolume of 0.10298, the NSGA-II study needs 28 trials and the random search 32 to come within 1 % of it, a ratio of 1.14 (random over NSGA-II).
 
 The final front of both studies is listed below.
 
 | trial | W (um) | tiles | C (pF) | noise (uVrms) | IDD (nA) | area (um2) | TC (ppm/C) | LS (%/V) | lowest VDD (V) | start-up (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nsga 25 | 2.5 | 45 | 36.5 | 114.8 | 10.49 | 34521 | 19.7 | 0.478 | 1.02 | 6.56 |
-| nsga 27 | 3 | 45 | 36.5 | 109.9 | 12.34 | 35428 | 18.0 | 0.436 | 1.02 | 4.63 |
-| random 19 | 3.5 | 48 | 39.0 | 104.3 | 13.65 | 36281 | 20.2 | 0.421 | 1.02 | 3.50 |
-| nsga 16 | 4.5 | 48 | 39.0 | 98.0 | 16.33 | 38727 | 22.7 | 0.395 | 1.02 | 6.22 |
-| random 31 | 5 | 45 | 36.5 | 96.3 | 17.67 | 40081 | 24.5 | 0.384 | 1.02 | 6.41 |
-| nsga 20 | 5.5 | 41 | 33.3 | 93.9 | 20.01 | 41914 | 24.4 | 0.345 | 1.02 | 6.10 |
-| nsga 31 | 6 | 43 | 34.9 | 89.8 | 22.26 | 43747 | 22.3 | 0.315 | 1.02 | 5.91 |
-| nsga 9, 17, 19, 24, 28; random 8 | 6.5 | 45 | 36.5 | 86.4 | 24.52 | 45579 | 22.3 | 0.291 | 1.03 | 5.75 |
+| nsga 25 | 2.5 | 45 | 36.5 | 111.5 | 10.71 | 34521 | 32.1 | 0.478 | 1.02 | 6.56 |
+| nsga 27 | 3 | 45 | 36.5 | 106.7 | 12.61 | 35428 | 30.1 | 0.436 | 1.02 | 4.62 |
+| random 19 | 3.5 | 48 | 39.0 | 101.8 | 13.96 | 36281 | 29.8 | 0.421 | 1.02 | 3.50 |
+| nsga 16 | 4.5 | 48 | 39.0 | 95.4 | 16.74 | 38727 | 29.2 | 0.395 | 1.02 | 6.23 |
+| random 31 | 5 | 45 | 36.5 | 93.7 | 18.13 | 40081 | 29.3 | 0.384 | 1.02 | 6.41 |
+| nsga 20 | 5.5 | 41 | 33.3 | 91.4 | 20.50 | 41914 | 28.0 | 0.345 | 1.02 | 6.10 |
+| nsga 31 | 6 | 43 | 34.9 | 87.7 | 22.80 | 43747 | 27.0 | 0.315 | 1.02 | 5.91 |
+| nsga 9, 17, 19, 24, 28; random 8 | 6.5 | 45 | 36.5 | 84.4 | 25.11 | 45579 | 26.2 | 0.291 | 1.03 | 5.75 |
 
 The hypervolume after each trial is listed below.
 
 | trial | nsga | random |
 |---|---|---|
-| 1 | 0.04270 | 0.04270 |
-| 2 | 0.05940 | 0.05940 |
-| 3 | 0.06863 | 0.06863 |
-| 4 | 0.07303 | 0.07303 |
-| 5 | 0.08094 | 0.08094 |
-| 6 | 0.08120 | 0.08120 |
-| 7 | 0.08120 | 0.08120 |
-| 8 | 0.08257 | 0.08257 |
-| 9 | 0.08257 | 0.08304 |
-| 10 | 0.08304 | 0.08586 |
-| 11 | 0.08304 | 0.08586 |
-| 12 | 0.08304 | 0.08586 |
-| 13 | 0.08304 | 0.08586 |
-| 14 | 0.08304 | 0.08586 |
-| 15 | 0.08885 | 0.08586 |
-| 16 | 0.08885 | 0.08710 |
-| 17 | 0.09067 | 0.09172 |
-| 18 | 0.09067 | 0.09172 |
-| 19 | 0.09067 | 0.09172 |
-| 20 | 0.09067 | 0.09494 |
-| 21 | 0.09242 | 0.09569 |
-| 22 | 0.09242 | 0.09569 |
-| 23 | 0.09400 | 0.09569 |
-| 24 | 0.09400 | 0.09569 |
-| 25 | 0.09400 | 0.09569 |
-| 26 | 0.09619 | 0.09569 |
-| 27 | 0.09619 | 0.09569 |
-| 28 | 0.09747 | 0.09576 |
-| 29 | 0.09747 | 0.09601 |
-| 30 | 0.09747 | 0.09601 |
-| 31 | 0.09747 | 0.09601 |
-| 32 | 0.09833 | 0.09772 |
+| 1 | 0.04567 | 0.04567 |
+| 2 | 0.06301 | 0.06301 |
+| 3 | 0.07196 | 0.07196 |
+| 4 | 0.07797 | 0.07797 |
+| 5 | 0.08593 | 0.08593 |
+| 6 | 0.08621 | 0.08621 |
+| 7 | 0.08621 | 0.08621 |
+| 8 | 0.08756 | 0.08756 |
+| 9 | 0.08756 | 0.08802 |
+| 10 | 0.08802 | 0.09078 |
+| 11 | 0.08802 | 0.09078 |
+| 12 | 0.08802 | 0.09078 |
+| 13 | 0.08802 | 0.09078 |
+| 14 | 0.08802 | 0.09078 |
+| 15 | 0.09369 | 0.09078 |
+| 16 | 0.09369 | 0.09191 |
+| 17 | 0.09545 | 0.09640 |
+| 18 | 0.09545 | 0.09640 |
+| 19 | 0.09545 | 0.09640 |
+| 20 | 0.09545 | 0.09950 |
+| 21 | 0.09715 | 0.10023 |
+| 22 | 0.09715 | 0.10023 |
+| 23 | 0.09870 | 0.10023 |
+| 24 | 0.09870 | 0.10023 |
+| 25 | 0.09870 | 0.10023 |
+| 26 | 0.10082 | 0.10023 |
+| 27 | 0.10082 | 0.10023 |
+| 28 | 0.10219 | 0.10030 |
+| 29 | 0.10219 | 0.10055 |
+| 30 | 0.10219 | 0.10055 |
+| 31 | 0.10219 | 0.10055 |
+| 32 | 0.10298 | 0.10222 |
 
 ## 6. Files
 
