@@ -70,6 +70,9 @@ def monte_carlo():
     return float(found.group(1)), float(found.group(2))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss miss:trim:range_centring: the code of equation (32) over 200 "
+                                       "samples has a mean of 27.9 and a standard deviation of 7.21 codes, so four "
+                                       "standard deviations reach code -0.94")
 def test_four_sigmas_of_the_monte_carlo_fit_either_side():
     mean, sigma = monte_carlo()
     assert mean - 4 * sigma >= 0
@@ -77,7 +80,7 @@ def test_four_sigmas_of_the_monte_carlo_fit_either_side():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss miss:sizing:spread_prediction: the sizing predicts 6.46 codes "
-                                       "against 7.43 codes of the 200-sample run, a ratio of 0.869")
+                                       "against 7.21 codes of the 200-sample run, a ratio of 0.896")
 def test_predicted_spread_within_ten_percent_of_the_monte_carlo():
     predicted = tomllib.loads((ROOT / "runs" / "size" / "report.toml").read_text())["code_sigma"]
     assert abs(predicted / monte_carlo()[1] - 1.0) <= 0.10

@@ -11,6 +11,7 @@ import argparse
 import csv
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -227,7 +228,8 @@ def write(path, commit, command, cores, seconds, report, rows, corners, judged, 
               "`supply_0v9` is kept as a stretch row.", "",
               "The run is described in the following table.", ""]
     lines += table(["item", "value"], [
-        ["command", f"`taskset -c 2,3,4 python3 runs/crossings/report.py --cores {cores}`"],
+        ["command", f"`python3 runs/crossings/report.py --cores {cores}`, on "
+                    f"{len(os.sched_getaffinity(0))} cores"],
         ["signoff command", f"`{command}`"],
         ["commit", commit],
         ["netlist", "extracted from `build/gds/vref.gds` by signoff"],

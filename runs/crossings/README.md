@@ -2,7 +2,7 @@
 
 # vref at the corner crossings
 
-The reference `vref` of commit 9bfb355 is simulated on its extracted netlist by the dc, line, tc and startup benches at the crossings of supply, temperature and process corner that the specification's ranges allow beside its locked corners (wakref architecture, Section 1.2). Every binding row of these benches is met at every crossing.
+The reference `vref` of commit 5f6d178 is simulated on its extracted netlist by the dc, line, tc and startup benches at the crossings of supply, temperature and process corner that the specification's ranges allow beside its locked corners (wakref architecture, Section 1.2). Every binding row of these benches is met at every crossing.
 
 ## 1. Crossings
 
@@ -28,11 +28,11 @@ The run is described in the following table.
 |---|---|
 | command | `taskset -c 2,3,4 python3 runs/crossings/report.py --cores 3` |
 | signoff command | `signoff run runs/crossings/crossings.toml --only spec -j 3 --out build/crossings` |
-| commit | 9bfb355 |
+| commit | 5f6d178 |
 | netlist | extracted from `build/gds/vref.gds` by signoff |
 | verdict | SIGNOFF PARTIAL (only the spec check is run) |
-| spec stage | 248 s |
-| whole command | 4 min 09 s |
+| spec stage | 272 s |
+| whole command | 4 min 33 s |
 
 ## 3. Figures at each crossing
 
@@ -46,7 +46,7 @@ The figures at tt (tt, 1.5 V, 27 °C, res and cap typical) are given in the foll
 |---|---|---|---|---|---|
 | `supply_range` | 0.88 | ≤ 1.2 | 0.32 | V | pass |
 | `supply_current` | 26.3723 (80 °C, 1.8 V) | ≤ 120 | 93.63 | nA | pass |
-| `tc_trimmed` | 22.0182 | ≤ 50 | 27.98 | ppm/C | pass |
+| `tc_trimmed` | 19.7209 | ≤ 50 | 30.28 | ppm/C | pass |
 | `line_sensitivity` | 0.222223 | ≤ 0.5 | 0.2778 | %/V | pass |
 | `startup` | 3.08815 | ≤ 10 | 6.912 | ms | pass |
 | `supply_0v9` | 0.88 | ≤ 0.9 | 0.02 | V | met (stretch) |
@@ -62,7 +62,7 @@ The figures at ss_cold_1v8 (ss, 1.8 V, -20 °C, res and cap high) are given in t
 |---|---|---|---|---|---|
 | `supply_range` | 1.06 | ≤ 1.2 | 0.14 | V | pass |
 | `supply_current` | 25.9995 (80 °C, 1.8 V) | ≤ 120 | 94 | nA | pass |
-| `tc_trimmed` | 21.8847 | ≤ 50 | 28.12 | ppm/C | pass |
+| `tc_trimmed` | 19.6123 | ≤ 50 | 30.39 | ppm/C | pass |
 | `line_sensitivity` | 0.225475 | ≤ 0.5 | 0.2745 | %/V | pass |
 | `startup` | 4.00924 | ≤ 10 | 5.991 | ms | pass |
 | `supply_0v9` | 1.06 | ≤ 0.9 | -0.16 | V | missed (stretch) |
@@ -78,7 +78,7 @@ The figures at ff_hot_1v2 (ff, 1.2 V, 80 °C, res and cap low) are given in the 
 |---|---|---|---|---|---|
 | `supply_range` | 0.82 | ≤ 1.2 | 0.38 | V | pass |
 | `supply_current` | 26.7747 (80 °C, 1.8 V) | ≤ 120 | 93.23 | nA | pass |
-| `tc_trimmed` | 23.1794 | ≤ 50 | 26.82 | ppm/C | pass |
+| `tc_trimmed` | 19.761 | ≤ 50 | 30.24 | ppm/C | pass |
 | `line_sensitivity` | 0.243894 | ≤ 0.5 | 0.2561 | %/V | pass |
 | `startup` | 1.74756 | ≤ 10 | 8.252 | ms | pass |
 | `supply_0v9` | 0.82 | ≤ 0.9 | 0.08 | V | met (stretch) |
@@ -94,7 +94,7 @@ The figures at ss_low_rc (ss, 1.2 V, -20 °C, res and cap low) are given in the 
 |---|---|---|---|---|---|
 | `supply_range` | 1.06 | ≤ 1.2 | 0.14 | V | pass |
 | `supply_current` | 25.9995 (80 °C, 1.8 V) | ≤ 120 | 94 | nA | pass |
-| `tc_trimmed` | 21.2438 | ≤ 50 | 28.76 | ppm/C | pass |
+| `tc_trimmed` | 19.1382 | ≤ 50 | 30.86 | ppm/C | pass |
 | `line_sensitivity` | 0.225475 | ≤ 0.5 | 0.2745 | %/V | pass |
 | `startup` | 4.12711 | ≤ 10 | 5.873 | ms | pass |
 | `supply_0v9` | 1.06 | ≤ 0.9 | -0.16 | V | missed (stretch) |
@@ -110,7 +110,7 @@ The figures at ff_high_rc (ff, 1.8 V, 80 °C, res and cap high) are given in the
 |---|---|---|---|---|---|
 | `supply_range` | 0.82 | ≤ 1.2 | 0.38 | V | pass |
 | `supply_current` | 26.7747 (80 °C, 1.8 V) | ≤ 120 | 93.23 | nA | pass |
-| `tc_trimmed` | 25.3854 | ≤ 50 | 24.61 | ppm/C | pass |
+| `tc_trimmed` | 20.3729 | ≤ 50 | 29.63 | ppm/C | pass |
 | `line_sensitivity` | 0.243894 | ≤ 0.5 | 0.2561 | %/V | pass |
 | `startup` | 2.61387 | ≤ 10 | 7.386 | ms | pass |
 | `supply_0v9` | 0.82 | ≤ 0.9 | 0.08 | V | met (stretch) |
@@ -126,7 +126,7 @@ The figures at sf_cold (sf, 1.8 V, -20 °C, res and cap typical) are given in th
 |---|---|---|---|---|---|
 | `supply_range` | 1.06 | ≤ 1.2 | 0.14 | V | pass |
 | `supply_current` | 26.3558 (80 °C, 1.8 V) | ≤ 120 | 93.64 | nA | pass |
-| `tc_trimmed` | 25.232 | ≤ 50 | 24.77 | ppm/C | pass |
+| `tc_trimmed` | 18.9518 | ≤ 50 | 31.05 | ppm/C | pass |
 | `line_sensitivity` | 0.285129 | ≤ 0.5 | 0.2149 | %/V | pass |
 | `startup` | 3.76412 | ≤ 10 | 6.236 | ms | pass |
 | `supply_0v9` | 1.06 | ≤ 0.9 | -0.16 | V | missed (stretch) |
@@ -142,7 +142,7 @@ The figures at fs_hot (fs, 1.2 V, 80 °C, res and cap typical) are given in the 
 |---|---|---|---|---|---|
 | `supply_range` | 0.89 | ≤ 1.2 | 0.31 | V | pass |
 | `supply_current` | 26.4768 (80 °C, 1.8 V) | ≤ 120 | 93.52 | nA | pass |
-| `tc_trimmed` | 24.6308 | ≤ 50 | 25.37 | ppm/C | pass |
+| `tc_trimmed` | 22.0134 | ≤ 50 | 27.99 | ppm/C | pass |
 | `line_sensitivity` | 0.196134 | ≤ 0.5 | 0.3039 | %/V | pass |
 | `startup` | 2.63077 | ≤ 10 | 7.369 | ms | pass |
 | `supply_0v9` | 0.89 | ≤ 0.9 | 0.01 | V | met (stretch) |
@@ -156,13 +156,13 @@ The code of equation (32) that the tc bench trims to, its V̂0 and the trimmed T
 
 | corner | trim_code | vhat0_mv | tc_ppm |
 |---|---|---|---|
-| tt | 31 | 550.221 | 22.0182 |
-| ss_cold_1v8 | 31 | 569.574 | 21.8847 |
-| ff_hot_1v2 | 31 | 530.516 | 23.1794 |
-| ss_low_rc | 30 | 568.51 | 21.2438 |
-| ff_high_rc | 32 | 531.817 | 25.3854 |
-| sf_cold | 33 | 524.141 | 25.232 |
-| fs_hot | 28 | 575.464 | 24.6308 |
+| tt | 29 | 550.221 | 19.7209 |
+| ss_cold_1v8 | 29 | 569.574 | 19.6123 |
+| ff_hot_1v2 | 28 | 530.516 | 19.761 |
+| ss_low_rc | 28 | 568.51 | 19.1382 |
+| ff_high_rc | 29 | 531.817 | 20.3729 |
+| sf_cold | 30 | 524.141 | 18.9518 |
+| fs_hot | 26 | 575.464 | 22.0134 |
 
 ## 5. Against the closing run
 
@@ -172,7 +172,7 @@ The last closing run (Design review, Section 9) gave the least and greatest figu
 |---|---|---|---|---|
 | `supply_range` | 0.82 to 1.06 | 0.82 to 1.06 | V | ≤ 1.2 |
 | `supply_current` | 26 to 26.77 | 26 to 26.77 | nA | ≤ 120 |
-| `tc_trimmed` | 21.24 to 25.39 | 21.24 to 25.39 | ppm/C | ≤ 50 |
+| `tc_trimmed` | 21.24 to 25.39 | 18.95 to 22.01 | ppm/C | ≤ 50 |
 | `line_sensitivity` | 0.222 to 0.285 | 0.1961 to 0.2851 | %/V | ≤ 0.5 |
 | `startup` | 2.68 to 4.25 | 1.748 to 4.127 | ms | ≤ 10 |
 | `startup_residue` | 0.097 to 0.118 | 0.09672 to 0.118 | mV | ≤ 0.3 |

@@ -2,30 +2,30 @@
 
 # Trim codes over mismatch
 
-Written by `python3 runs/mc/mc.py`, which ran `signoff sim signoff/wakref.toml tc --corner tt --samples 200 --seed 6121 --out build/mc -j 6` on the extracted netlist.
+Written by `python3 runs/mc/mc.py`, which ran `signoff sim signoff/wakref.toml tc --corner tt --samples 200 --seed 6121 --out build/mc -j 3` on the extracted netlist.
 Every sample is trimmed by the tc bench's own equation (32). Per-sample figures are in `samples.csv`.
 
 - samples: 200, seeds 61210001 to 61210200
-- nominal corner without mismatch: tc_ppm=21.988, trim_code=31, vhat0_mv=550.22
-- code: mean 30.7, standard deviation 7.43, from 8 to 47
+- nominal corner without mismatch: tc_ppm=19.721, trim_code=29, vhat0_mv=550.22
+- code: mean 27.9, standard deviation 7.21, from 1 to 43
 - samples clamped at code 0 or 63: 0
-- trimmed TC: median 24.6 ppm/C, worst 32.4 ppm/C (seed 61210193, code 47)
+- trimmed TC: median 19.3 ppm/C, worst 27.1 ppm/C (seed 61210165, code 42)
 - samples over 50 ppm/C: 0
 
 Histogram of the code, four codes a bar:
 
-     0- 3 |  0
-     4- 7 |  0
-     8-11 | ## 2
-    12-15 | ### 3
+     0- 3 | # 1
+     4- 7 | # 1
+     8-11 | # 1
+    12-15 | ########## 10
     16-19 | ######### 9
-    20-23 | ################# 17
-    24-27 | ################################## 34
-    28-31 | ################################# 33
-    32-35 | ##################################################### 53
-    36-39 | ############################ 28
-    40-43 | ############ 12
-    44-47 | ######### 9
+    20-23 | ################################## 34
+    24-27 | ############################### 31
+    28-31 | ################################################ 48
+    32-35 | ###################################### 38
+    36-39 | ####################### 23
+    40-43 | #### 4
+    44-47 |  0
     48-51 |  0
     52-55 |  0
     56-59 |  0
