@@ -54,7 +54,7 @@ The benches are listed in the following table.
        and 63, then at the code of equation (32)
      - ``tc_ppm``, ``trim_code``, ``vhat0_mv``
      - 0, 63 and the code of equation (32)
-     - ``tc_trimmed``, ``tc_mismatch``
+     - ``tc_trimmed``, ``tc_mismatch``, ``tc_mismatch_ends``
    * - tcscan
      - ``benches/tcscan.sp``
      - The temperature sweep of the tc bench at every code
@@ -269,6 +269,7 @@ row                    unit    limit    judged at                               
 ``headroom``           mV      ≥ 0      every corner, VDD 1.2 V                   own
 ``supply_0v9``         V       ≤ 0.9    every corner                              stretch
 ``tc_mismatch``        ppm/°C  ≤ 50     tt, 40 mismatch samples                   stretch
+``tc_mismatch_ends``   ppm/°C  ≤ 50     ss_cold and ff_hot, 20 samples each       own
 ``psrr_1k``            dB      ≥ 40     every corner                              stretch
 ``tc_best``            ppm/°C  ≤ 50     every corner                              own, stretch
 =====================  ======  =======  ========================================  =========

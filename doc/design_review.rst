@@ -113,9 +113,13 @@ architecture*, Section 1, and where each stands in this repository.
        every corner, over the 2-code budget. On the design of commit
        fa12a68 the figures were 22.5 to 34.2 ppm/°C, 18.0 to 27.2 ppm/°C
        and 5 or 6 codes (``signoff run signoff/wakref.toml`` on that
-       commit). The tests on the kept tt sweeps list both designs as misses,
-       ``miss:trim:eq32_code`` and ``miss:trim:eq32_code_present``
-       (Section 9). The quadratic term of V_T(T) is reported by ``wakref
+       commit). Since commit ad4cfcb the tc and noise benches measure the
+       steps of the trim at 27 °C (*Testbenches of vref*, Section 2), and in
+       the closing run of Section 10 the code gives 17.94 to 22.41 ppm/°C
+       and lands 2 codes above the best code at five corners and 3 codes
+       above it at fs_cold. The kept tt sweeps of the former design still
+       miss the budget by one code (``miss:trim:eq32_code``), and those of
+       the present design meet it (Section 10). The quadratic term of V_T(T) is reported by ``wakref
        fit`` (1.082 µV/K² for ``nfet_01v8_lvt`` at tt,
        ``runs/fit/README.md``).
    * - DR-5, too few units from equations (26) and (29)
@@ -744,7 +748,8 @@ stands. Open rows name the issue that will cover them.
    * - DR-16, a regenerated case of equation (32) would replace a failing
        one
      - The test of the 2-code budget of equation (32) fails on the sweeps of
-       ``tests/cases/measure/vref_tt`` (5 codes). Regenerating them from the
+       ``tests/cases/measure/vref_tt`` (5 codes, 3 codes since the steps
+       are measured at 27 °C). Regenerating them from the
        present design under a strict xfail either fails CI on an
        unexpected pass or drops the failing case.
      - The former sweeps stay as their own case under a strict xfail and
@@ -908,7 +913,8 @@ The repairs are given in the following table.
        ``miss:trim:eq32_code`` (the former sweeps of
        ``tests/cases/measure/vref_tt``, 5 codes above the best code against
        a budget of 2), ``miss:trim:eq32_code_present`` (the tt sweeps of
-       commit 7bce6b1, code 31 against the best code 27, 4 codes) and
+       commit 7bce6b1, code 31 against the best code 27, 4 codes, met and
+       removed in Section 10) and
        ``miss:zero_tc:pmos_model_check`` (equation (11) over the swept level
        of the PMOS unit is 1.353 to 1.879 against 15 %, *ACM fit of the
        unit devices*, Section 4). In the closing run the code lies 4 or 5
@@ -942,3 +948,116 @@ The repairs are given in the following table.
      - ``tests/test_gradient.py``, and the gradient report of this design
        (``runs/gradient/new.md``, run at commit 4ea4e56), whose two methods
        agree within 4.8 µV.
+
+10. vref closed at every corner
+-------------------------------
+
+The work on the corners, the crossings and the trim code of commits ad4cfcb
+to fb6e4ee left the design of Section 9 unchanged and changed its benches,
+its netlist writer and its runs. The closing run ``signoff run
+signoff/wakref.toml --out build/signoff/closing2 -j 6`` was made on the
+extracted netlist of commit fb6e4ee. It ended in ``SIGNOFF OPEN`` with only
+the rows of ``fuse_read`` open, in 437 s on 6 cores. Lock, DRC, LVS and pex
+passed, and both faults were caught. The figures that changed from Section 9
+are given in the following table. The other figures are those of Section 9.
+
+================  ========  ========  ========  ========  ========  ========  =========
+figure            tt        ss_cold   ff_hot    sf_hot    fs_cold   sf_cold   limit
+================  ========  ========  ========  ========  ========  ========  =========
+tc, ppm/°C        19.72     19.14     20.37     17.94     22.41     18.95     50
+trim code         29        28        29        29        27        30
+best code         27        26        27        27        24        28
+tc_best, ppm/°C   17.53     17.01     18.10     17.06     19.85     16.97
+noise, µVrms      82.7      82.2      85.2      85.9      81.0      84.6      150
+================  ========  ========  ========  ========  ========  ========  =========
+
+The own row ``tc_mismatch_ends`` holds 20 mismatch samples at ss_cold and at
+ff_hot to 50 ppm/°C. Their trimmed TC is 16.99 to 29.36 ppm/°C at ss_cold
+and 17.98 to 31.09 ppm/°C at ff_hot. The stretch row ``tc_mismatch`` gives
+16.40 to 30.16 ppm/°C over its 40 samples at tt. The margin of every binding
+row is given in *vref voltage reference*, Section 5.
+
+The findings and repairs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 29 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - Crossings not run
+     - The specification asks for the shortest benches at the crossings of
+       its ranges before the corners count as closed.
+     - The dc, line, tc and startup benches at six crossings on the
+       extraction, from a configuration of their own written by
+       ``runs/crossings/make_config.py``.
+     - ``runs/crossings/README.md`` (``python3 runs/crossings/report.py
+       --cores 3``). Every binding row is met at every crossing, with
+       18.95 to 22.01 ppm/°C, 0.196 to 0.285 %/V, a lowest supply of 0.82
+       to 1.06 V, start-up in 1.75 to 4.13 ms and at least 41.1 mV of
+       headroom. The extraction holds no resistor, so a crossing of R and
+       C repeats the DC figures of its locked corner. The row
+       ``unbuilt:run:crossings`` is removed.
+   * - Mismatch at tt only
+     - The stretch row of mismatch is specified at tt, and the trim has
+       least room at the ends of the process.
+     - The own row ``tc_mismatch_ends`` (``signoff/wakref.toml``, commit
+       5ee3f05).
+     - The closing run above.
+   * - Mean step in equation (32), attempt 2
+     - The code of equation (32) lay 4 or 5 codes above the best code of
+       the scan at every corner, against a budget of 2. The staircase of
+       the load is not linear in code (steps of 0.71 mV at code 0 and
+       0.50 mV at code 63 at tt), and the mean step of codes 0 and 63 put
+       the code about 2 codes high.
+     - The benches measure the steps at 27 °C and take the code whose VREF
+       lies nearest V̂0, found bit by bit (commit ad4cfcb, *Testbenches of
+       vref*, Section 2). V̂0 is still the crossing of the least-squares
+       lines of DR-4.
+     - ``tests/test_measure.py``: the search and its recomputation from the
+       deck's file, a tie and a step just past it, both ends of the range,
+       an uneven staircase and garbled input. The sweeps of the present
+       design give code 29 against a best code of 27 and meet the budget.
+       Those of the former design give 21 against 18 and stay listed as
+       ``miss:trim:eq32_code``, attempt 2 of 3. The rest of the offset is
+       the curvature of VREF, which puts the zero of the least-squares
+       slope above the code of the least box TC.
+   * - Junctions of the schematic
+     - The trimmed TC at tt was 6.90 ppm/°C on the schematic and
+       19.72 ppm/°C on the extraction of the same design. The netlist
+       writer gave a junction between two gates a perimeter without the
+       gate edges, which the kit's models (``permod = 1``) read as no
+       sidewall, so the schematic had no sidewall leakage in the load at
+       80 °C.
+     - The writer gives each junction its whole perimeter, as Magic
+       extracts it (commit d64fb1b). The schematic and the extraction now
+       give the same 19.721 ppm/°C at tt.
+     - ``test_junctions_as_magic_extracts_them`` of ``tests/test_views.py``
+       and ``runs/probes/junctions/README.md``.
+   * - Load leakage with the real junctions
+     - With the junctions of the layout the leakage of the load moves VREF
+       by 0.473 mV at ff and 80 °C on the committed design, over the
+       0.3 mV of the sizing (67 µV with the former junctions). ``wakref
+       size`` at commit d64fb1b stopped on this check after its third
+       design (0.461 mV), so the design was not sized again.
+     - Not fixed. A wider unit raises the leakage with the current. Fewer
+       series units or shorter junctions are left to try.
+     - ``miss:sizing:load_leakage``, attempt 1 of 3.
+   * - Centring of the trim range
+     - Over 200 samples of the tc bench on the extraction (``python3
+       runs/mc/mc.py --samples 200 --seed 6121 --cores 3``, commit
+       fb6e4ee) the code has a mean of 27.9 and a standard deviation of
+       7.21 codes, from code 1 to 43, with none clamped and a worst trimmed
+       TC of 27.1 ppm/°C. Four standard deviations reach code -0.94. The
+       range was centred on the sizing's schematic, whose zero lay 2 to 3
+       codes higher for want of the sidewall leakage. With the mean step of
+       equation (32) the bench had put the code 2 codes higher, so the test
+       passed at code 1.0.
+     - Not fixed. The centring needs the sizing with the junctions of the
+       layout, which stops on the leakage check above.
+     - ``miss:trim:range_centring`` (strict xfail
+       ``test_four_sigmas_of_the_monte_carlo_fit_either_side``), attempt 1
+       of 3. The spread prediction of the sizing, 6.46 codes, is 0.896 of
+       the 7.21 codes and stays ``miss:sizing:spread_prediction``.

@@ -28,11 +28,11 @@ TYPICAL = "tt"
 TC_FIGURES = ("trim_code", "vhat0_mv", "tc_ppm")
 
 # Least and greatest of each row over the five locked corners and sf_cold in
-# the closing run of Design review, Section 9 (extraction of commit 4ea4e56)
+# the closing run of Design review, Section 10 (extraction of commit fb6e4ee)
 CLOSING = {
     "supply_range":     (0.82, 1.06),
     "supply_current":   (26.00, 26.77),
-    "tc_trimmed":       (21.24, 25.39),
+    "tc_trimmed":       (17.94, 22.41),
     "line_sensitivity": (0.222, 0.285),
     "startup":          (2.68, 4.25),
     "startup_residue":  (0.097, 0.118),
@@ -264,7 +264,7 @@ def write(path, commit, command, cores, seconds, report, rows, corners, judged, 
                    [[corner["name"], *(codes[corner["name"]][figure] for figure in TC_FIGURES)] for corner in corners])
 
     lines += ["## 5. Against the closing run", "",
-              "The last closing run (Design review, Section 9) gave the least and greatest figure of each row "
+              "The last closing run (Design review, Section 10) gave the least and greatest figure of each row "
               "over the five locked corners and sf_cold. They are compared with the least and greatest figure "
               "over the six crossings in the following table.", ""]
     body = []

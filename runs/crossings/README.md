@@ -2,7 +2,7 @@
 
 # vref at the corner crossings
 
-The reference `vref` of commit 5f6d178 is simulated on its extracted netlist by the dc, line, tc and startup benches at the crossings of supply, temperature and process corner that the specification's ranges allow beside its locked corners (wakref architecture, Section 1.2). Every binding row of these benches is met at every crossing.
+The reference `vref` of commit 4ff7e80 is simulated on its extracted netlist by the dc, line, tc and startup benches at the crossings of supply, temperature and process corner that the specification's ranges allow beside its locked corners (wakref architecture, Section 1.2). Every binding row of these benches is met at every crossing.
 
 ## 1. Crossings
 
@@ -26,13 +26,13 @@ The run is described in the following table.
 
 | item | value |
 |---|---|
-| command | `taskset -c 2,3,4 python3 runs/crossings/report.py --cores 3` |
+| command | `python3 runs/crossings/report.py --cores 3`, on 3 cores |
 | signoff command | `signoff run runs/crossings/crossings.toml --only spec -j 3 --out build/crossings` |
-| commit | 5f6d178 |
+| commit | 4ff7e80 |
 | netlist | extracted from `build/gds/vref.gds` by signoff |
 | verdict | SIGNOFF PARTIAL (only the spec check is run) |
-| spec stage | 272 s |
-| whole command | 4 min 33 s |
+| spec stage | 294 s |
+| whole command | 4 min 55 s |
 
 ## 3. Figures at each crossing
 
