@@ -994,7 +994,7 @@ The findings and repairs are given in the following table.
        extraction, from a configuration of their own written by
        ``runs/crossings/make_config.py``.
      - ``runs/crossings/README.md`` (``python3 runs/crossings/report.py
-       --cores 3``). Every binding row is met at every crossing, with
+       --cores 3`` at commit 9a19a79, 4 min 37 s on 3 cores). Every binding row is met at every crossing, with
        18.95 to 22.01 ppm/°C, 0.196 to 0.285 %/V, a lowest supply of 0.82
        to 1.06 V, start-up in 1.75 to 4.13 ms and at least 41.1 mV of
        headroom. The extraction holds no resistor, so a crossing of R and

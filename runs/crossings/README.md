@@ -2,7 +2,7 @@
 
 # vref at the corner crossings
 
-The reference `vref` of commit 4ff7e80 is simulated on its extracted netlist by the dc, line, tc and startup benches at the crossings of supply, temperature and process corner that the specification's ranges allow beside its locked corners (wakref architecture, Section 1.2). Every binding row of these benches is met at every crossing.
+The reference `vref` of commit 9a19a79 is simulated on its extracted netlist by the dc, line, tc and startup benches at the crossings of supply, temperature and process corner that the specification's ranges allow beside its locked corners (wakref architecture, Section 1.2). Every binding row of these benches is met at every crossing.
 
 ## 1. Crossings
 
@@ -28,11 +28,11 @@ The run is described in the following table.
 |---|---|
 | command | `python3 runs/crossings/report.py --cores 3`, on 3 cores |
 | signoff command | `signoff run runs/crossings/crossings.toml --only spec -j 3 --out build/crossings` |
-| commit | 4ff7e80 |
+| commit | 9a19a79 |
 | netlist | extracted from `build/gds/vref.gds` by signoff |
 | verdict | SIGNOFF PARTIAL (only the spec check is run) |
-| spec stage | 294 s |
-| whole command | 4 min 55 s |
+| spec stage | 276 s |
+| whole command | 4 min 36 s |
 
 ## 3. Figures at each crossing
 
@@ -166,13 +166,13 @@ The code of equation (32) that the tc bench trims to, its V̂0 and the trimmed T
 
 ## 5. Against the closing run
 
-The last closing run (Design review, Section 9) gave the least and greatest figure of each row over the five locked corners and sf_cold. They are compared with the least and greatest figure over the six crossings in the following table.
+The last closing run (Design review, Section 10) gave the least and greatest figure of each row over the five locked corners and sf_cold. They are compared with the least and greatest figure over the six crossings in the following table.
 
 | row | closing run | crossings | unit | limit |
 |---|---|---|---|---|
 | `supply_range` | 0.82 to 1.06 | 0.82 to 1.06 | V | ≤ 1.2 |
 | `supply_current` | 26 to 26.77 | 26 to 26.77 | nA | ≤ 120 |
-| `tc_trimmed` | 21.24 to 25.39 | 18.95 to 22.01 | ppm/C | ≤ 50 |
+| `tc_trimmed` | 17.94 to 22.41 | 18.95 to 22.01 | ppm/C | ≤ 50 |
 | `line_sensitivity` | 0.222 to 0.285 | 0.1961 to 0.2851 | %/V | ≤ 0.5 |
 | `startup` | 2.68 to 4.25 | 1.748 to 4.127 | ms | ≤ 10 |
 | `startup_residue` | 0.097 to 0.118 | 0.09672 to 0.118 | mV | ≤ 0.3 |
