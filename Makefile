@@ -40,7 +40,7 @@ design: signoff
 # given first. The figure is that of the README's table.
 signoff: views antenna
 	@echo "signoff: spec benches and faults of $(CONFIG), silent until the verdict; the README's table" \
-	  "gives 11 min 48 s and 2 min 17 s on 2 cores for them at commit e6e1a39"
+	  "gives 17 min 10 s and 2 min 17 s on 2 cores for them at commit 3133d4f"
 	signoff run $(CONFIG)
 
 test: venv
@@ -86,7 +86,7 @@ size: venv
 # about 3 min, and must agree with runs/optimize/trials.csv.
 optimize-check: venv
 	@echo "optimize-check: first trial of the study again; the README's table gives" \
-	  "94 s of simulation on 2 cores for its trial at commit e6e1a39"
+	  "129 s of simulation on 2 cores for its trial at commit 3133d4f"
 	$(WAKREF) optimize --check 1
 
 # ------------------------------------------------------------------------------

@@ -453,3 +453,14 @@ a spread of about 1.1 mV, that is up to 1.5 %, so a change of the sweeps cannot
 promise the figures within 1 %. A nested sweep of code and temperature in one
 ``dc`` command took 265 s at tt, against 107 s for the 64 separate sweeps of
 tcscan.
+
+8.6 Steps of the trim
+---------------------
+
+The search of Section 2 adds eight operating points at 27 °C to each run of
+the tc and noise decks. Each starts from no solution, so the eight cost about
+as much as the rest of the tc deck. On a copy of the tt run of the tc bench of
+the closing run of commit 4ea4e56, run by hand with ``ngspice -b`` on one
+core twice each, the deck took 9.5 and 10.0 s with the search against 4.4 and
+4.5 s with the mean step. A sweep of all 64 codes at 27 °C in one ``dc``
+command took 15.1 s on the same copy, so the search was kept.
