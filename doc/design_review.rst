@@ -173,12 +173,13 @@ architecture*, Section 1, and where each stands in this repository.
        segment and the switches are driven through inverters inside ``vref``
        (*wakref architecture*, Section 1.1).
      - Built into the netlist of ``vref``. ``tests/test_measure.py`` tests
-       ``trim_code`` with VREF(0) below VREF(63), and the reversed case, which
-       must fail, both for the function and for the post script of the tc
-       bench. The tc bench runs at every corner, and its post script
-       accepted the sweeps of all six in the closing run of Section 9,
-       where the trimmed TC is 21.24 to 25.39 ppm/°C (22.5 to 34.2 ppm/°C
-       at five corners on the design of commit fa12a68).
+       the code of equation (32) with VREF(0) below VREF(63), and the
+       reversed case, which must fail, both for ``trimmed_tc`` and for the
+       post script of the tc bench. The tc bench runs at every corner, and
+       its post script accepted the sweeps of all six in the closing run of
+       Section 10, where the trimmed TC is 17.94 to 22.41 ppm/°C (21.24 to
+       25.39 ppm/°C with the mean step in Section 9, 22.5 to 34.2 ppm/°C at
+       five corners on the design of commit fa12a68).
    * - DR-9, zero-TC check cannot sweep the M_V length
      - medium
      - A single ``nfet_01v8_lvt`` of L = 100 µm has no model ("could not find
@@ -1015,7 +1016,9 @@ The findings and repairs are given in the following table.
      - The benches measure the steps at 27 °C and take the code whose VREF
        lies nearest V̂0, found bit by bit (commit ad4cfcb, *Testbenches of
        vref*, Section 2). V̂0 is still the crossing of the least-squares
-       lines of DR-4.
+       lines of DR-4. This departs from the mean step that *wakref
+       architecture*, Section 1, gives for ``tc_ppm``, within the method
+       of equation (32), which lets ΔV be measured directly.
      - ``tests/test_measure.py``: the search and its recomputation from the
        deck's file, a tie and a step just past it, both ends of the range,
        an uneven staircase and garbled input. The sweeps of the present
