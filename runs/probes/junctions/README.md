@@ -25,3 +25,12 @@ The run at commit 0ae27ef also ran the 40 mismatch samples of the bench. Its nom
     code 31, 10.815 nA at ff and 80 C: VREF moves by 0.473 mV, substrate current 113.4 pA
 
 The sizing limits this shift to 0.3 mV. `wakref size` at commit d64fb1b stopped on it after its third design (0.461 mV), so the committed design is still the one sized at commit 7bce6b1. The miss is listed as `miss:sizing:load_leakage`.
+
+## 4. Parts of the leakage
+
+`python3 runs/probes/junctions/parts.py` runs the same check with the junctions and the off switches of the load taken in one at a time, against the load with neither. On the design and netlist writer of commit deaee5e it printed the lines below. The junctions carry nearly all of the shift, and their gate edges most of it. The gate edges grow with the width of the unit, as the current does, so a wider unit leaves the shift about where it is.
+
+    junctions and off switches: VREF moves by 0.473 mV, substrate current 113.4 pA
+    junctions alone: VREF moves by 0.471 mV, substrate current 112.8 pA
+    off switches alone: VREF moves by 0.001 mV, substrate current 19.7 pA
+    junctions without the gate edges, off switches: VREF moves by 0.067 mV, substrate current 34.3 pA
