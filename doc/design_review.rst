@@ -1045,8 +1045,12 @@ The findings and repairs are given in the following table.
        0.3 mV of the sizing (67 µV with the former junctions). ``wakref
        size`` at commit d64fb1b stopped on this check after its third
        design (0.461 mV), so the design was not sized again.
-     - Not fixed. A wider unit raises the leakage with the current. Fewer
-       series units or shorter junctions are left to try.
+     - Not fixed. The junctions carry 0.471 mV of the shift and the off
+       switches 0.001 mV, and without their gate edges the junctions give
+       0.067 mV (``runs/probes/junctions``, Section 4). The gate edges grow
+       with the width as the current does, so a wider unit does not help.
+       Fewer series units or a unit with more current per unit of junction
+       are left to try.
      - ``miss:sizing:load_leakage``, attempt 1 of 3.
    * - Centring of the trim range
      - Over 200 samples of the tc bench on the extraction (``python3
