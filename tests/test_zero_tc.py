@@ -28,7 +28,7 @@ def levels_of(corner):
     eq11 = vref_equations.zero_tc_levels({corner: fit})[corner]
     unit = vref_sweeps.unit_zero_tc(fit, corner, eq11)
     predicted = vref_equations.circuit_zero_tc(fit, core["m1"]["parallel"], core["m2"]["parallel"],
-                                     core["m3"]["series"], core["m4"]["series"])
+                                               core["m3"]["series"], core["m4"]["series"])
     chain = vref_sweeps.chain_zero_tc(circuit, fit, corner, predicted)
     return corner, {"eq11": eq11, "unit": unit, "predicted": predicted, "chain": chain}
 

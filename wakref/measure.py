@@ -353,6 +353,10 @@ def trimmed_tc(temps, scan, ambient, bits=BITS):
     }
 
 
+# ------------------------------------------------------------------------------
+# Supply, equation (33)
+# ------------------------------------------------------------------------------
+
 def line_sensitivity(vdd, vref, low=1.2, high=1.8):
     """Line sensitivity of equation (33) between two supplies, in %/V."""
     vdd, vref = _sorted(*_curve(vdd, vref, "vdd", "vref"))

@@ -53,7 +53,7 @@ def plan(spec, fits, levels, allowance, core=None):
             counts = dict(core)
             break
         counts = equations.core_counts(i_fmin, step["fixed"], spec["a"], spec["core"]["m1"], spec["core"]["m2"],
-                                  spec["core"]["ratio3"], spec["bits"])
+                                       spec["core"]["ratio3"], spec["bits"])
         span = (2 ** spec["bits"] - 1) * spec["a"] * counts["source"]["y"]
         if span >= need:
             break
@@ -66,7 +66,7 @@ def plan(spec, fits, levels, allowance, core=None):
     fixed = round((i_fmin + i_fmax) / 2.0 / (a * reached) - top / 2.0)
     if fixed < 1:
         raise SizeError(f"the core's step {a * reached:.4g} leaves no fixed units for the range "
-                             f"{i_fmin:.4g} to {i_fmax:.4g}")
+                        f"{i_fmin:.4g} to {i_fmax:.4g}")
     if fixed != step["fixed"] or core is not None:
         step = dict(step, fixed=fixed, n_total=fixed + top, delta=a * reached)
         counts["i_f_low"] = equations.load_level(reached, a, fixed)
@@ -122,7 +122,7 @@ def wide_level(spec, planned, source, units=50, factors=(0.2, 0.3, 0.4, 0.5, 0.6
     branch_units = design["mirror"]["m1"]
     expected = planned["levels"]["tt"] / (a * y) * branch_units * a / units
     sweep = sweeps.zero_tc_sweep(designs.expand(design), [expected * factor for factor in factors], units,
-                                  temps=sweeps.BOX_TEMPS)
+                                 temps=sweeps.BOX_TEMPS)
     current = sweeps.zero_crossing(sweep)
     gain = float(np.interp(current, sweep["current"], sweep["gain"]))
     return a * y * gain * units / (branch_units * a)
@@ -270,7 +270,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
                   "eq11": eq11, "predicted": raw, "scale": scale, "swept_tt": swept_tt, "history": history})
     if leakage["shift"] > spec["leakage"]["shift_max"]:
         raise SizeError(f"load leakage moves VREF by {leakage['shift'] * 1e3:.3f} mV at ff and 80 C, over "
-                             f"{spec['leakage']['shift_max'] * 1e3:.3f} mV; widen the unit to raise the current")
+                        f"{spec['leakage']['shift_max'] * 1e3:.3f} mV; widen the unit to raise the current")
     # The floor stands in for the noise study. A design under it is written
     # with the miss in its origin and in the report, and the command still
     # fails, so the miss stays a listed one until the study sets the current.
@@ -285,7 +285,7 @@ def size_reference(spec_path="designs/vref_spec.toml", design_path="designs/vref
     outside = {corner: level for corner, level in levels.items() if not low < level < high}
     if outside:
         raise SizeError(f"zero-TC levels {outside} of the sized core fall outside its trim range "
-                             f"{low:.2f} to {high:.2f}")
+                        f"{low:.2f} to {high:.2f}")
 
     # every swept zero four standard deviations of the code inside either end
     centring = equations.trim_codes(levels, low, high, spreads[-1]["sigma_level"], mismatch["sigmas"])

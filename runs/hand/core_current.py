@@ -39,7 +39,7 @@ def main():
         isq = temperature_law(fit, "isq", temp, log=True)
         plain = vref_equations.core_level(*counts) * s_unit * isq
         dibl = vref_equations.core_level(*counts, temperature_law(fit, "sigma", temp),
-                               temperature_law(fit, "n_weak", temp)) * s_unit * isq
+                                         temperature_law(fit, "n_weak", temp)) * s_unit * isq
         rows.append((temp, isq, plain, dibl, current))
 
     lines = [

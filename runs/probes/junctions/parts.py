@@ -9,6 +9,7 @@
 #
 #     python3 runs/probes/junctions/parts.py
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,24 +22,23 @@ CODE = 31
 
 
 def chain(circuit, current, junctions, switches, gate_edges=True):
-    lines = [f"IV 0 vref DC {current:.6e}", "VSUB sub 0 0"]
-    for strip in circuit.strips:
-        if not strip.name.startswith(("MV", "SW")):
+    """The load of the leakage check, with its junctions and off switches taken in or left out."""
+    lines = vref_sweeps.load_chain(circuit, CODE, current, drawn=True)
+    widths = {strip.name: strip.w for strip in circuit.strips}
+    kept = []
+    for line in lines:
+        fields = line.split()
+        name = fields[0][1:]
+        if name.startswith("SW") and fields[2] == "0" and not switches:
             continue
-        for device in designs.strip_devices(strip):
-            gate = device.gate
-            if device.name.startswith("SW"):
-                off = (CODE >> int(device.name[2])) & 1
-                if off and not switches:
-                    continue
-                gate = "0" if off else "vdd"
-            pd, ps = (device.pd, device.ps) if gate_edges else (device.pd - device.w, device.ps - device.w)
-            drawn = (f" ad={device.ad:g} as={device.as_:g} pd={pd:g} ps={ps:g}" if junctions
-                     else " ad=0 as=0 pd=0 ps=0")
-            nets = [net.lower() if net != "VSS" else "0" for net in (device.drain, device.source)]
-            lines.append(f"X{device.name} {nets[0]} {gate.lower()} {nets[1]} sub {device.model} "
-                         f"w={device.w:g} l={device.l:g}{drawn}")
-    return lines
+        if not junctions:
+            line = re.sub(r"\b(ad|as|pd|ps)=\S+", lambda match: f"{match.group(1)}=0", line)
+        elif not gate_edges and name.startswith(("MV", "SW")):
+            width = widths[name.rsplit("_", 1)[0]]
+            line = re.sub(r"\b(pd|ps)=(\S+)", lambda match: f"{match.group(1)}={float(match.group(2)) - width:g}",
+                          line)
+        kept.append(line)
+    return kept
 
 
 def operating_point(lines):
