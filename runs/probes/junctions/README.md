@@ -28,7 +28,7 @@ The sizing limits this shift to 0.3 mV. `wakref size` at commit d64fb1b stopped 
 
 ## 4. Parts of the leakage
 
-`python3 runs/probes/junctions/parts.py` runs the same check with the junctions and the off switches of the load taken in one at a time, against the load with neither. On the design and netlist writer of commit deaee5e it printed the lines below. The junctions carry nearly all of the shift, and their gate edges most of it. The gate edges grow with the width of the unit, as the current does, so a wider unit leaves the shift about where it is.
+`python3 runs/probes/junctions/parts.py` runs the same check with the junctions and the off switches of the load taken in one at a time, against the load with neither. At commit deaee5e it printed the lines below, and the same lines at commit 07ec4e2, where the script takes its load from the leakage check of the sizing. The junctions carry nearly all of the shift, and their gate edges most of it. The gate edges grow with the width of the unit, as the current does, so a wider unit leaves the shift about where it is.
 
     junctions and off switches: VREF moves by 0.473 mV, substrate current 113.4 pA
     junctions alone: VREF moves by 0.471 mV, substrate current 112.8 pA
