@@ -1011,8 +1011,8 @@ The findings and repairs are given in the following table.
      - The code of equation (32) lay 4 or 5 codes above the best code of
        the scan at every corner, against a budget of 2. The staircase of
        the load is not linear in code (steps of 0.71 mV at code 0 and
-       0.50 mV at code 63 at tt), and the mean step of codes 0 and 63 put
-       the code about 2 codes high.
+       0.50 mV at code 63 at tt, ``runs/probes/staircase``), and the mean
+       step of codes 0 and 63 put the code about 2 codes high.
      - The benches measure the steps at 27 °C and take the code whose VREF
        lies nearest V̂0, found bit by bit (commit ad4cfcb, *Testbenches of
        vref*, Section 2). V̂0 is still the crossing of the least-squares
