@@ -217,14 +217,14 @@ one end at every corner and would still print a plausible code.
 The first form of the bench took ΔV as (V_out,MAX - V_out,MIN)/63 from codes 0
 and 63 at 27 °C, as *wakref architecture*, Section 1, gives it for ``tc_ppm``.
 The measured steps depart from that wording. The paper allows ΔV to be measured
-directly (Section IV-B and Fig. 11), and V̂0, V_out,MIN and the rounding to a
-code stay as the plan gives them. The staircase of the load is not linear in
-code, because VREF follows F(i_F) and its steps shrink from about 0.71 mV at
-code 0 to 0.50 mV at code 63 on the tt sweeps of
-``tests/cases/measure/vref_tt_present`` (``python3
-runs/probes/staircase/steps.py``, ``runs/probes/staircase``). The mean step put
-the code 4 codes above the best code of the scan on those sweeps (31 against
-27) and 5 codes above it on the former sweeps of
+directly (Section IV-B and Fig. 11), V̂0 and the rounding to the nearest code
+stay as the plan gives them, and V_out,MIN and V_out,MAX now only check the
+sense of the trim. The staircase of the load is not linear in code, because
+VREF follows F(i_F) and its steps shrink from about 0.71 mV at code 0 to 0.50
+mV at code 63 on the tt sweeps of ``tests/cases/measure/vref_tt_present``
+(``python3 runs/probes/staircase/steps.py``, ``runs/probes/staircase``). The
+mean step put the code 4 codes above the best code of the scan on those sweeps
+(31 against 27) and 5 codes above it on the former sweeps of
 ``tests/cases/measure/vref_tt`` (23 against 18). The measured steps give 29 and
 21, so the budget of 2 codes is met on the present design and missed by one
 code on the former design. The remaining offset comes from the curvature of
