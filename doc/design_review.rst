@@ -281,19 +281,21 @@ written into ``signoff/wakref.toml`` as a row of the project's own, open in
        0.48 V, no second pulse forms, and at ff and 80 °C the latch has lost
        its word (``runs/probes/por_rearm``).
      - The power-on detector re-arms at every supply where the hold latch
-       can lose its word. The fuse and startup testbenches repeat the
-       power-up after 1 ms dips to 0, 0.1, 0.2 and 0.3 V.
+       can lose its word. The fuse testbench repeats the power-up after
+       1 ms dips to 0, 0.1, 0.2 and 0.3 V. The startup testbench does not
+       repeat the power-up after a dip.
      - Own row ``fuse_rearm``. Not built yet.
    * - 3, start-up time without the read
-     - A read 20 ms after the ramp moves VREF by up to the trim span (about
-       32 mV by hand, 80 mV between codes 0 and 63 of the first cut at tt)
-       after the startup testbench has already settled
-       (``runs/probes/fuse_settle``).
+     - A read 20 ms after the ramp moves VREF by up to the trim span
+       (38.7 mV at 27 °C between codes 0 and 63 of the present design at
+       tt, 80 mV on the first cut) after the startup testbench has already
+       settled (``runs/probes/fuse_settle``).
      - VREF with ``fuse_read`` attached stays within 1 mV of its final
        value from 10 ms after the ramp. A case that does not adds six to
        ``word_errors``.
      - Own row ``fuse_settle`` (``fuse.t_settle_ms``, at most 10 ms). Not
-       built yet.
+       built yet. After a dip ``vref`` alone misses the row, so the read
+       path alone will not meet it (*vref voltage reference*, Section 1).
    * - 4, patterns blind to equal-parity swaps
      - The patterns 000000, 111111, 101010 and 010101 miss 35 of 719 bit
        permutations and 693 of 45,936 shared-fuse wirings

@@ -77,8 +77,12 @@ The design must meet the following rules.
    only charges a capacitor from VDD does not re-arm after a shallow dip.
 3. The read that follows power-up is complete early enough that VREF stays
    within 1 mV of its final value from 10 ms after VDD reaches the corner's
-   value. A full-range word change moves VREF by about 32 mV and takes about
-   0.5 ms to settle within 1 mV.
+   value. A full-range word change at tt moves VREF by 38.7 mV at 27 °C and
+   by 46.9 mV at 80 °C (codes 0 and 63 of the tt scan of the extracted cell
+   of commit 5f6d178, kept in ``tests/cases/measure/vref_tt_present``).
+   Such a change does not settle within 1 mV in 0.5 ms, and no project run
+   gives its settling time, so the read must leave several time constants
+   of VREF before 10 ms.
 4. The peak read current times the whole common VSS resistance stays under
    75 µV. The common resistance is the shared VSS resistance of the testbench
    network plus its 2 Ω to the bench ground, so 3 Ω while the shared part is
@@ -106,9 +110,10 @@ shared VSS node. They must meet the following rules.
 2. At every corner ``word_errors`` also counts over 20 mismatch samples with a
    fixed seed on the corner's ``_mm`` section, with the six patterns and both
    blown values on the 10 µs ramp.
-3. The fuse and startup testbenches repeat the power-up after VDD has dipped
-   for 1 ms to 0 V, 0.1 V, 0.2 V and 0.3 V, and the fuse testbench counts the
-   word read after each second ramp.
+3. The fuse testbench repeats the power-up after VDD has dipped for 1 ms to
+   0 V, 0.1 V, 0.2 V and 0.3 V, and counts the word read after each second
+   ramp. The startup testbench of ``vref`` does not repeat the power-up after
+   a dip.
 4. ``t_settle_ms`` of the fuse testbench is the time from VDD reaching the
    corner's value until VREF, with ``fuse_read`` attached and the word read
    from the fuses, stays within 1 mV of its final value. It is the worst case
@@ -156,8 +161,11 @@ deck or script and the command that produced its numbers.
        shrinks to 2.6 µs from 8.8 µs.
    * - ``runs/probes/fuse_settle``
      - 2.1.3, 2.2.4
-     - The trim span of VREF is 32 mV at 27 °C and 37 mV at 80 °C, and one
-       LSB is 0.5 mV.
+     - The trim span of VREF is 38.7 mV at 27 °C and 46.9 mV at 80 °C, read
+       from the kept tt scan of the present design, with steps of 0.71 mV at
+       code 0 to 0.50 mV at code 63 at 27 °C (``runs/probes/staircase``).
+       The 32 and 37 mV of the probe were a hand estimate made before the
+       netlist existed.
    * - ``runs/probes/fuse_patterns``
      - 2.2.1
      - The four patterns 000000, 111111, 101010 and 010101 miss 35 of 719

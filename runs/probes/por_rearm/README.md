@@ -40,4 +40,4 @@ The capacitor discharges only through the charging device running in reverse and
 
 The case holds. After a 1 ms dip to 0.2 V the capacitor keeps 0.44 to 0.48 V and no pulse forms on the second ramp. At ff and 80 °C the latch loses its word in the same dip (and at 0.1 V), so TRIM wakes in the latch's preferred state with no read to correct it. Even where the pulse returns, after a dip to 0 V, it is 2.6 to 5.9 µs long against 8.8 to 12.5 µs on the first ramp, and a 0.1 V dip at tt gives a 1.15 µs runt.
 
-The power-on detector must re-arm at every supply at which the hold latch can lose its word, and a re-armed pulse must start a complete read. The failing dip of this probe is 0.2 V and not 0 or 0.3 V, so the fuse and startup testbenches repeat the power-up after 1 ms dips to 0, 0.1, 0.2 and 0.3 V.
+The power-on detector must re-arm at every supply at which the hold latch can lose its word, and a re-armed pulse must start a complete read. The failing dip of this probe is 0.2 V and not 0 or 0.3 V, so the fuse testbench repeats the power-up after 1 ms dips to 0, 0.1, 0.2 and 0.3 V. The startup testbench of `vref` does not repeat the power-up after a dip.
